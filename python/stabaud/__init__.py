@@ -1,0 +1,1 @@
+"""Stabaud bench helpers: PRBS generators, SPICE text for the bench sources, and an ngspice runner."""

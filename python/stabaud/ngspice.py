@@ -1,0 +1,109 @@
+"""Run ngspice in batch in a folder, and read the files that its wrdata command writes.
+
+    run(deck_text, folder, name, timeout_s=None) -> log_text
+        Writes FOLDER/NAME.cir, runs `ngspice -b NAME.cir` in FOLDER with stdout and stderr into
+        FOLDER/NAME.log, and returns the log's text. Raises NgspiceError when the run did not finish:
+        non-zero exit, time-out, no end-of-run line in the log, or a line with `Error`, `aborted` or
+        `Timestep too small` (an aborted run can exit 0, so the log decides).
+        One thread: unless SPICE_USERINIT_DIR is set (then ngspice reads the .spiceinit there, as under
+        sign-off), FOLDER gets a .spiceinit with `set num_threads=1` and the ASAP7 OSDI line
+        (`osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`, PDK_ROOT defaulting to /opt/pdk).
+
+    read_wrdata(path, names) -> {name: numpy array}
+        Reads a wrdata file written with `set wr_vecnames` and `set wr_singlescale` (one scale column,
+        then one column per real vector, two (real, imaginary) per complex vector) and returns the named
+        columns, complex vectors as complex arrays. Names match case-insensitively, as wrdata wrote them
+        (e.g. "time", "frequency", "v(out)", "i(vdd)"); the keys are the names asked for. Raises
+        NgspiceError for a missing or empty file, a missing name, or rows that do not parse.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+NGSPICE = "ngspice"
+
+# evidence that ngspice got to the end: batch decks print the totals, .control decks the note or `done`
+_END = re.compile(r"(Total elapsed time|Simulation executed from \.control section|ngspice-\d+ done)")
+_FAIL = re.compile(r"(\bError\b|\bERROR\b|aborted|Timestep too small|timestep too small)")
+
+
+class NgspiceError(RuntimeError):
+    """An ngspice run that did not finish, or an output file that can't be read."""
+
+
+def spiceinit_text():
+    """The .spiceinit that run() writes: one thread, and the ASAP7 BSIM-CMG OSDI model."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+def run(deck_text, folder, name, timeout_s=None):
+    """Run deck_text as FOLDER/NAME.cir in batch; return the log text (also in FOLDER/NAME.log)."""
+    if not re.match(r"^[A-Za-z0-9_.-]+$", name):
+        raise ValueError(f"run name {name!r}: letters, digits, '_', '.', '-' only")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(spiceinit_text())
+    deck = folder / f"{name}.cir"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
+    try:
+        with open(log, "w") as out:
+            proc = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, stdout=out,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise NgspiceError(f"{deck}: no end within {timeout_s} s (log {log})") from None
+    except FileNotFoundError:
+        raise NgspiceError(f"{NGSPICE} is not on PATH") from None
+    text = log.read_text(errors="replace")
+    bad = [line.strip() for line in text.splitlines() if _FAIL.search(line)]
+    if proc.returncode != 0:
+        detail = "; ".join(bad[:3]) or f"see {log}"
+        raise NgspiceError(f"{deck}: ngspice exited {proc.returncode}: {detail}")
+    if bad:
+        raise NgspiceError(f"{deck}: {'; '.join(bad[:3])} (log {log})")
+    if not _END.search(text):
+        raise NgspiceError(f"{deck}: the log has no end-of-run line (log {log})")
+    return text
+
+
+def read_wrdata(path, names):
+    """The columns `names` of the wrdata file at `path`, as numpy arrays (complex for complex vectors)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"{path}: no such wrdata file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise NgspiceError(f"{path}: no data (needs a header from `set wr_vecnames` and rows)")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise NgspiceError(f"{path}: a row does not parse as numbers (is `set wr_vecnames` set?)") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise NgspiceError(f"{path}: {len(header)} names but rows of other lengths "
+                           "(needs `set wr_singlescale`)")
+    # a complex vector's name appears twice in a row: real part, then imaginary part
+    columns = {}
+    k = 0
+    while k < len(header):
+        key = header[k].lower()
+        if k + 1 < len(header) and header[k + 1].lower() == key:
+            col = data[:, k] + 1j * data[:, k + 1]
+            k += 2
+        else:
+            col = data[:, k]
+            k += 1
+        columns.setdefault(key, col)
+    out = {}
+    for name in names:
+        key = name.lower()
+        if key not in columns:
+            raise NgspiceError(f"{path}: no column {name!r} (has {', '.join(header)})")
+        out[name] = columns[key]
+    return out
