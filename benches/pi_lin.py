@@ -1,0 +1,320 @@
+"""Interpolator linearity bench (sign-off command bench of pi_slice, clkbuf and dt_latch).
+
+Run as `python benches/pi_lin.py` from the project's root with SIGNOFF_HEADER (models, temperature and the
+corner's .param lines, gbps among them), SIGNOFF_NETLIST (the leaf netlists, which must hold pi_slice, clkbuf
+and dt_latch) and SIGNOFF_DIR (the run folder). Every figure comes from simulations of this corner run here.
+
+Circuit of each deck: one pi_slice fed by the bench's quadrature clocks at gbps/4 GHz (0 to vdd square waves,
+20 ps edges, through 50 ohm, Q a quarter period after I), its six code pins at DC levels through 1 kohm; out_p
+and out_n each drive a clkbuf (ck0 and ck180), and each clkbuf drives five dt_latch clock pins, as in the
+slice; every net between blocks carries cw_route for each block that it reaches, its driver included.
+
+Decks, at most two ngspice runs at once:
+- pins: one dt_latch with its clock pins driven rail to rail; the charge over the swing gives the
+  capacitance of its clk and clkb pins at this corner (figures latch_clk_ff, latch_clkb_ff).
+- code 0..63: the buffers' outputs loaded by five such pins each (three clk and two clkb on ck0, two and
+  three on ck180) as capacitors, plus the routes. Five real latches cost about four times the
+  interpolator's own simulation time, so the 64-code sweep takes their pins as measured.
+- check: code 0 again with five real dt_latch cells on the buffers (their inputs 10 mV apart); the delay
+  it gives, less the sweep's delay at code 0, is printed as latch_load_error_ps, and the buffer edges are
+  taken from it.
+
+The delay of a code is the time from the rising mid-supply crossing of cki_p at the interpolator's pin to
+the rising mid-supply crossing of ck0, averaged over the cycles after settling. The figures follow
+python/stabaud/pi_measure.py: reversals, step_max_ps, inl_ps (the specification's interpolator rows), and
+step_min_ps, the interpolator's power at code 0 (its own supply), its output edges and the skew between
+out_p rising and out_n falling, the buffer's edges and duty cycle. Exits non-zero when any simulation fails
+or a figure can't be made.
+"""
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from stabaud import pi_measure  # noqa: E402
+
+CODES = 64
+SETTLE_CYCLES = 2      # cycles before the measured ones (the interpolator resets its nodes every cycle)
+MEASURE_CYCLES = 2     # cycles averaged
+EDGE = 20e-12          # bench clock edges
+R_SOURCE = 50          # bench clock source impedance, ohm
+R_CODE = 1000          # code pin source resistance, ohm
+LATCHES = 5            # latch clock pins on each buffer
+CLK_ON_CK0 = (0, 1, 4)  # latches whose clk is ck0 (their clkb ck180); the others the other way round
+PARALLEL = 2
+DONE = "pi_lin_run_finished"
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                     r"interrupted due to error|unable to open|undefined parameter|too (few|many) parameters|"
+                     r"no such vector")
+LATCH_PORTS = {"inp", "inn", "refp", "refn", "clk", "clkb", "q", "qb", "vdd", "vss"}
+
+
+class BenchError(Exception):
+    pass
+
+
+def corner_params(header_text):
+    """vdd and gbps from the header's .param lines (the last definition wins, as in ngspice)."""
+    found = {}
+    for line in header_text.splitlines():
+        if line.strip().lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line):
+                found[name.lower()] = float(value)
+    for name in ("vdd", "gbps"):
+        if name not in found:
+            raise BenchError(f"the header sets no .param {name}")
+    return found["vdd"], found["gbps"]
+
+
+def netlist_text(path, depth=0):
+    """The netlist's text with its .include lines expanded (signoff's SIGNOFF_NETLIST is a list of .include lines)."""
+    path = Path(path)
+    if depth > 8:
+        raise BenchError(f"{path}: .include nested too deep")
+    out = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""(?i)^\s*\.include\s+["']?([^"'\s]+)["']?""", line)
+        if match:
+            child = Path(match[1])
+            if not child.is_absolute():
+                child = path.parent / child
+            out.append(netlist_text(child, depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def subckt_ports(netlist_text, name):
+    match = re.search(rf"(?im)^\s*\.subckt\s+{name}\s+([^\n]*)", netlist_text)
+    return [word for word in match[1].split() if "=" not in word] if match else None
+
+
+def _head(title, header, netlist):
+    return [f"* pi_lin: {title}", f".include {header}", f".include {netlist}"]
+
+
+def _control(stop, data, vectors):
+    return [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"tran 1p {stop:.6e} uic",
+        f"wrdata {data} {' '.join(vectors)}",
+        f"echo {DONE}",
+        ".endc",
+        ".end",
+    ]
+
+
+def _latch(n, ports, clk, clkb):
+    nodes = {"inp": f"dp{n}", "inn": "dcm", "refp": "dcm", "refn": "dcm", "clk": clk, "clkb": clkb,
+             "q": f"q{n}", "qb": f"qb{n}", "vdd": "vdd", "vss": "vss"}
+    return [
+        f"x_l{n} " + " ".join(nodes[p.lower()] for p in ports) + " dt_latch",
+        f"v_d{n} dp{n} dcm {0.01 if n % 2 == 0 else -0.01}",
+        f"cq{n} q{n} 0 'cw_route*wscale*cscale'",
+        f"cqb{n} qb{n} 0 'cw_route*wscale*cscale'",
+    ]
+
+
+def pin_deck(header, netlist, period, ports):
+    """One dt_latch, its clk and clkb driven rail to rail in antiphase, for the charge over the swing."""
+    high = period / 2 - EDGE
+    lines = _head("dt_latch clock pin capacitance", header, netlist) + [
+        "vsup vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vcm dcm 0 '0.5*vdd/0.7'",
+        f"vk ck0 0 pulse(0 {{vdd}} {period / 4:.6e} {EDGE:.6e} {EDGE:.6e} {high:.6e} {period:.6e})",
+        f"vkb ck180 0 pulse({{vdd}} 0 {period / 4:.6e} {EDGE:.6e} {EDGE:.6e} {high:.6e} {period:.6e})",
+    ] + _latch(0, ports, "ck0", "ck180")
+    return "\n".join(lines + _control(4.25 * period, "pins.txt", ["i(vk)", "i(vkb)"])) + "\n"
+
+
+def code_deck(code, header, netlist, period, ports=None, pins=None):
+    """The interpolator at one code; loads: real latches (ports given) or pin capacitances (pins given)."""
+    bits = [(code >> i) & 1 for i in range(6)]
+    quarter = period / 4
+    high = period / 2 - EDGE
+    title = f"pi_slice at code {code}, " + ("real dt_latch loads" if ports else "dt_latch pins as capacitors")
+    lines = _head(title, header, netlist) + [
+        # The supplies ramp up from 0 at the start (transient from zero, uic): the interpolator resets its
+        # nodes every cycle, so nothing of the start outlives the settling cycles.
+        f"vsup vdd 0 pwl(0 0 {EDGE:.6e} {{vdd}})",
+        f"vpi vdd_pi 0 pwl(0 0 {EDGE:.6e} {{vdd}})",
+        "vss vss 0 0",
+        # Bench quadrature clocks through 50 ohm; a pulse's edges here are its 0-100 % ramps.
+        f"vip sip 0 pulse(0 {{vdd}} 0 {EDGE:.6e} {EDGE:.6e} {high:.6e} {period:.6e})",
+        f"vin sin 0 pulse({{vdd}} 0 0 {EDGE:.6e} {EDGE:.6e} {high:.6e} {period:.6e})",
+        f"vqp sqp 0 pulse(0 {{vdd}} {quarter:.6e} {EDGE:.6e} {EDGE:.6e} {high:.6e} {period:.6e})",
+        f"vqn sqn 0 pulse({{vdd}} 0 {quarter:.6e} {EDGE:.6e} {EDGE:.6e} {high:.6e} {period:.6e})",
+        f"rip sip cki_p '{R_SOURCE}*rscale'",
+        f"rin sin cki_n '{R_SOURCE}*rscale'",
+        f"rqp sqp ckq_p '{R_SOURCE}*rscale'",
+        f"rqn sqn ckq_n '{R_SOURCE}*rscale'",
+    ]
+    for clock in ("cki_p", "cki_n", "ckq_p", "ckq_n"):
+        lines.append(f"cw_{clock} {clock} 0 'cw_route*wscale*cscale'")
+    for i, bit in enumerate(bits):
+        lines.append(f"vc{i} sc{i} 0 {'{vdd}' if bit else '0'}")
+        lines.append(f"rc{i} sc{i} c{i} '{R_CODE}*rscale'")
+    lines += [
+        "xpi cki_p cki_n ckq_p ckq_n c0 c1 c2 c3 c4 c5 pio_p pio_n vdd_pi vss pi_slice",
+        "xbp pio_p ck0 vdd vss clkbuf",
+        "xbn pio_n ck180 vdd vss clkbuf",
+        "cwp pio_p 0 '2*cw_route*wscale*cscale'",
+        "cwn pio_n 0 '2*cw_route*wscale*cscale'",
+        f"cw0 ck0 0 '{1 + LATCHES}*cw_route*wscale*cscale'",
+        f"cw180 ck180 0 '{1 + LATCHES}*cw_route*wscale*cscale'",
+    ]
+    if ports:
+        lines.append("vcm dcm 0 '0.5*vdd/0.7'")
+        for n in range(LATCHES):
+            clk, clkb = ("ck0", "ck180") if n in CLK_ON_CK0 else ("ck180", "ck0")
+            lines += _latch(n, ports, clk, clkb)
+    else:
+        c_clk, c_clkb = pins
+        many, few = len(CLK_ON_CK0), LATCHES - len(CLK_ON_CK0)
+        # measured pin capacitances, in farads, already at this corner
+        lines.append(f"cl0 ck0 0 {many * c_clk + few * c_clkb:.6e}")
+        lines.append(f"cl180 ck180 0 {few * c_clk + many * c_clkb:.6e}")
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES + 0.9) * period
+    vectors = ["v(cki_p)", "v(ck0)", "v(pio_p)", "v(pio_n)", "i(vpi)"]
+    return "\n".join(lines + _control(stop, f"{'check' if ports else 'code'}{code}.txt", vectors)) + "\n"
+
+
+def run(name, text, work):
+    """Run one deck; its waveform file as an array. Raises BenchError on any sign of a failed run."""
+    (work / f"{name}.sp").write_text(text)
+    log = work / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    out = log.read_text(errors="replace")
+    bad = FAILURE.search(out)
+    if done.returncode != 0 or DONE not in out or bad:
+        why = bad[0].strip() if bad else f"exit {done.returncode}" if done.returncode else "no end of run"
+        raise BenchError(f"{name}: ngspice run failed ({why}); see {log}")
+    data = re.search(r"(?m)^wrdata (\S+)", text)[1]
+    if not (work / data).exists():
+        raise BenchError(f"{name}: no waveform written; see {log}")
+    array = np.loadtxt(work / data, skiprows=1, ndmin=2)
+    if array.shape[0] < 10 or not np.all(np.isfinite(array)):
+        raise BenchError(f"{name}: waveform empty or not finite")
+    return array
+
+
+def pin_capacitance(data, vdd, period):
+    """Charge over swing of each clock pin, averaged over the rising and falling edges after the first."""
+    t, i_clk, i_clkb = data.T
+    values = []
+    for current in (i_clk, i_clkb):
+        charges = []
+        for n in range(1, 4):   # windows of half a period around each edge, after the first cycle
+            for start in (n * period, n * period + period / 2):
+                window = (t >= start) & (t <= start + period / 2)
+                charges.append(abs(np.trapezoid(current[window], t[window])))
+        values.append(float(np.mean(charges)) / vdd)
+    if not all(0 < c < 1e-13 for c in values):
+        raise BenchError(f"latch clock pin capacitances out of range: {values}")
+    return values
+
+
+def delay_of(data, vdd, period):
+    t, ckip, ck0 = data[:, 0], data[:, 1], data[:, 2]
+    t_from = SETTLE_CYCLES * period
+    ref = pi_measure.crossings(t, ckip, vdd / 2, "rise")
+    out = pi_measure.crossings(t, ck0, vdd / 2, "rise")
+    out = out[out < t_from + MEASURE_CYCLES * period]
+    return pi_measure.cycle_delay(ref, out, period, t_from)
+
+
+def edges_of(data, vdd, period):
+    """Power of the interpolator, its output edges and skew, the buffer's edges and duty cycle."""
+    t, _, ck0, pio_p, pio_n, ipi = data.T
+    t_from = SETTLE_CYCLES * period
+    window = (t >= t_from) & (t <= t_from + MEASURE_CYCLES * period)
+    figures = {"power": -vdd * np.trapezoid(ipi[window], t[window]) / (t[window][-1] - t[window][0])}
+    low, high, mid = 0.2 * vdd, 0.8 * vdd, vdd / 2
+    for name, wave in (("pi", pio_p), ("buf", ck0)):
+        figures[f"{name}_rise"] = pi_measure.edge_time(t, wave, low, high, "rise", t_from)
+        figures[f"{name}_fall"] = pi_measure.edge_time(t, wave, low, high, "fall", t_from)
+    rise_p = pi_measure.crossings(t, pio_p, mid, "rise")
+    fall_n = pi_measure.crossings(t, pio_n, mid, "fall")
+    rise_p = rise_p[rise_p >= t_from]
+    if rise_p.size == 0 or fall_n.size == 0:
+        raise BenchError("no out_p rising or out_n falling edge to measure skew on")
+    figures["skew"] = float(np.mean([fall_n[np.argmin(abs(fall_n - r))] - r for r in rise_p]))
+    ck_rise = pi_measure.crossings(t, ck0, mid, "rise")
+    ck_fall = pi_measure.crossings(t, ck0, mid, "fall")
+    highs = [ck_fall[ck_fall > r][0] - r for r in ck_rise[ck_rise >= t_from] if np.any(ck_fall > r)]
+    if not highs:
+        raise BenchError("no complete high phase of the buffer output")
+    figures["duty"] = float(np.mean(highs)) / period
+    return figures
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as missing:
+        print(f"pi_lin: {missing} is not set", file=sys.stderr)
+        return 2
+    ps = 1e12
+    try:
+        vdd, gbps = corner_params(header.read_text())
+        text = netlist_text(netlist)
+        for cell in ("pi_slice", "clkbuf", "dt_latch"):
+            if subckt_ports(text, cell) is None:
+                raise BenchError(f"{netlist} holds no .subckt {cell}")
+        ports = subckt_ports(text, "dt_latch")
+        if {p.lower() for p in ports} != LATCH_PORTS or len(ports) != len(LATCH_PORTS):
+            raise BenchError(f"dt_latch ports {ports} are not {sorted(LATCH_PORTS)}")
+        period = 4e-9 / gbps
+        work.mkdir(parents=True, exist_ok=True)
+        pins = pin_capacitance(run("pi_lin_pins", pin_deck(header, netlist, period, ports), work), vdd, period)
+        with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
+            check = pool.submit(run, "pi_lin_check", code_deck(0, header, netlist, period, ports=ports), work)
+            jobs = {code: pool.submit(run, f"pi_lin_code{code}", code_deck(code, header, netlist, period, pins=pins), work)
+                    for code in range(CODES)}
+            data = {code: job.result() for code, job in jobs.items()}
+            checked = check.result()
+        delays = [delay_of(data[code], vdd, period) for code in range(CODES)]
+        figures = pi_measure.linearity(delays, period, CODES)
+        real = delay_of(checked, vdd, period)
+        edges = edges_of(checked, vdd, period)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"pi_lin: {error}", file=sys.stderr)
+        return 1
+    with open(work / "pi_lin_delays.txt", "w") as handle:
+        handle.write("code delay_ps step_ps\n")
+        for code in range(CODES):
+            handle.write(f"{code} {figures['t'][code] * ps:.4f} {figures['steps'][code] * ps:.4f}\n")
+    error = pi_measure.wrap_half(real - figures["t"][0], period)
+    print(f"reversals = {figures['reversals']}")
+    print(f"step_max_ps = {figures['step_max'] * ps:.4f}")
+    print(f"inl_ps = {figures['inl'] * ps:.4f}")
+    print(f"step_min_ps = {figures['step_min'] * ps:.4f}")
+    print(f"delay_code0_ps = {figures['t'][0] * ps:.4f}")
+    print(f"latch_clk_ff = {pins[0] * 1e15:.4f}")
+    print(f"latch_clkb_ff = {pins[1] * 1e15:.4f}")
+    print(f"latch_load_error_ps = {error * ps:.4f}")
+    print(f"pi_power_uw = {edges['power'] * 1e6:.2f}")
+    print(f"pi_out_rise_ps = {edges['pi_rise'] * ps:.3f}")
+    print(f"pi_out_fall_ps = {edges['pi_fall'] * ps:.3f}")
+    print(f"pi_skew_ps = {edges['skew'] * ps:.3f}")
+    print(f"clkbuf_rise_ps = {edges['buf_rise'] * ps:.3f}")
+    print(f"clkbuf_fall_ps = {edges['buf_fall'] * ps:.3f}")
+    print(f"clkbuf_duty_pct = {edges['duty'] * 100:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
