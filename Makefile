@@ -19,7 +19,7 @@ help:
 	@echo "make ctle, pi     the CTLE boost and interpolator linearity benches at CORNER"
 	@echo "make signoff      the whole sign-off run (minutes; the last line decides)"
 	@echo "make sweep-codes  choose the lane's codes by a sweep of the transistor front end at tt"
-	@echo "make plots        plots/channel_loss.png and plots/eye_tt.png"
+	@echo "make plots        plots/channel_loss.png, and plots/eye_tt.png from the lane run of make lane"
 
 setup: .venv/done
 .venv/done: requirements.txt
@@ -56,9 +56,12 @@ signoff: setup netlist
 sweep-codes: setup netlist
 	$(PY) scripts/sweep_codes.py
 
-plots: setup netlist
+# The eye comes from the lane's run folder at tt: run `make lane` first.
+LANE_RUN := build/signoff/stabaud.sim.lane/spec/lane/tt
+plots: setup
 	$(PY) scripts/plot_channel.py
-	$(PY) scripts/plot_eye.py
+	@test -f $(LANE_RUN)/lane_summary.json || { echo "no lane run in $(LANE_RUN): make lane first"; exit 1; }
+	$(PY) scripts/plot_eye.py $(LANE_RUN)
 
 clean:
 	rm -rf build

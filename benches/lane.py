@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""The lane bench: the whole receiver slice on transistors, PRBS7 through the channel, at one corner.
+
+Run by sign-off from the project's root, once per corner, as a command bench:
+
+    .venv/bin/python benches/lane.py
+
+It reads SIGNOFF_HEADER (models, temperature and the corner's .param lines), SIGNOFF_NETLIST (the leaf
+netlists), SIGNOFF_DIR (where it works), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_GBPS and SIGNOFF_WSCALE (the last
+three only for its own arithmetic: the deck takes them from the header), and the codes from
+tests/cases/lane_codes.toml. It writes and runs one deck in SIGNOFF_DIR (python/stabaud/lane_deck.py builds it),
+then measures (python/stabaud/measure.py):
+
+  errors, bits   the bus d0..d7 registered at each rising mid-supply crossing of ck2_p (d0 the earliest bit),
+                 joined into a stream, aligned to the bits sent (the latency searched over one PRBS7 period),
+                 and compared over the bits sent after the first SETTLE_BITS;
+  eye_mv         the DFE-conditioned inner eye at the slicer input at the sampling phase: v(xdut.slp) -
+                 v(xdut.sln) at each rising mid-supply crossing of each latch clock (phase k samples bit 4m + k),
+                 each sample attached to its bit by the alignment; for each previous bit c,
+                 min(x | 1, c) - max(x | 0, c), and the smaller of the two, in mV;
+  energy_pj      the slice's supply energy over the compared words divided by their bits;
+  adaptive_mismatches, adaptive_bits
+                 the adaptive sampler's a0 and a1 against d0 and d4 of the same words, over the compared words
+                 (they agree where its phase is the data phase, its threshold code 0 and alpha 0).
+
+It prints only `name = number` lines of figures on stdout; the details go to lane_details.txt in SIGNOFF_DIR,
+with lane_summary.json for scripts/plot_eye.py. It exits non-zero, with the reason on stderr, when the
+simulation fails or stops early, a file, vector or crossing is missing, or the alignment is refused.
+"""
+
+import json
+import math
+import os
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.append(str(ROOT / "python"))
+
+from stabaud import lane_deck, measure, ngspice, prbs  # noqa: E402
+
+CODES = ROOT / "tests" / "cases" / "lane_codes.toml"
+
+# Settling: the first 64 bits sent are not compared. The transient starts from the operating point with every
+# bias and code settled (the codes are DC), so what settles is the clock path (interpolators, buffers, the
+# divider that has no reset, the demux pipeline: a few 250 ps cycles) and the channel and CTLE's memory of the
+# quiet line before the first bit (a few UI). 64 bits are 16 clock cycles at 16 Gb/s, several times both.
+SETTLE_BITS = 64
+MIN_BITS = 254           # the specification's count after settling
+LATENCY_MARGIN = 72      # bits simulated beyond SETTLE_BITS + MIN_BITS to cover the latency (channel + slice)
+LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so the alignment is unique
+STEP = 1e-12             # ASAP7 needs 1 ps or less
+MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
+TIMEOUT_S = 5100         # s; under the bench's 90 minutes in signoff/stabaud.toml (corners run side by side)
+
+
+class LaneError(RuntimeError):
+    """The lane can't give its figures."""
+
+
+def environment():
+    names = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "GBPS", "WSCALE"]
+    missing = [f"SIGNOFF_{n}" for n in names if not os.environ.get(f"SIGNOFF_{n}")]
+    if missing:
+        raise LaneError(f"environment: {', '.join(missing)} not set (sign-off sets them)")
+    env = {n.lower(): os.environ[f"SIGNOFF_{n}"] for n in names}
+    for key in ("vdd", "gbps", "wscale"):
+        try:
+            env[key] = float(env[key])
+        except ValueError:
+            raise LaneError(f"environment: SIGNOFF_{key.upper()} = {env[key]!r} is not a number") from None
+    for key in ("header", "netlist"):
+        if not Path(env[key]).is_file():
+            raise LaneError(f"environment: SIGNOFF_{key.upper()} = {env[key]} is not a file")
+    env["dir"] = Path(env["dir"])
+    if not env["dir"].is_dir():
+        raise LaneError(f"environment: SIGNOFF_DIR = {env['dir']} is not a folder")
+    return env
+
+
+def read_codes(path=CODES):
+    if not Path(path).is_file():
+        raise LaneError(f"codes: {path} is missing")
+    try:
+        with open(path, "rb") as f:
+            table = tomllib.load(f)
+    except tomllib.TOMLDecodeError as error:
+        raise LaneError(f"{path}: not TOML: {error}") from None
+    try:
+        return lane_deck.check_codes(table)
+    except ValueError as error:
+        raise LaneError(f"{path}: {error}") from None
+
+
+def project_parts(header, netlist):
+    parts = lane_deck.Parts(Path(header), Path(netlist), ROOT / "circuits" / "ctle.spice",
+                            ROOT / "circuits" / "rx_slice.spice", ROOT / "benches" / "channel.spice")
+    for path in (parts.ctle, parts.rx_slice, parts.channel):
+        if not path.is_file():
+            raise LaneError(f"{path.relative_to(ROOT)} is missing")
+    return parts
+
+
+def plan(gbps):
+    """Bits to send and the run's length."""
+    n = 8 * math.ceil((SETTLE_BITS + MIN_BITS + LATENCY_MARGIN) / 8)
+    ui = 1e-9 / gbps
+    return n, n * ui
+
+
+def simulate(parts, codes, vdd, gbps, folder, name="lane"):
+    """Write and run the lane deck; return the sent bits, the waveforms and the run's length and CPU time."""
+    n, stop = plan(gbps)
+    sent = np.asarray(prbs.prbs7(n + 16), dtype=np.int8)   # a word beyond the end of the run
+    run = lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=STEP, wrdata=f"{name}.txt")
+    deck = lane_deck.lane_deck(parts, codes, sent, run)
+    wave_path = Path(folder) / run.wrdata
+    if wave_path.exists():
+        wave_path.unlink()
+    start = time.process_time(), time.time()
+    try:
+        ngspice.run(deck, folder, name, timeout_s=TIMEOUT_S)
+    except Exception as error:   # the runner's own error type: whatever it raises is a failed simulation
+        raise LaneError(f"ngspice: {error}") from None
+    spent = time.time() - start[1]
+    if not wave_path.is_file():
+        raise LaneError(f"the run wrote no {wave_path.name}: see {Path(folder) / (name + '.log')}")
+    names = ["time", *lane_deck.lane_vectors()]
+    try:
+        wave = ngspice.read_wrdata(wave_path, names)
+    except Exception as error:
+        raise LaneError(f"{wave_path.name}: {error}") from None
+    for key in names:
+        if key not in wave or len(wave[key]) == 0:
+            raise LaneError(f"{wave_path.name}: vector {key} is missing")
+    t = np.asarray(wave["time"], dtype=float)
+    if t[-1] < stop * (1 - 1e-6):
+        raise LaneError(f"the run stopped at {t[-1]:.4g} s of {stop:.4g} s: see {Path(folder) / (name + '.log')}")
+    return sent, wave, stop, spent
+
+
+def measure_lane(sent, wave, codes, vdd, gbps):
+    """Every figure of the lane from its waveforms. Returns (figures, details for the log)."""
+    ui = 1e-9 / gbps
+    mid, hysteresis = vdd / 2, 0.1 * vdd
+    t = np.asarray(wave["time"], dtype=float)
+    v = lambda node: np.asarray(wave[f"v({node})"], dtype=float)
+
+    # ---- the bus, registered at ck2_p
+    words_needed = (SETTLE_BITS + MIN_BITS) // 8
+    word_times = measure.crossings_at_least(t, v("ck2_p"), mid, words_needed, "ck2_p", hysteresis)
+    bus = measure.register(t, [v(d) for d in lane_deck.BUS], word_times, mid, margin=0.1 * vdd)
+    received = bus.bits
+
+    # ---- alignment: received[r] against sent[r + shift]; d0 of word j was launched (word_times[j]/ui - 8j
+    # - shift) bits before it was registered, searched over one PRBS7 period
+    lead = word_times[0] / ui
+    shifts = range(math.ceil(lead - LATENCY_RANGE[1]), math.floor(lead - LATENCY_RANGE[0]) + 1)
+    al = measure.align(received, sent, shifts, SETTLE_BITS, MAX_WRONG)
+    word_index = np.arange(word_times.size)
+    latency = float(np.mean(word_times / ui - 8 * word_index - al.shift))
+
+    # ---- slicer input at each latch clock's rising crossing, attached to the received bits
+    x = v("xdut.slp") - v("xdut.sln")
+    alpha = 2e-3 * codes["alpha"]
+    phase_sets, agreement_table = [], []
+    for k, ck in enumerate(lane_deck.LATCH_CLOCKS):
+        edges = measure.crossings_at_least(t, v(f"xdut.{ck}"), mid, words_needed * 2, f"xdut.{ck}", hysteresis)
+        values = measure.sample(t, x, edges)
+        best = None
+        for back in range(1, 9):
+            try:
+                got = measure.phase_samples(edges, values, word_times, k, back)
+                share = measure.decision_agreement(got, received, alpha)
+            except measure.MeasureError:
+                continue
+            agreement_table.append((k, back, share))
+            if best is None or share > best[0]:
+                best = (share, back, got)
+        if best is None:
+            raise LaneError(f"no latch edge of {ck} can be attached to the registered words")
+        phase_sets.append(best)
+
+    # where the latches decide: agreement of the DFE decisions with the slicer input taken a little after
+    # each clock crossing (the log's diagnostic; the eye is taken at the crossing itself)
+    delay_scan = []
+    for delay_ps in np.arange(-10.0, 40.1, 2.5):
+        shares = []
+        for k, (share, back, got) in enumerate(phase_sets):
+            later = measure.sample(t, x, np.clip(got.times + delay_ps * 1e-12, t[0], t[-1]))
+            moved = measure.PhaseSamples(got.index, got.times, later)
+            shares.append(measure.decision_agreement(moved, received, alpha))
+        delay_scan.append((float(delay_ps), round(float(np.mean(shares)), 4)))
+
+    first, last = al.first, al.first + al.compared
+    xs, bits, prevs, per_phase, window = [], [], [], [], []
+    for k, (share, back, got) in enumerate(phase_sets):
+        keep = (got.index >= max(first, 1)) & (got.index < last)
+        r = got.index[keep]
+        s = r + al.shift
+        if r.size == 0:
+            raise LaneError(f"no sample of phase {k} lies in the compared window")
+        xs.append(got.values[keep])
+        window += [got.times[keep].min(), got.times[keep].max()]
+        bits.append(sent[s])
+        prevs.append(sent[s - 1])
+        per_phase.append(measure.conditioned_eye(xs[-1], bits[-1], prevs[-1]))
+    eye = measure.conditioned_eye(np.concatenate(xs), np.concatenate(bits), np.concatenate(prevs))
+
+    # ---- energy over the compared words
+    j0, j1 = math.ceil(first / 8), min(math.floor(last / 8), word_times.size - 1)
+    if j1 <= j0:
+        raise LaneError("the compared window holds no whole word")
+    energy_bits = 8 * (j1 - j0)
+    supply = v(lane_deck.SUPPLY_NODE)
+    current = np.asarray(wave[f"i({lane_deck.SUPPLY_SOURCE})"], dtype=float)
+    energy = measure.energy_per_bit(t, supply, current, word_times[j0], word_times[j1], energy_bits)
+
+    # ---- the adaptive sampler: a0 is taken with d0 and a1 with d4 (docs/design.md); at pia = pii and
+    # threshold code 0 it decides the sign of the slicer input, so its bits follow the data where the DFE's
+    # threshold is zero (alpha code 0); each word of the compared window is read
+    adaptive = measure.register(t, [v(a) for a in lane_deck.ABUS], word_times[j0:j1], mid)
+    adaptive_mismatches = int(np.count_nonzero(adaptive.words != bus.words[j0:j1][:, [0, 4]]))
+
+    figures = {
+        "errors": al.errors,
+        "bits": al.compared,
+        "eye_mv": 1e3 * eye.height,
+        "energy_pj": 1e12 * energy,
+        "latency_bits": latency,
+        **{f"eye_phase{k}_mv": 1e3 * e.height for k, e in enumerate(per_phase)},
+        "power_mw": 1e3 * energy / ui,
+        "adaptive_mismatches": adaptive_mismatches,
+        "adaptive_bits": int(adaptive.words.size),
+    }
+    details = {
+        "words": int(word_times.size),
+        "bus_marginal_reads": bus.marginal,
+        "shift": al.shift,
+        "first_received_compared": first,
+        "runner_up_errors": al.runner_up,
+        "eye_after_0_mv": 1e3 * eye.after_0,
+        "eye_after_1_mv": 1e3 * eye.after_1,
+        "eye_counts_prev_bit": eye.counts,
+        "phase_back_edges": [back for _, back, _ in phase_sets],
+        "phase_agreement": [round(share, 4) for share, _, _ in phase_sets],
+        "agreement_table": agreement_table,
+        "energy_window_s": (float(word_times[j0]), float(word_times[j1])),
+        "energy_bits": energy_bits,
+        "compared_samples_s": (float(min(window)), float(max(window))),
+        "decision_agreement_vs_delay_ps": delay_scan,
+        "sample_times_s": {ck: [float(u) for u in got.times] for ck, (_, _, got) in
+                           zip(lane_deck.LATCH_CLOCKS, phase_sets)},
+    }
+    return figures, details
+
+
+def write_details(folder, env, codes, figures, details, stop, spent, name="lane"):
+    lines = [f"lane at {env['corner']}: vdd {env['vdd']} V, {env['gbps']} Gb/s, wscale {env['wscale']}",
+             f"header {env['header']}", f"netlist {env['netlist']}",
+             f"codes {json.dumps(codes)}", f"simulated {stop * 1e9:.3f} ns in {spent:.0f} s of wall time", ""]
+    lines += [f"{key}: {value}" for key, value in figures.items()]
+    lines += [f"{key}: {value}" for key, value in details.items() if key != "sample_times_s"]
+    (Path(folder) / f"{name}_details.txt").write_text("\n".join(lines) + "\n")
+    summary = {"corner": env["corner"], "vdd": env["vdd"], "gbps": env["gbps"], "wscale": env["wscale"],
+               "netlist": str(env["netlist"]), "codes": codes, "figures": figures, "wrdata": f"{name}.txt",
+               "settle_bits": SETTLE_BITS, "sample_times_s": details["sample_times_s"],
+               "compared_samples_s": details["compared_samples_s"],
+               "compared": figures["bits"], "wall_s": spent}
+    (Path(folder) / f"{name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+
+def transistor_lane(env, codes, parts=None, name="lane"):
+    """Run the transistor lane in env['dir'] and return its figures."""
+    parts = parts or project_parts(env["header"], env["netlist"])
+    sent, wave, stop, spent = simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name)
+    figures, details = measure_lane(sent, wave, codes, env["vdd"], env["gbps"])
+    write_details(env["dir"], env, codes, figures, details, stop, spent, name)
+    return figures
+
+
+def print_figures(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def main():
+    try:
+        env = environment()
+        codes = read_codes()
+        figures = transistor_lane(env, codes)
+    except (LaneError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"lane: failed: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

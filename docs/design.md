@@ -76,7 +76,7 @@ Binding rows).
 | `dt_latch` | 32 | decides 10 mV in 30 ps at tt; input capacitance at most 1 fF a side; offset is the latch offset row's |
 | `dfe_sel` | 16 | selector delay at most 15 ps into a demux input and the next selector |
 | `rdac7` | 90 | 2 mV a step at the latches' reference input; settles within 1 us of a code change |
-| `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf` |
+| `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random) |
 | `clkbuf` | 6 | drives four latch clock pins and their routes with edges under 15 ps |
 | `div2` | 30 | divides `ck0` by two at every corner from 2 to 6 GHz of input; the two pairs described above |
 | `demux2` | 50 | setup plus hold under 25 ps at tt |
