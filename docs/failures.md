@@ -108,3 +108,8 @@ Hand decks of each block at tt, ss and ff (ideal clock and data sources), schema
   singular matrix at the internal drain node of a clkbuf device. A 2 ps largest step ran it 1.8 times faster,
   but changed the errors of a trial run at a badly placed phase from 5 to 8. Fix: the lane keeps ngspice's
   default solver and a 1 ps step (sign-off runs the corners side by side).
+- What failed: the lane takes 21 to 26 minutes of one core a corner (the five sign-off runs side by side, 24.5 ns
+  at 1 ps steps; 19.6 ns at 20 Gb/s), over the 10 minutes aimed at. Cause: about 1,380 BSIM-CMG devices (nine
+  demux cells 450, three interpolators 444, nine latches 279), each evaluated at every step, about 3.4 Newton
+  iterations a step. Fix: none yet; the sign-off bench allows 90 minutes. The demux cells are the first place
+  to save devices.
