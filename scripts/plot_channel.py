@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from stabaud import ngspice  # noqa: E402
+from stabaud import channel, ngspice  # noqa: E402
 
 CHANNEL = ROOT / "benches" / "channel.spice"
 FSTOP = 20e9       # Hz
@@ -27,27 +27,8 @@ POINTS = 801       # 25 MHz apart, DC included
 
 
 def deck():
-    return f"""channel loss: benches/channel.spice between 50 ohm a side
-.param cscale=1
-.include "{CHANNEL}"
-Vp sp 0 DC 0 AC 0.5
-Vn sn 0 DC 0 AC -0.5
-Rsp sp ip 50
-Rsn sn in 50
-Xch ip in op on channel
-Rlp op 0 50
-Rln on 0 50
-.control
-set wr_vecnames
-set wr_singlescale
-option numdgt=12
-ac lin {POINTS} 0 {FSTOP:g}
-let s21 = 2*(v(op)-v(on))
-wrdata channel_loss.txt s21
-quit
-.endc
-.end
-"""
+    return channel.matched_deck(f"ac lin {POINTS} 0 {FSTOP:g}\nlet s21 = 2*(v(op)-v(on))\nwrdata channel_loss.txt s21",
+                                CHANNEL, "channel loss: benches/channel.spice between 50 ohm a side")
 
 
 def main():

@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 
-from stabaud import ngspice, sources  # noqa: E402
+from stabaud import channel, ngspice, sources  # noqa: E402
 from stabaud.ngspice import NgspiceError  # noqa: E402
 
 CHANNEL = ROOT / "benches" / "channel.spice"
@@ -25,30 +25,8 @@ T0 = 100e-12       # s, start of the test pulse
 
 
 def channel_deck(control, sources_text=None):
-    """The channel between 50 ohm a side: sp/sn drive ip/in through 50 ohm, op/on load 50 ohm to ground.
-
-    The default sources give 1 V differential open circuit for AC (0.5 V a side, opposite signs), so
-    v(op) - v(on) is S21 / 2 of the channel in a 100 ohm differential reference.
-    """
-    if sources_text is None:
-        sources_text = "Vp sp 0 DC 0 AC 0.5\nVn sn 0 DC 0 AC -0.5\n"
-    return f"""channel test
-.param cscale=1
-.include "{CHANNEL}"
-{sources_text}Rsp sp ip 50
-Rsn sn in 50
-Xch ip in op on channel
-Rlp op 0 50
-Rln on 0 50
-.control
-set wr_vecnames
-set wr_singlescale
-option numdgt=12
-{control}
-quit
-.endc
-.end
-"""
+    """The channel between 50 ohm a side (stabaud.channel.matched_deck): v(op) - v(on) is S21 / 2."""
+    return channel.matched_deck(control, CHANNEL, "channel test", sources_text)
 
 
 def s21(tmp_path, sweep, name):
