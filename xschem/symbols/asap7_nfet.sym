@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist @model l=@l nfin=@nfin @extra"
+format="@name @pinlist @model l=@l nfin=@nfin asej='@nfin * 27n * 34n' adej='@nfin * 27n * 34n' psej='2 * (@nfin * 27n + 34n)' pdej='2 * (@nfin * 27n + 34n)' @extra"
 template="name=NN1 model=nmos_lvt l=20n nfin=1 extra=\"\""
 }
 V {}
