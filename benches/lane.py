@@ -19,13 +19,17 @@ then measures (python/stabaud/measure.py):
                  each sample attached to its bit by the alignment; for each previous bit c,
                  min(x | 1, c) - max(x | 0, c), and the smaller of the two, in mV;
   energy_pj      the slice's supply energy over the compared words divided by their bits;
+  bus_marginal_reads
+                 bus readings within 10 % of the supply of mid-supply in the words that hold compared bits,
+                 where a flip-flop would decide at random: any such reading fails the bench;
   adaptive_mismatches, adaptive_bits
                  the adaptive sampler's a0 and a1 against d0 and d4 of the same words, over the compared words
                  (they agree where its phase is the data phase, its threshold code 0 and alpha 0).
 
 It prints only `name = number` lines of figures on stdout; the details go to lane_details.txt in SIGNOFF_DIR,
 with lane_summary.json for scripts/plot_eye.py. It exits non-zero, with the reason on stderr, when the
-simulation fails or stops early, a file, vector or crossing is missing, or the alignment is refused.
+simulation fails or stops early, a file, vector or crossing is missing, the alignment is refused, or a bus
+reading of the compared words lies near mid-supply.
 """
 
 import json
@@ -55,6 +59,7 @@ LATENCY_MARGIN = 72      # bits simulated beyond SETTLE_BITS + MIN_BITS to cover
 LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so the alignment is unique
 STEP = 1e-12             # ASAP7 needs 1 ps or less
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
+MARGIN = 0.1             # a bus reading within this share of the supply of mid-supply is marginal
 TIMEOUT_S = 5100         # s; under the bench's 90 minutes in signoff/stabaud.toml (corners run side by side)
 
 
@@ -153,7 +158,7 @@ def measure_lane(sent, wave, codes, vdd, gbps):
     # ---- the bus, registered at ck2_p
     words_needed = (SETTLE_BITS + MIN_BITS) // 8
     word_times = measure.crossings_at_least(t, v("ck2_p"), mid, words_needed, "ck2_p", hysteresis)
-    bus = measure.register(t, [v(d) for d in lane_deck.BUS], word_times, mid, margin=0.1 * vdd)
+    bus = measure.register(t, [v(d) for d in lane_deck.BUS], word_times, mid, margin=MARGIN * vdd)
     received = bus.bits
 
     # ---- alignment: received[r] against sent[r + shift]; d0 of word j was launched (word_times[j]/ui - 8j
@@ -163,6 +168,18 @@ def measure_lane(sent, wave, codes, vdd, gbps):
     al = measure.align(received, sent, shifts, SETTLE_BITS, MAX_WRONG)
     word_index = np.arange(word_times.size)
     latency = float(np.mean(word_times / ui - 8 * word_index - al.shift))
+    first, last = al.first, al.first + al.compared
+
+    # ---- a reading near mid-supply in a word that holds compared bits makes its errors a matter of chance
+    near = np.abs(bus.values - mid) < MARGIN * vdd
+    compared_words = slice(first // 8, math.ceil(last / 8))
+    marginal = int(np.count_nonzero(near[compared_words]))
+    if marginal:
+        j, i = np.argwhere(near[compared_words])[0]
+        j += compared_words.start
+        raise LaneError(f"{marginal} bus reading(s) of the compared words lie within {MARGIN * vdd * 1e3:.0f} mV "
+                        f"of mid-supply, the first d{i} of word {j} at {word_times[j] * 1e9:.4f} ns "
+                        f"({bus.values[j, i]:.4f} V): the errors counted there would be chance")
 
     # ---- slicer input at each latch clock's rising crossing, attached to the received bits
     x = v("xdut.slp") - v("xdut.sln")
@@ -175,7 +192,7 @@ def measure_lane(sent, wave, codes, vdd, gbps):
         for back in range(1, 9):
             try:
                 got = measure.phase_samples(edges, values, word_times, k, back)
-                share = measure.decision_agreement(got, received, alpha)
+                share = measure.decision_agreement(got, received, alpha, (first, last))
             except measure.MeasureError:
                 continue
             agreement_table.append((k, back, share))
@@ -193,10 +210,9 @@ def measure_lane(sent, wave, codes, vdd, gbps):
         for k, (share, back, got) in enumerate(phase_sets):
             later = measure.sample(t, x, np.clip(got.times + delay_ps * 1e-12, t[0], t[-1]))
             moved = measure.PhaseSamples(got.index, got.times, later)
-            shares.append(measure.decision_agreement(moved, received, alpha))
+            shares.append(measure.decision_agreement(moved, received, alpha, (first, last)))
         delay_scan.append((float(delay_ps), round(float(np.mean(shares)), 4)))
 
-    first, last = al.first, al.first + al.compared
     xs, bits, prevs, per_phase, window = [], [], [], [], []
     for k, (share, back, got) in enumerate(phase_sets):
         keep = (got.index >= max(first, 1)) & (got.index < last)
@@ -239,7 +255,8 @@ def measure_lane(sent, wave, codes, vdd, gbps):
     }
     details = {
         "words": int(word_times.size),
-        "bus_marginal_reads": bus.marginal,
+        "bus_marginal_reads": marginal,
+        "bus_marginal_reads_all_words": bus.marginal,
         "shift": al.shift,
         "first_received_compared": first,
         "runner_up_errors": al.runner_up,

@@ -13,24 +13,21 @@ Cs bank: bit k puts 2^k x 10 fF from each source to vss through the NMOS switch 
 cs(k) at vdd turns the switch on (switch node at 0 V, Vgs = vdd). Code c gives 5 fF x c between the sources.
 cs0 is the LSB. At code 0 the switches are off and only their junctions load the sources.
 Transfer: zero 1/(Rs Cs), first pole (1 + gm Rs/2)/(Rs Cs), output pole 1/(RD CL); DC gain gm RD/(1 + gm Rs/2).
-Operating point at tt, inputs at 0.50 V (schematic netlist, hand-run op): 0.327 mA a side, 54 uA in the bias
-branch, 0.71 mA a stage (0.50 mW); outputs 0.50 V; sources 0.19 V; nbias 0.43 V.
 Sizes and reasons:
-- NN1/NN2 96 fins: 3.4 uA a fin, moderate inversion, gm = 5.6 mS at tt (3.9 mS at ss, 7.5 mS at ff);
-  gm RD = 3.4 is the peak gain; Cgg 3.6 fF a side loads the stage before; large area also keeps the offset low.
-- RL 600 ohm: 0.2 V drop keeps outputs at 0.49 to 0.51 V over the corners (the next stage's and the latches'
-  input common mode); a low RD keeps the second stage's output pole, with nine latches and their routes,
-  above the 8 GHz where the boost is judged.
-- RS 1400 ohm: gm Rs/2 = 3.9 at tt, so up to 1 + gm Rs/2 = 4.9 between DC and the peak (the tails' output
-  resistance, about 2 kohm at Vds 0.19 V, lowers the effective degeneration a little).
-- NT1/NT2 28 fins from ND1 4 fins (ratio 7, 6.1 in effect since the tails sit at lower Vds): the current
-  follows (vdd - Vgs)/RB, so the load drop RD I does not move with rscale.
-- RB 5 kohm: 54 uA, 8 % of the stage.
-- Cs unit 10 fF: full code (75 fF between the sources) puts the zero near 1.5 GHz and the first pole near
-  7 GHz at tt (hand estimate), which leaves at least 14 dB of boost at 8 GHz for the two stages at every corner
-  (benches/ctle_ac.sp); code 0 gives below 0 dB.
-- Switches 8 fins per 10 fF: 660 ohm on (900 ohm at ss) with its capacitor, a pole at 24 GHz at tt and 15 GHz
-  at ss; 4 fins cost 1.7 dB of boost at ss, 16 fins gain 1 dB.
+- NN1/NN2 96 fins: moderate inversion; gm RD sets the peak gain; a large pair also keeps the offset low, at the
+  cost of the gate load on the stage before.
+- RL 600 ohm: a small drop keeps the outputs near the next stage's and the latches' input common mode at every
+  corner; a low RD keeps the second stage's output pole, with nine latches and their routes, above the 8 GHz
+  where the boost is judged.
+- RS 1400 ohm: 1 + gm Rs/2 sets the ratio between DC and the peak.
+- NT1/NT2 28 fins from ND1 4 fins: the current follows (vdd - Vgs)/RB, so the load drop RD I does not move
+  with rscale.
+- RB 5 kohm: a small share of the stage's current in the bias branch.
+- Cs unit 10 fF: full code (75 fF between the sources) puts the zero and the first pole around 8 GHz for the
+  boost that the specification asks of the two stages (at most 3 dB at the lowest code, at least 11 dB at the
+  highest, every corner); benches/ctle_ac.sp prints it (boost_lowest_db, boost_highest_db).
+- Switches 8 fins per 10 fF: the switch's on resistance with its capacitor puts a pole well above 8 GHz, and
+  its junctions load the sources at code 0 little.
 Every net but vdd and vss carries cw_local.
 } -600 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -500 -660 0 0 {name=p1 lab=inp}

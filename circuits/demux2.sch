@@ -13,20 +13,12 @@ inverter, with a clocked inverter from the inverter's output back to x as the ke
   ck_p is high) moves it to q1 at the same rising edge.
 So q1 takes din at the rising edge of ck_p, q0 the bit at the falling edge before it, and both change just after the rising edge,
 each through one latch (C or E). No bias, no static current.
-Sizes (fins; as first drawn, measured in this check, not re-optimised):
+Sizes (fins):
   Input clocked inverters of A and D, PMOS 3 / NMOS 2: the sampling stages, the only devices on din (din is driven through a
   dfe_sel transmission gate); output inverters of C and E 2 / 2: q0/q1 drive the route to the logic; every other device 1 fin,
   the smallest: inner latches and keepers drive only each other's 1-fin gates.
-Hand bench (an uncommitted ngspice deck of this block, schematic netlist: ideal clocks 0 to vdd at 2 GHz with 20 ps edges; din PWL with 20 ps edges at 4 Gb/s; q0/q1
-each loaded with 1 fF standing for a flip-flop input plus 2 cw_route):
-  PRBS7 with centred bits: no error in 126 bits at tt, ss and ff; ck_p rising 50 % to q0/q1 50 %: 28.9 to 31.1 ps at tt,
-  42.2 to 45.5 ps at ss, 21.1 to 22.7 ps at ff.
-  Setup and hold, by sweeping din's edge in 2 ps steps from 40 ps before to 30 ps after the sampling edge (both edges of ck_p,
-  both data directions): at tt the sample fails only for edges from 14 ps to 2 ps before the clock edge, so setup plus hold is
-  at most 14 ps (setup about 15 ps, hold below 0), under the 25 ps target; ss: fails from 18 to 2 ps before, at most 18 ps;
-  ff: from 12 to 2 ps before, at most 12 ps.
-  Supply 3.5 uW at tt, 3.5 uW at ss, 3.7 uW at ff (2 GHz clock, PRBS7 at 4 Gb/s); clock pins about 1.4 uW of C V^2 f at tt.
-Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.} -200 -1400 0 0 0.3 0.3 {}
+Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.
+} -200 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=din}
 C {lab_pin.sym} -200 -300 0 0 {name=l1 lab=din}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=ck_p}

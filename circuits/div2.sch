@@ -12,28 +12,19 @@ two sides, and a weak cross-coupled inverter pair holds them.
   Slave (SA, SB, SKA, SKB), transparent while ck_p is high: q_p = not qq_n, q_n = not qq_p.
 So q_p/q_n change just after each rising edge of ck_p and qq_p/qq_n just after each falling edge:
 qq leads q by half an input period (125 ps at 4 GHz) with the same polarity. No bias, no static current.
-Timing (an uncommitted hand deck of this block, schematic netlist: ideal clocks 0 to vdd with 20 ps edges; each output loaded with 2 fF standing for the
-clkbuf input plus 2 cw_route; outputs at 50 % of vdd after the ck_p edge at 50 %), the same at 2 to 6 GHz of input:
-  tt: q 19.9 to 21.6 ps after the rising edge, qq 20.1 to 22.3 ps after the falling edge; ss: 28.3 to 31.8 / 28.5 to 32.8 ps;
-  ff: 14.8 to 15.7 / 15.0 to 16.4 ps (each range spans rise and fall of both sides of the pair).
-  Divides at 2, 3, 4, 5 and 6 GHz at tt, ss and ff; qq_p leads q_p by half an input period with the same polarity.
-  Start without reset: with ck_p high at DC the operating point is already a valid state; with ck_p low at DC the slave sits near
-  its metastable point (q_p = q_n = 0.34 V at tt) and the master is nudged by NPMKA, and both pairs are full swing and
-  complementary from 268 ps (tt), 152 ps (ss), 222 ps (ff); with vdd ramped from 0 in 1 ns under running 4 GHz clocks they are by
-  933 / 952 / 916 ps. Supply power (clock pins excluded) 9.9 / 19.7 / 29.4 uW at 2 / 4 / 6 GHz of input at tt
-  (19.5 uW ss, 20.3 uW ff at 4 GHz).
+No reset: the slice's deck gives the divider a power-up state (slave pair low, master pair high), since with ck_p low at DC the
+operating point can sit near the slave's metastable point.
 Sizes:
-  Clocked inverters, PMOS 5 fins and NMOS 4 fins (data and clock device alike): each output carries
-  about 3.4 fF (clkbuf input, route, the next latch's gates, the keepers, local wire); 5/4 gives about 20 ps at
-  tt with under 2 ps of rise-fall spread on q (the first cut's notes: 3/3 left 6.4 ps of rise-fall mismatch,
-  4/3 1.3 ps but 23 ps of delay, 6/5 15.6 ps but 22 fins of clock load; those alternatives were not rerun here).
+  Clocked inverters, PMOS 5 fins and NMOS 4 fins (data and clock device alike): each output carries the clkbuf input, its route,
+  the next latch's gates, the keepers and local wire; the PMOS/NMOS ratio balances rise and fall on q.
   Keepers 1 fin: the weakest device, so that the clocked inverters overwrite them; they hold the state
   statically at any clock rate.
   NPMKA 2 fins (every other keeper device 1 fin): a deliberate asymmetry. A fully symmetric divider has
   its DC operating point at the metastable state and leaves it only by numerical noise. With this PMOS the
-  master prefers qq_p high, so the transient leaves that point within about one input period whichever latch
-  is transparent at DC (figures above). Cost: about 2 ps of rise-fall spread on qq_n at tt.
-Wire loads: every net but vdd and vss, ports included, carries cw_local*wscale*cscale to vss.} 1700 -300 0 0 0.3 0.3 {}
+  master prefers qq_p high, so the transient leaves that point whichever latch is transparent at DC. Cost: a
+  small rise-fall spread on qq_n.
+Wire loads: every net but vdd and vss, ports included, carries cw_local*wscale*cscale to vss.
+} 1700 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=ck_p}
 C {lab_pin.sym} -200 -300 0 0 {name=l1 lab=ck_p}
 C {ipin.sym} -200 -270 0 0 {name=p2 lab=ck_n}

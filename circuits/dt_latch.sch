@@ -19,26 +19,17 @@ Topology (double-tail latch of Schinkel et al., ISSCC 2007, as used in High-Spee
 - NCP/NCN: MOS capacitors, gate on outp (outn), source and drain on qi (qb): while qi is still low the channel is on and the rising
   outp kicks qi upward (a bootstrap on the node it is about to set); they load outp and outn equally.
   q = 1 where (inp - inn) > (refp - refn) at the rising edge of clk.
-Sizes (fins) and reasons (sizes as first drawn; the figures below are from the hand bench of this check, not a re-optimisation):
-- NA1/NB1/NA2/NB2 10: input capacitance (wire load included) 0.35 fF with clk low and 0.77 fF with clk high at tt, 0.89 fF at ff,
-  under the 1 fF target; the ref pair equals the data pair so that the threshold gain is 1. Mismatch: each device has
-  26 mV / sqrt(10) = 8.2 mV, four devices in the threshold give about 16 mV 1-sigma, so the 12 mV offset row is not met by sizing
-  within the capacitance target (it would take over 100 fins a device).
-- NT1/NT2 4, NPA/NPB 2: clocked tails and precharge of the first stage; the latch decides correctly at 4 GHz at every corner,
-  so xa/xb precharge within the 125 ps reset phase.
-- NPT 16, NPL/NPR 8, NNL/NNR 3, NIL/NIR 4: the second stage regenerates into its load (the output stage's gates and NCP/NCN);
-  with these sizes 10 mV decides in 22 to 25 ps at tt.
+Sizes (fins) and reasons:
+- NA1/NB1/NA2/NB2 10: the input capacitance against the 1 fF target; the ref pair equals the data pair so that the threshold gain
+  is 1. Mismatch: each device has 26 mV / sqrt(10) = 8.2 mV, four devices in the threshold give about 16 mV 1-sigma (arithmetic),
+  so the 12 mV offset row is not met by sizing within the capacitance target.
+- NT1/NT2 4, NPA/NPB 2: clocked tails and precharge of the first stage; xa/xb must precharge within the 125 ps reset phase.
+- NPT 16, NPL/NPR 8, NNL/NNR 3, NIL/NIR 4: the second stage regenerates into its load (the output stage's gates and NCP/NCN).
 - NIVP 2 / NIVN 5, NDQP/NDBP 10, NDQN/NDBN 8, NOBP 14 / NOBN 12: q drives a dfe_sel input and, through its transmission gate, the
   selector's d net (3 cw_route, a demux2 input and the next selector's sel); the q and qb drivers are alike so that outp and outn
   see equal gate loads (qb carries the extra NOBP/NOBN load, which sits behind the drivers, not on outp/outn).
 - NKQ*/NKB* 1: the weakest device, so that the drivers overturn them at once; they hold q through the reset phase.
-Hand bench (an uncommitted ngspice deck of this block, schematic netlist; clocks 4 GHz, 20 ps edges; inputs and refs at 0.5 V common mode; q loaded as in rx_slice by a
-dfe_sel passing it to d, d with 3 cw_route, a demux2 and a dfe_sel sel pin): q follows sign((inp-inn)-(refp-refn)) at +-10 mV
-and +-200 mV around refp-refn = 0 and +-40 mV, and holds the whole 250 ps cycle, at tt, ss and ff, and with the input common mode
-at 0.45 and 0.55 V (refs at the same common mode or at 0.5 V). Decision delay, clk 50 % to q 50 %: 10 mV 22 to 25 ps at tt
-(26.5 ps worst over the common mode cases), 31 to 35 ps at ss (37.5), 17 to 19 ps at ff (20); 200 mV 18 to 20 / 24 to 27 / 14 to 16 ps.
-Systematic offset (no mismatch) within +-0.5 mV at every corner. Supply 20 uW at tt at 4 GHz (5 fJ a decision; ss 19 uW,
-ff 24 uW), clock pins about 3.7 uW of C V^2 f at tt. No static current.
+The clock pins' capacitance at each corner is measured by benches/pi_lin.py (latch_clk_ff, latch_clkb_ff).
 Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.
 } -1200 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -800 -1000 0 0 {name=p1 lab=inp}

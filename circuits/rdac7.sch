@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {rdac7: 7-bit threshold DAC. outp - outn = (neg ? -1 : +1) x code x 2 vdd/700, i.e. 2.000 mV a code at vdd = 0.70 V,
-with both outputs at 5/7 vdd (0.500 V at tt) at every code. The step is a fixed share of vdd (no bandgap): 1.90 mV at
-ss (0.665 V), 2.10 mV at ff (0.735 V), like the common mode of the CTLE that the latches compare against.
+T {rdac7: 7-bit threshold DAC. outp - outn = (neg ? -1 : +1) x code x 2 vdd/700, i.e. 2 mV a code at vdd = 0.70 V,
+with both outputs at 5/7 vdd at every code (the resistor ratios, by arithmetic). The step is a fixed share of vdd
+(no bandgap), like the common mode of the CTLE that the latches compare against.
 Topology: supply-switched R-2R, two ladders: A (positive) and B (negative). Each leg is driven by a CMOS inverter to
 vdd or vss, so each leg ends on the supply itself, and by superposition the output is a fixed binary-weighted sum of
 the bits. No reference rail carries a code-dependent current. (Legs switched between a divider's common-mode tap and a
-tap 128 mV away load those taps with a code-dependent conductance: a linear nodal estimate gave 2 to 7 LSB of INL at
-50 uA of divider current.) Bit k: INV1 (NP1k/NN1k) makes cbk = not ck and drives leg k of ladder B; INV2 (NP2k/NN2k)
-makes cdk = ck and drives leg k of ladder A.
+tap away from it would load those taps with a code-dependent conductance, and the INL with it.)
+Bit k: INV1 (NP1k/NN1k) makes cbk = not ck and drives leg k of ladder B; INV2 (NP2k/NN2k) makes cdk = ck and drives
+leg k of ladder A.
 Ladder A: legs 79350 + switch = 2R', series R' = 40000, termination 80000 to vss. Its top node la6 has
 Ru = 32R'/125 = 10240 to vdd and Rd = 32R'/18 = 71111.1 to vss: la6 = 5/7 vdd + code x vdd/700.
 Ladder B: legs driven by not ck, termination to vdd (the ones complement plus one LSB), Ru = 32R'/93 = 13763.4,
@@ -21,20 +21,14 @@ by 32/175. The resistor ratios set the step and the common mode.
 Sign: four transmission gates (NTNA/NTPA .. NTND/NTPD) swap la6 and lb6 onto outp and outn; with neg low,
 outp = la6. The swap carries no DC current, so it adds only to the output resistance. neg goes through two
 2-fin inverters (negb, negd), so the pin sees one gate.
-Sizes: R' = 40 kohm puts the output resistance at 7.3 kohm (ladder) + 1.7 kohm (swap gate) while keeping the current low.
-Leg inverters: NMOS 8 fins and PMOS 11 fins, about 0.65 kohm each way at tt (PMOS fins chosen so that
-pull-up and pull-down match). The leg resistor is 2R' less that 0.65 kohm, so the R-2R ratio holds. The switch's
-corner spread (0.5 to 1.0 kohm) is about 0.5 % of a leg. Swap gates: 6 fins each, about 1.7 kohm at 0.5 V at tt.
-Off leakage under 1 nA at ss. Decoupling: 10p to vss on outp and on outn: a latch-like kick (10 fF
-swinging 0 to vdd at 4 GHz) divides against it to under 1 mV pp. With 50 fF it would be about 115 mV pp, whatever
-the output resistance, because the kick is a charge division. Output time constant 62 to 123 ns over corners.
-Hand-run decks on this schematic's netlist with eight NMOS latch loads and 4.5 fF of route on each output:
-step 2.000 / 1.899 / 2.100 mV (tt/ss/ff); INL 0.003 / 0.10 / 0.03 LSB and DNL 0.003 / 0.07 / 0.02 LSB over both
-signs; code-0 offset under 0.16 mV; common mode 0.500 / 0.475 / 0.525 V at every code; output resistance 8.6 to 8.9
-kohm at tt (10.4 to 10.8 ss, 7.2 to 7.4 ff) at codes 0, 64 and 127; vdd current 37 to 62 uA over codes at tt (31 to 52 ss,
-46 to 77 ff); kick ripple 0.71 / 0.58 / 0.87 mV pp on one output, differential under 1 uV when both outputs are kicked;
-a full-scale change (code 0 to 127, or a sign flip at 127) settles to 1 mV within 0.55 us at tt and 0.75 us at ss.
-Devices: 40 transistors, 32 resistors, 2 decoupling capacitors, 40 wire loads. Each net but vdd and vss carries cw_local to vss.} -400 -1400 0 0 0.3 0.3 {}
+Sizes: R' = 40 kohm keeps the current low at a moderate output resistance.
+Leg inverters: NMOS 8 fins and PMOS 11 fins (PMOS fins chosen so that pull-up and pull-down match). The leg
+resistor is 2R' less the inverter's on resistance, so the R-2R ratio holds; its corner spread is a small share
+of a leg. Swap gates: 6 fins each.
+Decoupling: 10p to vss on outp and on outn: a latch's kick (a few fF swinging 0 to vdd at 4 GHz) is a charge
+division against it, whatever the output resistance, so it must be large against the latches' input charge.
+Devices: 40 transistors, 32 resistors, 2 decoupling capacitors, 40 wire loads. Each net but vdd and vss carries cw_local to vss.
+} -400 -1400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=c0}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=c1}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=c2}

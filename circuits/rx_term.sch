@@ -8,10 +8,12 @@ T {rx_term: the receiver's input termination (Stabaud design note, section Data 
 Topology: 50 ohm from each pad (inp, inn) to a common-mode node vcm; vcm is decoupled to vss by 1 pF and
 biased from vdd by a divider of 2 kohm (vdd to vcm) and 5 kohm (vcm to vss), 7 kohm in all.
 Differential input resistance 100 ohm (50 ohm a side, spread with rscale): vcm is a virtual ground for the
-differential signal. The 1 pF holds vcm for the common mode (20 ohm at 8 GHz) and filters supply noise from the divider (1.43 kohm Thevenin with 1 pF: pole at 111 MHz).
-vcm = vdd * 5/7: 0.500 V at tt, 0.475 V at ss, 0.525 V at ff (the ratio does not move with rscale).
-Divider current vdd/7 kohm: 100 uA at tt (70 uW). vcm is the input common mode of the first CTLE stage.
-No transistors. Every net but vdd and vss carries cw_local.} -600 -900 0 0 0.3 0.3 {}
+differential signal. The 1 pF holds vcm for the common mode and filters supply noise from the divider
+(arithmetic from the values: 20 ohm at 8 GHz; 1.43 kohm Thevenin with 1 pF, a pole at 111 MHz).
+vcm = vdd x 5/7 (the ratio does not move with rscale); vcm is the input common mode of the first CTLE stage.
+Divider current vdd / 7 kohm.
+No transistors. Every net but vdd and vss carries cw_local.
+} -600 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -560 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -520 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -480 0 0 {name=p3 lab=vdd}

@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
-"""Fit the bench channel's ladder (benches/channel.spice) to a distributed FR-4 stripline, one leg.
+"""Fit the bench channel's ladder to a distributed FR-4 stripline and write benches/channel.spice.
 
-The target line (Stabaud specification, section Channel), one leg of a differential pair taken as an
-uncoupled 50 ohm line:
-  - length 0.20 m, 50 ohm at 1 GHz;
-  - dielectric: Djordjevic-Sarkar (causal wideband Debye), Dk 4.0 and tan d 0.02 at 1 GHz,
-        eps(w) = eps_inf + d_eps / (m2 - m1) * log10((w2 + j w) / (w1 + j w)),  w1 = 1e4, w2 = 1e12 rad/s,
-    eps_inf and d_eps set so that eps(1 GHz) = Dk (1 - j tan d);
-  - copper: 5.8e7 S/m, 17.5 um thick, 1 um rms roughness (Hammerstad),
-        Rs = sqrt(pi f mu0 / sigma),  Kr = 1 + (2/pi) atan(1.4 (h_rms / delta)^2),
-        R_ac = Kr Rs / w,  R_dc = 1 / (sigma w t),  Z_cond = sqrt(R_dc^2 + R_ac^2) + j R_ac   (per metre);
-  - per metre: Z = Z_cond + j w Lx, Y = j w Cv eps(w), with Lx = Z0 sqrt(Dk) / c0 and Cv = 1 / (Lx c0^2);
-  - 150 fF of pad and ESD to ground at each end; the loss is |S21| in 50 ohm a side;
-  - the strip width w is the one figure solved for: 15.0 dB at 8 GHz, pads included.
+The target line is python/stabaud/channel.py's (Stabaud specification, section Channel): one leg of the
+differential pair as an uncoupled 50 ohm line, 0.20 m, Djordjevic-Sarkar FR-4 (Dk 4.0, tan d 0.02 at 1 GHz),
+rough copper (Hammerstad), 150 fF of pad and ESD at each end; the strip width w is solved for 15.0 dB at
+8 GHz, pads included.
 
 The ladder (one leg): pad, three pi sections, a lossless T line, three pi sections, pad.
   - A section has 1/K = 1/40 of the line's L and C: L = Lx len / (K N), C = Cv Dk len / (K N), N = 6.
@@ -20,6 +12,9 @@ The ladder (one leg): pad, three pi sections, a lossless T line, three pi sectio
   - Shunt arm: C and the duals of the four pairs, series branches Rgk = Z0^2 / Rk with Cgk = Lk / Z0^2,
     so that Z_pairs / Y_pairs = Z0^2 (the distortionless condition); R0 has no dual (no DC path).
   - Each ladder starts and ends on half a shunt arm; the T line has Z0 = 50 ohm and delay td.
+  - Length: the subcircuit takes len_cm (default 20, the fitted length): every series impedance and shunt
+    admittance of a section scales with len_cm / 20 (R, L and C times it, the duals' R divided by it) and
+    the T line's delay with it, so that the loss in dB scales with the length; the pads do not.
 
 The fit:
   1. Start: the four corners fixed at 0.05, 0.6, 3.6 and 17 GHz, Rk from a non-negative least-squares split
@@ -31,12 +26,19 @@ The fit:
      td = len sqrt(Dk) / c0 (1 - 1/K).
   4. Values rounded to 4 significant figures; the duals from the rounded Rk and Lk.
 
+The deck's header figures come from this script: the analytic ones from the fit, the others from its ngspice
+runs of the deck it writes (.ac at 10, 20 and 40 cm; the transient pulse response at 20 cm against the
+target's pulse, python/stabaud/channel.py).
+
 Usage (from the project's root):
 
-    .venv/bin/python scripts/fit_channel.py            # fit; print the values and the deck's element lines
-    .venv/bin/python scripts/fit_channel.py --check    # also compare with benches/channel.spice: exit 1
-                                                       # when a value there differs by more than 0.5 %
-                                                       # (--deck FILE compares another copy instead)
+    .venv/bin/python scripts/fit_channel.py            # fit; print the figures and the deck's text
+    .venv/bin/python scripts/fit_channel.py --write    # fit, simulate, write benches/channel.spice
+    .venv/bin/python scripts/fit_channel.py --check    # fit, simulate, compare with benches/channel.spice:
+                                                       # exit 1 when its text differs, or a number in it
+                                                       # by more than 0.5 % (--deck FILE: another copy)
+
+The ngspice runs go to --work DIR (default build/fit_channel).
 """
 
 import argparse
@@ -45,28 +47,24 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, least_squares, nnls
+from scipy.optimize import least_squares, nnls
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from stabaud import channel as line_model, ngspice  # noqa: E402
+from stabaud.channel import (C0, C_PAD, CV, DK, LEN, LX, TAND, Z0, cascade, eps_ds, loss_db, r_dc,  # noqa: E402
+                             roughness_kr, s21, series, shunt, skin_rs, solve_width, z_cond)
+
 DECK = ROOT / "benches" / "channel.spice"
+TAU = LEN * np.sqrt(DK) / C0        # s, the line's delay (at 1 GHz)
+LEN_CM = 100 * LEN                  # the fitted length, the deck's default len_cm
 
-# --- the target line -------------------------------------------------------------------------------------
-C0 = 299792458.0          # m/s
-MU0 = 4e-7 * np.pi        # H/m
-LEN = 0.20                # m
-Z0 = 50.0                 # ohm, the line and the reference, a side
-DK = 4.0                  # at F0
-TAND = 0.02               # at F0
-F0 = 1e9                  # Hz
-M1, M2 = 4.0, 12.0        # log10 of the Debye span, rad/s
-SIGMA = 5.8e7             # S/m
-T_CU = 17.5e-6            # m, half-ounce copper
-H_RMS = 1.0e-6            # m, rms roughness
-C_PAD = 150e-15           # F, pad and ESD at each end
 
-LX = Z0 * np.sqrt(DK) / C0          # H/m, external inductance
-CV = 1 / (LX * C0**2)               # F/m, capacitance per metre with eps = 1
-TAU = LEN * np.sqrt(DK) / C0        # s, the line's delay (at F0)
+def target(f, w):
+    """Pad, 0.20 m of the distributed line, pad."""
+    return line_model.target_abcd(f, w)
+
 
 # --- the ladder ------------------------------------------------------------------------------------------
 K = 40                    # L and C of a section: 1/K of the line's, spread over N sections
@@ -78,81 +76,7 @@ CORNERS0 = [0.05e9, 0.6e9, 3.6e9, 17e9]     # Hz, starting corners of the four s
 F_MAG = np.concatenate([np.geomspace(10e6, 20e9, 300), [8e9]])
 W_MAG = np.concatenate([np.ones(300), [30.0]])
 F_PHASE = np.linspace(0.5e9, 16e9, 400)
-TOLERANCE = 0.005         # --check: largest relative difference of a deck value
-
-
-# --- two-ports (ABCD matrices, shape 2 x 2 x frequencies) ------------------------------------------------
-def shunt(y):
-    one, zero = np.ones_like(y), np.zeros_like(y)
-    return np.array([[one, zero], [y, one]])
-
-
-def series(z):
-    one, zero = np.ones_like(z), np.zeros_like(z)
-    return np.array([[one, z], [zero, one]])
-
-
-def cascade(*parts):
-    m = parts[0]
-    for p in parts[1:]:
-        m = np.einsum("ijf,jkf->ikf", m, p)
-    return m
-
-
-def line(gamma_len, zc):
-    ch, sh = np.cosh(gamma_len), np.sinh(gamma_len)
-    return np.array([[ch, zc * sh], [sh / zc, ch]])
-
-
-def s21(m):
-    a, b, c, d = m[0, 0], m[0, 1], m[1, 0], m[1, 1]
-    return 2 / (a + b / Z0 + c * Z0 + d)
-
-
-def loss_db(m):
-    return -20 * np.log10(np.abs(s21(m)))
-
-
-# --- the target line -------------------------------------------------------------------------------------
-def eps_ds(f):
-    """Djordjevic-Sarkar permittivity, eps(F0) = DK (1 - j TAND)."""
-    g = lambda w: np.log10((10**M2 + 1j * w) / (10**M1 + 1j * w)) / (M2 - M1)
-    g0 = g(2 * np.pi * F0)
-    d_eps = -DK * TAND / g0.imag
-    eps_inf = DK - d_eps * g0.real
-    return eps_inf + d_eps * g(2 * np.pi * f)
-
-
-def skin_rs(f):
-    return np.sqrt(np.pi * f * MU0 / SIGMA)
-
-
-def roughness_kr(f):
-    delta = 1 / np.sqrt(np.pi * f * MU0 * SIGMA)
-    return 1 + 2 / np.pi * np.arctan(1.4 * (H_RMS / delta) ** 2)
-
-
-def r_dc(w):
-    return 1 / (SIGMA * w * T_CU)       # ohm/m
-
-
-def z_cond(f, w):
-    r_ac = roughness_kr(f) * skin_rs(f) / w
-    return np.sqrt(r_dc(w) ** 2 + r_ac**2) + 1j * r_ac
-
-
-def target(f, w):
-    """Pad, 0.20 m of the distributed line, pad."""
-    om = 2 * np.pi * f
-    z = z_cond(f, w) + 1j * om * LX
-    y = 1j * om * CV * eps_ds(f)
-    pad = shunt(1j * om * C_PAD)
-    return cascade(pad, line(np.sqrt(z * y) * LEN, np.sqrt(z / y)), pad)
-
-
-def solve_width():
-    at8 = np.array([8e9])
-    return brentq(lambda w: loss_db(target(at8, w))[0] - 15.0, 10e-6, 500e-6, maxiter=100)
+TOLERANCE = 0.005         # --check: largest relative difference of a number in the deck
 
 
 # --- the ladder ------------------------------------------------------------------------------------------
@@ -248,18 +172,7 @@ def rounded_ladder(d, td):
                 r=r, fc=r / (2 * np.pi * lk), td=td)
 
 
-# --- SPICE numbers ---------------------------------------------------------------------------------------
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-          "f": 1e-15}
-
-
-def spice_number(text):
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not m:
-        raise ValueError(f"not a number: {text}")
-    return float(m.group(1)) * SUFFIX.get(m.group(2), 1.0)
-
-
+# --- SPICE text ------------------------------------------------------------------------------------------
 def spice_text(x):
     """4 significant figures: plain from 0.01 up, else with a SPICE suffix (278p, 55.6f)."""
     if abs(x) >= 1e-2:
@@ -270,106 +183,312 @@ def spice_text(x):
     return f"{x:.4g}"
 
 
-def read_deck(path):
-    """Element values of the deck's channel_series, channel_shunt(_half) and the T lines' TD."""
-    found, subckt = {}, None
-    for raw in path.read_text().splitlines():
-        tok = raw.split()
-        if not tok or tok[0].startswith("*"):
-            continue
-        if tok[0].lower() == ".subckt":
-            subckt = tok[1]
-        elif tok[0].lower() == ".ends":
-            subckt = None
-        elif subckt in ("channel_series", "channel_shunt", "channel_shunt_half") and len(tok) >= 4:
-            found[f"{subckt}.{tok[0]}"] = spice_number(tok[3])
-        elif subckt == "channel" and tok[0][0].upper() == "T":
-            for t in tok[1:]:
-                if t.upper().startswith("TD="):
-                    found[f"channel.{tok[0]}.TD"] = spice_number(t[3:])
-    return found
-
-
-# --- printout --------------------------------------------------------------------------------------------
-def print_deck_lines(d):
+def element_lines(d):
+    """The three section subcircuits; `ls` is the length share len_cm / 20 that the channel passes."""
     nodes = ["a", "s1", "s2", "s3", "s4", "s5"]
-    print(".subckt channel_series a b")
-    print(f"R0 a s1 {spice_text(d['channel_series.R0'])}")
+    out = ["* series arm of one section: R0 (DC), four skin pairs R||L, then the section's inductance; the",
+           "* loss elements scale with the length share ls = len_cm / 20, the inductance does not",
+           ".subckt channel_series a b ls=1",
+           f"R0 a s1 {{{spice_text(d['channel_series.R0'])}*ls}}"]
     for k in range(1, 5):
-        print(f"R{k} {nodes[k]} {nodes[k + 1]} {spice_text(d[f'channel_series.R{k}'])}")
-        print(f"L{k} {nodes[k]} {nodes[k + 1]} {spice_text(d[f'channel_series.L{k}'])}")
-    print(f"L0 s5 b {spice_text(d['channel_series.L0'])}")
-    print(".ends channel_series")
-    for name in ("channel_shunt", "channel_shunt_half"):
-        print(f".subckt {name} a")
-        print(f"C0 a 0 {spice_text(d[f'{name}.C0'])}")
+        out.append(f"R{k} {nodes[k]} {nodes[k + 1]} {{{spice_text(d[f'channel_series.R{k}'])}*ls}}")
+        out.append(f"L{k} {nodes[k]} {nodes[k + 1]} {{{spice_text(d[f'channel_series.L{k}'])}*ls}}")
+    out += [f"L0 s5 b {spice_text(d['channel_series.L0'])}", ".ends channel_series", ""]
+    for name, what in (("channel_shunt", "shunt arm between two sections: the section's capacitance and the "
+                                         "four duals (Rg = 2500/Rk, Cg = Lk/2500)"),
+                       ("channel_shunt_half", "half a shunt arm, at each end of a ladder")):
+        out += [f"* {what}", "* the duals' admittance scales with ls, C0 does not", f".subckt {name} a ls=1",
+                f"C0 a 0 {spice_text(d[f'{name}.C0'])}"]
         for k in range(1, 5):
-            print(f"R{k} a g{k} {spice_text(d[f'{name}.R{k}'])}")
-            print(f"C{k} g{k} 0 {spice_text(d[f'{name}.C{k}'])}")
-        print(f".ends {name}")
-    print(f"T line: Z0=50 TD={spice_text(d['channel.Tp.TD'])}")
+            out.append(f"R{k} a g{k} {{{spice_text(d[f'{name}.R{k}'])}/ls}}")
+            out.append(f"C{k} g{k} 0 {{{spice_text(d[f'{name}.C{k}'])}*ls}}")
+        out += [f".ends {name}", ""]
+    return out
 
 
-def print_figures(w, d):
+def ladder_delay_of(d):
+    """The delay of the sections' own L and C (N sqrt(L C)), rounded as the deck writes it."""
+    return r4(N * np.sqrt(d["channel_series.L0"] * d["channel_shunt.C0"]))
+
+
+def channel_lines(td, ladder_delay):
+    """The channel subcircuit: two legs, each pad, N_BEFORE sections, T line, the other sections, pad.
+    The T line's delay at len_cm is td scaled, plus the sections' own delay (which does not scale) times
+    (len_cm / 20 - 1), so that the whole delay scales with the length."""
+    out = [f".subckt channel in_p in_n out_p out_n len_cm={LEN_CM:g}"]
+    share = f"ls={{len_cm/{LEN_CM:g}}}"
+    for leg, (a, q, b, m, tee) in (("p", ("pa", "qa", "pb", "qb", "Tp")), ("n", ("na", "ma", "nb", "mb", "Tn"))):
+        pin, pout = f"in_{leg}", f"out_{leg}"
+        out.append(f"* leg {leg}: pad, {N_BEFORE} pi sections, delay line, {N - N_BEFORE} pi sections, pad")
+        out.append(f"Cpad_i{leg} {pin} 0 '{C_PAD * 1e15:g}f*cscale'")
+        out.append(f"X{a}0 {pin} channel_shunt_half {share}")
+        node = pin
+        for i in range(1, N_BEFORE + 1):
+            nxt = f"{a}{i}"
+            out.append(f"X{a}{i} {node} {nxt} channel_series {share}")
+            out.append(f"X{q}{i} {nxt} {'channel_shunt_half' if i == N_BEFORE else 'channel_shunt'} {share}")
+            node = nxt
+        out.append(f"{tee} {node} 0 {b}0 0 Z0={Z0:g} TD={{{spice_text(td)}*len_cm/{LEN_CM:g}+"
+                   f"{spice_text(ladder_delay)}*(len_cm/{LEN_CM:g}-1)}} rel=10")
+        out.append(f"X{m}0 {b}0 channel_shunt_half {share}")
+        node = f"{b}0"
+        rest = N - N_BEFORE
+        for i in range(1, rest + 1):
+            nxt = pout if i == rest else f"{b}{i}"
+            out.append(f"X{b}{i} {node} {nxt} channel_series {share}")
+            out.append(f"X{m}{i} {nxt} {'channel_shunt_half' if i == rest else 'channel_shunt'} {share}")
+            node = nxt
+        out.append(f"Cpad_o{leg} {pout} 0 '{C_PAD * 1e15:g}f*cscale'")
+    out.append(".ends channel")
+    return out
+
+
+# --- figures ---------------------------------------------------------------------------------------------
+def analytic_figures(w, d):
     vr = rounded_ladder(d, d["channel.Tp.TD"])
     f8 = np.array([8e9])
-    print(f"strip width            w = {w * 1e6:.2f} um")
-    print(f"DC resistance a leg      = {r_dc(w) * LEN:.3f} ohm")
-    print(f"at 8 GHz: Dk {eps_ds(f8)[0].real:.3f}, tan d {-eps_ds(f8)[0].imag / eps_ds(f8)[0].real:.4f}, "
-          f"Kr {roughness_kr(8e9):.3f}, Rs {skin_rs(8e9) * 1e3:.2f} mohm")
-    print(f"skin corners             = " + ", ".join(f"{x / 1e9:.3g}" for x in vr["fc"]) + " GHz")
-    print(f"ladder delay             = {N * np.sqrt(vr['L'] * vr['C']) * 1e12:.1f} ps, section cut-off "
-          f"{1 / (np.pi * np.sqrt(vr['L'] * vr['C'])) / 1e9:.1f} GHz")
-    fs = np.array([0.1e9, 1e9, 4e9, 8e9, 12e9, 16e9, 20e9])
-    lt, lm = loss_db(target(fs, w)), loss_db(ladder(fs, vr))
-    print("  f GHz   target dB   ladder dB")
-    for i in range(len(fs)):
-        print(f"  {fs[i] / 1e9:5.1f}   {lt[i]:9.3f}   {lm[i]:9.3f}")
+    eps8 = eps_ds(f8)[0]
+    om8 = 2 * np.pi * 8e9
     fc = np.geomspace(10e6, 20e9, 400)
     err = loss_db(ladder(fc, vr)) - loss_db(target(fc, w))
-    print(f"max |ladder - target|    = {np.abs(err[fc <= 16e9]).max():.3f} dB to 16 GHz, "
-          f"{np.abs(err).max():.3f} dB to 20 GHz (rounded values)")
-    ph = (np.unwrap(np.angle(s21(ladder(F_PHASE, vr)))) - np.unwrap(np.angle(s21(target(F_PHASE, w)))))
-    print(f"phase error 0.5-16 GHz   = {np.sqrt(np.mean(ph**2)):.3f} rad rms, {np.abs(ph).max():.3f} max")
+    ph = np.unwrap(np.angle(s21(ladder(F_PHASE, vr)))) - np.unwrap(np.angle(s21(target(F_PHASE, w))))
+    no_pad = line_model.line(np.sqrt((z_cond(f8, w) + 1j * om8 * LX) * 1j * om8 * CV * eps8) * LEN,
+                             np.sqrt((z_cond(f8, w) + 1j * om8 * LX) / (1j * om8 * CV * eps8)))
+    return {
+        "w_um": w * 1e6,
+        "r_dc_ohm": r_dc(w) * LEN,
+        "dk8": eps8.real,
+        "tand8": -eps8.imag / eps8.real,
+        "kr8": roughness_kr(8e9),
+        "rs8_mohm": skin_rs(8e9) * 1e3,
+        "copper8_db": 20 / np.log(10) * z_cond(f8, w)[0].real / (2 * Z0) * LEN,
+        "dielectric8_db": 20 / np.log(10) * om8 * CV * -eps8.imag * Z0 / 2 * LEN,
+        "pads8_db": loss_db(target(f8, w))[0] - loss_db(no_pad)[0],
+        "corners_ghz": [x / 1e9 for x in vr["fc"]],
+        "section_l_ph": vr["L"] * 1e12,
+        "section_c_ff": vr["C"] * 1e15,
+        "ladder_delay_ps": N * np.sqrt(vr["L"] * vr["C"]) * 1e12,
+        "cutoff_ghz": 1 / (np.pi * np.sqrt(vr["L"] * vr["C"])) / 1e9,
+        "td_ns": vr["td"] * 1e9,
+        "min_len_cm": LEN_CM * ladder_delay_of(d) / (vr["td"] + ladder_delay_of(d)),
+        "fit_error_db": float(np.abs(err).max()),
+        "target8_10cm_db": line_model.loss_db(line_model.target_abcd(f8, w, 0.10))[0],
+        "target8_40cm_db": line_model.loss_db(line_model.target_abcd(f8, w, 0.40))[0],
+        "lc_scaled8_40cm_db": loss_db(ladder(f8, dict(vr, R0=2 * vr["R0"], r=2 * vr["r"], L=2 * vr["L"],
+                                                      C=2 * vr["C"], td=2 * vr["td"])))[0],
+        "phase_rms_rad": float(np.sqrt(np.mean(ph**2))),
+    }
 
 
-def check(d, path):
-    deck = read_deck(path)
-    worst, bad = 0.0, []
-    print(f"compare with {path} (tolerance {TOLERANCE * 100:.1f} %):")
-    for key, fresh in d.items():
-        if key not in deck:
-            bad.append(key)
-            print(f"  {key:24s} missing from the deck")
+def simulated_figures(deck, work, w):
+    """ngspice runs of `deck`: .ac loss and group delay at 20 cm, the 8 GHz loss at 10 and 40 cm, and the
+    pulse response at 20 cm against the target's pulse and its causal (minimum-phase) version."""
+    out = {}
+    for cm in (10, 20, 40):
+        name = f"ac_{cm}cm"
+        control = f"ac lin 801 0 20g\nlet s21 = 2*(v(op)-v(on))\nwrdata {name}.txt s21"
+        ngspice.run(line_model.matched_deck(control, deck, f"channel .ac at {cm} cm", None, cm), work, name)
+        data = ngspice.read_wrdata(work / f"{name}.txt", ["frequency", "s21"])
+        f, h = data["frequency"].real, data["s21"]
+        if f.size != 801 or abs(f[-1] - 20e9) > 1:
+            raise SystemExit(f"{name}: expected 801 points to 20 GHz, got {f.size}")
+        db = -20 * np.log10(np.abs(h))
+        out[f"loss8_{cm}cm_db"] = float(np.interp(8e9, f, db))
+        if cm == 20:
+            delay = -np.gradient(np.unwrap(np.angle(h)), 2 * np.pi * f)
+            for g in (0, 4, 8, 16):
+                out[f"loss{g}_db"] = float(np.interp(g * 1e9, f, db))
+            for g in (1, 8):
+                out[f"delay{g}_ns"] = float(np.interp(g * 1e9, f, delay)) * 1e9
+    t, y = line_model.deck_pulse(deck, work, "pulse")
+    tf, yf = line_model.target_pulse(w)
+    keep = tf <= t[-1]
+    tf, yf = tf[keep], yf[keep]
+    yd = np.interp(tf, t, y)
+    tc, yc = line_model.causal_target_pulse(w)
+    shift, causal_err = line_model.best_shift(tf, yd, tc, yc, np.arange(1.0e-9, 1.6e-9, 0.25e-12))
+    ref = MATCHED_PEAK
+    for name, yy in (("deck", yd), ("target", yf), ("causal", np.interp(tf - shift, tc, yc, left=0.0))):
+        tp, peak, c = line_model.cursors(tf, yy)
+        out[f"{name}_peak"] = peak / ref
+        out[f"{name}_peak_ps"] = tp * 1e12
+        for k, v in c.items():
+            out[f"{name}_c{k}"] = v / peak
+    out["target_diff"] = float(np.max(np.abs(yd - yf)) / np.max(yf))
+    out["causal_diff"] = causal_err / np.max(yd)
+    out["causal_shift_ns"] = shift * 1e9
+    return out
+
+
+# the test pulse into 50 ohm without the channel: 1 V differential open circuit into 50 ohm a side
+MATCHED_PEAK = 0.5
+
+
+def header_lines(a, s):
+    """The deck's header: what it stands for, how it is built, and its figures (a analytic, s simulated)."""
+    corners = ", ".join(f"{x:.3g}" for x in a["corners_ghz"])
+    text = f"""\
+* Generated by scripts/fit_channel.py (`scripts/fit_channel.py --write` rewrites this file; do not edit it).
+* Stabaud bench channel: differential FR-4 stripline with pad and ESD at both ends, 20 cm by default.
+*
+*   .subckt channel in_p in_n out_p out_n len_cm=20   (in_* the transmitter end, out_* the receiver pads)
+*
+* What it stands for (Stabaud specification, section Channel): a differential FR-4 stripline, RLGC with
+* skin and dielectric loss, 15 dB at 8 GHz over the 20 cm board, 150 fF of pad and ESD at each end. The
+* loss is |S21| differential in a 100 ohm differential reference (50 ohm a side), pads included. The two
+* legs are taken as uncoupled 50 ohm lines (the odd mode of a 100 ohm pair), so the differential S21
+* equals one leg's S21.
+*
+* Length: len_cm scales the loss of every section by len_cm / 20 (R0, the skin pairs' R and L, and their
+* duals' admittance) and the whole delay with it, so the loss in dB scales with the length; the pads do
+* not scale. The sections keep their own L and C, and the T line takes the delay that scales: TD at len_cm
+* is the fitted TD times len_cm / 20 plus the sections' {a['ladder_delay_ps']:.2f} ps times (len_cm / 20 - 1) (positive
+* above {a['min_len_cm']:.2f} cm). Scaling the sections' L and C as well would lengthen each lumped section and lower its
+* cut-off (about {a['cutoff_ghz'] / 2:.0f} GHz at 40 cm), which adds loss: {a['lc_scaled8_40cm_db']:.1f} dB at 8 GHz at 40 cm (analytic) where
+* the target line is {a['target8_40cm_db']:.1f} dB ({a['target8_10cm_db']:.2f} dB at 10 cm). The ladder is fitted at 20 cm; at other
+* lengths it is that ladder scaled, not a fit of its own.
+*
+* The line it is fitted to: a distributed RLGC line, one leg (python/stabaud/channel.py). Typical figures
+* of a standard FR-4 laminate with standard (not low-profile) copper, not from any datasheet:
+*   length 0.20 m, 50 ohm.
+*   Dielectric: Dk 4.0 and loss tangent 0.02 at 1 GHz, as a causal wideband Debye (Djordjevic-Sarkar)
+*   dielectric, so Dk falls to {a['dk8']:.2f} at 8 GHz; G = w C tan(d) rises with f.
+*   Copper: 5.8e7 S/m, 17.5 um thick (half ounce), 1 um rms roughness (Hammerstad factor Kr, {a['kr8']:.2f} at
+*   8 GHz); R = Kr Rs(f) / w, the parallel-plate estimate, Rs = sqrt(pi f mu0 / sigma) ({a['rs8_mohm']:.1f} mohm at
+*   8 GHz), so R rises as sqrt(f) times the roughness factor.
+*   The strip width w is the one figure solved for: w = {a['w_um']:.0f} um gives 15.0 dB at 8 GHz with the pads. At
+*   8 GHz that line loses about {a['dielectric8_db']:.1f} dB in the dielectric and {a['copper8_db']:.1f} dB in the copper (low-loss
+*   estimates), and the two pads add {a['pads8_db']:.1f} dB. DC resistance {a['r_dc_ohm']:.2f} ohm a leg.
+*
+* The model, cheap in a transient: the delay is taken out of the ladder and put in a lossless line.
+*   - Six pi sections a leg carry the line's whole loss with 1/40 of its L and C ({a['section_l_ph']:.0f} pH and
+*     {a['section_c_ff']:.1f} fF a section, {a['ladder_delay_ps']:.0f} ps of delay in all, a section cut-off near
+*     {a['cutoff_ghz']:.0f} GHz).
+*   - Each section's loss is split evenly between its series arm and its shunt arm, the shunt arm the
+*     dual of the series one (Rg = Z0^2 / R, Cg = L / Z0^2, the same corner), so that Z/Y = Z0^2 at every
+*     frequency and the ladder stays a 50 ohm line although it is 40 times shorter (Heaviside's
+*     distortionless condition). The series arm is R0 (the DC resistance) and four R||L skin pairs: its
+*     resistance rises as about sqrt(f) at low frequency and faster above a few GHz, where half of the
+*     dielectric loss sits; the shunt arm's four series-RC dielectric branches give a conductance that
+*     rises with f and no DC path (R0 has no shunt dual, so the receiver keeps its own common mode).
+*     Why not skin loss in series and dielectric loss in shunt alone: with L and C cut 40 times, the
+*     dispersion that goes with each loss would swing the section's impedance by tens of percent.
+*   - A lossless T line (TD {a['td_ns']:.4g} ns at 20 cm, rel=10 for few breakpoints) carries the rest of the
+*     delay, with three sections on each side of it: a reflection from the receiver end then crosses loss
+*     twice before it comes back. TD is fitted to the target's phase from 0.5 to 16 GHz ({a['phase_rms_rad']:.2f} rad rms
+*     left). LTRA stalls in long transients, and TXL and CPL have no valid .ac: none of them is used.
+*   The pairs (R1..R4 with L1..L4, corners {corners} GHz) are a least-squares fit of the
+*   model's |S21| in dB to the target's from 10 MHz to 20 GHz, 8 GHz pinned; with the values below the
+*   model is within {a['fit_error_db']:.2f} dB of the target over that band at 20 cm (analytic).
+*
+* Pads: 150 fF of pad and ESD to ground at each end of each leg, '150f*cscale' (cscale is the corner
+* parameter of the deck that includes this file). The line itself is the board's, and does not scale.
+*
+* Figures of this deck, from the generator's ngspice runs, 50 ohm source and load a side:
+*   .ac at 20 cm: loss {s['loss0_db']:.2f} dB at DC, {s['loss4_db']:.2f} dB at 4 GHz, {s['loss8_db']:.2f} dB at 8 GHz, {s['loss16_db']:.2f} dB at 16 GHz;
+*   group delay {s['delay1_ns']:.3f} ns at 1 GHz, {s['delay8_ns']:.3f} ns at 8 GHz.
+*   .ac loss at 8 GHz: {s['loss8_10cm_db']:.2f} dB at 10 cm, {s['loss8_20cm_db']:.2f} dB at 20 cm, {s['loss8_40cm_db']:.2f} dB at 40 cm.
+*   Pulse response at 20 cm (one 62.5 ps bit, 20 ps edges, a 1 ps transient), as fractions of the same
+*   pulse into a matched load without the channel: main cursor {s['deck_peak']:.3f}, pre-cursor {s['deck_c-1']:.3f} and first
+*   post-cursor {s['deck_c1']:.3f} of the main cursor.
+*   Against the target line's own pulse (an inverse FFT of its S21): main cursor {s['target_peak']:.3f}, pre-cursor {s['target_c-1']:.3f},
+*   first post-cursor {s['target_c1']:.3f}; the largest difference is {s['target_diff']:.3f} of its peak. The target's
+*   roughness factor scales the conductor's impedance without the phase that causality ties to a
+*   frequency-dependent loss, so its own pulse leads: its |S21| with minimum phase (a causal response with
+*   the same loss) and the best delay ({s['causal_shift_ns']:.4f} ns) gives main cursor {s['causal_peak']:.3f}, pre-cursor {s['causal_c-1']:.3f}, first
+*   post-cursor {s['causal_c1']:.3f}, within {s['causal_diff']:.4f} of the deck's peak everywhere. tests/python/test_channel.py holds
+*   both comparisons.
+*
+* Size: {2 * (5 * N + 4 * (N + 2) + N):d} internal nodes and {2 * 5 * N} inductors."""
+    return text.splitlines()
+
+
+def deck_text(d, a, s):
+    return "\n".join(header_lines(a, s) + [""] + element_lines(d) +
+                     channel_lines(d["channel.Tp.TD"], ladder_delay_of(d))) + "\n"
+
+
+def make_deck(work):
+    """Fit, write a draft deck in work, simulate it, and return (deck text with every figure, figures)."""
+    w = solve_width()
+    v = fit(w)
+    d = deck_values(v)
+    a = analytic_figures(w, d)
+    work.mkdir(parents=True, exist_ok=True)
+    draft = work / "channel_draft.spice"
+    draft.write_text("\n".join(element_lines(d) + channel_lines(d["channel.Tp.TD"], ladder_delay_of(d))) + "\n")
+    s = simulated_figures(draft, work, w)
+    return deck_text(d, a, s), a, s
+
+
+# --- --check ---------------------------------------------------------------------------------------------
+NUMBER = re.compile(r"(?<![A-Za-z0-9_.])([-+]?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?(?![A-Za-z0-9_])",
+                    re.I)
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
+
+
+def numbers_of(text):
+    """(the line with its numbers replaced by '#', the numbers, the last digit's weight of each)."""
+    values, units = [], []
+    for m in NUMBER.finditer(text):
+        mant = m.group(1)
+        scale = SUFFIX.get((m.group(2) or "").lower(), 1.0)
+        values.append(float(mant) * scale)
+        digits, _, exponent = mant.lower().partition("e")
+        decimals = len(digits.partition(".")[2])
+        units.append(10.0 ** (int(exponent or 0) - decimals) * scale)
+    return NUMBER.sub("#", text), values, units
+
+
+def compare(fresh, committed, where):
+    """Line by line: the same text, every number within TOLERANCE (relative) or one unit of its last
+    printed digit. Returns the differences as lines of text."""
+    bad = []
+    a, b = fresh.splitlines(), committed.splitlines()
+    if len(a) != len(b):
+        bad.append(f"{where}: {len(b)} lines, the generator writes {len(a)}")
+    for n, (x, y) in enumerate(zip(a, b), 1):
+        sx, vx, ux = numbers_of(x)
+        sy, vy, uy = numbers_of(y)
+        if sx != sy or len(vx) != len(vy):
+            bad.append(f"{where}:{n}: text differs\n    deck:      {y}\n    generator: {x}")
             continue
-        rel = abs(deck[key] - fresh) / abs(fresh)
-        worst = max(worst, rel)
-        flag = "" if rel <= TOLERANCE else "  <-- differs"
-        if rel > TOLERANCE:
-            bad.append(key)
-        print(f"  {key:24s} deck {spice_text(deck[key]):>8s}  fit {spice_text(fresh):>8s}  "
-              f"{rel * 100:7.3f} %{flag}")
-    for key in sorted(set(deck) - set(d)):
-        print(f"  {key:24s} in the deck, not fitted")
-    print(f"largest difference {worst * 100:.3f} %; {len(bad)} value(s) out of tolerance")
-    return not bad
+        for p, q, u in zip(vx, vy, ux):
+            if abs(p - q) > max(TOLERANCE * abs(p), 1.0001 * u):
+                bad.append(f"{where}:{n}: {q:g} against the generator's {p:g}\n    {y}")
+    return bad
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true",
-                    help="compare benches/channel.spice with the fit; exit 1 when a value differs by > 0.5 %%")
+    what = ap.add_mutually_exclusive_group()
+    what.add_argument("--write", action="store_true", help="write benches/channel.spice")
+    what.add_argument("--check", action="store_true",
+                      help="compare the deck with the generator's text; exit 1 when they differ")
     ap.add_argument("--deck", type=Path, default=DECK, help="the deck that --check reads (default %(default)s)")
+    ap.add_argument("--work", type=Path, default=ROOT / "build" / "fit_channel",
+                    help="folder of the ngspice runs (default %(default)s)")
     args = ap.parse_args()
-    w = solve_width()
-    v = fit(w)
-    d = deck_values(v)
-    print_figures(w, d)
-    print()
-    print_deck_lines(d)
+    text, a, s = make_deck(args.work.resolve())
+    for key, value in {**a, **s}.items():
+        print(f"{key} = {value}")
+    if args.write:
+        DECK.write_text(text)
+        print(f"wrote {DECK}")
+        return 0
     if args.check:
-        print()
-        return 0 if check(d, args.deck) else 1
+        if not args.deck.is_file():
+            print(f"fit_channel --check: {args.deck} is missing", file=sys.stderr)
+            return 1
+        bad = compare(text, args.deck.read_text(), args.deck.name)
+        for line in bad:
+            print(line, file=sys.stderr)
+        print(f"fit_channel --check: {args.deck}: {'differs' if bad else 'matches the generator'}"
+              f"{f' ({len(bad)} difference(s))' if bad else ''}")
+        return 1 if bad else 0
+    print()
+    print(text, end="")
     return 0
 
 

@@ -2,7 +2,8 @@
 
 The lane deck (docs/design.md gives the levels and the timing):
 
-    transmitter (PRBS, 800 mVppd, 20 ps edges, 50 ohm a side) -> channel (with its pads) -> xdut rx_slice
+    transmitter (PRBS, 800 mVppd, 20 ps edges, 50 ohm a side) -> channel of Run.len_cm (default 20 cm, with its
+        pads) -> xdut rx_slice
     bench quadrature clocks at gbps/4 through 50 ohm -> cki_*, ckq_*
     codes as DC levels through a resistor -> cs*, alpha*, dlev*, dlev_neg, pii*, piq*, pia*
     1 fF on every bus output (d, e, a: the deserialiser's flip-flop inputs) and on ck2_p, ck2_n
@@ -94,6 +95,7 @@ class Run:
     step: float            # s, also the largest time step
     wrdata: str            # file that wrdata writes, relative to the run's folder
     clock_delay: float = 0.0
+    len_cm: float = 20.0   # the channel's length (benches/channel.spice's len_cm; 20 cm is the specification's)
 
 
 @dataclass
@@ -107,9 +109,11 @@ class Parts:
     extra: list = field(default_factory=list)
 
 
-# Nodes of xdut given a power-up state: (node, level as a share of vdd).
+# Nodes of xdut given a power-up state: (node, level as a share of vdd). sr0 and sr3 are the outputs of the
+# retiming latches of DFE phases 0 and 3, clocked by ck90 and ck0, which are low in this state: those two
+# latches hold at t = 0 and are given a level (the other two are transparent and follow their selectors).
 POWER_UP = [("pi_ip", 0), ("pi_in", 1), ("pi_qp", 0), ("pi_qn", 1), ("pi_ap", 0), ("pi_an", 1),
-            ("s2p", 0), ("s2n", 1), ("m2p", 1), ("m2n", 0)]
+            ("s2p", 0), ("s2n", 1), ("m2p", 1), ("m2n", 0), ("sr0", 0), ("sr3", 0)]
 
 
 def power_up_state(vdd):
@@ -121,6 +125,19 @@ def lane_vectors():
     """The vectors that the lane's measurements read, as wrdata names them."""
     nodes = BUS + ABUS + ["ck2_p", "xdut.slp", "xdut.sln", *(f"xdut.{ck}" for ck in LATCH_CLOCKS), SUPPLY_NODE]
     return [f"v({node})" for node in nodes] + [f"i({SUPPLY_SOURCE})"]
+
+
+def channel_instance(run):
+    """The channel between the transmitter and the pads, at the run's length."""
+    try:
+        length = float(run.len_cm)
+    except (TypeError, ValueError):
+        raise ValueError(f"channel length {run.len_cm!r}: not a number of centimetres") from None
+    # the channel's T line takes the sections' own delay off the scaled one: below about 0.5 cm it would be
+    # negative (benches/channel.spice, its header)
+    if not 1.0 <= length <= 200.0:
+        raise ValueError(f"channel length {length:g} cm: expected 1 to 200 cm")
+    return f"xch {TX_P} {TX_N} {PAD_P} {PAD_N} channel len_cm={length:g}"
 
 
 def _control(run, vectors):
@@ -151,7 +168,7 @@ def lane_deck(parts, codes, bits, run, title="Stabaud lane: the receiver slice o
         _includes([parts.header, parts.netlist, parts.ctle, parts.rx_slice, parts.channel, *parts.extra]),
         "* ---- transmitter and channel",
         sources.transmitter(list(bits), run.gbps, "tx", TX_P, TX_N).rstrip("\n"),
-        f"xch {TX_P} {TX_N} {PAD_P} {PAD_N} channel",
+        channel_instance(run),
         "* ---- bench quadrature clocks at gbps/4 through 50 ohm",
         sources.clocks(run.gbps, run.vdd, *CLOCK_NODES, run.clock_delay).rstrip("\n"),
         "* ---- codes: DC levels through a resistor",
@@ -194,7 +211,7 @@ def front_end_deck(parts, cs, alpha, bits, run,
         f"* {title}",
         _includes([parts.header, parts.netlist, parts.ctle, parts.channel, *parts.extra]),
         sources.transmitter(list(bits), run.gbps, "tx", TX_P, TX_N).rstrip("\n"),
-        f"xch {TX_P} {TX_N} {PAD_P} {PAD_N} channel",
+        channel_instance(run),
         sources.clocks(run.gbps, run.vdd, *CLOCK_NODES, run.clock_delay).rstrip("\n"),
         sources.code("cs", bits_of(cs, 4), "cs").rstrip("\n"),
         sources.code("alpha", bits_of(alpha, 7), "alpha").rstrip("\n"),

@@ -267,13 +267,17 @@ def phase_samples(edges, values, word_times, phase, back, phases=4, width=8):
     return PhaseSamples(np.asarray(index), edges[at], values[at])
 
 
-def decision_agreement(samples, received, alpha):
+def decision_agreement(samples, received, alpha, window=None):
     """Share of the bits attached to samples for which the DFE's decision from the sample (at +alpha after a
-    received 1, -alpha after a 0) equals the received bit. Bits without a previous bit are left out."""
+    received 1, -alpha after a 0) equals the received bit. Only received indices r with window[0] <= r <
+    window[1] count (window None: the whole stream); bits without a previous bit are left out."""
     rx = _bits(received, "received")
-    keep = (samples.index >= 1) & (samples.index < rx.size)
+    lo, hi = (0, rx.size) if window is None else (int(window[0]), int(window[1]))
+    if hi <= lo:
+        raise MeasureError(f"decision_agreement: the window {lo} to {hi} is empty")
+    keep = (samples.index >= max(lo, 1)) & (samples.index < min(hi, rx.size))
     if not np.any(keep):
-        raise MeasureError("decision_agreement: no sample lies on a received bit")
+        raise MeasureError("decision_agreement: no sample lies on a received bit of the window")
     r = samples.index[keep]
     decided = dfe_decisions(samples.values[keep], rx[r - 1], alpha)
     return float(np.mean(decided == rx[r]))

@@ -1,10 +1,13 @@
 """The bench channel (benches/channel.spice) in ngspice, the bench sources, and the ngspice runner.
 
 Channel: |S21| differential at 8 GHz (50 ohm source and load a side), a loss that rises from 100 MHz to
-16 GHz, no DC path to ground, and the transient pulse response against the inverse FFT of the .ac
-response. Each ngspice run here takes well under a second.
+16 GHz, a loss that scales with len_cm, no DC path to ground, and the deck's transient pulse response
+against the pulse of the distributed line it is fitted to (an inverse FFT of that line's S21, computed from
+its RLGC per metre with the pads and the 50 ohm ends), which a doubled skin resistance and a missing section
+fail; the generator's comparison of the deck's text. Each ngspice run here takes well under a second.
 """
 
+import re
 import stat
 import sys
 from pathlib import Path
@@ -14,14 +17,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from stabaud import channel, ngspice, sources  # noqa: E402
 from stabaud.ngspice import NgspiceError  # noqa: E402
 
+import fit_channel  # noqa: E402
+
 CHANNEL = ROOT / "benches" / "channel.spice"
 UI = 62.5e-12      # s, one bit at 16 Gb/s
-EDGE = 20e-12      # s, linear edges of the test pulse
-T0 = 100e-12       # s, start of the test pulse
 
 
 def channel_deck(control, sources_text=None):
@@ -88,49 +92,122 @@ quit
     assert 1.0 < r_leg < 5.0                       # ohm: 20 cm of copper, not a short, not a resistor
 
 
-def test_pulse_response_matches_fft_of_s21(tmp_path):
-    """One 62.5 ps bit with 20 ps edges, in a transient at 1 ps steps, against the inverse FFT of the
-    channel's .ac response times the same pulse's spectrum.
+# The pulse test: the deck's transient against the target line's own pulse. The target (the distributed RLGC
+# line with its pads, stabaud.channel.target_abcd) gives its pulse through an inverse FFT of its S21 (16 ns
+# window, 64 GHz top, where the pulse spectrum times |S21| is below 1e-6 of its peak). Its roughness factor
+# scales the conductor's impedance without the phase that causality ties to a loss that varies with
+# frequency, so its own pulse leads the deck's: measured here, a peak 2.5 % higher and 2 ps earlier, a
+# pre-cursor of 0.18 of the peak against 0.12, and a largest difference of 0.088 of its peak. The same |S21|
+# with minimum phase (a causal response with the target's loss, shifted by the delay that fits best) lies
+# within 0.0032 of the deck's peak everywhere. Tolerances held:
+#   against the target's own pulse: peak within 5 %, peak time within 4 ps, every point within 0.12 of the
+#   peak;
+#   against the causal response: the best delay between 1.25 and 1.35 ns, every point within 0.01 of the peak.
+# A doubled skin resistance (R1..R4 of each series arm) moves the peak by -9 % and 12 ps, a missing section
+# by +14 % and -9 ps; each breaks every one of these bounds but the delay (tests below).
+PEAK_REL = 0.05
+PEAK_TIME = 4e-12
+TARGET_POINT = 0.12
+CAUSAL_POINT = 0.01
+CAUSAL_DELAY = (1.25e-9, 1.35e-9)
 
-    Tolerance: the two share the netlist and differ only by the transient's integration (trapezoidal at
-    1 ps steps, an error of order (2 pi f h)^2 / 12, below 1e-3 up to 10 GHz), the delay line's breakpoint
-    control (rel=10) and the FFT's 16 ns window and 64 GHz cut (where |S21| is below -60 dB). Held: peak
-    within 1 %, the pre-cursor and three post-cursors within 0.005 of the peak, every point within 0.01
-    of the peak. A 1 ps shift of the response moves the first post-cursor by about 0.008 of the peak, and
-    a factor of 2, a swapped edge or a missing section move it far more.
-    """
-    fmax, df = 64e9, 62.5e6
-    nf = int(round(fmax / df))
-    f, h2 = s21(tmp_path, f"lin {nf + 1} 0 {fmax:g}", "acfine")
-    h = h2 / 2                                          # Vout,diff / Vsource,diff
-    assert f[1] - f[0] == pytest.approx(df)
-    spectrum = UI * np.sinc(f * UI) * np.sinc(f * EDGE) * np.exp(-2j * np.pi * f * (T0 + (UI + EDGE) / 2))
-    nt = 16384
-    full = np.zeros(nt // 2 + 1, complex)
-    full[:f.size] = h * spectrum
-    y_fft = np.fft.irfft(full, n=nt) * nt * df          # V, for a 1 V differential pulse
-    t = np.arange(nt) / (nt * df)
 
-    pwl = f"0 0 {T0} 0 {T0 + EDGE} {{a}} {T0 + UI} {{a}} {T0 + UI + EDGE} 0"
-    src = f"Vp sp 0 PWL({pwl.format(a=0.5)})\nVn sn 0 PWL({pwl.format(a=-0.5)})\n"
-    deck = channel_deck("tran 1p 4n\nlet y = v(op)-v(on)\nwrdata pulse.txt y", src)
-    ngspice.run(deck, tmp_path, "pulse")
-    tr = ngspice.read_wrdata(tmp_path / "pulse.txt", ["time", "y"])
-    assert tr["time"][-1] == pytest.approx(4e-9)
+def pulse_misfits(deck_path, folder):
+    """The bounds that the deck's pulse breaks against the target line's (an empty list: it matches)."""
+    w = channel.solve_width()
+    t_deck, y_deck = channel.deck_pulse(deck_path, folder, "pulse")
+    assert t_deck[-1] == pytest.approx(4e-9)
+    t, y_target = channel.target_pulse(w)
     keep = t <= 4e-9
-    t, y_fft = t[keep], y_fft[keep]
-    y_tran = np.interp(t, tr["time"], tr["y"])
+    t, y_target = t[keep], y_target[keep]
+    y = np.interp(t, t_deck, y_deck)
+    t_peak, peak, _ = channel.cursors(t, y_target)
+    assert 1.2e-9 < t_peak < 1.7e-9                       # the line's delay is there
+    t_deck_peak, deck_peak, _ = channel.cursors(t, y)
+    bad = []
+    if abs(deck_peak / peak - 1) > PEAK_REL:
+        bad.append(f"peak {deck_peak / peak:.3f} of the target's")
+    if abs(t_deck_peak - t_peak) > PEAK_TIME:
+        bad.append(f"peak {(t_deck_peak - t_peak) * 1e12:.1f} ps from the target's")
+    if np.max(np.abs(y - y_target)) > TARGET_POINT * peak:
+        bad.append(f"a point {np.max(np.abs(y - y_target)) / peak:.3f} of the peak from the target's pulse")
+    tc, yc = channel.causal_target_pulse(w)
+    shift, err = channel.best_shift(t, y, tc, yc, np.arange(1.0e-9, 1.6e-9, 0.25e-12))
+    if not CAUSAL_DELAY[0] <= shift <= CAUSAL_DELAY[1]:
+        bad.append(f"causal response's delay {shift * 1e9:.4f} ns")
+    if err > CAUSAL_POINT * deck_peak:
+        bad.append(f"a point {err / deck_peak:.4f} of the peak from the causal response")
+    return bad
 
-    i = int(np.argmax(y_fft))
-    peak = y_fft[i]
-    assert 1.2e-9 < t[i] < 1.7e-9                        # the line's delay is there
-    assert np.max(y_tran) == pytest.approx(peak, rel=0.01)
-    for k in (-1, 1, 2, 3):
-        at = t[i] + k * UI
-        assert abs(np.interp(at, t, y_tran) - np.interp(at, t, y_fft)) < 0.005 * peak, f"cursor {k}"
-    assert np.max(np.abs(y_tran - y_fft)) < 0.01 * peak
-    # a lossy channel's pulse: a first post-cursor of a good fraction of the main cursor
-    assert 0.3 < np.interp(t[i] + UI, t, y_fft) / peak < 0.7
+
+def test_pulse_response_matches_the_target_line(tmp_path):
+    """The deck's transient pulse (one 62.5 ps bit, 20 ps edges, 1 ps steps) against the pulse of the
+    distributed line it is fitted to, within the bounds above."""
+    assert pulse_misfits(CHANNEL, tmp_path) == []
+
+
+def doubled_skin_resistance(text):
+    out, subckt, changed = [], None, 0
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            subckt = tok[1]
+        if subckt == "channel_series" and tok and tok[0] in ("R1", "R2", "R3", "R4"):
+            m = re.fullmatch(r"\{([0-9.]+)\*ls\}", tok[3])
+            tok[3] = f"{{{2 * float(m.group(1)):g}*ls}}"
+            line, changed = " ".join(tok), changed + 1
+        out.append(line)
+    assert changed == 4
+    return "\n".join(out) + "\n"
+
+
+def missing_section(text):
+    """The second section after the delay line taken out of both legs."""
+    out = text
+    for s, q in (("pb", "qb"), ("nb", "mb")):
+        old = (f"X{s}2 {s}1 {s}2 channel_series ls={{len_cm/20}}\nX{q}2 {s}2 channel_shunt ls={{len_cm/20}}\n"
+               f"X{s}3 {s}2 ")
+        assert old in out
+        out = out.replace(old, f"X{s}3 {s}1 ")
+    return out
+
+
+@pytest.mark.parametrize("slip", [doubled_skin_resistance, missing_section])
+def test_pulse_test_catches_a_wrong_channel(tmp_path, slip):
+    wrong = tmp_path / "channel_wrong.spice"
+    wrong.write_text(slip(CHANNEL.read_text()))
+    misfits = pulse_misfits(wrong, tmp_path)
+    assert len(misfits) >= 3, misfits
+
+
+def test_loss_scales_with_length(tmp_path):
+    """len_cm scales the loss in dB: at 8 GHz about half at 10 cm and twice at 40 cm (pads aside, which do
+    not scale: 0.3 dB of the 15)."""
+    got = {}
+    for cm in (10, 40):
+        deck = channel.matched_deck(f"ac lin 1 8g 8g\nlet s21 = 2*(v(op)-v(on))\nwrdata ac{cm}.txt s21",
+                                    CHANNEL, "channel length test", None, cm)
+        ngspice.run(deck, tmp_path, f"ac{cm}")
+        data = ngspice.read_wrdata(tmp_path / f"ac{cm}.txt", ["frequency", "s21"])
+        got[cm] = loss_db(data["s21"][0])
+    assert got[10] == pytest.approx(7.5, abs=0.4)
+    assert got[40] == pytest.approx(30.0, abs=1.0)
+
+
+# ---- the generator's check of the deck's text
+
+
+def test_generator_check_compares_text_and_numbers():
+    fresh = "* loss 15.00 dB at 8 GHz\nR1 s1 s2 {0.5493*ls}\nL1 s1 s2 {1.716n*ls}\n"
+    assert fit_channel.compare(fresh, fresh, "deck") == []
+    # within 0.5 %, or within a unit of the last digit printed: passes
+    assert fit_channel.compare(fresh, fresh.replace("0.5493", "0.5495"), "deck") == []
+    assert fit_channel.compare(fresh, fresh.replace("15.00", "15.01"), "deck") == []
+    # a value 1 % off, a suffix off by 1000, a changed node, a missing line: each fails
+    for wrong in (fresh.replace("0.5493", "0.5548"), fresh.replace("1.716n", "1.716p"),
+                  fresh.replace("L1 s1 s2", "L1 s1 s3"), fresh.replace("R1 s1 s2 {0.5493*ls}\n", ""),
+                  fresh.replace("{0.5493*ls}", "0.5493")):
+        assert fit_channel.compare(fresh, wrong, "deck"), wrong
 
 
 # ---- the bench sources -----------------------------------------------------------------------------------

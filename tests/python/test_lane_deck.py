@@ -4,13 +4,14 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stabaud import lane_deck  # noqa: E402
+from stabaud import lane_deck, prbs  # noqa: E402
 
 import lane  # noqa: E402
 
@@ -109,3 +110,151 @@ def test_environment_refuses_garbled_number(monkeypatch, tmp_path):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
     with pytest.raises(lane.LaneError, match="GBPS"):
         lane.environment()
+
+
+def test_lane_deck_passes_the_channel_length(tmp_path):
+    parts = lane_deck.Parts(*(tmp_path / f"{n}.spice" for n in ("h", "n", "c", "r", "ch")))
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    default = lane_deck.Run(gbps=16, vdd=0.7, stop=2e-9, step=1e-12, wrdata="w.txt")
+    assert re.search(r"^xch tx_p tx_n pad_p pad_n channel len_cm=20$",
+                     lane_deck.lane_deck(parts, GOOD, bits, default), re.M)
+    run = lane_deck.Run(gbps=16, vdd=0.7, stop=2e-9, step=1e-12, wrdata="w.txt", len_cm=40)
+    assert re.search(r"^xch tx_p tx_n pad_p pad_n channel len_cm=40$",
+                     lane_deck.lane_deck(parts, GOOD, bits, run), re.M)
+    assert re.search(r"^xch tx_p tx_n pad_p pad_n channel len_cm=40$",
+                     lane_deck.front_end_deck(parts, 7, 3, bits, run), re.M)
+    for bad in (0, -5, "x", None, 500):
+        with pytest.raises(ValueError):
+            lane_deck.lane_deck(parts, GOOD, bits, lane_deck.Run(16, 0.7, 2e-9, 1e-12, "w.txt", len_cm=bad))
+
+
+# ---- the lane's measurements (benches/lane.py measure_lane) on a synthetic run with known answers
+#
+# Words are registered at the rising crossings of ck2_p, T_j = 1 ns + j 8 UI (46 words); received bit r is
+# sent bit r - 14 (latency 16 + 14 = 30 bits), with three errors in the compared bits and one in the settling
+# bits. Bit r is sampled by its phase clock (r mod 4) at S_r = T_0 - 200 ps + (r - 7) UI, where the slicer input
+# is x_r = h1 (2 p - 1) + (2 b - 1) (o_p / 2 + spread_k): b the bit sent, p the one before it, h1 = 60 mV
+# (alpha code 30), the openings o_0 = 100 mV after a 0 and o_1 = 60 mV after a 1, and spread_k 0, 10, 30, 60 mV
+# on phases 0..3. Compared: sent bits from 64, received 78..367, 290 bits; the energy window is words 10 to 45
+# (280 bits), where the slice draws 2 mA from 0.7 V (4 mA outside it): 87.5 fJ a bit.
+UI = 62.5e-12
+T0 = 1.0e-9
+WORDS = 46
+SHIFT = -14
+D_SAMPLE = 200e-12
+H1, OPEN = 0.060, (0.100, 0.060)
+SPREAD = (0.0, 0.010, 0.030, 0.060)
+ERRORS_AT = (200, 201, 300)
+LANE_CODES = {**GOOD, "alpha": 30}
+
+
+def clock_wave(t, crossings, period, vdd=0.7, edge=20e-12):
+    """A 50 % clock whose rising mid-supply crossings are `crossings` (20 ps linear edges), low before the
+    first one."""
+    v = np.zeros_like(t)
+    for c in crossings:
+        v += np.clip((t - c + edge / 2) / edge, 0, 1) - np.clip((t - c - period / 2 + edge / 2) / edge, 0, 1)
+    return vdd * v
+
+
+def synthetic_lane(marginal_word=None):
+    vdd = 0.7
+    t = np.round(np.arange(0, 24.5e-9 + 0.5e-12, 1e-12), 15)
+    n = 8 * WORDS
+    sent = np.asarray(prbs.prbs7(408), dtype=np.int8)
+    rng = np.random.default_rng(11)
+    received = np.array([sent[r + SHIFT] if r + SHIFT >= 0 else rng.integers(0, 2) for r in range(n)], np.int8)
+    for r in (*ERRORS_AT, 50):
+        received[r] ^= 1
+    word_times = T0 + 8 * UI * np.arange(WORDS)
+    wave = {"time": t}
+    # the bus: each word's value held from 250 ps before its register edge to 250 ps after
+    slot = np.clip(np.floor((t - word_times[0] + 4 * UI) / (8 * UI)).astype(int), 0, WORDS - 1)
+    for i in range(8):
+        wave[f"v(d{i})"] = vdd * received[8 * slot + i].astype(float)
+    if marginal_word is not None:
+        at = slot == marginal_word
+        wave["v(d3)"] = np.where(at, 0.36, wave["v(d3)"])
+    a0 = received[8 * slot].astype(float)
+    flip = np.isin(slot, (20, 30))                      # two adaptive mismatches in the compared words
+    wave["v(a0)"] = vdd * np.where(flip, 1 - a0, a0)
+    wave["v(a1)"] = vdd * received[8 * slot + 4].astype(float)
+    wave["v(ck2_p)"] = clock_wave(t, word_times, 8 * UI)
+    # the slicer input, held over each bit's UI around its sampling instant
+    r_all = np.arange(-8, n + 8)
+    s_times = T0 - D_SAMPLE + (r_all - 7) * UI
+    x = np.zeros(r_all.size)
+    for m, r in enumerate(r_all):
+        s = r + SHIFT
+        b = sent[s] if 0 <= s < sent.size else 0
+        p = sent[s - 1] if 1 <= s <= sent.size else 0
+        x[m] = H1 * (2 * p - 1) + (2 * b - 1) * (OPEN[p] / 2 + SPREAD[r % 4])
+    idx = np.clip(np.round((t - s_times[0]) / UI).astype(int), 0, r_all.size - 1)
+    wave["v(xdut.slp)"] = 0.35 + x[idx] / 2
+    wave["v(xdut.sln)"] = 0.35 - x[idx] / 2
+    for k, ck in enumerate(lane_deck.LATCH_CLOCKS):
+        edges = s_times[(r_all % 4) == k]
+        wave[f"v(xdut.{ck})"] = clock_wave(t, edges[edges > 20e-12], 4 * UI)
+    wave[f"v({lane_deck.SUPPLY_NODE})"] = np.full(t.size, vdd)
+    inside = (t >= word_times[10]) & (t <= word_times[45])
+    wave[f"i({lane_deck.SUPPLY_SOURCE})"] = np.where(inside, -2e-3, -4e-3)
+    return sent, wave
+
+
+@pytest.fixture(scope="module")
+def lane_result():
+    sent, wave = synthetic_lane()
+    return lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0)
+
+
+def test_lane_errors_bits_and_latency(lane_result):
+    figures, details = lane_result
+    assert figures["errors"] == 3                 # the settling bit's error is not counted
+    assert figures["bits"] == 290                 # received 78..367, each once
+    assert details["first_received_compared"] == 78
+    assert details["shift"] == SHIFT
+    assert figures["latency_bits"] == pytest.approx(30.0, abs=1e-9)
+
+
+def test_lane_eye_is_conditioned_on_the_previous_bit(lane_result):
+    figures, details = lane_result
+    assert details["eye_after_0_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert details["eye_after_1_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["eye_mv"] == pytest.approx(60.0, abs=1e-6)
+    for k, spread in enumerate(SPREAD):
+        assert figures[f"eye_phase{k}_mv"] == pytest.approx(60.0 + 2e3 * spread, abs=1e-6)
+
+
+def test_lane_energy_counts_the_window_bits(lane_result):
+    figures, details = lane_result
+    assert details["energy_bits"] == 280
+    assert figures["energy_pj"] == pytest.approx(0.0875, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(1.4, rel=1e-6)
+
+
+def test_lane_adaptive_sampler(lane_result):
+    figures, _ = lane_result
+    assert figures["adaptive_mismatches"] == 2
+    assert figures["adaptive_bits"] == 70
+
+
+def test_lane_bus_read_near_mid_supply_fails():
+    sent, wave = synthetic_lane(marginal_word=20)
+    with pytest.raises(lane.LaneError, match="mid-supply"):
+        lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0)
+    # one in a settling word (word 2, bits 16..23, none compared) is logged, not counted
+    sent, wave = synthetic_lane(marginal_word=2)
+    figures, details = lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0)
+    assert details["bus_marginal_reads"] == 0 and details["bus_marginal_reads_all_words"] == 1
+
+
+def test_lane_main_exits_non_zero_with_the_reason(monkeypatch, capsys):
+    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path(".")})
+    monkeypatch.setattr(lane, "read_codes", lambda: GOOD)
+
+    def marginal(env, codes):
+        raise lane.LaneError("1 bus reading(s) of the compared words lie within 70 mV of mid-supply")
+    monkeypatch.setattr(lane, "transistor_lane", marginal)
+    assert lane.main() == 1
+    captured = capsys.readouterr()
+    assert "mid-supply" in captured.err and "=" not in captured.out

@@ -49,8 +49,8 @@ def test_crossings_are_rising_edges_only():
 def test_crossing_level_matters():
     t = np.linspace(0, 1e-9, 1001)
     v = 0.7 * t / 1e-9
-    assert measure.crossings(t, v, 0.35) == pytest.approx([0.5e-9])
-    assert measure.crossings(t, v, 0.175) == pytest.approx([0.25e-9])
+    assert measure.crossings(t, v, 0.35) == pytest.approx([0.5e-9], abs=1e-18)
+    assert measure.crossings(t, v, 0.175) == pytest.approx([0.25e-9], abs=1e-18)
 
 
 def test_hysteresis_counts_a_glitchy_edge_once():
@@ -253,7 +253,7 @@ def test_energy_of_a_constant_current():
     # 0.7 V, 2 mA drawn (ngspice: -2 mA through the source), 10 ns, 160 bits: 14 pJ / 160 = 87.5 fJ a bit.
     t = np.sort(np.concatenate([np.linspace(0, 20e-9, 301), [7.77e-9]]))
     got = measure.energy_per_bit(t, np.full(t.size, 0.7), np.full(t.size, -2e-3), 5e-9, 15e-9, 160)
-    assert got == pytest.approx(87.5e-15, rel=1e-9)
+    assert got == pytest.approx(87.5e-15, rel=1e-9, abs=0)
 
 
 def test_energy_window_is_interpolated():
@@ -261,7 +261,7 @@ def test_energy_window_is_interpolated():
     t = np.array([0.0, 10e-9, 10e-9 + 1e-15, 20e-9])
     i = np.array([0.0, 0.0, -1e-3, -1e-3])
     got = measure.energy_per_bit(t, np.full(4, 1.0), i, 5e-9, 15e-9, 1)
-    assert got == pytest.approx(5e-12, rel=1e-6)
+    assert got == pytest.approx(5e-12, rel=1e-6, abs=0)
 
 
 def test_energy_sign_follows_the_source_convention():
@@ -296,7 +296,7 @@ def test_phase_samples_follow_the_words():
     # word 0 at 1.0 ns: the last edge before is 820 ps (index 3); back 2 puts bit 5 on index 2, bit 1 on 1.
     assert got.index[:4].tolist() == [1, 5, 9, 13]
     assert got.values[:4].tolist() == [1.0, 2.0, 3.0, 4.0]
-    assert got.times[0] == pytest.approx(320e-12)
+    assert got.times[0] == pytest.approx(320e-12, abs=1e-18)
 
 
 def test_phase_samples_skip_words_before_the_first_edge():
@@ -323,3 +323,21 @@ def test_decision_agreement_finds_the_right_offset():
     wrong = measure.PhaseSamples(index[:-1], index[:-1] * 1.0, x[index[1:]])
     assert measure.decision_agreement(right, bits, 0.06) == 1.0
     assert measure.decision_agreement(wrong, bits, 0.06) < 0.8
+
+
+def test_decision_agreement_counts_the_window_only():
+    """Samples outside the compared window (here all wrong) don't count; an empty window raises."""
+    rng = np.random.default_rng(7)
+    bits = rng.integers(0, 2, 400)
+    x = np.where(bits == 1, 0.1, -0.1) + 0.06 * (2 * np.roll(bits, 1) - 1)
+    x[:100] = np.where(bits[:100] == 1, -0.5, 0.5)     # settling: every decision there is wrong
+    index = np.arange(1, 400)
+    samples = measure.PhaseSamples(index, index * 1.0, x[index])
+    assert measure.decision_agreement(samples, bits, 0.06, (100, 400)) == 1.0
+    assert measure.decision_agreement(samples, bits, 0.06, (100, 250)) == 1.0
+    assert measure.decision_agreement(samples, bits, 0.06) == pytest.approx(300 / 399)
+    assert measure.decision_agreement(samples, bits, 0.06, (0, 100)) == 0.0
+    with pytest.raises(MeasureError):
+        measure.decision_agreement(samples, bits, 0.06, (200, 200))
+    with pytest.raises(MeasureError):
+        measure.decision_agreement(samples, bits, 0.06, (500, 600))

@@ -1,4 +1,5 @@
-"""Tests of the interpolator linearity arithmetic (python/stabaud/pi_measure.py)."""
+"""Tests of the interpolator linearity arithmetic (python/stabaud/pi_measure.py) and of the interpolator
+bench's own functions (benches/pi_lin.py: delay, edges, pin capacitance)."""
 import sys
 from pathlib import Path
 
@@ -6,7 +7,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 from stabaud import pi_measure as pm  # noqa: E402
+
+import pi_lin  # noqa: E402
 
 T = 250e-12          # one period at 16 Gb/s, quarter rate
 LSB = T / 64         # 3.906 ps
@@ -43,10 +47,10 @@ def test_inl_of_a_bow_and_a_factor_of_two():
     k = np.arange(64)
     bow = 8e-12 * np.sin(np.pi * k / 64)            # 0 at both ends, 8 ps in the middle
     f = pm.linearity(np.mod(50e-12 + k * LSB + bow, T), T)
-    assert f["inl"] == pytest.approx(4e-12, rel=1e-3)
+    assert f["inl"] == pytest.approx(4e-12, rel=1e-3, abs=0)
     assert f["reversals"] == 0
     f2 = pm.linearity(np.mod(50e-12 + k * LSB + 2 * bow, T), T)
-    assert f2["inl"] == pytest.approx(2 * f["inl"], rel=1e-3)
+    assert f2["inl"] == pytest.approx(2 * f["inl"], rel=1e-3, abs=0)
 
 
 def test_wrap_step_is_counted():
@@ -64,7 +68,7 @@ def test_wrap_step_is_counted():
 def test_stuck_interpolator_shows_one_huge_step():
     f = pm.linearity(np.full(64, 80e-12), T)
     assert f["reversals"] == 63                     # 63 zero steps
-    assert f["step_max"] == pytest.approx(T)        # the whole period in the wrap step
+    assert f["step_max"] == pytest.approx(T, abs=1e-18)  # the whole period in the wrap step
 
 
 # ---- swapped sign, order or edge
@@ -91,8 +95,8 @@ def test_falling_edge_is_not_a_rising_edge():
 def test_crossing_of_a_known_ramp():
     t = np.array([0.0, 10e-12, 20e-12, 30e-12])
     v = np.array([0.0, 0.2, 0.6, 0.7])
-    assert pm.crossings(t, v, 0.35, "rise") == pytest.approx([13.75e-12])
-    assert pm.crossings(t, v[::-1], 0.35, "fall") == pytest.approx([16.25e-12])
+    assert pm.crossings(t, v, 0.35, "rise") == pytest.approx([13.75e-12], abs=1e-18)
+    assert pm.crossings(t, v[::-1], 0.35, "fall") == pytest.approx([16.25e-12], abs=1e-18)
     assert pm.crossings(t, v, 0.35, "fall").size == 0
 
 
@@ -103,7 +107,7 @@ def test_cycle_delay_averages_across_the_fold():
     d = pm.cycle_delay(ref, out, T)
     assert min(d, T - d) == pytest.approx(0, abs=1e-18)
     out2 = ref + 40e-12 + np.linspace(0, 2e-12, 10)
-    assert pm.cycle_delay(ref, out2, T) == pytest.approx(41e-12)
+    assert pm.cycle_delay(ref, out2, T) == pytest.approx(41e-12, abs=1e-18)
     late = 40e-12 + np.mean(np.linspace(0, 2e-12, 10)[5:])
     assert pm.cycle_delay(ref, out2, T, t_from=5 * T) == pytest.approx(late, abs=1e-18)
 
@@ -141,7 +145,7 @@ def test_inl_picks_the_worst_side():
 def test_edge_time_of_a_known_ramp():
     t = np.linspace(0, 100e-12, 1001)
     v = np.clip((t - 20e-12) / 50e-12, 0, 1) * 0.7  # 0 to 0.7 V in 50 ps
-    assert pm.edge_time(t, v, 0.14, 0.56, "rise") == pytest.approx(30e-12, rel=1e-3)
+    assert pm.edge_time(t, v, 0.14, 0.56, "rise") == pytest.approx(30e-12, rel=1e-3, abs=0)
     with pytest.raises(ValueError):
         pm.edge_time(t, v, 0.14, 0.56, "fall")
 
@@ -198,3 +202,87 @@ def test_garbled_waveform_raises():
 def test_output_before_any_reference_raises():
     with pytest.raises(ValueError):
         pm.cycle_delay([500e-12], [100e-12, 200e-12], T)
+
+
+# ---- the bench's own functions (benches/pi_lin.py) on synthetic waveforms with known answers
+
+VDD = 0.7
+DT = 0.25e-12
+
+
+def trapezoids(t, rises, rise, high, fall):
+    """0..VDD pulses: rising mid-supply crossing at each of `rises`, linear edges of `rise` and `fall`
+    (0-100 %), the falling mid-supply crossing `high` after the rising one."""
+    v = np.zeros_like(t)
+    for c in rises:
+        v += np.clip((t - c + rise / 2) / rise, 0, 1) - np.clip((t - c - high + fall / 2) / fall, 0, 1)
+    return VDD * v
+
+
+def code_data(delay, skew=3e-12):
+    """The code deck's vectors: t, v(cki_p), v(ck0), v(pio_p), v(pio_n), i(vpi).
+
+    cki_p rises through mid-supply at 10 ps + k T (50 % duty, 20 ps edges); ck0 `delay` later, high for 0.4 T,
+    25 ps rising and 40 ps falling edges (15 and 24 ps 20-80 %); pio_p rising 30 ps and falling 50 ps
+    (18 and 30 ps 20-80 %), pio_n its complement falling through mid-supply `skew` after pio_p rises;
+    the interpolator draws 1 mA from 0.7 V (0.7 mW)."""
+    stop = (pi_lin.SETTLE_CYCLES + pi_lin.MEASURE_CYCLES + 0.9) * T
+    t = np.arange(0, stop + DT / 2, DT)
+    ref = 10e-12 + T * np.arange(-2, 8)
+    out = ref + delay
+    ckip = trapezoids(t, ref, 20e-12, T / 2, 20e-12)
+    ck0 = trapezoids(t, out, 25e-12, 0.4 * T, 40e-12)
+    pio_p = trapezoids(t, out - 30e-12, 30e-12, 0.5 * T, 50e-12)
+    pio_n = VDD - trapezoids(t, out - 30e-12 + skew, 30e-12, 0.5 * T, 50e-12)
+    return np.column_stack([t, ckip, ck0, pio_p, pio_n, np.full(t.size, -1e-3)])
+
+
+@pytest.mark.parametrize("delay, expect", [(70e-12, 70e-12), (170e-12, 170e-12), (300e-12, 50e-12)])
+def test_bench_delay_is_rising_to_rising(delay, expect):
+    """A 40 % duty ck0 against a 50 % duty cki_p: the falling edge of either would move the delay by
+    100 or 125 ps."""
+    assert pi_lin.delay_of(code_data(delay), VDD, T) == pytest.approx(expect, abs=0.01e-12)
+
+
+def test_bench_delay_without_an_output_edge_raises():
+    data = code_data(70e-12)
+    data[:, 2] = 0.1
+    with pytest.raises(ValueError):
+        pi_lin.delay_of(data, VDD, T)
+
+
+def test_bench_edges_skew_duty_and_power():
+    got = pi_lin.edges_of(code_data(70e-12), VDD, T)
+    assert got["power"] == pytest.approx(0.7e-3, rel=1e-9)
+    assert got["pi_rise"] == pytest.approx(18e-12, abs=0.01e-12)
+    assert got["pi_fall"] == pytest.approx(30e-12, abs=0.01e-12)
+    assert got["buf_rise"] == pytest.approx(15e-12, abs=0.01e-12)
+    assert got["buf_fall"] == pytest.approx(24e-12, abs=0.01e-12)
+    assert got["skew"] == pytest.approx(3e-12, abs=0.01e-12)
+    assert got["duty"] == pytest.approx(0.4, abs=1e-4)
+    assert pi_lin.edges_of(code_data(70e-12, skew=-2e-12), VDD, T)["skew"] == pytest.approx(-2e-12, abs=0.01e-12)
+
+
+def pin_data(c_clk, c_clkb):
+    """The pin deck's currents: clk driven 0 -> vdd, clkb vdd -> 0, as pin_deck's sources (edges of 20 ps,
+    the first rise at T / 4), into capacitors c_clk and c_clkb."""
+    t = np.arange(0, 4.25 * T + DT / 2, DT)
+    rises = T / 4 + 10e-12 + T * np.arange(5)
+    v = trapezoids(t, rises, 20e-12, T / 2, 20e-12)
+    dv = np.gradient(v, t)
+    return np.column_stack([t, c_clk * dv, -c_clkb * dv])
+
+
+@pytest.mark.parametrize("c_clk, c_clkb", [(0.45e-15, 0.30e-15), (0.30e-15, 0.45e-15)])
+def test_bench_pin_capacitance_is_charge_over_swing(c_clk, c_clkb):
+    got = pi_lin.pin_capacitance(pin_data(c_clk, c_clkb), VDD, T)
+    assert np.array(got) * 1e15 == pytest.approx([c_clk * 1e15, c_clkb * 1e15], rel=2e-3, abs=0)
+
+
+def test_bench_pin_capacitance_refuses_nonsense():
+    with pytest.raises(pi_lin.BenchError):
+        pi_lin.pin_capacitance(pin_data(0.0, 0.3e-15), VDD, T)
+    data = pin_data(0.45e-15, 0.3e-15)
+    data[int(1.3 * T / DT), 1] = np.nan              # inside a measured window
+    with pytest.raises(pi_lin.BenchError):
+        pi_lin.pin_capacitance(data, VDD, T)
