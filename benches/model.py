@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""The model bench: the real-number model of the lane around the real logic, at one corner.
+
+Run by sign-off from the project's root, once per corner, as a command bench:
+
+    .venv/bin/python benches/model.py [--params FILE]
+
+It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP,
+SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR:
+
+  1. makes the model's parameter file from block runs on transistors at this corner
+     (python/stabaud/blockruns.py, write_params; 20 cm of channel);
+  2. builds the model (python/stabaud/model_run.py, build) into SIGNOFF_DIR/model_build, so that corners run
+     side by side never share a build;
+  3. train: reset, then the logic trains; train_us is the link time from reset to done;
+  4. drift: training at the drift ramp's start, then 1e7 bits in background mode while the supply ramps
+     0.665 -> 0.735 V and the temperature 0 -> 100 C (the model interpolates the interpolator delays and the
+     latch's sampling instant between the ramp's ends); drift_errors and drift_bits are the logic's
+     prbs_check counters;
+  5. jtol: training, then the sinusoidal jitter tolerance at 1, 2, 5, 10, 20 and 40 MHz for BER 1e-6, with
+     0.01 UI rms of random jitter and the parameter file's input noise (a statistical estimate on the model:
+     docs/model.md, section Jitter tolerance estimate); jtol_uipp is the worst, rj_ui the random jitter;
+  6. the eye at the trained codes in mode codes, for the details only.
+
+It prints only the figure lines `train_us`, `drift_errors`, `drift_bits`, `jtol_uipp`, `rj_ui` on stdout;
+everything else goes to model_details.txt in SIGNOFF_DIR. It exits non-zero, with the reason on stderr, when a
+block run or a model run fails, a figure is missing, a training does not end in done, or an assertion of the
+model or of the logic fails. --params FILE takes a parameter file instead of the block runs (a hand run; the
+details say so); --binary FILE a model binary already built.
+"""
+
+import argparse
+import json
+import os
+import sys
+import time
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.append(str(ROOT / "python"))
+
+from stabaud import model_run  # noqa: E402
+
+LEN_CM = 20.0
+DRIFT_BITS = 10_000_000
+RJ_UI = 0.01
+JTOL_MHZ = [1, 2, 5, 10, 20, 40]
+
+
+class ModelBenchError(RuntimeError):
+    """The bench can't give its figures."""
+
+
+class Details:
+    def __init__(self, path):
+        self.path = path
+        self.f = open(path, "w")
+
+    def line(self, text=""):
+        self.f.write(text + "\n")
+        self.f.flush()
+
+    def run(self, title, figures):
+        self.line(f"---- {title}")
+        for name, value in figures.items():
+            if name in ("notes", "assertions"):
+                continue
+            self.line(f"{name}: {value}")
+        for note in figures.get("notes", []):
+            self.line(f"note: {note}")
+        for a in figures.get("assertions", []):
+            self.line(a)
+
+
+def figure(name, value):
+    print(f"{name} = {value}", flush=True)
+
+
+def safe(text):
+    """stderr text that sign-off can't take for a figure line (it reads `name=value` on stderr too)."""
+    return str(text).replace("=", ":")
+
+
+def check_run(figures, what):
+    if figures.get("done") != 1:
+        raise ModelBenchError(f"{what}: training did not end in done (failed {figures.get('failed')}, "
+                              f"fail_step {figures.get('fail_step')})")
+    if figures["assert_failures"] != 0:
+        raise ModelBenchError(f"{what}: {figures['assert_failures']} assertion failure(s): "
+                              + "; ".join(figures["assertions"][:5]))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the model bench (sign-off command bench)")
+    ap.add_argument("--params", help="a parameter file instead of the block runs (a hand run)")
+    ap.add_argument("--binary", help="a model binary already built (a hand run or a test)")
+    args = ap.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        print("model bench: SIGNOFF_DIR is not set or not a folder (sign-off sets it)", file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    details = Details(folder / "model_details.txt")
+    t0 = time.time()
+    try:
+        if args.params:
+            params = Path(args.params).resolve()
+            if not params.is_file():
+                raise ModelBenchError(f"parameter file {params} missing")
+            details.line(f"parameter file given by hand: {params} (no block runs)")
+        else:
+            from stabaud import blockruns
+            env = blockruns.environment()
+            details.line("environment: " + ", ".join(f"{k} {v}" for k, v in env.items()))
+            params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM))
+            details.line(f"parameter file from block runs: {params} ({time.time() - t0:.0f} s)")
+        binary = Path(args.binary) if args.binary else model_run.build(folder / "model_build")
+        details.line(f"model binary: {binary}")
+
+        train = model_run.run_model(params, folder / "train", "train", binary=binary, len_cm=LEN_CM)
+        details.run("train", train)
+        check_run(train, "train")
+        figure("train_us", f"{train['train_us']:.3f}")
+
+        drift = model_run.run_model(params, folder / "drift", "drift", binary=binary, len_cm=LEN_CM,
+                                    bits=DRIFT_BITS)
+        details.run("drift", drift)
+        check_run(drift, "drift")
+        if drift["drift_share_end"] < 0.999:
+            raise ModelBenchError(f"drift: the ramp reached a share of {drift['drift_share_end']} only")
+        figure("drift_errors", drift["drift_errors"])
+        figure("drift_bits", drift["drift_bits"])
+
+        jtol = model_run.run_model(params, folder / "jtol", "jtol", binary=binary, len_cm=LEN_CM, rj_ui=RJ_UI,
+                                   jtol_mhz=JTOL_MHZ)
+        details.run("jtol", jtol)
+        check_run(jtol, "jtol")
+        figure("jtol_uipp", f"{jtol['jtol_uipp']:.4f}")
+        figure("rj_ui", f"{jtol['rj_ui']:.4f}")
+
+        codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
+        eye = model_run.run_model(params, folder / "codes", "codes", binary=binary, len_cm=LEN_CM, codes=codes,
+                                  bits=100_000)
+        details.run("codes at the trained codes (eye, margins)", eye)
+        summary = {"params": str(params), "train": {k: train[k] for k in ("train_us", *model_run.CODE_NAMES)},
+                   "drift": {k: drift[k] for k in ("drift_errors", "drift_bits", "drift_model_errors",
+                                                   "drift_model_bits")},
+                   "jtol": {k: v for k, v in jtol.items() if k.startswith("jtol_") or k == "rj_ui"},
+                   "eye_mv": eye["eye_mv"], "margin_mv": eye["margin_mv"]}
+        (folder / "model_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+        details.line(f"bench time {time.time() - t0:.0f} s")
+        return 0
+    except Exception as err:     # every failure is reported and fails the bench
+        details.line("FAILED: " + str(err))
+        details.line(traceback.format_exc())
+        print("model bench failed: " + safe(err), file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,846 @@
+// model_top: the Stabaud lane in the real-number model: bench transmitter (tx_m), the slice (rx_slice_m) and
+// the real logic (rtl/stabaud_logic), with the run's control and measurements. Simulation top; it has no
+// ports. Everything is set by plusargs (docs/model.md lists them):
+//
+//   +params=FILE         model parameter file (required)
+//   +mode=train|codes|drift|jtol|script
+//   +seed=N +prbs=7|31 +bits=N +noise=0|1 +rj_ui=X +len_cm=X +trace=FILE +script=FILE +timeout_us=X
+//   +cs= +alpha= +pii= +pia= +dlev= +dlev_neg=      (codes mode: the codes held through the register port)
+//   +step_ps=X +step_bit=N                          (a phase step of the bench clocks from bit N)
+//   +pdrift_ps_us=X +pdrift_bit=N                   (a slow phase drift of the bench clocks from bit N)
+//   +reset_bit=N +reset_words=N                     (a mid-run reset)
+//   +sj_uipp=X +sj_mhz=X                            (sinusoidal jitter from the start, any mode)
+//   +jtol_mhz=a,b,...  +jtol_cap=X +jtol_steps=N +jtol_ber=X
+//   +drift_share=X                                  (codes mode: the drift ramp's timing at share X)
+//
+// Clocking (cycle-based): cki is the bench clock, one rising edge a latch cycle (4 ui); div2_m in the slice
+// makes ck2 from it; ck2 cycle m holds latch cycles 2m and 2m + 1 (eight bits). The slice's front end is
+// evaluated at the falling edge of ck2, the bus registered at the rising edge. Link time = 8 ui a ck2 cycle,
+// counted from the release of reset.
+//
+// Printed figures are `name = value` lines; notes start with `note:`; an assertion that fails prints a line
+// starting `ASSERTION` and counts in assert_failures.
+module model_top;
+  import model_pkg::*;
+
+  // ---------------------------------------------------------------- register map (docs/logic.md, regs.sv)
+  localparam logic [5:0] A_CTRL = 6'h00, A_STATUS = 6'h01, A_CS = 6'h02, A_ALPHA = 6'h03, A_DLEV = 6'h04,
+                         A_PII = 6'h05, A_PIA = 6'h06, A_OVR_CS = 6'h08, A_OVR_AL = 6'h09,
+                         A_OVR_DLEV = 6'h0A, A_OVR_PII = 6'h0B, A_OVR_PIA = 6'h0C,
+                         A_TO_ACQ = 6'h10, A_TO_ADAPT = 6'h11, A_TO_SETL = 6'h12, A_TO_VER = 6'h13,
+                         A_BITS_LO = 6'h14, A_BITS_HI = 6'h15, A_ERRS = 6'h16, A_ID = 6'h1F;
+  localparam int CTRL_RESTART = 8, CTRL_CLEAR = 9, CTRL_SNAP = 10;
+  localparam int ST_IDLE = 0, ST_ACQ = 1, ST_ADAPT = 2, ST_SETTLE = 3, ST_VERIFY = 4, ST_DONE = 5,
+                 ST_FAILED = 6, ST_FROZEN = 7;
+
+  // ---------------------------------------------------------------- options
+  string  params_file, mode_s, trace_file, script_file, jtol_list;
+  longint unsigned seed = 1;
+  int     prbs_order = 7;
+  longint nbits = 0;
+  bit     noise_on = 1;
+  real    rj_ui = 0.0, len_cm_opt = -1.0, timeout_us = 0.0;
+  int     o_cs = 15, o_alpha = 0, o_pii = 63, o_pia = -1, o_dlev = 0, o_dlev_neg = 0;
+  real    step_ps = 0.0, pdrift_ps_us = 0.0, sj_uipp_opt = 0.0, sj_mhz_opt = 0.0;
+  longint step_bit = 0, pdrift_bit = 0, reset_bit = -1;
+  int     reset_words = 16;
+  real    jtol_cap = 4.0, jtol_ber = 1e-6;
+  real    drift_share_opt = -1.0;
+  int     jtol_steps = 5;
+
+  // ---------------------------------------------------------------- the lane
+  logic cki = 1'b0;
+  real  half_ps;
+  real  t_cki [2];
+  logic [3:0] cs;
+  logic [6:0] alpha, dlev;
+  logic dlev_neg;
+  logic [5:0] pii, piq, pia;
+  logic [7:0] d, e;
+  logic [1:0] a;
+  logic ck2, ck2_n;
+  logic drifting = 1'b0;
+  real  drift_f = 0.0;
+  logic scan_en = 1'b0;
+  real  scan_off;
+  real  t_s [10], x [10], x_clean [10], x_scan [8], m_sel [8], m_sel_clean [8], m_ad [2];
+  real  alpha_v;
+  logic [7:0] d_now;
+  int   u_i;
+  real  t_need = 20e-9, sj_amp = 0.0, sj_freq = 0.0, rj_rms = 0.0;
+  logic sel31 = 1'b0;
+  logic noise_en = 1'b1;
+  logic rst_n = 1'b1;
+  logic clk_word;
+  logic reg_we = 1'b0;
+  logic [5:0] reg_addr = A_STATUS;
+  logic [31:0] reg_wdata = '0, reg_rdata;
+  logic done, failed;
+  logic [3:0] fail_step;
+
+  tx_m xtx (.cki(cki), .sel31(sel31), .seed(seed), .t_need(t_need), .sj_amp(sj_amp), .sj_freq(sj_freq),
+            .rj_rms(rj_rms));
+
+  rx_slice_m xdut (.cki(cki), .t_cki(t_cki), .cs(cs), .alpha(alpha), .dlev(dlev), .dlev_neg(dlev_neg),
+                   .pii(pii), .piq(piq), .pia(pia), .d(d), .e(e), .a(a), .ck2_p(ck2), .ck2_n(ck2_n),
+                   .drifting(drifting), .drift_f(drift_f), .noise_en(noise_en), .seed(seed),
+                   .len_cm_want(len_cm_opt), .scan_en(scan_en), .scan_off(scan_off), .t_s(t_s), .x(x),
+                   .x_clean(x_clean), .x_scan(x_scan), .m_sel(m_sel), .m_sel_clean(m_sel_clean), .m_ad(m_ad),
+                   .alpha_v(alpha_v), .d_now(d_now), .u_i(u_i));
+
+  stabaud_logic u_logic (.ck2(ck2), .rst_n(rst_n), .d(d), .e(e), .a(a), .clk_word(clk_word), .reg_we(reg_we),
+                         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .cs(cs),
+                         .alpha(alpha), .dlev(dlev), .dlev_neg(dlev_neg), .pii(pii), .piq(piq), .pia(pia),
+                         .done(done), .failed(failed), .fail_step(fail_step));
+
+  // ---------------------------------------------------------------- bench clock and cycle count
+  longint m = 0;              // ck2 cycles since the start
+  longint m_rel = -1;         // the cycle of the release of reset (-1: in reset)
+  real    extra = 0.0;        // s, extra delay of the bench clocks (phase step and drift)
+  real    pdrift_acc = 0.0;   // s, the phase drift accumulated so far
+  longint drift_m0 = -1;      // first cycle of the drift ramp
+  longint drift_cycles = 1;
+
+  initial begin
+    #1 rst_n = 1'b0;                  // a reset edge at the start, held until the warm-up ends
+  end
+
+  initial begin
+    #2;                               // after the parameter file is read (time 0) and the reset edge
+    forever begin
+      #(half_ps) cki = ~cki;
+    end
+  end
+
+  function automatic longint bit_now();     // the first bit of this cycle, counted from the release of reset
+    return (m_rel < 0) ? -1 : 8 * (m - m_rel);
+  endfunction
+
+  function automatic longint words_now();   // word clocks of link time (4 ck2 cycles) since the release of reset
+    return (m_rel < 0) ? -1 : (m - m_rel) / 4;
+  endfunction
+
+  function automatic real link_us();
+    return (m_rel < 0) ? 0.0 : real'(m - m_rel) * 8.0 * ui * 1e6;
+  endfunction
+
+  always_comb begin
+    for (int s = 0; s < 2; s++) t_cki[s] = clock_delay + cki_cross + extra + real'(2 * m + s) * 4.0 * ui;
+    scan_off = real'(int'(m % 21) - 10) * 1e-12;
+  end
+
+  always @(posedge ck2) begin
+    automatic real tmax = t_s[0];
+    automatic longint b = bit_now();
+    for (int i = 1; i < 10; i++) if (t_s[i] > tmax) tmax = t_s[i];
+    t_need <= tmax + 32.0 * ui + 1e-9 + sj_amp + 8.0 * rj_rms;
+    m <= m + 1;
+    // bench clock extra delay: phase step and slow drift
+    // (the drift integrates its rate cycle by cycle, so that a change of the rate keeps the phase reached)
+    if (b >= 0) begin
+      automatic real ex = 0.0;
+      if (pdrift_ps_us != 0.0 && b >= pdrift_bit) pdrift_acc = pdrift_acc + pdrift_ps_us * 1e-12 * 8.0 * ui * 1e6;
+      if (step_ps != 0.0 && b >= step_bit) ex += step_ps * 1e-12;
+      extra <= ex + pdrift_acc;
+    end
+    if (drift_m0 >= 0) begin
+      automatic real f = real'(m - drift_m0) / real'(drift_cycles);
+      drift_f <= (f > 1.0) ? 1.0 : f;
+    end
+  end
+
+  // ---------------------------------------------------------------- measurements on the data decisions
+  // Bit mapping: a decision at t belongs to the bit launched nearest t - t_cursor - map_phase, map_phase the
+  // sampling phase against the main cursor when the measurement starts, plus map_shift whole bits found by
+  // agreement with the sent bits over the first MAP_BITS decisions.
+  localparam int MAP_BITS = 512;
+  bit     meas_on = 0;
+  bit     meas_map_ok = 0;
+  real    map_phase = 0.0;
+  int     map_shift = 0;
+  int     map_agree [5];
+  longint map_count = 0;
+  longint meas_bits = 0, meas_errs = 0;
+  real    ber_sum = 0.0;
+  real    cls_min [2][2], cls_max [2][2];     // [prev][bit]: min and max of x_clean
+  real    ph_min [4][2][2], ph_max [4][2][2]; // the same for each phase
+  real    mg_min [2][2];                      // [prev][bit]: least margin to the selected latch's threshold
+  real    scan_min [21][2][2], scan_max [21][2][2];
+  real    phase_sum = 0.0;
+
+  task automatic meas_reset();
+    meas_bits = 0; meas_errs = 0; ber_sum = 0.0; phase_sum = 0.0;
+    for (int p = 0; p < 2; p++) for (int b = 0; b < 2; b++) begin
+      cls_min[p][b] = 1e9; cls_max[p][b] = -1e9; mg_min[p][b] = 1e9;
+      for (int k = 0; k < 4; k++) begin ph_min[k][p][b] = 1e9; ph_max[k][p][b] = -1e9; end
+      for (int k = 0; k < 21; k++) begin scan_min[k][p][b] = 1e9; scan_max[k][p][b] = -1e9; end
+    end
+  endtask
+
+  function automatic longint map_bit(real t);
+    return hist_last_before(t - t_cursor[cs] - map_phase + ui / 2) + map_shift;
+  endfunction
+
+  always @(posedge ck2) if (meas_on) begin
+    if (!meas_map_ok) begin
+      // the sampling phase once, then the shift by agreement
+      if (map_count == 0) begin
+        automatic longint n0 = hist_last_before(t_s[0] - t_cursor[cs] + ui / 2);
+        map_phase = t_s[0] - hist_t[int'(n0 & HMASK)] - t_cursor[cs];
+        for (int s = 0; s < 5; s++) map_agree[s] = 0;
+      end
+      for (int k = 0; k < 8; k++) begin
+        automatic longint n = hist_last_before(t_s[k] - t_cursor[cs] - map_phase + ui / 2);
+        for (int s = 0; s < 5; s++)
+          if ((hist_bit(n + s - 2) > 0) == d_now[k]) map_agree[s]++;
+      end
+      map_count += 8;
+      if (map_count >= MAP_BITS) begin
+        automatic int best = 0;
+        for (int s = 1; s < 5; s++) if (map_agree[s] > map_agree[best]) best = s;
+        map_shift = best - 2;
+        meas_map_ok = 1;
+      end
+    end else begin
+      automatic int ks = int'(m % 21);
+      automatic real sig = noise_rms_cs[cs];
+      for (int k = 0; k < 8; k++) begin
+        automatic longint n = map_bit(t_s[k]);
+        automatic int bb = hist_bit(n), pb = hist_bit(n - 1);
+        automatic int bi = (bb > 0) ? 1 : 0, pi = (pb > 0) ? 1 : 0;
+        automatic real s_m = (bb > 0) ? m_sel[k] : -m_sel[k];
+        if (bb == 0 || pb == 0) continue;
+        meas_bits++;
+        if (d_now[k] != bi[0]) meas_errs++;
+        if (sig > 0.0) ber_sum += qfunc(s_m / sig);
+        else if (s_m <= 0.0) ber_sum += 1.0;
+        if (x_clean[k] < cls_min[pi][bi]) cls_min[pi][bi] = x_clean[k];
+        if (x_clean[k] > cls_max[pi][bi]) cls_max[pi][bi] = x_clean[k];
+        if (x_clean[k] < ph_min[k % 4][pi][bi]) ph_min[k % 4][pi][bi] = x_clean[k];
+        if (x_clean[k] > ph_max[k % 4][pi][bi]) ph_max[k % 4][pi][bi] = x_clean[k];
+        begin
+          automatic real mc = (bb > 0) ? m_sel_clean[k] : -m_sel_clean[k];
+          if (mc < mg_min[pi][bi]) mg_min[pi][bi] = mc;
+        end
+        phase_sum += t_s[k] - hist_t[int'((n - map_shift) & HMASK)] - t_cursor[cs];
+        if (scan_en) begin
+          if (x_scan[k] < scan_min[ks][pi][bi]) scan_min[ks][pi][bi] = x_scan[k];
+          if (x_scan[k] > scan_max[ks][pi][bi]) scan_max[ks][pi][bi] = x_scan[k];
+        end
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------- status, assertions, trace
+  logic [31:0] status_q = '0;
+  bit   status_valid = 0;
+  int   assert_failures = 0;
+  int   dlev_full_words = 0;
+  longint words_rel = 0;
+  logic [5:0] pii_prev;
+  int   st_prev = -1, st_age = 0;
+  int   step_words = 0;
+  int   to_words [5] = '{0, 100000, 400000, 50000, 200000};
+  int   trace_fd = 0;
+  logic [31:0] trace_last = '1;
+  logic [5:0]  trace_last_pi = '1;
+
+  task automatic assert_fail(string name, string what);
+    assert_failures++;
+    if (assert_failures <= 20) $display("ASSERTION %s failed at %0.3f us: %s", name, link_us(), what);
+  endtask
+
+  // a reset restarts the checks: the codes jump to their reset values, the state to idle
+  always @(negedge rst_n) begin
+    status_valid = 0;
+    st_age = 0;
+    st_prev = -1;
+  end
+
+  always @(posedge clk_word) if (m_rel >= 0 && rst_n && bit_now() > 64) begin
+    int st;
+    words_rel++;
+    if (reg_addr == A_STATUS && !reg_we) begin status_q = reg_rdata; status_valid = 1; end
+    st = int'(status_q[11:8]);
+    // codes in range: every code known, piq = pii + 16, cs, alpha, dlev, pia inside their DACs' codes
+    if ($isunknown({cs, alpha, dlev, dlev_neg, pii, piq, pia, done, failed, fail_step}))
+      assert_fail("a_model_codes_known", "a code from the logic is unknown");
+    if (piq != pii + 6'd16) assert_fail("a_model_piq", $sformatf("piq %0d is not pii %0d + 16", piq, pii));
+    // pii moves at most one code a word outside frozen mode and the word after a change of state
+    if (words_rel > 2 && status_valid && st != ST_FROZEN && st_age > 2) begin
+      automatic logic [5:0] dp = pii - pii_prev;
+      if (!(dp == 6'd0 || dp == 6'd1 || dp == 6'd63))
+        assert_fail("a_model_pii_step", $sformatf("pii moved from %0d to %0d in one word", pii_prev, pii));
+    end
+    pii_prev <= pii;
+    // dLev inside the DAC's range: the 7-bit port can't leave 0..127 (a_model_codes_known checks it is known;
+    // the logic's a_top_dlev_range checks its loop's code within +-127); the words at full scale are counted
+    if (dlev == 7'd127) dlev_full_words++;
+    // the sequencer in its own states, and in no training step past that step's time-out
+    if (status_valid) begin
+      if (st > ST_FROZEN) assert_fail("a_model_seq_state", $sformatf("training state %0d", st));
+      if (st == st_prev) st_age++; else begin st_age = 0; st_prev = st; end
+      if (st >= ST_ACQ && st <= ST_VERIFY && st_age > to_words[st] + 2)
+        assert_fail("a_model_seq_timeout", $sformatf("state %0d for %0d words, past its time-out %0d",
+                                                       st, st_age, to_words[st]));
+      if (done && failed) assert_fail("a_model_done_failed", "done and failed together");
+    end
+    // trace: a line at every change of a code or the state, and every 256 words
+    if (trace_fd != 0) begin
+      automatic logic [31:0] now = {status_q[11:8], cs, alpha, dlev_neg, dlev, done, failed, 6'd0};
+      if (now != trace_last || pii != trace_last_pi || (words_rel % 256) == 0) begin
+        trace_line();
+        trace_last = now;
+        trace_last_pi = pii;
+      end
+    end
+  end
+
+  // the state from the status register; done and failed (the logic's outputs for states 5 and 6) are
+  // current where the register's last read is a word old
+  task automatic trace_line();
+    int st = done ? ST_DONE : failed ? ST_FAILED : int'(status_q[11:8]);
+    $fdisplay(trace_fd, "%0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", link_us(), cs, alpha,
+              pii, piq, pia, dlev, dlev_neg, st, done, failed, fail_step);
+  endtask
+
+  // ---------------------------------------------------------------- register port
+  // The port changes at the falling edge of clk_word, so that the logic takes it at the rising edge between
+  // and the status sampling at the rising edges sees it steady.
+  task automatic reg_write(logic [5:0] addr, logic [31:0] data);
+    @(negedge clk_word);
+    reg_we = 1'b1; reg_addr = addr; reg_wdata = data;
+    @(negedge clk_word);
+    reg_we = 1'b0; reg_addr = A_STATUS;
+  endtask
+
+  task automatic reg_read(logic [5:0] addr, output logic [31:0] data);
+    @(negedge clk_word);
+    reg_addr = addr;
+    @(negedge clk_word);
+    data = reg_rdata;
+    reg_addr = A_STATUS;
+  endtask
+
+  task automatic wait_words(longint n);
+    repeat (n) @(posedge clk_word);
+  endtask
+
+  task automatic wait_bits(longint n);
+    longint b0 = bit_now();
+    while (bit_now() - b0 < n) @(posedge ck2);
+  endtask
+
+  // the CTRL word that keeps mode, PRBS select and the alpha gate as they are, with a pulse field set
+  function automatic logic [31:0] ctrl_word(int md, int pulse_bit);
+    logic [31:0] w = '0;
+    w[1:0] = md[1:0];
+    w[2] = sel31;
+    w[3] = 1'b1;
+    if (pulse_bit >= 0) w[pulse_bit] = 1'b1;
+    return w;
+  endfunction
+
+  // the checker's counters through its snapshot: CTRL read, then written back with the snapshot bit (mode,
+  // PRBS select and alpha gate kept as they were), then the three snapshot registers read
+  task automatic read_counters(output longint bits, output longint errs);
+    logic [31:0] c, lo, hi, er;
+    reg_read(A_CTRL, c);
+    c[CTRL_SNAP] = 1'b1;
+    reg_write(A_CTRL, c);
+    wait_words(2);
+    reg_read(A_BITS_LO, lo);
+    reg_read(A_BITS_HI, hi);
+    reg_read(A_ERRS, er);
+    bits = {hi[15:0], lo};
+    errs = er;
+  endtask
+
+  task automatic read_timeouts();
+    logic [31:0] v;
+    reg_read(A_TO_ACQ, v);   to_words[1] = int'(v);
+    reg_read(A_TO_ADAPT, v); to_words[2] = int'(v);
+    reg_read(A_TO_SETL, v);  to_words[3] = int'(v);
+    reg_read(A_TO_VER, v);   to_words[4] = int'(v);
+  endtask
+
+  // ---------------------------------------------------------------- printing
+  task automatic print_codes(string pre);
+    $display("%scs = %0d", pre, cs);
+    $display("%salpha = %0d", pre, alpha);
+    $display("%spii = %0d", pre, pii);
+    $display("%spiq = %0d", pre, piq);
+    $display("%spia = %0d", pre, pia);
+    $display("%sdlev = %0d", pre, dlev);
+    $display("%sdlev_neg = %0d", pre, dlev_neg);
+  endtask
+
+  function automatic string scan_name(int k);
+    int off = k - 10;
+    return (off < 0) ? $sformatf("eye_scan_m%02d_mv", -off) : $sformatf("eye_scan_p%02d_mv", off);
+  endfunction
+
+  // the margins are those of the latches that the DFE selected (their thresholds from the DAC, their offsets),
+  // from the noise-free slicer input
+  task automatic print_eye(bit with_scan);
+    real e0 = cls_min[0][1] - cls_max[0][0];
+    real e1 = cls_min[1][1] - cls_max[1][0];
+    real av = alpha_v;
+    real mg [4];
+    real mmin;
+    int  wid = 0;
+    mg[0] = mg_min[1][1];              // after a 1 (threshold +alpha): ones above it
+    mg[1] = mg_min[1][0];              //                              zeros below it
+    mg[2] = mg_min[0][1];              // after a 0 (threshold -alpha): ones above it
+    mg[3] = mg_min[0][0];              //                              zeros below it
+    mmin = mg[0];
+    for (int i = 1; i < 4; i++) if (mg[i] < mmin) mmin = mg[i];
+    for (int k = 0; k < 4; k++) begin
+      real f0 = ph_min[k][0][1] - ph_max[k][0][0];
+      real f1 = ph_min[k][1][1] - ph_max[k][1][0];
+      $display("eye_phase%0d_mv = %0.3f", k, 1e3 * ((f0 < f1) ? f0 : f1));
+    end
+    $display("eye_mv = %0.3f", 1e3 * ((e0 < e1) ? e0 : e1));
+    $display("eye_after0_mv = %0.3f", 1e3 * e0);
+    $display("eye_after1_mv = %0.3f", 1e3 * e1);
+    $display("margin_mv = %0.3f", 1e3 * mmin);
+    $display("margin_one_after1_mv = %0.3f", 1e3 * mg[0]);
+    $display("margin_zero_after1_mv = %0.3f", 1e3 * mg[1]);
+    $display("margin_one_after0_mv = %0.3f", 1e3 * mg[2]);
+    $display("margin_zero_after0_mv = %0.3f", 1e3 * mg[3]);
+    $display("alpha_mv = %0.3f", 1e3 * av);
+    $display("sample_phase_ps = %0.3f", 1e12 * phase_sum / real'((meas_bits > 0) ? meas_bits : 1));
+    if (with_scan) begin
+      for (int k = 0; k < 21; k++) begin
+        real s0 = scan_min[k][0][1] - scan_max[k][0][0];
+        real s1 = scan_min[k][1][1] - scan_max[k][1][0];
+        real se = (s0 < s1) ? s0 : s1;
+        if (scan_min[k][0][1] > 1e8 || scan_max[k][0][0] < -1e8 || scan_min[k][1][1] > 1e8 ||
+            scan_max[k][1][0] < -1e8)
+          $fatal(1, "model_top: eye scan offset %0d ps saw no sample of a class", k - 10);
+        $display("%s = %0.3f", scan_name(k), 1e3 * se);
+        if (se > 0.0) wid++;
+      end
+      $display("eye_scan_open_ps = %0d", wid);
+    end
+  endtask
+
+  // ---------------------------------------------------------------- a run
+  real    t_start_cpu;
+  longint bits_simulated_at_end;
+
+  task automatic warm_up_and_release();
+    int warm;
+    real span = real'(pulse_n) * pulse_dt;
+    real tmax_cursor = 0.0;
+    for (int k = 0; k < NCS; k++) if (t_cursor[k] > tmax_cursor) tmax_cursor = t_cursor[k];
+    warm = int'((clock_delay + cki_cross + pi_delay_p[63] + pi_delay_n[63] + span + tmax_cursor) /
+                (8.0 * ui)) + 8;
+    repeat (warm) @(posedge ck2);
+    @(posedge ck2);
+    rst_n <= 1'b1;
+    m_rel = m;
+  endtask
+
+  task automatic wait_training(real limit_us, output bit ok, output real at_us);
+    ok = 0;
+    at_us = 0.0;
+    while (link_us() < limit_us) begin
+      @(posedge clk_word);
+      if (done || failed) begin ok = done; at_us = link_us(); return; end
+    end
+    at_us = link_us();
+  endtask
+
+  task automatic report_training(bit ok, real at_us, string pre);
+    $display("%sdone = %0d", pre, done);
+    $display("%sfailed = %0d", pre, failed);
+    $display("%sfail_step = %0d", pre, fail_step);
+    print_codes(pre);
+    if (done) $display("%strain_us = %0.3f", pre, at_us);
+    else if (failed) $display("note: training failed: step %0d timed out at %0.3f us", fail_step, at_us);
+    else $display("note: training did not end in done within the run's limit (%0.1f us)", timeout_us);
+  endtask
+
+  task automatic do_train();
+    bit ok; real at;
+    wait_training(timeout_us, ok, at);
+    report_training(ok, at, "");
+    if (ok && reset_bit >= 0) begin
+      real t0;
+      while (bit_now() < reset_bit) @(posedge ck2);
+      rst_n <= 1'b0;
+      repeat (reset_words * 4) @(posedge ck2);
+      rst_n <= 1'b1;
+      t0 = link_us();
+      wait_training(t0 + timeout_us, ok, at);
+      $display("retrain_done = %0d", done);
+      $display("retrain_failed = %0d", failed);
+      if (done) $display("retrain_us = %0.3f", at - t0);
+      print_codes("retrain_");
+    end
+  endtask
+
+  task automatic measure_bits(longint n, bit with_scan);
+    meas_reset();
+    meas_map_ok = 0; map_count = 0; map_shift = 0;
+    scan_en = with_scan;
+    meas_on = 1;
+    while (!meas_map_ok) @(posedge ck2);
+    meas_reset();
+    while (meas_bits < n) @(posedge ck2);
+    meas_on = 0;
+    scan_en = 0;
+  endtask
+
+  task automatic do_codes();
+    longint pb, pe;
+    int pia_c = (o_pia < 0) ? o_pii : o_pia;
+    reg_write(A_OVR_CS, 32'(o_cs));
+    reg_write(A_OVR_AL, 32'(o_alpha));
+    reg_write(A_OVR_DLEV, 32'(o_dlev) | (32'(o_dlev_neg) << 7));
+    reg_write(A_OVR_PII, 32'(o_pii));
+    reg_write(A_OVR_PIA, 32'(pia_c));
+    reg_write(A_CTRL, ctrl_word(2, -1));
+    wait_words(64);
+    if (cs != 4'(o_cs) || alpha != 7'(o_alpha) || pii != 6'(o_pii) || pia != 6'(pia_c) || dlev != 7'(o_dlev))
+      $fatal(1, "model_top: frozen codes not taken by the logic (cs %0d alpha %0d pii %0d pia %0d dlev %0d)",
+             cs, alpha, pii, pia, dlev);
+    if (drift_share_opt >= 0.0) begin         // the timing of the drift ramp at a fixed share
+      drifting = 1'b1;
+      drift_f = drift_share_opt;
+    end
+    reg_write(A_CTRL, ctrl_word(2, CTRL_CLEAR));
+    measure_bits(nbits, 1);
+    print_codes("");
+    print_eye(1);
+    $display("errors = %0d", meas_errs);
+    $display("bits = %0d", meas_bits);
+    $display("map_shift = %0d", map_shift);
+    $display("ber_est = %g", ber_sum / real'(meas_bits));
+    $display("drift_share = %0.4f", drifting ? drift_f : -1.0);
+    read_counters(pb, pe);
+    $display("prbs_bits = %0d", pb);
+    $display("prbs_errors = %0d", pe);
+  endtask
+
+  task automatic do_drift();
+    bit ok; real at;
+    longint pb, pe;
+    drifting = 1'b1;                 // training at the ramp's start (0.665 V, 0 C): drift_f = 0
+    drift_f = 0.0;
+    wait_training(timeout_us, ok, at);
+    report_training(ok, at, "");
+    if (!ok) begin
+      $display("note: drift not run: training did not end in done");
+      return;
+    end
+    reg_write(A_CTRL, ctrl_word(0, CTRL_CLEAR));
+    wait_words(2);
+    $display("note: drift: over %0d bits the model interpolates pi_delay_p, pi_delay_n and latch_tsample linearly from their _start items (0.665 V, 0 C) to their _end items (0.735 V, 100 C), in bit count; the pulses, noise, offsets and DAC steps stay at the set's corner",
+             nbits);
+    drift_cycles = (nbits + 7) / 8;
+    drift_m0 = m;
+    meas_reset();
+    meas_map_ok = 0; map_count = 0; map_shift = 0;
+    meas_on = 1;
+    wait_bits(nbits);
+    meas_on = 0;
+    read_counters(pb, pe);
+    $display("drift_errors = %0d", pe);
+    $display("drift_bits = %0d", pb);
+    $display("drift_model_errors = %0d", meas_errs);
+    $display("drift_model_bits = %0d", meas_bits);
+    $display("drift_share_end = %0.4f", drift_f);
+    print_codes("end_");
+  endtask
+
+  // jitter tolerance: at each frequency, a binary search of the sinusoidal jitter amplitude for the largest
+  // that keeps the estimated error rate at or under jtol_ber (statistical: the mean over the decisions of
+  // Q(margin / noise_rms), the margin of each decision to the threshold of the comparator the DFE selected,
+  // with the random jitter drawn at each launch and the latch decisions noise-free).
+  real jtol_f [16];
+  int  jtol_nf = 0;
+
+  task automatic jtol_trial(real f_hz, real uipp, output real ber, output longint nb);
+    real per_bits = 1.0 / (f_hz * ui);
+    longint settle = longint'(2.0 * per_bits);
+    longint window = longint'(4.0 * per_bits);
+    if (settle < 16384) settle = 16384;
+    if (window < 65536) window = 65536;
+    sj_freq = f_hz;
+    sj_amp = uipp * ui / 2.0;
+    wait_bits(settle);
+    measure_bits(window, 0);
+    ber = ber_sum / real'(meas_bits);
+    nb = meas_bits;
+  endtask
+
+  function automatic string mhz_name(real f_hz);
+    string t = $sformatf("%0g", f_hz / 1e6);
+    foreach (t[i]) if (t[i] == ".") t[i] = "p";
+    return t;
+  endfunction
+
+  // after a trial that failed: no jitter for a while; if the link does not come back error-free, a reset (the
+  // logic's restart keeps the CDR's integral, which a lost lock may have wound up) and a new training
+  task automatic jtol_recover(real f_hz);
+    real ber0, at, t0;
+    longint nb;
+    bit ok;
+    sj_amp = 0.0;
+    jtol_trial(f_hz, 0.0, ber0, nb);
+    if (ber0 > jtol_ber) begin
+      $display("note: jtol: after a failed trial at %0.2f MHz the link without jitter estimates %g: reset and training again",
+               f_hz / 1e6, ber0);
+      noise_en = noise_on;
+      rst_n <= 1'b0;
+      repeat (16 * 4) @(posedge ck2);
+      rst_n <= 1'b1;
+      t0 = link_us();
+      wait_training(t0 + timeout_us, ok, at);
+      noise_en = 1'b0;
+      if (!ok) $fatal(1, "model_top: jtol: training again after a failed trial did not end in done (failed %0d, fail_step %0d)",
+                      failed, fail_step);
+      $display("note: jtol: trained again in %0.1f us: cs %0d alpha %0d pii %0d pia %0d", at - t0, cs, alpha, pii, pia);
+    end
+  endtask
+
+  task automatic do_jtol();
+    bit ok; real at;
+    real worst = 1e9;
+    wait_training(timeout_us, ok, at);        // training with the run's noise setting
+    report_training(ok, at, "");
+    if (!ok) begin
+      $display("note: jitter tolerance not run: training did not end in done");
+      return;
+    end
+    noise_en = 1'b0;                          // the trials' decisions noise-free: the estimate takes the noise
+    $display("note: jtol: BER estimated statistically: mean over the decisions of Q(margin/noise_rms_cs), random jitter drawn at each launch (rj_ui rms), decisions noise-free");
+    $display("note: jtol: at each frequency the amplitude doubles from 0.125 UIpp until a trial fails (or reaches the cap of %0.2f UIpp), then %0d halvings, for BER <= %g",
+             jtol_cap, jtol_steps, jtol_ber);
+    for (int i = 0; i < jtol_nf; i++) begin
+      real lo = 0.0, hi, amp = 0.125, ber;
+      longint nb;
+      bit capped = 0;
+      // upward: double until a trial fails
+      forever begin
+        if (amp >= jtol_cap) begin amp = jtol_cap; capped = 1; end
+        jtol_trial(jtol_f[i], amp, ber, nb);
+        $display("note: jtol %0.2f MHz %0.4f UIpp ber %g bits %0d", jtol_f[i] / 1e6, amp, ber, nb);
+        if (ber > jtol_ber) break;
+        lo = amp;
+        if (capped) break;
+        amp = 2.0 * amp;
+      end
+      if (ber > jtol_ber) begin
+        hi = amp;
+        jtol_recover(jtol_f[i]);
+        for (int s = 0; s < jtol_steps; s++) begin
+          real mid = (lo + hi) / 2.0;
+          jtol_trial(jtol_f[i], mid, ber, nb);
+          $display("note: jtol %0.2f MHz %0.4f UIpp ber %g bits %0d", jtol_f[i] / 1e6, mid, ber, nb);
+          if (ber <= jtol_ber) lo = mid;
+          else begin hi = mid; jtol_recover(jtol_f[i]); end
+        end
+      end else begin
+        $display("note: jtol %0.2f MHz passes at the cap of %0.2f UIpp: the tolerance is at least the cap",
+                 jtol_f[i] / 1e6, jtol_cap);
+      end
+      sj_amp = 0.0;
+      $display("jtol_%smhz_uipp = %0.4f", mhz_name(jtol_f[i]), lo);
+      if (lo < worst) worst = lo;
+    end
+    $display("jtol_uipp = %0.4f", worst);
+    $display("jtol_cap_uipp = %0.4f", jtol_cap);
+    $display("jtol_ber = %g", jtol_ber);
+    $display("rj_ui = %0.4f", rj_ui);
+    $display("noise_rms_mv = %0.4f", 1e3 * noise_rms_cs[cs]);
+    print_codes("end_");
+  endtask
+
+  // script: lines `<word> <op> [args]`, word = link time since the release of reset in word clocks (4 ck2
+  // cycles, reset periods included), in order:
+  //   write ADDR DATA | read ADDR | reset WORDS | phase_step PS | phase_drift PS_PER_US | sj UIPP MHZ |
+  //   prbs 7|31 | noise 0|1 | counters | status | end
+  task automatic do_script();
+    int fd, r;
+    string line, op;
+    longint at;
+    longint a1;
+    real r1, r2;
+    logic [31:0] v;
+    longint pb, pe;
+    fd = $fopen(script_file, "r");
+    if (fd == 0) $fatal(1, "model_top: can't open the script '%s'", script_file);
+    while (!$feof(fd)) begin
+      line = "";
+      r = $fgets(line, fd);
+      if (r <= 0) break;
+      if (line.len() < 2 || line.substr(0, 0) == "#") continue;
+      r = $sscanf(line, "%d %s", at, op);
+      if (r != 2) $fatal(1, "model_top: script line can't be read: %s", line);
+      while (words_now() < at) @(posedge ck2);
+      case (op)
+        "write": begin
+          r = $sscanf(line, "%d %s %d %d", at, op, a1, pb);
+          if (r != 4) $fatal(1, "model_top: script write needs ADDR DATA: %s", line);
+          reg_write(6'(a1), 32'(pb));
+          // a new time-out: the time-out assertion follows it
+          if (a1 >= longint'(A_TO_ACQ) && a1 <= longint'(A_TO_VER))
+            to_words[int'(a1) - int'(A_TO_ACQ) + 1] = int'(pb) & 32'hFFFFF;
+        end
+        "read": begin
+          r = $sscanf(line, "%d %s %d", at, op, a1);
+          if (r != 3) $fatal(1, "model_top: script read needs ADDR: %s", line);
+          reg_read(6'(a1), v);
+          $display("read_%0d = %0d", a1, v);
+        end
+        "reset": begin
+          r = $sscanf(line, "%d %s %d", at, op, a1);
+          if (r != 3) $fatal(1, "model_top: script reset needs WORDS: %s", line);
+          rst_n <= 1'b0;
+          repeat (a1 * 4) @(posedge ck2);
+          rst_n <= 1'b1;
+        end
+        "phase_step": begin
+          r = $sscanf(line, "%d %s %f", at, op, r1);
+          if (r != 3) $fatal(1, "model_top: script phase_step needs PS: %s", line);
+          step_ps = step_ps + r1; step_bit = 0;
+        end
+        "phase_drift": begin
+          r = $sscanf(line, "%d %s %f", at, op, r1);
+          if (r != 3) $fatal(1, "model_top: script phase_drift needs PS_PER_US: %s", line);
+          pdrift_ps_us = r1; pdrift_bit = bit_now();
+        end
+        "sj": begin
+          r = $sscanf(line, "%d %s %f %f", at, op, r1, r2);
+          if (r != 4) $fatal(1, "model_top: script sj needs UIPP MHZ: %s", line);
+          sj_amp = r1 * ui / 2.0; sj_freq = r2 * 1e6;
+        end
+        "prbs": begin
+          r = $sscanf(line, "%d %s %d", at, op, a1);
+          if (r != 3 || (a1 != 7 && a1 != 31)) $fatal(1, "model_top: script prbs needs 7 or 31: %s", line);
+          sel31 = (a1 == 31);
+        end
+        "noise": begin
+          r = $sscanf(line, "%d %s %d", at, op, a1);
+          if (r != 3) $fatal(1, "model_top: script noise needs 0 or 1: %s", line);
+          noise_en = (a1 != 0);
+        end
+        "counters": begin
+          read_counters(pb, pe);
+          $display("counters_at_%0d: bits %0d errors %0d", at, pb, pe);
+        end
+        "status": begin
+          $display("status_at_%0d: state %0d done %0d failed %0d fail_step %0d cs %0d alpha %0d pii %0d pia %0d dlev %0d dlev_neg %0d",
+                   at, status_q[11:8], done, failed, fail_step, cs, alpha, pii, pia, dlev, dlev_neg);
+        end
+        "end": break;
+        default: $fatal(1, "model_top: script op '%s' unknown", op);
+      endcase
+    end
+    $fclose(fd);
+    $display("done = %0d", done);
+    $display("failed = %0d", failed);
+    $display("fail_step = %0d", fail_step);
+    print_codes("");
+  endtask
+
+  // ---------------------------------------------------------------- main
+  function automatic void parse_jtol_list(string s);
+    int start = 0;
+    jtol_nf = 0;
+    for (int i = 0; i <= s.len(); i++)
+      if (i == s.len() || s.substr(i, i) == ",") begin
+        real v;
+        if (i > start) begin
+          v = s.substr(start, i - 1).atoreal();
+          if (!(v > 0.0)) $fatal(1, "model_top: +jtol_mhz item '%s' is not a frequency", s.substr(start, i - 1));
+          if (jtol_nf >= 16) $fatal(1, "model_top: +jtol_mhz lists more than 16 frequencies");
+          jtol_f[jtol_nf++] = v * 1e6;
+        end
+        start = i + 1;
+      end
+  endfunction
+
+  initial begin
+    real cpu0;
+    if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model_top: +params=FILE is required");
+    if (!$value$plusargs("mode=%s", mode_s)) $fatal(1, "model_top: +mode=train|codes|drift|jtol|script is required");
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("prbs=%d", prbs_order));
+    if (prbs_order != 7 && prbs_order != 31) $fatal(1, "model_top: +prbs=%0d: 7 or 31", prbs_order);
+    sel31 = (prbs_order == 31);
+    if (!$value$plusargs("bits=%d", nbits))
+      nbits = (mode_s == "drift") ? 10000000 : 20000;
+    begin automatic int nz = 1; void'($value$plusargs("noise=%d", nz)); noise_on = (nz != 0); end
+    void'($value$plusargs("rj_ui=%f", rj_ui));
+    void'($value$plusargs("len_cm=%f", len_cm_opt));
+    if (!$value$plusargs("timeout_us=%f", timeout_us)) timeout_us = 2000.0;
+    void'($value$plusargs("cs=%d", o_cs));
+    void'($value$plusargs("alpha=%d", o_alpha));
+    void'($value$plusargs("pii=%d", o_pii));
+    void'($value$plusargs("pia=%d", o_pia));
+    void'($value$plusargs("dlev=%d", o_dlev));
+    void'($value$plusargs("dlev_neg=%d", o_dlev_neg));
+    void'($value$plusargs("step_ps=%f", step_ps));
+    void'($value$plusargs("step_bit=%d", step_bit));
+    void'($value$plusargs("pdrift_ps_us=%f", pdrift_ps_us));
+    void'($value$plusargs("pdrift_bit=%d", pdrift_bit));
+    void'($value$plusargs("reset_bit=%d", reset_bit));
+    void'($value$plusargs("reset_words=%d", reset_words));
+    void'($value$plusargs("sj_uipp=%f", sj_uipp_opt));
+    void'($value$plusargs("sj_mhz=%f", sj_mhz_opt));
+    void'($value$plusargs("jtol_cap=%f", jtol_cap));
+    void'($value$plusargs("drift_share=%f", drift_share_opt));
+    if (drift_share_opt > 1.0) $fatal(1, "model_top: +drift_share=%g: 0..1", drift_share_opt);
+    void'($value$plusargs("jtol_steps=%d", jtol_steps));
+    void'($value$plusargs("jtol_ber=%f", jtol_ber));
+    if (!$value$plusargs("jtol_mhz=%s", jtol_list)) jtol_list = "1,2,5,10,20,40";
+    parse_jtol_list(jtol_list);
+    if (o_cs < 0 || o_cs > 15 || o_alpha < 0 || o_alpha > 127 || o_pii < 0 || o_pii > 63 || o_pia > 63 ||
+        o_dlev < 0 || o_dlev > 127 || o_dlev_neg < 0 || o_dlev_neg > 1)
+      $fatal(1, "model_top: a code option is out of range");
+    if (!(mode_s == "train" || mode_s == "codes" || mode_s == "drift" || mode_s == "jtol" || mode_s == "script"))
+      $fatal(1, "model_top: +mode=%s unknown", mode_s);
+    if (mode_s == "script" && !$value$plusargs("script=%s", script_file))
+      $fatal(1, "model_top: +mode=script needs +script=FILE");
+    read_params(params_file);
+    half_ps = 2.0 * ui * 1e12;          // cki: 4 ui a period
+    rj_rms = rj_ui * ui;
+    noise_en = noise_on;
+    if (mode_s == "jtol" && rj_ui < 0.01)
+      $display("note: jtol with rj_ui = %g, under the 0.01 UI rms the estimate should assume", rj_ui);
+    sj_amp = sj_uipp_opt * ui / 2.0;
+    sj_freq = sj_mhz_opt * 1e6;
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      trace_fd = $fopen(trace_file, "w");
+      if (trace_fd == 0) $fatal(1, "model_top: can't write the trace '%s'", trace_file);
+      $fdisplay(trace_fd, "# model trace: link_us cs alpha pii piq pia dlev dlev_neg state done failed fail_step");
+    end
+    $display("note: model of the Stabaud lane, parameters %s (ui %g s, len_cm %g, vdd %g V), mode %s, seed %0d, PRBS%0d",
+             params_file, ui, len_cm, vdd, mode_s, seed, prbs_order);
+    warm_up_and_release();
+    // the checker's pattern (CTRL bit 2, PRBS7 at reset) set to the transmitter's, mode 0 kept
+    if (sel31 && mode_s != "script") reg_write(A_CTRL, ctrl_word(0, -1));
+    if (mode_s != "codes") read_timeouts();
+    case (mode_s)
+      "train": do_train();
+      "codes": do_codes();
+      "drift": do_drift();
+      "jtol": do_jtol();
+      "script": do_script();
+      default: ;
+    endcase
+    if (dlev_full_words > 0) $display("note: dlev sat at full scale (127) for %0d words", dlev_full_words);
+    $display("link_us = %0.3f", link_us());
+    $display("bits_simulated = %0d", 8 * m);
+    $display("assert_failures = %0d", assert_failures);
+    if (trace_fd != 0) begin
+      trace_line();                     // the state at the end of the run
+      $fclose(trace_fd);
+    end
+    $finish;
+  end
+endmodule

@@ -1,0 +1,48 @@
+// pi_slice_m: the 6-bit phase interpolator with its clock buffer's and latch clock pins' load, as the rising
+// mid-supply crossings of the clkbuf outputs that out_p and out_n feed:
+//     t_p = t_cki + pi_delay_p(U),   t_n = t_cki + pi_delay_n(U),
+//     pi_delay(U) = pi_delay[U mod 64] + floor(U / 64) T,   T = 4 ui (one bench clock period)
+// t_cki the bench cki_p rising crossing of the latch cycle, pi_delay_p/pi_delay_n the parameter file's
+// tables (during the drift ramp: linear between the _start and _end tables at the ramp's share drift_f).
+// U is the code unwrapped, so that the phase moves on by one step, not back by a period, where the code
+// wraps (63 -> 0): the data I interpolator (FOLLOW = 0) follows its own code one change at a time,
+// U += ((code - U + 32) mod 64) - 32 at each rising edge of ck2; the Q and adaptive interpolators
+// (FOLLOW = 1) take the code nearest the I one, U = U_ref + ((code - U_ref + 32) mod 64) - 32
+// (Q at +16; the adaptive sampler within -32..+31 codes of the data phase, as its demux takes it).
+module pi_slice_m #(parameter bit FOLLOW = 0) (
+  input  logic       ck2,
+  input  logic [5:0] code,
+  input  int         u_ref,
+  input  real        t_cki [2],
+  input  logic       drifting,
+  input  real        drift_f,
+  output int         u,
+  output real        t_p [2],
+  output real        t_n [2]
+);
+  import model_pkg::*;
+  int u_own = -1000000;
+
+  function automatic int wrap_step(int from_u, logic [5:0] to_code);
+    int dlt = (int'(to_code) - (from_u & 63)) & 63;
+    return (dlt >= 32) ? dlt - 64 : dlt;
+  endfunction
+
+  if (FOLLOW == 0) begin : g_own
+    always @(posedge ck2)
+      if (u_own == -1000000) u_own <= int'(code);
+      else u_own <= u_own + wrap_step(u_own, code);
+    assign u = (u_own == -1000000) ? int'(code) : u_own;
+  end else begin : g_follow
+    assign u = u_ref + wrap_step(u_ref, code);
+  end
+
+  always_comb begin
+    automatic int c = u & 63;
+    automatic real turns = real'((u - c) / 64);
+    for (int s = 0; s < 2; s++) begin
+      t_p[s] = t_cki[s] + pi_delay_at(0, c, drifting, drift_f) + turns * 4.0 * ui;
+      t_n[s] = t_cki[s] + pi_delay_at(1, c, drifting, drift_f) + turns * 4.0 * ui;
+    end
+  end
+endmodule

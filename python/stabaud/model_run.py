@@ -1,0 +1,439 @@
+"""Build and run the real-number SystemVerilog model of the Stabaud lane (model/, with the real rtl/ logic).
+
+    build(dest=None) -> Path of the Verilator binary
+        Verilates model/*.sv and rtl/*.sv (top model_top) into DEST (default build/model/), once: the build is
+        skipped when DEST holds a binary made from the same sources (a digest of every source file and the
+        command, in DEST/sources.digest). An exclusive lock on DEST/.lock makes side-by-side builds into one
+        folder safe: the second waits and then finds the binary made. Verilator runs with -j 2 and no
+        -march=native. Raises ModelRunError on a failed build (its log is DEST/build.log).
+
+    run_model(params_path, folder, mode, **options) -> dict
+        Runs the binary in FOLDER (created) with the parameter file PARAMS_PATH in MODE (train, codes, drift,
+        jtol, script), writes its output to FOLDER/model_<mode>.log and returns the figures that it printed
+        as `name = value` lines (ints or floats), with
+            "notes": the `note:` lines, "assertions": the lines of every assertion that failed (the model's
+            and the logic's), "assert_failures": their count, "log": the log's Path, "cpu_s": the run's CPU
+            seconds, "trace": the trace file's Path (train, drift, jtol and script write one).
+        Raises ModelRunError when the run exits non-zero (a $fatal, e.g. a missing or garbled parameter
+        item), a line of the form `name = value` holds no number, or a figure that the mode must print is
+        missing.
+
+    train_and_eye(params_path, folder, bits=100000, **options) -> (train figures, codes figures)
+        Training, then mode codes at the trained codes (the codes the logic found and the model's eye there).
+
+    read_trace(path) -> the trace file's rows.
+
+Options (docs/model.md, section Options, gives each one's meaning and default):
+    seed, bits, prbs (7 or 31), noise (bool), rj_ui, len_cm, timeout_us,
+    codes (dict with cs, alpha, pii and optionally pia, dlev, dlev_neg; mode codes),
+    step_ps, step_bit, pdrift_ps_us, pdrift_bit, reset_bit, reset_words, sj_uipp, sj_mhz,
+    jtol_mhz (list of MHz), jtol_cap, jtol_steps, jtol_ber, drift_share (mode codes),
+    script (a list of lines or the Path of a script file; mode script),
+    binary (a built binary; default build()), wall_s (a wall-clock guard for a hung run, default 7200).
+"""
+
+import fcntl
+import hashlib
+import math
+import os
+import re
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+MODEL_DIR = ROOT / "model"
+RTL_DIR = ROOT / "rtl"
+BUILD_DIR = ROOT / "build" / "model"
+BINARY = "Vmodel_top"
+
+# model_pkg first (the blocks import it), then the blocks, the slice, the top; the logic's files after
+MODEL_FILES = ["model_pkg.sv", "tx_m.sv", "channel_m.sv", "rx_term_m.sv", "ctle_m.sv", "dt_latch_m.sv",
+               "rdac7_m.sv", "dfe_sel_m.sv", "pi_slice_m.sv", "clkbuf_m.sv", "div2_m.sv", "demux2_m.sv",
+               "rx_slice_m.sv", "model_top.sv"]
+
+VERILATOR_FLAGS = ["--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-O3", "-Wno-fatal",
+                   "--top-module", "model_top", "-o", BINARY, "-CFLAGS", "-O2", "-j", "2"]
+
+MODES = ("train", "codes", "drift", "jtol", "script")
+CODE_NAMES = ("cs", "alpha", "pii", "piq", "pia", "dlev", "dlev_neg")
+COMMON = ("link_us", "bits_simulated", "assert_failures")
+TRAIN = ("done", "failed", "fail_step") + CODE_NAMES
+SCAN = tuple(f"eye_scan_m{k:02d}_mv" for k in range(10, 0, -1)) + tuple(f"eye_scan_p{k:02d}_mv" for k in range(11))
+REQUIRED = {
+    "train": TRAIN + COMMON,
+    "codes": CODE_NAMES + ("eye_mv", "eye_after0_mv", "eye_after1_mv", "margin_mv", "margin_one_after1_mv",
+                           "margin_zero_after1_mv", "margin_one_after0_mv", "margin_zero_after0_mv", "alpha_mv",
+                           "sample_phase_ps", "eye_scan_open_ps", "errors", "bits", "map_shift", "ber_est",
+                           "drift_share", "prbs_bits", "prbs_errors", "eye_phase0_mv", "eye_phase1_mv",
+                           "eye_phase2_mv", "eye_phase3_mv") + SCAN + COMMON,
+    "drift": TRAIN + COMMON,
+    "jtol": TRAIN + COMMON,
+    "script": ("done", "failed", "fail_step") + CODE_NAMES + COMMON,
+}
+# printed only when training ended in done
+AFTER_DONE = {
+    "train": ("train_us",),
+    "drift": ("train_us", "drift_errors", "drift_bits", "drift_model_errors", "drift_model_bits"),
+    "jtol": ("train_us", "jtol_uipp", "jtol_cap_uipp", "jtol_ber", "rj_ui", "noise_rms_mv"),
+}
+MIN_JTOL_FREQUENCIES = 5
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
+LOGIC_ASSERT = re.compile(r"%Error:.*(Assertion failed|a_[a-z0-9_]+)")
+
+
+class ModelRunError(RuntimeError):
+    """The model can't be built, or a run gives no figures."""
+
+
+# ------------------------------------------------------------------------------------------------ build
+
+def sources():
+    files = [MODEL_DIR / f for f in MODEL_FILES]
+    rtl = sorted(RTL_DIR.glob("*.sv"))
+    if not rtl or not (RTL_DIR / "stabaud_logic.sv").is_file():
+        raise ModelRunError(f"build: no rtl/stabaud_logic.sv in {RTL_DIR}: the model wraps the real logic")
+    for f in files:
+        if not f.is_file():
+            raise ModelRunError(f"build: model source {f} missing")
+    return files + rtl
+
+
+def _digest(files, cmd):
+    h = hashlib.sha256()
+    h.update(" ".join(cmd).encode())
+    for f in files:
+        h.update(str(f.relative_to(ROOT)).encode())
+        h.update(f.read_bytes())
+    return h.hexdigest()
+
+
+def build(dest=None):
+    dest = Path(dest) if dest is not None else BUILD_DIR
+    dest.mkdir(parents=True, exist_ok=True)
+    files = sources()
+    cmd = ["verilator", *VERILATOR_FLAGS]
+    digest = _digest(files, cmd)
+    binary = dest / BINARY
+    with open(dest / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stamp = dest / "sources.digest"
+        if binary.is_file() and stamp.is_file() and stamp.read_text().strip() == digest:
+            return binary
+        obj = dest / "obj"
+        log = dest / "build.log"
+        full = cmd + ["-Mdir", str(obj)] + [str(f) for f in files]
+        try:
+            with open(log, "w") as out:
+                out.write(" ".join(full) + "\n")
+                out.flush()
+                proc = subprocess.run(full, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise ModelRunError("build: verilator is not on PATH") from None
+        made = obj / BINARY
+        if proc.returncode != 0 or not made.is_file():
+            tail = "\n".join(log.read_text().splitlines()[-20:])
+            raise ModelRunError(f"build: verilator failed (exit {proc.returncode}), log {log}:\n{tail}")
+        tmp = dest / (BINARY + ".new")
+        tmp.write_bytes(made.read_bytes())
+        tmp.chmod(0o755)
+        os.replace(tmp, binary)
+        stamp.write_text(digest + "\n")
+    return binary
+
+
+# ------------------------------------------------------------------------------------------------ run
+
+def _plusargs(params_path, folder, mode, options):
+    o = dict(options)
+    args = [f"+params={Path(params_path).resolve()}", f"+mode={mode}"]
+
+    def num(name, value, kind=float):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelRunError(f"option {name} = {value!r}: a number is needed")
+        if kind is int:
+            if int(value) != value:
+                raise ModelRunError(f"option {name} = {value!r}: an integer is needed")
+            return str(int(value))
+        return repr(float(value))
+
+    if "seed" in o:
+        seed = o.pop("seed")
+        text = num("seed", seed, int)
+        if not 0 <= int(seed) < 2 ** 63:
+            raise ModelRunError(f"option seed = {seed!r}: 0 .. 2^63 - 1")
+        args.append(f"+seed={text}")
+    if "prbs" in o:
+        p = o.pop("prbs")
+        if p not in (7, 31):
+            raise ModelRunError(f"option prbs = {p!r}: 7 or 31")
+        args.append(f"+prbs={p}")
+    if "noise" in o:
+        args.append(f"+noise={1 if o.pop('noise') else 0}")
+    if "codes" in o:
+        codes = o.pop("codes")
+        if mode != "codes":
+            raise ModelRunError("option codes is for mode codes")
+        ranges = {"cs": 15, "alpha": 127, "pii": 63, "pia": 63, "dlev": 127, "dlev_neg": 1}
+        for name in codes:
+            if name not in ranges and name != "piq":
+                raise ModelRunError(f"codes: {name} is not a code the model takes")
+        for name in ("cs", "alpha", "pii"):
+            if name not in codes:
+                raise ModelRunError(f"codes: {name} missing")
+        for name, top in ranges.items():
+            if name in codes:
+                v = codes[name]
+                if isinstance(v, bool) or not isinstance(v, int) or not 0 <= v <= top:
+                    raise ModelRunError(f"codes: {name} = {v!r}, expected an integer 0..{top}")
+                args.append(f"+{name}={v}")
+        if "piq" in codes and codes["piq"] != (codes["pii"] + 16) % 64:
+            raise ModelRunError(f"codes: piq = {codes['piq']} is not pii + 16 mod 64")
+    elif mode == "codes":
+        raise ModelRunError("mode codes needs the option codes (cs, alpha, pii)")
+    ints = ("bits", "step_bit", "pdrift_bit", "reset_bit", "reset_words", "jtol_steps")
+    reals = ("rj_ui", "len_cm", "timeout_us", "step_ps", "pdrift_ps_us", "sj_uipp", "sj_mhz", "jtol_cap",
+             "jtol_ber", "drift_share")
+    for name in ints:
+        if name in o:
+            v = o.pop(name)
+            args.append(f"+{name}={num(name, v, int)}")
+            if int(v) < 0:
+                raise ModelRunError(f"option {name} = {v!r}: must be >= 0")
+    for name in reals:
+        if name in o:
+            args.append(f"+{name}={num(name, o.pop(name))}")
+    if "jtol_mhz" in o:
+        freqs = list(o.pop("jtol_mhz"))
+        if not freqs or any(not (isinstance(f, (int, float)) and f > 0) for f in freqs):
+            raise ModelRunError(f"option jtol_mhz = {freqs!r}: positive frequencies in MHz")
+        args.append("+jtol_mhz=" + ",".join(repr(float(f)) for f in freqs))
+    if "script" in o:
+        script = o.pop("script")
+        if isinstance(script, (str, Path)) and Path(script).is_file():
+            path = Path(script).resolve()
+        elif isinstance(script, (list, tuple)):
+            path = folder / "model_script.txt"
+            path.write_text("\n".join(str(line) for line in script) + "\n")
+        else:
+            raise ModelRunError(f"option script = {script!r}: a list of lines or a script file")
+        args.append(f"+script={path}")
+    elif mode == "script":
+        raise ModelRunError("mode script needs the option script")
+    for name in ("binary", "wall_s"):
+        o.pop(name, None)
+    if o:
+        raise ModelRunError(f"unknown option(s): {', '.join(sorted(o))}")
+    return args
+
+
+def parse_output(text, mode):
+    """Figures, notes and assertion lines from a run's output; raises on an unparsed figure line or a missing
+    figure that the mode must print."""
+    figures, notes, asserts = {}, [], []
+    for line in text.splitlines():
+        s = line.strip()
+        if s.startswith("note:"):
+            notes.append(s[5:].strip())
+            continue
+        if s.startswith("ASSERTION"):
+            asserts.append(s)
+            continue
+        if LOGIC_ASSERT.search(s):
+            asserts.append(s)
+            continue
+        m = FIGURE.match(s)
+        if m:
+            name, value = m.group(1), m.group(2).strip()
+            if not NUMBER.match(value):
+                raise ModelRunError(f"figure {name}: value {value!r} is not a number")
+            if name in figures:
+                raise ModelRunError(f"figure {name} printed twice")
+            figures[name] = int(value) if re.fullmatch(r"[-+]?\d+", value) else float(value)
+    need = list(REQUIRED[mode])
+    if figures.get("done") == 1 and mode in AFTER_DONE:
+        need += AFTER_DONE[mode]
+    missing = [n for n in need if n not in figures]
+    if missing:
+        raise ModelRunError(f"mode {mode}: figure(s) {', '.join(missing)} not printed")
+    if mode == "jtol" and figures.get("done") == 1:
+        per_f = [n for n in figures if re.fullmatch(r"jtol_[0-9p]+mhz_uipp", n)]
+        if len(per_f) < MIN_JTOL_FREQUENCIES:
+            raise ModelRunError(f"mode jtol: {len(per_f)} frequencies printed, at least {MIN_JTOL_FREQUENCIES}")
+    # the model's own count plus every assertion of the logic that the simulator reported
+    logic_asserts = [a for a in asserts if not a.startswith("ASSERTION")]
+    figures["assert_failures"] = figures["assert_failures"] + len(logic_asserts)
+    return figures, notes, asserts
+
+
+def run_model(params_path, folder, mode, **options):
+    if mode not in MODES:
+        raise ModelRunError(f"mode {mode!r}: one of {', '.join(MODES)}")
+    params_path = Path(params_path)
+    if not params_path.is_file():
+        raise ModelRunError(f"parameter file {params_path} missing")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = Path(options["binary"]).resolve() if options.get("binary") else build()
+    wall_s = options.get("wall_s", 7200)
+    args = _plusargs(params_path, folder, mode, options)
+    trace = None
+    if mode in ("train", "drift", "jtol", "script"):
+        trace = folder / f"model_{mode}_trace.txt"
+        args.append(f"+trace={trace}")
+    # the logic's assertions print and the run goes on, so that every one is counted
+    args.append("+verilator+error+limit+1000000")
+    log = folder / f"model_{mode}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.time()
+    try:
+        proc = subprocess.run([str(binary), *args], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=wall_s)
+    except subprocess.TimeoutExpired:
+        raise ModelRunError(f"mode {mode}: the run did not end within {wall_s} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log.write_text(" ".join([str(binary), *args]) + "\n" + proc.stdout)
+    if proc.returncode != 0:
+        tail = "\n".join(proc.stdout.splitlines()[-12:])
+        raise ModelRunError(f"mode {mode}: the model exited {proc.returncode} (log {log}):\n{tail}")
+    figures, notes, asserts = parse_output(proc.stdout, mode)
+    figures["notes"] = notes
+    figures["assertions"] = asserts
+    figures["log"] = log
+    figures["cpu_s"] = cpu
+    figures["wall_s"] = time.time() - t0
+    if trace is not None:
+        if not trace.is_file():
+            raise ModelRunError(f"mode {mode}: no trace file {trace}")
+        figures["trace"] = trace
+    return figures
+
+
+def train_and_eye(params_path, folder, bits=100_000, **options):
+    """Training from reset, then mode codes at the codes it found: (train figures, codes figures). For a bench
+    that needs the codes the logic found on the model and the model's eye at them (the lane's comparison).
+    Raises ModelRunError when the training does not end in done or an assertion fails."""
+    folder = Path(folder)
+    train = run_model(params_path, folder / "train", "train", **options)
+    if train["done"] != 1:
+        raise ModelRunError(f"train_and_eye: training did not end in done (failed {train['failed']}, "
+                            f"fail_step {train['fail_step']})")
+    codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
+    opts = {k: v for k, v in options.items() if k in ("seed", "prbs", "len_cm", "binary", "wall_s", "noise")}
+    eye = run_model(params_path, folder / "codes", "codes", codes=codes, bits=bits, **opts)
+    if train["assert_failures"] or eye["assert_failures"]:
+        raise ModelRunError("train_and_eye: assertion failures: " + "; ".join(train["assertions"] +
+                                                                              eye["assertions"]))
+    return train, eye
+
+
+def read_trace(path):
+    """The trace file as rows of (link_us, cs, alpha, pii, piq, pia, dlev, dlev_neg, state, done, failed,
+    fail_step); raises on a missing file, a garbled row or no row."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelRunError(f"trace {path} missing")
+    rows = []
+    for k, line in enumerate(path.read_text().splitlines()):
+        if line.startswith("#") or not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 12:
+            raise ModelRunError(f"trace {path}, line {k + 1}: {len(parts)} columns, expected 12")
+        try:
+            rows.append((float(parts[0]), *[int(p) for p in parts[1:]]))
+        except ValueError:
+            raise ModelRunError(f"trace {path}, line {k + 1}: not numbers: {line!r}") from None
+    if not rows:
+        raise ModelRunError(f"trace {path}: no rows")
+    return rows
+
+
+# ------------------------------------------------------------------------------------------------ command line
+
+def _cli_value(text):
+    for kind in (int, float):
+        try:
+            return kind(text)
+        except ValueError:
+            pass
+    if "," in text:
+        return [float(v) for v in text.split(",")]
+    return text
+
+
+def main(argv=None):
+    """python -m stabaud.model_run build | speed PARAMS | train PARAMS | run PARAMS MODE [name=value ...]
+
+    build  the binary under build/model/
+    speed  a training run from reset: prints model_mbps (bits simulated a CPU second, in millions), the bits
+           and the CPU seconds
+    train  prints done, failed, fail_step, the codes and train_us (and the trace file's path)
+    run    any mode with options name=value (codes given as cs=15 alpha=0 pii=63 ...)
+    Options for all: --folder F (default build/model/run), --len-cm X."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m stabaud.model_run", description=main.__doc__.splitlines()[0])
+    ap.add_argument("what", choices=["build", "speed", "train", "run"])
+    ap.add_argument("params", nargs="?")
+    ap.add_argument("mode", nargs="?")
+    ap.add_argument("options", nargs="*")
+    ap.add_argument("--folder", default=str(BUILD_DIR / "run"))
+    ap.add_argument("--len-cm", type=float)
+    a = ap.parse_args(argv)
+    if a.what == "build":
+        print(build())
+        return 0
+    if not a.params:
+        ap.error("a parameter file is needed")
+    opts = {}
+    if a.len_cm is not None:
+        opts["len_cm"] = a.len_cm
+    try:
+        if a.what == "speed":
+            r = run_model(a.params, a.folder, "train", **opts)
+            bits = r["bits_simulated"]
+            print(f"bits = {bits}")
+            print(f"cpu_s = {r['cpu_s']:.3f}")
+            print(f"model_mbps = {bits / r['cpu_s'] / 1e6:.3f}")
+            return 0
+        if a.what == "train":
+            r = run_model(a.params, a.folder, "train", **opts)
+            for name in ("done", "failed", "fail_step", *CODE_NAMES, "train_us", "assert_failures"):
+                if name in r:
+                    print(f"{name} = {r[name]}")
+            for line in r["assertions"]:
+                print(line)
+            print(f"trace: {r['trace']}")
+            return 0 if r["done"] == 1 and r["assert_failures"] == 0 else 1
+        mode = a.mode
+        codes = {}
+        for item in a.options:
+            if "=" not in item:
+                ap.error(f"option {item!r}: name=value")
+            name, value = item.split("=", 1)
+            if name in ("cs", "alpha", "pii", "piq", "pia", "dlev", "dlev_neg"):
+                codes[name] = int(value)
+            else:
+                opts[name] = _cli_value(value)
+        if codes:
+            opts["codes"] = codes
+        r = run_model(a.params, a.folder, mode, **opts)
+        for name, value in r.items():
+            if name not in ("notes", "assertions"):
+                print(f"{name}: {value}")
+        for line in r["notes"]:
+            print("note:", line)
+        for line in r["assertions"]:
+            print(line)
+        return 0
+    except ModelRunError as err:
+        print(f"model_run: {err}")
+        return 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

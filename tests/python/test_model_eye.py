@@ -1,0 +1,118 @@
+"""The model's measurements in mode codes against an independent reckoning from the same parameter file.
+
+Known answers: the DFE-conditioned eye, its two halves, the four margins to +-alpha, the eye scan and the
+statistical error-rate estimate, at codes that put the Q interpolator across its wrap, with alpha non-zero,
+and a quarter of the way along the drift ramp; tight enough (0.05 mV, 0.5 % on the rate) to catch a factor of 2 on a step,
+a swapped clock edge (pi_delay_p for pi_delay_n) or a swapped sign of alpha.
+"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stabaud import model_run  # noqa: E402
+import model_helpers as mh  # noqa: E402
+
+BITS = 508 * 40      # whole periods of PRBS7 against the four phases
+
+
+@pytest.fixture(scope="module")
+def binary():
+    return model_run.build()
+
+
+def run_codes(binary, tmp_path, params, **kw):
+    codes = {k: kw.pop(k) for k in ("cs", "alpha", "pii") if k in kw}
+    return model_run.run_model(params, tmp_path, "codes", binary=binary, codes=codes, bits=BITS, noise=False,
+                               **kw)
+
+
+CASES = [dict(cs=15, alpha=0, pii=8), dict(cs=12, alpha=20, pii=60), dict(cs=9, alpha=35, pii=27)]
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_eye_and_margins_known_answer(binary, tmp_path, case):
+    p = mh.read(mh.SYNTH)
+    want = mh.figures(p, case["cs"], case["alpha"], case["pii"])
+    got = run_codes(binary, tmp_path, mh.SYNTH, **case)
+    assert got["bits"] == BITS
+    for name, value in want.items():
+        assert got[name] == pytest.approx(value, abs=0.05), name
+    assert got["alpha_mv"] == pytest.approx(2.0 * case["alpha"], abs=1e-3)
+    assert got["assert_failures"] == 0
+
+
+def test_eye_scan_known_answer(binary, tmp_path):
+    p = mh.read(mh.SYNTH)
+    got = run_codes(binary, tmp_path, mh.SYNTH, cs=14, alpha=10, pii=5)
+    for off in (-10, -7, -1, 0, 3, 10):
+        want = mh.figures(p, 14, 10, 5, offset=off * 1e-12)["eye_mv"]
+        name = f"eye_scan_m{-off:02d}_mv" if off < 0 else f"eye_scan_p{off:02d}_mv"
+        assert got[name] == pytest.approx(want, abs=0.05), name
+    # a scan that is not flat, so that a swapped sign of the offset would show
+    assert abs(got["eye_scan_m10_mv"] - got["eye_scan_p10_mv"]) > 5.0
+
+
+def test_drift_share_timing(binary, tmp_path):
+    p = mh.read(mh.SYNTH)
+    want = mh.figures(p, 15, 0, 8, share=0.25)
+    got = run_codes(binary, tmp_path, mh.SYNTH, cs=15, alpha=0, pii=8, drift_share=0.25)
+    assert got["drift_share"] == pytest.approx(0.25)
+    assert got["eye_mv"] == pytest.approx(want["eye_mv"], abs=0.05)
+    # the ramp's ends differ from the corner's tables, so a quarter of the way is not the nominal eye
+    assert abs(want["eye_mv"] - mh.figures(p, 15, 0, 8)["eye_mv"]) > 1.0
+
+
+def test_ber_estimate_known_answer(binary, tmp_path):
+    p = mh.read(mh.SYNTH)
+    noisy = tmp_path / "noisy.txt"
+    sigma = 0.040
+    text = []
+    for line in mh.SYNTH.read_text().splitlines():
+        if line.startswith("noise_rms_cs "):
+            line = "noise_rms_cs 16 " + " ".join([f"{sigma:g}"] * 16)
+        text.append(line)
+    noisy.write_text("\n".join(text) + "\n")
+    want = mh.figures(p, 13, 25, 10, sigma=sigma)["ber_est"]
+    got = run_codes(binary, tmp_path, noisy, cs=13, alpha=25, pii=10)
+    assert want > 1e-5           # a rate that the comparison can see
+    assert got["ber_est"] == pytest.approx(want, rel=5e-3)
+    # the noise does not enter the decisions here (noise=False): no counted error with an open eye
+    assert got["errors"] == 0
+
+
+def test_misplaced_thresholds_count_errors(binary, tmp_path):
+    # pii 0 at alpha 0 leaves a margin below zero on the synthetic set: the model's comparison must see errors
+    p = mh.read(mh.SYNTH)
+    want = mh.figures(p, 15, 0, 0)
+    assert want["margin_mv"] < 0
+    got = run_codes(binary, tmp_path, mh.SYNTH, cs=15, alpha=0, pii=0)
+    assert got["margin_mv"] == pytest.approx(want["margin_mv"], abs=0.05)
+    assert got["errors"] > 0
+
+
+def test_phase_step_moves_the_instants(binary, tmp_path):
+    # a step of the bench clocks by +6 ps from the first bit: every instant 6 ps later (not earlier)
+    p = mh.read(mh.SYNTH)
+    got = run_codes(binary, tmp_path, mh.SYNTH, cs=14, alpha=10, pii=5, step_ps=6.0, step_bit=0)
+    want = mh.figures(p, 14, 10, 5, offset=6e-12)
+    assert got["eye_mv"] == pytest.approx(want["eye_mv"], abs=0.05)
+    assert got["margin_mv"] == pytest.approx(want["margin_mv"], abs=0.05)
+    assert abs(want["eye_mv"] - mh.figures(p, 14, 10, 5, offset=-6e-12)["eye_mv"]) > 3.0
+
+
+def test_sinusoidal_jitter_amplitude(binary, tmp_path):
+    # held codes and 0.2 UIpp of jitter at 40 MHz: each bit's instant moves against its launch by up to
+    # +-0.1 UI, so the eye is the scan's worst over +-0.1 UI (the neighbours move with it: 1.6 % of the
+    # amplitude a bit at 40 MHz); a jitter of 0.2 UI peak (a factor of 2) would give the worst over +-0.2 UI
+    p = mh.read(mh.SYNTH)
+    ui = p["ui"][0]
+    got = run_codes(binary, tmp_path, mh.SYNTH, cs=14, alpha=10, pii=5, sj_uipp=0.2, sj_mhz=40.0)
+    scan = [mh.figures(p, 14, 10, 5, offset=d)["eye_mv"] for d in (k * 0.1 * ui / 20 for k in range(-20, 21))]
+    wide = [mh.figures(p, 14, 10, 5, offset=d)["eye_mv"] for d in (-0.2 * ui, 0.2 * ui)]
+    assert got["eye_mv"] == pytest.approx(min(scan), abs=1.0)
+    assert min(wide) < min(scan) - 5.0

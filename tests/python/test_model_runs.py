@@ -1,0 +1,118 @@
+"""Whole runs of the model around the real logic on the synthetic parameter set: training ends in done with
+no assertion failure and a trace that ends in state done; the drift ramp moves the trained phase the way the
+ramp's delays move (and the other way with the ramp's ends swapped); the jitter tolerance search prints each
+frequency."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stabaud import model_run  # noqa: E402
+import model_helpers as mh  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def binary():
+    return model_run.build()
+
+
+def unwrapped_step(a, b):
+    d = (b - a) % 64
+    return d - 64 if d >= 32 else d
+
+
+def test_train_ends_done(binary, tmp_path):
+    r = model_run.run_model(mh.SYNTH, tmp_path, "train", binary=binary)
+    assert r["done"] == 1 and r["failed"] == 0 and r["fail_step"] == 0
+    assert 0 < r["train_us"] < 1500
+    assert r["assert_failures"] == 0
+    assert r["piq"] == (r["pii"] + 16) % 64
+    rows = model_run.read_trace(r["trace"])
+    assert rows[-1][8] == 5 and rows[-1][9] == 1          # state done, done flag
+    assert rows[-1][0] == pytest.approx(r["train_us"], abs=0.01)
+    assert {row[8] for row in rows} >= {1, 2, 3, 4, 5}      # every training step passed through
+
+
+def swapped_ramp(tmp_path):
+    out = []
+    items = {line.split(" ", 1)[0]: line for line in mh.SYNTH.read_text().splitlines() if not line.startswith("#")}
+    for line in mh.SYNTH.read_text().splitlines():
+        name = line.split(" ", 1)[0]
+        if name.endswith("_start"):
+            line = name + " " + items[name[:-6] + "_end"].split(" ", 1)[1]
+        elif name.endswith("_end"):
+            line = name + " " + items[name[:-4] + "_start"].split(" ", 1)[1]
+        out.append(line)
+    path = tmp_path / "swapped.txt"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def test_drift_moves_phase_with_the_ramp(binary, tmp_path):
+    # the synthetic ramp: interpolator delays 10 ps later at the start, 8 ps earlier at the end, the sampling
+    # instant 14 ps then 10 ps: 22 ps earlier over the ramp, so the CDR must move pii about 5.6 codes later
+    r = model_run.run_model(mh.SYNTH, tmp_path / "a", "drift", binary=binary, bits=400_000)
+    assert r["done"] == 1 and r["assert_failures"] == 0
+    assert r["drift_share_end"] == pytest.approx(1.0)
+    assert r["drift_errors"] == 0 and r["drift_bits"] >= 399_000
+    assert r["drift_model_errors"] == 0 and r["drift_model_bits"] >= 399_000
+    step = unwrapped_step(r["pii"], r["end_pii"])
+    assert 3 <= step <= 8
+    s = model_run.run_model(swapped_ramp(tmp_path), tmp_path / "b", "drift", binary=binary, bits=400_000)
+    assert -8 <= unwrapped_step(s["pii"], s["end_pii"]) <= -3
+
+
+def test_jtol_prints_every_frequency(binary, tmp_path):
+    r = model_run.run_model(mh.SYNTH, tmp_path, "jtol", binary=binary, rj_ui=0.01, jtol_steps=2,
+                            jtol_mhz=[1, 3, 10, 20, 40])
+    per_f = {k: v for k, v in r.items() if k.startswith("jtol_") and k.endswith("mhz_uipp")}
+    assert set(per_f) == {f"jtol_{f}mhz_uipp" for f in (1, 3, 10, 20, 40)}
+    assert r["jtol_uipp"] == pytest.approx(min(per_f.values()))
+    assert all(0 <= v <= r["jtol_cap_uipp"] for v in per_f.values())
+    assert r["rj_ui"] == pytest.approx(0.01)
+    assert any("statistically" in n for n in r["notes"])
+    # a tolerance above zero: the synthetic eye is open
+    assert r["jtol_uipp"] > 0.1
+
+
+def test_reset_after_done_trains_again(binary, tmp_path):
+    r = model_run.run_model(mh.SYNTH, tmp_path, "train", binary=binary, reset_bit=0, reset_words=16)
+    assert r["done"] == 1 and r["retrain_done"] == 1 and r["retrain_failed"] == 0
+    assert 0 < r["retrain_us"] < 1500
+    assert r["assert_failures"] == 0          # the codes' jump at the reset is no pii step
+
+
+def test_script_phase_step_and_drift(binary, tmp_path):
+    # +15 ps on the bench clocks: the sampling instants 15 ps later, so the CDR moves pii about 3.8 codes
+    # earlier; a drift of 2 ps a us for 10,000 words (40 ps) moves it about 10 codes earlier, and it stays
+    # there when the drift stops (no snap back)
+    script = ["90000 status", "90001 phase_step 15", "100000 status", "100001 phase_drift 2",
+              "110000 status", "110001 phase_drift 0", "120000 status", "120001 counters", "120010 end"]
+    r = model_run.run_model(mh.SYNTH, tmp_path, "script", binary=binary, script=script)
+    assert r["assert_failures"] == 0
+    text = Path(r["log"]).read_text()
+    pii = {int(w): int(p) for w, p in
+           __import__("re").findall(r"status_at_(\d+): state \d+ done \d failed \d fail_step \d+ cs \d+ alpha \d+ "
+                                    r"pii (\d+)", text)}
+    assert -5 <= unwrapped_step(pii[90000], pii[100000]) <= -3
+    assert -12 <= unwrapped_step(pii[100000], pii[110000]) <= -8
+    assert abs(unwrapped_step(pii[110000], pii[120000])) <= 1
+    assert "counters_at_120001: bits" in text
+
+
+def test_prbs31_trains_and_counts(binary, tmp_path):
+    # the transmitter and the checker both on PRBS31 (the checker resets to PRBS7: the harness sets CTRL bit 2)
+    r = model_run.run_model(mh.SYNTH, tmp_path, "drift", binary=binary, prbs=31, bits=200_000)
+    assert r["done"] == 1 and r["assert_failures"] == 0
+    assert r["drift_errors"] == 0 and r["drift_bits"] >= 199_000
+
+
+def test_train_and_eye(binary, tmp_path):
+    train, eye = model_run.train_and_eye(mh.SYNTH, tmp_path, bits=20_000, binary=binary)
+    for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg"):
+        assert eye[name] == train[name]
+    assert eye["bits"] == 20_000 and eye["errors"] == 0 and eye["eye_mv"] > 0

@@ -1,0 +1,278 @@
+# Stabaud real-number model
+
+A real-number SystemVerilog model of the lane: the bench transmitter, the channel and every block of `rx_slice`,
+one block a file in `model/`, around the real logic (`rtl/stabaud_logic.sv`, not a copy). It takes its
+parameters at run time from a model parameter file made by block runs on transistors at one corner
+(`python/stabaud/blockruns.py`), and runs training, the supply and temperature drift ramp and the jitter
+tolerance search (Stabaud specification, sections Models and budget and Binding rows). Verilator 5.046 builds it
+(`make model-build`); `python/stabaud/model_run.py` runs it and reads its figures.
+
+## Blocks and their equations
+
+| file | block | what it computes |
+|---|---|---|
+| `model_pkg.sv` | (shared) | the parameter set, read at run time; the transmitter's bit history; seeded random numbers; Q(x) |
+| `tx_m.sv` | bench transmitter | PRBS7 or PRBS31 (register all ones before the first bit, as `python/stabaud/prbs.py`); bit n launched at t_n = n ui + A_sj sin(phi_n) + rj g_n |
+| `channel_m.sv` | FR-4 channel with its pads | the bits in flight: for each instant the last bit launched before it; checks the set's `len_cm` against the run's |
+| `rx_term_m.sv` | 50 ohm termination | passes the differential path (its effect is inside the pulse responses); the pads' common mode 5/7 vdd |
+| `ctle_m.sv` | two-stage CTLE | x(t) = xdc_cs + sum_n b_n p_cs(t - t_n) + v_noise at the latches' sampling instants |
+| `dt_latch_m.sv` | double-tail latch | samples at t_clk + latch_tsample; q = 1 where x > (refp - refn) + offset |
+| `rdac7_m.sv` | 7-bit DAC | outp - outn = (neg ? -1 : +1) code step (dac_step for +-alpha, dlev_step for the adaptive level) |
+| `dfe_sel_m.sv` | speculative selector with its retiming latch | d = sel ? h : l, e = sel ? l : h, r = d |
+| `pi_slice_m.sv` | phase interpolator | t_p = t_cki + pi_delay_p(U), t_n = t_cki + pi_delay_n(U), U the code unwrapped |
+| `clkbuf_m.sv` | clock buffer | passes the crossings (its delay is inside the interpolator tables, measured at its output) |
+| `div2_m.sv` | divider | master-slave divide by two of the bench clock's cycle; ck2_p = slave pair inverted |
+| `demux2_m.sv` | 1:2 demux | q0 the decision of latch cycle 2m, q1 of 2m + 1, both at the rising edge of ck2 |
+| `rx_slice_m.sv` | the slice | wires the blocks as `circuits/rx_slice.spice` does |
+| `model_top.sv` | the lane | transmitter, slice, the real logic, the run's control, measurements and assertions |
+
+### Front end
+
+The parameter file gives, for each Cs code, the pulse response p_cs of transmitter, channel, termination and
+CTLE together at the slicer input, v(slp) - v(sln), on a 1 ps grid from the bit's launch, and the DC part
+xdc_cs. The slicer input at an instant t is
+
+    x(t) = xdc_cs + sum_n b_n p_cs(t - t_n) + v_noise,     b_n = +1 for a 1, -1 for a 0
+
+t_n the (jittered) launch instant of bit n, p_cs linear between its samples, zero before launch and after its
+last sample. The sum takes each pulse from its first to its last sample whose magnitude is at least 1e-6 of its
+main cursor (model_pkg, PULSE_FLOOR); what it leaves out is under 1e-6 of the cursor a sample. v_noise is the
+front end's input-referred noise at the slicer input: Gaussian, noise_rms_cs rms, one seeded draw for each
+sampling instant; the h and l latches of a phase, which sample the same node at the same instant, see the same
+draw. The 20 ps edges and 800 mVppd of the transmitter are inside the pulse responses, which were taken from
+the bench transmitter.
+
+### Clocks and sampling instants
+
+As docs/design.md, section Clocks and phases: phase 0 is ck0 = data I `out_p` at pii, phase 1 ck90 = data Q
+`out_p` at piq, phase 2 ck180 = data I `out_n`, phase 3 ck270 = data Q `out_n`, the adaptive sampler cka = the
+adaptive interpolator's `out_p` at pia. For latch cycle j the bench clock's cki_p rising crossing is
+
+    t_cki(j) = clock_delay + cki_cross + extra + 4 j ui
+
+(`extra` is the run's phase step or drift of the bench clocks, zero otherwise), and a latch samples at
+
+    t_s = t_cki(j) + pi_delay(U) + latch_tsample,     pi_delay(U) = pi_delay[U mod 64] + floor(U / 64) 4 ui
+
+with pi_delay_p for phases 0, 1 and the adaptive sampler and pi_delay_n for phases 2 and 3. U is the code
+unwrapped: the data I interpolator follows its own code one change at a time (a change from 63 to 0 moves the
+phase one step later, not a period back); the Q interpolator and the adaptive one take the code nearest the I
+code (Q at +16; the adaptive sampler within -32..+31 codes of the data phase).
+
+### Latches, selectors, bus
+
+Latch h of phase k compares x(t_s) with +alpha dac_step, latch l with -alpha dac_step, the adaptive latch with
+(dlev_neg ? -1 : +1) dlev dlev_step; each adds its own input offset (latch_offset: h0 l0 h1 l1 h2 l2 h3 l3
+adaptive) to the threshold. dfe_sel_m of phase k takes sel = r of the bit before, r being d captured by the
+selector's retiming latch (circuits/rx_slice.spice: transparent while the next phase's clock is high; the model
+takes its timing as met, r = d), so sel is the decision of the bit before (bit 0 of a ck2 cycle takes bit 7 of
+the cycle before). The bus at each ck2 cycle holds 8 consecutive bits, d[0] the earliest: d[k] and
+e[k] are phase k mod 4 of latch cycle 2m + k / 4; a[0] is taken with d[0], a[1] with d[4].
+
+### Cycle-based evaluation
+
+The model runs one step a ck2 cycle, not at picosecond resolution: the bench clock cki ticks once a latch
+cycle (4 ui), div2_m makes ck2, the front end computes the cycle's ten instants (eight data bits and the
+adaptive sampler's two) at the falling edge of ck2, and the demux hands the bus to the logic at the rising edge.
+The transmitter launches its bits ahead of need at each cki edge. Link time is 8 ui a ck2 cycle, counted from
+the release of reset.
+
+What the model takes as met rather than computing: the demux groups' timing windows (docs/design.md, section
+The loop-unrolled DFE and its timing; the dfe timing bench checks them on transistors), the latch's regeneration
+(a decision is made whatever the input's size: no metastability), the selectors' retiming latches, and the
+DAC's settling. latch_aperture is
+read and printed, not used: each latch samples at one instant.
+
+### Drift ramp
+
+In mode drift the model interpolates pi_delay_p, pi_delay_n and latch_tsample linearly between their _start
+items (0.665 V, 0 C) and their _end items (0.735 V, 100 C) at the share of the ramp run, counted in bits. The
+lane trains at the ramp's start (share 0), then the 1e7 bits of the ramp follow. The pulse responses, the noise,
+the offsets and the DAC steps stay at the parameter set's corner: only the timing drifts.
+
+## Harness
+
+### model_top ports
+
+model_top is the simulation top and has no ports: the run is set by plusargs. Inside it the lane is
+`tx_m xtx`, `rx_slice_m xdut` and `stabaud_logic u_logic` (ports of interface A), driven through the logic's
+register port (`reg_we`, `reg_addr`, `reg_wdata`, `reg_rdata`, synchronous to `clk_word`), which the harness
+changes at clk_word's falling edges. Between reads and writes `reg_addr` rests on the status register, which the
+harness reads every word for the state of the training sequencer.
+
+rx_slice_m's ports are rx_slice's (cki for the bench clocks, the codes `cs alpha dlev dlev_neg pii piq pia`, the
+bus `d e a`, `ck2_p ck2_n`) and the model's own: `t_cki` (the bench clock's crossings of the cycle's two latch
+cycles), `drifting drift_f` (the drift ramp), `noise_en seed`, `len_cm_want`, `scan_en scan_off` (the eye
+scan) and the probes `t_s x x_clean x_scan m_sel m_ad d_now u_i` that the measurements read.
+
+### Options
+
+`run_model(params_path, folder, mode, **options)` (python/stabaud/model_run.py) turns these into plusargs of
+the binary (`+name=value`); `python -m stabaud.model_run run PARAMS MODE name=value ...` does the same from a
+shell. `train_and_eye(params_path, folder, bits, **options)` trains, then runs mode codes at the trained codes:
+the codes that the logic found on the model and the model's eye at them, for a bench that compares the lane.
+
+| option | plusarg | default | meaning |
+|---|---|---|---|
+| (params_path) | `+params=FILE` | required | the model parameter file |
+| (mode) | `+mode=` | required | train, codes, drift, jtol, script |
+| seed | `+seed=N` | 1 | seeds the noise (ctle_m) and the random jitter (tx_m) |
+| prbs | `+prbs=7\|31` | 7 | the transmitter's pattern and the checker's (CTRL bit 2, which resets to PRBS7: written after the reset in modes train, codes, drift, jtol) |
+| bits | `+bits=N` | 20000 (codes), 1e7 (drift) | bits measured (codes) or run on the ramp (drift) |
+| noise | `+noise=0\|1` | 1 | the front end's noise in the decisions (jtol: in its training; its trials' decisions are noise-free, the estimate takes the noise) |
+| rj_ui | `+rj_ui=X` | 0 | random jitter of each launch instant, UI rms |
+| len_cm | `+len_cm=X` | any | the channel length the set must have been taken on (a mismatch stops the run) |
+| timeout_us | `+timeout_us=X` | 2000 | the harness's limit on a training, link time |
+| codes | `+cs= +alpha= +pii= +pia= +dlev= +dlev_neg=` | | mode codes: the codes held (pia = pii unless given) |
+| step_ps, step_bit | `+step_ps= +step_bit=` | 0, 0 | a phase step: the bench clocks (so every sampling instant) step_ps later from bit step_bit on; the CDR answers with a lower pii |
+| pdrift_ps_us, pdrift_bit | `+pdrift_ps_us= +pdrift_bit=` | 0, 0 | a slow phase drift of the bench clocks, ps later a us of link time, from bit pdrift_bit (integrated cycle by cycle) |
+| reset_bit, reset_words | `+reset_bit= +reset_words=` | none, 16 | mode train: after done, reset at bit reset_bit for reset_words words; then the time to done again |
+| sj_uipp, sj_mhz | `+sj_uipp= +sj_mhz=` | 0 | sinusoidal jitter of the transmitter from the start |
+| jtol_mhz | `+jtol_mhz=a,b,..` | 1,2,5,10,20,40 | the jitter tolerance frequencies, MHz |
+| jtol_cap, jtol_steps, jtol_ber | `+jtol_cap= +jtol_steps= +jtol_ber=` | 4 UIpp, 5, 1e-6 | the search's top, its halvings, the error rate it holds |
+| drift_share | `+drift_share=X` | none | mode codes: the drift ramp's timing held at share X (0..1) |
+| script | `+script=FILE` | | mode script: the command file (below) |
+
+Bits are counted from the release of reset. A lossier channel is another parameter file (block runs at
+another length, with len_cm to check it).
+
+### Modes and printed figures
+
+Every run prints `name = value` lines (read by run_model; a line of that form that holds no number, or a figure
+that the mode must print and does not, raises) and `note:` lines. Every mode ends with `link_us` (link time at
+the end), `bits_simulated` and `assert_failures`.
+
+- `train`: reset, then the logic trains in mode 0 (train, then background) until done or failed (or the
+  harness's limit). Prints `done failed fail_step`, the codes `cs alpha pii piq pia dlev dlev_neg`, and
+  `train_us` (link time from the release of reset to done) when done. With reset_bit, also `retrain_done
+  retrain_failed retrain_us` and the codes prefixed `retrain_`. It writes the trace (below).
+- `codes`: the codes written to the override registers and held in frozen mode (mode 2); after 64 words the
+  run checks that the logic took them, then measures `bits` decisions: `eye_mv` (the DFE-conditioned inner eye
+  at the latches' sampling instants: for each previous bit c, min(x | bit 1, previous c) - max(x | bit 0,
+  previous c), the smaller of the two, noise off), `eye_after0_mv eye_after1_mv`, `eye_phase0_mv ..
+  eye_phase3_mv` (the same for each phase alone), `margin_mv` (the smallest of the four margins to the
+  thresholds: ones after a 1 above +alpha, zeros after a 1 below +alpha, ones after a 0 above -alpha, zeros
+  after a 0 below -alpha; each the least margin of the latch that the DFE selected, x - its threshold from the
+  DAC - its offset, noise off; printed as `margin_one_after1_mv` ...), `alpha_mv` (the alpha DAC's output),
+  `sample_phase_ps` (mean sampling instant against the main cursor of its bit), the eye scan
+  `eye_scan_m10_mv .. eye_scan_p10_mv` (the same eye with every instant moved -10 .. +10 ps, 1 ps apart; each
+  offset takes every 21st cycle) and `eye_scan_open_ps` (offsets with an open eye), `errors bits` (the model's
+  own comparison of d with the bits sent, noise on unless noise=0), `map_shift`, `ber_est` (the statistical
+  error-rate estimate of section Jitter tolerance estimate over these decisions), `drift_share` (-1 unless
+  drift_share is given), and `prbs_bits prbs_errors` (the logic's checker's counters, from its snapshot
+  registers).
+- `drift`: training at the ramp's start, then the checker's counters cleared and `bits` bits in background
+  mode (0) on the ramp. `drift_errors drift_bits` are the logic's prbs_check counters (snapshot registers);
+  `drift_model_errors drift_model_bits` are the model's own comparison of d with the bits sent, as a cross-check;
+  `drift_share_end` the ramp's share reached; the codes at the end prefixed `end_`.
+- `jtol`: training (mode 0, background), then at each frequency the largest sinusoidal jitter amplitude whose
+  estimated error rate is at most jtol_ber, with the random jitter rj_ui (the bench asks 0.01 UI rms) and the
+  parameter file's input noise. Prints `jtol_<f>mhz_uipp` for each frequency (`1p5` for 1.5), `jtol_uipp` (the
+  worst), `jtol_cap_uipp jtol_ber rj_ui noise_rms_mv`. It is an estimate (see below).
+- `script`: a command file of lines `<word> <op> [args]` (decimal numbers), word = link time since the
+  release of reset in word clocks (4 ck2 cycles, 2 ns at 16 Gb/s; reset periods included), in order:
+  `write ADDR DATA`, `read ADDR` (prints `read_<ADDR> = value`, so one read of an address a run),
+  `reset WORDS` (rst_n low for WORDS word clocks of link time), `phase_step PS` (adds PS to the bench clocks'
+  step, from now), `phase_drift PS_PER_US` (the drift's new rate; the phase reached is kept), `sj UIPP MHZ`,
+  `prbs 7|31` (the transmitter's pattern; the checker's is CTRL bit 2), `noise 0|1`, `counters` (reads CTRL,
+  writes it back with the snapshot bit, reads the snapshot: prints `counters_at_<word>: bits B errors E`),
+  `status` (prints `status_at_<word>: state S done D failed F fail_step P cs .. alpha .. pii .. pia .. dlev ..
+  dlev_neg ..`), `end`. The logic starts in its reset mode (0: train, then background). It prints `done failed
+  fail_step` and the codes at the end.
+
+### Trace
+
+Modes train, drift, jtol and script write `model_<mode>_trace.txt` in the run folder: a `#` header, then a line
+at every change of a code or of the training state, and every 256 words: link time in us, cs, alpha, pii, piq,
+pia, dlev, dlev_neg, the training state (0 idle, 1 acquisition, 2 adaptation, 3 settle, 4 verify, 5 done,
+6 failed, 7 frozen), done, failed, fail_step. `scripts/plot_train_trace.py` draws `plots/train_trace.png` from
+a training run at tt.
+
+### Jitter tolerance estimate
+
+The error rate of a trial is estimated statistically, not counted: for each data decision the margin s is the
+slicer input's distance to the threshold of the comparator that the DFE selected, signed so that s > 0 is a
+right decision, and the trial's estimate is the mean over its decisions of Q(s / sigma), sigma = noise_rms_cs
+at the trained Cs code (a wrong decision, s < 0, adds more than one half). The random jitter is not in sigma:
+it is drawn at each launch (tx_m, rj_ui rms, Gaussian), so it moves every decision's margin, and the decisions
+that the logic sees are noise-free. A trial lets the jitter run 2 periods (at least 16384 bits), then measures
+4 periods (at least 65536 bits). At each frequency the amplitude doubles from 0.125 UIpp until a trial fails
+(at most the cap, jtol_cap), then jtol_steps halvings of the last interval; a failed trial is followed by a
+trial without jitter, and, when that one fails too, by a reset (16 words) and a new training (training is with
+the run's noise; only the trials' decisions are noise-free). The figure is an estimate on the model, with the
+random jitter and input noise that it states; the search takes the error rate to grow with the amplitude, and a
+trial whose CDR slips counts as failed whatever its amplitude.
+
+### Assertions
+
+model_top checks the logic's outputs every word (from the release of reset plus 64 bits): `a_model_codes_known`
+(no unknown code), `a_model_piq` (piq = pii + 16), `a_model_pii_step` (pii moves at most one code a word,
+except in frozen mode, after a reset and in the two words after a change of the training state); dLev inside
+the DAC's range is the logic's `a_top_dlev_range` (its loop's code within +-127: the 7-bit port can't leave
+0..127), and the model counts the words with dlev at full scale (127) in a note; `a_model_seq_state` (the training state one
+of the sequencer's eight), `a_model_seq_timeout` (no training step longer than its time-out, read from the
+time-out registers at the start), `a_model_done_failed`. A failure prints `ASSERTION <name> failed at <us>: ...`
+and counts in `assert_failures`; the logic's own assertions (`a_top_*`, `a_seq_*`, `a_pii_step`, ...) print
+Verilator `%Error` lines, which run_model counts in `assert_failures` too. The benches take any assertion
+failure as a failure.
+
+## Parameter file
+
+Interface C of the model's contract (items, counts and units as blockruns.py writes them). model_pkg reads it
+with $fscanf at time 0: `#` lines at the top only, then one item a line; a missing item, an item given twice, a
+count that differs from the expected one, a value that can't be read or is not finite, an item before pulse_n
+that needs it, or a comment after the first item stops the run with $fatal naming the item. An item that the
+model does not know is skipped with a note. `tests/cases/model_synth_params.txt` is a synthetic set made by
+`model/synth_params.py` for the model's own tests only (not from any simulation).
+
+## Build and speed
+
+`make model-build` verilates `model/*.sv` and `rtl/*.sv` into `build/model/Vmodel_top` (`--binary --timing
+--assert`, -O3, C++ at -O2, `-j 2`); the build is skipped when the sources are unchanged and is locked, so
+runs side by side share one build. `make model-speed` runs a training at tt and prints `model_mbps`, the bits
+simulated a CPU second in millions (a training: 0.97 on the tt set, 1.4 to 2.0 on the synthetic set, one core
+here). It takes tests/cases/model_params_tt.txt, or the synthetic set where that file is not there.
+
+`make train CORNER=tt LENGTH_CM=20` trains on the committed parameter file of that corner
+(`tests/cases/model_params_<corner>.txt`, or `model_params_<corner>_lossy.txt` for another length) and prints
+done or failed with the step, the codes and train_us.
+
+## Runs at tt (2026-12-19)
+
+On `tests/cases/model_params_tt.txt` (block runs at tt, 20 cm, schematic netlists with junction capacitance),
+this build, seed 1, PRBS7, run by hand with `benches/model.py --params` and mode codes:
+
+- Mode codes at Cs 15, alpha 0: the inner eye is 450.5 mV at pii 59 and at most 457.6 mV over the scans of
+  pii 57 and 59 (the parameter file's header, reckoned by the block runs from the same pulses, gives 457.6 mV at
+  the best phase); at pii 63, the code the transistor lane used, it is 280.5 mV: the interpolator's delay at
+  code 0 is 143.3 ps in this set (the README's 124 ps is from the netlists without junction capacitance), so
+  that code samples 20.5 ps after the main cursor. The lane's 475.5 mV at pii 63 was measured on the old
+  netlists; no lane run on these netlists was compared here.
+- train: done at 143.756 us of link time (the specification's limit is 1.5 ms), Cs 15, alpha 63, pii 4,
+  pia 7, dlev 77; no assertion failed. The dLev code sat at full scale (127) for 3679 words of the training,
+  and alpha = 63 is half of it: dLev(011)max is larger than the adaptive DAC reaches (254 mV).
+- Mode codes at the trained codes: eye 263.9 mV (phases 263.9, 264.8, 266.5, 267.4 mV), margin 60.8 mV to
+  +-alpha (126.0 mV), sampling 22.3 ps before the main cursor (the baud-rate detector's lock point), 0 errors in
+  100,000 bits.
+- drift: trained at the ramp's start (pii 2), then 0 errors in 10,000,128 bits (prbs_check), 0 in 9,999,488 (the
+  model's own comparison); pii 4 at the ramp's end.
+- jtol (rj_ui 0.01, noise_rms 2.2 mV at Cs 15): 1.53, 0.70, 0.36, 0.32, 0.25, 0.32 UIpp at 1, 2, 5, 10, 20,
+  40 MHz; jtol_uipp = 0.2461, under the specification's 0.3 UIpp at 20 MHz. After the failed trial at 10 MHz and
+  0.5 UIpp the link did not come back without jitter, and the logic's restart (CTRL bit 8) did not train again
+  within the acquisition time-out (pii kept turning); a reset did (137.6 us).
+- Speed: `make model-speed` on this set, 2,300,240 bits in 2.37 CPU seconds: model_mbps = 0.971.
+
+## Sign-off bench
+
+`benches/model.py` (bench `model`) runs the block runs at the corner (blockruns.write_params), builds the
+model into its run folder, then train (`train_us`), drift (`drift_errors`, `drift_bits`: prbs_check's
+counters) and jtol (`jtol_uipp`, `rj_ui`, with rj_ui = 0.01 UI rms). It prints only those figure lines; the
+rest goes to `model_details.txt` in SIGNOFF_DIR. It exits non-zero when a run fails, a figure is missing, the
+training does not end in done, or an assertion fails.
+
+## Tests
+
+`tests/python/test_model_*.py`: the eye, margins and scan of mode codes against an independent numpy
+computation from the same parameter file (known answer, tight enough for a factor of 2 or a swapped sign or
+edge), the statistical error-rate estimate, the parser (a missing or garbled figure raises), and the parameter
+file reader (a missing, garbled or short item stops the run).
