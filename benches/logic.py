@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""The logic bench: the real logic (rtl/) closed around the real-number model (model/), and the reset test.
+
+Sign-off runs it as the command bench `logic` with no corner. It prints exactly three figures:
+
+    failures = N         every failed check below, plus every assertion that failed in a model run
+    lossy_flagged = 0|1  1 when the lossy channel ended in failed with a fail_step, and never in done
+    reset_unknowns = N   the Icarus reset test (tests/rtl/tb_reset.sv): output bits unknown after reset
+
+Runs, each on a committed model parameter set (tests/cases/model_params_tt.txt, and the lossy
+tests/cases/model_params_tt_lossy.txt), the model built by python/stabaud/model_run.py:
+
+  1. train (mode train): training from reset converges (done, not failed, train_us within 1.5 ms); a reset
+     right after done trains again (retrain_done).
+  2. script (mode script), the same set and seed, placed after the training time of run 1:
+     done at that word; PRBS7 error-free over 20,000 words after a clear of the counters; background mode
+     follows a phase step of the bench clocks (15 ps later: pii moves about 4 codes earlier, no error after it)
+     and a slow phase drift (1 ps a us for 50,000 words: pii follows, about 26 codes earlier, no error); PRBS31 error-free after the switch;
+     frozen mode (2) puts the override codes on the outputs and holds them (status read three times over
+     20,000 words); a reset in mid-run (during a new training) clears the registers and is followed by a
+     training to done within 1.5 ms and error-free PRBS7.
+  2b. two short scripts: every read-write register reads back what was written (two patterns).
+  3. train on the lossy set: the sequencer times out (failed, fail_step 1..4, never done) within the
+     time-outs' 1.5 ms.
+
+Every check's line goes to stdout as `check NAME: ok|FAIL (...)`; the model's own output stays in its logs in
+the run folder. The bench exits non-zero when it can't run: a missing tool or file, a build or model run that
+fails, or output that can't be read.
+
+    python3 benches/logic.py [--params FILE] [--lossy FILE] [--dir DIR] [--seed N] [--binary FILE]
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from stabaud import model_run  # noqa: E402
+
+WORD_US = 32 * 62.5e-12 * 1e6        # one word clock of link time at 16 Gb/s, us (0.002)
+TRAIN_LIMIT_US = 1500.0              # Stabaud specification, section Binding rows: training within 1.5 ms
+TIMEOUT_WORDS = 100000 + 400000 + 50000 + 200000   # the reset values of the four time-out registers
+
+# read-write registers of the map (docs/logic.md, section Register map): address, defined bits, reset value
+RW_REGS = [
+    (0x08, 0x0000000F, 15), (0x09, 0x0000007F, 38), (0x0A, 0x000000FF, 0), (0x0B, 0x0000003F, 0),
+    (0x0C, 0x0000003F, 0), (0x0D, 0x00007F0F, 0x260F), (0x0E, 0x000000FF, 0xD6), (0x0F, 0x000FFFFF, 16384),
+    (0x10, 0x000FFFFF, 100000), (0x11, 0x000FFFFF, 400000), (0x12, 0x000FFFFF, 50000),
+    (0x13, 0x000FFFFF, 200000), (0x1C, 0xFFFFFFFF, 0),
+]
+PATTERNS = (0xA5A5A5A5, 0x5A5A5A5A)
+
+
+class CantRun(Exception):
+    pass
+
+
+class Checks:
+    def __init__(self, details):
+        self.failed = 0
+        self.asserts = 0
+        self.details = details
+
+    def check(self, name, ok, what):
+        line = f"check {name}: {'ok' if ok else 'FAIL'} ({what})"
+        print(line, flush=True)
+        self.details.write(line + "\n")
+        if not ok:
+            self.failed += 1
+
+    def assertions(self, run, figures):
+        n = figures.get("assert_failures")
+        if not isinstance(n, int):
+            raise CantRun(f"{run}: no assert_failures figure")
+        self.asserts += n
+        line = (f"check {run}_assertions: {'ok' if n == 0 else 'FAIL'} ({n} assertion failures"
+                + ("; " + "; ".join(str(a) for a in figures.get("assertions", [])[:3]) if n else "") + ")")
+        print(line, flush=True)
+        self.details.write(line + "\n")
+
+
+def need_tool(name):
+    if shutil.which(name) is None:
+        raise CantRun(f"{name} is not on PATH")
+
+
+def reset_test(folder):
+    """The Icarus reset test: returns its reset_unknowns."""
+    for tool in ("iverilog", "vvp"):
+        need_tool(tool)
+    tb = ROOT / "tests" / "rtl" / "tb_reset.sv"
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not tb.is_file() or not rtl:
+        raise CantRun("tests/rtl/tb_reset.sv or rtl/*.sv missing")
+    out = folder / "tb_reset.vvp"
+    comp = subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", str(out), str(tb), *map(str, rtl)],
+                          capture_output=True, text=True)
+    (folder / "tb_reset.build.log").write_text(comp.stdout + comp.stderr)
+    if comp.returncode != 0:
+        raise CantRun(f"reset test does not compile:\n{comp.stderr[-2000:]}")
+    run = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, cwd=folder)
+    (folder / "tb_reset.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise CantRun(f"reset test exited {run.returncode}")
+    found = re.findall(r"^reset_unknowns = (\d+)$", run.stdout, re.M)
+    if len(found) != 1:
+        raise CantRun("reset test: no single 'reset_unknowns' line")
+    return int(found[0])
+
+
+STATUS_RE = re.compile(r"^status_at_(\d+): state (\d+) done (\d+) failed (\d+) fail_step (\d+) cs (\d+) alpha (\d+) "
+                       r"pii (\d+) pia (\d+) dlev (\d+) dlev_neg (\d+)$", re.M)
+COUNTERS_RE = re.compile(r"^counters_at_(\d+): bits (\d+) errors (\d+)$", re.M)
+READ_RE = re.compile(r"^read_(\d+) = (-?\d+)$", re.M)
+
+
+def parse_script_log(text):
+    status = {int(m[0]): dict(zip(("state", "done", "failed", "fail_step", "cs", "alpha", "pii", "pia", "dlev",
+                                   "dlev_neg"), map(int, m[1:]))) for m in STATUS_RE.findall(text)}
+    counters = {int(m[0]): (int(m[1]), int(m[2])) for m in COUNTERS_RE.findall(text)}
+    reads = [(int(a), int(v) & 0xFFFFFFFF) for a, v in READ_RE.findall(text)]
+    return status, counters, reads
+
+
+def pick(table, w, what):
+    """table[w], or CantRun naming the missing line."""
+    if w not in table:
+        raise CantRun(f"script: no {what} line at word {w}")
+    return table[w]
+
+
+def dpi(a, b):
+    """b - a in interpolator codes, mod 64, as -32..31."""
+    return ((b - a + 32) % 64) - 32
+
+
+def script_lines(w0, codes, train_words):
+    """The script of run 2 and the words at which its checks read. codes: the trained codes of run 1.
+    The model's counters op snapshots the checker through CTRL and may leave another mode there, so every
+    counters line is followed by a write of the CTRL word this script wants."""
+    s = []
+    at = {}
+
+    def counters(w, key, ctrl):
+        s.append(f"{w} counters"); at[key] = w
+        s.append(f"{w} write 0 {ctrl}")
+
+    w = w0
+    s.append(f"{w} status"); at["done"] = w
+    s.append(f"{w} write 0 {0x208}")                                  # clear, mode 0, bg_gate
+    w += 20000; counters(w, "prbs7", 0x008)
+    s.append(f"{w} status"); at["before_step"] = w
+    s.append(f"{w + 1} phase_step 15")
+    w += 20000; s.append(f"{w} write 0 {0x208}")
+    w += 20000; counters(w, "step", 0x008)
+    s.append(f"{w} status"); at["after_step"] = w
+    s.append(f"{w + 1} phase_drift 1")
+    s.append(f"{w + 1} write 0 {0x208}")
+    w += 50000; counters(w, "drift", 0x008)
+    s.append(f"{w} status"); at["after_drift"] = w
+    s.append(f"{w + 1} phase_drift 0")
+    s.append(f"{w + 2} prbs 31")
+    s.append(f"{w + 2} write 0 {0x00C}")                              # PRBS31 in the checker
+    w += 2000; s.append(f"{w} write 0 {0x20C}")
+    w += 20000; counters(w, "prbs31", 0x00C)
+    # frozen: the trained Cs and alpha, a threshold of -10 codes, pii 20, pia 24
+    frz = {"cs": codes["cs"], "alpha": codes["alpha"], "dlev": 10, "dlev_neg": 1, "pii": 20, "pia": 24}
+    s.append(f"{w + 10} write 8 {frz['cs']}")
+    s.append(f"{w + 11} write 9 {frz['alpha']}")
+    s.append(f"{w + 12} write 10 {frz['dlev'] | (frz['dlev_neg'] << 7)}")
+    s.append(f"{w + 13} write 11 {frz['pii']}")
+    s.append(f"{w + 14} write 12 {frz['pia']}")
+    s.append(f"{w + 15} write 0 {0x00E}")                             # mode 2 (frozen), PRBS31, bg_gate
+    at["frozen"] = []
+    for dw in (100, 5000, 20000):
+        s.append(f"{w + 15 + dw} status"); at["frozen"].append(w + 15 + dw)
+    w += 20100
+    s.append(f"{w} write 0 {0x008}")                                  # mode 0, PRBS7: a new training
+    s.append(f"{w} prbs 7")
+    # a reset in mid-run, 20,000 words into that training
+    w += 20000
+    s.append(f"{w} write 28 {0x12345678}")
+    s.append(f"{w + 10} reset 16"); at["reset"] = w + 10
+    s.append(f"{w + 40} read 28"); at["reset_scratch"] = w + 40        # SCRATCH: 0 after the reset
+    w = w + 40 + 750000                                              # within the 1.5 ms that training has
+    s.append(f"{w} status"); at["retrained"] = w
+    s.append(f"{w} write 0 {0x208}")
+    w += 20000; counters(w, "prbs7_after_reset", 0x008)
+    s.append(f"{w + 10} end")
+    return s, at, frz
+
+
+def register_lines(pattern):
+    """A short script: frozen mode, then every read-write register written with PATTERN (its defined bits) and
+    read back once (the model prints a register read as a figure, once a run)."""
+    s = [f"100 write 0 {0x00E}"]
+    k = 200
+    for addr, mask, _ in RW_REGS:
+        k += 4; s.append(f"{k} write {addr} {pattern & mask}")
+        k += 4; s.append(f"{k} read {addr}")
+    ctrl = 0x002 | (pattern & 0x00C)                                   # CTRL: mode 2 kept, bits 2 and 3
+    k += 4; s.append(f"{k} write 0 {ctrl}")
+    k += 4; s.append(f"{k} read 0")
+    k += 10; s.append(f"{k} end")
+    want = [(addr, pattern & mask) for addr, mask, _ in RW_REGS] + [(0, ctrl)]
+    return s, want
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="The logic bench around the model.")
+    ap.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_params_tt.txt"))
+    ap.add_argument("--lossy", default=str(ROOT / "tests" / "cases" / "model_params_tt_lossy.txt"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic_bench"))
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--binary", default=None, help="a model binary already built (default: model_run.build())")
+    args = ap.parse_args(argv)
+
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params, lossy = Path(args.params), Path(args.lossy)
+    with open(folder / "logic_details.txt", "w") as details:
+        try:
+            for f in (params, lossy):
+                if not f.is_file():
+                    raise CantRun(f"model parameter set {f} missing")
+            for tool in ("verilator", "iverilog", "vvp"):
+                need_tool(tool)
+            ck = Checks(details)
+
+            unknowns = reset_test(folder)
+            ck.check("reset_test", unknowns == 0, f"{unknowns} unknown output bits after reset")
+
+            binary = Path(args.binary) if args.binary else model_run.build()
+            if not binary.is_file():
+                raise CantRun(f"model binary {binary} missing")
+
+            # 1. training and a reset right after done
+            tr = model_run.run_model(params, folder / "train", "train", seed=args.seed, reset_bit=0,
+                                     reset_words=16, binary=binary)
+            ck.assertions("train", tr)
+            for name in ("done", "failed", "retrain_done", "cs", "alpha", "pii"):
+                if name not in tr:
+                    raise CantRun(f"train: no figure {name}")
+            train_us = tr.get("train_us")
+            ck.check("train_done", tr["done"] == 1 and tr["failed"] == 0 and train_us is not None,
+                     f"done {tr['done']} failed {tr['failed']} fail_step {tr.get('fail_step')}")
+            ck.check("train_time", train_us is not None and train_us <= TRAIN_LIMIT_US,
+                     f"train_us {train_us} against {TRAIN_LIMIT_US}")
+            ck.check("retrain_after_reset", tr["retrain_done"] == 1 and tr.get("retrain_us", 1e9) <= TRAIN_LIMIT_US,
+                     f"retrain_done {tr['retrain_done']} retrain_us {tr.get('retrain_us')}")
+            details.write(f"train: {dict((k, v) for k, v in tr.items() if k not in ('notes', 'assertions'))}\n")
+
+            # 2. the script: PRBS7, phase step, drift, PRBS31, frozen, registers, mid-run reset
+            tw = int((train_us if train_us is not None else TRAIN_LIMIT_US) / WORD_US) + 1
+            lines, at, frz = script_lines(tw + 5000, tr, tw)
+            sc = model_run.run_model(params, folder / "script", "script", seed=args.seed, script=lines,
+                                     timeout_us=4000.0, binary=binary)
+            ck.assertions("script", sc)
+            status, counters, reads = parse_script_log(Path(sc["log"]).read_text())
+            details.write("script status: " + repr(status) + "\ncounters: " + repr(counters) + "\n")
+
+            def st(w):
+                return pick(status, w, "status")
+
+            def cnt(w):
+                return pick(counters, w, "counters")
+
+            s0 = st(at["done"])
+            ck.check("script_done", s0["done"] == 1 and s0["state"] == 5, f"state {s0['state']} done {s0['done']}")
+            b, e = cnt(at["prbs7"])
+            ck.check("prbs7_error_free", e == 0 and b >= 600000, f"{e} errors in {b} bits")
+            p0, p1 = st(at["before_step"])["pii"], st(at["after_step"])["pii"]
+            # the bench clocks 15 ps later: the data interpolator must move 3.8 codes earlier
+            ck.check("phase_step_followed", -6 <= dpi(p0, p1) <= -2,
+                     f"pii {p0} -> {p1} ({dpi(p0, p1)} codes) for a 15 ps later clock (-3.8 codes)")
+            b, e = cnt(at["step"])
+            ck.check("phase_step_error_free", e == 0 and b >= 600000, f"{e} errors in {b} bits after the step")
+            p2 = st(at["after_drift"])["pii"]
+            # 1 ps a us for 100 us: the clocks 100 ps later, the interpolator 25.6 codes earlier
+            ck.check("drift_followed", -31 <= dpi(p1, p2) <= -20,
+                     f"pii {p1} -> {p2} ({dpi(p1, p2)} codes) for 100 ps of later clock (-25.6 codes)")
+            b, e = cnt(at["drift"])
+            ck.check("drift_error_free", e == 0 and b >= 1500000, f"{e} errors in {b} bits during the drift")
+            b, e = cnt(at["prbs31"])
+            ck.check("prbs31_error_free", e == 0 and b >= 600000, f"{e} errors in {b} bits")
+            held = [st(w) for w in at["frozen"]]
+            ok = all(h["state"] == 7 and h["cs"] == frz["cs"] and h["alpha"] == frz["alpha"] and
+                     h["dlev"] == frz["dlev"] and h["dlev_neg"] == frz["dlev_neg"] and h["pii"] == frz["pii"] and
+                     h["pia"] == frz["pia"] for h in held)
+            ck.check("frozen_holds", ok, "codes at three reads: " +
+                     "; ".join(f"state {h['state']} cs {h['cs']} alpha {h['alpha']} dlev {h['dlev']}/{h['dlev_neg']} "
+                               f"pii {h['pii']} pia {h['pia']}" for h in held))
+            rs = [v for a, v in reads if a == 28]
+            ck.check("reset_clears_registers", rs == [0], f"SCRATCH after the reset {rs}")
+            s1 = st(at["retrained"])
+            ck.check("reset_mid_run_recovers", s1["done"] == 1 and s1["failed"] == 0,
+                     f"state {s1['state']} done {s1['done']} failed {s1['failed']}")
+            b, e = cnt(at["prbs7_after_reset"])
+            ck.check("prbs7_after_reset", e == 0 and b >= 600000, f"{e} errors in {b} bits")
+
+            # register read-back, two patterns (a run each)
+            for k, pat in enumerate(PATTERNS):
+                lines, want = register_lines(pat)
+                rg = model_run.run_model(params, folder / f"registers{k}", "script", seed=args.seed, script=lines,
+                                         binary=binary)
+                ck.assertions(f"registers{k}", rg)
+                _, _, got = parse_script_log(Path(rg["log"]).read_text())
+                bad = [(a, w, g) for (a, w), (ga, g) in zip(want, got) if ga != a or g != w]
+                ck.check(f"registers_read_back_{pat:08x}", len(got) == len(want) and not bad,
+                         f"{len(got)} of {len(want)} reads; mismatches (address, wrote, read) {bad[:4]}")
+
+            # 3. the lossy channel
+            lo = model_run.run_model(lossy, folder / "lossy", "train", seed=args.seed, timeout_us=2000.0,
+                                     binary=binary)
+            ck.assertions("lossy", lo)
+            for name in ("done", "failed", "fail_step", "link_us"):
+                if name not in lo:
+                    raise CantRun(f"lossy: no figure {name}")
+            flagged = int(lo["failed"] == 1 and lo["done"] == 0 and 1 <= lo["fail_step"] <= 4)
+            ck.check("lossy_times_out", flagged == 1,
+                     f"done {lo['done']} failed {lo['failed']} fail_step {lo['fail_step']} at {lo['link_us']} us")
+            ck.check("lossy_within_timeouts", lo["failed"] == 1 and lo["link_us"] <= TIMEOUT_WORDS * WORD_US + 20.0,
+                     f"link_us {lo['link_us']}, the time-outs add up to {TIMEOUT_WORDS * WORD_US} us")
+        except (CantRun, model_run.ModelRunError, OSError) as exc:
+            details.write(f"can't run: {exc}\n")
+            print(f"logic bench can't run: {exc}", file=sys.stderr)
+            return 2
+        failures = ck.failed + ck.asserts
+        details.write(f"failed checks {ck.failed}, assertion failures {ck.asserts}\n")
+    print(f"failures = {failures}")
+    print(f"lossy_flagged = {flagged}")
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+// dlev_loop: the data-level (dLev) loop of the adaptive sampler, after High-Speed Baud-Rate Clock and Data
+// Recovery, section 3.1 Data Level Loop: dLev(n+1) = dLev(n) + step * sgn(e(n)) (eq. 3.1), with a pattern
+// filter and three digital filters (average, maximum, minimum).
+//
+// Samples and patterns
+//   The word holds 32 data decisions, word[0] the earliest bit. word_a[j] is the adaptive sampler's decision
+//   taken with data bit n = 4j of the word, at the adaptive interpolator's phase (pia); 1 = slicer input above
+//   the threshold dLev. The sign of the error is sgn(e) = +1 for a = 1 and -1 for a = 0.
+//   A sample updates the loop only when the three data bits around it match `pattern`:
+//       pattern[2] = b[n-1], pattern[1] = b[n], pattern[0] = b[n+1],
+//   so pattern 3'b011 (written as the text "011") is b[n-1] = 0, b[n] = 1, b[n+1] = 1: a rising 0->1 edge
+//   before the sampled bit, sampled at bit n; "110" is b[n-1] = 1, b[n] = 1, b[n+1] = 0; "111" three ones.
+//   dLev(pattern) is therefore the slicer-input level at the adaptive phase taken with bit n, the middle bit
+//   of the pattern. For j = 0, b[n-1] is bit 31 of the previous word (kept in prev31); for j = 7, b[n+1] is
+//   word bit 29. All eight samples of a word are used (the filters' sums are a few adders; the word clock
+//   has 2 ns for them).
+//
+// Filters (filt): 0 average (sign-sign, equal up and down steps: converges to the median of the level),
+//   1 maximum (MAX_UP on a = 1, MAX_DN on a = 0: converges where P(a = 1) = MAX_DN / (MAX_UP + MAX_DN),
+//   3 % from the top with the defaults), 2 minimum (the mirror: MIN_UP small, MIN_DN large), 3 = average.
+//
+// Accumulator and ranges
+//   acc is dLev in units of 2^-FRAC codes (one code = 2 mV at the adaptive latch's threshold input), signed,
+//   saturated to +-127 codes (+-127 * 2^FRAC), the DAC's range. code = floor(acc / 2^FRAC) in -127..127.
+//   Outputs: dlev = |code| (0..127), dlev_neg = 1 for a negative code (sign-magnitude, as the DAC takes it).
+//   With FRAC = 8: acc in -32512..32512 (17 bits signed); one word moves acc by at most 8 * 128 = 1024.
+module dlev_loop #(
+  // 8 fractional bits: the smallest step (4/256 code, 31 uV) keeps the maximum and minimum filters' quantile
+  // near 3 % while the code itself (2 mV) stays put between words.
+  parameter int FRAC = 8,
+  // average filter: 1/16 code a matching sample; about one matching sample a word for a 3-bit pattern in a
+  // PRBS, so 1/16 code a word: 40 codes (80 mV) in about 640 words, with a dither of a small part of a code.
+  parameter int AVG_STEP = 16,
+  // maximum filter: 1/2 code up on a = 1, 1/64 code down on a = 0 (a ratio of 32: about 3 % from the top);
+  // from the average, the top of a 20-code spread is reached in a few hundred matching samples.
+  parameter int MAX_UP = 128,
+  parameter int MAX_DN = 4,
+  // minimum filter: the mirror of the maximum filter.
+  parameter int MIN_UP = 4,
+  parameter int MIN_DN = 128
+) (
+  input  logic               clk,        // word clock
+  input  logic               rst_n,      // asynchronous reset, active low
+  input  logic [31:0]        word,       // data decisions, word[0] the earliest bit
+  input  logic [7:0]         word_a,     // adaptive decisions, word_a[j] taken with word[4j]
+  input  logic               run,        // 1: update on this word's matching samples; 0: hold
+  input  logic [2:0]         pattern,    // {b[n-1], b[n], b[n+1]}
+  input  logic [1:0]         filt,       // 0 average, 1 maximum, 2 minimum, 3 average
+  input  logic               load,       // 1: acc <= load_acc this word (takes precedence over run)
+  input  logic signed [16:0] load_acc,   // value to load, 2^-FRAC codes (saturated to the range)
+  output logic signed [16:0] acc,        // the accumulator, 2^-FRAC codes
+  output logic signed [7:0]  code,       // dLev code, -127..127
+  output logic [6:0]         dlev,       // |code|
+  output logic               dlev_neg    // 1: code < 0
+);
+  localparam int ACC_W = 17;
+  localparam logic signed [ACC_W-1:0] ACC_MAX = ACC_W'(127 << FRAC);
+  localparam logic signed [ACC_W-1:0] ACC_MIN = -ACC_MAX;
+
+  logic prev31;                       // bit 31 of the previous word (b[n-1] of sample j = 0)
+  logic [32:0] bits;                  // bits[k+1] = word[k], bits[0] = prev31
+  logic [7:0] match;
+  logic [3:0] n_up, n_dn;             // matching samples with a = 1 and with a = 0
+  logic [7:0] step_up, step_dn;
+  logic signed [ACC_W+1:0] delta, next_wide;
+  logic signed [ACC_W-1:0] load_sat;
+
+  assign bits = {word, prev31};
+  logic p_prev, p_mid, p_next;
+  assign p_prev = pattern[2];
+  assign p_mid  = pattern[1];
+  assign p_next = pattern[0];
+
+  always_comb begin
+    n_up = '0;
+    n_dn = '0;
+    for (int j = 0; j < 8; j++) begin
+      // b[n-1] = bits[4j], b[n] = bits[4j+1], b[n+1] = bits[4j+2]
+      match[j] = (bits[4*j] == p_prev) && (bits[4*j+1] == p_mid) && (bits[4*j+2] == p_next);
+      if (match[j]) begin
+        if (word_a[j]) n_up = n_up + 4'd1;
+        else           n_dn = n_dn + 4'd1;
+      end
+    end
+  end
+
+  always_comb begin
+    case (filt)
+      2'd1:    begin step_up = 8'(MAX_UP);   step_dn = 8'(MAX_DN);   end
+      2'd2:    begin step_up = 8'(MIN_UP);   step_dn = 8'(MIN_DN);   end
+      default: begin step_up = 8'(AVG_STEP); step_dn = 8'(AVG_STEP); end
+    endcase
+    delta = $signed({7'd0, 12'({4'd0, n_up} * {4'd0, step_up})}) - $signed({7'd0, 12'({4'd0, n_dn} * {4'd0, step_dn})});
+    next_wide = (ACC_W+2)'(acc) + delta;
+  end
+
+  always_comb begin
+    if (load_acc > ACC_MAX)      load_sat = ACC_MAX;
+    else if (load_acc < ACC_MIN) load_sat = ACC_MIN;
+    else                         load_sat = load_acc;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acc    <= '0;
+      prev31 <= 1'b0;
+    end else begin
+      prev31 <= word[31];
+      if (load) acc <= load_sat;
+      else if (run) begin
+        if (next_wide > (ACC_W+2)'(ACC_MAX))      acc <= ACC_MAX;
+        else if (next_wide < (ACC_W+2)'(ACC_MIN)) acc <= ACC_MIN;
+        else                                      acc <= ACC_W'(next_wide);
+      end
+    end
+  end
+
+  // floor: the top 8 bits of acc above its FRAC fraction bits (|acc| <= 127 * 2^FRAC keeps them -127..127)
+  assign code      = acc[FRAC+7:FRAC];
+  assign dlev_neg  = code[7];
+  assign dlev      = code[7] ? 7'(-code) : code[6:0];
+
+`ifndef SYNTHESIS
+  always @(posedge clk or negedge rst_n) if (rst_n) begin
+    a_dlev_acc_range: assert (acc >= ACC_MIN && acc <= ACC_MAX)
+      else $error("a_dlev_acc_range: dLev accumulator %0d outside +-127 codes", acc);
+    a_dlev_dac_range: assert (code >= -8'sd127 && code <= 8'sd127)
+      else $error("a_dlev_dac_range: dLev code %0d outside the DAC's +-127", code);
+  end
+`endif
+endmodule

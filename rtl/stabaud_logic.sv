@@ -1,0 +1,242 @@
+// stabaud_logic: the top of the Stabaud logic; its ports are the slice's logic port list below (docs/logic.md).
+//
+// deser is on ck2 (2 GHz) and makes clk_word = ck2 / 4 (500 MHz); every other module runs on clk_word:
+//   deser -> word_d, word_e, word_a
+//   pattern_pd (word_d, word_e) -> vote -> cdr_filter -> pii, piq (= pii + 16)
+//   prbs_check (word_d) -> locked, bit_count, err_count
+//   dlev_loop (word_d, word_a) <- adapt (pattern, filter, load) ; adapt -> cs, alpha, pia offset
+//   train_seq: steps, time-outs, modes; regs: the register map of docs/logic.md
+// Outputs cs, alpha, dlev, dlev_neg and pia are registered here (one word clock after the value that sets
+// them); pii and piq are cdr_filter's registers. In frozen mode every code comes from its override register
+// (pii through cdr_filter's load). Otherwise pia = pii + pia_off (mod 64).
+// Reset: rst_n clears every flip-flop at once (through the ck2 synchronisers, at the latest at the first ck2
+// edge), so every output is known while rst_n is low; its release is synchronised to ck2 (below).
+module stabaud_logic #(
+  // measurement lengths of the adaptation engine and the sequencer's windows: the product values are these
+  // defaults (reasons in adapt.sv and train_seq.sv); a testbench may shorten them to run in Icarus
+  parameter int SETTLE_WORDS = 2048,
+  parameter int MEAS_AVG     = 2048,
+  parameter int LOG_WIN_AVG  = 9,
+  parameter int MEAS_EXT     = 4096,
+  parameter int LOG_WIN_EXT  = 11,
+  parameter int MIN_WORDS    = 1024,
+  parameter int LOCK_WIN     = 1024
+) (
+  input  logic        ck2,        // 2 GHz clock from the slice (ck2_p); the bus is registered at its rising edge
+  input  logic        rst_n,      // asynchronous reset, active low
+  input  logic [7:0]  d,          // data bus, d[0] the earliest of 8 consecutive bits
+  input  logic [7:0]  e,          // e[k]: the comparator of bit k that its previous bit did NOT select
+  input  logic [1:0]  a,          // adaptive sampler: a[0] taken with d[0], a[1] with d[4]; 1 = above threshold
+  output logic        clk_word,   // 500 MHz word clock = ck2 / 4 (made in deser), for the register port
+  input  logic        reg_we,     // register port, synchronous to clk_word
+  input  logic [5:0]  reg_addr,
+  input  logic [31:0] reg_wdata,
+  output logic [31:0] reg_rdata,
+  output logic [3:0]  cs,         // CTLE Cs code
+  output logic [6:0]  alpha,      // +-alpha DAC code (2 mV a step at the latch input)
+  output logic [6:0]  dlev,       // adaptive threshold magnitude code (2 mV a step)
+  output logic        dlev_neg,   // adaptive threshold sign: 1 = negative
+  output logic [5:0]  pii,        // data interpolator I code (64 codes a 250 ps turn, higher = later)
+  output logic [5:0]  piq,        // = pii + 16 mod 64
+  output logic [5:0]  pia,        // adaptive interpolator code
+  output logic        done,       // training finished
+  output logic        failed,     // a training step timed out
+  output logic [3:0]  fail_step   // which step (0 = none), named in the register map
+);
+  // ---- reset release synchronisers
+  // Both are clocked by ck2, which runs during reset (clk_word stops low while deser is in reset). rst2_n
+  // releases deser two ck2 cycles after rst_n rises. rstw_n, the word-domain reset, releases at the ck2 edge
+  // where deser's counter goes from 3 to 0 (clk_word falling: clk_word was high at this edge and the one
+  // before), so the next clk_word rising edge comes two ck2 cycles (1 ns) later.
+  logic [1:0] rs2;
+  logic       rst2_n, cw_q, rstw_q, rstw_n;
+  always_ff @(posedge ck2 or negedge rst_n) begin
+    if (!rst_n) begin
+      rs2 <= 2'b00; cw_q <= 1'b0; rstw_q <= 1'b0;
+    end else begin
+      rs2  <= {rs2[0], 1'b1};
+      cw_q <= clk_word;
+      if (rs2[1] && clk_word && cw_q) rstw_q <= 1'b1;
+    end
+  end
+  assign rst2_n = rs2[1];
+  assign rstw_n = rstw_q;
+
+  // ---- deserialiser
+  logic [31:0] word_d, word_e;
+  logic [7:0]  word_a;
+  deser u_deser (
+    .ck2(ck2), .rst_n(rst2_n), .d(d), .e(e), .a(a),
+    .clk_word(clk_word), .word_d(word_d), .word_e(word_e), .word_a(word_a)
+  );
+
+  // ---- register block
+  logic [1:0]  mode;
+  logic        prbs_sel31, bg_gate, reg_restart, reg_prbs_clear;
+  logic [3:0]  ovr_cs, cs_init, kp_shift, ki_shift;
+  logic [6:0]  ovr_alpha, ovr_dlev, alpha_init;
+  logic        ovr_dlev_neg;
+  logic [5:0]  ovr_pii, ovr_pia;
+  logic [19:0] verify_words, to_acq, to_adapt, to_settle, to_verify;
+
+  // ---- status
+  logic        seq_done, seq_failed, seq_frozen;
+  logic [3:0]  seq_fail_step, seq_state;
+  logic [19:0] step_count;
+  logic        prbs_locked;
+  logic [47:0] bit_count;
+  logic [31:0] err_count;
+  logic        adapt_busy, adapt_done, xing_edge;
+  logic [3:0]  adapt_state;
+  logic signed [17:0] thick_best;
+  logic signed [16:0] vamp;
+  logic signed [16:0] cdr_integ;
+  logic [15:0] track_cycles;
+  logic [4:0]  pd_early, pd_late;
+  logic [20:0] cdr_phase;
+  logic        dlev_sat;
+  logic [3:0]  ad_cs;
+  logic [6:0]  ad_alpha;
+  logic signed [5:0] pia_off;
+
+  regs u_regs (
+    .clk(clk_word), .rst_n(rstw_n),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .mode(mode), .prbs_sel31(prbs_sel31), .bg_gate(bg_gate), .restart(reg_restart), .prbs_clear(reg_prbs_clear),
+    .ovr_cs(ovr_cs), .ovr_alpha(ovr_alpha), .ovr_dlev(ovr_dlev), .ovr_dlev_neg(ovr_dlev_neg),
+    .ovr_pii(ovr_pii), .ovr_pia(ovr_pia), .cs_init(cs_init), .alpha_init(alpha_init),
+    .kp_shift(kp_shift), .ki_shift(ki_shift), .verify_words(verify_words),
+    .to_acq(to_acq), .to_adapt(to_adapt), .to_settle(to_settle), .to_verify(to_verify),
+    .done(seq_done), .failed(seq_failed), .fail_step(seq_fail_step), .train_state(seq_state),
+    .prbs_locked(prbs_locked), .adapt_busy(adapt_busy), .adapt_done(adapt_done), .xing_edge(xing_edge),
+    .adapt_state(adapt_state), .dlev_sat(dlev_sat), .cs(cs), .alpha(alpha), .dlev(dlev), .dlev_neg(dlev_neg),
+    .pii(pii), .piq(piq), .pia(pia), .pia_off(pia_off), .step_count(step_count),
+    .bit_count(bit_count), .err_count(err_count), .thick_best(thick_best), .vamp(vamp),
+    .cdr_integ(cdr_integ), .track_cycles(track_cycles),
+    .pd_early(pd_early), .pd_late(pd_late), .cdr_phase(cdr_phase)
+  );
+
+  // ---- PRBS checker
+  logic seq_prbs_clear;
+  prbs_check u_prbs (
+    .clk(clk_word), .rst_n(rstw_n), .word(word_d), .sel31(prbs_sel31),
+    .clear(seq_prbs_clear | reg_prbs_clear),
+    .locked(prbs_locked), .bit_count(bit_count), .err_count(err_count)
+  );
+
+  // an error counted this word (the counter only grows, but for a clear or saturation)
+  logic [31:0] err_prev;
+  logic        err_inc;
+  always_ff @(posedge clk_word or negedge rstw_n) begin
+    if (!rstw_n) err_prev <= '0;
+    else         err_prev <= err_count;
+  end
+  assign err_inc = err_count > err_prev;
+
+  // ---- sequencer
+  logic adapt_init, adapt_start, adapt_track, adapt_hold, cdr_hold, cdr_load, pd_en;
+  train_seq #(.MIN_WORDS(MIN_WORDS), .LOCK_WIN(LOCK_WIN)) u_seq (
+    .clk(clk_word), .rst_n(rstw_n), .mode(mode), .restart(reg_restart),
+    .to_acq(to_acq), .to_adapt(to_adapt), .to_settle(to_settle), .to_verify(to_verify),
+    .verify_words(verify_words), .pii(pii), .prbs_locked(prbs_locked), .err_inc(err_inc),
+    .adapt_done(adapt_done),
+    .adapt_init(adapt_init), .adapt_start(adapt_start), .adapt_track(adapt_track), .adapt_hold(adapt_hold),
+    .cdr_hold(cdr_hold), .cdr_load(cdr_load), .pd_en(pd_en), .prbs_clear(seq_prbs_clear),
+    .frozen(seq_frozen), .done(seq_done), .failed(seq_failed), .fail_step(seq_fail_step),
+    .state(seq_state), .step_count(step_count)
+  );
+
+  // ---- CDR: phase detector and loop filter
+  logic signed [5:0] vote;
+  pattern_pd u_pd (
+    .clk(clk_word), .rst_n(rstw_n), .en(pd_en), .word_d(word_d), .word_e(word_e),
+    .early(pd_early), .late(pd_late), .vote(vote)
+  );
+
+  cdr_filter u_cdr (
+    .clk(clk_word), .rst_n(rstw_n), .vote(vote), .kp_shift(kp_shift), .ki_shift(ki_shift),
+    .hold(cdr_hold), .load(cdr_load), .load_code(ovr_pii),
+    .pii(pii), .piq(piq), .integ(cdr_integ), .phase(cdr_phase)
+  );
+
+  // ---- data-level loop and adaptation
+  logic               dl_run, dl_load;
+  logic [2:0]         dl_pattern;
+  logic [1:0]         dl_filt;
+  logic signed [16:0] dl_load_acc, dl_acc;
+  logic signed [7:0]  dl_code;
+  logic [6:0]         dl_dlev;
+  logic               dl_neg;
+  dlev_loop u_dlev (
+    .clk(clk_word), .rst_n(rstw_n), .word(word_d), .word_a(word_a),
+    .run(dl_run), .pattern(dl_pattern), .filt(dl_filt), .load(dl_load), .load_acc(dl_load_acc),
+    .acc(dl_acc), .code(dl_code), .dlev(dl_dlev), .dlev_neg(dl_neg)
+  );
+
+  logic data_ok;
+  assign data_ok = prbs_locked && !err_inc;
+
+  // dlev_sat: the dLev loop reached the DAC's end (+-127 codes) while it measured, since the last training start:
+  // a level beyond the DAC's range, so a maximum (Vamp) or minimum read there is the DAC's end, not the level
+  always_ff @(posedge clk_word or negedge rstw_n) begin
+    if (!rstw_n)                                         dlev_sat <= 1'b0;
+    else if (adapt_init)                                 dlev_sat <= 1'b0;
+    else if (dl_run && (dl_code == 8'sd127 || dl_code == -8'sd127)) dlev_sat <= 1'b1;
+  end
+  adapt #(.SETTLE_WORDS(SETTLE_WORDS), .MEAS_AVG(MEAS_AVG), .LOG_WIN_AVG(LOG_WIN_AVG), .MEAS_EXT(MEAS_EXT),
+          .LOG_WIN_EXT(LOG_WIN_EXT)) u_adapt (
+    .clk(clk_word), .rst_n(rstw_n), .init(adapt_init), .start(adapt_start), .track(adapt_track),
+    .hold(adapt_hold), .cs_init(cs_init), .alpha_init(alpha_init), .data_ok(data_ok), .gate_en(bg_gate),
+    .dl_run(dl_run), .dl_load(dl_load), .dl_pattern(dl_pattern), .dl_filt(dl_filt),
+    .dl_load_acc(dl_load_acc), .dl_acc(dl_acc),
+    .cs(ad_cs), .alpha(ad_alpha), .pia_off(pia_off),
+    .done(adapt_done), .busy(adapt_busy), .xing_edge(xing_edge), .state_o(adapt_state),
+    .thick_best(thick_best), .vamp(vamp), .track_cycles(track_cycles)
+  );
+
+  // ---- output codes (registered)
+  always_ff @(posedge clk_word or negedge rstw_n) begin
+    if (!rstw_n) begin
+      cs <= 4'd15; alpha <= 7'd38; dlev <= 7'd0; dlev_neg <= 1'b0; pia <= 6'd0;
+    end else if (seq_frozen) begin
+      cs <= ovr_cs; alpha <= ovr_alpha; dlev <= ovr_dlev; dlev_neg <= ovr_dlev_neg; pia <= ovr_pia;
+    end else begin
+      cs <= ad_cs; alpha <= ad_alpha; dlev <= dl_dlev; dlev_neg <= dl_neg; pia <= pii + 6'(pia_off);
+    end
+  end
+
+  assign done      = seq_done;
+  assign failed    = seq_failed;
+  assign fail_step = seq_fail_step;
+
+`ifndef SYNTHESIS
+  // the data interpolator moves by at most one code (the CDR filter's largest step) per word unless loaded
+  logic [5:0] pii_q;
+  logic       load_q, pii_q_ok, frz_q;
+  logic signed [7:0] dl_code_q;
+  logic [5:0] pia_rel;
+  assign pia_rel = pia - pii;
+  always @(posedge clk_word or negedge rstw_n) begin
+    if (!rstw_n) begin pii_q <= '0; load_q <= 1'b1; pii_q_ok <= 1'b0; frz_q <= 1'b1; dl_code_q <= '0; end
+    else begin pii_q <= pii; load_q <= cdr_load; pii_q_ok <= 1'b1; frz_q <= seq_frozen; dl_code_q <= dl_code; end
+  end
+  always @(posedge clk_word or negedge rstw_n) if (rstw_n) begin
+    a_top_pii_step: assert (!pii_q_ok || load_q || pii == pii_q || pii == pii_q + 6'd1 || pii == pii_q - 6'd1)
+      else $error("a_top_pii_step: pii moved from %0d to %0d in one word", pii_q, pii);
+    a_top_piq: assert (piq == pii + 6'd16)
+      else $error("a_top_piq: piq %0d is not pii %0d + 16", piq, pii);
+    a_top_dlev_range: assert (frz_q || ({dlev_neg, dlev} == (dl_code_q[7] ? {1'b1, 7'(-dl_code_q)} : {1'b0, dl_code_q[6:0]})
+                                         && dl_code_q >= -8'sd127))
+      else $error("a_top_dlev_range: dlev %0d neg %0d is not the loop's code %0d inside +-127", dlev, dlev_neg, dl_code_q);
+    a_top_codes_known: assert (^{cs, alpha, dlev, dlev_neg, pii, piq, pia, done, failed, fail_step} !== 1'bx)
+      else $error("a_top_codes_known: an output code is unknown");
+    a_top_fail_step: assert (fail_step <= 4'd4 && (!failed || fail_step != 4'd0))
+      else $error("a_top_fail_step: fail_step %0d with failed %0d", fail_step, failed);
+  end
+  // pia stays within +-29 codes of pii (the adaptive demux's clean window), one word after pii moved
+  always @(posedge clk_word or negedge rstw_n) if (rstw_n && !seq_frozen && !frz_q) begin
+    a_top_pia_window: assert ((pia_rel <= 6'd29) || (pia_rel >= 6'd35))
+      else $error("a_top_pia_window: pia %0d is %0d codes from pii %0d", pia, pia_rel, pii);
+  end
+`endif
+endmodule

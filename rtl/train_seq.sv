@@ -1,0 +1,165 @@
+// train_seq: the training sequencer, with a time-out on every step, and the three modes.
+//
+// Modes (mode, from the register block):
+//   0 train, then background: reset -> every step -> done; after done every loop keeps running on live data
+//     (the CDR, the dLev loop and alpha tracking; Cs held); alpha steps only while the data path is error-free
+//     (adapt's gate).
+//   1 train, then hold: as 0 up to done; after done every code is held (the CDR too).
+//   2 frozen: every code held at the register overrides (cs, alpha, dlev, pii, pia); no loop runs. Leaving
+//     frozen starts a new training.
+//   3 as 1.
+// Steps (fail_step names the step that timed out; 0 = none):
+//   1 ACQ     CDR acquisition at the initial codes (cs_init, alpha_init): at least MIN_WORDS words, then pii
+//             stable (it stayed within +-LOCK_SPAN codes of its value at the start of a LOCK_WIN-word window)
+//             and the PRBS checker locked.
+//   2 ADAPT   the adaptation flow (adapt: Cs and alpha) until it ends.
+//   3 SETTLE  final CDR settle at the adapted codes: as ACQ.
+//   4 VERIFY  the PRBS checker locked with zero errors over verify_words consecutive words on the training
+//             PRBS; an error or a loss of lock starts the window again.
+// Each step counts its words (step_count); reaching the step's time-out (to_acq, ...) ends training in FAILED
+// with failed = 1 and fail_step = the step. done is raised only from VERIFY, so a channel that the largest Cs
+// and alpha can't equalise ends in a time-out, never in done. restart (a pulse) starts training again from ACQ.
+module train_seq #(
+  // a step's shortest time before it may end: 1024 words (2 us), a few CDR time constants at the reset gains
+  parameter int MIN_WORDS = 1024,
+  // pii stability window: 1024 words; the CDR's bang-bang dither is about +-1 code, its slow wander at
+  // the reset gains a code or two: +-4 codes (+-0.25 UI) is "settled"
+  parameter int LOCK_WIN  = 1024,
+  parameter int LOCK_SPAN = 4
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [1:0]  mode,
+  input  logic        restart,
+  input  logic [19:0] to_acq,
+  input  logic [19:0] to_adapt,
+  input  logic [19:0] to_settle,
+  input  logic [19:0] to_verify,
+  input  logic [19:0] verify_words,
+  input  logic [5:0]  pii,
+  input  logic        prbs_locked,
+  input  logic        err_inc,        // the checker counted an error this word
+  input  logic        adapt_done,
+  output logic        adapt_init,     // pulse: initial codes into adapt
+  output logic        adapt_start,    // pulse: start the adaptation flow
+  output logic        adapt_track,    // background tracking
+  output logic        adapt_hold,
+  output logic        cdr_hold,
+  output logic        cdr_load,       // frozen: pii follows its override
+  output logic        pd_en,
+  output logic        prbs_clear,     // pulse: zero the checker's counters (start of VERIFY)
+  output logic        frozen,
+  output logic        done,
+  output logic        failed,
+  output logic [3:0]  fail_step,
+  output logic [3:0]  state,
+  output logic [19:0] step_count
+);
+  typedef enum logic [3:0] {
+    ST_IDLE   = 4'd0,
+    ST_ACQ    = 4'd1,
+    ST_ADAPT  = 4'd2,
+    ST_SETTLE = 4'd3,
+    ST_VERIFY = 4'd4,
+    ST_DONE   = 4'd5,
+    ST_FAILED = 4'd6,
+    ST_FROZEN = 4'd7
+  } st_t;
+
+  st_t st;
+  logic [19:0] cnt;          // words in the step
+  logic [19:0] vcnt;         // error-free locked words in VERIFY
+  logic [10:0] wcnt;         // words in the stability window
+  logic [5:0]  pii0;         // pii at the window's start
+  logic        span_ok;      // no excursion beyond LOCK_SPAN in this window so far
+  logic        stable;       // the last full window was within LOCK_SPAN
+  logic [19:0] timeout;
+  logic        in_step;
+
+  logic [5:0] dpi;
+  logic [5:0] dpi_abs;
+  assign dpi     = pii - pii0;                       // mod 64, read as signed
+  assign dpi_abs = dpi[5] ? 6'(-dpi) : dpi;
+
+  always_comb begin
+    case (st)
+      ST_ACQ:    timeout = to_acq;
+      ST_ADAPT:  timeout = to_adapt;
+      ST_SETTLE: timeout = to_settle;
+      ST_VERIFY: timeout = to_verify;
+      default:   timeout = 20'hFFFFF;
+    endcase
+  end
+  assign in_step = (st == ST_ACQ) || (st == ST_ADAPT) || (st == ST_SETTLE) || (st == ST_VERIFY);
+
+  logic frz_req;
+  assign frz_req = (mode == 2'd2);
+
+  logic ready;               // ACQ / SETTLE may end
+  assign ready = (cnt >= 20'(MIN_WORDS)) && stable && prbs_locked;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st <= ST_IDLE; cnt <= '0; vcnt <= '0; wcnt <= '0; pii0 <= '0; span_ok <= 1'b1; stable <= 1'b0;
+      fail_step <= '0; adapt_init <= 1'b0; adapt_start <= 1'b0; prbs_clear <= 1'b0;
+    end else begin
+      adapt_init  <= 1'b0;
+      adapt_start <= 1'b0;
+      prbs_clear  <= 1'b0;
+      // pii stability window (restarted with every step)
+      if (wcnt == 11'(LOCK_WIN - 1)) begin
+        wcnt <= '0; pii0 <= pii; span_ok <= 1'b1;
+        stable <= span_ok && (dpi_abs <= 6'(LOCK_SPAN));
+      end else begin
+        wcnt <= wcnt + 11'd1;
+        if (dpi_abs > 6'(LOCK_SPAN)) span_ok <= 1'b0;
+      end
+
+      if (frz_req && st != ST_FROZEN) begin
+        st <= ST_FROZEN; cnt <= '0;
+      end else if ((restart && st != ST_FROZEN) || st == ST_IDLE || (st == ST_FROZEN && !frz_req)) begin
+        st <= ST_ACQ; cnt <= '0; fail_step <= '0; adapt_init <= 1'b1;
+        wcnt <= '0; pii0 <= pii; span_ok <= 1'b1; stable <= 1'b0;
+      end else if (in_step && cnt >= timeout) begin
+        fail_step <= st; st <= ST_FAILED; cnt <= '0;
+      end else begin
+        if (in_step) cnt <= cnt + 20'd1;
+        case (st)
+          ST_ACQ: if (ready) begin st <= ST_ADAPT; cnt <= '0; adapt_start <= 1'b1; end
+          ST_ADAPT: if (adapt_done && !adapt_start) begin
+            st <= ST_SETTLE; cnt <= '0; wcnt <= '0; pii0 <= pii; span_ok <= 1'b1; stable <= 1'b0;
+          end
+          ST_SETTLE: if (ready) begin st <= ST_VERIFY; cnt <= '0; vcnt <= '0; prbs_clear <= 1'b1; end
+          ST_VERIFY: begin
+            if (!prbs_locked || err_inc || prbs_clear) vcnt <= '0;
+            else if (vcnt + 20'd1 >= verify_words) begin st <= ST_DONE; cnt <= '0; end
+            else vcnt <= vcnt + 20'd1;
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  assign state       = st;
+  assign step_count  = cnt;
+  assign done        = (st == ST_DONE);
+  assign failed      = (st == ST_FAILED);
+  assign frozen      = (st == ST_FROZEN);
+  assign adapt_track = (st == ST_DONE) && (mode == 2'd0);
+  assign adapt_hold  = (st == ST_FROZEN) || (st == ST_FAILED) || ((st == ST_DONE) && (mode != 2'd0));
+  assign cdr_hold    = (st == ST_DONE) && (mode != 2'd0);
+  assign cdr_load    = (st == ST_FROZEN);
+  assign pd_en       = (st != ST_FROZEN);
+
+`ifndef SYNTHESIS
+  always @(posedge clk or negedge rst_n) if (rst_n) begin
+    a_seq_state: assert (st <= ST_FROZEN)
+      else $error("a_seq_state: training sequencer in no state of its own (%0d)", st);
+    a_seq_timeout: assert (!in_step || cnt <= timeout)
+      else $error("a_seq_timeout: step %0d at %0d words, past its time-out of %0d", st, cnt, timeout);
+    a_seq_flags: assert (!(done && failed))
+      else $error("a_seq_flags: done and failed together");
+  end
+`endif
+endmodule

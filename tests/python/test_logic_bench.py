@@ -1,0 +1,86 @@
+"""Tests of the logic bench's own parts (benches/logic.py): the script log parser, the interpolator code
+difference across the wrap, the scripts it writes, and that missing lines or tools fail."""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+lb = importlib.util.module_from_spec(spec)
+sys.modules["logic_bench"] = lb
+spec.loader.exec_module(lb)
+
+LOG = """note: model of the Stabaud lane
+status_at_1000: state 5 done 1 failed 0 fail_step 0 cs 9 alpha 31 pii 62 pia 2 dlev 40 dlev_neg 0
+counters_at_21000: bits 640000 errors 3
+read_8 = 10
+read_0 = 14
+status_at_41000: state 6 done 0 failed 1 fail_step 4 cs 12 alpha 20 pii 3 pia 7 dlev 5 dlev_neg 1
+done = 1
+"""
+
+
+def test_parse_script_log_known_values():
+    status, counters, reads = lb.parse_script_log(LOG)
+    assert status[1000]["state"] == 5 and status[1000]["cs"] == 9 and status[1000]["pii"] == 62
+    assert status[41000]["failed"] == 1 and status[41000]["fail_step"] == 4 and status[41000]["dlev_neg"] == 1
+    assert counters == {21000: (640000, 3)}
+    assert reads == [(8, 10), (0, 14)]
+
+
+def test_parse_script_log_skips_garbled_status():
+    status, counters, _ = lb.parse_script_log("status_at_5: state x done 1\ncounters_at_9: bits 10\n")
+    assert status == {} and counters == {}
+    with pytest.raises(lb.CantRun):
+        lb.pick(status, 5, "status")
+
+
+def test_pick_missing_line_fails():
+    with pytest.raises(lb.CantRun, match="word 7"):
+        lb.pick({6: 1}, 7, "counters")
+
+
+def test_dpi_wraps_both_ways():
+    assert lb.dpi(62, 2) == 4
+    assert lb.dpi(2, 62) == -4
+    assert lb.dpi(10, 14) == 4 and lb.dpi(14, 10) == -4
+    assert lb.dpi(0, 32) == -32 and lb.dpi(0, 31) == 31
+
+
+def test_register_lines_cover_every_rw_register_once():
+    lines, want = lb.register_lines(0xA5A5A5A5)
+    reads = [int(l.split()[2]) for l in lines if l.split()[1] == "read"]
+    assert sorted(reads) == sorted([a for a, _, _ in lb.RW_REGS] + [0])
+    assert len(set(reads)) == len(reads)                  # the model prints a read once a run
+    assert dict(want)[0x0D] == 0xA5A5A5A5 & 0x7F0F
+    assert dict(want)[0] == 0x006                          # mode 2 kept, bit 2 of the pattern
+    words = [int(l.split()[0]) for l in lines]
+    assert words == sorted(words)
+
+
+def test_script_lines_in_order_and_checks_placed():
+    codes = {"cs": 9, "alpha": 30}
+    lines, at, frz = lb.script_lines(100000, codes, 90000)
+    words = [int(l.split()[0]) for l in lines]
+    assert words == sorted(words)
+    assert frz["cs"] == 9 and frz["alpha"] == 30
+    for key in ("done", "prbs7", "step", "drift", "prbs31", "retrained", "prbs7_after_reset"):
+        assert key in at
+    # every counters line is followed by a write of CTRL at the same word
+    for i, l in enumerate(lines):
+        if l.split()[1] == "counters":
+            nxt = lines[i + 1].split()
+            assert nxt[0] == l.split()[0] and nxt[1:3] == ["write", "0"]
+    # the register read after the reset is the only read of SCRATCH
+    assert sum(1 for l in lines if l.split()[1:3] == ["read", "28"]) == 1
+
+
+def test_missing_parameter_set_cant_run(tmp_path, capsys):
+    rc = lb.main(["--params", str(tmp_path / "none.txt"), "--lossy", str(tmp_path / "none2.txt"),
+                  "--dir", str(tmp_path / "run")])
+    assert rc != 0
+    out = capsys.readouterr()
+    assert "failures =" not in out.out

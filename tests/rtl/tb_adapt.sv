@@ -1,0 +1,227 @@
+// tb_adapt: self-checking bench of the adaptation engine with the real dLev loop, closed around a word-level
+// stand-in of the adaptive sampler: the slicer input is piecewise linear between the cursor samples
+// x(m) = sum_i c_i b(m - i) (c_-1 = 5, c_0 = 60, c_1 = 20 codes of 2 mV, and a residual tail c_2..c_5 =
+// r * (1, 1/2, -1/3, 1/4) with r = kr * (Cs - CS_OPT), kr = 2 codes but 1.2 in flow 2a), plus Gaussian noise
+// of 2 codes r.m.s.; the adaptive sample of bit n lies at n + (phi0 + off) / 16 UI (16 interpolator codes a UI)
+// and its decision reaches the logic 3 words later.
+// Known answers: the line thickness falls with |Cs - CS_OPT|, so the flow must end at CS_OPT after evaluating
+// 15 .. CS_OPT - 1; the 011/110 crossing at CS_OPT lies where 45 + 35 f = 75 - 115 f, f = 0.2 UI, i.e.
+// off = 3.2 - phi0 codes; alpha = round(Vamp / 2) with Vamp the dLev(011)max measured at CS_OPT.
+`timescale 1ns/1ps
+module tb_adapt;
+  logic clk = 1'b0, rst_n = 1'b0;
+  logic init = 0, start = 0, track = 0, hold = 0, data_ok = 1, gate_en = 1;
+  logic [3:0] cs_init = 4'd15;
+  logic [6:0] alpha_init = 7'd38;
+  logic dl_run, dl_load;
+  logic [2:0] dl_pattern;
+  logic [1:0] dl_filt;
+  logic signed [16:0] dl_load_acc, dl_acc;
+  logic [3:0] cs;
+  logic [6:0] alpha;
+  logic signed [5:0] pia_off;
+  logic done, busy, xing_edge;
+  logic [3:0] state_o;
+  logic signed [17:0] thick_best;
+  logic signed [16:0] vamp;
+  logic [15:0] track_cycles;
+  logic [31:0] word = '0;
+  logic [7:0] word_a = '0;
+  logic signed [7:0] code;
+  logic [6:0] dlev;
+  logic dlev_neg;
+
+  adapt u_adapt (.clk, .rst_n, .init, .start, .track, .hold, .cs_init, .alpha_init, .data_ok, .gate_en,
+                 .dl_run, .dl_load, .dl_pattern, .dl_filt, .dl_load_acc, .dl_acc, .cs, .alpha, .pia_off,
+                 .done, .busy, .xing_edge, .state_o, .thick_best, .vamp, .track_cycles);
+  dlev_loop u_dl (.clk, .rst_n, .word, .word_a, .run(dl_run), .pattern(dl_pattern), .filt(dl_filt),
+                  .load(dl_load), .load_acc(dl_load_acc), .acc(dl_acc), .code, .dlev, .dlev_neg);
+
+  always #1 clk = ~clk;
+
+  int passed = 0, nfail = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin nfail++; $display("FAIL: %s", what); end
+  endtask
+
+  // channel stand-in
+  int  cs_opt = 6;
+  real kr = 2.0;             // residual tail per Cs code, codes
+  real c0 = 60.0;
+  real phi0 = 0.0;           // data phase of the adaptive sample at off = 0, codes
+  real noise = 2.0;
+  int  seed = 7;
+  logic [31:0] prev_word = '0;
+  logic signed [7:0] code_d [3];   // the threshold reaches the samples 3 words later
+
+  function automatic real xb(input logic [63:0] w, input int m);   // x at integer bit m of the 64-bit window
+    real r, v;
+    r = kr * (int'(cs) - cs_opt);
+    v = 0.0;
+    v += 5.0  * (w[m+1] ? 1.0 : -1.0);
+    v += c0   * (w[m]   ? 1.0 : -1.0);
+    v += 20.0 * (w[m-1] ? 1.0 : -1.0);
+    v += r         * (w[m-2] ? 1.0 : -1.0);
+    v += r / 2.0   * (w[m-3] ? 1.0 : -1.0);
+    v -= r / 3.0   * (w[m-4] ? 1.0 : -1.0);
+    v += r / 4.0   * (w[m-5] ? 1.0 : -1.0);
+    return v;
+  endfunction
+
+  always @(posedge clk) begin
+    logic [63:0] w;
+    logic [31:0] nw;
+    real tau, x;
+    nw = $urandom(seed);
+    seed = seed + 1;
+    w = {nw, prev_word};
+    for (int j = 0; j < 8; j++) begin
+      int n;
+      n = 32 + 4 * j;   // bits n-6 .. n+2 of the 64-bit window are all defined
+      tau = (phi0 + real'(pia_off)) / 16.0;
+      if (tau >= 0.0) x = (1.0 - tau) * xb(w, n) + tau * xb(w, n + 1);
+      else            x = (1.0 + tau) * xb(w, n) - tau * xb(w, n - 1);
+      x += noise * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+      word_a[j] <= (x > real'(code_d[2]));
+    end
+    word <= nw;
+    prev_word <= nw;
+    code_d[0] <= code; code_d[1] <= code_d[0]; code_d[2] <= code_d[1];
+  end
+
+  // evaluations of the flow, seen at its EVAL state
+  int n_eval;
+  int ev_cs [16];
+  int ev_thick [16];
+  int ev_vamp [16];
+  int ev_alpha_after [16];
+  int ev_off [16];
+  always @(negedge clk) if (rst_n && state_o == 4'd6 && !hold) begin
+    ev_cs[n_eval] = cs;
+    ev_thick[n_eval] = u_adapt.thick_now;
+    ev_vamp[n_eval] = vamp;
+    ev_off[n_eval] = pia_off;
+    n_eval++;
+  end
+
+  function automatic int half(input int v);   // round(v / 512), limited to 0..127
+    int r;
+    r = (v + 256) >>> 9;
+    return r < 0 ? 0 : (r > 127 ? 127 : r);
+  endfunction
+
+  task automatic pulse_init();
+    @(negedge clk); init = 1; @(negedge clk); init = 0;
+  endtask
+  task automatic pulse_start();
+    @(negedge clk); start = 1; @(negedge clk); start = 0;
+  endtask
+  task automatic wait_done(input int limit, output int words);
+    words = 0;
+    while (!(done && state_o == 0) && words < limit) begin @(posedge clk); #0.1; words++; end
+    for (int i = 0; i < n_eval; i++)
+      $display("  Cs %2d: thickness %6.2f codes, Vamp %6.2f codes, offset %0d", ev_cs[i], ev_thick[i] / 256.0,
+               ev_vamp[i] / 256.0, ev_off[i]);
+    $display("  end: Cs %0d alpha %0d offset %0d after %0d words", cs, alpha, pia_off, words);
+  endtask
+
+  int words, k_opt;
+  initial begin
+    #3 rst_n = 1'b1;
+    @(negedge clk);
+    check(cs == 15 && alpha == 38 && pia_off == 0 && !done, "reset codes: Cs 15, alpha 38 (0.3 of 127), off 0");
+    // ---- 1: optimum inside the range
+    cs_opt = 6; n_eval = 0;
+    pulse_init(); pulse_start();
+    wait_done(700000, words);
+    check(done, $sformatf("flow 1 ends (%0d words)", words));
+    check(cs == 6, $sformatf("flow 1: Cs %0d, expected 6 (minimum thickness)", cs));
+    check(n_eval == 11, $sformatf("flow 1: %0d Cs evaluated, expected 15 down to 5 (11)", n_eval));
+    for (int i = 0; i < n_eval; i++) check(ev_cs[i] == 15 - i, $sformatf("evaluation %0d at Cs %0d", i, ev_cs[i]));
+    for (int i = 1; i < 10; i++)
+      check(ev_thick[i] < ev_thick[i-1], $sformatf("thickness falls from Cs %0d to %0d (%0d, %0d)",
+            ev_cs[i-1], ev_cs[i], ev_thick[i-1], ev_thick[i]));
+    check(ev_thick[10] >= ev_thick[9], "thickness at Cs 5 does not fall: revert");
+    k_opt = 9;   // the evaluation at Cs 6
+    check(alpha == half(ev_vamp[k_opt]), $sformatf("alpha %0d = Vamp/2 at Cs 6 (Vamp %0d/256 codes)", alpha, ev_vamp[k_opt]));
+    check(alpha >= 26 && alpha <= 33, $sformatf("alpha %0d near (52 + 2.5 sigma)/2 = 29 codes", alpha));
+    check(pia_off >= 2 && pia_off <= 4, $sformatf("crossing offset %0d, expected 3.2 codes", pia_off));
+    check(thick_best == ev_thick[k_opt], "thick_best is the thickness at the kept Cs");
+    check(thick_best > 256 * 8 && thick_best < 256 * 16, $sformatf("thickness at the optimum %0d/256 codes (2 codes of noise: about 12)", thick_best));
+    check(!xing_edge, "flow 1: crossing found inside the range");
+    check(words < 400000, $sformatf("flow 1 within the ADAPT time-out (%0d words)", words));
+
+    // ---- 2: thickness falls all the way: ends at Cs 0 (start at cs_init = 6 by the INIT input); a later data
+    // phase moves the crossing
+    cs_opt = -2; kr = 2.0; phi0 = -3.0; n_eval = 0; cs_init = 4'd6;
+    pulse_init(); pulse_start();
+    wait_done(900000, words);
+    check(done && cs == 0 && n_eval == 7, $sformatf("flow 2: from Cs 6 down to Cs 0 (cs %0d, %0d evaluations)", cs, n_eval));
+    check(ev_cs[0] == 6, "flow 2: the flow starts at cs_init");
+    check(alpha == half(ev_vamp[6]), "flow 2: alpha from the Vamp at Cs 0");
+    cs_init = 4'd15;
+    // ---- 2a: a residual that falls only about 3 codes of thickness a Cs step (kr = 1.2), near the thickness
+    // change of a one-code move of the measuring phase: the flow must still go down to Cs 0 (it stopped at Cs 15
+    // before the search kept the last offset while the crossing lies within a code of it)
+    cs_opt = 0; kr = 1.2; phi0 = -3.0; n_eval = 0;
+    pulse_init(); pulse_start();
+    wait_done(900000, words);
+    check(done && cs == 0 && n_eval == 16, $sformatf("flow 2a: kr 1.2 ends at Cs 0 (cs %0d, %0d evaluations)", cs, n_eval));
+
+    // ---- 3: the highest Cs is the best: one step down, revert to 15; crossing outside the range
+    cs_opt = 17; kr = 2.0; phi0 = -20.0; n_eval = 0;
+    pulse_init(); pulse_start();
+    wait_done(700000, words);
+    check(done && cs == 15 && n_eval == 2, $sformatf("flow 3: reverts to Cs 15 (cs %0d, %0d evaluations)", cs, n_eval));
+    check(xing_edge && pia_off == 12, $sformatf("flow 3: crossing beyond +12 codes ends at the edge (off %0d)", pia_off));
+    check(alpha == half(ev_vamp[0]), "flow 3: alpha of Cs 15, not updated at the reverted step");
+
+    // ---- 4: background tracking: the main cursor grows by 8 codes, alpha follows by single steps
+    cs_opt = 6; phi0 = 0.0; n_eval = 0;
+    pulse_init(); pulse_start();
+    wait_done(700000, words);
+    begin
+      int a0, amax, steps_bad, aprev;
+      a0 = alpha; c0 = 68.0; track = 1; aprev = alpha; steps_bad = 0;
+      repeat (120000) begin
+        @(posedge clk); #0.1;
+        if (alpha > aprev + 1 || alpha + 1 < aprev) steps_bad++;
+        aprev = alpha;
+      end
+      check(steps_bad == 0, "background: alpha moves one code at a time");
+      $display("  background: alpha %0d -> %0d, Vamp %0.2f codes, offset %0d, %0d cycles", a0, alpha, vamp / 256.0,
+               pia_off, track_cycles);
+      // main cursor 68: the crossing moves to f = 30 / (2 * 68 + 30) = 0.18 UI (off 3), where the mean 011 level
+      // is 0.81 * 53 + 0.19 * 88 = 59.6 codes; the maximum about 2 codes above: alpha about 31 (from 29)
+      check(alpha >= a0 + 1 && alpha >= 30 && alpha <= 32 && (alpha == half(vamp) || alpha == half(vamp) + 1 ||
+            alpha + 1 == half(vamp)), $sformatf("background: alpha %0d -> %0d follows a main cursor 60 -> 68 to Vamp/2", a0, alpha));
+      check(cs == 6, "background: Cs held");
+      check(track_cycles > 10, $sformatf("background cycles %0d", track_cycles));
+      // the gate: no alpha step while the data path reports errors
+      data_ok = 0; c0 = 50.0; a0 = alpha;
+      repeat (50000) @(posedge clk);
+      check(alpha == a0, "background: no alpha step while data_ok = 0");
+      data_ok = 1;
+      repeat (50000) @(posedge clk);
+      check(alpha < a0, "background: alpha follows again when data_ok returns");
+      // hold freezes everything
+      hold = 1; a0 = alpha; c0 = 70.0;
+      begin
+        int s0, o0;
+        s0 = state_o; o0 = pia_off;
+        repeat (20000) @(posedge clk);
+        check(alpha == a0 && state_o == s0 && pia_off == o0 && !dl_run && !dl_load, "hold freezes codes and the engine");
+      end
+      hold = 0; track = 0;
+    end
+    // reset in mid-flow
+    pulse_init(); pulse_start();
+    repeat (5000) @(posedge clk);
+    rst_n = 0; #2;
+    check(cs == 15 && alpha == 38 && pia_off == 0 && !done && state_o == 0, "reset in mid-flow: reset codes, idle");
+    rst_n = 1;
+    $display("%0d passed, %0d failed", passed, nfail);
+    $finish;
+  end
+endmodule

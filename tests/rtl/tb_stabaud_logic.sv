@@ -1,0 +1,270 @@
+// tb_stabaud_logic: self-checking bench of the logic's top, closed around a bit-level stand-in of the slice
+// (this bench's own, not the project's model): the slicer input is piecewise linear between the cursor samples
+// x(m) = sum_i c_i b(m - i) in threshold codes (2 mV): c_-1 = 8, c_0 = C0, c_1 = 25, a residual tail c_2..c_5 =
+// r * (1, 1/2, -1/3, 1/4) with r = 2 * (Cs - 9), plus Gaussian noise of 1.5 codes r.m.s. Slot n of the bus is
+// decided at n + phi UI, phi = (pii - 40) / 16 (unwrapped), by the loop-unrolled DFE (h: x > alpha, l: x > -alpha,
+// d = d(n-1) ? h : l, e = the other), and the adaptive sampler decides slots 4k at phi + (pia - pii) / 16 against
+// +-dlev. Checks: the word clock; the register port; training from reset to done (Cs 9 +- 1, the thickness
+// minimum of the stand-in), zero PRBS7 errors after it; PRBS31; one transmitted bit error counts one error;
+// frozen mode holds the override codes; background keeps the link error-free through a phase step; a reset in
+// mid-run restores the reset values and trains again; a channel the codes can't equalise ends in failed with a
+// fail_step, never in done. The adaptation's measurements are shortened here (parameters of the top) and the
+// training starts at Cs 12, for Icarus's speed; the real-number model's bench runs the product's values.
+`timescale 1ps/1ps
+module tb_stabaud_logic;
+  logic ck2 = 1'b0, rst_n = 1'b0;
+  logic [7:0] d = '0, e = '0;
+  logic [1:0] a = '0;
+  logic clk_word;
+  logic reg_we = 1'b0;
+  logic [5:0] reg_addr = '0;
+  logic [31:0] reg_wdata = '0, reg_rdata;
+  logic [3:0] cs;
+  logic [6:0] alpha, dlev;
+  logic dlev_neg;
+  logic [5:0] pii, piq, pia;
+  logic done, failed;
+  logic [3:0] fail_step;
+
+  // shortened measurements (the product's are 2048, 2048/512, 4096/2048 words, windows of 1024) so that a
+  // training runs in Icarus in a few tens of thousands of words; training starts at Cs 12 (INIT)
+  stabaud_logic #(.SETTLE_WORDS(256), .MEAS_AVG(512), .LOG_WIN_AVG(7), .MEAS_EXT(1024), .LOG_WIN_EXT(9),
+                  .MIN_WORDS(256), .LOCK_WIN(256)) dut (.*);
+
+  always #250 ck2 = ~ck2;   // 2 GHz
+
+  int passed = 0, nfail = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin nfail++; $display("FAIL: %s", what); end
+  endtask
+
+  // ---------------------------------------------------------------- transmitter: PRBS7 / PRBS31, b in a ring
+  bit sel31 = 0;
+  logic [30:0] tx_state = 31'h1234_5678;
+  logic tb_bits [256];
+  longint n_gen = 0;         // bits generated
+  longint n_dec = 0;         // slots decided
+  bit flip_next = 0;
+  function automatic logic prbs_bit();
+    logic b;
+    if (sel31) b = tx_state[30] ^ tx_state[27];   // x^31 + x^28 + 1
+    else       b = tx_state[6] ^ tx_state[5];     // x^7 + x^6 + 1
+    tx_state = {tx_state[29:0], b};
+    return b;
+  endfunction
+  task automatic gen_to(input longint upto);
+    while (n_gen <= upto) begin
+      logic b;
+      b = prbs_bit();
+      if (flip_next) begin b = ~b; flip_next = 0; end
+      tb_bits[n_gen % 256] = b;
+      n_gen++;
+    end
+  endtask
+
+  // ---------------------------------------------------------------- the slice stand-in
+  real c0 = 60.0, c1 = 25.0, noise = 1.5, ph_step = 0.0;
+  int  cs_opt = 9;
+  int  seed = 11;
+  int  pii_unw = 0;
+  logic [5:0] pii_last = 0;
+  logic d_prev = 0;
+
+  function automatic real sym(input longint m);
+    if (m < 0) return -1.0;
+    return tb_bits[m % 256] ? 1.0 : -1.0;
+  endfunction
+  function automatic real xi(input longint m);     // x at an integer bit instant
+    real r;
+    r = 2.0 * (int'(cs) - cs_opt);
+    return 8.0 * sym(m + 1) + c0 * sym(m) + c1 * sym(m - 1) + r * sym(m - 2) + r / 2.0 * sym(m - 3)
+           - r / 3.0 * sym(m - 4) + r / 4.0 * sym(m - 5);
+  endfunction
+  real    xc [256];                                // xi cached by bit (for the Cs and cursors of xc_cs)
+  longint xc_m [256];
+  int     xc_cs [256];
+  function automatic real xic(input longint m);
+    int k;
+    k = int'(m % 256);
+    if (xc_m[k] != m || xc_cs[k] != int'(cs)) begin xc[k] = xi(m); xc_m[k] = m; xc_cs[k] = int'(cs); end
+    return xc[k];
+  endfunction
+  function automatic real xt(input real t);        // x at a real instant (bits), piecewise linear
+    longint m;
+    real f;
+    m = longint'($floor(t));
+    f = t - real'(m);
+    return (1.0 - f) * xic(m) + f * xic(m + 1);
+  endfunction
+
+  always @(posedge ck2) begin
+    logic [7:0] dv, ev;
+    logic [1:0] av;
+    logic [5:0] dp;
+    real phi, thr, x, off_a;
+    int dpi;
+    dp = pii - pii_last;
+    dpi = dp[5] ? int'(dp) - 64 : int'(dp);
+    pii_unw = pii_unw + dpi;
+    pii_last = pii;
+    phi = real'(pii_unw - 40) / 16.0 + ph_step;
+    gen_to(n_dec + 8 + 64);   // the cache holds bits up to 184 back: fine for |phi| < 100 bits
+    off_a = real'($signed(6'(pia - pii))) / 16.0;
+    thr = dlev_neg ? -real'(dlev) : real'(dlev);
+    for (int k = 0; k < 8; k++) begin
+      logic h, l;
+      x = xt(real'(n_dec + k) + phi + 32.0) + noise * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+      h = x > real'(alpha);
+      l = x > -real'(alpha);
+      dv[k] = d_prev ? h : l;
+      ev[k] = d_prev ? l : h;
+      d_prev = dv[k];
+      if (k == 0 || k == 4) begin
+        x = xt(real'(n_dec + k) + phi + off_a + 32.0) + noise * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+        av[k / 4] = x > thr;
+      end
+    end
+    n_dec += 8;
+    #20;
+    d <= dv; e <= ev; a <= av;
+  end
+
+  // progress: the sequencer's state and the codes every 25,000 words
+  int wcount = 0;
+  always @(posedge clk_word) begin
+    wcount++;
+    if (wcount % 25000 == 0)
+      $display("  word %0d: state %0d cs %0d alpha %0d pii %0d pia %0d dlev %0d%s adapt %0d", wcount,
+               dut.seq_state, cs, alpha, pii, pia, dlev, dlev_neg ? "-" : "", dut.adapt_state);
+  end
+
+  // ---------------------------------------------------------------- register port
+  task automatic wr(input logic [5:0] ad, input logic [31:0] v);
+    @(negedge clk_word); reg_we = 1'b1; reg_addr = ad; reg_wdata = v;
+    @(negedge clk_word); reg_we = 1'b0; reg_addr = 6'h01;
+  endtask
+  task automatic rd(input logic [5:0] ad, output logic [31:0] v);
+    @(negedge clk_word); reg_addr = ad; #1; v = reg_rdata;
+  endtask
+  task automatic words(input int n);
+    repeat (n) @(posedge clk_word);
+  endtask
+  task automatic counts(output longint bits, output longint errs);
+    logic [31:0] lo, hi, er;
+    wr(6'h00, (32'(sel31) << 2) | 32'h8 | 32'h400);   // snap, keeping mode 0, bg_gate 1
+    words(2);
+    rd(6'h14, lo); rd(6'h15, hi); rd(6'h16, er);
+    bits = {hi[15:0], lo}; errs = er;
+  endtask
+  task automatic wait_train(input int limit, output int n);
+    n = 0;
+    while (!done && !failed && n < limit) begin @(posedge clk_word); n++; end
+  endtask
+
+  logic [31:0] v;
+  longint bits, errs, bits0, errs0;
+  int n;
+  realtime t0, t1;
+  initial begin
+    for (int k = 0; k < 256; k++) xc_m[k] = -1;
+    #2000 rst_n = 1'b1;
+    // word clock = ck2 / 4
+    @(posedge clk_word); t0 = $realtime; @(posedge clk_word); t1 = $realtime;
+    check(t1 - t0 == 2000, $sformatf("clk_word period %0t ps, expected 2000", t1 - t0));
+    rd(6'h1F, v); check(v == 32'h5AB0_0001, "ID through the register port");
+    check(piq == pii + 6'd16, "piq = pii + 16");
+
+    // ---- 1. training on PRBS7 from Cs 12 (INIT), a verify window of 4096 words
+    wr(6'h0D, 32'h0000_260C); wr(6'h0F, 32'd4096); wr(6'h00, 32'h0000_0108);
+    wait_train(800000, n);
+    check(done && !failed, $sformatf("training ends in done (done %0d failed %0d fail_step %0d, %0d words)", done, failed, fail_step, n));
+    check(n <= 750000, $sformatf("training within 1.5 ms (%0d words = %0.1f us)", n, n * 0.002));
+    check(cs >= 8 && cs <= 10, $sformatf("trained Cs %0d, the stand-in's thickness minimum is 9", cs));
+    rd(6'h01, v); check(v[11:8] == 5 && v[0] && v[12], $sformatf("STATUS: state DONE, locked (%h)", v));
+    $display("  trained: cs %0d alpha %0d pii %0d pia %0d dlev %0d%s after %0d words", cs, alpha, pii, pia, dlev,
+             dlev_neg ? " (neg)" : "", n);
+    wr(6'h00, 32'h0000_0208);   // clear the counters
+    words(5000);
+    counts(bits, errs);
+    check(bits >= 150000 && errs == 0, $sformatf("after training: %0d errors in %0d bits (PRBS7)", errs, bits));
+    rd(6'h03, v); check(v == alpha, "ALPHA read-back");
+    rd(6'h05, v); check(v[5:0] == pii && v[13:8] == piq, "PII read-back");
+
+    // ---- 2. one transmitted bit error counts one error
+    counts(bits0, errs0);
+    flip_next = 1;
+    words(200);
+    counts(bits, errs);
+    check(errs == errs0 + 1, $sformatf("one flipped bit: %0d errors counted", errs - errs0));
+
+    // ---- 3. background follows a phase step of 0.25 UI (4 codes) without an error
+    wr(6'h00, 32'h0000_0208);
+    ph_step = 0.25;
+    words(5000);
+    counts(bits, errs);
+    check(errs == 0 && bits > 150000, $sformatf("background through a +0.25 UI step: %0d errors in %0d bits", errs, bits));
+
+    // ---- 4. PRBS31
+    sel31 = 1; tx_state = 31'h7ACE_1234;
+    wr(6'h00, 32'h0000_000C);
+    words(500);
+    wr(6'h00, 32'h0000_020C);
+    words(5000);
+    counts(bits, errs);
+    check(errs == 0 && bits > 150000, $sformatf("PRBS31: %0d errors in %0d bits", errs, bits));
+
+    // ---- 5. frozen: the override codes at the outputs, held
+    wr(6'h08, 32'd11); wr(6'h09, 32'd21); wr(6'h0A, 32'h85); wr(6'h0B, 32'd33); wr(6'h0C, 32'd37);
+    wr(6'h00, 32'h0000_000E);
+    words(4);
+    check(cs == 11 && alpha == 21 && dlev == 5 && dlev_neg && pii == 33 && piq == 49 && pia == 37,
+          $sformatf("frozen: overrides at the outputs (cs %0d alpha %0d dlev %0d/%0d pii %0d pia %0d)", cs, alpha, dlev, dlev_neg, pii, pia));
+    begin
+      int moved;
+      moved = 0;
+      repeat (5000) begin
+        @(posedge clk_word); #1;
+        if (cs != 11 || alpha != 21 || dlev != 5 || !dlev_neg || pii != 33 || pia != 37) moved++;
+      end
+      check(moved == 0, $sformatf("frozen holds every code (%0d words moved)", moved));
+    end
+    rd(6'h01, v); check(v[11:8] == 7 && !v[0], "STATUS: FROZEN");
+
+    // ---- 6. leaving frozen starts a training (PRBS7)
+    sel31 = 0; tx_state = 31'h0000_0055; ph_step = 0.0;
+    wr(6'h00, 32'h0000_0008);
+    words(4);
+    rd(6'h01, v); check(v[11:8] == 1, $sformatf("leaving frozen: ACQ (state %0d)", v[11:8]));
+
+    // ---- 7. a reset in mid-run (10,000 words into that training): reset codes and registers, training again
+    words(10000);
+    rst_n = 1'b0; #3000;
+    check(cs == 15 && alpha == 38 && !done && !failed && fail_step == 0, "in reset: reset codes and flags");
+    rst_n = 1'b1;
+    words(8);
+    rd(6'h0F, v); check(v == 16384, "after the reset: VERIFY_WORDS at its reset value");
+    rd(6'h01, v); check(v[11:8] == 1, "after the reset: training from ACQ");
+    wr(6'h0D, 32'h0000_260C); wr(6'h0F, 32'd4096); wr(6'h00, 32'h0000_0108);
+    wait_train(800000, n);
+    check(done && !failed && cs >= 8 && cs <= 10, $sformatf("training after a mid-run reset: done %0d cs %0d (%0d words)", done, cs, n));
+    wr(6'h00, 32'h0000_0208);
+    words(5000);
+    counts(bits, errs);
+    check(errs == 0 && bits > 150000, $sformatf("after the reset's training: %0d errors in %0d bits", errs, bits));
+
+    // ---- 8. a channel beyond the equaliser: time-out and failed, never done
+    // (time-outs shortened to 20,000, 60,000, 20,000 and 20,000 words)
+    c0 = 12.0; c1 = 40.0; cs_opt = 40;
+    wr(6'h10, 32'd20000); wr(6'h11, 32'd60000); wr(6'h12, 32'd20000); wr(6'h13, 32'd20000);
+    wr(6'h00, 32'h0000_0108);   // restart
+    words(4);
+    check(!done && !failed, "restart clears done");
+    wait_train(800000, n);
+    n += 4;
+    check(failed && !done && fail_step != 0, $sformatf("lossy channel: failed %0d done %0d fail_step %0d after %0d words", failed, done, fail_step, n));
+    check(n <= 120000 + 10, $sformatf("lossy channel flagged within the time-outs (%0d words)", n));
+    $display("%0d passed, %0d failed", passed, nfail);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,249 @@
+# Stabaud logic
+
+The SystemVerilog logic of the slice (`rtl/`, one module a file): the top `stabaud_logic` (its ports are listed at the top of
+`rtl/stabaud_logic.sv`), the data path (section "Data path" below) and
+the control half: `dlev_loop`, `adapt`, `train_seq`, `regs`. `deser` runs on ck2 (2 GHz); everything else on
+`clk_word` = ck2 / 4 (500 MHz), which `deser` makes. The design follows High-Speed Baud-Rate Clock and Data
+Recovery, section 3.1 Data Level Loop, section 3.3 Adaptation Flow, section 3.4 Part 1: CTLE Adaptation,
+section 3.5 Part 2: Comparator Level Adaptation and section 4.2 Digital Design.
+
+## Control
+
+### Patterns and samples
+
+`word_a[j]` is the adaptive sampler's decision taken with data bit n = 4j of the word, at the adaptive
+interpolator's phase `pia` (1 = slicer input above the threshold dLev). A pattern is written b[n-1] b[n] b[n+1]:
+"011" is b[n-1] = 0, b[n] = 1, b[n+1] = 1 (a rising edge into the sampled bit), "110" is 1, 1, 0. dLev(pattern)
+is the slicer-input level at the adaptive phase taken with bit n, the middle bit of the pattern; b[n-1] of j = 0
+is bit 31 of the previous word. All eight samples of a word are used.
+
+### `dlev_loop`
+
+Eq. 3.1, dLev(n+1) = dLev(n) + step * sgn(e(n)), on the samples whose pattern matches: average (equal steps of
+1/16 code: the median), maximum (+1/2 code on a = 1, -1/64 code on a = 0: 3 % from the top), minimum (the
+mirror). The accumulator has 8 fractional bits and saturates at +-127 codes (the DAC's range); the code is
+`floor(acc / 256)`, given as sign and magnitude (`dlev_neg`, `dlev`), 2 mV a code.
+
+### `adapt`
+
+Figure 3.8 of High-Speed Baud-Rate Clock and Data Recovery (section 3.3 Adaptation Flow): Cs = 15 (the highest, most equalisation) and alpha = 38 codes (0.3 of the DAC's 127) to
+start; then for each Cs from 15 down: wait 2048 words for the CDR, rotate pia (pia = pii + offset, offset within
++-12 codes) one code at a time toward the crossing of dLev(011)avg and dLev(110)avg (a change of sign of their
+difference ends the search at the better of the two offsets; the last Cs's offset is kept while the crossing
+lies within one code of it), measure dLev(011)max and dLev(011)min there, line
+thickness = max - min (eq. 3.9). If it fell (or this is the first Cs): alpha = Vamp / 2 = dLev(011)max / 2
+(eq. 3.12; alpha code = dLev code / 2, both 2 mV a code), lower Cs and repeat; else revert to the best Cs and its
+alpha and end (at Cs 0 it ends there). Averages run 2048 words (the last 512 averaged), extremes 4096 words from
+the average (the last 2048 averaged). In background the Cs is held, the offset follows the crossing by one code a
+cycle and alpha moves one code a cycle toward dLev(011)max / 2, only while the PRBS checker is locked and counts
+no error (CTRL.bg_gate). Every constant is a parameter with its reason in `rtl/adapt.sv`.
+
+### `train_seq`
+
+| step | `fail_step` | ends when | time-out register (reset) |
+|---|---|---|---|
+| ACQ: CDR acquisition at the initial codes | 1 | at least 1024 words, pii within +-4 codes over a 1024-word window, checker locked | TO_ACQ (100,000 words, 200 us) |
+| ADAPT: Cs and alpha (adapt) | 2 | the flow ends | TO_ADAPT (400,000 words, 800 us) |
+| SETTLE: final CDR settle | 3 | as ACQ | TO_SETTLE (50,000 words, 100 us) |
+| VERIFY: error-free check on the training PRBS | 4 | checker locked with no error for VERIFY_WORDS words in a row (an error or loss of lock restarts the window) | TO_VERIFY (200,000 words, 400 us) |
+
+The reset time-outs add up to 750,000 words = 1.5 ms of link time. A step that reaches its time-out ends
+training in FAILED (`failed` = 1, `fail_step` = the step); `done` comes only from VERIFY, so a channel that the
+largest Cs and alpha can't equalise ends in a time-out, never in done. States (STATUS.train_state): 0 IDLE
+(one word after reset), 1 ACQ, 2 ADAPT, 3 SETTLE, 4 VERIFY, 5 DONE, 6 FAILED, 7 FROZEN. Modes (CTRL.mode): 0 train,
+then background (the CDR, the dLev loop and alpha tracking keep running, Cs held); 1 train, then every code held;
+2 frozen (every code from its override register, no loop runs; leaving frozen starts a new training); 3 as 1.
+CTRL.restart starts a new training from ACQ (not in frozen).
+
+### Assertions (`ifndef SYNTHESIS`, each `$error`s with its name)
+
+`a_dlev_acc_range`, `a_dlev_dac_range` (dLev inside +-127 codes), `a_adapt_state`, `a_adapt_off_range`,
+`a_adapt_alpha_range` (alpha at most its start value or 64 = 127 / 2), `a_adapt_cs_range` (Cs never above its start), `a_seq_state` (the sequencer only in its states), `a_seq_timeout` (no step past its
+time-out), `a_seq_flags`, and in the top `a_top_pii_step` (pii moves at most one code a word unless loaded, as
+cdr_filter's `a_pii_step`), `a_top_piq`, `a_top_dlev_range`, `a_top_codes_known`, `a_top_fail_step`,
+`a_top_pia_window` (pia within +-29 codes of pii).
+
+## Register map
+
+Word addresses on `reg_addr[5:0]`, 32-bit data. Writes take effect at the `clk_word` rising edge with `reg_we` = 1;
+reads are combinational (`reg_rdata` shows the register at `reg_addr` in the same word clock). Undefined bits read
+0; writes to read-only (RO) registers and to unlisted addresses are ignored, which read 0. W1P: write 1 for a
+pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev figures in 1/256 code.
+
+| address | register | field | bits | reset | access | meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | mode | 1:0 | 0 | RW | 0 train then background, 1 train then hold, 2 frozen, 3 as 1 |
+| 0x00 | CTRL | prbs_sel31 | 2 | 0 | RW | checker pattern: 0 PRBS7, 1 PRBS31 |
+| 0x00 | CTRL | bg_gate | 3 | 1 | RW | background alpha steps only while the checker is locked and error-free |
+| 0x00 | CTRL | restart | 8 | 0 | W1P | start training again from ACQ |
+| 0x00 | CTRL | prbs_clear | 9 | 0 | W1P | zero the checker's bit and error counters |
+| 0x00 | CTRL | snap | 10 | 0 | W1P | copy bit_count and err_count into BITS_LO, BITS_HI, ERRS |
+| 0x01 | STATUS | done | 0 | 0 | RO | training finished (state DONE) |
+| 0x01 | STATUS | failed | 1 | 0 | RO | a step timed out (state FAILED) |
+| 0x01 | STATUS | fail_step | 7:4 | 0 | RO | 0 none, 1 ACQ, 2 ADAPT, 3 SETTLE, 4 VERIFY (kept until a new training) |
+| 0x01 | STATUS | train_state | 11:8 | 0 | RO | 0 IDLE, 1 ACQ, 2 ADAPT, 3 SETTLE, 4 VERIFY, 5 DONE, 6 FAILED, 7 FROZEN |
+| 0x01 | STATUS | prbs_locked | 12 | 0 | RO | the checker is locked |
+| 0x01 | STATUS | adapt_busy | 13 | 0 | RO | the adaptation flow is running |
+| 0x01 | STATUS | adapt_done | 14 | 0 | RO | the adaptation flow has ended |
+| 0x01 | STATUS | xing_edge | 15 | 0 | RO | a crossing search ended at +-12 codes |
+| 0x01 | STATUS | adapt_state | 19:16 | 0 | RO | adapt's state (0 idle, 1 settle, 2 pia wait, 3 load, 4 measure, 5 crossing, 6 thickness, 7 track offset, 8 track alpha) |
+| 0x01 | STATUS | dlev_sat | 20 | 0 | RO | the dLev loop reached +-127 codes while it measured since the training started: a level beyond the DAC's range (a Vamp or thickness read there is the DAC's end) |
+| 0x02 | CS | cs | 3:0 | 15 | RO | the Cs code at the output |
+| 0x03 | ALPHA | alpha | 6:0 | 38 | RO | the alpha code at the output |
+| 0x04 | DLEV | dlev, dlev_neg | 6:0, 7 | 0 | RO | the adaptive threshold at the output (magnitude, sign) |
+| 0x05 | PII | pii, piq | 5:0, 13:8 | 0, 16 | RO | the data interpolator codes |
+| 0x06 | PIA | pia, pia_off | 5:0, 13:8 | 0, 0 | RO | the adaptive interpolator code, and its offset from pii (signed) |
+| 0x07 | STEP_COUNT | step_count | 19:0 | 0 | RO | words in the current training step |
+| 0x08 | OVR_CS | ovr_cs | 3:0 | 15 | RW | Cs in frozen mode |
+| 0x09 | OVR_ALPHA | ovr_alpha | 6:0 | 38 | RW | alpha in frozen mode |
+| 0x0A | OVR_DLEV | ovr_dlev, ovr_dlev_neg | 6:0, 7 | 0 | RW | adaptive threshold in frozen mode |
+| 0x0B | OVR_PII | ovr_pii | 5:0 | 0 | RW | pii in frozen mode (loaded into cdr_filter every word) |
+| 0x0C | OVR_PIA | ovr_pia | 5:0 | 0 | RW | pia in frozen mode (absolute code) |
+| 0x0D | INIT | cs_init, alpha_init | 3:0, 14:8 | 15, 38 | RW | the codes a training starts from |
+| 0x0E | CDR_GAINS | kp_shift, ki_shift | 3:0, 7:4 | 6, 13 | RW | cdr_filter gains: 2^-kp code a vote, 2^-ki code a word a vote |
+| 0x0F | VERIFY_WORDS | verify_words | 19:0 | 16384 | RW | error-free words that VERIFY needs (16384 words = 524,288 bits) |
+| 0x10 | TO_ACQ | to_acq | 19:0 | 100000 | RW | time-out of ACQ, words |
+| 0x11 | TO_ADAPT | to_adapt | 19:0 | 400000 | RW | time-out of ADAPT, words |
+| 0x12 | TO_SETTLE | to_settle | 19:0 | 50000 | RW | time-out of SETTLE, words |
+| 0x13 | TO_VERIFY | to_verify | 19:0 | 200000 | RW | time-out of VERIFY, words |
+| 0x14 | BITS_LO | bit_count[31:0] | 31:0 | 0 | RO | checker bit count, at the last CTRL.snap |
+| 0x15 | BITS_HI | bit_count[47:32] | 15:0 | 0 | RO | the same, high bits |
+| 0x16 | ERRS | err_count | 31:0 | 0 | RO | checker error count, at the last CTRL.snap |
+| 0x17 | ERRS_NOW | err_count | 31:0 | 0 | RO | checker error count, live |
+| 0x18 | THICK | thick_best | 17:0 (sign-extended) | 0 | RO | line thickness at the best Cs, 1/256 code |
+| 0x19 | VAMP | vamp | 16:0 (sign-extended) | 0 | RO | the last dLev(011)max, 1/256 code |
+| 0x1A | CDR_INTEG | integ | 16:0 (sign-extended) | 0 | RO | cdr_filter's integral state, 2^-15 code a word |
+| 0x1B | TRACK | track_cycles | 15:0 | 0 | RO | background cycles run (wraps) |
+| 0x1C | SCRATCH | scratch | 31:0 | 0 | RW | no function (register-port tests) |
+| 0x1D | PD | early, late | 4:0, 12:8 | 0 | RO | the phase detector's votes of the last word |
+| 0x1E | PHASE | phase | 20:0 | 16384 | RO | cdr_filter's phase accumulator (pii = bits 20:15) |
+| 0x1F | ID | id | 31:0 | 0x5AB00001 | RO | identifies this register map |
+
+## Tests and lint (`make lint`, `make rtl-test`, `make reset-test`)
+
+- `lint`: Icarus `-g2012` compile of `rtl/*.sv`, `verilator --lint-only -Wall` (top `stabaud_logic`), Yosys
+  `read_slang` of `rtl/*.sv` and `synth -top stabaud_logic`; a latch, a warning or an error fails it.
+- `rtl-test`: every `tests/rtl/tb_*.sv` in Icarus: each must print `N passed, 0 failed` (tb_reset:
+  `reset_unknowns = 0`) and no `ERROR`, `FAIL` or assertion line.
+- `reset-test`: `tests/rtl/tb_reset.sv`: the unknown output bits of stabaud_logic during and after reset, with no
+  initial value set inside the logic.
+
+## Logic bench (`benches/logic.py`, sign-off bench `logic`)
+
+A command bench with no corner: the real logic closed around the real-number model (`model/`, run by
+`python/stabaud/model_run.py`) on the committed parameter sets `tests/cases/model_params_tt.txt` and, for the
+lossy channel, `tests/cases/model_params_tt_lossy.txt`, plus the Icarus reset test. It prints three figures:
+`failures` (every failed check plus every assertion that failed in a model run), `lossy_flagged` (1 when the
+lossy channel ends in failed with a fail_step and never in done) and `reset_unknowns`. Checks: training
+converges within 1.5 ms and trains again after a reset right after done; after training PRBS7 is error-free;
+background mode follows a 15 ps phase step of the bench clocks (pii about 4 codes earlier) and a drift of 1 ps
+a us for 100 us (pii about 26 codes earlier) with no error; PRBS31 is error-free after the switch; frozen mode
+puts the override codes on the outputs and holds them over 20,000 words; every read-write register reads back
+two patterns; a reset in mid-run clears the registers and is followed by a training to done within 1.5 ms; the
+lossy channel times out within the time-outs. Each check prints a `check NAME: ok|FAIL (...)` line, the details
+go to `logic_details.txt` in the run folder, and the bench exits non-zero when it can't run (a missing tool,
+parameter set or output line, a model run that fails). Its parsing is tested in `tests/python/test_logic_bench.py`.
+
+## Data path
+
+Four modules, one a file in `rtl/`, each with a self-checking testbench `tests/rtl/tb_<module>.sv`. Every
+flip-flop has the asynchronous active-low reset `rst_n`; after reset every output is the reset value given here.
+Words: bit 0 is the earliest bit. Ports below are fixed.
+
+### `deser` (ck2 domain, 2 GHz)
+
+    module deser (
+      input  logic        ck2,      // 2 GHz bus clock, every flip-flop on its rising edge
+      input  logic        rst_n,
+      input  logic [7:0]  d,        // data bus, d[0] the earliest
+      input  logic [7:0]  e,        // e[k]: comparator of bit k that its previous bit did not select
+      input  logic [1:0]  a,        // adaptive sampler: a[0] with d[0], a[1] with d[4]
+      output logic        clk_word, // 500 MHz word clock = ck2 / 4, a flip-flop output, 50 % duty
+      output logic [31:0] word_d,   // word_d[8c+k] = d[k] of cycle c (c = 0..3, 0 the earliest)
+      output logic [31:0] word_e,   // word_e[8c+k] = e[k] of cycle c
+      output logic [7:0]  word_a    // word_a[2c] = a[0], word_a[2c+1] = a[1] of cycle c: word_a[j] taken with bit 4j
+    );
+
+- Registers d, e, a at every ck2 rising edge; four cycles make a word. clk_word is bit 1 of a 2-bit counter
+  (low for counts 0 and 1, high for 2 and 3). The words change at the clk_word falling edge and are taken by the
+  word-clock logic at its rising edge, 1 ns (two ck2 cycles) later, 1 ns before they change again.
+- Latency: the last byte of a word is taken 3 ck2 cycles (1.5 ns, 24 bits) after the ck2 edge that registered
+  it, the first byte 6 ck2 cycles (3 ns, 48 bits) after.
+- Reset: clk_word low, words 0. Every word-clock module is clocked by `clk_word`.
+- Timing: the words from deser are launched by ck2 at the clk_word falling edge and taken at its rising edge,
+  1 ns later; the flow's constraints need clk_word as a clock generated from ck2 (divide by 4) at deser's
+  counter flip-flop.
+
+### `pattern_pd` (word clock)
+
+    module pattern_pd #(parameter bit PAT4 = 1'b0) (
+      input  logic              clk,     // clk_word
+      input  logic              rst_n,
+      input  logic              en,      // 0: votes are zero
+      input  logic [31:0]       word_d,
+      input  logic [31:0]       word_e,
+      output logic [4:0]        early,   // early votes, 0..16
+      output logic [4:0]        late,    // late votes, 0..16 (early + late <= 16)
+      output logic signed [5:0] vote     // early - late, -16..+16; > 0: clock early -> move the code later
+    );
+
+- Pattern-based baud-rate detector (High-Speed Baud-Rate Clock and Data Recovery, section 2.2 Pattern-based
+  Baud-Rate Scheme): decisions (S[n-1], S[n], S[n+1]) = 011 read the +alpha comparator at n (e[n], as S[n-1] = 0),
+  100 read the -alpha comparator at n (e[n], as S[n-1] = 1). 011: e[n] = 0 early, 1 late; 100: e[n] = 1 early,
+  0 late; that is, late when e[n] = d[n], early when they differ. Lock point: the comparator the pattern names
+  reads 0 and 1 equally often (the rising 011 waveform crosses +alpha, the falling 100 waveform crosses -alpha, at
+  the sampling instant). PAT4 = 1 also requires S[n-2] = S[n-1] (0011 and 1100).
+- 32 decision centres a word: the previous word's bit 31 and this word's bits 0..30 (the previous word's last
+  bits are kept, so patterns across word boundaries count). About 8 patterns a word on random data.
+- Outputs are registered: the votes of the word taken at a clk_word edge appear after that edge. Reset: 0.
+
+### `cdr_filter` (word clock)
+
+    module cdr_filter (
+      input  logic               clk,       // clk_word
+      input  logic               rst_n,
+      input  logic signed [5:0]  vote,      // from pattern_pd; > 0 moves the code later
+      input  logic [3:0]         kp_shift,  // proportional gain 2^-kp_shift code a vote (suggested reset value 6)
+      input  logic [3:0]         ki_shift,  // integral gain 2^-ki_shift code a word a vote (suggested reset value 13)
+      input  logic               hold,      // 1: phase, integral and codes frozen
+      input  logic               load,      // 1: phase = load_code + 1/2 code, integral = 0 (priority over hold)
+      input  logic [5:0]         load_code,
+      output logic [5:0]         pii,       // data interpolator code, higher = later, wraps mod 64
+      output logic [5:0]         piq,       // pii + 16 mod 64
+      output logic signed [16:0] integ,     // integral state, Q2.15 code a word, -32767..+32767 (+-1953 ppm)
+      output logic [20:0]        phase      // phase accumulator, Q6.15 code (pii = phase[20:15])
+    );
+
+- Each word: integ += vote * 2^(15 - ki_shift) (saturating at +-(2^15 - 1)); phase += clamp(vote *
+  2^(15 - kp_shift) + integ, +-2^15). pii moves by at most one code a word (assertion `a_pii_step`), except on
+  load. Votes > 0 (clock early) raise pii (later). Reset: pii 0, piq 16, integ 0 (phase 0 + 1/2 code).
+- Frozen mode / override: hold the filter and pulse load with the override code (or hold load high). Restart:
+  pulse load with the start code. load wins over hold; with load high the code is load_code from the next word.
+- Gains: kp_shift = 6 and ki_shift = 13 give a tracking bandwidth of about 4 to 8 MHz at 16 Gb/s by the
+  arithmetic in the file's header (0.3 UIpp sinusoidal jitter tracked in full up to about 4 MHz) and follow a
+  frequency offset of a few hundred ppm through the integral (the proportional path alone slews at most 244 ppm).
+  The testbench's closed loop (bang-bang detector model, 8 votes a word, 1 code r.m.s. timing noise, 3 words of
+  latency) gives a small-jitter transfer of 0.88 at 4 MHz and 0.48 at 8 MHz, and follows +300 and -450 ppm with
+  0.3 code r.m.s. phase error.
+
+### `prbs_check` (word clock)
+
+    module prbs_check #(parameter int unsigned LOCK_WORDS = 4, LOSS_WORDS = 4, LOSS_ERRS = 8) (
+      input  logic        clk,        // clk_word
+      input  logic        rst_n,
+      input  logic [31:0] word,       // received bits, word[0] the earliest
+      input  logic        sel31,      // 0: PRBS7 x^7 + x^6 + 1; 1: PRBS31 x^31 + x^28 + 1; neither inverted
+      input  logic        clear,      // zeroes both counters (lock is kept)
+      output logic        locked,
+      output logic [47:0] bit_count,  // bits compared since lock or clear, saturating
+      output logic [31:0] err_count   // bit errors among them, each counted once, saturating
+    );
+
+- Ports as blocks.md, section "prbs_check ports". Unlocked, each bit is predicted from the received bits; 4 words
+  in a row with no mismatch (and a non-zero state: an all-zero stream never locks) lock it. Locked, its generator
+  runs free: each wrong bit counts one error, each word adds 32 bits. Lock is lost after 4 words in a row with at
+  least 8 errors each (a slip or another pattern); the checker seeds again and relocks, and the counters keep
+  their values, so the errors of a slip stay counted. A change of sel31 drops lock and zeroes the counters. The
+  counters count only while locked; reset, clear and a change of sel31 zero them ("since lock or clear" is
+  since the first lock after the last of these). clear wins over counting for the word it is high. Outputs
+  include a word one clk_word edge after it is taken. Reset: 0.
