@@ -6,29 +6,46 @@ Run by sign-off from the project's root, once per corner, as a command bench:
     .venv/bin/python benches/lane.py
 
 It reads SIGNOFF_HEADER (models, temperature and the corner's .param lines), SIGNOFF_NETLIST (the leaf
-netlists), SIGNOFF_DIR (where it works), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_GBPS and SIGNOFF_WSCALE (the last
-three only for its own arithmetic: the deck takes them from the header), and the codes from
-tests/cases/lane_codes.toml. It writes and runs one deck in SIGNOFF_DIR (python/stabaud/lane_deck.py builds it),
-then measures (python/stabaud/measure.py):
+netlists), SIGNOFF_DIR (where it works), SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOFF_TEMP, SIGNOFF_VDD,
+SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
+
+  1. makes the model's parameter file from block runs on transistors at this corner and wire scale
+     (python/stabaud/blockruns.py, write_params; 20 cm of channel);
+  2. builds the real-number model around the real logic and trains it from reset to done
+     (python/stabaud/model_run.py); the codes it found (Cs, alpha, pii and piq = pii + 16, pia, dLev and its
+     sign) are the lane's codes, and the model's eye at them (mode codes) is the comparison's;
+  3. writes and runs the corner's whole transistor deck at those codes (python/stabaud/lane_deck.py builds it)
+     and measures (python/stabaud/measure.py):
 
   errors, bits   the bus d0..d7 registered at each rising mid-supply crossing of ck2_p (d0 the earliest bit),
                  joined into a stream, aligned to the bits sent (the latency searched over one PRBS7 period),
                  and compared over the bits sent after the first SETTLE_BITS;
-  eye_mv         the DFE-conditioned inner eye at the slicer input at the sampling phase: v(xdut.slp) -
-                 v(xdut.sln) at each rising mid-supply crossing of each latch clock (phase k samples bit 4m + k),
-                 each sample attached to its bit by the alignment; for each previous bit c,
-                 min(x | 1, c) - max(x | 0, c), and the smaller of the two, in mV;
+  eye_mv         the DFE-conditioned inner eye at the slicer input at the latches' sampling instant: v(xdut.slp)
+                 - v(xdut.sln) at each rising mid-supply crossing of each latch clock plus the latch's effective
+                 sampling delay from the block runs (latch_tsample, the same instant as the model's), phase k
+                 sampling bit 4m + k, each sample attached to its bit by the alignment; for each previous bit
+                 c, min(x | 1, c) - max(x | 0, c), and the smaller of the two, in mV;
+  eye_model_mv, eye_error_pct
+                 the model's eye at the same codes and instant, and 100 |model - transistors| / transistors;
+  alpha_margin_mv
+                 the smallest distance of a sample from the threshold that the DFE selects for it (+alpha after
+                 a 1, -alpha after a 0), on its own side; beside it the four classes' margins;
+  eye_scan_m10_mv .. eye_scan_p10_mv
+                 the same eye with the instant moved by -10, -5, 0, +5, +10 ps;
+  hl_disagree_phase0..3
+                 the share of phase k's compared bits whose h and l latches decided apart (d != e on the bus);
   energy_pj      the slice's supply energy over the compared words divided by their bits;
   bus_marginal_reads
                  bus readings within 10 % of the supply of mid-supply in the words that hold compared bits,
                  where a flip-flop would decide at random: any such reading fails the bench;
   adaptive_mismatches, adaptive_bits
-                 the adaptive sampler's a0 and a1 against d0 and d4 of the same words, over the compared words
-                 (they agree where its phase is the data phase, its threshold code 0 and alpha 0).
+                 the adaptive sampler's a0 and a1 against the slicer input at its own clock's crossings (cka,
+                 plus latch_tsample) compared with its threshold (dlev x dlev_step, negative where dlev_neg),
+                 over the compared words, leaving out samples within 2 mV of the threshold.
 
 It prints only `name = number` lines of figures on stdout; the details go to lane_details.txt in SIGNOFF_DIR,
-with lane_summary.json for scripts/plot_eye.py. It exits non-zero, with the reason on stderr, when the
-simulation fails or stops early, a file, vector or crossing is missing, the alignment is refused, or a bus
+with lane_summary.json for scripts/plot_eye.py. It exits non-zero, with the reason on stderr, when a block
+run or the model fails or its training does not end in done, the simulation fails or stops early, a file, vector or crossing is missing, the alignment is refused, or a bus
 reading of the compared words lies near mid-supply.
 """
 
@@ -45,9 +62,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import lane_deck, measure, ngspice, prbs  # noqa: E402
+from stabaud import blockruns, lane_deck, measure, model_run, ngspice, prbs  # noqa: E402
 
-CODES = ROOT / "tests" / "cases" / "lane_codes.toml"
+LEN_CM = 20.0            # the specification's board, for the block runs, the model and the transistor deck
+SCAN_PS = (-10, -5, 0, 5, 10)   # the eye scan around the trained instant
+ADAPTIVE_GUARD = 2e-3    # V: adaptive samples this close to the threshold are not compared
 
 # Settling: the first 64 bits sent are not compared. The transient starts from the operating point with every
 # bias and code settled (the codes are DC), so what settles is the clock path (interpolators, buffers, the
@@ -68,12 +87,12 @@ class LaneError(RuntimeError):
 
 
 def environment():
-    names = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "GBPS", "WSCALE"]
+    names = ["HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "TEMP", "VDD", "GBPS", "WSCALE"]
     missing = [f"SIGNOFF_{n}" for n in names if not os.environ.get(f"SIGNOFF_{n}")]
     if missing:
         raise LaneError(f"environment: {', '.join(missing)} not set (sign-off sets them)")
     env = {n.lower(): os.environ[f"SIGNOFF_{n}"] for n in names}
-    for key in ("vdd", "gbps", "wscale"):
+    for key in ("vdd", "temp", "gbps", "wscale"):
         try:
             env[key] = float(env[key])
         except ValueError:
@@ -87,7 +106,8 @@ def environment():
     return env
 
 
-def read_codes(path=CODES):
+def read_codes(path):
+    """Codes from a TOML file (a hand run: `--codes FILE`); sign-off's runs take the model's."""
     if not Path(path).is_file():
         raise LaneError(f"codes: {path} is missing")
     try:
@@ -148,8 +168,10 @@ def simulate(parts, codes, vdd, gbps, folder, name="lane"):
     return sent, wave, stop, spent
 
 
-def measure_lane(sent, wave, codes, vdd, gbps):
-    """Every figure of the lane from its waveforms. Returns (figures, details for the log)."""
+def measure_lane(sent, wave, codes, vdd, gbps, tsample=0.0, dlev_step=2e-3, dac_step=2e-3):
+    """Every figure of the lane from its waveforms. tsample: the latches' effective sampling delay after their
+    clock's crossing (s, from the block runs); dac_step, dlev_step: volts a code of the alpha and adaptive DACs.
+    Returns (figures, details for the log)."""
     ui = 1e-9 / gbps
     mid, hysteresis = vdd / 2, 0.1 * vdd
     t = np.asarray(wave["time"], dtype=float)
@@ -183,11 +205,12 @@ def measure_lane(sent, wave, codes, vdd, gbps):
 
     # ---- slicer input at each latch clock's rising crossing, attached to the received bits
     x = v("xdut.slp") - v("xdut.sln")
-    alpha = 2e-3 * codes["alpha"]
+    alpha = dac_step * codes["alpha"]
     phase_sets, agreement_table = [], []
     for k, ck in enumerate(lane_deck.LATCH_CLOCKS):
         edges = measure.crossings_at_least(t, v(f"xdut.{ck}"), mid, words_needed * 2, f"xdut.{ck}", hysteresis)
-        values = measure.sample(t, x, edges)
+        edges = edges[edges + tsample + max(SCAN_PS) * 1e-12 <= t[-1]]
+        values = measure.sample(t, x, edges + tsample)
         best = None
         for back in range(1, 9):
             try:
@@ -203,7 +226,7 @@ def measure_lane(sent, wave, codes, vdd, gbps):
         phase_sets.append(best)
 
     # where the latches decide: agreement of the DFE decisions with the slicer input taken a little after
-    # each clock crossing (the log's diagnostic; the eye is taken at the crossing itself)
+    # each clock crossing (the log's diagnostic; the eye is taken at the crossing plus tsample)
     delay_scan = []
     for delay_ps in np.arange(-10.0, 40.1, 2.5):
         shares = []
@@ -226,6 +249,26 @@ def measure_lane(sent, wave, codes, vdd, gbps):
         prevs.append(sent[s - 1])
         per_phase.append(measure.conditioned_eye(xs[-1], bits[-1], prevs[-1]))
     eye = measure.conditioned_eye(np.concatenate(xs), np.concatenate(bits), np.concatenate(prevs))
+    margins = measure.alpha_margins(np.concatenate(xs), np.concatenate(bits), np.concatenate(prevs), alpha)
+
+    # ---- the eye scan: the same samples with the instant moved by SCAN_PS
+    scan = {}
+    for offset in SCAN_PS:
+        moved_x = []
+        for k, (share, back, got) in enumerate(phase_sets):
+            keep = (got.index >= max(first, 1)) & (got.index < last)
+            moved_x.append(measure.sample(t, x, got.times[keep] + tsample + offset * 1e-12))
+        name = f"eye_scan_{'m' if offset < 0 else 'p'}{abs(offset):02d}_mv"
+        scan[name] = 1e3 * measure.conditioned_eye(np.concatenate(moved_x), np.concatenate(bits),
+                                                   np.concatenate(prevs)).height
+
+    # ---- the e bus: where bit r's two latches decided apart, e differs from d (docs/design.md)
+    ebus = measure.register(t, [v(e) for e in lane_deck.EBUS], word_times, mid)
+    disagree = {}
+    for k in range(4):
+        r = np.arange(first, last)
+        r = r[r % 4 == k]
+        disagree[f"hl_disagree_phase{k}"] = float(np.mean(ebus.bits[r] != received[r]))
 
     # ---- energy over the compared words
     j0, j1 = math.ceil(first / 8), min(math.floor(last / 8), word_times.size - 1)
@@ -240,7 +283,12 @@ def measure_lane(sent, wave, codes, vdd, gbps):
     # threshold code 0 it decides the sign of the slicer input, so its bits follow the data where the DFE's
     # threshold is zero (alpha code 0); each word of the compared window is read
     adaptive = measure.register(t, [v(a) for a in lane_deck.ABUS], word_times[j0:j1], mid)
-    adaptive_mismatches = int(np.count_nonzero(adaptive.words != bus.words[j0:j1][:, [0, 4]]))
+    threshold = (-1 if codes["dlev_neg"] else 1) * dlev_step * codes["dlev"]
+    a_edges = measure.crossings_at_least(t, v("xdut.cka"), mid, words_needed * 2, "xdut.cka", hysteresis)
+    a_edges = a_edges[a_edges + tsample <= t[-1]]
+    a_values = measure.sample(t, x, a_edges + tsample)
+    adaptive_mismatches, adaptive_bits = measure.adaptive_agreement(
+        a_edges, a_values, word_times[j0:j1], adaptive.words, threshold, ADAPTIVE_GUARD)
 
     figures = {
         "errors": al.errors,
@@ -250,8 +298,12 @@ def measure_lane(sent, wave, codes, vdd, gbps):
         "latency_bits": latency,
         **{f"eye_phase{k}_mv": 1e3 * e.height for k, e in enumerate(per_phase)},
         "power_mw": 1e3 * energy / ui,
+        "alpha_margin_mv": 1e3 * margins["min"],
+        **{f"alpha_margin_{key}_mv": 1e3 * value for key, value in margins.items() if key != "min"},
+        **scan,
+        **disagree,
         "adaptive_mismatches": adaptive_mismatches,
-        "adaptive_bits": int(adaptive.words.size),
+        "adaptive_bits": adaptive_bits,
     }
     details = {
         "words": int(word_times.size),
@@ -291,13 +343,35 @@ def write_details(folder, env, codes, figures, details, stop, spent, name="lane"
     (Path(folder) / f"{name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
 
 
-def transistor_lane(env, codes, parts=None, name="lane"):
-    """Run the transistor lane in env['dir'] and return its figures."""
+def transistor_lane(env, codes, parts=None, name="lane", **timing):
+    """Run the transistor lane in env['dir'] and return its figures (timing: measure_lane's tsample and steps)."""
     parts = parts or project_parts(env["header"], env["netlist"])
     sent, wave, stop, spent = simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name)
-    figures, details = measure_lane(sent, wave, codes, env["vdd"], env["gbps"])
+    figures, details = measure_lane(sent, wave, codes, env["vdd"], env["gbps"], **timing)
     write_details(env["dir"], env, codes, figures, details, stop, spent, name)
     return figures
+
+
+def model_codes(env):
+    """Block runs at this corner, then the model's training: (codes for the lane, model figures, timing)."""
+    folder = env["dir"]
+    benv = blockruns.check_env({key: env[key] for key in
+                                ("header", "netlist", "dir", "corner", "process", "temp", "vdd", "gbps", "wscale")})
+    params = Path(blockruns.write_params(benv, folder / "blockruns", len_cm=LEN_CM))
+    table = blockruns.read_params(params)
+    binary = model_run.build(folder / "model_build")
+    train, eye = model_run.train_and_eye(params, folder / "model", binary=binary, len_cm=LEN_CM)
+    codes = {name: int(train[name]) for name in ("cs", "alpha", "dlev", "dlev_neg", "pii", "pia")}
+    codes["piq"] = (codes["pii"] + 16) % 64
+    codes = lane_deck.check_codes(codes)
+    scalar = lambda key: float(np.asarray(table[key], dtype=float).reshape(-1)[0])
+    timing = {"tsample": scalar("latch_tsample"), "dac_step": scalar("dac_step"), "dlev_step": scalar("dlev_step")}
+    model = {"train_us": train["train_us"], "eye_model_mv": eye["eye_mv"], "margin_model_mv": eye["margin_mv"]}
+    lines = [f"parameter file {params}", f"trained codes {json.dumps(codes)}",
+             *(f"model train {k}: {v}" for k, v in train.items()),
+             *(f"model codes {k}: {v}" for k, v in eye.items())]
+    (folder / "lane_model.txt").write_text("\n".join(lines) + "\n")
+    return codes, model, timing
 
 
 def print_figures(figures):
@@ -305,12 +379,26 @@ def print_figures(figures):
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
 
 
-def main():
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="the lane bench (sign-off command bench)")
+    ap.add_argument("--codes", help="a hand run: codes from this TOML file instead of the model's training "
+                                    "(no block runs and no model figures then: the eye at the clock crossings)")
+    args = ap.parse_args(argv)
     try:
         env = environment()
-        codes = read_codes()
-        figures = transistor_lane(env, codes)
-    except (LaneError, measure.MeasureError, OSError, ValueError) as error:
+        if args.codes:
+            codes, model, timing = read_codes(args.codes), {}, {}
+        else:
+            codes, model, timing = model_codes(env)
+        figures = transistor_lane(env, codes, **timing)
+        if model:
+            figures["eye_model_mv"] = model["eye_model_mv"]
+            figures["eye_error_pct"] = 100 * abs(model["eye_model_mv"] - figures["eye_mv"]) / abs(figures["eye_mv"])
+            figures["train_us"] = model["train_us"]
+        figures.update({f"code_{name}": value for name, value in codes.items()})
+    except (LaneError, measure.MeasureError, blockruns.BlockRunError, model_run.ModelRunError, OSError,
+            ValueError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
         return 1
     print_figures(figures)

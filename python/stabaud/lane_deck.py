@@ -123,7 +123,8 @@ def power_up_state(vdd):
 
 def lane_vectors():
     """The vectors that the lane's measurements read, as wrdata names them."""
-    nodes = BUS + ABUS + ["ck2_p", "xdut.slp", "xdut.sln", *(f"xdut.{ck}" for ck in LATCH_CLOCKS), SUPPLY_NODE]
+    nodes = BUS + EBUS + ABUS + ["ck2_p", "xdut.slp", "xdut.sln", *(f"xdut.{ck}" for ck in LATCH_CLOCKS), "xdut.cka",
+                                 SUPPLY_NODE]
     return [f"v({node})" for node in nodes] + [f"i({SUPPLY_SOURCE})"]
 
 

@@ -281,3 +281,57 @@ def decision_agreement(samples, received, alpha, window=None):
     r = samples.index[keep]
     decided = dfe_decisions(samples.values[keep], rx[r - 1], alpha)
     return float(np.mean(decided == rx[r]))
+
+
+def alpha_margins(x, bits, previous, alpha):
+    """Distances of the samples from the threshold that a one-tap loop-unrolled DFE selects for them (+alpha
+    after a 1, -alpha after a 0), each class on its own side: one_after1 = min(x | 1, prev 1) - alpha,
+    zero_after1 = alpha - max(x | 0, prev 1), one_after0 = min(x | 1, prev 0) + alpha, zero_after0 = -alpha -
+    max(x | 0, prev 0); min the smallest of the four (negative where a sample lies on the wrong side)."""
+    x = np.asarray(x, dtype=float)
+    if x.ndim != 1 or x.size == 0 or not np.all(np.isfinite(x)):
+        raise MeasureError("alpha_margins: no samples, or NaN in them")
+    b = _bits(bits, "bits")
+    p = _bits(previous, "previous bits")
+    if not (b.size == p.size == x.size):
+        raise MeasureError(f"alpha_margins: {x.size} samples, {b.size} bits, {p.size} previous bits")
+    out = {}
+    for c, thr in ((1, alpha), (0, -alpha)):
+        ones, zeros = x[(p == c) & (b == 1)], x[(p == c) & (b == 0)]
+        if ones.size == 0 or zeros.size == 0:
+            raise MeasureError(f"alpha_margins: no sample of bit {0 if zeros.size == 0 else 1} after a {c}")
+        out[f"one_after{c}"] = float(ones.min() - thr)
+        out[f"zero_after{c}"] = float(thr - zeros.max())
+    out["min"] = min(out.values())
+    return out
+
+
+def adaptive_agreement(edges, values, word_times, words, threshold, guard, backs=range(1, 9)):
+    """The adaptive sampler's registered decisions against the slicer input at its own clock.
+
+    edges: its clock's rising crossings, values: the slicer input at its sampling instant after each, words:
+    the registered (a0, a1) of each word at word_times (a0 the earlier sample). A sample decides 1 where
+    value > threshold; samples within `guard` of the threshold are not compared. The two samples of word j are
+    the two consecutive edges ending `back` edges before word_times[j]; back is the pipeline's latency, the
+    one of `backs` with the fewest mismatches. Returns (mismatches, compared)."""
+    words = np.asarray(words)
+    word_times = np.asarray(word_times, dtype=float)
+    if words.ndim != 2 or words.shape[1] != 2 or words.shape[0] != word_times.size or word_times.size == 0:
+        raise MeasureError(f"adaptive_agreement: {words.shape} words for {word_times.size} word times")
+    best = None
+    for back in backs:
+        try:
+            got = phase_samples(edges, values, word_times, 0, back, phases=1, width=2)
+        except MeasureError:
+            continue
+        keep = np.abs(got.values - threshold) > guard
+        if not np.any(keep):
+            continue
+        decided = (got.values[keep] > threshold).astype(int)
+        registered = words.reshape(-1)[got.index[keep]]
+        wrong = int(np.count_nonzero(decided != registered))
+        if best is None or wrong < best[0]:
+            best = (wrong, int(np.count_nonzero(keep)))
+    if best is None:
+        raise MeasureError("adaptive_agreement: no adaptive sample can be attached to the registered words")
+    return best

@@ -105,7 +105,7 @@ def test_environment_refuses_garbled_number(monkeypatch, tmp_path):
     f = tmp_path / "x.spice"
     f.write_text("* x\n")
     env = {"HEADER": f, "NETLIST": f, "DIR": tmp_path, "CORNER": "tt", "VDD": "0.7", "GBPS": "sixteen",
-           "WSCALE": "1"}
+           "WSCALE": "1", "PROCESS": "tt", "TEMP": "25"}
     for name, value in env.items():
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
     with pytest.raises(lane.LaneError, match="GBPS"):
@@ -175,10 +175,13 @@ def synthetic_lane(marginal_word=None):
     if marginal_word is not None:
         at = slot == marginal_word
         wave["v(d3)"] = np.where(at, 0.36, wave["v(d3)"])
-    a0 = received[8 * slot].astype(float)
-    flip = np.isin(slot, (20, 30))                      # two adaptive mismatches in the compared words
-    wave["v(a0)"] = vdd * np.where(flip, 1 - a0, a0)
-    wave["v(a1)"] = vdd * received[8 * slot + 4].astype(float)
+    # the e bus: e = d but where bit r's two latches decided apart (h != l): on phase k every (k + 2)-th bit
+    ebits = received.copy()
+    for r in range(n):
+        if (r // 4) % ((r % 4) + 2) == 0:
+            ebits[r] ^= 1
+    for i in range(8):
+        wave[f"v(e{i})"] = vdd * ebits[8 * slot + i].astype(float)
     wave["v(ck2_p)"] = clock_wave(t, word_times, 8 * UI)
     # the slicer input, held over each bit's UI around its sampling instant
     r_all = np.arange(-8, n + 8)
@@ -195,6 +198,15 @@ def synthetic_lane(marginal_word=None):
     for k, ck in enumerate(lane_deck.LATCH_CLOCKS):
         edges = s_times[(r_all % 4) == k]
         wave[f"v(xdut.{ck})"] = clock_wave(t, edges[edges > 20e-12], 4 * UI)
+    # the adaptive sampler on the phase-0 clock at threshold 0: a0 with d0, a1 with d4 of the same word, each
+    # the sign of the slicer input at its sample, two of them flipped in the compared words (words 20 and 30)
+    wave["v(xdut.cka)"] = wave["v(xdut.ck0)"]
+    x_of = {int(r): x[m] for m, r in enumerate(r_all)}
+    a0 = np.array([x_of[8 * j] > 0 for j in range(WORDS)], dtype=float)
+    a1 = np.array([x_of[8 * j + 4] > 0 for j in range(WORDS)], dtype=float)
+    a0[[20, 30]] = 1 - a0[[20, 30]]
+    wave["v(a0)"] = vdd * a0[slot]
+    wave["v(a1)"] = vdd * a1[slot]
     wave[f"v({lane_deck.SUPPLY_NODE})"] = np.full(t.size, vdd)
     inside = (t >= word_times[10]) & (t <= word_times[45])
     wave[f"i({lane_deck.SUPPLY_SOURCE})"] = np.where(inside, -2e-3, -4e-3)
@@ -238,6 +250,57 @@ def test_lane_adaptive_sampler(lane_result):
     assert figures["adaptive_bits"] == 70
 
 
+def test_lane_alpha_margins(lane_result):
+    figures, _ = lane_result
+    # alpha 60 mV; after a 1 the samples are 60 +- (30 + spread): ones 30 mV above +alpha at the least, zeros
+    # 30 mV below; after a 0 they are -60 +- (50 + spread): ones 50 mV above -alpha, zeros 50 below
+    assert figures["alpha_margin_one_after1_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["alpha_margin_zero_after1_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["alpha_margin_one_after0_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["alpha_margin_zero_after0_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["alpha_margin_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_lane_eye_scan_sees_the_held_samples(lane_result):
+    figures, _ = lane_result
+    # the slicer input is held over each bit's UI around its sample: +-10 ps sees the same values
+    for name in ("eye_scan_m10_mv", "eye_scan_m05_mv", "eye_scan_p00_mv", "eye_scan_p05_mv", "eye_scan_p10_mv"):
+        assert figures[name] == pytest.approx(60.0, abs=1e-6)
+
+
+def test_lane_eye_scan_moves_the_instant():
+    sent, wave = synthetic_lane()
+    # the samples 40 ps later than the held window's centre fall in the next bit's UI: the eye closes
+    figures, _ = lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0, tsample=30e-12)
+    assert figures["eye_scan_m10_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["eye_scan_p05_mv"] < 0 and figures["eye_scan_p10_mv"] < 0
+
+
+def test_lane_h_and_l_disagreement_per_phase(lane_result):
+    figures, details = lane_result
+    first, last = details["first_received_compared"], details["first_received_compared"] + figures["bits"]
+    for k in range(4):
+        r = [r for r in range(first, last) if r % 4 == k]
+        share = sum(1 for u in r if (u // 4) % (k + 2) == 0) / len(r)
+        assert figures[f"hl_disagree_phase{k}"] == pytest.approx(share, abs=1e-12)
+    assert figures["hl_disagree_phase0"] > figures["hl_disagree_phase3"]
+
+
+def test_alpha_margins_sign_and_missing_class():
+    from stabaud import measure
+    x = [0.10, -0.02, 0.03, -0.09]
+    bits, prev = [1, 0, 1, 0], [1, 1, 0, 0]
+    m = measure.alpha_margins(x, bits, prev, 0.04)
+    assert m == pytest.approx({"one_after1": 0.06, "zero_after1": 0.06, "one_after0": 0.07,
+                               "zero_after0": 0.05, "min": 0.05}, abs=1e-12)
+    m = measure.alpha_margins([0.01, -0.02, 0.03, -0.09], bits, prev, 0.04)   # a one below +alpha
+    assert m["one_after1"] == pytest.approx(-0.03, abs=1e-12) and m["min"] == pytest.approx(-0.03, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.alpha_margins([0.1, 0.2], [1, 1], [1, 1], 0.04)
+    with pytest.raises(measure.MeasureError):
+        measure.alpha_margins([], [], [], 0.04)
+
+
 def test_lane_bus_read_near_mid_supply_fails():
     sent, wave = synthetic_lane(marginal_word=20)
     with pytest.raises(lane.LaneError, match="mid-supply"):
@@ -250,11 +313,30 @@ def test_lane_bus_read_near_mid_supply_fails():
 
 def test_lane_main_exits_non_zero_with_the_reason(monkeypatch, capsys):
     monkeypatch.setattr(lane, "environment", lambda: {"dir": Path(".")})
-    monkeypatch.setattr(lane, "read_codes", lambda: GOOD)
+    monkeypatch.setattr(lane, "model_codes", lambda env: (GOOD, {"eye_model_mv": 1.0, "train_us": 1.0}, {}))
 
-    def marginal(env, codes):
+    def marginal(env, codes, **timing):
         raise lane.LaneError("1 bus reading(s) of the compared words lie within 70 mV of mid-supply")
     monkeypatch.setattr(lane, "transistor_lane", marginal)
-    assert lane.main() == 1
+    assert lane.main([]) == 1
     captured = capsys.readouterr()
     assert "mid-supply" in captured.err and "=" not in captured.out
+
+
+def test_lane_main_compares_the_model_eye(monkeypatch, capsys):
+    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path(".")})
+    seen = {}
+
+    def model(env):
+        return GOOD, {"eye_model_mv": 120.0, "train_us": 140.0, "margin_model_mv": 20.0}, {"tsample": 5e-12}
+
+    def transistors(env, codes, **timing):
+        seen.update(codes=codes, timing=timing)
+        return {"errors": 0, "eye_mv": 100.0}
+    monkeypatch.setattr(lane, "model_codes", model)
+    monkeypatch.setattr(lane, "transistor_lane", transistors)
+    assert lane.main([]) == 0
+    out = capsys.readouterr().out
+    assert "eye_error_pct = 20\n" in out              # 100 |120 - 100| / 100, not / 120 (16.7)
+    assert "eye_model_mv = 120\n" in out and "code_pii = 50\n" in out
+    assert seen == {"codes": GOOD, "timing": {"tsample": 5e-12}}

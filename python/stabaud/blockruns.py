@@ -1,0 +1,1046 @@
+"""Block runs: the real-number model's parameters from transistor simulations of the blocks at one corner.
+
+    write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=4) -> Path of the parameter file
+    read_params(path) -> {name: float or numpy array}
+    dfe_eyes(params) -> the one-tap DFE-conditioned inner eye at each Cs code by superposition of the pulses
+
+env: header, netlist, dir, corner, vdd, temp, process, gbps, wscale (environment() reads them from the
+SIGNOFF_* variables that sign-off gives a command bench). Every run goes into `folder`: nothing is cached or
+shared between benches. The runs, at most `jobs` ngspice processes at once, one thread each:
+
+- pulse responses, one pair of runs per Cs code: the front end of the lane (python/stabaud/lane_deck.py,
+  front_end_deck: transmitter, channel, rx_term, ctle, the nine dt_latch loads clocked by the bench clocks
+  and referenced by an rdac7) sending PULSE_LEAD_BITS zeros, a one, then zeros (x_iso), and the same with the
+  one a zero (x_minus). p(t) = (x_iso(t) - x_minus(t)) / 2 at the slicer input v(slp) - v(sln), on a 1 ps
+  grid from the launch of the isolated bit; xdc is the slicer input at the operating point (the
+  transmitter idles at 0 V differential, the mean of its two levels, before the first bit). The details
+  also give x_minus at the run's end plus the sum of the pulse's cursors, which differs from xdc by the
+  cursors below PULSE_SHARE left outside the window and by the CTLE's compression (the pulse is taken from
+  the all-minus level, on one side of the CTLE's range).
+- linearity: one PRBS7 run of the front end at LINEARITY_CS, compared with xdc + sum b_n p(t - n ui).
+- noise: `.noise` of the same front end (Sparse solver: KLU breaks .noise) at each Cs code, the output
+  noise at v(slp, sln) integrated from NOISE_BAND[0] to NOISE_BAND[1] (3 x the baud rate).
+- interpolator delays: the interpolator linearity bench's decks (benches/pi_lin.py: pi_slice, a clkbuf on
+  each output with the latch clock pins of the slice as capacitors, measured by its pin deck) at every
+  code at the corner, and every PI_END_STEP-th code at the drift ramp's two ends (the others by
+  interpolation of the difference from the corner's delays); the delay to ck180 is read from the same runs.
+- latch sampling instant and aperture: the same bench's check deck at code 0 (five real dt_latch on the two
+  buffer outputs, as in the slice) with each latch's input a step from -10 mV + d to +10 mV + d at a time
+  tau from its clk rising crossing; the flip point of the decision in tau is bracketed over LATCH_ROUNDS
+  runs (every latch and every settled cycle is a probe). d = 0 gives the sampling instant, d = +-8 mV the
+  10 % and 90 % points of the sampling window (the share of the window after the step is (10 - d) / 20).
+- DAC steps: an operating point of rdac7 at codes 0, 32, 64, 96, 127 loaded by the eight latch reference
+  inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC).
+
+The parameter file's items and units are the model's contract (interface C); read_params checks them.
+"""
+
+import concurrent.futures
+import dataclasses
+import importlib.util
+import math
+import os
+import re
+import resource
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, sources
+
+ROOT = Path(__file__).resolve().parents[2]
+CHANNEL = ROOT / "benches" / "channel.spice"
+
+N_CS = 16
+PI_CODES = 64
+PULSE_DT = 1e-12              # s, the pulse responses' sample step
+PULSE_LEAD_BITS = 6           # zeros before the isolated bit: the first step from idle settles (6 x 62.5 ps is whole ps)
+PULSE_TAIL_UI = 20            # bits kept after the channel's delay (x len_cm / 20 above 20 cm)
+PULSE_SHARE = 0.005           # every sample above this share of the main cursor lies inside the window ...
+PULSE_GUARD_UI = 1.0          # ... and at least this many UI before its end
+# s, the front end's largest time step. At tt, cs 0, the pulse at 2 ps differed from the one at 1 ps (the lane's
+# step) by 0.13 mV at most against a 92 mV main cursor, and took 17 s of a run instead of 31 s.
+PULSE_STEP = 2e-12
+FRONT_END_ALPHA = 0           # the alpha code of the front end's rdac7 (tests/cases/lane_codes.toml's)
+LINEARITY_CS = 15             # the highest boost: the largest swing inside the CTLE
+LINEARITY_BITS = 72           # bits compared, after the channel's delay and LINEARITY_SETTLE_UI
+LINEARITY_SETTLE_UI = 4
+NOISE_BAND = (1e6, None)      # Hz; None: 3 x the baud rate
+NOISE_POINTS_PER_DECADE = 40
+PI_END_STEP = 4               # codes simulated at the ramp's ends: every PI_END_STEP-th
+RAMP = {"start": (0.665, 0.0), "end": (0.735, 100.0)}   # (vdd V, temperature C) at the drift ramp's ends
+LATCH_STEP_MV = 10.0
+LATCH_OFFSETS_MV = (0.0, 8.0, -8.0)   # d: flip point at the 50 %, 10 % and 90 % share of the window
+LATCH_BRACKET = (-30e-12, 50e-12)     # s, the first bracket of tau
+LATCH_ROUNDS = 3
+LATCH_EDGE = 1e-12            # s, the input step's linear ramp
+LATCH_READ = 0.45             # the decision is read this share of a period after the clk crossing
+ALPHA_DAC_CODES = (0, 32, 64, 96, 127)
+DLEV_DAC_CODES = (0, 64, 127)
+LATCHES = 9                   # h0 l0 h1 l1 h2 l2 h3 l3 adaptive
+
+SCALARS = ["ui", "vdd", "len_cm", "pulse_dt", "pulse_n"]
+PULSES = [f"pulse_cs{k}" for k in range(N_CS)]
+
+
+def item_counts(pulse_n):
+    """The parameter file's items in order, with their counts (interface C)."""
+    counts = [(name, 1) for name in SCALARS] + [(name, pulse_n) for name in PULSES]
+    counts += [("xdc_cs", N_CS), ("noise_rms_cs", N_CS), ("clock_delay", 1), ("cki_cross", 1)]
+    counts += [(name, PI_CODES) for name in ("pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start",
+                                             "pi_delay_p_end", "pi_delay_n_end")]
+    counts += [("latch_tsample", 1), ("latch_tsample_start", 1), ("latch_tsample_end", 1),
+               ("latch_aperture", 1), ("latch_offset", LATCHES), ("dac_step", 1), ("dlev_step", 1)]
+    return counts
+
+
+class BlockRunError(RuntimeError):
+    """A block run that failed, or a figure that can't be made from it."""
+
+
+# ---------------------------------------------------------------------------------------------- environment
+
+def environment():
+    """env from the SIGNOFF_* variables of a command bench."""
+    names = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "PROCESS", "GBPS", "WSCALE"]
+    missing = [f"SIGNOFF_{n}" for n in names if not os.environ.get(f"SIGNOFF_{n}")]
+    if missing:
+        raise BlockRunError(f"environment: {', '.join(missing)} not set (sign-off sets them)")
+    env = {n.lower(): os.environ[f"SIGNOFF_{n}"] for n in names}
+    return check_env(env)
+
+
+def check_env(env):
+    env = dict(env)
+    for key in ("header", "netlist", "dir", "corner", "vdd", "temp", "process", "gbps", "wscale"):
+        if key not in env or env[key] in (None, ""):
+            raise BlockRunError(f"env: {key} missing")
+    for key in ("vdd", "temp", "gbps", "wscale"):
+        try:
+            env[key] = float(env[key])
+        except (TypeError, ValueError):
+            raise BlockRunError(f"env: {key} = {env[key]!r} is not a number") from None
+    for key in ("header", "netlist"):
+        env[key] = Path(env[key]).resolve()
+        if not env[key].is_file():
+            raise BlockRunError(f"env: {key} {env[key]} is not a file")
+    env["dir"] = Path(env["dir"])
+    return env
+
+
+def header_params(text):
+    """The .param values and the .temp of a header (the last definition wins, as in ngspice)."""
+    found = {}
+    for line in text.splitlines():
+        s = line.strip().lower()
+        if s.startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line):
+                found[name.lower()] = float(value)
+        elif s.startswith(".temp"):
+            parts = s.split()
+            if len(parts) >= 2:
+                found["temp"] = float(parts[1])
+    return found
+
+
+def ramp_header(text, vdd, temp):
+    """The corner's header at another supply and temperature: the process (model card) and every other
+    .param kept, the .temp and .param vdd lines replaced. Raises when either line is missing."""
+    out, seen_temp, seen_vdd = [], 0, 0
+    for line in text.splitlines():
+        s = line.strip().lower()
+        if s.startswith(".temp"):
+            out.append(f".temp {temp:g}")
+            seen_temp += 1
+        elif re.match(r"^\.param\s+vdd\s*=", s):
+            out.append(f".param vdd={vdd:g}")
+            seen_vdd += 1
+        else:
+            out.append(line)
+    if seen_temp != 1 or seen_vdd != 1:
+        raise BlockRunError(f"header: expected one .temp and one .param vdd line, found {seen_temp} and {seen_vdd}")
+    note = (f"* the corner's header with the supply at {vdd:g} V and the temperature at {temp:g} C "
+            "(the drift ramp's end); the process and every other .param are the corner's")
+    return note + "\n" + "\n".join(out) + "\n"
+
+
+def channel_takes_length(path=CHANNEL):
+    text = Path(path).read_text()
+    return re.search(r"(?im)^\s*\.subckt\s+channel\b[^\n]*\blen_cm\s*=", text) is not None
+
+
+def run_for(gbps, vdd, stop, step, wrdata, len_cm):
+    """A lane_deck.Run at the channel's length (Run.len_cm where the lane deck has it; else 20 cm only)."""
+    fields = {f.name for f in dataclasses.fields(lane_deck.Run)}
+    if "len_cm" in fields:
+        if not channel_takes_length():
+            raise BlockRunError(f"{CHANNEL} takes no len_cm parameter")
+        return lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=step, wrdata=wrdata, len_cm=len_cm)
+    if abs(len_cm - 20.0) > 1e-9:
+        raise BlockRunError(f"channel length {len_cm:g} cm: the lane deck has a 20 cm channel only")
+    return lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=step, wrdata=wrdata)
+
+
+def lane_clock_delay():
+    """The lane deck's bench I clock start delay (lane_deck.Run's default, which benches/lane.py uses)."""
+    for f in dataclasses.fields(lane_deck.Run):
+        if f.name == "clock_delay":
+            return float(f.default)
+    raise BlockRunError("lane_deck.Run has no clock_delay")
+
+
+def load_pi_lin():
+    """benches/pi_lin.py as a module (its decks, runner and delay reading)."""
+    path = ROOT / "benches" / "pi_lin.py"
+    if not path.is_file():
+        raise BlockRunError(f"{path} is missing")
+    spec = importlib.util.spec_from_file_location("stabaud_pi_lin", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ---------------------------------------------------------------------------------------------- measurements
+
+def _finite(name, values):
+    a = np.asarray(values, dtype=float)
+    if a.ndim != 1 or a.size < 2:
+        raise BlockRunError(f"{name}: expected a 1-D series of at least two samples")
+    if not np.all(np.isfinite(a)):
+        raise BlockRunError(f"{name}: NaN or infinite values")
+    return a
+
+
+def on_grid(t, x, start, dt, n, name="waveform"):
+    """x(t) linearly interpolated at start + i dt, i < n; the waveform must cover the grid."""
+    t, x = _finite(f"{name} time", t), _finite(name, x)
+    if t.size != x.size:
+        raise BlockRunError(f"{name}: {t.size} times and {x.size} values")
+    if np.any(np.diff(t) < 0):
+        raise BlockRunError(f"{name}: time goes back")
+    grid = start + dt * np.arange(n)
+    if grid[0] < t[0] - 1e-15 or grid[-1] > t[-1] + 1e-15:
+        raise BlockRunError(f"{name}: covers {t[0]:.4g} to {t[-1]:.4g} s, the grid {grid[0]:.4g} to {grid[-1]:.4g} s")
+    return np.interp(grid, t, x)
+
+
+def pulse_response(t_iso, x_iso, t_minus, x_minus, launch, dt, n):
+    """p = (x_iso - x_minus) / 2 on the grid launch + i dt, i < n (interface C)."""
+    a = on_grid(t_iso, x_iso, launch, dt, n, "isolated-one run")
+    b = on_grid(t_minus, x_minus, launch, dt, n, "all-minus run")
+    return (a - b) / 2
+
+
+def cursors(p, dt, ui):
+    """(main cursor index, main cursor V, first post-cursor V, first pre-cursor V): the main cursor is the
+    largest sample; the others are p one UI after and before it (linear interpolation)."""
+    p = _finite("pulse", p)
+    k = int(np.argmax(p))
+    main = float(p[k])
+    if main <= 0:
+        raise BlockRunError(f"pulse: its largest sample is {main:.4g} V, not positive")
+    grid = np.arange(p.size) * dt
+    post = float(np.interp(k * dt + ui, grid, p, right=np.nan))
+    pre = float(np.interp(k * dt - ui, grid, p, left=np.nan))
+    return k, main, post, pre
+
+
+def pulse_extent(p, dt, share=PULSE_SHARE):
+    """Time of the last sample whose magnitude exceeds share x the main cursor."""
+    p = _finite("pulse", p)
+    main = p.max()
+    if main <= 0:
+        raise BlockRunError("pulse: no positive main cursor")
+    above = np.nonzero(np.abs(p) > share * main)[0]
+    return float(above[-1] * dt)
+
+
+def check_pulse_window(p, dt, ui, share=PULSE_SHARE, guard_ui=PULSE_GUARD_UI):
+    """Raise unless every sample above share x main lies at least guard_ui before the window's end."""
+    end = pulse_extent(p, dt, share)
+    window = (len(p) - 1) * dt
+    if end > window - guard_ui * ui:
+        raise BlockRunError(f"pulse: a sample above {share:.1%} of the main cursor at {end * 1e12:.0f} ps, within "
+                            f"{guard_ui:g} UI of the window's end ({window * 1e12:.0f} ps): the window is too short")
+    return end
+
+
+def superpose(p, dt, ui, bits, xdc, times):
+    """xdc + sum_n b_n p(t - n ui), b_n = +1 for a 1 and -1 for a 0 (bit n launched at n ui), p zero before 0
+    and after its window."""
+    p = _finite("pulse", p)
+    grid = np.arange(p.size) * dt
+    times = np.asarray(times, dtype=float)
+    out = np.full(times.shape, float(xdc))
+    for n, b in enumerate(bits):
+        if b not in (0, 1):
+            raise BlockRunError(f"bit {n}: {b!r}, not 0 or 1")
+        out += (1.0 if b else -1.0) * np.interp(times - n * ui, grid, p, left=0.0, right=0.0)
+    return out
+
+
+def minus_plus_cursors(t_minus, x_minus, p, dt, ui):
+    """The all-minus run's last value plus the sum of the pulse's cursors at its phase (bits launched at
+    j ui from 0): xdc - sum p + sum p, a check of xdc and of the pulse window's truncation."""
+    t_minus, x_minus, p = _finite("all-minus time", t_minus), _finite("all-minus run", x_minus), _finite("pulse", p)
+    end = t_minus[-1]
+    taus = end - ui * np.arange(int(end / ui) + 1)
+    taus = taus[(taus >= 0) & (taus <= (p.size - 1) * dt)]
+    return float(x_minus[-1] + np.sum(np.interp(taus, np.arange(p.size) * dt, p)))
+
+
+def dfe_eye(p, dt, ui, xdc=0.0, bits=None):
+    """The DFE-conditioned inner eye (measure.conditioned_eye: one tap, the smaller of the two previous-bit
+    eyes) of the periodic bit sequence `bits` (default one PRBS7 period) by superposition of the pulse p,
+    at the best sampling phase within the pulse window (1 dt steps). Returns (height V, phase s from the
+    decided bit's launch)."""
+    p = _finite("pulse", p)
+    bits = np.asarray(prbs.prbs7(127) if bits is None else bits, dtype=int)
+    if bits.ndim != 1 or bits.size < 8 or not np.all((bits == 0) | (bits == 1)):
+        raise BlockRunError("dfe eye: bits must be a sequence of at least 8 zeros and ones")
+    b = 2.0 * bits - 1.0
+    period = bits.size
+    grid = np.arange(p.size) * dt
+    m = np.arange(int((p.size - 1) * dt / ui) + 1)
+    best = None
+    for tau in np.arange(0.0, ui, dt):
+        taps = np.interp(tau + m * ui, grid, p, right=0.0)
+        main = int(np.argmax(taps))
+        # x at bit s: xdc + sum_m b[s - m] taps[m], the sequence repeating
+        x = xdc + sum(taps[k] * np.roll(b, k) for k in range(m.size) if taps[k] != 0.0)
+        decided = np.roll(bits, main)
+        previous = np.roll(bits, main + 1)
+        height = measure.conditioned_eye(x, decided, previous).height
+        if best is None or height > best[0]:
+            best = (height, tau + main * ui)
+    return best
+
+
+def dfe_eyes(params):
+    """dfe_eye at each Cs code of a parameter set (read_params), V."""
+    return [dfe_eye(params[f"pulse_cs{cs}"], params["pulse_dt"], params["ui"], params["xdc_cs"][cs])[0]
+            for cs in range(N_CS)]
+
+
+def integrated_noise(freq, density):
+    """sqrt(integral of density^2 df) by the trapezoid rule: density in V/sqrt(Hz) at rising frequencies."""
+    f, d = _finite("frequency", freq), _finite("noise density", np.abs(density))
+    if f.size != d.size or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise BlockRunError("noise: frequencies must rise from above 0, one density each")
+    return float(math.sqrt(np.trapezoid(d ** 2, f)))
+
+
+def flip_bracket(taus, decisions):
+    """The bracket (lo, hi) of the decision's flip in tau from probes: decisions True (the latch took the
+    level after the step) for a step early enough, False for a late one. lo = the latest True, hi = the
+    earliest False. Raises when every probe gives the same decision or a probe is not a bool. Where the probes
+    overlap (a True later than a False, probes of latches a fraction of a ps apart), lo > hi is returned: the
+    flip lies between them and no further probe can narrow it."""
+    taus = np.asarray(taus, dtype=float)
+    if taus.ndim != 1 or taus.size == 0 or taus.size != len(decisions):
+        raise BlockRunError("flip: one decision for each probe time, at least one")
+    if not np.all(np.isfinite(taus)):
+        raise BlockRunError("flip: a probe time is NaN or infinite")
+    for d in decisions:
+        if not isinstance(d, (bool, np.bool_)):
+            raise BlockRunError(f"flip: decision {d!r} is not a bool")
+    dec = np.asarray(decisions, dtype=bool)
+    if dec.all():
+        raise BlockRunError(f"flip: every probe up to {taus.max() * 1e12:.2f} ps decided the later level")
+    if not dec.any():
+        raise BlockRunError(f"flip: every probe from {taus.min() * 1e12:.2f} ps decided the earlier level")
+    return float(taus[dec].max()), float(taus[~dec].min())
+
+
+def next_probes(lo, hi, count):
+    """count probe times that split (lo, hi) into count + 1 equal parts."""
+    if not hi > lo:
+        raise BlockRunError(f"probes: empty bracket ({lo:.4g}, {hi:.4g})")
+    return list(lo + (hi - lo) * np.arange(1, count + 1) / (count + 1))
+
+
+def aperture(flip_late, flip_early):
+    """The 10-90 % width of the sampling window: the flip with the input offset that needs 90 % of the window
+    after the step (early) to the one that needs 10 % (late). Raises when it is not positive."""
+    width = float(flip_late) - float(flip_early)
+    if not width > 0:
+        raise BlockRunError(f"aperture: the 10 % flip ({flip_late * 1e12:.3f} ps) is not later than the 90 % flip "
+                            f"({flip_early * 1e12:.3f} ps)")
+    return width
+
+
+def line_fit(codes, volts):
+    """Slope (V a code), intercept and worst residual of a least-squares line through (code, V)."""
+    c, v = np.asarray(codes, dtype=float), np.asarray(volts, dtype=float)
+    if c.size < 2 or c.size != v.size or not np.all(np.isfinite(v)) or np.ptp(c) == 0:
+        raise BlockRunError("line fit: needs two distinct codes, one finite value each")
+    slope, intercept = np.polyfit(c, v, 1)
+    return float(slope), float(intercept), float(np.max(np.abs(v - (slope * c + intercept))))
+
+
+def end_delays(nominal, codes, raw, period):
+    """Delays at every code at a ramp end from raw delays (modulo the period) at some codes: each placed
+    within half a period of the nominal delay of its code, and the difference from nominal interpolated
+    linearly over the code, periodically (code 64 is code 0 a period later)."""
+    nominal = _finite("nominal delays", nominal)
+    codes = np.asarray(codes, dtype=int)
+    raw = np.asarray(raw, dtype=float)
+    if codes.size != raw.size or codes.size == 0 or not np.all(np.isfinite(raw)):
+        raise BlockRunError("end delays: one finite delay for each code")
+    if np.any(np.diff(codes) <= 0) or codes[0] < 0 or codes[-1] >= nominal.size:
+        raise BlockRunError("end delays: codes must rise within the sweep")
+    diff = pi_measure.wrap_half(raw - nominal[codes], period)
+    k = np.arange(nominal.size)
+    xs = np.concatenate([codes - nominal.size, codes, codes + nominal.size])
+    ys = np.concatenate([diff, diff, diff])
+    return nominal + np.interp(k, xs, ys)
+
+
+def pair_delay(delay_p, raw_n, period):
+    """Delays to the complementary output placed in [delay_p, delay_p + period) (ck180 rises half a period after
+    ck0); raises where one lies more than a quarter period from the half period."""
+    delay_p = _finite("delays p", delay_p)
+    raw_n = np.asarray(raw_n, dtype=float)
+    if raw_n.shape != delay_p.shape or not np.all(np.isfinite(raw_n)):
+        raise BlockRunError("pair delays: one finite delay n for each delay p")
+    offset = np.mod(raw_n - delay_p, period)
+    bad = np.nonzero(np.abs(offset - period / 2) > period / 4)[0]
+    if bad.size:
+        raise BlockRunError(f"pair delays: ck180 at code {bad[0]} rises {offset[bad[0]] * 1e12:.1f} ps after ck0, "
+                            "not about half a period")
+    return delay_p + offset
+
+
+# ---------------------------------------------------------------------------------------------- parameter file
+
+def format_params(values, comments):
+    """The parameter file's text: comment lines, then one item a line in interface order."""
+    pulse_n = int(values["pulse_n"])
+    lines = [f"# {c}" if c else "#" for c in comments]
+    for name, count in item_counts(pulse_n):
+        if name not in values:
+            raise BlockRunError(f"parameters: {name} missing")
+        v = np.atleast_1d(np.asarray(values[name], dtype=float))
+        if v.size != count:
+            raise BlockRunError(f"parameters: {name} has {v.size} values, expected {count}")
+        if not np.all(np.isfinite(v)):
+            raise BlockRunError(f"parameters: {name} holds NaN or infinite values")
+        lines.append(f"{name} {count} " + " ".join(f"{x:.9g}" for x in v))
+    return "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    """The items of a parameter file: {name: float} for count-1 items, {name: numpy array} for the others.
+    Raises BlockRunError for a missing file, a comment below the items, a line that does not parse, a count
+    that is not the number of values, a value that is not finite, a repeated, unknown or missing item."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockRunError(f"{path}: no parameter file")
+    items, order, started = {}, [], False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("#"):
+            if started:
+                raise BlockRunError(f"{path}:{number}: comment below the items (comments are allowed at the top only)")
+            continue
+        started = True
+        words = line.split()
+        if len(words) < 3:
+            raise BlockRunError(f"{path}:{number}: expected `name count values`")
+        name = words[0]
+        try:
+            count = int(words[1])
+            values = np.array([float(w) for w in words[2:]])
+        except ValueError:
+            raise BlockRunError(f"{path}:{number}: {name}: a count or value does not parse") from None
+        if count != values.size:
+            raise BlockRunError(f"{path}:{number}: {name}: count {count}, {values.size} values")
+        if not np.all(np.isfinite(values)):
+            raise BlockRunError(f"{path}:{number}: {name}: NaN or infinite value")
+        if name in items:
+            raise BlockRunError(f"{path}:{number}: {name} repeated")
+        items[name] = values
+        order.append(name)
+    if "pulse_n" not in items:
+        raise BlockRunError(f"{path}: pulse_n missing")
+    pulse_n = items["pulse_n"][0]
+    if pulse_n != int(pulse_n) or pulse_n < 2:
+        raise BlockRunError(f"{path}: pulse_n {pulse_n:g} is not a count")
+    expected = item_counts(int(pulse_n))
+    names = [n for n, _ in expected]
+    for name, count in expected:
+        if name not in items:
+            raise BlockRunError(f"{path}: {name} missing")
+        if items[name].size != count:
+            raise BlockRunError(f"{path}: {name} has {items[name].size} values, expected {count}")
+    unknown = [n for n in order if n not in names]
+    if unknown:
+        raise BlockRunError(f"{path}: unknown item {unknown[0]}")
+    if order != names:
+        raise BlockRunError(f"{path}: items out of order (interface C's order)")
+    return {n: float(v[0]) if c == 1 else v for (n, c), v in zip(expected, (items[n] for n in names))}
+
+
+# ---------------------------------------------------------------------------------------------- runner
+
+class Runs:
+    """ngspice runs in one folder, at most `jobs` at once; the wall time of each run is kept."""
+
+    def __init__(self, folder, jobs):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.gate = threading.Semaphore(max(1, int(jobs)))
+        self.lock = threading.Lock()
+        self.times = {}
+        self.abort = threading.Event()   # set after a failure: the runs still waiting do not start
+        if not os.environ.get("SPICE_USERINIT_DIR"):
+            # pi_lin's runner reads the folder's .spiceinit; ngspice.run writes the same one
+            (self.folder / ".spiceinit").write_text(ngspice.spiceinit_text())
+
+    def _timed(self, name, call):
+        with self.gate:
+            if self.abort.is_set():
+                raise BlockRunError(f"{name}: not run, an earlier run failed")
+            start = time.time()
+            try:
+                return call()
+            finally:
+                with self.lock:
+                    self.times[name] = time.time() - start
+
+    def spice(self, deck, name):
+        try:
+            return self._timed(name, lambda: ngspice.run(deck, self.folder, name))
+        except ngspice.NgspiceError as error:
+            raise BlockRunError(str(error)) from None
+
+    def wave(self, deck, name, wrdata, names):
+        self.spice(deck, name)
+        try:
+            return ngspice.read_wrdata(self.folder / wrdata, names)
+        except ngspice.NgspiceError as error:
+            raise BlockRunError(str(error)) from None
+
+    def pi(self, pi_lin, name, text):
+        try:
+            return self._timed(name, lambda: pi_lin.run(name, text, self.folder))
+        except pi_lin.BenchError as error:
+            raise BlockRunError(str(error)) from None
+
+
+# ---------------------------------------------------------------------------------------------- the runs
+
+def _parts(env):
+    parts = lane_deck.Parts(Path(env["header"]), Path(env["netlist"]), ROOT / "circuits" / "ctle.spice",
+                            ROOT / "circuits" / "rx_slice.spice", CHANNEL)
+    for path in (parts.ctle, parts.channel):
+        if not path.is_file():
+            raise BlockRunError(f"{path} is missing")
+    return parts
+
+
+def _slicer(wave):
+    return np.asarray(wave["time"], float), np.asarray(wave["v(slp)"], float) - np.asarray(wave["v(sln)"], float)
+
+
+def pulse_window(gbps, len_cm):
+    """Samples of the pulse window: the channel and CTLE's delay (about 1.4 ns at 20 cm, scaled with the
+    length) and PULSE_TAIL_UI bits, in whole ps."""
+    ui = 1e-9 / gbps
+    share = len_cm / 20
+    return int(round((1.45e-9 * share + PULSE_TAIL_UI * max(1.0, share) * ui) / PULSE_DT))
+
+
+def run_pulse(runs, parts, env, cs, isolated, n, len_cm):
+    ui = 1e-9 / env["gbps"]
+    bits = [0] * PULSE_LEAD_BITS + [1 if isolated else 0] + [0]
+    stop = PULSE_LEAD_BITS * ui + n * PULSE_DT + 2e-12
+    name = f"pulse_cs{cs}_{'iso' if isolated else 'minus'}"
+    run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm)
+    deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, bits, run)
+    return _slicer(runs.wave(deck, name, run.wrdata, ["time", *lane_deck.front_end_vectors()]))
+
+
+def linearity_start(len_cm, ui):
+    """Start of the linearity comparison: the channel and CTLE's delay (as pulse_window) and a few bits."""
+    return 1.45e-9 * len_cm / 20 + LINEARITY_SETTLE_UI * ui
+
+
+def run_linearity(runs, parts, env, len_cm):
+    ui = 1e-9 / env["gbps"]
+    count = LINEARITY_BITS + math.ceil(linearity_start(len_cm, ui) / ui)
+    bits = prbs.prbs7(count)
+    stop = count * ui
+    run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, "linearity.txt", len_cm)
+    deck = lane_deck.front_end_deck(parts, LINEARITY_CS, FRONT_END_ALPHA, bits, run)
+    t, x = _slicer(runs.wave(deck, "linearity", run.wrdata, ["time", *lane_deck.front_end_vectors()]))
+    return list(bits), t, x
+
+
+def noise_deck(parts, env, cs, len_cm):
+    """The front end's deck with a .noise analysis instead of its transient."""
+    band = (NOISE_BAND[0], NOISE_BAND[1] or 3 * env["gbps"] * 1e9)
+    run = run_for(env["gbps"], env["vdd"], 1e-9, 1e-12, "unused.txt", len_cm)
+    deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, [0], run,
+                                    title="Stabaud front end: noise at the slicer input")
+    head, sep, _ = deck.partition("\n.tran ")
+    if not sep:
+        raise BlockRunError("front-end deck: no .tran line to replace")
+    # .noise needs an AC value on its input source; the output noise does not depend on it
+    source = "Vtx_p tx_vp 0 PWL("
+    if head.count(source) != 1:
+        raise BlockRunError(f"front-end deck: no `{source}` line to give an AC value")
+    head = head.replace(source, "Vtx_p tx_vp 0 AC 1 PWL(")
+    decades = math.log10(band[1] / band[0])
+    control = [
+        "* Sparse, not KLU: KLU breaks .noise",
+        ".option sparse",
+        f".noise v(slp,sln) vtx_p dec {NOISE_POINTS_PER_DECADE} {band[0]:.6g} {band[1]:.6g}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        "setplot noise1",
+        f"wrdata noise_cs{cs}.txt onoise_spectrum",
+        "setplot noise2",
+        "print onoise_total",
+        ".endc",
+        ".end",
+    ]
+    return head + "\n" + "\n".join(control) + "\n", band, decades
+
+
+def run_noise(runs, parts, env, cs, len_cm):
+    deck, band, _ = noise_deck(parts, env, cs, len_cm)
+    log = runs.spice(deck, f"noise_cs{cs}")
+    wave = ngspice.read_wrdata(runs.folder / f"noise_cs{cs}.txt", ["frequency", "onoise_spectrum"])
+    rms = integrated_noise(np.real(wave["frequency"]), wave["onoise_spectrum"])
+    total = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
+    if not total:
+        raise BlockRunError(f"noise_cs{cs}: the log prints no onoise_total")
+    return rms, float(total[1]), band
+
+
+def dac_deck(env):
+    """rdac7 instances at several codes, each loaded by the latch reference inputs it drives in the slice:
+    the alpha DAC by eight latches (four take outp on refp, four on refn), the adaptive DAC by one."""
+    lines = ["* Stabaud block runs: rdac7 volts per code at its latch loads",
+             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+             "vsup vdd 0 {vdd}", "vcm dcm 0 '0.5*vdd/0.7'",
+             "* latch clocks static in reset (clk low, clkb high): the reference pins draw gate leakage only",
+             "vclk ckl 0 0", "vclkb ckh 0 {vdd}"]
+    probes = []
+    for kind, codes, loads in (("a", ALPHA_DAC_CODES, 8), ("d", DLEV_DAC_CODES, 1), ("n", (64,), 1)):
+        for code in codes:
+            tag = f"{kind}{code}"
+            bits = lane_deck.bits_of(code, 7)
+            lines.append(sources.code(f"c{tag}", bits, f"c{tag}_").rstrip("\n"))
+            neg = "{vdd}" if kind == "n" else "0"
+            lines.append(f"vneg{tag} neg{tag} 0 {neg}")
+            pins = " ".join(f"c{tag}_{k}" for k in range(7))
+            lines.append(f"xdac{tag} {pins} neg{tag} op{tag} on{tag} vdd 0 rdac7")
+            lines.append(f"cwp{tag} op{tag} 0 {{{loads + 1}*cw_route*wscale*cscale}}")
+            lines.append(f"cwn{tag} on{tag} 0 {{{loads + 1}*cw_route*wscale*cscale}}")
+            for j in range(loads):
+                refs = f"op{tag} on{tag}" if j % 2 == 0 else f"on{tag} op{tag}"
+                lines.append(f"xl{tag}_{j} dcm dcm {refs} ckl ckh q{tag}_{j} qb{tag}_{j} vdd 0 dt_latch")
+            probes.append((kind, code, tag))
+    lines += [".control", "op"] + [f"print v(op{tag})-v(on{tag})" for _, _, tag in probes] + [".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def run_dac(runs, env):
+    deck, probes = dac_deck(env)
+    log = runs.spice(deck, "dac")
+    values = {}
+    for kind, code, tag in probes:
+        m = re.search(rf"(?m)^v\(op{tag}\)-v\(on{tag}\)\s*=\s*([-+0-9.eE]+)", log)
+        if not m:
+            raise BlockRunError(f"dac: the log prints no output for {tag}")
+        values[(kind, code)] = float(m[1])
+    a = line_fit(ALPHA_DAC_CODES, [values[("a", c)] for c in ALPHA_DAC_CODES])
+    d = line_fit(DLEV_DAC_CODES, [values[("d", c)] for c in DLEV_DAC_CODES])
+    for name, fit in (("alpha", a), ("dlev", d)):
+        if not fit[0] > 0:
+            raise BlockRunError(f"dac: the {name} DAC's step is {fit[0]:.4g} V a code, not positive")
+    neg = values[("n", 64)] - d[1]
+    if abs(neg + 64 * d[0]) > 0.05 * 64 * d[0]:
+        raise BlockRunError(f"dac: with neg high the adaptive DAC gives {values[('n', 64)]:.4g} V at code 64, "
+                            f"not the negative of {64 * d[0] + d[1]:.4g} V")
+    return a, d, values
+
+
+# ---- interpolator and latch decks (benches/pi_lin.py)
+
+EXTRA_PI_VECTORS = "v(ck180)"
+
+
+def _rewrite(text, old, new, what):
+    if text.count(old) != 1:
+        raise BlockRunError(f"benches/pi_lin.py's {what} deck no longer has `{old}`, which this module rewrites")
+    return text.replace(old, new)
+
+
+def pi_pin_deck(pi_lin, tag, header, netlist, period, ports):
+    text = pi_lin.pin_deck(header, netlist, period, ports)
+    return _rewrite(text, "wrdata pins.txt ", f"wrdata pi_{tag}_pins.txt ", "pin")
+
+
+def pi_code_deck(pi_lin, tag, code, header, netlist, period, pins):
+    """pi_lin's code deck, its vectors written to a file of this run's own, with v(ck180) added last."""
+    text = pi_lin.code_deck(code, header, netlist, period, pins=pins)
+    vectors = "v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)"
+    return _rewrite(text, f"wrdata code{code}.txt {vectors}",
+                    f"wrdata pi_{tag}_code{code}.txt {vectors} {EXTRA_PI_VECTORS}", "code")
+
+
+def pi_delays(data, pi_lin, vdd, period):
+    """(delay to ck0, delay to ck180), each modulo the period, from a code deck's waveforms (the ck180
+    column is the last one)."""
+    p = pi_lin.delay_of(data, vdd, period)
+    n = pi_lin.delay_of(data[:, [0, 1, data.shape[1] - 1]], vdd, period)
+    return p, n
+
+
+def latch_probe_source(n, probes, lo_first):
+    """PWL text of latch n's input source (V): lo_first until the first probe; for each probe (t_step, t_back,
+    lo, hi) a LATCH_EDGE ramp from lo to hi centred on t_step, hi until t_back, then a ramp to the next
+    probe's lo (or back to this one's)."""
+    points = [(0.0, lo_first)]
+    for i, (t_step, t_back, lo, hi) in enumerate(probes):
+        if t_step - LATCH_EDGE / 2 <= points[-1][0] or t_back <= t_step + LATCH_EDGE:
+            raise BlockRunError(f"latch {n}: probes overlap")
+        after = probes[i + 1][2] if i + 1 < len(probes) else lo
+        points += [(t_step - LATCH_EDGE / 2, lo), (t_step + LATCH_EDGE / 2, hi), (t_back, hi),
+                   (t_back + LATCH_EDGE, after)]
+    pairs = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+    return f"v_d{n} dp{n} dcm pwl({pairs})"
+
+
+def latch_deck(pi_lin, name, header, netlist, period, ports, sources_by_latch):
+    """pi_lin's check deck at code 0 (five real dt_latch on the buffers) with each latch's input source
+    replaced, writing v(ck180) and the latches' q after its own vectors to a file of this run's own."""
+    text = pi_lin.code_deck(0, header, netlist, period, ports=ports)
+    for n in range(pi_lin.LATCHES):
+        text = _rewrite(text, f"v_d{n} dp{n} dcm {0.01 if n % 2 == 0 else -0.01}\n", sources_by_latch[n] + "\n",
+                        "check")
+    vectors = "v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)"
+    qs = " ".join(f"v(q{n})" for n in range(pi_lin.LATCHES))
+    return _rewrite(text, f"wrdata check0.txt {vectors}", f"wrdata {name}.txt {vectors} v(ck180) {qs}", "check")
+
+
+def search_flips(decide, offsets, bracket, rounds, per):
+    """Flip points by rounds of probes: each round asks decide(round, {offset: [tau, ...]}) for `per` probe
+    times splitting each offset's bracket evenly, and gets {offset: [(tau as run, decision), ...]}; the
+    bracket narrows to the latest True and earliest False of every probe so far (flip_bracket). Returns
+    {offset: (lo, hi, overlap)}, overlap True where the probes crossed (lo > hi is then given as (hi, lo))."""
+    if per < 1 or rounds < 1:
+        raise BlockRunError("flip search: needs at least one probe and one round")
+    brackets = {d: (float(bracket[0]), float(bracket[1])) for d in offsets}
+    overlap = {d: False for d in offsets}
+    history = {d: [] for d in offsets}
+    for rnd in range(rounds):
+        asks = {d: next_probes(*brackets[d], per) for d in offsets if not overlap[d]}
+        if not asks:
+            break
+        got = decide(rnd, asks)
+        for d in asks:
+            if d not in got or len(got[d]) != len(asks[d]):
+                raise BlockRunError(f"flip search: round {rnd} gave no decision for every probe of offset {d}")
+            history[d] += list(got[d])
+            lo, hi = flip_bracket([h[0] for h in history[d]], [h[1] for h in history[d]])
+            if lo >= hi:
+                overlap[d] = True
+                brackets[d] = (hi, lo)
+            else:
+                brackets[d] = (lo, hi)
+    return {d: (*brackets[d], overlap[d]) for d in offsets}
+
+
+def latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details):
+    """Flip points of the decision for each input offset of LATCH_OFFSETS_MV: {offset: flip tau, s}."""
+    cross0 = sources.CLOCK_EDGE / 2
+    stop = (pi_lin.SETTLE_CYCLES + pi_lin.MEASURE_CYCLES + 0.9) * period
+    clocks = {n: ("ck0" if n in pi_lin.CLK_ON_CK0 else "ck180") for n in range(pi_lin.LATCHES)}
+    guess = {"ck0": cross0 + delay_p, "ck180": cross0 + delay_n}
+    slots = []   # (latch, cycle) probes: settled cycles whose decision is read before the run ends
+    for n in range(pi_lin.LATCHES):
+        first = guess[clocks[n]] % period
+        for c in range(12):
+            t = first + c * period
+            if t >= pi_lin.SETTLE_CYCLES * period and t + LATCH_READ * period + 10e-12 <= stop:
+                slots.append((n, c))
+    slots.sort(key=lambda s: (s[1], s[0]))
+    per = len(slots) // len(LATCH_OFFSETS_MV)
+    if per < 2:
+        raise BlockRunError(f"latch {tag}: only {len(slots)} probes fit in the check deck's run")
+
+    def decide(rnd, asks):
+        plan = {}   # slot -> (offset, tau): the slots in time order, the offsets in turn
+        for j, d in enumerate(LATCH_OFFSETS_MV):
+            for slot, tau in zip(slots[j::len(LATCH_OFFSETS_MV)], asks.get(d, [])):
+                plan[slot] = (d, tau)
+        texts = {}
+        for n in range(pi_lin.LATCHES):
+            probes = []
+            for (_, c), (d, tau) in sorted(((s, v) for s, v in plan.items() if s[0] == n), key=lambda x: x[0][1]):
+                t_cross = guess[clocks[n]] % period + c * period
+                lo, hi = (d - LATCH_STEP_MV) * 1e-3, (d + LATCH_STEP_MV) * 1e-3
+                probes.append((t_cross + tau, t_cross + period / 2 + 5e-12, lo, hi))
+            texts[n] = latch_probe_source(n, probes, probes[0][2]) if probes else f"v_d{n} dp{n} dcm 0.01"
+        name = f"latch_{tag}_r{rnd}"
+        data = runs.pi(pi_lin, name, latch_deck(pi_lin, name, header, netlist, period, ports, texts))
+        t = data[:, 0]
+        crossings = {k: pi_measure.crossings(t, data[:, col], vdd / 2, "rise") for k, col in (("ck0", 2), ("ck180", 6))}
+        got = {d: [] for d in asks}
+        for (n, c), (d, tau) in sorted(plan.items()):
+            t_plan = guess[clocks[n]] % period + c * period
+            near = crossings[clocks[n]]
+            if near.size == 0:
+                raise BlockRunError(f"{name}: no rising crossing of {clocks[n]}")
+            t_cross = near[np.argmin(np.abs(near - t_plan))]
+            if abs(t_cross - t_plan) > 5e-12:
+                raise BlockRunError(f"{name}: {clocks[n]} crosses at {t_cross * 1e12:.2f} ps, "
+                                    f"{(t_cross - t_plan) * 1e12:.2f} ps from the plan")
+            level = float(np.interp(t_cross + LATCH_READ * period, t, data[:, 7 + n]))
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise BlockRunError(f"{name}: latch {n} undecided ({level:.3f} V) {LATCH_READ:g} period after its clock")
+            got[d].append(((t_plan + tau) - t_cross, bool(level > vdd / 2)))
+        return got
+
+    found = search_flips(decide, LATCH_OFFSETS_MV, LATCH_BRACKET, LATCH_ROUNDS, per)
+    flips = {}
+    for d, (lo, hi, overlap) in found.items():
+        flips[d] = (lo + hi) / 2
+        details.append(f"latch {tag}: offset {d:+.0f} mV: flip in [{lo * 1e12:.3f}, {hi * 1e12:.3f}] ps after the clk "
+                       f"crossing{' (probes overlap)' if overlap else ''}")
+    return flips
+
+
+def pi_condition(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details):
+    """Pin capacitances, then the code decks at `codes`; returns (codes, raw delays p, raw delays n)."""
+    pins = pi_lin.pin_capacitance(runs.pi(pi_lin, f"pi_{tag}_pins", pi_pin_deck(pi_lin, tag, header, netlist, period,
+                                                                              ports)), vdd, period)
+    details.append(f"pi {tag}: latch clk pin {pins[0] * 1e15:.4f} fF, clkb pin {pins[1] * 1e15:.4f} fF")
+    with concurrent.futures.ThreadPoolExecutor(max(2, len(codes))) as pool:
+        jobs = {c: pool.submit(runs.pi, pi_lin, f"pi_{tag}_code{c}",
+                                 pi_code_deck(pi_lin, tag, c, header, netlist, period, pins))
+                for c in codes}
+        raw = {c: pi_delays(job.result(), pi_lin, vdd, period) for c, job in jobs.items()}
+    return np.array(codes), np.array([raw[c][0] for c in codes]), np.array([raw[c][1] for c in codes])
+
+
+# ---------------------------------------------------------------------------------------------- write_params
+
+def interpolate_codes(known, count=N_CS):
+    """{code: value} at some codes to a list at codes 0..count-1, linear between the nearest known codes
+    (arrays element by element); every code must lie between two known ones."""
+    codes = sorted(known)
+    if not codes or codes[0] != 0 or codes[-1] != count - 1:
+        raise BlockRunError(f"codes {codes}: the first and last code must be among them")
+    out = []
+    for c in range(count):
+        if c in known:
+            out.append(known[c])
+            continue
+        lo = max(k for k in codes if k < c)
+        hi = min(k for k in codes if k > c)
+        w = (c - lo) / (hi - lo)
+        out.append((1 - w) * np.asarray(known[lo], dtype=float) + w * np.asarray(known[hi], dtype=float))
+    return out
+
+
+def write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=PI_END_STEP):
+    """Run every block run at the corner of env in `folder` and write the parameter file there; returns its
+    path (folder/model_params_<corner>.txt). The details go to folder/blockruns_details.txt.
+
+    jobs: ngspice runs at once. cs_step: pulses and noise at every cs_step-th Cs code and at code 15, the
+    others interpolated linearly between them (1: every code simulated). pi_end_step: the interpolator's
+    codes simulated at the ramp's ends (every pi_end_step-th; 1: all)."""
+    env = check_env(env)
+    folder = Path(folder).resolve()
+    if int(cs_step) != cs_step or not 1 <= cs_step < N_CS or int(pi_end_step) != pi_end_step or \
+            not 1 <= pi_end_step <= PI_CODES // 2 or PI_CODES % pi_end_step:
+        raise BlockRunError(f"cs_step {cs_step!r} or pi_end_step {pi_end_step!r}: not a usable step")
+    cs_codes = sorted(set(range(0, N_CS, int(cs_step))) | {N_CS - 1})
+    try:
+        len_cm = float(len_cm)
+    except (TypeError, ValueError):
+        raise BlockRunError(f"channel length {len_cm!r}: not a number") from None
+    wall0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    runs = Runs(folder, jobs)
+    pi_lin = load_pi_lin()
+    header_text = Path(env["header"]).read_text()
+    found = header_params(header_text)
+    for key in ("vdd", "gbps"):
+        if key not in found:
+            raise BlockRunError(f"header: no .param {key}")
+        if abs(found[key] - env[key]) > 1e-9 * max(1.0, abs(env[key])):
+            raise BlockRunError(f"header: .param {key}={found[key]:g}, env {key} {env[key]:g}")
+    vdd, gbps = env["vdd"], env["gbps"]
+    ui, period = 1e-9 / gbps, 4e-9 / gbps
+    if abs(PULSE_LEAD_BITS * ui / PULSE_DT - round(PULSE_LEAD_BITS * ui / PULSE_DT)) > 1e-6:
+        raise BlockRunError(f"the isolated bit's launch ({PULSE_LEAD_BITS} UI) is not on the {PULSE_DT:g} s grid")
+    netlist_text = pi_lin.netlist_text(env["netlist"])
+    for cell in ("rx_term", "ctle_stage", "dt_latch", "rdac7", "pi_slice", "clkbuf"):
+        if pi_lin.subckt_ports(netlist_text, cell) is None:
+            raise BlockRunError(f"{env['netlist']} holds no .subckt {cell}")
+    ports = pi_lin.subckt_ports(netlist_text, "dt_latch")
+    headers = {"nominal": Path(env["header"])}
+    for tag, (v, temp) in RAMP.items():
+        path = folder / f"header_{tag}.spice"
+        path.write_text(ramp_header(header_text, v, temp))
+        headers[tag] = path
+    volts = {"nominal": vdd, "start": RAMP["start"][0], "end": RAMP["end"][0]}
+    parts = _parts(env)
+    n = pulse_window(gbps, len_cm)
+    details = []
+
+    def pi_and_latch(tag):
+        codes = list(range(PI_CODES)) if tag == "nominal" else list(range(0, PI_CODES, int(pi_end_step)))
+        got = pi_condition(runs, pi_lin, tag, headers[tag], env["netlist"], period, ports, volts[tag], codes, details)
+        k0 = list(got[0]).index(0)
+        flips = latch_search(runs, pi_lin, tag, headers[tag], env["netlist"], period, ports, volts[tag],
+                             got[1][k0], got[2][k0], details)
+        return got, flips
+
+    try:
+        return _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_lin, headers, volts, parts,
+                      n, details, pi_and_latch, wall0, cpu0, ui, period, vdd)
+    except BaseException:
+        runs.abort.set()
+        raise
+
+
+def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_lin, headers, volts, parts, n, details,
+           pi_and_latch, wall0, cpu0, ui, period, vdd):
+    with concurrent.futures.ThreadPoolExecutor(64) as pool:
+        pi_jobs = {tag: pool.submit(pi_and_latch, tag) for tag in ("nominal", "start", "end")}
+        pulse_jobs = {(cs, iso): pool.submit(run_pulse, runs, parts, env, cs, iso, n, len_cm)
+                      for cs in cs_codes for iso in (True, False)}
+        lin_job = pool.submit(run_linearity, runs, parts, env, len_cm)
+        noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
+        dac_job = pool.submit(run_dac, runs, env)
+        pulses, xdc, xdc_check = {}, {}, {}
+        launch = PULSE_LEAD_BITS * ui
+        for cs in cs_codes:
+            t_i, x_i = pulse_jobs[(cs, True)].result()
+            t_m, x_m = pulse_jobs[(cs, False)].result()
+            p = pulse_response(t_i, x_i, t_m, x_m, launch, PULSE_DT, n)
+            end = check_pulse_window(p, PULSE_DT, ui)
+            k, main, post, pre = cursors(p, PULSE_DT, ui)
+            pulses[cs] = p
+            xdc[cs] = float(x_i[0])
+            xdc_check[cs] = minus_plus_cursors(t_m, x_m, p, PULSE_DT, ui)
+            details.append(f"pulse cs {cs}: main {main * 1e3:.3f} mV at {k * PULSE_DT * 1e12:.0f} ps, first post "
+                           f"{post * 1e3:.3f} mV, first pre {pre * 1e3:.3f} mV, last sample above "
+                           f"{PULSE_SHARE:.1%} at {end * 1e12:.0f} ps; xdc {xdc[cs] * 1e3:.3f} mV (operating point), "
+                           f"all-minus end + cursors {xdc_check[cs] * 1e3:.3f} mV")
+        bits, t_l, x_l = lin_job.result()
+        window = (t_l >= linearity_start(len_cm, ui))
+        predicted = superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], t_l[window])
+        err = x_l[window] - predicted
+        k_l, main_l = cursors(pulses[LINEARITY_CS], PULSE_DT, ui)[:2]
+        lin = {"max": float(np.max(np.abs(err))), "rms": float(np.sqrt(np.mean(err ** 2))), "main": main_l,
+               "from": float(t_l[window][0]), "to": float(t_l[window][-1])}
+        # the same at the main cursor's phase: the instants where the latches sample
+        at = np.arange(math.ceil((lin["from"] - k_l * PULSE_DT) / ui), math.floor((lin["to"] - k_l * PULSE_DT) / ui))
+        at = at * ui + k_l * PULSE_DT
+        err_at = np.interp(at, t_l, x_l) - superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], at)
+        lin["max_at"], lin["rms_at"] = float(np.max(np.abs(err_at))), float(np.sqrt(np.mean(err_at ** 2)))
+        details.append(f"linearity at cs {LINEARITY_CS}: PRBS7 {len(bits)} bits, slicer input against the sum "
+                       f"of shifted pulses from {lin['from'] * 1e9:.3f} to {lin['to'] * 1e9:.3f} ns: error max "
+                       f"{lin['max'] * 1e3:.3f} mV ({lin['max'] / main_l:.2%} of the main cursor), rms "
+                       f"{lin['rms'] * 1e3:.3f} mV ({lin['rms'] / main_l:.2%}); at the main cursor's phase "
+                       f"({at.size} bits) max {lin['max_at'] * 1e3:.3f} mV, rms {lin['rms_at'] * 1e3:.3f} mV")
+        noise = {}
+        for cs in cs_codes:
+            rms, total, band = noise_jobs[cs].result()
+            if abs(rms - total) > 0.02 * total:
+                raise BlockRunError(f"noise cs {cs}: integrated {rms:.4g} V against ngspice's total {total:.4g} V")
+            noise[cs] = rms
+            details.append(f"noise cs {cs}: {rms * 1e6:.2f} uV rms from {band[0]:.3g} to {band[1]:.3g} Hz "
+                           f"(ngspice's onoise_total {total * 1e6:.2f} uV)")
+        alpha_fit, dlev_fit, dac_values = dac_job.result()
+        details.append(f"alpha DAC: {alpha_fit[0] * 1e3:.5f} mV a code, {alpha_fit[1] * 1e3:.4f} mV at code 0, "
+                       f"worst residual {alpha_fit[2] * 1e3:.4f} mV (codes {ALPHA_DAC_CODES}, eight latch loads)")
+        details.append(f"adaptive DAC: {dlev_fit[0] * 1e3:.5f} mV a code, {dlev_fit[1] * 1e3:.4f} mV at code 0, "
+                       f"worst residual {dlev_fit[2] * 1e3:.4f} mV; code 64 with neg high "
+                       f"{dac_values[('n', 64)] * 1e3:.4f} mV")
+        results = {tag: job.result() for tag, job in pi_jobs.items()}
+    if len(cs_codes) < N_CS:
+        details.append(f"Cs codes simulated: {cs_codes}; the others' pulses, xdc and noise interpolated linearly")
+    pulses = dict(enumerate(interpolate_codes(pulses)))
+    xdc = [float(v) for v in interpolate_codes(xdc)]
+    noise = [float(v) for v in interpolate_codes(noise)]
+
+    nominal_codes, raw_p, raw_n = results["nominal"][0]
+    delay_p = pi_measure.unwrap_delays(raw_p, period)
+    delay_n = pair_delay(delay_p, raw_n, period)
+    lin_pi = pi_measure.linearity(raw_p, period, PI_CODES)
+    details.append(f"pi nominal: delay to ck0 at code 0 {delay_p[0] * 1e12:.3f} ps, span "
+                   f"{(delay_p[-1] - delay_p[0]) * 1e12:.2f} ps, worst step {lin_pi['step_max'] * 1e12:.3f} ps, "
+                   f"INL {lin_pi['inl'] * 1e12:.3f} ps, reversals {lin_pi['reversals']}")
+    ends = {}
+    for tag in ("start", "end"):
+        codes, rp, rn = results[tag][0]
+        ep = end_delays(delay_p, codes, rp, period)
+        en = end_delays(delay_n, codes, rn, period)
+        ends[tag] = (ep, en)
+        details.append(f"pi {tag} ({RAMP[tag][0]:g} V, {RAMP[tag][1]:g} C): codes {codes[0]}..{codes[-1]} step "
+                       f"{pi_end_step} simulated; ck0 moves {np.mean(ep - delay_p) * 1e12:+.3f} ps on average "
+                       f"({np.min(ep - delay_p) * 1e12:+.3f} to {np.max(ep - delay_p) * 1e12:+.3f})")
+    flips = {tag: results[tag][1] for tag in results}
+    tsample = {tag: flips[tag][0.0] for tag in flips}
+    widths = {tag: aperture(flips[tag][8.0], flips[tag][-8.0]) for tag in flips}
+    for tag in flips:
+        details.append(f"latch {tag}: sampling instant {tsample[tag] * 1e12:.3f} ps after the clk crossing, "
+                       f"10-90 % window {widths[tag] * 1e12:.3f} ps")
+
+    values = {
+        "ui": ui, "vdd": vdd, "len_cm": len_cm, "pulse_dt": PULSE_DT, "pulse_n": n,
+        **{f"pulse_cs{cs}": pulses[cs] for cs in range(N_CS)},
+        "xdc_cs": xdc, "noise_rms_cs": noise,
+        "clock_delay": lane_clock_delay(), "cki_cross": sources.CLOCK_EDGE / 2,
+        "pi_delay_p": delay_p, "pi_delay_n": delay_n,
+        "pi_delay_p_start": ends["start"][0], "pi_delay_n_start": ends["start"][1],
+        "pi_delay_p_end": ends["end"][0], "pi_delay_n_end": ends["end"][1],
+        "latch_tsample": tsample["nominal"], "latch_tsample_start": tsample["start"],
+        "latch_tsample_end": tsample["end"], "latch_aperture": widths["nominal"],
+        # no mismatch bench yet: ASAP7 has no mismatch models, and the latch offsets drawn from fixed seeds
+        # come from a latch bench still to be written; until then every latch is offset-free
+        "latch_offset": [0.0] * LATCHES,
+        "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0],
+    }
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent_cpu = (cpu.ru_utime - cpu0.ru_utime) + (cpu.ru_stime - cpu0.ru_stime)
+    spent_wall = time.time() - wall0
+    groups = {}
+    for name, seconds in runs.times.items():
+        key = name.split("_")[0]
+        groups[key] = groups.get(key, 0.0) + seconds
+    details.append("run time: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(groups.items())) +
+                   f" (wall of each run, summed); ngspice CPU {spent_cpu:.0f} s, wall {spent_wall:.0f} s with {jobs} at once")
+    comments = [
+        f"Stabaud model parameters at corner {env['corner']} ({env['process']}, {vdd:g} V, {env['temp']:g} C, "
+        f"wscale {env['wscale']:g}), channel {len_cm:g} cm.",
+        "Generated by python/stabaud/blockruns.py (write_params) from ngspice runs of the blocks on transistors;",
+        "do not edit by hand. Items, units and order: interface C of the model (name count values, SI units).",
+        f"pulse: front end with nine latch loads, p = (x_iso - x_minus)/2, {PULSE_DT * 1e12:g} ps samples from the "
+        f"bit's launch; noise integrated {NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
+        f"pi delays at the ramp ends: every {pi_end_step}th code simulated, the others interpolated; latch_offset: "
+        "zeros until a mismatch bench exists." + ("" if len(cs_codes) == N_CS else
+                                                   f" Cs codes simulated {cs_codes}, the others interpolated."),
+        f"linearity at cs {LINEARITY_CS}: error max {lin['max'] * 1e3:.3f} mV, rms {lin['rms'] * 1e3:.3f} mV "
+        f"(at the main cursor's phase {lin['max_at'] * 1e3:.3f}, {lin['rms_at'] * 1e3:.3f} mV) against a PRBS7 run; latch 10-90 % window at the ramp start {widths['start'] * 1e12:.3f} ps, end "
+        f"{widths['end'] * 1e12:.3f} ps.",
+    ]
+    path = folder / f"model_params_{env['corner']}.txt"
+    path.write_text(format_params(values, comments))
+    (folder / "blockruns_details.txt").write_text("\n".join(comments + [""] + details) + "\n")
+    read_params(path)
+    return path

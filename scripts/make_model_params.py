@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Make a model parameter file at one corner from the block runs (python/stabaud/blockruns.py, write_params).
+
+    .venv/bin/python scripts/make_model_params.py [--corner tt] [--len-cm 20] [--out FILE] [--dir FOLDER]
+                                                  [--jobs 2] [--check-closed] [--cs-step 1] [--pi-end-step 4]
+
+It writes the corner's header the way sign-off writes a command bench's SIGNOFF_HEADER (the process's model
+card, `.option seed=1`, `.temp`, `.param vdd` and the corner's parameters from signoff/stabaud.limits.toml) and
+a netlist of the leaf netlists in build/netlist/ (make netlist) for the cells of signoff/stabaud.toml (their
+text copied, as sign-off's cells.spice), runs the block runs in FOLDER (default build/model_params/CORNER[_LENcm]) and copies the
+parameter file to FILE (default tests/cases/model_params_CORNER.txt, or model_params_CORNER_lossy.txt for a
+channel other than 20 cm) with lines at its top that say how it was made.
+
+--check-closed: fail unless the DFE-conditioned inner eye (one tap, PRBS7 by superposition of the pulses, the
+best sampling phase) is closed at every Cs code: the check of the lossy channel that no Cs and alpha can
+equalise. Without it the eyes are printed only.
+"""
+
+import argparse
+import datetime
+import os
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from stabaud import blockruns  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "stabaud.limits.toml"
+CONFIG = ROOT / "signoff" / "stabaud.toml"
+
+
+def corner_entry(name):
+    with open(LIMITS, "rb") as f:
+        limits = tomllib.load(f)
+    for entry in limits.get("corner", []):
+        if entry["name"] == name:
+            return entry
+    raise SystemExit(f"make_model_params: no corner {name} in {LIMITS}")
+
+
+def write_header(folder, entry):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f"* {entry['name']}", f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    path = Path(folder) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_netlist(folder):
+    with open(CONFIG, "rb") as f:
+        cells = tomllib.load(f)["library"]["cells"]
+    files = [ROOT / "build" / "netlist" / f"{c}.spice" for c in cells]
+    missing = [str(p.relative_to(ROOT)) for p in files if not p.is_file()]
+    if missing:
+        raise SystemExit(f"make_model_params: {', '.join(missing)} missing (make netlist)")
+    # the text itself, not .include lines: build/netlist/ may be rebuilt while the runs go on
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join(p.read_text() for p in files))
+    return path, cells
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--len-cm", type=float, default=20.0)
+    ap.add_argument("--out")
+    ap.add_argument("--dir")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--check-closed", action="store_true")
+    ap.add_argument("--cs-step", type=int, default=1, help="pulses and noise at every Nth Cs code and 15 (default 1)")
+    ap.add_argument("--pi-end-step", type=int, default=blockruns.PI_END_STEP,
+                    help="interpolator codes simulated at the drift ramp's ends: every Nth")
+    args = ap.parse_args()
+
+    lossy = abs(args.len_cm - 20.0) > 1e-9
+    suffix = f"_{args.len_cm:g}cm" if lossy else ""
+    folder = Path(args.dir or ROOT / "build" / "model_params" / f"{args.corner}{suffix}").resolve()
+    out = Path(args.out or ROOT / "tests" / "cases" /
+               f"model_params_{args.corner}{'_lossy' if lossy else ''}.txt").resolve()
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    entry = corner_entry(args.corner)
+    header = write_header(folder, entry)
+    netlist, cells = write_netlist(folder)
+    env = {"header": header, "netlist": netlist, "dir": folder, "corner": args.corner, "vdd": entry["vdd"],
+           "temp": entry["temp"], "process": entry["process"], "gbps": entry["params"]["gbps"],
+           "wscale": entry["params"]["wscale"]}
+    try:
+        path = blockruns.write_params(env, folder, len_cm=args.len_cm, jobs=args.jobs, cs_step=args.cs_step,
+                                      pi_end_step=args.pi_end_step)
+        params = blockruns.read_params(path)
+        eyes = blockruns.dfe_eyes(params)
+    except blockruns.BlockRunError as error:
+        print(f"make_model_params: failed: {error}", file=sys.stderr)
+        return 1
+    details = (folder / "blockruns_details.txt").read_text()
+    print(details, end="")
+    print("DFE-conditioned inner eye (one tap, PRBS7 by superposition, best phase), mV: " +
+          " ".join(f"cs{cs} {eye * 1e3:.1f}" for cs, eye in enumerate(eyes)))
+    command = "scripts/make_model_params.py --corner " + args.corner + (f" --len-cm {args.len_cm:g}" if lossy else "")
+    command += (f" --cs-step {args.cs_step}" if args.cs_step != 1 else "") + \
+        (f" --pi-end-step {args.pi_end_step}" if args.pi_end_step != blockruns.PI_END_STEP else "")
+    top = [f"# Generated by {command} on {datetime.date.today().isoformat()} "
+           "(block runs of python/stabaud/blockruns.py); do not edit by hand, run it again.",
+           f"# Netlists: build/netlist/ schematics of {', '.join(cells)}; header as sign-off writes it for "
+           f"corner {args.corner}.",
+           "# DFE-conditioned inner eye from these pulses (one tap, PRBS7, best phase), mV: " +
+           " ".join(f"{eye * 1e3:.1f}" for eye in eyes)]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(top) + "\n" + path.read_text())
+    blockruns.read_params(out)
+    print(f"wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
+    if args.check_closed:
+        open_codes = [cs for cs, eye in enumerate(eyes) if eye > 0]
+        if open_codes:
+            print(f"make_model_params: the eye is open at Cs {open_codes}: the channel is not too lossy",
+                  file=sys.stderr)
+            return 1
+        print(f"every Cs code's one-tap DFE eye is closed at {args.len_cm:g} cm")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,411 @@
+"""Tests of the block runs' measurements, decks and parameter file (python/stabaud/blockruns.py)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+
+from stabaud import blockruns as br  # noqa: E402
+from stabaud import lane_deck  # noqa: E402
+
+UI = 62.5e-12
+DT = 1e-12
+PERIOD = 250e-12
+
+
+def triangle(t, centre, height, half=UI):
+    return height * np.clip(1 - np.abs(t - centre) / half, 0, None)
+
+
+def known_pulse(n=2700, main=0.1, post=0.03, pre=0.01, at=1400e-12):
+    t = np.arange(n) * DT
+    return t, triangle(t, at, main) + triangle(t, at + UI, post) + triangle(t, at - UI, pre)
+
+
+# ---------------------------------------------------------------------------------------------- pulses
+
+def test_pulse_response_known_answer_on_uneven_grids():
+    launch = 375e-12
+    _, p = known_pulse()
+    t_min = np.sort(np.concatenate([[0.0], np.random.default_rng(1).uniform(0, 3.2e-9, 4000), [3.2e-9]]))
+    t_iso = np.linspace(0, 3.2e-9, 6401)
+    base = lambda t: -0.2 + 0.01 * np.sin(2 * np.pi * t / PERIOD)   # kickback-like ripple, the same in both runs
+    grid = np.arange(p.size) * DT
+    x_min = base(t_min)
+    x_iso = base(t_iso) + 2 * np.interp(t_iso - launch, grid, p, left=0, right=0)
+    got = br.pulse_response(t_iso, x_iso, t_min, x_min, launch, DT, p.size)
+    assert np.max(np.abs(got - p)) < 0.002 * p.max()          # a factor 2 would be 0.1 off
+    k, main, post, pre = br.cursors(got, DT, UI)
+    assert main == pytest.approx(0.1, abs=5e-4)
+    assert post == pytest.approx(0.03, abs=5e-4)
+    assert pre == pytest.approx(0.01, abs=5e-4)
+    assert k * DT == pytest.approx(1400e-12, abs=2e-12)
+
+
+def test_pulse_response_swapped_runs_fail():
+    launch = 0.0
+    _, p = known_pulse()
+    t = np.arange(3000) * DT
+    x_min = np.full(t.size, -0.2)
+    x_iso = x_min + 2 * np.interp(t, np.arange(p.size) * DT, p)
+    got = br.pulse_response(t, x_min, t, x_iso, launch, DT, p.size)    # runs swapped: the pulse is negative
+    with pytest.raises(br.BlockRunError):
+        br.cursors(got, DT, UI)
+
+
+def test_pulse_response_short_or_garbled_runs_fail():
+    t = np.arange(1000) * DT
+    x = np.zeros(1000)
+    with pytest.raises(br.BlockRunError):
+        br.pulse_response(t, x, t, x, 0.0, DT, 2000)            # the runs end before the window
+    bad = x.copy()
+    bad[10] = np.nan
+    with pytest.raises(br.BlockRunError):
+        br.pulse_response(t, bad, t, x, 0.0, DT, 500)
+    with pytest.raises(br.BlockRunError):
+        br.pulse_response(t[::-1], x, t, x, 0.0, DT, 500)       # time going back
+    with pytest.raises(br.BlockRunError):
+        br.pulse_response(t[:-1], x, t, x, 0.0, DT, 500)
+
+
+def test_cursors_post_and_pre_not_swapped():
+    _, p = known_pulse(post=0.04, pre=0.005)
+    _, main, post, pre = br.cursors(p, DT, UI)
+    assert post == pytest.approx(0.04, abs=1e-3) and pre == pytest.approx(0.005, abs=1e-3)
+
+
+def test_pulse_window_check():
+    t, p = known_pulse()
+    tail = 0.0004 * np.exp(-(t - 1500e-12) / 200e-12) * (t > 1500e-12)    # below 0.5 % of 0.1 V
+    end = br.check_pulse_window(p + tail, DT, UI)
+    assert 1.52e-9 < end < 1.6e-9                                           # the tail alone stays below 0.5 %
+    long_tail = 0.002 * (t > 2000e-12)                                      # 2 %: up to the window's end
+    with pytest.raises(br.BlockRunError):
+        br.check_pulse_window(p + long_tail, DT, UI)
+    assert br.pulse_extent(p, DT) == pytest.approx(1400e-12 + 2 * UI - 0.05 / 3 * UI, abs=3e-12)
+
+
+def test_superpose_known_sum_and_bad_bits():
+    t, p = known_pulse(n=1600, at=100e-12)
+    bits = [1, 0, 1, 1]
+    times = np.array([100e-12 + 2 * UI])          # the main cursor of bit 2
+    x = br.superpose(p, DT, UI, bits, 0.005, times)
+    # bit 2 main (+0.1), bit 1 post (-0.03), bit 3 pre (+0.01), xdc 0.005
+    assert x[0] == pytest.approx(0.005 + 0.1 - 0.03 + 0.01, abs=1e-3)
+    with pytest.raises(br.BlockRunError):
+        br.superpose(p, DT, UI, [1, 2], 0.0, times)
+
+
+def test_minus_plus_cursors_gives_xdc_of_a_linear_run():
+    _, p = known_pulse(n=1600, at=100e-12)
+    grid = np.arange(p.size) * DT
+    t = np.arange(0, 3e-9, DT)
+    x_minus = 0.003 - sum(np.interp(t - j * UI, grid, p, left=0, right=0) for j in range(int(3e-9 / UI) + 1))
+    assert br.minus_plus_cursors(t, x_minus, p, DT, UI) == pytest.approx(0.003, abs=1e-6)
+
+
+def test_dfe_eye_known_answer_and_closed():
+    _, p = known_pulse()
+    height, phase = br.dfe_eye(p, DT, UI)
+    assert height == pytest.approx(2 * (0.1 - 0.01), abs=1e-3)     # the post-cursor is the DFE's; the pre is not
+    assert phase == pytest.approx(1400e-12, abs=2e-12)
+    _, closed = known_pulse(main=0.1, post=0.03, pre=0.06)
+    t = np.arange(closed.size) * DT
+    closed = closed + triangle(t, 1400e-12 + 2 * UI, 0.05)              # a second post-cursor the DFE can't take
+    assert br.dfe_eye(closed, DT, UI)[0] < 0
+
+
+# ---------------------------------------------------------------------------------------------- noise
+
+def test_integrated_noise_white():
+    f = np.linspace(1e6, 48e9, 2001)
+    assert br.integrated_noise(f, np.full(f.size, 10e-9)) == pytest.approx(10e-9 * np.sqrt(48e9 - 1e6), rel=1e-9, abs=0)
+    # twice the density is twice the rms, not four times
+    assert br.integrated_noise(f, np.full(f.size, 20e-9)) == pytest.approx(2 * 10e-9 * np.sqrt(48e9 - 1e6), rel=1e-9)
+
+
+def test_integrated_noise_bad_inputs():
+    f = np.linspace(1e6, 1e9, 10)
+    with pytest.raises(br.BlockRunError):
+        br.integrated_noise(f[::-1], np.ones(10))
+    with pytest.raises(br.BlockRunError):
+        br.integrated_noise(f, np.ones(9))
+    with pytest.raises(br.BlockRunError):
+        br.integrated_noise(f, np.full(10, np.nan))
+
+
+# ---------------------------------------------------------------------------------------------- flip search
+
+def test_flip_bracket_known_and_bad():
+    assert br.flip_bracket([-10e-12, 0.0, 10e-12, 20e-12], [True, True, False, False]) == (0.0, 10e-12)
+    # the same probes in another order
+    assert br.flip_bracket([20e-12, -10e-12, 10e-12, 0.0], [False, True, False, True]) == (0.0, 10e-12)
+    with pytest.raises(br.BlockRunError):
+        br.flip_bracket([0.0, 1e-12], [True, True])
+    with pytest.raises(br.BlockRunError):
+        br.flip_bracket([0.0, 1e-12], [False, False])
+    with pytest.raises(br.BlockRunError):
+        br.flip_bracket([0.0, 1e-12], [1, 0])                  # not bools
+    with pytest.raises(br.BlockRunError):
+        br.flip_bracket([0.0], [True, False])
+    lo, hi = br.flip_bracket([0.0, 0.1e-12, 0.2e-12], [True, False, True])     # overlapping probes
+    assert lo > hi
+
+
+def fake_latch(flips, noise=None):
+    """decide() of a latch whose decision flips at flips[offset]: True for a step before it."""
+    calls = []
+
+    def decide(rnd, asks):
+        calls.append(rnd)
+        return {d: [(tau, bool(tau < flips[d])) for tau in taus] for d, taus in asks.items()}
+    return decide, calls
+
+
+def test_search_flips_known_answer():
+    flips = {0.0: 5.6e-12, 8.0: 8.1e-12, -8.0: 3.0e-12}
+    decide, calls = fake_latch(flips)
+    found = br.search_flips(decide, (0.0, 8.0, -8.0), (-30e-12, 50e-12), 4, 4)
+    assert calls == [0, 1, 2, 3]
+    for d, (lo, hi, overlap) in found.items():
+        assert not overlap and lo < flips[d] < hi and hi - lo < 0.2e-12
+    assert br.aperture((found[8.0][0] + found[8.0][1]) / 2, (found[-8.0][0] + found[-8.0][1]) / 2) == \
+        pytest.approx(5.1e-12, abs=0.2e-12)
+
+
+def test_search_flips_outside_bracket_fails():
+    decide, _ = fake_latch({0.0: 70e-12})
+    with pytest.raises(br.BlockRunError):
+        br.search_flips(decide, (0.0,), (-30e-12, 50e-12), 3, 4)
+
+
+def test_search_flips_missing_decisions_fail():
+    with pytest.raises(br.BlockRunError):
+        br.search_flips(lambda rnd, asks: {}, (0.0,), (-30e-12, 50e-12), 3, 4)
+
+
+def test_aperture_sign():
+    assert br.aperture(8e-12, 3e-12) == pytest.approx(5e-12, abs=1e-18)
+    with pytest.raises(br.BlockRunError):
+        br.aperture(3e-12, 8e-12)                               # swapped
+
+
+def test_next_probes():
+    assert br.next_probes(0.0, 10.0, 4) == pytest.approx([2.0, 4.0, 6.0, 8.0])
+    with pytest.raises(br.BlockRunError):
+        br.next_probes(1.0, 1.0, 3)
+
+
+def test_latch_probe_source_levels_and_overlap():
+    text = br.latch_probe_source(2, [(100e-12, 200e-12, -0.018, 0.002), (350e-12, 450e-12, -0.002, 0.018)], -0.018)
+    assert text.startswith("v_d2 dp2 dcm pwl(")
+    values = [float(x) for x in text[text.index("(") + 1:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert np.interp(100.6e-12, times, levels) == pytest.approx(0.002)
+    assert np.interp(99.4e-12, times, levels) == pytest.approx(-0.018)
+    assert np.interp(300e-12, times, levels) == pytest.approx(-0.002)      # the next probe's low level
+    with pytest.raises(br.BlockRunError):
+        br.latch_probe_source(0, [(100e-12, 200e-12, -0.01, 0.01), (150e-12, 250e-12, -0.01, 0.01)], -0.01)
+
+
+# ---------------------------------------------------------------------------------------------- DAC, delays
+
+def test_line_fit():
+    codes = [0, 32, 64, 96, 127]
+    slope, intercept, residual = br.line_fit(codes, [2e-3 * c + 1e-5 for c in codes])
+    assert slope == pytest.approx(2e-3) and intercept == pytest.approx(1e-5, abs=1e-12) and residual < 1e-12
+    with pytest.raises(br.BlockRunError):
+        br.line_fit([1, 1], [0.0, 1.0])
+    with pytest.raises(br.BlockRunError):
+        br.line_fit([0, 64], [0.0, np.nan])
+
+
+def test_end_delays_interpolated_and_wrapped():
+    nominal = 140e-12 + np.arange(64) * 250e-12 / 64
+    shift = 8e-12 + 2e-12 * np.sin(2 * np.pi * np.arange(64) / 64)
+    codes = np.arange(0, 64, 4)
+    raw = np.mod(nominal[codes] + shift[codes], 250e-12)          # modulo the period, as the runs give them
+    got = br.end_delays(nominal, codes, raw, 250e-12)
+    assert np.max(np.abs(got - (nominal + shift))) < 0.05e-12
+    assert np.all(np.abs(got[codes] - (nominal + shift)[codes]) < 1e-18)
+    with pytest.raises(br.BlockRunError):
+        br.end_delays(nominal, codes[::-1], raw, 250e-12)
+    with pytest.raises(br.BlockRunError):
+        br.end_delays(nominal, codes, raw[:-1], 250e-12)
+
+
+def test_pair_delay():
+    p = 140e-12 + np.arange(64) * 250e-12 / 64
+    got = br.pair_delay(p, np.mod(p + 126e-12, 250e-12), 250e-12)
+    assert np.allclose(got - p, 126e-12, rtol=0, atol=1e-18)
+    with pytest.raises(br.BlockRunError):
+        br.pair_delay(p, np.mod(p + 10e-12, 250e-12), 250e-12)    # not half a period: the wrong edge
+
+
+def test_pi_delays_reads_the_ck180_column():
+    pi_lin = br.load_pi_lin()
+    t = np.arange(0, 1.3e-9, 0.5e-12)
+    ramp = lambda t0: 0.7 * np.clip((np.mod(t - t0, 250e-12)) / 20e-12, 0, 1) * (np.mod(t - t0, 250e-12) < 125e-12)
+    cki, ck0, ck180 = ramp(0.0), ramp(143e-12), ramp(268e-12)
+    data = np.column_stack([t, cki, ck0, ck0, ck0, np.zeros(t.size), ck180])
+    p, n = br.pi_delays(data, pi_lin, 0.7, 250e-12)
+    assert p == pytest.approx(143e-12, abs=0.2e-12)
+    assert n == pytest.approx(18e-12, abs=0.2e-12)              # 268 ps modulo the period
+
+
+def test_interpolate_codes():
+    got = br.interpolate_codes({0: np.array([0.0, 1.0]), 2: np.array([2.0, 3.0]), 15: np.array([15.0, 0.0])})
+    assert len(got) == 16
+    assert np.allclose(got[1], [1.0, 2.0]) and np.allclose(got[2], [2.0, 3.0])
+    assert np.allclose(got[8], [2 + 13 * 6 / 13, 3 - 3 * 6 / 13])
+    with pytest.raises(br.BlockRunError):
+        br.interpolate_codes({0: 1.0, 14: 2.0})                  # code 15 missing
+
+
+# ---------------------------------------------------------------------------------------------- decks
+
+@pytest.fixture
+def env(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include /nowhere/7nm_TT.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n"
+                      ".param rscale=1.0\n.param gbps=16\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return br.check_env(dict(header=header, netlist=netlist, dir=tmp_path, corner="tt", vdd=0.7, temp=25,
+                             process="tt", gbps=16, wscale=1))
+
+
+def test_check_env_missing_and_garbled(env):
+    broken = dict(env)
+    del broken["gbps"]
+    with pytest.raises(br.BlockRunError):
+        br.check_env(broken)
+    with pytest.raises(br.BlockRunError):
+        br.check_env({**env, "vdd": "0.7V"})
+    with pytest.raises(br.BlockRunError):
+        br.check_env({**env, "header": env["dir"] / "none.spice"})
+
+
+def test_ramp_header(env):
+    text = br.ramp_header(env["header"].read_text(), 0.665, 0.0)
+    params = br.header_params(text)
+    assert params["vdd"] == 0.665 and params["temp"] == 0.0 and params["rscale"] == 1.0 and params["gbps"] == 16
+    assert "7nm_TT.pm" in text
+    with pytest.raises(br.BlockRunError):
+        br.ramp_header(".param vdd=0.7\n", 0.665, 0.0)          # no .temp line
+
+
+def test_noise_deck(env):
+    deck, band, _ = br.noise_deck(br._parts(env), env, 3, 20.0)
+    assert ".noise v(slp,sln) vtx_p dec" in deck and ".tran" not in deck
+    assert "Vtx_p tx_vp 0 AC 1 PWL(" in deck and ".option sparse" in deck
+    assert band == (1e6, 48e9)
+
+
+def test_dac_deck(env):
+    deck, probes = br.dac_deck(env)
+    assert len(probes) == len(br.ALPHA_DAC_CODES) + len(br.DLEV_DAC_CODES) + 1
+    assert deck.count(" dt_latch") == 8 * len(br.ALPHA_DAC_CODES) + len(br.DLEV_DAC_CODES) + 1
+    assert "xdaca64 ca64_0 ca64_1 ca64_2 ca64_3 ca64_4 ca64_5 ca64_6 nega64 opa64 ona64 vdd 0 rdac7" in deck
+
+
+def test_pi_decks_write_their_own_files(env):
+    pi_lin = br.load_pi_lin()
+    text = br.pi_code_deck(pi_lin, "start", 5, env["header"], env["netlist"], PERIOD, (0.8e-15, 1.0e-15))
+    assert "wrdata pi_start_code5.txt v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi) v(ck180)" in text
+    ports = ["inp", "inn", "refp", "refn", "clk", "clkb", "q", "qb", "vdd", "vss"]
+    sources_ = {n: f"v_d{n} dp{n} dcm 0.01" for n in range(pi_lin.LATCHES)}
+    text = br.latch_deck(pi_lin, "latch_x_r0", env["header"], env["netlist"], PERIOD, ports, sources_)
+    assert "wrdata latch_x_r0.txt" in text and "v(q4)" in text
+
+
+def test_run_for_length(env):
+    run = br.run_for(16, 0.7, 1e-9, 2e-12, "x.txt", 40.0)
+    assert getattr(run, "len_cm", 40.0) == 40.0
+    assert br.lane_clock_delay() == lane_deck.Run(gbps=16, vdd=0.7, stop=1, step=1, wrdata="x").clock_delay
+
+
+# ---------------------------------------------------------------------------------------------- the file
+
+def example_values(pulse_n=40):
+    v = {"ui": UI, "vdd": 0.7, "len_cm": 20.0, "pulse_dt": DT, "pulse_n": pulse_n}
+    for cs in range(16):
+        v[f"pulse_cs{cs}"] = np.linspace(0, 0.1, pulse_n) * (cs + 1)
+    v.update({"xdc_cs": np.zeros(16), "noise_rms_cs": np.full(16, 1e-3), "clock_delay": 0.0, "cki_cross": 10e-12})
+    for name in ("pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end",
+                 "pi_delay_n_end"):
+        v[name] = 140e-12 + np.arange(64) * 3.9e-12
+    v.update({"latch_tsample": 5.6e-12, "latch_tsample_start": 5.0e-12, "latch_tsample_end": 6.0e-12,
+              "latch_aperture": 5.1e-12, "latch_offset": np.zeros(9), "dac_step": 2e-3, "dlev_step": 2e-3})
+    return v
+
+
+def test_param_file_round_trip(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text(br.format_params(example_values(), ["made by a test"]))
+    got = br.read_params(path)
+    assert got["pulse_n"] == 40 and got["dac_step"] == 2e-3 and got["pulse_cs15"].size == 40
+    assert got["pulse_cs15"][-1] == pytest.approx(1.6)
+    assert got["pi_delay_p"][63] == pytest.approx(140e-12 + 63 * 3.9e-12, abs=1e-20)
+    assert list(got)[:5] == ["ui", "vdd", "len_cm", "pulse_dt", "pulse_n"]
+
+
+def test_format_params_refuses_missing_or_wrong_counts():
+    values = example_values()
+    del values["dlev_step"]
+    with pytest.raises(br.BlockRunError):
+        br.format_params(values, [])
+    values = example_values()
+    values["latch_offset"] = np.zeros(8)
+    with pytest.raises(br.BlockRunError):
+        br.format_params(values, [])
+    values = example_values()
+    values["noise_rms_cs"][3] = np.nan
+    with pytest.raises(br.BlockRunError):
+        br.format_params(values, [])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [l for l in lines if not l.startswith("dac_step ")],                       # missing item
+    lambda lines: [l.replace("latch_offset 9", "latch_offset 8") for l in lines],          # wrong count
+    lambda lines: [l.replace("dac_step 1 0.002", "dac_step 1 0.0o2") for l in lines],      # garbled value
+    lambda lines: lines + ["# a comment below the items"],
+    lambda lines: lines + ["extra_item 1 0"],
+    lambda lines: lines + [lines[-1]],                                                      # repeated
+    lambda lines: [lines[0], lines[2], lines[1]] + lines[3:],                              # out of order
+    lambda lines: [l.replace("dlev_step 1 0.002", "dlev_step 1 nan") for l in lines],
+    lambda lines: [l for l in lines if not l.startswith("pulse_n ")],
+])
+def test_read_params_refuses_bad_files(tmp_path, edit):
+    lines = br.format_params(example_values(), []).splitlines()
+    path = tmp_path / "p.txt"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(br.BlockRunError):
+        br.read_params(path)
+
+
+def test_read_params_missing_file(tmp_path):
+    with pytest.raises(br.BlockRunError):
+        br.read_params(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("name, length", [("model_params_tt.txt", 20.0), ("model_params_tt_lossy.txt", 60.0)])
+def test_committed_parameter_sets_read(name, length):
+    path = ROOT / "tests" / "cases" / name
+    got = br.read_params(path)
+    assert got["ui"] == pytest.approx(62.5e-12, abs=1e-20) and got["len_cm"] == length
+    assert np.all(np.diff(got["pi_delay_p"]) > 0)
+    assert 0 < got["latch_aperture"] < 30e-12
+    assert 1.9e-3 < got["dac_step"] < 2.1e-3
+
+
+def test_committed_sets_open_at_20_cm_and_closed_on_the_lossy_channel():
+    tt = br.dfe_eyes(br.read_params(ROOT / "tests" / "cases" / "model_params_tt.txt"))
+    lossy = br.dfe_eyes(br.read_params(ROOT / "tests" / "cases" / "model_params_tt_lossy.txt"))
+    assert min(tt) > 0.040                    # every Cs code's one-tap eye open at 20 cm
+    assert max(lossy) < 0                     # and closed at every code on the lossy channel
