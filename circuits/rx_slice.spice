@@ -9,7 +9,8 @@
 *   pi_slice xpii (data I, code pii), xpiq (data Q, code piq = pii + 16 from the logic), xpia (adaptive, pia)
 *   clkbuf from each interpolator output to its group: ck0 ck180 (data I), ck90 ck270 (data Q), cka ckab
 *   latch phase k: phase 0 clk=ck0 clkb=ck180, 1 ck90/ck270, 2 ck180/ck0, 3 ck270/ck90, adaptive cka/ckab
-*   dfe_sel of phase k: d = sel ? h : l, e = sel ? l : h, sel = d of phase k-1 (phase 0 takes phase 3's)
+*   dfe_sel of phase k: d = sel ? h : l, e = sel ? l : h, and r = d captured by a latch transparent while
+*   phase k+1's clock is high; sel = r of phase k-1 (phase 0 takes phase 3's)
 *   div2 from ck0/ck180: slave pair (moves at ck0 rising) and master pair qq (at ck0 falling, 125 ps ahead)
 *   demux2, group A on the master pair: phases 0 and 1 (d and e) and the adaptive sampler;
 *   group B on the slave pair: phases 2 and 3. Phase k's demux: q0 -> d_k, q1 -> d_(k+4)
@@ -55,11 +56,13 @@ xlh3 slp sln alp aln ck270 ck90 h3 h3b vdd vss dt_latch
 xll3 slp sln aln alp ck270 ck90 l3 l3b vdd vss dt_latch
 xlad slp sln dlp dln cka ckab ad adb vdd vss dt_latch
 
-* ---- speculative selectors: sel of phase k is d of phase k-1
-xsel0 h0 l0 sd3 sd0 se0 vdd vss dfe_sel
-xsel1 h1 l1 sd0 sd1 se1 vdd vss dfe_sel
-xsel2 h2 l2 sd1 sd2 se2 vdd vss dfe_sel
-xsel3 h3 l3 sd2 sd3 se3 vdd vss dfe_sel
+* ---- speculative selectors with their retiming latches: phase k's d is captured into r_k by a latch
+* transparent while phase k+1's clock is high (ck = clock of phase k+1, ckb = its complement), and sel of
+* phase k is r of phase k-1, so that no decision ripples through the ring
+xsel0 h0 l0 sr3 ck90 ck270 sd0 se0 sr0 vdd vss dfe_sel
+xsel1 h1 l1 sr0 ck180 ck0 sd1 se1 sr1 vdd vss dfe_sel
+xsel2 h2 l2 sr1 ck270 ck90 sd2 se2 sr2 vdd vss dfe_sel
+xsel3 h3 l3 sr2 ck0 ck180 sd3 se3 sr3 vdd vss dfe_sel
 
 * ---- divider, demux clock buffers (group A: master pair; group B: slave pair, which is also ck2)
 xdiv ck0 ck180 s2p s2n m2p m2n vdd vss div2
@@ -104,12 +107,13 @@ cw_pi_qp pi_qp vss '2*cwr'
 cw_pi_qn pi_qn vss '2*cwr'
 cw_pi_ap pi_ap vss '2*cwr'
 cw_pi_an pi_an vss '2*cwr'
-* latch clocks: ck0 and ck180 reach their buffer, four latches and the divider; ck90, ck270 a buffer and
-* four latches; the adaptive clocks a buffer and one latch
-cw_ck0 ck0 vss '6*cwr'
-cw_ck180 ck180 vss '6*cwr'
-cw_ck90 ck90 vss '5*cwr'
-cw_ck270 ck270 vss '5*cwr'
+* latch clocks: ck0 and ck180 reach their buffer, four latches, the divider and two selectors' retiming
+* latches (as ck and as ckb); ck90, ck270 a buffer, four latches and two selectors; the adaptive clocks a
+* buffer and one latch
+cw_ck0 ck0 vss '8*cwr'
+cw_ck180 ck180 vss '8*cwr'
+cw_ck90 ck90 vss '7*cwr'
+cw_ck270 ck270 vss '7*cwr'
 cw_cka cka vss '2*cwr'
 cw_ckab ckab vss '2*cwr'
 * latch outputs to the selectors (qb outputs reach only their latch)
@@ -130,12 +134,16 @@ cw_l2b l2b vss 'cwr'
 cw_h3b h3b vss 'cwr'
 cw_l3b l3b vss 'cwr'
 cw_adb adb vss 'cwr'
-* selector outputs: d reaches its selector, the next selector and a demux; e its selector and a demux;
-* the adaptive decision its latch and a demux
-cw_sd0 sd0 vss '3*cwr'
-cw_sd1 sd1 vss '3*cwr'
-cw_sd2 sd2 vss '3*cwr'
-cw_sd3 sd3 vss '3*cwr'
+* selector outputs: d reaches its selector (whose retiming latch takes it) and a demux; r its selector and
+* the next selector; e its selector and a demux; the adaptive decision its latch and a demux
+cw_sd0 sd0 vss '2*cwr'
+cw_sd1 sd1 vss '2*cwr'
+cw_sd2 sd2 vss '2*cwr'
+cw_sd3 sd3 vss '2*cwr'
+cw_sr0 sr0 vss '2*cwr'
+cw_sr1 sr1 vss '2*cwr'
+cw_sr2 sr2 vss '2*cwr'
+cw_sr3 sr3 vss '2*cwr'
 cw_se0 se0 vss '2*cwr'
 cw_se1 se1 vss '2*cwr'
 cw_se2 se2 vss '2*cwr'

@@ -11,6 +11,12 @@ Binding rows).
   `pmos_lvt`), `l=20n`, sizes in fins. ASAP7 has no resistor or capacitor devices: resistors are ideal
   `{R*rscale}`, capacitors `{C*cscale}` (written `'R*rscale'` in the schematics).
 - Every net of a leaf but `vdd` and `vss`, ports included, carries `'cw_local*wscale*cscale'` to `vss`.
+- Every device has source and drain junctions (the ASAP7 model cards set no junction geometry, so BSIM-CMG's
+  `asej`, `adej`, `psej`, `pdej` default to 0 and a device would have no junction capacitance). The device symbols
+  (`xschem/symbols/asap7_nfet.sym`, `asap7_pfet.sym`) write them from the fins: a diffusion of the fins' width
+  (nfin x 27 nm, the kit's fin pitch) and 34 nm long (the 54 nm gate pitch less the 20 nm gate), so
+  `asej = adej = nfin x 27 nm x 34 nm` and `psej = pdej = 2 (nfin x 27 nm + 34 nm)`, with the model cards' default
+  junction capacitances per area and per perimeter.
 - Every net of `rx_slice` between blocks carries `'cw_route*wscale*cscale'` to `vss` for each block that it
   reaches, the driver included.
 - No ideal source, switch, delay or amplifier inside or between blocks. Each block biases itself from `vdd`
@@ -44,20 +50,101 @@ Binding rows).
 - Phase k has two `dt_latch`es: `h` compares the slicer input with +α, `l` with -α (the -α latch takes the
   α DAC's outputs swapped). `q` is 1 where `(inp - inn) > (refp - refn)`; the SR latch holds it until the
   next decision of that latch, one 250 ps cycle.
-- `dfe_sel` of phase k: `d = sel ? h : l`, `e = sel ? l : h`, `sel` = `d` of phase k-1 (phase 0 takes phase 3's).
-- An ambiguous bit (`h` = 0, `l` = 1) makes `d` follow the previous phase's `d`, so `d` of phase k holds its bit
-  only from (its latch's decision + one selector delay) until the previous phase's `d` moves on, about
-  187 ps later. The four phases' windows are 62.5 ps apart, so no single sampling instant lies inside all
-  four: one 2 GHz clock (with its complement, whose edges fall at the same instants modulo 250 ps) can't
-  demultiplex them.
-- So `div2` gives two 2 GHz pairs from one master-slave divider clocked by `ck0`/`ck180`: the master pair
-  `qq_p qq_n` moves at the falling edge of `ck0`, the slave pair `q_p q_n` 125 ps later at its rising edge.
-  Phases 0 and 1 (and the adaptive sampler) are demultiplexed on the master pair (group A), phases 2 and 3 on
-  the slave pair (group B). Each stream is then sampled about 50 ps and 110 ps into its window, at every corner
-  by the estimate below. blocks.md lists `div2` with the ports `ck_p ck_n q_p q_n`; the quadrature pair
-  `qq_p qq_n` is this design's addition, for the reason given here.
-- Estimate: decision plus selector delay L ≈ 40 ps, divider plus buffer delay D ≈ 30 ps. Stream 0 (and 2) is
-  sampled 125 + D - L ≈ 115 ps after it settles, stream 1 (and 3) 62.5 + D - L ≈ 52 ps after.
+- `dfe_sel` of phase k: `d = sel ? h : l`, `e = sel ? l : h`, and a retiming latch that captures `d` into `r`:
+  transparent while the clock of phase k+1 is high (its `ck` is that clock, `ckb` its complement: phase 0
+  `ck90/ck270`, 1 `ck180/ck0`, 2 `ck270/ck90`, 3 `ck0/ck180`), holding while it is low. `sel` of phase k is
+  `r` of phase k-1 (phase 0 takes phase 3's), not its `d`. blocks.md lists `dfe_sel` with the ports
+  `h l sel d e vdd vss`; `ck ckb r` are this design's addition, for the reason below. The cell has 24 devices,
+  over the 16 of the budget table: the retiming latch is 10.
+- Why: with `sel` taken straight from the previous phase's `d`, the four selectors form a ring. An ambiguous bit
+  (`h` = 0, `l` = 1) makes `d` follow `sel`, so a new decision of phase k+1 re-selects every bit that phases
+  k+2, k+3 and k still hold wherever those bits are ambiguous: phase k's `d` for bit n then flips at
+  62.5 ps + latch + selector + 3 sel-to-d after its own clock, about 133 ps at tt and 165 ps at ss, before the
+  demux takes it (125 ps plus the divider and its buffer). The ripple is cut where the retiming latch is
+  opaque: `r` of phase k-1 is transparent only while phase k's clock is high, and its input, `d` of phase k-1,
+  does not move then (below), so it passes one value a cycle and no decision travels on to a second phase.
+
+### Timing on paper
+
+Times after phase k's latch clock (its rising mid-supply crossing at the latch pins), bit n. L: latch decision,
+S: selector h/l-to-d, T: sel-to-d (the block sheets' figures, 62.5 ps between phases); R: the retiming latch's
+clock-to-`r`, estimated before the bench as a clocked inverter and an inverter; D: divider plus clock buffer,
+estimated from the divider's sheet.
+
+- `d_k` settles at max(L + S, R + T): `h` and `l` decide at L, and `r_(k-1)`, which opens at 0 (its clock is
+  phase k's clock), passes bit n-1 at R; its input `d_(k-1)` settled one phase earlier.
+- `d_k` holds until 250 ps + min(L + S, R + T): it moves only when its own latches decide again or when
+  `r_(k-1)` opens again, both a clock period later. So `d_k` holds bit n for the whole window whatever the other
+  phases decide, and so does `e_k` (the same gates with h and l swapped).
+- The retiming latch of phase k is transparent from 62.5 to 187.5 ps, inside that window, so `r_k` passes bit n
+  at 62.5 + R and holds it to 312.5 + R: what phase k+1's selector needs from its own clock (62.5 ps) on, the
+  same sums one phase later.
+- Demux sampling instants: the divider's master pair moves at the falling edge of `ck0`, its slave pair at the
+  rising edge; group A samples phase 0 at 125 + D and phase 1 at 62.5 + D after their latch clocks, group B
+  phase 2 at 125 + D and phase 3 at 62.5 + D. Setup margins 125 + D - settle (phases 0, 2) and
+  62.5 + D - settle (phases 1, 3); hold margins window end - (125 + D) and window end - (62.5 + D).
+
+| corner | L | S | T | R (est.) | D (est.) | d settles | d holds to | setup 0, 2 / 1, 3 | hold 0, 2 / 1, 3 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 22 to 25 | 5 | 12.6 to 14.7 | 16 | 30 | 30.7 | 277 | 124 / 62 | 122 / 184 |
+| ss | 31 to 35 | 7.5 | 18 to 21 | 25 | 45 | 46 | 288.5 | 124 / 61.5 | 118.5 / 181 |
+| ff | 17 to 19 | 3.5 to 4 | 9.3 to 10.9 | 10 | 22 | 23 | 269.3 | 124 / 61.5 | 122 / 185 |
+
+(ps). The tightest is the setup of phases 1 and 3, 62.5 + D less the settling; it holds while R + T stays
+well under 62.5 + D less the demux's setup. The retiming leaves the demux groups and the word framing as
+they were.
+Without the retiming (the ring), the window of phases 0 and 2 closes at 62.5 + L + S + 3 T on three ambiguous
+bits in a row: 134 ps (tt), 168 ps (ss), 116 ps (ff), before the 125 + D sampling instant (155, 170, 147 ps).
+
+### Measured (DFE timing bench, benches/dfe_timing.py, transistors)
+
+The bench takes every block of rx_slice but the front end, the interpolators and the adaptive sampler's
+latch, DAC and clock buffers, with their route loads; the bench's quadrature clocks drive the latch clock
+buffers (no interpolator); the slicer input is driven through 600 ohm a side with a first post-cursor equal to
+α (code 25, 50 mV, through the slice's rdac7): PRBS7 with every transition ambiguous, the pattern
+(a, not a, a, not a, not a) on every phase and alternating runs on every phase; 292 bits compared, 145 of them
+ambiguous. Times after the latch clock's rising crossing; settling the latest and margins the smallest over
+the compared bits, of `d` and `e` together; "ss 2x" is the slow corner with every wire load doubled (the
+layout's stand-in):
+
+| figure | tt | ss | ff | ss 2x |
+|---|---|---|---|---|
+| wrong bits of d / of e (292 bits) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| `d`, `e` settle (latest change after the latch clock), ps | 34.4 | 48.5 | 26.0 | 63.3 |
+| `d`, `e` next change (earliest change after the next clock), ps | 27.3 | 38.6 | 20.8 | 52.0 |
+| so each holds its bit from ... to ..., ps | 34 to 277 | 49 to 289 | 26 to 271 | 63 to 302 |
+| `r` after its own clock, ps | 18.2 to 21.8 | 25.7 to 30.9 | 14.0 to 16.6 | 35.5 to 43.9 |
+| demux sampling edge, phases 0 / 2, ps | 164.5 / 163.6 | 181.3 / 180.2 | 154.5 / 153.8 | 204.8 / 202.4 |
+| demux sampling edge, phases 1 / 3, ps | 102.8 / 102.0 | 120.1 / 119.0 | 92.6 / 92.0 | 144.3 / 141.9 |
+| setup margin, phases 0 and 2 / 1 and 3, ps | 128.6 / 67.4 | 130.5 / 69.9 | 127.5 / 65.9 | 137.7 / 77.2 |
+| hold margin, all phases, ps | 112.6 | 107.0 | 116.1 | 98.0 |
+
+The setup margin is the time from the selector output's last crossing to the demux clock's crossing, the hold
+margin from that crossing to the output's next crossing; against the demux's own setup plus hold (under 25 ps,
+the budget table's target) every phase keeps more than 40 ps at every corner. R came out a little larger than
+estimated (18 to 22, 26 to 31 and 14 to 17 ps), and so did the settling (34.4, 48.5 and 26.0 ps against the
+paper's 30.7, 46 and 23); D came out larger (about 39, 56 and 29 ps), so the setup margins are 3 to 9 ps over
+the paper's and the hold margins 6 to 12 ps under them. With doubled wire loads the divider path slows more
+than the DFE (D about 80 ps), so the margins hold there too.
+
+The loop condition: `r_(k-1)` opens when phase k decides, so `d_k` settles by max(L + S, R + T), and that has
+to stay under the 62.5 ps between phases, or each transparent retiming latch passes a late `d` on and the
+lateness grows round the ring until a latch closes on it. A first cut of the retiming latch (input stage 3/2
+fins, output inverter 4/3, `selb` inverter 3/3) met it at tt, ss and ff but not at ss 2x: `r` up to 111.6 ps
+after its clock, `d` settling up to 120.4 ps, a setup margin of 21.2 ps and 1 wrong bit of `d` and 3 of `e`.
+The cell's sizes (circuits/dfe_sel.sch) give the table above.
+
+The same bench on the circuit before the retiming (sel from the previous `d`) gave 6 wrong bits of `d` (8 of
+`e`) at tt and 11 (11) at ff, on phases 0 and 2 only, and none at ss, where its setup margin was 0.6 ps and its
+hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
+
+- Demultiplexing: the four phases' windows are 62.5 ps apart, and one 2 GHz clock (with its complement, whose
+  edges fall at the same instants modulo 250 ps) gives one sampling instant. So `div2` gives two 2 GHz pairs
+  from one master-slave divider clocked by `ck0`/`ck180`: the master pair `qq_p qq_n` moves at the falling edge
+  of `ck0`, the slave pair `q_p q_n` 125 ps later at its rising edge. Phases 0 and 1 (and the adaptive sampler)
+  are demultiplexed on the master pair (group A), phases 2 and 3 on the slave pair (group B), at the instants
+  above. blocks.md lists `div2` with the ports `ck_p ck_n q_p q_n`; the quadrature pair `qq_p qq_n` is this
+  design's addition, for the reason given here.
 - `demux2`: `q1` takes `din` at the rising edge of `ck_p`, `q0` the bit at the falling edge before it; both
   change together just after the rising edge. Phase k's demux drives `d_k` from `q0` and `d_(k+4)` from `q1`,
   and likewise `e`; the adaptive demux drives `a0` (with `d0`) and `a1` (with `d4`).
@@ -66,6 +153,9 @@ Binding rows).
   stable for 375 ps and group B's for 250 ps.
 - The adaptive sampler is demultiplexed on group A; it is sampled cleanly while `pia` lies within about
   ±29 codes of `pii`, which covers the ±0.5 UI that the adaptive phase needs.
+- Power-up: with the clocks in the lane's power-up state (`ck0`, `ck90` low) the retiming latches of phases 0
+  and 3 hold at t = 0; the lane deck gives their outputs `sr0`, `sr3` a level (lane_deck.POWER_UP), as it does
+  the divider's.
 
 ## Block budgets (targets)
 
