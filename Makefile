@@ -9,7 +9,7 @@ XSCHEM_HOME := build/xschem-home
 CONFIG := signoff/stabaud.toml
 CORNER ?= tt
 
-.PHONY: help setup netlist test lane ctle pi bench signoff sweep-codes plots clean
+.PHONY: help setup netlist test pytest channel-check lane ctle pi bench signoff sweep-codes plots clean
 
 help:
 	@echo "make setup        Python venv (.venv) with the packages in requirements.txt"
@@ -38,8 +38,18 @@ build/netlist/%.spice: circuits/%.sch xschem/xschemrc $(wildcard xschem/symbols/
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-test: setup netlist
+# The unit tests of our own measurements, bench parts and model, the channel's own check, and the logic's
+# lint, testbenches and reset test (make -j4 test runs them side by side).
+test: pytest channel-check lint rtl-test reset-test
+
+pytest: setup netlist
 	$(PY) -m pytest tests/python -q
+
+channel-check: setup
+	@mkdir -p build/fit_channel
+	$(PY) scripts/fit_channel.py --check --work build/fit_channel > build/fit_channel/check.log \
+	  || { cat build/fit_channel/check.log; exit 1; }
+	@tail -n 1 build/fit_channel/check.log
 
 lane: setup netlist
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -62,6 +72,147 @@ plots: setup
 	$(PY) scripts/plot_channel.py
 	@test -f $(LANE_RUN)/lane_summary.json || { echo "no lane run in $(LANE_RUN): make lane first"; exit 1; }
 	$(PY) scripts/plot_eye.py $(LANE_RUN)
+
+# ---- datapath (begin)
+# The data-path modules (deser, pattern_pd, cdr_filter, prbs_check): each testbench in Icarus (its last line
+# "N passed, M failed" must show 0 failed), lint with verilator -Wall, Yosys read_slang + synth with no latch.
+DATAPATH := deser pattern_pd cdr_filter prbs_check
+.PHONY: rtl-datapath
+rtl-datapath:
+	@mkdir -p build/rtl
+	@for m in $(DATAPATH); do \
+	  iverilog -g2012 -o build/rtl/tb_$$m.vvp tests/rtl/tb_$$m.sv rtl/$$m.sv; \
+	  vvp -n build/rtl/tb_$$m.vvp > build/rtl/tb_$$m.log 2>&1 || { cat build/rtl/tb_$$m.log; exit 1; }; \
+	  grep -Eq '^[0-9]+ passed, 0 failed$$' build/rtl/tb_$$m.log || { cat build/rtl/tb_$$m.log; exit 1; }; \
+	  echo "tb_$$m: $$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' build/rtl/tb_$$m.log)"; \
+	  verilator --lint-only -Wall --top-module $$m rtl/$$m.sv > build/rtl/lint_$$m.log 2>&1 \
+	    || { cat build/rtl/lint_$$m.log; exit 1; }; \
+	  echo "lint $$m: clean"; \
+	  TMPDIR=/tmp yosys -q -l build/rtl/synth_$$m.log \
+	    -p "read_slang rtl/$$m.sv --top $$m; synth -top $$m; select -assert-none t:\$$dlatch* t:\$$_DLATCH*; stat" \
+	    > /dev/null 2>&1 || { tail -n 30 build/rtl/synth_$$m.log; exit 1; }; \
+	  if grep -qi 'latch inferred' build/rtl/synth_$$m.log; then echo "synth $$m: latch"; exit 1; fi; \
+	  echo "synth $$m: $$(grep -E '^ +[0-9]+ cells$$' build/rtl/synth_$$m.log | tail -n 1 | tr -s ' '), no latch"; \
+	done
+# ---- datapath (end)
+
+# ---- dfe (begin)
+.PHONY: dfe
+# The DFE timing bench at CORNER (default tt): wrong bits of the d and e buses, the selector outputs'
+# margins to the demux sampling edges.
+dfe: setup netlist
+	signoff sim $(CONFIG) dfe_timing --corner $(CORNER)
+# ---- dfe (end)
+
+# ---- blockruns (begin)
+.PHONY: model-params model-params-lossy
+LOSSY_CM ?= 60
+# The model's parameter file at CORNER from block runs on transistors (python/stabaud/blockruns.py):
+# tests/cases/model_params_$(CORNER).txt, run folder build/model_params/$(CORNER).
+model-params: setup netlist
+	$(PY) scripts/make_model_params.py --corner $(CORNER)
+
+# The lossy channel's set (LOSSY_CM cm; it fails unless the one-tap DFE eye is closed at every Cs code).
+model-params-lossy: setup netlist
+	$(PY) scripts/make_model_params.py --corner $(CORNER) --len-cm $(LOSSY_CM) --check-closed
+# ---- blockruns (end)
+
+# ---- logic (begin)
+# The logic: lint (Icarus compile, Verilator -Wall, Yosys read_slang + synth with no latch), every RTL testbench
+# in Icarus, and the reset test. Each recipe fails on a logged error.
+LOGIC_BUILD := build/logic
+.PHONY: lint rtl-test reset-test
+lint:
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $(LOGIC_BUILD)/lint.vvp rtl/*.sv > $(LOGIC_BUILD)/lint_iverilog.log 2>&1 \
+	  || { cat $(LOGIC_BUILD)/lint_iverilog.log; exit 1; }
+	@if grep -Eiq 'error|sorry|warning' $(LOGIC_BUILD)/lint_iverilog.log; then cat $(LOGIC_BUILD)/lint_iverilog.log; exit 1; fi
+	@echo "iverilog -g2012 rtl/*.sv: clean"
+	verilator --lint-only -Wall --top-module stabaud_logic rtl/*.sv > $(LOGIC_BUILD)/lint_verilator.log 2>&1 \
+	  || { cat $(LOGIC_BUILD)/lint_verilator.log; exit 1; }
+	@if grep -q '^%' $(LOGIC_BUILD)/lint_verilator.log; then cat $(LOGIC_BUILD)/lint_verilator.log; exit 1; fi
+	@echo "verilator --lint-only -Wall: clean"
+	@t=$$(mktemp -d /tmp/ys.XXXXXX); \
+	TMPDIR=$$t yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang -D SYNTHESIS rtl/*.sv --top stabaud_logic; \
+	  synth -top stabaud_logic; check -assert; select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$_SR_* t:\$$sr; stat" \
+	  > $(LOGIC_BUILD)/synth.out 2>&1; rc=$$?; rm -rf $$t; \
+	if [ $$rc -ne 0 ]; then tail -n 40 $(LOGIC_BUILD)/synth.log; cat $(LOGIC_BUILD)/synth.out; exit 1; fi
+	@if grep -Eqi 'latch inferred|^error|[^_]error:' $(LOGIC_BUILD)/synth.log; then \
+	  grep -Ei 'latch inferred|error' $(LOGIC_BUILD)/synth.log; exit 1; fi
+	@echo "yosys read_slang + synth -top stabaud_logic: $$(grep -E '^ +[0-9]+ cells$$' $(LOGIC_BUILD)/synth.log | tail -n 1 | tr -s ' '), no latch"
+
+# rtl-test: one target a testbench (make -j4 rtl-test runs them side by side). tb_adapt and tb_stabaud_logic
+# run in Verilator (--binary, the same testbench and checks; Icarus took minutes on them); the others, and
+# tb_reset (the reset test names Icarus), in Icarus. Each must print "N passed, 0 failed" (tb_reset:
+# "reset_unknowns = 0") and no error, failure or assertion line.
+RTL_TBS := $(sort $(basename $(notdir $(wildcard tests/rtl/tb_*.sv))))
+RTL_VL_TBS := tb_adapt tb_stabaud_logic
+RTL_TEST_TARGETS := $(addprefix rtl-test-,$(RTL_TBS))
+VL_TB_FLAGS := --binary --timing --assert -O3 -Wno-fatal -Wno-lint -Wno-style -j 1
+# its own folder, so that make -j4 test runs tb_reset here and in reset-test side by side without a clash
+RTL_TEST_DIR := $(LOGIC_BUILD)/rtl-test
+.PHONY: $(RTL_TEST_TARGETS)
+rtl-test: $(RTL_TEST_TARGETS)
+	@test -n "$(RTL_TBS)" || { echo "rtl-test: no tests/rtl/tb_*.sv"; exit 1; }
+	@echo "rtl-test: $(words $(RTL_TBS)) testbenches passed"
+
+$(RTL_TEST_TARGETS): rtl-test-%:
+	@mkdir -p $(RTL_TEST_DIR)
+	@m=$*; log=$(RTL_TEST_DIR)/$$m.log; rm -f $$log; \
+	if echo " $(RTL_VL_TBS) " | grep -q " $$m "; then \
+	  sim=verilator; rm -rf $(RTL_TEST_DIR)/vl_$$m; \
+	  verilator $(VL_TB_FLAGS) --top-module $$m -Mdir $(RTL_TEST_DIR)/vl_$$m tests/rtl/$$m.sv rtl/*.sv \
+	    > $(RTL_TEST_DIR)/$$m.build.log 2>&1 && test -x $(RTL_TEST_DIR)/vl_$$m/V$$m \
+	    || { tail -n 30 $(RTL_TEST_DIR)/$$m.build.log; echo "$$m: does not build in Verilator"; exit 1; }; \
+	  rc=0; $(RTL_TEST_DIR)/vl_$$m/V$$m > $$log 2>&1 || rc=$$?; \
+	  [ $$rc -eq 0 ] || { tail -n 20 $$log; echo "$$m: exit $$rc"; exit 1; }; \
+	else \
+	  sim=icarus; \
+	  iverilog -g2012 -s $$m -o $(RTL_TEST_DIR)/$$m.vvp tests/rtl/$$m.sv rtl/*.sv > $(RTL_TEST_DIR)/$$m.build.log 2>&1 \
+	    || { cat $(RTL_TEST_DIR)/$$m.build.log; echo "$$m: does not compile"; exit 1; }; \
+	  rc=0; vvp -n $(RTL_TEST_DIR)/$$m.vvp > $$log 2>&1 || rc=$$?; \
+	  [ $$rc -eq 0 ] || { tail -n 20 $$log; echo "$$m: vvp exit $$rc"; exit 1; }; \
+	fi; \
+	if grep -Eq '^(ERROR|FATAL|FAIL|ASSERTION)|Assertion|\$$error|%Error' $$log; then \
+	  grep -E '^(ERROR|FATAL|FAIL|ASSERTION)|Assertion|%Error' $$log | head -n 20; echo "$$m: errors logged"; exit 1; fi; \
+	if [ $$m = tb_reset ]; then \
+	  line=$$(grep -E '^reset_unknowns = [0-9]+$$' $$log | tail -n 1); \
+	  [ "$$line" = "reset_unknowns = 0" ] || { echo "$$m: '$$line'"; exit 1; }; \
+	else \
+	  line=$$(grep -E '^[0-9]+ passed, [0-9]+ failed$$' $$log | tail -n 1); \
+	  echo "$$line" | grep -Eq '^[0-9]+ passed, 0 failed$$' || { echo "$$m: no clean result line ('$$line')"; exit 1; }; \
+	fi; \
+	echo "$$m ($$sim): $$line"
+
+reset-test:
+	@mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -s tb_reset -o $(LOGIC_BUILD)/tb_reset.vvp tests/rtl/tb_reset.sv rtl/*.sv
+	vvp -n $(LOGIC_BUILD)/tb_reset.vvp > $(LOGIC_BUILD)/tb_reset.log 2>&1 || { cat $(LOGIC_BUILD)/tb_reset.log; exit 1; }
+	@if grep -Eq '^(ERROR|FATAL)' $(LOGIC_BUILD)/tb_reset.log; then cat $(LOGIC_BUILD)/tb_reset.log; exit 1; fi
+	@line=$$(grep -E '^reset_unknowns = [0-9]+$$' $(LOGIC_BUILD)/tb_reset.log | tail -n 1); echo "$$line"; \
+	  [ "$$line" = "reset_unknowns = 0" ]
+# ---- logic (end)
+
+# ---- model (begin)
+.PHONY: model-build model-speed train
+LENGTH_CM ?= 20
+MODEL_PY := PYTHONPATH=python $(PY) -m stabaud.model_run
+# the committed parameter file of CORNER (20 cm), or its lossy set for another LENGTH_CM (block runs:
+# make model-params); model-speed falls back to the model's synthetic test set where tt's is not there
+MODEL_PARAMS = tests/cases/model_params_$(CORNER)$(if $(filter 20,$(LENGTH_CM)),,_lossy).txt
+MODEL_SPEED_PARAMS = $(firstword $(wildcard tests/cases/model_params_tt.txt) tests/cases/model_synth_params.txt)
+# The real-number model around the real logic, verilated into build/model/Vmodel_top.
+model-build: setup
+	$(MODEL_PY) build
+# A training run from reset: bits simulated a CPU second (model_mbps, millions) on one core.
+model-speed: model-build
+	@echo "parameter file: $(MODEL_SPEED_PARAMS)"
+	$(MODEL_PY) speed $(MODEL_SPEED_PARAMS) --folder build/model/speed
+# The model's training at CORNER and LENGTH_CM: done or failed with the step, the codes, train_us.
+train: model-build
+	@test -f $(MODEL_PARAMS) || { echo "no $(MODEL_PARAMS): make model-params$(if $(filter 20,$(LENGTH_CM)),,-lossy LOSSY_CM=$(LENGTH_CM)) CORNER=$(CORNER)"; exit 1; }
+	$(MODEL_PY) train $(MODEL_PARAMS) --len-cm $(LENGTH_CM) --folder build/model/train_$(CORNER)_$(LENGTH_CM)cm
+# ---- model (end)
 
 clean:
 	rm -rf build

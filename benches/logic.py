@@ -19,7 +19,8 @@ tests/cases/model_params_tt_lossy.txt), the model built by python/stabaud/model_
      frozen mode (2) puts the override codes on the outputs and holds them (status read three times over
      20,000 words); a reset in mid-run (during a new training) clears the registers and is followed by a
      training to done within 1.5 ms and error-free PRBS7.
-  2b. two short scripts: every read-write register reads back what was written (two patterns).
+     The counters op keeps the mode: CTRL read after it in background mode, on PRBS31 and in frozen mode.
+  2b. a short script: every read-write register reads back what was written (two patterns, one run).
   3. train on the lossy set: the sequencer times out (failed, fail_step 1..4, never done) within the
      time-outs' 1.5 ms.
 
@@ -117,14 +118,17 @@ def reset_test(folder):
 STATUS_RE = re.compile(r"^status_at_(\d+): state (\d+) done (\d+) failed (\d+) fail_step (\d+) cs (\d+) alpha (\d+) "
                        r"pii (\d+) pia (\d+) dlev (\d+) dlev_neg (\d+)$", re.M)
 COUNTERS_RE = re.compile(r"^counters_at_(\d+): bits (\d+) errors (\d+)$", re.M)
-READ_RE = re.compile(r"^read_(\d+) = (-?\d+)$", re.M)
+READ_RE = re.compile(r"^read_a(\d+)_n(\d+) = (-?\d+)$", re.M)
 
 
 def parse_script_log(text):
     status = {int(m[0]): dict(zip(("state", "done", "failed", "fail_step", "cs", "alpha", "pii", "pia", "dlev",
                                    "dlev_neg"), map(int, m[1:]))) for m in STATUS_RE.findall(text)}
     counters = {int(m[0]): (int(m[1]), int(m[2])) for m in COUNTERS_RE.findall(text)}
-    reads = [(int(a), int(v) & 0xFFFFFFFF) for a, v in READ_RE.findall(text)]
+    found = sorted((int(n), int(a), int(v) & 0xFFFFFFFF) for a, n, v in READ_RE.findall(text))
+    if [n for n, _, _ in found] != list(range(1, len(found) + 1)):
+        raise CantRun("script: the reads are not numbered 1, 2, .. in order")
+    reads = [(a, v) for _, a, v in found]
     return status, counters, reads
 
 
@@ -141,15 +145,18 @@ def dpi(a, b):
 
 
 def script_lines(w0, codes, train_words):
-    """The script of run 2 and the words at which its checks read. codes: the trained codes of run 1.
-    The model's counters op snapshots the checker through CTRL and may leave another mode there, so every
-    counters line is followed by a write of the CTRL word this script wants."""
+    """The script of run 2, the words at which its checks read, the frozen codes and the CTRL values that the
+    reads of CTRL must give (in the order of the script's reads). codes: the trained codes of run 1. The
+    model's counters op snapshots the checker through CTRL and keeps the mode; CTRL is read back after three
+    of them (background, PRBS31, frozen)."""
     s = []
     at = {}
+    ctrl_reads = []
 
-    def counters(w, key, ctrl):
+    def counters(w, key, ctrl=None):
         s.append(f"{w} counters"); at[key] = w
-        s.append(f"{w} write 0 {ctrl}")
+        if ctrl is not None:
+            s.append(f"{w} read 0"); ctrl_reads.append((key, ctrl))
 
     w = w0
     s.append(f"{w} status"); at["done"] = w
@@ -158,11 +165,11 @@ def script_lines(w0, codes, train_words):
     s.append(f"{w} status"); at["before_step"] = w
     s.append(f"{w + 1} phase_step 15")
     w += 20000; s.append(f"{w} write 0 {0x208}")
-    w += 20000; counters(w, "step", 0x008)
+    w += 20000; counters(w, "step")
     s.append(f"{w} status"); at["after_step"] = w
     s.append(f"{w + 1} phase_drift 1")
     s.append(f"{w + 1} write 0 {0x208}")
-    w += 50000; counters(w, "drift", 0x008)
+    w += 50000; counters(w, "drift")
     s.append(f"{w} status"); at["after_drift"] = w
     s.append(f"{w + 1} phase_drift 0")
     s.append(f"{w + 2} prbs 31")
@@ -180,6 +187,8 @@ def script_lines(w0, codes, train_words):
     at["frozen"] = []
     for dw in (100, 5000, 20000):
         s.append(f"{w + 15 + dw} status"); at["frozen"].append(w + 15 + dw)
+        if dw == 100:
+            counters(w + 15 + dw + 10, "frozen_counters", 0x00E)         # in frozen mode: it stays frozen
     w += 20100
     s.append(f"{w} write 0 {0x008}")                                  # mode 0, PRBS7: a new training
     s.append(f"{w} prbs 7")
@@ -188,27 +197,31 @@ def script_lines(w0, codes, train_words):
     s.append(f"{w} write 28 {0x12345678}")
     s.append(f"{w + 10} reset 16"); at["reset"] = w + 10
     s.append(f"{w + 40} read 28"); at["reset_scratch"] = w + 40        # SCRATCH: 0 after the reset
+    ctrl_reads.append(("reset_scratch", None))
     w = w + 40 + 750000                                              # within the 1.5 ms that training has
     s.append(f"{w} status"); at["retrained"] = w
     s.append(f"{w} write 0 {0x208}")
-    w += 20000; counters(w, "prbs7_after_reset", 0x008)
+    w += 20000; counters(w, "prbs7_after_reset")
     s.append(f"{w + 10} end")
-    return s, at, frz
+    return s, at, frz, ctrl_reads
 
 
-def register_lines(pattern):
-    """A short script: frozen mode, then every read-write register written with PATTERN (its defined bits) and
-    read back once (the model prints a register read as a figure, once a run)."""
+def register_lines(patterns=PATTERNS):
+    """A short script: frozen mode, then for each pattern every read-write register written with it (its
+    defined bits) and read back (each read is its own figure in the model's output)."""
     s = [f"100 write 0 {0x00E}"]
+    want = []
     k = 200
-    for addr, mask, _ in RW_REGS:
-        k += 4; s.append(f"{k} write {addr} {pattern & mask}")
-        k += 4; s.append(f"{k} read {addr}")
-    ctrl = 0x002 | (pattern & 0x00C)                                   # CTRL: mode 2 kept, bits 2 and 3
-    k += 4; s.append(f"{k} write 0 {ctrl}")
-    k += 4; s.append(f"{k} read 0")
+    for pattern in patterns:
+        for addr, mask, _ in RW_REGS:
+            k += 4; s.append(f"{k} write {addr} {pattern & mask}")
+            k += 4; s.append(f"{k} read {addr}")
+            want.append((addr, pattern & mask))
+        ctrl = 0x002 | (pattern & 0x00C)                               # CTRL: mode 2 kept, bits 2 and 3
+        k += 4; s.append(f"{k} write 0 {ctrl}")
+        k += 4; s.append(f"{k} read 0")
+        want.append((0, ctrl))
     k += 10; s.append(f"{k} end")
-    want = [(addr, pattern & mask) for addr, mask, _ in RW_REGS] + [(0, ctrl)]
     return s, want
 
 
@@ -258,7 +271,7 @@ def main(argv=None):
 
             # 2. the script: PRBS7, phase step, drift, PRBS31, frozen, registers, mid-run reset
             tw = int((train_us if train_us is not None else TRAIN_LIMIT_US) / WORD_US) + 1
-            lines, at, frz = script_lines(tw + 5000, tr, tw)
+            lines, at, frz, ctrl_reads = script_lines(tw + 5000, tr, tw)
             sc = model_run.run_model(params, folder / "script", "script", seed=args.seed, script=lines,
                                      timeout_us=4000.0, binary=binary)
             ck.assertions("script", sc)
@@ -298,22 +311,30 @@ def main(argv=None):
                                f"pii {h['pii']} pia {h['pia']}" for h in held))
             rs = [v for a, v in reads if a == 28]
             ck.check("reset_clears_registers", rs == [0], f"SCRATCH after the reset {rs}")
+            got_ctrl = [v for a, v in reads if a == 0]
+            want_ctrl = [c for _, c in ctrl_reads if c is not None]
+            ck.check("counters_keep_mode", got_ctrl == want_ctrl and len(reads) == len(ctrl_reads),
+                     "CTRL after the counters op in background, PRBS31 and frozen mode: read "
+                     + ", ".join(f"{v:#05x}" for v in got_ctrl) + " against " + ", ".join(f"{c:#05x}" for c in want_ctrl)
+                     + f"; {len(reads)} reads of {len(ctrl_reads)}")
             s1 = st(at["retrained"])
             ck.check("reset_mid_run_recovers", s1["done"] == 1 and s1["failed"] == 0,
                      f"state {s1['state']} done {s1['done']} failed {s1['failed']}")
             b, e = cnt(at["prbs7_after_reset"])
             ck.check("prbs7_after_reset", e == 0 and b >= 600000, f"{e} errors in {b} bits")
 
-            # register read-back, two patterns (a run each)
+            # register read-back, two patterns in one run
+            lines, want = register_lines(PATTERNS)
+            rg = model_run.run_model(params, folder / "registers", "script", seed=args.seed, script=lines,
+                                     binary=binary)
+            ck.assertions("registers", rg)
+            _, _, got = parse_script_log(Path(rg["log"]).read_text())
+            per = len(want) // len(PATTERNS)
             for k, pat in enumerate(PATTERNS):
-                lines, want = register_lines(pat)
-                rg = model_run.run_model(params, folder / f"registers{k}", "script", seed=args.seed, script=lines,
-                                         binary=binary)
-                ck.assertions(f"registers{k}", rg)
-                _, _, got = parse_script_log(Path(rg["log"]).read_text())
-                bad = [(a, w, g) for (a, w), (ga, g) in zip(want, got) if ga != a or g != w]
-                ck.check(f"registers_read_back_{pat:08x}", len(got) == len(want) and not bad,
-                         f"{len(got)} of {len(want)} reads; mismatches (address, wrote, read) {bad[:4]}")
+                w_k, g_k = want[k * per:(k + 1) * per], got[k * per:(k + 1) * per]
+                bad = [(a, w, g) for (a, w), (ga, g) in zip(w_k, g_k) if ga != a or g != w]
+                ck.check(f"registers_read_back_{pat:08x}", len(got) == len(want) and len(g_k) == per and not bad,
+                         f"{len(g_k)} of {per} reads; mismatches (address, wrote, read) {bad[:4]}")
 
             # 3. the lossy channel
             lo = model_run.run_model(lossy, folder / "lossy", "train", seed=args.seed, timeout_us=2000.0,

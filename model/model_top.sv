@@ -307,7 +307,14 @@ module model_top;
   // ---------------------------------------------------------------- register port
   // The port changes at the falling edge of clk_word, so that the logic takes it at the rising edge between
   // and the status sampling at the rising edges sees it steady.
+  // ctrl_kept: CTRL's lasting fields (mode, PRBS select, alpha gate: bits 3:0) as the harness last wrote them,
+  // or their reset value (mode 0, bg_gate 1) after a reset; the counters op writes them back with the snapshot
+  // bit, so it keeps the current mode whatever a register read returns
+  logic [31:0] ctrl_kept = 32'h0000_0008;
+  always @(negedge rst_n) ctrl_kept = 32'h0000_0008;
+
   task automatic reg_write(logic [5:0] addr, logic [31:0] data);
+    if (addr == A_CTRL) ctrl_kept = data & 32'h0000_000F;
     @(negedge clk_word);
     reg_we = 1'b1; reg_addr = addr; reg_wdata = data;
     @(negedge clk_word);
@@ -341,11 +348,15 @@ module model_top;
     return w;
   endfunction
 
-  // the checker's counters through its snapshot: CTRL read, then written back with the snapshot bit (mode,
-  // PRBS select and alpha gate kept as they were), then the three snapshot registers read
+  // the checker's counters through its snapshot: CTRL read and compared with the lasting fields the harness
+  // wrote (a_model_ctrl_kept), then those fields written back with the snapshot bit (mode, PRBS select and
+  // alpha gate kept as they were), then the three snapshot registers read
   task automatic read_counters(output longint bits, output longint errs);
     logic [31:0] c, lo, hi, er;
     reg_read(A_CTRL, c);
+    if (c[3:0] !== ctrl_kept[3:0])
+      assert_fail("a_model_ctrl_kept", $sformatf("CTRL reads %h, the harness wrote %h", c[3:0], ctrl_kept[3:0]));
+    c = ctrl_kept;
     c[CTRL_SNAP] = 1'b1;
     reg_write(A_CTRL, c);
     wait_words(2);
@@ -661,7 +672,7 @@ module model_top;
 
   // script: lines `<word> <op> [args]`, word = link time since the release of reset in word clocks (4 ck2
   // cycles, reset periods included), in order:
-  //   write ADDR DATA | read ADDR | reset WORDS | phase_step PS | phase_drift PS_PER_US | sj UIPP MHZ |
+  //   write ADDR DATA | read ADDR (prints read_a<ADDR>_n<K> = value, K = 1, 2, .. the reads in order) | reset WORDS | phase_step PS | phase_drift PS_PER_US | sj UIPP MHZ |
   //   prbs 7|31 | noise 0|1 | counters | status | end
   task automatic do_script();
     int fd, r;
@@ -671,6 +682,7 @@ module model_top;
     real r1, r2;
     logic [31:0] v;
     longint pb, pe;
+    int n_reads = 0;       // reads so far: each read's figure is named by its address and this number
     fd = $fopen(script_file, "r");
     if (fd == 0) $fatal(1, "model_top: can't open the script '%s'", script_file);
     while (!$feof(fd)) begin
@@ -694,7 +706,8 @@ module model_top;
           r = $sscanf(line, "%d %s %d", at, op, a1);
           if (r != 3) $fatal(1, "model_top: script read needs ADDR: %s", line);
           reg_read(6'(a1), v);
-          $display("read_%0d = %0d", a1, v);
+          n_reads++;
+          $display("read_a%0d_n%0d = %0d", a1, n_reads, v);
         end
         "reset": begin
           r = $sscanf(line, "%d %s %d", at, op, a1);

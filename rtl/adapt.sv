@@ -13,14 +13,22 @@
 //      (so that a change of thickness between two Cs is not a change of the measuring phase); an offset at
 //      +-OFF_MAX ends it there (xing_edge is set).
 //   3. At the crossing measure dLev(011)max and dLev(011)min; line thickness = max - min (eq. 3.9).
-//   4. If it is the first Cs or the thickness is below the best so far: alpha = Vamp / 2 with
-//      Vamp = dLev(011)max at the crossing (eq. 3.12; alpha code = dLev code / 2, both 2 mV a code), this Cs is the
-//      best; lower Cs by one and go to 2 (at Cs = 0 the flow ends there). Otherwise revert to the best Cs (its
-//      alpha was not changed since: "without updating the alpha level") and end.
+//   4. A measurement at the DAC's end: when the dLev loop's accumulator reached +-127 codes (the adaptive DAC's
+//      range) during the maximum or minimum measurement of this Cs, the level lies beyond the DAC and the
+//      thickness is the DAC's end, not the line's: this Cs is out of range (sat_mask bit Cs). Its thickness is no
+//      valid comparison and its Vamp is clipped: the flow neither keeps it nor stops or reverts on it, alpha
+//      stays as it is, and Cs goes one lower (to 2). A Cs in range: if no Cs in range was evaluated yet or its
+//      thickness is below the best so far (the thickness falls): alpha = Vamp / 2 with Vamp = dLev(011)max at the
+//      crossing (eq. 3.12; alpha code = dLev code / 2, both 2 mV a code), this Cs is the best; lower Cs by one
+//      and go to 2. Otherwise (the thickness rose) revert to the best Cs (its alpha was not changed since:
+//      "without updating the alpha level") and end. At Cs = 0 the flow ends at the best Cs in range; when no Cs
+//      was in range it ends with range_fail = 1 and the start codes (the sequencer fails ADAPT on it), so no
+//      training goes on with codes from clipped figures.
 //   dLev(pattern) is the level at the adaptive phase taken with bit n, pattern = b[n-1] b[n] b[n+1] (dlev_loop).
 // Background (track = 1 after the flow): Cs held; repeat: both averages at off, off moves one code toward the
 //   crossing, dLev(011)max at the new off, alpha moves one code toward Vamp / 2. With gate_en, an alpha step is
-//   taken only when data_ok held through the whole cycle (the data path error-free).
+//   taken only when data_ok held through the whole cycle (the data path error-free); no alpha step follows a
+//   maximum that reached the DAC's end.
 // hold = 1 holds every code and the measurement where it is (frozen mode).
 //
 // Units: every dLev figure here is in 2^-8 codes of the adaptive threshold DAC (dlev_loop's acc, FRAC = 8).
@@ -74,7 +82,9 @@ module adapt #(
   output logic [3:0]         state_o,
   output logic signed [17:0] thick_best,  // line thickness at the best Cs
   output logic signed [16:0] vamp,        // the last dLev(011)max
-  output logic [15:0]        track_cycles // background cycles run (wraps)
+  output logic [15:0]        track_cycles,// background cycles run (wraps)
+  output logic [15:0]        sat_mask,    // bit k: Cs k's measurement reached the DAC's end (since the last init)
+  output logic               range_fail   // the flow ended with no Cs in range (sticky until init)
 );
   typedef enum logic [3:0] {
     S_IDLE   = 4'd0,
@@ -113,6 +123,8 @@ module adapt #(
   logic [6:0]  best_alpha;
   logic signed [5:0] best_off;
   logic        cyc_bad;
+  logic        m_sat;                  // the dLev loop reached +-127 codes in this Cs's maximum or minimum
+  logic        have_best;              // a Cs in range has been evaluated (best_* hold it)
 
   // measurement result: the window average
   logic [11:0] m_len;
@@ -161,6 +173,11 @@ module adapt #(
   logic [6:0] alpha_target;
   assign alpha_target = half_code(vamp);
 
+  // the loop's accumulator at the DAC's end: it saturates at exactly +-127 codes (dlev_loop)
+  localparam logic signed [16:0] ACC_END = 17'sd32512;   // 127 * 2^8
+  logic at_end;
+  assign at_end = (dl_acc >= ACC_END) || (dl_acc <= -ACC_END);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       st <= S_IDLE; mk <= M_A011; tracking <= 1'b0; first <= 1'b1; have_prev <= 1'b0; first_step <= 1'b0;
@@ -169,12 +186,14 @@ module adapt #(
       cs <= 4'd15; alpha <= 7'd38; pia_off <= '0;
       best_cs <= 4'd15; best_alpha <= 7'd38; best_off <= '0; thick_best <= '0;
       done <= 1'b0; xing_edge <= 1'b0; cyc_bad <= 1'b0; track_cycles <= '0;
+      m_sat <= 1'b0; have_best <= 1'b0; sat_mask <= '0; range_fail <= 1'b0;
     end else if (init) begin
       st <= S_IDLE; mk <= M_A011; tracking <= 1'b0; first <= 1'b1; have_prev <= 1'b0;
       cnt <= '0; sum <= '0; a011 <= '0; a110 <= '0; xa011 <= '0; vmin <= '0; vamp <= '0;
       cs <= cs_init; alpha <= alpha_init; pia_off <= '0;
       best_cs <= cs_init; best_alpha <= alpha_init; best_off <= '0; thick_best <= '0;
       done <= 1'b0; xing_edge <= 1'b0; cyc_bad <= 1'b0;
+      m_sat <= 1'b0; have_best <= 1'b0; sat_mask <= '0; range_fail <= 1'b0;
     end else if (!hold) begin
       if (tracking && gate_en && !data_ok) cyc_bad <= 1'b1;
       case (st)
@@ -182,13 +201,14 @@ module adapt #(
           cnt <= '0;
           if (start) begin
             st <= S_SETTLE; tracking <= 1'b0; first <= 1'b1; have_prev <= 1'b0; done <= 1'b0;
+            have_best <= 1'b0; sat_mask <= '0; range_fail <= 1'b0;
           end else if (track && done) begin
             st <= S_PWAIT; tracking <= 1'b1; mk <= M_A011; cyc_bad <= 1'b0;
           end
         end
         S_SETTLE: begin
           if (cnt == 12'(SETTLE_WORDS - 1)) begin
-            cnt <= '0; st <= S_PWAIT; mk <= M_A011; have_prev <= 1'b0;
+            cnt <= '0; st <= S_PWAIT; mk <= M_A011; have_prev <= 1'b0; m_sat <= 1'b0;
           end else cnt <= cnt + 12'd1;
         end
         S_PWAIT: begin
@@ -198,9 +218,11 @@ module adapt #(
         end
         S_MLOAD: begin
           sum <= '0; cnt <= '0; st <= S_MRUN;
+          if (mk == M_MAX) m_sat <= 1'b0;    // a new maximum (and the minimum after it) at this Cs
         end
         S_MRUN: begin
           if (in_window) sum <= sum + (LOG_WIN_EXT+17)'(dl_acc);
+          if ((mk == M_MAX || mk == M_MIN) && at_end) m_sat <= 1'b1;
           if (cnt == m_len) begin
             cnt <= '0;
             case (mk)
@@ -239,8 +261,18 @@ module adapt #(
           end
         end
         S_EVAL: begin
-          if (first || (thick_now < thick_best - $signed(18'(THICK_HYST)))) begin
-            first <= 1'b0; thick_best <= thick_now; best_cs <= cs; best_off <= pia_off;
+          first <= 1'b0;
+          if (m_sat) begin
+            // out of range: no comparison, no alpha from a clipped Vamp; on to the next lower Cs
+            sat_mask[cs] <= 1'b1;
+            if (cs != 4'd0) begin cs <= cs - 4'd1; st <= S_SETTLE; end
+            else begin
+              // Cs 0 ends the flow: at the best Cs in range, or with range_fail and the start codes
+              cs <= best_cs; alpha <= best_alpha; pia_off <= best_off;
+              range_fail <= !have_best; st <= S_IDLE; done <= 1'b1;
+            end
+          end else if (!have_best || (thick_now < thick_best - $signed(18'(THICK_HYST)))) begin
+            have_best <= 1'b1; thick_best <= thick_now; best_cs <= cs; best_off <= pia_off;
             alpha <= alpha_target; best_alpha <= alpha_target;
             if (cs == 4'd0) begin st <= S_IDLE; done <= 1'b1; end
             else begin cs <= cs - 4'd1; st <= S_SETTLE; end
@@ -256,7 +288,7 @@ module adapt #(
           mk <= M_MAX; st <= S_PWAIT;
         end
         S_TUPD: begin
-          if (!cyc_bad) begin
+          if (!cyc_bad && !m_sat) begin
             if (alpha_target > alpha)      alpha <= alpha + 7'd1;
             else if (alpha_target < alpha) alpha <= alpha - 7'd1;
           end

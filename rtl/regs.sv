@@ -42,6 +42,8 @@ module regs (
   input  logic               xing_edge,
   input  logic [3:0]         adapt_state,
   input  logic               dlev_sat,
+  input  logic               range_fail,
+  input  logic [15:0]        sat_mask,
   input  logic [3:0]         cs,
   input  logic [6:0]         alpha,
   input  logic [6:0]         dlev,
@@ -68,8 +70,9 @@ module regs (
                          A_TO_ACQ   = 6'h10, A_TO_ADAPT = 6'h11, A_TO_SETL  = 6'h12, A_TO_VER   = 6'h13,
                          A_BITS_LO  = 6'h14, A_BITS_HI  = 6'h15, A_ERRS     = 6'h16, A_ERRS_NOW = 6'h17,
                          A_THICK    = 6'h18, A_VAMP     = 6'h19, A_INTEG    = 6'h1A, A_TRACK    = 6'h1B,
-                         A_SCRATCH  = 6'h1C, A_PD       = 6'h1D, A_PHASE    = 6'h1E, A_ID       = 6'h1F;
-  localparam logic [31:0] ID_VALUE = 32'h5AB0_0001;
+                         A_SCRATCH  = 6'h1C, A_PD       = 6'h1D, A_PHASE    = 6'h1E, A_ID       = 6'h1F,
+                         A_SAT_CS   = 6'h20;
+  localparam logic [31:0] ID_VALUE = 32'h5AB0_0002;
 
   logic [31:0] bits_snap_lo;
   logic [15:0] bits_snap_hi;
@@ -116,8 +119,8 @@ module regs (
   always_comb begin
     case (reg_addr)
       A_CTRL:     reg_rdata = {28'd0, bg_gate, prbs_sel31, mode};
-      A_STATUS:   reg_rdata = {11'd0, dlev_sat, adapt_state, xing_edge, adapt_done, adapt_busy, prbs_locked,
-                               train_state, fail_step, 2'd0, failed, done};
+      A_STATUS:   reg_rdata = {10'd0, range_fail, dlev_sat, adapt_state, xing_edge, adapt_done, adapt_busy,
+                               prbs_locked, train_state, fail_step, 2'd0, failed, done};
       A_CS:       reg_rdata = {28'd0, cs};
       A_ALPHA:    reg_rdata = {25'd0, alpha};
       A_DLEV:     reg_rdata = {24'd0, dlev_neg, dlev};
@@ -148,6 +151,7 @@ module regs (
       A_PD:       reg_rdata = {19'd0, pd_late, 3'd0, pd_early};
       A_PHASE:    reg_rdata = {11'd0, cdr_phase};
       A_ID:       reg_rdata = ID_VALUE;
+      A_SAT_CS:   reg_rdata = {16'd0, sat_mask};
       default:    reg_rdata = 32'd0;
     endcase
   end

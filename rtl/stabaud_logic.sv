@@ -13,7 +13,7 @@
 // edge), so every output is known while rst_n is low; its release is synchronised to ck2 (below).
 module stabaud_logic #(
   // measurement lengths of the adaptation engine and the sequencer's windows: the product values are these
-  // defaults (reasons in adapt.sv and train_seq.sv); a testbench may shorten them to run in Icarus
+  // defaults (reasons in adapt.sv and train_seq.sv); a testbench may shorten them to run faster
   parameter int SETTLE_WORDS = 2048,
   parameter int MEAS_AVG     = 2048,
   parameter int LOG_WIN_AVG  = 9,
@@ -95,6 +95,8 @@ module stabaud_logic #(
   logic [4:0]  pd_early, pd_late;
   logic [20:0] cdr_phase;
   logic        dlev_sat;
+  logic        adapt_range_fail;
+  logic [15:0] adapt_sat_mask;
   logic [3:0]  ad_cs;
   logic [6:0]  ad_alpha;
   logic signed [5:0] pia_off;
@@ -109,7 +111,8 @@ module stabaud_logic #(
     .to_acq(to_acq), .to_adapt(to_adapt), .to_settle(to_settle), .to_verify(to_verify),
     .done(seq_done), .failed(seq_failed), .fail_step(seq_fail_step), .train_state(seq_state),
     .prbs_locked(prbs_locked), .adapt_busy(adapt_busy), .adapt_done(adapt_done), .xing_edge(xing_edge),
-    .adapt_state(adapt_state), .dlev_sat(dlev_sat), .cs(cs), .alpha(alpha), .dlev(dlev), .dlev_neg(dlev_neg),
+    .adapt_state(adapt_state), .dlev_sat(dlev_sat), .range_fail(adapt_range_fail), .sat_mask(adapt_sat_mask),
+    .cs(cs), .alpha(alpha), .dlev(dlev), .dlev_neg(dlev_neg),
     .pii(pii), .piq(piq), .pia(pia), .pia_off(pia_off), .step_count(step_count),
     .bit_count(bit_count), .err_count(err_count), .thick_best(thick_best), .vamp(vamp),
     .cdr_integ(cdr_integ), .track_cycles(track_cycles),
@@ -139,7 +142,7 @@ module stabaud_logic #(
     .clk(clk_word), .rst_n(rstw_n), .mode(mode), .restart(reg_restart),
     .to_acq(to_acq), .to_adapt(to_adapt), .to_settle(to_settle), .to_verify(to_verify),
     .verify_words(verify_words), .pii(pii), .prbs_locked(prbs_locked), .err_inc(err_inc),
-    .adapt_done(adapt_done),
+    .adapt_done(adapt_done), .adapt_fail(adapt_range_fail),
     .adapt_init(adapt_init), .adapt_start(adapt_start), .adapt_track(adapt_track), .adapt_hold(adapt_hold),
     .cdr_hold(cdr_hold), .cdr_load(cdr_load), .pd_en(pd_en), .prbs_clear(seq_prbs_clear),
     .frozen(seq_frozen), .done(seq_done), .failed(seq_failed), .fail_step(seq_fail_step),
@@ -191,7 +194,8 @@ module stabaud_logic #(
     .dl_load_acc(dl_load_acc), .dl_acc(dl_acc),
     .cs(ad_cs), .alpha(ad_alpha), .pia_off(pia_off),
     .done(adapt_done), .busy(adapt_busy), .xing_edge(xing_edge), .state_o(adapt_state),
-    .thick_best(thick_best), .vamp(vamp), .track_cycles(track_cycles)
+    .thick_best(thick_best), .vamp(vamp), .track_cycles(track_cycles),
+    .sat_mask(adapt_sat_mask), .range_fail(adapt_range_fail)
   );
 
   // ---- output codes (registered)

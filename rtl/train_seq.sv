@@ -12,7 +12,8 @@
 //   1 ACQ     CDR acquisition at the initial codes (cs_init, alpha_init): at least MIN_WORDS words, then pii
 //             stable (it stayed within +-LOCK_SPAN codes of its value at the start of a LOCK_WIN-word window)
 //             and the PRBS checker locked.
-//   2 ADAPT   the adaptation flow (adapt: Cs and alpha) until it ends.
+//   2 ADAPT   the adaptation flow (adapt: Cs and alpha) until it ends; it fails at once (fail_step 2) when the
+//             flow ends with adapt_fail (no Cs whose measurement stayed inside the adaptive DAC's range).
 //   3 SETTLE  final CDR settle at the adapted codes: as ACQ.
 //   4 VERIFY  the PRBS checker locked with zero errors over verify_words consecutive words on the training
 //             PRBS; an error or a loss of lock starts the window again.
@@ -40,6 +41,7 @@ module train_seq #(
   input  logic        prbs_locked,
   input  logic        err_inc,        // the checker counted an error this word
   input  logic        adapt_done,
+  input  logic        adapt_fail,     // the flow ended with no Cs in range (with adapt_done)
   output logic        adapt_init,     // pulse: initial codes into adapt
   output logic        adapt_start,    // pulse: start the adaptation flow
   output logic        adapt_track,    // background tracking
@@ -127,7 +129,8 @@ module train_seq #(
         case (st)
           ST_ACQ: if (ready) begin st <= ST_ADAPT; cnt <= '0; adapt_start <= 1'b1; end
           ST_ADAPT: if (adapt_done && !adapt_start) begin
-            st <= ST_SETTLE; cnt <= '0; wcnt <= '0; pii0 <= pii; span_ok <= 1'b1; stable <= 1'b0;
+            if (adapt_fail) begin fail_step <= st; st <= ST_FAILED; cnt <= '0; end
+            else begin st <= ST_SETTLE; cnt <= '0; wcnt <= '0; pii0 <= pii; span_ok <= 1'b1; stable <= 1'b0; end
           end
           ST_SETTLE: if (ready) begin st <= ST_VERIFY; cnt <= '0; vcnt <= '0; prbs_clear <= 1'b1; end
           ST_VERIFY: begin

@@ -16,8 +16,9 @@ spec.loader.exec_module(lb)
 LOG = """note: model of the Stabaud lane
 status_at_1000: state 5 done 1 failed 0 fail_step 0 cs 9 alpha 31 pii 62 pia 2 dlev 40 dlev_neg 0
 counters_at_21000: bits 640000 errors 3
-read_8 = 10
-read_0 = 14
+read_a0_n2 = 14
+read_a8_n1 = 10
+read_a8_n3 = 11
 status_at_41000: state 6 done 0 failed 1 fail_step 4 cs 12 alpha 20 pii 3 pia 7 dlev 5 dlev_neg 1
 done = 1
 """
@@ -28,7 +29,14 @@ def test_parse_script_log_known_values():
     assert status[1000]["state"] == 5 and status[1000]["cs"] == 9 and status[1000]["pii"] == 62
     assert status[41000]["failed"] == 1 and status[41000]["fail_step"] == 4 and status[41000]["dlev_neg"] == 1
     assert counters == {21000: (640000, 3)}
-    assert reads == [(8, 10), (0, 14)]
+    assert reads == [(8, 10), (0, 14), (8, 11)]          # in the order of their numbers, an address twice
+
+
+def test_parse_script_log_reads_must_be_numbered_in_order():
+    with pytest.raises(lb.CantRun, match="numbered"):
+        lb.parse_script_log("read_a8_n1 = 10\nread_a0_n3 = 14\n")
+    with pytest.raises(lb.CantRun, match="numbered"):
+        lb.parse_script_log("read_a8_n2 = 10\n")
 
 
 def test_parse_script_log_skips_garbled_status():
@@ -50,32 +58,40 @@ def test_dpi_wraps_both_ways():
     assert lb.dpi(0, 32) == -32 and lb.dpi(0, 31) == 31
 
 
-def test_register_lines_cover_every_rw_register_once():
-    lines, want = lb.register_lines(0xA5A5A5A5)
+def test_register_lines_cover_every_rw_register_with_both_patterns():
+    lines, want = lb.register_lines((0xA5A5A5A5, 0x5A5A5A5A))
     reads = [int(l.split()[2]) for l in lines if l.split()[1] == "read"]
-    assert sorted(reads) == sorted([a for a, _, _ in lb.RW_REGS] + [0])
-    assert len(set(reads)) == len(reads)                  # the model prints a read once a run
-    assert dict(want)[0x0D] == 0xA5A5A5A5 & 0x7F0F
-    assert dict(want)[0] == 0x006                          # mode 2 kept, bit 2 of the pattern
+    one = [a for a, _, _ in lb.RW_REGS] + [0]
+    assert reads == one + one                              # one run: every register read once a pattern
+    assert [a for a, _ in want] == reads
+    half = len(want) // 2
+    assert dict(want[:half])[0x0D] == 0xA5A5A5A5 & 0x7F0F and dict(want[half:])[0x0D] == 0x5A5A5A5A & 0x7F0F
+    assert dict(want[:half])[0] == 0x006                   # mode 2 kept, bit 2 of the pattern
+    assert dict(want[half:])[0] == 0x00A                   # mode 2 kept, bit 3 of the pattern
     words = [int(l.split()[0]) for l in lines]
     assert words == sorted(words)
 
 
 def test_script_lines_in_order_and_checks_placed():
     codes = {"cs": 9, "alpha": 30}
-    lines, at, frz = lb.script_lines(100000, codes, 90000)
+    lines, at, frz, ctrl_reads = lb.script_lines(100000, codes, 90000)
     words = [int(l.split()[0]) for l in lines]
     assert words == sorted(words)
     assert frz["cs"] == 9 and frz["alpha"] == 30
-    for key in ("done", "prbs7", "step", "drift", "prbs31", "retrained", "prbs7_after_reset"):
+    for key in ("done", "prbs7", "step", "drift", "prbs31", "frozen_counters", "retrained", "prbs7_after_reset"):
         assert key in at
-    # every counters line is followed by a write of CTRL at the same word
-    for i, l in enumerate(lines):
-        if l.split()[1] == "counters":
-            nxt = lines[i + 1].split()
-            assert nxt[0] == l.split()[0] and nxt[1:3] == ["write", "0"]
-    # the register read after the reset is the only read of SCRATCH
-    assert sum(1 for l in lines if l.split()[1:3] == ["read", "28"]) == 1
+    # no counters line is followed by a write of CTRL (the counters op keeps the mode); three are followed by a
+    # read of CTRL at the same word, whose expected values are the modes of that time: 0, 0 with PRBS31, 2
+    ops = [l.split() for l in lines]
+    for i, o in enumerate(ops):
+        if o[1] == "counters" and i + 1 < len(ops):
+            assert ops[i + 1][1:3] != ["write", "0"]
+    reads = [o for o in ops if o[1] == "read"]
+    assert [o[2] for o in reads] == ["0", "0", "0", "28"]
+    assert [c for _, c in ctrl_reads] == [0x008, 0x00C, 0x00E, None]
+    for o, (key, c) in zip(reads, ctrl_reads):
+        if c is not None:
+            assert int(o[0]) == at[key]
 
 
 def test_missing_parameter_set_cant_run(tmp_path, capsys):

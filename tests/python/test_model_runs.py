@@ -116,3 +116,16 @@ def test_train_and_eye(binary, tmp_path):
     for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg"):
         assert eye[name] == train[name]
     assert eye["bits"] == 20_000 and eye["errors"] == 0 and eye["eye_mv"] > 0
+
+
+def test_script_counters_keep_mode_and_reads_are_numbered(binary, tmp_path):
+    # mode 1 (train, then hold) and then mode 2 (frozen): the counters op writes CTRL back with the mode it had;
+    # reading the same address twice gives two figures, numbered in order
+    script = ["100 write 0 9", "300 counters", "310 read 0", "320 read 0", "330 read 1",
+              "400 write 0 14", "500 counters", "510 read 0", "600 end"]
+    r = model_run.run_model(mh.SYNTH, tmp_path, "script", binary=binary, script=script)
+    assert r["assert_failures"] == 0
+    assert r["read_a0_n1"] == 9 and r["read_a0_n2"] == 9         # mode 1 and bg_gate kept
+    assert "read_a1_n3" in r and (r["read_a1_n3"] >> 8) & 0xF == 1  # STATUS: training (ACQ)
+    assert r["read_a0_n4"] == 14                                   # frozen, PRBS31 select and bg_gate kept
+    assert not any(k.startswith("read_") and not k.startswith("read_a") for k in r)

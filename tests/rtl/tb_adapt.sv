@@ -3,10 +3,14 @@
 // x(m) = sum_i c_i b(m - i) (c_-1 = 5, c_0 = 60, c_1 = 20 codes of 2 mV, and a residual tail c_2..c_5 =
 // r * (1, 1/2, -1/3, 1/4) with r = kr * (Cs - CS_OPT), kr = 2 codes but 1.2 in flow 2a), plus Gaussian noise
 // of 2 codes r.m.s.; the adaptive sample of bit n lies at n + (phi0 + off) / 16 UI (16 interpolator codes a UI)
-// and its decision reaches the logic 3 words later.
+// and its decision reaches the logic 3 words later. Data and noise come from the bench's own seeded generator
+// (the same numbers in Icarus and Verilator).
 // Known answers: the line thickness falls with |Cs - CS_OPT|, so the flow must end at CS_OPT after evaluating
 // 15 .. CS_OPT - 1; the 011/110 crossing at CS_OPT lies where 45 + 35 f = 75 - 115 f, f = 0.2 UI, i.e.
 // off = 3.2 - phi0 codes; alpha = round(Vamp / 2) with Vamp the dLev(011)max measured at CS_OPT.
+// Flows 5 and 6 add C_HI codes to the main cursor above Cs SAT_ABOVE, so that the 011 level lies beyond the
+// adaptive DAC's +-127 codes there: those Cs must be skipped (not kept, no stop, no revert, alpha unchanged),
+// and a flow where every Cs is beyond the DAC must end with range_fail and the start codes.
 `timescale 1ns/1ps
 module tb_adapt;
   logic clk = 1'b0, rst_n = 1'b0;
@@ -25,6 +29,8 @@ module tb_adapt;
   logic signed [17:0] thick_best;
   logic signed [16:0] vamp;
   logic [15:0] track_cycles;
+  logic [15:0] sat_mask;
+  logic range_fail;
   logic [31:0] word = '0;
   logic [7:0] word_a = '0;
   logic signed [7:0] code;
@@ -33,7 +39,7 @@ module tb_adapt;
 
   adapt u_adapt (.clk, .rst_n, .init, .start, .track, .hold, .cs_init, .alpha_init, .data_ok, .gate_en,
                  .dl_run, .dl_load, .dl_pattern, .dl_filt, .dl_load_acc, .dl_acc, .cs, .alpha, .pia_off,
-                 .done, .busy, .xing_edge, .state_o, .thick_best, .vamp, .track_cycles);
+                 .done, .busy, .xing_edge, .state_o, .thick_best, .vamp, .track_cycles, .sat_mask, .range_fail);
   dlev_loop u_dl (.clk, .rst_n, .word, .word_a, .run(dl_run), .pattern(dl_pattern), .filt(dl_filt),
                   .load(dl_load), .load_acc(dl_load_acc), .acc(dl_acc), .code, .dlev, .dlev_neg);
 
@@ -51,16 +57,33 @@ module tb_adapt;
   real c0 = 60.0;
   real phi0 = 0.0;           // data phase of the adaptive sample at off = 0, codes
   real noise = 2.0;
-  int  seed = 7;
+  real c_hi = 0.0;           // added to the main cursor above Cs sat_above
+  int  sat_above = 16;
+  // the bench's own seeded generator (xorshift32, Box-Muller), so that Icarus and Verilator draw the same numbers
+  int unsigned rng_s = 32'h0000_0007;
+  function automatic int unsigned rng32();
+    rng_s = rng_s ^ (rng_s << 13);
+    rng_s = rng_s ^ (rng_s >> 17);
+    rng_s = rng_s ^ (rng_s << 5);
+    return rng_s;
+  endfunction
+  function automatic real rng_gauss();   // standard normal
+    real u1, u2;
+    u1 = (real'(rng32() >> 8) + 1.0) / 16777216.0;   // (0, 1]
+    u2 = real'(rng32() >> 8) / 16777216.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
   logic [31:0] prev_word = '0;
   logic signed [7:0] code_d [3];   // the threshold reaches the samples 3 words later
 
   function automatic real xb(input logic [63:0] w, input int m);   // x at integer bit m of the 64-bit window
     real r, v;
-    r = kr * (int'(cs) - cs_opt);
+    int csi;
+    csi = {28'd0, cs};
+    r = kr * (csi - cs_opt);
     v = 0.0;
     v += 5.0  * (w[m+1] ? 1.0 : -1.0);
-    v += c0   * (w[m]   ? 1.0 : -1.0);
+    v += (c0 + ((csi > sat_above) ? c_hi : 0.0)) * (w[m] ? 1.0 : -1.0);
     v += 20.0 * (w[m-1] ? 1.0 : -1.0);
     v += r         * (w[m-2] ? 1.0 : -1.0);
     v += r / 2.0   * (w[m-3] ? 1.0 : -1.0);
@@ -73,8 +96,7 @@ module tb_adapt;
     logic [63:0] w;
     logic [31:0] nw;
     real tau, x;
-    nw = $urandom(seed);
-    seed = seed + 1;
+    nw = rng32();
     w = {nw, prev_word};
     for (int j = 0; j < 8; j++) begin
       int n;
@@ -82,7 +104,7 @@ module tb_adapt;
       tau = (phi0 + real'(pia_off)) / 16.0;
       if (tau >= 0.0) x = (1.0 - tau) * xb(w, n) + tau * xb(w, n + 1);
       else            x = (1.0 + tau) * xb(w, n) - tau * xb(w, n - 1);
-      x += noise * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+      x += noise * rng_gauss();
       word_a[j] <= (x > real'(code_d[2]));
     end
     word <= nw;
@@ -97,8 +119,10 @@ module tb_adapt;
   int ev_vamp [16];
   int ev_alpha_after [16];
   int ev_off [16];
+  int ev_alpha [16];
   always @(negedge clk) if (rst_n && state_o == 4'd6 && !hold) begin
     ev_cs[n_eval] = cs;
+    ev_alpha[n_eval] = alpha;
     ev_thick[n_eval] = u_adapt.thick_now;
     ev_vamp[n_eval] = vamp;
     ev_off[n_eval] = pia_off;
@@ -215,6 +239,33 @@ module tb_adapt;
       end
       hold = 0; track = 0;
     end
+    // ---- 5: the 011 level beyond the DAC's range above Cs 11 (main cursor 160 codes there): Cs 15 .. 12 are
+    // out of range (their clipped thickness is the smallest), skipped with alpha unchanged; the flow goes on and
+    // ends at the thickness minimum of the Cs in range, 6
+    cs_opt = 6; kr = 2.0; phi0 = 0.0; c0 = 60.0; c_hi = 100.0; sat_above = 11; n_eval = 0; cs_init = 4'd15;
+    pulse_init(); pulse_start();
+    wait_done(900000, words);
+    check(done && !range_fail && cs == 6 && n_eval == 11,
+          $sformatf("flow 5: Cs 15..12 out of range skipped, ends at Cs 6 (cs %0d, %0d evaluations, range_fail %0d)",
+                    cs, n_eval, range_fail));
+    check(sat_mask == 16'hF000, $sformatf("flow 5: sat_mask %h, expected Cs 15..12 (f000)", sat_mask));
+    for (int i = 0; i < 5; i++)
+      check(ev_alpha[i] == 38, $sformatf("flow 5: alpha %0d at the evaluation of Cs %0d: not taken from a clipped Vamp",
+                                         ev_alpha[i], ev_cs[i]));
+    for (int i = 0; i < 4; i++)
+      check(ev_vamp[i] >= 127 * 256 - 256, $sformatf("flow 5: Cs %0d's maximum at the DAC's end (%0d)", ev_cs[i], ev_vamp[i]));
+    check(ev_vamp[4] < 126 * 256, $sformatf("flow 5: Cs 11 in range (Vamp %0d)", ev_vamp[4]));
+    check(alpha == half(ev_vamp[9]) && ev_cs[9] == 6, $sformatf("flow 5: alpha %0d = Vamp/2 at Cs 6", alpha));
+    // ---- 6: every Cs beyond the DAC (from Cs 3): the flow ends with range_fail and the start codes
+    sat_above = -1; n_eval = 0; cs_init = 4'd3;
+    pulse_init(); pulse_start();
+    wait_done(900000, words);
+    check(done && range_fail && n_eval == 4 && cs == 3 && alpha == 38 && pia_off == 0 && sat_mask == 16'h000F,
+          $sformatf("flow 6: all out of range: range_fail %0d, cs %0d alpha %0d off %0d, %0d evaluations, sat_mask %h",
+                    range_fail, cs, alpha, pia_off, n_eval, sat_mask));
+    pulse_init(); #0.1;
+    check(!range_fail && sat_mask == 0, "init clears range_fail and sat_mask");
+    c_hi = 0.0; sat_above = 16; cs_init = 4'd15;
     // reset in mid-flow
     pulse_init(); pulse_start();
     repeat (5000) @(posedge clk);

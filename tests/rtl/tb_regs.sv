@@ -17,7 +17,8 @@ module tb_regs;
   logic [19:0] verify_words, to_acq, to_adapt, to_settle, to_verify;
   // status inputs
   logic done = 0, failed = 0, prbs_locked = 0, adapt_busy = 0, adapt_done = 0, xing_edge = 0, dlev_neg = 0;
-  logic dlev_sat = 0;
+  logic dlev_sat = 0, range_fail = 0;
+  logic [15:0] sat_mask = 0;
   logic [3:0] fail_step = 0, train_state = 0, adapt_state = 0, cs = 0;
   logic [6:0] alpha = 0, dlev = 0;
   logic [5:0] pii = 0, piq = 0, pia = 0;
@@ -84,7 +85,7 @@ module tb_regs;
           alpha_init == 38 && kp_shift == 6 && ki_shift == 13 && to_acq == 100000 && to_adapt == 400000 &&
           to_settle == 50000 && to_verify == 200000 && verify_words == 16384, "reset values at the outputs");
     check(to_acq + to_adapt + to_settle + to_verify <= 750000, "time-outs fit 1.5 ms (750,000 words) in all");
-    rd(6'h1F, v); check(v == 32'h5AB0_0001, $sformatf("ID reads %h", v));
+    rd(6'h1F, v); check(v == 32'h5AB0_0002, $sformatf("ID reads %h", v));
     // write and read back two patterns
     for (int i = 0; i < 14; i++) begin
       wr(rw_ad[i], 32'hA5A5_A5A5 & ~32'h0000_0700); rd(rw_ad[i], v);
@@ -127,6 +128,13 @@ module tb_regs;
     dlev_sat = 1'b1;
     rd(6'h01, v); check(v[20] && v[19:16] == 8, $sformatf("STATUS dlev_sat in bit 20 (%h)", v));
     dlev_sat = 1'b0;
+    range_fail = 1'b1;
+    rd(6'h01, v); check(v[21] && !v[20] && v[19:16] == 8, $sformatf("STATUS adapt_range_fail in bit 21 (%h)", v));
+    range_fail = 1'b0;
+    sat_mask = 16'hC001;
+    wr(6'h20, 32'hFFFF_FFFF); rd(6'h20, v); check(v == 32'h0000_C001, $sformatf("SAT_CS read-back, read-only (%h)", v));
+    sat_mask = 16'h0300;
+    rd(6'h20, v); check(v == 32'h0000_0300, $sformatf("SAT_CS follows its input (%h)", v));
     done = 1'b0; failed = 1'b1; fail_step = 4'd3; train_state = 4'd6;
     rd(6'h01, v); check(v[1] && !v[0] && v[7:4] == 3 && v[11:8] == 6, $sformatf("STATUS failed %h", v));
     rd(6'h18, v); check(v == 32'hFFFF_FFFB, "THICK sign-extended");
@@ -146,7 +154,7 @@ module tb_regs;
     rd(6'h16, v); check(v == 42, "ERRS snapshot");
     // unmapped addresses read 0 and ignore writes
     wr(6'h30, 32'hFFFF_FFFF); rd(6'h30, v); check(v == 0, "unmapped 0x30 reads 0");
-    rd(6'h20, v); check(v == 0, "unmapped 0x20 reads 0");
+    rd(6'h21, v); check(v == 0, "unmapped 0x21 reads 0");
     // reset in mid-run restores the reset values
     rst_n = 1'b0; #2 rst_n = 1'b1;
     rd(6'h1C, v); check(v == 0, "reset clears SCRATCH");

@@ -8,8 +8,10 @@
 // minimum of the stand-in), zero PRBS7 errors after it; PRBS31; one transmitted bit error counts one error;
 // frozen mode holds the override codes; background keeps the link error-free through a phase step; a reset in
 // mid-run restores the reset values and trains again; a channel the codes can't equalise ends in failed with a
-// fail_step, never in done. The adaptation's measurements are shortened here (parameters of the top) and the
-// training starts at Cs 12, for Icarus's speed; the real-number model's bench runs the product's values.
+// fail_step, never in done; a main cursor whose 011 level lies beyond the adaptive DAC at every Cs fails ADAPT
+// (fail_step 2, STATUS.adapt_range_fail, SAT_CS). Data and noise come from the bench's own seeded generator.
+// The adaptation's measurements are shortened here (parameters of the top) and the
+// training starts at Cs 12, for simulation speed; the real-number model's bench runs the product's values.
 `timescale 1ps/1ps
 module tb_stabaud_logic;
   logic ck2 = 1'b0, rst_n = 1'b0;
@@ -27,7 +29,7 @@ module tb_stabaud_logic;
   logic [3:0] fail_step;
 
   // shortened measurements (the product's are 2048, 2048/512, 4096/2048 words, windows of 1024) so that a
-  // training runs in Icarus in a few tens of thousands of words; training starts at Cs 12 (INIT)
+  // training runs in a few tens of thousands of words; training starts at Cs 12 (INIT)
   stabaud_logic #(.SETTLE_WORDS(256), .MEAS_AVG(512), .LOG_WIN_AVG(7), .MEAS_EXT(1024), .LOG_WIN_EXT(9),
                   .MIN_WORDS(256), .LOCK_WIN(256)) dut (.*);
 
@@ -66,7 +68,21 @@ module tb_stabaud_logic;
   // ---------------------------------------------------------------- the slice stand-in
   real c0 = 60.0, c1 = 25.0, noise = 1.5, ph_step = 0.0;
   int  cs_opt = 9;
-  int  seed = 11;
+  int  cs_i = 15;            // the Cs code seen by the stand-in (taken at each ck2 edge)
+  // the bench's own seeded generator (xorshift32, Box-Muller), so that Icarus and Verilator draw the same numbers
+  int unsigned rng_s = 32'h0000_000B;
+  function automatic int unsigned rng32();
+    rng_s = rng_s ^ (rng_s << 13);
+    rng_s = rng_s ^ (rng_s >> 17);
+    rng_s = rng_s ^ (rng_s << 5);
+    return rng_s;
+  endfunction
+  function automatic real rng_gauss();   // standard normal
+    real u1, u2;
+    u1 = (real'(rng32() >> 8) + 1.0) / 16777216.0;   // (0, 1]
+    u2 = real'(rng32() >> 8) / 16777216.0;
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
   int  pii_unw = 0;
   logic [5:0] pii_last = 0;
   logic d_prev = 0;
@@ -77,7 +93,7 @@ module tb_stabaud_logic;
   endfunction
   function automatic real xi(input longint m);     // x at an integer bit instant
     real r;
-    r = 2.0 * (int'(cs) - cs_opt);
+    r = 2.0 * (cs_i - cs_opt);
     return 8.0 * sym(m + 1) + c0 * sym(m) + c1 * sym(m - 1) + r * sym(m - 2) + r / 2.0 * sym(m - 3)
            - r / 3.0 * sym(m - 4) + r / 4.0 * sym(m - 5);
   endfunction
@@ -87,7 +103,7 @@ module tb_stabaud_logic;
   function automatic real xic(input longint m);
     int k;
     k = int'(m % 256);
-    if (xc_m[k] != m || xc_cs[k] != int'(cs)) begin xc[k] = xi(m); xc_m[k] = m; xc_cs[k] = int'(cs); end
+    if (xc_m[k] != m || xc_cs[k] != cs_i) begin xc[k] = xi(m); xc_m[k] = m; xc_cs[k] = cs_i; end
     return xc[k];
   endfunction
   function automatic real xt(input real t);        // x at a real instant (bits), piecewise linear
@@ -104,6 +120,7 @@ module tb_stabaud_logic;
     logic [5:0] dp;
     real phi, thr, x, off_a;
     int dpi;
+    cs_i = {28'd0, cs};
     dp = pii - pii_last;
     dpi = dp[5] ? int'(dp) - 64 : int'(dp);
     pii_unw = pii_unw + dpi;
@@ -114,14 +131,14 @@ module tb_stabaud_logic;
     thr = dlev_neg ? -real'(dlev) : real'(dlev);
     for (int k = 0; k < 8; k++) begin
       logic h, l;
-      x = xt(real'(n_dec + k) + phi + 32.0) + noise * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+      x = xt(real'(n_dec + k) + phi + 32.0) + noise * rng_gauss();
       h = x > real'(alpha);
       l = x > -real'(alpha);
       dv[k] = d_prev ? h : l;
       ev[k] = d_prev ? l : h;
       d_prev = dv[k];
       if (k == 0 || k == 4) begin
-        x = xt(real'(n_dec + k) + phi + off_a + 32.0) + noise * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+        x = xt(real'(n_dec + k) + phi + off_a + 32.0) + noise * rng_gauss();
         av[k / 4] = x > thr;
       end
     end
@@ -172,7 +189,7 @@ module tb_stabaud_logic;
     // word clock = ck2 / 4
     @(posedge clk_word); t0 = $realtime; @(posedge clk_word); t1 = $realtime;
     check(t1 - t0 == 2000, $sformatf("clk_word period %0t ps, expected 2000", t1 - t0));
-    rd(6'h1F, v); check(v == 32'h5AB0_0001, "ID through the register port");
+    rd(6'h1F, v); check(v == 32'h5AB0_0002, "ID through the register port");
     check(piq == pii + 6'd16, "piq = pii + 16");
 
     // ---- 1. training on PRBS7 from Cs 12 (INIT), a verify window of 4096 words
@@ -264,6 +281,19 @@ module tb_stabaud_logic;
     n += 4;
     check(failed && !done && fail_step != 0, $sformatf("lossy channel: failed %0d done %0d fail_step %0d after %0d words", failed, done, fail_step, n));
     check(n <= 120000 + 10, $sformatf("lossy channel flagged within the time-outs (%0d words)", n));
+
+    // ---- 9. a main cursor of 300 codes (600 mV): the 011 level beyond the adaptive DAC at every Cs; ADAPT
+    // must fail (fail_step 2, STATUS bit 21, SAT_CS every Cs from 12 down), never train on clipped figures
+    c0 = 300.0; c1 = 25.0; cs_opt = 9;
+    wr(6'h10, 32'd100000); wr(6'h11, 32'd400000); wr(6'h12, 32'd50000); wr(6'h13, 32'd200000);
+    wr(6'h00, 32'h0000_0108);   // restart
+    words(4);
+    wait_train(800000, n);
+    rd(6'h01, v);
+    check(failed && !done && fail_step == 4'd2 && v[21] && v[20],
+          $sformatf("every Cs beyond the DAC: failed %0d done %0d fail_step %0d STATUS %h", failed, done, fail_step, v));
+    rd(6'h20, v); check(v == 32'h0000_1FFF, $sformatf("SAT_CS %h: Cs 12 .. 0 out of range", v));
+    check(cs == 12 && alpha == 38, $sformatf("the start codes after the range failure (cs %0d alpha %0d)", cs, alpha));
     $display("%0d passed, %0d failed", passed, nfail);
     $finish;
   end

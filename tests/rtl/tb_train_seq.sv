@@ -10,7 +10,7 @@ module tb_train_seq;
   logic [19:0] to_acq = 20'd5000, to_adapt = 20'd6000, to_settle = 20'd7000, to_verify = 20'd8000;
   logic [19:0] verify_words = 20'd3000;
   logic [5:0] pii = 6'd10;
-  logic prbs_locked = 1'b0, err_inc = 1'b0, adapt_done = 1'b0;
+  logic prbs_locked = 1'b0, err_inc = 1'b0, adapt_done = 1'b0, adapt_fail = 1'b0;
   logic adapt_init, adapt_start, adapt_track, adapt_hold, cdr_hold, cdr_load, pd_en, prbs_clear, frozen;
   logic done, failed;
   logic [3:0] fail_step, state;
@@ -72,6 +72,15 @@ module tb_train_seq;
     check(state == 4'd2 && n >= 1024 && n <= 2100, $sformatf("ACQ ends once stable and locked (%0d words)", n));
     until_state(4'd6, 20000, n);
     check(fail_step == 4'd2 && n >= 5998 && n <= 6002, $sformatf("ADAPT time-out: fail_step %0d after %0d", fail_step, n));
+
+    // 2b. the adaptation ends with adapt_fail (no Cs in range): ADAPT fails at once, fail_step 2
+    adapt_words = 300; adapt_fail = 1'b1;
+    @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
+    until_state(4'd2, 20000, n);
+    until_state(4'd6, 20000, n);
+    check(failed && !done && fail_step == 4'd2 && n >= 299 && n <= 305,
+          $sformatf("adapt_fail: ADAPT fails when the flow ends (fail_step %0d after %0d words)", fail_step, n));
+    adapt_fail = 1'b0;
 
     // 3. SETTLE time-out: pii wanders by 8 codes
     adapt_words = 300;

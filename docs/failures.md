@@ -113,3 +113,166 @@ Hand decks of each block at tt, ss and ff (ideal clock and data sources), schema
   demux cells 450, three interpolators 444, nine latches 279), each evaluated at every step, about 3.4 Newton
   iterations a step. Fix: none yet; the sign-off bench allows 90 minutes. The demux cells are the first place
   to save devices.
+
+### The channel (2026-12-19)
+- What failed: the channel's pulse test compared the deck's transient with the inverse FFT of the same deck's
+  .ac response, so a wrong channel passed it: a doubled skin resistance and a missing section both did.
+  Cause: the test checked the simulator's two analyses against each other, not the channel against the line it
+  stands for. Fix: the test compares the deck's transient pulse with the pulse of the distributed RLGC line the
+  fit targets (its S21 from the RLGC per metre, the pads and the 50 ohm ends, through an inverse FFT) and with
+  that line's |S21| at minimum phase (a causal response with the same loss); a doubled skin resistance and a
+  missing section each fail it (tests/python/test_channel.py), and the generator's check of the deck's text
+  runs in `make test`. Measured: the target line's own pulse leads the deck's (peak 2.5 % higher and 2 ps
+  earlier, largest difference 0.088 of its peak) because its roughness factor scales the conductor's
+  impedance without the phase that causality ties to it; the causal response lies within 0.0032 of the
+  deck's peak everywhere.
+- What failed: scaling every element of the loss sections with the channel's length, L and C included, gave
+  32.7 dB at 8 GHz at 40 cm, where the line scaled is 29.7 dB (analytic, scripts/fit_channel.py). Cause: each
+  lumped section gets twice the L and C, and its cut-off falls from 57 to about 29 GHz. Fix: len_cm scales the
+  sections' loss elements (R0, the skin pairs and their duals) and the whole delay, the sections keep their own
+  L and C, and the T line takes the delay that scales: 7.57, 15.00 and 30.54 dB at 8 GHz at 10, 20 and 40 cm
+  (ngspice .ac of the deck).
+
+### The lane's measurements (2026-12-19)
+- What failed: several known-answer tests of the measurements could not catch a factor of 2: pytest.approx's
+  default absolute tolerance of 1e-12 is larger than a value in femtojoules or picoseconds (an energy of 87.5 fJ
+  a bit passed with any value under 1 pJ, a doubled pin capacitance passed). Cause: values in SI units compared
+  without abs=0. Fix: every such comparison gives its own absolute tolerance; each slip (a doubled pin
+  capacitance among them) was applied to a scratch copy and seen to fail a test.
+
+### Logic data path
+- 2026-12-19. What failed: tb_deser's reset check reported unknown outputs while every output read 0. Cause:
+  Icarus 13's `$isunknown` returns 1 for a 73-bit concatenation of nets that holds no x (a 64-bit one read right).
+  Fix: the data-path testbenches test for x and z with a reduction XOR (`(^v) !== 1'bx`) instead.
+- 2026-12-19. What failed: tb_prbs_check found PRBS7's bit and error counts still in the counters after a change
+  of sel31 and the lock on PRBS31. Cause: the counters were zeroed only by reset and clear. Fix: a change of sel31
+  zeroes both counters (and drops lock); an automatic relock after a loss of lock still keeps them, so the errors
+  of a slip stay counted.
+- 2026-12-19. What failed: two hand-made words of tb_pattern_pd (a late 011, and one-UI pulses) expected one vote
+  and none, and the detector gave two and one. Cause: the testbench: each word also held a 100 pattern centred on
+  the boundary with the previous word. Fix: the expectations count the boundary pattern (two late votes), and the
+  pulse case repeats 0101 words, which make no boundary pattern.
+
+### The real-number model (2026-12-19)
+- What failed: the model's first build warned (Verilator IMPLICITSTATIC) on 20 declarations with an initial
+  value inside `always` blocks: the largest sampling instant of a cycle and the bench clocks' extra delay,
+  among others, would have kept their first cycle's values. Cause: such a variable is static in
+  SystemVerilog, so its initialiser runs once at time 0. Fix: every such declaration is `automatic` (before the
+  first run).
+- What failed: the model's status check read the sequencer in states 10 and 13 right after reset. Cause: the
+  harness changed the register port at the rising edge of clk_word, where it also sampled the status register,
+  and under Verilator's timing scheduler the sample saw the new address (the time-out register's bits). Fix: the
+  harness drives the port at clk_word's falling edges and samples the status at its rising edges.
+- What failed: a parameter value written `12x` was read as 12 and the next value reported garbled. Cause:
+  `$fscanf("%f")` takes a numeric prefix. Fix: each value is read as a token and checked whole as a decimal
+  number before conversion (model_pkg, is_number); the test garbles a value and expects that item named.
+- What failed: a script's phase drift, stopped with `phase_drift 0`, snapped the bench clocks back by the whole
+  drift. Cause: the extra delay was computed from the rate and the bits since the drift began. Fix: the drift is
+  integrated cycle by cycle, so a change of rate keeps the phase reached.
+
+### Block runs for the model's parameters
+- 2026-12-19. What failed: the front end's `.noise` run stopped with "Noise input source vtx_p has no AC value"
+  and "run simulation(s) aborted", and wrote no spectrum. Cause: ngspice's `.noise` needs an AC value on the
+  input source that it names, and the transmitter's source is a PWL with none. Fix: the noise deck gives the
+  transmitter's p-side source `AC 1` (the output noise does not depend on it); the run's integral of the
+  spectrum is checked against ngspice's own onoise_total (within 0.05 % at tt).
+- 2026-12-19. What failed: a front-end run that included build/netlist/{cell}.spice by path stopped with "Could
+  not find include file .../rx_term.spice". Cause: build/netlist/ was being rebuilt (`make netlist`) while the
+  runs went on. Fix: scripts/make_model_params.py copies the leaf netlists' text into its own run folder (as
+  sign-off's cells.spice) before the first run.
+- What failed: the known-answer tests of mode codes passed with three slips applied to a scratch copy of the
+  model: the alpha DAC's step doubled, the -alpha latches given +alpha, phase 2 clocked from ck0 one half period
+  on instead of ck180 (the synthetic set's ck180 is 3 ps later); only the error-rate estimate's test failed.
+  Cause: the margins were reckoned from the alpha code and dac_step, not from the latches' own thresholds, and
+  the eye, the worst over the four phases, hides a change in a phase that is not the worst. Fix: the margins
+  come from the margins of the latches that the DFE selected (the DAC's output, the latch's offset), and mode
+  codes prints each phase's eye, which the tests compare too. Each of the three slips and a fourth (the pulse
+  read one sample late) now fails four or more of the nine tests of tests/python/test_model_eye.py.
+
+### Logic control: dlev_loop, adapt (2026-12-19)
+- What failed (tests/rtl/tb_adapt.sv, a word-level stand-in of the adaptive sampler with a residual tail that
+  falls 2 codes a Cs step): the same channel, trained twice, ended once at Cs 6 and once at Cs 15 (the thickness
+  at Cs 14 read 49.70 codes against 49.27 at Cs 15). Cause: the maximum and minimum filters (1/4 code up,
+  1/128 code down) were not settled after 2048 words started from the average: near the top of the level's
+  spread they rise by under 0.01 code a matching sample. Fix: steps of 1/2 and 1/64 code (the same ratio, so the
+  same 3 % quantile), 4096 words a measurement with the last 2048 averaged; both runs end at Cs 6.
+- What failed (the same bench, a residual falling 1.2 codes a Cs step): the flow stopped at Cs 15 instead of
+  Cs 0 (thickness 50.45 codes at Cs 15 at offset 8, 51.71 at Cs 14 at offset 7). Cause: the sign-sign averages
+  of 011 and 110 are medians of a lumpy distribution, so the crossing search lands a code either way; a code of
+  measuring phase moves the thickness by about 2 codes, as much as one Cs step gains. Fix: the search keeps the
+  last Cs's offset while the crossing still lies within one code of it; the flow then ends at Cs 0 (16 Cs
+  evaluated), and the first cases are unchanged.
+- What failed (tests/rtl/tb_stabaud_logic.sv): Icarus ran the top with its bit-level stand-in at 340 words a
+  second, so one training at the product's measurement lengths took over 10 minutes. Fix: the top takes the
+  adaptation's lengths as parameters (defaults the product's) and the bench shortens them and starts at Cs 12;
+  the product's lengths run in the logic bench on the real-number model.
+- Open (the logic bench on tests/cases/model_params_tt.txt): training ends in done at 143.8 us with Cs 15 and
+  alpha 63, error-free, but STATUS.dlev_sat is set: the 011 level at the crossing is above the adaptive DAC's
+  127 codes (254 mV), so Vamp reads the DAC's end (alpha = 63 codes, the most that Vamp / 2 can give) and the
+  maximum side of the thickness is clipped; the flow stopped after Cs 14. A larger dLev step (rdac7 of the
+  adaptive sampler) or less swing at the slicer would let the flow measure what High-Speed Baud-Rate Clock and
+  Data Recovery, section 3.4 Part 1: CTLE Adaptation, measures.
+
+### dfe_sel, rx_slice: the loop-unrolled DFE's ring of selectors (2026-12-19)
+Figures from the DFE timing bench (benches/dfe_timing.py: the slice's eight DFE latches, four selectors, alpha
+DAC at code 25, latch clock buffers, divider and its buffers and nine demux cells with their route loads; the
+slicer input through 600 ohm a side with a first post-cursor equal to alpha; 292 bits compared, 145 of them
+ambiguous), transistors; the circuit before the fix run by the same bench code on its own netlists.
+- What failed: with alpha above zero the bus went wrong on runs of ambiguous bits. Before the fix: tt 6 wrong
+  bits of d and 8 of e in 292 (phase 0: 4 and 6, phase 2: 2 and 2; phases 1 and 3 none), ff 11 and 11 (phase
+  0: 7, phase 2: 4), ss none but with a setup margin of 0.6 ps and a hold margin of 0.3 ps at phase 0's demux.
+  Every wrong bit of d was the last of three ambiguous bits in a row (4 of 15 such bits on phase 0 and 2 of 11
+  on phase 2 at tt, 7 of 15 and 4 of 11 at ff).
+- Cause: sel of phase k was d of phase k-1, so the four selectors formed a ring: a new decision of phase k+1
+  re-selected the bits that phases k+2, k+3 and k still held wherever they were ambiguous (h = 0, l = 1), and
+  phase k's d flipped about 62.5 ps + latch + selector + 3 sel-to-d after its own clock (133 ps at tt, 165 ps
+  at ss on the block sheets' figures), before the demux of phases 0 and 2 took it at 125 ps plus the divider
+  and its buffer (162.8 to 163.6 ps at tt). The 187 ps window of docs/design.md had left the ripple out.
+- Fix: each dfe_sel holds a retiming latch (10 devices, 24 in the cell): r = d, transparent while the next
+  phase's clock is high; sel of phase k is r of phase k-1. The latch of phase k-1 is open only while phase k's
+  clock is high, when its d does not move, so no decision passes on to a second phase. dfe_sel's ports are
+  now `h l sel ck ckb d e r vdd vss`; rx_slice connects ck/ckb, the r nets and their route loads, and the
+  lane deck gives the two latches that hold at power-up (sr0, sr3) a level.
+- What failed (the first cut of the retiming latch: input stage 3/2 fins, output inverter 4/3, selb inverter
+  3/3): no wrong bit at tt, ss or ff, but at ss with every wire load doubled 1 wrong bit of d and 3 of e in 292,
+  r up to 111.6 ps after its clock and d settling up to 120.4 ps (setup margin 21.2 ps). Cause: clock-to-r
+  plus sel-to-d over the 62.5 ps between phases, so each transparent latch passed a late d on and the lateness
+  grew round the ring. Fix: input stage 5/4, output inverter 10/8, selb inverter 6/5.
+- After the fix (tt / ss / ff / ss with doubled wire loads): 0 wrong bits of d and of e in 292 at each; d and e
+  settle 34.4 / 48.5 / 26.0 / 63.3 ps after their latch clock and hold to 277 / 289 / 271 / 302 ps; smallest
+  setup margin to the demux edge 67.4 / 69.9 / 65.9 / 77.2 ps, smallest hold margin 112.6 / 107.0 / 116.1 /
+  98.0 ps (docs/design.md, section The loop-unrolled DFE and its timing).
+
+### adapt: a Cs whose 011 level lies beyond the adaptive DAC (2026-12-19)
+Real-number model (model/, Verilator) around the logic, on the tt parameter set tests/cases/model_params_tt.txt.
+- What failed: training ended at Cs 15, the most equalisation, which over-equalises this channel (pulse at tt:
+  main cursor 265.7 mV, first post-cursor -43.6 mV, second -26.1 mV; at Cs 5: 150.1 and +13.2 mV). The dLev loop
+  sat at 127 codes (254 mV, the adaptive DAC's end) for 3679 words; alpha was 63, half the DAC's end.
+- Cause: dLev(011)max at Cs 15 and 14 lies beyond the adaptive DAC's +-127 codes, so the maximum measured was the
+  DAC's end and the line thickness (max - min) was clipped small; Cs 14's clipped thickness was not below Cs 15's,
+  so the flow reverted to Cs 15 and ended (High-Speed Baud-Rate Clock and Data Recovery, section 3.4 Part 1:
+  CTLE Adaptation: lower Cs until the thickness rises), with alpha = Vamp / 2 from a clipped Vamp.
+- Fix (rtl/adapt.sv): a Cs whose maximum or minimum measurement takes the loop's accumulator to +-127 codes is
+  out of range: marked in SAT_CS, never kept, no stop or revert on it, alpha not taken from it; the flow goes on
+  to the next lower Cs and ends at the thickness minimum of the Cs in range by the same rule. When no Cs is in
+  range the flow ends with STATUS.adapt_range_fail and the sequencer fails ADAPT (fail_step 2). Alpha stays
+  Vamp / 2 (section 3.5, eq. 3.12).
+- After the fix (train, seed 1): Cs 15, 14, 13 out of range (skipped), Cs 12 .. 7 thickness falling, Cs 6 rose:
+  done at 447.8 us with Cs 7, alpha 48, pii 5, pia 8, dlev 81; mode codes there: eye 249.8 mV, margin 59.7 mV to
+  +-alpha (96.0 mV), sampling 18.4 ps before the main cursor, 0 errors in 100,000 bits. The logic bench: failures
+  0, lossy_flagged 1, reset_unknowns 0.
+
+### jitter tolerance: 0.25 UIpp at 20 MHz (2026-12-19)
+Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's input noise), tt parameter set.
+- What failed: 1.53 / 0.70 / 0.36 / 0.32 / 0.25 / 0.32 UIpp at 1 / 2 / 5 / 10 / 20 / 40 MHz (worst 0.246 UIpp at
+  20 MHz, the specification asks 0.3 UIpp from 1 to 40 MHz), trained at Cs 15, alpha 63.
+- Cause: the training ended at Cs 15 (entry "adapt: a Cs whose 011 level lies beyond the adaptive DAC" above).
+  Over-equalised, the pulse's second post-cursor (-26.1 mV), which the one-tap DFE does not cancel, closes the
+  eye's early side: at the trained codes the eye fell from 263.9 mV at the sampling instant to 95.9 mV 10 ps
+  earlier (181.7 mV 5 ps earlier), and the lock point lay 22.3 ps before the main cursor, on that side. Above
+  the CDR's tracking bandwidth (4 to 8 MHz) the jitter is phase error at the latches, so the early side's slope
+  set the tolerance from 10 to 40 MHz.
+- Attempt 1 (the adaptation fix above; no change to the CDR gains, alpha rule or pattern filter): jtol trains at
+  Cs 8, alpha 54: 1.75 / 0.86 / 0.55 / 0.50 / 0.49 / 0.49 UIpp at 1 / 2 / 5 / 10 / 20 / 40 MHz, jtol_uipp 0.4922
+  (seed 1); seed 2: 1.75 / 0.86 / 0.50 / 0.49 / 0.49 / 0.48, jtol_uipp 0.4844. At Cs 7 (the train run's codes)
+  the eye 10 ps early is 156.9 mV, 5 ps early 206.0 mV. Above 0.3 UIpp at every frequency; no further attempt.

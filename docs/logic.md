@@ -31,19 +31,25 @@ start; then for each Cs from 15 down: wait 2048 words for the CDR, rotate pia (p
 +-12 codes) one code at a time toward the crossing of dLev(011)avg and dLev(110)avg (a change of sign of their
 difference ends the search at the better of the two offsets; the last Cs's offset is kept while the crossing
 lies within one code of it), measure dLev(011)max and dLev(011)min there, line
-thickness = max - min (eq. 3.9). If it fell (or this is the first Cs): alpha = Vamp / 2 = dLev(011)max / 2
-(eq. 3.12; alpha code = dLev code / 2, both 2 mV a code), lower Cs and repeat; else revert to the best Cs and its
-alpha and end (at Cs 0 it ends there). Averages run 2048 words (the last 512 averaged), extremes 4096 words from
+thickness = max - min (eq. 3.9). A Cs whose maximum or minimum measurement took the dLev loop to the adaptive
+DAC's end (+-127 codes, 254 mV) is out of range: its level lies beyond the DAC, so its thickness and Vamp are
+the DAC's end, not the line's. Such a Cs is marked in SAT_CS and skipped: it is never kept as the best, the flow
+neither stops nor reverts on it, alpha is not taken from its clipped Vamp, and Cs goes one lower. For a Cs in
+range: if the thickness fell below the best so far (or no Cs in range was evaluated yet): alpha = Vamp / 2 =
+dLev(011)max / 2 (eq. 3.12; alpha code = dLev code / 2, both 2 mV a code), lower Cs and repeat; else (it rose)
+revert to the best Cs and its alpha and end. At Cs 0 the flow ends at the best Cs in range; when no Cs was in
+range it ends with STATUS.adapt_range_fail and the start codes, and the sequencer fails ADAPT (fail_step 2), so
+no training goes on with codes taken from clipped figures. Averages run 2048 words (the last 512 averaged), extremes 4096 words from
 the average (the last 2048 averaged). In background the Cs is held, the offset follows the crossing by one code a
 cycle and alpha moves one code a cycle toward dLev(011)max / 2, only while the PRBS checker is locked and counts
-no error (CTRL.bg_gate). Every constant is a parameter with its reason in `rtl/adapt.sv`.
+no error (CTRL.bg_gate), and never after a maximum that reached the DAC's end. Every constant is a parameter with its reason in `rtl/adapt.sv`.
 
 ### `train_seq`
 
 | step | `fail_step` | ends when | time-out register (reset) |
 |---|---|---|---|
 | ACQ: CDR acquisition at the initial codes | 1 | at least 1024 words, pii within +-4 codes over a 1024-word window, checker locked | TO_ACQ (100,000 words, 200 us) |
-| ADAPT: Cs and alpha (adapt) | 2 | the flow ends | TO_ADAPT (400,000 words, 800 us) |
+| ADAPT: Cs and alpha (adapt) | 2 | the flow ends (it fails at once when the flow ends with no Cs in the DAC's range) | TO_ADAPT (400,000 words, 800 us) |
 | SETTLE: final CDR settle | 3 | as ACQ | TO_SETTLE (50,000 words, 100 us) |
 | VERIFY: error-free check on the training PRBS | 4 | checker locked with no error for VERIFY_WORDS words in a row (an error or loss of lock restarts the window) | TO_VERIFY (200,000 words, 400 us) |
 
@@ -88,6 +94,7 @@ pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev f
 | 0x01 | STATUS | xing_edge | 15 | 0 | RO | a crossing search ended at +-12 codes |
 | 0x01 | STATUS | adapt_state | 19:16 | 0 | RO | adapt's state (0 idle, 1 settle, 2 pia wait, 3 load, 4 measure, 5 crossing, 6 thickness, 7 track offset, 8 track alpha) |
 | 0x01 | STATUS | dlev_sat | 20 | 0 | RO | the dLev loop reached +-127 codes while it measured since the training started: a level beyond the DAC's range (a Vamp or thickness read there is the DAC's end) |
+| 0x01 | STATUS | adapt_range_fail | 21 | 0 | RO | the adaptation flow ended with no Cs whose measurement stayed inside the DAC's range (ADAPT failed on it; kept until a new training) |
 | 0x02 | CS | cs | 3:0 | 15 | RO | the Cs code at the output |
 | 0x03 | ALPHA | alpha | 6:0 | 38 | RO | the alpha code at the output |
 | 0x04 | DLEV | dlev, dlev_neg | 6:0, 7 | 0 | RO | the adaptive threshold at the output (magnitude, sign) |
@@ -117,14 +124,23 @@ pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev f
 | 0x1C | SCRATCH | scratch | 31:0 | 0 | RW | no function (register-port tests) |
 | 0x1D | PD | early, late | 4:0, 12:8 | 0 | RO | the phase detector's votes of the last word |
 | 0x1E | PHASE | phase | 20:0 | 16384 | RO | cdr_filter's phase accumulator (pii = bits 20:15) |
-| 0x1F | ID | id | 31:0 | 0x5AB00001 | RO | identifies this register map |
+| 0x1F | ID | id | 31:0 | 0x5AB00002 | RO | identifies this register map |
+| 0x20 | SAT_CS | sat_mask | 15:0 | 0 | RO | bit k: the flow's measurement at Cs k reached the DAC's end, so Cs k was skipped (since the training started) |
 
 ## Tests and lint (`make lint`, `make rtl-test`, `make reset-test`)
 
 - `lint`: Icarus `-g2012` compile of `rtl/*.sv`, `verilator --lint-only -Wall` (top `stabaud_logic`), Yosys
   `read_slang` of `rtl/*.sv` and `synth -top stabaud_logic`; a latch, a warning or an error fails it.
-- `rtl-test`: every `tests/rtl/tb_*.sv` in Icarus: each must print `N passed, 0 failed` (tb_reset:
-  `reset_unknowns = 0`) and no `ERROR`, `FAIL` or assertion line.
+- `rtl-test`: every `tests/rtl/tb_*.sv`, one make target each (`rtl-test-tb_NAME`), so `make -j4 rtl-test` runs
+  them side by side: `tb_adapt` and `tb_stabaud_logic` in Verilator (`verilator --binary --timing --assert`, the
+  same testbenches and checks; in Icarus tb_adapt took 7.4 minutes and tb_stabaud_logic 4.6 before its case 9,
+  in Verilator they run in 3 and 2 seconds after a build of about 10 seconds each), the others and `tb_reset` in
+  Icarus (`make -j2 rtl-test` took 30 s of wall time here, 53 s of CPU). Each must print `N passed, 0 failed`
+  (tb_reset: `reset_unknowns = 0`) and no `ERROR`, `FAIL`, `%Error` or assertion line. The two Verilator benches
+  draw their data and noise from their own seeded generator (xorshift32 and Box-Muller), so Icarus and Verilator
+  run them on the same numbers: tb_adapt's output was the same line for line in both; tb_stabaud_logic passed
+  its 28 checks in both, with codes along the way a code or two apart (its stand-in reads the logic's codes at the
+  ck2 edge that also clocks the logic, and the two simulators order those events differently).
 - `reset-test`: `tests/rtl/tb_reset.sv`: the unknown output bits of stabaud_logic during and after reset, with no
   initial value set inside the logic.
 
@@ -138,8 +154,9 @@ lossy channel ends in failed with a fail_step and never in done) and `reset_unkn
 converges within 1.5 ms and trains again after a reset right after done; after training PRBS7 is error-free;
 background mode follows a 15 ps phase step of the bench clocks (pii about 4 codes earlier) and a drift of 1 ps
 a us for 100 us (pii about 26 codes earlier) with no error; PRBS31 is error-free after the switch; frozen mode
-puts the override codes on the outputs and holds them over 20,000 words; every read-write register reads back
-two patterns; a reset in mid-run clears the registers and is followed by a training to done within 1.5 ms; the
+puts the override codes on the outputs and holds them over 20,000 words; the model's counters op (a snapshot
+through CTRL) keeps the mode (CTRL read back after it in background mode, on PRBS31 and in frozen mode); every
+read-write register reads back two patterns (one run); a reset in mid-run clears the registers and is followed by a training to done within 1.5 ms; the
 lossy channel times out within the time-outs. Each check prints a `check NAME: ok|FAIL (...)` line, the details
 go to `logic_details.txt` in the run folder, and the bench exits non-zero when it can't run (a missing tool,
 parameter set or output line, a model run that fails). Its parsing is tested in `tests/python/test_logic_bench.py`.
