@@ -9,17 +9,23 @@ XSCHEM_HOME := build/xschem-home
 CONFIG := signoff/stabaud.toml
 CORNER ?= tt
 
-.PHONY: help setup netlist test pytest channel-check lane ctle pi bench signoff sweep-codes plots clean
+.PHONY: help setup netlist test pytest channel-check lane model-bench logic-bench ctle pi bench signoff sweep-codes plots clean
 
 help:
 	@echo "make setup        Python venv (.venv) with the packages in requirements.txt"
 	@echo "make netlist      xschem netlists of the leaf blocks into build/netlist/"
-	@echo "make test         unit tests of the project's own measurements and bench parts"
-	@echo "make lane         the whole slice on transistors at CORNER (default tt): errors, bits, eye, energy"
+	@echo "make test         unit tests of our measurements, bench parts and model, the channel check, the logic's"
+	@echo "                  lint, RTL testbenches and reset test (make -j4 test runs them side by side)"
+	@echo "make lane         at CORNER (default tt): block runs, the model trained by the logic, then the whole"
+	@echo "                  slice on transistors at the codes found: errors, bits, eye, energy, eye_error_pct"
+	@echo "make model-bench  the model bench at CORNER: train_us, drift_errors, drift_bits, jtol_uipp, rj_ui"
+	@echo "make logic-bench  the logic's self-checking bench around the model: failures, lossy_flagged, reset_unknowns"
+	@echo "make dfe          the DFE timing bench at CORNER: wrong bits of the d and e buses"
+	@echo "make lint, rtl-test, reset-test, model-build, model-speed, train, model-params: see their blocks below"
 	@echo "make ctle, pi     the CTLE boost and interpolator linearity benches at CORNER"
 	@echo "make signoff      the whole sign-off run (minutes; the last line decides)"
 	@echo "make sweep-codes  choose the lane's codes by a sweep of the transistor front end at tt"
-	@echo "make plots        plots/channel_loss.png, and plots/eye_tt.png from the lane run of make lane"
+	@echo "make plots        plots/channel_loss.png, and plots/eye_tt.png and plots/train_trace.png from make lane"
 
 setup: .venv/done
 .venv/done: requirements.txt
@@ -54,6 +60,12 @@ channel-check: setup
 lane: setup netlist
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
+model-bench: setup netlist
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic-bench: setup
+	signoff sim $(CONFIG) logic --corner tt
+
 ctle: setup netlist
 	signoff sim $(CONFIG) ctle_ac --corner $(CORNER)
 
@@ -72,6 +84,8 @@ plots: setup
 	$(PY) scripts/plot_channel.py
 	@test -f $(LANE_RUN)/lane_summary.json || { echo "no lane run in $(LANE_RUN): make lane first"; exit 1; }
 	$(PY) scripts/plot_eye.py $(LANE_RUN)
+	$(PY) scripts/plot_train_trace.py $(LANE_RUN)/model/train/model_train_trace.txt --out plots/train_trace.png \
+	  --title "Model training at tt in the lane bench's run (block runs at tt, 20 cm)"
 
 # ---- datapath (begin)
 # The data-path modules (deser, pattern_pd, cdr_filter, prbs_check): each testbench in Icarus (its last line

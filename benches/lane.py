@@ -76,7 +76,8 @@ SETTLE_BITS = 64
 MIN_BITS = 254           # the specification's count after settling
 LATENCY_MARGIN = 72      # bits simulated beyond SETTLE_BITS + MIN_BITS to cover the latency (channel + slice)
 LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so the alignment is unique
-STEP = 1e-12             # ASAP7 needs 1 ps or less
+STEP = 1e-12             # the largest time step: ASAP7 needs 1 ps or less
+KLU = False              # ngspice's default matrix solver (see scripts/compare_lane_step.py)
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
 MARGIN = 0.1             # a bus reading within this share of the supply of mid-supply is marginal
 TIMEOUT_S = 5100         # s; under the bench's 90 minutes in signoff/stabaud.toml (corners run side by side)
@@ -137,11 +138,13 @@ def plan(gbps):
     return n, n * ui
 
 
-def simulate(parts, codes, vdd, gbps, folder, name="lane"):
-    """Write and run the lane deck; return the sent bits, the waveforms and the run's length and CPU time."""
+def simulate(parts, codes, vdd, gbps, folder, name="lane", step=None, klu=None):
+    """Write and run the lane deck; return the sent bits, the waveforms and the run's length and wall time.
+    step, klu: the largest time step and the solver (default STEP and KLU)."""
     n, stop = plan(gbps)
     sent = np.asarray(prbs.prbs7(n + 16), dtype=np.int8)   # a word beyond the end of the run
-    run = lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=STEP, wrdata=f"{name}.txt")
+    run = lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=STEP if step is None else step,
+                        wrdata=f"{name}.txt", klu=KLU if klu is None else klu)
     deck = lane_deck.lane_deck(parts, codes, sent, run)
     wave_path = Path(folder) / run.wrdata
     if wave_path.exists():

@@ -96,6 +96,7 @@ class Run:
     wrdata: str            # file that wrdata writes, relative to the run's folder
     clock_delay: float = 0.0
     len_cm: float = 20.0   # the channel's length (benches/channel.spice's len_cm; 20 cm is the specification's)
+    klu: bool = False      # ngspice's KLU matrix solver in place of its default one
 
 
 @dataclass
@@ -144,6 +145,7 @@ def channel_instance(run):
 def _control(run, vectors):
     saves = " ".join(vectors)
     return "\n".join([
+        *([".options klu"] if run.klu else []),
         f".tran {run.step:.4g} {run.stop:.6g}",
         f".save {saves}",
         ".control",

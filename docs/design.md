@@ -164,7 +164,7 @@ hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
 | `rx_term` | 4 | 50 ohm ±15% a side; common mode 0.50 V at tt from a divider of at least 5 kohm total, decoupled by at least 1 pF |
 | `ctle_stage` | 24 | two in cascade: at least 11 dB of boost at 8 GHz at code 15, at most 3 dB at code 0, every corner; about 1 mW for both |
 | `dt_latch` | 32 | decides 10 mV in 30 ps at tt; input capacitance at most 1 fF a side; offset is the latch offset row's |
-| `dfe_sel` | 16 | selector delay at most 15 ps into a demux input and the next selector |
+| `dfe_sel` | 24 | selector delay at most 15 ps into a demux input; the retiming latch passes `d` to `r` within the 62.5 ps between phases at every corner, with the wire loads doubled too |
 | `rdac7` | 90 | 2 mV a step at the latches' reference input; settles within 1 us of a code change |
 | `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random) |
 | `clkbuf` | 6 | drives four latch clock pins and their routes with edges under 15 ps |

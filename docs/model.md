@@ -171,11 +171,13 @@ the end), `bits_simulated` and `assert_failures`.
   worst), `jtol_cap_uipp jtol_ber rj_ui noise_rms_mv`. It is an estimate (see below).
 - `script`: a command file of lines `<word> <op> [args]` (decimal numbers), word = link time since the
   release of reset in word clocks (4 ck2 cycles, 2 ns at 16 Gb/s; reset periods included), in order:
-  `write ADDR DATA`, `read ADDR` (prints `read_<ADDR> = value`, so one read of an address a run),
+  `write ADDR DATA`, `read ADDR` (prints `read_a<ADDR>_n<K> = value`, K the reads of the run in order, so an
+  address may be read more than once a run),
   `reset WORDS` (rst_n low for WORDS word clocks of link time), `phase_step PS` (adds PS to the bench clocks'
   step, from now), `phase_drift PS_PER_US` (the drift's new rate; the phase reached is kept), `sj UIPP MHZ`,
-  `prbs 7|31` (the transmitter's pattern; the checker's is CTRL bit 2), `noise 0|1`, `counters` (reads CTRL,
-  writes it back with the snapshot bit, reads the snapshot: prints `counters_at_<word>: bits B errors E`),
+  `prbs 7|31` (the transmitter's pattern; the checker's is CTRL bit 2), `noise 0|1`, `counters` (writes
+  back the CTRL fields that the harness last wrote, with the snapshot bit, so the mode is kept, checked by the
+  assertion `a_model_ctrl_kept`; reads the snapshot: prints `counters_at_<word>: bits B errors E`),
   `status` (prints `status_at_<word>: state S done D failed F fail_step P cs .. alpha .. pii .. pia .. dlev ..
   dlev_neg ..`), `end`. The logic starts in its reset mode (0: train, then background). It prints `done failed
   fail_step` and the codes at the end.
@@ -240,27 +242,23 @@ done or failed with the step, the codes and train_us.
 ## Runs at tt (2026-12-19)
 
 On `tests/cases/model_params_tt.txt` (block runs at tt, 20 cm, schematic netlists with junction capacitance),
-this build, seed 1, PRBS7, run by hand with `benches/model.py --params` and mode codes:
+seed 1, PRBS7, run by hand with `benches/model.py --params` and mode codes, with the adaptation that skips the
+Cs codes whose data level reaches the adaptive DAC's end (docs/failures.md, The real-number model and Logic
+control):
 
-- Mode codes at Cs 15, alpha 0: the inner eye is 450.5 mV at pii 59 and at most 457.6 mV over the scans of
-  pii 57 and 59 (the parameter file's header, reckoned by the block runs from the same pulses, gives 457.6 mV at
-  the best phase); at pii 63, the code the transistor lane used, it is 280.5 mV: the interpolator's delay at
-  code 0 is 143.3 ps in this set (the README's 124 ps is from the netlists without junction capacitance), so
-  that code samples 20.5 ps after the main cursor. The lane's 475.5 mV at pii 63 was measured on the old
-  netlists; no lane run on these netlists was compared here.
-- train: done at 143.756 us of link time (the specification's limit is 1.5 ms), Cs 15, alpha 63, pii 4,
-  pia 7, dlev 77; no assertion failed. The dLev code sat at full scale (127) for 3679 words of the training,
-  and alpha = 63 is half of it: dLev(011)max is larger than the adaptive DAC reaches (254 mV).
-- Mode codes at the trained codes: eye 263.9 mV (phases 263.9, 264.8, 266.5, 267.4 mV), margin 60.8 mV to
-  +-alpha (126.0 mV), sampling 22.3 ps before the main cursor (the baud-rate detector's lock point), 0 errors in
-  100,000 bits.
-- drift: trained at the ramp's start (pii 2), then 0 errors in 10,000,128 bits (prbs_check), 0 in 9,999,488 (the
-  model's own comparison); pii 4 at the ramp's end.
-- jtol (rj_ui 0.01, noise_rms 2.2 mV at Cs 15): 1.53, 0.70, 0.36, 0.32, 0.25, 0.32 UIpp at 1, 2, 5, 10, 20,
-  40 MHz; jtol_uipp = 0.2461, under the specification's 0.3 UIpp at 20 MHz. After the failed trial at 10 MHz and
-  0.5 UIpp the link did not come back without jitter, and the logic's restart (CTRL bit 8) did not train again
-  within the acquisition time-out (pii kept turning); a reset did (137.6 us).
-- Speed: `make model-speed` on this set, 2,300,240 bits in 2.37 CPU seconds: model_mbps = 0.971.
+- train: done at 447.8 us of link time (the specification's limit is 1.5 ms). Cs 15, 14 and 13 were out of the
+  DAC's range and skipped; the line thickness fell from Cs 12 down to 7 and rose at 6, so the flow went back to
+  Cs 7. Codes: Cs 7, alpha 48, pii 5, pia 8, dlev 81; no assertion failed.
+- Mode codes at the trained codes: eye 249.8 mV, margin 59.7 mV to +-alpha (96.0 mV), sampling 18.4 ps before
+  the main cursor (the baud-rate detector's lock point), 0 errors in 100,000 bits.
+- drift: 0 errors in 10,000,128 bits (prbs_check's counters).
+- jtol (rj_ui 0.01, the set's input noise): 1.75, 0.86, 0.55, 0.50, 0.49, 0.49 UIpp at 1, 2, 5, 10, 20, 40 MHz;
+  jtol_uipp = 0.4922 (its training ended one Cs higher, at Cs 8, alpha 54). An estimate (section Jitter
+  tolerance estimate).
+- Speed: `make model-speed` on this set (before the adaptation change), 2,300,240 bits in 2.37 CPU seconds:
+  model_mbps = 0.971, under the 10 aimed at.
+
+The sign-off run's figures at tt, ss and ff are in the README's results table.
 
 ## Sign-off bench
 
