@@ -360,7 +360,7 @@ def model_codes(env):
     folder = env["dir"]
     benv = blockruns.check_env({key: env[key] for key in
                                 ("header", "netlist", "dir", "corner", "process", "temp", "vdd", "gbps", "wscale")})
-    params = Path(blockruns.write_params(benv, folder / "blockruns", len_cm=LEN_CM))
+    params = Path(blockruns.write_params(benv, folder / "blockruns", len_cm=LEN_CM, drift_ends=False, linearity=False))
     table = blockruns.read_params(params)
     binary = model_run.build(folder / "model_build")
     train, eye = model_run.train_and_eye(params, folder / "model", binary=binary, len_cm=LEN_CM)

@@ -2,7 +2,9 @@
 //
 //  - the parameter set of one corner, read at run time from the model parameter file (read_params: one item a
 //    line, `<name> <count> <v0> ... <v(count-1)>`, SI units, `#` comment lines at the top only); a missing,
-//    repeated or garbled item, or a wrong count, stops the run with $fatal naming the item;
+//    repeated or garbled item, or a wrong count, stops the run with $fatal naming the item; the six items of the
+//    drift ramp's ends (pi_delay_{p,n}_{start,end}, latch_tsample_{start,end}) come all or none: a set without
+//    them reads (has_drift_ends = 0) and the modes that use them refuse it, a set with some of them stops;
 //  - the bit history of the transmitter (each bit and its launch instant), written by tx_m ahead of need and
 //    read by ctle_m, which sums the pulse responses of the bits in flight;
 //  - seeded random numbers (xorshift64*, Gaussian by Box-Muller) and the Gaussian tail Q(x) for the
@@ -31,6 +33,7 @@ package model_pkg;
   real latch_offset [9];              // h0 l0 h1 l1 h2 l2 h3 l3 adaptive
   real dac_step, dlev_step;
   string params_path;
+  bit  has_drift_ends;                // the set holds the drift ramp's end items (all six), else none of them
 
   // derived: instant of each pulse's main cursor (its largest sample) after launch, and its height
   real t_cursor [NCS];
@@ -47,12 +50,27 @@ package model_pkg;
   longint hist_top = -1;              // the last bit index written
 
   // ---- parameter file reader
-  localparam int NITEMS = 22;         // the items besides pulse_cs0 .. pulse_cs15
+  localparam int NITEMS = 22;         // the items besides pulse_cs0 .. pulse_cs15, in the file's order
   string item_names [NITEMS] = '{
     "ui", "vdd", "len_cm", "pulse_dt", "pulse_n", "xdc_cs", "noise_rms_cs", "clock_delay", "cki_cross",
     "pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end",
     "latch_tsample", "latch_tsample_start", "latch_tsample_end", "latch_aperture", "latch_offset",
     "dac_step", "dlev_step"};
+  localparam int NDRIFT_ENDS = 6;     // the drift ramp's end items: all present or none
+  string drift_end_names [NDRIFT_ENDS] = '{
+    "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end",
+    "latch_tsample_start", "latch_tsample_end"};
+
+  function automatic bit is_drift_end(string name);
+    for (int i = 0; i < NDRIFT_ENDS; i++) if (name == drift_end_names[i]) return 1;
+    return 0;
+  endfunction
+
+  function automatic string drift_end_list();
+    string s = "";
+    for (int i = 0; i < NDRIFT_ENDS; i++) s = (i == 0) ? drift_end_names[i] : {s, ", ", drift_end_names[i]};
+    return s;
+  endfunction
 
   function automatic int expected_count(string name);
     case (name)
@@ -189,9 +207,26 @@ package model_pkg;
       $fatal(1, "model params %s: after item %s a line can't be read: '%s'", path, name, line);
     end
     $fclose(fd);
-    // every item present
+    // every item present; the drift ramp's end items all or none
     for (int i = 0; i < NITEMS; i++)
-      if (!seen.exists(item_names[i])) $fatal(1, "model params %s: item %s is missing", path, item_names[i]);
+      if (!is_drift_end(item_names[i]) && !seen.exists(item_names[i]))
+        $fatal(1, "model params %s: item %s is missing", path, item_names[i]);
+    begin
+      int nmiss = 0;
+      string miss = "";
+      for (int i = 0; i < NDRIFT_ENDS; i++)
+        if (!seen.exists(drift_end_names[i])) begin
+          miss = (nmiss == 0) ? drift_end_names[i] : {miss, ", ", drift_end_names[i]};
+          nmiss++;
+        end
+      if (nmiss == 1)
+        $fatal(1, "model params %s: item %s is missing (the drift ramp's end items come all six or none)", path,
+               miss);
+      if (nmiss > 1 && nmiss < NDRIFT_ENDS)
+        $fatal(1, "model params %s: items %s are missing (the drift ramp's end items come all six or none)", path,
+               miss);
+      has_drift_ends = (nmiss == 0);
+    end
     for (int k = 0; k < NCS; k++)
       if (!seen.exists($sformatf("pulse_cs%0d", k)))
         $fatal(1, "model params %s: item pulse_cs%0d is missing", path, k);

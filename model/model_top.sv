@@ -12,6 +12,7 @@
 //   +sj_uipp=X +sj_mhz=X                            (sinusoidal jitter from the start, any mode)
 //   +jtol_mhz=a,b,...  +jtol_cap=X +jtol_steps=N +jtol_ber=X
 //   +drift_share=X                                  (codes mode: the drift ramp's timing at share X)
+//   mode drift and +drift_share need the set's drift ramp ends (model_pkg, has_drift_ends); the other modes not
 //
 // Clocking (cycle-based): cki is the bench clock, one rising edge a latch cycle (4 ui); div2_m in the slice
 // makes ck2 from it; ck2 cycle m holds latch cycles 2m and 2m + 1 (eight bits). The slice's front end is
@@ -820,6 +821,17 @@ module model_top;
     if (mode_s == "script" && !$value$plusargs("script=%s", script_file))
       $fatal(1, "model_top: +mode=script needs +script=FILE");
     read_params(params_file);
+    // the drift ramp's timing comes from the set's _start and _end items: a set without them runs every mode
+    // but drift (and codes at a +drift_share)
+    if (!has_drift_ends && mode_s == "drift")
+      $fatal(1, "model_top: mode drift needs the drift ramp's end items; the parameter set %s has none: %s missing",
+             params_file, drift_end_list());
+    if (!has_drift_ends && drift_share_opt >= 0.0)
+      $fatal(1, "model_top: +drift_share needs the drift ramp's end items; the parameter set %s has none: %s missing",
+             params_file, drift_end_list());
+    if (!has_drift_ends)
+      $display("note: the parameter set has no drift ramp ends (%s): mode drift and +drift_share are refused",
+               drift_end_list());
     half_ps = 2.0 * ui * 1e12;          // cki: 4 ui a period
     rj_rms = rj_ui * ui;
     noise_en = noise_on;

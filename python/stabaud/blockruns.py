@@ -1,6 +1,7 @@
 """Block runs: the real-number model's parameters from transistor simulations of the blocks at one corner.
 
-    write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=4) -> Path of the parameter file
+    write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=4, drift_ends=True, linearity=True)
+        -> Path of the parameter file
     read_params(path) -> {name: float or numpy array}
     dfe_eyes(params) -> the one-tap DFE-conditioned inner eye at each Cs code by superposition of the pulses
 
@@ -24,6 +25,10 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
   each output with the latch clock pins of the slice as capacitors, measured by its pin deck) at every
   code at the corner, and every PI_END_STEP-th code at the drift ramp's two ends (the others by
   interpolation of the difference from the corner's delays); the delay to ck180 is read from the same runs.
+  With drift_ends=False the ramp's ends are not run (neither their interpolator runs nor their latch
+  searches) and the file has none of the DRIFT_END_ITEMS, never stand-in values: a set for a bench that runs
+  no drift (the model's drift mode refuses it). With linearity=False the linearity run is skipped (a
+  diagnostic: no item of the file comes from it).
 - latch sampling instant and aperture: the same bench's check deck at code 0 (five real dt_latch on the two
   buffer outputs, as in the slice) with each latch's input a step from -10 mV + d to +10 mV + d at a time
   tau from its clk rising crossing; the flip point of the decision in tau is bracketed over LATCH_ROUNDS
@@ -32,7 +37,8 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - DAC steps: an operating point of rdac7 at codes 0, 32, 64, 96, 127 loaded by the eight latch reference
   inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC).
 
-The parameter file's items and units are the model's contract (interface C); read_params checks them.
+The parameter file's items and units are the model's contract (interface C); read_params checks them. A file
+holds the six DRIFT_END_ITEMS all or none.
 """
 
 import concurrent.futures
@@ -83,17 +89,36 @@ LATCHES = 9                   # h0 l0 h1 l1 h2 l2 h3 l3 adaptive
 
 SCALARS = ["ui", "vdd", "len_cm", "pulse_dt", "pulse_n"]
 PULSES = [f"pulse_cs{k}" for k in range(N_CS)]
+# the items taken at the drift ramp's two ends: a parameter file holds all six or none
+DRIFT_END_ITEMS = ("pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end",
+                   "latch_tsample_start", "latch_tsample_end")
+NO_DRIFT_ENDS_NOTE = ("This set has no drift ramp ends (no " + ", ".join(DRIFT_END_ITEMS) + "): the "
+                      "interpolator runs and latch searches at the ramp's ends were left out to save their "
+                      "simulation time (write_params drift_ends=False), for a bench that runs no drift; the "
+                      "model's drift mode refuses this set.")
 
 
-def item_counts(pulse_n):
-    """The parameter file's items in order, with their counts (interface C)."""
+def item_counts(pulse_n, drift_ends=True):
+    """The parameter file's items in order, with their counts (interface C); drift_ends=False: without the
+    DRIFT_END_ITEMS, the others in the same order."""
     counts = [(name, 1) for name in SCALARS] + [(name, pulse_n) for name in PULSES]
     counts += [("xdc_cs", N_CS), ("noise_rms_cs", N_CS), ("clock_delay", 1), ("cki_cross", 1)]
     counts += [(name, PI_CODES) for name in ("pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start",
                                              "pi_delay_p_end", "pi_delay_n_end")]
     counts += [("latch_tsample", 1), ("latch_tsample_start", 1), ("latch_tsample_end", 1),
                ("latch_aperture", 1), ("latch_offset", LATCHES), ("dac_step", 1), ("dlev_step", 1)]
+    if not drift_ends:
+        counts = [(name, count) for name, count in counts if name not in DRIFT_END_ITEMS]
     return counts
+
+
+def has_drift_ends(params):
+    """True when a parameter set (read_params) holds the drift ramp's end items, False when it holds none."""
+    present = [name for name in DRIFT_END_ITEMS if name in params]
+    if present and len(present) != len(DRIFT_END_ITEMS):
+        missing = [name for name in DRIFT_END_ITEMS if name not in params]
+        raise BlockRunError(f"parameters: the drift ramp's end items come all or none: {', '.join(missing)} missing")
+    return bool(present)
 
 
 class BlockRunError(RuntimeError):
@@ -415,11 +440,16 @@ def pair_delay(delay_p, raw_n, period):
 
 # ---------------------------------------------------------------------------------------------- parameter file
 
-def format_params(values, comments):
-    """The parameter file's text: comment lines, then one item a line in interface order."""
+def format_params(values, comments, drift_ends=True):
+    """The parameter file's text: comment lines, then one item a line in interface order. drift_ends=False:
+    without the DRIFT_END_ITEMS, which values must then not hold."""
     pulse_n = int(values["pulse_n"])
+    if not drift_ends:
+        extra = [name for name in DRIFT_END_ITEMS if name in values]
+        if extra:
+            raise BlockRunError(f"parameters: no drift ramp ends asked for, but values hold {', '.join(extra)}")
     lines = [f"# {c}" if c else "#" for c in comments]
-    for name, count in item_counts(pulse_n):
+    for name, count in item_counts(pulse_n, drift_ends):
         if name not in values:
             raise BlockRunError(f"parameters: {name} missing")
         v = np.atleast_1d(np.asarray(values[name], dtype=float))
@@ -434,7 +464,9 @@ def format_params(values, comments):
 def read_params(path):
     """The items of a parameter file: {name: float} for count-1 items, {name: numpy array} for the others.
     Raises BlockRunError for a missing file, a comment below the items, a line that does not parse, a count
-    that is not the number of values, a value that is not finite, a repeated, unknown or missing item."""
+    that is not the number of values, a value that is not finite, a repeated, unknown or missing item. The
+    DRIFT_END_ITEMS are all present or all absent (a file with some of them fails, naming the missing ones);
+    has_drift_ends tells which."""
     path = Path(path)
     if not path.is_file():
         raise BlockRunError(f"{path}: no parameter file")
@@ -469,7 +501,11 @@ def read_params(path):
     pulse_n = items["pulse_n"][0]
     if pulse_n != int(pulse_n) or pulse_n < 2:
         raise BlockRunError(f"{path}: pulse_n {pulse_n:g} is not a count")
-    expected = item_counts(int(pulse_n))
+    present = [name for name in DRIFT_END_ITEMS if name in items]
+    if present and len(present) != len(DRIFT_END_ITEMS):
+        missing = [name for name in DRIFT_END_ITEMS if name not in items]
+        raise BlockRunError(f"{path}: the drift ramp's end items come all or none: {', '.join(missing)} missing")
+    expected = item_counts(int(pulse_n), drift_ends=bool(present))
     names = [n for n, _ in expected]
     for name, count in expected:
         if name not in items:
@@ -854,18 +890,24 @@ def interpolate_codes(known, count=N_CS):
     return out
 
 
-def write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=PI_END_STEP):
+def write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=PI_END_STEP, drift_ends=True,
+                 linearity=True):
     """Run every block run at the corner of env in `folder` and write the parameter file there; returns its
     path (folder/model_params_<corner>.txt). The details go to folder/blockruns_details.txt.
 
     jobs: ngspice runs at once. cs_step: pulses and noise at every cs_step-th Cs code and at code 15, the
     others interpolated linearly between them (1: every code simulated). pi_end_step: the interpolator's
-    codes simulated at the ramp's ends (every pi_end_step-th; 1: all)."""
+    codes simulated at the ramp's ends (every pi_end_step-th; 1: all). drift_ends=False: the ramp's ends
+    are not run and the file omits the DRIFT_END_ITEMS (a comment line at its top says so); linearity=False:
+    the linearity diagnostic is not run (the details say so)."""
     env = check_env(env)
     folder = Path(folder).resolve()
     if int(cs_step) != cs_step or not 1 <= cs_step < N_CS or int(pi_end_step) != pi_end_step or \
             not 1 <= pi_end_step <= PI_CODES // 2 or PI_CODES % pi_end_step:
         raise BlockRunError(f"cs_step {cs_step!r} or pi_end_step {pi_end_step!r}: not a usable step")
+    for name, flag in (("drift_ends", drift_ends), ("linearity", linearity)):
+        if not isinstance(flag, bool):
+            raise BlockRunError(f"{name} {flag!r}: True or False")
     cs_codes = sorted(set(range(0, N_CS, int(cs_step))) | {N_CS - 1})
     try:
         len_cm = float(len_cm)
@@ -891,7 +933,7 @@ def write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=PI_END
             raise BlockRunError(f"{env['netlist']} holds no .subckt {cell}")
     ports = pi_lin.subckt_ports(netlist_text, "dt_latch")
     headers = {"nominal": Path(env["header"])}
-    for tag, (v, temp) in RAMP.items():
+    for tag, (v, temp) in (RAMP.items() if drift_ends else ()):
         path = folder / f"header_{tag}.spice"
         path.write_text(ramp_header(header_text, v, temp))
         headers[tag] = path
@@ -910,19 +952,20 @@ def write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=PI_END
 
     try:
         return _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_lin, headers, volts, parts,
-                      n, details, pi_and_latch, wall0, cpu0, ui, period, vdd)
+                      n, details, pi_and_latch, wall0, cpu0, ui, period, vdd, drift_ends, linearity)
     except BaseException:
         runs.abort.set()
         raise
 
 
 def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_lin, headers, volts, parts, n, details,
-           pi_and_latch, wall0, cpu0, ui, period, vdd):
+           pi_and_latch, wall0, cpu0, ui, period, vdd, drift_ends, linearity):
+    tags = ("nominal", "start", "end") if drift_ends else ("nominal",)
     with concurrent.futures.ThreadPoolExecutor(64) as pool:
-        pi_jobs = {tag: pool.submit(pi_and_latch, tag) for tag in ("nominal", "start", "end")}
+        pi_jobs = {tag: pool.submit(pi_and_latch, tag) for tag in tags}
         pulse_jobs = {(cs, iso): pool.submit(run_pulse, runs, parts, env, cs, iso, n, len_cm)
                       for cs in cs_codes for iso in (True, False)}
-        lin_job = pool.submit(run_linearity, runs, parts, env, len_cm)
+        lin_job = pool.submit(run_linearity, runs, parts, env, len_cm) if linearity else None
         noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
         dac_job = pool.submit(run_dac, runs, env)
         pulses, xdc, xdc_check = {}, {}, {}
@@ -940,23 +983,30 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
                            f"{post * 1e3:.3f} mV, first pre {pre * 1e3:.3f} mV, last sample above "
                            f"{PULSE_SHARE:.1%} at {end * 1e12:.0f} ps; xdc {xdc[cs] * 1e3:.3f} mV (operating point), "
                            f"all-minus end + cursors {xdc_check[cs] * 1e3:.3f} mV")
-        bits, t_l, x_l = lin_job.result()
-        window = (t_l >= linearity_start(len_cm, ui))
-        predicted = superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], t_l[window])
-        err = x_l[window] - predicted
-        k_l, main_l = cursors(pulses[LINEARITY_CS], PULSE_DT, ui)[:2]
-        lin = {"max": float(np.max(np.abs(err))), "rms": float(np.sqrt(np.mean(err ** 2))), "main": main_l,
-               "from": float(t_l[window][0]), "to": float(t_l[window][-1])}
-        # the same at the main cursor's phase: the instants where the latches sample
-        at = np.arange(math.ceil((lin["from"] - k_l * PULSE_DT) / ui), math.floor((lin["to"] - k_l * PULSE_DT) / ui))
-        at = at * ui + k_l * PULSE_DT
-        err_at = np.interp(at, t_l, x_l) - superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], at)
-        lin["max_at"], lin["rms_at"] = float(np.max(np.abs(err_at))), float(np.sqrt(np.mean(err_at ** 2)))
-        details.append(f"linearity at cs {LINEARITY_CS}: PRBS7 {len(bits)} bits, slicer input against the sum "
-                       f"of shifted pulses from {lin['from'] * 1e9:.3f} to {lin['to'] * 1e9:.3f} ns: error max "
-                       f"{lin['max'] * 1e3:.3f} mV ({lin['max'] / main_l:.2%} of the main cursor), rms "
-                       f"{lin['rms'] * 1e3:.3f} mV ({lin['rms'] / main_l:.2%}); at the main cursor's phase "
-                       f"({at.size} bits) max {lin['max_at'] * 1e3:.3f} mV, rms {lin['rms_at'] * 1e3:.3f} mV")
+        lin = None
+        if lin_job is None:
+            details.append(f"linearity at cs {LINEARITY_CS}: not run (write_params linearity=False); no item of "
+                           "the file comes from it")
+        else:
+            bits, t_l, x_l = lin_job.result()
+            window = (t_l >= linearity_start(len_cm, ui))
+            predicted = superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], t_l[window])
+            err = x_l[window] - predicted
+            k_l, main_l = cursors(pulses[LINEARITY_CS], PULSE_DT, ui)[:2]
+            lin = {"max": float(np.max(np.abs(err))), "rms": float(np.sqrt(np.mean(err ** 2))), "main": main_l,
+                   "from": float(t_l[window][0]), "to": float(t_l[window][-1])}
+            # the same at the main cursor's phase: the instants where the latches sample
+            at = np.arange(math.ceil((lin["from"] - k_l * PULSE_DT) / ui),
+                           math.floor((lin["to"] - k_l * PULSE_DT) / ui))
+            at = at * ui + k_l * PULSE_DT
+            err_at = np.interp(at, t_l, x_l) - superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits,
+                                                         xdc[LINEARITY_CS], at)
+            lin["max_at"], lin["rms_at"] = float(np.max(np.abs(err_at))), float(np.sqrt(np.mean(err_at ** 2)))
+            details.append(f"linearity at cs {LINEARITY_CS}: PRBS7 {len(bits)} bits, slicer input against the sum "
+                           f"of shifted pulses from {lin['from'] * 1e9:.3f} to {lin['to'] * 1e9:.3f} ns: error max "
+                           f"{lin['max'] * 1e3:.3f} mV ({lin['max'] / main_l:.2%} of the main cursor), rms "
+                           f"{lin['rms'] * 1e3:.3f} mV ({lin['rms'] / main_l:.2%}); at the main cursor's phase "
+                           f"({at.size} bits) max {lin['max_at'] * 1e3:.3f} mV, rms {lin['rms_at'] * 1e3:.3f} mV")
         noise = {}
         for cs in cs_codes:
             rms, total, band = noise_jobs[cs].result()
@@ -986,7 +1036,10 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
                    f"{(delay_p[-1] - delay_p[0]) * 1e12:.2f} ps, worst step {lin_pi['step_max'] * 1e12:.3f} ps, "
                    f"INL {lin_pi['inl'] * 1e12:.3f} ps, reversals {lin_pi['reversals']}")
     ends = {}
-    for tag in ("start", "end"):
+    if not drift_ends:
+        details.append("pi and latch at the drift ramp's ends: not run (write_params drift_ends=False); the file "
+                       "omits " + ", ".join(DRIFT_END_ITEMS))
+    for tag in (("start", "end") if drift_ends else ()):
         codes, rp, rn = results[tag][0]
         ep = end_delays(delay_p, codes, rp, period)
         en = end_delays(delay_n, codes, rn, period)
@@ -1007,15 +1060,18 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         "xdc_cs": xdc, "noise_rms_cs": noise,
         "clock_delay": lane_clock_delay(), "cki_cross": sources.CLOCK_EDGE / 2,
         "pi_delay_p": delay_p, "pi_delay_n": delay_n,
-        "pi_delay_p_start": ends["start"][0], "pi_delay_n_start": ends["start"][1],
-        "pi_delay_p_end": ends["end"][0], "pi_delay_n_end": ends["end"][1],
-        "latch_tsample": tsample["nominal"], "latch_tsample_start": tsample["start"],
-        "latch_tsample_end": tsample["end"], "latch_aperture": widths["nominal"],
+        "latch_tsample": tsample["nominal"], "latch_aperture": widths["nominal"],
         # no mismatch bench yet: ASAP7 has no mismatch models, and the latch offsets drawn from fixed seeds
         # come from a latch bench still to be written; until then every latch is offset-free
         "latch_offset": [0.0] * LATCHES,
         "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0],
     }
+    if drift_ends:
+        values.update({
+            "pi_delay_p_start": ends["start"][0], "pi_delay_n_start": ends["start"][1],
+            "pi_delay_p_end": ends["end"][0], "pi_delay_n_end": ends["end"][1],
+            "latch_tsample_start": tsample["start"], "latch_tsample_end": tsample["end"],
+        })
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     spent_cpu = (cpu.ru_utime - cpu0.ru_utime) + (cpu.ru_stime - cpu0.ru_stime)
     spent_wall = time.time() - wall0
@@ -1028,19 +1084,22 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
     comments = [
         f"Stabaud model parameters at corner {env['corner']} ({env['process']}, {vdd:g} V, {env['temp']:g} C, "
         f"wscale {env['wscale']:g}), channel {len_cm:g} cm.",
+        *([] if drift_ends else [NO_DRIFT_ENDS_NOTE]),
         "Generated by python/stabaud/blockruns.py (write_params) from ngspice runs of the blocks on transistors;",
         "do not edit by hand. Items, units and order: interface C of the model (name count values, SI units).",
         f"pulse: front end with nine latch loads, p = (x_iso - x_minus)/2, {PULSE_DT * 1e12:g} ps samples from the "
         f"bit's launch; noise integrated {NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
-        f"pi delays at the ramp ends: every {pi_end_step}th code simulated, the others interpolated; latch_offset: "
-        "zeros until a mismatch bench exists." + ("" if len(cs_codes) == N_CS else
-                                                   f" Cs codes simulated {cs_codes}, the others interpolated."),
-        f"linearity at cs {LINEARITY_CS}: error max {lin['max'] * 1e3:.3f} mV, rms {lin['rms'] * 1e3:.3f} mV "
-        f"(at the main cursor's phase {lin['max_at'] * 1e3:.3f}, {lin['rms_at'] * 1e3:.3f} mV) against a PRBS7 run; latch 10-90 % window at the ramp start {widths['start'] * 1e12:.3f} ps, end "
-        f"{widths['end'] * 1e12:.3f} ps.",
+        (f"pi delays at the ramp ends: every {pi_end_step}th code simulated, the others interpolated; " if drift_ends
+         else "") + "latch_offset: zeros until a mismatch bench exists." +
+        ("" if len(cs_codes) == N_CS else f" Cs codes simulated {cs_codes}, the others interpolated."),
+        (f"linearity at cs {LINEARITY_CS}: error max {lin['max'] * 1e3:.3f} mV, rms {lin['rms'] * 1e3:.3f} mV "
+         f"(at the main cursor's phase {lin['max_at'] * 1e3:.3f}, {lin['rms_at'] * 1e3:.3f} mV) against a PRBS7 run"
+         if lin is not None else f"linearity at cs {LINEARITY_CS}: not run") +
+        (f"; latch 10-90 % window at the ramp start {widths['start'] * 1e12:.3f} ps, end "
+         f"{widths['end'] * 1e12:.3f} ps." if drift_ends else "."),
     ]
     path = folder / f"model_params_{env['corner']}.txt"
-    path.write_text(format_params(values, comments))
+    path.write_text(format_params(values, comments, drift_ends))
     (folder / "blockruns_details.txt").write_text("\n".join(comments + [""] + details) + "\n")
     read_params(path)
     return path

@@ -409,3 +409,152 @@ def test_committed_sets_open_at_20_cm_and_closed_on_the_lossy_channel():
     lossy = br.dfe_eyes(br.read_params(ROOT / "tests" / "cases" / "model_params_tt_lossy.txt"))
     assert min(tt) > 0.040                    # every Cs code's one-tap eye open at 20 cm
     assert max(lossy) < 0                     # and closed at every code on the lossy channel
+
+
+# ---------------------------------------------------------------------------------------------- without the ramp's ends
+
+def without_ends(values):
+    return {k: v for k, v in values.items() if k not in br.DRIFT_END_ITEMS}
+
+
+def test_item_counts_without_drift_ends_keep_the_order():
+    full = br.item_counts(40)
+    cut = br.item_counts(40, drift_ends=False)
+    assert len(full) - len(cut) == 6
+    assert cut == [item for item in full if item[0] not in br.DRIFT_END_ITEMS]
+    names = [n for n, _ in full]
+    assert all(name in names for name in br.DRIFT_END_ITEMS)
+    assert [n for n, _ in cut][-7:] == ["pi_delay_p", "pi_delay_n", "latch_tsample", "latch_aperture",
+                                        "latch_offset", "dac_step", "dlev_step"]
+
+
+def test_param_file_without_drift_ends_round_trip(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text(br.format_params(without_ends(example_values()), ["no ends"], drift_ends=False))
+    text = path.read_text()
+    assert not any(line.split(" ", 1)[0] in br.DRIFT_END_ITEMS for line in text.splitlines())
+    got = br.read_params(path)
+    assert not br.has_drift_ends(got) and br.has_drift_ends(example_values())
+    assert list(got) == [n for n, _ in br.item_counts(40, drift_ends=False)]
+    assert got["latch_tsample"] == 5.6e-12 and got["pi_delay_n"].size == 64
+
+
+def test_format_params_drift_ends_all_or_none():
+    with pytest.raises(br.BlockRunError, match="latch_tsample_end"):
+        br.format_params(example_values(), [], drift_ends=False)           # asked for none, values hold them
+    values = example_values()
+    del values["pi_delay_n_end"]
+    with pytest.raises(br.BlockRunError, match="pi_delay_n_end"):
+        br.format_params(values, [])                                      # asked for all, one missing
+
+
+@pytest.mark.parametrize("missing", [("pi_delay_p_start",), ("latch_tsample_start", "latch_tsample_end"),
+                                     br.DRIFT_END_ITEMS[:5]])
+def test_read_params_refuses_some_drift_ends(tmp_path, missing):
+    lines = br.format_params(example_values(), []).splitlines()
+    path = tmp_path / "p.txt"
+    path.write_text("\n".join(l for l in lines if l.split(" ", 1)[0] not in missing) + "\n")
+    with pytest.raises(br.BlockRunError, match="all or none: " + ", ".join(missing) + " missing"):
+        br.read_params(path)
+    with pytest.raises(br.BlockRunError, match=", ".join(missing)):
+        br.has_drift_ends({k: 0 for k in br.DRIFT_END_ITEMS if k not in missing})
+
+
+def test_committed_set_without_its_ends_reads(tmp_path):
+    path = tmp_path / "tt_no_ends.txt"
+    lines = (ROOT / "tests" / "cases" / "model_params_tt.txt").read_text().splitlines()
+    path.write_text("\n".join(l for l in lines if l.split(" ", 1)[0] not in br.DRIFT_END_ITEMS) + "\n")
+    full = br.read_params(ROOT / "tests" / "cases" / "model_params_tt.txt")
+    got = br.read_params(path)
+    assert not br.has_drift_ends(got) and br.has_drift_ends(full)
+    assert set(full) - set(got) == set(br.DRIFT_END_ITEMS)
+    assert np.array_equal(got["pi_delay_p"], full["pi_delay_p"]) and got["dac_step"] == full["dac_step"]
+
+
+@pytest.fixture
+def fake_runs(tmp_path, monkeypatch):
+    """write_params with every simulation replaced by a known answer; records which runs it asked for."""
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param gbps=16\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {c} a b\n.ends\n" for c in
+                               ("rx_term", "ctle_stage", "dt_latch", "rdac7", "pi_slice", "clkbuf")))
+    env = dict(header=header, netlist=netlist, dir=tmp_path, corner="tt", vdd=0.7, temp=25, process="tt", gbps=16,
+               wscale=1)
+    asked = []
+
+    def pulse(runs, parts, env, cs, isolated, n, len_cm):
+        t = np.arange(br.PULSE_LEAD_BITS * UI / DT + n + 3) * DT
+        x = np.full(t.size, -0.2)
+        if isolated:
+            x = x + 2 * triangle(t, br.PULSE_LEAD_BITS * UI + 1400e-12, 0.1 + 0.001 * cs)
+        asked.append(("pulse", cs, isolated))
+        return t, x
+
+    def linearity(runs, parts, env, len_cm):
+        asked.append(("linearity",))
+        t = np.arange(0, 7e-9, DT)
+        return [0] * 112, t, np.full(t.size, -0.2)
+
+    def noise(runs, parts, env, cs, len_cm):
+        asked.append(("noise", cs))
+        return 1e-3, 1e-3, (1e6, 48e9)
+
+    def dac(runs, env):
+        asked.append(("dac",))
+        return (2e-3, 0.0, 0.0), (2e-3, 0.0, 0.0), {("n", 64): -0.128}
+
+    def pi(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details):
+        asked.append(("pi", tag, tuple(codes)))
+        shift = {"nominal": 0.0, "start": 3e-12, "end": -2e-12}[tag]
+        raw_p = np.mod(140e-12 + shift + np.array(codes) * 3.9e-12, period)
+        return np.array(codes), raw_p, np.mod(raw_p + period / 2, period)
+
+    def latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details):
+        asked.append(("latch", tag))
+        t0 = {"nominal": 5e-12, "start": 6e-12, "end": 4e-12}[tag]
+        return {0.0: t0, 8.0: t0 + 2e-12, -8.0: t0 - 2e-12}
+
+    for name, fn in (("run_pulse", pulse), ("run_linearity", linearity), ("run_noise", noise), ("run_dac", dac),
+                     ("pi_condition", pi), ("latch_search", latch)):
+        monkeypatch.setattr(br, name, fn)
+    return env, asked
+
+
+def test_write_params_without_drift_ends_or_linearity_runs_neither(fake_runs, tmp_path):
+    env, asked = fake_runs
+    path = br.write_params(env, tmp_path / "cut", drift_ends=False, linearity=False)
+    assert ("linearity",) not in asked
+    assert {a[1] for a in asked if a[0] in ("pi", "latch")} == {"nominal"}
+    assert not list((tmp_path / "cut").glob("header_*.spice"))
+    lines = path.read_text().splitlines()
+    names = [l.split(" ", 1)[0] for l in lines if not l.startswith("#")]
+    assert names == [n for n, _ in br.item_counts(2700, drift_ends=False)]
+    assert lines[1].startswith("# This set has no drift ramp ends") and "pi_delay_p_start" in lines[1]
+    got = br.read_params(path)
+    assert not br.has_drift_ends(got)
+    assert got["latch_tsample"] == pytest.approx(5e-12) and got["latch_aperture"] == pytest.approx(4e-12)
+    details = (tmp_path / "cut" / "blockruns_details.txt").read_text()
+    assert "linearity at cs 15: not run" in details and "drift ramp's ends: not run" in details
+    assert "latch nominal" in details and "latch start" not in details
+
+
+def test_write_params_with_drift_ends_runs_them(fake_runs, tmp_path):
+    env, asked = fake_runs
+    got = br.read_params(br.write_params(env, tmp_path / "full"))
+    assert ("linearity",) in asked
+    assert {a[1] for a in asked if a[0] == "latch"} == {"nominal", "start", "end"}
+    assert br.has_drift_ends(got)
+    # the ramp's ends as the fakes put them: 3 ps later and 2 ps earlier, the latch 6 ps and 4 ps
+    assert np.allclose(got["pi_delay_p_start"] - got["pi_delay_p"], 3e-12, atol=1e-16)
+    assert np.allclose(got["pi_delay_n_end"] - got["pi_delay_n"], -2e-12, atol=1e-16)
+    assert got["latch_tsample_start"] == pytest.approx(6e-12) and got["latch_tsample_end"] == pytest.approx(4e-12)
+    assert "no drift ramp ends" not in (tmp_path / "full" / "model_params_tt.txt").read_text()
+
+
+def test_write_params_flags_must_be_bools(fake_runs, tmp_path):
+    env, _ = fake_runs
+    with pytest.raises(br.BlockRunError, match="drift_ends"):
+        br.write_params(env, tmp_path / "x", drift_ends="no")
+    with pytest.raises(br.BlockRunError, match="linearity"):
+        br.write_params(env, tmp_path / "x", linearity=0)

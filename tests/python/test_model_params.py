@@ -1,6 +1,7 @@
 """The model's parameter file reader (model/model_pkg.sv, read_params): a missing, repeated, short or garbled
 item, a wrong count, a comment after the first item or a set taken on another channel length stops the run,
-and the run names the item; a good file runs."""
+and the run names the item; a good file runs. A set without the drift ramp's six end items runs every mode but
+drift (which stops naming them); a set with some of them stops in both readers."""
 
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stabaud import model_run  # noqa: E402
+from stabaud import blockruns, model_run  # noqa: E402
 import model_helpers as mh  # noqa: E402
 
 
@@ -97,3 +98,55 @@ def test_other_length_stops(binary, tmp_path):
     with pytest.raises(model_run.ModelRunError, match=r"taken on 20 cm, the run asks for 40 cm"):
         run(binary, tmp_path, lines(), len_cm=40.0)
     assert run(binary, tmp_path, lines(), len_cm=20.0)["bits"] == 2000
+
+
+TT = Path(__file__).resolve().parents[2] / "tests" / "cases" / "model_params_tt.txt"
+ENDS = ("pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end", "latch_tsample_start",
+        "latch_tsample_end")
+
+
+def tt_without(tmp_path, names):
+    kept = [line for line in TT.read_text().splitlines() if line.split(" ", 1)[0] not in names]
+    assert len(kept) == len(TT.read_text().splitlines()) - len(names)
+    path = tmp_path / "tt_cut.txt"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def test_the_six_items_are_the_block_runs_ones():
+    assert ENDS == blockruns.DRIFT_END_ITEMS
+
+
+def test_set_without_drift_ends_runs_codes_and_train(binary, tmp_path):
+    path = tt_without(tmp_path, ENDS)
+    assert not blockruns.has_drift_ends(blockruns.read_params(path))
+    full = model_run.run_model(TT, tmp_path / "full", "codes", binary=binary, codes=dict(cs=8, alpha=20, pii=8),
+                               bits=2000)
+    cut = model_run.run_model(path, tmp_path / "codes", "codes", binary=binary, codes=dict(cs=8, alpha=20, pii=8),
+                              bits=2000)
+    assert cut["bits"] == 2000 and cut["eye_mv"] == full["eye_mv"]           # the ends play no part here
+    assert any("no drift ramp ends" in n for n in cut["notes"])
+    assert not any("no drift ramp ends" in n for n in full["notes"])
+    train = model_run.run_model(path, tmp_path / "train", "train", binary=binary)
+    assert train["done"] == 1 and train["failed"] == 0 and train["assert_failures"] == 0
+
+
+def test_set_without_drift_ends_stops_drift_naming_them(binary, tmp_path):
+    path = tt_without(tmp_path, ENDS)
+    with pytest.raises(model_run.ModelRunError, match="mode drift needs the drift ramp's end items; the "
+                       "parameter set .* has none: " + ", ".join(ENDS) + " missing"):
+        model_run.run_model(path, tmp_path / "drift", "drift", binary=binary, bits=20000)
+    with pytest.raises(model_run.ModelRunError, match=r"\+drift_share needs the drift ramp's end items"):
+        run(binary, tmp_path, path.read_text().splitlines(), drift_share=0.5)
+
+
+@pytest.mark.parametrize("names", [ENDS[:1], ENDS[4:], ENDS[:5]])
+def test_set_with_some_drift_ends_stops_in_both_readers(binary, tmp_path, names):
+    path = tt_without(tmp_path, names)
+    listed = ", ".join(names)
+    with pytest.raises(blockruns.BlockRunError, match=f"all or none: {listed} missing"):
+        blockruns.read_params(path)
+    word = "item" if len(names) == 1 else "items"
+    with pytest.raises(model_run.ModelRunError, match=f"{word} {listed} (is|are) missing \\(the drift ramp's end "
+                       "items come all six or none\\)"):
+        model_run.run_model(path, tmp_path / "m", "train", binary=binary)
