@@ -9,7 +9,7 @@ XSCHEM_HOME := build/xschem-home
 CONFIG := signoff/stabaud.toml
 CORNER ?= tt
 
-.PHONY: help setup netlist test pytest channel-check lane model-bench logic-bench ctle pi bench signoff sweep-codes plots clean
+.PHONY: help setup netlist test pytest channel-check lane lane-step-check model-bench logic-bench ctle pi bench signoff sweep-codes plots clean
 
 help:
 	@echo "make setup        Python venv (.venv) with the packages in requirements.txt"
@@ -59,6 +59,13 @@ channel-check: setup
 
 lane: setup netlist
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# The lane at the bench's time step and solver against 1 ps with the default solver, at the codes and instant of
+# a lane run folder at CORNER (make lane first): both decks run here, and the figures are compared.
+LANE_DIR ?= build/signoff/stabaud.sim.lane/spec/lane/$(CORNER)
+lane-step-check: setup netlist
+	@test -f $(LANE_DIR)/lane_summary.json || { echo "no lane run in $(LANE_DIR): make lane CORNER=$(CORNER) first"; exit 1; }
+	$(PY) scripts/compare_lane_step.py $(LANE_DIR)
 
 model-bench: setup netlist
 	signoff sim $(CONFIG) model --corner $(CORNER)

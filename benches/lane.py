@@ -76,8 +76,13 @@ SETTLE_BITS = 64
 MIN_BITS = 254           # the specification's count after settling
 LATENCY_MARGIN = 72      # bits simulated beyond SETTLE_BITS + MIN_BITS to cover the latency (channel + slice)
 LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so the alignment is unique
-STEP = 1e-12             # the largest time step: ASAP7 needs 1 ps or less
-KLU = False              # ngspice's default matrix solver (see scripts/compare_lane_step.py)
+# The largest time step and the solver: 2 ps with KLU gave the same errors and bits as 1 ps with ngspice's
+# default solver at tt, ss and ff, the eye within 1.3 mV, energy within 0.05 % and every latch clock crossing
+# within 0.27 ps, in about half the time (scripts/compare_lane_step.py, make lane-step-check; docs/failures.md).
+# Where KLU stops (it has stopped on a singular matrix in this lane before), the run is made again at 1 ps with
+# the default solver.
+STEP = 2e-12
+KLU = True
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
 MARGIN = 0.1             # a bus reading within this share of the supply of mid-supply is marginal
 TIMEOUT_S = 5100         # s; under the bench's 90 minutes in signoff/stabaud.toml (corners run side by side)
@@ -349,8 +354,22 @@ def write_details(folder, env, codes, figures, details, stop, spent, name="lane"
 def transistor_lane(env, codes, parts=None, name="lane", **timing):
     """Run the transistor lane in env['dir'] and return its figures (timing: measure_lane's tsample and steps)."""
     parts = parts or project_parts(env["header"], env["netlist"])
-    sent, wave, stop, spent = simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name)
+    setting = f"largest step {STEP * 1e12:g} ps, {'KLU' if KLU else 'the default'} solver"
+    try:
+        sent, wave, stop, spent = simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name)
+    except LaneError as error:
+        if not KLU:
+            raise
+        # KLU has stopped on a singular matrix in this lane before (docs/failures.md): the run is made again
+        # with the default solver at 1 ps, and the details say so
+        log = Path(env["dir"]) / f"{name}.log"
+        if log.is_file():
+            log.replace(Path(env["dir"]) / f"{name}_klu_failed.log")
+        setting = f"largest step 1 ps, the default solver (the KLU run failed: {error})"
+        sent, wave, stop, spent = simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name,
+                                           step=1e-12, klu=False)
     figures, details = measure_lane(sent, wave, codes, env["vdd"], env["gbps"], **timing)
+    details["simulator_setting"] = setting
     write_details(env["dir"], env, codes, figures, details, stop, spent, name)
     return figures
 

@@ -74,6 +74,11 @@ def main(argv=None):
     work.mkdir(exist_ok=True)
     runs = {}
     if args.reference:
+        setting = [line for line in (folder / "lane_details.txt").read_text().splitlines()
+                   if line.startswith("simulator_setting: ")]
+        if setting and not setting[0].startswith("simulator_setting: largest step 1 ps, the default solver"):
+            raise SystemExit(f"compare_lane_step: {folder} was not run at 1 ps with the default solver "
+                             f"({setting[0]}): run without --reference")
         sent = np.asarray(lane.prbs.prbs7(lane.plan(gbps)[0] + 16), dtype=np.int8)
         runs["1 ps default"] = (sent, read_wave(folder / summary["wrdata"]))
     else:

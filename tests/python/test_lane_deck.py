@@ -340,3 +340,31 @@ def test_lane_main_compares_the_model_eye(monkeypatch, capsys):
     assert "eye_error_pct = 20\n" in out              # 100 |120 - 100| / 100, not / 120 (16.7)
     assert "eye_model_mv = 120\n" in out and "code_pii = 50\n" in out
     assert seen == {"codes": GOOD, "timing": {"tsample": 5e-12}}
+
+
+def test_lane_runs_again_at_1ps_when_klu_stops(monkeypatch, tmp_path):
+    sent, wave = synthetic_lane()
+    calls = []
+
+    def fake(parts, codes, vdd, gbps, folder, name="lane", step=None, klu=None):
+        calls.append((step, klu))
+        if klu is None and lane.KLU:
+            (tmp_path / f"{name}.log").write_text("singular matrix\n")
+            raise lane.LaneError("ngspice: singular matrix")
+        return sent, wave, 24.5e-9, 1.0
+    monkeypatch.setattr(lane, "simulate", fake)
+    monkeypatch.setattr(lane, "KLU", True)
+    env = {"dir": tmp_path, "vdd": 0.7, "gbps": 16.0, "corner": "tt", "wscale": 1.0, "header": "h", "netlist": "n"}
+    figures = lane.transistor_lane(env, LANE_CODES, parts=object())
+    assert calls == [(None, None), (1e-12, False)]
+    assert figures["errors"] == 3
+    assert (tmp_path / "lane_klu_failed.log").is_file()
+    assert "the KLU run failed" in (tmp_path / "lane_details.txt").read_text()
+    # with the default solver a failed run fails the bench
+    monkeypatch.setattr(lane, "KLU", False)
+
+    def broken(*args, **kwargs):
+        raise lane.LaneError("ngspice: timestep too small")
+    monkeypatch.setattr(lane, "simulate", broken)
+    with pytest.raises(lane.LaneError, match="timestep"):
+        lane.transistor_lane(env, LANE_CODES, parts=object())

@@ -276,3 +276,19 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   Cs 8, alpha 54: 1.75 / 0.86 / 0.55 / 0.50 / 0.49 / 0.49 UIpp at 1 / 2 / 5 / 10 / 20 / 40 MHz, jtol_uipp 0.4922
   (seed 1); seed 2: 1.75 / 0.86 / 0.50 / 0.49 / 0.49 / 0.48, jtol_uipp 0.4844. At Cs 7 (the train run's codes)
   the eye 10 ps early is 156.9 mV, 5 ps early 206.0 mV. Above 0.3 UIpp at every frequency; no further attempt.
+
+### The lane bench's time step and solver (2026-12-19)
+- What failed: the lane took 21 to 26 minutes of one core a corner at a 1 ps largest step with ngspice's default
+  solver (the first landing), and now runs after the block runs and the model's training in the same bench, so
+  that the sign-off's five lane runs and three model runs did not fit CI's 45 minutes. Cause: about 1,420
+  BSIM-CMG devices evaluated at every step of 24.5 ns. Fix: a 2 ps largest step with the KLU solver, taken after
+  a comparison at tt, ss and ff (scripts/compare_lane_step.py with --reference on the lane bench's own 1 ps runs
+  at the trained codes, hand runs of benches/lane.py with the sign-off's corner headers, schematic netlists):
+  errors 0 and bits 301 / 297 / 296 the same at each; eye 237.6 / 267.8 / 247.4 mV at 1 ps against 238.4 /
+  268.3 / 248.7 mV at 2 ps KLU (+0.8, +0.5, +1.2 mV); energy within 0.05 %; every latch clock crossing within
+  0.26 / 0.25 / 0.27 ps; the run 666 to 753 s of wall time against 1,256 to 1,427 s (the 1 ps runs had more
+  runs beside them). The e bus differed on one or two bits a phase (the share of bits whose h and l latches
+  decided apart moved by 0.013 to 0.027): comparator decisions on samples near the other threshold. Where KLU
+  stops (it stopped on a singular matrix in an earlier version of the lane), the bench runs again at 1 ps with
+  the default solver and says so in its details. `make lane-step-check CORNER=..` runs both settings on a lane
+  run's codes.
