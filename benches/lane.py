@@ -38,6 +38,9 @@ SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
   bus_marginal_reads
                  bus readings within 10 % of the supply of mid-supply in the words that hold compared bits,
                  where a flip-flop would decide at random: any such reading fails the bench;
+  code_cs .. code_pia, model_train_us
+                 the codes that the logic found on the model, and its training time (the model bench's row
+                 judges train_us);
   adaptive_mismatches, adaptive_bits
                  the adaptive sampler's a0 and a1 against the slicer input at its own clock's crossings (cka,
                  plus latch_tsample) compared with its threshold (dlev x dlev_step, negative where dlev_neg),
@@ -417,7 +420,7 @@ def main(argv=None):
         if model:
             figures["eye_model_mv"] = model["eye_model_mv"]
             figures["eye_error_pct"] = 100 * abs(model["eye_model_mv"] - figures["eye_mv"]) / abs(figures["eye_mv"])
-            figures["train_us"] = model["train_us"]
+            figures["model_train_us"] = model["train_us"]
         figures.update({f"code_{name}": value for name, value in codes.items()})
     except (LaneError, measure.MeasureError, blockruns.BlockRunError, model_run.ModelRunError, OSError,
             ValueError) as error:

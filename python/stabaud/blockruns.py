@@ -457,7 +457,7 @@ def format_params(values, comments, drift_ends=True):
             raise BlockRunError(f"parameters: {name} has {v.size} values, expected {count}")
         if not np.all(np.isfinite(v)):
             raise BlockRunError(f"parameters: {name} holds NaN or infinite values")
-        lines.append(f"{name} {count} " + " ".join(f"{x:.9g}" for x in v))
+        lines.append(f"{name} {count} " + " ".join(f"{x:.6g}" for x in v))   # 6 significant digits
     return "\n".join(lines) + "\n"
 
 

@@ -5,7 +5,7 @@
         skipped when DEST holds a binary made from the same sources (a digest of every source file and the
         command, in DEST/sources.digest). An exclusive lock on DEST/.lock makes side-by-side builds into one
         folder safe: the second waits and then finds the binary made. Verilator runs with -j 2 and no
-        -march=native. Raises ModelRunError on a failed build (its log is DEST/build.log).
+        tuning for the build machine. Raises ModelRunError on a failed build (its log is DEST/build.log).
 
     run_model(params_path, folder, mode, **options) -> dict
         Runs the binary in FOLDER (created) with the parameter file PARAMS_PATH in MODE (train, codes, drift,
