@@ -1,6 +1,6 @@
 // tb_train_seq: self-checking bench of the training sequencer with stand-ins for the CDR code, the PRBS checker
 // and the adaptation engine. Checks: every step's time-out raises failed with its own fail_step after exactly
-// its time-out register's words; the good path reaches done only through a verified error-free window; an error
+// its time-out register's words; the good path reaches done only through the VERIFY step's error-free window; an error
 // restarts that window; pii stability across the 63 -> 0 wrap; restart; frozen and leaving it; the mode outputs.
 `timescale 1ns/1ps
 module tb_train_seq;
@@ -126,7 +126,7 @@ module tb_train_seq;
     wait_words(1000);
     @(negedge clk); err_inc = 1'b1; @(negedge clk); err_inc = 1'b0;
     until_state(4'd5, 20000, n);
-    check(done && !failed && fail_step == 0, "done after the verified window");
+    check(done && !failed && fail_step == 0, "done after the VERIFY window");
     check(n >= 2998 && n <= 3003, $sformatf("an error restarts the verify window: done %0d words after it", n));
     check(adapt_track && !adapt_hold && !cdr_hold && pd_en, "mode 0: background tracking after done");
     mode = 2'd1; #0.1;

@@ -71,6 +71,21 @@ solver; the sign-off run's figures replace them when it has run.
 
 Trained codes (Cs, α, pii, pia, dLev): tt 7, 48, 5, 8, 81; ss 9, 62, 55, 60, 78; ff 11, 48, 61, 63, 85.
 
+![Slicer-input eye at tt](plots/eye_tt.png) ![Training trace at tt](plots/train_trace.png)
+
+`plots/eye_tt.png` is the slicer input of the tt lane (schematic netlists, folded at the bit period, the four
+latch clocks' crossings marked), drawn by `scripts/plot_eye.py`; `plots/train_trace.png` is the model's training
+at tt in the same lane bench run (every code and the training state against link time), drawn by
+`scripts/plot_train_trace.py`; `plots/channel_loss.png` is the channel's loss, drawn by `scripts/plot_channel.py`.
+
+Each lane run simulates 392 bits of PRBS7 (24.5 ns at 16 Gb/s) and compares the bits after the first 64 sent:
+about 300 bits show that the lane carries data, and prove no error rate. The model's jitter tolerance is an
+estimate: the BER at each amplitude is the mean over the decisions of Q(margin / noise), with the front end's
+input noise from `.noise` at the corner and 0.01 UI rms of random jitter drawn at each launch (docs/model.md,
+section Jitter tolerance estimate); the drift run counts errors over 1e7 bits with that noise. The model runs
+about 1.2 million data bits a CPU second in Verilator on one core (`make model-speed`: 7,165,104 bits of
+training in 6.2 CPU seconds on the tt set, 2026-12-19), under the 10 million aimed at.
+
 ## Run it
 
 On a machine with ngspice 45, xschem 3.4.7, Icarus Verilog 13, Verilator 5.046, Yosys with read_slang, the

@@ -90,6 +90,11 @@ items (0.665 V, 0 C) and their _end items (0.735 V, 100 C) at the share of the r
 lane trains at the ramp's start (share 0), then the 1e7 bits of the ramp follow. The pulse responses, the noise,
 the offsets and the DAC steps stay at the parameter set's corner: only the timing drifts.
 
+The six ramp-end items (pi_delay_p_start, pi_delay_n_start, pi_delay_p_end, pi_delay_n_end,
+latch_tsample_start, latch_tsample_end) come all or none: the lane bench, which runs no drift, makes its set
+without them (blockruns.write_params with drift_ends=False, which says so in the file's comments), and mode drift
+and `+drift_share` stop with a message naming them when a set has none.
+
 ## Harness
 
 ### model_top ports
