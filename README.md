@@ -52,30 +52,51 @@ offset bench, the power budget, the logic's OpenROAD flow, the four faults).
 
 ## Results
 
-These figures come from hand runs of the lane and model benches (benches/lane.py, benches/model.py) on
-2026-12-19 with the sign-off's corner headers, schematic netlists, the lane at a 1 ps step with the default
-solver; the sign-off run's figures replace them when it has run.
+From `.ci/run` on a clean clone of commit 67195bd (2026-12-19, 2,892 s on 8 cores): `signoff run
+signoff/stabaud.toml`, every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog
+block here), every model figure from the real-number model on parameters from block runs at the same corner.
+Its last line was SIGNOFF OPEN: every row below is met, and the rows that are not measured yet (latch offset,
+the logic's flow) are on the pending list.
 
-| row (bench) | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | met |
-| bits compared after settling (lane) | at least 254 | 301 | 297 | 296 | met |
-| DFE-conditioned inner eye, mVppd (lane) | at least 40 at ss | 237.6 | 267.8 | 247.4 | met |
-| model against transistors on that eye, % (lane) | at most 20 | 5.1 | 14.7 | 0.3 | met |
-| energy, pJ/bit (lane) | at most 1.0 at tt | 0.160 | 0.130 | 0.194 | met |
-| training from reset, us of link time (model) | at most 1500 | 447.8 | 384.1 | 293.7 | met |
-| errors during the drift ramps (model) | at most 0 | 0 | 0 | 0 | met |
-| bits during the drift ramps (model) | at least 1e7 | 10,000,128 | 10,000,128 | 10,000,128 | met |
-| sinusoidal jitter tolerance, worst 1 to 40 MHz, UIpp (model estimate) | at least 0.3 | 0.49 | 0.43 | 0.41 | met |
-| random jitter assumed, UI rms (model) | at least 0.01 | 0.01 | 0.01 | 0.01 | met |
+| row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | 0 | met |
+| bits compared after settling (lane) | at least 254 | 301 | 297 | 296 | 294 | met |
+| DFE-conditioned inner eye at the trained instant, mVppd (lane) | at least 40 at ss | 238.4 | 268.3 | 248.7 | 206.4 | met |
+| the model's eye at the same codes and instant, mVppd (lane) | | 249.8 | 228.3 | 248.2 | 208.8 | |
+| model against transistors on that eye, % (lane) | at most 20 | 4.8 | 14.9 | 0.2 | 1.2 | met |
+| smallest margin to the selected +-alpha threshold, mV (lane) | | 72.0 | 51.6 | 70.4 | 79.8 | |
+| energy, pJ/bit (lane) | at most 1.0 at tt | 0.160 | 0.130 | 0.194 | 0.143 | met |
+| training from reset, us of link time (model) | at most 1500 | 447.8 | 384.1 | 293.7 | 554.7 (lane's training) | met |
+| errors during the drift ramps (model) | at most 0 | 0 | 0 | 0 | | met |
+| bits during the drift ramps (model) | at least 1e7 | 10,000,128 | 10,000,128 | 10,000,128 | | met |
+| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model estimate) | at least 0.3 | 0.484 | 0.430 | 0.430 | | met |
+| random jitter the estimate assumes, UI rms (model) | at least 0.01 | 0.01 | 0.01 | 0.01 | | met |
+| logic bench: failed checks and assertions (logic, tt) | at most 0 | 0 | | | | met |
+| lossy channel (60 cm) flagged by a time-out (logic, tt) | at least 1 | 1 | | | | met |
+| unknown outputs after reset in Icarus (logic, tt) | at most 0 | 0 | | | | met |
+| CTLE boost at 8 GHz, lowest code, dB (ctle_ac) | at most 3 | -0.42 | -0.61 | -0.28 | | met |
+| CTLE boost at 8 GHz, highest code, dB (ctle_ac) | at least 11 | 15.75 | 14.49 | 14.77 | | met |
+| interpolator reversals (pi_lin) | at most 0 | 0 | 0 | 0 | | met |
+| interpolator worst step, ps (pi_lin) | at most 9 | 4.67 | 4.20 | 5.57 | | met |
+| interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.27 | 0.98 | | met |
+| DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0 (d) | met |
+| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (296 bits, eye 198.0 mV, model 209.2 mV) | | | | met |
+| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.160 | | | | met |
 
-Trained codes (Cs, α, pii, pia, dLev): tt 7, 48, 5, 8, 81; ss 9, 62, 55, 60, 78; ff 11, 48, 61, 63, 85.
+Trained codes (Cs, α, pii, pia, dLev), the logic's on the model at each corner: tt 7, 48, 5, 8, 81; ss 9, 62, 55,
+60, 78; ff 11, 48, 61, 63, 85; ss with wires doubled 5, 38, 3, 7, 62; tt at 20 Gb/s 6, 44, 2, 7, 63. The
+jitter tolerance at 1, 2, 5, 10, 20, 40 MHz (UIpp): tt 1.75, 0.80, 0.53, 0.49, 0.48, 0.48; ss 1.75, 0.89,
+0.56, 0.50, 0.43, 0.56; ff 1.69, 0.86, 0.48, 0.47, 0.43, 0.48. The transistor lane ran at a 2 ps largest step
+with KLU (819 to 967 s of wall time a corner at 16 Gb/s, the runs side by side); each lane bench took 35 to 39 minutes in
+all with its block runs (about 1,350 CPU seconds a corner) and the model's training. CI took 48 minutes, over the
+45 aimed at: the block runs, which both the lane and the model bench make at each corner, are the place to save.
 
 ![Slicer-input eye at tt](plots/eye_tt.png) ![Training trace at tt](plots/train_trace.png)
 
 `plots/eye_tt.png` is the slicer input of the tt lane (schematic netlists, folded at the bit period, the four
-latch clocks' crossings marked), drawn by `scripts/plot_eye.py`; `plots/train_trace.png` is the model's training
-at tt in the same lane bench run (every code and the training state against link time), drawn by
+latch clocks' crossings marked) from that run, drawn by `scripts/plot_eye.py`; `plots/train_trace.png` is the
+model's training at tt in the same lane bench run (every code and the training state against link time), drawn by
 `scripts/plot_train_trace.py`; `plots/channel_loss.png` is the channel's loss, drawn by `scripts/plot_channel.py`.
 
 Each lane run simulates 392 bits of PRBS7 (24.5 ns at 16 Gb/s) and compares the bits after the first 64 sent:

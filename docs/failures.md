@@ -292,3 +292,12 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   stops (it stopped on a singular matrix in an earlier version of the lane), the bench runs again at 1 ps with
   the default solver and says so in its details. `make lane-step-check CORNER=..` runs both settings on a lane
   run's codes.
+
+### CI's time (2026-12-19)
+- What failed: `.ci/run` on a clean clone of 67195bd took 2,892 s (48 minutes) on 8 cores, over the 45 minutes
+  aimed at; it passed (SIGNOFF OPEN, every failure on the pending list). Cause: sign-off ran eight benches at a
+  time; each of the five lane runs and three model runs makes its own block runs (about 1,350 CPU seconds a
+  corner, two ngspice processes each, so the machine ran 16 processes on 8 cores for their first 25 minutes),
+  and the four DFE timing runs (11 minutes each) started last, after the model benches, and ran alone for the
+  last 10 minutes. Fix: none yet. The places to save: the interpolator's 64-code sweep and the 32 pulse runs of
+  the block runs (two thirds of their time), and the DFE timing bench's order or length.
