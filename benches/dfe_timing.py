@@ -70,7 +70,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import lane_deck, measure, ngspice, prbs, sources  # noqa: E402
+from stabaud import lane_deck, measure, netlist, ngspice, prbs, sources  # noqa: E402
 
 RX_SLICE = ROOT / "circuits" / "rx_slice.spice"
 # front end and interpolators: bench sources instead; the adaptive sampler's latch, DAC and clock buffers are
@@ -275,31 +275,19 @@ def slice_block(text, drop=DROP, cells=CELLS):
     return instances, loads, params
 
 
-def netlist_text(path, depth=0):
+def netlist_text(path):
     """The netlist's text with its .include lines expanded (SIGNOFF_NETLIST is a list of .include lines)."""
-    path = Path(path)
-    if depth > 8:
-        raise BenchError(f"{path}: .include nested too deep")
-    if not path.is_file():
-        raise BenchError(f"{path}: no such netlist file")
-    out = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"""(?i)^\s*\.include\s+["']?([^"'\s]+)["']?""", line)
-        if match:
-            child = Path(match[1])
-            if not child.is_absolute():
-                child = path.parent / child
-            out.append(netlist_text(child, depth + 1))
-        else:
-            out.append(line)
-    return "\n".join(out)
+    try:
+        return netlist.include_text(path)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 def subckt_ports(text, name):
-    match = re.search(rf"(?im)^\s*\.subckt\s+{name}\s+([^\n]*)", text)
-    if not match:
+    ports = netlist.subckt_ports(text, name)
+    if ports is None:
         raise BenchError(f"the netlist holds no .subckt {name}")
-    return [word.lower() for word in match[1].split() if "=" not in word]
+    return [word.lower() for word in ports]
 
 
 def port(instances, ports, name, pin):

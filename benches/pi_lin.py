@@ -37,7 +37,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from stabaud import pi_measure  # noqa: E402
+from stabaud import netlist, pi_measure  # noqa: E402
 
 CODES = 64
 SETTLE_CYCLES = 2      # cycles before the measured ones (the interpolator resets its nodes every cycle)
@@ -72,27 +72,15 @@ def corner_params(header_text):
     return found["vdd"], found["gbps"]
 
 
-def netlist_text(path, depth=0):
+def netlist_text(path):
     """The netlist's text with its .include lines expanded (signoff's SIGNOFF_NETLIST is a list of .include lines)."""
-    path = Path(path)
-    if depth > 8:
-        raise BenchError(f"{path}: .include nested too deep")
-    out = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"""(?i)^\s*\.include\s+["']?([^"'\s]+)["']?""", line)
-        if match:
-            child = Path(match[1])
-            if not child.is_absolute():
-                child = path.parent / child
-            out.append(netlist_text(child, depth + 1))
-        else:
-            out.append(line)
-    return "\n".join(out)
+    try:
+        return netlist.include_text(path)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
-def subckt_ports(netlist_text, name):
-    match = re.search(rf"(?im)^\s*\.subckt\s+{name}\s+([^\n]*)", netlist_text)
-    return [word for word in match[1].split() if "=" not in word] if match else None
+subckt_ports = netlist.subckt_ports
 
 
 def _head(title, header, netlist):

@@ -221,3 +221,20 @@ def test_deck_holds_the_slice_dfe_and_its_power_up_state(tmp_path):
     short = ({k: v for k, v in instances.items() if k != "xdaca"}, loads, params)
     with pytest.raises(bench.BenchError):
         bench.deck("h.spice", cells, short, bits, bench.levels(bits, amps), 0.7, 16.0, nets, "w.txt")
+
+
+def test_netlist_include_text_and_ports(tmp_path):
+    from stabaud import netlist
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "a.spice").write_text(".subckt aa x Y vdd vss w=2\n.ends aa\n")
+    (tmp_path / "cells.spice").write_text("* cells\n.include sub/a.spice\n.INCLUDE 'b.spice'\n")
+    (tmp_path / "b.spice").write_text(".subckt bb p q\n.ends bb\n")
+    text = netlist.include_text(tmp_path / "cells.spice")
+    assert netlist.subckt_ports(text, "aa") == ["x", "Y", "vdd", "vss"]
+    assert netlist.subckt_ports(text, "bb") == ["p", "q"]
+    assert netlist.subckt_ports(text, "cc") is None
+    (tmp_path / "loop.spice").write_text(".include loop.spice\n")
+    with pytest.raises(netlist.NetlistError, match="too deep"):
+        netlist.include_text(tmp_path / "loop.spice")
+    with pytest.raises(netlist.NetlistError, match="no such"):
+        netlist.include_text(tmp_path / "missing.spice")
