@@ -12,7 +12,8 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - pulse responses, one pair of runs per Cs code: the front end of the lane (python/stabaud/lane_deck.py,
   front_end_deck: transmitter, channel, rx_term, ctle, the nine dt_latch loads clocked by the bench clocks
   and referenced by an rdac7) sending PULSE_LEAD_BITS zeros, a one, then zeros (x_iso), and the same with the
-  one a zero (x_minus). p(t) = (x_iso(t) - x_minus(t)) / 2 at the slicer input v(slp) - v(sln), on a 1 ps
+  one a zero (x_minus), with ngspice's KLU solver (PULSE_KLU; a run where KLU fails is made again with the
+  default solver, and the details say so). p(t) = (x_iso(t) - x_minus(t)) / 2 at the slicer input v(slp) - v(sln), on a 1 ps
   grid from the launch of the isolated bit; xdc is the slicer input at the operating point (the
   transmitter idles at 0 V differential, the mean of its two levels, before the first bit). The details
   also give x_minus at the run's end plus the sum of the pulse's cursors, which differs from xdc by the
@@ -69,6 +70,9 @@ PULSE_GUARD_UI = 1.0          # ... and at least this many UI before its end
 # s, the front end's largest time step. At tt, cs 0, the pulse at 2 ps differed from the one at 1 ps (the lane's
 # step) by 0.13 mV at most against a 92 mV main cursor, and took 17 s of a run instead of 31 s.
 PULSE_STEP = 2e-12
+# The pulse and linearity runs use ngspice's KLU solver: at tt, cs 7, the same 1,828 time points as the default
+# solver, the slicer input within 0.013 mV of it (220 mV peak), in 84 % of the time (2026-12-19, hand run).
+PULSE_KLU = True
 FRONT_END_ALPHA = 0           # the alpha code of the front end's rdac7 (tests/cases/lane_codes.toml's)
 LINEARITY_CS = 15             # the highest boost: the largest swing inside the CTLE
 LINEARITY_BITS = 72           # bits compared, after the channel's delay and LINEARITY_SETTLE_UI
@@ -196,13 +200,16 @@ def channel_takes_length(path=CHANNEL):
     return re.search(r"(?im)^\s*\.subckt\s+channel\b[^\n]*\blen_cm\s*=", text) is not None
 
 
-def run_for(gbps, vdd, stop, step, wrdata, len_cm):
-    """A lane_deck.Run at the channel's length (Run.len_cm where the lane deck has it; else 20 cm only)."""
+def run_for(gbps, vdd, stop, step, wrdata, len_cm, klu=False):
+    """A lane_deck.Run at the channel's length (Run.len_cm where the lane deck has it; else 20 cm only);
+    klu: ngspice's KLU solver (the transient runs; never .noise)."""
     fields = {f.name for f in dataclasses.fields(lane_deck.Run)}
     if "len_cm" in fields:
         if not channel_takes_length():
             raise BlockRunError(f"{CHANNEL} takes no len_cm parameter")
-        return lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=step, wrdata=wrdata, len_cm=len_cm)
+        return lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=step, wrdata=wrdata, len_cm=len_cm, klu=klu)
+    if klu:
+        raise BlockRunError("the lane deck's Run has no len_cm, nor the klu field this module sets")
     if abs(len_cm - 20.0) > 1e-9:
         raise BlockRunError(f"channel length {len_cm:g} cm: the lane deck has a 20 cm channel only")
     return lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=step, wrdata=wrdata)
@@ -531,6 +538,7 @@ class Runs:
         self.gate = threading.Semaphore(max(1, int(jobs)))
         self.lock = threading.Lock()
         self.times = {}
+        self.reruns = []                 # runs made again with the default solver after KLU failed
         self.abort = threading.Event()   # set after a failure: the runs still waiting do not start
         if not os.environ.get("SPICE_USERINIT_DIR"):
             # pi_lin's runner reads the folder's .spiceinit; ngspice.run writes the same one
@@ -595,9 +603,27 @@ def run_pulse(runs, parts, env, cs, isolated, n, len_cm):
     bits = [0] * PULSE_LEAD_BITS + [1 if isolated else 0] + [0]
     stop = PULSE_LEAD_BITS * ui + n * PULSE_DT + 2e-12
     name = f"pulse_cs{cs}_{'iso' if isolated else 'minus'}"
-    run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm)
+    return _slicer(front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm))
+
+
+def front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=None):
+    """The front end's transient at Cs code cs, its vectors read; with KLU (PULSE_KLU) a run that fails is made
+    again with the default solver, its failed log kept as <name>_klu_failed.log and the rerun in runs.reruns."""
+    klu = PULSE_KLU if klu is None else klu
+    run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm, klu=klu)
     deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, bits, run)
-    return _slicer(runs.wave(deck, name, run.wrdata, ["time", *lane_deck.front_end_vectors()]))
+    try:
+        return runs.wave(deck, name, run.wrdata, ["time", *lane_deck.front_end_vectors()])
+    except BlockRunError as error:
+        if not klu or runs.abort.is_set():
+            raise
+        log = runs.folder / f"{name}.log"
+        if log.is_file():
+            log.replace(runs.folder / f"{name}_klu_failed.log")
+        with runs.lock:
+            runs.reruns.append(f"{name}: the KLU run failed ({str(error).splitlines()[0]}); made again with the "
+                               "default solver")
+        return front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=False)
 
 
 def linearity_start(len_cm, ui):
@@ -610,9 +636,7 @@ def run_linearity(runs, parts, env, len_cm):
     count = LINEARITY_BITS + math.ceil(linearity_start(len_cm, ui) / ui)
     bits = prbs.prbs7(count)
     stop = count * ui
-    run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, "linearity.txt", len_cm)
-    deck = lane_deck.front_end_deck(parts, LINEARITY_CS, FRONT_END_ALPHA, bits, run)
-    t, x = _slicer(runs.wave(deck, "linearity", run.wrdata, ["time", *lane_deck.front_end_vectors()]))
+    t, x = _slicer(front_end_wave(runs, parts, env, LINEARITY_CS, bits, stop, "linearity", len_cm))
     return list(bits), t, x
 
 
@@ -1079,6 +1103,7 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
     for name, seconds in runs.times.items():
         key = name.split("_")[0]
         groups[key] = groups.get(key, 0.0) + seconds
+    details += runs.reruns
     details.append("run time: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(groups.items())) +
                    f" (wall of each run, summed); ngspice CPU {spent_cpu:.0f} s, wall {spent_wall:.0f} s with {jobs} at once")
     comments = [

@@ -558,3 +558,64 @@ def test_write_params_flags_must_be_bools(fake_runs, tmp_path):
         br.write_params(env, tmp_path / "x", drift_ends="no")
     with pytest.raises(br.BlockRunError, match="linearity"):
         br.write_params(env, tmp_path / "x", linearity=0)
+
+
+# ---------------------------------------------------------------------------------------------- KLU fallback
+
+class _FakeRuns:
+    """Runs.wave stand-in: fails where the deck asks for KLU (`fail_klu`), writing a log first."""
+
+    def __init__(self, folder, fail_klu):
+        import threading
+        self.folder, self.fail_klu = Path(folder), fail_klu
+        self.lock, self.abort, self.reruns, self.decks = threading.Lock(), threading.Event(), [], []
+
+    def wave(self, deck, name, wrdata, names):
+        self.decks.append(deck)
+        (self.folder / f"{name}.log").write_text("log\n")
+        if ".options klu" in deck and self.fail_klu:
+            raise br.BlockRunError(f"{name}: singular matrix")
+        return {"time": np.array([0.0, 1e-12]), "v(slp)": np.array([0.3, 0.4]), "v(sln)": np.array([0.2, 0.1])}
+
+
+def _fe_env():
+    return {"gbps": 16.0, "vdd": 0.7}
+
+
+def _fe_parts(tmp_path):
+    files = {}
+    for name in ("header", "netlist", "ctle", "rx_slice", "channel"):
+        files[name] = tmp_path / f"{name}.spice"
+        files[name].write_text("* empty\n")
+    return lane_deck.Parts(files["header"], files["netlist"], files["ctle"], files["rx_slice"], files["channel"])
+
+
+def test_front_end_wave_runs_with_klu(tmp_path, monkeypatch):
+    monkeypatch.setattr(br, "channel_takes_length", lambda path=None: True)
+    runs = _FakeRuns(tmp_path, fail_klu=False)
+    wave = br.front_end_wave(runs, _fe_parts(tmp_path), _fe_env(), 7, [0, 1, 0], 1e-9, "pulse_cs7_iso", 20.0)
+    assert len(runs.decks) == 1 and ".options klu" in runs.decks[0]
+    assert runs.reruns == [] and float(wave["v(slp)"][1]) == 0.4
+
+
+def test_front_end_wave_reruns_without_klu_and_says_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(br, "channel_takes_length", lambda path=None: True)
+    runs = _FakeRuns(tmp_path, fail_klu=True)
+    br.front_end_wave(runs, _fe_parts(tmp_path), _fe_env(), 7, [0, 1, 0], 1e-9, "pulse_cs7_iso", 20.0)
+    assert len(runs.decks) == 2 and ".options klu" not in runs.decks[1]
+    assert (tmp_path / "pulse_cs7_iso_klu_failed.log").is_file()
+    assert len(runs.reruns) == 1 and "singular matrix" in runs.reruns[0]
+
+
+def test_front_end_wave_failure_without_klu_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(br, "channel_takes_length", lambda path=None: True)
+
+    class Always(_FakeRuns):
+        def wave(self, deck, name, wrdata, names):
+            self.decks.append(deck)
+            raise br.BlockRunError(f"{name}: no convergence")
+
+    runs = Always(tmp_path, fail_klu=True)
+    with pytest.raises(br.BlockRunError, match="no convergence"):
+        br.front_end_wave(runs, _fe_parts(tmp_path), _fe_env(), 7, [0, 1, 0], 1e-9, "pulse_cs7_iso", 20.0)
+    assert len(runs.decks) == 2      # the KLU run and the default solver's, no more
