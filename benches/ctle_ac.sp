@@ -10,8 +10,29 @@
 * 10 x cw_route a side for the route to those nine latches and the driver.
 * H(f) = (v(outp) - v(outn)) / (v(pad_p) - v(pad_n)): the CTLE from its input pads to the slicer input,
 * rx_term and all loads included (the pads' own pole belongs to the channel, which carries them).
-* Boost = 20 log10(|H(8 GHz)| / |H(0.8 MHz)|). The sweep starts at 0.8 MHz so that 8 GHz is one of its
-* points; no measure here can fail (find at a swept point, max over the sweep).
+* Boost = 20 log10(|H(8 GHz)| / |H(0.8 MHz)|). The sweep runs from 0.8 MHz to 80 GHz, exactly five decades
+* at 50 points a decade: ngspice spreads a sweep's points evenly (in log frequency) from its start to its
+* stop, so only a whole number of 50ths of a decade puts 8 GHz on a point (point 200; a sweep to 32 GHz put
+* point 200 at 8.03 GHz). No measure here can fail (find at a swept point, max over the sweep).
+*
+* Chain b's CTLE has a supply of its own (vctleb, at vdd), so that the operating point gives the two
+* stages' current and power alone (rx_term's divider and the latches stay on vdd).
+*
+* Figures besides the boost (all from this run):
+* - operating point, chain b (the DC point is the same at every code): each stage's tail device NT1 (the
+*   p side; NT2 is its mirror image): tail1_* for the first stage, tail2_* for the second, vds_mv its
+*   drain voltage (its source is vss), vdsat_mv BSIM-CMG's saturation voltage (the OSDI model's operating
+*   point variable vdssat), ua its drain current; tail_margin_mv the least vds - vdsat of the four tails;
+*   mid_cm_mv and out_cm_mv the common mode between the stages and at the output; ctle_ua and power_mw
+*   the two stages' supply current and power;
+* - bw_lowest_ghz, bw_highest_ghz: the highest frequency at which |H| is within 3 dB of its largest value
+*   over the sweep (at code 0 that largest value is the low-frequency gain), interpolated between the
+*   two swept points around it in dB against log frequency; fpeak_highest_ghz: the frequency of the
+*   largest |H| at code 15, a parabola through the largest point and its two neighbours in dB against
+*   log frequency. These come from loops over the swept points, not from meas, so none can fail and
+*   leave an old value; where |H| is still within 3 dB of its largest value at the sweep's end
+*   (80 GHz), or the largest value lies at an end of the sweep, the deck prints a note in place of
+*   that figure.
 .include circuits/ctle.spice
 
 vdd vdd 0 {vdd}
@@ -57,7 +78,8 @@ rcb1 csb1 vdd 1k
 rcb2 csb2 vdd 1k
 rcb3 csb3 vdd 1k
 xtermb padb_p padb_n vdd 0 rx_term
-xctleb padb_p padb_n ob_p ob_n csb0 csb1 csb2 csb3 vdd 0 ctle
+vctleb vddcb 0 {vdd}
+xctleb padb_p padb_n ob_p ob_n csb0 csb1 csb2 csb3 vddcb 0 ctle
 cwbp ob_p 0 {10*cw_route*wscale*cscale}
 cwbn ob_n 0 {10*cw_route*wscale*cscale}
 rrefbp ob_p refb 100k
@@ -73,7 +95,45 @@ xlb7 ob_p ob_n refb refb 0 vdd qb7 qbb7 vdd 0 dt_latch
 xlb8 ob_p ob_n refb refb 0 vdd qb8 qbb8 vdd 0 dt_latch
 
 .control
-ac dec 50 0.8e6 32e9
+* ---- operating point (chain b)
+op
+let tail1_vds_mv = 1e3 * v(xctleb.x1.srcp)
+let tail1_vdsat_mv = 1e3 * @n.xctleb.x1.nt1[vdssat]
+let tail1_ua = 1e6 * @n.xctleb.x1.nt1[ids]
+let tail2_vds_mv = 1e3 * v(xctleb.x2.srcp)
+let tail2_vdsat_mv = 1e3 * @n.xctleb.x2.nt1[vdssat]
+let tail2_ua = 1e6 * @n.xctleb.x2.nt1[ids]
+let m1p = v(xctleb.x1.srcp) - @n.xctleb.x1.nt1[vdssat]
+let m1n = v(xctleb.x1.srcn) - @n.xctleb.x1.nt2[vdssat]
+let m2p = v(xctleb.x2.srcp) - @n.xctleb.x2.nt1[vdssat]
+let m2n = v(xctleb.x2.srcn) - @n.xctleb.x2.nt2[vdssat]
+let tail_margin_mv = 1e3 * m1p
+if m1n * 1e3 lt tail_margin_mv
+  let tail_margin_mv = 1e3 * m1n
+end
+if m2p * 1e3 lt tail_margin_mv
+  let tail_margin_mv = 1e3 * m2p
+end
+if m2n * 1e3 lt tail_margin_mv
+  let tail_margin_mv = 1e3 * m2n
+end
+let mid_cm_mv = 1e3 * (v(xctleb.midp) + v(xctleb.midn)) / 2
+let out_cm_mv = 1e3 * (v(ob_p) + v(ob_n)) / 2
+let ctle_ua = -1e6 * i(vctleb)
+let power_mw = -1e3 * i(vctleb) * v(vddcb)
+print tail1_vds_mv
+print tail1_vdsat_mv
+print tail1_ua
+print tail2_vds_mv
+print tail2_vdsat_mv
+print tail2_ua
+print tail_margin_mv
+print mid_cm_mv
+print out_cm_mv
+print ctle_ua
+print power_mw
+* ---- AC
+ac dec 50 0.8e6 80e9
 let ha = abs((v(oa_p) - v(oa_n)) / (v(pada_p) - v(pada_n)))
 let hb = abs((v(ob_p) - v(ob_n)) / (v(padb_p) - v(padb_n)))
 meas ac lo_lowest find ha at=0.8e6
@@ -94,5 +154,65 @@ print dc_gain_lowest_db gain_8g_lowest_db peak_gain_lowest_db
 print dc_gain_highest_db gain_8g_highest_db peak_gain_highest_db
 print boost_lowest_db
 print boost_highest_db
+* ---- bandwidth and peak: loops over the swept points (names kept clear of ngspice's constants)
+let fsw = real(frequency)
+let nsw = length(fsw)
+* code 0: the highest point within 3 dB of the largest |H|
+let hmax = vecmax(ha)
+let kbw = nsw - 1
+while kbw > 0
+  if ha[kbw] ge hmax / sqrt(2)
+    break
+  end
+  let kbw = kbw - 1
+end
+if kbw lt nsw - 1
+  let kup = kbw + 1
+  let lfbw = log10(fsw[kbw]) + (log10(fsw[kup]) - log10(fsw[kbw])) * log10(ha[kbw] * sqrt(2) / hmax) / log10(ha[kbw] / ha[kup])
+  let bw_lowest_ghz = 10^lfbw / 1e9
+  print bw_lowest_ghz
+else
+  echo note: code 0 is within 3 dB of its largest gain at the end of the sweep, no bw_lowest_ghz
+end
+* code 15: the same, and the frequency of the largest |H|
+let hmax = vecmax(hb)
+let kbw = nsw - 1
+while kbw > 0
+  if hb[kbw] ge hmax / sqrt(2)
+    break
+  end
+  let kbw = kbw - 1
+end
+if kbw lt nsw - 1
+  let kup = kbw + 1
+  let lfbw = log10(fsw[kbw]) + (log10(fsw[kup]) - log10(fsw[kbw])) * log10(hb[kbw] * sqrt(2) / hmax) / log10(hb[kbw] / hb[kup])
+  let bw_highest_ghz = 10^lfbw / 1e9
+  print bw_highest_ghz
+else
+  echo note: code 15 is within 3 dB of its largest gain at the end of the sweep, no bw_highest_ghz
+end
+let kpk = 0
+while kpk < nsw - 1
+  if hb[kpk] ge hmax
+    break
+  end
+  let kpk = kpk + 1
+end
+if kpk gt 0 and kpk lt nsw - 1
+  let klo = kpk - 1
+  let khi = kpk + 1
+  let ylo = 20*log10(hb[klo])
+  let ymid = 20*log10(hb[kpk])
+  let yhi = 20*log10(hb[khi])
+  let dpk = 0
+  if ylo - 2*ymid + yhi lt 0
+    let dpk = 0.5 * (ylo - yhi) / (ylo - 2*ymid + yhi)
+  end
+  let lfpk = log10(fsw[kpk]) + dpk * (log10(fsw[khi]) - log10(fsw[kpk]))
+  let fpeak_highest_ghz = 10^lfpk / 1e9
+  print fpeak_highest_ghz
+else
+  echo note: the largest gain at code 15 lies at an end of the sweep, no fpeak_highest_ghz
+end
 .endc
 .end
