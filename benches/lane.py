@@ -45,6 +45,15 @@ SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
                  the adaptive sampler's a0 and a1 against the slicer input at its own clock's crossings (cka,
                  plus latch_tsample) compared with its threshold (dlev x dlev_step, negative where dlev_neg),
                  over the compared words, leaving out samples within 2 mV of the threshold.
+  budget_pj, budget_vs_lane_pct
+                 at tt and 16 Gb/s only: the power budget block by block (python/stabaud/budget.py, block runs
+                 at the lane's activity on the lane's codes, each block on its own supply source), pJ a bit,
+                 and its difference from energy_pj in % of it; the table in budget/budget_table.md.
+  hopen_1e6_ps, hopen_1e12_ps, vopen_1e6_mv, vopen_1e12_mv
+                 the model's bathtub at the trained codes (diagnostics, no row names them): the widest phase
+                 range and the smaller threshold range with BER <= 1e-6 and 1e-12, reckoned with the set's input
+                 noise and 0.01 UI rms of random jitter (docs/model.md, section Bathtub); the curves in
+                 bathtub.csv (scripts/plot_bathtub.py), the edges in bathtub_openings.txt.
 
 It prints only `name = number` lines of figures on stdout; the details go to lane_details.txt in SIGNOFF_DIR,
 with lane_summary.json for scripts/plot_eye.py. It exits non-zero, with the reason on stderr, when a block
@@ -65,7 +74,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import blockruns, lane_deck, measure, model_run, ngspice, prbs  # noqa: E402
+from stabaud import blockruns, budget, lane_deck, measure, model_run, ngspice, prbs  # noqa: E402
 
 LEN_CM = 20.0            # the specification's board, for the block runs, the model and the transistor deck
 SCAN_PS = (-10, -5, 0, 5, 10)   # the eye scan around the trained instant
@@ -84,6 +93,9 @@ LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so 
 # within 0.27 ps, in about half the time (scripts/compare_lane_step.py, make lane-step-check; docs/failures.md).
 # Where KLU stops (it has stopped on a singular matrix in this lane before), the run is made again at 1 ps with
 # the default solver.
+# The power budget runs with the lane at tt and 16 Gb/s only (the specification's energy row is at tt).
+BUDGET_CORNER = "tt"
+BUDGET_GBPS = 16.0
 STEP = 2e-12
 KLU = True
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
@@ -399,6 +411,44 @@ def model_codes(env):
     return codes, model, timing
 
 
+def model_bathtub(env, codes):
+    """The model's bathtub at the trained codes (mode bathtub, docs/model.md, section Bathtub), on the parameter
+    file and the model build that model_codes made in env['dir']: BER against the sampling phase and against
+    each latch's threshold, reckoned statistically with the set's input noise and 0.01 UI rms of random jitter.
+    Writes the curves to bathtub.csv (for scripts/plot_bathtub.py) and the openings with their edges to
+    bathtub_openings.txt in env['dir']; returns the four openings that the bench prints (diagnostics: no row
+    names them): hopen_1e6_ps, hopen_1e12_ps, vopen_1e6_mv, vopen_1e12_mv."""
+    folder = Path(env["dir"])
+    params = folder / "blockruns" / f"model_params_{env['corner']}.txt"
+    if not params.is_file():
+        raise LaneError(f"bathtub: the block runs' parameter file {params} is missing")
+    binary = model_run.build(folder / "model_build")
+    model_codes_held = {name: codes[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
+    run = model_run.run_model(params, folder / "model" / "bathtub", "bathtub", binary=binary,
+                              codes=model_codes_held, len_cm=LEN_CM, rj_ui=0.01)
+    if run["assert_failures"]:
+        raise LaneError("bathtub: assertion failures: " + "; ".join(run["assertions"]))
+    ui_s = 1e-9 / env["gbps"]
+    openings = model_run.bathtub_openings(run, ui_s)
+    title = (f"model bathtub at {env['corner']} (lane bench run in {folder}; block runs at {env['corner']}, "
+             f"wscale {env['wscale']:g}, {LEN_CM:g} cm; the trained codes)")
+    model_run.write_bathtub_csv(folder / "bathtub.csv", run, title, ui_s)
+    lines = [title, f"noise {run['bt_noise_mv']} mV rms, random jitter {run['bt_rj_ui']} UI rms, "
+             f"{run['bt_decisions_phase']} decisions at each phase offset"]
+    lines += [f"{key}: {value}" for key, value in openings.items()]
+    (folder / "bathtub_openings.txt").write_text("\n".join(lines) + "\n")
+    return {name: openings[name] for name in ("hopen_1e6_ps", "hopen_1e12_ps", "vopen_1e6_mv", "vopen_1e12_mv")}
+
+
+def power_budget(env, codes, energy_pj):
+    """The power budget block by block (python/stabaud/budget.py: block runs at the lane's activity, on the
+    codes the lane ran) in env['dir']/budget, its table in budget_table.md there; returns budget_pj (pJ a bit)
+    and budget_vs_lane_pct (its difference from the lane's measured energy_pj, in % of it)."""
+    result = budget.run(env, Path(env["dir"]) / "budget", codes)
+    pj = float(result["pj_per_bit"])
+    return {"budget_pj": pj, "budget_vs_lane_pct": 100 * (pj - energy_pj) / energy_pj}
+
+
 def print_figures(figures):
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
@@ -422,8 +472,12 @@ def main(argv=None):
             figures["eye_error_pct"] = 100 * abs(model["eye_model_mv"] - figures["eye_mv"]) / abs(figures["eye_mv"])
             figures["model_train_us"] = model["train_us"]
         figures.update({f"code_{name}": value for name, value in codes.items()})
-    except (LaneError, measure.MeasureError, blockruns.BlockRunError, model_run.ModelRunError, OSError,
-            ValueError) as error:
+        if model:
+            figures.update(model_bathtub(env, codes))   # the model's bathtub at the trained codes
+        if env["corner"] == BUDGET_CORNER and abs(env["gbps"] - BUDGET_GBPS) < 1e-9:
+            figures.update(power_budget(env, codes, figures["energy_pj"]))
+    except (LaneError, measure.MeasureError, blockruns.BlockRunError, model_run.ModelRunError,
+            budget.BudgetError, OSError, ValueError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
         return 1
     print_figures(figures)

@@ -3,7 +3,7 @@
 // ports. Everything is set by plusargs (docs/model.md lists them):
 //
 //   +params=FILE         model parameter file (required)
-//   +mode=train|codes|drift|jtol|script
+//   +mode=train|codes|drift|jtol|script|bathtub
 //   +seed=N +prbs=7|31 +bits=N +noise=0|1 +rj_ui=X +len_cm=X +trace=FILE +script=FILE +timeout_us=X
 //   +cs= +alpha= +pii= +pia= +dlev= +dlev_neg=      (codes mode: the codes held through the register port)
 //   +step_ps=X +step_bit=N                          (a phase step of the bench clocks from bit N)
@@ -12,6 +12,8 @@
 //   +sj_uipp=X +sj_mhz=X                            (sinusoidal jitter from the start, any mode)
 //   +jtol_mhz=a,b,...  +jtol_cap=X +jtol_steps=N +jtol_ber=X
 //   +drift_share=X                                  (codes mode: the drift ramp's timing at share X)
+//   bathtub: the codes as in mode codes; +bits = decisions at each phase offset (default 1016), +rj_ui the
+//   random jitter it reckons statistically (default 0.01; none is drawn), +noise=0 leaves the input noise out
 //   mode drift and +drift_share need the set's drift ramp ends (model_pkg, has_drift_ends); the other modes not
 //
 // Clocking (cycle-based): cki is the bench clock, one rising edge a latch cycle (4 ui); div2_m in the slice
@@ -536,6 +538,170 @@ module model_top;
     $display("prbs_errors = %0d", pe);
   endtask
 
+  // ---------------------------------------------------------------- bathtub: BER against phase and threshold
+  // Mode bathtub holds the codes (as mode codes), makes its decisions noise-free and without random jitter at
+  // the transmitter, and reckons the error rate statistically, so that it reads far below what a count could:
+  // for each data decision, the slicer input x at the instant and the margin s to the threshold of the latch
+  // that a right previous decision selects (+alpha after a 1, -alpha after a 0, with that latch's offset),
+  // s > 0 a right decision; the decision's error probability is Q(s / sigma) with
+  //     sigma^2 = noise_rms_cs^2 + rj^2 sum_n p'(t - t_n)^2
+  // the front end's Gaussian input noise and the random jitter of each launch instant (rj_ui rms, Gaussian,
+  // each bit on its own, as tx_m draws it), taken through the slope p' of each bit's pulse at that instant (the
+  // first-order change of x). BER(offset) is the mean over the decisions. Phase: every instant moved by
+  // BT_PH_LO..BT_PH_HI ps (1 ps apart, over a UI each side, so that both crossings lie inside wherever the trained
+  // instant sits in the eye), one offset a ck2 cycle in turn, the thresholds at the trained codes; the mean
+  // over every decision and over the decisions after a 1 (the +alpha latches'). Threshold: at the trained
+  // instant, over the decisions of the offset-0 cycles, each conditioned class against its own latch's threshold moved by
+  // BT_TH_LO..BT_TH_HI mV (BT_TH_STEP apart): the decisions after a 1 against +alpha + v, those after a 0
+  // against -alpha + v (each latch's threshold moved on its own, as its own offset would move it).
+  // 129 offsets, prime to PRBS7's 127 bits (and to PRBS31's period), so that the offsets taken in turn each meet
+  // every bit of the pattern (nbits = 1016 at each offset: each of the 127 cycle positions, eight decisions)
+  localparam int BT_PH_LO = -64, BT_PH_HI = 64, BT_NPH = BT_PH_HI - BT_PH_LO + 1;
+  localparam int BT_TH_LO = -400, BT_TH_HI = 400, BT_TH_STEP = 2, BT_NTH = (BT_TH_HI - BT_TH_LO) / BT_TH_STEP + 1;
+  bit     bt_on = 0;
+  longint bt_cycle = 0;
+  real    bt_sig_n = 0.0;               // V rms, the input noise the reckoning takes
+  real    bt_rj = 0.0;                  // s rms, the launch jitter it takes
+  real    bt_ph_sum [BT_NPH], bt_ph1_sum [BT_NPH];
+  longint bt_ph_n [BT_NPH], bt_ph1_n [BT_NPH];
+  real    bt_th_sum [2][BT_NTH];        // [previous bit][offset]
+  longint bt_th_n [2];
+  real    bt_x_err = 0.0;               // largest |x - x_clean| at the trained instant (a check of bt_pulse_sum)
+
+  // x(t) without noise, as ctle_m's slicer_x sums it, and g2 = sum_n p'(t - t_n)^2 (V^2/s^2) over the same bits
+  function automatic void bt_pulse_sum(int code, real tt, output real xo, output real g2);
+    real acc = xdc_cs[code];
+    real t_lo = real'(p_first[code]) * pulse_dt;
+    real t_hi = real'(p_last[code]) * pulse_dt;
+    longint nl = hist_last_before(tt);
+    longint n0 = nl - longint'(t_lo / ui) + 2;
+    g2 = 0.0;
+    if (n0 > nl) n0 = nl;
+    for (longint n = n0; n >= 0 && n > hist_top - HBITS; n--) begin
+      real tau = tt - hist_t[int'(n & HMASK)];
+      real u, sl;
+      int i;
+      if (tau > t_hi) break;
+      if (tau < t_lo) continue;
+      u = tau * inv_dt;
+      i = $rtoi(u);
+      sl = pulse[code][i + 1] - pulse[code][i];
+      acc += real'(hist_b[int'(n & HMASK)]) * (pulse[code][i] + (u - real'(i)) * sl);
+      g2 += (sl * inv_dt) * (sl * inv_dt);
+    end
+    xo = acc;
+  endfunction
+
+  function automatic real bt_q(real s, real sig);
+    if (sig > 0.0) return qfunc(s / sig);
+    return (s > 0.0) ? 0.0 : 1.0;
+  endfunction
+
+  always @(posedge ck2) if (bt_on && meas_map_ok) begin
+    automatic int ko = int'(bt_cycle % BT_NPH);
+    automatic real off = real'(ko + BT_PH_LO) * 1e-12;
+    for (int k = 0; k < 8; k++) begin
+      automatic longint n = map_bit(t_s[k]);
+      automatic int bb = hist_bit(n), pb = hist_bit(n - 1);
+      automatic int ph = k % 4;
+      automatic real thr, x0, g0, xo, go, sig, s;
+      if (bb == 0 || pb == 0) continue;
+      // the latch that a right previous decision selects: h (+alpha) after a 1, l (-alpha) after a 0
+      thr = (pb > 0) ? (alpha_v + latch_offset[2 * ph]) : (-alpha_v + latch_offset[2 * ph + 1]);
+      bt_pulse_sum(int'(cs), t_s[k], x0, g0);
+      if ((x0 - x_clean[k]) > bt_x_err) bt_x_err = x0 - x_clean[k];
+      if ((x_clean[k] - x0) > bt_x_err) bt_x_err = x_clean[k] - x0;
+      // the threshold scan in the cycles of offset 0 (the same decisions, as many as at each phase offset)
+      if (ko == -BT_PH_LO) begin
+        sig = $sqrt(bt_sig_n * bt_sig_n + bt_rj * bt_rj * g0);
+        for (int j = 0; j < BT_NTH; j++) begin
+          automatic real v = real'(BT_TH_LO + j * BT_TH_STEP) * 1e-3;
+          s = (bb > 0) ? (x0 - thr - v) : (thr + v - x0);
+          bt_th_sum[(pb > 0) ? 1 : 0][j] += bt_q(s, sig);
+        end
+        bt_th_n[(pb > 0) ? 1 : 0]++;
+      end
+      bt_pulse_sum(int'(cs), t_s[k] + off, xo, go);
+      sig = $sqrt(bt_sig_n * bt_sig_n + bt_rj * bt_rj * go);
+      s = (bb > 0) ? (xo - thr) : (thr - xo);
+      bt_ph_sum[ko] += bt_q(s, sig);
+      bt_ph_n[ko]++;
+      if (pb > 0) begin
+        bt_ph1_sum[ko] += bt_q(s, sig);
+        bt_ph1_n[ko]++;
+      end
+    end
+    bt_cycle++;
+  end
+
+  function automatic string bt_name(string pre, int v, int digits);
+    string a = (v < 0) ? "m" : "p";
+    int mag = (v < 0) ? -v : v;
+    return (digits == 3) ? $sformatf("%s%s%03d", pre, a, mag) : $sformatf("%s%s%02d", pre, a, mag);
+  endfunction
+
+  task automatic do_bathtub();
+    int pia_c = (o_pia < 0) ? o_pii : o_pia;
+    longint least;
+    reg_write(A_OVR_CS, 32'(o_cs));
+    reg_write(A_OVR_AL, 32'(o_alpha));
+    reg_write(A_OVR_DLEV, 32'(o_dlev) | (32'(o_dlev_neg) << 7));
+    reg_write(A_OVR_PII, 32'(o_pii));
+    reg_write(A_OVR_PIA, 32'(pia_c));
+    reg_write(A_CTRL, ctrl_word(2, -1));
+    wait_words(64);
+    if (cs != 4'(o_cs) || alpha != 7'(o_alpha) || pii != 6'(o_pii) || pia != 6'(pia_c) || dlev != 7'(o_dlev))
+      $fatal(1, "model_top: frozen codes not taken by the logic (cs %0d alpha %0d pii %0d pia %0d dlev %0d)",
+             cs, alpha, pii, pia, dlev);
+    bt_sig_n = noise_on ? noise_rms_cs[cs] : 0.0;
+    bt_rj = rj_ui * ui;
+    $display("note: bathtub: BER = mean over the decisions of Q(s/sigma), sigma^2 = noise^2 + rj^2 sum_n p'(t - t_n)^2; noise %0.4f mV rms (Gaussian), random jitter %0.4f UI rms of each launch (Gaussian, first order through each pulse's slope); decisions noise-free, thresholds selected by the right previous bit (no error propagation), no jitter beyond that",
+             1e3 * bt_sig_n, rj_ui);
+    for (int j = 0; j < BT_NPH; j++) begin bt_ph_sum[j] = 0.0; bt_ph1_sum[j] = 0.0; bt_ph_n[j] = 0; bt_ph1_n[j] = 0; end
+    for (int j = 0; j < BT_NTH; j++) begin bt_th_sum[0][j] = 0.0; bt_th_sum[1][j] = 0.0; end
+    bt_th_n[0] = 0; bt_th_n[1] = 0; bt_x_err = 0.0; bt_cycle = 0;
+    // the bit mapping of the measurements (map_bit), then the bathtub's sums until every offset holds nbits
+    meas_reset();
+    meas_map_ok = 0; map_count = 0; map_shift = 0;
+    meas_on = 1;
+    while (!meas_map_ok) @(posedge ck2);
+    meas_reset();
+    bt_on = 1;
+    forever begin
+      @(posedge ck2);
+      least = bt_ph_n[0];
+      for (int j = 1; j < BT_NPH; j++) if (bt_ph_n[j] < least) least = bt_ph_n[j];
+      if (least >= nbits) break;
+    end
+    bt_on = 0;
+    meas_on = 0;
+    if (bt_x_err > 1e-9)
+      $fatal(1, "model_top: bathtub: its slicer input differs from ctle_m's by %g V at the trained instant", bt_x_err);
+    if (bt_th_n[0] == 0 || bt_th_n[1] == 0)
+      $fatal(1, "model_top: bathtub: no decision after a %0d", (bt_th_n[0] == 0) ? 0 : 1);
+    for (int j = 0; j < BT_NPH; j++)
+      if (bt_ph1_n[j] == 0 || bt_ph1_n[j] == bt_ph_n[j])
+        $fatal(1, "model_top: bathtub: phase offset %0d ps saw decisions after one bit value only", j + BT_PH_LO);
+    print_codes("");
+    $display("alpha_mv = %0.3f", 1e3 * alpha_v);
+    $display("map_shift = %0d", map_shift);
+    $display("bt_noise_mv = %0.4f", 1e3 * bt_sig_n);
+    $display("bt_rj_ui = %0.4f", rj_ui);
+    $display("bt_decisions_phase = %0d", least);
+    $display("bt_decisions_thr_after0 = %0d", bt_th_n[0]);
+    $display("bt_decisions_thr_after1 = %0d", bt_th_n[1]);
+    $display("errors = %0d", meas_errs);
+    $display("bits = %0d", meas_bits);
+    for (int j = 0; j < BT_NPH; j++)
+      $display("%s = %g", bt_name("bt_ph_", j + BT_PH_LO, 2), bt_ph_sum[j] / real'(bt_ph_n[j]));
+    for (int j = 0; j < BT_NPH; j++)
+      $display("%s = %g", bt_name("bt_ph1_", j + BT_PH_LO, 2), bt_ph1_sum[j] / real'(bt_ph1_n[j]));
+    for (int c = 0; c < 2; c++)
+      for (int j = 0; j < BT_NTH; j++)
+        $display("%s = %g", bt_name((c == 1) ? "bt_th1_" : "bt_th0_", BT_TH_LO + j * BT_TH_STEP, 3),
+                 bt_th_sum[c][j] / real'(bt_th_n[c]));
+  endtask
+
   task automatic do_drift();
     bit ok; real at;
     longint pb, pe;
@@ -781,15 +947,16 @@ module model_top;
   initial begin
     real cpu0;
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model_top: +params=FILE is required");
-    if (!$value$plusargs("mode=%s", mode_s)) $fatal(1, "model_top: +mode=train|codes|drift|jtol|script is required");
+    if (!$value$plusargs("mode=%s", mode_s)) $fatal(1, "model_top: +mode=train|codes|drift|jtol|script|bathtub is required");
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("prbs=%d", prbs_order));
     if (prbs_order != 7 && prbs_order != 31) $fatal(1, "model_top: +prbs=%0d: 7 or 31", prbs_order);
     sel31 = (prbs_order == 31);
     if (!$value$plusargs("bits=%d", nbits))
-      nbits = (mode_s == "drift") ? 10000000 : 20000;
+      nbits = (mode_s == "drift") ? 10000000 : (mode_s == "bathtub") ? 1016 : 20000;
     begin automatic int nz = 1; void'($value$plusargs("noise=%d", nz)); noise_on = (nz != 0); end
     void'($value$plusargs("rj_ui=%f", rj_ui));
+    if (mode_s == "bathtub" && !$test$plusargs("rj_ui=")) rj_ui = 0.01;   // the statistical RJ the bathtub assumes
     void'($value$plusargs("len_cm=%f", len_cm_opt));
     if (!$value$plusargs("timeout_us=%f", timeout_us)) timeout_us = 2000.0;
     void'($value$plusargs("cs=%d", o_cs));
@@ -816,7 +983,8 @@ module model_top;
     if (o_cs < 0 || o_cs > 15 || o_alpha < 0 || o_alpha > 127 || o_pii < 0 || o_pii > 63 || o_pia > 63 ||
         o_dlev < 0 || o_dlev > 127 || o_dlev_neg < 0 || o_dlev_neg > 1)
       $fatal(1, "model_top: a code option is out of range");
-    if (!(mode_s == "train" || mode_s == "codes" || mode_s == "drift" || mode_s == "jtol" || mode_s == "script"))
+    if (!(mode_s == "train" || mode_s == "codes" || mode_s == "drift" || mode_s == "jtol" || mode_s == "script" ||
+          mode_s == "bathtub"))
       $fatal(1, "model_top: +mode=%s unknown", mode_s);
     if (mode_s == "script" && !$value$plusargs("script=%s", script_file))
       $fatal(1, "model_top: +mode=script needs +script=FILE");
@@ -833,8 +1001,8 @@ module model_top;
       $display("note: the parameter set has no drift ramp ends (%s): mode drift and +drift_share are refused",
                drift_end_list());
     half_ps = 2.0 * ui * 1e12;          // cki: 4 ui a period
-    rj_rms = rj_ui * ui;
-    noise_en = noise_on;
+    rj_rms = (mode_s == "bathtub") ? 0.0 : rj_ui * ui;   // bathtub: none drawn, reckoned statistically
+    noise_en = (mode_s == "bathtub") ? 1'b0 : noise_on;   // bathtub: decisions noise-free, noise reckoned
     if (mode_s == "jtol" && rj_ui < 0.01)
       $display("note: jtol with rj_ui = %g, under the 0.01 UI rms the estimate should assume", rj_ui);
     sj_amp = sj_uipp_opt * ui / 2.0;
@@ -849,13 +1017,14 @@ module model_top;
     warm_up_and_release();
     // the checker's pattern (CTRL bit 2, PRBS7 at reset) set to the transmitter's, mode 0 kept
     if (sel31 && mode_s != "script") reg_write(A_CTRL, ctrl_word(0, -1));
-    if (mode_s != "codes") read_timeouts();
+    if (mode_s != "codes" && mode_s != "bathtub") read_timeouts();
     case (mode_s)
       "train": do_train();
       "codes": do_codes();
       "drift": do_drift();
       "jtol": do_jtol();
       "script": do_script();
+      "bathtub": do_bathtub();
       default: ;
     endcase
     if (dlev_full_words > 0) $display("note: dlev sat at full scale (127) for %0d words", dlev_full_words);

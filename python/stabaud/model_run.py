@@ -23,9 +23,17 @@
 
     read_trace(path) -> the trace file's rows.
 
+    bathtub_curves(figures) -> {"phase_ps", "ber_phase", "ber_phase_after1", "thr_mv", "ber_thr_after1",
+        "ber_thr_after0"} (numpy arrays; mode bathtub, docs/model.md, section Bathtub)
+    openings(x, ber, target) -> the widest contiguous range of x with ber <= target (edges by log-linear
+        interpolation), with flags for a range that reaches the scan's end
+    bathtub_openings(figures, ui_s) -> hopen_1e6_ps, hopen_1e12_ps, hopen_1e6_ui, hopen_1e12_ui, vopen_1e6_mv,
+        vopen_1e12_mv (and each threshold half) and where each range lies
+    write_bathtub_csv(path, figures, title, ui_s) / read_bathtub_csv(path): the curves as a file for the plot
+
 Options (docs/model.md, section Options, gives each one's meaning and default):
     seed, bits, prbs (7 or 31), noise (bool), rj_ui, len_cm, timeout_us,
-    codes (dict with cs, alpha, pii and optionally pia, dlev, dlev_neg; mode codes),
+    codes (dict with cs, alpha, pii and optionally pia, dlev, dlev_neg; modes codes and bathtub),
     step_ps, step_bit, pdrift_ps_us, pdrift_bit, reset_bit, reset_words, sj_uipp, sj_mhz,
     jtol_mhz (list of MHz), jtol_cap, jtol_steps, jtol_ber, drift_share (mode codes),
     script (a list of lines or the Path of a script file; mode script),
@@ -56,11 +64,25 @@ MODEL_FILES = ["model_pkg.sv", "tx_m.sv", "channel_m.sv", "rx_term_m.sv", "ctle_
 VERILATOR_FLAGS = ["--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-O3", "-Wno-fatal",
                    "--top-module", "model_top", "-o", BINARY, "-CFLAGS", "-O2", "-j", "2"]
 
-MODES = ("train", "codes", "drift", "jtol", "script")
+MODES = ("train", "codes", "drift", "jtol", "script", "bathtub")
 CODE_NAMES = ("cs", "alpha", "pii", "piq", "pia", "dlev", "dlev_neg")
 COMMON = ("link_us", "bits_simulated", "assert_failures")
 TRAIN = ("done", "failed", "fail_step") + CODE_NAMES
 SCAN = tuple(f"eye_scan_m{k:02d}_mv" for k in range(10, 0, -1)) + tuple(f"eye_scan_p{k:02d}_mv" for k in range(11))
+# mode bathtub: the phase offsets (ps) and threshold offsets (mV) that model_top reckons (BT_PH_*, BT_TH_*)
+BT_PHASE_PS = tuple(range(-64, 65))
+BT_THR_MV = tuple(range(-400, 401, 2))
+BT_TARGETS = {"1e6": 1e-6, "1e12": 1e-12}
+
+
+def _bt_name(prefix, value, digits):
+    return f"{prefix}{'m' if value < 0 else 'p'}{abs(value):0{digits}d}"
+
+
+BT_PHASE = tuple(_bt_name("bt_ph_", v, 2) for v in BT_PHASE_PS)
+BT_PHASE1 = tuple(_bt_name("bt_ph1_", v, 2) for v in BT_PHASE_PS)
+BT_THR1 = tuple(_bt_name("bt_th1_", v, 3) for v in BT_THR_MV)
+BT_THR0 = tuple(_bt_name("bt_th0_", v, 3) for v in BT_THR_MV)
 REQUIRED = {
     "train": TRAIN + COMMON,
     "codes": CODE_NAMES + ("eye_mv", "eye_after0_mv", "eye_after1_mv", "margin_mv", "margin_one_after1_mv",
@@ -71,6 +93,9 @@ REQUIRED = {
     "drift": TRAIN + COMMON,
     "jtol": TRAIN + COMMON,
     "script": ("done", "failed", "fail_step") + CODE_NAMES + COMMON,
+    "bathtub": CODE_NAMES + ("alpha_mv", "map_shift", "bt_noise_mv", "bt_rj_ui", "bt_decisions_phase",
+                             "bt_decisions_thr_after0", "bt_decisions_thr_after1", "errors", "bits") +
+               BT_PHASE + BT_PHASE1 + BT_THR1 + BT_THR0 + COMMON,
 }
 # printed only when training ended in done
 AFTER_DONE = {
@@ -175,8 +200,8 @@ def _plusargs(params_path, folder, mode, options):
         args.append(f"+noise={1 if o.pop('noise') else 0}")
     if "codes" in o:
         codes = o.pop("codes")
-        if mode != "codes":
-            raise ModelRunError("option codes is for mode codes")
+        if mode not in ("codes", "bathtub"):
+            raise ModelRunError("option codes is for modes codes and bathtub")
         ranges = {"cs": 15, "alpha": 127, "pii": 63, "pia": 63, "dlev": 127, "dlev_neg": 1}
         for name in codes:
             if name not in ranges and name != "piq":
@@ -192,8 +217,8 @@ def _plusargs(params_path, folder, mode, options):
                 args.append(f"+{name}={v}")
         if "piq" in codes and codes["piq"] != (codes["pii"] + 16) % 64:
             raise ModelRunError(f"codes: piq = {codes['piq']} is not pii + 16 mod 64")
-    elif mode == "codes":
-        raise ModelRunError("mode codes needs the option codes (cs, alpha, pii)")
+    elif mode in ("codes", "bathtub"):
+        raise ModelRunError(f"mode {mode} needs the option codes (cs, alpha, pii)")
     ints = ("bits", "step_bit", "pdrift_bit", "reset_bit", "reset_words", "jtol_steps")
     reals = ("rj_ui", "len_cm", "timeout_us", "step_ps", "pdrift_ps_us", "sj_uipp", "sj_mhz", "jtol_cap",
              "jtol_ber", "drift_share")
@@ -329,6 +354,161 @@ def train_and_eye(params_path, folder, bits=100_000, **options):
         raise ModelRunError("train_and_eye: assertion failures: " + "; ".join(train["assertions"] +
                                                                               eye["assertions"]))
     return train, eye
+
+
+# ------------------------------------------------------------------------------------------------ bathtub
+
+def bathtub_curves(figures):
+    """The curves of a mode bathtub run from its figures, as numpy arrays:
+        phase_ps, ber_phase, ber_phase_after1: every instant moved by phase_ps; the BER of every decision and
+            of the decisions after a 1 (the +alpha latches');
+        thr_mv, ber_thr_after1, ber_thr_after0: at the trained instant, the +alpha latch's threshold moved by
+            thr_mv for the decisions after a 1, the -alpha latch's for those after a 0.
+    Raises ModelRunError on a missing point or a rate that is not a probability."""
+    import numpy as np
+    out = {"phase_ps": np.array(BT_PHASE_PS, dtype=float), "thr_mv": np.array(BT_THR_MV, dtype=float)}
+    for key, names in (("ber_phase", BT_PHASE), ("ber_phase_after1", BT_PHASE1),
+                       ("ber_thr_after1", BT_THR1), ("ber_thr_after0", BT_THR0)):
+        missing = [n for n in names if n not in figures]
+        if missing:
+            raise ModelRunError(f"bathtub: {len(missing)} point(s) missing, the first {missing[0]}")
+        values = np.array([float(figures[n]) for n in names])
+        bad = [n for n, v in zip(names, values) if not (math.isfinite(v) and 0.0 <= v <= 1.0)]
+        if bad:
+            raise ModelRunError(f"bathtub: {bad[0]} = {figures[bad[0]]!r} is not a probability")
+        out[key] = values
+    return out
+
+
+def openings(x, ber, target):
+    """The widest contiguous range of the grid x (ascending) where ber <= target: (width, left, right,
+    at_low_end, at_high_end). Each edge lies between the last point inside and the first outside, where
+    log10(ber) crosses log10(target) (linear in log10, ber floored at 1e-300); a range that reaches the grid's
+    end stops there and says so. No point inside: width 0 and edges None. Raises on a garbled input."""
+    import numpy as np
+    x = np.asarray(x, dtype=float)
+    b = np.asarray(ber, dtype=float)
+    if x.ndim != 1 or x.size < 2 or x.size != b.size:
+        raise ModelRunError(f"openings: {x.size} grid points and {b.size} rates")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(b))) or np.any(np.diff(x) <= 0):
+        raise ModelRunError("openings: the grid must be finite and ascending and the rates finite")
+    if np.any(b < 0) or np.any(b > 1):
+        raise ModelRunError("openings: a rate outside 0..1")
+    if not 0.0 < target < 1.0:
+        raise ModelRunError(f"openings: target {target!r} is not a rate")
+    lb = np.log10(np.maximum(b, 1e-300))
+    lt = math.log10(target)
+
+    def edge(a, o):   # a inside, o outside: where log10(ber) crosses log10(target) between them
+        return float(x[a] + (x[o] - x[a]) * (lt - lb[a]) / (lb[o] - lb[a]))
+
+    inside = b <= target
+    best, k = None, 0
+    while k < x.size:
+        if not inside[k]:
+            k += 1
+            continue
+        j = k
+        while j + 1 < x.size and inside[j + 1]:
+            j += 1
+        left = float(x[k]) if k == 0 else edge(k, k - 1)
+        right = float(x[j]) if j == x.size - 1 else edge(j, j + 1)
+        cand = (right - left, left, right, k == 0, j == x.size - 1)
+        if best is None or cand[0] > best[0]:
+            best = cand
+        k = j + 1
+    return best if best is not None else (0.0, None, None, False, False)
+
+
+def bathtub_openings(figures, ui_s=None):
+    """The openings of a mode bathtub run, for t = 1e6 and 1e12 (BER <= 1e-6, 1e-12):
+        hopen_<t>_ps (hopen_<t>_ui where ui_s, the unit interval in s, is given): the phase range of every
+            decision's BER;
+        vopen_<t>_mv: the smaller of the two threshold ranges (after a 1 about +alpha, after a 0 about -alpha),
+            as the DFE-conditioned eye is the smaller of its two halves; vopen_<t>_after1_mv, _after0_mv each;
+        <name>_range: (left, right, at_low_end, at_high_end) of each range, offsets from the trained value.
+    Raises ModelRunError when a range reaches the end of its scan (the scan would not hold the opening)."""
+    c = bathtub_curves(figures)
+    out = {}
+    for tag, target in BT_TARGETS.items():
+        ranges = {f"hopen_{tag}": openings(c["phase_ps"], c["ber_phase"], target),
+                  f"vopen_{tag}_after1": openings(c["thr_mv"], c["ber_thr_after1"], target),
+                  f"vopen_{tag}_after0": openings(c["thr_mv"], c["ber_thr_after0"], target)}
+        for name, r in ranges.items():
+            if r[3] or r[4]:
+                raise ModelRunError(f"bathtub: the range {name} (BER <= {target:g}) reaches the end of its scan "
+                                    f"({r[1]:g} to {r[2]:g}): the scan does not hold the opening")
+            out[f"{name}_range"] = r[1:]
+        out[f"hopen_{tag}_ps"] = ranges[f"hopen_{tag}"][0]
+        if ui_s:
+            out[f"hopen_{tag}_ui"] = ranges[f"hopen_{tag}"][0] * 1e-12 / ui_s
+        out[f"vopen_{tag}_after1_mv"] = ranges[f"vopen_{tag}_after1"][0]
+        out[f"vopen_{tag}_after0_mv"] = ranges[f"vopen_{tag}_after0"][0]
+        out[f"vopen_{tag}_mv"] = min(out[f"vopen_{tag}_after1_mv"], out[f"vopen_{tag}_after0_mv"])
+    return out
+
+
+CSV_COLUMNS = ("kind", "offset", "ber", "ber_after1", "ber_after0")
+CSV_META = ("noise_mv", "rj_ui", "alpha_mv", "cs", "alpha", "pii", "pia", "dlev", "dlev_neg", "ui_ps")
+
+
+def write_bathtub_csv(path, figures, title, ui_s):
+    """The curves of a mode bathtub run as a CSV file for the plot: `#` lines (the title, then `name value`
+    pairs: noise_mv rj_ui alpha_mv, the codes, ui_ps), the column line, then rows kind,offset,ber,ber_after1,
+    ber_after0: kind phase (offset ps; ber every decision's, ber_after1 the decisions after a 1, ber_after0
+    empty) or threshold (offset mV from each latch's trained threshold; ber empty)."""
+    c = bathtub_curves(figures)
+    meta = {"noise_mv": figures["bt_noise_mv"], "rj_ui": figures["bt_rj_ui"], "alpha_mv": figures["alpha_mv"],
+            **{n: figures[n] for n in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}, "ui_ps": ui_s * 1e12}
+    lines = [f"# {title}", "# " + " ".join(f"{k} {v:g}" for k, v in meta.items()), ",".join(CSV_COLUMNS)]
+    lines += [f"phase,{p:g},{b:.6g},{b1:.6g}," for p, b, b1 in zip(c["phase_ps"], c["ber_phase"],
+                                                                   c["ber_phase_after1"])]
+    lines += [f"threshold,{v:g},,{b1:.6g},{b0:.6g}" for v, b1, b0 in zip(c["thr_mv"], c["ber_thr_after1"],
+                                                                         c["ber_thr_after0"])]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_bathtub_csv(path):
+    """A file of write_bathtub_csv: {"title", "meta": {name: value}, "phase_ps", "ber_phase",
+    "ber_phase_after1", "thr_mv", "ber_thr_after1", "ber_thr_after0"}; raises ModelRunError on a missing file,
+    a garbled or unknown row, a missing comment item or a missing curve."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise ModelRunError(f"bathtub file {path} missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("# ") or not lines[1].startswith("# ") or \
+            lines[2] != ",".join(CSV_COLUMNS):
+        raise ModelRunError(f"{path}: not a bathtub file (title, items and column lines expected)")
+    words = lines[1][2:].split()
+    try:
+        meta = {k: float(v) for k, v in zip(words[0::2], words[1::2])}
+    except ValueError:
+        raise ModelRunError(f"{path}, line 2: an item that is not a number: {lines[1]!r}") from None
+    missing = [n for n in CSV_META if n not in meta]
+    if missing or len(words) % 2:
+        raise ModelRunError(f"{path}, line 2: {', '.join(missing) or 'an unpaired item'} missing")
+    rows = {"phase": [], "threshold": []}
+    for k, line in enumerate(lines[3:], start=4):
+        if not line.strip():
+            continue
+        parts = line.split(",")
+        if len(parts) != 5 or parts[0] not in rows:
+            raise ModelRunError(f"{path}, line {k}: not a bathtub row: {line!r}")
+        try:
+            rows[parts[0]].append([float(v) if v else float("nan") for v in parts[1:]])
+        except ValueError:
+            raise ModelRunError(f"{path}, line {k}: not numbers: {line!r}") from None
+    if not rows["phase"] or not rows["threshold"]:
+        raise ModelRunError(f"{path}: no phase or no threshold rows")
+    ph, th = np.array(rows["phase"]), np.array(rows["threshold"])
+    curves = {"phase_ps": ph[:, 0], "ber_phase": ph[:, 1], "ber_phase_after1": ph[:, 2], "thr_mv": th[:, 0],
+              "ber_thr_after1": th[:, 2], "ber_thr_after0": th[:, 3]}
+    for name, values in curves.items():
+        if not np.all(np.isfinite(values)):
+            raise ModelRunError(f"{path}: the column {name} has an empty or non-finite value")
+    return {"title": lines[0][2:], "meta": meta, **curves}
 
 
 def read_trace(path):

@@ -324,7 +324,8 @@ def test_lane_main_exits_non_zero_with_the_reason(monkeypatch, capsys):
 
 
 def test_lane_main_compares_the_model_eye(monkeypatch, capsys):
-    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path(".")})
+    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path("."), "corner": "ss", "gbps": 16.0})
+    monkeypatch.setattr(lane, "power_budget", lambda *a: pytest.fail("the budget runs at tt only"))
     seen = {}
 
     def model(env):
@@ -335,11 +336,58 @@ def test_lane_main_compares_the_model_eye(monkeypatch, capsys):
         return {"errors": 0, "eye_mv": 100.0}
     monkeypatch.setattr(lane, "model_codes", model)
     monkeypatch.setattr(lane, "transistor_lane", transistors)
+    monkeypatch.setattr(lane, "model_bathtub", lambda env, codes: {"hopen_1e12_ps": 30.5, "vopen_1e12_mv": 170.0})
     assert lane.main([]) == 0
     out = capsys.readouterr().out
     assert "eye_error_pct = 20\n" in out              # 100 |120 - 100| / 100, not / 120 (16.7)
+    assert "hopen_1e12_ps = 30.5\n" in out and "vopen_1e12_mv = 170\n" in out
     assert "eye_model_mv = 120\n" in out and "code_pii = 50\n" in out
     assert seen == {"codes": GOOD, "timing": {"tsample": 5e-12}}
+
+
+def _lane_main_with_budget(monkeypatch, corner, gbps, pj):
+    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path("."), "corner": corner, "gbps": gbps})
+    monkeypatch.setattr(lane, "model_codes", lambda env: (GOOD, {}, {}))
+    monkeypatch.setattr(lane, "transistor_lane", lambda env, codes, **timing: {"errors": 0, "energy_pj": 0.160})
+    calls = []
+
+    def fake_run(env, folder, codes, jobs=1):
+        calls.append(codes)
+        return {"pj_per_bit": pj}
+    monkeypatch.setattr(lane.budget, "run", fake_run)
+    return calls
+
+
+def test_lane_prints_the_budget_beside_energy_at_tt(monkeypatch, capsys):
+    calls = _lane_main_with_budget(monkeypatch, "tt", 16.0, 0.176)
+    assert lane.main([]) == 0
+    out = capsys.readouterr().out
+    assert calls == [GOOD]
+    assert "budget_pj = 0.176\n" in out and "energy_pj = 0.16\n" in out
+    assert "budget_vs_lane_pct = 10\n" in out          # 100 (0.176 - 0.160) / 0.160, not / 0.176 (9.09)
+
+
+def test_lane_budget_below_the_lane_gives_a_negative_difference(monkeypatch, capsys):
+    _lane_main_with_budget(monkeypatch, "tt", 16.0, 0.144)
+    assert lane.main([]) == 0
+    assert "budget_vs_lane_pct = -10\n" in capsys.readouterr().out
+
+
+def test_lane_runs_no_budget_away_from_tt_or_at_the_stretch_rate(monkeypatch, capsys):
+    for corner, gbps in (("ss", 16.0), ("tt", 20.0)):
+        calls = _lane_main_with_budget(monkeypatch, corner, gbps, 0.176)
+        assert lane.main([]) == 0
+        assert calls == [] and "budget_pj" not in capsys.readouterr().out
+
+
+def test_lane_fails_when_the_budget_fails(monkeypatch, capsys):
+    _lane_main_with_budget(monkeypatch, "tt", 16.0, 0.176)
+
+    def broken(env, folder, codes, jobs=1):
+        raise lane.budget.BudgetError("budget: vector i(vdd_ctle) missing")
+    monkeypatch.setattr(lane.budget, "run", broken)
+    assert lane.main([]) == 1
+    assert "i(vdd_ctle) missing" in capsys.readouterr().err
 
 
 def test_lane_runs_again_at_1ps_when_klu_stops(monkeypatch, tmp_path):

@@ -210,6 +210,118 @@ the run's noise; only the trials' decisions are noise-free). The figure is an es
 random jitter and input noise that it states; the search takes the error rate to grow with the amplitude, and a
 trial whose CDR slips counts as failed whatever its amplitude.
 
+### Bathtub
+
+Mode `bathtub` (`run_model(..., "bathtub", codes=...)`) holds the codes as mode codes does (written to the
+override registers, frozen mode, checked after 64 words) and reckons the error rate against the sampling phase
+and against the latches' thresholds statistically, so that it reads far below 1e-12; no error is counted. Its
+options: `codes` (as mode codes), `bits` (the decisions at each phase offset, default 1016: each of PRBS7's 127
+ck2-cycle positions once, eight decisions each), `rj_ui` (the random jitter it reckons, default 0.01 UI rms, the
+jitter tolerance estimate's; none is drawn at the transmitter in this mode) and `noise` (0: the input noise
+left out).
+
+For each data decision (bit b after bit c, both known from the bits sent) the model takes the noise-free slicer
+input x at the instant and the margin s to the threshold of the latch that a right previous decision selects
+(+alpha after a 1, -alpha after a 0, each latch with its own offset), s > 0 for a right decision, and adds
+
+    Q(s / sigma),     sigma^2 = noise_rms_cs^2 + rj^2 sum_n p'(t - t_n)^2
+
+to its sum: noise_rms_cs at the held Cs is the front end's input noise (Gaussian); rj = rj_ui ui is the random
+jitter of each launch instant (Gaussian, each bit on its own, as tx_m draws it in the other modes), taken to
+first order through the slope p' of each bit's pulse at the instant (the segment of the pulse between its 1 ps
+samples), so that the launch jitter moves x by a Gaussian of that variance. The BER at an offset is the mean of
+Q over the decisions. What it assumes: Gaussian tails of both, no other jitter (the decisions hold the pulse
+responses' ISI and the interpolators' and latches' timing from the block runs, and nothing else: no sinusoidal
+jitter, no supply noise, no duty-cycle error beyond the tables), the jitter's effect linear over its spread
+(0.01 UI rms at 16 Gb/s is 0.625 ps, 4.4 ps at 7 sigma), and the threshold chosen by the right previous bit: a
+wrong decision's effect on the next one (error propagation in the loop-unrolled DFE) is left out, which is
+second order where the rate is low and not where it is high.
+
+- Phase: every data instant moved by -64 .. +64 ps, 1 ps apart (more than a UI each side, so that both
+  crossings lie in the scan wherever the trained instant sits in the eye; 129 offsets, prime to PRBS7's 127,
+  taken in turn one a ck2 cycle, so that each offset meets every bit of the pattern), the thresholds at the held
+  codes. Printed: `bt_ph_m64 .. bt_ph_p64` (every decision) and `bt_ph1_m64 .. bt_ph1_p64` (the decisions after
+  a 1, against the +alpha latches: what the adaptive sampler at +alpha measures, below).
+- Threshold: at the trained instant, in the cycles of offset 0, the decisions after a 1 against the +alpha
+  latch's threshold moved by v and those after a 0 against the -alpha latch's moved by v, v = -400 .. +400 mV,
+  2 mV apart (each latch's threshold moved on its own, as its own offset would move it). Printed:
+  `bt_th1_m400 .. bt_th1_p400` and `bt_th0_m400 .. bt_th0_p400`.
+- Also `bt_noise_mv bt_rj_ui bt_decisions_phase bt_decisions_thr_after0 bt_decisions_thr_after1`, `alpha_mv`,
+  `map_shift`, `errors bits` (the held decisions against the bits sent, noise-free) and the codes. The run stops
+  with $fatal when its own sum of the pulses at the trained instant differs from ctle_m's by more than 1 nV, or
+  an offset saw decisions after one bit value only.
+
+`model_run.bathtub_openings(figures, ui_s)` gives the openings: the widest contiguous range of the grid with
+BER <= 1e-6 and <= 1e-12, each edge where log10(BER) crosses the level between the last point inside and the
+first outside (linear in log10). `hopen_1e6_ps`, `hopen_1e12_ps` (and `_ui`) from every decision's phase curve;
+`vopen_1e6_mv`, `vopen_1e12_mv` the smaller of the two threshold ranges (after a 1, after a 0), as the
+DFE-conditioned eye is the smaller of its two halves, each half under `vopen_<t>_after1_mv`, `_after0_mv`. A
+range that reaches the end of its scan is refused (the scan would not hold the opening).
+`write_bathtub_csv` and `read_bathtub_csv` keep the curves in a file (`#` title and items, then rows `kind,
+offset, ber, ber_after1, ber_after0`).
+
+The lane bench runs it after the training at the trained codes, prints `hopen_1e6_ps hopen_1e12_ps vopen_1e6_mv
+vopen_1e12_mv` (diagnostics: no row names them) and writes `bathtub.csv` and `bathtub_openings.txt` in its
+folder. `scripts/plot_bathtub.py` draws a bathtub file (`plots/bathtub_ss.png`).
+
+#### Runs (2026-12-19)
+
+By hand, mode bathtub at the codes of a fresh training, seed 1, PRBS7, 1016 decisions at each phase offset,
+rj_ui 0.01, the set's input noise; the openings by bathtub_openings (model figures, not transistors):
+
+| set | codes (Cs, alpha, pii, pia, dLev) | noise, mV rms | hopen 1e-6, ps (UI) | hopen 1e-12, ps (UI) | vopen 1e-6, mV | vopen 1e-12, mV |
+|---|---|---|---|---|---|---|
+| tt: `tests/cases/model_params_tt.txt` | 7, 48, 5, 8, 81 | 1.963 | 54.3 (0.869) | 51.4 (0.823) | 222.1 | 203.1 |
+| ss: block runs at ss (lane bench settings, one ngspice at a time, the committed schematic netlists) | 9, 62, 55, 60, 78 | 1.972 | 45.1 (0.722) | 30.1 (0.482) | 197.1 | 176.9 |
+
+The phase ranges, from the trained instant: tt -19.5 to +34.8 ps at 1e-6 and -18.1 to +33.3 ps at 1e-12; ss
+-18.5 to +26.6 ps and -5.6 to +24.6 ps. The trained instant sits 18 ps before the main cursor (the baud-rate
+detector's lock point), so the eye lies mostly after it. At ss the 1e-12 range's left edge is set by a shoulder
+near 1e-10 from -17 to -5 ps, from the decisions after a 0: their zeros lie 31.9 mV below -alpha at the trained
+instant (mode codes, noise-free), and the launch jitter, taken through the pulses' slopes on the main cursor's
+rising edge, widens sigma there to about 3.7 mV. Without the random jitter (rj_ui 0) the ss set gives 44.4 ps
+and 203.3 mV at 1e-12; the same run's rate at the trained instant, 1.309e-61, is mode codes' ber_est on
+noise-free decisions (1.309e-61). ff was not run.
+
+#### The eye monitor on transistors
+
+The adaptive sampler is the eye monitor: `scripts/eye_monitor_scan.py` (`make eye-scan CORNER=ss`, not a gate)
+runs the lane deck on transistors at the trained codes with the adaptive interpolator's six code pins driven by
+PWL levels that step pia through pii + a few codes during one run (the logic would step it through the same
+pins), and the adaptive threshold at +alpha in volts (dlev = alpha dac_step / dlev_step, rounded; the DAC's
+10 pF outputs settle far too slowly to step the threshold in one run). Each adaptive decision (a0 with d0, a1 with
+d4) is paired with the data decision of the same bit; the point of a step is the share of the bits after a 1
+(where +alpha is the DFE's threshold) that the adaptive sampler decides apart from the data, at the step's
+measured offset cka - ck0. The transient has no noise: the points are shares of wrong noise-free decisions, and
+the model's like-for-like curve is mode bathtub with noise=0 and rj_ui=0 at the same codes (bt_ph1_*), which the
+script runs too.
+
+One run at ss (2026-12-19, 49.5 ns, 1,296 s of wall time with KLU at a 2 ps largest step; the committed schematic
+netlists, the ss codes above, adaptive threshold dlev 62 = +alpha; pia 48, 49, 50, 55, 62, 63, 1 for 6.5 ns each
+after the first 4 ns, each step's first 1 ns left out). The data bus had no error in 697 bits and the monitor's
+own check no mismatch. Measured points, transistors (offset cka - ck0, the share of the bits after a 1 that
+the adaptive sampler decided apart from the data), with the model's noise-free share after a 1 at the
+nearest whole ps:
+
+| pia | offset, ps | after a 1, apart | model, noise-free |
+|---|---|---|---|
+| 48 | -36.2 | 4 of 10 | 0.50 |
+| 49 | -32.3 | 6 of 14 | 0.47 |
+| 50 | -28.3 | 6 of 12 | 0.38 |
+| 55 | -7.9 | 0 of 7 | 0 |
+| 62 | +20.6 | 0 of 12 | 0 |
+| 63 | +24.7 | 0 of 11 | 0 |
+| 1 | +30.0 | 1 of 12 | 0.02 |
+
+At the same code the adaptive clock crosses 7.9 ps before ck0 on transistors (pia 55 = pii), while the model
+takes the adaptive interpolator at the data I interpolator's delay table (offset 0); every step's offset sat
+7.9 to 8.0 ps below the table's. So the three left-hand points fell in the closed part, past the model's edge
+at -21 ps, and none lies on the edge itself; the right-hand edge shows in the last point only. The code took
+effect within two clock cycles (0.45 ns) of each change: from the second cka edge on, each offset stayed
+within 0.25 ps of its step's mean. `plots/bathtub_ss.png` (scripts/plot_bathtub.py) draws these points over
+the model's curves. The scan's default steps are now -5, -4, -3, 0, 9, 10, 11: by the table less 7.9 ps,
+-28, -24, -20, -8, +26, +30 and +34 ps at ss, across both of the model's edges; they have not been run.
+
 ### Assertions
 
 model_top checks the logic's outputs every word (from the release of reset plus 64 bits): `a_model_codes_known`
