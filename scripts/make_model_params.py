@@ -3,6 +3,7 @@
 
     .venv/bin/python scripts/make_model_params.py [--corner tt] [--len-cm 20] [--out FILE] [--dir FOLDER]
                                                   [--jobs 2] [--check-closed] [--cs-step 1] [--pi-end-step 4]
+                                                  [--wscale 1]
 
 It writes the corner's header the way sign-off writes a command bench's SIGNOFF_HEADER (the process's model
 card, `.option seed=1`, `.temp`, `.param vdd` and the corner's parameters from signoff/stabaud.limits.toml) and
@@ -10,6 +11,11 @@ a netlist of the leaf netlists in build/netlist/ (make netlist) for the cells of
 text copied, as sign-off's cells.spice), runs the block runs in FOLDER (default build/model_params/CORNER[_LENcm]) and copies the
 parameter file to FILE (default tests/cases/model_params_CORNER.txt, or model_params_CORNER_lossy.txt for a
 channel other than 20 cm) with lines at its top that say how it was made.
+
+--wscale W: every wire load scaled by W, as sign-off writes the header of a row with `at = {wscale = W}` (the
+corner's `.param wscale` line says W instead of the corner's 1, and the block runs' env carries W as sign-off's
+SIGNOFF_WSCALE does); 2 is the slow corner's stand-in for a layout. Other than 1, the defaults of FOLDER and FILE
+take a `_wscale<W>` suffix.
 
 --check-closed: fail unless the DFE-conditioned inner eye (one tap, PRBS7 by superposition of the pulses, the
 best sampling phase) is closed at every Cs code: the check of the lossy channel that no Cs and alpha can
@@ -42,11 +48,24 @@ def corner_entry(name):
     raise SystemExit(f"make_model_params: no corner {name} in {LIMITS}")
 
 
-def write_header(folder, entry):
+def corner_params(entry, wscale=None):
+    """The corner's .param values, wscale replaced where one is given (sign-off's `at = {wscale = W}`: the
+    header's wscale line says W, in the corner's own place in the list)."""
+    params = dict(entry["params"])
+    if wscale is not None:
+        if "wscale" not in params:
+            raise SystemExit(f"make_model_params: corner {entry['name']} has no wscale parameter to set")
+        params["wscale"] = wscale
+    return params
+
+
+def write_header(folder, entry, wscale=None):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = [f"* {entry['name']}", f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+    lines = [f"* {entry['name']}" + ("" if wscale is None else f", wscale {wscale:g}"),
+             f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
              ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    lines += [f".param {key}={value:g}" if key == "wscale" and wscale is not None else f".param {key}={value}"
+              for key, value in corner_params(entry, wscale).items()]
     path = Path(folder) / "header.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -76,22 +95,28 @@ def main():
     ap.add_argument("--cs-step", type=int, default=1, help="pulses and noise at every Nth Cs code and 15 (default 1)")
     ap.add_argument("--pi-end-step", type=int, default=blockruns.PI_END_STEP,
                     help="interpolator codes simulated at the drift ramp's ends: every Nth")
+    ap.add_argument("--wscale", type=float, default=None,
+                    help="wire loads scaled by this (the corner's wscale, 1, by default; 2 stands in for a layout)")
     args = ap.parse_args()
+    if args.wscale is not None and not (args.wscale > 0 and args.wscale < 100):
+        ap.error(f"--wscale {args.wscale:g}: expected a positive scale below 100")
 
     lossy = abs(args.len_cm - 20.0) > 1e-9
     suffix = f"_{args.len_cm:g}cm" if lossy else ""
-    folder = Path(args.dir or ROOT / "build" / "model_params" / f"{args.corner}{suffix}").resolve()
+    entry = corner_entry(args.corner)
+    wscale = corner_params(entry, args.wscale)["wscale"]
+    wires = "" if args.wscale is None or args.wscale == entry["params"]["wscale"] else f"_wscale{args.wscale:g}"
+    folder = Path(args.dir or ROOT / "build" / "model_params" / f"{args.corner}{suffix}{wires}").resolve()
     out = Path(args.out or ROOT / "tests" / "cases" /
-               f"model_params_{args.corner}{'_lossy' if lossy else ''}.txt").resolve()
+               f"model_params_{args.corner}{'_lossy' if lossy else ''}{wires}.txt").resolve()
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    entry = corner_entry(args.corner)
-    header = write_header(folder, entry)
+    header = write_header(folder, entry, args.wscale)
     netlist, cells = write_netlist(folder)
     env = {"header": header, "netlist": netlist, "dir": folder, "corner": args.corner, "vdd": entry["vdd"],
            "temp": entry["temp"], "process": entry["process"], "gbps": entry["params"]["gbps"],
-           "wscale": entry["params"]["wscale"]}
+           "wscale": wscale}
     try:
         path = blockruns.write_params(env, folder, len_cm=args.len_cm, jobs=args.jobs, cs_step=args.cs_step,
                                       pi_end_step=args.pi_end_step)
@@ -105,12 +130,13 @@ def main():
     print("DFE-conditioned inner eye (one tap, PRBS7 by superposition, best phase), mV: " +
           " ".join(f"cs{cs} {eye * 1e3:.1f}" for cs, eye in enumerate(eyes)))
     command = "scripts/make_model_params.py --corner " + args.corner + (f" --len-cm {args.len_cm:g}" if lossy else "")
+    command += f" --wscale {args.wscale:g}" if args.wscale is not None else ""
     command += (f" --cs-step {args.cs_step}" if args.cs_step != 1 else "") + \
         (f" --pi-end-step {args.pi_end_step}" if args.pi_end_step != blockruns.PI_END_STEP else "")
     top = [f"# Generated by {command} on {datetime.date.today().isoformat()} "
            "(block runs of python/stabaud/blockruns.py); do not edit by hand, run it again.",
            f"# Netlists: build/netlist/ schematics of {', '.join(cells)}; header as sign-off writes it for "
-           f"corner {args.corner}.",
+           f"corner {args.corner}" + (f" with wscale {wscale:g}." if args.wscale is not None else "."),
            "# DFE-conditioned inner eye from these pulses (one tap, PRBS7, best phase), mV: " +
            " ".join(f"{eye * 1e3:.1f}" for eye in eyes)]
     out.parent.mkdir(parents=True, exist_ok=True)

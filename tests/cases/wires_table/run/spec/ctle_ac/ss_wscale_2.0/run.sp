@@ -1,0 +1,4 @@
+* run at ss, 0.665 V, 100 C
+.param cscale=1.15
+.param wscale=2.0
+.param gbps=16
