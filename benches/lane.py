@@ -46,7 +46,7 @@ SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
                  plus latch_tsample) compared with its threshold (dlev x dlev_step, negative where dlev_neg),
                  over the compared words, leaving out samples within 2 mV of the threshold.
   budget_pj, budget_vs_lane_pct
-                 at tt and 16 Gb/s only: the power budget block by block (python/stabaud/budget.py, block runs
+                 at tt, 16 Gb/s and wscale 1 only: the power budget block by block (python/stabaud/budget.py, block runs
                  at the lane's activity on the lane's codes, each block on its own supply source), pJ a bit,
                  and its difference from energy_pj in % of it; the table in budget/budget_table.md.
   hopen_1e6_ps, hopen_1e12_ps, vopen_1e6_mv, vopen_1e12_mv
@@ -93,7 +93,8 @@ LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so 
 # within 0.27 ps, in about half the time (scripts/compare_lane_step.py, make lane-step-check; docs/failures.md).
 # Where KLU stops (it has stopped on a singular matrix in this lane before), the run is made again at 1 ps with
 # the default solver.
-# The power budget runs with the lane at tt and 16 Gb/s only (the specification's energy row is at tt).
+# The power budget runs with the lane at tt, 16 Gb/s and the wire loads as drawn only (the specification's energy
+# row is at tt).
 BUDGET_CORNER = "tt"
 BUDGET_GBPS = 16.0
 STEP = 2e-12
@@ -474,7 +475,7 @@ def main(argv=None):
         figures.update({f"code_{name}": value for name, value in codes.items()})
         if model:
             figures.update(model_bathtub(env, codes))   # the model's bathtub at the trained codes
-        if env["corner"] == BUDGET_CORNER and abs(env["gbps"] - BUDGET_GBPS) < 1e-9:
+        if env["corner"] == BUDGET_CORNER and abs(env["gbps"] - BUDGET_GBPS) < 1e-9 and env["wscale"] == 1:
             figures.update(power_budget(env, codes, figures["energy_pj"]))
     except (LaneError, measure.MeasureError, blockruns.BlockRunError, model_run.ModelRunError,
             budget.BudgetError, OSError, ValueError) as error:

@@ -324,7 +324,8 @@ def test_lane_main_exits_non_zero_with_the_reason(monkeypatch, capsys):
 
 
 def test_lane_main_compares_the_model_eye(monkeypatch, capsys):
-    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path("."), "corner": "ss", "gbps": 16.0})
+    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path("."), "corner": "ss", "gbps": 16.0,
+                                                    "wscale": 1.0})
     monkeypatch.setattr(lane, "power_budget", lambda *a: pytest.fail("the budget runs at tt only"))
     seen = {}
 
@@ -345,8 +346,9 @@ def test_lane_main_compares_the_model_eye(monkeypatch, capsys):
     assert seen == {"codes": GOOD, "timing": {"tsample": 5e-12}}
 
 
-def _lane_main_with_budget(monkeypatch, corner, gbps, pj):
-    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path("."), "corner": corner, "gbps": gbps})
+def _lane_main_with_budget(monkeypatch, corner, gbps, pj, wscale=1.0):
+    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path("."), "corner": corner, "gbps": gbps,
+                                                      "wscale": wscale})
     monkeypatch.setattr(lane, "model_codes", lambda env: (GOOD, {}, {}))
     monkeypatch.setattr(lane, "transistor_lane", lambda env, codes, **timing: {"errors": 0, "energy_pj": 0.160})
     calls = []
@@ -373,9 +375,9 @@ def test_lane_budget_below_the_lane_gives_a_negative_difference(monkeypatch, cap
     assert "budget_vs_lane_pct = -10\n" in capsys.readouterr().out
 
 
-def test_lane_runs_no_budget_away_from_tt_or_at_the_stretch_rate(monkeypatch, capsys):
-    for corner, gbps in (("ss", 16.0), ("tt", 20.0)):
-        calls = _lane_main_with_budget(monkeypatch, corner, gbps, 0.176)
+def test_lane_runs_no_budget_away_from_tt_at_the_stretch_rate_or_with_wires_doubled(monkeypatch, capsys):
+    for corner, gbps, wscale in (("ss", 16.0, 1.0), ("tt", 20.0, 1.0), ("tt", 16.0, 2.0)):
+        calls = _lane_main_with_budget(monkeypatch, corner, gbps, 0.176, wscale)
         assert lane.main([]) == 0
         assert calls == [] and "budget_pj" not in capsys.readouterr().out
 
