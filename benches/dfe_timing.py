@@ -53,6 +53,9 @@ Measurements (python/stabaud/measure.py register and align, as benches/lane.py r
                     of its own clock (where the selector has one);
   clock_in_bit_min_ps, clock_in_bit_max_ps   where the latch clocks crossed within their bits (the source's
                     bit s starts its 20 ps edge at T0 + s UI).
+The transient runs at a largest step of STEP with the KLU solver (the comparison with 1 ps and the default solver
+is given at STEP); where that run fails or stops early it is made again at 1 ps with the default solver, and
+dfe_timing_details.txt names the setting used.
 It prints only `name = number` lines of figures on stdout; the details go to dfe_timing_details.txt. It exits
 non-zero, with the reason on stderr, when the simulation fails or stops early, a file, vector or crossing is
 missing, rx_slice.spice holds a line it can't read, a latch clock crossed outside its bit's flat part, or
@@ -63,6 +66,7 @@ import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -98,9 +102,18 @@ MIXED_BITS = SETTLE_BITS + 32   # the first PRBS7 bits, every third at A_LARGE
 RUN_BITS = 9               # each alternating run
 LATENCY_RANGE = (2, 60)    # bits from a bit's start at the source to its word's registration, searched
 TAIL_BITS = 16
-STEP = 1e-12
-TIMEOUT_S = 1100           # under the bench's 20 minutes
+# The largest time step and the solver: 2 ps with KLU. Compared on 2026-12-19 with 1 ps and ngspice's default
+# solver (hand runs of this bench's run_bench with the sign-off's corner headers, schematic netlists of the cells
+# as committed then): at tt and at ff the same wrong bits (0 of d and 0 of e in 292) and the same counts by
+# phase, every setup and hold margin within 0.10 ps (tt) and 0.14 ps (ff), every settling and first-change time
+# within 0.16 ps; ngspice's CPU time 411 s against 698 s at tt and 453 s against 808 s at ff. Where KLU stops, the
+# run is made again at 1 ps with the default solver, as benches/lane.py does, and the details say so.
+STEP = 2e-12
+KLU = True
+FALLBACK_STEP = 1e-12
+TIMEOUT_S = 1100           # s for the bench's runs together (a fallback gets what is left), under its 20 minutes
 MAX_WRONG = 0.25           # see measure.align
+_clock = time.monotonic    # the time-out's clock (a name of its own, for the tests)
 
 
 class BenchError(RuntimeError):
@@ -347,7 +360,10 @@ def slicer_source(x, vdd, ui, t0):
     return "\n".join(lines)
 
 
-def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata):
+def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, klu=None):
+    """The bench's deck. step, klu: the largest time step and the solver (default STEP and KLU)."""
+    step = STEP if step is None else step
+    klu = KLU if klu is None else klu
     instances, loads, params = block
     ui = 1e-9 / gbps
     t0 = CLOCK_DELAY + T0_FROM_CLOCK
@@ -380,7 +396,9 @@ def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata):
     extra = sorted({value for net in nets for value in net.values()})
     vectors += [f"v({n})" for n in extra]
     saves = " ".join(vectors)
-    body += [f".tran {STEP:.4g} {stop:.6g}", f".save {saves}", ".control", "run", "set wr_singlescale",
+    if klu:
+        body.append(".options klu")
+    body += [f".tran {step:.4g} {stop:.6g}", f".save {saves}", ".control", "run", "set wr_singlescale",
              "set wr_vecnames", "option numdgt=10", f"wrdata {wrdata} {saves}", ".endc", ".end"]
     return "\n".join(body) + "\n", vectors, stop, t0
 
@@ -527,7 +545,30 @@ def spent_cpu(start):
     return (now.children_user - start.children_user) + (now.children_system - start.children_system)
 
 
-def run_bench(env, rx_slice=RX_SLICE, name="dfe_timing"):
+def simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S):
+    """Write and run the deck at one setting; return (waveforms, stop, t0, ngspice CPU seconds)."""
+    deck_text, vectors, stop, t0 = deck(env["header"], env["netlist"], block, bits, x, env["vdd"], env["gbps"],
+                                        nets, f"{name}.txt", step=step, klu=klu)
+    wave_path = env["dir"] / f"{name}.txt"
+    if wave_path.exists():
+        wave_path.unlink()
+    start = os.times()
+    try:
+        ngspice.run(deck_text, env["dir"], name, timeout_s=timeout_s)
+    except Exception as error:   # whatever the runner raises is a failed simulation
+        raise BenchError(f"ngspice: {error}") from None
+    return read_wave(wave_path, vectors, stop), stop, t0, spent_cpu(start)
+
+
+def setting_text(step, klu):
+    return f"largest step {step * 1e12:g} ps, {'KLU' if klu else 'the default'} solver"
+
+
+def run_bench(env, rx_slice=RX_SLICE, name="dfe_timing", step=None, klu=None):
+    """The bench's run and figures. step, klu: the simulator setting (default STEP and KLU); where a KLU run
+    fails or stops early, the run is made again at FALLBACK_STEP with the default solver, and the details say so."""
+    step = STEP if step is None else step
+    klu = KLU if klu is None else klu
     if not Path(rx_slice).is_file():
         raise BenchError(f"{rx_slice} is missing")
     block = slice_block(Path(rx_slice).read_text())
@@ -536,21 +577,25 @@ def run_bench(env, rx_slice=RX_SLICE, name="dfe_timing"):
     nets = phase_nets(block[0], ports)
     bits, amps = sequence()
     x = levels(bits, amps)
-    deck_text, vectors, stop, t0 = deck(env["header"], env["netlist"], block, bits, x, env["vdd"], env["gbps"],
-                                        nets, f"{name}.txt")
-    wave_path = env["dir"] / f"{name}.txt"
-    if wave_path.exists():
-        wave_path.unlink()
-    start = os.times()
+    setting = setting_text(step, klu)
+    start = _clock()
     try:
-        ngspice.run(deck_text, env["dir"], name, timeout_s=TIMEOUT_S)
-    except Exception as error:   # whatever the runner raises is a failed simulation
-        raise BenchError(f"ngspice: {error}") from None
-    wave = read_wave(wave_path, vectors, stop)
+        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S)
+    except BenchError as error:
+        if not klu:
+            raise
+        left = TIMEOUT_S - (_clock() - start)
+        if left <= 0:
+            raise BenchError(f"the KLU run failed ({error}) with no time left for the 1 ps run") from None
+        log = env["dir"] / f"{name}.log"
+        if log.is_file():
+            log.replace(env["dir"] / f"{name}_klu_failed.log")
+        setting = f"{setting_text(FALLBACK_STEP, False)} (the KLU run failed: {error})"
+        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, FALLBACK_STEP, False, timeout_s=left)
     figures, details = measure_run(wave, bits, x, nets, env["vdd"], env["gbps"], t0)
     lines = [f"dfe_timing at {env['corner']}: vdd {env['vdd']} V, {env['gbps']} Gb/s, wscale {env['wscale']}",
              f"header {env['header']}", f"netlist {env['netlist']}", f"bits sent {bits.size}, stop {stop:.4g} s",
-             f"ngspice cpu {spent_cpu(start):.0f} s", ""]
+             f"simulator: {setting}", f"ngspice cpu {cpu:.0f} s", ""]
     lines += [f"{key}: {value}" for key, value in figures.items()]
     lines += [f"{key}: {value}" for key, value in details.items()]
     (env["dir"] / f"{name}_details.txt").write_text("\n".join(lines) + "\n")

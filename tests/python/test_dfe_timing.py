@@ -238,3 +238,97 @@ def test_netlist_include_text_and_ports(tmp_path):
         netlist.include_text(tmp_path / "loop.spice")
     with pytest.raises(netlist.NetlistError, match="no such"):
         netlist.include_text(tmp_path / "missing.spice")
+
+
+# ---- the simulator setting: step, solver and the fallback where KLU stops
+
+def _deck_lines(tmp_path, **setting):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(f'.include "{ROOT}/build/netlist/{c}.spice"\n' for c in bench.CELLS))
+    text = bench.netlist_text(cells)
+    ports = {c: bench.subckt_ports(text, c) for c in bench.CELLS}
+    block = bench.slice_block((ROOT / "circuits" / "rx_slice.spice").read_text())
+    nets = bench.phase_nets(block[0], ports)
+    bits, amps = bench.sequence()
+    deck, _, stop, _ = bench.deck("h.spice", cells, block, bits, bench.levels(bits, amps), 0.7, 16.0, nets,
+                                  "w.txt", **setting)
+    return deck.splitlines(), stop
+
+
+def test_deck_takes_the_step_and_the_solver(tmp_path):
+    lines, stop = _deck_lines(tmp_path, step=2e-12, klu=True)
+    tran = [k for k, line in enumerate(lines) if line.startswith(".tran")]
+    assert len(tran) == 1 and lines[tran[0]].split()[1] == "2e-12"
+    assert float(lines[tran[0]].split()[2]) == pytest.approx(stop, rel=1e-6, abs=0)
+    assert lines.index(".options klu") < tran[0]
+    lines, _ = _deck_lines(tmp_path, step=1e-12, klu=False)
+    assert ".options klu" not in lines
+    assert next(line for line in lines if line.startswith(".tran")).split()[1] == "1e-12"
+    # the defaults are the module's setting
+    lines, _ = _deck_lines(tmp_path)
+    assert (".options klu" in lines) == bench.KLU
+    assert float(next(line for line in lines if line.startswith(".tran")).split()[1]) == \
+        pytest.approx(bench.STEP, rel=1e-9, abs=0)
+
+
+def _fake_env(tmp_path):
+    return {"header": str(tmp_path / "h.spice"), "netlist": str(tmp_path / "n.spice"), "dir": tmp_path,
+            "corner": "tt", "vdd": 0.7, "gbps": 16.0, "wscale": 1.0}
+
+
+def _patch_run(monkeypatch, tmp_path, fail):
+    """run_bench with the slice and netlist reading real, the simulation and measurement replaced: `fail`
+    decides from (step, klu) whether a run raises. Returns the list of (step, klu) tried."""
+    tried = []
+    cells = tmp_path / "n.spice"
+    cells.write_text("".join(f'.include "{ROOT}/build/netlist/{c}.spice"\n' for c in bench.CELLS))
+
+    def simulate(env, block, bits, x, nets, name, step, klu, timeout_s):
+        assert 0 < timeout_s <= bench.TIMEOUT_S
+        tried.append((step, klu))
+        if fail(step, klu):
+            (env["dir"] / f"{name}.log").write_text("singular matrix\n")
+            raise bench.BenchError("ngspice: singular matrix")
+        return {}, 1e-8, 1e-10, 12.0
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench, "measure_run", lambda *a: ({"wrong_bits": 0}, {"shift": 0}))
+    return tried
+
+
+def test_a_klu_run_that_fails_is_made_again_at_1_ps_with_the_default_solver(tmp_path, monkeypatch):
+    tried = _patch_run(monkeypatch, tmp_path, lambda step, klu: klu)
+    figures = bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)
+    assert tried == [(2e-12, True), (bench.FALLBACK_STEP, False)] and bench.FALLBACK_STEP == 1e-12
+    assert figures == {"wrong_bits": 0}
+    details = (tmp_path / "dfe_timing_details.txt").read_text()
+    assert "largest step 1 ps, the default solver (the KLU run failed" in details
+    assert (tmp_path / "dfe_timing_klu_failed.log").is_file()
+
+
+def test_a_klu_run_that_succeeds_is_not_made_again(tmp_path, monkeypatch):
+    tried = _patch_run(monkeypatch, tmp_path, lambda step, klu: False)
+    bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)
+    assert tried == [(2e-12, True)]
+    assert "simulator: largest step 2 ps, KLU solver\n" in (tmp_path / "dfe_timing_details.txt").read_text()
+
+
+def test_a_failed_default_run_fails_the_bench(tmp_path, monkeypatch):
+    tried = _patch_run(monkeypatch, tmp_path, lambda step, klu: True)
+    with pytest.raises(bench.BenchError, match="singular"):
+        bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)      # KLU, then the fallback: both fail
+    assert tried == [(2e-12, True), (1e-12, False)]
+    tried.clear()
+    with pytest.raises(bench.BenchError):
+        bench.run_bench(_fake_env(tmp_path), step=1e-12, klu=False)     # no second try without KLU
+    assert tried == [(1e-12, False)]
+    assert not (tmp_path / "dfe_timing_details.txt").exists()
+
+
+def test_no_fallback_when_the_klu_run_used_up_the_time(tmp_path, monkeypatch):
+    tried = _patch_run(monkeypatch, tmp_path, lambda step, klu: klu)
+    clock = iter([0.0, bench.TIMEOUT_S + 1.0])
+    monkeypatch.setattr(bench, "_clock", lambda: next(clock))
+    with pytest.raises(bench.BenchError, match="no time left"):
+        bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)
+    assert tried == [(2e-12, True)]
