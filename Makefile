@@ -26,6 +26,12 @@ help:
 	@echo "make signoff      the whole sign-off run (minutes; the last line decides)"
 	@echo "make sweep-codes  choose the lane's codes by a sweep of the transistor front end at tt"
 	@echo "make plots        plots/channel_loss.png, and plots/eye_tt.png and plots/train_trace.png from make lane"
+	@echo "make latch-offset the data latch's fixed-seed offset bench at CORNER"
+	@echo "make budget       the power budget block by block at CORNER on BUDGET_CODES (python/stabaud/budget.py)"
+	@echo "make ctle-linearity  the CTLE at 650 mVppd at the pads against a small signal, at CORNER"
+	@echo "make eye-scan     the adaptive sampler as the eye monitor on transistors at CORNER, drawn over the"
+	@echo "                  model's bathtub into plots/bathtub_CORNER.png (not a gate)"
+	@echo "make wires-table  the slow corner with and without the wire loads doubled, from one sign-off run (RUN)"
 
 setup: .venv/done
 .venv/done: requirements.txt
@@ -125,6 +131,16 @@ dfe: setup netlist
 	signoff sim $(CONFIG) dfe_timing --corner $(CORNER)
 # ---- dfe (end)
 
+# ---- ctle (begin)
+.PHONY: ctle-linearity
+# The CTLE's linearity at CORNER (default tt), not a sign-off row: a 100 MHz sine of 650 mVppd at the pads
+# through rx_term and the CTLE at Cs codes 0 and 15, against the same run at 10 mVppd: output swing,
+# compression, THD and the tails' lowest drain voltage (scripts/ctle_linearity.py; its run folder
+# build/ctle_linearity/CORNER). About 2.5 minutes of one core.
+ctle-linearity: setup netlist
+	$(PY) scripts/ctle_linearity.py --corner $(CORNER)
+# ---- ctle (end)
+
 # ---- blockruns (begin)
 .PHONY: model-params model-params-lossy
 LOSSY_CM ?= 60
@@ -137,6 +153,15 @@ model-params: setup netlist
 model-params-lossy: setup netlist
 	$(PY) scripts/make_model_params.py --corner $(CORNER) --len-cm $(LOSSY_CM) --check-closed
 # ---- blockruns (end)
+
+# ---- latch (begin)
+.PHONY: latch-offset
+# The data latch's offset bench at CORNER (default tt): 30 fixed seeds of dt_latch with delvtrand drawn from
+# sigvt_fin/sqrt(nfin); offset_worst_mv and samples, each seed's offset in the run folder's
+# latch_offset_details.txt (build/signoff/stabaud.sim.latch_offset/spec/latch_offset/$(CORNER)).
+latch-offset: setup netlist
+	signoff sim $(CONFIG) latch_offset --corner $(CORNER)
+# ---- latch (end)
 
 # ---- logic (begin)
 # The logic: lint (Icarus compile, Verilator -Wall, Yosys read_slang + synth with no latch), every RTL testbench
@@ -234,6 +259,50 @@ train: model-build
 	@test -f $(MODEL_PARAMS) || { echo "no $(MODEL_PARAMS): make model-params$(if $(filter 20,$(LENGTH_CM)),,-lossy LOSSY_CM=$(LENGTH_CM)) CORNER=$(CORNER)"; exit 1; }
 	$(MODEL_PY) train $(MODEL_PARAMS) --len-cm $(LENGTH_CM) --folder build/model/train_$(CORNER)_$(LENGTH_CM)cm
 # ---- model (end)
+
+# ---- budget (begin)
+.PHONY: budget
+# The slice's power block by block at the lane's activity (python/stabaud/budget.py): the interpolators in the
+# interpolator bench's decks, the rest of rx_slice behind the lane's transmitter and channel with every
+# instance on a supply source of its own; the table into build/budget/$(CORNER)/budget_table.md.
+# BUDGET_CODES are the lane's trained codes at the corner (the default: tt's, from the logic on the model).
+BUDGET_CODES ?= {"cs": 7, "alpha": 48, "pii": 5, "pia": 8, "dlev": 81, "dlev_neg": 0}
+budget: setup netlist
+	PYTHONPATH=python $(PY) -m stabaud.budget --corner $(CORNER) --codes '$(BUDGET_CODES)' --dir build/budget/$(CORNER)
+# ---- budget (end)
+
+# ---- wires (begin)
+.PHONY: wires-table
+RUN ?= build/signoff/stabaud
+# The slow corner with and without every wire load doubled, figure by figure, from the folders of ONE sign-off
+# run (RUN, default build/signoff/stabaud): the lane's eye, margins, horizontal opening and codes, the block runs'
+# interpolator delay, clock edges and latch decision time, dfe_timing's settling and margins, ctle_ac's boost.
+# WIRES_OUT=FILE writes the table there instead of stdout.
+wires-table: setup
+	$(PY) scripts/wires_table.py $(RUN) $(if $(WIRES_OUT),--out $(WIRES_OUT))
+# ---- wires (end)
+
+# ---- bathtub (begin)
+.PHONY: eye-scan
+# The adaptive sampler as the eye monitor on transistors at CORNER (not a gate): the lane deck at the trained
+# codes with the adaptive interpolator's code stepped through pii + SCAN_STEPS during one run
+# (scripts/eye_monitor_scan.py; one ngspice, about 20 to 30 minutes of one core at ss), then
+# plots/bathtub_$(CORNER).png: the model's bathtub of the lane run (its bathtub.csv; else the scan's own model
+# run at the same codes) with the measured points over it (scripts/plot_bathtub.py). The codes and parameter
+# file come from a lane run folder (make lane CORNER=ss first), or SCAN_CODES=cs=9,alpha=62,pii=55,pia=60,
+# dlev=78,dlev_neg=0 with SCAN_PARAMS=FILE.
+EYE_LANE_DIR ?= build/signoff/stabaud.sim.lane/spec/lane/$(CORNER)
+EYE_SCAN_DIR ?= build/eye_scan/$(CORNER)
+SCAN_STEPS ?= -5,-4,-3,0,9,10,11
+SCAN_CODES ?=
+SCAN_PARAMS ?=
+eye-scan: setup netlist
+	$(PY) scripts/eye_monitor_scan.py --corner $(CORNER) --dir $(EYE_SCAN_DIR) --steps=$(SCAN_STEPS) \
+	  $(if $(SCAN_CODES),--codes $(SCAN_CODES) --params $(SCAN_PARAMS),--lane-dir $(EYE_LANE_DIR))
+	bt=$(EYE_LANE_DIR)/bathtub.csv; [ -z "$(SCAN_CODES)" ] && [ -f $$bt ] || bt=$(EYE_SCAN_DIR)/model_bathtub.csv; \
+	$(PY) scripts/plot_bathtub.py $$bt --transistor $(EYE_SCAN_DIR)/eye_scan.csv \
+	  --noisefree $(EYE_SCAN_DIR)/model_noisefree.csv --out plots/bathtub_$(CORNER).png
+# ---- bathtub (end)
 
 clean:
 	rm -rf build

@@ -4,250 +4,550 @@ K {}
 V {}
 S {}
 E {}
-T {dt_latch: double-tail latch with a dual-difference threshold and an SR output stage that holds its decision a cycle
-Topology (double-tail latch of Schinkel et al., ISSCC 2007, as used in High-Speed Baud-Rate Clock and Data Recovery, section 4.1):
-- First stage, clocked by clk: two NMOS pairs, each with its own clk tail (NT1, NT2). xa is pulled down by inp (NA1) and refn (NA2),
-  xb by inn (NB1) and refp (NB2), so xa falls first when inp + refn > inn + refp, i.e. (inp - inn) > (refp - refn).
-  PMOS NPA/NPB precharge xa/xb to vdd while clk is low. No static current: when clk is high both nodes run down to vss.
-- Second stage, clocked by clkb (low while clk is high): PMOS tail NPT into a cross-coupled pair (NPL/NPR, NNL/NNR) whose
-  outputs outp/outn are held at vss during reset by NIL/NIR (gates on xa/xb). The side whose x node falls first is released first:
-  outp rises when xa falls first.
+T {dt_latch: double-tail latch with a dual-difference threshold, a tail-capacitor first stage and an SR output stage that holds its decision a cycle
+Topology (double-tail latch of Schinkel et al., ISSCC 2007, as used in High-Speed Baud-Rate Clock and Data Recovery, section 4.1; the first
+stage's tail capacitors after the dynamic amplifier of van Elzakker et al., JSSC 2010):
+- First stage, clocked by clk: two NMOS pairs with their own clocked tails. xa is pulled down by inp (NA1) and refn (NA2), xb by inn (NB1) and
+  refp (NB2), so xa falls first when inp + refn > inn + refp, i.e. (inp - inn) > (refp - refn). NPA/NPB precharge xa/xb to vdd while clk is low.
+  Each tail (NT1 from ta, NT2 from tr) runs into a capacitor (CTA from tca, CTB from tcr) that NRA/NRB empty while clkb is high. When clk
+  rises the pairs discharge xa/xb into those capacitors until the tails have risen to about a threshold below the inputs; the pairs then
+  turn off, so xa/xb stop near 0.3 to 0.4 V instead of running down to vss, and their difference (about 3 times the input at tt) stays
+  while the second stage decides. No static current.
+- Second stage, clocked by clkb (low while clk is high): PMOS tail NPT into a cross-coupled pair (NPL/NPR, NNL/NNR) whose outputs outp/outn
+  are held at vss during reset by NIL/NIR (gates on xa/xb). The side whose x node has fallen further is released more: outp rises when xa
+  falls first.
 - Output (SR) stage: inverters NIVP1/NIVN1 (opb = not outp) and NIVP2/NIVN2 (onb = not outn); push-pull drivers set the internal node qi
   high (NDQP, gate opb) or low (NDQN, gate outn) and qb the mirror (NDBP gate onb, NDBN gate outp). In reset outp = outn = 0 and all
   four drivers are off; the 1-fin cross-coupled inverters NKQP/NKQN (qb to qi) and NKBP/NKBN (qi to qb) hold qi/qb until the next
-  decision. The port q is qb inverted by NOBP/NOBN, so q = qi and q carries the strong output; qb is the held internal node.
-- NCP/NCN: MOS capacitors, gate on outp (outn), source and drain on qi (qb): while qi is still low the channel is on and the rising
-  outp kicks qi upward (a bootstrap on the node it is about to set); they load outp and outn equally.
-  q = 1 where (inp - inn) > (refp - refn) at the rising edge of clk.
+  decision. The port q is qb inverted by NOBP/NOBN, so q = qi; qb is the held internal node.
+- NCP/NCN: MOS capacitors, gate on outp (outn), source and drain on qi (qb): while qi is still low the rising outp kicks qi upward.
+  q = 1 where (inp - inn) > (refp - refn) at the rising edge of clk. 33 devices, two capacitors and two resistors.
 Sizes (fins) and reasons:
-- NA1/NB1/NA2/NB2 10: the input capacitance against the 1 fF target; the ref pair equals the data pair so that the threshold gain
-  is 1. Mismatch: each device has 26 mV / sqrt(10) = 8.2 mV, four devices in the threshold give about 16 mV 1-sigma (arithmetic),
-  so the 12 mV offset row is not met by sizing within the capacitance target.
-- NT1/NT2 4, NPA/NPB 2: clocked tails and precharge of the first stage; xa/xb must precharge within the 125 ps reset phase.
-- NPT 16, NPL/NPR 8, NNL/NNR 3, NIL/NIR 4: the second stage regenerates into its load (the output stage's gates and NCP/NCN).
+- NA1/NB1/NA2/NB2 96: the input offset. Each device's threshold offset is sigvt_fin / sqrt(nfin), 2.65 mV at 96 fins, and all four
+  count (the reference pair equals the data pair), 5.3 mV of 1-sigma by arithmetic. 96 is what the CTLE can drive: the data pair's
+  gates are 2.15 fF a latch at 8 GHz at tt with clk low (0.36 fF for the 10-fin pairs before; a static point with clk high, where
+  RTA/RTB leave the pairs on, gives 5.8 fF, against 0.77 fF), and with nine of them the CTLE's boost at its highest code at ss came
+  to 12.28 dB, 11.13 dB with the wires doubled, against the 11 dB of its row (ctle_ac at ss).
+- NT1/NT2 24, CTA 32 fF, CTB 28 fF, NRA/NRB 4: the tails set how fast xa/xb fall (to 0.36 V in 19 ps at tt, where the outputs part)
+  and the capacitors where they stop; a smaller capacitor stops xa/xb above the second stage's threshold, a larger one lets them run
+  down and lose their difference. NRA/NRB bring the capacitors from 0.23 V back to 0.02 V within the reset phase (tt). RTA/RTB 1 Mohm
+  give tca/tcr a path to vss at DC, where clkb is low and the capacitors would float (the DFE timing bench's operating point did not
+  solve without them); they leak 0.2 uA, nothing within a cycle. CTB is smaller than CTA for the threshold's gain: the data
+  pair's gates are driven through the CTLE's output and take a kick from the pair's own channel charge and drains, which the DAC-driven
+  reference gates (10 pF on each DAC output) do not; with equal capacitors the threshold moved 1.14 mV a millivolt of refp - refn at tt,
+  with CTB at 28 fF 1.04 at tt, 1.09 at ss and 0.97 at ff (the offset bench's check latches).
+- NPA/NPB 8: precharge the larger xa/xb (two 96-fin drains each) within the reset phase.
+- NIL/NIR 48, NPL/NPR 24, NPT 48, NNL/NNR 6: the second stage's own mismatch, seen at xa/xb against their difference. The devices that
+  decide which output rises first (NIL/NIR and NPL/NPR) are large: with mismatch on the second stage alone the offset was 2.0 mV of
+  1-sigma at tt on 12 seeds, 2.6 mV with 32/16/32 and 4.2 mV with 16/8/16 (hand runs); NNL/NNR turn on only after the outputs have parted.
 - NIVP 2 / NIVN 5, NDQP/NDBP 10, NDQN/NDBN 8, NOBP 14 / NOBN 12: q drives a dfe_sel input and, through its transmission gate, the
-  selector's d net (3 cw_route, a demux2 input and the next selector's sel); the q and qb drivers are alike so that outp and outn
-  see equal gate loads (qb carries the extra NOBP/NOBN load, which sits behind the drivers, not on outp/outn).
+  selector's d net; the q and qb drivers are alike so that outp and outn see equal gate loads.
 - NKQ*/NKB* 1: the weakest device, so that the drivers overturn them at once; they hold q through the reset phase.
-The clock pins' capacitance at each corner is measured by benches/pi_lin.py (latch_clk_ff, latch_clkb_ff).
-Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.
-} -1200 -1400 0 0 0.3 0.3 {}
-C {ipin.sym} -800 -1000 0 0 {name=p1 lab=inp}
-C {ipin.sym} -800 -960 0 0 {name=p2 lab=inn}
-C {ipin.sym} -800 -920 0 0 {name=p3 lab=refp}
-C {ipin.sym} -800 -880 0 0 {name=p4 lab=refn}
-C {ipin.sym} -800 -840 0 0 {name=p5 lab=clk}
-C {ipin.sym} -800 -800 0 0 {name=p6 lab=clkb}
-C {opin.sym} -800 -760 0 0 {name=p7 lab=q}
-C {opin.sym} -800 -720 0 0 {name=p8 lab=qb}
-C {iopin.sym} -800 -680 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -800 -640 0 0 {name=p10 lab=vss}
-C {asap7_nfet.sym} 0 0 0 0 {name=NA1 model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=xa}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ta}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {asap7_nfet.sym} 200 0 0 0 {name=NB1 model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=xb}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=inn}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=ta}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {asap7_nfet.sym} 400 0 0 0 {name=NA2 model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=xa}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=refn}
-C {lab_pin.sym} 420 30 0 0 {name=l11 lab=tr}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
-C {asap7_nfet.sym} 600 0 0 0 {name=NB2 model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=xb}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=refp}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=tr}
-C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {asap7_nfet.sym} 800 0 0 0 {name=NT1 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=ta}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=clk}
-C {lab_pin.sym} 820 30 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {asap7_nfet.sym} 1000 0 0 0 {name=NT2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=tr}
-C {lab_pin.sym} 980 0 0 0 {name=l22 lab=clk}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
-C {asap7_pfet.sym} 1200 0 0 0 {name=NPA model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=xa}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=clk}
-C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vdd}
-C {asap7_pfet.sym} 1400 0 0 0 {name=NPB model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=xb}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=clk}
-C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
-C {asap7_pfet.sym} 0 200 0 0 {name=NPT model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 20 170 0 0 {name=l33 lab=tp}
-C {lab_pin.sym} -20 200 0 0 {name=l34 lab=clkb}
-C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vdd}
-C {asap7_pfet.sym} 200 200 0 0 {name=NPL model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 220 170 0 0 {name=l37 lab=outp}
-C {lab_pin.sym} 180 200 0 0 {name=l38 lab=outn}
-C {lab_pin.sym} 220 230 0 0 {name=l39 lab=tp}
-C {lab_pin.sym} 220 200 0 0 {name=l40 lab=vdd}
-C {asap7_pfet.sym} 400 200 0 0 {name=NPR model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 420 170 0 0 {name=l41 lab=outn}
-C {lab_pin.sym} 380 200 0 0 {name=l42 lab=outp}
-C {lab_pin.sym} 420 230 0 0 {name=l43 lab=tp}
-C {lab_pin.sym} 420 200 0 0 {name=l44 lab=vdd}
-C {asap7_nfet.sym} 600 200 0 0 {name=NNL model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 620 170 0 0 {name=l45 lab=outp}
-C {lab_pin.sym} 580 200 0 0 {name=l46 lab=outn}
-C {lab_pin.sym} 620 230 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vss}
-C {asap7_nfet.sym} 800 200 0 0 {name=NNR model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 820 170 0 0 {name=l49 lab=outn}
-C {lab_pin.sym} 780 200 0 0 {name=l50 lab=outp}
-C {lab_pin.sym} 820 230 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
-C {asap7_nfet.sym} 1000 200 0 0 {name=NIL model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=outp}
-C {lab_pin.sym} 980 200 0 0 {name=l54 lab=xa}
-C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=vss}
-C {asap7_nfet.sym} 1200 200 0 0 {name=NIR model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1220 170 0 0 {name=l57 lab=outn}
-C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=xb}
-C {lab_pin.sym} 1220 230 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=vss}
-C {asap7_pfet.sym} 1400 200 0 0 {name=NIVP1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=opb}
-C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=outp}
-C {lab_pin.sym} 1420 230 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vdd}
-C {asap7_nfet.sym} 0 400 0 0 {name=NIVN1 model=nmos_lvt l=20n nfin=5}
-C {lab_pin.sym} 20 370 0 0 {name=l65 lab=opb}
-C {lab_pin.sym} -20 400 0 0 {name=l66 lab=outp}
-C {lab_pin.sym} 20 430 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vss}
-C {asap7_pfet.sym} 200 400 0 0 {name=NIVP2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 370 0 0 {name=l69 lab=onb}
-C {lab_pin.sym} 180 400 0 0 {name=l70 lab=outn}
-C {lab_pin.sym} 220 430 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 220 400 0 0 {name=l72 lab=vdd}
-C {asap7_nfet.sym} 400 400 0 0 {name=NIVN2 model=nmos_lvt l=20n nfin=5}
-C {lab_pin.sym} 420 370 0 0 {name=l73 lab=onb}
-C {lab_pin.sym} 380 400 0 0 {name=l74 lab=outn}
-C {lab_pin.sym} 420 430 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 420 400 0 0 {name=l76 lab=vss}
-C {asap7_pfet.sym} 600 400 0 0 {name=NDQP model=pmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 620 370 0 0 {name=l77 lab=qi}
-C {lab_pin.sym} 580 400 0 0 {name=l78 lab=opb}
-C {lab_pin.sym} 620 430 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vdd}
-C {asap7_nfet.sym} 800 400 0 0 {name=NDQN model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 820 370 0 0 {name=l81 lab=qi}
-C {lab_pin.sym} 780 400 0 0 {name=l82 lab=outn}
-C {lab_pin.sym} 820 430 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 820 400 0 0 {name=l84 lab=vss}
-C {asap7_pfet.sym} 1000 400 0 0 {name=NDBP model=pmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 1020 370 0 0 {name=l85 lab=qb}
-C {lab_pin.sym} 980 400 0 0 {name=l86 lab=onb}
-C {lab_pin.sym} 1020 430 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 1020 400 0 0 {name=l88 lab=vdd}
-C {asap7_nfet.sym} 1200 400 0 0 {name=NDBN model=nmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 1220 370 0 0 {name=l89 lab=qb}
-C {lab_pin.sym} 1180 400 0 0 {name=l90 lab=outp}
-C {lab_pin.sym} 1220 430 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 1220 400 0 0 {name=l92 lab=vss}
-C {asap7_pfet.sym} 1400 400 0 0 {name=NKQP model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1420 370 0 0 {name=l93 lab=qi}
-C {lab_pin.sym} 1380 400 0 0 {name=l94 lab=qb}
-C {lab_pin.sym} 1420 430 0 0 {name=l95 lab=vdd}
-C {lab_pin.sym} 1420 400 0 0 {name=l96 lab=vdd}
-C {asap7_nfet.sym} 0 600 0 0 {name=NKQN model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 570 0 0 {name=l97 lab=qi}
-C {lab_pin.sym} -20 600 0 0 {name=l98 lab=qb}
-C {lab_pin.sym} 20 630 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l100 lab=vss}
-C {asap7_pfet.sym} 200 600 0 0 {name=NKBP model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 570 0 0 {name=l101 lab=qb}
-C {lab_pin.sym} 180 600 0 0 {name=l102 lab=qi}
-C {lab_pin.sym} 220 630 0 0 {name=l103 lab=vdd}
-C {lab_pin.sym} 220 600 0 0 {name=l104 lab=vdd}
-C {asap7_nfet.sym} 400 600 0 0 {name=NKBN model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 570 0 0 {name=l105 lab=qb}
-C {lab_pin.sym} 380 600 0 0 {name=l106 lab=qi}
-C {lab_pin.sym} 420 630 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 420 600 0 0 {name=l108 lab=vss}
-C {asap7_pfet.sym} 600 600 0 0 {name=NOBP model=pmos_lvt l=20n nfin=14}
-C {lab_pin.sym} 620 570 0 0 {name=l109 lab=q}
-C {lab_pin.sym} 580 600 0 0 {name=l110 lab=qb}
-C {lab_pin.sym} 620 630 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 620 600 0 0 {name=l112 lab=vdd}
-C {asap7_nfet.sym} 800 600 0 0 {name=NOBN model=nmos_lvt l=20n nfin=12}
-C {lab_pin.sym} 820 570 0 0 {name=l113 lab=q}
-C {lab_pin.sym} 780 600 0 0 {name=l114 lab=qb}
-C {lab_pin.sym} 820 630 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 820 600 0 0 {name=l116 lab=vss}
-C {asap7_nfet.sym} 1000 600 0 0 {name=NCP model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1020 570 0 0 {name=l117 lab=qi}
-C {lab_pin.sym} 980 600 0 0 {name=l118 lab=outp}
-C {lab_pin.sym} 1020 630 0 0 {name=l119 lab=qi}
-C {lab_pin.sym} 1020 600 0 0 {name=l120 lab=vss}
-C {asap7_nfet.sym} 1200 600 0 0 {name=NCN model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1220 570 0 0 {name=l121 lab=qb}
-C {lab_pin.sym} 1180 600 0 0 {name=l122 lab=outn}
-C {lab_pin.sym} 1220 630 0 0 {name=l123 lab=qb}
-C {lab_pin.sym} 1220 600 0 0 {name=l124 lab=vss}
-C {capa.sym} 0 1000 0 0 {name=C1 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 0 970 0 0 {name=l125 lab=xa}
-C {lab_pin.sym} 0 1030 0 0 {name=l126 lab=vss}
-C {capa.sym} 120 1000 0 0 {name=C2 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 120 970 0 0 {name=l127 lab=inp}
-C {lab_pin.sym} 120 1030 0 0 {name=l128 lab=vss}
-C {capa.sym} 240 1000 0 0 {name=C3 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 240 970 0 0 {name=l129 lab=ta}
-C {lab_pin.sym} 240 1030 0 0 {name=l130 lab=vss}
-C {capa.sym} 360 1000 0 0 {name=C4 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 360 970 0 0 {name=l131 lab=xb}
-C {lab_pin.sym} 360 1030 0 0 {name=l132 lab=vss}
-C {capa.sym} 480 1000 0 0 {name=C5 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 480 970 0 0 {name=l133 lab=inn}
-C {lab_pin.sym} 480 1030 0 0 {name=l134 lab=vss}
-C {capa.sym} 600 1000 0 0 {name=C6 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 600 970 0 0 {name=l135 lab=refn}
-C {lab_pin.sym} 600 1030 0 0 {name=l136 lab=vss}
-C {capa.sym} 720 1000 0 0 {name=C7 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 720 970 0 0 {name=l137 lab=tr}
-C {lab_pin.sym} 720 1030 0 0 {name=l138 lab=vss}
-C {capa.sym} 840 1000 0 0 {name=C8 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 840 970 0 0 {name=l139 lab=refp}
-C {lab_pin.sym} 840 1030 0 0 {name=l140 lab=vss}
-C {capa.sym} 960 1000 0 0 {name=C9 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 960 970 0 0 {name=l141 lab=clk}
-C {lab_pin.sym} 960 1030 0 0 {name=l142 lab=vss}
-C {capa.sym} 1080 1000 0 0 {name=C10 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 1080 970 0 0 {name=l143 lab=tp}
-C {lab_pin.sym} 1080 1030 0 0 {name=l144 lab=vss}
-C {capa.sym} 0 1150 0 0 {name=C11 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 0 1120 0 0 {name=l145 lab=clkb}
-C {lab_pin.sym} 0 1180 0 0 {name=l146 lab=vss}
-C {capa.sym} 120 1150 0 0 {name=C12 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 120 1120 0 0 {name=l147 lab=outp}
-C {lab_pin.sym} 120 1180 0 0 {name=l148 lab=vss}
-C {capa.sym} 240 1150 0 0 {name=C13 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 240 1120 0 0 {name=l149 lab=outn}
-C {lab_pin.sym} 240 1180 0 0 {name=l150 lab=vss}
-C {capa.sym} 360 1150 0 0 {name=C14 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 360 1120 0 0 {name=l151 lab=opb}
-C {lab_pin.sym} 360 1180 0 0 {name=l152 lab=vss}
-C {capa.sym} 480 1150 0 0 {name=C15 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 480 1120 0 0 {name=l153 lab=onb}
-C {lab_pin.sym} 480 1180 0 0 {name=l154 lab=vss}
-C {capa.sym} 600 1150 0 0 {name=C16 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 600 1120 0 0 {name=l155 lab=qi}
-C {lab_pin.sym} 600 1180 0 0 {name=l156 lab=vss}
-C {capa.sym} 720 1150 0 0 {name=C17 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 720 1120 0 0 {name=l157 lab=qb}
-C {lab_pin.sym} 720 1180 0 0 {name=l158 lab=vss}
-C {capa.sym} 840 1150 0 0 {name=C18 m=1 value="'cw_local*wscale*cscale'"}
-C {lab_pin.sym} 840 1120 0 0 {name=l159 lab=q}
-C {lab_pin.sym} 840 1180 0 0 {name=l160 lab=vss}
+Figures (hand runs on the schematic netlist, 2026-12-19): offset over the 30 seeds of benches/latch_offset.py, worst / 1-sigma:
+tt 19.97 / 6.16 mV, ss 20.31 / 6.47 mV, ff 19.62 / 5.99 mV (seed 17 at every corner, its four input devices 18.8 mV by arithmetic),
+over the 12 mV of the latch offset row; the threshold's gain 1.04 / 1.09 / 0.97. Clock to q (mid-supply crossings, 20 ps bench clock
+edges, +10 / -10 mV): tt 35.5 / 37.1 ps, ss 48.9 / 51.1 ps, ff 31.2 / 32.3 ps (31.1 / 32.0, 43.2 / 44.3, 23.6 / 24.3 ps for the
+latch before). Clock pins at tt (benches/pi_lin.py's pin deck): clk 2.54 fF, clkb 3.20 fF (0.80 and 1.04 fF before); at ss 2.34 and 2.90 fF, and with five such pins the clock buffer's edges came to 25.5 / 26.1 ps
+(13.6 / 14.5 ps before), over its 15 ps target (pi_lin at ss; its rows met: 0 reversals, 4.20 ps worst step, 1.26 ps INL).
+27 fJ a decision at tt (7.8 fJ before).
+Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.} -1400 -2700 0 0 0.3 0.3 {}
+C {ipin.sym} -900 -1200 0 0 {name=p1 lab=inp}
+C {ipin.sym} -900 -1160 0 0 {name=p2 lab=inn}
+C {ipin.sym} -900 -1120 0 0 {name=p3 lab=refp}
+C {ipin.sym} -900 -1080 0 0 {name=p4 lab=refn}
+C {ipin.sym} -900 -1040 0 0 {name=p5 lab=clk}
+C {ipin.sym} -900 -1000 0 0 {name=p6 lab=clkb}
+C {opin.sym} -900 -960 0 0 {name=p7 lab=q}
+C {opin.sym} -900 -920 0 0 {name=p8 lab=qb}
+C {iopin.sym} -900 -880 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -900 -840 0 0 {name=p10 lab=vss}
+N -20 0 -50 0 {lab=clk}
+N 20 30 20 50 {lab=vdd}
+N 20 0 50 0 {lab=vdd}
+N 180 0 150 0 {lab=clk}
+N 220 30 220 50 {lab=vdd}
+N 220 0 250 0 {lab=vdd}
+N 580 0 550 0 {lab=clkb}
+N 620 30 620 50 {lab=vdd}
+N 620 0 650 0 {lab=vdd}
+N 1180 0 1160 0 {lab=outp}
+N 1220 30 1220 50 {lab=vdd}
+N 1220 0 1250 0 {lab=vdd}
+N 1380 0 1360 0 {lab=outn}
+N 1420 30 1420 50 {lab=vdd}
+N 1420 0 1450 0 {lab=vdd}
+N 1580 0 1560 0 {lab=opb}
+N 1620 30 1620 50 {lab=vdd}
+N 1620 0 1650 0 {lab=vdd}
+N 1820 -30 1820 -50 {lab=qb}
+N 1780 0 1760 0 {lab=onb}
+N 1820 30 1820 50 {lab=vdd}
+N 1820 0 1850 0 {lab=vdd}
+N 1980 0 1950 0 {lab=qb}
+N 2020 30 2020 50 {lab=vdd}
+N 2020 0 2050 0 {lab=vdd}
+N 2220 -30 2220 -50 {lab=qb}
+N 2180 0 2160 0 {lab=qi}
+N 2220 30 2220 50 {lab=vdd}
+N 2220 0 2250 0 {lab=vdd}
+N 2420 -30 2420 -50 {lab=q}
+N 2380 0 2350 0 {lab=qb}
+N 2420 30 2420 50 {lab=vdd}
+N 2420 0 2450 0 {lab=vdd}
+N -20 500 -50 500 {lab=inp}
+N 20 530 20 540 {lab=ta}
+N 20 540 30 540 {lab=ta}
+N 20 500 50 500 {lab=vss}
+N 180 500 150 500 {lab=inn}
+N 220 530 220 540 {lab=ta}
+N 220 540 230 540 {lab=ta}
+N 220 500 250 500 {lab=vss}
+N 380 500 350 500 {lab=refn}
+N 420 530 420 540 {lab=tr}
+N 420 540 430 540 {lab=tr}
+N 420 500 450 500 {lab=vss}
+N 580 500 550 500 {lab=refp}
+N 620 530 620 540 {lab=tr}
+N 620 540 630 540 {lab=tr}
+N 620 500 650 500 {lab=vss}
+N 780 500 760 500 {lab=outn}
+N 820 530 820 540 {lab=tp}
+N 820 540 830 540 {lab=tp}
+N 820 500 850 500 {lab=vdd}
+N 980 500 960 500 {lab=outp}
+N 1020 530 1020 540 {lab=tp}
+N 1020 540 1030 540 {lab=tp}
+N 1020 500 1050 500 {lab=vdd}
+N 1180 500 1160 500 {lab=outp}
+N 1220 530 1220 550 {lab=vss}
+N 1220 500 1250 500 {lab=vss}
+N 1380 500 1360 500 {lab=outn}
+N 1420 530 1420 550 {lab=vss}
+N 1420 500 1450 500 {lab=vss}
+N 1580 500 1560 500 {lab=outn}
+N 1620 530 1620 550 {lab=vss}
+N 1620 500 1650 500 {lab=vss}
+N 1820 470 1820 450 {lab=qb}
+N 1780 500 1760 500 {lab=outp}
+N 1820 530 1820 550 {lab=vss}
+N 1820 500 1850 500 {lab=vss}
+N 1980 500 1950 500 {lab=qb}
+N 2020 530 2020 550 {lab=vss}
+N 2020 500 2050 500 {lab=vss}
+N 2220 470 2220 450 {lab=qb}
+N 2180 500 2160 500 {lab=qi}
+N 2220 530 2220 550 {lab=vss}
+N 2220 500 2250 500 {lab=vss}
+N 2420 470 2420 450 {lab=q}
+N 2380 500 2350 500 {lab=qb}
+N 2420 530 2420 550 {lab=vss}
+N 2420 500 2450 500 {lab=vss}
+N -20 1000 -50 1000 {lab=clk}
+N 20 1030 20 1040 {lab=tca}
+N 20 1040 30 1040 {lab=tca}
+N 20 1000 50 1000 {lab=vss}
+N 380 1000 350 1000 {lab=clk}
+N 420 1030 420 1040 {lab=tcr}
+N 420 1040 430 1040 {lab=tcr}
+N 420 1000 450 1000 {lab=vss}
+N 580 1000 560 1000 {lab=xa}
+N 620 1030 620 1050 {lab=vss}
+N 620 1000 650 1000 {lab=vss}
+N 780 1000 760 1000 {lab=outn}
+N 820 1030 820 1050 {lab=vss}
+N 820 1000 850 1000 {lab=vss}
+N 980 1000 960 1000 {lab=outp}
+N 1020 1030 1020 1050 {lab=vss}
+N 1020 1000 1050 1000 {lab=vss}
+N 1180 1000 1160 1000 {lab=xb}
+N 1220 1030 1220 1050 {lab=vss}
+N 1220 1000 1250 1000 {lab=vss}
+N 1580 1000 1560 1000 {lab=outp}
+N 1620 1030 1620 1040 {lab=qi}
+N 1620 1040 1630 1040 {lab=qi}
+N 1620 1000 1650 1000 {lab=vss}
+N 1820 970 1820 950 {lab=qb}
+N 1780 1000 1760 1000 {lab=outn}
+N 1820 1030 1820 1050 {lab=qb}
+N 1820 1000 1850 1000 {lab=vss}
+N -20 1500 -50 1500 {lab=clkb}
+N 20 1530 20 1550 {lab=vss}
+N 20 1500 50 1500 {lab=vss}
+N 200 1530 200 1550 {lab=vss}
+N 380 1500 350 1500 {lab=clkb}
+N 420 1530 420 1550 {lab=vss}
+N 420 1500 450 1500 {lab=vss}
+N 600 1530 600 1550 {lab=vss}
+N 1800 2030 1800 2050 {lab=vss}
+N 2000 2030 2000 2050 {lab=vss}
+N 800 1530 800 1550 {lab=vss}
+N 1000 1530 1000 1550 {lab=vss}
+N 1200 1530 1200 1550 {lab=vss}
+N 1400 1530 1400 1550 {lab=vss}
+N 1600 1530 1600 1550 {lab=vss}
+N 1800 1530 1800 1550 {lab=vss}
+N 2000 1530 2000 1550 {lab=vss}
+N 2200 1530 2200 1550 {lab=vss}
+N 2400 1530 2400 1550 {lab=vss}
+N 2600 1530 2600 1550 {lab=vss}
+N 2800 1530 2800 1550 {lab=vss}
+N 3000 1530 3000 1550 {lab=vss}
+N 0 1970 0 1950 {lab=inp}
+N 0 2030 0 2050 {lab=vss}
+N 200 1970 200 1950 {lab=inn}
+N 200 2030 200 2050 {lab=vss}
+N 400 1970 400 1950 {lab=refp}
+N 400 2030 400 2050 {lab=vss}
+N 600 1970 600 1950 {lab=refn}
+N 600 2030 600 2050 {lab=vss}
+N 800 1970 800 1950 {lab=clk}
+N 800 2030 800 2050 {lab=vss}
+N 1000 1970 1000 1950 {lab=clkb}
+N 1000 2030 1000 2050 {lab=vss}
+N 1200 1970 1200 1950 {lab=q}
+N 1200 2030 1200 2050 {lab=vss}
+N 1400 1970 1400 1950 {lab=qb}
+N 1400 2030 1400 2050 {lab=vss}
+N 20 -30 20 -162 {lab=xa}
+N 20 470 20 350 {lab=xa}
+N 420 470 420 350 {lab=xa}
+N 560 1000 560 838 {lab=xa}
+N 800 1470 800 1290 {lab=xa}
+N -280 -162 20 -162 {lab=xa}
+N -280 350 20 350 {lab=xa}
+N 20 350 420 350 {lab=xa}
+N -280 838 560 838 {lab=xa}
+N -280 1290 800 1290 {lab=xa}
+N -280 -162 -280 350 {lab=xa}
+N -280 350 -280 838 {lab=xa}
+N -280 838 -280 1290 {lab=xa}
+N 220 -30 220 -174 {lab=xb}
+N 220 470 220 338 {lab=xb}
+N 620 470 620 338 {lab=xb}
+N 1160 1000 1160 826 {lab=xb}
+N 1000 1470 1000 1278 {lab=xb}
+N -300 -174 220 -174 {lab=xb}
+N -300 338 220 338 {lab=xb}
+N 220 338 620 338 {lab=xb}
+N -300 826 1160 826 {lab=xb}
+N -300 1278 1000 1278 {lab=xb}
+N -300 -174 -300 338 {lab=xb}
+N -300 338 -300 826 {lab=xb}
+N -300 826 -300 1278 {lab=xb}
+N 620 -30 620 -150 {lab=tp}
+N 830 540 830 862 {lab=tp}
+N 1030 540 1030 862 {lab=tp}
+N 2000 1470 2000 1314 {lab=tp}
+N -240 -150 620 -150 {lab=tp}
+N -240 862 830 862 {lab=tp}
+N 830 862 1030 862 {lab=tp}
+N -240 1314 2000 1314 {lab=tp}
+N -240 -150 -240 862 {lab=tp}
+N -240 862 -240 1314 {lab=tp}
+N 1220 -30 1220 -102 {lab=opb}
+N 1560 0 1560 -102 {lab=opb}
+N 1220 470 1220 398 {lab=opb}
+N 2600 1470 2600 1398 {lab=opb}
+N -100 -102 1220 -102 {lab=opb}
+N 1220 -102 1560 -102 {lab=opb}
+N -100 398 1220 398 {lab=opb}
+N -100 1398 2600 1398 {lab=opb}
+N -100 -102 -100 398 {lab=opb}
+N -100 398 -100 1398 {lab=opb}
+N 1160 0 1160 -126 {lab=outp}
+N 820 470 820 374 {lab=outp}
+N 960 500 960 374 {lab=outp}
+N 1160 500 1160 374 {lab=outp}
+N 1760 500 1760 374 {lab=outp}
+N 620 970 620 898 {lab=outp}
+N 820 970 820 898 {lab=outp}
+N 960 1000 960 898 {lab=outp}
+N 1560 1000 1560 898 {lab=outp}
+N 2200 1470 2200 1374 {lab=outp}
+N -140 -126 1160 -126 {lab=outp}
+N -140 374 820 374 {lab=outp}
+N 820 374 960 374 {lab=outp}
+N 960 374 1160 374 {lab=outp}
+N 1160 374 1760 374 {lab=outp}
+N -140 898 620 898 {lab=outp}
+N 620 898 820 898 {lab=outp}
+N 820 898 960 898 {lab=outp}
+N 960 898 1560 898 {lab=outp}
+N -140 1374 2200 1374 {lab=outp}
+N -140 -126 -140 374 {lab=outp}
+N -140 374 -140 898 {lab=outp}
+N -140 898 -140 1374 {lab=outp}
+N 1420 -30 1420 -90 {lab=onb}
+N 1760 0 1760 -90 {lab=onb}
+N 1420 470 1420 410 {lab=onb}
+N 2800 1470 2800 1410 {lab=onb}
+N -80 -90 1420 -90 {lab=onb}
+N 1420 -90 1760 -90 {lab=onb}
+N -80 410 1420 410 {lab=onb}
+N -80 1410 2800 1410 {lab=onb}
+N -80 -90 -80 410 {lab=onb}
+N -80 410 -80 1410 {lab=onb}
+N 1360 0 1360 -114 {lab=outn}
+N 760 500 760 386 {lab=outn}
+N 1020 470 1020 386 {lab=outn}
+N 1360 500 1360 386 {lab=outn}
+N 1560 500 1560 386 {lab=outn}
+N 760 1000 760 910 {lab=outn}
+N 1020 970 1020 910 {lab=outn}
+N 1220 970 1220 910 {lab=outn}
+N 1760 1000 1760 910 {lab=outn}
+N 2400 1470 2400 1386 {lab=outn}
+N -120 -114 1360 -114 {lab=outn}
+N -120 386 760 386 {lab=outn}
+N 760 386 1020 386 {lab=outn}
+N 1020 386 1360 386 {lab=outn}
+N 1360 386 1560 386 {lab=outn}
+N -120 910 760 910 {lab=outn}
+N 760 910 1020 910 {lab=outn}
+N 1020 910 1220 910 {lab=outn}
+N 1220 910 1760 910 {lab=outn}
+N -120 1386 2400 1386 {lab=outn}
+N -120 -114 -120 386 {lab=outn}
+N -120 386 -120 910 {lab=outn}
+N -120 910 -120 1386 {lab=outn}
+N 1620 -30 1620 -138 {lab=qi}
+N 2020 -30 2020 -138 {lab=qi}
+N 2160 0 2160 -138 {lab=qi}
+N 1620 470 1620 362 {lab=qi}
+N 2020 470 2020 362 {lab=qi}
+N 2160 500 2160 362 {lab=qi}
+N 1620 970 1620 886 {lab=qi}
+N 1630 1040 1630 1362 {lab=qi}
+N 3000 1470 3000 1362 {lab=qi}
+N -160 -138 1620 -138 {lab=qi}
+N 1620 -138 2020 -138 {lab=qi}
+N 2020 -138 2160 -138 {lab=qi}
+N -160 362 1620 362 {lab=qi}
+N 1620 362 2020 362 {lab=qi}
+N 2020 362 2160 362 {lab=qi}
+N -160 886 1620 886 {lab=qi}
+N -160 1362 1630 1362 {lab=qi}
+N 1630 1362 3000 1362 {lab=qi}
+N -160 -138 -160 362 {lab=qi}
+N -160 362 -160 886 {lab=qi}
+N -160 886 -160 1362 {lab=qi}
+N 30 540 30 874 {lab=ta}
+N 230 540 230 874 {lab=ta}
+N 20 970 20 874 {lab=ta}
+N 1200 1470 1200 1350 {lab=ta}
+N -180 874 20 874 {lab=ta}
+N 20 874 30 874 {lab=ta}
+N 30 874 230 874 {lab=ta}
+N -180 1350 1200 1350 {lab=ta}
+N -180 874 -180 1350 {lab=ta}
+N 430 540 430 850 {lab=tr}
+N 630 540 630 850 {lab=tr}
+N 420 970 420 850 {lab=tr}
+N 1400 1470 1400 1302 {lab=tr}
+N -260 850 420 850 {lab=tr}
+N 420 850 430 850 {lab=tr}
+N 430 850 630 850 {lab=tr}
+N -260 1302 1400 1302 {lab=tr}
+N -260 850 -260 1302 {lab=tr}
+N 30 1040 30 1338 {lab=tca}
+N 20 1470 20 1338 {lab=tca}
+N 200 1470 200 1338 {lab=tca}
+N 1800 1970 1800 1910 {lab=tca}
+N 1600 1470 1600 1338 {lab=tca}
+N -200 1338 20 1338 {lab=tca}
+N 20 1338 30 1338 {lab=tca}
+N 30 1338 200 1338 {lab=tca}
+N 200 1338 1600 1338 {lab=tca}
+N -200 1910 1800 1910 {lab=tca}
+N -200 1338 -200 1910 {lab=tca}
+N 430 1040 430 1326 {lab=tcr}
+N 420 1470 420 1326 {lab=tcr}
+N 600 1470 600 1326 {lab=tcr}
+N 2000 1970 2000 1898 {lab=tcr}
+N 1800 1470 1800 1326 {lab=tcr}
+N -220 1326 420 1326 {lab=tcr}
+N 420 1326 430 1326 {lab=tcr}
+N 430 1326 600 1326 {lab=tcr}
+N 600 1326 1800 1326 {lab=tcr}
+N -220 1898 2000 1898 {lab=tcr}
+N -220 1326 -220 1898 {lab=tcr}
+C {asap7_pfet.sym} 0 0 0 0 {name=NPA model=pmos_lvt l=20n nfin=8}
+C {asap7_pfet.sym} 200 0 0 0 {name=NPB model=pmos_lvt l=20n nfin=8}
+C {asap7_pfet.sym} 600 0 0 0 {name=NPT model=pmos_lvt l=20n nfin=48}
+C {asap7_pfet.sym} 1200 0 0 0 {name=NIVP1 model=pmos_lvt l=20n nfin=2}
+C {asap7_pfet.sym} 1400 0 0 0 {name=NIVP2 model=pmos_lvt l=20n nfin=2}
+C {asap7_pfet.sym} 1600 0 0 0 {name=NDQP model=pmos_lvt l=20n nfin=10}
+C {asap7_pfet.sym} 1800 0 0 0 {name=NDBP model=pmos_lvt l=20n nfin=10}
+C {asap7_pfet.sym} 2000 0 0 0 {name=NKQP model=pmos_lvt l=20n nfin=1}
+C {asap7_pfet.sym} 2200 0 0 0 {name=NKBP model=pmos_lvt l=20n nfin=1}
+C {asap7_pfet.sym} 2400 0 0 0 {name=NOBP model=pmos_lvt l=20n nfin=14}
+C {asap7_nfet.sym} 0 500 0 0 {name=NA1 model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 200 500 0 0 {name=NB1 model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 400 500 0 0 {name=NA2 model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 600 500 0 0 {name=NB2 model=nmos_lvt l=20n nfin=96}
+C {asap7_pfet.sym} 800 500 0 0 {name=NPL model=pmos_lvt l=20n nfin=24}
+C {asap7_pfet.sym} 1000 500 0 0 {name=NPR model=pmos_lvt l=20n nfin=24}
+C {asap7_nfet.sym} 1200 500 0 0 {name=NIVN1 model=nmos_lvt l=20n nfin=5}
+C {asap7_nfet.sym} 1400 500 0 0 {name=NIVN2 model=nmos_lvt l=20n nfin=5}
+C {asap7_nfet.sym} 1600 500 0 0 {name=NDQN model=nmos_lvt l=20n nfin=8}
+C {asap7_nfet.sym} 1800 500 0 0 {name=NDBN model=nmos_lvt l=20n nfin=8}
+C {asap7_nfet.sym} 2000 500 0 0 {name=NKQN model=nmos_lvt l=20n nfin=1}
+C {asap7_nfet.sym} 2200 500 0 0 {name=NKBN model=nmos_lvt l=20n nfin=1}
+C {asap7_nfet.sym} 2400 500 0 0 {name=NOBN model=nmos_lvt l=20n nfin=12}
+C {asap7_nfet.sym} 0 1000 0 0 {name=NT1 model=nmos_lvt l=20n nfin=24}
+C {asap7_nfet.sym} 400 1000 0 0 {name=NT2 model=nmos_lvt l=20n nfin=24}
+C {asap7_nfet.sym} 600 1000 0 0 {name=NIL model=nmos_lvt l=20n nfin=48}
+C {asap7_nfet.sym} 800 1000 0 0 {name=NNL model=nmos_lvt l=20n nfin=6}
+C {asap7_nfet.sym} 1000 1000 0 0 {name=NNR model=nmos_lvt l=20n nfin=6}
+C {asap7_nfet.sym} 1200 1000 0 0 {name=NIR model=nmos_lvt l=20n nfin=48}
+C {asap7_nfet.sym} 1600 1000 0 0 {name=NCP model=nmos_lvt l=20n nfin=3}
+C {asap7_nfet.sym} 1800 1000 0 0 {name=NCN model=nmos_lvt l=20n nfin=3}
+C {asap7_nfet.sym} 0 1500 0 0 {name=NRA model=nmos_lvt l=20n nfin=4}
+C {capa.sym} 200 1500 0 0 {name=CTA m=1 value="'32f*cscale'"}
+C {asap7_nfet.sym} 400 1500 0 0 {name=NRB model=nmos_lvt l=20n nfin=4}
+C {capa.sym} 600 1500 0 0 {name=CTB m=1 value="'28f*cscale'"}
+C {res.sym} 1800 2000 0 0 {name=RTA m=1 value="'1meg*rscale'"}
+C {res.sym} 2000 2000 0 0 {name=RTB m=1 value="'1meg*rscale'"}
+C {capa.sym} 800 1500 0 0 {name=C1 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 1000 1500 0 0 {name=C2 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 1200 1500 0 0 {name=C3 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 1400 1500 0 0 {name=C4 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 1600 1500 0 0 {name=C5 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 1800 1500 0 0 {name=C6 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 2000 1500 0 0 {name=C7 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 2200 1500 0 0 {name=C8 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 2400 1500 0 0 {name=C9 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 2600 1500 0 0 {name=C10 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 2800 1500 0 0 {name=C11 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 3000 1500 0 0 {name=C12 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 0 2000 0 0 {name=C13 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 200 2000 0 0 {name=C14 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 400 2000 0 0 {name=C15 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 600 2000 0 0 {name=C16 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 800 2000 0 0 {name=C17 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 1000 2000 0 0 {name=C18 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 1200 2000 0 0 {name=C19 m=1 value="'cw_local*wscale*cscale'"}
+C {capa.sym} 1400 2000 0 0 {name=C20 m=1 value="'cw_local*wscale*cscale'"}
+C {lab_pin.sym} -50 0 0 0 {name=l1 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 20 50 1 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 50 0 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 150 0 0 0 {name=l4 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 220 50 1 0 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 250 0 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 550 0 0 0 {name=l7 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 620 50 1 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 650 0 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 50 1 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1250 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 50 1 0 {name=l12 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1450 0 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 50 1 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1650 0 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 -50 3 0 {name=l16 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1820 50 1 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1850 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1950 0 0 0 {name=l19 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2020 50 1 0 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2050 0 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -50 3 0 {name=l22 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2220 50 1 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2250 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -50 3 0 {name=l25 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2350 0 0 0 {name=l26 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2420 50 1 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2450 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -50 500 0 0 {name=l29 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 50 500 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 150 500 0 0 {name=l31 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 250 500 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 350 500 0 0 {name=l33 sig_type=std_logic lab=refn}
+C {lab_pin.sym} 450 500 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 550 500 0 0 {name=l35 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 650 500 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 850 500 0 1 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1050 500 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 550 1 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1250 500 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 550 1 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1450 500 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 550 1 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1650 500 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 450 3 0 {name=l45 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1820 550 1 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1850 500 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1950 500 0 0 {name=l48 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2020 550 1 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2050 500 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 450 3 0 {name=l51 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2220 550 1 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2250 500 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 450 3 0 {name=l54 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2350 500 0 0 {name=l55 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 2420 550 1 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2450 500 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -50 1000 0 0 {name=l58 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 50 1000 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 350 1000 0 0 {name=l60 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 450 1000 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1050 1 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 650 1000 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1050 1 0 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 850 1000 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1050 1 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1050 1000 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1050 1 0 {name=l68 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1250 1000 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1650 1000 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 950 3 0 {name=l71 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1820 1050 1 0 {name=l72 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1850 1000 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -50 1500 0 0 {name=l74 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 20 1550 1 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 50 1500 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 1550 1 0 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 350 1500 0 0 {name=l78 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 420 1550 1 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 450 1500 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 1550 1 0 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 2050 1 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 2050 1 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1550 1 0 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 1550 1 0 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 1550 1 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1550 1 0 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 1550 1 0 {name=l88 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1800 1550 1 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2000 1550 1 0 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 1550 1 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2400 1550 1 0 {name=l92 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2600 1550 1 0 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2800 1550 1 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3000 1550 1 0 {name=l95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 1950 3 0 {name=l96 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 0 2050 1 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 1950 3 0 {name=l98 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 200 2050 1 0 {name=l99 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 1950 3 0 {name=l100 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 400 2050 1 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 1950 3 0 {name=l102 sig_type=std_logic lab=refn}
+C {lab_pin.sym} 600 2050 1 0 {name=l103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1950 3 0 {name=l104 sig_type=std_logic lab=clk}
+C {lab_pin.sym} 800 2050 1 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 1950 3 0 {name=l106 sig_type=std_logic lab=clkb}
+C {lab_pin.sym} 1000 2050 1 0 {name=l107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 1950 3 0 {name=l108 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1200 2050 1 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 1950 3 0 {name=l110 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1400 2050 1 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -80 -90 0 0 {name=l112 sig_type=std_logic lab=onb}
+C {lab_pin.sym} -100 -102 0 0 {name=l113 sig_type=std_logic lab=opb}
+C {lab_pin.sym} -120 -114 0 0 {name=l114 sig_type=std_logic lab=outn}
+C {lab_pin.sym} -140 -126 0 0 {name=l115 sig_type=std_logic lab=outp}
+C {lab_pin.sym} -160 -138 0 0 {name=l116 sig_type=std_logic lab=qi}
+C {lab_pin.sym} -180 874 0 0 {name=l117 sig_type=std_logic lab=ta}
+C {lab_pin.sym} -200 1338 0 0 {name=l118 sig_type=std_logic lab=tca}
+C {lab_pin.sym} -220 1326 0 0 {name=l119 sig_type=std_logic lab=tcr}
+C {lab_pin.sym} -240 -150 0 0 {name=l120 sig_type=std_logic lab=tp}
+C {lab_pin.sym} -260 850 0 0 {name=l121 sig_type=std_logic lab=tr}
+C {lab_pin.sym} -280 -162 0 0 {name=l122 sig_type=std_logic lab=xa}
+C {lab_pin.sym} -300 -174 0 0 {name=l123 sig_type=std_logic lab=xb}

@@ -26,6 +26,7 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
   each output with the latch clock pins of the slice as capacitors, measured by its pin deck) at every
   code at the corner, and every PI_END_STEP-th code at the drift ramp's two ends (the others by
   interpolation of the difference from the corner's delays); the delay to ck180 is read from the same runs.
+  The code decks run at a largest step of PI_STEP_PS (2 ps; pi_lin's rows at 1 ps).
   With drift_ends=False the ramp's ends are not run (neither their interpolator runs nor their latch
   searches) and the file has none of the DRIFT_END_ITEMS, never stand-in values: a set for a bench that runs
   no drift (the model's drift mode refuses it). With linearity=False the linearity run is skipped (a
@@ -35,6 +36,9 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
   tau from its clk rising crossing; the flip point of the decision in tau is bracketed over LATCH_ROUNDS
   runs (every latch and every settled cycle is a probe). d = 0 gives the sampling instant, d = +-8 mV the
   10 % and 90 % points of the sampling window (the share of the window after the step is (10 - d) / 20).
+- latch offsets: dt_latch with the mismatch of a fixed seed (LATCH_OFFSET_SEEDS, one a model latch), its input
+  offset found by python/stabaud/latch_offset.py (one deck of nine latches a search round, the CTLE's output
+  common mode from an operating point of rx_term and ctle).
 - DAC steps: an operating point of rdac7 at codes 0, 32, 64, 96, 127 loaded by the eight latch reference
   inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC).
 
@@ -79,6 +83,10 @@ LINEARITY_BITS = 72           # bits compared, after the channel's delay and LIN
 LINEARITY_SETTLE_UI = 4
 NOISE_BAND = (1e6, None)      # Hz; None: 3 x the baud rate
 NOISE_POINTS_PER_DECADE = 40
+# ps, the largest time step of the interpolator's code decks in the block runs. Against pi_lin's 1 ps, over the 64
+# codes at tt (hand run, 2026-12-19): worst step 4.668 against 4.667 ps, INL 0.5795 against 0.5798 ps, 0 reversals
+# in both, every delay to ck0 and ck180 later by 0.11 to 0.15 ps (nearly the same at every code), in half the CPU.
+PI_STEP_PS = 2
 PI_END_STEP = 4               # codes simulated at the ramp's ends: every PI_END_STEP-th
 RAMP = {"start": (0.665, 0.0), "end": (0.735, 100.0)}   # (vdd V, temperature C) at the drift ramp's ends
 LATCH_STEP_MV = 10.0
@@ -734,6 +742,37 @@ def run_dac(runs, env):
     return a, d, values
 
 
+# ---- latch offsets (python/stabaud/latch_offset.py)
+
+# The model's nine latches (h0 l0 h1 l1 h2 l2 h3 l3 adaptive) take the mismatch offsets of dt_latch on these
+# fixed seeds, one seed a latch in that order (the latch offset bench's own 30 seeds are 1 to 30).
+LATCH_OFFSET_SEEDS = (101, 102, 103, 104, 105, 106, 107, 108, 109)
+
+
+def run_latch_offsets(runs, env):
+    """The input offset of a dt_latch on each of LATCH_OFFSET_SEEDS at the corner (one deck of nine latches a
+    search round, python/stabaud/latch_offset.py, with the CTLE's output common mode from its own operating
+    point): ([offset V of each model latch], details lines). An offset is the inp - inn at which q flips to 1
+    with refp = refn, which is the sign model/dt_latch_m.sv gives latch_offset (q = 1 where
+    x > vref + latch_offset)."""
+    from stabaud import latch_offset
+    sigvt = header_params(Path(env["header"]).read_text()).get("sigvt_fin")
+    if sigvt is None:
+        raise BlockRunError("header: no .param sigvt_fin (the latch offsets' mismatch)")
+    try:
+        got = latch_offset.measure(env["header"], env["netlist"], runs.folder, LATCH_OFFSET_SEEDS, env["vdd"],
+                                   env["gbps"], sigvt, ROOT / "circuits" / "ctle.spice", runner=runs.spice,
+                                   checks=False, tag="latch_offset")
+    except latch_offset.LatchOffsetError as error:
+        raise BlockRunError(f"latch offsets: {error}") from None
+    offsets = [got.offsets[seed] for seed in LATCH_OFFSET_SEEDS]
+    names = ("h0", "l0", "h1", "l1", "h2", "l2", "h3", "l3", "adaptive")
+    lines = [f"latch offsets (sigvt_fin {sigvt:g} V a fin, seeds {LATCH_OFFSET_SEEDS[0]} to {LATCH_OFFSET_SEEDS[-1]}, "
+             f"common mode {got.vcm:.4f} V): " +
+             ", ".join(f"{n} {v * 1e3:+.3f} mV (seed {s})" for n, v, s in zip(names, offsets, LATCH_OFFSET_SEEDS))]
+    return offsets, lines
+
+
 # ---- interpolator and latch decks (benches/pi_lin.py)
 
 EXTRA_PI_VECTORS = "v(ck180)"
@@ -751,8 +790,10 @@ def pi_pin_deck(pi_lin, tag, header, netlist, period, ports):
 
 
 def pi_code_deck(pi_lin, tag, code, header, netlist, period, pins):
-    """pi_lin's code deck, its vectors written to a file of this run's own, with v(ck180) added last."""
+    """pi_lin's code deck, its vectors written to a file of this run's own, with v(ck180) added last, at a
+    largest step of PI_STEP_PS (pi_lin's own is 1 ps)."""
     text = pi_lin.code_deck(code, header, netlist, period, pins=pins)
+    text = _rewrite(text, "tran 1p ", f"tran {PI_STEP_PS:g}p ", "code")
     vectors = "v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)"
     return _rewrite(text, f"wrdata code{code}.txt {vectors}",
                     f"wrdata pi_{tag}_code{code}.txt {vectors} {EXTRA_PI_VECTORS}", "code")
@@ -942,7 +983,7 @@ def write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=PI_END
     pi_lin = load_pi_lin()
     header_text = Path(env["header"]).read_text()
     found = header_params(header_text)
-    for key in ("vdd", "gbps"):
+    for key in ("vdd", "gbps", "wscale"):
         if key not in found:
             raise BlockRunError(f"header: no .param {key}")
         if abs(found[key] - env[key]) > 1e-9 * max(1.0, abs(env[key])):
@@ -992,6 +1033,7 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         lin_job = pool.submit(run_linearity, runs, parts, env, len_cm) if linearity else None
         noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
         dac_job = pool.submit(run_dac, runs, env)
+        offset_job = pool.submit(run_latch_offsets, runs, env)
         pulses, xdc, xdc_check = {}, {}, {}
         launch = PULSE_LEAD_BITS * ui
         for cs in cs_codes:
@@ -1046,6 +1088,8 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
                        f"worst residual {dlev_fit[2] * 1e3:.4f} mV; code 64 with neg high "
                        f"{dac_values[('n', 64)] * 1e3:.4f} mV")
         results = {tag: job.result() for tag, job in pi_jobs.items()}
+        latch_offsets, offset_lines = offset_job.result()
+        details.extend(offset_lines)
     if len(cs_codes) < N_CS:
         details.append(f"Cs codes simulated: {cs_codes}; the others' pulses, xdc and noise interpolated linearly")
     pulses = dict(enumerate(interpolate_codes(pulses)))
@@ -1085,9 +1129,9 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         "clock_delay": lane_clock_delay(), "cki_cross": sources.CLOCK_EDGE / 2,
         "pi_delay_p": delay_p, "pi_delay_n": delay_n,
         "latch_tsample": tsample["nominal"], "latch_aperture": widths["nominal"],
-        # no mismatch bench yet: ASAP7 has no mismatch models, and the latch offsets drawn from fixed seeds
-        # come from a latch bench still to be written; until then every latch is offset-free
-        "latch_offset": [0.0] * LATCHES,
+        # ASAP7 has no mismatch models: each model latch takes the measured offset of a dt_latch on a fixed seed
+        # (run_latch_offsets, LATCH_OFFSET_SEEDS), the sign model/dt_latch_m.sv gives it
+        "latch_offset": latch_offsets,
         "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0],
     }
     if drift_ends:
@@ -1115,7 +1159,8 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         f"pulse: front end with nine latch loads, p = (x_iso - x_minus)/2, {PULSE_DT * 1e12:g} ps samples from the "
         f"bit's launch; noise integrated {NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
         (f"pi delays at the ramp ends: every {pi_end_step}th code simulated, the others interpolated; " if drift_ends
-         else "") + "latch_offset: zeros until a mismatch bench exists." +
+         else "") + f"latch_offset: dt_latch's mismatch offset on seeds {LATCH_OFFSET_SEEDS[0]} to "
+        f"{LATCH_OFFSET_SEEDS[-1]} (h0 l0 h1 l1 h2 l2 h3 l3 adaptive; python/stabaud/latch_offset.py)." +
         ("" if len(cs_codes) == N_CS else f" Cs codes simulated {cs_codes}, the others interpolated."),
         (f"linearity at cs {LINEARITY_CS}: error max {lin['max'] * 1e3:.3f} mV, rms {lin['rms'] * 1e3:.3f} mV "
          f"(at the main cursor's phase {lin['max_at'] * 1e3:.3f}, {lin['rms_at'] * 1e3:.3f} mV) against a PRBS7 run"

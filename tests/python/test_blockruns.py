@@ -273,7 +273,7 @@ def test_interpolate_codes():
 def env(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.include /nowhere/7nm_TT.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n"
-                      ".param rscale=1.0\n.param gbps=16\n")
+                      ".param rscale=1.0\n.param gbps=16\n.param wscale=1\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     return br.check_env(dict(header=header, netlist=netlist, dir=tmp_path, corner="tt", vdd=0.7, temp=25,
@@ -475,7 +475,7 @@ def test_committed_set_without_its_ends_reads(tmp_path):
 def fake_runs(tmp_path, monkeypatch):
     """write_params with every simulation replaced by a known answer; records which runs it asked for."""
     header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param gbps=16\n")
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param gbps=16\n.param wscale=1\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {c} a b\n.ends\n" for c in
                                ("rx_term", "ctle_stage", "dt_latch", "rdac7", "pi_slice", "clkbuf")))
@@ -515,8 +515,12 @@ def fake_runs(tmp_path, monkeypatch):
         t0 = {"nominal": 5e-12, "start": 6e-12, "end": 4e-12}[tag]
         return {0.0: t0, 8.0: t0 + 2e-12, -8.0: t0 - 2e-12}
 
+    def offsets(runs, env):
+        asked.append(("latch_offset",))
+        return [1e-3 * (k - 4) for k in range(9)], ["latch offsets: fake"]
+
     for name, fn in (("run_pulse", pulse), ("run_linearity", linearity), ("run_noise", noise), ("run_dac", dac),
-                     ("pi_condition", pi), ("latch_search", latch)):
+                     ("pi_condition", pi), ("latch_search", latch), ("run_latch_offsets", offsets)):
         monkeypatch.setattr(br, name, fn)
     return env, asked
 
@@ -619,3 +623,20 @@ def test_front_end_wave_failure_without_klu_raises(tmp_path, monkeypatch):
     with pytest.raises(br.BlockRunError, match="no convergence"):
         br.front_end_wave(runs, _fe_parts(tmp_path), _fe_env(), 7, [0, 1, 0], 1e-9, "pulse_cs7_iso", 20.0)
     assert len(runs.decks) == 2      # the KLU run and the default solver's, no more
+
+
+def test_write_params_refuses_a_header_whose_wscale_differs_from_the_env(fake_runs, tmp_path):
+    env, asked = fake_runs
+    with pytest.raises(br.BlockRunError, match=r"wscale=1, env wscale 2"):
+        br.write_params({**env, "wscale": 2}, tmp_path / "x")
+    env["header"].write_text("* tt\n.temp 25\n.param vdd=0.7\n.param gbps=16\n")
+    with pytest.raises(br.BlockRunError, match="no .param wscale"):
+        br.write_params(env, tmp_path / "y")
+    assert asked == []
+
+
+def test_pi_code_deck_runs_at_the_block_runs_step():
+    pi_lin = br.load_pi_lin()
+    text = br.pi_code_deck(pi_lin, "nominal", 5, "h.spice", "n.spice", 250e-12, (4e-15, 4e-15))
+    assert f"tran {br.PI_STEP_PS:g}p " in text and "tran 1p " not in text
+    assert "wrdata pi_nominal_code5.txt" in text

@@ -1,0 +1,134 @@
+"""Latch offset bench (sign-off command bench of dt_latch, with rx_term and ctle_stage for the common mode).
+
+Run as `python benches/latch_offset.py` from the project's root with SIGNOFF_HEADER (models, temperature and the
+corner's .param lines, sigvt_fin among them), SIGNOFF_NETLIST (the leaf netlists: dt_latch, rx_term, ctle_stage),
+SIGNOFF_DIR (the run folder), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_GBPS and SIGNOFF_SIGVT_FIN. Every figure comes
+from simulations of this corner run here, by python/stabaud/latch_offset.py:
+
+- an operating point of rx_term and circuits/ctle.spice: the CTLE's output common mode, at which the latches'
+  inputs and references sit; an AC run of the CTLE's output and of one latch input: the capacitance that each
+  latch's input pins carry, as the slicer input does in the slice;
+- ROUNDS runs of one deck holding one dt_latch for each of the SEEDS (every device with its own delvtrand, drawn
+  with numpy's default_rng(seed) from sigvt_fin / sqrt(nfin)) and three check latches without mismatch; each latch
+  has its own input, ramped one step a clock cycle (4 GHz, the lane's bench clocks) across its bracket, the
+  references at zero difference; the offset of a seed is the input inp - inn where q flips from 0 to 1.
+
+Prints offset_worst_mv (the largest magnitude over the seeds; the specification's latch offset row) and samples
+(the number of seeds), and nothing else in that form. The details file latch_offset_details.txt in SIGNOFF_DIR
+lists every seed with its signed offset and bracket, the common mode, the check latches' systematic offset and
+threshold gain, and the runs. Exits non-zero when a simulation fails or an offset can't be found.
+"""
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from stabaud import latch_offset, netlist  # noqa: E402
+
+SEEDS = tuple(range(1, 31))   # fixed: the seeds of the sign-off's mismatch samples
+CELLS = ("dt_latch", "rx_term", "ctle_stage")
+CTLE = ROOT / "circuits" / "ctle.spice"
+ENV = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_GBPS",
+       "SIGNOFF_SIGVT_FIN")
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(message):
+    """A message on stderr with no `name=value` in it (sign-off reads such lines as figures)."""
+    print(f"latch_offset: {message}".replace("=", " is "), file=sys.stderr)
+
+
+def corner_figures(header_text, env):
+    """vdd, gbps and sigvt_fin: the header's .param lines, which must agree with sign-off's variables."""
+    out = {}
+    for name, var in (("vdd", "SIGNOFF_VDD"), ("gbps", "SIGNOFF_GBPS"), ("sigvt_fin", "SIGNOFF_SIGVT_FIN")):
+        value = latch_offset.header_param(header_text, name)
+        if value is None:
+            raise BenchError(f"the header sets no .param {name}")
+        try:
+            given = float(env[var])
+        except ValueError:
+            raise BenchError(f"{var} {env[var]!r} is not a number") from None
+        if abs(value - given) > 1e-9 * max(1.0, abs(given)):
+            raise BenchError(f"the header's {name} {value:g} differs from {var} {given:g}")
+        out[name] = value
+    return out
+
+
+def details(path, corner, figures, result, seeds, spent):
+    mv = 1e3
+    values = np.array([result.offsets[s] for s in seeds])
+    seed, value = latch_offset.worst(result.offsets)
+    lines = [
+        f"latch offset at {corner}: {len(seeds)} seeds, sigvt_fin {figures['sigvt_fin']:g} V a fin (delvtrand of a "
+        f"device of n fins drawn from sigvt_fin / sqrt(n) with numpy default_rng(seed), netlist order)",
+        f"offset = inp - inn where q flips from 0 to 1 with refp = refn (positive: inp must exceed inn by it)",
+        f"CTLE output common mode (operating point of rx_term and ctle): {result.vcm:.4f} V; inputs and references "
+        f"at it",
+        f"worst: seed {seed}, {value * mv:+.3f} mV; mean {values.mean() * mv:+.3f} mV, 1-sigma "
+        f"{latch_offset.sigma(values) * mv:.3f} mV (n - 1)",
+        f"slicer input as each latch's pins carry it: 10 cw_route and {result.loads['pin_load'] * 1e15:.3f} fF (the CTLE "
+        f"output's {result.loads['c_ctle'] * 1e15:.3f} fF and {latch_offset.OTHER_LATCHES} other latch inputs of "
+        f"{result.loads['c_in_low'] * 1e15:.3f} fF, in reset, at {latch_offset.LOAD_FREQ / 1e9:g} GHz), through "
+        f"{latch_offset.R_SOURCE} ohm x rscale; a latch input at a static point with clk high: "
+        f"{result.loads['c_in_high'] * 1e15:.3f} fF (not used)",
+        f"check latches (no mismatch): offset {result.checks['nominal'] * mv:+.3f} mV; with refp - refn at "
+        f"+{latch_offset.REF_CHECK * mv:g} / -{latch_offset.REF_CHECK * mv:g} mV the flip at "
+        f"{result.checks['ref_plus'] * mv:+.3f} / {result.checks['ref_minus'] * mv:+.3f} mV: threshold gain "
+        f"{result.checks['gain']:.4f}",
+        f"devices with a draw: {len(result.devices)} (" + ", ".join(f"{d} {n}" for d, n in result.devices) + ")",
+        "seeds whose decisions were mixed over a zone near the flip (bracketed around it): " +
+        (", ".join(f"{s} ({result.zones[s] * mv:.3f} mV)" for s in seeds if result.zones[s] > 0) or "none"),
+        f"runs: {', '.join(result.runs)}; {spent:.0f} s of wall time",
+        "",
+        "seed offset_mv bracket_lo_mv bracket_hi_mv",
+    ]
+    for s in seeds:
+        lo, hi = result.brackets[s]
+        lines.append(f"{s} {result.offsets[s] * mv:+.3f} {lo * mv:+.3f} {hi * mv:+.3f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    missing = [name for name in ENV if not os.environ.get(name)]
+    if missing:
+        say(f"{', '.join(missing)} not set (sign-off sets them)")
+        return 2
+    env = os.environ
+    header = Path(env["SIGNOFF_HEADER"]).resolve()
+    cells = Path(env["SIGNOFF_NETLIST"]).resolve()
+    work = Path(env["SIGNOFF_DIR"]).resolve()
+    start = time.time()
+    try:
+        if not header.is_file():
+            raise BenchError(f"no header file {header}")
+        figures = corner_figures(header.read_text(), env)
+        text = netlist.include_text(cells)
+        for cell in CELLS:
+            if netlist.subckt_ports(text, cell) is None:
+                raise BenchError(f"{cells} holds no .subckt {cell}")
+        if not CTLE.is_file():
+            raise BenchError(f"{CTLE} is missing")
+        work.mkdir(parents=True, exist_ok=True)
+        result = latch_offset.measure(header, cells, work, SEEDS, figures["vdd"], figures["gbps"],
+                                      figures["sigvt_fin"], CTLE)
+        details(work / "latch_offset_details.txt", env["SIGNOFF_CORNER"], figures, result, SEEDS,
+                time.time() - start)
+    except (BenchError, latch_offset.LatchOffsetError, netlist.NetlistError, OSError, ValueError) as error:
+        say(str(error))
+        return 1
+    _, value = latch_offset.worst(result.offsets)
+    print(f"offset_worst_mv={abs(value) * 1e3:.3f}")
+    print(f"samples={len(SEEDS)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,363 @@
+"""Tests of the latch offset measurement (python/stabaud/latch_offset.py) and of the sign the model gives it."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+
+from stabaud import latch_offset as lo  # noqa: E402
+from stabaud import ngspice  # noqa: E402
+
+MV = 1e-3
+VDD = 0.7
+GBPS = 16
+PERIOD = 4e-9 / GBPS
+
+SUBCKT = """* a small latch-like cell
+.subckt dt_latch inp inn refp refn clk clkb q qb vdd vss
+NA1 xa inp ta vss nmos_lvt l=20n nfin=10 asej='10 * 27n * 34n'
+NB1 xb inn ta vss nmos_lvt l=20n nfin=1
+NT1 ta clk vss vss nmos_lvt l=20n nfin=100
+C1 xa vss 'cw_local*wscale*cscale' m=1
+.ends
+.subckt other a b
+NX1 a b b b nmos_lvt l=20n nfin=3
+.ends other
+"""
+
+
+# ---------------------------------------------------------------------------------------------- the flip
+
+def ramp(offset, lo_mv=-20, hi_mv=20, step_mv=1.0):
+    x = np.arange(lo_mv, hi_mv + step_mv / 2, step_mv) * MV
+    return list(x), [bool(v > offset) for v in x]
+
+
+@pytest.mark.parametrize("offset", [7.3 * MV, -12.6 * MV, 0.4 * MV])
+def test_flip_known_offset_both_signs(offset):
+    x, d = ramp(offset)
+    got = lo.flip(x, d)
+    assert abs(got - offset) <= 0.5 * MV          # a factor 2 or a swapped sign is several mV off
+    assert np.sign(got) == np.sign(offset)
+
+
+def test_flip_record_in_any_order_and_pooled_rounds():
+    x, d = ramp(-4.2 * MV, step_mv=2.0)
+    fine = list(np.linspace(-6, -2, 11) * MV)     # a later round's probes inside the bracket
+    x2, d2 = x + fine, d + [bool(v > -4.2 * MV) for v in fine]
+    order = np.random.default_rng(3).permutation(len(x2))
+    got = lo.flip([x2[k] for k in order], [d2[k] for k in order])
+    assert abs(got - (-4.2 * MV)) <= 0.2 * MV
+    assert lo.flip_bracket(x2, d2) == pytest.approx((-4.4 * MV, -4.0 * MV))
+
+
+def test_flip_bad_records_fail():
+    x, d = ramp(5 * MV)
+    with pytest.raises(lo.LatchOffsetError, match="decided 0"):
+        lo.flip(x, [False] * len(x))
+    with pytest.raises(lo.LatchOffsetError, match="decided 1"):
+        lo.flip(x, [True] * len(x))
+    bad = list(d)
+    bad[2] = True                                  # a 1 far below the flip: not monotonic
+    with pytest.raises(lo.LatchOffsetError, match="monotonic"):
+        lo.flip(x, bad)
+    with pytest.raises(lo.LatchOffsetError, match="reaches the end"):
+        lo.flip([0.0, 0.0], [False, True])         # one input, both decisions, nothing either side
+    with pytest.raises(lo.LatchOffsetError, match="one decision"):
+        lo.flip(x, d[:-1])
+    with pytest.raises(lo.LatchOffsetError, match="not a bool"):
+        lo.flip(x, [int(v) for v in d])
+    with pytest.raises(lo.LatchOffsetError, match="NaN"):
+        lo.flip([float("nan")] + x[1:], d)
+
+
+def test_flip_narrow_zone_of_mixed_decisions_is_bracketed():
+    x = list(np.arange(40, 71) * 0.1 * MV)                       # 4.0 to 7.0 mV in 0.1 mV steps
+    d = [bool(v > 5.2 * MV) for v in x]
+    d[14] = False                                                 # a 0 at 5.4 mV above the 1 at 5.3 mV: mixed
+    lo_, hi = lo.flip_bracket(x, d)
+    assert lo_ == pytest.approx(5.2 * MV) and hi == pytest.approx(5.5 * MV)
+    assert lo.mixed_zone(x, d) == pytest.approx(0.1 * MV)
+    assert lo.mixed_zone(*ramp(3 * MV)) == 0.0
+    with pytest.raises(lo.LatchOffsetError, match="wider than"):
+        lo.flip_bracket(x, d, zone_max=0.05 * MV)
+
+
+def test_worst_picks_the_largest_magnitude_with_its_sign_in_either_order():
+    assert lo.worst({1: 3 * MV, 2: -8 * MV, 3: 5 * MV}) == (2, -8 * MV)
+    assert lo.worst({3: 5 * MV, 2: -8 * MV, 1: 3 * MV}) == (2, -8 * MV)
+    assert lo.worst({4: 9 * MV, 5: -2 * MV}) == (4, 9 * MV)
+    assert lo.worst({5: -2 * MV, 4: 9 * MV}) == (4, 9 * MV)
+    with pytest.raises(lo.LatchOffsetError):
+        lo.worst({})
+    with pytest.raises(lo.LatchOffsetError, match="not finite"):
+        lo.worst({1: float("nan")})
+
+
+def test_next_probes_split_the_bracket():
+    assert lo.next_probes(0.0, 11e-3, 10) == pytest.approx(list(np.arange(1, 11) * 1e-3))
+    with pytest.raises(lo.LatchOffsetError):
+        lo.next_probes(1e-3, 1e-3)
+
+
+# ---------------------------------------------------------------------------------------------- the draws
+
+def test_devices_and_their_fins():
+    assert lo.devices(SUBCKT) == [("NA1", 10), ("NB1", 1), ("NT1", 100)]
+    ports, body = lo.subckt_lines(SUBCKT)
+    assert ports == list(lo.PORTS) and len(body) == 4
+
+
+def test_draws_follow_the_seed_and_scale_with_fins():
+    devs = [("NA1", 1), ("NB1", 100)]
+    one = lo.draws(devs, 7, 0.026)
+    assert one == lo.draws(devs, 7, 0.026)
+    z = np.random.default_rng(7).standard_normal(2)
+    assert one["NA1"] == pytest.approx(z[0] * 0.026) and one["NB1"] == pytest.approx(z[1] * 0.0026)
+    many = np.array([[v for v in lo.draws(devs, s, 0.026).values()] for s in range(3000)])
+    assert np.std(many[:, 0]) == pytest.approx(0.026, rel=0.06)
+    assert np.std(many[:, 1]) == pytest.approx(0.0026, rel=0.06)   # sqrt(100) fins: a tenth
+    with pytest.raises(lo.LatchOffsetError):
+        lo.draws(devs, -1, 0.026)
+    with pytest.raises(lo.LatchOffsetError):
+        lo.draws(devs, 1, float("nan"))
+
+
+def test_seeded_subckt_gives_each_device_its_draw():
+    text, values = lo.seeded_subckt(SUBCKT, 12, 0.026)
+    assert ".subckt dt_latch_s12 inp inn refp refn clk clkb q qb vdd vss" in text
+    assert text.rstrip().endswith(".ends dt_latch_s12")
+    for dev, value in values.items():
+        line = next(l for l in text.splitlines() if l.startswith(dev + " "))
+        assert line.endswith(f"delvtrand={value:.6e}")
+    assert "C1 xa vss 'cw_local*wscale*cscale' m=1" in text.splitlines()    # not a device: unchanged
+    assert "NX1" not in text                                                # the other subckt stays out
+    assert values == lo.draws(lo.devices(SUBCKT), 12, 0.026)
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda s: s.replace(".subckt dt_latch", ".subckt dt_latchx"), "no .subckt dt_latch"),
+    (lambda s: s.replace("nfin=1\n", "\n"), "no whole nfin"),
+    (lambda s: s.replace("NT1 ta", "XT1 ta"), "instance XT1"),
+    (lambda s: s.replace("nfin=100", "nfin=100 delvtrand=0.01"), "already sets delvtrand"),
+    (lambda s: s.replace(".ends\n.subckt other", ".subckt other"), "no .ends"),
+])
+def test_garbled_netlists_fail(edit, match):
+    with pytest.raises(lo.LatchOffsetError, match=match):
+        lo.seeded_subckt(edit(SUBCKT), 1, 0.026)
+
+
+def test_ports_must_be_the_latch_ports():
+    assert lo.check_ports(["INP", "inn", "refp", "refn", "clk", "clkb", "q", "qb", "vdd", "vss"])[0] == "inp"
+    with pytest.raises(lo.LatchOffsetError):
+        lo.check_ports(["inp", "inn", "refp", "refn", "clk", "clkb", "q", "vdd", "vss"])
+
+
+# ---------------------------------------------------------------------------------------------- common mode
+
+def test_common_mode_read_and_refused():
+    log = f"ctle_cm = 4.987e-01\n{lo.DONE}\n"
+    assert lo.read_common_mode(log, VDD) == pytest.approx(0.4987)
+    with pytest.raises(lo.LatchOffsetError, match="no single ctle_cm"):
+        lo.read_common_mode(lo.DONE, VDD)
+    with pytest.raises(lo.LatchOffsetError, match="outside"):
+        lo.read_common_mode(f"ctle_cm = 6.9e-01\n{lo.DONE}\n", VDD)
+
+
+def test_loads_read_and_refused():
+    log = f"c_ctle = 6.1e-15\nc_in_low = 2.0e-15\nc_in_high = 2.2e-15\n{lo.DONE}\n"
+    got = lo.read_loads(log)
+    assert got["c_in_high"] == pytest.approx(2.2e-15)
+    assert lo.node_load(got) == pytest.approx(6.1e-15 + 8 * 2.0e-15)      # eight other latches, in reset
+    with pytest.raises(lo.LatchOffsetError, match="no single c_in_low"):
+        lo.read_loads(log.replace("c_in_low", "c_in_lo"))
+    with pytest.raises(lo.LatchOffsetError, match="not a capacitance"):
+        lo.read_loads(log.replace("6.1e-15", "-6.1e-15"))
+    with pytest.raises(lo.LatchOffsetError, match="end of run"):
+        lo.read_loads(log.replace(lo.DONE, ""))
+
+
+# ---------------------------------------------------------------------------------------------- decisions
+
+def clock_wave(t, cycles):
+    clk = np.zeros_like(t)
+    for k in range(cycles):
+        start = lo.CLOCK_DELAY + k * PERIOD
+        clk = np.maximum(clk, VDD * np.clip((t - start) / 20e-12, 0, 1) *
+                         np.clip((start + PERIOD / 2 + 20e-12 - t) / 20e-12, 0, 1))
+    return clk
+
+
+def q_wave(t, decided):
+    """q holding each cycle's decision from 30 ps after its clk edge (the warm-up cycle decides 0)."""
+    q = np.zeros_like(t)
+    edges = lo.cycle_edges(PERIOD, lo.WARMUP + len(decided))
+    for k, d in enumerate(decided):
+        q[t >= edges[lo.WARMUP + k] + 30e-12] = VDD if d else 0.0
+    return q
+
+
+def test_decisions_read_each_cycle():
+    want = [False, True, True, False, True]
+    t = np.arange(0, lo.cycle_edges(PERIOD, 6)[-1] + 0.5 * PERIOD, 1e-12)
+    wave = {"time": t, "v(clk)": clock_wave(t, 6), "v(q_s1)": q_wave(t, want)}
+    assert lo.decisions(wave, ["s1"], VDD, PERIOD, 5) == {"s1": want}
+    with pytest.raises(lo.LatchOffsetError, match="cycles expected"):
+        lo.decisions(wave, ["s1"], VDD, PERIOD, 9)
+    half = dict(wave)
+    half["v(q_s1)"] = np.where(t > lo.cycle_edges(PERIOD, 6)[3], 0.5 * VDD, wave["v(q_s1)"])
+    with pytest.raises(lo.LatchOffsetError, match="undecided"):
+        lo.decisions(half, ["s1"], VDD, PERIOD, 5)
+
+
+# ---------------------------------------------------------------------------------------------- measure
+
+def fake_runner(folder, offsets, vcm=0.5, write=True):
+    """Stands in for ngspice: the latch named n decides q = 1 where its input x > offsets[n] at each sampling
+    edge; x is read back from the deck's own input sources, so the search and its sign are tested whole."""
+    folder = Path(folder)
+
+    def run(deck, name):
+        if "ctle_cm" in deck:
+            return f"ctle_cm = {vcm:.6e}\n{lo.DONE}\n"
+        if "c_ctle" in deck:
+            return f"c_ctle = 6.0e-15\nc_in_low = 2.0e-15\nc_in_high = 3.0e-15\n{lo.DONE}\n"
+        stop = float(re.search(r"(?m)^tran \S+ (\S+) uic", deck)[1])
+        got_vcm = float(re.search(r"(?m)^vref ref 0 (\S+)", deck)[1])
+        names = re.findall(r"(?m)^vsp_(\S+) ", deck)
+        cycles = None
+        t = np.arange(0, stop, 1e-12)
+        columns = {"time": t}
+        for n in names:
+            pwl = re.search(rf"(?m)^vsp_{n} \S+ 0 PWL\(([^)]*)\)", deck)[1].split()
+            pts = np.array(pwl, float).reshape(-1, 2)
+            count = int(round((stop - lo.CLOCK_DELAY) / PERIOD))
+            cycles = count
+            edges = lo.cycle_edges(PERIOD, count)
+            x = 2 * (np.interp(edges, pts[:, 0], pts[:, 1]) - got_vcm)
+            columns[f"v(q_{n})"] = q_wave(t, [bool(v > offsets[n]) for v in x[lo.WARMUP:]])
+        columns["v(clk)"] = clock_wave(t, cycles)
+        if write:
+            keys = ["time", "v(clk)"] + [f"v(q_{n})" for n in names]
+            data = np.column_stack([columns[k] for k in keys])
+            np.savetxt(folder / f"{name}.txt", data, header=" ".join(keys), comments="")
+        return f"{lo.DONE}\n"
+    return run
+
+
+@pytest.fixture
+def files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param gbps=16\n.param sigvt_fin=0.026\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SUBCKT)
+    ctle = tmp_path / "ctle.spice"
+    ctle.write_text("* ctle\n")
+    return header, netlist, ctle
+
+
+def test_measure_finds_known_offsets_with_their_signs(files, tmp_path):
+    header, netlist, ctle = files
+    want = {"s1": 5.2 * MV, "s2": -11.7 * MV, "s3": 0.3 * MV, "s4": -231.0 * MV,
+            "nominal": 0.1 * MV, "ref_plus": 98.0 * MV, "ref_minus": -104.0 * MV}
+    run = fake_runner(tmp_path, want)
+    got = lo.measure(header, netlist, tmp_path, [1, 2, 3, 4], VDD, GBPS, 0.026, ctle, runner=run)
+    for seed in (1, 2, 3, 4):
+        assert abs(got.offsets[seed] - want[f"s{seed}"]) < 0.35 * MV
+        lo_, hi = got.brackets[seed]
+        assert lo_ < want[f"s{seed}"] < hi and hi - lo_ < 0.7 * MV
+        assert got.zones[seed] == 0.0
+    assert got.vcm == pytest.approx(0.5)
+    assert got.checks["gain"] == pytest.approx(1.01, abs=0.01)
+    assert abs(got.checks["nominal"] - 0.1 * MV) < 0.35 * MV
+    assert lo.worst(got.offsets)[0] == 4
+    assert got.runs == ["latch_offset_cm", "latch_offset_load", "latch_offset_r0", "latch_offset_r1",
+                        "latch_offset_r2"]
+    assert got.loads["pin_load"] == pytest.approx(6e-15 + 8 * 2.0e-15)
+    deck = (tmp_path / "latch_offset_r0.cir")
+    assert not deck.exists()           # the fake runner writes no deck; ngspice.run would
+
+
+def test_measure_flip_outside_the_span_fails(files, tmp_path):
+    header, netlist, ctle = files
+    run = fake_runner(tmp_path, {"s1": 0.8})
+    with pytest.raises(lo.LatchOffsetError, match="decided 0"):
+        lo.measure(header, netlist, tmp_path, [1], VDD, GBPS, 0.026, ctle, runner=run, checks=False)
+
+
+def test_measure_missing_run_file_fails(files, tmp_path):
+    header, netlist, ctle = files
+    run = fake_runner(tmp_path, {"s1": 0.0}, write=False)
+    with pytest.raises(lo.LatchOffsetError, match="no such wrdata file"):
+        lo.measure(header, netlist, tmp_path, [1], VDD, GBPS, 0.026, ctle, runner=run, checks=False)
+
+
+def test_measure_refuses_repeated_seeds(files, tmp_path):
+    header, netlist, ctle = files
+    with pytest.raises(lo.LatchOffsetError, match="none twice"):
+        lo.measure(header, netlist, tmp_path, [1, 1], VDD, GBPS, 0.026, ctle, runner=fake_runner(tmp_path, {}))
+
+
+def test_a_log_with_an_error_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "fake_ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: unknown subckt dt_latch_s1'\necho 'ngspice-45 done'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(ngspice, "NGSPICE", str(fake))
+    with pytest.raises(lo.LatchOffsetError, match="unknown subckt"):
+        lo.default_runner(tmp_path)("* deck\n.end\n", "r0")
+
+
+def test_deck_holds_one_seeded_latch_a_seed(files, tmp_path):
+    header, netlist, _ = files
+    subckts = [lo.seeded_subckt(SUBCKT, s, 0.026)[0] for s in (3, 9)]
+    probes = {n: [0.0, 1e-3] for n in lo.latch_names([3, 9], True)}
+    deck = lo.offset_deck(header, netlist, subckts, [3, 9], list(lo.PORTS), VDD, GBPS, 0.5, probes, "r.txt")
+    assert re.search(r"(?m)^x_s3 ip_s3 in_s3 ref ref clk clkb q_s3 qb_s3 vdd vss dt_latch_s3$", deck)
+    assert re.search(r"(?m)^x_s9 .* dt_latch_s9$", deck)
+    assert re.search(r"(?m)^x_ref_plus ip_ref_plus in_ref_plus rp_ref_plus rn_ref_plus .* dt_latch$", deck)
+    assert deck.count(".subckt dt_latch_s") == 2 and "wrdata r.txt" in deck
+    with pytest.raises(lo.LatchOffsetError, match="same number of probes"):
+        lo.offset_deck(header, netlist, subckts, [3, 9], list(lo.PORTS), VDD, GBPS, 0.5, {"s3": [0.0]}, "r.txt")
+
+
+# ---------------------------------------------------------------------------------------------- the model's sign
+
+def test_the_model_takes_the_offset_with_the_measured_sign():
+    """The measured offset is the x = inp - inn where q flips to 1 with refp = refn; the model decides
+    q = 1 where x > vref + latch_offset (margin = x - vref - latch_offset), so a latch measured at +5 mV needs
+    x above +5 mV in the model too: the offset goes in unchanged."""
+    text = (ROOT / "model" / "dt_latch_m.sv").read_text()
+    assert re.search(r"margin\[s\]\s*=\s*x\[s\]\s*-\s*vref\s*-\s*latch_offset\[IDX\]\s*;", text)
+    assert re.search(r"q\[s\]\s*=\s*margin\[s\]\s*>\s*0\.0\s*;", text)
+    x, d = ramp(5 * MV)
+    offset = lo.flip(x, d)
+    model_q = [bool(v - 0.0 - offset > 0) for v in x]     # the model's rule at vref = 0
+    assert model_q == d[:len(model_q)] or sum(a != b for a, b in zip(model_q, d)) <= 1
+
+
+def test_block_runs_give_the_model_each_seeds_offset_in_latch_order(tmp_path):
+    """blockruns.run_latch_offsets: the nine model latches h0 l0 h1 l1 h2 l2 h3 l3 adaptive take the offsets of
+    LATCH_OFFSET_SEEDS in that order, with the measured sign (no change of sign on the way to the model)."""
+    from types import SimpleNamespace
+    from stabaud import blockruns as br
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param gbps=16\n.param sigvt_fin=0.026\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SUBCKT)
+    want = {f"s{s}": (-1) ** k * (2.0 + k) * MV for k, s in enumerate(br.LATCH_OFFSET_SEEDS)}
+    runs = SimpleNamespace(folder=tmp_path, spice=fake_runner(tmp_path, want))
+    env = dict(header=header, netlist=netlist, vdd=VDD, gbps=GBPS)
+    offsets, lines = br.run_latch_offsets(runs, env)
+    assert len(offsets) == 9
+    for seed, got in zip(br.LATCH_OFFSET_SEEDS, offsets):
+        assert abs(got - want[f"s{seed}"]) < 0.2 * MV
+    assert re.search(rf"h0 \+[12]\.\d+ mV \(seed {br.LATCH_OFFSET_SEEDS[0]}\)", lines[0])
+    assert re.search(rf"l0 -[23]\.\d+ mV \(seed {br.LATCH_OFFSET_SEEDS[1]}\)", lines[0])
+    header.write_text(".param vdd=0.7\n.param gbps=16\n")
+    with pytest.raises(br.BlockRunError, match="sigvt_fin"):
+        br.run_latch_offsets(runs, env)

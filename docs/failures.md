@@ -301,3 +301,103 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   and the four DFE timing runs (11 minutes each) started last, after the model benches, and ran alone for the
   last 10 minutes. Fix: none yet. The places to save: the interpolator's 64-code sweep and the 32 pulse runs of
   the block runs (two thirds of their time), and the DFE timing bench's order or length.
+
+### The CTLE's tail in triode at ss (2026-12-19)
+- What failed: the first stage's tail (28 fins) had Vds 177 mV against Vdsat 183 mV at ss (6 mV into triode), and
+  only 15 mV of margin at tt; its current moved -25 % / +35 % from tt to ss / ff (ctle_ac's operating point,
+  schematic netlists). Cause: the tail's drain sits at the input common mode (5/7 vdd, 0.475 V at ss) less the
+  pair's Vgs (about 0.30 V), and at 8.7 uA a fin its Vdsat was 0.18 V. Fix: tails of 96 fins mirrored 8:1 from
+  a 12-fin diode through 9 kohm: Vdsat 118 mV at ss, the least Vds - Vdsat of the four tails 85 / 56 / 112 mV at
+  tt / ss / ff; RS from 1400 to 1200 ohm, because the saturated tails shunt the degeneration less and at 1400 ohm
+  the DC gain fell about 1.8 dB (hand run at tt). The current spread is now -20 % / +30 %, kept on purpose: the
+  (vdd - Vgs)/RB law makes the load's drop follow rscale and vdd and holds the output common mode at 0.486 to
+  0.524 V, where a constant current would take it past 0.55 V at ff. Boost at 8 GHz after the fix: 15.83 / 14.48 /
+  14.93 dB at code 15, -0.18 / -0.34 / -0.09 dB at code 0 (`signoff sim ... ctle_ac`, tt / ss / ff).
+- Still open, not a row: at the peaks of a 650 mVppd swing at the pads (`make ctle-linearity`, 100 MHz sine) the
+  tails' Vds falls to 85 mV at ss, under their 118 mV Vdsat; compression 0.69 dB and THD 3.7 % at ss (0.48 dB,
+  2.8 % at tt). No attempt made on it.
+
+### ctle_ac: 8 GHz was not a swept point (2026-12-19)
+- What failed: the deck's comment said the boost was read at a swept point, but with the sweep ending at 32 GHz
+  point 200 lay at 8.03 GHz and `find at=8e9` interpolated. Cause: ngspice spreads a decade sweep's points from
+  its start to its stop. Fix: the sweep runs to 80 GHz, five whole decades, which puts point 200 on 8 GHz within
+  1e-4 Hz; the boost moved by at most 0.002 dB.
+
+### The power budget's slice run (2026-12-19)
+- What failed: the budget's run of the slice without its interpolators (979 devices) drove the six interpolator
+  outputs from independent PWL sources repeating the interpolator runs' settled waveforms (about 55 corners a
+  period): 349 s for 3.5 ns, 11,580 time points at 0.3 ps, about five times the lane's CPU per device and ns.
+  Cause: ngspice sets a breakpoint at every corner of an independent source's PWL and cuts its step after each.
+  Fix: behavioural sources (`B ... V = pwl(TIME, ...)`) through the same corners, which set no breakpoints: in a
+  3 ns test with two clock buffers 1,508 time points against 5,332, the buffers' power within 0.09 %, the driven
+  waveform within 7 mV; the 6.5 ns run then took 115 to 130 s.
+
+### The model's bathtub (2026-12-19)
+- Phase scan too narrow. What failed: the first phase scan (-31 to +31 ps) did not hold the eye at tt; the BER
+  was still 4e-22 at +31 ps. Cause: the trained instant sits about 18 ps before the main cursor, so most of the
+  eye lies after it. Fix: -64 to +64 ps, 129 offsets; the count shares no factor with PRBS7's 127, which with
+  127 offsets taken in turn would have shown each offset one position of the pattern only.
+- Threshold scan mixed the two eyes. What failed: moving both thresholds together over +-150 mV hit the scan's
+  end at tt (the after-1 eye's edge lies 177 mV below +alpha), and a common shift mixes the two conditioned eyes.
+  Fix: each latch's threshold moved on its own over +-400 mV; the vertical opening is the smaller of the two.
+- Adaptive samples paired a cycle off (eye monitor scan). What failed: pairing the adaptive samples with words by
+  counting edges before the word's register instant (the lane's method) paired them one cycle off where a step
+  moved cka across that instant (caught by the synthetic test). Fix: each adaptive sample is paired with the cka
+  edge nearest the ck0 edge of its data bit.
+- Still open: the model places the adaptive sampler about 8 ps late at ss. The eye monitor's scan on transistors
+  (one 49.5 ns lane at ss, hand run) found cka crossing 7.9 ps before ck0 at the same code, where the model uses
+  the data interpolator's delay table for the adaptive one. The likely cause is load (cka drives one latch and
+  two route loads, ck0 four latches, two retiming latches and the divider); not simulated apart. Not mended: the
+  block runs would need the adaptive path's own delay table; until then the trained pia samples about 8 ps
+  earlier on transistors than on the model at ss.
+- Open point, not simulated: rdac7's 10 pF outputs with about 7 to 9 kohm of source resistance (by hand from the
+  ladder) settle with a time constant of about 0.1 us at ss, so a threshold step can't be made within one lane
+  run; the model takes the DAC as settled, and a loop that stepped dLev or alpha faster than about 0.5 us would
+  see the DAC lag on transistors.
+
+### The interpolator at ss with the wires doubled (2026-12-19)
+- What failed: in the block runs at ss with every wire load doubled (hand run of scripts/make_model_params.py
+  --corner ss --wscale 2 on the schematic netlists of 50b19ac), the interpolator's 64-code sweep has 3 reversals,
+  at the quadrant changes 31 to 32, 47 to 48 and 63 to 0 (-0.48, -0.26, -0.46 ps); its INL grows from 1.27 to
+  2.20 ps and its worst step from 4.20 to 5.32 ps. No row of the specification takes the interpolator at wscale
+  2 (the pi_lin rows at ss, 0 reversals, hold); the model takes the table as measured. Cause, as far as it was
+  looked at: at ss the smallest step already lies at a quadrant change (1.40 ps at code 63), and the doubled
+  output load takes what is left of it. Fix: not attempted.
+- Also seen: the interpolator bench (benches/pi_lin.py), which the block runs use, loads the ck0 buffer with six
+  route loads and five latch clock pins, where in the slice ck0 carries eight route loads (four latch clock pins,
+  the divider and two retiming latches). The block runs' interpolator delay and buffer edges therefore come
+  from a lighter load than the slice's; not mended.
+
+### demux2 as a dynamic cell of 22 devices, not kept (2026-12-19)
+- What was tried, for the lane's cost (the nine demux2 cells hold a third of the slice's devices): an inverter and
+  five C2MOS clocked inverters with no keeper, 22 devices against 50. On the cell alone (hand-run block bench,
+  ideal 2 GHz pair, schematic netlist) setup plus hold was 10.6 / 14.9 ps at tt, 16.4 / 23.3 at ss, 7.4 / 10.4
+  at ff (q0 / q1), and the held nodes drooped at most 9.3 mV over a 250 ps hold at ff, 100 C. In the DFE
+  timing bench at tt: 0 wrong bits of d and e, margins 67.2 / 112.7 ps, 243 s of CPU at 2 ps with KLU.
+- What failed: the DFE timing deck's operating point ("Transient op failed", every node NaN); one dynamic cell,
+  the adaptive demux of group A with its input static, was enough. An initial condition on the five held nodes
+  mended the hand runs at tt and ff and sign-off's run at tt, not sign-off's run at ff (with KLU nor at 1 ps),
+  although the same deck solved with the cells in another order. Cause: with the clock pair static at DC (the
+  divider's power-up state) the closed stages' outputs float with leakage alone to set them, and in group A each
+  drives an open stage; the slice's deck already solves only through ngspice's gmin stepping, and these nodes
+  take it past what it solves. Fix: none kept; demux2 stays the static 50-device cell. What it would need: a
+  power-up state for every held node and bistable of the slice given by the benches, or keepers on three of the
+  stages (about 40 devices).
+- The lane's cost at tt stays at about 1.8 to 2.2 CPU seconds a simulated bit (2.3 to 2.9 a compared bit; a hand
+  run of benches/lane.py --codes at tt, the lane's ngspice run 877 s of wall time for 392 bits beside other
+  runs), over the 1 s aimed at. Attempt 1 of the lane's cost: the demux above.
+
+### The DFE timing bench's step and solver (2026-12-19)
+- What failed: the bench took 698 s of ngspice CPU at tt and 808 s at ff at 1 ps with the default solver, and
+  its four runs came last in CI. Fix: 2 ps with KLU after a comparison at tt and ff (hand runs, sign-off's corner
+  headers, schematic netlists): the same wrong bits (0 and 0 in 292) and counts by phase, every setup and hold
+  margin within 0.10 ps at tt and 0.14 ps at ff; 411 s at tt, 453 s at ff, 377 s at ss, 379 s at ss with the
+  wires doubled. Where KLU stops, the bench runs again at 1 ps with the default solver in the time left.
+
+### The block runs' interpolator step (2026-12-19)
+- The interpolator's 64 code decks in each block run took about a third of the block runs' CPU at pi_lin's 1 ps.
+  Fix: the block runs' code decks at a 2 ps largest step, after a comparison of all 64 codes (hand runs on the
+  block runs' own decks): worst step 4.668 / 4.667 ps and INL 0.5795 / 0.5798 ps at tt (2 ps / 1 ps), 4.2015 /
+  4.2013 ps and 1.257 / 1.268 ps at ss, 5.335 / 5.317 ps and 2.218 / 2.203 ps at ss with the wires doubled, the
+  same reversals (0, 0, 3); every delay later by 0.07 to 0.15 ps, nearly the same at every code; half the CPU.
+  The pi_lin bench's rows stay at 1 ps.
