@@ -86,7 +86,9 @@ def details(path, corner, figures, result, seeds, spent):
         f"devices with a draw: {len(result.devices)} (" + ", ".join(f"{d} {n}" for d, n in result.devices) + ")",
         "seeds whose decisions were mixed over a zone near the flip (bracketed around it): " +
         (", ".join(f"{s} ({result.zones[s] * mv:.3f} mV)" for s in seeds if result.zones[s] > 0) or "none"),
-        f"runs: {', '.join(result.runs)}; {spent:.0f} s of wall time",
+        f"runs: {', '.join(result.runs)}; {spent:.0f} s of wall time; search rounds at a largest step of "
+        f"{latch_offset.STEP * 1e12:g} ps{' with KLU' if latch_offset.KLU else ''}",
+        *result.reruns,
         "",
         "seed offset_mv bracket_lo_mv bracket_hi_mv",
     ]

@@ -759,9 +759,15 @@ def run_latch_offsets(runs, env):
     sigvt = header_params(Path(env["header"]).read_text()).get("sigvt_fin")
     if sigvt is None:
         raise BlockRunError("header: no .param sigvt_fin (the latch offsets' mismatch)")
+    def runner(deck, name):     # a failed run as latch_offset's own error, so that it reruns a KLU failure
+        try:
+            return runs.spice(deck, name)
+        except BlockRunError as error:
+            raise latch_offset.LatchOffsetError(str(error)) from None
+
     try:
         got = latch_offset.measure(env["header"], env["netlist"], runs.folder, LATCH_OFFSET_SEEDS, env["vdd"],
-                                   env["gbps"], sigvt, ROOT / "circuits" / "ctle.spice", runner=runs.spice,
+                                   env["gbps"], sigvt, ROOT / "circuits" / "ctle.spice", runner=runner,
                                    checks=False, tag="latch_offset")
     except latch_offset.LatchOffsetError as error:
         raise BlockRunError(f"latch offsets: {error}") from None
@@ -770,7 +776,7 @@ def run_latch_offsets(runs, env):
     lines = [f"latch offsets (sigvt_fin {sigvt:g} V a fin, seeds {LATCH_OFFSET_SEEDS[0]} to {LATCH_OFFSET_SEEDS[-1]}, "
              f"common mode {got.vcm:.4f} V): " +
              ", ".join(f"{n} {v * 1e3:+.3f} mV (seed {s})" for n, v, s in zip(names, offsets, LATCH_OFFSET_SEEDS))]
-    return offsets, lines
+    return offsets, lines + list(got.reruns)
 
 
 # ---- interpolator and latch decks (benches/pi_lin.py)

@@ -79,7 +79,13 @@ LOAD_FREQ = 8e9        # Hz, where the load run reads the capacitances (the baud
 # input, 2 cw_route). q sits behind the SR stage's output inverter, away from the nodes that decide.
 SELECTOR_LOAD = 2e-15
 REF_CHECK = 0.1        # V, refp - refn of the two threshold-gain check latches
-STEP = 1e-12           # s, the largest time step
+# s, the largest time step, with ngspice's KLU solver. At ss on the committed latch (hand run, 2026-12-19) 2 ps with
+# KLU gave every one of the 30 seeds' offsets and the check latches' figures the same as 1 ps with the default
+# solver (the same brackets, 0.34 mV wide), in 134 s of CPU against 398 s. A round whose KLU run fails is made
+# again at FALLBACK_STEP with the default solver (Result.reruns says so).
+STEP = 2e-12
+KLU = True
+FALLBACK_STEP = 1e-12
 DONE = "latch_offset_run_finished"
 CHECKS = ("nominal", "ref_plus", "ref_minus")
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -303,11 +309,14 @@ def latch_names(seeds, checks):
 
 
 def offset_deck(header, netlist, subckts, seeds, ports, vdd, gbps, vcm, probes, wrdata, checks=True, title="",
-                pin_load=0.0):
+                pin_load=0.0, step=None, klu=None):
     """One search round: every seed's latch (dt_latch_s<seed>, its subckt text in subckts) and, with checks,
     the three check latches, each with its own input; probes: {latch name: [x of each probe cycle]}.
     pin_load: F on each input pin besides SOURCE_LOAD (node_load). Writes time, v(clk) and every latch's q to the
-    file wrdata (relative to the run's folder)."""
+    file wrdata (relative to the run's folder). step, klu: the largest time step and the solver (default STEP
+    and KLU)."""
+    step = STEP if step is None else step
+    klu = KLU if klu is None else klu
     ports = check_ports(ports)
     period = 4e-9 / gbps
     names = latch_names(seeds, checks)
@@ -348,8 +357,8 @@ def offset_deck(header, netlist, subckts, seeds, ports, vdd, gbps, vcm, probes, 
             f"cqb_{name} qb_{name} 0 'cw_route*wscale*cscale'",
         ]
     vectors = ["v(clk)"] + [f"v(q_{n})" for n in names]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran {_num(STEP)} {_num(stop)} uic", f"wrdata {wrdata} {' '.join(vectors)}", f"echo {DONE}",
+    lines += [*([".options klu"] if klu else []), ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=10", f"tran {_num(step)} {_num(stop)} uic", f"wrdata {wrdata} {' '.join(vectors)}", f"echo {DONE}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -468,6 +477,7 @@ class Result:
     vcm: float
     checks: dict = field(default_factory=dict)   # nominal offset V, threshold gain, their brackets
     runs: list = field(default_factory=list)     # names of the runs made
+    reruns: list = field(default_factory=list)   # rounds made again with the default solver after KLU failed
     devices: list = field(default_factory=list)  # [(device, nfin)]
     loads: dict = field(default_factory=dict)    # c_ctle, c_in_low, c_in_high, pin_load (F)
 
@@ -524,6 +534,7 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
     pin_load = node_load(loads)
     names = latch_names(seeds, checks)
     record = {n: ([], []) for n in names}
+    reruns = []
     period = 4e-9 / gbps
     for rnd in range(rounds):
         if rnd == 0:
@@ -531,12 +542,26 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
         else:
             asks = {n: next_probes(*_bracket(n, record[n]), count=probes) for n in names}
         name = f"{tag}_r{rnd}"
-        deck = offset_deck(header, netlist, subckts, seeds, ports, vdd, gbps, vcm, asks, f"{name}.txt", checks,
-                           title=f"round {rnd}, seeds {seeds[0]}..{seeds[-1]} ({len(seeds)})", pin_load=pin_load)
-        log = run(deck, name)
+        def round_deck(step=None, klu=None):
+            return offset_deck(header, netlist, subckts, seeds, ports, vdd, gbps, vcm, asks, f"{name}.txt", checks,
+                               title=f"round {rnd}, seeds {seeds[0]}..{seeds[-1]} ({len(seeds)})", pin_load=pin_load,
+                               step=step, klu=klu)
+        try:
+            log = run(round_deck(), name)
+            if DONE not in log:
+                raise LatchOffsetError(f"{name}: the log has no end of run")
+        except LatchOffsetError as error:
+            if not KLU:
+                raise
+            failed = folder / f"{name}.log"
+            if failed.is_file():
+                failed.replace(folder / f"{name}_klu_failed.log")
+            reruns.append(f"{name}: the KLU run failed ({str(error).splitlines()[0]}); made again at "
+                          f"{FALLBACK_STEP * 1e12:g} ps with the default solver")
+            log = run(round_deck(FALLBACK_STEP, False), name)
+            if DONE not in log:
+                raise LatchOffsetError(f"{name}: the log has no end of run")
         made.append(name)
-        if DONE not in log:
-            raise LatchOffsetError(f"{name}: the log has no end of run")
         try:
             wave = ngspice.read_wrdata(folder / f"{name}.txt", ["time", "v(clk)"] + [f"v(q_{n})" for n in names])
         except ngspice.NgspiceError as error:
@@ -551,7 +576,7 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
     offsets = {s: (lo + hi) / 2 for s, (lo, hi) in brackets.items()}
     zones = {s: mixed_zone(*record[f"s{s}"]) for s in seeds}
     result = Result(offsets=offsets, brackets=brackets, zones=zones, draws=all_draws, vcm=vcm, runs=made,
-                    devices=devs, loads=dict(loads, pin_load=pin_load))
+                    reruns=reruns, devices=devs, loads=dict(loads, pin_load=pin_load))
     if checks:
         flips = {n: sum(_bracket(n, record[n])) / 2 for n in CHECKS}
         result.checks = {"nominal": flips["nominal"], "ref_plus": flips["ref_plus"], "ref_minus": flips["ref_minus"],

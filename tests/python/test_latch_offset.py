@@ -361,3 +361,37 @@ def test_block_runs_give_the_model_each_seeds_offset_in_latch_order(tmp_path):
     header.write_text(".param vdd=0.7\n.param gbps=16\n")
     with pytest.raises(br.BlockRunError, match="sigvt_fin"):
         br.run_latch_offsets(runs, env)
+
+
+def test_rounds_run_with_klu_and_fall_back_to_the_default_solver(files, tmp_path):
+    header, netlist, ctle = files
+    want = {"s1": 5.2 * MV, "s2": -11.7 * MV}
+    inner = fake_runner(tmp_path, want)
+    decks = []
+
+    def run(deck, name):
+        decks.append((name, deck))
+        if name == "latch_offset_r1" and ".options klu" in deck:
+            (tmp_path / f"{name}.log").write_text("singular matrix\n")
+            raise lo.LatchOffsetError(f"{name}: singular matrix")
+        return inner(deck, name)
+    got = lo.measure(header, netlist, tmp_path, [1, 2], VDD, GBPS, 0.026, ctle, runner=run, checks=False)
+    rounds = [(n, d) for n, d in decks if "_r" in n]
+    assert [n for n, _ in rounds] == ["latch_offset_r0", "latch_offset_r1", "latch_offset_r1", "latch_offset_r2"]
+    assert ".options klu" in rounds[0][1] and f"tran {lo._num(lo.STEP)} " in rounds[0][1]
+    assert ".options klu" not in rounds[2][1] and f"tran {lo._num(lo.FALLBACK_STEP)} " in rounds[2][1]
+    assert ".options klu" in rounds[3][1]         # the next round is KLU again
+    assert len(got.reruns) == 1 and "singular matrix" in got.reruns[0]
+    assert (tmp_path / "latch_offset_r1_klu_failed.log").is_file()
+    assert abs(got.offsets[1] - want["s1"]) < 0.35 * MV and abs(got.offsets[2] - want["s2"]) < 0.35 * MV
+
+
+def test_a_round_that_fails_with_the_default_solver_too_fails(files, tmp_path):
+    header, netlist, ctle = files
+
+    def run(deck, name):
+        if "_r0" in name:
+            raise lo.LatchOffsetError(f"{name}: timestep too small")
+        return fake_runner(tmp_path, {"s1": 0.0})(deck, name)
+    with pytest.raises(lo.LatchOffsetError, match="timestep too small"):
+        lo.measure(header, netlist, tmp_path, [1], VDD, GBPS, 0.026, ctle, runner=run, checks=False)

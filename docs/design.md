@@ -132,7 +132,7 @@ to stay under the 62.5 ps between phases, or each transparent retiming latch pas
 lateness grows round the ring until a latch closes on it. A first cut of the retiming latch (input stage 3/2
 fins, output inverter 4/3, `selb` inverter 3/3) met it at tt, ss and ff but not at ss 2x: `r` up to 111.6 ps
 after its clock, `d` settling up to 120.4 ps, a setup margin of 21.2 ps and 1 wrong bit of `d` and 3 of `e`.
-The cell's sizes (circuits/dfe_sel.sch) give the table above.
+The cell's sizes (circuits/dfe_sel.sch) give the table above. The table is from the first-cut data latch; with the latch redesigned for its offset (slower by about 5 ps at ss, docs/failures.md) `d` settles 63.0 ps after its clock at ss and 77.0 ps with the wires doubled, and the DFE timing bench still counts 0 wrong bits with the smallest setup margin 60.3 ps at ss (hand runs); the sign-off run's dfe_timing details give the figures at every corner.
 
 The same bench on the circuit before the retiming (sel from the previous `d`) gave 6 wrong bits of `d` (8 of
 `e`) at tt and 11 (11) at ff, on phases 0 and 2 only, and none at ss, where its setup margin was 0.6 ps and its
@@ -163,11 +163,11 @@ hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
 |---|---|---|
 | `rx_term` | 4 | 50 ohm ±15% a side; common mode 0.50 V at tt from a divider of at least 5 kohm total, decoupled by at least 1 pF |
 | `ctle_stage` | 24 | two in cascade: at least 11 dB of boost at 8 GHz at code 15, at most 3 dB at code 0, every corner; about 1 mW for both |
-| `dt_latch` | 32 | decides 10 mV in 30 ps at tt; input capacitance at most 1 fF a side; offset is the latch offset row's |
+| `dt_latch` | 32 | decides 10 mV in 30 ps at tt; input capacitance at most 1 fF a side; offset is the latch offset row's. The latch redesigned for its offset (33 devices, 96-fin pairs, tail capacitors) misses the first two: 35.5 / 37.1 ps at +-10 mV at tt, 2.15 fF a side at 8 GHz, clock pins 2.54 / 3.20 fF (docs/failures.md, section The data latch's offset) |
 | `dfe_sel` | 24 | selector delay at most 15 ps into a demux input; the retiming latch passes `d` to `r` within the 62.5 ps between phases at every corner, with the wire loads doubled too |
 | `rdac7` | 90 | 2 mV a step at the latches' reference input; settles within 1 us of a code change |
 | `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random) |
-| `clkbuf` | 6 | drives four latch clock pins and their routes with edges under 15 ps |
+| `clkbuf` | 6 | drives four latch clock pins and their routes with edges under 15 ps; into five pins of the redesigned latch its edges are 25.5 / 26.1 ps at ss (interpolator bench), over the target |
 | `div2` | 30 | divides `ck0` by two at every corner from 2 to 6 GHz of input; the two pairs described above |
 | `demux2` | 50 | setup plus hold under 25 ps at tt |
 

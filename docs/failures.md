@@ -401,3 +401,32 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   4.2013 ps and 1.257 / 1.268 ps at ss, 5.335 / 5.317 ps and 2.218 / 2.203 ps at ss with the wires doubled, the
   same reversals (0, 0, 3); every delay later by 0.07 to 0.15 ps, nearly the same at every code; half the CPU.
   The pi_lin bench's rows stay at 1 ps.
+
+### The data latch's offset (2026-12-19)
+The latch offset bench (benches/latch_offset.py: 30 fixed seeds, every device's threshold shifted through
+delvtrand by a draw from sigvt_fin/sqrt(nfin), the input searched across each latch's flip at the CTLE's output
+common mode, references at zero difference) on the schematic netlists, hand runs with the sign-off's corner headers;
+worst / 1-sigma in mV.
+- Attempt 0, the first cut (10-fin input and reference pairs, 4-fin clocked tails): 288.8 / 76.9 at tt, 185.6 /
+  60.0 at ss; at ff seed 18 lay beyond -320 mV, the edge of the probe range. Cause: the tails emptied xa and xb
+  from 0.70 to 0.11 V in 15 ps; when outp and outn were 50 mV apart, xa - xb was 1.1 mV for a 10 mV input (a gain
+  of 0.11), so the cross-coupled pair decided from its own mismatch.
+- Attempt 1: each first-stage tail runs into a capacitor (32 fF, emptied while clkb is high), so the pairs switch
+  off once it has charged and xa, xb stop near 0.3 V with a gain of about 3.2 at tt; input and reference pairs 96
+  fins; second stage 32 / 16 / 32 / 4 fins. Result 19.97 / 6.64 (tt), 19.97 / 7.07 (ss), 19.97 / 6.45 (ff), the
+  worst always seed 17. Why short: seed 17's four input devices add up to 18.8 mV by arithmetic (a 3.4-sigma
+  draw), and the threshold moved 1.10 to 1.15 mV a mV of reference (the data gates take kickback through the
+  CTLE's output, the DAC-driven reference gates on 10 pF do not).
+- Attempt 2 (committed): the reference side's capacitor 28 fF for a threshold gain near 1 (1.04 / 1.09 / 0.97),
+  second stage 48 / 24 / 48 / 6 fins (its own mismatch about 2.0 mV of 1-sigma at tt on 12 seeds), 1 Mohm from
+  each tail capacitor's node to vss (without them the DFE timing bench's operating point did not solve: those
+  nodes float at DC with clkb low). Result 19.97 / 6.16 (tt), 20.31 / 6.47 (ss; `signoff sim` gave the same),
+  19.62 / 5.99 (ff). Why short: the input devices still dominate, and the data pair is capped at about 96 fins
+  by the CTLE's load: with nine such latches the CTLE's boost at its highest code at ss with the wires doubled is
+  11.13 dB against the row's 11 dB (12.28 dB at ss), where seed 17 would need about 270 fins for 12 mV.
+- What the redesign costs (hand decks, schematic netlists): clock to q at +-10 mV 35.5 / 37.1 ps at tt, 48.9 /
+  51.1 at ss, 31.2 / 32.3 at ff (31.1 / 32.0, 43.2 / 44.3, 23.6 / 24.3 before); input capacitance 2.15 fF a side
+  at 8 GHz at tt (0.36 before), over docs/design.md's 1 fF target; clock pins 2.54 / 3.20 fF (0.80 / 1.04), and
+  the clock buffer's edges into five of them 25.5 / 26.1 ps at ss (13.6 / 14.5), over its 15 ps target; 27 fJ
+  a decision at tt (7.8); at ss the DFE's d settles 63.0 ps after its clock (48.5 before; 77.0 with the wires
+  doubled), still 0 wrong bits in the DFE timing bench with the smallest setup margin 60.3 ps (69.9 before).
