@@ -69,6 +69,9 @@ PI_CODES = 64
 PULSE_DT = 1e-12              # s, the pulse responses' sample step
 PULSE_LEAD_BITS = 6           # zeros before the isolated bit: the first step from idle settles (6 x 62.5 ps is whole ps)
 PULSE_TAIL_UI = 20            # bits kept after the channel's delay (x len_cm / 20 above 20 cm)
+# above 20 cm the tail is PULSE_TAIL_UI x LONG_TAIL x len_cm / 20 bits: at 60 cm the current front end's pulse
+# still held a sample above PULSE_SHARE at the end of a 60-bit tail (make_model_params --len-cm 60, 2026-12-19)
+LONG_TAIL = 2.0
 PULSE_SHARE = 0.005           # every sample above this share of the main cursor lies inside the window ...
 PULSE_GUARD_UI = 1.0          # ... and at least this many UI before its end
 # s, the front end's largest time step. At tt, cs 0, the pulse at 2 ps differed from the one at 1 ps (the lane's
@@ -91,7 +94,10 @@ PI_END_STEP = 4               # codes simulated at the ramp's ends: every PI_END
 RAMP = {"start": (0.665, 0.0), "end": (0.735, 100.0)}   # (vdd V, temperature C) at the drift ramp's ends
 LATCH_STEP_MV = 10.0
 LATCH_OFFSETS_MV = (0.0, 8.0, -8.0)   # d: flip point at the 50 %, 10 % and 90 % share of the window
-LATCH_BRACKET = (-30e-12, 50e-12)     # s, the first bracket of tau
+# s, the first bracket of tau. The latch redesigned for its offset integrates longer: at ss with the wire loads
+# doubled its +8 mV flip lies 32 ps after the clock crossing (hand run, 2026-12-19), past the 50 ps bracket's
+# first probes (the search failed there), so the bracket reaches 80 ps.
+LATCH_BRACKET = (-30e-12, 80e-12)
 LATCH_ROUNDS = 3
 LATCH_EDGE = 1e-12            # s, the input step's linear ramp
 LATCH_READ = 0.45             # the decision is read this share of a period after the clk crossing
@@ -600,10 +606,11 @@ def _slicer(wave):
 
 def pulse_window(gbps, len_cm):
     """Samples of the pulse window: the channel and CTLE's delay (about 1.4 ns at 20 cm, scaled with the
-    length) and PULSE_TAIL_UI bits, in whole ps."""
+    length) and PULSE_TAIL_UI bits, times LONG_TAIL x len_cm / 20 above 20 cm, in whole ps."""
     ui = 1e-9 / gbps
     share = len_cm / 20
-    return int(round((1.45e-9 * share + PULSE_TAIL_UI * max(1.0, share) * ui) / PULSE_DT))
+    tail = PULSE_TAIL_UI * (1.0 if share <= 1.0 else LONG_TAIL * share)
+    return int(round((1.45e-9 * share + tail * ui) / PULSE_DT))
 
 
 def run_pulse(runs, parts, env, cs, isolated, n, len_cm):

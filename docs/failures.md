@@ -430,3 +430,11 @@ worst / 1-sigma in mV.
   the clock buffer's edges into five of them 25.5 / 26.1 ps at ss (13.6 / 14.5), over its 15 ps target; 27 fJ
   a decision at tt (7.8); at ss the DFE's d settles 63.0 ps after its clock (48.5 before; 77.0 with the wires
   doubled), still 0 wrong bits in the DFE timing bench with the smallest setup margin 60.3 ps (69.9 before).
+- Attempt 3 (not taken; docs/attempts/latch_offset_3.md): the reference pair at 192 fins gave 17.90 mV at tt and
+  17.21 mV at ff (the ss run stopped on an undecided probe), at 8 to 11 ps more clock to q and 1 wrong bit in the
+  DFE timing bench at ss with the wires doubled. Three attempts recorded; the row stays pending with attempt 2's
+  figures on the committed latch (each attempt's record: docs/attempts/latch_offset_1.md to _3.md).
+- The block runs' latch search failed at ss with the wires doubled on the redesigned latch ("every probe up to
+  30.29 ps decided the later level"): its +8 mV flip lies 32 ps after the clock crossing, beyond the first
+  bracket's probes. Fix: the first bracket reaches 80 ps (it ended at 50); the search then gives 21.8 ps for the
+  sampling instant and a 10-90 % window of 20.6 ps (about 6 ps on the first-cut latch).
