@@ -67,7 +67,9 @@ sys.path.insert(0, str(ROOT / "python"))
 from stabaud import blockruns, ngspice, pi_measure  # noqa: E402
 
 SIDES = ("ss", "ss2x")
-SIDE_FOLDER = {"ss": "ss", "ss2x": "ss_wscale_2.0"}   # sign-off's folder names under RUN/spec/BENCH/
+# sign-off's folder names under RUN/spec/BENCH/: `signoff run` names the doubled wires' point ss_wscale_2 (the
+# row's `at = {wscale = 2}`), `signoff sim --at wscale=2` ss_wscale_2.0; the one of them that is there is read
+SIDE_FOLDER = {"ss": ("ss",), "ss2x": ("ss_wscale_2", "ss_wscale_2.0")}
 SIDE_WSCALE = {"ss": 1.0, "ss2x": 2.0}
 SIDE_TITLE = {"ss": "ss", "ss2x": "ss, wires 2x"}
 CORNER = "ss"
@@ -110,7 +112,11 @@ def side_folders(run, overrides):
                 raise TableError(f"no RUN folder and no --{bench}-{'2x' if side == 'ss2x' else 'ss'} folder given")
             spec = Path(run) / "spec"
             name = {"lane": "lane", "blockruns": "lane", "dfe": "dfe_timing", "ctle": "ctle_ac"}[bench]
-            folders[bench] = spec / name / SIDE_FOLDER[side] / ("blockruns" if bench == "blockruns" else "")
+            there = [spec / name / f for f in SIDE_FOLDER[side] if (spec / name / f).is_dir()]
+            if len(there) > 1:
+                raise TableError(f"{bench}: both {there[0]} and {there[1]} exist; give the folder to read")
+            base = there[0] if there else spec / name / SIDE_FOLDER[side][0]   # a missing one fails where it is read
+            folders[bench] = base / ("blockruns" if bench == "blockruns" else "")
         folders["latch"] = overrides.get(("latch", side))
         out[side] = folders
     return out

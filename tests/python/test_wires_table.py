@@ -252,3 +252,20 @@ def test_phase_delta_wraps_both_ways():
     assert wt.delta_cells(row)[0] == "-12 (mod 64)"
     row = wt.Row("blocks", "x", "ps", values={"ss": 416.83, "ss2x": 236.53}, digits=2, phase=250)
     assert wt.delta_cells(row) == ("+69.70 (mod 250)", "n/a (a phase)")
+
+
+def test_the_sign_off_runs_folder_name_is_read(run, capsys):
+    # `signoff run` names the doubled wires' point ss_wscale_2, `signoff sim --at wscale=2` ss_wscale_2.0
+    for bench in ("lane", "dfe_timing", "ctle_ac"):
+        folder = run / "spec" / bench / "ss_wscale_2.0"
+        if folder.is_dir():
+            folder.rename(run / "spec" / bench / "ss_wscale_2")
+    code, out, err = table(run, capsys)
+    assert code == 0, err
+    assert cells(out, "DFE-conditioned inner eye") == ("200.0", "150.0", "-50.0", "-25.0")
+
+
+def test_both_folder_names_at_once_fail(run, capsys):
+    shutil.copytree(run / "spec" / "lane" / "ss_wscale_2.0", run / "spec" / "lane" / "ss_wscale_2")
+    code, out, err = table(run, capsys)
+    assert code != 0 and "both" in err

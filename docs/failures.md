@@ -299,8 +299,19 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   time; each of the five lane runs and three model runs makes its own block runs (about 1,350 CPU seconds a
   corner, two ngspice processes each, so the machine ran 16 processes on 8 cores for their first 25 minutes),
   and the four DFE timing runs (11 minutes each) started last, after the model benches, and ran alone for the
-  last 10 minutes. Fix: none yet. The places to save: the interpolator's 64-code sweep and the 32 pulse runs of
-  the block runs (two thirds of their time), and the DFE timing bench's order or length.
+  last 10 minutes. The places to save: the interpolator's 64-code sweep and the 32 pulse runs of the block runs
+  (two thirds of their time), and the DFE timing bench's order or length.
+- Fix: the pulse and linearity runs with KLU (84 % of the time), the block runs' interpolator code decks at 2 ps
+  (half), the DFE timing bench at 2 ps with KLU (60 %), the latch offset bench's rounds at 2 ps with KLU (a
+  third), each after a comparison (the sections below); the power budget only in the tt lane at 16 Gb/s. The
+  clean-clone CI run of 8bf4797 took 2,560 s (43 minutes), with the latch offset bench, the budget, the bathtub
+  and the CTLE's rows with the wires doubled added. Seen in it: under the full load of sign-off's eight benches
+  (two ngspice processes each during the block runs, up to 16 on 8 cores) a block run took 960 to 1,390 CPU s
+  against 721 s at ss in a hand run beside fewer runs, so the machine's load itself costs about 40 % of CPU; the
+  tt and ff lanes began their transistor runs 19 minutes in, and the 20 Gb/s lane, which sign-off starts later,
+  ended last. The margin to 45 minutes is 2 minutes: a further bench or a slower lane takes CI over.
+- Tried and not kept: the pulse runs at a 3 ps largest step were 17 % faster and differed from 2 ps by up to
+  0.83 mV (4 ps: 1.9 mV) on a 220 mV pulse at tt, cs 7 (hand run): too little saved for the error.
 
 ### The CTLE's tail in triode at ss (2026-12-19)
 - What failed: the first stage's tail (28 fins) had Vds 177 mV against Vdsat 183 mV at ss (6 mV into triode), and

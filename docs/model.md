@@ -63,7 +63,9 @@ code (Q at +16; the adaptive sampler within -32..+31 codes of the data phase).
 
 Latch h of phase k compares x(t_s) with +alpha dac_step, latch l with -alpha dac_step, the adaptive latch with
 (dlev_neg ? -1 : +1) dlev dlev_step; each adds its own input offset (latch_offset: h0 l0 h1 l1 h2 l2 h3 l3
-adaptive) to the threshold. dfe_sel_m of phase k takes sel = r of the bit before, r being d captured by the
+adaptive) to the threshold; the block runs measure each offset on a dt_latch with the mismatch of a fixed seed
+(seeds 101 to 109 in that order, python/stabaud/latch_offset.py, the same search as the latch offset bench), so the
+model's margins, bathtub and jitter tolerance include them. dfe_sel_m of phase k takes sel = r of the bit before, r being d captured by the
 selector's retiming latch (circuits/rx_slice.spice: transparent while the next phase's clock is high; the model
 takes its timing as met, r = d), so sel is the decision of the bit before (bit 0 of a ck2 cycle takes bit 7 of
 the cycle before). The bus at each ck2 cycle holds 8 consecutive bits, d[0] the earliest: d[k] and
