@@ -10,11 +10,13 @@ SystemVerilog logic deserialises it, trains the lane from reset and keeps tracki
 design follows High-Speed Baud-Rate Clock and Data Recovery (master's thesis, University of Toronto, 2018),
 chapters 2 to 4.
 
-Where it stands: every analog block is a first-cut transistor schematic with junction capacitance and wire
-loads; the logic (`rtl/`) trains a real-number model of the lane (`model/`) whose parameters come from block
-runs on transistors at the same corner, and the whole transistor lane then carries PRBS7 on the codes that the
-logic found, at tt, ss and ff. What is not met or not built yet is listed in `signoff/pending` (the latch
-offset bench, the power budget, the logic's OpenROAD flow, the four faults).
+Where it stands: every analog block is a transistor schematic with junction capacitance and wire loads,
+drawn with its devices wired; the data latch has been redesigned for its mismatch offset and the CTLE's tail
+given its headroom; the logic (`rtl/`) trains a real-number model of the lane (`model/`) whose parameters come
+from block runs on transistors at the same corner, and the whole transistor lane then carries PRBS7 on the codes
+that the logic found, at tt, ss and ff and at ss with every wire load doubled. What is not met or not built yet
+is listed in `signoff/pending`: the latch offset (20 mV worst against the 12 mV row, after three recorded
+attempts), the logic's OpenROAD flow and the four faults.
 
 ## Block diagram
 
@@ -52,60 +54,186 @@ offset bench, the power budget, the logic's OpenROAD flow, the four faults).
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 67195bd (2026-12-19, 2,892 s on 8 cores): `signoff run
-signoff/stabaud.toml`, every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog
-block here), every model figure from the real-number model on parameters from block runs at the same corner.
-Its last line was SIGNOFF OPEN: every row below is met, and the rows that are not measured yet (latch offset,
-the logic's flow) are on the pending list.
+From `.ci/run` on a clean clone of commit 8bf4797 (2026-12-19, 2,560 s on 8 cores, empty HOME, nothing beside
+the clone): `make -j4 test` passed (426 tests, the channel check, the logic's lint, 10 RTL testbenches, the reset
+test), then `signoff run signoff/stabaud.toml`; every transistor figure from the schematic netlists (no layout:
+ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs
+at the same corner. Its last line was SIGNOFF OPEN: every row below is met but the latch offset, which is on the
+pending list with the logic's flow rows (not built yet).
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | 0 | met |
-| bits compared after settling (lane) | at least 254 | 301 | 297 | 296 | 294 | met |
-| DFE-conditioned inner eye at the trained instant, mVppd (lane) | at least 40 at ss | 238.4 | 268.3 | 248.7 | 206.4 | met |
-| the model's eye at the same codes and instant, mVppd (lane) | | 249.8 | 228.3 | 248.2 | 208.8 | |
-| model against transistors on that eye, % (lane) | at most 20 | 4.8 | 14.9 | 0.2 | 1.2 | met |
-| smallest margin to the selected +-alpha threshold, mV (lane) | | 72.0 | 51.6 | 70.4 | 79.8 | |
-| energy, pJ/bit (lane) | at most 1.0 at tt | 0.160 | 0.130 | 0.194 | 0.143 | met |
-| training from reset, us of link time (model) | at most 1500 | 447.8 | 384.1 | 293.7 | 554.7 (lane's training) | met |
+| bits compared after settling (lane) | at least 254 | 301 | 294 | 296 | 298 | met |
+| DFE-conditioned inner eye at the trained instant, mVppd (lane) | at least 40 at ss | 252.3 | 194.8 | 261.8 | 174.8 | met |
+| the model's eye at the same codes and instant, mVppd (lane) | | 264.3 | 216.2 | 266.2 | 187.7 | |
+| model against transistors on that eye, % (lane) | at most 20 | 4.8 | 11.0 | 1.7 | 7.4 | met |
+| smallest margin to the selected +-alpha threshold, mV (lane) | | 82.5 | 94.9 | 59.2 | 82.7 | |
+| energy, pJ/bit (lane) | at most 1.0 at tt | 0.203 | 0.174 | 0.253 | 0.182 | met |
+| power budget from block runs, pJ/bit (lane, tt) | | 0.205 (+0.6 % on the lane's) | | | | |
+| training from reset, us of link time (model) | at most 1500 | 382.1 | 517.7 | 219.8 | 517.7 (lane's training) | met |
 | errors during the drift ramps (model) | at most 0 | 0 | 0 | 0 | | met |
 | bits during the drift ramps (model) | at least 1e7 | 10,000,128 | 10,000,128 | 10,000,128 | | met |
-| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model estimate) | at least 0.3 | 0.484 | 0.430 | 0.430 | | met |
+| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model estimate) | at least 0.3 | 0.492 | 0.484 | 0.500 | | met |
 | random jitter the estimate assumes, UI rms (model) | at least 0.01 | 0.01 | 0.01 | 0.01 | | met |
 | logic bench: failed checks and assertions (logic, tt) | at most 0 | 0 | | | | met |
 | lossy channel (60 cm) flagged by a time-out (logic, tt) | at least 1 | 1 | | | | met |
 | unknown outputs after reset in Icarus (logic, tt) | at most 0 | 0 | | | | met |
-| CTLE boost at 8 GHz, lowest code, dB (ctle_ac) | at most 3 | -0.42 | -0.61 | -0.28 | | met |
-| CTLE boost at 8 GHz, highest code, dB (ctle_ac) | at least 11 | 15.75 | 14.49 | 14.77 | | met |
+| CTLE boost at 8 GHz, lowest code, dB (ctle_ac) | at most 3 | -2.17 | -2.58 | -1.75 | -3.65 | met |
+| CTLE boost at 8 GHz, highest code, dB (ctle_ac) | at least 11 | 13.82 | 12.28 | 13.20 | 11.13 | met |
+| data-latch offset, worst of 30 fixed seeds, mV (latch_offset) | at most 12 | 19.97 | 20.31 | 19.62 | | **not met** (pending) |
+| mismatch seeds (latch_offset) | at least 30 | 30 | 30 | 30 | | met |
 | interpolator reversals (pi_lin) | at most 0 | 0 | 0 | 0 | | met |
 | interpolator worst step, ps (pi_lin) | at most 9 | 4.67 | 4.20 | 5.57 | | met |
-| interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.27 | 0.98 | | met |
+| interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.26 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0 (d) | met |
-| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (296 bits, eye 198.0 mV, model 209.2 mV) | | | | met |
-| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.160 | | | | met |
+| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (288 bits, eye 256.6 mV) | | | | met |
+| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.203 | | | | met |
 
-Trained codes (Cs, α, pii, pia, dLev), the logic's on the model at each corner: tt 7, 48, 5, 8, 81; ss 9, 62, 55,
-60, 78; ff 11, 48, 61, 63, 85; ss with wires doubled 5, 38, 3, 7, 62; tt at 20 Gb/s 6, 44, 2, 7, 63. The
-jitter tolerance at 1, 2, 5, 10, 20, 40 MHz (UIpp): tt 1.75, 0.80, 0.53, 0.49, 0.48, 0.48; ss 1.75, 0.89,
-0.56, 0.50, 0.43, 0.56; ff 1.69, 0.86, 0.48, 0.47, 0.43, 0.48. The transistor lane ran at a 2 ps largest step
-with KLU (819 to 967 s of wall time a corner at 16 Gb/s, the runs side by side); each lane bench took 35 to 39 minutes in
-all with its block runs (about 1,350 CPU seconds a corner) and the model's training. CI took 48 minutes, over the
-45 aimed at: the block runs, which both the lane and the model bench make at each corner, are the place to save.
+The CTLE rows at ss with the wires doubled (and the DFE's) are the project's own rows. Trained codes (Cs, α,
+pii, pia, dLev), the logic's on the model at each corner: tt 9, 49, 4, 9, 78; ss 6, 36, 5, 10, 57; ff 13, 54,
+61, 1, 88; ss with wires doubled 6, 34, 62, 5, 54. The jitter tolerance at 1, 2, 5, 10, 20, 40 MHz (UIpp): tt
+1.72, 0.91, 0.50, 0.49, 0.49, 0.55; ss 1.69, 0.86, 0.48, 0.49, 0.49, 0.63; ff 1.69, 0.86, 0.63, 0.63, 0.50, 0.56.
+
+Each lane run simulates 392 bits of PRBS7 (24.5 ns at 16 Gb/s) and compares the bits after the first 64 sent:
+about 300 bits show that the lane carries data, and prove no error rate. The model's error rates are estimates:
+the BER of a decision is Q(margin / sigma) with the front end's input noise from `.noise` at the corner and 0.01
+UI rms of random jitter (docs/model.md, sections Jitter tolerance estimate and Bathtub); the drift run counts
+errors over 1e7 bits with that noise. The model runs about 1.2 million data bits a CPU second in Verilator on one
+core (`make model-speed`, 2026-12-19, on an earlier parameter set), under the 10 million aimed at.
 
 ![Slicer-input eye at tt](plots/eye_tt.png) ![Training trace at tt](plots/train_trace.png)
 
-`plots/eye_tt.png` is the slicer input of the tt lane (schematic netlists, folded at the bit period, the four
-latch clocks' crossings marked) from that run, drawn by `scripts/plot_eye.py`; `plots/train_trace.png` is the
-model's training at tt in the same lane bench run (every code and the training state against link time), drawn by
-`scripts/plot_train_trace.py`; `plots/channel_loss.png` is the channel's loss, drawn by `scripts/plot_channel.py`.
+`plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
+clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt: every code and the training
+state against link time) come from the tt lane bench of that CI run (`make plots LANE_RUN=<its folder>`:
+scripts/plot_eye.py, scripts/plot_train_trace.py); `plots/channel_loss.png` is the channel's loss, drawn by
+`scripts/plot_channel.py`.
 
-Each lane run simulates 392 bits of PRBS7 (24.5 ns at 16 Gb/s) and compares the bits after the first 64 sent:
-about 300 bits show that the lane carries data, and prove no error rate. The model's jitter tolerance is an
-estimate: the BER at each amplitude is the mean over the decisions of Q(margin / noise), with the front end's
-input noise from `.noise` at the corner and 0.01 UI rms of random jitter drawn at each launch (docs/model.md,
-section Jitter tolerance estimate); the drift run counts errors over 1e7 bits with that noise. The model runs
-about 1.2 million data bits a CPU second in Verilator on one core (`make model-speed`: 7,165,104 bits of
-training in 6.2 CPU seconds on the tt set, 2026-12-19), under the 10 million aimed at.
+## The slow corner with the wires doubled
+
+The layout's stand-in: the slow corner with every local and route wire load doubled (`at = {wscale = 2}`; the
+lane and model benches take every block run at the doubled wires too). From the same CI run, ss against ss with
+the wires doubled, by `make wires-table RUN=build/signoff/stabaud` (scripts/wires_table.py, which names each
+figure's file; schematic netlists, codes from the logic on the model at each side):
+
+| figure | ss | ss, wires 2x | delta |
+|---|---|---|---|
+| eye height at the trained instant (lane), mVppd | 194.8 | 174.8 | -20.0 (-10.3 %) |
+| smallest margin to the +-alpha thresholds (lane), mV | 94.9 | 82.7 | -12.2 (-12.9 %) |
+| horizontal opening at the trained threshold at 1e-12 (model bathtub, lane bench), ps | 49.3 | 49.9 | +0.6 |
+| vertical opening at the trained phase at 1e-12 (model bathtub), mV | 169.6 | 146.0 | -23.6 (-13.9 %) |
+| trained codes Cs, alpha, pii, pia, dLev | 6, 36, 5, 10, 57 | 6, 34, 62, 5, 54 | 0, -2, -7, -5, -3 |
+| interpolator delay at code 5 (the wires alone), ps | 229.3 | 252.5 | +23.2 (+10.1 %) |
+| clock buffer ck0 20-80 % rise / fall at the trained pii, ps | 25.6 / 27.2 | 31.9 / 33.8 | +6.3 / +6.6 (+24 %) |
+| interpolator output 20-80 % rise / fall, ps | 17.1 / 9.2 | 23.3 / 12.9 | +6.2 / +3.7 (+36 / +40 %) |
+| latch sampling instant after its clock, ps | 19.1 | 21.8 | +2.7 (+13.9 %) |
+| latch decision at 10 mV, clk to q rise / fall, ps | 52.3 / 56.1 | 59.1 / 63.6 | +6.8 / +7.5 (+13 %) |
+| DFE d, e settle after the latch clock, latest, ps | 63.0 | 77.0 | +14.0 (+22.2 %) |
+| retiming latch r after its own clock, latest, ps | 38.0 | 57.7 | +19.7 (+51.7 %) |
+| selector sel-to-d (latest d less latest r of the phase before), ps | 26.3 | 22.2 | -4.1 |
+| demux sampling edge, phases 0 / 1, ps | 185.9 / 124.6 | 209.6 / 148.9 | +23.7 / +24.3 (+13 / +20 %) |
+| setup margin to the demux, phases 0, 2 / 1, 3, ps | 120.7 / 60.3 | 129.5 / 68.2 | +8.8 / +7.9 |
+| hold margin after the demux edge, ps | 104.5 | 102.8 | -1.7 |
+| CTLE boost at 8 GHz, lowest / highest code, dB | -2.58 / 12.28 | -3.65 / 11.13 | -1.07 / -1.15 |
+| CTLE -3 dB bandwidth, lowest / highest code, GHz | 9.0 / 14.2 | 6.8 / 12.6 | -24 % / -12 % |
+
+The larger deltas, from the circuit:
+- Eye, margins and vertical opening (-10 to -14 %): the doubled slicer-input route (ten route loads a side) and
+  the CTLE's inter-stage nets lower the CTLE's output pole, so the boost at 8 GHz falls about 1.1 dB at every code
+  and the main cursor with it; alpha and dLev follow the smaller data level.
+- Clock buffer and interpolator edges (+24 to +40 %): the buffers' and the interpolator's output latch's drive is
+  unchanged and their loads are mostly wire (the ck0 route and the local wires of five latch clock pins); the
+  interpolator's delay at the same code grows 23 ps and the trained phase moves 7 codes to follow it.
+- Latch sampling instant and decision (+13 to +14 %): the slower clock edge widens the first stage's integration
+  and its centre moves later; the regeneration's time constant grows with the internal nodes' local wires and q's
+  route load.
+- DFE settling and the retiming latch (+22 %, +52 %): the retiming latch's small clocked inverter drives r to two
+  selectors over two route loads, clocked from a buffer driving seven or eight route loads; d settles 14 ps later.
+- Demux sampling edges (+13 to +20 %): the divider's outputs and the demux clock buffers' loads double on top of
+  the slower ck0; the same 23 to 24 ps lands on every phase, a larger share of the earlier phases 1 and 3. The
+  edge moves later than the data, so setup grows and hold shrinks by 2 ps.
+- CTLE bandwidth (-12 %, -24 %) and the lowest code's boost: each stage's output pole drops with the added wire.
+The interpolator alone at ss with the doubled wires has reversals at its quadrant changes (a hand run of the
+block runs, docs/failures.md); no row takes it there.
+
+## Margins
+
+Model bathtub at the trained codes (lane bench, the same CI run; BER from the model's statistics with the set's
+input noise and 0.01 UI rms of random jitter, Gaussian tails, error propagation of the DFE left out: docs/model.md,
+section Bathtub). Openings are estimates on the model, not counts:
+
+| opening (model) | tt | ss | ff | ss, wires 2x |
+|---|---|---|---|---|
+| horizontal at 1e-6, ps | 51.2 | 52.1 | 50.8 | 52.6 |
+| horizontal at 1e-12, ps | 48.2 | 49.3 | 48.1 | 49.9 |
+| vertical at 1e-6, mV | 230.5 | 182.2 | 230.2 | 158.0 |
+| vertical at 1e-12, mV | 213.9 | 169.6 | 210.2 | 146.0 |
+
+![Bathtub at ss](plots/bathtub_ss.png)
+
+`plots/bathtub_ss.png` (scripts/plot_bathtub.py): the model's bathtub of the ss lane bench of that CI run, against
+the phase and against each latch's threshold, with the eye monitor's points on transistors over it: one
+transistor lane at ss on the same trained codes and parameter set whose adaptive interpolator code stepped through
+pii - 5, - 4, - 3, 0, + 9, + 10, + 11 during one 60 ns run (`make eye-scan CORNER=ss` on that run's folder,
+2026-12-19, schematic netlists, no noise in the transient): each point is the share of the bits after a 1 where
+the adaptive sampler at +alpha disagreed with the data decision, 10 to 17 bits a step (so a point is a coarse
+share, and 0 of N is drawn at 1/N). The left edge closes between -24.7 ps (4 of 13 apart) and -12.6 ps (0 of 13),
+the model's at about -21 ps; at +24.4 to +30.0 ps no bit was apart (0 of 17, 13, 10), where the model's curve
+rises at about +28 ps. The scan's own check of the monitor (its decision against the slicer input at its instant,
+samples within 2 mV of the threshold left out) found 3 and 1 disagreements of 28 and 27 at the steps -4 and -3, on
+the eye's closing edge, so `make eye-scan` ended with an error there (the redesigned latch integrates over a
+10-90 % window of 18.5 ps at ss in the block runs, which a point sample of the slicer input does not see); the points were drawn from its
+file by hand with the same script. It is a make target, not a gate.
+
+The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from sigvt_fin/sqrt(nfin)) is 19.97 /
+20.31 / 19.62 mV worst at tt / ss / ff, 1-sigma about 6.2 mV, over the 12 mV row: the first-cut latch measured 289
+mV worst at tt; three recorded attempts (docs/attempts/) brought it to 20 mV on the committed latch and to 17.9 mV
+on a variant not taken (slower, a wrong DFE bit with the wires doubled). The model's nine latches take offsets
+measured on nine further fixed seeds at each corner, so its margins, bathtub and jitter tolerance include them.
+
+## Power budget
+
+`python/stabaud/budget.py`, from block runs at the lane's activity at tt on the lane's trained codes (the
+interpolators in the interpolator bench's decks, the rest of the slice behind the lane's transmitter and channel
+with every instance on a supply source of its own), in the tt lane bench of the same CI run (schematic
+netlists). Its total, 0.2045 pJ/bit, is 0.6 % over the lane's measured 0.2034 pJ/bit.
+
+| block | uW | fJ/bit |
+|---|---:|---:|
+| rx_term | 70.0 | 4.37 |
+| CTLE, both stages (ctle) | 949.5 | 59.34 |
+| DFE latches (8 dt_latch) | 784.7 | 49.05 |
+| adaptive sampler (dt_latch) | 97.8 | 6.11 |
+| selectors with their retiming latches (4 dfe_sel) | 17.7 | 1.10 |
+| alpha DAC (rdac7) | 39.3 | 2.46 |
+| adaptive DAC (rdac7) | 37.5 | 2.34 |
+| interpolator, data I (pi_slice at pii) | 330.5 | 20.66 |
+| interpolator, data Q (pi_slice at piq) | 330.4 | 20.65 |
+| interpolator, adaptive (pi_slice at pia) | 324.0 | 20.25 |
+| clock buffer to ck0 (clkbuf) | 40.7 | 2.54 |
+| clock buffer to ck180 (clkbuf) | 40.7 | 2.54 |
+| clock buffer to ck90 (clkbuf) | 38.4 | 2.40 |
+| clock buffer to ck270 (clkbuf) | 38.3 | 2.39 |
+| clock buffer to cka (clkbuf) | 14.3 | 0.89 |
+| clock buffer to ckab (clkbuf) | 15.7 | 0.98 |
+| clock buffer to cka2p, demux group A (clkbuf) | 9.4 | 0.59 |
+| clock buffer to cka2n, demux group A (clkbuf) | 9.4 | 0.59 |
+| clock buffer to ck2_n, demux group B (clkbuf) | 9.4 | 0.59 |
+| clock buffer to ck2_p, demux group B (clkbuf) | 9.5 | 0.59 |
+| divider (div2) | 17.6 | 1.10 |
+| demux cells (9 demux2) | 48.0 | 3.00 |
+| **total** | 3272.6 | 204.54 |
+
+The interpolators (30 %), the CTLE (29 %) and the DFE latches (24 %) take most of it; the latch redesigned for its
+offset draws about 27 fJ a decision against 7.8 fJ before.
+
+## Cost of a run
+
+CI took 2,560 s (43 minutes) on 8 cores. The transistor lane took 1,024 to 1,156 s of wall time a corner for 24.5
+ns (392 bits) with the other benches beside it, about 2.8 s a simulated bit, and about 1.8 to 2.2 CPU s a bit in a
+hand run beside fewer runs: over the 1 CPU s a bit aimed at. A demux of 22 devices instead of 50 was tried and
+not kept (docs/failures.md). The block runs took 960 to 1,390 CPU s a corner with two ngspice processes each.
 
 ## Run it
 
@@ -122,7 +250,11 @@ set and prints done or failed with the step, the codes and train_us; `make model
 set from block runs (`tests/cases/model_params_tt.txt` and the lossy `model_params_tt_lossy.txt` are made by it);
 `make model-speed` prints the model's speed; `make lint`, `make rtl-test`, `make reset-test` check the logic;
 `make plots` draws `plots/channel_loss.png`, and from the run of `make lane` `plots/eye_tt.png` and
-`plots/train_trace.png`; `make help` lists every target. `.ci/run` is what CI runs: it installs what it uses,
+`plots/train_trace.png`; `make latch-offset CORNER=ss` runs the latch offset bench; `make budget` the power
+budget at tt on given codes; `make ctle-linearity` the CTLE at 650 mVppd at the pads (not a row: at ss 0.69 dB of
+compression and 3.7 % THD, the tails' Vds dipping under their Vdsat at the swing's peaks); `make eye-scan CORNER=ss`
+the eye monitor's scan on transistors and `plots/bathtub_ss.png`; `make wires-table RUN=build/signoff/stabaud`
+the table of the slow corner with and without the doubled wires; `make help` lists every target. `.ci/run` is what CI runs: it installs what it uses,
 builds the netlists, runs `make -j4 test`, runs `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`.
 
@@ -149,20 +281,20 @@ jtol, script) and how the jitter tolerance estimate reckons its BER. The logic l
 `-Wall`, compiles in Icarus, and synthesises in Yosys (read_slang) with no latch (`make lint`); its flow through
 OpenROAD is not built yet.
 
-## First-cut blocks
+## Blocks
 
-A block is first-cut when it works in the lane with margin; none has been optimised. The figures below come from
-the sign-off benches named (schematic netlists); docs/failures.md tells what each first cut missed.
+The figures below come from the sign-off benches named (schematic netlists); docs/failures.md tells what each
+cut missed and docs/design.md gives each block's targets.
 
 | block | devices | figures | in the lane |
 |---|---|---|---|
 | `rx_term` | 0 (R, C) | 50 ohm a side, common mode 5/7 vdd from a 7 kohm divider, 1 pF (element values) | sets the CTLE's input common mode |
-| `ctle_stage` x2 | 13 each | boost at 8 GHz over DC at the lowest and highest code (`ctle_ac`, table above) | the logic trains Cs from 15 down by line thickness |
-| `dt_latch` x9 | 31 | effective sampling instant after its clock's crossing, from the block runs (`docs/model.md`) | mismatch offset not yet measured (latch offset bench pending); four 10-fin input devices at 26 mV/sqrt(fin) give about 16 mV of 1-sigma by arithmetic, over the 12 mV row |
-| `dfe_sel` x4 | 24 | the selector and its retiming latch: wrong bits of d and e 0 at every corner and at ss with the wire loads doubled (`dfe_timing`, table above) | docs/design.md, section The loop-unrolled DFE and its timing |
-| `rdac7` x2 | 40 | 2 vdd/700 a code by design; the volts a code measured by the block runs | α and the adaptive threshold |
+| `ctle_stage` x2 | 13 each | boost at 8 GHz over DC at the lowest and highest code (`ctle_ac`, table above); tails of 96 fins in saturation at every corner (least Vds - Vdsat 56 mV at ss) | the logic trains Cs from 15 down by line thickness |
+| `dt_latch` x9 | 33 | double-tail latch with a tail-capacitor first stage and 96-fin input and reference pairs; offset 20 mV worst of 30 seeds (`latch_offset`); sampling instant and 10-90 % window from the block runs | decides 10 mV in about 36 ps at tt, over the 30 ps target; 2.15 fF a side of input capacitance |
+| `dfe_sel` x4 | 20 | the selector and its retiming latch: wrong bits of d and e 0 at every corner and at ss with the wire loads doubled (`dfe_timing`, table above) | docs/design.md, section The loop-unrolled DFE and its timing |
+| `rdac7` x2 | 40 | 2 vdd/700 a code by design; the volts a code measured by the block runs | alpha and the adaptive threshold |
 | `pi_slice` x3 | 148 | reversals, worst step and INL (`pi_lin`, table above) | the data phase from the CDR, the adaptive phase from the adaptation |
-| `clkbuf` x10 | 4 | edges into five latch clock pins (`pi_lin`) | |
+| `clkbuf` x10 | 4 | edges into five latch clock pins (`pi_lin`): 14.0 / 15.6 ps at ff, 25.5 / 26.1 ps at ss, over the 15 ps target with the redesigned latch's clock pins | |
 | `div2` | 24 | master-slave divider of ck0; the lane bench gives it a power-up state | |
 | `demux2` x9 | 50 | setup and hold margins of the DFE's d and e (`dfe_timing`'s details) | |
 
@@ -178,14 +310,14 @@ otherwise lands on their metastable points and does not solve.
 
 | path | what |
 |---|---|
-| `circuits/*.sch` | the nine leaf blocks as xschem schematics; each sheet's text gives its topology and the reason for each size |
+| `circuits/*.sch` | the nine leaf blocks as xschem schematics, devices wired in their topology; each sheet's text gives its topology and the reason for each size |
 | `circuits/ctle.spice`, `circuits/rx_slice.spice` | hand-written SPICE above the leaves, with the route wire loads |
 | `xschem/` | the project's xschemrc and ASAP7 device symbols (with junction area and perimeter from the fins) |
 | `rtl/` | the logic, one module a file; `tests/rtl/` its testbenches and the Icarus reset test |
 | `model/` | the real-number model, one block a file, around the real logic |
-| `benches/` | the channel, the CTLE, interpolator, DFE timing, lane, model and logic benches |
-| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the block runs, the model's runner, the lane's deck and measurements |
-| `scripts/` | the channel fit and plot, the model parameter sets, the lane step comparison, the code sweep, the eye and training plots |
+| `benches/` | the channel, the CTLE, interpolator, latch offset, DFE timing, lane, model and logic benches |
+| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the block runs, the latch offset search, the power budget, the model's runner, the lane's deck and measurements |
+| `scripts/` | the channel fit and plot, the model parameter sets, the lane step comparison, the code sweep, the eye, training and bathtub plots, the eye monitor's scan, the CTLE's linearity, the wires table |
 | `tests/python/`, `tests/cases/` | unit tests of our own measurements, bench parts and model; our parameter sets and codes |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `docs/design.md`, `docs/logic.md`, `docs/model.md`, `docs/failures.md` | the contract between the blocks; the logic and its registers; the model; each design failure with its cause and fix |
+| `docs/design.md`, `docs/logic.md`, `docs/model.md`, `docs/failures.md`, `docs/attempts/` | the contract between the blocks; the logic and its registers; the model; each design failure with its cause and fix; the recorded attempts on a row still missed |
