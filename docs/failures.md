@@ -449,3 +449,12 @@ worst / 1-sigma in mV.
   30.29 ps decided the later level"): its +8 mV flip lies 32 ps after the clock crossing, beyond the first
   bracket's probes. Fix: the first bracket reaches 80 ps (it ended at 50); the search then gives 21.8 ps for the
   sampling instant and a 10-90 % window of 20.6 ps (about 6 ps on the first-cut latch).
+
+### The eye monitor's scan on the redesigned latch (2026-12-19)
+- What failed: `make eye-scan CORNER=ss` on the codes of the ss lane of the CI run of 8bf4797 (one 60 ns
+  transistor lane, schematic netlists) ended with an error: its own check of the monitor (the adaptive latch's
+  decision against the slicer input at cka plus latch_tsample and its threshold, samples within 2 mV left out)
+  found 3 of 28 and 1 of 27 disagreements at the steps pii - 4 and pii - 3, on the eye's closing edge. Cause, as
+  far as it was looked at: the redesigned latch integrates its input over a 10-90 % window of 18.5 ps at ss (the
+  block runs), so on a steep edge its decision is not the point sample's. Fix: none; the check is kept as it is,
+  the points were drawn from the scan's file with scripts/plot_bathtub.py by hand, and the README says so.

@@ -268,6 +268,8 @@ folder. `scripts/plot_bathtub.py` draws a bathtub file (`plots/bathtub_ss.png`).
 
 #### Runs (2026-12-19)
 
+The runs below were made on the first-cut data latch (zero offsets) and the earlier CTLE; the lane bench's
+openings on the current circuits, from the clean-clone CI run of 8bf4797, are in the README's section Margins.
 By hand, mode bathtub at the codes of a fresh training, seed 1, PRBS7, 1016 decisions at each phase offset,
 rj_ui 0.01, the set's input noise; the openings by bathtub_openings (model figures, not transistors):
 
@@ -286,6 +288,10 @@ and 203.3 mV at 1e-12; the same run's rate at the trained instant, 1.309e-61, is
 noise-free decisions (1.309e-61). ff was not run.
 
 #### The eye monitor on transistors
+
+(The measured points of this section come from a hand run on the first-cut latch and the earlier CTLE; the
+README's section Margins gives the points of a scan on the current circuits at the codes of the CI run of
+8bf4797, where the scan's own check of the monitor found 3 and 1 disagreements at two steps on the eye's edge.)
 
 The adaptive sampler is the eye monitor: `scripts/eye_monitor_scan.py` (`make eye-scan CORNER=ss`, not a gate)
 runs the lane deck on transistors at the trained codes with the adaptive interpolator's six code pins driven by
