@@ -34,9 +34,7 @@ build/netlist/ (make netlist). Exits 1 with a message on stderr when the run or 
 
 import argparse
 import math
-import os
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -46,7 +44,6 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from stabaud import ngspice  # noqa: E402
 
-LIMITS = ROOT / "signoff" / "stabaud.limits.toml"
 CELLS = ("rx_term", "ctle_stage", "dt_latch")
 
 LARGE_MVPPD = 650.0     # the largest swing at the pads: a long run of equal bits through about 20 cm
@@ -141,25 +138,19 @@ def worst_thd(by_code):
 # ---- the deck
 
 
-def corner_entry(name):
-    with open(LIMITS, "rb") as f:
-        limits = tomllib.load(f)
-    for entry in limits.get("corner", []):
-        if entry["name"] == name:
-            return entry
-    raise LinearityError(f"no corner {name} in {LIMITS}")
-
-
-def header_text(entry, wscale=None):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    params = dict(entry["params"])
-    if wscale is not None:
-        params["wscale"] = wscale
-    lines = [f"* {entry['name']}" + ("" if wscale is None else f", wscale {wscale:g}"),
-             f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
-             ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    return "\n".join(lines) + "\n"
+def corner_header(name, folder, wscale=None):
+    """The corner's header as sign-off writes it, by scripts/make_model_params.py's corner_entry and write_header
+    (in folder/header.spice); an unknown corner is a LinearityError."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_model_params", ROOT / "scripts" / "make_model_params.py")
+    mmp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mmp)
+    try:
+        entry = mmp.corner_entry(name)
+    except SystemExit as error:
+        raise LinearityError(str(error)) from None
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return mmp.write_header(folder, entry, wscale).read_text()
 
 
 def chain_text(tag, code, mvppd):
@@ -256,7 +247,6 @@ def main():
                                     "(default: their netlists in build/netlist/)")
     args = ap.parse_args()
     try:
-        entry = corner_entry(args.corner)
         if args.cells:
             path = Path(args.cells)
             if not path.is_file():
@@ -274,7 +264,8 @@ def main():
         ctle = (ROOT / "circuits" / "ctle.spice").read_text()
         wires = "" if args.wscale is None else f"_wscale{args.wscale:g}"
         folder = Path(args.dir or ROOT / "build" / "ctle_linearity" / f"{args.corner}{wires}")
-        ngspice.run(deck_text(header_text(entry, args.wscale), cells, ctle), folder, "ctle_linearity")
+        header = corner_header(args.corner, folder, args.wscale)
+        ngspice.run(deck_text(header, cells, ctle), folder, "ctle_linearity")
         data = ngspice.read_wrdata(folder / "lin.txt", ["time"] + vectors())
         figures = measure(data)
     except (LinearityError, ngspice.NgspiceError, OSError) as error:
