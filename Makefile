@@ -32,6 +32,7 @@ help:
 	@echo "make eye-scan     the adaptive sampler as the eye monitor on transistors at CORNER, drawn over the"
 	@echo "                  model's bathtub into plots/bathtub_CORNER.png (not a gate)"
 	@echo "make wires-table  the slow corner with and without the wire loads doubled, from one sign-off run (RUN)"
+	@echo "make datasheet    docs/datasheet.md and plots/jtol.png from one sign-off run (RUN, COMMIT, DATASHEET_LABEL)"
 
 setup: .venv/done
 .venv/done: requirements.txt
@@ -303,6 +304,22 @@ eye-scan: setup netlist
 	$(PY) scripts/plot_bathtub.py $$bt --transistor $(EYE_SCAN_DIR)/eye_scan.csv \
 	  --noisefree $(EYE_SCAN_DIR)/model_noisefree.csv --out plots/bathtub_$(CORNER).png
 # ---- bathtub (end)
+
+# ---- datasheet (begin)
+.PHONY: datasheet
+# The datasheet and the jitter tolerance plot from the folder of ONE sign-off run (RUN, default
+# build/signoff/stabaud): every figure from that run's files (scripts/datasheet.py, scripts/plot_jtol.py).
+# COMMIT (the commit the run was made on) and DATASHEET_LABEL (words on the run, its date: report.json records
+# none) go into the datasheet's first lines; DATASHEET_OUT and JTOL_OUT move the outputs.
+COMMIT ?=
+DATASHEET_LABEL ?=
+DATASHEET_OUT ?= docs/datasheet.md
+JTOL_OUT ?= plots/jtol.png
+datasheet: setup
+	$(PY) scripts/plot_jtol.py $(RUN) --out $(JTOL_OUT) $(if $(DATASHEET_LABEL),--run '$(DATASHEET_LABEL)')
+	$(PY) scripts/datasheet.py $(RUN) --out $(DATASHEET_OUT) $(if $(COMMIT),--commit $(COMMIT)) \
+		$(if $(DATASHEET_LABEL),--label '$(DATASHEET_LABEL)')
+# ---- datasheet (end)
 
 clean:
 	rm -rf build

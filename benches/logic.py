@@ -86,6 +86,29 @@ class Checks:
         self.details.write(line + "\n")
 
 
+def train_checks(ck, tr):
+    """The checks of the first training and the training again after a reset (figures tr of the train run);
+    returns train_us (None when the training did not end in done)."""
+    # the model trains again after a reset only when the first training ended in done, and prints
+    # retrain_done only then: a first training that did not end in done is a failed check of both
+    for name in ("done", "failed", "cs", "alpha", "pii") + (("retrain_done",) if tr.get("done") == 1 else ()):
+        if name not in tr:
+            raise CantRun(f"train: no figure {name}")
+    train_us = tr.get("train_us")
+    ck.check("train_done", tr["done"] == 1 and tr["failed"] == 0 and train_us is not None,
+             f"done {tr['done']} failed {tr['failed']} fail_step {tr.get('fail_step')}")
+    ck.check("train_time", train_us is not None and train_us <= TRAIN_LIMIT_US,
+             f"train_us {train_us} against {TRAIN_LIMIT_US}")
+    if tr["done"] == 1:
+        ck.check("retrain_after_reset",
+                 tr["retrain_done"] == 1 and tr.get("retrain_us", 1e9) <= TRAIN_LIMIT_US,
+                 f"retrain_done {tr['retrain_done']} retrain_us {tr.get('retrain_us')}")
+    else:
+        ck.check("retrain_after_reset", False, "no reset and training again: the first training did not "
+                 "end in done")
+    return train_us
+
+
 def need_tool(name):
     if shutil.which(name) is None:
         raise CantRun(f"{name} is not on PATH")
@@ -257,16 +280,7 @@ def main(argv=None):
             tr = model_run.run_model(params, folder / "train", "train", seed=args.seed, reset_bit=0,
                                      reset_words=16, binary=binary)
             ck.assertions("train", tr)
-            for name in ("done", "failed", "retrain_done", "cs", "alpha", "pii"):
-                if name not in tr:
-                    raise CantRun(f"train: no figure {name}")
-            train_us = tr.get("train_us")
-            ck.check("train_done", tr["done"] == 1 and tr["failed"] == 0 and train_us is not None,
-                     f"done {tr['done']} failed {tr['failed']} fail_step {tr.get('fail_step')}")
-            ck.check("train_time", train_us is not None and train_us <= TRAIN_LIMIT_US,
-                     f"train_us {train_us} against {TRAIN_LIMIT_US}")
-            ck.check("retrain_after_reset", tr["retrain_done"] == 1 and tr.get("retrain_us", 1e9) <= TRAIN_LIMIT_US,
-                     f"retrain_done {tr['retrain_done']} retrain_us {tr.get('retrain_us')}")
+            train_us = train_checks(ck, tr)
             details.write(f"train: {dict((k, v) for k, v in tr.items() if k not in ('notes', 'assertions'))}\n")
 
             # 2. the script: PRBS7, phase step, drift, PRBS31, frozen, registers, mid-run reset

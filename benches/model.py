@@ -23,10 +23,22 @@ SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR:
   6. the eye at the trained codes in mode codes, for the details only.
 
 It prints only the figure lines `train_us`, `drift_errors`, `drift_bits`, `jtol_uipp`, `rj_ui` on stdout;
-everything else goes to model_details.txt in SIGNOFF_DIR. It exits non-zero, with the reason on stderr, when a
-block run or a model run fails, a figure is missing, a training does not end in done, or an assertion of the
-model or of the logic fails. --params FILE takes a parameter file instead of the block runs (a hand run; the
-details say so); --binary FILE a model binary already built.
+everything else goes to model_details.txt in SIGNOFF_DIR.
+
+A training that does not end in done is a result of the design, not a failed simulation: the sequencer's
+FAILED state (a step reached its time-out) holds until a new training, so such a lane does not train within the
+run's limit of TRAIN_LIMIT_US of link time (each run is given it as timeout_us), nor at all. The bench then
+says so on stderr in plain words (the step that timed out and when) and
+  - train: prints train_us = TRAIN_LIMIT_US, a lower bound of the time to train (above the specification's
+    1500 us), never the link time at which the sequencer gave up (200 us for a time-out of ACQ);
+  - drift: prints drift_bits = 0 (no bit was checked during the ramps) and no drift_errors (none were counted);
+  - jtol: prints neither jtol_uipp nor rj_ui (no trial ran);
+  - skips the eye at the trained codes (there are none),
+and still runs the other modes, each of which trains on its own. It exits 0 then, with every figure that it
+could give. It exits non-zero, with the reason on stderr, when a block run or a model run fails, a figure is
+missing, an assertion of the model or of the logic fails, or the drift ramp stops short. --params FILE takes a
+parameter file instead of the block runs (a hand run; the details say so); --binary FILE a model binary already
+built.
 """
 
 import argparse
@@ -46,6 +58,9 @@ LEN_CM = 20.0
 DRIFT_BITS = 10_000_000
 RJ_UI = 0.01
 JTOL_MHZ = [1, 2, 5, 10, 20, 40]
+# us of link time, the limit of each run's training (the model's timeout_us): above the sum of the
+# sequencer's reset time-outs (1500 us) and the specification's train_time row (1500 us)
+TRAIN_LIMIT_US = 2000.0
 
 
 class ModelBenchError(RuntimeError):
@@ -83,12 +98,33 @@ def safe(text):
 
 
 def check_run(figures, what):
-    if figures.get("done") != 1:
-        raise ModelBenchError(f"{what}: training did not end in done (failed {figures.get('failed')}, "
-                              f"fail_step {figures.get('fail_step')})")
+    """True when the run's training ended in done, False when it did not (a result, said on stderr); raises on
+    an assertion failure, or when the training neither ended in done nor failed nor ran to the limit."""
     if figures["assert_failures"] != 0:
         raise ModelBenchError(f"{what}: {figures['assert_failures']} assertion failure(s): "
                               + "; ".join(figures["assertions"][:5]))
+    if figures.get("done") == 1:
+        return True
+    print(safe(untrained(figures, what)), file=sys.stderr, flush=True)
+    return False
+
+
+def untrained(figures, what):
+    """The plain message for a training that did not end in done."""
+    steps = {1: "ACQ", 2: "ADAPT", 3: "SETTLE", 4: "VERIFY"}
+    at = figures.get("link_us")
+    if figures.get("failed") == 1:
+        step = figures.get("fail_step")
+        if step not in steps:
+            raise ModelBenchError(f"{what}: training failed with fail_step {step!r}, not a step")
+        how = f"the sequencer failed at {at:.1f} us of link time, step {step} ({steps[step]}) timed out"
+    elif at is not None and at >= TRAIN_LIMIT_US - 1.0:
+        how = f"it had not ended when the run stopped at {at:.1f} us of link time"
+    else:
+        raise ModelBenchError(f"{what}: training neither ended in done nor failed, and the run stopped at "
+                              f"{at} us, before its limit of {TRAIN_LIMIT_US:g} us")
+    return (f"model bench, {what}: training did not end in done: {how}; the lane does not train within "
+            f"{TRAIN_LIMIT_US:g} us")
 
 
 def main(argv=None):
@@ -118,36 +154,52 @@ def main(argv=None):
         binary = Path(args.binary) if args.binary else model_run.build(folder / "model_build")
         details.line(f"model binary: {binary}")
 
-        train = model_run.run_model(params, folder / "train", "train", binary=binary, len_cm=LEN_CM)
+        limit = {"binary": binary, "len_cm": LEN_CM, "timeout_us": TRAIN_LIMIT_US}
+        train = model_run.run_model(params, folder / "train", "train", **limit)
         details.run("train", train)
-        check_run(train, "train")
-        figure("train_us", f"{train['train_us']:.3f}")
+        trained = check_run(train, "train")
+        if trained:
+            figure("train_us", f"{train['train_us']:.3f}")
+        else:
+            details.line(f"train: not done; train_us printed as the run's limit, {TRAIN_LIMIT_US:g} us")
+            figure("train_us", f"{TRAIN_LIMIT_US:.3f}")
 
-        drift = model_run.run_model(params, folder / "drift", "drift", binary=binary, len_cm=LEN_CM,
-                                    bits=DRIFT_BITS)
+        drift = model_run.run_model(params, folder / "drift", "drift", bits=DRIFT_BITS, **limit)
         details.run("drift", drift)
-        check_run(drift, "drift")
-        if drift["drift_share_end"] < 0.999:
-            raise ModelBenchError(f"drift: the ramp reached a share of {drift['drift_share_end']} only")
-        figure("drift_errors", drift["drift_errors"])
-        figure("drift_bits", drift["drift_bits"])
+        if check_run(drift, "drift"):
+            if drift["drift_share_end"] < 0.999:
+                raise ModelBenchError(f"drift: the ramp reached a share of {drift['drift_share_end']} only")
+            figure("drift_errors", drift["drift_errors"])
+            figure("drift_bits", drift["drift_bits"])
+        else:
+            details.line("drift: not run (its training did not end in done); drift_bits printed as 0, "
+                         "no drift_errors")
+            figure("drift_bits", 0)
 
-        jtol = model_run.run_model(params, folder / "jtol", "jtol", binary=binary, len_cm=LEN_CM, rj_ui=RJ_UI,
-                                   jtol_mhz=JTOL_MHZ)
+        jtol = model_run.run_model(params, folder / "jtol", "jtol", rj_ui=RJ_UI, jtol_mhz=JTOL_MHZ, **limit)
         details.run("jtol", jtol)
-        check_run(jtol, "jtol")
-        figure("jtol_uipp", f"{jtol['jtol_uipp']:.4f}")
-        figure("rj_ui", f"{jtol['rj_ui']:.4f}")
+        if check_run(jtol, "jtol"):
+            figure("jtol_uipp", f"{jtol['jtol_uipp']:.4f}")
+            figure("rj_ui", f"{jtol['rj_ui']:.4f}")
+        else:
+            details.line("jtol: not run (its training did not end in done); no jtol_uipp, no rj_ui")
 
-        codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
-        eye = model_run.run_model(params, folder / "codes", "codes", binary=binary, len_cm=LEN_CM, codes=codes,
-                                  bits=100_000)
-        details.run("codes at the trained codes (eye, margins)", eye)
-        summary = {"params": str(params), "train": {k: train[k] for k in ("train_us", *model_run.CODE_NAMES)},
-                   "drift": {k: drift[k] for k in ("drift_errors", "drift_bits", "drift_model_errors",
-                                                   "drift_model_bits")},
-                   "jtol": {k: v for k, v in jtol.items() if k.startswith("jtol_") or k == "rj_ui"},
-                   "eye_mv": eye["eye_mv"], "margin_mv": eye["margin_mv"]}
+        summary = {"params": str(params), "trained": {"train": trained, "drift": drift["done"] == 1,
+                                                      "jtol": jtol["done"] == 1}}
+        if trained:
+            codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
+            eye = model_run.run_model(params, folder / "codes", "codes", binary=binary, len_cm=LEN_CM,
+                                      codes=codes, bits=100_000)
+            details.run("codes at the trained codes (eye, margins)", eye)
+            summary["train"] = {k: train[k] for k in ("train_us", *model_run.CODE_NAMES)}
+            summary.update({"eye_mv": eye["eye_mv"], "margin_mv": eye["margin_mv"]})
+        else:
+            details.line("codes: not run (no trained codes)")
+        if drift["done"] == 1:
+            summary["drift"] = {k: drift[k] for k in ("drift_errors", "drift_bits", "drift_model_errors",
+                                                      "drift_model_bits")}
+        if jtol["done"] == 1:
+            summary["jtol"] = {k: v for k, v in jtol.items() if k.startswith("jtol_") or k == "rj_ui"}
         (folder / "model_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
         details.line(f"bench time {time.time() - t0:.0f} s")
         return 0

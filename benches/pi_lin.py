@@ -188,6 +188,13 @@ def run(name, text, work):
     if done.returncode != 0 or DONE not in out or bad:
         why = bad[0].strip() if bad else f"exit {done.returncode}" if done.returncode else "no end of run"
         raise BenchError(f"{name}: ngspice run failed ({why}); see {log}")
+    return read(name, text, work)
+
+
+def read(name, text, work):
+    """The waveform file of a finished run of deck `text` in work, as an array (BenchError if it is missing,
+    short or not finite)."""
+    log = work / f"{name}.log"
     data = re.search(r"(?m)^wrdata (\S+)", text)[1]
     if not (work / data).exists():
         raise BenchError(f"{name}: no waveform written; see {log}")

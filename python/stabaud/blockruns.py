@@ -59,7 +59,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, sources
+from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, sources, spicememo
 
 ROOT = Path(__file__).resolve().parents[2]
 CHANNEL = ROOT / "benches" / "channel.spice"
@@ -553,6 +553,7 @@ class Runs:
         self.lock = threading.Lock()
         self.times = {}
         self.reruns = []                 # runs made again with the default solver after KLU failed
+        self.stored = []                 # runs whose files came from the store of finished runs (spicememo)
         self.abort = threading.Event()   # set after a failure: the runs still waiting do not start
         if not os.environ.get("SPICE_USERINIT_DIR"):
             # pi_lin's runner reads the folder's .spiceinit; ngspice.run writes the same one
@@ -569,9 +570,17 @@ class Runs:
                 with self.lock:
                     self.times[name] = time.time() - start
 
+    def _stored(self, name):
+        with self.lock:
+            self.stored.append(name)
+
     def spice(self, deck, name):
+        def read():
+            return (self.folder / f"{name}.log").read_text(errors="replace")
         try:
-            return self._timed(name, lambda: ngspice.run(deck, self.folder, name))
+            return self._timed(name, lambda: spicememo.lookup_or_run(
+                deck, self.folder, name, f"{name}.cir", lambda: ngspice.run(deck, self.folder, name), read,
+                on_hit=lambda: self._stored(name)))
         except ngspice.NgspiceError as error:
             raise BlockRunError(str(error)) from None
 
@@ -584,7 +593,9 @@ class Runs:
 
     def pi(self, pi_lin, name, text):
         try:
-            return self._timed(name, lambda: pi_lin.run(name, text, self.folder))
+            return self._timed(name, lambda: spicememo.lookup_or_run(
+                text, self.folder, name, f"{name}.sp", lambda: pi_lin.run(name, text, self.folder),
+                lambda: pi_lin.read(name, text, self.folder), on_hit=lambda: self._stored(name)))
         except pi_lin.BenchError as error:
             raise BlockRunError(str(error)) from None
 
@@ -1161,6 +1172,10 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         key = name.split("_")[0]
         groups[key] = groups.get(key, 0.0) + seconds
     details += runs.reruns
+    details.append(f"store of finished runs (python/stabaud/spicememo.py): {len(runs.stored)} of {len(runs.times)} "
+                   "runs had been made with the same deck, files and reached subcircuits, and were taken from it"
+                   + (f" ({', '.join(sorted(runs.stored)[:6])}{', ...' if len(runs.stored) > 6 else ''})"
+                      if runs.stored else ""))
     details.append("run time: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(groups.items())) +
                    f" (wall of each run, summed); ngspice CPU {spent_cpu:.0f} s, wall {spent_wall:.0f} s with {jobs} at once")
     comments = [

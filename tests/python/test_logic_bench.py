@@ -100,3 +100,41 @@ def test_missing_parameter_set_cant_run(tmp_path, capsys):
     assert rc != 0
     out = capsys.readouterr()
     assert "failures =" not in out.out
+
+
+class _Sink:
+    def write(self, text):
+        pass
+
+
+def _train(done, **more):
+    tr = {"done": done, "failed": 1 - done, "fail_step": 0 if done else 1, "cs": 9, "alpha": 40, "pii": 5}
+    tr.update(more)
+    return tr
+
+
+def test_train_checks_pass_on_done_and_retrain(capsys):
+    ck = lb.Checks(_Sink())
+    assert lb.train_checks(ck, _train(1, train_us=380.0, retrain_done=1, retrain_us=390.0)) == 380.0
+    assert ck.failed == 0
+
+
+def test_train_checks_count_a_failed_training_as_three_failures_not_a_crash(capsys):
+    # the model prints no retrain figures when the first training did not end in done
+    ck = lb.Checks(_Sink())
+    assert lb.train_checks(ck, _train(0)) is None
+    assert ck.failed == 3
+    assert "retrain_after_reset: FAIL" in capsys.readouterr().out
+
+
+def test_train_checks_slow_or_missing_retrain(capsys):
+    ck = lb.Checks(_Sink())
+    lb.train_checks(ck, _train(1, train_us=1600.0, retrain_done=1, retrain_us=390.0))
+    assert ck.failed == 1                       # train_time over 1500 us
+    ck = lb.Checks(_Sink())
+    lb.train_checks(ck, _train(1, train_us=380.0, retrain_done=0))
+    assert ck.failed == 1                       # no training again after the reset
+    with pytest.raises(lb.CantRun):             # done, but no retrain figure: the run is garbled
+        lb.train_checks(lb.Checks(_Sink()), _train(1, train_us=380.0))
+    with pytest.raises(lb.CantRun):             # no done figure at all
+        lb.train_checks(lb.Checks(_Sink()), {"failed": 0, "cs": 1, "alpha": 1, "pii": 1})

@@ -458,3 +458,27 @@ worst / 1-sigma in mV.
   far as it was looked at: the redesigned latch integrates its input over a 10-90 % window of 18.5 ps at ss (the
   block runs), so on a steep edge its decision is not the point sample's. Fix: none; the check is kept as it is,
   the points were drawn from the scan's file with scripts/plot_bathtub.py by hand, and the README says so.
+
+### The planted faults: benches that crashed on a lane that doesn't train (2026-12-19)
+- What failed: the model bench exited non-zero with no figure when a training did not end in done, and the
+  logic bench stopped with "train: no figure retrain_done" when its first training failed (the model trains
+  again after a reset only after a done). A planted circuit or logic fault that stops training was then a crash,
+  which sign-off does not count as a catch. Fix: the model bench reports such a training as figures (train_us as
+  the run's 2000 us limit, a lower bound; drift_bits 0; no jtol) with a plain message; the logic bench counts it
+  as failed checks (train_done, train_time, retrain_after_reset) and goes on with its script. Both with tests.
+- What failed: two interpolator code bits swapped (c4 with c5) in pi_slice's quadrant selection, tried on the
+  model with the committed tt parameter set's phase table reordered the same way at 16 lock phases across a UI,
+  still trained at 10 of them (pii 48 to 63 keeps the right quadrature; the ff corner trains at pii 61). Fix: the
+  planted fault is the second mux level's select inverted (c4 and c4b swapped), which failed ACQ at 200 us at all
+  16 phases, in train, drift and jitter modes; on transistors at tt, train_us 382.1 us clean and no done (ACQ
+  timed out at 200 us) patched.
+
+### CI's time with the faults: block runs made twice (2026-12-19)
+- What failed (an estimate before the run): the lane and the model bench made the same block runs at tt, ss and
+  ff (about 1,200 s of wall with two ngspice each under CI's load), and the planted interpolator fault made them
+  all again at three corners, though only the interpolator's decks reach pi_slice. Fix: a store of finished
+  ngspice runs (python/stabaud/spicememo.py) keyed by the deck's lines, its included files' contents and the
+  text of every subcircuit the deck reaches (paths, titles and comments left out): the lane and the model bench
+  share the block runs at a corner, and under the interpolator fault only its code decks and the latch searches
+  that include them (105 of 163 decks at tt, counted on the CI run's folders; the pulses, noise, DAC and offset
+  runs are taken from the store) run again.

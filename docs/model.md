@@ -390,8 +390,10 @@ The sign-off run's figures at tt, ss and ff are in the README's results table.
 `benches/model.py` (bench `model`) runs the block runs at the corner (blockruns.write_params), builds the
 model into its run folder, then train (`train_us`), drift (`drift_errors`, `drift_bits`: prbs_check's
 counters) and jtol (`jtol_uipp`, `rj_ui`, with rj_ui = 0.01 UI rms). It prints only those figure lines; the
-rest goes to `model_details.txt` in SIGNOFF_DIR. It exits non-zero when a run fails, a figure is missing, the
-training does not end in done, or an assertion fails.
+rest goes to `model_details.txt` in SIGNOFF_DIR. A training that does not end in done is a result: the bench
+says so on stderr, prints train_us as the run's 2000 us limit (a lower bound; FAILED holds until a new
+training), drift_bits 0 and no drift_errors, jtol_uipp or rj_ui, and exits 0; it exits non-zero when a run
+fails, a figure is missing, an assertion fails or the drift ramp stops short.
 
 ## Tests
 
