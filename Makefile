@@ -32,6 +32,8 @@ help:
 	@echo "make eye-scan     the adaptive sampler as the eye monitor on transistors at CORNER, drawn over the"
 	@echo "                  model's bathtub into plots/bathtub_CORNER.png (not a gate)"
 	@echo "make wires-table  the slow corner with and without the wire loads doubled, from one sign-off run (RUN)"
+	@echo "make flow         the logic through the stock OpenROAD flow on asap7 (about 15 min on 4 cores): route_violations,"
+	@echo "                  setup and hold slack at slow and fast, derate_pct; make layout-plot draws plots/logic_layout.png"
 	@echo "make datasheet    docs/datasheet.md and plots/jtol.png from one sign-off run (RUN, COMMIT, DATASHEET_LABEL)"
 
 setup: .venv/done
@@ -320,6 +322,19 @@ datasheet: setup
 	$(PY) scripts/datasheet.py $(RUN) --out $(DATASHEET_OUT) $(if $(COMMIT),--commit $(COMMIT)) \
 		$(if $(DATASHEET_LABEL),--label '$(DATASHEET_LABEL)')
 # ---- datasheet (end)
+
+# ---- flow (begin)
+# The logic through the stock OpenROAD flow on asap7 and its bench (benches/flow.py runs flow/Makefile into
+# build/flow/work, about 15 minutes on 4 cores, prints the six flow figures, writes build/flow/flow_summary.json);
+# the picture of the routed block from that run's GDS, drawn by KLayout's Python module under $PYTHON_EXE.
+.PHONY: flow layout-plot
+LAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+flow: setup
+	$(PY) benches/flow.py --dir build/flow
+layout-plot:
+	$(LAYOUT_PY) scripts/plot_layout.py --gds build/flow/work/results/asap7/stabaud_logic/base/6_final.gds \
+	  --out plots/logic_layout.png
+# ---- flow (end)
 
 clean:
 	rm -rf build

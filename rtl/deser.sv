@@ -96,7 +96,17 @@ module deser (
     end
   end
 
+`ifdef STABAUD_FLOW_ASAP7
+  // Only in the logic's OpenROAD flow (flow/config.mk defines the macro): clk_word leaves the counter through one
+  // ASAP7 buffer cell (LVT, as the flow's cells), and the flow's constraints create clk_word (ck2 / 4) on this
+  // cell's output pin: OpenROAD's clock tree builder is known to crash on a generated clock created on the
+  // divider register's own output (sign-off's notes on closing a flow; not tried here), and a plain assignment
+  // leaves no named pin after the register. Simulation, lint and the lint's generic synthesis take the
+  // assignment below, which is the same logic.
+  BUFx4_ASAP7_75t_L u_clk_word_buf (.A(cnt_q[1]), .Y(clk_word));
+`else
   assign clk_word = cnt_q[1];
+`endif
   assign word_d   = wd_q;
   assign word_e   = we_q;
   assign word_a   = wa_q;

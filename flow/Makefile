@@ -1,0 +1,23 @@
+# The logic's flow: stabaud_logic from rtl/ through the stock OpenROAD-flow-scripts on asap7, from synthesis to
+# the final report (6_final.odb, 6_final.gds, 6_final.spef, 6_report.log). Run from the project's root:
+#   make -f flow/Makefile [FLOW_WORK=build/flow/work] [NUM_CORES=4]
+# Everything is written under FLOW_WORK (logs/, objects/, reports/, results/ of ORFS's WORK_HOME); nothing goes
+# into $(FLOW_HOME) or the project's sources.
+
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK ?= build/flow/work
+# at most 4 of the machine's cores
+NUM_CORES ?= 4
+
+ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk \
+       WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(NUM_CORES)
+
+.PHONY: all clean-flow
+all:
+	@mkdir -p $(FLOW_WORK)
+	@# Yosys's abc writes its temporary files under TMPDIR: a short folder of its own, removed afterwards
+	@t=$$(mktemp -d /tmp/abc.XXXXXX) && { TMPDIR=$$t $(ORFS) finish; rc=$$?; rm -rf $$t; exit $$rc; }
+
+# removes this flow's work folder only
+clean-flow:
+	rm -rf $(FLOW_WORK)/logs $(FLOW_WORK)/objects $(FLOW_WORK)/reports $(FLOW_WORK)/results

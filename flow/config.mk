@@ -1,0 +1,64 @@
+# stabaud_logic through OpenROAD-flow-scripts on the asap7 platform (read by $(FLOW_HOME)/Makefile through
+# DESIGN_CONFIG; flow/Makefile runs it from the project's root). Paths are relative to the project's root, so
+# a copy of the project runs the same flow.
+
+export PLATFORM    = asap7
+export DESIGN_NAME = stabaud_logic
+export DESIGN_NICKNAME = stabaud_logic
+
+# The project's own folder of flow inputs (this file's folder)
+STABAUD_FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+
+# ---- synthesis: the SystemVerilog RTL through Yosys's read_slang
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard rtl/*.sv))
+# STABAUD_FLOW_ASAP7 puts the word clock's buffer cell after deser's divider register (rtl/deser.sv), where the
+# SDC creates the generated clock clk_word
+export VERILOG_DEFINES    = -D STABAUD_FLOW_ASAP7
+export SDC_FILE           = $(STABAUD_FLOW_DIR)/constraint.sdc
+# No full-adder cells: the platform's adder map turns every adder into a ripple of FAx1/HAxp5 cells before abc,
+# which then can't restructure it; the CDR filter's chain of adds and clamps took 3.8 ns at the slow corner that
+# way (RVT cells, after synthesis) against the word clock's 2 ns. Without the map the adders (ORFS's Kogge-Stone
+# carry unit) reach abc as plain gates.
+export ADDER_MAP_FILE     =
+# The slow corner's Liberty for synthesis (the platform's default corner is the fast one)
+export CORNER             = WC
+# LVT cells, as the lane's transistors. With the platform's default RVT cells the flow's repair after the clock
+# tree stopped 403 ps short at the slow corner on the PRBS checker's error count (the word from deser, a
+# popcount of 32 and a saturating 32-bit add in the 1 ns between the word's change and the clk_word edge).
+export ASAP7_USE_VT       = LVT
+
+# ---- timing corners for every repair after synthesis: slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 25 C)
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# Repair margins: the flow times both corners in one session, the bench one corner a session; 20 ps of each
+# keeps the flow's repairs ahead of that difference (within 25 ps on a small block: signoff help closing).
+export SETUP_SLACK_MARGIN = 20
+export HOLD_SLACK_MARGIN  = 20
+
+# Port delays count from the clock tree's mean arrival (the SDC's at_mean_arrival), which exists only once the
+# tree is built: the stock repair after the tree is skipped, and flow/post_cts.tcl sources the SDC again with the
+# tree built, then repairs timing and legalises. SDC_FILE is unset in that step, so the path goes by this name.
+# flow/pre_cts.tcl takes the port buffer off the word clock's net before the tree is built (the tree builder
+# skips a clock net that already holds a buffer).
+export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL            = $(STABAUD_FLOW_DIR)/pre_cts.tcl
+export POST_CTS_TCL           = $(STABAUD_FLOW_DIR)/post_cts.tcl
+export STABAUD_SDC            = $(STABAUD_FLOW_DIR)/constraint.sdc
+
+# ---- floorplan: about 9,400 cells after the flow (without fill and tap cells), 1,213 um^2. At 40 % core
+# utilisation and a placement density of 0.50 the detailed router ended with no violation after 8 minutes on 4
+# threads; at 45 % and 0.60 it took 10.4 minutes (hand runs).
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.50
+# Timing-driven global placement aborted in its rebuffering (OpenROAD 26Q2: an assertion in
+# sta::RequiredCmp::requiredsSave from rsz::Rebuffer::fullyRebuffer, signal 6) on this netlist; placement is
+# wire-length driven, and timing is repaired after placement and after the clock tree.
+export GPL_TIMING_DRIVEN = 0
+
+# ---- fixed seed of the detailed router
+export OR_SEED = 7

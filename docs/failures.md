@@ -482,3 +482,30 @@ worst / 1-sigma in mV.
   share the block runs at a corner, and under the interpolator fault only its code decks and the latch searches
   that include them (105 of 163 decks at tt, counted on the CI run's folders; the pulses, noise, DAC and offset
   runs are taken from the store) run again.
+
+### The logic's OpenROAD flow (2026-12-19)
+- Ripple adders. What failed: synthesised with the asap7 platform's adder map, the CDR filter's chain of adds
+  and clamps took 3.8 ns at the slow corner (RVT, after synthesis), against the word clock's 2 ns. Cause: the map
+  turns every adder into FAx1/HAxp5 ripple cells before abc, which can't restructure them. Fix: `ADDER_MAP_FILE`
+  left empty (abc maps the adders as plain gates); the worst path after synthesis was then 666 ps short, closed
+  by the cells below.
+- RVT too slow. What failed: with the platform's RVT cells the repair after the clock tree stopped 403 ps short
+  at the slow corner on the PRBS checker's error count (the word from deser, a popcount of 32 and a saturating
+  32-bit add). Cause: logic depth at SS, 0.63 V, 100 C. Fix: LVT cells (`ASAP7_USE_VT = LVT`), as the lane's
+  devices; the routed slow corner's setup slack is +0.124 ns.
+- The word clock skipped by the tree builder. What failed: CTS skipped clk_word (CTS-0105), leaving 846 registers
+  on one unbuffered net. Cause: port buffering put a buffer between the clock net and the clk_word port, and the
+  tree builder took it for an existing clock buffer. Fix: flow/pre_cts.tcl removes that port buffer before the
+  tree is built.
+- Timing-driven placement crash. What failed: global placement aborted (signal 6, an assertion in
+  sta::RequiredCmp::requiredsSave from rsz::Rebuffer::fullyRebuffer, OpenROAD 26Q2). Cause: not looked into.
+  Fix: `GPL_TIMING_DRIVEN = 0`; timing is repaired after placement and after the tree.
+- Hold from ck2 to clk_word. What failed: a first SDC checked it on the same edge (`-hold -start 1`), and at
+  placement, before the tree, the word reset's removal check read -820 ps. Cause: the divider's latency to
+  clk_word, against a check one word change early. Fix: `-hold -start 3`, against the next word change (the
+  words and the word reset change only at the clk_word falling edge; tb_deser checks it).
+- Recorded, no fix needed: the flow's own two-corner session reported reg_rdata hold at -18.8 ps; one corner a
+  session, as the bench times it, gives +0.045 / +0.023 ns (a generated clock's latency mixes the corners in one
+  session).
+- Route time: at 45 % utilisation and 0.60 placement density the detailed router took 10.4 minutes; at 40 % and
+  0.50, 8.0 minutes (the flow 15.9 against 18.4), at 6.4 GB of peak memory against 4.1; 40 % and 0.50 are kept.

@@ -188,8 +188,11 @@ Words: bit 0 is the earliest bit. Ports below are fixed.
   it, the first byte 6 ck2 cycles (3 ns, 48 bits) after.
 - Reset: clk_word low, words 0. Every word-clock module is clocked by `clk_word`.
 - Timing: the words from deser are launched by ck2 at the clk_word falling edge and taken at its rising edge,
-  1 ns later; the flow's constraints need clk_word as a clock generated from ck2 (divide by 4) at deser's
-  counter flip-flop.
+  1 ns later; the flow's constraints (flow/constraint.sdc) create clk_word as a clock generated from ck2
+  (divide by 4) on the output of one ASAP7 buffer cell after deser's counter flip-flop, `u_deser.u_clk_word_buf`,
+  which only the flow's synthesis has (rtl/deser.sv under STABAUD_FLOW_ASAP7; OpenROAD's clock tree builder
+  crashes on a generated clock on the divider register's own output). Setup from ck2 to clk_word is checked two
+  ck2 periods before the capturing edge, hold against the next word change.
 
 ### `pattern_pd` (word clock)
 
