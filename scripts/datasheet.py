@@ -27,7 +27,7 @@ its own:
                      model runs' channel length); latch_offset/*/latch_offset_details.txt (worst seed, mean,
                      1-sigma, every seed); logic/tt/command.log and its train/ and lossy/ model logs (the
                      channel lengths the logic bench trains on, and the lossy channel's time-out); flow/tt/
-                     flow_summary.json (area_um2, cells, utilisation, power) where the run has the flow bench;
+                     flow_summary.json (area_um2, util_pct, cells, power_w) where the run has the flow bench;
   docs/logic.md      (--logic-doc) its sections "Register map" and `train_seq`, copied at run time so that the
                      datasheet and the document never differ;
   benches/channel.spice
@@ -712,24 +712,33 @@ def read_logic_lengths(run):
     return out
 
 
+# The flow bench's summary (benches/flow.py, flow_summary.json): the keys read and how the datasheet names them.
+FLOW_ITEMS = (("area_um2", "cell area, um^2 (6_report.log)"),
+              ("util_pct", "utilisation, % (6_report.log)"),
+              ("cells", "standard cells, fill and tap cells excluded"),
+              ("instances", "instances, fill and tap cells included"),
+              ("fill_cells", "fill cells"),
+              ("tap_cells", "tap cells"))
+FLOW_POWER = "power_w"      # {corner: watts}, report_power with ck2 at 2 GHz and clk_word at 500 MHz
+
+
 def read_flow(run):
     folder = bench_folder(run, "flow", "tt")
     path = folder / "flow_summary.json"
     data = read_json(path, "flow")
     out = {"folder": folder, "items": []}
-    for name in ("area_um2", "cells", "utilisation", "power"):
-        value = key(data, name, path)
-        if isinstance(value, dict):
-            if not value:
-                raise DatasheetError(f"{path}: {name} is an empty table")
-            for k, v in value.items():
-                out["items"].append((f"{name}.{k}", number(v, f"{path}: {name}.{k}")))
-        else:
-            out["items"].append((name, number(value, f"{path}: {name}")))
-    for name, value in data.items():
-        if name not in ("area_um2", "cells", "utilisation", "power") and isinstance(value, (int, float)) \
-                and not isinstance(value, bool):
-            out["items"].append((name, number(value, f"{path}: {name}")))
+    for name, label in FLOW_ITEMS:
+        out["items"].append((label, number(key(data, name, path), f"{path}: {name}")))
+    power = key(data, FLOW_POWER, path)
+    if not isinstance(power, dict) or not power:
+        raise DatasheetError(f"{path}: {FLOW_POWER} is not a table of corners")
+    for corner, watts in power.items():
+        out["items"].append((f"power at the {corner} corner, mW (6_finish.rpt, report_power with ck2 at 2 GHz, "
+                             "clk_word at 500 MHz, default activity)",
+                             number(watts, f"{path}: {FLOW_POWER}.{corner}") * 1e3))
+    seconds = data.get("run_time_s")
+    if seconds is not None:
+        out["items"].append(("the flow's run time, min", number(seconds, f"{path}: run_time_s") / 60))
     return out
 
 

@@ -264,7 +264,8 @@ def test_flow_summary_when_the_run_has_it(case, capsys):
     config.write_text(config.read_text() + '\n[[bench]]\nname = "flow"\ncommand = "true"\nno_corners = "test"\n')
     (case / "run" / "spec" / "flow" / "tt").mkdir(parents=True)
     (case / "run" / "spec" / "flow" / "tt" / "flow_summary.json").write_text(json.dumps(
-        {"area_um2": 1234.0, "cells": 2000, "utilisation": 0.55, "power": {"total_mw": 1.5}}))
+        {"area_um2": 1234.0, "util_pct": 45.0, "cells": 2000, "instances": 5000, "fill_cells": 2900,
+         "tap_cells": 100, "power_w": {"slow": 0.0025, "fast": 0.004}, "run_time_s": 600.0}))
     values = case / "run" / "spec" / "values.csv"
     values.write_text(values.read_text() + "flow_violations,tt,0.0,violations,configured\n")
     data = json.loads((case / "run" / "report.json").read_text())
@@ -276,8 +277,12 @@ def test_flow_summary_when_the_run_has_it(case, capsys):
     code, text, err = run_sheet(case, capsys)
     assert code == 0, err
     layout = text.split("## The logic's layout")[1]
-    assert "| area_um2 | 1,234 |" in layout and "| cells | 2,000 |" in layout
-    assert "| utilisation | 0.55 |" in layout and "| power.total_mw | 1.5 |" in layout
+    assert "| cell area, um^2 (6_report.log) | 1,234 |" in layout
+    assert "| standard cells, fill and tap cells excluded | 2,000 |" in layout
+    assert "| utilisation, % (6_report.log) | 45 |" in layout
+    assert "| power at the slow corner, mW" in layout and "default activity) | 2.5 |" in layout
+    assert "default activity) | 4 |" in layout                  # fast: 0.004 W, in mW
+    assert "| the flow's run time, min | 10 |" in layout
     assert "| routing violations (flow) (`flow_violations`) | 0 violations | at most 0 violations | met |" in layout
     # the same configuration on a run without the flow's folder fails: report.json shows the bench was judged
     shutil.rmtree(case / "run" / "spec" / "flow")
@@ -291,7 +296,7 @@ def test_flow_summary_garbled_fails(case, capsys):
     (case / "run" / "spec" / "flow" / "tt").mkdir(parents=True)
     (case / "run" / "spec" / "flow" / "tt" / "flow_summary.json").write_text(json.dumps({"area_um2": 1.0, "cells": 2}))
     code, _, err = run_sheet(case, capsys)
-    assert code == 1 and "flow_summary.json: no 'utilisation'" in err
+    assert code == 1 and "flow_summary.json: no 'util_pct'" in err
 
 
 # ---------------------------------------------------------------------------------------------- plot_jtol's reader

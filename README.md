@@ -11,12 +11,15 @@ design follows High-Speed Baud-Rate Clock and Data Recovery (master's thesis, Un
 chapters 2 to 4.
 
 Where it stands: every analog block is a transistor schematic with junction capacitance and wire loads,
-drawn with its devices wired; the data latch has been redesigned for its mismatch offset and the CTLE's tail
-given its headroom; the logic (`rtl/`) trains a real-number model of the lane (`model/`) whose parameters come
-from block runs on transistors at the same corner, and the whole transistor lane then carries PRBS7 on the codes
-that the logic found, at tt, ss and ff and at ss with every wire load doubled. What is not met or not built yet
-is listed in `signoff/pending`: the latch offset (20 mV worst against the 12 mV row, after three recorded
-attempts), the logic's OpenROAD flow and the four faults.
+drawn with its devices wired; the logic (`rtl/`) trains a real-number model of the lane (`model/`) whose
+parameters come from block runs on transistors at the same corner, and the whole transistor lane then carries
+PRBS7 on the codes that the logic found, at tt, ss and ff and at ss with every wire load doubled. The logic goes
+through the stock OpenROAD flow on asap7, routed with no violation and no negative slack at the slow and fast
+corners with a 5 % derate; five planted faults (two circuit slips, two logic slips, one in the flow's
+constraints) are each caught by a row; `docs/datasheet.md` is generated from the sign-off run. What is not met
+is listed in `signoff/pending`: the data latch's offset (20 mV worst against the 12 mV row, after three recorded
+attempts). Only a last line of SIGNOFF PASS from `signoff` is signed off; the last run ended SIGNOFF OPEN, with
+that row its one open item.
 
 ## Block diagram
 
@@ -54,12 +57,14 @@ attempts), the logic's OpenROAD flow and the four faults.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 8bf4797 (2026-12-19, 2,560 s on 8 cores, empty HOME, nothing beside
-the clone): `make -j4 test` passed (426 tests, the channel check, the logic's lint, 10 RTL testbenches, the reset
-test), then `signoff run signoff/stabaud.toml`; every transistor figure from the schematic netlists (no layout:
-ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs
-at the same corner. Its last line was SIGNOFF OPEN: every row below is met but the latch offset, which is on the
-pending list with the logic's flow rows (not built yet).
+From `.ci/run` on a clean clone of commit 038b82e (2026-12-19, 3,252 s on 8 cores, empty HOME, nothing beside
+the clone): `make -j4 test` passed (491 tests, the channel check, the logic's lint, 10 RTL testbenches, the reset
+test), then `signoff run signoff/stabaud.toml`: every row below met but the latch offset, which is on the pending
+list, and the five planted faults caught (its faults check passed); its last line was SIGNOFF OPEN. Every
+transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure
+from the real-number model on parameters from block runs at the same corner, the flow's from the routed logic.
+The lane, model, logic and block figures are the same as in the clean-clone CI run of 8bf4797, to the last digit
+printed (the circuits did not change between them).
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
@@ -87,13 +92,22 @@ pending list with the logic's flow rows (not built yet).
 | interpolator worst step, ps (pi_lin) | at most 9 | 4.67 | 4.20 | 5.57 | | met |
 | interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.26 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0 (d) | met |
+| the logic's route: violations (flow) | at most 0 | 0 | | | | met |
+| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.124 / 0.045 | | | | met |
+| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.170 / 0.023 | | | | met |
+| derate on both corners, % (flow) | at least 5 | 5 | | | | met |
 | stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (288 bits, eye 256.6 mV) | | | | met |
 | stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.203 | | | | met |
 
 The CTLE rows at ss with the wires doubled (and the DFE's) are the project's own rows. Trained codes (Cs, α,
 pii, pia, dLev), the logic's on the model at each corner: tt 9, 49, 4, 9, 78; ss 6, 36, 5, 10, 57; ff 13, 54,
 61, 1, 88; ss with wires doubled 6, 34, 62, 5, 54. The jitter tolerance at 1, 2, 5, 10, 20, 40 MHz (UIpp): tt
-1.72, 0.91, 0.50, 0.49, 0.49, 0.55; ss 1.69, 0.86, 0.48, 0.49, 0.49, 0.63; ff 1.69, 0.86, 0.63, 0.63, 0.50, 0.56.
+1.72, 0.91, 0.50, 0.49, 0.49, 0.55; ss 1.69, 0.86, 0.48, 0.49, 0.49, 0.63; ff 1.69, 0.86, 0.63, 0.63, 0.50, 0.56
+(`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run of 038b82e: an estimate on
+the model at BER 1e-6 with 0.01 UI rms of random jitter and the front end's input noise from `.noise` at each
+corner, 1.2 to 1.4 mV rms).
+
+![Jitter tolerance, model estimate](plots/jtol.png)
 
 Each lane run simulates 392 bits of PRBS7 (24.5 ns at 16 Gb/s) and compares the bits after the first 64 sent:
 about 300 bits show that the lane carries data, and prove no error rate. The model's error rates are estimates:
@@ -106,7 +120,7 @@ core (`make model-speed`, 2026-12-19, on an earlier parameter set), under the 10
 
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt: every code and the training
-state against link time) come from the tt lane bench of that CI run (`make plots LANE_RUN=<its folder>`:
+state against link time) come from the tt lane bench of the CI run of 038b82e (`make plots LANE_RUN=<its folder>`:
 scripts/plot_eye.py, scripts/plot_train_trace.py); `plots/channel_loss.png` is the channel's loss, drawn by
 `scripts/plot_channel.py`.
 
@@ -172,7 +186,8 @@ section Bathtub). Openings are estimates on the model, not counts:
 
 ![Bathtub at ss](plots/bathtub_ss.png)
 
-`plots/bathtub_ss.png` (scripts/plot_bathtub.py): the model's bathtub of the ss lane bench of that CI run, against
+`plots/bathtub_ss.png` (scripts/plot_bathtub.py): the model's bathtub of the ss lane bench of the CI run of 8bf4797
+(its bathtub file holds the same values in the run of 038b82e), against
 the phase and against each latch's threshold, with the eye monitor's points on transistors over it: one
 transistor lane at ss on the same trained codes and parameter set whose adaptive interpolator code stepped through
 pii - 5, - 4, - 3, 0, + 9, + 10, + 11 during one 60 ns run (`make eye-scan CORNER=ss` on that run's folder,
@@ -228,27 +243,100 @@ netlists). Its total, 0.2045 pJ/bit, is 0.6 % over the lane's measured 0.2034 pJ
 The interpolators (30 %), the CTLE (29 %) and the DFE latches (24 %) take most of it; the latch redesigned for its
 offset draws about 27 fJ a decision against 7.8 fJ before.
 
+## The logic's layout
+
+`stabaud_logic` through the stock OpenROAD-flow-scripts on asap7 (`flow/`: config.mk, constraint.sdc, a Makefile
+of a page; `make flow`): the RTL into Yosys through read_slang, synthesis at the slow corner, every repair at the
+slow and the fast corner (the kit's SS and FF Liberty of its LVT cells), the SDC in ps and fF with the 2 GHz ck2,
+the 500 MHz clk_word generated from it (divide by 4, on a buffer cell after deser's counter, the flow's
+synthesis only), input delays on the bus from the demux and the register port, output delays on the codes to
+the slice, and a 5 % derate early and late at both corners. The flow bench (`benches/flow.py`) judges the routed
+design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
+that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
+flow used. From the same CI run (its flow bench folder):
+
+| figure (flow) | value | row |
+|---|---|---|
+| route violations (5_route_drc.rpt) | 0 | flow_violations, at most 0: met |
+| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.124 / 0.045 | flow_setup_slow, flow_hold_slow, at least 0: met |
+| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1699 / 0.0227 | flow_setup_fast, flow_hold_fast, at least 0: met |
+| derate early and late, read from the SDC the flow used, % | 5 | flow_derate, at least 5: met |
+| cell area, um^2 (6_report.log) | 1,213 | |
+| utilisation, % | 45 | |
+| standard cells (fill and tap cells excluded) | 9,441 | |
+| die | 55.9 x 55.9 um | |
+| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.61 / 3.93 mW | |
+| the flow's wall time in CI, beside the other benches, on 4 cores | 22.2 min | |
+
+![The routed logic](plots/logic_layout.png)
+
+`plots/logic_layout.png`: the routed block from the flow's 6_final.gds, drawn with KLayout's Python module
+(scripts/plot_layout.py on the CI run's 6_final.gds; `make layout-plot` draws it from `make flow`'s run). The
+logic's layout claims no LVS row: OpenROAD-flow-scripts' `make lvs` does not run as installed here (on asap7 its netlist step stops with `can't read "::env(CDL_FILE)"`, and the platform gives no LVS rule
+deck), so the routed block is judged by the detailed router's violation count and its timing alone. The bus's
+input delay is an assumption (0.6 of the ck2 period at most, 125 ps at least: the demux's clock to q at ss taken
+as under 50 ps, as the retiming latch's 26 to 31 ps, and ck2 reaching the logic in step with the demux clocks),
+written with its reasons in flow/constraint.sdc; docs/failures.md tells what the first flow runs missed.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` (its first lines say it is a deliberate test bug) that sign-off applies to
+a copy of the project and its build; the row named must turn from passing to failing at a corner of the row, and
+a crash is no catch. From the same CI run's faults check:
+
+| fault | the slip | caught by | clean (tt) | with the fault |
+|---|---|---|---|---|
+| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time (model), at tt, ss, ff | 382.1 us | 2000 us (the run's limit; ACQ timed out, no done) at all three |
+| `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 13.82 dB | 7.19 to 8.70 dB |
+| `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 10 failures |
+| `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | logic_reset (logic) | 0 outputs | 32 outputs unknown |
+| `fault_layout` (tests/faults/layout_sdc_derate.patch) | the flow's SDC with its derate a decimal place off (0.995 / 1.005) | flow_derate (flow) | 5 % | 0.5 % (the flow still routes and meets timing) |
+
+The model and logic benches used to stop with an error on a lane that does not train; they now report it as
+figures (the model bench prints train_us as its run's 2000 us limit, a lower bound, and drift_bits 0) and failed
+checks (docs/failures.md). Two interpolator code bits swapped was tried first and kept training at most lock
+phases, so the planted interpolator slip inverts its second mux level's select instead.
+
+## Datasheet
+
+`docs/datasheet.md` is written by `scripts/datasheet.py` from one sign-off run's folder (`make datasheet
+RUN=<folder> COMMIT=<commit>`): ports, supplies, the register map and training sequence (read from
+docs/logic.md), every row of the specification at tt, ss and ff with its limit, source and status, the margins,
+the energy by block, the channel, the logic's layout and what is not met. The committed one was written from the
+folder of the CI run above; `plots/jtol.png` (jitter tolerance against frequency, the model's estimate at each
+corner, by scripts/plot_jtol.py) from the same folder.
+
 ## Cost of a run
 
-CI took 2,560 s (43 minutes) on 8 cores. The transistor lane took 1,024 to 1,156 s of wall time a corner for 24.5
-ns (392 bits) with the other benches beside it, about 2.8 s a simulated bit, and about 1.8 to 2.2 CPU s a bit in a
-hand run beside fewer runs: over the 1 CPU s a bit aimed at. A demux of 22 devices instead of 50 was tried and
-not kept (docs/failures.md). The block runs took 960 to 1,390 CPU s a corner with two ngspice processes each.
+CI took 3,252 s (54 minutes) on 8 cores: install, build and `make -j4 test` about 2 minutes, the sign-off's spec
+check 1,929 s, its faults check 1,212 s. The transistor lane takes about 1.8 to 2.2 CPU s a simulated bit at tt
+in a hand run beside fewer runs, over the 1 CPU s a bit aimed at (a demux of 22 devices instead of 50 was tried and
+not kept, docs/failures.md). The lane and the model bench at a corner share their block runs through a store of
+finished ngspice runs (python/stabaud/spicememo.py: a run is taken from it only where its deck, included files and
+reached subcircuits are the same byte for byte): in that run the model bench took 93, 92 and 116 of its 163 block
+runs at tt, ss and ff from it, and the spec check took 1,929 s against 2,432 s in the run of 8bf4797. The flow
+took 22 minutes of wall time on 4 cores beside the other benches. The faults check reruns each fault's row at
+every corner of the row, one corner after the other: the interpolator fault's model bench three times (its copy of
+the project lies in another folder, whose name is in the .spiceinit that the store's key counts, so it took
+nothing from the store: docs/failures.md), and the layout fault the whole flow.
 
 ## Run it
 
-On a machine with ngspice 45, xschem 3.4.7, Icarus Verilog 13, Verilator 5.046, Yosys with read_slang, the
-ASAP7 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 and `signoff`:
+On a machine with ngspice 45, xschem 3.4.7, Icarus Verilog 13, Verilator 5.046, Yosys with read_slang, OpenROAD
+with OpenROAD-flow-scripts and its asap7 platform under `$FLOW_HOME` (default `/opt/orfs/flow`), the ASAP7 kit
+under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 and `signoff`:
 
     make -j4 test                  # unit tests, the channel check, the logic's lint, testbenches and reset test
     make lane                      # at tt: block runs, the model trained by the logic, then the transistor lane
-    make signoff                   # the whole sign-off (all benches at every corner)
+    make signoff                   # the whole sign-off (all benches at every corner, the flow, the faults)
 
 `make lane CORNER=ss` runs another corner; `make model-bench`, `make logic-bench`, `make dfe`, `make ctle` and
 `make pi` run the other benches; `make train CORNER=tt LENGTH_CM=20` trains the model on a committed parameter
 set and prints done or failed with the step, the codes and train_us; `make model-params CORNER=tt` makes such a
 set from block runs (`tests/cases/model_params_tt.txt` and the lossy `model_params_tt_lossy.txt` are made by it);
-`make model-speed` prints the model's speed; `make lint`, `make rtl-test`, `make reset-test` check the logic;
+`make model-speed` prints the model's speed; `make flow` runs the logic's OpenROAD flow and its bench, `make
+layout-plot` draws `plots/logic_layout.png` from it; `make datasheet RUN=build/signoff/stabaud COMMIT=<sha>`
+writes `docs/datasheet.md` and `plots/jtol.png` from a sign-off run's folder; `make lint`, `make rtl-test`, `make reset-test` check the logic;
 `make plots` draws `plots/channel_loss.png`, and from the run of `make lane` `plots/eye_tt.png` and
 `plots/train_trace.png`; `make latch-offset CORNER=ss` runs the latch offset bench; `make budget` the power
 budget at tt on given codes; `make ctle-linearity` the CTLE at 650 mVppd at the pads (not a row: at ss 0.69 dB of
@@ -279,7 +367,7 @@ tt) remain as a reference only.
 `docs/model.md` gives the model's equations, its parameter file, the harness's modes (train, codes, drift,
 jtol, script) and how the jitter tolerance estimate reckons its BER. The logic lints clean in Verilator
 `-Wall`, compiles in Icarus, and synthesises in Yosys (read_slang) with no latch (`make lint`); its flow through
-OpenROAD is not built yet.
+OpenROAD is in the section The logic's layout.
 
 ## Blocks
 
@@ -315,9 +403,12 @@ otherwise lands on their metastable points and does not solve.
 | `xschem/` | the project's xschemrc and ASAP7 device symbols (with junction area and perimeter from the fins) |
 | `rtl/` | the logic, one module a file; `tests/rtl/` its testbenches and the Icarus reset test |
 | `model/` | the real-number model, one block a file, around the real logic |
-| `benches/` | the channel, the CTLE, interpolator, latch offset, DFE timing, lane, model and logic benches |
-| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the block runs, the latch offset search, the power budget, the model's runner, the lane's deck and measurements |
-| `scripts/` | the channel fit and plot, the model parameter sets, the lane step comparison, the code sweep, the eye, training and bathtub plots, the eye monitor's scan, the CTLE's linearity, the wires table |
+| `benches/` | the channel, the CTLE, interpolator, latch offset, DFE timing, lane, model, logic and flow benches |
+| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the block runs, the latch offset search, the power budget, the model's runner, the lane's deck and measurements, the store of finished runs, the flow's report readers |
+| `scripts/` | the channel fit and plot, the model parameter sets, the lane step comparison, the code sweep, the eye, training and bathtub plots, the eye monitor's scan, the CTLE's linearity, the wires table, the datasheet, the jitter tolerance and layout plots |
 | `tests/python/`, `tests/cases/` | unit tests of our own measurements, bench parts and model; our parameter sets and codes |
+| `flow/` | the logic's OpenROAD flow: config.mk, constraint.sdc (ps and fF), the tree and timing scripts, a Makefile |
+| `tests/faults/` | the planted faults, a patch each |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `docs/datasheet.md` | the datasheet, generated by scripts/datasheet.py from a sign-off run's folder |
 | `docs/design.md`, `docs/logic.md`, `docs/model.md`, `docs/failures.md`, `docs/attempts/` | the contract between the blocks; the logic and its registers; the model; each design failure with its cause and fix; the recorded attempts on a row still missed |

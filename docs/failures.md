@@ -479,9 +479,15 @@ worst / 1-sigma in mV.
   all again at three corners, though only the interpolator's decks reach pi_slice. Fix: a store of finished
   ngspice runs (python/stabaud/spicememo.py) keyed by the deck's lines, its included files' contents and the
   text of every subcircuit the deck reaches (paths, titles and comments left out): the lane and the model bench
-  share the block runs at a corner, and under the interpolator fault only its code decks and the latch searches
-  that include them (105 of 163 decks at tt, counted on the CI run's folders; the pulses, noise, DAC and offset
-  runs are taken from the store) run again.
+  share the block runs at a corner. In the CI run of 038b82e the model bench took 93, 92 and 116 of its 163 block
+  runs at tt, ss and ff from the store, and the sign-off's spec check took 1,929 s against 2,432 s in the run of
+  8bf4797.
+- Not mended: the key counts the .spiceinit that sign-off gives the run, whose `setcs sourcepath` line names the
+  project's folder, and a fault runs in a copy of the project in another folder: in that CI run the interpolator
+  fault's model bench took 0 of 163 runs from the store and made them all again (about 6 minutes of two ngspice a
+  corner). By the decks alone, 58 of the 163 runs at tt (the pulses, noise, DAC and offset runs) do not reach
+  pi_slice and could be taken from the store. The fault phase's length is set by the flow's fault (the whole
+  flow again), so CI's time does not depend on it.
 
 ### The logic's OpenROAD flow (2026-12-19)
 - Ripple adders. What failed: synthesised with the asap7 platform's adder map, the CDR filter's chain of adds
