@@ -66,6 +66,13 @@ from the real-number model on parameters from block runs at the same corner, the
 The lane, model, logic and block figures are the same as in the clean-clone CI run of 8bf4797, to the last digit
 printed (the circuits did not change between them).
 
+`signoff run signoff/stabaud.toml --release` (the release bars: nothing may be open), run after it in the same
+clean clone of 038b82e (2,985 s): its spec check failed on the latch offset alone (33 of 34 items passed; a pending
+row does not stand at a release, and a row out of reach needs its three attempts' `out_of_reach` records in the
+locked limits file, which are added at review), its faults check passed (5 of 5), and its last line was SIGNOFF
+FAIL. What is still open for a release is that row: 20.3 mV worst against 12 mV, with its three recorded attempts
+in docs/attempts/.
+
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | 0 | met |
