@@ -76,6 +76,16 @@ class DatasheetError(RuntimeError):
 
 # ------------------------------------------------------------------------------------------------ small parts
 
+def md_row(cells):
+    """One row of a Markdown table."""
+    return "| " + " | ".join(cells) + " |"
+
+
+def md_head(head):
+    """A Markdown table's header row and its rule."""
+    return [md_row(head), "|" + "---|" * len(head)]
+
+
 def need_file(path, what):
     path = Path(path)
     if not path.is_file():
@@ -943,7 +953,7 @@ def folders_text(run, row):
 def electrical_table(run, origin):
     corners = run.config.corner_names()
     head = ["row", "limit", "unit", *corners, "min", "typ (tt)", "max", "source", "run folders (spec/)", "status"]
-    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines = md_head(head)
     for row in run.config.rows:
         if row.origin != origin:
             continue
@@ -1168,14 +1178,14 @@ def margins_section(run):
               "transistor lane carries PRBS7 on the codes that the logic trained on the model at the same point, "
               "and the model's eye is taken at the same codes and sampling instant.", ""]
     head = ["figure", *points]
-    lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += md_head(head)
     rows = [("PRBS7 errors (transistors)", "errors"), ("bits compared after settling (transistors)", "bits"),
             ("DFE-conditioned inner eye, mVppd (transistors)", "eye_mv"),
             ("the model's eye at the same codes and instant, mVppd (model)", "eye_model_mv"),
             ("model against transistors on that eye, % (lane)", "eye_error_pct"),
             ("smallest margin to the selected +-alpha threshold, mV (transistors)", "alpha_margin_mv")]
     for title, name in rows:
-        lines.append("| " + " | ".join([title] + [fmt(lanes[p][name]) for p in points]) + " |")
+        lines.append(md_row([title] + [fmt(lanes[p][name]) for p in points]))
     lines.append("| trained codes cs, alpha, pii, pia, dlev (logic on the model) | " + " | ".join(
         ", ".join(str(lanes[p]["codes"].get(k, "?")) for k in ("cs", "alpha", "pii", "pia", "dlev")) for p in points)
         + " |")
@@ -1196,11 +1206,11 @@ def margins_section(run):
               "Gaussian input noise and random jitter below, no other jitter and no error propagation in the DFE "
               "(docs/model.md, section Bathtub). These are estimates on the model, not counts.", ""]
     head = ["opening (model)", *points]
-    lines += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += md_head(head)
     bt_rows = [("horizontal at 1e-6, ps", "hopen_1e6_ps"), ("horizontal at 1e-12, ps", "hopen_1e12_ps"),
                ("vertical at 1e-6, mV", "vopen_1e6_mv"), ("vertical at 1e-12, mV", "vopen_1e12_mv")]
     for title, name in bt_rows:
-        lines.append("| " + " | ".join([title] + [fmt(lanes[p]["bathtub"][name]) for p in points]) + " |")
+        lines.append(md_row([title] + [fmt(lanes[p]["bathtub"][name]) for p in points]))
     for title, name in (("phase range at 1e-6, ps from the trained instant", "hopen_1e6_range"),
                         ("phase range at 1e-12, ps from the trained instant", "hopen_1e12_range")):
         lines.append("| " + " | ".join([title] + [f"{lanes[p]['bathtub'][name][0]:+.1f} to "
