@@ -371,9 +371,9 @@ N 430 1326 600 1326 {lab=tcr}
 N 600 1326 1800 1326 {lab=tcr}
 N -220 1898 2000 1898 {lab=tcr}
 N -220 1326 -220 1898 {lab=tcr}
-C {asap7_pfet.sym} 0 0 0 0 {name=NPA model=pmos_lvt l=20n nfin=8}
-C {asap7_pfet.sym} 200 0 0 0 {name=NPB model=pmos_lvt l=20n nfin=8}
-C {asap7_pfet.sym} 600 0 0 0 {name=NPT model=pmos_lvt l=20n nfin=48}
+C {asap7_pfet.sym} 0 0 0 0 {name=NPA model=pmos_lvt l=20n nfin=32}
+C {asap7_pfet.sym} 200 0 0 0 {name=NPB model=pmos_lvt l=20n nfin=32}
+C {asap7_pfet.sym} 600 0 0 0 {name=NPT model=pmos_lvt l=20n nfin=96}
 C {asap7_pfet.sym} 1200 0 0 0 {name=NIVP1 model=pmos_lvt l=20n nfin=2}
 C {asap7_pfet.sym} 1400 0 0 0 {name=NIVP2 model=pmos_lvt l=20n nfin=2}
 C {asap7_pfet.sym} 1600 0 0 0 {name=NDQP model=pmos_lvt l=20n nfin=10}
@@ -381,12 +381,12 @@ C {asap7_pfet.sym} 1800 0 0 0 {name=NDBP model=pmos_lvt l=20n nfin=10}
 C {asap7_pfet.sym} 2000 0 0 0 {name=NKQP model=pmos_lvt l=20n nfin=1}
 C {asap7_pfet.sym} 2200 0 0 0 {name=NKBP model=pmos_lvt l=20n nfin=1}
 C {asap7_pfet.sym} 2400 0 0 0 {name=NOBP model=pmos_lvt l=20n nfin=14}
-C {asap7_nfet.sym} 0 500 0 0 {name=NA1 model=nmos_lvt l=20n nfin=96}
-C {asap7_nfet.sym} 200 500 0 0 {name=NB1 model=nmos_lvt l=20n nfin=96}
-C {asap7_nfet.sym} 400 500 0 0 {name=NA2 model=nmos_lvt l=20n nfin=96}
-C {asap7_nfet.sym} 600 500 0 0 {name=NB2 model=nmos_lvt l=20n nfin=96}
-C {asap7_pfet.sym} 800 500 0 0 {name=NPL model=pmos_lvt l=20n nfin=24}
-C {asap7_pfet.sym} 1000 500 0 0 {name=NPR model=pmos_lvt l=20n nfin=24}
+C {asap7_nfet.sym} 0 500 0 0 {name=NA1 model=nmos_lvt l=20n nfin=288}
+C {asap7_nfet.sym} 200 500 0 0 {name=NB1 model=nmos_lvt l=20n nfin=288}
+C {asap7_nfet.sym} 400 500 0 0 {name=NA2 model=nmos_lvt l=20n nfin=576}
+C {asap7_nfet.sym} 600 500 0 0 {name=NB2 model=nmos_lvt l=20n nfin=576}
+C {asap7_pfet.sym} 800 500 0 0 {name=NPL model=pmos_lvt l=20n nfin=48}
+C {asap7_pfet.sym} 1000 500 0 0 {name=NPR model=pmos_lvt l=20n nfin=48}
 C {asap7_nfet.sym} 1200 500 0 0 {name=NIVN1 model=nmos_lvt l=20n nfin=5}
 C {asap7_nfet.sym} 1400 500 0 0 {name=NIVN2 model=nmos_lvt l=20n nfin=5}
 C {asap7_nfet.sym} 1600 500 0 0 {name=NDQN model=nmos_lvt l=20n nfin=8}
@@ -394,18 +394,18 @@ C {asap7_nfet.sym} 1800 500 0 0 {name=NDBN model=nmos_lvt l=20n nfin=8}
 C {asap7_nfet.sym} 2000 500 0 0 {name=NKQN model=nmos_lvt l=20n nfin=1}
 C {asap7_nfet.sym} 2200 500 0 0 {name=NKBN model=nmos_lvt l=20n nfin=1}
 C {asap7_nfet.sym} 2400 500 0 0 {name=NOBN model=nmos_lvt l=20n nfin=12}
-C {asap7_nfet.sym} 0 1000 0 0 {name=NT1 model=nmos_lvt l=20n nfin=24}
-C {asap7_nfet.sym} 400 1000 0 0 {name=NT2 model=nmos_lvt l=20n nfin=24}
-C {asap7_nfet.sym} 600 1000 0 0 {name=NIL model=nmos_lvt l=20n nfin=48}
-C {asap7_nfet.sym} 800 1000 0 0 {name=NNL model=nmos_lvt l=20n nfin=6}
-C {asap7_nfet.sym} 1000 1000 0 0 {name=NNR model=nmos_lvt l=20n nfin=6}
-C {asap7_nfet.sym} 1200 1000 0 0 {name=NIR model=nmos_lvt l=20n nfin=48}
+C {asap7_nfet.sym} 0 1000 0 0 {name=NT1 model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 400 1000 0 0 {name=NT2 model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 600 1000 0 0 {name=NIL model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 800 1000 0 0 {name=NNL model=nmos_lvt l=20n nfin=12}
+C {asap7_nfet.sym} 1000 1000 0 0 {name=NNR model=nmos_lvt l=20n nfin=12}
+C {asap7_nfet.sym} 1200 1000 0 0 {name=NIR model=nmos_lvt l=20n nfin=96}
 C {asap7_nfet.sym} 1600 1000 0 0 {name=NCP model=nmos_lvt l=20n nfin=3}
 C {asap7_nfet.sym} 1800 1000 0 0 {name=NCN model=nmos_lvt l=20n nfin=3}
-C {asap7_nfet.sym} 0 1500 0 0 {name=NRA model=nmos_lvt l=20n nfin=4}
-C {capa.sym} 200 1500 0 0 {name=CTA m=1 value="'32f*cscale'"}
-C {asap7_nfet.sym} 400 1500 0 0 {name=NRB model=nmos_lvt l=20n nfin=4}
-C {capa.sym} 600 1500 0 0 {name=CTB m=1 value="'28f*cscale'"}
+C {asap7_nfet.sym} 0 1500 0 0 {name=NRA model=nmos_lvt l=20n nfin=16}
+C {capa.sym} 200 1500 0 0 {name=CTA m=1 value="'128f*cscale'"}
+C {asap7_nfet.sym} 400 1500 0 0 {name=NRB model=nmos_lvt l=20n nfin=16}
+C {capa.sym} 600 1500 0 0 {name=CTB m=1 value="'116f*cscale'"}
 C {res.sym} 1800 2000 0 0 {name=RTA m=1 value="'1meg*rscale'"}
 C {res.sym} 2000 2000 0 0 {name=RTB m=1 value="'1meg*rscale'"}
 C {capa.sym} 800 1500 0 0 {name=C1 m=1 value="'cw_local*wscale*cscale'"}
