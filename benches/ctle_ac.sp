@@ -6,8 +6,17 @@
 * for the channel's far end (its common mode floats on 1 Gohm, so rx_term sets the pads' common mode);
 * 150 fF on each pad for pad and ESD; rx_term; ctle; on the CTLE output nine dt_latch input ports (the
 * slice's eight DFE latches and the adaptive sampler) with their refs at the output common mode (the
-* mean of outp and outn through 2 x 100 kohm) and their clocks held low (clk at vss, clkb at vdd), and
-* 10 x cw_route a side for the route to those nine latches and the driver.
+* mean of outp and outn through 2 x 100 kohm), and 10 x cw_route a side for the route to those nine
+* latches and the driver.
+* The latches' clocks are held as the slice has them at its heaviest instant: the four quadrature clocks
+* are high half a period each, so at every instant two of the four phases (four DFE latches) have their
+* clock high, and the adaptive sampler's may be high too. Five latches (xl*0 to xl*4: two phases and the
+* adaptive sampler) are held with clk at vdd and clkb at vss, four in reset (clk at vss, clkb at vdd).
+* Chain c measures what that load is: two more dt_latch, one with its clock held high and one in reset,
+* each driven on inp by an AC source of 1 V at chain b's output common mode (inn and the references at that
+* common mode, through a unity-gain VCVS from refb, the bench's, not the slice's); their input capacitance
+* is -Im(I)/(2 pi f) at 8 GHz (cin_clk_high_ff, cin_reset_ff). Nine latches in reset, as this deck had them
+* before, are the lightest load and the boost's optimistic side.
 * H(f) = (v(outp) - v(outn)) / (v(pad_p) - v(pad_n)): the CTLE from its input pads to the slicer input,
 * rx_term and all loads included (the pads' own pole belongs to the channel, which carries them).
 * Boost = 20 log10(|H(8 GHz)| / |H(0.8 MHz)|). The sweep runs from 0.8 MHz to 80 GHz, exactly five decades
@@ -25,6 +34,8 @@
 *   point variable vdssat), ua its drain current; tail_margin_mv the least vds - vdsat of the four tails;
 *   mid_cm_mv and out_cm_mv the common mode between the stages and at the output; ctle_ua and power_mw
 *   the two stages' supply current and power;
+* - cin_clk_high_ff, cin_reset_ff: chain c's latch input capacitance at 8 GHz (im_cin_high and im_cin_reset
+*   are the imaginary parts of the two sources' currents it is computed from);
 * - bw_lowest_ghz, bw_highest_ghz: the highest frequency at which |H| is within 3 dB of its largest value
 *   over the sweep (at code 0 that largest value is the low-frequency gain), interpolated between the
 *   two swept points around it in dB against log frequency; fpeak_highest_ghz: the frequency of the
@@ -55,11 +66,11 @@ cwap oa_p 0 {10*cw_route*wscale*cscale}
 cwan oa_n 0 {10*cw_route*wscale*cscale}
 rrefap oa_p refa 100k
 rrefan oa_n refa 100k
-xla0 oa_p oa_n refa refa 0 vdd qa0 qba0 vdd 0 dt_latch
-xla1 oa_p oa_n refa refa 0 vdd qa1 qba1 vdd 0 dt_latch
-xla2 oa_p oa_n refa refa 0 vdd qa2 qba2 vdd 0 dt_latch
-xla3 oa_p oa_n refa refa 0 vdd qa3 qba3 vdd 0 dt_latch
-xla4 oa_p oa_n refa refa 0 vdd qa4 qba4 vdd 0 dt_latch
+xla0 oa_p oa_n refa refa vdd 0 qa0 qba0 vdd 0 dt_latch
+xla1 oa_p oa_n refa refa vdd 0 qa1 qba1 vdd 0 dt_latch
+xla2 oa_p oa_n refa refa vdd 0 qa2 qba2 vdd 0 dt_latch
+xla3 oa_p oa_n refa refa vdd 0 qa3 qba3 vdd 0 dt_latch
+xla4 oa_p oa_n refa refa vdd 0 qa4 qba4 vdd 0 dt_latch
 xla5 oa_p oa_n refa refa 0 vdd qa5 qba5 vdd 0 dt_latch
 xla6 oa_p oa_n refa refa 0 vdd qa6 qba6 vdd 0 dt_latch
 xla7 oa_p oa_n refa refa 0 vdd qa7 qba7 vdd 0 dt_latch
@@ -84,15 +95,22 @@ cwbp ob_p 0 {10*cw_route*wscale*cscale}
 cwbn ob_n 0 {10*cw_route*wscale*cscale}
 rrefbp ob_p refb 100k
 rrefbn ob_n refb 100k
-xlb0 ob_p ob_n refb refb 0 vdd qb0 qbb0 vdd 0 dt_latch
-xlb1 ob_p ob_n refb refb 0 vdd qb1 qbb1 vdd 0 dt_latch
-xlb2 ob_p ob_n refb refb 0 vdd qb2 qbb2 vdd 0 dt_latch
-xlb3 ob_p ob_n refb refb 0 vdd qb3 qbb3 vdd 0 dt_latch
-xlb4 ob_p ob_n refb refb 0 vdd qb4 qbb4 vdd 0 dt_latch
+xlb0 ob_p ob_n refb refb vdd 0 qb0 qbb0 vdd 0 dt_latch
+xlb1 ob_p ob_n refb refb vdd 0 qb1 qbb1 vdd 0 dt_latch
+xlb2 ob_p ob_n refb refb vdd 0 qb2 qbb2 vdd 0 dt_latch
+xlb3 ob_p ob_n refb refb vdd 0 qb3 qbb3 vdd 0 dt_latch
+xlb4 ob_p ob_n refb refb vdd 0 qb4 qbb4 vdd 0 dt_latch
 xlb5 ob_p ob_n refb refb 0 vdd qb5 qbb5 vdd 0 dt_latch
 xlb6 ob_p ob_n refb refb 0 vdd qb6 qbb6 vdd 0 dt_latch
 xlb7 ob_p ob_n refb refb 0 vdd qb7 qbb7 vdd 0 dt_latch
 xlb8 ob_p ob_n refb refb 0 vdd qb8 qbb8 vdd 0 dt_latch
+
+* ---- chain c: one latch input with the clock held high, one in reset
+ecmc cmc 0 refb 0 1
+vcinh pch cmc dc 0 ac 1
+xlch pch cmc cmc cmc vdd 0 qch qbch vdd 0 dt_latch
+vcinr pcr cmc dc 0 ac 1
+xlcr pcr cmc cmc cmc 0 vdd qcr qbcr vdd 0 dt_latch
 
 .control
 * ---- operating point (chain b)
@@ -154,6 +172,15 @@ print dc_gain_lowest_db gain_8g_lowest_db peak_gain_lowest_db
 print dc_gain_highest_db gain_8g_highest_db peak_gain_highest_db
 print boost_lowest_db
 print boost_highest_db
+* ---- the latch's input capacitance at 8 GHz (chain c): I = j 2 pi f C V flows out of the source's + node
+let imch = imag(i(vcinh))
+let imcr = imag(i(vcinr))
+meas ac im_cin_high find imch at=8e9
+meas ac im_cin_reset find imcr at=8e9
+let cin_clk_high_ff = -1e15 * im_cin_high / (2*pi*8e9)
+let cin_reset_ff = -1e15 * im_cin_reset / (2*pi*8e9)
+print cin_clk_high_ff
+print cin_reset_ff
 * ---- bandwidth and peak: loops over the swept points (names kept clear of ngspice's constants)
 let fsw = real(frequency)
 let nsw = length(fsw)

@@ -2,41 +2,47 @@ v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {}
 V {}
-S {}
+S {.param nin=96 ntail=96 rl=600 rs=1200 rb=9000 cu=10f nsw=8
+.param nsw2=\{2*nsw\} nsw4=\{4*nsw\} nsw8=\{8*nsw\}}
 E {}
 T {ctle_stage: one stage of the two-stage CTLE (High-Speed Baud-Rate Clock and Data Recovery, sections 3.4 and 4.1).
 Topology: NMOS differential pair NN1/NN2 (inp drives NN1, whose drain is outn, so outp - outn follows inp - inn),
-600 ohm loads RL1/RL2 to vdd, source degeneration RS = 1200 ohm between the sources srcp/srcn in parallel
-with a 4-bit binary switched capacitor bank, and a current source per side NT1/NT2 mirrored from the diode ND1,
-which RB = 9 kohm feeds from vdd. No ideal source. 13 transistors.
-Cs bank: bit k puts 2^k x 10 fF from each source to vss through the NMOS switch NS(k)P/NS(k)N of 2^k x 8 fins;
-cs(k) at vdd turns the switch on (switch node at 0 V, Vgs = vdd). Code c gives 5 fF x c between the sources.
+loads RL1/RL2 to vdd, source degeneration RS between the sources srcp/srcn in parallel with a 4-bit binary
+switched capacitor bank, and a current source per side NT1/NT2 mirrored from the diode ND1, which RB feeds from
+vdd. No ideal source. 13 transistors.
+Sizes are subcircuit parameters: nin (pair fins), ntail (tail fins), rl, rs (ohm, times rscale), cu (the bank's
+unit, times cscale), nsw (fins of the LSB switch; nsw2, nsw4, nsw8 follow from it). The .param lines of this
+sheet's spice block give the defaults, the first cut's sizes (96, 96, 600, 1200, 10 fF, 8); circuits/ctle.spice
+gives each of its two instances its own (first stage 144, 144, 400, 800, 30 fF, 24; second 288, 288, 200, 400,
+60 fF, 48). ND1 (12 fins) and RB (9 kohm) are the same in both: ntail sets the mirror ratio.
+Cs bank: bit k puts 2^k x cu from each source to vss through the NMOS switch NS(k)P/NS(k)N of 2^k x nsw fins;
+cs(k) at vdd turns the switch on (switch node at 0 V, Vgs = vdd). Code c gives cu/2 x c between the sources.
 cs0 is the LSB. At code 0 the switches are off and only their junctions load the sources.
-Transfer: zero 1/(Rs Cs), first pole (1 + gm Rs/2)/(Rs Cs), output pole 1/(RD CL); DC gain gm RD/(1 + gm Rs/2).
-Sizes and reasons:
-- NN1/NN2 96 fins: moderate inversion; gm RD sets the peak gain; a large pair also keeps the offset low, at the
-  cost of the gate load on the stage before. Its Vgs (about 0.30 V at ss) sets the tail's drain voltage:
-  the input common mode (5/7 vdd from rx_term, 0.475 V at ss, for the first stage) less that Vgs.
-- RL 600 ohm: a small drop keeps the outputs near the next stage's and the latches' input common mode at every
-  corner; a low RD keeps the second stage's output pole, with nine latches and their routes, above the 8 GHz
-  where the boost is judged.
-- RS 1200 ohm: 1 + gm Rs/2 sets the ratio between DC and the peak. With the tails saturated their output
-  conductance shunts the degeneration less than near triode, so 1200 ohm gives about the DC gain and boost
-  that 1400 ohm gave with the 28-fin tails.
-- NT1/NT2 96 fins from ND1 12 fins (8:1): about 2.7 uA a fin at ss, where the tail's Vdsat is 0.118 V against
-  a drain at 0.174 V (first stage, the least of both stages and all corners: 56 mV in saturation; the
-  operating point of benches/ctle_ac.sp under signoff sim, schematic netlists). A tail of 28 fins
-  (8.7 uA a fin, Vdsat 0.183 V) sat 6 mV in triode at ss. The current follows (vdd - Vgs)/RB on purpose:
-  the load drop RD I then moves with rscale and vdd so that the outputs stay at 0.45 to 0.55 V at every corner
-  (0.486 to 0.524 V, both stages).
-- RB 9 kohm: 43 uA in the bias branch at tt (6 % of the stage's current); 319 uA a side at tt, 256 uA at ss
-  and 414 uA at ff (the corners' rscale and vdd, as above).
-- Cs unit 10 fF: full code (75 fF between the sources) puts the zero and the first pole around 8 GHz for the
-  boost that the specification asks of the two stages (at most 3 dB at the lowest code, at least 11 dB at the
-  highest, every corner); benches/ctle_ac.sp prints it (boost_lowest_db, boost_highest_db) with the tails'
-  operating point (tail1_vds_mv, tail1_vdsat_mv, tail_margin_mv).
-- Switches 8 fins per 10 fF: the switch's on resistance with its capacitor puts a pole well above 8 GHz, and
-  its junctions load the sources at code 0 little.
+Transfer: zero 1/(RS Cs), first pole (1 + gm RS/2)/(RS Cs), output pole 1/(RL CL); DC gain gm RL/(1 + gm RS/2).
+Sizes and reasons (figures from benches/ctle_ac.sp under signoff sim at tt, ss, ff and at ss with the wires
+doubled, 2026-12-19, schematic netlists; circuits/ctle.spice gives all of them):
+- Each stage is the first cut scaled by the load it drives: fins and current times k, RL and RS over k, so that
+  gm RL, the load drop and every node voltage stay the first cut's while the output pole moves up. The second
+  stage (k = 3) drives nine latch inputs (17.27 fF a side with the clock high, 6.16 fF in reset at tt; the
+  bench holds five high and four in reset) and their route; the first (k = 1.5) only the second's gates.
+- NN1/NN2: moderate inversion; gm RL sets the peak gain. Their Vgs (about 0.30 V at ss) sets the tail's drain
+  voltage: the stage's input common mode less that Vgs.
+- RL: the drop RL I (about 0.19 V) puts the outputs at 486 to 524 mV over the corners, inside 0.45 to 0.55 V,
+  at the next stage's and the latches' input common mode.
+- RS: 1 + gm RS/2 sets the ratio between DC and the peak; DC gain from the pads -3.52 / -4.31 / -3.08 dB at
+  tt / ss / ff (both stages).
+- NT1/NT2 mirrored from ND1 (12 fins): ntail / 12 times the bias branch, about 2.7 uA a fin at ss, where the
+  first stage's tail has Vdsat 118.3 mV against a drain at 174.1 mV (56 mV in saturation, the least of the
+  four tails and the corners; 85 mV at tt, 112 mV at ff). A tail of 28 fins at 8.7 uA a fin sat 6 mV in triode
+  at ss (docs/failures.md). The current follows (vdd - Vgs)/RB on purpose: the drop RL I then moves with rscale
+  and vdd so that the outputs stay inside 0.45 to 0.55 V at every corner.
+- RB 9 kohm: 43 uA in each bias branch at tt; both stages draw 2.968 / 2.390 / 3.830 mA at tt / ss / ff.
+- cu: code 15 puts the zero at 1/(2 pi RS/2 15 cu), 0.88 GHz at tt in both stages; under the latches' clocked
+  load a zero that low is what lifts 8 GHz over DC: boost at code 15 14.96 / 13.02 / 15.30 dB, 12.60 dB at ss
+  with the wires doubled (at least 11); code 0 -3.64 / -3.32 / -3.82 dB, -3.68 dB (at most 3). The scaled
+  first cut's units (15 / 30 fF) gave 10.38 dB at ss with the wires doubled under this load.
+- nsw: 8 fins per 10 fF of unit, as the first cut: the switch's on resistance (660 ohm for 8 fins at tt) with
+  its capacitor puts a pole near 24 GHz, and its junctions load the sources at code 0 little.
 Drawn: the pair and its loads in the middle, RS between the sources, the Cs bank of srcp to the left and of
 srcn to the right, the tails and their mirror below; the bulk of every device is vss (tied to the source where
 the source is vss). Labels on the ports, the supplies and the long nets (srcp, srcn, nbias, cs0..cs3).
@@ -131,56 +137,56 @@ C {ipin.sym} -180 0 0 0 {name=p7 lab=cs2}
 C {ipin.sym} -20 0 0 0 {name=p8 lab=cs3}
 C {iopin.sym} -700 -760 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -700 -720 0 0 {name=p10 lab=vss}
-C {res.sym} 0 -680 0 0 {name=RL1 m=1 value="'600*rscale'"}
+C {res.sym} 0 -680 0 0 {name=RL1 m=1 value="'rl*rscale'"}
 C {lab_pin.sym} 0 -710 0 0 {name=l1 lab=vdd}
-C {res.sym} 400 -680 0 0 {name=RL2 m=1 value="'600*rscale'"}
+C {res.sym} 400 -680 0 0 {name=RL2 m=1 value="'rl*rscale'"}
 C {lab_pin.sym} 400 -710 0 0 {name=l2 lab=vdd}
-C {asap7_nfet.sym} -20 -520 0 0 {name=NN1 model=nmos_lvt l=20n nfin=96}
-C {asap7_nfet.sym} 420 -520 0 1 {name=NN2 model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} -20 -520 0 0 {name=NN1 model=nmos_lvt l=20n nfin=nin}
+C {asap7_nfet.sym} 420 -520 0 1 {name=NN2 model=nmos_lvt l=20n nfin=nin}
 C {lab_pin.sym} 40 -520 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 360 -520 0 0 {name=l4 lab=vss}
-C {res.sym} 200 -420 3 0 {name=RS m=1 value="'1200*rscale'"}
-C {asap7_nfet.sym} 20 -150 0 1 {name=NT1 model=nmos_lvt l=20n nfin=96}
-C {asap7_nfet.sym} 380 -150 0 0 {name=NT2 model=nmos_lvt l=20n nfin=96}
+C {res.sym} 200 -420 3 0 {name=RS m=1 value="'rs*rscale'"}
+C {asap7_nfet.sym} 20 -150 0 1 {name=NT1 model=nmos_lvt l=20n nfin=ntail}
+C {asap7_nfet.sym} 380 -150 0 0 {name=NT2 model=nmos_lvt l=20n nfin=ntail}
 C {asap7_nfet.sym} 180 -150 0 0 {name=ND1 model=nmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 0 -120 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} 400 -120 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 200 -120 0 1 {name=l7 lab=vss}
-C {res.sym} 200 -300 0 0 {name=RB m=1 value="'9000*rscale'"}
+C {res.sym} 200 -300 0 0 {name=RB m=1 value="'rb*rscale'"}
 C {lab_pin.sym} 200 -330 0 0 {name=l8 lab=vdd}
 C {lab_wire.sym} 280 -230 0 0 {name=l9 sig_type=std_logic lab=nbias}
 C {lab_wire.sym} -120 -380 0 0 {name=l10 sig_type=std_logic lab=srcp}
 C {lab_wire.sym} 440 -380 0 0 {name=l11 sig_type=std_logic lab=srcn}
-C {capa.sym} -260 -350 0 0 {name=CS0P m=1 value="'10f*cscale'"}
-C {asap7_nfet.sym} -280 -230 0 0 {name=NS0P model=nmos_lvt l=20n nfin=8}
+C {capa.sym} -260 -350 0 0 {name=CS0P m=1 value="'cu*cscale'"}
+C {asap7_nfet.sym} -280 -230 0 0 {name=NS0P model=nmos_lvt l=20n nfin=nsw}
 C {lab_pin.sym} -260 -200 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} -300 -230 0 0 {name=l13 sig_type=std_logic lab=cs0}
-C {capa.sym} 600 -350 0 0 {name=CS0N m=1 value="'10f*cscale'"}
-C {asap7_nfet.sym} 620 -230 0 1 {name=NS0N model=nmos_lvt l=20n nfin=8}
+C {capa.sym} 600 -350 0 0 {name=CS0N m=1 value="'cu*cscale'"}
+C {asap7_nfet.sym} 620 -230 0 1 {name=NS0N model=nmos_lvt l=20n nfin=nsw}
 C {lab_pin.sym} 600 -200 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 640 -230 0 1 {name=l15 sig_type=std_logic lab=cs0}
-C {capa.sym} -540 -350 0 0 {name=CS1P m=1 value="'20f*cscale'"}
-C {asap7_nfet.sym} -560 -230 0 0 {name=NS1P model=nmos_lvt l=20n nfin=16}
+C {capa.sym} -540 -350 0 0 {name=CS1P m=1 value="'2*cu*cscale'"}
+C {asap7_nfet.sym} -560 -230 0 0 {name=NS1P model=nmos_lvt l=20n nfin=nsw2}
 C {lab_pin.sym} -540 -200 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} -580 -230 0 0 {name=l17 sig_type=std_logic lab=cs1}
-C {capa.sym} 880 -350 0 0 {name=CS1N m=1 value="'20f*cscale'"}
-C {asap7_nfet.sym} 900 -230 0 1 {name=NS1N model=nmos_lvt l=20n nfin=16}
+C {capa.sym} 880 -350 0 0 {name=CS1N m=1 value="'2*cu*cscale'"}
+C {asap7_nfet.sym} 900 -230 0 1 {name=NS1N model=nmos_lvt l=20n nfin=nsw2}
 C {lab_pin.sym} 880 -200 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 920 -230 0 1 {name=l19 sig_type=std_logic lab=cs1}
-C {capa.sym} -820 -350 0 0 {name=CS2P m=1 value="'40f*cscale'"}
-C {asap7_nfet.sym} -840 -230 0 0 {name=NS2P model=nmos_lvt l=20n nfin=32}
+C {capa.sym} -820 -350 0 0 {name=CS2P m=1 value="'4*cu*cscale'"}
+C {asap7_nfet.sym} -840 -230 0 0 {name=NS2P model=nmos_lvt l=20n nfin=nsw4}
 C {lab_pin.sym} -820 -200 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} -860 -230 0 0 {name=l21 sig_type=std_logic lab=cs2}
-C {capa.sym} 1160 -350 0 0 {name=CS2N m=1 value="'40f*cscale'"}
-C {asap7_nfet.sym} 1180 -230 0 1 {name=NS2N model=nmos_lvt l=20n nfin=32}
+C {capa.sym} 1160 -350 0 0 {name=CS2N m=1 value="'4*cu*cscale'"}
+C {asap7_nfet.sym} 1180 -230 0 1 {name=NS2N model=nmos_lvt l=20n nfin=nsw4}
 C {lab_pin.sym} 1160 -200 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1200 -230 0 1 {name=l23 sig_type=std_logic lab=cs2}
-C {capa.sym} -1100 -350 0 0 {name=CS3P m=1 value="'80f*cscale'"}
-C {asap7_nfet.sym} -1120 -230 0 0 {name=NS3P model=nmos_lvt l=20n nfin=64}
+C {capa.sym} -1100 -350 0 0 {name=CS3P m=1 value="'8*cu*cscale'"}
+C {asap7_nfet.sym} -1120 -230 0 0 {name=NS3P model=nmos_lvt l=20n nfin=nsw8}
 C {lab_pin.sym} -1100 -200 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} -1140 -230 0 0 {name=l25 sig_type=std_logic lab=cs3}
-C {capa.sym} 1440 -350 0 0 {name=CS3N m=1 value="'80f*cscale'"}
-C {asap7_nfet.sym} 1460 -230 0 1 {name=NS3N model=nmos_lvt l=20n nfin=64}
+C {capa.sym} 1440 -350 0 0 {name=CS3N m=1 value="'8*cu*cscale'"}
+C {asap7_nfet.sym} 1460 -230 0 1 {name=NS3N model=nmos_lvt l=20n nfin=nsw8}
 C {lab_pin.sym} 1440 -200 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1480 -230 0 1 {name=l27 sig_type=std_logic lab=cs3}
 C {capa.sym} -120 -490 0 0 {name=CW1 m=1 value="'cw_local*wscale*cscale'"}

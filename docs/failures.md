@@ -515,3 +515,28 @@ worst / 1-sigma in mV.
   session).
 - Route time: at 45 % utilisation and 0.60 placement density the detailed router took 10.4 minutes; at 40 % and
   0.50, 8.0 minutes (the flow 15.9 against 18.4), at 6.4 GB of peak memory against 4.1; 40 % and 0.50 are kept.
+
+### The CTLE resized for the heavier latches (2026-12-19)
+Runs of benches/ctle_ac.sp (`signoff sim signoff/stabaud.toml ctle_ac --corner C`, schematic netlists), and of
+the same deck with the ctle_stage X lines' sizes changed for the trials.
+- What failed: with the latch's data pair at 288 fins the first cut's CTLE (two equal stages, 96-fin pairs) gave
+  6.85 dB of boost at code 15 at ss with the wires doubled, against the 11 dB row. Cause: nine latch inputs of
+  6.16 fF a side (in reset, tt) on a 600 ohm load. Fix: ctle_stage's sizes became subcircuit parameters, each
+  instance in circuits/ctle.spice sized for its own load (below).
+- What failed: the bench held all nine latches in reset, their lightest input (6.16 fF a side at 8 GHz at tt);
+  with the clock held high a latch input takes 17.27 fF (13.60 at ss, 21.23 at ff; the bench's chain c). The
+  review trial's sizes (second stage x3, first x1.5, Cs unit 30 / 15 fF) gave 12.15 dB at ss with the wires
+  doubled on the reset load, and 10.38 dB (11.77 at tt) with five of the nine latches clocked high, the slice's
+  heaviest instant. Fix: the bench holds five latches with the clock high and four in reset, and the Cs units
+  doubled (60 / 30 fF): the zero at code 15 moves from 1.77 to 0.88 GHz at tt and the boost is 14.96 / 13.02 /
+  15.30 dB at tt / ss / ff, 12.60 dB at ss with the wires doubled, at the trial's current (2.968 mA at tt). On
+  the reset load the same design gives 17.20 / 14.77 / 17.91 dB and 14.33 dB.
+- Tried and not kept: more current at the trial's Cs units; second stage x4 and first x2 gave 11.66 dB at ss with
+  the wires doubled for 3.16 mA at ss (against 2.39 mA), x5 and x2.5 12.45 dB for 3.94 mA.
+- Left open, not a row: the clocked load pulls the bandwidth at code 0 to 6.57 to 7.27 GHz (6.65 GHz at ss with
+  the wires doubled; it was 9.1 GHz on the reset load) and the peak at code 15 down to 4.08 GHz at ss. The
+  static clock-high state is a stand-in for a latch that is clocked; a transient measure of the load was not
+  made.
+- The planted fault (the MSB switches tied to vss) now takes code 15 to code 7's boost in both stages: 10.25 dB
+  at ss with the wires doubled (a run of the patched netlist); at tt code 7 gives 11.59 dB, above the row, and
+  10.68 / 10.53 dB at ss / ff (runs of the deck with cs3 held low), so the row fails at ss and ff only.
