@@ -28,7 +28,7 @@ help:
 	@echo "make plots        plots/channel_loss.png, and plots/eye_tt.png and plots/train_trace.png from make lane"
 	@echo "make latch-offset the data latch's fixed-seed offset bench at CORNER"
 	@echo "make budget       the power budget block by block at CORNER on BUDGET_CODES (python/stabaud/budget.py)"
-	@echo "make ctle-linearity  the CTLE at 650 mVppd at the pads against a small signal, at CORNER"
+	@echo "make ctle-linearity  the CTLE at the pads' swing on long runs against a small signal, at CORNER"
 	@echo "make eye-scan     the adaptive sampler as the eye monitor on transistors at CORNER, drawn over the"
 	@echo "                  model's bathtub into plots/bathtub_CORNER.png (not a gate)"
 	@echo "make wires-table  the slow corner with and without the wire loads doubled, from one sign-off run (RUN)"
@@ -136,10 +136,12 @@ dfe: setup netlist
 
 # ---- ctle (begin)
 .PHONY: ctle-linearity
-# The CTLE's linearity at CORNER (default tt), not a sign-off row: a 100 MHz sine of 650 mVppd at the pads
-# through rx_term and the CTLE at Cs codes 0 and 15, against the same run at 10 mVppd: output swing,
-# compression, THD and the tails' lowest drain voltage (scripts/ctle_linearity.py; its run folder
-# build/ctle_linearity/CORNER). About 2.5 minutes of one core.
+# The CTLE's linearity at CORNER (default tt), not a sign-off row: first the pads' swing on long runs at the
+# corner (an operating point of the bench transmitter's level through its 50 ohm, the bench channel and rx_term:
+# 780 / 836 / 716 mVppd at tt / ss / ff), then a 100 MHz sine of that swing at the pads through rx_term and the
+# CTLE at Cs codes 0 and 15, against the same run at 10 mVppd: output swing, compression, THD, and the tails'
+# lowest drain voltage against their vdssat (scripts/ctle_linearity.py; its run folder
+# build/ctle_linearity/CORNER). About 4 minutes of one core (tt and ss side by side, 2026-12-19).
 ctle-linearity: setup netlist
 	$(PY) scripts/ctle_linearity.py --corner $(CORNER)
 # ---- ctle (end)

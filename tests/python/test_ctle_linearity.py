@@ -95,19 +95,22 @@ def test_harmonics_refuse_garbled_waveforms(t, x, start):
 def synthetic_run(gain=0.6, cubic=0.4, in_large=0.325, in_small=0.005, vds=(0.17, 0.09)):
     """Columns as the deck writes them: each chain's pads carry a sine of its amplitude (peak, differential),
     its output gain * x - cubic * x^3 (so the large runs compress); the tails' drains swing from vds[0]
-    down to vds[1] in the large runs."""
+    down to vds[1] in the large runs, and their vdssat is 0.10 V less a tenth of the drain's swing (0.104 V
+    where the drain is lowest, 0.096 V where it is highest)."""
     t = uneven_times((lin.SETTLE_PERIODS + lin.WINDOW_PERIODS) / F0)
     w = 2 * np.pi * F0
     data = {"time": t}
-    for tag, _, mvppd in lin.CHAINS:
-        a = in_large if mvppd == lin.LARGE_MVPPD else in_small
+    for tag, _, kind in lin.CHAINS:
+        a = in_large if kind == "large" else in_small
         x = a * np.sin(w * t)
         y = gain * x - cubic * x ** 3
         data[f"v(p{tag}_p)"], data[f"v(p{tag}_n)"] = 0.5 + x / 2, 0.5 - x / 2
         data[f"v(o{tag}_p)"], data[f"v(o{tag}_n)"] = 0.5 + y / 2, 0.5 - y / 2
-        if mvppd == lin.LARGE_MVPPD:
-            for name in lin.tails(tag):
-                data[name] = (vds[0] + vds[1]) / 2 + (vds[0] - vds[1]) / 2 * np.sin(w * t)
+        if kind == "large":
+            for d, s in lin.tails(tag).values():
+                swing = np.sin(w * t)
+                data[d] = (vds[0] + vds[1]) / 2 + (vds[0] - vds[1]) / 2 * swing
+                data[s] = 0.10 - 0.004 * swing
     return data
 
 
@@ -124,6 +127,8 @@ def test_measure_on_a_known_compressing_amplifier():
     assert figures["thd_pct"] == pytest.approx(100 * (cubic * a ** 3 / 4) / fund, rel=1e-3)
     assert figures["out_mvppd"] == pytest.approx(2e3 * (gain * a - cubic * a ** 3), rel=1e-3)
     assert figures["tail_vds_min_mv"] == pytest.approx(90.0, abs=0.1)
+    assert figures["tail_vdsat_at_min_mv"] == pytest.approx(104.0, abs=0.1)
+    assert figures["tail_margin_min_mv"] == pytest.approx(-14.0, abs=0.1)
 
 
 def test_measure_sees_expansion_with_the_opposite_sign():
@@ -156,9 +161,86 @@ def test_main_refuses_cells_without_the_ctle_stage(tmp_path, monkeypatch, capsys
 
 
 def test_deck_has_every_chain_and_its_code():
-    deck = lin.deck_text("* header\n", "* cells\n", "* ctle\n")
-    for tag, code, mvppd in lin.CHAINS:
+    deck = lin.deck_text("* header\n", "* cells\n", "* ctle\n", 780.0)
+    for tag, code, _ in lin.CHAINS:
         assert f"xctle{tag} " in deck
         rails = [line.split()[2] for line in deck.splitlines() if line.startswith(f"rc{tag}")]
         assert rails == ["vdd" if (code >> b) & 1 else "0" for b in range(4)]
     assert deck.count("dt_latch\n") == 9 * len(lin.CHAINS)
+    assert "@n.xctlel15.x2.nt2[vdssat]" in deck.split(".save", 1)[1].splitlines()[0]
+
+
+@pytest.mark.parametrize("mvppd, pads", [(780.0, 0.780), (836.0, 0.836)])
+def test_deck_sets_the_large_chains_to_the_swing_and_the_small_to_10_mvppd(mvppd, pads):
+    deck = lin.deck_text("* header\n", "* cells\n", "* ctle\n", mvppd)
+    amp = {line.split()[0]: line for line in deck.splitlines() if line.startswith("vs")}
+    # the source's peak a side, A = pads / 4 x (1 + rscale) / rscale: 2 A x 50 rscale / (50 + 50 rscale) a
+    # side, peak, is pads / 2, and the differential peak-to-peak is pads
+    assert f"{{{pads / 4:.6g}*(1+rscale)/rscale}}" in amp["vsl0p"]
+    assert f"{{{pads / 4:.6g}*(1+rscale)/rscale}}" in amp["vsl15n"]
+    assert f"{{{0.010 / 4:.6g}*(1+rscale)/rscale}}" in amp["vss15p"]
+
+
+def test_deck_refuses_a_large_swing_not_above_the_small_one():
+    with pytest.raises(LinearityError):
+        lin.deck_text("* header\n", "* cells\n", "* ctle\n", 10.0)
+
+
+def test_long_run_swing_of_known_levels():
+    levels = {"ones_p": 0.204, "ones_n": -0.186, "zeros_p": -0.186, "zeros_n": 0.204}
+    assert lin.long_run_swing(levels) == pytest.approx(0.780)
+    # an offset between the two runs stays out of the swing
+    levels = {"ones_p": 0.30, "ones_n": 0.0, "zeros_p": -0.05, "zeros_n": 0.05}
+    assert lin.long_run_swing(levels) == pytest.approx(0.40)
+
+
+def test_long_run_swing_refuses_swapped_and_missing_levels():
+    with pytest.raises(LinearityError, match="not above"):
+        lin.long_run_swing({"ones_p": -0.186, "ones_n": 0.204, "zeros_p": 0.204, "zeros_n": -0.186})
+    with pytest.raises(LinearityError, match="zeros_n"):
+        lin.long_run_swing({"ones_p": 0.204, "ones_n": -0.186, "zeros_p": -0.186})
+
+
+def test_print_values_reads_each_line_once():
+    log = "Circuit: x\nv(po_p) = 2.039680e-01\nv(po_n) = -1.862250e-01\nNote: done\n"
+    assert lin.print_values(log, ["v(po_p)", "v(po_n)"]) == {"v(po_p)": 0.203968, "v(po_n)": -0.186225}
+
+
+@pytest.mark.parametrize("log", [
+    "v(po_p) = 2.0e-01\n",                             # v(po_n) missing
+    "v(po_p) = 2.0e-01\nv(po_n) = nan\n",              # not finite
+    "v(po_p) = 2.0e-01\nv(po_n) = 1,5\n",              # not a number
+    "v(po_p) = 2.0e-01\nv(po_n) = 1.0\nv(po_n) = 1.1\n",   # twice
+])
+def test_print_values_refuses_garbled_logs(log):
+    with pytest.raises(LinearityError):
+        lin.print_values(log, ["v(po_p)", "v(po_n)"])
+
+
+def test_swing_deck_has_both_runs_at_the_transmitters_level():
+    deck = lin.swing_deck("* header\n", "* cells\n", "* channel\n")
+    lines = {line.split()[0]: line.split() for line in deck.splitlines() if line and line[0] in "vrx"}
+    assert lines["vtop"][3] == "0.4" and lines["vton"][3] == "-0.4"
+    assert lines["vtzp"][3] == "-0.4" and lines["vtzn"][3] == "0.4"
+    assert lines["rtop"][3] == "50" and lines["xcho"][-1] == "len_cm=20"
+    assert "print v(po_p) v(po_n) v(pz_p) v(pz_n)" in deck
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_tail_extremes_pick_the_lowest_drain_and_the_least_margin_in_either_order(order):
+    # tail a has the lowest drain (0.08 V, vdsat 0.07 there: margin 0.01); tail b a higher drain but the least
+    # margin (0.12 V against 0.125 V: -0.005)
+    vds = {"a": np.array([0.15, 0.08, 0.12]), "b": np.array([0.20, 0.12, 0.14])}
+    vdsat = {"a": np.array([0.10, 0.07, 0.09]), "b": np.array([0.10, 0.125, 0.10])}
+    low, at, margin = lin.tail_extremes({k: vds[k] for k in order}, {k: vdsat[k] for k in order})
+    assert (low, at) == (0.08, 0.07)
+    assert margin == pytest.approx(-0.005)
+
+
+def test_tail_extremes_refuse_mismatched_tails():
+    with pytest.raises(LinearityError):
+        lin.tail_extremes({"a": np.array([0.1])}, {"b": np.array([0.1])})
+    with pytest.raises(LinearityError):
+        lin.tail_extremes({"a": np.array([0.1, 0.2])}, {"a": np.array([0.1])})
+    with pytest.raises(LinearityError):
+        lin.tail_extremes({}, {})

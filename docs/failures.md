@@ -540,3 +540,17 @@ the same deck with the ctle_stage X lines' sizes changed for the trials.
 - The planted fault (the MSB switches tied to vss) now takes code 15 to code 7's boost in both stages: 10.25 dB
   at ss with the wires doubled (a run of the patched netlist); at tt code 7 gives 11.59 dB, above the row, and
   10.68 / 10.53 dB at ss / ff (runs of the deck with cs3 held low), so the row fails at ss and ff only.
+- Linearity at the pads' swing on long runs (`make ctle-linearity CORNER=tt` and `CORNER=ss`, 2026-12-19,
+  schematic netlists; a 100 MHz sine, not a row): the swing is computed from the bench transmitter and channel
+  at DC, 780.4 mVppd at tt and 836.3 at ss (715.7 at ff the same way, an operating point of the same deck).
+  At tt compression 0.94 dB and THD 5.89 % (code 15; 0.92 dB, 5.25 % at code 0), 442 mVppd at the output; at
+  ss 1.46 dB and 8.40 % (1.46 dB, 7.37 %), 401 mVppd. At 650 mVppd the same CTLE gave 0.49 dB and 3.11 % at
+  tt, 0.70 dB and 4.13 % at ss (the script before the swing followed the corner). What fails: at the peaks
+  the first stage's tails leave saturation, Vds 73.3 mV against a Vdsat of 102.9 mV at tt (29.6 mV into
+  triode) and 70.9 mV against 118.0 mV at ss (47.0 mV); the second stage's tails keep 11.0 mV at tt and go
+  2.9 mV into triode at ss. Cause: the first stage's input peaks at 418 mV differential at ss, beyond its
+  pair's linear range of about I RS (384 uA a side through 920 ohm: 0.35 V) plus the pair's overdrive, and
+  the tail on the low side follows its source down. Tried and not kept (runs of the script's decks with the
+  first stage's X line changed, ss): tails of 288 fins at the same current (RB 18 kohm) gave a margin of
+  -46.6 mV and 1.38 dB; with a 216-fin pair as well -38.0 mV and 1.57 dB. Open: a wider linear range needs a
+  larger I RS in the first stage, which the boost and the common mode share.
