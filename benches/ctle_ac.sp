@@ -16,7 +16,9 @@
 * each driven on inp by an AC source of 1 V at chain b's output common mode (inn and the references at that
 * common mode, through a unity-gain VCVS from refb, the bench's, not the slice's); their input capacitance
 * is -Im(I)/(2 pi f) at 8 GHz (cin_clk_high_ff, cin_reset_ff). Nine latches in reset, as this deck had them
-* before, are the lightest load and the boost's optimistic side.
+* before, are the lightest load and the boost's optimistic side; against latches clocked at 4 GHz the five
+* held high are the pessimistic side by 0.3 to 0.8 dB at code 15 (docs/failures.md, section The CTLE resized
+* for the heavier latches).
 * H(f) = (v(outp) - v(outn)) / (v(pad_p) - v(pad_n)): the CTLE from its input pads to the slicer input,
 * rx_term and all loads included (the pads' own pole belongs to the channel, which carries them).
 * Boost = 20 log10(|H(8 GHz)| / |H(0.8 MHz)|). The sweep runs from 0.8 MHz to 80 GHz, exactly five decades

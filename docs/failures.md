@@ -534,9 +534,14 @@ the same deck with the ctle_stage X lines' sizes changed for the trials.
 - Tried and not kept: more current at the trial's Cs units; second stage x4 and first x2 gave 11.66 dB at ss with
   the wires doubled for 3.16 mA at ss (against 2.39 mA), x5 and x2.5 12.45 dB for 3.94 mA.
 - Left open, not a row: the clocked load pulls the bandwidth at code 0 to 6.57 to 7.27 GHz (6.65 GHz at ss with
-  the wires doubled; it was 9.1 GHz on the reset load) and the peak at code 15 down to 4.08 GHz at ss. The
-  static clock-high state is a stand-in for a latch that is clocked; a transient measure of the load was not
-  made.
+  the wires doubled; it was 9.1 GHz on the reset load) and the peak at code 15 down to 4.08 GHz at ss.
+- Checked, the static load against clocked latches: a transient deck written for the check (not kept in the
+  project: the bench's chain three times, a 7.5 GHz sine of 20 mV peak from the sources, the nine latches
+  clocked by 4 GHz quadrature clocks as in the slice, held five high and four in reset, or all nine in reset;
+  the gain at 7.5 GHz from the pads over 2 ns) gave at code 15 12.49 dB clocked, 11.69 dB held five high and
+  13.80 dB in reset at tt, and 8.97 / 8.63 / 10.27 dB at ss with the wires doubled (code 0 there -7.74 / -7.74
+  / -5.99 dB). The five-high load is the pessimistic side of the clocked one, by 0.3 to 0.8 dB; nine in reset
+  was 1.3 dB optimistic.
 - The planted fault (the MSB switches tied to vss) now takes code 15 to code 7's boost in both stages: 10.25 dB
   at ss with the wires doubled (a run of the patched netlist); at tt code 7 gives 11.59 dB, above the row, and
   10.68 / 10.53 dB at ss / ff (runs of the deck with cs3 held low), so the row fails at ss and ff only.
