@@ -118,9 +118,9 @@ rtl-datapath:
 	  verilator --lint-only -Wall --top-module $$m rtl/$$m.sv > build/rtl/lint_$$m.log 2>&1 \
 	    || { cat build/rtl/lint_$$m.log; exit 1; }; \
 	  echo "lint $$m: clean"; \
-	  TMPDIR=/tmp yosys -q -l build/rtl/synth_$$m.log \
+	  t=$$(mktemp -d); rc=0; TMPDIR=$$t yosys -q -l build/rtl/synth_$$m.log \
 	    -p "read_slang rtl/$$m.sv --top $$m; synth -top $$m; select -assert-none t:\$$dlatch* t:\$$_DLATCH*; stat" \
-	    > /dev/null 2>&1 || { tail -n 30 build/rtl/synth_$$m.log; exit 1; }; \
+	    > /dev/null 2>&1 || rc=$$?; rm -rf $$t; [ $$rc -eq 0 ] || { tail -n 30 build/rtl/synth_$$m.log; exit 1; }; \
 	  if grep -qi 'latch inferred' build/rtl/synth_$$m.log; then echo "synth $$m: latch"; exit 1; fi; \
 	  echo "synth $$m: $$(grep -E '^ +[0-9]+ cells$$' build/rtl/synth_$$m.log | tail -n 1 | tr -s ' '), no latch"; \
 	done
@@ -181,7 +181,7 @@ lint:
 	  || { cat $(LOGIC_BUILD)/lint_verilator.log; exit 1; }
 	@if grep -q '^%' $(LOGIC_BUILD)/lint_verilator.log; then cat $(LOGIC_BUILD)/lint_verilator.log; exit 1; fi
 	@echo "verilator --lint-only -Wall: clean"
-	@t=$$(mktemp -d /tmp/ys.XXXXXX); \
+	@t=$$(mktemp -d); \
 	TMPDIR=$$t yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang -D SYNTHESIS rtl/*.sv --top stabaud_logic; \
 	  synth -top stabaud_logic; check -assert; select -assert-none t:\$$dlatch* t:\$$_DLATCH* t:\$$_SR_* t:\$$sr; stat" \
 	  > $(LOGIC_BUILD)/synth.out 2>&1; rc=$$?; rm -rf $$t; \
@@ -250,15 +250,17 @@ MODEL_PY := PYTHONPATH=python $(PY) -m stabaud.model_run
 # make model-params); model-speed falls back to the model's synthetic test set where tt's is not there
 MODEL_PARAMS = tests/cases/model_params_$(CORNER)$(if $(filter 20,$(LENGTH_CM)),,_lossy).txt
 MODEL_SPEED_PARAMS = $(firstword $(wildcard tests/cases/model_params_tt.txt) tests/cases/model_synth_params.txt)
-# The real-number model around the real logic, verilated into build/model/Vmodel_top.
+# The real-number model around the real logic, verilated into build/model/build/Vmodel_top (a check that it
+# builds: model-speed and train each build the model again into their own run folder, and no run takes it).
 model-build: setup
-	$(MODEL_PY) build
-# A training run from reset: bits simulated a CPU second (model_mbps, millions) on one core.
-model-speed: model-build
+	$(MODEL_PY) build --folder build/model/build
+# A training run from reset: bits simulated a CPU second (model_mbps, millions) on one core (the build into
+# build/model/speed/model_build comes first and is not counted).
+model-speed: setup
 	@echo "parameter file: $(MODEL_SPEED_PARAMS)"
 	$(MODEL_PY) speed $(MODEL_SPEED_PARAMS) --folder build/model/speed
 # The model's training at CORNER and LENGTH_CM: done or failed with the step, the codes, train_us.
-train: model-build
+train: setup
 	@test -f $(MODEL_PARAMS) || { echo "no $(MODEL_PARAMS): make model-params$(if $(filter 20,$(LENGTH_CM)),,-lossy LOSSY_CM=$(LENGTH_CM)) CORNER=$(CORNER)"; exit 1; }
 	$(MODEL_PY) train $(MODEL_PARAMS) --len-cm $(LENGTH_CM) --folder build/model/train_$(CORNER)_$(LENGTH_CM)cm
 # ---- model (end)
@@ -268,8 +270,10 @@ train: model-build
 # The slice's power block by block at the lane's activity (python/stabaud/budget.py): the interpolators in the
 # interpolator bench's decks, the rest of rx_slice behind the lane's transmitter and channel with every
 # instance on a supply source of its own; the table into build/budget/$(CORNER)/budget_table.md.
-# BUDGET_CODES are the lane's trained codes at the corner (the default: tt's, from the logic on the model).
-BUDGET_CODES ?= {"cs": 7, "alpha": 48, "pii": 5, "pia": 8, "dlev": 81, "dlev_neg": 0}
+# BUDGET_CODES are the lane's trained codes at the corner, from a lane run folder's lane_summary.json. The default
+# is the tt lane's codes in the clean-clone CI run of 038b82e (README, section Results), at tt only: another
+# corner, or the circuits changed since that run, train other codes.
+BUDGET_CODES ?= {"cs": 9, "alpha": 49, "pii": 4, "pia": 9, "dlev": 78, "dlev_neg": 0}
 budget: setup netlist
 	PYTHONPATH=python $(PY) -m stabaud.budget --corner $(CORNER) --codes '$(BUDGET_CODES)' --dir build/budget/$(CORNER)
 # ---- budget (end)

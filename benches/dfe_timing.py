@@ -74,7 +74,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import lane_deck, measure, netlist, ngspice, prbs, sources  # noqa: E402
+from stabaud import lane_deck, measure, netlist, ngspice, prbs, signoff_env, sources  # noqa: E402
 
 RX_SLICE = ROOT / "circuits" / "rx_slice.spice"
 # front end and interpolators: bench sources instead; the adaptive sampler's latch, DAC and clock buffers are
@@ -406,23 +406,9 @@ def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, kl
 # ---------------------------------------------------------------- the run and its figures
 
 def environment():
-    names = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "GBPS", "WSCALE"]
-    missing = [f"SIGNOFF_{n}" for n in names if not os.environ.get(f"SIGNOFF_{n}")]
-    if missing:
-        raise BenchError(f"environment: {', '.join(missing)} not set (sign-off sets them)")
-    env = {n.lower(): os.environ[f"SIGNOFF_{n}"] for n in names}
-    for key in ("vdd", "gbps", "wscale"):
-        try:
-            env[key] = float(env[key])
-        except ValueError:
-            raise BenchError(f"environment: SIGNOFF_{key.upper()} = {env[key]!r} is not a number") from None
-    for key in ("header", "netlist"):
-        if not Path(env[key]).is_file():
-            raise BenchError(f"environment: SIGNOFF_{key.upper()} = {env[key]} is not a file")
-    env["dir"] = Path(env["dir"])
-    if not env["dir"].is_dir():
-        raise BenchError(f"environment: SIGNOFF_DIR = {env['dir']} is not a folder")
-    return env
+    return signoff_env.read(["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "GBPS", "WSCALE"],
+                            numbers=("VDD", "GBPS", "WSCALE"), files=("HEADER", "NETLIST"), folders=("DIR",),
+                            error=BenchError)
 
 
 def read_wave(path, names, stop):
@@ -579,19 +565,22 @@ def run_bench(env, rx_slice=RX_SLICE, name="dfe_timing", step=None, klu=None):
     x = levels(bits, amps)
     setting = setting_text(step, klu)
     start = _clock()
-    try:
-        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S)
-    except BenchError as error:
-        if not klu:
-            raise
+
+    def first():
+        return simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S)
+
+    def again(error):
+        nonlocal setting
         left = TIMEOUT_S - (_clock() - start)
         if left <= 0:
             raise BenchError(f"the KLU run failed ({error}) with no time left for the 1 ps run") from None
-        log = env["dir"] / f"{name}.log"
-        if log.is_file():
-            log.replace(env["dir"] / f"{name}_klu_failed.log")
         setting = f"{setting_text(FALLBACK_STEP, False)} (the KLU run failed: {error})"
-        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, FALLBACK_STEP, False, timeout_s=left)
+        return simulate(env, block, bits, x, nets, name, FALLBACK_STEP, False, timeout_s=left)
+
+    if klu:
+        (wave, stop, t0, cpu), _ = ngspice.klu_then_default(first, again, env["dir"], name, BenchError)
+    else:
+        wave, stop, t0, cpu = first()
     figures, details = measure_run(wave, bits, x, nets, env["vdd"], env["gbps"], t0)
     lines = [f"dfe_timing at {env['corner']}: vdd {env['vdd']} V, {env['gbps']} Gb/s, wscale {env['wscale']}",
              f"header {env['header']}", f"netlist {env['netlist']}", f"bits sent {bits.size}, stop {stop:.4g} s",

@@ -63,7 +63,6 @@ reading of the compared words lies near mid-supply.
 
 import json
 import math
-import os
 import sys
 import time
 import tomllib
@@ -75,6 +74,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
 from stabaud import blockruns, budget, lane_deck, measure, model_run, ngspice, prbs  # noqa: E402
+from stabaud import project_paths, signoff_env  # noqa: E402
 
 LEN_CM = 20.0            # the specification's board, for the block runs, the model and the transistor deck
 SCAN_PS = (-10, -5, 0, 5, 10)   # the eye scan around the trained instant
@@ -101,7 +101,10 @@ STEP = 2e-12
 KLU = True
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
 MARGIN = 0.1             # a bus reading within this share of the supply of mid-supply is marginal
-TIMEOUT_S = 5100         # s; under the bench's 90 minutes in signoff/stabaud.toml (corners run side by side)
+# s, the limit of each transistor lane run (85 minutes): with the block runs before it (about 15 minutes) one run
+# fits the bench's 120 minutes in signoff/stabaud.toml; a rerun after a failed KLU run has the same limit, and the
+# two together can outlast the bench
+TIMEOUT_S = 5100
 
 
 class LaneError(RuntimeError):
@@ -109,23 +112,9 @@ class LaneError(RuntimeError):
 
 
 def environment():
-    names = ["HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "TEMP", "VDD", "GBPS", "WSCALE"]
-    missing = [f"SIGNOFF_{n}" for n in names if not os.environ.get(f"SIGNOFF_{n}")]
-    if missing:
-        raise LaneError(f"environment: {', '.join(missing)} not set (sign-off sets them)")
-    env = {n.lower(): os.environ[f"SIGNOFF_{n}"] for n in names}
-    for key in ("vdd", "temp", "gbps", "wscale"):
-        try:
-            env[key] = float(env[key])
-        except ValueError:
-            raise LaneError(f"environment: SIGNOFF_{key.upper()} = {env[key]!r} is not a number") from None
-    for key in ("header", "netlist"):
-        if not Path(env[key]).is_file():
-            raise LaneError(f"environment: SIGNOFF_{key.upper()} = {env[key]} is not a file")
-    env["dir"] = Path(env["dir"])
-    if not env["dir"].is_dir():
-        raise LaneError(f"environment: SIGNOFF_DIR = {env['dir']} is not a folder")
-    return env
+    return signoff_env.read(["HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "TEMP", "VDD", "GBPS", "WSCALE"],
+                            numbers=("TEMP", "VDD", "GBPS", "WSCALE"), files=("HEADER", "NETLIST"),
+                            folders=("DIR",), error=LaneError)
 
 
 def read_codes(path):
@@ -371,19 +360,21 @@ def transistor_lane(env, codes, parts=None, name="lane", **timing):
     """Run the transistor lane in env['dir'] and return its figures (timing: measure_lane's tsample and steps)."""
     parts = parts or project_parts(env["header"], env["netlist"])
     setting = f"largest step {STEP * 1e12:g} ps, {'KLU' if KLU else 'the default'} solver"
-    try:
-        sent, wave, stop, spent = simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name)
-    except LaneError as error:
-        if not KLU:
-            raise
-        # KLU has stopped on a singular matrix in this lane before (docs/failures.md): the run is made again
-        # with the default solver at 1 ps, and the details say so
-        log = Path(env["dir"]) / f"{name}.log"
-        if log.is_file():
-            log.replace(Path(env["dir"]) / f"{name}_klu_failed.log")
+
+    def first():
+        return simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name)
+
+    def again(error):
+        nonlocal setting
         setting = f"largest step 1 ps, the default solver (the KLU run failed: {error})"
-        sent, wave, stop, spent = simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name,
-                                           step=1e-12, klu=False)
+        return simulate(parts, codes, env["vdd"], env["gbps"], env["dir"], name, step=1e-12, klu=False)
+
+    # KLU has stopped on a singular matrix in this lane before (docs/failures.md): the run is made again with
+    # the default solver at 1 ps, and the details say so
+    if KLU:
+        (sent, wave, stop, spent), _ = ngspice.klu_then_default(first, again, env["dir"], name, LaneError)
+    else:
+        sent, wave, stop, spent = first()
     figures, details = measure_lane(sent, wave, codes, env["vdd"], env["gbps"], **timing)
     details["simulator_setting"] = setting
     write_details(env["dir"], env, codes, figures, details, stop, spent, name)
@@ -405,7 +396,7 @@ def model_codes(env):
     scalar = lambda key: float(np.asarray(table[key], dtype=float).reshape(-1)[0])
     timing = {"tsample": scalar("latch_tsample"), "dac_step": scalar("dac_step"), "dlev_step": scalar("dlev_step")}
     model = {"train_us": train["train_us"], "eye_model_mv": eye["eye_mv"], "margin_model_mv": eye["margin_mv"]}
-    lines = [f"parameter file {params}", f"trained codes {json.dumps(codes)}",
+    lines = [f"parameter file {project_paths.shown(params)}", f"trained codes {json.dumps(codes)}",
              *(f"model train {k}: {v}" for k, v in train.items()),
              *(f"model codes {k}: {v}" for k, v in eye.items())]
     (folder / "lane_model.txt").write_text("\n".join(lines) + "\n")
@@ -423,7 +414,10 @@ def model_bathtub(env, codes):
     params = folder / "blockruns" / f"model_params_{env['corner']}.txt"
     if not params.is_file():
         raise LaneError(f"bathtub: the block runs' parameter file {params} is missing")
-    binary = model_run.build(folder / "model_build")
+    # the model that model_codes built in this run's folder, as the parameter file above
+    binary = folder / "model_build" / model_run.BINARY
+    if not binary.is_file():
+        raise LaneError(f"bathtub: the model build {binary} is missing")
     model_codes_held = {name: codes[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
     run = model_run.run_model(params, folder / "model" / "bathtub", "bathtub", binary=binary,
                               codes=model_codes_held, len_cm=LEN_CM, rj_ui=0.01)
@@ -431,8 +425,8 @@ def model_bathtub(env, codes):
         raise LaneError("bathtub: assertion failures: " + "; ".join(run["assertions"]))
     ui_s = 1e-9 / env["gbps"]
     openings = model_run.bathtub_openings(run, ui_s)
-    title = (f"model bathtub at {env['corner']} (lane bench run in {folder}; block runs at {env['corner']}, "
-             f"wscale {env['wscale']:g}, {LEN_CM:g} cm; the trained codes)")
+    title = (f"model bathtub at {env['corner']} (lane bench run in {project_paths.shown(folder)}; block runs at "
+             f"{env['corner']}, wscale {env['wscale']:g}, {LEN_CM:g} cm; the trained codes)")
     model_run.write_bathtub_csv(folder / "bathtub.csv", run, title, ui_s)
     lines = [title, f"noise {run['bt_noise_mv']} mV rms, random jitter {run['bt_rj_ui']} UI rms, "
              f"{run['bt_decisions_phase']} decisions at each phase offset"]

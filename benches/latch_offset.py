@@ -18,7 +18,6 @@ Prints offset_worst_mv (the largest magnitude over the seeds; the specification'
 lists every seed with its signed offset and bracket, the common mode, the check latches' systematic offset and
 threshold gain, and the runs. Exits non-zero when a simulation fails or an offset can't be found.
 """
-import os
 import sys
 import time
 from pathlib import Path
@@ -27,13 +26,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from stabaud import latch_offset, netlist  # noqa: E402
+from stabaud import latch_offset, netlist, signoff_env  # noqa: E402
 
 SEEDS = tuple(range(1, 31))   # fixed: the seeds of the sign-off's mismatch samples
 CELLS = ("dt_latch", "rx_term", "ctle_stage")
 CTLE = ROOT / "circuits" / "ctle.spice"
-ENV = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_GBPS",
-       "SIGNOFF_SIGVT_FIN")
+ENV = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "GBPS", "SIGVT_FIN")   # SIGNOFF_*, signoff_env.read
 
 
 class BenchError(Exception):
@@ -46,18 +44,16 @@ def say(message):
 
 
 def corner_figures(header_text, env):
-    """vdd, gbps and sigvt_fin: the header's .param lines, which must agree with sign-off's variables."""
+    """vdd, gbps and sigvt_fin: the header's .param lines, which must agree with sign-off's variables (env:
+    signoff_env.read's, their numbers read)."""
     out = {}
-    for name, var in (("vdd", "SIGNOFF_VDD"), ("gbps", "SIGNOFF_GBPS"), ("sigvt_fin", "SIGNOFF_SIGVT_FIN")):
+    for name in ("vdd", "gbps", "sigvt_fin"):
         value = latch_offset.header_param(header_text, name)
         if value is None:
             raise BenchError(f"the header sets no .param {name}")
-        try:
-            given = float(env[var])
-        except ValueError:
-            raise BenchError(f"{var} {env[var]!r} is not a number") from None
+        given = env[name]
         if abs(value - given) > 1e-9 * max(1.0, abs(given)):
-            raise BenchError(f"the header's {name} {value:g} differs from {var} {given:g}")
+            raise BenchError(f"the header's {name} {value:g} differs from SIGNOFF_{name.upper()} {given:g}")
         out[name] = value
     return out
 
@@ -99,14 +95,13 @@ def details(path, corner, figures, result, seeds, spent):
 
 
 def main():
-    missing = [name for name in ENV if not os.environ.get(name)]
-    if missing:
-        say(f"{', '.join(missing)} not set (sign-off sets them)")
+    try:
+        env = signoff_env.read(ENV, numbers=("VDD", "GBPS", "SIGVT_FIN"), files=("HEADER", "NETLIST"),
+                               error=BenchError)
+    except BenchError as error:
+        say(str(error))
         return 2
-    env = os.environ
-    header = Path(env["SIGNOFF_HEADER"]).resolve()
-    cells = Path(env["SIGNOFF_NETLIST"]).resolve()
-    work = Path(env["SIGNOFF_DIR"]).resolve()
+    header, cells, work = env["header"], env["netlist"], Path(env["dir"]).resolve()
     start = time.time()
     try:
         if not header.is_file():
@@ -121,7 +116,7 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         result = latch_offset.measure(header, cells, work, SEEDS, figures["vdd"], figures["gbps"],
                                       figures["sigvt_fin"], CTLE)
-        details(work / "latch_offset_details.txt", env["SIGNOFF_CORNER"], figures, result, SEEDS,
+        details(work / "latch_offset_details.txt", env["corner"], figures, result, SEEDS,
                 time.time() - start)
     except (BenchError, latch_offset.LatchOffsetError, netlist.NetlistError, OSError, ValueError) as error:
         say(str(error))

@@ -254,7 +254,7 @@ def main(argv=None):
     ap.add_argument("--lossy", default=str(ROOT / "tests" / "cases" / "model_params_tt_lossy.txt"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic_bench"))
     ap.add_argument("--seed", type=int, default=1)
-    ap.add_argument("--binary", default=None, help="a model binary already built (default: model_run.build())")
+    ap.add_argument("--binary", default=None, help="a model binary already built (default: built into DIR/model_build)")
     args = ap.parse_args(argv)
 
     folder = Path(args.dir).resolve()
@@ -272,7 +272,7 @@ def main(argv=None):
             unknowns = reset_test(folder)
             ck.check("reset_test", unknowns == 0, f"{unknowns} unknown output bits after reset")
 
-            binary = Path(args.binary) if args.binary else model_run.build()
+            binary = Path(args.binary) if args.binary else model_run.build(folder / "model_build")
             if not binary.is_file():
                 raise CantRun(f"model binary {binary} missing")
 

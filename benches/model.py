@@ -10,8 +10,8 @@ SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR:
 
   1. makes the model's parameter file from block runs on transistors at this corner
      (python/stabaud/blockruns.py, write_params; 20 cm of channel);
-  2. builds the model (python/stabaud/model_run.py, build) into SIGNOFF_DIR/model_build, so that corners run
-     side by side never share a build;
+  2. builds the model (python/stabaud/model_run.py, build) into SIGNOFF_DIR/model_build: no bench, corner or
+     earlier run shares its build;
   3. train: reset, then the logic trains; train_us is the link time from reset to done;
   4. drift: training at the drift ramp's start, then 1e7 bits in background mode while the supply ramps
      0.665 -> 0.735 V and the temperature 0 -> 100 C (the model interpolates the interpolator delays and the
@@ -37,13 +37,12 @@ says so on stderr in plain words (the step that timed out and when) and
 and still runs the other modes, each of which trains on its own. It exits 0 then, with every figure that it
 could give. It exits non-zero, with the reason on stderr, when a block run or a model run fails, a figure is
 missing, an assertion of the model or of the logic fails, or the drift ramp stops short. --params FILE takes a
-parameter file instead of the block runs (a hand run; the details say so); --binary FILE a model binary already
-built.
+parameter file instead of the block runs (a run outside sign-off; the details say so); --binary FILE a model binary
+already built.
 """
 
 import argparse
 import json
-import os
 import sys
 import time
 import traceback
@@ -52,7 +51,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import model_run  # noqa: E402
+from stabaud import model_run, signoff_env  # noqa: E402
 
 LEN_CM = 20.0
 DRIFT_BITS = 10_000_000
@@ -129,14 +128,14 @@ def untrained(figures, what):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the model bench (sign-off command bench)")
-    ap.add_argument("--params", help="a parameter file instead of the block runs (a hand run)")
-    ap.add_argument("--binary", help="a model binary already built (a hand run or a test)")
+    ap.add_argument("--params", help="a parameter file instead of the block runs (a run outside sign-off)")
+    ap.add_argument("--binary", help="a model binary already built (a run outside sign-off, or a test)")
     args = ap.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder or not Path(folder).is_dir():
-        print("model bench: SIGNOFF_DIR is not set or not a folder (sign-off sets it)", file=sys.stderr)
+    try:
+        folder = signoff_env.read(["DIR"], folders=("DIR",))["dir"]
+    except signoff_env.SignoffEnvError as error:
+        print(f"model bench: {error}", file=sys.stderr)
         return 2
-    folder = Path(folder)
     details = Details(folder / "model_details.txt")
     t0 = time.time()
     try:
@@ -144,7 +143,7 @@ def main(argv=None):
             params = Path(args.params).resolve()
             if not params.is_file():
                 raise ModelBenchError(f"parameter file {params} missing")
-            details.line(f"parameter file given by hand: {params} (no block runs)")
+            details.line(f"parameter file given with --params: {params} (no block runs)")
         else:
             from stabaud import blockruns
             env = blockruns.environment()

@@ -27,7 +27,6 @@ out_p rising and out_n falling, the buffer's edges and duty cycle. Exits non-zer
 or a figure can't be made.
 """
 import concurrent.futures
-import os
 import re
 import subprocess
 import sys
@@ -37,7 +36,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from stabaud import netlist, pi_measure  # noqa: E402
+from stabaud import netlist, pi_measure, signoff_env  # noqa: E402
 
 CODES = 64
 SETTLE_CYCLES = 2      # cycles before the measured ones (the interpolator resets its nodes every cycle)
@@ -256,12 +255,11 @@ def edges_of(data, vdd, period):
 
 def main():
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    except KeyError as missing:
-        print(f"pi_lin: {missing} is not set", file=sys.stderr)
+        env = signoff_env.read(["HEADER", "NETLIST", "DIR"], files=("HEADER", "NETLIST"))
+    except signoff_env.SignoffEnvError as error:
+        print(f"pi_lin: {error}", file=sys.stderr)
         return 2
+    header, netlist, work = env["header"], env["netlist"], Path(env["dir"]).resolve()
     ps = 1e12
     try:
         vdd, gbps = corner_params(header.read_text())

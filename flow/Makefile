@@ -15,8 +15,8 @@ ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/
 .PHONY: all clean-flow
 all:
 	@mkdir -p $(FLOW_WORK)
-	@# Yosys's abc writes its temporary files under TMPDIR: a short folder of its own, removed afterwards
-	@t=$$(mktemp -d /tmp/abc.XXXXXX) && { TMPDIR=$$t $(ORFS) finish; rc=$$?; rm -rf $$t; exit $$rc; }
+	@# Yosys's abc writes its temporary files under TMPDIR: a short folder of its own (mktemp's), removed afterwards
+	@t=$$(mktemp -d) && { TMPDIR=$$t $(ORFS) finish; rc=$$?; rm -rf $$t; exit $$rc; }
 
 # removes this flow's work folder only
 clean-flow:

@@ -1,5 +1,5 @@
 // prbs_check: ports clk, rst_n, word[31:0], sel31, clear in; locked, bit_count[47:0], err_count[31:0] out
-//             (the ports of blocks.md, section "prbs_check ports").
+//             (the ports of "Stabaud blocks and ports", section "prbs_check ports").
 //
 // PRBS7 (x^7 + x^6 + 1: b(n) = b(n-6) ^ b(n-7)) and PRBS31 (x^31 + x^28 + 1: b(n) = b(n-28) ^ b(n-31)) checker,
 // neither inverted, for words word[k] = b(32m + k) (word[0] the earliest bit).

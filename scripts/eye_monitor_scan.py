@@ -53,7 +53,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from stabaud import blockruns, lane_deck, measure, model_run, ngspice, prbs  # noqa: E402
+from stabaud import blockruns, lane_deck, measure, model_run, ngspice, prbs, project_paths  # noqa: E402
 import make_model_params  # noqa: E402
 
 SETTLE_BITS = 64          # as the lane bench: the first bits sent are not compared
@@ -299,15 +299,16 @@ def main(argv=None):
             return 0
         # the model at the same codes (seconds): its bathtub as the lane bench reckons it (the set's noise,
         # 0.01 UI rms of random jitter), and noise-free without jitter, the like-for-like curve for the points
-        binary = model_run.build()
+        binary = model_run.build(folder / "model_build")
         held = {k: codes[k] for k in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
         noisy = model_run.run_model(params, folder / "model_bathtub", "bathtub", binary=binary, rj_ui=0.01, codes=held)
         model_run.write_bathtub_csv(folder / "model_bathtub.csv", noisy,
-                                    f"model at {args.corner} on {params}, the trained codes", ui)
+                                    f"model at {args.corner} on {project_paths.shown(params)}, the trained codes", ui)
         free = model_run.run_model(params, folder / "model_noisefree", "bathtub", binary=binary, noise=False,
                                    rj_ui=0.0, codes=held)
         model_run.write_bathtub_csv(folder / "model_noisefree.csv", free,
-                                    f"model at {args.corner} on {params}, noise-free decisions, no jitter", ui)
+                                    f"model at {args.corner} on {project_paths.shown(params)}, noise-free decisions, "
+                                    "no jitter", ui)
         start = time.time()
         try:
             ngspice.run(deck, folder, "eye_scan", timeout_s=TIMEOUT_S)
@@ -337,7 +338,7 @@ def main(argv=None):
             problems.append(f"step {s}: the monitor's decision differs from its own slicer sample {st['mm']} times")
         rows.append(f"{s},{codes_by_step[k]},{off.mean():.3f},{off.min():.3f},{off.max():.3f},{st['n1']},{st['k1']},"
                     f"{st['n0']},{st['k0']},{st['mc']},{st['mm']}")
-    text = f"# {title}; run in {folder}, {spent:.0f} s of wall time\n" + "\n".join(rows) + "\n"
+    text = f"# {title}; run in {project_paths.shown(folder)}, {spent:.0f} s of wall time\n" + "\n".join(rows) + "\n"
     (folder / "eye_scan.csv").write_text(text)
     lines = [title, f"wall {spent:.0f} s, {stop * 1e9:.1f} ns", *(f"{k}: {v}" for k, v in details.items()),
              *(f"step {s}: {st}" for s, st in zip(steps, points)), *problems]

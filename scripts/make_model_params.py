@@ -39,13 +39,38 @@ LIMITS = ROOT / "signoff" / "stabaud.limits.toml"
 CONFIG = ROOT / "signoff" / "stabaud.toml"
 
 
-def corner_entry(name):
-    with open(LIMITS, "rb") as f:
-        limits = tomllib.load(f)
-    for entry in limits.get("corner", []):
-        if entry["name"] == name:
+KIT = "asap7"                   # the kit whose model cards write_header includes
+PROCESSES = ("tt", "ss", "ff")  # its model cards: 7nm_TT.pm, 7nm_SS.pm, 7nm_FF.pm
+
+
+def corner_entry(name, limits=LIMITS):
+    """The corner's entry of the limits file (name, process, vdd, temp, params); SystemExit with the reason for
+    a missing or unreadable file, a kit other than KIT, a corner the file does not have, or a process that has no
+    model card."""
+    limits = Path(limits)
+    where = limits.relative_to(ROOT) if limits.is_relative_to(ROOT) else limits.name
+    try:
+        with open(limits, "rb") as f:
+            table = tomllib.load(f)
+    except FileNotFoundError:
+        raise SystemExit(f"make_model_params: {where} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"make_model_params: {where} can't be read: {error}") from None
+    if table.get("kit") != KIT:
+        raise SystemExit(f"make_model_params: {where} names the kit {table.get('kit')!r}; the corner's header "
+                         f"is written for {KIT} only")
+    corners = [entry for entry in table.get("corner", []) if isinstance(entry, dict)]
+    for entry in corners:
+        if entry.get("name") == name:
+            missing = [k for k in ("process", "vdd", "temp", "params") if k not in entry]
+            if missing:
+                raise SystemExit(f"make_model_params: corner {name} in {where} has no {', '.join(missing)}")
+            if entry["process"] not in PROCESSES:
+                raise SystemExit(f"make_model_params: corner {name}: process {entry['process']!r} has no model "
+                                 f"card in {KIT} (one of {', '.join(PROCESSES)})")
             return entry
-    raise SystemExit(f"make_model_params: no corner {name} in {LIMITS}")
+    known = ", ".join(str(entry.get("name")) for entry in corners) or "none"
+    raise SystemExit(f"make_model_params: no corner {name!r} in {where} (its corners: {known})")
 
 
 def corner_params(entry, wscale=None):

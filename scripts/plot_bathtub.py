@@ -30,7 +30,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import model_run  # noqa: E402
+from stabaud import model_run, project_paths  # noqa: E402
 
 FLOOR = 1e-15
 SCAN_COLUMNS = ("step", "pia", "offset_ps", "offset_min_ps", "offset_max_ps", "after1_bits", "after1_disagree",
@@ -130,7 +130,8 @@ def plot(bathtub_path, out, transistor=None, noisefree=None, run=None):
     codes = ", ".join(f"{n} {int(meta[n])}" for n in ("cs", "alpha", "pii", "pia"))
     head = (f"Model bathtub (statistical: Gaussian input noise {meta['noise_mv']:.2f} mV rms, random jitter "
             f"{meta['rj_ui']:g} UI rms of each launch, no other jitter), codes {codes}")
-    fig.suptitle(head + "\n" + (run or bt["title"]), fontsize=9)
+    # the run as the title names it, its paths relative to the project (project_paths.in_text)
+    fig.suptitle(head + "\n" + project_paths.in_text(run or bt["title"]), fontsize=9)
     fig.tight_layout(rect=(0, 0, 1, 0.9))
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=120)

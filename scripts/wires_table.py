@@ -26,8 +26,9 @@ reads, on each side (ss, and ss with the wires doubled):
               no bandwidth: such a figure is printed as n/a with the reason.
 
 --lane-ss, --lane-2x, --blockruns-ss, --blockruns-2x, --dfe-ss, --dfe-2x, --ctle-ss, --ctle-2x take a folder
-in place of the one in RUN (hand runs). --no-lane-run: the transistor lane was not run for these folders (the
-block runs and the model's training only); its rows say so and the codes come from lane_model.txt alone.
+in place of the one in RUN (runs outside sign-off). --no-lane-run: the transistor lane was not run for these
+folders (the block runs and the model's training only); its rows say so and the codes come from lane_model.txt
+alone.
 
 The latch decision time at 10 mV is read from the latch search waveforms: for each latch and each rising
 mid-supply crossing of its clk after the settling cycles and at least LATCH_READ of a period (where the block runs
@@ -64,7 +65,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from stabaud import blockruns, ngspice, pi_measure  # noqa: E402
+from stabaud import blockruns, ngspice, pi_measure, project_paths  # noqa: E402
 
 SIDES = ("ss", "ss2x")
 # sign-off's folder names under RUN/spec/BENCH/: `signoff run` names the doubled wires' point ss_wscale_2 (the
@@ -745,7 +746,8 @@ def build_rows(folders, lane_run=True):
 def markdown(rows, folders, run=None, lane_run=True):
     bases = [Path(run).resolve()] if run else []
     lines = ["# Slow corner with every wire load doubled: each figure at ss and at ss with wires 2x", ""]
-    lines.append(f"From {'the sign-off run in ' + str(run) if run else 'hand-run folders'}; every value from the "
+    source = "the sign-off run in " + project_paths.shown(run) if run else "folders of runs outside sign-off"
+    lines.append(f"From {source}; every value from the "
                  "schematic netlists on transistors, the codes from the logic trained on the model at each side."
                  + ("" if lane_run else " The transistor lane was not run for this table."))
     lines.append("")

@@ -59,7 +59,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, sources, spicememo
+from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, signoff_env, sources
 
 ROOT = Path(__file__).resolve().parents[2]
 CHANNEL = ROOT / "benches" / "channel.spice"
@@ -146,12 +146,10 @@ class BlockRunError(RuntimeError):
 # ---------------------------------------------------------------------------------------------- environment
 
 def environment():
-    """env from the SIGNOFF_* variables of a command bench."""
-    names = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "PROCESS", "GBPS", "WSCALE"]
-    missing = [f"SIGNOFF_{n}" for n in names if not os.environ.get(f"SIGNOFF_{n}")]
-    if missing:
-        raise BlockRunError(f"environment: {', '.join(missing)} not set (sign-off sets them)")
-    env = {n.lower(): os.environ[f"SIGNOFF_{n}"] for n in names}
+    """env from the SIGNOFF_* variables of a command bench (python/stabaud/signoff_env.py)."""
+    env = signoff_env.read(["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "PROCESS", "GBPS", "WSCALE"],
+                           numbers=("VDD", "TEMP", "GBPS", "WSCALE"), files=("HEADER", "NETLIST"),
+                           error=BlockRunError)
     return check_env(env)
 
 
@@ -553,7 +551,6 @@ class Runs:
         self.lock = threading.Lock()
         self.times = {}
         self.reruns = []                 # runs made again with the default solver after KLU failed
-        self.stored = []                 # runs whose files came from the store of finished runs (spicememo)
         self.abort = threading.Event()   # set after a failure: the runs still waiting do not start
         if not os.environ.get("SPICE_USERINIT_DIR"):
             # pi_lin's runner reads the folder's .spiceinit; ngspice.run writes the same one
@@ -570,17 +567,9 @@ class Runs:
                 with self.lock:
                     self.times[name] = time.time() - start
 
-    def _stored(self, name):
-        with self.lock:
-            self.stored.append(name)
-
     def spice(self, deck, name):
-        def read():
-            return (self.folder / f"{name}.log").read_text(errors="replace")
         try:
-            return self._timed(name, lambda: spicememo.lookup_or_run(
-                deck, self.folder, name, f"{name}.cir", lambda: ngspice.run(deck, self.folder, name), read,
-                on_hit=lambda: self._stored(name)))
+            return self._timed(name, lambda: ngspice.run(deck, self.folder, name))
         except ngspice.NgspiceError as error:
             raise BlockRunError(str(error)) from None
 
@@ -593,9 +582,7 @@ class Runs:
 
     def pi(self, pi_lin, name, text):
         try:
-            return self._timed(name, lambda: spicememo.lookup_or_run(
-                text, self.folder, name, f"{name}.sp", lambda: pi_lin.run(name, text, self.folder),
-                lambda: pi_lin.read(name, text, self.folder), on_hit=lambda: self._stored(name)))
+            return self._timed(name, lambda: pi_lin.run(name, text, self.folder))
         except pi_lin.BenchError as error:
             raise BlockRunError(str(error)) from None
 
@@ -636,20 +623,20 @@ def front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=None):
     """The front end's transient at Cs code cs, its vectors read; with KLU (PULSE_KLU) a run that fails is made
     again with the default solver, its failed log kept as <name>_klu_failed.log and the rerun in runs.reruns."""
     klu = PULSE_KLU if klu is None else klu
-    run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm, klu=klu)
-    deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, bits, run)
-    try:
+
+    def once(klu):
+        run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm, klu=klu)
+        deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, bits, run)
         return runs.wave(deck, name, run.wrdata, ["time", *lane_deck.front_end_vectors()])
-    except BlockRunError as error:
-        if not klu or runs.abort.is_set():
-            raise
-        log = runs.folder / f"{name}.log"
-        if log.is_file():
-            log.replace(runs.folder / f"{name}_klu_failed.log")
+
+    if not klu:
+        return once(False)
+    wave, note = ngspice.klu_then_default(lambda: once(True), lambda error: once(False), runs.folder, name,
+                                          BlockRunError, retry_if=lambda: not runs.abort.is_set())
+    if note:
         with runs.lock:
-            runs.reruns.append(f"{name}: the KLU run failed ({str(error).splitlines()[0]}); made again with the "
-                               "default solver")
-        return front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=False)
+            runs.reruns.append(note)
+    return wave
 
 
 def linearity_start(len_cm, ui):
@@ -1172,10 +1159,6 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         key = name.split("_")[0]
         groups[key] = groups.get(key, 0.0) + seconds
     details += runs.reruns
-    details.append(f"store of finished runs (python/stabaud/spicememo.py): {len(runs.stored)} of {len(runs.times)} "
-                   "runs had been made with the same deck, files and reached subcircuits, and were taken from it"
-                   + (f" ({', '.join(sorted(runs.stored)[:6])}{', ...' if len(runs.stored) > 6 else ''})"
-                      if runs.stored else ""))
     details.append("run time: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(groups.items())) +
                    f" (wall of each run, summed); ngspice CPU {spent_cpu:.0f} s, wall {spent_wall:.0f} s with {jobs} at once")
     comments = [

@@ -546,21 +546,18 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
             return offset_deck(header, netlist, subckts, seeds, ports, vdd, gbps, vcm, asks, f"{name}.txt", checks,
                                title=f"round {rnd}, seeds {seeds[0]}..{seeds[-1]} ({len(seeds)})", pin_load=pin_load,
                                step=step, klu=klu)
-        try:
-            log = run(round_deck(), name)
+        def once(step=None, klu=None):
+            log = run(round_deck(step, klu), name)
             if DONE not in log:
                 raise LatchOffsetError(f"{name}: the log has no end of run")
-        except LatchOffsetError as error:
-            if not KLU:
-                raise
-            failed = folder / f"{name}.log"
-            if failed.is_file():
-                failed.replace(folder / f"{name}_klu_failed.log")
-            reruns.append(f"{name}: the KLU run failed ({str(error).splitlines()[0]}); made again at "
-                          f"{FALLBACK_STEP * 1e12:g} ps with the default solver")
-            log = run(round_deck(FALLBACK_STEP, False), name)
-            if DONE not in log:
-                raise LatchOffsetError(f"{name}: the log has no end of run")
+            return log
+        if KLU:
+            how = f"made again at {FALLBACK_STEP * 1e12:g} ps with the default solver"
+            log, note = ngspice.klu_then_default(once, lambda error: once(FALLBACK_STEP, False), folder, name,
+                                                 LatchOffsetError, how=how)
+            reruns += [note] if note else []
+        else:
+            log = once()
         made.append(name)
         try:
             wave = ngspice.read_wrdata(folder / f"{name}.txt", ["time", "v(clk)"] + [f"v(q_{n})" for n in names])

@@ -1,11 +1,10 @@
 """Build and run the real-number SystemVerilog model of the Stabaud lane (model/, with the real rtl/ logic).
 
-    build(dest=None) -> Path of the Verilator binary
-        Verilates model/*.sv and rtl/*.sv (top model_top) into DEST (default build/model/), once: the build is
-        skipped when DEST holds a binary made from the same sources (a digest of every source file and the
-        command, in DEST/sources.digest). An exclusive lock on DEST/.lock makes side-by-side builds into one
-        folder safe: the second waits and then finds the binary made. Verilator runs with -j 2 and no
-        tuning for the build machine. Raises ModelRunError on a failed build (its log is DEST/build.log).
+    build(dest) -> Path of the Verilator binary
+        Verilates model/*.sv and rtl/*.sv (top model_top) into DEST, every time it is called: each bench, script
+        or test session builds its own model in its own folder, and no build is taken from an earlier one.
+        Verilator runs with -j 2 and no tuning for the build machine. Raises ModelRunError on a failed build
+        (its log is DEST/build.log).
 
     run_model(params_path, folder, mode, **options) -> dict
         Runs the binary in FOLDER (created) with the parameter file PARAMS_PATH in MODE (train, codes, drift,
@@ -37,15 +36,14 @@ Options (docs/model.md, section Options, gives each one's meaning and default):
     step_ps, step_bit, pdrift_ps_us, pdrift_bit, reset_bit, reset_words, sj_uipp, sj_mhz,
     jtol_mhz (list of MHz), jtol_cap, jtol_steps, jtol_ber, drift_share (mode codes),
     script (a list of lines or the Path of a script file; mode script),
-    binary (a built binary; default build()), wall_s (a wall-clock guard for a hung run, default 7200).
+    binary (a built binary; without it the run builds one into FOLDER/model_build), wall_s (a wall-clock guard
+    for a hung run, default 7200).
 """
 
-import fcntl
-import hashlib
 import math
-import os
 import re
 import resource
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -53,7 +51,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 MODEL_DIR = ROOT / "model"
 RTL_DIR = ROOT / "rtl"
-BUILD_DIR = ROOT / "build" / "model"
 BINARY = "Vmodel_top"
 
 # model_pkg first (the blocks import it), then the blocks, the slice, the top; the logic's files after
@@ -127,46 +124,30 @@ def sources():
     return files + rtl
 
 
-def _digest(files, cmd):
-    h = hashlib.sha256()
-    h.update(" ".join(cmd).encode())
-    for f in files:
-        h.update(str(f.relative_to(ROOT)).encode())
-        h.update(f.read_bytes())
-    return h.hexdigest()
-
-
-def build(dest=None):
-    dest = Path(dest) if dest is not None else BUILD_DIR
+def build(dest):
+    dest = Path(dest)
     dest.mkdir(parents=True, exist_ok=True)
     files = sources()
     cmd = ["verilator", *VERILATOR_FLAGS]
-    digest = _digest(files, cmd)
     binary = dest / BINARY
-    with open(dest / ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        stamp = dest / "sources.digest"
-        if binary.is_file() and stamp.is_file() and stamp.read_text().strip() == digest:
-            return binary
-        obj = dest / "obj"
-        log = dest / "build.log"
-        full = cmd + ["-Mdir", str(obj)] + [str(f) for f in files]
-        try:
-            with open(log, "w") as out:
-                out.write(" ".join(full) + "\n")
-                out.flush()
-                proc = subprocess.run(full, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
-        except FileNotFoundError:
-            raise ModelRunError("build: verilator is not on PATH") from None
-        made = obj / BINARY
-        if proc.returncode != 0 or not made.is_file():
-            tail = "\n".join(log.read_text().splitlines()[-20:])
-            raise ModelRunError(f"build: verilator failed (exit {proc.returncode}), log {log}:\n{tail}")
-        tmp = dest / (BINARY + ".new")
-        tmp.write_bytes(made.read_bytes())
-        tmp.chmod(0o755)
-        os.replace(tmp, binary)
-        stamp.write_text(digest + "\n")
+    binary.unlink(missing_ok=True)
+    obj = dest / "obj"
+    shutil.rmtree(obj, ignore_errors=True)    # no object file of an earlier build is taken either
+    log = dest / "build.log"
+    full = cmd + ["-Mdir", str(obj)] + [str(f) for f in files]
+    try:
+        with open(log, "w") as out:
+            out.write(" ".join(full) + "\n")
+            out.flush()
+            proc = subprocess.run(full, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise ModelRunError("build: verilator is not on PATH") from None
+    made = obj / BINARY
+    if proc.returncode != 0 or not made.is_file():
+        tail = "\n".join(log.read_text().splitlines()[-20:])
+        raise ModelRunError(f"build: verilator failed (exit {proc.returncode}), log {log}:\n{tail}")
+    binary.write_bytes(made.read_bytes())
+    binary.chmod(0o755)
     return binary
 
 
@@ -302,7 +283,7 @@ def run_model(params_path, folder, mode, **options):
         raise ModelRunError(f"parameter file {params_path} missing")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    binary = Path(options["binary"]).resolve() if options.get("binary") else build()
+    binary = Path(options["binary"]).resolve() if options.get("binary") else build(folder / "model_build")
     wall_s = options.get("wall_s", 7200)
     args = _plusargs(params_path, folder, mode, options)
     trace = None
@@ -549,24 +530,30 @@ def _cli_value(text):
 def main(argv=None):
     """python -m stabaud.model_run build | speed PARAMS | train PARAMS | run PARAMS MODE [name=value ...]
 
-    build  the binary under build/model/
+    build  the binary into FOLDER (default build/model/build)
     speed  a training run from reset: prints model_mbps (bits simulated a CPU second, in millions), the bits
            and the CPU seconds
     train  prints done, failed, fail_step, the codes and train_us (and the trace file's path)
     run    any mode with options name=value (codes given as cs=15 alpha=0 pii=63 ...)
-    Options for all: --folder F (default build/model/run), --len-cm X."""
+    speed, train and run build the model into FOLDER/model_build first, then run it in FOLDER.
+    Options for all: --folder F (default build/model/run; build: build/model/build), --len-cm X."""
     import argparse
     ap = argparse.ArgumentParser(prog="python -m stabaud.model_run", description=main.__doc__.splitlines()[0])
     ap.add_argument("what", choices=["build", "speed", "train", "run"])
     ap.add_argument("params", nargs="?")
     ap.add_argument("mode", nargs="?")
     ap.add_argument("options", nargs="*")
-    ap.add_argument("--folder", default=str(BUILD_DIR / "run"))
+    ap.add_argument("--folder")
     ap.add_argument("--len-cm", type=float)
     a = ap.parse_args(argv)
     if a.what == "build":
-        print(build())
+        try:
+            print(build(a.folder or ROOT / "build" / "model" / "build"))
+        except ModelRunError as err:
+            print(f"model_run: {err}")
+            return 1
         return 0
+    a.folder = a.folder or str(ROOT / "build" / "model" / "run")
     if not a.params:
         ap.error("a parameter file is needed")
     opts = {}

@@ -15,6 +15,13 @@
         columns, complex vectors as complex arrays. Names match case-insensitively, as wrdata wrote them
         (e.g. "time", "frequency", "v(out)", "i(vdd)"); the keys are the names asked for. Raises
         NgspiceError for a missing or empty file, a missing name, or rows that do not parse.
+
+    klu_then_default(first, again, folder, name, errors, retry_if=None, how=...) -> (result, note)
+        The KLU run with the default solver as its fallback: first() makes run NAME in FOLDER with KLU and
+        returns its result. Where it raises one of `errors` (and retry_if(), when given, is true; else the error
+        is raised again), FOLDER/NAME.log is kept as NAME_klu_failed.log and again(error) makes the run with the
+        default solver; its error, if any, is raised. note is None when the KLU run gave the result, else the
+        line for the run's details: "NAME: the KLU run failed (the error's first line); HOW".
 """
 
 import os
@@ -107,3 +114,16 @@ def read_wrdata(path, names):
             raise NgspiceError(f"{path}: no column {name!r} (has {', '.join(header)})")
         out[name] = columns[key]
     return out
+
+
+def klu_then_default(first, again, folder, name, errors, retry_if=None, how="made again with the default solver"):
+    try:
+        return first(), None
+    except errors as error:
+        if retry_if is not None and not retry_if():
+            raise
+        log = Path(folder) / f"{name}.log"
+        if log.is_file():
+            log.replace(Path(folder) / f"{name}_klu_failed.log")
+        first_line = (str(error).splitlines() or [type(error).__name__])[0]
+        return again(error), f"{name}: the KLU run failed ({first_line}); {how}"

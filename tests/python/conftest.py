@@ -1,9 +1,16 @@
-"""Every test keeps ngspice runs out of the project's store of finished runs (python/stabaud/spicememo.py):
-a test's fake or short run must never stand in for a real one, nor a stored real run answer a test."""
+"""The model binary of a test session: built once into the session's own temporary folder (no build is taken
+from an earlier session, a bench or the project's build/), and given to the tests that run the model."""
+
+import sys
+from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 
-@pytest.fixture(autouse=True)
-def _private_spice_memo(tmp_path_factory, monkeypatch):
-    monkeypatch.setenv("STABAUD_SPICE_MEMO", str(tmp_path_factory.mktemp("spice_memo")))
+from stabaud import model_run  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def binary(tmp_path_factory):
+    return model_run.build(tmp_path_factory.mktemp("model_build"))

@@ -347,3 +347,17 @@ def test_jtol_reader_missing_noise_fails(case):
     path.write_text(path.read_text().replace("noise_rms_mv: 1.22\n", ""))
     with pytest.raises(ds.DatasheetError, match="the jtol section has no noise_rms_mv"):
         pj.read_run(case / "run", case / "config" / "stabaud.toml")
+
+
+def test_paths_are_shown_without_the_machine_path(tmp_path):
+    """A path under the project is shown relative to it; one in another copy of the project from its first top
+    folder on; any other by its name, marked as outside; a relative path as it is. Never the machine's path."""
+    assert ds.shown(ds.ROOT / "tests" / "cases" / "model_params_tt.txt") == "tests/cases/model_params_tt.txt"
+    clone = tmp_path / "ci2"
+    assert ds.shown(clone / "tests" / "cases" / "model_params_tt.txt") == "tests/cases/model_params_tt.txt"
+    assert ds.shown(clone / "build" / "signoff" / "stabaud") == "build/signoff/stabaud"
+    assert ds.shown(tmp_path / "ci2_run" / "stabaud") == "stabaud (outside the project)"
+    assert ds.shown_code(tmp_path / "ci2_run" / "stabaud") == "`stabaud` (outside the project)"
+    assert ds.shown_code(ds.ROOT / "build" / "signoff" / "stabaud") == "`build/signoff/stabaud`"
+    assert ds.shown("p_tt.txt") == "p_tt.txt"
+    assert str(tmp_path) not in ds.shown(tmp_path / "x" / "y.txt")

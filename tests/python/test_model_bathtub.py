@@ -9,6 +9,7 @@ both orders; a missing figure, a rate that is not one and a garbled file fail wi
 """
 
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -23,11 +24,6 @@ import model_helpers as mh  # noqa: E402
 
 SIGMA = 0.012            # V rms: a noise that puts the synthetic set's rates where a comparison can see them
 CODES = dict(cs=13, alpha=25, pii=10)
-
-
-@pytest.fixture(scope="module")
-def binary():
-    return model_run.build()
 
 
 @pytest.fixture(scope="module")
@@ -235,7 +231,7 @@ def test_csv_round_trip_and_garbled_file(run, tmp_path):
         model_run.read_bathtub_csv(tmp_path / "none.csv")
 
 
-def test_lane_bench_bathtub(tmp_path, binary, monkeypatch):
+def test_lane_bench_bathtub(tmp_path, binary):
     # the lane bench's part: on a folder laid out as model_codes leaves it, the four openings, the curves'
     # file and the openings' details; no parameter file, a clear failure
     import importlib.util
@@ -243,13 +239,17 @@ def test_lane_bench_bathtub(tmp_path, binary, monkeypatch):
                                                   "lane.py")
     lane = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(lane)
-    monkeypatch.setattr(lane.model_run, "build", lambda dest=None: binary)
     env = {"dir": tmp_path, "corner": "tt", "gbps": 16.0, "wscale": 1.0}
     codes = dict(cs=13, alpha=25, pii=10, piq=26, pia=10, dlev=0, dlev_neg=0)
     with pytest.raises(lane.LaneError, match="parameter file"):
         lane.model_bathtub(env, codes)
     (tmp_path / "blockruns").mkdir()
     (tmp_path / "blockruns" / "model_params_tt.txt").write_text(mh.SYNTH.read_text())
+    # the model build that model_codes leaves in the run's folder: without it, a clear failure
+    with pytest.raises(lane.LaneError, match="model build"):
+        lane.model_bathtub(env, codes)
+    (tmp_path / "model_build").mkdir()
+    shutil.copy2(binary, tmp_path / "model_build" / model_run.BINARY)
     got = lane.model_bathtub(env, codes)
     assert sorted(got) == ["hopen_1e12_ps", "hopen_1e6_ps", "vopen_1e12_mv", "vopen_1e6_mv"]
     assert 0 < got["hopen_1e12_ps"] < got["hopen_1e6_ps"] < 62.5

@@ -20,11 +20,6 @@ import model_helpers as mh  # noqa: E402
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 
 
-@pytest.fixture(scope="module")
-def binary():
-    return model_run.build()
-
-
 def bench(tmp_path, params, binary, env_dir=True):
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
@@ -46,7 +41,7 @@ def test_bench_prints_its_figures_only(tmp_path, binary):
     assert figures["rj_ui"] == pytest.approx(0.01)
     assert not any(FIGURE.match(line) for line in r.stderr.splitlines())
     details = (tmp_path / "model_details.txt").read_text()
-    assert "---- jtol" in details and "parameter file given by hand" in details
+    assert "---- jtol" in details and "parameter file given with --params" in details
 
 
 def test_bench_fails_on_garbled_params(tmp_path, binary):

@@ -20,11 +20,6 @@ import model_helpers as mh  # noqa: E402
 BITS = 508 * 40      # whole periods of PRBS7 against the four phases
 
 
-@pytest.fixture(scope="module")
-def binary():
-    return model_run.build()
-
-
 def run_codes(binary, tmp_path, params, **kw):
     codes = {k: kw.pop(k) for k in ("cs", "alpha", "pii") if k in kw}
     return model_run.run_model(params, tmp_path, "codes", binary=binary, codes=codes, bits=BITS, noise=False,

@@ -15,11 +15,6 @@ from stabaud import blockruns, model_run  # noqa: E402
 import model_helpers as mh  # noqa: E402
 
 
-@pytest.fixture(scope="module")
-def binary():
-    return model_run.build()
-
-
 def lines():
     return mh.SYNTH.read_text().splitlines()
 

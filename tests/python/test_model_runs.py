@@ -15,11 +15,6 @@ from stabaud import model_run  # noqa: E402
 import model_helpers as mh  # noqa: E402
 
 
-@pytest.fixture(scope="module")
-def binary():
-    return model_run.build()
-
-
 def unwrapped_step(a, b):
     d = (b - a) % 64
     return d - 64 if d >= 32 else d

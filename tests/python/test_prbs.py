@@ -15,12 +15,12 @@ def as_str(bits):
 
 
 def test_prbs7_first_bits_for_the_fixed_seed():
-    # worked by hand from b[k] = b[k-7] xor b[k-6] with b[-7..-1] all ones
+    # typed in from the recurrence b[k] = b[k-7] xor b[k-6] with b[-7..-1] all ones (not from prbs.py)
     assert as_str(prbs.prbs7(16)) == "0000001000001100"
 
 
 def test_prbs31_first_bits_for_the_fixed_seed():
-    # by hand from b[k] = b[k-31] xor b[k-28] with b[-31..-1] all ones:
+    # typed in from the recurrence b[k] = b[k-31] xor b[k-28] with b[-31..-1] all ones:
     # 28 zeros, then b[28..30] = 1, b[31..55] = 0, b[56..61] = 1, b[62] = 0
     expect = "0" * 28 + "111" + "0" * 25 + "111111" + "0"
     assert as_str(prbs.prbs31(len(expect))) == expect

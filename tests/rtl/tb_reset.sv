@@ -1,8 +1,9 @@
 // tb_reset: the reset test of stabaud_logic in Icarus. The bench sets no initial value inside the logic: every
 // flip-flop starts unknown. It drives the inputs, holds rst_n low for 20 ck2 cycles, releases it, and reads
-// every output bit (clk_word, reg_rdata at every register address, and the codes and flags) during reset and
-// for 200 word clocks after its release. It prints reset_unknowns = N: the output bits that were X or Z at any
-// of those reads (0 passes). A second reset in mid-run is read the same way.
+// every output bit (clk_word, reg_rdata at every register address, and the codes and flags) during reset, at
+// each of the 200 ck2 cycles (50 word clocks) after its release, and once 200 word clocks after those. It prints
+// reset_unknowns = N: the output bits that were X or Z at any of those reads (0 passes). A second reset in
+// mid-run is read during it, after 8 ck2 cycles of it, and 400 ck2 cycles (100 word clocks) after its release.
 `timescale 1ps/1ps
 module tb_reset;
   logic ck2;

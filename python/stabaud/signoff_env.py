@@ -1,0 +1,53 @@
+"""The SIGNOFF_* variables that sign-off gives a command bench, read in one place.
+
+    read(names, numbers=(), files=(), folders=(), error=SignoffEnvError, environ=None) -> {name.lower(): value}
+        names: the variables without their prefix (e.g. "HEADER", "VDD", "DIR"); each must be set and not empty.
+        numbers: those read as finite floats; files: those that must name a file, folders: a folder (both given
+        as resolved Paths); the others as their text. Raises `error` (an exception class, called with the
+        message) naming the variable: "environment: SIGNOFF_X, SIGNOFF_Y not set (sign-off sets them)",
+        "environment: SIGNOFF_VDD is 'abc', not a number", "... is not a file", "... is not a folder". The
+        messages hold no `name=value` (sign-off reads such lines of a command bench as figures).
+        environ: a mapping to read instead of os.environ (tests).
+"""
+
+import math
+import os
+from pathlib import Path
+
+PREFIX = "SIGNOFF_"
+
+
+class SignoffEnvError(RuntimeError):
+    """A SIGNOFF_* variable that is missing or can't be read."""
+
+
+def read(names, numbers=(), files=(), folders=(), error=SignoffEnvError, environ=None):
+    environ = os.environ if environ is None else environ
+    names = list(names)
+    stray = [n for n in (*numbers, *files, *folders) if n not in names]
+    if stray:
+        raise ValueError(f"signoff_env.read: {', '.join(stray)} not among the names")
+    missing = [PREFIX + n for n in names if not environ.get(PREFIX + n)]
+    if missing:
+        raise error(f"environment: {', '.join(missing)} not set (sign-off sets them)")
+    env = {}
+    for n in names:
+        var, text = PREFIX + n, environ[PREFIX + n]
+        value = text
+        if n in numbers:
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise error(f"environment: {var} is {text!r}, not a number")
+        elif n in files:
+            value = Path(text).resolve()
+            if not value.is_file():
+                raise error(f"environment: {var} is {text!r}, not a file")
+        elif n in folders:
+            value = Path(text).resolve()
+            if not value.is_dir():
+                raise error(f"environment: {var} is {text!r}, not a folder")
+        env[n.lower()] = value
+    return env

@@ -1,0 +1,130 @@
+"""The SIGNOFF_* reader (python/stabaud/signoff_env.py) and the KLU run with its default-solver fallback
+(python/stabaud/ngspice.py, klu_then_default): known answers, a missing variable, a garbled number, a missing
+file or folder, and a fallback that fails too."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+
+from stabaud import ngspice, signoff_env  # noqa: E402
+
+NAMES = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "GBPS"]
+
+
+class Mine(RuntimeError):
+    pass
+
+
+def good(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* h\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* n\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_GBPS": "16"}
+
+
+def read(environ, **kw):
+    return signoff_env.read(NAMES, numbers=("VDD", "GBPS"), files=("HEADER", "NETLIST"), folders=("DIR",),
+                            environ=environ, **kw)
+
+
+def test_reads_each_kind(tmp_path):
+    env = read(good(tmp_path))
+    assert env == {"header": (tmp_path / "header.spice").resolve(), "netlist": (tmp_path / "cells.spice").resolve(),
+                   "dir": tmp_path.resolve(), "corner": "ss", "vdd": 0.665, "gbps": 16.0}
+    assert isinstance(env["vdd"], float) and isinstance(env["corner"], str)
+
+
+def test_missing_and_empty_are_named(tmp_path):
+    environ = good(tmp_path)
+    del environ["SIGNOFF_GBPS"]
+    environ["SIGNOFF_CORNER"] = ""
+    with pytest.raises(Mine, match=r"^environment: SIGNOFF_CORNER, SIGNOFF_GBPS not set \(sign-off sets them\)$"):
+        read(environ, error=Mine)
+    with pytest.raises(signoff_env.SignoffEnvError, match="SIGNOFF_CORNER"):
+        read(environ)
+
+
+@pytest.mark.parametrize("text", ["sixteen", "16 Gb/s", "nan", "inf", "0.7.0"])
+def test_garbled_number(tmp_path, text):
+    environ = good(tmp_path)
+    environ["SIGNOFF_GBPS"] = text
+    with pytest.raises(Mine, match=rf"SIGNOFF_GBPS is '{text}', not a number") as caught:
+        read(environ, error=Mine)
+    assert "=" not in str(caught.value)      # no line that sign-off would read as a figure
+
+
+def test_missing_file_and_folder(tmp_path):
+    environ = good(tmp_path)
+    environ["SIGNOFF_NETLIST"] = str(tmp_path / "none.spice")
+    with pytest.raises(Mine, match="SIGNOFF_NETLIST is .*none.spice', not a file"):
+        read(environ, error=Mine)
+    environ = good(tmp_path)
+    environ["SIGNOFF_HEADER"] = str(tmp_path)                 # a folder is not a file
+    with pytest.raises(Mine, match="SIGNOFF_HEADER .* not a file"):
+        read(environ, error=Mine)
+    environ = good(tmp_path)
+    environ["SIGNOFF_DIR"] = str(tmp_path / "header.spice")   # a file is not a folder
+    with pytest.raises(Mine, match="SIGNOFF_DIR .* not a folder"):
+        read(environ, error=Mine)
+
+
+def test_reads_os_environ_by_default(tmp_path, monkeypatch):
+    for name, value in good(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    assert signoff_env.read(["CORNER", "VDD"], numbers=("VDD",)) == {"corner": "ss", "vdd": 0.665}
+    with pytest.raises(ValueError, match="WSCALE not among the names"):
+        signoff_env.read(["CORNER"], numbers=("WSCALE",))
+
+
+# ---- klu_then_default
+
+def test_klu_run_that_works_is_not_made_again(tmp_path):
+    (tmp_path / "r.log").write_text("ok\n")
+    calls = []
+    got = ngspice.klu_then_default(lambda: calls.append("klu") or 1, lambda e: calls.append("default") or 2,
+                                   tmp_path, "r", Mine)
+    assert got == (1, None) and calls == ["klu"]
+    assert (tmp_path / "r.log").is_file() and not (tmp_path / "r_klu_failed.log").exists()
+
+
+def test_failed_klu_run_is_made_again_and_its_log_kept(tmp_path):
+    seen = []
+
+    def first():
+        (tmp_path / "r.log").write_text("singular matrix\n")
+        raise Mine("ngspice: singular matrix\nmore lines")
+
+    def again(error):
+        seen.append(str(error))
+        (tmp_path / "r.log").write_text("done\n")
+        return "wave"
+
+    got = ngspice.klu_then_default(first, again, tmp_path, "r", Mine, how="made again at 1 ps")
+    assert got == ("wave", "r: the KLU run failed (ngspice: singular matrix); made again at 1 ps")
+    assert seen == ["ngspice: singular matrix\nmore lines"]
+    assert (tmp_path / "r_klu_failed.log").read_text() == "singular matrix\n"
+    assert (tmp_path / "r.log").read_text() == "done\n"
+    # the default wording, and a failed run that left no log
+    got = ngspice.klu_then_default(lambda: (_ for _ in ()).throw(Mine("x")), lambda e: 3, tmp_path, "q", Mine)
+    assert got == (3, "q: the KLU run failed (x); made again with the default solver")
+
+
+def test_other_errors_refused_retries_and_a_failed_fallback_are_raised(tmp_path):
+    def first():
+        raise Mine("klu failed")
+
+    with pytest.raises(KeyError):                    # not one of `errors`: no second run
+        ngspice.klu_then_default(lambda: {}["x"], lambda e: 1, tmp_path, "r", Mine)
+    with pytest.raises(Mine, match="klu failed"):     # retry_if false: the KLU error itself
+        ngspice.klu_then_default(first, lambda e: 1, tmp_path, "r", Mine, retry_if=lambda: False)
+
+    def again(error):
+        raise Mine("default failed too")
+
+    with pytest.raises(Mine, match="default failed too"):
+        ngspice.klu_then_default(first, again, tmp_path, "r", Mine)

@@ -175,8 +175,8 @@ The larger deltas, from the circuit:
   the slower ck0; the same 23 to 24 ps lands on every phase, a larger share of the earlier phases 1 and 3. The
   edge moves later than the data, so setup grows and hold shrinks by 2 ps.
 - CTLE bandwidth (-12 %, -24 %) and the lowest code's boost: each stage's output pole drops with the added wire.
-The interpolator alone at ss with the doubled wires has reversals at its quadrant changes (a hand run of the
-block runs, docs/failures.md); no row takes it there.
+The interpolator alone at ss with the doubled wires has reversals at its quadrant changes (a run of
+scripts/make_model_params.py outside sign-off, docs/failures.md); no row takes it there.
 
 ## Margins
 
@@ -206,7 +206,7 @@ rises at about +28 ps. The scan's own check of the monitor (its decision against
 samples within 2 mV of the threshold left out) found 3 and 1 disagreements of 28 and 27 at the steps -4 and -3, on
 the eye's closing edge, so `make eye-scan` ended with an error there (the redesigned latch integrates over a
 10-90 % window of 18.5 ps at ss in the block runs, which a point sample of the slicer input does not see); the points were drawn from its
-file by hand with the same script. It is a make target, not a gate.
+file by the same script's plot step (scripts/plot_bathtub.py), run again from the command line. It is a make target, not a gate.
 
 The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from sigvt_fin/sqrt(nfin)) is 19.97 /
 20.31 / 19.62 mV worst at tt / ss / ff, 1-sigma about 6.2 mV, over the 12 mV row: the first-cut latch measured 289
@@ -317,15 +317,15 @@ corner, by scripts/plot_jtol.py) from the same folder.
 
 CI took 3,252 s (54 minutes) on 8 cores: install, build and `make -j4 test` about 2 minutes, the sign-off's spec
 check 1,929 s, its faults check 1,212 s. The transistor lane takes about 1.8 to 2.2 CPU s a simulated bit at tt
-in a hand run beside fewer runs, over the 1 CPU s a bit aimed at (a demux of 22 devices instead of 50 was tried and
-not kept, docs/failures.md). The lane and the model bench at a corner share their block runs through a store of
-finished ngspice runs (python/stabaud/spicememo.py: a run is taken from it only where its deck, included files and
-reached subcircuits are the same byte for byte): in that run the model bench took 93, 92 and 116 of its 163 block
-runs at tt, ss and ff from it, and the spec check took 1,929 s against 2,432 s in the run of 8bf4797. The flow
-took 22 minutes of wall time on 4 cores beside the other benches. The faults check reruns each fault's row at
-every corner of the row, one corner after the other: the interpolator fault's model bench three times (its copy of
-the project lies in another folder, whose name is in the .spiceinit that the store's key counts, so it took
-nothing from the store: docs/failures.md), and the layout fault the whole flow.
+in a run beside fewer runs, over the 1 CPU s a bit aimed at (a demux of 22 devices instead of 50 was tried and
+not kept, docs/failures.md). In that CI run the lane and the model bench at a corner shared their block runs
+through a store of finished ngspice runs (the model bench took 93, 92 and 116 of its 163 block runs at tt, ss and
+ff from it; the spec check took 1,929 s against 2,432 s in the run of 8bf4797, which had no store). The store has
+been taken out since: every bench now makes all of its own block runs and builds its own model in its own run
+folder, and nothing outlives a sign-off run, so the spec check's time is expected near that of 8bf4797 (not
+measured yet on a clean clone). The flow took 22 minutes of wall time on 4 cores beside the other benches. The
+faults check reruns each fault's row at every corner of the row, one corner after the other: the interpolator
+fault's model bench three times, and the layout fault the whole flow.
 
 ## Run it
 
@@ -393,9 +393,10 @@ cut missed and docs/design.md gives each block's targets.
 | `div2` | 24 | master-slave divider of ck0; the lane bench gives it a power-up state | |
 | `demux2` x9 | 50 | setup and hold margins of the DFE's d and e (`dfe_timing`'s details) | |
 
-Against blocks.md, `div2` has two more ports, `qq_p qq_n` (its master latch's outputs, which move 125 ps before
-the slave's, so that the four DFE phases can be demultiplexed on two 2 GHz pairs), and `dfe_sel` has three more,
-`ck ckb r` (its retiming latch), for the reasons in docs/design.md, section The loop-unrolled DFE and its timing.
+Against "Stabaud blocks and ports", `dfe_sel` has three more ports, `ck ckb r` (its retiming latch), for the
+reasons in docs/design.md, section The loop-unrolled DFE and its timing. `div2` has the page's ports, with the
+master pair `qq_p qq_n` that moves 125 ps before the slave's, so that the four DFE phases can be demultiplexed on
+two 2 GHz pairs.
 
 The lane bench gives the three interpolators' output latches, the divider and two of the selectors' retiming
 latches a power-up state (an initial condition): with the bench clocks static at t = 0 the operating point
@@ -406,12 +407,12 @@ otherwise lands on their metastable points and does not solve.
 | path | what |
 |---|---|
 | `circuits/*.sch` | the nine leaf blocks as xschem schematics, devices wired in their topology; each sheet's text gives its topology and the reason for each size |
-| `circuits/ctle.spice`, `circuits/rx_slice.spice` | hand-written SPICE above the leaves, with the route wire loads |
+| `circuits/ctle.spice`, `circuits/rx_slice.spice` | SPICE written as text (not drawn in xschem) above the leaves, with the route wire loads |
 | `xschem/` | the project's xschemrc and ASAP7 device symbols (with junction area and perimeter from the fins) |
 | `rtl/` | the logic, one module a file; `tests/rtl/` its testbenches and the Icarus reset test |
 | `model/` | the real-number model, one block a file, around the real logic |
 | `benches/` | the channel, the CTLE, interpolator, latch offset, DFE timing, lane, model, logic and flow benches |
-| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the block runs, the latch offset search, the power budget, the model's runner, the lane's deck and measurements, the store of finished runs, the flow's report readers |
+| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the block runs, the latch offset search, the power budget, the model's runner, the lane's deck and measurements, the flow's report readers |
 | `scripts/` | the channel fit and plot, the model parameter sets, the lane step comparison, the code sweep, the eye, training and bathtub plots, the eye monitor's scan, the CTLE's linearity, the wires table, the datasheet, the jitter tolerance and layout plots |
 | `tests/python/`, `tests/cases/` | unit tests of our own measurements, bench parts and model; our parameter sets and codes |
 | `flow/` | the logic's OpenROAD flow: config.mk, constraint.sdc (ps and fF), the tree and timing scripts, a Makefile |

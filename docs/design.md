@@ -53,7 +53,7 @@ Binding rows).
 - `dfe_sel` of phase k: `d = sel ? h : l`, `e = sel ? l : h`, and a retiming latch that captures `d` into `r`:
   transparent while the clock of phase k+1 is high (its `ck` is that clock, `ckb` its complement: phase 0
   `ck90/ck270`, 1 `ck180/ck0`, 2 `ck270/ck90`, 3 `ck0/ck180`), holding while it is low. `sel` of phase k is
-  `r` of phase k-1 (phase 0 takes phase 3's), not its `d`. blocks.md lists `dfe_sel` with the ports
+  `r` of phase k-1 (phase 0 takes phase 3's), not its `d`. "Stabaud blocks and ports" lists `dfe_sel` with the ports
   `h l sel d e vdd vss`; `ck ckb r` are this design's addition, for the reason below. The cell has 24 devices,
   over the 16 of the budget table: the retiming latch is 10.
 - Why: with `sel` taken straight from the previous phase's `d`, the four selectors form a ring. An ambiguous bit
@@ -143,8 +143,7 @@ hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
   from one master-slave divider clocked by `ck0`/`ck180`: the master pair `qq_p qq_n` moves at the falling edge
   of `ck0`, the slave pair `q_p q_n` 125 ps later at its rising edge. Phases 0 and 1 (and the adaptive sampler)
   are demultiplexed on the master pair (group A), phases 2 and 3 on the slave pair (group B), at the instants
-  above. blocks.md lists `div2` with the ports `ck_p ck_n q_p q_n`; the quadrature pair `qq_p qq_n` is this
-  design's addition, for the reason given here.
+  above ("Stabaud blocks and ports" lists `div2` with both pairs: `ck_p ck_n q_p q_n qq_p qq_n vdd vss`).
 - `demux2`: `q1` takes `din` at the rising edge of `ck_p`, `q0` the bit at the falling edge before it; both
   change together just after the rising edge. Phase k's demux drives `d_k` from `q0` and `d_(k+4)` from `q1`,
   and likewise `e`; the adaptive demux drives `a0` (with `d0`) and `a1` (with `d4`).

@@ -1,6 +1,6 @@
 # Design failures: what failed, its cause, its fix
 
-A dated log of the failures met while designing Stabaud. Figures come from hand-run ngspice decks on the
+A dated log of the failures met while designing Stabaud. Figures come from ngspice decks run outside sign-off on the
 schematic netlists unless a line says otherwise.
 
 ## 2026-12-18: first landing (the whole lane on first-cut transistors)
@@ -31,7 +31,7 @@ schematic netlists unless a line says otherwise.
   above it): 3.8 LSB INL at 50 uA of divider current and 1.0 LSB at 200 uA, by a linear nodal estimate.
   Cause: the ladder loads the divider taps with a conductance that depends on the code.
   Fix: legs switched by inverters to vdd and vss, with attenuating resistors that set the common mode at 5/7 of
-  vdd and 2 mV a step; INL 0.003 LSB at tt and 0.10 LSB at ss (hand decks, schematic netlist).
+  vdd and 2 mV a step; INL 0.003 LSB at tt and 0.10 LSB at ss (the block's own check decks run outside sign-off, schematic netlist).
 - What failed: 50 fF of decoupling on each output gave 114.5 mV pp of ripple under a 10 fF, 0-to-vdd kick at
   4 GHz. Cause: a kick is a charge division, which the output resistance can't reduce. Fix: 10 pF on each
   output (0.7 mV pp under the same kick). The kick is harsher than a latch's reference gates give; the
@@ -49,7 +49,7 @@ schematic netlists unless a line says otherwise.
   in series with the bank. Fix: 8 fins a unit (660 ohm at tt, a pole at 24 GHz).
 
 ### pi_slice and clkbuf
-Figures from hand runs of the interpolator bench's own code decks (benches/pi_lin.py, the latch clock pins as
+Figures from runs outside sign-off of the interpolator bench's own code decks (benches/pi_lin.py, the latch clock pins as
 capacitors), schematic netlists, unless marked.
 - What failed: the latch that makes the output never set (tt, first integrator). The set pulse was a NOR of the
   slowly falling integrating node and its triple-inverted copy: it reached only 0.47 V. The 24-fin precharge
@@ -81,7 +81,7 @@ capacitors), schematic netlists, unless marked.
   the included files before it checks the ports.
 
 ### dt_latch, dfe_sel, div2, demux2: the block check before the lane
-Hand decks of each block at tt, ss and ff (ideal clock and data sources), schematic netlists.
+Check decks of each block, run outside sign-off, at tt, ss and ff (ideal clock and data sources), schematic netlists.
 - What failed: the four schematics' texts did not describe the circuits (sizes that differed from the
   devices, placeholders, timing figures that a bench did not reproduce, and a claim that the divider starts
   from a definite state with its clock low at DC, which is false: its slave then sits at its metastable
@@ -94,7 +94,7 @@ Hand decks of each block at tt, ss and ff (ideal clock and data sources), schema
   path sets only the end of a phase's valid window, the h and l path (7.5 ps at ss) its start, so the demux
   timing of docs/design.md holds; a buffered sel is the change if the target has to hold.
 - Open: the data latch's input devices of 10 fins (sigvt_fin / sqrt(10) = 8.2 mV each, four of them in the
-  threshold) give about 16 mV of 1-sigma offset by hand arithmetic, against the 12 mV worst-case row; the latch
+  threshold) give about 16 mV of 1-sigma offset by arithmetic on the sizes (not simulated), against the 12 mV worst-case row; the latch
   offset bench that will measure it is not built yet.
 
 ### The lane
@@ -148,7 +148,7 @@ Hand decks of each block at tt, ss and ff (ideal clock and data sources), schema
   of sel31 and the lock on PRBS31. Cause: the counters were zeroed only by reset and clear. Fix: a change of sel31
   zeroes both counters (and drops lock); an automatic relock after a loss of lock still keeps them, so the errors
   of a slip stay counted.
-- 2026-12-19. What failed: two hand-made words of tb_pattern_pd (a late 011, and one-UI pulses) expected one vote
+- 2026-12-19. What failed: two words typed into tb_pattern_pd (a late 011, and one-UI pulses) expected one vote
   and none, and the detector gave two and one. Cause: the testbench: each word also held a 100 pattern centred on
   the boundary with the previous word. Fix: the expectations count the boundary pattern (two late votes), and the
   pulse case repeats 0101 words, which make no boundary pattern.
@@ -283,7 +283,7 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   that the sign-off's five lane runs and three model runs did not fit CI's 45 minutes. Cause: about 1,420
   BSIM-CMG devices evaluated at every step of 24.5 ns. Fix: a 2 ps largest step with the KLU solver, taken after
   a comparison at tt, ss and ff (scripts/compare_lane_step.py with --reference on the lane bench's own 1 ps runs
-  at the trained codes, hand runs of benches/lane.py with the sign-off's corner headers, schematic netlists):
+  at the trained codes, runs of benches/lane.py outside sign-off with the sign-off's corner headers, schematic netlists):
   errors 0 and bits 301 / 297 / 296 the same at each; eye 237.6 / 267.8 / 247.4 mV at 1 ps against 238.4 /
   268.3 / 248.7 mV at 2 ps KLU (+0.8, +0.5, +1.2 mV); energy within 0.05 %; every latch clock crossing within
   0.26 / 0.25 / 0.27 ps; the run 666 to 753 s of wall time against 1,256 to 1,427 s (the 1 ps runs had more
@@ -307,11 +307,11 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   clean-clone CI run of 8bf4797 took 2,560 s (43 minutes), with the latch offset bench, the budget, the bathtub
   and the CTLE's rows with the wires doubled added. Seen in it: under the full load of sign-off's eight benches
   (two ngspice processes each during the block runs, up to 16 on 8 cores) a block run took 960 to 1,390 CPU s
-  against 721 s at ss in a hand run beside fewer runs, so the machine's load itself costs about 40 % of CPU; the
+  against 721 s at ss in a run outside sign-off beside fewer runs, so the machine's load itself costs about 40 % of CPU; the
   tt and ff lanes began their transistor runs 19 minutes in, and the 20 Gb/s lane, which sign-off starts later,
   ended last. The margin to 45 minutes is 2 minutes: a further bench or a slower lane takes CI over.
 - Tried and not kept: the pulse runs at a 3 ps largest step were 17 % faster and differed from 2 ps by up to
-  0.83 mV (4 ps: 1.9 mV) on a 220 mV pulse at tt, cs 7 (hand run): too little saved for the error.
+  0.83 mV (4 ps: 1.9 mV) on a 220 mV pulse at tt, cs 7 (a run outside sign-off): too little saved for the error.
 
 ### The CTLE's tail in triode at ss (2026-12-19)
 - What failed: the first stage's tail (28 fins) had Vds 177 mV against Vdsat 183 mV at ss (6 mV into triode), and
@@ -320,7 +320,7 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   pair's Vgs (about 0.30 V), and at 8.7 uA a fin its Vdsat was 0.18 V. Fix: tails of 96 fins mirrored 8:1 from
   a 12-fin diode through 9 kohm: Vdsat 118 mV at ss, the least Vds - Vdsat of the four tails 85 / 56 / 112 mV at
   tt / ss / ff; RS from 1400 to 1200 ohm, because the saturated tails shunt the degeneration less and at 1400 ohm
-  the DC gain fell about 1.8 dB (hand run at tt). The current spread is now -20 % / +30 %, kept on purpose: the
+  the DC gain fell about 1.8 dB (a run outside sign-off at tt). The current spread is now -20 % / +30 %, kept on purpose: the
   (vdd - Vgs)/RB law makes the load's drop follow rscale and vdd and holds the output common mode at 0.486 to
   0.524 V, where a constant current would take it past 0.55 V at ff. Boost at 8 GHz after the fix: 15.83 / 14.48 /
   14.93 dB at code 15, -0.18 / -0.34 / -0.09 dB at code 0 (`signoff sim ... ctle_ac`, tt / ss / ff).
@@ -356,18 +356,18 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
   moved cka across that instant (caught by the synthetic test). Fix: each adaptive sample is paired with the cka
   edge nearest the ck0 edge of its data bit.
 - Still open: the model places the adaptive sampler about 8 ps late at ss. The eye monitor's scan on transistors
-  (one 49.5 ns lane at ss, hand run) found cka crossing 7.9 ps before ck0 at the same code, where the model uses
+  (one 49.5 ns lane at ss, scripts/eye_monitor_scan.py run outside sign-off) found cka crossing 7.9 ps before ck0 at the same code, where the model uses
   the data interpolator's delay table for the adaptive one. The likely cause is load (cka drives one latch and
   two route loads, ck0 four latches, two retiming latches and the divider); not simulated apart. Not mended: the
   block runs would need the adaptive path's own delay table; until then the trained pia samples about 8 ps
   earlier on transistors than on the model at ss.
-- Open point, not simulated: rdac7's 10 pF outputs with about 7 to 9 kohm of source resistance (by hand from the
-  ladder) settle with a time constant of about 0.1 us at ss, so a threshold step can't be made within one lane
+- Open point, not simulated: rdac7's 10 pF outputs with about 7 to 9 kohm of source resistance (reckoned from the
+  ladder's resistors, not simulated) settle with a time constant of about 0.1 us at ss, so a threshold step can't be made within one lane
   run; the model takes the DAC as settled, and a loop that stepped dLev or alpha faster than about 0.5 us would
   see the DAC lag on transistors.
 
 ### The interpolator at ss with the wires doubled (2026-12-19)
-- What failed: in the block runs at ss with every wire load doubled (hand run of scripts/make_model_params.py
+- What failed: in the block runs at ss with every wire load doubled (a run of scripts/make_model_params.py outside sign-off,
   --corner ss --wscale 2 on the schematic netlists of 50b19ac), the interpolator's 64-code sweep has 3 reversals,
   at the quadrant changes 31 to 32, 47 to 48 and 63 to 0 (-0.48, -0.26, -0.46 ps); its INL grows from 1.27 to
   2.20 ps and its worst step from 4.20 to 5.32 ps. No row of the specification takes the interpolator at wscale
@@ -381,33 +381,33 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
 
 ### demux2 as a dynamic cell of 22 devices, not kept (2026-12-19)
 - What was tried, for the lane's cost (the nine demux2 cells hold a third of the slice's devices): an inverter and
-  five C2MOS clocked inverters with no keeper, 22 devices against 50. On the cell alone (hand-run block bench,
+  five C2MOS clocked inverters with no keeper, 22 devices against 50. On the cell alone (a block bench run outside sign-off,
   ideal 2 GHz pair, schematic netlist) setup plus hold was 10.6 / 14.9 ps at tt, 16.4 / 23.3 at ss, 7.4 / 10.4
   at ff (q0 / q1), and the held nodes drooped at most 9.3 mV over a 250 ps hold at ff, 100 C. In the DFE
   timing bench at tt: 0 wrong bits of d and e, margins 67.2 / 112.7 ps, 243 s of CPU at 2 ps with KLU.
 - What failed: the DFE timing deck's operating point ("Transient op failed", every node NaN); one dynamic cell,
   the adaptive demux of group A with its input static, was enough. An initial condition on the five held nodes
-  mended the hand runs at tt and ff and sign-off's run at tt, not sign-off's run at ff (with KLU nor at 1 ps),
+  mended the runs outside sign-off at tt and ff and sign-off's run at tt, not sign-off's run at ff (with KLU nor at 1 ps),
   although the same deck solved with the cells in another order. Cause: with the clock pair static at DC (the
   divider's power-up state) the closed stages' outputs float with leakage alone to set them, and in group A each
   drives an open stage; the slice's deck already solves only through ngspice's gmin stepping, and these nodes
   take it past what it solves. Fix: none kept; demux2 stays the static 50-device cell. What it would need: a
   power-up state for every held node and bistable of the slice given by the benches, or keepers on three of the
   stages (about 40 devices).
-- The lane's cost at tt stays at about 1.8 to 2.2 CPU seconds a simulated bit (2.3 to 2.9 a compared bit; a hand
-  run of benches/lane.py --codes at tt, the lane's ngspice run 877 s of wall time for 392 bits beside other
+- The lane's cost at tt stays at about 1.8 to 2.2 CPU seconds a simulated bit (2.3 to 2.9 a compared bit; a
+  run of benches/lane.py --codes at tt outside sign-off, the lane's ngspice run 877 s of wall time for 392 bits beside other
   runs), over the 1 s aimed at. Attempt 1 of the lane's cost: the demux above.
 
 ### The DFE timing bench's step and solver (2026-12-19)
 - What failed: the bench took 698 s of ngspice CPU at tt and 808 s at ff at 1 ps with the default solver, and
-  its four runs came last in CI. Fix: 2 ps with KLU after a comparison at tt and ff (hand runs, sign-off's corner
+  its four runs came last in CI. Fix: 2 ps with KLU after a comparison at tt and ff (runs outside sign-off, sign-off's corner
   headers, schematic netlists): the same wrong bits (0 and 0 in 292) and counts by phase, every setup and hold
   margin within 0.10 ps at tt and 0.14 ps at ff; 411 s at tt, 453 s at ff, 377 s at ss, 379 s at ss with the
   wires doubled. Where KLU stops, the bench runs again at 1 ps with the default solver in the time left.
 
 ### The block runs' interpolator step (2026-12-19)
 - The interpolator's 64 code decks in each block run took about a third of the block runs' CPU at pi_lin's 1 ps.
-  Fix: the block runs' code decks at a 2 ps largest step, after a comparison of all 64 codes (hand runs on the
+  Fix: the block runs' code decks at a 2 ps largest step, after a comparison of all 64 codes (runs outside sign-off on the
   block runs' own decks): worst step 4.668 / 4.667 ps and INL 0.5795 / 0.5798 ps at tt (2 ps / 1 ps), 4.2015 /
   4.2013 ps and 1.257 / 1.268 ps at ss, 5.335 / 5.317 ps and 2.218 / 2.203 ps at ss with the wires doubled, the
   same reversals (0, 0, 3); every delay later by 0.07 to 0.15 ps, nearly the same at every code; half the CPU.
@@ -416,7 +416,7 @@ Real-number model, mode jtol (rj 0.01 UI rms, BER 1e-6, the parameter set's inpu
 ### The data latch's offset (2026-12-19)
 The latch offset bench (benches/latch_offset.py: 30 fixed seeds, every device's threshold shifted through
 delvtrand by a draw from sigvt_fin/sqrt(nfin), the input searched across each latch's flip at the CTLE's output
-common mode, references at zero difference) on the schematic netlists, hand runs with the sign-off's corner headers;
+common mode, references at zero difference) on the schematic netlists, runs outside sign-off with the sign-off's corner headers;
 worst / 1-sigma in mV.
 - Attempt 0, the first cut (10-fin input and reference pairs, 4-fin clocked tails): 288.8 / 76.9 at tt, 185.6 /
   60.0 at ss; at ff seed 18 lay beyond -320 mV, the edge of the probe range. Cause: the tails emptied xa and xb
@@ -435,7 +435,7 @@ worst / 1-sigma in mV.
   19.62 / 5.99 (ff). Why short: the input devices still dominate, and the data pair is capped at about 96 fins
   by the CTLE's load: with nine such latches the CTLE's boost at its highest code at ss with the wires doubled is
   11.13 dB against the row's 11 dB (12.28 dB at ss), where seed 17 would need about 270 fins for 12 mV.
-- What the redesign costs (hand decks, schematic netlists): clock to q at +-10 mV 35.5 / 37.1 ps at tt, 48.9 /
+- What the redesign costs (check decks run outside sign-off, schematic netlists): clock to q at +-10 mV 35.5 / 37.1 ps at tt, 48.9 /
   51.1 at ss, 31.2 / 32.3 at ff (31.1 / 32.0, 43.2 / 44.3, 23.6 / 24.3 before); input capacitance 2.15 fF a side
   at 8 GHz at tt (0.36 before), over docs/design.md's 1 fF target; clock pins 2.54 / 3.20 fF (0.80 / 1.04), and
   the clock buffer's edges into five of them 25.5 / 26.1 ps at ss (13.6 / 14.5), over its 15 ps target; 27 fJ
@@ -457,7 +457,8 @@ worst / 1-sigma in mV.
   found 3 of 28 and 1 of 27 disagreements at the steps pii - 4 and pii - 3, on the eye's closing edge. Cause, as
   far as it was looked at: the redesigned latch integrates its input over a 10-90 % window of 18.5 ps at ss (the
   block runs), so on a steep edge its decision is not the point sample's. Fix: none; the check is kept as it is,
-  the points were drawn from the scan's file with scripts/plot_bathtub.py by hand, and the README says so.
+  the points were drawn from the scan's file by scripts/plot_bathtub.py, run from the command line after the
+  scan's error, and the README says so.
 
 ### The planted faults: benches that crashed on a lane that doesn't train (2026-12-19)
 - What failed: the model bench exited non-zero with no figure when a training did not end in done, and the
@@ -488,6 +489,7 @@ worst / 1-sigma in mV.
   corner). By the decks alone, 58 of the 163 runs at tt (the pulses, noise, DAC and offset runs) do not reach
   pi_slice and could be taken from the store. The fault phase's length is set by the flow's fault (the whole
   flow again), so CI's time does not depend on it.
+- Since taken out: the store is gone (no store of runs, below); this entry is the history.
 
 ### The logic's OpenROAD flow (2026-12-19)
 - Ripple adders. What failed: synthesised with the asap7 platform's adder map, the CDR filter's chain of adds
@@ -515,3 +517,12 @@ worst / 1-sigma in mV.
   session).
 - Route time: at 45 % utilisation and 0.60 placement density the detailed router took 10.4 minutes; at 40 % and
   0.50, 8.0 minutes (the flow 15.9 against 18.4), at 6.4 GB of peak memory against 4.1; 40 % and 0.50 are kept.
+
+### No store of runs (2026-12-19)
+- What failed: the store of finished ngspice runs let one bench's block runs stand in for another's, and a model
+  build in build/model/ served every bench, script and test that did not give its own folder; both outlived the
+  sign-off run or the commit that made them. Fix: the store and its setting are taken out, each bench makes all
+  of its block runs in its own run folder, and the model is built afresh (no digest, no reuse of object files)
+  into each bench's, script's or make target's own folder, and once a test session into its own temporary folder.
+  Cost, not measured yet: the model bench's block runs at each corner again (the CI run of 038b82e took 93, 92
+  and 116 of 163 from the store), and a Verilator build (about 45 s of wall, two cores) a bench.

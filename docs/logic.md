@@ -259,8 +259,8 @@ Words: bit 0 is the earliest bit. Ports below are fixed.
       output logic [31:0] err_count   // bit errors among them, each counted once, saturating
     );
 
-- Ports as blocks.md, section "prbs_check ports". Unlocked, each bit is predicted from the received bits; 4 words
-  in a row with no mismatch (and a non-zero state: an all-zero stream never locks) lock it. Locked, its generator
+- Ports as "Stabaud blocks and ports", section "prbs_check ports". Unlocked, each bit is predicted from the
+  received bits; 4 words in a row with no mismatch (and a non-zero state: an all-zero stream never locks) lock it. Locked, its generator
   runs free: each wrong bit counts one error, each word adds 32 bits. Lock is lost after 4 words in a row with at
   least 8 errors each (a slip or another pattern); the checker seeds again and relocks, and the counters keep
   their values, so the errors of a slip stay counted. A change of sel31 drops lock and zeroes the counters. The

@@ -270,7 +270,7 @@ folder. `scripts/plot_bathtub.py` draws a bathtub file (`plots/bathtub_ss.png`).
 
 The runs below were made on the first-cut data latch (zero offsets) and the earlier CTLE; the lane bench's
 openings on the current circuits, from the clean-clone CI run of 8bf4797, are in the README's section Margins.
-By hand, mode bathtub at the codes of a fresh training, seed 1, PRBS7, 1016 decisions at each phase offset,
+Mode bathtub, run outside sign-off, at the codes of a fresh training, seed 1, PRBS7, 1016 decisions at each phase offset,
 rj_ui 0.01, the set's input noise; the openings by bathtub_openings (model figures, not transistors):
 
 | set | codes (Cs, alpha, pii, pia, dLev) | noise, mV rms | hopen 1e-6, ps (UI) | hopen 1e-12, ps (UI) | vopen 1e-6, mV | vopen 1e-12, mV |
@@ -289,7 +289,7 @@ noise-free decisions (1.309e-61). ff was not run.
 
 #### The eye monitor on transistors
 
-(The measured points of this section come from a hand run on the first-cut latch and the earlier CTLE; the
+(The measured points of this section come from a run of scripts/eye_monitor_scan.py outside sign-off on the first-cut latch and the earlier CTLE; the
 README's section Margins gives the points of a scan on the current circuits at the codes of the CI run of
 8bf4797, where the scan's own check of the monitor found 3 and 1 disagreements at two steps on the eye's edge.)
 
@@ -354,9 +354,11 @@ model does not know is skipped with a note. `tests/cases/model_synth_params.txt`
 
 ## Build and speed
 
-`make model-build` verilates `model/*.sv` and `rtl/*.sv` into `build/model/Vmodel_top` (`--binary --timing
---assert`, -O3, C++ at -O2, `-j 2`); the build is skipped when the sources are unchanged and is locked, so
-runs side by side share one build. `make model-speed` runs a training at tt and prints `model_mbps`, the bits
+`make model-build` verilates `model/*.sv` and `rtl/*.sv` into `build/model/build/Vmodel_top` (`--binary
+--timing --assert`, -O3, C++ at -O2, `-j 2`), about 45 s of wall here. Every build starts from nothing, and
+no run takes another's build: each bench (model, lane, logic), script and make target that runs the model
+builds it into its own run folder (`model_build` there), and a test session builds it once into its own
+temporary folder. `make model-speed` runs a training at tt and prints `model_mbps`, the bits
 simulated a CPU second in millions (a training: 0.97 on the tt set, 1.4 to 2.0 on the synthetic set, one core
 here). It takes tests/cases/model_params_tt.txt, or the synthetic set where that file is not there.
 
@@ -367,7 +369,7 @@ done or failed with the step, the codes and train_us.
 ## Runs at tt (2026-12-19)
 
 On `tests/cases/model_params_tt.txt` (block runs at tt, 20 cm, schematic netlists with junction capacitance),
-seed 1, PRBS7, run by hand with `benches/model.py --params` and mode codes, with the adaptation that skips the
+seed 1, PRBS7, run from the command line with `benches/model.py --params` and mode codes, with the adaptation that skips the
 Cs codes whose data level reaches the adaptive DAC's end (docs/failures.md, The real-number model and Logic
 control):
 

@@ -1,6 +1,6 @@
 # Synthetic folders for scripts/wires_table.py
 
-Made by hand for tests/python/test_wires_table.py: the layout of one sign-off run (`run/spec/BENCH/ss` and
+Typed in for tests/python/test_wires_table.py: the layout of one sign-off run (`run/spec/BENCH/ss` and
 `run/spec/BENCH/ss_wscale_2.0`), each file holding only what the table reads. No simulation made them.
 
 Known answers (ss, then ss with wires 2x):
