@@ -24,7 +24,7 @@ the clk_word port (the clock itself, which takes no data delay).
 
     python3 benches/flow.py [--dir DIR] [--reuse] [--cores N]
 
---reuse reads an earlier run of the flow in DIR/work (a hand run's check of the readers); without it the flow
+--reuse reads an earlier run of the flow in DIR/work (a check of the readers outside sign-off); without it the flow
 runs from synthesis in a fresh DIR/work.
 """
 

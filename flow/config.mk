@@ -50,7 +50,7 @@ export STABAUD_SDC            = $(STABAUD_FLOW_DIR)/constraint.sdc
 
 # ---- floorplan: about 9,400 cells after the flow (without fill and tap cells), 1,213 um^2. At 40 % core
 # utilisation and a placement density of 0.50 the detailed router ended with no violation after 8 minutes on 4
-# threads; at 45 % and 0.60 it took 10.4 minutes (hand runs).
+# threads; at 45 % and 0.60 it took 10.4 minutes (runs of benches/flow.py outside sign-off).
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2

@@ -4,8 +4,8 @@ lane bench's setting) against 2 ps with KLU, at the same codes, corner and sampl
 
     .venv/bin/python scripts/compare_lane_step.py FOLDER [--reference] [--step 2e-12]
 
-FOLDER is a lane bench run folder at one corner (benches/lane.py under sign-off, or by hand with the SIGNOFF_*
-variables): its header.spice-like files are named in lane_details.txt, its codes in lane_summary.json, its
+FOLDER is a lane bench run folder at one corner (benches/lane.py under sign-off, or run from the command line with the
+SIGNOFF_* variables): its header.spice-like files are named in lane_details.txt, its codes in lane_summary.json, its
 latch sampling delay in blockruns/model_params_<corner>.txt. With --reference the 1 ps run is that folder's own
 lane.txt (the lane bench's run); otherwise this script runs the 1 ps deck too. It then runs the 2 ps KLU deck in
 FOLDER/step_check/, measures both with the lane bench's measure_lane, and prints each figure of both and their

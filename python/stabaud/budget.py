@@ -75,8 +75,8 @@ CHANNEL = ROOT / "benches" / "channel.spice"
 
 LEN_CM = 20.0            # the lane's channel (benches/lane.py's LEN_CM)
 # The blocks run's largest time step and solver: the lane's (benches/lane.py: 2 ps with KLU). At tt, at the
-# lane's trained codes (hand runs, schematic netlists of commit 50b19ac), 1 ps with the default solver gave the
-# same total within 0.003 % and every instance within 0.22 uW, in 249 s of ngspice CPU against 148 s.
+# lane's trained codes (runs outside sign-off, schematic netlists of commit 50b19ac), 1 ps with the default solver
+# gave the same total within 0.003 % and every instance within 0.22 uW, in 249 s of ngspice CPU against 148 s.
 STEP = 2e-12
 KLU = True
 WINDOW_BITS = 64         # bits in the power window: 8 words, 16 periods of the 4 GHz clocks
@@ -668,10 +668,10 @@ def write_report(folder, env, result, details):
     (folder / "budget.json").write_text(json.dumps(result, indent=1, default=float) + "\n")
 
 
-# ---------------------------------------------------------------------------------------------- hand runs
+# ---------------------------------------------------------------------------------------------- outside sign-off
 
 def main(argv=None):
-    """A hand run: the corner's header and the leaf netlists made as scripts/make_model_params.py makes
+    """A run outside sign-off: the corner's header and the leaf netlists made as scripts/make_model_params.py makes
     them, then run() into --dir; prints the table and the total."""
     import argparse
     ap = argparse.ArgumentParser(description="the slice's power budget, block by block, at the lane's activity")
