@@ -245,10 +245,9 @@ reset-test:
 # ---- model (begin)
 .PHONY: model-build model-speed train
 LENGTH_CM ?= 20
+PARAMS ?=
 MODEL_PY := PYTHONPATH=python $(PY) -m stabaud.model_run
-# the committed parameter file of CORNER (20 cm), or its lossy set for another LENGTH_CM (block runs:
-# make model-params); model-speed falls back to the model's synthetic test set where tt's is not there
-MODEL_PARAMS = tests/cases/model_params_$(CORNER)$(if $(filter 20,$(LENGTH_CM)),,_lossy).txt
+# model-speed falls back to the model's synthetic test set where tt's is not there
 MODEL_SPEED_PARAMS = $(firstword $(wildcard tests/cases/model_params_tt.txt) tests/cases/model_synth_params.txt)
 # The real-number model around the real logic, verilated into build/model/build/Vmodel_top (a check that it
 # builds: model-speed and train each build the model again into their own run folder, and no run takes it).
@@ -259,10 +258,14 @@ model-build: setup
 model-speed: setup
 	@echo "parameter file: $(MODEL_SPEED_PARAMS)"
 	$(MODEL_PY) speed $(MODEL_SPEED_PARAMS) --folder build/model/speed
-# The model's training at CORNER and LENGTH_CM: done or failed with the step, the codes, train_us.
-train: setup
-	@test -f $(MODEL_PARAMS) || { echo "no $(MODEL_PARAMS): make model-params$(if $(filter 20,$(LENGTH_CM)),,-lossy LOSSY_CM=$(LENGTH_CM)) CORNER=$(CORNER)"; exit 1; }
-	$(MODEL_PY) train $(MODEL_PARAMS) --len-cm $(LENGTH_CM) --folder build/model/train_$(CORNER)_$(LENGTH_CM)cm
+# The model's training at CORNER and LENGTH_CM (5 to 80 cm; scripts/train_length.py): on the committed parameter
+# set of CORNER taken at that length (tests/cases/model_params_CORNER.txt at 20 cm, or _lossy.txt at its own
+# length), else on a set made first by block runs at that length and corner into build/model_params/ (20 minutes
+# of two ngspice processes at tt, 30 cm, beside other runs); PARAMS=FILE trains on that set instead. Prints done
+# with train_us and the codes, or failed with the step that timed out; a length out of range or not a number is an
+# error.
+train: setup netlist
+	$(PY) scripts/train_length.py --corner '$(CORNER)' --len-cm '$(LENGTH_CM)' $(if $(PARAMS),--params '$(PARAMS)')
 # ---- model (end)
 
 # ---- budget (begin)

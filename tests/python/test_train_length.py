@@ -1,0 +1,111 @@
+"""make train's script (scripts/train_length.py): the length's handling (in range, garbled), the choice of the
+committed parameter set taken at the length, the result line (done with train_us and the codes, failed with the
+step), and the refusals. The model run itself is replaced where the flow is tested (the model's own tests run
+it)."""
+
+import importlib.util
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+SYNTH = ROOT / "tests" / "cases" / "model_synth_params.txt"
+spec = importlib.util.spec_from_file_location("train_length", ROOT / "scripts" / "train_length.py")
+tl = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tl)
+
+DONE = {"done": 1, "failed": 0, "fail_step": 0, "train_us": 447.83, "cs": 7, "alpha": 48, "pii": 5, "piq": 21,
+        "pia": 8, "dlev": 81, "dlev_neg": 0, "link_us": 448.0, "assert_failures": 0, "assertions": [], "trace": "t.txt"}
+
+
+def at_length(tmp_path, name, len_cm):
+    path = tmp_path / name
+    path.write_text(SYNTH.read_text().replace("len_cm 1 20\n", f"len_cm 1 {len_cm:g}\n", 1))
+    return path
+
+
+@pytest.mark.parametrize("text, value", [("30", 30.0), ("5", 5.0), ("80", 80.0), ("62.5", 62.5), (" 20 ", 20.0)])
+def test_lengths_in_range(text, value):
+    assert tl.length(text) == value
+
+
+@pytest.mark.parametrize("text", ["4.9", "80.5", "0", "-30", "1e3"])
+def test_lengths_out_of_range(text):
+    with pytest.raises(tl.TrainError, match="a board length from 5 to 80 cm"):
+        tl.length(text)
+
+
+@pytest.mark.parametrize("text", ["30cm", "", "abc", "nan", "inf", None])
+def test_garbled_lengths(text):
+    with pytest.raises(tl.TrainError, match="length"):
+        tl.length(text)
+
+
+def test_committed_set_taken_at_the_length(tmp_path):
+    tt = at_length(tmp_path, "model_params_tt.txt", 20)
+    lossy = at_length(tmp_path, "model_params_tt_lossy.txt", 60)
+    assert tl.committed_set("tt", 20, tmp_path) == tt
+    assert tl.committed_set("tt", 60, tmp_path) == lossy
+    assert tl.committed_set("tt", 30, tmp_path) is None      # none at 30 cm: block runs first
+    assert tl.committed_set("ss", 20, tmp_path) is None      # none of that corner
+    (tmp_path / "model_params_ss.txt").write_text("garbled\n")
+    with pytest.raises(tl.TrainError, match="model_params_ss.txt"):
+        tl.committed_set("ss", 20, tmp_path)
+    # the project's own: tt at 20 cm and the lossy set at 60 cm
+    assert tl.committed_set("tt", 20) == tl.CASES / "model_params_tt.txt"
+    assert tl.committed_set("tt", 60) == tl.CASES / "model_params_tt_lossy.txt"
+
+
+def test_result_lines():
+    line = "done: train_us 447.8, cs 7, alpha 48, pii 5, piq 21, pia 8, dlev 81, dlev_neg 0"
+    assert tl.result_line(DONE) == (line, 0)
+    failed = dict(DONE, done=0, failed=1, fail_step=1, link_us=200.0)
+    assert tl.result_line(failed) == ("failed: step 1 (ACQ) timed out at 200.0 us of link time", 1)
+    assert tl.result_line(dict(failed, fail_step=4))[0].startswith("failed: step 4 (VERIFY)")
+    with pytest.raises(tl.TrainError, match="not a step"):
+        tl.result_line(dict(failed, fail_step=7))
+    with pytest.raises(tl.TrainError, match="neither ended in done nor failed"):
+        tl.result_line(dict(failed, failed=0))
+    with pytest.raises(tl.TrainError, match="printed no done"):
+        tl.result_line({"failed": 0})
+    with pytest.raises(tl.TrainError, match="no train_us"):
+        tl.result_line({k: v for k, v in DONE.items() if k != "train_us"})
+
+
+def test_main_refuses_bad_arguments(tmp_path, capsys, monkeypatch):
+    def no_run(*a, **k):
+        raise AssertionError("no model run for a refused argument")
+    monkeypatch.setattr(tl.model_run, "run_model", no_run)
+    monkeypatch.setattr(tl, "make_set", no_run)
+    for argv, why in ((["--len-cm", "81"], "from 5 to 80 cm"), (["--len-cm", "30 cm"], "not a number"),
+                      (["--corner", "xx", "--len-cm", "30"], "no corner 'xx'"),
+                      (["--len-cm", "30", "--params", str(at_length(tmp_path, "p.txt", 20))], "taken at 20 cm"),
+                      (["--len-cm", "30", "--params", str(tmp_path / "none.txt")], "missing")):
+        assert tl.main(argv) == 2
+        assert why in capsys.readouterr().err
+
+
+def test_main_trains_on_the_committed_set_or_makes_one(tmp_path, capsys, monkeypatch):
+    runs = []
+
+    def run_model(params, folder, mode, **options):
+        runs.append((Path(params), Path(folder), mode, options))
+        return DONE if options["len_cm"] == 20 else dict(DONE, done=0, failed=1, fail_step=2, link_us=700.0)
+
+    made = at_length(tmp_path, "made.txt", 30)
+    monkeypatch.setattr(tl.model_run, "run_model", run_model)
+    monkeypatch.setattr(tl, "make_set", lambda corner, len_cm, jobs: made if (corner, len_cm) == ("tt", 30) else None)
+    assert tl.main(["--len-cm", "20", "--folder", str(tmp_path / "a")]) == 0
+    out = capsys.readouterr().out
+    assert "parameter set: tests/cases/model_params_tt.txt" in out
+    assert out.splitlines()[-1] == "done: train_us 447.8, cs 7, alpha 48, pii 5, piq 21, pia 8, dlev 81, dlev_neg 0"
+    assert tl.main(["--len-cm", "30", "--folder", str(tmp_path / "b")]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "failed: step 2 (ADAPT) timed out at 700.0 us of link time"
+    assert [(r[0], r[2], r[3]) for r in runs] == [(tl.CASES / "model_params_tt.txt", "train", {"len_cm": 20.0}),
+                                                 (made, "train", {"len_cm": 30.0})]
+    # an assertion of the model or the logic is an error, not a result
+    monkeypatch.setattr(tl.model_run, "run_model",
+                        lambda *a, **k: dict(DONE, assert_failures=1, assertions=["tb: x"]))
+    assert tl.main(["--len-cm", "20", "--folder", str(tmp_path / "c")]) == 2
+    assert "assertion" in capsys.readouterr().err

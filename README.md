@@ -338,8 +338,9 @@ under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 and `signoff`:
     make signoff                   # the whole sign-off (all benches at every corner, the flow, the faults)
 
 `make lane CORNER=ss` runs another corner; `make model-bench`, `make logic-bench`, `make dfe`, `make ctle` and
-`make pi` run the other benches; `make train CORNER=tt LENGTH_CM=20` trains the model on a committed parameter
-set and prints done or failed with the step, the codes and train_us; `make model-params CORNER=tt` makes such a
+`make pi` run the other benches; `make train CORNER=tt LENGTH_CM=N` (N from 5 to 80 cm) trains the model on the
+committed parameter set taken at that length, or on one made first by block runs at that length into build/, and
+prints done with train_us and the codes, or failed with the step that timed out; `make model-params CORNER=tt` makes such a
 set from block runs (`tests/cases/model_params_tt.txt` and the lossy `model_params_tt_lossy.txt` are made by it);
 `make model-speed` prints the model's speed; `make flow` runs the logic's OpenROAD flow and its bench, `make
 layout-plot` draws `plots/logic_layout.png` from it; `make datasheet RUN=build/signoff/stabaud COMMIT=<sha>`

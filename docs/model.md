@@ -362,9 +362,17 @@ temporary folder. `make model-speed` runs a training at tt and prints `model_mbp
 simulated a CPU second in millions (a training: 0.97 on the tt set, 1.4 to 2.0 on the synthetic set, one core
 here). It takes tests/cases/model_params_tt.txt, or the synthetic set where that file is not there.
 
-`make train CORNER=tt LENGTH_CM=20` trains on the committed parameter file of that corner
-(`tests/cases/model_params_<corner>.txt`, or `model_params_<corner>_lossy.txt` for another length) and prints
-done or failed with the step, the codes and train_us.
+`make train CORNER=tt LENGTH_CM=N` (scripts/train_length.py; N a number of cm from 5 to 80, anything else an
+error) trains on the committed parameter file of that corner taken at N (`tests/cases/model_params_<corner>.txt`
+at 20 cm, `model_params_<corner>_lossy.txt` at its own length), else on a set made first by the block runs at that
+length and corner (scripts/make_model_params.py --no-drift-ends --no-linearity into `build/model_params/`, made
+again at every call; `PARAMS=FILE` trains on a set already made). Its last line is `done: train_us T, cs ..,
+alpha .., ...` (exit 0) or `failed: step K (NAME) timed out at T us of link time` (exit 1). `make train CORNER=tt
+LENGTH_CM=30` on 2026-12-19 (schematic netlists of 84aaf20 with the dt_latch of 25b06e4; model figures): the
+block runs took 20 minutes of wall time with two ngspice processes beside other runs (2,118 s of ngspice CPU),
+and the model trained to done in 143.8 us of link time at Cs 15, alpha 29, pii 0, pia 2, dLev 41. Above 20 cm the block runs write every second sample of the 1 ps pulses (pulse_dt 2 ps), so
+a 60 cm set stays under 1 MB (the committed `model_params_tt_lossy.txt`, made before at 1 ps, holds 1.6 MB until
+it is made again).
 
 ## Runs at tt (2026-12-19)
 
