@@ -3,7 +3,7 @@
 
     .venv/bin/python scripts/make_model_params.py [--corner tt] [--len-cm 20] [--out FILE] [--dir FOLDER]
                                                   [--jobs 2] [--check-closed] [--cs-step 1] [--pi-end-step 4]
-                                                  [--wscale 1]
+                                                  [--wscale 1] [--no-drift-ends] [--no-linearity]
 
 It writes the corner's header the way sign-off writes a command bench's SIGNOFF_HEADER (the process's model
 card, `.option seed=1`, `.temp`, `.param vdd` and the corner's parameters from signoff/stabaud.limits.toml) and
@@ -16,6 +16,11 @@ channel other than 20 cm) with lines at its top that say how it was made.
 corner's `.param wscale` line says W instead of the corner's 1, and the block runs' env carries W as sign-off's
 SIGNOFF_WSCALE does); 2 is the slow corner's stand-in for a layout. Other than 1, the defaults of FOLDER and FILE
 take a `_wscale<W>` suffix.
+
+--no-drift-ends: no runs at the drift ramp's ends, and a file without their items (blockruns.write_params
+drift_ends=False: the model's train and codes modes take it, its drift mode refuses it). --no-linearity: the
+linearity run (a diagnostic, no item comes from it) is left out. Both save simulation time for a set that only
+trains, as scripts/train_length.py makes.
 
 --check-closed: fail unless the DFE-conditioned inner eye (one tap, PRBS7 by superposition of the pulses, the
 best sampling phase) is closed at every Cs code: the check of the lossy channel that no Cs and alpha can
@@ -39,13 +44,38 @@ LIMITS = ROOT / "signoff" / "stabaud.limits.toml"
 CONFIG = ROOT / "signoff" / "stabaud.toml"
 
 
-def corner_entry(name):
-    with open(LIMITS, "rb") as f:
-        limits = tomllib.load(f)
-    for entry in limits.get("corner", []):
-        if entry["name"] == name:
+KIT = "asap7"                   # the kit whose model cards write_header includes
+PROCESSES = ("tt", "ss", "ff")  # its model cards: 7nm_TT.pm, 7nm_SS.pm, 7nm_FF.pm
+
+
+def corner_entry(name, limits=LIMITS):
+    """The corner's entry of the limits file (name, process, vdd, temp, params); SystemExit with the reason for
+    a missing or unreadable file, a kit other than KIT, a corner the file does not have, or a process that has no
+    model card."""
+    limits = Path(limits)
+    where = limits.relative_to(ROOT) if limits.is_relative_to(ROOT) else limits.name
+    try:
+        with open(limits, "rb") as f:
+            table = tomllib.load(f)
+    except FileNotFoundError:
+        raise SystemExit(f"make_model_params: {where} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SystemExit(f"make_model_params: {where} can't be read: {error}") from None
+    if table.get("kit") != KIT:
+        raise SystemExit(f"make_model_params: {where} names the kit {table.get('kit')!r}; the corner's header "
+                         f"is written for {KIT} only")
+    corners = [entry for entry in table.get("corner", []) if isinstance(entry, dict)]
+    for entry in corners:
+        if entry.get("name") == name:
+            missing = [k for k in ("process", "vdd", "temp", "params") if k not in entry]
+            if missing:
+                raise SystemExit(f"make_model_params: corner {name} in {where} has no {', '.join(missing)}")
+            if entry["process"] not in PROCESSES:
+                raise SystemExit(f"make_model_params: corner {name}: process {entry['process']!r} has no model "
+                                 f"card in {KIT} (one of {', '.join(PROCESSES)})")
             return entry
-    raise SystemExit(f"make_model_params: no corner {name} in {LIMITS}")
+    known = ", ".join(str(entry.get("name")) for entry in corners) or "none"
+    raise SystemExit(f"make_model_params: no corner {name!r} in {where} (its corners: {known})")
 
 
 def corner_params(entry, wscale=None):
@@ -84,7 +114,7 @@ def write_netlist(folder):
     return path, cells
 
 
-def main():
+def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--len-cm", type=float, default=20.0)
@@ -97,7 +127,9 @@ def main():
                     help="interpolator codes simulated at the drift ramp's ends: every Nth")
     ap.add_argument("--wscale", type=float, default=None,
                     help="wire loads scaled by this (the corner's wscale, 1, by default; 2 stands in for a layout)")
-    args = ap.parse_args()
+    ap.add_argument("--no-drift-ends", action="store_true", help="no drift ramp end runs or items")
+    ap.add_argument("--no-linearity", action="store_true", help="no linearity run (a diagnostic)")
+    args = ap.parse_args(argv)
     if args.wscale is not None and not (args.wscale > 0 and args.wscale < 100):
         ap.error(f"--wscale {args.wscale:g}: expected a positive scale below 100")
 
@@ -119,7 +151,8 @@ def main():
            "wscale": wscale}
     try:
         path = blockruns.write_params(env, folder, len_cm=args.len_cm, jobs=args.jobs, cs_step=args.cs_step,
-                                      pi_end_step=args.pi_end_step)
+                                      pi_end_step=args.pi_end_step, drift_ends=not args.no_drift_ends,
+                                      linearity=not args.no_linearity)
         params = blockruns.read_params(path)
         eyes = blockruns.dfe_eyes(params)
     except blockruns.BlockRunError as error:
@@ -133,6 +166,7 @@ def main():
     command += f" --wscale {args.wscale:g}" if args.wscale is not None else ""
     command += (f" --cs-step {args.cs_step}" if args.cs_step != 1 else "") + \
         (f" --pi-end-step {args.pi_end_step}" if args.pi_end_step != blockruns.PI_END_STEP else "")
+    command += (" --no-drift-ends" if args.no_drift_ends else "") + (" --no-linearity" if args.no_linearity else "")
     top = [f"# Generated by {command} on {datetime.date.today().isoformat()} "
            "(block runs of python/stabaud/blockruns.py); do not edit by hand, run it again.",
            f"# Netlists: build/netlist/ schematics of {', '.join(cells)}; header as sign-off writes it for "

@@ -59,7 +59,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, sources, spicememo
+from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, signoff_env, sources
 
 ROOT = Path(__file__).resolve().parents[2]
 CHANNEL = ROOT / "benches" / "channel.spice"
@@ -74,6 +74,12 @@ PULSE_TAIL_UI = 20            # bits kept after the channel's delay (x len_cm / 
 LONG_TAIL = 2.0
 PULSE_SHARE = 0.005           # every sample above this share of the main cursor lies inside the window ...
 PULSE_GUARD_UI = 1.0          # ... and at least this many UI before its end
+# Above 20 cm the parameter file keeps every PULSE_WRITE_EVERY-th sample of the 1 ps pulses (pulse_dt 2 ps;
+# written_pulses): the 60 cm set at 1 ps took 1.6 MB (16 pulses of 11,850 samples). dfe_eyes on that set
+# (tests/cases/model_params_tt_lossy.txt as committed at 25b06e4) with every second sample of its pulses gave
+# every Cs code's eye within 0.28 mV of its 1 ps pulses' (the best phase is searched on the samples' grid); the
+# model interpolates linearly between samples.
+PULSE_WRITE_EVERY = 2
 # s, the front end's largest time step. At tt, cs 0, the pulse at 2 ps differed from the one at 1 ps (the lane's
 # step) by 0.13 mV at most against a 92 mV main cursor, and took 17 s of a run instead of 31 s.
 PULSE_STEP = 2e-12
@@ -146,12 +152,10 @@ class BlockRunError(RuntimeError):
 # ---------------------------------------------------------------------------------------------- environment
 
 def environment():
-    """env from the SIGNOFF_* variables of a command bench."""
-    names = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "PROCESS", "GBPS", "WSCALE"]
-    missing = [f"SIGNOFF_{n}" for n in names if not os.environ.get(f"SIGNOFF_{n}")]
-    if missing:
-        raise BlockRunError(f"environment: {', '.join(missing)} not set (sign-off sets them)")
-    env = {n.lower(): os.environ[f"SIGNOFF_{n}"] for n in names}
+    """env from the SIGNOFF_* variables of a command bench (python/stabaud/signoff_env.py)."""
+    env = signoff_env.read(["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "PROCESS", "GBPS", "WSCALE"],
+                           numbers=("VDD", "TEMP", "GBPS", "WSCALE"), files=("HEADER", "NETLIST"),
+                           error=BlockRunError)
     return check_env(env)
 
 
@@ -301,6 +305,17 @@ def pulse_extent(p, dt, share=PULSE_SHARE):
         raise BlockRunError("pulse: no positive main cursor")
     above = np.nonzero(np.abs(p) > share * main)[0]
     return float(above[-1] * dt)
+
+
+def written_pulses(pulses, len_cm, ui):
+    """The pulses as the parameter file holds them: {cs: samples} and their step. Up to 20 cm the 1 ps samples;
+    above, every PULSE_WRITE_EVERY-th (from the first). Each written pulse must still pass check_pulse_window."""
+    every = 1 if len_cm <= 20 else PULSE_WRITE_EVERY
+    dt = PULSE_DT * every
+    out = {cs: np.asarray(p, dtype=float)[::every] for cs, p in pulses.items()}
+    for p in out.values():
+        check_pulse_window(p, dt, ui)
+    return out, dt
 
 
 def check_pulse_window(p, dt, ui, share=PULSE_SHARE, guard_ui=PULSE_GUARD_UI):
@@ -553,7 +568,6 @@ class Runs:
         self.lock = threading.Lock()
         self.times = {}
         self.reruns = []                 # runs made again with the default solver after KLU failed
-        self.stored = []                 # runs whose files came from the store of finished runs (spicememo)
         self.abort = threading.Event()   # set after a failure: the runs still waiting do not start
         if not os.environ.get("SPICE_USERINIT_DIR"):
             # pi_lin's runner reads the folder's .spiceinit; ngspice.run writes the same one
@@ -570,17 +584,9 @@ class Runs:
                 with self.lock:
                     self.times[name] = time.time() - start
 
-    def _stored(self, name):
-        with self.lock:
-            self.stored.append(name)
-
     def spice(self, deck, name):
-        def read():
-            return (self.folder / f"{name}.log").read_text(errors="replace")
         try:
-            return self._timed(name, lambda: spicememo.lookup_or_run(
-                deck, self.folder, name, f"{name}.cir", lambda: ngspice.run(deck, self.folder, name), read,
-                on_hit=lambda: self._stored(name)))
+            return self._timed(name, lambda: ngspice.run(deck, self.folder, name))
         except ngspice.NgspiceError as error:
             raise BlockRunError(str(error)) from None
 
@@ -593,9 +599,7 @@ class Runs:
 
     def pi(self, pi_lin, name, text):
         try:
-            return self._timed(name, lambda: spicememo.lookup_or_run(
-                text, self.folder, name, f"{name}.sp", lambda: pi_lin.run(name, text, self.folder),
-                lambda: pi_lin.read(name, text, self.folder), on_hit=lambda: self._stored(name)))
+            return self._timed(name, lambda: pi_lin.run(name, text, self.folder))
         except pi_lin.BenchError as error:
             raise BlockRunError(str(error)) from None
 
@@ -636,20 +640,20 @@ def front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=None):
     """The front end's transient at Cs code cs, its vectors read; with KLU (PULSE_KLU) a run that fails is made
     again with the default solver, its failed log kept as <name>_klu_failed.log and the rerun in runs.reruns."""
     klu = PULSE_KLU if klu is None else klu
-    run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm, klu=klu)
-    deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, bits, run)
-    try:
+
+    def once(klu):
+        run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm, klu=klu)
+        deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, bits, run)
         return runs.wave(deck, name, run.wrdata, ["time", *lane_deck.front_end_vectors()])
-    except BlockRunError as error:
-        if not klu or runs.abort.is_set():
-            raise
-        log = runs.folder / f"{name}.log"
-        if log.is_file():
-            log.replace(runs.folder / f"{name}_klu_failed.log")
+
+    if not klu:
+        return once(False)
+    wave, note = ngspice.klu_then_default(lambda: once(True), lambda error: once(False), runs.folder, name,
+                                          BlockRunError, retry_if=lambda: not runs.abort.is_set())
+    if note:
         with runs.lock:
-            runs.reruns.append(f"{name}: the KLU run failed ({str(error).splitlines()[0]}); made again with the "
-                               "default solver")
-        return front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=False)
+            runs.reruns.append(note)
+    return wave
 
 
 def linearity_start(len_cm, ui):
@@ -1146,9 +1150,13 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         details.append(f"latch {tag}: sampling instant {tsample[tag] * 1e12:.3f} ps after the clk crossing, "
                        f"10-90 % window {widths[tag] * 1e12:.3f} ps")
 
+    written, written_dt = written_pulses(pulses, len_cm, ui)
+    if written_dt != PULSE_DT:
+        details.append(f"pulses written every {written_dt * 1e12:g} ps (one 1 ps sample in {PULSE_WRITE_EVERY} "
+                       f"above 20 cm), {len(written[0])} samples each")
     values = {
-        "ui": ui, "vdd": vdd, "len_cm": len_cm, "pulse_dt": PULSE_DT, "pulse_n": n,
-        **{f"pulse_cs{cs}": pulses[cs] for cs in range(N_CS)},
+        "ui": ui, "vdd": vdd, "len_cm": len_cm, "pulse_dt": written_dt, "pulse_n": len(written[0]),
+        **{f"pulse_cs{cs}": written[cs] for cs in range(N_CS)},
         "xdc_cs": xdc, "noise_rms_cs": noise,
         "clock_delay": lane_clock_delay(), "cki_cross": sources.CLOCK_EDGE / 2,
         "pi_delay_p": delay_p, "pi_delay_n": delay_n,
@@ -1172,10 +1180,6 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         key = name.split("_")[0]
         groups[key] = groups.get(key, 0.0) + seconds
     details += runs.reruns
-    details.append(f"store of finished runs (python/stabaud/spicememo.py): {len(runs.stored)} of {len(runs.times)} "
-                   "runs had been made with the same deck, files and reached subcircuits, and were taken from it"
-                   + (f" ({', '.join(sorted(runs.stored)[:6])}{', ...' if len(runs.stored) > 6 else ''})"
-                      if runs.stored else ""))
     details.append("run time: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(groups.items())) +
                    f" (wall of each run, summed); ngspice CPU {spent_cpu:.0f} s, wall {spent_wall:.0f} s with {jobs} at once")
     comments = [
@@ -1184,8 +1188,9 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         *([] if drift_ends else [NO_DRIFT_ENDS_NOTE]),
         "Generated by python/stabaud/blockruns.py (write_params) from ngspice runs of the blocks on transistors;",
         "do not edit by hand. Items, units and order: interface C of the model (name count values, SI units).",
-        f"pulse: front end with nine latch loads, p = (x_iso - x_minus)/2, {PULSE_DT * 1e12:g} ps samples from the "
-        f"bit's launch; noise integrated {NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
+        f"pulse: front end with nine latch loads, p = (x_iso - x_minus)/2, {written_dt * 1e12:g} ps samples from the "
+        f"bit's launch (simulated on a {PULSE_DT * 1e12:g} ps grid); noise integrated {NOISE_BAND[0]:.3g} Hz to 3 x "
+        "the baud rate.",
         (f"pi delays at the ramp ends: every {pi_end_step}th code simulated, the others interpolated; " if drift_ends
          else "") + f"latch_offset: dt_latch's mismatch offset on seeds {LATCH_OFFSET_SEEDS[0]} to "
         f"{LATCH_OFFSET_SEEDS[-1]} (h0 l0 h1 l1 h2 l2 h3 l3 adaptive; python/stabaud/latch_offset.py)." +

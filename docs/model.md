@@ -270,7 +270,7 @@ folder. `scripts/plot_bathtub.py` draws a bathtub file (`plots/bathtub_ss.png`).
 
 The runs below were made on the first-cut data latch (zero offsets) and the earlier CTLE; the lane bench's
 openings on the current circuits, from the clean-clone CI run of 8bf4797, are in the README's section Margins.
-By hand, mode bathtub at the codes of a fresh training, seed 1, PRBS7, 1016 decisions at each phase offset,
+Mode bathtub, run outside sign-off, at the codes of a fresh training, seed 1, PRBS7, 1016 decisions at each phase offset,
 rj_ui 0.01, the set's input noise; the openings by bathtub_openings (model figures, not transistors):
 
 | set | codes (Cs, alpha, pii, pia, dLev) | noise, mV rms | hopen 1e-6, ps (UI) | hopen 1e-12, ps (UI) | vopen 1e-6, mV | vopen 1e-12, mV |
@@ -289,7 +289,7 @@ noise-free decisions (1.309e-61). ff was not run.
 
 #### The eye monitor on transistors
 
-(The measured points of this section come from a hand run on the first-cut latch and the earlier CTLE; the
+(The measured points of this section come from a run of scripts/eye_monitor_scan.py outside sign-off on the first-cut latch and the earlier CTLE; the
 README's section Margins gives the points of a scan on the current circuits at the codes of the CI run of
 8bf4797, where the scan's own check of the monitor found 3 and 1 disagreements at two steps on the eye's edge.)
 
@@ -354,20 +354,30 @@ model does not know is skipped with a note. `tests/cases/model_synth_params.txt`
 
 ## Build and speed
 
-`make model-build` verilates `model/*.sv` and `rtl/*.sv` into `build/model/Vmodel_top` (`--binary --timing
---assert`, -O3, C++ at -O2, `-j 2`); the build is skipped when the sources are unchanged and is locked, so
-runs side by side share one build. `make model-speed` runs a training at tt and prints `model_mbps`, the bits
+`make model-build` verilates `model/*.sv` and `rtl/*.sv` into `build/model/build/Vmodel_top` (`--binary
+--timing --assert`, -O3, C++ at -O2, `-j 2`), about 45 s of wall here. Every build starts from nothing, and
+no run takes another's build: each bench (model, lane, logic), script and make target that runs the model
+builds it into its own run folder (`model_build` there), and a test session builds it once into its own
+temporary folder. `make model-speed` runs a training at tt and prints `model_mbps`, the bits
 simulated a CPU second in millions (a training: 0.97 on the tt set, 1.4 to 2.0 on the synthetic set, one core
 here). It takes tests/cases/model_params_tt.txt, or the synthetic set where that file is not there.
 
-`make train CORNER=tt LENGTH_CM=20` trains on the committed parameter file of that corner
-(`tests/cases/model_params_<corner>.txt`, or `model_params_<corner>_lossy.txt` for another length) and prints
-done or failed with the step, the codes and train_us.
+`make train CORNER=tt LENGTH_CM=N` (scripts/train_length.py; N a number of cm from 5 to 80, anything else an
+error) trains on the committed parameter file of that corner taken at N (`tests/cases/model_params_<corner>.txt`
+at 20 cm, `model_params_<corner>_lossy.txt` at its own length), else on a set made first by the block runs at that
+length and corner (scripts/make_model_params.py --no-drift-ends --no-linearity into `build/model_params/`, made
+again at every call; `PARAMS=FILE` trains on a set already made). Its last line is `done: train_us T, cs ..,
+alpha .., ...` (exit 0) or `failed: step K (NAME) timed out at T us of link time` (exit 1). `make train CORNER=tt
+LENGTH_CM=30` on 2026-12-19 (schematic netlists of 84aaf20 with the dt_latch of 25b06e4; model figures): the
+block runs took 20 minutes of wall time with two ngspice processes beside other runs (2,118 s of ngspice CPU),
+and the model trained to done in 143.8 us of link time at Cs 15, alpha 29, pii 0, pia 2, dLev 41. Above 20 cm the block runs write every second sample of the 1 ps pulses (pulse_dt 2 ps), so
+a 60 cm set stays under 1 MB (the committed `model_params_tt_lossy.txt`, made before at 1 ps, holds 1.6 MB until
+it is made again).
 
 ## Runs at tt (2026-12-19)
 
 On `tests/cases/model_params_tt.txt` (block runs at tt, 20 cm, schematic netlists with junction capacitance),
-seed 1, PRBS7, run by hand with `benches/model.py --params` and mode codes, with the adaptation that skips the
+seed 1, PRBS7, run from the command line with `benches/model.py --params` and mode codes, with the adaptation that skips the
 Cs codes whose data level reaches the adaptive DAC's end (docs/failures.md, The real-number model and Logic
 control):
 
