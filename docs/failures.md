@@ -561,6 +561,7 @@ the same deck with the ctle_stage X lines' sizes changed for the trials.
   first stage's X line changed, ss): tails of 288 fins at the same current (RB 18 kohm) gave a margin of
   -46.6 mV and 1.38 dB; with a 216-fin pair as well -38.0 mV and 1.57 dB. Open: a wider linear range needs a
   larger I RS in the first stage, which the boost and the common mode share.
+
 ### No store of runs (2026-12-19)
 - What failed: the store of finished ngspice runs let one bench's block runs stand in for another's, and a model
   build in build/model/ served every bench, script and test that did not give its own folder; both outlived the
