@@ -337,7 +337,7 @@ datasheet: setup
 # build/flow/work, about 15 minutes on 4 cores, prints the six flow figures, writes build/flow/flow_summary.json);
 # the picture of the routed block from that run's GDS, drawn by KLayout's Python module under $PYTHON_EXE.
 .PHONY: flow layout-plot
-LAYOUT_PY := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+LAYOUT_PY := $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: the Python with the klayout module))
 flow: setup
 	$(PY) benches/flow.py --dir build/flow
 layout-plot:

@@ -44,7 +44,28 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from stabaud import flow_reports as fr  # noqa: E402
 
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+def flow_home():
+    """OpenROAD-flow-scripts' flow folder, $FLOW_HOME: it must be set (no default path is assumed)."""
+    home = os.environ.get("FLOW_HOME", "")
+    if not home:
+        raise CantRun("FLOW_HOME is not set: it names OpenROAD-flow-scripts' flow folder, with the asap7 platform")
+    return Path(home)
+
+
+def signoff_sdc_tcl():
+    """The helper that the SDC sources (signoff's at_mean_arrival): sdc.tcl beside the signoff command's folder,
+    found from the command on PATH, or $SIGNOFF_SDC_TCL where set."""
+    given = os.environ.get("SIGNOFF_SDC_TCL", "")
+    if given:
+        path = Path(given)
+    else:
+        command = shutil.which("signoff")
+        if command is None:
+            raise CantRun("signoff is not on PATH, and the SDC sources its sdc.tcl")
+        path = Path(command).resolve().parent.parent / "sdc.tcl"
+    if not path.is_file():
+        raise CantRun(f"signoff's sdc.tcl is not at {path}")
+    return str(path)
 DESIGN = "stabaud_logic"
 PLATFORM = "asap7"
 # corner, the flow's variable with its Liberty files, the kit's process corner that each file must name
@@ -62,7 +83,7 @@ def say(text):
 
 
 def openroad_exe():
-    built = FLOW_HOME.parent / "tools" / "install" / "OpenROAD" / "bin" / "openroad"
+    built = flow_home().parent / "tools" / "install" / "OpenROAD" / "bin" / "openroad"
     if built.is_file() and os.access(built, os.X_OK):
         return str(built)
     found = shutil.which("openroad")
@@ -80,7 +101,7 @@ def read(path, what):
 
 def orfs_vars(work, names):
     """The flow's own values of some ORFS variables (make print-NAME with flow/config.mk)."""
-    cmd = ["make", "--no-print-directory", "-f", str(FLOW_HOME / "Makefile"), "DESIGN_CONFIG=flow/config.mk",
+    cmd = ["make", "--no-print-directory", "-f", str(flow_home() / "Makefile"), "DESIGN_CONFIG=flow/config.mk",
            f"WORK_HOME={work}"] + [f"print-{n}" for n in names]
     run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     if run.returncode != 0:
@@ -110,7 +131,8 @@ def run_flow(folder, work, cores):
     t0 = time.monotonic()
     with open(log, "w") as out:
         rc = subprocess.run(["make", "-f", "flow/Makefile", f"FLOW_WORK={work}", f"NUM_CORES={cores}"],
-                            cwd=ROOT, stdout=out, stderr=subprocess.STDOUT).returncode
+                            cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
+                            env=dict(os.environ, SIGNOFF_SDC_TCL=signoff_sdc_tcl())).returncode
     seconds = time.monotonic() - t0
     peak_mb = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024.0
     if rc != 0:
@@ -131,7 +153,7 @@ def corner_timing(folder, results, corner, libs, sdc):
     """(setup_ns, hold_ns, check_setup counts) of one corner in an openroad session of its own."""
     env = dict(os.environ, STABAUD_CORNER=corner, STABAUD_LIBS=" ".join(libs),
                STABAUD_ODB=str(results / "6_final.odb"), STABAUD_SPEF=str(results / "6_final.spef"),
-               STABAUD_SDC=str(sdc))
+               STABAUD_SDC=str(sdc), SIGNOFF_SDC_TCL=signoff_sdc_tcl())
     log = folder / f"sta_{corner}.log"
     cmd = [openroad_exe(), "-no_init", "-no_splash", "-threads", "1", "-exit", str(ROOT / "flow" / "sta_corner.tcl")]
     run = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)

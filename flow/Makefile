@@ -4,7 +4,13 @@
 # Everything is written under FLOW_WORK (logs/, objects/, reports/, results/ of ORFS's WORK_HOME); nothing goes
 # into $(FLOW_HOME) or the project's sources.
 
-FLOW_HOME ?= /opt/orfs/flow
+ifeq ($(FLOW_HOME),)
+$(error FLOW_HOME is not set: it names OpenROAD-flow-scripts' flow folder, with the asap7 platform)
+endif
+# the helper that signoff's timing notes have the SDC source (at_mean_arrival): sdc.tcl beside the signoff command's
+# own folder, found from the command on PATH
+SIGNOFF_SDC_TCL ?= $(abspath $(dir $(realpath $(shell command -v signoff)))/../sdc.tcl)
+export SIGNOFF_SDC_TCL
 FLOW_WORK ?= build/flow/work
 # at most 4 of the machine's cores
 NUM_CORES ?= 4

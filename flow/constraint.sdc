@@ -6,7 +6,7 @@
 # (at_mean_arrival, below): before the clock tree is built that is the clock itself, after it a reference pin; the
 # flow sources this file again once the tree is built (flow/post_cts.tcl), and so does the bench.
 
-source /opt/signoff/sdc.tcl
+source [expr {[info exists ::env(SIGNOFF_SDC_TCL)] ? $::env(SIGNOFF_SDC_TCL) : [error "SIGNOFF_SDC_TCL is not set (flow/Makefile and benches/flow.py set it to the sdc.tcl of the signoff command)"]}]
 
 current_design stabaud_logic
 

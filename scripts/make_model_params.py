@@ -38,7 +38,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from stabaud import blockruns  # noqa: E402
+from stabaud import blockruns, ngspice  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "stabaud.limits.toml"
 CONFIG = ROOT / "signoff" / "stabaud.toml"
@@ -90,7 +90,7 @@ def corner_params(entry, wscale=None):
 
 
 def write_header(folder, entry, wscale=None):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = ngspice.pdk_root()
     lines = [f"* {entry['name']}" + ("" if wscale is None else f", wscale {wscale:g}"),
              f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
              ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """plots/logic_layout.png: the routed logic block (stabaud_logic) from the flow's 6_final.gds, drawn by KLayout.
 
-Runs under $PYTHON_EXE (/opt/eda/bin/python3), whose klayout module draws the layout: the routing metals M2 to
+Runs under $PYTHON_EXE (the EDA tools' Python), whose klayout module draws the layout: the routing metals M2 to
 M7, each layer a colour of its own; the PNG stays small (under 300 KB) by its size in pixels and its drawn
 layers.
 
@@ -12,12 +12,10 @@ the GDS is missing, holds no top cell, or the PNG isn't written or is over 300 K
 """
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 DEFAULT_GDS = ROOT / "build" / "flow" / "work" / "results" / "asap7" / "stabaud_logic" / "base" / "6_final.gds"
 MAX_BYTES = 300 * 1024
 # Drawn: the router's metals M2 to M7 with the power grid on them (M2 rails, M5 and M6 stripes), each a solid

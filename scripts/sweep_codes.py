@@ -71,7 +71,7 @@ def corner(name="tt"):
 
 
 def write_header(folder, entry):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = ngspice.pdk_root()
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm", ".option seed=1",
              f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     lines += [f".param {key}={value}" for key, value in entry["params"].items()]

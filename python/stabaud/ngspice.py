@@ -7,7 +7,7 @@
         `Timestep too small` (an aborted run can exit 0, so the log decides).
         One thread: unless SPICE_USERINIT_DIR is set (then ngspice reads the .spiceinit there, as under
         sign-off), FOLDER gets a .spiceinit with `set num_threads=1` and the ASAP7 OSDI line
-        (`osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`, PDK_ROOT defaulting to /opt/pdk).
+        (`osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`; PDK_ROOT must be set).
 
     read_wrdata(path, names) -> {name: numpy array}
         Reads a wrdata file written with `set wr_vecnames` and `set wr_singlescale` (one scale column,
@@ -42,9 +42,17 @@ class NgspiceError(RuntimeError):
     """An ngspice run that did not finish, or an output file that can't be read."""
 
 
+def pdk_root():
+    """The kit's folder, $PDK_ROOT: it must be set (no default path is assumed)."""
+    pdk = os.environ.get("PDK_ROOT", "")
+    if not pdk:
+        raise NgspiceError("PDK_ROOT is not set: it names the folder that holds the asap7 kit")
+    return pdk
+
+
 def spiceinit_text():
     """The .spiceinit that run() writes: one thread, and the ASAP7 BSIM-CMG OSDI model."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk_root()
     return f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
 

@@ -330,8 +330,8 @@ fault's model bench three times, and the layout fault the whole flow.
 ## Run it
 
 On a machine with ngspice 45, xschem 3.4.7, Icarus Verilog 13, Verilator 5.046, Yosys with read_slang, OpenROAD
-with OpenROAD-flow-scripts and its asap7 platform under `$FLOW_HOME` (default `/opt/orfs/flow`), the ASAP7 kit
-under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 and `signoff`:
+with OpenROAD-flow-scripts and its asap7 platform under `$FLOW_HOME`, the ASAP7 kit
+under `$PDK_ROOT` (both variables must be set; no default path is assumed), Python 3.11 and `signoff`:
 
     make -j4 test                  # unit tests, the channel check, the logic's lint, testbenches and reset test
     make lane                      # at tt: block runs, the model trained by the logic, then the transistor lane
