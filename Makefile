@@ -160,7 +160,8 @@ model-params-lossy: setup netlist
 # ---- latch (begin)
 .PHONY: latch-offset
 # The data latch's offset bench at CORNER (default tt): 30 fixed seeds of dt_latch with delvtrand drawn from
-# sigvt_fin/sqrt(nfin); offset_worst_mv and samples, each seed's offset in the run folder's
+# sigvt_fin/sqrt(nfin); offset_worst_mv, offset_sigma_mv, threshold_gain and samples, and the latch's costs
+# (clock pins, clock to q at +-10 mV, energy a decision); each seed's offset in the run folder's
 # latch_offset_details.txt (build/signoff/stabaud.sim.latch_offset/spec/latch_offset/$(CORNER)).
 latch-offset: setup netlist
 	signoff sim $(CONFIG) latch_offset --corner $(CORNER)

@@ -6,17 +6,25 @@ SIGNOFF_DIR (the run folder), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_GBPS and SIGN
 from simulations of this corner run here, by python/stabaud/latch_offset.py:
 
 - an operating point of rx_term and circuits/ctle.spice: the CTLE's output common mode, at which the latches'
-  inputs and references sit; an AC run of the CTLE's output and of one latch input: the capacitance that each
-  latch's input pins carry, as the slicer input does in the slice;
+  inputs and references sit; an AC run of the CTLE's output and of one latch input: the CTLE's output resistance,
+  which drives each latch input, and the capacitance that each latch's input pins carry, as the slicer input
+  does in the slice;
 - ROUNDS runs of one deck holding one dt_latch for each of the SEEDS (every device with its own delvtrand, drawn
   with numpy's default_rng(seed) from sigvt_fin / sqrt(nfin)) and three check latches without mismatch; each latch
-  has its own input, ramped one step a clock cycle (4 GHz, the lane's bench clocks) across its bracket, the
-  references at zero difference; the offset of a seed is the input inp - inn where q flips from 0 to 1.
+  has its own input, ramped one step a clock cycle (4 GHz, each latch its own clock pair) across its bracket,
+  the references at zero difference; the offset of a seed is the input inp - inn where q flips from 0 to 1; a
+  further round or two for the latches whose undecided probes left their bracket wide;
+- the costs of the latch as drawn: its clock pins' capacitance (benches/pi_lin.py's pin deck), and one plain
+  latch's clock to q at +-10 mV and energy a decision (python/stabaud/latch_offset.py, measure_timing).
 
-Prints offset_worst_mv (the largest magnitude over the seeds; the specification's latch offset row) and samples
-(the number of seeds), and nothing else in that form. The details file latch_offset_details.txt in SIGNOFF_DIR
-lists every seed with its signed offset and bracket, the common mode, the check latches' systematic offset and
-threshold gain, and the runs. Exits non-zero when a simulation fails or an offset can't be found.
+Prints, and nothing else in the form name=value: offset_worst_mv (the largest magnitude over the seeds; the
+specification's latch offset row), offset_sigma_mv (their 1-sigma, n - 1), threshold_gain (the check latches'
+threshold step for a step of refp - refn), samples (the number of seeds), r_source_ohm (the CTLE's output
+resistance used), input_ff (a latch input at LOAD_FREQ in reset), clk_pin_ff and clkb_pin_ff, ckq_rise_ps and
+ckq_fall_ps (the worst of each direction), energy_fj. The details file latch_offset_details.txt in SIGNOFF_DIR
+lists every seed with its signed offset and bracket, the common mode, the loads, the check latches' systematic
+offset and threshold gain, the undecided probes, the costs and the runs. Exits non-zero when a simulation fails
+or an offset can't be found.
 """
 import os
 import sys
@@ -27,7 +35,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from stabaud import latch_offset, netlist  # noqa: E402
+from stabaud import blockruns, latch_offset, netlist  # noqa: E402
 
 SEEDS = tuple(range(1, 31))   # fixed: the seeds of the sign-off's mismatch samples
 CELLS = ("dt_latch", "rx_term", "ctle_stage")
@@ -62,7 +70,7 @@ def corner_figures(header_text, env):
     return out
 
 
-def details(path, corner, figures, result, seeds, spent):
+def details(path, corner, figures, result, seeds, spent, costs):
     mv = 1e3
     values = np.array([result.offsets[s] for s in seeds])
     seed, value = latch_offset.worst(result.offsets)
@@ -77,8 +85,11 @@ def details(path, corner, figures, result, seeds, spent):
         f"slicer input as each latch's pins carry it: 10 cw_route and {result.loads['pin_load'] * 1e15:.3f} fF (the CTLE "
         f"output's {result.loads['c_ctle'] * 1e15:.3f} fF and {latch_offset.OTHER_LATCHES} other latch inputs of "
         f"{result.loads['c_in_low'] * 1e15:.3f} fF, in reset, at {latch_offset.LOAD_FREQ / 1e9:g} GHz), through "
-        f"{latch_offset.R_SOURCE} ohm x rscale; a latch input at a static point with clk high: "
+        f"the CTLE's output resistance {result.loads['r_ctle']:.1f} ohm (the real part of its output admittance at "
+        f"{latch_offset.LOAD_FREQ / 1e9:g} GHz); a latch input at a static point with clk high: "
         f"{result.loads['c_in_high'] * 1e15:.3f} fF (not used)",
+        f"clocks: each latch its own pair, {latch_offset.CLOCK_EDGE * 1e12:g} ps linear edges (0-100 %) through "
+        f"{latch_offset.CLOCK_R} ohm and a cw_route a pin",
         f"check latches (no mismatch): offset {result.checks['nominal'] * mv:+.3f} mV; with refp - refn at "
         f"+{latch_offset.REF_CHECK * mv:g} / -{latch_offset.REF_CHECK * mv:g} mV the flip at "
         f"{result.checks['ref_plus'] * mv:+.3f} / {result.checks['ref_minus'] * mv:+.3f} mV: threshold gain "
@@ -86,7 +97,17 @@ def details(path, corner, figures, result, seeds, spent):
         f"devices with a draw: {len(result.devices)} (" + ", ".join(f"{d} {n}" for d, n in result.devices) + ")",
         "seeds whose decisions were mixed over a zone near the flip (bracketed around it): " +
         (", ".join(f"{s} ({result.zones[s] * mv:.3f} mV)" for s in seeds if result.zones[s] > 0) or "none"),
-        f"runs: {', '.join(result.runs)}; {spent:.0f} s of wall time; search rounds at a largest step of "
+        "undecided probes (q between 25 and 75 % of vdd when read; left out of the record): " +
+        ("; ".join(f"{n} at " + ", ".join(f"{x * mv:+.4f} mV ({r})" for r, x in v)
+                   for n, v in result.undecided.items()) or "none"),
+        "further rounds: " + ("; ".join(f"{r} for {', '.join(v)}" for r, v in result.extra.items()) or "none"),
+        f"clock pins (benches/pi_lin.py's pin deck, charge over swing): clk {costs['pins'][0] * 1e15:.3f} fF, clkb "
+        f"{costs['pins'][1] * 1e15:.3f} fF",
+        f"plain latch, input +-{latch_offset.TIMING_X * mv:g} mV in turn (run {costs['timing']['run']}): clock to q "
+        f"rising " + ", ".join(f"{d * 1e12:.2f}" for up, d in costs['timing']['delays'] if up) + " ps, falling " +
+        ", ".join(f"{d * 1e12:.2f}" for up, d in costs['timing']['delays'] if not up) + " ps; energy a decision "
+        f"{costs['timing']['energy'] * 1e15:.2f} fJ from the latch's own supply (clock pins and inputs not counted)",
+        f"runs: {', '.join(result.runs + costs['runs'])}; {spent:.0f} s of wall time; search rounds at a largest step of "
         f"{latch_offset.STEP * 1e12:g} ps{' with KLU' if latch_offset.KLU else ''}",
         *result.reruns,
         "",
@@ -96,6 +117,24 @@ def details(path, corner, figures, result, seeds, spent):
         lo, hi = result.brackets[s]
         lines.append(f"{s} {result.offsets[s] * mv:+.3f} {lo * mv:+.3f} {hi * mv:+.3f}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def measure_costs(header, cells, text, work, figures, result):
+    """The latch's clock pins (benches/pi_lin.py's pin deck and its charge over the swing) and one plain latch's
+    clock to q and energy a decision (latch_offset.measure_timing, with the offset run's source and loads)."""
+    pi_lin = blockruns.load_pi_lin()
+    period = 4e-9 / figures["gbps"]
+    ports = netlist.subckt_ports(text, "dt_latch")
+    deck = pi_lin.pin_deck(header, cells, period, ports).replace("wrdata pins.txt ", "wrdata latch_pins.txt ")
+    if "wrdata latch_pins.txt " not in deck:
+        raise BenchError("benches/pi_lin.py's pin deck no longer writes pins.txt")
+    try:
+        pins = pi_lin.pin_capacitance(pi_lin.run("latch_pins", deck, work), figures["vdd"], period)
+    except pi_lin.BenchError as error:
+        raise BenchError(f"clock pins: {error}") from None
+    timing = latch_offset.measure_timing(header, cells, work, figures["vdd"], figures["gbps"], result.vcm,
+                                         result.loads["r_ctle"], result.loads["pin_load"])
+    return {"pins": pins, "timing": timing, "runs": ["latch_pins", timing["run"]]}
 
 
 def main():
@@ -121,14 +160,26 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         result = latch_offset.measure(header, cells, work, SEEDS, figures["vdd"], figures["gbps"],
                                       figures["sigvt_fin"], CTLE)
+        costs = measure_costs(header, cells, text, work, figures, result)
         details(work / "latch_offset_details.txt", env["SIGNOFF_CORNER"], figures, result, SEEDS,
-                time.time() - start)
-    except (BenchError, latch_offset.LatchOffsetError, netlist.NetlistError, OSError, ValueError) as error:
+                time.time() - start, costs)
+        _, value = latch_offset.worst(result.offsets)
+        spread = latch_offset.sigma([result.offsets[s] for s in SEEDS])
+    except (BenchError, latch_offset.LatchOffsetError, blockruns.BlockRunError, netlist.NetlistError, OSError,
+            ValueError) as error:
         say(str(error))
         return 1
-    _, value = latch_offset.worst(result.offsets)
     print(f"offset_worst_mv={abs(value) * 1e3:.3f}")
+    print(f"offset_sigma_mv={spread * 1e3:.3f}")
+    print(f"threshold_gain={result.checks['gain']:.4f}")
     print(f"samples={len(SEEDS)}")
+    print(f"r_source_ohm={result.loads['r_ctle']:.1f}")
+    print(f"input_ff={result.loads['c_in_low'] * 1e15:.3f}")
+    print(f"clk_pin_ff={costs['pins'][0] * 1e15:.3f}")
+    print(f"clkb_pin_ff={costs['pins'][1] * 1e15:.3f}")
+    print(f"ckq_rise_ps={costs['timing']['rise'] * 1e12:.2f}")
+    print(f"ckq_fall_ps={costs['timing']['fall'] * 1e12:.2f}")
+    print(f"energy_fj={costs['timing']['energy'] * 1e15:.2f}")
     return 0
 
 

@@ -11,8 +11,9 @@ stage's tail capacitors after the dynamic amplifier of van Elzakker et al., JSSC
   refp (NB2), so xa falls first when inp + refn > inn + refp, i.e. (inp - inn) > (refp - refn). NPA/NPB precharge xa/xb to vdd while clk is low.
   Each tail (NT1 from ta, NT2 from tr) runs into a capacitor (CTA from tca, CTB from tcr) that NRA/NRB empty while clkb is high. When clk
   rises the pairs discharge xa/xb into those capacitors until the tails have risen to about a threshold below the inputs; the pairs then
-  turn off, so xa/xb stop near 0.3 to 0.4 V instead of running down to vss, and their difference (about 3 times the input at tt) stays
-  while the second stage decides. No static current.
+  turn off, so xa/xb stop near 0.3 to 0.4 V instead of running down to vss, and their difference stays while the second stage decides
+  (at tt with +-10 mV in: 25.8 mV, xa/xb at 0.33 / 0.36 V, when outp and outn are 50 mV apart 20 ps after clk's crossing; the offset
+  bench's timing deck with xa/xb written out, 2026-12-19, schematic netlists). No static current.
 - Second stage, clocked by clkb (low while clk is high): PMOS tail NPT into a cross-coupled pair (NPL/NPR, NNL/NNR) whose outputs outp/outn
   are held at vss during reset by NIL/NIR (gates on xa/xb). The side whose x node has fallen further is released more: outp rises when xa
   falls first.
@@ -22,34 +23,39 @@ stage's tail capacitors after the dynamic amplifier of van Elzakker et al., JSSC
   decision. The port q is qb inverted by NOBP/NOBN, so q = qi; qb is the held internal node.
 - NCP/NCN: MOS capacitors, gate on outp (outn), source and drain on qi (qb): while qi is still low the rising outp kicks qi upward.
   q = 1 where (inp - inn) > (refp - refn) at the rising edge of clk. 33 devices, two capacitors and two resistors.
-Sizes (fins) and reasons:
-- NA1/NB1/NA2/NB2 96: the input offset. Each device's threshold offset is sigvt_fin / sqrt(nfin), 2.65 mV at 96 fins, and all four
-  count (the reference pair equals the data pair), 5.3 mV of 1-sigma by arithmetic. 96 is what the CTLE can drive: the data pair's
-  gates are 2.15 fF a latch at 8 GHz at tt with clk low (0.36 fF for the 10-fin pairs before; a static point with clk high, where
-  RTA/RTB leave the pairs on, gives 5.8 fF, against 0.77 fF), and with nine of them the CTLE's boost at its highest code at ss came
-  to 12.28 dB, 11.13 dB with the wires doubled, against the 11 dB of its row (ctle_ac at ss).
-- NT1/NT2 24, CTA 32 fF, CTB 28 fF, NRA/NRB 4: the tails set how fast xa/xb fall (to 0.36 V in 19 ps at tt, where the outputs part)
-  and the capacitors where they stop; a smaller capacitor stops xa/xb above the second stage's threshold, a larger one lets them run
-  down and lose their difference. NRA/NRB bring the capacitors from 0.23 V back to 0.02 V within the reset phase (tt). RTA/RTB 1 Mohm
-  give tca/tcr a path to vss at DC, where clkb is low and the capacitors would float (the DFE timing bench's operating point did not
-  solve without them); they leak 0.2 uA, nothing within a cycle. CTB is smaller than CTA for the threshold's gain: the data
-  pair's gates are driven through the CTLE's output and take a kick from the pair's own channel charge and drains, which the DAC-driven
-  reference gates (10 pF on each DAC output) do not; with equal capacitors the threshold moved 1.14 mV a millivolt of refp - refn at tt,
-  with CTB at 28 fF 1.04 at tt, 1.09 at ss and 0.97 at ff (the offset bench's check latches).
-- NPA/NPB 8: precharge the larger xa/xb (two 96-fin drains each) within the reset phase.
-- NIL/NIR 48, NPL/NPR 24, NPT 48, NNL/NNR 6: the second stage's own mismatch, seen at xa/xb against their difference. The devices that
-  decide which output rises first (NIL/NIR and NPL/NPR) are large: with mismatch on the second stage alone the offset was 2.0 mV of
-  1-sigma at tt on 12 seeds, 2.6 mV with 32/16/32 and 4.2 mV with 16/8/16 (hand runs); NNL/NNR turn on only after the outputs have parted.
+Sizes (fins) and reasons. Figures: benches/latch_offset.py under signoff sim at tt / ss / ff, 2026-12-19, schematic netlists, 30 fixed
+seeds, each latch its own clock pair (15 ps 20-80 % edges), the CTLE as committed (its output resistance as the bench measured it: 595 / 682 /
+505 ohm); per-device figures from a trial of these sizes with CTB 116 fF (+20 mV of delvtrand on one device at a time, tt, schematic netlists).
+- NA1/NB1 288, the data pair: the input offset. A device's threshold offset is sigvt_fin / sqrt(nfin), 1.53 mV at 288 fins (26 mV a fin),
+  and the offset moves -/+0.998 mV a mV of it, 2.2 mV of 1-sigma from the pair by arithmetic. Three times the 96 fins of the latch before,
+  whose worst was 20.31 mV at ss; the cost lands on the CTLE: a latch input is 6.16 / 5.79 / 6.52 fF at 8 GHz in reset (2.15 fF at tt
+  before), nine of them on the slicer input.
+- NA2/NB2 576, the reference pair: its gates hang on the DAC outputs (10 pF each), not on the CTLE, so it is twice the data pair; 1.08 mV a
+  device, -/+1.050 mV of offset a mV, 1.6 mV of 1-sigma by arithmetic.
+- NT1/NT2 96, CTA 128 fF, CTB 100 fF, NRA/NRB 16: scaled with the pairs from 24, 32 / 28 fF and 4. The tails set how fast xa/xb fall and
+  the capacitors where they stop; NRA/NRB empty the capacitors within the reset phase. CTB sets the threshold's gain (the flip's step for a
+  step of refp - refn, the bench's check latches at +-100 mV), and the 1-sigma falls with it (the reference pair's mismatch reaches the
+  threshold through it). CTB 116 fF: gain 1.155 / 1.184 / 1.091, 1-sigma 3.65 / 3.93 / 3.50 mV; 80 fF: 0.873 / 1.065 / 0.730 and 3.35 /
+  3.77 / 3.18 mV (a smaller CTB lowers ff's gain fastest); 64 fF at ss 0.914. 100 fF: 1.048 / 1.159 / 0.931, the least largest distance
+  from 1 of these. A larger CTA (160 fF) raised the gain to 1.243 and the 1-sigma to 4.02 mV at ss; NT2 at 48 fins gave 0.657 at ss.
+  RTA/RTB 1 Mohm give tca/tcr a path to vss at DC, where clkb is low and the capacitors would float (the DFE timing bench's operating
+  point did not solve without them); they leak 0.2 uA, nothing within a cycle.
+- NPA/NPB 32: precharge xa/xb (a 288-fin and a 576-fin drain each) within the reset phase.
+- NIL/NIR 96, NPL/NPR 48, NPT 96, NNL/NNR 12: the second stage, twice the 48 / 24 / 48 / 6 before, so that its own mismatch, seen at xa/xb
+  against their difference, stays small. The offset moves +/-0.310 mV a mV on NIL/NIR and -/+0.293 on NPL/NPR, every other device of the
+  stage 0.000; with mismatch on the second stage's seven devices alone the 30 seeds give 1.93 mV of 1-sigma at tt (5.85 mV worst; the
+  earlier 2.0 mV was the latch before). Not taken: NPL/NPR 96 (3.95 mV of 1-sigma at tt, more, and at ss a check latch decided both ways
+  over 2.07 mV); NIL/NIR 192 (3.61 mV at ss, but clock to q 63.7 / 65.3 ps there). NNL/NNR turn on only after the outputs have parted.
 - NIVP 2 / NIVN 5, NDQP/NDBP 10, NDQN/NDBN 8, NOBP 14 / NOBN 12: q drives a dfe_sel input and, through its transmission gate, the
   selector's d net; the q and qb drivers are alike so that outp and outn see equal gate loads.
 - NKQ*/NKB* 1: the weakest device, so that the drivers overturn them at once; they hold q through the reset phase.
-Figures (hand runs on the schematic netlist, 2026-12-19): offset over the 30 seeds of benches/latch_offset.py, worst / 1-sigma:
-tt 19.97 / 6.16 mV, ss 20.31 / 6.47 mV, ff 19.62 / 5.99 mV (seed 17 at every corner, its four input devices 18.8 mV by arithmetic),
-over the 12 mV of the latch offset row; the threshold's gain 1.04 / 1.09 / 0.97. Clock to q (mid-supply crossings, 20 ps bench clock
-edges, +10 / -10 mV): tt 35.5 / 37.1 ps, ss 48.9 / 51.1 ps, ff 31.2 / 32.3 ps (31.1 / 32.0, 43.2 / 44.3, 23.6 / 24.3 ps for the
-latch before). Clock pins at tt (benches/pi_lin.py's pin deck): clk 2.54 fF, clkb 3.20 fF (0.80 and 1.04 fF before); at ss 2.34 and 2.90 fF, and with five such pins the clock buffer's edges came to 25.5 / 26.1 ps
-(13.6 / 14.5 ps before), over its 15 ps target (pi_lin at ss; its rows met: 0 reversals, 4.20 ps worst step, 1.26 ps INL).
-27 fJ a decision at tt (7.8 fJ before).
+Figures at tt / ss / ff (the runs above): offset worst 10.33 / 10.67 / 10.33 mV (seed 17 at every corner) against the latch offset row's
+12 mV; 1-sigma 3.51 / 3.87 / 3.34 mV against the project's 4 mV; threshold gain 1.048 / 1.159 / 0.931. With the CTLE's output at 200 ohm
+(the bench's source resistance set to it, a trial) the gain at ss was 1.111 and the 1-sigma 3.78 mV. Clock to q of a plain latch at
++10 / -10 mV (mid-supply crossings at its pins): 35.27 / 36.96 ps, 49.95 / 52.18 ps, 29.08 / 30.29 ps (35.5 / 37.1 ps at tt before).
+Clock pins (benches/pi_lin.py's pin deck, run by the offset bench): clk 9.71 / 8.83 / 10.72 fF, clkb 7.00 / 6.25 / 8.22 fF (2.54 / 3.20 fF
+at tt before): clkbuf is to be sized for them. 67.6 / 61.2 / 87.2 fJ a decision from the latch's own supply with the input toggling every
+cycle, its clock pins and inputs not counted.
 Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.} -1400 -2700 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -1200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -900 -1160 0 0 {name=p2 lab=inn}
@@ -405,7 +411,7 @@ C {asap7_nfet.sym} 1800 1000 0 0 {name=NCN model=nmos_lvt l=20n nfin=3}
 C {asap7_nfet.sym} 0 1500 0 0 {name=NRA model=nmos_lvt l=20n nfin=16}
 C {capa.sym} 200 1500 0 0 {name=CTA m=1 value="'128f*cscale'"}
 C {asap7_nfet.sym} 400 1500 0 0 {name=NRB model=nmos_lvt l=20n nfin=16}
-C {capa.sym} 600 1500 0 0 {name=CTB m=1 value="'116f*cscale'"}
+C {capa.sym} 600 1500 0 0 {name=CTB m=1 value="'100f*cscale'"}
 C {res.sym} 1800 2000 0 0 {name=RTA m=1 value="'1meg*rscale'"}
 C {res.sym} 2000 2000 0 0 {name=RTB m=1 value="'1meg*rscale'"}
 C {capa.sym} 800 1500 0 0 {name=C1 m=1 value="'cw_local*wscale*cscale'"}

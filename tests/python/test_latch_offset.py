@@ -170,9 +170,14 @@ def test_common_mode_read_and_refused():
 
 
 def test_loads_read_and_refused():
-    log = f"c_ctle = 6.1e-15\nc_in_low = 2.0e-15\nc_in_high = 2.2e-15\n{lo.DONE}\n"
+    log = f"c_ctle = 6.1e-15\nr_ctle = 2.1e+02\nc_in_low = 2.0e-15\nc_in_high = 2.2e-15\n{lo.DONE}\n"
     got = lo.read_loads(log)
     assert got["c_in_high"] == pytest.approx(2.2e-15)
+    assert got["r_ctle"] == pytest.approx(210.0)
+    with pytest.raises(lo.LatchOffsetError, match="no single r_ctle"):
+        lo.read_loads(log.replace("r_ctle = 2.1e+02\n", ""))
+    with pytest.raises(lo.LatchOffsetError, match="output resistance"):
+        lo.read_loads(log.replace("2.1e+02", "-2.1e+02"))
     assert lo.node_load(got) == pytest.approx(6.1e-15 + 8 * 2.0e-15)      # eight other latches, in reset
     with pytest.raises(lo.LatchOffsetError, match="no single c_in_low"):
         lo.read_loads(log.replace("c_in_low", "c_in_lo"))
@@ -185,11 +190,12 @@ def test_loads_read_and_refused():
 # ---------------------------------------------------------------------------------------------- decisions
 
 def clock_wave(t, cycles):
+    edge = lo.CLOCK_EDGE
     clk = np.zeros_like(t)
     for k in range(cycles):
         start = lo.CLOCK_DELAY + k * PERIOD
-        clk = np.maximum(clk, VDD * np.clip((t - start) / 20e-12, 0, 1) *
-                         np.clip((start + PERIOD / 2 + 20e-12 - t) / 20e-12, 0, 1))
+        clk = np.maximum(clk, VDD * np.clip((t - start) / edge, 0, 1) *
+                         np.clip((start + PERIOD / 2 - (t - edge)) / edge, 0, 1) * (t < start + PERIOD / 2 + edge))
     return clk
 
 
@@ -209,24 +215,36 @@ def test_decisions_read_each_cycle():
     assert lo.decisions(wave, ["s1"], VDD, PERIOD, 5) == {"s1": want}
     with pytest.raises(lo.LatchOffsetError, match="cycles expected"):
         lo.decisions(wave, ["s1"], VDD, PERIOD, 9)
-    half = dict(wave)
+    half = dict(wave)                             # from probe cycle 2 on, q sits at mid-supply: undecided
     half["v(q_s1)"] = np.where(t > lo.cycle_edges(PERIOD, 6)[3], 0.5 * VDD, wave["v(q_s1)"])
-    with pytest.raises(lo.LatchOffsetError, match="undecided"):
-        lo.decisions(half, ["s1"], VDD, PERIOD, 5)
+    assert lo.decisions(half, ["s1"], VDD, PERIOD, 5) == {"s1": [False, True, None, None, None]}
+    with pytest.raises(lo.LatchOffsetError, match="no q"):
+        lo.decisions(wave, ["s2"], VDD, PERIOD, 5)
+    keep = t < lo.cycle_edges(PERIOD, 6)[-1] + 0.3 * PERIOD     # the last cycle's clk edge, not its read
+    short = {k: v[keep] for k, v in wave.items()}
+    with pytest.raises(lo.LatchOffsetError, match="ends before"):
+        lo.decisions(short, ["s1"], VDD, PERIOD, 5)
+    nan = dict(wave, **{"v(q_s1)": np.where(t > 1e-9, np.nan, wave["v(q_s1)"])})
+    with pytest.raises(lo.LatchOffsetError, match="not finite"):
+        lo.decisions(nan, ["s1"], VDD, PERIOD, 5)
 
 
 # ---------------------------------------------------------------------------------------------- measure
 
-def fake_runner(folder, offsets, vcm=0.5, write=True):
+def fake_runner(folder, offsets, vcm=0.5, write=True, r_ctle=600.0, undecided=0.0, decks=None):
     """Stands in for ngspice: the latch named n decides q = 1 where its input x > offsets[n] at each sampling
-    edge; x is read back from the deck's own input sources, so the search and its sign are tested whole."""
+    edge, and stays at mid-supply (undecided) where |x - offsets[n]| < undecided; x is read back from the deck's
+    own input sources, so the search and its sign are tested whole. decks: a list that gets (name, deck)."""
     folder = Path(folder)
 
     def run(deck, name):
+        if decks is not None:
+            decks.append((name, deck))
         if "ctle_cm" in deck:
             return f"ctle_cm = {vcm:.6e}\n{lo.DONE}\n"
         if "c_ctle" in deck:
-            return f"c_ctle = 6.0e-15\nc_in_low = 2.0e-15\nc_in_high = 3.0e-15\n{lo.DONE}\n"
+            return (f"c_ctle = 6.0e-15\nr_ctle = {r_ctle:.6e}\nc_in_low = 2.0e-15\nc_in_high = 3.0e-15\n"
+                    f"{lo.DONE}\n")
         stop = float(re.search(r"(?m)^tran \S+ (\S+) uic", deck)[1])
         got_vcm = float(re.search(r"(?m)^vref ref 0 (\S+)", deck)[1])
         names = re.findall(r"(?m)^vsp_(\S+) ", deck)
@@ -240,7 +258,12 @@ def fake_runner(folder, offsets, vcm=0.5, write=True):
             cycles = count
             edges = lo.cycle_edges(PERIOD, count)
             x = 2 * (np.interp(edges, pts[:, 0], pts[:, 1]) - got_vcm)
-            columns[f"v(q_{n})"] = q_wave(t, [bool(v > offsets[n]) for v in x[lo.WARMUP:]])
+            q = q_wave(t, [bool(v > offsets[n]) for v in x[lo.WARMUP:]])
+            for k, v in enumerate(x[lo.WARMUP:]):
+                if abs(v - offsets[n]) < undecided:
+                    span = (t >= edges[lo.WARMUP + k] + 30e-12) & (t < edges[lo.WARMUP + k] + PERIOD + 30e-12)
+                    q[span] = 0.5 * VDD
+            columns[f"v(q_{n})"] = q
         columns["v(clk)"] = clock_wave(t, cycles)
         if write:
             keys = ["time", "v(clk)"] + [f"v(q_{n})" for n in names]
@@ -312,17 +335,34 @@ def test_a_log_with_an_error_fails(tmp_path, monkeypatch):
         lo.default_runner(tmp_path)("* deck\n.end\n", "r0")
 
 
-def test_deck_holds_one_seeded_latch_a_seed(files, tmp_path):
+def test_deck_holds_one_seeded_latch_a_seed_each_with_its_own_clock(files, tmp_path):
     header, netlist, _ = files
     subckts = [lo.seeded_subckt(SUBCKT, s, 0.026)[0] for s in (3, 9)]
-    probes = {n: [0.0, 1e-3] for n in lo.latch_names([3, 9], True)}
-    deck = lo.offset_deck(header, netlist, subckts, [3, 9], list(lo.PORTS), VDD, GBPS, 0.5, probes, "r.txt")
-    assert re.search(r"(?m)^x_s3 ip_s3 in_s3 ref ref clk clkb q_s3 qb_s3 vdd vss dt_latch_s3$", deck)
+    names = lo.latch_names([3, 9], True)
+    probes = {n: [0.0, 1e-3] for n in names}
+    deck = lo.offset_deck(header, netlist, subckts, names, list(lo.PORTS), VDD, GBPS, 0.5, probes, "r.txt", 212.5)
+    assert re.search(r"(?m)^x_s3 ip_s3 in_s3 ref ref ck_s3 ckb_s3 q_s3 qb_s3 vdd vss dt_latch_s3$", deck)
     assert re.search(r"(?m)^x_s9 .* dt_latch_s9$", deck)
-    assert re.search(r"(?m)^x_ref_plus ip_ref_plus in_ref_plus rp_ref_plus rn_ref_plus .* dt_latch$", deck)
+    assert re.search(r"(?m)^x_ref_plus ip_ref_plus in_ref_plus rp_ref_plus rn_ref_plus ck_ref_plus .* dt_latch$", deck)
     assert deck.count(".subckt dt_latch_s") == 2 and "wrdata r.txt" in deck
+    assert re.search(r"(?m)^rsp_s9 sp_s9 ip_s9 212\.5$", deck) and re.search(r"(?m)^rsn_nominal \S+ \S+ 212\.5$", deck)
+    for n in names:                               # one clock pair a latch, each pin with its own route load
+        assert len(re.findall(rf"(?m)^vck_ck_{n} cks_ck_{n} 0 PULSE\(0 {{vdd}} ", deck)) == 1
+        assert len(re.findall(rf"(?m)^vck_ckb_{n} cks_ckb_{n} 0 PULSE\({{vdd}} 0 ", deck)) == 1
+        assert re.search(rf"(?m)^cw_ck_{n} ck_{n} 0 'cw_route\*wscale\*cscale'$", deck)
+    edge = lo._num(lo.CLOCK_EDGE)
+    width = lo._num(PERIOD / 2 - lo.CLOCK_EDGE)
+    assert f"PULSE(0 {{vdd}} {lo._num(lo.CLOCK_DELAY)} {edge} {edge} {width} {lo._num(PERIOD)})" in deck
+    assert "cw_clk" not in deck and not re.search(r"(?m)^cw_\S+ clk ", deck)   # the timing copy is unloaded
+    stop = float(re.search(r"(?m)^tran \S+ (\S+) uic", deck)[1])
+    last_read = lo.cycle_edges(PERIOD, lo.WARMUP + 2)[-1] + lo.READ * PERIOD
+    assert last_read + 0.1 * PERIOD <= stop < lo.cycle_edges(PERIOD, lo.WARMUP + 3)[-1]
     with pytest.raises(lo.LatchOffsetError, match="same number of probes"):
-        lo.offset_deck(header, netlist, subckts, [3, 9], list(lo.PORTS), VDD, GBPS, 0.5, {"s3": [0.0]}, "r.txt")
+        lo.offset_deck(header, netlist, subckts, names, list(lo.PORTS), VDD, GBPS, 0.5, {"s3": [0.0]}, "r.txt", 600)
+    with pytest.raises(lo.LatchOffsetError, match="source resistance"):
+        lo.offset_deck(header, netlist, subckts, names, list(lo.PORTS), VDD, GBPS, 0.5, probes, "r.txt", 0.0)
+    with pytest.raises(lo.LatchOffsetError, match="latch name"):
+        lo.offset_deck(header, netlist, subckts, ["x3"], list(lo.PORTS), VDD, GBPS, 0.5, {"x3": [0.0]}, "r.txt", 600)
 
 
 # ---------------------------------------------------------------------------------------------- the model's sign
@@ -395,3 +435,174 @@ def test_a_round_that_fails_with_the_default_solver_too_fails(files, tmp_path):
         return fake_runner(tmp_path, {"s1": 0.0})(deck, name)
     with pytest.raises(lo.LatchOffsetError, match="timestep too small"):
         lo.measure(header, netlist, tmp_path, [1], VDD, GBPS, 0.026, ctle, runner=run, checks=False)
+
+
+# ---------------------------------------------------------------------------------------------- undecided probes
+
+def test_an_undecided_probe_gets_a_further_round_of_its_own(files, tmp_path):
+    """Seed 2's latch stays at mid-supply within 0.12 mV of its flip: its probes there are left out, its bracket
+    is then wider than the search's resolution, and a further round of that latch alone narrows it again."""
+    header, netlist, ctle = files
+    want = {"s1": 5.2 * MV, "s2": -3.0 * MV}
+    decks = []
+    inner = fake_runner(tmp_path, want, decks=decks, undecided=0.12 * MV)
+    got = lo.measure(header, netlist, tmp_path, [1, 2], VDD, GBPS, 0.026, ctle, runner=inner, checks=False)
+    assert "s2" in got.undecided and all(abs(x - want["s2"]) < 0.12 * MV for _, x in got.undecided["s2"])
+    assert got.extra and all(v == ["s2"] or "s1" not in v for v in got.extra.values())
+    first_extra = next(iter(got.extra))
+    deck = dict(decks)[first_extra]
+    assert "x_s2 " in deck and "x_s1 " not in deck                # the further round holds seed 2 alone
+    assert got.runs[-len(got.extra):] == list(got.extra)
+    for seed in (1, 2):
+        lo_, hi = got.brackets[seed]
+        assert lo_ < want[f"s{seed}"] < hi
+        assert abs(got.offsets[seed] - want[f"s{seed}"]) < 0.2 * MV
+    assert got.brackets[2][1] - got.brackets[2][0] < 0.36 * MV     # the undecided 0.24 mV and a step either side
+    assert "s1" not in got.undecided
+
+
+def test_no_further_round_without_undecided_probes(files, tmp_path):
+    header, netlist, ctle = files
+    got = lo.measure(header, netlist, tmp_path, [1], VDD, GBPS, 0.026, ctle,
+                     runner=fake_runner(tmp_path, {"s1": 1.0 * MV}), checks=False)
+    assert got.undecided == {} and got.extra == {}
+    assert got.brackets[1][1] - got.brackets[1][0] == pytest.approx(lo.resolution(), rel=1e-6)
+
+
+def test_a_latch_undecided_everywhere_fails(files, tmp_path):
+    header, netlist, ctle = files
+    with pytest.raises(lo.LatchOffsetError, match="seed 1"):
+        lo.measure(header, netlist, tmp_path, [1], VDD, GBPS, 0.026, ctle,
+                   runner=fake_runner(tmp_path, {"s1": 0.0}, undecided=1.0), checks=False)
+
+
+def test_resolution_known_answer():
+    assert lo.resolution(0.32, 12, 3) == pytest.approx(0.64 / 11 / 169)
+    assert lo.resolution(0.1, 2, 1) == pytest.approx(0.2)
+
+
+def test_the_source_resistance_follows_the_ctles_output(files, tmp_path):
+    header, netlist, ctle = files
+    decks = []
+    got = lo.measure(header, netlist, tmp_path, [1], VDD, GBPS, 0.026, ctle, checks=False,
+                     runner=fake_runner(tmp_path, {"s1": 1.0 * MV}, r_ctle=205.0, decks=decks))
+    assert got.loads["r_ctle"] == pytest.approx(205.0)
+    rounds = [d for n, d in decks if "_r" in n]
+    assert rounds and all(re.search(r"(?m)^rsp_s1 sp_s1 ip_s1 205$", d) for d in rounds)
+    load = next(d for n, d in decks if n.endswith("_load"))
+    assert "let r_ctle = 1 / real(1 / v(slp))" in load and "print r_ctle" in load
+
+
+def test_threshold_gain_and_sigma_known_answers():
+    assert lo.threshold_gain(98 * MV, -104 * MV, 0.1) == pytest.approx(1.01)
+    assert lo.threshold_gain(-104 * MV, 98 * MV, 0.1) == pytest.approx(-1.01)   # a swapped pair gives the sign
+    assert lo.threshold_gain(50 * MV, -50 * MV, 0.1) == pytest.approx(0.5)
+    with pytest.raises(lo.LatchOffsetError):
+        lo.threshold_gain(float("nan"), 0.0)
+    with pytest.raises(lo.LatchOffsetError):
+        lo.threshold_gain(0.1, -0.1, 0.0)
+    assert lo.sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(np.sqrt(5 / 3))       # n - 1, not n
+    assert lo.sigma([-2.0, 2.0]) == pytest.approx(np.sqrt(8.0))
+    with pytest.raises(lo.LatchOffsetError):
+        lo.sigma([1.0])
+    with pytest.raises(lo.LatchOffsetError, match="not finite"):
+        lo.sigma([1.0, float("inf")])
+
+
+# ---------------------------------------------------------------------------------------------- timing
+
+def timing_waves(t, rise, fall, charge, cycles):
+    """A clock, a q that falls `fall` s and rises `rise` s after each clk crossing in turn (from the timing deck's
+    input pattern), and a supply current drawing `charge` C a cycle as a 10 ps pulse after each clk edge."""
+    clk = clock_wave(t, cycles)
+    edges = lo.cycle_edges(PERIOD, cycles)
+    x = lo.timing_inputs()
+    q = np.zeros_like(t)
+    for k, e in enumerate(edges):
+        delay = rise if x[k] > 0 else fall
+        ramp = np.clip((t - (e + delay)) / 4e-12 + 0.5, 0, 1)           # mid-supply at e + delay
+        level = VDD if x[k] > 0 else 0.0
+        later = t >= e + delay - 2e-12
+        q = np.where(later, q * (1 - ramp) + level * ramp, q)
+    i = np.zeros_like(t)
+    for e in edges:
+        i[(t >= e) & (t < e + 10e-12)] = -charge / 10e-12
+    return clk, q, i
+
+
+def test_clock_to_q_known_delays_worst_of_each_direction():
+    cycles = lo.TIMING_WARMUP + lo.TIMING_CYCLES
+    t = np.arange(0, lo.cycle_edges(PERIOD, cycles)[-1] + 0.7 * PERIOD, 0.25e-12)
+    clk, q, _ = timing_waves(t, 35e-12, 48e-12, 1e-14, cycles)
+    expect = [v > 0 for v in lo.timing_inputs()[lo.TIMING_WARMUP:]]
+    got = lo.clock_to_q(t, clk, q, VDD, PERIOD, expect)
+    assert [up for up, _ in got] == expect and expect[0] is False
+    for up, d in got:
+        assert d == pytest.approx(35e-12 if up else 48e-12, abs=0.3e-12)
+    clk2, q2, _ = timing_waves(t, 48e-12, 35e-12, 1e-14, cycles)            # the other order
+    got2 = lo.clock_to_q(t, clk2, q2, VDD, PERIOD, expect)
+    assert max(d for up, d in got2 if up) == pytest.approx(48e-12, abs=0.3e-12)
+    with pytest.raises(lo.LatchOffsetError, match="does not fall in measured cycle 0"):
+        lo.clock_to_q(t, clk, np.zeros_like(t), VDD, PERIOD, expect)
+    with pytest.raises(lo.LatchOffsetError, match="does not fall in measured cycle 1"):
+        lo.clock_to_q(t, clk, q, VDD, PERIOD, [False, False] + expect[2:])   # a swapped direction
+    with pytest.raises(lo.LatchOffsetError, match="cycles expected"):
+        lo.clock_to_q(t, clk, q, VDD, PERIOD, expect + [True, False])
+    with pytest.raises(lo.LatchOffsetError, match="unequal"):
+        lo.clock_to_q(t, clk, q[:-1], VDD, PERIOD, expect)
+
+
+def test_energy_known_answer_and_refusals():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    i = np.zeros_like(t)
+    for e in np.arange(0.1e-9, 3e-9, PERIOD):
+        i[(t >= e) & (t < e + 10e-12)] = -2e-14 / 10e-12          # 20 fC a cycle
+    assert lo.energy(t, i, VDD, 0.05e-9, PERIOD, 8) == pytest.approx(VDD * 2e-14, rel=0.01)
+    assert lo.energy(t, 2 * i, VDD, 0.05e-9, PERIOD, 8) == pytest.approx(2 * VDD * 2e-14, rel=0.01)
+    with pytest.raises(lo.LatchOffsetError, match="not drawn"):
+        lo.energy(t, -i, VDD, 0.05e-9, PERIOD, 8)
+    with pytest.raises(lo.LatchOffsetError, match="outside"):
+        lo.energy(t, i, VDD, 0.05e-9, PERIOD, 20)
+    with pytest.raises(lo.LatchOffsetError, match="not finite"):
+        lo.energy(t, np.where(t > 1e-9, np.nan, i), VDD, 0.05e-9, PERIOD, 8)
+
+
+def timing_runner(folder, rise, fall, charge, write=True):
+    folder = Path(folder)
+
+    def run(deck, name):
+        assert "x_t " in deck and "wrdata latch_timing.txt v(ck_t) v(q_t) i(vsup)" in deck
+        stop = float(re.search(r"(?m)^tran \S+ (\S+) uic", deck)[1])
+        cycles = lo.TIMING_WARMUP + lo.TIMING_CYCLES
+        t = np.arange(0, stop, 0.25e-12)
+        clk, q, i = timing_waves(t, rise, fall, charge, cycles)
+        if write:
+            np.savetxt(folder / f"{name}.txt", np.column_stack([t, clk, q, i]),
+                       header="time v(ck_t) v(q_t) i(vsup)", comments="")
+        return f"{lo.DONE}\n"
+    return run
+
+
+def test_measure_timing_whole_with_a_fake_run(files, tmp_path):
+    header, netlist, _ = files
+    got = lo.measure_timing(header, netlist, tmp_path, VDD, GBPS, 0.5, 600.0, 1e-14,
+                            runner=timing_runner(tmp_path, 36e-12, 41e-12, 9e-14))
+    assert got["rise"] == pytest.approx(36e-12, abs=0.3e-12)
+    assert got["fall"] == pytest.approx(41e-12, abs=0.3e-12)
+    assert got["energy"] == pytest.approx(VDD * 9e-14, rel=0.01)
+    assert len(got["delays"]) == lo.TIMING_CYCLES
+    with pytest.raises(lo.LatchOffsetError, match="no such wrdata"):
+        lo.measure_timing(header, netlist, tmp_path / "empty", VDD, GBPS, 0.5, 600.0, 1e-14,
+                          runner=timing_runner(tmp_path / "empty", 36e-12, 41e-12, 9e-14, write=False))
+
+
+def test_timing_deck_holds_one_plain_latch_on_its_own_supply(files):
+    header, netlist, _ = files
+    deck = lo.timing_deck(header, netlist, list(lo.PORTS), VDD, GBPS, 0.5, 212.0, "t.txt")
+    assert re.search(r"(?m)^x_t ip_t in_t ref ref ck_t ckb_t q_t qb_t vdd vss dt_latch$", deck)
+    assert deck.count("dt_latch_s") == 0 and re.search(r"(?m)^rsp_t sp_t ip_t 212$", deck)
+    assert len(re.findall(r"(?m)^v\S+ vdd ", deck)) == 1                       # one supply: the latch's
+    stop = float(re.search(r"(?m)^tran \S+ (\S+) uic", deck)[1])
+    cycles = lo.TIMING_WARMUP + lo.TIMING_CYCLES
+    end = lo.cycle_edges(PERIOD, lo.TIMING_WARMUP + 1)[-1] - lo.KICK_LEAD * PERIOD + lo.TIMING_CYCLES * PERIOD
+    assert end < stop < lo.cycle_edges(PERIOD, cycles + 1)[-1]

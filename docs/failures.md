@@ -515,3 +515,28 @@ worst / 1-sigma in mV.
   session).
 - Route time: at 45 % utilisation and 0.60 placement density the detailed router took 10.4 minutes; at 40 % and
   0.50, 8.0 minutes (the flow 15.9 against 18.4), at 6.4 GB of peak memory against 4.1; 40 % and 0.50 are kept.
+
+### The data latch's offset, attempt 4 (2026-12-19)
+Runs: benches/latch_offset.py under `signoff sim` at the corner named, schematic netlists (docs/attempts/latch_offset_4.md).
+- The offset bench's one clock. What failed: the bench drove the clock pins of all 33 latches of a search round
+  from one 50 ohm source; with the scaled latch's pins (9.8 fF clk, 7.0 fF clkb at tt) that is about 340 fF, a
+  17 ps time constant on 20 ps edges, a slower clock than clkbuf gives a latch. Cause: the bench was written for
+  the first cut's 0.8 fF pins. Fix: each latch its own clock pair with 15 ps 20-80 % edges. With it, and the
+  CTLE's measured output resistance in place of 600 ohm x rscale, the scaled latch's 1-sigma came to 3.65 / 3.93
+  / 3.50 mV at tt / ss / ff (3.42 / 3.73 / 3.39 on the bench before), 0.07 mV under the 4 mV row at ss.
+- The scaled latch's threshold gain. What failed: 1.155 / 1.184 / 1.091 at tt / ss / ff with CTB at 116 fF.
+  Cause: the reference pair has twice the data pair's fins on nearly the data side's tail capacitor (116 against
+  128 fF). Fix: CTB 100 fF, 1.048 / 1.159 / 0.931; 80 fF gave 0.873 / 1.065 / 0.730 (a smaller CTB lowers ff's
+  gain fastest), and CTA at 160 fF raised it (1.243 at ss).
+- The attempt 3 stop at ss (an undecided probe, 0.45 period after the clock, next to its flip). Fix: an
+  undecided probe is left out of the record, and its latch gets a further round of its own when its bracket is
+  left wider than the search's resolution.
+- A check latch undecided both ways. What failed: with the second stage's PMOS pair NPL/NPR at 96 fins, the
+  ss run stopped: the check latch with refp - refn at +100 mV decided both ways over 2.07 mV around +115 mV,
+  beyond the 2 mV zone the search accepts. Not looked into further: that variant also raised the 1-sigma at tt
+  (3.95 mV against 3.51) and was not kept.
+- The DFE timing bench on the scaled latch. What failed: `signoff sim signoff/stabaud.toml dfe_timing --corner ss
+  --at wscale=2` with the committed clkbuf stopped: "phase 0's clock ck0 crosses in bits of another phase". Cause
+  not looked into here; the latch's clock pins are three to four times heavier (8.8 / 6.3 fF at ss against 2.3 /
+  2.9 fF) and clkbuf, sized for the latch before, drives them. Fix: not in this block; clkbuf is being sized for
+  the heavier pins, and the bench must be run again with it.
