@@ -66,7 +66,6 @@ import math
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -90,13 +89,21 @@ ALPHA = 2e-3 * ALPHA_CODE  # V, the first post-cursor, equal to alpha
 A_SMALL = 0.050            # V, main cursor of an ambiguous transition (x = 0)
 A_LARGE = 0.150            # V, main cursor that no threshold makes ambiguous
 EDGE = 20e-12              # s, linear edge of the slicer source
-CLOCK_DELAY = 100e-12      # s, the bench I clock's first rising edge starts here
-# Bit s's edge starts at T0 + s UI. The latch clocks cross 17 to 29 ps after the bench clock's own crossing
-# (clock_delay + 10 ps: one clkbuf, ff to ss with doubled wire loads); T0 puts that instant 25 to 37 ps into
-# the bit, after the 20 ps edge and the 600 ohm settling and before the next edge. The bench checks the real
-# crossings against CLOCK_IN_BIT.
-T0_FROM_CLOCK = -2e-12
-CLOCK_IN_BIT = (24e-12, 52e-12)
+CLOCK_DELAY = 100e-12      # s, the bench I clock's first rising edge starts here (mid-level 10 ps later)
+# Bit s's edge starts at T0 + s UI, T0 placed from a short first run of the same deck (PROBE_BITS of a constant
+# slicer input): the latch clocks' measured crossing after the bench clock's, averaged over the four phases and
+# the cycles after the first, plus the latch's sampling delay SAMPLE_DELAY, lands SAMPLE_IN_BIT into each bit.
+# The crossing moves with the corner and the wire loads (clock_in_bit 25 to 37 ps into the bit at tt and ff
+# with the stimulus fixed to the bench clock; 42.8 to 44.4 ps at ss and 48.8 to 51.1 ps at ss with the wires
+# doubled, where crossing + the sampling delay reached the next bit's edge), so a fixed T0 can't hold every corner.
+# SAMPLE_DELAY: the data latch's sampling instant after its clk crossing with its threshold at +-alpha, one
+# figure for every corner (the flat part leaves room for a few ps either way); 10 ps is an estimate, not yet
+# from a search at this bench's alpha. SAMPLE_IN_BIT: after the 20 ps edge and most of the 600 ohm settling, 22.5 ps before
+# the next edge. The bench checks every crossing plus SAMPLE_DELAY against SAMPLE_WINDOW.
+PROBE_BITS = 8
+SAMPLE_DELAY = 10e-12
+SAMPLE_IN_BIT = 40e-12
+SAMPLE_WINDOW = (30e-12, 52.5e-12)
 SETTLE_BITS = 24           # the divider's power-up state and the demux pipeline settle within this
 MIXED_BITS = SETTLE_BITS + 32   # the first PRBS7 bits, every third at A_LARGE
 RUN_BITS = 9               # each alternating run
@@ -111,9 +118,12 @@ TAIL_BITS = 16
 STEP = 2e-12
 KLU = True
 FALLBACK_STEP = 1e-12
-TIMEOUT_S = 1100           # s for the bench's runs together (a fallback gets what is left), under its 20 minutes
+# The 1 ps run's own limit, a count: ngspice stops it after this many time points a ns of the run (`stop after`),
+# and the bench fails on the short waveform. A run at FALLBACK_STEP takes at least 1,000 points a ns, plus the
+# clock and stimulus corners and the steps cut at the latches' decisions.
+FALLBACK_POINTS_PER_NS = 4000
+TIMEOUT_S = 1100           # s, each run's guard against a hung ngspice (a hang fails), under the bench's 20 minutes
 MAX_WRONG = 0.25           # see measure.align
-_clock = time.monotonic    # the time-out's clock (a name of its own, for the tests)
 
 
 class BenchError(RuntimeError):
@@ -360,13 +370,64 @@ def slicer_source(x, vdd, ui, t0):
     return "\n".join(lines)
 
 
-def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, klu=None):
-    """The bench's deck. step, klu: the largest time step and the solver (default STEP and KLU)."""
+def stimulus_start(delays, ui):
+    """T0, the start of bit 0's edge: the latch clocks' mean crossing after the bench clock's (delays, s, from
+    probe_delays) plus SAMPLE_DELAY less SAMPLE_IN_BIT, after the bench I clock's mid-level crossing."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)):
+        raise BenchError("stimulus: no latch clock delay to place the bits by")
+    t0 = CLOCK_DELAY + sources.CLOCK_EDGE / 2 + float(np.mean(delays)) + SAMPLE_DELAY - SAMPLE_IN_BIT
+    if t0 < 0:
+        raise BenchError(f"stimulus: bit 0 would start at {t0 * 1e12:.1f} ps, before the run")
+    return t0
+
+
+def sample_positions(t, clocks, vdd, ui, t0):
+    """Where each latch samples within its bit: every rising mid-supply crossing of clocks[k] (phase k's latch
+    clock) plus SAMPLE_DELAY, less the start of the bit whose middle is nearest it (bit s starts at t0 + s ui).
+    Raises where phase k samples a bit of another phase (s mod 4 != k) or no clock crosses."""
+    positions = []
+    for k, v in enumerate(clocks):
+        at = measure.crossings(np.asarray(t, dtype=float), np.asarray(v, dtype=float), vdd / 2, 0.1 * vdd)
+        at = at + SAMPLE_DELAY
+        s = np.round((at - t0 - 0.5 * ui) / ui).astype(int)
+        if np.any(s % 4 != k):
+            raise BenchError(f"phase {k}'s latch clock samples in bits of another phase")
+        positions += list(at - t0 - s * ui)
+    if not positions:
+        raise BenchError("no latch clock crossed")
+    return positions
+
+
+def probe_delays(t, clocks, vdd, gbps):
+    """The latch clocks' rising mid-supply crossings after the bench clock's, from a run's waveforms: clocks[k]
+    the waveform of phase k's latch clock (phase k crosses a quarter period after phase k - 1); each crossing
+    after the first cycle less (the bench I clock's crossing + k UI), modulo the period. Returns {k: [s]};
+    raises where a phase crosses fewer than twice after its first cycle or its delays spread over a UI."""
+    ui, period = 1e-9 / gbps, 4e-9 / gbps
+    ref = CLOCK_DELAY + sources.CLOCK_EDGE / 2
+    out = {}
+    for k, v in enumerate(clocks):
+        edges = measure.crossings(np.asarray(t, dtype=float), np.asarray(v, dtype=float), vdd / 2, 0.1 * vdd)
+        edges = edges[edges > ref + period]
+        if edges.size < 2:
+            raise BenchError(f"probe run: phase {k}'s latch clock crosses {edges.size} times after its first cycle")
+        d = np.mod(edges - ref - k * ui, period)
+        if np.ptp(d) > ui:
+            raise BenchError(f"probe run: phase {k}'s clock delays spread over {np.ptp(d) * 1e12:.1f} ps")
+        out[k] = [float(u) for u in d]
+    return out
+
+
+def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, klu=None, t0=None, max_points=None):
+    """The bench's deck. step, klu: the largest time step and the solver (default STEP and KLU); t0: the start
+    of bit 0's edge (default CLOCK_DELAY, the probe run's); max_points: ngspice stops the run after this many
+    time points (None: no such limit)."""
     step = STEP if step is None else step
     klu = KLU if klu is None else klu
     instances, loads, params = block
     ui = 1e-9 / gbps
-    t0 = CLOCK_DELAY + T0_FROM_CLOCK
+    t0 = CLOCK_DELAY if t0 is None else t0
     stop = t0 + (bits.size + 16) * ui
     kept = {n for nodes, _ in instances.values() for n in nodes}
     driven = set(CLOCK_DRIVE) | set(SLICER) | {f"alpha{k}" for k in range(7)} | {"ad"}
@@ -398,7 +459,8 @@ def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, kl
     saves = " ".join(vectors)
     if klu:
         body.append(".options klu")
-    body += [f".tran {step:.4g} {stop:.6g}", f".save {saves}", ".control", "run", "set wr_singlescale",
+    limit = [] if max_points is None else [f"stop after {int(max_points)}"]
+    body += [f".tran {step:.4g} {stop:.6g}", f".save {saves}", ".control", *limit, "run", "set wr_singlescale",
              "set wr_vecnames", "option numdgt=10", f"wrdata {wrdata} {saves}", ".endc", ".end"]
     return "\n".join(body) + "\n", vectors, stop, t0
 
@@ -446,20 +508,14 @@ def measure_run(wave, bits, x, nets, vdd, gbps, t0):
     v = lambda node: np.asarray(wave[f"v({node})"], dtype=float)
     d_exp, e_exp, amb = expected_buses(bits, x)
 
-    # where the latch clocks crossed within their bits
-    positions = []
-    for k in range(4):
-        edges = measure.crossings(t, v(nets[k]["clock"]), mid, 0.1 * vdd)
-        s = np.round((edges - t0 - 0.5 * ui) / ui).astype(int)   # the bit whose middle is nearest
-        if np.any(s % 4 != k):
-            raise BenchError(f"phase {k}'s clock {nets[k]['clock']} crosses in bits of another phase")
-        positions += list(edges - t0 - s * ui)
-    if not positions:
-        raise BenchError("no latch clock crossed")
+    # where the latches sampled within their bits: each latch clock's crossing plus SAMPLE_DELAY
+    positions = sample_positions(t, [v(nets[k]["clock"]) for k in range(4)], vdd, ui, t0)
     pos_min, pos_max = min(positions), max(positions)
-    if pos_min < CLOCK_IN_BIT[0] or pos_max > CLOCK_IN_BIT[1]:
-        raise BenchError(f"the latch clocks crossed {pos_min * 1e12:.1f} to {pos_max * 1e12:.1f} ps into their bits, "
-                         f"outside {CLOCK_IN_BIT[0] * 1e12:.0f} to {CLOCK_IN_BIT[1] * 1e12:.0f} ps")
+    if pos_min < SAMPLE_WINDOW[0] or pos_max > SAMPLE_WINDOW[1]:
+        raise BenchError(f"the latch clocks crossed {(pos_min - SAMPLE_DELAY) * 1e12:.1f} to "
+                         f"{(pos_max - SAMPLE_DELAY) * 1e12:.1f} ps into their bits, so the latches sample "
+                         f"{pos_min * 1e12:.1f} to {pos_max * 1e12:.1f} ps into them, outside "
+                         f"{SAMPLE_WINDOW[0] * 1e12:.1f} to {SAMPLE_WINDOW[1] * 1e12:.1f} ps")
 
     # the bus, read as the lane reads it
     words_needed = (SETTLE_BITS + 64) // 8
@@ -527,8 +583,10 @@ def measure_run(wave, bits, x, nets, vdd, gbps, t0):
     figures.update({f"runs3_wrong_phase{k}": runs_bad[k] for k in range(4)})
     figures["ambiguous_bits"] = int(np.count_nonzero(amb[r + al.shift]))
     figures.update(timing)
-    figures["clock_in_bit_min_ps"] = 1e12 * pos_min
-    figures["clock_in_bit_max_ps"] = 1e12 * pos_max
+    figures["clock_in_bit_min_ps"] = 1e12 * (pos_min - SAMPLE_DELAY)
+    figures["clock_in_bit_max_ps"] = 1e12 * (pos_max - SAMPLE_DELAY)
+    figures["sample_in_bit_min_ps"] = 1e12 * pos_min
+    figures["sample_in_bit_max_ps"] = 1e12 * pos_max
     details = {"shift": al.shift, "first_received_compared": al.first, "runner_up_errors": al.runner_up,
                "words": int(word_times.size), "bus_marginal_reads": bus.marginal,
                "ebus_marginal_reads": ebus.marginal, "compared_per_phase": seen,
@@ -545,10 +603,10 @@ def spent_cpu(start):
     return (now.children_user - start.children_user) + (now.children_system - start.children_system)
 
 
-def simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S):
+def simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S, t0=None, max_points=None):
     """Write and run the deck at one setting; return (waveforms, stop, t0, ngspice CPU seconds)."""
     deck_text, vectors, stop, t0 = deck(env["header"], env["netlist"], block, bits, x, env["vdd"], env["gbps"],
-                                        nets, f"{name}.txt", step=step, klu=klu)
+                                        nets, f"{name}.txt", step=step, klu=klu, t0=t0, max_points=max_points)
     wave_path = env["dir"] / f"{name}.txt"
     if wave_path.exists():
         wave_path.unlink()
@@ -558,6 +616,28 @@ def simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S):
     except Exception as error:   # whatever the runner raises is a failed simulation
         raise BenchError(f"ngspice: {error}") from None
     return read_wave(wave_path, vectors, stop), stop, t0, spent_cpu(start)
+
+
+def fallback_points(t0, nbits, gbps):
+    """The fallback run's limit of time points: FALLBACK_POINTS_PER_NS a ns of its run (t0 + (nbits + 16) UI)."""
+    return int(math.ceil(FALLBACK_POINTS_PER_NS * 1e9 * (t0 + (nbits + 16) * 1e-9 / gbps)))
+
+
+def probe_run(env, block, nets, name, step, klu):
+    """The short first run: the same deck with PROBE_BITS zeros (a constant slicer input), for the latch clocks'
+    crossings; returns (probe_delays, ngspice CPU seconds). Where the KLU run fails it is made again with the
+    default solver at FALLBACK_STEP, limited to fallback_points time points."""
+    bits = np.zeros(PROBE_BITS, dtype=np.int8)
+    x = levels(bits, np.full(PROBE_BITS, A_SMALL))
+    try:
+        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S)
+    except BenchError:
+        if not klu:
+            raise
+        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, FALLBACK_STEP, False, timeout_s=TIMEOUT_S,
+                                       max_points=fallback_points(CLOCK_DELAY, PROBE_BITS, env["gbps"]))
+    t = np.asarray(wave["time"], dtype=float)
+    return probe_delays(t, [wave[f"v({nets[k]['clock']})"] for k in range(4)], env["vdd"], env["gbps"]), cpu
 
 
 def setting_text(step, klu):
@@ -577,22 +657,28 @@ def run_bench(env, rx_slice=RX_SLICE, name="dfe_timing", step=None, klu=None):
     nets = phase_nets(block[0], ports)
     bits, amps = sequence()
     x = levels(bits, amps)
+    probe, probe_cpu = probe_run(env, block, nets, f"{name}_probe", step, klu)
+    t0 = stimulus_start([d for k in sorted(probe) for d in probe[k]], 1e-9 / env["gbps"])
     setting = setting_text(step, klu)
-    start = _clock()
     try:
-        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S)
+        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S, t0=t0)
     except BenchError as error:
         if not klu:
             raise
-        left = TIMEOUT_S - (_clock() - start)
-        if left <= 0:
-            raise BenchError(f"the KLU run failed ({error}) with no time left for the 1 ps run") from None
         log = env["dir"] / f"{name}.log"
         if log.is_file():
             log.replace(env["dir"] / f"{name}_klu_failed.log")
-        setting = f"{setting_text(FALLBACK_STEP, False)} (the KLU run failed: {error})"
-        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, FALLBACK_STEP, False, timeout_s=left)
+        points = fallback_points(t0, bits.size, env["gbps"])
+        setting = (f"{setting_text(FALLBACK_STEP, False)}, at most {points} time points (the KLU run failed: "
+                   f"{error})")
+        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, FALLBACK_STEP, False, timeout_s=TIMEOUT_S,
+                                       t0=t0, max_points=points)
     figures, details = measure_run(wave, bits, x, nets, env["vdd"], env["gbps"], t0)
+    figures["latch_clock_delay_ps"] = 1e12 * float(np.mean([d for k in probe for d in probe[k]]))
+    details["probe_run"] = (f"{name}_probe: {PROBE_BITS} bits of a constant slicer input; latch clock crossings "
+                            "after the bench I clock's, by phase, ps: " +
+                            "; ".join(f"{k}: " + ", ".join(f"{d * 1e12:.2f}" for d in probe[k]) for k in sorted(probe)) +
+                            f"; bit 0 starts at {t0 * 1e12:.2f} ps (ngspice cpu {probe_cpu:.0f} s)")
     lines = [f"dfe_timing at {env['corner']}: vdd {env['vdd']} V, {env['gbps']} Gb/s, wscale {env['wscale']}",
              f"header {env['header']}", f"netlist {env['netlist']}", f"bits sent {bits.size}, stop {stop:.4g} s",
              f"simulator: {setting}", f"ngspice cpu {cpu:.0f} s", ""]

@@ -22,9 +22,11 @@ SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
                  and compared over the bits sent after the first SETTLE_BITS;
   eye_mv         the DFE-conditioned inner eye at the slicer input at the latches' sampling instant: v(xdut.slp)
                  - v(xdut.sln) at each rising mid-supply crossing of each latch clock plus the latch's effective
-                 sampling delay from the block runs (latch_tsample, the same instant as the model's), phase k
-                 sampling bit 4m + k, each sample attached to its bit by the alignment; for each previous bit
-                 c, min(x | 1, c) - max(x | 0, c), and the smaller of the two, in mV;
+                 sampling delay from the block runs (latch_tsample: searched with the latches' thresholds at
+                 +-alpha, as the DFE's latches run, at the block runs' representative alpha code
+                 blockruns.LATCH_ALPHA_CODE; the same instant as the model's), phase k sampling bit 4m + k,
+                 each sample attached to its bit by the alignment; for each previous bit c, min(x | 1, c) -
+                 max(x | 0, c), and the smaller of the two, in mV;
   eye_model_mv, eye_error_pct
                  the model's eye at the same codes and instant, and 100 |model - transistors| / transistors;
   alpha_margin_mv
@@ -34,6 +36,12 @@ SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
                  the same eye with the instant moved by -10, -5, 0, +5, +10 ps;
   hl_disagree_phase0..3
                  the share of phase k's compared bits whose h and l latches decided apart (d != e on the bus);
+  e_bus_agreement_pct
+                 the share of the compared bits whose e-bus decision (the latch that the DFE did not select)
+                 matches the slicer input's point sample at the same instant as eye_mv against that latch's
+                 threshold (-alpha after a received 1, +alpha after a 0), in %: a diagnostic of where the
+                 latches decide (no row; a latch integrates over its window, so 100 is not expected on steep
+                 edges); the details give the count and the share with the instant moved by -25 to +10 ps;
   energy_pj      the slice's supply energy over the compared words divided by their bits;
   bus_marginal_reads
                  bus readings within 10 % of the supply of mid-supply in the words that hold compared bits,
@@ -294,6 +302,21 @@ def measure_lane(sent, wave, codes, vdd, gbps, tsample=0.0, dlev_step=2e-3, dac_
         r = r[r % 4 == k]
         disagree[f"hl_disagree_phase{k}"] = float(np.mean(ebus.bits[r] != received[r]))
 
+    # the e bus against the point samples at the instant used (crossing + tsample), each against the threshold
+    # that the DFE did not select (-alpha after a received 1, +alpha after a 0): a diagnostic of where the
+    # unselected latches decide; the same with the instant moved, in the details
+    def e_agreement(moved_ps):
+        agree = compared = 0
+        for k, (share, back, got) in enumerate(phase_sets):
+            values = got.values if moved_ps == 0 else \
+                measure.sample(t, x, np.clip(got.times + tsample + moved_ps * 1e-12, t[0], t[-1]))
+            a, c = measure.ebus_agreement(measure.PhaseSamples(got.index, got.times, values), ebus.bits,
+                                          received, alpha, (first, last))
+            agree, compared = agree + a, compared + c
+        return agree, compared
+    e_agree, e_compared = e_agreement(0)
+    e_scan = [(float(d), round(100 * e_agreement(d)[0] / e_compared, 2)) for d in np.arange(-25.0, 10.1, 2.5)]
+
     # ---- energy over the compared words
     j0, j1 = math.ceil(first / 8), min(math.floor(last / 8), word_times.size - 1)
     if j1 <= j0:
@@ -326,6 +349,7 @@ def measure_lane(sent, wave, codes, vdd, gbps, tsample=0.0, dlev_step=2e-3, dac_
         **{f"alpha_margin_{key}_mv": 1e3 * value for key, value in margins.items() if key != "min"},
         **scan,
         **disagree,
+        "e_bus_agreement_pct": 100 * e_agree / e_compared,
         "adaptive_mismatches": adaptive_mismatches,
         "adaptive_bits": adaptive_bits,
     }
@@ -346,6 +370,10 @@ def measure_lane(sent, wave, codes, vdd, gbps, tsample=0.0, dlev_step=2e-3, dac_
         "energy_bits": energy_bits,
         "compared_samples_s": (float(min(window)), float(max(window))),
         "decision_agreement_vs_delay_ps": delay_scan,
+        "sampling_instant_ps_after_clock": 1e12 * tsample,
+        "e_bus_agreement": (f"{e_agree} of {e_compared} e-bus decisions match the slicer input at crossing + "
+                            f"{1e12 * tsample:.3f} ps against the unselected threshold"),
+        "e_bus_agreement_pct_vs_instant_moved_ps": e_scan,
         "sample_times_s": {ck: [float(u) for u in got.times] for ck, (_, _, got) in
                            zip(lane_deck.LATCH_CLOCKS, phase_sets)},
     }

@@ -31,11 +31,18 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
   searches) and the file has none of the DRIFT_END_ITEMS, never stand-in values: a set for a bench that runs
   no drift (the model's drift mode refuses it). With linearity=False the linearity run is skipped (a
   diagnostic: no item of the file comes from it).
-- latch sampling instant and aperture: the same bench's check deck at code 0 (five real dt_latch on the two
-  buffer outputs, as in the slice) with each latch's input a step from -10 mV + d to +10 mV + d at a time
-  tau from its clk rising crossing; the flip point of the decision in tau is bracketed over LATCH_ROUNDS
-  runs (every latch and every settled cycle is a probe). d = 0 gives the sampling instant, d = +-8 mV the
-  10 % and 90 % points of the sampling window (the share of the window after the step is (10 - d) / 20).
+- latch sampling instant and aperture (latch_tsample, latch_aperture): the same bench's check deck at code 0
+  (five real dt_latch on the two buffer outputs, as in the slice) with each latch's input a step from
+  -10 mV + d to +10 mV + d at a time tau from its clk rising crossing, refp = refn (runs latch_<tag>_r*); the
+  flip point of the decision in tau is bracketed over LATCH_ROUNDS runs (every latch and every settled cycle is
+  a probe). d = +-8 mV give the 10 % and 90 % points of the sampling window (the share of the window after the
+  step is (10 - d) / 20): latch_aperture. d = 0 gives the zero-threshold instant, for the details. The sampling
+  instant latch_tsample is searched the same way with the thresholds at +-alpha, as the DFE's latches run
+  (runs latch_alpha_<tag>_r*): refp - refn = +alpha on latches 0, 2, 4 and -alpha on 1, 3 (ideal sources
+  around the input's common mode), alpha = LATCH_ALPHA_CODE times the alpha DAC's measured step (a
+  representative code: the trained one is found later, on the model that this file feeds), the input driven
+  differentially (inp +x/2, inn -x/2), each latch's x a step from t - 20 mV to t + 20 mV around its threshold t
+  (LATCH_ALPHA_STEP_MV; d = 0 only).
 - latch offsets: dt_latch with the mismatch of a fixed seed (LATCH_OFFSET_SEEDS, one a model latch), its input
   offset found by python/stabaud/latch_offset.py (one deck of nine latches a search round, the CTLE's output
   common mode from an operating point of rx_term and ctle).
@@ -94,6 +101,18 @@ PI_END_STEP = 4               # codes simulated at the ramp's ends: every PI_END
 RAMP = {"start": (0.665, 0.0), "end": (0.735, 100.0)}   # (vdd V, temperature C) at the drift ramp's ends
 LATCH_STEP_MV = 10.0
 LATCH_OFFSETS_MV = (0.0, 8.0, -8.0)   # d: flip point at the 50 %, 10 % and 90 % share of the window
+# The alpha code at which the sampling instant and window are searched: the latches run at +-alpha in the slice
+# (h at +alpha, l at -alpha), and a latch's instant depends on its threshold (at tt the +-alpha latches of a lane
+# decided like point samples 7.5 to 20 ps before the instant searched at a zero threshold). The trained code is
+# not known before the model trains on this file, so a representative one: the logic trained alpha at 34 to 54
+# on the model at the four corners (clean-clone CI run of 038b82e). Volts: this code times the alpha DAC's
+# measured step (run_dac). The search at a zero threshold is run too, at the nominal condition, for the details.
+LATCH_ALPHA_CODE = 40
+# mV, the half step of the search at +-alpha (d = 0 only): the latch's own threshold there is not the DAC's volts
+# (at tt, code 40 = 80.0 mV, it lay between 70 and 78 mV: a first search with 10 mV steps and d = +-8 mV found
+# every probe of d = +8 on one side, 2026-12-19), so the step spans +-20 mV around the DAC's threshold, where
+# the lane's and the model's comparisons take it.
+LATCH_ALPHA_STEP_MV = 20.0
 # s, the first bracket of tau. The latch redesigned for its offset integrates longer: at ss with the wire loads
 # doubled its +8 mV flip lies 32 ps after the clock crossing (hand run, 2026-12-19), past the 50 ps bracket's
 # first probes (the search failed there), so the bracket reaches 80 ps.
@@ -831,10 +850,13 @@ def pi_delays(data, pi_lin, vdd, period):
     return p, n
 
 
-def latch_probe_source(n, probes, lo_first):
+def latch_probe_source(n, probes, lo_first, side="p", gain=1.0):
     """PWL text of latch n's input source (V): lo_first until the first probe; for each probe (t_step, t_back,
     lo, hi) a LATCH_EDGE ramp from lo to hi centred on t_step, hi until t_back, then a ramp to the next
-    probe's lo (or back to this one's)."""
+    probe's lo (or back to this one's). side "p": the source v_d<n> of inp (node dp<n>), "n": v_dn<n> of inn
+    (node dn<n>); each level times gain (a differential drive gives inp +x/2 and inn -x/2)."""
+    if side not in ("p", "n"):
+        raise BlockRunError(f"latch {n}: side {side!r}, not p or n")
     points = [(0.0, lo_first)]
     for i, (t_step, t_back, lo, hi) in enumerate(probes):
         if t_step - LATCH_EDGE / 2 <= points[-1][0] or t_back <= t_step + LATCH_EDGE:
@@ -842,14 +864,46 @@ def latch_probe_source(n, probes, lo_first):
         after = probes[i + 1][2] if i + 1 < len(probes) else lo
         points += [(t_step - LATCH_EDGE / 2, lo), (t_step + LATCH_EDGE / 2, hi), (t_back, hi),
                    (t_back + LATCH_EDGE, after)]
-    pairs = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-    return f"v_d{n} dp{n} dcm pwl({pairs})"
+    pairs = " ".join(f"{t:.6e} {v * gain:.6e}" for t, v in points)
+    return f"v_d{n} dp{n} dcm pwl({pairs})" if side == "p" else f"v_dn{n} dn{n} dcm pwl({pairs})"
 
 
-def latch_deck(pi_lin, name, header, netlist, period, ports, sources_by_latch):
+def latch_input_sources(n, probes, lo_first, threshold):
+    """The input source text of latch n for a search at `threshold` (V, its refp - refn): at 0 the check deck's
+    own single-ended drive (inp = dcm + x, inn = dcm); otherwise a differential one, inp = dcm + x/2 and
+    inn = dcm - x/2, as the CTLE drives the slicer input, so that the input's common mode stays at dcm."""
+    if not probes:     # a constant level
+        if threshold == 0:
+            return f"v_d{n} dp{n} dcm {lo_first:.6g}"
+        return f"v_d{n} dp{n} dcm {lo_first / 2:.6e}\nv_dn{n} dn{n} dcm {-lo_first / 2:.6e}"
+    if threshold == 0:
+        return latch_probe_source(n, probes, lo_first)
+    return (latch_probe_source(n, probes, lo_first, "p", 0.5) + "\n" +
+            latch_probe_source(n, probes, lo_first, "n", -0.5))
+
+
+def latch_thresholds(threshold, latches):
+    """refp - refn of each latch of a search at `threshold` (V): +threshold on the even latches, -threshold on
+    the odd ones, as the slice's h latches take the alpha DAC's outputs and its l latches take them swapped."""
+    return {n: (threshold if n % 2 == 0 else -threshold) for n in range(latches)}
+
+
+def latch_deck(pi_lin, name, header, netlist, period, ports, sources_by_latch, threshold=0.0):
     """pi_lin's check deck at code 0 (five real dt_latch on the buffers) with each latch's input source
-    replaced, writing v(ck180) and the latches' q after its own vectors to a file of this run's own."""
+    replaced, writing v(ck180) and the latches' q after its own vectors to a file of this run's own.
+    threshold (V): 0 keeps the deck's refp = refn = dcm and inn = dcm; otherwise latch n's refp and refn are
+    dcm + t/2 and dcm - t/2 (t from latch_thresholds) and its inn is node dn<n>, which its sources drive
+    (latch_input_sources)."""
     text = pi_lin.code_deck(0, header, netlist, period, ports=ports)
+    if threshold != 0:
+        for n, t in latch_thresholds(threshold, pi_lin.LATCHES).items():
+            clk, clkb = ("ck0", "ck180") if n in pi_lin.CLK_ON_CK0 else ("ck180", "ck0")
+            line = pi_lin._latch(n, ports, clk, clkb)[0]
+            nodes = {"inp": f"dp{n}", "inn": f"dn{n}", "refp": f"rp{n}", "refn": f"rn{n}", "clk": clk,
+                     "clkb": clkb, "q": f"q{n}", "qb": f"qb{n}", "vdd": "vdd", "vss": "vss"}
+            wired = f"x_l{n} " + " ".join(nodes[p.lower()] for p in ports) + " dt_latch"
+            refs = f"v_rp{n} rp{n} dcm {t / 2:.6e}\nv_rn{n} rn{n} dcm {-t / 2:.6e}"
+            text = _rewrite(text, line + "\n", wired + "\n" + refs + "\n", "check")
     for n in range(pi_lin.LATCHES):
         text = _rewrite(text, f"v_d{n} dp{n} dcm {0.01 if n % 2 == 0 else -0.01}\n", sources_by_latch[n] + "\n",
                         "check")
@@ -886,8 +940,14 @@ def search_flips(decide, offsets, bracket, rounds, per):
     return {d: (*brackets[d], overlap[d]) for d in offsets}
 
 
-def latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details):
-    """Flip points of the decision for each input offset of LATCH_OFFSETS_MV: {offset: flip tau, s}."""
+def latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details, threshold=0.0,
+                 offsets=LATCH_OFFSETS_MV, name=None, step_mv=LATCH_STEP_MV):
+    """Flip points of the decision for each input offset of `offsets` (mV): {offset: flip tau, s}. threshold
+    (V): the latches' refp - refn, +threshold on latches 0, 2, 4 and -threshold on 1, 3 (latch_thresholds);
+    each step runs from t + d - step_mv to t + d + step_mv around its latch's threshold t (the DAC's volts).
+    The runs are named <name>_r<round> (default latch_<tag>)."""
+    name_base = name or f"latch_{tag}"
+    thresholds = latch_thresholds(threshold, pi_lin.LATCHES)
     cross0 = sources.CLOCK_EDGE / 2
     stop = (pi_lin.SETTLE_CYCLES + pi_lin.MEASURE_CYCLES + 0.9) * period
     clocks = {n: ("ck0" if n in pi_lin.CLK_ON_CK0 else "ck180") for n in range(pi_lin.LATCHES)}
@@ -900,25 +960,30 @@ def latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p
             if t >= pi_lin.SETTLE_CYCLES * period and t + LATCH_READ * period + 10e-12 <= stop:
                 slots.append((n, c))
     slots.sort(key=lambda s: (s[1], s[0]))
-    per = len(slots) // len(LATCH_OFFSETS_MV)
+    offsets = tuple(offsets)
+    per = len(slots) // len(offsets)
     if per < 2:
         raise BlockRunError(f"latch {tag}: only {len(slots)} probes fit in the check deck's run")
 
     def decide(rnd, asks):
         plan = {}   # slot -> (offset, tau): the slots in time order, the offsets in turn
-        for j, d in enumerate(LATCH_OFFSETS_MV):
-            for slot, tau in zip(slots[j::len(LATCH_OFFSETS_MV)], asks.get(d, [])):
+        for j, d in enumerate(offsets):
+            for slot, tau in zip(slots[j::len(offsets)], asks.get(d, [])):
                 plan[slot] = (d, tau)
         texts = {}
         for n in range(pi_lin.LATCHES):
             probes = []
             for (_, c), (d, tau) in sorted(((s, v) for s, v in plan.items() if s[0] == n), key=lambda x: x[0][1]):
                 t_cross = guess[clocks[n]] % period + c * period
-                lo, hi = (d - LATCH_STEP_MV) * 1e-3, (d + LATCH_STEP_MV) * 1e-3
+                lo = thresholds[n] + (d - step_mv) * 1e-3
+                hi = thresholds[n] + (d + step_mv) * 1e-3
                 probes.append((t_cross + tau, t_cross + period / 2 + 5e-12, lo, hi))
-            texts[n] = latch_probe_source(n, probes, probes[0][2]) if probes else f"v_d{n} dp{n} dcm 0.01"
-        name = f"latch_{tag}_r{rnd}"
-        data = runs.pi(pi_lin, name, latch_deck(pi_lin, name, header, netlist, period, ports, texts))
+            if probes:
+                texts[n] = latch_input_sources(n, probes, probes[0][2], threshold)
+            else:    # a latch without a probe this round: held above its threshold
+                texts[n] = latch_input_sources(n, [], thresholds[n] + 0.01, threshold)
+        name = f"{name_base}_r{rnd}"
+        data = runs.pi(pi_lin, name, latch_deck(pi_lin, name, header, netlist, period, ports, texts, threshold))
         t = data[:, 0]
         crossings = {k: pi_measure.crossings(t, data[:, col], vdd / 2, "rise") for k, col in (("ck0", 2), ("ck180", 6))}
         got = {d: [] for d in asks}
@@ -937,12 +1002,13 @@ def latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p
             got[d].append(((t_plan + tau) - t_cross, bool(level > vdd / 2)))
         return got
 
-    found = search_flips(decide, LATCH_OFFSETS_MV, LATCH_BRACKET, LATCH_ROUNDS, per)
+    found = search_flips(decide, offsets, LATCH_BRACKET, LATCH_ROUNDS, per)
     flips = {}
     for d, (lo, hi, overlap) in found.items():
         flips[d] = (lo + hi) / 2
-        details.append(f"latch {tag}: offset {d:+.0f} mV: flip in [{lo * 1e12:.3f}, {hi * 1e12:.3f}] ps after the clk "
-                       f"crossing{' (probes overlap)' if overlap else ''}")
+        details.append(f"latch {tag} at threshold +-{threshold * 1e3:.2f} mV ({name_base}): offset {d:+.0f} mV: "
+                       f"flip in [{lo * 1e12:.3f}, {hi * 1e12:.3f}] ps after the clk crossing"
+                       f"{' (probes overlap)' if overlap else ''}")
     return flips
 
 
@@ -1031,13 +1097,20 @@ def write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=PI_END
     n = pulse_window(gbps, len_cm)
     details = []
 
-    def pi_and_latch(tag):
+    def pi_and_latch(tag, dac_job):
+        """The interpolator at `codes`, then the latch's flips at a zero threshold (d = 0 and +-8 mV: the window)
+        and its flip at +-alpha (d = 0; LATCH_ALPHA_CODE times the alpha DAC's step, from dac_job):
+        (pi results, {offset: flip} at zero, flip at +-alpha, alpha V)."""
         codes = list(range(PI_CODES)) if tag == "nominal" else list(range(0, PI_CODES, int(pi_end_step)))
         got = pi_condition(runs, pi_lin, tag, headers[tag], env["netlist"], period, ports, volts[tag], codes, details)
         k0 = list(got[0]).index(0)
         flips = latch_search(runs, pi_lin, tag, headers[tag], env["netlist"], period, ports, volts[tag],
                              got[1][k0], got[2][k0], details)
-        return got, flips
+        alpha_v = LATCH_ALPHA_CODE * dac_job.result()[0][0]
+        at_alpha = latch_search(runs, pi_lin, tag, headers[tag], env["netlist"], period, ports, volts[tag],
+                                got[1][k0], got[2][k0], details, threshold=alpha_v, offsets=(0.0,),
+                                name=f"latch_alpha_{tag}", step_mv=LATCH_ALPHA_STEP_MV)[0.0]
+        return got, flips, at_alpha, alpha_v
 
     try:
         return _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_lin, headers, volts, parts,
@@ -1051,12 +1124,12 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
            pi_and_latch, wall0, cpu0, ui, period, vdd, drift_ends, linearity):
     tags = ("nominal", "start", "end") if drift_ends else ("nominal",)
     with concurrent.futures.ThreadPoolExecutor(64) as pool:
-        pi_jobs = {tag: pool.submit(pi_and_latch, tag) for tag in tags}
+        dac_job = pool.submit(run_dac, runs, env)
+        pi_jobs = {tag: pool.submit(pi_and_latch, tag, dac_job) for tag in tags}
         pulse_jobs = {(cs, iso): pool.submit(run_pulse, runs, parts, env, cs, iso, n, len_cm)
                       for cs in cs_codes for iso in (True, False)}
         lin_job = pool.submit(run_linearity, runs, parts, env, len_cm) if linearity else None
         noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
-        dac_job = pool.submit(run_dac, runs, env)
         offset_job = pool.submit(run_latch_offsets, runs, env)
         pulses, xdc, xdc_check = {}, {}, {}
         launch = PULSE_LEAD_BITS * ui
@@ -1139,12 +1212,17 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         details.append(f"pi {tag} ({RAMP[tag][0]:g} V, {RAMP[tag][1]:g} C): codes {codes[0]}..{codes[-1]} step "
                        f"{pi_end_step} simulated; ck0 moves {np.mean(ep - delay_p) * 1e12:+.3f} ps on average "
                        f"({np.min(ep - delay_p) * 1e12:+.3f} to {np.max(ep - delay_p) * 1e12:+.3f})")
+    # the sampling instant at +-alpha (LATCH_ALPHA_CODE), as the DFE's latches run; the window at a zero threshold
     flips = {tag: results[tag][1] for tag in results}
-    tsample = {tag: flips[tag][0.0] for tag in flips}
+    alpha_v = results["nominal"][3]
+    tsample = {tag: results[tag][2] for tag in results}
     widths = {tag: aperture(flips[tag][8.0], flips[tag][-8.0]) for tag in flips}
+    zero = {tag: flips[tag][0.0] for tag in flips}
     for tag in flips:
-        details.append(f"latch {tag}: sampling instant {tsample[tag] * 1e12:.3f} ps after the clk crossing, "
-                       f"10-90 % window {widths[tag] * 1e12:.3f} ps")
+        details.append(f"latch {tag}: sampling instant {tsample[tag] * 1e12:.3f} ps after the clk crossing at +-alpha "
+                       f"code {LATCH_ALPHA_CODE} (+-{results[tag][3] * 1e3:.2f} mV, the alpha DAC's measured step), "
+                       f"{zero[tag] * 1e12:.3f} ps at a zero threshold ({(tsample[tag] - zero[tag]) * 1e12:+.3f} ps "
+                       f"at +-alpha); 10-90 % window {widths[tag] * 1e12:.3f} ps (zero threshold)")
 
     values = {
         "ui": ui, "vdd": vdd, "len_cm": len_cm, "pulse_dt": PULSE_DT, "pulse_n": n,
@@ -1186,6 +1264,8 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         "do not edit by hand. Items, units and order: interface C of the model (name count values, SI units).",
         f"pulse: front end with nine latch loads, p = (x_iso - x_minus)/2, {PULSE_DT * 1e12:g} ps samples from the "
         f"bit's launch; noise integrated {NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
+        f"latch_tsample: the latch's flip at +-alpha code {LATCH_ALPHA_CODE} ({alpha_v * 1e3:.2f} mV); at a zero "
+        f"threshold its instant is {zero['nominal'] * 1e12:.3f} ps; latch_aperture at a zero threshold.",
         (f"pi delays at the ramp ends: every {pi_end_step}th code simulated, the others interpolated; " if drift_ends
          else "") + f"latch_offset: dt_latch's mismatch offset on seeds {LATCH_OFFSET_SEEDS[0]} to "
         f"{LATCH_OFFSET_SEEDS[-1]} (h0 l0 h1 l1 h2 l2 h3 l3 adaptive; python/stabaud/latch_offset.py)." +

@@ -283,6 +283,27 @@ def decision_agreement(samples, received, alpha, window=None):
     return float(np.mean(decided == rx[r]))
 
 
+def ebus_agreement(samples, ebits, received, alpha, window=None):
+    """The e bus against point samples: (agreeing, compared) over the bits attached to samples, where bit r's
+    e decision is compared with the decision of the latch that the DFE did not select from the sample: x >
+    -alpha after a received 1 (the l latch), x > +alpha after a received 0 (the h latch). The selection
+    follows the received previous bit, as the slice's selector does. Only received indices r with window[0]
+    <= r < window[1] count (None: the whole stream); bits without a previous bit are left out."""
+    rx = _bits(received, "received")
+    e = _bits(ebits, "e bits")
+    if e.size != rx.size:
+        raise MeasureError(f"ebus_agreement: {e.size} e bits for {rx.size} received bits")
+    lo, hi = (0, rx.size) if window is None else (int(window[0]), int(window[1]))
+    if hi <= lo:
+        raise MeasureError(f"ebus_agreement: the window {lo} to {hi} is empty")
+    keep = (samples.index >= max(lo, 1)) & (samples.index < min(hi, rx.size))
+    if not np.any(keep):
+        raise MeasureError("ebus_agreement: no sample lies on a received bit of the window")
+    r = samples.index[keep]
+    unselected = dfe_decisions(samples.values[keep], rx[r - 1], -alpha)
+    return int(np.count_nonzero(unselected == e[r])), int(r.size)
+
+
 def alpha_margins(x, bits, previous, alpha):
     """Distances of the samples from the threshold that a one-tap loop-unrolled DFE selects for them (+alpha
     after a 1, -alpha after a 0), each class on its own side: one_after1 = min(x | 1, prev 1) - alpha,

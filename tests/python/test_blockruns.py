@@ -200,6 +200,33 @@ def test_next_probes():
         br.next_probes(1.0, 1.0, 3)
 
 
+def test_latch_deck_at_a_threshold_wires_refs_and_a_differential_input(env):
+    pi_lin = br.load_pi_lin()
+    ports = ["inp", "inn", "refp", "refn", "clk", "clkb", "q", "qb", "vdd", "vss"]
+    probes = [(100e-12, 200e-12, 0.070, 0.090)]
+    sources_ = {n: br.latch_input_sources(n, probes, 0.070, 0.08) for n in range(pi_lin.LATCHES)}
+    text = br.latch_deck(pi_lin, "latch_alpha_x_r0", env["header"], env["netlist"], PERIOD, ports, sources_, 0.08)
+    # latch 0 (ck0) at +alpha, latch 1 at -alpha: refp - refn = +-80 mV around dcm, inn on its own node
+    assert "x_l0 dp0 dn0 rp0 rn0 ck0 ck180 q0 qb0 vdd vss dt_latch" in text
+    assert "v_rp0 rp0 dcm 4.000000e-02" in text and "v_rn0 rn0 dcm -4.000000e-02" in text
+    assert "v_rp1 rp1 dcm -4.000000e-02" in text and "v_rn1 rn1 dcm 4.000000e-02" in text
+    assert "x_l2 dp2 dn2 rp2 rn2 ck180 ck0 q2 qb2 vdd vss dt_latch" in text
+    assert "dcm dcm" not in text.split("vcm dcm", 1)[1]          # no latch left on refp = refn = dcm
+    # the input: inp +x/2 and inn -x/2 (x from 70 to 90 mV: 35 to 45 mV a side)
+    line_p = next(l for l in text.splitlines() if l.startswith("v_d0 "))
+    line_n = next(l for l in text.splitlines() if l.startswith("v_dn0 "))
+    vp = [float(v) for v in line_p[line_p.index("(") + 1:-1].split()]
+    vn = [float(v) for v in line_n[line_n.index("(") + 1:-1].split()]
+    assert np.interp(150e-12, vp[0::2], vp[1::2]) == pytest.approx(0.045)
+    assert np.interp(150e-12, vn[0::2], vn[1::2]) == pytest.approx(-0.045)
+    assert np.interp(50e-12, vp[0::2], vp[1::2]) == pytest.approx(0.035)
+    # a zero threshold keeps the check deck's wiring and its single-ended source
+    zero = br.latch_deck(pi_lin, "latch_x_r0", env["header"], env["netlist"], PERIOD, ports,
+                         {n: br.latch_input_sources(n, probes, 0.07, 0.0) for n in range(pi_lin.LATCHES)})
+    assert "x_l0 dp0 dcm dcm dcm ck0 ck180 q0 qb0 vdd vss dt_latch" in zero and "v_dn0" not in zero
+    assert br.latch_thresholds(0.05, 5) == {0: 0.05, 1: -0.05, 2: 0.05, 3: -0.05, 4: 0.05}
+
+
 def test_latch_probe_source_levels_and_overlap():
     text = br.latch_probe_source(2, [(100e-12, 200e-12, -0.018, 0.002), (350e-12, 450e-12, -0.002, 0.018)], -0.018)
     assert text.startswith("v_d2 dp2 dcm pwl(")
@@ -510,10 +537,13 @@ def fake_runs(tmp_path, monkeypatch):
         raw_p = np.mod(140e-12 + shift + np.array(codes) * 3.9e-12, period)
         return np.array(codes), raw_p, np.mod(raw_p + period / 2, period)
 
-    def latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details):
-        asked.append(("latch", tag))
-        t0 = {"nominal": 5e-12, "start": 6e-12, "end": 4e-12}[tag]
-        return {0.0: t0, 8.0: t0 + 2e-12, -8.0: t0 - 2e-12}
+    def latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details, threshold=0.0,
+              offsets=br.LATCH_OFFSETS_MV, name=None, step_mv=br.LATCH_STEP_MV):
+        # at +-alpha (code LATCH_ALPHA_CODE of the fake DAC's 2 mV) the flips as below; at a zero threshold
+        # 9 ps later, the instant that latch_tsample must not take (its +-8 mV points give the window)
+        asked.append(("latch", tag, round(threshold * 1e3, 6), tuple(offsets)))
+        t0 = {"nominal": 5e-12, "start": 6e-12, "end": 4e-12}[tag] + (9e-12 if threshold == 0 else 0.0)
+        return {d: t0 + {0.0: 0.0, 8.0: 2e-12, -8.0: -2e-12}[d] for d in offsets}
 
     def offsets(runs, env):
         asked.append(("latch_offset",))
@@ -538,7 +568,14 @@ def test_write_params_without_drift_ends_or_linearity_runs_neither(fake_runs, tm
     got = br.read_params(path)
     assert not br.has_drift_ends(got)
     assert got["latch_tsample"] == pytest.approx(5e-12) and got["latch_aperture"] == pytest.approx(4e-12)
+    # the instant from the search at +-alpha (40 codes of 2 mV, d = 0), the window from the one at a zero
+    # threshold (whose d = 0 instant, 9 ps later, is not taken)
+    alpha_mv = br.LATCH_ALPHA_CODE * 2.0
+    assert ("latch", "nominal", alpha_mv, (0.0,)) in asked
+    assert ("latch", "nominal", 0.0, br.LATCH_OFFSETS_MV) in asked
+    assert len([a for a in asked if a[0] == "latch"]) == 2
     details = (tmp_path / "cut" / "blockruns_details.txt").read_text()
+    assert "14.000 ps at a zero threshold (-9.000 ps at +-alpha)" in details
     assert "linearity at cs 15: not run" in details and "drift ramp's ends: not run" in details
     assert "latch nominal" in details and "latch start" not in details
 
@@ -548,6 +585,9 @@ def test_write_params_with_drift_ends_runs_them(fake_runs, tmp_path):
     got = br.read_params(br.write_params(env, tmp_path / "full"))
     assert ("linearity",) in asked
     assert {a[1] for a in asked if a[0] == "latch"} == {"nominal", "start", "end"}
+    # the ramp's ends at +-alpha only
+    assert sorted((a[1], a[2]) for a in asked if a[0] == "latch") == \
+        [("end", 0.0), ("end", 80.0), ("nominal", 0.0), ("nominal", 80.0), ("start", 0.0), ("start", 80.0)]
     assert br.has_drift_ends(got)
     # the ramp's ends as the fakes put them: 3 ps later and 2 ps earlier, the latch 6 ps and 4 ps
     assert np.allclose(got["pi_delay_p_start"] - got["pi_delay_p"], 3e-12, atol=1e-16)

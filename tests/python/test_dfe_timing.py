@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import math
+
 import numpy as np
 import pytest
 
@@ -283,15 +285,19 @@ def _patch_run(monkeypatch, tmp_path, fail):
     cells = tmp_path / "n.spice"
     cells.write_text("".join(f'.include "{ROOT}/build/netlist/{c}.spice"\n' for c in bench.CELLS))
 
-    def simulate(env, block, bits, x, nets, name, step, klu, timeout_s):
+    def simulate(env, block, bits, x, nets, name, step, klu, timeout_s, t0=None, max_points=None):
         assert 0 < timeout_s <= bench.TIMEOUT_S
-        tried.append((step, klu))
+        tried.append((step, klu, max_points))
+        # the bits start where the probe's delays put them: 110 ps + 30 ps + SAMPLE_DELAY - SAMPLE_IN_BIT
+        assert t0 == pytest.approx(110e-12 + 30e-12 + bench.SAMPLE_DELAY - bench.SAMPLE_IN_BIT, abs=1e-18)
         if fail(step, klu):
             (env["dir"] / f"{name}.log").write_text("singular matrix\n")
             raise bench.BenchError("ngspice: singular matrix")
-        return {}, 1e-8, 1e-10, 12.0
+        return {}, 1e-8, t0, 12.0
 
     monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench, "probe_run", lambda env, block, nets, name, step, klu:
+                        ({k: [29e-12, 31e-12] for k in range(4)}, 3.0))
     monkeypatch.setattr(bench, "measure_run", lambda *a: ({"wrong_bits": 0}, {"shift": 0}))
     return tried
 
@@ -299,17 +305,18 @@ def _patch_run(monkeypatch, tmp_path, fail):
 def test_a_klu_run_that_fails_is_made_again_at_1_ps_with_the_default_solver(tmp_path, monkeypatch):
     tried = _patch_run(monkeypatch, tmp_path, lambda step, klu: klu)
     figures = bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)
-    assert tried == [(2e-12, True), (bench.FALLBACK_STEP, False)] and bench.FALLBACK_STEP == 1e-12
-    assert figures == {"wrong_bits": 0}
+    points = bench.fallback_points(140e-12 + bench.SAMPLE_DELAY - bench.SAMPLE_IN_BIT, bench.sequence()[0].size, 16.0)
+    assert tried == [(2e-12, True, None), (bench.FALLBACK_STEP, False, points)] and bench.FALLBACK_STEP == 1e-12
+    assert figures == {"wrong_bits": 0, "latch_clock_delay_ps": pytest.approx(30.0)}
     details = (tmp_path / "dfe_timing_details.txt").read_text()
-    assert "largest step 1 ps, the default solver (the KLU run failed" in details
+    assert f"largest step 1 ps, the default solver, at most {points} time points (the KLU run failed" in details
     assert (tmp_path / "dfe_timing_klu_failed.log").is_file()
 
 
 def test_a_klu_run_that_succeeds_is_not_made_again(tmp_path, monkeypatch):
     tried = _patch_run(monkeypatch, tmp_path, lambda step, klu: False)
     bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)
-    assert tried == [(2e-12, True)]
+    assert tried == [(2e-12, True, None)]
     assert "simulator: largest step 2 ps, KLU solver\n" in (tmp_path / "dfe_timing_details.txt").read_text()
 
 
@@ -317,18 +324,67 @@ def test_a_failed_default_run_fails_the_bench(tmp_path, monkeypatch):
     tried = _patch_run(monkeypatch, tmp_path, lambda step, klu: True)
     with pytest.raises(bench.BenchError, match="singular"):
         bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)      # KLU, then the fallback: both fail
-    assert tried == [(2e-12, True), (1e-12, False)]
+    assert [t[:2] for t in tried] == [(2e-12, True), (1e-12, False)] and tried[1][2] > 0
     tried.clear()
     with pytest.raises(bench.BenchError):
         bench.run_bench(_fake_env(tmp_path), step=1e-12, klu=False)     # no second try without KLU
-    assert tried == [(1e-12, False)]
+    assert tried == [(1e-12, False, None)]
     assert not (tmp_path / "dfe_timing_details.txt").exists()
 
 
-def test_no_fallback_when_the_klu_run_used_up_the_time(tmp_path, monkeypatch):
-    tried = _patch_run(monkeypatch, tmp_path, lambda step, klu: klu)
-    clock = iter([0.0, bench.TIMEOUT_S + 1.0])
-    monkeypatch.setattr(bench, "_clock", lambda: next(clock))
-    with pytest.raises(bench.BenchError, match="no time left"):
-        bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)
-    assert tried == [(2e-12, True)]
+def test_the_fallback_is_limited_by_a_count_of_time_points(tmp_path):
+    # FALLBACK_POINTS_PER_NS a ns of the run: 4000 x (0.1 ns + 332 bits of 62.5 ps) = 83,400
+    assert bench.fallback_points(100e-12, 316, 16.0) == math.ceil(bench.FALLBACK_POINTS_PER_NS * (0.1 + 332 * 0.0625))
+    assert bench.fallback_points(100e-12, 316, 16.0) == 83400
+    lines, _ = _deck_lines(tmp_path, step=1e-12, klu=False, max_points=83400)
+    assert lines.index("stop after 83400") < lines.index("run")
+    lines, _ = _deck_lines(tmp_path)
+    assert not any(line.startswith("stop after") for line in lines)
+
+
+# ---- where the stimulus lies against the latch clocks
+
+def _clock_wave(t, crossings, period, vdd=0.7, edge=10e-12):
+    v = np.zeros_like(t)
+    for c in crossings:
+        v += np.clip((t - c + edge / 2) / edge, 0, 1) - np.clip((t - c - period / 2 + edge / 2) / edge, 0, 1)
+    return vdd * v
+
+
+def test_probe_delays_known_answer_by_phase():
+    t = np.arange(0, 1.6e-9, 0.5e-12)
+    ui, period, ref = 62.5e-12, 250e-12, bench.CLOCK_DELAY + 10e-12
+    delays = (30e-12, 34e-12, 41e-12, 45e-12)     # unequal, so that a swapped phase shows
+    clocks = [_clock_wave(t, ref + k * ui + delays[k] + period * np.arange(6), period) for k in range(4)]
+    got = bench.probe_delays(t, clocks, 0.7, 16.0)
+    for k in range(4):
+        assert got[k] == pytest.approx([delays[k]] * len(got[k]), abs=0.05e-12) and len(got[k]) >= 2
+    # phases 1 and 2 given in each other's place: read a UI off, plus the skew
+    swapped = bench.probe_delays(t, [clocks[0], clocks[2], clocks[1], clocks[3]], 0.7, 16.0)
+    assert swapped[1][0] == pytest.approx(delays[2] + ui, abs=0.05e-12)
+    # a clock that no longer crosses after its first cycle fails
+    with pytest.raises(bench.BenchError, match="crosses 1 times"):
+        bench.probe_delays(t[t < ref + 1.2 * period], [c[t < ref + 1.2 * period] for c in clocks], 0.7, 16.0)
+
+
+def test_stimulus_start_puts_the_sampling_instant_into_the_bit():
+    t0 = bench.stimulus_start([40e-12, 44e-12], 62.5e-12)
+    assert t0 == pytest.approx(bench.CLOCK_DELAY + 10e-12 + 42e-12 + bench.SAMPLE_DELAY - bench.SAMPLE_IN_BIT,
+                               abs=1e-18)
+    with pytest.raises(bench.BenchError):
+        bench.stimulus_start([], 62.5e-12)
+    with pytest.raises(bench.BenchError):
+        bench.stimulus_start([np.nan], 62.5e-12)
+
+
+def test_sample_positions_known_answer_and_wrong_phase():
+    t = np.arange(0, 1.6e-9, 0.5e-12)
+    ui, period, t0 = 62.5e-12, 250e-12, 120e-12
+    # phase k's crossings 12 and 16 ps into bits 4m + k: sampled SAMPLE_DELAY later
+    into = (12e-12, 16e-12, 12e-12, 16e-12)
+    clocks = [_clock_wave(t, t0 + k * ui + into[k] + period * np.arange(5), period) for k in range(4)]
+    got = bench.sample_positions(t, clocks, 0.7, ui, t0)
+    assert min(got) == pytest.approx(12e-12 + bench.SAMPLE_DELAY, abs=0.05e-12)
+    assert max(got) == pytest.approx(16e-12 + bench.SAMPLE_DELAY, abs=0.05e-12)
+    with pytest.raises(bench.BenchError, match="another phase"):
+        bench.sample_positions(t, [clocks[1], clocks[0], clocks[2], clocks[3]], 0.7, ui, t0)

@@ -157,7 +157,12 @@ def clock_wave(t, crossings, period, vdd=0.7, edge=20e-12):
     return vdd * v
 
 
-def synthetic_lane(marginal_word=None):
+def synthetic_lane(marginal_word=None, tsample=0.0, plateau=None, truth=None):
+    """The synthetic lane above. tsample: the latch clocks cross tsample before each bit's sampling instant
+    S_r (the eye is taken at crossing + tsample). plateau (s): the slicer input holds x_r only within plateau
+    of S_r and -x_r from plateau + 2 ps on to the UI's edges (a linear change between), so that an eye or
+    an adaptive sample taken off the instant sees the level inverted; None: x_r held over the whole UI.
+    truth: a dict that gets the received bits, the e bits and each received bit's x_r."""
     vdd = 0.7
     t = np.round(np.arange(0, 24.5e-9 + 0.5e-12, 1e-12), 15)
     n = 8 * WORDS
@@ -193,10 +198,14 @@ def synthetic_lane(marginal_word=None):
         p = sent[s - 1] if 1 <= s <= sent.size else 0
         x[m] = H1 * (2 * p - 1) + (2 * b - 1) * (OPEN[p] / 2 + SPREAD[r % 4])
     idx = np.clip(np.round((t - s_times[0]) / UI).astype(int), 0, r_all.size - 1)
-    wave["v(xdut.slp)"] = 0.35 + x[idx] / 2
-    wave["v(xdut.sln)"] = 0.35 - x[idx] / 2
+    level = x[idx]
+    if plateau is not None:
+        off = np.abs(t - s_times[idx])
+        level = level * np.interp(off, [plateau, plateau + 2e-12], [1.0, -1.0])
+    wave["v(xdut.slp)"] = 0.35 + level / 2
+    wave["v(xdut.sln)"] = 0.35 - level / 2
     for k, ck in enumerate(lane_deck.LATCH_CLOCKS):
-        edges = s_times[(r_all % 4) == k]
+        edges = s_times[(r_all % 4) == k] - tsample
         wave[f"v(xdut.{ck})"] = clock_wave(t, edges[edges > 20e-12], 4 * UI)
     # the adaptive sampler on the phase-0 clock at threshold 0: a0 with d0, a1 with d4 of the same word, each
     # the sign of the slicer input at its sample, two of them flipped in the compared words (words 20 and 30)
@@ -210,6 +219,8 @@ def synthetic_lane(marginal_word=None):
     wave[f"v({lane_deck.SUPPLY_NODE})"] = np.full(t.size, vdd)
     inside = (t >= word_times[10]) & (t <= word_times[45])
     wave[f"i({lane_deck.SUPPLY_SOURCE})"] = np.where(inside, -2e-3, -4e-3)
+    if truth is not None:
+        truth.update(received=received, ebits=ebits, x_of=x_of)
     return sent, wave
 
 
@@ -274,6 +285,89 @@ def test_lane_eye_scan_moves_the_instant():
     figures, _ = lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0, tsample=30e-12)
     assert figures["eye_scan_m10_mv"] == pytest.approx(60.0, abs=1e-6)
     assert figures["eye_scan_p05_mv"] < 0 and figures["eye_scan_p10_mv"] < 0
+
+
+def expected_e_agreement(truth, first, last, alpha=0.060):
+    """Typed-in rule, apart from measure.py: bit r's e decision against x_r > -alpha after a received 1 and
+    x_r > +alpha after a received 0; (agreeing, compared) over received r in [first, last)."""
+    rx, e, x_of = truth["received"], truth["ebits"], truth["x_of"]
+    agree = sum(int((x_of[r] > (-alpha if rx[r - 1] else alpha)) == bool(e[r])) for r in range(first, last))
+    return agree, last - first
+
+
+def test_lane_e_bus_agreement_known_answer():
+    truth = {}
+    sent, wave = synthetic_lane(truth=truth)
+    figures, details = lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0)
+    first, last = details["first_received_compared"], details["first_received_compared"] + figures["bits"]
+    agree, compared = expected_e_agreement(truth, first, last)
+    assert compared == 290 and 0 < agree < compared
+    # a rule against the selected threshold (or alpha's sign swapped) gives another count
+    selected = sum(int((truth["x_of"][r] > (0.06 if truth["received"][r - 1] else -0.06)) == bool(truth["ebits"][r]))
+                   for r in range(first, last))
+    assert selected != agree
+    assert figures["e_bus_agreement_pct"] == pytest.approx(100 * agree / compared, abs=1e-9)
+    assert f"{agree} of {compared} e-bus decisions" in details["e_bus_agreement"]
+
+
+def test_ebus_agreement_known_answer_and_bad_input():
+    from stabaud import measure
+    got = measure.PhaseSamples(np.array([1, 2, 3, 4]), np.zeros(4), np.array([-0.05, 0.05, 0.07, -0.07]))
+    received = [1, 1, 0, 0, 1]
+    # r 1: after a 1, -0.05 > -0.06 -> 1; r 2: after 1 -> 1; r 3: after 0, 0.07 > 0.06 -> 1; r 4: after 0 -> 0
+    assert measure.ebus_agreement(got, [0, 1, 1, 1, 0], received, 0.06) == (4, 4)
+    assert measure.ebus_agreement(got, [0, 0, 0, 0, 1], received, 0.06) == (0, 4)
+    assert measure.ebus_agreement(got, [0, 1, 1, 1, 0], received, 0.06, (2, 4)) == (2, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.ebus_agreement(got, [0, 1, 1], received, 0.06)            # e bits short
+    with pytest.raises(measure.MeasureError):
+        measure.ebus_agreement(got, [0, 1, 2, 1, 0], received, 0.06)      # not a bit
+    with pytest.raises(measure.MeasureError):
+        measure.ebus_agreement(got, [0, 1, 1, 1, 0], received, 0.06, (3, 3))
+
+
+# ---- the sampling instant: a slicer input that holds each bit's level only within 4 ps of its instant
+# S_r and the inverted level elsewhere in the UI, the latch clocks crossing TS_INSTANT before S_r: the eye,
+# its margins, the e bus's agreement and the adaptive sampler are right only at crossing + tsample (an eye at
+# the bare crossing, at crossing + 2 tsample, or an adaptive sampler without tsample all see the inversion)
+TS_INSTANT = 20e-12
+
+
+@pytest.fixture(scope="module")
+def instant_lane():
+    truth = {}
+    sent, wave = synthetic_lane(tsample=TS_INSTANT, plateau=4e-12, truth=truth)
+    figures, details = lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0, tsample=TS_INSTANT)
+    return figures, details, truth
+
+
+def test_instant_eye_and_margins_at_crossing_plus_tsample(instant_lane):
+    figures, details, _ = instant_lane
+    assert figures["eye_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert details["eye_after_0_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["alpha_margin_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["eye_scan_p00_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert figures["eye_scan_m10_mv"] < 0 and figures["eye_scan_p10_mv"] < 0     # off the plateau: inverted
+    assert details["sampling_instant_ps_after_clock"] == pytest.approx(20.0)
+
+
+def test_instant_adaptive_sampler_at_its_crossing_plus_tsample(instant_lane):
+    figures, _, _ = instant_lane
+    assert figures["adaptive_mismatches"] == 2 and figures["adaptive_bits"] == 70
+
+
+def test_instant_e_bus_agreement_at_crossing_plus_tsample(instant_lane):
+    figures, details, truth = instant_lane
+    first, last = details["first_received_compared"], details["first_received_compared"] + figures["bits"]
+    agree, compared = expected_e_agreement(truth, first, last)
+    assert figures["e_bus_agreement_pct"] == pytest.approx(100 * agree / compared, abs=1e-9)
+
+
+def test_instant_without_tsample_closes_the_eye():
+    # the same waveforms measured as if the instant were the bare crossing: the eye sees the inverted levels
+    sent, wave = synthetic_lane(tsample=TS_INSTANT, plateau=4e-12)
+    figures, _ = lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0, tsample=0.0)
+    assert figures["eye_mv"] < 0 and figures["adaptive_mismatches"] >= 20
 
 
 def test_lane_h_and_l_disagreement_per_phase(lane_result):

@@ -16,7 +16,7 @@ tolerance search (Stabaud specification, sections Models and budget and Binding 
 | `channel_m.sv` | FR-4 channel with its pads | the bits in flight: for each instant the last bit launched before it; checks the set's `len_cm` against the run's |
 | `rx_term_m.sv` | 50 ohm termination | passes the differential path (its effect is inside the pulse responses); the pads' common mode 5/7 vdd |
 | `ctle_m.sv` | two-stage CTLE | x(t) = xdc_cs + sum_n b_n p_cs(t - t_n) + v_noise at the latches' sampling instants |
-| `dt_latch_m.sv` | double-tail latch | samples at t_clk + latch_tsample; q = 1 where x > (refp - refn) + offset |
+| `dt_latch_m.sv` | double-tail latch | samples at t_clk + latch_tsample (searched at +-alpha); q = 1 where x > (refp - refn) + offset |
 | `rdac7_m.sv` | 7-bit DAC | outp - outn = (neg ? -1 : +1) code step (dac_step for +-alpha, dlev_step for the adaptive level) |
 | `dfe_sel_m.sv` | speculative selector with its retiming latch | d = sel ? h : l, e = sel ? l : h, r = d |
 | `pi_slice_m.sv` | phase interpolator | t_p = t_cki + pi_delay_p(U), t_n = t_cki + pi_delay_n(U), U the code unwrapped |
@@ -54,7 +54,18 @@ adaptive interpolator's `out_p` at pia. For latch cycle j the bench clock's cki_
 
     t_s = t_cki(j) + pi_delay(U) + latch_tsample,     pi_delay(U) = pi_delay[U mod 64] + floor(U / 64) 4 ui
 
-with pi_delay_p for phases 0, 1 and the adaptive sampler and pi_delay_n for phases 2 and 3. U is the code
+with pi_delay_p for phases 0, 1 and the adaptive sampler and pi_delay_n for phases 2 and 3. latch_tsample is the
+dt_latch's effective sampling instant after its clk crossing as the block runs search it (python/stabaud/blockruns.py:
+the flip of the decision for a 20 mV input step centred on the latch's threshold) with the thresholds at +-alpha,
+as the DFE's latches run: refp - refn = +alpha and -alpha on alternate latches of the search deck, alpha the
+representative code blockruns.LATCH_ALPHA_CODE (40) times the alpha DAC's measured step, as the trained code is
+not known before the model trains on the file. Every model latch (h, l and the adaptive one) samples at that one
+instant, and the lane bench takes its eye, its margins to +-alpha, its e-bus agreement and its adaptive-sampler
+check at each latch clock's crossing plus the same latch_tsample, so that the model's eye and the lane's are
+taken at the same instant. (A latch's instant depends on its threshold: before, latch_tsample was searched with
+refp = refn, and a tt lane's +-alpha latches decided like point samples 7.5 to 20 ps before that instant; the
+block runs' details still give the zero-threshold instant beside the +-alpha one.) The +-alpha latches of the slice
+take one instant; the adaptive latch at its dlev threshold takes the same one (not searched at its own). U is the code
 unwrapped: the data I interpolator follows its own code one change at a time (a change from 63 to 0 moves the
 phase one step later, not a period back); the Q interpolator and the adaptive one take the code nearest the I
 code (Q at +16; the adaptive sampler within -32..+31 codes of the data phase).
