@@ -97,11 +97,12 @@ CLOCK_DELAY = 100e-12      # s, the bench I clock's first rising edge starts her
 # with the stimulus fixed to the bench clock; 42.8 to 44.4 ps at ss and 48.8 to 51.1 ps at ss with the wires
 # doubled, where crossing + the sampling delay reached the next bit's edge), so a fixed T0 can't hold every corner.
 # SAMPLE_DELAY: the data latch's sampling instant after its clk crossing with its threshold at +-alpha, one
-# figure for every corner (the flat part leaves room for a few ps either way); 10 ps is an estimate, not yet
-# from a search at this bench's alpha. SAMPLE_IN_BIT: after the 20 ps edge and most of the 600 ohm settling, 22.5 ps before
+# figure for every corner (the flat part leaves room for a few ps either way): 19.2 ps in the block runs of the
+# lane bench at tt (2026-12-19, alpha code 40, 80 mV; 15.7 ps at a zero threshold), rounded to 20 ps. Not
+# searched at ss with the wires doubled nor at this bench's 50 mV. SAMPLE_IN_BIT: after the 20 ps edge and most of the 600 ohm settling, 22.5 ps before
 # the next edge. The bench checks every crossing plus SAMPLE_DELAY against SAMPLE_WINDOW.
 PROBE_BITS = 8
-SAMPLE_DELAY = 10e-12
+SAMPLE_DELAY = 20e-12
 SAMPLE_IN_BIT = 40e-12
 SAMPLE_WINDOW = (30e-12, 52.5e-12)
 SETTLE_BITS = 24           # the divider's power-up state and the demux pipeline settle within this

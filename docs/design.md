@@ -134,6 +134,17 @@ fins, output inverter 4/3, `selb` inverter 3/3) met it at tt, ss and ff but not 
 after its clock, `d` settling up to 120.4 ps, a setup margin of 21.2 ps and 1 wrong bit of `d` and 3 of `e`.
 The cell's sizes (circuits/dfe_sel.sch) give the table above. The table is from the first-cut data latch; with the latch redesigned for its offset (slower by about 5 ps at ss, docs/failures.md) `d` settles 63.0 ps after its clock at ss and 77.0 ps with the wires doubled, and the DFE timing bench still counts 0 wrong bits with the smallest setup margin 60.3 ps at ss (hand runs); the sign-off run's dfe_timing details give the figures at every corner.
 
+Where the bench puts its bits (2026-12-19): each bit's level is placed against the latch clocks as measured by
+a short probe run of the same deck (8 bits of a constant input), not at a fixed time after the bench clock: the
+crossing plus SAMPLE_DELAY (20 ps, the data latch's sampling instant at +-alpha in the tt block runs, rounded) lands
+40 ps into each bit, after the 20 ps edge, and the bench fails where a sampling instant leaves 30 to 52.5 ps of its
+bit. Before, with the bits at a fixed time, the latch clocks crossed 42.8 to 44.4 ps into their bits at ss and
+48.8 to 51.1 ps with the wires doubled, so that the latches sampled on the next bit's edge there. At ss with the wires
+doubled (signoff sim dfe_timing --corner ss --at wscale=2, 2026-12-19, schematic netlists, the redesigned latch)
+the probe put the latch clocks 49.2 to 50.9 ps after the bench clock and the latches sampled 36.3 to 46.5 ps into
+their bits; that run counted 59 wrong bits of d and 35 of e, with d settling up to 104.7 ps after its clock
+(docs/failures.md).
+
 The same bench on the circuit before the retiming (sel from the previous `d`) gave 6 wrong bits of `d` (8 of
 `e`) at tt and 11 (11) at ff, on phases 0 and 2 only, and none at ss, where its setup margin was 0.6 ps and its
 hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).

@@ -515,3 +515,34 @@ worst / 1-sigma in mV.
   session).
 - Route time: at 45 % utilisation and 0.60 placement density the detailed router took 10.4 minutes; at 40 % and
   0.50, 8.0 minutes (the flow 15.9 against 18.4), at 6.4 GB of peak memory against 4.1; 40 % and 0.50 are kept.
+
+### The latches' sampling instant and the DFE timing bench's stimulus (2026-12-19)
+- What failed: the lane took its eye, its margins to +-alpha and the model comparison at each latch clock's
+  crossing plus latch_tsample, searched with the latch's threshold at zero (refp = refn); a review of a tt lane
+  found the +-alpha latches' e-bus decisions matching the point samples there in 194 of 301 bits, and in 289 of
+  301 with the instant moved 7.5 to 20 ps earlier. Cause: a latch's instant depends on its threshold, and the
+  search did not run the latches as the DFE does. Fix: latch_tsample is searched at +-alpha (python/stabaud/
+  blockruns.py, LATCH_ALPHA_CODE 40 times the measured DAC step, refp - refn = +-alpha on alternate latches, a
+  differential input); the lane prints e_bus_agreement_pct as the diagnostic.
+- What failed: the first search at +-alpha, with the zero-threshold search's 10 mV steps and d = 0, +-8 mV, stopped
+  the tt block runs ("every probe up to 58.69 ps decided the later level"). Cause: at alpha code 40 (80.0 mV of
+  refp - refn) the redesigned latch's own threshold lay between 70 and 78 mV (its decisions on steps from 70 and
+  from 78 mV, round 0 of the search), so every step of d = +8 mV started above it. Fix: at +-alpha the search
+  takes d = 0 only, with steps of +-20 mV around the DAC's threshold; the window (latch_aperture) stays from the
+  zero-threshold search. Not mended: the threshold's gain below 1 at that code, which the model takes as 1.
+- What failed: the DFE timing bench placed its bits at a fixed time after the bench clock (T0_FROM_CLOCK), for
+  latch clocks 17 to 29 ps after it; they crossed 42.8 to 44.4 ps into their bits at ss and 48.8 to 51.1 ps with the
+  wires doubled, so with the sampling delay the latches sampled on the next bit's edge. Fix: a short probe run of
+  the same deck (8 bits of a constant input) measures the latch clocks' crossing, and the bits start so that the
+  crossing plus SAMPLE_DELAY lands SAMPLE_IN_BIT (40 ps) into each bit; the bench fails where a sampling instant
+  leaves 30 to 52.5 ps. Its 1 ps fallback after a KLU failure is limited by a count of time points
+  (FALLBACK_POINTS_PER_NS, ngspice's `stop after`), no longer by the seconds left of the bench's time-out.
+- What failed (not mended): with the bits placed this way, `signoff sim signoff/stabaud.toml dfe_timing --corner ss
+  --at wscale=2` (2026-12-19, schematic netlists, the redesigned data latch of 288 / 576 fins) counted 59 wrong bits
+  of d and 35 of e in 292; the latches sampled 36.3 to 46.5 ps into their bits (clock_in_bit 16.3 to 26.5 ps, the
+  latch clocks 50.1 ps after the bench clock), and d settled 96.5 to 104.7 ps after its latch clock, r 74.5 to
+  80.5 ps after its own: over the 62.5 ps between phases that the retiming loop needs (section The loop-unrolled DFE
+  and its timing in docs/design.md). Cause, as far as looked at: the redesigned latch decides later there; the
+  sampling delay at ss with the wires doubled was not searched (SAMPLE_DELAY is the tt figure), so a part of the
+  count may be the placement. A scratch search at that point stopped on the block runs' own check: the check
+  deck's ck0 crossed 8.5 ps apart between its second and third cycles, over the 5 ps the search allows.
