@@ -4,11 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {clkbuf: local clock buffer, non-inverting: two static CMOS inverters (4 devices).
-NI1 (P 4, N 3 fins): small input load on the interpolator output; fan-out about 4 into NI2.
-NI2 (P 16, N 11 fins): drives five latch clock pins (their capacitance at each corner: benches/pi_lin.py, latch_clk_ff and latch_clkb_ff)
-plus their routes (cw_route each).
-P/N ratio 3/2 for equal rise and fall on ASAP7 LVT, so the duty cycle of the interpolator output is kept.
+T {clkbuf: local clock buffer, non-inverting: two static CMOS inverters (4 devices). One cell for every group: the six latch groups
+(ck0, ck180, ck90, ck270, cka, ckab) and the four demux groups (cka2p, cka2n, ck2_n, ck2_p), one a group as in Stabaud blocks and ports.
+Sizes for the latch groups, the heavy load: five dt_latch clock pins (9.85 / 6.99 fF for clk / clkb at tt, 8.92 / 6.25 at ss, 10.91 / 8.22 at ff:
+benches/pi_lin.py, latch_clk_ff and latch_clkb_ff) plus six route loads, about 47 fF on ck0 at ss with the wires doubled.
+- NI2 (P 96, N 64 fins): the smallest of the steps tried that brings the edges to about 15 ps 20-80 % at ss with the wires doubled.
+  Code-0 deck of the interpolator bench (benches/pi_lin.py's code_deck, latch pins as capacitors, a scratch script), ss, wscale=2, 2026-12-19,
+  rise / fall for NI1 / NI2: 4/3 and 16/11 fins (the former sizes) 68.5 / 73.2 ps, 8/6 and 48/32 25.4 / 27.5, 12/8 and 64/44 20.2 / 20.8,
+  16/11 and 80/56 16.9 / 17.1, 20/14 and 96/64 14.5 / 15.3, 24/16 and 112/76 13.2 / 13.4 (the last two with the interpolator's output
+  stage as now; the last puts the interpolator's out_p rise at 20.4 ps there, against 19.9 with 20/14).
+- NI1 (P 20, N 14 fins): fan-out about 4.7 into NI2; it is the interpolator output's load: with it the interpolator's output latch
+  needed its pulse-driven PMOS at 8 fins (circuits/pi_slice.sch) to keep its edges under 20 ps at ss.
+- P/N ratio about 3/2 for equal rise and fall on ASAP7 LVT, so the duty cycle of the interpolator output is kept.
+Figures (pi_lin under signoff sim, 2026-12-19, schematic netlists; five real dt_latch cells on the buffers, the check deck):
+ck0 20-80 % rise / fall 10.11 / 9.96 ps at tt, 13.71 / 13.15 at ss, 8.27 / 8.20 at ff, 14.79 / 14.30 at ss with the wires doubled
+(69.7 / 70.5 there with the former 4/3 and 16/11 fins); duty 49.70 / 49.64 / 49.73 / 49.13 %.
+Power: the ck0 and ck180 buffers together 255.2 uW at tt into the latch pins (187.1 uW with the former sizes and the former interpolator output stage; the same code-0 deck with the
+buffers' supply current written, scratch script). On the demux groups (div2 and four buffers into nine demux2 cells at 4 GHz, a scratch deck,
+2026-12-19) the larger cell costs 73 uW at tt (126.3 against 53.2 uW) and moves the demux clocks 3.9 / 4.8 ps later at tt and -0.6 / +1.1 ps
+at ss with the wires doubled; the divider still divides at 6 GHz at ss with the wires doubled and at ff. One cell is kept for that
+(about 4.6 fJ/bit at tt) rather than a second cell outside the blocks page.
 benches/pi_lin.py measures the buffer's 20-80 % edges and duty cycle on ck0 at each corner (clkbuf_rise_ps, clkbuf_fall_ps, clkbuf_duty_pct).
 Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss (CW*).
 } -180 -360 0 0 0.3 0.3 {}
@@ -16,10 +31,10 @@ C {ipin.sym} -160 0 0 0 {name=p1 lab=in}
 C {opin.sym} 480 0 0 0 {name=p2 lab=out}
 C {iopin.sym} -160 -160 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -160 -120 0 1 {name=p4 lab=vss}
-C {asap7_pfet.sym} 0 -50 2 1 {name=NI1P model=pmos_lvt l=20n nfin=4}
-C {asap7_nfet.sym} 0 50 0 0 {name=NI1N model=nmos_lvt l=20n nfin=3}
-C {asap7_pfet.sym} 320 -50 2 1 {name=NI2P model=pmos_lvt l=20n nfin=16}
-C {asap7_nfet.sym} 320 50 0 0 {name=NI2N model=nmos_lvt l=20n nfin=11}
+C {asap7_pfet.sym} 0 -50 2 1 {name=NI1P model=pmos_lvt l=20n nfin=20}
+C {asap7_nfet.sym} 0 50 0 0 {name=NI1N model=nmos_lvt l=20n nfin=14}
+C {asap7_pfet.sym} 320 -50 2 1 {name=NI2P model=pmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 320 50 0 0 {name=NI2N model=nmos_lvt l=20n nfin=64}
 C {capa.sym} 170 180 0 0 {name=CW1 m=1 value="'cw_local*wscale*cscale'"}
 C {capa.sym} -100 180 0 0 {name=CW2 m=1 value="'cw_local*wscale*cscale'"}
 C {capa.sym} 420 180 0 0 {name=CW3 m=1 value="'cw_local*wscale*cscale'"}

@@ -166,8 +166,8 @@ hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
 | `dt_latch` | 32 | decides 10 mV in 30 ps at tt; input capacitance at most 1 fF a side; offset is the latch offset row's. The latch redesigned for its offset (33 devices, 96-fin pairs, tail capacitors) misses the first two: 35.5 / 37.1 ps at +-10 mV at tt, 2.15 fF a side at 8 GHz, clock pins 2.54 / 3.20 fF (docs/failures.md, section The data latch's offset) |
 | `dfe_sel` | 24 | selector delay at most 15 ps into a demux input; the retiming latch passes `d` to `r` within the 62.5 ps between phases at every corner, with the wire loads doubled too |
 | `rdac7` | 90 | 2 mV a step at the latches' reference input; settles within 1 us of a code change |
-| `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random) |
-| `clkbuf` | 6 | drives four latch clock pins and their routes with edges under 15 ps; into five pins of the redesigned latch its edges are 25.5 / 26.1 ps at ss (interpolator bench), over the target |
+| `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random). Into the clkbuf resized for the scaled latch (148 devices): rise / fall 11.4 / 5.5 ps at tt, 16.3 / 7.6 at ss, 8.9 / 4.4 at ff, 19.9 / 9.6 at ss with the wires doubled; skew 0.35 / 0.41 / 0.27 / -0.64 ps; worst step 4.66 / 4.19 / 5.57 ps and INL 0.58 / 1.23 / 0.97 ps at tt / ss / ff, 0 reversals there (3 at ss with the wires doubled, at the quadrant changes; pi_lin under signoff sim, 2026-12-19, schematic netlists) |
+| `clkbuf` | 6 | drives five latch clock pins and their routes with 20 to 80% edges of about 15 ps at ss with the wires doubled (4 devices). Into five pins of the latch scaled for its offset row (8.92 / 6.25 fF at ss): rise / fall 10.1 / 10.0 ps at tt, 13.7 / 13.1 at ss, 8.3 / 8.2 at ff, 14.8 / 14.3 at ss with the wires doubled, duty 49.1 to 49.7 % (pi_lin under signoff sim, 2026-12-19, schematic netlists); the ck0 and ck180 buffers draw 255 uW together at tt (the interpolator bench's code-0 deck from a scratch script, latch pins as capacitors) |
 | `div2` | 30 | divides `ck0` by two at every corner from 2 to 6 GHz of input; the two pairs described above |
 | `demux2` | 50 | setup plus hold under 25 ps at tt |
 

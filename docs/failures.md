@@ -515,3 +515,18 @@ worst / 1-sigma in mV.
   session).
 - Route time: at 45 % utilisation and 0.60 placement density the detailed router took 10.4 minutes; at 40 % and
   0.50, 8.0 minutes (the flow 15.9 against 18.4), at 6.4 GB of peak memory against 4.1; 40 % and 0.50 are kept.
+
+### clkbuf on the latch scaled for its offset row (2026-12-19)
+Figures from pi_lin under signoff sim (schematic netlists) unless marked; "code-0 deck" is the interpolator bench's code-0 deck
+(benches/pi_lin.py's code_deck, the latch clock pins as capacitors) run from a scratch script.
+- What failed: the clock buffer's ck0 edges were 69.7 / 70.5 ps 20-80 % at ss with the wires doubled (reversals 1 there), against
+  about 15 ps. Cause: the latch's clock pins grew to 9.85 / 6.99 fF at tt (2.54 / 3.20 before), so each latch group is about 47 fF at
+  ss with the wires doubled, on a second inverter of 16/11 fins. Fix: NI1 20/14 and NI2 96/64 fins; 14.79 / 14.30 ps there,
+  13.71 / 13.15 at ss, duty 49.1 to 49.7 % at tt, ss, ff and ss with the wires doubled.
+- What failed: with clkbuf's first inverter at 20/14 fins the interpolator's out_p rise was 20.9 ps at ss (code-0 deck), over its
+  20 ps target. Cause: out_p rises through one 4-fin PMOS of the SR NAND, into 34 fins of clkbuf gates. Fix: that PMOS 8 fins.
+- What failed: with the 8-fin PMOS alone out_n fell 6.4 ps after out_p rose at ss (code-0 deck), against 0.4 ps before. Cause: out_p
+  now rises faster than the 8-fin pull-down takes out_n down. Fix: the pull-downs NSAD/NSBD 16 fins and their pulse inverters 4/4;
+  skew 0.35 / 0.41 / 0.27 ps at tt / ss / ff, steps and INL as before (4.66 / 4.19 / 5.57 ps, 0.58 / 1.23 / 0.97 ps).
+- Seen, not fixed: at ss with the wires doubled the interpolator has 3 reversals, at its quadrant changes (the worst -0.67 ps); no row
+  takes that point. With the former clkbuf it had 1 there.
