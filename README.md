@@ -389,7 +389,7 @@ cut missed and docs/design.md gives each block's targets.
 | `dfe_sel` x4 | 20 | the selector and its retiming latch: wrong bits of d and e 0 at every corner and at ss with the wire loads doubled (`dfe_timing`, table above) | docs/design.md, section The loop-unrolled DFE and its timing |
 | `rdac7` x2 | 40 | 2 vdd/700 a code by design; the volts a code measured by the block runs | alpha and the adaptive threshold |
 | `pi_slice` x3 | 148 | reversals, worst step and INL (`pi_lin`, table above) | the data phase from the CDR, the adaptive phase from the adaptation |
-| `clkbuf` x10 | 4 | edges into five latch clock pins (`pi_lin`): 14.0 / 15.6 ps at ff, 25.5 / 26.1 ps at ss, over the 15 ps target with the redesigned latch's clock pins | |
+| `clkbuf` x10 | 4 | 20-80 % edges into five clock pins of the latch scaled for its offset row (`pi_lin` under signoff sim, 2026-12-19): 10.1 / 10.0 ps at tt, 13.7 / 13.1 ps at ss, 8.3 / 8.2 ps at ff, 14.8 / 14.3 ps at ss with the wire loads doubled, against the 15 ps target | |
 | `div2` | 24 | master-slave divider of ck0; the lane bench gives it a power-up state | |
 | `demux2` x9 | 50 | setup and hold margins of the DFE's d and e (`dfe_timing`'s details) | |
 

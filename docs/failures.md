@@ -530,3 +530,13 @@ Figures from pi_lin under signoff sim (schematic netlists) unless marked; "code-
   skew 0.35 / 0.41 / 0.27 ps at tt / ss / ff, steps and INL as before (4.66 / 4.19 / 5.57 ps, 0.58 / 1.23 / 0.97 ps).
 - Seen, not fixed: at ss with the wires doubled the interpolator has 3 reversals, at its quadrant changes (the worst -0.67 ps); no row
   takes that point. With the former clkbuf it had 1 there.
+- What failed (DFE timing bench, on the resized clkbuf and the latch scaled for its offset row): 65 wrong d bits and 39 wrong e
+  bits of 292 at ss with the wires doubled, 71 and 48 at tt, 71 and 46 at tt with the wires doubled (dfe_timing under signoff sim,
+  2026-12-19, schematic netlists), wrong on every phase, though every setup and hold margin to the demux is large (smallest setup
+  60.5 ps, smallest hold 104.2 ps). With the former clkbuf the bench stopped at ss with the wires doubled ("phase 0's clock ck0 crosses
+  in bits of another phase"). Cause, as far as it was looked into: the slicer input, 600 ohm a side into eight latches of the scaled
+  latch's input capacitance and ten route loads: the differential input at one of phase 0's bits moved from 83.7 mV 20 ps before
+  the ck0 crossing to 47.1 mV 10 ps after it (the source's levels are 0, +-100 and +-200 mV; read from the run's waveform file by a
+  scratch script), so the levels the thresholds sort are smeared. The same bench run with the slicer source at 60 ohm a side (its
+  run_bench from a scratch script, the same header and cell netlists, ss with the wires doubled) gave 0 wrong d and 0 wrong e bits,
+  smallest setup 67.6 ps, smallest hold 103.5 ps. Not fixed here: it is the latch's input load against the slicer's source.
