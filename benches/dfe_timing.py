@@ -115,7 +115,7 @@ RUN_BITS = 9               # each alternating run
 LATENCY_RANGE = (2, 60)    # bits from a bit's start at the source to its word's registration, searched
 TAIL_BITS = 16
 # The largest time step and the solver: 2 ps with KLU. Compared on 2026-12-19 with 1 ps and ngspice's default
-# solver (hand runs of this bench's run_bench with the sign-off's corner headers, schematic netlists of the cells
+# solver (runs outside sign-off of this bench's run_bench with the sign-off's corner headers, schematic netlists of the cells
 # as committed then): at tt and at ff the same wrong bits (0 of d and 0 of e in 292) and the same counts by
 # phase, every setup and hold margin within 0.10 ps (tt) and 0.14 ps (ff), every settling and first-change time
 # within 0.16 ps; ngspice's CPU time 411 s against 698 s at tt and 453 s against 808 s at ff. Where KLU stops, the

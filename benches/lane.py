@@ -126,7 +126,7 @@ def environment():
 
 
 def read_codes(path):
-    """Codes from a TOML file (a hand run: `--codes FILE`); sign-off's runs take the model's."""
+    """Codes from a TOML file (a run outside sign-off: `--codes FILE`); sign-off's runs take the model's."""
     if not Path(path).is_file():
         raise LaneError(f"codes: {path} is missing")
     try:
@@ -480,7 +480,7 @@ def print_figures(figures):
 def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(description="the lane bench (sign-off command bench)")
-    ap.add_argument("--codes", help="a hand run: codes from this TOML file instead of the model's training "
+    ap.add_argument("--codes", help="outside sign-off: codes from this TOML file instead of the model's training "
                                     "(no block runs and no model figures then: the eye at the clock crossings)")
     args = ap.parse_args(argv)
     try:

@@ -91,7 +91,7 @@ PULSE_WRITE_EVERY = 2
 # step) by 0.13 mV at most against a 92 mV main cursor, and took 17 s of a run instead of 31 s.
 PULSE_STEP = 2e-12
 # The pulse and linearity runs use ngspice's KLU solver: at tt, cs 7, the same 1,828 time points as the default
-# solver, the slicer input within 0.013 mV of it (220 mV peak), in 84 % of the time (2026-12-19, hand run).
+# solver, the slicer input within 0.013 mV of it (220 mV peak), in 84 % of the time (2026-12-19, a run outside sign-off).
 PULSE_KLU = True
 FRONT_END_ALPHA = 0           # the alpha code of the front end's rdac7 (tests/cases/lane_codes.toml's)
 LINEARITY_CS = 15             # the highest boost: the largest swing inside the CTLE
@@ -100,7 +100,7 @@ LINEARITY_SETTLE_UI = 4
 NOISE_BAND = (1e6, None)      # Hz; None: 3 x the baud rate
 NOISE_POINTS_PER_DECADE = 40
 # ps, the largest time step of the interpolator's code decks in the block runs. Against pi_lin's 1 ps, over the 64
-# codes at tt (hand run, 2026-12-19): worst step 4.668 against 4.667 ps, INL 0.5795 against 0.5798 ps, 0 reversals
+# codes at tt (a run outside sign-off, 2026-12-19): worst step 4.668 against 4.667 ps, INL 0.5795 against 0.5798 ps, 0 reversals
 # in both, every delay to ck0 and ck180 later by 0.11 to 0.15 ps (nearly the same at every code), in half the CPU.
 PI_STEP_PS = 2
 PI_END_STEP = 4               # codes simulated at the ramp's ends: every PI_END_STEP-th
@@ -120,7 +120,7 @@ LATCH_ALPHA_CODE = 40
 # the lane's and the model's comparisons take it.
 LATCH_ALPHA_STEP_MV = 20.0
 # s, the first bracket of tau. The latch redesigned for its offset integrates longer: at ss with the wire loads
-# doubled its +8 mV flip lies 32 ps after the clock crossing (hand run, 2026-12-19), past the 50 ps bracket's
+# doubled its +8 mV flip lies 32 ps after the clock crossing (a run outside sign-off, 2026-12-19), past the 50 ps bracket's
 # first probes (the search failed there), so the bracket reaches 80 ps.
 LATCH_BRACKET = (-30e-12, 80e-12)
 LATCH_ROUNDS = 3

@@ -100,7 +100,7 @@ TIMING_X = 0.01        # V, the input of the timing deck, + and - in turn
 TIMING_WARMUP = 2      # cycles of the timing deck before the ones measured
 TIMING_CYCLES = 8      # cycles measured (four rising and four falling decisions)
 TIMING_STEP = 1e-12    # s, the timing deck's largest step (default solver)
-# s, the largest time step, with ngspice's KLU solver. At ss on the committed latch (hand run, 2026-12-19) 2 ps with
+# s, the largest time step, with ngspice's KLU solver. At ss on the committed latch (a run outside sign-off, 2026-12-19) 2 ps with
 # KLU gave every one of the 30 seeds' offsets and the check latches' figures the same as 1 ps with the default
 # solver (the same brackets, 0.34 mV wide), in 134 s of CPU against 398 s. A round whose KLU run fails is made
 # again at FALLBACK_STEP with the default solver (Result.reruns says so).
