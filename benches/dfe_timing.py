@@ -18,8 +18,7 @@ static input, as a load on its clocks), with every cw_route load of those nets a
 ck2 (the deserialiser's inputs, as in the lane). The interpolator outputs pi_ip, pi_in, pi_qp, pi_qn are
 driven by the bench's quadrature clocks (gbps/4, 0 to vdd, 20 ps edges, 50 ohm; sources.clocks) into the
 clock buffers. The divider and the retiming latches get the lane's power-up state (lane_deck.POWER_UP). In
-place of the CTLE the slicer input slp/sln is driven through the CTLE's output resistance a side (measured
-first: an operating point and an AC run of rx_term and circuits/ctle.spice at the corner) from a PWL source, common mode
+place of the CTLE the slicer input slp/sln is driven through 600 ohm a side from a PWL source, common mode
 5/7 of vdd (the DAC's), 20 ps edges: bit s has the differential level
 
     x_s = A_s (2 b_s - 1) + ALPHA (2 b_(s-1) - 1),     ALPHA = 2 mV x 25 = 50 mV (the first post-cursor)
@@ -74,20 +73,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import lane_deck, latch_offset, measure, netlist, ngspice, prbs, signoff_env, sources  # noqa: E402
+from stabaud import lane_deck, measure, netlist, ngspice, prbs, signoff_env, sources  # noqa: E402
 
 RX_SLICE = ROOT / "circuits" / "rx_slice.spice"
 # front end and interpolators: bench sources instead; the adaptive sampler's latch, DAC and clock buffers are
 # left out (its demux cell stays, with a static input, as a load on the group A demux clocks)
 DROP = ("xterm", "xctle", "xpii", "xpiq", "xpia", "xlad", "xdacd", "xcba", "xcbab")
 CELLS = ("dt_latch", "dfe_sel", "rdac7", "clkbuf", "div2", "demux2")
-FRONT_CELLS = ("rx_term", "ctle_stage")   # for the slicer source's resistance only
 # the interpolator outputs that the bench's quadrature clocks drive, each through its own 50 ohm
 CLOCK_DRIVE = ("pi_ip", "pi_in", "pi_qp", "pi_qn")
 SLICER = ("slp", "sln")
-# The slicer input's source resistance a side is the CTLE's output resistance at the corner, measured by the bench
-# (slicer_resistance: the latch offset bench's load run of rx_term and circuits/ctle.spice, Cs at code 0).
-CTLE = ROOT / "circuits" / "ctle.spice"
+R_SLICER = 600.0          # ohm a side, the slicer input's source
 ALPHA_CODE = 25
 ALPHA = 2e-3 * ALPHA_CODE  # V, the first post-cursor, equal to alpha
 A_SMALL = 0.050            # V, main cursor of an ambiguous transition (x = 0)
@@ -103,7 +99,7 @@ CLOCK_DELAY = 100e-12      # s, the bench I clock's first rising edge starts her
 # SAMPLE_DELAY: the data latch's sampling instant after its clk crossing with its threshold at +-alpha, one
 # figure for every corner (the flat part leaves room for a few ps either way): 19.2 ps in the block runs of the
 # lane bench at tt (2026-12-19, alpha code 40, 80 mV; 15.7 ps at a zero threshold), rounded to 20 ps. Not
-# searched at ss with the wires doubled nor at this bench's 50 mV. SAMPLE_IN_BIT: after the 20 ps edge and most of the source's settling, 22.5 ps before
+# searched at ss with the wires doubled nor at this bench's 50 mV. SAMPLE_IN_BIT: after the 20 ps edge and most of the 600 ohm settling, 22.5 ps before
 # the next edge. The bench checks every crossing plus SAMPLE_DELAY against SAMPLE_WINDOW.
 PROBE_BITS = 8
 SAMPLE_DELAY = 20e-12
@@ -355,9 +351,8 @@ def _node(n):
     return {"vss": "0", "vdd": lane_deck.SUPPLY_NODE}.get(n, n)
 
 
-def slicer_source(x, vdd, ui, t0, r_source):
-    """PWL sources of the slicer input: slp = cm + x/2, sln = cm - x/2 through r_source (ohm) a side,
-    cm = 5/7 vdd."""
+def slicer_source(x, vdd, ui, t0):
+    """PWL sources of the slicer input: slp = cm + x/2, sln = cm - x/2 through R_SLICER, cm = 5/7 vdd."""
     pts, level = [(0.0, x[0] / 2)], x[0] / 2
     for s, value in enumerate(x):
         half = value / 2
@@ -368,11 +363,11 @@ def slicer_source(x, vdd, ui, t0, r_source):
             pts.append((t + EDGE, half))
             level = half
     neg = [(t, -v) for t, v in pts]
-    lines = [f"* slicer input: cm 5/7 vdd (the DAC's), x/2 a side, {r_source:.1f} ohm a side (the CTLE's output)",
+    lines = ["* slicer input: cm 5/7 vdd (the DAC's), x/2 a side, 600 ohm a side",
              "vscm scm 0 {5/7*vdd}",
              f"vsp ssp scm {sources._pwl(pts)}",
              f"vsn ssn scm {sources._pwl(neg)}",
-             f"rsp ssp slp {r_source:.6g}", f"rsn ssn sln {r_source:.6g}"]
+             f"rsp ssp slp {R_SLICER:g}", f"rsn ssn sln {R_SLICER:g}"]
     return "\n".join(lines)
 
 
@@ -425,13 +420,10 @@ def probe_delays(t, clocks, vdd, gbps):
     return out
 
 
-def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, klu=None, t0=None, max_points=None,
-         r_source=None):
+def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, klu=None, t0=None, max_points=None):
     """The bench's deck. step, klu: the largest time step and the solver (default STEP and KLU); t0: the start
     of bit 0's edge (default CLOCK_DELAY, the probe run's); max_points: ngspice stops the run after this many
-    time points (None: no such limit); r_source: the slicer source's resistance a side, ohm (required)."""
-    if r_source is None or not r_source > 0:
-        raise BenchError("the slicer source needs its resistance (the CTLE's output resistance)")
+    time points (None: no such limit)."""
     step = STEP if step is None else step
     klu = KLU if klu is None else klu
     instances, loads, params = block
@@ -455,7 +447,7 @@ def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, kl
     body.append(sources.clocks(gbps, "vdd", "pi_ip", "pi_in", "pi_qp", "pi_qn", CLOCK_DELAY).rstrip("\n"))
     body.append(sources.code("alpha", lane_deck.bits_of(ALPHA_CODE, 7), "alpha").rstrip("\n"))
     body.append("* the adaptive demux cell's input, static (its latch is left out)\nvad ad_src 0 0\nrad ad_src ad 1k")
-    body.append(slicer_source(x, vdd, ui, t0, r_source))
+    body.append(slicer_source(x, vdd, ui, t0))
     body.append("* the deserialiser's flip-flop inputs: 1 fF on each bus output and on ck2")
     body += [f"cl_{n} {n} 0 1f" for n in outs]
     ic = [(n, share) for n, share in lane_deck.POWER_UP if n in kept and n not in driven]
@@ -601,8 +593,7 @@ def spent_cpu(start):
 def simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S, t0=None, max_points=None):
     """Write and run the deck at one setting; return (waveforms, stop, t0, ngspice CPU seconds)."""
     deck_text, vectors, stop, t0 = deck(env["header"], env["netlist"], block, bits, x, env["vdd"], env["gbps"],
-                                        nets, f"{name}.txt", step=step, klu=klu, t0=t0, max_points=max_points,
-                                        r_source=env.get("r_slicer"))
+                                        nets, f"{name}.txt", step=step, klu=klu, t0=t0, max_points=max_points)
     wave_path = env["dir"] / f"{name}.txt"
     if wave_path.exists():
         wave_path.unlink()
@@ -617,32 +608,6 @@ def simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S, t0
 def fallback_points(t0, nbits, gbps):
     """The fallback run's limit of time points: FALLBACK_POINTS_PER_NS a ns of its run (t0 + (nbits + 16) UI)."""
     return int(math.ceil(FALLBACK_POINTS_PER_NS * 1e9 * (t0 + (nbits + 16) * 1e-9 / gbps)))
-
-
-def slicer_resistance(env, name):
-    """The CTLE's output resistance a side at the corner (ohm), which drives the slicer input in the slice: the
-    latch offset bench's common-mode and load runs of rx_term and circuits/ctle.spice (Cs at code 0), made here
-    in the bench's own folder; returns (r_ctle, the CTLE's output common mode)."""
-    if not CTLE.is_file():
-        raise BenchError(f"{CTLE} is missing")
-    text = netlist_text(env["netlist"])
-    for cell in FRONT_CELLS:
-        if subckt_ports(text, cell) is None:
-            raise BenchError(f"the netlist holds no .subckt {cell} (the slicer source's resistance needs it)")
-
-    def run(deck_text, tag):
-        try:
-            return ngspice.run(deck_text, env["dir"], f"{name}_{tag}", timeout_s=TIMEOUT_S)
-        except Exception as error:   # whatever the runner raises is a failed simulation
-            raise BenchError(f"ngspice ({name}_{tag}): {error}") from None
-    try:
-        vcm = latch_offset.read_common_mode(run(latch_offset.common_mode_deck(env["header"], env["netlist"], CTLE),
-                                                "cm"), env["vdd"])
-        loads = latch_offset.read_loads(run(latch_offset.load_deck(env["header"], env["netlist"], CTLE, vcm),
-                                            "load"))
-    except latch_offset.LatchOffsetError as error:
-        raise BenchError(str(error)) from None
-    return loads["r_ctle"], vcm
 
 
 def probe_run(env, block, nets, name, step, klu):
@@ -679,8 +644,6 @@ def run_bench(env, rx_slice=RX_SLICE, name="dfe_timing", step=None, klu=None):
     nets = phase_nets(block[0], ports)
     bits, amps = sequence()
     x = levels(bits, amps)
-    env = dict(env)
-    env["r_slicer"], ctle_cm = slicer_resistance(env, f"{name}_ctle")
     probe, probe_cpu = probe_run(env, block, nets, f"{name}_probe", step, klu)
     t0 = stimulus_start([d for k in sorted(probe) for d in probe[k]], 1e-9 / env["gbps"])
     setting = setting_text(step, klu)
@@ -702,9 +665,6 @@ def run_bench(env, rx_slice=RX_SLICE, name="dfe_timing", step=None, klu=None):
         wave, stop, t0, cpu = first()
     figures, details = measure_run(wave, bits, x, nets, env["vdd"], env["gbps"], t0)
     figures["latch_clock_delay_ps"] = 1e12 * float(np.mean([d for k in probe for d in probe[k]]))
-    figures["r_slicer_ohm"] = env["r_slicer"]
-    details["slicer_source"] = (f"{env['r_slicer']:.1f} ohm a side, the CTLE's output resistance at Cs code 0 from "
-                                f"{name}_ctle_load (its output common mode {ctle_cm:.4f} V; the source's is 5/7 vdd)")
     details["probe_run"] = (f"{name}_probe: {PROBE_BITS} bits of a constant slicer input; latch clock crossings "
                             "after the bench I clock's, by phase, ps: " +
                             "; ".join(f"{k}: " + ", ".join(f"{d * 1e12:.2f}" for d in probe[k]) for k in sorted(probe)) +

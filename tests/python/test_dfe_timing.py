@@ -210,22 +210,19 @@ def test_deck_holds_the_slice_dfe_and_its_power_up_state(tmp_path):
     assert [n["d_clock"] for n in nets] == ["cka2p", "cka2p", "ck2_n", "ck2_n"]
     bits, amps = bench.sequence()
     deck, vectors, stop, t0 = bench.deck("h.spice", cells, block, bits, bench.levels(bits, amps), 0.7, 16.0,
-                                         nets, "w.txt", r_source=226.5)
+                                         nets, "w.txt")
     lines = deck.splitlines()
     ic = next(line for line in lines if line.startswith(".ic"))
     assert "v(s2p)=0" in ic and "v(m2p)=0.7" in ic and "pi_ip" not in ic
     if "r" in ports["dfe_sel"]:
         assert "v(sr0)=0" in ic and "v(sr3)=0" in ic
-    assert "rsp ssp slp 226.5" in lines and "rsn ssn sln 226.5" in lines and not any(line.startswith("xctle") for line in lines)
+    assert "rsp ssp slp 600" in lines and not any(line.startswith("xctle") for line in lines)
     assert stop > t0 + bits.size * 62.5e-12
     # a slice whose kept blocks no longer reach a node that the bench drives is refused
     instances, loads, params = block
     short = ({k: v for k, v in instances.items() if k != "xdaca"}, loads, params)
     with pytest.raises(bench.BenchError):
-        bench.deck("h.spice", cells, short, bits, bench.levels(bits, amps), 0.7, 16.0, nets, "w.txt", r_source=226.5)
-    # a deck without the slicer source's resistance is refused
-    with pytest.raises(bench.BenchError, match="resistance"):
-        bench.deck("h.spice", cells, block, bits, bench.levels(bits, amps), 0.7, 16.0, nets, "w.txt")
+        bench.deck("h.spice", cells, short, bits, bench.levels(bits, amps), 0.7, 16.0, nets, "w.txt")
 
 
 def test_netlist_include_text_and_ports(tmp_path):
@@ -256,7 +253,7 @@ def _deck_lines(tmp_path, **setting):
     nets = bench.phase_nets(block[0], ports)
     bits, amps = bench.sequence()
     deck, _, stop, _ = bench.deck("h.spice", cells, block, bits, bench.levels(bits, amps), 0.7, 16.0, nets,
-                                  "w.txt", r_source=226.5, **setting)
+                                  "w.txt", **setting)
     return deck.splitlines(), stop
 
 
@@ -302,7 +299,6 @@ def _patch_run(monkeypatch, tmp_path, fail):
     monkeypatch.setattr(bench, "probe_run", lambda env, block, nets, name, step, klu:
                         ({k: [29e-12, 31e-12] for k in range(4)}, 3.0))
     monkeypatch.setattr(bench, "measure_run", lambda *a: ({"wrong_bits": 0}, {"shift": 0}))
-    monkeypatch.setattr(bench, "slicer_resistance", lambda env, name: (226.5, 0.51))
     return tried
 
 
@@ -311,7 +307,7 @@ def test_a_klu_run_that_fails_is_made_again_at_1_ps_with_the_default_solver(tmp_
     figures = bench.run_bench(_fake_env(tmp_path), step=2e-12, klu=True)
     points = bench.fallback_points(140e-12 + bench.SAMPLE_DELAY - bench.SAMPLE_IN_BIT, bench.sequence()[0].size, 16.0)
     assert tried == [(2e-12, True, None), (bench.FALLBACK_STEP, False, points)] and bench.FALLBACK_STEP == 1e-12
-    assert figures == {"wrong_bits": 0, "latch_clock_delay_ps": pytest.approx(30.0), "r_slicer_ohm": 226.5}
+    assert figures == {"wrong_bits": 0, "latch_clock_delay_ps": pytest.approx(30.0)}
     details = (tmp_path / "dfe_timing_details.txt").read_text()
     assert f"largest step 1 ps, the default solver, at most {points} time points (the KLU run failed" in details
     assert (tmp_path / "dfe_timing_klu_failed.log").is_file()
@@ -392,41 +388,3 @@ def test_sample_positions_known_answer_and_wrong_phase():
     assert max(got) == pytest.approx(16e-12 + bench.SAMPLE_DELAY, abs=0.05e-12)
     with pytest.raises(bench.BenchError, match="another phase"):
         bench.sample_positions(t, [clocks[1], clocks[0], clocks[2], clocks[3]], 0.7, ui, t0)
-
-
-def test_the_slicer_source_takes_the_ctles_output_resistance(tmp_path, monkeypatch):
-    """slicer_resistance runs the CTLE's common-mode and load decks in the bench's folder and returns r_ctle;
-    a netlist without the front end's cells, a log without its figure, or a failed run fails the bench."""
-    cells = tmp_path / "n.spice"
-    cells.write_text("".join(f'.include "{ROOT}/build/netlist/{c}.spice"\n'
-                             for c in bench.CELLS + bench.FRONT_CELLS))
-    env = {**_fake_env(tmp_path), "netlist": str(cells)}
-    ran = []
-
-    def run(deck_text, folder, name, timeout_s=None):
-        ran.append(name)
-        if name.endswith("_cm"):
-            assert "op" in deck_text.split() and "xctle pad_p pad_n slp sln" in deck_text
-            return "ctle_cm = 0.5075\nstabaud: done\n"
-        assert "iac 0 slp dc 0 ac 1" in deck_text
-        return ("c_ctle = 1.2e-14\nr_ctle = 226.5\nc_in_low = 6.1e-15\nc_in_high = 1.7e-14\n"
-                "stabaud: done\n")
-    monkeypatch.setattr(bench.latch_offset, "DONE", "stabaud: done")
-    monkeypatch.setattr(bench.ngspice, "run", run)
-    r, cm = bench.slicer_resistance(env, "dfe_timing_ctle")
-    assert (r, cm) == (226.5, 0.5075) and ran == ["dfe_timing_ctle_cm", "dfe_timing_ctle_load"]
-    # a load run that prints no r_ctle
-    monkeypatch.setattr(bench.ngspice, "run", lambda d, f, n, timeout_s=None:
-                        "ctle_cm = 0.5\nstabaud: done\n" if n.endswith("_cm") else "c_ctle = 1e-14\nstabaud: done\n")
-    with pytest.raises(bench.BenchError, match="r_ctle"):
-        bench.slicer_resistance(env, "dfe_timing_ctle")
-    # a failed run
-    def broken(*a, **k):
-        raise RuntimeError("singular matrix")
-    monkeypatch.setattr(bench.ngspice, "run", broken)
-    with pytest.raises(bench.BenchError, match="singular"):
-        bench.slicer_resistance(env, "dfe_timing_ctle")
-    # a netlist without ctle_stage
-    cells.write_text("".join(f'.include "{ROOT}/build/netlist/{c}.spice"\n' for c in bench.CELLS))
-    with pytest.raises(bench.BenchError, match="ctle_stage|rx_term"):
-        bench.slicer_resistance(env, "dfe_timing_ctle")
