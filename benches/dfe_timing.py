@@ -18,7 +18,7 @@ static input, as a load on its clocks), with every cw_route load of those nets a
 ck2 (the deserialiser's inputs, as in the lane). The interpolator outputs pi_ip, pi_in, pi_qp, pi_qn are
 driven by the bench's quadrature clocks (gbps/4, 0 to vdd, 20 ps edges, 50 ohm; sources.clocks) into the
 clock buffers. The divider and the retiming latches get the lane's power-up state (lane_deck.POWER_UP). In
-place of the CTLE the slicer input slp/sln is driven through 600 ohm a side from a PWL source, common mode
+place of the CTLE the slicer input slp/sln is driven through R_SLICER (50 ohm) a side from a PWL source, common mode
 5/7 of vdd (the DAC's), 20 ps edges: bit s has the differential level
 
     x_s = A_s (2 b_s - 1) + ALPHA (2 b_(s-1) - 1),     ALPHA = 2 mV x 25 = 50 mV (the first post-cursor)
@@ -83,7 +83,14 @@ CELLS = ("dt_latch", "dfe_sel", "rdac7", "clkbuf", "div2", "demux2")
 # the interpolator outputs that the bench's quadrature clocks drive, each through its own 50 ohm
 CLOCK_DRIVE = ("pi_ip", "pi_in", "pi_qp", "pi_qn")
 SLICER = ("slp", "sln")
-R_SLICER = 600.0          # ohm a side, the slicer input's source
+# The slicer input's source, ohm a side: stiff, so that each bit's level settles within its bit and the bench
+# judges the DFE's timing on the levels it means. The latch scaled for its offset row takes 17 fF a side with its
+# clock high (6 fF in reset, tt): behind the CTLE's own output resistance (198 ohm at tt, Cs code 0) the eight
+# latch inputs and their routes make a time constant of about 29 ps, and a step source, which has none of the
+# CTLE's peaking, left about a third of the previous bit at the sampling instant: 1 wrong bit of e in 292 at tt,
+# on a 200 mV transition (a run of this bench outside sign-off, 2026-12-19); at 600 ohm 71 wrong bits of d at tt.
+# The lane bench carries the CTLE's real drive of the slicer input.
+R_SLICER = 50.0
 ALPHA_CODE = 25
 ALPHA = 2e-3 * ALPHA_CODE  # V, the first post-cursor, equal to alpha
 A_SMALL = 0.050            # V, main cursor of an ambiguous transition (x = 0)
@@ -99,7 +106,7 @@ CLOCK_DELAY = 100e-12      # s, the bench I clock's first rising edge starts her
 # SAMPLE_DELAY: the data latch's sampling instant after its clk crossing with its threshold at +-alpha, one
 # figure for every corner (the flat part leaves room for a few ps either way): 19.2 ps in the block runs of the
 # lane bench at tt (2026-12-19, alpha code 40, 80 mV; 15.7 ps at a zero threshold), rounded to 20 ps. Not
-# searched at ss with the wires doubled nor at this bench's 50 mV. SAMPLE_IN_BIT: after the 20 ps edge and most of the 600 ohm settling, 22.5 ps before
+# searched at ss with the wires doubled nor at this bench's 50 mV. SAMPLE_IN_BIT: after the 20 ps edge and the source's settling, 22.5 ps before
 # the next edge. The bench checks every crossing plus SAMPLE_DELAY against SAMPLE_WINDOW.
 PROBE_BITS = 8
 SAMPLE_DELAY = 20e-12
@@ -363,7 +370,7 @@ def slicer_source(x, vdd, ui, t0):
             pts.append((t + EDGE, half))
             level = half
     neg = [(t, -v) for t, v in pts]
-    lines = ["* slicer input: cm 5/7 vdd (the DAC's), x/2 a side, 600 ohm a side",
+    lines = [f"* slicer input: cm 5/7 vdd (the DAC's), x/2 a side, {R_SLICER:g} ohm a side",
              "vscm scm 0 {5/7*vdd}",
              f"vsp ssp scm {sources._pwl(pts)}",
              f"vsn ssn scm {sources._pwl(neg)}",
@@ -660,7 +667,9 @@ def run_bench(env, rx_slice=RX_SLICE, name="dfe_timing", step=None, klu=None):
                         max_points=points)
 
     if klu:
-        (wave, stop, t0, cpu), _ = ngspice.klu_then_default(first, again, env["dir"], name, BenchError)
+        (wave, stop, t0, cpu), note = ngspice.klu_then_default(first, again, env["dir"], name, BenchError)
+        if note:   # on stderr at once, with no '=' (sign-off reads name=value lines as figures)
+            print(f"dfe_timing: {note}".replace("=", " is "), file=sys.stderr, flush=True)
     else:
         wave, stop, t0, cpu = first()
     figures, details = measure_run(wave, bits, x, nets, env["vdd"], env["gbps"], t0)

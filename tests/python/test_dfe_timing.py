@@ -216,7 +216,7 @@ def test_deck_holds_the_slice_dfe_and_its_power_up_state(tmp_path):
     assert "v(s2p)=0" in ic and "v(m2p)=0.7" in ic and "pi_ip" not in ic
     if "r" in ports["dfe_sel"]:
         assert "v(sr0)=0" in ic and "v(sr3)=0" in ic
-    assert "rsp ssp slp 600" in lines and not any(line.startswith("xctle") for line in lines)
+    assert "rsp ssp slp 50" in lines and "rsn ssn sln 50" in lines and not any(line.startswith("xctle") for line in lines)
     assert stop > t0 + bits.size * 62.5e-12
     # a slice whose kept blocks no longer reach a node that the bench drives is refused
     instances, loads, params = block
