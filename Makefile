@@ -148,7 +148,9 @@ ctle-linearity: setup netlist
 
 # ---- blockruns (begin)
 .PHONY: model-params model-params-lossy
-LOSSY_CM ?= 60
+# 80 cm: on the CTLE resized for the scaled latches the one-tap DFE eye at 60 cm opens at Cs 10 to 15 (33.6 mV at
+# best, make model-params-lossy at tt, 2026-12-19), so 60 cm no longer closes it
+LOSSY_CM ?= 80
 # The model's parameter file at CORNER from block runs on transistors (python/stabaud/blockruns.py):
 # tests/cases/model_params_$(CORNER).txt, run folder build/model_params/$(CORNER).
 model-params: setup netlist

@@ -436,7 +436,7 @@ def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, kl
     instances, loads, params = block
     ui = 1e-9 / gbps
     t0 = CLOCK_DELAY if t0 is None else t0
-    stop = t0 + (bits.size + 16) * ui
+    stop = float(f"{t0 + (bits.size + 16) * ui:.9g}")   # the .tran line writes it to these digits
     kept = {n for nodes, _ in instances.values() for n in nodes}
     driven = set(CLOCK_DRIVE) | set(SLICER) | {f"alpha{k}" for k in range(7)} | {"ad"}
     missing = [n for n in driven if n not in kept]
@@ -468,7 +468,7 @@ def deck(header, netlist, block, bits, x, vdd, gbps, nets, wrdata, step=None, kl
     if klu:
         body.append(".options klu")
     limit = [] if max_points is None else [f"stop after {int(max_points)}"]
-    body += [f".tran {step:.4g} {stop:.6g}", f".save {saves}", ".control", *limit, "run", "set wr_singlescale",
+    body += [f".tran {step:.4g} {stop:.9g}", f".save {saves}", ".control", *limit, "run", "set wr_singlescale",
              "set wr_vecnames", "option numdgt=10", f"wrdata {wrdata} {saves}", ".endc", ".end"]
     return "\n".join(body) + "\n", vectors, stop, t0
 

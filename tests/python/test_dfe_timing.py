@@ -262,6 +262,14 @@ def test_deck_takes_the_step_and_the_solver(tmp_path):
     tran = [k for k, line in enumerate(lines) if line.startswith(".tran")]
     assert len(tran) == 1 and lines[tran[0]].split()[1] == "2e-12"
     assert float(lines[tran[0]].split()[2]) == pytest.approx(stop, rel=1e-6, abs=0)
+    # a bit start with many digits (the probe run's): the .tran line's stop is the stop that read_wave checks, to
+    # the last digit, so a run that reaches the written end is not called short (6 digits lost up to 5e-6 of it)
+    lines2, stop2 = _deck_lines(tmp_path, t0=108.5712345678e-12)
+    written = float(next(line for line in lines2 if line.startswith(".tran")).split()[2])
+    assert written == stop2
+    wave = tmp_path / "w2.txt"
+    wave.write_text(f"time v(a)\n0 0\n{written:.10e} 0\n")
+    bench.read_wave(wave, ["v(a)"], stop2)
     assert lines.index(".options klu") < tran[0]
     lines, _ = _deck_lines(tmp_path, step=1e-12, klu=False)
     assert ".options klu" not in lines

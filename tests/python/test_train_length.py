@@ -52,9 +52,9 @@ def test_committed_set_taken_at_the_length(tmp_path):
     (tmp_path / "model_params_ss.txt").write_text("garbled\n")
     with pytest.raises(tl.TrainError, match="model_params_ss.txt"):
         tl.committed_set("ss", 20, tmp_path)
-    # the project's own: tt at 20 cm and the lossy set at 60 cm
+    # the project's own: tt at 20 cm and the lossy set at 80 cm
     assert tl.committed_set("tt", 20) == tl.CASES / "model_params_tt.txt"
-    assert tl.committed_set("tt", 60) == tl.CASES / "model_params_tt_lossy.txt"
+    assert tl.committed_set("tt", 80) == tl.CASES / "model_params_tt_lossy.txt"
 
 
 def test_result_lines():
