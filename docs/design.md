@@ -132,7 +132,7 @@ to stay under the 62.5 ps between phases, or each transparent retiming latch pas
 lateness grows round the ring until a latch closes on it. A first cut of the retiming latch (input stage 3/2
 fins, output inverter 4/3, `selb` inverter 3/3) met it at tt, ss and ff but not at ss 2x: `r` up to 111.6 ps
 after its clock, `d` settling up to 120.4 ps, a setup margin of 21.2 ps and 1 wrong bit of `d` and 3 of `e`.
-The cell's sizes (circuits/dfe_sel.sch) give the table above. The table is from the first-cut data latch; with the latch redesigned for its offset (slower by about 5 ps at ss, docs/failures.md) `d` settles 63.0 ps after its clock at ss and 77.0 ps with the wires doubled, and the DFE timing bench still counts 0 wrong bits with the smallest setup margin 60.3 ps at ss (hand runs); the sign-off run's dfe_timing details give the figures at every corner.
+The cell's sizes (circuits/dfe_sel.sch) give the table above. The table is from the first-cut data latch. On the latch scaled for its offset row (288 / 576-fin pairs, the resized clock buffer) and the bench's slicer source at 50 ohm (benches/dfe_timing.py, R_SLICER: behind 600 ohm the scaled latches' input load smeared each bit into the next), the bench counts 0 wrong bits of d and of e in 292 at tt and at ss with the wires doubled (`signoff sim signoff/stabaud.toml dfe_timing --corner tt` and `--corner ss --at wscale=2`, 2026-12-19, schematic netlists): d and e settle at most 37.9 / 63.2 ps after their clock, r 20.2 / 41.3 ps after its own, the smallest setup margin 64.5 / 67.3 ps and the smallest hold margin 110.2 / 103.8 ps; the sign-off run's dfe_timing details give the figures at every corner.
 
 Where the bench puts its bits (2026-12-19): each bit's level is placed against the latch clocks as measured by
 a short probe run of the same deck (8 bits of a constant input), not at a fixed time after the bench clock: the

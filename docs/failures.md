@@ -651,3 +651,18 @@ Figures from pi_lin under signoff sim (schematic netlists) unless marked; "code-
   scratch script), so the levels the thresholds sort are smeared. The same bench run with the slicer source at 60 ohm a side (its
   run_bench from a scratch script, the same header and cell netlists, ss with the wires doubled) gave 0 wrong d and 0 wrong e bits,
   smallest setup 67.6 ps, smallest hold 103.5 ps. Not fixed here: it is the latch's input load against the slicer's source.
+
+### The DFE timing bench on the scaled latch (2026-12-19)
+Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing`, schematic netlists.
+- What failed: with the slicer input driven through 600 ohm a side, 71 wrong bits of d at tt and 65 at ss with the
+  wires doubled; through the CTLE's own output resistance (198 ohm at tt, measured) 1 wrong bit of e at tt, on a
+  200 mV transition into a -100 mV bit. Cause: the scaled latches take 17 fF a side with the clock high, so the
+  bench's step source behind that resistance (none of the CTLE's peaking) left about a third of the previous bit at
+  the sampling instant: the bench's own levels, not the DFE's timing. Fix: a stiff 50 ohm source (R_SLICER); 0
+  wrong bits of d and e at tt and at ss with the wires doubled. The lane bench carries the CTLE's real drive.
+- What failed: at ss with the wires doubled the KLU run was called short ("the run stopped at 2.086e-08 s of
+  2.086e-08 s"), the 1 ps rerun with the default solver was called short again, and the bench ran past its 20
+  minutes. Cause: the .tran line wrote the stop time to 6 digits and the bench checked the waveform's end against
+  the unrounded value; with the bit start taken from the probe run the two differed by more than the 1e-6 allowed.
+  Fix: the stop time rounded to 9 digits once, written and checked as the same number (with a test); the KLU run
+  then passes (424 s of ngspice CPU).
