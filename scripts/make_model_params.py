@@ -173,17 +173,17 @@ def main(argv=None):
            f"corner {args.corner}" + (f" with wscale {wscale:g}." if args.wscale is not None else "."),
            "# DFE-conditioned inner eye from these pulses (one tap, PRBS7, best phase), mV: " +
            " ".join(f"{eye * 1e3:.1f}" for eye in eyes)]
+    if args.check_closed:   # before the file is written: a set that fails its check replaces nothing
+        open_codes = [cs for cs, eye in enumerate(eyes) if eye > 0]
+        if open_codes:
+            print(f"make_model_params: the eye is open at Cs {open_codes}: the channel is not too lossy; "
+                  f"{out.name} left as it was (the block runs are in {folder})", file=sys.stderr)
+            return 1
+        print(f"every Cs code's one-tap DFE eye is closed at {args.len_cm:g} cm")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(top) + "\n" + path.read_text())
     blockruns.read_params(out)
     print(f"wrote {out.relative_to(ROOT) if out.is_relative_to(ROOT) else out}")
-    if args.check_closed:
-        open_codes = [cs for cs, eye in enumerate(eyes) if eye > 0]
-        if open_codes:
-            print(f"make_model_params: the eye is open at Cs {open_codes}: the channel is not too lossy",
-                  file=sys.stderr)
-            return 1
-        print(f"every Cs code's one-tap DFE eye is closed at {args.len_cm:g} cm")
     return 0
 
 
