@@ -3,7 +3,8 @@
 // Adaptation, on the one data-level loop (dlev_loop), which it time-shares between the measurements.
 //
 // Flow (start):
-//   1. Cs = cs_init (15, the highest Cs and so the most equalisation), alpha = alpha_init (38 codes = 0.3 of the
+//   1. Cs = cs_init (the register INIT, 12 out of reset: the thesis starts at 15, the highest Cs, which
+//      over-equalises the 20 cm board on this CTLE: docs/logic.md), alpha = alpha_init (38 codes = 0.3 of the
 //      alpha DAC's full scale of 127 codes), adaptive phase offset 0.
 //   2. For each Cs: wait SETTLE_WORDS for the CDR to settle at the new codes; then rotate the adaptive
 //      interpolator (pia = pii + off) to the crossing of dLev(011)avg and dLev(110)avg: at each offset measure

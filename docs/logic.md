@@ -26,8 +26,14 @@ mirror). The accumulator has 8 fractional bits and saturates at +-127 codes (the
 
 ### `adapt`
 
-Figure 3.8 of High-Speed Baud-Rate Clock and Data Recovery (section 3.3 Adaptation Flow): Cs = 15 (the highest, most equalisation) and alpha = 38 codes (0.3 of the DAC's 127) to
-start; then for each Cs from 15 down: wait 2048 words for the CDR, rotate pia (pia = pii + offset, offset within
+Figure 3.8 of High-Speed Baud-Rate Clock and Data Recovery (section 3.3 Adaptation Flow) starts at Cs = 15 (the
+highest, most equalisation) and alpha = 38 codes (0.3 of the DAC's 127); here the start is INIT's cs_init, 12 out of
+reset, and alpha_init, 38. Why 12, not 15: on the CTLE resized for the scaled latches, Cs 12 to 15 over-equalise the
+20 cm board (at Cs 15 the pulse's second and third post-cursors are -56 and -38 mV against a 295 mV main cursor at
+tt, tests/cases/model_params_tt.txt), and ACQ at Cs 15 and alpha 38 locked the baud-rate phase detector away from the
+eye at 7 of 8 bench clock phases (the model at tt, script mode, the bench clocks stepped 0 to 14 codes before
+training, 2026-12-19; at Cs 12 and at Cs 9 all 8 trained through ACQ; the set before the resize passed all 8 at Cs
+15). A longer board that needs Cs 13 to 15 sets INIT before training. Then for each Cs from cs_init down: wait 2048 words for the CDR, rotate pia (pia = pii + offset, offset within
 +-12 codes) one code at a time toward the crossing of dLev(011)avg and dLev(110)avg (a change of sign of their
 difference ends the search at the better of the two offsets; the last Cs's offset is kept while the crossing
 lies within one code of it), measure dLev(011)max and dLev(011)min there, line
@@ -106,7 +112,7 @@ pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev f
 | 0x0A | OVR_DLEV | ovr_dlev, ovr_dlev_neg | 6:0, 7 | 0 | RW | adaptive threshold in frozen mode |
 | 0x0B | OVR_PII | ovr_pii | 5:0 | 0 | RW | pii in frozen mode (loaded into cdr_filter every word) |
 | 0x0C | OVR_PIA | ovr_pia | 5:0 | 0 | RW | pia in frozen mode (absolute code) |
-| 0x0D | INIT | cs_init, alpha_init | 3:0, 14:8 | 15, 38 | RW | the codes a training starts from |
+| 0x0D | INIT | cs_init, alpha_init | 3:0, 14:8 | 12, 38 | RW | the codes a training starts from |
 | 0x0E | CDR_GAINS | kp_shift, ki_shift | 3:0, 7:4 | 6, 13 | RW | cdr_filter gains: 2^-kp code a vote, 2^-ki code a word a vote |
 | 0x0F | VERIFY_WORDS | verify_words | 19:0 | 16384 | RW | error-free words that VERIFY needs (16384 words = 524,288 bits) |
 | 0x10 | TO_ACQ | to_acq | 19:0 | 100000 | RW | time-out of ACQ, words |
