@@ -85,8 +85,12 @@ PULSE_GUARD_UI = 1.0          # ... and at least this many UI before its end
 # written_pulses): the 60 cm set at 1 ps took 1.6 MB (16 pulses of 11,850 samples). dfe_eyes on that set
 # (tests/cases/model_params_tt_lossy.txt as committed at 25b06e4) with every second sample of its pulses gave
 # every Cs code's eye within 0.28 mV of its 1 ps pulses' (the best phase is searched on the samples' grid); the
-# model interpolates linearly between samples.
+# model interpolates linearly between samples. Above 60 cm every 4th (pulse_dt 4 ps): the 80 cm set at 2 ps took
+# 1.08 MB (make model-params-lossy LOSSY_CM=80 at tt, 2026-12-19); a pulse after 80 cm of board rises over more
+# than 100 ps, so 4 ps samples with the model's linear interpolation follow it.
 PULSE_WRITE_EVERY = 2
+PULSE_WRITE_EVERY_LONG = 4    # above LONG_CM
+LONG_CM = 60
 # s, the front end's largest time step. At tt, cs 0, the pulse at 2 ps differed from the one at 1 ps (the lane's
 # step) by 0.13 mV at most against a 92 mV main cursor, and took 17 s of a run instead of 31 s.
 PULSE_STEP = 2e-12
@@ -328,8 +332,9 @@ def pulse_extent(p, dt, share=PULSE_SHARE):
 
 def written_pulses(pulses, len_cm, ui):
     """The pulses as the parameter file holds them: {cs: samples} and their step. Up to 20 cm the 1 ps samples;
-    above, every PULSE_WRITE_EVERY-th (from the first). Each written pulse must still pass check_pulse_window."""
-    every = 1 if len_cm <= 20 else PULSE_WRITE_EVERY
+    above, every PULSE_WRITE_EVERY-th (from the first), and above LONG_CM every PULSE_WRITE_EVERY_LONG-th. Each
+    written pulse must still pass check_pulse_window."""
+    every = 1 if len_cm <= 20 else PULSE_WRITE_EVERY if len_cm <= LONG_CM else PULSE_WRITE_EVERY_LONG
     dt = PULSE_DT * every
     out = {cs: np.asarray(p, dtype=float)[::every] for cs, p in pulses.items()}
     for p in out.values():
@@ -1230,8 +1235,8 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
 
     written, written_dt = written_pulses(pulses, len_cm, ui)
     if written_dt != PULSE_DT:
-        details.append(f"pulses written every {written_dt * 1e12:g} ps (one 1 ps sample in {PULSE_WRITE_EVERY} "
-                       f"above 20 cm), {len(written[0])} samples each")
+        details.append(f"pulses written every {written_dt * 1e12:g} ps (one 1 ps sample in "
+                       f"{round(written_dt / PULSE_DT)} at {len_cm:g} cm), {len(written[0])} samples each")
     values = {
         "ui": ui, "vdd": vdd, "len_cm": len_cm, "pulse_dt": written_dt, "pulse_n": len(written[0]),
         **{f"pulse_cs{cs}": written[cs] for cs in range(N_CS)},

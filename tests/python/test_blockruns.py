@@ -421,7 +421,7 @@ def test_read_params_missing_file(tmp_path):
         br.read_params(tmp_path / "none.txt")
 
 
-@pytest.mark.parametrize("name, length", [("model_params_tt.txt", 20.0), ("model_params_tt_lossy.txt", 60.0)])
+@pytest.mark.parametrize("name, length", [("model_params_tt.txt", 20.0), ("model_params_tt_lossy.txt", 80.0)])
 def test_committed_parameter_sets_read(name, length):
     path = ROOT / "tests" / "cases" / name
     got = br.read_params(path)

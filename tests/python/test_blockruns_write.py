@@ -1,5 +1,5 @@
 """The pulses as the parameter file holds them (python/stabaud/blockruns.py, written_pulses): 1 ps samples up to
-20 cm, every PULSE_WRITE_EVERY-th above, each still inside its window; a 60 cm set under 1 MB."""
+20 cm, every PULSE_WRITE_EVERY-th above, each still inside its window; every PULSE_WRITE_EVERY_LONG-th above LONG_CM; a 60 cm and an 80 cm set under 1 MB."""
 
 import sys
 from pathlib import Path
@@ -50,13 +50,15 @@ def test_written_pulse_must_stay_inside_its_window():
         br.written_pulses({0: late}, 60, UI)
 
 
-def test_a_60_cm_set_is_under_1_mb():
-    n = br.pulse_window(16, 60)
-    pulses = {cs: lossy_pulse(n, main=0.02 + 0.002 * cs) for cs in range(br.N_CS)}
-    written, dt = br.written_pulses(pulses, 60, UI)
+@pytest.mark.parametrize("len_cm, every, delay", [(60, 2, 3.95e-9), (80, 4, 5.25e-9)])
+def test_a_long_set_is_under_1_mb(len_cm, every, delay):
+    n = br.pulse_window(16, len_cm)
+    pulses = {cs: lossy_pulse(n, main=0.02 + 0.002 * cs, delay=delay) for cs in range(br.N_CS)}
+    written, dt = br.written_pulses(pulses, len_cm, UI)
+    assert dt == every * br.PULSE_DT and np.array_equal(written[0], pulses[0][::every])
 
     def size(ps, step):
-        values = {"ui": UI, "vdd": 0.7, "len_cm": 60.0, "pulse_dt": step, "pulse_n": len(ps[0]),
+        values = {"ui": UI, "vdd": 0.7, "len_cm": float(len_cm), "pulse_dt": step, "pulse_n": len(ps[0]),
                   **{f"pulse_cs{cs}": ps[cs] for cs in range(br.N_CS)},
                   "xdc_cs": np.zeros(16), "noise_rms_cs": np.full(16, 1e-3), "clock_delay": 1e-10,
                   "cki_cross": 5e-12, "pi_delay_p": np.linspace(1e-11, 2.6e-10, 64),

@@ -381,9 +381,7 @@ again at every call; `PARAMS=FILE` trains on a set already made). Its last line 
 alpha .., ...` (exit 0) or `failed: step K (NAME) timed out at T us of link time` (exit 1). `make train CORNER=tt
 LENGTH_CM=30` on 2026-12-19 (schematic netlists of 84aaf20 with the dt_latch of 25b06e4; model figures): the
 block runs took 20 minutes of wall time with two ngspice processes beside other runs (2,118 s of ngspice CPU),
-and the model trained to done in 143.8 us of link time at Cs 15, alpha 29, pii 0, pia 2, dLev 41. Above 20 cm the block runs write every second sample of the 1 ps pulses (pulse_dt 2 ps), so
-a 60 cm set stays under 1 MB (the committed `model_params_tt_lossy.txt`, made before at 1 ps, holds 1.6 MB until
-it is made again).
+and the model trained to done in 143.8 us of link time at Cs 15, alpha 29, pii 0, pia 2, dLev 41. Above 20 cm the block runs write every second sample of the 1 ps pulses (pulse_dt 2 ps), and above 60 cm every fourth (4 ps), so a long set stays under 1 MB: the committed lossy set, `model_params_tt_lossy.txt`, is taken at 80 cm (`make model-params-lossy`, LOSSY_CM 80: on the resized CTLE the one-tap DFE eye at 60 cm opens at Cs 10 to 15) and holds 545 kB at 4 ps, its eye closed at every Cs code (-59.3 mV at best).
 
 ## Runs at tt (2026-12-19)
 
