@@ -54,8 +54,10 @@ Figures at tt / ss / ff (the runs above): offset worst 10.33 / 10.67 / 10.33 mV 
 (the bench's source resistance set to it, a trial) the gain at ss was 1.111 and the 1-sigma 3.78 mV. Clock to q of a plain latch at
 +10 / -10 mV (mid-supply crossings at its pins): 35.27 / 36.96 ps, 49.95 / 52.18 ps, 29.08 / 30.29 ps (35.5 / 37.1 ps at tt before).
 Clock pins (benches/pi_lin.py's pin deck, run by the offset bench): clk 9.71 / 8.83 / 10.72 fF, clkb 7.00 / 6.25 / 8.22 fF (2.54 / 3.20 fF
-at tt before): clkbuf is to be sized for them. 67.6 / 61.2 / 87.2 fJ a decision from the latch's own supply with the input toggling every
-cycle, its clock pins and inputs not counted.
+at tt before), for which clkbuf was sized. 67.6 / 61.2 / 87.2 fJ a decision from the latch's own supply with the input toggling every
+cycle, its clock pins and inputs not counted. With the CTLE resized for nine of these latches (its output 198 / 226 / 168 ohm, measured
+by the bench) the same bench in the clean-clone CI run of commit 7c190de gave 9.98 / 10.33 / 9.98 mV worst, 3.45 / 3.79 / 3.30 mV
+1-sigma and a threshold gain of 0.992 / 1.109 / 0.873; clock to q 34.57 / 36.28, 48.87 / 51.14, 28.47 / 29.70 ps; 67.1 / 60.7 / 86.2 fJ.
 Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.} -1400 -2700 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -1200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -900 -1160 0 0 {name=p2 lab=inn}

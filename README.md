@@ -17,9 +17,7 @@ PRBS7 on the codes that the logic found, at tt, ss and ff and at ss with every w
 through the stock OpenROAD flow on asap7, routed with no violation and no negative slack at the slow and fast
 corners with a 5 % derate; five planted faults (two circuit slips, two logic slips, one in the flow's
 constraints) are each caught by a row; `docs/datasheet.md` is generated from the sign-off run. What is not met
-is listed in `signoff/pending`: the data latch's offset (20 mV worst against the 12 mV row, after three recorded
-attempts). Only a last line of SIGNOFF PASS from `signoff` is signed off; the last run ended SIGNOFF OPEN, with
-that row its one open item.
+is listed in `signoff/pending`, which is empty of rows: the data latch's offset row is met since its fourth recorded attempt (a scaled latch, the CTLE resized to drive nine of them, the clock buffer resized for their clock pins). Only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 ## Block diagram
 
@@ -76,29 +74,30 @@ in docs/attempts/.
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | 0 | met |
-| bits compared after settling (lane) | at least 254 | 301 | 294 | 296 | 298 | met |
-| DFE-conditioned inner eye at the trained instant, mVppd (lane) | at least 40 at ss | 252.3 | 194.8 | 261.8 | 174.8 | met |
-| the model's eye at the same codes and instant, mVppd (lane) | | 264.3 | 216.2 | 266.2 | 187.7 | |
-| model against transistors on that eye, % (lane) | at most 20 | 4.8 | 11.0 | 1.7 | 7.4 | met |
-| smallest margin to the selected +-alpha threshold, mV (lane) | | 82.5 | 94.9 | 59.2 | 82.7 | |
-| energy, pJ/bit (lane) | at most 1.0 at tt | 0.203 | 0.174 | 0.253 | 0.182 | met |
-| power budget from block runs, pJ/bit (lane, tt) | | 0.205 (+0.6 % on the lane's) | | | | |
-| training from reset, us of link time (model) | at most 1500 | 382.1 | 517.7 | 219.8 | 517.7 (lane's training) | met |
+| bits compared after settling (lane) | at least 254 | 296 | 297 | 296 | 294 | met |
+| DFE-conditioned inner eye at the latches' instant, mVppd (lane) | at least 40 at ss | 228.6 | 198.2 | 225.1 | 214.8 | met |
+| the model's eye at the same codes and instant, mVppd (lane) | | 243.8 | 211.7 | 235.6 | 226.1 | |
+| model against transistors on that eye, % (lane) | at most 20 | 6.6 | 6.8 | 4.6 | 5.2 | met |
+| smallest margin to the selected +-alpha threshold, mV (lane) | | 81.6 | 94.7 | 55.4 | 100.1 | |
+| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 81.4 | 87.2 | 99.3 | 70.7 | |
+| energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.394 | 0.332 | 0.499 | 0.345 | met |
+| training from reset, us of link time (model) | at most 1500 | 449.9 | 519.8 | 357.4 | | met |
 | errors during the drift ramps (model) | at most 0 | 0 | 0 | 0 | | met |
 | bits during the drift ramps (model) | at least 1e7 | 10,000,128 | 10,000,128 | 10,000,128 | | met |
-| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model estimate) | at least 0.3 | 0.492 | 0.484 | 0.500 | | met |
+| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model estimate) | at least 0.3 | 0.430 | 0.492 | 0.492 | | met |
 | random jitter the estimate assumes, UI rms (model) | at least 0.01 | 0.01 | 0.01 | 0.01 | | met |
 | logic bench: failed checks and assertions (logic, tt) | at most 0 | 0 | | | | met |
-| lossy channel (60 cm) flagged by a time-out (logic, tt) | at least 1 | 1 | | | | met |
+| lossy channel (80 cm) flagged by a time-out (logic, tt) | at least 1 | 1 | | | | met |
 | unknown outputs after reset in Icarus (logic, tt) | at most 0 | 0 | | | | met |
-| CTLE boost at 8 GHz, lowest code, dB (ctle_ac) | at most 3 | -2.17 | -2.58 | -1.75 | -3.65 | met |
-| CTLE boost at 8 GHz, highest code, dB (ctle_ac) | at least 11 | 13.82 | 12.28 | 13.20 | 11.13 | met |
-| data-latch offset, worst of 30 fixed seeds, mV (latch_offset) | at most 12 | 19.97 | 20.31 | 19.62 | | **not met** (pending) |
+| CTLE boost at 8 GHz, lowest code, dB (ctle_ac) | at most 3 | -3.64 | -3.32 | -3.82 | -3.68 | met |
+| CTLE boost at 8 GHz, highest code, dB (ctle_ac) | at least 11 | 14.96 | 13.02 | 15.30 | 12.60 | met |
+| data-latch offset, worst of 30 fixed seeds, mV (latch_offset) | at most 12 | 9.98 | 10.33 | 9.98 | | met |
+| data-latch offset, 1-sigma of the 30 seeds, mV (latch_offset, the project's row) | at most 4 | 3.45 | 3.79 | 3.30 | | met |
 | mismatch seeds (latch_offset) | at least 30 | 30 | 30 | 30 | | met |
 | interpolator reversals (pi_lin) | at most 0 | 0 | 0 | 0 | | met |
-| interpolator worst step, ps (pi_lin) | at most 9 | 4.67 | 4.20 | 5.57 | | met |
-| interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.26 | 0.97 | | met |
-| DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0 (d) | met |
+| interpolator worst step, ps (pi_lin) | at most 9 | 4.66 | 4.19 | 5.57 | | met |
+| interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.23 | 0.97 | | met |
+| DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
 | the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.124 / 0.045 | | | | met |
 | the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.170 / 0.023 | | | | met |
@@ -106,13 +105,7 @@ in docs/attempts/.
 | stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (288 bits, eye 256.6 mV) | | | | met |
 | stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.203 | | | | met |
 
-The CTLE rows at ss with the wires doubled (and the DFE's) are the project's own rows. Trained codes (Cs, α,
-pii, pia, dLev), the logic's on the model at each corner: tt 9, 49, 4, 9, 78; ss 6, 36, 5, 10, 57; ff 13, 54,
-61, 1, 88; ss with wires doubled 6, 34, 62, 5, 54. The jitter tolerance at 1, 2, 5, 10, 20, 40 MHz (UIpp): tt
-1.72, 0.91, 0.50, 0.49, 0.49, 0.55; ss 1.69, 0.86, 0.48, 0.49, 0.49, 0.63; ff 1.69, 0.86, 0.63, 0.63, 0.50, 0.56
-(`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run of 038b82e: an estimate on
-the model at BER 1e-6 with 0.01 UI rms of random jitter and the front end's input noise from `.noise` at each
-corner, 1.2 to 1.4 mV rms).
+The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma and the 0.5 pJ/bit energy row are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model at each corner, from Cs 12 down: tt 4, 46, 53, 58, 61; ss 3, 39, 55, 60, 51; ff 6, 53, 61, 2, 78; ss with wires doubled 3, 36, 4, 8, 48. The jitter tolerance at 1, 2, 5, 10, 20, 40 MHz (UIpp): tt 1.75, 0.86, 0.49, 0.43, 0.49, 0.55; ss 1.75, 0.89, 0.56, 0.49, 0.49, 0.69; ff 1.72, 0.91, 0.50, 0.49, 0.49, 0.50 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above: an estimate on the model at BER 1e-6 with 0.01 UI rms of random jitter and the front end's input noise from `.noise` at each corner, 0.94 to 1.00 mV rms).
 
 ![Jitter tolerance, model estimate](plots/jtol.png)
 
@@ -127,7 +120,7 @@ core (`make model-speed`, 2026-12-19, on an earlier parameter set), under the 10
 
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt: every code and the training
-state against link time) come from the tt lane bench of the CI run of 038b82e (`make plots LANE_RUN=<its folder>`:
+state against link time) come from the tt lane bench of the CI run of 7c190de (`make plots LANE_RUN=<its folder>`:
 scripts/plot_eye.py, scripts/plot_train_trace.py); `plots/channel_loss.png` is the channel's loss, drawn by
 `scripts/plot_channel.py`.
 
@@ -135,48 +128,37 @@ scripts/plot_eye.py, scripts/plot_train_trace.py); `plots/channel_loss.png` is t
 
 The layout's stand-in: the slow corner with every local and route wire load doubled (`at = {wscale = 2}`; the
 lane and model benches take every block run at the doubled wires too). From the same CI run, ss against ss with
-the wires doubled, by `make wires-table RUN=build/signoff/stabaud` (scripts/wires_table.py, which names each
-figure's file; schematic netlists, codes from the logic on the model at each side):
+the wires doubled, a selection of the table that `make wires-table RUN=<the run's folder>` prints
+(scripts/wires_table.py, which names each figure's file; schematic netlists, codes from the logic on the model at
+each side):
 
 | figure | ss | ss, wires 2x | delta |
 |---|---|---|---|
-| eye height at the trained instant (lane), mVppd | 194.8 | 174.8 | -20.0 (-10.3 %) |
-| smallest margin to the +-alpha thresholds (lane), mV | 94.9 | 82.7 | -12.2 (-12.9 %) |
-| horizontal opening at the trained threshold at 1e-12 (model bathtub, lane bench), ps | 49.3 | 49.9 | +0.6 |
-| vertical opening at the trained phase at 1e-12 (model bathtub), mV | 169.6 | 146.0 | -23.6 (-13.9 %) |
-| trained codes Cs, alpha, pii, pia, dLev | 6, 36, 5, 10, 57 | 6, 34, 62, 5, 54 | 0, -2, -7, -5, -3 |
-| interpolator delay at code 5 (the wires alone), ps | 229.3 | 252.5 | +23.2 (+10.1 %) |
-| clock buffer ck0 20-80 % rise / fall at the trained pii, ps | 25.6 / 27.2 | 31.9 / 33.8 | +6.3 / +6.6 (+24 %) |
-| interpolator output 20-80 % rise / fall, ps | 17.1 / 9.2 | 23.3 / 12.9 | +6.2 / +3.7 (+36 / +40 %) |
-| latch sampling instant after its clock, ps | 19.1 | 21.8 | +2.7 (+13.9 %) |
-| latch decision at 10 mV, clk to q rise / fall, ps | 52.3 / 56.1 | 59.1 / 63.6 | +6.8 / +7.5 (+13 %) |
-| DFE d, e settle after the latch clock, latest, ps | 63.0 | 77.0 | +14.0 (+22.2 %) |
-| retiming latch r after its own clock, latest, ps | 38.0 | 57.7 | +19.7 (+51.7 %) |
-| selector sel-to-d (latest d less latest r of the phase before), ps | 26.3 | 22.2 | -4.1 |
-| demux sampling edge, phases 0 / 1, ps | 185.9 / 124.6 | 209.6 / 148.9 | +23.7 / +24.3 (+13 / +20 %) |
-| setup margin to the demux, phases 0, 2 / 1, 3, ps | 120.7 / 60.3 | 129.5 / 68.2 | +8.8 / +7.9 |
-| hold margin after the demux edge, ps | 104.5 | 102.8 | -1.7 |
-| CTLE boost at 8 GHz, lowest / highest code, dB | -2.58 / 12.28 | -3.65 / 11.13 | -1.07 / -1.15 |
-| CTLE -3 dB bandwidth, lowest / highest code, GHz | 9.0 / 14.2 | 6.8 / 12.6 | -24 % / -12 % |
+| eye height at the latches' instant (lane), mVppd | 198.2 | 214.8 | +16.6 (+8.4 %) |
+| smallest margin to the +-alpha thresholds (lane), mV | 94.7 | 100.1 | +5.4 |
+| horizontal / vertical opening at 1e-12 (model bathtub, lane bench), ps / mV | 50.6 / 173.0 | 50.9 / 190.6 | +0.3 / +17.6 |
+| trained codes Cs, alpha, pii, pia, dLev | 3, 39, 55, 60, 51 | 3, 36, 4, 8, 48 | 0, -3, +13, +12, -3 |
+| interpolator delay at code 55 (the wires alone), ps | 418.6 | 434.6 | +16.0 (+3.8 %) |
+| clock buffer ck0 20-80 % rise / fall at the trained pii, ps | 13.5 / 14.1 | 14.5 / 15.2 | +1.1 / +1.1 (+8 %) |
+| interpolator output 20-80 % rise / fall, ps | 16.5 / 7.7 | 20.0 / 9.7 | +3.6 / +2.0 (+22 / +26 %) |
+| latch sampling instant after its clock (at +-alpha), ps | 14.7 | 16.1 | +1.4 (+9.4 %) |
+| latch decision at 10 mV, clk to q rise / fall, ps | 45.2 / 48.5 | 48.9 / 52.8 | +3.8 / +4.3 (+8 / +9 %) |
+| DFE d, e settle after the latch clock, latest, ps | 54.3 | 63.2 | +8.9 (+16.4 %) |
+| retiming latch r after its own clock, latest, ps | 29.2 | 41.3 | +12.1 (+41.6 %) |
+| setup margin to the demux, phases 0, 2 / 1, 3, ps | 124.4 / 62.5 | 129.5 / 67.3 | +5.1 / +4.8 |
+| hold margin after the demux edge, ps | 104.7 | 103.8 | -0.9 |
+| CTLE boost at 8 GHz, lowest / highest code, dB | -3.32 / 13.02 | -3.68 / 12.60 | -0.36 / -0.42 |
+| CTLE -3 dB bandwidth, lowest / highest code, GHz | 7.27 / 9.55 | 6.65 / 9.17 | -8.6 % / -4.0 % |
 
-The larger deltas, from the circuit:
-- Eye, margins and vertical opening (-10 to -14 %): the doubled slicer-input route (ten route loads a side) and
-  the CTLE's inter-stage nets lower the CTLE's output pole, so the boost at 8 GHz falls about 1.1 dB at every code
-  and the main cursor with it; alpha and dLev follow the smaller data level.
-- Clock buffer and interpolator edges (+24 to +40 %): the buffers' and the interpolator's output latch's drive is
-  unchanged and their loads are mostly wire (the ck0 route and the local wires of five latch clock pins); the
-  interpolator's delay at the same code grows 23 ps and the trained phase moves 7 codes to follow it.
-- Latch sampling instant and decision (+13 to +14 %): the slower clock edge widens the first stage's integration
-  and its centre moves later; the regeneration's time constant grows with the internal nodes' local wires and q's
-  route load.
-- DFE settling and the retiming latch (+22 %, +52 %): the retiming latch's small clocked inverter drives r to two
-  selectors over two route loads, clocked from a buffer driving seven or eight route loads; d settles 14 ps later.
-- Demux sampling edges (+13 to +20 %): the divider's outputs and the demux clock buffers' loads double on top of
-  the slower ck0; the same 23 to 24 ps lands on every phase, a larger share of the earlier phases 1 and 3. The
-  edge moves later than the data, so setup grows and hold shrinks by 2 ps.
-- CTLE bandwidth (-12 %, -24 %) and the lowest code's boost: each stage's output pole drops with the added wire.
-The interpolator alone at ss with the doubled wires has reversals at its quadrant changes (a run of
-scripts/make_model_params.py outside sign-off, docs/failures.md); no row takes it there.
+The doubled wires cost less than on the first-cut latch and CTLE: the scaled latch's own capacitance and the
+clock buffer sized for it make the wire a smaller share of each load (the clock buffer's edges +8 % against +24 %
+before, the CTLE's boost at code 15 -0.42 dB against -1.15 dB). The eye at ss with the wires doubled came out
+larger than at ss: the two sides trained to other phases (pii 4 against 55; the wires move the interpolator's
+delay 16 ps at the same code) and alpha; the model's eye at the same codes gives the same order (226.1 against
+211.7 mV). The retiming latch's output, a small clocked inverter driving two selectors over two route loads, is
+still the block that the wires slow most (+42 %), 41.3 ps against the 62.5 ps between phases. The interpolator
+alone at ss with the doubled wires has 3 reversals at its quadrant changes (the worst step -0.67 ps; pi_lin run
+outside sign-off, docs/failures.md); no row takes it there.
 
 ## Margins
 
@@ -186,69 +168,54 @@ section Bathtub). Openings are estimates on the model, not counts:
 
 | opening (model) | tt | ss | ff | ss, wires 2x |
 |---|---|---|---|---|
-| horizontal at 1e-6, ps | 51.2 | 52.1 | 50.8 | 52.6 |
-| horizontal at 1e-12, ps | 48.2 | 49.3 | 48.1 | 49.9 |
-| vertical at 1e-6, mV | 230.5 | 182.2 | 230.2 | 158.0 |
-| vertical at 1e-12, mV | 213.9 | 169.6 | 210.2 | 146.0 |
+| horizontal at 1e-6, ps | 50.9 | 53.3 | 50.2 | 53.5 |
+| horizontal at 1e-12, ps | 48.1 | 50.6 | 47.4 | 50.9 |
+| vertical at 1e-6, mV | 215.7 | 186.4 | 201.9 | 202.6 |
+| vertical at 1e-12, mV | 198.4 | 173.0 | 180.6 | 190.6 |
 
 ![Bathtub at ss](plots/bathtub_ss.png)
 
-`plots/bathtub_ss.png` (scripts/plot_bathtub.py): the model's bathtub of the ss lane bench of the CI run of 8bf4797
-(its bathtub file holds the same values in the run of 038b82e), against
-the phase and against each latch's threshold, with the eye monitor's points on transistors over it: one
-transistor lane at ss on the same trained codes and parameter set whose adaptive interpolator code stepped through
-pii - 5, - 4, - 3, 0, + 9, + 10, + 11 during one 60 ns run (`make eye-scan CORNER=ss` on that run's folder,
-2026-12-19, schematic netlists, no noise in the transient): each point is the share of the bits after a 1 where
-the adaptive sampler at +alpha disagreed with the data decision, 10 to 17 bits a step (so a point is a coarse
-share, and 0 of N is drawn at 1/N). The left edge closes between -24.7 ps (4 of 13 apart) and -12.6 ps (0 of 13),
-the model's at about -21 ps; at +24.4 to +30.0 ps no bit was apart (0 of 17, 13, 10), where the model's curve
-rises at about +28 ps. The scan's own check of the monitor (its decision against the slicer input at its instant,
-samples within 2 mV of the threshold left out) found 3 and 1 disagreements of 28 and 27 at the steps -4 and -3, on
-the eye's closing edge, so `make eye-scan` ended with an error there (the redesigned latch integrates over a
-10-90 % window of 18.5 ps at ss in the block runs, which a point sample of the slicer input does not see); the points were drawn from its
-file by the same script's plot step (scripts/plot_bathtub.py), run again from the command line. It is a make target, not a gate.
+`plots/bathtub_ss.png` (scripts/plot_bathtub.py): the model's bathtub of the ss lane bench of the CI run named above, against the phase and against each latch's threshold, the model's curves alone. The eye monitor's points on transistors that the earlier plot carried are dropped: they came from a scan (`make eye-scan CORNER=ss`, on the latch before it was scaled) whose own check of the monitor failed on the eye's closing edge (3 and 1 of 28 and 27 decisions apart from the slicer input at the monitor's instant: a point sample does not see the latch's 10-90 % window), and the scan has not been run on the present circuits. `make eye-scan` remains a make target, not a gate.
 
-The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from sigvt_fin/sqrt(nfin)) is 19.97 /
-20.31 / 19.62 mV worst at tt / ss / ff, 1-sigma about 6.2 mV, over the 12 mV row: the first-cut latch measured 289
-mV worst at tt; three recorded attempts (docs/attempts/) brought it to 20 mV on the committed latch and to 17.9 mV
-on a variant not taken (slower, a wrong DFE bit with the wires doubled). The model's nine latches take offsets
-measured on nine further fixed seeds at each corner, so its margins, bathtub and jitter tolerance include them.
+The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from sigvt_fin/sqrt(nfin)) is 9.98 / 10.33 / 9.98 mV worst at tt / ss / ff against the 12 mV row, 1-sigma 3.45 / 3.79 / 3.30 mV against the project's 4 mV row (latch_offset_sigma), in the CI run named above: the fourth recorded attempt (docs/attempts/latch_offset_4.md) scaled the latch (288-fin data pair, 576-fin reference pair, the tails, their capacitors and the second stage with them, device order kept so every seed keeps its draws), resized the CTLE to drive nine of them and the clock buffer for their clock pins. The first-cut latch measured 289 mV worst at tt and attempt 2's 20.3 mV at ss. Its costs: clock to q at +-10 mV 34.6 / 36.3 ps at tt (35.5 / 37.1 before), input capacitance 6.2 fF a side in reset and 17.3 fF with the clock high (2.2 / 5.8 before), clock pins 9.7 / 7.0 fF (2.5 / 3.2), 67 fJ a decision at tt (27). The model's nine latches take offsets measured on nine further fixed seeds at each corner, so its margins, bathtub and jitter tolerance include them.
 
 ## Power budget
 
 `python/stabaud/budget.py`, from block runs at the lane's activity at tt on the lane's trained codes (the
 interpolators in the interpolator bench's decks, the rest of the slice behind the lane's transmitter and channel
-with every instance on a supply source of its own), in the tt lane bench of the same CI run (schematic
-netlists). Its total, 0.2045 pJ/bit, is 0.6 % over the lane's measured 0.2034 pJ/bit.
+with every instance on a supply source of its own), in the tt lane bench of the CI run named above (schematic
+netlists). Its total, 0.3950 pJ/bit, is 0.2 % over the lane's measured 0.394 pJ/bit, under the project's 0.5
+pJ/bit row (energy_design) and the specification's 1.0.
 
 | block | uW | fJ/bit |
 |---|---:|---:|
 | rx_term | 70.0 | 4.37 |
-| CTLE, both stages (ctle) | 949.5 | 59.34 |
-| DFE latches (8 dt_latch) | 784.7 | 49.05 |
-| adaptive sampler (dt_latch) | 97.8 | 6.11 |
-| selectors with their retiming latches (4 dfe_sel) | 17.7 | 1.10 |
-| alpha DAC (rdac7) | 39.3 | 2.46 |
-| adaptive DAC (rdac7) | 37.5 | 2.34 |
-| interpolator, data I (pi_slice at pii) | 330.5 | 20.66 |
-| interpolator, data Q (pi_slice at piq) | 330.4 | 20.65 |
-| interpolator, adaptive (pi_slice at pia) | 324.0 | 20.25 |
-| clock buffer to ck0 (clkbuf) | 40.7 | 2.54 |
-| clock buffer to ck180 (clkbuf) | 40.7 | 2.54 |
-| clock buffer to ck90 (clkbuf) | 38.4 | 2.40 |
-| clock buffer to ck270 (clkbuf) | 38.3 | 2.39 |
-| clock buffer to cka (clkbuf) | 14.3 | 0.89 |
-| clock buffer to ckab (clkbuf) | 15.7 | 0.98 |
-| clock buffer to cka2p, demux group A (clkbuf) | 9.4 | 0.59 |
-| clock buffer to cka2n, demux group A (clkbuf) | 9.4 | 0.59 |
-| clock buffer to ck2_n, demux group B (clkbuf) | 9.4 | 0.59 |
-| clock buffer to ck2_p, demux group B (clkbuf) | 9.5 | 0.59 |
-| divider (div2) | 17.6 | 1.10 |
-| demux cells (9 demux2) | 48.0 | 3.00 |
-| **total** | 3272.6 | 204.54 |
+| CTLE, both stages (ctle) | 2064.2 | 129.01 |
+| DFE latches (8 dt_latch) | 2064.2 | 129.01 |
+| adaptive sampler (dt_latch) | 263.9 | 16.49 |
+| selectors with their retiming latches (4 dfe_sel) | 17.5 | 1.09 |
+| alpha DAC (rdac7) | 38.7 | 2.42 |
+| adaptive DAC (rdac7) | 38.1 | 2.38 |
+| interpolator, data I (pi_slice at pii) | 341.6 | 21.35 |
+| interpolator, data Q (pi_slice at piq) | 341.7 | 21.36 |
+| interpolator, adaptive (pi_slice at pia) | 334.5 | 20.91 |
+| clock buffer to ck0 (clkbuf) | 115.3 | 7.21 |
+| clock buffer to ck180 (clkbuf) | 115.4 | 7.21 |
+| clock buffer to ck90 (clkbuf) | 112.9 | 7.06 |
+| clock buffer to ck270 (clkbuf) | 113.0 | 7.06 |
+| clock buffer to cka (clkbuf) | 59.4 | 3.71 |
+| clock buffer to ckab (clkbuf) | 54.4 | 3.40 |
+| clock buffer to cka2p, demux group A (clkbuf) | 26.0 | 1.62 |
+| clock buffer to cka2n, demux group A (clkbuf) | 26.1 | 1.63 |
+| clock buffer to ck2_n, demux group B (clkbuf) | 26.0 | 1.62 |
+| clock buffer to ck2_p, demux group B (clkbuf) | 26.0 | 1.63 |
+| divider (div2) | 23.8 | 1.49 |
+| demux cells (9 demux2) | 46.8 | 2.92 |
+| **total** | 6319.5 | 394.97 |
 
-The interpolators (30 %), the CTLE (29 %) and the DFE latches (24 %) take most of it; the latch redesigned for its
-offset draws about 27 fJ a decision against 7.8 fJ before.
+The CTLE (33 %, 2.06 mW: both stages sized for their loads) and the nine latches (37 %: about 260 uW each, 67 fJ a
+decision for the latch scaled for its offset, 27 fJ before) take most of it, the interpolators 16 % and the
+clock buffers sized for the heavier latch clock pins 11 %; the slice was 0.20 pJ/bit before the latch was scaled.
 
 ## The logic's layout
 
@@ -347,8 +314,9 @@ layout-plot` draws `plots/logic_layout.png` from it; `make datasheet RUN=build/s
 writes `docs/datasheet.md` and `plots/jtol.png` from a sign-off run's folder; `make lint`, `make rtl-test`, `make reset-test` check the logic;
 `make plots` draws `plots/channel_loss.png`, and from the run of `make lane` `plots/eye_tt.png` and
 `plots/train_trace.png`; `make latch-offset CORNER=ss` runs the latch offset bench; `make budget` the power
-budget at tt on given codes; `make ctle-linearity` the CTLE at 650 mVppd at the pads (not a row: at ss 0.69 dB of
-compression and 3.7 % THD, the tails' Vds dipping under their Vdsat at the swing's peaks); `make eye-scan CORNER=ss`
+budget at tt on given codes; `make ctle-linearity` the CTLE at the pads' swing on long runs, computed at the corner from the bench
+transmitter and channel (780.4 mVppd at tt, 836.3 at ss; not a row: 0.94 dB of compression and 5.9 % THD at tt, 1.46 dB
+and 8.4 % at ss, the first stage's tails 29.6 / 47.0 mV into triode at the swing's peaks, docs/failures.md); `make eye-scan CORNER=ss`
 the eye monitor's scan on transistors and `plots/bathtub_ss.png`; `make wires-table RUN=build/signoff/stabaud`
 the table of the slow corner with and without the doubled wires; `make help` lists every target. `.ci/run` is what CI runs: it installs what it uses,
 builds the netlists, runs `make -j4 test`, runs `signoff run` on each configuration in `signoff/`, and prints
@@ -385,8 +353,8 @@ cut missed and docs/design.md gives each block's targets.
 | block | devices | figures | in the lane |
 |---|---|---|---|
 | `rx_term` | 0 (R, C) | 50 ohm a side, common mode 5/7 vdd from a 7 kohm divider, 1 pF (element values) | sets the CTLE's input common mode |
-| `ctle_stage` x2 | 13 each | boost at 8 GHz over DC at the lowest and highest code (`ctle_ac`, table above); tails of 96 fins in saturation at every corner (least Vds - Vdsat 56 mV at ss) | the logic trains Cs from 15 down by line thickness |
-| `dt_latch` x9 | 33 | double-tail latch with a tail-capacitor first stage and 96-fin input and reference pairs; offset 20 mV worst of 30 seeds (`latch_offset`); sampling instant and 10-90 % window from the block runs | decides 10 mV in about 36 ps at tt, over the 30 ps target; 2.15 fF a side of input capacitance |
+| `ctle_stage` x2 | 13 each | sizes as subcircuit parameters, each instance sized for its load: the first stage x1.5 of the first cut (144-fin pair and tails, 400 ohm loads, 800 ohm Rs, 30 fF Cs unit), the second x3 (288 fins, 200 / 400 ohm, 60 fF); boost at 8 GHz over DC at the lowest and highest code with five of the nine latches held with their clock high (`ctle_ac`, table above); tails in saturation at every corner (least Vds - Vdsat 55.8 mV at ss); 2.97 mA at tt | the logic trains Cs from 12 down by line thickness (docs/logic.md: Cs 13 to 15 over-equalise 20 cm) |
+| `dt_latch` x9 | 33 | double-tail latch with a tail-capacitor first stage, a 288-fin data pair and a 576-fin reference pair (docs/attempts/latch_offset_4.md); offset and its 1-sigma over 30 seeds (`latch_offset`, table above); sampling instant at +-alpha and 10-90 % window from the block runs | decides 10 mV in 35.3 / 37.0 ps at tt, over the 30 ps target; 6.2 fF a side of input capacitance in reset, 17.3 fF with the clock high; clock pins 9.7 / 7.0 fF; about 68 fJ a decision at tt |
 | `dfe_sel` x4 | 20 | the selector and its retiming latch: wrong bits of d and e 0 at every corner and at ss with the wire loads doubled (`dfe_timing`, table above) | docs/design.md, section The loop-unrolled DFE and its timing |
 | `rdac7` x2 | 40 | 2 vdd/700 a code by design; the volts a code measured by the block runs | alpha and the adaptive threshold |
 | `pi_slice` x3 | 148 | reversals, worst step and INL (`pi_lin`, table above) | the data phase from the CDR, the adaptive phase from the adaptation |

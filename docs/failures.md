@@ -666,3 +666,16 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
   the unrounded value; with the bit start taken from the probe run the two differed by more than the 1e-6 allowed.
   Fix: the stop time rounded to 9 digits once, written and checked as the same number (with a test); the KLU run
   then passes (424 s of ngspice CPU).
+
+### Training from Cs 15 on the resized CTLE (2026-12-19)
+- What failed: the logic bench's check reset_mid_run_recovers (`signoff sim signoff/stabaud.toml logic`, on the tt
+  set made again on the new circuits): after the script's bench clock phase step and drift, the training from reset
+  timed out in ACQ with the CDR steady at pii 53 / 54 and the PRBS checker never locked. The model at tt in script
+  mode with the bench clocks stepped 0, 2, .., 14 codes before training from reset (Cs 15, alpha 38): ACQ passed at
+  1 of 8 phases, each failing one with the CDR steady (within one code) away from the eye; the tt set made before
+  the resize passed all 8. Cause: the resized CTLE (its Cs unit doubled, the zero at code 15 moved from 1.77 to
+  0.88 GHz) over-equalises the 20 cm board at the top codes: at Cs 15 the pulse's first to third post-cursors are
+  +29, -56 and -38 mV against a 295 mV main cursor, and the baud-rate phase detector, with alpha at 38 codes
+  (76 mV), has stable points off the eye there. Fix: training starts from Cs 12 (INIT's cs_init out of reset); at
+  Cs 12 (and at Cs 9) all 8 phases trained through ACQ, and the logic bench passed (0 failed checks). A board that
+  needs Cs 13 to 15 sets INIT before training (docs/logic.md).

@@ -385,22 +385,16 @@ and the model trained to done in 143.8 us of link time at Cs 15, alpha 29, pii 0
 
 ## Runs at tt (2026-12-19)
 
-On `tests/cases/model_params_tt.txt` (block runs at tt, 20 cm, schematic netlists with junction capacitance),
-seed 1, PRBS7, run from the command line with `benches/model.py --params` and mode codes, with the adaptation that skips the
-Cs codes whose data level reaches the adaptive DAC's end (docs/failures.md, The real-number model and Logic
-control):
+The model bench at tt in the clean-clone CI run of commit 7c190de (`.ci/run`; its block runs at tt, 20 cm, on the
+schematic netlists of the scaled latch, the resized CTLE and clock buffer; seed 1, PRBS7; model figures):
 
-- train: done at 447.8 us of link time (the specification's limit is 1.5 ms). Cs 15, 14 and 13 were out of the
-  DAC's range and skipped; the line thickness fell from Cs 12 down to 7 and rose at 6, so the flow went back to
-  Cs 7. Codes: Cs 7, alpha 48, pii 5, pia 8, dlev 81; no assertion failed.
-- Mode codes at the trained codes: eye 249.8 mV, margin 59.7 mV to +-alpha (96.0 mV), sampling 18.4 ps before
-  the main cursor (the baud-rate detector's lock point), 0 errors in 100,000 bits.
-- drift: 0 errors in 10,000,128 bits (prbs_check's counters).
-- jtol (rj_ui 0.01, the set's input noise): 1.75, 0.86, 0.55, 0.50, 0.49, 0.49 UIpp at 1, 2, 5, 10, 20, 40 MHz;
-  jtol_uipp = 0.4922 (its training ended one Cs higher, at Cs 8, alpha 54). An estimate (section Jitter
-  tolerance estimate).
-- Speed: `make model-speed` on this set (before the adaptation change), 2,300,240 bits in 2.37 CPU seconds:
-  model_mbps = 0.971, under the 10 aimed at.
+- train: done at 449.9 us of link time (the specification's limit is 1.5 ms), from Cs 12 (INIT's reset value,
+  docs/logic.md) down; codes Cs 4, alpha 46, pii 53, pia 58, dlev 61; no assertion failed.
+- drift: 0 errors in 10,000,128 bits (prbs_check's counters; the model's own count 0 in 9,999,488).
+- jtol (rj_ui 0.01, the set's input noise 0.95 mV rms): 1.75, 0.86, 0.49, 0.43, 0.49, 0.55 UIpp at 1, 2, 5, 10,
+  20, 40 MHz; jtol_uipp = 0.4297. An estimate (section Jitter tolerance estimate).
+- Speed: `make model-speed` was last run on an earlier parameter set (2,300,240 bits in 2.37 CPU seconds,
+  model_mbps = 0.971, under the 10 aimed at); not run on this one.
 
 The sign-off run's figures at tt, ss and ff are in the README's results table.
 

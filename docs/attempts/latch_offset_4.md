@@ -25,11 +25,11 @@ command on the netlist with the sizes changed, each named below.
   (0.16 at ss). Not taken: CTA 160 fF (gain 1.243 and 1-sigma 4.02 mV at ss), NT2 48 fins (gain 0.657 at ss),
   the second stage's PMOS pair NPL/NPR at 96 fins (1-sigma 3.95 mV at tt, and the ss run stopped: a check latch
   decided both ways over 2.07 mV at +115 mV).
-- The CTLE's output resistance: the CTLE is being resized to about 200 ohm in its second stage. A trial with the
+- The CTLE's output resistance: the CTLE was being resized to about 200 ohm in its second stage at the time. A trial with the
   bench's source resistance set to 200 ohm (a wrapper of the bench, trial sizes, CTB 116 fF) gave gain 1.097 /
   1.134 and 1-sigma 3.60 / 3.82 mV at tt / ss (1.155 / 1.184 and 3.65 / 3.93 at the measured 595 / 682 ohm), and at
   ss with CTB 100 fF 1.111 and 3.78 mV: a lower resistance lowers both a little. The bench measures the
-  resistance, so its figures follow the CTLE once that is merged; they must be run again then.
+  resistance, so its figures follow the CTLE; the section below gives them on the merged circuits.
 - Costs (the same runs, a plain latch with the same source, loads and clock): clock to q at +10 / -10 mV 35.27 /
   36.96 ps at tt, 49.95 / 52.18 at ss, 29.08 / 30.29 at ff (35.5 / 37.1 and 48.9 / 51.1 for attempt 2's latch, on
   20 ps edges); input capacitance 6.16 / 5.79 / 6.52 fF a latch input at 8 GHz in reset (2.15 fF at tt before);
@@ -41,9 +41,24 @@ command on the netlist with the sizes changed, each named below.
   alone (a wrapper of the bench setting the other draws to zero, tt) the 30 seeds give 1.93 mV of 1-sigma.
 - Found on the way: the DFE timing bench at ss with the wires doubled (`signoff sim signoff/stabaud.toml
   dfe_timing --corner ss --at wscale=2`) stopped on this latch with the committed clkbuf (phase 0's clock crossed
-  in another phase's bits); clkbuf is being sized for the heavier pins, and that bench must be run again then.
+  in another phase's bits); clkbuf was then sized for the heavier pins, and the bench passes on it (docs/failures.md, section The DFE timing bench on the scaled latch).
 - Why it meets: the data pair at three times its fins takes its share of the offset down by the square root of 3,
   and the reference pair, on the DACs rather than the CTLE, at six times; seed 17's four input devices, 18.8 mV
   by arithmetic at 96 fins, come to about 9.3 mV. The margins are thin on the sigma row at ss (3.87 against 4 mV)
   and the costs fall on the CTLE (nine inputs of 5.8 to 6.5 fF) and on clkbuf (clock pins three to four times
-  heavier), which are being resized for them.
+  heavier), which were resized for them in the same change (circuits/ctle.spice, circuits/clkbuf.sch).
+
+## On the merged circuits
+
+The same bench in the clean-clone CI run of commit 7c190de (`.ci/run`, 2026-12-19, schematic netlists), with the
+CTLE resized for nine of these latches (its output resistance 198.0 / 226.5 / 168.4 ohm at tt / ss / ff, measured by
+the bench) and the resized clock buffer:
+
+| corner | worst, mV (row: at most 12) | 1-sigma, mV (row: at most 4) | threshold gain | clock to q +10 / -10 mV, ps | fJ a decision |
+|---|---|---|---|---|---|
+| tt | 9.984 | 3.453 | 0.992 | 34.57 / 36.28 | 67.1 |
+| ss | 10.328 | 3.785 | 1.109 | 48.87 / 51.14 | 60.7 |
+| ff | 9.984 | 3.303 | 0.873 | 28.47 / 29.70 | 86.2 |
+
+Both rows are met at the three corners; the thinnest margin is the 1-sigma at ss, 0.215 mV under its row.
+
