@@ -55,21 +55,7 @@ is listed in `signoff/pending`, which is empty of rows: the data latch's offset 
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 038b82e (2026-12-19, 3,252 s on 8 cores, empty HOME, nothing beside
-the clone): `make -j4 test` passed (491 tests, the channel check, the logic's lint, 10 RTL testbenches, the reset
-test), then `signoff run signoff/stabaud.toml`: every row below met but the latch offset, which is on the pending
-list, and the five planted faults caught (its faults check passed); its last line was SIGNOFF OPEN. Every
-transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure
-from the real-number model on parameters from block runs at the same corner, the flow's from the routed logic.
-The lane, model, logic and block figures are the same as in the clean-clone CI run of 8bf4797, to the last digit
-printed (the circuits did not change between them).
-
-`signoff run signoff/stabaud.toml --release` (the release bars: nothing may be open), run after it in the same
-clean clone of 038b82e (2,985 s): its spec check failed on the latch offset alone (33 of 34 items passed; a pending
-row does not stand at a release, and a row out of reach needs its three attempts' `out_of_reach` records in the
-locked limits file, which are added at review), its faults check passed (5 of 5), and its last line was SIGNOFF
-FAIL. What is still open for a release is that row: 20.3 mV worst against 12 mV, with its three recorded attempts
-in docs/attempts/.
+From `.ci/run` on a clean clone of commit 7c190de (2026-12-19, 8 cores, empty HOME, nothing beside the clone, CI=true): `make -j4 test` passed (572 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), then `signoff run signoff/stabaud.toml`: its spec check took 3,759 s and passed 30 of its 36 items: every row below but the flow's. The flow bench was stopped at its 40 minutes (it started 22 minutes into the run beside the lanes and the model benches, which now make all their own block runs, and its detailed route took 20 minutes against 10 before); it had reached the fill step, so its six rows gave no value and the spec check ended in ERROR. The bench now has 75 minutes and is listed first (signoff/stabaud.toml); that change has not been through a whole CI run here. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The flow's figures below are from the CI run of 038b82e, on the logic before its INIT reset value changed (docs/logic.md).
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
@@ -98,12 +84,12 @@ in docs/attempts/.
 | interpolator worst step, ps (pi_lin) | at most 9 | 4.66 | 4.19 | 5.57 | | met |
 | interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.23 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| the logic's route: violations (flow) | at most 0 | 0 | | | | met |
-| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.124 / 0.045 | | | | met |
-| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.170 / 0.023 | | | | met |
-| derate on both corners, % (flow) | at least 5 | 5 | | | | met |
-| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (288 bits, eye 256.6 mV) | | | | met |
-| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.203 | | | | met |
+| the logic's route: violations (flow) | at most 0 | 0 | | | | no value: the bench stopped at its 40 minutes (figures from the CI run of 038b82e) |
+| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.124 / 0.045 | | | | no value: the bench stopped at its 40 minutes (figures from the CI run of 038b82e) |
+| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.170 / 0.023 | | | | no value: the bench stopped at its 40 minutes (figures from the CI run of 038b82e) |
+| derate on both corners, % (flow) | at least 5 | 5 | | | | no value: the bench stopped at its 40 minutes (figures from the CI run of 038b82e) |
+| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (288 bits, eye 240.2 mV, 0.362 pJ/bit) | | | | met |
+| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.394 | | | | met |
 
 The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma and the 0.5 pJ/bit energy row are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model at each corner, from Cs 12 down: tt 4, 46, 53, 58, 61; ss 3, 39, 55, 60, 51; ff 6, 53, 61, 2, 78; ss with wires doubled 3, 36, 4, 8, 48. The jitter tolerance at 1, 2, 5, 10, 20, 40 MHz (UIpp): tt 1.75, 0.86, 0.49, 0.43, 0.49, 0.55; ss 1.75, 0.89, 0.56, 0.49, 0.49, 0.69; ff 1.72, 0.91, 0.50, 0.49, 0.49, 0.50 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above: an estimate on the model at BER 1e-6 with 0.01 UI rms of random jitter and the front end's input noise from `.noise` at each corner, 0.94 to 1.00 mV rms).
 
@@ -227,7 +213,7 @@ synthesis only), input delays on the bus from the demux and the register port, o
 the slice, and a 5 % derate early and late at both corners. The flow bench (`benches/flow.py`) judges the routed
 design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
 that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
-flow used. From the same CI run (its flow bench folder):
+flow used. From the CI run of 038b82e (its flow bench folder; the flow bench of the run of 7c190de was stopped at its 40 minutes, above):
 
 | figure (flow) | value | row |
 |---|---|---|
