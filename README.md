@@ -268,17 +268,17 @@ corner, by scripts/plot_jtol.py) from the same folder.
 
 ## Cost of a run
 
-CI took 3,252 s (54 minutes) on 8 cores: install, build and `make -j4 test` about 2 minutes, the sign-off's spec
-check 1,929 s, its faults check 1,212 s. The transistor lane takes about 1.8 to 2.2 CPU s a simulated bit at tt
-in a run beside fewer runs, over the 1 CPU s a bit aimed at (a demux of 22 devices instead of 50 was tried and
-not kept, docs/failures.md). In that CI run the lane and the model bench at a corner shared their block runs
-through a store of finished ngspice runs (the model bench took 93, 92 and 116 of its 163 block runs at tt, ss and
-ff from it; the spec check took 1,929 s against 2,432 s in the run of 8bf4797, which had no store). The store has
-been taken out since: every bench now makes all of its own block runs and builds its own model in its own run
-folder, and nothing outlives a sign-off run, so the spec check's time is expected near that of 8bf4797 (not
-measured yet on a clean clone). The flow took 22 minutes of wall time on 4 cores beside the other benches. The
-faults check reruns each fault's row at every corner of the row, one corner after the other: the interpolator
-fault's model bench three times, and the layout fault the whole flow.
+In the clean-clone CI run of 7c190de on 8 cores: install, build and `make -j4 test` about 3 minutes, the
+sign-off's spec check 3,759 s (63 minutes; 1,929 s in the run of 038b82e, whose lane and model benches shared
+their block runs through a store of finished runs, now taken out: every bench makes all of its own block runs
+and builds its own model in its own run folder, and nothing outlives a sign-off run). The load (about 16
+processes on 8 cores) slowed the flow's detailed route to 20 minutes, and the flow bench was stopped at its 40
+minutes; it now has 75 and starts first. The faults check reruns each fault's row at every corner of the row, one
+corner after the other: the interpolator fault's model bench three times, and the layout fault the whole flow
+(about 20 minutes in the run of 038b82e). A whole CI run is so expected near 95 minutes, over the 90 aimed at; it
+has not been measured on the present commit. The transistor lane takes about 2 CPU s a simulated bit at tt (not
+measured again here), over the 1 CPU s a bit aimed at (a demux of 22 devices instead of 50 was tried and not
+kept, docs/failures.md).
 
 ## Run it
 
