@@ -263,10 +263,10 @@ phases, so the planted interpolator slip inverts its second mux level's select i
 RUN=<folder> COMMIT=<commit>`): ports, supplies, the register map and training sequence (read from
 docs/logic.md), every row of the specification at tt, ss and ff with its limit, source and status, the margins,
 the energy by block, the channel, the logic's layout and what is not met. The committed one is still the one written from the
-folder of the CI run of 038b82e (the latch offset row open there, the circuits before this change), and so is
-`plots/jtol.png` (jitter tolerance against frequency, by scripts/plot_jtol.py): the run of 7c190de did not finish
-within the session that made it, and the generator reads a finished run's report.json, so neither was made again.
-The jitter tolerance figures above are from the run of 7c190de.
+folder of the CI run of 038b82e (the latch offset row open there, the circuits before this change): the run of
+7c190de did not finish within the session that made it, and the generator reads a finished run's report.json, so
+it was not made again. `plots/jtol.png` (jitter tolerance against frequency, by scripts/plot_jtol.py, which reads
+the model benches' folders) was drawn from the run of 7c190de.
 
 ## Cost of a run
 
