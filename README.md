@@ -242,11 +242,11 @@ written with its reasons in flow/constraint.sdc; docs/failures.md tells what the
 
 Each fault is a patch in `tests/faults/` (its first lines say it is a deliberate test bug) that sign-off applies to
 a copy of the project and its build; the row named must turn from passing to failing at a corner of the row, and
-a crash is no catch. From the faults check of the CI run of 7c190de (the session ended while its `fault_circuit_model` and `fault_layout` were still running; their row below is from the run of 038b82e):
+a crash is no catch. From the faults check of the CI run of 7c190de (the session ended while its `fault_circuit_model` was at its ss and ff corners and `fault_layout` in its flow's detailed route; the layout fault's row is from the run of 038b82e):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
-| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time (model), at tt, ss, ff | 382.1 us (038b82e; 449.9 us in the run of 7c190de) | 2000 us (the run's limit; ACQ timed out, no done) at all three |
+| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time (model), at tt, ss, ff | 449.9 us | 2000 us at tt (the run's limit; ACQ timed out, no done) |
 | `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 14.96 dB | 10.53 dB at ff, 10.68 at ss, 11.59 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.59 dB at tt) |
 | `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 11 failures |
 | `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | logic_reset (logic) | 0 outputs | 32 outputs unknown |
