@@ -623,13 +623,17 @@ def probe_run(env, block, nets, name, step, klu):
     default solver at FALLBACK_STEP, limited to fallback_points time points."""
     bits = np.zeros(PROBE_BITS, dtype=np.int8)
     x = levels(bits, np.full(PROBE_BITS, A_SMALL))
-    try:
-        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S)
-    except BenchError:
-        if not klu:
-            raise
-        wave, stop, t0, cpu = simulate(env, block, bits, x, nets, name, FALLBACK_STEP, False, timeout_s=TIMEOUT_S,
-                                       max_points=fallback_points(CLOCK_DELAY, PROBE_BITS, env["gbps"]))
+    def first():
+        return simulate(env, block, bits, x, nets, name, step, klu, timeout_s=TIMEOUT_S)
+
+    def again(error):
+        return simulate(env, block, bits, x, nets, name, FALLBACK_STEP, False, timeout_s=TIMEOUT_S,
+                        max_points=fallback_points(CLOCK_DELAY, PROBE_BITS, env["gbps"]))
+
+    if klu:
+        (wave, stop, t0, cpu), _ = ngspice.klu_then_default(first, again, env["dir"], name, BenchError)
+    else:
+        wave, stop, t0, cpu = first()
     t = np.asarray(wave["time"], dtype=float)
     return probe_delays(t, [wave[f"v({nets[k]['clock']})"] for k in range(4)], env["vdd"], env["gbps"]), cpu
 

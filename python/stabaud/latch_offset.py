@@ -70,6 +70,7 @@ from pathlib import Path
 import numpy as np
 
 from stabaud import ngspice
+from stabaud.measure import crossings as rising_crossings
 
 LATCH = "dt_latch"
 PORTS = ("inp", "inn", "refp", "refn", "clk", "clkb", "q", "qb", "vdd", "vss")
@@ -735,13 +736,9 @@ def timing_deck(header, netlist, ports, vdd, gbps, vcm, r_source, wrdata, pin_lo
 
 
 def crossings(t, v, level, rising):
-    """The times where v crosses level upward (rising) or downward, linearly interpolated."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if rising:
-        k = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        k = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    """The times where v crosses level upward (rising) or downward, linearly interpolated (measure.crossings,
+    on -v for the falling ones)."""
+    return rising_crossings(t, v, level) if rising else rising_crossings(t, -np.asarray(v, float), -level)
 
 
 def clock_to_q(t, clk, q, vdd, period, expect, warmup=TIMING_WARMUP):
