@@ -2,7 +2,7 @@
 """The logic's flow bench: stabaud_logic through the stock OpenROAD flow on asap7, judged on the routed design.
 
 Sign-off runs it as the command bench `flow` with no corner (the flow times its own slow and fast corners). It
-runs the flow (flow/Makefile: synthesis to the final report, OpenROAD-flow-scripts, at most 4 cores) into
+runs the flow (flow/Makefile: synthesis to the final report, OpenROAD-flow-scripts, on NUM_CORES cores) into
 $SIGNOFF_DIR/work (or build/flow/work), then prints exactly six figures:
 
     route_violations     violations of the final route: the list in 5_route_drc.rpt, the DRC report that the
@@ -70,7 +70,12 @@ DESIGN = "stabaud_logic"
 PLATFORM = "asap7"
 # corner, the flow's variable with its Liberty files, the kit's process corner that each file must name
 CORNERS = (("slow", "SLOW_LIB_FILES", "_SS_"), ("fast", "FAST_LIB_FILES", "_FF_"))
-NUM_CORES = 4                      # the flow's share of the machine's 8 cores
+# The flow's threads: the machine's 8 cores. The detailed router is the flow's longest step and scales with them:
+# 51 minutes of CPU in 8.1 minutes of wall time on 8 threads, the whole flow 19.4 minutes (a run outside sign-off
+# on an otherwise idle machine, 2026-12-20), where the planted layout fault's flow in the clean-clone CI run of
+# 7c190de, on 4 threads, had spent 25 minutes by its detailed route's second iteration. Beside the other
+# benches at the start of sign-off the threads share the cores with them.
+NUM_CORES = 8
 
 
 class CantRun(Exception):

@@ -69,6 +69,7 @@ run or the model fails or its training does not end in done, the simulation fail
 reading of the compared words lies near mid-supply.
 """
 
+import concurrent.futures
 import json
 import math
 import sys
@@ -105,6 +106,7 @@ LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so 
 # row is at tt).
 BUDGET_CORNER = "tt"
 BUDGET_GBPS = 16.0
+BUDGET_JOBS = 1          # beside the transistor lane's one ngspice process: two at once in this bench
 STEP = 2e-12
 KLU = True
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
@@ -463,13 +465,21 @@ def model_bathtub(env, codes):
     return {name: openings[name] for name in ("hopen_1e6_ps", "hopen_1e12_ps", "vopen_1e6_mv", "vopen_1e12_mv")}
 
 
-def power_budget(env, codes, energy_pj):
+def power_budget(env, codes):
     """The power budget block by block (python/stabaud/budget.py: block runs at the lane's activity, on the
-    codes the lane ran) in env['dir']/budget, its table in budget_table.md there; returns budget_pj (pJ a bit)
-    and budget_vs_lane_pct (its difference from the lane's measured energy_pj, in % of it)."""
-    result = budget.run(env, Path(env["dir"]) / "budget", codes)
-    pj = float(result["pj_per_bit"])
-    return {"budget_pj": pj, "budget_vs_lane_pct": 100 * (pj - energy_pj) / energy_pj}
+    codes the lane runs) in env['dir']/budget, its table in budget_table.md there; returns budget_pj (pJ a bit).
+    It needs the codes only, so main runs it beside the transistor lane."""
+    result = budget.run(env, Path(env["dir"]) / "budget", codes, jobs=BUDGET_JOBS)
+    return float(result["pj_per_bit"])
+
+
+def budget_figures(budget_pj, energy_pj):
+    """budget_pj and budget_vs_lane_pct: the budget's difference from the lane's measured energy_pj, in % of it."""
+    return {"budget_pj": budget_pj, "budget_vs_lane_pct": 100 * (budget_pj - energy_pj) / energy_pj}
+
+
+def wants_budget(env):
+    return env["corner"] == BUDGET_CORNER and abs(env["gbps"] - BUDGET_GBPS) < 1e-9 and env["wscale"] == 1
 
 
 def print_figures(figures):
@@ -489,7 +499,16 @@ def main(argv=None):
             codes, model, timing = read_codes(args.codes), {}, {}
         else:
             codes, model, timing = model_codes(env)
-        figures = transistor_lane(env, codes, **timing)
+        # the budget's block runs need the codes alone: they run beside the transistor lane, each in its own
+        # folder (the lane in env['dir'], the budget in env['dir']/budget)
+        with concurrent.futures.ThreadPoolExecutor(1) as pool:
+            budget_job = pool.submit(power_budget, env, codes) if wants_budget(env) else None
+            try:
+                figures = transistor_lane(env, codes, **timing)
+            finally:
+                if budget_job:      # a failed lane waits for the budget's runs before it reports
+                    concurrent.futures.wait([budget_job])
+            budget_pj = budget_job.result() if budget_job else None
         if model:
             figures["eye_model_mv"] = model["eye_model_mv"]
             figures["eye_error_pct"] = 100 * abs(model["eye_model_mv"] - figures["eye_mv"]) / abs(figures["eye_mv"])
@@ -497,8 +516,8 @@ def main(argv=None):
         figures.update({f"code_{name}": value for name, value in codes.items()})
         if model:
             figures.update(model_bathtub(env, codes))   # the model's bathtub at the trained codes
-        if env["corner"] == BUDGET_CORNER and abs(env["gbps"] - BUDGET_GBPS) < 1e-9 and env["wscale"] == 1:
-            figures.update(power_budget(env, codes, figures["energy_pj"]))
+        if budget_job:
+            figures.update(budget_figures(budget_pj, figures["energy_pj"]))
     except (LaneError, measure.MeasureError, blockruns.BlockRunError, model_run.ModelRunError,
             budget.BudgetError, OSError, ValueError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
 # The logic's flow: stabaud_logic from rtl/ through the stock OpenROAD-flow-scripts on asap7, from synthesis to
 # the final report (6_final.odb, 6_final.gds, 6_final.spef, 6_report.log). Run from the project's root:
-#   make -f flow/Makefile [FLOW_WORK=build/flow/work] [NUM_CORES=4]
+#   make -f flow/Makefile [FLOW_WORK=build/flow/work] [NUM_CORES=8]
 # Everything is written under FLOW_WORK (logs/, objects/, reports/, results/ of ORFS's WORK_HOME); nothing goes
 # into $(FLOW_HOME) or the project's sources.
 
@@ -12,8 +12,8 @@ endif
 SIGNOFF_SDC_TCL ?= $(abspath $(dir $(realpath $(shell command -v signoff)))/../sdc.tcl)
 export SIGNOFF_SDC_TCL
 FLOW_WORK ?= build/flow/work
-# at most 4 of the machine's cores
-NUM_CORES ?= 4
+# the machine's 8 cores (benches/flow.py, NUM_CORES, gives its reason)
+NUM_CORES ?= 8
 
 ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk \
        WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(NUM_CORES)

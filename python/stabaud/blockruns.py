@@ -1,6 +1,6 @@
 """Block runs: the real-number model's parameters from transistor simulations of the blocks at one corner.
 
-    write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=4, drift_ends=True, linearity=True)
+    write_params(env, folder, len_cm=20.0, jobs=JOBS, cs_step=1, pi_end_step=4, drift_ends=True, linearity=True)
         -> Path of the parameter file
     read_params(path) -> {name: float or numpy array}
     dfe_eyes(params) -> the one-tap DFE-conditioned inner eye at each Cs code by superposition of the pulses
@@ -70,6 +70,12 @@ from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, signoff_env, 
 
 ROOT = Path(__file__).resolve().parents[2]
 CHANNEL = ROOT / "benches" / "channel.spice"
+
+# ngspice runs at once, one thread each. In the clean-clone CI run of 7c190de, with 2, a bench's block runs took
+# 20 to 25 minutes of wall time at the start of sign-off (eight benches at once, 1.9 times the CPU time of their
+# runs) and 15.6 minutes in the planted-fault check, where the machine's other cores were idle (1,838 s of ngspice
+# CPU): 4 lets a bench that runs alone use half the machine, at the same CPU cost where the benches crowd it.
+JOBS = 4
 
 N_CS = 16
 PI_CODES = 64
@@ -1054,18 +1060,21 @@ def interpolate_codes(known, count=N_CS):
     return out
 
 
-def write_params(env, folder, len_cm=20.0, jobs=2, cs_step=1, pi_end_step=PI_END_STEP, drift_ends=True,
+def write_params(env, folder, len_cm=20.0, jobs=None, cs_step=1, pi_end_step=PI_END_STEP, drift_ends=True,
                  linearity=True):
     """Run every block run at the corner of env in `folder` and write the parameter file there; returns its
     path (folder/model_params_<corner>.txt). The details go to folder/blockruns_details.txt.
 
-    jobs: ngspice runs at once. cs_step: pulses and noise at every cs_step-th Cs code and at code 15, the
+    jobs: ngspice runs at once (None: JOBS). cs_step: pulses and noise at every cs_step-th Cs code and at code 15, the
     others interpolated linearly between them (1: every code simulated). pi_end_step: the interpolator's
     codes simulated at the ramp's ends (every pi_end_step-th; 1: all). drift_ends=False: the ramp's ends
     are not run and the file omits the DRIFT_END_ITEMS (a comment line at its top says so); linearity=False:
     the linearity diagnostic is not run (the details say so)."""
     env = check_env(env)
     folder = Path(folder).resolve()
+    jobs = JOBS if jobs is None else jobs
+    if int(jobs) != jobs or jobs < 1:
+        raise BlockRunError(f"jobs {jobs!r}: a count of at least 1")
     if int(cs_step) != cs_step or not 1 <= cs_step < N_CS or int(pi_end_step) != pi_end_step or \
             not 1 <= pi_end_step <= PI_CODES // 2 or PI_CODES % pi_end_step:
         raise BlockRunError(f"cs_step {cs_step!r} or pi_end_step {pi_end_step!r}: not a usable step")

@@ -2,6 +2,7 @@
 
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -406,7 +407,7 @@ def test_lane_bus_read_near_mid_supply_fails():
 
 
 def test_lane_main_exits_non_zero_with_the_reason(monkeypatch, capsys):
-    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path(".")})
+    monkeypatch.setattr(lane, "environment", lambda: {"dir": Path("."), "corner": "ss", "gbps": 16.0, "wscale": 1.0})
     monkeypatch.setattr(lane, "model_codes", lambda env: (GOOD, {"eye_model_mv": 1.0, "train_us": 1.0}, {}))
 
     def marginal(env, codes, **timing):
@@ -474,6 +475,42 @@ def test_lane_runs_no_budget_away_from_tt_at_the_stretch_rate_or_with_wires_doub
         calls = _lane_main_with_budget(monkeypatch, corner, gbps, 0.176, wscale)
         assert lane.main([]) == 0
         assert calls == [] and "budget_pj" not in capsys.readouterr().out
+
+
+def test_lane_runs_the_budget_beside_the_transistor_lane(monkeypatch, capsys):
+    # each fake waits for the other to have started: run one after the other, the first would wait in vain
+    _lane_main_with_budget(monkeypatch, "tt", 16.0, 0.176)
+    lane_started, budget_started = threading.Event(), threading.Event()
+
+    def fake_lane(env, codes, **timing):
+        lane_started.set()
+        assert budget_started.wait(30), "the budget did not start while the lane ran"
+        return {"errors": 0, "energy_pj": 0.160}
+
+    def fake_run(env, folder, codes, jobs=1):
+        budget_started.set()
+        assert lane_started.wait(30), "the lane did not start while the budget ran"
+        return {"pj_per_bit": 0.176}
+    monkeypatch.setattr(lane, "transistor_lane", fake_lane)
+    monkeypatch.setattr(lane.budget, "run", fake_run)
+    assert lane.main([]) == 0
+    assert "budget_vs_lane_pct = 10\n" in capsys.readouterr().out
+
+
+def test_lane_failure_is_reported_after_the_budget_ends(monkeypatch, capsys):
+    _lane_main_with_budget(monkeypatch, "tt", 16.0, 0.176)
+    ended = []
+
+    def failing_lane(env, codes, **timing):
+        raise lane.LaneError("ngspice: timestep too small")
+
+    def fake_run(env, folder, codes, jobs=1):
+        ended.append(True)
+        return {"pj_per_bit": 0.176}
+    monkeypatch.setattr(lane, "transistor_lane", failing_lane)
+    monkeypatch.setattr(lane.budget, "run", fake_run)
+    assert lane.main([]) == 1
+    assert ended == [True] and "timestep too small" in capsys.readouterr().err
 
 
 def test_lane_fails_when_the_budget_fails(monkeypatch, capsys):
