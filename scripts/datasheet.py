@@ -1383,8 +1383,11 @@ def channel_section(run, channel_path):
 
 
 def not_met_section(run):
-    lines = ["## What is not met", "", "Every row of signoff/pending, with its reason, and what this run's "
-             "report.json says of it:", "", "| pending row | reason | in this run |", "|---|---|---|"]
+    if not run.pending:
+        lines = ["## What is not met", "", "signoff/pending holds no row."]
+    else:
+        lines = ["## What is not met", "", "Every row of signoff/pending, with its reason, and what this run's "
+                 "report.json says of it:", "", "| pending row | reason | in this run |", "|---|---|---|"]
     for k, reason in run.pending:
         parts = k.split(":")
         seen = ""

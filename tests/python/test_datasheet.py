@@ -104,6 +104,15 @@ def test_met_missed_pending_stretch_rows(case, capsys):
         assert any(line.startswith(f"| `{key}` | {reason}") for line in section.splitlines()), key
 
 
+def test_an_empty_pending_list_is_said_so(case, capsys):
+    empty = case / "config" / "pending_empty"
+    empty.write_text("# nothing open\n")
+    code, text, err = run_sheet(case, capsys, pending=empty)
+    assert code == 0, err
+    section = text.split("## What is not met")[1].split("## ")[0]
+    assert "signoff/pending holds no row." in section and "| pending row |" not in section
+
+
 def test_header_names_the_run(case, capsys):
     code, text, err = run_sheet(case, capsys, "--commit", "abc1234", "--label", "a test run")
     assert code == 0, err

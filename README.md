@@ -55,7 +55,7 @@ is listed in `signoff/pending`, which is empty of rows: the data latch's offset 
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 7c190de (2026-12-19, 8 cores, empty HOME, nothing beside the clone, CI=true): `make -j4 test` passed (572 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), then `signoff run signoff/stabaud.toml`: its spec check took 3,759 s and passed 30 of its 36 items: every row below but the flow's. The flow bench was stopped at its 40 minutes (it started 22 minutes into the run beside the lanes and the model benches, which now make all their own block runs, and its detailed route took 20 minutes against 10 before); it had reached the fill step, so its six rows gave no value and the spec check ended in ERROR. The bench now has 75 minutes and is listed first (signoff/stabaud.toml); that change has not been through a whole CI run here. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The flow's figures below are from the CI run of 038b82e, on the logic before its INIT reset value changed (docs/logic.md).
+From `.ci/run` on a clean clone of commit f741757 (2026-12-20, 8 cores, empty HOME, nothing beside the clone, CI=true), 4,854 s in all: `make -j4 test` passed (574 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), then `signoff run signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 36 items (3,240 s), its faults check caught all five planted faults (1,440 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. Every figure of the lane, model, block and logic benches in the table below is the same as in the CI run of 7c190de the day before (the circuits did not change between the two; only how many runs go at once did: section Cost of a run); the flow's are new.
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
@@ -84,10 +84,10 @@ From `.ci/run` on a clean clone of commit 7c190de (2026-12-19, 8 cores, empty HO
 | interpolator worst step, ps (pi_lin) | at most 9 | 4.66 | 4.19 | 5.57 | | met |
 | interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.23 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| the logic's route: violations (flow) | at most 0 | 0 | | | | no value: the bench stopped at its 40 minutes (figures from the CI run of 038b82e) |
-| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.124 / 0.045 | | | | no value: the bench stopped at its 40 minutes (figures from the CI run of 038b82e) |
-| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.170 / 0.023 | | | | no value: the bench stopped at its 40 minutes (figures from the CI run of 038b82e) |
-| derate on both corners, % (flow) | at least 5 | 5 | | | | no value: the bench stopped at its 40 minutes (figures from the CI run of 038b82e) |
+| the logic's route: violations (flow) | at most 0 | 0 | | | | met |
+| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.126 / 0.044 | | | | met |
+| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.170 / 0.023 | | | | met |
+| derate on both corners, % (flow) | at least 5 | 5 | | | | met |
 | stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (288 bits, eye 240.2 mV, 0.362 pJ/bit) | | | | met |
 | stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.394 | | | | met |
 
@@ -106,7 +106,7 @@ core (`make model-speed`, 2026-12-19, on an earlier parameter set), under the 10
 
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt: every code and the training
-state against link time) come from the tt lane bench of the CI run of 7c190de (`make plots LANE_RUN=<its folder>`:
+state against link time) come from the tt lane bench of the CI run of f741757 (`make plots LANE_RUN=<its folder>`:
 scripts/plot_eye.py, scripts/plot_train_trace.py); `plots/channel_loss.png` is the channel's loss, drawn by
 `scripts/plot_channel.py`.
 
@@ -199,6 +199,8 @@ pJ/bit row (energy_design) and the specification's 1.0.
 | demux cells (9 demux2) | 46.8 | 2.92 |
 | **total** | 6319.5 | 394.97 |
 
+The CTLE's row and the eight DFE latches' agree to a tenth of a uW by chance, not by a shared figure: the budget's
+details give xctle 2,064.196 uW and the eight latch instances 249.5 to 265.7 uW each, 2,064.159 uW together.
 The CTLE (33 %, 2.06 mW: both stages sized for their loads) and the nine latches (37 %: about 260 uW each, 67 fJ a
 decision for the latch scaled for its offset, 27 fJ before) take most of it, the interpolators 16 % and the
 clock buffers sized for the heavier latch clock pins 11 %; the slice was 0.20 pJ/bit before the latch was scaled.
@@ -213,25 +215,25 @@ synthesis only), input delays on the bus from the demux and the register port, o
 the slice, and a 5 % derate early and late at both corners. The flow bench (`benches/flow.py`) judges the routed
 design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
 that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
-flow used. From the CI run of 038b82e (its flow bench folder; the flow bench of the run of 7c190de was stopped at its 40 minutes, above):
+flow used. From the CI run of f741757 (its flow bench folder; the flow now runs on 8 threads, and its detailed router's result depends on the thread count, so this routed block is not the one of the run of 038b82e):
 
 | figure (flow) | value | row |
 |---|---|---|
 | route violations (5_route_drc.rpt) | 0 | flow_violations, at most 0: met |
-| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.124 / 0.045 | flow_setup_slow, flow_hold_slow, at least 0: met |
-| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1699 / 0.0227 | flow_setup_fast, flow_hold_fast, at least 0: met |
+| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.1261 / 0.0438 | flow_setup_slow, flow_hold_slow, at least 0: met |
+| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1696 / 0.0227 | flow_setup_fast, flow_hold_fast, at least 0: met |
 | derate early and late, read from the SDC the flow used, % | 5 | flow_derate, at least 5: met |
-| cell area, um^2 (6_report.log) | 1,213 | |
+| cell area, um^2 (6_report.log) | 1,215 | |
 | utilisation, % | 45 | |
-| standard cells (fill and tap cells excluded) | 9,441 | |
+| standard cells (fill and tap cells excluded) | 9,459 | |
 | die | 55.9 x 55.9 um | |
-| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.61 / 3.93 mW | |
-| the flow's wall time in CI, beside the other benches, on 4 cores | 22.2 min | |
+| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.64 / 3.98 mW | |
+| the flow's wall time in CI, beside the other benches, on 8 threads | 28.8 min | |
 
 ![The routed logic](plots/logic_layout.png)
 
 `plots/logic_layout.png`: the routed block from the flow's 6_final.gds, drawn with KLayout's Python module
-(scripts/plot_layout.py on the CI run's 6_final.gds; `make layout-plot` draws it from `make flow`'s run). The
+(scripts/plot_layout.py on the 6_final.gds of the CI run of f741757; `make layout-plot` draws it from `make flow`'s run). The
 logic's layout claims no LVS row: OpenROAD-flow-scripts' `make lvs` does not run as installed here (on asap7 its netlist step stops with `can't read "::env(CDL_FILE)"`, and the platform gives no LVS rule
 deck), so the routed block is judged by the detailed router's violation count and its timing alone. The bus's
 input delay is an assumption (0.6 of the ck2 period at most, 125 ps at least: the demux's clock to q at ss taken
@@ -242,11 +244,11 @@ written with its reasons in flow/constraint.sdc; docs/failures.md tells what the
 
 Each fault is a patch in `tests/faults/` (its first lines say it is a deliberate test bug) that sign-off applies to
 a copy of the project and its build; the row named must turn from passing to failing at a corner of the row, and
-a crash is no catch. From the faults check of the CI run of 7c190de (the session ended while its `fault_circuit_model` was at its ss and ff corners and `fault_layout` in its flow's detailed route; the layout fault's row is from the run of 038b82e):
+a crash is no catch. From the faults check of the CI run of f741757, which caught all five (1,440 s):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
-| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time (model), at tt, ss, ff | 449.9 us | 2000 us at tt (the run's limit; ACQ timed out, no done) |
+| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time (model), at tt, ss, ff | 449.9 us | 2000 us at tt, ss and ff (the run's limit; ACQ timed out, no done) |
 | `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 14.96 dB | 10.53 dB at ff, 10.68 at ss, 11.59 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.59 dB at tt) |
 | `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 11 failures |
 | `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | logic_reset (logic) | 0 outputs | 32 outputs unknown |
@@ -262,25 +264,30 @@ phases, so the planted interpolator slip inverts its second mux level's select i
 `docs/datasheet.md` is written by `scripts/datasheet.py` from one sign-off run's folder (`make datasheet
 RUN=<folder> COMMIT=<commit>`): ports, supplies, the register map and training sequence (read from
 docs/logic.md), every row of the specification at tt, ss and ff with its limit, source and status, the margins,
-the energy by block, the channel, the logic's layout and what is not met. The committed one is still the one written from the
-folder of the CI run of 038b82e (the latch offset row open there, the circuits before this change): the run of
-7c190de did not finish within the session that made it, and the generator reads a finished run's report.json, so
-it was not made again. `plots/jtol.png` (jitter tolerance against frequency, by scripts/plot_jtol.py, which reads
-the model benches' folders) was drawn from the run of 7c190de.
+the energy by block, the channel, the logic's layout and what is not met. The committed one is written from the folder of the CI run of f741757 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=f741757`), as are `plots/jtol.png` (jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders), `plots/bathtub_ss.png` and `plots/logic_layout.png`; `plots/eye_tt.png` and `plots/train_trace.png` drawn again from that run came out byte for byte as the ones from the run of 7c190de.
 
 ## Cost of a run
 
-In the clean-clone CI run of 7c190de on 8 cores: install, build and `make -j4 test` about 3 minutes, the
-sign-off's spec check 3,759 s (63 minutes; 1,929 s in the run of 038b82e, whose lane and model benches shared
-their block runs through a store of finished runs, now taken out: every bench makes all of its own block runs
-and builds its own model in its own run folder, and nothing outlives a sign-off run). The load (about 16
-processes on 8 cores) slowed the flow's detailed route to 20 minutes, and the flow bench was stopped at its 40
-minutes; it now has 75 and starts first. The faults check reruns each fault's row at every corner of the row, one
-corner after the other: the interpolator fault's model bench three times, and the layout fault the whole flow
-(about 20 minutes in the run of 038b82e). A whole CI run is so expected near 95 minutes, over the 90 aimed at; it
-has not been measured on the present commit. The transistor lane takes about 2 CPU s a simulated bit at tt (not
-measured again here), over the 1 CPU s a bit aimed at (a demux of 22 devices instead of 50 was tried and not
-kept, docs/failures.md).
+The clean-clone CI run of f741757 on 8 cores took 4,854 s (81 minutes), against the 90 aimed at: install, build
+and `make -j4 test` 3 minutes, the spec check 3,240 s (54 minutes), the faults check 1,440 s (24 minutes). The
+landed CI run of 4e858eb the day before, on the same circuits, took 6,267 s (104 minutes; the spec check 3,759 s in
+the clean-clone run of 7c190de: the commits between the two changed the flow bench's minutes, two bench mends with the same behaviour, and docs). What changed: the block runs go four ngspice
+processes at once instead of two (python/stabaud/blockruns.py, JOBS), the flow runs on 8 threads instead of 4
+(benches/flow.py, NUM_CORES), and the tt lane's power budget runs beside its transistor lane instead of after it.
+Seen in the run of f741757:
+
+- Sign-off runs eight benches at a time. The four lanes at their corners took 40 to 44 minutes, their block runs
+  15 to 17 minutes of wall time (1,190 to 1,280 s of ngspice CPU each); the model benches 15 to 19 minutes (24 to
+  28 before), so the 20 Gb/s lane, which sign-off starts after them, began 29 minutes in (34 before) and ended
+  52 minutes in.
+- The flow started 25 minutes in, beside the lanes, and took 28.8 minutes on its 8 threads.
+- In the faults check the interpolator fault's model bench ran at tt and ss together and then at ff, 8 minutes
+  each time (7.7 to 8.3 minutes with four ngspice processes; 16 minutes at tt alone with two before), and the
+  layout fault's flow took 22.6 minutes, the check's longest item.
+
+The transistor lane takes about 2.4 s of wall time a simulated bit at tt (941 s for 392 bits in a run outside
+sign-off, `signoff sim` of the lane at tt on 2026-12-20, with the budget's runs beside it for 4 of those minutes),
+over the 1 CPU s a bit aimed at (a demux of 22 devices instead of 50 was tried and not kept, docs/failures.md).
 
 ## Run it
 

@@ -679,3 +679,19 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
   (76 mV), has stable points off the eye there. Fix: training starts from Cs 12 (INIT's cs_init out of reset); at
   Cs 12 (and at Cs 9) all 8 phases trained through ACQ, and the logic bench passed (0 failed checks). A board that
   needs Cs 13 to 15 sets INIT before training (docs/logic.md).
+
+### CI over 90 minutes with every bench making its own block runs (2026-12-20)
+- What failed: the landed CI run of 4e858eb passed (SIGNOFF PASS) but took 6,267 s (104 minutes), over the 90
+  aimed at. Cause: with the store of runs gone, five lane and three model benches each made their block runs
+  with two ngspice processes, and the faults check's two long items ran on a machine that was mostly idle: the
+  interpolator fault's model bench (16 minutes at tt with two processes, then ss and ff) and the layout fault's
+  whole flow on 4 threads (its detailed router 51 minutes of CPU).
+- Fix: the block runs four ngspice processes at once (blockruns.JOBS), the flow on the machine's 8 threads
+  (benches/flow.py, NUM_CORES: the detailed router's first iteration took 3.0 minutes of wall time for 21 of
+  CPU on 8, alone, against 5.3 for 20 on 4 in the faults check of 7c190de), the tt lane's power budget beside its
+  transistor lane (the figures the same: `signoff sim` of the lane at tt, 2026-12-20). The clean-clone CI run of
+  f741757 took 4,854 s (81 minutes): spec check 3,240 s, faults check 1,440 s, every figure of the lane, model,
+  block and logic benches the same as before. The flow's detailed route on 8 threads is not the route on 4 (2,101
+  violations after its first iteration against 1,959), and ends at 0 with 0.1261 / 0.0438 ns setup / hold at slow.
+- Not tried: the pulse responses' reference run (x_minus) taken from the same run as the isolated bit, which would
+  halve the pulse runs (two fifths of the block runs' time) but moves the pulse's level on the CTLE's range.
