@@ -80,7 +80,7 @@ From `.ci/run` on a clean clone of commit f741757 (2026-12-20, 8 cores, empty HO
 | data-latch offset, worst of 30 fixed seeds, mV (latch_offset) | at most 12 | 9.98 | 10.33 | 9.98 | | met |
 | data-latch offset, 1-sigma of the 30 seeds, mV (latch_offset, the project's row) | at most 4 | 3.45 | 3.79 | 3.30 | | met |
 | mismatch seeds (latch_offset) | at least 30 | 30 | 30 | 30 | | met |
-| data latch's costs (latch_offset, no row): clock to q at +10 / -10 mV, ps | | 34.6 / 36.3 | 48.9 / 51.1 | 28.5 / 29.7 | | |
+| data latch's costs (latch_offset, no row): clock to q at +-10 mV, the worst rising / falling output, ps | | 34.6 / 36.3 | 48.9 / 51.1 | 28.5 / 29.7 | | |
 | data latch's costs: clock pins clk / clkb, fF; one input at 8 GHz in reset, fF | | 9.71 / 7.00; 6.16 | 8.83 / 6.25; 5.79 | 10.72 / 8.22; 6.52 | | |
 | data latch's costs: energy a decision, fJ | | 67.1 | 60.7 | 86.2 | | |
 | interpolator reversals (pi_lin) | at most 0 | 0 | 0 | 0 | | met |
