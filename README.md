@@ -55,7 +55,7 @@ is listed in `signoff/pending`, which is empty of rows: the data latch's offset 
 
 ## Results
 
-From `.ci/run` on a clean clone of commit f741757 (2026-12-20, 8 cores, empty HOME, nothing beside the clone, CI=true), 4,854 s in all: `make -j4 test` passed (574 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), then `signoff run signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 36 items (3,240 s), its faults check caught all five planted faults (1,440 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. Every figure of the lane, model, block and logic benches in the table below is the same as in the CI run of 7c190de the day before (the circuits did not change between the two; only how many runs go at once did: section Cost of a run); the flow's are new.
+From `.ci/run` on a clean clone of commit f741757 (2026-12-20, 8 cores, empty HOME, nothing beside the clone, CI=true), 4,854 s in all: `make -j4 test` passed (574 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), then `signoff run signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 36 items (3,240 s), its faults check caught all five planted faults (1,440 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. Every figure of the lane, model, block and logic benches in the table's rows that have a limit is the same as in the CI run of 7c190de the day before (the circuits did not change between the two; only how many runs go at once did: section Cost of a run); the flow's are new.
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
