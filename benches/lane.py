@@ -500,15 +500,12 @@ def main(argv=None):
         else:
             codes, model, timing = model_codes(env)
         # the budget's block runs need the codes alone: they run beside the transistor lane, each in its own
-        # folder (the lane in env['dir'], the budget in env['dir']/budget)
+        # folder (the lane in env['dir'], the budget in env['dir']/budget); leaving the pool waits for the
+        # budget, also when the lane has failed
         with concurrent.futures.ThreadPoolExecutor(1) as pool:
             budget_job = pool.submit(power_budget, env, codes) if wants_budget(env) else None
-            try:
-                figures = transistor_lane(env, codes, **timing)
-            finally:
-                if budget_job:      # a failed lane waits for the budget's runs before it reports
-                    concurrent.futures.wait([budget_job])
-            budget_pj = budget_job.result() if budget_job else None
+            figures = transistor_lane(env, codes, **timing)
+        budget_pj = budget_job.result() if budget_job else None
         if model:
             figures["eye_model_mv"] = model["eye_model_mv"]
             figures["eye_error_pct"] = 100 * abs(model["eye_model_mv"] - figures["eye_mv"]) / abs(figures["eye_mv"])

@@ -1060,20 +1060,19 @@ def interpolate_codes(known, count=N_CS):
     return out
 
 
-def write_params(env, folder, len_cm=20.0, jobs=None, cs_step=1, pi_end_step=PI_END_STEP, drift_ends=True,
+def write_params(env, folder, len_cm=20.0, jobs=JOBS, cs_step=1, pi_end_step=PI_END_STEP, drift_ends=True,
                  linearity=True):
     """Run every block run at the corner of env in `folder` and write the parameter file there; returns its
     path (folder/model_params_<corner>.txt). The details go to folder/blockruns_details.txt.
 
-    jobs: ngspice runs at once (None: JOBS). cs_step: pulses and noise at every cs_step-th Cs code and at code 15, the
-    others interpolated linearly between them (1: every code simulated). pi_end_step: the interpolator's
+    jobs: ngspice runs at once, a whole count of at least 1. cs_step: pulses and noise at every cs_step-th Cs
+    code and at code 15, the others interpolated linearly between them (1: every code simulated). pi_end_step: the interpolator's
     codes simulated at the ramp's ends (every pi_end_step-th; 1: all). drift_ends=False: the ramp's ends
     are not run and the file omits the DRIFT_END_ITEMS (a comment line at its top says so); linearity=False:
     the linearity diagnostic is not run (the details say so)."""
     env = check_env(env)
     folder = Path(folder).resolve()
-    jobs = JOBS if jobs is None else jobs
-    if int(jobs) != jobs or jobs < 1:
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise BlockRunError(f"jobs {jobs!r}: a count of at least 1")
     if int(cs_step) != cs_step or not 1 <= cs_step < N_CS or int(pi_end_step) != pi_end_step or \
             not 1 <= pi_end_step <= PI_CODES // 2 or PI_CODES % pi_end_step:

@@ -596,6 +596,15 @@ def test_write_params_with_drift_ends_runs_them(fake_runs, tmp_path):
     assert "no drift ramp ends" not in (tmp_path / "full" / "model_params_tt.txt").read_text()
 
 
+def test_write_params_jobs_must_be_a_count(fake_runs, tmp_path):
+    env, asked = fake_runs
+    for jobs in (0, -1, 2.5, "4", True, None):
+        with pytest.raises(br.BlockRunError, match="jobs"):
+            br.write_params(env, tmp_path / "bad", jobs=jobs)
+    assert asked == []
+    assert br.read_params(br.write_params(env, tmp_path / "one", jobs=1, drift_ends=False, linearity=False))
+
+
 def test_write_params_flags_must_be_bools(fake_runs, tmp_path):
     env, _ = fake_runs
     with pytest.raises(br.BlockRunError, match="drift_ends"):
