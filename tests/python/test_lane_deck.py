@@ -498,13 +498,16 @@ def test_lane_runs_the_budget_beside_the_transistor_lane(monkeypatch, capsys):
 
 
 def test_lane_failure_is_reported_after_the_budget_ends(monkeypatch, capsys):
+    # the budget ends only after the lane has failed: a main that did not wait for it would return first
     _lane_main_with_budget(monkeypatch, "tt", 16.0, 0.176)
-    ended = []
+    ended, lane_failed = [], threading.Event()
 
     def failing_lane(env, codes, **timing):
+        lane_failed.set()
         raise lane.LaneError("ngspice: timestep too small")
 
     def fake_run(env, folder, codes, jobs=1):
+        assert lane_failed.wait(30), "the lane did not run while the budget ran"
         ended.append(True)
         return {"pj_per_bit": 0.176}
     monkeypatch.setattr(lane, "transistor_lane", failing_lane)
