@@ -277,7 +277,9 @@ landed CI run of 4e858eb the day before, on the same circuits, took 6,267 s (104
 the clean-clone run of 7c190de: the commits between the two changed the flow bench's minutes, two bench mends with the same behaviour, and docs). What changed: the block runs go four ngspice
 processes at once instead of two (python/stabaud/blockruns.py, JOBS), the flow runs on 8 threads instead of 4
 (benches/flow.py, NUM_CORES), and the tt lane's power budget runs beside its transistor lane instead of after it.
-Seen in the run of f741757:
+A second clean-clone run, of 829552f (review mends with the same behaviour; nothing beside the clone, so its
+lock check had no ../shared to compare and stood not applicable), took 4,422 s: spec check 3,065 s, faults check
+1,178 s, SIGNOFF PASS. Seen in the run of f741757:
 
 - Sign-off runs eight benches at a time. The four lanes at their corners took 40 to 44 minutes, their block runs
   15 to 17 minutes of wall time (1,190 to 1,280 s of ngspice CPU each); the model benches 15 to 19 minutes (24 to
