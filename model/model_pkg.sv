@@ -4,7 +4,9 @@
 //    line, `<name> <count> <v0> ... <v(count-1)>`, SI units, `#` comment lines at the top only); a missing,
 //    repeated or garbled item, or a wrong count, stops the run with $fatal naming the item; the six items of the
 //    drift ramp's ends (pi_delay_{p,n}_{start,end}, latch_tsample_{start,end}) come all or none: a set without
-//    them reads (has_drift_ends = 0) and the modes that use them refuse it, a set with some of them stops;
+//    them reads (has_drift_ends = 0) and the modes that use them refuse it, a set with some of them stops; the
+//    latch's input-referred noise and the latch clock's jitter (latch_noise, clock_jitter) come both or neither
+//    (has_sigma), a set with one of them stops;
 //  - the bit history of the transmitter (each bit and its launch instant), written by tx_m ahead of need and
 //    read by ctle_m, which sums the pulse responses of the bits in flight;
 //  - seeded random numbers (xorshift64*, Gaussian by Box-Muller) and the Gaussian tail Q(x) for the
@@ -25,6 +27,7 @@ package model_pkg;
   real pulse [NCS][PMAX];
   real xdc_cs [NCS];
   real noise_rms_cs [NCS];
+  real latch_noise, clock_jitter;     // V rms at the latch input, s rms at a latch clock (block runs' sigma runs)
   real clock_delay, cki_cross;
   real pi_delay_p [NPI], pi_delay_n [NPI];
   real pi_delay_p_start [NPI], pi_delay_n_start [NPI];
@@ -34,6 +37,7 @@ package model_pkg;
   real dac_step, dlev_step;
   string params_path;
   bit  has_drift_ends;                // the set holds the drift ramp's end items (all six), else none of them
+  bit  has_sigma;                     // the set holds latch_noise and clock_jitter, else neither
 
   // derived: instant of each pulse's main cursor (its largest sample) after launch, and its height
   real t_cursor [NCS];
@@ -50,9 +54,10 @@ package model_pkg;
   longint hist_top = -1;              // the last bit index written
 
   // ---- parameter file reader
-  localparam int NITEMS = 22;         // the items besides pulse_cs0 .. pulse_cs15, in the file's order
+  localparam int NITEMS = 24;         // the items besides pulse_cs0 .. pulse_cs15, in the file's order
   string item_names [NITEMS] = '{
-    "ui", "vdd", "len_cm", "pulse_dt", "pulse_n", "xdc_cs", "noise_rms_cs", "clock_delay", "cki_cross",
+    "ui", "vdd", "len_cm", "pulse_dt", "pulse_n", "xdc_cs", "noise_rms_cs", "latch_noise", "clock_jitter",
+    "clock_delay", "cki_cross",
     "pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end",
     "latch_tsample", "latch_tsample_start", "latch_tsample_end", "latch_aperture", "latch_offset",
     "dac_step", "dlev_step"};
@@ -66,6 +71,14 @@ package model_pkg;
     return 0;
   endfunction
 
+  localparam int NSIGMA = 2;          // latch_noise and clock_jitter: both present or neither
+  string sigma_names [NSIGMA] = '{"latch_noise", "clock_jitter"};
+
+  function automatic bit is_sigma(string name);
+    for (int i = 0; i < NSIGMA; i++) if (name == sigma_names[i]) return 1;
+    return 0;
+  endfunction
+
   function automatic string drift_end_list();
     string s = "";
     for (int i = 0; i < NDRIFT_ENDS; i++) s = (i == 0) ? drift_end_names[i] : {s, ", ", drift_end_names[i]};
@@ -75,7 +88,8 @@ package model_pkg;
   function automatic int expected_count(string name);
     case (name)
       "ui", "vdd", "len_cm", "pulse_dt", "pulse_n", "clock_delay", "cki_cross", "latch_tsample",
-      "latch_tsample_start", "latch_tsample_end", "latch_aperture", "dac_step", "dlev_step": return 1;
+      "latch_tsample_start", "latch_tsample_end", "latch_aperture", "dac_step", "dlev_step", "latch_noise",
+      "clock_jitter": return 1;
       "xdc_cs", "noise_rms_cs": return NCS;
       "pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end":
         return NPI;
@@ -183,6 +197,8 @@ package model_pkg;
           end
           "xdc_cs": for (int i = 0; i < NCS; i++) xdc_cs[i] = vals[i];
           "noise_rms_cs": for (int i = 0; i < NCS; i++) noise_rms_cs[i] = vals[i];
+          "latch_noise": latch_noise = vals[0];
+          "clock_jitter": clock_jitter = vals[0];
           "clock_delay": clock_delay = vals[0];
           "cki_cross": cki_cross = vals[0];
           "pi_delay_p": for (int i = 0; i < NPI; i++) pi_delay_p[i] = vals[i];
@@ -209,7 +225,7 @@ package model_pkg;
     $fclose(fd);
     // every item present; the drift ramp's end items all or none
     for (int i = 0; i < NITEMS; i++)
-      if (!is_drift_end(item_names[i]) && !seen.exists(item_names[i]))
+      if (!is_drift_end(item_names[i]) && !is_sigma(item_names[i]) && !seen.exists(item_names[i]))
         $fatal(1, "model params %s: item %s is missing", path, item_names[i]);
     begin
       int nmiss = 0;
@@ -227,6 +243,13 @@ package model_pkg;
                miss);
       has_drift_ends = (nmiss == 0);
     end
+    for (int i = 0; i < NSIGMA; i++)
+      if (!seen.exists(sigma_names[i]) && seen.exists(sigma_names[NSIGMA - 1 - i]))
+        $fatal(1, "model params %s: item %s is missing (latch_noise and clock_jitter come both or neither)", path,
+               sigma_names[i]);
+    has_sigma = seen.exists("latch_noise");
+    if (has_sigma && !(latch_noise >= 0.0 && clock_jitter >= 0.0))
+      $fatal(1, "model params %s: item latch_noise or clock_jitter < 0", path);
     for (int k = 0; k < NCS; k++)
       if (!seen.exists($sformatf("pulse_cs%0d", k)))
         $fatal(1, "model params %s: item pulse_cs%0d is missing", path, k);

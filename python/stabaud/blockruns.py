@@ -48,9 +48,11 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
   common mode from an operating point of rx_term and ctle).
 - DAC steps: an operating point of rdac7 at codes 0, 32, 64, 96, 127 loaded by the eight latch reference
   inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC).
+- latch noise and clock jitter (latch_noise, clock_jitter): python/stabaud/sigma_runs.py (run_sigma: the check
+  deck's transient, an AC run of the latch's first-stage nodes and a .noise run at each crossing of ck0's path).
 
 The parameter file's items and units are the model's contract (interface C); read_params checks them. A file
-holds the six DRIFT_END_ITEMS all or none.
+holds the six DRIFT_END_ITEMS all or none, and the two SIGMA_ITEMS both or none.
 """
 
 import concurrent.futures
@@ -145,17 +147,20 @@ PULSES = [f"pulse_cs{k}" for k in range(N_CS)]
 # the items taken at the drift ramp's two ends: a parameter file holds all six or none
 DRIFT_END_ITEMS = ("pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end",
                    "latch_tsample_start", "latch_tsample_end")
+# the latch's input-referred noise and the latch clock's jitter (python/stabaud/sigma_runs.py): both or none
+SIGMA_ITEMS = ("latch_noise", "clock_jitter")
 NO_DRIFT_ENDS_NOTE = ("This set has no drift ramp ends (no " + ", ".join(DRIFT_END_ITEMS) + "): the "
                       "interpolator runs and latch searches at the ramp's ends were left out to save their "
                       "simulation time (write_params drift_ends=False), for a bench that runs no drift; the "
                       "model's drift mode refuses this set.")
 
 
-def item_counts(pulse_n, drift_ends=True):
+def item_counts(pulse_n, drift_ends=True, sigma=True):
     """The parameter file's items in order, with their counts (interface C); drift_ends=False: without the
-    DRIFT_END_ITEMS, the others in the same order."""
+    DRIFT_END_ITEMS, the others in the same order; sigma=False: without the SIGMA_ITEMS (after noise_rms_cs)."""
     counts = [(name, 1) for name in SCALARS] + [(name, pulse_n) for name in PULSES]
-    counts += [("xdc_cs", N_CS), ("noise_rms_cs", N_CS), ("clock_delay", 1), ("cki_cross", 1)]
+    counts += [("xdc_cs", N_CS), ("noise_rms_cs", N_CS)] + ([(name, 1) for name in SIGMA_ITEMS] if sigma else [])
+    counts += [("clock_delay", 1), ("cki_cross", 1)]
     counts += [(name, PI_CODES) for name in ("pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start",
                                              "pi_delay_p_end", "pi_delay_n_end")]
     counts += [("latch_tsample", 1), ("latch_tsample_start", 1), ("latch_tsample_end", 1),
@@ -514,8 +519,11 @@ def format_params(values, comments, drift_ends=True):
         extra = [name for name in DRIFT_END_ITEMS if name in values]
         if extra:
             raise BlockRunError(f"parameters: no drift ramp ends asked for, but values hold {', '.join(extra)}")
+    sigma = [name for name in SIGMA_ITEMS if name in values]
+    if sigma and len(sigma) != len(SIGMA_ITEMS):
+        raise BlockRunError(f"parameters: {', '.join(SIGMA_ITEMS)} come both or none; values hold {sigma[0]} only")
     lines = [f"# {c}" if c else "#" for c in comments]
-    for name, count in item_counts(pulse_n, drift_ends):
+    for name, count in item_counts(pulse_n, drift_ends, sigma=bool(sigma)):
         if name not in values:
             raise BlockRunError(f"parameters: {name} missing")
         v = np.atleast_1d(np.asarray(values[name], dtype=float))
@@ -571,7 +579,11 @@ def read_params(path):
     if present and len(present) != len(DRIFT_END_ITEMS):
         missing = [name for name in DRIFT_END_ITEMS if name not in items]
         raise BlockRunError(f"{path}: the drift ramp's end items come all or none: {', '.join(missing)} missing")
-    expected = item_counts(int(pulse_n), drift_ends=bool(present))
+    sigma = [name for name in SIGMA_ITEMS if name in items]
+    if sigma and len(sigma) != len(SIGMA_ITEMS):
+        raise BlockRunError(f"{path}: {', '.join(SIGMA_ITEMS)} come both or none: "
+                            f"{[n for n in SIGMA_ITEMS if n not in items][0]} missing")
+    expected = item_counts(int(pulse_n), drift_ends=bool(present), sigma=bool(sigma))
     names = [n for n, _ in expected]
     for name, count in expected:
         if name not in items:
@@ -792,6 +804,12 @@ def run_dac(runs, env):
         raise BlockRunError(f"dac: with neg high the adaptive DAC gives {values[('n', 64)]:.4g} V at code 64, "
                             f"not the negative of {64 * d[0] + d[1]:.4g} V")
     return a, d, values
+
+
+def run_sigma(runs, env, pi_lin):
+    """python/stabaud/sigma_runs.py's runs at the corner: (latch_noise V rms, clock_jitter s rms, details lines)."""
+    from stabaud import sigma_runs
+    return sigma_runs.run_sigma(runs, env, pi_lin)
 
 
 # ---- latch offsets (python/stabaud/latch_offset.py)
@@ -1148,6 +1166,7 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         lin_job = pool.submit(run_linearity, runs, parts, env, len_cm) if linearity else None
         noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
         offset_job = pool.submit(run_latch_offsets, runs, env)
+        sigma_job = pool.submit(run_sigma, runs, env, pi_lin)
         pulses, xdc, xdc_check = {}, {}, {}
         launch = PULSE_LEAD_BITS * ui
         for cs in cs_codes:
@@ -1204,6 +1223,8 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         results = {tag: job.result() for tag, job in pi_jobs.items()}
         latch_offsets, offset_lines = offset_job.result()
         details.extend(offset_lines)
+        latch_noise, clock_jitter, sigma_lines = sigma_job.result()
+        details.extend(sigma_lines)
     if len(cs_codes) < N_CS:
         details.append(f"Cs codes simulated: {cs_codes}; the others' pulses, xdc and noise interpolated linearly")
     pulses = dict(enumerate(interpolate_codes(pulses)))
@@ -1256,6 +1277,8 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         # (run_latch_offsets, LATCH_OFFSET_SEEDS), the sign model/dt_latch_m.sv gives it
         "latch_offset": latch_offsets,
         "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0],
+        # python/stabaud/sigma_runs.py: kT/C over the first stage's gain; the clock path's noise over its slopes
+        "latch_noise": latch_noise, "clock_jitter": clock_jitter,
     }
     if drift_ends:
         values.update({

@@ -368,7 +368,8 @@ def example_values(pulse_n=40):
                  "pi_delay_n_end"):
         v[name] = 140e-12 + np.arange(64) * 3.9e-12
     v.update({"latch_tsample": 5.6e-12, "latch_tsample_start": 5.0e-12, "latch_tsample_end": 6.0e-12,
-              "latch_aperture": 5.1e-12, "latch_offset": np.zeros(9), "dac_step": 2e-3, "dlev_step": 2e-3})
+              "latch_aperture": 5.1e-12, "latch_offset": np.zeros(9), "dac_step": 2e-3, "dlev_step": 2e-3,
+              "latch_noise": 134e-6, "clock_jitter": 268e-15})
     return v
 
 
@@ -549,8 +550,13 @@ def fake_runs(tmp_path, monkeypatch):
         asked.append(("latch_offset",))
         return [1e-3 * (k - 4) for k in range(9)], ["latch offsets: fake"]
 
+    def sigma(runs, env, pi_lin):
+        asked.append(("sigma",))
+        return 134e-6, 268e-15, ["sigma runs: fake"]
+
     for name, fn in (("run_pulse", pulse), ("run_linearity", linearity), ("run_noise", noise), ("run_dac", dac),
-                     ("pi_condition", pi), ("latch_search", latch), ("run_latch_offsets", offsets)):
+                     ("pi_condition", pi), ("latch_search", latch), ("run_latch_offsets", offsets),
+                     ("run_sigma", sigma)):
         monkeypatch.setattr(br, name, fn)
     return env, asked
 

@@ -235,3 +235,82 @@ def test_noise_of_a_resistor_on_a_capacitor_is_kt_over_c(tmp_path):
     log = ngspice.run(deck, tmp_path, "ktc")
     rms = sr.read_spectrum(tmp_path, "ktc", log)[2]
     assert rms == pytest.approx(math.sqrt(KT25 / 1e-12), rel=0.01)
+
+
+# ---- the two items in the parameter file (blockruns)
+
+def _values():
+    from test_blockruns import example_values
+    return example_values()
+
+
+def test_param_file_with_both_items_round_trips(tmp_path):
+    values = _values()
+    values.update({"latch_noise": 134.4e-6, "clock_jitter": 268.4e-15})
+    path = tmp_path / "p.txt"
+    path.write_text(blockruns.format_params(values, ["made by a test"]))
+    assert len(path.read_text().splitlines()) == 1 + len(blockruns.item_counts(40))
+    got = blockruns.read_params(path)
+    assert got["latch_noise"] == pytest.approx(134.4e-6) and got["clock_jitter"] == pytest.approx(268.4e-15)
+    names = list(got)
+    assert names[names.index("noise_rms_cs") + 1:names.index("noise_rms_cs") + 3] == list(blockruns.SIGMA_ITEMS)
+    full = blockruns.item_counts(40)
+    assert blockruns.item_counts(40, sigma=False) == [i for i in full if i[0] not in blockruns.SIGMA_ITEMS]
+    assert ("latch_noise", 1) in full and ("clock_jitter", 1) in full
+
+
+def test_param_file_without_both_items_reads(tmp_path):
+    values = {k: v for k, v in _values().items() if k not in blockruns.SIGMA_ITEMS}
+    path = tmp_path / "p.txt"
+    path.write_text(blockruns.format_params(values, []))
+    got = blockruns.read_params(path)
+    assert not any(name in got for name in blockruns.SIGMA_ITEMS)
+
+
+@pytest.mark.parametrize("kept", ["latch_noise", "clock_jitter"])
+def test_one_item_without_the_other_fails(tmp_path, kept):
+    values = _values()
+    values.update({"latch_noise": 134.4e-6, "clock_jitter": 268.4e-15})
+    lines = blockruns.format_params(values, []).splitlines()
+    other = [n for n in blockruns.SIGMA_ITEMS if n != kept][0]
+    path = tmp_path / "p.txt"
+    path.write_text("\n".join(ln for ln in lines if not ln.startswith(other + " ")) + "\n")
+    with pytest.raises(blockruns.BlockRunError, match=f"{other} missing"):
+        blockruns.read_params(path)
+    del values[other]
+    with pytest.raises(blockruns.BlockRunError, match="both or none"):
+        blockruns.format_params(values, [])
+
+
+# ---- the two items in the model's reader (model_pkg)
+
+TT = blockruns.ROOT / "tests" / "cases" / "model_params_tt.txt"
+
+
+def _tt_with(tmp_path, items):
+    lines = TT.read_text().splitlines()
+    at = next(k for k, ln in enumerate(lines) if ln.startswith("noise_rms_cs ")) + 1
+    path = tmp_path / "tt_sigma.txt"
+    path.write_text("\n".join(lines[:at] + [f"{n} 1 {v:.6g}" for n, v in items] + lines[at:]) + "\n")
+    return path
+
+
+def test_model_reads_a_set_with_both_items(binary, tmp_path):
+    from stabaud import model_run
+    path = _tt_with(tmp_path, [("latch_noise", 134e-6), ("clock_jitter", 268e-15)])
+    assert blockruns.read_params(path)["clock_jitter"] == pytest.approx(268e-15)
+    got = model_run.run_model(path, tmp_path / "m", "codes", binary=binary, codes=dict(cs=8, alpha=20, pii=8),
+                              bits=2000)
+    full = model_run.run_model(TT, tmp_path / "full", "codes", binary=binary, codes=dict(cs=8, alpha=20, pii=8),
+                               bits=2000)
+    assert got["bits"] == 2000 and got["eye_mv"] == full["eye_mv"]     # read, and not yet used by any mode
+
+
+@pytest.mark.parametrize("kept", ["latch_noise", "clock_jitter"])
+def test_model_stops_on_one_item_without_the_other(binary, tmp_path, kept):
+    from stabaud import model_run
+    other = [n for n in blockruns.SIGMA_ITEMS if n != kept][0]
+    path = _tt_with(tmp_path, [(kept, 1e-4)])
+    with pytest.raises(model_run.ModelRunError, match=f"item {other} is missing \\(latch_noise and clock_jitter "
+                       "come both or neither\\)"):
+        model_run.run_model(path, tmp_path / "m", "train", binary=binary)
