@@ -223,6 +223,52 @@ the run's noise; only the trials' decisions are noise-free). The figure is an es
 random jitter and input noise that it states; the search takes the error rate to grow with the amplitude, and a
 trial whose CDR slips counts as failed whatever its amplitude.
 
+### Latch noise and clock jitter (block runs)
+
+The estimate above holds only the front end's `.noise` in sigma. The block runs (python/stabaud/sigma_runs.py,
+called by blockruns.write_params at the corner) add two items to the parameter file, both or neither:
+`latch_noise` (V rms at the data latch's input) and `clock_jitter` (s rms at a latch clock). model_pkg reads them
+(`has_sigma`); no mode draws them yet.
+
+Both come from one transient of the interpolator linearity bench's check deck at code 0 (pi_slice, a clkbuf on
+each output, five real dt_latch on the buffers as in the slice), the latches on ck0 at inputs of +2 mV and -2 mV:
+
+- latch_noise = sqrt(kT/C_xa + kT/C_xb) / A: the kT/C of the first stage's two nodes xa and xb over that stage's
+  differential gain A, (xa - xb) per volt of inp - inn, read between the two latches at the instant the second
+  stage fires (where its differential output, outp - outn between the two latches, has grown to its input
+  xa - xb). C_xa and C_xb come from an AC run of one dt_latch with every node held by a source at its transient
+  voltage at that instant: an AC volt on the source of xa (of xb) gives that node's capacitance to everything
+  else (the three readings from 1 to 10 GHz agree within 5 %, or the run fails). T is the corner's temperature.
+  What it leaves out: the input and reference pairs' drain-current noise integrated over the first stage's
+  integration time, which a textbook integrating stage of gain A puts at about sqrt(2 gamma A) times the kT/C
+  term (gamma the devices' noise factor; an estimate, not run here): this figure is a lower bound of the
+  latch's own noise.
+- clock_jitter: the root sum of squares, along the path of ck0's rising edge (the interpolation node xa, its
+  inverter ka, the pulse gate pla, the output latch's out_p, the clock buffer's two inverters), of each node's
+  noise at its own mid-supply crossing over its slope there. For each node the circuit is held at the instant
+  of its crossing (every node that no source sets tied through a 1e6 H inductor to a source at its transient
+  voltage: a DC short that makes the operating point the transient's, open over the band; the bench clocks and
+  supplies at their values then; the bench's own resistors noise-free), and `.noise` at the node (Sparse solver)
+  is integrated from f_lo = 1 / (2 pi^2 tau), tau = vdd / slope, to 3 x the baud rate (48 GHz). Current noise on
+  a node's capacitance integrated from f_lo up gives S tau / (2 C^2), the variance it gathers while its edge
+  lasts; from 1 MHz the held point's trip-point gain would gather noise for longer than the edge does (the
+  details give both). The stages are taken as independent. Taken at ck0's crossing alone, as one crossing, the
+  earlier stages have settled and are not seen: 0.78 mV rms from 1 MHz over 44.0 mV/ps, 17.7 fs at tt.
+
+Runs of 2026-12-20: run_sigma at tt, ss and ff from a script in the untracked build/ folder, on the schematic
+netlists of the circuits of commit 041b472 (build/netlist/) with the header that scripts/make_model_params.py
+writes; transistor figures, one ngspice thread, the ngspice CPU time of the eight runs of a corner:
+
+| corner | A | C_xa, C_xb fF | latch_noise uV | path jitter fs (xa, ka, pla, out_p, mid, ck0) | clock_jitter fs | CPU s |
+|---|---|---|---|---|---|---|
+| tt (0.7 V, 25 C) | 3.49 (16.6 ps after ck0) | 37.33, 37.39 | 134.4 | 92.5, 214.7, 94.5, 87.2, 25.8, 14.6 | 268.4 | 13.3 |
+| ss (0.665 V, 100 C) | 2.92 (23.8 ps) | 36.19, 36.19 | 182.5 | 132.6, 394.4, 166.9, 144.1, 44.2, 23.5 | 473.6 | 13.7 |
+| ff (0.735 V, 0 C) | 3.86 (13.6 ps) | 38.92, 39.01 | 113.9 | 53.6, 125.9, 61.9, 59.2, 17.0, 10.2 | 162.6 | 14.5 |
+
+At tt the parts are: ka 6.06 mV rms from 2.04 GHz over 28.2 mV/ps; xa 0.545 mV from 0.43 GHz over 5.89 mV/ps;
+ck0 0.643 mV from 3.18 GHz over 44.0 mV/ps (blockruns_details.txt of a block run gives every part). Against
+noise_rms_cs (1.22 mV at Cs 8 at tt) the latch's kT/C figure adds 0.6 % in quadrature; 268 fs is 0.0043 UI.
+
 ### Bathtub
 
 Mode `bathtub` (`run_model(..., "bathtub", codes=...)`) holds the codes as mode codes does (written to the
@@ -359,7 +405,7 @@ failure as a failure.
 Interface C of the model's contract (items, counts and units as blockruns.py writes them). model_pkg reads it
 with $fscanf at time 0: `#` lines at the top only, then one item a line; a missing item, an item given twice, a
 count that differs from the expected one, a value that can't be read or is not finite, an item before pulse_n
-that needs it, or a comment after the first item stops the run with $fatal naming the item. An item that the
+that needs it, or a comment after the first item stops the run with $fatal naming the item. latch_noise and clock_jitter come both or neither (a set with one of them stops; one without either reads, has_sigma 0). An item that the
 model does not know is skipped with a note. `tests/cases/model_synth_params.txt` is a synthetic set made by
 `model/synth_params.py` for the model's own tests only (not from any simulation).
 
