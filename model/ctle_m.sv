@@ -4,9 +4,13 @@
 // span), p_cs the pulse response of transmitter, channel, termination and CTLE at code cs (parameter file,
 // pulse_dt steps, linear between samples, 0 before launch and after pulse_n samples), xdc_cs its DC part,
 // v_noise the front end's input-referred noise at the slicer input: Gaussian, noise_rms_cs rms, one seeded
-// draw for each instant (the h and l latches of a phase see the same draw). Evaluated at the falling edge of
-// ck2 for the cycle's instants; x_clean is x without the noise, x_scan the noise-free x at t + scan_off (the
-// eye scan), computed only where scan_en is set.
+// draw for each instant (the h and l latches of a phase see the same draw). Where model_pkg's clock_jitter_on
+// is set (mode jtol), x is taken at the instant moved by a seeded Gaussian draw of clock_jitter rms (the
+// receive clock's jitter at the latch clock: one draw an instant, which the h and l latches of a phase share,
+// as they share the clock). Evaluated at the falling edge of ck2 for the cycle's instants; x_clean is x
+// without the noise and the clock jitter, dxdt its slope at the instant (sum_n b_n p'_cs(t - t_n), V/s, the
+// segment of each pulse between its samples), x_scan the noise-free x at t + scan_off (the eye scan),
+// computed only where scan_en is set.
 module ctle_m #(parameter int N = 10, parameter int NS = 8) (
   input  logic            ck2,
   input  logic [3:0]      cs,
@@ -18,14 +22,17 @@ module ctle_m #(parameter int N = 10, parameter int NS = 8) (
   input  real             scan_off,   // s
   output real             x [N],
   output real             x_clean [N],
+  output real             dxdt [N],
   output real             x_scan [NS]
 );
   import model_pkg::*;
-  longint unsigned rng;
+  longint unsigned rng, rng_j;
   bit seeded = 0;
+  real slope;                           // dx/dt of the last slicer_x call
 
   function automatic real slicer_x(int code, real tt, longint nl);
     real acc = xdc_cs[code];
+    real sl = 0.0;
     real t_lo = real'(p_first[code]) * pulse_dt;     // the pulse's span that the sum takes (model_pkg)
     real t_hi = real'(p_last[code]) * pulse_dt;
     longint n0;
@@ -48,15 +55,24 @@ module ctle_m #(parameter int N = 10, parameter int NS = 8) (
       i = $rtoi(u);                                    // truncation: the floor, as u >= 0
       acc += real'(hist_b[int'(n & HMASK)]) *
              (pulse[code][i] + (u - real'(i)) * (pulse[code][i + 1] - pulse[code][i]));
+      sl += real'(hist_b[int'(n & HMASK)]) * (pulse[code][i + 1] - pulse[code][i]);
     end
+    slope = sl * inv_dt;
     return acc;
   endfunction
 
   always @(negedge ck2) begin
-    if (!seeded) begin rng = rng_seed(seed, 2000); seeded = 1; end
+    if (!seeded) begin rng = rng_seed(seed, 2000); rng_j = rng_seed(seed, 2500); seeded = 1; end
     for (int i = 0; i < N; i++) begin
       x_clean[i] = slicer_x(int'(cs), t[i], n_last[i]);
-      x[i] = x_clean[i] + (noise_en ? noise_rms_cs[cs] * gauss(rng) : 0.0);
+      dxdt[i] = slope;
+      if (clock_jitter_on) begin
+        automatic real tj = t[i] + clock_jitter * gauss(rng_j);
+        x[i] = slicer_x(int'(cs), tj, hist_last_before(tj));
+      end else begin
+        x[i] = x_clean[i];
+      end
+      if (noise_en) x[i] = x[i] + noise_rms_cs[cs] * gauss(rng);
     end
     if (scan_en)
       for (int i = 0; i < NS; i++)

@@ -1,11 +1,13 @@
 // dt_latch_m: the double-tail latch as a comparator. It samples at latch_tsample after its clk's rising
 // mid-supply crossing (t_s = t_clk + latch_tsample; during the drift ramp latch_tsample moves linearly from
 // latch_tsample_start to latch_tsample_end) and decides
-//     q = 1  where  x(t_s) > (refp - refn) + offset
-// x the slicer input at t_s (ctle_m, noise included), offset this latch's input offset (latch_offset[IDX]).
+//     q = 1  where  x(t_s) + v_latch > (refp - refn) + offset
+// x the slicer input at t_s (ctle_m, noise included), offset this latch's input offset (latch_offset[IDX]),
+// v_latch this latch's own input-referred noise draw for the decision (nz, from rx_slice_m; 0 unless model_pkg's
+// latch_noise_on).
 // The SR latch holds q for the cycle. Two decisions a ck2 cycle: slot 0 (latch cycle 2m) and slot 1 (2m + 1).
-// margin = x - (refp - refn) - offset, and margin_clean the same from the noise-free x, for the model's
-// measurements.
+// margin = x + v_latch - (refp - refn) - offset, and margin_clean = x_clean - (refp - refn) - offset (noise-free),
+// for the model's measurements.
 module dt_latch_m #(parameter int IDX = 0) (
   input  real  t_clk [2],          // s, clk rising crossings
   input  logic drifting,
@@ -13,6 +15,7 @@ module dt_latch_m #(parameter int IDX = 0) (
   input  real  x [2],              // V, slicer input at t_s
   input  real  x_clean [2],        // V, the same without the noise
   input  real  vref,               // V, refp - refn
+  input  real  nz [2],             // V, this latch's input-referred noise draw for each decision
   output real  t_s [2],            // s, sampling instants
   output logic [1:0] q,
   output real  margin [2],
@@ -22,7 +25,7 @@ module dt_latch_m #(parameter int IDX = 0) (
   always_comb
     for (int s = 0; s < 2; s++) begin
       t_s[s] = t_clk[s] + tsample_at(drifting, drift_f);
-      margin[s] = x[s] - vref - latch_offset[IDX];
+      margin[s] = x[s] + nz[s] - vref - latch_offset[IDX];
       margin_clean[s] = x_clean[s] - vref - latch_offset[IDX];
       q[s] = margin[s] > 0.0;
     end

@@ -4,11 +4,15 @@
 //    line, `<name> <count> <v0> ... <v(count-1)>`, SI units, `#` comment lines at the top only); a missing,
 //    repeated or garbled item, or a wrong count, stops the run with $fatal naming the item; the six items of the
 //    drift ramp's ends (pi_delay_{p,n}_{start,end}, latch_tsample_{start,end}) come all or none: a set without
-//    them reads (has_drift_ends = 0) and the modes that use them refuse it, a set with some of them stops;
+//    them reads (has_drift_ends = 0) and the modes that use them refuse it, a set with some of them stops; the
+//    two items of the decision noise (latch_noise, clock_jitter) come as a pair likewise (has_decision_noise);
 //  - the bit history of the transmitter (each bit and its launch instant), written by tx_m ahead of need and
 //    read by ctle_m, which sums the pulse responses of the bits in flight;
 //  - seeded random numbers (xorshift64*, Gaussian by Box-Muller) and the Gaussian tail Q(x) for the
-//    statistical error-rate estimate.
+//    statistical error-rate estimate;
+//  - the transmitter's bit period tx_ui (ui unless the run sets a frequency offset) and the switches of the
+//    decision noise that mode jtol turns on (latch noise into each latch's decision, clock jitter into each
+//    sampling instant).
 //
 // Times are seconds, levels volts, unless a name ends in _ps or _mv.
 package model_pkg;
@@ -34,6 +38,14 @@ package model_pkg;
   real dac_step, dlev_step;
   string params_path;
   bit  has_drift_ends;                // the set holds the drift ramp's end items (all six), else none of them
+  real latch_noise;                   // V rms, the latch's input-referred noise at its input
+  real clock_jitter;                  // s rms, the jitter of the receive clocks at the latch clock
+  bit  has_decision_noise;            // the set holds latch_noise and clock_jitter (both), else neither
+
+  // ---- the run's transmitter and decision noise (set by model_top after read_params)
+  real tx_ui;                         // s, the transmitter's bit period: ui / (1 + ppm 1e-6), positive ppm faster
+  bit  latch_noise_on = 0;            // each latch's decision takes its own draw of latch_noise
+  bit  clock_jitter_on = 0;           // each sampling instant takes a draw of clock_jitter
 
   // derived: instant of each pulse's main cursor (its largest sample) after launch, and its height
   real t_cursor [NCS];
@@ -75,7 +87,8 @@ package model_pkg;
   function automatic int expected_count(string name);
     case (name)
       "ui", "vdd", "len_cm", "pulse_dt", "pulse_n", "clock_delay", "cki_cross", "latch_tsample",
-      "latch_tsample_start", "latch_tsample_end", "latch_aperture", "dac_step", "dlev_step": return 1;
+      "latch_tsample_start", "latch_tsample_end", "latch_aperture", "dac_step", "dlev_step", "latch_noise",
+      "clock_jitter": return 1;
       "xdc_cs", "noise_rms_cs": return NCS;
       "pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end":
         return NPI;
@@ -198,6 +211,8 @@ package model_pkg;
           "latch_offset": for (int i = 0; i < 9; i++) latch_offset[i] = vals[i];
           "dac_step": dac_step = vals[0];
           "dlev_step": dlev_step = vals[0];
+          "latch_noise": latch_noise = vals[0];
+          "clock_jitter": clock_jitter = vals[0];
           default: ;
         endcase
       end
@@ -227,6 +242,19 @@ package model_pkg;
                miss);
       has_drift_ends = (nmiss == 0);
     end
+    // latch_noise and clock_jitter: both or neither
+    if (seen.exists("latch_noise") && !seen.exists("clock_jitter"))
+      $fatal(1, "model params %s: item clock_jitter is missing (latch_noise and clock_jitter come both or neither)",
+             path);
+    if (!seen.exists("latch_noise") && seen.exists("clock_jitter"))
+      $fatal(1, "model params %s: item latch_noise is missing (latch_noise and clock_jitter come both or neither)",
+             path);
+    has_decision_noise = seen.exists("latch_noise");
+    if (has_decision_noise && !(latch_noise >= 0.0 && latch_noise < 0.1))
+      $fatal(1, "model params %s: item latch_noise = %g V rms is not a noise", path, latch_noise);
+    if (has_decision_noise && !(clock_jitter >= 0.0 && clock_jitter < ui))
+      $fatal(1, "model params %s: item clock_jitter = %g s rms is not a jitter under a UI", path, clock_jitter);
+    tx_ui = ui;
     for (int k = 0; k < NCS; k++)
       if (!seen.exists($sformatf("pulse_cs%0d", k)))
         $fatal(1, "model params %s: item pulse_cs%0d is missing", path, k);
@@ -321,7 +349,7 @@ package model_pkg;
   function automatic longint hist_last_before(real t);
     longint g;
     if (hist_top < 0) return -1;
-    g = longint'($floor(t / ui));
+    g = longint'($floor(t / tx_ui));
     if (g > hist_top) g = hist_top;
     if (g < hist_top - HBITS + 2) g = hist_top - HBITS + 2;
     if (g < 0) g = 0;

@@ -5,6 +5,8 @@
 //   +params=FILE         model parameter file (required)
 //   +mode=train|codes|drift|jtol|script|bathtub
 //   +seed=N +prbs=7|31 +bits=N +noise=0|1 +rj_ui=X +len_cm=X +trace=FILE +script=FILE +timeout_us=X
+//   +data=prbs|random +payload_seed=S               (traffic: the random payload from the first done on)
+//   +ppm=P                                          (the transmitter's frequency offset, positive = faster)
 //   +cs= +alpha= +pii= +pia= +dlev= +dlev_neg=      (codes mode: the codes held through the register port)
 //   +step_ps=X +step_bit=N                          (a phase step of the bench clocks from bit N)
 //   +pdrift_ps_us=X +pdrift_bit=N                   (a slow phase drift of the bench clocks from bit N)
@@ -50,6 +52,11 @@ module model_top;
   real    jtol_cap = 4.0, jtol_ber = 1e-6;
   real    drift_share_opt = -1.0;
   int     jtol_steps = 5;
+  string  data_s = "prbs";
+  bit     payload_random = 0;
+  longint unsigned payload_seed = 1;
+  real    ppm = 0.0;
+  longint done_words = 2048;
 
   // ---------------------------------------------------------------- the lane
   logic cki = 1'b0;
@@ -66,12 +73,13 @@ module model_top;
   real  drift_f = 0.0;
   logic scan_en = 1'b0;
   real  scan_off;
-  real  t_s [10], x [10], x_clean [10], x_scan [8], m_sel [8], m_sel_clean [8], m_ad [2];
+  real  t_s [10], x [10], x_clean [10], dxdt [10], x_scan [8], m_sel [8], m_sel_clean [8], m_ad [2];
   real  alpha_v;
   logic [7:0] d_now;
   int   u_i;
   real  t_need = 20e-9, sj_amp = 0.0, sj_freq = 0.0, rj_rms = 0.0;
   logic sel31 = 1'b0;
+  logic payload_on = 1'b0;
   logic noise_en = 1'b1;
   logic rst_n = 1'b1;
   logic clk_word;
@@ -81,15 +89,15 @@ module model_top;
   logic done, failed;
   logic [3:0] fail_step;
 
-  tx_m xtx (.cki(cki), .sel31(sel31), .seed(seed), .t_need(t_need), .sj_amp(sj_amp), .sj_freq(sj_freq),
-            .rj_rms(rj_rms));
+  tx_m xtx (.cki(cki), .sel31(sel31), .seed(seed), .payload_on(payload_on), .payload_seed(payload_seed),
+            .t_need(t_need), .sj_amp(sj_amp), .sj_freq(sj_freq), .rj_rms(rj_rms));
 
   rx_slice_m xdut (.cki(cki), .t_cki(t_cki), .cs(cs), .alpha(alpha), .dlev(dlev), .dlev_neg(dlev_neg),
                    .pii(pii), .piq(piq), .pia(pia), .d(d), .e(e), .a(a), .ck2_p(ck2), .ck2_n(ck2_n),
                    .drifting(drifting), .drift_f(drift_f), .noise_en(noise_en), .seed(seed),
                    .len_cm_want(len_cm_opt), .scan_en(scan_en), .scan_off(scan_off), .t_s(t_s), .x(x),
-                   .x_clean(x_clean), .x_scan(x_scan), .m_sel(m_sel), .m_sel_clean(m_sel_clean), .m_ad(m_ad),
-                   .alpha_v(alpha_v), .d_now(d_now), .u_i(u_i));
+                   .x_clean(x_clean), .dxdt(dxdt), .x_scan(x_scan), .m_sel(m_sel), .m_sel_clean(m_sel_clean),
+                   .m_ad(m_ad), .alpha_v(alpha_v), .d_now(d_now), .u_i(u_i));
 
   stabaud_logic u_logic (.ck2(ck2), .rst_n(rst_n), .d(d), .e(e), .a(a), .clk_word(clk_word), .reg_we(reg_we),
                          .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .cs(cs),
@@ -107,6 +115,9 @@ module model_top;
   initial begin
     #1 rst_n = 1'b0;                  // a reset edge at the start, held until the warm-up ends
   end
+
+  // traffic: a random payload follows the training PRBS from the first done on (and stays on)
+  always @(posedge clk_word) if (payload_random && done) payload_on <= 1'b1;
 
   initial begin
     #2;                               // after the parameter file is read (time 0) and the reset edge
@@ -153,26 +164,44 @@ module model_top;
   end
 
   // ---------------------------------------------------------------- measurements on the data decisions
-  // Bit mapping: a decision at t belongs to the bit launched nearest t - t_cursor - map_phase, map_phase the
-  // sampling phase against the main cursor when the measurement starts, plus map_shift whole bits found by
-  // agreement with the sent bits over the first MAP_BITS decisions.
+  // Bit alignment (docs/model.md, section Bit alignment). The decisions are a stream, one a bit in order (the
+  // eight of a ck2 cycle, then the next cycle's), as the logic's checker takes them: decision k of a cycle is
+  // matched to bit seq_next + k + map_shift of the transmitter, and seq_next moves on by 8 a cycle, so the
+  // match follows the CDR wherever it moves the sampling instants (a frequency offset, jitter, a drift) and
+  // moves only at a slip. At the start seq_next is the bit launched nearest t_s[0] - t_cursor - map_phase
+  // (map_phase: the sampling phase against the main cursor then), and map_shift the shift of -2..+2 bits that
+  // agrees best with the bits sent over the first MAP_BITS decisions (not counted). A slip is found as the
+  // checker finds one: SLIP_BLOCKS blocks of SLIP_BLOCK decisions in a row, each with at least SLIP_ERRS errors
+  // (prbs_check's LOSS_WORDS, its 32-bit word and LOSS_ERRS); their errors stay counted, and the shift is found
+  // again within +-SLIP_SPAN bits of the last over the next MAP_BITS decisions, which are not counted. So a
+  // slip is counted once, never for ever.
   localparam int MAP_BITS = 512;
+  localparam int SLIP_BLOCK = 32, SLIP_ERRS = 8, SLIP_BLOCKS = 4, SLIP_SPAN = 4;
+  localparam int NSHIFT = 2 * SLIP_SPAN + 1;
   bit     meas_on = 0;
-  bit     meas_map_ok = 0;
+  bit     meas_map_ok = 0;                    // the first alignment is made
+  bit     realign = 0;                        // a slip was found: the shift is being found again
   real    map_phase = 0.0;
   int     map_shift = 0;
-  int     map_agree [5];
+  int     map_base = 0;                       // the shift around which the search runs
+  int     map_agree [NSHIFT];
   longint map_count = 0;
-  longint meas_bits = 0, meas_errs = 0;
-  real    ber_sum = 0.0;
+  longint seq_next = 0;                       // the bit of this cycle's decision 0, before map_shift
+  int     blk_n = 0, blk_err = 0, bad_blocks = 0;
+  longint meas_slips = 0;
+  longint meas_bits = 0, meas_errs = 0, meas_ones = 0;
+  real    ber_sum = 0.0;                      // Q(selected latch's margin / noise_rms_cs) (mode codes' ber_est)
+  real    est_sum = 0.0;                      // Q(s / sigma) with the whole sigma (mode jtol; est_sigma)
   real    cls_min [2][2], cls_max [2][2];     // [prev][bit]: min and max of x_clean
   real    ph_min [4][2][2], ph_max [4][2][2]; // the same for each phase
   real    mg_min [2][2];                      // [prev][bit]: least margin to the selected latch's threshold
   real    scan_min [21][2][2], scan_max [21][2][2];
   real    phase_sum = 0.0;
+  real    dec_phase_sum = 0.0;                // sampling phase against the main cursor of the bit decided
+  longint dec_phase_n = 0;
 
   task automatic meas_reset();
-    meas_bits = 0; meas_errs = 0; ber_sum = 0.0; phase_sum = 0.0;
+    meas_bits = 0; meas_errs = 0; meas_ones = 0; ber_sum = 0.0; est_sum = 0.0; phase_sum = 0.0; meas_slips = 0;
     for (int p = 0; p < 2; p++) for (int b = 0; b < 2; b++) begin
       cls_min[p][b] = 1e9; cls_max[p][b] = -1e9; mg_min[p][b] = 1e9;
       for (int k = 0; k < 4; k++) begin ph_min[k][p][b] = 1e9; ph_max[k][p][b] = -1e9; end
@@ -180,43 +209,82 @@ module model_top;
     end
   endtask
 
+  // a new alignment from the start (the measurement tasks call it before meas_on)
+  task automatic align_start();
+    meas_map_ok = 0; realign = 0; map_count = 0; map_shift = 0; map_base = 0;
+    blk_n = 0; blk_err = 0; bad_blocks = 0;
+  endtask
+
+  // the time-based match of a decision at t (mode bathtub, frozen codes and no frequency offset, where it is the
+  // stream's match)
   function automatic longint map_bit(real t);
     return hist_last_before(t - t_cursor[cs] - map_phase + ui / 2) + map_shift;
   endfunction
 
+  // the whole sigma of a decision (mode jtol's estimate): the front end's noise, the latch's and the receive
+  // clock's jitter through the slope of the slicer input at the instant
+  function automatic real est_sigma(int k);
+    real v = noise_rms_cs[cs] * noise_rms_cs[cs];
+    if (latch_noise_on) v += latch_noise * latch_noise;
+    if (clock_jitter_on) v += clock_jitter * clock_jitter * dxdt[k] * dxdt[k];
+    return $sqrt(v);
+  endfunction
+
   always @(posedge ck2) if (meas_on) begin
-    if (!meas_map_ok) begin
-      // the sampling phase once, then the shift by agreement
+    if (!meas_map_ok || realign) begin
       if (map_count == 0) begin
-        automatic longint n0 = hist_last_before(t_s[0] - t_cursor[cs] + ui / 2);
-        map_phase = t_s[0] - hist_t[int'(n0 & HMASK)] - t_cursor[cs];
-        for (int s = 0; s < 5; s++) map_agree[s] = 0;
+        if (!meas_map_ok) begin
+          // the sampling phase once, and the stream's first bit the one launched nearest it
+          automatic longint n0 = hist_last_before(t_s[0] - t_cursor[cs] + ui / 2);
+          map_phase = t_s[0] - hist_t[int'(n0 & HMASK)] - t_cursor[cs];
+          seq_next = n0;
+          map_base = 0;
+        end else begin
+          map_base = map_shift;
+        end
+        for (int j = 0; j < NSHIFT; j++) map_agree[j] = 0;
       end
-      for (int k = 0; k < 8; k++) begin
-        automatic longint n = hist_last_before(t_s[k] - t_cursor[cs] - map_phase + ui / 2);
-        for (int s = 0; s < 5; s++)
-          if ((hist_bit(n + s - 2) > 0) == d_now[k]) map_agree[s]++;
-      end
+      for (int k = 0; k < 8; k++)
+        for (int j = 0; j < NSHIFT; j++)
+          if ((hist_bit(seq_next + k + map_base + j - SLIP_SPAN) > 0) == d_now[k]) map_agree[j]++;
       map_count += 8;
       if (map_count >= MAP_BITS) begin
-        automatic int best = 0;
-        for (int s = 1; s < 5; s++) if (map_agree[s] > map_agree[best]) best = s;
-        map_shift = best - 2;
+        // first alignment: -2..+2 bits; after a slip: -SLIP_SPAN..+SLIP_SPAN around the last shift
+        automatic int lo = meas_map_ok ? 0 : SLIP_SPAN - 2;
+        automatic int hi = meas_map_ok ? NSHIFT - 1 : SLIP_SPAN + 2;
+        automatic int best = lo;
+        for (int j = lo + 1; j <= hi; j++) if (map_agree[j] > map_agree[best]) best = j;
+        map_shift = map_base + best - SLIP_SPAN;
         meas_map_ok = 1;
+        realign = 0;
+        map_count = 0;
+        blk_n = 0; blk_err = 0; bad_blocks = 0;
       end
     end else begin
       automatic int ks = int'(m % 21);
       automatic real sig = noise_rms_cs[cs];
       for (int k = 0; k < 8; k++) begin
-        automatic longint n = map_bit(t_s[k]);
+        automatic longint n = seq_next + k + map_shift;
         automatic int bb = hist_bit(n), pb = hist_bit(n - 1);
         automatic int bi = (bb > 0) ? 1 : 0, pi = (pb > 0) ? 1 : 0;
         automatic real s_m = (bb > 0) ? m_sel[k] : -m_sel[k];
+        automatic bit wrong;
         if (bb == 0 || pb == 0) continue;
+        wrong = (d_now[k] != bi[0]);
         meas_bits++;
-        if (d_now[k] != bi[0]) meas_errs++;
+        if (bb > 0) meas_ones++;
+        if (wrong) meas_errs++;
         if (sig > 0.0) ber_sum += qfunc(s_m / sig);
         else if (s_m <= 0.0) ber_sum += 1.0;
+        begin
+          // the estimate with the whole sigma: the noise-free input against the threshold of the latch that a
+          // right previous decision selects (+alpha after a 1, -alpha after a 0, each latch with its offset)
+          automatic int ph = k % 4;
+          automatic real thr = (pb > 0) ? (alpha_v + latch_offset[2 * ph]) : (-alpha_v + latch_offset[2 * ph + 1]);
+          automatic real s_e = (bb > 0) ? (x_clean[k] - thr) : (thr - x_clean[k]);
+          automatic real sg = est_sigma(k);
+          est_sum += (sg > 0.0) ? qfunc(s_e / sg) : ((s_e > 0.0) ? 0.0 : 1.0);
+        end
         if (x_clean[k] < cls_min[pi][bi]) cls_min[pi][bi] = x_clean[k];
         if (x_clean[k] > cls_max[pi][bi]) cls_max[pi][bi] = x_clean[k];
         if (x_clean[k] < ph_min[k % 4][pi][bi]) ph_min[k % 4][pi][bi] = x_clean[k];
@@ -226,12 +294,30 @@ module model_top;
           if (mc < mg_min[pi][bi]) mg_min[pi][bi] = mc;
         end
         phase_sum += t_s[k] - hist_t[int'((n - map_shift) & HMASK)] - t_cursor[cs];
+        dec_phase_sum += t_s[k] - hist_t[int'(n & HMASK)] - t_cursor[cs];
+        dec_phase_n++;
         if (scan_en) begin
           if (x_scan[k] < scan_min[ks][pi][bi]) scan_min[ks][pi][bi] = x_scan[k];
           if (x_scan[k] > scan_max[ks][pi][bi]) scan_max[ks][pi][bi] = x_scan[k];
         end
+        // slips: blocks of SLIP_BLOCK decisions
+        blk_n++;
+        if (wrong) blk_err++;
+        if (blk_n == SLIP_BLOCK) begin
+          bad_blocks = (blk_err >= SLIP_ERRS) ? bad_blocks + 1 : 0;
+          blk_n = 0; blk_err = 0;
+          if (bad_blocks == SLIP_BLOCKS) begin
+            meas_slips++;
+            realign = 1;
+            map_count = 0;
+            $display("note: bit alignment: a slip at %0.3f us (%0d blocks of %0d decisions with %0d or more errors each): the shift is found again",
+                     link_us(), SLIP_BLOCKS, SLIP_BLOCK, SLIP_ERRS);
+            break;
+          end
+        end
       end
     end
+    seq_next += 8;
   end
 
   // ---------------------------------------------------------------- status, assertions, trace
@@ -245,6 +331,14 @@ module model_top;
   int   step_words = 0;
   int   to_words [5] = '{0, 100000, 400000, 50000, 200000};
   int   trace_fd = 0;
+  // DONE's loop-state assertions: modes train and drift; the phase's only where the run moves no phase on
+  // purpose (no sinusoidal jitter, phase step or drift of the bench clocks)
+  localparam int DONE_GRACE_WORDS = 8;     // words after DONE's start before its checks (the status's latency)
+  localparam int PHASE_WORDS = 256;        // words of each phase mean (8192 bits)
+  bit   watch_done = 0, watch_phase = 0;
+  int   cs_at_done = -1;
+  real  phase_ref = 0.0;
+  bit   phase_ref_ok = 0;
   logic [31:0] trace_last = '1;
   logic [5:0]  trace_last_pi = '1;
 
@@ -287,6 +381,31 @@ module model_top;
         assert_fail("a_model_seq_timeout", $sformatf("state %0d for %0d words, past its time-out %0d",
                                                        st, st_age, to_words[st]));
       if (done && failed) assert_fail("a_model_done_failed", "done and failed together");
+      // loop states in DONE (modes train and drift, watch_done): the checker stays locked on PRBS traffic,
+      // Cs holds in background mode, and the sampling phase against the bits' main cursors stays near its
+      // lock point (the model's knowledge of the bits sent: the logic can't see it)
+      if (watch_done && st == ST_DONE && st_age > DONE_GRACE_WORDS) begin
+        if (!payload_on && !status_q[12])
+          assert_fail("a_model_done_locked", "in DONE on PRBS traffic the checker lost lock (a slip)");
+        if (ctrl_kept[1:0] == 2'd0 && cs_at_done >= 0 && int'(cs) != cs_at_done)
+          assert_fail("a_model_done_cs_held", $sformatf("in DONE (background) Cs moved from %0d to %0d",
+                                                         cs_at_done, cs));
+      end
+      if (st == ST_DONE && st_age == DONE_GRACE_WORDS) cs_at_done = int'(cs);
+      if (st != ST_DONE) begin cs_at_done = -1; phase_ref_ok = 0; end
+    end
+    // the sampling phase against the main cursor of the bit decided, each PHASE_WORDS words of a measurement
+    if (words_rel % PHASE_WORDS == 0) begin
+      if (watch_done && watch_phase && status_valid && st == ST_DONE && st_age > DONE_GRACE_WORDS &&
+          dec_phase_n >= PHASE_WORDS * 16) begin
+        automatic real mean = dec_phase_sum / real'(dec_phase_n);
+        if (!phase_ref_ok) begin phase_ref = mean; phase_ref_ok = 1; end
+        else if (mean - phase_ref > ui / 4.0 || phase_ref - mean > ui / 4.0)
+          assert_fail("a_model_done_phase", $sformatf("in DONE the sampling phase moved from %0.2f to %0.2f ps against the bits' main cursors (more than UI/4)",
+                                                       1e12 * phase_ref, 1e12 * mean));
+      end
+      dec_phase_sum = 0.0;
+      dec_phase_n = 0;
     end
     // trace: a line at every change of a code or the state, and every 256 words
     if (trace_fd != 0) begin
@@ -493,11 +612,21 @@ module model_top;
       if (done) $display("retrain_us = %0.3f", at - t0);
       print_codes("retrain_");
     end
+    // done_words words in DONE with the bits measured, so that DONE's loop-state assertions run
+    if (done && done_words > 0) begin
+      meas_reset();
+      align_start();
+      meas_on = 1;
+      wait_words(done_words);
+      meas_on = 0;
+      $display("note: train: %0d words held in DONE after done: %0d errors in %0d bits (the model's count)",
+               done_words, meas_errs, meas_bits);
+    end
   endtask
 
   task automatic measure_bits(longint n, bit with_scan);
     meas_reset();
-    meas_map_ok = 0; map_count = 0; map_shift = 0;
+    align_start();
     scan_en = with_scan;
     meas_on = 1;
     while (!meas_map_ok) @(posedge ck2);
@@ -530,6 +659,7 @@ module model_top;
     print_eye(1);
     $display("errors = %0d", meas_errs);
     $display("bits = %0d", meas_bits);
+    $display("ones = %0d", meas_ones);
     $display("map_shift = %0d", map_shift);
     $display("ber_est = %g", ber_sum / real'(meas_bits));
     $display("drift_share = %0.4f", drifting ? drift_f : -1.0);
@@ -662,7 +792,7 @@ module model_top;
     bt_th_n[0] = 0; bt_th_n[1] = 0; bt_x_err = 0.0; bt_cycle = 0;
     // the bit mapping of the measurements (map_bit), then the bathtub's sums until every offset holds nbits
     meas_reset();
-    meas_map_ok = 0; map_count = 0; map_shift = 0;
+    align_start();
     meas_on = 1;
     while (!meas_map_ok) @(posedge ck2);
     meas_reset();
@@ -733,25 +863,40 @@ module model_top;
     print_codes("end_");
   endtask
 
-  // jitter tolerance: at each frequency, a binary search of the sinusoidal jitter amplitude for the largest
-  // that keeps the estimated error rate at or under jtol_ber (statistical: the mean over the decisions of
-  // Q(margin / noise_rms), the margin of each decision to the threshold of the comparator the DFE selected,
-  // with the random jitter drawn at each launch and the latch decisions noise-free).
+  // jitter tolerance: at each frequency, a search of the sinusoidal jitter amplitude for the largest whose trial
+  // passes. The decisions are noisy, so that the phase detector and the checker see what a lane would: the
+  // front end's noise (noise_rms_cs, one draw an instant), each latch's own input-referred noise (latch_noise)
+  // and the receive clocks' jitter at each sampling instant (clock_jitter), with the random jitter rj_ui drawn
+  // at each launch (tx_m). A trial passes when the logic's PRBS checker counts no error over the trial's
+  // window (its counters cleared at the window's start and read through the snapshot at its end; the window's
+  // bits all counted, so the checker held lock) and the statistical estimate with the whole sigma (est_sum:
+  // the mean over the window's decisions of Q(s / sigma), s the noise-free margin to the latch that a right
+  // previous decision selects, sigma^2 = noise_rms_cs^2 + latch_noise^2 + clock_jitter^2 (dx/dt)^2) is at or
+  // under jtol_ber.
   real jtol_f [16];
   int  jtol_nf = 0;
+  // the trial's lengths: the jitter runs 2 periods (at least JT_SETTLE_MIN bits) before the window, and the
+  // window holds 4 periods (at least JT_WINDOW_MIN bits, 8192 words: a count of 0 errors in it says the rate is
+  // under about 1e-5 where the estimate says the rest)
+  localparam longint JT_SETTLE_MIN = 16384, JT_WINDOW_MIN = 262144;
 
-  task automatic jtol_trial(real f_hz, real uipp, output real ber, output longint nb);
+  task automatic jtol_trial(real f_hz, real uipp, output bit pass, output real ber, output longint cbits,
+                            output longint cerrs);
     real per_bits = 1.0 / (f_hz * ui);
     longint settle = longint'(2.0 * per_bits);
     longint window = longint'(4.0 * per_bits);
-    if (settle < 16384) settle = 16384;
-    if (window < 65536) window = 65536;
+    if (settle < JT_SETTLE_MIN) settle = JT_SETTLE_MIN;
+    if (window < JT_WINDOW_MIN) window = JT_WINDOW_MIN;
     sj_freq = f_hz;
     sj_amp = uipp * ui / 2.0;
     wait_bits(settle);
+    reg_write(A_CTRL, ctrl_word(0, CTRL_CLEAR));
     measure_bits(window, 0);
-    ber = ber_sum / real'(meas_bits);
-    nb = meas_bits;
+    read_counters(cbits, cerrs);
+    ber = est_sum / real'(meas_bits);
+    pass = (cerrs == 0) && (cbits >= window) && (ber <= jtol_ber);
+    $display("note: jtol %0.2f MHz %0.4f UIpp: %s; checker %0d errors in %0d bits, estimate %g; the model's count %0d errors in %0d bits, %0d slips",
+             f_hz / 1e6, uipp, pass ? "passes" : "fails", cerrs, cbits, ber, meas_errs, meas_bits, meas_slips);
   endtask
 
   function automatic string mhz_name(real f_hz);
@@ -760,24 +905,22 @@ module model_top;
     return t;
   endfunction
 
-  // after a trial that failed: no jitter for a while; if the link does not come back error-free, a reset (the
-  // logic's restart keeps the CDR's integral, which a lost lock may have wound up) and a new training
+  // after a trial that failed: no jitter for a while; if the link does not come back error-free, a restart of
+  // the training (CTRL.restart: the logic's restart clears the CDR's integral, which a lost lock may have
+  // wound up) and a wait for done
   task automatic jtol_recover(real f_hz);
     real ber0, at, t0;
-    longint nb;
-    bit ok;
+    longint cb, ce;
+    bit ok, pass;
     sj_amp = 0.0;
-    jtol_trial(f_hz, 0.0, ber0, nb);
-    if (ber0 > jtol_ber) begin
-      $display("note: jtol: after a failed trial at %0.2f MHz the link without jitter estimates %g: reset and training again",
-               f_hz / 1e6, ber0);
-      noise_en = noise_on;
-      rst_n <= 1'b0;
-      repeat (16 * 4) @(posedge ck2);
-      rst_n <= 1'b1;
+    jtol_trial(f_hz, 0.0, pass, ber0, cb, ce);
+    if (!pass) begin
+      $display("note: jtol: after a failed trial at %0.2f MHz the link without jitter fails too (checker %0d errors, estimate %g): restart and training again",
+               f_hz / 1e6, ce, ber0);
+      reg_write(A_CTRL, ctrl_word(0, CTRL_RESTART));
+      wait_words(4);
       t0 = link_us();
       wait_training(t0 + timeout_us, ok, at);
-      noise_en = 1'b0;
       if (!ok) $fatal(1, "model_top: jtol: training again after a failed trial did not end in done (failed %0d, fail_step %0d)",
                       failed, fail_step);
       $display("note: jtol: trained again in %0.1f us: cs %0d alpha %0d pii %0d pia %0d", at - t0, cs, alpha, pii, pia);
@@ -787,38 +930,39 @@ module model_top;
   task automatic do_jtol();
     bit ok; real at;
     real worst = 1e9;
-    wait_training(timeout_us, ok, at);        // training with the run's noise setting
+    // the decision noise from the set, in the training and the trials
+    latch_noise_on = 1;
+    clock_jitter_on = 1;
+    wait_training(timeout_us, ok, at);
     report_training(ok, at, "");
     if (!ok) begin
       $display("note: jitter tolerance not run: training did not end in done");
       return;
     end
-    noise_en = 1'b0;                          // the trials' decisions noise-free: the estimate takes the noise
-    $display("note: jtol: BER estimated statistically: mean over the decisions of Q(margin/noise_rms_cs), random jitter drawn at each launch (rj_ui rms), decisions noise-free");
-    $display("note: jtol: at each frequency the amplitude doubles from 0.125 UIpp until a trial fails (or reaches the cap of %0.2f UIpp), then %0d halvings, for BER <= %g",
-             jtol_cap, jtol_steps, jtol_ber);
+    $display("note: jtol: decisions with the front end's noise %0.4f mV rms, latch noise %0.4f mV rms and clock jitter %0.4f ps rms, random jitter %0.4f UI rms drawn at each launch; a trial passes with no error counted by the logic's PRBS checker over its window and the estimate with the whole sigma at or under %g",
+             1e3 * noise_rms_cs[cs], 1e3 * latch_noise, 1e12 * clock_jitter, rj_ui, jtol_ber);
+    $display("note: jtol: at each frequency the amplitude doubles from 0.125 UIpp until a trial fails (or reaches the cap of %0.2f UIpp), then %0d halvings",
+             jtol_cap, jtol_steps);
     for (int i = 0; i < jtol_nf; i++) begin
       real lo = 0.0, hi, amp = 0.125, ber;
-      longint nb;
-      bit capped = 0;
+      longint cb, ce, lo_bits = 0;
+      bit capped = 0, pass;
       // upward: double until a trial fails
       forever begin
         if (amp >= jtol_cap) begin amp = jtol_cap; capped = 1; end
-        jtol_trial(jtol_f[i], amp, ber, nb);
-        $display("note: jtol %0.2f MHz %0.4f UIpp ber %g bits %0d", jtol_f[i] / 1e6, amp, ber, nb);
-        if (ber > jtol_ber) break;
-        lo = amp;
+        jtol_trial(jtol_f[i], amp, pass, ber, cb, ce);
+        if (!pass) break;
+        lo = amp; lo_bits = cb;
         if (capped) break;
         amp = 2.0 * amp;
       end
-      if (ber > jtol_ber) begin
+      if (!pass) begin
         hi = amp;
         jtol_recover(jtol_f[i]);
         for (int s = 0; s < jtol_steps; s++) begin
           real mid = (lo + hi) / 2.0;
-          jtol_trial(jtol_f[i], mid, ber, nb);
-          $display("note: jtol %0.2f MHz %0.4f UIpp ber %g bits %0d", jtol_f[i] / 1e6, mid, ber, nb);
-          if (ber <= jtol_ber) lo = mid;
+          jtol_trial(jtol_f[i], mid, pass, ber, cb, ce);
+          if (pass) begin lo = mid; lo_bits = cb; end
           else begin hi = mid; jtol_recover(jtol_f[i]); end
         end
       end else begin
@@ -827,13 +971,18 @@ module model_top;
       end
       sj_amp = 0.0;
       $display("jtol_%smhz_uipp = %0.4f", mhz_name(jtol_f[i]), lo);
-      if (lo < worst) worst = lo;
+      $display("jtol_%smhz_bits = %0d", mhz_name(jtol_f[i]), lo_bits);
+      // the worst over the frequencies of the specification's range, 1 to 40 MHz
+      if (jtol_f[i] >= 1e6 - 1.0 && jtol_f[i] <= 40e6 + 1.0 && lo < worst) worst = lo;
     end
+    if (worst > 1e8) $fatal(1, "model_top: jtol: no frequency from 1 to 40 MHz in +jtol_mhz");
     $display("jtol_uipp = %0.4f", worst);
     $display("jtol_cap_uipp = %0.4f", jtol_cap);
     $display("jtol_ber = %g", jtol_ber);
     $display("rj_ui = %0.4f", rj_ui);
     $display("noise_rms_mv = %0.4f", 1e3 * noise_rms_cs[cs]);
+    $display("latch_noise_mv = %0.4f", 1e3 * latch_noise);
+    $display("clock_jitter_ps_rms = %0.4f", 1e12 * clock_jitter);
     print_codes("end_");
   endtask
 
@@ -978,7 +1127,23 @@ module model_top;
     if (drift_share_opt > 1.0) $fatal(1, "model_top: +drift_share=%g: 0..1", drift_share_opt);
     void'($value$plusargs("jtol_steps=%d", jtol_steps));
     void'($value$plusargs("jtol_ber=%f", jtol_ber));
-    if (!$value$plusargs("jtol_mhz=%s", jtol_list)) jtol_list = "1,2,5,10,20,40";
+    void'($value$plusargs("data=%s", data_s));
+    if (data_s != "prbs" && data_s != "random") $fatal(1, "model_top: +data=%s: prbs or random", data_s);
+    payload_random = (data_s == "random");
+    if ($test$plusargs("payload_seed=") && !payload_random)
+      $fatal(1, "model_top: +payload_seed is for +data=random");
+    void'($value$plusargs("payload_seed=%d", payload_seed));
+    void'($value$plusargs("ppm=%f", ppm));
+    // the CDR's integral covers +-1953 ppm (cdr_filter); a run asks for far less
+    if (!(ppm >= -1000.0 && ppm <= 1000.0)) $fatal(1, "model_top: +ppm=%g: -1000 .. 1000", ppm);
+    void'($value$plusargs("done_words=%d", done_words));
+    if (done_words < 0) $fatal(1, "model_top: +done_words=%0d: 0 or more", done_words);
+    if (payload_random && (mode_s == "jtol" || mode_s == "bathtub"))
+      $fatal(1, "model_top: +data=random with mode %s: its errors are the PRBS checker's (jtol) or its bits the PRBS (bathtub)",
+             mode_s);
+    if (ppm != 0.0 && mode_s == "bathtub")
+      $fatal(1, "model_top: +ppm with mode bathtub: its codes are frozen, so the phase would slide through the eye");
+    if (!$value$plusargs("jtol_mhz=%s", jtol_list)) jtol_list = "1,2,4,10,20,40,100";
     parse_jtol_list(jtol_list);
     if (o_cs < 0 || o_cs > 15 || o_alpha < 0 || o_alpha > 127 || o_pii < 0 || o_pii > 63 || o_pia > 63 ||
         o_dlev < 0 || o_dlev > 127 || o_dlev_neg < 0 || o_dlev_neg > 1)
@@ -997,14 +1162,19 @@ module model_top;
     if (!has_drift_ends && drift_share_opt >= 0.0)
       $fatal(1, "model_top: +drift_share needs the drift ramp's end items; the parameter set %s has none: %s missing",
              params_file, drift_end_list());
+    if (!has_decision_noise && mode_s == "jtol")
+      $fatal(1, "model_top: mode jtol needs the decision noise's items latch_noise and clock_jitter; the parameter set %s has neither",
+             params_file);
     if (!has_drift_ends)
       $display("note: the parameter set has no drift ramp ends (%s): mode drift and +drift_share are refused",
                drift_end_list());
     half_ps = 2.0 * ui * 1e12;          // cki: 4 ui a period
+    tx_ui = ui / (1.0 + ppm * 1e-6);    // the transmitter's bit period: positive ppm = faster
+    if (mode_s == "codes" && payload_random) payload_on = 1'b1;   // no training: the payload from the start
     rj_rms = (mode_s == "bathtub") ? 0.0 : rj_ui * ui;   // bathtub: none drawn, reckoned statistically
     noise_en = (mode_s == "bathtub") ? 1'b0 : noise_on;   // bathtub: decisions noise-free, noise reckoned
     if (mode_s == "jtol" && rj_ui < 0.01)
-      $display("note: jtol with rj_ui = %g, under the 0.01 UI rms the estimate should assume", rj_ui);
+      $display("note: jtol with rj_ui = %g, under the 0.01 UI rms the specification asks it to assume", rj_ui);
     sj_amp = sj_uipp_opt * ui / 2.0;
     sj_freq = sj_mhz_opt * 1e6;
     if ($value$plusargs("trace=%s", trace_file)) begin
@@ -1014,10 +1184,20 @@ module model_top;
     end
     $display("note: model of the Stabaud lane, parameters %s (ui %g s, len_cm %g, vdd %g V), mode %s, seed %0d, PRBS%0d",
              params_file, ui, len_cm, vdd, mode_s, seed, prbs_order);
+    if (payload_random && mode_s == "codes")
+      $display("note: traffic: a random payload (seed %0d) from the start", payload_seed);
+    else if (payload_random)
+      $display("note: traffic: the PRBS%0d until the first done, then a random payload (seed %0d)", prbs_order,
+               payload_seed);
+    if (ppm != 0.0)
+      $display("note: the transmitter's bit period is %0.6f ps against the receive clocks' %0.6f ps (%g ppm, %s)",
+               1e12 * tx_ui, 1e12 * ui, ppm, (ppm > 0.0) ? "faster" : "slower");
     warm_up_and_release();
     // the checker's pattern (CTRL bit 2, PRBS7 at reset) set to the transmitter's, mode 0 kept
     if (sel31 && mode_s != "script") reg_write(A_CTRL, ctrl_word(0, -1));
     if (mode_s != "codes" && mode_s != "bathtub") read_timeouts();
+    watch_done = (mode_s == "train" || mode_s == "drift");
+    watch_phase = (sj_amp == 0.0 && step_ps == 0.0 && pdrift_ps_us == 0.0);
     case (mode_s)
       "train": do_train();
       "codes": do_codes();
@@ -1028,6 +1208,10 @@ module model_top;
       default: ;
     endcase
     if (dlev_full_words > 0) $display("note: dlev sat at full scale (127) for %0d words", dlev_full_words);
+    $display("ppm = %g", ppm);
+    $display("payload_random = %0d", payload_random);
+    if (payload_random) $display("payload_seed = %0d", payload_seed);
+    $display("model_slips = %0d", meas_slips);
     $display("link_us = %0.3f", link_us());
     $display("bits_simulated = %0d", 8 * m);
     $display("assert_failures = %0d", assert_failures);

@@ -15,7 +15,9 @@
 // Sampling instants (absolute, s; t_cki = clock_delay + cki_cross + extra + j 4 ui for latch cycle j):
 //   bit k of the bus (phase k mod 4, latch cycle 2m + k/4) at t_cki + pi_delay(phase's code) + latch_tsample;
 //   instants 8 and 9 are the adaptive sampler's with d[0] and d[4].
-// The model's own probes (t_s, x, x_clean, x_scan, m_sel, m_sel_clean, m_ad, alpha_v, d_now, u_i) are for
+// Latch noise: where model_pkg's latch_noise_on is set (mode jtol), each of the nine latches takes its own seeded
+// Gaussian draw of latch_noise rms (its input-referred noise) for each decision, drawn at the falling edge of ck2.
+// The model's own probes (t_s, x, x_clean, dxdt, x_scan, m_sel, m_sel_clean, m_ad, alpha_v, d_now, u_i) are for
 // model_top's measurements only.
 module rx_slice_m (
   input  logic            cki,        // bench clock, one rising edge a latch cycle
@@ -44,6 +46,7 @@ module rx_slice_m (
   output real             t_s [10],
   output real             x [10],
   output real             x_clean [10],
+  output real             dxdt [10],   // V/s, the noise-free slicer input's slope at each instant
   output real             x_scan [8],
   output real             m_sel [8],   // selected latch's margin of each bit: x - threshold - offset
   output real             m_sel_clean [8], // the same from the noise-free x
@@ -97,16 +100,25 @@ module rx_slice_m (
   real mh [4][2], ml [4][2], mhc [4][2], mlc [4][2], m_adc [2];
   logic [1:0] qh [4], ql [4];
   logic [1:0] qa;
+  // each latch's own noise draws (h0 l0 h1 l1 h2 l2 h3 l3 adaptive), one a decision
+  real lnz [9][2];
+  longint unsigned rng_l;
+  bit  l_seeded = 0;
+  always @(negedge ck2_p) begin
+    if (!l_seeded) begin rng_l = rng_seed(seed, 4000); l_seeded = 1; end
+    for (int l = 0; l < 9; l++)
+      for (int s = 0; s < 2; s++) lnz[l][s] = latch_noise_on ? latch_noise * gauss(rng_l) : 0.0;
+  end
   for (genvar k = 0; k < 4; k++) begin : g_phase
     dt_latch_m #(.IDX(2 * k)) xlh (.t_clk(clk_of[k]), .drifting(drifting), .drift_f(drift_f), .x(xin[k]),
-                                   .x_clean(xcl[k]), .vref(alpha_v), .t_s(ts_h[k]), .q(qh[k]), .margin(mh[k]),
-                                   .margin_clean(mhc[k]));
+                                   .x_clean(xcl[k]), .vref(alpha_v), .nz(lnz[2 * k]), .t_s(ts_h[k]), .q(qh[k]),
+                                   .margin(mh[k]), .margin_clean(mhc[k]));
     dt_latch_m #(.IDX(2 * k + 1)) xll (.t_clk(clk_of[k]), .drifting(drifting), .drift_f(drift_f), .x(xin[k]),
-                                       .x_clean(xcl[k]), .vref(alpha_neg_v), .t_s(ts_l[k]), .q(ql[k]),
-                                       .margin(ml[k]), .margin_clean(mlc[k]));
+                                       .x_clean(xcl[k]), .vref(alpha_neg_v), .nz(lnz[2 * k + 1]), .t_s(ts_l[k]),
+                                       .q(ql[k]), .margin(ml[k]), .margin_clean(mlc[k]));
   end
   dt_latch_m #(.IDX(8)) xlad (.t_clk(cka), .drifting(drifting), .drift_f(drift_f), .x(xin_a), .x_clean(xcl_a),
-                              .vref(dlev_v), .t_s(ts_a), .q(qa), .margin(m_ad), .margin_clean(m_adc));
+                              .vref(dlev_v), .nz(lnz[8]), .t_s(ts_a), .q(qa), .margin(m_ad), .margin_clean(m_adc));
 
   // ---- front end at the ten instants: bus bit k = phase k mod 4, slot k / 4; 8, 9 the adaptive sampler
   real t_pad [10], t_term [10];
@@ -122,7 +134,7 @@ module rx_slice_m (
   rx_term_m #(.N(10)) xterm (.t_in(t_pad), .t_out(t_term), .vcm_pad(vcm_pad));
   ctle_m #(.N(10), .NS(8)) xctle (.ck2(ck2_p), .cs(cs), .t(t_term), .n_last(n_last), .noise_en(noise_en),
                                   .seed(seed), .scan_en(scan_en), .scan_off(scan_off), .x(x),
-                                  .x_clean(x_clean), .x_scan(x_scan));
+                                  .x_clean(x_clean), .dxdt(dxdt), .x_scan(x_scan));
   always_comb begin
     for (int k = 0; k < 8; k++) begin
       xin[k % 4][k / 4] = x[k];

@@ -32,6 +32,8 @@
 
 Options (docs/model.md, section Options, gives each one's meaning and default):
     seed, bits, prbs (7 or 31), noise (bool), rj_ui, len_cm, timeout_us,
+    data ("prbs" or "random": the random payload from the first done on, from the start in mode codes),
+    payload_seed (data random), ppm (the transmitter's frequency offset, positive = faster), done_words (train),
     codes (dict with cs, alpha, pii and optionally pia, dlev, dlev_neg; modes codes and bathtub),
     step_ps, step_bit, pdrift_ps_us, pdrift_bit, reset_bit, reset_words, sj_uipp, sj_mhz,
     jtol_mhz (list of MHz), jtol_cap, jtol_steps, jtol_ber, drift_share (mode codes),
@@ -63,7 +65,7 @@ VERILATOR_FLAGS = ["--binary", "--timing", "--assert", "--timescale", "1ps/1fs",
 
 MODES = ("train", "codes", "drift", "jtol", "script", "bathtub")
 CODE_NAMES = ("cs", "alpha", "pii", "piq", "pia", "dlev", "dlev_neg")
-COMMON = ("link_us", "bits_simulated", "assert_failures")
+COMMON = ("ppm", "payload_random", "model_slips", "link_us", "bits_simulated", "assert_failures")
 TRAIN = ("done", "failed", "fail_step") + CODE_NAMES
 SCAN = tuple(f"eye_scan_m{k:02d}_mv" for k in range(10, 0, -1)) + tuple(f"eye_scan_p{k:02d}_mv" for k in range(11))
 # mode bathtub: the phase offsets (ps) and threshold offsets (mV) that model_top reckons (BT_PH_*, BT_TH_*)
@@ -84,7 +86,7 @@ REQUIRED = {
     "train": TRAIN + COMMON,
     "codes": CODE_NAMES + ("eye_mv", "eye_after0_mv", "eye_after1_mv", "margin_mv", "margin_one_after1_mv",
                            "margin_zero_after1_mv", "margin_one_after0_mv", "margin_zero_after0_mv", "alpha_mv",
-                           "sample_phase_ps", "eye_scan_open_ps", "errors", "bits", "map_shift", "ber_est",
+                           "sample_phase_ps", "eye_scan_open_ps", "errors", "bits", "ones", "map_shift", "ber_est",
                            "drift_share", "prbs_bits", "prbs_errors", "eye_phase0_mv", "eye_phase1_mv",
                            "eye_phase2_mv", "eye_phase3_mv") + SCAN + COMMON,
     "drift": TRAIN + COMMON,
@@ -98,9 +100,12 @@ REQUIRED = {
 AFTER_DONE = {
     "train": ("train_us",),
     "drift": ("train_us", "drift_errors", "drift_bits", "drift_model_errors", "drift_model_bits"),
-    "jtol": ("train_us", "jtol_uipp", "jtol_cap_uipp", "jtol_ber", "rj_ui", "noise_rms_mv"),
+    "jtol": ("train_us", "jtol_uipp", "jtol_cap_uipp", "jtol_ber", "rj_ui", "noise_rms_mv", "latch_noise_mv",
+             "clock_jitter_ps_rms"),
 }
 MIN_JTOL_FREQUENCIES = 5
+# the transmitter's frequency offset that a run may ask, ppm (the CDR's integral covers +-1953 ppm)
+PPM_MAX = 1000.0
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
@@ -179,6 +184,29 @@ def _plusargs(params_path, folder, mode, options):
         args.append(f"+prbs={p}")
     if "noise" in o:
         args.append(f"+noise={1 if o.pop('noise') else 0}")
+    if "data" in o:
+        data = o.pop("data")
+        if data not in ("prbs", "random"):
+            raise ModelRunError(f"option data = {data!r}: prbs or random")
+        if data == "random" and mode in ("jtol", "bathtub"):
+            raise ModelRunError(f"option data = random: not in mode {mode} (its errors or bits are the PRBS's)")
+        args.append(f"+data={data}")
+    if "payload_seed" in o:
+        seed = o.pop("payload_seed")
+        if options.get("data") != "random":
+            raise ModelRunError("option payload_seed is for data = random")
+        text = num("payload_seed", seed, int)
+        if not 0 <= int(seed) < 2 ** 63:
+            raise ModelRunError(f"option payload_seed = {seed!r}: 0 .. 2^63 - 1")
+        args.append(f"+payload_seed={text}")
+    if "ppm" in o:
+        ppm = o.pop("ppm")
+        text = num("ppm", ppm)
+        if not -PPM_MAX <= float(ppm) <= PPM_MAX:
+            raise ModelRunError(f"option ppm = {ppm!r}: -{PPM_MAX:g} .. {PPM_MAX:g}")
+        if mode == "bathtub" and float(ppm) != 0.0:
+            raise ModelRunError("option ppm: not in mode bathtub (its codes are frozen)")
+        args.append(f"+ppm={text}")
     if "codes" in o:
         codes = o.pop("codes")
         if mode not in ("codes", "bathtub"):
@@ -200,7 +228,7 @@ def _plusargs(params_path, folder, mode, options):
             raise ModelRunError(f"codes: piq = {codes['piq']} is not pii + 16 mod 64")
     elif mode in ("codes", "bathtub"):
         raise ModelRunError(f"mode {mode} needs the option codes (cs, alpha, pii)")
-    ints = ("bits", "step_bit", "pdrift_bit", "reset_bit", "reset_words", "jtol_steps")
+    ints = ("bits", "step_bit", "pdrift_bit", "reset_bit", "reset_words", "jtol_steps", "done_words")
     reals = ("rj_ui", "len_cm", "timeout_us", "step_ps", "pdrift_ps_us", "sj_uipp", "sj_mhz", "jtol_cap",
              "jtol_ber", "drift_share")
     for name in ints:
@@ -262,6 +290,8 @@ def parse_output(text, mode):
     need = list(REQUIRED[mode])
     if figures.get("done") == 1 and mode in AFTER_DONE:
         need += AFTER_DONE[mode]
+    if figures.get("payload_random") == 1:
+        need.append("payload_seed")
     missing = [n for n in need if n not in figures]
     if missing:
         raise ModelRunError(f"mode {mode}: figure(s) {', '.join(missing)} not printed")
@@ -269,6 +299,9 @@ def parse_output(text, mode):
         per_f = [n for n in figures if re.fullmatch(r"jtol_[0-9p]+mhz_uipp", n)]
         if len(per_f) < MIN_JTOL_FREQUENCIES:
             raise ModelRunError(f"mode jtol: {len(per_f)} frequencies printed, at least {MIN_JTOL_FREQUENCIES}")
+        no_bits = [n for n in per_f if n.replace("_uipp", "_bits") not in figures]
+        if no_bits:
+            raise ModelRunError(f"mode jtol: {no_bits[0]} printed without its bits")
     # the model's own count plus every assertion of the logic that the simulator reported
     logic_asserts = [a for a in asserts if not a.startswith("ASSERTION")]
     figures["assert_failures"] = figures["assert_failures"] + len(logic_asserts)

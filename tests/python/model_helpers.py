@@ -109,3 +109,12 @@ def figures(p, cs, alpha, pii, offset=0.0, share=None, sigma=None):
         s = np.where(b == 1, x - thr, thr - x)
         out["ber_est"] = float(np.mean([0.5 * math.erfc(v / sigma / math.sqrt(2)) for v in s]))
     return out
+
+
+def with_decision_noise(src, folder, latch_noise=0.6e-3, clock_jitter=0.25e-12):
+    """A copy of the parameter set SRC in FOLDER with the decision noise's two items added (latch_noise V rms,
+    clock_jitter s rms), as the block runs will write them: for the tests of mode jtol, never committed."""
+    path = Path(folder) / (Path(src).stem + "_with_noise.txt")
+    path.write_text(Path(src).read_text().rstrip("\n") + f"\nlatch_noise 1 {latch_noise:g}\n"
+                    f"clock_jitter 1 {clock_jitter:g}\n")
+    return path

@@ -145,3 +145,23 @@ def test_set_with_some_drift_ends_stops_in_both_readers(binary, tmp_path, names)
     with pytest.raises(model_run.ModelRunError, match=f"{word} {listed} (is|are) missing \\(the drift ramp's end "
                        "items come all six or none\\)"):
         model_run.run_model(path, tmp_path / "m", "train", binary=binary)
+
+
+@pytest.mark.parametrize("present, missing", [("latch_noise", "clock_jitter"), ("clock_jitter", "latch_noise")])
+def test_decision_noise_comes_as_a_pair(binary, tmp_path, present, missing):
+    with pytest.raises(model_run.ModelRunError, match=rf"item {missing} is missing \(latch_noise and clock_jitter"):
+        run(binary, tmp_path, lines() + [f"{present} 1 1e-3"])
+
+
+@pytest.mark.parametrize("item, match", [("latch_noise 1 -1e-3", "latch_noise = -0.001 V rms is not a noise"),
+                                         ("latch_noise 2 1e-3 2e-3", "latch_noise has count 2, expected 1"),
+                                         ("latch_noise 1 1e-3x", "latch_noise: value 0 of 1 can't be read")])
+def test_decision_noise_garbled(binary, tmp_path, item, match):
+    text = lines() + [item, "clock_jitter 1 2.5e-13"]
+    with pytest.raises(model_run.ModelRunError, match=match):
+        run(binary, tmp_path, text)
+
+
+def test_decision_noise_pair_reads(binary, tmp_path):
+    got = run(binary, tmp_path, lines() + ["latch_noise 1 6e-4", "clock_jitter 1 2.5e-13"])
+    assert got["bits"] == 2000 and got["eye_mv"] > 100

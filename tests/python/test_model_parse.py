@@ -23,6 +23,9 @@ pia = 12
 dlev = 70
 dlev_neg = 0
 train_us = 162.264
+ppm = 0
+payload_random = 0
+model_slips = 0
 link_us = 162.264
 bits_simulated = 2596224
 assert_failures = 0
@@ -73,13 +76,29 @@ def test_assertions_counted():
     assert figures["assert_failures"] == 3      # the model's two and the logic's one
 
 
-def test_jtol_needs_five_frequencies():
-    base = TRAIN_OK + "jtol_uipp = 0.49\njtol_cap_uipp = 4\njtol_ber = 1e-06\nrj_ui = 0.01\nnoise_rms_mv = 1.7\n"
-    four = base + "".join(f"jtol_{f}mhz_uipp = 0.5\n" for f in (1, 2, 5, 10))
+def test_jtol_needs_five_frequencies_each_with_its_bits():
+    base = TRAIN_OK + ("jtol_uipp = 0.49\njtol_cap_uipp = 4\njtol_ber = 1e-06\nrj_ui = 0.01\nnoise_rms_mv = 1.7\n"
+                       "latch_noise_mv = 0.6\nclock_jitter_ps_rms = 0.25\n")
+    four = base + "".join(f"jtol_{f}mhz_uipp = 0.5\njtol_{f}mhz_bits = 262144\n" for f in (1, 2, 4, 10))
     with pytest.raises(model_run.ModelRunError, match="4 frequencies"):
         model_run.parse_output(four, "jtol")
-    figures, _, _ = model_run.parse_output(four + "jtol_40mhz_uipp = 0.49\n", "jtol")
+    figures, _, _ = model_run.parse_output(four + "jtol_40mhz_uipp = 0.49\njtol_40mhz_bits = 262144\n", "jtol")
     assert figures["jtol_uipp"] == pytest.approx(0.49)
+    with pytest.raises(model_run.ModelRunError, match="jtol_40mhz_uipp printed without its bits"):
+        model_run.parse_output(four + "jtol_40mhz_uipp = 0.49\n", "jtol")
+    with pytest.raises(model_run.ModelRunError, match="clock_jitter_ps_rms"):
+        model_run.parse_output((four + "jtol_40mhz_uipp = 0.49\njtol_40mhz_bits = 1\n").replace(
+            "clock_jitter_ps_rms = 0.25\n", ""), "jtol")
+
+
+def test_payload_seed_needed_with_a_random_payload():
+    text = TRAIN_OK.replace("payload_random = 0", "payload_random = 1")
+    with pytest.raises(model_run.ModelRunError, match="payload_seed"):
+        model_run.parse_output(text, "train")
+    figures, _, _ = model_run.parse_output(text + "payload_seed = 7\n", "train")
+    assert figures["payload_seed"] == 7
+    with pytest.raises(model_run.ModelRunError, match="ppm"):
+        model_run.parse_output(TRAIN_OK.replace("ppm = 0\n", ""), "train")
 
 
 @pytest.mark.parametrize("opts, match", [
@@ -91,6 +110,13 @@ def test_jtol_needs_five_frequencies():
     (dict(bits=1.5), "bits"),
     (dict(rj_ui="a"), "rj_ui"),
     (dict(colour=3), "unknown option"),
+    (dict(data="prbs9"), "data"),
+    (dict(payload_seed=3), "payload_seed is for data = random"),
+    (dict(data="random", payload_seed=-1), "payload_seed"),
+    (dict(data="random", payload_seed=1.5), "payload_seed"),
+    (dict(ppm=1500), "ppm"),
+    (dict(ppm="fast"), "ppm"),
+    (dict(ppm=float("nan")), "ppm"),
 ])
 def test_bad_options_refused(tmp_path, opts, match):
     params = tmp_path / "p.txt"

@@ -28,7 +28,10 @@ def test_train_ends_done(binary, tmp_path):
     assert r["piq"] == (r["pii"] + 16) % 64
     rows = model_run.read_trace(r["trace"])
     assert rows[-1][8] == 5 and rows[-1][9] == 1          # state done, done flag
-    assert rows[-1][0] == pytest.approx(r["train_us"], abs=0.01)
+    first_done = next(row for row in rows if row[8] == 5)
+    assert first_done[0] == pytest.approx(r["train_us"], abs=0.01)
+    # then the words held in DONE (done_words, 2048 by default: 4.1 us) with its loop-state checks
+    assert rows[-1][0] == pytest.approx(r["train_us"] + 2048 * 32 * 62.5e-12 * 1e6, abs=0.05)
     assert {row[8] for row in rows} >= {1, 2, 3, 4, 5}      # every training step passed through
 
 
@@ -62,16 +65,26 @@ def test_drift_moves_phase_with_the_ramp(binary, tmp_path):
 
 
 def test_jtol_prints_every_frequency(binary, tmp_path):
-    r = model_run.run_model(mh.SYNTH, tmp_path, "jtol", binary=binary, rj_ui=0.01, jtol_steps=2,
-                            jtol_mhz=[1, 3, 10, 20, 40])
+    params = mh.with_decision_noise(mh.SYNTH, tmp_path)
+    r = model_run.run_model(params, tmp_path, "jtol", binary=binary, rj_ui=0.01, jtol_steps=2,
+                            jtol_mhz=[1, 3, 10, 40, 100])
     per_f = {k: v for k, v in r.items() if k.startswith("jtol_") and k.endswith("mhz_uipp")}
-    assert set(per_f) == {f"jtol_{f}mhz_uipp" for f in (1, 3, 10, 20, 40)}
-    assert r["jtol_uipp"] == pytest.approx(min(per_f.values()))
+    assert set(per_f) == {f"jtol_{f}mhz_uipp" for f in (1, 3, 10, 40, 100)}
+    # the worst over the specification's 1 to 40 MHz only
+    assert r["jtol_uipp"] == pytest.approx(min(v for k, v in per_f.items() if k != "jtol_100mhz_uipp"))
     assert all(0 <= v <= r["jtol_cap_uipp"] for v in per_f.values())
+    assert all(r[k.replace("_uipp", "_bits")] >= 262_144 for k, v in per_f.items() if v > 0)
     assert r["rj_ui"] == pytest.approx(0.01)
-    assert any("statistically" in n for n in r["notes"])
+    assert r["latch_noise_mv"] == pytest.approx(0.6) and r["clock_jitter_ps_rms"] == pytest.approx(0.25)
+    assert any("PRBS checker" in n for n in r["notes"])
     # a tolerance above zero: the synthetic eye is open
     assert r["jtol_uipp"] > 0.1
+    assert r["assert_failures"] == 0
+
+
+def test_jtol_refuses_a_set_without_the_decision_noise(binary, tmp_path):
+    with pytest.raises(model_run.ModelRunError, match="latch_noise and clock_jitter"):
+        model_run.run_model(mh.SYNTH, tmp_path, "jtol", binary=binary, rj_ui=0.01, jtol_mhz=[1, 2, 4, 10, 20])
 
 
 def test_reset_after_done_trains_again(binary, tmp_path):
