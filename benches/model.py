@@ -3,42 +3,51 @@
 
 Run by sign-off from the project's root, once per corner, as a command bench:
 
-    .venv/bin/python benches/model.py [--params FILE]
+    .venv/bin/python benches/model.py [--params FILE [--drift-params FILE]] [--binary FILE]
 
 It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP,
-SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR:
+SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this order:
 
-  1. makes the model's parameter file from block runs on transistors at this corner
-     (python/stabaud/blockruns.py, write_params; 20 cm of channel);
-  2. builds the model (python/stabaud/model_run.py, build) into SIGNOFF_DIR/model_build: no bench, corner or
-     earlier run shares its build;
-  3. train: reset, then the logic trains; train_us is the link time from reset to done;
-  4. drift: training at the drift ramp's start, then 1e7 bits in background mode while the supply ramps
-     0.665 -> 0.735 V and the temperature 0 -> 100 C (the model interpolates the interpolator delays and the
-     latch's sampling instant between the ramp's ends); drift_errors and drift_bits are the logic's
-     prbs_check counters;
-  5. jtol: training, then the sinusoidal jitter tolerance at 1, 2, 5, 10, 20 and 40 MHz for BER 1e-6, with
-     0.01 UI rms of random jitter and the parameter file's input noise (a statistical estimate on the model:
-     docs/model.md, section Jitter tolerance estimate); jtol_uipp is the worst, rj_ui the random jitter;
-  6. the eye at the trained codes in mode codes, for the details only.
+  1. the corner's parameter set from block runs on transistors at this corner (python/stabaud/blockruns.py,
+     write_params with drift_ends=False; 20 cm of channel), and the model's build into SIGNOFF_DIR/model_build
+     (no bench, corner or earlier run shares it);
+  2. train: reset, then the logic trains; train_us is the link time from reset to done;
+  3. side by side (at most MAX_RUNS model runs at once): when that training ended in done, the drift ramp's
+     block runs (blockruns.write_drift_params at the ramp's ends, for the trained Cs and its two neighbours,
+     clipped to 0..15: a set with the corner's items and the ends' items); and on the corner's set the
+     trainings with the transmitter PPM faster and PPM slower than the receive clocks (train_us_ppm: the worse
+     of the two), the jitter tolerance (jtol) and the eye at the trained codes (codes, for the details);
+  4. on the drift set, side by side: the drift up (trained at the ramp's start, 0.665 V / 0 C, then the ramp
+     to 0.735 V / 100 C over 1e7 bits), the drift down (the reverse), and the drift up with the transmitter
+     DRIFT_PPM faster. drift_errors is the sum of both directions' errors (the logic's prbs_check counters),
+     drift_bits the fewer of their bits; each direction's figures and excursions are printed with its prefix
+     (drift_up_..., drift_down_...); drift_errors_ppm and drift_bits_ppm are the run with the offset's;
+  5. jtol: at JTOL_MHZ, the sinusoidal jitter tolerance for BER 1e-6 with 0.01 UI rms of random jitter,
+     decided by the logic's PRBS checker on noisy decisions and by the statistical estimate with their whole
+     sigma (docs/model.md, section Jitter tolerance): jtol_uipp the worst from 1 to 40 MHz, rj_ui the random
+     jitter, latch_noise_mv and clock_jitter_ps_rms the decision noise the set gives.
 
-It prints only the figure lines `train_us`, `drift_errors`, `drift_bits`, `jtol_uipp`, `rj_ui` on stdout;
-everything else goes to model_details.txt in SIGNOFF_DIR.
+It prints only the figure lines of FIGURE_ORDER on stdout; everything else goes to model_details.txt in
+SIGNOFF_DIR.
 
 A training that does not end in done is a result of the design, not a failed simulation: the sequencer's
 FAILED state (a step reached its time-out) holds until a new training, so such a lane does not train within the
 run's limit of TRAIN_LIMIT_US of link time (each run is given it as timeout_us), nor at all. The bench then
 says so on stderr in plain words (the step that timed out and when) and
   - train: prints train_us = TRAIN_LIMIT_US, a lower bound of the time to train (above the specification's
-    1500 us), never the link time at which the sequencer gave up (200 us for a time-out of ACQ);
-  - drift: prints drift_bits = 0 (no bit was checked during the ramps) and no drift_errors (none were counted);
-  - jtol: prints neither jtol_uipp nor rj_ui (no trial ran);
+    1500 us), never the link time at which the sequencer gave up (200 us for a time-out of ACQ); a training at
+    +-PPM likewise counts as TRAIN_LIMIT_US in train_us_ppm;
+  - drift: when the corner's training did not end in done, runs no ramp ends and no drift, and prints
+    drift_bits = 0 (no bit was checked during the ramps) and no drift_errors (none were counted); when a drift
+    run's own training does not end in done, the same for the figure it feeds (drift_bits = 0 and no
+    drift_errors; drift_bits_ppm = 0 and no drift_errors_ppm);
+  - jtol: prints none of its figures (no trial ran);
   - skips the eye at the trained codes (there are none),
-and still runs the other modes, each of which trains on its own. It exits 0 then, with every figure that it
-could give. It exits non-zero, with the reason on stderr, when a block run or a model run fails, a figure is
-missing, an assertion of the model or of the logic fails, or the drift ramp stops short. --params FILE takes a
-parameter file instead of the block runs (a run outside sign-off; the details say so); --binary FILE a model binary
-already built.
+and the details say why. It exits 0 then, with every figure that it could give. It exits non-zero, with the
+reason on stderr, when a block run or a model run fails, a figure is missing, an assertion of the model or of
+the logic fails, or a drift ramp stops short. --params FILE takes a parameter file instead of the block runs (a
+run outside sign-off; the details say so), --drift-params FILE the drift set (else the --params file, which must
+then hold the ramp's ends); --binary FILE a model binary already built.
 """
 
 import argparse
@@ -46,6 +55,7 @@ import json
 import sys
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,10 +66,23 @@ from stabaud import model_run, signoff_env  # noqa: E402
 LEN_CM = 20.0
 DRIFT_BITS = 10_000_000
 RJ_UI = 0.01
-JTOL_MHZ = [1, 2, 5, 10, 20, 40]
+JTOL_MHZ = [1, 2, 4, 10, 20, 40, 100]
+# the transmitter's frequency offsets, ppm: the trainings at +-PPM, the drift up at +DRIFT_PPM
+PPM = 200.0
+DRIFT_PPM = 100.0
+# model runs at once (the machine's share of this bench)
+MAX_RUNS = 4
 # us of link time, the limit of each run's training (the model's timeout_us): above the sum of the
 # sequencer's reset time-outs (1500 us) and the specification's train_time row (1500 us)
 TRAIN_LIMIT_US = 2000.0
+# the figures a drift run gives for each direction (printed with its prefix: drift_up_errors, ...)
+DRIFT_FIGURES = ("drift_errors", "drift_bits", "drift_model_errors", "drift_model_bits", "drift_share_end",
+                 "drift_span_cs", "drift_span_alpha", "drift_span_dlev", "drift_span_pii", "drift_span_pia",
+                 "drift_margin_min_mv")
+FIGURE_ORDER = ("train_us", "train_us_ppm", "drift_errors", "drift_bits",
+                *(f.replace("drift_", "drift_up_", 1) for f in DRIFT_FIGURES),
+                *(f.replace("drift_", "drift_down_", 1) for f in DRIFT_FIGURES),
+                "drift_errors_ppm", "drift_bits_ppm", "jtol_uipp", "rj_ui", "latch_noise_mv", "clock_jitter_ps_rms")
 
 
 class ModelBenchError(RuntimeError):
@@ -85,10 +108,6 @@ class Details:
             self.line(f"note: {note}")
         for a in figures.get("assertions", []):
             self.line(a)
-
-
-def figure(name, value):
-    print(f"{name} = {value}", flush=True)
 
 
 def safe(text):
@@ -126,9 +145,63 @@ def untrained(figures, what):
             f"{TRAIN_LIMIT_US:g} us")
 
 
+def train_time(figures, trained):
+    """train_us of a training run, or TRAIN_LIMIT_US (a lower bound) for one that did not end in done."""
+    return float(figures["train_us"]) if trained else TRAIN_LIMIT_US
+
+
+def worse_training(fast, slow):
+    """train_us_ppm: the longer of the two trainings' times ((train_us, trained) each)."""
+    return max(train_time(*fast), train_time(*slow))
+
+
+def neighbours(cs):
+    """The trained Cs and its two neighbours, clipped to the codes 0..15."""
+    if isinstance(cs, bool) or not isinstance(cs, int) or not 0 <= cs <= 15:
+        raise ModelBenchError(f"trained Cs {cs!r} is not a code 0..15")
+    return [c for c in (cs - 1, cs, cs + 1) if 0 <= c <= 15]
+
+
+def drift_figures(figures, what):
+    """A drift run's figures of DRIFT_FIGURES; raises on a missing one or a ramp that stopped short."""
+    missing = [n for n in DRIFT_FIGURES if n not in figures]
+    if missing:
+        raise ModelBenchError(f"{what}: figure(s) {', '.join(missing)} not printed")
+    if figures["drift_share_end"] < 0.999:
+        raise ModelBenchError(f"{what}: the ramp reached a share of {figures['drift_share_end']} only")
+    return {n: figures[n] for n in DRIFT_FIGURES}
+
+
+def both_directions(up, down):
+    """drift_errors (the sum of both directions') and drift_bits (the fewer of their bits)."""
+    return up["drift_errors"] + down["drift_errors"], min(up["drift_bits"], down["drift_bits"])
+
+
+def jtol_summary(jtol):
+    """The jitter tolerance's tables for model_summary.json: "jtol" the row's frequencies (1 to 40 MHz, each
+    jtol_<f>mhz_uipp, whose least is jtol_uipp) with jtol_uipp, jtol_ber, jtol_cap_uipp, rj_ui and the decision
+    noise; "jtol_beyond_row" the frequencies above 40 MHz; "jtol_bits" each frequency's bits."""
+    import re
+    row, beyond, bits = {}, {}, {}
+    for name, value in jtol.items():
+        m = re.fullmatch(r"jtol_([0-9p]+)mhz_(uipp|bits)", name)
+        if m:
+            mhz = float(m[1].replace("p", "."))
+            (bits if m[2] == "bits" else row if mhz <= 40.0 else beyond)[name] = value
+    for name in ("jtol_uipp", "jtol_ber", "jtol_cap_uipp", "rj_ui", "noise_rms_mv", "latch_noise_mv",
+                 "clock_jitter_ps_rms"):
+        row[name] = jtol[name]
+    return {"jtol": row, "jtol_beyond_row": beyond, "jtol_bits": bits}
+
+
+def fmt(value):
+    return f"{value:.4f}" if isinstance(value, float) else str(value)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the model bench (sign-off command bench)")
     ap.add_argument("--params", help="a parameter file instead of the block runs (a run outside sign-off)")
+    ap.add_argument("--drift-params", help="with --params: the drift set (default: the --params file)")
     ap.add_argument("--binary", help="a model binary already built (a run outside sign-off, or a test)")
     args = ap.parse_args(argv)
     try:
@@ -138,7 +211,9 @@ def main(argv=None):
         return 2
     details = Details(folder / "model_details.txt")
     t0 = time.time()
+    out = {}
     try:
+        env = None
         if args.params:
             params = Path(args.params).resolve()
             if not params.is_file():
@@ -148,65 +223,129 @@ def main(argv=None):
             from stabaud import blockruns
             env = blockruns.environment()
             details.line("environment: " + ", ".join(f"{k} {v}" for k, v in env.items()))
-            params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM))
-            details.line(f"parameter file from block runs: {params} ({time.time() - t0:.0f} s)")
+            params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM, drift_ends=False))
+            details.line(f"the corner's parameter file from block runs: {params} ({time.time() - t0:.0f} s)")
         binary = Path(args.binary) if args.binary else model_run.build(folder / "model_build")
         details.line(f"model binary: {binary}")
-
         limit = {"binary": binary, "len_cm": LEN_CM, "timeout_us": TRAIN_LIMIT_US}
-        train = model_run.run_model(params, folder / "train", "train", **limit)
+
+        def run(name, mode, on, **opts):
+            return model_run.run_model(on, folder / name, mode, **limit, **opts)
+
+        train = run("train", "train", params)
         details.run("train", train)
         trained = check_run(train, "train")
-        if trained:
-            figure("train_us", f"{train['train_us']:.3f}")
-        else:
+        out["train_us"] = f"{train_time(train, trained):.3f}"
+        if not trained:
             details.line(f"train: not done; train_us printed as the run's limit, {TRAIN_LIMIT_US:g} us")
-            figure("train_us", f"{TRAIN_LIMIT_US:.3f}")
 
-        drift = model_run.run_model(params, folder / "drift", "drift", bits=DRIFT_BITS, **limit)
-        details.run("drift", drift)
-        if check_run(drift, "drift"):
-            if drift["drift_share_end"] < 0.999:
-                raise ModelBenchError(f"drift: the ramp reached a share of {drift['drift_share_end']} only")
-            figure("drift_errors", drift["drift_errors"])
-            figure("drift_bits", drift["drift_bits"])
+        with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
+            drift_set = None
+            if trained:
+                if args.params:
+                    drift_set = pool.submit(lambda: Path(args.drift_params).resolve() if args.drift_params
+                                            else params)
+                else:
+                    cs_codes = neighbours(train["cs"])
+                    drift_set = pool.submit(blockruns.write_drift_params, env, folder / "drift_blockruns", params,
+                                            cs_codes=cs_codes)
+                    details.line(f"drift: the ramp's ends run for Cs {cs_codes} (the trained Cs {train['cs']} "
+                                 f"and its neighbours)")
+            jobs = {"train_fast": pool.submit(run, "train_ppm_fast", "train", params, ppm=PPM),
+                    "train_slow": pool.submit(run, "train_ppm_slow", "train", params, ppm=-PPM),
+                    "jtol": pool.submit(run, "jtol", "jtol", params, rj_ui=RJ_UI, jtol_mhz=JTOL_MHZ)}
+            if trained:
+                codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
+                jobs["codes"] = pool.submit(run, "codes", "codes", params, codes=codes, bits=100_000)
+            results = {k: f.result() for k, f in jobs.items()}
+            drift = {}
+            if trained:
+                dset = Path(drift_set.result())
+                if not dset.is_file():
+                    raise ModelBenchError(f"drift set {dset} missing")
+                details.line(f"drift set: {dset} ({time.time() - t0:.0f} s)")
+                djobs = {"up": pool.submit(run, "drift_up", "drift", dset, bits=DRIFT_BITS, drift_dir="up"),
+                         "down": pool.submit(run, "drift_down", "drift", dset, bits=DRIFT_BITS, drift_dir="down"),
+                         "ppm": pool.submit(run, "drift_up_ppm", "drift", dset, bits=DRIFT_BITS, drift_dir="up",
+                                            ppm=DRIFT_PPM)}
+                drift = {k: f.result() for k, f in djobs.items()}
+
+        # the trainings at +-PPM
+        fast, slow = results["train_fast"], results["train_slow"]
+        details.run(f"train with the transmitter {PPM:g} ppm faster", fast)
+        details.run(f"train with the transmitter {PPM:g} ppm slower", slow)
+        ok_fast = check_run(fast, f"train at +{PPM:g} ppm")
+        ok_slow = check_run(slow, f"train at -{PPM:g} ppm")
+        for tag, r, ok in (("+", fast, ok_fast), ("-", slow, ok_slow)):
+            details.line(f"train at {tag}{PPM:g} ppm: " + (f"done in {r['train_us']:.3f} us" if ok else
+                         f"not done; counted as the run's limit, {TRAIN_LIMIT_US:g} us"))
+        out["train_us_ppm"] = f"{worse_training((fast, ok_fast), (slow, ok_slow)):.3f}"
+
+        # the drift, both directions and with the offset
+        if not trained:
+            details.line("drift: not run: the corner's training did not end in done, so no ramp ends were run; "
+                         "drift_bits printed as 0, no drift_errors; drift_bits_ppm 0, no drift_errors_ppm")
+            out["drift_bits"] = 0
+            out["drift_bits_ppm"] = 0
         else:
-            details.line("drift: not run (its training did not end in done); drift_bits printed as 0, "
-                         "no drift_errors")
-            figure("drift_bits", 0)
+            got = {}
+            for key, what in (("up", "drift up"), ("down", "drift down"), ("ppm", f"drift up at +{DRIFT_PPM:g} ppm")):
+                details.run(what, drift[key])
+                got[key] = drift_figures(drift[key], what) if check_run(drift[key], what) else None
+            if got["up"] and got["down"]:
+                out["drift_errors"], out["drift_bits"] = both_directions(got["up"], got["down"])
+            else:
+                details.line("drift: a direction's training did not end in done; drift_bits printed as 0, "
+                             "no drift_errors")
+                out["drift_bits"] = 0
+            for key in ("up", "down"):
+                if got[key]:
+                    for name, value in got[key].items():
+                        out[name.replace("drift_", f"drift_{key}_", 1)] = fmt(value)
+            if got["ppm"]:
+                out["drift_errors_ppm"] = got["ppm"]["drift_errors"]
+                out["drift_bits_ppm"] = got["ppm"]["drift_bits"]
+            else:
+                details.line(f"drift at +{DRIFT_PPM:g} ppm: its training did not end in done; drift_bits_ppm "
+                             "printed as 0, no drift_errors_ppm")
+                out["drift_bits_ppm"] = 0
 
-        jtol = model_run.run_model(params, folder / "jtol", "jtol", rj_ui=RJ_UI, jtol_mhz=JTOL_MHZ, **limit)
+        # the jitter tolerance
+        jtol = results["jtol"]
         details.run("jtol", jtol)
         if check_run(jtol, "jtol"):
-            figure("jtol_uipp", f"{jtol['jtol_uipp']:.4f}")
-            figure("rj_ui", f"{jtol['rj_ui']:.4f}")
+            for name in ("jtol_uipp", "rj_ui", "latch_noise_mv", "clock_jitter_ps_rms"):
+                out[name] = f"{jtol[name]:.4f}"
+            details.line(f"jtol: sigma's parts: front end {jtol['noise_rms_mv']:.4f} mV rms, latch "
+                         f"{jtol['latch_noise_mv']:.4f} mV rms, clock jitter {jtol['clock_jitter_ps_rms']:.4f} ps "
+                         f"rms; random jitter {jtol['rj_ui']:.4f} UI rms at each launch")
         else:
-            details.line("jtol: not run (its training did not end in done); no jtol_uipp, no rj_ui")
+            details.line("jtol: not run (its training did not end in done); none of its figures")
 
-        summary = {"params": str(params), "trained": {"train": trained, "drift": drift["done"] == 1,
-                                                      "jtol": jtol["done"] == 1}}
-        if trained:
-            codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
-            eye = model_run.run_model(params, folder / "codes", "codes", binary=binary, len_cm=LEN_CM,
-                                      codes=codes, bits=100_000)
+        summary = {"params": str(params), "trained": {"train": trained, "jtol": jtol["done"] == 1}}
+        if "codes" in results:
+            eye = results["codes"]
             details.run("codes at the trained codes (eye, margins)", eye)
+            if eye["assert_failures"]:
+                raise ModelBenchError("codes: assertion failures: " + "; ".join(eye["assertions"][:5]))
             summary["train"] = {k: train[k] for k in ("train_us", *model_run.CODE_NAMES)}
             summary.update({"eye_mv": eye["eye_mv"], "margin_mv": eye["margin_mv"]})
         else:
             details.line("codes: not run (no trained codes)")
-        if drift["done"] == 1:
-            summary["drift"] = {k: drift[k] for k in ("drift_errors", "drift_bits", "drift_model_errors",
-                                                      "drift_model_bits")}
         if jtol["done"] == 1:
-            summary["jtol"] = {k: v for k, v in jtol.items() if k.startswith("jtol_") or k == "rj_ui"}
+            summary.update(jtol_summary(jtol))
+        summary["drift"] = {k: v for k, v in out.items() if k.startswith("drift_")}
         (folder / "model_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
-        details.line(f"bench time {time.time() - t0:.0f} s")
-        return 0
     except Exception as err:     # every failure is reported and fails the bench
         details.line("FAILED: " + str(err))
         details.line(traceback.format_exc())
         print("model bench failed: " + safe(err), file=sys.stderr)
         return 1
+    for name in FIGURE_ORDER:
+        if name in out:
+            print(f"{name} = {out[name]}", flush=True)
+    details.line(f"bench time {time.time() - t0:.0f} s")
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,11 +1,16 @@
-"""The model bench (benches/model.py) on the synthetic set: only its five figure lines on stdout, the rest in
-model_details.txt; a garbled parameter file or a missing SIGNOFF_DIR makes it exit non-zero with no figure
-line on either stream (sign-off reads `name=value` lines on stderr too)."""
+"""The model bench (benches/model.py): with fake model runs (the model's own tests run it), its figures, their
+order and the worst-of-two picks in both orders, the order of its block runs and model runs (the corner's set,
+the drift set made from the trained Cs and its neighbours, the drift runs on it), at most MAX_RUNS runs at once,
+and a training that does not end in done; with the real model, a garbled parameter file or a missing SIGNOFF_DIR
+makes it exit non-zero with no figure line on either stream (sign-off reads `name=value` lines on stderr too),
+and a training that fails gives failing figures."""
 
+import json
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -28,20 +33,6 @@ def bench(tmp_path, params, binary, env_dir=True):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--params", str(params),
                            "--binary", str(binary)], cwd=ROOT, env=env, capture_output=True, text=True,
                           timeout=900)
-
-
-def test_bench_prints_its_figures_only(tmp_path, binary):
-    r = bench(tmp_path, mh.SYNTH, binary)
-    assert r.returncode == 0, r.stderr
-    lines = [line for line in r.stdout.splitlines() if line.strip()]
-    names = [FIGURE.match(line).group(1) for line in lines]
-    assert names == ["train_us", "drift_errors", "drift_bits", "jtol_uipp", "rj_ui"]
-    figures = {FIGURE.match(line).group(1): float(FIGURE.match(line).group(2)) for line in lines}
-    assert figures["drift_bits"] >= 1e7 and figures["drift_errors"] == 0
-    assert figures["rj_ui"] == pytest.approx(0.01)
-    assert not any(FIGURE.match(line) for line in r.stderr.splitlines())
-    details = (tmp_path / "model_details.txt").read_text()
-    assert "---- jtol" in details and "parameter file given with --params" in details
 
 
 def test_bench_fails_on_garbled_params(tmp_path, binary):
@@ -86,21 +77,23 @@ def load_bench():
 
 
 def test_bench_reports_a_failed_training_as_failing_figures(tmp_path, binary):
-    r = bench(tmp_path, quadrants_reordered(tmp_path), binary)
+    r = bench(tmp_path, mh.with_decision_noise(quadrants_reordered(tmp_path), tmp_path), binary)
     assert r.returncode == 0, r.stderr
     lines = [line for line in r.stdout.splitlines() if line.strip()]
     figures = {FIGURE.match(line).group(1): float(FIGURE.match(line).group(2)) for line in lines}
     # train_us at the run's limit (above the 1500 us row), never the 200 us at which ACQ timed out; no bit
     # checked in the drift ramps; no drift_errors, jtol_uipp or rj_ui, as none were measured
-    assert list(figures) == ["train_us", "drift_bits"]
+    assert list(figures) == ["train_us", "train_us_ppm", "drift_bits", "drift_bits_ppm"]
     assert figures["train_us"] == pytest.approx(2000.0) and figures["train_us"] > 1500
-    assert figures["drift_bits"] == 0
+    assert figures["train_us_ppm"] == pytest.approx(2000.0)
+    assert figures["drift_bits"] == 0 and figures["drift_bits_ppm"] == 0
     assert not any(FIGURE.match(line) for line in r.stderr.splitlines())
-    for what in ("train", "drift", "jtol"):
+    for what in ("train", "train at +200 ppm", "train at -200 ppm", "jtol"):
         assert f"model bench, {what}: training did not end in done: the sequencer failed at 200.0 us" in r.stderr
     assert "step 1 (ACQ) timed out" in r.stderr
     details = (tmp_path / "model_details.txt").read_text()
     assert "codes: not run (no trained codes)" in details and "FAILED" not in details
+    assert "the corner's training did not end in done, so no ramp ends were run" in details
 
 
 def test_untrained_message_and_refusals():
@@ -125,3 +118,219 @@ def test_check_run_refuses_assertions_before_the_training_state():
         bad = {**state, "assert_failures": 1, "assertions": ["ASSERTION a_x failed at 1.0 us: y"]}
         with pytest.raises(m.ModelBenchError, match="assertion failure"):
             m.check_run(bad, "train")
+
+
+# ---- fake runs: the bench's flow and figures
+
+CODES = {"cs": 7, "alpha": 40, "pii": 10, "piq": 26, "pia": 14, "dlev": 80, "dlev_neg": 0}
+
+
+def trained(train_us, **extra):
+    return {"done": 1, "failed": 0, "fail_step": 0, "train_us": train_us, "link_us": train_us + 4.1,
+            "assert_failures": 0, "assertions": [], "notes": [], **CODES, **extra}
+
+
+def failed_acq():
+    return {"done": 0, "failed": 1, "fail_step": 1, "link_us": 200.0, "assert_failures": 0, "assertions": [],
+            "notes": [], **CODES}
+
+
+def drift_run(errors, bits, span_pii=5):
+    return trained(300.0, drift_errors=errors, drift_bits=bits, drift_model_errors=errors,
+                   drift_model_bits=bits - 640, drift_share_end=1.0, drift_span_cs=0, drift_span_alpha=2,
+                   drift_span_dlev=3, drift_span_pii=span_pii, drift_span_pia=span_pii + 1,
+                   drift_margin_min_mv=41.5)
+
+
+JTOL = {f"jtol_{f}mhz_uipp": u for f, u in ((1, 1.5), (2, 0.9), (4, 0.62), (10, 0.6), (20, 0.55), (40, 0.58),
+                                             (100, 0.52))}
+JTOL.update({k.replace("_uipp", "_bits"): 262144 for k in list(JTOL)})
+JTOL.update(jtol_uipp=0.55, jtol_cap_uipp=4.0, jtol_ber=1e-6, rj_ui=0.01, noise_rms_mv=1.22, latch_noise_mv=0.6,
+            clock_jitter_ps_rms=0.25)
+
+
+class Fake:
+    """Stands in for model_run and blockruns: records each call, answers from `answers` (a function of the
+    run's folder name and options), and counts the runs at once."""
+
+    def __init__(self, tmp_path, answers):
+        import threading
+        self.tmp, self.answers, self.calls = tmp_path, answers, []
+        self.lock, self.now, self.most = threading.Lock(), 0, 0
+        self.corner = tmp_path / "corner.txt"
+        self.drift = tmp_path / "drift.txt"
+
+    def run_model(self, params, folder, mode, **opts):
+        with self.lock:
+            self.now += 1
+            self.most = max(self.most, self.now)
+            self.calls.append((Path(folder).name, mode, Path(params), opts))
+        time.sleep(0.05)
+        with self.lock:
+            self.now -= 1
+        return dict(self.answers(Path(folder).name, opts))
+
+    def write_params(self, env, folder, **kw):
+        self.calls.append(("write_params", kw))
+        self.corner.write_text("corner\n")
+        return self.corner
+
+    def write_drift_params(self, env, folder, params, cs_codes):
+        self.calls.append(("write_drift_params", Path(params), cs_codes))
+        self.drift.write_text("drift\n")
+        return self.drift
+
+
+def run_fake(tmp_path, monkeypatch, answers):
+    m = load_bench()
+    fake = Fake(tmp_path, answers)
+    from stabaud import blockruns
+    monkeypatch.setattr(m.model_run, "run_model", fake.run_model)
+    monkeypatch.setattr(m.model_run, "build", lambda dest: tmp_path / "Vmodel_top")
+    monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
+    monkeypatch.setattr(blockruns, "write_params", fake.write_params)
+    monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    import contextlib
+    import io
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = m.main([])
+    figures = {FIGURE.match(line).group(1): float(FIGURE.match(line).group(2))
+               for line in out.getvalue().splitlines() if line.strip()}
+    names = [FIGURE.match(line).group(1) for line in out.getvalue().splitlines() if line.strip()]
+    return m, fake, code, figures, names, err.getvalue()
+
+
+def answers_with(fast_us=500.0, slow_us=700.0, up=(0, 10_000_128), down=(0, 10_000_096), ppm_drift=(0, 10_000_064)):
+    def answer(name, opts):
+        if name == "train":
+            return trained(450.0)
+        if name == "train_ppm_fast":
+            return trained(fast_us) if fast_us else failed_acq()
+        if name == "train_ppm_slow":
+            return trained(slow_us) if slow_us else failed_acq()
+        if name == "jtol":
+            return trained(460.0, **JTOL)
+        if name == "codes":
+            return {**CODES, "eye_mv": 150.0, "margin_mv": 60.0, "assert_failures": 0, "assertions": [],
+                    "notes": []}
+        if name == "drift_up":
+            return drift_run(*up, span_pii=5)
+        if name == "drift_down":
+            return drift_run(*down, span_pii=-6)
+        if name == "drift_up_ppm":
+            return drift_run(*ppm_drift) if ppm_drift else failed_acq()
+        raise AssertionError(name)
+    return answer
+
+
+def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
+    m, fake, code, figures, names, err = run_fake(tmp_path, monkeypatch, answers_with())
+    assert code == 0, err
+    assert names == [n for n in m.FIGURE_ORDER if n in names]          # printed in the bench's order
+    assert figures["train_us"] == pytest.approx(450.0)
+    assert figures["train_us_ppm"] == pytest.approx(700.0)
+    assert figures["drift_errors"] == 0 and figures["drift_bits"] == 10_000_096
+    assert figures["drift_up_span_pii"] == 5 and figures["drift_down_span_pii"] == -6
+    assert figures["drift_up_margin_min_mv"] == pytest.approx(41.5)
+    assert figures["drift_errors_ppm"] == 0 and figures["drift_bits_ppm"] == 10_000_064
+    assert figures["jtol_uipp"] == pytest.approx(0.55) and figures["rj_ui"] == pytest.approx(0.01)
+    assert figures["latch_noise_mv"] == pytest.approx(0.6) and figures["clock_jitter_ps_rms"] == pytest.approx(0.25)
+    assert not err.strip()
+    # the order: the corner's set without the ramp's ends, the training on it, the drift set from the trained
+    # Cs and its neighbours, the drift runs on the drift set, every other run on the corner's set
+    assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False})
+    assert fake.calls[1][:2] == ("train", "train")
+    assert ("write_drift_params", fake.corner, [6, 7, 8]) in fake.calls
+    runs = {c[0]: c for c in fake.calls if len(c) == 4}
+    for name in ("drift_up", "drift_down", "drift_up_ppm"):
+        assert runs[name][2] == fake.drift and runs[name][3]["bits"] == 10_000_000
+    assert runs["drift_up"][3]["drift_dir"] == "up" and runs["drift_down"][3]["drift_dir"] == "down"
+    assert runs["drift_up_ppm"][3]["drift_dir"] == "up" and runs["drift_up_ppm"][3]["ppm"] == 100.0
+    assert "ppm" not in runs["drift_up"][3]
+    for name in ("train", "train_ppm_fast", "train_ppm_slow", "jtol", "codes"):
+        assert runs[name][2] == fake.corner
+    assert runs["train_ppm_fast"][3]["ppm"] == 200.0 and runs["train_ppm_slow"][3]["ppm"] == -200.0
+    assert runs["jtol"][3]["jtol_mhz"] == [1, 2, 4, 10, 20, 40, 100]
+    drift_at = min(k for k, c in enumerate(fake.calls) if c[0] == "write_drift_params")
+    assert all(k > drift_at for k, c in enumerate(fake.calls) if c[0].startswith("drift_"))
+    assert 2 <= fake.most <= 4                                       # side by side, at most 4 at once
+    summary = json.loads((tmp_path / "model_summary.json").read_text())
+    assert "jtol_100mhz_uipp" not in summary["jtol"] and summary["jtol_beyond_row"] == {"jtol_100mhz_uipp": 0.52}
+    assert min(v for k, v in summary["jtol"].items() if k.endswith("mhz_uipp")) == summary["jtol"]["jtol_uipp"]
+    details = (tmp_path / "model_details.txt").read_text()
+    assert "train at +200 ppm: done in 500.000 us" in details and "train at -200 ppm: done in 700.000 us" in details
+    assert "sigma's parts: front end 1.2200 mV rms, latch 0.6000 mV rms, clock jitter 0.2500 ps rms" in details
+
+
+@pytest.mark.parametrize("fast, slow, want", [(500.0, 700.0, 700.0), (700.0, 500.0, 700.0),
+                                              (None, 500.0, 2000.0), (500.0, None, 2000.0)])
+def test_fake_bench_worse_training_in_both_orders(tmp_path, monkeypatch, fast, slow, want):
+    _, _, code, figures, _, err = run_fake(tmp_path, monkeypatch, answers_with(fast_us=fast, slow_us=slow))
+    assert code == 0
+    assert figures["train_us_ppm"] == pytest.approx(want)
+    if fast is None or slow is None:
+        assert "training did not end in done: the sequencer failed at 200.0 us" in err and "=" not in err
+
+
+@pytest.mark.parametrize("up, down, errors, bits", [((2, 10_000_128), (3, 10_000_064), 5, 10_000_064),
+                                                    ((3, 10_000_064), (2, 10_000_128), 5, 10_000_064)])
+def test_fake_bench_drift_sum_and_fewer_in_both_orders(tmp_path, monkeypatch, up, down, errors, bits):
+    _, _, code, figures, _, _ = run_fake(tmp_path, monkeypatch, answers_with(up=up, down=down))
+    assert code == 0
+    assert figures["drift_errors"] == errors and figures["drift_bits"] == bits
+    assert figures["drift_up_errors"] == up[0] and figures["drift_down_bits"] == down[1]
+
+
+def test_fake_bench_drift_with_offset_that_does_not_train(tmp_path, monkeypatch):
+    _, _, code, figures, _, err = run_fake(tmp_path, monkeypatch, answers_with(ppm_drift=None))
+    assert code == 0
+    assert figures["drift_bits_ppm"] == 0 and "drift_errors_ppm" not in figures
+    assert figures["drift_errors"] == 0                                # the two directions still count
+    assert "model bench, drift up at +100 ppm: training did not end in done" in err
+
+
+def test_fake_bench_untrained_corner_runs_no_ramp_ends(tmp_path, monkeypatch):
+    base = answers_with()
+
+    def answer(name, opts):
+        return failed_acq() if name in ("train", "jtol") else base(name, opts)
+    _, fake, code, figures, names, err = run_fake(tmp_path, monkeypatch, answer)
+    assert code == 0
+    assert not any(c[0] == "write_drift_params" for c in fake.calls)
+    assert not any(c[0].startswith("drift_") or c[0] == "codes" for c in fake.calls)
+    assert figures["train_us"] == pytest.approx(2000.0) and figures["drift_bits"] == 0
+    assert figures["drift_bits_ppm"] == 0
+    assert "drift_errors" not in figures and "jtol_uipp" not in figures
+    details = (tmp_path / "model_details.txt").read_text()
+    assert "drift: not run: the corner's training did not end in done, so no ramp ends were run" in details
+
+
+@pytest.mark.parametrize("broken", ["missing", "short", "assertion"])
+def test_fake_bench_fails_on_a_broken_drift_run(tmp_path, monkeypatch, broken):
+    base = answers_with()
+
+    def answer(name, opts):
+        r = base(name, opts)
+        if name == "drift_down":
+            if broken == "missing":
+                del r["drift_span_pia"]
+            elif broken == "short":
+                r["drift_share_end"] = 0.5
+            else:
+                r["assert_failures"] = 1
+                r["assertions"] = ["ASSERTION a_model_done_locked failed at 400.0 us: a slip"]
+        return r
+    _, _, code, figures, _, err = run_fake(tmp_path, monkeypatch, answer)
+    assert code == 1 and figures == {}
+    assert {"missing": "drift_span_pia not printed", "short": "share of 0.5",
+            "assertion": "a_model_done_locked"}[broken] in err
+
+
+def test_neighbours_clipped():
+    m = load_bench()
+    assert m.neighbours(0) == [0, 1] and m.neighbours(15) == [14, 15] and m.neighbours(7) == [6, 7, 8]
+    for bad in (16, -1, True, 7.0, None):
+        with pytest.raises(m.ModelBenchError, match="not a code"):
+            m.neighbours(bad)
