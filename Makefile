@@ -21,7 +21,7 @@ help:
 	@echo "make model-bench  the model bench at CORNER: train_us, drift_errors, drift_bits, jtol_uipp, rj_ui"
 	@echo "make logic-bench  the logic's self-checking bench around the model: failures, lossy_flagged, reset_unknowns"
 	@echo "make dfe          the DFE timing bench at CORNER: wrong bits of the d and e buses"
-	@echo "make lint, rtl-test, reset-test, model-build, model-speed, train, model-params: see their blocks below"
+	@echo "make lint, rtl-test, reset-test, model-build, model-speed, train, drift, model-params: see their blocks below"
 	@echo "make ctle, pi     the CTLE boost and interpolator linearity benches at CORNER"
 	@echo "make signoff      the whole sign-off run (minutes; the last line decides)"
 	@echo "make sweep-codes  choose the lane's codes by a sweep of the transistor front end at tt"
@@ -248,9 +248,12 @@ reset-test:
 # ---- logic (end)
 
 # ---- model (begin)
-.PHONY: model-build model-speed train
+.PHONY: model-build model-speed train drift
 LENGTH_CM ?= 20
 PARAMS ?=
+PPM ?= 0
+DATA ?= prbs
+SEED ?=
 MODEL_PY := PYTHONPATH=python $(PY) -m stabaud.model_run
 # model-speed falls back to the model's synthetic test set where tt's is not there
 MODEL_SPEED_PARAMS = $(firstword $(wildcard tests/cases/model_params_tt.txt) tests/cases/model_synth_params.txt)
@@ -263,14 +266,24 @@ model-build: setup
 model-speed: setup
 	@echo "parameter file: $(MODEL_SPEED_PARAMS)"
 	$(MODEL_PY) speed $(MODEL_SPEED_PARAMS) --folder build/model/speed
-# The model's training at CORNER and LENGTH_CM (5 to 80 cm; scripts/train_length.py): on the committed parameter
-# set of CORNER taken at that length (tests/cases/model_params_CORNER.txt at 20 cm, or _lossy.txt at its own
-# length), else on a set made first by block runs at that length and corner into build/model_params/ (20 minutes
-# of two ngspice processes at tt, 30 cm, beside other runs); PARAMS=FILE trains on that set instead. Prints done
-# with train_us and the codes, or failed with the step that timed out; a length out of range or not a number is an
-# error.
+# The model's training at CORNER and LENGTH_CM (5 to 80 cm; scripts/train_length.py) with the transmitter PPM
+# faster than the receive clocks (-1000 to 1000; negative: slower): on the committed parameter set of CORNER taken
+# at that length (tests/cases/model_params_CORNER.txt at 20 cm, or _lossy.txt at its own length), else on a set
+# made first by block runs at that length and corner into build/model_params/ (20 minutes of two ngspice
+# processes at tt, 30 cm, beside other runs); PARAMS=FILE trains on that set instead. Prints ppm, then done with
+# train_us and the codes, or failed with the step that timed out; a length or offset out of range or not a
+# number is an error.
 train: setup netlist
-	$(PY) scripts/train_length.py --corner '$(CORNER)' --len-cm '$(LENGTH_CM)' $(if $(PARAMS),--params '$(PARAMS)')
+	$(PY) scripts/train_length.py --corner '$(CORNER)' --len-cm '$(LENGTH_CM)' --ppm '$(PPM)' \
+	  $(if $(PARAMS),--params '$(PARAMS)')
+# The drift ramp at CORNER (20 cm, 1e7 bits) on DATA (prbs, or random: the training on PRBS7, then the payload of
+# SEED from done on), PPM as for train, on the committed set of CORNER, else on one made first by block runs
+# with the ramp's ends: prints payload_seed, drift_errors, drift_bits (which count, said on the next line), the
+# ramp's share reached, the codes' excursions span_cs .. span_pia, then done or failed; a bad DATA, SEED or PPM
+# is an error.
+drift: setup netlist
+	$(PY) scripts/train_length.py --drift --corner '$(CORNER)' --data '$(DATA)' --ppm '$(PPM)' \
+	  $(if $(SEED),--seed '$(SEED)') $(if $(PARAMS),--params '$(PARAMS)')
 # ---- model (end)
 
 # ---- budget (begin)
