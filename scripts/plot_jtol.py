@@ -8,13 +8,16 @@ RUN is the folder of ONE `signoff run` (build/signoff/stabaud). For each corner 
 reads RUN/spec/model/CORNER/model_summary.json (jtol_<f>mhz_uipp at each frequency, the worst jtol_uipp, the BER,
 the search's cap and the random jitter rj_ui) and model_details.txt (the jitter run's input noise noise_rms_mv and
 its Cs), and draws UIpp against MHz on a log axis, one line a corner, with the row's limit drawn over the
-frequencies run. The caption gives the random jitter and the input noise the estimate assumed, and the run
+row's frequencies (1 to 40 MHz). The frequencies that the bench runs above the row's range (100 MHz), which the
+summary holds in its table jtol_beyond_row, continue each line dashed (a run's summary without that table
+draws the row's frequencies alone). The caption gives the random jitter and the input noise the estimate assumed, and the run
 (--run, or RUN's path). A missing folder or file, a summary without the figures or a worst that is not the least
 of the frequencies' fails with the reason on stderr (exit 1).
 """
 
 import argparse
 import importlib.util
+import re
 import sys
 import textwrap
 from pathlib import Path
@@ -40,12 +43,38 @@ def jtol_row(config):
     return rows[0]
 
 
+def beyond_row(jt):
+    """{MHz: UIpp} of the summary's jtol_beyond_row table (frequencies above the row's range), {} without one;
+    raises on a garbled entry or one inside the row's range."""
+    path = jt["folder"] / "model_summary.json"
+    table = datasheet.read_json(path, f"model at {jt['corner']}").get("jtol_beyond_row", {})
+    if not isinstance(table, dict):
+        raise datasheet.DatasheetError(f"{path}: jtol_beyond_row is not a table")
+    out = {}
+    for name, value in table.items():
+        m = re.fullmatch(r"jtol_([0-9p]+)mhz_uipp", name)
+        if not m:
+            raise datasheet.DatasheetError(f"{path}: jtol_beyond_row holds {name!r}, not a frequency's UIpp")
+        mhz = datasheet.number(m[1].replace("p", "."), f"{path}: {name}")
+        if mhz <= max(jt["by_mhz"]):
+            raise datasheet.DatasheetError(f"{path}: jtol_beyond_row's {name} lies inside the row's frequencies")
+        out[mhz] = datasheet.number(value, f"{path}: {name}")
+    return dict(sorted(out.items()))
+
+
 def read_run(run, config_path=ROOT / "signoff" / "stabaud.toml"):
-    """(row, {corner: datasheet.read_jtol(...)}) for the jitter tolerance row's corners."""
+    """(row, {corner: datasheet.read_jtol(...) with "beyond": beyond_row(...)}) for the jitter tolerance row's
+    corners."""
     datasheet.need_dir(run, "RUN")
     config = datasheet.read_config(config_path)
     row = jtol_row(config)
-    return row, {c: datasheet.read_jtol(run, c) for c in row.corners}
+    jt = {c: datasheet.read_jtol(run, c) for c in row.corners}
+    for j in jt.values():
+        j["beyond"] = beyond_row(j)
+        table = datasheet.read_json(j["folder"] / "model_summary.json", f"model at {j['corner']}")["jtol"]
+        j["latch_noise_mv"] = table.get("latch_noise_mv")
+        j["clock_jitter_ps"] = table.get("clock_jitter_ps_rms")
+    return row, jt
 
 
 def plot(run, out, label=None, config_path=ROOT / "signoff" / "stabaud.toml"):
@@ -55,31 +84,41 @@ def plot(run, out, label=None, config_path=ROOT / "signoff" / "stabaud.toml"):
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(figsize=(7.0, 4.6), dpi=100)
-    f_all = sorted({f for j in jt.values() for f in j["by_mhz"]})
+    f_row = sorted({f for j in jt.values() for f in j["by_mhz"]})
+    f_all = sorted({f for j in jt.values() for f in (*j["by_mhz"], *j["beyond"])})
     for corner, j in jt.items():
         f = list(j["by_mhz"])
         u = list(j["by_mhz"].values())
         ax.semilogx(f, u, "o-", color=COLOURS.get(corner), lw=1.5, ms=4,
                     label=f"{corner}: worst {datasheet.fmt(j['jtol_uipp'])} UIpp")
+        if j["beyond"]:
+            last = max(j["by_mhz"])
+            ax.semilogx([last, *j["beyond"]], [j["by_mhz"][last], *j["beyond"].values()], "o--",
+                        color=COLOURS.get(corner), lw=1.0, ms=4)
         capped = [(fi, ui) for fi, ui in zip(f, u) if ui >= j["jtol_cap_uipp"]]
         if capped:
             ax.plot(*zip(*capped), "^", color=COLOURS.get(corner), ms=8, mfc="none")
-    ax.hlines(row.minimum, f_all[0], f_all[-1], color="k", lw=1.2, ls="--",
+    ax.hlines(row.minimum, f_row[0], f_row[-1], color="k", lw=1.2, ls="--",
               label=f"row {row.name}: at least {datasheet.fmt(row.minimum)} {row.unit}")
     ax.set_xlabel("sinusoidal jitter frequency, MHz")
     ax.set_ylabel("jitter tolerance, UIpp")
     ax.set_xlim(f_all[0] / 1.3, f_all[-1] * 1.3)
-    ax.set_ylim(0, max(max(j["by_mhz"].values()) for j in jt.values()) * 1.12)
+    ax.set_ylim(0, max(max((*j["by_mhz"].values(), *j["beyond"].values())) for j in jt.values()) * 1.12)
     ax.set_xticks(f_all)
     ax.set_xticklabels([datasheet.fmt(f) for f in f_all])
     ax.grid(True, which="both", lw=0.4, alpha=0.6)
     ax.legend(fontsize=8, loc="upper right")
     bers = {datasheet.fmt(j["jtol_ber"]) for j in jt.values()}
-    ax.set_title(f"Jitter tolerance at BER {' / '.join(sorted(bers))}, model estimate (statistical)", fontsize=10)
+    ax.set_title(f"Jitter tolerance at BER {' / '.join(sorted(bers))}, model", fontsize=10)
     noise = ", ".join(f"{c} {datasheet.fmt(j['noise_mv'])} mV (Cs {j['cs']})" for c, j in jt.items())
     rj = ", ".join(sorted({datasheet.fmt(j["rj_ui"]) for j in jt.values()}))
+    decision = ", ".join(f"{c} {datasheet.fmt(j['latch_noise_mv'])} mV, {datasheet.fmt(j['clock_jitter_ps'])} ps"
+                         for c, j in jt.items() if j.get("latch_noise_mv") is not None)
+    decision = (f"; latch noise rms and clock jitter rms in the decisions, errors counted by the logic's PRBS "
+                f"checker: {decision}" if decision else "")
     caption = (f"Real-number model with the real logic; random jitter {rj} UI rms at each launch; input noise rms "
-               f"(front end .noise at the corner, at the jitter run's Cs): {noise}.\n"
+               f"(front end .noise at the corner, at the jitter run's Cs): {noise}{decision}; dashed: above the "
+               f"row's range.\n"
                f"Run: {label or run} (spec/model/CORNER/model_summary.json, model_details.txt).")
     text = "\n".join(textwrap.fill(part, 125) for part in caption.split("\n"))
     fig.text(0.01, 0.01, text, fontsize=7, va="bottom", ha="left")

@@ -327,6 +327,25 @@ def test_jtol_plot_writes_a_small_png(case, tmp_path):
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) < 150_000
 
 
+def test_jtol_reader_frequencies_beyond_the_row(case, tmp_path):
+    path = case / "run" / "spec" / "model" / "tt" / "model_summary.json"
+    data = json.loads(path.read_text())
+    data["jtol_beyond_row"] = {"jtol_100mhz_uipp": 0.4}        # under the row's worst: not in jtol_uipp
+    data["jtol"].update(latch_noise_mv=0.6, clock_jitter_ps_rms=0.25)
+    path.write_text(json.dumps(data))
+    _, jt = pj.read_run(case / "run", case / "config" / "stabaud.toml")
+    assert jt["tt"]["beyond"] == {100.0: 0.4} and jt["ss"]["beyond"] == {}
+    assert jt["tt"]["jtol_uipp"] == 0.49 and jt["tt"]["latch_noise_mv"] == 0.6
+    assert pj.plot(case / "run", tmp_path / "j.png", "a test run", case / "config" / "stabaud.toml").is_file()
+    for bad, match in (({"jtol_30mhz_uipp": 0.4}, "inside the row's frequencies"),
+                       ({"jtol_100mhz_bits": 5}, "not a frequency's UIpp"),
+                       ({"jtol_100mhz_uipp": "x"}, "is not a number"), ([1], "not a table")):
+        data["jtol_beyond_row"] = bad
+        path.write_text(json.dumps(data))
+        with pytest.raises(ds.DatasheetError, match=match):
+            pj.read_run(case / "run", case / "config" / "stabaud.toml")
+
+
 def test_jtol_reader_missing_summary_fails(case, capsys):
     (case / "run" / "spec" / "model" / "ss" / "model_summary.json").unlink()
     with pytest.raises(ds.DatasheetError, match="model at ss: no file .*model_summary.json"):
