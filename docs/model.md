@@ -12,7 +12,7 @@ tolerance search (Stabaud specification, sections Models and budget and Binding 
 | file | block | what it computes |
 |---|---|---|
 | `model_pkg.sv` | (shared) | the parameter set, read at run time; the transmitter's bit history; seeded random numbers; Q(x) |
-| `tx_m.sv` | bench transmitter | PRBS7 or PRBS31 (register all ones before the first bit, as `python/stabaud/prbs.py`); bit n launched at t_n = n ui + A_sj sin(phi_n) + rj g_n |
+| `tx_m.sv` | bench transmitter | PRBS7 or PRBS31 (register all ones before the first bit, as `python/stabaud/prbs.py`), or from the first done on a seeded random payload; bit n launched at t_n = n tx_ui + A_sj sin(phi_n) + rj g_n, tx_ui = ui / (1 + ppm 1e-6) |
 | `channel_m.sv` | FR-4 channel with its pads | the bits in flight: for each instant the last bit launched before it; checks the set's `len_cm` against the run's |
 | `rx_term_m.sv` | 50 ohm termination | passes the differential path (its effect is inside the pulse responses); the pads' common mode 5/7 vdd |
 | `ctle_m.sv` | two-stage CTLE | x(t) = xdc_cs + sum_n b_n p_cs(t - t_n) + v_noise at the latches' sampling instants |
@@ -136,8 +136,11 @@ the codes that the logic found on the model and the model's eye at them, for a b
 | (mode) | `+mode=` | required | train, codes, drift, jtol, script |
 | seed | `+seed=N` | 1 | seeds the noise (ctle_m) and the random jitter (tx_m) |
 | prbs | `+prbs=7\|31` | 7 | the transmitter's pattern and the checker's (CTRL bit 2, which resets to PRBS7: written after the reset in modes train, codes, drift, jtol) |
+| data, payload_seed | `+data=prbs\|random +payload_seed=S` | prbs, 1 | traffic: with random the transmitter sends the PRBS until the logic's first done, then a random payload seeded by S (model_pkg's xorshift64*, the top bit of each output), for good (from the start in mode codes, which trains not); refused in modes jtol and bathtub (their errors are the checker's, their bits the PRBS's); payload_seed only with random |
+| ppm | `+ppm=P` | 0 | the transmitter's frequency offset: its bit period tx_ui = ui / (1 + P 1e-6) against the receive clocks' ui, so a positive P is a transmitter faster and the CDR must move the sampling phase earlier, P 1e-6 UI a bit (16 codes a UI); -1000 .. 1000; refused in mode bathtub. (The logic acquires up to about 8 ppm until its offset fix: ACQ's window asks pii within 4 codes over 1024 words) |
+| done_words | `+done_words=N` | 2048 | mode train: words held in DONE after done, measured, so that DONE's assertions run |
 | bits | `+bits=N` | 20000 (codes), 1e7 (drift) | bits measured (codes) or run on the ramp (drift) |
-| noise | `+noise=0\|1` | 1 | the front end's noise in the decisions (jtol: in its training; its trials' decisions are noise-free, the estimate takes the noise) |
+| noise | `+noise=0\|1` | 1 | the front end's noise in the decisions (in every mode; jtol's estimate takes it whatever this says) |
 | rj_ui | `+rj_ui=X` | 0 | random jitter of each launch instant, UI rms |
 | len_cm | `+len_cm=X` | any | the channel length the set must have been taken on (a mismatch stops the run) |
 | timeout_us | `+timeout_us=X` | 2000 | the harness's limit on a training, link time |
@@ -146,7 +149,7 @@ the codes that the logic found on the model and the model's eye at them, for a b
 | pdrift_ps_us, pdrift_bit | `+pdrift_ps_us= +pdrift_bit=` | 0, 0 | a slow phase drift of the bench clocks, ps later a us of link time, from bit pdrift_bit (integrated cycle by cycle) |
 | reset_bit, reset_words | `+reset_bit= +reset_words=` | none, 16 | mode train: after done, reset at bit reset_bit for reset_words words; then the time to done again |
 | sj_uipp, sj_mhz | `+sj_uipp= +sj_mhz=` | 0 | sinusoidal jitter of the transmitter from the start |
-| jtol_mhz | `+jtol_mhz=a,b,..` | 1,2,5,10,20,40 | the jitter tolerance frequencies, MHz |
+| jtol_mhz | `+jtol_mhz=a,b,..` | 1,2,4,10,20,40,100 | the jitter tolerance frequencies, MHz (jtol_uipp is the worst of those from 1 to 40 MHz) |
 | jtol_cap, jtol_steps, jtol_ber | `+jtol_cap= +jtol_steps= +jtol_ber=` | 4 UIpp, 5, 1e-6 | the search's top, its halvings, the error rate it holds |
 | drift_share | `+drift_share=X` | none | mode codes: the drift ramp's timing held at share X (0..1) |
 | script | `+script=FILE` | | mode script: the command file (below) |
@@ -157,13 +160,16 @@ another length, with len_cm to check it).
 ### Modes and printed figures
 
 Every run prints `name = value` lines (read by run_model; a line of that form that holds no number, or a figure
-that the mode must print and does not, raises) and `note:` lines. Every mode ends with `link_us` (link time at
-the end), `bits_simulated` and `assert_failures`.
+that the mode must print and does not, raises) and `note:` lines. Every mode ends with `ppm`, `payload_random`
+(and `payload_seed` where it is 1), `model_slips` (the slips the bit alignment found in the run's last
+measurement), `link_us` (link time at the end), `bits_simulated` and `assert_failures`.
 
 - `train`: reset, then the logic trains in mode 0 (train, then background) until done or failed (or the
   harness's limit). Prints `done failed fail_step`, the codes `cs alpha pii piq pia dlev dlev_neg`, and
   `train_us` (link time from the release of reset to done) when done. With reset_bit, also `retrain_done
-  retrain_failed retrain_us` and the codes prefixed `retrain_`. It writes the trace (below).
+  retrain_failed retrain_us` and the codes prefixed `retrain_`. After done it holds done_words words in DONE
+  with the bits measured (a note gives the model's count), so that DONE's assertions run. It writes the trace
+  (below).
 - `codes`: the codes written to the override registers and held in frozen mode (mode 2); after 64 words the
   run checks that the logic took them, then measures `bits` decisions: `eye_mv` (the DFE-conditioned inner eye
   at the latches' sampling instants: for each previous bit c, min(x | bit 1, previous c) - max(x | bit 0,
@@ -175,7 +181,8 @@ the end), `bits_simulated` and `assert_failures`.
   `sample_phase_ps` (mean sampling instant against the main cursor of its bit), the eye scan
   `eye_scan_m10_mv .. eye_scan_p10_mv` (the same eye with every instant moved -10 .. +10 ps, 1 ps apart; each
   offset takes every 21st cycle) and `eye_scan_open_ps` (offsets with an open eye), `errors bits` (the model's
-  own comparison of d with the bits sent, noise on unless noise=0), `map_shift`, `ber_est` (the statistical
+  own comparison of d with the bits sent, noise on unless noise=0, section Bit alignment), `ones` (the ones among
+  those bits: 64 of every 127 on PRBS7), `map_shift`, `ber_est` (the statistical
   error-rate estimate of section Jitter tolerance estimate over these decisions), `drift_share` (-1 unless
   drift_share is given), and `prbs_bits prbs_errors` (the logic's checker's counters, from its snapshot
   registers).
@@ -184,9 +191,11 @@ the end), `bits_simulated` and `assert_failures`.
   `drift_model_errors drift_model_bits` are the model's own comparison of d with the bits sent, as a cross-check;
   `drift_share_end` the ramp's share reached; the codes at the end prefixed `end_`.
 - `jtol`: training (mode 0, background), then at each frequency the largest sinusoidal jitter amplitude whose
-  estimated error rate is at most jtol_ber, with the random jitter rj_ui (the bench asks 0.01 UI rms) and the
-  parameter file's input noise. Prints `jtol_<f>mhz_uipp` for each frequency (`1p5` for 1.5), `jtol_uipp` (the
-  worst), `jtol_cap_uipp jtol_ber rj_ui noise_rms_mv`. It is an estimate (see below).
+  trial passes (section Jitter tolerance), on noisy decisions; it needs the set's `latch_noise` and
+  `clock_jitter` (a set without them stops the run naming them). Prints `jtol_<f>mhz_uipp` and
+  `jtol_<f>mhz_bits` (the bits of the last passing trial, 0 where none passed) for each frequency (`1p5` for
+  1.5), `jtol_uipp` (the worst from 1 to 40 MHz, the specification's range), `jtol_cap_uipp jtol_ber rj_ui
+  noise_rms_mv latch_noise_mv clock_jitter_ps_rms`.
 - `script`: a command file of lines `<word> <op> [args]` (decimal numbers), word = link time since the
   release of reset in word clocks (4 ck2 cycles, 2 ns at 16 Gb/s; reset periods included), in order:
   `write ADDR DATA`, `read ADDR` (prints `read_a<ADDR>_n<K> = value`, K the reads of the run in order, so an
@@ -200,6 +209,23 @@ the end), `bits_simulated` and `assert_failures`.
   dlev_neg ..`), `end`. The logic starts in its reset mode (0: train, then background). It prints `done failed
   fail_step` and the codes at the end.
 
+### Bit alignment
+
+The model's own count (modes codes and drift, jtol's notes, train's hold in DONE) takes the decisions as the
+logic's checker does: a stream, one decision a bit, in order (the eight of a ck2 cycle, then the next cycle's).
+At a measurement's start the first decision is matched to the bit launched nearest its instant less the main
+cursor's delay (map_phase, the sampling phase then), and the match is shifted by the one of -2..+2 bits that
+agrees best with the bits sent over the first 512 decisions (not counted: `map_shift`). From then on decision
+j of the stream is bit j + that shift, whatever the instants do, so the match follows the CDR through a
+frequency offset, jitter or a drift, and moves only at a slip. A slip is found as prbs_check finds one: 4
+blocks of 32 decisions in a row with at least 8 errors each; those errors stay counted, and the shift is found
+again within +-4 bits of the last over the next 512 decisions (not counted; a note says when). So a slip is
+counted once, about as the checker counts it (a bench clock step of one UI with frozen codes on the synthetic
+set: 68 errors counted by the model, 60 by the checker, `map_shift` 1, none after it), never for ever. Before,
+each decision was matched to the bit nearest a fixed offset from its instant, so untracked jitter near 0.5 UIpp
+put decisions onto the neighbouring bit and the model counted errors that the checker did not. Mode bathtub,
+with frozen codes and no offset, keeps the time-based match, which is the same there.
+
 ### Trace
 
 Modes train, drift, jtol and script write `model_<mode>_trace.txt` in the run folder: a `#` header, then a line
@@ -208,20 +234,51 @@ pia, dlev, dlev_neg, the training state (0 idle, 1 acquisition, 2 adaptation, 3 
 6 failed, 7 frozen), done, failed, fail_step. `scripts/plot_train_trace.py` draws `plots/train_trace.png` from
 a training run at tt.
 
-### Jitter tolerance estimate
+### Jitter tolerance
 
-The error rate of a trial is estimated statistically, not counted: for each data decision the margin s is the
-slicer input's distance to the threshold of the comparator that the DFE selected, signed so that s > 0 is a
-right decision, and the trial's estimate is the mean over its decisions of Q(s / sigma), sigma = noise_rms_cs
-at the trained Cs code (a wrong decision, s < 0, adds more than one half). The random jitter is not in sigma:
-it is drawn at each launch (tx_m, rj_ui rms, Gaussian), so it moves every decision's margin, and the decisions
-that the logic sees are noise-free. A trial lets the jitter run 2 periods (at least 16384 bits), then measures
-4 periods (at least 65536 bits). At each frequency the amplitude doubles from 0.125 UIpp until a trial fails
-(at most the cap, jtol_cap), then jtol_steps halvings of the last interval; a failed trial is followed by a
-trial without jitter, and, when that one fails too, by a reset (16 words) and a new training (training is with
-the run's noise; only the trials' decisions are noise-free). The figure is an estimate on the model, with the
-random jitter and input noise that it states; the search takes the error rate to grow with the amplitude, and a
-trial whose CDR slips counts as failed whatever its amplitude.
+A trial runs the sinusoidal jitter for 2 periods (at least 16,384 bits), clears the logic's PRBS checker, then
+measures a window of 4 periods (at least 262,144 bits, 8,192 words), and reads the checker's counters through
+the snapshot registers (as mode drift reads them). It passes when
+
+- the checker counted no error over the window and counted all its bits (it held lock), and
+- the statistical estimate with the whole sigma is at or under jtol_ber (1e-6): the mean over the window's
+  decisions of Q(s / sigma), s the noise-free slicer input's margin to the threshold of the latch that a right
+  previous decision selects (+alpha after a 1, -alpha after a 0, each latch with its offset), s > 0 right, and
+
+      sigma^2 = noise_rms_cs^2 + latch_noise^2 + clock_jitter^2 (dx/dt)^2
+
+  dx/dt = sum_n b_n p'(t - t_n) the slope of the noise-free input at the instant.
+
+The decisions are noisy, so that the phase detector, the DFE's selection and the checker see what a lane
+would: the front end's noise (noise_rms_cs at the trained Cs, one draw an instant, shared by the h and l
+latches, which sample the same node), each latch's own input-referred noise (latch_noise, its own draw for each
+of the nine latches and each decision) and the receive clocks' jitter (clock_jitter, one draw an instant, the
+instant moved before the slicer input is taken there; the h and l latches of a phase share it as they share the
+clock). The random jitter of each launch (rj_ui, 0.01 UI rms from the bench) is drawn at the transmitter, so it
+is in the decisions and in the noise-free margins, and not in sigma. latch_noise and clock_jitter are two items
+of the parameter file from block runs (V rms at the latch's input, s rms at the latch's clock); they come both
+or neither, and mode jtol refuses a set without them. The noise is on in the training too.
+
+At each frequency (1, 2, 4, 10, 20, 40 and 100 MHz in the bench) the amplitude doubles from 0.125 UIpp until a
+trial fails (at most the cap, jtol_cap), then jtol_steps halvings of the last interval. A failed trial is
+followed by one without jitter; when that fails too, CTRL.restart starts the training again (the logic's
+restart clears the CDR's integral, which a lost lock may have wound up) and the run waits for done.
+`jtol_<f>mhz_bits` gives the bits of the passing trial: a count of 0 errors in 262,144 bits says little below
+about 1e-5 on its own, and the estimate says the rest. jtol_uipp, the worst from 1 to 40 MHz, is the figure of
+the specification's row; 100 MHz is printed beside it.
+
+What it assumes and leaves out: Gaussian noise and jitter, each draw on its own (no correlation between
+instants, no supply noise, no duty-cycle error beyond the interpolator tables); the clock jitter taken to first
+order in the estimate (0.25 ps rms against 62.5 ps UIs); the decisions' regeneration as the model takes it
+(no metastability); the latch noise and clock jitter as the block runs give them at one corner. The estimate
+takes the threshold of the right previous bit, so a wrong decision's effect on the next (error propagation in
+the loop-unrolled DFE) is only in the count. The search takes the pass to hold below the amplitude found.
+
+What it shows: the CDR's proportional path slews at most 0.125 code a word (0.49 ps in 2 ns: 3.9e6 UI/s, or
+244 ppm), so it follows sinusoidal jitter of amplitude A UIpp in full only while pi f A <= 3.9e6 UI/s (0.3 UIpp
+up to about 4 MHz). Above about 3 to 5 MHz the plateau of the curve is the eye's horizontal margin, which the
+untracked jitter eats, not the loop's tracking. The figure is a model result with the noise and jitter it
+states, not a measured rate.
 
 ### Bathtub
 
@@ -349,10 +406,24 @@ except in frozen mode, after a reset and in the two words after a change of the 
 the DAC's range is the logic's `a_top_dlev_range` (its loop's code within +-127: the 7-bit port can't leave
 0..127), and the model counts the words with dlev at full scale (127) in a note; `a_model_seq_state` (the training state one
 of the sequencer's eight), `a_model_seq_timeout` (no training step longer than its time-out, read from the
-time-out registers at the start), `a_model_done_failed`. A failure prints `ASSERTION <name> failed at <us>: ...`
-and counts in `assert_failures`; the logic's own assertions (`a_top_*`, `a_seq_*`, `a_pii_step`, ...) print
-Verilator `%Error` lines, which run_model counts in `assert_failures` too. The benches take any assertion
-failure as a failure.
+time-out registers at the start), `a_model_done_failed`, `a_model_ctrl_kept` (the counters' snapshot keeps
+CTRL's lasting fields).
+
+Loop states in DONE, in modes train (its hold of done_words) and drift, from 8 words after DONE's start:
+
+- `a_model_done_locked`: on PRBS traffic the checker stays locked (STATUS.prbs_locked); a loss is a slip of the
+  CDR or a burst of errors. Not on the random payload, which the checker can't follow.
+- `a_model_done_cs_held`: in background mode (0) Cs stays at its value at DONE's start (the logic holds Cs
+  after training).
+- `a_model_done_phase`: the mean sampling phase against the main cursor of the bit decided, over each 256
+  words, stays within UI/4 (15.6 ps) of its first such mean in DONE: the CDR holds its lock point against the
+  bits sent, which only the model knows. Not where the run moves the phase on purpose (sinusoidal jitter, a
+  phase step or drift of the bench clocks).
+
+The logic's own DONE assertions (its integral off its rail, dLev in its window, codes off their ends) are in
+rtl/. A failure prints `ASSERTION <name> failed at <us>: ...` and counts in `assert_failures`; the logic's own
+assertions (`a_top_*`, `a_seq_*`, `a_pii_step`, ...) print Verilator `%Error` lines, which run_model counts in
+`assert_failures` too. The benches take any assertion failure as a failure.
 
 ## Parameter file
 
@@ -373,12 +444,19 @@ temporary folder. `make model-speed` runs a training at tt and prints `model_mbp
 simulated a CPU second in millions (a training: 0.97 on the tt set, 1.4 to 2.0 on the synthetic set, one core
 here). It takes tests/cases/model_params_tt.txt, or the synthetic set where that file is not there.
 
-`make train CORNER=tt LENGTH_CM=N` (scripts/train_length.py; N a number of cm from 5 to 80, anything else an
-error) trains on the committed parameter file of that corner taken at N (`tests/cases/model_params_<corner>.txt`
+`make train CORNER=tt LENGTH_CM=N PPM=P` (scripts/train_length.py; N a number of cm from 5 to 80, P the
+transmitter's offset in ppm from -1000 to 1000, positive faster, default 0, anything else an error) trains on the committed parameter file of that corner taken at N (`tests/cases/model_params_<corner>.txt`
 at 20 cm, `model_params_<corner>_lossy.txt` at its own length), else on a set made first by the block runs at that
 length and corner (scripts/make_model_params.py --no-drift-ends --no-linearity into `build/model_params/`, made
-again at every call; `PARAMS=FILE` trains on a set already made). Its last line is `done: train_us T, cs ..,
-alpha .., ...` (exit 0) or `failed: step K (NAME) timed out at T us of link time` (exit 1). `make train CORNER=tt
+again at every call; `PARAMS=FILE` trains on a set already made). It prints `ppm = P`, and its last line is `done:
+train_us T, cs .., alpha .., ...` (exit 0) or `failed: step K (NAME) timed out at T us of link time` (exit 1).
+`make drift CORNER=tt DATA=random SEED=S` (the same script, `--drift`; DATA prbs or random, SEED a whole
+number 0 .. 2^63 - 1, given only with random; PPM as for train) runs mode drift, 1e7 bits, on the committed
+set of the corner at 20 cm, else on one made first by block runs with the ramp's ends, and prints
+`payload_seed`, `drift_errors drift_bits` (on the random payload the model's count, as the checker can't check
+it; on the PRBS the checker's; the next line says which), `drift_share_end` and the codes' excursions over the
+ramp from its trace, `span_cs span_alpha span_dlev span_pii span_pia` (pii and pia unwrapped), then the done
+line. `make train CORNER=tt
 LENGTH_CM=30` on 2026-12-19 (schematic netlists of 84aaf20 with the dt_latch of 25b06e4; model figures): the
 block runs took 20 minutes of wall time with two ngspice processes beside other runs (2,118 s of ngspice CPU),
 and the model trained to done in 143.8 us of link time at Cs 15, alpha 29, pii 0, pia 2, dLev 41. Above 20 cm the block runs write every second sample of the 1 ps pulses (pulse_dt 2 ps), and above 60 cm every fourth (4 ps), so a long set stays under 1 MB: the committed lossy set, `model_params_tt_lossy.txt`, is taken at 80 cm (`make model-params-lossy`, LOSSY_CM 80: on the resized CTLE the one-tap DFE eye at 60 cm opens at Cs 10 to 15) and holds 545 kB at 4 ps, its eye closed at every Cs code (-59.3 mV at best).
@@ -400,13 +478,33 @@ The sign-off run's figures at tt, ss and ff are in the README's results table.
 
 ## Sign-off bench
 
-`benches/model.py` (bench `model`) runs the block runs at the corner (blockruns.write_params), builds the
-model into its run folder, then train (`train_us`), drift (`drift_errors`, `drift_bits`: prbs_check's
-counters) and jtol (`jtol_uipp`, `rj_ui`, with rj_ui = 0.01 UI rms). It prints only those figure lines; the
-rest goes to `model_details.txt` in SIGNOFF_DIR. A training that does not end in done is a result: the bench
-says so on stderr, prints train_us as the run's 2000 us limit (a lower bound; FAILED holds until a new
-training), drift_bits 0 and no drift_errors, jtol_uipp or rj_ui, and exits 0; it exits non-zero when a run
-fails, a figure is missing, an assertion fails or the drift ramp stops short.
+`benches/model.py` (bench `model`, one corner a run) runs the block runs at the corner (blockruns.write_params
+with drift_ends=False: the corner's set), builds the model into its run folder and trains (`train_us`). Then,
+side by side with at most 4 model runs at once: when that training ended in done, the drift ramp's block runs
+(blockruns.write_drift_params for the trained Cs and its two neighbours, clipped to 0..15, giving a set with the
+corner's items and the ends'); on the corner's set, the trainings with the transmitter 200 ppm faster and
+200 ppm slower (`train_us_ppm`, the worse of the two; each in model_details.txt), the jitter tolerance
+(`jtol_uipp rj_ui latch_noise_mv clock_jitter_ps_rms`, rj_ui = 0.01 UI rms; sigma's parts in the details) and
+the eye at the trained codes (details only). Then on the drift set, side by side: the drift up (trained at the
+ramp's start, 0.665 V / 0 C, then the ramp to 0.735 V / 100 C), the drift down (the reverse), and the drift up
+with the transmitter 100 ppm faster (`drift_errors_ppm drift_bits_ppm`, 0 errors wanted). `drift_errors` is
+the sum of both directions' checker errors, `drift_bits` the fewer of their bits, and each direction's figures
+and excursions are printed with its prefix: `drift_up_errors drift_up_bits drift_up_model_errors
+drift_up_model_bits drift_up_share_end drift_up_span_cs drift_up_span_alpha drift_up_span_dlev
+drift_up_span_pii drift_up_span_pia drift_up_margin_min_mv` and the same with `drift_down_`. It prints only
+those figure lines; the rest goes to `model_details.txt` in SIGNOFF_DIR, and `model_summary.json` holds the
+jitter tolerance's row frequencies (table `jtol`), those above 40 MHz (`jtol_beyond_row`) and each one's bits.
+
+A training that does not end in done is a result: the bench says so on stderr, prints train_us as the run's
+2000 us limit (a lower bound; FAILED holds until a new training; a training at +-200 ppm counts so in
+train_us_ppm). When the corner's training does not end in done no ramp ends and no drift are run: it prints
+drift_bits 0 and no drift_errors, drift_bits_ppm 0 and no drift_errors_ppm, and the details say why (a
+planted fault that stops training stays cheap); a drift run whose own training does not end in done does the
+same for its figure; a jtol that does not train prints none of its figures. It exits 0 then; it exits non-zero
+when a run fails, a figure is missing, an assertion fails or a drift ramp stops short. The drift's
+`+drift_dir` and write_drift_params come with the drift ramp's rewrite, and the jitter tolerance's two items
+with the block runs that measure them: until those are in, the bench's tests fake those runs
+(tests/python/test_model_bench.py), and a sign-off run of the bench stops at the first run that needs them.
 
 ## Tests
 
