@@ -431,7 +431,9 @@ Interface C of the model's contract (items, counts and units as blockruns.py wri
 with $fscanf at time 0: `#` lines at the top only, then one item a line; a missing item, an item given twice, a
 count that differs from the expected one, a value that can't be read or is not finite, an item before pulse_n
 that needs it, or a comment after the first item stops the run with $fatal naming the item. An item that the
-model does not know is skipped with a note. `tests/cases/model_synth_params.txt` is a synthetic set made by
+model does not know is skipped with a note. The decision noise's two items, `latch_noise` (1 value, V rms at
+the latch's input) and `clock_jitter` (1 value, s rms at the latch clock), come both or neither (one alone stops
+the run naming the other); mode jtol needs them, the other modes run without them. `tests/cases/model_synth_params.txt` is a synthetic set made by
 `model/synth_params.py` for the model's own tests only (not from any simulation).
 
 ## Build and speed
@@ -456,7 +458,13 @@ set of the corner at 20 cm, else on one made first by block runs with the ramp's
 `payload_seed`, `drift_errors drift_bits` (on the random payload the model's count, as the checker can't check
 it; on the PRBS the checker's; the next line says which), `drift_share_end` and the codes' excursions over the
 ramp from its trace, `span_cs span_alpha span_dlev span_pii span_pia` (pii and pia unwrapped), then the done
-line. `make train CORNER=tt
+line. Runs of 2026-12-20 on the committed tt set (model figures, the model of commit 6124e1f): `make train
+PPM=200` and `PPM=-200` both failed ACQ at 200.0 us of link time, as the logic acquires up to about 8 ppm until
+its offset fix; `make drift DATA=random SEED=5` trained in 456.0 us (Cs 4, alpha 46, pii 3, pia 8, dLev 61) and
+counted 0 errors in 9,999,488 bits of the payload on the ramp (the model's count; the checker counted 160 bits
+before it lost lock on the payload), excursions Cs 0, alpha 0, dLev 35, pii 3, pia 4 codes. Alpha did not move
+on the payload: the background alpha step waits for the checker's lock with no error (CTRL.bg_gate), which a
+random payload never gives. `make train CORNER=tt
 LENGTH_CM=30` on 2026-12-19 (schematic netlists of 84aaf20 with the dt_latch of 25b06e4; model figures): the
 block runs took 20 minutes of wall time with two ngspice processes beside other runs (2,118 s of ngspice CPU),
 and the model trained to done in 143.8 us of link time at Cs 15, alpha 29, pii 0, pia 2, dLev 41. Above 20 cm the block runs write every second sample of the 1 ps pulses (pulse_dt 2 ps), and above 60 cm every fourth (4 ps), so a long set stays under 1 MB: the committed lossy set, `model_params_tt_lossy.txt`, is taken at 80 cm (`make model-params-lossy`, LOSSY_CM 80: on the resized CTLE the one-tap DFE eye at 60 cm opens at Cs 10 to 15) and holds 545 kB at 4 ps, its eye closed at every Cs code (-59.3 mV at best).
