@@ -883,6 +883,7 @@ module model_top;
   task automatic jtol_trial(real f_hz, real uipp, output bit pass, output real ber, output longint cbits,
                             output longint cerrs);
     real per_bits = 1.0 / (f_hz * ui);
+    string verdict;
     longint settle = longint'(2.0 * per_bits);
     longint window = longint'(4.0 * per_bits);
     if (settle < JT_SETTLE_MIN) settle = JT_SETTLE_MIN;
@@ -895,8 +896,9 @@ module model_top;
     read_counters(cbits, cerrs);
     ber = est_sum / real'(meas_bits);
     pass = (cerrs == 0) && (cbits >= window) && (ber <= jtol_ber);
+    if (pass) verdict = "passes"; else verdict = "fails";
     $display("note: jtol %0.2f MHz %0.4f UIpp: %s; checker %0d errors in %0d bits, estimate %g; the model's count %0d errors in %0d bits, %0d slips",
-             f_hz / 1e6, uipp, pass ? "passes" : "fails", cerrs, cbits, ber, meas_errs, meas_bits, meas_slips);
+             f_hz / 1e6, uipp, verdict, cerrs, cbits, ber, meas_errs, meas_bits, meas_slips);
   endtask
 
   function automatic string mhz_name(real f_hz);

@@ -267,6 +267,16 @@ restart clears the CDR's integral, which a lost lock may have wound up) and the 
 about 1e-5 on its own, and the estimate says the rest. jtol_uipp, the worst from 1 to 40 MHz, is the figure of
 the specification's row; 100 MHz is printed beside it.
 
+A run of 2026-12-20 (mode jtol on the model of commit 678e12c, outside sign-off, at tt: the committed set
+`tests/cases/model_params_tt.txt` copied into the run folder with the two items added at the values the tests
+take, latch_noise 0.6 mV rms and clock_jitter 0.25 ps rms, as no block run gives them yet; seed 1, PRBS7,
+rj_ui 0.01; front end noise 0.95 mV rms at the trained Cs 4; 55 s of CPU): 1.72, 0.89, 0.64, 0.66, 0.56, 0.66
+and 0.66 UIpp at 1, 2, 4, 10, 20, 40 and 100 MHz, jtol_uipp 0.5625 (at 20 MHz), each passing trial 262,752 bits
+counted by the checker with no error. Of its 26 failed trials, 20 failed on the checker's count and 6 on the
+estimate alone; at 20 MHz, 0.625 UIpp the checker and the model's own count both gave 94 errors. A model
+estimate with the noise and jitter above, not a measured rate; the latch noise and clock jitter are placeholders
+until their block runs.
+
 What it assumes and leaves out: Gaussian noise and jitter, each draw on its own (no correlation between
 instants, no supply noise, no duty-cycle error beyond the interpolator tables); the clock jitter taken to first
 order in the estimate (0.25 ps rms against 62.5 ps UIs); the decisions' regeneration as the model takes it
