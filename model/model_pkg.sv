@@ -5,12 +5,15 @@
 //    repeated or garbled item, or a wrong count, stops the run with $fatal naming the item; the six items of the
 //    drift ramp's ends (pi_delay_{p,n}_{start,end}, latch_tsample_{start,end}) come all or none: a set without
 //    them reads (has_drift_ends = 0) and the modes that use them refuse it, a set with some of them stops; the
-//    latch's input-referred noise and the latch clock's jitter (latch_noise, clock_jitter) come both or neither
-//    (has_sigma), a set with one of them stops;
+//    latch's input-referred noise and the latch clock's jitter (latch_noise, clock_jitter), the decision
+//    noise, come both or neither (has_decision_noise), a set with one of them stops;
 //  - the bit history of the transmitter (each bit and its launch instant), written by tx_m ahead of need and
 //    read by ctle_m, which sums the pulse responses of the bits in flight;
 //  - seeded random numbers (xorshift64*, Gaussian by Box-Muller) and the Gaussian tail Q(x) for the
-//    statistical error-rate estimate.
+//    statistical error-rate estimate;
+//  - the transmitter's bit period tx_ui (ui unless the run sets a frequency offset) and the switches of the
+//    decision noise that mode jtol turns on (latch noise into each latch's decision, clock jitter into each
+//    sampling instant).
 //
 // Times are seconds, levels volts, unless a name ends in _ps or _mv.
 package model_pkg;
@@ -37,7 +40,12 @@ package model_pkg;
   real dac_step, dlev_step;
   string params_path;
   bit  has_drift_ends;                // the set holds the drift ramp's end items (all six), else none of them
-  bit  has_sigma;                     // the set holds latch_noise and clock_jitter, else neither
+  bit  has_decision_noise;            // the set holds latch_noise and clock_jitter (both), else neither
+
+  // ---- the run's transmitter and decision noise (set by model_top after read_params)
+  real tx_ui;                         // s, the transmitter's bit period: ui / (1 + ppm 1e-6), positive ppm faster
+  bit  latch_noise_on = 0;            // each latch's decision takes its own draw of latch_noise
+  bit  clock_jitter_on = 0;           // each sampling instant takes a draw of clock_jitter
 
   // derived: instant of each pulse's main cursor (its largest sample) after launch, and its height
   real t_cursor [NCS];
@@ -247,9 +255,12 @@ package model_pkg;
       if (!seen.exists(sigma_names[i]) && seen.exists(sigma_names[NSIGMA - 1 - i]))
         $fatal(1, "model params %s: item %s is missing (latch_noise and clock_jitter come both or neither)", path,
                sigma_names[i]);
-    has_sigma = seen.exists("latch_noise");
-    if (has_sigma && !(latch_noise >= 0.0 && clock_jitter >= 0.0))
-      $fatal(1, "model params %s: item latch_noise or clock_jitter < 0", path);
+    has_decision_noise = seen.exists("latch_noise");
+    if (has_decision_noise && !(latch_noise >= 0.0 && latch_noise < 0.1))
+      $fatal(1, "model params %s: item latch_noise = %g V rms is not a noise", path, latch_noise);
+    if (has_decision_noise && !(clock_jitter >= 0.0 && clock_jitter < ui))
+      $fatal(1, "model params %s: item clock_jitter = %g s rms is not a jitter under a UI", path, clock_jitter);
+    tx_ui = ui;
     for (int k = 0; k < NCS; k++)
       if (!seen.exists($sformatf("pulse_cs%0d", k)))
         $fatal(1, "model params %s: item pulse_cs%0d is missing", path, k);
@@ -344,7 +355,7 @@ package model_pkg;
   function automatic longint hist_last_before(real t);
     longint g;
     if (hist_top < 0) return -1;
-    g = longint'($floor(t / ui));
+    g = longint'($floor(t / tx_ui));
     if (g > hist_top) g = hist_top;
     if (g < hist_top - HBITS + 2) g = hist_top - HBITS + 2;
     if (g < 0) g = 0;
