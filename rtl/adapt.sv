@@ -27,9 +27,12 @@
 //      training goes on with codes from clipped figures.
 //   dLev(pattern) is the level at the adaptive phase taken with bit n, pattern = b[n-1] b[n] b[n+1] (dlev_loop).
 // Background (track = 1 after the flow): Cs held; repeat: both averages at off, off moves one code toward the
-//   crossing, dLev(011)max at the new off, alpha moves one code toward Vamp / 2. With gate_en, an alpha step is
-//   taken only when data_ok held through the whole cycle (the data path error-free); no alpha step follows a
-//   maximum that reached the DAC's end.
+//   crossing, dLev(011)max at the new off, alpha moves one code toward Vamp / 2. Tracking is decision-directed
+//   and runs on any traffic: what gates a step is the measurement itself, never a test pattern. A measurement
+//   counts only when the dLev loop saw enough samples of its pattern (at least one every two words over the
+//   measurement: dl_nmatch summed); the offset steps only after two averages (011, 110) that count, alpha only
+//   after a maximum that counts and that never reached the DAC's end. A measurement that does not count leaves
+//   its code where it is for that cycle.
 // hold = 1 holds every code and the measurement where it is (frozen mode).
 //
 // Units: every dLev figure here is in 2^-8 codes of the adaptive threshold DAC (dlev_loop's acc, FRAC = 8).
@@ -63,8 +66,6 @@ module adapt #(
   input  logic               hold,        // hold everything (frozen)
   input  logic [3:0]         cs_init,
   input  logic [6:0]         alpha_init,
-  input  logic               data_ok,     // this word: checker locked and no new error
-  input  logic               gate_en,     // background alpha steps need data_ok
   // the dLev loop
   output logic               dl_run,
   output logic               dl_load,
@@ -72,6 +73,7 @@ module adapt #(
   output logic [1:0]         dl_filt,
   output logic signed [16:0] dl_load_acc,
   input  logic signed [16:0] dl_acc,
+  input  logic [3:0]         dl_nmatch,   // the dLev loop's samples that matched its pattern this word (0..8)
   // codes
   output logic [3:0]         cs,
   output logic [6:0]         alpha,
@@ -84,6 +86,7 @@ module adapt #(
   output logic signed [17:0] thick_best,  // line thickness at the best Cs
   output logic signed [16:0] vamp,        // the last dLev(011)max
   output logic [15:0]        track_cycles,// background cycles run (wraps)
+  output logic               vamp_new,    // tracking: a maximum measurement that counts just ended (vamp valid)
   output logic [15:0]        sat_mask,    // bit k: Cs k's measurement reached the DAC's end (since the last init)
   output logic               range_fail   // the flow ended with no Cs in range (sticky until init)
 );
@@ -123,7 +126,8 @@ module adapt #(
   logic [3:0]  best_cs;
   logic [6:0]  best_alpha;
   logic signed [5:0] best_off;
-  logic        cyc_bad;
+  logic [15:0] m_pat;                  // matching samples in this measurement so far, at most 8 * 4096
+  logic        a011_ok, a110_ok, vmax_ok;  // the last measurement of each saw enough samples of its pattern
   logic        m_sat;                  // the dLev loop reached +-127 codes in this Cs's maximum or minimum
   logic        have_best;              // a Cs in range has been evaluated (best_* hold it)
 
@@ -143,6 +147,13 @@ module adapt #(
       default: m_start = xa011;        // the extremes start from the average at the crossing
     endcase
   end
+  // a measurement counts with at least one matching sample every two words (a 3-bit pattern in random data
+  // gives about one a word): fewer, and the sign-sign loop (1/16 code a sample in the average) may not have
+  // travelled from its start value
+  logic [15:0] m_pat_now;
+  logic        pat_ok;
+  assign m_pat_now = m_pat + {12'd0, dl_nmatch};
+  assign pat_ok    = m_pat_now >= ({4'd0, m_len} + 16'd1) >> 1;
   logic in_window;
   assign in_window = ({1'b0, cnt} + 13'd1) > ({1'b0, m_len} + 13'd1 - (13'd1 << m_log));
 
@@ -170,6 +181,7 @@ module adapt #(
   assign dl_load_acc = m_start;
   assign dl_run      = !hold && (st == S_MRUN);
   assign busy        = (st != S_IDLE) && !tracking;
+  assign vamp_new    = !hold && tracking && (st == S_TUPD) && vmax_ok;
 
   logic [6:0] alpha_target;
   assign alpha_target = half_code(vamp);
@@ -186,17 +198,18 @@ module adapt #(
       prev_diff <= '0; prev_a011 <= '0; prev_off <= '0;
       cs <= 4'd15; alpha <= 7'd38; pia_off <= '0;
       best_cs <= 4'd15; best_alpha <= 7'd38; best_off <= '0; thick_best <= '0;
-      done <= 1'b0; xing_edge <= 1'b0; cyc_bad <= 1'b0; track_cycles <= '0;
+      done <= 1'b0; xing_edge <= 1'b0; track_cycles <= '0;
+      m_pat <= '0; a011_ok <= 1'b0; a110_ok <= 1'b0; vmax_ok <= 1'b0;
       m_sat <= 1'b0; have_best <= 1'b0; sat_mask <= '0; range_fail <= 1'b0;
     end else if (init) begin
       st <= S_IDLE; mk <= M_A011; tracking <= 1'b0; first <= 1'b1; have_prev <= 1'b0;
       cnt <= '0; sum <= '0; a011 <= '0; a110 <= '0; xa011 <= '0; vmin <= '0; vamp <= '0;
       cs <= cs_init; alpha <= alpha_init; pia_off <= '0;
       best_cs <= cs_init; best_alpha <= alpha_init; best_off <= '0; thick_best <= '0;
-      done <= 1'b0; xing_edge <= 1'b0; cyc_bad <= 1'b0;
+      done <= 1'b0; xing_edge <= 1'b0;
+      m_pat <= '0; a011_ok <= 1'b0; a110_ok <= 1'b0; vmax_ok <= 1'b0;
       m_sat <= 1'b0; have_best <= 1'b0; sat_mask <= '0; range_fail <= 1'b0;
     end else if (!hold) begin
-      if (tracking && gate_en && !data_ok) cyc_bad <= 1'b1;
       case (st)
         S_IDLE: begin
           cnt <= '0;
@@ -204,7 +217,7 @@ module adapt #(
             st <= S_SETTLE; tracking <= 1'b0; first <= 1'b1; have_prev <= 1'b0; done <= 1'b0;
             have_best <= 1'b0; sat_mask <= '0; range_fail <= 1'b0;
           end else if (track && done) begin
-            st <= S_PWAIT; tracking <= 1'b1; mk <= M_A011; cyc_bad <= 1'b0;
+            st <= S_PWAIT; tracking <= 1'b1; mk <= M_A011;
           end
         end
         S_SETTLE: begin
@@ -218,23 +231,24 @@ module adapt #(
           else cnt <= cnt + 12'd1;
         end
         S_MLOAD: begin
-          sum <= '0; cnt <= '0; st <= S_MRUN;
+          sum <= '0; cnt <= '0; m_pat <= '0; st <= S_MRUN;
           if (mk == M_MAX) m_sat <= 1'b0;    // a new maximum (and the minimum after it) at this Cs
         end
         S_MRUN: begin
           if (in_window) sum <= sum + (LOG_WIN_EXT+17)'(dl_acc);
+          m_pat <= m_pat_now;
           if ((mk == M_MAX || mk == M_MIN) && at_end) m_sat <= 1'b1;
           if (cnt == m_len) begin
             cnt <= '0;
             case (mk)
-              M_A011: begin a011 <= m_res; mk <= M_A110; st <= S_MLOAD; end
+              M_A011: begin a011 <= m_res; a011_ok <= pat_ok; mk <= M_A110; st <= S_MLOAD; end
               M_A110: begin
-                a110 <= m_res;
+                a110 <= m_res; a110_ok <= pat_ok;
                 if (tracking) st <= S_TDEC;
                 else          st <= S_XDEC;
               end
               M_MAX: begin
-                vamp <= m_res;
+                vamp <= m_res; vmax_ok <= pat_ok;
                 if (tracking) st <= S_TUPD;
                 else begin mk <= M_MIN; st <= S_MLOAD; end
               end
@@ -283,17 +297,20 @@ module adapt #(
           end
         end
         S_TDEC: begin
-          xa011 <= a011;
-          if (diff[17] && pia_off != OFF_HI)                    pia_off <= pia_off + 6'sd1;
-          else if (!diff[17] && diff != 0 && pia_off != OFF_LO) pia_off <= pia_off - 6'sd1;
+          // only after two averages that count: the crossing is judged on the data's own 011 and 110 samples
+          if (a011_ok && a110_ok) begin
+            xa011 <= a011;
+            if (diff[17] && pia_off != OFF_HI)                    pia_off <= pia_off + 6'sd1;
+            else if (!diff[17] && diff != 0 && pia_off != OFF_LO) pia_off <= pia_off - 6'sd1;
+          end
           mk <= M_MAX; st <= S_PWAIT;
         end
         S_TUPD: begin
-          if (!cyc_bad && !m_sat) begin
+          if (vmax_ok && !m_sat) begin
             if (alpha_target > alpha)      alpha <= alpha + 7'd1;
             else if (alpha_target < alpha) alpha <= alpha - 7'd1;
           end
-          cyc_bad <= 1'b0; track_cycles <= track_cycles + 16'd1;
+          track_cycles <= track_cycles + 16'd1;
           mk <= M_A011; st <= S_PWAIT;
         end
         default: st <= S_IDLE;

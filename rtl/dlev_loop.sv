@@ -51,7 +51,8 @@ module dlev_loop #(
   output logic signed [16:0] acc,        // the accumulator, 2^-FRAC codes
   output logic signed [7:0]  code,       // dLev code, -127..127
   output logic [6:0]         dlev,       // |code|
-  output logic               dlev_neg    // 1: code < 0
+  output logic               dlev_neg,   // 1: code < 0
+  output logic [3:0]         nmatch      // samples of this word that match `pattern` (0..8), run or not
 );
   localparam int ACC_W = 17;
   localparam logic signed [ACC_W-1:0] ACC_MAX = ACC_W'(127 << FRAC);
@@ -114,6 +115,8 @@ module dlev_loop #(
       end
     end
   end
+
+  assign nmatch = n_up + n_dn;
 
   // floor: the top 8 bits of acc above its FRAC fraction bits (|acc| <= 127 * 2^FRAC keeps them -127..127)
   assign code      = acc[FRAC+7:FRAC];

@@ -3,6 +3,10 @@
 // edge with reg_we = 1; reads are combinational: reg_rdata shows the register at reg_addr in the same word
 // clock. Bits that a register does not define read 0; writes to read-only registers are ignored.
 // W1P fields: writing 1 gives a pulse of one word clock; they read 0.
+// Writes that the registers can't hold are never truncated: a time-out or VERIFY_WORDS above its 20-bit counter's
+// largest value (1,048,575 words) saturates there and sets STATUS.reg_sat; a CDR_GAINS write that would make
+// ki_shift < kp_shift (an integral gain above the proportional gain: a loop that rings or slips) is refused, the
+// gains keep their values and STATUS.gains_refused is set. Both flags stay until CTRL.flags_clear or reset.
 module regs (
   input  logic               clk,
   input  logic               rst_n,
@@ -13,9 +17,10 @@ module regs (
   // control
   output logic [1:0]         mode,
   output logic               prbs_sel31,
-  output logic               bg_gate,
+  output logic               lol_retrain,   // background mode retrains on a loss of lock
   output logic               restart,       // W1P
   output logic               prbs_clear,    // W1P
+  output logic               flags_clear,   // W1P: loss-of-lock counter and causes, register flags
   output logic [3:0]         ovr_cs,
   output logic [6:0]         ovr_alpha,
   output logic [6:0]         ovr_dlev,
@@ -44,6 +49,9 @@ module regs (
   input  logic               dlev_sat,
   input  logic               range_fail,
   input  logic [15:0]        sat_mask,
+  input  logic               lol,           // a loss of lock since this training's done
+  input  logic [15:0]        lol_count,     // windows with a loss of lock, since reset or flags_clear
+  input  logic [3:0]         lol_causes,    // the causes seen, since reset or flags_clear
   input  logic [3:0]         cs,
   input  logic [6:0]         alpha,
   input  logic [6:0]         dlev,
@@ -71,7 +79,7 @@ module regs (
                          A_BITS_LO  = 6'h14, A_BITS_HI  = 6'h15, A_ERRS     = 6'h16, A_ERRS_NOW = 6'h17,
                          A_THICK    = 6'h18, A_VAMP     = 6'h19, A_INTEG    = 6'h1A, A_TRACK    = 6'h1B,
                          A_SCRATCH  = 6'h1C, A_PD       = 6'h1D, A_PHASE    = 6'h1E, A_ID       = 6'h1F,
-                         A_SAT_CS   = 6'h20;
+                         A_SAT_CS   = 6'h20, A_LOL      = 6'h21;
   localparam logic [31:0] ID_VALUE = 32'h5AB0_0002;
 
   logic [31:0] bits_snap_lo;
@@ -79,23 +87,41 @@ module regs (
   logic [31:0] errs_snap;
   logic [31:0] scratch;
   logic        snap;
+  logic        reg_sat;       // a write saturated (STATUS.reg_sat)
+  logic        gains_refused; // a CDR_GAINS write refused (STATUS.gains_refused)
+
+  // a 20-bit counter's register: the written value, or the counter's largest value when it does not fit
+  localparam logic [31:0] W20_MAX = 32'h000F_FFFF;
+  function automatic logic [19:0] sat20(input logic [31:0] v);
+    return (v > W20_MAX) ? 20'hFFFFF : v[19:0];
+  endfunction
+  logic wr_big;              // this write is to a 20-bit register and does not fit
+  assign wr_big = reg_we && (reg_wdata > W20_MAX) &&
+                  (reg_addr == A_VERIFY || reg_addr == A_TO_ACQ || reg_addr == A_TO_ADAPT ||
+                   reg_addr == A_TO_SETL || reg_addr == A_TO_VER);
+  logic wr_gains_bad;        // a CDR_GAINS write with ki_shift < kp_shift
+  assign wr_gains_bad = reg_we && (reg_addr == A_CDR) && (reg_wdata[7:4] < reg_wdata[3:0]);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mode <= 2'd0; prbs_sel31 <= 1'b0; bg_gate <= 1'b1; restart <= 1'b0; prbs_clear <= 1'b0; snap <= 1'b0;
+      mode <= 2'd0; prbs_sel31 <= 1'b0; lol_retrain <= 1'b0; restart <= 1'b0; prbs_clear <= 1'b0; snap <= 1'b0;
+      flags_clear <= 1'b0; reg_sat <= 1'b0; gains_refused <= 1'b0;
       ovr_cs <= 4'd15; ovr_alpha <= 7'd38; ovr_dlev <= 7'd0; ovr_dlev_neg <= 1'b0;
       ovr_pii <= 6'd0; ovr_pia <= 6'd0; cs_init <= 4'd12; alpha_init <= 7'd38;  // Cs 12: docs/logic.md, adapt
       kp_shift <= 4'd6; ki_shift <= 4'd13; verify_words <= 20'd16384;
       to_acq <= 20'd100000; to_adapt <= 20'd400000; to_settle <= 20'd50000; to_verify <= 20'd200000;
       scratch <= '0; bits_snap_lo <= '0; bits_snap_hi <= '0; errs_snap <= '0;
     end else begin
-      restart <= 1'b0; prbs_clear <= 1'b0; snap <= 1'b0;
+      restart <= 1'b0; prbs_clear <= 1'b0; snap <= 1'b0; flags_clear <= 1'b0;
+      if (flags_clear) begin reg_sat <= 1'b0; gains_refused <= 1'b0; end
+      if (wr_big)       reg_sat <= 1'b1;
+      if (wr_gains_bad) gains_refused <= 1'b1;
       if (snap) begin bits_snap_lo <= bit_count[31:0]; bits_snap_hi <= bit_count[47:32]; errs_snap <= err_count; end
       if (reg_we) begin
         case (reg_addr)
           A_CTRL: begin
-            mode <= reg_wdata[1:0]; prbs_sel31 <= reg_wdata[2]; bg_gate <= reg_wdata[3];
-            restart <= reg_wdata[8]; prbs_clear <= reg_wdata[9]; snap <= reg_wdata[10];
+            mode <= reg_wdata[1:0]; prbs_sel31 <= reg_wdata[2]; lol_retrain <= reg_wdata[3];
+            restart <= reg_wdata[8]; prbs_clear <= reg_wdata[9]; snap <= reg_wdata[10]; flags_clear <= reg_wdata[11];
           end
           A_OVR_CS:   ovr_cs <= reg_wdata[3:0];
           A_OVR_AL:   ovr_alpha <= reg_wdata[6:0];
@@ -103,12 +129,12 @@ module regs (
           A_OVR_PII:  ovr_pii <= reg_wdata[5:0];
           A_OVR_PIA:  ovr_pia <= reg_wdata[5:0];
           A_INIT:     begin cs_init <= reg_wdata[3:0]; alpha_init <= reg_wdata[14:8]; end
-          A_CDR:      begin kp_shift <= reg_wdata[3:0]; ki_shift <= reg_wdata[7:4]; end
-          A_VERIFY:   verify_words <= reg_wdata[19:0];
-          A_TO_ACQ:   to_acq <= reg_wdata[19:0];
-          A_TO_ADAPT: to_adapt <= reg_wdata[19:0];
-          A_TO_SETL:  to_settle <= reg_wdata[19:0];
-          A_TO_VER:   to_verify <= reg_wdata[19:0];
+          A_CDR:      if (!wr_gains_bad) begin kp_shift <= reg_wdata[3:0]; ki_shift <= reg_wdata[7:4]; end
+          A_VERIFY:   verify_words <= sat20(reg_wdata);
+          A_TO_ACQ:   to_acq <= sat20(reg_wdata);
+          A_TO_ADAPT: to_adapt <= sat20(reg_wdata);
+          A_TO_SETL:  to_settle <= sat20(reg_wdata);
+          A_TO_VER:   to_verify <= sat20(reg_wdata);
           A_SCRATCH:  scratch <= reg_wdata;
           default: ;
         endcase
@@ -118,8 +144,8 @@ module regs (
 
   always_comb begin
     case (reg_addr)
-      A_CTRL:     reg_rdata = {28'd0, bg_gate, prbs_sel31, mode};
-      A_STATUS:   reg_rdata = {10'd0, range_fail, dlev_sat, adapt_state, xing_edge, adapt_done, adapt_busy,
+      A_CTRL:     reg_rdata = {28'd0, lol_retrain, prbs_sel31, mode};
+      A_STATUS:   reg_rdata = {7'd0, gains_refused, reg_sat, lol, range_fail, dlev_sat, adapt_state, xing_edge, adapt_done, adapt_busy,
                                prbs_locked, train_state, fail_step, 2'd0, failed, done};
       A_CS:       reg_rdata = {28'd0, cs};
       A_ALPHA:    reg_rdata = {25'd0, alpha};
@@ -152,6 +178,7 @@ module regs (
       A_PHASE:    reg_rdata = {11'd0, cdr_phase};
       A_ID:       reg_rdata = ID_VALUE;
       A_SAT_CS:   reg_rdata = {16'd0, sat_mask};
+      A_LOL:      reg_rdata = {12'd0, lol_causes, lol_count};
       default:    reg_rdata = 32'd0;
     endcase
   end

@@ -5,7 +5,12 @@
 //   pattern_pd (word_d, word_e) -> vote -> cdr_filter -> pii, piq (= pii + 16)
 //   prbs_check (word_d) -> locked, bit_count, err_count
 //   dlev_loop (word_d, word_a) <- adapt (pattern, filter, load) ; adapt -> cs, alpha, pia offset
-//   train_seq: steps, time-outs, modes; regs: the register map of docs/logic.md
+//   train_seq: steps, time-outs, modes; lol_mon: loss of lock after done; regs: the register map of docs/logic.md
+// CTRL.restart, a retrain on a loss of lock and every other start of a training (adapt_init) also load
+// cdr_filter with its current code: the integral to 0 and the phase's fraction to the code's midpoint, the code
+// kept. Why the current code and not a start code: the data phase does not jump, so ACQ starts from where the
+// lane was sampling (a restart on a lane that still sees the eye keeps it), while a wound-up integral (at its
+// rail after a time-out with one-sided votes, about 2000 words to unwind) is gone.
 // Outputs cs, alpha, dlev, dlev_neg and pia are registered here (one word clock after the value that sets
 // them); pii and piq are cdr_filter's registers. In frozen mode every code comes from its override register
 // (pii through cdr_filter's load). Otherwise pia = pii + pia_off (mod 64).
@@ -72,7 +77,7 @@ module stabaud_logic #(
 
   // ---- register block
   logic [1:0]  mode;
-  logic        prbs_sel31, bg_gate, reg_restart, reg_prbs_clear;
+  logic        prbs_sel31, lol_retrain, reg_restart, reg_prbs_clear, flags_clear;
   logic [3:0]  ovr_cs, cs_init, kp_shift, ki_shift;
   logic [6:0]  ovr_alpha, ovr_dlev, alpha_init;
   logic        ovr_dlev_neg;
@@ -97,6 +102,10 @@ module stabaud_logic #(
   logic        dlev_sat;
   logic        adapt_range_fail;
   logic [15:0] adapt_sat_mask;
+  logic        lol, lol_evt, adapt_vamp_new;
+  logic [15:0] lol_count;
+  logic [3:0]  lol_causes, lol_now;
+  logic [6:0]  lol_alpha_ref;
   logic [3:0]  ad_cs;
   logic [6:0]  ad_alpha;
   logic signed [5:0] pia_off;
@@ -104,7 +113,8 @@ module stabaud_logic #(
   regs u_regs (
     .clk(clk_word), .rst_n(rstw_n),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-    .mode(mode), .prbs_sel31(prbs_sel31), .bg_gate(bg_gate), .restart(reg_restart), .prbs_clear(reg_prbs_clear),
+    .mode(mode), .prbs_sel31(prbs_sel31), .lol_retrain(lol_retrain), .restart(reg_restart), .prbs_clear(reg_prbs_clear),
+    .flags_clear(flags_clear),
     .ovr_cs(ovr_cs), .ovr_alpha(ovr_alpha), .ovr_dlev(ovr_dlev), .ovr_dlev_neg(ovr_dlev_neg),
     .ovr_pii(ovr_pii), .ovr_pia(ovr_pia), .cs_init(cs_init), .alpha_init(alpha_init),
     .kp_shift(kp_shift), .ki_shift(ki_shift), .verify_words(verify_words),
@@ -112,6 +122,7 @@ module stabaud_logic #(
     .done(seq_done), .failed(seq_failed), .fail_step(seq_fail_step), .train_state(seq_state),
     .prbs_locked(prbs_locked), .adapt_busy(adapt_busy), .adapt_done(adapt_done), .xing_edge(xing_edge),
     .adapt_state(adapt_state), .dlev_sat(dlev_sat), .range_fail(adapt_range_fail), .sat_mask(adapt_sat_mask),
+    .lol(lol), .lol_count(lol_count), .lol_causes(lol_causes),
     .cs(cs), .alpha(alpha), .dlev(dlev), .dlev_neg(dlev_neg),
     .pii(pii), .piq(piq), .pia(pia), .pia_off(pia_off), .step_count(step_count),
     .bit_count(bit_count), .err_count(err_count), .thick_best(thick_best), .vamp(vamp),
@@ -138,10 +149,17 @@ module stabaud_logic #(
 
   // ---- sequencer
   logic adapt_init, adapt_start, adapt_track, adapt_hold, cdr_hold, cdr_load, pd_en;
+  logic integ_rail, seq_restart;
+  logic signed [5:0] vote;
+  // the integral at its rail (cdr_filter saturates it at +-32767)
+  assign integ_rail  = (cdr_integ >= 17'sd32767) || (cdr_integ <= -17'sd32767);
+  // a training starts again on CTRL.restart, or in background mode (0) on a loss of lock when CTRL.lol_retrain
+  assign seq_restart = reg_restart || (lol_evt && lol_retrain && mode == 2'd0);
   train_seq #(.MIN_WORDS(MIN_WORDS), .LOCK_WIN(LOCK_WIN)) u_seq (
-    .clk(clk_word), .rst_n(rstw_n), .mode(mode), .restart(reg_restart),
+    .clk(clk_word), .rst_n(rstw_n), .mode(mode), .restart(seq_restart),
     .to_acq(to_acq), .to_adapt(to_adapt), .to_settle(to_settle), .to_verify(to_verify),
-    .verify_words(verify_words), .pii(pii), .prbs_locked(prbs_locked), .err_inc(err_inc),
+    .verify_words(verify_words), .early(pd_early), .late(pd_late), .integ_rail(integ_rail),
+    .prbs_locked(prbs_locked), .err_inc(err_inc),
     .adapt_done(adapt_done), .adapt_fail(adapt_range_fail),
     .adapt_init(adapt_init), .adapt_start(adapt_start), .adapt_track(adapt_track), .adapt_hold(adapt_hold),
     .cdr_hold(cdr_hold), .cdr_load(cdr_load), .pd_en(pd_en), .prbs_clear(seq_prbs_clear),
@@ -150,7 +168,6 @@ module stabaud_logic #(
   );
 
   // ---- CDR: phase detector and loop filter
-  logic signed [5:0] vote;
   pattern_pd u_pd (
     .clk(clk_word), .rst_n(rstw_n), .en(pd_en), .word_d(word_d), .word_e(word_e),
     .early(pd_early), .late(pd_late), .vote(vote)
@@ -158,7 +175,7 @@ module stabaud_logic #(
 
   cdr_filter u_cdr (
     .clk(clk_word), .rst_n(rstw_n), .vote(vote), .kp_shift(kp_shift), .ki_shift(ki_shift),
-    .hold(cdr_hold), .load(cdr_load), .load_code(ovr_pii),
+    .hold(cdr_hold), .load(cdr_load || adapt_init), .load_code(seq_frozen ? ovr_pii : pii),
     .pii(pii), .piq(piq), .integ(cdr_integ), .phase(cdr_phase)
   );
 
@@ -170,14 +187,12 @@ module stabaud_logic #(
   logic signed [7:0]  dl_code;
   logic [6:0]         dl_dlev;
   logic               dl_neg;
+  logic [3:0]         dl_nmatch;
   dlev_loop u_dlev (
     .clk(clk_word), .rst_n(rstw_n), .word(word_d), .word_a(word_a),
     .run(dl_run), .pattern(dl_pattern), .filt(dl_filt), .load(dl_load), .load_acc(dl_load_acc),
-    .acc(dl_acc), .code(dl_code), .dlev(dl_dlev), .dlev_neg(dl_neg)
+    .acc(dl_acc), .code(dl_code), .dlev(dl_dlev), .dlev_neg(dl_neg), .nmatch(dl_nmatch)
   );
-
-  logic data_ok;
-  assign data_ok = prbs_locked && !err_inc;
 
   // dlev_sat: the dLev loop reached the DAC's end (+-127 codes) while it measured, since the last training start:
   // a level beyond the DAC's range, so a maximum (Vamp) or minimum read there is the DAC's end, not the level
@@ -189,13 +204,22 @@ module stabaud_logic #(
   adapt #(.SETTLE_WORDS(SETTLE_WORDS), .MEAS_AVG(MEAS_AVG), .LOG_WIN_AVG(LOG_WIN_AVG), .MEAS_EXT(MEAS_EXT),
           .LOG_WIN_EXT(LOG_WIN_EXT)) u_adapt (
     .clk(clk_word), .rst_n(rstw_n), .init(adapt_init), .start(adapt_start), .track(adapt_track),
-    .hold(adapt_hold), .cs_init(cs_init), .alpha_init(alpha_init), .data_ok(data_ok), .gate_en(bg_gate),
+    .hold(adapt_hold), .cs_init(cs_init), .alpha_init(alpha_init),
     .dl_run(dl_run), .dl_load(dl_load), .dl_pattern(dl_pattern), .dl_filt(dl_filt),
-    .dl_load_acc(dl_load_acc), .dl_acc(dl_acc),
+    .dl_load_acc(dl_load_acc), .dl_acc(dl_acc), .dl_nmatch(dl_nmatch),
     .cs(ad_cs), .alpha(ad_alpha), .pia_off(pia_off),
     .done(adapt_done), .busy(adapt_busy), .xing_edge(xing_edge), .state_o(adapt_state),
-    .thick_best(thick_best), .vamp(vamp), .track_cycles(track_cycles),
+    .thick_best(thick_best), .vamp(vamp), .track_cycles(track_cycles), .vamp_new(adapt_vamp_new),
     .sat_mask(adapt_sat_mask), .range_fail(adapt_range_fail)
+  );
+
+  // ---- loss of lock after done
+  lol_mon u_lol (
+    .clk(clk_word), .rst_n(rstw_n), .active(seq_done), .track(adapt_track), .train_start(adapt_init),
+    .clear(flags_clear), .early(pd_early), .late(pd_late), .integ(cdr_integ), .pii(pii), .err_word(err_inc),
+    .dl_run(dl_run), .dl_code(dl_code), .vamp_new(adapt_vamp_new), .vamp(vamp), .alpha(ad_alpha),
+    .lol(lol), .evt(lol_evt), .count(lol_count), .causes(lol_causes), .now(lol_now),
+    .alpha_ref_o(lol_alpha_ref)
   );
 
   // ---- output codes (registered)
@@ -236,6 +260,33 @@ module stabaud_logic #(
       else $error("a_top_codes_known: an output code is unknown");
     a_top_fail_step: assert (fail_step <= 4'd4 && (!failed || fail_step != 4'd0))
       else $error("a_top_fail_step: fail_step %0d with failed %0d", fail_step, failed);
+  end
+  // Loop states in DONE, each word while no loss of lock is flagged (STATUS.lol, or a cause this word): a lane
+  // that trained and still holds its lock has
+  //   a_done_integ_off_rail   the CDR integral off its rail (+-32767 is 1953 ppm; the lane's offset is at most
+  //                           200 ppm, about 3277)
+  //   a_done_dlev_window      in background mode, the dLev loop inside the DAC (never at +-127 while it
+  //                           measures) and each tracking dLev(011)max at or above the alpha of done (Vamp / 2
+  //                           of the trained lane)
+  //   a_done_alpha_not_end    alpha inside 1..64: it is Vamp / 2 of a measurement inside the DAC (at most
+  //                           127 / 2); 0 would be no eye
+  //   a_done_pia_off_not_end  the adaptive phase offset inside +-11: the 011/110 crossing lies within +-0.5 UI
+  //                           (8 codes) of the data phase; +-12 is the search's end
+  // Codes that a legitimate lane can end at are not checked: Cs 0 (a short channel needs the least boost; the
+  // flow ends there when the thickness keeps falling), any pii (it wraps), any dLev code in mode 1 (the loop is
+  // held at its last measurement, which the data path does not use).
+  logic lol_any;
+  assign lol_any = lol || (|lol_now);
+  always @(posedge clk_word or negedge rstw_n) if (rstw_n && seq_done && !lol_any) begin
+    a_done_integ_off_rail: assert (!integ_rail)
+      else $error("a_done_integ_off_rail: CDR integral %0d at its rail in DONE", cdr_integ);
+    a_done_dlev_window: assert (!adapt_track || ((!dl_run || (dl_code > -8'sd127 && dl_code < 8'sd127)) &&
+                                                 (!adapt_vamp_new || vamp >= $signed({2'b0, lol_alpha_ref, 8'd0}))))
+      else $error("a_done_dlev_window: dLev code %0d, Vamp %0d against the alpha of done %0d", dl_code, vamp, lol_alpha_ref);
+    a_done_alpha_not_end: assert (ad_alpha >= 7'd1 && ad_alpha <= 7'd64)
+      else $error("a_done_alpha_not_end: alpha %0d in DONE", ad_alpha);
+    a_done_pia_off_not_end: assert (pia_off > -6'sd12 && pia_off < 6'sd12)
+      else $error("a_done_pia_off_not_end: adaptive phase offset %0d in DONE", pia_off);
   end
   // pia stays within +-29 codes of pii (the adaptive demux's clean window), one word after pii moved
   always @(posedge clk_word or negedge rstw_n) if (rstw_n && !seq_frozen && !frz_q) begin

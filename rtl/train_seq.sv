@@ -9,9 +9,11 @@
 //     frozen starts a new training.
 //   3 as 1.
 // Steps (fail_step names the step that timed out; 0 = none):
-//   1 ACQ     CDR acquisition at the initial codes (cs_init, alpha_init): at least MIN_WORDS words, then pii
-//             stable (it stayed within +-LOCK_SPAN codes of its value at the start of a LOCK_WIN-word window)
-//             and the PRBS checker locked.
+//   1 ACQ     CDR acquisition at the initial codes (cs_init, alpha_init): at least MIN_WORDS words, then the
+//             CDR in lock (the last full LOCK_WIN-word window had at least LOCK_WIN votes, early and late
+//             balanced within a quarter of them, and the integral never at its rail) and the PRBS checker locked.
+//             A frequency offset does not break this test: in lock the integral carries the offset and the
+//             votes balance, while pii keeps moving (200 ppm moves it 0.1 code a word).
 //   2 ADAPT   the adaptation flow (adapt: Cs and alpha) until it ends; it fails at once (fail_step 2) when the
 //             flow ends with adapt_fail (no Cs whose measurement stayed inside the adaptive DAC's range).
 //   3 SETTLE  final CDR settle at the adapted codes: as ACQ.
@@ -20,13 +22,14 @@
 // Each step counts its words (step_count); reaching the step's time-out (to_acq, ...) ends training in FAILED
 // with failed = 1 and fail_step = the step. done is raised only from VERIFY, so a channel that the largest Cs
 // and alpha can't equalise ends in a time-out, never in done. restart (a pulse) starts training again from ACQ.
+// A time-out lowered below the step's count (a legal write) ends the step as a time-out at the next word.
 module train_seq #(
   // a step's shortest time before it may end: 1024 words (2 us), a few CDR time constants at the reset gains
   parameter int MIN_WORDS = 1024,
-  // pii stability window: 1024 words; the CDR's bang-bang dither is about +-1 code, its slow wander at
-  // the reset gains a code or two: +-4 codes (+-0.25 UI) is "settled"
-  parameter int LOCK_WIN  = 1024,
-  parameter int LOCK_SPAN = 4
+  // lock window: 1024 words (2 us, several integral time constants at the reset gains: the integral reaches a
+  // 300 ppm offset in about 160 words); random data gives about 8 votes a word, 8192 a window, and the test
+  // needs at least one a word; balanced: |early - late| <= (early + late) / 4, at most 5 of 8 votes one way
+  parameter int LOCK_WIN  = 1024
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -37,7 +40,9 @@ module train_seq #(
   input  logic [19:0] to_settle,
   input  logic [19:0] to_verify,
   input  logic [19:0] verify_words,
-  input  logic [5:0]  pii,
+  input  logic [4:0]  early,          // the phase detector's votes of the last word
+  input  logic [4:0]  late,
+  input  logic        integ_rail,     // the CDR's integral at its rail
   input  logic        prbs_locked,
   input  logic        err_inc,        // the checker counted an error this word
   input  logic        adapt_done,
@@ -71,17 +76,22 @@ module train_seq #(
   st_t st;
   logic [19:0] cnt;          // words in the step
   logic [19:0] vcnt;         // error-free locked words in VERIFY
-  logic [10:0] wcnt;         // words in the stability window
-  logic [5:0]  pii0;         // pii at the window's start
-  logic        span_ok;      // no excursion beyond LOCK_SPAN in this window so far
-  logic        stable;       // the last full window was within LOCK_SPAN
-  logic [19:0] timeout;
-  logic        in_step;
+  localparam int WB = $clog2(LOCK_WIN + 1);
+  localparam int VB = $clog2(16 * LOCK_WIN + 1);
+  logic [WB-1:0] wcnt;       // words in the lock window
+  logic [VB-1:0] sum_e, sum_l;// votes in the window so far
+  logic          rail_seen;  // the integral at its rail in this window
+  logic          stable;     // the last full window passed the lock test
+  logic [19:0]   timeout;
+  logic          in_step;
 
-  logic [5:0] dpi;
-  logic [5:0] dpi_abs;
-  assign dpi     = pii - pii0;                       // mod 64, read as signed
-  assign dpi_abs = dpi[5] ? 6'(-dpi) : dpi;
+  logic [VB-1:0] e_now, l_now, tot, dif;
+  assign e_now = sum_e + VB'(early);
+  assign l_now = sum_l + VB'(late);
+  assign tot   = e_now + l_now;
+  assign dif   = (e_now > l_now) ? e_now - l_now : l_now - e_now;
+  logic win_lock;            // this window passes: enough votes, balanced, integral off its rail
+  assign win_lock = (tot >= VB'(LOCK_WIN)) && ({2'b0, dif} * 4 <= {2'b0, tot}) && !rail_seen && !integ_rail;
 
   always_comb begin
     case (st)
@@ -102,26 +112,27 @@ module train_seq #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      st <= ST_IDLE; cnt <= '0; vcnt <= '0; wcnt <= '0; pii0 <= '0; span_ok <= 1'b1; stable <= 1'b0;
+      st <= ST_IDLE; cnt <= '0; vcnt <= '0; wcnt <= '0; sum_e <= '0; sum_l <= '0; rail_seen <= 1'b0;
+      stable <= 1'b0;
       fail_step <= '0; adapt_init <= 1'b0; adapt_start <= 1'b0; prbs_clear <= 1'b0;
     end else begin
       adapt_init  <= 1'b0;
       adapt_start <= 1'b0;
       prbs_clear  <= 1'b0;
-      // pii stability window (restarted with every step)
-      if (wcnt == 11'(LOCK_WIN - 1)) begin
-        wcnt <= '0; pii0 <= pii; span_ok <= 1'b1;
-        stable <= span_ok && (dpi_abs <= 6'(LOCK_SPAN));
+      // lock window (restarted with every step)
+      if (wcnt == WB'(LOCK_WIN - 1)) begin
+        wcnt <= '0; sum_e <= '0; sum_l <= '0; rail_seen <= 1'b0;
+        stable <= win_lock;
       end else begin
-        wcnt <= wcnt + 11'd1;
-        if (dpi_abs > 6'(LOCK_SPAN)) span_ok <= 1'b0;
+        wcnt <= wcnt + WB'(1); sum_e <= e_now; sum_l <= l_now;
+        if (integ_rail) rail_seen <= 1'b1;
       end
 
       if (frz_req && st != ST_FROZEN) begin
         st <= ST_FROZEN; cnt <= '0;
       end else if ((restart && st != ST_FROZEN) || st == ST_IDLE || (st == ST_FROZEN && !frz_req)) begin
         st <= ST_ACQ; cnt <= '0; fail_step <= '0; adapt_init <= 1'b1;
-        wcnt <= '0; pii0 <= pii; span_ok <= 1'b1; stable <= 1'b0;
+        wcnt <= '0; sum_e <= '0; sum_l <= '0; rail_seen <= 1'b0; stable <= 1'b0;
       end else if (in_step && cnt >= timeout) begin
         fail_step <= st; st <= ST_FAILED; cnt <= '0;
       end else begin
@@ -130,7 +141,10 @@ module train_seq #(
           ST_ACQ: if (ready) begin st <= ST_ADAPT; cnt <= '0; adapt_start <= 1'b1; end
           ST_ADAPT: if (adapt_done && !adapt_start) begin
             if (adapt_fail) begin fail_step <= st; st <= ST_FAILED; cnt <= '0; end
-            else begin st <= ST_SETTLE; cnt <= '0; wcnt <= '0; pii0 <= pii; span_ok <= 1'b1; stable <= 1'b0; end
+            else begin
+              st <= ST_SETTLE; cnt <= '0;
+              wcnt <= '0; sum_e <= '0; sum_l <= '0; rail_seen <= 1'b0; stable <= 1'b0;
+            end
           end
           ST_SETTLE: if (ready) begin st <= ST_VERIFY; cnt <= '0; vcnt <= '0; prbs_clear <= 1'b1; end
           ST_VERIFY: begin
@@ -156,11 +170,29 @@ module train_seq #(
   assign pd_en       = (st != ST_FROZEN);
 
 `ifndef SYNTHESIS
+  // a_seq_timeout: a step never counts a word past its time-out, and a step at or past its time-out (reached by
+  // counting, or by a write that lowered the time-out below the count) is FAILED at the next word unless a
+  // restart or frozen mode came first
+  logic        past_ok, to_hit_q;
+  logic [3:0]  st_q;
+  logic [19:0] cnt_q, timeout_q;
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin past_ok <= 1'b0; to_hit_q <= 1'b0; st_q <= ST_IDLE; cnt_q <= '0; timeout_q <= '0; end
+    else begin
+      past_ok   <= 1'b1;
+      to_hit_q  <= in_step && cnt >= timeout && !frz_req && !restart;
+      st_q      <= st;
+      cnt_q     <= cnt;
+      timeout_q <= timeout;
+    end
+  end
   always @(posedge clk or negedge rst_n) if (rst_n) begin
     a_seq_state: assert (st <= ST_FROZEN)
       else $error("a_seq_state: training sequencer in no state of its own (%0d)", st);
-    a_seq_timeout: assert (!in_step || cnt <= timeout)
-      else $error("a_seq_timeout: step %0d at %0d words, past its time-out of %0d", st, cnt, timeout);
+    a_seq_timeout: assert (!past_ok || ((!to_hit_q || st == ST_FAILED) &&
+                                        !(in_step && st == st_q && cnt != cnt_q && cnt_q >= timeout_q)))
+      else $error("a_seq_timeout: step %0d at %0d words against its time-out of %0d: counted past it or not failed",
+                  st, cnt, timeout);
     a_seq_flags: assert (!(done && failed))
       else $error("a_seq_flags: done and failed together");
   end

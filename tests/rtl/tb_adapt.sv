@@ -11,10 +11,13 @@
 // Flows 5 and 6 add C_HI codes to the main cursor above Cs SAT_ABOVE, so that the 011 level lies beyond the
 // adaptive DAC's +-127 codes there: those Cs must be skipped (not kept, no stop, no revert, alpha unchanged),
 // and a flow where every Cs is beyond the DAC must end with range_fail and the start codes.
+// The data are the generator's random words, no test pattern: background tracking is decision-directed. On data
+// with no 011 or 110 (1010...) no measurement counts, and neither alpha nor the offset steps.
 `timescale 1ns/1ps
 module tb_adapt;
   logic clk = 1'b0, rst_n = 1'b0;
-  logic init = 0, start = 0, track = 0, hold = 0, data_ok = 1, gate_en = 1;
+  logic init = 0, start = 0, track = 0, hold = 0;
+  bit   no_pat = 0;          // data 1010...: no 011 and no 110 pattern
   logic [3:0] cs_init = 4'd15;
   logic [6:0] alpha_init = 7'd38;
   logic dl_run, dl_load;
@@ -30,18 +33,19 @@ module tb_adapt;
   logic signed [16:0] vamp;
   logic [15:0] track_cycles;
   logic [15:0] sat_mask;
-  logic range_fail;
+  logic range_fail, vamp_new;
+  logic [3:0] nmatch;
   logic [31:0] word = '0;
   logic [7:0] word_a = '0;
   logic signed [7:0] code;
   logic [6:0] dlev;
   logic dlev_neg;
 
-  adapt u_adapt (.clk, .rst_n, .init, .start, .track, .hold, .cs_init, .alpha_init, .data_ok, .gate_en,
+  adapt u_adapt (.clk, .rst_n, .init, .start, .track, .hold, .cs_init, .alpha_init, .dl_nmatch(nmatch), .vamp_new,
                  .dl_run, .dl_load, .dl_pattern, .dl_filt, .dl_load_acc, .dl_acc, .cs, .alpha, .pia_off,
                  .done, .busy, .xing_edge, .state_o, .thick_best, .vamp, .track_cycles, .sat_mask, .range_fail);
   dlev_loop u_dl (.clk, .rst_n, .word, .word_a, .run(dl_run), .pattern(dl_pattern), .filt(dl_filt),
-                  .load(dl_load), .load_acc(dl_load_acc), .acc(dl_acc), .code, .dlev, .dlev_neg);
+                  .load(dl_load), .load_acc(dl_load_acc), .acc(dl_acc), .code, .dlev, .dlev_neg, .nmatch);
 
   always #1 clk = ~clk;
 
@@ -96,7 +100,7 @@ module tb_adapt;
     logic [63:0] w;
     logic [31:0] nw;
     real tau, x;
-    nw = rng32();
+    nw = no_pat ? 32'h5555_5555 : rng32();
     w = {nw, prev_word};
     for (int j = 0; j < 8; j++) begin
       int n;
@@ -222,13 +226,18 @@ module tb_adapt;
             alpha + 1 == half(vamp)), $sformatf("background: alpha %0d -> %0d follows a main cursor 60 -> 68 to Vamp/2", a0, alpha));
       check(cs == 6, "background: Cs held");
       check(track_cycles > 10, $sformatf("background cycles %0d", track_cycles));
-      // the gate: no alpha step while the data path reports errors
-      data_ok = 0; c0 = 50.0; a0 = alpha;
-      repeat (50000) @(posedge clk);
-      check(alpha == a0, "background: no alpha step while data_ok = 0");
-      data_ok = 1;
-      repeat (50000) @(posedge clk);
-      check(alpha < a0, "background: alpha follows again when data_ok returns");
+      // the gate is the data itself: on 1010... (no 011, no 110) no measurement counts, no step is taken
+      begin
+        int o0, nv;
+        no_pat = 1; c0 = 50.0; a0 = alpha; o0 = pia_off; nv = 0;
+        repeat (50000) begin @(posedge clk); nv += vamp_new; end
+        check(alpha == a0 && pia_off == o0 && nv == 0,
+              $sformatf("background on 1010...: no alpha or offset step (alpha %0d -> %0d, off %0d -> %0d, %0d maxima counted)",
+                        a0, alpha, o0, pia_off, nv));
+        no_pat = 0;
+        repeat (50000) begin @(posedge clk); nv += vamp_new; end
+        check(alpha < a0 && nv > 0, $sformatf("background: alpha follows again on random data (%0d -> %0d)", a0, alpha));
+      end
       // hold freezes everything
       hold = 1; a0 = alpha; c0 = 70.0;
       begin

@@ -1,7 +1,9 @@
 // tb_regs: self-checking bench of the register block against the register map of docs/logic.md: reset
 // values, write and read-back of every read-write field (two patterns, so a stuck or swapped bit shows), the
 // write-one pulses, read-only registers ignoring writes, the status and read-back fields in their bit places,
-// the counter snapshot and unmapped addresses reading 0.
+// the counter snapshot and unmapped addresses reading 0; a time-out or VERIFY_WORDS beyond its 20 bits saturates and
+// sets STATUS.reg_sat (never truncated); a CDR_GAINS write with ki_shift < kp_shift is refused with
+// STATUS.gains_refused; CTRL.flags_clear clears both; the loss-of-lock fields in STATUS and LOL.
 `timescale 1ns/1ps
 module tb_regs;
   logic clk = 1'b0, rst_n = 1'b0;
@@ -9,7 +11,7 @@ module tb_regs;
   logic [5:0] reg_addr = '0;
   logic [31:0] reg_wdata = '0, reg_rdata;
   logic [1:0] mode;
-  logic prbs_sel31, bg_gate, restart, prbs_clear;
+  logic prbs_sel31, lol_retrain, restart, prbs_clear, flags_clear;
   logic [3:0] ovr_cs, cs_init, kp_shift, ki_shift;
   logic [6:0] ovr_alpha, ovr_dlev, alpha_init;
   logic ovr_dlev_neg;
@@ -19,6 +21,9 @@ module tb_regs;
   logic done = 0, failed = 0, prbs_locked = 0, adapt_busy = 0, adapt_done = 0, xing_edge = 0, dlev_neg = 0;
   logic dlev_sat = 0, range_fail = 0;
   logic [15:0] sat_mask = 0;
+  logic lol = 0;
+  logic [15:0] lol_count = 0;
+  logic [3:0] lol_causes = 0;
   logic [3:0] fail_step = 0, train_state = 0, adapt_state = 0, cs = 0;
   logic [6:0] alpha = 0, dlev = 0;
   logic [5:0] pii = 0, piq = 0, pia = 0;
@@ -61,7 +66,7 @@ module tb_regs;
   endtask
   logic [31:0] v;
   initial begin
-    set_rw(0, 6'h00, 32'h0000_000F, 32'h0000_0008, "CTRL (mode, prbs_sel31, bg_gate)");
+    set_rw(0, 6'h00, 32'h0000_000F, 32'h0000_0000, "CTRL (mode, prbs_sel31, lol_retrain)");
     set_rw(1, 6'h08, 32'h0000_000F, 32'd15, "OVR_CS");
     set_rw(2, 6'h09, 32'h0000_007F, 32'd38, "OVR_ALPHA");
     set_rw(3, 6'h0A, 32'h0000_00FF, 32'd0, "OVR_DLEV");
@@ -81,20 +86,71 @@ module tb_regs;
       rd(rw_ad[i], v);
       check(v == rw_rst[i], $sformatf("reset value of %s: %h, expected %h", rw_name[i], v, rw_rst[i]));
     end
-    check(mode == 0 && !prbs_sel31 && bg_gate && ovr_cs == 15 && ovr_alpha == 38 && cs_init == 12 &&
+    check(mode == 0 && !prbs_sel31 && !lol_retrain && ovr_cs == 15 && ovr_alpha == 38 && cs_init == 12 &&
           alpha_init == 38 && kp_shift == 6 && ki_shift == 13 && to_acq == 100000 && to_adapt == 400000 &&
           to_settle == 50000 && to_verify == 200000 && verify_words == 16384, "reset values at the outputs");
     check(to_acq + to_adapt + to_settle + to_verify <= 750000, "time-outs fit 1.5 ms (750,000 words) in all");
     rd(6'h1F, v); check(v == 32'h5AB0_0002, $sformatf("ID reads %h", v));
-    // write and read back two patterns
+    // write and read back two patterns (inside each register's bits: the 20-bit registers' patterns are masked,
+    // a wider write saturates, below; CDR_GAINS's second pattern has ki_shift 5 < kp_shift 10, refused, below)
+    // (CTRL without its write-one bits 11:8)
     for (int i = 0; i < 14; i++) begin
-      wr(rw_ad[i], 32'hA5A5_A5A5 & ~32'h0000_0700); rd(rw_ad[i], v);
-      check(v == (32'hA5A5_A5A5 & ~32'h0000_0700 & rw_mask[i]), $sformatf("%s read back %h", rw_name[i], v));
-      wr(rw_ad[i], 32'h5A5A_5A5A & ~32'h0000_0700); rd(rw_ad[i], v);
-      check(v == (32'h5A5A_5A5A & ~32'h0000_0700 & rw_mask[i]), $sformatf("%s read back %h", rw_name[i], v));
+      logic [31:0] w1p;
+      w1p = (i == 0) ? ~32'h0000_0F00 : 32'hFFFF_FFFF;
+      wr(rw_ad[i], 32'hA5A5_A5A5 & w1p & rw_mask[i]); rd(rw_ad[i], v);
+      check(v == (32'hA5A5_A5A5 & w1p & rw_mask[i]), $sformatf("%s read back %h", rw_name[i], v));
+      if (i == 7) begin
+        wr(rw_ad[i], 32'h0000_005A); rd(rw_ad[i], v);
+        check(v == 32'hA5, $sformatf("CDR_GAINS: ki 5 < kp 10 refused, %h kept (%h)", 32'hA5, v));
+        wr(rw_ad[i], 32'h0000_00C9); rd(rw_ad[i], v);
+        check(v == 32'hC9, $sformatf("CDR_GAINS read back %h", v));
+      end else begin
+        wr(rw_ad[i], 32'h5A5A_5A5A & w1p & rw_mask[i]); rd(rw_ad[i], v);
+        check(v == (32'h5A5A_5A5A & w1p & rw_mask[i]), $sformatf("%s read back %h", rw_name[i], v));
+      end
     end
+    rd(6'h01, v); check(v[24] && !v[23], $sformatf("STATUS.gains_refused after the refused write, reg_sat clear (%h)", v));
+    wr(6'h00, 32'h0000_0800); rd(6'h01, v); check(!v[24] && !v[23], $sformatf("flags_clear clears gains_refused (%h)", v));
+    // 20-bit registers: the largest value fits, a wider write saturates there and is flagged
+    wr(6'h10, 32'h000F_FFFF); rd(6'h10, v); rd(6'h01, reg_wdata);
+    check(v == 32'hF_FFFF && !reg_wdata[23], $sformatf("TO_ACQ holds 1,048,575 unflagged (%h)", v));
+    wr(6'h10, 32'd1048576); rd(6'h10, v);
+    check(v == 32'hF_FFFF, $sformatf("TO_ACQ: 1,048,576 saturates to 1,048,575, not truncated to 0 (%h)", v));
+    rd(6'h01, v); check(v[23] && !v[24], $sformatf("STATUS.reg_sat after the saturated write (%h)", v));
+    wr(6'h00, 32'h0000_0800); rd(6'h01, v); check(!v[23], "flags_clear clears reg_sat");
+    for (int a = 6'h0F; a <= 6'h13; a++) begin
+      wr(6'(a), 32'hFFFF_FFFF); rd(6'(a), v); rd(6'h01, reg_wdata);
+      check(v == 32'hF_FFFF && reg_wdata[23], $sformatf("register %h: 0xFFFFFFFF saturates (%h), flagged", a, v));
+      wr(6'h00, 32'h0000_0800);
+      wr(6'(a), 32'h0010_0005); rd(6'(a), v);
+      check(v == 32'hF_FFFF, $sformatf("register %h: 0x100005 saturates, not truncated to 5 (%h)", a, v));
+      wr(6'h00, 32'h0000_0800);
+    end
+    check(to_acq == 20'hFFFFF && to_verify == 20'hFFFFF && verify_words == 20'hFFFFF, "saturated values at the outputs");
+    // CDR gains: equal shifts are accepted, ki < kp refused with the gains kept at the outputs
+    wr(6'h0E, 32'h0000_0077); check(kp_shift == 7 && ki_shift == 7, "CDR_GAINS kp = ki accepted");
+    wr(6'h0E, 32'h0000_0068); rd(6'h01, v);
+    check(kp_shift == 7 && ki_shift == 7 && v[24], $sformatf("CDR_GAINS ki 6 < kp 8 refused (kp %0d ki %0d)", kp_shift, ki_shift));
+    wr(6'h0E, 32'h0000_0FD6); check(kp_shift == 6 && ki_shift == 13, "CDR_GAINS reset values written again");
+    wr(6'h00, 32'h0000_0800);
+    // flags_clear: a pulse
+    begin
+      int n_fc;
+      n_fc = 0;
+      fork
+        begin repeat (6) begin @(posedge clk); #0.1; n_fc += flags_clear; end end
+        wr(6'h00, 32'h0000_0800);
+      join
+      check(n_fc == 1, $sformatf("flags_clear pulses once (%0d)", n_fc));
+    end
+    // loss of lock: STATUS.lol in bit 22, LOL = causes 19:16 and count 15:0, read-only
+    lol = 1'b1; lol_count = 16'h1234; lol_causes = 4'hA;
+    rd(6'h01, v); check(v[22] && !v[23] && !v[24], $sformatf("STATUS.lol in bit 22 (%h)", v));
+    wr(6'h21, 32'hFFFF_FFFF); rd(6'h21, v); check(v == 32'h000A_1234, $sformatf("LOL read-back, read-only (%h)", v));
+    lol = 1'b0; lol_count = 16'd0; lol_causes = 4'h0;
     // fields reach their outputs in place
-    wr(6'h00, 32'h0000_0006); check(mode == 2 && prbs_sel31 && !bg_gate, "CTRL fields at the outputs");
+    wr(6'h00, 32'h0000_0006); check(mode == 2 && prbs_sel31 && !lol_retrain, "CTRL fields at the outputs");
+    wr(6'h00, 32'h0000_0009); check(mode == 1 && !prbs_sel31 && lol_retrain, "CTRL.lol_retrain at its output");
     wr(6'h0A, 32'h0000_00D5); check(ovr_dlev == 7'h55 && ovr_dlev_neg, "OVR_DLEV magnitude and sign");
     wr(6'h0D, 32'h0000_2A07); check(cs_init == 7 && alpha_init == 7'h2A, "INIT fields");
     wr(6'h0E, 32'h0000_00B3); check(kp_shift == 3 && ki_shift == 11, "CDR gain fields");
@@ -154,11 +210,12 @@ module tb_regs;
     rd(6'h16, v); check(v == 42, "ERRS snapshot");
     // unmapped addresses read 0 and ignore writes
     wr(6'h30, 32'hFFFF_FFFF); rd(6'h30, v); check(v == 0, "unmapped 0x30 reads 0");
-    rd(6'h21, v); check(v == 0, "unmapped 0x21 reads 0");
+    rd(6'h22, v); check(v == 0, "unmapped 0x22 reads 0");
     // reset in mid-run restores the reset values
     rst_n = 1'b0; #2 rst_n = 1'b1;
     rd(6'h1C, v); check(v == 0, "reset clears SCRATCH");
-    rd(6'h00, v); check(v == 32'h8, "reset restores CTRL");
+    rd(6'h00, v); check(v == 32'h0, "reset restores CTRL");
+    rd(6'h10, v); check(v == 100000, "reset restores TO_ACQ");
     $display("%0d passed, %0d failed", passed, nfail);
     $finish;
   end

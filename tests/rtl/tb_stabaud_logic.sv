@@ -48,8 +48,15 @@ module tb_stabaud_logic;
   longint n_gen = 0;         // bits generated
   longint n_dec = 0;         // slots decided
   bit flip_next = 0;
+  int flip_period = 0;       // > 0: every flip_period-th bit sent inverted
+  bit rnd_data = 0;          // 1: random data from the bench's generator, no test pattern
+  int unsigned tx_rng = 32'h2468_ACE1;
   function automatic logic prbs_bit();
     logic b;
+    if (rnd_data) begin
+      tx_rng = tx_rng ^ (tx_rng << 13); tx_rng = tx_rng ^ (tx_rng >> 17); tx_rng = tx_rng ^ (tx_rng << 5);
+      return tx_rng[16];
+    end
     if (sel31) b = tx_state[30] ^ tx_state[27];   // x^31 + x^28 + 1
     else       b = tx_state[6] ^ tx_state[5];     // x^7 + x^6 + 1
     tx_state = {tx_state[29:0], b};
@@ -60,6 +67,7 @@ module tb_stabaud_logic;
       logic b;
       b = prbs_bit();
       if (flip_next) begin b = ~b; flip_next = 0; end
+      if (flip_period > 0 && n_gen % flip_period == 0) b = ~b;
       tb_bits[n_gen % 256] = b;
       n_gen++;
     end
@@ -67,6 +75,8 @@ module tb_stabaud_logic;
 
   // ---------------------------------------------------------------- the slice stand-in
   real c0 = 60.0, c1 = 25.0, noise = 1.5, ph_step = 0.0;
+  real gain = 1.0;           // the channel's gain (every cursor)
+  real ppm = 0.0;            // frequency offset of the transmitter: the sampling instant moves ppm * 1e-6 UI a UI
   int  cs_opt = 9;
   int  cs_i = 15;            // the Cs code seen by the stand-in (taken at each ck2 edge)
   // the bench's own seeded generator (xorshift32, Box-Muller), so that Icarus and Verilator draw the same numbers
@@ -94,8 +104,8 @@ module tb_stabaud_logic;
   function automatic real xi(input longint m);     // x at an integer bit instant
     real r;
     r = 2.0 * (cs_i - cs_opt);
-    return 8.0 * sym(m + 1) + c0 * sym(m) + c1 * sym(m - 1) + r * sym(m - 2) + r / 2.0 * sym(m - 3)
-           - r / 3.0 * sym(m - 4) + r / 4.0 * sym(m - 5);
+    return gain * (8.0 * sym(m + 1) + c0 * sym(m) + c1 * sym(m - 1) + r * sym(m - 2) + r / 2.0 * sym(m - 3)
+           - r / 3.0 * sym(m - 4) + r / 4.0 * sym(m - 5));
   endfunction
   real    xc [256];                                // xi cached by bit (for the Cs and cursors of xc_cs)
   longint xc_m [256];
@@ -125,6 +135,7 @@ module tb_stabaud_logic;
     dpi = dp[5] ? int'(dp) - 64 : int'(dp);
     pii_unw = pii_unw + dpi;
     pii_last = pii;
+    ph_step = ph_step + ppm * 8.0e-6;
     phi = real'(pii_unw - 40) / 16.0 + ph_step;
     gen_to(n_dec + 8 + 64);   // the cache holds bits up to 184 back: fine for |phi| < 100 bits
     off_a = real'($signed(6'(pia - pii))) / 16.0;
@@ -167,9 +178,10 @@ module tb_stabaud_logic;
   task automatic words(input int n);
     repeat (n) @(posedge clk_word);
   endtask
+  bit retrain = 0;           // CTRL.lol_retrain as this bench wrote it
   task automatic counts(output longint bits, output longint errs);
     logic [31:0] lo, hi, er;
-    wr(6'h00, (32'(sel31) << 2) | 32'h8 | 32'h400);   // snap, keeping mode 0, bg_gate 1
+    wr(6'h00, (32'(sel31) << 2) | 32'(retrain) << 3 | 32'h400);   // snap, keeping mode 0 and lol_retrain
     words(2);
     rd(6'h14, lo); rd(6'h15, hi); rd(6'h16, er);
     bits = {hi[15:0], lo}; errs = er;
@@ -179,7 +191,32 @@ module tb_stabaud_logic;
     while (!done && !failed && n < limit) begin @(posedge clk_word); n++; end
   endtask
 
+  // words until LOL (0x21) shows cause bit k (16 rail, 17 votes, 18 dLev, 19 errors), at most limit
+  task automatic wait_cause(input int k, input int limit, output int n);
+    logic [31:0] r;
+    n = 0;
+    r = '0;
+    while (!r[k] && n < limit) begin rd(6'h21, r); n++; end
+  endtask
+  // a new training in mode md from clean conditions (PRBS7, no offset, no flips, the bench's cursors)
+  task automatic train_again(input logic [1:0] md, input string what);
+    int nw;
+    ppm = 0.0; flip_period = 0; rnd_data = 0; gain = 1.0; c0 = 60.0; c1 = 25.0; cs_opt = 9; sel31 = 0;
+    wr(6'h00, 32'h0000_0100 | (32'(retrain) << 3) | 32'(md));
+    words(4);
+    wait_train(800000, nw);
+    check(done && !failed, $sformatf("%s: training ends in done (%0d words, fail_step %0d)", what, nw, fail_step));
+    wr(6'h00, 32'h0000_0800 | (32'(retrain) << 3) | 32'(md));   // flags_clear: LOL count and causes 0
+    words(2000);
+  endtask
+  task automatic lol_clean(input string what);
+    logic [31:0] st, lv;
+    rd(6'h01, st); rd(6'h21, lv);
+    check(!st[22] && lv == 0, $sformatf("%s: no loss of lock flagged (STATUS %h, LOL %h)", what, st, lv));
+  endtask
+
   logic [31:0] v;
+  real ppm_list [2] = '{200.0, -200.0};
   longint bits, errs, bits0, errs0;
   int n;
   realtime t0, t1;
@@ -193,7 +230,7 @@ module tb_stabaud_logic;
     check(piq == pii + 6'd16, "piq = pii + 16");
 
     // ---- 1. training on PRBS7 from Cs 12 (INIT), a verify window of 4096 words
-    wr(6'h0D, 32'h0000_260C); wr(6'h0F, 32'd4096); wr(6'h00, 32'h0000_0108);
+    wr(6'h0D, 32'h0000_260C); wr(6'h0F, 32'd4096); wr(6'h00, 32'h0000_0100);
     wait_train(800000, n);
     check(done && !failed, $sformatf("training ends in done (done %0d failed %0d fail_step %0d, %0d words)", done, failed, fail_step, n));
     check(n <= 750000, $sformatf("training within 1.5 ms (%0d words = %0.1f us)", n, n * 0.002));
@@ -201,7 +238,7 @@ module tb_stabaud_logic;
     rd(6'h01, v); check(v[11:8] == 5 && v[0] && v[12], $sformatf("STATUS: state DONE, locked (%h)", v));
     $display("  trained: cs %0d alpha %0d pii %0d pia %0d dlev %0d%s after %0d words", cs, alpha, pii, pia, dlev,
              dlev_neg ? " (neg)" : "", n);
-    wr(6'h00, 32'h0000_0208);   // clear the counters
+    wr(6'h00, 32'h0000_0200);   // clear the counters
     words(5000);
     counts(bits, errs);
     check(bits >= 150000 && errs == 0, $sformatf("after training: %0d errors in %0d bits (PRBS7)", errs, bits));
@@ -216,7 +253,7 @@ module tb_stabaud_logic;
     check(errs == errs0 + 1, $sformatf("one flipped bit: %0d errors counted", errs - errs0));
 
     // ---- 3. background follows a phase step of 0.25 UI (4 codes) without an error
-    wr(6'h00, 32'h0000_0208);
+    wr(6'h00, 32'h0000_0200);
     ph_step = 0.25;
     words(5000);
     counts(bits, errs);
@@ -224,16 +261,17 @@ module tb_stabaud_logic;
 
     // ---- 4. PRBS31
     sel31 = 1; tx_state = 31'h7ACE_1234;
-    wr(6'h00, 32'h0000_000C);
+    wr(6'h00, 32'h0000_0004);
     words(500);
-    wr(6'h00, 32'h0000_020C);
+    wr(6'h00, 32'h0000_0204);
     words(5000);
     counts(bits, errs);
     check(errs == 0 && bits > 150000, $sformatf("PRBS31: %0d errors in %0d bits", errs, bits));
+    lol_clean("after training, a phase step and the switch to PRBS31");
 
     // ---- 5. frozen: the override codes at the outputs, held
     wr(6'h08, 32'd11); wr(6'h09, 32'd21); wr(6'h0A, 32'h85); wr(6'h0B, 32'd33); wr(6'h0C, 32'd37);
-    wr(6'h00, 32'h0000_000E);
+    wr(6'h00, 32'h0000_0006);
     words(4);
     check(cs == 11 && alpha == 21 && dlev == 5 && dlev_neg && pii == 33 && piq == 49 && pia == 37,
           $sformatf("frozen: overrides at the outputs (cs %0d alpha %0d dlev %0d/%0d pii %0d pia %0d)", cs, alpha, dlev, dlev_neg, pii, pia));
@@ -250,7 +288,7 @@ module tb_stabaud_logic;
 
     // ---- 6. leaving frozen starts a training (PRBS7)
     sel31 = 0; tx_state = 31'h0000_0055; ph_step = 0.0;
-    wr(6'h00, 32'h0000_0008);
+    wr(6'h00, 32'h0000_0000);
     words(4);
     rd(6'h01, v); check(v[11:8] == 1, $sformatf("leaving frozen: ACQ (state %0d)", v[11:8]));
 
@@ -262,19 +300,134 @@ module tb_stabaud_logic;
     words(8);
     rd(6'h0F, v); check(v == 16384, "after the reset: VERIFY_WORDS at its reset value");
     rd(6'h01, v); check(v[11:8] == 1, "after the reset: training from ACQ");
-    wr(6'h0D, 32'h0000_260C); wr(6'h0F, 32'd4096); wr(6'h00, 32'h0000_0108);
+    wr(6'h0D, 32'h0000_260C); wr(6'h0F, 32'd4096); wr(6'h00, 32'h0000_0100);
     wait_train(800000, n);
     check(done && !failed && cs >= 8 && cs <= 10, $sformatf("training after a mid-run reset: done %0d cs %0d (%0d words)", done, cs, n));
-    wr(6'h00, 32'h0000_0208);
+    wr(6'h00, 32'h0000_0200);
     words(5000);
     counts(bits, errs);
     check(errs == 0 && bits > 150000, $sformatf("after the reset's training: %0d errors in %0d bits", errs, bits));
+
+    // ---- 10. background tracking on data that is no test pattern: alpha follows a main cursor 60 -> 70
+    lol_clean("after the mid-run reset's training");
+    rnd_data = 1; c0 = 70.0;
+    begin
+      int a0;
+      a0 = alpha;
+      words(40000);
+      rd(6'h01, v);
+      check(!v[12] && alpha >= a0 + 3, $sformatf("random data, checker unlocked (%0d): alpha %0d -> %0d for a main cursor 60 -> 70", v[12], a0, alpha));
+      check(!v[22], "random data: no loss of lock flagged");
+    end
+    rnd_data = 0; c0 = 60.0;
+    words(40000);
+    wr(6'h00, 32'h0000_0200); words(5000); counts(bits, errs);
+    check(errs == 0 && bits > 150000, $sformatf("back on PRBS7: %0d errors in %0d bits", errs, bits));
+    lol_clean("after the random data");
+
+    // ---- 11. loss of lock in background mode (0), CTRL.lol_retrain 0: flagged, the state stays DONE
+    flip_period = 64;                      // checker errors: one bit in 64 (half the words)
+    wait_cause(19, 5000, n);
+    rd(6'h01, v);
+    check(n < 5000 && v[22] && v[11:8] == 5, $sformatf("mode 0, checker errors: cause flagged after %0d words, STATUS %h (DONE kept)", n, v));
+    rd(6'h21, v); check(v[15:0] == 1, $sformatf("mode 0: LOL count %0d after one loss of lock", v[15:0]));
+    train_again(2'd0, "after the errors");
+    lol_clean("a fresh training");
+    // the eye shrinks slowly (the channel's gain 1 -> 0.4, 0.01 every 1000 words): alpha follows it down and
+    // the CDR holds its lock, until Vamp falls below the alpha of done (half the trained Vamp)
+    begin
+      int k;
+      logic [31:0] r;
+      r = '0; k = 0;
+      while (!r[18] && gain > 0.4) begin
+        gain = gain - 0.01; words(1000); rd(6'h21, r);
+        k++;
+      end
+      n = 0;
+      while (!r[18] && n < 5000) begin rd(6'h21, r); n++; end
+      check(r[18] && !r[16] && !r[17], $sformatf("mode 0, dLev collapse (gain %0.2f): flagged (LOL %h), not as the frequency or the votes", gain, r));
+    end
+    train_again(2'd0, "after the collapse");
+    ppm = 3000.0;                          // beyond the integral's 1953 ppm
+    wait_cause(16, 5000, n);
+    check(n < 5000, $sformatf("mode 0, 3000 ppm (beyond the loop's 1953): frequency cause flagged after %0d words", n));
+    // ---- 12. restart clears the CDR's integral (wound up here) and its phase fraction, the code kept
+    rd(6'h1A, v);
+    check($signed(v) < -5000, $sformatf("3000 ppm: CDR_INTEG %0d wound up (a 200 ppm lock holds about -3277)", $signed(v)));
+    ppm = 0.0;
+    begin
+      logic [5:0] p0;
+      wr(6'h00, 32'h0000_0100);
+      @(posedge clk_word); #1;
+      while (!dut.adapt_init) begin @(posedge clk_word); #1; end
+      p0 = pii;
+      @(posedge clk_word); #1;
+      check(dut.cdr_integ == 0 && dut.cdr_phase[14:0] == 15'h4000 && pii == p0,
+            $sformatf("restart: integral %0d, phase fraction %h, pii %0d -> %0d", dut.cdr_integ, dut.cdr_phase[14:0], p0, pii));
+    end
+    wait_train(800000, n);
+    check(done && !failed, $sformatf("the training after the restart ends in done (%0d words)", n));
+
+    // ---- 13. loss of lock in mode 1 (every code held): votes on a phase step, checker errors; the integral,
+    // the data phase and the dLev loop are held there, so a frequency offset shows as votes or errors, not as
+    // the frequency cause
+    train_again(2'd1, "mode 1");
+    lol_clean("mode 1 after done");
+    ph_step = ph_step + 0.35;
+    wait_cause(17, 5000, n);
+    rd(6'h01, v);
+    check(n < 5000 && v[22] && v[11:8] == 5, $sformatf("mode 1, a 0.35 UI step: votes flagged after %0d words (STATUS %h)", n, v));
+    train_again(2'd1, "mode 1, slow drift");
+    ppm = 20.0;                            // the held phase drifts off the lock point 0.01 code a word
+    wait_cause(17, 5000, n);
+    check(n < 5000, $sformatf("mode 1, a 20 ppm drift: votes flagged after %0d words", n));
+    train_again(2'd1, "mode 1 again");
+    flip_period = 64;
+    wait_cause(19, 5000, n);
+    check(n < 5000, $sformatf("mode 1, checker errors: flagged after %0d words", n));
+    train_again(2'd1, "mode 1, third");
+    ppm = 200.0;                           // the held phase sweeps a UI in 160 words: the votes average out,
+    wait_cause(19, 5000, n);               // the checker's errors flag it
+    rd(6'h21, v);
+    check(n < 5000 && !v[16], $sformatf("mode 1, 200 ppm: errors flagged after %0d words, not the frequency (LOL %h)", n, v));
+
+    // ---- 14. CTRL.lol_retrain 1: background mode trains again on a loss of lock
+    retrain = 1;
+    train_again(2'd0, "lol_retrain");
+    flip_period = 64;
+    n = 0;
+    while (done && n < 5000) begin @(posedge clk_word); n++; end
+    flip_period = 0;
+    rd(6'h01, v);
+    check(!done && v[11:8] <= 4 && v[11:8] >= 1, $sformatf("lol_retrain: training again %0d words after the errors began (state %0d)", n, v[11:8]));
+    wait_train(800000, n);
+    rd(6'h21, v);
+    check(done && v[15:0] == 1 && v[19], $sformatf("lol_retrain: done again (%0d words), LOL %h", n, v));
+    retrain = 0;
+
+    // ---- 15. training with a transmitter frequency offset of +200 and -200 ppm
+    foreach (ppm_list[i]) begin
+      train_again(2'd0, $sformatf("%0.0f ppm", ppm_list[i]));
+      ppm = ppm_list[i];
+      wr(6'h00, 32'h0000_0100);
+      words(4);
+      wait_train(800000, n);
+      check(done && !failed && n <= 750000, $sformatf("%0.0f ppm: training ends in done in %0d words", ppm, n));
+      rd(6'h1A, v);
+      check($signed(v) * (ppm > 0 ? -1 : 1) > 2000 && $signed(v) * (ppm > 0 ? -1 : 1) < 4500,
+            $sformatf("%0.0f ppm: the integral %0d carries it (%0.0f expected)", ppm, $signed(v), ppm * 32768.0 / 1953.0 * 1.0));
+      wr(6'h00, 32'h0000_0200); words(5000); counts(bits, errs);
+      check(errs == 0 && bits > 150000, $sformatf("%0.0f ppm: %0d errors in %0d bits", ppm, errs, bits));
+      lol_clean($sformatf("%0.0f ppm", ppm));
+    end
+    ppm = 0.0;
+    train_again(2'd0, "back at 0 ppm");
 
     // ---- 8. a channel beyond the equaliser: time-out and failed, never done
     // (time-outs shortened to 20,000, 60,000, 20,000 and 20,000 words)
     c0 = 12.0; c1 = 40.0; cs_opt = 40;
     wr(6'h10, 32'd20000); wr(6'h11, 32'd60000); wr(6'h12, 32'd20000); wr(6'h13, 32'd20000);
-    wr(6'h00, 32'h0000_0108);   // restart
+    wr(6'h00, 32'h0000_0100);   // restart
     words(4);
     check(!done && !failed, "restart clears done");
     wait_train(800000, n);
@@ -286,7 +439,7 @@ module tb_stabaud_logic;
     // must fail (fail_step 2, STATUS bit 21, SAT_CS every Cs from 12 down), never train on clipped figures
     c0 = 300.0; c1 = 25.0; cs_opt = 9;
     wr(6'h10, 32'd100000); wr(6'h11, 32'd400000); wr(6'h12, 32'd50000); wr(6'h13, 32'd200000);
-    wr(6'h00, 32'h0000_0108);   // restart
+    wr(6'h00, 32'h0000_0100);   // restart
     words(4);
     wait_train(800000, n);
     rd(6'h01, v);

@@ -1,7 +1,9 @@
 // tb_train_seq: self-checking bench of the training sequencer with stand-ins for the CDR code, the PRBS checker
 // and the adaptation engine. Checks: every step's time-out raises failed with its own fail_step after exactly
 // its time-out register's words; the good path reaches done only through the VERIFY step's error-free window; an error
-// restarts that window; pii stability across the 63 -> 0 wrap; restart; frozen and leaving it; the mode outputs.
+// restarts that window; the lock test (votes balanced over a window, the integral off its rail: one-sided votes, too
+// few votes or the integral at its rail keep ACQ and SETTLE from ending); restart; frozen and leaving it; the mode
+// outputs; a time-out lowered below the step's count ends the step as a time-out at the next word.
 `timescale 1ns/1ps
 module tb_train_seq;
   logic clk = 1'b0, rst_n = 1'b0;
@@ -9,7 +11,9 @@ module tb_train_seq;
   logic restart = 1'b0;
   logic [19:0] to_acq = 20'd5000, to_adapt = 20'd6000, to_settle = 20'd7000, to_verify = 20'd8000;
   logic [19:0] verify_words = 20'd3000;
-  logic [5:0] pii = 6'd10;
+  // the phase detector's votes of a word and the integral's rail flag: balanced (4 early, 4 late) by default
+  logic [4:0] early = 5'd4, late = 5'd4;
+  logic integ_rail = 1'b0;
   logic prbs_locked = 1'b0, err_inc = 1'b0, adapt_done = 1'b0, adapt_fail = 1'b0;
   logic adapt_init, adapt_start, adapt_track, adapt_hold, cdr_hold, cdr_load, pd_en, prbs_clear, frozen;
   logic done, failed;
@@ -82,20 +86,47 @@ module tb_train_seq;
           $sformatf("adapt_fail: ADAPT fails when the flow ends (fail_step %0d after %0d words)", fail_step, n));
     adapt_fail = 1'b0;
 
-    // 3. SETTLE time-out: pii wanders by 8 codes
+    // 3. SETTLE time-out: the votes one-sided (7 early, 1 late: 6 of 8 net, beyond the quarter)
     adapt_words = 300;
     @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
     until_state(4'd3, 20000, n);
     check(state == 4'd3, "ADAPT ends when the adaptation is done");
+    early = 5'd7; late = 5'd1;
+    until_state(4'd6, 20000, n);
+    check(fail_step == 4'd3 && n >= 6998 && n <= 7002, $sformatf("SETTLE time-out on one-sided votes: fail_step %0d after %0d", fail_step, n));
+    // 3b. ACQ time-out with the integral at its rail (votes balanced) and with too few votes (1 a word of 2)
+    early = 5'd4; late = 5'd4; integ_rail = 1'b1;
+    @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
+    until_state(4'd6, 20000, n);
+    check(fail_step == 4'd1, $sformatf("ACQ time-out with the integral at its rail: fail_step %0d", fail_step));
+    integ_rail = 1'b0;
     fork
-      begin : wander
-        forever begin repeat (8) @(posedge clk); pii = pii + 6'd1; repeat (8) @(posedge clk); pii = pii + 6'd1;
-                      repeat (8) @(posedge clk); pii = pii - 6'd1; repeat (8) @(posedge clk); pii = pii - 6'd1;
-                      repeat (64) @(posedge clk); pii = pii + 6'd8; repeat (64) @(posedge clk); pii = pii - 6'd8; end
+      begin : sparse
+        forever begin @(negedge clk); early = 5'd1; late = 5'd0; @(negedge clk); early = 5'd0; late = 5'd0;
+                      @(negedge clk); early = 5'd0; late = 5'd1; @(negedge clk); early = 5'd0; late = 5'd0; end
       end
-      begin until_state(4'd6, 20000, n); disable wander; end
+      begin
+        @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
+        until_state(4'd6, 20000, n); disable sparse;
+      end
     join
-    check(fail_step == 4'd3 && n >= 6998 && n <= 7002, $sformatf("SETTLE time-out: fail_step %0d after %0d", fail_step, n));
+    check(fail_step == 4'd1, $sformatf("ACQ time-out with half a vote a word: fail_step %0d", fail_step));
+    // 3c. balanced at the limit (5 early, 3 late: 2 of 8 net, a quarter) is in lock
+    early = 5'd5; late = 5'd3;
+    @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
+    until_state(4'd2, 20000, n);
+    check(state == 4'd2 && n >= 1024 && n <= 2100, $sformatf("5 early and 3 late a word is in lock (ACQ ended after %0d)", n));
+    early = 5'd4; late = 5'd4;
+
+    // 3d. a time-out lowered below the step's count (ADAPT at about 1000 words, time-out 6000 -> 500): the
+    // step ends as a time-out at the next word
+    adapt_words = 1000000;
+    wait_words(1000);
+    check(state == 4'd2 && step_count > 20'd900, $sformatf("ADAPT running (%0d words)", step_count));
+    @(negedge clk); to_adapt = 20'd500;
+    @(posedge clk); #0.1;
+    check(state == 4'd6 && fail_step == 4'd2, $sformatf("time-out lowered below the count: state %0d fail_step %0d", state, fail_step));
+    to_adapt = 20'd6000; adapt_words = 300;
 
     // 4. VERIFY time-out: an error every 1000 words
     @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
@@ -112,16 +143,18 @@ module tb_train_seq;
     check(fail_step == 4'd4 && !done && n >= 7998 && n <= 8002,
           $sformatf("VERIFY time-out with errors: fail_step %0d after %0d, done %0d", fail_step, n, done));
 
-    // 5. good path, with one error in the window and the pii wrapping 63 -> 0 -> 63 during ACQ
-    pii = 6'd63;
+    // 5. good path, with one error in the window and a frequency offset's votes (balanced on average, one word
+    // in four one-sided: 8 early, then 8 late, then 4 and 4 twice)
     @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
     fork
-      begin : wrap
-        forever begin repeat (5) @(posedge clk); pii = pii + 6'd1; repeat (5) @(posedge clk); pii = pii - 6'd1; end
+      begin : offset
+        forever begin @(negedge clk); early = 5'd8; late = 5'd0; @(negedge clk); early = 5'd4; late = 5'd4;
+                      @(negedge clk); early = 5'd0; late = 5'd8; @(negedge clk); early = 5'd4; late = 5'd4; end
       end
-      begin until_state(4'd2, 20000, n); disable wrap; end
+      begin until_state(4'd2, 20000, n); disable offset; end
     join
-    check(state == 4'd2, $sformatf("pii dithering across the wrap is stable (ACQ ended after %0d)", n));
+    early = 5'd4; late = 5'd4;
+    check(state == 4'd2, $sformatf("votes balanced over the window are in lock (ACQ ended after %0d)", n));
     until_state(4'd4, 40000, n);
     wait_words(1000);
     @(negedge clk); err_inc = 1'b1; @(negedge clk); err_inc = 1'b0;
