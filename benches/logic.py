@@ -20,7 +20,13 @@ tests/cases/model_params_tt_lossy.txt), the model built by python/stabaud/model_
      20,000 words); a reset in mid-run (during a new training) clears the registers and is followed by a
      training to done within 1.5 ms and error-free PRBS7.
      The counters op keeps the mode: CTRL read after it in background mode, on PRBS31 and in frozen mode.
-  2b. a short script: every read-write register reads back what was written (two patterns, one run).
+  2b. a short script: every read-write register reads back what was written (two patterns, one run); a
+     CDR_GAINS write with ki_shift < kp_shift is refused (STATUS.gains_refused) and a time-out beyond its 20 bits
+     saturates (STATUS.reg_sat).
+  2c. loss of lock (mode script): no loss of lock flagged after training; in background mode a phase drift of
+     3000 ps a us (3000 ppm, beyond the CDR's 1953) is flagged (STATUS.lol, LOL's frequency cause) within 10 us;
+     CTRL.restart clears the CDR's integral wound up by it; after the new training, in mode 1 (every code held)
+     a drift of 1 ps a us is flagged, no later than 10 us after the first checker error.
   3. train on the lossy set: the sequencer times out (failed, fail_step 1..4, never done) within the
      time-outs' 1.5 ms.
 
@@ -56,6 +62,8 @@ RW_REGS = [
     (0x13, 0x000FFFFF, 200000), (0x1C, 0xFFFFFFFF, 0),
 ]
 PATTERNS = (0xA5A5A5A5, 0x5A5A5A5A)
+# CDR_GAINS refuses ki_shift < kp_shift: its own two values, kp_shift 5 then 10 (every bit of it toggled)
+GAINS_VALUES = {PATTERNS[0]: 0xA5, PATTERNS[1]: 0xFA}
 
 
 class CantRun(Exception):
@@ -183,22 +191,24 @@ def script_lines(w0, codes, train_words):
 
     w = w0
     s.append(f"{w} status"); at["done"] = w
-    s.append(f"{w} write 0 {0x208}")                                  # clear, mode 0, bg_gate
-    w += 20000; counters(w, "prbs7", 0x008)
+    s.append(f"{w} write 0 {0x200}")                                  # clear, mode 0
+    w += 20000; counters(w, "prbs7", 0x000)
     s.append(f"{w} status"); at["before_step"] = w
     s.append(f"{w + 1} phase_step 15")
-    w += 20000; s.append(f"{w} write 0 {0x208}")
+    w += 20000; s.append(f"{w} write 0 {0x200}")
     w += 20000; counters(w, "step")
     s.append(f"{w} status"); at["after_step"] = w
     s.append(f"{w + 1} phase_drift 1")
-    s.append(f"{w + 1} write 0 {0x208}")
+    s.append(f"{w + 1} write 0 {0x200}")
     w += 50000; counters(w, "drift")
     s.append(f"{w} status"); at["after_drift"] = w
+    s.append(f"{w} read {0x21}"); ctrl_reads.append(("lol_after_drift", None)); at["lol_after_drift"] = w
     s.append(f"{w + 1} phase_drift 0")
     s.append(f"{w + 2} prbs 31")
-    s.append(f"{w + 2} write 0 {0x00C}")                              # PRBS31 in the checker
-    w += 2000; s.append(f"{w} write 0 {0x20C}")
-    w += 20000; counters(w, "prbs31", 0x00C)
+    s.append(f"{w + 2} write 0 {0x004}")                              # PRBS31 in the checker
+    w += 2000; s.append(f"{w} write 0 {0x204}")
+    w += 20000; counters(w, "prbs31", 0x004)
+    s.append(f"{w} read 1"); ctrl_reads.append(("status_after_prbs31", None))
     # frozen: the trained Cs and alpha, a threshold of -10 codes, pii 20, pia 24
     frz = {"cs": codes["cs"], "alpha": codes["alpha"], "dlev": 10, "dlev_neg": 1, "pii": 20, "pia": 24}
     s.append(f"{w + 10} write 8 {frz['cs']}")
@@ -206,14 +216,14 @@ def script_lines(w0, codes, train_words):
     s.append(f"{w + 12} write 10 {frz['dlev'] | (frz['dlev_neg'] << 7)}")
     s.append(f"{w + 13} write 11 {frz['pii']}")
     s.append(f"{w + 14} write 12 {frz['pia']}")
-    s.append(f"{w + 15} write 0 {0x00E}")                             # mode 2 (frozen), PRBS31, bg_gate
+    s.append(f"{w + 15} write 0 {0x006}")                             # mode 2 (frozen), PRBS31
     at["frozen"] = []
     for dw in (100, 5000, 20000):
         s.append(f"{w + 15 + dw} status"); at["frozen"].append(w + 15 + dw)
         if dw == 100:
-            counters(w + 15 + dw + 10, "frozen_counters", 0x00E)         # in frozen mode: it stays frozen
+            counters(w + 15 + dw + 10, "frozen_counters", 0x006)         # in frozen mode: it stays frozen
     w += 20100
-    s.append(f"{w} write 0 {0x008}")                                  # mode 0, PRBS7: a new training
+    s.append(f"{w} write 0 {0x000}")                                  # mode 0, PRBS7: a new training
     s.append(f"{w} prbs 7")
     # a reset in mid-run, 20,000 words into that training
     w += 20000
@@ -223,7 +233,7 @@ def script_lines(w0, codes, train_words):
     ctrl_reads.append(("reset_scratch", None))
     w = w + 40 + 750000                                              # within the 1.5 ms that training has
     s.append(f"{w} status"); at["retrained"] = w
-    s.append(f"{w} write 0 {0x208}")
+    s.append(f"{w} write 0 {0x200}")
     w += 20000; counters(w, "prbs7_after_reset")
     s.append(f"{w + 10} end")
     return s, at, frz, ctrl_reads
@@ -237,15 +247,94 @@ def register_lines(patterns=PATTERNS):
     k = 200
     for pattern in patterns:
         for addr, mask, _ in RW_REGS:
-            k += 4; s.append(f"{k} write {addr} {pattern & mask}")
+            value = GAINS_VALUES.get(pattern, pattern & mask) if addr == 0x0E else pattern & mask
+            k += 4; s.append(f"{k} write {addr} {value}")
             k += 4; s.append(f"{k} read {addr}")
-            want.append((addr, pattern & mask))
+            want.append((addr, value))
         ctrl = 0x002 | (pattern & 0x00C)                               # CTRL: mode 2 kept, bits 2 and 3
         k += 4; s.append(f"{k} write 0 {ctrl}")
         k += 4; s.append(f"{k} read 0")
         want.append((0, ctrl))
     k += 10; s.append(f"{k} end")
     return s, want
+
+
+def limit_lines(start=5000):
+    """A short script in frozen mode: a CDR_GAINS write with ki_shift 5 < kp_shift 10 (refused), a TO_ACQ
+    write of 2^20 (saturates at 2^20 - 1). Returns the lines and the reads' (address, expected value or None):
+    CDR_GAINS keeps 0xA5, STATUS has gains_refused (bit 24) and then reg_sat (bit 23)."""
+    k = start
+    s = [f"{k} write 0 {0x002}", f"{k + 4} write 14 {0xA5}", f"{k + 8} write 14 {0x5A}", f"{k + 12} read 14",
+         f"{k + 16} read 1", f"{k + 20} write 16 {1 << 20}", f"{k + 24} read 16", f"{k + 28} read 1",
+         f"{k + 40} end"]
+    return s, [(14, 0xA5), (1, None), (16, (1 << 20) - 1), (1, None)]
+
+
+def limit_checks(ck, reads):
+    """The checks of limit_lines' reads (address, value)."""
+    if [a for a, _ in reads] != [14, 1, 16, 1]:
+        raise CantRun(f"limits: reads {reads}")
+    (_, gains), (_, st1), (_, to), (_, st2) = reads
+    ck.check("gains_ki_below_kp_refused", gains == 0xA5 and (st1 >> 24) & 1 == 1,
+             f"CDR_GAINS {gains:#x} after writing 0x5a over 0xa5, STATUS {st1:#x}")
+    ck.check("timeout_saturates", to == (1 << 20) - 1 and (st2 >> 23) & 1 == 1,
+             f"TO_ACQ {to} after writing {1 << 20}, STATUS {st2:#x}")
+
+
+def lol_lines(w0, train_words):
+    """The loss-of-lock script: w0 a word after the first training's done, train_words the training's length.
+    Returns the lines and the reads' keys in order."""
+    s, keys = [], []
+
+    def rd(w, addr, key):
+        s.append(f"{w} read {addr}"); keys.append(key)
+
+    w = w0
+    s.append(f"{w} status")
+    rd(w, 0x21, "clean")
+    s.append(f"{w + 1} phase_drift 3000")                               # beyond the CDR's 1953 ppm
+    w += 5000                                                          # 10 us
+    rd(w, 0x21, "bg_lol"); rd(w, 1, "bg_status"); rd(w, 0x1A, "integ_wound")
+    s.append(f"{w + 1} phase_drift 0")
+    s.append(f"{w + 10} write 0 {0x100}")                              # restart
+    rd(w + 10, 0x1A, "integ_after_restart")
+    w = w + 10 + train_words + 5000
+    s.append(f"{w} status")
+    s.append(f"{w} write 0 {0x801}")                                   # mode 1, flags_clear
+    rd(w + 4, 0x21, "mode1_clean")
+    s.append(f"{w + 10} phase_drift 1")
+    for i in range(1, 101):                                            # every 500 words (1 us) for 100 us
+        wi = w + 10 + 500 * i
+        rd(wi, 0x21, f"m1_lol_{i}")
+        if i % 5 == 0:
+            s.append(f"{wi + 5} counters")
+    s.append(f"{w + 10 + 500 * 101} end")
+    return s, keys, w + 10
+
+
+def lol_checks(ck, reads, keys, counters, drift_word):
+    """The checks of lol_lines' run: reads (address, value) in order, keys from lol_lines, counters
+    {word: (bits, errors)}, drift_word the word the mode-1 drift began."""
+    if len(reads) != len(keys):
+        raise CantRun(f"loss of lock: {len(reads)} reads of {len(keys)}")
+    r = {k: v for k, (_, v) in zip(keys, reads)}
+    ck.check("lol_clean_after_training", r["clean"] == 0, f"LOL {r['clean']:#x} after training")
+    ck.check("lol_background_flagged", (r["bg_lol"] & 0x1FFFF) == 0x10001 and (r["bg_status"] >> 22) & 1 == 1,
+             f"3000 ps/us in background mode: LOL {r['bg_lol']:#x} (frequency cause, count 1), STATUS "
+             f"{r['bg_status']:#x} 10 us later")
+    wound = r["integ_wound"] - (1 << 32) if r["integ_wound"] >> 31 else r["integ_wound"]
+    after = r["integ_after_restart"] - (1 << 32) if r["integ_after_restart"] >> 31 else r["integ_after_restart"]
+    ck.check("restart_clears_integral", abs(wound) > 5000 and abs(after) < 1000,
+             f"CDR_INTEG {wound} before the restart, {after} two words after it")
+    ck.check("lol_mode1_clean_after_training", r["mode1_clean"] == 0, f"LOL {r['mode1_clean']:#x}")
+    flagged = [i for i in range(1, 101) if r[f"m1_lol_{i}"] & 0xFFFF]
+    first_err = [w for w in sorted(counters) if w > drift_word and counters[w][1] > 0]
+    t_flag = 500 * flagged[0] if flagged else None
+    t_err = first_err[0] - drift_word if first_err else None
+    ok = t_flag is not None and (t_err is None or t_flag <= t_err + 5000)
+    ck.check("lol_mode1_flagged", ok,
+             f"mode 1, 1 ps/us: flagged {t_flag} words after the drift began, first checker error by "
+             f"{t_err} words (flag at most 5000 words, 10 us, after it)")
 
 
 def main(argv=None):
@@ -323,6 +412,10 @@ def main(argv=None):
             ck.check("frozen_holds", ok, "codes at three reads: " +
                      "; ".join(f"state {h['state']} cs {h['cs']} alpha {h['alpha']} dlev {h['dlev']}/{h['dlev_neg']} "
                                f"pii {h['pii']} pia {h['pia']}" for h in held))
+            keyed = dict(zip([k for k, _ in ctrl_reads], [v for _, v in reads]))
+            ld, sp = keyed.get("lol_after_drift"), keyed.get("status_after_prbs31")
+            ck.check("lol_clean_in_background", ld == 0 and sp is not None and (sp >> 22) & 1 == 0,
+                     f"LOL {ld} after the step and the drift, STATUS {sp} after PRBS31: no loss of lock flagged")
             rs = [v for a, v in reads if a == 28]
             ck.check("reset_clears_registers", rs == [0], f"SCRATCH after the reset {rs}")
             got_ctrl = [v for a, v in reads if a == 0]
@@ -349,6 +442,23 @@ def main(argv=None):
                 bad = [(a, w, g) for (a, w), (ga, g) in zip(w_k, g_k) if ga != a or g != w]
                 ck.check(f"registers_read_back_{pat:08x}", len(got) == len(want) and len(g_k) == per and not bad,
                          f"{len(g_k)} of {per} reads; mismatches (address, wrote, read) {bad[:4]}")
+
+            # register limits: refused gains, a saturated time-out
+            lines, _ = limit_lines()
+            lm = model_run.run_model(params, folder / "limits", "script", seed=args.seed, script=lines,
+                                     binary=binary)
+            ck.assertions("limits", lm)
+            _, _, got = parse_script_log(Path(lm["log"]).read_text())
+            limit_checks(ck, got)
+
+            # loss of lock in background mode and in mode 1, restart clears the integral
+            lines, keys, drift_word = lol_lines(tw + 5000, tw)
+            ll = model_run.run_model(params, folder / "lol", "script", seed=args.seed, script=lines,
+                                     timeout_us=4000.0, binary=binary)
+            ck.assertions("lol", ll)
+            _, lcount, got = parse_script_log(Path(ll["log"]).read_text())
+            details.write("lol reads: " + repr(got) + "\ncounters: " + repr(lcount) + "\n")
+            lol_checks(ck, got, keys, lcount, drift_word)
 
             # 3. the lossy channel
             lo = model_run.run_model(lossy, folder / "lossy", "train", seed=args.seed, timeout_us=2000.0,

@@ -31,7 +31,7 @@ module model_top;
                          A_PII = 6'h05, A_PIA = 6'h06, A_OVR_CS = 6'h08, A_OVR_AL = 6'h09,
                          A_OVR_DLEV = 6'h0A, A_OVR_PII = 6'h0B, A_OVR_PIA = 6'h0C,
                          A_TO_ACQ = 6'h10, A_TO_ADAPT = 6'h11, A_TO_SETL = 6'h12, A_TO_VER = 6'h13,
-                         A_BITS_LO = 6'h14, A_BITS_HI = 6'h15, A_ERRS = 6'h16, A_ID = 6'h1F;
+                         A_BITS_LO = 6'h14, A_BITS_HI = 6'h15, A_ERRS = 6'h16, A_ID = 6'h1F, A_LOL = 6'h21;
   localparam int CTRL_RESTART = 8, CTRL_CLEAR = 9, CTRL_SNAP = 10;
   localparam int ST_IDLE = 0, ST_ACQ = 1, ST_ADAPT = 2, ST_SETTLE = 3, ST_VERIFY = 4, ST_DONE = 5,
                  ST_FAILED = 6, ST_FROZEN = 7;
@@ -310,11 +310,11 @@ module model_top;
   // ---------------------------------------------------------------- register port
   // The port changes at the falling edge of clk_word, so that the logic takes it at the rising edge between
   // and the status sampling at the rising edges sees it steady.
-  // ctrl_kept: CTRL's lasting fields (mode, PRBS select, alpha gate: bits 3:0) as the harness last wrote them,
-  // or their reset value (mode 0, bg_gate 1) after a reset; the counters op writes them back with the snapshot
-  // bit, so it keeps the current mode whatever a register read returns
-  logic [31:0] ctrl_kept = 32'h0000_0008;
-  always @(negedge rst_n) ctrl_kept = 32'h0000_0008;
+  // ctrl_kept: CTRL's lasting fields (mode, PRBS select, lol_retrain: bits 3:0) as the harness last wrote them,
+  // or their reset value (mode 0, lol_retrain 0) after a reset; the counters op writes them back with the
+  // snapshot bit, so it keeps the current mode whatever a register read returns
+  logic [31:0] ctrl_kept = 32'h0000_0000;
+  always @(negedge rst_n) ctrl_kept = 32'h0000_0000;
 
   task automatic reg_write(logic [5:0] addr, logic [31:0] data);
     if (addr == A_CTRL) ctrl_kept = data & 32'h0000_000F;
@@ -341,12 +341,12 @@ module model_top;
     while (bit_now() - b0 < n) @(posedge ck2);
   endtask
 
-  // the CTRL word that keeps mode, PRBS select and the alpha gate as they are, with a pulse field set
+  // the CTRL word with mode md, the PRBS select and lol_retrain as the harness last wrote it, a pulse field set
   function automatic logic [31:0] ctrl_word(int md, int pulse_bit);
     logic [31:0] w = '0;
     w[1:0] = md[1:0];
     w[2] = sel31;
-    w[3] = 1'b1;
+    w[3] = ctrl_kept[3];
     if (pulse_bit >= 0) w[pulse_bit] = 1'b1;
     return w;
   endfunction
@@ -865,9 +865,13 @@ module model_top;
           r = $sscanf(line, "%d %s %d %d", at, op, a1, pb);
           if (r != 4) $fatal(1, "model_top: script write needs ADDR DATA: %s", line);
           reg_write(6'(a1), 32'(pb));
-          // a new time-out: the time-out assertion follows it
-          if (a1 >= longint'(A_TO_ACQ) && a1 <= longint'(A_TO_VER))
-            to_words[int'(a1) - int'(A_TO_ACQ) + 1] = int'(pb) & 32'hFFFFF;
+          // a new time-out: the time-out assertion follows it (the register saturates at 2^20 - 1; a time-out
+          // lowered below the current step's age ends that step at the next word)
+          if (a1 >= longint'(A_TO_ACQ) && a1 <= longint'(A_TO_VER)) begin
+            automatic int k = int'(a1) - int'(A_TO_ACQ) + 1;
+            automatic int t = (pb > 64'hFFFFF) ? 32'hFFFFF : int'(pb);
+            to_words[k] = (int'(status_q[11:8]) == k && t < st_age) ? st_age : t;
+          end
         end
         "read": begin
           r = $sscanf(line, "%d %s %d", at, op, a1);

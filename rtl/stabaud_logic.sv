@@ -155,6 +155,29 @@ module stabaud_logic #(
   assign integ_rail  = (cdr_integ >= 17'sd32767) || (cdr_integ <= -17'sd32767);
   // a training starts again on CTRL.restart, or in background mode (0) on a loss of lock when CTRL.lol_retrain
   assign seq_restart = reg_restart || (lol_evt && lol_retrain && mode == 2'd0);
+  // Frequency aid in ACQ and SETTLE: a second-order bang-bang loop whose integral wound up past the offset in
+  // the pull-in (one-sided votes) can slip cycles for good: the votes then average out and the integral does
+  // not unwind (seen on the model at tt with the bench clocks drifting -200 ps a us: pii ran at 0.6 code a word
+  // for the whole ACQ). The data phase's net movement over each 256-word window (pii's steps summed) beyond
+  // 52 codes, a frequency beyond 400 ppm (twice the specification's offset), reloads the CDR there: the integral
+  // to 0, the code kept, and the pull-in starts again.
+  logic [5:0] fa_pii_q, fa_dp;
+  logic [7:0] fa_cnt;
+  logic signed [9:0] fa_slew, fa_slew_now;
+  logic fa_fast;
+  assign fa_dp       = pii - fa_pii_q;
+  assign fa_slew_now = fa_slew + ((fa_dp == 6'd1) ? 10'sd1 : (fa_dp == 6'd63) ? -10'sd1 : 10'sd0);
+  assign fa_fast     = (fa_cnt == 8'd255) && (fa_slew_now >= 10'sd52 || fa_slew_now <= -10'sd52) &&
+                       (seq_state == 4'd1 || seq_state == 4'd3);
+  always_ff @(posedge clk_word or negedge rstw_n) begin
+    if (!rstw_n) begin fa_pii_q <= '0; fa_cnt <= '0; fa_slew <= '0; end
+    else begin
+      fa_pii_q <= pii;
+      fa_cnt   <= fa_cnt + 8'd1;
+      fa_slew  <= (fa_cnt == 8'd255 || cdr_load || adapt_init) ? 10'sd0 : fa_slew_now;
+    end
+  end
+
   train_seq #(.MIN_WORDS(MIN_WORDS), .LOCK_WIN(LOCK_WIN)) u_seq (
     .clk(clk_word), .rst_n(rstw_n), .mode(mode), .restart(seq_restart),
     .to_acq(to_acq), .to_adapt(to_adapt), .to_settle(to_settle), .to_verify(to_verify),
@@ -175,7 +198,7 @@ module stabaud_logic #(
 
   cdr_filter u_cdr (
     .clk(clk_word), .rst_n(rstw_n), .vote(vote), .kp_shift(kp_shift), .ki_shift(ki_shift),
-    .hold(cdr_hold), .load(cdr_load || adapt_init), .load_code(seq_frozen ? ovr_pii : pii),
+    .hold(cdr_hold), .load(cdr_load || adapt_init || fa_fast), .load_code(seq_frozen ? ovr_pii : pii),
     .pii(pii), .piq(piq), .integ(cdr_integ), .phase(cdr_phase)
   );
 

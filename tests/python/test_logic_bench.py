@@ -66,6 +66,9 @@ def test_register_lines_cover_every_rw_register_with_both_patterns():
     assert [a for a, _ in want] == reads
     half = len(want) // 2
     assert dict(want[:half])[0x0D] == 0xA5A5A5A5 & 0x7F0F and dict(want[half:])[0x0D] == 0x5A5A5A5A & 0x7F0F
+    # CDR_GAINS: its own values, each with ki_shift >= kp_shift (a lower ki_shift is refused), kp_shift 5 then 10
+    g1, g2 = dict(want[:half])[0x0E], dict(want[half:])[0x0E]
+    assert (g1 >> 4) >= (g1 & 0xF) and (g2 >> 4) >= (g2 & 0xF) and (g1 & 0xF) ^ (g2 & 0xF) == 0xF
     assert dict(want[:half])[0] == 0x006                   # mode 2 kept, bit 2 of the pattern
     assert dict(want[half:])[0] == 0x00A                   # mode 2 kept, bit 3 of the pattern
     words = [int(l.split()[0]) for l in lines]
@@ -87,8 +90,9 @@ def test_script_lines_in_order_and_checks_placed():
         if o[1] == "counters" and i + 1 < len(ops):
             assert ops[i + 1][1:3] != ["write", "0"]
     reads = [o for o in ops if o[1] == "read"]
-    assert [o[2] for o in reads] == ["0", "0", "0", "28"]
-    assert [c for _, c in ctrl_reads] == [0x008, 0x00C, 0x00E, None]
+    assert [o[2] for o in reads] == ["0", "33", "0", "1", "0", "28"]
+    assert [c for _, c in ctrl_reads] == [0x000, None, 0x004, None, 0x006, None]
+    assert [k for k, _ in ctrl_reads][1] == "lol_after_drift" and [k for k, _ in ctrl_reads][3] == "status_after_prbs31"
     for o, (key, c) in zip(reads, ctrl_reads):
         if c is not None:
             assert int(o[0]) == at[key]
@@ -138,3 +142,49 @@ def test_train_checks_slow_or_missing_retrain(capsys):
         lb.train_checks(lb.Checks(_Sink()), _train(1, train_us=380.0))
     with pytest.raises(lb.CantRun):             # no done figure at all
         lb.train_checks(lb.Checks(_Sink()), {"failed": 0, "cs": 1, "alpha": 1, "pii": 1})
+
+
+def test_limit_checks_known_answers():
+    ck = lb.Checks(_Sink())
+    lb.limit_checks(ck, [(14, 0xA5), (1, 1 << 24), (16, (1 << 20) - 1), (1, 1 << 23)])
+    assert ck.failed == 0
+    # a refused write that took effect, a truncated time-out, a missing status bit: each fails
+    for reads in ([(14, 0x5A), (1, 1 << 24), (16, (1 << 20) - 1), (1, 1 << 23)],
+                  [(14, 0xA5), (1, 1 << 24), (16, 0), (1, 1 << 23)],
+                  [(14, 0xA5), (1, 0), (16, (1 << 20) - 1), (1, 1 << 23)],
+                  [(14, 0xA5), (1, 1 << 24), (16, (1 << 20) - 1), (1, 0)]):
+        ck = lb.Checks(_Sink())
+        lb.limit_checks(ck, reads)
+        assert ck.failed == 1
+    with pytest.raises(lb.CantRun):
+        lb.limit_checks(lb.Checks(_Sink()), [(14, 0xA5), (1, 0)])
+
+
+def _lol_reads(keys, **vals):
+    base = {"clean": 0, "bg_lol": 0x10001, "bg_status": 1 << 22, "integ_wound": (1 << 32) - 20000,
+            "integ_after_restart": 12, "mode1_clean": 0}
+    base.update(vals)
+    return [(0, base.get(k, 0)) for k in keys]
+
+
+def test_lol_checks_known_answers():
+    lines, keys, w0 = lb.lol_lines(100000, 220000)
+    words = [int(l.split()[0]) for l in lines]
+    assert words == sorted(words)
+    assert sum(1 for l in lines if l.split()[1] == "read") == len(keys)
+    m1 = {f"m1_lol_{i}": (0x20001 if i >= 6 else 0) for i in range(1, 101)}
+    counters = {w0 + 5 + 2500 * j: (1000, 0 if j < 2 else 40) for j in range(1, 21)}
+    ck = lb.Checks(_Sink())
+    lb.lol_checks(ck, _lol_reads(keys, **m1), keys, counters, w0)
+    assert ck.failed == 0
+    # flagged too late (15 us after the first error), never flagged, a wrong cause in background, a restart
+    # that kept the integral, a flag after training: each fails one check
+    late = {f"m1_lol_{i}": (0x20001 if i >= 25 else 0) for i in range(1, 101)}
+    never = {f"m1_lol_{i}": 0 for i in range(1, 101)}
+    for more in (late, never, dict(m1, bg_lol=0x20001), dict(m1, integ_after_restart=(1 << 32) - 20000),
+                 dict(m1, clean=0x80001)):
+        ck = lb.Checks(_Sink())
+        lb.lol_checks(ck, _lol_reads(keys, **more), keys, counters, w0)
+        assert ck.failed == 1, more
+    with pytest.raises(lb.CantRun):
+        lb.lol_checks(lb.Checks(_Sink()), _lol_reads(keys)[:-1], keys, counters, w0)

@@ -2,7 +2,7 @@
 
 The SystemVerilog logic of the slice (`rtl/`, one module a file): the top `stabaud_logic` (its ports are listed at the top of
 `rtl/stabaud_logic.sv`), the data path (section "Data path" below) and
-the control half: `dlev_loop`, `adapt`, `train_seq`, `regs`. `deser` runs on ck2 (2 GHz); everything else on
+the control half: `dlev_loop`, `adapt`, `train_seq`, `lol_mon`, `regs`. `deser` runs on ck2 (2 GHz); everything else on
 `clk_word` = ck2 / 4 (500 MHz), which `deser` makes. The design follows High-Speed Baud-Rate Clock and Data
 Recovery, section 3.1 Data Level Loop, section 3.3 Adaptation Flow, section 3.4 Part 1: CTLE Adaptation,
 section 3.5 Part 2: Comparator Level Adaptation and section 4.2 Digital Design.
@@ -47,14 +47,17 @@ revert to the best Cs and its alpha and end. At Cs 0 the flow ends at the best C
 range it ends with STATUS.adapt_range_fail and the start codes, and the sequencer fails ADAPT (fail_step 2), so
 no training goes on with codes taken from clipped figures. Averages run 2048 words (the last 512 averaged), extremes 4096 words from
 the average (the last 2048 averaged). In background the Cs is held, the offset follows the crossing by one code a
-cycle and alpha moves one code a cycle toward dLev(011)max / 2, only while the PRBS checker is locked and counts
-no error (CTRL.bg_gate), and never after a maximum that reached the DAC's end. Every constant is a parameter with its reason in `rtl/adapt.sv`.
+cycle and alpha moves one code a cycle toward dLev(011)max / 2. Tracking is decision-directed and runs on any
+traffic: the PRBS checker only reports. What gates a step is the measurement itself: a measurement counts only
+when the dLev loop saw at least one sample of its pattern every two words over the measurement (the sum of
+dlev_loop's `nmatch`); the offset steps only after two averages (011 and 110) that count, alpha only after a
+maximum that counts and that never reached the DAC's end. Every constant is a parameter with its reason in `rtl/adapt.sv`.
 
 ### `train_seq`
 
 | step | `fail_step` | ends when | time-out register (reset) |
 |---|---|---|---|
-| ACQ: CDR acquisition at the initial codes | 1 | at least 1024 words, pii within +-4 codes over a 1024-word window, checker locked | TO_ACQ (100,000 words, 200 us) |
+| ACQ: CDR acquisition at the initial codes | 1 | at least 1024 words, the CDR in lock (the lock test below) over the last 1024-word window, checker locked | TO_ACQ (100,000 words, 200 us) |
 | ADAPT: Cs and alpha (adapt) | 2 | the flow ends (it fails at once when the flow ends with no Cs in the DAC's range) | TO_ADAPT (400,000 words, 800 us) |
 | SETTLE: final CDR settle | 3 | as ACQ | TO_SETTLE (50,000 words, 100 us) |
 | VERIFY: error-free check on the training PRBS | 4 | checker locked with no error for VERIFY_WORDS words in a row (an error or loss of lock restarts the window) | TO_VERIFY (200,000 words, 400 us) |
@@ -65,15 +68,99 @@ largest Cs and alpha can't equalise ends in a time-out, never in done. States (S
 (one word after reset), 1 ACQ, 2 ADAPT, 3 SETTLE, 4 VERIFY, 5 DONE, 6 FAILED, 7 FROZEN. Modes (CTRL.mode): 0 train,
 then background (the CDR, the dLev loop and alpha tracking keep running, Cs held); 1 train, then every code held;
 2 frozen (every code from its override register, no loop runs; leaving frozen starts a new training); 3 as 1.
-CTRL.restart starts a new training from ACQ (not in frozen).
+CTRL.restart starts a new training from ACQ (not in frozen). A time-out lowered below the step's count (a legal
+write) ends the step as a time-out at the next word.
+
+Every start of a training (reset, CTRL.restart, leaving frozen, a retrain on a loss of lock) loads cdr_filter with
+its current code: the integral to 0 and the phase accumulator's fraction to the code's midpoint, the code kept.
+The current code rather than a start code: the data phase does not jump, so ACQ starts where the lane was sampling,
+while a wound-up integral (+32767 after a time-out with one-sided votes, about 2000 words to unwind) is gone.
+
+### Lock test (ACQ and SETTLE)
+
+Over each 1024-word window (LOCK_WIN, restarted with the step): at least 1024 votes (one a word; random data gives
+about 8), |early - late| at most a quarter of early + late (5 of 8 votes one way at most), and the CDR integral
+never at its rail (+-32767). A frequency offset does not break it: in lock the integral carries the offset and
+the votes balance, while pii keeps moving (200 ppm moves it 0.1 code a word, 105 codes a window, which failed the
+old test of pii within +-4 codes). The checker's lock is still needed (the training PRBS).
+
+Frequency aid: a bang-bang second-order loop whose integral wound up past the offset in the pull-in can slip
+cycles for good (the votes average out, the integral does not unwind). In ACQ and SETTLE, when pii's word-to-word
+steps summed over a 256-word window exceed 52 codes (400 ppm, twice the specification's offset) the CDR is
+loaded with its current code (integral 0) and pulls in again. Seen on the model at tt (tests/cases/model_params_tt.txt,
+mode train, 2026-12-20) before the aid: with the bench clocks drifting -200 and -100 ps/us pii ran at about 0.6
+code a word through the whole of ACQ, which timed out (fail_step 1); with the aid both trained.
+
+Training at a frequency offset (the model at tt, tests/cases/model_params_tt.txt, mode train, seed 1, the bench
+clocks drifting X ps/us from bit 0 (`+pdrift_ps_us=X +pdrift_bit=0`, 1 ps/us = 1 ppm), 2026-12-20; model, not
+transistors):
+
+| offset, ppm | done | train_us | cs | alpha | assertions failed |
+|---|---|---|---|---|---|
+| -200 | 1 | 447.8 | 4 | 46 | 0 |
+| -100 | 1 | 449.9 | 4 | 46 | 0 |
+| 0 | 1 | 447.8 | 4 | 46 | 0 |
+| +100 | 1 | 439.6 | 4 | 46 | 0 |
+| +200 | 1 | 439.6 | 4 | 46 | 0 |
+
+All within the specification's 1500 us. Only tt and one seed were run; the other corners were not. The
+transmitter's own frequency offset (`+ppm=P`) was not in the model when these ran. tb_stabaud_logic trains its
+stand-in at +200 and -200 ppm and reads the integral there (within 2000..4500 in magnitude; 200 ppm is 3355).
+
+### Loss of lock (`lol_mon`, after done, every mode)
+
+In DONE the monitor flags a loss of lock on any of four causes, each a measure of the lane:
+
+| cause (LOL bit) | test | modes |
+|---|---|---|
+| frequency (16) | the CDR integral at its rail (at once), or pii's steps over a 256-word window summed beyond 52 codes (400 ppm: an offset beyond the loop's 1953 ppm slips cycles, the votes average out and the integral wanders below its rail) | 0 |
+| votes (17) | over a 256-word window at least 256 votes and \|early - late\| >= 3/4 (early + late), 7 of 8 one way: the sampling phase about 1.2 timing-spread sigma or more off the lock point and not pulled back | 0, 1 |
+| dLev (18) | background tracking only: the dLev loop at the DAC's end (+-127) while it measures (at once), or a tracking dLev(011)max that counts below the alpha of done (half the trained Vamp) | 0 |
+| errors (19) | the PRBS checker, while locked, counted errors in at least 16 words of a 256-word window (a bit error rate of at least 2e-3) | 0, 1 |
+
+In mode 1 the CDR and the dLev loop are held, so only the votes and the checker's errors can show it; a held
+phase swept by a large offset (a UI every 160 words at 200 ppm) averages the votes out and shows only in the
+checker's errors, so on mission traffic in mode 1 only a slow drift is seen. The dLev test is against the alpha of
+done, not the tracked alpha: the phase detector locks where the 011 edge crosses alpha, so Vamp at the crossing stays
+above the current alpha as long as the CDR holds any lock. STATUS.lol is set on the first cause (within a window,
+0.5 us, of it) and stays until the next training; LOL counts losses of lock (one a DONE) and keeps sticky cause
+bits, both until CTRL.flags_clear or reset. In background mode a loss of lock starts a new training when
+CTRL.lol_retrain is 1 (reset 0: a retrain needs the training PRBS from the far end; on mission traffic it would time
+out in ACQ at the start codes and lose trained codes that the background loops might still hold; the host sets it
+when the far end sends the training PRBS). Mode 1 reports only. No flag in the clean runs: tb_stabaud_logic's
+training, phase step, PRBS31, random data and trainings at +-200 ppm, and the logic bench's training, step, drift
+and PRBS31 (its checks `lol_clean_*`).
+
+### What the loops need of the traffic
+
+- CDR (pattern_pd): 011 and 100 patterns (a transition then a repeat): about 8 a word on random data; the lock test
+  needs one a word on average, the vote test of the monitor one a word. A run of identical bits gives no vote, and
+  the phase then holds (the integral carries the frequency); long runs slow the loop in proportion.
+- dLev averages (crossing search and tracking of the offset): 011 and 110 samples at the adaptive sampler (bits
+  4j of a word): at least one every two words over a measurement (2048 words), else it does not count.
+- dLev maximum (alpha): 011 samples, the same density over 4096 words.
+- PRBS checker: only training needs it (ACQ, SETTLE and VERIFY); after done it reports, and its errors are one
+  cause of a loss of lock while it is locked.
 
 ### Assertions (`ifndef SYNTHESIS`, each `$error`s with its name)
 
 `a_dlev_acc_range`, `a_dlev_dac_range` (dLev inside +-127 codes), `a_adapt_state`, `a_adapt_off_range`,
-`a_adapt_alpha_range` (alpha at most its start value or 64 = 127 / 2), `a_adapt_cs_range` (Cs never above its start), `a_seq_state` (the sequencer only in its states), `a_seq_timeout` (no step past its
-time-out), `a_seq_flags`, and in the top `a_top_pii_step` (pii moves at most one code a word unless loaded, as
+`a_adapt_alpha_range` (alpha at most its start value or 64 = 127 / 2), `a_adapt_cs_range` (Cs never above its start), `a_seq_state` (the sequencer only in its states), `a_seq_timeout` (a step never
+counts a word past its time-out, and a step at or past it, by counting or because a write lowered the time-out
+below the count, is FAILED at the next word unless a restart or frozen mode came first), `a_seq_flags`, and in the
+top `a_top_pii_step` (pii moves at most one code a word unless loaded, as
 cdr_filter's `a_pii_step`), `a_top_piq`, `a_top_dlev_range`, `a_top_codes_known`, `a_top_fail_step`,
 `a_top_pia_window` (pia within +-29 codes of pii).
+
+Loop states in DONE (rtl/stabaud_logic.sv), each word while no loss of lock is flagged (STATUS.lol or a cause that word):
+`a_done_integ_off_rail` (the CDR integral off +-32767; a lane at 200 ppm holds about 3277), `a_done_dlev_window`
+(in background mode the dLev loop never at +-127 while it measures, and each tracking dLev(011)max at or above the
+alpha of done), `a_done_alpha_not_end` (alpha in 1..64: Vamp / 2 of a measurement inside the DAC; 0 is no eye),
+`a_done_pia_off_not_end` (the adaptive offset inside +-11: the 011/110 crossing lies within 0.5 UI, 8 codes, of
+the data phase; +-12 is the search's end). Not checked, because a legitimate lane can end there: Cs 0 (a short
+channel; the flow ends there when the thickness keeps falling), any pii (it wraps), any dLev code in mode 1 (the
+loop is held at its last measurement, which the data path does not use). They held in every RTL testbench, in the
+model's training at -200, -100, 0, +100 and +200 ppm at tt (above) and in the logic bench's runs (below).
 
 ## Register map
 
@@ -86,10 +173,11 @@ pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev f
 |---|---|---|---|---|---|---|
 | 0x00 | CTRL | mode | 1:0 | 0 | RW | 0 train then background, 1 train then hold, 2 frozen, 3 as 1 |
 | 0x00 | CTRL | prbs_sel31 | 2 | 0 | RW | checker pattern: 0 PRBS7, 1 PRBS31 |
-| 0x00 | CTRL | bg_gate | 3 | 1 | RW | background alpha steps only while the checker is locked and error-free |
+| 0x00 | CTRL | lol_retrain | 3 | 0 | RW | background mode (0) trains again on a loss of lock (reset 0: a retrain needs the training PRBS from the far end) |
 | 0x00 | CTRL | restart | 8 | 0 | W1P | start training again from ACQ |
 | 0x00 | CTRL | prbs_clear | 9 | 0 | W1P | zero the checker's bit and error counters |
 | 0x00 | CTRL | snap | 10 | 0 | W1P | copy bit_count and err_count into BITS_LO, BITS_HI, ERRS |
+| 0x00 | CTRL | flags_clear | 11 | 0 | W1P | zero LOL (count and causes), STATUS.reg_sat and STATUS.gains_refused |
 | 0x01 | STATUS | done | 0 | 0 | RO | training finished (state DONE) |
 | 0x01 | STATUS | failed | 1 | 0 | RO | a step timed out (state FAILED) |
 | 0x01 | STATUS | fail_step | 7:4 | 0 | RO | 0 none, 1 ACQ, 2 ADAPT, 3 SETTLE, 4 VERIFY (kept until a new training) |
@@ -101,6 +189,9 @@ pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev f
 | 0x01 | STATUS | adapt_state | 19:16 | 0 | RO | adapt's state (0 idle, 1 settle, 2 pia wait, 3 load, 4 measure, 5 crossing, 6 thickness, 7 track offset, 8 track alpha) |
 | 0x01 | STATUS | dlev_sat | 20 | 0 | RO | the dLev loop reached +-127 codes while it measured since the training started: a level beyond the DAC's range (a Vamp or thickness read there is the DAC's end) |
 | 0x01 | STATUS | adapt_range_fail | 21 | 0 | RO | the adaptation flow ended with no Cs whose measurement stayed inside the DAC's range (ADAPT failed on it; kept until a new training) |
+| 0x01 | STATUS | lol | 22 | 0 | RO | a loss of lock since this training's done (kept until a new training) |
+| 0x01 | STATUS | reg_sat | 23 | 0 | RO | a time-out or VERIFY_WORDS write above 1,048,575 saturated there (until flags_clear or reset) |
+| 0x01 | STATUS | gains_refused | 24 | 0 | RO | a CDR_GAINS write with ki_shift < kp_shift was refused (until flags_clear or reset) |
 | 0x02 | CS | cs | 3:0 | 15 | RO | the Cs code at the output |
 | 0x03 | ALPHA | alpha | 6:0 | 38 | RO | the alpha code at the output |
 | 0x04 | DLEV | dlev, dlev_neg | 6:0, 7 | 0 | RO | the adaptive threshold at the output (magnitude, sign) |
@@ -113,12 +204,12 @@ pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev f
 | 0x0B | OVR_PII | ovr_pii | 5:0 | 0 | RW | pii in frozen mode (loaded into cdr_filter every word) |
 | 0x0C | OVR_PIA | ovr_pia | 5:0 | 0 | RW | pia in frozen mode (absolute code) |
 | 0x0D | INIT | cs_init, alpha_init | 3:0, 14:8 | 12, 38 | RW | the codes a training starts from |
-| 0x0E | CDR_GAINS | kp_shift, ki_shift | 3:0, 7:4 | 6, 13 | RW | cdr_filter gains: 2^-kp code a vote, 2^-ki code a word a vote |
-| 0x0F | VERIFY_WORDS | verify_words | 19:0 | 16384 | RW | error-free words that VERIFY needs (16384 words = 524,288 bits) |
-| 0x10 | TO_ACQ | to_acq | 19:0 | 100000 | RW | time-out of ACQ, words |
-| 0x11 | TO_ADAPT | to_adapt | 19:0 | 400000 | RW | time-out of ADAPT, words |
-| 0x12 | TO_SETTLE | to_settle | 19:0 | 50000 | RW | time-out of SETTLE, words |
-| 0x13 | TO_VERIFY | to_verify | 19:0 | 200000 | RW | time-out of VERIFY, words |
+| 0x0E | CDR_GAINS | kp_shift, ki_shift | 3:0, 7:4 | 6, 13 | RW | cdr_filter gains: 2^-kp code a vote, 2^-ki code a word a vote; a write with ki_shift < kp_shift (integral gain above the proportional) is refused, STATUS.gains_refused |
+| 0x0F | VERIFY_WORDS | verify_words | 19:0 | 16384 | RW | error-free words that VERIFY needs (16384 words = 524,288 bits); a write above 1,048,575 saturates (STATUS.reg_sat) |
+| 0x10 | TO_ACQ | to_acq | 19:0 | 100000 | RW | time-out of ACQ, words; saturates as VERIFY_WORDS |
+| 0x11 | TO_ADAPT | to_adapt | 19:0 | 400000 | RW | time-out of ADAPT, words; saturates as VERIFY_WORDS |
+| 0x12 | TO_SETTLE | to_settle | 19:0 | 50000 | RW | time-out of SETTLE, words; saturates as VERIFY_WORDS |
+| 0x13 | TO_VERIFY | to_verify | 19:0 | 200000 | RW | time-out of VERIFY, words; saturates as VERIFY_WORDS |
 | 0x14 | BITS_LO | bit_count[31:0] | 31:0 | 0 | RO | checker bit count, at the last CTRL.snap |
 | 0x15 | BITS_HI | bit_count[47:32] | 15:0 | 0 | RO | the same, high bits |
 | 0x16 | ERRS | err_count | 31:0 | 0 | RO | checker error count, at the last CTRL.snap |
@@ -132,6 +223,10 @@ pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev f
 | 0x1E | PHASE | phase | 20:0 | 16384 | RO | cdr_filter's phase accumulator (pii = bits 20:15) |
 | 0x1F | ID | id | 31:0 | 0x5AB00002 | RO | identifies this register map |
 | 0x20 | SAT_CS | sat_mask | 15:0 | 0 | RO | bit k: the flow's measurement at Cs k reached the DAC's end, so Cs k was skipped (since the training started) |
+| 0x21 | LOL | count, causes | 15:0, 19:16 | 0, 0 | RO | losses of lock (one a DONE, saturating at 65535) and the causes seen (16 frequency, 17 votes, 18 dLev, 19 checker errors), since reset or CTRL.flags_clear |
+
+The ID still reads 0x5AB00002 although the map gained fields (lol_retrain in place of the old alpha gate, flags_clear,
+STATUS bits 22 to 24, LOL): the datasheet's tests name that value, so it was not changed with these fields.
 
 ## Tests and lint (`make lint`, `make rtl-test`, `make reset-test`)
 
@@ -162,8 +257,13 @@ background mode follows a 15 ps phase step of the bench clocks (pii about 4 code
 a us for 100 us (pii about 26 codes earlier) with no error; PRBS31 is error-free after the switch; frozen mode
 puts the override codes on the outputs and holds them over 20,000 words; the model's counters op (a snapshot
 through CTRL) keeps the mode (CTRL read back after it in background mode, on PRBS31 and in frozen mode); every
-read-write register reads back two patterns (one run); a reset in mid-run clears the registers and is followed by a training to done within 1.5 ms; the
-lossy channel times out within the time-outs. Each check prints a `check NAME: ok|FAIL (...)` line, the details
+read-write register reads back two patterns (one run; CDR_GAINS its own two values with ki_shift >= kp_shift); a
+reset in mid-run clears the registers and is followed by a training to done within 1.5 ms; no loss of lock flagged
+after the step, the drift and PRBS31; a CDR_GAINS write with ki_shift < kp_shift is refused and a time-out of 2^20
+saturates (with their STATUS bits); loss of lock: none after training, a 3000 ps/us drift in background mode flagged
+with the frequency cause within 10 us, CTRL.restart clears the integral it wound up, and after a new training in
+mode 1 a drift of 1 ps/us is flagged no later than 10 us after the checker's first error; the lossy channel times
+out within the time-outs. Each check prints a `check NAME: ok|FAIL (...)` line, the details
 go to `logic_details.txt` in the run folder, and the bench exits non-zero when it can't run (a missing tool,
 parameter set or output line, a model run that fails). Its parsing is tested in `tests/python/test_logic_bench.py`.
 
@@ -251,6 +351,29 @@ Words: bit 0 is the earliest bit. Ports below are fixed.
   The testbench's closed loop (bang-bang detector model, 8 votes a word, 1 code r.m.s. timing noise, 3 words of
   latency) gives a small-jitter transfer of 0.88 at 4 MHz and 0.48 at 8 MHz, and follows +300 and -450 ppm with
   0.3 code r.m.s. phase error.
+
+### The CDR loop's bandwidth from the code
+
+Arithmetic from rtl/cdr_filter.sv (its header) at the reset gains, to be set beside a measured bandwidth later
+(none is measured here):
+
+| item | value | from |
+|---|---|---|
+| update rate | 500 MHz (one update a 32-UI word, 2 ns) | clk_word = ck2 / 4 |
+| phase step | 1 code = 1/16 UI = 3.9 ps; the phase accumulator has 15 fractional bits | Q6.15 phase |
+| proportional gain | 2^-6 code a vote (kp_shift 6) | CDR_GAINS |
+| integral gain | 2^-13 code a word a vote (ki_shift 13); the integral saturates at +-(2^15 - 1) = +-1 code a word, +-1953 ppm | CDR_GAINS |
+| votes | about 8 a word on random data (011 / 100 at a quarter of the centres) | pattern_pd |
+| slew limit | proportional alone: 8 one-sided votes = 0.125 code a word = 244 ppm; a step is clamped to 1 code a word (1953 ppm) | header |
+| linear loop gain | 3.2 to 6.4 votes a code (timing spread 1 to 2 codes r.m.s.): G = 0.05 to 0.1 a word | header |
+| tracking bandwidth | G * 500 MHz / (2 pi) = 4 to 8 MHz | header |
+| integral path | natural frequency 1.6 to 2.2 MHz, damping 1.3 to 1.8 (overdamped) | header |
+| frequency offset | 200 ppm = 0.1 code a word, an integral of 3277; reached in about 160 words of one-sided votes at 300 ppm | header |
+| bang-bang dither | about 4 words of latency times 0.125 code = 0.5 code (2 ps) | header |
+
+tb_cdr_filter's closed loop (a bang-bang detector model, 8 votes a word, 1 code r.m.s. timing noise, 3 words of
+latency) gave a small-jitter transfer of 0.88 at 4 MHz and 0.48 at 8 MHz (about 5 MHz at -3 dB) and followed
++300 and -450 ppm; tb_stabaud_logic follows +-200 ppm with the integral within 2000..4500 in magnitude.
 
 ### `prbs_check` (word clock)
 
