@@ -2,8 +2,8 @@
 //
 // Modes (mode, from the register block):
 //   0 train, then background: reset -> every step -> done; after done every loop keeps running on live data
-//     (the CDR, the dLev loop and alpha tracking; Cs held); alpha steps only while the data path is error-free
-//     (adapt's gate).
+//     (the CDR, the dLev loop and alpha tracking; Cs held), decision-directed on any traffic (adapt); a loss of
+//     lock (lol_mon) starts a new training when CTRL.lol_retrain is set (the top drives restart).
 //   1 train, then hold: as 0 up to done; after done every code is held (the CDR too).
 //   2 frozen: every code held at the register overrides (cs, alpha, dlev, pii, pia); no loop runs. Leaving
 //     frozen starts a new training.
@@ -11,7 +11,9 @@
 // Steps (fail_step names the step that timed out; 0 = none):
 //   1 ACQ     CDR acquisition at the initial codes (cs_init, alpha_init): at least MIN_WORDS words, then the
 //             CDR in lock (the last full LOCK_WIN-word window had at least LOCK_WIN votes, early and late
-//             balanced within a quarter of them, and the integral never at its rail) and the PRBS checker locked.
+//             balanced within a sixteenth of them, and the integral never at its rail) and the PRBS checker locked.
+//             The integral moves 2^(15 - ki_shift) a net vote, so the balance also bounds the integral's change over
+//             the window: a frequency still being pulled in (one net vote in two words and more) is not lock.
 //             A frequency offset does not break this test: in lock the integral carries the offset and the
 //             votes balance, while pii keeps moving (200 ppm moves it 0.1 code a word).
 //   2 ADAPT   the adaptation flow (adapt: Cs and alpha) until it ends; it fails at once (fail_step 2) when the
@@ -28,7 +30,8 @@ module train_seq #(
   parameter int MIN_WORDS = 1024,
   // lock window: 1024 words (2 us, several integral time constants at the reset gains: the integral reaches a
   // 300 ppm offset in about 160 words); random data gives about 8 votes a word, 8192 a window, and the test
-  // needs at least one a word; balanced: |early - late| <= (early + late) / 4, at most 5 of 8 votes one way
+  // needs at least one a word; balanced: |early - late| <= (early + late) / 16 (at most 17 of 32 votes one way;
+  // in lock the integral holds the offset and the net vote averages 0, its spread over 8192 votes is a few tens)
   parameter int LOCK_WIN  = 1024
 ) (
   input  logic        clk,
@@ -91,7 +94,7 @@ module train_seq #(
   assign tot   = e_now + l_now;
   assign dif   = (e_now > l_now) ? e_now - l_now : l_now - e_now;
   logic win_lock;            // this window passes: enough votes, balanced, integral off its rail
-  assign win_lock = (tot >= VB'(LOCK_WIN)) && ({2'b0, dif} * 4 <= {2'b0, tot}) && !rail_seen && !integ_rail;
+  assign win_lock = (tot >= VB'(LOCK_WIN)) && ({2'b0, dif} * 16 <= {2'b0, tot}) && !rail_seen && !integ_rail;
 
   always_comb begin
     case (st)

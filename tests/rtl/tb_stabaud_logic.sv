@@ -9,7 +9,11 @@
 // frozen mode holds the override codes; background keeps the link error-free through a phase step; a reset in
 // mid-run restores the reset values and trains again; a channel the codes can't equalise ends in failed with a
 // fail_step, never in done; a main cursor whose 011 level lies beyond the adaptive DAC at every Cs fails ADAPT
-// (fail_step 2, STATUS.adapt_range_fail, SAT_CS). Data and noise come from the bench's own seeded generator.
+// (fail_step 2, STATUS.adapt_range_fail, SAT_CS); alpha tracking on random data (no test pattern); loss of lock
+// in background mode (checker errors, a slow collapse of the eye, a frequency beyond the loop) and in mode 1 (a
+// phase step, a slow drift, checker errors, 200 ppm), none in the clean parts; a retrain on it with
+// CTRL.lol_retrain; restart clears the CDR's integral and phase fraction; the frequency aid in ACQ; training at
+// +200 and -200 ppm. Data and noise come from the bench's own seeded generator.
 // The adaptation's measurements are shortened here (parameters of the top) and the
 // training starts at Cs 12, for simulation speed; the real-number model's bench runs the product's values.
 `timescale 1ps/1ps
@@ -404,6 +408,28 @@ module tb_stabaud_logic;
     rd(6'h21, v);
     check(done && v[15:0] == 1 && v[19], $sformatf("lol_retrain: done again (%0d words), LOL %h", n, v));
     retrain = 0;
+
+    // ---- 14b. the frequency aid: in ACQ at 1000 ppm (inside the loop's 1953, beyond twice the specification's
+    // 200) the data phase moves 0.5 code a word, and each 256-word window that it moved more than 52 codes
+    // reloads the CDR (integral 0, the code kept); random data keep the checker unlocked and the sequencer in ACQ
+    begin
+      int n_fa, n_zero;
+      n_fa = 0; n_zero = 0;
+      ppm = 1000.0; rnd_data = 1;
+      wr(6'h00, 32'h0000_0100);
+      words(4);
+      repeat (20000) begin
+        @(posedge clk_word); #1;
+        if (dut.fa_fast) begin
+          n_fa++;
+          @(posedge clk_word); #1;
+          if (dut.cdr_integ == 0) n_zero++;
+        end
+      end
+      check(n_fa >= 3 && n_zero == n_fa && dut.seq_state == 4'd1,
+            $sformatf("1000 ppm in ACQ: %0d reloads by the frequency aid in 20000 words, %0d with the integral at 0 after", n_fa, n_zero));
+      ppm = 0.0; rnd_data = 0;
+    end
 
     // ---- 15. training with a transmitter frequency offset of +200 and -200 ppm
     foreach (ppm_list[i]) begin

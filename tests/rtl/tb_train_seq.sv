@@ -86,7 +86,7 @@ module tb_train_seq;
           $sformatf("adapt_fail: ADAPT fails when the flow ends (fail_step %0d after %0d words)", fail_step, n));
     adapt_fail = 1'b0;
 
-    // 3. SETTLE time-out: the votes one-sided (7 early, 1 late: 6 of 8 net, beyond the quarter)
+    // 3. SETTLE time-out: the votes one-sided (7 early, 1 late: 6 of 8 net)
     adapt_words = 300;
     @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
     until_state(4'd3, 20000, n);
@@ -111,11 +111,16 @@ module tb_train_seq;
       end
     join
     check(fail_step == 4'd1, $sformatf("ACQ time-out with half a vote a word: fail_step %0d", fail_step));
-    // 3c. balanced at the limit (5 early, 3 late: 2 of 8 net, a quarter) is in lock
-    early = 5'd5; late = 5'd3;
+    // 3c. balanced at the limit (9 early, 8 late: 1 of 17 net, within a sixteenth) is in lock; 9 and 7
+    // (2 of 16, an eighth) is not
+    early = 5'd9; late = 5'd7;
+    @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
+    until_state(4'd6, 20000, n);
+    check(fail_step == 4'd1, $sformatf("9 early and 7 late a word is not in lock (fail_step %0d)", fail_step));
+    early = 5'd9; late = 5'd8;
     @(negedge clk); restart = 1'b1; @(negedge clk); restart = 1'b0;
     until_state(4'd2, 20000, n);
-    check(state == 4'd2 && n >= 1024 && n <= 2100, $sformatf("5 early and 3 late a word is in lock (ACQ ended after %0d)", n));
+    check(state == 4'd2 && n >= 1024 && n <= 2100, $sformatf("9 early and 8 late a word is in lock (ACQ ended after %0d)", n));
     early = 5'd4; late = 5'd4;
 
     // 3d. a time-out lowered below the step's count (ADAPT at about 1000 words, time-out 6000 -> 500): the

@@ -79,8 +79,9 @@ while a wound-up integral (+32767 after a time-out with one-sided votes, about 2
 ### Lock test (ACQ and SETTLE)
 
 Over each 1024-word window (LOCK_WIN, restarted with the step): at least 1024 votes (one a word; random data gives
-about 8), |early - late| at most a quarter of early + late (5 of 8 votes one way at most), and the CDR integral
-never at its rail (+-32767). A frequency offset does not break it: in lock the integral carries the offset and
+about 8), |early - late| at most a sixteenth of early + late (17 of 32 votes one way at most), and the CDR integral
+never at its rail (+-32767). The integral moves 2^(15 - ki_shift) a net vote, so the balance also bounds the
+integral's change over the window (2048, 125 ppm, at the reset gains): a frequency still being pulled in is not lock. A frequency offset does not break it: in lock the integral carries the offset and
 the votes balance, while pii keeps moving (200 ppm moves it 0.1 code a word, 105 codes a window, which failed the
 old test of pii within +-4 codes). The checker's lock is still needed (the training PRBS).
 
@@ -97,13 +98,16 @@ transistors):
 
 | offset, ppm | done | train_us | cs | alpha | assertions failed |
 |---|---|---|---|---|---|
-| -200 | 1 | 447.8 | 4 | 46 | 0 |
+| -200 | 1 | 441.6 | 4 | 46 | 0 |
 | -100 | 1 | 449.9 | 4 | 46 | 0 |
 | 0 | 1 | 447.8 | 4 | 46 | 0 |
 | +100 | 1 | 439.6 | 4 | 46 | 0 |
-| +200 | 1 | 439.6 | 4 | 46 | 0 |
+| +200 | 1 | 449.9 | 4 | 46 | 0 |
 
-All within the specification's 1500 us. Only tt and one seed were run; the other corners were not. The
+All within the specification's 1500 us. The model's drift run at tt (mode drift, 10,000,128 bits after a training
+of 456.0 us, the same day) counted 0 checker errors and 0 assertion failures; that mode prints no loss-of-lock
+figure, so its flag was not read there (the logic bench reads it after its own step and drift). A model run in
+script mode at tt (20 us in mode 1 after done, no drift, LOL read every 1 us) read no loss of lock. Only tt and one seed were run; the other corners were not. The
 transmitter's own frequency offset (`+ppm=P`) was not in the model when these ran. tb_stabaud_logic trains its
 stand-in at +200 and -200 ppm and reads the integral there (within 2000..4500 in magnitude; 200 ppm is 3355).
 
