@@ -17,10 +17,12 @@ corner's `.param wscale` line says W instead of the corner's 1, and the block ru
 SIGNOFF_WSCALE does); 2 is the slow corner's stand-in for a layout. Other than 1, the defaults of FOLDER and FILE
 take a `_wscale<W>` suffix.
 
---no-drift-ends: no runs at the drift ramp's ends, and a file without their items (blockruns.write_params
-drift_ends=False: the model's train and codes modes take it, its drift mode refuses it). --no-linearity: the
-linearity run (a diagnostic, no item comes from it) is left out. Both save simulation time for a set that only
-trains, as scripts/train_length.py makes.
+Without --no-drift-ends the set holds the drift ramp's ends for every Cs code (blockruns.write_params: the
+corner's block runs, then write_drift_params at both ends of the ramp). --no-drift-ends: the corner's set alone,
+with no runs at the ramp's ends (write_params drift_ends=False: the model's train, codes and bathtub modes take
+it, its drift mode refuses it). --no-linearity: the linearity run (a diagnostic, no item comes from it) is left
+out. Both save simulation time for a set that only trains, as scripts/train_length.py and the lossy channel's
+set make.
 
 --check-closed: fail unless the DFE-conditioned inner eye (one tap, PRBS7 by superposition of the pulses, the
 best sampling phase) is closed at every Cs code: the check of the lossy channel that no Cs and alpha can
@@ -160,6 +162,8 @@ def main(argv=None):
         return 1
     details = (folder / "blockruns_details.txt").read_text()
     print(details, end="")
+    if not args.no_drift_ends:
+        print((folder / "blockruns_drift_details.txt").read_text(), end="")
     print("DFE-conditioned inner eye (one tap, PRBS7 by superposition, best phase), mV: " +
           " ".join(f"cs{cs} {eye * 1e3:.1f}" for cs, eye in enumerate(eyes)))
     command = "scripts/make_model_params.py --corner " + args.corner + (f" --len-cm {args.len_cm:g}" if lossy else "")

@@ -2,6 +2,7 @@
 
     write_params(env, folder, len_cm=20.0, jobs=JOBS, cs_step=1, pi_end_step=4, drift_ends=True, linearity=True)
         -> Path of the parameter file
+    write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS) -> Path of the set with the ramp's ends
     read_params(path) -> {name: float or numpy array}
     dfe_eyes(params) -> the one-tap DFE-conditioned inner eye at each Cs code by superposition of the pulses
 
@@ -24,13 +25,9 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
   noise at v(slp, sln) integrated from NOISE_BAND[0] to NOISE_BAND[1] (3 x the baud rate).
 - interpolator delays: the interpolator linearity bench's decks (benches/pi_lin.py: pi_slice, a clkbuf on
   each output with the latch clock pins of the slice as capacitors, measured by its pin deck) at every
-  code at the corner, and every PI_END_STEP-th code at the drift ramp's two ends (the others by
-  interpolation of the difference from the corner's delays); the delay to ck180 is read from the same runs.
-  The code decks run at a largest step of PI_STEP_PS (2 ps; pi_lin's rows at 1 ps).
-  With drift_ends=False the ramp's ends are not run (neither their interpolator runs nor their latch
-  searches) and the file has none of the DRIFT_END_ITEMS, never stand-in values: a set for a bench that runs
-  no drift (the model's drift mode refuses it). With linearity=False the linearity run is skipped (a
-  diagnostic: no item of the file comes from it).
+  code at the corner; the delay to ck180 is read from the same runs. The code decks run at a largest step of
+  PI_STEP_PS (2 ps; pi_lin's rows at 1 ps). With linearity=False the linearity run is skipped (a diagnostic:
+  no item of the file comes from it).
 - latch sampling instant and aperture (latch_tsample, latch_aperture): the same bench's check deck at code 0
   (five real dt_latch on the two buffer outputs, as in the slice) with each latch's input a step from
   -10 mV + d to +10 mV + d at a time tau from its clk rising crossing, refp = refn (runs latch_<tag>_r*); the
@@ -49,8 +46,15 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - DAC steps: an operating point of rdac7 at codes 0, 32, 64, 96, 127 loaded by the eight latch reference
   inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC).
 
-The parameter file's items and units are the model's contract (interface C); read_params checks them. A file
-holds the six DRIFT_END_ITEMS all or none.
+write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS) runs the same blocks at the drift ramp's two
+ends (RAMP: the corner's header at another supply and temperature) and writes a new file: the corner's items and
+every end item, the front end's pulses, xdc and noise at cs_codes only (None: all 16), the interpolator at every
+PI_END_STEP-th code (the others by interpolation of the difference from the corner's delays), the latch's instant
+at +-alpha (each end's own alpha DAC step) and window, the latch offsets on the same seeds, both DAC steps.
+write_params(drift_ends=True) is the corner's set, then write_drift_params for every code.
+
+The parameter file's items and units are the model's contract (interface C); read_params checks them. A file with
+drift ramp ends lists their Cs codes in drift_cs, and holds every end item for them (item_counts).
 """
 
 import concurrent.futures
@@ -142,36 +146,56 @@ LATCHES = 9                   # h0 l0 h1 l1 h2 l2 h3 l3 adaptive
 
 SCALARS = ["ui", "vdd", "len_cm", "pulse_dt", "pulse_n"]
 PULSES = [f"pulse_cs{k}" for k in range(N_CS)]
-# the items taken at the drift ramp's two ends: a parameter file holds all six or none
-DRIFT_END_ITEMS = ("pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end",
-                   "latch_tsample_start", "latch_tsample_end")
-NO_DRIFT_ENDS_NOTE = ("This set has no drift ramp ends (no " + ", ".join(DRIFT_END_ITEMS) + "): the "
-                      "interpolator runs and latch searches at the ramp's ends were left out to save their "
-                      "simulation time (write_params drift_ends=False), for a bench that runs no drift; the "
-                      "model's drift mode refuses this set.")
+RAMP_TAGS = ("start", "end")
+# The drift ramp's ends (write_drift_params) follow the corner's items: `drift_cs` (the Cs codes whose front end
+# was run at the ends, rising), `drift_vdd` and `drift_temp` (the ends' supply, V, and temperature, C), then for
+# each end every item that the model takes from block runs, named <item>_<end>: the pulse of each code of
+# drift_cs, xdc and noise at those codes (one value each, in drift_cs's order), the interpolator tables, the
+# latch's instant, window and offsets, both DAC steps.
+END_ITEMS = ("xdc_cs", "noise_rms_cs", "pi_delay_p", "pi_delay_n", "latch_tsample", "latch_aperture",
+             "latch_offset", "dac_step", "dlev_step")
+NO_DRIFT_ENDS_NOTE = ("This set has no drift ramp ends (no drift_cs and none of its _start and _end items): the "
+                      "corner's set (write_params drift_ends=False); write_drift_params adds the ends, and the "
+                      "model's drift mode refuses a set without them.")
 
 
-def item_counts(pulse_n, drift_ends=True):
-    """The parameter file's items in order, with their counts (interface C); drift_ends=False: without the
-    DRIFT_END_ITEMS, the others in the same order."""
+def item_counts(pulse_n, drift_cs=None):
+    """The parameter file's items in order, with their counts (interface C): the corner's, then, where drift_cs
+    (the Cs codes with ramp ends) is given, the ramp's ends."""
     counts = [(name, 1) for name in SCALARS] + [(name, pulse_n) for name in PULSES]
     counts += [("xdc_cs", N_CS), ("noise_rms_cs", N_CS), ("clock_delay", 1), ("cki_cross", 1)]
-    counts += [(name, PI_CODES) for name in ("pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start",
-                                             "pi_delay_p_end", "pi_delay_n_end")]
-    counts += [("latch_tsample", 1), ("latch_tsample_start", 1), ("latch_tsample_end", 1),
-               ("latch_aperture", 1), ("latch_offset", LATCHES), ("dac_step", 1), ("dlev_step", 1)]
-    if not drift_ends:
-        counts = [(name, count) for name, count in counts if name not in DRIFT_END_ITEMS]
+    counts += [("pi_delay_p", PI_CODES), ("pi_delay_n", PI_CODES)]
+    counts += [("latch_tsample", 1), ("latch_aperture", 1), ("latch_offset", LATCHES), ("dac_step", 1),
+               ("dlev_step", 1)]
+    if drift_cs is None:
+        return counts
+    k = len(drift_cs)
+    counts += [("drift_cs", k), ("drift_vdd", 2), ("drift_temp", 2)]
+    per = {"xdc_cs": k, "noise_rms_cs": k, "pi_delay_p": PI_CODES, "pi_delay_n": PI_CODES, "latch_tsample": 1,
+           "latch_aperture": 1, "latch_offset": LATCHES, "dac_step": 1, "dlev_step": 1}
+    for tag in RAMP_TAGS:
+        counts += [(f"pulse_cs{c}_{tag}", pulse_n) for c in drift_cs]
+        counts += [(f"{name}_{tag}", per[name]) for name in END_ITEMS]
     return counts
 
 
+def check_drift_codes(values, what="drift_cs"):
+    """The Cs codes of a drift_cs item as a rising list of distinct whole codes 0..N_CS-1; raises otherwise."""
+    a = np.atleast_1d(np.asarray(values, dtype=float))
+    if a.size == 0 or np.any(a != np.round(a)) or np.any(a < 0) or np.any(a > N_CS - 1) or \
+            np.any(np.diff(a) <= 0):
+        raise BlockRunError(f"{what}: {' '.join(f'{v:g}' for v in a)}: Cs codes 0..{N_CS - 1}, rising, each once")
+    return [int(v) for v in a]
+
+
 def has_drift_ends(params):
-    """True when a parameter set (read_params) holds the drift ramp's end items, False when it holds none."""
-    present = [name for name in DRIFT_END_ITEMS if name in params]
-    if present and len(present) != len(DRIFT_END_ITEMS):
-        missing = [name for name in DRIFT_END_ITEMS if name not in params]
-        raise BlockRunError(f"parameters: the drift ramp's end items come all or none: {', '.join(missing)} missing")
-    return bool(present)
+    """True when a parameter set (read_params) holds the drift ramp's ends (drift_cs and its items)."""
+    return "drift_cs" in params
+
+
+def drift_codes(params):
+    """The Cs codes that have drift ramp ends in a parameter set (read_params): [] for a corner's set."""
+    return check_drift_codes(params["drift_cs"]) if "drift_cs" in params else []
 
 
 class BlockRunError(RuntimeError):
@@ -506,16 +530,18 @@ def pair_delay(delay_p, raw_n, period):
 
 # ---------------------------------------------------------------------------------------------- parameter file
 
-def format_params(values, comments, drift_ends=True):
-    """The parameter file's text: comment lines, then one item a line in interface order. drift_ends=False:
-    without the DRIFT_END_ITEMS, which values must then not hold."""
+def format_params(values, comments):
+    """The parameter file's text: comment lines, then one item a line in interface order; the drift ramp's
+    items where values hold drift_cs (check_drift_codes), none otherwise."""
     pulse_n = int(values["pulse_n"])
-    if not drift_ends:
-        extra = [name for name in DRIFT_END_ITEMS if name in values]
-        if extra:
-            raise BlockRunError(f"parameters: no drift ramp ends asked for, but values hold {', '.join(extra)}")
+    drift_cs = check_drift_codes(values["drift_cs"]) if "drift_cs" in values else None
     lines = [f"# {c}" if c else "#" for c in comments]
-    for name, count in item_counts(pulse_n, drift_ends):
+    expected = item_counts(pulse_n, drift_cs)
+    extra = [name for name in values if name not in {n for n, _ in expected}]
+    if extra:
+        raise BlockRunError(f"parameters: {', '.join(extra)} not an item of this set" +
+                            ("" if drift_cs is not None else " (no drift_cs: no drift ramp ends)"))
+    for name, count in expected:
         if name not in values:
             raise BlockRunError(f"parameters: {name} missing")
         v = np.atleast_1d(np.asarray(values[name], dtype=float))
@@ -530,9 +556,10 @@ def format_params(values, comments, drift_ends=True):
 def read_params(path):
     """The items of a parameter file: {name: float} for count-1 items, {name: numpy array} for the others.
     Raises BlockRunError for a missing file, a comment below the items, a line that does not parse, a count
-    that is not the number of values, a value that is not finite, a repeated, unknown or missing item. The
-    DRIFT_END_ITEMS are all present or all absent (a file with some of them fails, naming the missing ones);
-    has_drift_ends tells which."""
+    that is not the number of values, a value that is not finite, a repeated, unknown or missing item, items
+    out of order. A set with drift ramp ends holds drift_cs (its Cs codes, check_drift_codes) and every end item
+    of item_counts for them; an end item without drift_cs, or one for a code that drift_cs does not list, fails,
+    naming it. has_drift_ends and drift_codes tell which."""
     path = Path(path)
     if not path.is_file():
         raise BlockRunError(f"{path}: no parameter file")
@@ -567,20 +594,31 @@ def read_params(path):
     pulse_n = items["pulse_n"][0]
     if pulse_n != int(pulse_n) or pulse_n < 2:
         raise BlockRunError(f"{path}: pulse_n {pulse_n:g} is not a count")
-    present = [name for name in DRIFT_END_ITEMS if name in items]
-    if present and len(present) != len(DRIFT_END_ITEMS):
-        missing = [name for name in DRIFT_END_ITEMS if name not in items]
-        raise BlockRunError(f"{path}: the drift ramp's end items come all or none: {', '.join(missing)} missing")
-    expected = item_counts(int(pulse_n), drift_ends=bool(present))
+    drift_cs = None
+    if "drift_cs" in items:
+        try:
+            drift_cs = check_drift_codes(items["drift_cs"])
+        except BlockRunError as error:
+            raise BlockRunError(f"{path}: {error}") from None
+    else:
+        ends = [n for n in order if n.endswith(tuple(f"_{tag}" for tag in RAMP_TAGS)) or n.startswith("drift_")]
+        if ends:
+            raise BlockRunError(f"{path}: {ends[0]}: a drift ramp end item without drift_cs (the Cs codes with "
+                                "ends), which comes first")
+    expected = item_counts(int(pulse_n), drift_cs)
     names = [n for n, _ in expected]
+    unknown = [n for n in order if n not in names]
+    if unknown:
+        m = re.fullmatch(r"pulse_cs(\d+)_(start|end)", unknown[0])
+        if m and drift_cs is not None:
+            raise BlockRunError(f"{path}: {unknown[0]}: Cs {m[1]} is not among drift_cs "
+                                f"({' '.join(map(str, drift_cs))})")
+        raise BlockRunError(f"{path}: unknown item {unknown[0]}")
     for name, count in expected:
         if name not in items:
             raise BlockRunError(f"{path}: {name} missing")
         if items[name].size != count:
             raise BlockRunError(f"{path}: {name} has {items[name].size} values, expected {count}")
-    unknown = [n for n in order if n not in names]
-    if unknown:
-        raise BlockRunError(f"{path}: unknown item {unknown[0]}")
     if order != names:
         raise BlockRunError(f"{path}: items out of order (interface C's order)")
     return {n: float(v[0]) if c == 1 else v for (n, c), v in zip(expected, (items[n] for n in names))}
@@ -597,11 +635,22 @@ class Runs:
         self.gate = threading.Semaphore(max(1, int(jobs)))
         self.lock = threading.Lock()
         self.times = {}
+        self.prefix = ""                 # a sub-folder's runs are timed as <sub>:<name>
         self.reruns = []                 # runs made again with the default solver after KLU failed
         self.abort = threading.Event()   # set after a failure: the runs still waiting do not start
         if not os.environ.get("SPICE_USERINIT_DIR"):
             # pi_lin's runner reads the folder's .spiceinit; ngspice.run writes the same one
             (self.folder / ".spiceinit").write_text(ngspice.spiceinit_text())
+
+    def sub(self, name):
+        """Runs in the sub-folder `name` (the same run names as here without a clash) that share this one's
+        limit of runs at once, its times, its reruns and its abort."""
+        child = Runs(self.folder / name, 1)
+        child.gate, child.lock, child.times, child.reruns, child.abort = (self.gate, self.lock, self.times,
+                                                                           self.reruns, self.abort)
+        child.prefix = f"{name}:"
+        return child
+
 
     def _timed(self, name, call):
         with self.gate:
@@ -612,7 +661,7 @@ class Runs:
                 return call()
             finally:
                 with self.lock:
-                    self.times[name] = time.time() - start
+                    self.times[self.prefix + name] = time.time() - start
 
     def spice(self, deck, name):
         try:
@@ -1060,26 +1109,141 @@ def interpolate_codes(known, count=N_CS):
     return out
 
 
-def write_params(env, folder, len_cm=20.0, jobs=JOBS, cs_step=1, pi_end_step=PI_END_STEP, drift_ends=True,
-                 linearity=True):
-    """Run every block run at the corner of env in `folder` and write the parameter file there; returns its
-    path (folder/model_params_<corner>.txt). The details go to folder/blockruns_details.txt.
-
-    jobs: ngspice runs at once, a whole count of at least 1. cs_step: pulses and noise at every cs_step-th Cs
-    code and at code 15, the others interpolated linearly between them (1: every code simulated). pi_end_step: the interpolator's
-    codes simulated at the ramp's ends (every pi_end_step-th; 1: all). drift_ends=False: the ramp's ends
-    are not run and the file omits the DRIFT_END_ITEMS (a comment line at its top says so); linearity=False:
-    the linearity diagnostic is not run (the details say so)."""
-    env = check_env(env)
-    folder = Path(folder).resolve()
+def _check_jobs(jobs):
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise BlockRunError(f"jobs {jobs!r}: a count of at least 1")
+
+
+def _check_header(env, header_text):
+    found = header_params(header_text)
+    for key in ("vdd", "gbps", "wscale"):
+        if key not in found:
+            raise BlockRunError(f"header: no .param {key}")
+        if abs(found[key] - env[key]) > 1e-9 * max(1.0, abs(env[key])):
+            raise BlockRunError(f"header: .param {key}={found[key]:g}, env {key} {env[key]:g}")
+
+
+def _check_netlist(pi_lin, env):
+    netlist_text = pi_lin.netlist_text(env["netlist"])
+    for cell in ("rx_term", "ctle_stage", "dt_latch", "rdac7", "pi_slice", "clkbuf"):
+        if pi_lin.subckt_ports(netlist_text, cell) is None:
+            raise BlockRunError(f"{env['netlist']} holds no .subckt {cell}")
+    return pi_lin.subckt_ports(netlist_text, "dt_latch")
+
+
+def pi_and_latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, dac_job, details):
+    """The interpolator at `codes`, then the latch's flips at a zero threshold (d = 0 and +-8 mV: the window)
+    and its flip at +-alpha (d = 0; LATCH_ALPHA_CODE times the alpha DAC's step of the same condition, from
+    dac_job): (pi results, {offset: flip} at zero, flip at +-alpha, alpha V)."""
+    got = pi_condition(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details)
+    k0 = list(got[0]).index(0)
+    flips = latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, got[1][k0], got[2][k0], details)
+    alpha_v = LATCH_ALPHA_CODE * dac_job.result()[0][0]
+    at_alpha = latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, got[1][k0], got[2][k0],
+                            details, threshold=alpha_v, offsets=(0.0,), name=f"latch_alpha_{tag}",
+                            step_mv=LATCH_ALPHA_STEP_MV)[0.0]
+    return got, flips, at_alpha, alpha_v
+
+
+def _pulses_of(pulse_jobs, cs_codes, ui, n, details, tag=""):
+    """The pulse (1 ps grid), xdc and the all-minus check of each code from its two runs, with the details."""
+    pulses, xdc, xdc_check = {}, {}, {}
+    launch = PULSE_LEAD_BITS * ui
+    where = f" ({tag})" if tag else ""
+    for cs in cs_codes:
+        t_i, x_i = pulse_jobs[(cs, True)].result()
+        t_m, x_m = pulse_jobs[(cs, False)].result()
+        p = pulse_response(t_i, x_i, t_m, x_m, launch, PULSE_DT, n)
+        end = check_pulse_window(p, PULSE_DT, ui)
+        k, main, post, pre = cursors(p, PULSE_DT, ui)
+        pulses[cs] = p
+        xdc[cs] = float(x_i[0])
+        xdc_check[cs] = minus_plus_cursors(t_m, x_m, p, PULSE_DT, ui)
+        details.append(f"pulse cs {cs}{where}: main {main * 1e3:.3f} mV at {k * PULSE_DT * 1e12:.0f} ps, first post "
+                       f"{post * 1e3:.3f} mV, first pre {pre * 1e3:.3f} mV, last sample above "
+                       f"{PULSE_SHARE:.1%} at {end * 1e12:.0f} ps; xdc {xdc[cs] * 1e3:.3f} mV (operating point), "
+                       f"all-minus end + cursors {xdc_check[cs] * 1e3:.3f} mV")
+    return pulses, xdc
+
+
+def _noise_of(noise_jobs, cs_codes, details, tag=""):
+    noise = {}
+    where = f" ({tag})" if tag else ""
+    for cs in cs_codes:
+        rms, total, band = noise_jobs[cs].result()
+        if abs(rms - total) > 0.02 * total:
+            raise BlockRunError(f"noise cs {cs}{where}: integrated {rms:.4g} V against ngspice's total {total:.4g} V")
+        noise[cs] = rms
+        details.append(f"noise cs {cs}{where}: {rms * 1e6:.2f} uV rms from {band[0]:.3g} to {band[1]:.3g} Hz "
+                       f"(ngspice's onoise_total {total * 1e6:.2f} uV)")
+    return noise
+
+
+def _dac_details(dac_job, details, tag=""):
+    alpha_fit, dlev_fit, dac_values = dac_job.result()
+    where = f" ({tag})" if tag else ""
+    details.append(f"alpha DAC{where}: {alpha_fit[0] * 1e3:.5f} mV a code, {alpha_fit[1] * 1e3:.4f} mV at code 0, "
+                   f"worst residual {alpha_fit[2] * 1e3:.4f} mV (codes {ALPHA_DAC_CODES}, eight latch loads)")
+    details.append(f"adaptive DAC{where}: {dlev_fit[0] * 1e3:.5f} mV a code, {dlev_fit[1] * 1e3:.4f} mV at code 0, "
+                   f"worst residual {dlev_fit[2] * 1e3:.4f} mV; code 64 with neg high "
+                   f"{dac_values[('n', 64)] * 1e3:.4f} mV")
+    return alpha_fit, dlev_fit
+
+
+def _latch_details(tag, result, details):
+    """(instant at +-alpha, 10-90 % window at a zero threshold, instant at a zero threshold) of a condition."""
+    _, flips, tsample, alpha_v = result
+    width = aperture(flips[8.0], flips[-8.0])
+    zero = flips[0.0]
+    details.append(f"latch {tag}: sampling instant {tsample * 1e12:.3f} ps after the clk crossing at +-alpha "
+                   f"code {LATCH_ALPHA_CODE} (+-{alpha_v * 1e3:.2f} mV, the alpha DAC's measured step), "
+                   f"{zero * 1e12:.3f} ps at a zero threshold ({(tsample - zero) * 1e12:+.3f} ps "
+                   f"at +-alpha); 10-90 % window {width * 1e12:.3f} ps (zero threshold)")
+    return tsample, width, zero
+
+
+def _spent(runs, wall0, cpu0, jobs, details):
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent_cpu = (cpu.ru_utime - cpu0.ru_utime) + (cpu.ru_stime - cpu0.ru_stime)
+    spent_wall = time.time() - wall0
+    groups = {}
+    for name, seconds in runs.times.items():
+        key = name.split(":")[-1].split("_")[0]
+        groups[key] = groups.get(key, 0.0) + seconds
+    details += runs.reruns
+    details.append("run time: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(groups.items())) +
+                   f" (wall of each run, summed); ngspice CPU {spent_cpu:.0f} s, wall {spent_wall:.0f} s with {jobs} at once")
+    return spent_cpu, spent_wall
+
+
+def write_params(env, folder, len_cm=20.0, jobs=JOBS, cs_step=1, pi_end_step=PI_END_STEP, drift_ends=True,
+                 linearity=True):
+    """Run every block run at the corner of env in `folder` and write the corner's parameter file there
+    (folder/model_params_<corner>.txt); with drift_ends (the default) then write_drift_params in the same folder
+    for every Cs code, whose file (folder/model_params_<corner>_drift.txt) is returned. The details go to
+    folder/blockruns_details.txt (and blockruns_drift_details.txt).
+
+    jobs: ngspice runs at once, a whole count of at least 1. cs_step: pulses and noise at every cs_step-th Cs
+    code and at code 15, the others interpolated linearly between them (1: every code simulated). pi_end_step: the
+    interpolator's codes simulated at the ramp's ends (every pi_end_step-th; 1: all). drift_ends=False: the
+    corner's set alone (a comment line at its top says so); linearity=False: the linearity diagnostic is not run
+    (the details say so)."""
+    env = check_env(env)
+    folder = Path(folder).resolve()
+    _check_jobs(jobs)
     if int(cs_step) != cs_step or not 1 <= cs_step < N_CS or int(pi_end_step) != pi_end_step or \
             not 1 <= pi_end_step <= PI_CODES // 2 or PI_CODES % pi_end_step:
         raise BlockRunError(f"cs_step {cs_step!r} or pi_end_step {pi_end_step!r}: not a usable step")
     for name, flag in (("drift_ends", drift_ends), ("linearity", linearity)):
         if not isinstance(flag, bool):
             raise BlockRunError(f"{name} {flag!r}: True or False")
+    corner = _write_corner(env, folder, len_cm, jobs, cs_step, linearity)
+    if not drift_ends:
+        return corner
+    return write_drift_params(env, folder, corner, jobs=jobs, pi_end_step=pi_end_step)
+
+
+def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
     cs_codes = sorted(set(range(0, N_CS, int(cs_step))) | {N_CS - 1})
     try:
         len_cm = float(len_cm)
@@ -1088,158 +1252,51 @@ def write_params(env, folder, len_cm=20.0, jobs=JOBS, cs_step=1, pi_end_step=PI_
     wall0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
     runs = Runs(folder, jobs)
     pi_lin = load_pi_lin()
-    header_text = Path(env["header"]).read_text()
-    found = header_params(header_text)
-    for key in ("vdd", "gbps", "wscale"):
-        if key not in found:
-            raise BlockRunError(f"header: no .param {key}")
-        if abs(found[key] - env[key]) > 1e-9 * max(1.0, abs(env[key])):
-            raise BlockRunError(f"header: .param {key}={found[key]:g}, env {key} {env[key]:g}")
+    _check_header(env, Path(env["header"]).read_text())
     vdd, gbps = env["vdd"], env["gbps"]
     ui, period = 1e-9 / gbps, 4e-9 / gbps
     if abs(PULSE_LEAD_BITS * ui / PULSE_DT - round(PULSE_LEAD_BITS * ui / PULSE_DT)) > 1e-6:
         raise BlockRunError(f"the isolated bit's launch ({PULSE_LEAD_BITS} UI) is not on the {PULSE_DT:g} s grid")
-    netlist_text = pi_lin.netlist_text(env["netlist"])
-    for cell in ("rx_term", "ctle_stage", "dt_latch", "rdac7", "pi_slice", "clkbuf"):
-        if pi_lin.subckt_ports(netlist_text, cell) is None:
-            raise BlockRunError(f"{env['netlist']} holds no .subckt {cell}")
-    ports = pi_lin.subckt_ports(netlist_text, "dt_latch")
-    headers = {"nominal": Path(env["header"])}
-    for tag, (v, temp) in (RAMP.items() if drift_ends else ()):
-        path = folder / f"header_{tag}.spice"
-        path.write_text(ramp_header(header_text, v, temp))
-        headers[tag] = path
-    volts = {"nominal": vdd, "start": RAMP["start"][0], "end": RAMP["end"][0]}
+    ports = _check_netlist(pi_lin, env)
     parts = _parts(env)
     n = pulse_window(gbps, len_cm)
     details = []
-
-    def pi_and_latch(tag, dac_job):
-        """The interpolator at `codes`, then the latch's flips at a zero threshold (d = 0 and +-8 mV: the window)
-        and its flip at +-alpha (d = 0; LATCH_ALPHA_CODE times the alpha DAC's step, from dac_job):
-        (pi results, {offset: flip} at zero, flip at +-alpha, alpha V)."""
-        codes = list(range(PI_CODES)) if tag == "nominal" else list(range(0, PI_CODES, int(pi_end_step)))
-        got = pi_condition(runs, pi_lin, tag, headers[tag], env["netlist"], period, ports, volts[tag], codes, details)
-        k0 = list(got[0]).index(0)
-        flips = latch_search(runs, pi_lin, tag, headers[tag], env["netlist"], period, ports, volts[tag],
-                             got[1][k0], got[2][k0], details)
-        alpha_v = LATCH_ALPHA_CODE * dac_job.result()[0][0]
-        at_alpha = latch_search(runs, pi_lin, tag, headers[tag], env["netlist"], period, ports, volts[tag],
-                                got[1][k0], got[2][k0], details, threshold=alpha_v, offsets=(0.0,),
-                                name=f"latch_alpha_{tag}", step_mv=LATCH_ALPHA_STEP_MV)[0.0]
-        return got, flips, at_alpha, alpha_v
-
     try:
-        return _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_lin, headers, volts, parts,
-                      n, details, pi_and_latch, wall0, cpu0, ui, period, vdd, drift_ends, linearity)
+        with concurrent.futures.ThreadPoolExecutor(64) as pool:
+            dac_job = pool.submit(run_dac, runs, env)
+            pi_job = pool.submit(pi_and_latch, runs, pi_lin, "nominal", Path(env["header"]), env["netlist"], period,
+                                 ports, vdd, list(range(PI_CODES)), dac_job, details)
+            pulse_jobs = {(cs, iso): pool.submit(run_pulse, runs, parts, env, cs, iso, n, len_cm)
+                          for cs in cs_codes for iso in (True, False)}
+            lin_job = pool.submit(run_linearity, runs, parts, env, len_cm) if linearity else None
+            noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
+            offset_job = pool.submit(run_latch_offsets, runs, env)
+            pulses, xdc = _pulses_of(pulse_jobs, cs_codes, ui, n, details)
+            lin = _linearity(lin_job, pulses, xdc, len_cm, ui, details)
+            noise = _noise_of(noise_jobs, cs_codes, details)
+            alpha_fit, dlev_fit = _dac_details(dac_job, details)
+            result = pi_job.result()
+            latch_offsets, offset_lines = offset_job.result()
+            details.extend(offset_lines)
     except BaseException:
         runs.abort.set()
         raise
-
-
-def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_lin, headers, volts, parts, n, details,
-           pi_and_latch, wall0, cpu0, ui, period, vdd, drift_ends, linearity):
-    tags = ("nominal", "start", "end") if drift_ends else ("nominal",)
-    with concurrent.futures.ThreadPoolExecutor(64) as pool:
-        dac_job = pool.submit(run_dac, runs, env)
-        pi_jobs = {tag: pool.submit(pi_and_latch, tag, dac_job) for tag in tags}
-        pulse_jobs = {(cs, iso): pool.submit(run_pulse, runs, parts, env, cs, iso, n, len_cm)
-                      for cs in cs_codes for iso in (True, False)}
-        lin_job = pool.submit(run_linearity, runs, parts, env, len_cm) if linearity else None
-        noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
-        offset_job = pool.submit(run_latch_offsets, runs, env)
-        pulses, xdc, xdc_check = {}, {}, {}
-        launch = PULSE_LEAD_BITS * ui
-        for cs in cs_codes:
-            t_i, x_i = pulse_jobs[(cs, True)].result()
-            t_m, x_m = pulse_jobs[(cs, False)].result()
-            p = pulse_response(t_i, x_i, t_m, x_m, launch, PULSE_DT, n)
-            end = check_pulse_window(p, PULSE_DT, ui)
-            k, main, post, pre = cursors(p, PULSE_DT, ui)
-            pulses[cs] = p
-            xdc[cs] = float(x_i[0])
-            xdc_check[cs] = minus_plus_cursors(t_m, x_m, p, PULSE_DT, ui)
-            details.append(f"pulse cs {cs}: main {main * 1e3:.3f} mV at {k * PULSE_DT * 1e12:.0f} ps, first post "
-                           f"{post * 1e3:.3f} mV, first pre {pre * 1e3:.3f} mV, last sample above "
-                           f"{PULSE_SHARE:.1%} at {end * 1e12:.0f} ps; xdc {xdc[cs] * 1e3:.3f} mV (operating point), "
-                           f"all-minus end + cursors {xdc_check[cs] * 1e3:.3f} mV")
-        lin = None
-        if lin_job is None:
-            details.append(f"linearity at cs {LINEARITY_CS}: not run (write_params linearity=False); no item of "
-                           "the file comes from it")
-        else:
-            bits, t_l, x_l = lin_job.result()
-            window = (t_l >= linearity_start(len_cm, ui))
-            predicted = superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], t_l[window])
-            err = x_l[window] - predicted
-            k_l, main_l = cursors(pulses[LINEARITY_CS], PULSE_DT, ui)[:2]
-            lin = {"max": float(np.max(np.abs(err))), "rms": float(np.sqrt(np.mean(err ** 2))), "main": main_l,
-                   "from": float(t_l[window][0]), "to": float(t_l[window][-1])}
-            # the same at the main cursor's phase: the instants where the latches sample
-            at = np.arange(math.ceil((lin["from"] - k_l * PULSE_DT) / ui),
-                           math.floor((lin["to"] - k_l * PULSE_DT) / ui))
-            at = at * ui + k_l * PULSE_DT
-            err_at = np.interp(at, t_l, x_l) - superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits,
-                                                         xdc[LINEARITY_CS], at)
-            lin["max_at"], lin["rms_at"] = float(np.max(np.abs(err_at))), float(np.sqrt(np.mean(err_at ** 2)))
-            details.append(f"linearity at cs {LINEARITY_CS}: PRBS7 {len(bits)} bits, slicer input against the sum "
-                           f"of shifted pulses from {lin['from'] * 1e9:.3f} to {lin['to'] * 1e9:.3f} ns: error max "
-                           f"{lin['max'] * 1e3:.3f} mV ({lin['max'] / main_l:.2%} of the main cursor), rms "
-                           f"{lin['rms'] * 1e3:.3f} mV ({lin['rms'] / main_l:.2%}); at the main cursor's phase "
-                           f"({at.size} bits) max {lin['max_at'] * 1e3:.3f} mV, rms {lin['rms_at'] * 1e3:.3f} mV")
-        noise = {}
-        for cs in cs_codes:
-            rms, total, band = noise_jobs[cs].result()
-            if abs(rms - total) > 0.02 * total:
-                raise BlockRunError(f"noise cs {cs}: integrated {rms:.4g} V against ngspice's total {total:.4g} V")
-            noise[cs] = rms
-            details.append(f"noise cs {cs}: {rms * 1e6:.2f} uV rms from {band[0]:.3g} to {band[1]:.3g} Hz "
-                           f"(ngspice's onoise_total {total * 1e6:.2f} uV)")
-        alpha_fit, dlev_fit, dac_values = dac_job.result()
-        details.append(f"alpha DAC: {alpha_fit[0] * 1e3:.5f} mV a code, {alpha_fit[1] * 1e3:.4f} mV at code 0, "
-                       f"worst residual {alpha_fit[2] * 1e3:.4f} mV (codes {ALPHA_DAC_CODES}, eight latch loads)")
-        details.append(f"adaptive DAC: {dlev_fit[0] * 1e3:.5f} mV a code, {dlev_fit[1] * 1e3:.4f} mV at code 0, "
-                       f"worst residual {dlev_fit[2] * 1e3:.4f} mV; code 64 with neg high "
-                       f"{dac_values[('n', 64)] * 1e3:.4f} mV")
-        results = {tag: job.result() for tag, job in pi_jobs.items()}
-        latch_offsets, offset_lines = offset_job.result()
-        details.extend(offset_lines)
     if len(cs_codes) < N_CS:
         details.append(f"Cs codes simulated: {cs_codes}; the others' pulses, xdc and noise interpolated linearly")
     pulses = dict(enumerate(interpolate_codes(pulses)))
     xdc = [float(v) for v in interpolate_codes(xdc)]
     noise = [float(v) for v in interpolate_codes(noise)]
 
-    nominal_codes, raw_p, raw_n = results["nominal"][0]
+    _, raw_p, raw_n = result[0]
     delay_p = pi_measure.unwrap_delays(raw_p, period)
     delay_n = pair_delay(delay_p, raw_n, period)
     lin_pi = pi_measure.linearity(raw_p, period, PI_CODES)
     details.append(f"pi nominal: delay to ck0 at code 0 {delay_p[0] * 1e12:.3f} ps, span "
                    f"{(delay_p[-1] - delay_p[0]) * 1e12:.2f} ps, worst step {lin_pi['step_max'] * 1e12:.3f} ps, "
                    f"INL {lin_pi['inl'] * 1e12:.3f} ps, reversals {lin_pi['reversals']}")
-    ends = {}
-    if not drift_ends:
-        details.append("pi and latch at the drift ramp's ends: not run (write_params drift_ends=False); the file "
-                       "omits " + ", ".join(DRIFT_END_ITEMS))
-    for tag in (("start", "end") if drift_ends else ()):
-        codes, rp, rn = results[tag][0]
-        ep = end_delays(delay_p, codes, rp, period)
-        en = end_delays(delay_n, codes, rn, period)
-        ends[tag] = (ep, en)
-        details.append(f"pi {tag} ({RAMP[tag][0]:g} V, {RAMP[tag][1]:g} C): codes {codes[0]}..{codes[-1]} step "
-                       f"{pi_end_step} simulated; ck0 moves {np.mean(ep - delay_p) * 1e12:+.3f} ps on average "
-                       f"({np.min(ep - delay_p) * 1e12:+.3f} to {np.max(ep - delay_p) * 1e12:+.3f})")
     # the sampling instant at +-alpha (LATCH_ALPHA_CODE), as the DFE's latches run; the window at a zero threshold
-    flips = {tag: results[tag][1] for tag in results}
-    alpha_v = results["nominal"][3]
-    tsample = {tag: results[tag][2] for tag in results}
-    widths = {tag: aperture(flips[tag][8.0], flips[tag][-8.0]) for tag in flips}
-    zero = {tag: flips[tag][0.0] for tag in flips}
-    for tag in flips:
-        details.append(f"latch {tag}: sampling instant {tsample[tag] * 1e12:.3f} ps after the clk crossing at +-alpha "
-                       f"code {LATCH_ALPHA_CODE} (+-{results[tag][3] * 1e3:.2f} mV, the alpha DAC's measured step), "
-                       f"{zero[tag] * 1e12:.3f} ps at a zero threshold ({(tsample[tag] - zero[tag]) * 1e12:+.3f} ps "
-                       f"at +-alpha); 10-90 % window {widths[tag] * 1e12:.3f} ps (zero threshold)")
+    tsample, width, zero = _latch_details("nominal", result, details)
+    alpha_v = result[3]
 
     written, written_dt = written_pulses(pulses, len_cm, ui)
     if written_dt != PULSE_DT:
@@ -1251,51 +1308,191 @@ def _write(env, folder, len_cm, jobs, cs_step, pi_end_step, cs_codes, runs, pi_l
         "xdc_cs": xdc, "noise_rms_cs": noise,
         "clock_delay": lane_clock_delay(), "cki_cross": sources.CLOCK_EDGE / 2,
         "pi_delay_p": delay_p, "pi_delay_n": delay_n,
-        "latch_tsample": tsample["nominal"], "latch_aperture": widths["nominal"],
+        "latch_tsample": tsample, "latch_aperture": width,
         # ASAP7 has no mismatch models: each model latch takes the measured offset of a dt_latch on a fixed seed
         # (run_latch_offsets, LATCH_OFFSET_SEEDS), the sign model/dt_latch_m.sv gives it
         "latch_offset": latch_offsets,
         "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0],
     }
-    if drift_ends:
-        values.update({
-            "pi_delay_p_start": ends["start"][0], "pi_delay_n_start": ends["start"][1],
-            "pi_delay_p_end": ends["end"][0], "pi_delay_n_end": ends["end"][1],
-            "latch_tsample_start": tsample["start"], "latch_tsample_end": tsample["end"],
-        })
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spent_cpu = (cpu.ru_utime - cpu0.ru_utime) + (cpu.ru_stime - cpu0.ru_stime)
-    spent_wall = time.time() - wall0
-    groups = {}
-    for name, seconds in runs.times.items():
-        key = name.split("_")[0]
-        groups[key] = groups.get(key, 0.0) + seconds
-    details += runs.reruns
-    details.append("run time: " + ", ".join(f"{k} {v:.0f} s" for k, v in sorted(groups.items())) +
-                   f" (wall of each run, summed); ngspice CPU {spent_cpu:.0f} s, wall {spent_wall:.0f} s with {jobs} at once")
+    _spent(runs, wall0, cpu0, jobs, details)
     comments = [
         f"Stabaud model parameters at corner {env['corner']} ({env['process']}, {vdd:g} V, {env['temp']:g} C, "
         f"wscale {env['wscale']:g}), channel {len_cm:g} cm.",
-        *([] if drift_ends else [NO_DRIFT_ENDS_NOTE]),
+        NO_DRIFT_ENDS_NOTE,
         "Generated by python/stabaud/blockruns.py (write_params) from ngspice runs of the blocks on transistors;",
         "do not edit by hand. Items, units and order: interface C of the model (name count values, SI units).",
         f"pulse: front end with nine latch loads, p = (x_iso - x_minus)/2, {written_dt * 1e12:g} ps samples from the "
         f"bit's launch (simulated on a {PULSE_DT * 1e12:g} ps grid); noise integrated {NOISE_BAND[0]:.3g} Hz to 3 x "
         "the baud rate.",
         f"latch_tsample: the latch's flip at +-alpha code {LATCH_ALPHA_CODE} ({alpha_v * 1e3:.2f} mV); at a zero "
-        f"threshold its instant is {zero['nominal'] * 1e12:.3f} ps; latch_aperture at a zero threshold.",
-        (f"pi delays at the ramp ends: every {pi_end_step}th code simulated, the others interpolated; " if drift_ends
-         else "") + f"latch_offset: dt_latch's mismatch offset on seeds {LATCH_OFFSET_SEEDS[0]} to "
+        f"threshold its instant is {zero * 1e12:.3f} ps; latch_aperture at a zero threshold.",
+        f"latch_offset: dt_latch's mismatch offset on seeds {LATCH_OFFSET_SEEDS[0]} to "
         f"{LATCH_OFFSET_SEEDS[-1]} (h0 l0 h1 l1 h2 l2 h3 l3 adaptive; python/stabaud/latch_offset.py)." +
         ("" if len(cs_codes) == N_CS else f" Cs codes simulated {cs_codes}, the others interpolated."),
         (f"linearity at cs {LINEARITY_CS}: error max {lin['max'] * 1e3:.3f} mV, rms {lin['rms'] * 1e3:.3f} mV "
-         f"(at the main cursor's phase {lin['max_at'] * 1e3:.3f}, {lin['rms_at'] * 1e3:.3f} mV) against a PRBS7 run"
-         if lin is not None else f"linearity at cs {LINEARITY_CS}: not run") +
-        (f"; latch 10-90 % window at the ramp start {widths['start'] * 1e12:.3f} ps, end "
-         f"{widths['end'] * 1e12:.3f} ps." if drift_ends else "."),
+         f"(at the main cursor's phase {lin['max_at'] * 1e3:.3f}, {lin['rms_at'] * 1e3:.3f} mV) against a PRBS7 run."
+         if lin is not None else f"linearity at cs {LINEARITY_CS}: not run."),
     ]
     path = folder / f"model_params_{env['corner']}.txt"
-    path.write_text(format_params(values, comments, drift_ends))
+    path.write_text(format_params(values, comments))
     (folder / "blockruns_details.txt").write_text("\n".join(comments + [""] + details) + "\n")
+    read_params(path)
+    return path
+
+
+def _linearity(lin_job, pulses, xdc, len_cm, ui, details):
+    if lin_job is None:
+        details.append(f"linearity at cs {LINEARITY_CS}: not run (write_params linearity=False); no item of "
+                       "the file comes from it")
+        return None
+    bits, t_l, x_l = lin_job.result()
+    window = (t_l >= linearity_start(len_cm, ui))
+    predicted = superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], t_l[window])
+    err = x_l[window] - predicted
+    k_l, main_l = cursors(pulses[LINEARITY_CS], PULSE_DT, ui)[:2]
+    lin = {"max": float(np.max(np.abs(err))), "rms": float(np.sqrt(np.mean(err ** 2))), "main": main_l,
+           "from": float(t_l[window][0]), "to": float(t_l[window][-1])}
+    # the same at the main cursor's phase: the instants where the latches sample
+    at = np.arange(math.ceil((lin["from"] - k_l * PULSE_DT) / ui), math.floor((lin["to"] - k_l * PULSE_DT) / ui))
+    at = at * ui + k_l * PULSE_DT
+    err_at = np.interp(at, t_l, x_l) - superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], at)
+    lin["max_at"], lin["rms_at"] = float(np.max(np.abs(err_at))), float(np.sqrt(np.mean(err_at ** 2)))
+    details.append(f"linearity at cs {LINEARITY_CS}: PRBS7 {len(bits)} bits, slicer input against the sum "
+                   f"of shifted pulses from {lin['from'] * 1e9:.3f} to {lin['to'] * 1e9:.3f} ns: error max "
+                   f"{lin['max'] * 1e3:.3f} mV ({lin['max'] / main_l:.2%} of the main cursor), rms "
+                   f"{lin['rms'] * 1e3:.3f} mV ({lin['rms'] / main_l:.2%}); at the main cursor's phase "
+                   f"({at.size} bits) max {lin['max_at'] * 1e3:.3f} mV, rms {lin['rms_at'] * 1e3:.3f} mV")
+    return lin
+
+
+def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_step=PI_END_STEP):
+    """The block runs at the drift ramp's two ends (RAMP: the corner's header with the supply and temperature
+    of each end) in `folder` (sub-folders start and end), and a new parameter file
+    folder/model_params_<corner>_drift.txt: every item of `params` (the corner's set: a path, whose comment lines
+    are kept, or read_params' dict; it must hold no ends) and every end item (item_counts): the front end's
+    pulses, xdc and noise at `cs_codes` (None: every Cs code; the codes listed as drift_cs), the interpolator
+    tables (every pi_end_step-th code simulated, the others by interpolation of the difference from the
+    corner's delays), the latch's instant at +-alpha and window, the latch offsets on the same seeds and both
+    DAC steps. Returns the file's path; the details go to folder/blockruns_drift_details.txt."""
+    env = check_env(env)
+    folder = Path(folder).resolve()
+    _check_jobs(jobs)
+    if int(pi_end_step) != pi_end_step or not 1 <= pi_end_step <= PI_CODES // 2 or PI_CODES % pi_end_step:
+        raise BlockRunError(f"pi_end_step {pi_end_step!r}: not a usable step")
+    comments_in = []
+    if isinstance(params, (str, Path)):
+        source = Path(params)
+        params = read_params(source)
+        for line in source.read_text().splitlines():
+            if not line.startswith("#"):
+                break
+            if NO_DRIFT_ENDS_NOTE not in line:
+                comments_in.append(line[1:].strip())
+    if not isinstance(params, dict):
+        raise BlockRunError(f"params {type(params).__name__}: the corner's set, a path or read_params' dict")
+    if has_drift_ends(params):
+        raise BlockRunError("params: the set already holds drift ramp ends; write_drift_params takes the corner's set")
+    missing = [name for name, _ in item_counts(2) if name not in params]
+    if missing:
+        raise BlockRunError(f"params: {', '.join(missing)} missing")
+    if cs_codes is None:
+        codes = list(range(N_CS))
+    else:
+        if isinstance(cs_codes, (str, bytes)) or not all(isinstance(c, (int, np.integer)) and not isinstance(c, bool)
+                                                         for c in cs_codes):
+            raise BlockRunError(f"cs_codes {cs_codes!r}: Cs codes 0..{N_CS - 1}")
+        codes = check_drift_codes(sorted(int(c) for c in cs_codes), "cs_codes")
+        if len(set(codes)) != len(list(cs_codes)):
+            raise BlockRunError(f"cs_codes {cs_codes!r}: a code given twice")
+    vdd, gbps = env["vdd"], env["gbps"]
+    ui, period = 1e-9 / gbps, 4e-9 / gbps
+    if abs(params["ui"] - ui) > 1e-6 * ui or abs(params["vdd"] - vdd) > 1e-9:
+        raise BlockRunError(f"params: ui {params['ui']:g} s and vdd {params['vdd']:g} V, env {ui:g} s and {vdd:g} V")
+    len_cm = float(params["len_cm"])
+    wall0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    header_text = Path(env["header"]).read_text()
+    _check_header(env, header_text)
+    pi_lin = load_pi_lin()
+    ports = _check_netlist(pi_lin, env)
+    n = pulse_window(gbps, len_cm)
+    runs = Runs(folder, jobs)
+    envs, subs = {}, {}
+    for tag in RAMP_TAGS:
+        v, temp = RAMP[tag]
+        path = folder / f"header_{tag}.spice"
+        path.write_text(ramp_header(header_text, v, temp))
+        envs[tag] = {**env, "header": path.resolve(), "vdd": v, "temp": temp}
+        subs[tag] = runs.sub(tag)
+    details = []
+    jobs_of = {}
+    try:
+        with concurrent.futures.ThreadPoolExecutor(64) as pool:
+            for tag in RAMP_TAGS:
+                e, r = envs[tag], subs[tag]
+                parts = _parts(e)
+                dac_job = pool.submit(run_dac, r, e)
+                jobs_of[tag] = {
+                    "dac": dac_job,
+                    "pi": pool.submit(pi_and_latch, r, pi_lin, tag, e["header"], e["netlist"], period, ports,
+                                      e["vdd"], list(range(0, PI_CODES, int(pi_end_step))), dac_job, details),
+                    "pulse": {(cs, iso): pool.submit(run_pulse, r, parts, e, cs, iso, n, len_cm)
+                              for cs in codes for iso in (True, False)},
+                    "noise": {cs: pool.submit(run_noise, r, parts, e, cs, len_cm) for cs in codes},
+                    "offsets": pool.submit(run_latch_offsets, r, e),
+                }
+            got = {}
+            for tag in RAMP_TAGS:
+                j = jobs_of[tag]
+                pulses, xdc = _pulses_of(j["pulse"], codes, ui, n, details, tag)
+                noise = _noise_of(j["noise"], codes, details, tag)
+                alpha_fit, dlev_fit = _dac_details(j["dac"], details, tag)
+                result = j["pi"].result()
+                offsets, offset_lines = j["offsets"].result()
+                details.extend(f"{line} ({tag})" for line in offset_lines)
+                got[tag] = (pulses, xdc, noise, alpha_fit, dlev_fit, result, offsets)
+    except BaseException:
+        runs.abort.set()
+        raise
+
+    values = dict(params)
+    values.update({"drift_cs": codes, "drift_vdd": [RAMP[t][0] for t in RAMP_TAGS],
+                   "drift_temp": [RAMP[t][1] for t in RAMP_TAGS]})
+    windows = {}
+    for tag in RAMP_TAGS:
+        pulses, xdc, noise, alpha_fit, dlev_fit, result, offsets = got[tag]
+        written, written_dt = written_pulses(pulses, len_cm, ui)
+        if written_dt != params["pulse_dt"] or any(len(w) != int(params["pulse_n"]) for w in written.values()):
+            raise BlockRunError(f"pulses at the ramp's {tag}: {len(written[codes[0]])} samples of {written_dt:g} s, "
+                                f"the corner's set {int(params['pulse_n'])} of {params['pulse_dt']:g} s")
+        pcodes, rp, rn = result[0]
+        ep = end_delays(params["pi_delay_p"], pcodes, rp, period)
+        en = end_delays(params["pi_delay_n"], pcodes, rn, period)
+        details.append(f"pi {tag} ({RAMP[tag][0]:g} V, {RAMP[tag][1]:g} C): codes {pcodes[0]}..{pcodes[-1]} step "
+                       f"{pi_end_step} simulated; ck0 moves {np.mean(ep - params['pi_delay_p']) * 1e12:+.3f} ps on "
+                       f"average ({np.min(ep - params['pi_delay_p']) * 1e12:+.3f} to "
+                       f"{np.max(ep - params['pi_delay_p']) * 1e12:+.3f})")
+        tsample, width, _ = _latch_details(tag, result, details)
+        windows[tag] = width
+        values.update({f"pulse_cs{cs}_{tag}": written[cs] for cs in codes})
+        values.update({f"xdc_cs_{tag}": [xdc[cs] for cs in codes], f"noise_rms_cs_{tag}": [noise[cs] for cs in codes],
+                       f"pi_delay_p_{tag}": ep, f"pi_delay_n_{tag}": en, f"latch_tsample_{tag}": tsample,
+                       f"latch_aperture_{tag}": width, f"latch_offset_{tag}": offsets,
+                       f"dac_step_{tag}": alpha_fit[0], f"dlev_step_{tag}": dlev_fit[0]})
+    for name, corner_value in (("latch_tsample", params["latch_tsample"]), ("dac_step", params["dac_step"])):
+        details.append(f"{name}: start {values[name + '_start']:.6g}, corner {corner_value:.6g}, end "
+                       f"{values[name + '_end']:.6g}")
+    spent_cpu, spent_wall = _spent(runs, wall0, cpu0, jobs, details)
+    comments = comments_in + [
+        f"Drift ramp ends by python/stabaud/blockruns.py (write_drift_params) from ngspice runs of the blocks on "
+        f"transistors at the corner's process and wscale with the supply and temperature of each end: start "
+        f"{RAMP['start'][0]:g} V {RAMP['start'][1]:g} C, end {RAMP['end'][0]:g} V {RAMP['end'][1]:g} C; the front "
+        f"end's pulses, xdc and noise at Cs {' '.join(str(c) for c in codes)} (drift_cs), the interpolator at every "
+        f"{pi_end_step}th code (the others interpolated), the latch's instant at +-alpha code {LATCH_ALPHA_CODE} of "
+        f"each end's DAC and its window, the latch offsets on the same seeds, both DAC steps; latch 10-90 % window "
+        f"at the start {windows['start'] * 1e12:.3f} ps, end {windows['end'] * 1e12:.3f} ps.",
+    ]
+    path = folder / f"model_params_{env['corner']}_drift.txt"
+    path.write_text(format_params(values, comments))
+    (folder / "blockruns_drift_details.txt").write_text("\n".join(comments + [""] + details) + "\n")
     read_params(path)
     return path

@@ -364,11 +364,26 @@ def example_values(pulse_n=40):
     for cs in range(16):
         v[f"pulse_cs{cs}"] = np.linspace(0, 0.1, pulse_n) * (cs + 1)
     v.update({"xdc_cs": np.zeros(16), "noise_rms_cs": np.full(16, 1e-3), "clock_delay": 0.0, "cki_cross": 10e-12})
-    for name in ("pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end",
-                 "pi_delay_n_end"):
+    for name in ("pi_delay_p", "pi_delay_n"):
         v[name] = 140e-12 + np.arange(64) * 3.9e-12
-    v.update({"latch_tsample": 5.6e-12, "latch_tsample_start": 5.0e-12, "latch_tsample_end": 6.0e-12,
-              "latch_aperture": 5.1e-12, "latch_offset": np.zeros(9), "dac_step": 2e-3, "dlev_step": 2e-3})
+    v.update({"latch_tsample": 5.6e-12, "latch_aperture": 5.1e-12, "latch_offset": np.zeros(9), "dac_step": 2e-3,
+              "dlev_step": 2e-3})
+    return v
+
+
+def example_drift_values(codes=(3, 4, 5), pulse_n=40):
+    """example_values with drift ramp ends at `codes`: the start's values 10 % under the corner's, the end's
+    20 % over (the pulses of code c: c + 1 times a ramp, as the corner's)."""
+    v = example_values(pulse_n)
+    v.update({"drift_cs": list(codes), "drift_vdd": [0.665, 0.735], "drift_temp": [0.0, 100.0]})
+    for tag, k in (("start", 0.9), ("end", 1.2)):
+        for c in codes:
+            v[f"pulse_cs{c}_{tag}"] = k * v[f"pulse_cs{c}"]
+        v.update({f"xdc_cs_{tag}": np.full(len(codes), 1e-3 * k), f"noise_rms_cs_{tag}": np.full(len(codes), k * 1e-3),
+                  f"pi_delay_p_{tag}": k * v["pi_delay_p"], f"pi_delay_n_{tag}": k * v["pi_delay_n"],
+                  f"latch_tsample_{tag}": k * 5.6e-12, f"latch_aperture_{tag}": k * 5.1e-12,
+                  f"latch_offset_{tag}": np.full(9, 1e-3 * k), f"dac_step_{tag}": k * 2e-3,
+                  f"dlev_step_{tag}": k * 2e-3})
     return v
 
 
@@ -438,64 +453,86 @@ def test_committed_sets_open_at_20_cm_and_closed_on_the_lossy_channel():
     assert max(lossy) < 0                     # and closed at every code on the lossy channel
 
 
-# ---------------------------------------------------------------------------------------------- without the ramp's ends
+# ---------------------------------------------------------------------------------------------- the ramp's ends
 
-def without_ends(values):
-    return {k: v for k, v in values.items() if k not in br.DRIFT_END_ITEMS}
-
-
-def test_item_counts_without_drift_ends_keep_the_order():
-    full = br.item_counts(40)
-    cut = br.item_counts(40, drift_ends=False)
-    assert len(full) - len(cut) == 6
-    assert cut == [item for item in full if item[0] not in br.DRIFT_END_ITEMS]
+def test_item_counts_with_drift_ends_follow_the_corners_items():
+    corner = br.item_counts(40)
+    full = br.item_counts(40, [3, 4, 5])
+    assert full[:len(corner)] == corner
     names = [n for n, _ in full]
-    assert all(name in names for name in br.DRIFT_END_ITEMS)
-    assert [n for n, _ in cut][-7:] == ["pi_delay_p", "pi_delay_n", "latch_tsample", "latch_aperture",
-                                        "latch_offset", "dac_step", "dlev_step"]
+    assert "pi_delay_p_start" not in [n for n, _ in corner] and names[len(corner):len(corner) + 3] == \
+        ["drift_cs", "drift_vdd", "drift_temp"]
+    counts = dict(full)
+    assert counts["drift_cs"] == 3 and counts["xdc_cs_start"] == 3 and counts["noise_rms_cs_end"] == 3
+    assert counts["pulse_cs4_end"] == 40 and "pulse_cs6_end" not in counts and counts["latch_offset_start"] == 9
+    assert names.index("pulse_cs5_start") < names.index("xdc_cs_start") < names.index("pulse_cs3_end")
+    for item in br.END_ITEMS:
+        assert f"{item}_start" in counts and f"{item}_end" in counts
 
 
-def test_param_file_without_drift_ends_round_trip(tmp_path):
+def test_param_file_with_ends_for_some_codes_round_trip(tmp_path):
     path = tmp_path / "p.txt"
-    path.write_text(br.format_params(without_ends(example_values()), ["no ends"], drift_ends=False))
-    text = path.read_text()
-    assert not any(line.split(" ", 1)[0] in br.DRIFT_END_ITEMS for line in text.splitlines())
+    path.write_text(br.format_params(example_drift_values(), ["ends at 3 4 5"]))
     got = br.read_params(path)
-    assert not br.has_drift_ends(got) and br.has_drift_ends(example_values())
-    assert list(got) == [n for n, _ in br.item_counts(40, drift_ends=False)]
-    assert got["latch_tsample"] == 5.6e-12 and got["pi_delay_n"].size == 64
+    assert br.has_drift_ends(got) and br.drift_codes(got) == [3, 4, 5]
+    assert list(got) == [n for n, _ in br.item_counts(40, [3, 4, 5])]
+    assert got["pulse_cs5_end"][-1] == pytest.approx(1.2 * 0.6) and got["xdc_cs_start"].size == 3
+    assert got["latch_tsample_end"] == pytest.approx(1.2 * 5.6e-12) and got["drift_temp"][1] == 100.0
+    # one code only: drift_cs is a count-1 item
+    path.write_text(br.format_params(example_drift_values(codes=(7,)), []))
+    assert br.drift_codes(br.read_params(path)) == [7]
 
 
-def test_format_params_drift_ends_all_or_none():
-    with pytest.raises(br.BlockRunError, match="latch_tsample_end"):
-        br.format_params(example_values(), [], drift_ends=False)           # asked for none, values hold them
-    values = example_values()
-    del values["pi_delay_n_end"]
-    with pytest.raises(br.BlockRunError, match="pi_delay_n_end"):
-        br.format_params(values, [])                                      # asked for all, one missing
+def test_corner_set_has_no_ends():
+    path_values = example_values()
+    assert not br.has_drift_ends(path_values) and br.drift_codes(path_values) == []
 
 
-@pytest.mark.parametrize("missing", [("pi_delay_p_start",), ("latch_tsample_start", "latch_tsample_end"),
-                                     br.DRIFT_END_ITEMS[:5]])
-def test_read_params_refuses_some_drift_ends(tmp_path, missing):
-    lines = br.format_params(example_values(), []).splitlines()
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [l for l in lines if not l.startswith("latch_offset_end ")], "latch_offset_end missing"),
+    (lambda lines: [l for l in lines if not l.startswith("pulse_cs4_start ")], "pulse_cs4_start missing"),
+    (lambda lines: [l for l in lines if not l.startswith("drift_cs ")], "without drift_cs"),
+    (lambda lines: ["xdc_cs_end 2 0.0012 0.0012" if l.startswith("xdc_cs_end ") else l for l in lines],
+     "xdc_cs_end has 2 values, expected 3"),
+    (lambda lines: [l.replace("dac_step_start 1 0.0018", "dac_step_start 1 0.00l8") for l in lines],
+     "dac_step_start: a count or value does not parse"),
+    (lambda lines: [l.replace("drift_cs 3 3 4 5", "drift_cs 3 3 5 4") for l in lines], "rising"),
+    (lambda lines: [l.replace("drift_cs 3 3 4 5", "drift_cs 3 3 4 16") for l in lines], "Cs codes 0..15"),
+    (lambda lines: [l.replace("drift_cs 3 3 4 5", "drift_cs 3 3 4 4.5") for l in lines], "Cs codes 0..15"),
+    (lambda lines: [l.replace("pulse_cs5_start ", "pulse_cs6_start ") for l in lines], "Cs 6 is not among drift_cs"),
+    (lambda lines: lines + [l for l in lines if l.startswith("latch_tsample_end ")], "latch_tsample_end repeated"),
+])
+def test_read_params_refuses_bad_drift_ends(tmp_path, edit, message):
+    lines = br.format_params(example_drift_values(), []).splitlines()
     path = tmp_path / "p.txt"
-    path.write_text("\n".join(l for l in lines if l.split(" ", 1)[0] not in missing) + "\n")
-    with pytest.raises(br.BlockRunError, match="all or none: " + ", ".join(missing) + " missing"):
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(br.BlockRunError, match=message):
         br.read_params(path)
-    with pytest.raises(br.BlockRunError, match=", ".join(missing)):
-        br.has_drift_ends({k: 0 for k in br.DRIFT_END_ITEMS if k not in missing})
 
 
-def test_committed_set_without_its_ends_reads(tmp_path):
-    path = tmp_path / "tt_no_ends.txt"
-    lines = (ROOT / "tests" / "cases" / "model_params_tt.txt").read_text().splitlines()
-    path.write_text("\n".join(l for l in lines if l.split(" ", 1)[0] not in br.DRIFT_END_ITEMS) + "\n")
-    full = br.read_params(ROOT / "tests" / "cases" / "model_params_tt.txt")
-    got = br.read_params(path)
-    assert not br.has_drift_ends(got) and br.has_drift_ends(full)
-    assert set(full) - set(got) == set(br.DRIFT_END_ITEMS)
-    assert np.array_equal(got["pi_delay_p"], full["pi_delay_p"]) and got["dac_step"] == full["dac_step"]
+def test_format_params_refuses_ends_without_drift_cs_or_missing_ones():
+    values = example_drift_values()
+    del values["drift_cs"]
+    with pytest.raises(br.BlockRunError, match="no drift_cs"):
+        br.format_params(values, [])
+    values = example_drift_values()
+    del values["pulse_cs3_end"]
+    with pytest.raises(br.BlockRunError, match="pulse_cs3_end missing"):
+        br.format_params(values, [])
+    values = example_drift_values()
+    values["drift_cs"] = [4, 3]
+    with pytest.raises(br.BlockRunError, match="rising"):
+        br.format_params(values, [])
+
+
+def test_an_old_set_with_timing_ends_only_is_refused(tmp_path):
+    """The six timing items of the ramp's ends alone (the format before every block drifted) fail, naming one."""
+    lines = br.format_params(example_values(), []).splitlines()
+    lines += [f"pi_delay_p_start 64 " + " ".join(["1e-10"] * 64), "latch_tsample_start 1 5e-12"]
+    path = tmp_path / "p.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(br.BlockRunError, match="pi_delay_p_start: a drift ramp end item without drift_cs"):
+        br.read_params(path)
 
 
 @pytest.fixture
@@ -512,10 +549,13 @@ def fake_runs(tmp_path, monkeypatch):
 
     def pulse(runs, parts, env, cs, isolated, n, len_cm):
         t = np.arange(br.PULSE_LEAD_BITS * UI / DT + n + 3) * DT
-        x = np.full(t.size, -0.2)
+        # the end's supply in the levels: xdc -0.2 V + (vdd - 0.7), the main cursor 0.1 V + 1 mV a code, and
+        # 1 V a volt of supply, 2 ps later a 10 mV less supply
+        dv = env["vdd"] - 0.7
+        x = np.full(t.size, -0.2 + dv)
         if isolated:
-            x = x + 2 * triangle(t, br.PULSE_LEAD_BITS * UI + 1400e-12, 0.1 + 0.001 * cs)
-        asked.append(("pulse", cs, isolated))
+            x = x + 2 * triangle(t, br.PULSE_LEAD_BITS * UI + 1400e-12 - 0.2e-9 * dv, 0.1 + 0.001 * cs + dv)
+        asked.append(("pulse", cs, isolated, env["vdd"]))
         return t, x
 
     def linearity(runs, parts, env, len_cm):
@@ -524,12 +564,14 @@ def fake_runs(tmp_path, monkeypatch):
         return [0] * 112, t, np.full(t.size, -0.2)
 
     def noise(runs, parts, env, cs, len_cm):
-        asked.append(("noise", cs))
-        return 1e-3, 1e-3, (1e6, 48e9)
+        asked.append(("noise", cs, env["vdd"]))
+        rms = 1e-3 + 1e-5 * cs + 0.01 * (env["vdd"] - 0.7)
+        return rms, rms, (1e6, 48e9)
 
     def dac(runs, env):
-        asked.append(("dac",))
-        return (2e-3, 0.0, 0.0), (2e-3, 0.0, 0.0), {("n", 64): -0.128}
+        asked.append(("dac", env["vdd"]))
+        k = env["vdd"] / 0.7
+        return (2e-3 * k, 0.0, 0.0), (2.5e-3 * k, 0.0, 0.0), {("n", 64): -0.16 * k}
 
     def pi(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details):
         asked.append(("pi", tag, tuple(codes)))
@@ -539,15 +581,15 @@ def fake_runs(tmp_path, monkeypatch):
 
     def latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details, threshold=0.0,
               offsets=br.LATCH_OFFSETS_MV, name=None, step_mv=br.LATCH_STEP_MV):
-        # at +-alpha (code LATCH_ALPHA_CODE of the fake DAC's 2 mV) the flips as below; at a zero threshold
+        # at +-alpha (code LATCH_ALPHA_CODE of the fake DAC's 2 mV at 0.7 V) the flips as below; at a zero threshold
         # 9 ps later, the instant that latch_tsample must not take (its +-8 mV points give the window)
         asked.append(("latch", tag, round(threshold * 1e3, 6), tuple(offsets)))
         t0 = {"nominal": 5e-12, "start": 6e-12, "end": 4e-12}[tag] + (9e-12 if threshold == 0 else 0.0)
         return {d: t0 + {0.0: 0.0, 8.0: 2e-12, -8.0: -2e-12}[d] for d in offsets}
 
     def offsets(runs, env):
-        asked.append(("latch_offset",))
-        return [1e-3 * (k - 4) for k in range(9)], ["latch offsets: fake"]
+        asked.append(("latch_offset", env["vdd"]))
+        return [1e-3 * (k - 4) + (env["vdd"] - 0.7) * 0.1 for k in range(9)], ["latch offsets: fake"]
 
     for name, fn in (("run_pulse", pulse), ("run_linearity", linearity), ("run_noise", noise), ("run_dac", dac),
                      ("pi_condition", pi), ("latch_search", latch), ("run_latch_offsets", offsets)):
@@ -560,11 +602,12 @@ def test_write_params_without_drift_ends_or_linearity_runs_neither(fake_runs, tm
     path = br.write_params(env, tmp_path / "cut", drift_ends=False, linearity=False)
     assert ("linearity",) not in asked
     assert {a[1] for a in asked if a[0] in ("pi", "latch")} == {"nominal"}
+    assert {a[-1] for a in asked if a[0] in ("pulse", "noise", "dac", "latch_offset")} == {0.7}
     assert not list((tmp_path / "cut").glob("header_*.spice"))
     lines = path.read_text().splitlines()
     names = [l.split(" ", 1)[0] for l in lines if not l.startswith("#")]
-    assert names == [n for n, _ in br.item_counts(2700, drift_ends=False)]
-    assert lines[1].startswith("# This set has no drift ramp ends") and "pi_delay_p_start" in lines[1]
+    assert names == [n for n, _ in br.item_counts(2700)]
+    assert lines[1].startswith("# This set has no drift ramp ends")
     got = br.read_params(path)
     assert not br.has_drift_ends(got)
     assert got["latch_tsample"] == pytest.approx(5e-12) and got["latch_aperture"] == pytest.approx(4e-12)
@@ -576,24 +619,83 @@ def test_write_params_without_drift_ends_or_linearity_runs_neither(fake_runs, tm
     assert len([a for a in asked if a[0] == "latch"]) == 2
     details = (tmp_path / "cut" / "blockruns_details.txt").read_text()
     assert "14.000 ps at a zero threshold (-9.000 ps at +-alpha)" in details
-    assert "linearity at cs 15: not run" in details and "drift ramp's ends: not run" in details
+    assert "linearity at cs 15: not run" in details
     assert "latch nominal" in details and "latch start" not in details
 
 
-def test_write_params_with_drift_ends_runs_them(fake_runs, tmp_path):
+@pytest.mark.parametrize("codes", [[3, 4, 5], None])
+def test_write_drift_params_runs_the_ends_at_the_codes_asked(fake_runs, tmp_path, codes):
     env, asked = fake_runs
-    got = br.read_params(br.write_params(env, tmp_path / "full"))
-    assert ("linearity",) in asked
-    assert {a[1] for a in asked if a[0] == "latch"} == {"nominal", "start", "end"}
-    # the ramp's ends at +-alpha only
-    assert sorted((a[1], a[2]) for a in asked if a[0] == "latch") == \
-        [("end", 0.0), ("end", 80.0), ("nominal", 0.0), ("nominal", 80.0), ("start", 0.0), ("start", 80.0)]
-    assert br.has_drift_ends(got)
-    # the ramp's ends as the fakes put them: 3 ps later and 2 ps earlier, the latch 6 ps and 4 ps
+    corner = br.write_params(env, tmp_path / "corner", drift_ends=False, linearity=False)
+    asked.clear()
+    path = br.write_drift_params(env, tmp_path / "drift", corner, cs_codes=codes, jobs=3)
+    want = list(range(16)) if codes is None else codes
+    # only the ramp's ends, each with its own supply; the front end at the codes asked for
+    assert {a[1] for a in asked if a[0] in ("pi", "latch")} == {"start", "end"}
+    assert sorted({a[-1] for a in asked if a[0] in ("pulse", "noise", "dac", "latch_offset")}) == [0.665, 0.735]
+    for v in (0.665, 0.735):
+        assert sorted(a[1] for a in asked if a[0] == "noise" and a[2] == v) == want
+        assert sorted({a[1] for a in asked if a[0] == "pulse" and a[3] == v}) == want
+        assert len([a for a in asked if a[0] == "latch_offset" and a[1] == v]) == 1
+    assert {a[2] for a in asked if a[0] == "pi"} == {tuple(range(0, 64, br.PI_END_STEP))}
+    # each end's latch search at +-alpha takes that end's own DAC step (40 codes of 2 mV x vdd / 0.7)
+    assert sorted(a[2] for a in asked if a[0] == "latch" and a[3] == (0.0,)) == \
+        [pytest.approx(80 * 0.665 / 0.7), pytest.approx(80 * 0.735 / 0.7)]
+    got = br.read_params(path)
+    base = br.read_params(corner)
+    assert br.drift_codes(got) == want and path.name == "model_params_tt_drift.txt"
+    for name in base:                                   # the corner's items unchanged
+        assert np.array_equal(np.atleast_1d(got[name]), np.atleast_1d(base[name])), name
+    k = want.index(4)
+    # the fakes' known answers at the ends: xdc -0.2 V + dv, main cursor 0.1 + 0.004 + dv at 2 ps a 10 mV earlier
+    for tag, dv in (("start", -0.035), ("end", 0.035)):
+        p = got[f"pulse_cs4_{tag}"]
+        assert p.max() == pytest.approx(0.104 + dv, abs=1e-9)
+        assert np.argmax(p) * DT == pytest.approx(1400e-12 - 0.2e-9 * dv, abs=1.01e-12)
+        assert got[f"xdc_cs_{tag}"][k] == pytest.approx(-0.2 + dv, abs=1e-9)
+        assert got[f"noise_rms_cs_{tag}"][k] == pytest.approx(1e-3 + 4e-5 + 0.01 * dv, rel=1e-5)
+        assert got[f"dac_step_{tag}"] == pytest.approx(2e-3 * (0.7 + dv) / 0.7, rel=1e-5)
+        assert got[f"dlev_step_{tag}"] == pytest.approx(2.5e-3 * (0.7 + dv) / 0.7, rel=1e-5)
+        assert got[f"latch_offset_{tag}"][0] == pytest.approx(-4e-3 + 0.1 * dv, abs=1e-9)
     assert np.allclose(got["pi_delay_p_start"] - got["pi_delay_p"], 3e-12, atol=1e-16)
     assert np.allclose(got["pi_delay_n_end"] - got["pi_delay_n"], -2e-12, atol=1e-16)
     assert got["latch_tsample_start"] == pytest.approx(6e-12) and got["latch_tsample_end"] == pytest.approx(4e-12)
-    assert "no drift ramp ends" not in (tmp_path / "full" / "model_params_tt.txt").read_text()
+    assert got["latch_aperture_start"] == pytest.approx(4e-12)
+    text = path.read_text()
+    assert "no drift ramp ends" not in text and "write_drift_params" in text
+    details = (tmp_path / "drift" / "blockruns_drift_details.txt").read_text()
+    assert "pulse cs 4 (end)" in details and "run time:" in details
+    assert (tmp_path / "drift" / "start").is_dir() and (tmp_path / "drift" / "end").is_dir()
+
+
+def test_write_drift_params_refuses_bad_codes_or_a_set_with_ends(fake_runs, tmp_path):
+    env, asked = fake_runs
+    corner = br.write_params(env, tmp_path / "corner", drift_ends=False, linearity=False)
+    asked.clear()
+    for codes in ([], [16], [3, 3], [-1], [2.5], "3", [True]):
+        with pytest.raises(br.BlockRunError, match="cs_codes"):
+            br.write_drift_params(env, tmp_path / "bad", corner, cs_codes=codes)
+    drift = br.write_drift_params(env, tmp_path / "d", corner, cs_codes=[2], jobs=1)
+    with pytest.raises(br.BlockRunError, match="already holds drift ramp ends"):
+        br.write_drift_params(env, tmp_path / "again", drift)
+    values = br.read_params(corner)
+    del values["dac_step"]
+    with pytest.raises(br.BlockRunError, match="dac_step missing"):
+        br.write_drift_params(env, tmp_path / "x", values)
+    with pytest.raises(br.BlockRunError, match="jobs"):
+        br.write_drift_params(env, tmp_path / "x", corner, jobs=0)
+
+
+def test_write_params_with_drift_ends_is_the_corner_then_every_code_at_the_ends(fake_runs, tmp_path):
+    env, asked = fake_runs
+    path = br.write_params(env, tmp_path / "full")
+    got = br.read_params(path)
+    assert path.name == "model_params_tt_drift.txt" and br.drift_codes(got) == list(range(16))
+    assert ("linearity",) in asked
+    assert sorted((a[1], a[2]) for a in asked if a[0] == "latch") == \
+        [("end", 0.0), ("end", pytest.approx(84.0)), ("nominal", 0.0), ("nominal", 80.0), ("start", 0.0),
+         ("start", pytest.approx(76.0))]
+    assert not br.has_drift_ends(br.read_params(tmp_path / "full" / "model_params_tt.txt"))
 
 
 def test_write_params_jobs_must_be_a_count(fake_runs, tmp_path):

@@ -64,6 +64,6 @@ def test_a_long_set_is_under_1_mb(len_cm, every, delay):
                   "cki_cross": 5e-12, "pi_delay_p": np.linspace(1e-11, 2.6e-10, 64),
                   "pi_delay_n": np.linspace(1.3e-10, 3.8e-10, 64), "latch_tsample": 5e-12,
                   "latch_aperture": 5e-12, "latch_offset": np.zeros(9), "dac_step": 2e-3, "dlev_step": 2e-3}
-        return len(br.format_params(values, ["test"], drift_ends=False).encode())
+        return len(br.format_params(values, ["test"]).encode())
 
     assert size(written, dt) < 1_000_000 < size(pulses, br.PULSE_DT)

@@ -77,6 +77,8 @@ def _fake_block_runs(monkeypatch, source):
     """blockruns.write_params replaced: it copies `source` (a committed set) as the block runs' file."""
     def write_params(env, folder, **kw):
         (Path(folder) / "blockruns_details.txt").write_text("block runs: replaced in this test\n")
+        if kw.get("drift_ends", True):
+            (Path(folder) / "blockruns_drift_details.txt").write_text("ramp ends: replaced in this test\n")
         path = Path(folder) / "params.txt"
         path.write_text(Path(source).read_text())
         return path
