@@ -6,10 +6,15 @@
 // v_noise the front end's input-referred noise at the slicer input: Gaussian, noise_rms_cs rms, one seeded
 // draw for each instant (the h and l latches of a phase see the same draw). Evaluated at the falling edge of
 // ck2 for the cycle's instants; x_clean is x without the noise, x_scan the noise-free x at t + scan_off (the
-// eye scan), computed only where scan_en is set.
+// eye scan), computed only where scan_en is set. While drifting (the drift ramp, or mode codes at a share)
+// p_cs, xdc_cs and noise_rms_cs are the ends' at the share drift_f (model_pkg drift_front_end: recomputed in
+// steps of 1 / DRIFT_FE_STEPS, with the cursor instant and span of each pulse), and a Cs code without ends
+// stops the run once the kept training has started (model_pkg drift_code).
 module ctle_m #(parameter int N = 10, parameter int NS = 8) (
   input  logic            ck2,
   input  logic [3:0]      cs,
+  input  logic            drifting,
+  input  real             drift_f,
   input  real             t [N],
   input  longint          n_last [N],
   input  logic            noise_en,
@@ -53,13 +58,18 @@ module ctle_m #(parameter int N = 10, parameter int NS = 8) (
   endfunction
 
   always @(negedge ck2) begin
+    automatic int code = int'(cs);
     if (!seeded) begin rng = rng_seed(seed, 2000); seeded = 1; end
+    if (drifting) begin
+      void'(drift_front_end(drift_f));
+      code = drift_code(code);
+    end
     for (int i = 0; i < N; i++) begin
-      x_clean[i] = slicer_x(int'(cs), t[i], n_last[i]);
-      x[i] = x_clean[i] + (noise_en ? noise_rms_cs[cs] * gauss(rng) : 0.0);
+      x_clean[i] = slicer_x(code, t[i], n_last[i]);
+      x[i] = x_clean[i] + (noise_en ? noise_rms_cs[code] * gauss(rng) : 0.0);
     end
     if (scan_en)
       for (int i = 0; i < NS; i++)
-        x_scan[i] = slicer_x(int'(cs), t[i] + scan_off, hist_last_before(t[i] + scan_off));
+        x_scan[i] = slicer_x(code, t[i] + scan_off, hist_last_before(t[i] + scan_off));
   end
 endmodule

@@ -1,6 +1,6 @@
 // dt_latch_m: the double-tail latch as a comparator. It samples at latch_tsample after its clk's rising
-// mid-supply crossing (t_s = t_clk + latch_tsample; during the drift ramp latch_tsample moves linearly from
-// latch_tsample_start to latch_tsample_end) and decides
+// mid-supply crossing (t_s = t_clk + latch_tsample; while drifting latch_tsample and the offset move linearly
+// from their _start to their _end items at the share drift_f) and decides
 //     q = 1  where  x(t_s) > (refp - refn) + offset
 // x the slicer input at t_s (ctle_m, noise included), offset this latch's input offset (latch_offset[IDX]).
 // The SR latch holds q for the cycle. Two decisions a ck2 cycle: slot 0 (latch cycle 2m) and slot 1 (2m + 1).
@@ -22,8 +22,8 @@ module dt_latch_m #(parameter int IDX = 0) (
   always_comb
     for (int s = 0; s < 2; s++) begin
       t_s[s] = t_clk[s] + tsample_at(drifting, drift_f);
-      margin[s] = x[s] - vref - latch_offset[IDX];
-      margin_clean[s] = x_clean[s] - vref - latch_offset[IDX];
+      margin[s] = x[s] - vref - offset_at(IDX, drifting, drift_f);
+      margin_clean[s] = x_clean[s] - vref - offset_at(IDX, drifting, drift_f);
       q[s] = margin[s] > 0.0;
     end
 endmodule

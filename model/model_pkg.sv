@@ -2,9 +2,14 @@
 //
 //  - the parameter set of one corner, read at run time from the model parameter file (read_params: one item a
 //    line, `<name> <count> <v0> ... <v(count-1)>`, SI units, `#` comment lines at the top only); a missing,
-//    repeated or garbled item, or a wrong count, stops the run with $fatal naming the item; the six items of the
-//    drift ramp's ends (pi_delay_{p,n}_{start,end}, latch_tsample_{start,end}) come all or none: a set without
-//    them reads (has_drift_ends = 0) and the modes that use them refuse it, a set with some of them stops;
+//    repeated or garbled item, or a wrong count, stops the run with $fatal naming the item; the drift ramp's
+//    ends (write_drift_params) come as drift_cs (the Cs codes with ends), drift_vdd, drift_temp and each end's
+//    <item>_start and <item>_end items, every one of them for every listed code: a set without drift_cs reads
+//    (has_drift_ends = 0) and the modes that use the ends refuse it, an end item without drift_cs or for a code
+//    it does not list stops;
+//  - the drift ramp: every item from block runs interpolated linearly between its ends at the ramp's share f
+//    (drift_front_end for the front end, in steps of 1 / DRIFT_FE_STEPS; the *_at functions for the rest);
+//  - the excursion of a code during the ramp (span_t), an interpolator code unwrapped;
 //  - the bit history of the transmitter (each bit and its launch instant), written by tx_m ahead of need and
 //    read by ctle_m, which sums the pulse responses of the bits in flight;
 //  - seeded random numbers (xorshift64*, Gaussian by Box-Muller) and the Gaussian tail Q(x) for the
@@ -27,13 +32,36 @@ package model_pkg;
   real noise_rms_cs [NCS];
   real clock_delay, cki_cross;
   real pi_delay_p [NPI], pi_delay_n [NPI];
-  real pi_delay_p_start [NPI], pi_delay_n_start [NPI];
-  real pi_delay_p_end [NPI], pi_delay_n_end [NPI];
-  real latch_tsample, latch_tsample_start, latch_tsample_end, latch_aperture;
+  real latch_tsample, latch_aperture;
   real latch_offset [9];              // h0 l0 h1 l1 h2 l2 h3 l3 adaptive
   real dac_step, dlev_step;
   string params_path;
-  bit  has_drift_ends;                // the set holds the drift ramp's end items (all six), else none of them
+
+  // ---- the drift ramp's ends: [0] the start, [1] the end (drift_vdd, drift_temp); the front end's at the Cs
+  // codes of drift_cs only (drift_has)
+  bit  has_drift_ends;                // the set holds drift_cs and every end item for its codes
+  int  n_drift_cs = 0;
+  int  drift_cs_list [NCS];
+  bit  drift_has [NCS];
+  real drift_vdd [2], drift_temp [2];
+  real pulse_e [2][NCS][PMAX];
+  real xdc_e [2][NCS], noise_e [2][NCS];
+  real pi_p_e [2][NPI], pi_n_e [2][NPI];
+  real tsample_e [2], aperture_e [2], offset_e [2][9], dac_e [2], dlev_e [2];
+  localparam int NEND = 9;            // the end items besides the pulses, in the file's order
+  string end_names [NEND] = '{"xdc_cs", "noise_rms_cs", "pi_delay_p", "pi_delay_n", "latch_tsample",
+                               "latch_aperture", "latch_offset", "dac_step", "dlev_step"};
+  string tag_names [2] = '{"start", "end"};
+  // The front end (pulses with their cursor instant and span, xdc, noise) is recomputed at f in steps of
+  // 1 / DRIFT_FE_STEPS of the ramp, so that a step moves a sample by under 1e-3 of its change from end to end
+  // (docs/model.md, section Drift ramp, gives the largest change on the tt set): far under the front end's
+  // noise and the margins' resolution. The clocks, the latch's instant and offsets and the DAC steps follow f
+  // at every cycle.
+  localparam int DRIFT_FE_STEPS = 1024;
+  int  drift_fe_step = -1;            // the step of the front end's last recompute (-1: none yet)
+  // set by the harness once the training that the run keeps has started: from then on a Cs without ends stops
+  // the run; before (warm-up, reset, the words before a restart) it takes the nearest code with ends
+  bit  drift_strict = 0;
 
   // derived: instant of each pulse's main cursor (its largest sample) after launch, and its height
   real t_cursor [NCS];
@@ -50,36 +78,19 @@ package model_pkg;
   longint hist_top = -1;              // the last bit index written
 
   // ---- parameter file reader
-  localparam int NITEMS = 22;         // the items besides pulse_cs0 .. pulse_cs15, in the file's order
+  localparam int NITEMS = 16;         // the corner's items besides pulse_cs0 .. pulse_cs15, in the file's order
   string item_names [NITEMS] = '{
     "ui", "vdd", "len_cm", "pulse_dt", "pulse_n", "xdc_cs", "noise_rms_cs", "clock_delay", "cki_cross",
-    "pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end",
-    "latch_tsample", "latch_tsample_start", "latch_tsample_end", "latch_aperture", "latch_offset",
-    "dac_step", "dlev_step"};
-  localparam int NDRIFT_ENDS = 6;     // the drift ramp's end items: all present or none
-  string drift_end_names [NDRIFT_ENDS] = '{
-    "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end",
-    "latch_tsample_start", "latch_tsample_end"};
-
-  function automatic bit is_drift_end(string name);
-    for (int i = 0; i < NDRIFT_ENDS; i++) if (name == drift_end_names[i]) return 1;
-    return 0;
-  endfunction
-
-  function automatic string drift_end_list();
-    string s = "";
-    for (int i = 0; i < NDRIFT_ENDS; i++) s = (i == 0) ? drift_end_names[i] : {s, ", ", drift_end_names[i]};
-    return s;
-  endfunction
+    "pi_delay_p", "pi_delay_n", "latch_tsample", "latch_aperture", "latch_offset", "dac_step", "dlev_step"};
 
   function automatic int expected_count(string name);
     case (name)
       "ui", "vdd", "len_cm", "pulse_dt", "pulse_n", "clock_delay", "cki_cross", "latch_tsample",
-      "latch_tsample_start", "latch_tsample_end", "latch_aperture", "dac_step", "dlev_step": return 1;
+      "latch_aperture", "dac_step", "dlev_step": return 1;
       "xdc_cs", "noise_rms_cs": return NCS;
-      "pi_delay_p", "pi_delay_n", "pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end":
-        return NPI;
+      "pi_delay_p", "pi_delay_n": return NPI;
       "latch_offset": return 9;
+      "drift_vdd", "drift_temp": return 2;
       default: return -1;
     endcase
   endfunction
@@ -87,6 +98,28 @@ package model_pkg;
   function automatic int pulse_code(string name);   // 0..15 for pulse_csN, -1 otherwise
     for (int k = 0; k < NCS; k++) if (name == $sformatf("pulse_cs%0d", k)) return k;
     return -1;
+  endfunction
+
+  // 0 for a name ending in _start, 1 for _end, -1 otherwise; base: the name without it
+  function automatic int end_tag(string name, output string base);
+    int n = name.len();
+    base = name;
+    if (n > 6 && name.substr(n - 6, n - 1) == "_start") begin base = name.substr(0, n - 7); return 0; end
+    if (n > 4 && name.substr(n - 4, n - 1) == "_end") begin base = name.substr(0, n - 5); return 1; end
+    return -1;
+  endfunction
+
+  function automatic bit is_end_base(string base);
+    if (pulse_code(base) >= 0) return 1;
+    for (int i = 0; i < NEND; i++) if (base == end_names[i]) return 1;
+    return 0;
+  endfunction
+
+  function automatic string drift_cs_text();
+    string s = "";
+    for (int i = 0; i < n_drift_cs; i++) s = (i == 0) ? $sformatf("%0d", drift_cs_list[i]) :
+                                              $sformatf("%s %0d", s, drift_cs_list[i]);
+    return (n_drift_cs == 0) ? "none" : s;
   endfunction
 
   // a whole token that is a decimal number: [+-] digits [. digits] [(e|E) [+-] digits], a digit in the mantissa
@@ -113,8 +146,8 @@ package model_pkg;
   endfunction
 
   task automatic read_params(string path);
-    int fd, r, c, count, want, pc;
-    string name, line, tok;
+    int fd, r, c, count, want, pc, tag;
+    string name, line, tok, base;
     real v;
     real vals [$];
     bit seen [string];
@@ -144,13 +177,28 @@ package model_pkg;
       if (r != 1 || !is_number(tok, 1))
         $fatal(1, "model params %s: item %s: its count can't be read ('%s')", path, name, tok);
       count = tok.atoi();
-      pc = pulse_code(name);
+      tag = end_tag(name, base);
+      if (tag >= 0 && !is_end_base(base)) tag = -1;      // not an end item: an unknown one
+      pc = pulse_code((tag >= 0) ? base : name);
+      if (tag >= 0 && !seen.exists("drift_cs"))
+        $fatal(1, "model params %s: item %s, a drift ramp end item, comes before drift_cs (or drift_cs is missing)",
+               path, name);
       if (pc >= 0) begin
         if (!seen.exists("pulse_n"))
           $fatal(1, "model params %s: item %s comes before pulse_n", path, name);
+        if (tag >= 0 && !drift_has[pc])
+          $fatal(1, "model params %s: item %s: Cs %0d is not among drift_cs (%s)", path, name, pc, drift_cs_text());
         want = pulse_n;
+      end else if (name == "drift_cs") begin
+        if (count < 1 || count > NCS)
+          $fatal(1, "model params %s: item drift_cs has count %0d, expected 1..%0d", path, count, NCS);
+        want = count;
+      end else if (tag >= 0 && (base == "xdc_cs" || base == "noise_rms_cs")) begin
+        want = n_drift_cs;
       end else begin
-        want = expected_count(name);
+        want = expected_count((tag >= 0) ? base : name);
+        if ((name == "drift_vdd" || name == "drift_temp") && !seen.exists("drift_cs"))
+          $fatal(1, "model params %s: item %s comes before drift_cs (or drift_cs is missing)", path, name);
       end
       if (want < 0) begin
         $display("model params: note: item %s (%0d values) is not one the model reads; skipped", name, count);
@@ -168,8 +216,33 @@ package model_pkg;
           $fatal(1, "model params %s: item %s: value %0d is not a finite number", path, name, i);
         vals.push_back(v);
       end
-      if (pc >= 0) begin
+      if (pc >= 0 && tag >= 0) begin
+        for (int i = 0; i < count; i++) pulse_e[tag][pc][i] = vals[i];
+      end else if (pc >= 0) begin
         for (int i = 0; i < count; i++) pulse[pc][i] = vals[i];
+      end else if (tag >= 0) begin
+        case (base)
+          "xdc_cs": for (int i = 0; i < count; i++) xdc_e[tag][drift_cs_list[i]] = vals[i];
+          "noise_rms_cs": for (int i = 0; i < count; i++) noise_e[tag][drift_cs_list[i]] = vals[i];
+          "pi_delay_p": for (int i = 0; i < NPI; i++) pi_p_e[tag][i] = vals[i];
+          "pi_delay_n": for (int i = 0; i < NPI; i++) pi_n_e[tag][i] = vals[i];
+          "latch_tsample": tsample_e[tag] = vals[0];
+          "latch_aperture": aperture_e[tag] = vals[0];
+          "latch_offset": for (int i = 0; i < 9; i++) offset_e[tag][i] = vals[i];
+          "dac_step": dac_e[tag] = vals[0];
+          "dlev_step": dlev_e[tag] = vals[0];
+          default: ;
+        endcase
+      end else if (name == "drift_cs") begin
+        for (int i = 0; i < count; i++) begin
+          if (vals[i] != $floor(vals[i]) || vals[i] < 0.0 || vals[i] > real'(NCS - 1) ||
+              (i > 0 && !(vals[i] > vals[i - 1])))
+            $fatal(1, "model params %s: item drift_cs: value %0d (%g) is not a Cs code 0..%0d above the one before",
+                   path, i, vals[i], NCS - 1);
+          drift_cs_list[i] = int'(vals[i]);
+          drift_has[int'(vals[i])] = 1;
+        end
+        n_drift_cs = count;
       end else begin
         case (name)
           "ui": ui = vals[0];
@@ -187,13 +260,9 @@ package model_pkg;
           "cki_cross": cki_cross = vals[0];
           "pi_delay_p": for (int i = 0; i < NPI; i++) pi_delay_p[i] = vals[i];
           "pi_delay_n": for (int i = 0; i < NPI; i++) pi_delay_n[i] = vals[i];
-          "pi_delay_p_start": for (int i = 0; i < NPI; i++) pi_delay_p_start[i] = vals[i];
-          "pi_delay_n_start": for (int i = 0; i < NPI; i++) pi_delay_n_start[i] = vals[i];
-          "pi_delay_p_end": for (int i = 0; i < NPI; i++) pi_delay_p_end[i] = vals[i];
-          "pi_delay_n_end": for (int i = 0; i < NPI; i++) pi_delay_n_end[i] = vals[i];
           "latch_tsample": latch_tsample = vals[0];
-          "latch_tsample_start": latch_tsample_start = vals[0];
-          "latch_tsample_end": latch_tsample_end = vals[0];
+          "drift_vdd": for (int i = 0; i < 2; i++) drift_vdd[i] = vals[i];
+          "drift_temp": for (int i = 0; i < 2; i++) drift_temp[i] = vals[i];
           "latch_aperture": latch_aperture = vals[0];
           "latch_offset": for (int i = 0; i < 9; i++) latch_offset[i] = vals[i];
           "dac_step": dac_step = vals[0];
@@ -207,25 +276,23 @@ package model_pkg;
       $fatal(1, "model params %s: after item %s a line can't be read: '%s'", path, name, line);
     end
     $fclose(fd);
-    // every item present; the drift ramp's end items all or none
+    // every item present; with drift_cs every end item of its codes
     for (int i = 0; i < NITEMS; i++)
-      if (!is_drift_end(item_names[i]) && !seen.exists(item_names[i]))
-        $fatal(1, "model params %s: item %s is missing", path, item_names[i]);
-    begin
-      int nmiss = 0;
-      string miss = "";
-      for (int i = 0; i < NDRIFT_ENDS; i++)
-        if (!seen.exists(drift_end_names[i])) begin
-          miss = (nmiss == 0) ? drift_end_names[i] : {miss, ", ", drift_end_names[i]};
-          nmiss++;
-        end
-      if (nmiss == 1)
-        $fatal(1, "model params %s: item %s is missing (the drift ramp's end items come all six or none)", path,
-               miss);
-      if (nmiss > 1 && nmiss < NDRIFT_ENDS)
-        $fatal(1, "model params %s: items %s are missing (the drift ramp's end items come all six or none)", path,
-               miss);
-      has_drift_ends = (nmiss == 0);
+      if (!seen.exists(item_names[i])) $fatal(1, "model params %s: item %s is missing", path, item_names[i]);
+    has_drift_ends = seen.exists("drift_cs");
+    if (has_drift_ends) begin
+      if (!seen.exists("drift_vdd")) $fatal(1, "model params %s: item drift_vdd is missing", path);
+      if (!seen.exists("drift_temp")) $fatal(1, "model params %s: item drift_temp is missing", path);
+      for (int t = 0; t < 2; t++) begin
+        for (int i = 0; i < n_drift_cs; i++)
+          if (!seen.exists($sformatf("pulse_cs%0d_%s", drift_cs_list[i], tag_names[t])))
+            $fatal(1, "model params %s: item pulse_cs%0d_%s is missing (Cs %0d is in drift_cs)", path,
+                   drift_cs_list[i], tag_names[t], drift_cs_list[i]);
+        for (int i = 0; i < NEND; i++)
+          if (!seen.exists({end_names[i], "_", tag_names[t]}))
+            $fatal(1, "model params %s: item %s_%s is missing (the set has drift_cs)", path, end_names[i],
+                   tag_names[t]);
+      end
     end
     for (int k = 0; k < NCS; k++)
       if (!seen.exists($sformatf("pulse_cs%0d", k)))
@@ -243,32 +310,124 @@ package model_pkg;
         $display("model params: note: pi_delay_p or pi_delay_n not increasing at code %0d", i);
     // main cursors
     for (int k = 0; k < NCS; k++) begin
-      int ib = 0;
-      for (int i = 1; i < pulse_n; i++) if (pulse[k][i] > pulse[k][ib]) ib = i;
-      if (!(pulse[k][ib] > 0.0)) $fatal(1, "model params %s: item pulse_cs%0d has no positive sample", path, k);
-      t_cursor[k] = ib * pulse_dt;
-      cursor_v[k] = pulse[k][ib];
-      p_first[k] = 0;
-      while (p_first[k] < ib && (pulse[k][p_first[k]] < PULSE_FLOOR * cursor_v[k]) &&
-             (-pulse[k][p_first[k]] < PULSE_FLOOR * cursor_v[k])) p_first[k]++;
-      p_last[k] = pulse_n - 1;
-      while (p_last[k] > ib && (pulse[k][p_last[k]] < PULSE_FLOOR * cursor_v[k]) &&
-             (-pulse[k][p_last[k]] < PULSE_FLOOR * cursor_v[k])) p_last[k]--;
-      if (p_last[k] > pulse_n - 2) p_last[k] = pulse_n - 2;   // interpolation reads sample i + 1
+      if (!derive_pulse(k)) $fatal(1, "model params %s: item pulse_cs%0d has no positive sample", path, k);
+      for (int t = 0; t < 2; t++)
+        if (drift_has[k]) begin
+          bit pos = 0;
+          for (int i = 0; i < pulse_n; i++) if (pulse_e[t][k][i] > 0.0) pos = 1;
+          if (!pos) $fatal(1, "model params %s: item pulse_cs%0d_%s has no positive sample", path, k, tag_names[t]);
+        end
     end
     inv_dt = 1.0 / pulse_dt;
   endtask
 
-  // ---- drift: the timing items at a share f (0..1) of the ramp from the _start to the _end items
+  // the main cursor (the largest sample: its instant and height) and the span that the sum takes of the pulse
+  // now in pulse[k]; 0 where it has no positive sample
+  function automatic bit derive_pulse(int k);
+    int ib = 0;
+    for (int i = 1; i < pulse_n; i++) if (pulse[k][i] > pulse[k][ib]) ib = i;
+    if (!(pulse[k][ib] > 0.0)) return 0;
+    t_cursor[k] = ib * pulse_dt;
+    cursor_v[k] = pulse[k][ib];
+    p_first[k] = 0;
+    while (p_first[k] < ib && (pulse[k][p_first[k]] < PULSE_FLOOR * cursor_v[k]) &&
+           (-pulse[k][p_first[k]] < PULSE_FLOOR * cursor_v[k])) p_first[k]++;
+    p_last[k] = pulse_n - 1;
+    while (p_last[k] > ib && (pulse[k][p_last[k]] < PULSE_FLOOR * cursor_v[k]) &&
+           (-pulse[k][p_last[k]] < PULSE_FLOOR * cursor_v[k])) p_last[k]--;
+    if (p_last[k] > pulse_n - 2) p_last[k] = pulse_n - 2;   // interpolation reads sample i + 1
+    return 1;
+  endfunction
+
+  // ---- drift: every item from block runs at a share f (0..1) of the ramp, linear from its _start to its _end
+  // item; the corner's own items are not used while drifting
+  function automatic real lerp(real a, real b, real f);
+    return a + f * (b - a);
+  endfunction
+
   function automatic real pi_delay_at(bit out_n, int code, bit drifting, real f);
     if (!drifting) return out_n ? pi_delay_n[code] : pi_delay_p[code];
-    if (out_n) return pi_delay_n_start[code] + f * (pi_delay_n_end[code] - pi_delay_n_start[code]);
-    return pi_delay_p_start[code] + f * (pi_delay_p_end[code] - pi_delay_p_start[code]);
+    return out_n ? lerp(pi_n_e[0][code], pi_n_e[1][code], f) : lerp(pi_p_e[0][code], pi_p_e[1][code], f);
   endfunction
 
   function automatic real tsample_at(bit drifting, real f);
-    if (!drifting) return latch_tsample;
-    return latch_tsample_start + f * (latch_tsample_end - latch_tsample_start);
+    return drifting ? lerp(tsample_e[0], tsample_e[1], f) : latch_tsample;
+  endfunction
+
+  function automatic real aperture_at(bit drifting, real f);
+    return drifting ? lerp(aperture_e[0], aperture_e[1], f) : latch_aperture;
+  endfunction
+
+  function automatic real offset_at(int idx, bit drifting, real f);
+    return drifting ? lerp(offset_e[0][idx], offset_e[1][idx], f) : latch_offset[idx];
+  endfunction
+
+  function automatic real dac_step_at(bit is_dlev, bit drifting, real f);
+    if (!drifting) return is_dlev ? dlev_step : dac_step;
+    return is_dlev ? lerp(dlev_e[0], dlev_e[1], f) : lerp(dac_e[0], dac_e[1], f);
+  endfunction
+
+  // The front end at share f, in steps of 1 / DRIFT_FE_STEPS: each code of drift_cs's pulse, xdc and noise
+  // written over the corner's, and its cursor instant, height and span derived again (t_cursor, cursor_v,
+  // p_first, p_last: the sum, the bit mapping and the measurements follow). Returns 1 where it recomputed.
+  function automatic bit drift_front_end(real f);
+    int k = int'($floor(f * real'(DRIFT_FE_STEPS) + 0.5));
+    real fq;
+    if (k < 0) k = 0;
+    if (k > DRIFT_FE_STEPS) k = DRIFT_FE_STEPS;
+    if (k == drift_fe_step) return 0;
+    drift_fe_step = k;
+    fq = real'(k) / real'(DRIFT_FE_STEPS);
+    for (int j = 0; j < n_drift_cs; j++) begin
+      automatic int c = drift_cs_list[j];
+      for (int i = 0; i < pulse_n; i++) pulse[c][i] = lerp(pulse_e[0][c][i], pulse_e[1][c][i], fq);
+      xdc_cs[c] = lerp(xdc_e[0][c], xdc_e[1][c], fq);
+      noise_rms_cs[c] = lerp(noise_e[0][c], noise_e[1][c], fq);
+      if (!derive_pulse(c)) $fatal(1, "model: drift: the pulse of Cs %0d at share %g has no positive sample", c, fq);
+    end
+    return 1;
+  endfunction
+
+  // The Cs code whose front end a drifting lane takes for code cs: cs itself where it has ends; otherwise the
+  // run stops (drift_strict), or, before the training that the run keeps, the nearest code with ends.
+  function automatic int drift_code(int cs);
+    int best = -1, bd = 0;
+    if (drift_has[cs]) return cs;
+    if (drift_strict)
+      $fatal(1, "model: drift at Cs %0d, which has no drift ramp ends in the parameter set %s (its drift_cs: %s)",
+             cs, params_path, drift_cs_text());
+    for (int i = 0; i < n_drift_cs; i++) begin
+      automatic int d = (drift_cs_list[i] > cs) ? drift_cs_list[i] - cs : cs - drift_cs_list[i];
+      if (best < 0 || d < bd) begin best = drift_cs_list[i]; bd = d; end
+    end
+    return best;
+  endfunction
+
+  // ---- the excursion of a code during the ramp: lowest, highest, and where it is now; a 6-bit interpolator
+  // code is unwrapped (each new code taken as the nearest step from the last, -32..+31 codes), so that its span
+  // is the phase's travel in codes across the wrap
+  typedef struct packed { int lo; int hi; int now; } span_t;
+
+  function automatic span_t span_first(int v);
+    span_t s;
+    s.lo = v; s.hi = v; s.now = v;
+    return s;
+  endfunction
+
+  function automatic span_t span_next(span_t s, int v);
+    s.now = v;
+    if (v < s.lo) s.lo = v;
+    if (v > s.hi) s.hi = v;
+    return s;
+  endfunction
+
+  function automatic span_t span_next_wrap(span_t s, int code);
+    int dlt = (code - (s.now & 63)) & 63;
+    return span_next(s, s.now + ((dlt >= 32) ? dlt - 64 : dlt));
+  endfunction
+
+  function automatic int span_of(span_t s);
+    return s.hi - s.lo;
   endfunction
 
   // ---- seeded random numbers: xorshift64* (one state per user), uniform in (0, 1), Gaussian N(0, 1)

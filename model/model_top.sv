@@ -11,10 +11,13 @@
 //   +reset_bit=N +reset_words=N                     (a mid-run reset)
 //   +sj_uipp=X +sj_mhz=X                            (sinusoidal jitter from the start, any mode)
 //   +jtol_mhz=a,b,...  +jtol_cap=X +jtol_steps=N +jtol_ber=X
-//   +drift_share=X                                  (codes mode: the drift ramp's timing at share X)
+//   +drift_share=X                                  (codes mode: every block at the drift ramp's share X)
+//   +drift_dir=up|down                              (drift mode: train at the ramp's start and ramp to its end, or
+//                                                    the other way; default up)
 //   bathtub: the codes as in mode codes; +bits = decisions at each phase offset (default 1016), +rj_ui the
 //   random jitter it reckons statistically (default 0.01; none is drawn), +noise=0 leaves the input noise out
-//   mode drift and +drift_share need the set's drift ramp ends (model_pkg, has_drift_ends); the other modes not
+//   mode drift and +drift_share need the set's drift ramp ends (model_pkg, has_drift_ends, drift_cs); the other
+//   modes not
 //
 // Clocking (cycle-based): cki is the bench clock, one rising edge a latch cycle (4 ui); div2_m in the slice
 // makes ck2 from it; ck2 cycle m holds latch cycles 2m and 2m + 1 (eight bits). The slice's front end is
@@ -64,6 +67,7 @@ module model_top;
   logic ck2, ck2_n;
   logic drifting = 1'b0;
   real  drift_f = 0.0;
+  bit   drift_down = 0;       // mode drift, +drift_dir=down: the ramp from its end to its start
   logic scan_en = 1'b0;
   real  scan_off;
   real  t_s [10], x [10], x_clean [10], x_scan [8], m_sel [8], m_sel_clean [8], m_ad [2];
@@ -146,9 +150,10 @@ module model_top;
       if (step_ps != 0.0 && b >= step_bit) ex += step_ps * 1e-12;
       extra <= ex + pdrift_acc;
     end
-    if (drift_m0 >= 0) begin
+    if (drift_m0 >= 0) begin                  // the ramp's share: up from 0 to 1, down from 1 to 0
       automatic real f = real'(m - drift_m0) / real'(drift_cycles);
-      drift_f <= (f > 1.0) ? 1.0 : f;
+      if (f > 1.0) f = 1.0;
+      drift_f <= drift_down ? 1.0 - f : f;
     end
   end
 
@@ -520,7 +525,8 @@ module model_top;
     if (cs != 4'(o_cs) || alpha != 7'(o_alpha) || pii != 6'(o_pii) || pia != 6'(pia_c) || dlev != 7'(o_dlev))
       $fatal(1, "model_top: frozen codes not taken by the logic (cs %0d alpha %0d pii %0d pia %0d dlev %0d)",
              cs, alpha, pii, pia, dlev);
-    if (drift_share_opt >= 0.0) begin         // the timing of the drift ramp at a fixed share
+    if (drift_share_opt >= 0.0) begin         // every item from block runs at a fixed share of the drift ramp
+      drift_strict = 1;
       drifting = 1'b1;
       drift_f = drift_share_opt;
     end
@@ -702,11 +708,65 @@ module model_top;
                  bt_th_sum[c][j] / real'(bt_th_n[c]));
   endtask
 
+  // ---------------------------------------------------------------- drift ramp
+  // Mode drift trains at one end of the ramp and ramps to the other over `bits` bits, every item from block
+  // runs at the ramp's share f (model_pkg: the ends interpolated linearly; the corner's items not used):
+  // +drift_dir=up trains at the start (f = 0: drift_vdd[0], drift_temp[0]) and ramps to the end, down trains at
+  // the end (f = 1) and ramps to the start. The training starts from INIT's cs_init where that code has ends;
+  // otherwise from the highest code with ends below it (the lowest above it where none is below), written to
+  // INIT with a restart: a set made for the codes near the corner's trained one (write_drift_params with
+  // cs_codes) then trains among them, and a Cs without ends that the training or the ramp reaches stops the run
+  // naming it (model_pkg drift_code). During the ramp the harness follows each code's excursion every word
+  // (model_pkg span_t; pii and pia unwrapped) and the smallest noise-free margin of the data decisions.
+  localparam logic [5:0] A_INIT = 6'h0D;     // INIT: cs_init 3:0, alpha_init 14:8 (docs/logic.md)
+  string drift_dir_s = "up";
+  bit    drift_track = 0;
+  span_t sp_cs, sp_alpha, sp_dlev, sp_pii, sp_pia;
+
+  function automatic int dlev_signed();
+    return dlev_neg ? -int'(dlev) : int'(dlev);
+  endfunction
+
+  always @(posedge clk_word) if (drift_track) begin
+    sp_cs = span_next(sp_cs, int'(cs));
+    sp_alpha = span_next(sp_alpha, int'(alpha));
+    sp_dlev = span_next(sp_dlev, dlev_signed());
+    sp_pii = span_next_wrap(sp_pii, int'(pii));
+    sp_pia = span_next_wrap(sp_pia, int'(pia));
+  end
+
+  // before the warm-up: the lane at the end that it trains at
+  task automatic drift_begin();
+    drift_down = (drift_dir_s == "down");
+    drifting = 1'b1;
+    drift_f = drift_down ? 1.0 : 0.0;
+  endtask
+
+  // the training's first Cs: INIT's where it has ends, else the nearest code with ends below (above) it, with a
+  // restart; then a Cs without ends stops the run
+  task automatic drift_train_start();
+    logic [31:0] v;
+    int c0, top = -1;
+    reg_read(A_INIT, v);
+    c0 = int'(v[3:0]);
+    if (!drift_has[c0]) begin
+      for (int k = 0; k <= c0; k++) if (drift_has[k]) top = k;
+      if (top < 0) for (int k = NCS - 1; k > c0; k--) if (drift_has[k]) top = k;
+      $display("note: drift: Cs %0d (INIT's cs_init) has no ramp ends in the set (drift_cs: %s): the training starts again from Cs %0d",
+               c0, drift_cs_text(), top);
+      v[3:0] = 4'(top);
+      reg_write(A_INIT, v);
+      reg_write(A_CTRL, ctrl_word(0, CTRL_RESTART));
+      wait_words(8);                  // the restart's Cs taken (train_seq, adapt: two words)
+    end
+    drift_strict = 1;
+  endtask
+
   task automatic do_drift();
     bit ok; real at;
     longint pb, pe;
-    drifting = 1'b1;                 // training at the ramp's start (0.665 V, 0 C): drift_f = 0
-    drift_f = 0.0;
+    real mmin;
+    drift_train_start();
     wait_training(timeout_us, ok, at);
     report_training(ok, at, "");
     if (!ok) begin
@@ -715,21 +775,38 @@ module model_top;
     end
     reg_write(A_CTRL, ctrl_word(0, CTRL_CLEAR));
     wait_words(2);
-    $display("note: drift: over %0d bits the model interpolates pi_delay_p, pi_delay_n and latch_tsample linearly from their _start items (0.665 V, 0 C) to their _end items (0.735 V, 100 C), in bit count; the pulses, noise, offsets and DAC steps stay at the set's corner",
-             nbits);
+    $display("note: drift %s: trained at share %0.0f (%g V, %g C); over %0d bits every item from block runs moves linearly to share %0.0f (%g V, %g C), in bit count (the front end in steps of 1/%0d of the ramp)",
+             drift_dir_s, drift_f, drift_vdd[drift_down], drift_temp[drift_down], nbits, drift_down ? 0.0 : 1.0,
+             drift_vdd[!drift_down], drift_temp[!drift_down], DRIFT_FE_STEPS);
     drift_cycles = (nbits + 7) / 8;
     drift_m0 = m;
+    sp_cs = span_first(int'(cs));
+    sp_alpha = span_first(int'(alpha));
+    sp_dlev = span_first(dlev_signed());
+    sp_pii = span_first(int'(pii));
+    sp_pia = span_first(int'(pia));
+    drift_track = 1;
     meas_reset();
     meas_map_ok = 0; map_count = 0; map_shift = 0;
     meas_on = 1;
     wait_bits(nbits);
     meas_on = 0;
+    drift_track = 0;
+    mmin = mg_min[0][0];
+    for (int p = 0; p < 2; p++) for (int b = 0; b < 2; b++) if (mg_min[p][b] < mmin) mmin = mg_min[p][b];
     read_counters(pb, pe);
     $display("drift_errors = %0d", pe);
     $display("drift_bits = %0d", pb);
     $display("drift_model_errors = %0d", meas_errs);
     $display("drift_model_bits = %0d", meas_bits);
     $display("drift_share_end = %0.4f", drift_f);
+    $display("drift_done = 1");
+    $display("drift_span_cs = %0d", span_of(sp_cs));
+    $display("drift_span_alpha = %0d", span_of(sp_alpha));
+    $display("drift_span_dlev = %0d", span_of(sp_dlev));
+    $display("drift_span_pii = %0d", span_of(sp_pii));
+    $display("drift_span_pia = %0d", span_of(sp_pia));
+    $display("drift_margin_min_mv = %0.3f", 1e3 * mmin);
     print_codes("end_");
   endtask
 
@@ -989,17 +1066,23 @@ module model_top;
     if (mode_s == "script" && !$value$plusargs("script=%s", script_file))
       $fatal(1, "model_top: +mode=script needs +script=FILE");
     read_params(params_file);
-    // the drift ramp's timing comes from the set's _start and _end items: a set without them runs every mode
-    // but drift (and codes at a +drift_share)
+    // the drift ramp comes from the set's ends (drift_cs and its _start and _end items): a set without them
+    // runs every mode but drift (and codes at a +drift_share); codes at a share needs ends at its Cs
     if (!has_drift_ends && mode_s == "drift")
-      $fatal(1, "model_top: mode drift needs the drift ramp's end items; the parameter set %s has none: %s missing",
-             params_file, drift_end_list());
+      $fatal(1, "model_top: mode drift needs the drift ramp's ends; the parameter set %s has none (no drift_cs)",
+             params_file);
     if (!has_drift_ends && drift_share_opt >= 0.0)
-      $fatal(1, "model_top: +drift_share needs the drift ramp's end items; the parameter set %s has none: %s missing",
-             params_file, drift_end_list());
+      $fatal(1, "model_top: +drift_share needs the drift ramp's ends; the parameter set %s has none (no drift_cs)",
+             params_file);
+    if (mode_s == "codes" && drift_share_opt >= 0.0 && !drift_has[o_cs])
+      $fatal(1, "model_top: +drift_share at Cs %0d, which has no drift ramp ends in the parameter set %s (its drift_cs: %s)",
+             o_cs, params_file, drift_cs_text());
     if (!has_drift_ends)
-      $display("note: the parameter set has no drift ramp ends (%s): mode drift and +drift_share are refused",
-               drift_end_list());
+      $display("note: the parameter set has no drift ramp ends (no drift_cs): mode drift and +drift_share are refused");
+    if ($value$plusargs("drift_dir=%s", drift_dir_s) && mode_s != "drift")
+      $fatal(1, "model_top: +drift_dir is for mode drift");
+    if (drift_dir_s != "up" && drift_dir_s != "down") $fatal(1, "model_top: +drift_dir=%s: up or down", drift_dir_s);
+    if (mode_s == "drift") drift_begin();
     half_ps = 2.0 * ui * 1e12;          // cki: 4 ui a period
     rj_rms = (mode_s == "bathtub") ? 0.0 : rj_ui * ui;   // bathtub: none drawn, reckoned statistically
     noise_en = (mode_s == "bathtub") ? 1'b0 : noise_on;   // bathtub: decisions noise-free, noise reckoned

@@ -3,7 +3,7 @@
 //     t_p = t_cki + pi_delay_p(U),   t_n = t_cki + pi_delay_n(U),
 //     pi_delay(U) = pi_delay[U mod 64] + floor(U / 64) T,   T = 4 ui (one bench clock period)
 // t_cki the bench cki_p rising crossing of the latch cycle, pi_delay_p/pi_delay_n the parameter file's
-// tables (during the drift ramp: linear between the _start and _end tables at the ramp's share drift_f).
+// tables (while drifting: linear between the _start and _end tables at the ramp's share drift_f).
 // U is the code unwrapped, so that the phase moves on by one step, not back by a period, where the code
 // wraps (63 -> 0): the data I interpolator (FOLLOW = 0) follows its own code one change at a time,
 // U += ((code - U + 32) mod 64) - 32 at each rising edge of ck2; the Q and adaptive interpolators

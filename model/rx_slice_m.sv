@@ -9,6 +9,7 @@
 //               cka; each samples at its clock's rising crossing + latch_tsample
 //   selectors   dfe_sel_m phase k: d = sel ? h : l, e = sel ? l : h, r = d retimed; sel = r of the bit before
 //   divider     div2_m from the bench clock cycle; ck2_p = the slave pair inverted
+//   drift       drifting, drift_f: every block's items at the drift ramp's share drift_f (model_pkg)
 //   demux       demux2_m: phase k gives d[k] (latch cycle 2m) and d[k+4] (2m + 1), likewise e; the adaptive
 //               sampler a[0] (with d[0]) and a[1] (with d[4])
 //
@@ -77,8 +78,8 @@ module rx_slice_m (
 
   // ---- DACs
   real dlev_v;
-  rdac7_m #(.DLEV(0)) xdaca (.c(alpha), .neg(1'b0), .v(alpha_v));
-  rdac7_m #(.DLEV(1)) xdacd (.c(dlev), .neg(dlev_neg), .v(dlev_v));
+  rdac7_m #(.DLEV(0)) xdaca (.c(alpha), .neg(1'b0), .drifting(drifting), .drift_f(drift_f), .v(alpha_v));
+  rdac7_m #(.DLEV(1)) xdacd (.c(dlev), .neg(dlev_neg), .drifting(drifting), .drift_f(drift_f), .v(dlev_v));
   real alpha_neg_v;
   assign alpha_neg_v = -alpha_v;
 
@@ -120,7 +121,8 @@ module rx_slice_m (
   assign t_s = t_pad;
   channel_m #(.N(10)) xch (.ck2(ck2_p), .t(t_pad), .len_cm_want(len_cm_want), .n_last(n_last));
   rx_term_m #(.N(10)) xterm (.t_in(t_pad), .t_out(t_term), .vcm_pad(vcm_pad));
-  ctle_m #(.N(10), .NS(8)) xctle (.ck2(ck2_p), .cs(cs), .t(t_term), .n_last(n_last), .noise_en(noise_en),
+  ctle_m #(.N(10), .NS(8)) xctle (.ck2(ck2_p), .cs(cs), .drifting(drifting), .drift_f(drift_f), .t(t_term),
+                                  .n_last(n_last), .noise_en(noise_en),
                                   .seed(seed), .scan_en(scan_en), .scan_off(scan_off), .x(x),
                                   .x_clean(x_clean), .x_scan(x_scan));
   always_comb begin

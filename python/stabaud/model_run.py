@@ -35,6 +35,7 @@ Options (docs/model.md, section Options, gives each one's meaning and default):
     codes (dict with cs, alpha, pii and optionally pia, dlev, dlev_neg; modes codes and bathtub),
     step_ps, step_bit, pdrift_ps_us, pdrift_bit, reset_bit, reset_words, sj_uipp, sj_mhz,
     jtol_mhz (list of MHz), jtol_cap, jtol_steps, jtol_ber, drift_share (mode codes),
+    drift_dir (up or down; mode drift),
     script (a list of lines or the Path of a script file; mode script),
     binary (a built binary; without it the run builds one into FOLDER/model_build), wall_s (a wall-clock guard
     for a hung run, default 7200).
@@ -97,7 +98,9 @@ REQUIRED = {
 # printed only when training ended in done
 AFTER_DONE = {
     "train": ("train_us",),
-    "drift": ("train_us", "drift_errors", "drift_bits", "drift_model_errors", "drift_model_bits"),
+    "drift": ("train_us", "drift_errors", "drift_bits", "drift_model_errors", "drift_model_bits", "drift_share_end",
+              "drift_done", "drift_span_cs", "drift_span_alpha", "drift_span_dlev", "drift_span_pii",
+              "drift_span_pia", "drift_margin_min_mv"),
     "jtol": ("train_us", "jtol_uipp", "jtol_cap_uipp", "jtol_ber", "rj_ui", "noise_rms_mv"),
 }
 MIN_JTOL_FREQUENCIES = 5
@@ -212,6 +215,11 @@ def _plusargs(params_path, folder, mode, options):
     for name in reals:
         if name in o:
             args.append(f"+{name}={num(name, o.pop(name))}")
+    if "drift_dir" in o:
+        d = o.pop("drift_dir")
+        if d not in ("up", "down") or mode != "drift":
+            raise ModelRunError(f"option drift_dir = {d!r}: up or down, in mode drift")
+        args.append(f"+drift_dir={d}")
     if "jtol_mhz" in o:
         freqs = list(o.pop("jtol_mhz"))
         if not freqs or any(not (isinstance(f, (int, float)) and f > 0) for f in freqs):

@@ -36,16 +36,68 @@ def prbs7(n):
     return np.array(out)
 
 
+END_ITEMS = ("xdc_cs", "noise_rms_cs", "pi_delay_p", "pi_delay_n", "latch_tsample", "latch_aperture",
+             "latch_offset", "dac_step", "dlev_step")
+
+
+def at_share(p, share):
+    """The set as the model takes it at a share of the drift ramp (docs/model.md, section Drift ramp): every
+    item that has ends linear between its _start and _end items, the corner's own replaced (the front end at
+    the codes of drift_cs: their pulses, xdc and noise)."""
+    out = dict(p)
+    codes = [int(c) for c in p["drift_cs"]]
+
+    def lerp(name):
+        return p[f"{name}_start"] + share * (p[f"{name}_end"] - p[f"{name}_start"])
+
+    for name in END_ITEMS:
+        if name in ("xdc_cs", "noise_rms_cs"):
+            v = p[name].copy()
+            v[codes] = lerp(name)
+            out[name] = v
+        else:
+            out[name] = lerp(name)
+    for c in codes:
+        out[f"pulse_cs{c}"] = lerp(f"pulse_cs{c}")
+    return out
+
+
+def cut_ends(path, out, codes=None):
+    """A copy of a set with drift ramp ends keeping the ends of `codes` only (None: no ends at all, the
+    corner's set); returns out."""
+    lines = Path(path).read_text().splitlines()
+    items = read(path)
+    have = [int(c) for c in items["drift_cs"]]
+    kept = []
+    for line in lines:
+        name = line.split(" ", 1)[0]
+        is_end = name.startswith("drift_") or name.endswith("_start") or name.endswith("_end")
+        if line.startswith("#") or not is_end:
+            kept.append(line)
+            continue
+        if codes is None:
+            continue
+        base = name.rsplit("_", 1)[0]
+        if name == "drift_cs":
+            line = f"drift_cs {len(codes)} " + " ".join(str(c) for c in codes)
+        elif base.startswith("pulse_cs"):
+            if int(base[len("pulse_cs"):]) not in codes:
+                continue
+        elif base in ("xdc_cs", "noise_rms_cs"):
+            values = line.split()[2:]
+            line = f"{name} {len(codes)} " + " ".join(values[have.index(c)] for c in codes)
+        kept.append(line)
+    Path(out).write_text("\n".join(kept) + "\n")
+    return Path(out)
+
+
 def instants(p, pii, cycles, j0=400, share=None):
     """Sampling instants of latch cycles j0 .. j0 + cycles - 1, bus order (phase 0..3 of each cycle)."""
     ui = p["ui"][0]
     T = 4 * ui
-    if share is None:
-        dp, dn, ts = p["pi_delay_p"], p["pi_delay_n"], p["latch_tsample"][0]
-    else:
-        dp = p["pi_delay_p_start"] + share * (p["pi_delay_p_end"] - p["pi_delay_p_start"])
-        dn = p["pi_delay_n_start"] + share * (p["pi_delay_n_end"] - p["pi_delay_n_start"])
-        ts = p["latch_tsample_start"][0] + share * (p["latch_tsample_end"][0] - p["latch_tsample_start"][0])
+    if share is not None:
+        p = at_share(p, share)
+    dp, dn, ts = p["pi_delay_p"], p["pi_delay_n"], p["latch_tsample"][0]
     piq = (pii + 16) % 64
     wrap = T if piq < pii else 0.0
     d = [dp[pii], dp[piq] + wrap, dn[pii], dn[piq] + wrap]
@@ -73,7 +125,11 @@ def slicer_x(p, cs, t, bits):
 
 
 def figures(p, cs, alpha, pii, offset=0.0, share=None, sigma=None):
-    """eye, margins and the error-rate estimate over one whole period (127 latch cycles = 508 bits)."""
+    """eye, margins (each latch's offset: h of a phase after a 1, l after a 0) and the error-rate estimate over
+    one whole period (127 latch cycles = 508 bits); share: at that share of the drift ramp (at_share)."""
+    if share is not None:
+        p = at_share(p, share)
+        share = None
     ui = p["ui"][0]
     t = instants(p, pii, 127, share=share) + offset
     t0 = instants(p, pii, 1, share=share)[0]
@@ -98,10 +154,16 @@ def figures(p, cs, alpha, pii, offset=0.0, share=None, sigma=None):
              for c in (0, 1)]
         out[f"eye_phase{k}_mv"] = 1e3 * min(e)
     av = alpha * p["dac_step"][0]
-    out["margin_one_after1_mv"] = 1e3 * (x[(prev == 1) & (b == 1)].min() - av)
-    out["margin_zero_after1_mv"] = 1e3 * (av - x[(prev == 1) & (b == 0)].max())
-    out["margin_one_after0_mv"] = 1e3 * (x[(prev == 0) & (b == 1)].min() + av)
-    out["margin_zero_after0_mv"] = 1e3 * (-av - x[(prev == 0) & (b == 0)].max())
+    off = np.asarray(p["latch_offset"], dtype=float)
+    oh, ol = off[2 * phase], off[2 * phase + 1]        # the h and l latch of each decision's phase
+    xh, xl = x - oh, x - ol
+    out["margin_one_after1_mv"] = 1e3 * (xh[(prev == 1) & (b == 1)].min() - av)
+    out["margin_zero_after1_mv"] = 1e3 * (av - xh[(prev == 1) & (b == 0)].max())
+    out["margin_one_after0_mv"] = 1e3 * (xl[(prev == 0) & (b == 1)].min() + av)
+    out["margin_zero_after0_mv"] = 1e3 * (-av - xl[(prev == 0) & (b == 0)].max())
+    out["alpha_mv"] = 1e3 * av
+    # the mean sampling instant against the main cursor of its bit (model_top's sample_phase_ps)
+    out["sample_phase_ps"] = 1e12 * float(np.mean(tn - n * ui - tc))
     out["margin_mv"] = min(out[k] for k in ("margin_one_after1_mv", "margin_zero_after1_mv",
                                             "margin_one_after0_mv", "margin_zero_after0_mv"))
     if sigma is not None:

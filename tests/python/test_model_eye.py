@@ -2,7 +2,8 @@
 
 Known answers: the DFE-conditioned eye, its two halves, the four margins to +-alpha, the eye scan and the
 statistical error-rate estimate, at codes that put the Q interpolator across its wrap, with alpha non-zero,
-and a quarter of the way along the drift ramp; tight enough (0.05 mV, 0.5 % on the rate) to catch a factor of 2 on a step,
+and at the drift ramp's start, middle and end (every item from block runs between its unequal ends, the ends
+swapped at the share's complement); tight enough (0.05 mV, 0.5 % on the rate) to catch a factor of 2 on a step,
 a swapped clock edge (pi_delay_p for pi_delay_n) or a swapped sign of alpha.
 """
 
@@ -52,14 +53,47 @@ def test_eye_scan_known_answer(binary, tmp_path):
     assert abs(got["eye_scan_m10_mv"] - got["eye_scan_p10_mv"]) > 5.0
 
 
-def test_drift_share_timing(binary, tmp_path):
+def swapped_ends(tmp_path):
+    """The synthetic set with every _start item's values and its _end item's swapped (and drift_vdd, drift_temp)."""
+    items = {line.split(" ", 1)[0]: line for line in mh.SYNTH.read_text().splitlines() if not line.startswith("#")}
+    out = []
+    for line in mh.SYNTH.read_text().splitlines():
+        name = line.split(" ", 1)[0]
+        if name.endswith("_start"):
+            line = name + " " + items[name[:-6] + "_end"].split(" ", 1)[1]
+        elif name.endswith("_end"):
+            line = name + " " + items[name[:-4] + "_start"].split(" ", 1)[1]
+        elif name in ("drift_vdd", "drift_temp"):
+            n, count, a, b = line.split()
+            line = f"{n} {count} {b} {a}"
+        out.append(line)
+    path = tmp_path / "swapped.txt"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("share", [0.0, 0.5, 1.0])
+def test_drift_share_known_answer(binary, tmp_path, share):
+    """Every item from block runs at the share: eye, margins (the ends' latch offsets), alpha (the ends' DAC
+    step) and the sampling instant against the moved main cursor, against the reckoning from the ends alone."""
     p = mh.read(mh.SYNTH)
-    want = mh.figures(p, 15, 0, 8, share=0.25)
-    got = run_codes(binary, tmp_path, mh.SYNTH, cs=15, alpha=0, pii=8, drift_share=0.25)
-    assert got["drift_share"] == pytest.approx(0.25)
-    assert got["eye_mv"] == pytest.approx(want["eye_mv"], abs=0.05)
-    # the ramp's ends differ from the corner's tables, so a quarter of the way is not the nominal eye
-    assert abs(want["eye_mv"] - mh.figures(p, 15, 0, 8)["eye_mv"]) > 1.0
+    want = mh.figures(p, 15, 10, 8, share=share)
+    got = run_codes(binary, tmp_path / "a", mh.SYNTH, cs=15, alpha=10, pii=8, drift_share=share)
+    assert got["drift_share"] == pytest.approx(share)
+    for name, value in want.items():
+        assert got[name] == pytest.approx(value, abs=0.05), name
+    # the ends differ from the corner and from each other, and the middle from both ends: a share that took
+    # the corner's items, the wrong end or an end for the middle would miss by more than the tolerance
+    others = [mh.figures(p, 15, 10, 8, share=f) for f in (0.0, 1.0) if f != share]
+    if share != 0.5:
+        others.append(mh.figures(p, 15, 10, 8))
+    for other in others:
+        for name in ("eye_mv", "margin_mv", "alpha_mv", "sample_phase_ps"):
+            assert abs(want[name] - other[name]) > 0.2, name
+    # both directions: the set with its ends swapped gives the same figures at the share's complement
+    back = run_codes(binary, tmp_path / "b", swapped_ends(tmp_path), cs=15, alpha=10, pii=8, drift_share=1.0 - share)
+    for name in want:
+        assert back[name] == pytest.approx(got[name], abs=1e-3), name
 
 
 def test_ber_estimate_known_answer(binary, tmp_path):

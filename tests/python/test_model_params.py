@@ -1,7 +1,8 @@
 """The model's parameter file reader (model/model_pkg.sv, read_params): a missing, repeated, short or garbled
 item, a wrong count, a comment after the first item or a set taken on another channel length stops the run,
-and the run names the item; a good file runs. A set without the drift ramp's six end items runs every mode but
-drift (which stops naming them); a set with some of them stops in both readers."""
+and the run names the item; a good file runs. A set without drift ramp ends (no drift_cs) runs every mode but
+drift and +drift_share; an end item without drift_cs, for a code that drift_cs does not list, missing, garbled
+or of the wrong count stops the run naming it; a drift run whose Cs has no ends stops naming the code."""
 
 import sys
 from pathlib import Path
@@ -42,7 +43,8 @@ def test_good_file_runs(binary, tmp_path):
     assert got["bits"] == 2000 and got["eye_mv"] > 100
 
 
-@pytest.mark.parametrize("name", ["dac_step", "pi_delay_n_end", "pulse_cs7", "latch_tsample", "noise_rms_cs"])
+@pytest.mark.parametrize("name", ["dac_step", "pi_delay_n_end", "pulse_cs7", "latch_tsample", "noise_rms_cs",
+                                  "pulse_cs7_start", "latch_offset_end", "drift_vdd"])
 def test_missing_item_names_it(binary, tmp_path, name):
     with pytest.raises(model_run.ModelRunError, match=rf"item {name} is missing"):
         run(binary, tmp_path, edit(name, lambda line: None))
@@ -95,28 +97,11 @@ def test_other_length_stops(binary, tmp_path):
     assert run(binary, tmp_path, lines(), len_cm=20.0)["bits"] == 2000
 
 
-TT = Path(__file__).resolve().parents[2] / "tests" / "cases" / "model_params_tt.txt"
-ENDS = ("pi_delay_p_start", "pi_delay_n_start", "pi_delay_p_end", "pi_delay_n_end", "latch_tsample_start",
-        "latch_tsample_end")
-
-
-def tt_without(tmp_path, names):
-    kept = [line for line in TT.read_text().splitlines() if line.split(" ", 1)[0] not in names]
-    assert len(kept) == len(TT.read_text().splitlines()) - len(names)
-    path = tmp_path / "tt_cut.txt"
-    path.write_text("\n".join(kept) + "\n")
-    return path
-
-
-def test_the_six_items_are_the_block_runs_ones():
-    assert ENDS == blockruns.DRIFT_END_ITEMS
-
-
 def test_set_without_drift_ends_runs_codes_and_train(binary, tmp_path):
-    path = tt_without(tmp_path, ENDS)
+    path = mh.cut_ends(mh.SYNTH, tmp_path / "corner.txt")
     assert not blockruns.has_drift_ends(blockruns.read_params(path))
-    full = model_run.run_model(TT, tmp_path / "full", "codes", binary=binary, codes=dict(cs=8, alpha=20, pii=8),
-                               bits=2000)
+    full = model_run.run_model(mh.SYNTH, tmp_path / "full", "codes", binary=binary,
+                               codes=dict(cs=8, alpha=20, pii=8), bits=2000)
     cut = model_run.run_model(path, tmp_path / "codes", "codes", binary=binary, codes=dict(cs=8, alpha=20, pii=8),
                               bits=2000)
     assert cut["bits"] == 2000 and cut["eye_mv"] == full["eye_mv"]           # the ends play no part here
@@ -126,22 +111,62 @@ def test_set_without_drift_ends_runs_codes_and_train(binary, tmp_path):
     assert train["done"] == 1 and train["failed"] == 0 and train["assert_failures"] == 0
 
 
-def test_set_without_drift_ends_stops_drift_naming_them(binary, tmp_path):
-    path = tt_without(tmp_path, ENDS)
-    with pytest.raises(model_run.ModelRunError, match="mode drift needs the drift ramp's end items; the "
-                       "parameter set .* has none: " + ", ".join(ENDS) + " missing"):
+def test_set_without_drift_ends_stops_drift_and_a_share(binary, tmp_path):
+    path = mh.cut_ends(mh.SYNTH, tmp_path / "corner.txt")
+    with pytest.raises(model_run.ModelRunError, match=r"mode drift needs the drift ramp's ends; the parameter set "
+                       r".* has none \(no drift_cs\)"):
         model_run.run_model(path, tmp_path / "drift", "drift", binary=binary, bits=20000)
-    with pytest.raises(model_run.ModelRunError, match=r"\+drift_share needs the drift ramp's end items"):
+    with pytest.raises(model_run.ModelRunError, match=r"\+drift_share needs the drift ramp's ends"):
         run(binary, tmp_path, path.read_text().splitlines(), drift_share=0.5)
 
 
-@pytest.mark.parametrize("names", [ENDS[:1], ENDS[4:], ENDS[:5]])
-def test_set_with_some_drift_ends_stops_in_both_readers(binary, tmp_path, names):
-    path = tt_without(tmp_path, names)
-    listed = ", ".join(names)
-    with pytest.raises(blockruns.BlockRunError, match=f"all or none: {listed} missing"):
-        blockruns.read_params(path)
-    word = "item" if len(names) == 1 else "items"
-    with pytest.raises(model_run.ModelRunError, match=f"{word} {listed} (is|are) missing \\(the drift ramp's end "
-                       "items come all six or none\\)"):
-        model_run.run_model(path, tmp_path / "m", "train", binary=binary)
+def test_end_item_without_drift_cs_stops_naming_it(binary, tmp_path):
+    with pytest.raises(model_run.ModelRunError, match=r"item drift_vdd comes before drift_cs \(or drift_cs is "
+                       r"missing\)"):
+        run(binary, tmp_path, edit("drift_cs", lambda line: None))
+    text = [line for line in lines() if line.split(" ", 1)[0] not in ("drift_cs", "drift_vdd", "drift_temp")]
+    with pytest.raises(model_run.ModelRunError, match=r"item pulse_cs0_start, a drift ramp end item, comes before "
+                       r"drift_cs \(or drift_cs is missing\)"):
+        run(binary, tmp_path, text)
+
+
+def test_end_item_for_a_code_not_listed_stops_naming_it(binary, tmp_path):
+    path = mh.cut_ends(mh.SYNTH, tmp_path / "part.txt", codes=[7, 8, 9])
+    text = path.read_text().splitlines()
+    text = [line.replace("pulse_cs8_end ", "pulse_cs10_end ", 1) for line in text]
+    with pytest.raises(model_run.ModelRunError, match=r"item pulse_cs10_end: Cs 10 is not among drift_cs \(7 8 9\)"):
+        run(binary, tmp_path, text)
+
+
+def test_garbled_or_miscounted_end_items_name_them(binary, tmp_path):
+    with pytest.raises(model_run.ModelRunError, match=r"item xdc_cs_start has count 15, expected 16"):
+        run(binary, tmp_path, edit("xdc_cs_start", lambda line: line.replace("xdc_cs_start 16 ", "xdc_cs_start 15 ", 1)))
+
+    def garble(line):
+        parts = line.split()
+        parts[5] = "1.2e-3x"
+        return " ".join(parts)
+    with pytest.raises(model_run.ModelRunError, match=r"item latch_offset_end: value 3 of 9 can't be read"):
+        run(binary, tmp_path, edit("latch_offset_end", garble))
+    with pytest.raises(model_run.ModelRunError, match=r"item drift_cs: value 2 \(1\) is not a Cs code"):
+        run(binary, tmp_path, edit("drift_cs", lambda line: line.replace("drift_cs 16 0 1 2 ", "drift_cs 16 0 1 1 ", 1)))
+
+
+def test_a_share_at_a_cs_without_ends_stops_naming_it(binary, tmp_path):
+    path = mh.cut_ends(mh.SYNTH, tmp_path / "part.txt", codes=[7, 8, 9])
+    assert blockruns.drift_codes(blockruns.read_params(path)) == [7, 8, 9]
+    with pytest.raises(model_run.ModelRunError, match=r"\+drift_share at Cs 15, which has no drift ramp ends in the "
+                       r"parameter set .* \(its drift_cs: 7 8 9\)"):
+        run(binary, tmp_path, path.read_text().splitlines(), drift_share=0.5)
+    got = model_run.run_model(path, tmp_path / "ok", "codes", binary=binary, codes=dict(cs=8, alpha=20, pii=8),
+                              bits=2000, drift_share=0.5)
+    assert got["drift_share"] == pytest.approx(0.5) and got["bits"] == 2000
+
+
+def test_a_drift_whose_training_reaches_a_cs_without_ends_stops_naming_it(binary, tmp_path):
+    # ends at Cs 14 and 15 only: the training starts from 14 (the highest code with ends, INIT's 12 having
+    # none, none below it) and its first step takes Cs one lower, to 13, which has none
+    path = mh.cut_ends(mh.SYNTH, tmp_path / "part.txt", codes=[14, 15])
+    with pytest.raises(model_run.ModelRunError, match=r"drift at Cs 13, which has no drift ramp ends in the "
+                       r"parameter set .* \(its drift_cs: 14 15\)"):
+        model_run.run_model(path, tmp_path / "drift", "drift", binary=binary, bits=20000)

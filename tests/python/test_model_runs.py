@@ -1,6 +1,7 @@
 """Whole runs of the model around the real logic on the synthetic parameter set: training ends in done with
 no assertion failure and a trace that ends in state done; the drift ramp moves the trained phase the way the
-ramp's delays move (and the other way with the ramp's ends swapped); the jitter tolerance search prints each
+ramp's delays and pulses move, up from the start and down from the end, with its excursions (the CDR's travel
+unwrapped across the interpolator's wrap) and its least margin; the jitter tolerance search prints each
 frequency."""
 
 import sys
@@ -32,33 +33,49 @@ def test_train_ends_done(binary, tmp_path):
     assert {row[8] for row in rows} >= {1, 2, 3, 4, 5}      # every training step passed through
 
 
-def swapped_ramp(tmp_path):
-    out = []
-    items = {line.split(" ", 1)[0]: line for line in mh.SYNTH.read_text().splitlines() if not line.startswith("#")}
-    for line in mh.SYNTH.read_text().splitlines():
-        name = line.split(" ", 1)[0]
-        if name.endswith("_start"):
-            line = name + " " + items[name[:-6] + "_end"].split(" ", 1)[1]
-        elif name.endswith("_end"):
-            line = name + " " + items[name[:-4] + "_start"].split(" ", 1)[1]
-        out.append(line)
-    path = tmp_path / "swapped.txt"
-    path.write_text("\n".join(out) + "\n")
-    return path
+DRIFT_FIGURES = ("drift_errors", "drift_bits", "drift_model_errors", "drift_model_bits", "drift_share_end",
+                 "drift_done", "drift_span_cs", "drift_span_alpha", "drift_span_dlev", "drift_span_pii",
+                 "drift_span_pia", "drift_margin_min_mv")
 
 
-def test_drift_moves_phase_with_the_ramp(binary, tmp_path):
-    # the synthetic ramp: interpolator delays 10 ps later at the start, 8 ps earlier at the end, the sampling
-    # instant 14 ps then 10 ps: 22 ps earlier over the ramp, so the CDR must move pii about 5.6 codes later
-    r = model_run.run_model(mh.SYNTH, tmp_path / "a", "drift", binary=binary, bits=400_000)
+@pytest.mark.parametrize("direction, end, sign", [("up", 1.0, 1), ("down", 0.0, -1)])
+def test_drift_moves_phase_with_the_ramp(binary, tmp_path, direction, end, sign):
+    # the synthetic ramp: interpolator delays 10 ps later at the start and 8 ps earlier at the end, the sampling
+    # instant 14 ps then 10 ps (22 ps earlier from start to end), the pulses' main cursors 4 ps later then 3 ps
+    # earlier (7 ps): the sampling instant 15 ps earlier against the eye from start to end, so the CDR moves pii
+    # about 3.8 codes later going up, and as much earlier going down
+    r = model_run.run_model(mh.SYNTH, tmp_path / direction, "drift", binary=binary, bits=400_000,
+                            drift_dir=direction)
     assert r["done"] == 1 and r["assert_failures"] == 0
-    assert r["drift_share_end"] == pytest.approx(1.0)
+    assert all(name in r for name in DRIFT_FIGURES)
+    assert r["drift_share_end"] == pytest.approx(end) and r["drift_done"] == 1
     assert r["drift_errors"] == 0 and r["drift_bits"] >= 399_000
     assert r["drift_model_errors"] == 0 and r["drift_model_bits"] >= 399_000
     step = unwrapped_step(r["pii"], r["end_pii"])
-    assert 3 <= step <= 8
-    s = model_run.run_model(swapped_ramp(tmp_path), tmp_path / "b", "drift", binary=binary, bits=400_000)
-    assert -8 <= unwrapped_step(s["pii"], s["end_pii"]) <= -3
+    assert 2 <= sign * step <= 6
+    assert abs(step) <= r["drift_span_pii"] <= abs(step) + 4
+    assert r["drift_span_cs"] == 0                       # Cs is held in background
+    # the least margin of the ramp: at most the margin at the codes it ended on, at the share it ended at
+    codes = {k: r[f"end_{k}"] for k in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
+    there = model_run.run_model(mh.SYNTH, tmp_path / f"{direction}_codes", "codes", binary=binary, codes=codes,
+                                bits=20_000, drift_share=end, noise=False)
+    assert 0.5 * there["margin_mv"] < r["drift_margin_min_mv"] <= there["margin_mv"] + 0.5
+
+
+def test_drift_span_of_pii_is_unwrapped_across_the_wrap(binary, tmp_path):
+    # the bench clocks 3 ps later a us (from the release of reset) on top of the ramp: over the ramp's 2e6 bits
+    # (125 us) 375 ps later, 96 interpolator codes (3.90625 ps a code on average) that the CDR takes back, less
+    # the ramp's own 3.8 codes the other way: a travel of about 92 codes, more than one turn of the code's 64,
+    # which a span of the wrapped code could not show
+    r = model_run.run_model(mh.SYNTH, tmp_path, "drift", binary=binary, bits=2_000_000, pdrift_ps_us=3.0)
+    assert r["done"] == 1 and r["assert_failures"] == 0 and r["drift_errors"] == 0
+    assert 88 <= r["drift_span_pii"] <= 97
+    assert abs(r["drift_span_pia"] - r["drift_span_pii"]) <= 4
+
+
+def test_drift_dir_is_up_or_down(binary, tmp_path):
+    with pytest.raises(model_run.ModelRunError, match="drift_dir"):
+        model_run.run_model(mh.SYNTH, tmp_path, "drift", binary=binary, bits=20_000, drift_dir="sideways")
 
 
 def test_jtol_prints_every_frequency(binary, tmp_path):
