@@ -98,15 +98,76 @@ read and printed, not used: each latch samples at one instant.
 
 ### Drift ramp
 
-In mode drift the model interpolates pi_delay_p, pi_delay_n and latch_tsample linearly between their _start
-items (0.665 V, 0 C) and their _end items (0.735 V, 100 C) at the share of the ramp run, counted in bits. The
-lane trains at the ramp's start (share 0), then the 1e7 bits of the ramp follow. The pulse responses, the noise,
-the offsets and the DAC steps stay at the parameter set's corner: only the timing drifts.
+The drift ramp runs from 0.665 V, 0 C (its start, share f = 0) to 0.735 V, 100 C (its end, f = 1)
+(blockruns.RAMP; the set's drift_vdd and drift_temp). A set with ramp ends (blockruns.write_drift_params) holds,
+for each end, every item that the model takes from block runs: the front end's pulse, xdc and noise at the Cs
+codes of its drift_cs, the interpolator tables, the latch's instant and window, the nine latch offsets (the same
+seeds) and both DAC steps. While drifting (mode drift, or mode codes at `+drift_share`) the model takes each of
+them linear between its two ends at the share f, and the corner's own items are not used:
 
-The six ramp-end items (pi_delay_p_start, pi_delay_n_start, pi_delay_p_end, pi_delay_n_end,
-latch_tsample_start, latch_tsample_end) come all or none: the lane bench, which runs no drift, makes its set
-without them (blockruns.write_params with drift_ends=False, which says so in the file's comments), and mode drift
-and `+drift_share` stop with a message naming them when a set has none.
+    item(f) = item_start + f (item_end - item_start)
+
+- the clocks (pi_delay_p, pi_delay_n), the latch's instant (latch_tsample) and offsets (latch_offset) and the DAC
+  steps (dac_step, dlev_step) at every cycle's f (pi_slice_m, dt_latch_m, rdac7_m);
+- the front end (ctle_m, model_pkg drift_front_end) in steps of 1/1024 of the ramp: at each step every code of
+  drift_cs gets its pulse, xdc and noise at the step's f written over the corner's, and its main cursor (instant
+  t_cursor and height), its span (p_first, p_last) derived again, so that the sum, the bit mapping of the
+  measurements (map_bit: t - t_cursor), the sampling phase and the margins follow the moving pulse. A step
+  changes a sample by 1/1024 of its change from end to end: on the tt set (tests/cases/model_params_tt.txt) at
+  most 43.7 mV end to end (Cs 15), 43 uV a step, against the front end's 1 mV of rms noise, so the steps are
+  linear in effect; a recompute costs one pass over the codes' samples (16 x 2,700 at tt), 1,024 of them a
+  ramp.
+
+Mode drift trains at one end and ramps to the other over `bits` bits (1e7 by default), counted in bits from the
+checker's clear after done: `+drift_dir=up` (the default) trains at the start and ends at f = 1, `down` trains at
+the end and ends at f = 0. The training starts from INIT's cs_init (12) where that code has ends; otherwise from
+the highest code with ends below it (the lowest above it where none is below), which the harness writes to INIT
+before a restart, so that a set made with the corner's trained code and its two neighbours trains among them.
+From then on a Cs without ends stops the run with a $fatal that names it and the set's drift_cs (before, in the
+warm-up and the few words before that restart, whose decisions are not kept, such a code takes the nearest code
+with ends). `+drift_share` in mode codes needs ends at its Cs and stops otherwise, naming it.
+
+Each drift run prints `drift_errors drift_bits` (prbs_check's counters), `drift_model_errors drift_model_bits`
+(the model's own count), `drift_share_end` (1 going up, 0 going down) and `drift_done = 1` when the ramp was run
+to its end, the codes at the end prefixed `end_`, and the ramp's excursions, each the highest less the lowest
+value seen at the word clocks of the ramp: `drift_span_cs`, `drift_span_alpha`, `drift_span_dlev` (the signed
+level, dlev_neg giving the sign), `drift_span_pii` and `drift_span_pia` (each code unwrapped: every new code
+taken as the nearest step from the one before, -32..+31, so that the span is the phase's travel in codes across
+the code's wrap; model_pkg span_t), and `drift_margin_min_mv`, the smallest noise-free margin of a data decision
+to the threshold of the latch the DFE selected (its DAC's threshold and its offset at that instant) over the
+ramp's decisions after the bit mapping's first 512.
+
+#### Runs at tt (2026-12-20)
+
+Block runs (transistors; the schematic netlists in build/netlist/, ngspice at 3 at once, outside sign-off):
+`scripts/make_model_params.py --corner tt --jobs 3` made `tests/cases/model_params_tt.txt`, the corner's set
+(ngspice CPU 1,284 s, wall 487 s) and then write_drift_params for all 16 Cs codes (ngspice CPU 2,172 s, wall
+742 s; of the runs' walls summed, pulses 1,635 s, latch 340 s, interpolator 130 s, noise 46 s, DACs 25 s).
+write_drift_params on the same corner's set for Cs 3, 4 and 5 (the corner's trained Cs 4 and its neighbours):
+ngspice CPU 953 s, wall 345 s (latch 395 s, pulses 366 s, interpolator 152 s, DACs 32 s, noise 12 s).
+
+From the ramp's start to its end on that set: ck0 -8.47 ps on average over the 64 codes (-9.12 to -7.92 ps);
+the latch's instant at +-alpha 10.882 to 10.407 ps (-0.475 ps; the corner's 10.337 ps), its 10-90 % window
+11.506 to 11.349 ps; at Cs 4 the main cursor 176.0 to 158.7 mV (-9.9 %; 176.9 mV at the corner), at 1390 ps
+at both ends and at the corner, the input noise 0.903 to 1.033 mV rms; at Cs 7 233.0 to 212.2 mV and 1.038 to
+1.178 mV rms; the nine latch offsets by at most 0.69 mV (h0 +2.066 to +1.377 mV, l0 -3.098 to -2.410 mV,
+h1 +5.853 to +6.541 mV; the start's are the corner's to the search's resolution); the alpha DAC's step 1.900 to
+2.099 mV a code and the adaptive DAC's 1.900 to 2.099 mV (both +10.5 %, with the supply).
+
+Mode drift on that set, both ways (model figures: `model_run.run_model(tests/cases/model_params_tt.txt, folder,
+"drift", drift_dir=...)` on a build of this model, seed 1, PRBS7, the set's input noise, no random jitter,
+1e7 bits on the ramp):
+
+| drift_dir | trained at | trained Cs, alpha, pii, pia, dLev | at the ramp's end | drift_errors / drift_bits | the model's count | span alpha, dlev, pii, pia | drift_margin_min_mv |
+|---|---|---|---|---|---|---|---|
+| up | start (0.665 V, 0 C), 447.8 us | 4, 48, 3, 8, 65 | 4, 40, 6, 11, 81 | 0 / 10,000,128 | 0 / 9,999,488 | 8, 34, 3, 4 | 60.774 |
+| down | end (0.735 V, 100 C), 347.2 us | 7, 63, 54, 59, 73 | 7, 60, 51, 54, 126 | 0 / 10,000,128 | 0 / 9,999,488 | 4, 54, 5, 7 | 38.411 |
+
+drift_span_cs is 0 in both (Cs is held in background). Going up the signal shrinks and the DAC's step grows, and
+alpha follows by 8 codes; going down dLev ends at 126, one code under its DAC's full scale (both runs note dLev
+at 127 for about 53,000 to 56,000 words, their trainings included), and alpha moves 4 codes. A run without an
+error in 1e7 bits proves no low error rate. The runs took 29.2 and 28.6 CPU seconds (17.2 and 15.6 million bits
+simulated, training included; two runs at once on the shared machine).
 
 ## Harness
 
@@ -148,7 +209,8 @@ the codes that the logic found on the model and the model's eye at them, for a b
 | sj_uipp, sj_mhz | `+sj_uipp= +sj_mhz=` | 0 | sinusoidal jitter of the transmitter from the start |
 | jtol_mhz | `+jtol_mhz=a,b,..` | 1,2,5,10,20,40 | the jitter tolerance frequencies, MHz |
 | jtol_cap, jtol_steps, jtol_ber | `+jtol_cap= +jtol_steps= +jtol_ber=` | 4 UIpp, 5, 1e-6 | the search's top, its halvings, the error rate it holds |
-| drift_share | `+drift_share=X` | none | mode codes: the drift ramp's timing held at share X (0..1) |
+| drift_share | `+drift_share=X` | none | mode codes: every item from block runs held at the drift ramp's share X (0..1; ends needed at the held Cs) |
+| drift_dir | `+drift_dir=up\|down` | up | mode drift: train at the ramp's start and ramp to its end (up), or from its end to its start (down) |
 | script | `+script=FILE` | | mode script: the command file (below) |
 
 Bits are counted from the release of reset. A lossier channel is another parameter file (block runs at
@@ -179,10 +241,11 @@ the end), `bits_simulated` and `assert_failures`.
   error-rate estimate of section Jitter tolerance estimate over these decisions), `drift_share` (-1 unless
   drift_share is given), and `prbs_bits prbs_errors` (the logic's checker's counters, from its snapshot
   registers).
-- `drift`: training at the ramp's start, then the checker's counters cleared and `bits` bits in background
-  mode (0) on the ramp. `drift_errors drift_bits` are the logic's prbs_check counters (snapshot registers);
-  `drift_model_errors drift_model_bits` are the model's own comparison of d with the bits sent, as a cross-check;
-  `drift_share_end` the ramp's share reached; the codes at the end prefixed `end_`.
+- `drift`: training at one end of the ramp (drift_dir), then the checker's counters cleared and `bits` bits in
+  background mode (0) on the ramp to the other end. `drift_errors drift_bits` are the logic's prbs_check
+  counters (snapshot registers); `drift_model_errors drift_model_bits` are the model's own comparison of d with
+  the bits sent, as a cross-check; `drift_share_end` the ramp's share reached, `drift_done`, the excursions
+  `drift_span_*` and `drift_margin_min_mv` (section Drift ramp); the codes at the end prefixed `end_`.
 - `jtol`: training (mode 0, background), then at each frequency the largest sinusoidal jitter amplitude whose
   estimated error rate is at most jtol_ber, with the random jitter rj_ui (the bench asks 0.01 UI rms) and the
   parameter file's input noise. Prints `jtol_<f>mhz_uipp` for each frequency (`1p5` for 1.5), `jtol_uipp` (the
@@ -360,8 +423,29 @@ Interface C of the model's contract (items, counts and units as blockruns.py wri
 with $fscanf at time 0: `#` lines at the top only, then one item a line; a missing item, an item given twice, a
 count that differs from the expected one, a value that can't be read or is not finite, an item before pulse_n
 that needs it, or a comment after the first item stops the run with $fatal naming the item. An item that the
-model does not know is skipped with a note. `tests/cases/model_synth_params.txt` is a synthetic set made by
-`model/synth_params.py` for the model's own tests only (not from any simulation).
+model does not know is skipped with a note.
+
+The corner's items, in order: `ui vdd len_cm pulse_dt pulse_n` (one value each), `pulse_cs0 .. pulse_cs15`
+(pulse_n samples each), `xdc_cs noise_rms_cs` (16 each), `clock_delay cki_cross` (1), `pi_delay_p pi_delay_n` (64),
+`latch_tsample latch_aperture` (1), `latch_offset` (9), `dac_step dlev_step` (1). A set without ramp ends (the
+corner's set: blockruns.write_params with drift_ends=False, whose first comment line says so) ends there; the
+model's train, codes, jtol, script and bathtub modes take it, and mode drift and `+drift_share` refuse it.
+
+A set with ramp ends (write_drift_params, or write_params with drift_ends, which makes the corner's set and then
+calls it for every code) goes on with `drift_cs` (K values: the Cs codes whose front end was run at the ends,
+rising, each once, 0..15), `drift_vdd drift_temp` (2 each: V and C of the start and the end), then for the start
+and then for the end (suffix `_start`, `_end`): `pulse_cs<c>_<end>` for each c of drift_cs (pulse_n samples),
+`xdc_cs_<end> noise_rms_cs_<end>` (K values, in drift_cs's order), `pi_delay_p_<end> pi_delay_n_<end>` (64),
+`latch_tsample_<end> latch_aperture_<end>` (1), `latch_offset_<end>` (9), `dac_step_<end> dlev_step_<end>` (1).
+An end item before drift_cs or without it, a pulse end item for a code that drift_cs does not list, or any
+end item missing for a listed code stops the run naming it (blockruns.read_params refuses the same files);
+blockruns.drift_codes gives a set's codes with ends. The latch's instant at an end is searched at +-alpha
+code 40 times that end's own alpha DAC step.
+
+The committed sets: `tests/cases/model_params_tt.txt` (tt, 20 cm, ramp ends at every Cs code:
+`make model-params`), `model_params_tt_lossy.txt` (80 cm, the corner's set alone: the lossy channel's set
+trains only) and `model_synth_params.txt`, a synthetic set made by `model/synth_params.py` for the model's own
+tests only (not from any simulation; its ends unequal in every item, at every code).
 
 ## Build and speed
 
