@@ -651,7 +651,6 @@ class Runs:
         child.prefix = f"{name}:"
         return child
 
-
     def _timed(self, name, call):
         with self.gate:
             if self.abort.is_set():

@@ -140,7 +140,8 @@ def test_end_item_for_a_code_not_listed_stops_naming_it(binary, tmp_path):
 
 def test_garbled_or_miscounted_end_items_name_them(binary, tmp_path):
     with pytest.raises(model_run.ModelRunError, match=r"item xdc_cs_start has count 15, expected 16"):
-        run(binary, tmp_path, edit("xdc_cs_start", lambda line: line.replace("xdc_cs_start 16 ", "xdc_cs_start 15 ", 1)))
+        run(binary, tmp_path, edit("xdc_cs_start", lambda line: line.replace("xdc_cs_start 16 ", "xdc_cs_start 15 ",
+                                                                             1)))
 
     def garble(line):
         parts = line.split()
@@ -149,7 +150,8 @@ def test_garbled_or_miscounted_end_items_name_them(binary, tmp_path):
     with pytest.raises(model_run.ModelRunError, match=r"item latch_offset_end: value 3 of 9 can't be read"):
         run(binary, tmp_path, edit("latch_offset_end", garble))
     with pytest.raises(model_run.ModelRunError, match=r"item drift_cs: value 2 \(1\) is not a Cs code"):
-        run(binary, tmp_path, edit("drift_cs", lambda line: line.replace("drift_cs 16 0 1 2 ", "drift_cs 16 0 1 1 ", 1)))
+        run(binary, tmp_path, edit("drift_cs", lambda line: line.replace("drift_cs 16 0 1 2 ", "drift_cs 16 0 1 1 ",
+                                                                         1)))
 
 
 def test_a_share_at_a_cs_without_ends_stops_naming_it(binary, tmp_path):
