@@ -10,10 +10,15 @@
 // as they share the clock). Evaluated at the falling edge of ck2 for the cycle's instants; x_clean is x
 // without the noise and the clock jitter, dxdt its slope at the instant (sum_n b_n p'_cs(t - t_n), V/s, the
 // segment of each pulse between its samples), x_scan the noise-free x at t + scan_off (the eye scan),
-// computed only where scan_en is set.
+// computed only where scan_en is set. While drifting (the drift ramp, or mode codes at a share)
+// p_cs, xdc_cs and noise_rms_cs are the ends' at the share drift_f (model_pkg drift_front_end: recomputed in
+// steps of 1 / DRIFT_FE_STEPS, with the cursor instant and span of each pulse), and a Cs code without ends
+// stops the run once the kept training has started (model_pkg drift_code).
 module ctle_m #(parameter int N = 10, parameter int NS = 8) (
   input  logic            ck2,
   input  logic [3:0]      cs,
+  input  logic            drifting,
+  input  real             drift_f,
   input  real             t [N],
   input  longint          n_last [N],
   input  logic            noise_en,
@@ -62,20 +67,25 @@ module ctle_m #(parameter int N = 10, parameter int NS = 8) (
   endfunction
 
   always @(negedge ck2) begin
+    automatic int code = int'(cs);
     if (!seeded) begin rng = rng_seed(seed, 2000); rng_j = rng_seed(seed, 2500); seeded = 1; end
+    if (drifting) begin
+      void'(drift_front_end(drift_f));
+      code = drift_code(code);
+    end
     for (int i = 0; i < N; i++) begin
-      x_clean[i] = slicer_x(int'(cs), t[i], n_last[i]);
+      x_clean[i] = slicer_x(code, t[i], n_last[i]);
       dxdt[i] = slope;
       if (clock_jitter_on) begin
         automatic real tj = t[i] + clock_jitter * gauss(rng_j);
-        x[i] = slicer_x(int'(cs), tj, hist_last_before(tj));
+        x[i] = slicer_x(code, tj, hist_last_before(tj));
       end else begin
         x[i] = x_clean[i];
       end
-      if (noise_en) x[i] = x[i] + noise_rms_cs[cs] * gauss(rng);
+      if (noise_en) x[i] = x[i] + noise_rms_cs[code] * gauss(rng);
     end
     if (scan_en)
       for (int i = 0; i < NS; i++)
-        x_scan[i] = slicer_x(int'(cs), t[i] + scan_off, hist_last_before(t[i] + scan_off));
+        x_scan[i] = slicer_x(code, t[i] + scan_off, hist_last_before(t[i] + scan_off));
   end
 endmodule

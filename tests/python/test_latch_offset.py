@@ -372,7 +372,11 @@ def test_the_model_takes_the_offset_with_the_measured_sign():
     q = 1 where x > vref + latch_offset (margin = x - vref - latch_offset), so a latch measured at +5 mV needs
     x above +5 mV in the model too: the offset goes in unchanged."""
     text = (ROOT / "model" / "dt_latch_m.sv").read_text()
-    assert re.search(r"margin\[s\]\s*=\s*x\[s\]\s*-\s*vref\s*-\s*latch_offset\[IDX\]\s*;", text)
+    assert re.search(r"margin\[s\]\s*=\s*x\[s\]\s*\+\s*nz\[s\]\s*-\s*vref\s*-\s*offset_at\(IDX,", text)
+    # offset_at: the corner's latch_offset[idx] unchanged, the ramp's ends' offsets (the same seeds) while drifting
+    pkg = (ROOT / "model" / "model_pkg.sv").read_text()
+    assert re.search(r"return\s+drifting\s*\?\s*lerp\(offset_e\[0\]\[idx\],\s*offset_e\[1\]\[idx\],\s*f\)\s*:"
+                     r"\s*latch_offset\[idx\]\s*;", pkg)
     assert re.search(r"q\[s\]\s*=\s*margin\[s\]\s*>\s*0\.0\s*;", text)
     x, d = ramp(5 * MV)
     offset = lo.flip(x, d)
