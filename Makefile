@@ -156,9 +156,10 @@ LOSSY_CM ?= 80
 model-params: setup netlist
 	$(PY) scripts/make_model_params.py --corner $(CORNER)
 
-# The lossy channel's set (LOSSY_CM cm; it fails unless the one-tap DFE eye is closed at every Cs code).
+# The lossy channel's set (LOSSY_CM cm; it fails unless the one-tap DFE eye is closed at every Cs code): the
+# corner's set alone, as no drift runs on it (the logic bench trains on it and must time out).
 model-params-lossy: setup netlist
-	$(PY) scripts/make_model_params.py --corner $(CORNER) --len-cm $(LOSSY_CM) --check-closed
+	$(PY) scripts/make_model_params.py --corner $(CORNER) --len-cm $(LOSSY_CM) --check-closed --no-drift-ends
 # ---- blockruns (end)
 
 # ---- latch (begin)
