@@ -167,7 +167,10 @@ drift_span_cs is 0 in both (Cs is held in background). Going up the signal shrin
 alpha follows by 8 codes; going down dLev ends at 126, one code under its DAC's full scale (both runs note dLev
 at 127 for about 53,000 to 56,000 words, their trainings included), and alpha moves 4 codes. A run without an
 error in 1e7 bits proves no low error rate. The runs took 29.2 and 28.6 CPU seconds (17.2 and 15.6 million bits
-simulated, training included; two runs at once on the shared machine).
+simulated, training included; two runs at once on the shared machine). Run again alone, the up run took 27.1 CPU
+seconds (0.63 million bits a CPU second), against 26.0 s for 17.3 million bits (0.67 million) of the model before
+it drifted every block (its ramp moved the clocks only) on the tt set of then, the same hour on the same shared
+machine: the interpolation costs about 5 %.
 
 ## Harness
 
