@@ -13,8 +13,8 @@ SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this or
      (no bench, corner or earlier run shares it);
   2. train: reset, then the logic trains; train_us is the link time from reset to done;
   3. side by side (at most MAX_RUNS model runs at once): when that training ended in done, the drift ramp's
-     block runs (blockruns.write_drift_params at the ramp's ends, for the trained Cs and its two neighbours,
-     clipped to 0..15: a set with the corner's items and the ends' items); and on the corner's set the
+     block runs (blockruns.write_drift_params at the ramp's ends, for the trained Cs, one code above and two
+     below, clipped to 0..15: a set with the corner's items and the ends' items); and on the corner's set the
      trainings with the transmitter PPM faster and PPM slower than the receive clocks (train_us_ppm: the worse
      of the two), the jitter tolerance (jtol) and the eye at the trained codes (codes, for the details);
   4. on the drift set, side by side: the drift up (trained at the ramp's start, 0.665 V / 0 C, then the ramp
@@ -156,10 +156,14 @@ def worse_training(fast, slow):
 
 
 def neighbours(cs):
-    """The trained Cs and its two neighbours, clipped to the codes 0..15."""
+    """The Cs codes whose front end the drift set takes at the ramp's ends: the trained Cs, one above and two
+    below, clipped to the codes 0..15. A drift run trains at a ramp end from the highest of them (the harness
+    writes it into INIT) and the adaptation flow lowers Cs one code past the best it finds, so a best at that end
+    down to one code under the corner's still trains among them (at tt the cold end's best was the corner's and
+    the hot end's three codes higher, which the flow, coming down from one above, stops at)."""
     if isinstance(cs, bool) or not isinstance(cs, int) or not 0 <= cs <= 15:
         raise ModelBenchError(f"trained Cs {cs!r} is not a code 0..15")
-    return [c for c in (cs - 1, cs, cs + 1) if 0 <= c <= 15]
+    return [c for c in (cs - 2, cs - 1, cs, cs + 1) if 0 <= c <= 15]
 
 
 def drift_figures(figures, what):
@@ -250,7 +254,7 @@ def main(argv=None):
                     drift_set = pool.submit(blockruns.write_drift_params, env, folder / "drift_blockruns", params,
                                             cs_codes=cs_codes)
                     details.line(f"drift: the ramp's ends run for Cs {cs_codes} (the trained Cs {train['cs']} "
-                                 f"and its neighbours)")
+                                 f"with one code above and two below)")
             jobs = {"train_fast": pool.submit(run, "train_ppm_fast", "train", params, ppm=PPM),
                     "train_slow": pool.submit(run, "train_ppm_slow", "train", params, ppm=-PPM),
                     "jtol": pool.submit(run, "jtol", "jtol", params, rj_ui=RJ_UI, jtol_mhz=JTOL_MHZ)}

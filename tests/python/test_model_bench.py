@@ -330,7 +330,8 @@ def test_fake_bench_fails_on_a_broken_drift_run(tmp_path, monkeypatch, broken):
 
 def test_neighbours_clipped():
     m = load_bench()
-    assert m.neighbours(0) == [0, 1] and m.neighbours(15) == [14, 15] and m.neighbours(7) == [6, 7, 8]
+    assert m.neighbours(0) == [0, 1] and m.neighbours(1) == [0, 1, 2] and m.neighbours(15) == [13, 14, 15]
+    assert m.neighbours(7) == [5, 6, 7, 8]
     for bad in (16, -1, True, 7.0, None):
         with pytest.raises(m.ModelBenchError, match="not a code"):
             m.neighbours(bad)
