@@ -242,7 +242,7 @@ def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
     # Cs and its neighbours, the drift runs on the drift set, every other run on the corner's set
     assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False})
     assert fake.calls[1][:2] == ("train", "train")
-    assert ("write_drift_params", fake.corner, [6, 7, 8]) in fake.calls
+    assert ("write_drift_params", fake.corner, [5, 6, 7, 8]) in fake.calls
     runs = {c[0]: c for c in fake.calls if len(c) == 4}
     for name in ("drift_up", "drift_down", "drift_up_ppm"):
         assert runs[name][2] == fake.drift and runs[name][3]["bits"] == 10_000_000
