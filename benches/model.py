@@ -166,13 +166,15 @@ def neighbours(cs):
     return [c for c in (cs - 2, cs - 1, cs, cs + 1) if 0 <= c <= 15]
 
 
-def drift_figures(figures, what):
-    """A drift run's figures of DRIFT_FIGURES; raises on a missing one or a ramp that stopped short."""
-    missing = [n for n in DRIFT_FIGURES if n not in figures]
+def drift_figures(figures, what, down=False):
+    """A drift run's figures of DRIFT_FIGURES; raises on a missing one or a ramp that stopped short of its end
+    (share 1 for a drift up, 0 for a drift down) or did not say it was done."""
+    missing = [n for n in DRIFT_FIGURES + ("drift_done",) if n not in figures]
     if missing:
         raise ModelBenchError(f"{what}: figure(s) {', '.join(missing)} not printed")
-    if figures["drift_share_end"] < 0.999:
-        raise ModelBenchError(f"{what}: the ramp reached a share of {figures['drift_share_end']} only")
+    end = figures["drift_share_end"]
+    if figures["drift_done"] != 1 or (end > 0.001 if down else end < 0.999):
+        raise ModelBenchError(f"{what}: the ramp reached a share of {end} only (it runs to {0 if down else 1})")
     return {n: figures[n] for n in DRIFT_FIGURES}
 
 
@@ -295,7 +297,7 @@ def main(argv=None):
             got = {}
             for key, what in (("up", "drift up"), ("down", "drift down"), ("ppm", f"drift up at +{DRIFT_PPM:g} ppm")):
                 details.run(what, drift[key])
-                got[key] = drift_figures(drift[key], what) if check_run(drift[key], what) else None
+                got[key] = drift_figures(drift[key], what, down=key == "down") if check_run(drift[key], what) else None
             if got["up"] and got["down"]:
                 out["drift_errors"], out["drift_bits"] = both_directions(got["up"], got["down"])
             else:

@@ -135,9 +135,10 @@ def failed_acq():
             "notes": [], **CODES}
 
 
-def drift_run(errors, bits, span_pii=5):
+def drift_run(errors, bits, span_pii=5, down=False):
+    """A drift run's figures: up ends at the ramp's share 1, down at 0 (model_top's drift_share_end)."""
     return trained(300.0, drift_errors=errors, drift_bits=bits, drift_model_errors=errors,
-                   drift_model_bits=bits - 640, drift_share_end=1.0, drift_span_cs=0, drift_span_alpha=2,
+                   drift_model_bits=bits - 640, drift_share_end=0.0 if down else 1.0, drift_done=1, drift_span_cs=0, drift_span_alpha=2,
                    drift_span_dlev=3, drift_span_pii=span_pii, drift_span_pia=span_pii + 1,
                    drift_margin_min_mv=41.5)
 
@@ -218,7 +219,7 @@ def answers_with(fast_us=500.0, slow_us=700.0, up=(0, 10_000_128), down=(0, 10_0
         if name == "drift_up":
             return drift_run(*up, span_pii=5)
         if name == "drift_down":
-            return drift_run(*down, span_pii=-6)
+            return drift_run(*down, span_pii=-6, down=True)
         if name == "drift_up_ppm":
             return drift_run(*ppm_drift) if ppm_drift else failed_acq()
         raise AssertionError(name)
@@ -307,6 +308,19 @@ def test_fake_bench_untrained_corner_runs_no_ramp_ends(tmp_path, monkeypatch):
     assert "drift: not run: the corner's training did not end in done, so no ramp ends were run" in details
 
 
+@pytest.mark.parametrize("direction, share", [("drift_up", 0.0), ("drift_down", 1.0), ("drift_up_ppm", 0.9)])
+def test_fake_bench_fails_on_a_ramp_at_the_wrong_end(tmp_path, monkeypatch, direction, share):
+    base = answers_with()
+
+    def answer(name, opts):
+        r = base(name, opts)
+        if name == direction:
+            r["drift_share_end"] = share
+        return r
+    _, _, code, figures, _, err = run_fake(tmp_path, monkeypatch, answer)
+    assert code == 1 and figures == {} and f"share of {share} only" in err
+
+
 @pytest.mark.parametrize("broken", ["missing", "short", "assertion"])
 def test_fake_bench_fails_on_a_broken_drift_run(tmp_path, monkeypatch, broken):
     base = answers_with()
@@ -324,7 +338,7 @@ def test_fake_bench_fails_on_a_broken_drift_run(tmp_path, monkeypatch, broken):
         return r
     _, _, code, figures, _, err = run_fake(tmp_path, monkeypatch, answer)
     assert code == 1 and figures == {}
-    assert {"missing": "drift_span_pia not printed", "short": "share of 0.5",
+    assert {"missing": "drift_span_pia not printed", "short": "share of 0.5 only (it runs to 0)",
             "assertion": "a_model_done_locked"}[broken] in err
 
 
