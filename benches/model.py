@@ -9,7 +9,8 @@ It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_V
 SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this order:
 
   1. the corner's parameter set from block runs on transistors at this corner (python/stabaud/blockruns.py,
-     write_params with drift_ends=False; 20 cm of channel), and the model's build into SIGNOFF_DIR/model_build
+     write_params with drift_ends=False and linearity=False: the linearity run is a diagnostic that no item
+     comes from; 20 cm of channel), and the model's build into SIGNOFF_DIR/model_build
      (no bench, corner or earlier run shares it);
   2. train: reset, then the logic trains; train_us is the link time from reset to done;
   3. side by side (at most MAX_RUNS model runs at once): when that training ended in done, the drift ramp's
@@ -229,7 +230,8 @@ def main(argv=None):
             from stabaud import blockruns
             env = blockruns.environment()
             details.line("environment: " + ", ".join(f"{k} {v}" for k, v in env.items()))
-            params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM, drift_ends=False))
+            params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM, drift_ends=False,
+                                                     linearity=False))
             details.line(f"the corner's parameter file from block runs: {params} ({time.time() - t0:.0f} s)")
         binary = Path(args.binary) if args.binary else model_run.build(folder / "model_build")
         details.line(f"model binary: {binary}")

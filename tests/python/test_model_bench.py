@@ -241,7 +241,7 @@ def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
     assert not err.strip()
     # the order: the corner's set without the ramp's ends, the training on it, the drift set from the trained
     # Cs and its neighbours, the drift runs on the drift set, every other run on the corner's set
-    assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False})
+    assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False, "linearity": False})
     assert fake.calls[1][:2] == ("train", "train")
     assert ("write_drift_params", fake.corner, [5, 6, 7, 8]) in fake.calls
     runs = {c[0]: c for c in fake.calls if len(c) == 4}
