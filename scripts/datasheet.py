@@ -604,8 +604,23 @@ def read_jtol(run_folder, corner):
     if not by_freq:
         raise DatasheetError(f"{path}: no jtol_<f>mhz_uipp in jtol")
     out = {"corner": corner, "folder": folder, "by_mhz": dict(sorted(by_freq.items()))}
-    for name in ("jtol_uipp", "jtol_ber", "rj_ui", "jtol_cap_uipp"):
+    for name in ("jtol_uipp", "jtol_ber", "rj_ui", "jtol_cap_uipp", "latch_noise_mv", "clock_jitter_ps_rms"):
         out[name] = number(key(jtol, name, f"{path}: jtol"), f"{path}: jtol.{name}")
+    # the frequencies above the row's range (jtol_beyond_row, MHz: UIpp), {} without the table
+    beyond = summary.get("jtol_beyond_row", {})
+    if not isinstance(beyond, dict):
+        raise DatasheetError(f"{path}: jtol_beyond_row is not a table")
+    out["beyond"] = {}
+    for name, value in beyond.items():
+        m = re.fullmatch(r"jtol_([0-9p]+)mhz_uipp", name)
+        if not m:
+            raise DatasheetError(f"{path}: jtol_beyond_row holds {name!r}, not a frequency's UIpp")
+        mhz = number(m[1].replace("p", "."), f"{path}: {name}")
+        if mhz <= max(by_freq):
+            raise DatasheetError(f"{path}: jtol_beyond_row's {name} lies inside the row's frequencies")
+        out["beyond"][mhz] = number(value, f"{path}: {name}")
+    out["beyond"] = dict(sorted(out["beyond"].items()))
+    out["drift"] = summary.get("drift")
     if not same(out["jtol_uipp"], min(by_freq.values()), rel=1e-9):
         raise DatasheetError(f"{path}: jtol_uipp {out['jtol_uipp']} is not the least of the frequencies' "
                              f"({min(by_freq.values())})")
@@ -1236,25 +1251,32 @@ def margins_section(run):
     if not jt:
         lines += [f"The model bench was {NOT_IN_RUN} ({run.bench_state.get('model')}).", ""]
     else:
-        freqs = sorted({f for j in jt.values() for f in j["by_mhz"]})
+        freqs = sorted({f for j in jt.values() for f in (*j["by_mhz"], *j["beyond"])})
         lines += ["Sinusoidal jitter tolerance of the model with the real logic (spec/model/CORNER/"
                   "model_summary.json; the jitter run's input noise and Cs from model_details.txt): at each "
-                  "frequency the largest amplitude whose estimated BER stays at or under the BER below, reckoned "
-                  "statistically with the random jitter and input noise stated (docs/model.md, section Jitter "
-                  "tolerance estimate). An estimate on the model, not a count.", "",
+                  "frequency the largest amplitude whose trial the logic's PRBS checker counts error-free on noisy "
+                  "decisions and whose BER, reckoned statistically with the random jitter and the whole decision "
+                  "noise stated, stays at or under the BER below (docs/model.md, section Jitter tolerance). An "
+                  "estimate on the model: a trial checks a few hundred thousand bits and proves no rate of 1e-6.",
+                  "",
                   "| frequency, MHz | " + " | ".join(f"{c}, UIpp" for c in jt) + " |", "|---|" + "---|" * len(jt)]
         for f in freqs:
             cells = []
             for j in jt.values():
-                v = j["by_mhz"].get(f)
+                v = j["by_mhz"].get(f, j["beyond"].get(f))
                 cells.append(NOT_CORNER if v is None else fmt(v) + (" (the search's cap)" if v >= j["jtol_cap_uipp"]
                                                                     else ""))
-            lines.append(f"| {fmt(f)} | " + " | ".join(cells) + " |")
-        lines.append("| worst (jtol_uipp) | " + " | ".join(f"**{fmt(j['jtol_uipp'])}**" for j in jt.values()) + " |")
+            lines.append(f"| {fmt(f)}{' (beyond the row)' if f > 40 else ''} | " + " | ".join(cells) + " |")
+        lines.append("| worst of 1 to 40 MHz (jtol_uipp) | " + " | ".join(f"**{fmt(j['jtol_uipp'])}**" for j in jt.values()) + " |")
         lines.append("| BER | " + " | ".join(fmt(j["jtol_ber"]) for j in jt.values()) + " |")
         lines.append("| assumed random jitter, UI rms | " + " | ".join(fmt(j["rj_ui"]) for j in jt.values()) + " |")
         lines.append("| assumed input noise, mV rms (front end, at the jitter run's Cs) | " + " | ".join(
             f"{fmt(j['noise_mv'])} (Cs {j['cs']})" for j in jt.values()) + " |")
+        lines.append("| latch noise, mV rms at its input (latch_noise_mv, block runs) | " + " | ".join(
+            fmt(j["latch_noise_mv"]) for j in jt.values()) + " |")
+        lines.append("| receive clock jitter, ps rms (clock_jitter_ps_rms, block runs) | " + " | ".join(
+            fmt(j["clock_jitter_ps_rms"]) for j in jt.values()) + " |")
+        lines += drift_table(jt)
         row = next((r for r in run.config.rows if r.bench == "model" and r.figure == "jtol_uipp"), None)
         if row is not None:
             lines += ["", f"The row `{row.name}` asks {row.limit()} {row.unit} ({row.about}). "
@@ -1287,6 +1309,47 @@ def margins_section(run):
             status, _ = row_status(run, row)
             lines += ["", f"The row `{row.name}` asks {row.limit()} {row.unit}: {status}."]
         lines.append("")
+    return lines
+
+
+DRIFT_ROWS = [("errors (the checker's)", "errors"), ("bits checked", "bits"), ("Cs excursion, codes", "span_cs"),
+              ("alpha excursion, codes", "span_alpha"), ("dLev excursion, codes", "span_dlev"),
+              ("pii travel, codes", "span_pii"), ("pia travel, codes", "span_pia"),
+              ("least margin to the selected threshold, mV", "margin_min_mv")]
+
+
+def drift_table(jt):
+    """The drift ramp's figures of each corner's model_summary.json (its "drift" table), both directions, and
+    the drift up with the transmitter's offset; a corner without it says the drift was not run."""
+    lines = ["", "### Drift ramp (model)", "",
+             "The model bench's drift runs (spec/model/CORNER/model_summary.json): trained at one end of the ramp "
+             "(0.665 V / 0 C or 0.735 V / 100 C), then 1e7 bits in background mode while every item from the "
+             "block runs moves linearly to the other end (docs/model.md, section Drift ramp); up is from the cold "
+             "end, down from the hot one, ppm the drift up with the transmitter 100 ppm fast. Excursions are the "
+             "span of each code over the ramp (pii and pia unwrapped). Error-free bits prove no error rate.", ""]
+    heads = [f"{c} {d}" for c in jt for d in ("up", "down")]
+    lines += ["| figure | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
+    for title, name in DRIFT_ROWS:
+        cells = []
+        for c, j in jt.items():
+            d = j["drift"]
+            for way in ("up", "down"):
+                key_name = f"drift_{way}_{name}"
+                if not isinstance(d, dict):
+                    cells.append(NOT_CORNER)
+                elif key_name not in d:
+                    raise DatasheetError(f"model at {c}: model_summary.json's drift has no {key_name}")
+                else:
+                    cells.append(fmt(number(d[key_name], f"model at {c}: {key_name}")))
+        lines.append(f"| {title} | " + " | ".join(cells) + " |")
+    ppm = []
+    for c, j in jt.items():
+        d = j["drift"]
+        ppm.append(NOT_CORNER if not isinstance(d, dict) else
+                   f"{fmt(number(key(d, 'drift_errors_ppm', f'model at {c}: drift'), c))} errors in "
+                   f"{fmt(number(key(d, 'drift_bits_ppm', f'model at {c}: drift'), c))} bits")
+    lines += ["", "| drift up at +100 ppm | " + " | ".join(jt) + " |", "|---|" + "---|" * len(jt),
+              "| errors (the checker's) in bits checked | " + " | ".join(ppm) + " |"]
     return lines
 
 

@@ -17,7 +17,6 @@ of the frequencies' fails with the reason on stderr (exit 1).
 
 import argparse
 import importlib.util
-import re
 import sys
 import textwrap
 from pathlib import Path
@@ -43,37 +42,13 @@ def jtol_row(config):
     return rows[0]
 
 
-def beyond_row(jt):
-    """{MHz: UIpp} of the summary's jtol_beyond_row table (frequencies above the row's range), {} without one;
-    raises on a garbled entry or one inside the row's range."""
-    path = jt["folder"] / "model_summary.json"
-    table = datasheet.read_json(path, f"model at {jt['corner']}").get("jtol_beyond_row", {})
-    if not isinstance(table, dict):
-        raise datasheet.DatasheetError(f"{path}: jtol_beyond_row is not a table")
-    out = {}
-    for name, value in table.items():
-        m = re.fullmatch(r"jtol_([0-9p]+)mhz_uipp", name)
-        if not m:
-            raise datasheet.DatasheetError(f"{path}: jtol_beyond_row holds {name!r}, not a frequency's UIpp")
-        mhz = datasheet.number(m[1].replace("p", "."), f"{path}: {name}")
-        if mhz <= max(jt["by_mhz"]):
-            raise datasheet.DatasheetError(f"{path}: jtol_beyond_row's {name} lies inside the row's frequencies")
-        out[mhz] = datasheet.number(value, f"{path}: {name}")
-    return dict(sorted(out.items()))
-
-
 def read_run(run, config_path=ROOT / "signoff" / "stabaud.toml"):
-    """(row, {corner: datasheet.read_jtol(...) with "beyond": beyond_row(...)}) for the jitter tolerance row's
-    corners."""
+    """(row, {corner: datasheet.read_jtol(...)}: its "beyond" the frequencies above the row's range) for the jitter
+    tolerance row's corners."""
     datasheet.need_dir(run, "RUN")
     config = datasheet.read_config(config_path)
     row = jtol_row(config)
     jt = {c: datasheet.read_jtol(run, c) for c in row.corners}
-    for j in jt.values():
-        j["beyond"] = beyond_row(j)
-        table = datasheet.read_json(j["folder"] / "model_summary.json", f"model at {j['corner']}")["jtol"]
-        j["latch_noise_mv"] = table.get("latch_noise_mv")
-        j["clock_jitter_ps"] = table.get("clock_jitter_ps_rms")
     return row, jt
 
 
@@ -112,7 +87,7 @@ def plot(run, out, label=None, config_path=ROOT / "signoff" / "stabaud.toml"):
     ax.set_title(f"Jitter tolerance at BER {' / '.join(sorted(bers))}, model", fontsize=10)
     noise = ", ".join(f"{c} {datasheet.fmt(j['noise_mv'])} mV (Cs {j['cs']})" for c, j in jt.items())
     rj = ", ".join(sorted({datasheet.fmt(j["rj_ui"]) for j in jt.values()}))
-    decision = ", ".join(f"{c} {datasheet.fmt(j['latch_noise_mv'])} mV, {datasheet.fmt(j['clock_jitter_ps'])} ps"
+    decision = ", ".join(f"{c} {datasheet.fmt(j['latch_noise_mv'])} mV, {datasheet.fmt(j['clock_jitter_ps_rms'])} ps"
                          for c, j in jt.items() if j.get("latch_noise_mv") is not None)
     decision = (f"; latch noise rms and clock jitter rms in the decisions, errors counted by the logic's PRBS "
                 f"checker: {decision}" if decision else "")

@@ -136,7 +136,7 @@ def test_margins_energy_channel(case, capsys):
         ["260", "209", "265.2", "252", "187"]
     assert first_cells(text, "horizontal at 1e-12, ps") == ["48", "49", "47", "37", "49.5"]
     assert first_cells(text, "assumed input noise, mV rms") == ["1.25", "1.2", "1.3", "1.32", "1.09"]
-    assert first_cells(text, "worst (jtol_uipp)") == ["**0.49**", "**0.6**", "**0.45**"]
+    assert first_cells(text, "worst of 1 to 40 MHz (jtol_uipp)") == ["**0.49**", "**0.6**", "**0.45**"]
     assert first_cells(text, "10") == ["0.49", "0.7", "0.45"]
     assert first_cells(text, "assumed input noise, mV rms (front end, at the jitter run's Cs)") == \
         ["1.22 (Cs 8)", "1.2 (Cs 6)", "1.36 (Cs 15)"]
@@ -145,6 +145,35 @@ def test_margins_energy_channel(case, capsys):
     assert first_cells(text, "interpolators") == ["1200.0", "75.00", "40.0 %"]
     assert "-6.25 %" in text
     assert "ss wscale=2 20 cm" in text and "a lossy 60 cm channel" in text and "training on 20 cm" in text
+
+
+def test_jitter_noise_parts_and_the_frequency_beyond_the_row(case, capsys):
+    code, text, err = run_sheet(case, capsys)
+    assert code == 0, err
+    assert first_cells(text, "100 (beyond the row)") == ["0.52", "0.58", "–"]
+    assert first_cells(text, "latch noise, mV rms at its input (latch_noise_mv, block runs)") == ["0.13", "0.18", "0.11"]
+    assert first_cells(text, "receive clock jitter, ps rms (clock_jitter_ps_rms, block runs)") == \
+        ["0.27", "0.47", "0.16"]
+
+
+def test_drift_table_both_directions(case, capsys):
+    code, text, err = run_sheet(case, capsys)
+    assert code == 0, err
+    assert "| figure | tt up | tt down | ss up | ss down | ff up | ff down |" in text
+    assert first_cells(text, "pii travel, codes") == ["4", "-3", "5", "6", "–", "–"]
+    assert first_cells(text, "least margin to the selected threshold, mV") == ["60.8", "62.9", "79.5", "41.2", "–", "–"]
+    assert first_cells(text, "bits checked") == ["10,000,128", "10,000,256", "10,000,128", "10,000,256", "–", "–"]
+    assert first_cells(text, "errors (the checker's) in bits checked") == \
+        ["0 errors in 10,000,064 bits", "0 errors in 10,000,192 bits", "–"]
+
+
+def test_drift_table_missing_figure_fails(case, capsys):
+    path = case / "run" / "spec" / "model" / "ss" / "model_summary.json"
+    summary = json.loads(path.read_text())
+    del summary["drift"]["drift_down_span_pia"]
+    path.write_text(json.dumps(summary))
+    code, _, err = run_sheet(case, capsys)
+    assert code != 0 and "drift_down_span_pia" in err
 
 
 def test_register_map_from_the_logic_doc(case, capsys):
@@ -334,7 +363,7 @@ def test_jtol_reader_frequencies_beyond_the_row(case, tmp_path):
     data["jtol"].update(latch_noise_mv=0.6, clock_jitter_ps_rms=0.25)
     path.write_text(json.dumps(data))
     _, jt = pj.read_run(case / "run", case / "config" / "stabaud.toml")
-    assert jt["tt"]["beyond"] == {100.0: 0.4} and jt["ss"]["beyond"] == {}
+    assert jt["tt"]["beyond"] == {100.0: 0.4} and jt["ss"]["beyond"] == {100.0: 0.58} and jt["ff"]["beyond"] == {}
     assert jt["tt"]["jtol_uipp"] == 0.49 and jt["tt"]["latch_noise_mv"] == 0.6
     assert pj.plot(case / "run", tmp_path / "j.png", "a test run", case / "config" / "stabaud.toml").is_file()
     for bad, match in (({"jtol_30mhz_uipp": 0.4}, "inside the row's frequencies"),

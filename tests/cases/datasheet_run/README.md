@@ -21,6 +21,9 @@ Known answers:
   budget 0.1875 pJ/bit (1000 + 800 + 1200 = 3000 uW) and budget_vs_lane_pct -6.25.
 - model (`spec/model/CORNER/`): jitter tolerance at 1, 10, 40 MHz tt 1.7, 0.49, 0.55; ss 1.6, 0.7, 0.6; ff 1.5,
   0.45, 0.5 UIpp (worst 0.49, 0.6, 0.45), rj 0.01 UI rms, BER 1e-6, the jitter run's input noise 1.22 (Cs 8),
-  1.2 (Cs 6), 1.36 mV (Cs 15).
+  1.2 (Cs 6), 1.36 mV (Cs 15); beyond the row at 100 MHz tt 0.52, ss 0.58, ff none; the latch noise 0.13,
+  0.18, 0.11 mV rms and the clock jitter 0.27, 0.47, 0.16 ps rms; the drift at tt (pii travel up 4, down -3,
+  least margin up 60.8, down 62.9 mV, at +100 ppm 0 errors in 10,000,064 bits) and ss (pii 5 and 6, margins 79.5
+  and 41.2 mV, 10,000,192 bits at +100 ppm), none at ff (a drift not run: its cells say so).
 - latch_offset: worst seed 2 +20 mV at tt, seed 1 -21 mV at ss, seed 3 +19 mV at ff, three seeds each.
 - logic: training on 20 cm, the lossy channel 60 cm, its check lossy_times_out ok.
