@@ -73,6 +73,9 @@ PPM = 200.0
 DRIFT_PPM = 100.0
 # model runs at once (the machine's share of this bench)
 MAX_RUNS = 4
+# ngspice runs at once in this bench's block runs, more than the lane's (blockruns.JOBS): in sign-off the 20 Gb/s
+# lane starts only when the model benches end, while the 16 Gb/s lanes beside them end well before it
+BLOCK_JOBS = 6
 # us of link time, the limit of each run's training (the model's timeout_us): above the sum of the
 # sequencer's reset time-outs (1500 us) and the specification's train_time row (1500 us)
 TRAIN_LIMIT_US = 2000.0
@@ -231,7 +234,7 @@ def main(argv=None):
             env = blockruns.environment()
             details.line("environment: " + ", ".join(f"{k} {v}" for k, v in env.items()))
             params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM, drift_ends=False,
-                                                     linearity=False))
+                                                     linearity=False, jobs=BLOCK_JOBS))
             details.line(f"the corner's parameter file from block runs: {params} ({time.time() - t0:.0f} s)")
         binary = Path(args.binary) if args.binary else model_run.build(folder / "model_build")
         details.line(f"model binary: {binary}")
@@ -256,7 +259,7 @@ def main(argv=None):
                 else:
                     cs_codes = neighbours(train["cs"])
                     drift_set = pool.submit(blockruns.write_drift_params, env, folder / "drift_blockruns", params,
-                                            cs_codes=cs_codes)
+                                            cs_codes=cs_codes, jobs=BLOCK_JOBS)
                     details.line(f"drift: the ramp's ends run for Cs {cs_codes} (the trained Cs {train['cs']} "
                                  f"with one code above and two below)")
             jobs = {"train_fast": pool.submit(run, "train_ppm_fast", "train", params, ppm=PPM),

@@ -176,7 +176,8 @@ class Fake:
         self.corner.write_text("corner\n")
         return self.corner
 
-    def write_drift_params(self, env, folder, params, cs_codes):
+    def write_drift_params(self, env, folder, params, cs_codes, jobs):
+        assert jobs == 6
         self.calls.append(("write_drift_params", Path(params), cs_codes))
         self.drift.write_text("drift\n")
         return self.drift
@@ -241,7 +242,7 @@ def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
     assert not err.strip()
     # the order: the corner's set without the ramp's ends, the training on it, the drift set from the trained
     # Cs and its neighbours, the drift runs on the drift set, every other run on the corner's set
-    assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False, "linearity": False})
+    assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False, "linearity": False, "jobs": 6})
     assert fake.calls[1][:2] == ("train", "train")
     assert ("write_drift_params", fake.corner, [5, 6, 7, 8]) in fake.calls
     runs = {c[0]: c for c in fake.calls if len(c) == 4}
