@@ -1,8 +1,6 @@
 """sigma_runs: the latch's kT/C noise and the clock's jitter, each from a known answer, and bad input that fails."""
 
 import math
-import os
-import shutil
 
 import numpy as np
 import pytest
@@ -224,7 +222,6 @@ def test_held_deck_holds_every_node_and_replaces_the_sources():
         sr.held_deck(deck, values, held, "vnone", (1e6, 4.8e10))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"), reason="ngspice not here")
 def test_noise_of_a_resistor_on_a_capacitor_is_kt_over_c(tmp_path):
     # ngspice's own .noise through the same reading: 1 kohm on 1 pF gives sqrt(kT/C) = 64.2 uV at 25 C over a
     # band wide against its 159 MHz corner (1 MHz to 1e13 Hz leaves out 0.4 % of the variance)
@@ -288,7 +285,8 @@ TT = blockruns.ROOT / "tests" / "cases" / "model_params_tt.txt"
 
 
 def _tt_with(tmp_path, items):
-    lines = TT.read_text().splitlines()
+    """The committed tt set with its own pair of SIGMA_ITEMS taken out and `items` put in their place."""
+    lines = [ln for ln in TT.read_text().splitlines() if ln.split(" ", 1)[0] not in blockruns.SIGMA_ITEMS]
     at = next(k for k, ln in enumerate(lines) if ln.startswith("noise_rms_cs ")) + 1
     path = tmp_path / "tt_sigma.txt"
     path.write_text("\n".join(lines[:at] + [f"{n} 1 {v:.6g}" for n, v in items] + lines[at:]) + "\n")
