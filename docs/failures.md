@@ -695,3 +695,42 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
   violations after its first iteration against 1,959), and ends at 0 with 0.1261 / 0.0438 ns setup / hold at slow.
 - Not tried: the pulse responses' reference run (x_minus) taken from the same run as the isolated bit, which would
   halve the pulse runs (two fifths of the block runs' time) but moves the pulse's level on the CTLE's range.
+
+### Background tracking that tested less than it claimed (2026-12-20)
+- What failed: runs of the model at tt and a reading of the logic and the model found that the drift ramp moved
+  the clocks only (ck0 -7.6 ps, the latch instant -0.4 ps over the ramp: about two codes of CDR tracking, none of
+  amplitude tracking); that background alpha tracking stopped on any traffic that was not PRBS (an alpha step
+  needed the checker locked and error-free, CTRL.bg_gate); that ACQ failed above about 8 ppm of frequency offset
+  (20 ppm timed out at 200 us) while the CDR filter follows +300 / -450 ppm in its testbench; that CTRL.restart
+  kept a wound-up integral (the model reset the logic instead); that no loss of lock was reported (mode 1 after
+  done, the bench clocks drifting 1 ps/us: 10,089 errors in 743k bits left DONE with failed = 0); that a time-out
+  written beyond 20 bits was truncated (1,048,576 read back 0); and that the jitter tolerance was the harness's
+  limit (decisions matched to bits by a fixed offset, so untracked jitter near 0.5 UIpp was counted as errors that
+  the logic's checker did not see, and sigma held the front end's noise alone).
+- Cause: each check was built for the case it was first run on: a clocks-only ramp, PRBS traffic, a lock test
+  that took a still phase for lock (a CDR locked to an offset moves its phase by design), a time-out counter's
+  width taken for the register's.
+- Fix: block runs at both ramp ends for every item the model takes from them (blockruns.write_drift_params) and the
+  model interpolating each; the drift in both directions with its excursions; decision-directed tracking gated by
+  the patterns the loops see; a lock test of balanced votes with the integral off its rail, and a frequency aid in
+  ACQ and SETTLE (without it, at -200 and -100 ppm the integral wound up in the pull-in and pii ran at about 0.6
+  code a word until ACQ timed out); restart reloading the CDR at its code with the integral at 0; lol_mon with a
+  status bit, a counter and a retrain enable; saturating time-outs and refused ki < kp gains; the jitter
+  tolerance counted by the logic's checker on noisy decisions, with the latch's kT/C noise and the clock path's
+  jitter from block runs (docs/logic.md, docs/model.md).
+
+### The model bench took a drift down for a ramp that stopped short (2026-12-20)
+- What failed: the first model benches with the drift both ways failed at tt, ss and ff with "drift down: the
+  ramp reached a share of 0.0 only" (`signoff sim` of bench model at the three corners side by side).
+- Cause: the bench checked every drift run's share against 1, the end of a drift up; a drift down runs to 0.
+- Fix: each direction is checked at its own end, and the model's `drift_done = 1` is needed too (a test fakes a
+  ramp at the wrong end in each direction).
+
+### A planted fault's patch that no longer applied (2026-12-20)
+- What failed: tests/faults/logic_scratch_no_reset.patch failed `git apply --check`: its context still held
+  cs_init's old reset value (15) after INIT's reset became 12.
+- Cause: the register block was changed without remaking the patch; sign-off's own way of applying it still
+  caught the fault in the CI runs, so nothing flagged it.
+- Fix: the patch remade on the present register block (the same slip: SCRATCH left out of the reset branch; the
+  reset test reads 32 unknown outputs with it); all five patches pass `git apply --check` on the tree of this
+  round's CI run.
