@@ -17,7 +17,7 @@ PRBS7 on the codes that the logic found, at tt, ss and ff and at ss with every w
 through the stock OpenROAD flow on asap7, routed with no violation and no negative slack at the slow and fast
 corners with a 5 % derate; five planted faults (two circuit slips, two logic slips, one in the flow's
 constraints) are each caught by a row; `docs/datasheet.md` is generated from the sign-off run. What is not met
-is listed in `signoff/pending`, which is empty of rows: the data latch's offset row is met since its fourth recorded attempt (a scaled latch, the CTLE resized to drive nine of them, the clock buffer resized for their clock pins). Only a last line of SIGNOFF PASS from `signoff` is signed off.
+is listed in `signoff/pending`, which is empty of rows: the data latch's offset row is met since its fourth recorded attempt (a scaled latch, the CTLE resized to drive nine of them, the clock buffer resized for their clock pins). After training the logic keeps tracking on any traffic (decision-directed: the PRBS checker only reports), acquires and tracks with the transmitter up to 200 ppm off the receive clocks, and flags a loss of lock in every mode; the model's supply and temperature ramp moves every block between block runs at both of its ends, in both directions (section Background tracking). Only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 ## Block diagram
 
@@ -55,7 +55,7 @@ is listed in `signoff/pending`, which is empty of rows: the data latch's offset 
 
 ## Results
 
-From `.ci/run` on a clean clone of commit f741757 (2026-12-20, 8 cores, empty HOME, nothing beside the clone, CI=true), 4,854 s in all: `make -j4 test` passed (574 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), then `signoff run signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 36 items (3,240 s), its faults check caught all five planted faults (1,440 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. Every figure of the lane, model, block and logic benches in the table's rows that have a limit is the same as in the CI run of 7c190de the day before (the circuits did not change between the two; only how many runs go at once did: section Cost of a run); the flow's are new.
+From `.ci/run` on a clean clone of commit a8e04ab (2026-12-20, 8 cores, empty HOME, shared/ beside the clone, CI=true), 5,754 s in all: `make -j4 test` passed (690 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), then `signoff run signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 39 items (3,906 s), its faults check caught all five planted faults (1,563 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The circuits did not change since the CI run of f741757: the lanes' figures in the table are the same as there; the adaptive sampler's trained codes moved (tt pia 59 against 58; ff pia 1 and dLev 76 against 2 and 78: the logic's training changed) and with them the e-bus agreement at tt (81.8 against 81.4 %) and the power budget; the model's and the flow's figures are new (the logic, the drift ramp and the jitter tolerance changed).
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
@@ -67,11 +67,14 @@ From `.ci/run` on a clean clone of commit f741757 (2026-12-20, 8 cores, empty HO
 | smallest margin to the selected +-alpha threshold, mV (lane) | | 81.6 | 94.7 | 55.4 | 100.1 | |
 | e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 81.4 | 87.2 | 99.3 | 70.7 | |
 | energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.394 | 0.332 | 0.499 | 0.345 | met |
-| training from reset, us of link time (model) | at most 1500 | 449.9 | 519.8 | 357.4 | | met |
-| errors during the drift ramps (model) | at most 0 | 0 | 0 | 0 | | met |
-| bits during the drift ramps (model) | at least 1e7 | 10,000,128 | 10,000,128 | 10,000,128 | | met |
-| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model estimate) | at least 0.3 | 0.430 | 0.492 | 0.492 | | met |
+| training from reset, us of link time (model) | at most 1500 | 447.8 | 509.5 | 357.4 | | met |
+| training with the transmitter 200 ppm fast and slow, the worse, us (model, the project's row) | at most 1500 | 449.9 | 611.9 | 429.3 | | met |
+| errors during the drift ramps, both directions, every block drifting (model) | at most 0 | 0 | 0 | 0 | | met |
+| bits during the drift ramps, the fewer of the two directions (model) | at least 1e7 | 10,000,128 | 10,000,128 | 10,000,128 | | met |
+| errors / bits through the ramp up with the transmitter 100 ppm fast (model, the project's rows) | 0 in at least 1e7 | 0 / 10,000,128 | 0 / 10,000,128 | 0 / 10,000,128 | | met |
+| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model, counted by the logic's checker) | at least 0.3 | 0.547 | 0.625 | 0.563 | | met |
 | random jitter the estimate assumes, UI rms (model) | at least 0.01 | 0.01 | 0.01 | 0.01 | | met |
+| the decision noise beside the front end's: latch noise mV rms / clock jitter ps rms (block runs, no row) | | 0.134 / 0.268 | 0.183 / 0.474 | 0.114 / 0.163 | | |
 | logic bench: failed checks and assertions (logic, tt) | at most 0 | 0 | | | | met |
 | lossy channel (80 cm) flagged by a time-out (logic, tt) | at least 1 | 1 | | | | met |
 | unknown outputs after reset in Icarus (logic, tt) | at most 0 | 0 | | | | met |
@@ -88,30 +91,65 @@ From `.ci/run` on a clean clone of commit f741757 (2026-12-20, 8 cores, empty HO
 | interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.23 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
-| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.126 / 0.044 | | | | met |
+| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.111 / 0.045 | | | | met |
 | the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.170 / 0.023 | | | | met |
 | derate on both corners, % (flow) | at least 5 | 5 | | | | met |
 | stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (288 bits, eye 240.2 mV, 0.362 pJ/bit) | | | | met |
 | stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.394 | | | | met |
 
-The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma and the 0.5 pJ/bit energy row are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model at each corner, from Cs 12 down: tt 4, 46, 53, 58, 61; ss 3, 39, 55, 60, 51; ff 6, 53, 61, 2, 78; ss with wires doubled 3, 36, 4, 8, 48. The jitter tolerance at 1, 2, 5, 10, 20, 40 MHz (UIpp): tt 1.75, 0.86, 0.49, 0.43, 0.49, 0.55; ss 1.75, 0.89, 0.56, 0.49, 0.49, 0.69; ff 1.72, 0.91, 0.50, 0.49, 0.49, 0.50 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above: an estimate on the model at BER 1e-6 with 0.01 UI rms of random jitter and the front end's input noise from `.noise` at each corner, 0.94 to 1.00 mV rms).
+The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma, the frequency offset's and the 0.5 pJ/bit energy row are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model in the lane bench at each corner, from Cs 12 down: tt 4, 46, 53, 59, 61; ss 3, 39, 55, 60, 51; ff 6, 53, 61, 1, 76; ss with wires doubled 3, 36, 4, 8, 48. The jitter tolerance at 1, 2, 4, 10, 20, 40 and 100 MHz (UIpp): tt 1.72, 0.91, 0.64, 0.63, 0.55, 0.67, 0.63; ss 1.69, 0.92, 0.67, 0.69, 0.63, 0.69, 0.67; ff 1.72, 0.92, 0.66, 0.58, 0.56, 0.58, 0.61 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above). Each amplitude passes when the logic's PRBS checker counts no error in its trial (262,752 bits at the amplitudes found) on noisy decisions and the BER reckoned with the whole decision noise is at or under 1e-6: an estimate on the model with 0.01 UI rms of random jitter, the front end's input noise from `.noise` (0.94 to 1.00 mV rms), the latch's kT/C noise over its first stage's gain and the clock path's jitter from block runs (the table's last model row; docs/model.md, section Jitter tolerance). Above about 4 MHz the curve's plateau is the eye's horizontal margin, not tracking: the CDR's proportional path slews at most 0.125 code a word (docs/logic.md, section The CDR loop's bandwidth from the code).
 
 ![Jitter tolerance, model estimate](plots/jtol.png)
 
 Each lane run simulates 392 bits of PRBS7 (24.5 ns at 16 Gb/s) and compares the bits after the first 64 sent:
 about 300 bits show that the lane carries data, and prove no error rate. The model's error rates are estimates:
 the BER of a decision is Q(margin / sigma) with the front end's input noise from `.noise` at the corner and 0.01
-UI rms of random jitter (docs/model.md, sections Jitter tolerance estimate and Bathtub); the drift run counts
-errors over 1e7 bits with that noise. The model runs about 1.2 million data bits a CPU second in Verilator on one
+UI rms of random jitter (docs/model.md, sections Jitter tolerance and Bathtub); the drift runs count
+errors over 1e7 bits in each direction with that noise. The model runs about 1.2 million data bits a CPU second in Verilator on one
 core (`make model-speed`, 2026-12-19, on an earlier parameter set), under the 10 million aimed at.
 
 ![Slicer-input eye at tt](plots/eye_tt.png) ![Training trace at tt](plots/train_trace.png)
 
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt: every code and the training
-state against link time) come from the tt lane bench of the CI run of f741757 (`make plots LANE_RUN=<its folder>`:
+state against link time) come from the tt lane bench of the CI run of a8e04ab (`make plots LANE_RUN=<its folder>`:
 scripts/plot_eye.py, scripts/plot_train_trace.py); `plots/channel_loss.png` is the channel's loss, drawn by
 `scripts/plot_channel.py`.
+
+## Background tracking
+
+From the model benches of the CI run named above (the real-number model with the real logic, parameters from
+block runs on transistors at each corner; docs/model.md, section Drift ramp). The drift ramp's block runs cover
+both ends (0.665 V / 0 °C and 0.735 V / 100 °C) for every item the model takes from block runs: the front end's
+pulse responses, DC part and noise at the trained Cs, one code above and two below, the latch offsets (the same
+seeds), sampling instant and window, both DACs' steps and the interpolator tables; the model moves each linearly
+from one end to the other. Trained at one end, then 1e7 bits in background mode to the other end, both ways
+(up: from the cold end), counted by the logic's PRBS checker:
+
+| figure (model) | tt up | tt down | ss up | ss down | ff up | ff down |
+|---|---|---|---|---|---|---|
+| errors / bits | 0 / 10,000,128 | 0 / 10,000,128 | 0 / 10,000,128 | 0 / 10,000,128 | 0 / 10,000,128 | 0 / 10,000,128 |
+| excursion of Cs, alpha, dLev, pii, pia over the ramp, codes | 0, 7, 35, 4, 4 | 0, 8, 45, 3, 4 | 0, 6, 36, 4, 6 | 0, 6, 40, 4, 5 | 0, 9, 30, 3, 3 | 0, 8, 42, 3, 3 |
+| least margin to the selected threshold, mV | 60.8 | 62.9 | 79.5 | 79.5 | 43.6 | 44.0 |
+
+The ramp up again with the transmitter 100 ppm fast: 0 errors in 10,000,128 bits at each corner. The trainings
+with the transmitter 200 ppm fast and slow took 449.9 / 449.9 us at tt, 519.8 / 611.9 at ss and 359.4 / 429.3 at
+ff. Error-free runs of 1e7 bits prove no error rate.
+
+- Mission traffic: alpha, dLev and the phases track on whatever traffic carries the patterns they use (docs/logic.md,
+  section What the loops need of the traffic); the PRBS checker's lock only reports. `make drift CORNER=tt
+  DATA=random SEED=20261220` (the committed tt set, a seeded random payload after done, outside sign-off,
+  2026-12-20): 0 errors in 9,999,488 bits, counted by the model against the bits sent, with alpha moving 7 codes,
+  dLev 35, pii 4 and pia 4 over the ramp.
+- Loss of lock: the logic's lol_mon flags it in every mode after done (the integral at its rail or the phase
+  running, the votes one-sided, dLev collapsing, the checker's errors while locked), with STATUS.lol, a counter and
+  its causes in the LOL register; in background mode CTRL.lol_retrain (reset 0) starts a new training on it. The
+  logic bench of the CI run flagged it in background mode with the bench clocks drifting 3000 ps/us (the
+  frequency cause) and in mode 1 at 1 ps/us 500 words after the drift began, before the checker's first error;
+  nothing was flagged after training, the phase step, the drift and PRBS31.
+- The registers: CTRL.restart reloads the CDR at its code with the integral at 0 (the logic bench read -23428
+  before a restart and 0 two words after it); a time-out written beyond 20 bits saturates at 1,048,575 with
+  STATUS.reg_sat; a gain write with ki_shift < kp_shift is refused with STATUS.gains_refused.
 
 ## The slow corner with the wires doubled
 
@@ -173,21 +211,21 @@ The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from 
 `python/stabaud/budget.py`, from block runs at the lane's activity at tt on the lane's trained codes (the
 interpolators in the interpolator bench's decks, the rest of the slice behind the lane's transmitter and channel
 with every instance on a supply source of its own), in the tt lane bench of the CI run named above (schematic
-netlists). Its total, 0.3950 pJ/bit, is 0.2 % over the lane's measured 0.394 pJ/bit, under the project's 0.5
+netlists). Its total, 0.3948 pJ/bit, is 0.2 % over the lane's measured 0.394 pJ/bit, under the project's 0.5
 pJ/bit row (energy_design) and the specification's 1.0.
 
 | block | uW | fJ/bit |
 |---|---:|---:|
 | rx_term | 70.0 | 4.37 |
 | CTLE, both stages (ctle) | 2064.2 | 129.01 |
-| DFE latches (8 dt_latch) | 2064.2 | 129.01 |
-| adaptive sampler (dt_latch) | 263.9 | 16.49 |
+| DFE latches (8 dt_latch) | 2064.0 | 129.00 |
+| adaptive sampler (dt_latch) | 262.2 | 16.39 |
 | selectors with their retiming latches (4 dfe_sel) | 17.5 | 1.09 |
 | alpha DAC (rdac7) | 38.7 | 2.42 |
 | adaptive DAC (rdac7) | 38.1 | 2.38 |
 | interpolator, data I (pi_slice at pii) | 341.6 | 21.35 |
 | interpolator, data Q (pi_slice at piq) | 341.7 | 21.36 |
-| interpolator, adaptive (pi_slice at pia) | 334.5 | 20.91 |
+| interpolator, adaptive (pi_slice at pia) | 332.8 | 20.80 |
 | clock buffer to ck0 (clkbuf) | 115.3 | 7.21 |
 | clock buffer to ck180 (clkbuf) | 115.4 | 7.21 |
 | clock buffer to ck90 (clkbuf) | 112.9 | 7.06 |
@@ -199,11 +237,12 @@ pJ/bit row (energy_design) and the specification's 1.0.
 | clock buffer to ck2_n, demux group B (clkbuf) | 26.0 | 1.62 |
 | clock buffer to ck2_p, demux group B (clkbuf) | 26.0 | 1.63 |
 | divider (div2) | 23.8 | 1.49 |
-| demux cells (9 demux2) | 46.8 | 2.92 |
-| **total** | 6319.5 | 394.97 |
+| demux cells (9 demux2) | 46.9 | 2.93 |
+| **total** | 6316.2 | 394.76 |
 
-The CTLE's row and the eight DFE latches' agree to a tenth of a uW by chance, not by a shared figure: the budget's
-details give xctle 2,064.196 uW and the eight latch instances 249.5 to 265.7 uW each, 2,064.159 uW together.
+The CTLE's row and the eight DFE latches' come out within a few tenths of a uW of each other by chance, not by a
+shared figure: the budget's details give xctle 2,064.197 uW and the eight latch instances 249.4 to 265.5 uW each,
+2,064.029 uW together.
 The CTLE (33 %, 2.06 mW: both stages sized for their loads) and the nine latches (37 %: about 260 uW each, 67 fJ a
 decision for the latch scaled for its offset, 27 fJ before) take most of it, the interpolators 16 % and the
 clock buffers sized for the heavier latch clock pins 11 %; the slice was 0.20 pJ/bit before the latch was scaled.
@@ -218,25 +257,25 @@ synthesis only), input delays on the bus from the demux and the register port, o
 the slice, and a 5 % derate early and late at both corners. The flow bench (`benches/flow.py`) judges the routed
 design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
 that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
-flow used. From the CI run of f741757 (its flow bench folder; the flow now runs on 8 threads, and its detailed router's result depends on the thread count, so this routed block is not the one of the run of 038b82e):
+flow used. From the CI run of a8e04ab (its flow bench folder; the logic grew by the loss-of-lock monitor, the lock test and the register limits, so this is another routed block than the one of the run of f741757):
 
 | figure (flow) | value | row |
 |---|---|---|
 | route violations (5_route_drc.rpt) | 0 | flow_violations, at most 0: met |
-| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.1261 / 0.0438 | flow_setup_slow, flow_hold_slow, at least 0: met |
-| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1696 / 0.0227 | flow_setup_fast, flow_hold_fast, at least 0: met |
+| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.1108 / 0.0454 | flow_setup_slow, flow_hold_slow, at least 0: met |
+| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1699 / 0.0231 | flow_setup_fast, flow_hold_fast, at least 0: met |
 | derate early and late, read from the SDC the flow used, % | 5 | flow_derate, at least 5: met |
-| cell area, um^2 (6_report.log) | 1,215 | |
+| cell area, um^2 (6_report.log) | 1,437 | |
 | utilisation, % | 45 | |
-| standard cells (fill and tap cells excluded) | 9,459 | |
-| die | 55.9 x 55.9 um | |
-| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.64 / 3.98 mW | |
-| the flow's wall time in CI, beside the other benches, on 8 threads | 28.8 min | |
+| standard cells (fill and tap cells excluded) | 11,158 | |
+| die | 60.7 x 60.7 um | |
+| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 3.05 / 4.62 mW | |
+| the flow's wall time in CI, beside the other benches, on 8 threads | 34.8 min | |
 
 ![The routed logic](plots/logic_layout.png)
 
 `plots/logic_layout.png`: the routed block from the flow's 6_final.gds, drawn with KLayout's Python module
-(scripts/plot_layout.py on the 6_final.gds of the CI run of f741757; `make layout-plot` draws it from `make flow`'s run). The
+(scripts/plot_layout.py on the 6_final.gds of the CI run of a8e04ab; `make layout-plot` draws it from `make flow`'s run). The
 logic's layout claims no LVS row: OpenROAD-flow-scripts' `make lvs` does not run as installed here (on asap7 its netlist step stops with `can't read "::env(CDL_FILE)"`, and the platform gives no LVS rule
 deck), so the routed block is judged by the detailed router's violation count and its timing alone. The bus's
 input delay is an assumption (0.6 of the ck2 period at most, 125 ps at least: the demux's clock to q at ss taken
@@ -247,13 +286,13 @@ written with its reasons in flow/constraint.sdc; docs/failures.md tells what the
 
 Each fault is a patch in `tests/faults/` (its first lines say it is a deliberate test bug) that sign-off applies to
 a copy of the project and its build; the row named must turn from passing to failing at a corner of the row, and
-a crash is no catch. From the faults check of the CI run of f741757, which caught all five (1,440 s):
+a crash is no catch. From the faults check of the CI run of a8e04ab, which caught all five (1,563 s):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
-| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time (model), at tt, ss, ff | 449.9 us | 2000 us at tt, ss and ff (the run's limit; ACQ timed out, no done) |
+| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time (model), at tt, ss, ff | 447.8 us | 2000 us at tt, ss and ff (the run's limit; ACQ timed out, no done) |
 | `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 14.96 dB | 10.53 dB at ff, 10.68 at ss, 11.59 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.59 dB at tt) |
-| `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 11 failures |
+| `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 13 failures |
 | `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | logic_reset (logic) | 0 outputs | 32 outputs unknown |
 | `fault_layout` (tests/faults/layout_sdc_derate.patch) | the flow's SDC with its derate a decimal place off (0.995 / 1.005) | flow_derate (flow) | 5 % | 0.5 % (the flow still routes and meets timing) |
 
@@ -267,28 +306,29 @@ phases, so the planted interpolator slip inverts its second mux level's select i
 `docs/datasheet.md` is written by `scripts/datasheet.py` from one sign-off run's folder (`make datasheet
 RUN=<folder> COMMIT=<commit>`): ports, supplies, the register map and training sequence (read from
 docs/logic.md), every row of the specification at tt, ss and ff with its limit, source and status, the margins,
-the energy by block, the channel, the logic's layout and what is not met. The committed one is written from the folder of the CI run of f741757 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=f741757`), as are `plots/jtol.png` (jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders), `plots/bathtub_ss.png` and `plots/logic_layout.png`; `plots/eye_tt.png` and `plots/train_trace.png` drawn again from that run came out byte for byte as the ones from the run of 7c190de.
+the energy by block, the channel, the logic's layout and what is not met. The committed one is written from the folder of the CI run of a8e04ab (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=a8e04ab`), as are `plots/jtol.png` (jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders), `plots/logic_layout.png`, `plots/eye_tt.png` and `plots/train_trace.png`; `plots/bathtub_ss.png` and `plots/channel_loss.png` drawn again from that run came out byte for byte as before.
 
 ## Cost of a run
 
-The clean-clone CI run of f741757 on 8 cores took 4,854 s (81 minutes), against the 90 aimed at: install, build
-and `make -j4 test` 3 minutes, the spec check 3,240 s (54 minutes), the faults check 1,440 s (24 minutes). The
-landed CI run of 4e858eb the day before, on the same circuits, took 6,267 s (104 minutes; the spec check 3,759 s in
-the clean-clone run of 7c190de: the commits between the two changed the flow bench's minutes, two bench mends with the same behaviour, and docs). What changed: the block runs go four ngspice
-processes at once instead of two (python/stabaud/blockruns.py, JOBS), the flow runs on 8 threads instead of 4
-(benches/flow.py, NUM_CORES), and the tt lane's power budget runs beside its transistor lane instead of after it.
-A second clean-clone run, of 829552f (review mends with the same behaviour; nothing beside the clone, so its
-lock check had no ../shared to compare and stood not applicable), took 4,422 s: spec check 3,065 s, faults check
-1,178 s, SIGNOFF PASS. Seen in the run of f741757:
+The clean-clone CI run of a8e04ab on 8 cores took 5,754 s (96 minutes), **over the 90 aimed at**: install, build
+and `make -j4 test` 5 minutes, the spec check 3,906 s (65 minutes), the faults check 1,563 s (26 minutes). The run
+of f741757 before this round's changes took 4,854 s (spec check 3,240 s, faults check 1,440 s). Seen in the run
+of a8e04ab (the benches' folders' times):
 
-- Sign-off runs eight benches at a time. The four lanes at their corners took 40 to 44 minutes, their block runs
-  15 to 17 minutes of wall time (1,190 to 1,280 s of ngspice CPU each); the model benches 15 to 19 minutes (24 to
-  28 before), so the 20 Gb/s lane, which sign-off starts after them, began 29 minutes in (34 before) and ended
-  52 minutes in.
-- The flow started 25 minutes in, beside the lanes, and took 28.8 minutes on its 8 threads.
-- In the faults check the interpolator fault's model bench ran at tt and ss together and then at ff, 8 minutes
-  each time (7.7 to 8.3 minutes with four ngspice processes; 16 minutes at tt alone with two before), and the
-  layout fault's flow took 22.6 minutes, the check's longest item.
+- Sign-off runs eight benches at a time. The four 16 Gb/s lanes took 48 to 52 minutes (40 to 44 before, now
+  beside model benches that run more). The model benches took 26, 23.5 and 20 minutes at tt, ss and ff (15 to 19
+  before): each now makes the drift ramp's block runs at both ends for four Cs codes after its training (1,089 s
+  of ngspice CPU at ss in a run outside sign-off, beside the corner's 1,422 s with a linearity run that the bench
+  no longer makes), with six ngspice processes at once.
+- The flow started 30 minutes in (25 before) and took 34.8 minutes (28.8): the logic grew from 9,459 to 11,158
+  cells. It ended the spec check, 65 minutes in; the 20 Gb/s lane started 35 minutes in and ended 63 minutes in.
+- In the faults check the layout fault's flow took 26 minutes, the check's longest item; the interpolator fault's
+  model bench, whose training fails so that it runs no ramp ends, took 6 to 14 minutes a corner beside it.
+
+Not tried yet, for the time: starting the ramp ends' runs that do not depend on the trained Cs (the interpolator
+tables, the latch's instants, windows and offsets, the DACs: about 650 s of ngspice CPU a corner) beside the
+corner's block runs, so that only the four codes' pulses and noise wait for the training; and a flow that starts
+in the spec check's first slots.
 
 The transistor lane takes about 2.4 s of wall time a simulated bit at tt (941 s for 392 bits in a run outside
 sign-off, `signoff sim` of the lane at tt on 2026-12-20, with the budget's runs beside it for 4 of those minutes),

@@ -358,8 +358,8 @@ Words: bit 0 is the earliest bit. Ports below are fixed.
 
 ### The CDR loop's bandwidth from the code
 
-Arithmetic from rtl/cdr_filter.sv (its header) at the reset gains, to be set beside a measured bandwidth later
-(none is measured here):
+Arithmetic from rtl/cdr_filter.sv (its header) at the reset gains, with what was measured beside it below the
+table:
 
 | item | value | from |
 |---|---|---|
@@ -378,6 +378,13 @@ Arithmetic from rtl/cdr_filter.sv (its header) at the reset gains, to be set bes
 tb_cdr_filter's closed loop (a bang-bang detector model, 8 votes a word, 1 code r.m.s. timing noise, 3 words of
 latency) gave a small-jitter transfer of 0.88 at 4 MHz and 0.48 at 8 MHz (about 5 MHz at -3 dB) and followed
 +300 and -450 ppm; tb_stabaud_logic follows +-200 ppm with the integral within 2000..4500 in magnitude.
+On the model (the jitter tolerance of the model benches of the clean-clone CI run of a8e04ab, 2026-12-20, counted
+by the checker on noisy decisions; docs/model.md, section Jitter tolerance) the tolerance falls as 1/f from 1.72
+UIpp at 1 MHz to 0.91 at 2 MHz and 0.64 at 4 MHz at tt, then stays between 0.55 and 0.67 UIpp up to 100 MHz: the
+loop follows in full below about 3 to 4 MHz, where pi f A meets the proportional path's slew of 3.9e6 UI/s for A
+of about 0.3 to 0.4 UIpp, and the plateau above is the eye's horizontal margin. That corner, like the testbench's
+-3 dB at about 5 MHz, sits at or under the 4 to 8 MHz of the linear estimate: the bang-bang loop is slew-limited
+at these amplitudes.
 
 ### `prbs_check` (word clock)
 

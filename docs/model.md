@@ -333,15 +333,20 @@ restart clears the CDR's integral, which a lost lock may have wound up) and the 
 about 1e-5 on its own, and the estimate says the rest. jtol_uipp, the worst from 1 to 40 MHz, is the figure of
 the specification's row; 100 MHz is printed beside it.
 
-A run of 2026-12-20 (mode jtol on the model of commit 678e12c, outside sign-off, at tt: the committed set
-`tests/cases/model_params_tt.txt` copied into the run folder with the two items added at the values the tests
-take, latch_noise 0.6 mV rms and clock_jitter 0.25 ps rms, as no block run gives them yet; seed 1, PRBS7,
-rj_ui 0.01; front end noise 0.95 mV rms at the trained Cs 4; 55 s of CPU): 1.72, 0.89, 0.64, 0.66, 0.56, 0.66
-and 0.66 UIpp at 1, 2, 4, 10, 20, 40 and 100 MHz, jtol_uipp 0.5625 (at 20 MHz), each passing trial 262,752 bits
-counted by the checker with no error. Of its 26 failed trials, 20 failed on the checker's count and 6 on the
-estimate alone; at 20 MHz, 0.625 UIpp the checker and the model's own count both gave 94 errors. A model
-estimate with the noise and jitter above, not a measured rate; the latch noise and clock jitter are placeholders
-until their block runs.
+The clean-clone CI run of a8e04ab (2026-12-20; the model bench at each corner, its parameter set from block runs
+at that corner, seed 1, PRBS7, rj_ui 0.01; model, not transistors), in UIpp at 1, 2, 4, 10, 20, 40 and 100 MHz:
+
+| corner | 1 | 2 | 4 | 10 | 20 | 40 | 100 | jtol_uipp | front end / latch noise, mV rms | clock jitter, ps rms |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.72 | 0.91 | 0.64 | 0.63 | 0.55 | 0.67 | 0.63 | 0.547 | 0.950 (Cs 4) / 0.134 | 0.268 |
+| ss | 1.69 | 0.92 | 0.67 | 0.69 | 0.63 | 0.69 | 0.67 | 0.625 | 0.939 (Cs 3) / 0.183 | 0.474 |
+| ff | 1.72 | 0.92 | 0.66 | 0.58 | 0.56 | 0.58 | 0.61 | 0.563 | 0.999 (Cs 6) / 0.114 | 0.163 |
+
+Each passing trial counted 262,752 bits with no checker error. The latch noise and the clock jitter add little
+to the front end's noise here (at tt 0.134 mV against its 0.950 mV, and 0.268 ps times the input's slope): the estimate's sigma is
+still mostly the front end's. An earlier run outside sign-off on the committed tt set with the two items set by
+hand at 0.6 mV and 0.25 ps gave 0.5625 UIpp (at 20 MHz); the block runs' figures replace those values. A model
+estimate with the noise and jitter above, not a measured rate.
 
 What it assumes and leaves out: Gaussian noise and jitter, each draw on its own (no correlation between
 instants, no supply noise, no duty-cycle error beyond the interpolator tables); the clock jitter taken to first
@@ -401,6 +406,9 @@ writes; transistor figures, one ngspice thread, the ngspice CPU time of the eigh
 At tt the parts are: ka 6.06 mV rms from 2.04 GHz over 28.2 mV/ps; xa 0.545 mV from 0.43 GHz over 5.89 mV/ps;
 ck0 0.643 mV from 3.18 GHz over 44.0 mV/ps (blockruns_details.txt of a block run gives every part). Against
 noise_rms_cs (1.22 mV at Cs 8 at tt) the latch's kT/C figure adds 0.6 % in quadrature; 268 fs is 0.0043 UI.
+The model benches of the clean-clone CI run of a8e04ab (2026-12-20), whose block runs ran run_sigma at each
+corner in sign-off, printed the same figures (latch_noise_mv 0.1344, 0.1825, 0.1139 and clock_jitter_ps_rms
+0.2684, 0.4736, 0.1626 at tt, ss, ff).
 
 ### Bathtub
 
