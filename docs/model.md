@@ -248,7 +248,7 @@ measurement), `link_us` (link time at the end), `bits_simulated` and `assert_fai
   offset takes every 21st cycle) and `eye_scan_open_ps` (offsets with an open eye), `errors bits` (the model's
   own comparison of d with the bits sent, noise on unless noise=0, section Bit alignment), `ones` (the ones among
   those bits: 64 of every 127 on PRBS7), `map_shift`, `ber_est` (the statistical
-  error-rate estimate of section Jitter tolerance estimate over these decisions), `drift_share` (-1 unless
+  error-rate estimate of section Jitter tolerance over these decisions), `drift_share` (-1 unless
   drift_share is given), and `prbs_bits prbs_errors` (the logic's checker's counters, from its snapshot
   registers).
 - `drift`: training at one end of the ramp (drift_dir), then the checker's counters cleared and `bits` bits in
@@ -618,18 +618,23 @@ LENGTH_CM=30` on 2026-12-19 (schematic netlists of 84aaf20 with the dt_latch of 
 block runs took 20 minutes of wall time with two ngspice processes beside other runs (2,118 s of ngspice CPU),
 and the model trained to done in 143.8 us of link time at Cs 15, alpha 29, pii 0, pia 2, dLev 41. Above 20 cm the block runs write every second sample of the 1 ps pulses (pulse_dt 2 ps), and above 60 cm every fourth (4 ps), so a long set stays under 1 MB: the committed lossy set, `model_params_tt_lossy.txt`, is taken at 80 cm (`make model-params-lossy`, LOSSY_CM 80: on the resized CTLE the one-tap DFE eye at 60 cm opens at Cs 10 to 15) and holds 545 kB at 4 ps, its eye closed at every Cs code (-59.3 mV at best).
 
-## Runs at tt (2026-12-19)
+## Runs at tt (2026-12-20)
 
-The model bench at tt in the clean-clone CI run of commit 7c190de (`.ci/run`; its block runs at tt, 20 cm, on the
-schematic netlists of the scaled latch, the resized CTLE and clock buffer; seed 1, PRBS7; model figures):
+The model bench at tt in the clean-clone CI run of commit a8e04ab (`.ci/run`; its block runs at tt, 20 cm, on the
+schematic netlists; seed 1, PRBS7; model figures):
 
-- train: done at 449.9 us of link time (the specification's limit is 1.5 ms), from Cs 12 (INIT's reset value,
-  docs/logic.md) down; codes Cs 4, alpha 46, pii 53, pia 58, dlev 61; no assertion failed.
-- drift: 0 errors in 10,000,128 bits (prbs_check's counters; the model's own count 0 in 9,999,488).
-- jtol (rj_ui 0.01, the set's input noise 0.95 mV rms): 1.75, 0.86, 0.49, 0.43, 0.49, 0.55 UIpp at 1, 2, 5, 10,
-  20, 40 MHz; jtol_uipp = 0.4297. An estimate (section Jitter tolerance estimate).
+- train: done at 447.8 us of link time (the specification's limit is 1.5 ms), from Cs 12 (INIT's reset value,
+  docs/logic.md) down; codes Cs 4, alpha 46, pii 53, pia 59, dlev 61; no assertion failed. With the transmitter
+  200 ppm fast and slow: 449.9 us both.
+- drift (every block drifting, the ramp's ends at Cs 2 to 5): up 0 errors in 10,000,128 bits, down 0 in
+  10,000,128 (prbs_check's counters; the model's own count 0 in 9,999,488 each way); up with the transmitter 100 ppm
+  fast 0 in 10,000,128.
+- jtol (rj_ui 0.01; front end 0.95 mV, latch 0.134 mV rms, clock jitter 0.268 ps rms): 1.72, 0.91, 0.64, 0.63,
+  0.55, 0.67 and 0.63 UIpp at 1, 2, 4, 10, 20, 40 and 100 MHz; jtol_uipp = 0.5469, counted by the checker (section
+  Jitter tolerance).
 - Speed: `make model-speed` was last run on an earlier parameter set (2,300,240 bits in 2.37 CPU seconds,
-  model_mbps = 0.971, under the 10 aimed at); not run on this one.
+  model_mbps = 0.971, under the 10 aimed at); not run on this one. A drift run took 27.1 CPU s for 1e7 bits in a
+  run outside sign-off (section Drift ramp).
 
 The sign-off run's figures at tt, ss and ff are in the README's results table.
 
