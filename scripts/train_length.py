@@ -8,8 +8,7 @@ and its drift ramp on a payload (make drift CORNER=C DATA=random SEED=S).
         [--ppm P] [--bits N] [--params FILE] [--folder FOLDER] [--jobs 2]
 
 --ppm P: the transmitter's frequency offset against the receive clocks, a number from -PPM_MAX to PPM_MAX
-(positive = the transmitter faster); the run prints `ppm = P` first. (Until the logic's offset fix, a
-training at more than about 8 ppm fails ACQ: its lock window asks pii to stay within 4 codes over 1024 words.)
+(positive = the transmitter faster); the run prints `ppm = P` first.
 --drift: the drift ramp (mode drift, 1e7 bits unless --bits) on --data: prbs (the run's PRBS7) or random (the
 training on PRBS7, then from done on the random payload of --seed S, a whole number 0 .. 2^63 - 1; --seed only
 with random). It prints `payload_seed = S` (random), `drift_errors`, `drift_bits` (the logic's PRBS checker's

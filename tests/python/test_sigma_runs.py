@@ -301,7 +301,7 @@ def test_model_reads_a_set_with_both_items(binary, tmp_path):
                               bits=2000)
     full = model_run.run_model(TT, tmp_path / "full", "codes", binary=binary, codes=dict(cs=8, alpha=20, pii=8),
                                bits=2000)
-    assert got["bits"] == 2000 and got["eye_mv"] == full["eye_mv"]     # read, and not yet used by any mode
+    assert got["bits"] == 2000 and got["eye_mv"] == full["eye_mv"]     # read; mode codes draws no decision noise
 
 
 @pytest.mark.parametrize("kept", ["latch_noise", "clock_jitter"])

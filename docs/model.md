@@ -363,10 +363,10 @@ states, not a measured rate.
 
 ### Latch noise and clock jitter (block runs)
 
-The estimate above holds only the front end's `.noise` in sigma. The block runs (python/stabaud/sigma_runs.py,
-called by blockruns.write_params at the corner) add two items to the parameter file, both or neither:
-`latch_noise` (V rms at the data latch's input) and `clock_jitter` (s rms at a latch clock). model_pkg reads them
-(`has_sigma`); no mode draws them yet.
+The block runs (python/stabaud/sigma_runs.py, called by blockruns.write_params at the corner) give the two items
+of the decision noise that the jitter tolerance above draws into the decisions and adds to sigma, both or
+neither: `latch_noise` (V rms at the data latch's input) and `clock_jitter` (s rms at a latch clock). model_pkg
+reads them (`has_decision_noise`); mode jtol needs them.
 
 Both come from one transient of the interpolator linearity bench's check deck at code 0 (pi_slice, a clkbuf on
 each output, five real dt_latch on the buffers as in the slice), the latches on ck0 at inputs of +2 mV and -2 mV:
