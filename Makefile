@@ -256,8 +256,8 @@ PPM ?= 0
 DATA ?= prbs
 SEED ?=
 MODEL_PY := PYTHONPATH=python $(PY) -m stabaud.model_run
-# model-speed falls back to the model's synthetic test set where tt's is not there
-MODEL_SPEED_PARAMS = $(firstword $(wildcard tests/cases/model_params_tt.txt) tests/cases/model_synth_params.txt)
+# model-speed trains on the committed tt set
+MODEL_SPEED_PARAMS = tests/cases/model_params_tt.txt
 # The real-number model around the real logic, verilated into build/model/build/Vmodel_top (a check that it
 # builds: model-speed and train each build the model again into their own run folder, and no run takes it).
 model-build: setup

@@ -6,13 +6,32 @@ linear between samples, and the DFE-conditioned eye, margins and error-rate esti
 the pattern (PRBS7, 127 bits, against the 4 phases: 508 bits).
 """
 
+import atexit
+import importlib.util
 import math
+import shutil
+import tempfile
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-SYNTH = ROOT / "tests" / "cases" / "model_synth_params.txt"
+
+
+def synth_set():
+    """The synthetic parameter set (model/synth_params.py with its defaults), written once a test process into a
+    folder of its own that is removed when the process ends: made by its generator, not committed."""
+    spec = importlib.util.spec_from_file_location("synth_params", ROOT / "model" / "synth_params.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    folder = Path(tempfile.mkdtemp(prefix="stabaud_synth_"))
+    atexit.register(shutil.rmtree, folder, True)
+    path = folder / "model_synth_params.txt"
+    module.write(path)
+    return path
+
+
+SYNTH = synth_set()
 
 
 def read(path):

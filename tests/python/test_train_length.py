@@ -10,8 +10,10 @@ from pathlib import Path
 
 import pytest
 
+import model_helpers as mh
+
 ROOT = Path(__file__).resolve().parents[2]
-SYNTH = ROOT / "tests" / "cases" / "model_synth_params.txt"
+SYNTH = mh.SYNTH
 spec = importlib.util.spec_from_file_location("train_length", ROOT / "scripts" / "train_length.py")
 tl = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tl)

@@ -582,8 +582,10 @@ code 40 times that end's own alpha DAC step.
 
 The committed sets: `tests/cases/model_params_tt.txt` (tt, 20 cm, ramp ends at every Cs code:
 `make model-params`), `model_params_tt_lossy.txt` (80 cm, the corner's set alone: the lossy channel's set
-trains only) and `model_synth_params.txt`, a synthetic set made by `model/synth_params.py` for the model's own
-tests only (not from any simulation; its ends unequal in every item, at every code).
+trains only). The model's own tests take a synthetic set (not from any simulation; its ends unequal in every item,
+at every code) that `model/synth_params.py` writes when a test session starts, into a folder of the session's
+own that goes with it (tests/python/model_helpers.py, synth_set): 1.1 MB of text that its generator makes in
+under a second is not committed.
 
 ## Build and speed
 
