@@ -174,12 +174,14 @@ def _plusargs(params_path, folder, mode, options):
             return str(int(value))
         return repr(float(value))
 
-    if "seed" in o:
-        seed = o.pop("seed")
-        text = num("seed", seed, int)
+    def seed_text(name, seed):
+        text = num(name, seed, int)
         if not 0 <= int(seed) < 2 ** 63:
-            raise ModelRunError(f"option seed = {seed!r}: 0 .. 2^63 - 1")
-        args.append(f"+seed={text}")
+            raise ModelRunError(f"option {name} = {seed!r}: 0 .. 2^63 - 1")
+        return text
+
+    if "seed" in o:
+        args.append(f"+seed={seed_text('seed', o.pop('seed'))}")
     if "prbs" in o:
         p = o.pop("prbs")
         if p not in (7, 31):
@@ -198,10 +200,7 @@ def _plusargs(params_path, folder, mode, options):
         seed = o.pop("payload_seed")
         if options.get("data") != "random":
             raise ModelRunError("option payload_seed is for data = random")
-        text = num("payload_seed", seed, int)
-        if not 0 <= int(seed) < 2 ** 63:
-            raise ModelRunError(f"option payload_seed = {seed!r}: 0 .. 2^63 - 1")
-        args.append(f"+payload_seed={text}")
+        args.append(f"+payload_seed={seed_text('payload_seed', seed)}")
     if "ppm" in o:
         ppm = o.pop("ppm")
         text = num("ppm", ppm)

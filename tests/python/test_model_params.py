@@ -50,13 +50,18 @@ def test_missing_item_names_it(binary, tmp_path, name):
         run(binary, tmp_path, edit(name, lambda line: None))
 
 
-def test_garbled_value_names_it(binary, tmp_path):
+def garbled(k, token):
+    """An edit that puts `token` in place of a line's k-th word (value k - 2 of its item)."""
     def garble(line):
         parts = line.split()
-        parts[10] = "12x"
+        parts[k] = token
         return " ".join(parts)
+    return garble
+
+
+def test_garbled_value_names_it(binary, tmp_path):
     with pytest.raises(model_run.ModelRunError, match=r"item pi_delay_n: value 8 of 64 can't be read"):
-        run(binary, tmp_path, edit("pi_delay_n", garble))
+        run(binary, tmp_path, edit("pi_delay_n", garbled(10, "12x")))
 
 
 def test_wrong_count_names_it(binary, tmp_path):
@@ -143,12 +148,8 @@ def test_garbled_or_miscounted_end_items_name_them(binary, tmp_path):
         run(binary, tmp_path, edit("xdc_cs_start", lambda line: line.replace("xdc_cs_start 16 ", "xdc_cs_start 15 ",
                                                                              1)))
 
-    def garble(line):
-        parts = line.split()
-        parts[5] = "1.2e-3x"
-        return " ".join(parts)
     with pytest.raises(model_run.ModelRunError, match=r"item latch_offset_end: value 3 of 9 can't be read"):
-        run(binary, tmp_path, edit("latch_offset_end", garble))
+        run(binary, tmp_path, edit("latch_offset_end", garbled(5, "1.2e-3x")))
     with pytest.raises(model_run.ModelRunError, match=r"item drift_cs: value 2 \(1\) is not a Cs code"):
         run(binary, tmp_path, edit("drift_cs", lambda line: line.replace("drift_cs 16 0 1 2 ", "drift_cs 16 0 1 1 ",
                                                                          1)))
