@@ -8,6 +8,11 @@
         "environment: SIGNOFF_VDD is 'abc', not a number", "... is not a file", "... is not a folder". The
         messages hold no `name=value` (sign-off reads such lines of a command bench as figures).
         environ: a mapping to read instead of os.environ (tests).
+
+    cores() -> the count of cores this process may run on (os.sched_getaffinity), at least 1
+    share(part, cores=None) -> a bench's count of processes at once: `part` (0 < part <= 1) of the machine's
+        cores, rounded down, at least 1 (4 of 8 cores for a half, 1 of 2 for a quarter). Every bench takes its
+        process counts from it, so that a machine with fewer cores runs fewer processes, not a constant.
 """
 
 import math
@@ -51,3 +56,18 @@ def read(names, numbers=(), files=(), folders=(), error=SignoffEnvError, environ
                 raise error(f"environment: {var} is {text!r}, not a folder")
         env[n.lower()] = value
     return env
+
+
+def cores():
+    """The count of cores this process may run on, at least 1."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def share(part, cores=None):
+    """`part` (0 < part <= 1) of the machine's cores (or of `cores`), rounded down, at least 1."""
+    if isinstance(part, bool) or not isinstance(part, (int, float)) or not 0 < part <= 1:
+        raise ValueError(f"share: part {part!r} is not a number in (0, 1]")
+    n = globals()["cores"]() if cores is None else cores
+    if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+        raise ValueError(f"share: cores {n!r} is not a whole count of at least 1")
+    return max(1, int(n * part))

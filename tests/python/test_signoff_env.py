@@ -128,3 +128,22 @@ def test_other_errors_refused_retries_and_a_failed_fallback_are_raised(tmp_path)
 
     with pytest.raises(Mine, match="default failed too"):
         ngspice.klu_then_default(first, again, tmp_path, "r", Mine)
+
+
+def test_share_takes_its_part_of_the_cores():
+    assert signoff_env.share(0.5, cores=8) == 4
+    assert signoff_env.share(0.75, cores=8) == 6
+    assert signoff_env.share(1, cores=8) == 8
+    assert signoff_env.share(0.5, cores=2) == 1
+    assert signoff_env.share(0.25, cores=2) == 1      # never under one
+    assert signoff_env.share(0.75, cores=2) == 1      # rounded down
+    assert 1 <= signoff_env.share(0.5) <= signoff_env.cores()
+
+
+def test_share_refuses_a_garbled_part_or_count():
+    for part in (0, -0.5, 1.5, True, "0.5", None):
+        with pytest.raises(ValueError):
+            signoff_env.share(part, cores=8)
+    for n in (0, -2, 2.5, True, "8"):
+        with pytest.raises(ValueError):
+            signoff_env.share(0.5, cores=n)
