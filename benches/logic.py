@@ -35,6 +35,10 @@ the run folder. The bench exits non-zero when it can't run: a missing tool or fi
 fails, or output that can't be read.
 
     python3 benches/logic.py [--params FILE] [--lossy FILE] [--dir DIR] [--seed N] [--binary FILE]
+    python3 benches/logic.py --reset-only [--dir DIR]
+
+--reset-only runs the Icarus reset test alone and prints its one figure, reset_unknowns (sign-off's bench
+`reset`, the shortest bench that a slip in the logic's reset reaches: its planted fault reruns this alone).
 """
 
 import argparse
@@ -337,6 +341,17 @@ def lol_checks(ck, reads, keys, counters, drift_word):
              f"{t_err} words (flag at most 5000 words, 10 us, after it)")
 
 
+def reset_only(folder):
+    """The reset test alone: prints reset_unknowns; 2 when it can't run (a missing tool or file, no figure)."""
+    try:
+        unknowns = reset_test(folder)
+    except (CantRun, OSError) as exc:
+        print(f"logic bench (reset test alone) can't run: {exc}", file=sys.stderr)
+        return 2
+    print(f"reset_unknowns = {unknowns}")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="The logic bench around the model.")
     ap.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_params_tt.txt"))
@@ -344,10 +359,13 @@ def main(argv=None):
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic_bench"))
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--binary", default=None, help="a model binary already built (default: built into DIR/model_build)")
+    ap.add_argument("--reset-only", action="store_true", help="the Icarus reset test alone: prints reset_unknowns")
     args = ap.parse_args(argv)
 
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if args.reset_only:
+        return reset_only(folder)
     params, lossy = Path(args.params), Path(args.lossy)
     with open(folder / "logic_details.txt", "w") as details:
         try:

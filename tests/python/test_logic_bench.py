@@ -106,6 +106,19 @@ def test_missing_parameter_set_cant_run(tmp_path, capsys):
     assert "failures =" not in out.out
 
 
+def test_reset_only_prints_its_one_figure(tmp_path, capsys):
+    assert lb.main(["--reset-only", "--dir", str(tmp_path / "run")]) == 0
+    out = capsys.readouterr().out
+    assert out.splitlines() == ["reset_unknowns = 0"]          # no failures, no lossy_flagged
+
+
+def test_reset_only_without_icarus_cant_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))                    # no iverilog on it
+    assert lb.main(["--reset-only", "--dir", str(tmp_path / "run")]) == 2
+    out = capsys.readouterr()
+    assert "reset_unknowns" not in out.out and "iverilog is not on PATH" in out.err
+
+
 class _Sink:
     def write(self, text):
         pass
