@@ -8,22 +8,20 @@ T {clkbuf: local clock buffer, non-inverting: two static CMOS inverters (4 devic
 (ck0, ck180, ck90, ck270, cka, ckab) and the four demux groups (cka2p, cka2n, ck2_n, ck2_p), one a group as in Stabaud blocks and ports.
 Sizes for the latch groups, the heavy load: five dt_latch clock pins (9.85 / 6.99 fF for clk / clkb at tt, 8.92 / 6.25 at ss, 10.91 / 8.22 at ff:
 benches/pi_lin.py, latch_clk_ff and latch_clkb_ff) plus six route loads, about 47 fF on ck0 at ss with the wires doubled.
-- NI2 (P 96, N 64 fins): the smallest of the steps tried that brings the edges to about 15 ps 20-80 % at ss with the wires doubled.
-  Code-0 deck of the interpolator bench (benches/pi_lin.py's code_deck, latch pins as capacitors, a scratch script), ss, wscale=2, 2026-12-19,
-  rise / fall for NI1 / NI2: 4/3 and 16/11 fins (the former sizes) 68.5 / 73.2 ps, 8/6 and 48/32 25.4 / 27.5, 12/8 and 64/44 20.2 / 20.8,
-  16/11 and 80/56 16.9 / 17.1, 20/14 and 96/64 14.5 / 15.3, 24/16 and 112/76 13.2 / 13.4 (the last two with the interpolator's output
-  stage as now; the last puts the interpolator's out_p rise at 20.4 ps there, against 19.9 with 20/14).
-- NI1 (P 20, N 14 fins): fan-out about 4.7 into NI2; it is the interpolator output's load: with it the interpolator's output latch
-  needed its pulse-driven PMOS at 8 fins (circuits/pi_slice.sch) to keep its edges under 20 ps at ss.
+- NI2 (P 96, N 64 fins): brings the edges to about 15 ps 20-80 % at ss with the wires doubled (14.79 / 14.30 ps in pi_lin, the figures
+  below; 69.7 / 70.5 ps with the former 16/11 fins). The sweep of sizes that chose it ran from a script that the project does not keep,
+  so its figures are left out: no kept run shows where between the two sizes the edges reach 15 ps.
+- NI1 (P 20, N 14 fins): fan-out about 4.7 into NI2; it is the interpolator output's load, and the interpolator's output latch is sized
+  for it (circuits/pi_slice.sch: its out_p edges 16.33 / 7.61 ps at ss in pi_lin).
 - P/N ratio about 3/2 for equal rise and fall on ASAP7 LVT, so the duty cycle of the interpolator output is kept.
 Figures (pi_lin under signoff sim, 2026-12-19, schematic netlists; five real dt_latch cells on the buffers, the check deck):
 ck0 20-80 % rise / fall 10.11 / 9.96 ps at tt, 13.71 / 13.15 at ss, 8.27 / 8.20 at ff, 14.79 / 14.30 at ss with the wires doubled
 (69.7 / 70.5 there with the former 4/3 and 16/11 fins); duty 49.70 / 49.64 / 49.73 / 49.13 %.
-Power: the ck0 and ck180 buffers together 255.2 uW at tt into the latch pins (187.1 uW with the former sizes and the former interpolator output stage; the same code-0 deck with the
-buffers' supply current written, scratch script). On the demux groups (div2 and four buffers into nine demux2 cells at 4 GHz, a scratch deck,
-2026-12-19) the larger cell costs 73 uW at tt (126.3 against 53.2 uW) and moves the demux clocks 3.9 / 4.8 ps later at tt and -0.6 / +1.1 ps
-at ss with the wires doubled; the divider still divides at 6 GHz at ss with the wires doubled and at ff. One cell is kept for that
-(about 4.6 fJ/bit at tt) rather than a second cell outside the blocks page.
+Power (the power budget, python/stabaud/budget.py, in the tt lane bench of the CI run of a8e04ab, 2026-12-20, schematic netlists, at the
+lane's activity and trained codes): 115.3 / 115.4 uW for the ck0 / ck180 buffers, 112.9 / 113.0 for ck90 / ck270, 59.4 / 54.4 for cka /
+ckab, and 104.1 uW for the four demux-group buffers together (6.5 fJ/bit). One cell is kept for the demux groups too, rather than a second
+cell outside the blocks page; the DFE timing bench judges the demux's setup and hold on it (dfe_timing) and the lane carries data on it at
+every corner.
 benches/pi_lin.py measures the buffer's 20-80 % edges and duty cycle on ck0 at each corner (clkbuf_rise_ps, clkbuf_fall_ps, clkbuf_duty_pct).
 Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss (CW*).
 } -180 -360 0 0 0.3 0.3 {}

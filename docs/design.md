@@ -54,8 +54,9 @@ Binding rows).
   transparent while the clock of phase k+1 is high (its `ck` is that clock, `ckb` its complement: phase 0
   `ck90/ck270`, 1 `ck180/ck0`, 2 `ck270/ck90`, 3 `ck0/ck180`), holding while it is low. `sel` of phase k is
   `r` of phase k-1 (phase 0 takes phase 3's), not its `d`. "Stabaud blocks and ports" lists `dfe_sel` with the ports
-  `h l sel d e vdd vss`; `ck ckb r` are this design's addition, for the reason below. The cell has 24 devices,
-  over the 16 of the budget table: the retiming latch is 10.
+  `h l sel d e vdd vss`; `ck ckb r` are this design's addition, for the reason below. The cell has 20 devices
+  (circuits/dfe_sel.sch): the selector's 10 (the sel inverter and four transmission gates) and the retiming
+  latch's 10, over the 16 that the budget table gave the selector alone (24 since the retiming latch).
 - Why: with `sel` taken straight from the previous phase's `d`, the four selectors form a ring. An ambiguous bit
   (`h` = 0, `l` = 1) makes `d` follow `sel`, so a new decision of phase k+1 re-selects every bit that phases
   k+2, k+3 and k still hold wherever those bits are ambiguous: phase k's `d` for bit n then flips at
@@ -177,7 +178,7 @@ hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
 | `dfe_sel` | 24 | selector delay at most 15 ps into a demux input; the retiming latch passes `d` to `r` within the 62.5 ps between phases at every corner, with the wire loads doubled too |
 | `rdac7` | 90 | 2 mV a step at the latches' reference input; settles within 1 us of a code change |
 | `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random). Into the clkbuf resized for the scaled latch (148 devices): rise / fall 11.4 / 5.5 ps at tt, 16.3 / 7.6 at ss, 8.9 / 4.4 at ff, 19.9 / 9.6 at ss with the wires doubled; skew 0.35 / 0.41 / 0.27 / -0.64 ps; worst step 4.66 / 4.19 / 5.57 ps and INL 0.58 / 1.23 / 0.97 ps at tt / ss / ff, 0 reversals there (3 at ss with the wires doubled, at the quadrant changes; pi_lin under signoff sim, 2026-12-19, schematic netlists) |
-| `clkbuf` | 6 | drives five latch clock pins and their routes with 20 to 80% edges of about 15 ps at ss with the wires doubled (4 devices). Into five pins of the latch scaled for its offset row (8.92 / 6.25 fF at ss): rise / fall 10.1 / 10.0 ps at tt, 13.7 / 13.1 at ss, 8.3 / 8.2 at ff, 14.8 / 14.3 at ss with the wires doubled, duty 49.1 to 49.7 % (pi_lin under signoff sim, 2026-12-19, schematic netlists); the ck0 and ck180 buffers draw 255 uW together at tt (the interpolator bench's code-0 deck from a scratch script, latch pins as capacitors) |
+| `clkbuf` | 6 | drives five latch clock pins and their routes with 20 to 80% edges of about 15 ps at ss with the wires doubled (4 devices). Into five pins of the latch scaled for its offset row (8.92 / 6.25 fF at ss): rise / fall 10.1 / 10.0 ps at tt, 13.7 / 13.1 at ss, 8.3 / 8.2 at ff, 14.8 / 14.3 at ss with the wires doubled, duty 49.1 to 49.7 % (pi_lin under signoff sim, 2026-12-19, schematic netlists); the ck0 and ck180 buffers draw 115.3 / 115.4 uW at tt at the lane's activity and trained codes (python/stabaud/budget.py in the tt lane bench of the CI run of a8e04ab, schematic netlists; README, section Power budget) |
 | `div2` | 30 | divides `ck0` by two at every corner from 2 to 6 GHz of input; the two pairs described above |
 | `demux2` | 50 | setup plus hold under 25 ps at tt |
 
