@@ -598,12 +598,14 @@ Runs: benches/latch_offset.py under `signoff sim` at the corner named, schematic
 
 ### The latches' sampling instant and the DFE timing bench's stimulus (2026-12-19)
 - What failed: the lane took its eye, its margins to +-alpha and the model comparison at each latch clock's
-  crossing plus latch_tsample, searched with the latch's threshold at zero (refp = refn); a review of a tt lane
-  found the +-alpha latches' e-bus decisions matching the point samples there in 194 of 301 bits, and in 289 of
-  301 with the instant moved 7.5 to 20 ps earlier. Cause: a latch's instant depends on its threshold, and the
-  search did not run the latches as the DFE does. Fix: latch_tsample is searched at +-alpha (python/stabaud/
-  blockruns.py, LATCH_ALPHA_CODE 40 times the measured DAC step, refp - refn = +-alpha on alternate latches, a
-  differential input); the lane prints e_bus_agreement_pct as the diagnostic.
+  crossing plus latch_tsample, searched with the latch's threshold at zero (refp = refn); a count of a tt lane
+  run's e-bus decisions against point samples of its slicer input (2026-12-19, from a script that the project does
+  not keep, so its counts are left out) found the +-alpha latches deciding like samples taken well before that
+  instant. Cause: a latch's instant depends on its threshold, and the search did not run the latches as the DFE
+  does. Fix: latch_tsample is searched at +-alpha (python/stabaud/blockruns.py, LATCH_ALPHA_CODE 40 times the
+  measured DAC step, refp - refn = +-alpha on alternate latches, a differential input); the lane bench makes that
+  count itself (benches/lane.py: e_bus_agreement_pct, and in its
+  details the agreement with the instant moved -25 to +10 ps) as the diagnostic.
 - What failed: the first search at +-alpha, with the zero-threshold search's 10 mV steps and d = 0, +-8 mV, stopped
   the tt block runs ("every probe up to 58.69 ps decided the later level"). Cause: at alpha code 40 (80.0 mV of
   refp - refn) the redesigned latch's own threshold lay between 70 and 78 mV (its decisions on steps from 70 and
@@ -624,21 +626,24 @@ Runs: benches/latch_offset.py under `signoff sim` at the corner named, schematic
   80.5 ps after its own: over the 62.5 ps between phases that the retiming loop needs (section The loop-unrolled DFE
   and its timing in docs/design.md). Cause, as far as looked at: the redesigned latch decides later there; the
   sampling delay at ss with the wires doubled was not searched (SAMPLE_DELAY is the tt figure), so a part of the
-  count may be the placement. A scratch search at that point stopped on the block runs' own check: the check
-  deck's ck0 crossed 8.5 ps apart between its second and third cycles, over the 5 ps the search allows.
+  count may be the placement. A search of the instant at that point, from a script that the project does not
+  keep, stopped on the block runs' own check of the check deck's ck0 crossings (at most 5 ps apart from cycle to
+  cycle); its figures are left out.
 
 ### clkbuf on the latch scaled for its offset row (2026-12-19)
-Figures from pi_lin under signoff sim (schematic netlists) unless marked; "code-0 deck" is the interpolator bench's code-0 deck
-(benches/pi_lin.py's code_deck, the latch clock pins as capacitors) run from a scratch script.
+Figures from pi_lin under signoff sim (schematic netlists). The trials marked "code-0 deck" ran the interpolator bench's code-0 deck
+(benches/pi_lin.py's code_deck, the latch clock pins as capacitors) from a script that the project does not keep: their figures are left
+out, and each entry rests on pi_lin's figures for the sizes taken.
 - What failed: the clock buffer's ck0 edges were 69.7 / 70.5 ps 20-80 % at ss with the wires doubled (reversals 1 there), against
   about 15 ps. Cause: the latch's clock pins grew to 9.85 / 6.99 fF at tt (2.54 / 3.20 before), so each latch group is about 47 fF at
   ss with the wires doubled, on a second inverter of 16/11 fins. Fix: NI1 20/14 and NI2 96/64 fins; 14.79 / 14.30 ps there,
   13.71 / 13.15 at ss, duty 49.1 to 49.7 % at tt, ss, ff and ss with the wires doubled.
-- What failed: with clkbuf's first inverter at 20/14 fins the interpolator's out_p rise was 20.9 ps at ss (code-0 deck), over its
-  20 ps target. Cause: out_p rises through one 4-fin PMOS of the SR NAND, into 34 fins of clkbuf gates. Fix: that PMOS 8 fins.
-- What failed: with the 8-fin PMOS alone out_n fell 6.4 ps after out_p rose at ss (code-0 deck), against 0.4 ps before. Cause: out_p
-  now rises faster than the 8-fin pull-down takes out_n down. Fix: the pull-downs NSAD/NSBD 16 fins and their pulse inverters 4/4;
-  skew 0.35 / 0.41 / 0.27 ps at tt / ss / ff, steps and INL as before (4.66 / 4.19 / 5.57 ps, 0.58 / 1.23 / 0.97 ps).
+- What failed: with clkbuf's first inverter at 20/14 fins the interpolator's out_p rise came out over its 20 ps target at ss (code-0
+  deck). Cause: out_p rises through one 4-fin PMOS of the SR NAND, into 34 fins of clkbuf gates. Fix: that PMOS 8 fins; out_p's rise
+  16.33 ps at ss.
+- What failed: with the 8-fin PMOS alone out_n fell late against out_p's rise at ss (code-0 deck). Cause: out_p now rises faster than
+  the 8-fin pull-down takes out_n down. Fix: the pull-downs NSAD/NSBD 16 fins and their pulse inverters 4/4; skew 0.35 / 0.41 / 0.27 ps
+  at tt / ss / ff, steps and INL as before (4.66 / 4.19 / 5.57 ps, 0.58 / 1.23 / 0.97 ps).
 - Seen, not fixed: at ss with the wires doubled the interpolator has 3 reversals, at its quadrant changes (the worst -0.67 ps); no row
   takes that point. With the former clkbuf it had 1 there.
 - What failed (DFE timing bench, on the resized clkbuf and the latch scaled for its offset row): 65 wrong d bits and 39 wrong e
@@ -646,11 +651,10 @@ Figures from pi_lin under signoff sim (schematic netlists) unless marked; "code-
   2026-12-19, schematic netlists), wrong on every phase, though every setup and hold margin to the demux is large (smallest setup
   60.5 ps, smallest hold 104.2 ps). With the former clkbuf the bench stopped at ss with the wires doubled ("phase 0's clock ck0 crosses
   in bits of another phase"). Cause, as far as it was looked into: the slicer input, 600 ohm a side into eight latches of the scaled
-  latch's input capacitance and ten route loads: the differential input at one of phase 0's bits moved from 83.7 mV 20 ps before
-  the ck0 crossing to 47.1 mV 10 ps after it (the source's levels are 0, +-100 and +-200 mV; read from the run's waveform file by a
-  scratch script), so the levels the thresholds sort are smeared. The same bench run with the slicer source at 60 ohm a side (its
-  run_bench from a scratch script, the same header and cell netlists, ss with the wires doubled) gave 0 wrong d and 0 wrong e bits,
-  smallest setup 67.6 ps, smallest hold 103.5 ps. Not fixed here: it is the latch's input load against the slicer's source.
+  latch's input capacitance and ten route loads, so the levels the thresholds sort are smeared within a bit (the source's levels are
+  0, +-100 and +-200 mV). The waveform reading and the run with a stiffer slicer source that showed it came from a script that the
+  project does not keep, so their figures are left out; the bench's own runs with the stiff source that mended it are in the next
+  section. Not fixed here: it is the latch's input load against the slicer's source.
 
 ### The DFE timing bench on the scaled latch (2026-12-19)
 Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing`, schematic netlists.
