@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {dt_latch: double-tail latch with a dual-difference threshold, a tail-capacitor first stage and an SR output stage that holds its decision a cycle
-Topology (double-tail latch of Schinkel et al., ISSCC 2007, as used in High-Speed Baud-Rate Clock and Data Recovery, section 4.1; the first
-stage's tail capacitors after the dynamic amplifier of van Elzakker et al., JSSC 2010):
+Topology (the double-tail latch of A Double-Tail Latch-Type Voltage Sense Amplifier with 18ps Setup+Hold Time, as High-Speed Baud-Rate
+Clock and Data Recovery uses it in section 4.1, Analog Design; the first stage's tail capacitors after the dynamic amplifier of the
+comparator of A 10-bit Charge-Redistribution ADC Consuming 1.9 uW at 1 MS/s; neither paper is among the project's reference documents,
+so no section of theirs is given):
 - First stage, clocked by clk: two NMOS pairs with their own clocked tails. xa is pulled down by inp (NA1) and refn (NA2), xb by inn (NB1) and
   refp (NB2), so xa falls first when inp + refn > inn + refp, i.e. (inp - inn) > (refp - refn). NPA/NPB precharge xa/xb to vdd while clk is low.
   Each tail (NT1 from ta, NT2 from tr) runs into a capacitor (CTA from tca, CTB from tcr) that NRA/NRB empty while clkb is high. When clk
@@ -43,15 +45,14 @@ seeds, each latch its own clock pair (15 ps 20-80 % edges), the CTLE as committe
 - NPA/NPB 32: precharge xa/xb (a 288-fin and a 576-fin drain each) within the reset phase.
 - NIL/NIR 96, NPL/NPR 48, NPT 96, NNL/NNR 12: the second stage, twice the 48 / 24 / 48 / 6 before, so that its own mismatch, seen at xa/xb
   against their difference, stays small. The offset moves +/-0.310 mV a mV on NIL/NIR and -/+0.293 on NPL/NPR, every other device of the
-  stage 0.000; with mismatch on the second stage's seven devices alone the 30 seeds give 1.93 mV of 1-sigma at tt (5.85 mV worst; the
-  earlier 2.0 mV was the latch before). Not taken: NPL/NPR 96 (3.95 mV of 1-sigma at tt, more, and at ss a check latch decided both ways
-  over 2.07 mV); NIL/NIR 192 (3.61 mV at ss, but clock to q 63.7 / 65.3 ps there). NNL/NNR turn on only after the outputs have parted.
+  stage 0.000 (the second stage's share over the seeds, from a script that the project does not keep, is left out). Not taken:
+  NPL/NPR 96 (3.95 mV of 1-sigma at tt, more, and at ss a check latch decided both ways over 2.07 mV); NIL/NIR 192 (3.61 mV at ss, but clock to q 63.7 / 65.3 ps there). NNL/NNR turn on only after the outputs have parted.
 - NIVP 2 / NIVN 5, NDQP/NDBP 10, NDQN/NDBN 8, NOBP 14 / NOBN 12: q drives a dfe_sel input and, through its transmission gate, the
   selector's d net; the q and qb drivers are alike so that outp and outn see equal gate loads.
 - NKQ*/NKB* 1: the weakest device, so that the drivers overturn them at once; they hold q through the reset phase.
 Figures at tt / ss / ff (the runs above): offset worst 10.33 / 10.67 / 10.33 mV (seed 17 at every corner) against the latch offset row's
-12 mV; 1-sigma 3.51 / 3.87 / 3.34 mV against the project's 4 mV; threshold gain 1.048 / 1.159 / 0.931. With the CTLE's output at 200 ohm
-(the bench's source resistance set to it, a trial) the gain at ss was 1.111 and the 1-sigma 3.78 mV. Clock to q of a plain latch at
+12 mV; 1-sigma 3.51 / 3.87 / 3.34 mV against the project's 4 mV; threshold gain 1.048 / 1.159 / 0.931. The bench sets its source
+resistance to the CTLE's measured output (the figures on the resized CTLE are at the end). Clock to q of a plain latch at
 +10 / -10 mV (mid-supply crossings at its pins): 35.27 / 36.96 ps, 49.95 / 52.18 ps, 29.08 / 30.29 ps (35.5 / 37.1 ps at tt before).
 Clock pins (benches/pi_lin.py's pin deck, run by the offset bench): clk 9.71 / 8.83 / 10.72 fF, clkb 7.00 / 6.25 / 8.22 fF (2.54 / 3.20 fF
 at tt before), for which clkbuf was sized. 67.6 / 61.2 / 87.2 fJ a decision from the latch's own supply with the input toggling every

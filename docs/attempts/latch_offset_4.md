@@ -25,11 +25,10 @@ command on the netlist with the sizes changed, each named below.
   (0.16 at ss). Not taken: CTA 160 fF (gain 1.243 and 1-sigma 4.02 mV at ss), NT2 48 fins (gain 0.657 at ss),
   the second stage's PMOS pair NPL/NPR at 96 fins (1-sigma 3.95 mV at tt, and the ss run stopped: a check latch
   decided both ways over 2.07 mV at +115 mV).
-- The CTLE's output resistance: the CTLE was being resized to about 200 ohm in its second stage at the time. A trial with the
-  bench's source resistance set to 200 ohm (a wrapper of the bench, trial sizes, CTB 116 fF) gave gain 1.097 /
-  1.134 and 1-sigma 3.60 / 3.82 mV at tt / ss (1.155 / 1.184 and 3.65 / 3.93 at the measured 595 / 682 ohm), and at
-  ss with CTB 100 fF 1.111 and 3.78 mV: a lower resistance lowers both a little. The bench measures the
-  resistance, so its figures follow the CTLE; the section below gives them on the merged circuits.
+- The CTLE's output resistance: the CTLE was being resized to about 200 ohm in its second stage at the time. The bench
+  measures the resistance and sets its source to it, so its figures follow the CTLE; the section below gives them on the
+  merged circuits (198.0 / 226.5 / 168.4 ohm). A trial at 200 ohm on the trial sizes ran from a script around the bench that
+  the project does not keep, so its figures are left out.
 - Costs (the same runs, a plain latch with the same source, loads and clock): clock to q at +10 / -10 mV 35.27 /
   36.96 ps at tt, 49.95 / 52.18 at ss, 29.08 / 30.29 at ff (35.5 / 37.1 and 48.9 / 51.1 for attempt 2's latch, on
   20 ps edges); input capacitance 6.16 / 5.79 / 6.52 fF a latch input at 8 GHz in reset (2.15 fF at tt before);
@@ -37,8 +36,8 @@ command on the netlist with the sizes changed, each named below.
   fF at tt before); 67.6 / 61.2 / 87.2 fJ a decision from the latch's own supply, the input toggling every cycle
   (the clock pins and inputs not counted).
 - Not taken either: the second stage's NIL/NIR at 192 fins gave 3.61 mV of 1-sigma at ss (worst 11.36 mV, gain
-  1.088) but clock to q 63.74 / 65.26 ps there, 14 ps slower. With mismatch on the second stage's seven devices
-  alone (a wrapper of the bench setting the other draws to zero, tt) the 30 seeds give 1.93 mV of 1-sigma.
+  1.088) but clock to q 63.74 / 65.26 ps there, 14 ps slower. The second stage's own share of the offset (a run with
+  the other devices' draws set to zero, from a script around the bench that the project does not keep) is left out.
 - Found on the way: the DFE timing bench at ss with the wires doubled (`signoff sim signoff/stabaud.toml
   dfe_timing --corner ss --at wscale=2`) stopped on this latch with the committed clkbuf (phase 0's clock crossed
   in another phase's bits); clkbuf was then sized for the heavier pins, and the bench passes on it (docs/failures.md, section The DFE timing bench on the scaled latch).
