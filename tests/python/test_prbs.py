@@ -15,12 +15,13 @@ def as_str(bits):
 
 
 def test_prbs7_first_bits_for_the_fixed_seed():
-    # typed in from the recurrence b[k] = b[k-7] xor b[k-6] with b[-7..-1] all ones (not from prbs.py)
+    # from the recurrence b[k] = b[k-7] xor b[k-6] with b[-7..-1] all ones, unrolled here rather than taken from prbs.py:
+    # b[0..5] = 1 xor 1 = 0, b[6] = b[-1] xor b[0] = 1, b[7..11] = 0, b[12] = b[5] xor b[6] = 1, b[13] = b[6] xor b[7] = 1
     assert as_str(prbs.prbs7(16)) == "0000001000001100"
 
 
 def test_prbs31_first_bits_for_the_fixed_seed():
-    # typed in from the recurrence b[k] = b[k-31] xor b[k-28] with b[-31..-1] all ones:
+    # from the recurrence b[k] = b[k-31] xor b[k-28] with b[-31..-1] all ones, unrolled here rather than taken from prbs.py:
     # 28 zeros, then b[28..30] = 1, b[31..55] = 0, b[56..61] = 1, b[62] = 0
     expect = "0" * 28 + "111" + "0" * 25 + "111111" + "0"
     assert as_str(prbs.prbs31(len(expect))) == expect

@@ -1,7 +1,8 @@
 # Synthetic folders for scripts/wires_table.py
 
-Typed in for tests/python/test_wires_table.py: the layout of one sign-off run (`run/spec/BENCH/ss` and
-`run/spec/BENCH/ss_wscale_2.0`), each file holding only what the table reads. No simulation made them.
+Inputs of tests/python/test_wires_table.py, committed as they are: the layout of one sign-off run (`run/spec/BENCH/ss`
+and `run/spec/BENCH/ss_wscale_2.0`), each file holding only what the table reads. No script, simulation or sign-off run
+made them: their figures are chosen values, picked so that each answer below is known in advance.
 
 Known answers (ss, then ss with wires 2x):
 
