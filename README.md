@@ -10,14 +10,13 @@ SystemVerilog logic deserialises it, trains the lane from reset and keeps tracki
 design follows High-Speed Baud-Rate Clock and Data Recovery (master's thesis, University of Toronto, 2018),
 chapters 2 to 4.
 
-Where it stands: every analog block is a transistor schematic with junction capacitance and wire loads,
-drawn with its devices wired; the logic (`rtl/`) trains a real-number model of the lane (`model/`) whose
-parameters come from block runs on transistors at the same corner, and the whole transistor lane then carries
-PRBS7 on the codes that the logic found, at tt, ss and ff and at ss with every wire load doubled. The logic goes
-through the stock OpenROAD flow on asap7, routed with no violation and no negative slack at the slow and fast
-corners with a 5 % derate; five planted faults (two circuit slips, two logic slips, one in the flow's
-constraints) are each caught by a row; `docs/datasheet.md` is generated from the sign-off run. What is not met
-is listed in `signoff/pending`, which is empty of rows: the data latch's offset row is met since its fourth recorded attempt (a scaled latch, the CTLE resized to drive nine of them, the clock buffer resized for their clock pins). After training the logic keeps tracking on any traffic (decision-directed: the PRBS checker only reports), acquires and tracks with the transmitter up to 200 ppm off the receive clocks, and flags a loss of lock in every mode; the model's supply and temperature ramp moves every block between block runs at both of its ends, in both directions (section Background tracking). Only a last line of SIGNOFF PASS from `signoff` is signed off.
+Where it stands: every analog block is a transistor schematic (no layout: ASAP7 draws no analog block here); the
+logic (`rtl/`) trains a real-number model of the lane (`model/`) on parameters from block runs on transistors at the
+same corner, and the whole transistor lane, every device in it nominal (no mismatch), then carries PRBS7 on the codes
+that the logic found, at tt, ss, ff and at ss with every wire load doubled; the logic is routed through the stock
+OpenROAD flow on asap7. Section Results gives the last CI run, `signoff/pending` what is not met, and
+`docs/datasheet.md` (generated from a sign-off run) the ports, supplies, register map and every row. `signoff` is a
+tool this project needs and does not contain; only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 ## Block diagram
 
@@ -52,6 +51,25 @@ is listed in `signoff/pending`, which is empty of rows: the data latch's offset 
      pi_slice_m, clkbuf_m (delay tables from block runs), div2_m, demux2_m, rx_slice_m, model_top around the
      real stabaud_logic
 ```
+
+## Set up and test
+
+On a machine with the tools that section Run it lists (ngspice, xschem, Icarus Verilog, Verilator, Yosys,
+OpenROAD-flow-scripts under `$FLOW_HOME`, the ASAP7 kit under `$PDK_ROOT`, Python 3.11) and `signoff`, from the
+project's folder:
+
+    make setup                                     # the .venv, from the PyPI packages in requirements.txt
+    rsync -rl --exclude pending ../shared/lock/ .  # with ../shared beside the project: the locked limits
+    make lane                                      # the netlists, then the lane bench at tt: block runs, the model
+                                                   # trained by the logic, the slice on transistors
+
+The test command (the unit tests of our measurements, bench parts and model, the channel check, the logic's lint,
+RTL testbenches and reset test):
+
+    make -j4 test
+
+`make help` lists every target; section Run it gives the other benches and `make signoff`, section Cost of a run
+the lane's time.
 
 ## Results
 
@@ -112,9 +130,13 @@ core (`make model-speed`, 2026-12-19, on an earlier parameter set), under the 10
 
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt: every code and the training
-state against link time) come from the tt lane bench of the CI run of a8e04ab (`make plots LANE_RUN=<its folder>`:
-scripts/plot_eye.py, scripts/plot_train_trace.py); `plots/channel_loss.png` is the channel's loss, drawn by
-`scripts/plot_channel.py`.
+state against link time) come from the tt lane bench of the clean-clone CI run of a8e04ab (`.ci/run`, 2026-12-20),
+drawn by `make plots LANE_RUN=<that run's lane folder at tt>` (scripts/plot_eye.py, scripts/plot_train_trace.py).
+`plots/channel_loss.png` comes from no CI run: it is the committed bench channel's loss at 20 cm
+(benches/channel.spice, an ngspice `.ac` run of its RLGC ladder between 50 ohm a side), drawn by `make plots`
+(scripts/plot_channel.py) and committed with that script in commit 2687db1 (2026-12-18); the ladder's values at 20 cm
+have not changed since, and drawn again in the round of a8e04ab it came out byte for byte the same (section
+Datasheet).
 
 ## Background tracking
 
@@ -374,7 +396,10 @@ code, the interpolators' delay against code through their clock buffers, the lat
 instant, the DAC steps, the front end's noise), the model with the real logic from reset to done, and then the
 corner's whole transistor deck at the codes that the logic found (Cs, α, pii and piq = pii + 16, pia, dLev and
 its sign). The model's eye at the same codes and sampling instant is compared with the transistors'
-(`eye_error_pct`). `tests/cases/lane_codes.toml` and `make sweep-codes` (a sweep of the transistor front end at
+(`eye_error_pct`). The transistor lane runs without device mismatch: its nine latches, like every other device in
+it, are nominal. The mismatch is carried by the latch offset bench (30 fixed seeds, a delvtrand on every device of
+the latch) and by the model, whose nine latches take offsets measured on nine further fixed seeds at the corner
+(section Margins). `tests/cases/lane_codes.toml` and `make sweep-codes` (a sweep of the transistor front end at
 tt) remain as a reference only.
 
 ## The logic and the model
