@@ -738,3 +738,25 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
 - Fix: the patch remade on the present register block (the same slip: SCRATCH left out of the reset branch; the
   reset test reads 32 unknown outputs with it); all five patches pass `git apply --check` on the tree of this
   round's CI run.
+
+### The interpolator slip set aside as uncaught was caught by the linearity bench (2026-12-20)
+- What failed: the planted interpolator slip tried first (the quadrant mux's two select bits swapped, c4 and c5
+  exchanged between its levels) was set aside as a slip that the sign-off does not catch, since the model with
+  the real logic, on the committed tt set with its phase table reordered the same way, still trained at 10 of
+  16 lock phases.
+- Cause: only the model's training row had been tried on it. The slip puts the code's quadrants in the order
+  0, 2, 1, 3, so the interpolator's phase jumps a UI at codes 16 and 48 and two UI back at 32; the linearity
+  bench measures every code's delay.
+- Fix: the slip is a planted fault again (tests/faults/pi_code_bits_swapped.patch, fault_circuit_pi_bits),
+  caught by pi_lin at the typical corner (the project's row pi_step_tt): `signoff sim signoff/stabaud.toml pi_lin
+  --corner tt` on a copy of 463f164 with the patch applied gave 1 reversal, a largest step of 67.19 ps (at most
+  9; 4.66 clean) and INL 63.02 ps (at most 10; 0.58 clean), all three rows missed.
+
+### Faults that reran the slowest benches (2026-12-20)
+- What failed: the faults check took 1,563 to 1,922 s of CI: the interpolator slip reran the model bench at tt,
+  ss and ff one after another (each a nested run with one slot, 1,496 s and 4,319 CPU s) though its figure was
+  2000 us at every corner, and the reset slip reran the logic bench around the model to read the reset test.
+- Cause: a fault reruns its row at every corner of the row, on the row's bench.
+- Fix: each fault aimed at the shortest bench and fewest corners that catch it: the project's rows
+  train_time_tt (the model bench at tt), pi_step_tt (pi_lin at tt) and reset_alone (the reset test alone,
+  benches/logic.py --reset-only); the logic slip stays on the logic bench and the layout fault on the flow.
