@@ -148,7 +148,7 @@ Check decks of each block, run outside sign-off, at tt, ss and ff (ideal clock a
   of sel31 and the lock on PRBS31. Cause: the counters were zeroed only by reset and clear. Fix: a change of sel31
   zeroes both counters (and drops lock); an automatic relock after a loss of lock still keeps them, so the errors
   of a slip stay counted.
-- 2026-12-19. What failed: two words typed into tb_pattern_pd (a late 011, and one-UI pulses) expected one vote
+- 2026-12-19. What failed: two words written into tb_pattern_pd (a late 011, and one-UI pulses) expected one vote
   and none, and the detector gave two and one. Cause: the testbench: each word also held a 100 pattern centred on
   the boundary with the previous word. Fix: the expectations count the boundary pattern (two late votes), and the
   pulse case repeats 0101 words, which make no boundary pattern.

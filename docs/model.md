@@ -63,8 +63,10 @@ not known before the model trains on the file. Every model latch (h, l and the a
 instant, and the lane bench takes its eye, its margins to +-alpha, its e-bus agreement and its adaptive-sampler
 check at each latch clock's crossing plus the same latch_tsample, so that the model's eye and the lane's are
 taken at the same instant. (A latch's instant depends on its threshold: before, latch_tsample was searched with
-refp = refn, and a tt lane's +-alpha latches decided like point samples 7.5 to 20 ps before that instant; the
-block runs' details still give the zero-threshold instant beside the +-alpha one.) The +-alpha latches of the slice
+refp = refn, and a tt lane's +-alpha latches decided like point samples taken well before that instant, a count
+made by a script that was not kept, so no figure of it is given here; the lane bench's e_bus_agreement_pct and its
+scan of the instant give that comparison now. The block runs' details still give the zero-threshold instant beside
+the +-alpha one.) The +-alpha latches of the slice
 take one instant; the adaptive latch at its dlev threshold takes the same one (not searched at its own). U is the code
 unwrapped: the data I interpolator follows its own code one change at a time (a change from 63 to 0 moves the
 phase one step later, not a period back); the Q interpolator and the adaptive one take the code nearest the I
