@@ -34,7 +34,7 @@ help:
 	@echo "make wires-table  the slow corner with and without the wire loads doubled, from one sign-off run (RUN)"
 	@echo "make flow         the logic through the stock OpenROAD flow on asap7 (about 20 min on 8 cores): route_violations,"
 	@echo "                  setup and hold slack at slow and fast, derate_pct; make layout-plot draws plots/logic_layout.png"
-	@echo "make datasheet    docs/datasheet.md and plots/jtol.png from one sign-off run (RUN, COMMIT, DATASHEET_LABEL)"
+	@echo "make datasheet    docs/datasheet.md and plots/jtol.png from one sign-off run (RUN, COMMIT, DATE, DATASHEET_LABEL)"
 
 setup: .venv/done
 .venv/done: requirements.txt
@@ -337,16 +337,17 @@ eye-scan: setup netlist
 .PHONY: datasheet
 # The datasheet and the jitter tolerance plot from the folder of ONE sign-off run (RUN, default
 # build/signoff/stabaud): every figure from that run's files (scripts/datasheet.py, scripts/plot_jtol.py).
-# COMMIT (the commit the run was made on) and DATASHEET_LABEL (words on the run, its date: report.json records
-# none) go into the datasheet's first lines; DATASHEET_OUT and JTOL_OUT move the outputs.
+# COMMIT (the commit the run was made on), DATE (the run's date: report.json records none) and DATASHEET_LABEL
+# (more words on the run) go into the datasheet's lines on the run; DATASHEET_OUT and JTOL_OUT move the outputs.
 COMMIT ?=
+DATE ?=
 DATASHEET_LABEL ?=
 DATASHEET_OUT ?= docs/datasheet.md
 JTOL_OUT ?= plots/jtol.png
 datasheet: setup
 	$(PY) scripts/plot_jtol.py $(RUN) --out $(JTOL_OUT) $(if $(DATASHEET_LABEL),--run '$(DATASHEET_LABEL)')
 	$(PY) scripts/datasheet.py $(RUN) --out $(DATASHEET_OUT) $(if $(COMMIT),--commit $(COMMIT)) \
-		$(if $(DATASHEET_LABEL),--label '$(DATASHEET_LABEL)')
+		$(if $(DATE),--date '$(DATE)') $(if $(DATASHEET_LABEL),--label '$(DATASHEET_LABEL)')
 # ---- datasheet (end)
 
 # ---- flow (begin)

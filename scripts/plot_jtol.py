@@ -1,22 +1,23 @@
 #!/usr/bin/env python3
 """Plot the model's sinusoidal jitter tolerance against frequency at each corner of one sign-off run.
 
-    .venv/bin/python scripts/plot_jtol.py RUN [--out plots/jtol.png] [--run TEXT] [--config signoff/stabaud.toml]
+    .venv/bin/python scripts/plot_jtol.py RUN [--out plots/jtol.png] [--run TEXT]
 
-RUN is the folder of ONE `signoff run` (build/signoff/stabaud). For each corner of the jitter tolerance row
-(the row whose figure is model.jtol_uipp in the configuration, read with scripts/datasheet.py's reader) the plot
-reads RUN/spec/model/CORNER/model_summary.json (jtol_<f>mhz_uipp at each frequency, the worst jtol_uipp, the BER,
-the search's cap and the random jitter rj_ui) and model_details.txt (the jitter run's input noise noise_rms_mv and
-its Cs), and draws UIpp against MHz on a log axis, one line a corner, with the row's limit drawn over the
+RUN is the folder of ONE `signoff run` (build/signoff/stabaud). For each corner at which that run judged the row
+jtol (its report.json, spec/table.md and spec/values.csv, read with scripts/datasheet.py's reader: the row's
+limit and corners) the plot reads RUN/spec/model/CORNER/model_summary.json (jtol_<f>mhz_uipp at each frequency,
+the worst jtol_uipp, the BER, the search's cap and the random jitter rj_ui) and model_details.txt (the jitter
+run's input noise noise_rms_mv and its Cs), and draws UIpp against MHz on a log axis, one line a corner, with the row's limit drawn over the
 row's frequencies (1 to 40 MHz). The frequencies that the bench runs above the row's range (100 MHz), which the
 summary holds in its table jtol_beyond_row, continue each line dashed (a run's summary without that table
-draws the row's frequencies alone). The caption gives the random jitter and the input noise the estimate assumed, and the run
-(--run, or RUN's path). A missing folder or file, a summary without the figures or a worst that is not the least
+draws the row's frequencies alone). The caption gives the random jitter and the input noise the estimate
+assumed, and the run (--run, or RUN's path). A missing folder or file, a summary without the figures or a worst that is not the least
 of the frequencies' fails with the reason on stderr (exit 1).
 """
 
 import argparse
 import importlib.util
+import re
 import sys
 import textwrap
 from pathlib import Path
@@ -31,29 +32,93 @@ else:
     _spec.loader.exec_module(datasheet)
 
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+JTOL_ROW = "jtol"       # the row whose figure is the model bench's jtol_uipp
 
 
-def jtol_row(config):
-    rows = [r for r in config.rows if r.bench == "model" and r.figure == "jtol_uipp"]
-    if len(rows) != 1:
-        raise datasheet.DatasheetError(f"{config.path}: expected one row of figure model.jtol_uipp, found {len(rows)}")
-    if rows[0].minimum is None:
-        raise datasheet.DatasheetError(f"{config.path}: row {rows[0].name} has no min")
-    return rows[0]
+JTOL_FREQ = re.compile(r"^jtol_([0-9.]+)mhz_uipp$")
 
 
-def read_run(run, config_path=ROOT / "signoff" / "stabaud.toml"):
-    """(row, {corner: datasheet.read_jtol(...)}: its "beyond" the frequencies above the row's range) for the jitter
-    tolerance row's corners."""
-    datasheet.need_dir(run, "RUN")
-    config = datasheet.read_config(config_path)
-    row = jtol_row(config)
-    jt = {c: datasheet.read_jtol(run, c) for c in row.corners}
-    return row, jt
+def details_section(path, title):
+    """`name: value` lines of a model_details.txt section `---- TITLE` (up to the next `---- `)."""
+    lines = Path(path).read_text().splitlines()
+    starts = [n for n, line in enumerate(lines) if line.strip() == f"---- {title}"]
+    if len(starts) != 1:
+        raise datasheet.DatasheetError(f"{path}: expected one `---- {title}` section, found {len(starts)}")
+    out = {}
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("---- "):
+            break
+        if ": " in line and not line.startswith("note: "):
+            k, v = line.split(": ", 1)
+            out[k.strip()] = v.strip()
+    return out
 
 
-def plot(run, out, label=None, config_path=ROOT / "signoff" / "stabaud.toml"):
-    row, jt = read_run(run, config_path)
+def read_jtol(run, corner):
+    """The model bench's jitter tolerance at one corner: {mhz: UIpp} from model_summary.json, its worst, BER,
+    cap, random jitter and decision noise, the frequencies above the row's ("beyond"), and the jitter run's input
+    noise and Cs from model_details.txt's jtol section. The worst must be the least of the frequencies'."""
+    folder = Path(run) / "spec" / "model" / corner
+    path = folder / "model_summary.json"
+    summary = datasheet.read_json(path, f"model at {corner}")
+    jtol = summary.get("jtol")
+    if not isinstance(jtol, dict):
+        raise datasheet.DatasheetError(f"{path}: no jtol table")
+    by_freq = {datasheet.number(m[1], f"{path}: {k}"): datasheet.number(v, f"{path}: {k}")
+               for k, v in jtol.items() if (m := JTOL_FREQ.match(k))}
+    if not by_freq:
+        raise datasheet.DatasheetError(f"{path}: no jtol_<f>mhz_uipp in jtol")
+    out = {"corner": corner, "by_mhz": dict(sorted(by_freq.items()))}
+    for name in ("jtol_uipp", "jtol_ber", "rj_ui", "jtol_cap_uipp", "latch_noise_mv", "clock_jitter_ps_rms"):
+        if name not in jtol:
+            raise datasheet.DatasheetError(f"{path}: jtol has no {name}")
+        out[name] = datasheet.number(jtol[name], f"{path}: jtol.{name}")
+    beyond = summary.get("jtol_beyond_row", {})
+    if not isinstance(beyond, dict):
+        raise datasheet.DatasheetError(f"{path}: jtol_beyond_row is not a table")
+    out["beyond"] = {}
+    for name, value in beyond.items():
+        m = re.fullmatch(r"jtol_([0-9p]+)mhz_uipp", name)
+        if not m:
+            raise datasheet.DatasheetError(f"{path}: jtol_beyond_row holds {name!r}, not a frequency's UIpp")
+        mhz = datasheet.number(m[1].replace("p", "."), f"{path}: {name}")
+        if mhz <= max(by_freq):
+            raise datasheet.DatasheetError(f"{path}: jtol_beyond_row's {name} lies inside the row's frequencies")
+        out["beyond"][mhz] = datasheet.number(value, f"{path}: {name}")
+    out["beyond"] = dict(sorted(out["beyond"].items()))
+    if out["jtol_uipp"] != min(by_freq.values()):
+        raise datasheet.DatasheetError(f"{path}: jtol_uipp {datasheet.fmt(out['jtol_uipp'])} is not the least of "
+                                       f"the frequencies' ({datasheet.fmt(min(by_freq.values()))})")
+    details = folder / "model_details.txt"
+    if not details.is_file():
+        raise datasheet.DatasheetError(f"model at {corner}: no file {details}")
+    section = details_section(details, "jtol")
+    for name in ("noise_rms_mv", "cs"):
+        if name not in section:
+            raise datasheet.DatasheetError(f"{details}: the jtol section has no {name}")
+    out["noise_mv"] = datasheet.number(section["noise_rms_mv"], f"{details}: noise_rms_mv")
+    out["cs"] = int(datasheet.number(section["cs"], f"{details}: cs"))
+    return out
+
+
+def read_run(run):
+    """(the row jtol as the run's report.json and table.md give it, {corner: read_jtol(...)}) at the corners at
+    which the run judged the row (values.csv)."""
+    if not Path(run).is_dir():
+        raise datasheet.DatasheetError(f"RUN: no folder {run}")
+    _, rows = datasheet.read_rows(run)
+    row = rows.get(JTOL_ROW)
+    if row is None or not row["values"]:
+        raise datasheet.DatasheetError(f"{run}: the row {JTOL_ROW} is not in this run")
+    m = re.fullmatch(r"at least ([-+0-9.eE]+)", row["limit"])
+    if not m:
+        raise datasheet.DatasheetError(f"{run}: the row {JTOL_ROW}'s limit {row['limit']!r} is not `at least X`")
+    row["minimum"] = datasheet.number(m[1], f"{run}: the row {JTOL_ROW}'s limit")
+    return row, {c: read_jtol(run, c) for c in dict.fromkeys(w.split()[0] for w in row["values"])}
+
+
+def plot(run, out, label=None):
+    row, jt = read_run(run)
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -73,8 +138,8 @@ def plot(run, out, label=None, config_path=ROOT / "signoff" / "stabaud.toml"):
         capped = [(fi, ui) for fi, ui in zip(f, u) if ui >= j["jtol_cap_uipp"]]
         if capped:
             ax.plot(*zip(*capped), "^", color=COLOURS.get(corner), ms=8, mfc="none")
-    ax.hlines(row.minimum, f_row[0], f_row[-1], color="k", lw=1.2, ls="--",
-              label=f"row {row.name}: at least {datasheet.fmt(row.minimum)} {row.unit}")
+    ax.hlines(row["minimum"], f_row[0], f_row[-1], color="k", lw=1.2, ls="--",
+              label=f"row {row['name']}: at least {datasheet.fmt(row['minimum'])} {row['unit']}")
     ax.set_xlabel("sinusoidal jitter frequency, MHz")
     ax.set_ylabel("jitter tolerance, UIpp")
     ax.set_xlim(f_all[0] / 1.3, f_all[-1] * 1.3)
@@ -110,10 +175,9 @@ def main(argv=None):
     ap.add_argument("run", help="the folder of one sign-off run (build/signoff/stabaud)")
     ap.add_argument("--out", default=str(ROOT / "plots" / "jtol.png"))
     ap.add_argument("--run", dest="label", help="the run, for the caption (default: RUN's path)")
-    ap.add_argument("--config", default=str(ROOT / "signoff" / "stabaud.toml"))
     args = ap.parse_args(argv)
     try:
-        out = plot(args.run, args.out, args.label, args.config)
+        out = plot(args.run, args.out, args.label)
     except (datasheet.DatasheetError, OSError) as error:
         print(f"plot_jtol: failed: {error}", file=sys.stderr)
         return 1
