@@ -230,7 +230,7 @@ def pick(values):
 
 def min_typ_max(row):
     """Cells: the least with its point, the value at tt, the greatest with its point."""
-    if row is None or not row["values"]:
+    if not row["values"]:
         return [NOT_IN_RUN] * 3
     low, high = pick([(w, v) for w, (v, _) in row["values"].items()])
     typ = row["values"].get("tt")
@@ -261,30 +261,27 @@ def corner_cell(row, corner):
     return "; ".join(fmt(v) + (f" ({' '.join(w.split()[1:])})" if " " in w else "") for w, v in got) or NOT_THERE
 
 
-def lane_points(folder):
-    base = Path(folder) / "spec" / "lane"
-    names = [p.name for p in base.iterdir() if (p / "lane_summary.json").is_file()] if base.is_dir() else []
-    order = ["tt", "ss", "ff"]
-    return sorted(names, key=lambda n: ("_" in n, order.index(n.split("_")[0]) if n.split("_")[0] in order else 9, n))
+def summaries(folder, bench, file):
+    """[(point, path)] of a bench's summaries in the run, plain corners first: 'ss_wscale_2' shown 'ss wscale=2'."""
+    paths = sorted(Path(folder).glob(f"spec/{bench}/*/{file}"), key=lambda p: (
+        "_" in p.parent.name, ["tt", "ss", "ff", p.parent.name.split("_")[0]].index(p.parent.name.split("_")[0]),
+        p.parent.name))
+    out = []
+    for path in paths:
+        w = path.parent.name.split("_")
+        out.append((" ".join([w[0]] + [f"{k}={v}" for k, v in zip(w[1::2], w[2::2])]) if len(w) % 2 else
+                    path.parent.name, path))
+    return out
 
 
 def codes_table(folder):
     """The trained codes of the lane at each point and of the model at each corner, from their summaries."""
     names = ("cs", "alpha", "dlev", "pii", "pia")
-    lines = head(["bench at point", *names])
-    found = []
-    for point in lane_points(folder):
-        path = Path(folder) / "spec" / "lane" / point / "lane_summary.json"
-        words = point.split("_")
-        where = " ".join([words[0]] + [f"{k}={v}" for k, v in zip(words[1::2], words[2::2])]) \
-            if len(words) % 2 else point
-        found.append((f"lane at {where}", path, "codes"))
-    model = Path(folder) / "spec" / "model"
-    for corner in sorted((p.name for p in model.iterdir() if (p / "model_summary.json").is_file()),
-                         key=lambda c: ["tt", "ss", "ff", c].index(c)) if model.is_dir() else []:
-        found.append((f"model at {corner}", model / corner / "model_summary.json", "train"))
+    found = [(f"lane at {p}", path, "codes") for p, path in summaries(folder, "lane", "lane_summary.json")]
+    found += [(f"model at {p}", path, "train") for p, path in summaries(folder, "model", "model_summary.json")]
     if not found:
         return [f"The lane and model benches' summaries are {NOT_IN_RUN}."]
+    lines = head(["bench at point", *names])
     for title, path, key in found:
         codes = read_json(path, title).get(key)
         if not isinstance(codes, dict):
@@ -394,7 +391,7 @@ def the_run(report, args):
     line = (f"SIGNOFF {verdict} {report.get('name', 'stabaud')}{'' if verdict == 'PASS' else ' (not signed off)'}: "
             + "; ".join(parts))
     return (f"commit {args.commit}" if args.commit else "commit not given",
-            f"date {args.date}" if args.date else "no date given (report.json records none)", line)
+            f"date {args.date}" if args.date else "no date given", line)
 
 
 def intro(report, args):
@@ -475,12 +472,14 @@ def run_table(report, rows, folder, args):
     commit, date, line = the_run(report, args)
     lines = ["## The sign-off run", "",
              f"The run: {commit}, {date}{f', {args.label}' if args.label else ''}; its folder `{shown(folder)}`; "
-             f"its verdict line, from report.json: `{line}`.", "",
-             "Every row of the run's spec check in sign-off's order: its limit, its value at each corner (other "
-             f"conditions in brackets; {NOT_THERE}: not judged there), the worst (report.json's figure), the "
-             "source of the figure and sign-off's status (\"on the schematic\": the bench ran its cells from their "
-             "schematics, as the model bench's block runs do).", "",
-             *head(["row", "limit", "unit", *cs, "worst", "source", "status"])]
+             f"its verdict line, from report.json: `{line}`.", ""]
+    if not rows:
+        return lines + ["The run left the spec check out: no row is in it.", ""]
+    lines += ["Every row of the run's spec check in sign-off's order: its limit, its value at each corner (other "
+              f"conditions in brackets; {NOT_THERE}: not judged there), the worst (report.json's figure), the "
+              "source of the figure and sign-off's status (\"on the schematic\": the bench ran its cells from their "
+              "schematics, as the model bench's block runs do).", "",
+              *head(["row", "limit", "unit", *cs, "worst", "source", "status"])]
     for row in rows.values():
         worst = NOT_IN_RUN if row["worst"] is None else f"{fmt(row['worst'])} ({row['where']})"
         lines.append(md([("stretch: " if row["stretch"] else "") + f"{row['about']} (`{row['name']}`)", row["limit"],

@@ -119,6 +119,18 @@ def test_the_run_and_what_is_not_met(run, capsys):
     assert "no date given" in text.splitlines()[4]
 
 
+def test_a_run_without_the_spec_check(run, capsys):
+    def left_out(data):
+        data.update(verdict="PARTIAL", not_run=["spec"], figures={})
+        data["checks"].pop("spec")
+    edit_report(run, left_out)
+    code, text, err = sheet(run, capsys)
+    assert code == 0, err
+    assert cells(section(text, "Key figures"), "`jtol`")[1:7] == [ds.NOT_IN_RUN] * 6
+    assert "The run left the spec check out: no row is in it." in section(text, "The sign-off run")
+    assert cells(section(text, "What is not met"), "spec (check)")[1] == ds.NOT_IN_RUN
+
+
 def test_codes_and_the_flow_summary(run, capsys):
     code, text, err = sheet(run, capsys)
     assert code == 0, err
