@@ -4,15 +4,15 @@
     .venv/bin/python scripts/plot_jtol.py RUN [--out plots/jtol.png] [--run TEXT]
 
 RUN is the folder of ONE `signoff run` (build/signoff/stabaud). For each corner at which that run judged the row
-jtol (its report.json, spec/table.md and spec/values.csv, read with scripts/datasheet.py's reader: the row's
-limit and corners) the plot reads RUN/spec/model/CORNER/model_summary.json (jtol_<f>mhz_uipp at each frequency,
-the worst jtol_uipp, the BER, the search's cap and the random jitter rj_ui) and model_details.txt (the jitter
-run's input noise noise_rms_mv and its Cs), and draws UIpp against MHz on a log axis, one line a corner, with the row's limit drawn over the
-row's frequencies (1 to 40 MHz). The frequencies that the bench runs above the row's range (100 MHz), which the
-summary holds in its table jtol_beyond_row, continue each line dashed (a run's summary without that table
-draws the row's frequencies alone). The caption gives the random jitter and the input noise the estimate
-assumed, and the run (--run, or RUN's path). A missing folder or file, a summary without the figures or a worst that is not the least
-of the frequencies' fails with the reason on stderr (exit 1).
+jtol (its report.json, spec/table.md and spec/values.csv, read with scripts/datasheet.py's reader: the row's limit
+and corners) the plot reads RUN/spec/model/CORNER/model_summary.json (jtol_<f>mhz_uipp at each frequency, the worst
+jtol_uipp, the BER, the search's cap and the random jitter rj_ui) and model_details.txt (the jitter run's input
+noise noise_rms_mv and its Cs), and draws UIpp against MHz on a log axis, one line a corner, with the row's limit
+drawn over the row's frequencies (1 to 40 MHz). The frequencies that the bench runs above the row's range (100
+MHz), which the summary holds in its table jtol_beyond_row, continue each line dashed (a run's summary without that
+table draws the row's frequencies alone). The caption gives the random jitter and the input noise the estimate
+assumed, and the run (--run, or RUN's path). A missing folder or file, a summary without the figures or a worst
+that is not the least of the frequencies' fails with the reason on stderr (exit 1).
 """
 
 import argparse
@@ -86,7 +86,7 @@ def read_jtol(run, corner):
             raise datasheet.DatasheetError(f"{path}: jtol_beyond_row's {name} lies inside the row's frequencies")
         out["beyond"][mhz] = datasheet.number(value, f"{path}: {name}")
     out["beyond"] = dict(sorted(out["beyond"].items()))
-    if out["jtol_uipp"] != min(by_freq.values()):
+    if abs(out["jtol_uipp"] - min(by_freq.values())) > 1e-9 * abs(out["jtol_uipp"]):
         raise datasheet.DatasheetError(f"{path}: jtol_uipp {datasheet.fmt(out['jtol_uipp'])} is not the least of "
                                        f"the frequencies' ({datasheet.fmt(min(by_freq.values()))})")
     details = folder / "model_details.txt"

@@ -63,7 +63,8 @@ def test_key_figures_pick_the_corners_in_both_orders(run, capsys):
     assert code == 0, err
     key = section(text, "Key figures")
     # figure, min, typ, max, unit, limit, source, row
-    assert cells(key, "`ctle_boost_highest`")[1:7] == ["12.3 (ss)", "13.8", "14.5 (ff)", "dB", "at least 11", "schematic"]
+    assert cells(key, "`ctle_boost_highest`")[1:7] == \
+        ["12.3 (ss)", "13.8", "14.5 (ff)", "dB", "at least 11", "schematic"]
     assert cells(key, "`jtol`")[1:7] == ["0.45 (ff)", "0.49", "0.6 (ss)", "UIpp", "at least 0.3", "model"]
     assert cells(key, "`latch_offset`")[1:4] == ["19 (ff)", "20", "21 (ss)"]
     assert cells(key, "`eye_slow`")[1:4] == ["190 (ss)", ds.NOT_THERE, "190 (ss)"]
