@@ -1,10 +1,10 @@
 # A cut-down sign-off run for scripts/datasheet.py and scripts/plot_jtol.py
 
 Made for tests/python/test_datasheet.py: `run/` stands for the folder of one sign-off run, with the files the
-datasheet and the plot read and only what they read of each: `report.json` (verdict, checks, the spec check's
-items and its stretch note, figures), `spec/table.md` and `spec/values.csv` as sign-off writes them, the lane
-bench's `lane_summary.json` at each point and the model bench's `model_summary.json` and `model_details.txt` at
-each corner. No simulation made them; the figures are chosen so that a wrong pick shows.
+datasheet and the plot read and only what they read of each: `report.json` (laid out as sign-off writes it:
+verdict, checks, the spec check's items and its stretch note, figures), `spec/table.md` and `spec/values.csv` as
+sign-off writes them, the lane bench's `lane_summary.json` at each point and the model bench's `model_summary.json`
+and `model_details.txt` at each corner. No simulation made them; the figures are chosen so that a wrong pick shows.
 
 Known answers:
 
