@@ -23,10 +23,10 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - linearity: one PRBS7 run of the front end at LINEARITY_CS, compared with xdc + sum b_n p(t - n ui).
 - noise: `.noise` of the same front end (Sparse solver: KLU breaks .noise) at each Cs code, the output
   noise at v(slp, sln) integrated from NOISE_BAND[0] to NOISE_BAND[1] (3 x the baud rate).
-- interpolator delays: the interpolator linearity bench's decks (benches/pi_lin.py: pi_slice, a clkbuf on
-  each output with the latch clock pins of the slice as capacitors, measured by its pin deck) at every
-  code at the corner; the delay to ck180 is read from the same runs. The code decks run at a largest step of
-  PI_STEP_PS (2 ps; pi_lin's rows at 1 ps). With linearity=False the linearity run is skipped (a diagnostic:
+- interpolator delays: the interpolator linearity bench's decks (python/stabaud/pi_decks.py, which
+  benches/pi_lin.py runs: pi_slice, a clkbuf on each output with the latch clock pins of the slice as
+  capacitors, measured by its pin deck) at every code at the corner; the delay to ck180 is read from the same
+  runs. The code decks run at a largest step of PI_STEP_PS (2 ps; pi_lin's rows at 1 ps). With linearity=False the linearity run is skipped (a diagnostic:
   no item of the file comes from it).
 - latch sampling instant and aperture (latch_tsample, latch_aperture): the same bench's check deck at code 0
   (five real dt_latch on the two buffer outputs, as in the slice) with each latch's input a step from
@@ -62,7 +62,7 @@ drift ramp ends lists their Cs codes in drift_cs, and holds every end item for t
 
 import concurrent.futures
 import dataclasses
-import importlib.util
+import heapq
 import math
 import os
 import re
@@ -73,7 +73,12 @@ from pathlib import Path
 
 import numpy as np
 
-from stabaud import lane_deck, measure, ngspice, pi_measure, prbs, signoff_env, sources
+from stabaud import lane_deck, measure, ngspice, pi_decks, pi_measure, prbs, sigma_runs, signoff_env, sources
+# the shared parts (python/stabaud/block_decks.py), which python/stabaud/sigma_runs.py takes from there; given here
+# under their names of this module too
+from stabaud.block_decks import (LATCH_EDGE, NOISE_BAND, BlockRunError, integrated_noise,  # noqa: F401
+                                 latch_deck, latch_input_sources, latch_probe_source, latch_thresholds)
+from stabaud.block_decks import finite as _finite, rewrite as _rewrite  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[2]
 CHANNEL = ROOT / "benches" / "channel.spice"
@@ -81,8 +86,9 @@ CHANNEL = ROOT / "benches" / "channel.spice"
 # ngspice runs at once, one thread each. In the clean-clone CI run of 7c190de, with 2, a bench's block runs took
 # 20 to 25 minutes of wall time at the start of sign-off (eight benches at once, 1.9 times the CPU time of their
 # runs) and 15.6 minutes in the planted-fault check, where the machine's other cores were idle (1,838 s of ngspice
-# CPU): 4 lets a bench that runs alone use half the machine, at the same CPU cost where the benches crowd it.
-JOBS = 4
+# CPU): half the machine's cores (4 of 8) lets a bench that runs alone use half the machine, at the same CPU cost
+# where the benches crowd it; on 2 cores, one run at a time.
+JOBS = signoff_env.share(0.5)
 
 N_CS = 16
 PI_CODES = 64
@@ -114,7 +120,6 @@ FRONT_END_ALPHA = 0           # the alpha code of the front end's rdac7 (tests/c
 LINEARITY_CS = 15             # the highest boost: the largest swing inside the CTLE
 LINEARITY_BITS = 72           # bits compared, after the channel's delay and LINEARITY_SETTLE_UI
 LINEARITY_SETTLE_UI = 4
-NOISE_BAND = (1e6, None)      # Hz; None: 3 x the baud rate
 NOISE_POINTS_PER_DECADE = 40
 # ps, the largest time step of the interpolator's code decks in the block runs. Against pi_lin's 1 ps, over the 64
 # codes at tt (a run outside sign-off, 2026-12-19): worst step 4.668 against 4.667 ps, INL 0.5795 against 0.5798 ps, 0 reversals
@@ -141,7 +146,6 @@ LATCH_ALPHA_STEP_MV = 20.0
 # first probes (the search failed there), so the bracket reaches 80 ps.
 LATCH_BRACKET = (-30e-12, 80e-12)
 LATCH_ROUNDS = 3
-LATCH_EDGE = 1e-12            # s, the input step's linear ramp
 LATCH_READ = 0.45             # the decision is read this share of a period after the clk crossing
 ALPHA_DAC_CODES = (0, 32, 64, 96, 127)
 DLEV_DAC_CODES = (0, 64, 127)
@@ -203,10 +207,6 @@ def has_drift_ends(params):
 def drift_codes(params):
     """The Cs codes that have drift ramp ends in a parameter set (read_params): [] for a corner's set."""
     return check_drift_codes(params["drift_cs"]) if "drift_cs" in params else []
-
-
-class BlockRunError(RuntimeError):
-    """A block run that failed, or a figure that can't be made from it."""
 
 
 # ---------------------------------------------------------------------------------------------- environment
@@ -302,26 +302,13 @@ def lane_clock_delay():
 
 
 def load_pi_lin():
-    """benches/pi_lin.py as a module (its decks, runner and delay reading)."""
-    path = ROOT / "benches" / "pi_lin.py"
-    if not path.is_file():
-        raise BlockRunError(f"{path} is missing")
-    spec = importlib.util.spec_from_file_location("stabaud_pi_lin", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    """The interpolator linearity bench's decks, runner and delay reading: the library's module
+    python/stabaud/pi_decks.py, which benches/pi_lin.py runs as its bench (the functions here that take `pi_lin`
+    take it, or a stand-in)."""
+    return pi_decks
 
 
 # ---------------------------------------------------------------------------------------------- measurements
-
-def _finite(name, values):
-    a = np.asarray(values, dtype=float)
-    if a.ndim != 1 or a.size < 2:
-        raise BlockRunError(f"{name}: expected a 1-D series of at least two samples")
-    if not np.all(np.isfinite(a)):
-        raise BlockRunError(f"{name}: NaN or infinite values")
-    return a
-
 
 def on_grid(t, x, start, dt, n, name="waveform"):
     """x(t) linearly interpolated at start + i dt, i < n; the waveform must cover the grid."""
@@ -444,14 +431,6 @@ def dfe_eyes(params):
     """dfe_eye at each Cs code of a parameter set (read_params), V."""
     return [dfe_eye(params[f"pulse_cs{cs}"], params["pulse_dt"], params["ui"], params["xdc_cs"][cs])[0]
             for cs in range(N_CS)]
-
-
-def integrated_noise(freq, density):
-    """sqrt(integral of density^2 df) by the trapezoid rule: density in V/sqrt(Hz) at rising frequencies."""
-    f, d = _finite("frequency", freq), _finite("noise density", np.abs(density))
-    if f.size != d.size or np.any(np.diff(f) <= 0) or f[0] <= 0:
-        raise BlockRunError("noise: frequencies must rise from above 0, one density each")
-    return float(math.sqrt(np.trapezoid(d ** 2, f)))
 
 
 def flip_bracket(taus, decisions):
@@ -640,20 +619,56 @@ def read_params(path):
 
 # ---------------------------------------------------------------------------------------------- runner
 
+# Runs that other runs wait on take the next free place before the runs that nothing waits on: the interpolator's
+# pins and code 0 (each latch search's rounds start from code 0's delays), the latch searches' rounds (three in
+# a row for each threshold), the DAC (the search at +-alpha takes its step), the sigma runs and the latch offsets'
+# rounds (each a run after a run). The other 63 codes, the pulses and the noise runs fill the places between. The
+# order changes no run and no figure (each deck is the same), only when each run starts.
+CHAIN_RUNS = re.compile(r"pi_[a-z]+_(pins|code0)|latch_.*|sigma_.*|dac")
+
+
+class Gate:
+    """At most `count` holders at once; a waiting holder of a lower rank goes first, the same rank in the order
+    they came (a threading.Semaphore has no order)."""
+
+    def __init__(self, count):
+        self.free = max(1, int(count))
+        self.cond = threading.Condition()
+        self.waiting = []            # heap of (rank, ticket)
+        self.tickets = 0
+
+    def acquire(self, rank=1):
+        with self.cond:
+            me = (rank, self.tickets)
+            self.tickets += 1
+            heapq.heappush(self.waiting, me)
+            while not (self.free > 0 and self.waiting[0] == me):
+                self.cond.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.cond.notify_all()   # the next in line may take a place that is still free
+
+    def release(self):
+        with self.cond:
+            self.free += 1
+            self.cond.notify_all()
+
+
 class Runs:
-    """ngspice runs in one folder, at most `jobs` at once; the wall time of each run is kept."""
+    """ngspice runs in one folder, at most `jobs` at once (the runs of CHAIN_RUNS first); the wall time of each
+    run is kept."""
 
     def __init__(self, folder, jobs):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.gate = threading.Semaphore(max(1, int(jobs)))
+        self.gate = Gate(jobs)
         self.lock = threading.Lock()
         self.times = {}
         self.prefix = ""                 # a sub-folder's runs are timed as <sub>:<name>
         self.reruns = []                 # runs made again with the default solver after KLU failed
         self.abort = threading.Event()   # set after a failure: the runs still waiting do not start
         if not os.environ.get("SPICE_USERINIT_DIR"):
-            # pi_lin's runner reads the folder's .spiceinit; ngspice.run writes the same one
+            # pi_decks' runner reads the folder's .spiceinit; ngspice.run writes the same one
             (self.folder / ".spiceinit").write_text(ngspice.spiceinit_text())
 
     def sub(self, name):
@@ -666,7 +681,8 @@ class Runs:
         return child
 
     def _timed(self, name, call):
-        with self.gate:
+        self.gate.acquire(0 if CHAIN_RUNS.fullmatch(name) else 1)
+        try:
             if self.abort.is_set():
                 raise BlockRunError(f"{name}: not run, an earlier run failed")
             start = time.time()
@@ -675,6 +691,8 @@ class Runs:
             finally:
                 with self.lock:
                     self.times[self.prefix + name] = time.time() - start
+        finally:
+            self.gate.release()
 
     def spice(self, deck, name):
         try:
@@ -858,7 +876,6 @@ def run_dac(runs, env):
 
 def run_sigma(runs, env, pi_lin):
     """python/stabaud/sigma_runs.py's runs at the corner: (latch_noise V rms, clock_jitter s rms, details lines)."""
-    from stabaud import sigma_runs
     return sigma_runs.run_sigma(runs, env, pi_lin)
 
 
@@ -899,15 +916,9 @@ def run_latch_offsets(runs, env):
     return offsets, lines + list(got.reruns)
 
 
-# ---- interpolator and latch decks (benches/pi_lin.py)
+# ---- interpolator and latch decks (python/stabaud/pi_decks.py; the latch decks in python/stabaud/block_decks.py)
 
 EXTRA_PI_VECTORS = "v(ck180)"
-
-
-def _rewrite(text, old, new, what):
-    if text.count(old) != 1:
-        raise BlockRunError(f"benches/pi_lin.py's {what} deck no longer has `{old}`, which this module rewrites")
-    return text.replace(old, new)
 
 
 def pi_pin_deck(pi_lin, tag, header, netlist, period, ports):
@@ -918,8 +929,7 @@ def pi_pin_deck(pi_lin, tag, header, netlist, period, ports):
 def pi_code_deck(pi_lin, tag, code, header, netlist, period, pins):
     """pi_lin's code deck, its vectors written to a file of this run's own, with v(ck180) added last, at a
     largest step of PI_STEP_PS (pi_lin's own is 1 ps)."""
-    text = pi_lin.code_deck(code, header, netlist, period, pins=pins)
-    text = _rewrite(text, "tran 1p ", f"tran {PI_STEP_PS:g}p ", "code")
+    text = pi_lin.code_deck(code, header, netlist, period, pins=pins, step_ps=PI_STEP_PS)
     vectors = "v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)"
     return _rewrite(text, f"wrdata code{code}.txt {vectors}",
                     f"wrdata pi_{tag}_code{code}.txt {vectors} {EXTRA_PI_VECTORS}", "code")
@@ -931,68 +941,6 @@ def pi_delays(data, pi_lin, vdd, period):
     p = pi_lin.delay_of(data, vdd, period)
     n = pi_lin.delay_of(data[:, [0, 1, data.shape[1] - 1]], vdd, period)
     return p, n
-
-
-def latch_probe_source(n, probes, lo_first, side="p", gain=1.0):
-    """PWL text of latch n's input source (V): lo_first until the first probe; for each probe (t_step, t_back,
-    lo, hi) a LATCH_EDGE ramp from lo to hi centred on t_step, hi until t_back, then a ramp to the next
-    probe's lo (or back to this one's). side "p": the source v_d<n> of inp (node dp<n>), "n": v_dn<n> of inn
-    (node dn<n>); each level times gain (a differential drive gives inp +x/2 and inn -x/2)."""
-    if side not in ("p", "n"):
-        raise BlockRunError(f"latch {n}: side {side!r}, not p or n")
-    points = [(0.0, lo_first)]
-    for i, (t_step, t_back, lo, hi) in enumerate(probes):
-        if t_step - LATCH_EDGE / 2 <= points[-1][0] or t_back <= t_step + LATCH_EDGE:
-            raise BlockRunError(f"latch {n}: probes overlap")
-        after = probes[i + 1][2] if i + 1 < len(probes) else lo
-        points += [(t_step - LATCH_EDGE / 2, lo), (t_step + LATCH_EDGE / 2, hi), (t_back, hi),
-                   (t_back + LATCH_EDGE, after)]
-    pairs = " ".join(f"{t:.6e} {v * gain:.6e}" for t, v in points)
-    return f"v_d{n} dp{n} dcm pwl({pairs})" if side == "p" else f"v_dn{n} dn{n} dcm pwl({pairs})"
-
-
-def latch_input_sources(n, probes, lo_first, threshold):
-    """The input source text of latch n for a search at `threshold` (V, its refp - refn): at 0 the check deck's
-    own single-ended drive (inp = dcm + x, inn = dcm); otherwise a differential one, inp = dcm + x/2 and
-    inn = dcm - x/2, as the CTLE drives the slicer input, so that the input's common mode stays at dcm."""
-    if not probes:     # a constant level
-        if threshold == 0:
-            return f"v_d{n} dp{n} dcm {lo_first:.6g}"
-        return f"v_d{n} dp{n} dcm {lo_first / 2:.6e}\nv_dn{n} dn{n} dcm {-lo_first / 2:.6e}"
-    if threshold == 0:
-        return latch_probe_source(n, probes, lo_first)
-    return (latch_probe_source(n, probes, lo_first, "p", 0.5) + "\n" +
-            latch_probe_source(n, probes, lo_first, "n", -0.5))
-
-
-def latch_thresholds(threshold, latches):
-    """refp - refn of each latch of a search at `threshold` (V): +threshold on the even latches, -threshold on
-    the odd ones, as the slice's h latches take the alpha DAC's outputs and its l latches take them swapped."""
-    return {n: (threshold if n % 2 == 0 else -threshold) for n in range(latches)}
-
-
-def latch_deck(pi_lin, name, header, netlist, period, ports, sources_by_latch, threshold=0.0):
-    """pi_lin's check deck at code 0 (five real dt_latch on the buffers) with each latch's input source
-    replaced, writing v(ck180) and the latches' q after its own vectors to a file of this run's own.
-    threshold (V): 0 keeps the deck's refp = refn = dcm and inn = dcm; otherwise latch n's refp and refn are
-    dcm + t/2 and dcm - t/2 (t from latch_thresholds) and its inn is node dn<n>, which its sources drive
-    (latch_input_sources)."""
-    text = pi_lin.code_deck(0, header, netlist, period, ports=ports)
-    if threshold != 0:
-        for n, t in latch_thresholds(threshold, pi_lin.LATCHES).items():
-            clk, clkb = ("ck0", "ck180") if n in pi_lin.CLK_ON_CK0 else ("ck180", "ck0")
-            line = pi_lin._latch(n, ports, clk, clkb)[0]
-            nodes = {"inp": f"dp{n}", "inn": f"dn{n}", "refp": f"rp{n}", "refn": f"rn{n}", "clk": clk,
-                     "clkb": clkb, "q": f"q{n}", "qb": f"qb{n}", "vdd": "vdd", "vss": "vss"}
-            wired = f"x_l{n} " + " ".join(nodes[p.lower()] for p in ports) + " dt_latch"
-            refs = f"v_rp{n} rp{n} dcm {t / 2:.6e}\nv_rn{n} rn{n} dcm {-t / 2:.6e}"
-            text = _rewrite(text, line + "\n", wired + "\n" + refs + "\n", "check")
-    for n in range(pi_lin.LATCHES):
-        text = _rewrite(text, f"v_d{n} dp{n} dcm {0.01 if n % 2 == 0 else -0.01}\n", sources_by_latch[n] + "\n",
-                        "check")
-    vectors = "v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)"
-    qs = " ".join(f"v(q{n})" for n in range(pi_lin.LATCHES))
-    return _rewrite(text, f"wrdata check0.txt {vectors}", f"wrdata {name}.txt {vectors} v(ck180) {qs}", "check")
 
 
 def search_flips(decide, offsets, bracket, rounds, per):
@@ -1095,16 +1043,27 @@ def latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p
     return flips
 
 
-def pi_condition(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details):
-    """Pin capacitances, then the code decks at `codes`; returns (codes, raw delays p, raw delays n)."""
-    pins = pi_lin.pin_capacitance(runs.pi(pi_lin, f"pi_{tag}_pins", pi_pin_deck(pi_lin, tag, header, netlist, period,
-                                                                              ports)), vdd, period)
-    details.append(f"pi {tag}: latch clk pin {pins[0] * 1e15:.4f} fF, clkb pin {pins[1] * 1e15:.4f} fF")
-    with concurrent.futures.ThreadPoolExecutor(max(2, len(codes))) as pool:
-        jobs = {c: pool.submit(runs.pi, pi_lin, f"pi_{tag}_code{c}",
-                                 pi_code_deck(pi_lin, tag, c, header, netlist, period, pins))
-                for c in codes}
-        raw = {c: pi_delays(job.result(), pi_lin, vdd, period) for c, job in jobs.items()}
+def pi_condition(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details, first=None):
+    """Pin capacitances, then the code decks at `codes`; returns (codes, raw delays p, raw delays n). first: a
+    concurrent.futures.Future that is given (raw delay p, raw delay n) of codes[0] as soon as its run is read,
+    before the other codes end (or the error that stopped it), for the runs that need that code alone."""
+    try:
+        pins = pi_lin.pin_capacitance(runs.pi(pi_lin, f"pi_{tag}_pins", pi_pin_deck(pi_lin, tag, header, netlist,
+                                                                                  period, ports)), vdd, period)
+        details.append(f"pi {tag}: latch clk pin {pins[0] * 1e15:.4f} fF, clkb pin {pins[1] * 1e15:.4f} fF")
+        with concurrent.futures.ThreadPoolExecutor(max(2, len(codes))) as pool:
+            jobs = {c: pool.submit(runs.pi, pi_lin, f"pi_{tag}_code{c}",
+                                     pi_code_deck(pi_lin, tag, c, header, netlist, period, pins))
+                    for c in codes}
+            raw = {}
+            for c, job in jobs.items():
+                raw[c] = pi_delays(job.result(), pi_lin, vdd, period)
+                if first is not None and c == codes[0]:
+                    first.set_result(raw[c])
+    except BaseException as error:
+        if first is not None and not first.done():
+            first.set_exception(error)
+        raise
     return np.array(codes), np.array([raw[c][0] for c in codes]), np.array([raw[c][1] for c in codes])
 
 
@@ -1151,16 +1110,36 @@ def _check_netlist(pi_lin, env):
 
 
 def pi_and_latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, dac_job, details):
-    """The interpolator at `codes`, then the latch's flips at a zero threshold (d = 0 and +-8 mV: the window)
-    and its flip at +-alpha (d = 0; LATCH_ALPHA_CODE times the alpha DAC's step of the same condition, from
-    dac_job): (pi results, {offset: flip} at zero, flip at +-alpha, alpha V)."""
-    got = pi_condition(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details)
-    k0 = list(got[0]).index(0)
-    flips = latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, got[1][k0], got[2][k0], details)
-    alpha_v = LATCH_ALPHA_CODE * dac_job.result()[0][0]
-    at_alpha = latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, got[1][k0], got[2][k0],
-                            details, threshold=alpha_v, offsets=(0.0,), name=f"latch_alpha_{tag}",
-                            step_mv=LATCH_ALPHA_STEP_MV)[0.0]
+    """The interpolator at `codes` (codes[0] = 0), and beside the other codes, as soon as code 0's run is read, the
+    latch's flips at a zero threshold (d = 0 and +-8 mV: the window) and its flip at +-alpha (d = 0;
+    LATCH_ALPHA_CODE times the alpha DAC's step of the same condition, from dac_job), both searches at once: each
+    needs code 0's delays alone (and the second the DAC's step). Returns (pi results, {offset: flip} at zero,
+    flip at +-alpha, alpha V); the details in that order (the pins, the search at zero, the one at +-alpha)."""
+    if not codes or codes[0] != 0:
+        raise BlockRunError(f"pi {tag}: codes {codes[:3]}...: the latch searches need code 0 first")
+    first = concurrent.futures.Future()
+    lines = {"pi": [], "zero": [], "alpha": []}
+
+    def zero():
+        p, n = first.result()
+        return latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, p, n, lines["zero"])
+
+    def alpha():
+        p, n = first.result()
+        alpha_v = LATCH_ALPHA_CODE * dac_job.result()[0][0]
+        return latch_search(runs, pi_lin, tag, header, netlist, period, ports, vdd, p, n, lines["alpha"],
+                            threshold=alpha_v, offsets=(0.0,), name=f"latch_alpha_{tag}",
+                            step_mv=LATCH_ALPHA_STEP_MV)[0.0], alpha_v
+
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        pi_job = pool.submit(pi_condition, runs, pi_lin, tag, header, netlist, period, ports, vdd, list(codes),
+                             lines["pi"], first)
+        zero_job, alpha_job = pool.submit(zero), pool.submit(alpha)
+        got = pi_job.result()
+        flips = zero_job.result()
+        at_alpha, alpha_v = alpha_job.result()
+    for key in ("pi", "zero", "alpha"):
+        details.extend(lines[key])
     return got, flips, at_alpha, alpha_v
 
 

@@ -5,8 +5,8 @@
 runs: a blockruns.Runs (its folder, its jobs, its run times); env: blockruns.check_env's. Three runs:
 
 - sigma_tran: the interpolator linearity bench's check deck at code 0 (pi_slice, a clkbuf on each output, five real
-  dt_latch on the two buffers as in the slice; benches/pi_lin.py) for SETTLE_CYCLES + 1.9 periods, latch 0's
-  input at +LATCH_DV and latch 1's at -LATCH_DV (both on ck0, refp = refn), every node written. From it: ck0's
+  dt_latch on the two buffers as in the slice; python/stabaud/pi_decks.py through block_decks.latch_deck) for
+  SETTLE_CYCLES + 1.9 periods, latch 0's input at +LATCH_DV and latch 1's at -LATCH_DV (both on ck0, refp = refn), every node written. From it: ck0's
   first rising mid-supply crossing after the settling cycles and the edge's slope there; and the instant the
   latches' second stage fires after that crossing (fire_instant: where the second stage's differential output,
   outp - outn of latch 0 less that of latch 1, has grown to its input, xa - xb of latch 0 less that of latch 1),
@@ -30,9 +30,9 @@ from pathlib import Path
 
 import numpy as np
 
-from stabaud import blockruns, ngspice, pi_measure
+from stabaud import block_decks, ngspice, pi_decks, pi_measure
 
-BlockRunError = blockruns.BlockRunError
+BlockRunError = block_decks.BlockRunError
 
 K_BOLTZMANN = 1.380649e-23    # J/K
 LATCH_DV = 2e-3               # V, the differential input of the two gain latches (+ on latch 0, - on latch 1):
@@ -97,7 +97,7 @@ def edge_band_start(slope, vdd):
 def band_rms(freq, density, f_lo, f_hi):
     """sqrt of the integral of density^2 from f_lo to f_hi (trapezoids, the density interpolated on log f at the
     ends); the spectrum must cover the band."""
-    f, d = blockruns._finite("frequency", np.real(freq)), blockruns._finite("noise density", np.abs(density))
+    f, d = block_decks.finite("frequency", np.real(freq)), block_decks.finite("noise density", np.abs(density))
     if f.size != d.size or np.any(np.diff(f) <= 0) or f[0] <= 0:
         raise BlockRunError("noise: frequencies must rise from above 0, one density each")
     if not (f[0] * (1 - 1e-9) <= f_lo < f_hi <= f[-1] * (1 + 1e-9)):
@@ -111,9 +111,9 @@ def band_rms(freq, density, f_lo, f_hi):
 
 
 def noise_rms(freq, spectrum, log, name):
-    """The rms of a .noise run's output spectrum (blockruns.integrated_noise), checked against the onoise_total
+    """The rms of a .noise run's output spectrum (block_decks.integrated_noise), checked against the onoise_total
     that its log prints (within 2 %); raises when the log prints none."""
-    rms = blockruns.integrated_noise(np.real(freq), np.abs(spectrum))
+    rms = block_decks.integrated_noise(np.real(freq), np.abs(spectrum))
     total = re.search(r"(?m)^onoise_total\s*=\s*([-+0-9.eE]+)", log)
     if not total:
         raise BlockRunError(f"{name}: the log prints no onoise_total")
@@ -156,7 +156,7 @@ def path_crossings(t, v, path, level, t_last, slope_last, period):
 def crossing_slope(t, v, level, after, direction="rise"):
     """(instant, slope V/s) of the first crossing of `level` in `direction` after `after`: the instant linear
     between the two samples around it, the slope that of the samples within 1 ps of it (a straight-line fit)."""
-    t, v = blockruns._finite("time", t), blockruns._finite("edge", v)
+    t, v = block_decks.finite("time", t), block_decks.finite("edge", v)
     if t.size != v.size:
         raise BlockRunError("crossing: one value for each time")
     found = pi_measure.crossings(t, v, level, direction)
@@ -178,7 +178,7 @@ def crossing_slope(t, v, level, after, direction="rise"):
 def fire_instant(t, first, second, after):
     """The first instant after `after` where |second| (the second stage's differential output) has grown to
     |first| (its differential input), linear between samples."""
-    t, first, second = (blockruns._finite(n, x) for n, x in (("time", t), ("first stage", first),
+    t, first, second = (block_decks.finite(n, x) for n, x in (("time", t), ("first stage", first),
                                                              ("second stage", second)))
     if not t.size == first.size == second.size:
         raise BlockRunError("fire instant: one value of each stage for each time")
@@ -196,7 +196,7 @@ def node_capacitance(freq, current, v_ac=1.0):
     """A node's capacitance from an AC run that drives it with v_ac volts from an ideal source: the current into
     the node is minus the source's i(v), C = Im(-i) / (2 pi f v_ac) at each frequency; they must agree within
     CAP_SPREAD (else the admittance is not a capacitance). Returns their mean."""
-    f = blockruns._finite("frequency", np.real(freq))
+    f = block_decks.finite("frequency", np.real(freq))
     i = np.asarray(current, dtype=complex)
     if i.shape != f.shape or not np.all(np.isfinite(i)):
         raise BlockRunError("capacitance: one finite current for each frequency")
@@ -282,7 +282,7 @@ def deck_nodes(deck, text):
 
 
 def tran_deck(pi_lin, header, netlist, period, ports, text):
-    """The check deck (blockruns.latch_deck: code 0, five real latches) with latch 0 at +LATCH_DV and latch 1 at
+    """The check deck (block_decks.latch_deck: code 0, five real latches) with latch 0 at +LATCH_DV and latch 1 at
     -LATCH_DV, the others as the check deck has them, run for SETTLE_CYCLES + TRAN_CYCLES periods, every node
     written to sigma_tran.txt. Returns (deck, nodes written)."""
     levels = {n: (0.01 if n % 2 == 0 else -0.01) for n in range(pi_lin.LATCHES)}
@@ -290,10 +290,10 @@ def tran_deck(pi_lin, header, netlist, period, ports, text):
     for n in GAIN_LATCHES:
         if n not in pi_lin.CLK_ON_CK0:
             raise BlockRunError(f"the check deck's latch {n} is not clocked by ck0")
-    srcs = {n: blockruns.latch_input_sources(n, [], levels[n], 0.0) for n in levels}
-    deck = blockruns.latch_deck(pi_lin, "sigma_tran", header, netlist, period, ports, srcs)
+    srcs = {n: block_decks.latch_input_sources(n, [], levels[n], 0.0) for n in levels}
+    deck = block_decks.latch_deck(pi_lin, "sigma_tran", header, netlist, period, ports, srcs)
     stop = (pi_lin.SETTLE_CYCLES + pi_lin.MEASURE_CYCLES + 0.9) * period
-    deck = blockruns._rewrite(deck, f" {stop:.6e} uic", f" {(pi_lin.SETTLE_CYCLES + TRAN_CYCLES) * period:.6e} uic",
+    deck = block_decks.rewrite(deck, f" {stop:.6e} uic", f" {(pi_lin.SETTLE_CYCLES + TRAN_CYCLES) * period:.6e} uic",
                               "check")
     held, sourced = deck_nodes(deck, text)
     nodes = held + sourced
@@ -359,7 +359,7 @@ def cap_deck(header, netlist, ports, internal, values):
 
 def run_sigma(runs, env, pi_lin=None):
     """The three runs at env's corner in runs' folder: (latch_noise, clock_jitter, details lines)."""
-    pi_lin = pi_lin or blockruns.load_pi_lin()
+    pi_lin = pi_lin or pi_decks
     text = pi_lin.netlist_text(env["netlist"])
     ports = pi_lin.subckt_ports(text, "dt_latch")
     if ports is None:
@@ -397,7 +397,7 @@ def run_sigma(runs, env, pi_lin=None):
     c_b = node_capacitance(got["frequency"], got["i(vib_xb)"])
     latch_noise = kt_c_noise(c_a, c_b, gain, env["temp"])
     # the clock's noise at each crossing of its path, each held at its own instant
-    band = (blockruns.NOISE_BAND[0], blockruns.NOISE_BAND[1] or 3 * env["gbps"] * 1e9)
+    band = (block_decks.NOISE_BAND[0], block_decks.NOISE_BAND[1] or 3 * env["gbps"] * 1e9)
     held, _ = deck_nodes(deck, text)
     edges = path_crossings(t, v, CLOCK_PATH, vdd / 2, t_cross, slope, period)
     parts = []

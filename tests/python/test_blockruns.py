@@ -575,11 +575,13 @@ def fake_runs(tmp_path, monkeypatch):
         k = env["vdd"] / 0.7
         return (2e-3 * k, 0.0, 0.0), (2.5e-3 * k, 0.0, 0.0), {("n", 64): -0.16 * k}
 
-    def pi(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details):
+    def pi(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details, first=None):
         asked.append(("pi", tag, tuple(codes)))
         shift = {"nominal": 0.0, "start": 3e-12, "end": -2e-12}[tag]
         raw_p = np.mod(140e-12 + shift + np.array(codes) * 3.9e-12, period)
-        return np.array(codes), raw_p, np.mod(raw_p + period / 2, period)
+        raw_n = np.mod(raw_p + period / 2, period)
+        first.set_result((raw_p[0], raw_n[0]))
+        return np.array(codes), raw_p, raw_n
 
     def latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details, threshold=0.0,
               offsets=br.LATCH_OFFSETS_MV, name=None, step_mv=br.LATCH_STEP_MV):
@@ -798,3 +800,102 @@ def test_pi_code_deck_runs_at_the_block_runs_step():
     text = br.pi_code_deck(pi_lin, "nominal", 5, "h.spice", "n.spice", 250e-12, (4e-15, 4e-15))
     assert f"tran {br.PI_STEP_PS:g}p " in text and "tran 1p " not in text
     assert "wrdata pi_nominal_code5.txt" in text
+
+
+# ---------------------------------------------------------------------------------------------- order of the runs
+
+# s, a guard against a run order that would wait forever (the waits below are on events; a test whose event never
+# comes fails after this): the fakes do nothing else, so their events come within milliseconds on a loaded machine
+ORDER_GUARD_S = 120
+
+
+def test_gate_lets_a_lower_rank_go_first_and_keeps_the_order_within_a_rank():
+    import threading
+    gate = br.Gate(1)
+    gate.acquire()
+    order, threads = [], []
+
+    def take(tag, rank):
+        gate.acquire(rank)
+        order.append(tag)
+        gate.release()
+    for tag, rank in (("bulk a", 1), ("bulk b", 1), ("chain a", 0), ("chain b", 0)):
+        threads.append(threading.Thread(target=take, args=(tag, rank)))
+        threads[-1].start()
+        with gate.cond:       # each waits in turn, so that the order they came in is known
+            assert gate.cond.wait_for(lambda: len(gate.waiting) == len(threads), ORDER_GUARD_S)
+    gate.release()
+    for t in threads:
+        t.join(ORDER_GUARD_S)
+    assert order == ["chain a", "chain b", "bulk a", "bulk b"]
+
+
+def test_chain_runs_are_the_ones_others_wait_on():
+    for name in ("pi_nominal_pins", "pi_start_code0", "latch_nominal_r2", "latch_alpha_end_r0", "sigma_noise3",
+                 "latch_offset_r1", "dac"):
+        assert br.CHAIN_RUNS.fullmatch(name), name
+    for name in ("pi_nominal_code1", "pi_end_code60", "pulse_cs3_iso", "noise_cs0", "linearity", "pi_nominal_code10"):
+        assert not br.CHAIN_RUNS.fullmatch(name), name
+
+
+def test_latch_searches_start_once_code_0_is_read_before_the_other_codes(tmp_path, monkeypatch):
+    """Code 1 onwards end only after both latch searches have started: pi_and_latch must start them from code
+    0's delays alone (a version that waited for every code would leave the codes waiting, and fail here)."""
+    import threading
+    import types
+    searched = {"zero": threading.Event(), "alpha": threading.Event()}
+    fake_pi = types.SimpleNamespace(
+        pin_deck=lambda header, netlist, period, ports: "wrdata pins.txt i(vk) i(vkb)\n",
+        pin_capacitance=lambda data, vdd, period: (1e-15, 1e-15),
+        code_deck=lambda code, header, netlist, period, pins=None, step_ps=1:
+            f"tran {step_ps:g}p\nwrdata code{code}.txt v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)\n",
+        delay_of=lambda data, vdd, period: float(data[0, 2]))
+
+    class FakeRuns:
+        def pi(self, pi_lin, name, text):
+            code = int(name.rsplit("code", 1)[1]) if "code" in name else None
+            if code:
+                for which, event in searched.items():
+                    assert event.wait(ORDER_GUARD_S), f"{name}: the {which} latch search had not started"
+            d = 0.0 if code is None else 1e-12 * (140 + 4 * code)
+            return np.array([[0.0, 0.0, d, d + 125e-12]])
+
+    def latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, delay_p, delay_n, details, threshold=0.0,
+              offsets=br.LATCH_OFFSETS_MV, name=None, step_mv=br.LATCH_STEP_MV):
+        assert (delay_p, delay_n) == (140e-12, 265e-12)                 # code 0's
+        searched["alpha" if threshold else "zero"].set()
+        details.append(f"search at {threshold:g}")
+        return {d: 1e-12 * (5 + d / 4) for d in offsets}
+    monkeypatch.setattr(br, "latch_search", latch)
+    dac = __import__("concurrent.futures").futures.Future()
+    dac.set_result(((2e-3, 0.0, 0.0), None, None))
+    details = []
+    got, flips, at_alpha, alpha_v = br.pi_and_latch(FakeRuns(), fake_pi, "nominal", "h", "n", PERIOD, None, 0.7,
+                                                    list(range(8)), dac, details)
+    assert list(got[0]) == list(range(8)) and got[1][3] == pytest.approx(152e-12)
+    assert alpha_v == pytest.approx(br.LATCH_ALPHA_CODE * 2e-3) and at_alpha == pytest.approx(5e-12)
+    assert flips[8.0] == pytest.approx(7e-12)
+    assert details[0].startswith("pi nominal: latch clk pin") and details[1:] == ["search at 0", "search at 0.08"]
+
+
+def test_a_failed_code_0_fails_the_latch_searches_too(monkeypatch):
+    import types
+    fake_pi = types.SimpleNamespace(
+        pin_deck=lambda header, netlist, period, ports: "wrdata pins.txt i(vk) i(vkb)\n",
+        pin_capacitance=lambda data, vdd, period: (1e-15, 1e-15),
+        code_deck=lambda code, header, netlist, period, pins=None, step_ps=1:
+            f"tran {step_ps:g}p\nwrdata code{code}.txt v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)\n",
+        delay_of=lambda data, vdd, period: float(data[0, 2]))
+
+    class FakeRuns:
+        def pi(self, pi_lin, name, text):
+            if name.endswith("code0"):
+                raise br.BlockRunError(f"{name}: timestep too small")
+            return np.array([[0.0, 0.0, 1e-10, 2e-10]])
+    searched = []
+    monkeypatch.setattr(br, "latch_search", lambda *a, **k: searched.append(a))
+    dac = __import__("concurrent.futures").futures.Future()
+    dac.set_result(((2e-3, 0.0, 0.0), None, None))
+    with pytest.raises(br.BlockRunError, match="code0: timestep too small"):
+        br.pi_and_latch(FakeRuns(), fake_pi, "nominal", "h", "n", PERIOD, None, 0.7, list(range(4)), dac, [])
+    assert searched == []

@@ -1,5 +1,6 @@
 """Tests of the interpolator linearity arithmetic (python/stabaud/pi_measure.py) and of the interpolator
-bench's own functions (benches/pi_lin.py: delay, edges, pin capacitance)."""
+bench's own functions (python/stabaud/pi_decks.py, which benches/pi_lin.py runs: delay, edges, pin capacitance,
+the code deck's step)."""
 import sys
 from pathlib import Path
 
@@ -7,10 +8,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+from stabaud import pi_decks as pi_lin  # noqa: E402
 from stabaud import pi_measure as pm  # noqa: E402
-
-import pi_lin  # noqa: E402
 
 T = 250e-12          # one period at 16 Gb/s, quarter rate
 LSB = T / 64         # 3.906 ps
@@ -204,7 +203,7 @@ def test_output_before_any_reference_raises():
         pm.cycle_delay([500e-12], [100e-12, 200e-12], T)
 
 
-# ---- the bench's own functions (benches/pi_lin.py) on synthetic waveforms with known answers
+# ---- the bench's own functions (python/stabaud/pi_decks.py) on synthetic waveforms with known answers
 
 VDD = 0.7
 DT = 0.25e-12
@@ -286,3 +285,12 @@ def test_bench_pin_capacitance_refuses_nonsense():
     data[int(1.3 * T / DT), 1] = np.nan              # inside a measured window
     with pytest.raises(pi_lin.BenchError):
         pi_lin.pin_capacitance(data, VDD, T)
+
+
+def test_code_deck_step_and_the_benchs_own():
+    deck = pi_lin.code_deck(5, "h.spice", "n.spice", T, pins=(4e-15, 4e-15))
+    assert f"tran {pi_lin.STEP_PS:g}p " in deck and "wrdata code5.txt " in deck
+    assert "tran 2p " in pi_lin.code_deck(5, "h.spice", "n.spice", T, pins=(4e-15, 4e-15), step_ps=2)
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+    import pi_lin as bench
+    assert bench.code_deck is pi_lin.code_deck and bench.CODE_STEP_PS in (1, 2)
