@@ -10,8 +10,8 @@ SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this or
 
   1. the corner's parameter set from block runs on transistors at this corner (python/stabaud/blockruns.py,
      write_params with drift_ends=False and linearity=False: the linearity run is a diagnostic that no item
-     comes from; 20 cm of channel), and the model's build into SIGNOFF_DIR/model_build
-     (no bench, corner or earlier run shares it);
+     comes from; 20 cm of channel), and beside them, in a thread of its own, the model's build into
+     SIGNOFF_DIR/model_build (no bench, corner or earlier run shares it);
   2. train: reset, then the logic trains; train_us is the link time from reset to done;
   3. side by side (at most MAX_RUNS model runs at once): when that training ended in done, the drift ramp's
      block runs (blockruns.write_drift_params at the ramp's ends, for the trained Cs, one code above and two
@@ -71,11 +71,12 @@ JTOL_MHZ = [1, 2, 4, 10, 20, 40, 100]
 # the transmitter's frequency offsets, ppm: the trainings at +-PPM, the drift up at +DRIFT_PPM
 PPM = 200.0
 DRIFT_PPM = 100.0
-# model runs at once (the machine's share of this bench)
-MAX_RUNS = 4
-# ngspice runs at once in this bench's block runs, more than the lane's (blockruns.JOBS): in sign-off the 20 Gb/s
-# lane starts only when the model benches end, while the 16 Gb/s lanes beside them end well before it
-BLOCK_JOBS = 6
+# model runs at once: half the machine's cores (4 of 8), the machine's share of this bench; on 2 cores one
+MAX_RUNS = signoff_env.share(0.5)
+# ngspice runs at once in this bench's block runs, three quarters of the cores (6 of 8), more than the lane's
+# (blockruns.JOBS, half): in sign-off the 20 Gb/s lane starts only when the model benches end, while the 16 Gb/s
+# lanes beside them end well before it; on 2 cores one
+BLOCK_JOBS = signoff_env.share(0.75)
 # us of link time, the limit of each run's training (the model's timeout_us): above the sum of the
 # sequencer's reset time-outs (1500 us) and the specification's train_time row (1500 us)
 TRAIN_LIMIT_US = 2000.0
@@ -224,20 +225,24 @@ def main(argv=None):
     out = {}
     try:
         env = None
-        if args.params:
-            params = Path(args.params).resolve()
-            if not params.is_file():
-                raise ModelBenchError(f"parameter file {params} missing")
-            details.line(f"parameter file given with --params: {params} (no block runs)")
-        else:
-            from stabaud import blockruns
-            env = blockruns.environment()
-            details.line("environment: " + ", ".join(f"{k} {v}" for k, v in env.items()))
-            params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM, drift_ends=False,
+        # the model's build (Verilator) in a thread beside the block runs; a failed build fails the bench with its
+        # reason once the block runs have ended (or failed: then theirs is the reason given)
+        with ThreadPoolExecutor(max_workers=1) as builder:
+            built = None if args.binary else builder.submit(model_run.build, folder / "model_build")
+            if args.params:
+                params = Path(args.params).resolve()
+                if not params.is_file():
+                    raise ModelBenchError(f"parameter file {params} missing")
+                details.line(f"parameter file given with --params: {params} (no block runs)")
+            else:
+                from stabaud import blockruns
+                env = blockruns.environment()
+                details.line("environment: " + ", ".join(f"{k} {v}" for k, v in env.items()))
+                params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM, drift_ends=False,
                                                      linearity=False, jobs=BLOCK_JOBS))
-            details.line(f"the corner's parameter file from block runs: {params} ({time.time() - t0:.0f} s)")
-        binary = Path(args.binary) if args.binary else model_run.build(folder / "model_build")
-        details.line(f"model binary: {binary}")
+                details.line(f"the corner's parameter file from block runs: {params} ({time.time() - t0:.0f} s)")
+            binary = Path(args.binary) if args.binary else built.result()
+        details.line(f"model binary: {binary} ({time.time() - t0:.0f} s)")
         limit = {"binary": binary, "len_cm": LEN_CM, "timeout_us": TRAIN_LIMIT_US}
 
         def run(name, mode, on, **opts):

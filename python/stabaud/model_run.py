@@ -40,7 +40,7 @@ Options (docs/model.md, section Options, gives each one's meaning and default):
     drift_dir (up or down; mode drift),
     script (a list of lines or the Path of a script file; mode script),
     binary (a built binary; without it the run builds one into FOLDER/model_build), wall_s (a wall-clock guard
-    for a hung run, default 7200).
+    against a hung run, which then fails, default WALL_GUARD_S: never a run's length, which counts set).
 """
 
 import math
@@ -55,6 +55,12 @@ ROOT = Path(__file__).resolve().parents[2]
 MODEL_DIR = ROOT / "model"
 RTL_DIR = ROOT / "rtl"
 BINARY = "Vmodel_top"
+# s, a guard against a hung model run, never a run's length: a run that has not exited by then fails
+# (ModelRunError). A run's length is set by counts (bits, timeout_us of link time); the longest, a drift run of
+# 1e7 bits, took 27.1 CPU s in a run outside sign-off (docs/model.md, section Drift ramp), and a whole model bench,
+# block runs and eight model runs, 20 to 26 minutes beside seven other benches in sign-off (README, section Cost of
+# a run): the guard sits far above any run on a loaded machine.
+WALL_GUARD_S = 7200
 
 # model_pkg first (the blocks import it), then the blocks, the slice, the top; the logic's files after
 MODEL_FILES = ["model_pkg.sv", "tx_m.sv", "channel_m.sv", "rx_term_m.sv", "ctle_m.sv", "dt_latch_m.sv",
@@ -324,7 +330,7 @@ def run_model(params_path, folder, mode, **options):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     binary = Path(options["binary"]).resolve() if options.get("binary") else build(folder / "model_build")
-    wall_s = options.get("wall_s", 7200)
+    wall_s = options.get("wall_s", WALL_GUARD_S)
     args = _plusargs(params_path, folder, mode, options)
     trace = None
     if mode in ("train", "drift", "jtol", "script"):

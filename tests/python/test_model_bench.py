@@ -10,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
@@ -25,6 +24,11 @@ import model_helpers as mh  # noqa: E402
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 
 
+# s, a guard against a hung bench (the test waits for its exit; a bench still running then fails the test): these
+# runs stop at a garbled file or a training that fails at 200 us of link time, each model run a few CPU seconds
+BENCH_GUARD_S = 900
+
+
 def bench(tmp_path, params, binary, env_dir=True):
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
@@ -32,7 +36,7 @@ def bench(tmp_path, params, binary, env_dir=True):
         env["SIGNOFF_DIR"] = str(tmp_path)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--params", str(params),
                            "--binary", str(binary)], cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=900)
+                          timeout=BENCH_GUARD_S)
 
 
 def test_bench_fails_on_garbled_params(tmp_path, binary):
@@ -150,26 +154,44 @@ JTOL.update(jtol_uipp=0.55, jtol_cap_uipp=4.0, jtol_ber=1e-6, rj_ui=0.01, noise_
             clock_jitter_ps_rms=0.25)
 
 
+# s, how long a fake run waits for the runs that must be in flight beside it before it fails the test: a guard
+# against a bench that runs them one after another (it would wait forever); the fake runs do nothing else, so the
+# runs beside it arrive within milliseconds even on a loaded machine
+SIDE_BY_SIDE_GUARD_S = 120
+
+
 class Fake:
     """Stands in for model_run and blockruns: records each call, answers from `answers` (a function of the
-    run's folder name and options), and counts the runs at once."""
+    run's folder name and options), and counts the runs at once. The runs that the bench starts side by side
+    (the trainings at +-PPM, jtol and, after a training that ends in done, codes; then the three drift runs) each
+    wait until all of their group are in flight: a bench that ran them one at a time fails the test."""
 
     def __init__(self, tmp_path, answers):
         import threading
         self.tmp, self.answers, self.calls = tmp_path, answers, []
         self.lock, self.now, self.most = threading.Lock(), 0, 0
+        self.arrived = threading.Condition(self.lock)
         self.corner = tmp_path / "corner.txt"
         self.drift = tmp_path / "drift.txt"
+        done = answers("train", {}).get("done") == 1
+        self.groups = [{"train_ppm_fast", "train_ppm_slow", "jtol"} | ({"codes"} if done else set()),
+                       {"drift_up", "drift_down", "drift_up_ppm"}]
+        self.seen = set()
 
     def run_model(self, params, folder, mode, **opts):
+        name = Path(folder).name
         with self.lock:
             self.now += 1
             self.most = max(self.most, self.now)
-            self.calls.append((Path(folder).name, mode, Path(params), opts))
-        time.sleep(0.05)
-        with self.lock:
+            self.calls.append((name, mode, Path(params), opts))
+            self.seen.add(name)
+            self.arrived.notify_all()
+            for group in self.groups:
+                if name in group and not self.arrived.wait_for(lambda: group <= self.seen,
+                                                               timeout=SIDE_BY_SIDE_GUARD_S):
+                    raise AssertionError(f"{name}: {sorted(group - self.seen)} never ran beside it")
             self.now -= 1
-        return dict(self.answers(Path(folder).name, opts))
+        return dict(self.answers(name, opts))
 
     def write_params(self, env, folder, **kw):
         self.calls.append(("write_params", kw))
@@ -177,18 +199,19 @@ class Fake:
         return self.corner
 
     def write_drift_params(self, env, folder, params, cs_codes, jobs):
-        assert jobs == 6
-        self.calls.append(("write_drift_params", Path(params), cs_codes))
+        self.calls.append(("write_drift_params", Path(params), cs_codes, jobs))
         self.drift.write_text("drift\n")
         return self.drift
 
 
-def run_fake(tmp_path, monkeypatch, answers):
+def run_fake(tmp_path, monkeypatch, answers, build=None):
     m = load_bench()
     fake = Fake(tmp_path, answers)
     from stabaud import blockruns
+    # four model runs at once (8 cores' share): the groups of Fake run side by side whatever this machine's cores
+    monkeypatch.setattr(m, "MAX_RUNS", 4)
     monkeypatch.setattr(m.model_run, "run_model", fake.run_model)
-    monkeypatch.setattr(m.model_run, "build", lambda dest: tmp_path / "Vmodel_top")
+    monkeypatch.setattr(m.model_run, "build", build or (lambda dest: tmp_path / "Vmodel_top"))
     monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
     monkeypatch.setattr(blockruns, "write_params", fake.write_params)
     monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
@@ -242,9 +265,10 @@ def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
     assert not err.strip()
     # the order: the corner's set without the ramp's ends, the training on it, the drift set from the trained
     # Cs and its neighbours, the drift runs on the drift set, every other run on the corner's set
-    assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False, "linearity": False, "jobs": 6})
+    assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False, "linearity": False,
+                                              "jobs": m.BLOCK_JOBS})
     assert fake.calls[1][:2] == ("train", "train")
-    assert ("write_drift_params", fake.corner, [5, 6, 7, 8]) in fake.calls
+    assert ("write_drift_params", fake.corner, [5, 6, 7, 8], m.BLOCK_JOBS) in fake.calls
     runs = {c[0]: c for c in fake.calls if len(c) == 4}
     for name in ("drift_up", "drift_down", "drift_up_ppm"):
         assert runs[name][2] == fake.drift and runs[name][3]["bits"] == 10_000_000
@@ -257,7 +281,7 @@ def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
     assert runs["jtol"][3]["jtol_mhz"] == [1, 2, 4, 10, 20, 40, 100]
     drift_at = min(k for k, c in enumerate(fake.calls) if c[0] == "write_drift_params")
     assert all(k > drift_at for k, c in enumerate(fake.calls) if c[0].startswith("drift_"))
-    assert 2 <= fake.most <= 4                                       # side by side, at most 4 at once
+    assert fake.most == 4                                            # side by side, at most MAX_RUNS at once
     summary = json.loads((tmp_path / "model_summary.json").read_text())
     assert "jtol_100mhz_uipp" not in summary["jtol"] and summary["jtol_beyond_row"] == {"jtol_100mhz_uipp": 0.52}
     assert min(v for k, v in summary["jtol"].items() if k.endswith("mhz_uipp")) == summary["jtol"]["jtol_uipp"]
@@ -350,3 +374,51 @@ def test_neighbours_clipped():
     for bad in (16, -1, True, 7.0, None):
         with pytest.raises(m.ModelBenchError, match="not a code"):
             m.neighbours(bad)
+
+
+@pytest.mark.parametrize("cores, runs, jobs", [(8, 4, 6), (2, 1, 1), (4, 2, 3)])
+def test_process_counts_follow_the_machines_cores(monkeypatch, cores, runs, jobs):
+    from stabaud import signoff_env
+    monkeypatch.setattr(signoff_env, "cores", lambda: cores)
+    m = load_bench()
+    assert (m.MAX_RUNS, m.BLOCK_JOBS) == (runs, jobs)
+
+
+def test_fake_bench_builds_the_model_beside_the_block_runs(tmp_path, monkeypatch):
+    import threading
+    started = threading.Event()
+
+    def build(dest):
+        started.set()
+        return tmp_path / "Vmodel_top"
+    m = load_bench()
+    fake = Fake(tmp_path, answers_with())
+
+    def write_params(env, folder, **kw):
+        # the block runs end only once the build has started beside them (a guard: a bench that builds after
+        # them would leave this waiting)
+        assert started.wait(SIDE_BY_SIDE_GUARD_S), "the model's build did not start beside the block runs"
+        return fake.write_params(env, folder, **kw)
+    from stabaud import blockruns
+    monkeypatch.setattr(m, "MAX_RUNS", 4)
+    monkeypatch.setattr(m.model_run, "run_model", fake.run_model)
+    monkeypatch.setattr(m.model_run, "build", build)
+    monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
+    monkeypatch.setattr(blockruns, "write_params", write_params)
+    monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    import contextlib
+    import io
+    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+        assert m.main([]) == 0
+    assert fake.calls[0][0] == "write_params" and fake.calls[1][:2] == ("train", "train")
+
+
+def test_fake_bench_fails_on_a_failed_build_with_its_reason(tmp_path, monkeypatch):
+    def build(dest):
+        raise model_run.ModelRunError("verilator exited 1 (log model_build/build.log): %Error: model_top.sv:3")
+    _, fake, code, figures, _, err = run_fake(tmp_path, monkeypatch, answers_with(), build=build)
+    assert code == 1 and figures == {}
+    assert "model bench failed: verilator exited 1" in err and "%Error: model_top.sv:3" in err
+    assert fake.calls[0][0] == "write_params"                       # the block runs ran beside it
+    assert not any(len(c) == 4 for c in fake.calls)                 # and no model run after it

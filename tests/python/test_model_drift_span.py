@@ -10,6 +10,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
+# s, guards against a hung Verilator or test bench (the test waits for each to exit; one still running then fails
+# the test): the build of two small files and a bench that prints a few lines and ends
+BUILD_GUARD_S = 600
+RUN_GUARD_S = 60
 
 
 @pytest.fixture(scope="module")
@@ -20,9 +24,9 @@ def printed(tmp_path_factory):
     build = subprocess.run(["verilator", "--binary", "-Wno-fatal", "--top-module", "drift_span_tb", "-Mdir",
                             str(folder / "obj"), "-o", "tb", str(ROOT / "model" / "model_pkg.sv"),
                             str(ROOT / "tests" / "model" / "drift_span_tb.sv")],
-                           cwd=folder, capture_output=True, text=True, timeout=600)
+                           cwd=folder, capture_output=True, text=True, timeout=BUILD_GUARD_S)
     assert build.returncode == 0, build.stdout + build.stderr
-    run = subprocess.run([str(folder / "obj" / "tb")], cwd=folder, capture_output=True, text=True, timeout=60)
+    run = subprocess.run([str(folder / "obj" / "tb")], cwd=folder, capture_output=True, text=True, timeout=RUN_GUARD_S)
     assert run.returncode == 0, run.stdout + run.stderr
     return {m[1]: int(m[2]) for m in re.finditer(r"(?m)^(\w+) = (-?\d+)$", run.stdout)}
 

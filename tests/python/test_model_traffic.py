@@ -105,6 +105,7 @@ def test_refusals(tmp_path, mode, opts, match):
 
 def test_the_binary_refuses_a_bad_data_or_offset(binary, tmp_path):
     import subprocess
+    # timeout: a guard against a hung binary (a run still going then fails the test); each refusal exits at once
     for arg, text in (("+data=prbs9", "+data=prbs9: prbs or random"), ("+ppm=5000", "+ppm=5000: -1000 .. 1000"),
                       ("+payload_seed=4", "+payload_seed is for +data=random")):
         p = subprocess.run([str(binary), f"+params={mh.SYNTH}", "+mode=train", arg], cwd=tmp_path,
