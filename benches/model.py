@@ -227,8 +227,12 @@ def main(argv=None):
         env = None
         # the model's build (Verilator) in a thread beside the block runs; a failed build fails the bench with its
         # reason once the block runs have ended (or failed: then theirs is the reason given)
+        def build():
+            path = model_run.build(folder / "model_build")
+            details.line(f"model built in {time.time() - t0:.0f} s from the bench's start: {path}")
+            return path
         with ThreadPoolExecutor(max_workers=1) as builder:
-            built = None if args.binary else builder.submit(model_run.build, folder / "model_build")
+            built = None if args.binary else builder.submit(build)
             if args.params:
                 params = Path(args.params).resolve()
                 if not params.is_file():

@@ -45,7 +45,13 @@ from stabaud.pi_decks import (CLK_ON_CK0, CODES, DONE, EDGE, FAILURE, LATCH_PORT
 # the machine. In sign-off the bench runs beside the others, each in a slot of its own (`signoff run -j N`), so it
 # takes a small share; on 2 cores it runs one deck at a time.
 PARALLEL = signoff_env.share(0.25)
-CODE_STEP_PS = 1       # ps, the largest step of the 64 code decks (the pin and check decks run at STEP_PS, 1 ps)
+# ps, the largest step of the 64 code decks (the pin and check decks run at STEP_PS, 1 ps). 2 ps was tried and not
+# taken: `signoff sim signoff/stabaud.toml pi_lin --corner C` at tt, ss and ff on the schematics, at 1 ps and with
+# this set to 2 (2026-12-20, the tree of 950927f), reversals 0 in all six, but step_max_ps and inl_ps not the same
+# to the printed digits at any corner: tt 4.6638 / 0.5799 ps at 1 ps against 4.7091 / 0.5907 at 2 ps, ss 4.1919 /
+# 1.2294 against 4.1957 / 1.2286, ff 5.5691 / 0.9698 against 5.5877 / 0.9775 (Design failures, section The
+# interpolator bench's step). The rows judge the 1 ps figures.
+CODE_STEP_PS = 1
 
 
 def main():

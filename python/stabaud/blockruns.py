@@ -26,8 +26,8 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - interpolator delays: the interpolator linearity bench's decks (python/stabaud/pi_decks.py, which
   benches/pi_lin.py runs: pi_slice, a clkbuf on each output with the latch clock pins of the slice as
   capacitors, measured by its pin deck) at every code at the corner; the delay to ck180 is read from the same
-  runs. The code decks run at a largest step of PI_STEP_PS (2 ps; pi_lin's rows at 1 ps). With linearity=False the linearity run is skipped (a diagnostic:
-  no item of the file comes from it).
+  runs. The code decks run at a largest step of PI_STEP_PS (2 ps; pi_lin's rows at 1 ps). With linearity=False
+  the linearity run is skipped (a diagnostic: no item of the file comes from it).
 - latch sampling instant and aperture (latch_tsample, latch_aperture): the same bench's check deck at code 0
   (five real dt_latch on the two buffer outputs, as in the slice) with each latch's input a step from
   -10 mV + d to +10 mV + d at a time tau from its clk rising crossing, refp = refn (runs latch_<tag>_r*); the
@@ -124,6 +124,10 @@ NOISE_POINTS_PER_DECADE = 40
 # ps, the largest time step of the interpolator's code decks in the block runs. Against pi_lin's 1 ps, over the 64
 # codes at tt (a run outside sign-off, 2026-12-19): worst step 4.668 against 4.667 ps, INL 0.5795 against 0.5798 ps, 0 reversals
 # in both, every delay to ck0 and ck180 later by 0.11 to 0.15 ps (nearly the same at every code), in half the CPU.
+# On the present design the two steps differ more (pi_lin's own sweep at 2 ps and at 1 ps, `signoff sim` at tt,
+# 2026-12-20): worst step 4.7091 against 4.6638 ps, INL 0.5907 against 0.5799 ps, 0 reversals in both; the block
+# runs' nominal sweep at 2 ps gave 4.709 and 0.591 ps (make_model_params at tt, the same day). The model's delay
+# tables take the 2 ps sweep; pi_lin's rows stay at 1 ps (benches/pi_lin.py, CODE_STEP_PS).
 PI_STEP_PS = 2
 PI_END_STEP = 4               # codes simulated at the ramp's ends: every PI_END_STEP-th
 RAMP = {"start": (0.665, 0.0), "end": (0.735, 100.0)}   # (vdd V, temperature C) at the drift ramp's ends

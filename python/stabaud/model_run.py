@@ -57,8 +57,8 @@ RTL_DIR = ROOT / "rtl"
 BINARY = "Vmodel_top"
 # s, a guard against a hung model run, never a run's length: a run that has not exited by then fails
 # (ModelRunError). A run's length is set by counts (bits, timeout_us of link time); the longest, a drift run of
-# 1e7 bits, took 27.1 CPU s in a run outside sign-off (docs/model.md, section Drift ramp), and a whole model bench,
-# block runs and eight model runs, 20 to 26 minutes beside seven other benches in sign-off (README, section Cost of
+# 1e7 bits, took 27.1 CPU s in a run outside sign-off (Stabaud real-number model, section Drift ramp), and a whole model bench,
+# block runs and eight model runs, 20 to 26 minutes beside seven other benches in sign-off (Stabaud, section Cost of
 # a run): the guard sits far above any run on a loaded machine.
 WALL_GUARD_S = 7200
 

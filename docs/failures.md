@@ -734,3 +734,25 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
 - Fix: the patch remade on the present register block (the same slip: SCRATCH left out of the reset branch; the
   reset test reads 32 unknown outputs with it); all five patches pass `git apply --check` on the tree of this
   round's CI run.
+
+### The interpolator bench's step (2026-12-20)
+- Tried: the interpolator linearity bench's 64 code decks at a 2 ps largest step instead of 1 ps, as the block
+  runs sweep them. Run: `signoff sim signoff/stabaud.toml pi_lin --corner C` at tt, ss and ff (schematics), one
+  corner a run, on the tree of 950927f as it is (1 ps) and with the bench's code step set to 2 ps, 2026-12-20:
+
+  | corner | step | reversals | step_max_ps | inl_ps | wall |
+  |---|---|---|---|---|---|
+  | tt | 1 ps | 0 | 4.6638 | 0.5799 | 302 s |
+  | tt | 2 ps | 0 | 4.7091 | 0.5907 | 226 s |
+  | ss | 1 ps | 0 | 4.1919 | 1.2294 | 300 s |
+  | ss | 2 ps | 0 | 4.1957 | 1.2286 | 148 s |
+  | ff | 1 ps | 0 | 5.5691 | 0.9698 | 333 s |
+  | ff | 2 ps | 0 | 5.5877 | 0.9775 | 128 s |
+
+  The walls are of runs two at a time on a machine shared with other runs (load 11 to 20 on 8 cores), so they
+  say little of the cost; the block runs' sweep took half the CPU at 2 ps (section The block runs' interpolator
+  step).
+- What failed: the worst step and the INL are not the same to the printed digits at any corner (at tt 0.045 ps
+  more worst step and 0.011 ps more INL at 2 ps), so the step was not taken: the rows stay at 1 ps. The
+  reversals agree. The block runs' sweep at 2 ps, which the model's delay tables take, now differs from the 1 ps
+  sweep by the same (its nominal sweep at tt gave 4.709 and 0.591 ps), against 0.001 ps when its step was chosen.

@@ -643,8 +643,9 @@ The sign-off run's figures at tt, ss and ff are in the README's results table.
 ## Sign-off bench
 
 `benches/model.py` (bench `model`, one corner a run) runs the block runs at the corner (blockruns.write_params
-with drift_ends=False: the corner's set), builds the model into its run folder and trains (`train_us`). Then,
-side by side with at most 4 model runs at once: when that training ended in done, the drift ramp's block runs
+with drift_ends=False: the corner's set; three quarters of the machine's cores as ngspice processes, 6 of 8),
+builds the model into its run folder in a thread beside them (a failed build fails the bench with its reason)
+and trains (`train_us`). Then, side by side with at most half the machine's cores as model runs at once (4 of 8): when that training ended in done, the drift ramp's block runs
 (blockruns.write_drift_params for the trained Cs, one code above and two below, clipped to 0..15, giving a set with the
 corner's items and the ends'); on the corner's set, the trainings with the transmitter 200 ppm faster and
 200 ppm slower (`train_us_ppm`, the worse of the two; each in model_details.txt), the jitter tolerance
