@@ -421,7 +421,7 @@ otherwise lands on their metastable points and does not solve.
 | `rtl/` | the logic, one module a file; `tests/rtl/` its testbenches and the Icarus reset test |
 | `model/` | the real-number model, one block a file, around the real logic |
 | `benches/` | the channel, the CTLE, interpolator, latch offset, DFE timing, lane, model, logic and flow benches |
-| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the block runs, the latch offset search, the power budget, the model's runner, the lane's deck and measurements, the flow's report readers |
+| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the interpolator bench's decks, the block runs and their latch and sigma decks, the latch offset search, the power budget, the model's runner, the lane's deck and measurements, the flow's report readers |
 | `scripts/` | the channel fit and plot, the model parameter sets, the lane step comparison, the code sweep, the eye, training and bathtub plots, the eye monitor's scan, the CTLE's linearity, the wires table, the datasheet, the jitter tolerance and layout plots |
 | `tests/python/`, `tests/cases/` | unit tests of our own measurements, bench parts and model; our parameter sets and codes |
 | `flow/` | the logic's OpenROAD flow: config.mk, constraint.sdc (ps and fF), the tree and timing scripts, a Makefile |

@@ -756,3 +756,17 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
   more worst step and 0.011 ps more INL at 2 ps), so the step was not taken: the rows stay at 1 ps. The
   reversals agree. The block runs' sweep at 2 ps, which the model's delay tables take, now differs from the 1 ps
   sweep by the same (its nominal sweep at tt gave 4.709 and 0.591 ps), against 0.001 ps when its step was chosen.
+
+### The block runs' latch searches waited for every interpolator code (2026-12-20)
+- What failed: a block-run set's six latch search rounds (three at a zero threshold, then three at +-alpha) need
+  the interpolator's code 0 alone, but started only when all 64 codes had ended, one after the other, and behind
+  every run asked for before them (the runs took free places in no set order): each set ended with one ngspice
+  process at work and the others idle.
+- Fix: both searches start as soon as code 0's run is read, side by side, and the runs that other runs wait on
+  (the pin deck, code 0, the latch rounds, the DAC, the sigma runs, the latch offsets' rounds) take the next free
+  place before the others. Run: `scripts/make_model_params.py --corner tt --no-drift-ends --no-linearity --jobs 4`
+  (the model bench's set, at 4 processes) on 66f76f5 and on 950927f, 2026-12-20, schematics: the parameter files
+  the same byte for byte (`cmp`), the details the same but for the times; ngspice CPU 1,175 s and 1,105 s, wall
+  659 s and 340 s. The machine was shared by other runs (the runs' own walls summed to 2,445 s and 1,352 s), so
+  the walls are not comparable as they stand: the four places were busy 92.8 % of the set's wall before and
+  99.4 % after, and every chain of runs had ended 78 s into the second set, of 340 s.
