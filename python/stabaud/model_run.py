@@ -56,10 +56,11 @@ MODEL_DIR = ROOT / "model"
 RTL_DIR = ROOT / "rtl"
 BINARY = "Vmodel_top"
 # s, a guard against a hung model run, never a run's length: a run that has not exited by then fails
-# (ModelRunError). A run's length is set by counts (bits, timeout_us of link time); the longest, a drift run of
-# 1e7 bits, took 27.1 CPU s in a run outside sign-off (Stabaud real-number model, section Drift ramp), and a whole model bench,
-# block runs and eight model runs, 20 to 26 minutes beside seven other benches in sign-off (Stabaud, section Cost of
-# a run): the guard sits far above any run on a loaded machine.
+# (ModelRunError). A run's length is set by counts (bits, timeout_us of link time). In the model bench at tt
+# (`signoff sim signoff/stabaud.toml model --corner tt` on 381acd9, 2026-12-20, four model runs at once on a
+# machine shared with other runs) the longest, jtol, took 131 s of wall time and each drift run of 1e7 bits 14 to
+# 15 s; the whole bench took 20 to 26 minutes a corner beside seven other benches in sign-off (Stabaud, section
+# Cost of a run): the guard sits far above any run on a loaded machine.
 WALL_GUARD_S = 7200
 
 # model_pkg first (the blocks import it), then the blocks, the slice, the top; the logic's files after

@@ -770,3 +770,9 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
   659 s and 340 s. The machine was shared by other runs (the runs' own walls summed to 2,445 s and 1,352 s), so
   the walls are not comparable as they stand: the four places were busy 92.8 % of the set's wall before and
   99.4 % after, and every chain of runs had ended 78 s into the second set, of 340 s.
+- The model bench at tt with these changes (`signoff sim signoff/stabaud.toml model --corner tt` on 381acd9,
+  2026-12-20, schematics, alone among this worktree's runs on the shared machine): its set at 6 processes the same
+  file again (`cmp`), 1,345 s of ngspice CPU in 469 s; the model built beside it in 144 s; the ramp ends for Cs 2
+  to 5, 711 s in 193 s; the bench 686 s. Every figure the same as the README's at tt: train_us 447.810,
+  train_us_ppm 449.858, drift 0 errors in 10,000,128 bits each way and at +100 ppm, jtol_uipp 0.5469, rj_ui 0.01,
+  latch_noise_mv 0.1344, clock_jitter_ps_rms 0.2684.
