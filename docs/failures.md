@@ -760,3 +760,45 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
 - Fix: each fault aimed at the shortest bench and fewest corners that catch it: the project's rows
   train_time_tt (the model bench at tt), pi_step_tt (pi_lin at tt) and reset_alone (the reset test alone,
   benches/logic.py --reset-only); the logic slip stays on the logic bench and the layout fault on the flow.
+
+### The interpolator bench's step (2026-12-20)
+- Tried: the interpolator linearity bench's 64 code decks at a 2 ps largest step instead of 1 ps, as the block
+  runs sweep them. Run: `signoff sim signoff/stabaud.toml pi_lin --corner C` at tt, ss and ff (schematics), one
+  corner a run, on the tree of 950927f as it is (1 ps) and with the bench's code step set to 2 ps, 2026-12-20:
+
+  | corner | step | reversals | step_max_ps | inl_ps | wall |
+  |---|---|---|---|---|---|
+  | tt | 1 ps | 0 | 4.6638 | 0.5799 | 302 s |
+  | tt | 2 ps | 0 | 4.7091 | 0.5907 | 226 s |
+  | ss | 1 ps | 0 | 4.1919 | 1.2294 | 300 s |
+  | ss | 2 ps | 0 | 4.1957 | 1.2286 | 148 s |
+  | ff | 1 ps | 0 | 5.5691 | 0.9698 | 333 s |
+  | ff | 2 ps | 0 | 5.5877 | 0.9775 | 128 s |
+
+  The walls are of runs two at a time on a machine shared with other runs (load 11 to 20 on 8 cores), so they
+  say little of the cost; the block runs' sweep took half the CPU at 2 ps (section The block runs' interpolator
+  step).
+- What failed: the worst step and the INL are not the same to the printed digits at any corner (at tt 0.045 ps
+  more worst step and 0.011 ps more INL at 2 ps), so the step was not taken: the rows stay at 1 ps. The
+  reversals agree. The block runs' sweep at 2 ps, which the model's delay tables take, now differs from the 1 ps
+  sweep by the same (its nominal sweep at tt gave 4.709 and 0.591 ps), against 0.001 ps when its step was chosen.
+
+### The block runs' latch searches waited for every interpolator code (2026-12-20)
+- What failed: a block-run set's six latch search rounds (three at a zero threshold, then three at +-alpha) need
+  the interpolator's code 0 alone, but started only when all 64 codes had ended, one after the other, and behind
+  every run asked for before them (the runs took free places in no set order): each set ended with one ngspice
+  process at work and the others idle.
+- Fix: both searches start as soon as code 0's run is read, side by side, and the runs that other runs wait on
+  (the pin deck, code 0, the latch rounds, the DAC, the sigma runs, the latch offsets' rounds) take the next free
+  place before the others. Run: `scripts/make_model_params.py --corner tt --no-drift-ends --no-linearity --jobs 4`
+  (the model bench's set, at 4 processes) on 66f76f5 and on 950927f, 2026-12-20, schematics: the parameter files
+  the same byte for byte (`cmp`), the details the same but for the times; ngspice CPU 1,175 s and 1,105 s, wall
+  659 s and 340 s. The machine was shared by other runs (the runs' own walls summed to 2,445 s and 1,352 s), so
+  the walls are not comparable as they stand: the four places were busy 92.8 % of the set's wall before and
+  99.4 % after, and every chain of runs had ended 78 s into the second set, of 340 s.
+- The model bench at tt with these changes (`signoff sim signoff/stabaud.toml model --corner tt` on 381acd9,
+  2026-12-20, schematics, alone among this worktree's runs on the shared machine): its set at 6 processes the same
+  file again (`cmp`), 1,345 s of ngspice CPU in 469 s; the model built beside it in 144 s; the ramp ends for Cs 2
+  to 5, 711 s in 193 s; the bench 686 s. Every figure the same as the README's at tt: train_us 447.810,
+  train_us_ppm 449.858, drift 0 errors in 10,000,128 bits each way and at +100 ppm, jtol_uipp 0.5469, rj_ui 0.01,
+  latch_noise_mv 0.1344, clock_jitter_ps_rms 0.2684.
