@@ -8,7 +8,7 @@ prints a Markdown table, one row a run in the order they started: its folder (sp
 nested runs under their own folders), start and end in minutes from the first start of the whole run, wall
 minutes, CPU seconds and the mean count of cores it kept busy. Then, for each top folder (spec, faults, ...): the
 runs' CPU summed (core-seconds), its span from the first start to the last end, and the run that ended last
-(the end of that check's critical path). A run folder of spec/ with no cost file (a deck bench, which sign-off
+(the end of that check's critical path). A run folder spec/BENCH/POINT (the faults' too) with no cost file (a deck bench, which sign-off
 runs itself) is listed with its CPU unknown, its start and end from its files' times. Exits 2 with the reason
 on a missing folder, no cost file at all, or a cost file that can't be read.
 """
@@ -51,7 +51,7 @@ def collect(run):
     if not rows:
         raise TimelineError(f"{run}: no bench_cost.txt (was the run made with scripts/costed.py?)")
     costed = {r["run"] for r in rows}
-    for folder in sorted(p for p in run.glob("spec/*/*") if p.is_dir()):
+    for folder in sorted(p for p in run.glob("**/spec/*/*") if p.is_dir()):
         name = str(folder.relative_to(run))
         files = [f for f in folder.rglob("*") if f.is_file()]
         if name not in costed and files:

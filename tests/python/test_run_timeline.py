@@ -56,8 +56,13 @@ def test_a_deck_run_without_cost_file_is_listed_with_cpu_unknown(tmp_path):
     deck.mkdir(parents=True)
     (deck / "run.log").write_text("boost_lowest_db = -3\n")
     os.utime(deck / "run.log", (30.0, 30.0))
+    nested = tmp_path / "faults" / "fault_c" / "run" / "spec" / "ctle_ac" / "ss"
+    nested.mkdir(parents=True)
+    (nested / "run.log").write_text("boost_highest_db = 10\n")
+    os.utime(nested / "run.log", (6000.0, 6000.0))
     rows = tl.collect(tmp_path)
     assert rows[1]["run"] == "spec/ctle_ac/tt" and rows[1]["cpu"] is None
+    assert rows[3]["run"] == "faults/fault_c/run/spec/ctle_ac/ss" and rows[3]["cpu"] is None
     assert "| spec/ctle_ac/tt | 0.5 | 0.5 | 0.0 | unknown |  |" in tl.table(rows)
 
 
