@@ -62,7 +62,7 @@ def test_a_deck_run_without_cost_file_is_listed_with_cpu_unknown(tmp_path):
     os.utime(nested / "run.log", (6000.0, 6000.0))
     rows = tl.collect(tmp_path)
     assert rows[1]["run"] == "spec/ctle_ac/tt" and rows[1]["cpu"] is None
-    assert rows[3]["run"] == "faults/fault_c/run/spec/ctle_ac/ss" and rows[3]["cpu"] is None
+    assert rows[2]["run"] == "faults/fault_c/run/spec/ctle_ac/ss" and rows[2]["cpu"] is None
     assert "| spec/ctle_ac/tt | 0.5 | 0.5 | 0.0 | unknown |  |" in tl.table(rows)
 
 
