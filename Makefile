@@ -69,12 +69,15 @@ channel-check: setup
 lane: setup netlist
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-# The lane at the bench's time step and solver against 1 ps with the default solver, at the codes and instant of
-# a lane run folder at CORNER (make lane first): both decks run here, and the figures are compared.
+# The lane at a larger largest step (STEP_CHECK, default 3 ps) against its run at the bench's 2 ps, both with KLU,
+# at the codes, bits and instant of a lane run folder at CORNER (make lane first; for ss with the wires doubled
+# LANE_DIR=build/signoff/stabaud.sim.lane/spec/lane/ss_wscale_2.0): the folder's own run is the reference, the
+# candidate runs in its step_check/, and the figures are compared.
 LANE_DIR ?= build/signoff/stabaud.sim.lane/spec/lane/$(CORNER)
+STEP_CHECK ?= 3e-12
 lane-step-check: setup netlist
 	@test -f $(LANE_DIR)/lane_summary.json || { echo "no lane run in $(LANE_DIR): make lane CORNER=$(CORNER) first"; exit 1; }
-	$(PY) scripts/compare_lane_step.py $(LANE_DIR)
+	$(PY) scripts/compare_lane_step.py $(LANE_DIR) --reference --step $(STEP_CHECK)
 
 model-bench: setup netlist
 	signoff sim $(CONFIG) model --corner $(CORNER)
