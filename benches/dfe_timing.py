@@ -130,7 +130,11 @@ FALLBACK_STEP = 1e-12
 # and the bench fails on the short waveform. A run at FALLBACK_STEP takes at least 1,000 points a ns, plus the
 # clock and stimulus corners and the steps cut at the latches' decisions.
 FALLBACK_POINTS_PER_NS = 4000
-TIMEOUT_S = 1100           # s, each run's guard against a hung ngspice (a hang fails), under the bench's 20 minutes
+# s, each run's guard against a hung ngspice only (a run past it fails): the run's length is its bits, the fallback's
+# work the count above. 3,600 s is nine times the 411 s of ngspice CPU of the tt run alone, over four times
+# the 14 minutes that run takes on half a core; under sign-off the bench's own 20 minutes
+# (signoff/stabaud.toml) come first, so this guard decides only a run outside sign-off.
+TIMEOUT_S = 3600
 MAX_WRONG = 0.25           # see measure.align
 
 

@@ -10,9 +10,9 @@ netlists), SIGNOFF_DIR (where it works), SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOF
 SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
 
   1. makes the model's parameter file from block runs on transistors at this corner and wire scale
-     (python/stabaud/blockruns.py, write_params; 20 cm of channel);
-  2. builds the real-number model around the real logic and trains it from reset to done
-     (python/stabaud/model_run.py); the codes it found (Cs, alpha, pii and piq = pii + 16, pia, dLev and its
+     (python/stabaud/blockruns.py, write_params; 20 cm of channel), and beside them, in a thread, builds the
+     real-number model around the real logic (python/stabaud/model_run.py; a failed build fails the bench);
+  2. trains the model from reset to done; the codes it found (Cs, alpha, pii and piq = pii + 16, pia, dLev and its
      sign) are the lane's codes, and the model's eye at them (mode codes) is the comparison's;
   3. writes and runs the corner's whole transistor deck at those codes (python/stabaud/lane_deck.py builds it)
      and measures (python/stabaud/measure.py):
@@ -95,7 +95,13 @@ ADAPTIVE_GUARD = 2e-3    # V: adaptive samples this close to the threshold are n
 # quiet line before the first bit (a few UI). 64 bits are 16 clock cycles at 16 Gb/s, several times both.
 SETTLE_BITS = 64
 MIN_BITS = 254           # the specification's count after settling
-LATENCY_MARGIN = 72      # bits simulated beyond SETTLE_BITS + MIN_BITS to cover the latency (channel + slice)
+# Bits simulated beyond SETTLE_BITS + MIN_BITS to cover the latency (channel + slice) and the last word that the
+# bus registers: 8 * ceil((64 + 254 + 48) / 8) = 368 bits. The compared bits are those registered after the first
+# SETTLE_BITS sent, so the latency and the unfinished last word come off the end: the lane waveforms of a
+# clean-clone CI run (2026-12-20; 392 bits, 2 ps, KLU) cut at 368 bits compared 264 to 273 bits at tt, ss, ff, ss
+# wscale 2 and tt 20 Gb/s, with no errors and the eye and energy within 0.03 % of the whole run's (docs/failures.md,
+# section on the lane's length). 72 bits (392 in all) was the margin before.
+LATENCY_MARGIN = 48
 LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so the alignment is unique
 # The largest time step and the solver: 2 ps with KLU gave the same errors and bits as 1 ps with ngspice's
 # default solver at tt, ss and ff, the eye within 1.3 mV, energy within 0.05 % and every latch clock crossing
@@ -106,15 +112,25 @@ LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so 
 # row is at tt).
 BUDGET_CORNER = "tt"
 BUDGET_GBPS = 16.0
-BUDGET_JOBS = 1          # beside the transistor lane's one ngspice process: two at once in this bench
+# The budget's ngspice processes at once, beside the transistor lane's one: an eighth of the machine's cores, at
+# least one (signoff_env.share): 1 on 8 cores, two at once in this bench, which sign-off runs in one of its slots.
+BUDGET_SHARE = 1 / 8
 STEP = 2e-12
 KLU = True
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
 MARGIN = 0.1             # a bus reading within this share of the supply of mid-supply is marginal
-# s, the limit of each transistor lane run (85 minutes): with the block runs before it (about 15 minutes) one run
-# fits the bench's 120 minutes in signoff/stabaud.toml; a rerun after a failed KLU run has the same limit, and the
-# two together can outlast the bench
-TIMEOUT_S = 5100
+# Each transistor lane run's limit, a count: ngspice stops it after this many time points a ns of the run (`stop
+# after`), and the run fails on the short waveform (a KLU run is then made again at 1 ps with the default solver,
+# under the same count). The 2 ps KLU run took 14,509 points for 24.5 ns (592 a ns: 10,583 at the step's cap, 3,926
+# after the source breakpoints); a 1 ps run takes at least 1,000 a ns at the cap, plus the breakpoints and the
+# steps cut at the latches' decisions. 2,000 a ns leaves both room and keeps a struggling run to about three
+# times a normal one's points.
+MAX_POINTS_PER_NS = 2000
+# s, a guard against a hung ngspice only (a run past it fails): the run's length is its bits and its work the count
+# above. 7,200 s is the bench's own limit in signoff/stabaud.toml (120 minutes, which under sign-off comes first),
+# over twice the whole bench's 43 to 51 minutes in the clean-clone CI run of 7c190de with sign-off's eight benches
+# at once, and over seven times the transistor lane's 15.7 minutes at tt with nothing beside it (2026-12-20).
+TIMEOUT_S = 7200
 
 
 class LaneError(RuntimeError):
@@ -158,13 +174,21 @@ def plan(gbps):
     return n, n * ui
 
 
-def simulate(parts, codes, vdd, gbps, folder, name="lane", step=None, klu=None):
+def max_points(stop):
+    """A lane run's limit of time points: MAX_POINTS_PER_NS a ns of its length `stop` (s)."""
+    return int(math.ceil(round(MAX_POINTS_PER_NS * stop * 1e9, 6)))   # rounded first: 24.5 ns gives 49,000
+
+
+def simulate(parts, codes, vdd, gbps, folder, name="lane", step=None, klu=None, bits=None):
     """Write and run the lane deck; return the sent bits, the waveforms and the run's length and wall time.
-    step, klu: the largest time step and the solver (default STEP and KLU)."""
+    step, klu: the largest time step and the solver (default STEP and KLU); bits: the bits to send (default
+    plan's, as the bench; scripts/compare_lane_step.py gives a reference run's)."""
     n, stop = plan(gbps)
+    if bits is not None:
+        n, stop = int(bits), int(bits) * 1e-9 / gbps
     sent = np.asarray(prbs.prbs7(n + 16), dtype=np.int8)   # a word beyond the end of the run
     run = lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=STEP if step is None else step,
-                        wrdata=f"{name}.txt", klu=KLU if klu is None else klu)
+                        wrdata=f"{name}.txt", klu=KLU if klu is None else klu, max_points=max_points(stop))
     deck = lane_deck.lane_deck(parts, codes, sent, run)
     wave_path = Path(folder) / run.wrdata
     if wave_path.exists():
@@ -187,7 +211,8 @@ def simulate(parts, codes, vdd, gbps, folder, name="lane", step=None, klu=None):
             raise LaneError(f"{wave_path.name}: vector {key} is missing")
     t = np.asarray(wave["time"], dtype=float)
     if t[-1] < stop * (1 - 1e-6):
-        raise LaneError(f"the run stopped at {t[-1]:.4g} s of {stop:.4g} s: see {Path(folder) / (name + '.log')}")
+        raise LaneError(f"the run stopped at {t[-1]:.4g} s of {stop:.4g} s after {t.size} time points (at most "
+                        f"{run.max_points}): see {Path(folder) / (name + '.log')}")
     return sent, wave, stop, spent
 
 
@@ -416,9 +441,15 @@ def model_codes(env):
     folder = env["dir"]
     benv = blockruns.check_env({key: env[key] for key in
                                 ("header", "netlist", "dir", "corner", "process", "temp", "vdd", "gbps", "wscale")})
-    params = Path(blockruns.write_params(benv, folder / "blockruns", len_cm=LEN_CM, drift_ends=False, linearity=False))
+    # the model's build needs no block figure: it runs in a thread beside the block runs, and its result (or its
+    # error: a failed build fails the bench) is taken once they have ended; leaving the pool waits for the build,
+    # also when the block runs have failed
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        build = pool.submit(model_run.build, folder / "model_build")
+        params = Path(blockruns.write_params(benv, folder / "blockruns", len_cm=LEN_CM, drift_ends=False,
+                                             linearity=False))
+        binary = build.result()
     table = blockruns.read_params(params)
-    binary = model_run.build(folder / "model_build")
     train, eye = model_run.train_and_eye(params, folder / "model", binary=binary, len_cm=LEN_CM)
     codes = {name: int(train[name]) for name in ("cs", "alpha", "dlev", "dlev_neg", "pii", "pia")}
     codes["piq"] = (codes["pii"] + 16) % 64
@@ -469,7 +500,7 @@ def power_budget(env, codes):
     """The power budget block by block (python/stabaud/budget.py: block runs at the lane's activity, on the
     codes the lane runs) in env['dir']/budget, its table in budget_table.md there; returns budget_pj (pJ a bit).
     It needs the codes only, so main runs it beside the transistor lane."""
-    result = budget.run(env, Path(env["dir"]) / "budget", codes, jobs=BUDGET_JOBS)
+    result = budget.run(env, Path(env["dir"]) / "budget", codes, jobs=signoff_env.share(BUDGET_SHARE))
     return float(result["pj_per_bit"])
 
 

@@ -1,6 +1,6 @@
 """The slice's power budget, block by block, at the lane's activity: block runs on transistors at one corner.
 
-    run(env, folder, codes, jobs=1) -> result (a dict, below)
+    run(env, folder, codes, jobs=None) -> result (a dict, below)
     format_table(result) -> a Markdown table: block, uW, fJ/bit, and the total
 
 env: header, netlist, dir, corner, vdd, temp, process, gbps, wscale, as python/stabaud/blockruns.py's
@@ -8,7 +8,8 @@ environment() reads them from sign-off's SIGNOFF_* variables. codes: the codes t
 {"cs": 7, "alpha": 48, "pii": 5, "pia": 8, "dlev": 81, "dlev_neg": 0}; piq, when left out, is pii + 16 (the
 slice's Q interpolator), and when given it must be that. Every run goes into `folder`; nothing is cached.
 
-The runs (at most `jobs` ngspice processes at once, one thread each):
+The runs (at most `jobs` ngspice processes at once, one thread each; by default JOBS_SHARE of the machine's cores,
+signoff_env.share):
 
 1. interpolators: the interpolator linearity bench's decks (benches/pi_lin.py): its pin deck (one dt_latch's
    clock pin capacitances at this corner), then its code deck at each distinct code of pii, piq and pia:
@@ -66,7 +67,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stabaud import blockruns, lane_deck, measure, netlist, ngspice, prbs, sources
+from stabaud import blockruns, lane_deck, measure, netlist, ngspice, prbs, signoff_env, sources
 
 ROOT = Path(__file__).resolve().parents[2]
 RX_SLICE = ROOT / "circuits" / "rx_slice.spice"
@@ -80,6 +81,9 @@ LEN_CM = 20.0            # the lane's channel (benches/lane.py's LEN_CM)
 STEP = 2e-12
 KLU = True
 WINDOW_BITS = 64         # bits in the power window: 8 words, 16 periods of the 4 GHz clocks
+# ngspice processes at once by default: an eighth of the machine's cores, at least one (1 on 8 cores; the lane
+# bench gives its own share, beside its transistor lane)
+JOBS_SHARE = 1 / 8
 LEAD_S = 1.45e-9         # the channel and CTLE's delay at 20 cm (blockruns.pulse_window's)
 LEAD_BITS = 16           # then the latches, selectors, divider and demux pipeline: two words
 WORD_UI = 8              # the 2 GHz word clock's period in UI: the window is a whole number of them
@@ -537,9 +541,11 @@ def pi_runs(pi_lin, runner, env, codes, folder, details):
     return power, shape, stop - period
 
 
-def run(env, folder, codes, jobs=1, step=None, klu=None, bits=WINDOW_BITS):
-    """The budget at env's corner (module text). step, klu: the blocks run's largest step and solver (default
-    STEP and KLU); bits: the power window's length in bits."""
+def run(env, folder, codes, jobs=None, step=None, klu=None, bits=WINDOW_BITS):
+    """The budget at env's corner (module text). jobs: ngspice processes at once (default JOBS_SHARE of the
+    cores); step, klu: the blocks run's largest step and solver (default STEP and KLU); bits: the power window's
+    length in bits."""
+    jobs = signoff_env.share(JOBS_SHARE) if jobs is None else jobs
     try:
         env = blockruns.check_env(env)
     except blockruns.BlockRunError as error:
@@ -679,7 +685,8 @@ def main(argv=None):
     ap.add_argument("--codes", required=True, help='the lane\'s codes as JSON, e.g. \'{"cs": 7, "alpha": 48, '
                                                    '"pii": 5, "pia": 8, "dlev": 81, "dlev_neg": 0}\'')
     ap.add_argument("--dir", required=True)
-    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--jobs", type=int, default=None,
+                    help=f"ngspice processes at once (default {signoff_env.share(JOBS_SHARE)}: an eighth of the cores)")
     ap.add_argument("--step", type=float, default=None, help=f"largest step of the blocks run, s (default {STEP:g})")
     ap.add_argument("--no-klu", action="store_true", help="the default solver for the blocks run")
     args = ap.parse_args(argv)

@@ -97,6 +97,7 @@ class Run:
     clock_delay: float = 0.0
     len_cm: float = 20.0   # the channel's length (benches/channel.spice's len_cm; 20 cm is the specification's)
     klu: bool = False      # ngspice's KLU matrix solver in place of its default one
+    max_points: int = None # ngspice stops the run after this many time points (`stop after`), when given
 
 
 @dataclass
@@ -149,6 +150,7 @@ def _control(run, vectors):
         f".tran {run.step:.4g} {run.stop:.6g}",
         f".save {saves}",
         ".control",
+        *([] if run.max_points is None else [f"stop after {int(run.max_points)}"]),
         "run",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -12,13 +12,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_.]*\s*=\s*\S+\s*$", re.M)
+# Each test waits for the bench's exit. This is only a guard against a hung bench (one past it fails the test
+# with TimeoutExpired): a bench stops on its environment within a second (0.4 to 0.8 s each on this machine with
+# a load of 20 on 8 cores, 2026-12-20), so 120 s sits over a hundred times above it.
+HANG_GUARD_S = 120
 
 
 def bench(script, tmp_path, **given):
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     env.update({f"SIGNOFF_{k}": str(v) for k, v in given.items()})
     return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True, timeout=HANG_GUARD_S)
 
 
 def files(tmp_path):

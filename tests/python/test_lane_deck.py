@@ -484,12 +484,12 @@ def test_lane_runs_the_budget_beside_the_transistor_lane(monkeypatch, capsys):
 
     def fake_lane(env, codes, **timing):
         lane_started.set()
-        assert budget_started.wait(30), "the budget did not start while the lane ran"
+        assert budget_started.wait(EVENT_GUARD_S), "the budget did not start while the lane ran"
         return {"errors": 0, "energy_pj": 0.160}
 
     def fake_run(env, folder, codes, jobs=1):
         budget_started.set()
-        assert lane_started.wait(30), "the lane did not start while the budget ran"
+        assert lane_started.wait(EVENT_GUARD_S), "the lane did not start while the budget ran"
         return {"pj_per_bit": 0.176}
     monkeypatch.setattr(lane, "transistor_lane", fake_lane)
     monkeypatch.setattr(lane.budget, "run", fake_run)
@@ -507,7 +507,7 @@ def test_lane_failure_is_reported_after_the_budget_ends(monkeypatch, capsys):
         raise lane.LaneError("ngspice: timestep too small")
 
     def fake_run(env, folder, codes, jobs=1):
-        assert lane_failed.wait(30), "the lane did not run while the budget ran"
+        assert lane_failed.wait(EVENT_GUARD_S), "the lane did not run while the budget ran"
         ended.append(True)
         return {"pj_per_bit": 0.176}
     monkeypatch.setattr(lane, "transistor_lane", failing_lane)
@@ -552,3 +552,117 @@ def test_lane_runs_again_at_1ps_when_klu_stops(monkeypatch, tmp_path):
     monkeypatch.setattr(lane, "simulate", broken)
     with pytest.raises(lane.LaneError, match="timestep"):
         lane.transistor_lane(env, LANE_CODES, parts=object())
+
+
+# ---- the run's length, its time point limit and the model's build beside the block runs
+
+def test_plan_sends_368_bits_at_either_rate():
+    # 8 * ceil((64 + 254 + 48) / 8): the bits of a whole number of words, the same count at 16 and 20 Gb/s
+    assert lane.plan(16.0) == (368, pytest.approx(23.0e-9, rel=1e-12))
+    assert lane.plan(20.0) == (368, pytest.approx(18.4e-9, rel=1e-12))
+    n, _ = lane.plan(16.0)
+    assert n % 8 == 0 and n - lane.SETTLE_BITS - lane.MIN_BITS >= lane.LATENCY_MARGIN
+
+
+def test_lane_deck_stops_after_its_time_points():
+    parts = lane_deck.Parts(*(Path(f"{n}.spice") for n in ("h", "n", "c", "r", "ch")))
+    bits = [1, 0, 1, 1, 0, 0, 1, 0]
+    free = lane_deck.lane_deck(parts, GOOD, bits, lane_deck.Run(16, 0.7, 2e-9, 1e-12, "w.txt"))
+    assert "stop after" not in free
+    held = lane_deck.lane_deck(parts, GOOD, bits, lane_deck.Run(16, 0.7, 2e-9, 1e-12, "w.txt", max_points=4000))
+    control = held.split(".control\n", 1)[1].splitlines()
+    assert control[:2] == ["stop after 4000", "run"]     # set before the run, or it would not hold
+
+
+def _simulate_with(monkeypatch, tmp_path, points_written, **kwargs):
+    """lane.simulate with ngspice.run replaced: it keeps the deck and writes a wrdata file of `points_written`
+    rows over the run's length (the run stopped early where that is short of the stop time)."""
+    seen = {}
+
+    def fake_run(deck, folder, name, timeout_s=None):
+        seen.update(deck=deck, timeout_s=timeout_s)
+        stop = float(re.search(r"^\.tran \S+ (\S+)$", deck, re.M).group(1))
+        names = ["time", *lane_deck.lane_vectors()]
+        t = np.linspace(0, stop * points_written[1], points_written[0])
+        rows = [" ".join(names)] + [" ".join([f"{u:.12g}"] + ["0.1"] * (len(names) - 1)) for u in t]
+        (Path(folder) / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return "done"
+    monkeypatch.setattr(lane.ngspice, "run", fake_run)
+    parts = lane_deck.Parts(*(tmp_path / f"{n}.spice" for n in ("h", "n", "c", "r", "ch")))
+    return seen, lambda: lane.simulate(parts, GOOD, 0.7, 16.0, tmp_path, "lane", **kwargs)
+
+
+def test_simulate_limits_the_time_points_and_sends_the_bits_asked(monkeypatch, tmp_path):
+    seen, run = _simulate_with(monkeypatch, tmp_path, (50, 1.0))
+    sent, wave, stop, _ = run()
+    assert stop == pytest.approx(23.0e-9, rel=1e-12) and sent.size == 368 + 16
+    assert "stop after 46000" in seen["deck"]            # 2,000 a ns of 23 ns
+    assert seen["timeout_s"] == lane.TIMEOUT_S
+    seen, run = _simulate_with(monkeypatch, tmp_path, (50, 1.0), bits=392)
+    sent, wave, stop, _ = run()
+    assert stop == pytest.approx(24.5e-9, rel=1e-12) and sent.size == 392 + 16
+    assert "stop after 49000" in seen["deck"] and ".tran 2e-12 2.45e-08" in seen["deck"]
+
+
+def test_simulate_fails_a_run_stopped_by_its_time_points(monkeypatch, tmp_path):
+    seen, run = _simulate_with(monkeypatch, tmp_path, (50, 0.5))   # the waveform ends halfway
+    with pytest.raises(lane.LaneError, match=r"stopped at .* after 50 time points \(at most 46000\)"):
+        run()
+
+
+def _model_codes_with(monkeypatch, tmp_path, build, write_params):
+    monkeypatch.setattr(lane.blockruns, "check_env", lambda env: env)
+    monkeypatch.setattr(lane.blockruns, "write_params", write_params)
+    monkeypatch.setattr(lane.blockruns, "read_params",
+                        lambda path: {"latch_tsample": [5e-12], "dac_step": [2e-3], "dlev_step": [2e-3]})
+    monkeypatch.setattr(lane.model_run, "build", build)
+    train = {"cs": 7, "alpha": 40, "dlev": 80, "dlev_neg": 0, "pii": 5, "pia": 9, "train_us": 3.0}
+    monkeypatch.setattr(lane.model_run, "train_and_eye",
+                        lambda params, folder, binary, len_cm: (train, {"eye_mv": 150.0, "margin_mv": 40.0}))
+    env = {"header": "h", "netlist": "n", "dir": tmp_path, "corner": "tt", "process": "tt", "temp": 25.0,
+           "vdd": 0.7, "gbps": 16.0, "wscale": 1.0}
+    return lambda: lane.model_codes(env)
+
+
+# Each fake below waits for an event that the other sets; the wait's seconds are only a guard against a test that
+# would hang (an event here comes within milliseconds): it fails the test.
+EVENT_GUARD_S = 30
+
+
+def test_model_build_runs_beside_the_block_runs(monkeypatch, tmp_path):
+    # each fake waits for the other to have started: one after the other, the first would wait in vain
+    built, blocks = threading.Event(), threading.Event()
+
+    def build(dest):
+        built.set()
+        assert blocks.wait(EVENT_GUARD_S), "the block runs did not start while the model was built"
+        return Path(dest) / "model_top"
+
+    def write_params(env, folder, **kwargs):
+        blocks.set()
+        assert built.wait(EVENT_GUARD_S), "the model's build did not start while the block runs ran"
+        return Path(folder) / "model_params_tt.txt"
+    codes, model, timing = _model_codes_with(monkeypatch, tmp_path, build, write_params)()
+    assert codes["piq"] == 21 and model["eye_model_mv"] == 150.0 and timing["tsample"] == 5e-12
+
+
+def test_a_failed_model_build_fails_the_bench(monkeypatch, tmp_path):
+    def build(dest):
+        raise lane.model_run.ModelRunError("build: verilator failed (exit 1)")
+    run = _model_codes_with(monkeypatch, tmp_path, build, lambda env, folder, **kw: Path(folder) / "p.txt")
+    with pytest.raises(lane.model_run.ModelRunError, match="verilator failed"):
+        run()
+    # the block runs' own failure is the one raised when both fail
+    def params_fail(env, folder, **kw):
+        raise lane.blockruns.BlockRunError("pulse_cs0_iso: ngspice failed")
+    with pytest.raises(lane.blockruns.BlockRunError, match="pulse_cs0_iso"):
+        _model_codes_with(monkeypatch, tmp_path, build, params_fail)()
+
+
+def test_budget_jobs_are_a_share_of_the_cores(monkeypatch):
+    seen = []
+    monkeypatch.setattr(lane.budget, "run", lambda env, folder, codes, jobs: seen.append(jobs) or {"pj_per_bit": 0.2})
+    for cores, jobs in ((8, 1), (16, 2), (2, 1), (32, 4)):
+        monkeypatch.setattr(lane.signoff_env, "cores", lambda cores=cores: cores)
+        assert lane.power_budget({"dir": "."}, GOOD) == 0.2
+        assert seen[-1] == jobs
