@@ -3,14 +3,15 @@
 bench's setting) against a candidate (default 3 ps), at the same codes, corner, bits and sampling instant.
 
     .venv/bin/python scripts/compare_lane_step.py FOLDER [--reference] [--step 3e-12] [--reference-step 2e-12]
-                                                  [--work DIR]
+                                                  [--work DIR] [--candidate WRDATA]
 
 FOLDER is a lane bench run folder at one corner (benches/lane.py under sign-off, or run from the command line with the
 SIGNOFF_* variables): its header and netlist are named in lane_details.txt, its codes in lane_summary.json, its
 latch sampling delay in blockruns/model_params_<corner>.txt. With --reference the reference run is that folder's own
 lane.txt (the lane bench's run, which must have been made at the reference step with KLU), at the bits it sent;
 otherwise this script runs the reference deck too, at the bench's bits. The candidate deck runs in DIR (default
-FOLDER/step_check), both are measured with the lane bench's measure_lane, and the script prints each figure of both
+FOLDER/step_check; with --candidate, a run of the same deck at --step made beforehand, e.g. beside the reference:
+its wrdata file), both are measured with the lane bench's measure_lane, and the script prints each figure of both
 and their difference, the largest shift of any latch clock's crossings, each run's time points and its time
 (ngspice's CPU seconds for a run made here, the bench's wall seconds for the folder's own run), and writes the
 same to DIR/step_check.json. It exits non-zero when a run fails or a figure differs by more than its tolerance
@@ -121,6 +122,7 @@ def main(argv=None):
     ap.add_argument("--step", type=float, default=3e-12, help="the candidate's largest step, s")
     ap.add_argument("--reference-step", type=float, default=2e-12, help="the reference's largest step, s")
     ap.add_argument("--work", help="where the runs made here go (default FOLDER/step_check)")
+    ap.add_argument("--candidate", help="the candidate's wrdata file from a run made beforehand at --step")
     args = ap.parse_args(argv)
     folder = Path(args.folder).resolve()
     header, netlist, setting, summary, timing = run_files(folder)
@@ -141,7 +143,13 @@ def main(argv=None):
     else:
         bits = lane.plan(gbps)[0]
         runs[ref_name] = timed_run(parts, codes, vdd, gbps, work, "lane_ref", args.reference_step, bits)
-    runs[cand_name] = timed_run(parts, codes, vdd, gbps, work, "lane_step", args.step, bits)
+    if args.candidate:
+        wave = read_wave(Path(args.candidate))
+        if sent_bits(wave, gbps) != bits:
+            raise SystemExit(f"compare_lane_step: {args.candidate} sent {sent_bits(wave, gbps)} bits, the reference {bits}")
+        runs[cand_name] = (runs[ref_name][0], wave, None, None)
+    else:
+        runs[cand_name] = timed_run(parts, codes, vdd, gbps, work, "lane_step", args.step, bits)
     figures = {name: lane.measure_lane(s, w, codes, vdd, gbps, **timing)[0] for name, (s, w, _, _) in runs.items()}
     fa, fb = figures[ref_name], figures[cand_name]
     print(f"lane at {summary['corner']}, {gbps:g} Gb/s, wscale {summary['wscale']}: {bits} bits sent")
@@ -160,7 +168,8 @@ def main(argv=None):
     for name, (_, w, cpu, wall) in runs.items():
         costs[name] = {"time_points": int(len(w["time"])), "cpu_s": cpu, "wall_s": wall}
         spent = f"{cpu:.0f} s of ngspice CPU, {wall:.0f} s of wall time" if cpu is not None else \
-            f"{wall:.0f} s of the bench's wall time (its CPU not recorded)"
+            f"{wall:.0f} s of the bench's wall time (its CPU not recorded)" if wall is not None else \
+            "a run made beforehand (its time not recorded here)"
         print(f"{name}: {costs[name]['time_points']} time points, {spent}")
     verdict = "NOT THE SAME: " + ", ".join(bad) if bad else "the same within the tolerances"
     (work / "step_check.json").write_text(json.dumps(

@@ -81,3 +81,26 @@ def test_a_reference_run_at_another_setting_is_refused(tmp_path, monkeypatch):
 def test_a_missing_run_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         step.main([str(tmp_path / "none"), "--reference"])
+
+
+def test_a_candidate_of_other_bits_is_refused(tmp_path, monkeypatch):
+    names = ["time", *step.lane_deck.lane_vectors()]
+
+    def wave_file(path, stop):
+        rows = [" ".join(names)] + [" ".join([f"{u:.12g}"] + ["0.1"] * (len(names) - 1))
+                                    for u in np.linspace(0, stop, 5)]
+        path.write_text("\n".join(rows) + "\n")
+    wave_file(tmp_path / "lane.txt", 23.0e-9)             # 368 bits at 16 Gb/s
+    wave_file(tmp_path / "cand.txt", 24.5e-9)             # 392
+    (tmp_path / "lane_details.txt").write_text("header h.spice\nnetlist n.spice\n"
+                                               "simulator_setting: largest step 2 ps, KLU solver\n")
+    (tmp_path / "lane_summary.json").write_text(json.dumps({"codes": {}, "vdd": 0.7, "gbps": 16, "corner": "tt",
+                                                            "wscale": 1, "wrdata": "lane.txt", "wall_s": 1}))
+    (tmp_path / "blockruns").mkdir()
+    (tmp_path / "blockruns" / "model_params_tt.txt").write_text("x\n")
+    monkeypatch.setattr(step.blockruns, "read_params",
+                        lambda path: {"latch_tsample": [1e-11], "dac_step": [2e-3], "dlev_step": [2e-3]})
+    monkeypatch.setattr(step.lane, "project_parts", lambda header, netlist: None)
+    with pytest.raises(SystemExit, match="sent 392 bits, the reference 368"):
+        step.main([str(tmp_path), "--reference", "--work", str(tmp_path / "w"), "--candidate",
+                   str(tmp_path / "cand.txt")])
