@@ -107,7 +107,11 @@ LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so 
 # default solver at tt, ss and ff, the eye within 1.3 mV, energy within 0.05 % and every latch clock crossing
 # within 0.27 ps, in about half the time (scripts/compare_lane_step.py, make lane-step-check; docs/failures.md).
 # Where KLU stops (it has stopped on a singular matrix in this lane before), the run is made again at 1 ps with
-# the default solver.
+# the default solver. 3 ps with KLU was compared with this 2 ps at tt, tt 20 Gb/s, ss, ss with the wires doubled
+# and ff (the same decks but the step, at each lane run's codes and bits; scripts/compare_lane_step.py, 2026-12-20):
+# errors and bits the same, energy within 0.07 %, crossings within 0.27 ps and 27 % fewer time points at each,
+# but at ff the eye 1.82 mV higher and the eye scan at -10 ps 2.22 mV, over the check's 2 mV, and the eye higher
+# at every point (+0.35 to +1.82 mV); 2 ps is kept (docs/failures.md, section on the lane's length and step).
 # The power budget runs with the lane at tt, 16 Gb/s and the wire loads as drawn only (the specification's energy
 # row is at tt).
 BUDGET_CORNER = "tt"

@@ -734,3 +734,46 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
 - Fix: the patch remade on the present register block (the same slip: SCRATCH left out of the reset branch; the
   reset test reads 32 unknown outputs with it); all five patches pass `git apply --check` on the tree of this
   round's CI run.
+
+### The lane's length and largest step (2026-12-20)
+- What failed: CI's sign-off came close to its time limit. The transistor lane runs at five points (tt, ss, ff,
+  ss with the wires doubled, tt at 20 Gb/s), and 81 % of its CPU is device evaluation: at 16 Gb/s its deck took
+  14,509 time points for 392 bits, 10,583 of them at the 2 ps cap and 3,926 after the 784 source breakpoints, so
+  only fewer time points or fewer bits save time.
+- Fix 1, fewer bits: 368 bits (benches/lane.py, LATENCY_MARGIN 72 to 48), the fewest whole words that leave at
+  least the 254 compared bits of the prbs_bits row after the 64 settling bits. A clean-clone CI run's lane waveforms
+  (2026-12-20, 392 bits, 2 ps, KLU) cut at 368 bits compared 264 to 273 bits at the five points, with no errors and
+  the eye and energy within 0.03 % of the whole runs'. Here: the baseline lane runs at tt and tt 20 Gb/s (`make lane
+  CORNER=tt` on d23ef52, 392 bits) measured cut at 368 bits with the bench's measure compared 272 and 264 bits, the
+  eye and margins unchanged, energy within 0.02 %; at 360 bits they compared 264 and 256, two bits above the row at
+  20 Gb/s, so 360 was not taken. The lanes run at 368 bits (`signoff sim signoff/stabaud.toml lane --corner ss
+  --at wscale=2`, and `--corner ss` and `--corner ff`, each with `--at gbps=16 --at wscale=1`) compared 270 (ss,
+  wires doubled), 273 (ss) and 272 (ff) bits, with no errors.
+- Fix 2, a larger largest step: 3 ps with KLU against the bench's 2 ps with KLU, the same deck (only the .tran
+  step changed) at the same codes, bits and sampling instant, compared with the lane's measure
+  (scripts/compare_lane_step.py --reference on each lane run folder, the 3 ps run made beside the bench's own;
+  schematic netlists). Tolerances: errors and bits equal, eye and margins within 2 mV, energy within 0.5 %, every
+  latch clock crossing within 0.5 ps. 2 ps | 3 ps:
+
+  | point | bits sent | errors | bits | eye, mV | alpha margin, mV | energy, pJ/bit | crossings | time points | ngspice CPU, s |
+  |---|---|---|---|---|---|---|---|---|---|
+  | tt | 392 | 0 / 0 | 296 / 296 | 228.60 / 230.04 (+1.44) | 81.63 / 81.72 | 0.39385 / 0.39397 (+0.03 %) | 0.24 ps | 14,509 / 10,589 | 802 / 595 |
+  | tt, 20 Gb/s | 392 | 0 / 0 | 288 / 288 | 240.20 / 240.55 (+0.35) | 91.61 / 91.38 | 0.36166 / 0.36175 (+0.02 %) | 0.17 ps | 12,157 / 9,021 | 646 / 527 |
+  | ss, wires doubled | 368 | 0 / 0 | 270 / 270 | 214.82 / 215.43 (+0.61) | 100.12 / 100.13 | 0.34518 / 0.34531 (+0.04 %) | 0.20 ps | 13,621 / 9,941 | 711 / 528 |
+  | ss | 368 | 0 / 0 | 273 / 273 | 198.18 / 199.05 (+0.87) | 94.69 / 94.74 | 0.33188 / 0.33195 (+0.02 %) | 0.19 ps | 13,621 / 9,941 | 691 / 521 |
+  | ff | 368 | 0 / 0 | 272 / 272 | 225.19 / 227.01 (+1.82) | 55.43 / 55.55 | 0.49914 / 0.49949 (+0.07 %) | 0.27 ps | 13,621 / 9,941 | 855 / 724 |
+
+  Away from ff each class's margin (one and zero after a one and after a zero) moved by at most 1.37 mV and the
+  eye scan at -10 to +10 ps by at most 1.72 mV (tt, -10 ps); the adaptive sampler's figures did not move; the e bus
+  moved by one to four decisions, as at the 2 ps change. At ff the check failed: the eye scan at -10 ps moved by
+  +2.22 mV (148.11 to 150.33 mV), the class margins by up to 1.74 mV, the eye by +1.82 mV, and the adaptive
+  sampler read 0 mismatches in 65 bits against 1 in 66. The 3 ps runs read the eye higher at every point (+0.35 to
+  +1.82 mV), an optimistic bias, largest at ff, where the energy (0.49914 pJ/bit at 2 ps against the 0.5 of the
+  energy_design row) also moved toward its limit. The time points do not depend on the corner (the same counts at
+  ss, ss with the wires doubled and ff): the step is at its cap but after the breakpoints, so 3 ps saves 27 % of
+  the points and 15 to 26 % of ngspice's CPU. The CPU seconds are ngspice's own (the 2 ps
+  runs read from the process while the bench ran, to within 5 s), on a machine loaded with other runs.
+- Kept: 2 ps with KLU. The 3 ps step was not the same at ff within the check's tolerances (every eye and margin
+  figure within 2 mV), so it was not taken at any point. The runs were the ones above, one each, on 2026-12-20:
+  tt and tt 20 Gb/s on d23ef52 (392 bits), ss with the wires doubled on 66f76f5 with the 368-bit margin, ss and ff
+  on 3260cca. Not tried: 2.5 ps.
