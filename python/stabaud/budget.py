@@ -11,7 +11,7 @@ slice's Q interpolator), and when given it must be that. Every run goes into `fo
 The runs (at most `jobs` ngspice processes at once, one thread each; by default JOBS_SHARE of the machine's cores,
 signoff_env.share):
 
-1. interpolators: the interpolator linearity bench's decks (benches/pi_lin.py): its pin deck (one dt_latch's
+1. interpolators: the interpolator linearity bench's decks (python/stabaud/pi_decks.py, which benches/pi_lin.py runs): its pin deck (one dt_latch's
    clock pin capacitances at this corner), then its code deck at each distinct code of pii, piq and pia:
    pi_slice on its own supply source (vpi) behind the bench quadrature clocks, each output into a clkbuf
    loaded by five latch clock pins and the routes, as in the slice (the interpolator's own load is the
@@ -67,7 +67,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stabaud import blockruns, lane_deck, measure, netlist, ngspice, prbs, signoff_env, sources
+from stabaud import blockruns, lane_deck, measure, netlist, ngspice, pi_decks, prbs, signoff_env, sources
 
 ROOT = Path(__file__).resolve().parents[2]
 RX_SLICE = ROOT / "circuits" / "rx_slice.spice"
@@ -559,7 +559,7 @@ def run(env, folder, codes, jobs=None, step=None, klu=None, bits=WINDOW_BITS):
         (folder / ".spiceinit").write_text(ngspice.spiceinit_text())   # pi_lin's runner reads the folder's
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall0 = time.time()
-    pi_lin = _load("stabaud_budget_pi_lin", ROOT / "benches" / "pi_lin.py")
+    pi_lin = pi_decks
     dfe_timing = _load("stabaud_budget_dfe_timing", ROOT / "benches" / "dfe_timing.py")
     for path in (CTLE, CHANNEL):
         if not path.is_file():
