@@ -25,7 +25,8 @@ the clk_word port (the clock itself, which takes no data delay).
     python3 benches/flow.py [--dir DIR] [--reuse] [--cores N]
 
 --reuse reads an earlier run of the flow in DIR/work (a check of the readers outside sign-off); without it the flow
-runs from synthesis in a fresh DIR/work.
+runs from synthesis in a fresh DIR/work. --cores N runs the flow on N threads instead of every core that the
+process may run on (signoff_env.share(1.0)).
 """
 
 import argparse
@@ -43,6 +44,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from stabaud import flow_reports as fr  # noqa: E402
+from stabaud import signoff_env  # noqa: E402
 
 def flow_home():
     """OpenROAD-flow-scripts' flow folder, $FLOW_HOME: it must be set (no default path is assumed)."""
@@ -70,12 +72,13 @@ DESIGN = "stabaud_logic"
 PLATFORM = "asap7"
 # corner, the flow's variable with its Liberty files, the kit's process corner that each file must name
 CORNERS = (("slow", "SLOW_LIB_FILES", "_SS_"), ("fast", "FAST_LIB_FILES", "_FF_"))
-# The flow's threads: the machine's 8 cores. The detailed router is the flow's longest step and scales with them:
-# 51 minutes of CPU in 8.1 minutes of wall time on 8 threads, its first iteration 3.0 minutes for 21 of CPU, the
-# whole flow 19.4 minutes (a run outside sign-off on an otherwise idle machine, 2026-12-20), where the planted
-# layout fault's flow in the clean-clone CI run of 7c190de, on 4 threads, took 5.3 minutes for that iteration's 20
-# minutes of CPU. Beside the other benches at the start of sign-off the threads share the cores with them.
-NUM_CORES = 8
+# The flow's threads: every core this process may run on (signoff_env.share(1.0)), --cores to override. The
+# detailed router is the flow's longest step and scales with them: 51 minutes of CPU in 8.1 minutes of wall time on
+# 8 threads, its first iteration 3.0 minutes for 21 of CPU, the whole flow 19.4 minutes (a run outside sign-off on
+# an otherwise idle machine, 2026-12-20), where the planted layout fault's flow in the clean-clone CI run of
+# 7c190de, on 4 threads, took 5.3 minutes for that iteration's 20 minutes of CPU. Beside the other benches at the
+# start of sign-off the threads share the cores with them.
+NUM_CORES = signoff_env.share(1.0)
 
 
 class CantRun(Exception):
@@ -183,8 +186,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "flow"))
     ap.add_argument("--reuse", action="store_true", help="read the flow run already in DIR/work")
-    ap.add_argument("--cores", type=int, default=NUM_CORES)
+    ap.add_argument("--cores", type=int, default=NUM_CORES,
+                    help=f"the flow's threads (default: the machine's cores, here {NUM_CORES})")
     args = ap.parse_args(argv)
+    if args.cores < 1:
+        ap.error(f"--cores {args.cores}: at least 1")
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / "work"

@@ -1,6 +1,6 @@
 # The logic's flow: stabaud_logic from rtl/ through the stock OpenROAD-flow-scripts on asap7, from synthesis to
 # the final report (6_final.odb, 6_final.gds, 6_final.spef, 6_report.log). Run from the project's root:
-#   make -f flow/Makefile [FLOW_WORK=build/flow/work] [NUM_CORES=8]
+#   make -f flow/Makefile [FLOW_WORK=build/flow/work] [NUM_CORES=N]
 # Everything is written under FLOW_WORK (logs/, objects/, reports/, results/ of ORFS's WORK_HOME); nothing goes
 # into $(FLOW_HOME) or the project's sources.
 
@@ -12,8 +12,9 @@ endif
 SIGNOFF_SDC_TCL ?= $(abspath $(dir $(realpath $(shell command -v signoff)))/../sdc.tcl)
 export SIGNOFF_SDC_TCL
 FLOW_WORK ?= build/flow/work
-# the machine's 8 cores (benches/flow.py, NUM_CORES, gives its reason)
-NUM_CORES ?= 8
+# every core this process may run on, as benches/flow.py takes them (nproc counts the affinity mask, as
+# signoff_env.cores() does)
+NUM_CORES ?= $(shell nproc)
 
 ORFS = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk \
        WORK_HOME=$(abspath $(FLOW_WORK)) NUM_CORES=$(NUM_CORES)
