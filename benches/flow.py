@@ -38,6 +38,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -222,8 +223,12 @@ def main(argv=None):
                 raise CantRun(f"the flow's {name} holds Liberty of another corner than {tag.strip('_')}: {wrong[0]}")
         figures = {"route_violations": violations}
         notes = {}
-        for corner, name, _ in CORNERS:
-            setup_ns, hold_ns, warnings = corner_timing(folder, results, corner, libs[name], sdc)
+        # the corners' sessions (one thread each) side by side, at most one a core of the flow's
+        with ThreadPoolExecutor(max_workers=min(len(CORNERS), args.cores)) as pool:
+            sessions = [pool.submit(corner_timing, folder, results, corner, libs[name], sdc)
+                        for corner, name, _ in CORNERS]
+            timings = [session.result() for session in sessions]
+        for (corner, _, _), (setup_ns, hold_ns, warnings) in zip(CORNERS, timings):
             figures[f"setup_slack_{corner}_ns"] = setup_ns
             figures[f"hold_slack_{corner}_ns"] = hold_ns
             notes[corner] = warnings

@@ -60,5 +60,30 @@ export PLACE_DENSITY     = 0.50
 # wire-length driven, and timing is repaired after placement and after the clock tree.
 export GPL_TIMING_DRIVEN = 0
 
+# ---- routing, set for the detailed router's time (its full passes, 0 and 1, are most of the flow's time).
+# Runs of flow/Makefile's steps with NUM_CORES=4, 2026-12-20, commit 5e4e040 with these settings given on the
+# command line, the flow's other settings as here; other work on the machine (load average 4 to 13 on 8 cores):
+#   before (global route's capacities of the platform, M2 to M7, no padding): pin access 149 s in the global
+#     route step and 113 s (4:37 of CPU) again in the detailed route's; the detailed router's pass 0 took 8:52
+#     for 20:21 of CPU and left 2,257 violations (813 of them M2 end-of-line keep-out); the global route put
+#     29,000 of its 70,400 track demand on M2 and 1,900 on M5, none on M6 and M7.
+#   after (the three settings below, from the placement's 3_4_place_resized.odb of the run before): pin access
+#     10 s and 8 s (0:33 of CPU); pass 0 3:40 for 14:02 of CPU, 1,589 violations; pass 1 4:39 for 17:45, 75;
+#     pass 2 1:17 for 4:36, 29; pass 3 0:32, 0 violations; the detailed route step 10:40 for 2,231 s of CPU
+#     (37:11 in the router); the flow bench (--reuse) then 0 violations, setup / hold slack +0.1256 / +0.0449 ns
+#     at slow, +0.1695 / +0.0228 ns at fast, derate 5 %.
+# One site of padding each side of every cell in the detailed placement (the global placement is not padded:
+# its density of 0.50 leaves room for it): no cell abuts another, and the pin access, which the global route
+# step and the detailed router each run over every group of abutting cells, went from 7,447 groups and about
+# 5 minutes of CPU to 11,137 single cells and half a minute.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# Signals and the clock tree route on M2 to M5 (the clock from M4): the global route used no M6 or M7, and the
+# detailed router's work grows with the layers it searches. The power grid keeps its M5 and M6 stripes.
+export MAX_ROUTING_LAYER = M5
+# M2 and M3 derated for the global route (flow/fastroute.tcl): its M2 demand went from 29,000 to 11,400 tracks,
+# M4 and M5 from 8,900 to 31,100; the detailed router's M2 wire from 14.9 to 7.2 mm. With this alone (M7 as the
+# top layer, no padding) pass 0 took 17:18 of CPU for 1,631 violations and pass 1 21:21 for 103.
+export FASTROUTE_TCL = $(STABAUD_FLOW_DIR)/fastroute.tcl
+
 # ---- fixed seed of the detailed router
 export OR_SEED = 7
