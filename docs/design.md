@@ -182,3 +182,13 @@ hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
 | `demux2` | 50 | setup plus hold under 25 ps at tt |
 
 Energy budget: 1.0 pJ/bit at 16 Gb/s is 16 mW from vdd; the slice aims at under 8 mW.
+
+## The logic's flow: floorplan and routing
+
+The logic (stabaud_logic) goes through the stock OpenROAD flow on ASAP7 (flow/config.mk) at 40 % core utilisation
+(a die 60.7 um a side) and a placement density of 0.50. Cells are padded by one site each side in the detailed
+placement, signals and the clock tree route on M2 to M5 (the clock from M4; the power grid's stripes stay on M5
+and M6), and the global route keeps a fifth of M2's tracks and two fifths of M3's, so that longer wires go to M4
+and M5 and the low layers are left to the cells' pins. These settings are for the flow's run time (the detailed
+router's passes and pin access); the reasons and their runs are in flow/config.mk and in Design failures, section
+The logic's flow: a detailed route of most of 20 minutes.

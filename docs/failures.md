@@ -734,3 +734,27 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
 - Fix: the patch remade on the present register block (the same slip: SCRATCH left out of the reset branch; the
   reset test reads 32 unknown outputs with it); all five patches pass `git apply --check` on the tree of this
   round's CI run.
+
+### The logic's flow: a detailed route of most of 20 minutes (2026-12-20)
+Runs of flow/Makefile's steps on 4 threads beside other work (load average 4 to 13 on 8 cores), from the saved
+stages of one run of the flow at 5e4e040 (benches/flow.py --cores 4), each setting given on the command line;
+flow/config.mk gives the figures of the settings kept.
+- What was slow: the flow took 19.4 minutes on 8 threads, the detailed route most of it, for an 11,158-cell block
+  whose global route ran uncongested (13 % of the tracks, none on M6 and M7, no overflow).
+- Cause, read from the logs: (1) pin access, which the global route step and the detailed router each run over
+  every group of abutting cells (7,447 groups, about 5 minutes of CPU each time, 149 s and 113 s of wall time);
+  (2) the detailed router's two full passes (0 and 1, every net routed again) at 20 CPU minutes each, after which
+  the passes that only mend violations are short. Pass 0 left 2,257 violations, 813 of them M2 end-of-line
+  keep-out where the cells' pins are reached: the global route had put 29,000 of its 70,400 tracks of demand on
+  M2.
+- Fix: one site of padding each side of every cell in the detailed placement, signals on M2 to M5, M2 and M3
+  derated to a fifth and two fifths of their tracks for the global route (flow/fastroute.tcl). Pin access then
+  took 10 s and 8 s, pass 0 14:02 of CPU (1,589 violations), pass 1 17:45 (75), the route was clean after pass 3,
+  and the detailed route step took 2,231 s of CPU against 3,060.
+- Tried, not enough alone: M2 and M3 derated with M7 as the top layer and no padding: pass 0 17:18 of CPU for
+  1,631 violations, pass 1 21:21 for 103; the M2 end-of-line keep-out violations stayed (507). Cause: they lie
+  between the pins of one cell, which no global route moves; padding doesn't remove them either (474 with it).
+- Tried, no help: 35 % core utilisation and 0.45 placement density (the die 64.6 um a side against 60.7), with the
+  settings above: pass 0 took 16:35 of CPU against 14:02 for 1,505 violations against 1,589. Cause: a full pass
+  costs about the same for every part of the die, so a larger die costs more; 40 % and 0.50 are kept.
+- Not tried: M3 as the lowest routing layer (every pin reached through stacked vias), a coarser global route grid.
