@@ -72,6 +72,12 @@ export GPL_TIMING_DRIVEN = 0
 #     pass 2 1:17 for 4:36, 29; pass 3 0:32, 0 violations; the detailed route step 10:40 for 2,231 s of CPU
 #     (37:11 in the router); the flow bench (--reuse) then 0 violations, setup / hold slack +0.1256 / +0.0449 ns
 #     at slow, +0.1695 / +0.0228 ns at fast, derate 5 %.
+# The whole flow with these settings (make flow, 2026-12-20, commit 1e8f283, 8 threads, other work beside it at
+# load average 1.4 to 7.4): 16.3 minutes against 19.4 before on an idle machine. Steps: synthesis 62 s,
+# floorplan 49 s, placement 95 s, clock tree 119 s, global route 121 s, detailed route 416 s (2,630 s of CPU
+# against 3,060 before; passes 0 to 3 2:26, 2:56, 0:38 and 0:16), fill and final report 79 s; the bench's two
+# timing sessions side by side 20 s. Figures: 0 violations, setup / hold slack +0.1174 / +0.0461 ns at slow,
+# +0.1687 / +0.0233 ns at fast, derate 5 %, 1,435 um^2 of cells in 11,157, utilisation 45.0 %, 3.03 / 4.59 mW.
 # One site of padding each side of every cell in the detailed placement (the global placement is not padded:
 # its density of 0.50 leaves room for it): no cell abuts another, and the pin access, which the global route
 # step and the detailed router each run over every group of abutting cells, went from 7,447 groups and about

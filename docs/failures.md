@@ -750,7 +750,13 @@ flow/config.mk gives the figures of the settings kept.
 - Fix: one site of padding each side of every cell in the detailed placement, signals on M2 to M5, M2 and M3
   derated to a fifth and two fifths of their tracks for the global route (flow/fastroute.tcl). Pin access then
   took 10 s and 8 s, pass 0 14:02 of CPU (1,589 violations), pass 1 17:45 (75), the route was clean after pass 3,
-  and the detailed route step took 2,231 s of CPU against 3,060.
+  and the detailed route step took 2,231 s of CPU. The whole flow with them (make flow at 1e8f283, 8 threads,
+  other work beside it at load average 1.4 to 7.4) took 16.3 minutes against 19.4, its detailed route 416 s for
+  2,630 s of CPU against 3,060, with 0 violations and every slack met (+0.1174 / +0.0461 ns setup / hold at slow,
+  +0.1687 / +0.0233 ns at fast).
+- Not reached: the aim of 10 minutes. What is left: the router's passes 0 and 1 (17:02 and 21:25 of CPU, 2:26 and
+  2:56 of wall time on 8 threads), the timing repairs after the clock tree and after the global route (43 s and
+  47 s, each with a 20 ps margin in both corners), synthesis (51 s in Yosys) and the final report (68 s).
 - Tried, not enough alone: M2 and M3 derated with M7 as the top layer and no padding: pass 0 17:18 of CPU for
   1,631 violations, pass 1 21:21 for 103; the M2 end-of-line keep-out violations stayed (507). Cause: they lie
   between the pins of one cell, which no global route moves; padding doesn't remove them either (474 with it).
