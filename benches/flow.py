@@ -74,11 +74,9 @@ PLATFORM = "asap7"
 # corner, the flow's variable with its Liberty files, the kit's process corner that each file must name
 CORNERS = (("slow", "SLOW_LIB_FILES", "_SS_"), ("fast", "FAST_LIB_FILES", "_FF_"))
 # The flow's threads: every core this process may run on (signoff_env.share(1.0)), --cores to override. The
-# detailed router is the flow's longest step and scales with them: 51 minutes of CPU in 8.1 minutes of wall time on
-# 8 threads, its first iteration 3.0 minutes for 21 of CPU, the whole flow 19.4 minutes (a run outside sign-off on
-# an otherwise idle machine, 2026-12-20), where the planted layout fault's flow in the clean-clone CI run of
-# 7c190de, on 4 threads, took 5.3 minutes for that iteration's 20 minutes of CPU. Beside the other benches at the
-# start of sign-off the threads share the cores with them.
+# detailed router is the flow's longest step and scales with them: 2,630 s of CPU in 416 s of wall time on 8
+# threads, the whole flow 16.3 minutes (make flow, 2026-12-20, commit 1e8f283, other work beside it; flow/config.mk
+# gives the steps). Beside the other benches at the start of sign-off the threads share the cores with them.
 NUM_CORES = signoff_env.share(1.0)
 
 
