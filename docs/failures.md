@@ -845,3 +845,33 @@ Runs of benches/dfe_timing.py under `signoff sim signoff/stabaud.toml dfe_timing
   figure within 2 mV), so it was not taken at any point. The runs were the ones above, one each, on 2026-12-20:
   tt and tt 20 Gb/s on 8a29479 (392 bits), ss with the wires doubled on 66f76f5 with the 368-bit margin, ss and ff
   on 3260cca. Not tried: 2.5 ps.
+
+### The logic's flow: a detailed route of most of 20 minutes (2026-12-20)
+Runs of flow/Makefile's steps on 4 threads beside other work (load average 4 to 13 on 8 cores), from the saved
+stages of one run of the flow at 5e4e040 (benches/flow.py --cores 4), each setting given on the command line;
+flow/config.mk gives the figures of the settings kept.
+- What was slow: the flow took 19.4 minutes on 8 threads, the detailed route most of it, for an 11,158-cell block
+  whose global route ran uncongested (13 % of the tracks, none on M6 and M7, no overflow).
+- Cause, read from the logs: (1) pin access, which the global route step and the detailed router each run over
+  every group of abutting cells (7,447 groups, about 5 minutes of CPU each time, 149 s and 113 s of wall time);
+  (2) the detailed router's two full passes (0 and 1, every net routed again) at 20 CPU minutes each, after which
+  the passes that only mend violations are short. Pass 0 left 2,257 violations, 813 of them M2 end-of-line
+  keep-out where the cells' pins are reached: the global route had put 29,000 of its 70,400 tracks of demand on
+  M2.
+- Fix: one site of padding each side of every cell in the detailed placement, signals on M2 to M5, M2 and M3
+  derated to a fifth and two fifths of their tracks for the global route (flow/fastroute.tcl). Pin access then
+  took 10 s and 8 s, pass 0 14:02 of CPU (1,589 violations), pass 1 17:45 (75), the route was clean after pass 3,
+  and the detailed route step took 2,231 s of CPU. The whole flow with them (make flow at 1e8f283, 8 threads,
+  other work beside it at load average 1.4 to 7.4) took 16.3 minutes against 19.4, its detailed route 416 s for
+  2,630 s of CPU against 3,060, with 0 violations and every slack met (+0.1174 / +0.0461 ns setup / hold at slow,
+  +0.1687 / +0.0233 ns at fast).
+- Not reached: the aim of 10 minutes. What is left: the router's passes 0 and 1 (17:02 and 21:25 of CPU, 2:26 and
+  2:56 of wall time on 8 threads), the timing repairs after the clock tree and after the global route (43 s and
+  47 s, each with a 20 ps margin in both corners), synthesis (51 s in Yosys) and the final report (68 s).
+- Tried, not enough alone: M2 and M3 derated with M7 as the top layer and no padding: pass 0 17:18 of CPU for
+  1,631 violations, pass 1 21:21 for 103; the M2 end-of-line keep-out violations stayed (507). Cause: they lie
+  between the pins of one cell, which no global route moves; padding doesn't remove them either (474 with it).
+- Tried, no help: 35 % core utilisation and 0.45 placement density (the die 64.6 um a side against 60.7), with the
+  settings above: pass 0 took 16:35 of CPU against 14:02 for 1,505 violations against 1,589. Cause: a full pass
+  costs about the same for every part of the die, so a larger die costs more; 40 % and 0.50 are kept.
+- Not tried: M3 as the lowest routing layer (every pin reached through stacked vias), a coarser global route grid.
