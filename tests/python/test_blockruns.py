@@ -838,18 +838,23 @@ def test_chain_runs_are_the_ones_others_wait_on():
         assert not br.CHAIN_RUNS.fullmatch(name), name
 
 
-def test_latch_searches_start_once_code_0_is_read_before_the_other_codes(tmp_path, monkeypatch):
-    """Code 1 onwards end only after both latch searches have started: pi_and_latch must start them from code
-    0's delays alone (a version that waited for every code would leave the codes waiting, and fail here)."""
-    import threading
+def _fake_pi_decks():
+    """The interpolator decks' functions that pi_and_latch calls, as text that the fake runs read."""
     import types
-    searched = {"zero": threading.Event(), "alpha": threading.Event()}
-    fake_pi = types.SimpleNamespace(
+    return types.SimpleNamespace(
         pin_deck=lambda header, netlist, period, ports: "wrdata pins.txt i(vk) i(vkb)\n",
         pin_capacitance=lambda data, vdd, period: (1e-15, 1e-15),
         code_deck=lambda code, header, netlist, period, pins=None, step_ps=1:
             f"tran {step_ps:g}p\nwrdata code{code}.txt v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)\n",
         delay_of=lambda data, vdd, period: float(data[0, 2]))
+
+
+def test_latch_searches_start_once_code_0_is_read_before_the_other_codes(tmp_path, monkeypatch):
+    """Code 1 onwards end only after both latch searches have started: pi_and_latch must start them from code
+    0's delays alone (a version that waited for every code would leave the codes waiting, and fail here)."""
+    import threading
+    searched = {"zero": threading.Event(), "alpha": threading.Event()}
+    fake_pi = _fake_pi_decks()
 
     class FakeRuns:
         def pi(self, pi_lin, name, text):
@@ -879,13 +884,7 @@ def test_latch_searches_start_once_code_0_is_read_before_the_other_codes(tmp_pat
 
 
 def test_a_failed_code_0_fails_the_latch_searches_too(monkeypatch):
-    import types
-    fake_pi = types.SimpleNamespace(
-        pin_deck=lambda header, netlist, period, ports: "wrdata pins.txt i(vk) i(vkb)\n",
-        pin_capacitance=lambda data, vdd, period: (1e-15, 1e-15),
-        code_deck=lambda code, header, netlist, period, pins=None, step_ps=1:
-            f"tran {step_ps:g}p\nwrdata code{code}.txt v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)\n",
-        delay_of=lambda data, vdd, period: float(data[0, 2]))
+    fake_pi = _fake_pi_decks()
 
     class FakeRuns:
         def pi(self, pi_lin, name, text):
