@@ -35,6 +35,7 @@ help:
 	@echo "make flow         the logic through the stock OpenROAD flow on asap7 (about 16 min on 8 cores): route_violations,"
 	@echo "                  setup and hold slack at slow and fast, derate_pct; make layout-plot draws plots/logic_layout.png"
 	@echo "make datasheet    docs/datasheet.md and plots/jtol.png from one sign-off run (RUN, COMMIT, DATE, DATASHEET_LABEL)"
+	@echo "make timeline     each bench run's start, end, wall and CPU in one sign-off run (RUN), each check's core-seconds"
 
 setup: .venv/done
 .venv/done: requirements.txt
@@ -352,6 +353,12 @@ datasheet: setup
 	$(PY) scripts/datasheet.py $(RUN) --out $(DATASHEET_OUT) $(if $(COMMIT),--commit $(COMMIT)) \
 		$(if $(DATE),--date '$(DATE)') $(if $(DATASHEET_LABEL),--label '$(DATASHEET_LABEL)')
 # ---- datasheet (end)
+
+# The timeline of a sign-off run: each bench run's start, end, wall and CPU (scripts/costed.py's files in its run
+# folders) and each check's core-seconds.
+.PHONY: timeline
+timeline: setup
+	$(PY) scripts/run_timeline.py $(or $(RUN),build/signoff/stabaud)
 
 # ---- flow (begin)
 # The logic through the stock OpenROAD flow on asap7 and its bench (benches/flow.py runs flow/Makefile into
