@@ -123,7 +123,7 @@ def plot(run, out, label=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, ax = plt.subplots(figsize=(7.0, 4.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(7.0, 5.2), dpi=100)
     f_row = sorted({f for j in jt.values() for f in j["by_mhz"]})
     f_all = sorted({f for j in jt.values() for f in (*j["by_mhz"], *j["beyond"])})
     for corner, j in jt.items():
@@ -162,7 +162,7 @@ def plot(run, out, label=None):
                f"Run: {label or run} (spec/model/CORNER/model_summary.json, model_details.txt).")
     text = "\n".join(textwrap.fill(part, 125) for part in caption.split("\n"))
     fig.text(0.01, 0.01, text, fontsize=7, va="bottom", ha="left")
-    fig.tight_layout(rect=(0, 0.09, 1, 1))
+    fig.tight_layout(rect=(0, 0.19, 1, 1))   # the caption's five lines below the axis label
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out)

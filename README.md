@@ -73,17 +73,17 @@ the lane's time.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit a8e04ab (2026-12-20, 8 cores, empty HOME, shared/ beside the clone, CI=true), 5,754 s in all: `make -j4 test` passed (690 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), then `signoff run signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 39 items (3,906 s), its faults check caught all five planted faults (1,563 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The circuits did not change since the CI run of f741757: the lanes' figures in the table are the same as there; the adaptive sampler's trained codes moved (tt pia 59 against 58; ff pia 1 and dLev 76 against 2 and 78: the logic's training changed) and with them the e-bus agreement at tt (81.8 against 81.4 %) and the power budget; the model's and the flow's figures are new (the logic, the drift ramp and the jitter tolerance changed).
+From `.ci/run` on a clean clone of commit a6b4406 (2026-12-20, 8 cores, empty HOME, shared/ beside the clone, CI=true), 4,721 s in all: `make -j4 test` passed beside the sign-off (718 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 42 items (3,612 s), its faults check caught all six planted faults (1,063 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. No circuit, model or logic changed since the CI run of a8e04ab, and every figure is the same as there but these: the lanes ran 368 bits instead of 392, so they compared 264 to 273 bits (288 to 297 before) and the e-bus agreement, a share of those bits, moved (tt 81.6 against 81.4 %, ss with the wires doubled 71.1 against 70.7); the flow's routing settings changed, so its slacks, area and power are another routed block's (section The logic's layout).
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | 0 | met |
-| bits compared after settling (lane) | at least 254 | 296 | 297 | 296 | 294 | met |
+| bits compared after settling (lane) | at least 254 | 272 | 273 | 272 | 270 | met |
 | DFE-conditioned inner eye at the latches' instant, mVppd (lane) | at least 40 at ss | 228.6 | 198.2 | 225.1 | 214.8 | met |
 | the model's eye at the same codes and instant, mVppd (lane) | | 243.8 | 211.7 | 235.6 | 226.1 | |
 | model against transistors on that eye, % (lane) | at most 20 | 6.6 | 6.8 | 4.6 | 5.2 | met |
 | smallest margin to the selected +-alpha threshold, mV (lane) | | 81.6 | 94.7 | 55.4 | 100.1 | |
-| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 81.4 | 87.2 | 99.3 | 70.7 | |
+| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 81.6 | 87.2 | 99.3 | 71.1 | |
 | energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.394 | 0.332 | 0.499 | 0.345 | met |
 | training from reset, us of link time (model) | at most 1500 | 447.8 | 509.5 | 357.4 | | met |
 | training with the transmitter 200 ppm fast and slow, the worse, us (model, the project's row) | at most 1500 | 449.9 | 611.9 | 429.3 | | met |
@@ -109,18 +109,19 @@ From `.ci/run` on a clean clone of commit a8e04ab (2026-12-20, 8 cores, empty HO
 | interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.23 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
-| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.111 / 0.045 | | | | met |
-| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.170 / 0.023 | | | | met |
+| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.117 / 0.046 | | | | met |
+| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.169 / 0.023 | | | | met |
 | derate on both corners, % (flow) | at least 5 | 5 | | | | met |
-| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (288 bits, eye 240.2 mV, 0.362 pJ/bit) | | | | met |
+| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 240.2 mV, 0.362 pJ/bit) | | | | met |
 | stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.394 | | | | met |
 
 The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma, the frequency offset's and the 0.5 pJ/bit energy row are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model in the lane bench at each corner, from Cs 12 down: tt 4, 46, 53, 59, 61; ss 3, 39, 55, 60, 51; ff 6, 53, 61, 1, 76; ss with wires doubled 3, 36, 4, 8, 48. The jitter tolerance at 1, 2, 4, 10, 20, 40 and 100 MHz (UIpp): tt 1.72, 0.91, 0.64, 0.63, 0.55, 0.67, 0.63; ss 1.69, 0.92, 0.67, 0.69, 0.63, 0.69, 0.67; ff 1.72, 0.92, 0.66, 0.58, 0.56, 0.58, 0.61 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above). Each amplitude passes when the logic's PRBS checker counts no error in its trial (262,752 bits at the amplitudes found) on noisy decisions and the BER reckoned with the whole decision noise is at or under 1e-6: an estimate on the model with 0.01 UI rms of random jitter, the front end's input noise from `.noise` (0.94 to 1.00 mV rms), the latch's kT/C noise over its first stage's gain and the clock path's jitter from block runs (the table's last model row; docs/model.md, section Jitter tolerance). Above about 4 MHz the curve's plateau is the eye's horizontal margin, not tracking: the CDR's proportional path slews at most 0.125 code a word (docs/logic.md, section The CDR loop's bandwidth from the code).
 
 ![Jitter tolerance, model estimate](plots/jtol.png)
 
-Each lane run simulates 392 bits of PRBS7 (24.5 ns at 16 Gb/s) and compares the bits after the first 64 sent:
-about 300 bits show that the lane carries data, and prove no error rate. The model's error rates are estimates:
+Each lane run simulates 368 bits of PRBS7 (23 ns at 16 Gb/s) and compares the bits after the first 64 sent
+(264 to 273 of them, the latency's bits and the last word's coming off the end): they show that the lane carries
+data, and prove no error rate. The model's error rates are estimates:
 the BER of a decision is Q(margin / sigma) with the front end's input noise from `.noise` at the corner and 0.01
 UI rms of random jitter (docs/model.md, sections Jitter tolerance and Bathtub); the drift runs count
 errors over 1e7 bits in each direction with that noise. The model runs about 1.2 million data bits a CPU second in Verilator on one
@@ -279,25 +280,26 @@ synthesis only), input delays on the bus from the demux and the register port, o
 the slice, and a 5 % derate early and late at both corners. The flow bench (`benches/flow.py`) judges the routed
 design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
 that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
-flow used. From the CI run of a8e04ab (its flow bench folder; the logic grew by the loss-of-lock monitor, the lock test and the register limits, so this is another routed block than the one of the run of f741757):
+flow used. From the CI run of a6b4406 (its flow bench folder; the same logic as in the run of a8e04ab, routed with the settings of flow/config.mk that cut the detailed route's passes: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route; docs/failures.md):
 
 | figure (flow) | value | row |
 |---|---|---|
 | route violations (5_route_drc.rpt) | 0 | flow_violations, at most 0: met |
-| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.1108 / 0.0454 | flow_setup_slow, flow_hold_slow, at least 0: met |
-| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1699 / 0.0231 | flow_setup_fast, flow_hold_fast, at least 0: met |
+| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.1174 / 0.0461 | flow_setup_slow, flow_hold_slow, at least 0: met |
+| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1687 / 0.0233 | flow_setup_fast, flow_hold_fast, at least 0: met |
 | derate early and late, read from the SDC the flow used, % | 5 | flow_derate, at least 5: met |
-| cell area, um^2 (6_report.log) | 1,437 | |
+| cell area, um^2 (6_report.log) | 1,435 | |
 | utilisation, % | 45 | |
-| standard cells (fill and tap cells excluded) | 11,158 | |
+| standard cells (fill and tap cells excluded) | 11,157 | |
 | die | 60.7 x 60.7 um | |
-| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 3.05 / 4.62 mW | |
-| the flow's wall time in CI, beside the other benches, on 8 threads | 34.8 min | |
+| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 3.03 / 4.59 mW | |
+| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 59.5 min | |
+| the flow alone on 8 threads (`make flow`, 2026-12-20, a load of 1.4 to 7.4 beside it) | 16.3 min (19.4 before the routing settings) | |
 
 ![The routed logic](plots/logic_layout.png)
 
 `plots/logic_layout.png`: the routed block from the flow's 6_final.gds, drawn with KLayout's Python module
-(scripts/plot_layout.py on the 6_final.gds of the CI run of a8e04ab; `make layout-plot` draws it from `make flow`'s run). The
+(scripts/plot_layout.py on the 6_final.gds of the CI run of a6b4406; `make layout-plot` draws it from `make flow`'s run). The
 logic's layout claims no LVS row: OpenROAD-flow-scripts' `make lvs` does not run as installed here (on asap7 its netlist step stops with `can't read "::env(CDL_FILE)"`, and the platform gives no LVS rule
 deck), so the routed block is judged by the detailed router's violation count and its timing alone. The bus's
 input delay is an assumption (0.6 of the ck2 period at most, 125 ps at least: the demux's clock to q at ss taken
@@ -308,53 +310,86 @@ written with its reasons in flow/constraint.sdc; docs/failures.md tells what the
 
 Each fault is a patch in `tests/faults/` (its first lines say it is a deliberate test bug) that sign-off applies to
 a copy of the project and its build; the row named must turn from passing to failing at a corner of the row, and
-a crash is no catch. From the faults check of the CI run of a8e04ab, which caught all five (1,563 s):
+a crash is no catch. Each is aimed at the shortest bench and the fewest corners that catch it: a fault reruns its
+row at every corner of the row, one corner after another, so the interpolator slips and the reset slip have rows
+of the project's at one corner (train_time_tt, pi_step_tt, reset_alone: the specification's rows narrowed, on the
+same benches, the reset test alone on a bench of its own). From the faults check of the CI run of a6b4406, which
+caught all six (FAULTS_S):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
-| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time (model), at tt, ss, ff | 447.8 us | 2000 us at tt, ss and ff (the run's limit; ACQ timed out, no done) |
+| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time_tt (model), at tt | 447.8 us | 2000 us (the run's limit; ACQ timed out, no done) |
+| `fault_circuit_pi_bits` (tests/faults/pi_code_bits_swapped.patch) | pi_slice's quadrant mux with its two select bits swapped (c4 and c5 exchanged between its levels): the quadrants in the order 0, 2, 1, 3 | pi_step_tt (pi_lin), at tt | 4.66 ps | 67.19 ps (1 reversal, INL 63.0 ps) |
 | `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 14.96 dB | 10.53 dB at ff, 10.68 at ss, 11.59 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.59 dB at tt) |
 | `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 13 failures |
-| `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | logic_reset (logic) | 0 outputs | 32 outputs unknown |
+| `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | reset_alone (reset: the reset test alone) | 0 outputs | 32 outputs unknown |
 | `fault_layout` (tests/faults/layout_sdc_derate.patch) | the flow's SDC with its derate a decimal place off (0.995 / 1.005) | flow_derate (flow) | 5 % | 0.5 % (the flow still routes and meets timing) |
 
-The model and logic benches used to stop with an error on a lane that does not train; they now report it as
-figures (the model bench prints train_us as its run's 2000 us limit, a lower bound, and drift_bits 0) and failed
-checks (docs/failures.md). Two interpolator code bits swapped was tried first and kept training at most lock
-phases, so the planted interpolator slip inverts its second mux level's select instead.
+The model and logic benches report a lane that does not train as figures (the model bench prints train_us as its
+run's 2000 us limit, a lower bound, and drift_bits 0) and failed checks, not as a crash (docs/failures.md). The
+swapped select bits were tried first as the interpolator slip of the model's row and set aside when the model
+still trained on such a table at 10 of 16 lock phases; the interpolator's linearity bench catches them (at tt:
+`signoff sim` of pi_lin on a patched copy, then this faults check), so they are a planted fault of their own.
 
 ## Datasheet
 
 `docs/datasheet.md` is written by `scripts/datasheet.py` from one sign-off run's folder (`make datasheet
-RUN=<folder> COMMIT=<commit>`): ports, supplies, the register map and training sequence (read from
-docs/logic.md), every row of the specification at tt, ss and ff with its limit, source and status, the margins,
-the energy by block, the channel, the logic's layout and what is not met. The committed one is written from the folder of the CI run of a8e04ab (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=a8e04ab`), as are `plots/jtol.png` (jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders), `plots/logic_layout.png`, `plots/eye_tt.png` and `plots/train_trace.png`; `plots/bathtub_ss.png` and `plots/channel_loss.png` drawn again from that run came out byte for byte as before.
+RUN=<folder> COMMIT=<commit> DATE=<date>`): what the IP is, its features and modes, the key figures min / typ / max
+over corners with their limits, ports and supplies, the register map (read from docs/logic.md), the logic's
+layout, the trained codes, then the run's whole table (every row at each corner with its limit, source and status)
+and what is not met. It formats the run's report and the benches' summaries and judges nothing; a figure missing
+from the run is printed as "not in this run". The committed one is written from the folder of the CI run of
+a6b4406 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=a6b4406 DATE=2026-12-20`), as is `plots/jtol.png`
+(jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders);
+`plots/logic_layout.png` is drawn from that run's 6_final.gds (scripts/plot_layout.py).
 
 ## Cost of a run
 
-The clean-clone CI run of a8e04ab on 8 cores took 5,754 s (96 minutes), **over the 90 aimed at**: install, build
-and `make -j4 test` 5 minutes, the spec check 3,906 s (65 minutes), the faults check 1,563 s (26 minutes). The run
-of f741757 before this round's changes took 4,854 s (spec check 3,240 s, faults check 1,440 s). Seen in the run
-of a8e04ab (the benches' folders' times):
+The clean-clone CI run of a6b4406 (2026-12-20, 8 cores, empty HOME, shared/ beside the clone, CI=true) took
+**4,721 s (78.7 minutes)**: install, set-up and netlists 46 s; `signoff run -j 32` 4,675 s, its spec check 3,612 s
+and its faults check 1,063 s; `make -j4 test` ran beside the spec check at nice -10 and passed in 246 s. The
+specification aims at 30 minutes: **this run is 2.6 times that, a miss**; the 60 minutes aimed at next are missed
+by 19 minutes. The run before these changes (a8e04ab) took 5,754 s, and one of 8a29479 on a loaded machine 6,524 s.
+From the run's folders (`make timeline RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command
+bench's start, end, wall and CPU into its folder; the CPU of a bench counts every process under it):
 
-- Sign-off runs eight benches at a time. The four 16 Gb/s lanes took 48 to 52 minutes (40 to 44 before, now
-  beside model benches that run more). The model benches took 26, 23.5 and 20 minutes at tt, ss and ff (15 to 19
-  before): each now makes the drift ramp's block runs at both ends for four Cs codes after its training (1,089 s
-  of ngspice CPU at ss in a run outside sign-off, beside the corner's 1,422 s with a linearity run that the bench
-  no longer makes), with six ngspice processes at once.
-- The flow started 30 minutes in (25 before) and took 34.8 minutes (28.8): the logic grew from 9,459 to 11,158
-  cells. It ended the spec check, 65 minutes in; the 20 Gb/s lane started 35 minutes in and ended 63 minutes in.
-- In the faults check the layout fault's flow took 26 minutes, the check's longest item; the interpolator fault's
-  model bench, whose training fails so that it runs no ramp ends, took 6 to 14 minutes a corner beside it.
+| runs (spec check) | start, min | end, min | wall, min | CPU, s each |
+|---|---|---|---|---|
+| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.7 to 1.1 | 0.7 to 1.1 | |
+| reset (the reset test alone) | 0 | 0.3 | 0.3 | 2 |
+| logic | 0 | 17.6 | 17.6 | 225 |
+| latch_offset at tt, ss, ff | 0 | 23.1 to 23.6 | 23.1 to 23.6 | 229 to 232 |
+| pi_lin at tt, ss, ff | 0 | 24.0 to 24.8 | 24.0 to 24.8 | 485 to 502 |
+| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 35.9 to 38.9 | 35.9 to 38.9 | 489 to 587 |
+| lane at tt 20 Gb/s, ss wires 2x, ss, tt, ff | 0 | 56.4 to 60.2 | 56.4 to 60.2 | 2,132 to 2,571 |
+| model at ss, tt, ff (at nice 5) | 0 | 58.1 to 58.5 | 58.1 to 58.5 | 2,416 to 2,499 |
+| flow | 0 | 59.8 | 59.8 | 4,268 |
 
-Not tried yet, for the time: starting the ramp ends' runs that do not depend on the trained Cs (the interpolator
-tables, the latch's instants, windows and offsets, the DACs: about 650 s of ngspice CPU a corner) beside the
-corner's block runs, so that only the four codes' pulses and noise wait for the training; and a flow that starts
-in the spec check's first slots.
+| runs (faults check) | start, min | end, min | wall, min | CPU, s |
+|---|---|---|---|---|
+| fault_logic_reset: reset | 60.3 | 60.3 | 0.0 | 2 |
+| fault_circuit: ctle_ac at tt, ss, ff | 60.3 | 60.4 to 60.9 | 0.1 to 0.6 | |
+| fault_logic: logic | 60.3 | 63.5 | 3.2 | 224 |
+| fault_circuit_pi_bits: pi_lin at tt | 60.3 | 63.6 | 3.3 | 362 |
+| fault_circuit_model: model at tt | 60.3 | 65.6 | 5.3 | 1,188 |
+| fault_layout: flow | 60.3 | 77.9 | 17.6 | 3,924 |
 
-The transistor lane takes about 2.4 s of wall time a simulated bit at tt (941 s for 392 bits in a run outside
-sign-off, `signoff sim` of the lane at tt on 2026-12-20, with the budget's runs beside it for 4 of those minutes),
-over the 1 CPU s a bit aimed at (a demux of 22 devices instead of 50 was tried and not kept, docs/failures.md).
+- The spec check used **27,787 core-seconds** (the decks' few besides), 27,330 in the run of 8a29479: 57.9 minutes
+  of eight cores, against its 60.2 minutes of wall. Every run started at once (-j 32) and the long ones all ended
+  between 56 and 60 minutes: the check is bound by the machine's throughput, not by a chain, so only fewer
+  core-seconds shorten it. The lanes' decks ran at 368 bits (392 before, 6 % fewer points); 3 ps in place of 2
+  saved 15 to 26 % of a deck's CPU but moved the eye scan at ff by 2.2 mV and stays untaken (docs/failures.md).
+  The block runs are about half of the check: eight corner sets (the five lanes' and the three model benches',
+  1,381 to 1,484 s of ngspice CPU each in this run; 1,105 s for the tt set in a run outside sign-off, 2026-12-20) and the
+  model benches' three drift-ramp sets (953 to 973 s), 14,360 s in all.
+- The faults check used **5,699 core-seconds** (4,319 for the interpolator fault's three model benches alone
+  before it was aimed at tt): its critical path is the layout fault's flow, 17.6 minutes, which reruns the whole
+  flow for a figure of its SDC; the other five faults ended within 5.3 minutes.
+- The flow alone on 8 threads took 16.3 minutes (19.4 before the routing settings; `make flow`, 2026-12-20, a
+  load of 1.4 to 7.4 beside it), over the 10 minutes aimed at: its detailed route's first two passes still take
+  about 5.4 minutes of wall (M2 end-of-line spacing between pins of the same cells; docs/failures.md).
+- On a machine of two cores the same work would take about four times as long (over CI's 120 minutes); what it
+  costs in core-seconds, not the slots, decides that.
 
 ## Run it
 
@@ -380,9 +415,9 @@ budget at tt on given codes; `make ctle-linearity` the CTLE at the pads' swing o
 transmitter and channel (780.4 mVppd at tt, 836.3 at ss; not a row: 0.94 dB of compression and 5.9 % THD at tt, 1.46 dB
 and 8.4 % at ss, the first stage's tails 29.6 / 47.0 mV into triode at the swing's peaks, docs/failures.md); `make eye-scan CORNER=ss`
 the eye monitor's scan on transistors and `plots/bathtub_ss.png`; `make wires-table RUN=build/signoff/stabaud`
-the table of the slow corner with and without the doubled wires; `make help` lists every target. `.ci/run` is what CI runs: it installs what it uses,
-builds the netlists, runs `make -j4 test`, runs `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`.
+the table of the slow corner with and without the doubled wires; `make help` lists every target. `make timeline RUN=build/signoff/stabaud` prints a sign-off run's timeline (section Cost of a run). `.ci/run` is
+what CI runs: it installs what it uses, builds the netlists, runs `make -j4 test` beside `signoff run -j 32` on
+each configuration in `signoff/` (every run of the spec check at once), and prints `signoff/pending`.
 
 `signoff` is a tool this project needs and does not contain: it judges every bench figure against the
 specification's rows (`signoff/stabaud.limits.toml`, a locked copy). Only a last line of SIGNOFF PASS is signed

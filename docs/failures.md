@@ -875,3 +875,18 @@ flow/config.mk gives the figures of the settings kept.
   settings above: pass 0 took 16:35 of CPU against 14:02 for 1,505 violations against 1,589. Cause: a full pass
   costs about the same for every part of the die, so a larger die costs more; 40 % and 0.50 are kept.
 - Not tried: M3 as the lowest routing layer (every pin reached through stacked vias), a coarser global route grid.
+
+### CI at 96 minutes: runs waiting for a slot, faults at three corners (2026-12-20)
+- What failed: the clean-clone CI run of a8e04ab took 5,754 s (96 minutes) and one of 8a29479 on a loaded machine
+  6,524 s, against CI's 120-minute limit and the specification's aim of 30 minutes.
+- Cause: sign-off gave the 24 spec-check runs eight slots in the rows' order, so the flow (18th) and the 20 Gb/s
+  lane (19th) waited 30 to 39 minutes for one, and the flow ended the spec check; the faults check reran the
+  model bench at three corners one after another and the logic's whole bench for the reset test; the flow's
+  detailed route spent minutes on pin access and long passes.
+- Fix: `signoff run -j 32` starts every run at once, each bench taking its process counts from the machine's
+  cores; the tests run beside it at nice -10 and the model benches at nice 5; every bench's minutes a guard far
+  above its time in such a run; faults aimed at one corner (train_time_tt, pi_step_tt, reset_alone); the lane at
+  368 bits; the flow's routing settings; the block runs' latch searches and the model's build no longer wait.
+  The clean-clone CI run of a6b4406 took 4,721 s (78.7 minutes): spec check 3,612 s, faults check 1,063 s. The
+  spec check used 27,787 core-seconds, as before: with every run at once it ends when the machine has done the
+  work (57.9 minutes of eight cores), so a shorter CI needs fewer core-seconds, half of which are block runs.
