@@ -314,7 +314,7 @@ a crash is no catch. Each is aimed at the shortest bench and the fewest corners 
 row at every corner of the row, one corner after another, so the interpolator slips and the reset slip have rows
 of the project's at one corner (train_time_tt, pi_step_tt, reset_alone: the specification's rows narrowed, on the
 same benches, the reset test alone on a bench of its own). From the faults check of the CI run of a6b4406, which
-caught all six (FAULTS_S):
+caught all six (1,063 s):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
