@@ -19,6 +19,9 @@ import model_helpers as mh  # noqa: E402
 CODES = dict(cs=11, alpha=35, pii=59, pia=63, dlev=60)
 
 
+
+HANG_GUARD_S = 600   # s, a hung binary's guard: it fails the test, never passes one
+
 def unwrapped(codes):
     total = 0
     for a, b in zip(codes, codes[1:]):
@@ -105,9 +108,10 @@ def test_refusals(tmp_path, mode, opts, match):
 
 def test_the_binary_refuses_a_bad_data_or_offset(binary, tmp_path):
     import subprocess
-    # timeout: a guard against a hung binary (a run still going then fails the test); each refusal exits at once
+    # HANG_GUARD_S: a guard against a hung binary (a run still going then fails the test), far above a refusal,
+    # which exits at once, on a loaded machine
     for arg, text in (("+data=prbs9", "+data=prbs9: prbs or random"), ("+ppm=5000", "+ppm=5000: -1000 .. 1000"),
                       ("+payload_seed=4", "+payload_seed is for +data=random")):
         p = subprocess.run([str(binary), f"+params={mh.SYNTH}", "+mode=train", arg], cwd=tmp_path,
-                           capture_output=True, text=True, timeout=60)
+                           capture_output=True, text=True, timeout=HANG_GUARD_S)
         assert p.returncode != 0 and text in p.stdout + p.stderr
