@@ -17,10 +17,8 @@ import model_helpers as mh  # noqa: E402
 
 # codes that the synthetic set trains to (seed 1); the eye is wide open there
 CODES = dict(cs=11, alpha=35, pii=59, pia=63, dlev=60)
-
-
-
 HANG_GUARD_S = 600   # s, a hung binary's guard: it fails the test, never passes one
+
 
 def unwrapped(codes):
     total = 0
