@@ -74,8 +74,9 @@ DRIFT_PPM = 100.0
 # model runs at once: half the machine's cores (4 of 8), the machine's share of this bench; on 2 cores one
 MAX_RUNS = signoff_env.share(0.5)
 # ngspice runs at once in this bench's block runs, three quarters of the cores (6 of 8), more than the lane's
-# (blockruns.JOBS, half): in sign-off the 20 Gb/s lane starts only when the model benches end, while the 16 Gb/s
-# lanes beside them end well before it; on 2 cores one
+# (blockruns.JOBS, half): the bench runs at nice 5 in sign-off (signoff/stabaud.toml), where every run starts at
+# once, so its processes fill the cores that the lanes and the flow leave free; alone it takes most of the
+# machine; on 2 cores one
 BLOCK_JOBS = signoff_env.share(0.75)
 # us of link time, the limit of each run's training (the model's timeout_us): above the sum of the
 # sequencer's reset time-outs (1500 us) and the specification's train_time row (1500 us)
