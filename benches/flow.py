@@ -23,10 +23,16 @@ reason, when the flow fails, a report is missing or doesn't parse, a corner's Li
 the clk_word port (the clock itself, which takes no data delay).
 
     python3 benches/flow.py [--dir DIR] [--reuse] [--cores N]
+    python3 benches/flow.py --sdc-only [--dir DIR]
 
 --reuse reads an earlier run of the flow in DIR/work (a check of the readers outside sign-off); without it the flow
 runs from synthesis in a fresh DIR/work. --cores N runs the flow on N threads instead of every core that the
 process may run on (signoff_env.share(1.0)).
+
+--sdc-only runs no flow: it prints derate_pct alone, of the SDC that flow/config.mk gives the flow (its SDC_FILE,
+as ORFS's make prints it), read as above (sign-off's bench flow_sdc). The derate is a number of the constraints,
+which the flow copies unchanged into 1_2_yosys.sdc and times with; so a slip in it is caught in seconds by this
+bench instead of by a whole flow.
 """
 
 import argparse
@@ -181,10 +187,27 @@ def corner_timing(folder, results, corner, libs, sdc):
     return setup_ns, hold_ns, warnings
 
 
+def sdc_only(folder):
+    """derate_pct of the SDC that the flow's configuration names (SDC_FILE), without running the flow."""
+    try:
+        names = orfs_vars(folder / "work", ["SDC_FILE"])["SDC_FILE"]
+        if len(names) != 1:
+            raise CantRun(f"the flow's SDC_FILE names {len(names)} files: {' '.join(names)}")
+        path = Path(names[0]) if Path(names[0]).is_absolute() else ROOT / names[0]
+        derate = fr.derate_pct(read(path, "the flow's SDC_FILE"))
+    except (CantRun, fr.FlowReportError) as err:
+        say(f"flow bench: can't run: {err}")
+        return 2
+    say(f"the flow's SDC: {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} (SDC_FILE of flow/config.mk)")
+    print(f"derate_pct={derate:.4f}", flush=True)
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "flow"))
     ap.add_argument("--reuse", action="store_true", help="read the flow run already in DIR/work")
+    ap.add_argument("--sdc-only", action="store_true", help="no flow: derate_pct of the flow's SDC_FILE alone")
     ap.add_argument("--cores", type=int, default=NUM_CORES,
                     help=f"the flow's threads (default: the machine's cores, here {NUM_CORES})")
     args = ap.parse_args(argv)
@@ -192,6 +215,8 @@ def main(argv=None):
         ap.error(f"--cores {args.cores}: at least 1")
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if args.sdc_only:
+        return sdc_only(folder)
     work = folder / "work"
     sub = Path(PLATFORM) / DESIGN / "base"
     results, reports, logs = (work / d / sub for d in ("results", "reports", "logs"))
