@@ -890,3 +890,30 @@ flow/config.mk gives the figures of the settings kept.
   The clean-clone CI run of a6b4406 took 4,721 s (78.7 minutes): spec check 3,612 s, faults check 1,063 s. The
   spec check used 27,787 core-seconds, as before: with every run at once it ends when the machine has done the
   work (57.9 minutes of eight cores), so a shorter CI needs fewer core-seconds, half of which are block runs.
+
+### The layout fault reran the whole flow to read one number of the constraints (2026-12-21)
+- What failed: the planted derate slip (flow/constraint.sdc's derate a decimal place off) was caught only by the
+  flow bench's derate_pct, so the faults check reran the whole flow for it: 17.6 minutes and 3,924 CPU-seconds in
+  the clean-clone CI run of a6b4406, the faults check's critical path (its other five faults ended within 5.3
+  minutes).
+- Cause: the derate is a number of the constraints, which the flow copies unchanged (its 1_2_yosys.sdc) and times
+  with; with the slip the flow still routes and meets timing, so nothing between synthesis and the final report
+  bears on the catch.
+- Fix: `benches/flow.py --sdc-only` (the bench flow_sdc, no corner) reads derate_pct from the SDC that the flow's
+  configuration names (its SDC_FILE, as ORFS's make prints it), with the flow bench's own reader; the project's row
+  flow_derate_sdc (at least 5 %) judges it, and the fault is aimed at that row. The specification's flow_derate row
+  stays on the routed flow. Run: the bench on the tree and on a copy with tests/faults/layout_sdc_derate.patch
+  applied (5.0 and 0.5 %, 2026-12-21); in a faults check of sign-off on this machine the fault's run of flow_sdc
+  took 0.9 s and printed 0.5 %.
+
+### The interpolator's code decks at the slow corner: one code range not settled (2026-12-21)
+- What was seen: the block runs' and the interpolator bench's code decks start with uic and average the delay of
+  the third and fourth clock cycles (SETTLE_CYCLES 2, MEASURE_CYCLES 2). Read from the waveforms of the block runs'
+  code decks of the clean-clone CI run of a6b4406 (the model bench's sets, 2 ps step): at tt and ff the third
+  cycle's delay equals the fourth's within 0.0001 ps at every code; at ss, codes 10 to 15 have their output edge
+  1.1 ps earlier in the third cycle than in the fourth and fifth (edges 502.1, 753.2, 1003.2 ps at code 10), so
+  their mean delay is about 0.55 ps off the settled one. Starting one cycle later (SETTLE_CYCLES 1) is not enough
+  either: the second cycle differs from the third by up to 0.39 ps at tt.
+- Not mended here: the pi_lin rows' limits (9 ps worst step, 10 ps INL) lie far above it, and a third settling
+  cycle adds a fifth to every code deck's run. A settled measurement (the delay taken where two cycles agree)
+  stays to do.
