@@ -903,8 +903,9 @@ flow/config.mk gives the figures of the settings kept.
   configuration names (its SDC_FILE, as ORFS's make prints it), with the flow bench's own reader; the project's row
   flow_derate_sdc (at least 5 %) judges it, and the fault is aimed at that row. The specification's flow_derate row
   stays on the routed flow. Run: the bench on the tree and on a copy with tests/faults/layout_sdc_derate.patch
-  applied (5.0 and 0.5 %, 2026-12-21); in a faults check of sign-off on this machine the fault's run of flow_sdc
-  took 0.9 s and printed 0.5 %.
+  applied (5.0 and 0.5 %, 2026-12-21); in `signoff run --only faults` on this machine (stopped before its verdict:
+  that mode reruns the whole spec check first, as the faults' baseline) the fault's run of flow_sdc took 0.9 s and
+  printed 0.5 %.
 
 ### The interpolator's code decks at the slow corner: one code range not settled (2026-12-21)
 - What was seen: the block runs' and the interpolator bench's code decks start with uic and average the delay of
