@@ -93,3 +93,22 @@ export FASTROUTE_TCL = $(STABAUD_FLOW_DIR)/fastroute.tcl
 
 # ---- fixed seed of the detailed router
 export OR_SEED = 7
+
+# ---- run time: work whose output nothing reads (runs of 2026-12-21 below)
+# The stage reports (report_metrics: both corners timed in one session, path reports, clock skew, power) after
+# every step from the floorplan to the global route: nothing reads them. The final report's parts that
+# benches/flow.py reads (power at each corner, design area) come from flow/final_report.tcl instead.
+export SKIP_REPORT_METRICS   = 1
+export POST_FINAL_REPORT_TCL = $(STABAUD_FLOW_DIR)/final_report.tcl
+# No IR drop analysis of the power grid in the final report (the platform's default runs it on VDD and VSS)
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+# No timing repair after the global route (the stock repair_design and repair_timing on its parasitics); the
+# repair after the clock tree is dropped from flow/post_cts.tcl too.
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# ---- detailed router's passes: flow/drt_steps.tcl runs them (-single_step_dr starts the router without them);
+# the antenna repair after the route runs there too, after the passes.
+export DETAILED_ROUTE_ARGS          = -or_seed $(OR_SEED) -verbose 1 -single_step_dr
+export POST_DETAIL_ROUTE_TCL        = $(STABAUD_FLOW_DIR)/drt_steps.tcl
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
