@@ -34,13 +34,14 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # Repair margins: the flow times both corners in one session, the bench one corner a session; 20 ps of each
-# keeps the flow's repairs ahead of that difference (within 25 ps on a small block: signoff help closing).
+# keeps the flow's repairs ahead of that difference (within 25 ps on a small block: signoff help closing). The
+# repair that uses them is the floorplan's (setup); none runs after the clock tree (below).
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 
 # Port delays count from the clock tree's mean arrival (the SDC's at_mean_arrival), which exists only once the
 # tree is built: the stock repair after the tree is skipped, and flow/post_cts.tcl sources the SDC again with the
-# tree built, then repairs timing and legalises. SDC_FILE is unset in that step, so the path goes by this name.
+# tree built for the steps after it. SDC_FILE is unset in that step, so the path goes by this name.
 # flow/pre_cts.tcl takes the port buffer off the word clock's net before the tree is built (the tree builder
 # skips a clock net that already holds a buffer).
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -94,21 +95,42 @@ export FASTROUTE_TCL = $(STABAUD_FLOW_DIR)/fastroute.tcl
 # ---- fixed seed of the detailed router
 export OR_SEED = 7
 
-# ---- run time: work whose output nothing reads (runs of 2026-12-21 below)
+# ---- run time: work whose output nothing reads. Runs of make -f flow/Makefile NUM_CORES=6 from synthesis,
+# 2026-12-21, beside other work on the 8 cores: before, at 8b1bfe8 (load average 0.6 to 37): 23.1 minutes and
+# 3,746 s of CPU; with the settings below, at 7ae4a4a (load average 1.0 to 5.8): 15.1 minutes and 3,495 s of
+# CPU. Steps before -> after, wall / CPU s: synthesis 52 / 52 -> 61 / 62, floorplan 41 / 45 -> 37 / 46,
+# placement 159 / 275 -> 60 / 120, clock tree 145 / 283 -> 27 / 53, global route 130 / 255 -> 30 / 80, detailed
+# route 720 / 2,650 -> 589 / 3,012, fill and final report 109 / 155 -> 68 / 88. The detailed route's CPU is the
+# machine's, not the settings': the same passes on the same design (pass 0, 1,582 violations after it) took
+# 13:12 of CPU in one run (from the saved placement of the run before, load 3 to 16) and 19:38 in another.
 # The stage reports (report_metrics: both corners timed in one session, path reports, clock skew, power) after
-# every step from the floorplan to the global route: nothing reads them. The final report's parts that
-# benches/flow.py reads (power at each corner, design area) come from flow/final_report.tcl instead.
+# every step from the floorplan to the final report: nothing reads them, and they took about 20 to 70 s of each
+# step (the clock tree step 145 s -> 26 s with the repair below, 283 -> 38 s of CPU). The final report's parts
+# that benches/flow.py reads (power at each corner, design area) come from flow/final_report.tcl: the final
+# report step on one routed design 63 -> 31 s, 133 -> 50 s of CPU (the stock report timed both corners' paths
+# and power in one thread, about 75 s of it).
 export SKIP_REPORT_METRICS   = 1
 export POST_FINAL_REPORT_TCL = $(STABAUD_FLOW_DIR)/final_report.tcl
-# No IR drop analysis of the power grid in the final report (the platform's default runs it on VDD and VSS)
+# No IR drop analysis of the power grid in the final report (the platform's default runs it on VDD and VSS;
+# nothing reads it)
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
-# No timing repair after the global route (the stock repair_design and repair_timing on its parasitics); the
-# repair after the clock tree is dropped from flow/post_cts.tcl too.
+# No timing repair after the global route (the stock repair_design and repair_timing on its parasitics, 59 s),
+# nor after the clock tree (flow/post_cts.tcl, 47 s). Both worked on violations of the flow's own session, which
+# times both corners at once and there takes the word clock's source path from the other corner: a path from
+# u_deser.word_d[11] to u_dlev.acc[4] read -5.12 ps at the slow corner in the flow's session and +152.84 ps in
+# the bench's. Without them (the run from the saved placement above; 4_cts.odb to 6_final.odb): 0 violations,
+# setup / hold slack +0.1195 / +0.0458 ns at slow and +0.1687 / +0.0232 ns at fast, against +0.1174 / +0.0461
+# and +0.1687 / +0.0233 with them; 1,418 um^2 of cells against 1,435 (143 repair buffers against 365).
 export SKIP_INCREMENTAL_REPAIR = 1
 
-# ---- detailed router's passes: flow/drt_steps.tcl runs them (-single_step_dr starts the router without them);
-# the antenna repair after the route runs there too, after the passes.
+# ---- detailed router's passes: flow/drt_steps.tcl runs them (-single_step_dr starts the router without them),
+# and the antenna repair after them. Passes 1 and 2 of the router's own schedule reroute every net of each
+# clip that holds a violation, and after pass 0 nearly every clip holds one; here every pass after pass 0 rips
+# up the nets of each violation only. From the global route of the run before (5_1_grt.odb, 6 threads): the
+# stock passes 1 to 3 took 22:41, 3:42 and 0:27 of CPU (1,512 -> 48 -> 18 -> 0 violations, load 27 to 37),
+# these passes 1 and 2 16:44 and 3:29 (1,512 -> 113 -> 0, load 8 to 18); the step 2,650 -> 2,350 s of CPU,
+# its pass 0 (the same in both) 15:50 and 17:37.
 export DETAILED_ROUTE_ARGS          = -or_seed $(OR_SEED) -verbose 1 -single_step_dr
 export POST_DETAIL_ROUTE_TCL        = $(STABAUD_FLOW_DIR)/drt_steps.tcl
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1

@@ -192,4 +192,8 @@ placement, signals and the clock tree route on M2 to M5 (the clock from M4; the 
 and M6), and the global route keeps a fifth of M2's tracks and two fifths of M3's, so that longer wires go to M4
 and M5 and the low layers are left to the cells' pins. These settings are for the flow's run time (the detailed
 router's passes and pin access); the reasons and their runs are in flow/config.mk and in Design failures, section
-The logic's flow: a detailed route of most of 20 minutes.
+The logic's flow: a detailed route of most of 20 minutes. Timing is repaired in the floorplan (setup, both
+corners) and placement (slew, load); no repair runs after the clock tree or the global route, whose own session
+of both corners at once reads the word clock's paths about 150 ps pessimistic; the flow bench's sessions of one
+corner each judge the routed design (Design failures, section The logic's flow: ten minutes of CPU in reports and
+repairs that nothing reads).

@@ -876,6 +876,38 @@ flow/config.mk gives the figures of the settings kept.
   costs about the same for every part of the die, so a larger die costs more; 40 % and 0.50 are kept.
 - Not tried: M3 as the lowest routing layer (every pin reached through stacked vias), a coarser global route grid.
 
+### The logic's flow: ten minutes of CPU in reports and repairs that nothing reads (2026-12-21)
+Runs of `make -f flow/Makefile NUM_CORES=6` from synthesis beside other work, and of single steps from the saved
+stages of the first (flow/config.mk gives each setting's run and figures).
+- What was slow (the run at 8b1bfe8: 23.1 minutes, 3,746 s of CPU on 6 threads, load average 0.6 to 37 on 8
+  cores): every step from the floorplan to the final report ran ORFS's stage report (report_metrics: both
+  corners timed in one session, path reports, the clock skew, power), about 20 to 70 s of each step; the final
+  report's own took about 75 s of one thread (report_power at both corners 22 s, its input-to-register path
+  searches 37 s, the minimum period 11 s); the timing repairs after the clock tree (47 s) and after the global
+  route (59 s) worked on violations that the flow bench does not see; the detailed router's passes 1 and 2
+  rerouted every net of every clip that held a violation.
+- Cause of the repairs' work: the flow times both corners in one session, and there the word clock's generated
+  clock takes its source path from the other corner: u_deser.word_d[11] to u_dlev.acc[4] at the slow corner read
+  -5.12 ps in the flow's session (6_finish.rpt) and +152.84 ps in the bench's slow session on the same routed
+  design, with the same arrival (2,779.26 ps) and the capture clock 158 ps later. The reg_rdata hold violations
+  that the repairs could not mend are the same mix (entry The logic's OpenROAD flow, 2026-12-19).
+- Fix: no stage reports (SKIP_REPORT_METRICS; flow/final_report.tcl writes the power and area the bench reads),
+  no repair after the tree and the global route, no IR drop analysis, the router's passes after pass 0 ripping up
+  the nets of each violation only (flow/drt_steps.tcl). The bench's figures on the same placement: 0 violations,
+  +0.1195 / +0.0458 ns setup / hold at slow, +0.1687 / +0.0232 ns at fast (against +0.1174 / +0.0461 and
+  +0.1687 / +0.0233 with the repairs), 1,418 um^2 of cells against 1,435.
+- Tried, no help: the final report without its pictures (which ORFS draws whenever openroad has its GUI built in)
+  and without the IR drop analysis: 133 s of CPU with them and without (one run each); the pictures stay.
+- Tried, no help: OMP_WAIT_POLICY=PASSIVE for the router (idle threads sleep instead of spinning): its pass 0
+  took 19:46 of CPU and 3:38 of wall time against 16:48 and 3:03 without, the two runs one after the other on
+  the same global route, 6 threads, load average about 5.
+- Measured, to read CPU figures with: the router's pass 0 on one design (1,582 violations after it each time)
+  took 13:12, 16:48 and 19:38 of CPU in three runs on 6 threads (2:35 to 3:38 of wall time): a run's CPU
+  depends on the machine's other work by as much as half, so only large differences count.
+- Not tried: global placement without its routability passes (they inflated 0.17 % of the cell area), abc's
+  area script, the steps from floorplan to placement in one openroad session (each step's start reads the ten
+  Liberty files, about 6 s), fewer maze iterations in the router's passes, M3 as the lowest routing layer.
+
 ### CI at 96 minutes: runs waiting for a slot, faults at three corners (2026-12-20)
 - What failed: the clean-clone CI run of a8e04ab took 5,754 s (96 minutes) and one of 8a29479 on a loaded machine
   6,524 s, against CI's 120-minute limit and the specification's aim of 30 minutes.
