@@ -3,20 +3,44 @@
 # The passes are the router's own schedule (OpenROAD drt, FlexDR.cpp strategy(): clip size, offset, maze
 # iterations, DRC cost, marker cost, fixed-shape cost, marker decay, rip-up mode 0 DRC / 1 ALL / 2 NEARDRC,
 # follow guides) without its passes 1 and 2, which rip up and reroute every net of every clip that holds a
-# violation: after pass 0 nearly every clip holds one (flow/config.mk gives the run). The passes after pass 0
-# rip up the nets of each violation only. The passes stop when no violation is left, as the router's own do.
-set stabaud_cost 8
-set stabaud_marker 32
-set stabaud_schedule [list \
-  [list 7  0  3 $stabaud_cost 0 $stabaud_cost 0.95 1 1]]
-foreach {offset drc fixed} {
-   0 1 2  -1 1 2  -2 1 2  -3 1 2  -4 1 2  -5 1 2  -6 1 2
-   0 2 3  -1 2 3  -2 2 3  -3 2 3  -4 2 3  -5 2 4  -6 2 4
-   0 4 4  -1 4 4  -2 4 10  -3 4 10  -4 4 10  -6 4 10
+# violation: after pass 0 nearly every clip holds one (flow/config.mk gives the run). The next passes rip up
+# the nets of each violation only. They stop when no violation is left, as the router's own do; the router's
+# own loop also widens the clips of those passes when a pass mends little, which these passes don't.
+set stabaud_s 8
+set stabaud_m 32
+# size offset maze-iterations DRC-cost marker-cost fixed-shape-cost marker-decay rip-up-mode follow-guides, in
+# units of the router's route-shape cost (8) and marker cost (32): the stock passes 0 and 3 to 64
+set stabaud_schedule {}
+foreach {size offset maze drc marker fixed decay mode guide} {
+  7  0  3  1 0   1 0.950 1 1
+  7  0  8  1 1   2 0.950 0 0    7 -1  8  1 1   2 0.950 0 0    7 -2  8  1 1   2 0.950 0 0
+  7 -3  8  1 1   2 0.950 0 0    7 -4  8  1 1   2 0.950 0 0    7 -5  8  1 1   2 0.950 0 0
+  7 -6  8  1 1   2 0.950 0 0    7  0  8  2 1   3 0.950 0 0    7 -1  8  2 1   3 0.950 0 0
+  7 -2  8  2 1   3 0.950 0 0    7 -3  8  2 1   3 0.950 0 0    7 -4  8  2 1   3 0.950 0 0
+  7 -5  8  2 1   4 0.950 0 0    7 -6  8  2 1   4 0.950 0 0    7 -3  8  1 1   4 0.950 1 0
+  7  0  8  4 1   4 0.950 0 0    7 -1  8  4 1   4 0.950 0 0    7 -2  8  4 1  10 0.950 0 0
+  7 -3  8  4 1  10 0.950 0 0    7 -4  8  4 1  10 0.950 0 0    7 -5  8  1 1  10 0.950 2 0
+  7 -6  8  4 1  10 0.950 0 0    5 -2  8  1 1  10 0.950 1 0    7  0  8  8 2  10 0.950 0 0
+  7 -1  8  8 2  10 0.950 0 0    7 -2  8  8 2  10 0.950 0 0    7 -3  8  8 2  10 0.950 0 0
+  7 -4  8  1 1  50 0.950 2 0    7 -5  8  8 2  50 0.950 0 0    7 -6  8  8 2  50 0.950 0 0
+  3 -1  8  1 1  50 0.950 1 0    7  0  8 16 4  50 0.950 0 0    7 -1  8 16 4  50 0.950 0 0
+  7 -2  8 16 4  50 0.950 0 0    7 -3  8  1 1  50 0.950 2 0    7 -4  8 16 4  50 0.950 0 0
+  7 -5  8 16 4  50 0.950 0 0    7 -6  8 16 4 100 0.990 0 0    3 -2  8  1 1 100 0.990 1 0
+  7  0 16 16 4 100 0.990 0 0    7 -1 16 16 4 100 0.990 0 0    7 -2 16  1 1 100 0.990 2 0
+  7 -3 16 16 4 100 0.990 0 0    7 -4 16 16 4 100 0.990 0 0    7 -5 16 16 4 100 0.990 0 0
+  7 -6 16 16 4 100 0.990 0 0    3  0  8  1 1 100 0.990 1 0    7  0 32 32 8 100 0.999 0 0
+  7 -1 32  1 1 100 0.999 2 0    7 -2 32 32 8 100 0.999 0 0    7 -3 32 32 8 100 0.999 0 0
+  7 -4 32 32 8 100 0.999 0 0    7 -5 32 32 8 100 0.999 0 0    7 -6 32 32 8 100 0.999 0 0
+  3 -1  8  1 1 100 0.999 1 0    7  0 64  1 1 100 0.999 2 0    7 -1 64 64 16 100 0.999 0 0
+  7 -2 64 64 16 100 0.999 0 0   7 -3 64 64 16 100 0.999 0 0   7 -4 64 64 16 100 0.999 0 0
+  7 -5 64 64 16 100 0.999 0 0   7 -6 64 64 16 100 0.999 0 0
 } {
-  lappend stabaud_schedule [list 7 $offset 8 [expr {$drc * $stabaud_cost}] $stabaud_marker \
-    [expr {$fixed * $stabaud_cost}] 0.95 0 0]
+  # pass 0 carries no marker cost
+  set marker_cost [expr {[llength $stabaud_schedule] == 0 ? 0 : $marker * $stabaud_m}]
+  lappend stabaud_schedule [list $size $offset $maze [expr {$drc * $stabaud_s}] $marker_cost \
+    [expr {$fixed * $stabaud_s}] $decay $mode $guide]
 }
+if {[llength $stabaud_schedule] != 63} { error "drt_steps.tcl: [llength $stabaud_schedule] passes, not 63" }
 set stabaud_pass 0
 foreach stabaud_args $stabaud_schedule {
   puts "drt_steps.tcl: pass $stabaud_pass: [join $stabaud_args { }]"
