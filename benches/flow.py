@@ -74,9 +74,11 @@ PLATFORM = "asap7"
 # corner, the flow's variable with its Liberty files, the kit's process corner that each file must name
 CORNERS = (("slow", "SLOW_LIB_FILES", "_SS_"), ("fast", "FAST_LIB_FILES", "_FF_"))
 # The flow's threads: every core this process may run on (signoff_env.share(1.0)), --cores to override. The
-# detailed router is the flow's longest step and scales with them: 2,630 s of CPU in 416 s of wall time on 8
-# threads, the whole flow 16.3 minutes (make flow, 2026-12-20, commit 1e8f283, other work beside it; flow/config.mk
-# gives the steps). Beside the other benches at the start of sign-off the threads share the cores with them.
+# detailed router is the flow's longest step and scales with them: 2,734 s of CPU in 422 s of wall time on 8
+# threads, the whole flow 13.0 minutes and this bench 13.4 minutes for 3,323 s of CPU (this bench, 2026-12-21,
+# commit d98edfb, a load average of 1.7 to 7.1 beside it; 16.3 minutes for the flow on 2026-12-20 before the
+# settings of flow/config.mk that skip its stage reports and late repairs). Beside the other benches at the
+# start of sign-off the threads share the cores with them.
 NUM_CORES = signoff_env.share(1.0)
 
 

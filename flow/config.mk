@@ -102,7 +102,11 @@ export OR_SEED = 7
 # placement 159 / 275 -> 60 / 120, clock tree 145 / 283 -> 27 / 53, global route 130 / 255 -> 30 / 80, detailed
 # route 720 / 2,650 -> 589 / 3,012, fill and final report 109 / 155 -> 68 / 88. The detailed route's CPU is the
 # machine's, not the settings': the same passes on the same design (pass 0, 1,582 violations after it) took
-# 13:12 of CPU in one run (from the saved placement of the run before, load 3 to 16) and 19:38 in another.
+# 13:12 of CPU in one run (from the saved placement of the run before, load 3 to 16) and 19:38 in another. On
+# 8 threads (benches/flow.py --dir build/flowcheck, d98edfb, load 1.7 to 7.1): the flow 13.0 minutes, the bench
+# 13.4 minutes for 3,323 s of CPU, the detailed route 422 s for 2,734 s; 0 violations, setup / hold slack
+# +0.1195 / +0.0458 ns at slow and +0.1687 / +0.0232 ns at fast, derate 5 %, 1,418 um^2 of cells in 10,935,
+# utilisation 44 %, 3.01 / 4.56 mW (16.3 minutes on 2026-12-20 with 1,435 um^2 in 11,157 cells, 3.03 / 4.59 mW).
 # The stage reports (report_metrics: both corners timed in one session, path reports, clock skew, power) after
 # every step from the floorplan to the final report: nothing reads them, and they took about 20 to 70 s of each
 # step (the clock tree step 145 s -> 26 s with the repair below, 283 -> 38 s of CPU). The final report's parts

@@ -895,7 +895,12 @@ stages of the first (flow/config.mk gives each setting's run and figures).
   no repair after the tree and the global route, no IR drop analysis, the router's passes after pass 0 ripping up
   the nets of each violation only (flow/drt_steps.tcl). The bench's figures on the same placement: 0 violations,
   +0.1195 / +0.0458 ns setup / hold at slow, +0.1687 / +0.0232 ns at fast (against +0.1174 / +0.0461 and
-  +0.1687 / +0.0233 with the repairs), 1,418 um^2 of cells against 1,435.
+  +0.1687 / +0.0233 with the repairs), 1,418 um^2 of cells against 1,435. The whole flow on 6 threads (at
+  7ae4a4a, load average 1.0 to 5.8) took 15.1 minutes and 3,495 s of CPU against 23.1 and 3,746: the steps
+  other than the detailed route 284 s and 447 s of CPU against 637 and 1,066; the detailed route's CPU moved
+  with the machine (below). The flow bench on 8 threads (d98edfb, load 1.7 to 7.1): the flow 13.0 minutes
+  (16.3 on 2026-12-20), the bench 3,323 s of CPU, the same six figures. Not reached: 10 minutes on 8 threads;
+  the detailed route is 7 of the 13.
 - Tried, no help: the final report without its pictures (which ORFS draws whenever openroad has its GUI built in)
   and without the IR drop analysis: 133 s of CPU with them and without (one run each); the pictures stay.
 - Tried, no help: OMP_WAIT_POLICY=PASSIVE for the router (idle threads sleep instead of spinning): its pass 0
