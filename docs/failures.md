@@ -906,12 +906,15 @@ stages of the first (flow/config.mk gives each setting's run and figures).
 - Tried, no help: OMP_WAIT_POLICY=PASSIVE for the router (idle threads sleep instead of spinning): its pass 0
   took 19:46 of CPU and 3:38 of wall time against 16:48 and 3:03 without, the two runs one after the other on
   the same global route, 6 threads, load average about 5.
+- Tried, no help: the router's pass 0 with one maze iteration a clip instead of three: 2,871 violations after
+  it against 1,582 for the same CPU (15:41 against 15:39), then the detailed route step 2,371 s of CPU and 7:32
+  against 2,252 s and 7:14 (the two runs one after the other on the same global route, 6 threads, load about 5).
 - Measured, to read CPU figures with: the router's pass 0 on one design (1,582 violations after it each time)
-  took 13:12, 16:48 and 19:38 of CPU in three runs on 6 threads (2:35 to 3:38 of wall time): a run's CPU
+  took 13:12, 15:39, 16:48 and 19:38 of CPU in four runs on 6 threads (2:35 to 3:38 of wall time): a run's CPU
   depends on the machine's other work by as much as half, so only large differences count.
 - Not tried: global placement without its routability passes (they inflated 0.17 % of the cell area), abc's
   area script, the steps from floorplan to placement in one openroad session (each step's start reads the ten
-  Liberty files, about 6 s), fewer maze iterations in the router's passes, M3 as the lowest routing layer.
+  Liberty files, about 6 s), M3 as the lowest routing layer.
 
 ### CI at 96 minutes: runs waiting for a slot, faults at three corners (2026-12-20)
 - What failed: the clean-clone CI run of a8e04ab took 5,754 s (96 minutes) and one of 8a29479 on a loaded machine
