@@ -1,6 +1,6 @@
 # The detailed router's passes (POST_DETAIL_ROUTE_TCL; DETAILED_ROUTE_ARGS in flow/config.mk starts the router
 # with -single_step_dr, which reads the design, runs pin access and track assignment, and routes nothing).
-# The passes are the router's own schedule (OpenROAD drt, FlexDR.cpp strategy(): clip size, offset, maze
+# The passes are the router's own schedule (OpenROAD 26Q2's detailed router, its default strategy: clip size, offset, maze
 # iterations, DRC cost, marker cost, fixed-shape cost, marker decay, rip-up mode 0 DRC / 1 ALL / 2 NEARDRC,
 # follow guides) without its passes 1 and 2, which rip up and reroute every net of every clip that holds a
 # violation: after pass 0 nearly every clip holds one (flow/config.mk gives the run). The next passes rip up
