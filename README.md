@@ -73,7 +73,7 @@ the lane's time.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit a6b4406 (2026-12-20, 8 cores, empty HOME, shared/ beside the clone, CI=true), 4,721 s in all: `make -j4 test` passed beside the sign-off (718 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 42 items (3,612 s), its faults check caught all six planted faults (1,063 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. No circuit, model or logic changed since the CI run of a8e04ab, and every figure is the same as there but these: the lanes ran 368 bits instead of 392, so they compared 264 to 273 bits (288 to 297 before) and the e-bus agreement, a share of those bits, moved (tt 81.6 against 81.4 %, ss with the wires doubled 71.1 against 70.7); the flow's routing settings changed, so its slacks, area and power are another routed block's (section The logic's layout).
+From `.ci/run` on a clean clone of commit 0bf8a4c (2026-12-21, 8 cores, empty HOME, shared/ beside the clone, CI=true, nothing else running on the machine), 3,498 s in all: `make -j4 test` passed beside the sign-off (720 pytest tests, the channel check, the logic's lint, 10 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 43 items (3,213 s), its faults check caught all six planted faults (248 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. No circuit, model or logic changed since the CI run of a6b4406, and every figure of the spec check is the same as there but the flow's: its settings changed (no stage reports, no timing repair after the clock tree, the detailed router's passes from flow/drt_steps.tcl), so its slacks, area and power are another routed block's (section The logic's layout); the row flow_derate_sdc is new (the derate read from the flow's SDC without a flow).
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
@@ -109,9 +109,10 @@ From `.ci/run` on a clean clone of commit a6b4406 (2026-12-20, 8 cores, empty HO
 | interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.23 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
-| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.117 / 0.046 | | | | met |
+| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.119 / 0.046 | | | | met |
 | the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.169 / 0.023 | | | | met |
 | derate on both corners, % (flow) | at least 5 | 5 | | | | met |
+| derate of the SDC the flow is given, read without a flow, % (flow_sdc, the project's row) | at least 5 | 5 | | | | met |
 | stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 240.2 mV, 0.362 pJ/bit) | | | | met |
 | stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.394 | | | | met |
 
@@ -273,28 +274,31 @@ clock buffers sized for the heavier latch clock pins 11 %; the slice was 0.20 pJ
 ## The logic's layout
 
 `stabaud_logic` through the stock OpenROAD-flow-scripts on asap7 (`flow/`: config.mk, constraint.sdc, a Makefile
-of a page; `make flow`): the RTL into Yosys through read_slang, synthesis at the slow corner, every repair at the
-slow and the fast corner (the kit's SS and FF Liberty of its LVT cells), the SDC in ps and fF with the 2 GHz ck2,
+of a page; `make flow`): the RTL into Yosys through read_slang, synthesis at the slow corner, the floorplan's and
+placement's repairs at the slow and the fast corner (the kit's SS and FF Liberty of its LVT cells; none after the
+clock tree, where the flow's session of both corners at once misreads the word clock's paths: docs/design.md), the SDC in ps and fF with the 2 GHz ck2,
 the 500 MHz clk_word generated from it (divide by 4, on a buffer cell after deser's counter, the flow's
 synthesis only), input delays on the bus from the demux and the register port, output delays on the codes to
 the slice, and a 5 % derate early and late at both corners. The flow bench (`benches/flow.py`) judges the routed
 design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
 that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
-flow used. From the CI run of a6b4406 (its flow bench folder; the same logic as in the run of a8e04ab, routed with the settings of flow/config.mk that cut the detailed route's passes: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route; docs/failures.md):
+flow used (the bench flow_sdc, `benches/flow.py --sdc-only`, reads the same derate from the SDC that the flow is
+given, without a flow: the planted derate slip's bench). From the CI run of 0bf8a4c (its flow bench folder; the same logic as in the run of a6b4406, with the settings of flow/config.mk for the flow's run time: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route, no stage reports, no timing repair after the clock tree or the global route, the detailed router's schedule without its passes 1 and 2; docs/failures.md):
 
 | figure (flow) | value | row |
 |---|---|---|
 | route violations (5_route_drc.rpt) | 0 | flow_violations, at most 0: met |
-| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.1174 / 0.0461 | flow_setup_slow, flow_hold_slow, at least 0: met |
-| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1687 / 0.0233 | flow_setup_fast, flow_hold_fast, at least 0: met |
+| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.1195 / 0.0458 | flow_setup_slow, flow_hold_slow, at least 0: met |
+| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1687 / 0.0232 | flow_setup_fast, flow_hold_fast, at least 0: met |
 | derate early and late, read from the SDC the flow used, % | 5 | flow_derate, at least 5: met |
-| cell area, um^2 (6_report.log) | 1,435 | |
-| utilisation, % | 45 | |
-| standard cells (fill and tap cells excluded) | 11,157 | |
+| derate early and late of the SDC the flow is given, without a flow (flow_sdc) | 5 | flow_derate_sdc, at least 5: met |
+| cell area, um^2 (6_report.log) | 1,418 | |
+| utilisation, % | 44 | |
+| standard cells (fill and tap cells excluded) | 10,935 | |
 | die | 60.7 x 60.7 um | |
-| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 3.03 / 4.59 mW | |
-| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 59.5 min | |
-| the flow alone on 8 threads (`make flow`, 2026-12-20, a load of 1.4 to 7.4 beside it) | 16.3 min (19.4 before the routing settings) | |
+| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 3.01 / 4.56 mW | |
+| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 45.7 min (46.4 for the bench, 3,323 s of CPU) | |
+| the flow alone on 8 threads (benches/flow.py at d98edfb, 2026-12-21, a load of 1.7 to 7.1 beside it) | 13.0 min (13.4 for the bench, 3,323 s of CPU; 16.3 min on 2026-12-20 and 19.4 before the routing settings) | |
 
 ![The routed logic](plots/logic_layout.png)
 
@@ -313,8 +317,9 @@ a copy of the project and its build; the row named must turn from passing to fai
 a crash is no catch. Each is aimed at the shortest bench and the fewest corners that catch it: a fault reruns its
 row at every corner of the row, one corner after another, so the interpolator slips and the reset slip have rows
 of the project's at one corner (train_time_tt, pi_step_tt, reset_alone: the specification's rows narrowed, on the
-same benches, the reset test alone on a bench of its own). From the faults check of the CI run of a6b4406, which
-caught all six (1,063 s):
+same benches, the reset test alone on a bench of its own), and the derate slip a row of the project's on a bench
+that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 0bf8a4c, which
+caught all six (248 s):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
@@ -323,7 +328,7 @@ caught all six (1,063 s):
 | `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 14.96 dB | 10.53 dB at ff, 10.68 at ss, 11.59 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.59 dB at tt) |
 | `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 13 failures |
 | `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | reset_alone (reset: the reset test alone) | 0 outputs | 32 outputs unknown |
-| `fault_layout` (tests/faults/layout_sdc_derate.patch) | the flow's SDC with its derate a decimal place off (0.995 / 1.005) | flow_derate (flow) | 5 % | 0.5 % (the flow still routes and meets timing) |
+| `fault_layout` (tests/faults/layout_sdc_derate.patch) | the flow's SDC with its derate a decimal place off (0.995 / 1.005) | flow_derate_sdc (flow_sdc: the SDC that the flow is given, read without a flow) | 5 % | 0.5 % (the flow would still route and meet timing: the run of a6b4406, whose faults check reran the flow, 17.6 minutes) |
 
 The model and logic benches report a lane that does not train as figures (the model bench prints train_us as its
 run's 2000 us limit, a lower bound, and drift_bits 0) and failed checks, not as a crash (docs/failures.md). The
@@ -345,49 +350,55 @@ a6b4406 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=a6b4406 DATE=202
 
 ## Cost of a run
 
-The clean-clone CI run of a6b4406 (2026-12-20, 8 cores, empty HOME, shared/ beside the clone, CI=true) took
-**4,721 s (78.7 minutes)**: install, set-up and netlists 46 s; `signoff run -j 32` 4,675 s, its spec check 3,612 s
-and its faults check 1,063 s; `make -j4 test` ran beside the spec check at nice -10 and passed in 246 s. The
-specification aims at 30 minutes: **this run is 2.6 times that, a miss**; the 60 minutes aimed at next are missed
-by 19 minutes. The run before these changes (a8e04ab) took 5,754 s, and one of 8a29479 on a loaded machine 6,524 s.
+The clean-clone CI run of 0bf8a4c (2026-12-21, 8 cores, empty HOME, shared/ beside the clone, CI=true, nothing
+else running on the machine) took **3,498 s (58.3 minutes)**: install, set-up and netlists about 46 s; `signoff run
+-j 32` its spec check 3,213 s and its faults check 248 s; `make -j4 test` ran beside the spec check at nice -10
+and passed in 212 s. That is within the 60 minutes aimed at, by 1.7 minutes; the specification aims at 30 minutes:
+**this run is 1.9 times that, a miss**. The run of a6b4406 (2026-12-20) took 4,721 s, one of a8e04ab 5,754 s.
 From the run's folders (`make timeline RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command
 bench's start, end, wall and CPU into its folder; the CPU of a bench counts every process under it):
 
 | runs (spec check) | start, min | end, min | wall, min | CPU, s each |
 |---|---|---|---|---|
-| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.7 to 1.1 | 0.7 to 1.1 | |
-| reset (the reset test alone) | 0 | 0.3 | 0.3 | 2 |
-| logic | 0 | 17.6 | 17.6 | 225 |
-| latch_offset at tt, ss, ff | 0 | 23.1 to 23.6 | 23.1 to 23.6 | 229 to 232 |
-| pi_lin at tt, ss, ff | 0 | 24.0 to 24.8 | 24.0 to 24.8 | 485 to 502 |
-| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 35.9 to 38.9 | 35.9 to 38.9 | 489 to 587 |
-| lane at tt 20 Gb/s, ss wires 2x, ss, tt, ff | 0 | 56.4 to 60.2 | 56.4 to 60.2 | 2,132 to 2,571 |
-| model at ss, tt, ff (at nice 5) | 0 | 58.1 to 58.5 | 58.1 to 58.5 | 2,416 to 2,499 |
-| flow | 0 | 59.8 | 59.8 | 4,268 |
+| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.5 to 0.8 | 0.5 to 0.8 | |
+| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.1 to 0.2 | 0.1 to 0.2 | 1 |
+| logic | 0 | 15.4 | 15.4 | 200 |
+| pi_lin at tt, ss, ff | 0 | 20.3 to 21.0 | 20.3 to 21.0 | 406 to 412 |
+| latch_offset at tt, ss, ff | 0 | 20.4 to 20.7 | 20.4 to 20.7 | 202 to 204 |
+| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 32.4 to 36.5 | 32.4 to 36.5 | 439 to 534 |
+| flow | 0 | 46.4 | 46.4 | 3,323 |
+| lane at tt 20 Gb/s, ss wires 2x, ss, tt, ff | 0 | 49.9 to 53.5 | 49.9 to 53.5 | 1,902 to 2,369 |
+| model at ss, ff, tt (at nice 5) | 0 | 52.1 to 52.4 | 52.1 to 52.4 | 2,250 to 2,378 |
 
 | runs (faults check) | start, min | end, min | wall, min | CPU, s |
 |---|---|---|---|---|
-| fault_logic_reset: reset | 60.3 | 60.3 | 0.0 | 2 |
-| fault_circuit: ctle_ac at tt, ss, ff | 60.3 | 60.4 to 60.9 | 0.1 to 0.6 | |
-| fault_logic: logic | 60.3 | 63.5 | 3.2 | 224 |
-| fault_circuit_pi_bits: pi_lin at tt | 60.3 | 63.6 | 3.3 | 362 |
-| fault_circuit_model: model at tt | 60.3 | 65.6 | 5.3 | 1,188 |
-| fault_layout: flow | 60.3 | 77.9 | 17.6 | 3,924 |
+| fault_layout: flow_sdc | 53.7 | 53.7 | 0.0 | 1 |
+| fault_logic_reset: reset | 53.7 | 53.7 | 0.0 | 2 |
+| fault_circuit: ctle_ac at tt, ss, ff | 53.7 | 53.8 to 54.3 | 0.1 to 0.6 | |
+| fault_circuit_pi_bits: pi_lin at tt | 53.7 | 56.6 | 2.9 | 337 |
+| fault_logic: logic | 53.7 | 56.9 | 3.2 | 236 |
+| fault_circuit_model: model at tt | 53.7 | 57.7 | 4.0 | 1,135 |
 
-- The spec check used **27,787 core-seconds** (the decks' few besides), 27,330 in the run of 8a29479: 57.9 minutes
-  of eight cores, against its 60.2 minutes of wall. Every run started at once (-j 32) and the long ones all ended
-  between 56 and 60 minutes: the check is bound by the machine's throughput, not by a chain, so only fewer
-  core-seconds shorten it. The lanes' decks ran at 368 bits (392 before, 6 % fewer points); 3 ps in place of 2
-  saved 15 to 26 % of a deck's CPU but moved the eye scan at ff by 2.2 mV and stays untaken (docs/failures.md).
-  The block runs are about half of the check: eight corner sets (the five lanes' and the three model benches',
-  1,381 to 1,484 s of ngspice CPU each in this run; 1,105 s for the tt set in a run outside sign-off, 2026-12-20) and the
-  model benches' three drift-ramp sets (953 to 973 s), 14,360 s in all.
-- The faults check used **5,699 core-seconds** (4,319 for the interpolator fault's three model benches alone
-  before it was aimed at tt): its critical path is the layout fault's flow, 17.6 minutes, which reruns the whole
-  flow for a figure of its SDC; the other five faults ended within 5.3 minutes.
-- The flow alone on 8 threads took 16.3 minutes (19.4 before the routing settings; `make flow`, 2026-12-20, a
-  load of 1.4 to 7.4 beside it), over the 10 minutes aimed at: its detailed route's first two passes still take
-  about 5.4 minutes of wall (M2 end-of-line spacing between pins of the same cells; docs/failures.md).
+- The spec check used **24,712 core-seconds** (27,787 in the run of a6b4406): 51.5 minutes of eight cores against
+  its 53.5 minutes of wall. Every run started at once (-j 32) and the long ones all ended between 46 and 54
+  minutes: the check is bound by the machine's throughput, not by a chain. Of the 3,075 core-seconds fewer, the
+  flow's settings gave 945 (3,323 s against 4,268); the other 2,130 are the same decks with the same figures
+  taking 8 to 17 % less CPU than in the run of a6b4406 (pi_lin 406 to 412 s against 485 to 502, the lanes 1,902
+  to 2,369 against 2,132 to 2,571): the machine's, not the project's. At that run's CPU for them this run would
+  have taken about 4.4 minutes more, over the 60 minutes; what else ran on the machine during that run is not
+  recorded.
+- The block runs are about half of the check: eight corner sets (the five lanes' and the three model benches',
+  about 1,200 to 1,300 s of ngspice CPU each) and the model benches' three drift-ramp sets; of a set's CPU the
+  front end's 32 pulse runs take about 60 %, the interpolator's 64 code decks 23 % and the latch searches 13 %
+  (the tt set's decks of the run of a6b4406 run again five at a time on this machine, 2026-12-21: a pulse run
+  about 23 s of CPU, a code deck 4.4 s, a latch round 17 s). A 3 or 4 ps largest step in the pulse runs saved 10
+  to 22 % of a run's CPU and moved the pulse by 1.1 and 1.8 mV against a 152 mV main cursor (cs 3 at tt), so it
+  is not taken (docs/failures.md).
+- The faults check used **1,711 core-seconds** (5,699 before): the layout fault reads the flow's SDC in a second
+  instead of rerunning the flow (17.6 minutes before); its critical path is the interpolator fault's model bench
+  at tt, 4.0 minutes.
+- The flow alone on 8 threads took 13.0 minutes (benches/flow.py, 2026-12-21; 16.3 on 2026-12-20, 19.4 before the
+  routing settings), over the 10 minutes aimed at: its detailed route takes 7 of them.
 - On a machine of two cores the same work would take about four times as long (over CI's 120 minutes); what it
   costs in core-seconds, not the slots, decides that.
 

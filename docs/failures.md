@@ -958,3 +958,30 @@ stages of the first (flow/config.mk gives each setting's run and figures).
 - Not mended here: the pi_lin rows' limits (9 ps worst step, 10 ps INL) lie far above it, and a third settling
   cycle adds a fifth to every code deck's run. A settled measurement (the delay taken where two cycles agree)
   stays to do.
+
+### The pulse runs' largest step (2026-12-21)
+- Tried: the block runs' pulse runs (32 a corner set, about 60 % of its CPU) at a 3 and a 4 ps largest step
+  instead of 2 ps. Run: the isolated-one and all-minus decks of cs 3 from the tt set of the clean-clone CI run of
+  a6b4406, run again with ngspice on this machine four at a time, 2026-12-21: CPU 17.9 / 19.2 s at 2 ps, 16.1 /
+  17.2 s at 3 ps, 13.7 / 15.3 s at 4 ps (1,828, 1,336 and 1,091 time points of the isolated run); the pulse
+  (x_iso - x_minus) / 2 on the 1 ps grid differed from the 2 ps one by 1.13 mV at 3 ps and 1.83 mV at 4 ps at most,
+  against a 152.5 mV main cursor (0.13 mV between 2 ps and 1 ps when the 2 ps step was chosen).
+- What failed: the time points fall by 27 and 40 %, the CPU only by 10 and 22 % (more Newton iterations a point,
+  at the latches' decisions and the clock edges), for a pulse eight to fourteen times further off. Kept at 2 ps.
+- Also read: the all-minus run is not periodic in the pulse window (the step from idle still settles by 0.5 mV
+  at its end, and before any signal arrives the latches decide on a zero input), so it can't be shortened to a
+  clock period repeated; the isolated run leaves it only at 1,683 ps, 1.3 ns after the bit's launch.
+
+### CI within 60 minutes on an idle machine (2026-12-21)
+- What failed: the clean-clone CI run of a6b4406 took 78.7 minutes: a spec check of 27,787 core-seconds (the
+  machine's throughput, every run at once) and a faults check whose critical path was the layout fault's whole
+  flow (17.6 minutes).
+- Fix: the layout fault aimed at the flow's SDC (flow_derate_sdc); the flow's stage reports, IR drop and late
+  timing repairs skipped and its router's passes 1 and 2 left out (13.0 minutes alone on 8 threads, 3,323 s of
+  CPU against 16.3 minutes and about 4,000). The clean-clone CI run of 0bf8a4c took 3,498 s (58.3 minutes): spec
+  check 3,213 s for 24,712 core-seconds, faults check 248 s for 1,711, every figure the same as in the run of
+  a6b4406 but the flow's.
+- Not mended: of the spec check's 3,075 core-seconds fewer, 2,130 are the same decks taking 8 to 17 % less CPU
+  than in the run of a6b4406, nothing that the project changed; with that run's CPU for them the run would have
+  taken about 62.7 minutes. The margin under 60 minutes rests on an idle machine, and the block runs (about half
+  of the spec check) are as costly as before.
