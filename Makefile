@@ -32,7 +32,7 @@ help:
 	@echo "make eye-scan     the adaptive sampler as the eye monitor on transistors at CORNER, drawn over the"
 	@echo "                  model's bathtub into plots/bathtub_CORNER.png (not a gate)"
 	@echo "make wires-table  the slow corner with and without the wire loads doubled, from one sign-off run (RUN)"
-	@echo "make flow         the logic through the stock OpenROAD flow on asap7 (about 16 min on 8 cores): route_violations,"
+	@echo "make flow         the logic through the stock OpenROAD flow on asap7 (about 13 min on 8 cores): route_violations,"
 	@echo "                  setup and hold slack at slow and fast, derate_pct; make layout-plot draws plots/logic_layout.png"
 	@echo "make datasheet    docs/datasheet.md and plots/jtol.png from one sign-off run (RUN, COMMIT, DATE, DATASHEET_LABEL)"
 	@echo "make timeline     each bench run's start, end, wall and CPU in one sign-off run (RUN), each check's core-seconds"
@@ -362,7 +362,7 @@ timeline: setup
 
 # ---- flow (begin)
 # The logic through the stock OpenROAD flow on asap7 and its bench (benches/flow.py runs flow/Makefile into
-# build/flow/work, about 16 minutes on 8 cores, prints the six flow figures, writes build/flow/flow_summary.json);
+# build/flow/work, about 13 minutes on 8 cores, prints the six flow figures, writes build/flow/flow_summary.json);
 # the picture of the routed block from that run's GDS, drawn by KLayout's Python module under $PYTHON_EXE.
 .PHONY: flow layout-plot
 LAYOUT_PY := $(or $(PYTHON_EXE),$(error PYTHON_EXE is not set: the Python with the klayout module))

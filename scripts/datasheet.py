@@ -83,7 +83,8 @@ def fmt(value, sig=4):
         return re.sub(r"e([-+])0*(\d)", r"e\1\2", f"{value:.{sig}g}").replace("e+", "e")
     text = f"{value:.{max(0, sig - 1 - int(math.floor(math.log10(a))))}f}"
     short = text.rstrip("0").rstrip(".") if "." in text else text
-    return short if float(short) == value else text     # 0.01 stays 0.01, 10.9991 is 11.00
+    # 0.01 stays 0.01, 10.9991 is 11.00; a product such as 0.00301 * 1e3 (3.0100000000000002) is 3.01
+    return short if math.isclose(float(short), value, rel_tol=1e-12) else text
 
 
 def number(text, where):

@@ -216,3 +216,11 @@ def test_jtol_reader_garbled_or_missing_fails(run, capsys):
     path.unlink()
     assert pj.main([str(run), "--out", str(run / "x.png")]) == 1
     assert "plot_jtol: failed: model at ff: no file" in capsys.readouterr().err and not (run / "x.png").exists()
+
+
+def test_fmt_significant_digits_and_float_products():
+    assert ds.fmt(0.00301 * 1e3) == "3.01"          # 3.0100000000000002, not 3.010
+    assert ds.fmt(4.56) == "4.56" and ds.fmt(0.01) == "0.01"
+    assert ds.fmt(10.9991) == "11.00"               # rounded to 4 digits, the zeros kept
+    assert ds.fmt(1435.0) == "1,435" and ds.fmt(0.1174) == "0.1174"
+    assert ds.fmt(-3.3201) == "-3.320"

@@ -303,7 +303,7 @@ given, without a flow: the planted derate slip's bench). From the CI run of 0bf8
 ![The routed logic](plots/logic_layout.png)
 
 `plots/logic_layout.png`: the routed block from the flow's 6_final.gds, drawn with KLayout's Python module
-(scripts/plot_layout.py on the 6_final.gds of the CI run of a6b4406; `make layout-plot` draws it from `make flow`'s run). The
+(scripts/plot_layout.py on the 6_final.gds of the CI run of 0bf8a4c; `make layout-plot` draws it from `make flow`'s run). The
 logic's layout claims no LVS row: OpenROAD-flow-scripts' `make lvs` does not run as installed here (on asap7 its netlist step stops with `can't read "::env(CDL_FILE)"`, and the platform gives no LVS rule
 deck), so the routed block is judged by the detailed router's violation count and its timing alone. The bus's
 input delay is an assumption (0.6 of the ck2 period at most, 125 ps at least: the demux's clock to q at ss taken
@@ -344,7 +344,7 @@ over corners with their limits, ports and supplies, the register map (read from 
 layout, the trained codes, then the run's whole table (every row at each corner with its limit, source and status)
 and what is not met. It formats the run's report and the benches' summaries and judges nothing; a figure missing
 from the run is printed as "not in this run". The committed one is written from the folder of the CI run of
-a6b4406 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=a6b4406 DATE=2026-12-20`), as is `plots/jtol.png`
+0bf8a4c (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=0bf8a4c DATE=2026-12-21`), as is `plots/jtol.png`
 (jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders);
 `plots/logic_layout.png` is drawn from that run's 6_final.gds (scripts/plot_layout.py).
 

@@ -2,7 +2,7 @@
 
 # Stabaud datasheet
 
-Every figure below is from one sign-off run (commit a6b4406, date 2026-12-20; `SIGNOFF PASS stabaud: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`), named in the section The sign-off run. Each row says whether its figure comes from the transistor schematics (no layout is extracted), the real-number model around the real logic, or the logic's OpenROAD flow.
+Every figure below is from one sign-off run (commit 0bf8a4c, date 2026-12-21; `SIGNOFF PASS stabaud: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`), named in the section The sign-off run. Each row says whether its figure comes from the transistor schematics (no layout is extracted), the real-number model around the real logic, or the logic's OpenROAD flow.
 
 ## What it is
 
@@ -57,10 +57,10 @@ Min and max over the points at which sign-off judged the row (the point in brack
 | data-latch offset, 1-sigma | 3.303 (ff) | 3.453 | 3.785 (ss) | mV | at most 4 | schematic | `latch_offset_sigma` |
 | interpolator worst step | 4.192 (ss) | 4.664 | 5.569 (ff) | ps | at most 9 | schematic | `pi_step` |
 | interpolator INL | 0.5799 (tt) | 0.5799 | 1.229 (ss) | ps | at most 10 | schematic | `pi_inl` |
-| logic: setup slack, slow corner | 0.1174 (tt) | 0.1174 | 0.1174 (tt) | ns | at least 0 | flow | `flow_setup_slow` |
-| logic: hold slack, slow corner | 0.0461 (tt) | 0.0461 | 0.0461 (tt) | ns | at least 0 | flow | `flow_hold_slow` |
+| logic: setup slack, slow corner | 0.1195 (tt) | 0.1195 | 0.1195 (tt) | ns | at least 0 | flow | `flow_setup_slow` |
+| logic: hold slack, slow corner | 0.0458 (tt) | 0.0458 | 0.0458 (tt) | ns | at least 0 | flow | `flow_hold_slow` |
 | logic: setup slack, fast corner | 0.1687 (tt) | 0.1687 | 0.1687 (tt) | ns | at least 0 | flow | `flow_setup_fast` |
-| logic: hold slack, fast corner | 0.0233 (tt) | 0.0233 | 0.0233 (tt) | ns | at least 0 | flow | `flow_hold_fast` |
+| logic: hold slack, fast corner | 0.0232 (tt) | 0.0232 | 0.0232 (tt) | ns | at least 0 | flow | `flow_hold_fast` |
 
 ![Jitter tolerance against frequency, model](../plots/jtol.png)
 
@@ -163,12 +163,12 @@ The logic through the kit's stock OpenROAD flow (flow bench, spec/flow/tt/flow_s
 
 | figure | value |
 |---|---|
-| cell area, um^2 | 1,435 |
-| utilisation, % | 45 |
-| standard cells, fill and tap cells excluded | 11,157 |
-| instances, fill and tap cells included | 31,848 |
-| power at the slow corner, mW (ck2 at 2 GHz, clk_word at 500 MHz, default activity) | 3.030 |
-| power at the fast corner, mW (ck2 at 2 GHz, clk_word at 500 MHz, default activity) | 4.590 |
+| cell area, um^2 | 1,418 |
+| utilisation, % | 44 |
+| standard cells, fill and tap cells excluded | 10,935 |
+| instances, fill and tap cells included | 31,421 |
+| power at the slow corner, mW (ck2 at 2 GHz, clk_word at 500 MHz, default activity) | 3.01 |
+| power at the fast corner, mW (ck2 at 2 GHz, clk_word at 500 MHz, default activity) | 4.56 |
 
 ![The routed logic](../plots/logic_layout.png)
 
@@ -189,7 +189,7 @@ The codes the logic trained on the model at each point: the lane bench's are the
 
 ## The sign-off run
 
-The run: commit a6b4406, date 2026-12-20, the clean-clone CI run of a6b4406, 2026-12-20; its folder `build/signoff/stabaud`; its verdict line, from report.json: `SIGNOFF PASS stabaud: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
+The run: commit 0bf8a4c, date 2026-12-21, the clean-clone CI run of 0bf8a4c, 2026-12-21; its folder `build/signoff/stabaud`; its verdict line, from report.json: `SIGNOFF PASS stabaud: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`.
 
 Every row of the run's spec check in sign-off's order: its limit, its value at each corner (other conditions in brackets; –: not judged there), the worst (report.json's figure), the source of the figure and sign-off's status ("on the schematic": the bench ran its cells from their schematics, as the model bench's block runs do).
 
@@ -219,10 +219,10 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | a channel lossier than the equaliser can meet: the sequencer times out and flags failure (`logic_lossy_channel`) | at least 1 | flag | 1 | – | – | 1 (tt) | model | met |
 | outputs unknown after reset in Icarus (`logic_reset`) | at most 0 | outputs | 0 | – | – | 0 (tt) | model | met |
 | the logic through the stock OpenROAD flow: routing violations (`flow_violations`) | at most 0 | violations | 0 | – | – | 0 (tt) | flow | met |
-| worst setup slack at the slow corner, 5 % derate (`flow_setup_slow`) | at least 0 | ns | 0.1174 | – | – | 0.1174 (tt) | flow | met |
-| worst hold slack at the slow corner, 5 % derate (`flow_hold_slow`) | at least 0 | ns | 0.0461 | – | – | 0.0461 (tt) | flow | met |
+| worst setup slack at the slow corner, 5 % derate (`flow_setup_slow`) | at least 0 | ns | 0.1195 | – | – | 0.1195 (tt) | flow | met |
+| worst hold slack at the slow corner, 5 % derate (`flow_hold_slow`) | at least 0 | ns | 0.0458 | – | – | 0.0458 (tt) | flow | met |
 | worst setup slack at the fast corner, 5 % derate (`flow_setup_fast`) | at least 0 | ns | 0.1687 | – | – | 0.1687 (tt) | flow | met |
-| worst hold slack at the fast corner, 5 % derate (`flow_hold_fast`) | at least 0 | ns | 0.0233 | – | – | 0.0233 (tt) | flow | met |
+| worst hold slack at the fast corner, 5 % derate (`flow_hold_fast`) | at least 0 | ns | 0.0232 | – | – | 0.0232 (tt) | flow | met |
 | on-chip variation derate applied to both corners (`flow_derate`) | at least 5 | % | 5 | – | – | 5 (tt) | flow | met |
 | stretch: PRBS7 errors at 20 Gb/s, typical corner (transistors) (`prbs_20g`) | at most 0 | bits | 0 (gbps=20) | – | – | 0 (tt gbps=20) | schematic | met on the schematic (stretch: gates nothing) |
 | stretch: energy per bit, stretch (transistors) (`energy_stretch`) | at most 0.7 | pJ/bit | 0.3938 | – | – | 0.3938 (tt) | schematic | met on the schematic (stretch: gates nothing) |
@@ -239,6 +239,7 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | training from reset to done, typical corner (model) (`train_time_tt`) | at most 1500 | us | 447.8 | – | – | 447.8 (tt) | model | met on the schematic |
 | interpolator worst code step, typical corner (transistors) (`pi_step_tt`) | at most 9 | ps | 4.664 | – | – | 4.664 (tt) | schematic | met on the schematic |
 | unknown output bits after reset in Icarus, the reset test alone (logic) (`reset_alone`) | at most 0 | bits | 0 | – | – | 0 (tt) | configured | met |
+| on-chip variation derate of the flow's SDC, read without a flow run (logic) (`flow_derate_sdc`) | at least 5 | % | 5 | – | – | 5 (tt) | flow | met |
 
 ## What is not met
 
