@@ -388,7 +388,8 @@ bench's start, end, wall and CPU into its folder; the CPU of a bench counts ever
   have taken about 4.4 minutes more, over the 60 minutes; what else ran on the machine during that run is not
   recorded.
 - The block runs are about half of the check: eight corner sets (the five lanes' and the three model benches',
-  about 1,200 to 1,300 s of ngspice CPU each) and the model benches' three drift-ramp sets; of a set's CPU the
+  1,381 to 1,484 s of ngspice CPU each in the run of a6b4406) and the model benches' three drift-ramp sets (953
+  to 973 s); of a set's CPU the
   front end's 32 pulse runs take about 60 %, the interpolator's 64 code decks 23 % and the latch searches 13 %
   (the tt set's decks of the run of a6b4406 run again five at a time on this machine, 2026-12-21: a pulse run
   about 23 s of CPU, a code deck 4.4 s, a latch round 17 s). A 3 or 4 ps largest step in the pulse runs saved 10
