@@ -354,7 +354,11 @@ The clean-clone CI run of 0bf8a4c (2026-12-21, 8 cores, empty HOME, shared/ besi
 else running on the machine) took **3,498 s (58.3 minutes)**: install, set-up and netlists about 46 s; `signoff run
 -j 32` its spec check 3,213 s and its faults check 248 s; `make -j4 test` ran beside the spec check at nice -10
 and passed in 212 s. That is within the 60 minutes aimed at, by 1.7 minutes; the specification aims at 30 minutes:
-**this run is 1.9 times that, a miss**. The run of a6b4406 (2026-12-20) took 4,721 s, one of a8e04ab 5,754 s.
+**this run is 1.9 times that, a miss**. A second clean-clone CI run, of 0c18ca1 (the README, the datasheet and its
+number format after 0bf8a4c; no bench changed), took **3,642 s (60.7 minutes)** with every figure the same: spec
+check 3,304 s for 24,977 core-seconds, faults check 289 s for 1,969. **The 60 minutes are met in one of the two
+runs and missed by 0.7 minutes in the other: the run sits at that aim, not under it.** The run of a6b4406
+(2026-12-20) took 4,721 s, one of a8e04ab 5,754 s.
 From the run's folders (`make timeline RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command
 bench's start, end, wall and CPU into its folder; the CPU of a bench counts every process under it):
 

@@ -983,5 +983,7 @@ stages of the first (flow/config.mk gives each setting's run and figures).
   a6b4406 but the flow's.
 - Not mended: of the spec check's 3,075 core-seconds fewer, 2,130 are the same decks taking 8 to 17 % less CPU
   than in the run of a6b4406, nothing that the project changed; with that run's CPU for them the run would have
-  taken about 62.7 minutes. The margin under 60 minutes rests on an idle machine, and the block runs (about half
-  of the spec check) are as costly as before.
+  taken about 62.7 minutes. A second clean-clone CI run, of 0c18ca1 (documents and the datasheet's number format
+  only), took 3,642 s (60.7 minutes), the spec check 24,977 core-seconds: the 60 minutes are met in one run of two.
+  The block runs (about half of the spec check) are as costly as before; fewer of their core-seconds are what a
+  run clearly under 60 minutes needs.
