@@ -13,7 +13,10 @@ SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this or
      comes from; 20 cm of channel), and beside them, in a thread of its own, the model's build into
      SIGNOFF_DIR/model_build (no bench, corner or earlier run shares it);
   2. train: reset, then the logic trains; train_us is the link time from reset to done;
-  3. side by side (at most MAX_RUNS model runs at once): when that training ended in done, the drift ramp's
+  3. side by side (at most MAX_RUNS model runs at once): the trainings from reset with the bench clocks
+     k ui / PHASES later than the first training's (k = 1 .. PHASES - 1; the run's step_ps from bit 0), so that
+     the lane trains from PHASES sampling phases across a UI (train_us_phase0 .. train_us_phase7, phase 0 being
+     the training of step 2); when that training ended in done, the drift ramp's
      block runs (blockruns.write_drift_params at the ramp's ends, for the trained Cs, one code above and two
      below, clipped to 0..15: a set with the corner's items and the ends' items); and on the corner's set the
      trainings with the transmitter PPM faster and PPM slower than the receive clocks (train_us_ppm: the worse
@@ -57,6 +60,7 @@ then hold the ramp's ends); --binary FILE a model binary already built.
 
 import argparse
 import json
+import math
 import sys
 import time
 import traceback
@@ -66,7 +70,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import model_run, signoff_env  # noqa: E402
+from stabaud import blockruns, model_run, signoff_env  # noqa: E402
 
 LEN_CM = 20.0
 DRIFT_BITS = 10_000_000
@@ -91,7 +95,10 @@ DRIFT_FIGURES = ("drift_errors", "drift_bits", "drift_model_errors", "drift_mode
                  "drift_span_cs", "drift_span_alpha", "drift_span_dlev", "drift_span_pii", "drift_span_pia",
                  "drift_margin_min_mv")
 SPANS = ("drift_span_cs", "drift_span_alpha", "drift_span_dlev", "drift_span_pii", "drift_span_pia")
-FIGURE_ORDER = ("train_us", "train_us_ppm", "drift_errors", "drift_bits", "drift_lol",
+# the bench clocks' phases across a UI from which the lane trains from reset (train_us_phase0 .. 7)
+PHASES = 8
+FIGURE_ORDER = ("train_us", *(f"train_us_phase{k}" for k in range(PHASES)), "train_us_ppm", "drift_errors",
+                "drift_bits", "drift_lol",
                 *(f.replace("drift_", f"drift_{d}_", 1) for d in ("up", "down")
                   for f in DRIFT_FIGURES + ("drift_lol",)),
                 "drift_errors_ppm", "drift_bits_ppm", "drift_lol_ppm", "train_lol_ppm",
@@ -161,6 +168,32 @@ def untrained(figures, what):
 def train_time(figures, trained):
     """train_us of a training run, or TRAIN_LIMIT_US (a lower bound) for one that did not end in done."""
     return float(figures["train_us"]) if trained else TRAIN_LIMIT_US
+
+
+def phase_steps(ui_s, phases=PHASES):
+    """The bench clocks' steps, ps, of the trainings across a UI: k ui / phases for k = 1 .. phases - 1 (phase 0
+    is the bench's first training, with no step)."""
+    if not (isinstance(ui_s, float) and math.isfinite(ui_s) and ui_s > 0):
+        raise ModelBenchError(f"ui {ui_s!r}: a positive number of seconds is needed")
+    if isinstance(phases, bool) or not isinstance(phases, int) or phases < 2:
+        raise ModelBenchError(f"phases {phases!r}: an integer of at least 2")
+    return {k: k * ui_s * 1e12 / phases for k in range(1, phases)}
+
+
+ACQ, ADAPT = 1, 2          # the training states of the trace (model_run.read_trace: state, its 9th column)
+
+
+def training_codes(rows):
+    """The Cs codes a training visited, from its trace rows (model_run.read_trace): the Cs at the end of ACQ (the
+    training's start code, as INIT loads it), then each Cs that ADAPT probed, in the order first probed."""
+    acq = [r[1] for r in rows if r[8] == ACQ]
+    if not acq:
+        raise ModelBenchError("the training's trace has no row in ACQ")
+    codes = [acq[-1]]
+    for r in rows:
+        if r[8] == ADAPT and r[1] not in codes:
+            codes.append(r[1])
+    return codes
 
 
 def worse_training(fast, slow):
@@ -262,7 +295,6 @@ def main(argv=None):
                     raise ModelBenchError(f"parameter file {params} missing")
                 details.line(f"parameter file given with --params: {params} (no block runs)")
             else:
-                from stabaud import blockruns
                 env = blockruns.environment()
                 details.line("environment: " + ", ".join(f"{k} {v}" for k, v in env.items()))
                 params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM, drift_ends=False,
@@ -300,7 +332,11 @@ def main(argv=None):
             if trained:
                 codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
                 jobs["codes"] = pool.submit(run, "codes", "codes", params, codes=codes, bits=100_000)
+            steps = phase_steps(float(blockruns.read_params(params)["ui"]))
+            phase_jobs = {k: pool.submit(run, f"train_phase{k}", "train", params, step_ps=ps, step_bit=0)
+                          for k, ps in steps.items()}
             results = {k: f.result() for k, f in jobs.items()}
+            phase_runs = {k: f.result() for k, f in phase_jobs.items()}
             drift = {}
             if trained:
                 dset = Path(drift_set.result())
@@ -312,6 +348,17 @@ def main(argv=None):
                          "ppm": pool.submit(run, "drift_up_ppm", "drift", dset, bits=DRIFT_BITS, drift_dir="up",
                                             ppm=DRIFT_PPM)}
                 drift = {k: f.result() for k, f in djobs.items()}
+
+        # the trainings from the other phases across a UI
+        out["train_us_phase0"] = out["train_us"]
+        for k, r in phase_runs.items():
+            what = f"train with the bench clocks {steps[k]:.4f} ps later (phase {k} of {PHASES})"
+            details.run(what, r)
+            ok = check_run(r, what)
+            out[f"train_us_phase{k}"] = f"{train_time(r, ok):.3f}"
+            details.line(f"phase {k}: " + (f"done in {r['train_us']:.3f} us, codes " +
+                         ", ".join(f"{n} {r[n]}" for n in model_run.CODE_NAMES) if ok else
+                         f"not done; train_us_phase{k} printed as the run's limit, {TRAIN_LIMIT_US:g} us"))
 
         # the trainings at +-PPM
         fast, slow = results["train_fast"], results["train_slow"]
@@ -399,7 +446,8 @@ def main(argv=None):
 
         # each model run's own CPU (model_run's count from os.wait4), for the cost of a corner
         folders = {"up": "drift_up", "down": "drift_down", "ppm": "drift_up_ppm"}
-        runs_cpu = [("train", train), *results.items(), *((folders[k], v) for k, v in drift.items())]
+        runs_cpu = [("train", train), *results.items(), *((f"train_phase{k}", v) for k, v in phase_runs.items()),
+                    *((folders[k], v) for k, v in drift.items())]
         details.line("model runs' own CPU (model_run's counts): " +
                      ", ".join(f"{k} {v['cpu_s']:.1f} s" for k, v in runs_cpu if "cpu_s" in v) +
                      f"; in all {sum(v.get('cpu_s', 0.0) for _, v in runs_cpu):.1f} s")

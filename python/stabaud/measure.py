@@ -356,3 +356,33 @@ def adaptive_agreement(edges, values, word_times, words, threshold, guard, backs
     if best is None:
         raise MeasureError("adaptive_agreement: no adaptive sample can be attached to the registered words")
     return best
+
+
+@dataclass
+class WaveformError:
+    """The difference of a model's waveform from a reference (model - reference) over a window."""
+    rms: float          # V
+    worst: float        # V, the largest magnitude
+    at: float           # s, where the largest magnitude lies
+    points: int         # the model's samples compared
+
+
+def waveform_error(t_ref, v_ref, t_model, v_model, start, stop):
+    """The model's samples within [start, stop] against the reference waveform linearly interpolated at their
+    instants: rms and largest difference (model - reference). Both waveforms must cover the window, and the
+    window must hold at least two of the model's samples."""
+    t_ref, v_ref = _waveform(t_ref, v_ref, "reference waveform")
+    t_model, v_model = _waveform(t_model, v_model, "model waveform")
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasureError(f"window {start!r} .. {stop!r} s: finite, with its end after its start")
+    for what, t in (("reference", t_ref), ("model", t_model)):
+        if t[0] > start + 1e-15 or t[-1] < stop - 1e-15:     # 1 fs for the rounding of a time grid
+            raise MeasureError(f"the {what} waveform covers {t[0]:.6g} .. {t[-1]:.6g} s, not the window "
+                               f"{start:.6g} .. {stop:.6g} s")
+    keep = (t_model >= start) & (t_model <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the window {start:.6g} .. {stop:.6g} s holds fewer than two model samples")
+    d = v_model[keep] - np.interp(t_model[keep], t_ref, v_ref)
+    k = int(np.argmax(np.abs(d)))
+    return WaveformError(rms=float(np.sqrt(np.mean(d * d))), worst=float(d[k]), at=float(t_model[keep][k]),
+                         points=int(d.size))

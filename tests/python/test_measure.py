@@ -341,3 +341,44 @@ def test_decision_agreement_counts_the_window_only():
         measure.decision_agreement(samples, bits, 0.06, (200, 200))
     with pytest.raises(MeasureError):
         measure.decision_agreement(samples, bits, 0.06, (500, 600))
+
+
+# ---- waveform_error: the model's waveform against a reference over a window
+
+def test_waveform_error_known_answer():
+    t = np.arange(0.0, 1e-9 + 1e-15, 1e-12)
+    ref = 0.2 * np.sin(2 * np.pi * 4e9 * t)
+    model = ref + 0.01 * np.sign(np.sin(2 * np.pi * 1e9 * t))            # a 10 mV square error
+    model[600] = ref[600] + 0.06                                        # and one 60 mV sample at 600 ps
+    e = measure.waveform_error(t, ref, t, model, 100e-12, 900e-12)
+    assert e.points == 801
+    assert e.worst == pytest.approx(0.06, abs=1e-9) and e.at == pytest.approx(600e-12)
+    assert e.rms == pytest.approx(np.sqrt((0.01 ** 2 * 800 + 0.06 ** 2) / 801), rel=0.02)
+    # the sign: a model below the reference gives a negative worst
+    e = measure.waveform_error(t, ref, t, ref - 0.02, 100e-12, 900e-12)
+    assert e.worst == pytest.approx(-0.02) and e.rms == pytest.approx(0.02)
+
+
+def test_waveform_error_interpolates_the_reference():
+    # the reference on a coarse grid, the model on a fine one: a ramp is exact between the reference's samples
+    t_ref = np.arange(0.0, 1e-9 + 1e-15, 10e-12)
+    t_mod = np.arange(0.0, 1e-9 + 1e-15, 1e-12)
+    e = measure.waveform_error(t_ref, 3e8 * t_ref, t_mod, 3e8 * t_mod, 0.0, 1e-9)
+    assert e.rms == pytest.approx(0.0, abs=1e-12) and e.points == 1001
+
+
+def test_waveform_error_refuses_bad_input():
+    t = np.arange(0.0, 1e-9, 1e-12)
+    v = np.zeros_like(t)
+    with pytest.raises(measure.MeasureError, match="covers"):
+        measure.waveform_error(t, v, t, v, 0.0, 2e-9)                    # the window beyond the waveforms
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.waveform_error(t, v, t, v, 10.2e-12, 10.4e-12)
+    with pytest.raises(measure.MeasureError, match="window"):
+        measure.waveform_error(t, v, t, v, 5e-10, 1e-10)
+    bad = v.copy()
+    bad[3] = np.nan
+    with pytest.raises(measure.MeasureError, match="NaN"):
+        measure.waveform_error(t, bad, t, v, 0.0, 5e-10)
+    with pytest.raises(measure.MeasureError, match="values"):
+        measure.waveform_error(t, v[:-1], t, v, 0.0, 5e-10)

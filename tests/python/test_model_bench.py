@@ -485,3 +485,33 @@ def test_fake_bench_fails_on_a_failed_build_with_its_reason(tmp_path, monkeypatc
     assert "model bench failed: verilator exited 1" in err and "%Error: model_top.sv:3" in err
     assert fake.calls[0][0] == "write_params"                       # the block runs ran beside it
     assert not any(len(c) == 4 for c in fake.calls)                 # and no model run after it
+
+
+# ---- the Cs codes a training visited (for the front end's check) and the phases' steps
+
+def trace_row(us, cs, state):
+    return (us, cs, 38, 0, 16, 0, 0, 0, state, 0, 0, 0)
+
+
+def test_training_codes_from_a_trace():
+    m = load_bench()
+    rows = [trace_row(0.006, 15, 1), trace_row(0.01, 8, 1), trace_row(2.1, 4, 2), trace_row(9.0, 6, 2),
+            trace_row(15.0, 5, 2), trace_row(20.0, 4, 2), trace_row(30.0, 4, 3), trace_row(32.0, 4, 5)]
+    # the Cs at ACQ's end (not the adaptation's reset value before INIT), then the probes in order, none twice
+    assert m.training_codes(rows) == [8, 4, 6, 5]
+    assert m.training_codes([trace_row(0.01, 12, 1), trace_row(200.0, 12, 6)]) == [12]
+    with pytest.raises(m.ModelBenchError, match="no row in ACQ"):
+        m.training_codes([trace_row(0.01, 12, 2)])
+
+
+def test_phase_steps_across_a_ui():
+    m = load_bench()
+    steps = m.phase_steps(62.5e-12)
+    assert list(steps) == [1, 2, 3, 4, 5, 6, 7]
+    assert steps[1] == pytest.approx(7.8125) and steps[7] == pytest.approx(54.6875)
+    assert m.phase_steps(50e-12, 4) == pytest.approx({1: 12.5, 2: 25.0, 3: 37.5})
+    for bad in (0.0, -1e-12, float("nan"), 62):
+        with pytest.raises(m.ModelBenchError, match="ui"):
+            m.phase_steps(bad)
+    with pytest.raises(m.ModelBenchError, match="phases"):
+        m.phase_steps(62.5e-12, 1)
