@@ -3,7 +3,7 @@
 // ports. Everything is set by plusargs (docs/model.md lists them):
 //
 //   +params=FILE         model parameter file (required)
-//   +mode=train|codes|drift|jtol|script|bathtub
+//   +mode=train|codes|drift|jtol|script|bathtub|frontend
 //   +seed=N +prbs=7|31 +bits=N +noise=0|1 +rj_ui=X +len_cm=X +trace=FILE +script=FILE +timeout_us=X
 //   +data=prbs|random +payload_seed=S               (traffic: the random payload from the first done on)
 //   +ppm=P                                          (the transmitter's frequency offset, positive = faster)
@@ -20,6 +20,10 @@
 //   random jitter it reckons statistically (default 0.01; none is drawn), +noise=0 leaves the input noise out
 //   mode drift and +drift_share need the set's drift ramp ends (model_pkg, has_drift_ends, drift_cs); the other
 //   modes not
+//   frontend: +fe_cs=N +fe_start_ps=X +fe_stop_ps=X (required) +fe_dt_ps=X (default pulse_dt) +fe_delay_ps=X (the
+//   bench clocks' delay, default the set's clock_delay) +fe_out=FILE +tx_bits=FILE (0 and 1 characters; default
+//   the PRBS): the slicer input as the nine latches on the bench clocks see it, written at every step from the
+//   start to the stop instant (do_frontend); the logic is held in reset
 //
 // Clocking (cycle-based): cki is the bench clock, one rising edge a latch cycle (4 ui); div2_m in the slice
 // makes ck2 from it; ck2 cycle m holds latch cycles 2m and 2m + 1 (eight bits). The slice's front end is
@@ -61,6 +65,10 @@ module model_top;
   longint unsigned payload_seed = 1;
   real    ppm = 0.0;
   longint done_words = 2048;
+  bit     fe_mode = 0;                // mode frontend
+  int     fe_cs = -1;
+  real    fe_start = -1.0, fe_stop = -1.0, fe_dt = 0.0, fe_delay = 0.0;   // s
+  string  fe_out = "model_frontend.txt", tx_bits_file = "";
 
   // ---------------------------------------------------------------- the lane
   logic cki = 1'b0;
@@ -78,7 +86,7 @@ module model_top;
   bit   drift_down = 0;       // mode drift, +drift_dir=down: the ramp from its end to its start
   logic scan_en = 1'b0;
   real  scan_off;
-  real  t_s [10], x [10], x_clean [10], dxdt [10], x_scan [8], m_sel [8], m_sel_clean [8], m_ad [2];
+  real  t_s [10], x [10], x_clean [10], dxdt [10], x_scan [8], fmod [10], m_sel [8], m_sel_clean [8], m_ad [2];
   real  alpha_v;
   logic [7:0] d_now;
   int   u_i;
@@ -101,7 +109,8 @@ module model_top;
                    .pii(pii), .piq(piq), .pia(pia), .d(d), .e(e), .a(a), .ck2_p(ck2), .ck2_n(ck2_n),
                    .drifting(drifting), .drift_f(drift_f), .noise_en(noise_en), .seed(seed),
                    .len_cm_want(len_cm_opt), .scan_en(scan_en), .scan_off(scan_off), .t_s(t_s), .x(x),
-                   .x_clean(x_clean), .dxdt(dxdt), .x_scan(x_scan), .m_sel(m_sel), .m_sel_clean(m_sel_clean),
+                   .x_clean(x_clean), .dxdt(dxdt), .x_scan(x_scan), .fmod(fmod), .m_sel(m_sel),
+                   .m_sel_clean(m_sel_clean),
                    .m_ad(m_ad), .alpha_v(alpha_v), .d_now(d_now), .u_i(u_i));
 
   stabaud_logic u_logic (.ck2(ck2), .rst_n(rst_n), .d(d), .e(e), .a(a), .clk_word(clk_word), .reg_we(reg_we),
@@ -152,7 +161,7 @@ module model_top;
     automatic real tmax = t_s[0];
     automatic longint b = bit_now();
     for (int i = 1; i < 10; i++) if (t_s[i] > tmax) tmax = t_s[i];
-    t_need <= tmax + 32.0 * ui + 1e-9 + sj_amp + 8.0 * rj_rms;
+    if (!fe_mode) t_need <= tmax + 32.0 * ui + 1e-9 + sj_amp + 8.0 * rj_rms;   // mode frontend sets its own
     m <= m + 1;
     // bench clock extra delay: phase step and slow drift
     // (the drift integrates its rate cycle by cycle, so that a change of the rate keeps the phase reached)
@@ -289,9 +298,12 @@ module model_top;
         end
         if (sum_est) begin
           // the estimate with the whole sigma: the noise-free input against the threshold of the latch that a
-          // right previous decision selects (+alpha after a 1, -alpha after a 0, each latch with its offset)
+          // right previous decision selects (+alpha after a 1, -alpha after a 0: the threshold at the latch's
+          // input for its DAC output, model_pkg thr_at, with the latch's offset)
           automatic int ph = k % 4;
-          automatic real thr = (pb > 0) ? (alpha_v + latch_offset[2 * ph]) : (-alpha_v + latch_offset[2 * ph + 1]);
+          automatic real ta = thr_at(alpha_v, drifting, drift_f);
+          automatic real thr = (pb > 0) ? (ta + offset_at(2 * ph, drifting, drift_f)) :
+                                          (-ta + offset_at(2 * ph + 1, drifting, drift_f));
           automatic real s_e = (bb > 0) ? (x_clean[k] - thr) : (thr - x_clean[k]);
           automatic real sg = est_sigma(k);
           est_sum += (sg > 0.0) ? qfunc(s_e / sg) : ((s_e > 0.0) ? 0.0 : 1.0);
@@ -559,6 +571,7 @@ module model_top;
     $display("margin_one_after0_mv = %0.3f", 1e3 * mg[2]);
     $display("margin_zero_after0_mv = %0.3f", 1e3 * mg[3]);
     $display("alpha_mv = %0.3f", 1e3 * av);
+    $display("alpha_thr_mv = %0.3f", 1e3 * thr_at(av, drifting, drift_f));
     $display("sample_phase_ps = %0.3f", 1e12 * phase_sum / real'((meas_bits > 0) ? meas_bits : 1));
     if (with_scan) begin
       for (int k = 0; k < 21; k++) begin
@@ -690,12 +703,14 @@ module model_top;
   // Mode bathtub holds the codes (as mode codes), makes its decisions noise-free and without random jitter at
   // the transmitter, and reckons the error rate statistically, so that it reads far below what a count could:
   // for each data decision, the slicer input x at the instant and the margin s to the threshold of the latch
-  // that a right previous decision selects (+alpha after a 1, -alpha after a 0, with that latch's offset),
-  // s > 0 a right decision; the decision's error probability is Q(s / sigma) with
-  //     sigma^2 = noise_rms_cs^2 + rj^2 sum_n p'(t - t_n)^2
+  // that a right previous decision selects (+alpha after a 1, -alpha after a 0: the threshold at its input for
+  // its DAC output, model_pkg thr_at, with that latch's offset), s > 0 a right decision; the decision's error
+  // probability is Q(s / sigma) with
+  //     sigma^2 = noise_rms_cs^2 + rj^2 F^2 sum_n p'(t - t_n)^2
   // the front end's Gaussian input noise and the random jitter of each launch instant (rj_ui rms, Gaussian,
   // each bit on its own, as tx_m draws it), taken through the slope p' of each bit's pulse at that instant (the
-  // first-order change of x). BER(offset) is the mean over the decisions. Phase: every instant moved by
+  // first-order change of x; F the clock load's factor; the window products' own change with the launch
+  // instants left out). BER(offset) is the mean over the decisions. Phase: every instant moved by
   // BT_PH_LO..BT_PH_HI ps (1 ps apart, over a UI each side, so that both crossings lie inside wherever the trained
   // instant sits in the eye), one offset a ck2 cycle in turn, the thresholds at the trained codes; the mean
   // over every decision and over the decisions after a 1 (the +alpha latches'). Threshold: at the trained
@@ -716,8 +731,10 @@ module model_top;
   longint bt_th_n [2];
   real    bt_x_err = 0.0;               // largest |x - x_clean| at the trained instant (a check of bt_pulse_sum)
 
-  // x(t) without noise, as ctle_m's slicer_x sums it, and g2 = sum_n p'(t - t_n)^2 (V^2/s^2) over the same bits
-  function automatic void bt_pulse_sum(int code, real tt, output real xo, output real g2);
+  // x(t) without noise, as ctle_m sums it (the pulses, then the window products' term of model_pkg fe_volterra),
+  // times fm, the clock load's factor, and g2 = fm^2 sum_n p'(t - t_n)^2 (V^2/s^2) over the same bits (the
+  // window products' own change with the launch instants left out)
+  function automatic void bt_pulse_sum(int code, real tt, real fm, output real xo, output real g2);
     real acc = xdc_cs[code];
     real t_lo = real'(p_first[code]) * pulse_dt;
     real t_hi = real'(p_last[code]) * pulse_dt;
@@ -737,7 +754,11 @@ module model_top;
       acc += real'(hist_b[int'(n & HMASK)]) * (pulse[code][i] + (u - real'(i)) * sl);
       g2 += (sl * inv_dt) * (sl * inv_dt);
     end
-    xo = acc;
+    begin
+      automatic real dv;
+      xo = (acc + fe_volterra(code, tt, nl, dv)) * fm;
+    end
+    g2 = g2 * fm * fm;
   endfunction
 
   function automatic real bt_q(real s, real sig);
@@ -754,9 +775,11 @@ module model_top;
       automatic int ph = k % 4;
       automatic real thr, x0, g0, xo, go, sig, s;
       if (bb == 0 || pb == 0) continue;
-      // the latch that a right previous decision selects: h (+alpha) after a 1, l (-alpha) after a 0
-      thr = (pb > 0) ? (alpha_v + latch_offset[2 * ph]) : (-alpha_v + latch_offset[2 * ph + 1]);
-      bt_pulse_sum(int'(cs), t_s[k], x0, g0);
+      // the latch that a right previous decision selects: h (+alpha) after a 1, l (-alpha) after a 0, its
+      // threshold at its input for the DAC's output (model_pkg thr_at) with its offset
+      thr = (pb > 0) ? (thr_at(alpha_v, 1'b0, 0.0) + latch_offset[2 * ph]) :
+                       (-thr_at(alpha_v, 1'b0, 0.0) + latch_offset[2 * ph + 1]);
+      bt_pulse_sum(int'(cs), t_s[k], fmod[k], x0, g0);
       if ((x0 - x_clean[k]) > bt_x_err) bt_x_err = x0 - x_clean[k];
       if ((x_clean[k] - x0) > bt_x_err) bt_x_err = x_clean[k] - x0;
       // the threshold scan in the cycles of offset 0 (the same decisions, as many as at each phase offset)
@@ -769,7 +792,8 @@ module model_top;
         end
         bt_th_n[(pb > 0) ? 1 : 0]++;
       end
-      bt_pulse_sum(int'(cs), t_s[k] + off, xo, go);
+      // the instant moved with the clocks: the load's factor of the unmoved one
+      bt_pulse_sum(int'(cs), t_s[k] + off, fmod[k], xo, go);
       sig = $sqrt(bt_sig_n * bt_sig_n + bt_rj * bt_rj * go);
       s = (bb > 0) ? (xo - thr) : (thr - xo);
       bt_ph_sum[ko] += bt_q(s, sig);
@@ -803,7 +827,7 @@ module model_top;
              cs, alpha, pii, pia, dlev);
     bt_sig_n = noise_on ? noise_rms_cs[cs] : 0.0;
     bt_rj = rj_ui * ui;
-    $display("note: bathtub: BER = mean over the decisions of Q(s/sigma), sigma^2 = noise^2 + rj^2 sum_n p'(t - t_n)^2; noise %0.4f mV rms (Gaussian), random jitter %0.4f UI rms of each launch (Gaussian, first order through each pulse's slope); decisions noise-free, thresholds selected by the right previous bit (no error propagation), no jitter beyond that",
+    $display("note: bathtub: BER = mean over the decisions of Q(s/sigma), sigma^2 = noise^2 + rj^2 F^2 sum_n p'(t - t_n)^2; noise %0.4f mV rms (Gaussian), random jitter %0.4f UI rms of each launch (Gaussian, first order through each pulse's slope); decisions noise-free, thresholds selected by the right previous bit (no error propagation), no jitter beyond that",
              1e3 * bt_sig_n, rj_ui);
     for (int j = 0; j < BT_NPH; j++) begin bt_ph_sum[j] = 0.0; bt_ph1_sum[j] = 0.0; bt_ph_n[j] = 0; bt_ph1_n[j] = 0; end
     for (int j = 0; j < BT_NTH; j++) begin bt_th_sum[0][j] = 0.0; bt_th_sum[1][j] = 0.0; end
@@ -832,6 +856,7 @@ module model_top;
         $fatal(1, "model_top: bathtub: phase offset %0d ps saw decisions after one bit value only", j + BT_PH_LO);
     print_codes("");
     $display("alpha_mv = %0.3f", 1e3 * alpha_v);
+    $display("alpha_thr_mv = %0.3f", 1e3 * thr_at(alpha_v, 1'b0, 0.0));
     $display("map_shift = %0d", map_shift);
     $display("bt_noise_mv = %0.4f", 1e3 * bt_sig_n);
     $display("bt_rj_ui = %0.4f", rj_ui);
@@ -1201,6 +1226,75 @@ module model_top;
     print_codes("");
   endtask
 
+  // ---------------------------------------------------------------- frontend: the slicer input alone
+  // Mode frontend writes the slicer input x = V (1 + sum_l mu) (model_pkg fe_v and clk_factor) as the front-end
+  // deck of the block runs sees it (python/stabaud/lane_deck.py front_end_deck): Cs fe_cs, the transmitter (tx_m)
+  // sending the PRBS or the bits of tx_bits (bit n launched at n ui), the nine latches clocked by the bench clocks
+  // at the delay fe_delay (phase k's clock crossing at fe_delay + cki_cross + k ui + j 4 ui, the adaptive latch on
+  // phase 0's), no noise, no jitter, the logic held in reset. x at fe_start + k fe_dt up to fe_stop, into fe_out:
+  // a `#` header line, then `t x` lines (s, V).
+
+  // mode frontend's bits: the 0 and 1 characters of a file (white space between them ignored), at most HBITS
+  task automatic read_tx_bits(string path);
+    int fd, c;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model_top: can't open the bit file '%s'", path);
+    forever begin
+      c = $fgetc(fd);
+      if (c == -1) break;
+      if (c == "0" || c == "1") begin
+        if (tx_file_n >= HBITS) $fatal(1, "model_top: the bit file '%s' holds more than %0d bits", path, HBITS);
+        tx_file[tx_file_n] = (c == "1");
+        tx_file_n++;
+      end else if (!(c == " " || c == "\n" || c == "\t" || c == "\r")) begin
+        $fatal(1, "model_top: the bit file '%s' holds a character that is not 0, 1 or white space (code %0d) after %0d bits",
+               path, c, tx_file_n);
+      end
+    end
+    $fclose(fd);
+    if (tx_file_n == 0) $fatal(1, "model_top: the bit file '%s' holds no bit", path);
+  endtask
+
+  task automatic do_frontend();
+    int fd;
+    longint npts, n_need;
+    real ck [10];
+    real base = fe_delay + cki_cross;
+    for (int k = 0; k < 4; k++) begin
+      ck[2 * k] = base + real'(k) * ui;
+      ck[2 * k + 1] = ck[2 * k] + 4.0 * ui;
+    end
+    ck[8] = ck[0];
+    ck[9] = ck[1];
+    npts = longint'($floor((fe_stop - fe_start) / fe_dt + 1e-6)) + 1;
+    // every bit that reaches the stop instant, with the window's bits after it, in the history at once
+    n_need = longint'($floor(fe_stop / ui)) + longint'(fe_win) + 8;
+    if (n_need >= HBITS - 8)
+      $fatal(1, "model_top: frontend: the stop instant %g s needs %0d bits, more than the bit history's %0d", fe_stop,
+             n_need, HBITS - 8);
+    t_need = real'(n_need) * ui;
+    while (hist_top < n_need) @(posedge ck2);   // tx_m launches them at the bench clock's edge
+    fd = $fopen(fe_out, "w");
+    if (fd == 0) $fatal(1, "model_top: frontend: can't write '%s'", fe_out);
+    $fdisplay(fd, "# model frontend: t x (s, V): the slicer input v(slp) - v(sln) as the nine latches see it, Cs %0d, bench clocks at %g s (phase k's rising crossing at %g s + k ui + j 4 ui, the adaptive latch on phase 0's), %s, no noise, no jitter; parameters %s",
+              fe_cs, fe_delay, base, (tx_file_n > 0) ? $sformatf("%0d bits from %s (the last held)", tx_file_n,
+              tx_bits_file) : $sformatf("PRBS%0d", prbs_order), params_file);
+    for (longint k = 0; k < npts; k++) begin
+      automatic real tt = fe_start + real'(k) * fe_dt;
+      $fdisplay(fd, "%.12e %.12e", tt, fe_v(fe_cs, tt, hist_last_before(tt)) * clk_factor(tt, ck));
+    end
+    $fclose(fd);
+    $display("fe_cs = %0d", fe_cs);
+    $display("fe_points = %0d", npts);
+    $display("fe_start_ps = %0.3f", 1e12 * fe_start);
+    $display("fe_stop_ps = %0.3f", 1e12 * (fe_start + real'(npts - 1) * fe_dt));
+    $display("fe_dt_ps = %0.4f", 1e12 * fe_dt);
+    $display("fe_delay_ps = %0.4f", 1e12 * fe_delay);
+    $display("fe_tx_bits = %0d", tx_file_n);
+    $display("fe_prbs = %0d", (tx_file_n > 0) ? 0 : prbs_order);
+    $display("assert_failures = %0d", assert_failures);
+  endtask
+
   // ---------------------------------------------------------------- loss of lock (lol_mon, through the registers)
   // STATUS.lol (bit 22) as the harness reads the status every word: lol_first_us is the link time at which it was
   // first seen set in the run (-1: never), and each rise is noted. read_lol reads STATUS and LOL (count 15:0,
@@ -1273,7 +1367,9 @@ module model_top;
   initial begin
     real cpu0;
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "model_top: +params=FILE is required");
-    if (!$value$plusargs("mode=%s", mode_s)) $fatal(1, "model_top: +mode=train|codes|drift|jtol|script|bathtub is required");
+    if (!$value$plusargs("mode=%s", mode_s))
+      $fatal(1, "model_top: +mode=train|codes|drift|jtol|script|bathtub|frontend is required");
+    fe_mode = (mode_s == "frontend");
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("prbs=%d", prbs_order));
     if (prbs_order != 7 && prbs_order != 31) $fatal(1, "model_top: +prbs=%0d: 7 or 31", prbs_order);
@@ -1326,11 +1422,37 @@ module model_top;
         o_dlev < 0 || o_dlev > 127 || o_dlev_neg < 0 || o_dlev_neg > 1)
       $fatal(1, "model_top: a code option is out of range");
     if (!(mode_s == "train" || mode_s == "codes" || mode_s == "drift" || mode_s == "jtol" || mode_s == "script" ||
-          mode_s == "bathtub"))
+          mode_s == "bathtub" || mode_s == "frontend"))
       $fatal(1, "model_top: +mode=%s unknown", mode_s);
     if (mode_s == "script" && !$value$plusargs("script=%s", script_file))
       $fatal(1, "model_top: +mode=script needs +script=FILE");
+    // mode frontend's options, and no other mode takes them; the frontend has no noise, jitter, offset or drift
+    if (fe_mode) begin
+      real v;
+      if (!$value$plusargs("fe_cs=%d", fe_cs) || fe_cs < 0 || fe_cs > 15)
+        $fatal(1, "model_top: mode frontend needs +fe_cs=0..15");
+      if (!$value$plusargs("fe_start_ps=%f", v) || !(v >= 0.0))
+        $fatal(1, "model_top: mode frontend needs +fe_start_ps >= 0");
+      fe_start = v * 1e-12;
+      if (!$value$plusargs("fe_stop_ps=%f", v) || !(v * 1e-12 > fe_start))
+        $fatal(1, "model_top: mode frontend needs +fe_stop_ps after +fe_start_ps");
+      fe_stop = v * 1e-12;
+      if ($value$plusargs("fe_dt_ps=%f", v)) begin
+        if (!(v > 0.0)) $fatal(1, "model_top: +fe_dt_ps=%g: a step above 0", v);
+        fe_dt = v * 1e-12;
+      end
+      if ($value$plusargs("fe_delay_ps=%f", v)) fe_delay = v * 1e-12;
+      void'($value$plusargs("fe_out=%s", fe_out));
+      if ($value$plusargs("tx_bits=%s", tx_bits_file)) read_tx_bits(tx_bits_file);
+      if (rj_ui != 0.0 || sj_uipp_opt != 0.0 || ppm != 0.0 || payload_random || drift_share_opt >= 0.0 ||
+          step_ps != 0.0 || pdrift_ps_us != 0.0)
+        $fatal(1, "model_top: mode frontend takes no jitter, frequency offset, payload, drift or phase step");
+    end else if ($test$plusargs("fe_") || $test$plusargs("tx_bits=")) begin
+      $fatal(1, "model_top: the +fe_ options and +tx_bits are for mode frontend");
+    end
     read_params(params_file);
+    if (fe_mode && fe_dt == 0.0) fe_dt = pulse_dt;
+    if (fe_mode && !$test$plusargs("fe_delay_ps=")) fe_delay = clock_delay;
     // the drift ramp comes from the set's ends (drift_cs and its _start and _end items): a set without them
     // runs every mode but drift (and codes at a +drift_share); codes at a share needs ends at its Cs
     if (!has_drift_ends && mode_s == "drift")
@@ -1375,6 +1497,10 @@ module model_top;
     if (ppm != 0.0)
       $display("note: the transmitter's bit period is %0.6f ps against the receive clocks' %0.6f ps (%g ppm, %s)",
                1e12 * tx_ui, 1e12 * ui, ppm, (ppm > 0.0) ? "faster" : "slower");
+    if (fe_mode) begin
+      do_frontend();
+      $finish;
+    end
     warm_up_and_release();
     // the checker's pattern (CTRL bit 2, PRBS7 at reset) set to the transmitter's, mode 0 kept
     if (sel31 && mode_s != "script") reg_write(A_CTRL, ctrl_word(0, -1));

@@ -6,7 +6,9 @@
 //   clocks      pi_slice_m xpii (pii), xpiq (piq), xpia (pia) -> clkbuf_m: ck0 = I out_p, ck180 = I out_n,
 //               ck90 = Q out_p, ck270 = Q out_n, cka = adaptive out_p
 //   latches     phase k: h (+alpha) and l (-alpha) clocked by ck0, ck90, ck180, ck270; the adaptive latch by
-//               cka; each samples at its clock's rising crossing + latch_tsample
+//               cka; each samples at its clock's rising crossing + latch_tsample, its threshold at its input
+//               T(refp - refn) - T(0) (dt_latch_m); the nine latches' input load, modulated by their clocks, is
+//               the front end's factor (ctle_m, from the crossings of the five clocks)
 //   selectors   dfe_sel_m phase k: d = sel ? h : l, e = sel ? l : h, r = d retimed; sel = r of the bit before
 //   divider     div2_m from the bench clock cycle; ck2_p = the slave pair inverted
 //   drift       drifting, drift_f: every block's items at the drift ramp's share drift_f (model_pkg)
@@ -18,8 +20,8 @@
 //   instants 8 and 9 are the adaptive sampler's with d[0] and d[4].
 // Latch noise: where model_pkg's latch_noise_on is set (mode jtol), each of the nine latches takes its own seeded
 // Gaussian draw of latch_noise rms (its input-referred noise) for each decision, drawn at the falling edge of ck2.
-// The model's own probes (t_s, x, x_clean, dxdt, x_scan, m_sel, m_sel_clean, m_ad, alpha_v, d_now, u_i) are for
-// model_top's measurements only.
+// The model's own probes (t_s, x, x_clean, dxdt, x_scan, fmod, m_sel, m_sel_clean, m_ad, alpha_v, d_now, u_i) are
+// for model_top's measurements only.
 module rx_slice_m (
   input  logic            cki,        // bench clock, one rising edge a latch cycle
   input  real             t_cki [2],  // s, its rising mid-supply crossings for latch cycles 2m and 2m + 1
@@ -49,6 +51,7 @@ module rx_slice_m (
   output real             x_clean [10],
   output real             dxdt [10],   // V/s, the noise-free slicer input's slope at each instant
   output real             x_scan [8],
+  output real             fmod [10],   // the clock load's factor at each instant (ctle_m)
   output real             m_sel [8],   // selected latch's margin of each bit: x - threshold - offset
   output real             m_sel_clean [8], // the same from the noise-free x
   output real             m_ad [2],
@@ -111,15 +114,16 @@ module rx_slice_m (
       for (int s = 0; s < 2; s++) lnz[l][s] = latch_noise_on ? latch_noise * gauss(rng_l) : 0.0;
   end
   for (genvar k = 0; k < 4; k++) begin : g_phase
-    dt_latch_m #(.IDX(2 * k)) xlh (.t_clk(clk_of[k]), .drifting(drifting), .drift_f(drift_f), .x(xin[k]),
-                                   .x_clean(xcl[k]), .vref(alpha_v), .nz(lnz[2 * k]), .t_s(ts_h[k]), .q(qh[k]),
-                                   .margin(mh[k]), .margin_clean(mhc[k]));
-    dt_latch_m #(.IDX(2 * k + 1)) xll (.t_clk(clk_of[k]), .drifting(drifting), .drift_f(drift_f), .x(xin[k]),
-                                       .x_clean(xcl[k]), .vref(alpha_neg_v), .nz(lnz[2 * k + 1]), .t_s(ts_l[k]),
-                                       .q(ql[k]), .margin(ml[k]), .margin_clean(mlc[k]));
+    dt_latch_m #(.IDX(2 * k)) xlh (.ck2(ck2_p), .t_clk(clk_of[k]), .drifting(drifting), .drift_f(drift_f),
+                                   .x(xin[k]), .x_clean(xcl[k]), .vref(alpha_v), .nz(lnz[2 * k]), .t_s(ts_h[k]),
+                                   .q(qh[k]), .margin(mh[k]), .margin_clean(mhc[k]));
+    dt_latch_m #(.IDX(2 * k + 1)) xll (.ck2(ck2_p), .t_clk(clk_of[k]), .drifting(drifting), .drift_f(drift_f),
+                                       .x(xin[k]), .x_clean(xcl[k]), .vref(alpha_neg_v), .nz(lnz[2 * k + 1]),
+                                       .t_s(ts_l[k]), .q(ql[k]), .margin(ml[k]), .margin_clean(mlc[k]));
   end
-  dt_latch_m #(.IDX(8)) xlad (.t_clk(cka), .drifting(drifting), .drift_f(drift_f), .x(xin_a), .x_clean(xcl_a),
-                              .vref(dlev_v), .nz(lnz[8]), .t_s(ts_a), .q(qa), .margin(m_ad), .margin_clean(m_adc));
+  dt_latch_m #(.IDX(8)) xlad (.ck2(ck2_p), .t_clk(cka), .drifting(drifting), .drift_f(drift_f), .x(xin_a),
+                              .x_clean(xcl_a), .vref(dlev_v), .nz(lnz[8]), .t_s(ts_a), .q(qa), .margin(m_ad),
+                              .margin_clean(m_adc));
 
   // ---- front end at the ten instants: bus bit k = phase k mod 4, slot k / 4; 8, 9 the adaptive sampler
   real t_pad [10], t_term [10];
@@ -132,10 +136,17 @@ module rx_slice_m (
   assign t_s = t_pad;
   channel_m xch (.ck2(ck2_p), .len_cm_want(len_cm_want));
   rx_term_m #(.N(10)) xterm (.t_in(t_pad), .t_out(t_term), .vcm_pad(vcm_pad));
+  // the latch clocks' rising crossings that the load modulation takes: phase k's [2k + s], cka's [8 + s]
+  real t_ck [10];
+  always_comb
+    for (int s = 0; s < 2; s++) begin
+      for (int k = 0; k < 4; k++) t_ck[2 * k + s] = clk_of[k][s];
+      t_ck[8 + s] = cka[s];
+    end
   ctle_m #(.N(10), .NS(8)) xctle (.ck2(ck2_p), .cs(cs), .drifting(drifting), .drift_f(drift_f), .t(t_term),
-                                  .noise_en(noise_en),
+                                  .t_ck(t_ck), .noise_en(noise_en),
                                   .seed(seed), .scan_en(scan_en), .scan_off(scan_off), .x(x),
-                                  .x_clean(x_clean), .dxdt(dxdt), .x_scan(x_scan));
+                                  .x_clean(x_clean), .dxdt(dxdt), .x_scan(x_scan), .fmod(fmod));
   always_comb begin
     for (int k = 0; k < 8; k++) begin
       xin[k % 4][k / 4] = x[k];

@@ -1,5 +1,6 @@
 // tx_m: the bench transmitter. Its bits: PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1), neither inverted,
-// register all ones before the first bit (as python/stabaud/prbs.py), or, from the bit launched after
+// register all ones before the first bit (as python/stabaud/prbs.py), or mode frontend's bits from a file
+// (model_pkg tx_file, its last bit held after it), or, from the bit launched after
 // payload_on rises, a seeded random payload (model_pkg's xorshift64* seeded by payload_seed, its step written
 // out here, the top bit of each output: a link trains on the PRBS, then carries traffic). Bit n is launched at
 //     t_n = n tx_ui + A_sj sin(phi_n) + rj g_n,   phi_(n+1) = phi_n + 2 pi f_sj tx_ui,   g_n ~ N(0, 1) seeded
@@ -56,6 +57,9 @@ module tx_m (
         rng_pay = rng_pay ^ (rng_pay >> 27);
         pay_r = rng_pay * 64'h2545F4914F6CDD1D;
         b = pay_r[63] ? 1 : 0;
+      end else if (tx_file_n > 0) begin
+        // mode frontend's bit file (model_pkg tx_file): after its last bit that bit again
+        b = tx_file[(n_next < longint'(tx_file_n)) ? int'(n_next) : tx_file_n - 1] ? 1 : 0;
       end else begin
         b = next_bit(sel31);
       end

@@ -8,12 +8,13 @@
 
     run_model(params_path, folder, mode, **options) -> dict
         Runs the binary in FOLDER (created) with the parameter file PARAMS_PATH in MODE (train, codes, drift,
-        jtol, script), writes its output to FOLDER/model_<mode>.log and returns the figures that it printed
-        as `name = value` lines (ints or floats), with
+        jtol, script, bathtub, frontend), writes its output to FOLDER/model_<mode>.log and returns the figures
+        that it printed as `name = value` lines (ints or floats), with
             "notes": the `note:` lines, "assertions": the lines of every assertion that failed (the model's
             and the logic's), "assert_failures": their count, "log": the log's Path, "cpu_s": the CPU seconds
             of the run's own process (run_counted), "trace": the trace file's Path (train, drift, jtol and
-            script write one).
+            script write one), "frontend": the slicer input's file (mode frontend, FOLDER/model_frontend.txt,
+            read back and checked by read_frontend).
         Raises ModelRunError when the run exits non-zero (a $fatal, e.g. a missing or garbled parameter
         item), a line of the form `name = value` holds no number, a figure that the mode must print is
         missing, or the loss-of-lock figures that every run ends with (lol, lol_count, lol_causes,
@@ -27,6 +28,8 @@
         Training, then mode codes at the trained codes (the codes the logic found and the model's eye there).
 
     read_trace(path) -> the trace file's rows.
+
+    read_frontend(path) -> {"header", "t", "x"}: mode frontend's file (numpy arrays, s and V).
 
     bathtub_curves(figures) -> {"phase_ps", "ber_phase", "ber_phase_after1", "thr_mv", "ber_thr_after1",
         "ber_thr_after0"} (numpy arrays; mode bathtub, docs/model.md, section Bathtub)
@@ -45,6 +48,10 @@ Options (docs/model.md, section Options, gives each one's meaning and default):
     jtol_mhz (list of MHz), jtol_cap, jtol_steps, jtol_ber, drift_share (mode codes),
     drift_dir (up or down; mode drift),
     script (a list of lines or the Path of a script file; mode script),
+    mode frontend's own, refused in the other modes: fe_cs (0..15), fe_start_ps, fe_stop_ps (required),
+    fe_dt_ps (default the set's pulse_dt), fe_delay_ps (the bench clocks' delay, default the set's clock_delay),
+    tx_bits (a sequence of 0 and 1, or the Path of a file of 0 and 1 characters; default the PRBS: prbs);
+    mode frontend takes no other option but prbs, len_cm, binary and wall_s,
     binary (a built binary; without it the run builds one into FOLDER/model_build), wall_s (a wall-clock guard
     against a hung run, which then fails, default WALL_GUARD_S: never a run's length, which counts set).
 """
@@ -79,7 +86,11 @@ MODEL_FILES = ["model_pkg.sv", "tx_m.sv", "channel_m.sv", "rx_term_m.sv", "ctle_
 VERILATOR_FLAGS = ["--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-O3", "-Wno-fatal",
                    "--top-module", "model_top", "-o", BINARY, "-CFLAGS", "-O2", "-j", "2"]
 
-MODES = ("train", "codes", "drift", "jtol", "script", "bathtub")
+MODES = ("train", "codes", "drift", "jtol", "script", "bathtub", "frontend")
+# mode frontend: its options (refused in the other modes), the others it takes, the file it writes in the run folder
+FRONTEND_OPTIONS = ("fe_cs", "fe_start_ps", "fe_stop_ps", "fe_dt_ps", "fe_delay_ps", "tx_bits")
+FRONTEND_ALSO = ("prbs", "len_cm", "binary", "wall_s")
+FRONTEND_FILE = "model_frontend.txt"
 CODE_NAMES = ("cs", "alpha", "pii", "piq", "pia", "dlev", "dlev_neg")
 # every run ends with the loss of lock read through the registers (model_top print_lol): STATUS.lol, the LOL
 # register's count and causes, the link time at which STATUS.lol was first seen set (-1: never)
@@ -107,15 +118,18 @@ REQUIRED = {
     "train": TRAIN + COMMON,
     "codes": CODE_NAMES + ("eye_mv", "eye_after0_mv", "eye_after1_mv", "margin_mv", "margin_one_after1_mv",
                            "margin_zero_after1_mv", "margin_one_after0_mv", "margin_zero_after0_mv", "alpha_mv",
-                           "sample_phase_ps", "eye_scan_open_ps", "errors", "bits", "ones", "map_shift", "ber_est",
+                           "alpha_thr_mv", "sample_phase_ps", "eye_scan_open_ps", "errors", "bits", "ones", "map_shift", "ber_est",
                            "drift_share", "prbs_bits", "prbs_errors", "eye_phase0_mv", "eye_phase1_mv",
                            "eye_phase2_mv", "eye_phase3_mv") + SCAN + COMMON,
     "drift": TRAIN + COMMON,
     "jtol": TRAIN + COMMON,
     "script": ("done", "failed", "fail_step") + CODE_NAMES + COMMON,
-    "bathtub": CODE_NAMES + ("alpha_mv", "map_shift", "bt_noise_mv", "bt_rj_ui", "bt_decisions_phase",
+    "bathtub": CODE_NAMES + ("alpha_mv", "alpha_thr_mv", "map_shift", "bt_noise_mv", "bt_rj_ui", "bt_decisions_phase",
                              "bt_decisions_thr_after0", "bt_decisions_thr_after1", "errors", "bits") +
                BT_PHASE + BT_PHASE1 + BT_THR1 + BT_THR0 + COMMON,
+    # the logic is held in reset: no loss-of-lock read, no link time
+    "frontend": ("fe_cs", "fe_points", "fe_start_ps", "fe_stop_ps", "fe_dt_ps", "fe_delay_ps", "fe_tx_bits", "fe_prbs",
+                 "assert_failures"),
 }
 # printed only when training ended in done
 AFTER_DONE = {
@@ -184,6 +198,12 @@ def build(dest):
 def _plusargs(params_path, folder, mode, options):
     o = dict(options)
     args = [f"+params={Path(params_path).resolve()}", f"+mode={mode}"]
+    if mode == "frontend":
+        args += _frontend_plusargs(folder, o)
+    else:
+        theirs = [name for name in FRONTEND_OPTIONS if name in o]
+        if theirs:
+            raise ModelRunError(f"option {theirs[0]} is for mode frontend")
 
     def num(name, value, kind=float):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -291,6 +311,79 @@ def _plusargs(params_path, folder, mode, options):
     return args
 
 
+def _frontend_plusargs(folder, o):
+    """Mode frontend's plusargs from its options (taken out of o): fe_cs, fe_start_ps and fe_stop_ps required,
+    fe_dt_ps and fe_delay_ps optional, tx_bits written to FOLDER/model_frontend_bits.txt where it is a sequence;
+    any other option but FRONTEND_ALSO refused."""
+    other = sorted(k for k in o if k not in FRONTEND_OPTIONS + FRONTEND_ALSO)
+    if other:
+        raise ModelRunError(f"mode frontend: option(s) {', '.join(other)} not taken (it has no noise, jitter, "
+                            "frequency offset, codes or drift)")
+    for name in ("fe_cs", "fe_start_ps", "fe_stop_ps"):
+        if name not in o:
+            raise ModelRunError(f"mode frontend needs the option {name}")
+    cs = o.pop("fe_cs")
+    if isinstance(cs, bool) or not isinstance(cs, int) or not 0 <= cs <= 15:
+        raise ModelRunError(f"option fe_cs = {cs!r}: an integer 0..15")
+    values = {}
+    for name in ("fe_start_ps", "fe_stop_ps", "fe_dt_ps", "fe_delay_ps"):
+        if name in o:
+            v = o.pop(name)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise ModelRunError(f"option {name} = {v!r}: a number is needed")
+            values[name] = float(v)
+    if values["fe_start_ps"] < 0 or not values["fe_stop_ps"] > values["fe_start_ps"]:
+        raise ModelRunError(f"options fe_start_ps = {values['fe_start_ps']!r}, fe_stop_ps = {values['fe_stop_ps']!r}: "
+                            "0 <= start < stop")
+    if "fe_dt_ps" in values and not values["fe_dt_ps"] > 0:
+        raise ModelRunError(f"option fe_dt_ps = {values['fe_dt_ps']!r}: a step above 0")
+    args = [f"+fe_cs={cs}"] + [f"+{name}={value!r}" for name, value in values.items()]
+    if "tx_bits" in o:
+        bits = o.pop("tx_bits")
+        if isinstance(bits, (str, Path)):
+            path = Path(bits)
+            if not path.is_file():
+                raise ModelRunError(f"option tx_bits: no bit file {path}")
+        else:
+            bits = list(bits)
+            if not bits or any(isinstance(b, bool) or b not in (0, 1) for b in bits):
+                raise ModelRunError("option tx_bits: a sequence of 0 and 1 is needed")
+            path = Path(folder) / "model_frontend_bits.txt"
+            path.write_text("".join(str(b) for b in bits) + "\n")
+        args.append(f"+tx_bits={path.resolve()}")
+    args.append(f"+fe_out={Path(folder) / FRONTEND_FILE}")
+    return args
+
+
+def read_frontend(path):
+    """Mode frontend's file: {"header": its `#` line, "t": s, "x": V} (numpy arrays). Raises ModelRunError on a
+    missing file, a missing header, a line that is not two finite numbers, no point or instants that do not rise."""
+    import numpy as np
+    path = Path(path)
+    if not path.is_file():
+        raise ModelRunError(f"frontend file {path} missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# model frontend: t x"):
+        raise ModelRunError(f"{path}: not a frontend file (its header line is missing)")
+    rows = []
+    for k, line in enumerate(lines[1:], start=2):
+        parts = line.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            rows.append((float(parts[0]), float(parts[1])))
+        except ValueError:
+            raise ModelRunError(f"{path}, line {k}: not `t x`: {line!r}") from None
+    if not rows:
+        raise ModelRunError(f"{path}: no point")
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise ModelRunError(f"{path}: a value that is not finite")
+    if np.any(np.diff(a[:, 0]) <= 0):
+        raise ModelRunError(f"{path}: the instants do not rise")
+    return {"header": lines[0], "t": a[:, 0], "x": a[:, 1]}
+
+
 def parse_output(text, mode):
     """Figures, notes and assertion lines from a run's output; raises on an unparsed figure line or a missing
     figure that the mode must print."""
@@ -329,7 +422,8 @@ def parse_output(text, mode):
         no_bits = [n for n in per_f if n.replace("_uipp", "_bits") not in figures]
         if no_bits:
             raise ModelRunError(f"mode jtol: {no_bits[0]} printed without its bits")
-    check_lol(figures, mode)
+    if mode != "frontend":
+        check_lol(figures, mode)
     # the model's own count plus every assertion of the logic that the simulator reported
     logic_asserts = [a for a in asserts if not a.startswith("ASSERTION")]
     figures["assert_failures"] = figures["assert_failures"] + len(logic_asserts)
@@ -439,6 +533,12 @@ def run_model(params_path, folder, mode, **options):
         if not trace.is_file():
             raise ModelRunError(f"mode {mode}: no trace file {trace}")
         figures["trace"] = trace
+    if mode == "frontend":
+        got = read_frontend(folder / FRONTEND_FILE)
+        if got["t"].size != figures["fe_points"]:
+            raise ModelRunError(f"mode frontend: {got['t'].size} points in {folder / FRONTEND_FILE}, the run printed "
+                                f"fe_points = {figures['fe_points']}")
+        figures["frontend"] = folder / FRONTEND_FILE
     return figures
 
 

@@ -2,8 +2,9 @@
 
 Known answers: on the synthetic parameter set with a known input noise and random jitter, the BER at phase
 offsets of both signs, after a 1 alone, and at threshold offsets of both signs about each latch's threshold,
-against sum Q(s / sigma) with sigma^2 = noise^2 + rj^2 sum_n p'(t - n ui)^2 over one whole period of the pattern
-(docs/model.md, section Bathtub); tight enough (0.02 decades) to catch a factor of 2 on the noise or the jitter,
+against sum Q(s / sigma) with sigma^2 = noise^2 + rj^2 F^2 sum_n p'(t - n ui)^2 over one whole period of the
+pattern (docs/model.md, section Bathtub; x the slicer input with the window products and F the clock load's
+factor of the unmoved instant, the thresholds at the latches' inputs, model_helpers); tight enough (0.02 decades) to catch a factor of 2 on the noise or the jitter,
 a swapped sign of an offset or the threshold of the wrong latch. The openings on curves with known edges, in
 both orders; a missing figure, a rate that is not one and a garbled file fail with a clear error.
 """
@@ -59,22 +60,24 @@ def slope_sq(p, cs, t):
 
 def reckon(p, cs, alpha, pii, sigma, rj_ui, offset_ps=0.0, thr_mv=0.0, after=None):
     """Mean of Q(s / sigma_eff) over one whole period (127 latch cycles, 508 decisions) with every instant
-    moved by offset_ps and each latch's threshold by thr_mv; after = 0 or 1: only the decisions after that bit."""
+    moved by offset_ps (with its clocks: the clock load's factor of the unmoved instant) and each latch's
+    threshold by thr_mv; after = 0 or 1: only the decisions after that bit."""
     ui = p["ui"][0]
     t0 = mh.instants(p, pii, 127)
     t = t0 + offset_ps * 1e-12
     bits = mh.prbs7(int(t.max() / ui) + 64)
-    x = mh.slicer_x(p, cs, t, bits)
+    fm = mh.clock_factor(p, pii, t0)
+    x = mh.slicer_v(p, cs, t, bits) * fm
     pulse = p[f"pulse_cs{cs}"]
     tc = np.argmax(pulse) * p["pulse_dt"][0]
     n0 = math.floor((t0[0] - tc + ui / 2) / ui)
     phase = t0[0] - n0 * ui - tc
     n = np.floor((t0 - tc - phase + ui / 2) / ui).astype(int)
     b, prev = bits[n], bits[n - 1]
-    av = alpha * p["dac_step"][0]
-    thr = np.where(prev == 1, av, -av) + thr_mv * 1e-3
+    ta = float(mh.threshold(p, alpha * p["dac_step"][0]))
+    thr = np.where(prev == 1, ta, -ta) + thr_mv * 1e-3
     s = np.where(b == 1, x - thr, thr - x)
-    sig = np.sqrt(sigma ** 2 + (rj_ui * ui) ** 2 * slope_sq(p, cs, t))
+    sig = np.sqrt(sigma ** 2 + (rj_ui * ui) ** 2 * fm ** 2 * slope_sq(p, cs, t))
     keep = np.ones(s.shape, bool) if after is None else prev == after
     return float(np.mean([q(v) for v in (s / sig)[keep]]))
 
@@ -107,10 +110,11 @@ def test_phase_bathtub_known_answer(run):
         if 1e-250 < want1 < 0.4:
             assert decades(run[name1], want1) < 0.02, (name1, run[name1], want1)
     assert checked >= 5
-    # a curve that is not symmetric about the trained instant, so that a swapped sign of the offset shows
+    # a curve that is not symmetric about the trained instant, so that a swapped sign of the offset shows (0.58
+    # decades apart at -16 and +16 ps on the synthetic set, against the 0.02 that each point is held to)
     c = model_run.bathtub_curves(run)
     lo, hi = c["ber_phase"][c["phase_ps"] == -16][0], c["ber_phase"][c["phase_ps"] == 16][0]
-    assert decades(lo, hi) > 1.0
+    assert decades(lo, hi) > 0.3
 
 
 def test_threshold_bathtub_known_answer(run):

@@ -4,7 +4,9 @@ Known answers: the DFE-conditioned eye, its two halves, the four margins to +-al
 statistical error-rate estimate, at codes that put the Q interpolator across its wrap, with alpha non-zero,
 and at the drift ramp's start, middle and end (every item from block runs between its unequal ends, the ends
 swapped at the share's complement); tight enough (0.05 mV, 0.5 % on the rate) to catch a factor of 2 on a step,
-a swapped clock edge (pi_delay_p for pi_delay_n) or a swapped sign of alpha.
+a swapped clock edge (pi_delay_p for pi_delay_n) or a swapped sign of alpha. The slicer input holds the window
+products and the clock load's factor and the thresholds are the latches' at their inputs (model_helpers); the
+threshold by hand from the synthetic table in three of its segments, and the new items' ramp ends at a share.
 """
 
 import sys
@@ -145,3 +147,50 @@ def test_sinusoidal_jitter_amplitude(binary, tmp_path):
     wide = [mh.figures(p, 14, 10, 5, offset=d)["eye_mv"] for d in (-0.2 * ui, 0.2 * ui)]
     assert got["eye_mv"] == pytest.approx(min(scan), abs=1.0)
     assert min(wide) < min(scan) - 5.0
+
+
+def synthetic_threshold_mv(code):
+    """The synthetic set's +alpha threshold at its latch's input by hand (model/synth_params.py): T(v) = 0.3 mV +
+    v (1 - 0.05 v / v_127) at the DAC's outputs v at codes 0, 16, .., 112, 127 (2 mV a code), linear between,
+    less T(0)."""
+    def t_mv(c):
+        v = 2.0 * c
+        return 0.3 + v * (1.0 - 0.05 * v / 254.0)
+    points = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+    k = max(i for i in range(len(points) - 1) if points[i] <= code)
+    lo, hi = points[k], points[k + 1]
+    return t_mv(lo) + (code - lo) / (hi - lo) * (t_mv(hi) - t_mv(lo)) - t_mv(0)
+
+
+@pytest.mark.parametrize("alpha", [10, 40, 121])
+def test_threshold_known_answer(binary, tmp_path, alpha):
+    p = mh.read(mh.SYNTH)
+    got = model_run.run_model(mh.SYNTH, tmp_path, "codes", binary=binary, codes=dict(cs=12, alpha=alpha, pii=8),
+                              bits=2000, noise=False)
+    want = synthetic_threshold_mv(alpha)
+    assert got["alpha_mv"] == pytest.approx(2.0 * alpha, abs=1e-3)
+    assert got["alpha_thr_mv"] == pytest.approx(want, abs=2e-3)
+    assert got["alpha_thr_mv"] == pytest.approx(1e3 * mh.threshold(p, 2e-3 * alpha), abs=2e-3)
+    # compressive, and T(0) taken off: a threshold equal to the DAC's output, or T(v) itself, would miss
+    assert 2.0 * alpha - want > 0.1
+    assert abs(got["alpha_thr_mv"] - (want + 0.3)) > 0.25
+
+
+def test_front_end_items_at_a_share(binary, tmp_path):
+    """The ramp ends of the window products, their centres and the threshold table at a share (0.25): eye,
+    margins and threshold against the reckoning from the ends; the same share with the corner's new items
+    would miss (alpha 60, where the tables' compression differs by 0.18 mV)."""
+    share = 0.25
+    p = mh.read(mh.SYNTH)
+    want = mh.figures(p, 10, 60, 12, share=share)
+    got = run_codes(binary, tmp_path, mh.SYNTH, cs=10, alpha=60, pii=12, drift_share=share)
+    assert got["drift_share"] == pytest.approx(share)
+    for name, value in want.items():
+        assert got[name] == pytest.approx(value, abs=0.05), name
+    assert got["alpha_thr_mv"] == pytest.approx(want["alpha_thr_mv"], abs=2e-3)
+    corner = dict(mh.at_share(p, share))
+    for name in ("vt_cs10", "vt_t0_cs", "latch_thr_ref", "latch_thr"):
+        corner[name] = p[name]
+    other = mh.figures(corner, 10, 60, 12)
+    assert abs(other["alpha_thr_mv"] - want["alpha_thr_mv"]) > 0.1
+    assert max(abs(other[n] - want[n]) for n in ("eye_mv", "eye_after0_mv", "eye_after1_mv")) > 0.2

@@ -2,7 +2,11 @@
 item, a wrong count, a comment after the first item or a set taken on another channel length stops the run,
 and the run names the item; a good file runs. A set without drift ramp ends (no drift_cs) runs every mode but
 drift and +drift_share; an end item without drift_cs, for a code that drift_cs does not list, missing, garbled
-or of the wrong count stops the run naming it; a drift run whose Cs has no ends stops naming the code."""
+or of the wrong count stops the run naming it; a drift run whose Cs has no ends stops naming the code. The
+front end's items (fe_win, vt_masks, vt_nu, vt_t0_cs, vt_cs0..15, clk_mod, latch_thr_ref, latch_thr and the
+ends of vt_cs, vt_t0_cs and the threshold table): missing, repeated, garbled, miscounted, out of order (an item
+before the one that gives its count), a mask with an even count of bits, fewer than 3 bits, bits beyond the
+window or given twice, a threshold table not rising strictly from 0, each stops the run naming it."""
 
 import sys
 from pathlib import Path
@@ -44,9 +48,12 @@ def test_good_file_runs(binary, tmp_path):
 
 
 @pytest.mark.parametrize("name", ["dac_step", "pi_delay_n_end", "pulse_cs7", "latch_tsample", "noise_rms_cs",
-                                  "pulse_cs7_start", "latch_offset_end", "drift_vdd"])
+                                  "pulse_cs7_start", "latch_offset_end", "drift_vdd", "fe_win", "vt_masks", "vt_nu",
+                                  "vt_t0_cs", "vt_cs5", "clk_mod", "latch_thr_ref", "latch_thr", "vt_cs3_end",
+                                  "vt_t0_cs_start", "latch_thr_ref_end", "latch_thr_start"])
 def test_missing_item_names_it(binary, tmp_path, name):
-    with pytest.raises(model_run.ModelRunError, match=rf"item {name} is missing"):
+    # an item that gives another's count, missing, is named where that other item comes
+    with pytest.raises(model_run.ModelRunError, match=rf"(item {name} is missing|\(or {name} is missing\))"):
         run(binary, tmp_path, edit(name, lambda line: None))
 
 
@@ -194,3 +201,70 @@ def test_decision_noise_garbled(binary, tmp_path, item, match):
 def test_decision_noise_pair_reads(binary, tmp_path):
     got = run(binary, tmp_path, lines() + ["latch_noise 1 6e-4", "clock_jitter 1 2.5e-13"])
     assert got["bits"] == 2000 and got["eye_mv"] > 100
+
+
+def values_of(name):
+    return [line for line in lines() if line.split(" ", 1)[0] == name][0].split()[2:]
+
+
+def replaced(name, values):
+    """An edit that gives item `name` these values (its count with them)."""
+    return edit(name, lambda line: f"{name} {len(values)} " + " ".join(str(v) for v in values))
+
+
+def masks_with(k, value):
+    masks = values_of("vt_masks")
+    masks[k] = str(value)
+    return replaced("vt_masks", masks)
+
+
+@pytest.mark.parametrize("text, match", [
+    (lambda: masks_with(0, 15), r"item vt_masks: value 0 \(15\) has an even count of bits \(4\)"),
+    (lambda: masks_with(3, 5), r"item vt_masks: value 3 \(5\) has fewer than 3 bits"),
+    (lambda: masks_with(56, 128 + 7), r"item vt_masks: value 56 \(135\) has bits beyond the window's 7 \(fe_win 3\)"),
+    (lambda: masks_with(9, int(values_of("vt_masks")[2])), r"item vt_masks: value 9 \(\d+\) repeats value 2"),
+    (lambda: masks_with(1, "7.5"), r"item vt_masks: value 1 \(7.5\) is not a bitmask"),
+    (lambda: replaced("vt_masks", values_of("vt_masks") + ["127"]), r"item vt_masks has count 58, expected 1..57"),
+    (lambda: replaced("fe_win", [4]), r"item fe_win = 4: the model takes a window of 1..3 bits each side"),
+    (lambda: replaced("vt_nu", [62]), r"item vt_nu = 62, expected floor\(ui / pulse_dt\) \+ 1 = 63"),
+    (lambda: replaced("vt_cs4", values_of("vt_cs4")[:-1]), r"item vt_cs4 has count 3590, expected 3591"),
+    (lambda: edit("vt_cs7_end", garbled(40, "2e-3e")), r"item vt_cs7_end: value 38 of 3591 can't be read"),
+    (lambda: replaced("vt_t0_cs_end", values_of("vt_t0_cs_end")[:15]), r"item vt_t0_cs_end has count 15, expected 16"),
+    (lambda: replaced("vt_t0_cs", ["-1e-12"] + values_of("vt_t0_cs")[1:]),
+     r"item vt_t0_cs: value 0 \(-1e-12 s\) is not an instant of the pulse"),
+    (lambda: replaced("clk_mod", values_of("clk_mod")[:-1]), r"item clk_mod has count 249, expected 250"),
+    (lambda: replaced("clk_mod", ["0.2"] + values_of("clk_mod")[1:]),
+     r"item clk_mod: value 0 \(0.2\) is not one latch's share of a load modulation"),
+    (lambda: replaced("latch_thr_ref", ["1e-3"] + values_of("latch_thr_ref")[1:]),
+     r"item latch_thr_ref: value 0 is 0.001, not 0"),
+    (lambda: replaced("latch_thr_ref_start", values_of("latch_thr_ref_start")[:4] + values_of("latch_thr_ref_start")[3:8]),
+     r"item latch_thr_ref_start: value 4 \(\S+\) is not above the one before"),
+    (lambda: replaced("latch_thr", values_of("latch_thr")[:8]), r"item latch_thr has count 8, expected 9"),
+    (lambda: replaced("latch_thr_end", values_of("latch_thr_end") + ["0.3"]), r"item latch_thr_end has count 10, expected 9"),
+])
+def test_front_end_items_garbled_name_them(binary, tmp_path, text, match):
+    with pytest.raises(model_run.ModelRunError, match=match):
+        run(binary, tmp_path, text())
+
+
+def test_front_end_items_out_of_order_name_them(binary, tmp_path):
+    text = lines()
+    masks = [line for line in text if line.startswith("vt_masks ")][0]
+    moved = [line for line in text if not line.startswith("vt_masks ")]
+    moved.insert(len(moved) - 1, masks)                    # after every vt_cs item
+    with pytest.raises(model_run.ModelRunError, match=r"item vt_cs0 comes before vt_masks \(or vt_masks is missing\)"):
+        run(binary, tmp_path, moved)
+    ref = [line for line in text if line.startswith("latch_thr_ref ")][0]
+    moved = [line for line in text if not line.startswith("latch_thr_ref ")] + [ref]
+    with pytest.raises(model_run.ModelRunError, match=r"item latch_thr comes before latch_thr_ref \(or"):
+        run(binary, tmp_path, moved)
+    text.append([line for line in text if line.startswith("clk_mod ")][0])
+    with pytest.raises(model_run.ModelRunError, match=r"item clk_mod given twice"):
+        run(binary, tmp_path, text)
+
+
+def test_front_end_end_item_for_a_code_not_listed_stops_naming_it(binary, tmp_path):
+    path = mh.cut_ends(mh.SYNTH, tmp_path / "part.txt", codes=[7, 8, 9])
+    text = [line.replace("vt_cs8_start ", "vt_cs11_start ", 1) for line in path.read_text().splitlines()]
+    with pytest.raises(model_run.ModelRunError, match=r"item vt_cs11_start: Cs 11 is not among drift_cs \(7 8 9\)"):
+        run(binary, tmp_path, text)
