@@ -369,10 +369,11 @@ def test_deck_holds_one_seeded_latch_a_seed_each_with_its_own_clock(files, tmp_p
 
 def test_the_model_takes_the_offset_with_the_measured_sign():
     """The measured offset is the x = inp - inn where q flips to 1 with refp = refn; the model decides
-    q = 1 where x > vref + latch_offset (margin = x - vref - latch_offset), so a latch measured at +5 mV needs
-    x above +5 mV in the model too: the offset goes in unchanged."""
+    q = 1 where x > T(vref) - T(0) + latch_offset (margin = x - thr - latch_offset, thr = thr_at(vref), which is 0 at
+    vref = 0), so a latch measured at +5 mV needs x above +5 mV in the model too: the offset goes in unchanged."""
     text = (ROOT / "model" / "dt_latch_m.sv").read_text()
-    assert re.search(r"margin\[s\]\s*=\s*x\[s\]\s*\+\s*nz\[s\]\s*-\s*vref\s*-\s*offset_at\(IDX,", text)
+    assert re.search(r"margin\[s\]\s*=\s*x\[s\]\s*\+\s*nz\[s\]\s*-\s*thr\s*-\s*offset_at\(IDX,", text)
+    assert re.search(r"thr\s*=\s*thr_at\(vref,\s*drifting,\s*drift_f\)\s*;", text)
     # offset_at: the corner's latch_offset[idx] unchanged, the ramp's ends' offsets (the same seeds) while drifting
     pkg = (ROOT / "model" / "model_pkg.sv").read_text()
     assert re.search(r"return\s+drifting\s*\?\s*lerp\(offset_e\[0\]\[idx\],\s*offset_e\[1\]\[idx\],\s*f\)\s*:"
