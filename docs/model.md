@@ -11,12 +11,12 @@ tolerance search (Stabaud specification, sections Models and budget and Binding 
 
 | file | block | what it computes |
 |---|---|---|
-| `model_pkg.sv` | (shared) | the parameter set, read at run time; the transmitter's bit history; seeded random numbers; Q(x) |
-| `tx_m.sv` | bench transmitter | PRBS7 or PRBS31 (register all ones before the first bit, as `python/stabaud/prbs.py`), or from the first done on a seeded random payload; bit n launched at t_n = n tx_ui + A_sj sin(phi_n) + rj g_n, tx_ui = ui / (1 + ppm 1e-6) |
+| `model_pkg.sv` | (shared) | the parameter set, read at run time; the transmitter's bit history; the front end's sums (fe_v, fe_volterra), the clock load's factor (clk_factor) and the latch threshold (thr_at); seeded random numbers; Q(x) |
+| `tx_m.sv` | bench transmitter | PRBS7 or PRBS31 (register all ones before the first bit, as `python/stabaud/prbs.py`), or from the first done on a seeded random payload, or mode frontend's bit file (its last bit held); bit n launched at t_n = n tx_ui + A_sj sin(phi_n) + rj g_n, tx_ui = ui / (1 + ppm 1e-6) |
 | `channel_m.sv` | FR-4 channel with its pads | no response of its own (it is inside the pulse responses); the bits in flight are the bit history's, which `ctle_m` reads; checks the set's `len_cm` against the run's |
 | `rx_term_m.sv` | 50 ohm termination | passes the differential path (its effect is inside the pulse responses); the pads' common mode 5/7 vdd |
-| `ctle_m.sv` | two-stage CTLE | x(t) = xdc_cs + sum_n b_n p_cs(t - t_n) + v_noise at the latches' sampling instants, over the bits back from the last one launched at or before t |
-| `dt_latch_m.sv` | double-tail latch | samples at t_clk + latch_tsample (searched at +-alpha); q = 1 where x > (refp - refn) + offset |
+| `ctle_m.sv` | two-stage CTLE with the nine latches' input load | x(t) = V(t) (1 + sum_l mu((t - t_clk,l) mod 4 ui)) + v_noise at the latches' sampling instants, V the pulses' sum and the window products (section Front end) |
+| `dt_latch_m.sv` | double-tail latch | samples at t_clk + latch_tsample (searched at +-alpha); q = 1 where x > T(refp - refn) - T(0) + offset (section Latches, selectors, bus) |
 | `rdac7_m.sv` | 7-bit DAC | outp - outn = (neg ? -1 : +1) code step (dac_step for +-alpha, dlev_step for the adaptive level) |
 | `dfe_sel_m.sv` | speculative selector with its retiming latch | d = sel ? h : l, e = sel ? l : h, r = d |
 | `pi_slice_m.sv` | phase interpolator | t_p = t_cki + pi_delay_p(U), t_n = t_cki + pi_delay_n(U), U the code unwrapped |
@@ -30,19 +30,48 @@ tolerance search (Stabaud specification, sections Models and budget and Binding 
 
 The parameter file gives, for each Cs code, the pulse response p_cs of transmitter, channel, termination and
 CTLE together at the slicer input, v(slp) - v(sln), on a 1 ps grid from the bit's launch, and the DC part
-xdc_cs. The slicer input at an instant t is
+xdc_cs, the weights g_cs,j of products of the bits around the bit at the sampling instant (fe_win, vt_masks,
+vt_nu, vt_t0_cs, vt_cs<k>) and the nine latches' load modulation by their clocks (clk_mod). The slicer input as
+the latches see it, at an instant t, is
 
-    x(t) = xdc_cs + sum_n b_n p_cs(t - t_n) + v_noise,     b_n = +1 for a 1, -1 for a 0
+    V(t) = xdc_cs + sum_n b_n p_cs(t - t_n) + sum_j g_cs,j(u) prod_{i in mask_j} b_(n* + i - W)
+    x(t) = V(t) (1 + sum_l mu((t - t_clk,l) mod 4 ui)) + v_noise,     b_n = +1 for a 1, -1 for a 0
 
-t_n the (jittered) launch instant of bit n, p_cs linear between its samples, zero before launch and after its
-last sample. The sum takes each pulse from its first to its last sample whose magnitude is at least 1e-6 of its
-main cursor (model_pkg, PULSE_FLOOR); what it leaves out is under 1e-6 of the cursor a sample. The span's ends (in
-s and in whole UIs) and each segment's rise p_cs[i + 1] - p_cs[i] are derived with the pulse (model_pkg
-derive_pulse, again at each front-end step of the drift ramp), not at each instant: the same expressions of the
-same samples, so each term of the sum is the value it was. v_noise is the
-front end's input-referred noise at the slicer input: Gaussian, noise_rms_cs rms, one seeded draw for each
-sampling instant; the h and l latches of a phase, which sample the same node at the same instant, see the same
-draw. The 20 ps edges and 800 mVppd of the transmitter are inside the pulse responses, which were taken from
+- t_n the (jittered) launch instant of bit n, p_cs linear between its samples, zero before launch and from its
+  second-last sample on (each segment reads the sample after it; on the committed tt set the pulses still held
+  0.147 mV at their last sample, 2.7 ns after launch, at Cs 4). The sum takes each pulse from its first to its
+  last sample whose magnitude is at least 1e-6 of its main cursor (model_pkg, PULSE_FLOOR); what it leaves out
+  is under 1e-6 of the cursor a sample (about 2 uV summed over the bits in flight on the synthetic set). The
+  span's ends (in s and in whole UIs) and each segment's rise p_cs[i + 1] - p_cs[i] are derived with the pulse
+  (model_pkg derive_pulse, again at each front-end step of the drift ramp), not at each instant.
+- The window products: W = fe_win (1 to 3; the block runs write 3), n* the last bit launched at or before
+  t - s + ui/2 (s = vt_t0_cs at the Cs code, the window's centre after a bit's launch), u = t - t_(n*) - s, in
+  [-ui/2, ui/2) without jitter. Bit i of mask_j (i = 0 .. 2W) is the window's bit n* + i - W; each mask has an odd
+  count of at least 3 bits. g_cs,j is linear between its samples at u_k = -ui/2 + k pulse_dt (k = 0 .. vt_nu - 1)
+  and held at its first and last sample outside them. A bit before bit 0 does not exist and counts as 0 in a
+  product (the product is then 0); before the first bit n* and t_(n*) continue the launch schedule (n tx_ui).
+  The sum is taken once for each of the window's 2^(2W + 1) sign patterns when the set is read (a Walsh-Hadamard
+  transform of the weights put at their masks, model_pkg vt_pattern_sums), and the pattern of each bit's window
+  is kept as its last bit is launched (model_pkg hist_put), so an instant costs one search for n*, one pattern and
+  one interpolation in a table; where the window holds bits before bit 0 (a run's first bits only) the term is the
+  mean over both values of each such bit, which is the sum with those products 0 (model_pkg fe_volterra).
+- The clock load: l runs over the nine latches, the h and l latch of each data phase k on that phase's clock and
+  the adaptive latch on cka (section Clocks and sampling instants), t_clk,l the latch clock's rising crossing
+  nearest before t, mu (clk_mod, one latch's share, dimensionless) linear between its samples at k pulse_dt after
+  the crossing, periodic over 4 ui (its sample after the last is the first). ctle_m takes the crossings of each
+  ck2 cycle's two latch cycles and the clock taken as periodic before and after them (model_pkg clk_factor: five
+  table lookups an instant, the h and l latches of a phase sharing theirs). The clock load is the corner's
+  through the drift ramp.
+- v_noise is the front end's input-referred noise at the slicer input, added after the factor: Gaussian,
+  noise_rms_cs rms, one seeded draw for each sampling instant; the h and l latches of a phase, which sample the
+  same node at the same instant, see the same draw.
+- x_clean is x without the noise and without the receive clock's jitter; its slope for the jitter estimate is
+  dx/dt = (1 + sum_l mu) dV/dt, dV/dt the pulses' segments' slopes and the window products' slope in u (the
+  factor's own slope left out). The eye scan's instants (t + scan_off) and, in mode jtol, the instant moved by
+  the receive clock's jitter take V there and the factor of the unmoved instant: the clocks move with the
+  instant, and the load with them.
+
+The 20 ps edges and 800 mVppd of the transmitter are inside the pulse responses, which were taken from
 the bench transmitter. At 20 cm the block runs take them through the bench channel's one-way form
 (benches/channel.spice, channel_one_way), whose receiver sees what the channel gives it 1 ns sooner until a
 wave sent back from the receiver could come back, after the pulse runs' end; the runs are 1 ns shorter and their
@@ -56,11 +85,18 @@ adaptive interpolator's `out_p` at pia. For latch cycle j the bench clock's cki_
 
     t_cki(j) = clock_delay + cki_cross + extra + 4 j ui
 
-(`extra` is the run's phase step or drift of the bench clocks, zero otherwise), and a latch samples at
+(`extra` is the run's phase step or drift of the bench clocks, zero otherwise), a latch's clock crosses
+mid-supply rising (its clkbuf output, where the interpolator tables are measured) at
 
-    t_s = t_cki(j) + pi_delay(U) + latch_tsample,     pi_delay(U) = pi_delay[U mod 64] + floor(U / 64) 4 ui
+    t_clk = t_cki(j) + pi_delay(U),     pi_delay(U) = pi_delay[U mod 64] + floor(U / 64) 4 ui
 
-with pi_delay_p for phases 0, 1 and the adaptive sampler and pi_delay_n for phases 2 and 3. latch_tsample is the
+and the latch samples at t_s = t_clk + latch_tsample, with pi_delay_p for phases 0, 1 and the adaptive sampler and
+pi_delay_n for phases 2 and 3. The clock load's factor of the front end (section Front end) takes for each of the
+nine latches the last of its clock's crossings of the ck2 cycle's two latch cycles at or before the instant (the
+h and l latch of a phase share their clock; the adaptive latch takes cka's), the clock taken as periodic over
+4 ui before the first and after the second. In mode frontend the latches are clocked by the bench clocks
+themselves, as in the front-end deck of the block runs (python/stabaud/lane_deck.py front_end_deck): phase k's
+clock crosses at fe_delay + cki_cross + k ui + 4 j ui, the adaptive latch on phase 0's clock. latch_tsample is the
 dt_latch's effective sampling instant after its clk crossing as the block runs search it (python/stabaud/blockruns.py:
 the flip of the decision for a 20 mV input step centred on the latch's threshold) with the thresholds at +-alpha,
 as the DFE's latches run: refp - refn = +alpha and -alpha on alternate latches of the search deck, alpha the
@@ -80,9 +116,19 @@ code (Q at +16; the adaptive sampler within -32..+31 codes of the data phase).
 
 ### Latches, selectors, bus
 
-Latch h of phase k compares x(t_s) with +alpha dac_step, latch l with -alpha dac_step, the adaptive latch with
-(dlev_neg ? -1 : +1) dlev dlev_step; each adds its own input offset (latch_offset: h0 l0 h1 l1 h2 l2 h3 l3
-adaptive) to the threshold; the block runs measure each offset on a dt_latch with the mismatch of a fixed seed
+Each latch decides q = 1 where x(t_s) > T(v_ref) - T(0) + offset, v_ref its DAC's output difference refp - refn:
++alpha dac_step for latch h of phase k, -alpha dac_step for latch l, (dlev_neg ? -1 : +1) dlev dlev_step for the
+adaptive latch. T is the plain dt_latch's input flip point (inp - inn) against v_ref: latch_thr at the points
+latch_thr_ref (the DAC's output difference at the codes 0, 16, .., 112, 127, the first 0, strictly rising), linear
+between them, its last segment extended beyond the last point, and odd about 0: T(-v) - T(0) = -(T(v) - T(0))
+(model_pkg thr_at). A table equal to its points gives T(v) - T(0) = v, the threshold as it was before the table.
+dt_latch_m takes the threshold once a ck2 cycle, at its falling edge, with the cycle's x (the codes and the ramp's
+share change at the rising edge); while drifting the table's points and values are each linear between their ends
+at the cycle's share. Every figure that reckons a margin to a threshold takes it: the margins of mode codes and
+drift_margin_min_mv (each latch's own margin), ber_est, the jitter tolerance's estimate and the bathtub (the
+threshold of the latch that a right previous decision selects); modes codes and bathtub print alpha_thr_mv, the
+threshold at the latch input for +alpha, beside alpha_mv, the DAC's output. Each latch adds its own input offset
+(latch_offset: h0 l0 h1 l1 h2 l2 h3 l3 adaptive) to the threshold; the block runs measure each offset on a dt_latch with the mismatch of a fixed seed
 (seeds 101 to 109 in that order, python/stabaud/latch_offset.py, the same search as the latch offset bench), so the
 model's margins, bathtub and jitter tolerance include them. dfe_sel_m of phase k takes sel = r of the bit before, r being d captured by the
 selector's retiming latch (circuits/rx_slice.spice: transparent while the next phase's clock is high; the model
@@ -108,23 +154,28 @@ read and printed, not used: each latch samples at one instant.
 
 The drift ramp runs from 0.665 V, 0 C (its start, share f = 0) to 0.735 V, 100 C (its end, f = 1)
 (blockruns.RAMP; the set's drift_vdd and drift_temp). A set with ramp ends (blockruns.write_drift_params) holds,
-for each end, every item that the model takes from block runs: the front end's pulse, xdc and noise at the Cs
-codes of its drift_cs, the interpolator tables, the latch's instant and window, the nine latch offsets (the same
-seeds) and both DAC steps. While drifting (mode drift, or mode codes at `+drift_share`) the model takes each of
+for each end, every item that the model takes from block runs but the clock load and the window's layout: the
+front end's pulse, xdc, noise, window products and window centre at the Cs codes of its drift_cs, the
+interpolator tables, the latch's instant and window, the nine latch offsets (the same seeds), the latch threshold
+table and both DAC steps. clk_mod, fe_win, vt_masks and vt_nu are the corner's only: the model takes the corner's
+clock load modulation through the whole ramp. While drifting (mode drift, or mode codes at `+drift_share`) the model takes each of
 them linear between its two ends at the share f, and the corner's own items are not used:
 
     item(f) = item_start + f (item_end - item_start)
 
-- the clocks (pi_delay_p, pi_delay_n), the latch's instant (latch_tsample) and offsets (latch_offset) and the DAC
-  steps (dac_step, dlev_step) at every cycle's f (pi_slice_m, dt_latch_m, rdac7_m);
+- the clocks (pi_delay_p, pi_delay_n), the latch's instant (latch_tsample), offsets (latch_offset) and threshold
+  table (latch_thr_ref, latch_thr: each point and value) and the DAC steps (dac_step, dlev_step) at every cycle's f
+  (pi_slice_m, dt_latch_m, rdac7_m);
 - the front end (ctle_m, model_pkg drift_front_end) in steps of 1/1024 of the ramp: at each step every code of
-  drift_cs gets its pulse, xdc and noise at the step's f written over the corner's, and its main cursor (instant
+  drift_cs gets its pulse, xdc, noise, window centre (vt_t0_cs) and window products (vt_cs<k>: the sums at each
+  sign pattern of the window, which are linear in the weights, so the ends' sums interpolated are the sums of the
+  interpolated weights) at the step's f written over the corner's, and its main cursor (instant
   t_cursor and height), its span (p_first, p_last) derived again, so that the sum, the bit mapping of the
   measurements (map_bit: t - t_cursor), the sampling phase and the margins follow the moving pulse. A step
   changes a sample by 1/1024 of its change from end to end: on the tt set (tests/cases/model_params_tt.txt) at
   most 43.7 mV end to end (Cs 15), 43 uV a step, against the front end's 1 mV of rms noise, so the steps are
-  linear in effect; a recompute costs one pass over the codes' samples (16 x 2,700 at tt), 1,024 of them a
-  ramp.
+  linear in effect; a recompute costs one pass over the codes' samples (16 x 2,700 at tt) and their window
+  products' sums (16 x 128 x 63 for W = 3 at 1 ps), 1,024 of them a ramp.
 
 Mode drift trains at one end and ramps to the other over `bits` bits (1e7 by default) of link time from the
 checker's clear after done, and then holds the end until the model's own count holds `bits` decisions (the bit
@@ -232,7 +283,7 @@ harness reads every word for the state of the training sequencer.
 rx_slice_m's ports are rx_slice's (cki for the bench clocks, the codes `cs alpha dlev dlev_neg pii piq pia`, the
 bus `d e a`, `ck2_p ck2_n`) and the model's own: `t_cki` (the bench clock's crossings of the cycle's two latch
 cycles), `drifting drift_f` (the drift ramp), `noise_en seed`, `len_cm_want`, `scan_en scan_off` (the eye
-scan) and the probes `t_s x x_clean x_scan m_sel m_ad d_now u_i` that the measurements read.
+scan) and the probes `t_s x x_clean x_scan fmod m_sel m_ad d_now u_i` that the measurements read (fmod: the clock load's factor at each instant).
 
 ### Options
 
@@ -244,7 +295,7 @@ the codes that the logic found on the model and the model's eye at them, for a b
 | option | plusarg | default | meaning |
 |---|---|---|---|
 | (params_path) | `+params=FILE` | required | the model parameter file |
-| (mode) | `+mode=` | required | train, codes, drift, jtol, script |
+| (mode) | `+mode=` | required | train, codes, drift, jtol, script, bathtub, frontend |
 | seed | `+seed=N` | 1 | seeds the noise (ctle_m) and the random jitter (tx_m) |
 | prbs | `+prbs=7\|31` | 7 | the transmitter's pattern and the checker's (CTRL bit 2, which resets to PRBS7: written after the reset in modes train, codes, drift, jtol) |
 | data, payload_seed | `+data=prbs\|random +payload_seed=S` | prbs, 1 | traffic: with random the transmitter sends the PRBS until the logic's first done, then a random payload seeded by S (model_pkg's xorshift64*, the top bit of each output), for good (from the start in mode codes, which trains not); refused in modes jtol and bathtub (their errors are the checker's, their bits the PRBS's); payload_seed only with random |
@@ -265,6 +316,9 @@ the codes that the logic found on the model and the model's eye at them, for a b
 | drift_share | `+drift_share=X` | none | mode codes: every item from block runs held at the drift ramp's share X (0..1; ends needed at the held Cs) |
 | drift_dir | `+drift_dir=up\|down` | up | mode drift: train at the ramp's start and ramp to its end (up), or from its end to its start (down) |
 | script | `+script=FILE` | | mode script: the command file (below) |
+| fe_cs, fe_start_ps, fe_stop_ps | `+fe_cs= +fe_start_ps= +fe_stop_ps=` | required in mode frontend | its Cs code and the first and last instant written (0 <= start < stop) |
+| fe_dt_ps, fe_delay_ps | `+fe_dt_ps= +fe_delay_ps=` | pulse_dt, clock_delay | mode frontend: the step between instants; the bench clocks' delay (phase 0's clock starts its rise there) |
+| tx_bits | `+tx_bits=FILE` | the PRBS (prbs) | mode frontend: the bits sent, bit n launched at n ui, its last bit held after them (a list of 0 and 1, which run_model writes to model_frontend_bits.txt in the run folder, or a file of 0 and 1 characters; at most 8,192 bits) |
 
 Bits are counted from the release of reset. A lossier channel is another parameter file (block runs at
 another length, with len_cm to check it).
@@ -272,7 +326,7 @@ another length, with len_cm to check it).
 ### Modes and printed figures
 
 Every run prints `name = value` lines (read by run_model; a line of that form that holds no number, or a figure
-that the mode must print and does not, raises) and `note:` lines. Every mode ends with `ppm`, `payload_random`
+that the mode must print and does not, raises) and `note:` lines. Every mode but frontend ends with `ppm`, `payload_random`
 (and `payload_seed` where it is 1), `model_slips` (the slips the bit alignment found in the run's last
 measurement), `link_us` (link time at the end), `bits_simulated` and `assert_failures`, and the loss of lock
 read through the register port at the run's end: `lol` (STATUS.lol, bit 22: a loss of lock since this training's
@@ -299,9 +353,10 @@ the search's end, so that no trial moves.
   previous c), the smaller of the two, noise off), `eye_after0_mv eye_after1_mv`, `eye_phase0_mv ..
   eye_phase3_mv` (the same for each phase alone), `margin_mv` (the smallest of the four margins to the
   thresholds: ones after a 1 above +alpha, zeros after a 1 below +alpha, ones after a 0 above -alpha, zeros
-  after a 0 below -alpha; each the least margin of the latch that the DFE selected, x - its threshold from the
-  DAC - its offset, noise off; printed as `margin_one_after1_mv` ...), `alpha_mv` (the alpha DAC's output),
-  `sample_phase_ps` (mean sampling instant against the main cursor of its bit), the eye scan
+  after a 0 below -alpha; each the least margin of the latch that the DFE selected, x - its threshold at its
+  input (T(v_ref) - T(0), section Latches, selectors, bus) - its offset, noise off; printed as
+  `margin_one_after1_mv` ...), `alpha_mv` (the alpha DAC's output), `alpha_thr_mv` (the threshold at the latch
+  input for +alpha, T(alpha_v) - T(0)), `sample_phase_ps` (mean sampling instant against the main cursor of its bit), the eye scan
   `eye_scan_m10_mv .. eye_scan_p10_mv` (the same eye with every instant moved -10 .. +10 ps, 1 ps apart; each
   offset takes every 21st cycle) and `eye_scan_open_ps` (offsets with an open eye), `errors bits` (the model's
   own comparison of d with the bits sent, noise on unless noise=0, section Bit alignment), `ones` (the ones among
@@ -333,6 +388,21 @@ the search's end, so that no trial moves.
   `status` (prints `status_at_<word>: state S done D failed F fail_step P cs .. alpha .. pii .. pia .. dlev ..
   dlev_neg ..`), `end`. The logic starts in its reset mode (0: train, then background). It prints `done failed
   fail_step` and the codes at the end.
+- `frontend`: the slicer input as the nine latches see it, for the front-end deck of the block runs
+  (python/stabaud/lane_deck.py front_end_deck), to be compared with a transistor transient of that deck: Cs
+  fe_cs, the transmitter (tx_m) sending the PRBS (prbs) or the bits of tx_bits, bit n launched at n ui from
+  t = 0 (as python/stabaud/sources.py transmitter: bit k's edge begins at k ui; before bit 0 no bit, the source
+  at 0 V), its last bit held after the file; the latches on the bench clocks at fe_delay (section Clocks and
+  sampling instants); no noise, no jitter, no frequency offset, no drift (run_model refuses other options but
+  prbs, len_cm, binary and wall_s). The logic is held in reset and no register is read. It writes x (V, the
+  section Front end's x without v_noise) at fe_start + k fe_dt from fe_start to fe_stop into
+  `model_frontend.txt` in the run folder: a `# model frontend: t x (s, V): ...` header line, then `t x` lines
+  (13 digits each); run_model reads it back (model_run.read_frontend: a missing header, a garbled line, no point
+  or instants that do not rise raise) and checks its count. Prints `fe_cs fe_points fe_start_ps fe_stop_ps
+  fe_dt_ps fe_delay_ps fe_tx_bits` (the bits from the file, 0 for the PRBS), `fe_prbs` (7 or 31, 0 with a file)
+  and `assert_failures`. The bits that reach fe_stop are launched at once, so fe_stop is at most about 500 ns
+  (the bit history's 8,192 bits). On the committed tt set made neutral (below), 30,001 points from 0 to 30 ns at
+  Cs 4 took 0.11 CPU s.
 
 ### Bit alignment
 
@@ -368,11 +438,13 @@ the snapshot registers (as mode drift reads them). It passes when
 - the checker counted no error over the window and counted all its bits (it held lock), and
 - the statistical estimate with the whole sigma is at or under jtol_ber (1e-6): the mean over the window's
   decisions of Q(s / sigma), s the noise-free slicer input's margin to the threshold of the latch that a right
-  previous decision selects (+alpha after a 1, -alpha after a 0, each latch with its offset), s > 0 right, and
+  previous decision selects (+alpha after a 1, -alpha after a 0: the threshold at the latch input for its DAC
+  output, T(v_ref) - T(0), with the latch's offset), s > 0 right, and
 
       sigma^2 = noise_rms_cs^2 + latch_noise^2 + clock_jitter^2 (dx/dt)^2
 
-  dx/dt = sum_n b_n p'(t - t_n) the slope of the noise-free input at the instant.
+  dx/dt = (1 + sum_l mu) dV/dt the slope of the noise-free input at the instant (section Front end: the pulses'
+  slopes and the window products' slope in u, times the clock load's factor).
 
 The decisions are noisy, so that the phase detector, the DFE's selection and the checker see what a lane
 would: the front end's noise (noise_rms_cs at the trained Cs, one draw an instant, shared by the h and l
@@ -481,14 +553,17 @@ left out).
 
 For each data decision (bit b after bit c, both known from the bits sent) the model takes the noise-free slicer
 input x at the instant and the margin s to the threshold of the latch that a right previous decision selects
-(+alpha after a 1, -alpha after a 0, each latch with its own offset), s > 0 for a right decision, and adds
+(+alpha after a 1, -alpha after a 0: the threshold at the latch input for its DAC output, T(v_ref) - T(0), with
+the latch's own offset), s > 0 for a right decision, and adds
 
-    Q(s / sigma),     sigma^2 = noise_rms_cs^2 + rj^2 sum_n p'(t - t_n)^2
+    Q(s / sigma),     sigma^2 = noise_rms_cs^2 + rj^2 F^2 sum_n p'(t - t_n)^2
 
 to its sum: noise_rms_cs at the held Cs is the front end's input noise (Gaussian); rj = rj_ui ui is the random
 jitter of each launch instant (Gaussian, each bit on its own, as tx_m draws it in the other modes), taken to
 first order through the slope p' of each bit's pulse at the instant (the segment of the pulse between its 1 ps
-samples), so that the launch jitter moves x by a Gaussian of that variance. The BER at an offset is the mean of
+samples) times F, the clock load's factor at the instant, so that the launch jitter moves x by a Gaussian of that
+variance (the window products' own change with the launch instants is left out). x at an instant moved by the
+phase scan takes the factor of the unmoved instant (the scan moves the clocks, and their load with them). The BER at an offset is the mean of
 Q over the decisions. What it assumes: Gaussian tails of both, no other jitter (the decisions hold the pulse
 responses' ISI and the interpolators' and latches' timing from the block runs, and nothing else: no sinusoidal
 jitter, no supply noise, no duty-cycle error beyond the tables), the jitter's effect linear over its spread
@@ -638,24 +713,43 @@ assertions (`a_top_*`, `a_seq_*`, `a_pii_step`, ...) print Verilator `%Error` li
 
 Interface C of the model's contract (items, counts and units as blockruns.py writes them). model_pkg reads it
 with $fscanf at time 0: `#` lines at the top only, then one item a line; a missing item, an item given twice, a
-count that differs from the expected one, a value that can't be read or is not finite, an item before pulse_n
-that needs it, or a comment after the first item stops the run with $fatal naming the item. An item that the
-model does not know is skipped with a note.
+count that differs from the expected one, a value that can't be read or is not finite, an item before the item
+that gives its count (pulse_n, fe_win, vt_masks, vt_nu, ui and pulse_dt, latch_thr_ref: the message names the one
+it needs, which may be missing), or a comment after the first item stops the run with $fatal naming the item. An
+item that the model does not know is skipped with a note.
 
 The corner's items, in order: `ui vdd len_cm pulse_dt pulse_n` (one value each), `pulse_cs0 .. pulse_cs15`
 (pulse_n samples each), `xdc_cs noise_rms_cs` (16 each), `latch_noise clock_jitter` (1 each: the decision noise, V rms at the latch's input and s rms at the latch clock; both or neither, one alone stops the run naming the other; mode jtol needs them, the other modes run without them), `clock_delay cki_cross` (1), `pi_delay_p pi_delay_n` (64),
-`latch_tsample latch_aperture` (1), `latch_offset` (9), `dac_step dlev_step` (1). A set without ramp ends (the
-corner's set: blockruns.write_params with drift_ends=False, whose first comment line says so) ends there; the
-model's train, codes, jtol, script and bathtub modes take it, and mode drift and `+drift_share` refuse it.
+`latch_tsample latch_aperture` (1), `latch_offset` (9), `dac_step dlev_step` (1), and the front end's and the
+latch threshold's items (section Front end; section Latches, selectors, bus), every one required:
+
+| item | count | meaning, and what the model refuses |
+|---|---|---|
+| `fe_win` | 1 | W, the window's half width in bits: a whole number 1..3 |
+| `vt_masks` | K, 1..57 | the products' bitmasks over the window's 2W + 1 bits (bit i the bit n* + i - W): each a whole number with an odd count of at least 3 set bits, none beyond bit 2W, none given twice; the block runs write all 57 of W = 3, the 3-subsets, then 5, then 7, each in itertools.combinations order of the offsets -W..W |
+| `vt_nu` | 1 | N_U, the samples of each g over u: floor(ui / pulse_dt) + 1 (63 at 16 Gb/s and 1 ps; either whole number where ui / pulse_dt is one within 1e-6), at most 128 |
+| `vt_t0_cs` | 16 | s, each code's window centre after a bit's launch, on the pulse's span (0 .. (pulse_n - 1) pulse_dt) |
+| `vt_cs0 .. vt_cs15` | K N_U | V, g_k,j(u_i), term-major (the N_U samples of term 0, then of term 1, ...) |
+| `clk_mod` | round(4 ui / pulse_dt) (250 at 1 ps; either neighbour where the quotient is a half, 62.5 at 4 ps) | mu(k pulse_dt), one latch's share of the load modulation after its clock's rising mid-supply crossing: each within +-0.1 |
+| `latch_thr_ref` | N_T, 2..64 | V, the DAC's output difference at the threshold table's points (the codes 0, 16, .., 112, 127): the first 0, then strictly rising |
+| `latch_thr` | N_T | V, the plain dt_latch's input flip point (inp - inn) at those points |
+
+A set without ramp ends (the corner's set: blockruns.write_params with drift_ends=False, whose first comment line
+says so) ends there; the model's train, codes, jtol, script, bathtub and frontend modes take it, and mode drift and
+`+drift_share` refuse it.
 
 A set with ramp ends (write_drift_params, or write_params with drift_ends, which makes the corner's set and then
 calls it for every code) goes on with `drift_cs` (K values: the Cs codes whose front end was run at the ends,
 rising, each once, 0..15), `drift_vdd drift_temp` (2 each: V and C of the start and the end), then for the start
 and then for the end (suffix `_start`, `_end`): `pulse_cs<c>_<end>` for each c of drift_cs (pulse_n samples),
 `xdc_cs_<end> noise_rms_cs_<end>` (K values, in drift_cs's order), `pi_delay_p_<end> pi_delay_n_<end>` (64),
-`latch_tsample_<end> latch_aperture_<end>` (1), `latch_offset_<end>` (9), `dac_step_<end> dlev_step_<end>` (1).
-An end item before drift_cs or without it, a pulse end item for a code that drift_cs does not list, or any
-end item missing for a listed code stops the run naming it (blockruns.read_params refuses the same files);
+`latch_tsample_<end> latch_aperture_<end>` (1), `latch_offset_<end>` (9), `dac_step_<end> dlev_step_<end>` (1),
+`vt_cs<c>_<end>` for each c of drift_cs (K N_U), `vt_t0_cs_<end>` (K values, in drift_cs's order),
+`latch_thr_ref_<end> latch_thr_<end>` (N_T each, the ends' points checked as the corner's); `clk_mod`, `fe_win`,
+`vt_masks` and `vt_nu` have no ends. An end item before drift_cs or without it, a pulse or window products end
+item for a code that drift_cs does not list, or any end item missing for a listed code stops the run naming it
+(blockruns.read_params refuses the same files; until its item list holds the front end's items it refuses a set
+that has them, as holding an unknown item);
 blockruns.drift_codes gives a set's codes with ends. The latch's instant at an end is searched at +-alpha
 code 40 times that end's own alpha DAC step.
 
@@ -663,8 +757,27 @@ The committed sets: `tests/cases/model_params_tt.txt` (tt, 20 cm, ramp ends at e
 `make model-params`), `model_params_tt_lossy.txt` (80 cm, the corner's set alone: the lossy channel's set
 trains only). The model's own tests take a synthetic set (not from any simulation; its ends unequal in every item,
 at every code) that `model/synth_params.py` writes when a test session starts, into a folder of the session's
-own that goes with it (tests/python/model_helpers.py, synth_set): 1.1 MB of text that its generator makes in
-under a second is not committed.
+own that goes with it (tests/python/model_helpers.py, synth_set): 3.2 MB of text that its generator makes in
+under a second is not committed. Its front end's items are made up (model/synth_params.py gives each): window
+products of 4.2 mV (Cs 0) to 8.4 mV (Cs 15) at most summed at a window's sign pattern, a clock load of one latch's
+-0.6 % 20 ps after its clock's rise and +0.3 % 35 ps after its fall, and a threshold table compressed by 5 % at
+full scale with T(0) = 0.3 mV; each end unequal (products 0.8 and 1.3 times, the tables at the ends' DAC steps,
+compressed by 4 and 6 %).
+
+The committed sets were made before the front end's items existed and do not hold them: until they are made
+again from the block runs, every run on them stops (`item fe_win is missing` or, where an item that needs it comes
+first, its name), and so do the tests and targets that run the model on them: the logic bench (benches/logic.py,
+on both sets), `make train` and `make drift` on the committed sets (scripts/train_length.py and
+tests/python/test_train_length.py), `make model-speed` on its default set, and tests/python/test_sigma_runs.py's
+model runs on the tt set. The model bench and the lane bench make their sets by block runs, which must write the
+items (python/stabaud/blockruns.py, its writer and its reader: tests/python/test_model_params.py reads two cut
+synthetic sets through it). A copy of the committed tt set with neutral
+items added (no window products, no clock load, a threshold table equal to its points), made by a script outside
+the repository, gave every printed line and the trace of the model before these items, seed 1 (2026-12-22, model
+figures): train (done at 58.04 us; Cs 4, alpha 47, pii 53, pia 60, dLev 83), codes at those codes (100,000 bits;
+and 20,000 noise-free at drift_share 0.37), bathtub, drift up (400,000 bits) and a jtol at 4 to 100 MHz with a
+cap of 0.25 UIpp and one halving, compared line by line with the runs of the model of 2ac02a0 on the committed
+set; modes codes and bathtub print alpha_thr_mv beside them (equal to alpha_mv there).
 
 ## Build and speed
 
@@ -674,7 +787,27 @@ no run takes another's build: each bench (model, lane, logic), script and make t
 builds it into its own run folder (`model_build` there), and a test session builds it once into its own
 temporary folder. `make model-speed` runs a training at tt and prints `model_mbps`, the bits
 simulated a CPU second in millions (a training: 0.97 on the tt set, 1.4 to 2.0 on the synthetic set, one core
-here). It takes tests/cases/model_params_tt.txt, or the synthetic set where that file is not there.
+here). It takes tests/cases/model_params_tt.txt (`MODEL_SPEED_PARAMS=FILE` another set).
+
+The front end's window products, the clock load and the latch threshold table (2026-12-22, model runs on this
+machine beside other work, seed 1): a training on the committed tt set made neutral (section Parameter file) took
+5,124 million instructions (callgrind) against 4,198 million for the model before them on the committed set, the
+same figures: the initial block (the set's reading and the run's control) 648 million against 354 (the set's
+172,368 values more, 16 codes and two ends of 57 x 63, and the tables' sums: about 0.1 s a run), the rest 4,501
+instructions a simulated bit against 3,866 (+16 %), of which the clock load's factor (five lookups an instant) is
+about 270 instructions an instant and the window products (one search for n* and one table lookup an instant)
+most of the rest. `make model-speed` with `MODEL_SPEED_PARAMS` on the neutral copy: 994,432 bits in 0.622 CPU s
+(model_mbps 1.598), against 0.670 s (1.485) before on the committed set at the start of the work; three trainings
+of each in turn: 0.517, 0.584 and 0.496 s before, 0.733, 0.747 and 0.600 s after. On the synthetic set (3.2 MB) a
+training of 993,296 bits took 0.62 to 1.07 s and reading the set 0.15 s of CPU (0.06 s for its 1.1 MB before). What
+was tried and not kept: the threshold in dt_latch_m as combinational logic (Verilator merged it with the
+interpolators' and evaluated it at each of their changes, and its nonblocking form at ck2's falling edge
+re-evaluated the latches' margins a second time a cycle), a wait on the bench clock cki in mode frontend (the main
+process's wait on cki made Verilator re-evaluate the slice's combinational logic at each cki edge: about 790
+million instructions more a training), the window products' sums summed term by term at the set's reading
+(640 million; a Walsh-Hadamard transform now), and the sums as package functions called inside expressions with
+the ten instants' loop unrolled (their locals became members of the model's class: about 390 million more):
+ctle_m calls each sum as its own statement and its loop bound is a variable.
 
 `make train CORNER=tt LENGTH_CM=N PPM=P` (scripts/train_length.py; N a number of cm from 5 to 80, P the
 transmitter's offset in ppm from -1000 to 1000, positive faster, default 0, anything else an error) trains on the committed parameter file of that corner taken at N (`tests/cases/model_params_<corner>.txt`
@@ -816,9 +949,18 @@ lines missing, garbled, out of range or disagreeing raise), a loss of lock flagg
 drifting 3000 ps a us in background mode: one, cause frequency, within 10 us) read with its cause and time, the
 drift ramp's bits counted by decisions on two payload seeds, the model bench's drift_lol with the message of a
 run that flags one (fake runs), the parameter
-file reader (a missing, garbled or short item stops the run), and a run's CPU seconds (test_model_cpu.py: a
+file reader (a missing, garbled or short item stops the run; the front end's items missing, repeated, garbled,
+miscounted, out of order, masks with an even count of bits, fewer than 3, bits beyond the window or repeated, a
+threshold table not rising from 0, each named), and a run's CPU seconds (test_model_cpu.py: a
 stand-in model that prints its own CPU count, the known answer, run beside another child of fifteen times its
-work, which the old count added; the wall guard killing and failing a hung run).
+work, which the old count added; the wall guard killing and failing a hung run). The front end as the latches
+see it (test_model_frontend.py: mode frontend from t = 0, PRBS7 and a bit file whose last bit is held, at the
+set's clock delay and 31.25 ps later, every point against model_helpers' reckoning and a few hundred against
+interface C's equations evaluated one instant and one term at a time in the test, within 5 uV, each term
+millivolts; a garbled option or file fails), the threshold by hand in three segments of the synthetic table, and
+the front end's and the threshold's ramp ends at a share (test_model_eye.py). model_helpers reckons the slicer
+input with the window products and the clock load's factor and each latch's threshold at its input, so the eye,
+margin, scan, error-rate and bathtub tests hold the new terms too.
 
 ## The training's share of a run (2026-12-21)
 
