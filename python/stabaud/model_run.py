@@ -118,7 +118,8 @@ REQUIRED = {
     "train": TRAIN + COMMON,
     "codes": CODE_NAMES + ("eye_mv", "eye_after0_mv", "eye_after1_mv", "margin_mv", "margin_one_after1_mv",
                            "margin_zero_after1_mv", "margin_one_after0_mv", "margin_zero_after0_mv", "alpha_mv",
-                           "alpha_thr_mv", "sample_phase_ps", "eye_scan_open_ps", "errors", "bits", "ones", "map_shift", "ber_est",
+                           "alpha_thr_mv", "sample_phase_ps",
+                           "eye_scan_open_ps", "errors", "bits", "ones", "map_shift", "ber_est",
                            "drift_share", "prbs_bits", "prbs_errors", "eye_phase0_mv", "eye_phase1_mv",
                            "eye_phase2_mv", "eye_phase3_mv") + SCAN + COMMON,
     "drift": TRAIN + COMMON,
@@ -128,8 +129,8 @@ REQUIRED = {
                              "bt_decisions_thr_after0", "bt_decisions_thr_after1", "errors", "bits") +
                BT_PHASE + BT_PHASE1 + BT_THR1 + BT_THR0 + COMMON,
     # the logic is held in reset: no loss-of-lock read, no link time
-    "frontend": ("fe_cs", "fe_points", "fe_start_ps", "fe_stop_ps", "fe_dt_ps", "fe_delay_ps", "fe_tx_bits", "fe_prbs",
-                 "assert_failures"),
+    "frontend": ("fe_cs", "fe_points", "fe_start_ps", "fe_stop_ps", "fe_dt_ps", "fe_delay_ps", "fe_tx_bits",
+                 "fe_prbs", "assert_failures"),
 }
 # printed only when training ended in done
 AFTER_DONE = {

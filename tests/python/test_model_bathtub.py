@@ -4,8 +4,9 @@ Known answers: on the synthetic parameter set with a known input noise and rando
 offsets of both signs, after a 1 alone, and at threshold offsets of both signs about each latch's threshold,
 against sum Q(s / sigma) with sigma^2 = noise^2 + rj^2 F^2 sum_n p'(t - n ui)^2 over one whole period of the
 pattern (docs/model.md, section Bathtub; x the slicer input with the window products and F the clock load's
-factor of the unmoved instant, the thresholds at the latches' inputs, model_helpers); tight enough (0.02 decades) to catch a factor of 2 on the noise or the jitter,
-a swapped sign of an offset or the threshold of the wrong latch. The openings on curves with known edges, in
+factor of the unmoved instant, the thresholds at the latches' inputs, model_helpers); tight enough (0.02
+decades) to catch a factor of 2 on the noise or the jitter, a swapped sign of an offset or the threshold of the
+wrong latch. The openings on curves with known edges, in
 both orders; a missing figure, a rate that is not one and a garbled file fail with a clear error.
 """
 

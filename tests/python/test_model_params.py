@@ -237,10 +237,12 @@ def masks_with(k, value):
      r"item clk_mod: value 0 \(0.2\) is not one latch's share of a load modulation"),
     (lambda: replaced("latch_thr_ref", ["1e-3"] + values_of("latch_thr_ref")[1:]),
      r"item latch_thr_ref: value 0 is 0.001, not 0"),
-    (lambda: replaced("latch_thr_ref_start", values_of("latch_thr_ref_start")[:4] + values_of("latch_thr_ref_start")[3:8]),
+    (lambda: replaced("latch_thr_ref_start", values_of("latch_thr_ref_start")[:4] +
+                      values_of("latch_thr_ref_start")[3:8]),
      r"item latch_thr_ref_start: value 4 \(\S+\) is not above the one before"),
     (lambda: replaced("latch_thr", values_of("latch_thr")[:8]), r"item latch_thr has count 8, expected 9"),
-    (lambda: replaced("latch_thr_end", values_of("latch_thr_end") + ["0.3"]), r"item latch_thr_end has count 10, expected 9"),
+    (lambda: replaced("latch_thr_end", values_of("latch_thr_end") + ["0.3"]),
+     r"item latch_thr_end has count 10, expected 9"),
 ])
 def test_front_end_items_garbled_name_them(binary, tmp_path, text, match):
     with pytest.raises(model_run.ModelRunError, match=match):
