@@ -27,6 +27,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -56,6 +57,23 @@ def spiceinit_text():
     return f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
+def write_spiceinit(folder):
+    """FOLDER/.spiceinit with spiceinit_text(), written only where it differs and then by a rename: runs started
+    side by side in one folder must never read it half written (an ngspice that reads it empty loads no
+    BSIM-CMG and fails on its first device)."""
+    path = Path(folder) / ".spiceinit"
+    text = spiceinit_text()
+    try:
+        if path.read_text() == text:
+            return path
+    except OSError:
+        pass
+    part = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}.part")
+    part.write_text(text)
+    os.replace(part, path)
+    return path
+
+
 def run(deck_text, folder, name, timeout_s=None):
     """Run deck_text as FOLDER/NAME.cir in batch; return the log text (also in FOLDER/NAME.log)."""
     if not re.match(r"^[A-Za-z0-9_.-]+$", name):
@@ -63,7 +81,7 @@ def run(deck_text, folder, name, timeout_s=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(spiceinit_text())
+        write_spiceinit(folder)
     deck = folder / f"{name}.cir"
     log = folder / f"{name}.log"
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")

@@ -1,0 +1,31 @@
+"""The .spiceinit that python/stabaud/ngspice.py writes in a run folder: once, whole, and again only where it
+differs (runs started side by side in one folder must never read it half written)."""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+
+from stabaud import ngspice  # noqa: E402
+
+
+def test_spiceinit_written_once_and_replaced_where_it_differs(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    path = ngspice.write_spiceinit(tmp_path)
+    assert path.read_text() == "set num_threads=1\nosdi /kit/asap7/models/osdi/bsimcmg.osdi\n"
+    inode = os.stat(path).st_ino
+    ngspice.write_spiceinit(tmp_path)
+    assert os.stat(path).st_ino == inode                   # the same text: not written again
+    path.write_text("set num_threads=4\n")
+    ngspice.write_spiceinit(tmp_path)
+    assert path.read_text() == ngspice.spiceinit_text()
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]   # no part file left
+
+
+def test_spiceinit_needs_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ngspice.NgspiceError, match="PDK_ROOT"):
+        ngspice.write_spiceinit(tmp_path)
