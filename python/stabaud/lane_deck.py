@@ -207,10 +207,11 @@ def front_end_vectors():
 
 
 def front_end_deck(parts, cs, alpha, bits, run,
-                   title="Stabaud front end: transmitter, channel, rx_term, ctle and the nine latch loads"):
+                   title="Stabaud front end: transmitter, channel, rx_term, ctle and the nine latch loads", extra=()):
     """rx_term and ctle behind the transmitter and channel, loaded as in rx_slice: the slicer input slp/sln
     with its route load (10 x cw_route), nine dt_latch inputs clocked by the bench clocks (phases 0-3 as in
-    rx_slice, the adaptive latch on phase 0), their references from an rdac7 at +alpha."""
+    rx_slice, the adaptive latch on phase 0), their references from an rdac7 at +alpha. extra: vectors written
+    after front_end_vectors() (e.g. v(cki_p), the phase-0 latches' clk)."""
     i_p, i_n, q_p, q_n = CLOCK_NODES
     phase_clocks = [(i_p, i_n), (q_p, q_n), (i_n, i_p), (q_n, q_p)]
     latches = []
@@ -238,7 +239,7 @@ def front_end_deck(parts, cs, alpha, bits, run,
         f"cw_sln sln 0 {{10*cw_route*wscale*cscale}}",
         f"cw_alp alp 0 {{9*cw_route*wscale*cscale}}",
         f"cw_aln aln 0 {{9*cw_route*wscale*cscale}}",
-        _control(run, front_end_vectors()),
+        _control(run, front_end_vectors() + list(extra)),
         ".end",
     ]
     return "\n".join(body) + "\n"

@@ -129,6 +129,16 @@ def test_lane_deck_passes_the_channel_length(tmp_path):
             lane_deck.lane_deck(parts, GOOD, bits, lane_deck.Run(16, 0.7, 2e-9, 1e-12, "w.txt", len_cm=bad))
 
 
+def test_front_end_deck_writes_extra_vectors_and_delays_its_clocks(tmp_path):
+    parts = lane_deck.Parts(*(tmp_path / f"{n}.spice" for n in ("h", "n", "c", "r", "ch")))
+    run = lane_deck.Run(gbps=16, vdd=0.7, stop=2e-9, step=1e-12, wrdata="w.txt", clock_delay=29e-12)
+    deck = lane_deck.front_end_deck(parts, 7, 3, [1, 0, 1], run, extra=("v(cki_p)", "v(ckq_p)"))
+    assert re.search(r"^\.save v\(slp\) v\(sln\) v\(cki_p\) v\(ckq_p\)$", deck, re.M)
+    assert re.search(r"^wrdata w\.txt v\(slp\) v\(sln\) v\(cki_p\) v\(ckq_p\)$", deck, re.M)
+    assert re.search(r"^Vck_cki_p ck_s_cki_p 0 PULSE\(0 0\.7 2\.9e-11 ", deck, re.M)      # the clocks 29 ps later
+    assert "v(cki_p)" not in lane_deck.front_end_deck(parts, 7, 3, [1, 0, 1], run)
+
+
 # ---- the lane's measurements (benches/lane.py measure_lane) on a synthetic run with known answers
 #
 # Words are registered at the rising crossings of ck2_p, T_j = 1 ns + j 8 UI (46 words); received bit r is
