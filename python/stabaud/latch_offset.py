@@ -16,7 +16,8 @@ sigma sigvt_fin / sqrt(nfin) with nfin read from that device's line (the corner 
     decisions(wave, names, vdd, period, probes) -> {latch: [True, False or None (undecided) a probe cycle]}
     flip(inputs, decisions) -> the input where the decision flips, V
     worst(offsets) -> (seed, signed offset) of the largest magnitude; sigma(values) -> 1-sigma (n - 1)
-    measure(...) -> Result: the offset of every seed, the check latches' figures, the loads, the runs made
+    measure(...) -> Result: the offset of every seed, the check latches' figures, the reference latches' flips,
+        the loads, the runs made
     timing_deck(...), clock_to_q(...), energy(...), measure_timing(...) -> a plain latch's clock to q at +-TIMING_X
         and its energy a decision from its own supply
 
@@ -39,8 +40,12 @@ The deck (one a search round; every latch is in it):
 - check latches (checks=True): three plain dt_latch (no mismatch) with refp - refn at 0, +REF_CHECK and
   -REF_CHECK: the systematic offset and the threshold's gain (the step of the threshold for a step of refp - refn;
   1 where the reference pair matches the data pair).
+- reference latches (measure's references: {name: (refp V, refn V)}): plain dt_latch with refp and refn at the
+  given voltages (ideal sources: the DAC's two outputs at a code, python/stabaud/blockruns.py's threshold table),
+  each searched for the input x at which it flips; its round 0 spans 0 to refp - refn and REF_SPAN beyond both.
 
-Search: in round 0 every latch is probed at PROBES inputs from -SPAN to +SPAN, one a cycle after a warm-up
+Search: in round 0 every latch is probed at PROBES inputs from -SPAN to +SPAN (a reference latch from
+min(0, refp - refn) - REF_SPAN to max(0, refp - refn) + REF_SPAN), one a cycle after a warm-up
 cycle, rising (a staircase ramp); in each later round at PROBES inputs that split its bracket (the highest input
 decided 0, the lowest decided 1, over all rounds so far) in PROBES + 1 equal steps, rising. The decision of a
 cycle is q READ periods after clk's rising mid-supply crossing; q between 25 % and 75 % of vdd is an undecided
@@ -97,6 +102,10 @@ LOAD_FREQ = 8e9        # Hz, where the load run reads the capacitances (the baud
 # input, 2 cw_route). q sits behind the SR stage's output inverter, away from the nodes that decide.
 SELECTOR_LOAD = 2e-15
 REF_CHECK = 0.1        # V, refp - refn of the two threshold-gain check latches
+# V, round 0 of a reference latch spans 0 to refp - refn and this beyond both: the threshold compresses (at tt
+# refp - refn of 224 mV, the alpha DAC's code 112, flipped below 144 mV; 128 mV near 113 mV, make_model_params at
+# tt, 2026-12-22), while the check latches' threshold gain at +-100 mV was 0.9915
+REF_SPAN = 0.08
 TIMING_X = 0.01        # V, the input of the timing deck, + and - in turn
 TIMING_WARMUP = 2      # cycles of the timing deck before the ones measured
 TIMING_CYCLES = 8      # cycles measured (four rising and four falling decisions)
@@ -379,18 +388,37 @@ def input_pwl(values, period, vcm, sign):
     return "PWL(" + " ".join(f"{_num(t)} {_num(v)}" for t, v in points) + ")"
 
 
-def latch_names(seeds, checks):
-    return [f"s{s}" for s in seeds] + (list(CHECKS) if checks else [])
+def latch_names(seeds, checks, references=None):
+    return [f"s{s}" for s in seeds] + (list(CHECKS) if checks else []) + list(references or {})
+
+
+def check_references(references):
+    """{name: (refp V, refn V)} of the reference latches, each name letters, digits and _ from a letter, neither
+    s<digits> (a seed's) nor a check latch's, each voltage finite and within 0 to 1 V; raises otherwise."""
+    out = {}
+    for name, pair in (references or {}).items():
+        if not isinstance(name, str) or not re.fullmatch(r"[a-z][a-z0-9_]*", name) or \
+                re.fullmatch(r"s\d+", name) or name in CHECKS:
+            raise LatchOffsetError(f"reference latch name {name!r}: lower-case letters, digits and _, not a seed's "
+                                   f"(s<seed>) or a check latch's")
+        try:
+            refp, refn = (float(v) for v in pair)
+        except (TypeError, ValueError):
+            raise LatchOffsetError(f"reference latch {name}: (refp, refn) in volts, got {pair!r}") from None
+        if not all(math.isfinite(v) and 0 <= v <= 1 for v in (refp, refn)):
+            raise LatchOffsetError(f"reference latch {name}: refp {refp!r} V, refn {refn!r} V: not within 0 to 1 V")
+        out[name] = (refp, refn)
+    return out
 
 
 def offset_deck(header, netlist, subckts, names, ports, vdd, gbps, vcm, probes, wrdata, r_source, title="",
-                pin_load=0.0, step=None, klu=None):
+                pin_load=0.0, step=None, klu=None, references=None):
     """One search round of the latches `names` (s<seed>: dt_latch_s<seed>, its subckt text among subckts; a name
-    of CHECKS: a plain dt_latch with its reference difference), each with its own input and clock pair;
-    probes: {latch name: [x of each probe cycle]}. r_source: ohm from each input source to its pin (the CTLE's
-    output resistance); pin_load: F on each input pin besides SOURCE_LOAD (node_load). Writes time, v(clk) and
-    every latch's q to the file wrdata (relative to the run's folder). step, klu: the largest time step and the
-    solver (default STEP and KLU)."""
+    of CHECKS: a plain dt_latch with its reference difference; a name of references: a plain dt_latch with refp
+    and refn at its two voltages), each with its own input and clock pair; probes: {latch name: [x of each probe
+    cycle]}. r_source: ohm from each input source to its pin (the CTLE's output resistance); pin_load: F on each
+    input pin besides SOURCE_LOAD (node_load). Writes time, v(clk) and every latch's q to the file wrdata
+    (relative to the run's folder). step, klu: the largest time step and the solver (default STEP and KLU)."""
     step = STEP if step is None else step
     klu = KLU if klu is None else klu
     ports = check_ports(ports)
@@ -405,7 +433,7 @@ def offset_deck(header, netlist, subckts, names, ports, vdd, gbps, vcm, probes, 
     cycles = WARMUP + counts.pop()
     stop = cycle_edges(period, cycles)[-1] + (READ + END_ROOM) * period
     refs = {"nominal": (vcm, vcm), "ref_plus": (vcm + REF_CHECK / 2, vcm - REF_CHECK / 2),
-            "ref_minus": (vcm - REF_CHECK / 2, vcm + REF_CHECK / 2)}
+            "ref_minus": (vcm - REF_CHECK / 2, vcm + REF_CHECK / 2), **check_references(references)}
     lines = [f"* latch offset{': ' + title if title else ''}",
              f'.include "{header}"', f'.include "{netlist}"', *subckts,
              f"vsup vdd 0 PWL(0 0 20p {{vdd}})", "vss vss 0 0",
@@ -422,7 +450,7 @@ def offset_deck(header, netlist, subckts, names, ports, vdd, gbps, vcm, probes, 
             rp = rn = "ref"
             cell = seeded_name(name[1:])
         else:
-            raise LatchOffsetError(f"latch name {name!r}: s<seed> or one of {', '.join(CHECKS)}")
+            raise LatchOffsetError(f"latch name {name!r}: s<seed>, one of {', '.join(CHECKS)} or a reference latch")
         lines += clock_lines(name, f"ck_{name}", f"ckb_{name}", gbps)
         lines += latch_lines(name, cell, ports, x, period, vcm, r_source, pin_load, rp, rn, f"ck_{name}",
                              f"ckb_{name}")
@@ -551,6 +579,8 @@ class Result:
     loads: dict = field(default_factory=dict)    # c_ctle, r_ctle, c_in_low, c_in_high, pin_load (F, ohm)
     undecided: dict = field(default_factory=dict)  # latch name -> [(run, x V)] of its undecided probes
     extra: dict = field(default_factory=dict)    # run name -> [latch names] of the further rounds
+    flips: dict = field(default_factory=dict)    # reference latch name -> its flip x V (inp - inn)
+    flip_brackets: dict = field(default_factory=dict)   # reference latch name -> (lo, hi) V
 
 
 def default_runner(folder):
@@ -583,8 +613,10 @@ def _run_klu(run, folder, name, make_deck, reruns):
 
 
 def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=None, checks=True, vcm=None,
-            tag="latch_offset", rounds=ROUNDS, probes=PROBES, span=SPAN):
-    """The offsets of the seeds' latches at the corner of `header`, from rounds ngspice runs of one deck each
+            tag="latch_offset", rounds=ROUNDS, probes=PROBES, span=SPAN, references=None):
+    """The offsets of the seeds' latches at the corner of `header` (and the flips of the reference latches,
+    references: {name: (refp V, refn V)}, in Result.flips; seeds may then be empty), from rounds ngspice runs of
+    one deck each
     (after the common-mode run, unless vcm is given, and the load run), and up to EXTRA_ROUNDS further runs for
     the latches whose undecided probes left their bracket wider than resolution(). netlist: the leaf netlists'
     file (dt_latch and, for the common mode and the CTLE's output, rx_term and ctle_stage); ctle:
@@ -595,8 +627,9 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
     header, netlist, ctle = (Path(p).resolve() for p in (header, netlist, ctle))
     run = runner or default_runner(folder)
     seeds = list(seeds)
-    if not seeds or len(set(seeds)) != len(seeds):
-        raise LatchOffsetError(f"seeds {seeds}: at least one, none twice")
+    references = check_references(references)
+    if (not seeds and not references) or len(set(seeds)) != len(seeds):
+        raise LatchOffsetError(f"seeds {seeds}: at least one (or a reference latch), none twice")
     if rounds < 1 or probes < 2:
         raise LatchOffsetError("at least one round of at least two probes")
     from stabaud import netlist as netlist_mod   # the .include lines of sign-off's cells.spice, expanded
@@ -622,7 +655,8 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
     loads = read_loads(run(load_deck(header, netlist, ctle, vcm), name))
     made.append(name)
     pin_load = node_load(loads)
-    names = latch_names(seeds, checks)
+    names = latch_names(seeds, checks, references)
+    reach = {n: sorted((0.0, references[n][0] - references[n][1])) for n in references}
     record = {n: ([], []) for n in names}
     undecided = {n: [] for n in names}
     reruns, extra = [], {}
@@ -631,7 +665,8 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
     def one_round(name, asks, title):
         def deck(step=None, klu=None):
             return offset_deck(header, netlist, subckts, list(asks), ports, vdd, gbps, vcm, asks, f"{name}.txt",
-                               loads["r_ctle"], title=title, pin_load=pin_load, step=step, klu=klu)
+                               loads["r_ctle"], title=title, pin_load=pin_load, step=step, klu=klu,
+                               references={n: references[n] for n in asks if n in references})
         _run_klu(run, folder, name, deck, reruns)
         made.append(name)
         try:
@@ -650,10 +685,12 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
 
     for rnd in range(rounds):
         if rnd == 0:
-            asks = {n: list(np.linspace(-span, span, probes)) for n in names}
+            asks = {n: list(np.linspace(reach[n][0] - REF_SPAN, reach[n][1] + REF_SPAN, probes)) if n in reach else
+                    list(np.linspace(-span, span, probes)) for n in names}
         else:
             asks = {n: next_probes(*_bracket(n, record[n]), count=probes) for n in names}
-        one_round(f"{tag}_r{rnd}", asks, f"round {rnd}, seeds {seeds[0]}..{seeds[-1]} ({len(seeds)})")
+        who = f"seeds {seeds[0]}..{seeds[-1]} ({len(seeds)})" if seeds else f"{len(references)} reference latches"
+        one_round(f"{tag}_r{rnd}", asks, f"round {rnd}, {who}")
     target = resolution(span, probes, rounds) * (1 + 1e-6)
     for k in range(EXTRA_ROUNDS):
         redo = [n for n in names if undecided[n] and _width(_bracket(n, record[n])) > target]
@@ -669,6 +706,9 @@ def measure(header, netlist, folder, seeds, vdd, gbps, sigvt_fin, ctle, runner=N
     result = Result(offsets=offsets, brackets=brackets, zones=zones, draws=all_draws, vcm=vcm, runs=made,
                     reruns=reruns, devices=devs, loads=dict(loads, pin_load=pin_load),
                     undecided={n: v for n, v in undecided.items() if v}, extra=extra)
+    for n in references:
+        result.flip_brackets[n] = _bracket(n, record[n])
+        result.flips[n] = sum(result.flip_brackets[n]) / 2
     if checks:
         flips = {n: sum(_bracket(n, record[n])) / 2 for n in CHECKS}
         result.checks = {"nominal": flips["nominal"], "ref_plus": flips["ref_plus"], "ref_minus": flips["ref_minus"],
@@ -692,7 +732,8 @@ def _bracket(name, record):
     try:
         return flip_bracket(*record)
     except LatchOffsetError as error:
-        who = f"seed {name[1:]}" if name.startswith("s") and name[1:].isdigit() else f"check latch {name}"
+        who = f"seed {name[1:]}" if name.startswith("s") and name[1:].isdigit() else \
+            f"check latch {name}" if name in CHECKS else f"reference latch {name}"
         raise LatchOffsetError(f"{who}: {error}") from None
 
 

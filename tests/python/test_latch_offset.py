@@ -610,3 +610,55 @@ def test_timing_deck_holds_one_plain_latch_on_its_own_supply(files):
     cycles = lo.TIMING_WARMUP + lo.TIMING_CYCLES
     end = lo.cycle_edges(PERIOD, lo.TIMING_WARMUP + 1)[-1] - lo.KICK_LEAD * PERIOD + lo.TIMING_CYCLES * PERIOD
     assert end < stop < lo.cycle_edges(PERIOD, cycles + 1)[-1]
+
+
+def test_reference_latches_flip_at_their_own_thresholds(files, tmp_path):
+    header, netlist, ctle = files
+    refs = {"t16": (0.466, 0.434), "tm16": (0.434, 0.466), "t127": (0.577, 0.323)}
+    # the fake latch flips where its input x passes 0.99 (refp - refn) + 0.7 mV
+    want = {n: 0.99 * (rp - rn) + 0.7 * MV for n, (rp, rn) in refs.items()}
+    decks = []
+    run = fake_runner(tmp_path, want, decks=decks)
+    got = lo.measure(header, netlist, tmp_path, [], VDD, GBPS, 0.026, ctle, runner=run, checks=False, tag="thr",
+                     references=refs)
+    assert got.offsets == {} and set(got.flips) == set(refs)
+    for n in refs:
+        assert abs(got.flips[n] - want[n]) < lo.resolution(2 * lo.REF_SPAN / 2) and got.flip_brackets[n][0] < want[n]
+    assert got.flips["tm16"] == pytest.approx(-got.flips["t16"] + 1.4 * MV, abs=0.2 * MV)
+    assert got.runs == ["thr_cm", "thr_load", "thr_r0", "thr_r1", "thr_r2"]
+    deck = dict(decks)["thr_r0"]
+    # a plain latch with its refp and refn at the given volts, round 0 from 0 to refp - refn and REF_SPAN beyond
+    assert "vrp_t127 rp_t127 0 0.577" in deck and "vrn_t127 rn_t127 0 0.323" in deck
+    assert re.search(r"(?m)^x_t127 ip_t127 in_t127 rp_t127 rn_t127 ck_t127 ckb_t127 q_t127 qb_t127 vdd vss "
+                     r"dt_latch$", deck)
+    for name, low, high in (("t127", -lo.REF_SPAN, 0.254 + lo.REF_SPAN), ("tm16", -0.032 - lo.REF_SPAN, lo.REF_SPAN)):
+        pwl = np.array(re.search(rf"(?m)^vsp_{name} \S+ 0 PWL\(([^)]*)\)", deck)[1].split(), float)
+        x = 2 * (pwl[1::2] - 0.5)
+        assert x.min() == pytest.approx(low, abs=1e-9) and x.max() == pytest.approx(high, abs=1e-9)
+
+
+def test_a_compressed_reference_latch_is_found_far_below_its_reference(files, tmp_path):
+    header, netlist, ctle = files
+    refs = {"t112": (0.612, 0.388)}
+    run = fake_runner(tmp_path, {"t112": 0.140})       # 224 mV of reference, the flip at 140 mV
+    got = lo.measure(header, netlist, tmp_path, [], VDD, GBPS, 0.026, ctle, runner=run, checks=False,
+                     references=refs)
+    assert got.flips["t112"] == pytest.approx(0.140, abs=0.3 * MV)
+
+
+@pytest.mark.parametrize("refs, match", [
+    ({"s3": (0.4, 0.4)}, "not a seed's"), ({"nominal": (0.4, 0.4)}, "not a seed's"), ({"T1": (0.4, 0.4)}, "lower-case"),
+    ({"t1": (0.4, 1.4)}, "within 0 to 1 V"), ({"t1": (0.4,)}, "refp, refn"), ({"t1": ("a", 0.4)}, "refp, refn"),
+])
+def test_reference_latches_refuse_bad_names_or_volts(files, tmp_path, refs, match):
+    header, netlist, ctle = files
+    with pytest.raises(lo.LatchOffsetError, match=match):
+        lo.measure(header, netlist, tmp_path, [], VDD, GBPS, 0.026, ctle, runner=fake_runner(tmp_path, {}),
+                   checks=False, references=refs)
+
+
+def test_no_seed_and_no_reference_latch_is_refused(files, tmp_path):
+    header, netlist, ctle = files
+    with pytest.raises(lo.LatchOffsetError, match="at least one"):
+        lo.measure(header, netlist, tmp_path, [], VDD, GBPS, 0.026, ctle, runner=fake_runner(tmp_path, {}),
+                   checks=False)
