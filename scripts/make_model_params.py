@@ -24,9 +24,9 @@ it, its drift mode refuses it). --no-linearity: the linearity run (a diagnostic,
 out. Both save simulation time for a set that only trains, as scripts/train_length.py and the lossy channel's
 set make.
 
---check-closed: fail unless the DFE-conditioned inner eye (one tap, PRBS7 by superposition of the pulses, the
-best sampling phase) is closed at every Cs code: the check of the lossy channel that no Cs and alpha can
-equalise. Without it the eyes are printed only.
+--check-closed: fail unless the DFE-conditioned inner eye (one tap, PRBS7 through the model's front end V(t):
+the pulses, xdc and the products, blockruns.dfe_eyes; the best sampling phase) is closed at every Cs code: the
+check of the lossy channel that no Cs and alpha can equalise. Without it the eyes are printed only.
 """
 
 import argparse
@@ -164,7 +164,7 @@ def main(argv=None):
     print(details, end="")
     if not args.no_drift_ends:
         print((folder / "blockruns_drift_details.txt").read_text(), end="")
-    print("DFE-conditioned inner eye (one tap, PRBS7 by superposition, best phase), mV: " +
+    print("DFE-conditioned inner eye (one tap, PRBS7 through the model's front end V(t), best phase), mV: " +
           " ".join(f"cs{cs} {eye * 1e3:.1f}" for cs, eye in enumerate(eyes)))
     command = "scripts/make_model_params.py --corner " + args.corner + (f" --len-cm {args.len_cm:g}" if lossy else "")
     command += f" --wscale {args.wscale:g}" if args.wscale is not None else ""
@@ -175,7 +175,7 @@ def main(argv=None):
            "(block runs of python/stabaud/blockruns.py); do not edit by hand, run it again.",
            f"# Netlists: build/netlist/ schematics of {', '.join(cells)}; header as sign-off writes it for "
            f"corner {args.corner}" + (f" with wscale {wscale:g}." if args.wscale is not None else "."),
-           "# DFE-conditioned inner eye from these pulses (one tap, PRBS7, best phase), mV: " +
+           "# DFE-conditioned inner eye from this front end (one tap, PRBS7, best phase), mV: " +
            " ".join(f"{eye * 1e3:.1f}" for eye in eyes)]
     if args.check_closed:   # before the file is written: a set that fails its check replaces nothing
         open_codes = [cs for cs, eye in enumerate(eyes) if eye > 0]

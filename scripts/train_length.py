@@ -21,8 +21,10 @@ The length is a number of cm from MIN_CM to MAX_CM. The parameter set: --params 
 must be N); else the committed set of the corner taken at N (tests/cases/model_params_C.txt or
 model_params_C_lossy.txt, whichever holds len_cm N); else one made first by block runs at that length and corner
 (scripts/make_model_params.py --no-drift-ends --no-linearity, at most --jobs ngspice processes) in
-build/model_params/C_Ncm/, written to build/model_params/C_Ncm.txt with the runs' log beside it (20 minutes of
-wall time with two ngspice processes at tt, 30 cm, beside other runs, 2026-12-19). Nothing is taken from an
+build/model_params/C_Ncm/, written to build/model_params/C_Ncm.txt with the runs' log beside it (the front end's
+fit runs are one PRBS9 period at every length, python/stabaud/blockruns.py fit_plan: at tt, 20 cm, the corner's
+set took 2,318 s of ngspice CPU, 789 s of wall time with three ngspice processes, 2026-12-22; a fit run at 80 cm
+took 168 s against 114 to 133 s at 20 cm). Nothing is taken from an
 earlier run: the set is made again each time unless --params names it. Then the model is built into
 FOLDER/model_build and trains in FOLDER (default build/model/train_C_Ncm).
 

@@ -4,33 +4,49 @@
         -> Path of the parameter file
     write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS) -> Path of the set with the ramp's ends
     read_params(path) -> {name: float or numpy array}
-    dfe_eyes(params) -> the one-tap DFE-conditioned inner eye at each Cs code by superposition of the pulses
+    dfe_eyes(params) -> the one-tap DFE-conditioned inner eye at each Cs code from the model's front end V(t)
+        (python/stabaud/front_end_fit.py, front_end_v: the pulses, xdc and the products)
+    threshold_flips(env, folder, codes) -> [(code, refp - refn, flip)] of a plain latch at signed alpha codes
 
 env: header, netlist, dir, corner, vdd, temp, process, gbps, wscale (environment() reads them from the
 SIGNOFF_* variables that sign-off gives a command bench). Every run goes into `folder`: nothing is cached or
 shared between benches. The runs, at most `jobs` ngspice processes at once, one thread each:
 
-- pulse responses, one pair of runs per Cs code: the front end of the lane (python/stabaud/lane_deck.py,
-  front_end_deck: transmitter, channel, rx_term, ctle, the nine dt_latch loads clocked by the bench clocks
-  and referenced by an rdac7) sending PULSE_LEAD_BITS zeros, a one, then zeros (x_iso), and the same with the
-  one a zero (x_minus), with ngspice's KLU solver (PULSE_KLU; a run where KLU fails is made again with the
-  default solver, and the details say so). Through the channel's one-way form where the run ends before a
-  wave sent back from the receiver could come back (pulse_lead: benches/channel.spice's channel_one_way),
-  whose receiver sees the same waveform a whole number of clock periods sooner: the run is that much shorter,
-  and its times are given back on the transmitter's time. p(t) = (x_iso(t) - x_minus(t)) / 2 at the slicer input v(slp) - v(sln), on a 1 ps
-  grid from the launch of the isolated bit; xdc is the slicer input at the operating point (the
-  transmitter idles at 0 V differential, the mean of its two levels, before the first bit). The details
-  also give x_minus at the run's end plus the sum of the pulse's cursors, which differs from xdc by the
-  cursors below PULSE_SHARE left outside the window and by the CTLE's compression (the pulse is taken from
-  the all-minus level, on one side of the CTLE's range).
-- linearity: one PRBS7 run of the front end at LINEARITY_CS, compared with xdc + sum b_n p(t - n ui).
+- the front end, one fit run per Cs code (fit_plan, run_fit; python/stabaud/front_end_fit.py): the front end of
+  the lane (python/stabaud/lane_deck.py, front_end_deck: transmitter, channel, rx_term, ctle, the nine dt_latch
+  loads clocked by the bench clocks and referenced by an rdac7) sending one period of PRBS9 (PRBS7 where its
+  period holds FIT_ROWS_PER_UNKNOWN rows for each unknown: nowhere at 16 Gb/s) after as many bits as the fit's
+  taps reach back, and FIT_EXTRA_BITS, with ngspice's KLU solver (PULSE_KLU; a run where KLU fails is made again
+  with the default solver, and the details say so), through the channel's one-way form where the run ends before
+  a wave sent back from the receiver could come back (pulse_lead: benches/channel.spice's channel_one_way; its
+  times given back on the transmitter's time: never, for runs this long). Its slicer input v(slp) - v(sln),
+  divided by the run's clock load modulation 1 + m(t - cross) (below), is fitted by least squares at each
+  sampling phase tau (0.5 ps apart, so that every 1 ps sample of the pulse is a fit point; a ui that is not a
+  whole number of 0.5 ps is refused) over one period of rows m (x(m ui + tau)): one dc (xdc) shared by every
+  phase, the taps p(tau + k ui) from the line delay less FIT_LEAD_UI to FIT_ECHO_UI after the channel's first
+  echo, and the 57 odd products of the bits n*-3 .. n*+3 (interface C's vt_masks) with their g(u), n* the bit
+  whose window centre vt_t0_cs (the fitted pulse's largest 1 ps sample: a fit without the products, then one
+  centred on its peak to find it, then the one written, centred on that) is nearest. The pulse written
+  (pulse_cs<k>, 1 ps samples from launch) is the taps over pulse_window in whole UI (check_pulse_tail: every
+  fitted sample above PULSE_SHARE of the main cursor lies a PULSE_GUARD_UI before its end), each g at
+  -ui/2 + k pulse_dt (vt_cs<k>). A product whose column over the period is a tap's (an odd product of an
+  m-sequence's bits is another shift of it) is left out, its g 0, and the tap takes it (the details name them).
+- the clock load modulation (clk_mod): MOD_CS's fit run and len(MOD_DELAYS) runs of its first bits with the bench
+  clocks later (shares MOD_DELAYS of their period, so that every harmonic to front_end_fit.MOD_ORDER is seen at
+  several phases), fitted jointly as x_k(t) = x0(t) (1 + m(t - cross_k)), m a Fourier series over the latch
+  clock to harmonic MOD_ORDER, cross_k each run's measured rising crossing of its phase-0 latch clock (v(cki_p),
+  checked against clock_delay + cki_cross within CROSS_TOL, phase 1's a UI later); one latch's share mu from m
+  by the DFT weights of the deck's latches per phase (3 2 2 2, the adaptive latch on phase 0: 9 at the
+  harmonics that are multiples of 4, 1 elsewhere), written at k pulse_dt after its clk's crossing.
+- held-out check (linearity=True; with linearity=False it is not run; a diagnostic, no item comes from it): a
+  PRBS7 run at CHECK_CS with the bench clocks CHECK_DELAY of their period later, against the model's x(t) =
+  front_end_v (1 + the nine latches' mu at that run's crossings), as written to the file.
 - noise: `.noise` of the same front end (Sparse solver: KLU breaks .noise) at each Cs code, the output
   noise at v(slp, sln) integrated from NOISE_BAND[0] to NOISE_BAND[1] (3 x the baud rate).
 - interpolator delays: the interpolator linearity bench's decks (python/stabaud/pi_decks.py, which
   benches/pi_lin.py runs: pi_slice, a clkbuf on each output with the latch clock pins of the slice as
   capacitors, measured by its pin deck) at every code at the corner; the delay to ck180 is read from the same
-  runs. The code decks run at a largest step of PI_STEP_PS (2 ps; pi_lin's rows at 1 ps). With linearity=False
-  the linearity run is skipped (a diagnostic: no item of the file comes from it).
+  runs. The code decks run at a largest step of PI_STEP_PS (2 ps; pi_lin's rows at 1 ps).
 - latch sampling instant and aperture (latch_tsample, latch_aperture): the same bench's check deck at code 0
   (five real dt_latch on the two buffer outputs, as in the slice) with each latch's input a step from
   -10 mV + d to +10 mV + d at a time tau from its clk rising crossing, refp = refn (runs latch_<tag>_r*); the
@@ -46,17 +62,25 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - latch offsets: dt_latch with the mismatch of a fixed seed (LATCH_OFFSET_SEEDS, one a model latch), its input
   offset found by python/stabaud/latch_offset.py (one deck of nine latches a search round, the CTLE's output
   common mode from an operating point of rx_term and ctle).
-- DAC steps: an operating point of rdac7 at codes 0, 32, 64, 96, 127 loaded by the eight latch reference
-  inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC).
+- DAC steps: an operating point of rdac7 at THR_CODES (0, 16, ..., 112, 127) loaded by the eight latch reference
+  inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC); each step
+  a line fit over its codes.
+- the latch threshold table (latch_thr_ref, latch_thr): a plain dt_latch with refp and refn at the alpha DAC's two
+  outputs at each code of THR_CODES (ideal sources at the operating point's voltages), its input flip searched as
+  the latch offsets are (python/stabaud/latch_offset.py's reference latches). threshold_flips gives the same at
+  any signed codes (negative: the outputs swapped) in a folder of its own, for a held-out check.
 - latch noise and clock jitter (latch_noise, clock_jitter), at the corner only: python/stabaud/sigma_runs.py
   (run_sigma: the check deck's transient, an AC run of the latch's first-stage nodes and a .noise run at each
   crossing of ck0's path).
 
 write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS) runs the same blocks at the drift ramp's two
 ends (RAMP: the corner's header at another supply and temperature) and writes a new file: the corner's items and
-every end item, the front end's pulses, xdc and noise at cs_codes only (None: all 16), the interpolator at every
+every end item, the front end's fit (pulses, products, window centres, xdc; each end's fit runs divided by the
+corner's clk_mod at their own crossings) and noise at cs_codes only (None: all 16), the interpolator at every
 PI_END_STEP-th code (the others by interpolation of the difference from the corner's delays), the latch's instant
-at +-alpha (each end's own alpha DAC step) and window, the latch offsets on the same seeds, both DAC steps.
+at +-alpha (each end's own alpha DAC step) and window, the latch offsets on the same seeds, both DAC steps and the
+latch threshold table (each end's DAC outputs and latch runs). clk_mod, fe_win, vt_masks and vt_nu are the
+corner's only.
 write_params(drift_ends=True) is the corner's set, then write_drift_params for every code.
 
 The parameter file's items and units are the model's contract (interface C); read_params checks them. A file with
@@ -76,6 +100,7 @@ from pathlib import Path
 
 import numpy as np
 
+from stabaud import front_end_fit as fe
 from stabaud import lane_deck, measure, ngspice, pi_decks, pi_measure, prbs, sigma_runs, signoff_env, sources
 # the shared parts (python/stabaud/block_decks.py), which python/stabaud/sigma_runs.py takes from there; given here
 # under their names of this module too
@@ -96,7 +121,9 @@ JOBS = signoff_env.share(0.5)
 N_CS = 16
 PI_CODES = 64
 PULSE_DT = 1e-12              # s, the pulse responses' sample step
-PULSE_LEAD_BITS = 6           # zeros before the isolated bit: the first step from idle settles (6 x 62.5 ps is whole ps)
+# zeros before the isolated bit of the isolated-bit pulse runs that the front-end fit runs replaced; kept for
+# scripts/compare_pulse_lead.py, which compares such runs of an older block-run folder (pulse_response too)
+PULSE_LEAD_BITS = 6
 PULSE_TAIL_UI = 20            # bits kept after the channel's delay (x len_cm / 20 above 20 cm)
 # above 20 cm the tail is PULSE_TAIL_UI x LONG_TAIL x len_cm / 20 bits: at 60 cm the current front end's pulse
 # still held a sample above PULSE_SHARE at the end of a 60-bit tail (make_model_params --len-cm 60, 2026-12-19)
@@ -113,16 +140,62 @@ PULSE_GUARD_UI = 1.0          # ... and at least this many UI before its end
 PULSE_WRITE_EVERY = 2
 PULSE_WRITE_EVERY_LONG = 4    # above LONG_CM
 LONG_CM = 60
-# s, the front end's largest time step. At tt, cs 0, the pulse at 2 ps differed from the one at 1 ps (the lane's
-# step) by 0.13 mV at most against a 92 mV main cursor, and took 17 s of a run instead of 31 s.
+# s, the front end's largest time step. At tt, cs 0, an isolated-bit pulse at 2 ps differed from the one at 1 ps
+# (the lane's step) by 0.13 mV at most against a 92 mV main cursor, and took 17 s of a run instead of 31 s.
 PULSE_STEP = 2e-12
-# The pulse and linearity runs use ngspice's KLU solver: at tt, cs 7, the same 1,828 time points as the default
-# solver, the slicer input within 0.013 mV of it (220 mV peak), in 84 % of the time (2026-12-19, a run outside sign-off).
+# The front-end transients use ngspice's KLU solver: at tt, cs 7, the same 1,828 time points as the default
+# solver, the slicer input within 0.013 mV of it (220 mV peak), in 84 % of the time (2026-12-19, a run outside
+# sign-off, on an isolated-bit pulse run).
 PULSE_KLU = True
 FRONT_END_ALPHA = 0           # the alpha code of the front end's rdac7 (tests/cases/lane_codes.toml's)
-LINEARITY_CS = 15             # the highest boost: the largest swing inside the CTLE
-LINEARITY_BITS = 72           # bits compared, after the channel's delay and LINEARITY_SETTLE_UI
-LINEARITY_SETTLE_UI = 4
+# The front-end fit runs (fit_plan, python/stabaud/front_end_fit.py): one a Cs code, PRBS of the first order of
+# FIT_ORDERS whose period gives at least FIT_ROWS_PER_UNKNOWN rows (one row a bit at each sampling phase) for each
+# unknown (the taps, the products and the dc). At tt, 20 cm, Cs 12 (transistor runs outside sign-off, 2026-12-22,
+# fitted by python/stabaud/front_end_fit.py, each run divided by one clock load modulation from four runs at Cs 12):
+# one PRBS7 period with 44 taps (84 unknowns over 127 rows) left 11 of the 57 products the same columns as taps
+# (an odd product of an m-sequence's bits is another shift of it), which the taps then carry, and predicted a
+# seeded random run within 5.99 mV rms (25.1 mV max), one with the clocks 31.25 ps later within 7.17 mV rms and
+# a PRBS7 run with them 31.25 ps later within 6.68 mV rms; one PRBS9 period with 44 taps left 3 and gave 4.88,
+# 6.29 and 6.37 mV rms. PRBS7 with 72 taps (to the channel's echo) left 27 products to the taps: 15.2 mV rms on
+# the random run, and taps of 1.7 % and 4.5 % of the main cursor at 44 and 61 UI that PRBS9 put under 0.5 %.
+FIT_ORDERS = (7, 9)
+FIT_ROWS_PER_UNKNOWN = 2
+FIT_LEAD_UI = 2               # the fit's first tap: the channel's line delay less this many UI
+FIT_EXTRA_BITS = 2            # bits sent after the last row's
+# The fit's taps reach past the written window to the channel's first echo (the receiver's reflection back from
+# the transmitter, two line delays after the first arrival) and FIT_ECHO_UI after it: the fit then models the
+# echo instead of leaving it to the products, and the window check (check_pulse_tail) sees every fitted sample
+# after the written window's end (but those of taps that took a product, which are not the pulse's alone). At
+# tt, 20 cm (make_model_params --corner tt, 2026-12-22: 76 taps, the window 44 UI) the samples after the window
+# were at most 0.24 % (Cs 3) to 0.45 % (Cs 11, 12) of the main cursor, the skipped ones at most 0.20 %. At
+# 80 cm, Cs 15, one fit run (272 taps, the window 253 UI) held -0.55 % at 269 UI, 3 UI before its last tap
+# (a fit of 300 taps over 483 rows put that UI at -0.08 % and the tail at 0.1 to 0.3 % up to 300 UI).
+FIT_ECHO_UI = 12
+# The clock load modulation (the latches' input load with their clocks): MOD_CS's fit run and one more run for
+# each of MOD_DELAYS, of the first bits of its sequence (to MOD_SETTLE_UI + MOD_FIT_UI after the fit's first tap),
+# with the bench clocks later by these shares of their period (0 for the fit run itself: 0, 29, 63 and 74 ps at
+# 16 Gb/s), so that every harmonic up to front_end_fit.MOD_ORDER has a phase spread of at least 0.43
+# (front_end_fit.phase_spread; equal steps of a quarter period leave the multiples of 4 at 0); m fitted from
+# MOD_SETTLE_UI after the fit's first tap to the runs' end.
+MOD_CS = 8
+MOD_DELAYS = (0.116, 0.252, 0.296)
+MOD_SETTLE_UI = 8
+MOD_FIT_UI = 200
+# s, a run's measured latch clock crossing (at the pins, behind the bench clocks' 50 ohm) against clock_delay +
+# cki_cross at most: at tt it crossed 2.2 ps later (phase 0, three latch loads), phase 1 (two) 62.0 ps after it
+CROSS_TOL = 10e-12
+# The held-out check (linearity=True; a diagnostic, no item comes from it): a PRBS7 front-end run at CHECK_CS with
+# the bench clocks CHECK_DELAY of their period later than the fit runs', against the model's x(t) =
+# front_end_v (1 + the latches' modulation at that run's measured crossings).
+CHECK_CS = 12
+CHECK_DELAY = 0.125
+# The latch threshold table: the alpha DAC's outputs at these codes (its operating point at its eight latch
+# loads) as refp and refn of a plain dt_latch, searched for its flip (latch_offset.measure's reference latches).
+THR_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+THR_ZERO = 1e-4               # V, the DAC's output difference at code 0 at most (the table's first point is 0)
+# V, a flip of the table below the one before it by more than this fails (the threshold compresses above about
+# 100 mV of refp - refn, and the searches' brackets are 0.1 to 0.3 mV wide)
+THR_FALL = 1e-3
 NOISE_POINTS_PER_DECADE = 40
 # ps, the largest time step of the interpolator's code decks in the block runs. Against pi_lin's 1 ps, over the 64
 # codes at tt (a run outside sign-off, 2026-12-19): worst step 4.668 against 4.667 ps, INL 0.5795 against 0.5798 ps, 0 reversals
@@ -154,20 +227,22 @@ LATCH_ALPHA_STEP_MV = 20.0
 LATCH_BRACKET = (-30e-12, 80e-12)
 LATCH_ROUNDS = 3
 LATCH_READ = 0.45             # the decision is read this share of a period after the clk crossing
-ALPHA_DAC_CODES = (0, 32, 64, 96, 127)
+ALPHA_DAC_CODES = THR_CODES   # the alpha DAC's operating points: its step (a line fit) and the threshold table
 DLEV_DAC_CODES = (0, 64, 127)
 LATCHES = 9                   # h0 l0 h1 l1 h2 l2 h3 l3 adaptive
 
 SCALARS = ["ui", "vdd", "len_cm", "pulse_dt", "pulse_n"]
 PULSES = [f"pulse_cs{k}" for k in range(N_CS)]
 RAMP_TAGS = ("start", "end")
+VOLTERRA = [f"vt_cs{k}" for k in range(N_CS)]
 # The drift ramp's ends (write_drift_params) follow the corner's items: `drift_cs` (the Cs codes whose front end
 # was run at the ends, rising), `drift_vdd` and `drift_temp` (the ends' supply, V, and temperature, C), then for
-# each end every item that the model takes from block runs, named <item>_<end>: the pulse of each code of
-# drift_cs, xdc and noise at those codes (one value each, in drift_cs's order), the interpolator tables, the
-# latch's instant, window and offsets, both DAC steps.
-END_ITEMS = ("xdc_cs", "noise_rms_cs", "pi_delay_p", "pi_delay_n", "latch_tsample", "latch_aperture",
-             "latch_offset", "dac_step", "dlev_step")
+# each end every item that the model takes from block runs, named <item>_<end>: the pulse and the products' g of
+# each code of drift_cs, xdc, the window centre vt_t0_cs and noise at those codes (one value each, in drift_cs's
+# order), the interpolator tables, the latch's instant, window and offsets, both DAC steps and the latch
+# threshold table. fe_win, vt_masks, vt_nu and clk_mod are the corner's only.
+END_ITEMS = ("xdc_cs", "vt_t0_cs", "noise_rms_cs", "pi_delay_p", "pi_delay_n", "latch_tsample", "latch_aperture",
+             "latch_offset", "dac_step", "dlev_step", "latch_thr_ref", "latch_thr")
 # the latch's input-referred noise and the latch clock's jitter (python/stabaud/sigma_runs.py): both or none, after
 # noise_rms_cs; the corner's only (no ramp ends)
 SIGMA_ITEMS = ("latch_noise", "clock_jitter")
@@ -176,23 +251,38 @@ NO_DRIFT_ENDS_NOTE = ("This set has no drift ramp ends (no drift_cs and none of 
                       "model's drift mode refuses a set without them.")
 
 
-def item_counts(pulse_n, drift_cs=None, sigma=True):
+def front_shape(ui, pulse_dt, n_thr=len(THR_CODES), w=fe.WIN):
+    """The counts of the front end's items (interface C) at a ui and pulse_dt: {"masks": K products of the window
+    of half width w, "nu": N_U = floor(ui / pulse_dt) + 1 samples of each g, "mod": N_M = round(4 ui / pulse_dt)
+    samples of clk_mod, "thr": N_T points of the threshold table}."""
+    return {"masks": len(fe.masks(w)), "nu": int(math.floor(ui / pulse_dt + 1e-9)) + 1,
+            "mod": int(round(4 * ui / pulse_dt)), "thr": int(n_thr)}
+
+
+def item_counts(pulse_n, drift_cs=None, sigma=True, shape=None):
     """The parameter file's items in order, with their counts (interface C): the corner's, then, where drift_cs
-    (the Cs codes with ramp ends) is given, the ramp's ends; sigma=False: without the SIGMA_ITEMS."""
+    (the Cs codes with ramp ends) is given, the ramp's ends; sigma=False: without the SIGMA_ITEMS. shape: the
+    front end's counts (front_shape; default that of 62.5 ps and 1 ps samples)."""
+    shape = front_shape(62.5e-12, PULSE_DT) if shape is None else shape
+    vt = shape["masks"] * shape["nu"]
     counts = [(name, 1) for name in SCALARS] + [(name, pulse_n) for name in PULSES]
     counts += [("xdc_cs", N_CS), ("noise_rms_cs", N_CS)] + ([(name, 1) for name in SIGMA_ITEMS] if sigma else [])
+    counts += [("fe_win", 1), ("vt_masks", shape["masks"]), ("vt_nu", 1), ("vt_t0_cs", N_CS)]
+    counts += [(name, vt) for name in VOLTERRA] + [("clk_mod", shape["mod"])]
     counts += [("clock_delay", 1), ("cki_cross", 1)]
     counts += [("pi_delay_p", PI_CODES), ("pi_delay_n", PI_CODES)]
     counts += [("latch_tsample", 1), ("latch_aperture", 1), ("latch_offset", LATCHES), ("dac_step", 1),
-               ("dlev_step", 1)]
+               ("dlev_step", 1), ("latch_thr_ref", shape["thr"]), ("latch_thr", shape["thr"])]
     if drift_cs is None:
         return counts
     k = len(drift_cs)
     counts += [("drift_cs", k), ("drift_vdd", 2), ("drift_temp", 2)]
-    per = {"xdc_cs": k, "noise_rms_cs": k, "pi_delay_p": PI_CODES, "pi_delay_n": PI_CODES, "latch_tsample": 1,
-           "latch_aperture": 1, "latch_offset": LATCHES, "dac_step": 1, "dlev_step": 1}
+    per = {"xdc_cs": k, "vt_t0_cs": k, "noise_rms_cs": k, "pi_delay_p": PI_CODES, "pi_delay_n": PI_CODES,
+           "latch_tsample": 1, "latch_aperture": 1, "latch_offset": LATCHES, "dac_step": 1, "dlev_step": 1,
+           "latch_thr_ref": shape["thr"], "latch_thr": shape["thr"]}
     for tag in RAMP_TAGS:
         counts += [(f"pulse_cs{c}_{tag}", pulse_n) for c in drift_cs]
+        counts += [(f"vt_cs{c}_{tag}", vt) for c in drift_cs]
         counts += [(f"{name}_{tag}", per[name]) for name in END_ITEMS]
     return counts
 
@@ -326,16 +416,17 @@ def pulse_lead(gbps, len_cm, stop, path=CHANNEL):
     return periods * period if periods >= 1 else 0.0
 
 
-def run_for(gbps, vdd, stop, step, wrdata, len_cm, klu=False, lead=0.0):
+def run_for(gbps, vdd, stop, step, wrdata, len_cm, klu=False, lead=0.0, clock_delay=0.0):
     """A lane_deck.Run at the channel's length (Run.len_cm where the lane deck has it; else 20 cm only);
-    klu: ngspice's KLU solver (the transient runs; never .noise); lead: the one-way channel's (pulse_lead)."""
+    klu: ngspice's KLU solver (the transient runs; never .noise); lead: the one-way channel's (pulse_lead);
+    clock_delay: the bench clocks' start (s)."""
     fields = {f.name for f in dataclasses.fields(lane_deck.Run)}
     if "len_cm" in fields:
         if not channel_takes_length():
             raise BlockRunError(f"{CHANNEL} takes no len_cm parameter")
         return lane_deck.Run(gbps=gbps, vdd=vdd, stop=stop, step=step, wrdata=wrdata, len_cm=len_cm, klu=klu,
-                             lead=lead)
-    if klu or lead:
+                             lead=lead, clock_delay=clock_delay)
+    if klu or lead or clock_delay:
         raise BlockRunError("the lane deck's Run has no len_cm, nor the klu and lead fields this module sets")
     if abs(len_cm - 20.0) > 1e-9:
         raise BlockRunError(f"channel length {len_cm:g} cm: the lane deck has a 20 cm channel only")
@@ -403,11 +494,17 @@ def pulse_extent(p, dt, share=PULSE_SHARE):
     return float(above[-1] * dt)
 
 
+def write_every(len_cm):
+    """The parameter file's pulse_dt in 1 ps samples: 1 up to 20 cm, PULSE_WRITE_EVERY above, and
+    PULSE_WRITE_EVERY_LONG above LONG_CM."""
+    return 1 if len_cm <= 20 else PULSE_WRITE_EVERY if len_cm <= LONG_CM else PULSE_WRITE_EVERY_LONG
+
+
 def written_pulses(pulses, len_cm, ui):
     """The pulses as the parameter file holds them: {cs: samples} and their step. Up to 20 cm the 1 ps samples;
     above, every PULSE_WRITE_EVERY-th (from the first), and above LONG_CM every PULSE_WRITE_EVERY_LONG-th. Each
     written pulse must still pass check_pulse_window."""
-    every = 1 if len_cm <= 20 else PULSE_WRITE_EVERY if len_cm <= LONG_CM else PULSE_WRITE_EVERY_LONG
+    every = write_every(len_cm)
     dt = PULSE_DT * every
     out = {cs: np.asarray(p, dtype=float)[::every] for cs, p in pulses.items()}
     for p in out.values():
@@ -425,61 +522,57 @@ def check_pulse_window(p, dt, ui, share=PULSE_SHARE, guard_ui=PULSE_GUARD_UI):
     return end
 
 
-def superpose(p, dt, ui, bits, xdc, times):
-    """xdc + sum_n b_n p(t - n ui), b_n = +1 for a 1 and -1 for a 0 (bit n launched at n ui), p zero before 0
-    and after its window."""
-    p = _finite("pulse", p)
-    grid = np.arange(p.size) * dt
-    times = np.asarray(times, dtype=float)
-    out = np.full(times.shape, float(xdc))
-    for n, b in enumerate(bits):
-        if b not in (0, 1):
-            raise BlockRunError(f"bit {n}: {b!r}, not 0 or 1")
-        out += (1.0 if b else -1.0) * np.interp(times - n * ui, grid, p, left=0.0, right=0.0)
-    return out
+def check_pulse_tail(probe, dt, ui, n, share=PULSE_SHARE, guard_ui=PULSE_GUARD_UI, skip=None):
+    """The window check on a fitted pulse that reaches past the written window (probe, dt samples from launch;
+    the written window its first n): raise unless every sample above share x main lies at least guard_ui before
+    the written window's end. skip: samples left out of the check (True: a tap that took a product the fit's rows
+    do not tell from it, front_end_fit.aliased_samples). Returns the time of the last sample above the share."""
+    probe = _finite("pulse", probe)
+    if skip is not None:
+        skip = np.asarray(skip, dtype=bool)
+        if skip.shape != probe.shape or skip[int(np.argmax(probe))]:
+            raise BlockRunError("pulse: the samples left out of the window check are not the pulse's, or hold its "
+                                "main cursor")
+        probe = np.where(skip, 0.0, probe)
+    end = pulse_extent(probe, dt, share)
+    window = (int(n) - 1) * dt
+    if end > window - guard_ui * ui:
+        raise BlockRunError(f"pulse: a sample above {share:.1%} of the main cursor at {end * 1e12:.0f} ps (the fit "
+                            f"reaches {(len(probe) - 1) * dt * 1e12:.0f} ps), past {guard_ui:g} UI before the "
+                            f"written window's end ({window * 1e12:.0f} ps): the window is too short")
+    return end
 
 
-def minus_plus_cursors(t_minus, x_minus, p, dt, ui):
-    """The all-minus run's last value plus the sum of the pulse's cursors at its phase (bits launched at
-    j ui from 0): xdc - sum p + sum p, a check of xdc and of the pulse window's truncation."""
-    t_minus, x_minus, p = _finite("all-minus time", t_minus), _finite("all-minus run", x_minus), _finite("pulse", p)
-    end = t_minus[-1]
-    taus = end - ui * np.arange(int(end / ui) + 1)
-    taus = taus[(taus >= 0) & (taus <= (p.size - 1) * dt)]
-    return float(x_minus[-1] + np.sum(np.interp(taus, np.arange(p.size) * dt, p)))
-
-
-def dfe_eye(p, dt, ui, xdc=0.0, bits=None):
+def dfe_eye(params, cs, bits=None):
     """The DFE-conditioned inner eye (measure.conditioned_eye: one tap, the smaller of the two previous-bit
-    eyes) of the periodic bit sequence `bits` (default one PRBS7 period) by superposition of the pulse p,
-    at the best sampling phase within the pulse window (1 dt steps). Returns (height V, phase s from the
-    decided bit's launch)."""
-    p = _finite("pulse", p)
+    eyes) of the periodic bit sequence `bits` (default one PRBS7 period) from the model's front end V(t)
+    (front_end_fit.front_end_v: the pulses, xdc and the products) of a parameter set (read_params) at Cs code cs,
+    at the best sampling phase within half a UI of its window's centre vt_t0_cs (t0 + k pulse_dt; the clock load
+    modulation left out: a gain near 1 at a sampling instant). Returns (height V, phase s from the decided bit's
+    launch)."""
     bits = np.asarray(prbs.prbs7(127) if bits is None else bits, dtype=int)
     if bits.ndim != 1 or bits.size < 8 or not np.all((bits == 0) | (bits == 1)):
         raise BlockRunError("dfe eye: bits must be a sequence of at least 8 zeros and ones")
-    b = 2.0 * bits - 1.0
-    period = bits.size
-    grid = np.arange(p.size) * dt
-    m = np.arange(int((p.size - 1) * dt / ui) + 1)
+    period, ui, dt = bits.size, float(params["ui"]), float(params["pulse_dt"])
+    span = (np.asarray(params[f"pulse_cs{cs}"]).size - 1) * dt
+    reps = math.ceil(span / (period * ui)) + 3
+    sent = np.tile(bits, reps)
+    n = np.arange((reps - 2) * period, (reps - 1) * period)
+    t0 = float(np.atleast_1d(params["vt_t0_cs"])[cs])
+    half = ui / 2 / dt
+    phases = t0 + np.arange(math.ceil(-half - 1e-9), math.ceil(half - 1e-9)) * dt
+    x = fe.front_end_v(params, cs, sent, (n[None, :] * ui + phases[:, None]).ravel()).reshape(phases.size, n.size)
     best = None
-    for tau in np.arange(0.0, ui, dt):
-        taps = np.interp(tau + m * ui, grid, p, right=0.0)
-        main = int(np.argmax(taps))
-        # x at bit s: xdc + sum_m b[s - m] taps[m], the sequence repeating
-        x = xdc + sum(taps[k] * np.roll(b, k) for k in range(m.size) if taps[k] != 0.0)
-        decided = np.roll(bits, main)
-        previous = np.roll(bits, main + 1)
-        height = measure.conditioned_eye(x, decided, previous).height
+    for k, phase in enumerate(phases):
+        height = measure.conditioned_eye(x[k], sent[n], sent[n - 1]).height
         if best is None or height > best[0]:
-            best = (height, tau + main * ui)
+            best = (height, float(phase))
     return best
 
 
 def dfe_eyes(params):
     """dfe_eye at each Cs code of a parameter set (read_params), V."""
-    return [dfe_eye(params[f"pulse_cs{cs}"], params["pulse_dt"], params["ui"], params["xdc_cs"][cs])[0]
-            for cs in range(N_CS)]
+    return [dfe_eye(params, cs)[0] for cs in range(N_CS)]
 
 
 def flip_bracket(taus, decisions):
@@ -565,6 +658,51 @@ def pair_delay(delay_p, raw_n, period):
 
 # ---------------------------------------------------------------------------------------------- parameter file
 
+def values_shape(values, what="parameters"):
+    """front_shape of a set's values: K from vt_masks' count, N_U from vt_nu, N_M from ui and pulse_dt, N_T from
+    latch_thr_ref's count; raises naming a missing or garbled one."""
+    for name in ("ui", "pulse_dt", "vt_masks", "vt_nu", "latch_thr_ref"):
+        if name not in values:
+            raise BlockRunError(f"{what}: {name} missing")
+    nu = np.atleast_1d(np.asarray(values["vt_nu"], dtype=float))
+    if nu.size != 1 or not np.isfinite(nu[0]) or nu[0] != round(nu[0]) or nu[0] < 2:
+        raise BlockRunError(f"{what}: vt_nu {' '.join(f'{v:g}' for v in nu)}: a count of samples")
+    ui, dt = (float(np.atleast_1d(values[n])[0]) for n in ("ui", "pulse_dt"))
+    if not (ui > 0 and dt > 0):
+        raise BlockRunError(f"{what}: ui {ui:g} s, pulse_dt {dt:g} s: not positive")
+    return {"masks": np.atleast_1d(values["vt_masks"]).size, "nu": int(nu[0]), "mod": int(round(4 * ui / dt)),
+            "thr": np.atleast_1d(values["latch_thr_ref"]).size}
+
+
+def check_front_items(values, what="parameters"):
+    """The front end's items of a set against the interface: fe_win a whole W from 1, vt_masks every odd product
+    of the window in front_end_fit.masks' order, vt_nu = floor(ui / pulse_dt) + 1, each vt_t0_cs inside the pulse
+    window, latch_thr_ref strictly rising from 0 with latch_thr not falling by more than THR_FALL (the ends'
+    too). Raises naming the item."""
+    w = float(values["fe_win"])
+    if w != round(w) or not 1 <= w <= 6:
+        raise BlockRunError(f"{what}: fe_win {w:g}: a whole window half width from 1 bit")
+    if [float(v) for v in np.atleast_1d(values["vt_masks"])] != [float(m) for m in fe.masks(int(w))]:
+        raise BlockRunError(f"{what}: vt_masks: not the {len(fe.masks(int(w)))} odd products of a window of "
+                            f"{2 * int(w) + 1} bits in their order")
+    ui, dt = float(values["ui"]), float(values["pulse_dt"])
+    if int(values["vt_nu"]) != front_shape(ui, dt)["nu"]:
+        raise BlockRunError(f"{what}: vt_nu {int(values['vt_nu'])}, floor(ui / pulse_dt) + 1 is "
+                            f"{front_shape(ui, dt)['nu']}")
+    span = (int(values["pulse_n"]) - 1) * dt
+    for name in ["vt_t0_cs"] + [f"vt_t0_cs_{tag}" for tag in RAMP_TAGS if f"vt_t0_cs_{tag}" in values]:
+        t0 = np.atleast_1d(values[name])
+        if np.any(t0 <= 0) or np.any(t0 >= span):
+            raise BlockRunError(f"{what}: {name}: a window centre outside the pulse's {span:.4g} s")
+    for tag in [""] + [f"_{t}" for t in RAMP_TAGS if f"latch_thr_ref_{t}" in values]:
+        ref, thr = np.atleast_1d(values[f"latch_thr_ref{tag}"]), np.atleast_1d(values[f"latch_thr{tag}"])
+        if ref.size < 2 or ref[0] != 0 or np.any(np.diff(ref) <= 0):
+            raise BlockRunError(f"{what}: latch_thr_ref{tag}: at least two points, the first 0, strictly rising")
+        if thr.size != ref.size or np.any(np.diff(thr) < -THR_FALL):
+            raise BlockRunError(f"{what}: latch_thr{tag}: one flip a point of latch_thr_ref{tag}, none more than "
+                                f"{THR_FALL * 1e3:g} mV under the one before")
+
+
 def format_params(values, comments):
     """The parameter file's text: comment lines, then one item a line in interface order; the drift ramp's
     items where values hold drift_cs (check_drift_codes), none otherwise."""
@@ -574,7 +712,7 @@ def format_params(values, comments):
     if sigma and len(sigma) != len(SIGMA_ITEMS):
         raise BlockRunError(f"parameters: {', '.join(SIGMA_ITEMS)} come both or none; values hold {sigma[0]} only")
     lines = [f"# {c}" if c else "#" for c in comments]
-    expected = item_counts(pulse_n, drift_cs, sigma=bool(sigma))
+    expected = item_counts(pulse_n, drift_cs, sigma=bool(sigma), shape=values_shape(values))
     extra = [name for name in values if name not in {n for n, _ in expected}]
     if extra:
         raise BlockRunError(f"parameters: {', '.join(extra)} not an item of this set" +
@@ -588,6 +726,7 @@ def format_params(values, comments):
         if not np.all(np.isfinite(v)):
             raise BlockRunError(f"parameters: {name} holds NaN or infinite values")
         lines.append(f"{name} {count} " + " ".join(f"{x:.6g}" for x in v))   # 6 significant digits
+    check_front_items(values)
     return "\n".join(lines) + "\n"
 
 
@@ -647,11 +786,15 @@ def read_params(path):
     if sigma and len(sigma) != len(SIGMA_ITEMS):
         raise BlockRunError(f"{path}: {', '.join(SIGMA_ITEMS)} come both or none: "
                             f"{[n for n in SIGMA_ITEMS if n not in items][0]} missing")
-    expected = item_counts(int(pulse_n), drift_cs, sigma=bool(sigma))
+    for name in ("ui", "pulse_dt", "fe_win", "vt_masks", "vt_nu", "latch_thr_ref"):
+        if name not in items:
+            raise BlockRunError(f"{path}: {name} missing")
+    shape = values_shape(items, str(path))
+    expected = item_counts(int(pulse_n), drift_cs, sigma=bool(sigma), shape=shape)
     names = [n for n, _ in expected]
     unknown = [n for n in order if n not in names]
     if unknown:
-        m = re.fullmatch(r"pulse_cs(\d+)_(start|end)", unknown[0])
+        m = re.fullmatch(r"(?:pulse|vt)_cs(\d+)_(start|end)", unknown[0])
         if m and drift_cs is not None:
             raise BlockRunError(f"{path}: {unknown[0]}: Cs {m[1]} is not among drift_cs "
                                 f"({' '.join(map(str, drift_cs))})")
@@ -663,17 +806,21 @@ def read_params(path):
             raise BlockRunError(f"{path}: {name} has {items[name].size} values, expected {count}")
     if order != names:
         raise BlockRunError(f"{path}: items out of order (interface C's order)")
-    return {n: float(v[0]) if c == 1 else v for (n, c), v in zip(expected, (items[n] for n in names))}
+    out = {n: float(v[0]) if c == 1 else v for (n, c), v in zip(expected, (items[n] for n in names))}
+    check_front_items(out, str(path))
+    return out
 
 
 # ---------------------------------------------------------------------------------------------- runner
 
 # Runs that other runs wait on take the next free place before the runs that nothing waits on: the interpolator's
 # pins and code 0 (each latch search's rounds start from code 0's delays), the latch searches' rounds (three in
-# a row for each threshold), the DAC (the search at +-alpha takes its step), the sigma runs and the latch offsets'
-# rounds (each a run after a run). The other 63 codes, the pulses and the noise runs fill the places between. The
-# order changes no run and no figure (each deck is the same), only when each run starts.
-CHAIN_RUNS = re.compile(r"pi_[a-z]+_(pins|code0)|latch_.*|sigma_.*|dac")
+# a row for each threshold), the DAC (the search at +-alpha and the threshold table take its outputs), the sigma
+# runs, the latch offsets' and thresholds' rounds (each a run after a run), and the clock load modulation's runs
+# (MOD_CS's fit run and the modulation runs: every code's fit divides by it). The other 63 codes, the other fit
+# runs and the noise runs fill the places between. The order changes no run and no figure (each deck is the same),
+# only when each run starts.
+CHAIN_RUNS = re.compile(rf"pi_[a-z]+_(pins|code0)|latch_.*|sigma_.*|dac|fe_mod\d+|fe_cs{MOD_CS}")
 
 
 class Gate:
@@ -718,7 +865,7 @@ class Runs:
         self.abort = threading.Event()   # set after a failure: the runs still waiting do not start
         if not os.environ.get("SPICE_USERINIT_DIR"):
             # pi_decks' runner reads the folder's .spiceinit; ngspice.run writes the same one
-            (self.folder / ".spiceinit").write_text(ngspice.spiceinit_text())
+            ngspice.write_spiceinit(self.folder)
 
     def sub(self, name):
         """Runs in the sub-folder `name` (the same run names as here without a clash) that share this one's
@@ -787,48 +934,152 @@ def pulse_window(gbps, len_cm):
     return int(round((1.45e-9 * share + tail * ui) / PULSE_DT))
 
 
-def run_pulse(runs, parts, env, cs, isolated, n, len_cm):
-    """The slicer input (time, volts) of a pulse run, on the transmitter's time: the run goes through the
-    one-way channel (pulse_lead), lead seconds shorter, and its times are given lead later (from_lead)."""
-    ui = 1e-9 / env["gbps"]
-    bits = [0] * PULSE_LEAD_BITS + [1 if isolated else 0] + [0]
-    stop = PULSE_LEAD_BITS * ui + n * PULSE_DT + 2e-12
-    lead = pulse_lead(env["gbps"], len_cm, stop)
-    name = f"pulse_cs{cs}_{'iso' if isolated else 'minus'}"
-    return from_lead(*_slicer(front_end_wave(runs, parts, env, cs, bits, stop - lead, name, len_cm, lead=lead)),
-                     lead)
+@dataclasses.dataclass
+class FitPlan:
+    """The front-end fit runs' sizes at a rate and a channel length (fit_plan)."""
+    order: int              # PRBS order of the fit runs' bits
+    rows: int               # rows a sampling phase: one period of the sequence, 2^order - 1
+    first_tap: int          # the first tap that can carry signal: the line delay less FIT_LEAD_UI, in UI
+    n_taps: int             # the fit's taps: the written window's and the channel's echo's (FIT_ECHO_UI)
+    window_ui: int          # the written window, whole UI
+    pulse_n: int            # its samples at PULSE_DT from launch
+    unknowns: int           # the fit's taps, products and dc
+    bits: list              # the fit runs' bits, bit n launched at n ui
+    stop: float             # s, a fit run's length
+    mod_bits: int           # the modulation runs' bits: the first of `bits`
+    mod_from: float         # s, the modulation fit's window
+    mod_to: float
 
 
-def _lead_words(gbps, len_cm, n):
-    stop = PULSE_LEAD_BITS * 1e-9 / gbps + n * PULSE_DT + 2e-12
+def fit_plan(gbps, len_cm):
+    """The fit runs at gbps and len_cm: the written window pulse_window in whole UI; the taps from the line delay
+    less FIT_LEAD_UI to the window's end or to FIT_ECHO_UI after the channel's first echo (two line delays after
+    the first arrival, pulse_window's delay), whichever is later; PRBS of the first order of FIT_ORDERS whose
+    period holds FIT_ROWS_PER_UNKNOWN rows an unknown; the bits: the taps, one period of rows and FIT_EXTRA_BITS.
+    Refuses a ui that is not a whole number of front_end_fit.FIT_STEP, and a window no order of FIT_ORDERS
+    determines."""
+    ui = 1e-9 / gbps
+    q = ui / fe.FIT_STEP
+    if abs(q - round(q)) > 1e-6:
+        raise BlockRunError(f"ui {ui * 1e12:.6g} ps is not a whole number of {fe.FIT_STEP * 1e12:g} ps: the fit's "
+                            "sampling phases would not hold every 1 ps sample of the pulse")
+    share = len_cm / 20
+    window_ui = math.ceil(pulse_window(gbps, len_cm) * PULSE_DT / ui - 1e-9)
+    pulse_n = math.ceil(window_ui * ui / PULSE_DT - 1e-9)
+    td = line_delay(len_cm)
+    echo_ui = math.ceil((1.45e-9 * share + 2 * td) / ui - 1e-9) + FIT_ECHO_UI
+    n_taps = max(window_ui, echo_ui)
+    first_tap = max(0, math.floor(td / ui + 1e-9) - FIT_LEAD_UI)
+    unknowns = n_taps - first_tap + len(fe.masks()) + 1
+    for order in FIT_ORDERS:
+        rows = 2 ** order - 1
+        if rows >= FIT_ROWS_PER_UNKNOWN * unknowns:
+            break
+    else:
+        raise BlockRunError(f"front-end fit at {len_cm:g} cm, {gbps:g} Gb/s: {unknowns} unknowns; no PRBS of "
+                            f"orders {FIT_ORDERS} has {FIT_ROWS_PER_UNKNOWN} rows for each")
+    bits = prbs.prbs(order, n_taps - 1 + rows + FIT_EXTRA_BITS)
+    mod_from = (first_tap + MOD_SETTLE_UI) * ui
+    mod_bits = min(len(bits), first_tap + MOD_SETTLE_UI + MOD_FIT_UI)
+    return FitPlan(order=order, rows=rows, first_tap=first_tap, n_taps=n_taps, window_ui=window_ui,
+                   pulse_n=pulse_n, unknowns=unknowns, bits=bits, stop=len(bits) * ui, mod_bits=mod_bits,
+                   mod_from=mod_from, mod_to=(mod_bits - 1) * ui)
+
+
+@dataclasses.dataclass
+class FrontRun:
+    """A front-end run on the transmitter's time: the slicer input and its phase-0 latch clock's crossing."""
+    t: np.ndarray
+    x: np.ndarray
+    cross: float            # s, the mean rising mid-supply crossing of v(cki_p) (modulo the clock period)
+    cross_q: float          # s, the same of v(ckq_p) (phase 1)
+    lead: float             # s, the one-way channel's lead (pulse_lead), 0 for the channel itself
+    bits: list
+    clock_delay: float
+
+
+def clock_cross(crossings, expect, period, what, tol=CROSS_TOL):
+    """A clock's crossing instant from its measured rising crossings: expect plus the mean of each crossing's
+    distance from expect + k period; raises for fewer than two crossings or one farther than tol."""
+    c = np.asarray(crossings, dtype=float)
+    if c.size < 2:
+        raise BlockRunError(f"{what}: {c.size} rising crossings of the clock")
+    off = c - expect - period * np.round((c - expect) / period)
+    if np.max(np.abs(off)) > tol:
+        raise BlockRunError(f"{what}: the clock crosses {off[np.argmax(np.abs(off))] * 1e12:+.2f} ps from "
+                            f"{expect * 1e12:.2f} ps (modulo {period * 1e12:g} ps), more than {tol * 1e12:g} ps")
+    return float(expect + np.mean(off))
+
+
+def run_front_end(runs, parts, env, cs, bits, stop, name, len_cm, clock_delay=0.0):
+    """A front-end run at Cs code cs sending `bits`, the bench clocks from clock_delay: through the one-way
+    channel where pulse_lead allows it (its times given back on the transmitter's time, from_lead); its slicer
+    input and its phase-0 and phase-1 latch clocks' crossings (clock_cross, against clock_delay + cki_cross and a
+    UI later). Returns a FrontRun."""
+    gbps, vdd = env["gbps"], env["vdd"]
+    ui, period = 1e-9 / gbps, 4e-9 / gbps
     lead = pulse_lead(gbps, len_cm, stop)
-    if not lead:
-        return "through the channel"
-    return f"through the one-way channel, {lead * 1e12:.0f} ps sooner, so {stop * 1e12:.0f} - {lead * 1e12:.0f} ps a run"
+    wave = front_end_wave(runs, parts, env, cs, bits, stop - lead, name, len_cm, lead=lead, clock_delay=clock_delay,
+                          extra=("v(cki_p)", "v(ckq_p)"))
+    t_r = np.asarray(wave["time"], dtype=float)
+    expect = clock_delay + sources.CLOCK_EDGE / 2 - lead
+    try:
+        cross = clock_cross(measure.crossings(t_r, wave["v(cki_p)"], vdd / 2, 0.1 * vdd), expect, period,
+                            f"{name}: cki_p")
+        cross_q = clock_cross(measure.crossings(t_r, wave["v(ckq_p)"], vdd / 2, 0.1 * vdd), expect + ui, period,
+                              f"{name}: ckq_p")
+    except measure.MeasureError as error:
+        raise BlockRunError(f"{name}: {error}") from None
+    t, x = from_lead(*_slicer(wave), lead)
+    return FrontRun(t=t, x=x, cross=cross + lead, cross_q=cross_q + lead, lead=lead, bits=list(bits),
+                    clock_delay=clock_delay)
+
+
+def run_fit(runs, parts, env, cs, plan, len_cm):
+    """The fit run of Cs code cs (plan: fit_plan)."""
+    return run_front_end(runs, parts, env, cs, plan.bits, plan.stop, f"fe_cs{cs}", len_cm)
+
+
+def run_modulation(runs, parts, env, k, plan, len_cm):
+    """Modulation run k: MOD_CS, the first plan.mod_bits bits of the fit runs', the bench clocks MOD_DELAYS[k] of
+    their period later."""
+    delay = MOD_DELAYS[k] * 4e-9 / env["gbps"]
+    return run_front_end(runs, parts, env, MOD_CS, plan.bits[:plan.mod_bits], plan.mod_bits * 1e-9 / env["gbps"],
+                         f"fe_mod{k}", len_cm, clock_delay=delay)
+
+
+def run_check(runs, parts, env, plan, len_cm):
+    """The held-out check's run: PRBS7 at CHECK_CS over the fit's taps, a PRBS7 period and FIT_EXTRA_BITS, the
+    bench clocks CHECK_DELAY of their period later."""
+    bits = prbs.prbs7(plan.n_taps - 1 + 127 + FIT_EXTRA_BITS)
+    ui = 1e-9 / env["gbps"]
+    return run_front_end(runs, parts, env, CHECK_CS, bits, len(bits) * ui, "fe_check", len_cm,
+                         clock_delay=CHECK_DELAY * 4 * ui)
 
 
 def from_lead(t, x, lead):
     """A run through the one-way channel on the transmitter's time: t + lead, with the operating point's value
-    x[0] at 0 (before anything arrives the receiver sits at its operating point, clocked; the isolated and the
-    all-minus run alike, so the pulse is 0 there)."""
+    x[0] at 0 (before anything arrives the receiver sits at its operating point, clocked)."""
     t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
     if not lead > 0:
         return t, x
     if t.size == 0 or t[0] != 0.0:
-        raise BlockRunError("a pulse run's waveform does not start at 0 s")
+        raise BlockRunError("a front-end run's waveform does not start at 0 s")
     return np.concatenate(([0.0], t + lead)), np.concatenate(([x[0]], x))
 
 
-def front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=None, lead=0.0):
-    """The front end's transient at Cs code cs, its vectors read; with KLU (PULSE_KLU) a run that fails is made
-    again with the default solver, its failed log kept as <name>_klu_failed.log and the rerun in runs.reruns.
-    lead: through the one-way channel (pulse_lead)."""
+def front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=None, lead=0.0, clock_delay=0.0, extra=()):
+    """The front end's transient at Cs code cs, its vectors read (front_end_vectors and extra); with KLU
+    (PULSE_KLU) a run that fails is made again with the default solver, its failed log kept as
+    <name>_klu_failed.log and the rerun in runs.reruns. lead: through the one-way channel (pulse_lead);
+    clock_delay: the bench clocks' start."""
     klu = PULSE_KLU if klu is None else klu
 
     def once(klu):
-        run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm, klu=klu, lead=lead)
-        deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, bits, run)
-        return runs.wave(deck, name, run.wrdata, ["time", *lane_deck.front_end_vectors()])
+        run = run_for(env["gbps"], env["vdd"], stop, PULSE_STEP, f"{name}.txt", len_cm, klu=klu, lead=lead,
+                      clock_delay=clock_delay)
+        deck = lane_deck.front_end_deck(parts, cs, FRONT_END_ALPHA, bits, run, extra=extra)
+        return runs.wave(deck, name, run.wrdata, ["time", *lane_deck.front_end_vectors(), *extra])
 
     if not klu:
         return once(False)
@@ -840,18 +1091,23 @@ def front_end_wave(runs, parts, env, cs, bits, stop, name, len_cm, klu=None, lea
     return wave
 
 
-def linearity_start(len_cm, ui):
-    """Start of the linearity comparison: the channel and CTLE's delay (as pulse_window) and a few bits."""
-    return 1.45e-9 * len_cm / 20 + LINEARITY_SETTLE_UI * ui
+def fit_code(run, factor, plan, ui):
+    """The front end of one fit run (run_fit): the slicer input divided by factor(t) (the run's own 1 + m(t -
+    cross)), then fitted three times (front_end_fit.fit_front_end): dc and taps alone, whose largest 1 ps sample
+    centres the products; again with the products, whose largest sample is the window's centre t0; and once more
+    centred on t0, the fit returned. Returns (fit, the first pass's peak, t0, the last fit's own peak)."""
+    x = run.x / factor(run.t)
+    args = (run.t, x, run.bits, ui, plan.first_tap, plan.n_taps, plan.n_taps - 1, plan.rows)
+    seed = fe.pulse_peak(fe.fit_front_end(*args, t0=plan.first_tap * ui, products=False))
+    t0 = fe.pulse_peak(fe.fit_front_end(*args, t0=seed))
+    fit = fe.fit_front_end(*args, t0=t0)
+    return fit, seed, t0, fe.pulse_peak(fit)
 
 
-def run_linearity(runs, parts, env, len_cm):
-    ui = 1e-9 / env["gbps"]
-    count = LINEARITY_BITS + math.ceil(linearity_start(len_cm, ui) / ui)
-    bits = prbs.prbs7(count)
-    stop = count * ui
-    t, x = _slicer(front_end_wave(runs, parts, env, LINEARITY_CS, bits, stop, "linearity", len_cm))
-    return list(bits), t, x
+def modulation_of(runs_at, plan, period):
+    """The clock load modulation (front_end_fit.fit_modulation) of MOD_CS's fit run and the modulation runs, each
+    at its measured crossing, over plan's window."""
+    return fe.fit_modulation([(r.t, r.x, r.cross) for r in runs_at], plan.mod_from, plan.mod_to, period)
 
 
 def noise_deck(parts, env, cs, len_cm):
@@ -899,16 +1155,17 @@ def run_noise(runs, parts, env, cs, len_cm):
     return rms, float(total[1]), band
 
 
-def dac_deck(env):
+def dac_deck(env, alpha_codes=ALPHA_DAC_CODES):
     """rdac7 instances at several codes, each loaded by the latch reference inputs it drives in the slice:
-    the alpha DAC by eight latches (four take outp on refp, four on refn), the adaptive DAC by one."""
+    the alpha DAC (at alpha_codes) by eight latches (four take outp on refp, four on refn), the adaptive DAC by
+    one. Prints each instance's output difference and its two outputs."""
     lines = ["* Stabaud block runs: rdac7 volts per code at its latch loads",
              f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
              "vsup vdd 0 {vdd}", "vcm dcm 0 '0.5*vdd/0.7'",
              "* latch clocks static in reset (clk low, clkb high): the reference pins draw gate leakage only",
              "vclk ckl 0 0", "vclkb ckh 0 {vdd}"]
     probes = []
-    for kind, codes, loads in (("a", ALPHA_DAC_CODES, 8), ("d", DLEV_DAC_CODES, 1), ("n", (64,), 1)):
+    for kind, codes, loads in (("a", tuple(alpha_codes), 8), ("d", DLEV_DAC_CODES, 1), ("n", (64,), 1)):
         for code in codes:
             tag = f"{kind}{code}"
             bits = lane_deck.bits_of(code, 7)
@@ -923,29 +1180,47 @@ def dac_deck(env):
                 refs = f"op{tag} on{tag}" if j % 2 == 0 else f"on{tag} op{tag}"
                 lines.append(f"xl{tag}_{j} dcm dcm {refs} ckl ckh q{tag}_{j} qb{tag}_{j} vdd 0 dt_latch")
             probes.append((kind, code, tag))
-    lines += [".control", "op"] + [f"print v(op{tag})-v(on{tag})" for _, _, tag in probes] + [".endc", ".end"]
+    lines += [".control", "op"]
+    for _, _, tag in probes:
+        lines += [f"print v(op{tag})-v(on{tag})", f"print v(op{tag})", f"print v(on{tag})"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", probes
 
 
-def run_dac(runs, env):
-    deck, probes = dac_deck(env)
-    log = runs.spice(deck, "dac")
-    values = {}
+def read_dac(log, probes):
+    """({(kind, code): outp - outn V}, {(kind, code): (outp V, outn V)}) from the DAC run's log; raises for a
+    missing value or outputs whose difference is not the printed one."""
+    values, volts = {}, {}
     for kind, code, tag in probes:
-        m = re.search(rf"(?m)^v\(op{tag}\)-v\(on{tag}\)\s*=\s*([-+0-9.eE]+)", log)
-        if not m:
-            raise BlockRunError(f"dac: the log prints no output for {tag}")
-        values[(kind, code)] = float(m[1])
-    a = line_fit(ALPHA_DAC_CODES, [values[("a", c)] for c in ALPHA_DAC_CODES])
+        got = []
+        for expr in (rf"v\(op{tag}\)-v\(on{tag}\)", rf"v\(op{tag}\)", rf"v\(on{tag}\)"):
+            m = re.search(rf"(?m)^{expr}\s*=\s*([-+0-9.eE]+)", log)
+            if not m:
+                raise BlockRunError(f"dac: the log prints no output for {tag}")
+            got.append(float(m[1]))
+        if abs(got[1] - got[2] - got[0]) > 1e-6:
+            raise BlockRunError(f"dac: {tag}'s outputs {got[1]:.6g} and {got[2]:.6g} V do not differ by "
+                                f"{got[0]:.6g} V")
+        values[(kind, code)] = got[0]
+        volts[(kind, code)] = (got[1], got[2])
+    return values, volts
+
+
+def run_dac(runs, env, alpha_codes=ALPHA_DAC_CODES, name="dac"):
+    """The DAC run (dac_deck): (alpha line fit, adaptive line fit, {(kind, code): difference V}, {(kind, code):
+    (outp V, outn V)}); each fit (step V a code, intercept V, worst residual V) over its codes."""
+    deck, probes = dac_deck(env, alpha_codes)
+    values, volts = read_dac(runs.spice(deck, name), probes)
+    a = line_fit(alpha_codes, [values[("a", c)] for c in alpha_codes])
     d = line_fit(DLEV_DAC_CODES, [values[("d", c)] for c in DLEV_DAC_CODES])
-    for name, fit in (("alpha", a), ("dlev", d)):
+    for which, fit in (("alpha", a), ("dlev", d)):
         if not fit[0] > 0:
-            raise BlockRunError(f"dac: the {name} DAC's step is {fit[0]:.4g} V a code, not positive")
+            raise BlockRunError(f"dac: the {which} DAC's step is {fit[0]:.4g} V a code, not positive")
     neg = values[("n", 64)] - d[1]
     if abs(neg + 64 * d[0]) > 0.05 * 64 * d[0]:
         raise BlockRunError(f"dac: with neg high the adaptive DAC gives {values[('n', 64)]:.4g} V at code 64, "
                             f"not the negative of {64 * d[0] + d[1]:.4g} V")
-    return a, d, values
+    return a, d, values, volts
 
 
 def run_sigma(runs, env, pi_lin):
@@ -988,6 +1263,95 @@ def run_latch_offsets(runs, env):
              f"common mode {got.vcm:.4f} V): " +
              ", ".join(f"{n} {v * 1e3:+.3f} mV (seed {s})" for n, v, s in zip(names, offsets, LATCH_OFFSET_SEEDS))]
     return offsets, lines + list(got.reruns)
+
+
+# ---- the latch threshold table (python/stabaud/latch_offset.py's reference latches)
+
+def threshold_name(code):
+    """The reference latch's name of a signed DAC code: t<code>, tm<code> for a negative one."""
+    return f"t{code}" if code >= 0 else f"tm{-code}"
+
+
+def check_codes(codes):
+    """Signed alpha DAC codes (-127..127, a negative one the DAC's outputs swapped) as a list of ints, each once;
+    raises otherwise."""
+    if isinstance(codes, (str, bytes)) or not all(isinstance(c, (int, np.integer)) and not isinstance(c, bool)
+                                                  for c in codes):
+        raise BlockRunError(f"codes {codes!r}: whole DAC codes -127..127")
+    out = [int(c) for c in codes]
+    if not out or any(abs(c) > 127 for c in out) or len(set(out)) != len(out):
+        raise BlockRunError(f"codes {codes!r}: at least one whole DAC code -127..127, each once")
+    return out
+
+
+def threshold_refs(volts, codes):
+    """{reference latch name: (refp V, refn V)} of each signed code: the alpha DAC's outputs at |code| (volts:
+    read_dac's), outp on refp for a code from 0, swapped for a negative one."""
+    refs = {}
+    for code in codes:
+        op, on = volts[("a", abs(code))]
+        refs[threshold_name(code)] = (op, on) if code >= 0 else (on, op)
+    return refs
+
+
+def run_thresholds(runs, env, refs, tag="latch_thr"):
+    """The flip (inp - inn, V) of a plain dt_latch with refp and refn at each pair of refs ({name: (refp, refn)}),
+    searched as latch_offset.py searches (its reference latches; the CTLE's output common mode from its own
+    operating point): ({name: flip}, details lines)."""
+    from stabaud import latch_offset
+
+    def runner(deck, name):
+        try:
+            return runs.spice(deck, name)
+        except BlockRunError as error:
+            raise latch_offset.LatchOffsetError(str(error)) from None
+
+    try:
+        got = latch_offset.measure(env["header"], env["netlist"], runs.folder, [], env["vdd"], env["gbps"], 0.0,
+                                   ROOT / "circuits" / "ctle.spice", runner=runner, checks=False, tag=tag,
+                                   references=refs)
+    except latch_offset.LatchOffsetError as error:
+        raise BlockRunError(f"latch thresholds: {error}") from None
+    return dict(got.flips), list(got.reruns), got.vcm
+
+
+def threshold_table(runs, env, dac_job, details, tag=""):
+    """The latch threshold table (interface C's latch_thr_ref and latch_thr) at THR_CODES from the alpha DAC's
+    operating points (dac_job: run_dac's future): (refp - refn at each code, the first 0; the flip at each).
+    Raises where the DAC's difference at code 0 exceeds THR_ZERO, its differences do not rise or a flip falls
+    by more than THR_FALL."""
+    _, _, values, volts = dac_job.result()
+    if abs(values[("a", 0)]) > THR_ZERO:
+        raise BlockRunError(f"latch thresholds: the alpha DAC gives {values[('a', 0)] * 1e3:.4f} mV at code 0, the "
+                            f"table's first point is 0 (at most {THR_ZERO * 1e3:g} mV)")
+    refs = threshold_refs(volts, THR_CODES)
+    flips, reruns, vcm = run_thresholds(runs, env, refs)
+    ref = [0.0] + [values[("a", c)] for c in THR_CODES[1:]]
+    thr = [flips[threshold_name(c)] for c in THR_CODES]
+    where = f" ({tag})" if tag else ""
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(thr) < -THR_FALL):
+        raise BlockRunError(f"latch thresholds{where}: refp - refn {ref}, flips {thr}: not rising")
+    details.append(f"latch threshold table{where} (a plain dt_latch, refp and refn at the alpha DAC's outputs, input "
+                   f"common mode {vcm:.4f} V), code: refp - refn -> flip, mV: " +
+                   ", ".join(f"{c}: {r * 1e3:.3f} -> {f * 1e3:.3f}" for c, r, f in zip(THR_CODES, ref, thr)))
+    details.extend(f"{line}{where}" for line in reruns)
+    return ref, thr
+
+
+def threshold_flips(env, folder, codes, jobs=JOBS):
+    """The held-out check of the latch threshold table: the flip of a plain dt_latch at each signed alpha DAC code
+    of `codes` (a negative code: the DAC's outputs swapped), its refp and refn at the DAC's outputs from its own
+    operating point run (eight latch loads), searched as threshold_table searches, all in `folder`. Returns
+    [(code, refp - refn V, flip V)] in the order of codes."""
+    env = check_env(env)
+    codes = check_codes(codes)
+    _check_jobs(jobs)
+    runs = Runs(Path(folder).resolve(), jobs)
+    _check_header(env, Path(env["header"]).read_text())
+    _, _, _, volts = run_dac(runs, env, sorted({abs(c) for c in codes} | {0, 127}), name="dac_check")
+    refs = threshold_refs(volts, codes)
+    flips, _, _ = run_thresholds(runs, env, refs, tag="latch_thr_check")
+    return [(c, refs[threshold_name(c)][0] - refs[threshold_name(c)][1], flips[threshold_name(c)]) for c in codes]
 
 
 # ---- interpolator and latch decks (python/stabaud/pi_decks.py; the latch decks in python/stabaud/block_decks.py)
@@ -1217,25 +1581,43 @@ def pi_and_latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, 
     return got, flips, at_alpha, alpha_v
 
 
-def _pulses_of(pulse_jobs, cs_codes, ui, n, details, tag=""):
-    """The pulse (1 ps grid), xdc and the all-minus check of each code from its two runs, with the details."""
-    pulses, xdc, xdc_check = {}, {}, {}
-    launch = PULSE_LEAD_BITS * ui
+def _fronts_of(fit_jobs, factor_of, plan, codes, ui, len_cm, details, tag=""):
+    """The front end of each code from its fit run (fit_code; factor_of(run): that run's 1 + m(t - cross)), with
+    the window check over every fitted sample (check_pulse_tail): {cs: {"pulse": 1 ps samples of the written
+    window, "xdc", "t0", "g": products x N_U at the file's pulse_dt}}, and the details."""
+    dt = PULSE_DT * write_every(len_cm)
+    nu = front_shape(ui, dt)["nu"]
     where = f" ({tag})" if tag else ""
-    for cs in cs_codes:
-        t_i, x_i = pulse_jobs[(cs, True)].result()
-        t_m, x_m = pulse_jobs[(cs, False)].result()
-        p = pulse_response(t_i, x_i, t_m, x_m, launch, PULSE_DT, n)
-        end = check_pulse_window(p, PULSE_DT, ui)
-        k, main, post, pre = cursors(p, PULSE_DT, ui)
-        pulses[cs] = p
-        xdc[cs] = float(x_i[0])
-        xdc_check[cs] = minus_plus_cursors(t_m, x_m, p, PULSE_DT, ui)
-        details.append(f"pulse cs {cs}{where}: main {main * 1e3:.3f} mV at {k * PULSE_DT * 1e12:.0f} ps, first post "
-                       f"{post * 1e3:.3f} mV, first pre {pre * 1e3:.3f} mV, last sample above "
-                       f"{PULSE_SHARE:.1%} at {end * 1e12:.0f} ps; xdc {xdc[cs] * 1e3:.3f} mV (operating point), "
-                       f"all-minus end + cursors {xdc_check[cs] * 1e3:.3f} mV")
-    return pulses, xdc
+    out = {}
+    for cs in codes:
+        run = fit_jobs[cs].result()
+        fit, seed, t0, peak = fit_code(run, factor_of(run), plan, ui)
+        count = math.floor(plan.n_taps * ui / PULSE_DT + 1e-9)
+        probe = fe.pulse_samples(fit, PULSE_DT, count)
+        skip = fe.aliased_samples(fit, PULSE_DT, count)
+        end = check_pulse_tail(probe, PULSE_DT, ui, plan.pulse_n, skip=skip)
+        pulse = probe[:plan.pulse_n]
+        k, main, post, pre = cursors(pulse, PULSE_DT, ui)
+        past = np.arange(probe.size) >= plan.pulse_n
+        after = np.abs(probe[past & ~skip]).max(initial=0.0)
+        after_skip = np.abs(probe[past & skip]).max(initial=0.0)
+        out[cs] = {"pulse": pulse, "xdc": fit.xdc, "t0": t0, "g": fe.g_samples(fit, dt, nu)}
+        details.append(
+            f"front end cs {cs}{where}: PRBS{plan.order} fit, {plan.rows} rows a phase at {fe.FIT_STEP * 1e12:g} ps "
+            f"phases, taps {plan.first_tap}..{plan.n_taps - 1}, {len(fit.masks) - len(fit.left_out)} of "
+            f"{len(fit.masks)} products ({len(fit.left_out)} the same columns as taps, left to them: masks "
+            f"{' '.join(str(fit.masks[j]) for j in fit.left_out) or 'none'}); residual rms "
+            f"{fit.residual_rms * 1e3:.3f} mV, max {fit.residual_max * 1e3:.3f} mV; main {main * 1e3:.3f} mV at "
+            f"{t0 * 1e12:.0f} ps (the window's centre; the linear pass's peak {seed * 1e12:.0f} ps, the last fit's "
+            f"{peak * 1e12:.0f} ps), first post {post * 1e3:.3f} mV, first pre {pre * 1e3:.3f} mV; xdc "
+            f"{fit.xdc * 1e3:.3f} mV (operating point {run.x[0] * 1e3:.3f} mV); last sample above {PULSE_SHARE:.1%} "
+            f"at {end * 1e12:.0f} ps, written to {(plan.pulse_n - 1) * PULSE_DT * 1e12:.0f} ps, fitted to "
+            f"{(probe.size - 1) * PULSE_DT * 1e12:.0f} ps (largest after the window {after / main:.2%} of the main "
+            f"cursor; {int(skip.sum())} samples of taps that took a product not checked, "
+            f"{int((past & skip).sum())} of them after the window, the largest {after_skip / main:.2%}); clocks at "
+            f"{run.cross * 1e12:.3f} ps (cki_cross "
+            f"{sources.CLOCK_EDGE / 2 * 1e12:g} ps)")
+    return out
 
 
 def _noise_of(noise_jobs, cs_codes, details, tag=""):
@@ -1252,7 +1634,7 @@ def _noise_of(noise_jobs, cs_codes, details, tag=""):
 
 
 def _dac_details(dac_job, details, tag=""):
-    alpha_fit, dlev_fit, dac_values = dac_job.result()
+    alpha_fit, dlev_fit, dac_values, _ = dac_job.result()
     where = f" ({tag})" if tag else ""
     details.append(f"alpha DAC{where}: {alpha_fit[0] * 1e3:.5f} mV a code, {alpha_fit[1] * 1e3:.4f} mV at code 0, "
                    f"worst residual {alpha_fit[2] * 1e3:.4f} mV (codes {ALPHA_DAC_CODES}, eight latch loads)")
@@ -1295,11 +1677,11 @@ def write_params(env, folder, len_cm=20.0, jobs=JOBS, cs_step=1, pi_end_step=PI_
     for every Cs code, whose file (folder/model_params_<corner>_drift.txt) is returned. The details go to
     folder/blockruns_details.txt (and blockruns_drift_details.txt).
 
-    jobs: ngspice runs at once, a whole count of at least 1. cs_step: pulses and noise at every cs_step-th Cs
-    code and at code 15, the others interpolated linearly between them (1: every code simulated). pi_end_step: the
-    interpolator's codes simulated at the ramp's ends (every pi_end_step-th; 1: all). drift_ends=False: the
-    corner's set alone (a comment line at its top says so); linearity=False: the linearity diagnostic is not run
-    (the details say so)."""
+    jobs: ngspice runs at once, a whole count of at least 1. cs_step: the front end's fit and noise at every
+    cs_step-th Cs code, at code 15 (and the fit at MOD_CS), the others interpolated linearly between them (1: every
+    code simulated). pi_end_step: the interpolator's codes simulated at the ramp's ends (every pi_end_step-th; 1:
+    all). drift_ends=False: the corner's set alone (a comment line at its top says so); linearity=False: the
+    held-out check is not run (the details say so)."""
     env = check_env(env)
     folder = Path(folder).resolve()
     _check_jobs(jobs)
@@ -1327,39 +1709,45 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
     _check_header(env, Path(env["header"]).read_text())
     vdd, gbps = env["vdd"], env["gbps"]
     ui, period = 1e-9 / gbps, 4e-9 / gbps
-    if abs(PULSE_LEAD_BITS * ui / PULSE_DT - round(PULSE_LEAD_BITS * ui / PULSE_DT)) > 1e-6:
-        raise BlockRunError(f"the isolated bit's launch ({PULSE_LEAD_BITS} UI) is not on the {PULSE_DT:g} s grid")
+    plan = fit_plan(gbps, len_cm)
+    fit_codes = sorted(set(cs_codes) | {MOD_CS})      # the modulation needs MOD_CS's fit run
     ports = _check_netlist(pi_lin, env)
     parts = _parts(env)
-    n = pulse_window(gbps, len_cm)
-    details = []
+    details, thr_lines = [], []
     try:
         with concurrent.futures.ThreadPoolExecutor(64) as pool:
             dac_job = pool.submit(run_dac, runs, env)
             pi_job = pool.submit(pi_and_latch, runs, pi_lin, "nominal", Path(env["header"]), env["netlist"], period,
                                  ports, vdd, list(range(PI_CODES)), dac_job, details)
-            pulse_jobs = {(cs, iso): pool.submit(run_pulse, runs, parts, env, cs, iso, n, len_cm)
-                          for cs in cs_codes for iso in (True, False)}
-            lin_job = pool.submit(run_linearity, runs, parts, env, len_cm) if linearity else None
+            fit_jobs = {cs: pool.submit(run_fit, runs, parts, env, cs, plan, len_cm) for cs in fit_codes}
+            mod_jobs = [pool.submit(run_modulation, runs, parts, env, k, plan, len_cm) for k in range(len(MOD_DELAYS))]
+            check_job = pool.submit(run_check, runs, parts, env, plan, len_cm) if linearity else None
             noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
             offset_job = pool.submit(run_latch_offsets, runs, env)
+            thr_job = pool.submit(threshold_table, runs, env, dac_job, thr_lines)
             sigma_job = pool.submit(run_sigma, runs, env, pi_lin)
-            pulses, xdc = _pulses_of(pulse_jobs, cs_codes, ui, n, details)
-            lin = _linearity(lin_job, pulses, xdc, len_cm, ui, details)
+            mod_runs = [fit_jobs[MOD_CS].result()] + [job.result() for job in mod_jobs]
+            mod = modulation_of(mod_runs, plan, period)
+            _modulation_details(mod, mod_runs, plan, period, details)
+            fronts = _fronts_of(fit_jobs, lambda run: lambda t: 1 + fe.modulation_at(mod.coef, t - run.cross, period),
+                                plan, fit_codes, ui, len_cm, details)
             noise = _noise_of(noise_jobs, cs_codes, details)
             alpha_fit, dlev_fit = _dac_details(dac_job, details)
+            thr_ref, thr = thr_job.result()
+            details.extend(thr_lines)
             result = pi_job.result()
             latch_offsets, offset_lines = offset_job.result()
             details.extend(offset_lines)
             latch_noise, clock_jitter, sigma_lines = sigma_job.result()
             details.extend(sigma_lines)
+            check_run = check_job.result() if check_job is not None else None
     except BaseException:
         runs.abort.set()
         raise
-    if len(cs_codes) < N_CS:
-        details.append(f"Cs codes simulated: {cs_codes}; the others' pulses, xdc and noise interpolated linearly")
-    pulses = dict(enumerate(interpolate_codes(pulses)))
-    xdc = [float(v) for v in interpolate_codes(xdc)]
+    if len(fit_codes) < N_CS:
+        details.append(f"Cs codes simulated: front end {fit_codes}, noise {cs_codes}; the others' pulses, products, "
+                       "window centres, xdc and noise interpolated linearly")
+    front = {key: interpolate_codes({cs: f[key] for cs, f in fronts.items()}) for key in ("pulse", "xdc", "t0", "g")}
     noise = [float(v) for v in interpolate_codes(noise)]
 
     _, raw_p, raw_n = result[0]
@@ -1373,24 +1761,30 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
     tsample, width, zero = _latch_details("nominal", result, details)
     alpha_v = result[3]
 
-    written, written_dt = written_pulses(pulses, len_cm, ui)
+    written, written_dt = written_pulses(dict(enumerate(front["pulse"])), len_cm, ui)
     if written_dt != PULSE_DT:
         details.append(f"pulses written every {written_dt * 1e12:g} ps (one 1 ps sample in "
                        f"{round(written_dt / PULSE_DT)} at {len_cm:g} cm), {len(written[0])} samples each")
+    shape = front_shape(ui, written_dt)
     values = {
         "ui": ui, "vdd": vdd, "len_cm": len_cm, "pulse_dt": written_dt, "pulse_n": len(written[0]),
         **{f"pulse_cs{cs}": written[cs] for cs in range(N_CS)},
-        "xdc_cs": xdc, "noise_rms_cs": noise,
+        "xdc_cs": [float(v) for v in front["xdc"]], "noise_rms_cs": noise,
         # python/stabaud/sigma_runs.py: kT/C over the first stage's gain; the clock path's noise over its slopes
         "latch_noise": latch_noise, "clock_jitter": clock_jitter,
+        "fe_win": fe.WIN, "vt_masks": fe.masks(), "vt_nu": shape["nu"], "vt_t0_cs": [float(v) for v in front["t0"]],
+        **{f"vt_cs{cs}": np.asarray(front["g"][cs]).ravel() for cs in range(N_CS)},
+        "clk_mod": fe.share_samples(fe.latch_share(mod.coef), written_dt, shape["mod"], period),
         "clock_delay": lane_clock_delay(), "cki_cross": sources.CLOCK_EDGE / 2,
         "pi_delay_p": delay_p, "pi_delay_n": delay_n,
         "latch_tsample": tsample, "latch_aperture": width,
         # ASAP7 has no mismatch models: each model latch takes the measured offset of a dt_latch on a fixed seed
         # (run_latch_offsets, LATCH_OFFSET_SEEDS), the sign model/dt_latch_m.sv gives it
         "latch_offset": latch_offsets,
-        "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0],
+        "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0], "latch_thr_ref": thr_ref, "latch_thr": thr,
     }
+    check = _check(check_run, values, period, details)
+    _front_end_walls(runs, details)
     _spent(runs, wall0, cpu0, jobs, details)
     comments = [
         f"Stabaud model parameters at corner {env['corner']} ({env['process']}, {vdd:g} V, {env['temp']:g} C, "
@@ -1398,17 +1792,23 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
         NO_DRIFT_ENDS_NOTE,
         "Generated by python/stabaud/blockruns.py (write_params) from ngspice runs of the blocks on transistors;",
         "do not edit by hand. Items, units and order: interface C of the model (name count values, SI units).",
-        f"pulse: front end with nine latch loads, p = (x_iso - x_minus)/2, {written_dt * 1e12:g} ps samples from the "
-        f"bit's launch (simulated on a {PULSE_DT * 1e12:g} ps grid; {_lead_words(gbps, len_cm, n)}); noise "
-        f"integrated {NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
+        f"front end: a least-squares fit of one PRBS{plan.order} period of the front end with nine latch loads at "
+        f"each Cs code ({fe.FIT_STEP * 1e12:g} ps phases): xdc, the pulse (taps, {written_dt * 1e12:g} ps samples "
+        f"from the bit's launch) and the {len(fe.masks())} odd products of bits n*-{fe.WIN}..n*+{fe.WIN} around "
+        f"vt_t0_cs, on the slicer input divided by the runs' clock load modulation (clk_mod: one latch's share, "
+        f"from runs at Cs {MOD_CS} with the bench clocks at {len(MOD_DELAYS) + 1} instants); noise integrated "
+        f"{NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
         f"latch_tsample: the latch's flip at +-alpha code {LATCH_ALPHA_CODE} ({alpha_v * 1e3:.2f} mV); at a zero "
         f"threshold its instant is {zero * 1e12:.3f} ps; latch_aperture at a zero threshold.",
         f"latch_offset: dt_latch's mismatch offset on seeds {LATCH_OFFSET_SEEDS[0]} to "
         f"{LATCH_OFFSET_SEEDS[-1]} (h0 l0 h1 l1 h2 l2 h3 l3 adaptive; python/stabaud/latch_offset.py)." +
-        ("" if len(cs_codes) == N_CS else f" Cs codes simulated {cs_codes}, the others interpolated."),
-        (f"linearity at cs {LINEARITY_CS}: error max {lin['max'] * 1e3:.3f} mV, rms {lin['rms'] * 1e3:.3f} mV "
-         f"(at the main cursor's phase {lin['max_at'] * 1e3:.3f}, {lin['rms_at'] * 1e3:.3f} mV) against a PRBS7 run."
-         if lin is not None else f"linearity at cs {LINEARITY_CS}: not run."),
+        ("" if len(fit_codes) == N_CS else f" Cs codes simulated {fit_codes}, the others interpolated."),
+        f"latch_thr: a plain dt_latch's flip with refp and refn at the alpha DAC's outputs at codes "
+        f"{' '.join(map(str, THR_CODES))} (latch_thr_ref: their difference, the first 0).",
+        (f"held-out check at cs {CHECK_CS}: a PRBS7 run with the clocks {CHECK_DELAY * period * 1e12:g} ps later, "
+         f"against the model's front end: error rms {check['rms'] * 1e3:.3f} mV, max {check['max'] * 1e3:.3f} mV "
+         f"(at the window's centre {check['rms_at'] * 1e3:.3f}, {check['max_at'] * 1e3:.3f} mV)."
+         if check is not None else f"held-out check at cs {CHECK_CS}: not run."),
     ]
     path = folder / f"model_params_{env['corner']}.txt"
     path.write_text(format_params(values, comments))
@@ -1417,29 +1817,69 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
     return path
 
 
-def _linearity(lin_job, pulses, xdc, len_cm, ui, details):
-    if lin_job is None:
-        details.append(f"linearity at cs {LINEARITY_CS}: not run (write_params linearity=False); no item of "
-                       "the file comes from it")
+def _modulation_details(mod, mod_runs, plan, period, details):
+    """The clock load modulation's details: the runs' clocks, the fit, m and one latch's mu."""
+    tau = np.arange(0, period, PULSE_DT)
+    m = fe.modulation_at(mod.coef, tau, period)
+    mu = fe.modulation_at(fe.latch_share(mod.coef), tau, period)
+    h = int(np.argmin(mod.spread)) + 1
+    details.append(
+        f"clock load modulation at Cs {MOD_CS}: its fit run and {len(MOD_DELAYS)} runs of the first {plan.mod_bits} "
+        f"of its bits with the bench clocks " + ", ".join(f"{r.clock_delay * 1e12:.3f}" for r in mod_runs) +
+        " ps later; phase-0 latch clocks crossing at " + ", ".join(f"{r.cross * 1e12:.3f}" for r in mod_runs) +
+        f" ps (clock delay + cki_cross {sources.CLOCK_EDGE / 2 * 1e12:g} ps " +
+        ", ".join(f"{(r.cross - r.clock_delay - sources.CLOCK_EDGE / 2) * 1e12:+.3f}" for r in mod_runs) +
+        " ps), phase 1's " + ", ".join(f"{(r.cross_q - r.cross) * 1e12:.3f}" for r in mod_runs) +
+        f" ps after; m to harmonic {fe.MOD_ORDER} (smallest phase spread {mod.spread.min():.3f} at harmonic {h}), "
+        f"{mod.rounds} rounds, residual rms {mod.residual_rms * 1e3:.3f} mV from {plan.mod_from * 1e9:.3f} to "
+        f"{plan.mod_to * 1e9:.3f} ns; m rms {np.sqrt(np.mean(m ** 2)):.3%}, {m.min():+.3%} at "
+        f"{np.argmin(m) * PULSE_DT * 1e12:.0f} ps to {m.max():+.3%} at {np.argmax(m) * PULSE_DT * 1e12:.0f} ps; "
+        f"one latch's share mu (m's harmonics over the latches a phase, 3 2 2 2: 9 at the multiples of 4, 1 "
+        f"elsewhere) rms {np.sqrt(np.mean(mu ** 2)):.3%}, {mu.min():+.3%} at {np.argmin(mu) * PULSE_DT * 1e12:.0f} "
+        f"ps to {mu.max():+.3%} at {np.argmax(mu) * PULSE_DT * 1e12:.0f} ps after its clk's rising crossing")
+
+
+def model_x(values, cs, run, period):
+    """The model's slicer input at a front-end run's times: front_end_v (1 + the nine latches' modulation from
+    clk_mod at the run's measured crossing)."""
+    bits = run.bits
+    return lambda t: fe.front_end_v(values, cs, bits, t) * fe.load_factor(
+        np.asarray(values["clk_mod"], dtype=float), float(values["pulse_dt"]), period, [run.cross], t)
+
+
+def _check(run, values, period, details):
+    """The held-out check (run_check) against the model's x(t): error rms and max over 1 ps from the end of its
+    taps' first reach to the end of its last whole window, and at each bit's window centre."""
+    if run is None:
+        details.append(f"held-out check at cs {CHECK_CS}: not run (write_params linearity=False); no item of the "
+                       "file comes from it")
         return None
-    bits, t_l, x_l = lin_job.result()
-    window = (t_l >= linearity_start(len_cm, ui))
-    predicted = superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], t_l[window])
-    err = x_l[window] - predicted
-    k_l, main_l = cursors(pulses[LINEARITY_CS], PULSE_DT, ui)[:2]
-    lin = {"max": float(np.max(np.abs(err))), "rms": float(np.sqrt(np.mean(err ** 2))), "main": main_l,
-           "from": float(t_l[window][0]), "to": float(t_l[window][-1])}
-    # the same at the main cursor's phase: the instants where the latches sample
-    at = np.arange(math.ceil((lin["from"] - k_l * PULSE_DT) / ui), math.floor((lin["to"] - k_l * PULSE_DT) / ui))
-    at = at * ui + k_l * PULSE_DT
-    err_at = np.interp(at, t_l, x_l) - superpose(pulses[LINEARITY_CS], PULSE_DT, ui, bits, xdc[LINEARITY_CS], at)
-    lin["max_at"], lin["rms_at"] = float(np.max(np.abs(err_at))), float(np.sqrt(np.mean(err_at ** 2)))
-    details.append(f"linearity at cs {LINEARITY_CS}: PRBS7 {len(bits)} bits, slicer input against the sum "
-                   f"of shifted pulses from {lin['from'] * 1e9:.3f} to {lin['to'] * 1e9:.3f} ns: error max "
-                   f"{lin['max'] * 1e3:.3f} mV ({lin['max'] / main_l:.2%} of the main cursor), rms "
-                   f"{lin['rms'] * 1e3:.3f} mV ({lin['rms'] / main_l:.2%}); at the main cursor's phase "
-                   f"({at.size} bits) max {lin['max_at'] * 1e3:.3f} mV, rms {lin['rms_at'] * 1e3:.3f} mV")
-    return lin
+    ui, dt = float(values["ui"]), float(values["pulse_dt"])
+    n = np.asarray(values[f"pulse_cs{CHECK_CS}"]).size
+    start = math.ceil((n - 1) * dt / ui) * ui
+    last = (len(run.bits) - fe.WIN - 1) * ui
+    times = np.arange(start, last, PULSE_DT)
+    predict = model_x(values, CHECK_CS, run, period)
+    err = np.interp(times, run.t, run.x) - predict(times)
+    t0 = float(values["vt_t0_cs"][CHECK_CS])
+    at = np.arange(math.ceil((start - t0) / ui), math.floor((last - t0) / ui)) * ui + t0
+    err_at = np.interp(at, run.t, run.x) - predict(at)
+    out = {"rms": float(np.sqrt(np.mean(err ** 2))), "max": float(np.max(np.abs(err))),
+           "rms_at": float(np.sqrt(np.mean(err_at ** 2))), "max_at": float(np.max(np.abs(err_at)))}
+    details.append(f"held-out check at cs {CHECK_CS}: PRBS7 {len(run.bits)} bits, the bench clocks "
+                   f"{run.clock_delay * 1e12:.3f} ps later (crossing at {run.cross * 1e12:.3f} ps), slicer input "
+                   f"against the model's front_end_v x (1 + the latches' clk_mod) from {start * 1e9:.3f} to "
+                   f"{last * 1e9:.3f} ns: error rms {out['rms'] * 1e3:.3f} mV, max {out['max'] * 1e3:.3f} mV; at "
+                   f"the window's centre ({at.size} bits) rms {out['rms_at'] * 1e3:.3f} mV, max "
+                   f"{out['max_at'] * 1e3:.3f} mV")
+    return out
+
+
+def _front_end_walls(runs, details):
+    walls = {name: sec for name, sec in runs.times.items() if name.split(":")[-1].startswith("fe_")}
+    if walls:
+        details.append("front-end runs' wall: " +
+                       ", ".join(f"{name} {sec:.1f} s" for name, sec in sorted(walls.items())))
 
 
 def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_step=PI_END_STEP):
@@ -1447,10 +1887,12 @@ def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_ste
     of each end) in `folder` (sub-folders start and end), and a new parameter file
     folder/model_params_<corner>_drift.txt: every item of `params` (the corner's set: a path, whose comment lines
     are kept, or read_params' dict; it must hold no ends) and every end item (item_counts): the front end's
-    pulses, xdc and noise at `cs_codes` (None: every Cs code; the codes listed as drift_cs), the interpolator
-    tables (every pi_end_step-th code simulated, the others by interpolation of the difference from the
-    corner's delays), the latch's instant at +-alpha and window, the latch offsets on the same seeds and both
-    DAC steps. Returns the file's path; the details go to folder/blockruns_drift_details.txt."""
+    pulses, products, window centres, xdc and noise at `cs_codes` (None: every Cs code; the codes listed as
+    drift_cs; each end's fit runs divided by the corner's clock load modulation, clk_mod, at the run's own
+    crossings), the interpolator tables (every pi_end_step-th code simulated, the others by interpolation of the
+    difference from the corner's delays), the latch's instant at +-alpha and window, the latch offsets on the same
+    seeds, both DAC steps and the latch threshold table. Returns the file's path; the details go to
+    folder/blockruns_drift_details.txt."""
     env = check_env(env)
     folder = Path(folder).resolve()
     _check_jobs(jobs)
@@ -1472,6 +1914,7 @@ def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_ste
     missing = [name for name, _ in item_counts(2, sigma=False) if name not in params]
     if missing:
         raise BlockRunError(f"params: {', '.join(missing)} missing")
+    check_front_items(params, "params")
     if cs_codes is None:
         codes = list(range(N_CS))
     else:
@@ -1491,7 +1934,8 @@ def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_ste
     _check_header(env, header_text)
     pi_lin = load_pi_lin()
     ports = _check_netlist(pi_lin, env)
-    n = pulse_window(gbps, len_cm)
+    plan = fit_plan(gbps, len_cm)
+    clk_mod = np.asarray(params["clk_mod"], dtype=float)
     runs = Runs(folder, jobs)
     envs, subs = {}, {}
     for tag in RAMP_TAGS:
@@ -1502,6 +1946,11 @@ def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_ste
         subs[tag] = runs.sub(tag)
     details = []
     jobs_of = {}
+    thr_lines = {tag: [] for tag in RAMP_TAGS}
+
+    def factor_of(run):    # the corner's modulation at the run's own crossings
+        return lambda t: fe.load_factor(clk_mod, float(params["pulse_dt"]), period, [run.cross], t)
+
     try:
         with concurrent.futures.ThreadPoolExecutor(64) as pool:
             for tag in RAMP_TAGS:
@@ -1512,21 +1961,23 @@ def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_ste
                     "dac": dac_job,
                     "pi": pool.submit(pi_and_latch, r, pi_lin, tag, e["header"], e["netlist"], period, ports,
                                       e["vdd"], list(range(0, PI_CODES, int(pi_end_step))), dac_job, details),
-                    "pulse": {(cs, iso): pool.submit(run_pulse, r, parts, e, cs, iso, n, len_cm)
-                              for cs in codes for iso in (True, False)},
+                    "fit": {cs: pool.submit(run_fit, r, parts, e, cs, plan, len_cm) for cs in codes},
                     "noise": {cs: pool.submit(run_noise, r, parts, e, cs, len_cm) for cs in codes},
                     "offsets": pool.submit(run_latch_offsets, r, e),
+                    "thr": pool.submit(threshold_table, r, e, dac_job, thr_lines[tag], tag),
                 }
             got = {}
             for tag in RAMP_TAGS:
                 j = jobs_of[tag]
-                pulses, xdc = _pulses_of(j["pulse"], codes, ui, n, details, tag)
+                fronts = _fronts_of(j["fit"], factor_of, plan, codes, ui, len_cm, details, tag)
                 noise = _noise_of(j["noise"], codes, details, tag)
                 alpha_fit, dlev_fit = _dac_details(j["dac"], details, tag)
+                thr = j["thr"].result()
+                details.extend(thr_lines[tag])
                 result = j["pi"].result()
                 offsets, offset_lines = j["offsets"].result()
                 details.extend(f"{line} ({tag})" for line in offset_lines)
-                got[tag] = (pulses, xdc, noise, alpha_fit, dlev_fit, result, offsets)
+                got[tag] = (fronts, noise, alpha_fit, dlev_fit, result, offsets, thr)
     except BaseException:
         runs.abort.set()
         raise
@@ -1536,8 +1987,8 @@ def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_ste
                    "drift_temp": [RAMP[t][1] for t in RAMP_TAGS]})
     windows = {}
     for tag in RAMP_TAGS:
-        pulses, xdc, noise, alpha_fit, dlev_fit, result, offsets = got[tag]
-        written, written_dt = written_pulses(pulses, len_cm, ui)
+        fronts, noise, alpha_fit, dlev_fit, result, offsets, thr = got[tag]
+        written, written_dt = written_pulses({cs: f["pulse"] for cs, f in fronts.items()}, len_cm, ui)
         if written_dt != params["pulse_dt"] or any(len(w) != int(params["pulse_n"]) for w in written.values()):
             raise BlockRunError(f"pulses at the ramp's {tag}: {len(written[codes[0]])} samples of {written_dt:g} s, "
                                 f"the corner's set {int(params['pulse_n'])} of {params['pulse_dt']:g} s")
@@ -1550,23 +2001,33 @@ def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_ste
                        f"{np.max(ep - params['pi_delay_p']) * 1e12:+.3f})")
         tsample, width, _ = _latch_details(tag, result, details)
         windows[tag] = width
+        if np.atleast_1d(params["latch_thr_ref"]).size != len(thr[0]):
+            raise BlockRunError(f"latch thresholds at the ramp's {tag}: {len(thr[0])} points, the corner's set "
+                                f"{np.atleast_1d(params['latch_thr_ref']).size}")
         values.update({f"pulse_cs{cs}_{tag}": written[cs] for cs in codes})
-        values.update({f"xdc_cs_{tag}": [xdc[cs] for cs in codes], f"noise_rms_cs_{tag}": [noise[cs] for cs in codes],
+        values.update({f"vt_cs{cs}_{tag}": np.asarray(fronts[cs]["g"]).ravel() for cs in codes})
+        values.update({f"xdc_cs_{tag}": [fronts[cs]["xdc"] for cs in codes],
+                       f"vt_t0_cs_{tag}": [fronts[cs]["t0"] for cs in codes],
+                       f"noise_rms_cs_{tag}": [noise[cs] for cs in codes],
                        f"pi_delay_p_{tag}": ep, f"pi_delay_n_{tag}": en, f"latch_tsample_{tag}": tsample,
                        f"latch_aperture_{tag}": width, f"latch_offset_{tag}": offsets,
-                       f"dac_step_{tag}": alpha_fit[0], f"dlev_step_{tag}": dlev_fit[0]})
+                       f"dac_step_{tag}": alpha_fit[0], f"dlev_step_{tag}": dlev_fit[0],
+                       f"latch_thr_ref_{tag}": thr[0], f"latch_thr_{tag}": thr[1]})
     for name, corner_value in (("latch_tsample", params["latch_tsample"]), ("dac_step", params["dac_step"])):
         details.append(f"{name}: start {values[name + '_start']:.6g}, corner {corner_value:.6g}, end "
                        f"{values[name + '_end']:.6g}")
+    _front_end_walls(runs, details)
     spent_cpu, spent_wall = _spent(runs, wall0, cpu0, jobs, details)
     comments = comments_in + [
         f"Drift ramp ends by python/stabaud/blockruns.py (write_drift_params) from ngspice runs of the blocks on "
         f"transistors at the corner's process and wscale with the supply and temperature of each end: start "
         f"{RAMP['start'][0]:g} V {RAMP['start'][1]:g} C, end {RAMP['end'][0]:g} V {RAMP['end'][1]:g} C; the front "
-        f"end's pulses, xdc and noise at Cs {' '.join(str(c) for c in codes)} (drift_cs), the interpolator at every "
+        f"end's fit (pulses, products, window centres, xdc; each end's runs divided by the corner's clk_mod) and "
+        f"noise at Cs {' '.join(str(c) for c in codes)} (drift_cs), the interpolator at every "
         f"{pi_end_step}th code (the others interpolated), the latch's instant at +-alpha code {LATCH_ALPHA_CODE} of "
-        f"each end's DAC and its window, the latch offsets on the same seeds, both DAC steps; latch 10-90 % window "
-        f"at the start {windows['start'] * 1e12:.3f} ps, end {windows['end'] * 1e12:.3f} ps.",
+        f"each end's DAC and its window, the latch offsets on the same seeds, both DAC steps, the latch threshold "
+        f"table at each end's DAC outputs; latch 10-90 % window at the start {windows['start'] * 1e12:.3f} ps, end "
+        f"{windows['end'] * 1e12:.3f} ps.",
     ]
     path = folder / f"model_params_{env['corner']}_drift.txt"
     path.write_text(format_params(values, comments))

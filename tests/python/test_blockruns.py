@@ -1,5 +1,7 @@
 """Tests of the block runs' measurements, decks and parameter file (python/stabaud/blockruns.py)."""
 
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -133,34 +135,56 @@ def test_pulse_window_check():
     assert br.pulse_extent(p, DT) == pytest.approx(1400e-12 + 2 * UI - 0.05 / 3 * UI, abs=3e-12)
 
 
-def test_superpose_known_sum_and_bad_bits():
-    t, p = known_pulse(n=1600, at=100e-12)
-    bits = [1, 0, 1, 1]
-    times = np.array([100e-12 + 2 * UI])          # the main cursor of bit 2
-    x = br.superpose(p, DT, UI, bits, 0.005, times)
-    # bit 2 main (+0.1), bit 1 post (-0.03), bit 3 pre (+0.01), xdc 0.005
-    assert x[0] == pytest.approx(0.005 + 0.1 - 0.03 + 0.01, abs=1e-3)
-    with pytest.raises(br.BlockRunError):
-        br.superpose(p, DT, UI, [1, 2], 0.0, times)
-
-
-def test_minus_plus_cursors_gives_xdc_of_a_linear_run():
-    _, p = known_pulse(n=1600, at=100e-12)
-    grid = np.arange(p.size) * DT
-    t = np.arange(0, 3e-9, DT)
-    x_minus = 0.003 - sum(np.interp(t - j * UI, grid, p, left=0, right=0) for j in range(int(3e-9 / UI) + 1))
-    assert br.minus_plus_cursors(t, x_minus, p, DT, UI) == pytest.approx(0.003, abs=1e-6)
+def eye_set(p, t0=1400e-12, xdc=0.0, g=None):
+    """A parameter set's front end at Cs 0 (the other codes alike): the pulse p (1 ps), xdc, the window's centre
+    t0 and the products' g (57 x 63; none: 0)."""
+    values = {"ui": UI, "pulse_dt": DT, "fe_win": 3, "vt_masks": br.fe.masks(), "vt_nu": 63,
+              "vt_t0_cs": np.full(16, t0), "xdc_cs": np.full(16, xdc)}
+    for cs in range(16):
+        values[f"pulse_cs{cs}"] = p
+        values[f"vt_cs{cs}"] = (np.zeros((57, 63)) if g is None else g).ravel()
+    return values
 
 
 def test_dfe_eye_known_answer_and_closed():
     _, p = known_pulse()
-    height, phase = br.dfe_eye(p, DT, UI)
+    height, phase = br.dfe_eye(eye_set(p), 0)
     assert height == pytest.approx(2 * (0.1 - 0.01), abs=1e-3)     # the post-cursor is the DFE's; the pre is not
     assert phase == pytest.approx(1400e-12, abs=2e-12)
     _, closed = known_pulse(main=0.1, post=0.03, pre=0.06)
     t = np.arange(closed.size) * DT
     closed = closed + triangle(t, 1400e-12 + 2 * UI, 0.05)              # a second post-cursor the DFE can't take
-    assert br.dfe_eye(closed, DT, UI)[0] < 0
+    assert br.dfe_eye(eye_set(closed), 0)[0] < 0
+
+
+def test_dfe_eye_takes_the_products():
+    # g = 20 mV on the product of bits n-1, n, n+1: for a decided 1 after c, x = main + post c + (pre + g c)
+    # b_(n+1): the eye is 2 main - |pre + g| - |pre - g| = 2 (0.1 - 0.02), not the linear 2 (0.1 - 0.01)
+    _, p = known_pulse()
+    g = np.zeros((57, 63))
+    g[br.fe.masks().index(0b0011100)] = 0.02
+    assert br.dfe_eye(eye_set(p, g=g), 0)[0] == pytest.approx(2 * (0.1 - 0.02), abs=1e-3)
+    assert br.dfe_eye(eye_set(p, g=-g), 0)[0] == pytest.approx(2 * (0.1 - 0.02), abs=1e-3)
+    assert br.dfe_eyes(eye_set(p, g=g))[7] == pytest.approx(2 * (0.1 - 0.02), abs=1e-3)
+
+
+def test_pulse_tail_check_sees_the_fit_past_the_window():
+    t, p = known_pulse(n=4000)
+    echo = triangle(t, 3800e-12, 0.0007)                                # 0.7 % past a 2,750-sample window
+    with pytest.raises(br.BlockRunError, match="the fit reaches 3999 ps"):
+        br.check_pulse_tail(p + echo, DT, UI, 2750)
+    assert br.check_pulse_tail(p + echo * 0.5, DT, UI, 2750) == pytest.approx(1400e-12 + 2 * UI - 0.05 / 3 * UI,
+                                                                              abs=3e-12)
+    assert br.check_pulse_tail(p + echo, DT, UI, 3900) == pytest.approx(3800e-12 + UI * (1 - 0.5 / 0.7), abs=3e-12)
+    # the samples of taps that took a product are left out of the check; the main cursor's may not be
+    skip = np.zeros(p.size, dtype=bool)
+    skip[3700:3900] = True
+    assert br.check_pulse_tail(p + echo, DT, UI, 2750, skip=skip) < 1.6e-9
+    skip[1400] = True
+    with pytest.raises(br.BlockRunError, match="hold its main cursor"):
+        br.check_pulse_tail(p + echo, DT, UI, 2750, skip=skip)
+    with pytest.raises(br.BlockRunError, match="not the pulse's"):
+        br.check_pulse_tail(p + echo, DT, UI, 2750, skip=skip[:100])
 
 
 # ---------------------------------------------------------------------------------------------- noise
@@ -380,9 +404,28 @@ def test_noise_deck(env):
 
 def test_dac_deck(env):
     deck, probes = br.dac_deck(env)
+    assert br.ALPHA_DAC_CODES == br.THR_CODES == (0, 16, 32, 48, 64, 80, 96, 112, 127)
     assert len(probes) == len(br.ALPHA_DAC_CODES) + len(br.DLEV_DAC_CODES) + 1
     assert deck.count(" dt_latch") == 8 * len(br.ALPHA_DAC_CODES) + len(br.DLEV_DAC_CODES) + 1
     assert "xdaca64 ca64_0 ca64_1 ca64_2 ca64_3 ca64_4 ca64_5 ca64_6 nega64 opa64 ona64 vdd 0 rdac7" in deck
+    assert "print v(opa16)-v(ona16)" in deck and "print v(opa16)" in deck and "print v(ona16)" in deck
+    deck, probes = br.dac_deck(env, (5, 7))
+    assert [p[:2] for p in probes if p[0] == "a"] == [("a", 5), ("a", 7)]
+
+
+def test_read_dac_gives_both_outputs_and_refuses_a_garbled_log(env):
+    _, probes = br.dac_deck(env, (0, 16))
+    lines = []
+    for kind, code, tag in probes:
+        op, on = 0.45 + 1e-3 * code, 0.45 - 1e-3 * code
+        lines += [f"v(op{tag})-v(on{tag}) = {op - on:.6e}", f"v(op{tag}) = {op:.6e}", f"v(on{tag}) = {on:.6e}"]
+    values, volts = br.read_dac("\n".join(lines) + "\n", probes)
+    assert values[("a", 16)] == pytest.approx(0.032) and volts[("a", 16)] == pytest.approx((0.466, 0.434))
+    with pytest.raises(br.BlockRunError, match="prints no output for a16"):
+        br.read_dac("\n".join(l for l in lines if not l.startswith("v(ona16)")) + "\n", probes)
+    bad = [l.replace("v(opa16) = 4.660000e-01", "v(opa16) = 4.760000e-01") for l in lines]
+    with pytest.raises(br.BlockRunError, match="do not differ by"):
+        br.read_dac("\n".join(bad) + "\n", probes)
 
 
 def test_pi_decks_write_their_own_files(env):
@@ -403,15 +446,23 @@ def test_run_for_length(env):
 
 # ---------------------------------------------------------------------------------------------- the file
 
+THR_REF = np.array([0.0, 32, 64, 96, 128, 160, 192, 224, 254]) * 1e-3
+
+
 def example_values(pulse_n=40):
     v = {"ui": UI, "vdd": 0.7, "len_cm": 20.0, "pulse_dt": DT, "pulse_n": pulse_n}
     for cs in range(16):
         v[f"pulse_cs{cs}"] = np.linspace(0, 0.1, pulse_n) * (cs + 1)
     v.update({"xdc_cs": np.zeros(16), "noise_rms_cs": np.full(16, 1e-3), "clock_delay": 0.0, "cki_cross": 10e-12})
+    v.update({"fe_win": 3, "vt_masks": br.fe.masks(), "vt_nu": 63, "vt_t0_cs": np.full(16, 20e-12)})
+    for cs in range(16):
+        v[f"vt_cs{cs}"] = np.linspace(-1e-3, 1e-3, 57 * 63) * (cs + 1)
+    v["clk_mod"] = 0.02 * np.sin(2 * np.pi * np.arange(250) / 250)
     for name in ("pi_delay_p", "pi_delay_n"):
         v[name] = 140e-12 + np.arange(64) * 3.9e-12
     v.update({"latch_tsample": 5.6e-12, "latch_aperture": 5.1e-12, "latch_offset": np.zeros(9), "dac_step": 2e-3,
-              "dlev_step": 2e-3, "latch_noise": 134e-6, "clock_jitter": 268e-15})
+              "dlev_step": 2e-3, "latch_noise": 134e-6, "clock_jitter": 268e-15,
+              "latch_thr_ref": THR_REF, "latch_thr": 0.99 * THR_REF + 1e-3})
     return v
 
 
@@ -423,7 +474,11 @@ def example_drift_values(codes=(3, 4, 5), pulse_n=40):
     for tag, k in (("start", 0.9), ("end", 1.2)):
         for c in codes:
             v[f"pulse_cs{c}_{tag}"] = k * v[f"pulse_cs{c}"]
+        for c in codes:
+            v[f"vt_cs{c}_{tag}"] = k * v[f"vt_cs{c}"]
         v.update({f"xdc_cs_{tag}": np.full(len(codes), 1e-3 * k), f"noise_rms_cs_{tag}": np.full(len(codes), k * 1e-3),
+                  f"vt_t0_cs_{tag}": np.full(len(codes), k * 20e-12), f"latch_thr_ref_{tag}": k * THR_REF,
+                  f"latch_thr_{tag}": k * (0.99 * THR_REF + 1e-3),
                   f"pi_delay_p_{tag}": k * v["pi_delay_p"], f"pi_delay_n_{tag}": k * v["pi_delay_n"],
                   f"latch_tsample_{tag}": k * 5.6e-12, f"latch_aperture_{tag}": k * 5.1e-12,
                   f"latch_offset_{tag}": np.full(9, 1e-3 * k), f"dac_step_{tag}": k * 2e-3,
@@ -475,6 +530,43 @@ def test_read_params_refuses_bad_files(tmp_path, edit):
         br.read_params(path)
 
 
+def _replace(name, count, values):
+    return lambda lines: [f"{name} {count} " + " ".join(str(v) for v in values) if l.startswith(f"{name} ") else l
+                          for l in lines]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: [l for l in lines if not l.startswith("vt_cs3 ")], "vt_cs3 missing"),
+    (lambda lines: [l for l in lines if not l.startswith("fe_win ")], "fe_win missing"),
+    (lambda lines: [l for l in lines if not l.startswith("vt_nu ")], "vt_nu missing"),
+    (lambda lines: [l for l in lines if not l.startswith("clk_mod ")], "clk_mod missing"),
+    (lambda lines: [l for l in lines if not l.startswith("latch_thr ")], "latch_thr missing"),
+    (lambda lines: [l for l in lines if not l.startswith("latch_thr_ref ")], "latch_thr_ref missing"),
+    (_replace("vt_nu", 1, [62]), "vt_cs0 has 3591 values, expected 3534"),
+    (_replace("vt_nu", 1, ["6x"]), "vt_nu: a count or value does not parse"),
+    (_replace("clk_mod", 249, [0.0] * 249), "clk_mod has 249 values, expected 250"),
+    (_replace("vt_masks", 57, list(reversed(br.fe.masks()))), "vt_masks: not the 57 odd products"),
+    (_replace("fe_win", 1, [2.5]), "fe_win 2.5"),
+    (_replace("latch_thr_ref", 9, [0.001] + list(THR_REF[1:])), "latch_thr_ref: at least two points, the first 0"),
+    (_replace("latch_thr_ref", 9, THR_REF[[0, 2, 1, 3, 4, 5, 6, 7, 8]]), "latch_thr_ref: .* strictly rising"),
+    (_replace("latch_thr", 9, -THR_REF), "latch_thr: one flip a point of latch_thr_ref, none more than 1 mV"),
+    (_replace("latch_thr", 8, THR_REF[:8]), "latch_thr has 8 values, expected 9"),
+    (_replace("vt_t0_cs", 16, [20e-12] * 15 + [45e-12]), "vt_t0_cs: a window centre outside"),
+])
+def test_read_params_names_a_bad_front_end_item(tmp_path, edit, message):
+    lines = br.format_params(example_values(), []).splitlines()
+    path = tmp_path / "p.txt"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    with pytest.raises(br.BlockRunError, match=message):
+        br.read_params(path)
+
+
+def test_front_shape_at_the_rates_and_steps():
+    assert br.front_shape(62.5e-12, 1e-12) == {"masks": 57, "nu": 63, "mod": 250, "thr": 9}
+    assert br.front_shape(50e-12, 1e-12) == {"masks": 57, "nu": 51, "mod": 200, "thr": 9}
+    assert br.front_shape(62.5e-12, 2e-12) == {"masks": 57, "nu": 32, "mod": 125, "thr": 9}
+
+
 def test_read_params_missing_file(tmp_path):
     with pytest.raises(br.BlockRunError):
         br.read_params(tmp_path / "none.txt")
@@ -511,7 +603,15 @@ def test_item_counts_with_drift_ends_follow_the_corners_items():
     counts = dict(full)
     assert counts["drift_cs"] == 3 and counts["xdc_cs_start"] == 3 and counts["noise_rms_cs_end"] == 3
     assert counts["pulse_cs4_end"] == 40 and "pulse_cs6_end" not in counts and counts["latch_offset_start"] == 9
-    assert names.index("pulse_cs5_start") < names.index("xdc_cs_start") < names.index("pulse_cs3_end")
+    assert names.index("pulse_cs5_start") < names.index("vt_cs3_start") < names.index("xdc_cs_start") < \
+        names.index("pulse_cs3_end")
+    assert counts["vt_cs5_end"] == 57 * 63 and counts["vt_t0_cs_start"] == 3 and counts["latch_thr_end"] == 9
+    assert "clk_mod_start" not in counts and "vt_nu_end" not in counts and "fe_win_start" not in counts
+    corner_names = [n for n, _ in corner]
+    assert corner_names[corner_names.index("noise_rms_cs") + 3:corner_names.index("vt_cs0")] == \
+        ["fe_win", "vt_masks", "vt_nu", "vt_t0_cs"]
+    assert corner_names[corner_names.index("vt_cs15") + 1] == "clk_mod"
+    assert corner_names[-2:] == ["latch_thr_ref", "latch_thr"]
     for item in br.END_ITEMS:
         assert f"{item}_start" in counts and f"{item}_end" in counts
 
@@ -546,6 +646,10 @@ def test_corner_set_has_no_ends():
     (lambda lines: [l.replace("drift_cs 3 3 4 5", "drift_cs 3 3 4 16") for l in lines], "Cs codes 0..15"),
     (lambda lines: [l.replace("drift_cs 3 3 4 5", "drift_cs 3 3 4 4.5") for l in lines], "Cs codes 0..15"),
     (lambda lines: [l.replace("pulse_cs5_start ", "pulse_cs6_start ") for l in lines], "Cs 6 is not among drift_cs"),
+    (lambda lines: [l.replace("vt_cs5_start ", "vt_cs6_start ") for l in lines], "Cs 6 is not among drift_cs"),
+    (lambda lines: [l for l in lines if not l.startswith("vt_cs4_end ")], "vt_cs4_end missing"),
+    (lambda lines: [l for l in lines if not l.startswith("latch_thr_ref_start ")], "latch_thr_ref_start missing"),
+    (lambda lines: [l for l in lines if not l.startswith("vt_t0_cs_end ")], "vt_t0_cs_end missing"),
     (lambda lines: lines + [l for l in lines if l.startswith("latch_tsample_end ")], "latch_tsample_end repeated"),
 ])
 def test_read_params_refuses_bad_drift_ends(tmp_path, edit, message):
@@ -581,6 +685,12 @@ def test_an_old_set_with_timing_ends_only_is_refused(tmp_path):
         br.read_params(path)
 
 
+# the fake runs' clock load modulation: harmonics 1, 4 (9 latches' worth) and 5 of the latch clock
+FAKE_M = np.zeros(2 * br.fe.MOD_ORDER)
+FAKE_M[[0, 3, 4]] = [0.02, 0.009, -0.01]                  # cos
+FAKE_M[br.fe.MOD_ORDER + 4] = 0.015                        # sin of harmonic 5
+
+
 @pytest.fixture
 def fake_runs(tmp_path, monkeypatch):
     """write_params with every simulation replaced by a known answer; records which runs it asked for."""
@@ -593,31 +703,42 @@ def fake_runs(tmp_path, monkeypatch):
                wscale=1)
     asked = []
 
-    def pulse(runs, parts, env, cs, isolated, n, len_cm):
-        t = np.arange(br.PULSE_LEAD_BITS * UI / DT + n + 3) * DT
-        # the end's supply in the levels: xdc -0.2 V + (vdd - 0.7), the main cursor 0.1 V + 1 mV a code, and
-        # 1 V a volt of supply, 2 ps later a 10 mV less supply
-        dv = env["vdd"] - 0.7
-        x = np.full(t.size, -0.2 + dv)
-        if isolated:
-            x = x + 2 * triangle(t, br.PULSE_LEAD_BITS * UI + 1400e-12 - 0.2e-9 * dv, 0.1 + 0.001 * cs + dv)
-        asked.append(("pulse", cs, isolated, env["vdd"]))
-        return t, x
+    # a small fit (PRBS7, taps 2..9, a 500 ps window) so that the fakes' runs and fits are quick
+    plan = br.FitPlan(order=7, rows=127, first_tap=2, n_taps=10, window_ui=8, pulse_n=500, unknowns=66,
+                      bits=br.prbs.prbs7(9 + 127 + 2), stop=138 * UI, mod_bits=100, mod_from=10 * UI, mod_to=99 * UI)
+    monkeypatch.setattr(br, "fit_plan", lambda gbps, len_cm: plan)
 
-    def linearity(runs, parts, env, len_cm):
-        asked.append(("linearity",))
-        t = np.arange(0, 7e-9, DT)
-        return [0] * 112, t, np.full(t.size, -0.2)
+    def front_end(runs, parts, env, cs, bits, stop, name, len_cm, clock_delay=0.0):
+        # the model's x(t) exactly: xdc -0.2 V + dv, a triangle pulse at 350 ps (2 ps earlier a 10 mV more supply)
+        # of 0.1 V + 1 mV a code + dv, no products; x0 (1 + FAKE_M(t - cross)), the clock crossing 0.3 ps after
+        # clock_delay + 10 ps
+        dv = env["vdd"] - 0.7
+        t = np.arange(0, stop + 1e-15, 0.5e-12)
+        grid = np.arange(500) * DT
+        p = triangle(grid, 350e-12 - 0.2e-9 * dv, 0.1 + 0.001 * cs + dv)
+        b = 2 * np.asarray(bits, dtype=float) - 1
+        x0 = -0.2 + dv + sum(b[n] * np.interp(t - n * UI, grid, p, left=0, right=0) for n in range(len(bits)))
+        cross = clock_delay + 10.3e-12
+        asked.append(("fe", name, cs, round(clock_delay * 1e12, 6), env["vdd"]))
+        return br.FrontRun(t=t, x=x0 * (1 + br.fe.modulation_at(FAKE_M, t - cross, PERIOD)), cross=cross,
+                           cross_q=cross + UI, lead=0.0, bits=list(bits), clock_delay=clock_delay)
 
     def noise(runs, parts, env, cs, len_cm):
         asked.append(("noise", cs, env["vdd"]))
         rms = 1e-3 + 1e-5 * cs + 0.01 * (env["vdd"] - 0.7)
         return rms, rms, (1e6, 48e9)
 
-    def dac(runs, env):
+    def dac(runs, env, alpha_codes=br.ALPHA_DAC_CODES, name="dac"):
         asked.append(("dac", env["vdd"]))
         k = env["vdd"] / 0.7
-        return (2e-3 * k, 0.0, 0.0), (2.5e-3 * k, 0.0, 0.0), {("n", 64): -0.16 * k}
+        values = {("a", c): 2e-3 * k * c for c in alpha_codes}
+        volts = {("a", c): (0.45 + 1e-3 * k * c, 0.45 - 1e-3 * k * c) for c in alpha_codes}
+        return (2e-3 * k, 0.0, 0.0), (2.5e-3 * k, 0.0, 0.0), {("n", 64): -0.16 * k, **values}, volts
+
+    def thresholds(runs, env, refs, tag="latch_thr"):
+        # the flip 0.99 (refp - refn) + 1 mV + 0.1 (vdd - 0.7)
+        asked.append(("thr", tuple(refs), env["vdd"]))
+        return {n: 0.99 * (rp - rn) + 1e-3 + 0.1 * (env["vdd"] - 0.7) for n, (rp, rn) in refs.items()}, [], 0.45
 
     def pi(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, details, first=None):
         asked.append(("pi", tag, tuple(codes)))
@@ -643,9 +764,9 @@ def fake_runs(tmp_path, monkeypatch):
         asked.append(("sigma",))
         return 134e-6, 268e-15, ["sigma runs: fake"]
 
-    for name, fn in (("run_pulse", pulse), ("run_linearity", linearity), ("run_noise", noise), ("run_dac", dac),
-                     ("pi_condition", pi), ("latch_search", latch), ("run_latch_offsets", offsets),
-                     ("run_sigma", sigma)):
+    for name, fn in (("run_front_end", front_end), ("run_noise", noise), ("run_dac", dac),
+                     ("run_thresholds", thresholds), ("pi_condition", pi), ("latch_search", latch),
+                     ("run_latch_offsets", offsets), ("run_sigma", sigma)):
         monkeypatch.setattr(br, name, fn)
     return env, asked
 
@@ -653,13 +774,18 @@ def fake_runs(tmp_path, monkeypatch):
 def test_write_params_without_drift_ends_or_linearity_runs_neither(fake_runs, tmp_path):
     env, asked = fake_runs
     path = br.write_params(env, tmp_path / "cut", drift_ends=False, linearity=False)
-    assert ("linearity",) not in asked
+    assert not [a for a in asked if a[0] == "fe" and a[1] == "fe_check"]
     assert {a[1] for a in asked if a[0] in ("pi", "latch")} == {"nominal"}
-    assert {a[-1] for a in asked if a[0] in ("pulse", "noise", "dac", "latch_offset")} == {0.7}
+    assert {a[-1] for a in asked if a[0] in ("fe", "noise", "dac", "latch_offset", "thr")} == {0.7}
+    # one fit run a code, and the modulation's three at MOD_CS with the clocks 29, 63 and 74 ps later
+    assert sorted(a[2] for a in asked if a[0] == "fe" and a[3] == 0) == list(range(16))
+    assert sorted(a[3] for a in asked if a[0] == "fe" and a[3] != 0) == [29.0, 63.0, 74.0]
+    assert {a[2] for a in asked if a[0] == "fe" and a[3] != 0} == {br.MOD_CS}
+    assert [a[1] for a in asked if a[0] == "thr"] == [tuple(f"t{c}" for c in br.THR_CODES)]
     assert not list((tmp_path / "cut").glob("header_*.spice"))
     lines = path.read_text().splitlines()
     names = [l.split(" ", 1)[0] for l in lines if not l.startswith("#")]
-    assert names == [n for n, _ in br.item_counts(2700)]
+    assert names == [n for n, _ in br.item_counts(500)]
     assert lines[1].startswith("# This set has no drift ramp ends")
     got = br.read_params(path)
     assert not br.has_drift_ends(got)
@@ -672,8 +798,26 @@ def test_write_params_without_drift_ends_or_linearity_runs_neither(fake_runs, tm
     assert len([a for a in asked if a[0] == "latch"]) == 2
     details = (tmp_path / "cut" / "blockruns_details.txt").read_text()
     assert "14.000 ps at a zero threshold (-9.000 ps at +-alpha)" in details
-    assert "linearity at cs 15: not run" in details
+    assert "held-out check at cs 12: not run" in details
     assert "latch nominal" in details and "latch start" not in details
+    # the fakes' known front end: the pulse, its centre, xdc, no products; each run divided by its own modulation
+    for cs in (0, 9, 15):
+        p = got[f"pulse_cs{cs}"]
+        want = triangle(np.arange(500) * DT, 350e-12, 0.1 + 0.001 * cs)
+        assert np.max(np.abs(p - want)) < 1e-8 and got["vt_t0_cs"][cs] == pytest.approx(350e-12)
+        assert np.max(np.abs(got[f"vt_cs{cs}"])) < 1e-8
+    assert got["xdc_cs"] == pytest.approx(np.full(16, -0.2), abs=1e-8)
+    assert got["fe_win"] == 3 and list(got["vt_masks"]) == br.fe.masks() and got["vt_nu"] == 63
+    # one latch's share: m's harmonics 1 and 5 as they are, harmonic 4 a ninth (nine latches on one phase)
+    mu = FAKE_M.copy()
+    mu[[3, br.fe.MOD_ORDER + 3]] /= 9
+    assert got["clk_mod"] == pytest.approx(br.fe.modulation_at(mu, np.arange(250) * DT, PERIOD), abs=1e-6)
+    # the threshold table: the fake DAC's 2 mV a code, the fake latch's flip 0.99 (refp - refn) + 1 mV
+    ref = 2e-3 * np.array(br.THR_CODES, dtype=float)
+    assert got["latch_thr_ref"] == pytest.approx(ref, abs=1e-12)
+    assert got["latch_thr"] == pytest.approx(0.99 * ref + 1e-3)
+    assert "front end cs 4: PRBS7 fit" in details and "clock load modulation at Cs 8" in details
+    assert "latch threshold table" in details
 
 
 @pytest.mark.parametrize("codes", [[3, 4, 5], None])
@@ -685,11 +829,14 @@ def test_write_drift_params_runs_the_ends_at_the_codes_asked(fake_runs, tmp_path
     want = list(range(16)) if codes is None else codes
     # only the ramp's ends, each with its own supply; the front end at the codes asked for
     assert {a[1] for a in asked if a[0] in ("pi", "latch")} == {"start", "end"}
-    assert sorted({a[-1] for a in asked if a[0] in ("pulse", "noise", "dac", "latch_offset")}) == [0.665, 0.735]
+    assert sorted({a[-1] for a in asked if a[0] in ("fe", "noise", "dac", "latch_offset", "thr")}) == [0.665, 0.735]
     for v in (0.665, 0.735):
         assert sorted(a[1] for a in asked if a[0] == "noise" and a[2] == v) == want
-        assert sorted({a[1] for a in asked if a[0] == "pulse" and a[3] == v}) == want
+        # the fit runs alone: the modulation is the corner's
+        assert sorted(a[2] for a in asked if a[0] == "fe" and a[4] == v) == want
+        assert {a[3] for a in asked if a[0] == "fe"} == {0}
         assert len([a for a in asked if a[0] == "latch_offset" and a[1] == v]) == 1
+        assert len([a for a in asked if a[0] == "thr" and a[2] == v]) == 1
     assert {a[2] for a in asked if a[0] == "pi"} == {tuple(range(0, 64, br.PI_END_STEP))}
     # each end's latch search at +-alpha takes that end's own DAC step (40 codes of 2 mV x vdd / 0.7)
     assert sorted(a[2] for a in asked if a[0] == "latch" and a[3] == (0.0,)) == \
@@ -701,11 +848,17 @@ def test_write_drift_params_runs_the_ends_at_the_codes_asked(fake_runs, tmp_path
         assert np.array_equal(np.atleast_1d(got[name]), np.atleast_1d(base[name])), name
     k = want.index(4)
     # the fakes' known answers at the ends: xdc -0.2 V + dv, main cursor 0.1 + 0.004 + dv at 2 ps a 10 mV earlier
+    # (the runs divided by the corner's clk_mod, 1 ps samples of 6 digits: within a few uV)
     for tag, dv in (("start", -0.035), ("end", 0.035)):
         p = got[f"pulse_cs4_{tag}"]
-        assert p.max() == pytest.approx(0.104 + dv, abs=1e-9)
-        assert np.argmax(p) * DT == pytest.approx(1400e-12 - 0.2e-9 * dv, abs=1.01e-12)
-        assert got[f"xdc_cs_{tag}"][k] == pytest.approx(-0.2 + dv, abs=1e-9)
+        assert p.max() == pytest.approx(0.104 + dv, abs=2e-5)
+        assert np.argmax(p) * DT == pytest.approx(350e-12 - 0.2e-9 * dv, abs=1.01e-12)
+        assert got[f"vt_t0_cs_{tag}"][k] == pytest.approx(350e-12 - 0.2e-9 * dv, abs=1.01e-12)
+        assert np.max(np.abs(got[f"vt_cs4_{tag}"])) < 2e-5
+        assert got[f"xdc_cs_{tag}"][k] == pytest.approx(-0.2 + dv, abs=2e-5)
+        ref = 2e-3 * (0.7 + dv) / 0.7 * np.array(br.THR_CODES, dtype=float)
+        assert got[f"latch_thr_ref_{tag}"] == pytest.approx(ref, abs=1e-12)
+        assert got[f"latch_thr_{tag}"] == pytest.approx(0.99 * ref + 1e-3 + 0.1 * dv)
         assert got[f"noise_rms_cs_{tag}"][k] == pytest.approx(1e-3 + 4e-5 + 0.01 * dv, rel=1e-5)
         assert got[f"dac_step_{tag}"] == pytest.approx(2e-3 * (0.7 + dv) / 0.7, rel=1e-5)
         assert got[f"dlev_step_{tag}"] == pytest.approx(2.5e-3 * (0.7 + dv) / 0.7, rel=1e-5)
@@ -717,7 +870,7 @@ def test_write_drift_params_runs_the_ends_at_the_codes_asked(fake_runs, tmp_path
     text = path.read_text()
     assert "no drift ramp ends" not in text and "write_drift_params" in text
     details = (tmp_path / "drift" / "blockruns_drift_details.txt").read_text()
-    assert "pulse cs 4 (end)" in details and "run time:" in details
+    assert "front end cs 4 (end)" in details and "run time:" in details
     assert (tmp_path / "drift" / "start").is_dir() and (tmp_path / "drift" / "end").is_dir()
 
 
@@ -744,7 +897,13 @@ def test_write_params_with_drift_ends_is_the_corner_then_every_code_at_the_ends(
     path = br.write_params(env, tmp_path / "full")
     got = br.read_params(path)
     assert path.name == "model_params_tt_drift.txt" and br.drift_codes(got) == list(range(16))
-    assert ("linearity",) in asked
+    # the held-out check: PRBS7 at Cs 12 with the clocks 31.25 ps later, against the model's x(t) (exact here)
+    assert [a[2:4] for a in asked if a[0] == "fe" and a[1] == "fe_check"] == [(12, 31.25)]
+    details = (tmp_path / "full" / "blockruns_details.txt").read_text()
+    assert "held-out check at cs 12: PRBS7 138 bits" in details
+    # the fakes' runs are the model's x(t) with the Fourier m; the model's clk_mod is its 1 ps samples
+    rms = float(re.search(r"held-out check at cs 12: PRBS7 .* error rms ([0-9.]+) mV", details)[1])
+    assert rms < 0.02
     assert sorted((a[1], a[2]) for a in asked if a[0] == "latch") == \
         [("end", 0.0), ("end", pytest.approx(84.0)), ("nominal", 0.0), ("nominal", 80.0), ("start", 0.0),
          ("start", pytest.approx(76.0))]
@@ -876,9 +1035,10 @@ def test_gate_lets_a_lower_rank_go_first_and_keeps_the_order_within_a_rank():
 
 def test_chain_runs_are_the_ones_others_wait_on():
     for name in ("pi_nominal_pins", "pi_start_code0", "latch_nominal_r2", "latch_alpha_end_r0", "sigma_noise3",
-                 "latch_offset_r1", "dac"):
+                 "latch_offset_r1", "dac", "latch_thr_r0", "fe_mod2", f"fe_cs{br.MOD_CS}"):
         assert br.CHAIN_RUNS.fullmatch(name), name
-    for name in ("pi_nominal_code1", "pi_end_code60", "pulse_cs3_iso", "noise_cs0", "linearity", "pi_nominal_code10"):
+    for name in ("pi_nominal_code1", "pi_end_code60", "fe_cs3", "noise_cs0", "fe_check", "pi_nominal_code10",
+                 f"fe_cs{br.MOD_CS}1"):
         assert not br.CHAIN_RUNS.fullmatch(name), name
 
 
@@ -942,3 +1102,130 @@ def test_a_failed_code_0_fails_the_latch_searches_too(monkeypatch):
     with pytest.raises(br.BlockRunError, match="code0: timestep too small"):
         br.pi_and_latch(FakeRuns(), fake_pi, "nominal", "h", "n", PERIOD, None, 0.7, list(range(4)), dac, [])
     assert searched == []
+
+
+# ---------------------------------------------------------------------------------------------- the front end's fit
+
+def test_fit_plan_at_the_lengths_and_rates():
+    plan = br.fit_plan(16, 20)
+    # the line's 1,275 ps is 20.4 UI: the first tap 18; the window 2,700 ps, 44 whole UI; the echo two line delays
+    # after 1.45 ns, 64 UI, and 12 more: 76 taps; 58 taps, 57 products and the dc need more than a PRBS7 period
+    assert (plan.order, plan.rows, plan.first_tap, plan.window_ui, plan.pulse_n, plan.n_taps) == \
+        (9, 511, 18, 44, 2750, 76)
+    assert plan.unknowns == 76 - 18 + 57 + 1 and len(plan.bits) == 75 + 511 + 2
+    assert plan.bits == br.prbs.prbs(9, 588) and plan.stop == pytest.approx(588 * UI)
+    assert plan.mod_bits == 18 + 8 + 200 and plan.mod_from == pytest.approx(26 * UI)
+    at80 = br.fit_plan(16, 80)
+    assert at80.order == 9 and at80.rows >= 2 * at80.unknowns and at80.pulse_n == math.ceil(at80.window_ui * 62.5)
+    assert br.fit_plan(20, 20).pulse_n == 2450                       # 49 UI of 50 ps
+    with pytest.raises(br.BlockRunError, match="not a whole number of 0.5 ps"):
+        br.fit_plan(15, 20)                                          # 66.67 ps
+    with pytest.raises(br.BlockRunError, match="no PRBS"):
+        br.fit_plan(16, 150)
+
+
+def test_clock_cross_known_and_refused():
+    c = 10e-12 + 0.4e-12 + PERIOD * np.arange(8)
+    assert br.clock_cross(c, 10e-12, PERIOD, "x") == pytest.approx(10.4e-12)
+    assert br.clock_cross(c + 0.1e-12 * (np.arange(8) % 2), 10e-12, PERIOD, "x") == pytest.approx(10.45e-12)
+    with pytest.raises(br.BlockRunError, match="more than 10 ps"):
+        br.clock_cross(c + 11e-12, 10e-12, PERIOD, "x")
+    assert br.clock_cross(c + PERIOD * 3, 10e-12, PERIOD, "x") == pytest.approx(10.4e-12)   # modulo the period
+    with pytest.raises(br.BlockRunError, match="1 rising crossings"):
+        br.clock_cross(c[:1], 10e-12, PERIOD, "x")
+
+
+def _model_run(bits, cs=0, m=None, cross=10.3e-12):
+    t = np.arange(0, len(bits) * UI, 0.5e-12)
+    grid = np.arange(500) * DT
+    p = triangle(grid, 350e-12, 0.1)
+    b = 2 * np.asarray(bits, dtype=float) - 1
+    x0 = 0.01 + sum(b[n] * np.interp(t - n * UI, grid, p, left=0, right=0) for n in range(len(bits)))
+    x = x0 * (1 + (0 if m is None else br.fe.modulation_at(m, t - cross, PERIOD)))
+    return br.FrontRun(t=t, x=x, cross=cross, cross_q=cross + UI, lead=0.0, bits=list(bits), clock_delay=0.0)
+
+
+def test_fit_code_divides_by_the_runs_modulation_and_centres_on_the_peak():
+    plan = br.FitPlan(order=7, rows=127, first_tap=2, n_taps=10, window_ui=8, pulse_n=500, unknowns=66,
+                      bits=br.prbs.prbs7(138), stop=138 * UI, mod_bits=100, mod_from=10 * UI, mod_to=99 * UI)
+    run = _model_run(plan.bits, m=FAKE_M)
+    fit, seed, t0, peak = br.fit_code(run, lambda t: 1 + br.fe.modulation_at(FAKE_M, t - run.cross, PERIOD), plan,
+                                      UI)
+    assert seed == t0 == peak == pytest.approx(350e-12)
+    assert br.fe.pulse_samples(fit, DT, 500).max() == pytest.approx(0.1, abs=1e-9) and fit.residual_max < 1e-9
+    # divided by another run's modulation (its clock a quarter period later) it no longer fits
+    off, _, _, _ = br.fit_code(run, lambda t: 1 + br.fe.modulation_at(FAKE_M, t - run.cross - UI, PERIOD), plan, UI)
+    assert off.residual_max > 1e-3
+
+
+def test_model_x_is_front_end_v_times_the_latches_load():
+    values = eye_set(known_pulse(n=500, at=350e-12)[1], t0=350e-12, xdc=0.01)
+    mu = br.fe.modulation_at(br.fe.latch_share(FAKE_M), np.arange(250) * DT, PERIOD)
+    values.update({"clk_mod": mu})
+    bits = br.prbs.prbs7(60)
+    run = _model_run(bits, m=FAKE_M)
+    times = np.arange(600e-12, 3000e-12, 7e-12)
+    got = br.model_x(values, 0, run, PERIOD)(times)
+    want = br.fe.front_end_v(values, 0, bits, times) * (1 + br.fe.modulation_at(FAKE_M, times - run.cross, PERIOD))
+    assert np.max(np.abs(got - want)) < 2e-5
+
+
+# ---------------------------------------------------------------------------------------------- thresholds
+
+def test_threshold_names_codes_and_references():
+    assert [br.threshold_name(c) for c in (0, 16, -16, 127)] == ["t0", "t16", "tm16", "t127"]
+    assert br.check_codes([0, -5, 127]) == [0, -5, 127]
+    for bad in ([], [128], [3, 3], [2.5], "3", [True]):
+        with pytest.raises(br.BlockRunError, match="codes"):
+            br.check_codes(bad)
+    volts = {("a", 16): (0.466, 0.434), ("a", 0): (0.45, 0.45)}
+    refs = br.threshold_refs(volts, [16, -16, 0])
+    assert refs == {"t16": (0.466, 0.434), "tm16": (0.434, 0.466), "t0": (0.45, 0.45)}
+
+
+def test_threshold_flips_at_signed_codes_in_a_folder_of_its_own(env, tmp_path, monkeypatch):
+    asked = []
+
+    def dac(runs, env, alpha_codes=br.ALPHA_DAC_CODES, name="dac"):
+        asked.append(("dac", tuple(alpha_codes), name, runs.folder))
+        volts = {("a", c): (0.45 + 1e-3 * c, 0.45 - 1e-3 * c) for c in alpha_codes}
+        return None, None, {("a", c): 2e-3 * c for c in alpha_codes}, volts
+
+    def thresholds(runs, env, refs, tag="latch_thr"):
+        asked.append(("thr", dict(refs), tag))
+        return {n: 0.98 * (rp - rn) + 0.5e-3 for n, (rp, rn) in refs.items()}, [], 0.45
+
+    monkeypatch.setattr(br, "run_dac", dac)
+    monkeypatch.setattr(br, "run_thresholds", thresholds)
+    got = br.threshold_flips(env, tmp_path / "check", [40, -40, 7])
+    assert [g[0] for g in got] == [40, -40, 7]
+    assert got[0][1:] == pytest.approx((0.080, 0.98 * 0.080 + 0.5e-3))
+    assert got[1][1:] == pytest.approx((-0.080, -0.98 * 0.080 + 0.5e-3))      # the outputs swapped
+    assert asked[0][1] == (0, 7, 40, 127) and asked[0][3] == (tmp_path / "check").resolve()
+    assert asked[1][1]["tm40"] == pytest.approx((0.41, 0.49)) and asked[1][2] == "latch_thr_check"
+    with pytest.raises(br.BlockRunError, match="codes"):
+        br.threshold_flips(env, tmp_path / "bad", [200])
+
+
+def test_threshold_table_refuses_a_dac_off_zero_or_a_falling_table(tmp_path, monkeypatch):
+    import concurrent.futures
+
+    def job(values, volts):
+        f = concurrent.futures.Future()
+        f.set_result((None, None, values, volts))
+        return f
+
+    codes = br.THR_CODES
+    volts = {("a", c): (0.45 + 1e-3 * c, 0.45 - 1e-3 * c) for c in codes}
+    monkeypatch.setattr(br, "run_thresholds", lambda runs, env, refs, tag="latch_thr":
+                        ({n: 0.99 * (rp - rn) for n, (rp, rn) in refs.items()}, [], 0.45))
+    details = []
+    ref, thr = br.threshold_table(None, {}, job({("a", c): 2e-3 * c for c in codes}, volts), details)
+    assert ref[0] == 0.0 and ref[-1] == pytest.approx(0.254) and thr[-1] == pytest.approx(0.99 * 0.254)
+    assert "127: 254.000 -> 251.460" in details[0]
+    with pytest.raises(br.BlockRunError, match="at code 0"):
+        br.threshold_table(None, {}, job({("a", c): 2e-3 * c + 0.5e-3 for c in codes}, volts), [])
+    monkeypatch.setattr(br, "run_thresholds", lambda runs, env, refs, tag="latch_thr":
+                        ({n: -0.99 * (rp - rn) for n, (rp, rn) in refs.items()}, [], 0.45))
+    with pytest.raises(br.BlockRunError, match="not rising"):
+        br.threshold_table(None, {}, job({("a", c): 2e-3 * c for c in codes}, volts), [])

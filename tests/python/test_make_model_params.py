@@ -74,7 +74,7 @@ def test_missing_or_garbled_limits(tmp_path):
 
 
 def _fake_block_runs(monkeypatch, source):
-    """blockruns.write_params replaced: it copies `source` (a committed set) as the block runs' file."""
+    """blockruns.write_params replaced: it copies `source` (a parameter set) as the block runs' file."""
     def write_params(env, folder, **kw):
         (Path(folder) / "blockruns_details.txt").write_text("block runs: replaced in this test\n")
         if kw.get("drift_ends", True):
@@ -85,10 +85,23 @@ def _fake_block_runs(monkeypatch, source):
     monkeypatch.setattr(mmp.blockruns, "write_params", write_params)
 
 
+def open_set(tmp_path):
+    """A set whose one-tap eye is open at every code: test_blockruns' example values with a 100 mV pulse."""
+    from test_blockruns import example_values, known_pulse
+    values = example_values(pulse_n=2700)
+    _, p = known_pulse()
+    values.update({f"pulse_cs{cs}": p for cs in range(16)})
+    values.update({f"vt_cs{cs}": values[f"vt_cs{cs}"] * 0 for cs in range(16)})
+    values["vt_t0_cs"] = [1400e-12] * 16
+    path = tmp_path / "open.txt"
+    path.write_text(mmp.blockruns.format_params(values, ["an open set made by a test"]))
+    return path
+
+
 def test_a_lossy_set_whose_eye_is_open_replaces_nothing(tmp_path, monkeypatch):
-    """--check-closed on a set whose eye is open (the 20 cm set) fails and leaves the output file as it was;
-    without the check the same set is written."""
-    _fake_block_runs(monkeypatch, ROOT / "tests" / "cases" / "model_params_tt.txt")
+    """--check-closed on a set whose eye is open fails and leaves the output file as it was; without the check the
+    same set is written."""
+    _fake_block_runs(monkeypatch, open_set(tmp_path))
     out = tmp_path / "lossy.txt"
     out.write_text("the committed set\n")
     rc = mmp.main(["--corner", "tt", "--len-cm", "60", "--check-closed", "--out", str(out),

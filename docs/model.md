@@ -43,10 +43,34 @@ same samples, so each term of the sum is the value it was. v_noise is the
 front end's input-referred noise at the slicer input: Gaussian, noise_rms_cs rms, one seeded draw for each
 sampling instant; the h and l latches of a phase, which sample the same node at the same instant, see the same
 draw. The 20 ps edges and 800 mVppd of the transmitter are inside the pulse responses, which were taken from
-the bench transmitter. At 20 cm the block runs take them through the bench channel's one-way form
-(benches/channel.spice, channel_one_way), whose receiver sees what the channel gives it 1 ns sooner until a
-wave sent back from the receiver could come back, after the pulse runs' end; the runs are 1 ns shorter and their
-times are given back on the transmitter's time (Design failures, section The pulse runs' one-way channel).
+the bench transmitter.
+
+How the block runs make the front end's items (python/stabaud/blockruns.py, fit_plan and _fronts_of, and
+python/stabaud/front_end_fit.py): one transient of the front-end deck (transmitter, the whole channel, rx_term,
+ctle and the nine clocked latch loads) a Cs code, sending one period of PRBS9 after as many bits as the fit's taps
+reach back (588 bits at 20 cm, 36.75 ns; PRBS7 only where its period holds two rows for each unknown, which no
+window at 16 Gb/s does). Its slicer input, divided by the run's own clock load modulation 1 + m(t - cross), is
+fitted by least squares at each sampling phase 0.5 ps apart over the period's 511 rows: one dc (xdc_cs) shared by
+every phase, the taps from the line delay less 2 UI (nothing arrives before) to 12 UI after the channel's first
+echo (76 taps at 20 cm: the receiver's reflection, back from the transmitter two line delays after the first
+arrival, is in the run and in the lane), and the 57 odd products of the window's bits with their g (vt_cs<k>), a
+ridge of 1e-9 of each column's squared norm. pulse_cs<k> is the taps over the written window (44 whole UI at 20
+cm), checked against every fitted sample past it; vt_t0_cs the fitted pulse's largest sample (a fit without the
+products finds a first centre, a fit centred on it the peak, the written fit is centred on that). Over one period
+of an m-sequence an odd product of its bits is another shift of the sequence, so a product whose column is a tap's
+is left to that tap at those phases (its g 0 there; 6 of 57 at 20 cm over PRBS9 with 76 taps, 11 over PRBS7 with
+44 taps, 27 over PRBS7 with 72). clk_mod is one latch's share of the deck's load modulation m, fitted from Cs 8's
+fit run and three runs of its first bits with the bench clocks 29, 63 and 74 ps later (every harmonic of the clock
+to the 40th seen at several phases), m a Fourier series to harmonic 40 at each run's measured latch clock
+crossing, divided harmonic by harmonic by the deck's latches a phase (3 2 2 2: 9 at the multiples of 4, 1
+elsewhere). The latch threshold table (latch_thr_ref, latch_thr) is a plain dt_latch's input flip with refp and
+refn at the alpha DAC's two outputs at codes 0, 16, ..., 112, 127 (its operating point at its eight latch loads),
+searched as the latch offsets are; at tt the flip compresses: 35.8 mV at 32.0 mV of refp - refn, 111.4 mV at 128.0
+mV, 135.7 mV at 254.0 mV. (make_model_params --corner tt, 2026-12-22: its fit residual 1.3 mV rms at Cs 0 to 7.5
+mV at Cs 15, and a PRBS7 run at Cs 12 with the clocks 31.25 ps later against this front end and clk_mod 6.3 mV
+rms, 27.6 mV max; from the same runs' files, the same comparison gave 16.8 mV rms without the products and 10.1 mV
+without clk_mod.) The drift ramp's ends take the same fit at each end's supply and temperature, divided by the
+corner's clk_mod at each run's crossings, and each end's own DAC outputs and threshold searches.
 
 ### Clocks and sampling instants
 
