@@ -14,23 +14,24 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 
 - the front end, one fit run per Cs code (fit_plan, run_fit; python/stabaud/front_end_fit.py): the front end of
   the lane (python/stabaud/lane_deck.py, front_end_deck: transmitter, channel, rx_term, ctle, the nine dt_latch
-  loads clocked by the bench clocks and referenced by an rdac7) sending one period of PRBS9 (PRBS7 where its
-  period holds FIT_ROWS_PER_UNKNOWN rows for each unknown: nowhere at 16 Gb/s) after as many bits as the fit's
-  taps reach back, and FIT_EXTRA_BITS, with ngspice's KLU solver (PULSE_KLU; a run where KLU fails is made again
-  with the default solver, and the details say so), through the channel's one-way form where the run ends before
-  a wave sent back from the receiver could come back (pulse_lead: benches/channel.spice's channel_one_way; its
-  times given back on the transmitter's time: never, for runs this long). Its slicer input v(slp) - v(sln),
+  loads clocked by the bench clocks and referenced by an rdac7) sending one cycle of a de Bruijn sequence (of
+  order 7 at 20 cm: 128 bits; the first order whose cycle holds FIT_ROWS_PER_UNKNOWN rows for each unknown) after
+  its last bits as far back as the fit's taps reach, and FIT_EXTRA_BITS more, with ngspice's KLU solver
+  (PULSE_KLU; a run where KLU fails is made again with the default solver, and the details say so), through the
+  channel itself (the run outlasts a wave sent back from the receiver). Its slicer input v(slp) - v(sln),
   divided by the run's clock load modulation 1 + m(t - cross) (below), is fitted by least squares at each
   sampling phase tau (0.5 ps apart, so that every 1 ps sample of the pulse is a fit point; a ui that is not a
-  whole number of 0.5 ps is refused) over one period of rows m (x(m ui + tau)): one dc (xdc) shared by every
-  phase, the taps p(tau + k ui) from the line delay less FIT_LEAD_UI to FIT_ECHO_UI after the channel's first
-  echo, and the 57 odd products of the bits n*-3 .. n*+3 (interface C's vt_masks) with their g(u), n* the bit
+  whole number of 0.5 ps is refused) over one cycle of rows m (x(m ui + tau)): one dc (xdc) shared by every
+  phase, the taps p(tau + k ui) from the line delay less FIT_LEAD_UI to the written window's end (the channel's
+  echo, near 63 UI at 20 cm and under 0.5 % of the main cursor, is left to the residual), and the 57 odd products
+  of the bits n*-3 .. n*+3 (interface C's vt_masks) with their g(u), n* the bit
   whose window centre vt_t0_cs (the fitted pulse's largest 1 ps sample: a fit without the products, then one
   centred on its peak to find it, then the one written, centred on that) is nearest. The pulse written
   (pulse_cs<k>, 1 ps samples from launch) is the taps over pulse_window in whole UI (check_pulse_tail: every
   fitted sample above PULSE_SHARE of the main cursor lies a PULSE_GUARD_UI before its end), each g at
-  -ui/2 + k pulse_dt (vt_cs<k>). A product whose column over the period is a tap's (an odd product of an
-  m-sequence's bits is another shift of it) is left out, its g 0, and the tap takes it (the details name them).
+  -ui/2 + k pulse_dt (vt_cs<k>). A product whose column over the cycle is a tap's (in an m-sequence an odd product
+  of its bits is another shift of it; in a de Bruijn sequence none is) would be left out, its g 0, and the tap
+  take it (the details name them).
 - the clock load modulation (clk_mod): MOD_CS's fit run and len(MOD_DELAYS) runs of its first bits with the bench
   clocks later (shares MOD_DELAYS of their period, so that every harmonic to front_end_fit.MOD_ORDER is seen at
   several phases), fitted jointly as x_k(t) = x0(t) (1 + m(t - cross_k)), m a Fourier series over the latch
@@ -148,29 +149,24 @@ PULSE_STEP = 2e-12
 # sign-off, on an isolated-bit pulse run).
 PULSE_KLU = True
 FRONT_END_ALPHA = 0           # the alpha code of the front end's rdac7 (tests/cases/lane_codes.toml's)
-# The front-end fit runs (fit_plan, python/stabaud/front_end_fit.py): one a Cs code, PRBS of the first order of
-# FIT_ORDERS whose period gives at least FIT_ROWS_PER_UNKNOWN rows (one row a bit at each sampling phase) for each
-# unknown (the taps, the products and the dc). At tt, 20 cm, Cs 12 (transistor runs outside sign-off, 2026-12-22,
-# fitted by python/stabaud/front_end_fit.py, each run divided by one clock load modulation from four runs at Cs 12):
-# one PRBS7 period with 44 taps (84 unknowns over 127 rows) left 11 of the 57 products the same columns as taps
-# (an odd product of an m-sequence's bits is another shift of it), which the taps then carry, and predicted a
-# seeded random run within 5.99 mV rms (25.1 mV max), one with the clocks 31.25 ps later within 7.17 mV rms and
-# a PRBS7 run with them 31.25 ps later within 6.68 mV rms; one PRBS9 period with 44 taps left 3 and gave 4.88,
-# 6.29 and 6.37 mV rms. PRBS7 with 72 taps (to the channel's echo) left 27 products to the taps: 15.2 mV rms on
-# the random run, and taps of 1.7 % and 4.5 % of the main cursor at 44 and 61 UI that PRBS9 put under 0.5 %.
-FIT_ORDERS = (7, 9)
-FIT_ROWS_PER_UNKNOWN = 2
+# The front-end fit runs (fit_plan, python/stabaud/front_end_fit.py): one a Cs code, sending a cycle of the de
+# Bruijn sequence (python/stabaud/prbs.py de_bruijn) of the first order of FIT_ORDERS whose cycle gives at least
+# FIT_ROWS_PER_UNKNOWN rows (one row a bit at each sampling phase) for each unknown (the taps, the products and
+# the dc), after its last bits as far back as the taps reach, so that every row sees the cycle. Every pattern of
+# the window's bits comes once, and no odd product of its bits is another shift of the sequence (in an
+# m-sequence every one is: one PRBS7 period with the 44 taps left 11 of the 57 products the same columns as taps,
+# which the taps then carried). At tt, 20 cm, Cs 12 (transistor runs outside sign-off, 2026-12-22, fitted by
+# python/stabaud/front_end_fit.py, each run divided by one clock load modulation from four runs at Cs 12) one
+# PRBS7 period with 44 taps predicted a seeded random run within 5.99 mV rms (25.1 mV max), one with the clocks
+# 31.25 ps later within 7.17 mV rms; one PRBS9 period (588 bits a run, 3.4 times the bits of a de Bruijn cycle of
+# order 7 with the taps) gave 4.88 and 6.29 mV rms. The taps end with the written window (pulse_window): the
+# channel's echo (the receiver's reflection back from the transmitter, two line delays after the first arrival,
+# near 63 UI at 20 cm) is left to the fit's residual, as the model's pulses leave it out: fitted to 76 taps over a
+# PRBS9 period it held at most 0.45 % of the main cursor (tt, Cs 11 and 12).
+FIT_ORDERS = (7, 8, 9, 10, 11)
+FIT_ROWS_PER_UNKNOWN = 1.5
 FIT_LEAD_UI = 2               # the fit's first tap: the channel's line delay less this many UI
 FIT_EXTRA_BITS = 2            # bits sent after the last row's
-# The fit's taps reach past the written window to the channel's first echo (the receiver's reflection back from
-# the transmitter, two line delays after the first arrival) and FIT_ECHO_UI after it: the fit then models the
-# echo instead of leaving it to the products, and the window check (check_pulse_tail) sees every fitted sample
-# after the written window's end (but those of taps that took a product, which are not the pulse's alone). At
-# tt, 20 cm (make_model_params --corner tt, 2026-12-22: 76 taps, the window 44 UI) the samples after the window
-# were at most 0.24 % (Cs 3) to 0.45 % (Cs 11, 12) of the main cursor, the skipped ones at most 0.20 %. At
-# 80 cm, Cs 15, one fit run (272 taps, the window 253 UI) held -0.55 % at 269 UI, 3 UI before its last tap
-# (a fit of 300 taps over 483 rows put that UI at -0.08 % and the tail at 0.1 to 0.3 % up to 300 UI).
-FIT_ECHO_UI = 12
 # The clock load modulation (the latches' input load with their clocks): MOD_CS's fit run and one more run for
 # each of MOD_DELAYS, of the first bits of its sequence (to MOD_SETTLE_UI + MOD_FIT_UI after the fit's first tap),
 # with the bench clocks later by these shares of their period (0 for the fit run itself: 0, 29, 63 and 74 ps at
@@ -937,10 +933,10 @@ def pulse_window(gbps, len_cm):
 @dataclasses.dataclass
 class FitPlan:
     """The front-end fit runs' sizes at a rate and a channel length (fit_plan)."""
-    order: int              # PRBS order of the fit runs' bits
-    rows: int               # rows a sampling phase: one period of the sequence, 2^order - 1
+    order: int              # the order of the fit runs' de Bruijn sequence
+    rows: int               # rows a sampling phase: one cycle of the sequence, 2^order
     first_tap: int          # the first tap that can carry signal: the line delay less FIT_LEAD_UI, in UI
-    n_taps: int             # the fit's taps: the written window's and the channel's echo's (FIT_ECHO_UI)
+    n_taps: int             # the fit's taps: the written window's
     window_ui: int          # the written window, whole UI
     pulse_n: int            # its samples at PULSE_DT from launch
     unknowns: int           # the fit's taps, products and dc
@@ -952,33 +948,32 @@ class FitPlan:
 
 
 def fit_plan(gbps, len_cm):
-    """The fit runs at gbps and len_cm: the written window pulse_window in whole UI; the taps from the line delay
-    less FIT_LEAD_UI to the window's end or to FIT_ECHO_UI after the channel's first echo (two line delays after
-    the first arrival, pulse_window's delay), whichever is later; PRBS of the first order of FIT_ORDERS whose
-    period holds FIT_ROWS_PER_UNKNOWN rows an unknown; the bits: the taps, one period of rows and FIT_EXTRA_BITS.
-    Refuses a ui that is not a whole number of front_end_fit.FIT_STEP, and a window no order of FIT_ORDERS
-    determines."""
+    """The fit runs at gbps and len_cm: the written window pulse_window in whole UI, the fit's taps from the line
+    delay less FIT_LEAD_UI to the window's end; the de Bruijn sequence of the first order of FIT_ORDERS whose
+    cycle holds FIT_ROWS_PER_UNKNOWN rows an unknown; the bits: the cycle's last n_taps - 1 bits, the cycle (the
+    rows) and FIT_EXTRA_BITS more of it. Refuses a ui that is not a whole number of front_end_fit.FIT_STEP, and a
+    window no order of FIT_ORDERS determines."""
     ui = 1e-9 / gbps
     q = ui / fe.FIT_STEP
     if abs(q - round(q)) > 1e-6:
         raise BlockRunError(f"ui {ui * 1e12:.6g} ps is not a whole number of {fe.FIT_STEP * 1e12:g} ps: the fit's "
                             "sampling phases would not hold every 1 ps sample of the pulse")
-    share = len_cm / 20
     window_ui = math.ceil(pulse_window(gbps, len_cm) * PULSE_DT / ui - 1e-9)
     pulse_n = math.ceil(window_ui * ui / PULSE_DT - 1e-9)
     td = line_delay(len_cm)
-    echo_ui = math.ceil((1.45e-9 * share + 2 * td) / ui - 1e-9) + FIT_ECHO_UI
-    n_taps = max(window_ui, echo_ui)
+    n_taps = window_ui
     first_tap = max(0, math.floor(td / ui + 1e-9) - FIT_LEAD_UI)
     unknowns = n_taps - first_tap + len(fe.masks()) + 1
     for order in FIT_ORDERS:
-        rows = 2 ** order - 1
+        rows = 2 ** order
         if rows >= FIT_ROWS_PER_UNKNOWN * unknowns:
             break
     else:
-        raise BlockRunError(f"front-end fit at {len_cm:g} cm, {gbps:g} Gb/s: {unknowns} unknowns; no PRBS of "
-                            f"orders {FIT_ORDERS} has {FIT_ROWS_PER_UNKNOWN} rows for each")
-    bits = prbs.prbs(order, n_taps - 1 + rows + FIT_EXTRA_BITS)
+        raise BlockRunError(f"front-end fit at {len_cm:g} cm, {gbps:g} Gb/s: {unknowns} unknowns; no de Bruijn "
+                            f"cycle of orders {FIT_ORDERS} has {FIT_ROWS_PER_UNKNOWN} rows for each")
+    cycle = prbs.de_bruijn(order)
+    lead = n_taps - 1
+    bits = [cycle[(k - lead) % rows] for k in range(lead + rows + FIT_EXTRA_BITS)]
     mod_from = (first_tap + MOD_SETTLE_UI) * ui
     mod_bits = min(len(bits), first_tap + MOD_SETTLE_UI + MOD_FIT_UI)
     return FitPlan(order=order, rows=rows, first_tap=first_tap, n_taps=n_taps, window_ui=window_ui,

@@ -8,6 +8,12 @@ and that bit is also shifted into the register. The seed is the register before 
 n-bit integer whose bit n-1 is b[-n] (the oldest bit) and whose bit 0 is b[-1] (the newest). The default
 seed is all ones, so PRBS7 starts 0000001000001100, PRBS9 00000111101111 and PRBS31 with 28 zeros and three
 ones. The sequence repeats every 2^n - 1 bits (127, 511 and 2147483647). Bits are Python ints 0 or 1.
+
+de_bruijn(order) gives one period of the binary de Bruijn sequence of that order (2^order bits; read as a
+cycle, every pattern of `order` bits appears in it once, the all-zero one too), the lexicographically least one
+(the concatenation of the Lyndon words of the order's divisors, in order). The front end's fit runs send it: in an
+m-sequence (a PRBS) an odd product of some of its bits is another shift of it, so a fit could not tell such a
+product from a tap; in a de Bruijn sequence none is.
 """
 
 ORDERS = {7: 6, 9: 5, 31: 28}   # order n -> second tap t of x^n + x^t + 1
@@ -52,3 +58,26 @@ def prbs9(length, seed=None):
 def prbs31(length, seed=None):
     """PRBS31 (x^31 + x^28 + 1): `length` bits, seed 1..2^31-1 (None: 0x7FFFFFFF)."""
     return prbs(31, length, seed)
+
+
+def de_bruijn(order):
+    """One period of the binary de Bruijn sequence of `order` (1 .. 16): 2^order bits, starting with `order`
+    zeros, every `order`-bit pattern once in the cycle. Raises ValueError for another order."""
+    if isinstance(order, bool) or not isinstance(order, int) or not 1 <= order <= 16:
+        raise ValueError(f"de Bruijn order {order!r}: an int from 1 to 16 is needed")
+    a = [0] * (order + 1)
+    out = []
+
+    def extend(t, p):
+        if t > order:
+            if order % p == 0:
+                out.extend(a[1:p + 1])
+            return
+        a[t] = a[t - p]
+        extend(t + 1, p)
+        if a[t - p] == 0:
+            a[t] = 1
+            extend(t + 1, t)
+
+    extend(1, 1)
+    return out

@@ -1106,22 +1106,25 @@ def test_a_failed_code_0_fails_the_latch_searches_too(monkeypatch):
 
 # ---------------------------------------------------------------------------------------------- the front end's fit
 
-def test_fit_plan_at_the_lengths_and_rates():
+def test_fit_plan_at_the_lengths_and_rates(monkeypatch):
     plan = br.fit_plan(16, 20)
-    # the line's 1,275 ps is 20.4 UI: the first tap 18; the window 2,700 ps, 44 whole UI; the echo two line delays
-    # after 1.45 ns, 64 UI, and 12 more: 76 taps; 58 taps, 57 products and the dc need more than a PRBS7 period
+    # the line's 1,275 ps is 20.4 UI: the first tap 18; the window 2,700 ps, 44 whole UI, the fit's taps; 26 taps,
+    # 57 products and the dc: 84 unknowns, 126 rows at 1.5 an unknown, a de Bruijn cycle of order 7 (128 bits)
     assert (plan.order, plan.rows, plan.first_tap, plan.window_ui, plan.pulse_n, plan.n_taps) == \
-        (9, 511, 18, 44, 2750, 76)
-    assert plan.unknowns == 76 - 18 + 57 + 1 and len(plan.bits) == 75 + 511 + 2
-    assert plan.bits == br.prbs.prbs(9, 588) and plan.stop == pytest.approx(588 * UI)
-    assert plan.mod_bits == 18 + 8 + 200 and plan.mod_from == pytest.approx(26 * UI)
+        (7, 128, 18, 44, 2750, 44)
+    assert plan.unknowns == 44 - 18 + 57 + 1 and len(plan.bits) == 43 + 128 + 2
+    cycle = br.prbs.de_bruijn(7)
+    # the cycle's last 43 bits, the cycle, and two more of it: every row sees 43 bits of the cycle before it
+    assert plan.bits == cycle[-43:] + cycle + cycle[:2] and plan.stop == pytest.approx(173 * UI)
+    assert plan.mod_bits == min(173, 18 + 8 + 200) and plan.mod_from == pytest.approx(26 * UI)
     at80 = br.fit_plan(16, 80)
-    assert at80.order == 9 and at80.rows >= 2 * at80.unknowns and at80.pulse_n == math.ceil(at80.window_ui * 62.5)
+    assert at80.order == 9 and at80.rows >= 1.5 * at80.unknowns and at80.pulse_n == math.ceil(at80.window_ui * 62.5)
     assert br.fit_plan(20, 20).pulse_n == 2450                       # 49 UI of 50 ps
     with pytest.raises(br.BlockRunError, match="not a whole number of 0.5 ps"):
         br.fit_plan(15, 20)                                          # 66.67 ps
-    with pytest.raises(br.BlockRunError, match="no PRBS"):
-        br.fit_plan(16, 150)
+    monkeypatch.setattr(br, "FIT_ORDERS", (7, 8))
+    with pytest.raises(br.BlockRunError, match="no de Bruijn"):
+        br.fit_plan(16, 80)
 
 
 def test_clock_cross_known_and_refused():

@@ -109,3 +109,32 @@ def test_a_zero_or_out_of_range_seed_raises(order, seed):
 def test_an_unknown_order_raises():
     with pytest.raises(ValueError):
         prbs.prbs(15, 10)
+
+
+@pytest.mark.parametrize("order", [1, 2, 3, 7, 9])
+def test_de_bruijn_holds_every_pattern_once(order):
+    b = prbs.de_bruijn(order)
+    assert len(b) == 2 ** order and set(b) <= {0, 1}
+    cyc = b + b[:order - 1]
+    seen = {tuple(cyc[k:k + order]) for k in range(len(b))}
+    assert len(seen) == 2 ** order                      # every pattern, so none twice
+    assert b[:order] == [0] * order                      # the least one starts with the zeros
+
+
+def test_de_bruijn_known_answer_and_refusals():
+    assert prbs.de_bruijn(3) == [0, 0, 0, 1, 0, 1, 1, 1]
+    assert prbs.de_bruijn(4) == [0, 0, 0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 1]
+    for bad in (0, 17, 2.0, True, None):
+        with pytest.raises(ValueError, match="de Bruijn order"):
+            prbs.de_bruijn(bad)
+
+
+def test_de_bruijn_products_are_not_shifts():
+    # over one cycle, the product of bits 0, 1 and 3 of the window (as +-1) is another shift of PRBS7, not of the
+    # de Bruijn sequence of the same order: the reason the front end's fit runs send the latter
+    import numpy as np
+    for seq, is_shift in ((prbs.prbs7(127), True), (prbs.de_bruijn(7), False)):
+        s = 2 * np.array(seq) - 1
+        prod = s * np.roll(s, 1) * np.roll(s, 3)
+        shifts = [np.array_equal(prod, np.roll(s, k)) for k in range(len(s))]
+        assert any(shifts) == is_shift
