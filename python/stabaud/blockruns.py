@@ -27,8 +27,7 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
   of the bits n*-3 .. n*+3 (interface C's vt_masks) with their g(u), n* the bit
   whose window centre vt_t0_cs (the fitted pulse's largest 1 ps sample: a fit without the products, then one
   centred on its peak to find it, then the one written, centred on that) is nearest. The pulse written
-  (pulse_cs<k>, 1 ps samples from launch) is the taps over pulse_window in whole UI (check_pulse_tail: every
-  fitted sample above PULSE_SHARE of the main cursor lies a PULSE_GUARD_UI before its end), each g at
+  (pulse_cs<k>, 1 ps samples from launch) is the taps over pulse_window in whole UI, each g at
   -ui/2 + k pulse_dt (vt_cs<k>). A product whose column over the cycle is a tap's (in an m-sequence an odd product
   of its bits is another shift of it; in a de Bruijn sequence none is) would be left out, its g 0, and the tap
   take it (the details name them).
@@ -122,8 +121,15 @@ JOBS = signoff_env.share(0.5)
 N_CS = 16
 PI_CODES = 64
 PULSE_DT = 1e-12              # s, the pulse responses' sample step
-# zeros before the isolated bit of the isolated-bit pulse runs that the front-end fit runs replaced; kept for
-# scripts/compare_pulse_lead.py, which compares such runs of an older block-run folder (pulse_response too)
+# The window's check (window_pulse): the written window must hold the front end's response, every sample above
+# PULSE_SHARE of the main cursor at least PULSE_GUARD_UI before its end. The fitted taps can't show it: their
+# last UIs hold the fit's error (the window's products and the least squares over one cycle), 0.2 to 1.6 % of the
+# main cursor at tt in the last ten UI of the 44 (make_model_params --corner tt, 2026-12-22: Cs 0 1.57 % at 34 UI,
+# Cs 12 0.88 % at 40 UI), against an isolated bit's true tail of 0.54 % at 36 UI falling to 0.22 % at 42 UI at Cs 0
+# (the pulse runs of the committed tt set before the fit). So an isolated bit's pulse at WINDOW_CS, the code with
+# the longest tail (the least boost), makes the check: PULSE_LEAD_BITS zeros, a one, then zeros, and the same with
+# the one a zero, p = (isolated - all minus) / 2, through the one-way channel (pulse_lead).
+WINDOW_CS = 0
 PULSE_LEAD_BITS = 6
 PULSE_TAIL_UI = 20            # bits kept after the channel's delay (x len_cm / 20 above 20 cm)
 # above 20 cm the tail is PULSE_TAIL_UI x LONG_TAIL x len_cm / 20 bits: at 60 cm the current front end's pulse
@@ -404,10 +410,16 @@ def pulse_lead(gbps, len_cm, stop, path=CHANNEL):
     period of the line's delay, so that the latches clock for a period before anything arrives (at ss a
     lead that left 25 ps moved the pulse by 88 uV, one that left 275 ps by 35 uV; Design failures, section
     The pulse runs' one-way channel)."""
+    if not stop < 3 * line_delay(len_cm, path):
+        return 0.0
+    return one_way_lead(gbps, len_cm, path)
+
+
+def one_way_lead(gbps, len_cm, path=CHANNEL):
+    """s, the one-way channel's lead for a run at gbps and len_cm: the largest whole number of clock periods that
+    leaves at least one period of the line's delay (pulse_lead's), or 0 where no whole period fits."""
     td = line_delay(len_cm, path)
     period = 4e-9 / gbps
-    if not stop < 3 * td:
-        return 0.0
     periods = math.floor((td - period) / period + 1e-9)
     return periods * period if periods >= 1 else 0.0
 
@@ -496,15 +508,17 @@ def write_every(len_cm):
     return 1 if len_cm <= 20 else PULSE_WRITE_EVERY if len_cm <= LONG_CM else PULSE_WRITE_EVERY_LONG
 
 
-def written_pulses(pulses, len_cm, ui):
+def written_pulses(pulses, len_cm, ui, check=True):
     """The pulses as the parameter file holds them: {cs: samples} and their step. Up to 20 cm the 1 ps samples;
-    above, every PULSE_WRITE_EVERY-th (from the first), and above LONG_CM every PULSE_WRITE_EVERY_LONG-th. Each
-    written pulse must still pass check_pulse_window."""
+    above, every PULSE_WRITE_EVERY-th (from the first), and above LONG_CM every PULSE_WRITE_EVERY_LONG-th. With
+    check, each written pulse must still pass check_pulse_window (check=False: fitted pulses, whose window
+    window_pulse checks)."""
     every = write_every(len_cm)
     dt = PULSE_DT * every
     out = {cs: np.asarray(p, dtype=float)[::every] for cs, p in pulses.items()}
-    for p in out.values():
-        check_pulse_window(p, dt, ui)
+    if check:
+        for p in out.values():
+            check_pulse_window(p, dt, ui)
     return out, dt
 
 
@@ -515,27 +529,6 @@ def check_pulse_window(p, dt, ui, share=PULSE_SHARE, guard_ui=PULSE_GUARD_UI):
     if end > window - guard_ui * ui:
         raise BlockRunError(f"pulse: a sample above {share:.1%} of the main cursor at {end * 1e12:.0f} ps, within "
                             f"{guard_ui:g} UI of the window's end ({window * 1e12:.0f} ps): the window is too short")
-    return end
-
-
-def check_pulse_tail(probe, dt, ui, n, share=PULSE_SHARE, guard_ui=PULSE_GUARD_UI, skip=None):
-    """The window check on a fitted pulse that reaches past the written window (probe, dt samples from launch;
-    the written window its first n): raise unless every sample above share x main lies at least guard_ui before
-    the written window's end. skip: samples left out of the check (True: a tap that took a product the fit's rows
-    do not tell from it, front_end_fit.aliased_samples). Returns the time of the last sample above the share."""
-    probe = _finite("pulse", probe)
-    if skip is not None:
-        skip = np.asarray(skip, dtype=bool)
-        if skip.shape != probe.shape or skip[int(np.argmax(probe))]:
-            raise BlockRunError("pulse: the samples left out of the window check are not the pulse's, or hold its "
-                                "main cursor")
-        probe = np.where(skip, 0.0, probe)
-    end = pulse_extent(probe, dt, share)
-    window = (int(n) - 1) * dt
-    if end > window - guard_ui * ui:
-        raise BlockRunError(f"pulse: a sample above {share:.1%} of the main cursor at {end * 1e12:.0f} ps (the fit "
-                            f"reaches {(len(probe) - 1) * dt * 1e12:.0f} ps), past {guard_ui:g} UI before the "
-                            f"written window's end ({window * 1e12:.0f} ps): the window is too short")
     return end
 
 
@@ -1006,14 +999,15 @@ def clock_cross(crossings, expect, period, what, tol=CROSS_TOL):
     return float(expect + np.mean(off))
 
 
-def run_front_end(runs, parts, env, cs, bits, stop, name, len_cm, clock_delay=0.0):
+def run_front_end(runs, parts, env, cs, bits, stop, name, len_cm, clock_delay=0.0, one_way=False):
     """A front-end run at Cs code cs sending `bits`, the bench clocks from clock_delay: through the one-way
-    channel where pulse_lead allows it (its times given back on the transmitter's time, from_lead); its slicer
-    input and its phase-0 and phase-1 latch clocks' crossings (clock_cross, against clock_delay + cki_cross and a
-    UI later). Returns a FrontRun."""
+    channel where pulse_lead allows it, or always with one_way (one_way_lead: the fit runs, which are to see the
+    channel without its echo, as the model's pulses leave it out), its times given back on the transmitter's
+    time (from_lead); its slicer input and its phase-0 and phase-1 latch clocks' crossings (clock_cross, against
+    clock_delay + cki_cross and a UI later). Returns a FrontRun."""
     gbps, vdd = env["gbps"], env["vdd"]
     ui, period = 1e-9 / gbps, 4e-9 / gbps
-    lead = pulse_lead(gbps, len_cm, stop)
+    lead = one_way_lead(gbps, len_cm) if one_way else pulse_lead(gbps, len_cm, stop)
     wave = front_end_wave(runs, parts, env, cs, bits, stop - lead, name, len_cm, lead=lead, clock_delay=clock_delay,
                           extra=("v(cki_p)", "v(ckq_p)"))
     t_r = np.asarray(wave["time"], dtype=float)
@@ -1032,7 +1026,7 @@ def run_front_end(runs, parts, env, cs, bits, stop, name, len_cm, clock_delay=0.
 
 def run_fit(runs, parts, env, cs, plan, len_cm):
     """The fit run of Cs code cs (plan: fit_plan)."""
-    return run_front_end(runs, parts, env, cs, plan.bits, plan.stop, f"fe_cs{cs}", len_cm)
+    return run_front_end(runs, parts, env, cs, plan.bits, plan.stop, f"fe_cs{cs}", len_cm, one_way=True)
 
 
 def run_modulation(runs, parts, env, k, plan, len_cm):
@@ -1040,7 +1034,23 @@ def run_modulation(runs, parts, env, k, plan, len_cm):
     their period later."""
     delay = MOD_DELAYS[k] * 4e-9 / env["gbps"]
     return run_front_end(runs, parts, env, MOD_CS, plan.bits[:plan.mod_bits], plan.mod_bits * 1e-9 / env["gbps"],
-                         f"fe_mod{k}", len_cm, clock_delay=delay)
+                         f"fe_mod{k}", len_cm, clock_delay=delay, one_way=True)
+
+
+def window_pulse(runs, parts, env, n, len_cm):
+    """The window's check: an isolated bit's pulse at WINDOW_CS (PULSE_LEAD_BITS zeros, a one, zeros; and the same
+    with the one a zero), p = (isolated - all minus) / 2 over n samples of PULSE_DT from the bit's launch, through
+    the one-way channel (pulse_lead), checked by check_pulse_window. Returns (p, the last sample above
+    PULSE_SHARE, s)."""
+    ui = 1e-9 / env["gbps"]
+    stop = PULSE_LEAD_BITS * ui + n * PULSE_DT + 2e-12
+    got = {}
+    for one in (True, False):
+        bits = [0] * PULSE_LEAD_BITS + [1 if one else 0] + [0]
+        run = run_front_end(runs, parts, env, WINDOW_CS, bits, stop, f"window_{'iso' if one else 'minus'}", len_cm)
+        got[one] = (run.t, run.x)
+    p = pulse_response(*got[True], *got[False], PULSE_LEAD_BITS * ui, PULSE_DT, n)
+    return p, check_pulse_window(p, PULSE_DT, ui)
 
 
 def run_check(runs, parts, env, plan, len_cm):
@@ -1577,8 +1587,8 @@ def pi_and_latch(runs, pi_lin, tag, header, netlist, period, ports, vdd, codes, 
 
 
 def _fronts_of(fit_jobs, factor_of, plan, codes, ui, len_cm, details, tag=""):
-    """The front end of each code from its fit run (fit_code; factor_of(run): that run's 1 + m(t - cross)), with
-    the window check over every fitted sample (check_pulse_tail): {cs: {"pulse": 1 ps samples of the written
+    """The front end of each code from its fit run (fit_code; factor_of(run): that run's 1 + m(t - cross)):
+    {cs: {"pulse": 1 ps samples of the written
     window, "xdc", "t0", "g": products x N_U at the file's pulse_dt}}, and the details."""
     dt = PULSE_DT * write_every(len_cm)
     nu = front_shape(ui, dt)["nu"]
@@ -1587,15 +1597,9 @@ def _fronts_of(fit_jobs, factor_of, plan, codes, ui, len_cm, details, tag=""):
     for cs in codes:
         run = fit_jobs[cs].result()
         fit, seed, t0, peak = fit_code(run, factor_of(run), plan, ui)
-        count = math.floor(plan.n_taps * ui / PULSE_DT + 1e-9)
-        probe = fe.pulse_samples(fit, PULSE_DT, count)
-        skip = fe.aliased_samples(fit, PULSE_DT, count)
-        end = check_pulse_tail(probe, PULSE_DT, ui, plan.pulse_n, skip=skip)
-        pulse = probe[:plan.pulse_n]
+        pulse = fe.pulse_samples(fit, PULSE_DT, plan.pulse_n)
         k, main, post, pre = cursors(pulse, PULSE_DT, ui)
-        past = np.arange(probe.size) >= plan.pulse_n
-        after = np.abs(probe[past & ~skip]).max(initial=0.0)
-        after_skip = np.abs(probe[past & skip]).max(initial=0.0)
+        last = np.abs(pulse[-int(round(ui / PULSE_DT)):]).max()
         out[cs] = {"pulse": pulse, "xdc": fit.xdc, "t0": t0, "g": fe.g_samples(fit, dt, nu)}
         details.append(
             f"front end cs {cs}{where}: PRBS{plan.order} fit, {plan.rows} rows a phase at {fe.FIT_STEP * 1e12:g} ps "
@@ -1605,11 +1609,9 @@ def _fronts_of(fit_jobs, factor_of, plan, codes, ui, len_cm, details, tag=""):
             f"{fit.residual_rms * 1e3:.3f} mV, max {fit.residual_max * 1e3:.3f} mV; main {main * 1e3:.3f} mV at "
             f"{t0 * 1e12:.0f} ps (the window's centre; the linear pass's peak {seed * 1e12:.0f} ps, the last fit's "
             f"{peak * 1e12:.0f} ps), first post {post * 1e3:.3f} mV, first pre {pre * 1e3:.3f} mV; xdc "
-            f"{fit.xdc * 1e3:.3f} mV (operating point {run.x[0] * 1e3:.3f} mV); last sample above {PULSE_SHARE:.1%} "
-            f"at {end * 1e12:.0f} ps, written to {(plan.pulse_n - 1) * PULSE_DT * 1e12:.0f} ps, fitted to "
-            f"{(probe.size - 1) * PULSE_DT * 1e12:.0f} ps (largest after the window {after / main:.2%} of the main "
-            f"cursor; {int(skip.sum())} samples of taps that took a product not checked, "
-            f"{int((past & skip).sum())} of them after the window, the largest {after_skip / main:.2%}); clocks at "
+            f"{fit.xdc * 1e3:.3f} mV (operating point {run.x[0] * 1e3:.3f} mV); written to "
+            f"{(plan.pulse_n - 1) * PULSE_DT * 1e12:.0f} ps, its last UI at most {last / main:.2%} of the main cursor "
+            f"(the fit's error there: the window's check is window_pulse's); clocks at "
             f"{run.cross * 1e12:.3f} ps (cki_cross "
             f"{sources.CLOCK_EDGE / 2 * 1e12:g} ps)")
     return out
@@ -1717,6 +1719,7 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
             fit_jobs = {cs: pool.submit(run_fit, runs, parts, env, cs, plan, len_cm) for cs in fit_codes}
             mod_jobs = [pool.submit(run_modulation, runs, parts, env, k, plan, len_cm) for k in range(len(MOD_DELAYS))]
             check_job = pool.submit(run_check, runs, parts, env, plan, len_cm) if linearity else None
+            window_job = pool.submit(window_pulse, runs, parts, env, plan.pulse_n, len_cm)
             noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
             offset_job = pool.submit(run_latch_offsets, runs, env)
             thr_job = pool.submit(threshold_table, runs, env, dac_job, thr_lines)
@@ -1736,6 +1739,12 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
             latch_noise, clock_jitter, sigma_lines = sigma_job.result()
             details.extend(sigma_lines)
             check_run = check_job.result() if check_job is not None else None
+            window_p, window_end = window_job.result()
+            wk, wmain, _, _ = cursors(window_p, PULSE_DT, ui)
+            details.append(f"the window's check (window_pulse): an isolated bit's pulse at Cs {WINDOW_CS} through the "
+                           f"one-way channel, main cursor {wmain * 1e3:.3f} mV at {wk * PULSE_DT * 1e12:.0f} ps, its "
+                           f"last sample above {PULSE_SHARE:.1%} of it at {window_end * 1e12:.0f} ps, the window "
+                           f"{(plan.pulse_n - 1) * PULSE_DT * 1e12:.0f} ps (at least {PULSE_GUARD_UI:g} UI after it)")
     except BaseException:
         runs.abort.set()
         raise
@@ -1756,7 +1765,7 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
     tsample, width, zero = _latch_details("nominal", result, details)
     alpha_v = result[3]
 
-    written, written_dt = written_pulses(dict(enumerate(front["pulse"])), len_cm, ui)
+    written, written_dt = written_pulses(dict(enumerate(front["pulse"])), len_cm, ui, check=False)
     if written_dt != PULSE_DT:
         details.append(f"pulses written every {written_dt * 1e12:g} ps (one 1 ps sample in "
                        f"{round(written_dt / PULSE_DT)} at {len_cm:g} cm), {len(written[0])} samples each")
@@ -1983,7 +1992,8 @@ def write_drift_params(env, folder, params, cs_codes=None, jobs=JOBS, pi_end_ste
     windows = {}
     for tag in RAMP_TAGS:
         fronts, noise, alpha_fit, dlev_fit, result, offsets, thr = got[tag]
-        written, written_dt = written_pulses({cs: f["pulse"] for cs, f in fronts.items()}, len_cm, ui)
+        written, written_dt = written_pulses({cs: f["pulse"] for cs, f in fronts.items()}, len_cm, ui,
+                                             check=False)
         if written_dt != params["pulse_dt"] or any(len(w) != int(params["pulse_n"]) for w in written.values()):
             raise BlockRunError(f"pulses at the ramp's {tag}: {len(written[codes[0]])} samples of {written_dt:g} s, "
                                 f"the corner's set {int(params['pulse_n'])} of {params['pulse_dt']:g} s")

@@ -168,27 +168,6 @@ def test_dfe_eye_takes_the_products():
     assert br.dfe_eyes(eye_set(p, g=g))[7] == pytest.approx(2 * (0.1 - 0.02), abs=1e-3)
 
 
-def test_pulse_tail_check_sees_the_fit_past_the_window():
-    t, p = known_pulse(n=4000)
-    echo = triangle(t, 3800e-12, 0.0007)                                # 0.7 % past a 2,750-sample window
-    with pytest.raises(br.BlockRunError, match="the fit reaches 3999 ps"):
-        br.check_pulse_tail(p + echo, DT, UI, 2750)
-    assert br.check_pulse_tail(p + echo * 0.5, DT, UI, 2750) == pytest.approx(1400e-12 + 2 * UI - 0.05 / 3 * UI,
-                                                                              abs=3e-12)
-    assert br.check_pulse_tail(p + echo, DT, UI, 3900) == pytest.approx(3800e-12 + UI * (1 - 0.5 / 0.7), abs=3e-12)
-    # the samples of taps that took a product are left out of the check; the main cursor's may not be
-    skip = np.zeros(p.size, dtype=bool)
-    skip[3700:3900] = True
-    assert br.check_pulse_tail(p + echo, DT, UI, 2750, skip=skip) < 1.6e-9
-    skip[1400] = True
-    with pytest.raises(br.BlockRunError, match="hold its main cursor"):
-        br.check_pulse_tail(p + echo, DT, UI, 2750, skip=skip)
-    with pytest.raises(br.BlockRunError, match="not the pulse's"):
-        br.check_pulse_tail(p + echo, DT, UI, 2750, skip=skip[:100])
-
-
-# ---------------------------------------------------------------------------------------------- noise
-
 def test_integrated_noise_white():
     f = np.linspace(1e6, 48e9, 2001)
     assert br.integrated_noise(f, np.full(f.size, 10e-9)) == pytest.approx(10e-9 * np.sqrt(48e9 - 1e6), rel=1e-9, abs=0)
@@ -708,7 +687,7 @@ def fake_runs(tmp_path, monkeypatch):
                       bits=br.prbs.prbs7(9 + 127 + 2), stop=138 * UI, mod_bits=100, mod_from=10 * UI, mod_to=99 * UI)
     monkeypatch.setattr(br, "fit_plan", lambda gbps, len_cm: plan)
 
-    def front_end(runs, parts, env, cs, bits, stop, name, len_cm, clock_delay=0.0):
+    def front_end(runs, parts, env, cs, bits, stop, name, len_cm, clock_delay=0.0, one_way=False):
         # the model's x(t) exactly: xdc -0.2 V + dv, a triangle pulse at 350 ps (2 ps earlier a 10 mV more supply)
         # of 0.1 V + 1 mV a code + dv, no products; x0 (1 + FAKE_M(t - cross)), the clock crossing 0.3 ps after
         # clock_delay + 10 ps
@@ -777,8 +756,11 @@ def test_write_params_without_drift_ends_or_linearity_runs_neither(fake_runs, tm
     assert not [a for a in asked if a[0] == "fe" and a[1] == "fe_check"]
     assert {a[1] for a in asked if a[0] in ("pi", "latch")} == {"nominal"}
     assert {a[-1] for a in asked if a[0] in ("fe", "noise", "dac", "latch_offset", "thr")} == {0.7}
-    # one fit run a code, and the modulation's three at MOD_CS with the clocks 29, 63 and 74 ps later
-    assert sorted(a[2] for a in asked if a[0] == "fe" and a[3] == 0) == list(range(16))
+    # one fit run a code, and the modulation's three at MOD_CS with the clocks 29, 63 and 74 ps later; the window's
+    # check, an isolated bit and its all-minus run at WINDOW_CS
+    assert sorted(a[2] for a in asked if a[0] == "fe" and a[3] == 0 and a[1].startswith("fe_")) == list(range(16))
+    assert sorted((a[1], a[2]) for a in asked if a[0] == "fe" and a[1].startswith("window")) == \
+        [("window_iso", br.WINDOW_CS), ("window_minus", br.WINDOW_CS)]
     assert sorted(a[3] for a in asked if a[0] == "fe" and a[3] != 0) == [29.0, 63.0, 74.0]
     assert {a[2] for a in asked if a[0] == "fe" and a[3] != 0} == {br.MOD_CS}
     assert [a[1] for a in asked if a[0] == "thr"] == [tuple(f"t{c}" for c in br.THR_CODES)]

@@ -86,3 +86,14 @@ def test_a_long_set_is_under_1_mb(len_cm, every, delay):
         return len(br.format_params(values, ["test"]).encode())
 
     assert size(written, dt) < 1_000_000 < size(pulses, br.PULSE_DT)
+
+
+def test_written_pulses_unchecked_for_fitted_pulses():
+    # a fitted pulse's last UIs hold the fit's error (the window's check is window_pulse's): check=False writes it
+    p = np.zeros(2750)
+    p[1400] = 0.2
+    p[2740] = 0.01                                   # 5 % of the main cursor in the window's last UI
+    with pytest.raises(br.BlockRunError, match="too short"):
+        br.written_pulses({0: p}, 20, UI)
+    got, dt = br.written_pulses({0: p}, 20, UI, check=False)
+    assert dt == 1e-12 and np.array_equal(got[0], p)
