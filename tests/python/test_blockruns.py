@@ -798,7 +798,7 @@ def test_write_params_without_drift_ends_or_linearity_runs_neither(fake_runs, tm
     ref = 2e-3 * np.array(br.THR_CODES, dtype=float)
     assert got["latch_thr_ref"] == pytest.approx(ref, abs=1e-12)
     assert got["latch_thr"] == pytest.approx(0.99 * ref + 1e-3)
-    assert "front end cs 4: PRBS7 fit" in details and "clock load modulation at Cs 8" in details
+    assert "front end cs 4: de Bruijn order 7 fit" in details and "clock load modulation at Cs 8" in details
     assert "latch threshold table" in details
 
 
