@@ -71,11 +71,33 @@ the latches see it, at an instant t, is
   the receive clock's jitter take V there and the factor of the unmoved instant: the clocks move with the
   instant, and the load with them.
 
-The 20 ps edges and 800 mVppd of the transmitter are inside the pulse responses, which were taken from
-the bench transmitter. At 20 cm the block runs take them through the bench channel's one-way form
-(benches/channel.spice, channel_one_way), whose receiver sees what the channel gives it 1 ns sooner until a
-wave sent back from the receiver could come back, after the pulse runs' end; the runs are 1 ns shorter and their
-times are given back on the transmitter's time (Design failures, section The pulse runs' one-way channel).
+The 20 ps edges and 800 mVppd of the transmitter are inside the pulse responses and the products, which were
+taken from the bench transmitter. How the block runs make the front end's items (python/stabaud/blockruns.py,
+fit_plan and _fronts_of, and python/stabaud/front_end_fit.py): one transient of the front-end deck (transmitter,
+channel, rx_term, ctle and the nine clocked latch loads) a Cs code, through the bench channel's one-way form
+(benches/channel.spice, channel_one_way: the receiver sees the channel 1 ns sooner, and no wave sent back from the
+receiver returns, so the run holds no echo, as the pulses leave it out), sending one cycle of the de Bruijn
+sequence of order 7 (128 bits, every 7-bit pattern once) after its last 43 bits, 173 bits in all at 20 cm. Its
+slicer input, divided by the run's own clock load modulation 1 + m(t - cross), is fitted by least squares at each
+sampling phase 0.5 ps apart over the cycle's 128 rows: one dc (xdc_cs) shared by every phase, the taps from the
+line delay less 2 UI (nothing arrives before) to the written window's end (44 whole UI at 20 cm), and the 57 odd
+products of the window's bits with their g (vt_cs<k>), a ridge of 1e-9 of each column's squared norm. In an
+m-sequence every odd product of its bits is another shift of it, which the fit could not tell from a tap; in a de
+Bruijn sequence none is. vt_t0_cs is the fitted pulse's largest sample (a fit without the products finds a first
+centre, a fit centred on it the peak, the written fit is centred on that). The fitted taps' last UIs hold the fit's
+error (0.2 to 1.2 % of the main cursor in the last UI at tt), so the window's length is checked on an isolated
+bit's pulse at Cs 0, the code with the longest tail (its last sample above 0.5 % of the main cursor at 2,287 ps
+at tt, the window 2,749 ps). clk_mod is one latch's share of the deck's load modulation m, fitted from Cs 8's fit
+run and three more runs of the same bits with the bench clocks 29, 63 and 74 ps later (every harmonic of the clock
+to the 40th seen at several phases), m a Fourier series to harmonic 40 at each run's measured latch clock
+crossing, divided harmonic by harmonic by the deck's latches a phase (3 2 2 2: 9 at the multiples of 4, 1
+elsewhere). The latch threshold table (latch_thr_ref, latch_thr) is a plain dt_latch's input flip with refp and
+refn at the alpha DAC's two outputs at codes 0, 16, ..., 112, 127 (its operating point at its eight latch loads),
+searched as the latch offsets are. The drift ramp's ends take the same fit at each end's supply and temperature,
+divided by the corner's clk_mod at each run's crossings, and each end's own DAC outputs and threshold searches.
+(make_model_params --corner tt, 2026-12-22, schematic netlists: the fit's residual 1.10 mV rms at Cs 0 to 4.74 mV at
+Cs 15; a PRBS7 run through the channel itself at Cs 12 with the clocks 31.25 ps later, against this front end with
+clk_mod, 7.95 mV rms, 39.5 mV max; the set's ngspice CPU 921 s, of which the sixteen fit runs about 530 s.)
 
 ### Clocks and sampling instants
 
