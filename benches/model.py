@@ -30,7 +30,18 @@ SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this or
      losses of lock that the logic flagged (its LOL register, read at each run's end) in both directions, the
      drift up with the offset and the two trainings at +-PPM. A run that flags a loss of lock says so on stderr:
      its cause and when;
-  5. jtol: at JTOL_MHZ, the sinusoidal jitter tolerance for BER 1e-6 with 0.01 UI rms of random jitter,
+  5. beside them, two checks of the model against transistors (none with --params: no block runs): the front
+     end's (fe_agreement) at the Cs codes the training visited (its start code and every code its adaptation
+     probed, from its trace): a transistor PRBS7 run of the front-end deck (blockruns.front_end_checks: the
+     channel itself, the bench clocks CHECK_DELAY_UI later than the block runs' fit runs, the sequence from its
+     bit CHECK_FIRST_BIT) against the model's mode frontend on the same bits and clock crossings, compared from
+     CHECK_HISTORY_UI on over one PRBS7 period (measure.waveform_error): fe_err_pct the largest rms difference in
+     % of that code's main cursor, fe_err_rms_mv and fe_err_max_mv beside it; and the latch threshold's
+     (latch_threshold_agreement): a plain dt_latch's input flip at the signed DAC codes THR_CHECK_CODES, between
+     the points of the block runs' table (blockruns.threshold_flips), against the model's threshold at the same
+     DAC output (front_end_fit.latch_threshold), each taken from its flip at code 0: latch_thr_err_mv the largest
+     difference;
+  6. jtol: at JTOL_MHZ, the sinusoidal jitter tolerance for BER 1e-6 with 0.01 UI rms of random jitter,
      decided by the logic's PRBS checker on noisy decisions and by the statistical estimate with their whole
      sigma (docs/model.md, section Jitter tolerance): jtol_uipp the worst from 1 to 40 MHz, rj_ui the random
      jitter, latch_noise_mv and clock_jitter_ps_rms the decision noise the set gives.
@@ -70,7 +81,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import blockruns, model_run, signoff_env  # noqa: E402
+import numpy as np  # noqa: E402
+
+from stabaud import blockruns, front_end_fit, measure, model_run, prbs, signoff_env  # noqa: E402
 
 LEN_CM = 20.0
 DRIFT_BITS = 10_000_000
@@ -97,11 +110,26 @@ DRIFT_FIGURES = ("drift_errors", "drift_bits", "drift_model_errors", "drift_mode
 SPANS = ("drift_span_cs", "drift_span_alpha", "drift_span_dlev", "drift_span_pii", "drift_span_pia")
 # the bench clocks' phases across a UI from which the lane trains from reset (train_us_phase0 .. 7)
 PHASES = 8
+# the model's front end against the front end's transistors (fe_agreement): the check runs' bench clocks half a UI
+# later than the block runs' fit runs' (clock delay 0), their PRBS7 from its bit CHECK_FIRST_BIT (33: so that its bits
+# meet the four latch phases otherwise than from the sequence's start), compared from CHECK_HISTORY_UI (the pulse
+# window's 44 UI: every bit that reaches the slicer input has been sent) over one PRBS7 period
+CHECK_DELAY_UI = 0.5
+CHECK_FIRST_BIT = 33
+CHECK_HISTORY_UI = 44
+CHECK_PERIOD = 127
+CHECK_TAIL_BITS = 3
+# the latch threshold's check (latch_threshold_agreement): signed alpha DAC codes between the table's (0, 16, ...,
+# 112, 127), both signs (a negative code: the DAC's outputs swapped), and code 0 for the latch's own offset
+THR_CHECK_CODES = (0, 8, -24, 40, -56, 72, -88, 104, -120)
+# ngspice runs at once in each check: they run beside the drift ramp's block runs (BLOCK_JOBS)
+CHECK_JOBS = 2
 FIGURE_ORDER = ("train_us", *(f"train_us_phase{k}" for k in range(PHASES)), "train_us_ppm", "drift_errors",
                 "drift_bits", "drift_lol",
                 *(f.replace("drift_", f"drift_{d}_", 1) for d in ("up", "down")
                   for f in DRIFT_FIGURES + ("drift_lol",)),
                 "drift_errors_ppm", "drift_bits_ppm", "drift_lol_ppm", "train_lol_ppm",
+                "fe_err_pct", "fe_err_rms_mv", "fe_err_max_mv", "latch_thr_err_mv",
                 "jtol_uipp", "rj_ui", "latch_noise_mv", "clock_jitter_ps_rms")
 
 
@@ -194,6 +222,61 @@ def training_codes(rows):
         if r[8] == ADAPT and r[1] not in codes:
             codes.append(r[1])
     return codes
+
+
+def check_bits():
+    """The front end check's bits: PRBS7 from its bit CHECK_FIRST_BIT, over CHECK_HISTORY_UI, one period and
+    CHECK_TAIL_BITS."""
+    n = CHECK_HISTORY_UI + CHECK_PERIOD + CHECK_TAIL_BITS
+    return prbs.prbs7(CHECK_FIRST_BIT + n)[CHECK_FIRST_BIT:]
+
+
+def front_end_check(env, folder, params_path, binary, codes):
+    """fe_agreement's check at the Cs codes `codes`: {cs: (measure.WaveformError of the model against the
+    transistors, that code's main cursor V)}."""
+    params = blockruns.read_params(params_path)
+    ui = float(params["ui"])
+    bits = check_bits()
+    runs = blockruns.front_end_checks(env, folder / "fe_check", codes, bits, CHECK_DELAY_UI * ui, jobs=CHECK_JOBS,
+                                      len_cm=LEN_CM)
+    # the window on the model's 1 ps grid from t_from (a whole UI count of 62.5 ps is a whole 0.5 ps)
+    t_from = CHECK_HISTORY_UI * ui
+    t_to = t_from + math.floor(((len(bits) - CHECK_TAIL_BITS) * ui - t_from) / 1e-12 + 1e-6) * 1e-12
+    out = {}
+    for cs in codes:
+        r = runs[cs]
+        got = model_run.run_model(params_path, folder / "fe_check" / f"model_cs{cs}", "frontend", binary=binary,
+                                  fe_cs=cs, fe_start_ps=t_from * 1e12, fe_stop_ps=t_to * 1e12,
+                                  fe_delay_ps=(r.cross - float(params["cki_cross"])) * 1e12, tx_bits=bits,
+                                  len_cm=LEN_CM)
+        wave = model_run.read_frontend(got["frontend"])
+        out[cs] = (measure.waveform_error(r.t, r.x, wave["t"], wave["x"], t_from, t_to),
+                   float(np.max(params[f"pulse_cs{cs}"])))
+    return out
+
+
+def front_end_figures(checks):
+    """fe_err_pct (the largest rms difference in % of its code's main cursor), fe_err_rms_mv (that code's rms) and
+    fe_err_max_mv (the largest difference of any code), from front_end_check's result."""
+    if not checks:
+        raise ModelBenchError("front-end check: no Cs code checked")
+    pct = {cs: 100.0 * e.rms / main for cs, (e, main) in checks.items()}
+    worst = max(pct, key=pct.get)
+    return {"fe_err_pct": pct[worst], "fe_err_rms_mv": 1e3 * checks[worst][0].rms,
+            "fe_err_max_mv": 1e3 * max(abs(e.worst) for e, _ in checks.values())}
+
+
+def threshold_errors(flips, params):
+    """latch_threshold_agreement's differences: [(code, refp - refn V, the latch's flip less its flip at code 0 V,
+    the model's threshold V)] of the codes but 0, and the largest |latch - model| V. flips: blockruns.threshold_flips'
+    [(code, refp - refn, flip)], which must hold code 0."""
+    zero = [f for c, _, f in flips if c == 0]
+    if len(zero) != 1:
+        raise ModelBenchError("latch threshold check: code 0 (the latch's own offset) missing or twice")
+    rows = [(c, v, f - zero[0], float(front_end_fit.latch_threshold(params, v))) for c, v, f in flips if c != 0]
+    if not rows:
+        raise ModelBenchError("latch threshold check: no code but 0")
+    return rows, max(abs(m - t) for _, _, m, t in rows)
 
 
 def worse_training(fast, slow):
@@ -332,11 +415,19 @@ def main(argv=None):
             if trained:
                 codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
                 jobs["codes"] = pool.submit(run, "codes", "codes", params, codes=codes, bits=100_000)
+            checks = {}
+            if env is not None:
+                visited = training_codes(model_run.read_trace(train["trace"]))
+                details.line(f"checks against transistors at the Cs codes the training visited: {visited}")
+                checks["fe"] = pool.submit(front_end_check, env, folder, params, binary, visited)
+                checks["thr"] = pool.submit(blockruns.threshold_flips, env, folder / "thr_check", THR_CHECK_CODES,
+                                            jobs=CHECK_JOBS)
             steps = phase_steps(float(blockruns.read_params(params)["ui"]))
             phase_jobs = {k: pool.submit(run, f"train_phase{k}", "train", params, step_ps=ps, step_bit=0)
                           for k, ps in steps.items()}
             results = {k: f.result() for k, f in jobs.items()}
             phase_runs = {k: f.result() for k, f in phase_jobs.items()}
+            check_results = {k: f.result() for k, f in checks.items()}
             drift = {}
             if trained:
                 dset = Path(drift_set.result())
@@ -359,6 +450,23 @@ def main(argv=None):
             details.line(f"phase {k}: " + (f"done in {r['train_us']:.3f} us, codes " +
                          ", ".join(f"{n} {r[n]}" for n in model_run.CODE_NAMES) if ok else
                          f"not done; train_us_phase{k} printed as the run's limit, {TRAIN_LIMIT_US:g} us"))
+
+        # the model against transistors: the front end at the Cs codes the training visited, the latch threshold
+        if check_results:
+            for cs, (e, main) in check_results["fe"].items():
+                details.line(f"front-end check at Cs {cs}: the model against a transistor PRBS7 run, rms "
+                             f"{e.rms * 1e3:.3f} mV ({100 * e.rms / main:.2f} % of the {main * 1e3:.1f} mV main "
+                             f"cursor), largest {e.worst * 1e3:+.3f} mV at {e.at * 1e9:.4f} ns, {e.points} points")
+            for name, value in front_end_figures(check_results["fe"]).items():
+                out[name] = f"{value:.4f}"
+            rows, worst = threshold_errors(check_results["thr"], blockruns.read_params(params))
+            for c, v, m, t in rows:
+                details.line(f"latch threshold at code {c:+d} (refp - refn {v * 1e3:+.3f} mV): the latch "
+                             f"{m * 1e3:+.3f} mV, the model {t * 1e3:+.3f} mV, apart {(t - m) * 1e3:+.3f} mV")
+            out["latch_thr_err_mv"] = f"{worst * 1e3:.4f}"
+        else:
+            details.line("checks against transistors: not run (--params: no block runs); no fe_err_pct, fe_err_rms_mv, "
+                         "fe_err_max_mv or latch_thr_err_mv")
 
         # the trainings at +-PPM
         fast, slow = results["train_fast"], results["train_slow"]

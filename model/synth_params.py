@@ -103,6 +103,15 @@ def write(out, ui=62.5e-12, boost_scale=1.0, len_cm=20.0):
         item(f"pulse_cs{k}", pulse(k, ui, dt, n, td, boost_scale))
     item("xdc_cs", np.full(16, 1e-3))
     item("noise_rms_cs", 1.0e-3 + 0.05e-3 * np.arange(16))
+    # the block runs' order (python/stabaud/blockruns.py, item_counts): the front end's items, then the clocks,
+    # the interpolator, the latch and the DACs, then the threshold table
+    item("fe_win", FE_WIN)
+    item("vt_masks", MASKS)
+    item("vt_nu", int(math.floor(ui / dt)) + 1)
+    item("vt_t0_cs", [np.argmax(pulse(k, ui, dt, n, td, boost_scale)) * dt for k in range(16)])
+    for k in range(16):
+        item(f"vt_cs{k}", volterra(k, ui, dt), 6)
+    item("clk_mod", clk_mod(ui, dt))
     item("clock_delay", 100e-12)
     item("cki_cross", 10e-12)
     codes = np.arange(64)
@@ -114,13 +123,6 @@ def write(out, ui=62.5e-12, boost_scale=1.0, len_cm=20.0):
     item("latch_offset", np.zeros(9))
     item("dac_step", 2e-3)
     item("dlev_step", 2e-3)
-    item("fe_win", FE_WIN)
-    item("vt_masks", MASKS)
-    item("vt_nu", int(math.floor(ui / dt)) + 1)
-    item("vt_t0_cs", [np.argmax(pulse(k, ui, dt, n, td, boost_scale)) * dt for k in range(16)])
-    for k in range(16):
-        item(f"vt_cs{k}", volterra(k, ui, dt), 6)
-    item("clk_mod", clk_mod(ui, dt))
     ref, thr = latch_thr(2e-3, 0.3e-3, 0.05)
     item("latch_thr_ref", ref)
     item("latch_thr", thr)
@@ -136,7 +138,11 @@ def write(out, ui=62.5e-12, boost_scale=1.0, len_cm=20.0):
         for k in range(16):
             # 6 significant digits, as the block runs write them: the set stays under 1 MB
             item(f"pulse_cs{k}_{tag}", pulse(k, ui, dt, n, e["td"], boost_scale, e["gain"]), 6)
+        for k in range(16):
+            item(f"vt_cs{k}_{tag}", volterra(k, ui, dt, e["vt"]), 6)
         item(f"xdc_cs_{tag}", np.full(16, e["xdc"]))
+        item(f"vt_t0_cs_{tag}", [np.argmax(pulse(k, ui, dt, n, e["td"], boost_scale, e["gain"])) * dt
+                                 for k in range(16)])
         item(f"noise_rms_cs_{tag}", e["noise"] * (1.0e-3 + 0.05e-3 * np.arange(16)))
         item(f"pi_delay_p_{tag}", base + e["pi"])
         item(f"pi_delay_n_{tag}", base + 128e-12 + e["pi"])
@@ -145,10 +151,6 @@ def write(out, ui=62.5e-12, boost_scale=1.0, len_cm=20.0):
         item(f"latch_offset_{tag}", e["off"])
         item(f"dac_step_{tag}", e["dac"])
         item(f"dlev_step_{tag}", e["dlev"])
-        for k in range(16):
-            item(f"vt_cs{k}_{tag}", volterra(k, ui, dt, e["vt"]), 6)
-        item(f"vt_t0_cs_{tag}", [np.argmax(pulse(k, ui, dt, n, e["td"], boost_scale, e["gain"])) * dt
-                                 for k in range(16)])
         ref, thr = latch_thr(e["dac"], e["t0"], e["squeeze"])
         item(f"latch_thr_ref_{tag}", ref)
         item(f"latch_thr_{tag}", thr)

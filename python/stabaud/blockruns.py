@@ -1359,6 +1359,30 @@ def threshold_flips(env, folder, codes, jobs=JOBS):
     return [(c, refs[threshold_name(c)][0] - refs[threshold_name(c)][1], flips[threshold_name(c)]) for c in codes]
 
 
+def front_end_checks(env, folder, codes, bits, clock_delay, jobs=JOBS, len_cm=20.0):
+    """Transistor runs of the front-end deck for a check of the model's front end: at each Cs code of `codes`,
+    `bits` (bit n launched at n ui) through the channel itself (its echo included, as the lane sees it), the bench
+    clocks clock_delay later, all in `folder`. Returns {cs: FrontRun} (the slicer input on the transmitter's time
+    and the measured clock crossings)."""
+    env = check_env(env)
+    codes = [int(c) for c in codes]
+    if not codes or any(not 0 <= c < N_CS for c in codes) or len(set(codes)) != len(codes):
+        raise BlockRunError(f"front-end check codes {codes!r}: Cs codes 0..{N_CS - 1}, at least one, none twice")
+    _check_jobs(jobs)
+    runs = Runs(Path(folder).resolve(), jobs)
+    _check_header(env, Path(env["header"]).read_text())
+    parts = _parts(env)
+    stop = len(bits) * 1e-9 / env["gbps"]
+    try:
+        with concurrent.futures.ThreadPoolExecutor(len(codes)) as pool:
+            got = {cs: pool.submit(run_front_end, runs, parts, env, cs, list(bits), stop, f"check_cs{cs}", len_cm,
+                                   clock_delay=clock_delay) for cs in codes}
+            return {cs: job.result() for cs, job in got.items()}
+    except BaseException:
+        runs.abort.set()
+        raise
+
+
 # ---- interpolator and latch decks (python/stabaud/pi_decks.py; the latch decks in python/stabaud/block_decks.py)
 
 EXTRA_PI_VECTORS = "v(ck180)"

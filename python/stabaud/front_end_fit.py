@@ -24,6 +24,8 @@ its clk's rising mid-supply crossings t_clk,l, mu one latch's share of the latch
     modulation_at(coef, tau, period), share_samples(coef, dt, n, period) -> m or mu at the instants tau
     front_end_v(params, cs, bits, times) -> V(t) of a parameter set (blockruns.read_params) at one Cs code
     load_factor(mu, dt, period, crossings, times, weights) -> 1 + sum_l mu((t - t_clk,l) mod period)
+    latch_threshold(params, vref) -> the model's latch threshold T(vref) - T(0) at the latch input from the
+        set's table (latch_thr_ref, latch_thr): linear between its points, odd, the last segment extended
 
 The least squares (fit_front_end): for each tau the rows m of the samples y = x(m ui + tau) with the columns
 b_(m-k) (taps k = first_tap .. n_taps - 1; the taps before first_tap are 0: nothing has arrived yet) and
@@ -421,3 +423,20 @@ def front_end_v(params, cs, bits, times):
             prod = prod * padded[np.clip(nstar + off + w, 0, padded.size - 1)]
         out += np.interp(u, ug, g[j]) * prod
     return out
+
+
+def latch_threshold(params, vref):
+    """The model's latch threshold at its input for the DAC output difference vref (V; model/dt_latch_m.sv, interface
+    C): T(v) - T(0), T linear between the set's points (latch_thr_ref, strictly increasing from 0; latch_thr), odd
+    (T(-v) - T(0) = -(T(v) - T(0))), its last segment extended beyond the last point. Each latch adds its own
+    offset to it."""
+    ref = np.asarray(params["latch_thr_ref"], dtype=float)
+    thr = np.asarray(params["latch_thr"], dtype=float)
+    if ref.ndim != 1 or ref.size < 2 or thr.shape != ref.shape or ref[0] != 0.0 or np.any(np.diff(ref) <= 0):
+        raise BlockRunError("latch threshold table: latch_thr_ref must rise strictly from 0, latch_thr the same count")
+    v = np.asarray(vref, dtype=float)
+    a = np.abs(v)
+    inside = np.interp(a, ref, thr)
+    slope = (thr[-1] - thr[-2]) / (ref[-1] - ref[-2])
+    t = np.where(a > ref[-1], thr[-1] + slope * (a - ref[-1]), inside) - thr[0]
+    return np.sign(v) * t if v.ndim else float(np.sign(v) * t)

@@ -276,6 +276,8 @@ def with_decision_noise(src, folder, latch_noise=0.6e-3, clock_jitter=0.25e-12):
     """A copy of the parameter set SRC in FOLDER with the decision noise's two items added (latch_noise V rms,
     clock_jitter s rms), as the block runs will write them: for the tests of mode jtol, never committed."""
     path = Path(folder) / (Path(src).stem + "_with_noise.txt")
-    path.write_text(Path(src).read_text().rstrip("\n") + f"\nlatch_noise 1 {latch_noise:g}\n"
-                    f"clock_jitter 1 {clock_jitter:g}\n")
+    lines = Path(src).read_text().rstrip("\n").split("\n")
+    at = next(k for k, line in enumerate(lines) if line.startswith("noise_rms_cs "))   # where the block runs put them
+    lines[at + 1:at + 1] = [f"latch_noise 1 {latch_noise:g}", f"clock_jitter 1 {clock_jitter:g}"]
+    path.write_text("\n".join(lines) + "\n")
     return path

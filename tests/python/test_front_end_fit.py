@@ -246,3 +246,24 @@ def test_load_factor_is_the_nine_latches_hand_sum():
     assert fe.load_factor(mu, dt, PERIOD, [cross + PERIOD], [30.5e-12])[0] == pytest.approx(1.06)
     with pytest.raises(BlockRunError, match="not one clock period"):
         fe.load_factor(mu[:-1], dt, PERIOD, [cross], [0.0])
+
+
+def test_latch_threshold_known_answer_both_signs_and_beyond_the_table():
+    params = {"latch_thr_ref": [0.0, 0.1, 0.2], "latch_thr": [0.001, 0.111, 0.171]}
+    # T(v) - T(0): 0.11 at 0.1 V, 0.055 at 0.05 V (linear), 0.17 at 0.2 V, 0.2 at 0.25 V (the last segment, 0.6 V/V)
+    assert fe.latch_threshold(params, 0.0) == pytest.approx(0.0, abs=1e-15)
+    assert fe.latch_threshold(params, 0.05) == pytest.approx(0.055)
+    assert fe.latch_threshold(params, 0.1) == pytest.approx(0.110)
+    assert fe.latch_threshold(params, 0.25) == pytest.approx(0.200)
+    assert fe.latch_threshold(params, -0.15) == pytest.approx(-0.140)            # odd
+    got = fe.latch_threshold(params, np.array([-0.1, 0.2]))
+    assert np.allclose(got, [-0.110, 0.170])
+
+
+@pytest.mark.parametrize("bad", [{"latch_thr_ref": [0.0, 0.2, 0.1], "latch_thr": [0, 0.2, 0.3]},
+                                 {"latch_thr_ref": [0.01, 0.2], "latch_thr": [0, 0.2]},
+                                 {"latch_thr_ref": [0.0, 0.2], "latch_thr": [0, 0.2, 0.3]},
+                                 {"latch_thr_ref": [0.0], "latch_thr": [0.0]}])
+def test_latch_threshold_refuses_a_garbled_table(bad):
+    with pytest.raises(BlockRunError, match="latch threshold table"):
+        fe.latch_threshold(bad, 0.05)

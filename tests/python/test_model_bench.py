@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stabaud import model_run  # noqa: E402
+from stabaud import measure, model_run  # noqa: E402
 import model_helpers as mh  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
@@ -88,7 +88,10 @@ def test_bench_reports_a_failed_training_as_failing_figures(tmp_path, binary):
     figures = {FIGURE.match(line).group(1): float(FIGURE.match(line).group(2)) for line in lines}
     # train_us at the run's limit (above the 1500 us row), never the 200 us at which ACQ timed out; no bit
     # checked in the drift ramps; no drift_errors, jtol_uipp or rj_ui, as none were measured
-    assert list(figures) == ["train_us", "train_us_ppm", "drift_bits", "drift_bits_ppm", "train_lol_ppm"]
+    # (and the trainings from the other phases, each at the run's limit; no check against transistors: --params)
+    assert list(figures) == ["train_us", *(f"train_us_phase{k}" for k in range(8)), "train_us_ppm", "drift_bits",
+                             "drift_bits_ppm", "train_lol_ppm"]
+    assert all(figures[f"train_us_phase{k}"] == pytest.approx(2000.0) for k in range(8))
     assert figures["train_lol_ppm"] == 0                  # never in DONE: no loss of lock; and no drift_lol
     assert figures["train_us"] == pytest.approx(2000.0) and figures["train_us"] > 1500
     assert figures["train_us_ppm"] == pytest.approx(2000.0)
@@ -99,6 +102,7 @@ def test_bench_reports_a_failed_training_as_failing_figures(tmp_path, binary):
     assert "step 1 (ACQ) timed out" in r.stderr
     details = (tmp_path / "model_details.txt").read_text()
     assert "codes: not run (no trained codes)" in details and "FAILED" not in details
+    assert "checks against transistors: not run (--params: no block runs)" in details
     assert "the corner's training did not end in done, so no ramp ends were run" in details
 
 
@@ -141,7 +145,7 @@ def trained(train_us, **extra):
 
 def failed_acq():
     return {"done": 0, "failed": 1, "fail_step": 1, "link_us": 200.0, "assert_failures": 0, "assertions": [],
-            "notes": [], **CODES, **NO_LOL}
+            "notes": [], **CODES, **NO_LOL, "trace": Path("model_train_trace.txt")}
 
 
 def drift_run(errors, bits, span_pii=5, down=False, margin=41.5, span_dlev=3, lol=None):
@@ -212,6 +216,30 @@ class Fake:
         return self.drift
 
 
+# the fake corner set's items that the bench reads itself (the phases' steps, the checks' cursors and thresholds)
+FAKE_SET = {"ui": 62.5e-12, "cki_cross": 10e-12, **{f"pulse_cs{k}": [0.0, 0.1 + 0.01 * k, 0.02] for k in range(16)},
+            "latch_thr_ref": [0.0, 0.1, 0.2], "latch_thr": [0.0, 0.11, 0.17]}
+# the fake training's trace: ACQ at Cs 8, the adaptation's probes 4, 6, 5 (state column 8)
+FAKE_TRACE = [(0.006, 15, 38, 0, 16, 0, 0, 0, 1, 0, 0, 0), (0.01, 8, 38, 0, 16, 0, 0, 0, 1, 0, 0, 0),
+              (2.1, 4, 38, 0, 16, 0, 0, 0, 2, 0, 0, 0), (9.0, 6, 38, 0, 16, 0, 0, 0, 2, 0, 0, 0),
+              (15.0, 5, 38, 0, 16, 0, 0, 0, 2, 0, 0, 0), (30.0, 5, 38, 0, 16, 0, 0, 0, 5, 1, 0, 0)]
+# the fake checks: the model's front end rms 3, 5 and 4 mV off at Cs 4, 5, 6 (largest 30 mV at Cs 6), 9 mV at Cs 8;
+# the latch threshold at +-8 .. codes against the fake table
+FAKE_FE_RMS = {8: 9e-3, 4: 3e-3, 6: 4e-3, 5: 5e-3}
+FAKE_FE_WORST = {8: -0.02, 4: 0.01, 6: 0.03, 5: -0.012}
+
+
+def fake_flips(codes):
+    # the latch at the fake table's threshold plus its own 2 mV offset, and 1.5 mV more at code -56
+    from stabaud import front_end_fit
+    out = []
+    for c in codes:
+        v = 2e-3 * c
+        extra = 1.5e-3 if c == -56 else 0.0
+        out.append((c, v, 2e-3 + float(front_end_fit.latch_threshold(FAKE_SET, v)) + extra))
+    return out
+
+
 def run_fake(tmp_path, monkeypatch, answers, build=None):
     m = load_bench()
     fake = Fake(tmp_path, answers)
@@ -223,6 +251,19 @@ def run_fake(tmp_path, monkeypatch, answers, build=None):
     monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
     monkeypatch.setattr(blockruns, "write_params", fake.write_params)
     monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
+    monkeypatch.setattr(blockruns, "read_params", lambda path: dict(FAKE_SET))
+    monkeypatch.setattr(m.model_run, "read_trace", lambda path: list(FAKE_TRACE))
+
+    def front_end_check(env, folder, params_path, binary, codes):
+        fake.calls.append(("front_end_check", tuple(codes)))
+        return {cs: (measure.WaveformError(rms=FAKE_FE_RMS[cs], worst=FAKE_FE_WORST[cs], at=3e-9, points=7000),
+                     0.1 + 0.01 * cs) for cs in codes}
+    monkeypatch.setattr(m, "front_end_check", front_end_check)
+
+    def threshold_flips(env, folder, codes, jobs):
+        fake.calls.append(("threshold_flips", tuple(codes), jobs))
+        return fake_flips(codes)
+    monkeypatch.setattr(blockruns, "threshold_flips", threshold_flips)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     import contextlib
     import io
@@ -252,7 +293,9 @@ def answers_with(fast_us=500.0, slow_us=700.0, up=(0, 10_000_128), down=(0, 10_0
 
     def base(name, opts):
         if name == "train":
-            return trained(450.0)
+            return trained(450.0, trace=Path("model_train_trace.txt"))
+        if name.startswith("train_phase"):
+            return trained(450.0 + int(name[-1]))
         if name == "train_ppm_fast":
             return trained(fast_us) if fast_us else failed_acq()
         if name == "train_ppm_slow":
@@ -315,9 +358,24 @@ def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
     assert "sigma's parts: front end 1.2200 mV rms, latch 0.6000 mV rms, clock jitter 0.2500 ps rms" in details
     assert "drift down: 0 errors in 10000096 bits, least margin 38.250 mV" in details
     assert "drift_lol: the losses of lock of the drift up and down" in details
-    # each run's own CPU: eight runs of 2.5 s each
-    assert "model runs' own CPU (model_run's counts): train 2.5 s" in details and "in all 20.0 s" in details
-    assert "drift_up_ppm 2.5 s" in details
+    # each run's own CPU: fifteen runs of 2.5 s each (the seven trainings from the other phases among them)
+    assert "model runs' own CPU (model_run's counts): train 2.5 s" in details and "in all 37.5 s" in details
+    assert "drift_up_ppm 2.5 s" in details and "train_phase7 2.5 s" in details
+    # the trainings across a UI: phase 0 the first training, the others k ui / 8 later from bit 0
+    assert figures["train_us_phase0"] == pytest.approx(450.0)
+    assert [figures[f"train_us_phase{k}"] for k in range(1, 8)] == pytest.approx([451.0 + k for k in range(7)])
+    for k in range(1, 8):
+        assert runs[f"train_phase{k}"][3]["step_ps"] == pytest.approx(k * 62.5 / 8)
+        assert runs[f"train_phase{k}"][3]["step_bit"] == 0 and runs[f"train_phase{k}"][2] == fake.corner
+    # the checks at the codes the training visited (ACQ's 8, then the probes 4, 6, 5): the worst rms share is
+    # Cs 8's 9 mV of its 180 mV cursor (5 %), the largest difference Cs 6's 30 mV; the latch threshold 1.5 mV off
+    # at code -56 (its own 2 mV offset taken out by code 0)
+    assert ("front_end_check", (8, 4, 6, 5)) in fake.calls
+    assert ("threshold_flips", m.THR_CHECK_CODES, m.CHECK_JOBS) in fake.calls
+    assert figures["fe_err_pct"] == pytest.approx(5.0) and figures["fe_err_rms_mv"] == pytest.approx(9.0)
+    assert figures["fe_err_max_mv"] == pytest.approx(30.0)
+    assert figures["latch_thr_err_mv"] == pytest.approx(1.5)
+    assert "latch threshold at code -56" in details and "front-end check at Cs 6" in details
 
 
 @pytest.mark.parametrize("fast, slow, want", [(500.0, 700.0, 700.0), (700.0, 500.0, 700.0),
@@ -469,6 +527,19 @@ def test_fake_bench_builds_the_model_beside_the_block_runs(tmp_path, monkeypatch
     monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
     monkeypatch.setattr(blockruns, "write_params", write_params)
     monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
+    monkeypatch.setattr(blockruns, "read_params", lambda path: dict(FAKE_SET))
+    monkeypatch.setattr(m.model_run, "read_trace", lambda path: list(FAKE_TRACE))
+
+    def front_end_check(env, folder, params_path, binary, codes):
+        fake.calls.append(("front_end_check", tuple(codes)))
+        return {cs: (measure.WaveformError(rms=FAKE_FE_RMS[cs], worst=FAKE_FE_WORST[cs], at=3e-9, points=7000),
+                     0.1 + 0.01 * cs) for cs in codes}
+    monkeypatch.setattr(m, "front_end_check", front_end_check)
+
+    def threshold_flips(env, folder, codes, jobs):
+        fake.calls.append(("threshold_flips", tuple(codes), jobs))
+        return fake_flips(codes)
+    monkeypatch.setattr(blockruns, "threshold_flips", threshold_flips)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     import contextlib
     import io
