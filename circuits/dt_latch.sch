@@ -9,57 +9,105 @@ Topology (the double-tail latch of A Double-Tail Latch-Type Voltage Sense Amplif
 Clock and Data Recovery uses it in section 4.1, Analog Design; the first stage's tail capacitors after the dynamic amplifier of the
 comparator of A 10-bit Charge-Redistribution ADC Consuming 1.9 uW at 1 MS/s; neither paper is among the project's reference documents,
 so no section of theirs is given):
-- First stage, clocked by clk: two NMOS pairs with their own clocked tails. xa is pulled down by inp (NA1) and refn (NA2), xb by inn (NB1) and
-  refp (NB2), so xa falls first when inp + refn > inn + refp, i.e. (inp - inn) > (refp - refn). NPA/NPB precharge xa/xb to vdd while clk is low.
-  Each tail (NT1 from ta, NT2 from tr) runs into a capacitor (CTA from tca, CTB from tcr) that NRA/NRB empty while clkb is high. When clk
-  rises the pairs discharge xa/xb into those capacitors until the tails have risen to about a threshold below the inputs; the pairs then
-  turn off, so xa/xb stop near 0.3 to 0.4 V instead of running down to vss, and their difference stays while the second stage decides
-  (at tt with +-10 mV in: 25.8 mV, xa/xb at 0.33 / 0.36 V, when outp and outn are 50 mV apart 20 ps after clk's crossing; the offset
-  bench's timing deck with xa/xb written out, 2026-12-19, schematic netlists). No static current.
+- First stage, clocked by clk: two NMOS pairs of one size with their own clocked tails. xa is pulled down by inp (NA1) and refn (NA2), xb
+  by inn (NB1) and refp (NB2), so xa falls first when inp + refn > inn + refp, i.e. (inp - inn) > (refp - refn). The reference gates (rgn,
+  rgp) sit behind RRN/RRP with CRN/CRP to vss, a source like the one the data gates see (the CTLE's output resistance and the slicer
+  input's load). NPA/NPB precharge xa/xb to vdd while clk is low. Each tail (NT1 from ta, NT2 from tr) runs into a capacitor (CTA from tca,
+  CTB from tcr) that NRA/NRB empty while clkb is high. When clk rises the pairs discharge xa/xb into those capacitors; xa/xb fall from vdd
+  to about the tails' level (at tt with +-10 mV in, refs at zero difference: xa/xb 0.28 / 0.31 V when outp and outn are 0.1 vdd apart, 18.6
+  ps after clk's crossing). No static current.
+- Why the pairs are alike (the threshold): by about 120 mV of difference each pair steers nearly its whole tail to its higher gate (the
+  lower device near its weak-inversion limit, gm/Id 35 to 38 /V at mid-discharge), and the threshold is where the two steered tails
+  balance. Only pairs with the same devices, tails, capacitors and gate sources steer alike, so that the threshold follows refp - refn to
+  the DAC's end. The latch before (a 576-fin reference pair on CTB 100 fF, gates straight on the DAC) had its reference pair steered by
+  code 64: its differential channel charge (NB2's less NA2's, from clk's edge to outp and outn 0.1 vdd apart, at the threshold's input) was
+  7.0 / 15.7 / 16.8 fC at codes 16 / 64 / 127, and its tail tr stood at 0.378 / 0.417 / 0.478 V before clk rose (a higher refp charges it
+  higher in reset, and that charge goes into CTB), and the threshold compressed: gain 1.15 at code 8 to 0.54 at code 127 at tt (1.16 to
+  0.68 at ss, 1.12 to 0.42 at ff; 136 mV at code 127 at tt). On this latch at tt and the threshold of code 64 (127) the data pair moves
+  15.45 / 0.64 fC (15.99 / 0.02) and the reference pair 15.50 / 0.59 (15.91 / 0.01), the data and reference tails precharged to 0.424 /
+  0.418 V (0.482 / 0.479). With ideal sources on both pairs' gates, pairs of 288 fins on 128 fF each gave 0.98 to 1.00 at every code; the
+  data gates take their own pair's kickback through the CTLE's output resistance, and with the reference gates ideal the threshold rose to
+  1.51 times refp - refn at code 112 at tt, hence RRN/RRP and CRN/CRP.
 - Second stage, clocked by clkb (low while clk is high): PMOS tail NPT into a cross-coupled pair (NPL/NPR, NNL/NNR) whose outputs outp/outn
   are held at vss during reset by NIL/NIR (gates on xa/xb). The side whose x node has fallen further is released more: outp rises when xa
   falls first.
 - Output (SR) stage: inverters NIVP1/NIVN1 (opb = not outp) and NIVP2/NIVN2 (onb = not outn); push-pull drivers set the internal node qi
-  high (NDQP, gate opb) or low (NDQN, gate outn) and qb the mirror (NDBP gate onb, NDBN gate outp). In reset outp = outn = 0 and all
-  four drivers are off; the 1-fin cross-coupled inverters NKQP/NKQN (qb to qi) and NKBP/NKBN (qi to qb) hold qi/qb until the next
-  decision. The port q is qb inverted by NOBP/NOBN, so q = qi; qb is the held internal node.
-- NCP/NCN: MOS capacitors, gate on outp (outn), source and drain on qi (qb): while qi is still low the rising outp kicks qi upward.
-  q = 1 where (inp - inn) > (refp - refn) at the rising edge of clk. 33 devices, two capacitors and two resistors.
-Sizes (fins) and reasons. Figures: benches/latch_offset.py under signoff sim at tt / ss / ff, 2026-12-19, schematic netlists, 30 fixed
-seeds, each latch its own clock pair (15 ps 20-80 % edges), the CTLE as committed (its output resistance as the bench measured it: 595 / 682 /
-505 ohm); per-device figures from a trial of these sizes with CTB 116 fF (+20 mV of delvtrand on one device at a time, tt, schematic netlists).
+  high (NDQP, gate opb) or low (NDQN, gate outn) and qb the mirror (NDBP gate onb, NDBN gate outp). In reset outp = outn = 0 and all four
+  drivers are off; the 1-fin cross-coupled inverters NKQP/NKQN (qb to qi) and NKBP/NKBN (qi to qb) hold qi/qb until the next decision. The
+  port q is qb inverted by NOBP/NOBN, so q = qi; qb is the held internal node.
+- NCP/NCN: MOS capacitors, gate on outp (outn), source and drain on qi (qb): while qi is still low the rising outp kicks qi upward. q = 1
+  where (inp - inn) > (refp - refn) at the rising edge of clk. 33 devices, four capacitors and four resistors.
+Figures: benches/latch_offset.py under signoff sim at tt / ss / ff, 2026-12-22, schematic netlists (30 fixed seeds, each latch its own
+clock pair with 15 ps 20-80 % edges, the CTLE as committed, its output resistance as the bench measured it: 198.0 / 226.5 / 168.4 ohm);
+trials of other sizes: the same bench on the netlist with the sizes changed, 2026-12-22, schematic netlists. The threshold curves: a study
+script outside the project (not kept), 2026-12-22, schematic netlists: rdac7's outputs at each code from an operating point with eight
+latches on it (python/stabaud/blockruns.py's dac deck), a plain latch with those voltages on refp/refn (ideal sources: the DAC has 10 pF on
+each output) and its input through the bench's CTLE resistance and pin loads, a slow ramp of 0.5 mV a cycle up and down across the flip;
+the threshold is the mean of the two switching points, the gain the threshold over refp - refn. Per-device sensitivities: +20 mV of
+delvtrand on one device at a time, the same script's search at zero difference.
+Sizes (fins) and reasons:
 - NA1/NB1 288, the data pair: the input offset. A device's threshold offset is sigvt_fin / sqrt(nfin), 1.53 mV at 288 fins (26 mV a fin),
-  and the offset moves -/+0.998 mV a mV of it, 2.2 mV of 1-sigma from the pair by arithmetic. Three times the 96 fins of the latch before,
-  whose worst was 20.31 mV at ss; the cost lands on the CTLE: a latch input is 6.16 / 5.79 / 6.52 fF at 8 GHz in reset (2.15 fF at tt
-  before), nine of them on the slicer input.
-- NA2/NB2 576, the reference pair: its gates hang on the DAC outputs (10 pF each), not on the CTLE, so it is twice the data pair; 1.08 mV a
-  device, -/+1.050 mV of offset a mV, 1.6 mV of 1-sigma by arithmetic.
-- NT1/NT2 96, CTA 128 fF, CTB 100 fF, NRA/NRB 16: scaled with the pairs from 24, 32 / 28 fF and 4. The tails set how fast xa/xb fall and
-  the capacitors where they stop; NRA/NRB empty the capacitors within the reset phase. CTB sets the threshold's gain (the flip's step for a
-  step of refp - refn, the bench's check latches at +-100 mV), and the 1-sigma falls with it (the reference pair's mismatch reaches the
-  threshold through it). CTB 116 fF: gain 1.155 / 1.184 / 1.091, 1-sigma 3.65 / 3.93 / 3.50 mV; 80 fF: 0.873 / 1.065 / 0.730 and 3.35 /
-  3.77 / 3.18 mV (a smaller CTB lowers ff's gain fastest); 64 fF at ss 0.914. 100 fF: 1.048 / 1.159 / 0.931, the least largest distance
-  from 1 of these. A larger CTA (160 fF) raised the gain to 1.243 and the 1-sigma to 4.02 mV at ss; NT2 at 48 fins gave 0.657 at ss.
-  RTA/RTB 1 Mohm give tca/tcr a path to vss at DC, where clkb is low and the capacitors would float (the DFE timing bench's operating
-  point did not solve without them); they leak 0.2 uA, nothing within a cycle.
-- NPA/NPB 32: precharge xa/xb (a 288-fin and a 576-fin drain each) within the reset phase.
-- NIL/NIR 96, NPL/NPR 48, NPT 96, NNL/NNR 12: the second stage, twice the 48 / 24 / 48 / 6 before, so that its own mismatch, seen at xa/xb
-  against their difference, stays small. The offset moves +/-0.310 mV a mV on NIL/NIR and -/+0.293 on NPL/NPR, every other device of the
-  stage 0.000 (the second stage's share over the seeds, from a script that the project does not keep, is left out). Not taken:
-  NPL/NPR 96 (3.95 mV of 1-sigma at tt, more, and at ss a check latch decided both ways over 2.07 mV); NIL/NIR 192 (3.61 mV at ss, but clock to q 63.7 / 65.3 ps there). NNL/NNR turn on only after the outputs have parted.
+  and the offset moves -/+1.00 mV a mV of it. The cost lands on the CTLE: a latch input is 6.13 / 5.76 / 6.49 fF at 8 GHz in reset and
+  17.12 / 13.84 / 20.95 fF at a static point with clk high, nine of them on the slicer input.
+- NA2/NB2 288, the reference pair: the data pair's size (the threshold, above). -/+1.02 mV of offset a mV at ss, 1.57 mV of 1-sigma a
+  device. The 576-fin pair before gave 1.30 mV a device (its -/+1.21 mV a mV at ss over 1.08 mV); the 1-sigma at ss rose from 3.79 mV to
+  4.19 mV with this pair and the second stage as it was (NIL/NIR 96, CTA/CTB 128 fF), and the second stage and tail capacitors below take
+  it back under the row.
+- RRN/RRP 198 ohm x rscale, CRN/CRP 80 fF x cscale: the reference gates' source, against the data gates' CTLE output resistance (a resistor
+  with rscale too: 198.0 / 226.5 / 168.4 ohm) and their 71 fF of pin load at tt. On the offset bench's staircase search (a plain latch at
+  each code) CRN/CRP of 80 fF gave the threshold within +-3.8 / 2.1 / 2.4 % of its mid gain over codes 8 to 127 at tt / ss / ff, 66 fF
+  +-3.3 / 2.2 / 5.4 % (0.889 at code 127 at ff), 100 fF a gain rising with the code and, at ff and code 127, a decision of 0 at +360 mV
+  after ones. The DAC sees 86 / 97 fF a reference pin at 10 MHz with clk low / high (12 / 33 fF before), 0.7 to 0.8 pF on each alpha DAC
+  output from its eight latches beside its 10 pF.
+- NT1/NT2 96, CTA/CTB 108 fF, NRA/NRB 16: alike on both pairs (the threshold). The tails set how fast xa/xb fall and the capacitors where
+  they stop; NRA/NRB empty the capacitors within the reset phase. With NIL/NIR 144, NPA/NPB 32 and CRN/CRP 66 fF at tt: CTA/CTB 128 fF
+  1-sigma 3.64 mV, clock to q 33.1 / 34.8 ps, clk pin 10.44 fF; 112 fF 3.61, 33.6 / 35.3, 10.19; 100 fF 3.56, 34.3 / 35.9, 9.96; 88 fF
+  3.56, 35.4 / 37.0, 9.69; 76 fF 3.49, 37.5 / 39.0, 9.37 (smaller capacitors: a lower 1-sigma and clk pin, a slower decision). NRA/NRB at
+  20 or 24 fins (NIL/NIR 144) took away the top code's mixed zone (below) but gave 3.95 / 3.97 mV of 1-sigma at ss and clkb 0.34 fF more at
+  ss (20 fins) and 0.81 fF more at tt (24); NRA alone at 24 fins put the gain at 0.68 at code 127 at tt. RTA/RTB 1 Mohm give tca/tcr a path
+  to vss at DC, where clkb is low and the capacitors would float (the DFE timing bench's operating point did not solve without them); they
+  leak 0.2 uA, nothing within a cycle.
+- NPA/NPB 22: precharge xa/xb (two 288-fin drains each) within the reset phase; 32 fins with the 576-fin reference pair's drains before. At
+  CTA/CTB 100 fF 24 fins took the clk pin from 9.96 to 9.08 fF; 22 fins at 108 fF gave 9.00 fF (NIL/NIR 144, CRN/CRP 66 fF).
+- NIL/NIR 160, NPL/NPR 48, NPT 96, NNL/NNR 12: the second stage, whose own mismatch, seen at xa/xb against their difference, is the rest of
+  the 1-sigma: at ss the offset moves +/-0.48 mV a mV on NIL/NIR (144 fins) and -/+0.39 on NPL/NPR, every other device of the stage under
+  0.02. NIL/NIR against the ss 1-sigma and clock to q (CTA/CTB 108 fF, NPA/NPB 22): 144 fins 3.90 mV and 46.9 / 49.0 ps, 160 3.83 and 48.4
+  / 50.4, 176 3.81 and 49.9 / 51.9, 192 3.82 and 51.5 / 53.4; 160 keeps the clock to q at tt and ss under the latch's before (34.6 / 36.3
+  and 48.9 / 51.1 ps). Not taken (CTA/CTB 128 fF, NPA/NPB 32): NPL/NPR 72 (4.29 mV at ss, NIL/NIR 96) and 40 (3.94 mV, NIL/NIR 144, against
+  3.87 at 48). NNL/NNR turn on only after the outputs have parted.
 - NIVP 2 / NIVN 5, NDQP/NDBP 10, NDQN/NDBN 8, NOBP 14 / NOBN 12: q drives a dfe_sel input and, through its transmission gate, the
   selector's d net; the q and qb drivers are alike so that outp and outn see equal gate loads.
 - NKQ*/NKB* 1: the weakest device, so that the drivers overturn them at once; they hold q through the reset phase.
-Figures at tt / ss / ff (the runs above): offset worst 10.33 / 10.67 / 10.33 mV (seed 17 at every corner) against the latch offset row's
-12 mV; 1-sigma 3.51 / 3.87 / 3.34 mV against the project's 4 mV; threshold gain 1.048 / 1.159 / 0.931. The bench sets its source
-resistance to the CTLE's measured output (the figures on the resized CTLE are at the end). Clock to q of a plain latch at
-+10 / -10 mV (mid-supply crossings at its pins): 35.27 / 36.96 ps, 49.95 / 52.18 ps, 29.08 / 30.29 ps (35.5 / 37.1 ps at tt before).
-Clock pins (benches/pi_lin.py's pin deck, run by the offset bench): clk 9.71 / 8.83 / 10.72 fF, clkb 7.00 / 6.25 / 8.22 fF (2.54 / 3.20 fF
-at tt before), for which clkbuf was sized. 67.6 / 61.2 / 87.2 fJ a decision from the latch's own supply with the input toggling every
-cycle, its clock pins and inputs not counted. With the CTLE resized for nine of these latches (its output 198 / 226 / 168 ohm, measured
-by the bench) the same bench in the clean-clone CI run of commit 7c190de gave 9.98 / 10.33 / 9.98 mV worst, 3.45 / 3.79 / 3.30 mV
-1-sigma and a threshold gain of 0.992 / 1.109 / 0.873; clock to q 34.57 / 36.28, 48.87 / 51.14, 28.47 / 29.70 ps; 67.1 / 60.7 / 86.2 fJ.
+Figures at tt / ss / ff (the bench runs above): offset worst 11.02 / 11.02 / 11.36 mV (seed 17 at every corner) against the latch offset
+row's 12 mV; 1-sigma 3.575 / 3.834 / 3.464 mV against the project's 4 mV; the check latches' threshold gain (+-100 mV) 1.007 / 1.016 /
+0.995. Clock to q of a plain latch at +10 / -10 mV (mid-supply crossings at its pins): 34.49 / 36.09 ps, 48.38 / 50.42 ps, 28.84 / 30.00
+ps. Clock pins (benches/pi_lin.py's pin deck, run by the offset bench): clk 8.95 / 8.16 / 9.78 fF, clkb 7.00 / 6.25 / 8.22 fF. 61.7 / 55.1
+/ 82.9 fJ a decision from the latch's own supply with the input toggling every cycle, its clock pins and inputs not counted. The latch
+before (576-fin reference pair, CTA/CTB 128 / 100 fF, NPA/NPB 32, NIL/NIR 96), the same bench: 9.98 / 10.33 / 9.98 mV, 3.45 / 3.79 / 3.30
+mV, clock to q 34.57 / 36.28, 48.87 / 51.14, 28.47 / 29.70 ps, clock pins 9.71 / 8.83 / 10.72 and 7.00 / 6.25 / 8.22 fF, 67.1 / 60.7 / 86.2
+fJ.
+The threshold over refp - refn (the study script above), codes 8, 16, 32, 48, 64, 80, 96, 112, 127: tt 0.972 0.980 0.984 0.977 0.968 0.962
+0.958 0.961 0.968; ss 0.971 0.982 0.984 0.979 0.973 0.968 0.963 0.965 0.972; ff 0.985 0.997 0.995 0.996 0.998 0.996 0.993 0.989 0.981
+(0.958 to 0.998 over the three corners); the latch before: tt 1.147 1.114 1.063 0.980 0.871 0.771 0.679 0.600 0.535, ss 1.156 to 0.676, ff
+1.117 to 0.416. Still open at the DAC's end: at code 127 at tt and ss the ramp's decisions are mixed over 4.5 / 4.0 mV around the flip (3
+to 4 reversals each way; at ss the latch before had 1 each way at codes 96 to 127, over 0.5 to 1 mV); after a step of 21 mV from below (the
+staircase search's first round) code 127 at tt decided 1 at 233 mV, 11 mV under the slow ramp's flip; at ff and code 127 with refp and refn
+swapped, an input 20 to 30 mV above the cycle before decided 1 from -360 to -268 mV (the flip at -258 mV), held inputs of -338 to -268 mV
+decided 0 and a held -360 mV decided 1: with both pairs steered to their tails' limits that far beyond the flip little is left to decide
+on. The latch before decided every one of those inputs right (its flip at code 127 was 111 mV at ff).
 Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.} -1400 -2700 0 0 0.3 0.3 {}
+N 0 2470 0 2450 {lab=refn}
+N 0 2530 0 2550 {lab=rgn}
+N 200 2470 200 2450 {lab=refp}
+N 200 2530 200 2550 {lab=rgp}
+N 400 2470 400 2450 {lab=rgn}
+N 400 2530 400 2550 {lab=vss}
+N 600 2470 600 2450 {lab=rgp}
+N 600 2530 600 2550 {lab=vss}
+N 800 2470 800 2450 {lab=rgn}
+N 800 2530 800 2550 {lab=vss}
+N 1000 2470 1000 2450 {lab=rgp}
+N 1000 2530 1000 2550 {lab=vss}
 C {ipin.sym} -900 -1200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -900 -1160 0 0 {name=p2 lab=inn}
 C {ipin.sym} -900 -1120 0 0 {name=p3 lab=refp}
@@ -111,11 +159,11 @@ N 180 500 150 500 {lab=inn}
 N 220 530 220 540 {lab=ta}
 N 220 540 230 540 {lab=ta}
 N 220 500 250 500 {lab=vss}
-N 380 500 350 500 {lab=refn}
+N 380 500 350 500 {lab=rgn}
 N 420 530 420 540 {lab=tr}
 N 420 540 430 540 {lab=tr}
 N 420 500 450 500 {lab=vss}
-N 580 500 550 500 {lab=refp}
+N 580 500 550 500 {lab=rgp}
 N 620 530 620 540 {lab=tr}
 N 620 540 630 540 {lab=tr}
 N 620 500 650 500 {lab=vss}
@@ -380,8 +428,8 @@ N 430 1326 600 1326 {lab=tcr}
 N 600 1326 1800 1326 {lab=tcr}
 N -220 1898 2000 1898 {lab=tcr}
 N -220 1326 -220 1898 {lab=tcr}
-C {asap7_pfet.sym} 0 0 0 0 {name=NPA model=pmos_lvt l=20n nfin=32}
-C {asap7_pfet.sym} 200 0 0 0 {name=NPB model=pmos_lvt l=20n nfin=32}
+C {asap7_pfet.sym} 0 0 0 0 {name=NPA model=pmos_lvt l=20n nfin=22}
+C {asap7_pfet.sym} 200 0 0 0 {name=NPB model=pmos_lvt l=20n nfin=22}
 C {asap7_pfet.sym} 600 0 0 0 {name=NPT model=pmos_lvt l=20n nfin=96}
 C {asap7_pfet.sym} 1200 0 0 0 {name=NIVP1 model=pmos_lvt l=20n nfin=2}
 C {asap7_pfet.sym} 1400 0 0 0 {name=NIVP2 model=pmos_lvt l=20n nfin=2}
@@ -392,8 +440,8 @@ C {asap7_pfet.sym} 2200 0 0 0 {name=NKBP model=pmos_lvt l=20n nfin=1}
 C {asap7_pfet.sym} 2400 0 0 0 {name=NOBP model=pmos_lvt l=20n nfin=14}
 C {asap7_nfet.sym} 0 500 0 0 {name=NA1 model=nmos_lvt l=20n nfin=288}
 C {asap7_nfet.sym} 200 500 0 0 {name=NB1 model=nmos_lvt l=20n nfin=288}
-C {asap7_nfet.sym} 400 500 0 0 {name=NA2 model=nmos_lvt l=20n nfin=576}
-C {asap7_nfet.sym} 600 500 0 0 {name=NB2 model=nmos_lvt l=20n nfin=576}
+C {asap7_nfet.sym} 400 500 0 0 {name=NA2 model=nmos_lvt l=20n nfin=288}
+C {asap7_nfet.sym} 600 500 0 0 {name=NB2 model=nmos_lvt l=20n nfin=288}
 C {asap7_pfet.sym} 800 500 0 0 {name=NPL model=pmos_lvt l=20n nfin=48}
 C {asap7_pfet.sym} 1000 500 0 0 {name=NPR model=pmos_lvt l=20n nfin=48}
 C {asap7_nfet.sym} 1200 500 0 0 {name=NIVN1 model=nmos_lvt l=20n nfin=5}
@@ -405,16 +453,16 @@ C {asap7_nfet.sym} 2200 500 0 0 {name=NKBN model=nmos_lvt l=20n nfin=1}
 C {asap7_nfet.sym} 2400 500 0 0 {name=NOBN model=nmos_lvt l=20n nfin=12}
 C {asap7_nfet.sym} 0 1000 0 0 {name=NT1 model=nmos_lvt l=20n nfin=96}
 C {asap7_nfet.sym} 400 1000 0 0 {name=NT2 model=nmos_lvt l=20n nfin=96}
-C {asap7_nfet.sym} 600 1000 0 0 {name=NIL model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 600 1000 0 0 {name=NIL model=nmos_lvt l=20n nfin=160}
 C {asap7_nfet.sym} 800 1000 0 0 {name=NNL model=nmos_lvt l=20n nfin=12}
 C {asap7_nfet.sym} 1000 1000 0 0 {name=NNR model=nmos_lvt l=20n nfin=12}
-C {asap7_nfet.sym} 1200 1000 0 0 {name=NIR model=nmos_lvt l=20n nfin=96}
+C {asap7_nfet.sym} 1200 1000 0 0 {name=NIR model=nmos_lvt l=20n nfin=160}
 C {asap7_nfet.sym} 1600 1000 0 0 {name=NCP model=nmos_lvt l=20n nfin=3}
 C {asap7_nfet.sym} 1800 1000 0 0 {name=NCN model=nmos_lvt l=20n nfin=3}
 C {asap7_nfet.sym} 0 1500 0 0 {name=NRA model=nmos_lvt l=20n nfin=16}
-C {capa.sym} 200 1500 0 0 {name=CTA m=1 value="'128f*cscale'"}
+C {capa.sym} 200 1500 0 0 {name=CTA m=1 value="'108f*cscale'"}
 C {asap7_nfet.sym} 400 1500 0 0 {name=NRB model=nmos_lvt l=20n nfin=16}
-C {capa.sym} 600 1500 0 0 {name=CTB m=1 value="'100f*cscale'"}
+C {capa.sym} 600 1500 0 0 {name=CTB m=1 value="'108f*cscale'"}
 C {res.sym} 1800 2000 0 0 {name=RTA m=1 value="'1meg*rscale'"}
 C {res.sym} 2000 2000 0 0 {name=RTB m=1 value="'1meg*rscale'"}
 C {capa.sym} 800 1500 0 0 {name=C1 m=1 value="'cw_local*wscale*cscale'"}
@@ -469,9 +517,9 @@ C {lab_pin.sym} -50 500 0 0 {name=l29 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 50 500 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 150 500 0 0 {name=l31 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 250 500 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 350 500 0 0 {name=l33 sig_type=std_logic lab=refn}
+C {lab_pin.sym} 350 500 0 0 {name=l33 sig_type=std_logic lab=rgn}
 C {lab_pin.sym} 450 500 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 550 500 0 0 {name=l35 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 550 500 0 0 {name=l35 sig_type=std_logic lab=rgp}
 C {lab_pin.sym} 650 500 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 850 500 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1050 500 0 1 {name=l38 sig_type=std_logic lab=vdd}
@@ -560,3 +608,21 @@ C {lab_pin.sym} -240 -150 0 0 {name=l120 sig_type=std_logic lab=tp}
 C {lab_pin.sym} -260 850 0 0 {name=l121 sig_type=std_logic lab=tr}
 C {lab_pin.sym} -280 -162 0 0 {name=l122 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -300 -174 0 0 {name=l123 sig_type=std_logic lab=xb}
+C {res.sym} 0 2500 0 0 {name=RRN m=1 value="'198*rscale'"}
+C {lab_pin.sym} 0 2450 3 0 {name=l124 sig_type=std_logic lab=refn}
+C {lab_pin.sym} 0 2550 1 0 {name=l125 sig_type=std_logic lab=rgn}
+C {res.sym} 200 2500 0 0 {name=RRP m=1 value="'198*rscale'"}
+C {lab_pin.sym} 200 2450 3 0 {name=l126 sig_type=std_logic lab=refp}
+C {lab_pin.sym} 200 2550 1 0 {name=l127 sig_type=std_logic lab=rgp}
+C {capa.sym} 400 2500 0 0 {name=CRN m=1 value="'80f*cscale'"}
+C {lab_pin.sym} 400 2450 3 0 {name=l128 sig_type=std_logic lab=rgn}
+C {lab_pin.sym} 400 2550 1 0 {name=l129 sig_type=std_logic lab=vss}
+C {capa.sym} 600 2500 0 0 {name=CRP m=1 value="'80f*cscale'"}
+C {lab_pin.sym} 600 2450 3 0 {name=l130 sig_type=std_logic lab=rgp}
+C {lab_pin.sym} 600 2550 1 0 {name=l131 sig_type=std_logic lab=vss}
+C {capa.sym} 800 2500 0 0 {name=C21 m=1 value="'cw_local*wscale*cscale'"}
+C {lab_pin.sym} 800 2450 3 0 {name=l132 sig_type=std_logic lab=rgn}
+C {lab_pin.sym} 800 2550 1 0 {name=l133 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 2500 0 0 {name=C22 m=1 value="'cw_local*wscale*cscale'"}
+C {lab_pin.sym} 1000 2450 3 0 {name=l134 sig_type=std_logic lab=rgp}
+C {lab_pin.sym} 1000 2550 1 0 {name=l135 sig_type=std_logic lab=vss}
