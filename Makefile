@@ -18,7 +18,7 @@ help:
 	@echo "                  lint, RTL testbenches and reset test (make -j4 test runs them side by side)"
 	@echo "make lane         at CORNER (default tt): block runs, the model trained by the logic, then the whole"
 	@echo "                  slice on transistors at the codes found: errors, bits, eye, energy, eye_error_pct"
-	@echo "make pulse-lead-check  a lane run's pulses (one-way channel) against the channel itself at LEAD_CODES"
+	@echo "make pulse-lead-check  a lane run's isolated-bit pulse (one-way channel) against the channel itself"
 	@echo "make model-bench  the model bench at CORNER: train_us, drift_errors, drift_bits, drift_lol, jtol_uipp, rj_ui"
 	@echo "make logic-bench  the logic's self-checking bench around the model: failures, lossy_flagged, reset_unknowns"
 	@echo "make dfe          the DFE timing bench at CORNER: wrong bits of the d and e buses"
@@ -81,13 +81,12 @@ lane-step-check: setup netlist
 	@test -f $(LANE_DIR)/lane_summary.json || { echo "no lane run in $(LANE_DIR): make lane CORNER=$(CORNER) first"; exit 1; }
 	$(PY) scripts/compare_lane_step.py $(LANE_DIR) --reference --step $(STEP_CHECK)
 
-# The pulses of a lane run's block runs (LANE_DIR, as above), made through the channel's one-way form, against the
-# same runs through the channel itself at codes LEAD_CODES (default 0 and 12), and at other leads LEADS (s, e.g.
+# The isolated-bit pulse of a lane run's block runs (LANE_DIR, as above; the window's check at Cs 0), made through
+# the channel's one-way form, against the same runs through the channel itself, and at other leads LEADS (s, e.g.
 # "7.5e-10 1.25e-9"): the largest pulse difference.
-LEAD_CODES ?= 0 12
 pulse-lead-check: setup netlist
 	@test -d $(LANE_DIR)/blockruns || { echo "no lane run in $(LANE_DIR): make lane CORNER=$(CORNER) first"; exit 1; }
-	$(PY) scripts/compare_pulse_lead.py $(LANE_DIR)/blockruns --codes $(LEAD_CODES) $(if $(LEADS),--leads $(LEADS))
+	$(PY) scripts/compare_pulse_lead.py $(LANE_DIR)/blockruns $(if $(LEADS),--leads $(LEADS))
 
 model-bench: setup netlist
 	signoff sim $(CONFIG) model --corner $(CORNER)

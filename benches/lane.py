@@ -51,7 +51,8 @@ SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
                  judges train_us);
   adaptive_mismatches, adaptive_bits
                  the adaptive sampler's a0 and a1 against the slicer input at its own clock's crossings (cka,
-                 plus latch_tsample) compared with its threshold (dlev x dlev_step, negative where dlev_neg),
+                 plus latch_tsample) compared with its threshold at the latch input (the block runs' table at
+                 dlev x dlev_step, negative where dlev_neg, as the model takes it),
                  over the compared words, leaving out samples within 2 mV of the threshold.
   budget_pj, budget_vs_lane_pct
                  at tt, 16 Gb/s and wscale 1 only: the power budget block by block (python/stabaud/budget.py, block runs
@@ -82,7 +83,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "python"))
 
-from stabaud import blockruns, budget, lane_deck, measure, model_run, ngspice, prbs  # noqa: E402
+from stabaud import blockruns, budget, front_end_fit, lane_deck, measure, model_run, ngspice, prbs  # noqa: E402
 from stabaud import project_paths, signoff_env  # noqa: E402
 
 LEN_CM = 20.0            # the specification's board, for the block runs, the model and the transistor deck
@@ -225,10 +226,13 @@ def simulate(parts, codes, vdd, gbps, folder, name="lane", step=None, klu=None, 
     return sent, wave, stop, spent
 
 
-def measure_lane(sent, wave, codes, vdd, gbps, tsample=0.0, dlev_step=2e-3, dac_step=2e-3):
+def measure_lane(sent, wave, codes, vdd, gbps, tsample=0.0, dlev_step=2e-3, dac_step=2e-3, threshold=None):
     """Every figure of the lane from its waveforms. tsample: the latches' effective sampling delay after their
-    clock's crossing (s, from the block runs); dac_step, dlev_step: volts a code of the alpha and adaptive DACs.
-    Returns (figures, details for the log)."""
+    clock's crossing (s, from the block runs); dac_step, dlev_step: volts a code of the alpha and adaptive DACs;
+    threshold: the latch's threshold at its input for a DAC output (V -> V, the block runs' table as the model
+    takes it: front_end_fit.latch_threshold; None: the DAC's output itself). Returns (figures, details for the
+    log)."""
+    threshold = threshold or (lambda v: v)
     ui = 1e-9 / gbps
     mid, hysteresis = vdd / 2, 0.1 * vdd
     t = np.asarray(wave["time"], dtype=float)
@@ -262,7 +266,7 @@ def measure_lane(sent, wave, codes, vdd, gbps, tsample=0.0, dlev_step=2e-3, dac_
 
     # ---- slicer input at each latch clock's rising crossing, attached to the received bits
     x = v("xdut.slp") - v("xdut.sln")
-    alpha = dac_step * codes["alpha"]
+    alpha = float(threshold(dac_step * codes["alpha"]))
     phase_sets, agreement_table = [], []
     for k, ck in enumerate(lane_deck.LATCH_CLOCKS):
         edges = measure.crossings_at_least(t, v(f"xdut.{ck}"), mid, words_needed * 2, f"xdut.{ck}", hysteresis)
@@ -355,12 +359,12 @@ def measure_lane(sent, wave, codes, vdd, gbps, tsample=0.0, dlev_step=2e-3, dac_
     # threshold code 0 it decides the sign of the slicer input, so its bits follow the data where the DFE's
     # threshold is zero (alpha code 0); each word of the compared window is read
     adaptive = measure.register(t, [v(a) for a in lane_deck.ABUS], word_times[j0:j1], mid)
-    threshold = (-1 if codes["dlev_neg"] else 1) * dlev_step * codes["dlev"]
+    a_threshold = float(threshold((-1 if codes["dlev_neg"] else 1) * dlev_step * codes["dlev"]))
     a_edges = measure.crossings_at_least(t, v("xdut.cka"), mid, words_needed * 2, "xdut.cka", hysteresis)
     a_edges = a_edges[a_edges + tsample <= t[-1]]
     a_values = measure.sample(t, x, a_edges + tsample)
     adaptive_mismatches, adaptive_bits = measure.adaptive_agreement(
-        a_edges, a_values, word_times[j0:j1], adaptive.words, threshold, ADAPTIVE_GUARD)
+        a_edges, a_values, word_times[j0:j1], adaptive.words, a_threshold, ADAPTIVE_GUARD)
 
     figures = {
         "errors": al.errors,
@@ -464,7 +468,8 @@ def model_codes(env):
     codes["piq"] = (codes["pii"] + 16) % 64
     codes = lane_deck.check_codes(codes)
     scalar = lambda key: float(np.asarray(table[key], dtype=float).reshape(-1)[0])
-    timing = {"tsample": scalar("latch_tsample"), "dac_step": scalar("dac_step"), "dlev_step": scalar("dlev_step")}
+    timing = {"tsample": scalar("latch_tsample"), "dac_step": scalar("dac_step"), "dlev_step": scalar("dlev_step"),
+              "threshold": lambda v: front_end_fit.latch_threshold(table, v)}
     model = {"train_us": train["train_us"], "eye_model_mv": eye["eye_mv"], "margin_model_mv": eye["margin_mv"]}
     lines = [f"parameter file {project_paths.shown(params)}", f"trained codes {json.dumps(codes)}",
              *(f"model train {k}: {v}" for k, v in train.items()),

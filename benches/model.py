@@ -120,8 +120,8 @@ CHECK_HISTORY_UI = 44
 CHECK_PERIOD = 127
 CHECK_TAIL_BITS = 3
 # the latch threshold's check (latch_threshold_agreement): signed alpha DAC codes between the table's (0, 16, ...,
-# 112, 127), both signs (a negative code: the DAC's outputs swapped), and code 0 for the latch's own offset
-THR_CHECK_CODES = (0, 8, -24, 40, -56, 72, -88, 104, -120)
+# 112, 120), both signs (a negative code: the DAC's outputs swapped), and code 0 for the latch's own offset
+THR_CHECK_CODES = (0, 8, -24, 40, -56, 72, -88, 104, -116)
 # ngspice runs at once in each check: they run beside the drift ramp's block runs (BLOCK_JOBS)
 CHECK_JOBS = 2
 FIGURE_ORDER = ("train_us", *(f"train_us_phase{k}" for k in range(PHASES)), "train_us_ppm", "drift_errors",
@@ -267,13 +267,15 @@ def front_end_figures(checks):
 
 
 def threshold_errors(flips, params):
-    """latch_threshold_agreement's differences: [(code, refp - refn V, the latch's flip less its flip at code 0 V,
-    the model's threshold V)] of the codes but 0, and the largest |latch - model| V. flips: blockruns.threshold_flips'
-    [(code, refp - refn, flip)], which must hold code 0."""
+    """latch_threshold_agreement's differences: [(code, the model's DAC output V (code x dac_step), the latch's flip
+    less its flip at code 0 V, the model's threshold there V)] of the codes but 0, and the largest |latch - model|
+    V. flips: blockruns.threshold_flips' [(code, refp - refn, flip)], which must hold code 0."""
     zero = [f for c, _, f in flips if c == 0]
     if len(zero) != 1:
         raise ModelBenchError("latch threshold check: code 0 (the latch's own offset) missing or twice")
-    rows = [(c, v, f - zero[0], float(front_end_fit.latch_threshold(params, v))) for c, v, f in flips if c != 0]
+    step = float(params["dac_step"])
+    rows = [(c, c * step, f - zero[0], float(front_end_fit.latch_threshold(params, c * step)))
+            for c, _, f in flips if c != 0]
     if not rows:
         raise ModelBenchError("latch threshold check: no code but 0")
     return rows, max(abs(m - t) for _, _, m, t in rows)
@@ -461,7 +463,7 @@ def main(argv=None):
                 out[name] = f"{value:.4f}"
             rows, worst = threshold_errors(check_results["thr"], blockruns.read_params(params))
             for c, v, m, t in rows:
-                details.line(f"latch threshold at code {c:+d} (refp - refn {v * 1e3:+.3f} mV): the latch "
+                details.line(f"latch threshold at code {c:+d} (the model's DAC output {v * 1e3:+.3f} mV): the latch "
                              f"{m * 1e3:+.3f} mV, the model {t * 1e3:+.3f} mV, apart {(t - m) * 1e3:+.3f} mV")
             out["latch_thr_err_mv"] = f"{worst * 1e3:.4f}"
         else:

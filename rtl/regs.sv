@@ -121,7 +121,7 @@ module regs (
       mode <= 2'd0; prbs_sel31 <= 1'b0; lol_retrain <= 1'b0; restart <= 1'b0; prbs_clear <= 1'b0; snap <= 1'b0;
       flags_clear <= 1'b0; reg_sat <= 1'b0; gains_refused <= 1'b0;
       ovr_cs <= 4'd15; ovr_alpha <= 7'd38; ovr_dlev <= 7'd0; ovr_dlev_neg <= 1'b0;
-      ovr_pii <= 6'd0; ovr_pia <= 6'd0; cs_init <= 4'd12; alpha_init <= 7'd38;  // Cs 12: docs/logic.md, adapt
+      ovr_pii <= 6'd0; ovr_pia <= 6'd0; cs_init <= 4'd8; alpha_init <= 7'd38;  // Cs 8: docs/logic.md, adapt
       kp_shift <= 4'd6; ki_shift <= 4'd13; verify_words <= 20'd4096;   // VERIFY_WORDS: docs/logic.md, train_seq
       to_acq <= 20'd100000; to_adapt <= 20'd400000; to_settle <= 20'd50000; to_verify <= 20'd200000;
       scratch <= '0; bits_snap_lo <= '0; bits_snap_hi <= '0; errs_snap <= '0;

@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
-"""Compare a block-run set's pulses, made through the channel's one-way form, with the same runs through the
-channel itself.
+"""Compare a block-run set's isolated-bit pulse, made through the channel's one-way form, with the same runs
+through the channel itself.
 
-    .venv/bin/python scripts/compare_pulse_lead.py FOLDER [--codes 0 12] [--leads 7.5e-10 1.25e-9] [--work DIR]
+    .venv/bin/python scripts/compare_pulse_lead.py FOLDER [--leads 7.5e-10 1.25e-9] [--work DIR]
 
-FOLDER is a block-run folder (a lane or model bench run's blockruns/): its pulse_cs<c>_iso and _minus decks and
-waveforms, made through channel_one_way with a lead (python/stabaud/blockruns.py, pulse_lead). For each code
-given (default 0, the longest tail, and 12) this script writes both decks again with the channel itself and the
-whole run's length (only the channel's instance and the .tran stop change), and with each lead of --leads (the
-one-way channel at that lead, the run that much shorter), runs them in DIR (default FOLDER/lead_check) with the
-same .spiceinit as ngspice.run, makes the pulses with the block runs' own functions, and prints for each code and
-lead (the folder's own first) the main cursor, the largest and the rms difference from the channel's pulse, and
-the runs' time points. It exits non-zero when a deck, a run or a waveform is missing or fails.
+FOLDER is a block-run folder (a lane or model bench run's blockruns/): its window_iso and window_minus decks and
+waveforms (the window's check, an isolated bit at blockruns.WINDOW_CS, Cs 0: the longest tail), made through
+channel_one_way with a lead (python/stabaud/blockruns.py, pulse_lead; the front end's fit runs go through it too,
+one_way_lead). This script writes both decks again with the channel itself and the whole run's length (only the
+channel's instance and the .tran stop change), and with each lead of --leads (the one-way channel at that lead,
+the run that much shorter), runs them in DIR (default FOLDER/lead_check) with the same .spiceinit as ngspice.run,
+makes the pulses with the block runs' own functions, and prints for each lead (the folder's own first) the main
+cursor, the largest and the rms difference from the channel's pulse, and the runs' time points. It exits non-zero
+when a deck, a run or a waveform is missing or fails.
 """
 
 import argparse
@@ -85,43 +86,42 @@ def check_leads(leads, gbps):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("folder")
-    ap.add_argument("--codes", type=int, nargs="+", default=[0, 12])
     ap.add_argument("--leads", type=float, nargs="*", default=[], help="other leads to run, s")
     ap.add_argument("--work", help="where the runs made here go (default FOLDER/lead_check)")
     args = ap.parse_args(argv)
     folder = Path(args.folder).resolve()
     work = Path(args.work).resolve() if args.work else folder / "lead_check"
     work.mkdir(parents=True, exist_ok=True)
-    for cs in args.codes:
-        decks = {}
+    cs = blockruns.WINDOW_CS
+    decks = {}
+    for kind in ("iso", "minus"):
+        deck = folder / f"window_{kind}.cir"
+        if not deck.is_file():
+            raise SystemExit(f"compare_pulse_lead: {deck} is missing")
+        decks[kind] = deck.read_text()
+    check_leads(args.leads, gbps_of(folder / "window_iso.cir"))
+    own = {deck_at(decks[kind], "x", 0)[1] for kind in decks}
+    if len(own) != 1:
+        raise SystemExit(f"compare_pulse_lead: the two runs have leads {sorted(own)}")
+    own = own.pop()
+    runs = {}
+    for lead in [0.0, *args.leads]:
+        pair = []
         for kind in ("iso", "minus"):
-            deck = folder / f"pulse_cs{cs}_{kind}.cir"
-            if not deck.is_file():
-                raise SystemExit(f"compare_pulse_lead: {deck} is missing")
-            decks[kind] = deck.read_text()
-        check_leads(args.leads, gbps_of(folder / f"pulse_cs{cs}_iso.cir"))
-        own = {deck_at(decks[kind], "x", 0)[1] for kind in decks}
-        if len(own) != 1:
-            raise SystemExit(f"compare_pulse_lead: cs {cs}: the two runs have leads {sorted(own)}")
-        own = own.pop()
-        runs = {}
-        for lead in [0.0, *args.leads]:
-            pair = []
-            for kind in ("iso", "minus"):
-                name = f"pulse_cs{cs}_{kind}_lead{lead * 1e12:.0f}ps"
-                ngspice.run(deck_at(decks[kind], name, lead)[0], work, name)
-                pair.append(slicer(work / f"{name}.txt"))
-            runs[lead] = pair
-        runs[own] = [slicer(folder / f"pulse_cs{cs}_{kind}.txt") for kind in ("iso", "minus")]
-        launch = blockruns.PULSE_LEAD_BITS * 1e-9 / gbps_of(folder / f"pulse_cs{cs}_iso.cir")
-        n = int(round((runs[0.0][0][0][-1] - launch - 2e-12) / blockruns.PULSE_DT))
-        for lead in [own, *args.leads]:
-            main_v, worst, rms = pulse_difference(runs[lead], runs[0.0], launch, n, lead)
-            mark = " (the folder's own)" if lead == own else ""
-            print(f"cs {cs}: lead {lead * 1e12:.0f} ps{mark}, main cursor {main_v * 1e3:.3f} mV, pulse difference "
-                  f"largest {worst * 1e6:.1f} uV, rms {rms * 1e6:.2f} uV; time points {runs[lead][0][0].size} and "
-                  f"{runs[lead][1][0].size} (iso, minus), through the channel {runs[0.0][0][0].size} and "
-                  f"{runs[0.0][1][0].size}")
+            name = f"window_{kind}_lead{lead * 1e12:.0f}ps"
+            ngspice.run(deck_at(decks[kind], name, lead)[0], work, name)
+            pair.append(slicer(work / f"{name}.txt"))
+        runs[lead] = pair
+    runs[own] = [slicer(folder / f"window_{kind}.txt") for kind in ("iso", "minus")]
+    launch = blockruns.PULSE_LEAD_BITS * 1e-9 / gbps_of(folder / "window_iso.cir")
+    n = int(round((runs[0.0][0][0][-1] - launch - 2e-12) / blockruns.PULSE_DT))
+    for lead in [own, *args.leads]:
+        main_v, worst, rms = pulse_difference(runs[lead], runs[0.0], launch, n, lead)
+        mark = " (the folder's own)" if lead == own else ""
+        print(f"cs {cs}: lead {lead * 1e12:.0f} ps{mark}, main cursor {main_v * 1e3:.3f} mV, pulse difference "
+              f"largest {worst * 1e6:.1f} uV, rms {rms * 1e6:.2f} uV; time points {runs[lead][0][0].size} and "
+              f"{runs[lead][1][0].size} (iso, minus), through the channel {runs[0.0][0][0].size} and "
+              f"{runs[0.0][1][0].size}")
     return 0
 
 

@@ -62,12 +62,13 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - latch offsets: dt_latch with the mismatch of a fixed seed (LATCH_OFFSET_SEEDS, one a model latch), its input
   offset found by python/stabaud/latch_offset.py (one deck of nine latches a search round, the CTLE's output
   common mode from an operating point of rx_term and ctle).
-- DAC steps: an operating point of rdac7 at THR_CODES (0, 16, ..., 112, 127) loaded by the eight latch reference
+- DAC steps: an operating point of rdac7 at ALPHA_DAC_CODES (0, 16, ..., 112, 120, 127) loaded by the eight latch reference
   inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC); each step
   a line fit over its codes.
 - the latch threshold table (latch_thr_ref, latch_thr): a plain dt_latch with refp and refn at the alpha DAC's two
   outputs at each code of THR_CODES (ideal sources at the operating point's voltages), its input flip searched as
-  the latch offsets are (python/stabaud/latch_offset.py's reference latches). threshold_flips gives the same at
+  the latch offsets are (python/stabaud/latch_offset.py's reference latches), against the model's DAC output
+  there (code x the alpha DAC's step). threshold_flips gives the same at
   any signed codes (negative: the outputs swapped) in a folder of its own, for a held-out check.
 - latch noise and clock jitter (latch_noise, clock_jitter), at the corner only: python/stabaud/sigma_runs.py
   (run_sigma: the check deck's transient, an AC run of the latch's first-stage nodes and a .noise run at each
@@ -192,9 +193,15 @@ CROSS_TOL = 10e-12
 CHECK_CS = 12
 CHECK_DELAY = 0.125
 # The latch threshold table: the alpha DAC's outputs at these codes (its operating point at its eight latch
-# loads) as refp and refn of a plain dt_latch, searched for its flip (latch_offset.measure's reference latches).
-THR_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
-THR_ZERO = 1e-4               # V, the DAC's output difference at code 0 at most (the table's first point is 0)
+# loads) as refp and refn of a plain dt_latch, searched for its flip (latch_offset.measure's reference latches);
+# the table's points are the model's DAC output at each code (code x the alpha DAC's step, as model/rdac7_m.sv
+# gives it), so that the model's threshold at a code is the latch's flip there, the DAC's own offset and
+# residual inside it. The table ends at code 120, its last segment extended: at code 127 (254 mV at tt) both of the
+# latch's pairs steer their whole tails and its decision depends on the input's history (a mixed zone of 4 to
+# 4.5 mV on a slow ramp at tt and ss; at ff, with the outputs swapped, inputs 10 to 100 mV beyond the flip decided
+# wrong after a step; schematic runs outside the project, 2026-12-22): no level the adaptation keeps lies there
+# (its headroom, rtl/adapt.sv VAMP_HEAD, is 100 codes).
+THR_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 120)
 # V, a flip of the table below the one before it by more than this fails (the threshold compresses above about
 # 100 mV of refp - refn, and the searches' brackets are 0.1 to 0.3 mV wide)
 THR_FALL = 1e-3
@@ -229,7 +236,8 @@ LATCH_ALPHA_STEP_MV = 20.0
 LATCH_BRACKET = (-30e-12, 80e-12)
 LATCH_ROUNDS = 3
 LATCH_READ = 0.45             # the decision is read this share of a period after the clk crossing
-ALPHA_DAC_CODES = THR_CODES   # the alpha DAC's operating points: its step (a line fit) and the threshold table
+ALPHA_DAC_CODES = (*THR_CODES, 127)   # the alpha DAC's operating points: its step (a line fit over them) and the
+                                      # threshold table's references
 DLEV_DAC_CODES = (0, 64, 127)
 LATCHES = 9                   # h0 l0 h1 l1 h2 l2 h3 l3 adaptive
 
@@ -1322,23 +1330,21 @@ def run_thresholds(runs, env, refs, tag="latch_thr"):
 
 def threshold_table(runs, env, dac_job, details, tag=""):
     """The latch threshold table (interface C's latch_thr_ref and latch_thr) at THR_CODES from the alpha DAC's
-    operating points (dac_job: run_dac's future): (refp - refn at each code, the first 0; the flip at each).
-    Raises where the DAC's difference at code 0 exceeds THR_ZERO, its differences do not rise or a flip falls
-    by more than THR_FALL."""
-    _, _, values, volts = dac_job.result()
-    if abs(values[("a", 0)]) > THR_ZERO:
-        raise BlockRunError(f"latch thresholds: the alpha DAC gives {values[('a', 0)] * 1e3:.4f} mV at code 0, the "
-                            f"table's first point is 0 (at most {THR_ZERO * 1e3:g} mV)")
+    operating points (dac_job: run_dac's future): (the model's DAC output at each code, code x the line fit's step,
+    the first 0; the flip at each, refp and refn at the DAC's two outputs there). Raises where a flip falls by more
+    than THR_FALL under the one before."""
+    alpha_fit, _, values, volts = dac_job.result()
     refs = threshold_refs(volts, THR_CODES)
     flips, reruns, vcm = run_thresholds(runs, env, refs)
-    ref = [0.0] + [values[("a", c)] for c in THR_CODES[1:]]
+    ref = [c * alpha_fit[0] for c in THR_CODES]
     thr = [flips[threshold_name(c)] for c in THR_CODES]
     where = f" ({tag})" if tag else ""
     if np.any(np.diff(ref) <= 0) or np.any(np.diff(thr) < -THR_FALL):
-        raise BlockRunError(f"latch thresholds{where}: refp - refn {ref}, flips {thr}: not rising")
+        raise BlockRunError(f"latch thresholds{where}: references {ref}, flips {thr}: not rising")
     details.append(f"latch threshold table{where} (a plain dt_latch, refp and refn at the alpha DAC's outputs, input "
-                   f"common mode {vcm:.4f} V), code: refp - refn -> flip, mV: " +
-                   ", ".join(f"{c}: {r * 1e3:.3f} -> {f * 1e3:.3f}" for c, r, f in zip(THR_CODES, ref, thr)))
+                   f"common mode {vcm:.4f} V), code: the model's DAC output (refp - refn measured) -> flip, mV: " +
+                   ", ".join(f"{c}: {r * 1e3:.3f} ({values[('a', c)] * 1e3:.3f}) -> {f * 1e3:.3f}"
+                             for c, r, f in zip(THR_CODES, ref, thr)))
     details.extend(f"{line}{where}" for line in reruns)
     return ref, thr
 

@@ -383,7 +383,7 @@ def test_noise_deck(env):
 
 def test_dac_deck(env):
     deck, probes = br.dac_deck(env)
-    assert br.ALPHA_DAC_CODES == br.THR_CODES == (0, 16, 32, 48, 64, 80, 96, 112, 127)
+    assert br.THR_CODES == (0, 16, 32, 48, 64, 80, 96, 112, 120) and br.ALPHA_DAC_CODES == (*br.THR_CODES, 127)
     assert len(probes) == len(br.ALPHA_DAC_CODES) + len(br.DLEV_DAC_CODES) + 1
     assert deck.count(" dt_latch") == 8 * len(br.ALPHA_DAC_CODES) + len(br.DLEV_DAC_CODES) + 1
     assert "xdaca64 ca64_0 ca64_1 ca64_2 ca64_3 ca64_4 ca64_5 ca64_6 nega64 opa64 ona64 vdd 0 rdac7" in deck
@@ -1192,25 +1192,26 @@ def test_threshold_flips_at_signed_codes_in_a_folder_of_its_own(env, tmp_path, m
         br.threshold_flips(env, tmp_path / "bad", [200])
 
 
-def test_threshold_table_refuses_a_dac_off_zero_or_a_falling_table(tmp_path, monkeypatch):
+def test_threshold_table_on_the_models_dac_output_and_refusing_a_falling_table(tmp_path, monkeypatch):
     import concurrent.futures
 
-    def job(values, volts):
+    def job(step, values, volts):
         f = concurrent.futures.Future()
-        f.set_result((None, None, values, volts))
+        f.set_result(((step, 0.0, 0.0), None, values, volts))
         return f
 
-    codes = br.THR_CODES
-    volts = {("a", c): (0.45 + 1e-3 * c, 0.45 - 1e-3 * c) for c in codes}
+    codes = br.ALPHA_DAC_CODES
+    volts = {("a", c): (0.45 + 1e-3 * c + 0.1e-3, 0.45 - 1e-3 * c) for c in codes}   # 0.1 mV of DAC offset
+    values = {("a", c): 2e-3 * c + 0.1e-3 for c in codes}
     monkeypatch.setattr(br, "run_thresholds", lambda runs, env, refs, tag="latch_thr":
                         ({n: 0.99 * (rp - rn) for n, (rp, rn) in refs.items()}, [], 0.45))
     details = []
-    ref, thr = br.threshold_table(None, {}, job({("a", c): 2e-3 * c for c in codes}, volts), details)
-    assert ref[0] == 0.0 and ref[-1] == pytest.approx(0.254) and thr[-1] == pytest.approx(0.99 * 0.254)
-    assert "127: 254.000 -> 251.460" in details[0]
-    with pytest.raises(br.BlockRunError, match="at code 0"):
-        br.threshold_table(None, {}, job({("a", c): 2e-3 * c + 0.5e-3 for c in codes}, volts), [])
+    ref, thr = br.threshold_table(None, {}, job(2e-3, values, volts), details)
+    # the points are code x step (0 at code 0 whatever the DAC's offset); the flips the latch's at the DAC's outputs
+    assert ref == pytest.approx([2e-3 * c for c in br.THR_CODES]) and ref[0] == 0.0 and br.THR_CODES[-1] == 120
+    assert thr[0] == pytest.approx(0.99 * 0.1e-3) and thr[-1] == pytest.approx(0.99 * (0.240 + 0.1e-3))
+    assert "120: 240.000 (240.100) -> 237.699" in details[0]
     monkeypatch.setattr(br, "run_thresholds", lambda runs, env, refs, tag="latch_thr":
                         ({n: -0.99 * (rp - rn) for n, (rp, rn) in refs.items()}, [], 0.45))
     with pytest.raises(br.BlockRunError, match="not rising"):
-        br.threshold_table(None, {}, job({("a", c): 2e-3 * c for c in codes}, volts), [])
+        br.threshold_table(None, {}, job(2e-3, values, volts), [])

@@ -687,3 +687,15 @@ def test_channel_instance_one_way_with_a_lead():
         run.lead = bad
         with pytest.raises(ValueError, match="lead"):
             lane_deck.channel_instance(run)
+
+
+def test_lane_takes_the_latch_threshold_at_its_input():
+    # the same lane with a threshold of half the DAC's output: alpha (60 mV of DAC) is 30 mV at the latch input, so
+    # the e bus agrees with the point samples against +-30 mV, not +-60 mV
+    truth = {}
+    sent, wave = synthetic_lane(truth=truth)
+    figures, details = lane.measure_lane(sent, wave, LANE_CODES, 0.7, 16.0, threshold=lambda v: 0.5 * v)
+    first, last = details["first_received_compared"], details["first_received_compared"] + figures["bits"]
+    agree, compared = expected_e_agreement(truth, first, last, alpha=0.030)
+    assert figures["e_bus_agreement_pct"] == pytest.approx(100 * agree / compared, abs=1e-9)
+    assert agree != expected_e_agreement(truth, first, last)[0]

@@ -217,7 +217,7 @@ class Fake:
 
 
 # the fake corner set's items that the bench reads itself (the phases' steps, the checks' cursors and thresholds)
-FAKE_SET = {"ui": 62.5e-12, "cki_cross": 10e-12, **{f"pulse_cs{k}": [0.0, 0.1 + 0.01 * k, 0.02] for k in range(16)},
+FAKE_SET = {"ui": 62.5e-12, "cki_cross": 10e-12, "dac_step": 2e-3, **{f"pulse_cs{k}": [0.0, 0.1 + 0.01 * k, 0.02] for k in range(16)},
             "latch_thr_ref": [0.0, 0.1, 0.2], "latch_thr": [0.0, 0.11, 0.17]}
 # the fake training's trace: ACQ at Cs 8, the adaptation's probes 4, 6, 5 (state column 8)
 FAKE_TRACE = [(0.006, 15, 38, 0, 16, 0, 0, 0, 1, 0, 0, 0), (0.01, 8, 38, 0, 16, 0, 0, 0, 1, 0, 0, 0),

@@ -87,7 +87,7 @@ module tb_regs;
       rd(rw_ad[i], v);
       check(v == rw_rst[i], $sformatf("reset value of %s: %h, expected %h", rw_name[i], v, rw_rst[i]));
     end
-    check(mode == 0 && !prbs_sel31 && !lol_retrain && ovr_cs == 15 && ovr_alpha == 38 && cs_init == 12 &&
+    check(mode == 0 && !prbs_sel31 && !lol_retrain && ovr_cs == 15 && ovr_alpha == 38 && cs_init == 8 &&
           alpha_init == 38 && kp_shift == 6 && ki_shift == 13 && to_acq == 100000 && to_adapt == 400000 &&
           to_settle == 50000 && to_verify == 200000 && verify_words == 4096, "reset values at the outputs");
     check(to_acq + to_adapt + to_settle + to_verify <= 750000, "time-outs fit 1.5 ms (750,000 words) in all");
