@@ -44,15 +44,13 @@ DRIFT_FIGURES = ("drift_errors", "drift_bits", "drift_model_errors", "drift_mode
                  "drift_span_pia", "drift_margin_min_mv")
 
 
-# A listed miss: with alpha tracking the level in background (the adaptation that counts a maximum at the DAC's end)
-# and the ramp's end held until the model's own count holds its bits, the ramp up moved pii 7 codes (6 to 13; alpha
-# 31 to 36, pia 11 to 18) against the 2 to 6 that the ramp's delays alone give; the ramp down 5 (60 to 55). The
-# expectation leaves out the lock point's move with alpha along the synthetic pulse's edge; not yet worked out. With
-# the synthetic set's window products, clock load and threshold table the ramp up moves 6 codes and down 5 (it
-# passes); at twice those products up 5 and down 7 (down fails): the expectation is as near its edge either way.
+# The ramp's expected move leaves out the lock point's move with alpha along the synthetic pulse's edge, so it sits
+# near its edge: on the synthetic set before its window products, clock load and threshold table the ramp up moved
+# pii 7 codes (6 to 13; alpha 31 to 36) against the 2 to 6 that the ramp's delays alone give, and this case was a
+# listed miss; with them the ramp up moves 6 codes and down 5 (both pass), at twice those products up 5 and down 7
+# (down fails).
 @pytest.mark.parametrize("direction, end, sign", [
-    pytest.param("up", 1.0, 1, marks=pytest.mark.xfail(
-        reason="listed miss: pii moved 7 codes on the synthetic ramp up, the test expects 2 to 6", strict=False)),
+    ("up", 1.0, 1),
     ("down", 0.0, -1)])
 def test_drift_moves_phase_with_the_ramp(binary, tmp_path, direction, end, sign):
     # the synthetic ramp: interpolator delays 10 ps later at the start and 8 ps earlier at the end, the sampling
