@@ -4,97 +4,106 @@ K {}
 V {}
 S {}
 E {}
-T {dt_latch: double-tail latch with a dual-difference threshold, a tail-capacitor first stage and an SR output stage that holds its decision a cycle
+T {dt_latch: double-tail latch with a dual-difference threshold (each tail one data and one reference device), a tail-capacitor first stage
+and an SR output stage that holds its decision a cycle
 Topology (the double-tail latch of A Double-Tail Latch-Type Voltage Sense Amplifier with 18ps Setup+Hold Time, as High-Speed Baud-Rate
 Clock and Data Recovery uses it in section 4.1, Analog Design; the first stage's tail capacitors after the dynamic amplifier of the
-comparator of A 10-bit Charge-Redistribution ADC Consuming 1.9 uW at 1 MS/s; neither paper is among the project's reference documents,
-so no section of theirs is given):
-- First stage, clocked by clk: two NMOS pairs of one size with their own clocked tails. xa is pulled down by inp (NA1) and refn (NA2), xb
-  by inn (NB1) and refp (NB2), so xa falls first when inp + refn > inn + refp, i.e. (inp - inn) > (refp - refn). The reference gates (rgn,
-  rgp) sit behind RRN/RRP with CRN/CRP to vss, a source like the one the data gates see (the CTLE's output resistance and the slicer
-  input's load). NPA/NPB precharge xa/xb to vdd while clk is low. Each tail (NT1 from ta, NT2 from tr) runs into a capacitor (CTA from tca,
-  CTB from tcr) that NRA/NRB empty while clkb is high. When clk rises the pairs discharge xa/xb into those capacitors; xa/xb fall from vdd
-  to about the tails' level (at tt with +-10 mV in, refs at zero difference: xa/xb 0.28 / 0.31 V when outp and outn are 0.1 vdd apart, 18.6
-  ps after clk's crossing). No static current.
-- Why the pairs are alike (the threshold): by about 120 mV of difference each pair steers nearly its whole tail to its higher gate (the
-  lower device near its weak-inversion limit, gm/Id 35 to 38 /V at mid-discharge), and the threshold is where the two steered tails
-  balance. Only pairs with the same devices, tails, capacitors and gate sources steer alike, so that the threshold follows refp - refn to
-  the DAC's end. The latch before (a 576-fin reference pair on CTB 100 fF, gates straight on the DAC) had its reference pair steered by
-  code 64: its differential channel charge (NB2's less NA2's, from clk's edge to outp and outn 0.1 vdd apart, at the threshold's input) was
-  7.0 / 15.7 / 16.8 fC at codes 16 / 64 / 127, and its tail tr stood at 0.378 / 0.417 / 0.478 V before clk rose (a higher refp charges it
-  higher in reset, and that charge goes into CTB), and the threshold compressed: gain 1.15 at code 8 to 0.54 at code 127 at tt (1.16 to
-  0.68 at ss, 1.12 to 0.42 at ff; 136 mV at code 127 at tt). On this latch at tt and the threshold of code 64 (127) the data pair moves
-  15.45 / 0.64 fC (15.99 / 0.02) and the reference pair 15.50 / 0.59 (15.91 / 0.01), the data and reference tails precharged to 0.424 /
-  0.418 V (0.482 / 0.479). With ideal sources on both pairs' gates, pairs of 288 fins on 128 fF each gave 0.98 to 1.00 at every code; the
-  data gates take their own pair's kickback through the CTLE's output resistance, and with the reference gates ideal the threshold rose to
-  1.51 times refp - refn at code 112 at tt, hence RRN/RRP and CRN/CRP.
-- Second stage, clocked by clkb (low while clk is high): PMOS tail NPT into a cross-coupled pair (NPL/NPR, NNL/NNR) whose outputs outp/outn
-  are held at vss during reset by NIL/NIR (gates on xa/xb). The side whose x node has fallen further is released more: outp rises when xa
-  falls first.
+comparator of A 10-bit Charge-Redistribution ADC Consuming 1.9 uW at 1 MS/s; neither paper is among the project's reference documents, so
+no section of theirs is given):
+- First stage, clocked by clk: four NMOS devices of one size on two clocked tails, each tail one data device and one reference device. xa
+  is pulled down by inp (NA1) and rgn (NA2), xb by inn (NB1) and rgp (NB2); NA1 and NB2 share the tail ta (NT1 into CTA), NB1 and NA2 the
+  tail tr (NT2 into CTB). The ta pair steers by inp - rgp and the tr pair by rgn - inn, so xa falls first when their sum (inp - inn) -
+  (rgp - rgn) is positive, i.e. (inp - inn) > (refp - refn). The reference gates (rgn, rgp) sit behind RRN/RRP with CRN/CRP to vss, a
+  source like the one the data gates see (the CTLE's output resistance and the slicer input's load). NPA/NPB precharge xa/xb to vdd while
+  clk is low. Each tail runs into its capacitor (CTA from tca, CTB from tcr), which NRA/NRB empty while clkb is high. When clk rises the
+  pairs discharge xa/xb into those capacitors; xa/xb fall from vdd to about the tails' level. No static current.
+- Why each tail holds one data and one reference device (the threshold): at the threshold each tail's two gates stand about equal (inp at
+  rgp, inn at rgn, apart by the common-mode difference of the CTLE's output and the DAC's), so both pairs work at their balance point at
+  every code: the gain near the threshold is about that at code 0, and no pair steers its whole tail before its input reaches the
+  threshold. History study, 2026-12-22, schematic netlists (a script outside the project, not kept: a plain latch with the offset bench's
+  source, pin loads and clocks, refp and refn at rdac7's outputs from blockruns.py's dac deck, the input held or stepped to a test level
+  after a cycle at another level, and xa - xb read when the larger of outp and outn reaches 0.1 vdd, the second stage's firing): at tt and
+  code 120 (240 mV) xa - xb moved 2.3 mV a mV of input near the flip (3.3 at code 0), and a previous cycle at any of -36 to +500 mV left
+  the flip between the same two of the study's 1 mV steps (236 to 237 mV); at ff and code -116 with the outputs swapped, -504 to +32 mV
+  left it within one step (-244 to -242 mV). The latch before (the data pair NA1/NB1 on ta, the reference pair NA2/NB2 on tr) steered each
+  pair's whole tail by 100 to 130 mV of difference and flipped where the two steered tails balanced: xa - xb moved 0.46 mV a mV at code 96
+  and 0.17 at code 120, and the decision rested on the data tail's level before clk rose, which its own pair charged in reset from the
+  previous cycle's input: at code 96 and 176 mV in, ta stood 12.4 mV under tr after a cycle at 78 mV and 20.5 mV over it after one at 274
+  mV, and the flip (184 mV with the input held) came at 167 mV and beyond 194 mV (160 mV after -92 mV). NRA/NRB at 32 fins (the
+  capacitors' residual 1.7 mV against 13.3 mV) and NPA/NPB at 32 gave the same flips within the step: neither the reset nor the precharge
+  kept it. Not taken (the block runs' threshold search below, at tt unless named): all four devices on one tail, flips within 0.35 mV of
+  the table's interpolation but gain 0.90 to 0.95 (0.87 to 0.92 at ss), the common-mode difference straight in the threshold; ta and tr
+  precharged to vdd in reset by 8-fin PMOS, gain 0.93 to 0.96 and at ss a mixed zone over 2 mV at code -116; an 8-fin switch from ta to tr
+  in reset, -116 off by 2.3 mV; 1 to 4-fin sinks from ta and tr in reset, a mixed zone over 2 mV at code 120.
+- The threshold's gain follows the common-mode difference: near the threshold the two pairs' gates stand apart by about refp - refn, so
+  the higher pair's devices carry the larger gm and the difference's shares on the two pairs no longer cancel. With the CTLE's output 7.5
+  / 11.4 / -0.8 mV above the DAC's at tt / ss / ff the gain is 0.987 / 0.983 / 1.000 at every code.
+- Second stage, clocked by clkb (low while clk is high): PMOS tail NPT into a cross-coupled pair (NPL/NPR, NNL/NNR) whose outputs
+  outp/outn are held at vss during reset by NIL/NIR (gates on xa/xb). The side whose x node has fallen further is released more: outp
+  rises when xa falls first.
 - Output (SR) stage: inverters NIVP1/NIVN1 (opb = not outp) and NIVP2/NIVN2 (onb = not outn); push-pull drivers set the internal node qi
   high (NDQP, gate opb) or low (NDQN, gate outn) and qb the mirror (NDBP gate onb, NDBN gate outp). In reset outp = outn = 0 and all four
   drivers are off; the 1-fin cross-coupled inverters NKQP/NKQN (qb to qi) and NKBP/NKBN (qi to qb) hold qi/qb until the next decision. The
   port q is qb inverted by NOBP/NOBN, so q = qi; qb is the held internal node.
 - NCP/NCN: MOS capacitors, gate on outp (outn), source and drain on qi (qb): while qi is still low the rising outp kicks qi upward. q = 1
   where (inp - inn) > (refp - refn) at the rising edge of clk. 33 devices, four capacitors and four resistors.
-Figures: benches/latch_offset.py under signoff sim at tt / ss / ff, 2026-12-22, schematic netlists (30 fixed seeds, each latch its own
-clock pair with 15 ps 20-80 % edges, the CTLE as committed, its output resistance as the bench measured it: 198.0 / 226.5 / 168.4 ohm);
-trials of other sizes: the same bench on the netlist with the sizes changed, 2026-12-22, schematic netlists. The threshold curves: a study
-script outside the project (not kept), 2026-12-22, schematic netlists: rdac7's outputs at each code from an operating point with eight
-latches on it (python/stabaud/blockruns.py's dac deck), a plain latch with those voltages on refp/refn (ideal sources: the DAC has 10 pF on
-each output) and its input through the bench's CTLE resistance and pin loads, a slow ramp of 0.5 mV a cycle up and down across the flip;
-the threshold is the mean of the two switching points, the gain the threshold over refp - refn. Per-device sensitivities: +20 mV of
-delvtrand on one device at a time, the same script's search at zero difference.
+Figures: `signoff sim signoff/stabaud.toml latch_offset --corner tt,ss,ff`, 2026-12-22, schematic netlists (30 fixed seeds, each latch its
+own clock pair with 15 ps 20-80 % edges, the CTLE as committed, its output resistance as the bench measured it: 198.0 / 226.5 / 168.4
+ohm). The threshold: python/stabaud/blockruns.py's threshold_flips (the block runs' staircase search, latch_offset.py's reference latches,
+refp and refn at rdac7's outputs from its operating point with eight latch loads) at THR_CODES and the held-out codes +-8, -24, +40, -56,
++72, -88, +104, -116, the negative ones with the outputs swapped, from the study script above, 2026-12-22, schematic netlists. Trials of
+other sizes: the offset bench on the netlist with the sizes changed, on the latch before (2026-12-22, schematic netlists); at zero
+reference difference that latch is this one (both tails carry a data and a reference gate at the common mode), and the offset bench gave
+the same figures on both within 0.01 mV, 0.01 ps and 0.01 fF. Per-device sensitivities: +20 mV of delvtrand on one device at a time, a
+search at zero difference (a study script outside the project, not kept).
 Sizes (fins) and reasons:
-- NA1/NB1 288, the data pair: the input offset. A device's threshold offset is sigvt_fin / sqrt(nfin), 1.53 mV at 288 fins (26 mV a fin),
-  and the offset moves -/+1.00 mV a mV of it. The cost lands on the CTLE: a latch input is 6.13 / 5.76 / 6.49 fF at 8 GHz in reset and
-  17.12 / 13.84 / 20.95 fF at a static point with clk high, nine of them on the slicer input.
-- NA2/NB2 288, the reference pair: the data pair's size (the threshold, above). -/+1.02 mV of offset a mV at ss, 1.57 mV of 1-sigma a
-  device. The 576-fin pair before gave 1.30 mV a device (its -/+1.21 mV a mV at ss over 1.08 mV); the 1-sigma at ss rose from 3.79 mV to
-  4.19 mV with this pair and the second stage as it was (NIL/NIR 96, CTA/CTB 128 fF), and the second stage and tail capacitors below take
-  it back under the row.
-- RRN/RRP 198 ohm x rscale, CRN/CRP 80 fF x cscale: the reference gates' source, against the data gates' CTLE output resistance (a resistor
-  with rscale too: 198.0 / 226.5 / 168.4 ohm) and their 71 fF of pin load at tt. On the offset bench's staircase search (a plain latch at
-  each code) CRN/CRP of 80 fF gave the threshold within +-3.8 / 2.1 / 2.4 % of its mid gain over codes 8 to 127 at tt / ss / ff, 66 fF
-  +-3.3 / 2.2 / 5.4 % (0.889 at code 127 at ff), 100 fF a gain rising with the code and, at ff and code 127, a decision of 0 at +360 mV
-  after ones. The DAC sees 86 / 97 fF a reference pin at 10 MHz with clk low / high (12 / 33 fF before), 0.7 to 0.8 pF on each alpha DAC
-  output from its eight latches beside its 10 pF.
-- NT1/NT2 96, CTA/CTB 108 fF, NRA/NRB 16: alike on both pairs (the threshold). The tails set how fast xa/xb fall and the capacitors where
-  they stop; NRA/NRB empty the capacitors within the reset phase. With NIL/NIR 144, NPA/NPB 32 and CRN/CRP 66 fF at tt: CTA/CTB 128 fF
-  1-sigma 3.64 mV, clock to q 33.1 / 34.8 ps, clk pin 10.44 fF; 112 fF 3.61, 33.6 / 35.3, 10.19; 100 fF 3.56, 34.3 / 35.9, 9.96; 88 fF
-  3.56, 35.4 / 37.0, 9.69; 76 fF 3.49, 37.5 / 39.0, 9.37 (smaller capacitors: a lower 1-sigma and clk pin, a slower decision). NRA/NRB at
-  20 or 24 fins (NIL/NIR 144) took away the top code's mixed zone (below) but gave 3.95 / 3.97 mV of 1-sigma at ss and clkb 0.34 fF more at
-  ss (20 fins) and 0.81 fF more at tt (24); NRA alone at 24 fins put the gain at 0.68 at code 127 at tt. RTA/RTB 1 Mohm give tca/tcr a path
-  to vss at DC, where clkb is low and the capacitors would float (the DFE timing bench's operating point did not solve without them); they
-  leak 0.2 uA, nothing within a cycle.
-- NPA/NPB 22: precharge xa/xb (two 288-fin drains each) within the reset phase; 32 fins with the 576-fin reference pair's drains before. At
-  CTA/CTB 100 fF 24 fins took the clk pin from 9.96 to 9.08 fF; 22 fins at 108 fF gave 9.00 fF (NIL/NIR 144, CRN/CRP 66 fF).
-- NIL/NIR 160, NPL/NPR 48, NPT 96, NNL/NNR 12: the second stage, whose own mismatch, seen at xa/xb against their difference, is the rest of
-  the 1-sigma: at ss the offset moves +/-0.48 mV a mV on NIL/NIR (144 fins) and -/+0.39 on NPL/NPR, every other device of the stage under
-  0.02. NIL/NIR against the ss 1-sigma and clock to q (CTA/CTB 108 fF, NPA/NPB 22): 144 fins 3.90 mV and 46.9 / 49.0 ps, 160 3.83 and 48.4
-  / 50.4, 176 3.81 and 49.9 / 51.9, 192 3.82 and 51.5 / 53.4; 160 keeps the clock to q at tt and ss under the latch's before (34.6 / 36.3
-  and 48.9 / 51.1 ps). Not taken (CTA/CTB 128 fF, NPA/NPB 32): NPL/NPR 72 (4.29 mV at ss, NIL/NIR 96) and 40 (3.94 mV, NIL/NIR 144, against
-  3.87 at 48). NNL/NNR turn on only after the outputs have parted.
+- NA1/NB1 288, the data devices: the input offset. A device's threshold offset is sigvt_fin / sqrt(nfin), 1.53 mV at 288 fins (26 mV a
+  fin), and the offset moves -/+1.00 mV a mV of it. The cost lands on the CTLE: a latch input is 6.13 / 5.75 / 6.49 fF at 8 GHz in reset
+  at tt / ss / ff, nine of them on the slicer input.
+- NA2/NB2 288, the reference devices: the data devices' size (each tail's pair balanced at the threshold). -/+1.02 mV of offset a mV at
+  ss, 1.57 mV of 1-sigma a device (the latch before). The 576-fin reference pair of attempt 4 gave 1.30 mV a device (its -/+1.21 mV a mV
+  at ss over 1.08 mV); the 1-sigma at ss rose from 3.79 mV to 4.19 mV with a 288-fin one and the second stage as it was (NIL/NIR 96,
+  CTA/CTB 128 fF), and the second stage and tail capacitors below take it back under the row.
+- RRN/RRP 198 ohm x rscale, CRN/CRP 80 fF x cscale: the reference gates' source, against the data gates' CTLE output resistance (a
+  resistor with rscale too: 198.0 / 226.5 / 168.4 ohm) and their 71 fF of pin load at tt. The threshold's gain at tt with CRN/CRP 66 / 80
+  / 100 fF: 0.982 / 0.987 / 0.992, flat over the codes and every held-out code within 0.1 mV of the table's interpolation in all three; 80
+  fF keeps ff at 1.000. The DAC sees 86 / 97 fF a reference pin at 10 MHz with clk low / high, 0.7 to 0.8 pF on each alpha DAC output from
+  its eight latches beside its 10 pF (the latch before).
+- NT1/NT2 96, CTA/CTB 108 fF, NRA/NRB 16: alike on both tails. The tails set how fast xa/xb fall and the capacitors where they stop;
+  NRA/NRB empty the capacitors within the reset phase (13 mV of 215 mV left at tt, alike on both; on the latch before 32 fins left 1.7 mV
+  and moved no flip). With NIL/NIR 144, NPA/NPB 32 and CRN/CRP 66 fF at tt (the latch before): CTA/CTB 128 fF 1-sigma 3.64 mV, clock to q
+  33.1 / 34.8 ps, clk pin 10.44 fF; 112 fF 3.61, 33.6 / 35.3, 10.19; 100 fF 3.56, 34.3 / 35.9, 9.96; 88 fF 3.56, 35.4 / 37.0, 9.69; 76 fF
+  3.49, 37.5 / 39.0, 9.37 (smaller capacitors: a lower 1-sigma and clk pin, a slower decision). NRA/NRB at 20 or 24 fins (NIL/NIR 144)
+  gave 3.95 / 3.97 mV of 1-sigma at ss and clkb 0.34 fF more at ss (20 fins) and 0.81 fF more at tt (24). RTA/RTB 1 Mohm give tca/tcr a
+  path to vss at DC, where clkb is low and the capacitors would float (the DFE timing bench's operating point did not solve without them);
+  they leak 0.2 uA, nothing within a cycle.
+- NPA/NPB 22: precharge xa/xb (two 288-fin drains each) within the reset phase (within 4 mV of vdd before clk rises at tt); 32 fins with
+  the 576-fin reference pair's drains before. At CTA/CTB 100 fF 24 fins took the clk pin from 9.96 to 9.08 fF; 22 fins at 108 fF gave 9.00
+  fF (NIL/NIR 144, CRN/CRP 66 fF).
+- NIL/NIR 160, NPL/NPR 48, NPT 96, NNL/NNR 12: the second stage, whose own mismatch, seen at xa/xb against their difference, is the rest
+  of the 1-sigma: at ss the offset moves +/-0.48 mV a mV on NIL/NIR (144 fins) and -/+0.39 on NPL/NPR, every other device of the stage
+  under 0.02. NIL/NIR against the ss 1-sigma and clock to q (CTA/CTB 108 fF, NPA/NPB 22, the latch before): 144 fins 3.90 mV and 46.9 /
+  49.0 ps, 160 3.83 and 48.4 / 50.4, 176 3.81 and 49.9 / 51.9, 192 3.82 and 51.5 / 53.4; 160 keeps the clock to q at tt and ss under the
+  latch's of attempt 4 (34.6 / 36.3 and 48.9 / 51.1 ps). Not taken (CTA/CTB 128 fF, NPA/NPB 32): NPL/NPR 72 (4.29 mV at ss, NIL/NIR 96)
+  and 40 (3.94 mV, NIL/NIR 144, against 3.87 at 48). NNL/NNR turn on only after the outputs have parted.
 - NIVP 2 / NIVN 5, NDQP/NDBP 10, NDQN/NDBN 8, NOBP 14 / NOBN 12: q drives a dfe_sel input and, through its transmission gate, the
   selector's d net; the q and qb drivers are alike so that outp and outn see equal gate loads.
 - NKQ*/NKB* 1: the weakest device, so that the drivers overturn them at once; they hold q through the reset phase.
-Figures at tt / ss / ff (the bench runs above): offset worst 11.02 / 11.02 / 11.36 mV (seed 17 at every corner) against the latch offset
-row's 12 mV; 1-sigma 3.575 / 3.834 / 3.464 mV against the project's 4 mV; the check latches' threshold gain (+-100 mV) 1.007 / 1.016 /
-0.995. Clock to q of a plain latch at +10 / -10 mV (mid-supply crossings at its pins): 34.49 / 36.09 ps, 48.38 / 50.42 ps, 28.84 / 30.00
-ps. Clock pins (benches/pi_lin.py's pin deck, run by the offset bench): clk 8.95 / 8.16 / 9.78 fF, clkb 7.00 / 6.25 / 8.22 fF. 61.7 / 55.1
-/ 82.9 fJ a decision from the latch's own supply with the input toggling every cycle, its clock pins and inputs not counted. The latch
-before (576-fin reference pair, CTA/CTB 128 / 100 fF, NPA/NPB 32, NIL/NIR 96), the same bench: 9.98 / 10.33 / 9.98 mV, 3.45 / 3.79 / 3.30
-mV, clock to q 34.57 / 36.28, 48.87 / 51.14, 28.47 / 29.70 ps, clock pins 9.71 / 8.83 / 10.72 and 7.00 / 6.25 / 8.22 fF, 67.1 / 60.7 / 86.2
-fJ.
-The threshold over refp - refn (the study script above), codes 8, 16, 32, 48, 64, 80, 96, 112, 127: tt 0.972 0.980 0.984 0.977 0.968 0.962
-0.958 0.961 0.968; ss 0.971 0.982 0.984 0.979 0.973 0.968 0.963 0.965 0.972; ff 0.985 0.997 0.995 0.996 0.998 0.996 0.993 0.989 0.981
-(0.958 to 0.998 over the three corners); the latch before: tt 1.147 1.114 1.063 0.980 0.871 0.771 0.679 0.600 0.535, ss 1.156 to 0.676, ff
-1.117 to 0.416. Still open at the DAC's end: at code 127 at tt and ss the ramp's decisions are mixed over 4.5 / 4.0 mV around the flip (3
-to 4 reversals each way; at ss the latch before had 1 each way at codes 96 to 127, over 0.5 to 1 mV); after a step of 21 mV from below (the
-staircase search's first round) code 127 at tt decided 1 at 233 mV, 11 mV under the slow ramp's flip; at ff and code 127 with refp and refn
-swapped, an input 20 to 30 mV above the cycle before decided 1 from -360 to -268 mV (the flip at -258 mV), held inputs of -338 to -268 mV
-decided 0 and a held -360 mV decided 1: with both pairs steered to their tails' limits that far beyond the flip little is left to decide
-on. The latch before decided every one of those inputs right (its flip at code 127 was 111 mV at ff).
+Figures at tt / ss / ff (the sign-off runs above): offset worst 11.017 / 11.017 / 11.361 mV (seed 17 at every corner) against the latch
+offset row's 12 mV; 1-sigma 3.578 / 3.825 / 3.459 mV against the project's 4 mV; the check latches' threshold gain (+-100 mV) 1.002 /
+1.007 / 0.998. Clock to q of a plain latch at +10 / -10 mV (mid-supply crossings at its pins): 34.49 / 36.08 ps, 48.38 / 50.41 ps, 28.84 /
+30.00 ps. Clock pins (benches/pi_lin.py's pin deck, run by the offset bench): clk 8.95 / 8.16 / 9.78 fF, clkb 7.00 / 6.25 / 8.22 fF. 61.7
+/ 55.1 / 82.9 fJ a decision from the latch's own supply with the input toggling every cycle, its clock pins and inputs not counted. The
+latch before (its sheet's figures, the same bench): 11.02 / 11.02 / 11.36 mV, 3.575 / 3.834 / 3.464 mV, the clock to q, pins and energy
+within 0.01 of these.
+The threshold (threshold_flips, the runs above), flip over refp - refn at codes 8 to 120: tt 0.985 to 0.988, ss 0.979 to 0.985, ff 0.999
+to 1.000; the table at THR_CODES (0, 16, ..., 112, 120) at tt 0.00, 31.60, 63.21, 94.82, 126.28, 157.98, 189.53, 221.06, 236.83 mV. The
+held-out codes against the table's linear interpolation (front_end_fit.latch_threshold's rule, the flip at code 0 taken off): at most 0.15
+mV at tt, 0.44 mV at ss (the negative codes 0.37 to 0.44 mV under it, the code-0 flip's 0.25 mV in the table), 0.12 mV at ff; at 20 Gb/s
+at tt 0.27 mV (ss 0.91 mV, ff 0.14 mV); every search's decisions monotonic in the input (no mixed zone). Code 127 at tt / ss / ff: 250.59
+/ 237.09 / 266.73 mV (gain 0.987 / 0.983 / 1.000), monotonic. The latch before, the same search at tt: 175.90 / 214.86 / 230.16 mV at
+codes 96 / 112 / 120 (184 mV at 96 with the input held, the history study), -88 / +104 / -116 off the interpolation by 4.7 / 4.0 / 18.3
+mV; at ff +72 by 4.5 mV and -116 by 46.7 mV; at 20 Gb/s at tt the search stopped at code 112 on decisions mixed over 2.69 mV.
 Wire load: 'cw_local*wscale*cscale' on every net but vdd/vss.} -1400 -2700 0 0 0.3 0.3 {}
 N 0 2470 0 2450 {lab=refn}
 N 0 2530 0 2550 {lab=rgn}
@@ -156,16 +165,16 @@ N 20 530 20 540 {lab=ta}
 N 20 540 30 540 {lab=ta}
 N 20 500 50 500 {lab=vss}
 N 180 500 150 500 {lab=inn}
-N 220 530 220 540 {lab=ta}
-N 220 540 230 540 {lab=ta}
+N 220 530 220 540 {lab=tr}
+N 220 540 230 540 {lab=tr}
 N 220 500 250 500 {lab=vss}
 N 380 500 350 500 {lab=rgn}
 N 420 530 420 540 {lab=tr}
 N 420 540 430 540 {lab=tr}
 N 420 500 450 500 {lab=vss}
 N 580 500 550 500 {lab=rgp}
-N 620 530 620 540 {lab=tr}
-N 620 540 630 540 {lab=tr}
+N 620 530 620 540 {lab=ta}
+N 620 540 630 540 {lab=ta}
 N 620 500 650 500 {lab=vss}
 N 780 500 760 500 {lab=outn}
 N 820 530 820 540 {lab=tp}
@@ -389,21 +398,21 @@ N -160 -138 -160 362 {lab=qi}
 N -160 362 -160 886 {lab=qi}
 N -160 886 -160 1362 {lab=qi}
 N 30 540 30 874 {lab=ta}
-N 230 540 230 874 {lab=ta}
+N 230 540 230 850 {lab=tr}
 N 20 970 20 874 {lab=ta}
 N 1200 1470 1200 1350 {lab=ta}
 N -180 874 20 874 {lab=ta}
 N 20 874 30 874 {lab=ta}
-N 30 874 230 874 {lab=ta}
+N 30 874 630 874 {lab=ta}
 N -180 1350 1200 1350 {lab=ta}
 N -180 874 -180 1350 {lab=ta}
 N 430 540 430 850 {lab=tr}
-N 630 540 630 850 {lab=tr}
+N 630 540 630 874 {lab=ta}
 N 420 970 420 850 {lab=tr}
 N 1400 1470 1400 1302 {lab=tr}
-N -260 850 420 850 {lab=tr}
+N -260 850 230 850 {lab=tr}
+N 230 850 420 850 {lab=tr}
 N 420 850 430 850 {lab=tr}
-N 430 850 630 850 {lab=tr}
 N -260 1302 1400 1302 {lab=tr}
 N -260 850 -260 1302 {lab=tr}
 N 30 1040 30 1338 {lab=tca}
