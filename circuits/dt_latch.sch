@@ -19,25 +19,36 @@ no section of theirs is given):
   pairs discharge xa/xb into those capacitors; xa/xb fall from vdd to about the tails' level. No static current.
 - Why each tail holds one data and one reference device (the threshold): at the threshold each tail's two gates stand about equal (inp at
   rgp, inn at rgn, apart by the common-mode difference of the CTLE's output and the DAC's), so both pairs work at their balance point at
-  every code: the gain near the threshold is about that at code 0, and no pair steers its whole tail before its input reaches the
+  every code: the gain near the threshold stays near that at code 0, and no pair steers its whole tail before its input reaches the
   threshold. History study, 2026-12-22, schematic netlists (a script outside the project, not kept: a plain latch with the offset bench's
   source, pin loads and clocks, refp and refn at rdac7's outputs from blockruns.py's dac deck, the input held or stepped to a test level
   after a cycle at another level, and xa - xb read when the larger of outp and outn reaches 0.1 vdd, the second stage's firing): at tt and
   code 120 (240 mV) xa - xb moved 2.3 mV a mV of input near the flip (3.3 at code 0), and a previous cycle at any of -36 to +500 mV left
   the flip between the same two of the study's 1 mV steps (236 to 237 mV); at ff and code -116 with the outputs swapped, -504 to +32 mV
-  left it within one step (-244 to -242 mV). The latch before (the data pair NA1/NB1 on ta, the reference pair NA2/NB2 on tr) steered each
-  pair's whole tail by 100 to 130 mV of difference and flipped where the two steered tails balanced: xa - xb moved 0.46 mV a mV at code 96
-  and 0.17 at code 120, and the decision rested on the data tail's level before clk rose, which its own pair charged in reset from the
-  previous cycle's input: at code 96 and 176 mV in, ta stood 12.4 mV under tr after a cycle at 78 mV and 20.5 mV over it after one at 274
-  mV, and the flip (184 mV with the input held) came at 167 mV and beyond 194 mV (160 mV after -92 mV). NRA/NRB at 32 fins (the
-  capacitors' residual 1.7 mV against 13.3 mV) and NPA/NPB at 32 gave the same flips within the step: neither the reset nor the precharge
-  kept it. Not taken (the block runs' threshold search below, at tt unless named): all four devices on one tail, flips within 0.35 mV of
-  the table's interpolation but gain 0.90 to 0.95 (0.87 to 0.92 at ss), the common-mode difference straight in the threshold; ta and tr
-  precharged to vdd in reset by 8-fin PMOS, gain 0.93 to 0.96 and at ss a mixed zone over 2 mV at code -116; an 8-fin switch from ta to tr
-  in reset, -116 off by 2.3 mV; 1 to 4-fin sinks from ta and tr in reset, a mixed zone over 2 mV at code 120.
+  left it within one step (-244 to -242 mV); at ss and code 120 xa - xb moved 1.8 mV a mV and -48 to +488 mV left the flip within one step
+  (223 to 225 mV). The latch before (the data pair NA1/NB1 on ta, the reference pair NA2/NB2 on tr) steered each pair's whole tail by 100
+  to 130 mV of difference and flipped where the two steered tails balanced: xa - xb moved 0.46 mV a mV at code 96 and 0.17 at code 120,
+  and the decision rested on the data tail's level before clk rose, which its own pair charged in reset from the previous cycle's input:
+  at code 96 and 176 mV in, ta stood 12.4 mV under tr after a cycle at 78 mV and 20.5 mV over it after one at 274 mV, and the flip (184 mV
+  with the input held) came at 167 mV and beyond 194 mV (160 mV after -92 mV). NRA/NRB at 32 fins (the capacitors' residual 1.7 mV against
+  13.3 mV) and NPA/NPB at 32 gave the same flips within the step: neither the reset nor the precharge kept it. Not taken (the block runs'
+  threshold search below, at tt unless named): all four devices on one tail, flips within 0.35 mV of the table's interpolation but gain
+  0.90 to 0.95 (0.87 to 0.92 at ss), the common-mode difference straight in the threshold; ta and tr precharged to vdd in reset by 8-fin
+  PMOS, gain 0.93 to 0.96 and at ss a mixed zone over 2 mV at code -116; an 8-fin switch from ta to tr in reset, -116 off by 2.3 mV; 1 to
+  4-fin sinks from ta and tr in reset, a mixed zone over 2 mV at code 120.
 - The threshold's gain follows the common-mode difference: near the threshold the two pairs' gates stand apart by about refp - refn, so
   the higher pair's devices carry the larger gm and the difference's shares on the two pairs no longer cancel. With the CTLE's output 7.5
   / 11.4 / -0.8 mV above the DAC's at tt / ss / ff the gain is 0.987 / 0.983 / 1.000 at every code.
+- What it costs: the data devices' sources now sit on different tails, which part by about the code during the evaluation, so the clock
+  kicks inp and inn apart. On the slicer input (the offset bench's source and loads, a plain latch at tt, the history study's script) the
+  difference 62.5 ps after clk, when the next phase samples, with the input at the threshold: -1.7 / -3.1 / -5.5 / -6.0 mV at codes 25 /
+  50 / 100 / 120 (the latch before -1.1 / -1.8 / -2.9 / -3.2), with the input at zero -0.1 / -0.5 / -1.9 / -2.5 mV (+0.2 / +0.1 / 0.0 /
+  0.0); the largest over the cycle 3.4 / 6.0 / 9.2 / 10.1 mV (2.2 / 3.8 / 7.4 / 8.9) at the threshold, 5.1 / 8.9 / 13.0 / 13.5 mV (4.8 /
+  7.8 / 9.7 / 9.7) at zero. The h and l latches of a phase sit at +alpha and -alpha, where at a zero input their kicks are mirror images
+  (by the circuit's symmetry; not simulated side by side). The lane bench on this latch (`signoff sim signoff/stabaud.toml lane --corner
+  tt --at wscale=1`, 2026-12-22, schematic netlists, which ran 16 and 20 Gb/s at tt): 0 errors in 277 / 264 bits, eye 204.3 / 233.9 mV
+  (the model 197.8 / 229.6 mV), alpha margin 53.4 / 78.9 mV, the e bus's agreement with point samples 97.8 / 92.4 %, 0 / 1 adaptive
+  mismatches in 65 / 64, at the codes the logic trained (Cs 3 / 4, alpha 50 / 46, dLev 72 / 62).
 - Second stage, clocked by clkb (low while clk is high): PMOS tail NPT into a cross-coupled pair (NPL/NPR, NNL/NNR) whose outputs
   outp/outn are held at vss during reset by NIL/NIR (gates on xa/xb). The side whose x node has fallen further is released more: outp
   rises when xa falls first.
@@ -53,9 +64,9 @@ ohm). The threshold: python/stabaud/blockruns.py's threshold_flips (the block ru
 refp and refn at rdac7's outputs from its operating point with eight latch loads) at THR_CODES and the held-out codes +-8, -24, +40, -56,
 +72, -88, +104, -116, the negative ones with the outputs swapped, from the study script above, 2026-12-22, schematic netlists. Trials of
 other sizes: the offset bench on the netlist with the sizes changed, on the latch before (2026-12-22, schematic netlists); at zero
-reference difference that latch is this one (both tails carry a data and a reference gate at the common mode), and the offset bench gave
-the same figures on both within 0.01 mV, 0.01 ps and 0.01 fF. Per-device sensitivities: +20 mV of delvtrand on one device at a time, a
-search at zero difference (a study script outside the project, not kept).
+reference difference all four gates stand at about the common mode in both, and the offset bench gave the same figures on both within 0.01
+mV, 0.01 ps and 0.01 fF. Per-device sensitivities: +20 mV of delvtrand on one device at a time, a search at zero difference (a study
+script outside the project, not kept).
 Sizes (fins) and reasons:
 - NA1/NB1 288, the data devices: the input offset. A device's threshold offset is sigvt_fin / sqrt(nfin), 1.53 mV at 288 fins (26 mV a
   fin), and the offset moves -/+1.00 mV a mV of it. The cost lands on the CTLE: a latch input is 6.13 / 5.75 / 6.49 fF at 8 GHz in reset
@@ -95,7 +106,10 @@ offset row's 12 mV; 1-sigma 3.578 / 3.825 / 3.459 mV against the project's 4 mV;
 30.00 ps. Clock pins (benches/pi_lin.py's pin deck, run by the offset bench): clk 8.95 / 8.16 / 9.78 fF, clkb 7.00 / 6.25 / 8.22 fF. 61.7
 / 55.1 / 82.9 fJ a decision from the latch's own supply with the input toggling every cycle, its clock pins and inputs not counted. The
 latch before (its sheet's figures, the same bench): 11.02 / 11.02 / 11.36 mV, 3.575 / 3.834 / 3.464 mV, the clock to q, pins and energy
-within 0.01 of these.
+within 0.01 of these. The DFE timing bench (`signoff sim signoff/stabaud.toml dfe_timing --corner tt` and `--corner ss --at wscale=2`,
+2026-12-22, schematic netlists): 0 wrong bits of d and of e in 292 at tt, at tt with the wires doubled and at ss with the wires doubled; d
+and e settle at most 37.6 / 62.3 ps after their clock, r 20.2 / 40.2 ps after its own, the smallest setup margin 65.3 / 68.1 ps and hold
+margin 110.2 / 103.2 ps (tt / ss with the wires doubled).
 The threshold (threshold_flips, the runs above), flip over refp - refn at codes 8 to 120: tt 0.985 to 0.988, ss 0.979 to 0.985, ff 0.999
 to 1.000; the table at THR_CODES (0, 16, ..., 112, 120) at tt 0.00, 31.60, 63.21, 94.82, 126.28, 157.98, 189.53, 221.06, 236.83 mV. The
 held-out codes against the table's linear interpolation (front_end_fit.latch_threshold's rule, the flip at code 0 taken off): at most 0.15
