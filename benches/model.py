@@ -119,8 +119,8 @@ CHECK_FIRST_BIT = 33
 CHECK_HISTORY_UI = 44
 CHECK_PERIOD = 127
 CHECK_TAIL_BITS = 3
-# the latch threshold's check (latch_threshold_agreement): signed alpha DAC codes between the table's (0, 16, ...,
-# 112, 120), both signs (a negative code: the DAC's outputs swapped), and code 0 for the latch's own offset
+# the latch threshold's check (latch_threshold_agreement): signed alpha DAC codes between the table's (0, 16, ...
+# 112, 127), both signs (a negative code: the DAC's outputs swapped), and code 0 for the latch's own offset
 THR_CHECK_CODES = (0, 8, -24, 40, -56, 72, -88, 104, -116)
 # ngspice runs at once in each check: they run beside the drift ramp's block runs (BLOCK_JOBS)
 CHECK_JOBS = 2

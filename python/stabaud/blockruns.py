@@ -62,7 +62,7 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - latch offsets: dt_latch with the mismatch of a fixed seed (LATCH_OFFSET_SEEDS, one a model latch), its input
   offset found by python/stabaud/latch_offset.py (one deck of nine latches a search round, the CTLE's output
   common mode from an operating point of rx_term and ctle).
-- DAC steps: an operating point of rdac7 at ALPHA_DAC_CODES (0, 16, ..., 112, 120, 127) loaded by the eight latch reference
+- DAC steps: an operating point of rdac7 at ALPHA_DAC_CODES (0, 16, ..., 112, 127) loaded by the eight latch reference
   inputs it drives in the slice (the alpha DAC), and at 0, 64, 127 with one latch (the adaptive DAC); each step
   a line fit over its codes.
 - the latch threshold table (latch_thr_ref, latch_thr): a plain dt_latch with refp and refn at the alpha DAC's two
@@ -196,14 +196,12 @@ CHECK_DELAY = 0.125
 # loads) as refp and refn of a plain dt_latch, searched for its flip (latch_offset.measure's reference latches);
 # the table's points are the model's DAC output at each code (code x the alpha DAC's step, as model/rdac7_m.sv
 # gives it), so that the model's threshold at a code is the latch's flip there, the DAC's own offset and
-# residual inside it. The table ends at code 120, its last segment extended: at code 127 (254 mV at tt) both of the
-# latch's pairs steer their whole tails and its decision depends on the input's history (a mixed zone of 4 to
-# 4.5 mV on a slow ramp at tt and ss; at ff, with the outputs swapped, inputs 10 to 100 mV beyond the flip decided
-# wrong after a step; schematic runs outside the project, 2026-12-22): no level the adaptation keeps lies there
-# (its headroom, rtl/adapt.sv VAMP_HEAD, is 100 codes).
-THR_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 120)
-# V, a flip of the table below the one before it by more than this fails (the threshold compresses above about
-# 100 mV of refp - refn, and the searches' brackets are 0.1 to 0.3 mV wide)
+# residual inside it. The latch compares each input with a reference on one tail (circuits/dt_latch.sch), so its
+# threshold follows refp - refn to the DAC's end: gain 0.985 to 1.000 over codes 8 to 120 at tt, ss and ff, and the
+# held-out codes within 0.44 mV of this table's interpolation (schematic runs of the threshold search, 2026-12-22).
+THR_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+# V, a flip of the table below the one before it by more than this fails (the searches' brackets are 0.1 to 0.3 mV
+# wide)
 THR_FALL = 1e-3
 NOISE_POINTS_PER_DECADE = 40
 # ps, the largest time step of the interpolator's code decks in the block runs. Against pi_lin's 1 ps, over the 64
@@ -236,8 +234,8 @@ LATCH_ALPHA_STEP_MV = 20.0
 LATCH_BRACKET = (-30e-12, 80e-12)
 LATCH_ROUNDS = 3
 LATCH_READ = 0.45             # the decision is read this share of a period after the clk crossing
-ALPHA_DAC_CODES = (*THR_CODES, 127)   # the alpha DAC's operating points: its step (a line fit over them) and the
-                                      # threshold table's references
+ALPHA_DAC_CODES = THR_CODES   # the alpha DAC's operating points: its step (a line fit over them) and the threshold
+                              # table's references
 DLEV_DAC_CODES = (0, 64, 127)
 LATCHES = 9                   # h0 l0 h1 l1 h2 l2 h3 l3 adaptive
 

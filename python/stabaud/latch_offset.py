@@ -102,9 +102,9 @@ LOAD_FREQ = 8e9        # Hz, where the load run reads the capacitances (the baud
 # input, 2 cw_route). q sits behind the SR stage's output inverter, away from the nodes that decide.
 SELECTOR_LOAD = 2e-15
 REF_CHECK = 0.1        # V, refp - refn of the two threshold-gain check latches
-# V, round 0 of a reference latch spans 0 to refp - refn and this beyond both: the threshold compresses (at tt
-# refp - refn of 224 mV, the alpha DAC's code 112, flipped below 144 mV; 128 mV near 113 mV, make_model_params at
-# tt, 2026-12-22), while the check latches' threshold gain at +-100 mV was 0.9915
+# V, round 0 of a reference latch spans 0 to refp - refn and this beyond both, so that a threshold whose gain is
+# off 1 still lies inside it (the latch before the one of circuits/dt_latch.sch flipped below 144 mV at 224 mV of
+# refp - refn, at tt, 2026-12-22)
 REF_SPAN = 0.08
 TIMING_X = 0.01        # V, the input of the timing deck, + and - in turn
 TIMING_WARMUP = 2      # cycles of the timing deck before the ones measured

@@ -383,7 +383,7 @@ def test_noise_deck(env):
 
 def test_dac_deck(env):
     deck, probes = br.dac_deck(env)
-    assert br.THR_CODES == (0, 16, 32, 48, 64, 80, 96, 112, 120) and br.ALPHA_DAC_CODES == (*br.THR_CODES, 127)
+    assert br.THR_CODES == (0, 16, 32, 48, 64, 80, 96, 112, 127) and br.ALPHA_DAC_CODES == br.THR_CODES
     assert len(probes) == len(br.ALPHA_DAC_CODES) + len(br.DLEV_DAC_CODES) + 1
     assert deck.count(" dt_latch") == 8 * len(br.ALPHA_DAC_CODES) + len(br.DLEV_DAC_CODES) + 1
     assert "xdaca64 ca64_0 ca64_1 ca64_2 ca64_3 ca64_4 ca64_5 ca64_6 nega64 opa64 ona64 vdd 0 rdac7" in deck
@@ -1208,9 +1208,9 @@ def test_threshold_table_on_the_models_dac_output_and_refusing_a_falling_table(t
     details = []
     ref, thr = br.threshold_table(None, {}, job(2e-3, values, volts), details)
     # the points are code x step (0 at code 0 whatever the DAC's offset); the flips the latch's at the DAC's outputs
-    assert ref == pytest.approx([2e-3 * c for c in br.THR_CODES]) and ref[0] == 0.0 and br.THR_CODES[-1] == 120
-    assert thr[0] == pytest.approx(0.99 * 0.1e-3) and thr[-1] == pytest.approx(0.99 * (0.240 + 0.1e-3))
-    assert "120: 240.000 (240.100) -> 237.699" in details[0]
+    assert ref == pytest.approx([2e-3 * c for c in br.THR_CODES]) and ref[0] == 0.0 and br.THR_CODES[-1] == 127
+    assert thr[0] == pytest.approx(0.99 * 0.1e-3) and thr[-1] == pytest.approx(0.99 * (0.254 + 0.1e-3))
+    assert "127: 254.000 (254.100) -> 251.559" in details[0]
     monkeypatch.setattr(br, "run_thresholds", lambda runs, env, refs, tag="latch_thr":
                         ({n: -0.99 * (rp - rn) for n, (rp, rn) in refs.items()}, [], 0.45))
     with pytest.raises(br.BlockRunError, match="not rising"):
