@@ -103,7 +103,7 @@ module neg_assertions;
     end
     if (want("a_adapt_cs_range")) begin
       start("a_adapt_cs_range");
-      force dut.u_adapt.cs = 4'd15;                  // above its start (12)
+      force dut.u_adapt.cs = 4'd15;                  // above its start (8)
       words(4); stop("a_adapt_cs_range"); release dut.u_adapt.cs; restart();
     end
     // a_adapt_state: a planted bug (an enumerated state out of its states)

@@ -73,7 +73,7 @@ module tb_regs;
     set_rw(3, 6'h0A, 32'h0000_00FF, 32'd0, "OVR_DLEV");
     set_rw(4, 6'h0B, 32'h0000_003F, 32'd0, "OVR_PII");
     set_rw(5, 6'h0C, 32'h0000_003F, 32'd0, "OVR_PIA");
-    set_rw(6, 6'h0D, 32'h0000_7F0F, 32'h0000_260C, "INIT");
+    set_rw(6, 6'h0D, 32'h0000_7F0F, 32'h0000_2608, "INIT");
     set_rw(7, 6'h0E, 32'h0000_00FF, 32'h0000_00D6, "CDR_GAINS");
     set_rw(8, 6'h0F, 32'h000F_FFFF, 32'd4096, "VERIFY_WORDS");
     set_rw(9, 6'h10, 32'h000F_FFFF, 32'd100000, "TO_ACQ");

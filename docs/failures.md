@@ -1227,3 +1227,77 @@ Real-number model on the committed tt set, seed 1, mode train, run outside sign-
   ramps and their ends' block runs took the model bench at tt from 2,006 to 2,975 CPU s, 763 s of it the steep
   ends' block runs (two runs of the bench outside sign-off, pinned to three cores), more than the CI run can take
   until its cost comes down.
+
+### Training from reset on the transistor front end: a model true to the circuit only at its trained codes (2026-12-22)
+- What failed: the model's front end was the linear sum of isolated-bit pulses, each taken from the all-minus
+  level with the nine latches clocked at the block runs' bench phase, and its latches took their DAC's output as
+  their threshold; training, the drift ramps and the jitter tolerance ran only on it, and it was checked against
+  the transistors only on the eye at the codes it trained to. Against a transistor PRBS7 run of the front end at
+  Cs 12, tt, with the latches clocked half a UI from the block runs' phase and the sequence from its bit 33 (the
+  model bench's front-end check), that model was 37.3 mV rms off (13.2 % of its 282.5 mV main cursor, 134 mV at
+  worst). Its latch threshold was the DAC's output, while the latch of that day flipped at 134.3 and 135.7 mV
+  for DAC outputs of 224 and 254 mV at tt (the block runs' threshold table, make_model_params --corner tt). On a
+  model that takes the transistor front end (below), training from the reset codes (Cs 12, alpha 38) timed out
+  in ACQ at all eight bench-clock phases across a UI at tt (the model bench at tt on the commit before INIT
+  moved, schematic netlists).
+- Cause: (1) the CTLE compresses: at Cs 12 a PRBS7 transient peaks at +382 / -373 mV against +465 / -467 mV from
+  the pulses, and a pulse from the all-minus level has another gain than the large signal (16.5 mV rms off at Cs
+  4). (2) The latches load the slicer input by their clocks: moving their clocks 31.25 ps moved the slicer input
+  15 mV rms (45 mV at worst) at Cs 12, multiplicatively (one latch's share about -4.6 % some 17 ps after its clk
+  rises and +2.3 % about 155 ps after, the same at Cs 8 and 12 within 0.26 % rms); the pulses held it at the block
+  runs' phase, wherever the lane's clocks sat. (3) At Cs 10 and above, with alpha near 38 codes, the phase
+  detector has a second stable lock beside the good one, where ACQ hunts; the reset codes had been chosen on the
+  linear model, on which the false lock was absent. (4) The latch's threshold did not follow its DAC (entries
+  below).
+- Fix: the model's front end is fitted on the transistor front end (python/stabaud/front_end_fit.py,
+  blockruns.fit_plan): at each Cs one run of a de Bruijn cycle, its slicer input divided by the load modulation
+  and fitted by least squares at each sampling phase (the pulse, the dc and the 57 odd products of the seven bits
+  around the bit at the instant), the modulation fitted from four runs with the clocks at other instants and
+  applied at each model latch's own clocks; the latch's threshold from a table of block runs (docs/model.md,
+  section Front end). The model bench checks both against transistors at every corner (the project's rows
+  fe_agreement, at most 5 % rms of the main cursor at the Cs the training visits, and latch_threshold_agreement,
+  at most 2 mV at DAC codes off the table) and trains from eight bench-clock phases across a UI (train_time_phase0
+  to 7). INIT's reset cs_init is 8 (docs/logic.md, section adapt).
+
+### The front end's fit runs: a PRBS9 period, and the products that an m-sequence hides (2026-12-22)
+- What failed: the first fit sent one period of PRBS9 (588 bits a run, 36.75 ns) with taps to the channel's echo, 4
+  times the isolated-bit runs' cost (2,318 s of ngspice CPU for the tt corner's set against about 1,200). A PRBS7
+  period was cheaper but, over one period of an m-sequence, every odd product of its bits is another shift of the
+  sequence: 11 of the 57 products had the same columns as taps (27 with taps to the echo), which the taps then
+  carried (taps of 1.7 and 4.5 % of the main cursor at 44 and 61 UI).
+- Fix: one cycle of the de Bruijn sequence of order 7 (128 bits, every 7-bit pattern once, no product a shift)
+  after its last 43 bits, 173 bits a run through the channel's one-way form (no echo, as the model's pulses leave
+  it out): the corner's set at tt 921 s of ngspice CPU (make_model_params --corner tt, 2026-12-22). Its fitted taps'
+  last UIs hold the fit's error (0.2 to 1.2 % of the main cursor in the last UI at tt), above the window check's
+  0.5 %, so the window is checked on an isolated bit's pulse at Cs 0, the code with the longest tail.
+
+### The data latch's threshold against its reference DAC (2026-12-22)
+- What failed: the threshold over refp - refn, from rdac7's outputs on a slow ramp, went from 1.15 at code 8 to
+  0.54 at code 127 at tt (1.16 to 0.68 at ss, 1.12 to 0.42 at ff). It stopped at 136 / 163 / 111 mV, so dLev
+  levels above that could not be reached and alpha = Vamp / 2 was not half of Vamp's threshold.
+- Cause: past about 100 to 130 mV each pair steers its whole tail to its higher gate, and the threshold is where
+  the steered tails balance. The 576-fin reference pair on CTB 100 fF steered by code 64: its low device carried
+  0.11 fC of 17 fC at code 127 (gm/Id 38 /V), and its tail node, precharged in reset by the higher reference gate
+  (0.378 to 0.478 V from code 16 to 127), fed CTB. Pairs alike with ideal sources on all gates gave 0.98 to 1.00.
+- Fix: the reference pair the same as the data pair (288 fins, CTA = CTB = 108 fF), its gates behind 198 ohm x
+  rscale and 80 fF x cscale (the CTLE's output as the data gates see it); the second stage's NIL/NIR 160 and
+  NPA/NPB 22 keep the offset rows, clock to q and pins. Not taken: the DAC's common mode +-30 mV, a degenerated
+  reference pair, the reference tail retuned, 432 fins, stacked devices, split tails (mixed decisions over about
+  2.5 mV), the copy without the second stage's change (4.19 mV of 1-sigma at ss), NRA/NRB 20 to 24.
+
+### The data latch's threshold at large reference differences (2026-12-22)
+- What failed: on the latch of the entry above, the block runs' staircase search at tt put code 96 at 175.9 mV
+  against 184 mV with the input held; held-out codes -88 / +104 / -116 were off the table by 4.7 / 4.0 / 18.3 mV,
+  at ff +72 and -116 by 4.5 and 46.7 mV; at 20 Gb/s at tt the search stopped on decisions mixed over 2.69 mV at
+  code 112, and the model bench at ss and ff stopped on the same.
+- Cause: each pair steers its whole tail beyond 100 to 130 mV, so near a large threshold xa - xb moved only 0.46
+  (code 96) and 0.17 (code 120) mV per mV of input, and the decision followed the data tail's node, which its pair
+  charges in reset from the previous input (ta - tr from -12 to +21 mV, the flip from 167 to beyond 194 mV at code
+  96). Neither the tail capacitors' reset nor the precharge carried it.
+- Fix: each first-stage tail takes one data and one reference device (NB1 onto tr, NB2 onto ta), so both tails sit
+  at their balance point at the threshold whatever the code: xa - xb moves 2.3 mV per mV at code 120 at tt, a
+  previous cycle from -36 to +500 mV leaves the flip within 1 mV, the held-out codes lie within 0.15 / 0.44 / 0.12
+  mV of the table at tt / ss / ff, and the offset, clock to q, pins and energy are unchanged (circuits/dt_latch.sch).
+  The cost: the latch's kickback onto the slicer input 62.5 ps after its clock grows at large codes (-6.0 mV at
+  code 120 against -3.2 before, at the threshold, tt), and the threshold's gain follows the CTLE's and the DAC's
+  common-mode difference (0.987 / 0.983 / 1.000 at tt / ss / ff for 7.5 / 11.4 / -0.8 mV).

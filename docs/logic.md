@@ -29,13 +29,14 @@ coarse steps and is averaged in the fine ones.
 ### `adapt`
 
 Figure 3.8 of High-Speed Baud-Rate Clock and Data Recovery (section 3.3 Adaptation Flow) starts at Cs = 15 (the
-highest, most equalisation) and alpha = 38 codes (0.3 of the DAC's 127); here the start is INIT's cs_init, 12 out of
-reset, and alpha_init, 38. Why 12, not 15: on the CTLE resized for the scaled latches, Cs 12 to 15 over-equalise the
-20 cm board (at Cs 15 the pulse's second and third post-cursors are -56 and -38 mV against a 295 mV main cursor at
-tt, tests/cases/model_params_tt.txt), and ACQ at Cs 15 and alpha 38 locked the baud-rate phase detector away from the
-eye at 7 of 8 bench clock phases (the model at tt, script mode, the bench clocks stepped 0 to 14 codes before
-training, 2026-12-19; at Cs 12 and at Cs 9 all 8 trained through ACQ; the set before the resize passed all 8 at Cs
-15). A longer board that needs Cs 13 to 15 sets INIT before training.
+highest, most equalisation) and alpha = 38 codes (0.3 of the DAC's 127); here the start is INIT's cs_init, 8 out of
+reset, and alpha_init, 38. Why 8, not 15 or 12: ACQ locks the baud-rate phase detector at the start codes, and on
+the model that takes the transistor front end (docs/model.md, section Front end) Cs 10 and above, at alpha near 38
+codes, hold a second stable lock beside the good one, where ACQ hunts: from Cs 12 ACQ timed out at all eight
+bench-clock phases across a UI at tt, from Cs 8 every phase trained at tt, ss and ff (the model bench's trainings
+train_us_phase0 to 7, schematic netlists, 2026-12-22). Cs 12 to 15 also over-equalise the 20 cm board. The
+adaptation probes only codes at or below the start (the bisection's top is cs_init + 1), and a 20 cm board trains at
+Cs 2 to 5; a longer board that needs more boost sets INIT before training, where ACQ at that Cs is to be checked.
 
 The thesis steps Cs down one code at a time from the top while the line thickness falls. The measurements are the
 same here, taken only where they can decide something:
@@ -58,7 +59,7 @@ same here, taken only where they can decide something:
 - Which Cs: the 011 level grows with Cs (the main cursor at tt rises from 81 mV at Cs 0 to 283 mV at Cs 12), so
   a Cs above one out of range is out of range and a Cs below one in range is in range. A bisection between lo
   (the highest Cs known in range, -1 at the start) and hi (the lowest known out of range, cs_init + 1) probes
-  ceil((lo + hi) / 2) until hi = lo + 1: the range's top, cs_hi = lo, in about four probes (from 12: 6, 3 or 9,
+  ceil((lo + hi) / 2) until hi = lo + 1: the range's top, cs_hi = lo, in about four probes (from 8: 4, 2 or 6,
   ...), where the stepping evaluated every Cs above it (at tt Cs 12 to 6 lay at the DAC's end: seven evaluations,
   about 300 us, that decided nothing). The thickness falls with Cs to its minimum and rises below it: with b the
   best so far, the flow probes b - 1, else b + 1 (inside the range), until both of b's neighbours are known (or
@@ -291,7 +292,7 @@ read from rtl/*.sv, so an assertion without a case fails the test. The case of e
 |---|---|
 | `a_pii_step` | cdr_filter's phase register forced 20 codes away for two words (no load) |
 | `a_dlev_acc_range`, `a_dlev_dac_range` | dlev_loop's accumulator forced to 40000 (beyond 127 codes); its code forced to -128 |
-| `a_adapt_off_range`, `a_adapt_alpha_range`, `a_adapt_cs_range` | adapt's offset forced to +20; alpha to 100 (above its start 38 and 64); Cs to 15 (above its start 12) |
+| `a_adapt_off_range`, `a_adapt_alpha_range`, `a_adapt_cs_range` | adapt's offset forced to +20; alpha to 100 (above its start 38 and 64); Cs to 15 (above its start 8) |
 | `a_adapt_state` | planted bug (tests/rtl/neg/a_adapt_state.patch on a copy): the idle state encoded as 12, beyond the last state |
 | `a_seq_state` | planted bug (a_seq_state.patch): ACQ encoded as 9, beyond FROZEN (7) |
 | `a_seq_timeout` | planted bug (a_seq_timeout.patch): a step fails 16 words after its time-out; the case writes TO_ACQ = 300 |
@@ -347,7 +348,7 @@ pulse of one word clock; reads 0. Codes are in DAC or interpolator codes; dLev f
 | 0x0A | OVR_DLEV | ovr_dlev, ovr_dlev_neg | 6:0, 7 | 0 | RW | adaptive threshold in frozen mode |
 | 0x0B | OVR_PII | ovr_pii | 5:0 | 0 | RW | pii in frozen mode (loaded into cdr_filter every word) |
 | 0x0C | OVR_PIA | ovr_pia | 5:0 | 0 | RW | pia in frozen mode (absolute code) |
-| 0x0D | INIT | cs_init, alpha_init | 3:0, 14:8 | 12, 38 | RW | the codes a training starts from |
+| 0x0D | INIT | cs_init, alpha_init | 3:0, 14:8 | 8, 38 | RW | the codes a training starts from |
 | 0x0E | CDR_GAINS | kp_shift, ki_shift | 3:0, 7:4 | 6, 13 | RW | cdr_filter gains: 2^-kp code a vote, 2^-ki code a word a vote; a write with ki_shift < kp_shift + 4 (an unstable or nearly unstable loop: section The CDR gains' bound) is refused, STATUS.gains_refused |
 | 0x0F | VERIFY_WORDS | verify_words | 19:0 | 4096 | RW | error-free words that VERIFY needs (4096 words = 131,072 bits: section train_seq); a write above 1,048,575 saturates (STATUS.reg_sat) |
 | 0x10 | TO_ACQ | to_acq | 19:0 | 100000 | RW | time-out of ACQ, words; saturates as VERIFY_WORDS |
