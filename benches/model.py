@@ -17,8 +17,8 @@ SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this or
      k ui / PHASES later than the first training's (k = 1 .. PHASES - 1; the run's step_ps from bit 0), so that
      the lane trains from PHASES sampling phases across a UI (train_us_phase0 .. train_us_phase7, phase 0 being
      the training of step 2); when that training ended in done, the drift ramp's
-     block runs (blockruns.write_drift_params at the ramp's ends, for the trained Cs, one code above and two
-     below, clipped to 0..15: a set with the corner's items and the ends' items); and on the corner's set the
+     block runs (blockruns.write_drift_params at the ramp's ends, for every Cs from 0 to one code above the
+     trained one, clipped to 15: a set with the corner's items and the ends' items); and on the corner's set the
      trainings with the transmitter PPM faster and PPM slower than the receive clocks (train_us_ppm: the worse
      of the two), the jitter tolerance (jtol) and the eye at the trained codes (codes, for the details);
   4. on the drift set, side by side: the drift up (trained at the ramp's start, 0.665 V / 0 C, then the ramp
@@ -287,14 +287,14 @@ def worse_training(fast, slow):
 
 
 def neighbours(cs):
-    """The Cs codes whose front end the drift set takes at the ramp's ends: the trained Cs, one above and two
-    below, clipped to the codes 0..15. A drift run trains at a ramp end from the highest of them (the harness
-    writes it into INIT) and the adaptation flow lowers Cs one code past the best it finds, so a best at that end
-    down to one code under the corner's still trains among them (at tt the cold end's best was the corner's and
-    the hot end's three codes higher, which the flow, coming down from one above, stops at)."""
+    """The Cs codes whose front end the drift set takes at the ramp's ends: every code from 0 to one above the
+    trained Cs, clipped to 15. A drift run trains at a ramp end from the highest of them (the harness writes it
+    into INIT) and the adaptation's bisection and thickness search may end on any code below it: at ss a drift
+    run's training at a ramp end went to Cs 0 from a corner trained at Cs 3 (the model bench at ss, 2026-12-22,
+    the set's codes then the trained Cs, one above and two below, where the run stopped on a Cs without ends)."""
     if isinstance(cs, bool) or not isinstance(cs, int) or not 0 <= cs <= 15:
         raise ModelBenchError(f"trained Cs {cs!r} is not a code 0..15")
-    return [c for c in (cs - 2, cs - 1, cs, cs + 1) if 0 <= c <= 15]
+    return list(range(0, min(cs + 1, 15) + 1))
 
 
 def drift_figures(figures, what, down=False):
@@ -409,8 +409,8 @@ def main(argv=None):
                     cs_codes = neighbours(train["cs"])
                     drift_set = pool.submit(blockruns.write_drift_params, env, folder / "drift_blockruns", params,
                                             cs_codes=cs_codes, jobs=BLOCK_JOBS)
-                    details.line(f"drift: the ramp's ends run for Cs {cs_codes} (the trained Cs {train['cs']} "
-                                 f"with one code above and two below)")
+                    details.line(f"drift: the ramp's ends run for Cs {cs_codes} (0 to one above the trained Cs "
+                                 f"{train['cs']})")
             jobs = {"train_fast": pool.submit(run, "train_ppm_fast", "train", params, ppm=PPM),
                     "train_slow": pool.submit(run, "train_ppm_slow", "train", params, ppm=-PPM),
                     "jtol": pool.submit(run, "jtol", "jtol", params, rj_ui=RJ_UI, jtol_mhz=JTOL_MHZ)}

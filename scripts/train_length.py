@@ -15,16 +15,16 @@ with random). It prints `payload_seed = S` (random), `drift_errors`, `drift_bits
 count on the PRBS; on the random payload, which the checker can't check, the model's own count against the bits
 sent, and the line after says which), and the excursions over the ramp of the codes from the run's trace:
 `span_cs span_alpha span_dlev span_pii span_pia` (max - min; pii and pia unwrapped). The drift needs the set's
-ramp ends: the committed set has them; a set made by block runs for it is made with them.
+ramp ends: the committed sets hold none (a set with ends at every code came to 3.1 MB), so a drift runs on a set
+made by block runs with them (below) unless --params names one.
 
 The length is a number of cm from MIN_CM to MAX_CM. The parameter set: --params FILE where given (its len_cm
 must be N); else the committed set of the corner taken at N (tests/cases/model_params_C.txt or
 model_params_C_lossy.txt, whichever holds len_cm N); else one made first by block runs at that length and corner
 (scripts/make_model_params.py --no-drift-ends --no-linearity, at most --jobs ngspice processes) in
 build/model_params/C_Ncm/, written to build/model_params/C_Ncm.txt with the runs' log beside it (the front end's
-fit runs are one PRBS9 period at every length, python/stabaud/blockruns.py fit_plan: at tt, 20 cm, the corner's
-set took 2,318 s of ngspice CPU, 789 s of wall time with three ngspice processes, 2026-12-22; a fit run at 80 cm
-took 168 s against 114 to 133 s at 20 cm). Nothing is taken from an
+fit runs send a de Bruijn cycle, python/stabaud/blockruns.py fit_plan: at tt, 20 cm, the corner's set took 921 s
+of ngspice CPU, 243 s of wall time with four ngspice processes, 2026-12-22). Nothing is taken from an
 earlier run: the set is made again each time unless --params names it. Then the model is built into
 FOLDER/model_build and trains in FOLDER (default build/model/train_C_Ncm).
 

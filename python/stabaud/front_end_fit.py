@@ -1,4 +1,4 @@
-"""The front end's large-signal model from PRBS transients of the front-end deck, and that model evaluated.
+"""The front end's large-signal model from transients of the front-end deck, and that model evaluated.
 
 The model's slicer input (interface C's front end; docs/model.md, section Front end):
 
@@ -30,7 +30,8 @@ its clk's rising mid-supply crossings t_clk,l, mu one latch's share of the latch
 The least squares (fit_front_end): for each tau the rows m of the samples y = x(m ui + tau) with the columns
 b_(m-k) (taps k = first_tap .. n_taps - 1; the taps before first_tap are 0: nothing has arrived yet) and
 prod_i b_(m - k0 + i) (k0 = m - n*, one value a tau) solve y = xdc + taps + products, with a ridge of FIT_RIDGE
-times each column's squared norm (the rows: every column is +-1). Over the rows of one period of a
+times each column's squared norm (the rows: every column is +-1). The block runs send a de Bruijn cycle
+(python/stabaud/blockruns.py fit_plan), in which no product is another column; over the rows of one period of a
 maximal-length sequence every odd product of its bits is another shift of the sequence itself (shift and add),
 so a product whose column over the rows is a tap's column (or its negative, or the constant) is not told apart
 from that tap by the data: at the phases where it is (one k0), it is left out (its g is 0 there) and the tap
@@ -367,14 +368,17 @@ def share_samples(coef, dt, n, period):
 def load_factor(mu, dt, period, crossings, times, weights=LATCH_WEIGHTS):
     """1 + sum_l mu((t - t_clk,l) mod period) at `times` for the latches of the front-end deck: weights[k]
     latches on clock phase k, whose rising crossings are `crossings` (phase 0's, s) plus k period / P. mu: its
-    samples at k dt (periodic over the period, linear between them)."""
+    samples at k dt, k < n, n the period's samples rounded either way where period / dt is not whole (62.5 at 4 ps:
+    62 or 63), periodic (the sample after the last the first, its segment closing the period), linear between
+    them, as model/model_pkg.sv takes them."""
     mu = np.asarray(mu, dtype=float)
     n = mu.size
-    if n < 2 or abs(n * dt - period) > 1e-6 * period:
+    q = period / dt
+    if n < 2 or abs(n - q) > 0.5 + 1e-6:
         raise BlockRunError(f"load factor: {n} samples of {dt:g} s are not one clock period ({period:g} s)")
     crossings = np.sort(np.asarray(crossings, dtype=float))
     times = np.asarray(times, dtype=float)
-    grid = np.arange(n + 1) * dt
+    grid = np.append(np.arange(n) * dt, period)
     ring = np.append(mu, mu[0])
     out = np.ones(times.shape)
     for k, count in enumerate(weights):

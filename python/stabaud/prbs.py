@@ -1,13 +1,13 @@
-"""PRBS7 (x^7 + x^6 + 1), PRBS9 (x^9 + x^5 + 1) and PRBS31 (x^31 + x^28 + 1) bit sequences with a fixed seed.
+"""PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1) bit sequences with a fixed seed, and the de Bruijn sequence.
 
 Each generator is a Fibonacci shift register. Output bit k is
 
-    b[k] = b[k - n] xor b[k - t]      (n, t) = (7, 6) for PRBS7, (9, 5) for PRBS9, (31, 28) for PRBS31
+    b[k] = b[k - n] xor b[k - t]      (n, t) = (7, 6) for PRBS7, (31, 28) for PRBS31
 
 and that bit is also shifted into the register. The seed is the register before the first bit, an
 n-bit integer whose bit n-1 is b[-n] (the oldest bit) and whose bit 0 is b[-1] (the newest). The default
-seed is all ones, so PRBS7 starts 0000001000001100, PRBS9 00000111101111 and PRBS31 with 28 zeros and three
-ones. The sequence repeats every 2^n - 1 bits (127, 511 and 2147483647). Bits are Python ints 0 or 1.
+seed is all ones, so PRBS7 starts 0000001000001100 and PRBS31 starts with 28 zeros and three ones.
+The sequence repeats every 2^n - 1 bits (127 and 2147483647). Bits are Python ints 0 or 1.
 
 de_bruijn(order) gives one period of the binary de Bruijn sequence of that order (2^order bits; read as a
 cycle, every pattern of `order` bits appears in it once, the all-zero one too), the lexicographically least one
@@ -16,18 +16,18 @@ m-sequence (a PRBS) an odd product of some of its bits is another shift of it, s
 product from a tap; in a de Bruijn sequence none is.
 """
 
-ORDERS = {7: 6, 9: 5, 31: 28}   # order n -> second tap t of x^n + x^t + 1
+ORDERS = {7: 6, 31: 28}   # order n -> second tap t of x^n + x^t + 1
 
 
 def prbs(order, length, seed=None):
-    """Return `length` bits (a list of 0/1 ints) of PRBS`order` (7, 9 or 31).
+    """Return `length` bits (a list of 0/1 ints) of PRBS`order` (7 or 31).
 
     seed: the n-bit register before the first bit (1 .. 2^n - 1); None means all ones.
     Raises ValueError for an unknown order, a length that is not an int >= 0, or a seed of zero or out of
     range (a zero register would stay zero forever).
     """
     if order not in ORDERS:
-        raise ValueError(f"PRBS order {order!r}: only 7, 9 and 31 are provided")
+        raise ValueError(f"PRBS order {order!r}: only 7 and 31 are provided")
     if isinstance(length, bool) or not isinstance(length, int) or length < 0:
         raise ValueError(f"PRBS length {length!r}: an int >= 0 is needed")
     top = (1 << order) - 1
@@ -48,11 +48,6 @@ def prbs(order, length, seed=None):
 def prbs7(length, seed=None):
     """PRBS7 (x^7 + x^6 + 1): `length` bits, seed 1..127 (None: 0x7F)."""
     return prbs(7, length, seed)
-
-
-def prbs9(length, seed=None):
-    """PRBS9 (x^9 + x^5 + 1): `length` bits, seed 1..511 (None: 0x1FF)."""
-    return prbs(9, length, seed)
 
 
 def prbs31(length, seed=None):

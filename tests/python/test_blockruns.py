@@ -551,12 +551,12 @@ def test_read_params_missing_file(tmp_path):
         br.read_params(tmp_path / "none.txt")
 
 
-@pytest.mark.parametrize("name, length, ends", [("model_params_tt.txt", 20.0, list(range(16))),
+@pytest.mark.parametrize("name, length, ends", [("model_params_tt.txt", 20.0, []),
                                                 ("model_params_tt_lossy.txt", 80.0, [])])
 def test_committed_parameter_sets_read(name, length, ends):
     path = ROOT / "tests" / "cases" / name
     got = br.read_params(path)
-    assert br.drift_codes(got) == ends          # the 20 cm set drifts at every code; the lossy one only trains
+    assert br.drift_codes(got) == ends          # both only train (a drift makes its set by block runs)
     assert got["ui"] == pytest.approx(62.5e-12, abs=1e-20) and got["len_cm"] == length
     assert np.all(np.diff(got["pi_delay_p"]) > 0)
     assert 0 < got["latch_aperture"] < 30e-12

@@ -248,6 +248,18 @@ def test_load_factor_is_the_nine_latches_hand_sum():
         fe.load_factor(mu[:-1], dt, PERIOD, [cross], [0.0])
 
 
+def test_load_factor_at_a_step_that_does_not_divide_the_period():
+    # 4 ps samples over 250 ps: 63 of them (or 62), the last segment 2 ps long closing the period, as the model
+    # takes them; a latch's share 0.01 at its last sample (248 ps) falls to mu[0] = 0 at 250 ps
+    mu = np.zeros(63)
+    mu[-1] = 0.01
+    f = fe.load_factor(mu, 4e-12, PERIOD, [0.0], [249e-12], weights=(1, 0, 0, 0))
+    assert f[0] == pytest.approx(1.005)
+    assert fe.load_factor(mu[:-1], 4e-12, PERIOD, [0.0], [10e-12], weights=(1, 0, 0, 0))[0] == pytest.approx(1.0)
+    with pytest.raises(BlockRunError, match="not one clock period"):
+        fe.load_factor(np.zeros(61), 4e-12, PERIOD, [0.0], [0.0])
+
+
 def test_latch_threshold_known_answer_both_signs_and_beyond_the_table():
     params = {"latch_thr_ref": [0.0, 0.1, 0.2], "latch_thr": [0.001, 0.111, 0.171]}
     # T(v) - T(0): 0.11 at 0.1 V, 0.055 at 0.05 V (linear), 0.17 at 0.2 V, 0.2 at 0.25 V (the last segment, 0.6 V/V)

@@ -1,4 +1,5 @@
-"""Known answers for the PRBS7, PRBS9 and PRBS31 generators (python/stabaud/prbs.py), and bad inputs."""
+"""Known answers for the PRBS7 and PRBS31 generators and the de Bruijn sequence (python/stabaud/prbs.py), and bad
+inputs."""
 
 import sys
 from pathlib import Path
@@ -34,17 +35,6 @@ def test_prbs7_period_is_127():
     windows = {tuple(bits[k:k + 7]) for k in range(127)}
     assert len(windows) == 127 and (0,) * 7 not in windows
     assert sum(bits[:127]) == 64
-
-
-def test_prbs9_first_bits_and_period_is_511():
-    # from the recurrence b[k] = b[k-9] xor b[k-5] with b[-9..-1] all ones, unrolled here: b[0..4] = 1 xor 1 = 0,
-    # b[5..8] = b[-4..-1] xor b[0..3] = 1
-    bits = prbs.prbs9(3 * 511)
-    assert as_str(bits[:9]) == "000001111"
-    assert bits[:511] == bits[511:1022] == bits[1022:]
-    windows = {tuple(bits[k:k + 9]) for k in range(511)}
-    assert len(windows) == 511 and (0,) * 9 not in windows
-    assert sum(bits[:511]) == 256
 
 
 def test_prbs7_seed_sets_the_phase():
@@ -100,7 +90,7 @@ def test_a_wrong_length_raises(length):
         prbs.prbs31(length)
 
 
-@pytest.mark.parametrize("order, seed", [(7, 0), (31, 0), (7, 128), (9, 512), (31, 2**31), (7, -1), (7, 1.0)])
+@pytest.mark.parametrize("order, seed", [(7, 0), (31, 0), (7, 128), (31, 2**31), (7, -1), (7, 1.0)])
 def test_a_zero_or_out_of_range_seed_raises(order, seed):
     with pytest.raises(ValueError):
         prbs.prbs(order, 10, seed)

@@ -179,8 +179,16 @@ def test_main_drift_and_offset(tmp_path, capsys, monkeypatch):
         extra = {"payload_seed": options["payload_seed"]} if "payload_seed" in options else {}
         return drift_figures(tmp_path, **extra) if mode == "drift" else DONE
     monkeypatch.setattr(tl.model_run, "run_model", run_model)
-    monkeypatch.setattr(tl, "make_set", lambda *a, **k: (_ for _ in ()).throw(AssertionError("no block runs")))
+    made = []
+
+    def make_set(corner, len_cm, jobs, drift_ends=False):
+        # the committed tt set holds no ramp ends: the drift asks for a set with them from block runs (here the
+        # synthetic set, which has them); a training takes the committed set
+        made.append((corner, len_cm, drift_ends))
+        return mh.SYNTH
+    monkeypatch.setattr(tl, "make_set", make_set)
     assert tl.main(["--drift", "--corner", "tt", "--data", "random", "--seed", "9", "--folder", str(tmp_path)]) == 0
+    assert made == [("tt", 20.0, True)]
     out = capsys.readouterr().out.splitlines()
     assert out[1] == "ppm = 0" and "payload_seed = 9" in out and out[-1].startswith("done: train_us 447.8")
     assert runs[-1] == ("drift", {"len_cm": 20.0, "ppm": 0.0, "bits": 10_000_000, "data": "random",
@@ -188,6 +196,7 @@ def test_main_drift_and_offset(tmp_path, capsys, monkeypatch):
     assert tl.main(["--corner", "tt", "--len-cm", "20", "--ppm", "-200", "--folder", str(tmp_path)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[1] == "ppm = -200" and runs[-1] == ("train", {"len_cm": 20.0, "ppm": -200.0})
+    assert made == [("tt", 20.0, True)]
     for argv, why in ((["--drift", "--data", "random"], "needs a seed"),
                       (["--drift", "--data", "prbs7"], "prbs or random"),
                       (["--drift", "--data", "random", "--seed", "1e3"], "whole number"),

@@ -174,7 +174,7 @@ hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
 |---|---|---|
 | `rx_term` | 4 | 50 ohm ±15% a side; common mode 0.50 V at tt from a divider of at least 5 kohm total, decoupled by at least 1 pF |
 | `ctle_stage` | 24 | two in cascade: at least 11 dB of boost at 8 GHz at code 15, at most 3 dB at code 0, every corner; about 1 mW for both |
-| `dt_latch` | 32 | decides 10 mV in 30 ps at tt; input capacitance at most 1 fF a side; offset is the latch offset row's. The latch scaled for its offset (33 devices, a 288-fin data pair and a reference pair like it behind the slicer input's source, tail capacitors; circuits/dt_latch.sch) misses the first two: 34.5 / 36.1 ps at +-10 mV at tt, 6.13 fF a side at 8 GHz, clock pins 8.95 / 7.00 fF (the offset bench at tt, 2026-12-22, schematic netlists; the scaling: docs/attempts/latch_offset_4.md) |
+| `dt_latch` | 32 | decides 10 mV in 30 ps at tt; input capacitance at most 1 fF a side; offset is the latch offset row's. The latch scaled for its offset (33 devices, a 288-fin data pair and a reference pair like it behind the slicer input's source, each first-stage tail taking one data and one reference device so that its threshold follows refp - refn at a gain of 0.985 to 1.000 to the DAC's end, tail capacitors; circuits/dt_latch.sch) misses the first two: 34.5 / 36.1 ps at +-10 mV at tt, 6.13 fF a side at 8 GHz, clock pins 8.95 / 7.00 fF (the offset bench at tt, 2026-12-22, schematic netlists; the scaling: docs/attempts/latch_offset_4.md) |
 | `dfe_sel` | 24 | selector delay at most 15 ps into a demux input; the retiming latch passes `d` to `r` within the 62.5 ps between phases at every corner, with the wire loads doubled too |
 | `rdac7` | 90 | 2 mV a step at the latches' reference input; settles within 1 us of a code change |
 | `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random). Into the clkbuf resized for the scaled latch (148 devices): rise / fall 11.4 / 5.5 ps at tt, 16.3 / 7.6 at ss, 8.9 / 4.4 at ff, 19.9 / 9.6 at ss with the wires doubled; skew 0.35 / 0.41 / 0.27 / -0.64 ps; worst step 4.66 / 4.19 / 5.57 ps and INL 0.58 / 1.23 / 0.97 ps at tt / ss / ff, 0 reversals there (3 at ss with the wires doubled, at the quadrant changes; pi_lin under signoff sim, 2026-12-19, schematic netlists) |

@@ -203,9 +203,9 @@ Mode drift trains at one end and ramps to the other over `bits` bits (1e7 by def
 checker's clear after done, and then holds the end until the model's own count holds `bits` decisions (the bit
 mapping's first 512 are not counted, nor those of a realignment after a slip), so that every ramp counts at least
 `bits` bits whatever its payload: `+drift_dir=up` (the default) trains at the start and ends at f = 1, `down`
-trains at the end and ends at f = 0. The training starts from INIT's cs_init (12) where that code has ends; otherwise from
+trains at the end and ends at f = 0. The training starts from INIT's cs_init (8) where that code has ends; otherwise from
 the highest code with ends below it (the lowest above it where none is below), which the harness writes to INIT
-before a restart, so that a set made with the corner's trained code, one above and two below (the model bench's) trains among them.
+before a restart, so that a set made with every code from 0 to one above the corner's trained code (the model bench's) trains among them.
 From then on a Cs without ends stops the run with a $fatal that names it and the set's drift_cs (before, in the
 warm-up and the few words before that restart, whose decisions are not kept, such a code takes the nearest code
 with ends). `+drift_share` in mode codes needs ends at its Cs and stops otherwise, naming it.
@@ -929,7 +929,7 @@ The sign-off run's figures at tt, ss and ff are in the README's results table.
 with drift_ends=False: the corner's set; three quarters of the machine's cores as ngspice processes, 6 of 8),
 builds the model into its run folder in a thread beside them (a failed build fails the bench with its reason)
 and trains (`train_us`). Then, side by side with at most half the machine's cores as model runs at once (4 of 8): when that training ended in done, the drift ramp's block runs
-(blockruns.write_drift_params for the trained Cs, one code above and two below, clipped to 0..15, giving a set with the
+(blockruns.write_drift_params for every Cs from 0 to one code above the trained one, clipped to 15, giving a set with the
 corner's items and the ends'); on the corner's set, the trainings with the transmitter 200 ppm faster and
 200 ppm slower (`train_us_ppm`, the worse of the two; each in model_details.txt), the jitter tolerance
 (`jtol_uipp rj_ui latch_noise_mv clock_jitter_ps_rms`, rj_ui = 0.01 UI rms; sigma's parts in the details) and
