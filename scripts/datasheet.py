@@ -46,7 +46,8 @@ VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
 # The source of a row's figure where it is not the netlist that values.csv names (the model bench runs its block
 # runs on the schematic, yet its rows are the model's; the logic bench closes the logic around the model).
 SOURCES = (("flow_*", "flow"), ("logic_*", "model"), ("train_time*", "model"), ("drift_*", "model"),
-           ("jtol*", "model"))
+           ("jtol*", "model"), ("fe_agreement", "model against schematic"),
+           ("latch_threshold_agreement", "model against schematic"))
 # The key figures: (what, row), in the order of the Stabaud specification's rows.
 KEY = (("PRBS7 errors at 16 Gb/s through the channel, every corner", "prbs_corners"),
        ("bits compared after settling", "prbs_bits"),

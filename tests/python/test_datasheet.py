@@ -224,3 +224,13 @@ def test_fmt_significant_digits_and_float_products():
     assert ds.fmt(10.9991) == "11.00"               # rounded to 4 digits, the zeros kept
     assert ds.fmt(1435.0) == "1,435" and ds.fmt(0.1174) == "0.1174"
     assert ds.fmt(-3.3201) == "-3.320"
+
+
+def test_source_of_the_rows_that_set_the_model_against_the_circuit():
+    # the model bench's checks against transistors are neither the model's alone nor the schematic's
+    values = {"tt": ("1.0", "schematic")}
+    assert ds.source({"name": "fe_agreement", "values": values}) == "model against schematic"
+    assert ds.source({"name": "latch_threshold_agreement", "values": values}) == "model against schematic"
+    assert ds.source({"name": "train_time_phase3", "values": values}) == "model"
+    assert ds.source({"name": "latch_offset", "values": values}) == "schematic"
+    assert ds.source({"name": "fe_agreement", "values": {}}) == ds.NOT_IN_RUN

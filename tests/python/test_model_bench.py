@@ -240,17 +240,10 @@ def fake_flips(codes):
     return out
 
 
-def run_fake(tmp_path, monkeypatch, answers, build=None):
-    m = load_bench()
-    fake = Fake(tmp_path, answers)
+def fake_checks(m, fake, monkeypatch):
+    """The bench's reads of the set and the trace, and its two checks against transistors, as fakes that record
+    their calls in fake.calls."""
     from stabaud import blockruns
-    # four model runs at once (8 cores' share): the groups of Fake run side by side whatever this machine's cores
-    monkeypatch.setattr(m, "MAX_RUNS", 4)
-    monkeypatch.setattr(m.model_run, "run_model", fake.run_model)
-    monkeypatch.setattr(m.model_run, "build", build or (lambda dest: tmp_path / "Vmodel_top"))
-    monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
-    monkeypatch.setattr(blockruns, "write_params", fake.write_params)
-    monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
     monkeypatch.setattr(blockruns, "read_params", lambda path: dict(FAKE_SET))
     monkeypatch.setattr(m.model_run, "read_trace", lambda path: list(FAKE_TRACE))
 
@@ -264,6 +257,20 @@ def run_fake(tmp_path, monkeypatch, answers, build=None):
         fake.calls.append(("threshold_flips", tuple(codes), jobs))
         return fake_flips(codes)
     monkeypatch.setattr(blockruns, "threshold_flips", threshold_flips)
+
+
+def run_fake(tmp_path, monkeypatch, answers, build=None):
+    m = load_bench()
+    fake = Fake(tmp_path, answers)
+    from stabaud import blockruns
+    # four model runs at once (8 cores' share): the groups of Fake run side by side whatever this machine's cores
+    monkeypatch.setattr(m, "MAX_RUNS", 4)
+    monkeypatch.setattr(m.model_run, "run_model", fake.run_model)
+    monkeypatch.setattr(m.model_run, "build", build or (lambda dest: tmp_path / "Vmodel_top"))
+    monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
+    monkeypatch.setattr(blockruns, "write_params", fake.write_params)
+    monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
+    fake_checks(m, fake, monkeypatch)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     import contextlib
     import io
@@ -527,19 +534,7 @@ def test_fake_bench_builds_the_model_beside_the_block_runs(tmp_path, monkeypatch
     monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
     monkeypatch.setattr(blockruns, "write_params", write_params)
     monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
-    monkeypatch.setattr(blockruns, "read_params", lambda path: dict(FAKE_SET))
-    monkeypatch.setattr(m.model_run, "read_trace", lambda path: list(FAKE_TRACE))
-
-    def front_end_check(env, folder, params_path, binary, codes):
-        fake.calls.append(("front_end_check", tuple(codes)))
-        return {cs: (measure.WaveformError(rms=FAKE_FE_RMS[cs], worst=FAKE_FE_WORST[cs], at=3e-9, points=7000),
-                     0.1 + 0.01 * cs) for cs in codes}
-    monkeypatch.setattr(m, "front_end_check", front_end_check)
-
-    def threshold_flips(env, folder, codes, jobs):
-        fake.calls.append(("threshold_flips", tuple(codes), jobs))
-        return fake_flips(codes)
-    monkeypatch.setattr(blockruns, "threshold_flips", threshold_flips)
+    fake_checks(m, fake, monkeypatch)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     import contextlib
     import io

@@ -6,7 +6,7 @@ and at the drift ramp's start, middle and end (every item from block runs betwee
 swapped at the share's complement); tight enough (0.05 mV, 0.5 % on the rate) to catch a factor of 2 on a step,
 a swapped clock edge (pi_delay_p for pi_delay_n) or a swapped sign of alpha. The slicer input holds the window
 products and the clock load's factor and the thresholds are the latches' at their inputs (model_helpers); the
-threshold by hand from the synthetic table in three of its segments, and the new items' ramp ends at a share.
+threshold reckoned in the test from the synthetic table in three of its segments, and the new items' ramp ends at a share.
 """
 
 import sys
@@ -150,7 +150,7 @@ def test_sinusoidal_jitter_amplitude(binary, tmp_path):
 
 
 def synthetic_threshold_mv(code):
-    """The synthetic set's +alpha threshold at its latch's input by hand (model/synth_params.py): T(v) = 0.3 mV +
+    """The synthetic set's +alpha threshold at its latch's input, reckoned here (model/synth_params.py): T(v) = 0.3 mV +
     v (1 - 0.05 v / v_127) at the DAC's outputs v at codes 0, 16, .., 112, 127 (2 mV a code), linear between,
     less T(0)."""
     def t_mv(c):

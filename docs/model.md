@@ -941,6 +941,23 @@ and excursions are printed with its prefix: `drift_up_errors drift_up_bits drift
 drift_up_model_bits drift_up_share_end drift_up_span_cs drift_up_span_alpha drift_up_span_dlev
 drift_up_span_pii drift_up_span_pia drift_up_margin_min_mv drift_up_lol` and the same with `drift_down_`.
 
+Beside them, on the corner's set: the trainings from reset with the bench clocks k ui / 8 later (k = 1 .. 7, the
+run's step_ps from bit 0; phase 0 is the first training): `train_us_phase0` .. `train_us_phase7`, each the link time
+to done or the run's 2000 us limit (rows train_time_phase0 .. 7, at most 1500 us); and two checks against transistors
+(not with --params, which runs no block runs). The front end's (`fe_err_pct fe_err_rms_mv fe_err_max_mv`, row
+fe_agreement, at most 5 %): at the Cs codes the training visited (the Cs at ACQ's end, then each Cs its adaptation
+probed, from its trace), a transistor run of the front-end deck through the channel itself (its echo included), the
+bench clocks half a UI later than the fit runs', sending PRBS7 from its bit 33 (so that its bits meet the latch phases
+otherwise than from the sequence's start), against the model's mode frontend on the same bits and the run's measured
+clock crossing, over one PRBS7 period from 44 UI (every bit that reaches the slicer input has been sent): fe_err_pct
+the largest rms difference in % of that code's main cursor, fe_err_rms_mv that code's rms, fe_err_max_mv the largest
+difference of any code (measure.waveform_error). And the latch threshold's (`latch_thr_err_mv`, row
+latch_threshold_agreement, at most 2 mV): a plain dt_latch's input flip at the signed DAC codes 8, -24, 40, -56, 72,
+-88, 104, -116 (between the table's points, a negative code with the DAC's outputs swapped) and at code 0
+(blockruns.threshold_flips, its own DAC operating point and threshold searches in the bench's folder), each less its
+flip at code 0, against the model's threshold at the same DAC output, code x dac_step (front_end_fit.latch_threshold,
+the rule of model/dt_latch_m.sv): the largest difference.
+
 `drift_lol` is the losses of lock that the logic flagged (its LOL register's count, read at each run's end) in the
 drift up and down, the drift up with the offset and the two trainings at +-200 ppm (0 wanted: row drift_lol);
 `drift_lol_ppm` and `train_lol_ppm` are the offset runs' own. A run that flags a loss of lock says so on stderr and
@@ -979,7 +996,7 @@ work, which the old count added; the wall guard killing and failing a hung run).
 see it (test_model_frontend.py: mode frontend from t = 0, PRBS7 and a bit file whose last bit is held, at the
 set's clock delay and 31.25 ps later, every point against model_helpers' reckoning and a few hundred against
 interface C's equations evaluated one instant and one term at a time in the test, within 5 uV, each term
-millivolts; a garbled option or file fails), the threshold by hand in three segments of the synthetic table, and
+millivolts; a garbled option or file fails), the threshold reckoned in the test in three segments of the synthetic table, and
 the front end's and the threshold's ramp ends at a share (test_model_eye.py). model_helpers reckons the slicer
 input with the window products and the clock load's factor and each latch's threshold at its input, so the eye,
 margin, scan, error-rate and bathtub tests hold the new terms too.
