@@ -35,7 +35,8 @@
 //      bisection in range count as evaluations. The flow ends at the best Cs, its alpha and offset.
 //   dLev(pattern) is the level at the adaptive phase taken with bit n, pattern = b[n-1] b[n] b[n+1] (dlev_loop).
 // Background (track = 1 after the flow): Cs held; repeat: both averages at off, off moves one code toward the
-//   crossing, dLev(011)max at the new off, alpha moves one code toward Vamp / 2. Tracking is decision-directed
+//   crossing, dLev(011)max at the new off, alpha moves one code toward Vamp / 2 (to ALPHA_JUMP / 2 codes short of
+//   it at once where it lies more than ALPHA_JUMP codes off). Tracking is decision-directed
 //   and runs on any traffic: what gates a step is the measurement itself, never a test pattern. A measurement
 //   counts only when the dLev loop saw enough samples of its pattern (at least one every two words over the
 //   measurement: dl_nmatch summed); the offset steps only after two averages (011, 110) that count, alpha only
@@ -83,7 +84,10 @@ module adapt #(
   // either end stays at or below about 122 codes at the other.
   parameter int VAMP_HEAD = 100,
   // a Cs is kept only when the thickness falls by more than THICK_HYST (2^-8 codes); 0 = strictly less.
-  parameter int THICK_HYST = 0
+  parameter int THICK_HYST = 0,
+  // background: alpha steps a code a cycle toward Vamp / 2; where it lies more than ALPHA_JUMP codes off, it moves
+  // to ALPHA_JUMP / 2 codes short of it at once
+  parameter int ALPHA_JUMP = 4
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -454,8 +458,10 @@ module adapt #(
         S_TUPD: begin
           // a maximum at the DAC's end counts as well: Vamp is at least the end, alpha steps up toward 64
           if (vmax_ok) begin
-            if (alpha_target > alpha)      alpha <= alpha + 7'd1;
-            else if (alpha_target < alpha) alpha <= alpha - 7'd1;
+            if (alpha_target > alpha + 7'(ALPHA_JUMP))      alpha <= alpha_target - 7'(ALPHA_JUMP / 2);
+            else if (alpha_target + 7'(ALPHA_JUMP) < alpha) alpha <= alpha_target + 7'(ALPHA_JUMP / 2);
+            else if (alpha_target > alpha)                  alpha <= alpha + 7'd1;
+            else if (alpha_target < alpha)                  alpha <= alpha - 7'd1;
           end
           track_cycles <= track_cycles + 16'd1;
           mk <= M_A011; st <= S_PWAIT;

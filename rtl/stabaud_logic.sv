@@ -309,9 +309,10 @@ module stabaud_logic #(
   //   a_done_alpha_tracks     in background mode, alpha converging on Vamp / 2: at each tracking maximum that
   //                           counts (the measurement alpha steps on), from the fifth in DONE on, alpha within
   //                           ALPHA_TOL (4) codes of Vamp / 2, or closer to it than at the last such measurement.
-  //                           Alpha steps a code a cycle toward Vamp / 2, so a gap that a sudden change of the eye
-  //                           opened closes by a code a cycle, and an eye that drifts slowly (the drift ramps move
-  //                           alpha 6 to 9 codes over 1e7 bits, some 40 cycles) keeps it within a code or two; it
+  //                           Alpha steps a code a cycle toward Vamp / 2, and moves to 2 codes short of it at once
+  //                           from more than 4 codes off (adapt's ALPHA_JUMP), so a gap that a sudden change of the
+  //                           eye opened closes within a cycle or two, and an eye that drifts slowly keeps it
+  //                           within a code or two; it
   //                           fires on alpha more than 4 codes off at two measurements in a row and no closer at
   //                           the second. Alpha starts DONE at the trained Vamp / 2; four cycles of settling first.
   // And in DONE in every mode, whatever the monitor flagged:

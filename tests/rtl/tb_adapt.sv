@@ -270,19 +270,23 @@ module tb_adapt;
       end
       hold = 0;
       // a level beyond the DAC in background (main cursor 160 codes): every maximum reaches the DAC's end and
-      // counts: alpha steps up one code a cycle to Vamp / 2 of the DAC's end (the window's average of a loop that
-      // dithers under its end: 126.5 to 127 codes, alpha 63 or 64), never stays put
+      // counts: alpha, more than ALPHA_JUMP (4) codes under Vamp / 2 of the DAC's end (the window's average of a
+      // loop that dithers under its end: 126.5 to 127 codes, alpha 63 or 64), moves to 2 codes short of it at once,
+      // then a code a cycle to it; every other step is a code, and it never stays put
       begin
-        int nv, steps_bad, aprev;
-        c0 = 160.0; a0 = alpha; nv = 0; steps_bad = 0; aprev = alpha;
+        int nv, steps_bad, jumps, aprev;
+        c0 = 160.0; a0 = alpha; nv = 0; steps_bad = 0; jumps = 0; aprev = alpha;
         repeat (120000) begin
           @(posedge clk); #0.1; nv += vamp_new;
-          if (alpha > aprev + 1 || alpha + 1 < aprev) steps_bad++;
+          if (alpha > aprev + 1 || alpha + 1 < aprev) begin
+            if (alpha == half(vamp) - 2 && half(vamp) > aprev + 4) jumps++;
+            else steps_bad++;
+          end
           aprev = alpha;
         end
-        check(nv > 20 && alpha >= 63 && alpha == half(vamp) && steps_bad == 0 && vamp >= 126 * 256,
-              $sformatf("background beyond the DAC: alpha %0d -> %0d (Vamp / 2 of the DAC's end, 63 or 64), %0d maxima at %0.2f codes",
-                        a0, alpha, nv, vamp / 256.0));
+        check(nv > 20 && alpha >= 63 && alpha == half(vamp) && steps_bad == 0 && jumps == 1 && vamp >= 126 * 256,
+              $sformatf("background beyond the DAC: alpha %0d -> %0d (Vamp / 2 of the DAC's end, 63 or 64), %0d maxima at %0.2f codes, %0d jumps, %0d other steps over a code",
+                        a0, alpha, nv, vamp / 256.0, jumps, steps_bad));
       end
       track = 0;
     end

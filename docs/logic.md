@@ -81,7 +81,12 @@ same here, taken only where they can decide something:
   pii 53, pia 60, dLev 83 (before: Cs 4, 46, 53, 59, 61, after evaluating Cs 12 to 3); ADAPT 45.7 us (410.9).
 
 In background the Cs is held, the offset follows the crossing by one code a cycle and alpha moves one code a
-cycle toward dLev(011)max / 2, a cycle of about 2,100 words (both averages and a maximum). Tracking is
+cycle toward dLev(011)max / 2, a cycle of about 2,100 words (both averages and a maximum); where alpha lies more
+than ALPHA_JUMP (4) codes from it, it moves to 2 codes short of it at once. Why: a change of the eye faster than a
+code a cycle left alpha behind, and the assertion a_done_alpha_tracks fired: in the jitter tolerance search at ss
+(model, 2026-12-22) the maximum under each trial's sinusoidal jitter moved Vamp / 2 from 53 to 47 and back to 55
+within ten cycles, and alpha, a code a cycle, lay 6 codes off at two maxima in a row; with the jump the same search
+fired none (jitter tolerance 0.500 UIpp both ways). Tracking is
 decision-directed and runs on any traffic: the PRBS checker only reports. What gates a step is the measurement
 itself: a measurement counts only when the dLev loop saw at least one sample of its pattern every two words over
 the measurement (the sum of dlev_loop's `nmatch`); the offset steps only after two averages (011 and 110) that
@@ -276,7 +281,7 @@ bench fire none of them):
 | `a_done_alpha_not_end` | alpha in 1..64: Vamp / 2 of a measurement inside the DAC; 0 is no eye | all |
 | `a_done_pia_off_not_end` | the adaptive offset inside +-11: the 011/110 crossing lies within 0.5 UI, 8 codes, of the data phase; +-12 is the search's end | all |
 | `a_done_votes_bounded` | the net votes bounded in lock: over each span of four of the monitor's windows (1024 words from DONE's start) whose windows each hold 256 votes or more, \|early - late\| under 3/4 (early + late). A window one-sided by 7 of 8 is the monitor's votes cause, and four windows each under it sum under it: it fires only on a monitor that missed one-sided votes | 0 |
-| `a_done_alpha_tracks` | alpha converging on Vamp / 2: at each tracking maximum that counts, from the fifth in DONE on (four cycles of settling, about 33 us at the product's measurement lengths), alpha within 4 codes (8 mV) of Vamp / 2, or closer to it than at the last such measurement. Alpha steps a code a cycle toward Vamp / 2, so a gap that a sudden change of the eye opened closes a code a cycle, and a slow drift of the eye keeps it within a code or two (the drift ramps move alpha 6 to 9 codes over 1e7 bits, about 40 cycles): it fires on alpha more than 4 codes off at two measurements in a row and no closer at the second | 0 |
+| `a_done_alpha_tracks` | alpha converging on Vamp / 2: at each tracking maximum that counts, from the fifth in DONE on (four cycles of settling, about 33 us at the product's measurement lengths), alpha within 4 codes (8 mV) of Vamp / 2, or closer to it than at the last such measurement. Alpha steps a code a cycle toward Vamp / 2 and moves to 2 codes short of it at once from more than 4 codes off (section adapt), so a gap that a sudden change of the eye opened closes within a cycle or two, and a slow drift of the eye keeps it within a code or two: it fires on alpha more than 4 codes off at two measurements in a row and no closer at the second | 0 |
 | `a_done_no_reload` | the CDR never loaded in DONE: no frequency-aid reload (the aid acts in ACQ and SETTLE only), no frozen or restart load (both leave DONE first); checked whatever the monitor flagged | all |
 
 Not checked, because a legitimate lane can end there: Cs 0 (a short channel; the flow ends there when the thickness
