@@ -15,8 +15,7 @@ its clk's rising mid-supply crossings t_clk,l, mu one latch's share of the latch
         tau (a FIT_STEP grid over one UI), the least-squares dc, linear taps and products of the samples
         x(m ui + tau) over the rows m, with one dc shared by every tau
     pulse_samples(fit, dt, n), g_samples(fit, dt, n_u) -> the pulse on a dt grid from launch and each g at
-        u_k = -ui/2 + k dt, as the parameter file holds them; aliased_samples(fit, dt, n): the pulse's samples
-        whose tap took a product
+        u_k = -ui/2 + k dt, as the parameter file holds them
     fit_modulation(waves, t_from, t_to, period) -> Modulation: x_k(t) = x0(t) (1 + m(t - cross_k)) over runs of
         the same bits with their clocks at other instants, m periodic over the latch clock (a Fourier series to
         harmonic MOD_ORDER)
@@ -228,11 +227,6 @@ def pulse_samples(fit, dt, n):
     """The fitted pulse at i dt from launch, i < n (0 where no tap reaches): each sample is a tap at one phase,
     so dt must be a whole number of the fit's step and n dt within its taps."""
     return fit.taps[_tap_index(fit, dt, n)]
-
-
-def aliased_samples(fit, dt, n):
-    """True at the samples of pulse_samples(fit, dt, n) whose tap took a product there (FrontEndFit.aliased)."""
-    return fit.aliased[_tap_index(fit, dt, n)]
 
 
 def pulse_peak(fit, dt=1e-12):

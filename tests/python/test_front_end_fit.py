@@ -115,7 +115,6 @@ def test_the_fit_recovers_a_known_front_end_exactly():
             checked += 1
     assert fit.left_out and checked > 0.6 * 57 * 20
     assert np.array_equal(fit.aliased, took)              # the taps that took a product, at those phases
-    assert np.array_equal(fe.aliased_samples(fit, DT, 120), took[np.arange(120) // 10, 2 * (np.arange(120) % 10)])
     assert np.max(np.abs(fit.taps[FIRST:] - want_taps[FIRST:])) < 1e-9
     assert np.all(fit.taps[:FIRST] == 0)
     # the 1 ps pulse: every sample a fit point; untouched taps exactly the known pulse
