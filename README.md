@@ -14,7 +14,10 @@ Where it stands: every analog block is a transistor schematic (no layout: ASAP7 
 logic (`rtl/`) trains a real-number model of the lane (`model/`) on parameters from block runs on transistors at the
 same corner, and the whole transistor lane, every device in it nominal (no mismatch), then carries PRBS7 on the codes
 that the logic found, at tt, ss, ff and at ss with every wire load doubled; the logic is routed through the stock
-OpenROAD flow on asap7. Section Results gives the last CI run, `signoff/pending` what is not met, and
+OpenROAD flow on asap7. The model's front end is fitted on transistor runs of the front end (its compression, the
+products of the bits around each bit and the latches' clocked input load) and its latches take their threshold from
+a latch's own runs; the model bench checks both against transistors at the Cs codes the training visits and trains
+from eight bench-clock phases across a UI at every corner (section The model against the circuit). Section Results gives the last CI run, `signoff/pending` what is not met, and
 `docs/datasheet.md` (generated from a sign-off run) the ports, supplies, register map and every row. `signoff` is a
 tool this project needs and does not contain; only a last line of SIGNOFF PASS from `signoff` is signed off.
 
@@ -452,9 +455,10 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 ## Codes: trained by the logic on the model
 
 The lane bench (`benches/lane.py`) runs, in its own folder at each corner: the block runs
-(`python/stabaud/blockruns.py`: the pulse response of transmitter, channel, termination and CTLE at each Cs
-code, the interpolators' delay against code through their clock buffers, the latch's effective sampling
-instant, the DAC steps, the front end's noise), the model with the real logic from reset to done, and then the
+(`python/stabaud/blockruns.py`: the front end of transmitter, channel, termination, CTLE and nine clocked latch
+loads fitted at each Cs code, the latches' clocked input load, the interpolators' delay against code through their
+clock buffers, the latch's effective sampling instant and its threshold against its DAC, the DAC steps, the front
+end's noise; docs/model.md, section Front end), the model with the real logic from reset to done, and then the
 corner's whole transistor deck at the codes that the logic found (Cs, α, pii and piq = pii + 16, pia, dLev and
 its sign). The model's eye at the same codes and sampling instant is compared with the transistors'
 (`eye_error_pct`). The transistor lane runs without device mismatch: its nine latches, like every other device in
@@ -479,8 +483,8 @@ cut missed and docs/design.md gives each block's targets.
 | block | devices | figures | in the lane |
 |---|---|---|---|
 | `rx_term` | 0 (R, C) | 50 ohm a side, common mode 5/7 vdd from a 7 kohm divider, 1 pF (element values) | sets the CTLE's input common mode |
-| `ctle_stage` x2 | 13 each | sizes as subcircuit parameters, each instance sized for its load: the first stage x1.5 of the first cut (144-fin pair and tails, 400 ohm loads, 800 ohm Rs, 30 fF Cs unit), the second x3 (288 fins, 200 / 400 ohm, 60 fF); boost at 8 GHz over DC at the lowest and highest code with five of the nine latches held with their clock high (`ctle_ac`, table above); tails in saturation at every corner (least Vds - Vdsat 55.8 mV at ss); 2.97 mA at tt | the logic trains Cs from 12 down by line thickness (docs/logic.md: Cs 13 to 15 over-equalise 20 cm) |
-| `dt_latch` x9 | 33 | double-tail latch with a tail-capacitor first stage, a 288-fin data pair and a 576-fin reference pair (docs/attempts/latch_offset_4.md); offset and its 1-sigma over 30 seeds (`latch_offset`, table above); sampling instant at +-alpha and 10-90 % window from the block runs | decides 10 mV in 35.3 / 37.0 ps at tt, over the 30 ps target; 6.2 fF a side of input capacitance in reset, 17.3 fF with the clock high; clock pins 9.7 / 7.0 fF; about 68 fJ a decision at tt |
+| `ctle_stage` x2 | 13 each | sizes as subcircuit parameters, each instance sized for its load: the first stage x1.5 of the first cut (144-fin pair and tails, 400 ohm loads, 800 ohm Rs, 30 fF Cs unit), the second x3 (288 fins, 200 / 400 ohm, 60 fF); boost at 8 GHz over DC at the lowest and highest code with five of the nine latches held with their clock high (`ctle_ac`, table above); tails in saturation at every corner (least Vds - Vdsat 55.8 mV at ss); 2.97 mA at tt | the logic trains Cs from 8 down by line thickness (docs/logic.md: at Cs 10 and above the phase detector holds a false lock at the start's alpha) |
+| `dt_latch` x9 | 33 | double-tail latch with a tail-capacitor first stage, a 288-fin data pair and a reference pair like it behind the slicer input's source (198 ohm, 80 fF), each first-stage tail taking one data and one reference device, so that its threshold follows refp - refn to the DAC's end (gain 0.985 to 1.000 over codes 8 to 120 at tt, ss and ff: circuits/dt_latch.sch); offset and its 1-sigma over 30 seeds (`latch_offset`, table above); sampling instant at +-alpha and 10-90 % window and the threshold table from the block runs | decides 10 mV in 34.5 / 36.1 ps at tt, over the 30 ps target; 6.1 fF a side of input capacitance in reset, 17.1 fF with the clock high; clock pins 8.95 / 7.00 fF; about 62 fJ a decision at tt (the offset bench at tt, 2026-12-22, schematic netlists) |
 | `dfe_sel` x4 | 20 | the selector and its retiming latch: wrong bits of d and e 0 at every corner and at ss with the wire loads doubled (`dfe_timing`, table above) | docs/design.md, section The loop-unrolled DFE and its timing |
 | `rdac7` x2 | 40 | 2 vdd/700 a code by design; the volts a code measured by the block runs | alpha and the adaptive threshold |
 | `pi_slice` x3 | 148 | reversals, worst step and INL (`pi_lin`, table above) | the data phase from the CDR, the adaptive phase from the adaptation |

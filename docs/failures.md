@@ -1301,3 +1301,17 @@ Real-number model on the committed tt set, seed 1, mode train, run outside sign-
   The cost: the latch's kickback onto the slicer input 62.5 ps after its clock grows at large codes (-6.0 mV at
   code 120 against -3.2 before, at the threshold, tt), and the threshold's gain follows the CTLE's and the DAC's
   common-mode difference (0.987 / 0.983 / 1.000 at tt / ss / ff for 7.5 / 11.4 / -0.8 mV).
+
+### The drift set's codes and alpha under the jitter search, on the model that takes the transistor front end (2026-12-22)
+- What failed: the model bench at ss stopped in a drift run, whose training at a ramp end went to Cs 0 while the
+  drift set held the ramp's ends for the trained Cs 3, one code above and two below; and at ss the jitter search
+  fired a_done_alpha_tracks twice (alpha 49 against Vamp / 2 = 55, 6 codes off, 5 at the maximum before; alpha 53
+  against 46), so the bench failed on the assertions.
+- Cause: the ends' levels differ from the corner's more on this front end, and the adaptation at an end may keep
+  any Cs below its start. In the jitter search the maximum of the 011 level under each trial's sinusoidal jitter
+  moves with the trial's amplitude (at ss Vamp / 2 went from 53 to 47 and back to 55 within ten tracking cycles),
+  faster than alpha's code a cycle.
+- Fix: the drift set's ends at every Cs from 0 to one above the trained one (benches/model.py, neighbours); in
+  background alpha moves to 2 codes short of Vamp / 2 at once from more than 4 codes off (rtl/adapt.sv,
+  ALPHA_JUMP), then a code a cycle. The jitter search at ss on the same set then fired none and found 0.500 UIpp as
+  before (a longer settling of 336,000 bits before each trial's window, tried first, left one firing).
