@@ -76,103 +76,158 @@ the lane's time.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit ba4f6a4 (2026-12-21, 8 cores, empty HOME, shared/ beside the clone, CI=true, nothing else running on the machine), 3,925 s in all: `make -j4 test` passed beside the sign-off (765 pytest tests and one listed miss, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 45 items (3,535 s), its faults check caught all six planted faults (347 s), and signoff/pending is empty. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. Since the CI run of febc906 the logic changed (the adaptation keeps a Cs only within 100 codes of the adaptive DAC, searches Cs by bisection and trains in under 100 us; loss of lock in mode 1 seen in short sub-windows; assertions that can fire; the CDR gains' bound; docs/logic.md), and the model bench reads the loss of lock after every run (the project's row drift_lol); no circuit changed. So the trained codes moved (Cs 5 against 6 at ff, 4 against 3 at 20 Gb/s, alpha and dLev at every point), and with them the lane's eyes (226.7 against 252.9 mVppd at tt, 218.7 against 198.6 at ss, 218.6 against 226.1 at ff, 240.2 against 174.7 at 20 Gb/s); the flow routed a larger logic (13,619 cells against 10,935).
+From `.ci/run` on a clean clone of commit 16252fa (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine), 2,714 s in all: `make -j4 test` passed beside the sign-off (886 pytest tests, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 55 items (2,437 s), its faults check caught all six planted faults (248 s), and signoff/pending is empty. With nothing beside the clone its lock check had nothing to compare; `signoff lock` in the working tree beside shared/ printed LOCK PASS the same day. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. Since the CI run of ba4f6a4 the model's front end is fitted on transistor runs and its latches take their threshold from block runs (section The model against the circuit), the data latch's reference pair is a copy of its data pair with each first-stage tail taking one device of each (section Blocks), INIT's reset Cs is 8 and alpha in background moves at once to 2 codes short of Vamp / 2 from more than 4 codes off (docs/logic.md), and the model bench checks its front end and threshold against transistors and trains from eight bench-clock phases (the project's rows fe_agreement, latch_threshold_agreement and train_time_phase0 to 7). So the trained codes moved (Cs 3 against 4 at tt, alpha 46 to 50 against 36 to 48, every phase and dLev), and with them the lane's eyes (204.3 against 226.7 mVppd at tt, 221.6 against 218.7 at ss, 216.4 against 218.6 at ff, 233.9 against 240.2 at 20 Gb/s); the latch's worst offset is 11.02 to 11.36 mV against 9.98 to 10.33, its 1-sigma 3.46 to 3.83 against 3.30 to 3.79 (the 30 seeds' draws on the changed reference pair); the flow routed 13,734 cells against 13,619.
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | 0 | met |
-| bits compared after settling (lane) | at least 254 | 272 | 273 | 272 | 270 | met |
-| DFE-conditioned inner eye at the latches' instant, mVppd (lane) | at least 40 at ss | 226.7 | 218.7 | 218.6 | 215.0 | met |
-| the model's eye at the same codes and instant, mVppd (lane) | | 243.8 | 231.1 | 245.4 | 226.0 | |
-| model against transistors on that eye, % (lane) | at most 20 | 7.5 | 5.7 | 12.3 | 5.1 | met |
-| smallest margin to the selected +-alpha threshold, mV (lane) | | 78.4 | 96.6 | 58.4 | 100.1 | |
-| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 86.0 | 76.9 | 94.1 | 71.1 | |
-| energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.394 | 0.332 | 0.498 | 0.345 | met |
-| training from reset, us of link time (model) | at most 1500; the project's 100 | 58.0 | 63.2 | 64.3 | | met |
-| training with the transmitter 200 ppm fast and slow, the worse, us (model, the project's row) | at most 1500 | 64.3 | 71.4 | 66.3 | | met |
+| bits compared after settling (lane) | at least 254 | 277 | 273 | 272 | 270 | met |
+| DFE-conditioned inner eye at the latches' instant, mVppd (lane) | at least 40 at ss | 204.3 | 221.6 | 216.4 | 222.1 | met |
+| the model's eye at the same codes and instant, mVppd (lane) | | 197.8 | 222.1 | 209.6 | 211.7 | |
+| model against transistors on that eye, % (lane) | at most 20 | 3.2 | 0.2 | 3.1 | 4.7 | met |
+| smallest margin to the selected +-alpha threshold, mV (lane) | | 53.4 | 67.5 | 63.4 | 77.3 | |
+| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 97.8 | 90.8 | 95.2 | 89.3 | |
+| energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.380 | 0.318 | 0.494 | 0.332 | met |
+| training from reset, us of link time (model) | at most 1500; the project's 100 | 46.6 | 46.6 | 62.2 | | met |
+| training from reset with the bench clocks k ui / 8 later, k = 0 to 7, the longest, us (model, the project's rows) | at most 1500 each | 50.8 | 50.8 | 62.2 | | met |
+| training with the transmitter 200 ppm fast and slow, the worse, us (model, the project's row) | at most 1500 | 48.6 | 48.6 | 60.1 | | met |
+| the model's slicer input against a transistor PRBS7 run of the front end at the Cs the training visited, rms, the worst, % of the main cursor (model against schematic, the project's row) | at most 5 | 3.59 | 3.59 | 3.51 | | met |
+| the same: that Cs's rms / the largest instant at any Cs visited, mV | | 6.46 / 41.1 | 4.77 / 44.9 | 5.50 / 27.4 | | |
+| the model's data-latch threshold against a dt_latch's at 8 DAC codes off the block runs' table, both signs, each less the latch's flip at code 0, the largest difference, mV (model against schematic, the project's row) | at most 2 | 0.15 | 0.44 | 0.12 | | met |
 | errors during the drift ramps, both directions, every block drifting (model) | at most 0 | 0 | 0 | 0 | | met |
 | bits during the drift ramps, the fewer of the two directions (model) | at least 1e7 | 10,000,640 | 10,000,640 | 10,000,640 | | met |
 | losses of lock flagged by the logic in the ramps and the frequency-offset runs (model, the project's row) | at most 0 | 0 | 0 | 0 | | met |
 | errors / bits through the ramp up with the transmitter 100 ppm fast (model, the project's rows) | 0 in at least 1e7 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | | met |
-| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model, counted by the logic's checker) | at least 0.3 | 0.547 | 0.609 | 0.563 | | met |
+| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model, counted by the logic's checker) | at least 0.3 | 0.531 | 0.500 | 0.609 | | met |
 | random jitter the estimate assumes, UI rms (model) | at least 0.01 | 0.01 | 0.01 | 0.01 | | met |
-| the decision noise beside the front end's: latch noise mV rms / clock jitter ps rms (block runs, no row) | | 0.134 / 0.268 | 0.183 / 0.474 | 0.114 / 0.163 | | |
+| the decision noise beside the front end's: latch noise mV rms / clock jitter ps rms (block runs, no row) | | 0.149 / 0.268 | 0.202 / 0.474 | 0.131 / 0.163 | | |
 | logic bench: failed checks and assertions (logic, tt) | at most 0 | 0 | | | | met |
 | lossy channel (80 cm) flagged by a time-out (logic, tt) | at least 1 | 1 | | | | met |
 | unknown outputs after reset in Icarus (logic, tt) | at most 0 | 0 | | | | met |
-| CTLE boost at 8 GHz, lowest code, dB (ctle_ac) | at most 3 | -3.64 | -3.32 | -3.82 | -3.68 | met |
-| CTLE boost at 8 GHz, highest code, dB (ctle_ac) | at least 11 | 14.96 | 13.02 | 15.30 | 12.60 | met |
-| data-latch offset, worst of 30 fixed seeds, mV (latch_offset) | at most 12 | 9.98 | 10.33 | 9.98 | | met |
-| data-latch offset, 1-sigma of the 30 seeds, mV (latch_offset, the project's row) | at most 4 | 3.45 | 3.79 | 3.30 | | met |
+| CTLE boost at 8 GHz, lowest code, dB (ctle_ac) | at most 3 | -3.58 | -3.34 | -3.76 | -3.70 | met |
+| CTLE boost at 8 GHz, highest code, dB (ctle_ac) | at least 11 | 15.02 | 13.00 | 15.35 | 12.58 | met |
+| data-latch offset, worst of 30 fixed seeds, mV (latch_offset) | at most 12 | 11.02 | 11.02 | 11.36 | | met |
+| data-latch offset, 1-sigma of the 30 seeds, mV (latch_offset, the project's row) | at most 4 | 3.58 | 3.83 | 3.46 | | met |
 | mismatch seeds (latch_offset) | at least 30 | 30 | 30 | 30 | | met |
-| data latch's costs (latch_offset, no row): clock to q at +-10 mV, the worst rising / falling output, ps | | 34.6 / 36.3 | 48.9 / 51.1 | 28.5 / 29.7 | | |
-| data latch's costs: clock pins clk / clkb, fF; one input at 8 GHz in reset, fF | | 9.71 / 7.00; 6.16 | 8.83 / 6.25; 5.79 | 10.72 / 8.22; 6.52 | | |
-| data latch's costs: energy a decision, fJ | | 67.1 | 60.7 | 86.2 | | |
+| data latch's costs (latch_offset, no row): clock to q at +-10 mV, the worst rising / falling output, ps | | 34.5 / 36.1 | 48.4 / 50.4 | 28.8 / 30.0 | | |
+| data latch's costs: clock pins clk / clkb, fF; one input at 8 GHz in reset, fF | | 8.95 / 7.00; 6.13 | 8.16 / 6.25; 5.75 | 9.78 / 8.22; 6.49 | | |
+| data latch's costs: energy a decision, fJ; threshold over refp - refn at small codes | | 61.7; 1.002 | 55.1; 1.007 | 82.9; 0.998 | | |
 | interpolator reversals (pi_lin) | at most 0 | 0 | 0 | 0 | | met |
-| interpolator worst step, ps (pi_lin) | at most 9 | 4.66 | 4.19 | 5.57 | | met |
+| interpolator worst step, ps (pi_lin) | at most 9 | 4.67 | 4.19 | 5.58 | | met |
 | interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.23 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
-| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.034 / 0.045 | | | | met |
-| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.168 / 0.023 | | | | met |
+| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.039 / 0.041 | | | | met |
+| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.157 / 0.023 | | | | met |
 | derate on both corners, % (flow) | at least 5 | 5 | | | | met |
 | derate of the SDC the flow is given, read without a flow, % (flow_sdc, the project's row) | at least 5 | 5 | | | | met |
-| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 240.2 mV, 0.361 pJ/bit) | | | | met |
-| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.394 | | | | met |
+| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 233.9 mV, 0.349 pJ/bit) | | | | met |
+| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.380 | | | | met |
 
-The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma, the frequency offset's, the 100 us training row, the loss of lock's and the 0.5 pJ/bit energy row are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model in the lane bench at each corner: tt 4, 47, 53, 60, 82; ss 3, 38, 56, 60, 51; ff 5, 48, 62, 5, 57; ss with wires doubled 3, 36, 4, 9, 48; at 20 Gb/s 4, 43, 3, 8, 71. The jitter tolerance at 1, 2, 4, 10, 20, 40 and 100 MHz (UIpp): tt 1.72, 0.89, 0.64, 0.61, 0.55, 0.63, 0.64; ss 1.69, 0.94, 0.67, 0.61, 0.61, 0.69, 0.63; ff 1.72, 0.92, 0.69, 0.56, 0.58, 0.58, 0.70 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above). Each amplitude passes when the logic's PRBS checker counts no error in its trial (262,752 bits at the amplitudes found) on noisy decisions and the BER reckoned with the whole decision noise is at or under 1e-6: an estimate on the model with 0.01 UI rms of random jitter, the front end's input noise from `.noise` (0.94 to 1.00 mV rms), the latch's kT/C noise over its first stage's gain and the clock path's jitter from block runs (the table's last model row; docs/model.md, section Jitter tolerance). Above about 4 MHz the curve's plateau is the eye's horizontal margin, not tracking: the CDR's proportional path slews at most 0.125 code a word (docs/logic.md, section The CDR loop's bandwidth from the code).
+The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma, the frequency offset's, the 100 us training row, the loss of lock's, the front end's and the threshold's agreement, the eight phases' training and the 0.5 pJ/bit energy row are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model in the lane bench at each corner: tt 3, 50, 7, 13, 72; ss 3, 49, 57, 62, 79; ff 5, 46, 62, 3, 70; ss with wires doubled 3, 48, 5, 10, 74; at 20 Gb/s 4, 46, 3, 8, 62. The jitter tolerance at 1, 2, 4, 10, 20, 40 and 100 MHz (UIpp): tt 1.59, 0.83, 0.64, 0.53, 0.55, 0.55, 0.64; ss 1.63, 0.86, 0.63, 0.56, 0.50, 0.55, 0.61; ff 1.69, 0.89, 0.69, 0.61, 0.63, 0.61, 0.64 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above). Each amplitude passes when the logic's PRBS checker counts no error in its trial (262,752 bits at the amplitudes found) on noisy decisions and the BER reckoned with the whole decision noise is at or under 1e-6: an estimate on the model with 0.01 UI rms of random jitter, the front end's input noise from `.noise` (0.90 to 0.96 mV rms), the latch's kT/C noise over its first stage's gain and the clock path's jitter from block runs (the table's last model row; docs/model.md, section Jitter tolerance). Above about 4 MHz the curve's plateau is the eye's horizontal margin, not tracking: the CDR's proportional path slews at most 0.125 code a word (docs/logic.md, section The CDR loop's bandwidth from the code).
 
 ![Jitter tolerance, model estimate](plots/jtol.png)
 
 Each lane run simulates 368 bits of PRBS7 (23 ns at 16 Gb/s) and compares the bits after the first 64 sent
-(264 to 273 of them, the latency's bits and the last word's coming off the end): they show that the lane carries
+(264 to 277 of them, the latency's bits and the last word's coming off the end): they show that the lane carries
 data, and prove no error rate. The model's error rates are estimates:
 the BER of a decision is Q(margin / sigma) with the front end's input noise from `.noise` at the corner and 0.01
 UI rms of random jitter (docs/model.md, sections Jitter tolerance and Bathtub); the drift runs count
-errors over 1e7 bits in each direction with that noise. The model runs about 1.2 million data bits a CPU second in Verilator on one
-core (`make model-speed`, 2026-12-19, on an earlier parameter set), under the 10 million aimed at.
+errors over 1e7 bits in each direction with that noise. The model runs about 1.6 million data bits a CPU second in Verilator on one
+core (`make model-speed` on the committed tt set, 2026-12-22: a training from reset, 811,200 bits in 0.507 s), under
+the 10 million aimed at.
 
 ![Slicer-input eye at tt](plots/eye_tt.png) ![Training trace at tt](plots/train_trace.png)
 
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt in the same lane bench: every code
-and the training state against link time, 58.0 us to done) come from the tt lane bench of the clean-clone CI run
-of ba4f6a4 (`.ci/run`, 2026-12-21), drawn by `make plots LANE_RUN=<that run's lane folder at tt>`
+and the training state against link time, 46.6 us to done) come from the tt lane bench of the clean-clone CI run
+of 16252fa (`.ci/run`, 2026-12-22), drawn by `make plots LANE_RUN=<that run's lane folder at tt>`
 (scripts/plot_eye.py, scripts/plot_train_trace.py).
 `plots/channel_loss.png` comes from no CI run: it is the committed bench channel's loss at 20 cm
 (benches/channel.spice, an ngspice `.ac` run of its RLGC ladder between 50 ohm a side), drawn by `make plots`
 (scripts/plot_channel.py) and committed with that script in commit 2687db1 (2026-12-18); the ladder's values at 20 cm
-have not changed since, and drawn again in the round of a8e04ab it came out byte for byte the same (section
-Datasheet).
+have not changed since, and drawn again from the run of 16252fa it came out byte for byte the same.
+
+## The model against the circuit
+
+The logic trains, tracks and is stressed (drift ramps, jitter tolerance, frequency offset) on the model alone, so
+the model must be the circuit wherever the training goes, not only at the codes it ends on. Two parts of it were
+not. Its front end was the linear sum of isolated-bit pulses taken with the latches clocked at the block runs'
+bench phase, and its latches took their DAC's output as their threshold. Against a transistor PRBS7 run of the
+front end at Cs 12, tt, that model was 37.3 mV rms off (13.2 % of its 282.5 mV main cursor, 134 mV at worst): the
+CTLE compresses, and the nine latches load the slicer input by their clocks. The latch of that day flipped at
+134.3 / 135.7 mV for DAC outputs of 224 / 254 mV at tt. On a model that takes the transistor front end, training
+from the reset codes of that day (Cs 12, alpha 38) timed out in ACQ at all eight bench-clock phases across a UI at
+tt: at Cs 10 and above, near that alpha, the phase detector holds a false lock that the linear model did not
+have (docs/failures.md, the entries of 2026-12-22).
+
+What changed:
+
+- The model's front end is fitted on transistor runs of the front end at each Cs code (docs/model.md, section
+  Front end): one cycle of the de Bruijn sequence of order 7 a run (every 7-bit pattern once, 173 bits through the
+  channel's one-way form), its slicer input fitted by least squares at each 0.5 ps of the UI on the pulse, the DC
+  part and the 57 odd products of the seven bits around the bit at the instant, after dividing out the latches'
+  clock-load modulation; the modulation is fitted from four runs with the clocks at other instants and applied at
+  each model latch's own clocks.
+- The model's latch takes its threshold against refp - refn from a table of block runs at 10 codes, and the latch
+  was changed so that the threshold follows its DAC to the DAC's end (gain 0.985 to 1.000 over codes 8 to 120 at
+  tt, ss and ff: README, section Blocks; docs/failures.md).
+- INIT's reset Cs is 8, below the false lock; in background alpha moves at once to 2 codes short of Vamp / 2 when
+  more than 4 codes off (docs/logic.md, section adapt).
+
+The model bench checks the model at every corner on transistor runs that it was not fitted on: the front end
+with the latches' clocks half a UI from those of the fit runs and PRBS7 from its bit 33, at the Cs of the
+training's start and every Cs that its adaptation probed, compared over one PRBS7 period at every 1 ps after the
+first 44 UI (fe_agreement, at most 5 % rms of that Cs's main cursor); the latch's threshold at 8 DAC codes off
+the table, both signs (latch_threshold_agreement, at most 2 mV); and the training from reset with the bench
+clocks 0 to 7 eighths of a UI later (train_time_phase0 to 7, each within the specification's 1.5 ms). From the
+model benches of the CI run of 16252fa (2026-12-22; model against schematic netlists):
+
+| check (model bench) | tt | ss | ff |
+|---|---|---|---|
+| front end at the Cs visited: rms mV (% of the main cursor) / largest mV | Cs 8: 8.88 (3.51) / 41.1; Cs 4: 6.46 (3.59) / 24.5; Cs 2: 4.76 (3.57) / 20.7; Cs 3: 5.60 (3.59) / 21.0 | Cs 8: 7.57 (3.28) / 44.9; Cs 4: 6.27 (3.57) / 29.7; Cs 2: 4.77 (3.59) / 21.2; Cs 3: 5.55 (3.57) / 25.7 | Cs 8: 7.83 (3.39) / 27.4; Cs 4: 5.50 (3.51) / 19.4; Cs 7: 7.23 (3.39) / 26.4; Cs 6: 6.63 (3.39) / 23.8; Cs 5: 6.05 (3.43) / 21.7 |
+| latch threshold at 8 codes off the table, largest difference, mV | 0.15 | 0.44 | 0.12 |
+| training from reset at the eight phases, us (Cs, alpha at done) | 46.6 at seven, 50.8 at phase 7 (Cs 3 at all, alpha 47 to 50) | 46.6 at seven, 50.8 at phase 4 (Cs 3, alpha 47 to 50) | 58.0 at five, 62.2 at phases 0, 5, 7 (Cs 5, alpha 46 to 49) |
+| the bench's CPU, s (its block runs included) | 2,282 | 2,266 | 2,411 |
+
+The largest differences fall on the steepest edges, not at the latches' instants: at tt, Cs 8, 41.1 mV at 3.05
+ns, where the slicer input rises 12.5 mV/ps, the model's edge about 3 ps behind the transistors' there. The
+check's rms takes every instant of the UI; the lane bench's eye agreement (0.2 to 4.7 % on the trained codes,
+section Results) is the check at the latches' instant. The rms error of 3.3 to 3.6 % of the main cursor at every
+Cs and corner is what this fit gives; a window wider than seven bits was not tried. Still open: the latch's
+kickback onto the slicer input grew with the threshold's fix (-6.0 mV at code 120 against -3.2 at tt,
+docs/failures.md), and make_model_params' own check of the threshold at held-out codes repeats the bench's.
 
 ## Background tracking
 
 From the model benches of the CI run named above (the real-number model with the real logic, parameters from
 block runs on transistors at each corner; docs/model.md, section Drift ramp). The drift ramp's block runs cover
 both ends (0.665 V / 0 °C and 0.735 V / 100 °C) for every item the model takes from block runs: the front end's
-pulse responses, DC part and noise at the trained Cs, one code above and two below, the latch offsets (the same
-seeds), sampling instant and window, both DACs' steps and the interpolator tables; the model moves each linearly
-from one end to the other. Trained at one end, then 1e7 bits in background mode to the other end, both ways
-(up: from the cold end), counted by the logic's PRBS checker:
+fitted terms and noise at every Cs from 0 to one above the trained one, the latch offsets (the same seeds),
+sampling instant and window, both DACs' steps and the interpolator tables; the model moves each linearly from one
+end to the other. Trained at one end (from the highest Cs that the set holds, 4 at tt and ss, 6 at ff), then 1e7
+bits in background mode to the other end, both ways (up: from the cold end), counted by the logic's PRBS checker:
 
 | figure (model) | tt up | tt down | ss up | ss down | ff up | ff down |
 |---|---|---|---|---|---|---|
 | errors / bits | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 |
-| excursion of Cs, alpha, dLev, pii, pia over the ramp, codes | 0, 9, 38, 3, 4 | 0, 8, 38, 3, 4 | 0, 7, 33, 4, 5 | 0, 7, 34, 4, 5 | 0, 8, 39, 3, 4 | 0, 9, 45, 3, 3 |
-| least margin to the selected threshold, mV | 61.6 | 61.5 | 79.7 | 79.5 | 43.9 | 44.2 |
+| Cs trained at the ramp's start, us to done | 2, 60.1 | 4, 52.8 | 1, 52.8 | 3, 46.6 | 3, 62.2 | 6, 52.8 |
+| excursion of Cs, alpha, dLev, pii, pia over the ramp, codes | 0, 8, 87, 4, 5 | 0, 14, 58, 3, 4 | 0, 8, 81, 6, 7 | 0, 14, 49, 4, 5 | 0, 10, 54, 3, 4 | 0, 15, 54, 3, 4 |
+| least margin to the selected threshold, mV | 22.4 | 54.4 | 6.9 | 70.5 | 22.9 | 41.0 |
 | losses of lock flagged by the logic | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Each ramp holds its end until the model's own count holds 1e7 decisions (the checker's count 10,000,640). The ramp
 up again with the transmitter 100 ppm fast: 0 errors in 10,000,640 bits and no loss of lock at each corner. The
-trainings with the transmitter 200 ppm fast and slow took 64.3 / 60.1 us at tt, 65.2 / 71.4 at ss and 66.3 / 66.3
-at ff, with no loss of lock. The model bench reads STATUS.lol and the LOL register after every run (drift_lol, the
-project's row, sums the ramps' and the offset runs'); a ramp down on the committed tt set, whose ends hold every Cs
-code, had flagged one (cause dLev, 0 errors) while the training kept a Cs a code under the adaptive DAC's end,
-which the adaptation no longer does (docs/failures.md). Error-free runs of 1e7 bits prove no error rate. The
-ramps run along one diagonal of the box only, where a low supply and a high temperature (both slow on ASAP7 LVT)
-partly cancel; the other, from 0.665 V, 100 °C to 0.735 V, 0 °C (the box's slowest and fastest points), is not run
-yet: its ends' block runs and two more ramps took the model bench at tt from 2,006 to 2,975 CPU s in a run outside
-sign-off, about 1,640 core-seconds more in CI, which the cost of a run (section Cost of a run) cannot yet take.
+trainings with the transmitter 200 ppm fast and slow took 48.6 / 48.6 us at tt, 48.6 / 48.6 at ss and 60.1 /
+60.1 at ff, with no loss of lock. The model bench reads STATUS.lol and the LOL register after every run
+(drift_lol, the project's row, sums the ramps' and the offset runs'). The ramps up are thin: trained at the cold
+end, the adaptation keeps a low Cs (2 at tt, 1 at ss, 3 at ff), Cs does not move in background mode, and at ss the least margin over the ramp is 6.9 mV (22.4 at tt, 22.9 at ff), against
+79.7 mV on the linear model's ramp of the CI run of ba4f6a4 (trained there to Cs 3).
+Error-free runs of 1e7 bits prove no error rate. The ramps run along one diagonal of the box only, where a low
+supply and a high temperature (both slow on ASAP7 LVT) partly cancel; the other, from 0.665 V, 100 °C to 0.735
+V, 0 °C (the box's slowest and fastest points), is not run yet: its ends' block runs and two more ramps took the
+model bench at tt from 2,006 to 2,975 CPU s in a run outside sign-off on an earlier model bench.
 
 - Mission traffic: alpha, dLev and the phases track on whatever traffic carries the patterns they use (docs/logic.md,
   section What the loops need of the traffic); the PRBS checker's lock only reports. `make drift CORNER=tt
@@ -203,31 +258,31 @@ each side):
 
 | figure | ss | ss, wires 2x | delta |
 |---|---|---|---|
-| eye height at the latches' instant (lane), mVppd | 198.2 | 214.8 | +16.6 (+8.4 %) |
-| smallest margin to the +-alpha thresholds (lane), mV | 94.7 | 100.1 | +5.4 |
-| horizontal / vertical opening at 1e-12 (model bathtub, lane bench), ps / mV | 50.6 / 173.0 | 50.9 / 190.6 | +0.3 / +17.6 |
-| trained codes Cs, alpha, pii, pia, dLev | 3, 39, 55, 60, 51 | 3, 36, 4, 8, 48 | 0, -3, +13, +12, -3 |
-| interpolator delay at code 55 (the wires alone), ps | 418.6 | 434.6 | +16.0 (+3.8 %) |
-| clock buffer ck0 20-80 % rise / fall at the trained pii, ps | 13.5 / 14.1 | 14.5 / 15.2 | +1.1 / +1.1 (+8 %) |
-| interpolator output 20-80 % rise / fall, ps | 16.5 / 7.7 | 20.0 / 9.7 | +3.6 / +2.0 (+22 / +26 %) |
-| latch sampling instant after its clock (at +-alpha), ps | 14.7 | 16.1 | +1.4 (+9.4 %) |
-| latch decision at 10 mV, clk to q rise / fall, ps | 45.2 / 48.5 | 48.9 / 52.8 | +3.8 / +4.3 (+8 / +9 %) |
-| DFE d, e settle after the latch clock, latest, ps | 54.3 | 63.2 | +8.9 (+16.4 %) |
-| retiming latch r after its own clock, latest, ps | 29.2 | 41.3 | +12.1 (+41.6 %) |
-| setup margin to the demux, phases 0, 2 / 1, 3, ps | 124.4 / 62.5 | 129.5 / 67.3 | +5.1 / +4.8 |
-| hold margin after the demux edge, ps | 104.7 | 103.8 | -0.9 |
-| CTLE boost at 8 GHz, lowest / highest code, dB | -3.32 / 13.02 | -3.68 / 12.60 | -0.36 / -0.42 |
-| CTLE -3 dB bandwidth, lowest / highest code, GHz | 7.27 / 9.55 | 6.65 / 9.17 | -8.6 % / -4.0 % |
+| eye height at the latches' instant (lane), mVppd | 221.6 | 222.1 | +0.5 (+0.2 %) |
+| smallest margin to the +-alpha thresholds (lane), mV | 67.5 | 77.3 | +9.8 |
+| horizontal / vertical opening at 1e-12 (model bathtub, lane bench), ps / mV | 44.5 / 185.5 | 44.4 / 174.8 | -0.1 / -10.7 |
+| trained codes Cs, alpha, pii, pia, dLev | 3, 49, 57, 62, 79 | 3, 48, 5, 10, 74 | 0, -1, +12, +12, -5 |
+| interpolator delay at code 57 (the wires alone), ps | 426.2 | 442.2 | +16.0 (+3.8 %) |
+| clock buffer ck0 20-80 % rise / fall at the trained pii, ps | 13.1 / 13.6 | 14.1 / 14.8 | +1.1 / +1.1 (+8 %) |
+| interpolator output 20-80 % rise / fall, ps | 16.5 / 7.7 | 20.0 / 9.7 | +3.5 / +2.0 (+22 / +25 %) |
+| latch sampling instant after its clock (at +-alpha), ps | 13.6 | 13.9 | +0.3 (+1.9 %) |
+| latch decision at 10 mV, clk to q rise / fall, ps | 44.8 / 47.3 | 48.5 / 51.5 | +3.7 / +4.2 (+8 / +9 %) |
+| DFE d, e settle after the latch clock, latest, ps | 53.0 | 62.3 | +9.2 (+17.4 %) |
+| retiming latch r after its own clock, latest, ps | 29.0 | 40.2 | +11.2 (+38.7 %) |
+| setup margin to the demux, phases 0, 2 / 1, 3, ps | 125.8 / 64.3 | 130.3 / 68.1 | +4.5 / +3.8 |
+| hold margin after the demux edge, ps | 104.6 | 103.2 | -1.4 |
+| CTLE boost at 8 GHz, lowest / highest code, dB | -3.34 / 13.00 | -3.70 / 12.58 | -0.36 / -0.42 |
+| CTLE -3 dB bandwidth, lowest / highest code, GHz | 7.24 / 9.55 | 6.62 / 9.17 | -8.5 % / -4.0 % |
 
 The doubled wires cost less than on the first-cut latch and CTLE: the scaled latch's own capacitance and the
 clock buffer sized for it make the wire a smaller share of each load (the clock buffer's edges +8 % against +24 %
 before, the CTLE's boost at code 15 -0.42 dB against -1.15 dB). The eye at ss with the wires doubled came out
-larger than at ss: the two sides trained to other phases (pii 4 against 55; the wires move the interpolator's
-delay 16 ps at the same code) and alpha; the model's eye at the same codes gives the same order (226.1 against
-211.7 mV). The retiming latch's output, a small clocked inverter driving two selectors over two route loads, is
-still the block that the wires slow most (+42 %), 41.3 ps against the 62.5 ps between phases. The interpolator
-alone at ss with the doubled wires has 3 reversals at its quadrant changes (the worst step -0.67 ps; pi_lin run
-outside sign-off, docs/failures.md); no row takes it there.
+within 0.5 mV of ss's: the two sides trained to other phases (pii 5 against 57; the wires move the interpolator's
+delay 16 ps at the same code) and alpha; the model's eyes at the same codes are 211.7 against 222.1 mV. The
+retiming latch's output, a small clocked inverter driving two selectors over two route loads, is still the block
+that the wires slow most (+39 %), 40.2 ps against the 62.5 ps between phases. The interpolator alone at ss with
+the doubled wires has 3 reversals at its quadrant changes (the worst step -0.67 ps; pi_lin run outside sign-off,
+docs/failures.md); no row takes it there.
 
 ## Margins
 
@@ -237,57 +292,55 @@ section Bathtub). Openings are estimates on the model, not counts:
 
 | opening (model) | tt | ss | ff | ss, wires 2x |
 |---|---|---|---|---|
-| horizontal at 1e-6, ps | 50.9 | 53.3 | 50.2 | 53.5 |
-| horizontal at 1e-12, ps | 48.1 | 50.6 | 47.4 | 50.9 |
-| vertical at 1e-6, mV | 215.7 | 186.4 | 201.9 | 202.6 |
-| vertical at 1e-12, mV | 198.4 | 173.0 | 180.6 | 190.6 |
+| horizontal at 1e-6, ps | 43.3 | 47.2 | 48.1 | 47.0 |
+| horizontal at 1e-12, ps | 40.8 | 44.5 | 45.7 | 44.4 |
+| vertical at 1e-6, mV | 172.8 | 196.2 | 178.5 | 185.4 |
+| vertical at 1e-12, mV | 162.0 | 185.5 | 163.2 | 174.8 |
 
 ![Bathtub at ss](plots/bathtub_ss.png)
 
 `plots/bathtub_ss.png` (scripts/plot_bathtub.py): the model's bathtub of the ss lane bench of the CI run named above, against the phase and against each latch's threshold, the model's curves alone. The eye monitor's points on transistors that the earlier plot carried are dropped: they came from a scan (`make eye-scan CORNER=ss`, on the latch before it was scaled) whose own check of the monitor failed on the eye's closing edge (3 and 1 of 28 and 27 decisions apart from the slicer input at the monitor's instant: a point sample does not see the latch's 10-90 % window), and the scan has not been run on the present circuits. `make eye-scan` remains a make target, not a gate.
 
-The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from sigvt_fin/sqrt(nfin)) is 9.98 / 10.33 / 9.98 mV worst at tt / ss / ff against the 12 mV row, 1-sigma 3.45 / 3.79 / 3.30 mV against the project's 4 mV row (latch_offset_sigma), in the CI run named above: the fourth recorded attempt (docs/attempts/latch_offset_4.md) scaled the latch (288-fin data pair, 576-fin reference pair, the tails, their capacitors and the second stage with them, device order kept so every seed keeps its draws), resized the CTLE to drive nine of them and the clock buffer for their clock pins. The first-cut latch measured 289 mV worst at tt and attempt 2's 20.3 mV at ss. Its costs: clock to q at +-10 mV 34.6 / 36.3 ps at tt (35.5 / 37.1 before), input capacitance 6.2 fF a side in reset and 17.3 fF with the clock high (2.2 / 5.8 before), clock pins 9.7 / 7.0 fF (2.5 / 3.2), 67 fJ a decision at tt (27). The model's nine latches take offsets measured on nine further fixed seeds at each corner, so its margins, bathtub and jitter tolerance include them.
+The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from sigvt_fin/sqrt(nfin)) is 11.02 / 11.02 / 11.36 mV worst at tt / ss / ff against the 12 mV row, 1-sigma 3.58 / 3.83 / 3.46 mV against the project's 4 mV row (latch_offset_sigma), in the CI run named above. The fourth recorded attempt (docs/attempts/latch_offset_4.md) scaled the latch (288-fin data pair, the tails, their capacitors and the second stage with them, device order kept so every seed keeps its draws), resized the CTLE to drive nine of them and the clock buffer for their clock pins; since then its reference pair is a copy of the data pair behind the slicer input's source impedance, each first-stage tail taking one data and one reference device, and the second stage's NIL/NIR and NPA/NPB were resized with it, so that the threshold follows the DAC (docs/failures.md; before: 576-fin reference pair, 9.98 / 10.33 / 9.98 mV worst, 3.45 / 3.79 / 3.30 mV 1-sigma). The first-cut latch measured 289 mV worst at tt and attempt 2's 20.3 mV at ss. Its costs: clock to q at +-10 mV 34.5 / 36.1 ps at tt (35.5 / 37.1 for the first cut), input capacitance 6.1 fF a side in reset and 17.1 fF with the clock high (2.2 / 5.8), clock pins 8.95 / 7.00 fF (2.5 / 3.2), 62 fJ a decision at tt (27). The model's nine latches take offsets measured on nine further fixed seeds at each corner, so its margins, bathtub and jitter tolerance include them.
 
 ## Power budget
 
 `python/stabaud/budget.py`, from block runs at the lane's activity at tt on the lane's trained codes (the
 interpolators in the interpolator bench's decks, the rest of the slice behind the lane's transmitter and channel
 with every instance on a supply source of its own), in the tt lane bench of the CI run named above (schematic
-netlists). Its total, 0.3948 pJ/bit, is 0.2 % over the lane's measured 0.394 pJ/bit, under the project's 0.5
+netlists). Its total, 0.3811 pJ/bit, is 0.4 % over the lane's measured 0.3796 pJ/bit, under the project's 0.5
 pJ/bit row (energy_design) and the specification's 1.0.
 
 | block | uW | fJ/bit |
 |---|---:|---:|
 | rx_term | 70.0 | 4.37 |
-| CTLE, both stages (ctle) | 2064.2 | 129.01 |
-| DFE latches (8 dt_latch) | 2064.0 | 129.00 |
-| adaptive sampler (dt_latch) | 262.2 | 16.39 |
-| selectors with their retiming latches (4 dfe_sel) | 17.5 | 1.09 |
-| alpha DAC (rdac7) | 38.7 | 2.42 |
-| adaptive DAC (rdac7) | 38.1 | 2.38 |
-| interpolator, data I (pi_slice at pii) | 341.6 | 21.35 |
-| interpolator, data Q (pi_slice at piq) | 341.7 | 21.36 |
-| interpolator, adaptive (pi_slice at pia) | 332.8 | 20.80 |
-| clock buffer to ck0 (clkbuf) | 115.3 | 7.21 |
-| clock buffer to ck180 (clkbuf) | 115.4 | 7.21 |
-| clock buffer to ck90 (clkbuf) | 112.9 | 7.06 |
-| clock buffer to ck270 (clkbuf) | 113.0 | 7.06 |
-| clock buffer to cka (clkbuf) | 59.4 | 3.71 |
+| CTLE, both stages (ctle) | 2063.8 | 128.99 |
+| DFE latches (8 dt_latch) | 1890.4 | 118.15 |
+| adaptive sampler (dt_latch) | 247.7 | 15.48 |
+| selectors with their retiming latches (4 dfe_sel) | 17.2 | 1.07 |
+| alpha DAC (rdac7) | 38.4 | 2.40 |
+| adaptive DAC (rdac7) | 32.7 | 2.04 |
+| interpolator, data I (pi_slice at pii) | 339.2 | 21.20 |
+| interpolator, data Q (pi_slice at piq) | 339.1 | 21.19 |
+| interpolator, adaptive (pi_slice at pia) | 328.8 | 20.55 |
+| clock buffer to ck0 (clkbuf) | 112.5 | 7.03 |
+| clock buffer to ck180 (clkbuf) | 112.5 | 7.03 |
+| clock buffer to ck90 (clkbuf) | 110.1 | 6.88 |
+| clock buffer to ck270 (clkbuf) | 110.2 | 6.89 |
+| clock buffer to cka (clkbuf) | 58.0 | 3.63 |
 | clock buffer to ckab (clkbuf) | 54.4 | 3.40 |
 | clock buffer to cka2p, demux group A (clkbuf) | 26.0 | 1.62 |
-| clock buffer to cka2n, demux group A (clkbuf) | 26.1 | 1.63 |
-| clock buffer to ck2_n, demux group B (clkbuf) | 26.0 | 1.62 |
-| clock buffer to ck2_p, demux group B (clkbuf) | 26.0 | 1.63 |
+| clock buffer to cka2n, demux group A (clkbuf) | 26.2 | 1.63 |
+| clock buffer to ck2_n, demux group B (clkbuf) | 26.1 | 1.63 |
+| clock buffer to ck2_p, demux group B (clkbuf) | 26.1 | 1.63 |
 | divider (div2) | 23.8 | 1.49 |
-| demux cells (9 demux2) | 46.9 | 2.93 |
-| **total** | 6316.2 | 394.76 |
+| demux cells (9 demux2) | 44.2 | 2.76 |
+| **total** | 6097.2 | 381.08 |
 
-The CTLE's row and the eight DFE latches' come out within a few tenths of a uW of each other by chance, not by a
-shared figure: the budget's details give xctle 2,064.197 uW and the eight latch instances 249.4 to 265.5 uW each,
-2,064.029 uW together.
-The CTLE (33 %, 2.06 mW: both stages sized for their loads) and the nine latches (37 %: about 260 uW each, 67 fJ a
-decision for the latch scaled for its offset, 27 fJ before) take most of it, the interpolators 16 % and the
-clock buffers sized for the heavier latch clock pins 11 %; the slice was 0.20 pJ/bit before the latch was scaled.
+The CTLE (34 %, 2.06 mW: both stages sized for their loads) and the nine latches (35 %: 225 to 248 uW each, 62
+fJ a decision in the latch bench) take most of it, the interpolators 17 % and the clock buffers sized for the
+heavier latch clock pins 11 %; the slice was 0.20 pJ/bit before the latch was scaled for its offset, 0.394 in the lane
+with the reference pair of 576 fins (the CI run of ba4f6a4).
 
 ## The logic's layout
 
@@ -301,27 +354,27 @@ the slice, and a 5 % derate early and late at both corners. The flow bench (`ben
 design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
 that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
 flow used (the bench flow_sdc, `benches/flow.py --sdc-only`, reads the same derate from the SDC that the flow is
-given, without a flow: the planted derate slip's bench). From the CI run of ba4f6a4 (its flow bench folder; the logic with the adaptation's bisection and headroom, the loss-of-lock sub-windows and the new assertions, with the settings of flow/config.mk for the flow's run time: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route, no stage reports, no timing repair after the clock tree or the global route, the detailed router's schedule without its passes 1 and 2 and its first two passes on clips of 14 global-route cells; docs/failures.md):
+given, without a flow: the planted derate slip's bench). From the CI run of 16252fa (its flow bench folder; the logic with INIT's reset Cs at 8 and alpha's jump in background, with the settings of flow/config.mk for the flow's run time: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route, no stage reports, no timing repair after the clock tree or the global route, the detailed router's schedule without its passes 1 and 2 and its first two passes on clips of 14 global-route cells; docs/failures.md):
 
 | figure (flow) | value | row |
 |---|---|---|
 | route violations (5_route_drc.rpt) | 0 | flow_violations, at most 0: met |
-| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.0338 / 0.0452 | flow_setup_slow, flow_hold_slow, at least 0: met |
-| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1680 / 0.0229 | flow_setup_fast, flow_hold_fast, at least 0: met |
+| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.0389 / 0.0407 | flow_setup_slow, flow_hold_slow, at least 0: met |
+| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1573 / 0.0230 | flow_setup_fast, flow_hold_fast, at least 0: met |
 | derate early and late, read from the SDC the flow used, % | 5 | flow_derate, at least 5: met |
 | derate early and late of the SDC the flow is given, without a flow (flow_sdc) | 5 | flow_derate_sdc, at least 5: met |
-| cell area, um^2 (6_report.log) | 1,734 | |
+| cell area, um^2 (6_report.log) | 1,741 | |
 | utilisation, % | 44 | |
-| standard cells (fill and tap cells excluded) | 13,619 | |
+| standard cells (fill and tap cells excluded) | 13,734 | |
 | die | 67.1 x 67.1 um | |
-| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.04 / 2.97 mW | |
-| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 56.5 min (57.1 for the bench, 3,998 s of CPU) | |
+| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.18 / 3.18 mW | |
+| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 31.3 min (31.7 for the bench, 2,143 s of CPU; 56.5 min in the run of ba4f6a4) | |
 | the flow alone on 8 threads (`make flow` at 5cdf1d3, 2026-12-21, the unit tests and model runs beside it for about its first ten minutes) | 15.8 min (16.3 for the bench; 13.0 min at d98edfb on the smaller logic, 16.3 on 2026-12-20 and 19.4 before the routing settings) | |
 
 ![The routed logic](plots/logic_layout.png)
 
 `plots/logic_layout.png`: the routed block from the flow's 6_final.gds, drawn with KLayout's Python module
-(scripts/plot_layout.py on the 6_final.gds of the CI run of ba4f6a4; `make layout-plot` draws it from `make flow`'s run). The
+(scripts/plot_layout.py on the 6_final.gds of the CI run of 16252fa; `make layout-plot` draws it from `make flow`'s run). The
 logic's layout claims no LVS row: OpenROAD-flow-scripts' `make lvs` does not run as installed here (on asap7 its netlist step stops with `can't read "::env(CDL_FILE)"`, and the platform gives no LVS rule
 deck), so the routed block is judged by the detailed router's violation count and its timing alone. The bus's
 input delay is an assumption (0.6 of the ck2 period at most, 125 ps at least: the demux's clock to q at ss taken
@@ -336,15 +389,15 @@ a crash is no catch. Each is aimed at the shortest bench and the fewest corners 
 row at every corner of the row, one corner after another, so the interpolator slips and the reset slip have rows
 of the project's at one corner (train_time_tt, pi_step_tt, reset_alone: the specification's rows narrowed, on the
 same benches, the reset test alone on a bench of its own), and the derate slip a row of the project's on a bench
-that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of ba4f6a4, which
-caught all six (347 s):
+that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 16252fa, which
+caught all six (248 s):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
-| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time_tt (model), at tt | 58.0 us | 2000 us (the run's limit; ACQ timed out, no done) |
-| `fault_circuit_pi_bits` (tests/faults/pi_code_bits_swapped.patch) | pi_slice's quadrant mux with its two select bits swapped (c4 and c5 exchanged between its levels): the quadrants in the order 0, 2, 1, 3 | pi_step_tt (pi_lin), at tt | 4.66 ps | 67.19 ps (1 reversal, INL 63.0 ps) |
-| `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 14.96 dB | 10.53 dB at ff, 10.68 at ss, 11.59 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.59 dB at tt) |
-| `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 15 failures |
+| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (c4 and c4b swapped on its sixteen gate pins): the block runs give the model a phase table in the wrong quadrant order | train_time_tt (model), at tt | 46.6 us | 2000 us (the run's limit; ACQ timed out, no done, at the eight phases and the frequency offsets too) |
+| `fault_circuit_pi_bits` (tests/faults/pi_code_bits_swapped.patch) | pi_slice's quadrant mux with its two select bits swapped (c4 and c5 exchanged between its levels): the quadrants in the order 0, 2, 1, 3 | pi_step_tt (pi_lin), at tt | 4.67 ps | 67.20 ps (1 reversal, INL 63.0 ps) |
+| `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 15.02 dB | 10.59 dB at ff, 10.66 at ss, 11.65 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.65 dB at tt) |
+| `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 14 failures |
 | `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | reset_alone (reset: the reset test alone) | 0 outputs | 32 outputs unknown |
 | `fault_layout` (tests/faults/layout_sdc_derate.patch) | the flow's SDC with its derate a decimal place off (0.995 / 1.005) | flow_derate_sdc (flow_sdc: the SDC that the flow is given, read without a flow) | 5 % | 0.5 % (the flow would still route and meet timing: the run of a6b4406, whose faults check reran the flow, 17.6 minutes) |
 
@@ -362,63 +415,60 @@ over corners with their limits, ports and supplies, the register map (read from 
 layout, the trained codes, then the run's whole table (every row at each corner with its limit, source and status)
 and what is not met. It formats the run's report and the benches' summaries and judges nothing; a figure missing
 from the run is printed as "not in this run". The committed one is written from the folder of the CI run of
-ba4f6a4 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=ba4f6a4 DATE=2026-12-21`), as is `plots/jtol.png`
+16252fa (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=16252fa DATE=2026-12-22`), as is `plots/jtol.png`
 (jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders);
-`plots/logic_layout.png` is drawn from that run's 6_final.gds (scripts/plot_layout.py).
+`plots/logic_layout.png` is drawn from that run's 6_final.gds (scripts/plot_layout.py) and `plots/bathtub_ss.png`
+from its ss lane bench's bathtub.csv (scripts/plot_bathtub.py). That run had nothing beside its clone, so its
+lock check is not applicable in the datasheet's verdict line (section Results).
 
 ## Cost of a run
 
-The clean-clone CI run of ba4f6a4 (2026-12-21, 8 cores, empty HOME, shared/ beside the clone, CI=true, nothing
-else running on the machine) took **3,925 s (65.4 minutes)**: install, set-up and netlists about 40 s; `signoff
-run -j 32` its spec check 3,535 s for **26,479 core-seconds** and its faults check 347 s for 2,317; `make -j4 test`
-ran beside the spec check at nice -10 and passed in 347 s. **That misses the 60 minutes aimed at by 5.4 minutes,
-and the specification's aim of 30 minutes by 35** (2.2 times it). The run of febc906 (the same benches before the
-logic's changes) took 3,899 s for 26,321 core-seconds; those of 0bf8a4c and 0c18ca1 58.3 and 60.7 minutes (24,712
-and 24,977), one of a6b4406 78.7, one of a8e04ab 96.
-From the run's folders (`make timeline RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command
-bench's start, end, wall and CPU into its folder; the CPU of a bench counts every process under it):
+The clean-clone CI run of 16252fa (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing
+else running on the machine) took **2,714 s (45.2 minutes)**: install, set-up and netlists under a minute; `signoff
+run -j 32` its spec check 2,437 s for **18,792 core-seconds** (the CTLE decks' CPU not recorded) and its faults
+check 248 s for 1,405; `make -j4 test` ran beside the spec check at nice -10 and passed (its pytest part 214 s).
+**That is under the 60 minutes aimed at, and misses the specification's aim of 30 minutes by 15** (1.5 times it).
+The run of ba4f6a4 took 3,925 s for 26,479 core-seconds, but the machine's pace differed between the two: the
+interpolator decks, unchanged but for the latch's clock-pin load, took 221 to 229 s of CPU each here against 541
+to 562 there, the flow 2,143 s against 3,998 and the logic bench 99 against 211, so most of the drop is the
+machine's, not the work's. From the run's folders (`make timeline RUN=<its build/signoff/stabaud>`:
+scripts/costed.py writes each command bench's start, end, wall and CPU into its folder; the CPU of a bench counts
+every process under it):
 
 | runs (spec check) | start, min | end, min | wall, min | CPU, s each |
 |---|---|---|---|---|
-| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.6 to 1.3 | 0.6 to 1.3 | |
-| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.1 to 0.4 | 0.1 to 0.4 | 1 to 2 |
-| logic | 0 | 16.0 | 15.9 | 211 |
-| latch_offset at tt, ss, ff | 0 | 26.1 | 26.1 | 250 to 255 |
-| pi_lin at tt, ss, ff | 0 | 27.7 to 28.5 | 27.7 to 28.5 | 541 to 562 |
-| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 39.2 to 42.0 | 39.2 to 42.0 | 546 to 624 |
-| flow | 0 | 57.2 | 57.1 | 3,998 |
-| lane at tt 20 Gb/s, ss wires 2x, ss, tt, ff | 0 | 54.8 to 58.9 | 54.8 to 58.9 | 1,918 to 2,383 |
-| model at ss, tt, ff (at nice 5) | 0 | 56.5 to 57.2 | 56.5 to 57.2 | 2,216 to 2,340 |
+| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.4 to 1.4 | 0.4 to 1.4 | |
+| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.1 | 0.1 | 1 |
+| logic | 0 | 7.8 | 7.8 | 99 |
+| latch_offset at tt, ss, ff | 0 | 12.3 to 12.8 | 12.3 to 12.8 | 117 to 120 |
+| pi_lin at tt, ss, ff | 0 | 12.0 to 12.5 | 12.0 to 12.5 | 221 to 229 |
+| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 22.8 to 24.1 | 22.8 to 24.1 | 259 to 295 |
+| flow | 0 | 31.7 | 31.7 | 2,143 |
+| lane at tt 20 Gb/s, ss wires 2x, ss, ff, tt | 0 | 32.7 to 36.0 | 32.7 to 36.0 | 1,344 to 1,622 |
+| model at ss, tt, ff (at nice 5) | 0 | 40.1 to 40.6 | 40.1 to 40.6 | 2,266 to 2,411 |
 
 | runs (faults check) | start, min | end, min | wall, min | CPU, s |
 |---|---|---|---|---|
-| fault_logic_reset: reset | 59.2 | 59.2 | 0.1 | 2 |
-| fault_layout: flow_sdc | 59.2 | 59.2 | 0.1 | 1 |
-| fault_circuit: ctle_ac at tt, ss, ff | 59.2 | 59.3 to 59.9 | 0.1 to 0.8 | |
-| fault_circuit_pi_bits: pi_lin at tt | 59.2 | 64.1 | 4.9 | 553 |
-| fault_circuit_model: model at tt | 59.2 | 64.6 | 5.4 | 1,388 |
-| fault_logic: logic | 59.2 | 64.7 | 5.5 | 373 |
+| fault_logic_reset: reset | 40.7 | 40.7 | 0.0 | 1 |
+| fault_layout: flow_sdc | 40.7 | 40.7 | 0.0 | 1 |
+| fault_circuit: ctle_ac at tt, ss, ff | 40.7 | 40.7 to 40.8 | 0.0 to 0.1 | |
+| fault_circuit_pi_bits: pi_lin at tt | 40.7 | 42.2 | 1.5 | 176 |
+| fault_logic: logic | 40.7 | 42.7 | 2.0 | 145 |
+| fault_circuit_model: model at tt | 40.7 | 44.7 | 4.0 | 1,082 |
 
-- The spec check is bound by the machine's throughput, not by a chain: every run starts at once (-j 32), the long
-  ones all end between 55 and 59 minutes, and its 26,479 core-seconds are 55.2 minutes of eight cores against its
-  58.9 of wall.
-- Against the run of febc906: the flow 3,998 s against 3,421 (13,619 cells against 10,935), the logic bench 211
-  against 240 and the model benches 2,216 to 2,340 against 2,308 to 2,416 (training in 58 to 64 us instead of 357
-  to 518), the test command 347 s against 263 (the negative tests of every assertion).
-- The same unchanged decks took 20 to 38 % more CPU in these two runs than in the run of 0bf8a4c: pi_lin 541 to
-  566 s against 406 to 412, latch_offset 249 to 255 against 202 to 204, dfe_timing 546 to 639 against 439 to 534.
-  The machine ran both 20 to 38 % slower than that one; at that pace these runs would have taken roughly 50 to 55
-  minutes. The 60 minutes hold only on the faster of the machine's paces: a run clearly under them needs fewer
-  core-seconds, not a better order.
-- The block runs are half of the check: eight corner sets (the five lanes' and the three model benches', 1,193 to
-  1,342 s of ngspice CPU each in the run of febc906) and the model benches' three drift-ramp sets (964 to 1,017
-  s), 13,238 s in all there. Of a corner set's ngspice time (each run's wall summed) the front end's 32 pulse runs
-  take about 53 %, the interpolator's 64 code decks 23 %, the latch searches 16 %; of a drift set's, the latch
-  searches at both ends and the pulses about 40 % each.
-- The faults check used 2,317 core-seconds; its critical path is the logic fault's bench, 5.5 minutes, with the
-  interpolator fault's model bench at tt 5.4.
-- On a machine of two cores the same work would take about four times as long (over CI's 120 minutes); what it
-  costs in core-seconds, not the slots, decides that.
+- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 18,792
+  core-seconds are 39.2 minutes of eight cores against its 40.6 of wall. The model benches end last: each makes
+  two block-run sets (the corner's, 1,101 to 1,137 s of ngspice CPU, and the drift ramp's ends at Cs 0 to one
+  above the trained one, 1,121 to 1,246 s), then checks its front end and latch threshold on transistors and runs
+  the model (66.5 s of the model's own CPU at tt, the jitter search 36.5 s of it, the eight phases' trainings
+  under 1 s each).
+- A lane bench's corner set took 993 to 1,130 s of ngspice CPU; of its runs' wall, summed, the front-end fit's
+  runs take about 75 %, the interpolator's code decks 8 %, the latch searches 11 %.
+- The faults check's critical path is the interpolator fault's model bench at tt, 4.0 minutes.
+- At the pace of the run of ba4f6a4 (about 1.9 to 2.4 times these CPU figures on the unchanged decks and the
+  flow) this run's work would take roughly 85 to 105 minutes: under CI's 120 with little to spare, over the 60
+  aimed at. The machine's pace, not this run's 45 minutes, is what a landing has to plan for. What it costs in core-seconds,
+  not the slots, decides that; on a machine of two cores it would take about four times as long.
 
 ## Run it
 
@@ -511,7 +561,7 @@ otherwise lands on their metastable points and does not solve.
 | `rtl/` | the logic, one module a file; `tests/rtl/` its testbenches and the Icarus reset test |
 | `model/` | the real-number model, one block a file, around the real logic |
 | `benches/` | the channel, the CTLE, interpolator, latch offset, DFE timing, lane, model, logic and flow benches |
-| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the interpolator bench's decks, the block runs and their latch and sigma decks, the latch offset search, the power budget, the model's runner, the lane's deck and measurements, the flow's report readers |
+| `python/stabaud/` | bench parts (PRBS, transmitter, clocks, codes), the ngspice runner, the interpolator bench's decks, the block runs and their latch and sigma decks, the front end's fit, the latch offset search, the power budget, the model's runner, the lane's deck and measurements, the flow's report readers |
 | `scripts/` | the channel fit and plot, the model parameter sets, the lane step comparison, the code sweep, the eye, training and bathtub plots, the eye monitor's scan, the CTLE's linearity, the wires table, the datasheet, the jitter tolerance and layout plots |
 | `tests/python/`, `tests/cases/` | unit tests of our own measurements, bench parts and model; our parameter sets and codes |
 | `flow/` | the logic's OpenROAD flow: config.mk, constraint.sdc (ps and fF), the tree and timing scripts, a Makefile |

@@ -76,9 +76,9 @@ same here, taken only where they can decide something:
   code) to about 0.3 code, against thickness steps of several codes between neighbouring Cs (the model's tt set:
   31, 18 and 28 mV at Cs 3, 4 and 5). The coarse gears end before the window: the x4 maximum's sawtooth averages
   up to a code above the fine steps' quantile (tb_dlev_loop).
-- At tt on the committed set (the model, seed 1, 2026-12-21; the earlier figures from the same set and seed on
-  the stepping flow): probes at Cs 6 (Vamp at the DAC's end), 3, 5 (above the headroom), 4; kept Cs 4, alpha 47,
-  pii 53, pia 60, dLev 83 (before: Cs 4, 46, 53, 59, 61, after evaluating Cs 12 to 3); ADAPT 45.7 us (410.9).
+- At tt on the committed set (the model that takes the transistor front end, seed 1, 2026-12-22): from Cs 8, probes
+  at Cs 4, 2, 3; kept Cs 3, alpha 50, pii 7, pia 13, dLev 72; ADAPT 34.2 us (on the linear model's set of
+  2026-12-21, from Cs 12: probes at 6, 3, 5, 4, kept Cs 4, ADAPT 45.7 us; on the stepping flow before it 410.9 us).
 
 In background the Cs is held, the offset follows the crossing by one code a cycle and alpha moves one code a
 cycle toward dLev(011)max / 2, a cycle of about 2,100 words (both averages and a maximum); where alpha lies more
@@ -111,30 +111,33 @@ lane that trained wrong, not a low error rate. A lane at a BER of 1e-4 passes it
 exp(-13.1) = 2e-6, one at 3e-5 with 0.02, and zero errors in 131,072 bits bound the BER under 2.3e-5 at 95 %
 confidence; the 1e-6 of the jitter tolerance would need 3e6 error-free bits (188 us) for the same confidence,
 beyond the row, and the drift ramps count 1e7 bits each. (16384 words before, 32.8 us, bounded 5.7e-6 for four
-times the time.) On the model, seed 1, PRBS7, 2026-12-21 (model, not transistors):
+times the time.) From the model benches of the clean-clone CI run of 16252fa (2026-12-22; seed 1, PRBS7; the model
+on block runs at each corner, not transistors; README, section Results):
 
-| run (set) | train_us | ACQ, ADAPT, SETTLE, VERIFY, us | Cs probed | Cs, alpha, pii, pia, dLev |
+| run (model bench) | train_us | ACQ, ADAPT, SETTLE, VERIFY, us | Cs probed | Cs, alpha, pii, pia, dLev |
 |---|---|---|---|---|
-| train at tt (committed tt set) | 58.0 | 2.1, 45.7, 2.0, 8.2 | 6, 3, 5, 4 | 4, 47, 53, 60, 83 |
-| the same on the stepping flow of commit febc906 (VERIFY 16384) | 447.8 | 2.1, 410.9, 2.1, 32.8 | 12 down to 3 | 4, 46, 53, 59, 61 |
-| transmitter +200 / -200 ppm at tt | 60.1 / 60.1 | | | 4, 46 (both) |
-| drift down at tt, trained at 0.735 V / 100 C | 65.2 | 2.1, 52.9, 2.1, 8.2 | 6, 3, 5, 2, 4 | 4, 40, 54, 59, 71 |
-| drift up at tt, trained at 0.665 V / 0 C | 66.4 | 2.1, 54.1, 2.0, 8.2 | 6, 3, 5, 4 | 4, 48, 4, 10, 88 |
-| train at ss (a set made by block runs at ss, 20 cm, `make train CORNER=ss`) | 63.2 | 2.0, 50.9, 2.0, 8.2 | 6, 3, 5, 4, 2 | 3, 38, 56, 60, 51 |
-| train at ff (the same at ff, `make train CORNER=ff`) | 64.3 | 2.1, 52.0, 2.0, 8.2 | 6, 3, 5, 4 | 5, 48, 62, 5, 57 |
-| drift up at ss (a set with the ramp's ends made by block runs, `make drift CORNER=ss`) | 65.3 | 2.1, 53.0, 2.0, 8.2 | 6, 3, 5, 4, 2 | 3, 43, 58, 63, 60 |
-| drift down at ss (the same set) | 67.4 | 2.0, 55.1, 2.1, 8.2 | 6, 3, 5, 4, 2 | 3, 37, 60, 1, 87 |
+| train at tt | 46.6 | 2.1, 34.3, 2.0, 8.2 | 8, 4, 2, 3 | 3, 50, 7, 13, 72 |
+| the eight bench-clock phases at tt (k ui / 8 later) | 46.6 at seven, 50.8 at k = 7 | ADAPT 34.3 (38.5 at k = 7) | 8, 4, 2, 3 at all | 3, alpha 47 to 50 |
+| transmitter +200 / -200 ppm at tt | 48.6 / 48.6 | 4.1, 34.3, 2.0, 8.2 (both) | 8, 4, 2, 3 | 3, 48 / 3, 47 |
+| drift down at tt, trained at 0.735 V / 100 C | 52.8 | 2.1, 40.5, 2.1, 8.2 | 4, 2, 3 | 4, 44, 7, 12, 63 |
+| drift up at tt, trained at 0.665 V / 0 C | 60.1 | 2.1, 45.7, 4.1, 8.2 | 4, 2, 3, 1 | 2, 46, 39, 45, 6 |
+| train at ss | 46.6 | 2.1, 34.3, 2.0, 8.2 | 8, 4, 2, 3 | 3, 49, 57, 62, 79 |
+| the eight phases at ss | 46.6 at seven, 50.8 at k = 4 | | 8, 4, 2, 3 at all | 3, alpha 47 to 50 |
+| drift down / up at ss | 46.6 / 52.8 | | 4, 2, 3 / 4, 2, 1, 0 | 3, 44, 61, 2, 71 / 1, 45, 61, 3, 10 |
+| train at ff | 62.2 | 2.1, 49.9, 2.0, 8.2 | 8, 4, 7, 6, 5 | 5, 46, 62, 3, 70 |
+| the eight phases at ff | 58.0 at five, 62.2 at k = 0, 5, 7 | | 8, 4, 7, 6, 5 at all | 5, alpha 46 to 49 |
+| drift down / up at ff | 52.8 / 62.2 | | 6, 3, 5 / 6, 3, 5, 4, 2 | 6, 45, 61, 1, 76 / 3, 46, 62, 4, 37 |
 
-Through the ramps (1e7 bits each, the logic's PRBS checker): tt up and down and ss up and down 0 errors, the LOL
-register 0 after each, dLev at most 104 codes (tt) and 94 (ss) in DONE, never at the DAC's end, alpha tracking
-over 40 to 49 (tt) and 37 to 44 (ss), least margin to the selected threshold 61.5 / 61.4 mV (tt up / down) and
-79.5 / 79.7 mV (ss). ff's ramps were not run.
+The drift runs start from the highest Cs whose ramp ends the drift set holds (4 at tt and ss, 6 at ff: the set
+holds Cs 0 to one above the corner's trained code), as INIT's 8 has none there (model_top). Through the ramps (1e7
+bits each, the logic's PRBS checker): 0 errors and the LOL register 0 after each at every corner; the least margin
+to the selected threshold 22.4 / 54.4 mV at tt (up / down), 6.9 / 70.5 at ss, 22.9 / 41.0 at ff. The ramps up,
+trained at the cold end to Cs 2, 1 and 3, are the thin ones: Cs does not move in background mode (README, section
+Background tracking).
 
-The trained codes against the lane bench's of the clean-clone CI run of 0bf8a4c (README, section Results; Cs,
-alpha, pii, pia, dLev): tt 4, 46, 53, 59, 61; ss 3, 39, 55, 60, 51; ff 6, 53, 61, 1, 76. Cs moved at ff alone:
-its Cs 6 has a Vamp of 106 codes at the corner, above the headroom, so Cs 5 is kept; the model's eye on the ff set
-at the new codes is 245.4 mV with a margin of 58.0 mV to +-alpha, at the old 235.6 and 55.5 mV (mode codes, 1e5
-bits, 0 errors each). The transistor lane has not been run on the new codes at any corner.
+The trained codes against the lane bench's of the same run: the lane bench's model training at each corner gives
+the same codes as the model bench's first training (both train on a corner set of their own block runs, made
+alike), and the transistor lane then carries them with 0 errors at tt, ss, ff and ss with the wires doubled.
 
 The reset time-outs add up to 750,000 words = 1.5 ms of link time. A step that reaches its time-out ends
 training in FAILED (`failed` = 1, `fail_step` = the step); `done` comes only from VERIFY, so a channel that the
