@@ -458,8 +458,9 @@ module adapt #(
         S_TUPD: begin
           // a maximum at the DAC's end counts as well: Vamp is at least the end, alpha steps up toward 64
           if (vmax_ok) begin
-            if (alpha_target > alpha + 7'(ALPHA_JUMP))      alpha <= alpha_target - 7'(ALPHA_JUMP / 2);
-            else if (alpha_target + 7'(ALPHA_JUMP) < alpha) alpha <= alpha_target + 7'(ALPHA_JUMP / 2);
+            // the distance compared in 8 bits, so that alpha + ALPHA_JUMP does not wrap at the DAC's end
+            if ({1'b0, alpha_target} > {1'b0, alpha} + 8'(ALPHA_JUMP))      alpha <= alpha_target - 7'(ALPHA_JUMP / 2);
+            else if ({1'b0, alpha_target} + 8'(ALPHA_JUMP) < {1'b0, alpha}) alpha <= alpha_target + 7'(ALPHA_JUMP / 2);
             else if (alpha_target > alpha)                  alpha <= alpha + 7'd1;
             else if (alpha_target < alpha)                  alpha <= alpha - 7'd1;
           end
