@@ -76,7 +76,7 @@ the lane's time.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 16252fa (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine), 2,714 s in all: `make -j4 test` passed beside the sign-off (886 pytest tests, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 55 items (2,437 s), its faults check caught all six planted faults (248 s), and signoff/pending is empty. With nothing beside the clone its lock check had nothing to compare; `signoff lock` in the working tree beside shared/ printed LOCK PASS the same day. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. Since the CI run of ba4f6a4 the model's front end is fitted on transistor runs and its latches take their threshold from block runs (section The model against the circuit), the data latch's reference pair is a copy of its data pair with each first-stage tail taking one device of each (section Blocks), INIT's reset Cs is 8 and alpha in background moves at once to 2 codes short of Vamp / 2 from more than 4 codes off (docs/logic.md), and the model bench checks its front end and threshold against transistors and trains from eight bench-clock phases (the project's rows fe_agreement, latch_threshold_agreement and train_time_phase0 to 7). So the trained codes moved (Cs 3 against 4 at tt, alpha 46 to 50 against 36 to 48, every phase and dLev), and with them the lane's eyes (204.3 against 226.7 mVppd at tt, 221.6 against 218.7 at ss, 216.4 against 218.6 at ff, 233.9 against 240.2 at 20 Gb/s); the latch's worst offset is 11.02 to 11.36 mV against 9.98 to 10.33, its 1-sigma 3.46 to 3.83 against 3.30 to 3.79 (the 30 seeds' draws on the changed reference pair); the flow routed 13,734 cells against 13,619.
+From `.ci/run` on a clean clone of commit 16252fa (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine), 2,714 s in all: `make -j4 test` passed beside the sign-off (886 pytest tests, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 55 items (2,437 s), its faults check caught all six planted faults (248 s), and signoff/pending is empty. With nothing beside the clone its lock check had nothing to compare; `signoff lock` in the working tree beside shared/ printed LOCK PASS the same day. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
@@ -152,29 +152,21 @@ have not changed since, and drawn again from the run of 16252fa it came out byte
 ## The model against the circuit
 
 The logic trains, tracks and is stressed (drift ramps, jitter tolerance, frequency offset) on the model alone, so
-the model must be the circuit wherever the training goes, not only at the codes it ends on. Two parts of it were
-not. Its front end was the linear sum of isolated-bit pulses taken with the latches clocked at the block runs'
-bench phase, and its latches took their DAC's output as their threshold. Against a transistor PRBS7 run of the
-front end at Cs 12, tt, that model was 37.3 mV rms off (13.2 % of its 282.5 mV main cursor, 134 mV at worst): the
-CTLE compresses, and the nine latches load the slicer input by their clocks. The latch of that day flipped at
-134.3 / 135.7 mV for DAC outputs of 224 / 254 mV at tt. On a model that takes the transistor front end, training
-from the reset codes of that day (Cs 12, alpha 38) timed out in ACQ at all eight bench-clock phases across a UI at
-tt: at Cs 10 and above, near that alpha, the phase detector holds a false lock that the linear model did not
-have (docs/failures.md, the entries of 2026-12-22).
+the model stands for the circuit at every code the training visits, not only at the codes it ends on. What makes
+it so (docs/model.md, section Front end; why each part is there: docs/failures.md, the entries of 2026-12-22):
 
-What changed:
-
-- The model's front end is fitted on transistor runs of the front end at each Cs code (docs/model.md, section
-  Front end): one cycle of the de Bruijn sequence of order 7 a run (every 7-bit pattern once, 173 bits through the
-  channel's one-way form), its slicer input fitted by least squares at each 0.5 ps of the UI on the pulse, the DC
-  part and the 57 odd products of the seven bits around the bit at the instant, after dividing out the latches'
-  clock-load modulation; the modulation is fitted from four runs with the clocks at other instants and applied at
-  each model latch's own clocks.
-- The model's latch takes its threshold against refp - refn from a table of block runs at 10 codes, and the latch
-  was changed so that the threshold follows its DAC to the DAC's end (gain 0.985 to 1.000 over codes 8 to 120 at
-  tt, ss and ff: README, section Blocks; docs/failures.md).
-- INIT's reset Cs is 8, below the false lock; in background alpha moves at once to 2 codes short of Vamp / 2 when
-  more than 4 codes off (docs/logic.md, section adapt).
+- The model's front end is fitted on transistor runs of the front end (transmitter, channel, rx_term, the CTLE and
+  the nine latches clocked by the bench clocks) at each Cs code: one cycle of the de Bruijn sequence of order 7 a
+  run (every 7-bit pattern once, 173 bits through the channel's one-way form), its slicer input fitted by least
+  squares at each 0.5 ps of the UI on the pulse, the DC part and the 57 odd products of the seven bits around the
+  bit at the instant, so that the CTLE's compression is in it, after dividing out the latches' clock-load
+  modulation; the modulation is fitted from four runs with the clocks at other instants and applied at each model
+  latch's own clocks.
+- The model's latch takes its threshold against refp - refn from a table of block runs at 10 codes; the latch's
+  threshold follows its DAC to the DAC's end (gain 0.985 to 1.000 over codes 8 to 120 at tt, ss and ff: section
+  Blocks).
+- INIT's reset Cs is 8, below the codes where the phase detector holds a false lock at alpha_init; in background
+  alpha moves at once to 2 codes short of Vamp / 2 when more than 4 codes off (docs/logic.md, section adapt).
 
 The model bench checks the model at every corner on transistor runs that it was not fitted on: the front end
 with the latches' clocks half a UI from those of the fit runs and PRBS7 from its bit 33, at the Cs of the
@@ -191,8 +183,9 @@ model benches of the CI run of 16252fa (2026-12-22; model against schematic netl
 | training from reset at the eight phases, us (Cs, alpha at done) | 46.6 at seven, 50.8 at phase 7 (Cs 3 at all, alpha 47 to 50) | 46.6 at seven, 50.8 at phase 4 (Cs 3, alpha 47 to 50) | 58.0 at five, 62.2 at phases 0, 5, 7 (Cs 5, alpha 46 to 49) |
 | the bench's CPU, s (its block runs included) | 2,282 | 2,266 | 2,411 |
 
-The largest differences fall on the steepest edges, not at the latches' instants: at tt, Cs 8, 41.1 mV at 3.05
-ns, where the slicer input rises 12.5 mV/ps, the model's edge about 3 ps behind the transistors' there. The
+The largest difference of every check lies at 3.044 to 3.058 ns, on one edge of the sequence, not at a latch's
+instant: at tt, Cs 8, 41.1 mV at 3.05 ns, where the slicer input rises 12.5 mV/ps, the model's edge about 3 ps
+behind the transistors' there. The
 check's rms takes every instant of the UI; the lane bench's eye agreement (0.2 to 4.7 % on the trained codes,
 section Results) is the check at the latches' instant. The rms error of 3.3 to 3.6 % of the main cursor at every
 Cs and corner is what this fit gives; a window wider than seven bits was not tried. Still open: the latch's
@@ -222,8 +215,7 @@ up again with the transmitter 100 ppm fast: 0 errors in 10,000,640 bits and no l
 trainings with the transmitter 200 ppm fast and slow took 48.6 / 48.6 us at tt, 48.6 / 48.6 at ss and 60.1 /
 60.1 at ff, with no loss of lock. The model bench reads STATUS.lol and the LOL register after every run
 (drift_lol, the project's row, sums the ramps' and the offset runs'). The ramps up are thin: trained at the cold
-end, the adaptation keeps a low Cs (2 at tt, 1 at ss, 3 at ff), Cs does not move in background mode, and at ss the least margin over the ramp is 6.9 mV (22.4 at tt, 22.9 at ff), against
-79.7 mV on the linear model's ramp of the CI run of ba4f6a4 (trained there to Cs 3).
+end, the adaptation keeps a low Cs (2 at tt, 1 at ss, 3 at ff), Cs does not move in background mode, and at ss the least margin over the ramp is 6.9 mV (22.4 at tt, 22.9 at ff).
 Error-free runs of 1e7 bits prove no error rate. The ramps run along one diagonal of the box only, where a low
 supply and a high temperature (both slow on ASAP7 LVT) partly cancel; the other, from 0.665 V, 100 °C to 0.735
 V, 0 °C (the box's slowest and fastest points), is not run yet: its ends' block runs and two more ramps took the
@@ -301,7 +293,7 @@ section Bathtub). Openings are estimates on the model, not counts:
 
 `plots/bathtub_ss.png` (scripts/plot_bathtub.py): the model's bathtub of the ss lane bench of the CI run named above, against the phase and against each latch's threshold, the model's curves alone. The eye monitor's points on transistors that the earlier plot carried are dropped: they came from a scan (`make eye-scan CORNER=ss`, on the latch before it was scaled) whose own check of the monitor failed on the eye's closing edge (3 and 1 of 28 and 27 decisions apart from the slicer input at the monitor's instant: a point sample does not see the latch's 10-90 % window), and the scan has not been run on the present circuits. `make eye-scan` remains a make target, not a gate.
 
-The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from sigvt_fin/sqrt(nfin)) is 11.02 / 11.02 / 11.36 mV worst at tt / ss / ff against the 12 mV row, 1-sigma 3.58 / 3.83 / 3.46 mV against the project's 4 mV row (latch_offset_sigma), in the CI run named above. The fourth recorded attempt (docs/attempts/latch_offset_4.md) scaled the latch (288-fin data pair, the tails, their capacitors and the second stage with them, device order kept so every seed keeps its draws), resized the CTLE to drive nine of them and the clock buffer for their clock pins; since then its reference pair is a copy of the data pair behind the slicer input's source impedance, each first-stage tail taking one data and one reference device, and the second stage's NIL/NIR and NPA/NPB were resized with it, so that the threshold follows the DAC (docs/failures.md; before: 576-fin reference pair, 9.98 / 10.33 / 9.98 mV worst, 3.45 / 3.79 / 3.30 mV 1-sigma). The first-cut latch measured 289 mV worst at tt and attempt 2's 20.3 mV at ss. Its costs: clock to q at +-10 mV 34.5 / 36.1 ps at tt (35.5 / 37.1 for the first cut), input capacitance 6.1 fF a side in reset and 17.1 fF with the clock high (2.2 / 5.8), clock pins 8.95 / 7.00 fF (2.5 / 3.2), 62 fJ a decision at tt (27). The model's nine latches take offsets measured on nine further fixed seeds at each corner, so its margins, bathtub and jitter tolerance include them.
+The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from sigvt_fin/sqrt(nfin)) is 11.02 / 11.02 / 11.36 mV worst at tt / ss / ff against the 12 mV row, 1-sigma 3.58 / 3.83 / 3.46 mV against the project's 4 mV row (latch_offset_sigma), in the CI run named above. The fourth recorded attempt (docs/attempts/latch_offset_4.md) scaled the latch (288-fin data pair, the tails, their capacitors and the second stage with them, device order kept so every seed keeps its draws), resized the CTLE to drive nine of them and the clock buffer for their clock pins. Its reference pair is a copy of the data pair behind the slicer input's source impedance, each first-stage tail taking one data and one reference device, and the second stage's NIL/NIR and NPA/NPB are sized with it, so that the threshold follows the DAC (docs/failures.md). The first-cut latch measured 289 mV worst at tt and attempt 2's 20.3 mV at ss. Its costs: clock to q at +-10 mV 34.5 / 36.1 ps at tt (35.5 / 37.1 for the first cut), input capacitance 6.1 fF a side in reset and 17.1 fF with the clock high (2.2 / 5.8), clock pins 8.95 / 7.00 fF (2.5 / 3.2), 62 fJ a decision at tt (27). The model's nine latches take offsets measured on nine further fixed seeds at each corner, so its margins, bathtub and jitter tolerance include them.
 
 ## Power budget
 
@@ -339,8 +331,7 @@ pJ/bit row (energy_design) and the specification's 1.0.
 
 The CTLE (34 %, 2.06 mW: both stages sized for their loads) and the nine latches (35 %: 225 to 248 uW each, 62
 fJ a decision in the latch bench) take most of it, the interpolators 17 % and the clock buffers sized for the
-heavier latch clock pins 11 %; the slice was 0.20 pJ/bit before the latch was scaled for its offset, 0.394 in the lane
-with the reference pair of 576 fins (the CI run of ba4f6a4).
+heavier latch clock pins 11 %; the slice was 0.20 pJ/bit before the latch was scaled for its offset.
 
 ## The logic's layout
 

@@ -77,8 +77,7 @@ same here, taken only where they can decide something:
   31, 18 and 28 mV at Cs 3, 4 and 5). The coarse gears end before the window: the x4 maximum's sawtooth averages
   up to a code above the fine steps' quantile (tb_dlev_loop).
 - At tt on the committed set (the model that takes the transistor front end, seed 1, 2026-12-22): from Cs 8, probes
-  at Cs 4, 2, 3; kept Cs 3, alpha 50, pii 7, pia 13, dLev 72; ADAPT 34.2 us (on the linear model's set of
-  2026-12-21, from Cs 12: probes at 6, 3, 5, 4, kept Cs 4, ADAPT 45.7 us; on the stepping flow before it 410.9 us).
+  at Cs 4, 2, 3; kept Cs 3, alpha 50, pii 7, pia 13, dLev 72; ADAPT 34.2 us.
 
 In background the Cs is held, the offset follows the crossing by one code a cycle and alpha moves one code a
 cycle toward dLev(011)max / 2, a cycle of about 2,100 words (both averages and a maximum); where alpha lies more
