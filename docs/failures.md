@@ -1315,3 +1315,23 @@ Real-number model on the committed tt set, seed 1, mode train, run outside sign-
   background alpha moves to 2 codes short of Vamp / 2 at once from more than 4 codes off (rtl/adapt.sv,
   ALPHA_JUMP), then a code a cycle. The jitter search at ss on the same set then fired none and found 0.500 UIpp as
   before (a longer settling of 336,000 bits before each trial's window, tried first, left one firing).
+
+### The logic's setup at the slow corner: words taken 1 ns after they change (2026-12-22)
+- What failed: the clean-clone CI run of the commit that compares alpha's jump in 8 bits (the flow's synthesis
+  10,491 cells against 10,450) failed flow_setup_slow at -0.0702 ns (+0.0389 in the run before it). Timed again in
+  an openroad session on that routed design, 48 endpoints had less than 100 ps: 32 of u_prbs.err_count (worst
+  -70.2 ps) and 16 of u_dlev.acc (worst -55.7 ps); the next were u_adapt at +175 and the register port at +153.
+- Cause: deser's words change at the clk_word falling edge and the word-clock logic takes them at its rising edge,
+  1 ns later. From word_d's clock pin the PRBS checker's path (its generator against the word, a 32-bit popcount,
+  a saturating 32-bit sum) took 1,390 ps at the slow corner and the dLev loop's (eight pattern matches, their
+  counts times a step, a saturating 17-bit sum) about 1,375, against the 1 ns and the capture clock's 330 ps more
+  insertion delay than the launch clock's: a few tens of ps of placement decided the row, so any change of the
+  logic could fail it.
+- Fix: the top registers word_d and word_a at clk_word for the checker and the dLev loop (rtl/stabaud_logic.sv,
+  40 flip-flops); they see each word one word clock later and have the whole 2 ns. The phase detector keeps
+  deser's own words, so the CDR's loop delay is unchanged. The flow bench outside sign-off (on 6 and on 8 threads,
+  the same figures): 0 violations, setup / hold slack +0.0707 / +0.0402 ns at slow and +0.1685 / +0.0239 ns at
+  fast; the worst setup path is now the reset synchroniser's ck2 sample of clk_word (+0.1206 ns in the failed
+  run), the word clock's worst +0.149 ns (reg_addr to reg_rdata). The model bench at tt, run outside sign-off on
+  the failed run's tt parameter and drift sets: every figure the same but train_us_phase7, 46.588 against
+  50.760 us.
