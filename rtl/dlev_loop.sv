@@ -12,8 +12,8 @@
 //   before the sampled bit, sampled at bit n; "110" is b[n-1] = 1, b[n] = 1, b[n+1] = 0; "111" three ones.
 //   dLev(pattern) is therefore the slicer-input level at the adaptive phase taken with bit n, the middle bit
 //   of the pattern. For j = 0, b[n-1] is bit 31 of the previous word (kept in prev31); for j = 7, b[n+1] is
-//   word bit 29. All eight samples of a word are used (the filters' sums are a few adders; the word clock
-//   has 2 ns for them).
+//   word bit 29. All eight samples of a word are used (the filters' sums are a few adders; the word reaches
+//   them 1 ns before the clock edge that takes acc, so the range test below needs no sum).
 //
 // Filters (filt): 0 average (sign-sign, equal up and down steps: converges to the median of the level),
 //   1 maximum (MAX_UP on a = 1, MAX_DN on a = 0: converges where P(a = 1) = MAX_DN / (MAX_UP + MAX_DN),
@@ -69,9 +69,19 @@ module dlev_loop #(
   logic [32:0] bits;                  // bits[k+1] = word[k], bits[0] = prev31
   logic [7:0] match;
   logic [3:0] n_up, n_dn;             // matching samples with a = 1 and with a = 0
-  logic [7:0] step_up, step_dn;       // the fine steps of the filter
-  logic [11:0] gstep_up, gstep_dn;    // in the gear
-  logic signed [ACC_W+1:0] delta, next_wide;
+  logic signed [12:0] d_avg, d_max, d_min;  // n_up * step_up - n_dn * step_dn of each filter, before the gear
+  logic signed [12:0] d_fine;                // that of the filter selected
+  logic signed [ACC_W-1:0] delta;            // d_fine in the gear (|delta| <= 16384)
+  logic signed [ACC_W-1:0] next_acc;        // acc + delta, taken only inside the range (where it fits ACC_W bits)
+  logic signed [ACC_W+1:0] lim_hi, lim_lo1; // ACC_MAX - acc and ACC_MIN - acc - 1, from acc alone
+  logic signed [ACC_W+1:0] b_hi, b_lo;       // the two divided by the gear's 2^s, rounded down
+  logic sat_hi, sat_lo;                      // acc + delta above ACC_MAX, below ACC_MIN
+
+  function automatic logic signed [12:0] clip13(input logic signed [ACC_W+1:0] x);
+    if (x > 19'sd4095)       return 13'sd4095;
+    else if (x < -19'sd4096) return -13'sd4096;
+    else                     return 13'(x);
+  endfunction
   logic signed [ACC_W-1:0] load_sat;
 
   assign bits = {word, prev31};
@@ -93,21 +103,36 @@ module dlev_loop #(
     end
   end
 
+  // The words change 1 ns before the clock edge that takes acc, so from the word there are only the counts, a
+  // narrow difference of the counts times their steps for each filter (the steps are parameters: each product is
+  // wiring for a power of two, or a few adders), the filter's and the gear's selection among them (their selects
+  // come from registers), then the sum and the range test side by side. The range test needs no sum: with delta =
+  // d_fine * 2^s (s = 0, 2, 4 for the gear), acc + delta > ACC_MAX exactly when d_fine > floor((ACC_MAX - acc) /
+  // 2^s), and acc + delta < ACC_MIN exactly when d_fine <= floor((ACC_MIN - acc - 1) / 2^s); both bounds come from
+  // acc and the gear alone and are ready at the start of the word clock, and d_fine is compared with them in 13
+  // bits (|d_fine| <= 2040, so bounds beyond +-4095 are clipped there without changing either answer).
   always_comb begin
+    // at most 8 samples of a step of at most 255: +-2040, inside 13 bits
+    d_avg = $signed(13'({9'd0, n_up} * 13'(AVG_STEP))) - $signed(13'({9'd0, n_dn} * 13'(AVG_STEP)));
+    d_max = $signed(13'({9'd0, n_up} * 13'(MAX_UP)))   - $signed(13'({9'd0, n_dn} * 13'(MAX_DN)));
+    d_min = $signed(13'({9'd0, n_up} * 13'(MIN_UP)))   - $signed(13'({9'd0, n_dn} * 13'(MIN_DN)));
     case (filt)
-      2'd1:    begin step_up = 8'(MAX_UP);   step_dn = 8'(MAX_DN);   end
-      2'd2:    begin step_up = 8'(MIN_UP);   step_dn = 8'(MIN_DN);   end
-      default: begin step_up = 8'(AVG_STEP); step_dn = 8'(AVG_STEP); end
+      2'd1:    d_fine = d_max;
+      2'd2:    d_fine = d_min;
+      default: d_fine = d_avg;
     endcase
+    // in the gear: x1, x4, x16 (at most 8 samples of 2048, MAX_UP in gear x16: 16384, inside the 17-bit delta)
     case (gear)
-      2'd0:    begin gstep_up = {4'd0, step_up};       gstep_dn = {4'd0, step_dn};       end
-      2'd1:    begin gstep_up = {2'd0, step_up, 2'd0}; gstep_dn = {2'd0, step_dn, 2'd0}; end
-      default: begin gstep_up = {step_up, 4'd0};       gstep_dn = {step_dn, 4'd0};       end
+      2'd0:    begin delta = ACC_W'(d_fine);      b_hi = lim_hi;       b_lo = lim_lo1;       end
+      2'd1:    begin delta = ACC_W'(d_fine) <<< 2; b_hi = lim_hi >>> 2; b_lo = lim_lo1 >>> 2; end
+      default: begin delta = ACC_W'(d_fine) <<< 4; b_hi = lim_hi >>> 4; b_lo = lim_lo1 >>> 4; end
     endcase
-    // at most 8 samples of 2048 (MAX_UP in gear x16): 16384, inside the 19-bit sum
-    delta = $signed({3'd0, 16'({12'd0, n_up} * {4'd0, gstep_up})}) - $signed({3'd0, 16'({12'd0, n_dn} * {4'd0, gstep_dn})});
-    next_wide = (ACC_W+2)'(acc) + delta;
+    next_acc = acc + delta;
+    sat_hi   = d_fine > clip13(b_hi);
+    sat_lo   = d_fine <= clip13(b_lo);
   end
+  assign lim_hi  = (ACC_W+2)'(ACC_MAX) - (ACC_W+2)'(acc);
+  assign lim_lo1 = (ACC_W+2)'(ACC_MIN) - (ACC_W+2)'(acc) - (ACC_W+2)'(1);
 
   always_comb begin
     if (load_acc > ACC_MAX)      load_sat = ACC_MAX;
@@ -123,9 +148,9 @@ module dlev_loop #(
       prev31 <= word[31];
       if (load) acc <= load_sat;
       else if (run) begin
-        if (next_wide > (ACC_W+2)'(ACC_MAX))      acc <= ACC_MAX;
-        else if (next_wide < (ACC_W+2)'(ACC_MIN)) acc <= ACC_MIN;
-        else                                      acc <= ACC_W'(next_wide);
+        if (sat_hi)      acc <= ACC_MAX;
+        else if (sat_lo) acc <= ACC_MIN;
+        else             acc <= next_acc;
       end
     end
   end

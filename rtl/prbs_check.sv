@@ -55,6 +55,9 @@ module prbs_check #(
   logic        bits_cy;            // carry out of bits_q + 32
   logic [31:0] errs_inc;           // errs_q + nerr
   logic        errs_cy;            // carry out of errs_q + nerr
+  logic [6:0]  errs_lo;            // errs_q[5:0] + nerr, 0..95: bit 6 is the carry into errs_q[31:6]
+  logic [25:0] errs_hi1;           // errs_q[31:6] + 1
+  logic        errs_top;           // errs_q[31:6] all ones
 
   // next 32 bits of the generator from the last 31 bits s (s[30] the latest)
   function automatic logic [31:0] prbs_next(input logic [30:0] s, input logic sel);
@@ -76,9 +79,17 @@ module prbs_check #(
 
   assign mism = locked_q ? (gen ^ word) : (pred_r ^ word);
 
+  // popcount of mism as a balanced tree of sums (pairs, then fours, ...): five adder levels from the word
+  logic [1:0] s2 [16];             // the popcount's partial sums
+  logic [2:0] s4 [8];
+  logic [3:0] s8 [4];
+  logic [4:0] s16 [2];
   always_comb begin
-    nerr = '0;
-    for (int k = 0; k < 32; k++) nerr = nerr + {5'd0, mism[k]};
+    for (int k = 0; k < 16; k++) s2[k]  = {1'b0, mism[2*k]} + {1'b0, mism[2*k+1]};
+    for (int k = 0; k < 8; k++)  s4[k]  = {1'b0, s2[2*k]} + {1'b0, s2[2*k+1]};
+    for (int k = 0; k < 4; k++)  s8[k]  = {1'b0, s4[2*k]} + {1'b0, s4[2*k+1]};
+    for (int k = 0; k < 2; k++)  s16[k] = {1'b0, s8[2*k]} + {1'b0, s8[2*k+1]};
+    nerr = {1'b0, s16[0]} + {1'b0, s16[1]};
   end
 
   // unlocked: good word = no mismatch and a non-zero state after it
@@ -87,7 +98,15 @@ module prbs_check #(
   assign bad  = (nerr >= 6'(LOSS_ERRS));
 
   assign {bits_cy, bits_inc} = {1'b0, bits_q} + 49'd32;
-  assign {errs_cy, errs_inc} = {1'b0, errs_q} + {27'd0, nerr};
+  // errs_q + nerr with the word's count added to the low 6 bits only: the carry into the high 26 bits selects
+  // errs_q[31:6] + 1, and with them all ones it is the carry out (saturation). Both come from errs_q alone, so they
+  // are ready at the start of the word clock; the received word, which changes 1 ns before the clock edge that
+  // takes the counts, goes through the popcount and a 6-bit sum only.
+  assign errs_lo  = {1'b0, errs_q[5:0]} + {1'b0, nerr};
+  assign errs_hi1 = errs_q[31:6] + 26'd1;
+  assign errs_top = &errs_q[31:6];
+  assign errs_cy  = errs_lo[6] && errs_top;
+  assign errs_inc = {errs_lo[6] ? errs_hi1 : errs_q[31:6], errs_lo[5:0]};
 
   always_comb begin
     locked_d = locked_q;

@@ -3,8 +3,8 @@
 // deser is on ck2 (2 GHz) and makes clk_word = ck2 / 4 (500 MHz); every other module runs on clk_word:
 //   deser -> word_d, word_e, word_a
 //   pattern_pd (word_d, word_e) -> vote -> cdr_filter -> pii, piq (= pii + 16)
-//   prbs_check (word_d a word later) -> locked, bit_count, err_count
-//   dlev_loop (word_d, word_a a word later) <- adapt (pattern, filter, load) ; adapt -> cs, alpha, pia offset
+//   prbs_check (word_d) -> locked, bit_count, err_count
+//   dlev_loop (word_d, word_a) <- adapt (pattern, filter, load) ; adapt -> cs, alpha, pia offset
 //   train_seq: steps, time-outs, modes; lol_mon: loss of lock after done; regs: the register map of docs/logic.md
 // CTRL.restart, a retrain on a loss of lock and every other start of a training (adapt_init) also load
 // cdr_filter with its current code: the integral to 0 and the phase's fraction to the code's midpoint, the code
@@ -75,23 +75,6 @@ module stabaud_logic #(
     .clk_word(clk_word), .word_d(word_d), .word_e(word_e), .word_a(word_a)
   );
 
-  // ---- the words of the slow loops, registered on clk_word
-  // deser's words change at the clk_word falling edge and are taken at its rising edge, 1 ns later. The PRBS
-  // checker (a 32-bit popcount into a saturating 32-bit counter) and the dLev loop (eight pattern matches, their
-  // counts times a step and a saturating 17-bit sum) need more than that at the kit's slow corner, so they take
-  // these copies, one word later, and have the whole 2 ns word. The dLev loop's measurements wait PIA_SETTLE
-  // words after a change and average hundreds of words, so one word more delay changes none of them; the phase
-  // detector keeps deser's own words, so the CDR's loop delay does not grow.
-  logic [31:0] word_dq;
-  logic [7:0]  word_aq;
-  always_ff @(posedge clk_word or negedge rstw_n) begin
-    if (!rstw_n) begin
-      word_dq <= '0; word_aq <= '0;
-    end else begin
-      word_dq <= word_d; word_aq <= word_a;
-    end
-  end
-
   // ---- register block
   logic [1:0]  mode;
   logic        prbs_sel31, lol_retrain, reg_restart, reg_prbs_clear, flags_clear;
@@ -150,7 +133,7 @@ module stabaud_logic #(
   // ---- PRBS checker
   logic seq_prbs_clear;
   prbs_check u_prbs (
-    .clk(clk_word), .rst_n(rstw_n), .word(word_dq), .sel31(prbs_sel31),
+    .clk(clk_word), .rst_n(rstw_n), .word(word_d), .sel31(prbs_sel31),
     .clear(seq_prbs_clear | reg_prbs_clear),
     .locked(prbs_locked), .bit_count(bit_count), .err_count(err_count)
   );
@@ -229,7 +212,7 @@ module stabaud_logic #(
   logic               dl_neg;
   logic [3:0]         dl_nmatch;
   dlev_loop u_dlev (
-    .clk(clk_word), .rst_n(rstw_n), .word(word_dq), .word_a(word_aq),
+    .clk(clk_word), .rst_n(rstw_n), .word(word_d), .word_a(word_a),
     .run(dl_run), .pattern(dl_pattern), .filt(dl_filt), .gear(dl_gear), .load(dl_load), .load_acc(dl_load_acc),
     .acc(dl_acc), .code(dl_code), .dlev(dl_dlev), .dlev_neg(dl_neg), .nmatch(dl_nmatch)
   );

@@ -1323,15 +1323,30 @@ Real-number model on the committed tt set, seed 1, mode train, run outside sign-
   -70.2 ps) and 16 of u_dlev.acc (worst -55.7 ps); the next were u_adapt at +175 and the register port at +153.
 - Cause: deser's words change at the clk_word falling edge and the word-clock logic takes them at its rising edge,
   1 ns later. From word_d's clock pin the PRBS checker's path (its generator against the word, a 32-bit popcount,
-  a saturating 32-bit sum) took 1,390 ps at the slow corner and the dLev loop's (eight pattern matches, their
-  counts times a step, a saturating 17-bit sum) about 1,375, against the 1 ns and the capture clock's 330 ps more
-  insertion delay than the launch clock's: a few tens of ps of placement decided the row, so any change of the
-  logic could fail it.
-- Fix: the top registers word_d and word_a at clk_word for the checker and the dLev loop (rtl/stabaud_logic.sv,
-  40 flip-flops); they see each word one word clock later and have the whole 2 ns. The phase detector keeps
-  deser's own words, so the CDR's loop delay is unchanged. The flow bench outside sign-off (on 6 and on 8 threads,
-  the same figures): 0 violations, setup / hold slack +0.0707 / +0.0402 ns at slow and +0.1685 / +0.0239 ns at
-  fast; the worst setup path is now the reset synchroniser's ck2 sample of clk_word (+0.1206 ns in the failed
-  run), the word clock's worst +0.149 ns (reg_addr to reg_rdata). The model bench at tt, run outside sign-off on
-  the failed run's tt parameter and drift sets: every figure the same but train_us_phase7, 46.588 against
-  50.760 us.
+  a 32-bit sum and its saturation on the carry out) took 1,390 ps at the slow corner and the dLev loop's (eight
+  pattern matches, their counts times a step, a 19-bit sum, then its comparison with the range's ends) about
+  1,375, against the 1 ns and the capture clock's 330 ps more insertion delay than the launch clock's: a few tens
+  of ps of placement decided the row, so any change of the logic could fail it.
+- Tried, not kept: the top registered word_d and word_a at clk_word for the checker and the dLev loop (one word
+  later, the whole 2 ns; the phase detector kept deser's words). The flow then met +0.0707 ns, but the one word
+  moved the model's runs: in the clean-clone CI run of it the model bench at ss stopped in the jitter search on
+  a_done_alpha_tracks (alpha 51 against Vamp / 2 = 45, 6 codes off, 5 at the maximum before), two maxima after a
+  trial of 0.625 UIpp at 40 MHz ended: the eye's change fell across two measurements (Vamp / 2 from above 53 to 49
+  to 45), and alpha, moved to 2 codes short of 49, was 6 off 45. Alpha moved onto Vamp / 2 instead of 2 codes
+  short of it (model runs on that run's parameter sets): the search at ss passed, but at ff the drift ramp down
+  fired it 19 times: there alpha 48 and 49 give Vamp / 2 of 53 and 47 (the lock point moves with alpha), and a
+  jump onto the target alternated between them. Both were dropped.
+- Fix: the same results each word, with less logic after the word (rtl/prbs_check.sv, rtl/dlev_loop.sv). The
+  checker adds the word's count to the low 6 bits of its counter only; the carry selects the high 26 bits plus 1,
+  and with them all ones it saturates, both from the counter alone; the popcount is a balanced tree. The dLev loop
+  takes each filter's difference of the counts times their steps in 13 bits, selects the filter's and then the
+  gear's, and tests the range on that difference against bounds made from acc and the gear alone ((ACC_MAX - acc)
+  / 2^s and (ACC_MIN - acc - 1) / 2^s rounded down), beside the sum. Checked against the modules of the commit
+  before, side by side in Icarus on the same inputs (a scratch bench, 2,000,000 words of PRBS7 with errors, random
+  controls, loads near both ends of the range, the error counter set near its top): 0 differences in acc, code,
+  nmatch, locked, bit_count and err_count. The model bench outside sign-off on the failed run's parameter and
+  drift sets at tt, ss and ff: every figure the same as in that run. The flow bench (8 threads, outside sign-off):
+  0 violations, setup / hold slack +0.0618 / +0.0455 ns at slow and +0.1681 / +0.0231 ns at fast; the word-clock
+  paths now have +0.179 ns (u_dlev.acc), +0.267 (u_prbs) and +0.272 (u_adapt); the worst setup path is the reset
+  synchroniser's ck2 sample of clk_word at +0.0618 ns (+0.1206 ns in the failed run, +0.0707 with the registered
+  words).

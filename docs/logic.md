@@ -466,10 +466,10 @@ Words: bit 0 is the earliest bit. Ports below are fixed.
   (divide by 4) on the output of one ASAP7 buffer cell after deser's counter flip-flop, `u_deser.u_clk_word_buf`,
   which only the flow's synthesis has (rtl/deser.sv under STABAUD_FLOW_ASAP7; OpenROAD's clock tree builder
   crashes on a generated clock on the divider register's own output). Setup from ck2 to clk_word is checked two
-  ck2 periods before the capturing edge, hold against the next word change. Only the phase detector
-  (`pattern_pd`) takes deser's words in that 1 ns; the top registers a copy of `word_d` and `word_a` at clk_word
-  for `prbs_check` and `dlev_loop`, whose popcount and sums need more than 1 ns at the slow corner, so they see
-  each word one word clock later and have the whole 2 ns.
+  ck2 periods before the capturing edge, hold against the next word change. In that 1 ns the word goes through
+  as little logic as each module can give it: prbs_check adds a word's count to its counter's low 6 bits only
+  (the high bits plus one and their saturation come from the counter), dlev_loop tests its range on the counts'
+  difference against bounds made from acc (comments in both files).
 
 ### `pattern_pd` (word clock)
 
