@@ -76,7 +76,7 @@ the lane's time.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 16252fa (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine), 2,714 s in all: `make -j4 test` passed beside the sign-off (886 pytest tests, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 55 items (2,437 s), its faults check caught all six planted faults (248 s), and signoff/pending is empty. With nothing beside the clone its lock check had nothing to compare; `signoff lock` in the working tree beside shared/ printed LOCK PASS the same day. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
+From `.ci/run` on a clean clone of commit c977df0 (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine), 2,516 s in all: `make -j4 test` passed beside the sign-off (886 pytest tests, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 55 items (2,276 s), its faults check caught all six planted faults (218 s), and signoff/pending is empty. With nothing beside the clone its lock check had nothing to compare; `signoff lock` in the working tree beside shared/ printed LOCK PASS the same day. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
@@ -117,8 +117,8 @@ From `.ci/run` on a clean clone of commit 16252fa (2026-12-22, 8 cores, empty HO
 | interpolator INL, ps (pi_lin) | at most 10 | 0.58 | 1.23 | 0.97 | | met |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
-| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.039 / 0.041 | | | | met |
-| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.157 / 0.023 | | | | met |
+| the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.062 / 0.046 | | | | met |
+| the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.168 / 0.023 | | | | met |
 | derate on both corners, % (flow) | at least 5 | 5 | | | | met |
 | derate of the SDC the flow is given, read without a flow, % (flow_sdc, the project's row) | at least 5 | 5 | | | | met |
 | stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 233.9 mV, 0.349 pJ/bit) | | | | met |
@@ -142,12 +142,12 @@ the 10 million aimed at.
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt in the same lane bench: every code
 and the training state against link time, 46.6 us to done) come from the tt lane bench of the clean-clone CI run
-of 16252fa (`.ci/run`, 2026-12-22), drawn by `make plots LANE_RUN=<that run's lane folder at tt>`
+of c977df0 (`.ci/run`, 2026-12-22), drawn by `make plots LANE_RUN=<that run's lane folder at tt>`
 (scripts/plot_eye.py, scripts/plot_train_trace.py).
 `plots/channel_loss.png` comes from no CI run: it is the committed bench channel's loss at 20 cm
 (benches/channel.spice, an ngspice `.ac` run of its RLGC ladder between 50 ohm a side), drawn by `make plots`
 (scripts/plot_channel.py) and committed with that script in commit 2687db1 (2026-12-18); the ladder's values at 20 cm
-have not changed since, and drawn again from the run of 16252fa it came out byte for byte the same.
+have not changed since, and drawn again from the run of c977df0 it came out byte for byte the same.
 
 ## The model against the circuit
 
@@ -174,7 +174,7 @@ training's start and every Cs that its adaptation probed, compared over one PRBS
 first 44 UI (fe_agreement, at most 5 % rms of that Cs's main cursor); the latch's threshold at 8 DAC codes off
 the table, both signs (latch_threshold_agreement, at most 2 mV); and the training from reset with the bench
 clocks 0 to 7 eighths of a UI later (train_time_phase0 to 7, each within the specification's 1.5 ms). From the
-model benches of the CI run of 16252fa (2026-12-22; model against schematic netlists):
+model benches of the CI run of c977df0 (2026-12-22; model against schematic netlists):
 
 | check (model bench) | tt | ss | ff |
 |---|---|---|---|
@@ -345,27 +345,27 @@ the slice, and a 5 % derate early and late at both corners. The flow bench (`ben
 design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
 that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
 flow used (the bench flow_sdc, `benches/flow.py --sdc-only`, reads the same derate from the SDC that the flow is
-given, without a flow: the planted derate slip's bench). From the CI run of 16252fa (its flow bench folder; the logic with INIT's reset Cs at 8 and alpha's jump in background, with the settings of flow/config.mk for the flow's run time: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route, no stage reports, no timing repair after the clock tree or the global route, the detailed router's schedule without its passes 1 and 2 and its first two passes on clips of 14 global-route cells; docs/failures.md):
+given, without a flow: the planted derate slip's bench). From the CI run of c977df0 (its flow bench folder; the logic with INIT's reset Cs at 8, alpha's jump in background and the error counter's and dLev loop's sums arranged for the word's 1 ns (docs/logic.md, section deser), with the settings of flow/config.mk for the flow's run time: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route, no stage reports, no timing repair after the clock tree or the global route, the detailed router's schedule without its passes 1 and 2 and its first two passes on clips of 14 global-route cells; docs/failures.md):
 
 | figure (flow) | value | row |
 |---|---|---|
 | route violations (5_route_drc.rpt) | 0 | flow_violations, at most 0: met |
-| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.0389 / 0.0407 | flow_setup_slow, flow_hold_slow, at least 0: met |
-| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1573 / 0.0230 | flow_setup_fast, flow_hold_fast, at least 0: met |
+| worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.0618 / 0.0455 | flow_setup_slow, flow_hold_slow, at least 0: met |
+| worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1681 / 0.0231 | flow_setup_fast, flow_hold_fast, at least 0: met |
 | derate early and late, read from the SDC the flow used, % | 5 | flow_derate, at least 5: met |
 | derate early and late of the SDC the flow is given, without a flow (flow_sdc) | 5 | flow_derate_sdc, at least 5: met |
-| cell area, um^2 (6_report.log) | 1,741 | |
+| cell area, um^2 (6_report.log) | 1,731 | |
 | utilisation, % | 44 | |
-| standard cells (fill and tap cells excluded) | 13,734 | |
-| die | 67.1 x 67.1 um | |
-| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.18 / 3.18 mW | |
-| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 31.3 min (31.7 for the bench, 2,143 s of CPU; 56.5 min in the run of ba4f6a4) | |
+| standard cells (fill and tap cells excluded) | 13,640 | |
+| die | 67.0 x 67.0 um | |
+| power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.17 / 3.17 mW | |
+| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 30.1 min for the bench, 1,858 s of CPU (56.5 min in the run of ba4f6a4) | |
 | the flow alone on 8 threads (`make flow` at 5cdf1d3, 2026-12-21, the unit tests and model runs beside it for about its first ten minutes) | 15.8 min (16.3 for the bench; 13.0 min at d98edfb on the smaller logic, 16.3 on 2026-12-20 and 19.4 before the routing settings) | |
 
 ![The routed logic](plots/logic_layout.png)
 
 `plots/logic_layout.png`: the routed block from the flow's 6_final.gds, drawn with KLayout's Python module
-(scripts/plot_layout.py on the 6_final.gds of the CI run of 16252fa; `make layout-plot` draws it from `make flow`'s run). The
+(scripts/plot_layout.py on the 6_final.gds of the CI run of c977df0; `make layout-plot` draws it from `make flow`'s run). The
 logic's layout claims no LVS row: OpenROAD-flow-scripts' `make lvs` does not run as installed here (on asap7 its netlist step stops with `can't read "::env(CDL_FILE)"`, and the platform gives no LVS rule
 deck), so the routed block is judged by the detailed router's violation count and its timing alone. The bus's
 input delay is an assumption (0.6 of the ck2 period at most, 125 ps at least: the demux's clock to q at ss taken
@@ -380,8 +380,8 @@ a crash is no catch. Each is aimed at the shortest bench and the fewest corners 
 row at every corner of the row, one corner after another, so the interpolator slips and the reset slip have rows
 of the project's at one corner (train_time_tt, pi_step_tt, reset_alone: the specification's rows narrowed, on the
 same benches, the reset test alone on a bench of its own), and the derate slip a row of the project's on a bench
-that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 16252fa, which
-caught all six (248 s):
+that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of c977df0, which
+caught all six (218 s):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
@@ -406,7 +406,7 @@ over corners with their limits, ports and supplies, the register map (read from 
 layout, the trained codes, then the run's whole table (every row at each corner with its limit, source and status)
 and what is not met. It formats the run's report and the benches' summaries and judges nothing; a figure missing
 from the run is printed as "not in this run". The committed one is written from the folder of the CI run of
-16252fa (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=16252fa DATE=2026-12-22`), as is `plots/jtol.png`
+c977df0 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=c977df0 DATE=2026-12-22`), as is `plots/jtol.png`
 (jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders);
 `plots/logic_layout.png` is drawn from that run's 6_final.gds (scripts/plot_layout.py) and `plots/bathtub_ss.png`
 from its ss lane bench's bathtub.csv (scripts/plot_bathtub.py). That run had nothing beside its clone, so its
@@ -414,51 +414,51 @@ lock check is not applicable in the datasheet's verdict line (section Results).
 
 ## Cost of a run
 
-The clean-clone CI run of 16252fa (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing
-else running on the machine) took **2,714 s (45.2 minutes)**: install, set-up and netlists under a minute; `signoff
-run -j 32` its spec check 2,437 s for **18,792 core-seconds** (the CTLE decks' CPU not recorded) and its faults
-check 248 s for 1,405; `make -j4 test` ran beside the spec check at nice -10 and passed (its pytest part 214 s).
-**That is under the 60 minutes aimed at, and misses the specification's aim of 30 minutes by 15** (1.5 times it).
+The clean-clone CI run of c977df0 (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing
+else running on the machine) took **2,516 s (41.9 minutes)**: install, set-up and netlists under a minute; `signoff
+run -j 32` its spec check 2,276 s for **17,582 core-seconds** (the CTLE decks' CPU not recorded) and its faults
+check 218 s for 1,310; `make -j4 test` ran beside the spec check at nice -10 and passed (its pytest part 206 s).
+**That is under the 60 minutes aimed at, and misses the specification's aim of 30 minutes by 12** (1.4 times it).
 The run of ba4f6a4 took 3,925 s for 26,479 core-seconds, but the machine's pace differed between the two: the
-interpolator decks, unchanged but for the latch's clock-pin load, took 221 to 229 s of CPU each here against 541
-to 562 there, the flow 2,143 s against 3,998 and the logic bench 99 against 211, so most of the drop is the
+interpolator decks, unchanged but for the latch's clock-pin load, took 224 to 231 s of CPU each here against 541
+to 562 there, the flow 1,858 s against 3,998 and the logic bench 102 against 211, so most of the drop is the
 machine's, not the work's. From the run's folders (`make timeline RUN=<its build/signoff/stabaud>`:
 scripts/costed.py writes each command bench's start, end, wall and CPU into its folder; the CPU of a bench counts
 every process under it):
 
 | runs (spec check) | start, min | end, min | wall, min | CPU, s each |
 |---|---|---|---|---|
-| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.4 to 1.4 | 0.4 to 1.4 | |
-| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.1 | 0.1 | 1 |
-| logic | 0 | 7.8 | 7.8 | 99 |
-| latch_offset at tt, ss, ff | 0 | 12.3 to 12.8 | 12.3 to 12.8 | 117 to 120 |
-| pi_lin at tt, ss, ff | 0 | 12.0 to 12.5 | 12.0 to 12.5 | 221 to 229 |
-| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 22.8 to 24.1 | 22.8 to 24.1 | 259 to 295 |
-| flow | 0 | 31.7 | 31.7 | 2,143 |
-| lane at tt 20 Gb/s, ss wires 2x, ss, ff, tt | 0 | 32.7 to 36.0 | 32.7 to 36.0 | 1,344 to 1,622 |
-| model at ss, tt, ff (at nice 5) | 0 | 40.1 to 40.6 | 40.1 to 40.6 | 2,266 to 2,411 |
+| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.3 to 1.3 | 0.3 to 1.3 | |
+| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.1 to 0.2 | 0.1 to 0.2 | 1 |
+| logic | 0 | 8.0 | 8.0 | 102 |
+| latch_offset at tt, ss, ff | 0 | 12.1 to 13.2 | 12.1 to 13.2 | 116 to 127 |
+| pi_lin at tt, ss, ff | 0 | 11.9 to 12.2 | 11.9 to 12.2 | 224 to 231 |
+| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 22.3 to 23.6 | 22.3 to 23.6 | 258 to 290 |
+| flow | 0 | 30.1 | 30.1 | 1,858 |
+| lane at tt 20 Gb/s, ss wires 2x, ss, ff, tt | 0 | 31.6 to 34.3 | 31.6 to 34.3 | 1,333 to 1,588 |
+| model at ss, tt, ff (at nice 5) | 0 | 37.4 to 37.9 | 37.4 to 37.9 | 1,983 to 2,145 |
 
 | runs (faults check) | start, min | end, min | wall, min | CPU, s |
 |---|---|---|---|---|
-| fault_logic_reset: reset | 40.7 | 40.7 | 0.0 | 1 |
-| fault_layout: flow_sdc | 40.7 | 40.7 | 0.0 | 1 |
-| fault_circuit: ctle_ac at tt, ss, ff | 40.7 | 40.7 to 40.8 | 0.0 to 0.1 | |
-| fault_circuit_pi_bits: pi_lin at tt | 40.7 | 42.2 | 1.5 | 176 |
-| fault_logic: logic | 40.7 | 42.7 | 2.0 | 145 |
-| fault_circuit_model: model at tt | 40.7 | 44.7 | 4.0 | 1,082 |
+| fault_logic_reset: reset | 38.0 | 38.0 | 0.0 | 1 |
+| fault_layout: flow_sdc | 38.0 | 38.0 | 0.0 | 1 |
+| fault_circuit: ctle_ac at tt, ss, ff | 38.0 | 38.1 | 0.0 to 0.1 | |
+| fault_circuit_pi_bits: pi_lin at tt | 38.0 | 39.6 | 1.6 | 187 |
+| fault_logic: logic | 38.0 | 40.1 | 2.1 | 151 |
+| fault_circuit_model: model at tt | 38.0 | 41.6 | 3.5 | 970 |
 
-- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 18,792
-  core-seconds are 39.2 minutes of eight cores against its 40.6 of wall. The model benches end last: each makes
-  two block-run sets (the corner's, 1,101 to 1,137 s of ngspice CPU, and the drift ramp's ends at Cs 0 to one
-  above the trained one, 1,121 to 1,246 s), then checks its front end and latch threshold on transistors and runs
+- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 17,582
+  core-seconds are 36.6 minutes of eight cores against its 37.9 of wall. The model benches end last: each makes
+  two block-run sets (the corner's and the drift ramp's ends at Cs 0 to one above the trained one; in the run of
+  16252fa, on the same decks, 1,101 to 1,137 s and 1,121 to 1,246 s of ngspice CPU), then checks its front end and latch threshold on transistors and runs
   the model (66.5 s of the model's own CPU at tt, the jitter search 36.5 s of it, the eight phases' trainings
   under 1 s each).
-- A lane bench's corner set took 993 to 1,130 s of ngspice CPU; of its runs' wall, summed, the front-end fit's
+- A lane bench's corner set took 993 to 1,130 s of ngspice CPU in the run of 16252fa; of its runs' wall, summed, the front-end fit's
   runs take about 75 %, the interpolator's code decks 8 %, the latch searches 11 %.
-- The faults check's critical path is the interpolator fault's model bench at tt, 4.0 minutes.
+- The faults check's critical path is the interpolator fault's model bench at tt, 3.5 minutes.
 - At the pace of the run of ba4f6a4 (about 1.9 to 2.4 times these CPU figures on the unchanged decks and the
-  flow) this run's work would take roughly 85 to 105 minutes: under CI's 120 with little to spare, over the 60
-  aimed at. The machine's pace, not this run's 45 minutes, is what a landing has to plan for. What it costs in core-seconds,
+  flow) this run's work would take roughly 80 to 100 minutes: under CI's 120 with little to spare, over the 60
+  aimed at. The machine's pace, not this run's 42 minutes, is what a landing has to plan for. What it costs in core-seconds,
   not the slots, decides that; on a machine of two cores it would take about four times as long.
 
 ## Run it

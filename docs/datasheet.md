@@ -2,7 +2,7 @@
 
 # Stabaud datasheet
 
-Every figure below is from one sign-off run (commit 16252fa, date 2026-12-22; `SIGNOFF PASS stabaud: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`), named in the section The sign-off run. Each row says whether its figure comes from the transistor schematics (no layout is extracted), the real-number model around the real logic, or the logic's OpenROAD flow.
+Every figure below is from one sign-off run (commit c977df0, date 2026-12-22; `SIGNOFF PASS stabaud: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`), named in the section The sign-off run. Each row says whether its figure comes from the transistor schematics (no layout is extracted), the real-number model around the real logic, or the logic's OpenROAD flow.
 
 ## What it is
 
@@ -34,7 +34,7 @@ Modes, the register map's CTRL.mode: 0 train then background, 1 train then hold,
 | SETTLE: final CDR settle | 3 | as ACQ | TO_SETTLE (50,000 words, 100 us) |
 | VERIFY: error-free check on the training PRBS | 4 | checker locked with no error for VERIFY_WORDS words in a row (an error or loss of lock restarts the window) | TO_VERIFY (200,000 words, 400 us) |
 
-Training time (the project's row train_time_design: at most 100 us from reset at every corner, in the model bench; the specification's 1.5 ms stays): ACQ and SETTLE take at least MIN_WORDS (1024 words, 2.0 us) and end on the first lock window that passes (1024 words); ADAPT probes only the Cs that can decide something (section adapt); VERIFY needs VERIFY_WORDS = 4096 error-free words (131,072 bits, 8.2 us) out of reset. Why 4096: VERIFY catches a lane that trained wrong, not a low error rate. A lane at a BER of 1e-4 passes it with a probability of exp(-13.1) = 2e-6, one at 3e-5 with 0.02, and zero errors in 131,072 bits bound the BER under 2.3e-5 at 95 % confidence; the 1e-6 of the jitter tolerance would need 3e6 error-free bits (188 us) for the same confidence, beyond the row, and the drift ramps count 1e7 bits each. (16384 words before, 32.8 us, bounded 5.7e-6 for four times the time.) On the model, seed 1, PRBS7, 2026-12-21 (model, not transistors):
+Training time (the project's row train_time_design: at most 100 us from reset at every corner, in the model bench; the specification's 1.5 ms stays): ACQ and SETTLE take at least MIN_WORDS (1024 words, 2.0 us) and end on the first lock window that passes (1024 words); ADAPT probes only the Cs that can decide something (section adapt); VERIFY needs VERIFY_WORDS = 4096 error-free words (131,072 bits, 8.2 us) out of reset. Why 4096: VERIFY catches a lane that trained wrong, not a low error rate. A lane at a BER of 1e-4 passes it with a probability of exp(-13.1) = 2e-6, one at 3e-5 with 0.02, and zero errors in 131,072 bits bound the BER under 2.3e-5 at 95 % confidence; the 1e-6 of the jitter tolerance would need 3e6 error-free bits (188 us) for the same confidence, beyond the row, and the drift ramps count 1e7 bits each. (16384 words before, 32.8 us, bounded 5.7e-6 for four times the time.) From the model benches of the clean-clone CI run of c977df0 (2026-12-22; seed 1, PRBS7; the model on block runs at each corner, not transistors; README, section Results):
 
 ## Key figures
 
@@ -57,10 +57,10 @@ Min and max over the points at which sign-off judged the row (the point in brack
 | data-latch offset, 1-sigma | 3.459 (ff) | 3.578 | 3.825 (ss) | mV | at most 4 | schematic | `latch_offset_sigma` |
 | interpolator worst step | 4.193 (ss) | 4.671 | 5.576 (ff) | ps | at most 9 | schematic | `pi_step` |
 | interpolator INL | 0.5808 (tt) | 0.5808 | 1.230 (ss) | ps | at most 10 | schematic | `pi_inl` |
-| logic: setup slack, slow corner | 0.0389 (tt) | 0.0389 | 0.0389 (tt) | ns | at least 0 | flow | `flow_setup_slow` |
-| logic: hold slack, slow corner | 0.0407 (tt) | 0.0407 | 0.0407 (tt) | ns | at least 0 | flow | `flow_hold_slow` |
-| logic: setup slack, fast corner | 0.1573 (tt) | 0.1573 | 0.1573 (tt) | ns | at least 0 | flow | `flow_setup_fast` |
-| logic: hold slack, fast corner | 0.023 (tt) | 0.023 | 0.023 (tt) | ns | at least 0 | flow | `flow_hold_fast` |
+| logic: setup slack, slow corner | 0.0618 (tt) | 0.0618 | 0.0618 (tt) | ns | at least 0 | flow | `flow_setup_slow` |
+| logic: hold slack, slow corner | 0.0455 (tt) | 0.0455 | 0.0455 (tt) | ns | at least 0 | flow | `flow_hold_slow` |
+| logic: setup slack, fast corner | 0.1681 (tt) | 0.1681 | 0.1681 (tt) | ns | at least 0 | flow | `flow_setup_fast` |
+| logic: hold slack, fast corner | 0.0231 (tt) | 0.0231 | 0.0231 (tt) | ns | at least 0 | flow | `flow_hold_fast` |
 
 ![Jitter tolerance against frequency, model](../plots/jtol.png)
 
@@ -163,12 +163,12 @@ The logic through the kit's stock OpenROAD flow (flow bench, spec/flow/tt/flow_s
 
 | figure | value |
 |---|---|
-| cell area, um^2 | 1,741 |
+| cell area, um^2 | 1,731 |
 | utilisation, % | 44 |
-| standard cells, fill and tap cells excluded | 13,734 |
-| instances, fill and tap cells included | 39,222 |
-| power at the slow corner, mW (ck2 at 2 GHz, clk_word at 500 MHz, default activity) | 2.18 |
-| power at the fast corner, mW (ck2 at 2 GHz, clk_word at 500 MHz, default activity) | 3.18 |
+| standard cells, fill and tap cells excluded | 13,640 |
+| instances, fill and tap cells included | 38,752 |
+| power at the slow corner, mW (ck2 at 2 GHz, clk_word at 500 MHz, default activity) | 2.17 |
+| power at the fast corner, mW (ck2 at 2 GHz, clk_word at 500 MHz, default activity) | 3.17 |
 
 ![The routed logic](../plots/logic_layout.png)
 
@@ -189,7 +189,7 @@ The codes the logic trained on the model at each point: the lane bench's are the
 
 ## The sign-off run
 
-The run: commit 16252fa, date 2026-12-22, the clean-clone CI run of 16252fa, 2026-12-22; its folder `build/signoff/stabaud`; its verdict line, from report.json: `SIGNOFF PASS stabaud: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`.
+The run: commit c977df0, date 2026-12-22, the clean-clone CI run of c977df0, 2026-12-22; its folder `build/signoff/stabaud`; its verdict line, from report.json: `SIGNOFF PASS stabaud: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`.
 
 Every row of the run's spec check in sign-off's order: its limit, its value at each corner (other conditions in brackets; –: not judged there), the worst (report.json's figure), the source of the figure and sign-off's status ("on the schematic": the bench ran its cells from their schematics, as the model bench's block runs do).
 
@@ -219,10 +219,10 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | a channel lossier than the equaliser can meet: the sequencer times out and flags failure (`logic_lossy_channel`) | at least 1 | flag | 1 | – | – | 1 (tt) | model | met |
 | outputs unknown after reset in Icarus (`logic_reset`) | at most 0 | outputs | 0 | – | – | 0 (tt) | model | met |
 | the logic through the stock OpenROAD flow: routing violations (`flow_violations`) | at most 0 | violations | 0 | – | – | 0 (tt) | flow | met |
-| worst setup slack at the slow corner, 5 % derate (`flow_setup_slow`) | at least 0 | ns | 0.0389 | – | – | 0.0389 (tt) | flow | met |
-| worst hold slack at the slow corner, 5 % derate (`flow_hold_slow`) | at least 0 | ns | 0.0407 | – | – | 0.0407 (tt) | flow | met |
-| worst setup slack at the fast corner, 5 % derate (`flow_setup_fast`) | at least 0 | ns | 0.1573 | – | – | 0.1573 (tt) | flow | met |
-| worst hold slack at the fast corner, 5 % derate (`flow_hold_fast`) | at least 0 | ns | 0.023 | – | – | 0.023 (tt) | flow | met |
+| worst setup slack at the slow corner, 5 % derate (`flow_setup_slow`) | at least 0 | ns | 0.0618 | – | – | 0.0618 (tt) | flow | met |
+| worst hold slack at the slow corner, 5 % derate (`flow_hold_slow`) | at least 0 | ns | 0.0455 | – | – | 0.0455 (tt) | flow | met |
+| worst setup slack at the fast corner, 5 % derate (`flow_setup_fast`) | at least 0 | ns | 0.1681 | – | – | 0.1681 (tt) | flow | met |
+| worst hold slack at the fast corner, 5 % derate (`flow_hold_fast`) | at least 0 | ns | 0.0231 | – | – | 0.0231 (tt) | flow | met |
 | on-chip variation derate applied to both corners (`flow_derate`) | at least 5 | % | 5 | – | – | 5 (tt) | flow | met |
 | stretch: PRBS7 errors at 20 Gb/s, typical corner (transistors) (`prbs_20g`) | at most 0 | bits | 0 (gbps=20) | – | – | 0 (tt gbps=20) | schematic | met on the schematic (stretch: gates nothing) |
 | stretch: energy per bit, stretch (transistors) (`energy_stretch`) | at most 0.7 | pJ/bit | 0.3796 | – | – | 0.3796 (tt) | schematic | met on the schematic (stretch: gates nothing) |

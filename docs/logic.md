@@ -110,7 +110,7 @@ lane that trained wrong, not a low error rate. A lane at a BER of 1e-4 passes it
 exp(-13.1) = 2e-6, one at 3e-5 with 0.02, and zero errors in 131,072 bits bound the BER under 2.3e-5 at 95 %
 confidence; the 1e-6 of the jitter tolerance would need 3e6 error-free bits (188 us) for the same confidence,
 beyond the row, and the drift ramps count 1e7 bits each. (16384 words before, 32.8 us, bounded 5.7e-6 for four
-times the time.) From the model benches of the clean-clone CI run of 16252fa (2026-12-22; seed 1, PRBS7; the model
+times the time.) From the model benches of the clean-clone CI run of c977df0 (2026-12-22; seed 1, PRBS7; the model
 on block runs at each corner, not transistors; README, section Results):
 
 | run (model bench) | train_us | ACQ, ADAPT, SETTLE, VERIFY, us | Cs probed | Cs, alpha, pii, pia, dLev |
