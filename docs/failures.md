@@ -1334,8 +1334,9 @@ Real-number model on the committed tt set, seed 1, mode train, run outside sign-
   trial of 0.625 UIpp at 40 MHz ended: the eye's change fell across two measurements (Vamp / 2 from above 53 to 49
   to 45), and alpha, moved to 2 codes short of 49, was 6 off 45. Alpha moved onto Vamp / 2 instead of 2 codes
   short of it (model runs on that run's parameter sets): the search at ss passed, but at ff the drift ramp down
-  fired it 19 times: there alpha 48 and 49 give Vamp / 2 of 53 and 47 (the lock point moves with alpha), and a
-  jump onto the target alternated between them. Both were dropped.
+  fired it 19 times: there alpha stepped between 48 and 49 every cycle with the dLev code near 93 and 104 (the
+  lock point moves with alpha), and once a jump came, alpha 47 read Vamp / 2 = 53 and alpha 53 read 47, so jumps onto
+  the target alternated between them. Both were dropped.
 - Fix: the same results each word, with less logic after the word (rtl/prbs_check.sv, rtl/dlev_loop.sv). The
   checker adds the word's count to the low 6 bits of its counter only; the carry selects the high 26 bits plus 1,
   and with them all ones it saturates, both from the counter alone; the popcount is a balanced tree. The dLev loop
