@@ -1,6 +1,6 @@
 """Each command bench that reads SIGNOFF_* (through python/stabaud/signoff_env.py) stops with the variable named
-and no figure when one is missing, garbled or names no file: the latch offset, interpolator, DFE timing and
-model benches, run as sign-off runs them."""
+and no figure when one is missing, garbled or names no file: the latch offset, interpolator linearity and code-change,
+DFE timing and model benches, run as sign-off runs them."""
 
 import os
 import re
@@ -34,8 +34,8 @@ def files(tmp_path):
             "WSCALE": "1", "SIGVT_FIN": "0.026", "PROCESS": "tt", "TEMP": "25"}
 
 
-@pytest.mark.parametrize("script, code", [("latch_offset.py", 2), ("pi_lin.py", 2), ("dfe_timing.py", 1),
-                                          ("model.py", 2)])
+@pytest.mark.parametrize("script, code", [("latch_offset.py", 2), ("pi_lin.py", 2), ("pi_change.py", 2),
+                                          ("dfe_timing.py", 1), ("model.py", 2)])
 def test_missing_variables_are_named(tmp_path, script, code):
     r = bench(script, tmp_path)
     assert r.returncode == code
@@ -51,7 +51,8 @@ def test_garbled_number_is_named(tmp_path, script, code, name):
     assert not FIGURE.search(r.stdout) and not FIGURE.search(r.stderr)
 
 
-@pytest.mark.parametrize("script, code", [("latch_offset.py", 2), ("pi_lin.py", 2), ("dfe_timing.py", 1)])
+@pytest.mark.parametrize("script, code", [("latch_offset.py", 2), ("pi_lin.py", 2), ("pi_change.py", 2),
+                                          ("dfe_timing.py", 1)])
 def test_missing_file_is_named(tmp_path, script, code):
     r = bench(script, tmp_path, **dict(files(tmp_path), NETLIST=tmp_path / "none.spice"))
     assert r.returncode == code

@@ -1,0 +1,259 @@
+"""Tests of the interpolator code-change bench's library (python/stabaud/pi_change.py, which benches/pi_change.py runs):
+the edge count on synthetic edge trains, the figures, the deck text, and failed runs and files."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+from stabaud import pi_change  # noqa: E402
+
+T = 250e-12          # one period at 16 Gb/s, quarter rate
+LSB = 3.9e-12        # about one code's step
+TC = 10 * T + 100e-12  # the change
+PHASE = 60e-12       # the edges before the change: PHASE + n T
+
+
+def train(step, middle=()):
+    """Rising edges: PHASE + n T up to the change, then `middle` (times after the last edge before, each from
+    that edge), then the grid moved by `step` from the first period after the middle on."""
+    before = PHASE + np.arange(0, 11) * T                 # the last one at 10 T + 60 ps, before TC
+    last = before[-1]
+    middle = [last + m for m in middle]
+    start = (middle[-1] if middle else last) + T + (0 if middle else step)
+    after = start + np.arange(0, 8) * T
+    return np.concatenate([before, middle, after])
+
+
+def count(edges):
+    s, measured, expected, diff, err = pi_change.count_change(edges, TC, T)
+    return s, diff, err
+
+
+# ---- known answers
+
+def test_clean_step_down():
+    s, diff, err = count(train(-LSB))
+    assert s == pytest.approx(-LSB, abs=1e-16)
+    assert diff == 0
+    assert err == pytest.approx(0, abs=1e-16)
+
+
+def test_clean_step_up_keeps_its_sign():
+    s, diff, err = count(train(+LSB))
+    assert s == pytest.approx(+LSB, abs=1e-16)         # a sign slip would give -3.9
+    assert diff == 0
+    assert err == pytest.approx(0, abs=1e-16)
+
+
+def test_lost_edge():
+    s, diff, err = count(train(-LSB, middle=[2 * T - LSB]))   # one period of 2 T - 3.9 ps
+    assert s == pytest.approx(-LSB, abs=1e-16)
+    assert diff == -1
+    assert err == pytest.approx(T - 2 * LSB, abs=1e-16)       # |2T - 3.9 - T| - 3.9: about a period
+
+
+def test_added_edge():
+    s, diff, err = count(train(-LSB, middle=[0.4 * T, T - LSB]))   # an extra edge inside one period
+    assert s == pytest.approx(-LSB, abs=1e-16)
+    assert diff == +1
+    assert err == pytest.approx(0.6 * T - LSB, abs=1e-16)
+
+
+def test_period_error_is_exact():
+    # a step of +3.9 ps made as one period 13.9 ps long and then one 10 ps short: 10 ps beyond the step, not 5 or 20
+    s, diff, err = count(train(+LSB, middle=[T + LSB + 10e-12, 2 * T + LSB]))
+    assert s == pytest.approx(LSB, abs=1e-16)
+    assert diff == 0
+    assert err == pytest.approx(10e-12, abs=1e-16)
+    s, diff, err = count(train(+LSB, middle=[T + LSB + 20e-12, 2 * T + LSB]))
+    assert err == pytest.approx(20e-12, abs=1e-16)             # twice the slip, twice the error
+
+
+@pytest.mark.parametrize("middle", [[1.5 * T], [0.5 * T]])
+def test_half_period_step_either_way_round(middle):
+    # one period of 1.5 T (the step taken late) or of 0.5 T (taken early): both are the step, no edge lost or added
+    s, diff, err = count(train(T / 2, middle=middle))
+    assert abs(s) == pytest.approx(T / 2, abs=1e-16)
+    assert diff == 0
+    assert err == pytest.approx(0, abs=1e-16)
+
+
+def test_a_large_step_that_is_not_half_a_period_still_counts():
+    s, diff, err = count(train(-80e-12, middle=[2 * T - 80e-12]))  # far from T/2: a lost edge is a lost edge
+    assert s == pytest.approx(-80e-12, abs=1e-16)
+    assert diff == -1
+
+
+def test_a_phase_near_the_fold_does_not_break_the_mean():
+    # a step of T/2 - 1 ps, the two settled edges after it jittered by +-1.5 ps: from the last edge before, one
+    # lies past +T/2 and one short of it, whose folded mean would be a step near 0 and a lost edge
+    edges = train(T / 2 - 1e-12, middle=[1.5 * T - 1e-12])
+    edges[12:14] += np.array([+1.5e-12, -1.5e-12])
+    assert np.count_nonzero((edges > TC + 2.2 * T) & (edges < TC + 3.7 * T)) == 2
+    s, diff, err = count(edges)
+    assert abs(s) == pytest.approx(T / 2 - 1e-12, abs=1e-12)
+    assert diff == 0
+
+
+# ---- the figures: sums, signs and worst values in both orders
+
+def result(change, output, diff, err):
+    return pi_change.Result(pi_change.Change(*change), output, 0.0, 0, 0, diff, err)
+
+
+def test_figures_sum_and_split():
+    rows = [result((16, 15, 0), "ck0", -1, 240e-12), result((16, 15, 0), "ck180", -1, 230e-12),
+            result((15, 16, 0), "ck0", +1, 5e-12), result((8, 7, 3), "ck0", 0, 1e-12)]
+    f = pi_change.figures(rows)
+    assert f["edges_lost_added"] == 3
+    assert f["edges_lost"] == 2
+    assert f["edges_added"] == 1
+    assert f["changes"] == 3
+    assert f["period_error"] == pytest.approx(240e-12)
+    assert f["period_error_down"] == pytest.approx(240e-12)
+    assert f["period_error_up"] == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_worst_in_both_orders(order):
+    rows = [result((32, 31, 1), "ck0", 0, 7e-12), result((32, 31, 1), "ck180", 0, 12e-12),
+            result((31, 32, 1), "ck0", 0, 3e-12), result((31, 32, 1), "ck180", 0, 9e-12),
+            result((8, 7, 1), "ck0", 0, 30e-12)][::order]
+    f = pi_change.figures(rows)
+    assert f["period_error"] == pytest.approx(30e-12)           # inside a quadrant: in the worst of all
+    assert f["period_error_down"] == pytest.approx(12e-12)      # but not in those across a boundary
+    assert f["period_error_up"] == pytest.approx(9e-12)
+
+
+def test_changes_are_a_continuous_path():
+    every = pi_change.changes()
+    assert len(every) == 80
+    assert len(set(every)) == 80
+    chunks = pi_change.chunks()
+    assert len(chunks) == 10 and all(len(c) == 8 for c in chunks)
+    for chunk in chunks:
+        assert all(a.end == b.start for a, b in zip(chunk, chunk[1:]))
+    for (a, b) in pi_change.PAIRS:
+        for k in range(8):
+            i = every.index(pi_change.Change(a, b, k))
+            assert every[i + 1] == pi_change.Change(b, a, k)       # back up at the same instant
+    times = pi_change.change_times(chunks[0], T)
+    assert times[0] == pytest.approx(3 * T + 100e-12)
+    assert times[2] - times[0] == pytest.approx(8 * T + T / 8)
+
+
+# ---- the deck
+
+def test_deck_text():
+    chunk = pi_change.chunks()[6]                                  # 0 > 63 and back: every bit changes
+    text = pi_change.deck(chunk, "h.spice", "n.spice", T, "w.txt")
+    lines = text.splitlines()
+    assert "xpii cki_p cki_n ckq_p ckq_n pii0 pii1 pii2 pii3 pii4 pii5 pi_ip pi_in vdd vss pi_slice" in lines
+    for load in ("cw_ck0 ck0 0 '8*", "cw_ck180 ck180 0 '8*", "cw_pi_ip pi_ip 0 '2*", "cw_pi_in pi_in 0 '2*",
+                 "cw_cki_p cki_p 0 '3*", "cw_ckq_n ckq_n 0 '3*", "cw_pii5 pii5 0 'cw_route", "cw_s2p s2p 0 '2*",
+                 "cw_sd3 sd3 0 '2*"):
+        assert any(line.startswith(load) for line in lines), load
+    for cell in ("xcb0 pi_ip ck0 vdd vss clkbuf", "xcb180 pi_in ck180 vdd vss clkbuf",
+                 "xdiv ck0 ck180 s2p s2n m2p m2n vdd vss div2", "vcm dcm 0 '0.5*vdd/0.7'"):
+        assert cell in lines
+    assert "tran 2p" in text and "wrdata w.txt v(cki_p) v(ck0) v(ck180)" in text and pi_change.DONE in text
+    times = pi_change.change_times(chunk, T)
+    for bit in range(6):
+        pts = pi_change.code_pwl(chunk, times, bit)
+        ramps = [(t1 - t0) for (t0, v0), (t1, v1) in zip(pts, pts[1:]) if v0 != v1]
+        assert len(ramps) == len(chunk)                         # every change moves every bit
+        assert ramps == pytest.approx([20e-12] * len(chunk), abs=1e-18)
+
+
+def test_bits_that_do_not_change_stay_put():
+    chunk = pi_change.chunks()[0]                                  # 16 <> 15: bits 0 .. 4 change, bit 5 stays 0
+    times = pi_change.change_times(chunk, T)
+    assert pi_change.code_pwl(chunk, times, 5) == [(0.0, 0)]
+    assert len(pi_change.code_pwl(chunk, times, 4)) == 1 + 2 * len(chunk)
+    text = pi_change.deck(chunk, "h.spice", "n.spice", T, "w.txt")
+    assert "vc5 sc5 0 pwl(0.000000e+00 0)" in text
+    chunk = pi_change.chunks()[8]                                  # 8 <> 7: bits 4 and 5 stay 0
+    assert pi_change.code_pwl(chunk, pi_change.change_times(chunk, T), 4) == [(0.0, 0)]
+
+
+def test_deck_refuses_a_code_path_that_jumps():
+    chunk = [pi_change.Change(16, 15, 0), pi_change.Change(16, 15, 1)]
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.deck(chunk, "h", "n", T, "w.txt")
+
+
+# ---- failed runs, missing or garbled files
+
+def write_wave(path, rows, names=pi_change.COLUMNS):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
+
+
+def test_read_a_good_file(tmp_path):
+    rows = np.column_stack([np.arange(20) * 1e-12, np.zeros((20, 3))])
+    write_wave(tmp_path / "w.txt", rows)
+    assert pi_change.read(tmp_path / "w.txt").shape == (20, 4)
+
+
+def test_missing_or_garbled_waveform_raises(tmp_path):
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.read(tmp_path / "none.txt")
+    (tmp_path / "g.txt").write_text(" ".join(pi_change.COLUMNS) + "\n1 2 x 4\n")
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.read(tmp_path / "g.txt")
+    (tmp_path / "e.txt").write_text(" ".join(pi_change.COLUMNS) + "\n")
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.read(tmp_path / "e.txt")
+    rows = np.column_stack([np.arange(20) * 1e-12, np.zeros((20, 3))])
+    rows[5, 2] = np.nan
+    write_wave(tmp_path / "n.txt", rows)
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.read(tmp_path / "n.txt")
+    write_wave(tmp_path / "c.txt", rows[:, :3], names=pi_change.COLUMNS[:3])
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.read(tmp_path / "c.txt")
+
+
+def test_unfinished_or_failed_log_raises():
+    pi_change.check_log(f"No. of Data Rows : 9746\n{pi_change.DONE}\n")
+    with pytest.raises(pi_change.PiChangeError, match="did not finish"):
+        pi_change.check_log("No. of Data Rows : 9746\n")
+    with pytest.raises(pi_change.PiChangeError, match="failed"):
+        pi_change.check_log(f"Error: timestep too small\n{pi_change.DONE}\n")
+
+
+def test_no_settled_edge_raises():
+    edges = train(-LSB)
+    with pytest.raises(pi_change.PiChangeError, match="before"):
+        pi_change.count_change(edges[edges > TC], TC, T)
+    with pytest.raises(pi_change.PiChangeError, match="after"):
+        pi_change.count_change(edges[edges < TC + 2 * T], TC, T)
+    with pytest.raises(ValueError):
+        pi_change.count_change([np.nan, 1e-9], TC, T)
+
+
+def test_count_deck_of_a_flat_output_raises():
+    t = np.linspace(0, 10e-9, 2001)
+    data = np.column_stack([t, np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)])
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.count_deck(data, pi_change.chunks()[0], 0.7, T)
+
+
+def test_bench_refuses_a_netlist_without_its_cells(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param gbps=16\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pi_slice a b\n.ends pi_slice\n")      # wrong ports, and no clkbuf .. div2
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run([sys.executable, str(ROOT / "benches" / "pi_change.py")], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 1
+    assert "pi_slice" in r.stderr
+    assert not re.search(r"(?m)^\s*\w+\s*=", r.stdout)
+    assert not list(tmp_path.glob("*.sp"))                          # no deck run

@@ -1351,3 +1351,49 @@ Real-number model on the committed tt set, seed 1, mode train, run outside sign-
   paths now have +0.179 ns (u_dlev.acc), +0.267 (u_prbs) and +0.272 (u_adapt); the worst setup path is the reset
   synchroniser's ck2 sample of clk_word at +0.0618 ns (+0.1206 ns in the failed run, +0.0707 with the registered
   words).
+
+### pi_slice: an edge lost when the code steps down across a quadrant boundary (2026-12-22)
+Figures from the code-change bench (benches/pi_change.py) run outside sign-off and from scratch decks of the same
+circuit and loads (the data interpolator on its line in rx_slice, its clock buffers, four latches, two selectors'
+retiming latches and the divider on ck0 and ck180), schematic netlists, unless marked.
+- What failed: on the interpolator of 710af1f (`signoff sim` of pi_change at tt) 28 edges were lost: 14 of the 32
+  steps of one code down across a quadrant boundary (16 -> 15, 32 -> 31, 48 -> 47, 0 -> 63, each at eight
+  instants over the period) lost one edge of ck0 and one of ck180 (a period of about 496 ps); no step up and no
+  step inside a quadrant lost one. A scan of 16 instants of 16 -> 15 lost an edge at 6 of them at tt and at 12 at
+  ss. The background CDR makes exactly these steps, continually while it dithers at a boundary. pi_lin measures
+  settled delays, every lane holds its codes and the model moves to a new code at once, so no bench had changed a
+  code while the interpolator ran.
+- Cause: the quadrant mux and the unit switches took a new code at whatever instant it came, while each
+  integrator precharges while both of its muxed phases are low and integrates from them. A step down across a
+  boundary moves the pair, and with it the precharge window, 62.5 ps earlier: a change in or just before the new
+  window left the node without its precharge or cut it, the comparator made no pulse and the output latch lost an
+  edge. With the code lines driven by ideal sources, switched x ps after the old lead line's rising edge, 16 -> 15
+  lost no edge for x from 80 to 150 ps at tt and from 90 to 120 ps at ss, and the same 125 ps later: the two
+  integrators run half a period apart, and the instants that suit both are the overlap of their windows.
+- Tried, not kept: (1) one 6-bit register for both integrators (264 devices), clocked as the lag line rises, its
+  slave on two rails so that a bit's two lines switch together: no edge lost at tt, ss or ff in the code-step
+  decks, but at ss only in a narrow range of its delay (3 fF more on its clocks, about 6 ps later, lost edges),
+  and with a one-rail slave (kb an inverter after k) edges were lost at ss. (2) A register for each integrator
+  clocked at its lead line's rising edge, the code 40 to 48 ps after it at ss: every step down across a
+  boundary at ss lost an edge. At the change the lag units' gate line, switched through the muxes from one bench
+  clock to the other, came up about 25 ps late, and the node had not reached the comparator's threshold when the
+  new quadrant's precharge began.
+- Fix: a register for each integrator, clocked as that integrator's lag line rises (pi_slice's text gives the
+  circuit and the sizes): between its lag edge and its lead's falling edge both of its phases are high, and
+  after a step of one code the new pair integrates there too, so no precharge starts or is cut at the change.
+  Each integrator line has a 4:1 mux of its own (the two integrators switch at different instants). 404 devices
+  (148 before). The code-change bench at tt, ss and ff: 0 edges lost or added, the worst period error beyond the
+  step 1.5, 5.6 and 0.1 ps; ss with the wires doubled (a scratch run of the same decks at a 1 ps step): 0 lost,
+  15.0 ps. Steps of 2 and 5 codes across a boundary at ss (4 instants each): 0 lost. At ss the code taken 6 to
+  8 ps later than it is (capacitors added on the register clocks) still lost none, 13 ps later lost 16 of 48; at
+  tt 13 ps and at ff 9 ps later lost none. The interpolator bench's decks outside sign-off: reversals 0 / 0 / 0,
+  worst step 4.41 / 4.16 / 6.06 ps, INL 0.33 / 1.54 / 1.13 ps at tt / ss / ff (4.66 / 4.19 / 5.57 and 0.58 / 1.23
+  / 0.97 before); at ss with the wires doubled 3 reversals at the quadrant changes, the worst -1.54 ps (-0.67
+  before), INL 2.94 ps; the interpolator's power at code 0 397.1 / 359.6 / 430.7 uW (346.7 / 313.0 / 365.5).
+- Not mended: a jump down by several codes across a boundary can need a period shorter than the integrator can
+  finish before the new quadrant's precharge: the code-step decks with jumps, 8 instants each, lost an edge at
+  every instant for 44 -> 20 (24 codes down) at tt, for 22 -> 10 (12 down), 44 -> 20 and 5 -> 60 (9 down) at ss,
+  and for 20 -> 12 and 36 -> 28 (8 down) at ss at 8 of 32 changes; none at ff; no jump up lost one (9, 12, 24 and
+  32 codes). The logic makes such jumps only on the adaptive interpolator (the adaptive phase search moves pia by
+  more than a code, and the logic waits PIA_SETTLE words before it uses the adaptive sampler's decisions) and on
+  pii in frozen mode; the data interpolators move one code a word.

@@ -134,7 +134,11 @@ the +-alpha one.) The +-alpha latches of the slice
 take one instant; the adaptive latch at its dlev threshold takes the same one (not searched at its own). U is the code
 unwrapped: the data I interpolator follows its own code one change at a time (a change from 63 to 0 moves the
 phase one step later, not a period back); the Q interpolator and the adaptive one take the code nearest the I
-code (Q at +16; the adaptive sampler within -32..+31 codes of the data phase).
+code (Q at +16; the adaptive sampler within -32..+31 codes of the data phase). The model's interpolators move to a
+new code at the ck2 edge that registers it (pi_slice_m.sv); the circuit's take it at each integrator's next lag
+edge after the code pins change, within a period (docs/design.md, section Clocks and phases). The model follows
+neither that delay nor the edge that a jump of several codes down can lose there; a step of one code, which is all
+that the data interpolators make in operation, loses none.
 
 ### Latches, selectors, bus
 
