@@ -23,8 +23,8 @@
 //             trained lane): an eye that lost half its height since training. (Not the tracked alpha: the phase
 //             detector locks where the 011 edge crosses alpha, so Vamp at the crossing stays above the current
 //             alpha as long as the CDR holds any lock.)
-//   3 errors  the PRBS checker, while locked, counted errors in at least ERR_WORDS words of a window (16 words
-//             in 8192 bits: a bit error rate of at least 2e-3, far above any error rate a locked lane has)
+//   3 errors  the PRBS checker, while locked, counted errors in at least ERR_WORDS words of a window (8 words
+//             in 8192 bits: a bit error rate of at least 1e-3, far above any error rate a locked lane has)
 // In mode 1 (every code held) the integral and the dLev loop are held too, so only the votes and the checker's
 // errors can show a loss of lock there; background mode (0) sees all four.
 // lol (STATUS.lol) is set on the first cause after done and stays until the next training starts (train_start)
@@ -39,8 +39,12 @@ module lol_mon #(
   parameter int WIN       = 256,
   // at least one vote a word on average (an eighth of what random data gives) for the vote test to judge
   parameter int MIN_VOTES = 256,
-  // words with a checker error in a window that mean a loss of lock
-  parameter int ERR_WORDS = 16,
+  // words with a checker error in a window that mean a loss of lock: 8 (1e-3). At 16 (2e-3) a lane that made 239
+  // errors in 262,752 bits through a jitter trial beyond its tolerance was not flagged, and the loop checks of
+  // DONE went on judging its loops as if in lock (the model's jitter search at ss, 2026-12-22). At 4 the top
+  // testbench (tests/rtl/tb_stabaud_logic.sv) had a loss of lock flagged where its data went back from random
+  // data to PRBS7 and the checker locked again
+  parameter int ERR_WORDS = 8,
   // 400 ppm (twice the specification's offset) moves the phase 0.2 code a word: 51 codes in 256 words
   parameter int FREQ_CODES = 52,
   // sub-window of the held-phase test: 16 words, about 128 votes on random data; a held phase slipping at 100 ppm

@@ -7,7 +7,8 @@ The lane deck (docs/design.md gives the levels and the timing):
     bench quadrature clocks at gbps/4 through 50 ohm -> cki_*, ckq_*
     codes as DC levels through a resistor -> cs*, alpha*, dlev*, dlev_neg, pii*, piq*, pia*
     1 fF on every bus output (d, e, a: the deserialiser's flip-flop inputs) and on ck2_p, ck2_n
-    a power-up state (.ic) for the interpolators' output latches and the divider, which have no reset
+    a power-up state (.ic) for the interpolators' output latches and code registers and the divider, which have
+        no reset
     the slice alone on its own supply source `vdut` (transmitter, clocks and codes have their own sources)
 
 The front-end deck (for the code sweep) keeps the slice's data path up to the slicer input: rx_term, ctle and
@@ -120,9 +121,30 @@ POWER_UP = [("pi_ip", 0), ("pi_in", 1), ("pi_qp", 0), ("pi_qn", 1), ("pi_ap", 0)
             ("s2p", 0), ("s2n", 1), ("m2p", 1), ("m2n", 0), ("sr0", 0), ("sr3", 0)]
 
 
-def power_up_state(vdd):
-    """The .ic line that gives xdut's interpolator output latches and its divider a power-up state."""
-    return ".ic " + " ".join(f"v(xdut.{node})={share * vdd:.6g}" for node, share in POWER_UP)
+# Each interpolator's two code registers (circuits/pi_slice.sch: side a for integrator A, b for B), bit i of each
+# in the state that its code holds on every node of its master and slave: (node, the code bit's level or its
+# complement's).
+INTERPOLATORS = (("xpii", "pii"), ("xpiq", "piq"), ("xpia", "pia"))
+REGISTER_NODES = (("m", True), ("mb", False), ("mf", True), ("s", False), ("t", True), ("k", True), ("kb", False))
+
+
+def register_state(codes):
+    """(node of xdut, share of vdd) of every interpolator code register holding its code."""
+    state = []
+    for inst, name in INTERPOLATORS:
+        for i, bit in enumerate(bits_of(codes[name], WIDTHS[name])):
+            for side in "ab":
+                for node, true in REGISTER_NODES:
+                    net = f"k{side}{i}b" if node == "kb" else f"{node}{side}{i}"
+                    state.append((f"{inst}.{net}", bit if true else 1 - bit))
+    return state
+
+
+def power_up_state(vdd, codes=None):
+    """The .ic line that gives xdut's interpolator output latches and its divider a power-up state, and with
+    codes each interpolator's code registers the state of its code."""
+    state = POWER_UP + (register_state(codes) if codes is not None else [])
+    return ".ic " + " ".join(f"v(xdut.{node})={share * vdd:.6g}" for node, share in state)
 
 
 def lane_vectors():
@@ -190,12 +212,13 @@ def lane_deck(parts, codes, bits, run, title="Stabaud lane: the receiver slice o
         "xdut " + " ".join(slice_ports(codes)) + " rx_slice",
         "* ---- the deserialiser's flip-flop inputs: 1 fF on each bus output and on ck2",
         loads,
-        "* ---- power-up state of the slice's two kinds of bistable without a reset: each interpolator's output",
-        "* latch (out_p low, out_n high) and the divider (slave pair low, master pair high, as it holds while ck0 is",
-        "* low). With the bench clocks static at t = 0 the operating point otherwise lands on their metastable",
-        "* points, where the latches and demux cells that they clock leave the solver no solution. These are",
-        "* initial conditions: the transient starts from this state and the circuit moves on from it.",
-        power_up_state(run.vdd),
+        "* ---- power-up state of the slice's bistables without a reset: each interpolator's output latch (out_p",
+        "* low, out_n high) and its two code registers (every node of each bit at its code's level), and the divider",
+        "* (slave pair low, master pair high, as it holds while ck0 is low). With the bench clocks static at t = 0",
+        "* the operating point otherwise lands on their metastable points, where the latches and demux cells that",
+        "* they clock leave the solver no solution. These are initial conditions: the transient starts from this",
+        "* state and the circuit moves on from it.",
+        power_up_state(run.vdd, codes),
         _control(run, lane_vectors()),
         ".end",
     ]

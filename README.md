@@ -538,9 +538,9 @@ reasons in docs/design.md, section The loop-unrolled DFE and its timing. `div2` 
 master pair `qq_p qq_n` that moves 125 ps before the slave's, so that the four DFE phases can be demultiplexed on
 two 2 GHz pairs.
 
-The lane bench gives the three interpolators' output latches, the divider and two of the selectors' retiming
-latches a power-up state (an initial condition): with the bench clocks static at t = 0 the operating point
-otherwise lands on their metastable points and does not solve.
+The lane bench gives the three interpolators' output latches and code registers (each bit at its code), the
+divider and two of the selectors' retiming latches a power-up state (an initial condition): with the bench clocks
+static at t = 0 the operating point otherwise lands on their metastable points and does not solve.
 
 ## Where things are
 

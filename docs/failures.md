@@ -1397,3 +1397,33 @@ retiming latches and the divider on ck0 and ck180), schematic netlists, unless m
   32 codes). The logic makes such jumps only on the adaptive interpolator (the adaptive phase search moves pia by
   more than a code, and the logic waits PIA_SETTLE words before it uses the adaptive sampler's decisions) and on
   pii in frozen mode; the data interpolators move one code a word.
+- What failed next (the clean-clone CI run of 0c79315): the lane bench at ff stopped, its operating point not
+  solved (with KLU and then with the default solver, gmin and source stepping failed), and at tt and at 20 Gb/s
+  only the default solver solved it. Cause: the three interpolators' 72 register bits hold with the bench clocks
+  static at t = 0, and their metastable points leave the solver no solution, as the interpolators' output
+  latches did before they had a power-up state. Fix: the lane deck gives every node of each register bit the
+  level of its code (python/stabaud/lane_deck.py, register_state); that run's ff deck with it solved its
+  operating point by dynamic gmin stepping, with KLU and with the default solver (1.5 ns of each, outside
+  sign-off).
+
+### The loss-of-lock monitor: a jitter trial at a bit error rate of 1e-3 not flagged (2026-12-22)
+Model runs outside sign-off on the parameter and drift sets of the clean-clone CI run of 0c79315, unless marked.
+- What failed (that CI run): the model bench at ss stopped in the jitter search on a_done_alpha_tracks (alpha 50
+  against Vamp / 2 = 45, 5 codes off, 5 at the maximum before) at 1720 us, in the trial without jitter that
+  followed a trial at 40 MHz, 0.625 UIpp that failed with 239 errors in 262,752 bits. The monitor had flagged no
+  loss of lock: its errors cause needed 16 words with an error in a window of 256 (2e-3), and the trial's errors,
+  about 7 words a window on average, stayed under it; the loop checks of DONE, which stop once a loss of lock is
+  flagged, went on judging alpha against a Vamp / 2 that moved 6 and then 3 codes a cycle. The interpolator's new
+  delay tables moved the search onto that trial; the same search passed in the run of c977df0.
+- Tried, not kept: alpha's jump to one code short of Vamp / 2 instead of two. The search at ss passed, but on the
+  drift ramp down at ff the assertion fired 7 times: there the adaptive offset steps between two codes each cycle
+  and the maximum with it (Vamp / 2 near 41 and 47), and from alpha 46 a jump to 42 read 47. From the same gap of
+  5 codes the ff case needs a jump at least two codes short and the ss case one at most one short: no one rule of
+  that form serves both.
+- Fix: the monitor's errors cause at 8 words with an error in a window (1e-3; rtl/lol_mon.sv). At 4 the top
+  testbench (tests/rtl/tb_stabaud_logic.sv) had a loss of lock flagged where its data went back from random data
+  to PRBS7. The model bench at tt, ss and ff: the trial at 40 MHz, 0.625 UIpp at ss now flags a loss of lock, no
+  assertion fires, the jitter tolerance is 0.516 / 0.531 / 0.578 UIpp and the training and drift figures are
+  those of the CI run of 0c79315 at tt and ff.
+- Still marginal: a_done_alpha_tracks fires where the eye moves by more than about 2 codes of alpha a cycle for
+  two cycles while no loss of lock is flagged; it passes on the committed logic at every corner.

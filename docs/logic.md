@@ -199,7 +199,7 @@ In DONE the monitor flags a loss of lock on any of four causes, each a measure o
 | frequency (16) | the CDR integral at its rail (at once), or pii's steps over a 256-word window summed beyond 52 codes (400 ppm: an offset beyond the loop's 1953 ppm slips cycles, the votes average out and the integral wanders below its rail) | 0 |
 | votes (17) | mode 0: over a 256-word window at least 256 votes and \|early - late\| >= 3/4 (early + late), 7 of 8 one way: the sampling phase about 1.2 timing-spread sigma or more off the lock point and not pulled back. Mode 1 (the CDR held): the held phase moving against the data: at least 4 of a window's 16 sub-windows of 16 words (each with 16 votes or more) whose late share, in eighths, lies 4 eighths or more from the share of the first window after the hold began | 0, 1 |
 | dLev (18) | background tracking only: the dLev loop at the DAC's end (+-127) while it measures (at once), or a tracking dLev(011)max that counts below the alpha of done (half the trained Vamp) | 0 |
-| errors (19) | the PRBS checker, while locked, counted errors in at least 16 words of a 256-word window (a bit error rate of at least 2e-3) | 0, 1 |
+| errors (19) | the PRBS checker, while locked, counted errors in at least 8 words of a 256-word window (a bit error rate of at least 1e-3) | 0, 1 |
 
 In mode 1 the CDR and the dLev loop are held, so only the votes and the checker's errors can show it, and the votes
 are judged against the held lane's own: the late share (late / (early + late), floored to eighths) over the first
