@@ -110,27 +110,27 @@ lane that trained wrong, not a low error rate. A lane at a BER of 1e-4 passes it
 exp(-13.1) = 2e-6, one at 3e-5 with 0.02, and zero errors in 131,072 bits bound the BER under 2.3e-5 at 95 %
 confidence; the 1e-6 of the jitter tolerance would need 3e6 error-free bits (188 us) for the same confidence,
 beyond the row, and the drift ramps count 1e7 bits each. (16384 words before, 32.8 us, bounded 5.7e-6 for four
-times the time.) From the model benches of the clean-clone CI run of c977df0 (2026-12-22; seed 1, PRBS7; the model
+times the time.) From the model benches of the clean-clone CI run of 2b7614f (2026-12-22; seed 1, PRBS7; the model
 on block runs at each corner, not transistors; README, section Results):
 
 | run (model bench) | train_us | ACQ, ADAPT, SETTLE, VERIFY, us | Cs probed | Cs, alpha, pii, pia, dLev |
 |---|---|---|---|---|
-| train at tt | 46.6 | 2.1, 34.3, 2.0, 8.2 | 8, 4, 2, 3 | 3, 50, 7, 13, 72 |
-| the eight bench-clock phases at tt (k ui / 8 later) | 46.6 at seven, 50.8 at k = 7 | ADAPT 34.3 (38.5 at k = 7) | 8, 4, 2, 3 at all | 3, alpha 47 to 50 |
-| transmitter +200 / -200 ppm at tt | 48.6 / 48.6 | 4.1, 34.3, 2.0, 8.2 (both) | 8, 4, 2, 3 | 3, 48 / 3, 47 |
-| drift down at tt, trained at 0.735 V / 100 C | 52.8 | 2.1, 40.5, 2.1, 8.2 | 4, 2, 3 | 4, 44, 7, 12, 63 |
-| drift up at tt, trained at 0.665 V / 0 C | 60.1 | 2.1, 45.7, 4.1, 8.2 | 4, 2, 3, 1 | 2, 46, 39, 45, 6 |
-| train at ss | 46.6 | 2.1, 34.3, 2.0, 8.2 | 8, 4, 2, 3 | 3, 49, 57, 62, 79 |
-| the eight phases at ss | 46.6 at seven, 50.8 at k = 4 | | 8, 4, 2, 3 at all | 3, alpha 47 to 50 |
-| drift down / up at ss | 46.6 / 52.8 | | 4, 2, 3 / 4, 2, 1, 0 | 3, 44, 61, 2, 71 / 1, 45, 61, 3, 10 |
-| train at ff | 62.2 | 2.1, 49.9, 2.0, 8.2 | 8, 4, 7, 6, 5 | 5, 46, 62, 3, 70 |
-| the eight phases at ff | 58.0 at five, 62.2 at k = 0, 5, 7 | | 8, 4, 7, 6, 5 at all | 5, alpha 46 to 49 |
-| drift down / up at ff | 52.8 / 62.2 | | 6, 3, 5 / 6, 3, 5, 4, 2 | 6, 45, 61, 1, 76 / 3, 46, 62, 4, 37 |
+| train at tt | 46.6 | 2.1, 34.3, 2.0, 8.2 | 8, 4, 2, 3 | 3, 50, 6, 12, 73 |
+| the eight bench-clock phases at tt (k ui / 8 later) | 46.6 at all eight | ADAPT 34.3 at all | 8, 4, 2, 3 at all | 3, alpha 47 to 50 |
+| transmitter +200 / -200 ppm at tt | 48.6 / 48.6 | 4.1, 34.3, 2.0, 8.2 (both) | 8, 4, 2, 3 | 3, 48 / 3, 48 |
+| drift down at tt, trained at 0.735 V / 100 C | 48.7 | 2.1, 36.3, 2.0, 8.2 | 4, 2, 3 | 4, 45, 6, 11, 62 |
+| drift up at tt, trained at 0.665 V / 0 C | 55.9 | 2.1, 41.6, 4.1, 8.2 | 4, 2, 3, 1 | 2, 46, 21, 27, 1 |
+| train at ss | 46.6 | 2.1, 34.3, 2.0, 8.2 | 8, 4, 2, 3 | 3, 49, 55, 60, 77 |
+| the eight phases at ss | 46.6 at all eight | | 8, 4, 2, 3 at all | 3, alpha 46 to 49 |
+| drift down / up at ss | 46.6 / 52.8 | | 4, 2, 3 / 4, 2, 1, 0 | 3, 45, 60, 1, 71 / 1, 45, 12, 18, 13 |
+| train at ff | 58.0 | 2.1, 45.7, 2.0, 8.2 | 8, 4, 7, 6, 5 | 5, 47, 61, 1, 72 |
+| the eight phases at ff | 58.0 at five, 60.1 at k = 6, 62.2 at k = 4, 7 | | 8, 4, 7, 6, 5 at all | 5 (6 at k = 6), alpha 46 to 48 |
+| drift down / up at ff | 48.7 / 58.1 | | 6, 3, 5 / 6, 3, 5, 4, 2 | 6, 47, 61, 0, 69 / 3, 46, 61, 3, 39 |
 
 The drift runs start from the highest Cs whose ramp ends the drift set holds (4 at tt and ss, 6 at ff: the set
 holds Cs 0 to one above the corner's trained code), as INIT's 8 has none there (model_top). Through the ramps (1e7
 bits each, the logic's PRBS checker): 0 errors and the LOL register 0 after each at every corner; the least margin
-to the selected threshold 22.4 / 54.4 mV at tt (up / down), 6.9 / 70.5 at ss, 22.9 / 41.0 at ff. The ramps up,
+to the selected threshold 21.0 / 51.1 mV at tt (up / down), 8.3 / 67.6 at ss, 22.8 / 37.4 at ff. The ramps up,
 trained at the cold end to Cs 2, 1 and 3, are the thin ones: Cs does not move in background mode (README, section
 Background tracking).
 
