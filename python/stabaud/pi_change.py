@@ -24,12 +24,11 @@ Every function raises PiChangeError (a ValueError) where a run, a file or a read
 """
 import collections
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from stabaud import pi_decks, pi_measure
+from stabaud import ngspice, pi_decks, pi_measure
 
 PAIRS = ((16, 15), (32, 31), (48, 47), (0, 63), (8, 7))   # (a, b): the step down a -> b, then up b -> a
 INSTANTS = 8           # instants k T / INSTANTS, k = 0 .. INSTANTS - 1
@@ -162,36 +161,25 @@ def check_log(text, name="run"):
 
 
 def read(path):
-    """The waveform file (time and the COLUMNS' voltages) as an array."""
-    path = Path(path)
-    if not path.is_file():
-        raise PiChangeError(f"{path}: no waveform file")
-    lines = path.read_text(errors="replace").splitlines()
-    names = lines[0].split() if lines else []
-    if names != list(COLUMNS):
-        raise PiChangeError(f"{path}: columns {names}, not {list(COLUMNS)}")
-    if len(lines) < 11:
-        raise PiChangeError(f"{path}: waveform empty or short")
+    """The waveform file (time and the COLUMNS' voltages) as an array (python/stabaud/ngspice.py reads it)."""
     try:
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except ValueError as error:
-        raise PiChangeError(f"{path}: unreadable waveform ({error})") from None
-    if data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise PiChangeError(f"{path}: waveform not finite or not {len(COLUMNS)} columns")
+        columns = ngspice.read_wrdata(path, COLUMNS)
+    except ngspice.NgspiceError as error:
+        raise PiChangeError(str(error)) from None
+    data = np.column_stack([columns[name].real for name in COLUMNS])
+    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise PiChangeError(f"{path}: waveform short or not finite")
     return data
 
 
 def run(name, text, work):
-    """One ngspice run of a deck in folder work; its waveform as an array."""
-    work = Path(work)
-    (work / f"{name}.sp").write_text(text)
-    log = work / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise PiChangeError(f"{name}: ngspice exit {done.returncode}; see {log}")
-    check_log(log.read_text(errors="replace"), name)
-    return read(work / re.search(r"(?m)^wrdata (\S+)", text)[1])
+    """One ngspice run of a deck in folder work (python/stabaud/ngspice.py runs it); its waveform as an array."""
+    try:
+        log = ngspice.run(text, work, name)
+    except ngspice.NgspiceError as error:
+        raise PiChangeError(str(error)) from None
+    check_log(log, name)
+    return read(Path(work) / re.search(r"(?m)^wrdata (\S+)", text)[1])
 
 
 def count_change(edges, tc, period):

@@ -256,4 +256,4 @@ def test_bench_refuses_a_netlist_without_its_cells(tmp_path):
     assert r.returncode == 1
     assert "pi_slice" in r.stderr
     assert not re.search(r"(?m)^\s*\w+\s*=", r.stdout)
-    assert not list(tmp_path.glob("*.sp"))                          # no deck run
+    assert not list(tmp_path.glob("*.sp")) and not list(tmp_path.glob("*.cir"))   # no deck run
