@@ -24,8 +24,9 @@ place of the CTLE the slicer input slp/sln is driven through R_SLICER (50 ohm) a
     x_s = A_s (2 b_s - 1) + ALPHA (2 b_(s-1) - 1),     ALPHA = 2 mV x 25 = 50 mV (the first post-cursor)
 
 so the +alpha latch (h) sees A_s (2 b_s - 1) when b_(s-1) = 1 and the -alpha latch (l) when b_(s-1) = 0; a
-transition bit at A_s = A_SMALL (50 mV) lies at 0 V, 50 mV from each threshold, and is ambiguous (h = 0,
-l = 1): its decision rests on the previous decision. The bits (sequence(), 316 of them):
+transition bit at A_s = A_SMALL (50 mV) lies at 0 V, about 50 mV from each threshold (the alpha DAC gives 2 vdd /
+700 a code, 50 mV at code 25 at 0.70 V, and the latches' thresholds follow its output at 0.98 to 1.00), and is
+ambiguous (h = 0, l = 1): its decision rests on the previous decision. The bits (sequence(), 316 of them):
   - PRBS7, 56 bits (the first 24 settle), A_s = A_LARGE (150 mV, no bit ambiguous) on every third bit and
     A_SMALL on the others, so that the e bus differs both from d (ambiguous bits) and from the previous bit
     (large transitions);
@@ -92,7 +93,7 @@ SLICER = ("slp", "sln")
 # The lane bench carries the CTLE's real drive of the slicer input.
 R_SLICER = 50.0
 ALPHA_CODE = 25
-ALPHA = 2e-3 * ALPHA_CODE  # V, the first post-cursor, equal to alpha
+ALPHA = 2e-3 * ALPHA_CODE  # V, the first post-cursor, equal to alpha's DAC output at 0.70 V
 A_SMALL = 0.050            # V, main cursor of an ambiguous transition (x = 0)
 A_LARGE = 0.150            # V, main cursor that no threshold makes ambiguous
 EDGE = 20e-12              # s, linear edge of the slicer source

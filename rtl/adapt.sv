@@ -21,7 +21,7 @@
 //      A hot Cs needs no minimum: it can't be kept, whatever its thickness;
 //   4. in range: dLev(011)min there, line thickness = max - min (eq. 3.9); a Cs whose thickness is below the
 //      best so far (or the first in range) becomes the best, with alpha = Vamp / 2 (eq. 3.12; alpha code =
-//      dLev code / 2, both 2 mV a code).
+//      dLev code / 2, both 2 mV a code of the DAC's output).
 // Which Cs is probed:
 //   a. range: the 011 level grows with Cs (more boost, a taller main cursor), so a Cs above a hot Cs is hot too
 //      and a Cs below one in range is in range. A bisection between lo (the highest Cs known in range, -1 at the

@@ -25,8 +25,10 @@
 //   gear 2) and ends in the fine steps over the words that are averaged (adapt).
 //
 // Accumulator and ranges
-//   acc is dLev in units of 2^-FRAC codes (one code = 2 mV at the adaptive latch's threshold input), signed,
-//   saturated to +-127 codes (+-127 * 2^FRAC), the DAC's range. code = floor(acc / 2^FRAC) in -127..127.
+//   acc is dLev in units of 2^-FRAC codes, signed, saturated to +-127 codes (+-127 * 2^FRAC), the DAC's
+//   range; one code is 2 vdd / 700 of the adaptive DAC's output (2 mV at 0.70 V), and every mV below is the
+//   DAC's output.
+//   code = floor(acc / 2^FRAC) in -127..127.
 //   Outputs: dlev = |code| (0..127), dlev_neg = 1 for a negative code (sign-magnitude, as the DAC takes it).
 //   With FRAC = 8: acc in -32512..32512 (17 bits signed); one word moves acc by at most 8 * 128 = 1024 in the
 //   fine steps, 8 * 2048 = 16384 in gear x16.

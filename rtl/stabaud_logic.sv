@@ -38,8 +38,8 @@ module stabaud_logic #(
   input  logic [31:0] reg_wdata,
   output logic [31:0] reg_rdata,
   output logic [3:0]  cs,         // CTLE Cs code
-  output logic [6:0]  alpha,      // +-alpha DAC code (2 mV a step at the latch input)
-  output logic [6:0]  dlev,       // adaptive threshold magnitude code (2 mV a step)
+  output logic [6:0]  alpha,      // +-alpha DAC code (2 mV a step of the DAC's output)
+  output logic [6:0]  dlev,       // adaptive threshold magnitude code (2 mV a step of the DAC's output)
   output logic        dlev_neg,   // adaptive threshold sign: 1 = negative
   output logic [5:0]  pii,        // data interpolator I code (64 codes a 250 ps turn, higher = later)
   output logic [5:0]  piq,        // = pii + 16 mod 64

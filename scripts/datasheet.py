@@ -362,8 +362,9 @@ SLICE_PORTS = (
     ("pad_p, pad_n", "in", "the pads, after the channel with its 150 fF of pad and ESD; terminated in 50 ohm"),
     ("cki_p, cki_n, ckq_p, ckq_n", "in", "quadrature clocks at gbps/4 (4 GHz at 16 Gb/s), Q a quarter period after I"),
     ("cs0..cs3", "in", "CTLE degeneration capacitor code (static CMOS, cs0 the LSB)"),
-    ("alpha0..alpha6", "in", "the +-alpha DAC code, 2 mV a code at the latch reference"),
-    ("dlev0..dlev6, dlev_neg", "in", "the adaptive sampler's threshold: magnitude and sign"),
+    ("alpha0..alpha6", "in", "the +-alpha DAC code, 2 mV a code of the DAC's output (the latch reference) at 0.70 V; "
+     "the latch's threshold at its input follows it at a gain of 0.98 to 1.00"),
+    ("dlev0..dlev6, dlev_neg", "in", "the adaptive sampler's threshold: magnitude and sign, its DAC's code as alpha's"),
     ("pii0..pii5, piq0..piq5, pia0..pia5", "in", "the interpolators' codes: data I, data Q (pii + 16), adaptive; "
      "64 codes a 250 ps turn, higher is later"),
     ("d0..d7", "out", "data bus at 2 GHz, d0 the earliest of eight bits"),

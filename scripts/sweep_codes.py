@@ -125,7 +125,8 @@ def best_phase(taus, heights):
 
 
 def best_alpha(bits, t, x, tau, gbps):
-    """The alpha code (2 mV a step) with the largest worst margin of the four thresholds at tau."""
+    """The alpha code (2 mV a step of the DAC's output, taken here as the threshold at the latch's input) with the
+    largest worst margin of the four thresholds at tau."""
     ui = 1e-9 / gbps
     s = np.arange(SETTLE_BITS, SETTLE_BITS + EYE_BITS)
     v = measure.sample(t, x, s * ui + tau)

@@ -223,10 +223,11 @@ LATCH_OFFSETS_MV = (0.0, 8.0, -8.0)   # d: flip point at the 50 %, 10 % and 90 %
 # on the model at the four corners (clean-clone CI run of 038b82e). Volts: this code times the alpha DAC's
 # measured step (run_dac). The search at a zero threshold is run too, at the nominal condition, for the details.
 LATCH_ALPHA_CODE = 40
-# mV, the half step of the search at +-alpha (d = 0 only): the latch's own threshold there is not the DAC's volts
-# (at tt, code 40 = 80.0 mV, it lay between 70 and 78 mV: a first search with 10 mV steps and d = +-8 mV found
-# every probe of d = +8 on one side, 2026-12-19), so the step spans +-20 mV around the DAC's threshold, where
-# the lane's and the model's comparisons take it.
+# mV, the half step of the search at +-alpha (d = 0 only): the latch's own threshold there need not be the DAC's
+# volts (at tt, code 40, 80.00 mV of the DAC's output: 78.99 mV at the input of the present latch, the model
+# bench's threshold check in the clean-clone CI run of 2b7614f; between 70 and 78 mV on the latch of 2026-12-19,
+# where a first search with 10 mV steps and d = +-8 mV found every probe of d = +8 on one side), so the step spans
+# +-20 mV around the DAC's threshold, where the lane's and the model's comparisons take it.
 LATCH_ALPHA_STEP_MV = 20.0
 # s, the first bracket of tau. The latch redesigned for its offset integrates longer: at ss with the wire loads
 # doubled its +8 mV flip lies 32 ps after the clock crossing (a run outside sign-off, 2026-12-19), past the 50 ps bracket's

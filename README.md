@@ -164,9 +164,11 @@ it so (docs/model.md, section Front end; why each part is there: docs/failures.m
   bit at the instant, so that the CTLE's compression is in it, after dividing out the latches' clock-load
   modulation; the modulation is fitted from four runs with the clocks at other instants and applied at each model
   latch's own clocks.
-- The model's latch takes its threshold against refp - refn from a table of block runs at 10 codes; the latch's
-  threshold follows its DAC to the DAC's end (gain 0.985 to 1.000 over codes 8 to 120 at tt, ss and ff: section
-  Blocks).
+- The model's latch takes its threshold against refp - refn from a table of block runs at 9 codes (0, 16, ..., 112,
+  127); the latch's threshold at its input follows its DAC's output to the DAC's end (gain 0.985 to 1.000 over codes
+  8 to 120 at tt, ss and ff: section Blocks), so that an alpha or dLev code, 2 mV of the DAC's output at 0.70 V
+  (2 vdd / 700), is 1.97 / 1.87 / 2.10 mV at the latch's input at tt / ss / ff (the model benches' threshold
+  tables of the CI run of 2b7614f: docs/logic.md, section adapt).
 - INIT's reset Cs is 8, below the codes where the phase detector holds a false lock at alpha_init; in background
   alpha moves at once to 2 codes short of Vamp / 2 when more than 4 codes off (docs/logic.md, section adapt).
 

@@ -34,7 +34,7 @@ Modes, the register map's CTRL.mode: 0 train then background, 1 train then hold,
 | SETTLE: final CDR settle | 3 | as ACQ | TO_SETTLE (50,000 words, 100 us) |
 | VERIFY: error-free check on the training PRBS | 4 | checker locked with no error for VERIFY_WORDS words in a row (an error or loss of lock restarts the window) | TO_VERIFY (200,000 words, 400 us) |
 
-Training time (the project's row train_time_design: at most 100 us from reset at every corner, in the model bench; the specification's 1.5 ms stays): ACQ and SETTLE take at least MIN_WORDS (1024 words, 2.0 us) and end on the first lock window that passes (1024 words); ADAPT probes only the Cs that can decide something (section adapt); VERIFY needs VERIFY_WORDS = 4096 error-free words (131,072 bits, 8.2 us) out of reset. Why 4096: VERIFY catches a lane that trained wrong, not a low error rate. A lane at a BER of 1e-4 passes it with a probability of exp(-13.1) = 2e-6, one at 3e-5 with 0.02, and zero errors in 131,072 bits bound the BER under 2.3e-5 at 95 % confidence; the 1e-6 of the jitter tolerance would need 3e6 error-free bits (188 us) for the same confidence, beyond the row, and the drift ramps count 1e7 bits each. (16384 words before, 32.8 us, bounded 5.7e-6 for four times the time.) From the model benches of the clean-clone CI run of c977df0 (2026-12-22; seed 1, PRBS7; the model on block runs at each corner, not transistors; README, section Results):
+Training time (the project's row train_time_design: at most 100 us from reset at every corner, in the model bench; the specification's 1.5 ms stays): ACQ and SETTLE take at least MIN_WORDS (1024 words, 2.0 us) and end on the first lock window that passes (1024 words); ADAPT probes only the Cs that can decide something (section adapt); VERIFY needs VERIFY_WORDS = 4096 error-free words (131,072 bits, 8.2 us) out of reset. Why 4096: VERIFY catches a lane that trained wrong, not a low error rate. A lane at a BER of 1e-4 passes it with a probability of exp(-13.1) = 2e-6, one at 3e-5 with 0.02, and zero errors in 131,072 bits bound the BER under 2.3e-5 at 95 % confidence; the 1e-6 of the jitter tolerance would need 3e6 error-free bits (188 us) for the same confidence, beyond the row, and the drift ramps count 1e7 bits each. (16384 words before, 32.8 us, bounded 5.7e-6 for four times the time.) From the model benches of the clean-clone CI run of 2b7614f (2026-12-22; seed 1, PRBS7; the model on block runs at each corner, not transistors; README, section Results):
 
 ## Key figures
 
@@ -73,8 +73,8 @@ Min and max over the points at which sign-off judged the row (the point in brack
 | `pad_p, pad_n` | in | the pads, after the channel with its 150 fF of pad and ESD; terminated in 50 ohm |
 | `cki_p, cki_n, ckq_p, ckq_n` | in | quadrature clocks at gbps/4 (4 GHz at 16 Gb/s), Q a quarter period after I |
 | `cs0..cs3` | in | CTLE degeneration capacitor code (static CMOS, cs0 the LSB) |
-| `alpha0..alpha6` | in | the +-alpha DAC code, 2 mV a code at the latch reference |
-| `dlev0..dlev6, dlev_neg` | in | the adaptive sampler's threshold: magnitude and sign |
+| `alpha0..alpha6` | in | the +-alpha DAC code, 2 mV a code of the DAC's output (the latch reference) at 0.70 V; the latch's threshold at its input follows it at a gain of 0.98 to 1.00 |
+| `dlev0..dlev6, dlev_neg` | in | the adaptive sampler's threshold: magnitude and sign, its DAC's code as alpha's |
 | `pii0..pii5, piq0..piq5, pia0..pia5` | in | the interpolators' codes: data I, data Q (pii + 16), adaptive; 64 codes a 250 ps turn, higher is later |
 | `d0..d7` | out | data bus at 2 GHz, d0 the earliest of eight bits |
 | `e0..e7` | out | for each d_k the comparator that its previous bit did not select (the phase detector's) |

@@ -113,7 +113,7 @@ bits in a row: 134 ps (tt), 168 ps (ss), 116 ps (ff), before the 125 + D samplin
 The bench takes every block of rx_slice but the front end, the interpolators and the adaptive sampler's
 latch, DAC and clock buffers, with their route loads; the bench's quadrature clocks drive the latch clock
 buffers (no interpolator); the slicer input is driven through 600 ohm a side in the runs of this table (50 ohm since the latch was scaled: benches/dfe_timing.py, R_SLICER) with a first post-cursor equal to
-α (code 25, 50 mV, through the slice's rdac7): PRBS7 with every transition ambiguous, the pattern
+α (code 25, 50 mV of the DAC's output at 0.70 V, through the slice's rdac7): PRBS7 with every transition ambiguous, the pattern
 (a, not a, a, not a, not a) on every phase and alternating runs on every phase; 292 bits compared, 145 of them
 ambiguous. Times after the latch clock's rising crossing; settling the latest and margins the smallest over
 the compared bits, of `d` and `e` together; "ss 2x" is the slow corner with every wire load doubled (the

@@ -208,8 +208,8 @@ Check decks of each block, run outside sign-off, at tt, ss and ff (ideal clock a
   the product's lengths run in the logic bench on the real-number model.
 - Open (the logic bench on tests/cases/model_params_tt.txt): training ends in done at 143.8 us with Cs 15 and
   alpha 63, error-free, but STATUS.dlev_sat is set: the 011 level at the crossing is above the adaptive DAC's
-  127 codes (254 mV), so Vamp reads the DAC's end (alpha = 63 codes, the most that Vamp / 2 can give) and the
-  maximum side of the thickness is clipped; the flow stopped after Cs 14. A larger dLev step (rdac7 of the
+  127 codes (254 mV of its output), so Vamp reads the DAC's end (alpha = 63 codes, the most that Vamp / 2 can
+  give) and the maximum side of the thickness is clipped; the flow stopped after Cs 14. A larger dLev step (rdac7 of the
   adaptive sampler) or less swing at the slicer would let the flow measure what High-Speed Baud-Rate Clock and
   Data Recovery, section 3.4 Part 1: CTLE Adaptation, measures.
 
@@ -247,7 +247,7 @@ ambiguous), transistors; the circuit before the fix run by the same bench code o
 Real-number model (model/, Verilator) around the logic, on the tt parameter set tests/cases/model_params_tt.txt.
 - What failed: training ended at Cs 15, the most equalisation, which over-equalises this channel (pulse at tt:
   main cursor 265.7 mV, first post-cursor -43.6 mV, second -26.1 mV; at Cs 5: 150.1 and +13.2 mV). The dLev loop
-  sat at 127 codes (254 mV, the adaptive DAC's end) for 3679 words; alpha was 63, half the DAC's end.
+  sat at 127 codes (254 mV of the adaptive DAC's output, its end) for 3679 words; alpha was 63, half the DAC's end.
 - Cause: dLev(011)max at Cs 15 and 14 lies beyond the adaptive DAC's +-127 codes, so the maximum measured was the
   DAC's end and the line thickness (max - min) was clipped small; Cs 14's clipped thickness was not below Cs 15's,
   so the flow reverted to Cs 15 and ended (High-Speed Baud-Rate Clock and Data Recovery, section 3.4 Part 1:
@@ -1177,7 +1177,7 @@ sign-off on the logic of commit febc906 and again after the fix.
   background reached the end, and tracking skipped every maximum that reached it (alpha only after a maximum that
   never did), so alpha stayed where it was. At Cs 4, the thickness minimum at both ends and at the corner, the
   level lies at 75 to 90 codes over the whole ramp (docs/logic.md, section adapt).
-- Fix (rtl/adapt.sv): a Cs is in range only with Vamp at or below 100 codes (200 mV), and a maximum at the DAC's
+- Fix (rtl/adapt.sv): a Cs is in range only with Vamp at or below 100 codes (200 mV of the DAC's output), and a maximum at the DAC's
   end is information: in the flow it puts the Cs and every Cs above it out of range (a bisection finds the
   range's top), in background it counts, and alpha steps up toward Vamp / 2 of the end.
 - After (the same set, seed and ramp): trained at Cs 4, alpha 40; through the ramp dLev at most 103 codes, alpha

@@ -22,9 +22,9 @@ is bit 31 of the previous word. All eight samples of a word are used.
 Eq. 3.1, dLev(n+1) = dLev(n) + step * sgn(e(n)), on the samples whose pattern matches: average (equal steps of
 1/16 code: the median), maximum (+1/2 code on a = 1, -1/64 code on a = 0: 3 % from the top), minimum (the
 mirror). The accumulator has 8 fractional bits and saturates at +-127 codes (the DAC's range); the code is
-`floor(acc / 256)`, given as sign and magnitude (`dlev_neg`, `dlev`), 2 mV a code. Gears (`gear`, from adapt):
-every step times 1, 4 or 16, the ratio of up to down steps kept, so that a measurement travels to its level in
-coarse steps and is averaged in the fine ones.
+`floor(acc / 256)`, given as sign and magnitude (`dlev_neg`, `dlev`), 2 mV a code of the DAC's output (at the
+latch's input: section adapt). Gears (`gear`, from adapt): every step times 1, 4 or 16, the ratio of up to down
+steps kept, so that a measurement travels to its level in coarse steps and is averaged in the fine ones.
 
 ### `adapt`
 
@@ -46,11 +46,20 @@ same here, taken only where they can decide something:
   crossing until the sign of their difference changes, then halves the bracket until its ends are one code apart
   and takes the end with the smaller difference (the last Cs's offset is kept while the crossing lies within one
   code of it, after the flow's first crossing); measure dLev(011)max there (Vamp). The Cs is out of range when
-  Vamp lies above 100 codes (200 mV) or the dLev loop reached the adaptive DAC's end (+-127 codes, 254 mV) in its
-  maximum or minimum: its level leaves too little of the DAC for the loops to follow the drift, and a hot Cs gets
-  no minimum measurement, since it can't be kept. In range: dLev(011)min, line thickness = max - min (eq. 3.9); a
-  thickness below the best so far (or the first in range) makes it the best, with alpha = Vamp / 2 =
-  dLev(011)max / 2 (eq. 3.12; alpha code = dLev code / 2, both 2 mV a code).
+  Vamp lies above 100 codes (200 mV of the DAC's output) or the dLev loop reached the adaptive DAC's end (+-127
+  codes, 254 mV of the DAC's output) in its maximum or minimum: its level leaves too little of the DAC for the
+  loops to follow the drift, and a hot Cs gets no minimum measurement, since it can't be kept. In range:
+  dLev(011)min, line thickness = max - min (eq. 3.9); a thickness below the best so far (or the first in range)
+  makes it the best, with alpha = Vamp / 2 = dLev(011)max / 2 (eq. 3.12; alpha code = dLev code / 2, both 2 mV a
+  code of the DAC's output).
+- A code at the latch's input: a DAC's code is 2 vdd / 700 of its output (the alpha DAC's step 2.000 mV at tt,
+  1.897 at ss, 2.101 at ff), and a dt_latch's threshold at its input follows that output at 0.987 to 0.988 of it
+  at tt over codes 16 to 127 (1.973 to 1.975 mV a code; 250.6 mV at code 127), 0.983 to 0.984 at ss (1.866 to
+  1.877 mV a code; 237.1 mV) and 1.000 at ff (2.096 to 2.100 mV a code; 266.7 mV): the latch threshold tables of
+  the model bench's block runs in the clean-clone CI run of 2b7614f (2026-12-22, schematic netlists; a plain
+  dt_latch, refp and refn at the alpha DAC's outputs with its eight latch loads; the adaptive DAC's step lies
+  within 0.03 % of the alpha DAC's at each corner). An alpha or dLev code read as a level at the slicer input is
+  so within 1.8 % of its figure at the DAC's output at the same supply.
 - The headroom: over the drift ramp the level moves in DAC codes by up to about 22 %, because the front end's gain
   and the adaptive DAC's step move opposite ways with the supply (the model's tt set, the 011 maximum at its
   crossing reckoned noise-free from the set's pulse responses over PRBS7, at Cs 4: 90 codes at 0.665 V / 0 C, 88 at the corner, 75 at 0.735 V / 100 C, the DAC's step 1.900,
@@ -283,7 +292,7 @@ bench fire none of them):
 | `a_done_alpha_not_end` | alpha in 1..64: Vamp / 2 of a measurement inside the DAC; 0 is no eye | all |
 | `a_done_pia_off_not_end` | the adaptive offset inside +-11: the 011/110 crossing lies within 0.5 UI, 8 codes, of the data phase; +-12 is the search's end | all |
 | `a_done_votes_bounded` | the net votes bounded in lock: over each span of four of the monitor's windows (1024 words from DONE's start) whose windows each hold 256 votes or more, \|early - late\| under 3/4 (early + late). A window one-sided by 7 of 8 is the monitor's votes cause, and four windows each under it sum under it: it fires only on a monitor that missed one-sided votes | 0 |
-| `a_done_alpha_tracks` | alpha converging on Vamp / 2: at each tracking maximum that counts, from the fifth in DONE on (four cycles of settling, about 33 us at the product's measurement lengths), alpha within 4 codes (8 mV) of Vamp / 2, or closer to it than at the last such measurement. Alpha steps a code a cycle toward Vamp / 2 and moves to 2 codes short of it at once from more than 4 codes off (section adapt), so a gap that a sudden change of the eye opened closes within a cycle or two, and a slow drift of the eye keeps it within a code or two: it fires on alpha more than 4 codes off at two measurements in a row and no closer at the second | 0 |
+| `a_done_alpha_tracks` | alpha converging on Vamp / 2: at each tracking maximum that counts, from the fifth in DONE on (four cycles of settling, about 33 us at the product's measurement lengths), alpha within 4 codes (8 mV of the DAC's output) of Vamp / 2, or closer to it than at the last such measurement. Alpha steps a code a cycle toward Vamp / 2 and moves to 2 codes short of it at once from more than 4 codes off (section adapt), so a gap that a sudden change of the eye opened closes within a cycle or two, and a slow drift of the eye keeps it within a code or two: it fires on alpha more than 4 codes off at two measurements in a row and no closer at the second | 0 |
 | `a_done_no_reload` | the CDR never loaded in DONE: no frequency-aid reload (the aid acts in ACQ and SETTLE only), no frozen or restart load (both leave DONE first); checked whatever the monitor flagged | all |
 
 Not checked, because a legitimate lane can end there: Cs 0 (a short channel; the flow ends there when the thickness
