@@ -61,7 +61,7 @@ no section of theirs is given):
 Figures: `signoff sim signoff/stabaud.toml latch_offset --corner tt,ss,ff`, 2026-12-22, schematic netlists (30 fixed seeds, each latch its
 own clock pair with 15 ps 20-80 % edges, the CTLE as committed, its output resistance as the bench measured it: 198.0 / 226.5 / 168.4
 ohm). The threshold: python/stabaud/blockruns.py's threshold_flips (the block runs' staircase search, latch_offset.py's reference latches,
-refp and refn at rdac7's outputs from its operating point with eight latch loads) at THR_CODES and the held-out codes +-8, -24, +40, -56,
+refp and refn at rdac7's outputs from its operating point with eight latch loads) at codes 0, 16, ..., 112, 120 and the held-out codes +-8, -24, +40, -56,
 +72, -88, +104, -116, the negative ones with the outputs swapped, from the study script above, 2026-12-22, schematic netlists. Trials of
 other sizes: the offset bench on the netlist with the sizes changed, on the latch before (2026-12-22, schematic netlists); at zero
 reference difference all four gates stand at about the common mode in both, and the offset bench gave the same figures on both within 0.01
@@ -111,7 +111,7 @@ within 0.01 of these. The DFE timing bench (`signoff sim signoff/stabaud.toml df
 and e settle at most 37.6 / 62.3 ps after their clock, r 20.2 / 40.2 ps after its own, the smallest setup margin 65.3 / 68.1 ps and hold
 margin 110.2 / 103.2 ps (tt / ss with the wires doubled).
 The threshold (threshold_flips, the runs above), flip over refp - refn at codes 8 to 120: tt 0.985 to 0.988, ss 0.979 to 0.985, ff 0.999
-to 1.000; the table at THR_CODES (0, 16, ..., 112, 120) at tt 0.00, 31.60, 63.21, 94.82, 126.28, 157.98, 189.53, 221.06, 236.83 mV. The
+to 1.000; the table at codes 0, 16, ..., 112, 120 at tt 0.00, 31.60, 63.21, 94.82, 126.28, 157.98, 189.53, 221.06, 236.83 mV. The
 held-out codes against the table's linear interpolation (front_end_fit.latch_threshold's rule, the flip at code 0 taken off): at most 0.15
 mV at tt, 0.44 mV at ss (the negative codes 0.37 to 0.44 mV under it, the code-0 flip's 0.25 mV in the table), 0.12 mV at ff; at 20 Gb/s
 at tt 0.27 mV (ss 0.91 mV, ff 0.14 mV); every search's decisions monotonic in the input (no mixed zone). Code 127 at tt / ss / ff: 250.59
