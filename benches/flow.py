@@ -3,7 +3,7 @@
 
 Sign-off runs it as the command bench `flow` with no corner (the flow times its own slow and fast corners). It
 runs the flow (flow/Makefile: synthesis to the final report, OpenROAD-flow-scripts, on NUM_CORES cores) into
-$SIGNOFF_DIR/work (or build/flow/work), then prints exactly six figures:
+$SIGNOFF_DIR/work (or build/flow/work), then prints exactly ten figures:
 
     route_violations     violations of the final route: the list in 5_route_drc.rpt, the DRC report that the
                          detailed router writes at its end (its log's last count must agree)
@@ -12,6 +12,9 @@ $SIGNOFF_DIR/work (or build/flow/work), then prints exactly six figures:
     setup_slack_fast_ns  6_final.odb with its OpenRCX parasitics 6_final.spef, the flow's SDC (with its derate)
     hold_slack_fast_ns   read with the clock tree built (flow/sta_corner.tcl): report_worst_slack -max / -min,
                          checked against report_checks -path_delay max / min
+    code_setup_slack_slow_ns, code_hold_slack_slow_ns, code_setup_slack_fast_ns, code_hold_slack_fast_ns
+                         the same sessions' worst setup and hold slack, ns, of the paths to the interpolator
+                         code outputs (pii, piq, pia) alone: their bound in flow/constraint.sdc
     derate_pct           the derate of the SDC that the flow read (its copy 1_2_yosys.sdc, which must be the
                          project's flow/constraint.sdc): the least distance of an early or late derate from 1, %
 
@@ -165,7 +168,8 @@ def peak_from_logs(logs):
 
 
 def corner_timing(folder, results, corner, libs, sdc):
-    """(setup_ns, hold_ns, check_setup counts) of one corner in an openroad session of its own."""
+    """(setup_ns, hold_ns, (code setup_ns, code hold_ns), check_setup counts) of one corner in an openroad session
+    of its own."""
     env = dict(os.environ, STABAUD_CORNER=corner, STABAUD_LIBS=" ".join(libs),
                STABAUD_ODB=str(results / "6_final.odb"), STABAUD_SPEF=str(results / "6_final.spef"),
                STABAUD_SDC=str(sdc), SIGNOFF_SDC_TCL=signoff_sdc_tcl())
@@ -177,6 +181,7 @@ def corner_timing(folder, results, corner, libs, sdc):
         raise CantRun(f"the {corner} timing session failed (exit {run.returncode}); see {log}:\n"
                       + "\n".join((run.stdout + run.stderr).splitlines()[-15:]))
     setup_ns, hold_ns = fr.corner_slacks(run.stdout, corner)
+    codes_ns = fr.code_slacks(run.stdout, corner)
     warnings = fr.setup_warnings(fr.session_block(run.stdout, corner))
     if warnings["unclocked"]:
         raise CantRun(f"{corner}: check_setup finds {warnings['unclocked']} unclocked register pins ({log})")
@@ -186,7 +191,7 @@ def corner_timing(folder, results, corner, libs, sdc):
     if others or len(warnings["unconstrained_names"]) != warnings["unconstrained"]:
         raise CantRun(f"{corner}: check_setup finds {warnings['unconstrained']} unconstrained endpoints "
                       f"({', '.join(warnings['unconstrained_names'][:10])}); only the clk_word port may be ({log})")
-    return setup_ns, hold_ns, warnings
+    return setup_ns, hold_ns, codes_ns, warnings
 
 
 def sdc_only(folder):
@@ -253,9 +258,10 @@ def main(argv=None):
             sessions = [pool.submit(corner_timing, folder, results, corner, libs[name], sdc)
                         for corner, name, _ in CORNERS]
             timings = [session.result() for session in sessions]
-        for (corner, _, _), (setup_ns, hold_ns, warnings) in zip(CORNERS, timings):
+        for (corner, _, _), (setup_ns, hold_ns, codes_ns, warnings) in zip(CORNERS, timings):
             figures[f"setup_slack_{corner}_ns"] = setup_ns
             figures[f"hold_slack_{corner}_ns"] = hold_ns
+            figures[f"code_setup_slack_{corner}_ns"], figures[f"code_hold_slack_{corner}_ns"] = codes_ns
             notes[corner] = warnings
         figures["derate_pct"] = derate
 
@@ -286,7 +292,8 @@ def main(argv=None):
     (folder / "flow_summary.json").write_text(json.dumps(record, indent=2) + "\n")
 
     for name in ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
-                 "hold_slack_fast_ns", "derate_pct"):
+                 "hold_slack_fast_ns", "code_setup_slack_slow_ns", "code_hold_slack_slow_ns",
+                 "code_setup_slack_fast_ns", "code_hold_slack_fast_ns", "derate_pct"):
         value = figures[name]
         print(f"{name}={value}" if isinstance(value, int) else f"{name}={value:.4f}", flush=True)
     return 0

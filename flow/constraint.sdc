@@ -55,13 +55,22 @@ set cw_ref [at_mean_arrival clk_word]
 set reg_in [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay {*}$cw_ref -max 600 $reg_in
 set_input_delay {*}$cw_ref -min 50 $reg_in
-# Outputs on clk_word. The codes to the slice (cs, alpha, dlev, dlev_neg, pii, piq, pia) are quasi-static (a
-# code moves at most once a word and the slice's DACs and interpolators settle over many words), and the status
-# outputs (done, failed, fail_step) go to the host with reg_rdata; all are constrained on clk_word so that none
-# is left untimed: 600 ps of the period outside, 0 ps of hold.
-set word_out [get_ports {reg_rdata[*] cs[*] alpha[*] dlev[*] dlev_neg pii[*] piq[*] pia[*] done failed fail_step[*]}]
+# Outputs on clk_word. The DAC and CTLE codes to the slice (cs, alpha, dlev, dlev_neg) are quasi-static (a code
+# moves at most once a word and the slice's DACs settle over many words), and the status outputs (done, failed,
+# fail_step) go to the host with reg_rdata; all are constrained on clk_word so that none is left untimed: 600 ps
+# of the period outside, 0 ps of hold.
+set word_out [get_ports {reg_rdata[*] cs[*] alpha[*] dlev[*] dlev_neg done failed fail_step[*]}]
 set_output_delay {*}$cw_ref -max 600 $word_out
 set_output_delay {*}$cw_ref -min 0 $word_out
+# The interpolator codes (pii, piq, pia): an interpolator takes a code only once three samples of its six pins, a
+# period of its 4 GHz clock apart, agree, so the bits of a code may cross at different instants as long as they
+# all cross within two periods (500 ps) of each other (Stabaud design note, section Clocks and phases). Bound
+# here: every bit 0 to 400 ps after clk_word's mean arrival at the logic's registers (1600 ps of the 2000 ps
+# period outside), at the slow and at the fast corner; the flow bench reads the worst setup and hold slack of
+# these outputs alone (flow/sta_corner.tcl).
+set pi_out [get_ports {pii[*] piq[*] pia[*]}]
+set_output_delay {*}$cw_ref -max 1600 $pi_out
+set_output_delay {*}$cw_ref -min 0 $pi_out
 # The clk_word port is the clock itself (the host's clock); no data delay applies to it.
 
 # ---- exceptions

@@ -5,8 +5,9 @@
 #   STABAUD_ODB     the routed design (6_final.odb)
 #   STABAUD_SPEF    its extracted parasitics (6_final.spef, OpenRCX in the flow's final report)
 #   STABAUD_SDC     the flow's SDC (flow/constraint.sdc), read with the clock tree built
-# It prints the figures between the lines "stabaud_sta: begin CORNER" and "stabaud_sta: end CORNER";
-# benches/flow.py reads them with python/stabaud/flow_reports.py.
+# It prints the figures between the lines "stabaud_sta: begin CORNER" and "stabaud_sta: end CORNER", and those of
+# the interpolator code outputs alone between "stabaud_sta: begin codes CORNER" and "stabaud_sta: end codes
+# CORNER"; benches/flow.py reads them with python/stabaud/flow_reports.py.
 
 foreach name {STABAUD_CORNER STABAUD_LIBS STABAUD_ODB STABAUD_SPEF STABAUD_SDC} {
   if {![info exists ::env($name)] || $::env($name) eq ""} { error "sta_corner.tcl: $name is not set" }
@@ -33,3 +34,9 @@ report_worst_slack -min -digits 4
 report_checks -path_delay max -digits 4 -format full_clock_expanded
 report_checks -path_delay min -digits 4 -format full_clock_expanded
 puts "stabaud_sta: end $::env(STABAUD_CORNER)"
+# The interpolator code outputs alone: their worst setup and hold paths (their bound: flow/constraint.sdc).
+puts "stabaud_sta: begin codes $::env(STABAUD_CORNER)"
+report_units
+report_checks -to [get_ports {pii[*] piq[*] pia[*]}] -path_delay max -digits 4 -format full_clock_expanded
+report_checks -to [get_ports {pii[*] piq[*] pia[*]}] -path_delay min -digits 4 -format full_clock_expanded
+puts "stabaud_sta: end codes $::env(STABAUD_CORNER)"

@@ -9,7 +9,13 @@
 // U += ((code - U + 32) mod 64) - 32 at each rising edge of ck2; the Q and adaptive interpolators
 // (FOLLOW = 1) take the code nearest the I one, U = U_ref + ((code - U_ref + 32) mod 64) - 32
 // (Q at +16; the adaptive sampler within -32..+31 codes of the data phase, as its demux takes it).
-module pi_slice_m #(parameter bit FOLLOW = 0) (
+// A code takes effect TAKE ck2 cycles (of 500 ps) after the logic sets it: the logic's clock to its pins (0.31
+// to 0.43 ns after ck2 at the fast corner, 0.55 to 0.78 ns at the slow, in the flow's timing of the routed logic)
+// and the interpolator's code path, which passes a code on to its integrators only once three samples of the
+// pins, a period apart, agree (3 to 4 periods of 250 ps, half a period more for the second integrator;
+// circuits/pi_slice.sch): 1.1 to 1.9 ns in all, about three ck2 cycles. Each instance delays the code it is given
+// by the same TAKE cycles, so that Q and the adaptive sampler move in the same cycle as I.
+module pi_slice_m #(parameter bit FOLLOW = 0, parameter int TAKE = 3) (
   input  logic       ck2,
   input  logic [5:0] code,
   input  int         u_ref,
@@ -23,6 +29,18 @@ module pi_slice_m #(parameter bit FOLLOW = 0) (
   import model_pkg::*;
   int u_own = -1000000;
 
+  // the code as the integrators take it: TAKE ck2 cycles after it is set (I's own update below adds one edge)
+  localparam int STAGES = FOLLOW ? TAKE : TAKE - 1;
+  logic [5:0] pipe [STAGES];
+  bit         filled = 1'b0;
+  logic [5:0] code_d;
+  always @(posedge ck2) begin
+    pipe[0] <= code;
+    for (int i = 1; i < STAGES; i++) pipe[i] <= filled ? pipe[i - 1] : code;
+    filled <= 1'b1;
+  end
+  assign code_d = filled ? pipe[STAGES - 1] : code;
+
   function automatic int wrap_step(int from_u, logic [5:0] to_code);
     int dlt = (int'(to_code) - (from_u & 63)) & 63;
     return (dlt >= 32) ? dlt - 64 : dlt;
@@ -30,11 +48,11 @@ module pi_slice_m #(parameter bit FOLLOW = 0) (
 
   if (FOLLOW == 0) begin : g_own
     always @(posedge ck2)
-      if (u_own == -1000000) u_own <= int'(code);
-      else u_own <= u_own + wrap_step(u_own, code);
-    assign u = (u_own == -1000000) ? int'(code) : u_own;
+      if (u_own == -1000000) u_own <= int'(code_d);
+      else u_own <= u_own + wrap_step(u_own, code_d);
+    assign u = (u_own == -1000000) ? int'(code_d) : u_own;
   end else begin : g_follow
-    assign u = u_ref + wrap_step(u_ref, code);
+    assign u = u_ref + wrap_step(u_ref, code_d);
   end
 
   always_comb begin

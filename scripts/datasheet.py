@@ -366,7 +366,8 @@ SLICE_PORTS = (
      "the latch's threshold at its input follows it at a gain of 0.98 to 1.00"),
     ("dlev0..dlev6, dlev_neg", "in", "the adaptive sampler's threshold: magnitude and sign, its DAC's code as alpha's"),
     ("pii0..pii5, piq0..piq5, pia0..pia5", "in", "the interpolators' codes: data I, data Q (pii + 16), adaptive; "
-     "64 codes a 250 ps turn, higher is later"),
+     "64 codes a 250 ps turn, higher is later; a code takes effect 3 to 4.5 periods after its pins change, its six "
+     "bits crossing within 400 ps of each other"),
     ("d0..d7", "out", "data bus at 2 GHz, d0 the earliest of eight bits"),
     ("e0..e7", "out", "for each d_k the comparator that its previous bit did not select (the phase detector's)"),
     ("a0, a1", "out", "the adaptive sampler's decisions (1: above its threshold), a0 with d0, a1 with d4"),
@@ -380,7 +381,8 @@ LOGIC_PORTS = (
     ("clk_word", "out", "500 MHz word clock = ck2 / 4, for the register port"),
     ("reg_we, reg_addr[5:0], reg_wdata[31:0]", "in", "register port, synchronous to clk_word (map below)"),
     ("reg_rdata[31:0]", "out", "the register at reg_addr, combinational"),
-    ("cs[3:0], alpha[6:0], dlev[6:0], dlev_neg, pii[5:0], piq[5:0], pia[5:0]", "out", "to the slice's code pins"),
+    ("cs[3:0], alpha[6:0], dlev[6:0], dlev_neg, pii[5:0], piq[5:0], pia[5:0]", "out", "to the slice's code pins; "
+     "pii, piq, pia 0 to 400 ps after clk_word (flow/constraint.sdc)"),
     ("done, failed, fail_step[3:0]", "out", "training finished; a step timed out, and which"))
 
 

@@ -10,6 +10,8 @@ a missing report, a missing section or a line that doesn't parse is never read a
   corner (flow/sta_corner.tcl): report_worst_slack -max / -min, each checked against the worst path of
   report_checks -path_delay max / min (its path type, its slack's sign and its value), in the session's
   time unit (report_units) converted to ns.
+- code_slacks(session_text, corner): the same session's worst setup and hold slack (ns) of the paths to the
+  interpolator code outputs (pii, piq, pia) alone, from its section of report_checks -to those ports.
 - derate_pct(sdc_text): the on-chip variation derate of an SDC, in %: the least of the early derate's distance
   below 1 and the late derate's above 1, over cell and net delays of clock and data paths; no derate -> 0; a
   derate line that can't be read -> error.
@@ -166,6 +168,29 @@ def corner_slacks(text, corner):
             raise FlowReportError(f"timing session ({corner}): worst {name} path slack {paths[kind]} is not "
                                   f"report_worst_slack's {reported[kind]}")
     return reported["max"] * unit, reported["min"] * unit
+
+
+CODE_PORTS = ("pii", "piq", "pia")
+_ENDPOINT = re.compile(r"^Endpoint:\s*(\S+)")
+
+
+def code_slacks(text, corner):
+    """(setup_ns, hold_ns) of the worst paths to the interpolator code outputs alone (pii, piq, pia): the section
+    'stabaud_sta: begin codes CORNER' ... 'end codes CORNER' of flow/sta_corner.tcl, whose every path must end on
+    one of those ports and which must hold a setup (max) and a hold (min) path."""
+    lines = session_block(text, f"codes {corner}")
+    unit = time_unit_ns(lines, f"codes {corner}")
+    ends = [m.group(1) for m in map(_ENDPOINT.match, lines) if m]
+    others = [e for e in ends if not re.fullmatch(r"(" + "|".join(CODE_PORTS) + r")\[[0-5]\]", e)]
+    if others:
+        raise FlowReportError(f"timing session (codes {corner}): a path ends on {others[0]}, not a code output")
+    paths = worst_paths(lines, f"codes {corner}")
+    for kind, name in (("max", "setup"), ("min", "hold")):
+        if kind not in paths:
+            raise FlowReportError(f"timing session (codes {corner}): no {kind} ({name}) path to a code output")
+    if len(ends) != sum(1 for line in lines if _PATH_TYPE.match(line)):
+        raise FlowReportError(f"timing session (codes {corner}): a path without its endpoint")
+    return paths["max"] * unit, paths["min"] * unit
 
 
 _CHECK_UNCLOCKED = re.compile(r"There (?:is|are) (\d+) unclocked register/latch pins?")

@@ -7,7 +7,7 @@ The lane deck (docs/design.md gives the levels and the timing):
     bench quadrature clocks at gbps/4 through 50 ohm -> cki_*, ckq_*
     codes as DC levels through a resistor -> cs*, alpha*, dlev*, dlev_neg, pii*, piq*, pia*
     1 fF on every bus output (d, e, a: the deserialiser's flip-flop inputs) and on ck2_p, ck2_n
-    a power-up state (.ic) for the interpolators' output latches and code registers and the divider, which have
+    a power-up state (.ic) for the interpolators' output latches and code paths and the divider, which have
         no reset
     the slice alone on its own supply source `vdut` (transmitter, clocks and codes have their own sources)
 
@@ -21,7 +21,7 @@ Both write the vectors that the measurements read with wrdata (one time column, 
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from stabaud import sources
+from stabaud import pi_decks, sources
 
 # Node names of the bench around xdut.
 TX_P, TX_N = "tx_p", "tx_n"
@@ -121,28 +121,19 @@ POWER_UP = [("pi_ip", 0), ("pi_in", 1), ("pi_qp", 0), ("pi_qn", 1), ("pi_ap", 0)
             ("s2p", 0), ("s2n", 1), ("m2p", 1), ("m2n", 0), ("sr0", 0), ("sr3", 0)]
 
 
-# Each interpolator's two code registers (circuits/pi_slice.sch: side a for integrator A, b for B), bit i of each
-# in the state that its code holds on every node of its master and slave: (node, the code bit's level or its
-# complement's).
+# Each interpolator's code path (its registers, the pins' sampler and the compare that loads them) in the state
+# that its code holds (python/stabaud/pi_decks.py, code_state): (node, the code bit's level or its complement's).
 INTERPOLATORS = (("xpii", "pii"), ("xpiq", "piq"), ("xpia", "pia"))
-REGISTER_NODES = (("m", True), ("mb", False), ("mf", True), ("s", False), ("t", True), ("k", True), ("kb", False))
 
 
 def register_state(codes):
-    """(node of xdut, share of vdd) of every interpolator code register holding its code."""
-    state = []
-    for inst, name in INTERPOLATORS:
-        for i, bit in enumerate(bits_of(codes[name], WIDTHS[name])):
-            for side in "ab":
-                for node, true in REGISTER_NODES:
-                    net = f"k{side}{i}b" if node == "kb" else f"{node}{side}{i}"
-                    state.append((f"{inst}.{net}", bit if true else 1 - bit))
-    return state
+    """(node of xdut, share of vdd) of every node of each interpolator's code path holding its code."""
+    return [(f"{inst}.{net}", level) for inst, name in INTERPOLATORS for net, level in pi_decks.code_state(codes[name])]
 
 
 def power_up_state(vdd, codes=None):
     """The .ic line that gives xdut's interpolator output latches and its divider a power-up state, and with
-    codes each interpolator's code registers the state of its code."""
+    codes each interpolator's code path the state of its code."""
     state = POWER_UP + (register_state(codes) if codes is not None else [])
     return ".ic " + " ".join(f"v(xdut.{node})={share * vdd:.6g}" for node, share in state)
 

@@ -10,6 +10,8 @@ slice; every net between blocks carries cw_route for each block that it reaches,
     pin_deck(header, netlist, period, ports): one dt_latch with its clock pins driven rail to rail in antiphase
     code_deck(code, header, netlist, period, ports=None, pins=None): the interpolator at one code, its buffers
         loaded by real latches (ports given: the check deck) or by the measured pin capacitances (pins given)
+    code_state(code): every node of pi_slice's code path that holds state, at the levels that hold `code`
+    code_state_ic(code, instance): the .ic line that starts an instance's code path at `code`
     run(name, text, work): one ngspice run of a deck in folder work, its waveform file as an array
     pin_capacitance(data, vdd, period), delay_of(data, vdd, period), edges_of(data, vdd, period): the readings
     corner_params(header_text), netlist_text(path), subckt_ports(text, cell): the corner and the cells
@@ -41,6 +43,41 @@ LATCH_PORTS = {"inp", "inn", "refp", "refn", "clk", "clkb", "q", "qb", "vdd", "v
 
 class BenchError(Exception):
     pass
+
+
+# pi_slice's code path (circuits/pi_slice.sch): a net of each code bit i, its name with {s} for the side and {i}
+# for the bit, and whether it holds the bit's level (True) or its complement's. The two integrators' registers
+# (sides a, b: master m, mb, mf; slave s, t on two rails; lines k, kb), the pins' sampler E and its copy one
+# period later (sides e, l: master m, mb, mf; slave s; k and kb), register A's input and the copy of its code.
+DUAL_RAIL = (("m{s}{i}", True), ("mb{s}{i}", False), ("mf{s}{i}", True), ("s{s}{i}", False), ("t{s}{i}", True),
+             ("k{s}{i}", True), ("k{s}{i}b", False))
+ONE_RAIL = (("m{s}{i}", True), ("mb{s}{i}", False), ("mf{s}{i}", True), ("s{s}{i}", False), ("k{s}{i}", True),
+            ("k{s}{i}b", False))
+# The compare of E with its copy, its copy one period later (the one-bit register q) and the load: at a held
+# code every bit agrees (xe low), so eq, q and the load are high.
+AGREED = (("eqy0", 1), ("eqy1", 1), ("eqb", 0), ("eq", 1), ("mq", 1), ("mbq", 0), ("mfq", 1), ("sq", 0), ("kq", 1),
+          ("kqb", 0), ("ldb", 0), ("ld", 1))
+
+
+def code_state(code):
+    """(net of pi_slice, level 0 or 1) of every node of its code path that holds state, holding `code` (0..63).
+    A new code reaches the integrators only after three samples of the pins agree, so a deck whose code path
+    starts from nothing runs another code for up to four periods; a deck starts it here instead."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise BenchError(f"interpolator code {code!r}: expected 0 to {CODES - 1}")
+    state = []
+    for i in range(6):
+        bit = (code >> i) & 1
+        for sides, nodes in (("ab", DUAL_RAIL), ("el", ONE_RAIL)):
+            for side in sides:
+                state += [(net.format(s=side, i=i), bit if true else 1 - bit) for net, true in nodes]
+        state += [(f"xe{i}", 0), (f"da{i}", bit), (f"kc{i}", bit)]
+    return state + list(AGREED)
+
+
+def code_state_ic(code, instance):
+    """The .ic line that starts pi_slice instance `instance`'s code path holding `code` (levels 0 and {vdd})."""
+    return ".ic " + " ".join(f"v({instance}.{net})={'{vdd}' if level else 0}" for net, level in code_state(code))
 
 
 def corner_params(header_text):
@@ -157,6 +194,8 @@ def code_deck(code, header, netlist, period, ports=None, pins=None, step_ps=STEP
         # measured pin capacitances, in farads, already at this corner
         lines.append(f"cl0 ck0 0 {many * c_clk + few * c_clkb:.6e}")
         lines.append(f"cl180 ck180 0 {few * c_clk + many * c_clkb:.6e}")
+    # the code path holding the code from the start (its state would otherwise outlive the settling cycles)
+    lines.append(code_state_ic(code, "xpi"))
     stop = (SETTLE_CYCLES + MEASURE_CYCLES + 0.9) * period
     vectors = ["v(cki_p)", "v(ck0)", "v(pio_p)", "v(pio_n)", "i(vpi)"]
     return "\n".join(lines + _control(stop, f"{'check' if ports else 'code'}{code}.txt", vectors, step_ps)) + "\n"

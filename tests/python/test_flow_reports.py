@@ -145,6 +145,53 @@ def test_corner_session_missing_or_garbled_fails():
         fr.corner_slacks(session().replace("3.2500   slack (MET)", "3.2500"), "slow")
 
 
+def codes_session(corner="slow", paths=(("pii[3]", "max", "1250.5000"), ("piq[0]", "min", "24.2500")),
+                  unit="1ps"):
+    body = "".join(f"""Startpoint: u (rising edge-triggered flip-flop clocked by clk_word)
+Endpoint: {end} (output port clocked by clk_word)
+Path Group: clk_word
+Path Type: {kind}
+
+           {slack}   slack ({'VIOLATED' if float(slack) < 0 else 'MET'})
+
+""" for end, kind, slack in paths)
+    return session(corner) + f"stabaud_sta: begin codes {corner}\n time {unit}\n{body}stabaud_sta: end codes {corner}\n"
+
+
+def test_code_slacks_known_answer_in_ns():
+    setup, hold = fr.code_slacks(codes_session(), "slow")
+    assert setup == pytest.approx(1.2505, abs=1e-9) and hold == pytest.approx(0.02425, abs=1e-9)
+    # the whole session's worst slacks are not the codes'
+    assert fr.corner_slacks(codes_session(), "slow") == (pytest.approx(-0.0125), pytest.approx(0.00325))
+
+
+def test_code_slacks_worst_of_unequal_paths_in_both_orders():
+    paths = [("pii[0]", "max", "300.0000"), ("pia[5]", "max", "-4.0000"), ("piq[2]", "min", "9.0000"),
+             ("pii[1]", "min", "2.0000")]
+    for order in (paths, paths[::-1]):
+        setup, hold = fr.code_slacks(codes_session("fast", order), "fast")
+        assert setup == pytest.approx(-0.004) and hold == pytest.approx(0.002)
+
+
+def test_code_slacks_missing_or_garbled_fails():
+    with pytest.raises(fr.FlowReportError, match="section"):
+        fr.code_slacks(session(), "slow")                                   # no codes section
+    with pytest.raises(fr.FlowReportError, match="section"):
+        fr.code_slacks(codes_session("fast"), "slow")
+    with pytest.raises(fr.FlowReportError, match="not a code output"):
+        fr.code_slacks(codes_session(paths=(("cs[0]", "max", "5.0"), ("pii[0]", "min", "1.0"))), "slow")
+    with pytest.raises(fr.FlowReportError, match="not a code output"):
+        fr.code_slacks(codes_session(paths=(("pii[6]", "max", "5.0"), ("pii[0]", "min", "1.0"))), "slow")
+    with pytest.raises(fr.FlowReportError, match="no min"):
+        fr.code_slacks(codes_session(paths=(("pii[0]", "max", "5.0"),)), "slow")
+    with pytest.raises(fr.FlowReportError, match="marked"):
+        fr.code_slacks(codes_session().replace("24.2500   slack (MET)", "24.2500   slack (VIOLATED)"), "slow")
+    with pytest.raises(fr.FlowReportError, match="report_units"):
+        fr.code_slacks(codes_session().replace("begin codes slow\n time 1ps", "begin codes slow"), "slow")
+    with pytest.raises(fr.FlowReportError, match="endpoint"):
+        fr.code_slacks(codes_session().replace("Endpoint: piq[0] (output port clocked by clk_word)\n", ""), "slow")
+
+
 def test_setup_warnings_counts():
     lines = ["Warning: There is 1 unconstrained endpoint.", "  clk_word",
              "Warning: There are 3 unclocked register/latch pins.", "Warning: There are 2 generated clocks that "

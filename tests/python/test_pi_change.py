@@ -145,7 +145,121 @@ def test_changes_are_a_continuous_path():
             assert every[i + 1] == pi_change.Change(b, a, k)       # back up at the same instant
     times = pi_change.change_times(chunks[0], T)
     assert times[0] == pytest.approx(3 * T + 100e-12)
-    assert times[2] - times[0] == pytest.approx(8 * T + T / 8)
+    assert times[2] - times[0] == pytest.approx(2 * pi_change.GAP * T + T / 8)
+
+
+def test_window_scan_is_one_code_path_over_every_group_and_offset():
+    every = pi_change.window_changes()
+    assert len(every) == len(set(every)) == 2 * len(pi_change.SPAN_PS) + 4 * len(pi_change.SPAN_PS) == 126
+    assert all(a.end == b.start for a, b in zip(every, every[1:]))
+    assert every[0].start == pi_change.WINDOW_PAIR[0]
+    assert list(pi_change.SPAN_PS) == list(range(-24, -3))                 # 1 ps apart
+    for group in pi_change.GROUPS:
+        rows = [c for c in every if c.group == group]
+        assert sorted({c.instant for c in rows}) == list(pi_change.SPAN_PS)
+        if group == "together":                                            # down and up at every offset
+            assert {(c.start, c.end, c.instant) for c in rows} == {
+                (a, b, x) for x in pi_change.SPAN_PS for a, b in ((32, 31), (31, 32))}
+        else:                                                              # one step an offset, by turns
+            assert len(rows) == len(pi_change.SPAN_PS)
+            assert all(a.start != b.start for a, b in zip(rows, rows[1:]))
+    chunks = pi_change.window_chunks()
+    assert [c for chunk in chunks for c in chunk] == every and all(len(c) <= pi_change.PER_DECK for c in chunks)
+
+
+def test_groups_split_every_bit_once():
+    for group, (first, later) in pi_change.GROUPS.items():
+        assert sorted(first + later) == list(range(6)), group
+    assert pi_change.GROUPS["units_first"] == ((0, 1, 2, 3), (4, 5))
+    assert pi_change.GROUPS["quadrant_first"] == ((4, 5), (0, 1, 2, 3))
+    assert pi_change.GROUPS["c0c2_first"] == ((0, 1, 2), (3, 4, 5))
+    assert pi_change.GROUPS["c3c5_first"] == ((3, 4, 5), (0, 1, 2))
+
+
+PHASES = {32: 246.9e-12, 31: 184.4e-12}
+
+
+def test_window_times_sit_on_the_old_codes_sampler_crossing():
+    chunk = [pi_change.Change(32, 31, -13), pi_change.Change(31, 32, 5), pi_change.Change(32, 31, -24, "units_first"),
+             pi_change.Change(31, 32, -4)]
+    times = pi_change.change_times(chunk, T, PHASES)
+    for c, tc in zip(chunk, times):
+        k = (tc - c.instant * 1e-12 - PHASES[c.start]) / T
+        assert k == pytest.approx(round(k), abs=1e-6)                     # a crossing of the old code's clock
+    assert times[0] == pytest.approx(2 * T + PHASES[32] - 13e-12)          # the first after (LEAD - 1/2) T
+    for i in range(3):                                                     # GAP - 1/2 to GAP + 1/2 periods apart
+        gap = times[i + 1] - pi_change.last_crossing(chunk[i], times[i])
+        assert (pi_change.GAP - 0.5) * T - 30e-12 <= gap <= (pi_change.GAP + 0.5) * T + 30e-12
+    # the skewed change's last bit is SKEW after its instant, and the next change waits for it
+    assert pi_change.last_crossing(chunk[2], times[2]) == pytest.approx(times[2] + pi_change.SKEW)
+    assert times[3] - times[2] > pi_change.SKEW + (pi_change.GAP - 0.5) * T - 30e-12
+    assert pi_change.last_crossing(chunk[0], times[0]) == times[0]
+
+
+def test_window_times_refuse_a_missing_or_wrong_phase():
+    with pytest.raises(pi_change.PiChangeError, match="no sampler clock phase"):
+        pi_change.change_times([pi_change.Change(16, 15, 0)], T, PHASES)
+    for bad in (T, -1e-12, float("nan")):
+        with pytest.raises(pi_change.PiChangeError, match="outside one period"):
+            pi_change.change_times([pi_change.Change(32, 31, 0)], T, {32: bad})
+
+
+def test_skewed_groups_cross_skew_apart():
+    chunk = [pi_change.Change(32, 31, -10, "quadrant_first")]
+    times = [1e-9]
+    for bit in range(6):
+        pts = pi_change.code_pwl(chunk, times, bit)
+        centre = (pts[1][0] + pts[2][0]) / 2
+        assert centre == pytest.approx(1e-9 + (pi_change.SKEW if bit < 4 else 0.0), abs=1e-15), bit
+        assert pts[1][1] == (32 >> bit) & 1 and pts[2][1] == (31 >> bit) & 1
+
+
+def clock_wave(phase, periods=5, dt=1e-12, move=0.0):
+    """A 0 to 0.7 V square wave of period T whose rising mid-supply crossings fall at phase + n T (+ n move)."""
+    t = np.arange(0, periods * T, dt)
+    edges = phase + np.arange(-1, periods + 1) * T + np.arange(-1, periods + 1) * move
+    v = np.zeros_like(t)
+    for e in edges:
+        v = np.where((t >= e - 5e-12) & (t < e + T / 2), np.clip((t - e + 5e-12) / 10e-12, 0, 1), v)
+    return np.column_stack([t, 0.7 * v])
+
+
+@pytest.mark.parametrize("phase", [10e-12, 120e-12, 246.9e-12])
+def test_sampler_phase_known_answer(phase):
+    assert pi_change.sampler_phase(clock_wave(phase), 0.7, T) == pytest.approx(phase, abs=0.2e-12)
+
+
+def test_sampler_phase_near_the_fold_and_a_factor_of_two():
+    # crossings at 249.8 ps and, wrapped, at 0.2 ps modulo T: the mean stays at the fold, not at T / 2
+    assert pi_change.sampler_phase(clock_wave(249.9e-12, move=0.2e-12), 0.7, T) % T in (
+        pytest.approx(0.1e-12, abs=0.3e-12), pytest.approx(249.9e-12, abs=0.3e-12))
+    assert pi_change.sampler_phase(clock_wave(60e-12), 0.7, T) != pytest.approx(120e-12, abs=10e-12)
+
+
+def test_sampler_phase_refuses_a_moving_flat_or_garbled_clock():
+    with pytest.raises(pi_change.PiChangeError, match="move"):
+        pi_change.sampler_phase(clock_wave(100e-12, move=3e-12), 0.7, T)
+    flat = clock_wave(100e-12)
+    flat[:, 1] = 0.0
+    with pytest.raises(pi_change.PiChangeError, match="crossings"):
+        pi_change.sampler_phase(flat, 0.7, T)
+    bad = clock_wave(100e-12)
+    bad[7, 1] = np.nan
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.sampler_phase(bad, 0.7, T)
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.sampler_phase(bad[:5], 0.7, T)
+
+
+def test_settled_edges_after_count_from_the_last_bit():
+    edges = train(-LSB)
+    s, measured, expected, diff, err = pi_change.count_change(edges, TC, T, last=TC)
+    assert s == pytest.approx(-LSB, abs=1e-15) and diff == 0
+    # counted from a last bit one period later the step is the same, the count one edge longer
+    s2, measured2, expected2, diff2, _ = pi_change.count_change(edges, TC, T, last=TC + T)
+    assert s2 == pytest.approx(-LSB, abs=1e-15) and diff2 == 0 and expected2 == expected + 1
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.count_change(edges, TC, T, last=TC - T)
 
 
 # ---- the deck
@@ -162,7 +276,7 @@ def test_deck_text():
     for cell in ("xcb0 pi_ip ck0 vdd vss clkbuf", "xcb180 pi_in ck180 vdd vss clkbuf",
                  "xdiv ck0 ck180 s2p s2n m2p m2n vdd vss div2", "vcm dcm 0 '0.5*vdd/0.7'"):
         assert cell in lines
-    assert "tran 2p" in text and "wrdata w.txt v(cki_p) v(ck0) v(ck180)" in text and pi_change.DONE in text
+    assert "tran 4p" in text and "klu" not in text and "wrdata w.txt v(cki_p) v(ck0) v(ck180)" in text and pi_change.DONE in text
     times = pi_change.change_times(chunk, T)
     for bit in range(6):
         pts = pi_change.code_pwl(chunk, times, bit)
@@ -180,6 +294,19 @@ def test_bits_that_do_not_change_stay_put():
     assert "vc5 sc5 0 pwl(0.000000e+00 0)" in text
     chunk = pi_change.chunks()[8]                                  # 8 <> 7: bits 4 and 5 stay 0
     assert pi_change.code_pwl(chunk, pi_change.change_times(chunk, T), 4) == [(0.0, 0)]
+
+
+def test_decks_start_the_code_path_at_their_first_code_and_the_probe_writes_the_sampler_clock():
+    chunk = pi_change.chunks()[6]                                  # from 0
+    text = pi_change.deck(chunk, "h.spice", "n.spice", T, "w.txt")
+    ic = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(ic) == 1 and "v(xpii.ka0)=0 " in ic[0] and "v(xpii.ld)={vdd}" in ic[0]
+    window = pi_change.window_chunks()[0]                          # from 32
+    text = pi_change.deck(window, "h.spice", "n.spice", T, "w.txt", PHASES)
+    assert "v(xpii.ka5)={vdd}" in text and "v(xpii.ke4)=0 " in text
+    probe = pi_change.probe_deck(31, "h.spice", "n.spice", T, "p.txt")
+    assert "wrdata p.txt v(xpii.cre)" in probe and "vc0 sc0 0 {vdd}" in probe and "vc5 sc5 0 0" in probe
+    assert "v(xpii.kb4)={vdd}" in probe and "pwl" not in probe.split("vc0", 1)[1].split("\n", 1)[0]
 
 
 def test_deck_refuses_a_code_path_that_jumps():

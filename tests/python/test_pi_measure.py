@@ -294,3 +294,31 @@ def test_code_deck_step_and_the_benchs_own():
     sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
     import pi_lin as bench
     assert bench.code_deck is pi_lin.code_deck and bench.CODE_STEP_PS in (1, 2)
+
+
+def test_code_state_holds_the_code_on_every_node_of_the_code_path():
+    state = dict(pi_lin.code_state(37))                 # 100101: bits 0, 2, 5 high
+    assert len(state) == len(pi_lin.code_state(37)) == 6 * (2 * 7 + 2 * 6 + 3) + 12
+    for side in "abel":
+        assert state[f"k{side}0"] == 1 and state[f"k{side}0b"] == 0 and state[f"k{side}1"] == 0
+        assert state[f"m{side}2"] == 1 and state[f"mb{side}2"] == 0 and state[f"s{side}5"] == 0
+        assert state[f"k{side}3"] == 0 and state[f"k{side}3b"] == 1
+    assert state["ta1"] == 0 and state["tb5"] == 1 and "te0" not in state   # two rails on A and B only
+    assert [state[f"da{i}"] for i in range(6)] == [1, 0, 1, 0, 0, 1] == [state[f"kc{i}"] for i in range(6)]
+    assert all(state[f"xe{i}"] == 0 for i in range(6))
+    assert state["eq"] == state["kq"] == state["ld"] == 1 and state["eqb"] == state["ldb"] == state["kqb"] == 0
+    assert dict(pi_lin.code_state(26))["kl0"] == 0 and dict(pi_lin.code_state(26))["kl1"] == 1
+
+
+def test_code_state_refuses_a_code_outside_the_64():
+    for bad in (-1, 64, 5.0, True, "5", None):
+        with pytest.raises(pi_lin.BenchError):
+            pi_lin.code_state(bad)
+
+
+def test_code_deck_starts_the_code_path_at_its_code():
+    deck = pi_lin.code_deck(5, "h.spice", "n.spice", T, pins=(4e-15, 4e-15))
+    ic = [line for line in deck.splitlines() if line.startswith(".ic ")]
+    assert len(ic) == 1 and ic[0] == pi_lin.code_state_ic(5, "xpi")
+    assert "v(xpi.ka0)={vdd}" in ic[0] and "v(xpi.ka1)=0 " in ic[0] and "v(xpi.ke2)={vdd}" in ic[0]
+    assert deck.index(".ic ") < deck.index(".control")

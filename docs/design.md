@@ -39,17 +39,22 @@ Binding rows).
 - Three `pi_slice`s: data I at code `pii`, data Q at `piq` = `pii` + 16 (90 degrees later), adaptive at `pia`.
   A higher code is a later phase: codes 0, 16, 32, 48 put the output on I, Q, Ib, Qb; 64 codes span one 250 ps
   period, 3.9 ps a code. `out_p` is the phase, `out_n` its complement.
-- An interpolator takes a new code at its integrators' own instants: each of its two integrators (one times
-  `out_p`'s rising edge, the other its falling edge) has a code register clocked as that integrator's lag phase
-  rises, so a code that reaches the pins takes effect within a period, at each integrator's next lag edge
-  after it. A step of one code, up or down, across a quadrant boundary or inside a quadrant, at any instant,
-  loses and adds no edge (the project's row pi_change_edges). A jump down by several codes across a boundary can
-  need a period shorter than an integrator can finish before the new quadrant's precharge, and then loses an
-  edge: of the jumps tried, 8, 9, 12 and 24 codes down at ss (not 2 or 5), 24 at tt (not 9 or 12), none at ff,
-  and no jump up (Design failures, section pi_slice: an edge lost when the code steps down across a quadrant
-  boundary). The logic makes such jumps only
-  on the adaptive interpolator, whose decisions it waits PIA_SETTLE words after a move to use, and on `pii` in
-  frozen mode; in operation the data interpolators move one code a word.
+- An interpolator takes a new code at its integrators' own instants, and only a whole code. Its pins reach only a
+  sampler clocked as integrator A's lag phase rises; integrator A's code register takes the sampler's code only
+  where three samples a period apart agree, and integrator B's register takes A's code as B's lag phase rises, half
+  a period later. So at every period each integrator runs either the old code or the new one, never a code that
+  mixes their bits, wherever the change falls and however far apart its bits cross, up to the 400 ps that the
+  logic's constraints allow them (flow/constraint.sdc; three samples span two periods, 500 ps). A code takes effect
+  at integrator A 3 to 4 periods after it reaches the pins and at B half a period after A (Design failures, section
+  pi_slice: a code taken partly). A step of one code, up or down, across a quadrant boundary or inside a quadrant,
+  loses and adds no edge at the eight instants across the period of the project's row pi_change_edges and at the
+  instants 1 ps apart across the sampler's window, the bits together or in two groups 400 ps apart (the row
+  pi_change_window_edges). A jump down by several codes across a boundary can need a period shorter than an
+  integrator can finish before the new quadrant's precharge, and then loses an edge: of the jumps tried, 8, 9, 12
+  and 24 codes down at ss (not 2 or 5), 24 at tt (not 9 or 12), none at ff, and no jump up (Design failures, section
+  pi_slice: an edge lost when the code steps down across a quadrant boundary; those runs were of the circuit before
+  the sampler). The logic makes such jumps only on the adaptive interpolator, whose decisions it waits PIA_SETTLE
+  words after a move to use, and on `pii` in frozen mode; in operation the data interpolators move one code a word.
 - Each interpolator output goes through a `clkbuf` (non-inverting) to its group:
   `ck0` (data I `out_p`), `ck180` (data I `out_n`), `ck90`, `ck270` (data Q), `cka`, `ckab` (adaptive).
 - Latch phase k samples bit 4m + k: phase 0 `clk=ck0 clkb=ck180`, phase 1 `clk=ck90 clkb=ck270`, phase 2
