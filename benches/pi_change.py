@@ -17,8 +17,8 @@ outputs 2). The interpolator's code path starts holding the deck's first code. N
 interpolators (xpiq, xpia), whose clock pins in the slice hang on the same bench clocks (only their route wire is
 here), the phase-1 and phase-3 latches and the demux cells.
 
-The code changes, each deck a continuous code path of 8 changes 7 periods apart, at most PARALLEL ngspice runs at
-once (a quarter of the machine's cores):
+The code changes, each deck a continuous code path of 8 changes 6 periods apart (from a change's last bit), at most
+PARALLEL ngspice runs at once (a quarter of the machine's cores):
 - the grid: for each pair (16, 15), (32, 31), (48, 47), (0, 63) (each across a quadrant boundary) and (8, 7)
   (inside a quadrant), at each of 8 instants k T/8 across the period T, the step down and then the step back up at
   the same instant; 80 changes in ten decks;

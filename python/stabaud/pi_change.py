@@ -1,8 +1,8 @@
 """The data interpolator's code-change bench: its decks and its edge count (benches/pi_change.py runs them).
 
-Two sets of code changes, each deck a continuous code path that starts with its first change's old code held by
-the interpolator's code path (python/stabaud/pi_decks.py, code_state), its changes GAP periods apart and the first
-LEAD periods after the start; PER_DECK changes a deck:
+Two sets of code changes, each deck a continuous code path that starts with its first change's old code held by the
+interpolator's code path (python/stabaud/pi_decks.py, code_state), its changes about GAP periods apart (from a
+change's last bit) and the first LEAD periods after the start; PER_DECK changes a deck:
 - the grid: for each pair (a, b) of PAIRS and each instant k = 0..7, the step down a -> b at k T/8 (plus OFFSET
   after the bench clocks' start) and then the step back up b -> a at the same instant;
 - the window scan: WINDOW_PAIR (every bit changes) stepped at each offset of SPAN_PS, 1 ps apart, from the rising
@@ -11,12 +11,13 @@ LEAD periods after the start; PER_DECK changes a deck:
   each other entry of GROUPS, the group named first at the instant and the other SKEW after it (one step at each
   offset, down and up by turns along the code path).
 A code that reaches the pins reaches the integrators after three samples of the pins agree (circuits/pi_slice.sch):
-up to four periods, and half a period more for the second integrator, so the settled edges after a change start
-AFTER[0] periods after it.
+3 to 4 periods, and half a period more for the second integrator, so the settled edges before a change run on to
+BEFORE[1] periods after it and those after it start AFTER[0] periods after its last bit.
 
 The count, for a change at tc whose last bit crosses at tl (tc but for the groups SKEW apart) on one output (ck0 or
 ck180), period T, its rising mid-supply crossings e:
     before = e in (tc + BEFORE[0] T, tc + BEFORE[1] T),  after = e in (tl + AFTER[0] T, tl + AFTER[1] T)
+    (consecutive changes share their settled edges: the next change's window before lies in this one's settled run)
     t0 = the last of before,  t1 = the first of after
     s = wrap(t1 + mean(wrap(after - t1)) - t0 - mean(wrap(before - t0)))   the code's step, wrap into (-T/2, T/2]
     expected = round((t1 - t0 - s) / T),  measured = the count of e in (t0, t1]
@@ -49,14 +50,18 @@ PAIRS = ((16, 15), (32, 31), (48, 47), (0, 63), (8, 7))   # (a, b): the step dow
 INSTANTS = 8           # instants k T / INSTANTS, k = 0 .. INSTANTS - 1
 OFFSET = 100e-12       # s, the instants after the bench clocks' start
 LEAD = 3               # periods before the first change
-GAP = 7                # periods between changes
+GAP = 6                # periods between changes
 PER_DECK = 8           # changes a deck
 EDGE = 20e-12          # bench clock edges and code pin edges
 R_SOURCE = 50          # bench clock source, ohm (times rscale)
 R_CODE = "1k"          # code pin source
 STEP_PS = 4            # the transient's largest step (the pins' and clocks' corners are the solver's breakpoints)
-BEFORE = (-1.8, -0.3)  # periods from the change: the window of settled edges before
-AFTER = (5.2, GAP - 0.3)  # and after
+# The count's windows. A change moves no output edge before its third sample of the pins is loaded, 3 periods after
+# the pins cross at the soonest, so the settled edges before a change run on to 2.4 periods after it; the last edge
+# still moving after a change comes at most 5.6 periods after its last bit (the slow corner's second integrator,
+# ck180, in the clean-clone CI run of 893e028), so the settled edges after it start 5.9 periods after its last bit.
+BEFORE = (0.0, 2.4)    # periods from the change: the window of settled edges before
+AFTER = (5.9, 7.4)     # periods from the change's last bit: the window of settled edges after
 HALF_SLACK = 15e-12    # s, a step this close to half a period may be taken either way round
 DONE = "pi_change_run_finished"
 COLUMNS = ("time", "v(cki_p)", "v(ck0)", "v(ck180)")
@@ -141,7 +146,7 @@ def window_chunks():
 def change_times(chunk, period, phases=None):
     """The instant of each change of a deck: the grid's at (LEAD + i GAP) T + OFFSET + k T / INSTANTS; the window
     scan's (phases given: {code: the sampler clock's phase in s, 0 <= phase < T}) at the old code's first crossing
-    after the previous change's last bit plus (GAP - 1/2) T (the first after (LEAD - 1/2) T), plus its offset."""
+    after the previous change's last bit plus (GAP - 0.1) T (the first after (LEAD - 1/2) T), plus its offset."""
     if phases is None:
         return [(LEAD + i * GAP) * period + OFFSET + c.instant * period / INSTANTS for i, c in enumerate(chunk)]
     times, nominal = [], (LEAD - 0.5) * period
@@ -153,7 +158,7 @@ def change_times(chunk, period, phases=None):
             raise PiChangeError(f"sampler clock phase {phase!r} of code {c.start} outside one period")
         tc = math.ceil((nominal - phase) / period) * period + phase + c.instant * 1e-12
         times.append(tc)
-        nominal = last_crossing(c, tc) + (GAP - 0.5) * period
+        nominal = last_crossing(c, tc) + (GAP - 0.1) * period
     return times
 
 
@@ -250,7 +255,7 @@ def deck(chunk, header, netlist, period, data, phases=None):
         lines += [f"vc{bit} sc{bit} 0 pwl({pwl})", f"rc{bit} sc{bit} pii{bit} {R_CODE}",
                   f"cw_pii{bit} pii{bit} 0 '{CW}'"]
     lines += _slice_loads(chunk[0].start)
-    lines += _control(last_crossing(chunk[-1], times[-1]) + GAP * period, data, COLUMNS[1:])
+    lines += _control(last_crossing(chunk[-1], times[-1]) + (AFTER[1] + 0.2) * period, data, COLUMNS[1:])
     return "\n".join(lines) + "\n"
 
 

@@ -20,9 +20,10 @@ PHASE = 60e-12       # the edges before the change: PHASE + n T
 
 
 def train(step, middle=()):
-    """Rising edges: PHASE + n T up to the change, then `middle` (times after the last edge before, each from
-    that edge), then the grid moved by `step` from the first period after the middle on."""
-    before = PHASE + np.arange(0, 11) * T                 # the last one at 10 T + 60 ps, before TC
+    """Rising edges: PHASE + n T up to 2.84 periods after the change (a change moves no edge in its first 2.4),
+    then `middle` (times after the last edge before, each from that edge), then the grid moved by `step` from the
+    first period after the middle on."""
+    before = PHASE + np.arange(0, 14) * T                 # the last one at 13 T + 60 ps, 2.84 T after TC
     last = before[-1]
     middle = [last + m for m in middle]
     start = (middle[-1] if middle else last) + T + (0 if middle else step)
@@ -94,8 +95,9 @@ def test_a_phase_near_the_fold_does_not_break_the_mean():
     # a step of T/2 - 1 ps, the two settled edges after it jittered by +-1.5 ps: from the last edge before, one
     # lies past +T/2 and one short of it, whose folded mean would be a step near 0 and a lost edge
     edges = train(T / 2 - 1e-12, middle=[1.5 * T - 1e-12])
-    edges[12:14] += np.array([+1.5e-12, -1.5e-12])
-    assert np.count_nonzero((edges > TC + 2.2 * T) & (edges < TC + 3.7 * T)) == 2
+    settled = np.flatnonzero((edges > TC + pi_change.AFTER[0] * T) & (edges < TC + pi_change.AFTER[1] * T))
+    assert settled.size == 2
+    edges[settled] += np.array([+1.5e-12, -1.5e-12])
     s, diff, err = count(edges)
     assert abs(s) == pytest.approx(T / 2 - 1e-12, abs=1e-12)
     assert diff == 0
@@ -187,12 +189,12 @@ def test_window_times_sit_on_the_old_codes_sampler_crossing():
         k = (tc - c.instant * 1e-12 - PHASES[c.start]) / T
         assert k == pytest.approx(round(k), abs=1e-6)                     # a crossing of the old code's clock
     assert times[0] == pytest.approx(2 * T + PHASES[32] - 13e-12)          # the first after (LEAD - 1/2) T
-    for i in range(3):                                                     # GAP - 1/2 to GAP + 1/2 periods apart
+    for i in range(3):                                                     # GAP - 0.1 to GAP + 0.9 periods apart
         gap = times[i + 1] - pi_change.last_crossing(chunk[i], times[i])
-        assert (pi_change.GAP - 0.5) * T - 30e-12 <= gap <= (pi_change.GAP + 0.5) * T + 30e-12
+        assert (pi_change.GAP - 0.1) * T - 30e-12 <= gap <= (pi_change.GAP + 0.9) * T + 30e-12
     # the skewed change's last bit is SKEW after its instant, and the next change waits for it
     assert pi_change.last_crossing(chunk[2], times[2]) == pytest.approx(times[2] + pi_change.SKEW)
-    assert times[3] - times[2] > pi_change.SKEW + (pi_change.GAP - 0.5) * T - 30e-12
+    assert times[3] - times[2] > pi_change.SKEW + (pi_change.GAP - 0.1) * T - 30e-12
     assert pi_change.last_crossing(chunk[0], times[0]) == times[0]
 
 
@@ -357,7 +359,7 @@ def test_unfinished_or_failed_log_raises():
 def test_no_settled_edge_raises():
     edges = train(-LSB)
     with pytest.raises(pi_change.PiChangeError, match="before"):
-        pi_change.count_change(edges[edges > TC], TC, T)
+        pi_change.count_change(edges[edges > TC + 2.4 * T], TC, T)
     with pytest.raises(pi_change.PiChangeError, match="after"):
         pi_change.count_change(edges[edges < TC + 2 * T], TC, T)
     with pytest.raises(ValueError):

@@ -76,18 +76,18 @@ the lane's time.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 2b7614f (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine), 3,466 s in all: `make -j4 test` passed beside the sign-off (911 pytest tests, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 56 items (3,161 s), its faults check caught all six planted faults (285 s), and signoff/pending is empty. With nothing beside the clone its lock check had nothing to compare; `signoff lock` in the working tree beside shared/ printed LOCK PASS the same day. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
+From `.ci/run` on a clean clone of commit 893e028 (2026-12-23, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine), 5,601 s in all: `make -j4 test` passed beside the sign-off (929 pytest tests, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 61 items (4,964 s), its faults check caught all six planted faults (612 s), and signoff/pending is empty. The code-change bench's figures are not that run's: its count's windows were set after it (Design failures, section pi_slice: a code taken partly), and its rows here are from `signoff sim` of the bench as committed at each corner (2026-12-23). With nothing beside the clone its lock check had nothing to compare; `signoff lock` in the working tree beside shared/ printed LOCK PASS the same day. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | 0 | met |
 | bits compared after settling (lane) | at least 254 | 277 | 273 | 272 | 270 | met |
-| DFE-conditioned inner eye at the latches' instant, mVppd (lane) | at least 40 at ss | 214.1 | 220.1 | 225.7 | 231.7 | met |
-| the model's eye at the same codes and instant, mVppd (lane) | | 206.2 | 211.8 | 216.3 | 218.0 | |
-| model against transistors on that eye, % (lane) | at most 20 | 3.7 | 3.7 | 4.2 | 5.9 | met |
-| smallest margin to the selected +-alpha threshold, mV (lane) | | 53.3 | 73.5 | 62.0 | 77.7 | |
-| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 98.2 | 87.9 | 98.9 | 93.3 | |
-| energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.390 | 0.328 | 0.506 | 0.342 | met |
+| DFE-conditioned inner eye at the latches' instant, mVppd (lane) | at least 40 at ss | 213.9 | 220.1 | 225.7 | 231.8 | met |
+| the model's eye at the same codes and instant, mVppd (lane) | | 206.2 | 213.1 | 216.3 | 218.8 | |
+| model against transistors on that eye, % (lane) | at most 20 | 3.6 | 3.1 | 4.2 | 5.6 | met |
+| smallest margin to the selected +-alpha threshold, mV (lane) | | 57.2 | 73.5 | 62.0 | 77.7 | |
+| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 98.9 | 87.9 | 98.9 | 93.3 | |
+| energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.392 | 0.330 | 0.509 | 0.345 | met |
 | training from reset, us of link time (model) | at most 1500; the project's 100 | 46.6 | 46.6 | 58.0 | | met |
 | training from reset with the bench clocks k ui / 8 later, k = 0 to 7, the longest, us (model, the project's rows) | at most 1500 each | 46.6 | 46.6 | 62.2 | | met |
 | training with the transmitter 200 ppm fast and slow, the worse, us (model, the project's row) | at most 1500 | 48.6 | 48.6 | 60.1 | | met |
@@ -98,7 +98,7 @@ From `.ci/run` on a clean clone of commit 2b7614f (2026-12-22, 8 cores, empty HO
 | bits during the drift ramps, the fewer of the two directions (model) | at least 1e7 | 10,000,640 | 10,000,640 | 10,000,640 | | met |
 | losses of lock flagged by the logic in the ramps and the frequency-offset runs (model, the project's row) | at most 0 | 0 | 0 | 0 | | met |
 | errors / bits through the ramp up with the transmitter 100 ppm fast (model, the project's rows) | 0 in at least 1e7 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | | met |
-| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model, counted by the logic's checker) | at least 0.3 | 0.516 | 0.531 | 0.578 | | met |
+| sinusoidal jitter tolerance, worst of 1 to 40 MHz, UIpp (model, counted by the logic's checker) | at least 0.3 | 0.516 | 0.547 | 0.547 | | met |
 | random jitter the estimate assumes, UI rms (model) | at least 0.01 | 0.01 | 0.01 | 0.01 | | met |
 | the decision noise beside the front end's: latch noise mV rms / clock jitter ps rms (block runs, no row) | | 0.149 / 0.262 | 0.202 / 0.486 | 0.130 / 0.166 | | |
 | logic bench: failed checks and assertions (logic, tt) | at most 0 | 0 | | | | met |
@@ -113,20 +113,23 @@ From `.ci/run` on a clean clone of commit 2b7614f (2026-12-22, 8 cores, empty HO
 | data latch's costs: clock pins clk / clkb, fF; one input at 8 GHz in reset, fF | | 8.95 / 7.00; 6.13 | 8.16 / 6.25; 5.75 | 9.78 / 8.22; 6.49 | | |
 | data latch's costs: energy a decision, fJ; threshold over refp - refn at small codes | | 61.7; 1.002 | 55.1; 1.007 | 82.9; 0.998 | | |
 | interpolator reversals (pi_lin) | at most 0 | 0 | 0 | 0 | | met |
-| interpolator worst step, ps (pi_lin) | at most 9 | 4.41 | 4.16 | 6.06 | | met |
-| interpolator INL, ps (pi_lin) | at most 10 | 0.33 | 1.54 | 1.13 | | met |
-| data interpolator: ck0 / ck180 edges lost or added at 80 code steps, down and up across each quadrant boundary and inside a quadrant, 8 instants each (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
-| the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 1.5 | 5.6 | 0.1 | | |
+| interpolator worst step, ps (pi_lin) | at most 9 | 4.44 | 4.16 | 6.08 | | met |
+| interpolator INL, ps (pi_lin) | at most 10 | 0.35 | 1.42 | 1.14 | | met |
+| data interpolator: ck0 / ck180 edges lost or added at 80 code steps, down and up across each quadrant boundary and inside a quadrant, 8 instants each (pi_change, the project's row; `signoff sim`, 2026-12-23) | at most 0 | 0 | 0 | 0 | | met |
+| the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 1.5 | 6.2 | 0.3 | | |
+| data interpolator: ck0 / ck180 edges lost or added at 126 steps 32 <> 31 1 ps apart from -24 to -4 ps of the code sampler's clock, the bits together and in two groups 400 ps apart in both orders (pi_change, the project's row; `signoff sim`, 2026-12-23) | at most 0 | 0 | 0 | 0 | | met |
+| the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 0.1 | 6.3 | 0.3 | | |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
 | the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.101 / 0.046 | | | | met |
 | the logic's worst setup / hold slack at the fast corner, 5 % derate, ns (flow) | at least 0 | 0.168 / 0.023 | | | | met |
+| the interpolator code outputs' worst setup / hold slack against their 0 to 400 ps bound, slow corner; fast corner, ns (flow, the project's rows) | at least 0 | 0.151 / 0.116; 0.270 / 0.060 | | | | met |
 | derate on both corners, % (flow) | at least 5 | 5 | | | | met |
 | derate of the SDC the flow is given, read without a flow, % (flow_sdc, the project's row) | at least 5 | 5 | | | | met |
-| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 228.5 mV, 0.359 pJ/bit) | | | | met |
-| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.390 | | | | met |
+| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 228.5 mV, 0.362 pJ/bit) | | | | met |
+| stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.392 | | | | met |
 
-The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma, the frequency offset's, the 100 us training row, the loss of lock's, the front end's and the threshold's agreement, the eight phases' training, the 0.5 pJ/bit energy row and the interpolator's code-change row are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model in the lane bench at each corner: tt 3, 50, 6, 12, 73; ss 3, 49, 55, 60, 77; ff 5, 47, 61, 1, 72; ss with wires doubled 3, 47, 4, 9, 76; at 20 Gb/s 4, 46, 1, 6, 64. The jitter tolerance at 1, 2, 4, 10, 20, 40 and 100 MHz (UIpp): tt 1.59, 0.84, 0.63, 0.55, 0.52, 0.61, 0.63; ss 1.63, 0.89, 0.64, 0.53, 0.55, 0.56, 0.63; ff 1.66, 0.89, 0.67, 0.61, 0.58, 0.66, 0.73 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above). Each amplitude passes when the logic's PRBS checker counts no error in its trial (262,752 bits at the amplitudes found) on noisy decisions and the BER reckoned with the whole decision noise is at or under 1e-6: an estimate on the model with 0.01 UI rms of random jitter, the front end's input noise from `.noise` (0.90 to 0.96 mV rms), the latch's kT/C noise over its first stage's gain and the clock path's jitter from block runs (the table's last model row; docs/model.md, section Jitter tolerance). Above about 4 MHz the curve's plateau is the eye's horizontal margin, not tracking: the CDR's proportional path slews at most 0.125 code a word (docs/logic.md, section The CDR loop's bandwidth from the code).
+The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma, the frequency offset's, the 100 us training row, the loss of lock's, the front end's and the threshold's agreement, the eight phases' training, the 0.5 pJ/bit energy row, the interpolator's two code-change rows and the four rows of its code outputs' bound are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model in the lane bench at each corner: tt 3, 48, 6, 11, 62; ss 3, 49, 55, 60, 77; ff 5, 47, 61, 1, 72; ss with wires doubled 3, 47, 4, 9, 76; at 20 Gb/s 4, 48, 1, 6, 59. The jitter tolerance at 1, 2, 4, 10, 20, 40 and 100 MHz (UIpp): tt 1.59, 0.83, 0.59, 0.56, 0.52, 0.61, 0.61; ss 1.62, 0.89, 0.64, 0.56, 0.55, 0.56, 0.61; ff 1.66, 0.91, 0.66, 0.62, 0.55, 0.64, 0.73 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above). Each amplitude passes when the logic's PRBS checker counts no error in its trial (262,752 bits at the amplitudes found) on noisy decisions and the BER reckoned with the whole decision noise is at or under 1e-6: an estimate on the model with 0.01 UI rms of random jitter, the front end's input noise from `.noise` (0.90 to 0.96 mV rms), the latch's kT/C noise over its first stage's gain and the clock path's jitter from block runs (the table's last model row; docs/model.md, section Jitter tolerance). Above about 4 MHz the curve's plateau is the eye's horizontal margin, not tracking: the CDR's proportional path slews at most 0.125 code a word (docs/logic.md, section The CDR loop's bandwidth from the code).
 
 ![Jitter tolerance, model estimate](plots/jtol.png)
 
@@ -144,12 +147,12 @@ the 10 million aimed at.
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt in the same lane bench: every code
 and the training state against link time, 46.6 us to done) come from the tt lane bench of the clean-clone CI run
-of 2b7614f (`.ci/run`, 2026-12-22), drawn by `make plots LANE_RUN=<that run's lane folder at tt>`
+of 893e028 (`.ci/run`, 2026-12-23), drawn by `make plots LANE_RUN=<that run's lane folder at tt>`
 (scripts/plot_eye.py, scripts/plot_train_trace.py).
 `plots/channel_loss.png` comes from no CI run: it is the committed bench channel's loss at 20 cm
 (benches/channel.spice, an ngspice `.ac` run of its RLGC ladder between 50 ohm a side), drawn by `make plots`
 (scripts/plot_channel.py) and committed with that script in commit 2687db1 (2026-12-18); the ladder's values at 20 cm
-have not changed since, and drawn again from the run of 2b7614f it came out byte for byte the same.
+have not changed since, and drawn again from the run of 893e028 it came out byte for byte the same.
 
 ## The model against the circuit
 
@@ -178,19 +181,19 @@ training's start and every Cs that its adaptation probed, compared over one PRBS
 first 44 UI (fe_agreement, at most 5 % rms of that Cs's main cursor); the latch's threshold at 8 DAC codes off
 the table, both signs (latch_threshold_agreement, at most 2 mV); and the training from reset with the bench
 clocks 0 to 7 eighths of a UI later (train_time_phase0 to 7, each within the specification's 1.5 ms). From the
-model benches of the CI run of 2b7614f (2026-12-22; model against schematic netlists):
+model benches of the CI run of 893e028 (2026-12-23; model against schematic netlists):
 
 | check (model bench) | tt | ss | ff |
 |---|---|---|---|
 | front end at the Cs visited: rms mV (% of the main cursor) / largest mV | Cs 8: 8.88 (3.51) / 41.1; Cs 4: 6.46 (3.59) / 24.5; Cs 2: 4.76 (3.57) / 20.7; Cs 3: 5.60 (3.59) / 21.0 | Cs 8: 7.57 (3.28) / 44.9; Cs 4: 6.27 (3.57) / 29.7; Cs 2: 4.77 (3.59) / 21.2; Cs 3: 5.55 (3.57) / 25.7 | Cs 8: 7.83 (3.39) / 27.4; Cs 4: 5.50 (3.51) / 19.4; Cs 7: 7.23 (3.39) / 26.4; Cs 6: 6.63 (3.39) / 23.8; Cs 5: 6.05 (3.43) / 21.7 |
 | latch threshold at 8 codes off the table, largest difference, mV | 0.15 | 0.44 | 0.12 |
-| training from reset at the eight phases, us (Cs, alpha at done) | 46.6 at all eight (Cs 3, alpha 47 to 50) | 46.6 at all eight (Cs 3, alpha 46 to 49) | 58.0 at five, 60.1 at phase 6, 62.2 at phases 4 and 7 (Cs 5, at phase 6 Cs 6; alpha 46 to 48) |
-| the bench's CPU, s (its block runs included) | 2,555 | 2,525 | 2,753 |
+| training from reset at the eight phases, us (Cs, alpha at done) | 46.6 at all eight (Cs 3, alpha 47 to 48) | 46.6 at all eight (Cs 3, alpha 46 to 49) | 58.0 at six, 60.1 at phase 6, 62.2 at phase 7 (Cs 5, at phase 6 Cs 6; alpha 46 to 48) |
+| the bench's CPU, s (its block runs included) | 3,192 | 3,143 | 3,418 |
 
 The largest difference of every check lies at 3.044 to 3.058 ns, on one edge of the sequence, not at a latch's
 instant: at tt, Cs 8, 41.1 mV at 3.05 ns, where the slicer input rises 12.5 mV/ps, the model's edge about 3 ps
 behind the transistors' there. The
-check's rms takes every instant of the UI; the lane bench's eye agreement (3.7 to 5.9 % on the trained codes,
+check's rms takes every instant of the UI; the lane bench's eye agreement (3.1 to 5.6 % on the trained codes,
 section Results) is the check at the latches' instant. The rms error of 3.3 to 3.6 % of the main cursor at every
 Cs and corner is what this fit gives; a window wider than seven bits was not tried. Still open: the latch's
 kickback onto the slicer input grew with the threshold's fix (-6.0 mV at code 120 against -3.2 at tt,
@@ -209,9 +212,9 @@ bits in background mode to the other end, both ways (up: from the cold end), cou
 | figure (model) | tt up | tt down | ss up | ss down | ff up | ff down |
 |---|---|---|---|---|---|---|
 | errors / bits | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 |
-| Cs trained at the ramp's start, us to done | 2, 55.9 | 4, 48.7 | 1, 52.8 | 3, 46.6 | 3, 58.1 | 6, 48.7 |
-| excursion of Cs, alpha, dLev, pii, pia over the ramp, codes | 0, 8, 91, 5, 6 | 0, 12, 60, 4, 5 | 0, 8, 76, 5, 6 | 0, 12, 48, 5, 6 | 0, 10, 52, 3, 4 | 0, 15, 55, 4, 5 |
-| least margin to the selected threshold, mV | 21.0 | 51.1 | 8.3 | 67.6 | 22.8 | 37.4 |
+| Cs trained at the ramp's start, us to done | 2, 60.1 | 4, 48.7 | 1, 52.8 | 3, 46.6 | 3, 58.1 | 4, 58.0 |
+| excursion of Cs, alpha, dLev, pii, pia over the ramp, codes | 0, 8, 87, 4, 5 | 0, 13, 60, 4, 5 | 0, 9, 72, 5, 6 | 0, 12, 49, 5, 6 | 0, 10, 53, 3, 4 | 0, 9, 51, 4, 5 |
+| least margin to the selected threshold, mV | 19.6 | 51.1 | 8.0 | 67.6 | 23.3 | 31.2 |
 | losses of lock flagged by the logic | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Each ramp holds its end until the model's own count holds 1e7 decisions (the checker's count 10,000,640). The ramp
@@ -219,7 +222,7 @@ up again with the transmitter 100 ppm fast: 0 errors in 10,000,640 bits and no l
 trainings with the transmitter 200 ppm fast and slow took 48.6 / 48.6 us at tt, 48.6 / 48.6 at ss and 60.1 /
 60.1 at ff, with no loss of lock. The model bench reads STATUS.lol and the LOL register after every run
 (drift_lol, the project's row, sums the ramps' and the offset runs'). The ramps up are thin: trained at the cold
-end, the adaptation keeps a low Cs (2 at tt, 1 at ss, 3 at ff), Cs does not move in background mode, and at ss the least margin over the ramp is 8.3 mV (21.0 at tt, 22.8 at ff).
+end, the adaptation keeps a low Cs (2 at tt, 1 at ss, 3 at ff), Cs does not move in background mode, and at ss the least margin over the ramp is 8.0 mV (19.6 at tt, 23.3 at ff).
 Error-free runs of 1e7 bits prove no error rate. The ramps run along one diagonal of the box only, where a low
 supply and a high temperature (both slow on ASAP7 LVT) partly cancel; the other, from 0.665 V, 100 °C to 0.735
 V, 0 °C (the box's slowest and fastest points), is not run yet: its ends' block runs and two more ramps took the
@@ -304,21 +307,21 @@ The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from 
 `python/stabaud/budget.py`, from block runs at the lane's activity at tt on the lane's trained codes (the
 interpolators in the interpolator bench's decks, the rest of the slice behind the lane's transmitter and channel
 with every instance on a supply source of its own), in the tt lane bench of the CI run named above (schematic
-netlists). Its total, 0.3914 pJ/bit, is 0.4 % over the lane's measured 0.3899 pJ/bit, under the project's 0.5
+netlists). Its total, 0.3932 pJ/bit, is 0.3 % over the lane's measured 0.3919 pJ/bit, under the project's 0.5
 pJ/bit row (energy_design) and the specification's 1.0.
 
 | block | uW | fJ/bit |
 |---|---:|---:|
 | rx_term | 70.0 | 4.37 |
 | CTLE, both stages (ctle) | 2063.8 | 128.99 |
-| DFE latches (8 dt_latch) | 1893.7 | 118.36 |
-| adaptive sampler (dt_latch) | 246.5 | 15.41 |
-| selectors with their retiming latches (4 dfe_sel) | 17.2 | 1.07 |
-| alpha DAC (rdac7) | 38.4 | 2.40 |
-| adaptive DAC (rdac7) | 39.6 | 2.47 |
-| interpolator, data I (pi_slice at pii) | 390.5 | 24.41 |
-| interpolator, data Q (pi_slice at piq) | 390.7 | 24.42 |
-| interpolator, adaptive (pi_slice at pia) | 380.2 | 23.76 |
+| DFE latches (8 dt_latch) | 1890.8 | 118.17 |
+| adaptive sampler (dt_latch) | 245.1 | 15.32 |
+| selectors with their retiming latches (4 dfe_sel) | 17.3 | 1.08 |
+| alpha DAC (rdac7) | 32.0 | 2.00 |
+| adaptive DAC (rdac7) | 34.1 | 2.13 |
+| interpolator, data I (pi_slice at pii) | 404.7 | 25.29 |
+| interpolator, data Q (pi_slice at piq) | 404.8 | 25.30 |
+| interpolator, adaptive (pi_slice at pia) | 396.5 | 24.78 |
 | clock buffer to ck0 (clkbuf) | 112.5 | 7.03 |
 | clock buffer to ck180 (clkbuf) | 112.5 | 7.03 |
 | clock buffer to ck90 (clkbuf) | 110.1 | 6.88 |
@@ -326,16 +329,16 @@ pJ/bit row (energy_design) and the specification's 1.0.
 | clock buffer to cka (clkbuf) | 58.0 | 3.62 |
 | clock buffer to ckab (clkbuf) | 54.4 | 3.40 |
 | clock buffer to cka2p, demux group A (clkbuf) | 25.9 | 1.62 |
-| clock buffer to cka2n, demux group A (clkbuf) | 26.2 | 1.64 |
+| clock buffer to cka2n, demux group A (clkbuf) | 26.1 | 1.63 |
 | clock buffer to ck2_n, demux group B (clkbuf) | 26.0 | 1.63 |
 | clock buffer to ck2_p, demux group B (clkbuf) | 26.1 | 1.63 |
 | divider (div2) | 23.8 | 1.49 |
-| demux cells (9 demux2) | 45.5 | 2.84 |
-| **total** | 6261.8 | 391.36 |
+| demux cells (9 demux2) | 46.7 | 2.92 |
+| **total** | 6291.5 | 393.22 |
 
-The CTLE (33 %, 2.06 mW: both stages sized for their loads) and the nine latches (34 %: 237 uW each on average, the adaptive one 247; 62
-fJ a decision in the latch bench) take most of it, the interpolators 19 % (each 381 to 391 uW here, about 51 uW
-more than before their code registers) and the clock buffers sized for the heavier latch clock pins 11 %; the
+The CTLE (33 %, 2.06 mW: both stages sized for their loads) and the nine latches (34 %: 237 uW each on average, the adaptive one 245; 62
+fJ a decision in the latch bench) take most of it, the interpolators 19 % (each 397 to 405 uW here: 381 to 391
+before their code path, 330 to 340 before their code registers) and the clock buffers sized for the heavier latch clock pins 11 %; the
 slice was 0.20 pJ/bit before the latch was scaled for its offset.
 
 ## The logic's layout
@@ -346,11 +349,11 @@ placement's repairs at the slow and the fast corner (the kit's SS and FF Liberty
 clock tree, where the flow's session of both corners at once misreads the word clock's paths: docs/design.md), the SDC in ps and fF with the 2 GHz ck2,
 the 500 MHz clk_word generated from it (divide by 4, on a buffer cell after deser's counter, the flow's
 synthesis only), input delays on the bus from the demux and the register port, output delays on the codes to
-the slice, and a 5 % derate early and late at both corners. The flow bench (`benches/flow.py`) judges the routed
+the slice (the interpolator codes held to 0 to 400 ps after clk_word: docs/design.md, section Clocks and phases), and a 5 % derate early and late at both corners. The flow bench (`benches/flow.py`) judges the routed
 design: violations from the detailed router's report, each corner's slack in an openroad session of its own with
 that corner's Liberty alone on 6_final.odb with its OpenRCX parasitics, and the derate read from the SDC that the
 flow used (the bench flow_sdc, `benches/flow.py --sdc-only`, reads the same derate from the SDC that the flow is
-given, without a flow: the planted derate slip's bench). From the CI run of 2b7614f (its flow bench folder; the logic with INIT's reset Cs at 8, alpha's jump in background, the error counter's and dLev loop's sums arranged for the word's 1 ns (docs/logic.md, section deser) and the loss-of-lock monitor's errors cause at 8 words, with the settings of flow/config.mk for the flow's run time: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route, no stage reports, no timing repair after the clock tree or the global route, the detailed router's schedule without its passes 1 and 2 and its first two passes on clips of 14 global-route cells; docs/failures.md):
+given, without a flow: the planted derate slip's bench). From the CI run of 893e028 (its flow bench folder; the logic with INIT's reset Cs at 8, alpha's jump in background, the error counter's and dLev loop's sums arranged for the word's 1 ns (docs/logic.md, section deser) and the loss-of-lock monitor's errors cause at 8 words, with the settings of flow/config.mk for the flow's run time: one site of padding between cells in detailed placement, signals on M2 to M5, M2 and M3 derated for the global route, no stage reports, no timing repair after the clock tree or the global route, the detailed router's schedule without its passes 1 and 2 and its first two passes on clips of 14 global-route cells; docs/failures.md):
 
 | figure (flow) | value | row |
 |---|---|---|
@@ -358,19 +361,21 @@ given, without a flow: the planted derate slip's bench). From the CI run of 2b76
 | worst setup / hold slack at the slow corner (SS LVT Liberty), 5 % derate, ns | 0.1011 / 0.0455 | flow_setup_slow, flow_hold_slow, at least 0: met |
 | worst setup / hold slack at the fast corner (FF LVT Liberty), 5 % derate, ns | 0.1679 / 0.0231 | flow_setup_fast, flow_hold_fast, at least 0: met |
 | derate early and late, read from the SDC the flow used, % | 5 | flow_derate, at least 5: met |
+| the interpolator code outputs (pii, piq, pia): worst setup / hold slack against their bound of 0 to 400 ps after clk_word, slow corner; fast corner, ns | 0.1506 / 0.1161; 0.2696 / 0.0596 | flow_pi_codes_setup_slow, _hold_slow, _setup_fast, _hold_fast, at least 0: met |
 | derate early and late of the SDC the flow is given, without a flow (flow_sdc) | 5 | flow_derate_sdc, at least 5: met |
 | cell area, um^2 (6_report.log) | 1,737 | |
 | utilisation, % | 44 | |
 | standard cells (fill and tap cells excluded) | 13,684 | |
 | die | 67.0 x 67.0 um | |
 | power with ck2 at 2 GHz and clk_word at 500 MHz, default activity (report_power), slow / fast corner | 2.17 / 3.19 mW | |
-| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 37.8 min for the bench, 1,961 s of CPU (56.5 min in the run of ba4f6a4) | |
+| the flow's wall time in CI, beside every other bench of the spec check, on 8 threads | 44.5 min for the bench, 1,921 s of CPU (37.8 min in the run of 2b7614f, 56.5 in that of ba4f6a4) | |
 | the flow alone on 8 threads (`make flow` at 5cdf1d3, 2026-12-21, the unit tests and model runs beside it for about its first ten minutes) | 15.8 min (16.3 for the bench; 13.0 min at d98edfb on the smaller logic, 16.3 on 2026-12-20 and 19.4 before the routing settings) | |
 
 ![The routed logic](plots/logic_layout.png)
 
 `plots/logic_layout.png`: the routed block from the flow's 6_final.gds, drawn with KLayout's Python module
-(scripts/plot_layout.py on the 6_final.gds of the CI run of 2b7614f; `make layout-plot` draws it from `make flow`'s run). The
+(scripts/plot_layout.py on the 6_final.gds of the CI run of 2b7614f; drawn again from that of 893e028 it came out byte for byte
+the same; `make layout-plot` draws it from `make flow`'s run). The
 logic's layout claims no LVS row: OpenROAD-flow-scripts' `make lvs` does not run as installed here (on asap7 its netlist step stops with `can't read "::env(CDL_FILE)"`, and the platform gives no LVS rule
 deck), so the routed block is judged by the detailed router's violation count and its timing alone. The bus's
 input delay is an assumption (0.6 of the ck2 period at most, 125 ps at least: the demux's clock to q at ss taken
@@ -385,13 +390,13 @@ a crash is no catch. Each is aimed at the shortest bench and the fewest corners 
 row at every corner of the row, one corner after another, so the interpolator slips and the reset slip have rows
 of the project's at one corner (train_time_tt, pi_step_tt, reset_alone: the specification's rows narrowed, on the
 same benches, the reset test alone on a bench of its own), and the derate slip a row of the project's on a bench
-that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 2b7614f, which
-caught all six (285 s):
+that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 893e028, which
+caught all six (612 s):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
 | `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (k4 and k4b swapped on the sixteen gate pins of both integrators' muxes): the block runs give the model a phase table in the wrong quadrant order | train_time_tt (model), at tt | 46.6 us | 2000 us (the run's limit; ACQ timed out, no done, at the eight phases and the frequency offsets too) |
-| `fault_circuit_pi_bits` (tests/faults/pi_code_bits_swapped.patch) | pi_slice's quadrant muxes with their two select bits swapped (k4 and k5 exchanged between the levels of both integrators' muxes): the quadrants in the order 0, 2, 1, 3 | pi_step_tt (pi_lin), at tt | 4.41 ps | 67.09 ps (1 reversal, INL 62.7 ps) |
+| `fault_circuit_pi_bits` (tests/faults/pi_code_bits_swapped.patch) | pi_slice's quadrant muxes with their two select bits swapped (k4 and k5 exchanged between the levels of both integrators' muxes): the quadrants in the order 0, 2, 1, 3 | pi_step_tt (pi_lin), at tt | 4.44 ps | 67.12 ps (1 reversal, INL 62.7 ps) |
 | `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 15.02 dB | 10.59 dB at ff, 10.66 at ss, 11.65 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.65 dB at tt) |
 | `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 14 failures |
 | `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | reset_alone (reset: the reset test alone) | 0 outputs | 32 outputs unknown |
@@ -411,61 +416,66 @@ over corners with their limits, ports and supplies, the register map (read from 
 layout, the trained codes, then the run's whole table (every row at each corner with its limit, source and status)
 and what is not met. It formats the run's report and the benches' summaries and judges nothing; a figure missing
 from the run is printed as "not in this run". The committed one is written from the folder of the CI run of
-2b7614f (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=2b7614f DATE=2026-12-22`), as is `plots/jtol.png`
+893e028 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=893e028 DATE=2026-12-23`), as is `plots/jtol.png`
 (jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders);
-`plots/logic_layout.png` is drawn from that run's 6_final.gds (scripts/plot_layout.py) and `plots/bathtub_ss.png`
-from its ss lane bench's bathtub.csv (scripts/plot_bathtub.py). That run had nothing beside its clone, so its
+`plots/logic_layout.png` is drawn from that run's 6_final.gds (scripts/plot_layout.py; the same bytes as from the
+run of 2b7614f) and `plots/bathtub_ss.png` from its ss lane bench's bathtub.csv (scripts/plot_bathtub.py). That run had nothing beside its clone, so its
 lock check is not applicable in the datasheet's verdict line (section Results).
 
 ## Cost of a run
 
-The clean-clone CI run of 2b7614f (2026-12-22, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing
-else running on the machine) took **3,466 s (57.8 minutes)**: install, set-up and netlists under a minute; `signoff
-run -j 32` its spec check 3,161 s for **24,586 core-seconds** (the CTLE decks' CPU not recorded) and its faults
-check 285 s for 2,012; `make -j4 test` ran beside the spec check at nice -10 and passed (its pytest part 218 s).
-**That is under the 60 minutes aimed at by 2 and misses the specification's aim of 30 minutes by 28** (1.9 times
-it). The run of c977df0, on the same machine at about the same pace (the unchanged benches took about the same CPU: the latch
-offset bench 104 to 108 s against 116 to 127, the DFE timing bench 240 to 276 s against 258 to 290), took 2,516 s
-for 17,582 core-seconds: the interpolator with its two code registers (404 devices against 148) added about 7,000
-core-seconds. pi_lin's decks took 605 to 631 s of CPU a corner against 224 to 231, the new code-change bench 642 to
-689, the lanes 1,704 to 2,071 against 1,333 to 1,588 (three interpolators in each transistor lane and in its block
-runs), the model benches 2,525 to 2,753 against 1,983 to 2,145 (their block runs' interpolator decks), and the
-interpolator fault's pi_lin 544 against 187. From the run's folders (`make timeline RUN=<its build/signoff/stabaud>`:
-scripts/costed.py writes each command bench's start, end, wall and CPU into its folder; the CPU of a bench counts
-every process under it):
+The clean-clone CI run of 893e028 (2026-12-23, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing
+else running on the machine) took **5,601 s (93.4 minutes)**: install, set-up and netlists under a minute; `signoff
+run -j 32` its spec check 4,964 s for **38,806 core-seconds** (the CTLE decks' CPU not recorded) and its faults
+check 612 s for 3,278; `make -j4 test` ran beside the spec check at nice -10 and passed (its pytest part 217 s).
+**That is under CI's 120 minutes, over the 60 aimed at by 2 and three times the specification's aim of 30
+minutes.** The run of 2b7614f, on the same machine at about the same pace (the unchanged benches took about the
+same CPU: the latch offset bench 114 to 116 s against 104 to 108, the DFE timing bench 252 to 280 s against 240 to
+276), took 3,466 s for 24,586 core-seconds: the interpolator's code path (702 devices against 404: the sampler, its
+copy, the compare and register A's input mux; Design failures, section pi_slice: a code taken partly) and the
+code-change bench's window scan added about 14,000. pi_lin's decks took 1,139 to 1,167 s of CPU a corner against
+605 to 631, the code-change bench 2,999 to 3,185 against 642 to 689 (126 changes more, 7 periods apart against 4),
+the lanes 2,309 to 2,825 against 1,704 to 2,071 (three interpolators in each transistor lane and in its block runs),
+the model benches 3,143 to 3,418 against 2,525 to 2,753 (their block runs' interpolator decks), and the interpolator
+faults' pi_lin 1,204 against 544 and model 1,894 against 1,314. Since that run the code-change bench's changes are 6
+periods apart (its count's windows: Design failures, the same section), and `signoff sim` of it at tt, ss and ff
+side by side on this machine (2026-12-23, two ngspice processes each) took 3,144 to 3,338 s of CPU and 26 to 28
+minutes of wall a corner. From the run's folders (`make
+timeline RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command bench's start, end, wall and CPU
+into its folder; the CPU of a bench counts every process under it):
 
 | runs (spec check) | start, min | end, min | wall, min | CPU, s each |
 |---|---|---|---|---|
-| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.4 to 1.6 | 0.4 to 1.6 | |
+| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.5 to 1.5 | 0.5 to 1.5 | |
 | reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.1 to 0.2 | 0.1 to 0.2 | 1 |
-| logic | 0 | 8.0 | 8.0 | 92 |
-| latch_offset at tt, ss, ff | 0 | 12.7 to 13.1 | 12.7 to 13.1 | 104 to 108 |
-| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 25.9 to 29.2 | 25.9 to 29.2 | 240 to 276 |
-| pi_lin at tt, ss, ff | 0 | 31.8 to 32.8 | 31.8 to 32.8 | 605 to 631 |
-| pi_change at tt, ss, ff | 0 | 32.7 to 33.9 | 32.7 to 33.9 | 642 to 689 |
-| flow | 0 | 37.8 | 37.8 | 1,961 |
-| lane at tt 20 Gb/s, ss wires 2x, ss, tt, ff | 0 | 46.8 to 50.8 | 46.8 to 50.8 | 1,704 to 2,071 |
-| model at ss, tt, ff (at nice 5) | 0 | 52.2 to 52.7 | 52.2 to 52.7 | 2,525 to 2,753 |
+| logic | 0 | 8.5 | 8.5 | 98 |
+| latch_offset at tt, ss, ff | 0 | 13.5 to 14.0 | 13.5 to 14.0 | 114 to 116 |
+| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 26.9 to 30.1 | 26.9 to 30.1 | 252 to 280 |
+| flow | 0 | 44.6 | 44.5 | 1,921 |
+| pi_lin at tt, ss, ff | 0 | 49.7 to 50.4 | 49.7 to 50.4 | 1,139 to 1,167 |
+| lane at tt 20 Gb/s, ss, ss wires 2x, tt, ff | 0 | 71.0 to 80.3 | 71.0 to 80.3 | 2,309 to 2,825 |
+| model at ss, tt, ff (at nice 5) | 0 | 80.8 to 82.1 | 80.8 to 82.0 | 3,143 to 3,418 |
+| pi_change at ss, tt, ff | 0 | 81.5 to 82.7 | 81.5 to 82.7 | 2,999 to 3,185 |
 
 | runs (faults check) | start, min | end, min | wall, min | CPU, s |
 |---|---|---|---|---|
-| fault_logic_reset: reset | 52.8 | 52.8 | 0.0 | 1 |
-| fault_layout: flow_sdc | 52.8 | 52.8 | 0.0 | 1 |
-| fault_circuit: ctle_ac at tt, ss, ff | 52.8 | 52.9 | 0.0 to 0.1 | |
-| fault_logic: logic | 52.8 | 54.9 | 2.1 | 151 |
-| fault_circuit_pi_bits: pi_lin at tt | 52.8 | 57.4 | 4.6 | 544 |
-| fault_circuit_model: model at tt | 52.8 | 57.4 | 4.6 | 1,314 |
+| fault_logic_reset: reset | 82.8 | 82.8 | 0.0 | 1 |
+| fault_layout: flow_sdc | 82.8 | 82.8 | 0.0 | 1 |
+| fault_circuit: ctle_ac at tt, ss, ff | 82.8 | 82.9 to 83.0 | 0.1 to 0.2 | |
+| fault_logic: logic | 82.8 | 85.3 | 2.5 | 178 |
+| fault_circuit_model: model at tt | 82.8 | 89.2 | 6.4 | 1,894 |
+| fault_circuit_pi_bits: pi_lin at tt | 82.8 | 92.9 | 10.1 | 1,204 |
 
-- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 24,586
-  core-seconds are 51.2 minutes of eight cores against its 52.7 of wall. The model benches end last: each makes
-  two block-run sets (the corner's and the drift ramp's ends at Cs 0 to one above the trained one), then checks its
-  front end and latch threshold on transistors and runs the model.
-- The faults check's critical path is the interpolator faults' pi_lin and model benches at tt, 4.6 minutes.
-- At the pace of the run of ba4f6a4 (about 1.9 to 2.4 times these CPU figures on the unchanged decks and the
-  flow) this run's work would take roughly 110 to 140 minutes: **over CI's 120 at the slow end of that pace**. The
-  machine's pace, not this run's 58 minutes, is what a landing has to plan for, and the interpolator's cost is now
-  the largest share that a bench could win back (pi_lin's 64 code decks and the code-change bench's 80 changes on
-  404 devices each). On a machine of two cores it would take about four times as long.
+- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 38,806
+  core-seconds are 80.8 minutes of eight cores against its 82.7 of wall. The model benches and the code-change bench
+  end last.
+- The faults check's critical path is the interpolator fault's pi_lin at tt, 10.1 minutes.
+- At the pace of the run of ba4f6a4 (about 1.9 to 2.4 times these CPU figures on the unchanged decks and the flow)
+  this run's work would take roughly 180 to 220 minutes: **over CI's 120 at any part of that pace**. This run's 93
+  minutes leave 27 of CI's 120 at this machine's pace. The interpolator is now the largest share that a bench could
+  win back: 702 devices in every interpolator deck (pi_lin's 64 codes, every block-run set's, the lanes' three), and
+  the code-change bench's 206 changes, each 6 to 7 periods long because a code takes 3 to 4 periods to reach the
+  integrators. On a machine of two cores the run would take about four times as long.
 
 ## Run it
 

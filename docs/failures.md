@@ -1431,46 +1431,56 @@ Model runs outside sign-off on the parameter and drift sets of the clean-clone C
 ### pi_slice: a code taken partly when it reaches the pins in a register's window (2026-12-23)
 Runs outside sign-off, schematic netlists: the code-change bench's window scan (benches/pi_change.py, its deck and
 count) and scratch decks of the same circuit and loads.
-- What failed: each integrator's register took the code pins at its lag edge, and a change whose bits crossed in
-  the 2 to 5 ps before a register's clock was taken partly, some bits at one edge and the rest at the next: for one
-  period the integrator ran a code that mixed the old and the new bits (32 -> 31 gave 0 or 47), and a mix that
-  steps down across a quadrant boundary loses an edge. The window scan on the circuit of eef0b4f (32 <> 31 at 1 ps
-  from -24 to +8 ps of register A's clock cra, the bits together and in two groups 30 ps apart, the units or the
-  quadrant bits first; 132 changes a corner): 26 edges of ck0 and ck180 lost at tt and 40 at ss, the bits together
-  losing one at -16 to -14 ps at tt in both directions, the worst period 250 ps (an edge missing) off its nominal.
-  The code-change bench's eight instants fell outside every window (8.75 ps after and 22.5 ps before the nearest
+- What failed: each integrator's register took the code pins at its lag edge, and a change whose bits crossed in the
+  2 to 5 ps before a register's clock was taken partly, some bits at one edge and the rest at the next: for one
+  period the integrator ran a code that mixed the old and the new bits (32 -> 31 gave 0 or 47), and a mix that steps
+  down across a quadrant boundary loses an edge. The window scan on the circuit of eef0b4f (32 <> 31 at 1 ps from
+  -24 to +8 ps of register A's clock cra, the bits together and in two groups 30 ps apart, the units or the quadrant
+  bits first; 132 changes a corner): 26 edges of ck0 and ck180 lost at tt and 40 at ss, the bits together losing one
+  at -16 to -14 ps at tt in both directions, the worst period 250 ps (an edge missing) off its nominal. The
+  code-change bench's eight instants fell outside every window (8.75 ps after and 22.5 ps before the nearest
   crossings at tt), and the logic's constraints left the code bits free to cross anywhere in 1.4 ns of a word.
 - Cause: a register of several bits that samples pins which change at any instant takes each bit on its own; no
-  timing of the pins could keep them out of the windows, which move against the logic's clock by 3.9 ps a code
-  (the logic's clock comes from ck0) and with supply and temperature.
+  timing of the pins could keep them out of the windows, which move against the logic's clock by 3.9 ps a code (the
+  logic's clock comes from ck0) and with supply and temperature.
 - Fix: only a sampler E takes the pins; integrator A's register takes E's code only where three samples a period
-  apart agree (E, its copy L one period older, and a one-bit register that keeps the last compare), and B's
-  register takes A's code (circuits/pi_slice.sch gives the circuit and the sizes; 702 devices, 404 before). A mix
-  lasts no longer than a window plus the spread of the bits' crossings, so three samples over two periods (500 ps)
-  agree only on a whole code wherever the spread stays under about 490 ps; the logic's constraints now hold the
-  interpolator codes to 0 to 400 ps after clk_word (flow/constraint.sdc), and the routed logic meets that with
-  0.1506 / 0.1161 ns of setup / hold slack at slow and 0.2696 / 0.0596 ns at fast (`signoff sim` of the flow,
-  2026-12-23; the four rows flow_pi_codes_*). In scratch decks of 32 <> 31 at 1 ps from -24 to +8 ps of E's clock
-  cre (66 changes a corner), E took a mixed code at 4, 5 and 4 changes at tt, ss and ff, its window -14 to -13 ps,
-  -20 to -18 ps and -11 to -10 ps from that crossing; registers A and B never did. The window scan of the bench
-  (its span -24 to -4 ps holds those windows) counts no edge lost or added in its 126 changes at tt, and the grid of
-  80 changes none (`signoff sim` of pi_change at tt, 2026-12-23, at the 2 ps step; the other corners and the 4 ps
-  step below). A code now reaches integrator A 3 to 4 periods after the pins change and B half a period later,
-  so the bench's changes are 7 periods apart (4 before) and the model takes a code three ck2 cycles after the logic
-  sets it (one before).
+  apart agree (E, its copy L one period older, and a one-bit register that keeps the last compare), and B's register
+  takes A's code (circuits/pi_slice.sch gives the circuit and the sizes; 702 devices, 404 before). A mix lasts no
+  longer than a window plus the spread of the bits' crossings, so three samples over two periods (500 ps) agree only
+  on a whole code wherever the spread stays under about 490 ps; the logic's constraints now hold the interpolator
+  codes to 0 to 400 ps after clk_word (flow/constraint.sdc), and the routed logic meets that with 0.1506 / 0.1161 ns
+  of setup / hold slack at slow and 0.2696 / 0.0596 ns at fast (`signoff sim` of the flow, 2026-12-23; the four rows
+  flow_pi_codes_*). In scratch decks of 32 <> 31 at 1 ps from -24 to +8 ps of E's clock cre (66 changes a corner), E
+  took a mixed code at 4, 5 and 4 changes at tt, ss and ff, its window -14 to -13 ps, -20 to -18 ps and -11 to -10
+  ps from that crossing; registers A and B never did. The window scan of the bench (its span -24 to -4 ps holds
+  those windows) counts no edge lost or added in its 126 changes at tt, and the grid of 80 changes none (`signoff
+  sim` of pi_change at tt, 2026-12-23, at the 2 ps step); with the bench as committed (the 4 ps step and the windows
+  below), none at tt, ss or ff either (`signoff sim`, the same day). A code now reaches integrator A 3 to 4 periods
+  after the pins change and B half a period later, and the model takes a code three ck2 cycles after the logic sets
+  it (one before).
+- What failed next (the clean-clone CI run of 893e028, SIGNOFF PASS, the bench's changes 7 periods apart and its
+  settled edges after a change counted from 5.2 periods): at ss, ck180 still moved 5.1 to 5.6 periods after some
+  changes (one or two edges 2 to 3.3 ps off on their way to the new phase, behind integrator B's load), so the
+  bench's first settled edge after a change could be one of them and the edges after it went uncounted until the
+  next change's window. Fix: a change moves no output edge before its code is loaded, 3 periods after the pins cross
+  at the soonest, so the settled edges before a change are taken up to 2.4 periods after it, and those after it from
+  5.9 periods after its last bit; consecutive changes share their settled edges and the changes are 6 periods apart
+  (python/stabaud/pi_change.py, BEFORE, AFTER, GAP).
 - Tried, not kept: (1) two samples a period apart (E and L alone, 680 devices), run on one change at tt: it holds
   while the bits cross within about 240 ps, and the routed logic's interpolator codes already spread over 229 ps at
-  slow between the earliest (derated early) and the latest (derated late) arrival, so the bound would leave no
-  margin. (2) Three registers E, L1, L2, E compared with L2 (776 devices), run on one change at tt: the code taken
-  at the same edge as with the one-bit register kept, for 74 devices more. (3) Register B's master and A's hold
-  input on A's own lines ka*: ka0 and ka1 (1/1 inverters) crossed 8 ps later after cra at tt (21.5 against 13.7
-  ps), where the slow corner had lost edges with the code taken 13 ps late; the copy inverters NKC* on A's slave
-  node carry them instead. Not done: a second sample at register B's clock, half a
-  period after E (a sampler fewer): it tolerates only about 115 ps of spread, under the routed logic's.
+  slow (piq's bits 554 ps after ck2 at the earliest, derated early, to 783 ps at the latest, derated late), so the
+  bound would leave no margin. (2) Three registers E, L1, L2, E compared with L2 (776 devices), run on one change at
+  tt: the code taken at the same edge as with the one-bit register kept, for 74 devices more. (3) Register B's
+  master and A's hold input on A's own lines ka*: ka0 and ka1 (1/1 inverters) crossed 8 ps later after cra at tt
+  (21.5 against 13.7 ps), where the slow corner had lost edges with the code taken 13 ps late; the copy inverters
+  NKC* on A's slave node carry them instead. Not done: a second sample at register B's clock, half a period after E
+  (a sampler fewer): it tolerates only about 115 ps of spread, under the routed logic's.
 - The cost: the interpolator's code deck at tt takes 7.5 s of CPU against 4.2 (the block runs' 64 a set, pi_lin's,
   the power budget's) and the lane deck carries 894 devices more in its three interpolators; the code-change bench
-  at tt took 4,297 s of CPU with two ngspice runs (about 500 s before), 80 plus 126 changes 7 periods apart. Its
+  at tt took 4,297 s of CPU with two ngspice runs (about 500 s before), 80 plus 126 changes 7 periods apart; the
+  clean-clone CI run of 893e028 took 93.4 minutes against 57.8 for 2b7614f (README, section Cost of a run). Its
   decks now run at a 4 ps largest step: on three changes at tt, 55.2 s against 76.0 s of CPU, the same counts, the
   steps 4.33 against 4.40 ps and the period errors within 0.02 ps. With KLU as well they took 47.0 s, but KLU
-  stopped a grid deck at ff (0 <> 63) with its time step too small at 1.64 ns, where the default solver ran it at
-  2 ps and at 4 ps; the decks keep the default solver.
+  stopped a grid deck at ff (0 <> 63) with its time step too small at 1.64 ns, where the default solver ran it at 2
+  ps and at 4 ps; the decks keep the default solver. With the changes 6 periods apart the bench took 3,144 to 3,338
+  s of CPU a corner (`signoff sim` at tt, ss and ff side by side, 2026-12-23).
