@@ -17,30 +17,42 @@ outputs 2). The interpolator's code path starts holding the deck's first code. N
 interpolators (xpiq, xpia), whose clock pins in the slice hang on the same bench clocks (only their route wire is
 here), the phase-1 and phase-3 latches and the demux cells.
 
-The code changes, each deck a continuous code path of 8 changes 6 periods apart (from a change's last bit), at most
-PARALLEL ngspice runs at once (a quarter of the machine's cores):
+The code changes, each deck a continuous code path of at most 8 changes 5 periods or more apart on the grid and 6.3
+or more on the scans (from a change's last bit: consecutive changes overlap, each counted before the next can move
+an edge), at most PARALLEL ngspice runs at once (a quarter of the machine's cores):
 - the grid: for each pair (16, 15), (32, 31), (48, 47), (0, 63) (each across a quadrant boundary) and (8, 7)
   (inside a quadrant), at each of 8 instants k T/8 across the period T, the step down and then the step back up at
   the same instant; 80 changes in ten decks;
-- the window scan: first a probe deck for each of 32 and 31 reads, with the code held, the rising crossing of the
-  clock of the register that takes the code pins (pi_slice's cre); then 32 -> 31 and 31 -> 32 (every bit changes)
-  at each offset from -24 to -4 ps, 1 ps apart, from that crossing of the old code: the bits together (down and up
-  at each offset), and in two groups 400 ps apart (the spread of the code outputs that the logic's constraints
-  allow), the group named first at the offset: the unit bits c0..c3 before the quadrant bits c4 c5, the quadrant
-  bits first, c0..c2 before c3..c5, and c3..c5 first (one step at each offset, down and up by turns); 126 changes
-  in 16 decks.
+- the window scan: first a probe deck for each old code of the scans reads, with the code held, the rising crossing
+  of the clock of the sampler that takes the code pins (pi_slice's cre); then 32 -> 31 and 31 -> 32 (every bit
+  changes) at each offset from -24 to -4 ps, 1 ps apart, from that crossing of the old code: the bits together
+  (down and up at each offset), and in two groups 400 ps apart (the spread of the code outputs that the logic's
+  constraints allow), the group named first at the offset: the unit bits c0..c3 before the quadrant bits c4 c5, the
+  quadrant bits first, c0..c2 before c3..c5, and c3..c5 first (one step at each offset, down and up by turns); 126
+  changes in 16 decks;
+- its fine part: 16 <> 15, 32 <> 31, 48 <> 47 and 0 <> 63, down and up, 0.25 ps apart across the sampler's window:
+  from the last 1 ps offset up to which the sampler's first sample after the steps of the bits together
+  is the new code (both directions) to the first from which it is the old one; 8 changes an offset.
 At each change, on each of ck0 and ck180, the count of rising edges between the last settled edge before and the
-first settled edge after, against the count that the code's step gives (python/stabaud/pi_change.py gives the
-equations). Figures, for the grid and with the prefix window_ for the window scan:
+first settled edge after, against the count that the code's step gives, and in every period the code held by each
+integrator's register (ka*, kb*) and by the sampler (ke*), read before their clocks rise (python/stabaud/pi_change.py
+gives the equations). Figures, for the grid, with the prefix window_ for the window scan with its fine part, and with
+the prefix fine_ for the fine part alone:
 - edges_lost_added: the sum over all changes and both outputs of |measured - expected| edges;
 - edges_lost, edges_added: the edges missing (measured below expected) and the edges too many, summed;
 - period_error_ps: the worst period between those edges off T by more than the code's step, over all changes and
   both outputs; period_error_down_ps, period_error_up_ps: the same over the down steps and over the up steps of
   the pairs across a quadrant boundary;
+- settled_spread_ps: the widest spread of the phases of the settled edges within a window before or after a change;
 - changes: the number of code changes simulated;
-and sampler_phase_32_ps, sampler_phase_31_ps: the probes' crossings, modulo the period.
-The table of every change and output is written to pi_change_changes.txt in the run folder. Exits non-zero when any
-simulation or reading fails.
+- mixed_periods: the periods in which integrator A's or B's register held a code that was neither the old nor the
+  new one of the change (mixed_periods_a, mixed_periods_b: each register's; mixed_changes: the changes with any);
+- sampler_mixed: the sampler's samples that were neither, at the changes whose bits move together (a scan that
+  reaches the sampler's window shows some; they reach no integrator);
+and fine_from_ps, fine_to_ps: the fine part's span; sampler_phase_<code>_ps: the probes' crossings, modulo the
+period. The table of every change and output is written to pi_change_changes.txt in the run folder. Exits non-zero
+when any simulation or reading fails, or when the sampler's first sample at either end of the fine part's span is
+not the clean new or old code for every pair and direction (its window would reach past the span).
 """
 import concurrent.futures
 import sys
@@ -55,14 +67,14 @@ PARALLEL = signoff_env.share(0.25)
 TABLE = "pi_change_changes.txt"
 
 
-def print_figures(figures, prefix, ps):
-    print(f"{prefix}edges_lost_added = {figures['edges_lost_added']}")
-    print(f"{prefix}edges_lost = {figures['edges_lost']}")
-    print(f"{prefix}edges_added = {figures['edges_added']}")
-    print(f"{prefix}period_error_ps = {figures['period_error'] * ps:.1f}")
-    print(f"{prefix}period_error_down_ps = {figures['period_error_down'] * ps:.1f}")
-    print(f"{prefix}period_error_up_ps = {figures['period_error_up'] * ps:.1f}")
+def print_figures(figures, reads, prefix, ps):
+    for name in ("edges_lost_added", "edges_lost", "edges_added"):
+        print(f"{prefix}{name} = {figures[name]}")
+    for name in ("period_error", "period_error_down", "period_error_up", "settled_spread"):
+        print(f"{prefix}{name}_ps = {figures[name] * ps:.1f}")
     print(f"{prefix}changes = {figures['changes']}")
+    for name, value in reads.items():
+        print(f"{prefix}{name} = {value}")
 
 
 def main():
@@ -85,42 +97,74 @@ def main():
         period = 4e-9 / gbps
         work.mkdir(parents=True, exist_ok=True)
         grid, window = pi_change.chunks(), pi_change.window_chunks()
+        codes = sorted({code for pair in (pi_change.WINDOW_PAIR,) + pi_change.FINE_PAIRS for code in pair})
+
+        def submit(pool, name, chunk, phases=None):
+            return pool.submit(pi_change.run, name, pi_change.deck(chunk, header, netlist, period, f"{name}.txt",
+                                                                   phases), work)
+
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
             probes = {code: pool.submit(pi_change.run, f"pi_change_probe_{code}",
                                         pi_change.probe_deck(code, header, netlist, period,
                                                              f"pi_change_probe_{code}.txt"), work)
-                      for code in pi_change.WINDOW_PAIR}
-            grid_jobs = [pool.submit(pi_change.run, f"pi_change_{n}",
-                                     pi_change.deck(chunk, header, netlist, period, f"pi_change_{n}.txt"), work)
-                         for n, chunk in enumerate(grid)]
+                      for code in codes}
             phases = {code: pi_change.sampler_phase(job.result(), vdd, period) for code, job in probes.items()}
-            window_jobs = [pool.submit(pi_change.run, f"pi_change_window_{n}",
-                                       pi_change.deck(chunk, header, netlist, period, f"pi_change_window_{n}.txt",
-                                                      phases), work)
-                           for n, chunk in enumerate(window)]
-            grid_data = [job.result() for job in grid_jobs]
-            window_data = [job.result() for job in window_jobs]
-        results = [r for chunk, wave in zip(grid, grid_data) for r in pi_change.count_deck(wave, chunk, vdd, period)]
-        window_results = [r for chunk, wave in zip(window, window_data)
-                          for r in pi_change.count_deck(wave, chunk, vdd, period, phases)]
-        figures = pi_change.figures(results)
-        window_figures = pi_change.figures(window_results)
+            window_jobs = [submit(pool, f"pi_change_window_{n}", chunk, phases) for n, chunk in enumerate(window)]
+            grid_jobs = [submit(pool, f"pi_change_{n}", chunk) for n, chunk in enumerate(grid)]
+            # the fine scan's span from E's first samples at the window scan's steps of the bits together
+            samples = {}
+            for chunk, job in zip(window, window_jobs):
+                if any(c.group == "together" for c in chunk):
+                    for r in pi_change.read_deck(job.result(), chunk, vdd, period, phases):
+                        samples[r.change] = r.first
+            offsets = pi_change.fine_offsets(samples)
+            fine = pi_change.fine_chunks(offsets)
+            fine_jobs = [submit(pool, f"pi_change_fine_{n}", chunk, phases) for n, chunk in enumerate(fine)]
+            sets = {}
+            for name, decks, jobs, deck_phases in (("grid", grid, grid_jobs, None),
+                                                   ("window", window, window_jobs, phases),
+                                                   ("fine", fine, fine_jobs, phases)):
+                results, reads = [], []
+                for chunk, job in zip(decks, jobs):
+                    wave = job.result()
+                    results += pi_change.count_deck(wave, chunk, vdd, period, deck_phases)
+                    reads += pi_change.read_deck(wave, chunk, vdd, period, deck_phases)
+                sets[name] = (results, reads)
+        figures = {name: (pi_change.figures(results), pi_change.read_figures(reads))
+                   for name, (results, reads) in sets.items()}
+        scan = sets["window"][0] + sets["fine"][0], sets["window"][1] + sets["fine"][1]
+        figures["scan"] = pi_change.figures(scan[0]), pi_change.read_figures(scan[1])
+        # every pair of the fine scan must start and end its span on clean samples of the sampler
+        for (a, b) in pi_change.FINE_PAIRS:
+            for step in ((a, b), (b, a)):
+                ends = [r.first for r in sets["fine"][1] if (r.change.start, r.change.end) == step
+                        and r.change.instant in (offsets[0], offsets[-1])]
+                if ends != ["new", "old"]:
+                    raise pi_change.PiChangeError(f"the sampler's first samples of {step[0]}>{step[1]} at the fine "
+                                                  f"scan's ends {offsets[0]:+.2f} and {offsets[-1]:+.2f} ps are "
+                                                  f"{ends}: its window reaches past the span")
     except (pi_decks.BenchError, ValueError, OSError) as error:
         print(f"pi_change: {error}", file=sys.stderr)
         return 1
-    order = {change: n for n, change in enumerate(pi_change.changes() + pi_change.window_changes())}
     with open(work / TABLE, "w") as handle:
         handle.write(f"sampler clock ({pi_change.SAMPLER_CLOCK}) rising crossing, modulo the period: "
                      + ", ".join(f"code {code} {phase * ps:.2f} ps" for code, phase in phases.items()) + "\n")
-        handle.write("set change instant group output step_ps measured expected count_diff period_error_ps\n")
-        for name, rows in (("grid", results), ("window", window_results)):
-            for r in sorted(rows, key=lambda r: (order[r.change], r.output)):
-                instant = (f"{r.change.instant}/{pi_change.INSTANTS}" if name == "grid"
-                           else f"{r.change.instant:+d}ps")
+        handle.write(f"fine scan: {offsets[0]:+.2f} to {offsets[-1]:+.2f} ps, {pi_change.FINE_STEP_PS} ps apart\n")
+        handle.write("set change instant group output step_ps measured expected count_diff period_error_ps "
+                     "spread_ps mixed_a mixed_b sampler_first sampler_mixed\n")
+        for name, (results, reads) in sets.items():
+            by_change = {r.change: r for r in reads}
+            for r in results:
+                instant = f"{r.change.instant}/{pi_change.INSTANTS}" if name == "grid" else f"{r.change.instant:+.2f}ps"
+                g = by_change[r.change]
                 handle.write(f"{name} {r.change.start}>{r.change.end} {instant} {r.change.group} {r.output} "
-                             f"{r.step * ps:.2f} {r.measured} {r.expected} {r.diff:+d} {r.period_error * ps:.1f}\n")
-    print_figures(figures, "", ps)
-    print_figures(window_figures, "window_", ps)
+                             f"{r.step * ps:.2f} {r.measured} {r.expected} {r.diff:+d} {r.period_error * ps:.1f} "
+                             f"{r.spread * ps:.2f} {g.mixed_a} {g.mixed_b} {g.first} {g.sampler_mixed}\n")
+    print_figures(*figures["grid"], "", ps)
+    print_figures(*figures["scan"], "window_", ps)
+    print_figures(*figures["fine"], "fine_", ps)
+    print(f"fine_from_ps = {offsets[0]:.2f}")
+    print(f"fine_to_ps = {offsets[-1]:.2f}")
     for code, phase in phases.items():
         print(f"sampler_phase_{code}_ps = {phase * ps:.2f}")
     return 0

@@ -12,10 +12,11 @@
 // A code takes effect TAKE ck2 cycles (of 500 ps) after the logic sets it: the logic's clock to its pins (0.31
 // to 0.43 ns after ck2 at the fast corner, 0.55 to 0.78 ns at the slow, in the flow's timing of the routed logic)
 // and the interpolator's code path, which passes a code on to its integrators only once three samples of the
-// pins, a period apart, agree (3 to 4 periods of 250 ps, half a period more for the second integrator;
-// circuits/pi_slice.sch): 1.1 to 1.9 ns in all, about three ck2 cycles. Each instance delays the code it is given
-// by the same TAKE cycles, so that Q and the adaptive sampler move in the same cycle as I.
-module pi_slice_m #(parameter bit FOLLOW = 0, parameter int TAKE = 3) (
+// pins, a period apart and the newest a period old, agree (4 to 5 periods of 250 ps, half a period more for the
+// second integrator; circuits/pi_slice.sch): 1.3 to 2.2 ns in all, four ck2 cycles at the slow end. Each instance
+// delays the code it is given by the same TAKE cycles, so that Q and the adaptive sampler move in the same cycle
+// as I.
+module pi_slice_m #(parameter bit FOLLOW = 0, parameter int TAKE = 4) (
   input  logic       ck2,
   input  logic [5:0] code,
   input  int         u_ref,

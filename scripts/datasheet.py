@@ -366,7 +366,7 @@ SLICE_PORTS = (
      "the latch's threshold at its input follows it at a gain of 0.98 to 1.00"),
     ("dlev0..dlev6, dlev_neg", "in", "the adaptive sampler's threshold: magnitude and sign, its DAC's code as alpha's"),
     ("pii0..pii5, piq0..piq5, pia0..pia5", "in", "the interpolators' codes: data I, data Q (pii + 16), adaptive; "
-     "64 codes a 250 ps turn, higher is later; a code takes effect 3 to 4.5 periods after its pins change, its six "
+     "64 codes a 250 ps turn, higher is later; a code takes effect 4 to 5.5 periods after its pins change, its six "
      "bits crossing within 400 ps of each other"),
     ("d0..d7", "out", "data bus at 2 GHz, d0 the earliest of eight bits"),
     ("e0..e7", "out", "for each d_k the comparator that its previous bit did not select (the phase detector's)"),

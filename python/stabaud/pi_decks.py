@@ -47,13 +47,13 @@ class BenchError(Exception):
 
 # pi_slice's code path (circuits/pi_slice.sch): a net of each code bit i, its name with {s} for the side and {i}
 # for the bit, and whether it holds the bit's level (True) or its complement's. The two integrators' registers
-# (sides a, b: master m, mb, mf; slave s, t on two rails; lines k, kb), the pins' sampler E and its copy one
-# period later (sides e, l: master m, mb, mf; slave s; k and kb), register A's input and the copy of its code.
+# (sides a, b: master m, mb, mf; slave s, t on two rails; lines k, kb), the pins' sampler E and its copies one and
+# two periods later (sides e, l, m: master m, mb, mf; slave s; k and kb), register A's input and the copy of its code.
 DUAL_RAIL = (("m{s}{i}", True), ("mb{s}{i}", False), ("mf{s}{i}", True), ("s{s}{i}", False), ("t{s}{i}", True),
              ("k{s}{i}", True), ("k{s}{i}b", False))
 ONE_RAIL = (("m{s}{i}", True), ("mb{s}{i}", False), ("mf{s}{i}", True), ("s{s}{i}", False), ("k{s}{i}", True),
             ("k{s}{i}b", False))
-# The compare of E with its copy, its copy one period later (the one-bit register q) and the load: at a held
+# The compare of the two copies, the compare one period later (the one-bit register q) and the load: at a held
 # code every bit agrees (xe low), so eq, q and the load are high.
 AGREED = (("eqy0", 1), ("eqy1", 1), ("eqb", 0), ("eq", 1), ("mq", 1), ("mbq", 0), ("mfq", 1), ("sq", 0), ("kq", 1),
           ("kqb", 0), ("ldb", 0), ("ld", 1))
@@ -61,14 +61,15 @@ AGREED = (("eqy0", 1), ("eqy1", 1), ("eqb", 0), ("eq", 1), ("mq", 1), ("mbq", 0)
 
 def code_state(code):
     """(net of pi_slice, level 0 or 1) of every node of its code path that holds state, holding `code` (0..63).
-    A new code reaches the integrators only after three samples of the pins agree, so a deck whose code path
-    starts from nothing runs another code for up to four periods; a deck starts it here instead."""
+    A new code reaches the integrators only after three samples of the pins agree, the newest a period old, so a
+    deck whose code path starts from nothing runs another code for up to five periods; a deck starts it here
+    instead."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
         raise BenchError(f"interpolator code {code!r}: expected 0 to {CODES - 1}")
     state = []
     for i in range(6):
         bit = (code >> i) & 1
-        for sides, nodes in (("ab", DUAL_RAIL), ("el", ONE_RAIL)):
+        for sides, nodes in (("ab", DUAL_RAIL), ("elm", ONE_RAIL)):
             for side in sides:
                 state += [(net.format(s=side, i=i), bit if true else 1 - bit) for net, true in nodes]
         state += [(f"xe{i}", 0), (f"da{i}", bit), (f"kc{i}", bit)]

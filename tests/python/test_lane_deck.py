@@ -71,7 +71,7 @@ def test_power_up_state_scales_with_vdd():
 def test_power_up_state_holds_each_interpolator_code():
     codes = dict(GOOD, pii=5, piq=21, pia=62)      # 000101, 010101, 111110 (LSB first: 1,0,1,0,0,0 ...)
     line = lane_deck.power_up_state(0.7, codes)
-    assert len(line.split()) - 1 == len(lane_deck.POWER_UP) + 3 * (6 * (2 * 7 + 2 * 6 + 3) + 12)
+    assert len(line.split()) - 1 == len(lane_deck.POWER_UP) + 3 * (6 * (2 * 7 + 3 * 6 + 3) + 12)
     for side in "ab":
         # pii = 5: bit 0 and bit 2 high, bit 1 low; each bit's master, slave and both lines
         assert f"v(xdut.xpii.k{side}0)=0.7 " in line and f"v(xdut.xpii.k{side}0b)=0 " in line
@@ -80,8 +80,9 @@ def test_power_up_state_holds_each_interpolator_code():
         # pia = 62: bit 0 low, bit 5 high; piq = 21: bit 4 high, bit 3 low
         assert f"v(xdut.xpia.k{side}0)=0 " in line and f"v(xdut.xpia.k{side}5)=0.7" in line
         assert f"v(xdut.xpiq.mf{side}4)=0.7 " in line and f"v(xdut.xpiq.k{side}3b)=0.7 " in line
-    # the pins' sampler and its copy hold the code too, and the compare that loads the registers agrees
+    # the pins' sampler and its two copies hold the code too, and the compare that loads the registers agrees
     assert "v(xdut.xpii.ke0)=0.7 " in line and "v(xdut.xpii.kl1b)=0.7 " in line and "v(xdut.xpii.se2)=0 " in line
+    assert "v(xdut.xpii.km2)=0.7 " in line and "v(xdut.xpia.mbm0)=0.7 " in line
     assert "v(xdut.xpia.da0)=0 " in line and "v(xdut.xpia.kc5)=0.7" in line and "v(xdut.xpiq.xe4)=0 " in line
     assert "v(xdut.xpii.ld)=0.7" in line and "v(xdut.xpii.ldb)=0 " in line and "v(xdut.xpii.kq)=0.7" in line
 

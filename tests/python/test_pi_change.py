@@ -1,5 +1,6 @@
 """Tests of the interpolator code-change bench's library (python/stabaud/pi_change.py, which benches/pi_change.py runs):
 the edge count on synthetic edge trains, the figures, the deck text, and failed runs and files."""
+import math
 import os
 import re
 import subprocess
@@ -20,10 +21,10 @@ PHASE = 60e-12       # the edges before the change: PHASE + n T
 
 
 def train(step, middle=()):
-    """Rising edges: PHASE + n T up to 2.84 periods after the change (a change moves no edge in its first 2.4),
-    then `middle` (times after the last edge before, each from that edge), then the grid moved by `step` from the
+    """Rising edges: PHASE + n T up to 3.84 periods after the change (past the window before it, BEFORE), then
+    `middle` (times after the last edge before, each from that edge), then the grid moved by `step` from the
     first period after the middle on."""
-    before = PHASE + np.arange(0, 14) * T                 # the last one at 13 T + 60 ps, 2.84 T after TC
+    before = PHASE + np.arange(0, 15) * T                 # the last one at 14 T + 60 ps, 3.84 T after TC
     last = before[-1]
     middle = [last + m for m in middle]
     start = (middle[-1] if middle else last) + T + (0 if middle else step)
@@ -32,7 +33,7 @@ def train(step, middle=()):
 
 
 def count(edges):
-    s, measured, expected, diff, err = pi_change.count_change(edges, TC, T)
+    s, measured, expected, diff, err, spread = pi_change.count_change(edges, TC, T)
     return s, diff, err
 
 
@@ -138,7 +139,7 @@ def test_changes_are_a_continuous_path():
     assert len(every) == 80
     assert len(set(every)) == 80
     chunks = pi_change.chunks()
-    assert len(chunks) == 10 and all(len(c) == 8 for c in chunks)
+    assert len(chunks) == 5 and all(len(c) == pi_change.PER_DECK == 16 for c in chunks)   # a pair a deck
     for chunk in chunks:
         assert all(a.end == b.start for a, b in zip(chunk, chunk[1:]))
     for (a, b) in pi_change.PAIRS:
@@ -147,7 +148,12 @@ def test_changes_are_a_continuous_path():
             assert every[i + 1] == pi_change.Change(b, a, k)       # back up at the same instant
     times = pi_change.change_times(chunks[0], T)
     assert times[0] == pytest.approx(3 * T + 100e-12)
-    assert times[2] - times[0] == pytest.approx(2 * pi_change.GAP * T + T / 8)
+    # GAP periods on, rounded up to the instant's place: 5 periods back up at the same instant, 5 1/8 to the next
+    assert pi_change.GAP * T <= times[1] - times[0] < (pi_change.GAP + 1) * T
+    assert times[1] - times[0] == pytest.approx(math.ceil(pi_change.GAP) * T)
+    assert times[2] - times[1] == pytest.approx(math.ceil(pi_change.GAP - 1 / 8) * T + T / 8)
+    for c, tc in zip(chunks[0], times):
+        assert (tc - 100e-12 - c.instant * T / 8) / T == pytest.approx(round((tc - 100e-12 - c.instant * T / 8) / T))
 
 
 def test_window_scan_is_one_code_path_over_every_group_and_offset():
@@ -189,12 +195,15 @@ def test_window_times_sit_on_the_old_codes_sampler_crossing():
         k = (tc - c.instant * 1e-12 - PHASES[c.start]) / T
         assert k == pytest.approx(round(k), abs=1e-6)                     # a crossing of the old code's clock
     assert times[0] == pytest.approx(2 * T + PHASES[32] - 13e-12)          # the first after (LEAD - 1/2) T
-    for i in range(3):                                                     # GAP - 0.1 to GAP + 0.9 periods apart
-        gap = times[i + 1] - pi_change.last_crossing(chunk[i], times[i])
-        assert (pi_change.GAP - 0.1) * T - 30e-12 <= gap <= (pi_change.GAP + 0.9) * T + 30e-12
+    for i in range(3):   # each next change at its old code's first crossing SETTLE periods after this one's sure one
+        phase = PHASES[chunk[i].start]
+        sure = pi_change.last_crossing(chunk[i], times[i]) + pi_change.SURE
+        sure = math.ceil((sure - phase) / T - 1e-9) * T + phase
+        ref = times[i + 1] - chunk[i + 1].instant * 1e-12
+        assert 0 <= ref - (sure + pi_change.SETTLE * T) < T
     # the skewed change's last bit is SKEW after its instant, and the next change waits for it
     assert pi_change.last_crossing(chunk[2], times[2]) == pytest.approx(times[2] + pi_change.SKEW)
-    assert times[3] - times[2] > pi_change.SKEW + (pi_change.GAP - 0.1) * T - 30e-12
+    assert times[3] - times[2] > pi_change.SKEW + pi_change.SETTLE * T
     assert pi_change.last_crossing(chunk[0], times[0]) == times[0]
 
 
@@ -255,10 +264,10 @@ def test_sampler_phase_refuses_a_moving_flat_or_garbled_clock():
 
 def test_settled_edges_after_count_from_the_last_bit():
     edges = train(-LSB)
-    s, measured, expected, diff, err = pi_change.count_change(edges, TC, T, last=TC)
+    s, measured, expected, diff, err, _ = pi_change.count_change(edges, TC, T, last=TC)
     assert s == pytest.approx(-LSB, abs=1e-15) and diff == 0
     # counted from a last bit one period later the step is the same, the count one edge longer
-    s2, measured2, expected2, diff2, _ = pi_change.count_change(edges, TC, T, last=TC + T)
+    s2, measured2, expected2, diff2, _, _ = pi_change.count_change(edges, TC, T, last=TC + T)
     assert s2 == pytest.approx(-LSB, abs=1e-15) and diff2 == 0 and expected2 == expected + 1
     with pytest.raises(pi_change.PiChangeError):
         pi_change.count_change(edges, TC, T, last=TC - T)
@@ -267,7 +276,7 @@ def test_settled_edges_after_count_from_the_last_bit():
 # ---- the deck
 
 def test_deck_text():
-    chunk = pi_change.chunks()[6]                                  # 0 > 63 and back: every bit changes
+    chunk = pi_change.chunks()[3]                                  # 0 > 63 and back: every bit changes
     text = pi_change.deck(chunk, "h.spice", "n.spice", T, "w.txt")
     lines = text.splitlines()
     assert "xpii cki_p cki_n ckq_p ckq_n pii0 pii1 pii2 pii3 pii4 pii5 pi_ip pi_in vdd vss pi_slice" in lines
@@ -278,7 +287,9 @@ def test_deck_text():
     for cell in ("xcb0 pi_ip ck0 vdd vss clkbuf", "xcb180 pi_in ck180 vdd vss clkbuf",
                  "xdiv ck0 ck180 s2p s2n m2p m2n vdd vss div2", "vcm dcm 0 '0.5*vdd/0.7'"):
         assert cell in lines
-    assert "tran 4p" in text and "klu" not in text and "wrdata w.txt v(cki_p) v(ck0) v(ck180)" in text and pi_change.DONE in text
+    assert "tran 4p" in text and "klu" not in text and pi_change.DONE in text
+    assert ("wrdata w.txt v(cki_p) v(ck0) v(ck180) v(xpii.cra) v(xpii.ka0) v(xpii.ka1) v(xpii.ka2) v(xpii.ka3) "
+            "v(xpii.ka4) v(xpii.ka5) v(xpii.crb) v(xpii.kb0)") in text and "v(xpii.cre) v(xpii.ke0)" in text
     times = pi_change.change_times(chunk, T)
     for bit in range(6):
         pts = pi_change.code_pwl(chunk, times, bit)
@@ -294,15 +305,15 @@ def test_bits_that_do_not_change_stay_put():
     assert len(pi_change.code_pwl(chunk, times, 4)) == 1 + 2 * len(chunk)
     text = pi_change.deck(chunk, "h.spice", "n.spice", T, "w.txt")
     assert "vc5 sc5 0 pwl(0.000000e+00 0)" in text
-    chunk = pi_change.chunks()[8]                                  # 8 <> 7: bits 4 and 5 stay 0
+    chunk = pi_change.chunks()[4]                                  # 8 <> 7: bits 4 and 5 stay 0
     assert pi_change.code_pwl(chunk, pi_change.change_times(chunk, T), 4) == [(0.0, 0)]
 
 
 def test_decks_start_the_code_path_at_their_first_code_and_the_probe_writes_the_sampler_clock():
-    chunk = pi_change.chunks()[6]                                  # from 0
+    chunk = pi_change.chunks()[3]                                  # from 0
     text = pi_change.deck(chunk, "h.spice", "n.spice", T, "w.txt")
     ic = [line for line in text.splitlines() if line.startswith(".ic ")]
-    assert len(ic) == 1 and "v(xpii.ka0)=0 " in ic[0] and "v(xpii.ld)={vdd}" in ic[0]
+    assert len(ic) == 1 and "v(xpii.ka0)=0 " in ic[0] and "v(xpii.ld)={vdd}" in ic[0] and "v(xpii.km0b)={vdd}" in ic[0]
     window = pi_change.window_chunks()[0]                          # from 32
     text = pi_change.deck(window, "h.spice", "n.spice", T, "w.txt", PHASES)
     assert "v(xpii.ka5)={vdd}" in text and "v(xpii.ke4)=0 " in text
@@ -324,9 +335,9 @@ def write_wave(path, rows, names=pi_change.COLUMNS):
 
 
 def test_read_a_good_file(tmp_path):
-    rows = np.column_stack([np.arange(20) * 1e-12, np.zeros((20, 3))])
+    rows = np.column_stack([np.arange(20) * 1e-12, np.zeros((20, len(pi_change.COLUMNS) - 1))])
     write_wave(tmp_path / "w.txt", rows)
-    assert pi_change.read(tmp_path / "w.txt").shape == (20, 4)
+    assert pi_change.read(tmp_path / "w.txt").shape == (20, len(pi_change.COLUMNS))
 
 
 def test_missing_or_garbled_waveform_raises(tmp_path):
@@ -338,7 +349,7 @@ def test_missing_or_garbled_waveform_raises(tmp_path):
     (tmp_path / "e.txt").write_text(" ".join(pi_change.COLUMNS) + "\n")
     with pytest.raises(pi_change.PiChangeError):
         pi_change.read(tmp_path / "e.txt")
-    rows = np.column_stack([np.arange(20) * 1e-12, np.zeros((20, 3))])
+    rows = np.column_stack([np.arange(20) * 1e-12, np.zeros((20, len(pi_change.COLUMNS) - 1))])
     rows[5, 2] = np.nan
     write_wave(tmp_path / "n.txt", rows)
     with pytest.raises(pi_change.PiChangeError):
@@ -359,9 +370,9 @@ def test_unfinished_or_failed_log_raises():
 def test_no_settled_edge_raises():
     edges = train(-LSB)
     with pytest.raises(pi_change.PiChangeError, match="before"):
-        pi_change.count_change(edges[edges > TC + 2.4 * T], TC, T)
+        pi_change.count_change(edges[edges > TC + pi_change.BEFORE[1] * T], TC, T)
     with pytest.raises(pi_change.PiChangeError, match="after"):
-        pi_change.count_change(edges[edges < TC + 2 * T], TC, T)
+        pi_change.count_change(edges[edges < TC + pi_change.AFTER[0] * T], TC, T)
     with pytest.raises(ValueError):
         pi_change.count_change([np.nan, 1e-9], TC, T)
 
@@ -386,3 +397,225 @@ def test_bench_refuses_a_netlist_without_its_cells(tmp_path):
     assert "pi_slice" in r.stderr
     assert not re.search(r"(?m)^\s*\w+\s*=", r.stdout)
     assert not list(tmp_path.glob("*.sp")) and not list(tmp_path.glob("*.cir"))   # no deck run
+
+
+# ---- the windows' spacing, the fine scan's span and decks
+
+def test_spread_of_settled_edges_is_exact():
+    before = PHASE + np.arange(0, 15) * T                  # the last at 3.84 T after TC, one in the window before
+    after = TC + 7.3 * T + np.arange(-3, 4) * T            # two in the window after, at 7.3 and 8.3 T
+    edges = np.concatenate([before, after])
+    assert pi_change.count_change(edges, TC, T)[5] == pytest.approx(0, abs=1e-16)
+    edges[np.flatnonzero(np.isclose(edges, TC + 8.3 * T, rtol=0, atol=1e-15))] += 1.2e-12
+    assert pi_change.count_change(edges, TC, T)[5] == pytest.approx(1.2e-12, abs=1e-16)   # not 0.6 or 2.4
+
+
+def test_decks_refuse_changes_too_close_for_the_windows():
+    need = max(pi_change.AFTER[0] - pi_change.BEFORE[0], pi_change.AFTER[1] - pi_change.EARLIEST)
+    chunk = [pi_change.Change(32, 31, -10), pi_change.Change(31, 32, -10)]
+    pi_change.check_spacing(chunk, [1e-9, 1e-9 + need * T], T)
+    with pytest.raises(pi_change.PiChangeError, match="periods after the one before"):
+        pi_change.check_spacing(chunk, [1e-9, 1e-9 + (need - 0.05) * T], T)
+    # a group's change counts from its last bit, SKEW after its instant
+    skewed = [pi_change.Change(32, 31, -10, "units_first"), pi_change.Change(31, 32, -10)]
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.check_spacing(skewed, [1e-9, 1e-9 + need * T], T)
+    # a scan's change waits for the sampler's clock to settle at the old code: register A takes a code up to 3.9
+    # periods after the sampler's sure crossing, whose clock then crosses once more at the code before
+    for chunk in pi_change.window_chunks() + pi_change.fine_chunks([-24.5, -4.0]):
+        times = pi_change.change_times(chunk, T, {c: (0.4 if c % 32 < 16 else 0.15) * T for c in range(64)})
+        for c, tc, nxt in zip(chunk, times, times[1:]):
+            assert nxt - pi_change.last_crossing(c, tc) >= 4.6 * T
+    # the windows themselves keep the count clear of the next change and the next change clear of this one's moves
+    assert pi_change.BEFORE[1] < pi_change.EARLIEST and pi_change.BEFORE[1] - pi_change.BEFORE[0] >= 1
+    assert pi_change.AFTER[1] - pi_change.AFTER[0] >= 1
+    for chunk in pi_change.chunks() + pi_change.window_chunks() + pi_change.fine_chunks([-14.0, -13.75]):
+        phases = {c: 0.4 * T for c in range(64)}
+        pi_change.check_spacing(chunk, pi_change.change_times(chunk, T, None if chunk in pi_change.chunks()
+                                                              else phases), T)
+
+
+def samples_of(classes):
+    """{change: E's first sample} for the window scan's changes of the bits together, classes {offset: (down, up)}."""
+    return {pi_change.Change(s, e, x): got for x, pair in classes.items()
+            for (s, e), got in zip(((32, 31), (31, 32)), pair)}
+
+
+def clean_window(mixed_from, old_from):
+    return {x: ("new", "new") if x < mixed_from else ("old", "old") if x >= old_from else ("mixed", "new")
+            for x in pi_change.SPAN_PS}
+
+
+def test_fine_offsets_bracket_the_window():
+    offsets = pi_change.fine_offsets(samples_of(clean_window(-15, -13)))   # new to -16, old from -13
+    assert offsets[0] == pytest.approx(-16)
+    assert offsets[-1] == pytest.approx(-13)
+    assert np.diff(offsets) == pytest.approx([0.25] * (len(offsets) - 1))
+    assert len(offsets) == 13
+    # a window elsewhere moves the span with it, and a direction that disagrees counts as in the window
+    classes = clean_window(-10, -8)
+    classes[-12] = ("new", "old")
+    offsets = pi_change.fine_offsets(samples_of(classes))
+    assert offsets[0] == pytest.approx(-13) and offsets[-1] == pytest.approx(-8)
+
+
+def test_fine_offsets_refuse_a_scan_that_does_not_bracket_the_window():
+    for classes in (clean_window(-30, -13), clean_window(-15, 0), {x: ("old", "old") for x in pi_change.SPAN_PS}):
+        with pytest.raises(pi_change.PiChangeError, match="does not bracket"):
+            pi_change.fine_offsets(samples_of(classes))
+    partial = samples_of(clean_window(-15, -13))
+    del partial[pi_change.Change(31, 32, -20)]
+    with pytest.raises(pi_change.PiChangeError, match="no sampler reading"):
+        pi_change.fine_offsets(partial)
+
+
+def test_fine_scan_steps_every_boundary_down_and_up_at_every_offset():
+    offsets = [-16.5 + 0.25 * k for k in range(17)]
+    paths = pi_change.fine_changes(offsets)
+    assert [(p[0].start, p[0].end) for p in paths] == list(pi_change.FINE_PAIRS)
+    assert pi_change.FINE_PAIRS == ((16, 15), (32, 31), (48, 47), (0, 63))
+    for (a, b), path in zip(pi_change.FINE_PAIRS, paths):
+        assert len(path) == 2 * len(offsets) and all(c.end == d.start for c, d in zip(path, path[1:]))
+        assert {(c.start, c.end, c.instant) for c in path} == {
+            (s, e, x) for x in offsets for s, e in ((a, b), (b, a))}
+    decks = pi_change.fine_chunks(offsets)
+    assert [c for deck in decks for c in deck] == [c for path in paths for c in path]
+    assert all(len(d) <= pi_change.PER_DECK for d in decks) and len(decks) == 4 * 3   # 34 changes in 3 decks of 12/10
+    assert [len(d) for d in decks[:3]] == [12, 12, 10]
+    for deck in decks:
+        assert all(c.end == d.start for c, d in zip(deck, deck[1:]))
+
+
+# ---- the register reads
+
+def clock_and_lines(codes, phase=100e-12, dt=0.5e-12, change_after=15e-12):
+    """A clock rising at phase + n T and six lines holding codes[n] from change_after past the n-th rise."""
+    n = len(codes)
+    t = np.arange(0, (n + 1) * T, dt)
+    clock = clock_wave(phase, periods=n + 1, dt=dt)[: t.size, 1]
+    lines = np.zeros((6, t.size))
+    for k, code in enumerate(codes):
+        start = phase + k * T + change_after
+        for bit in range(6):
+            lines[bit, t >= start] = 0.7 * ((code >> bit) & 1)
+    return t, clock, lines
+
+
+def test_register_reads_known_codes_and_the_edge_they_are_read_at():
+    t, clock, lines = clock_and_lines([32, 31, 47, 31])
+    reads = pi_change.register_reads(t, clock, lines, 0.7)
+    crossings = [x for x, _ in reads]
+    assert crossings == pytest.approx([100e-12 + k * T for k in range(len(crossings))], abs=0.2e-12)
+    # each read is the code taken at the crossing before: lines that move 15 ps after a crossing are read old
+    assert [code for _, code in reads][1:4] == [32, 31, 47]
+    # lines that move 1 ps before the crossing are read new at it (read 2 ps ahead, not after)
+    t, clock, lines = clock_and_lines([5, 6, 7], change_after=T - 1e-12)
+    assert [code for _, code in pi_change.register_reads(t, clock, lines, 0.7)][1:3] == [0, 5]
+    t, clock, lines = clock_and_lines([5, 6, 7], change_after=T - 3e-12)
+    assert [code for _, code in pi_change.register_reads(t, clock, lines, 0.7)][1:3] == [5, 6]
+
+
+def test_register_reads_leave_a_line_between_the_levels_unread():
+    t, clock, lines = clock_and_lines([16, 15, 16])
+    lines[4, (t > 500e-12) & (t < 700e-12)] = 0.35                      # c4 at mid-supply at the read at 598 ps
+    codes = [code for _, code in pi_change.register_reads(t, clock, lines, 0.7)]
+    assert codes[1:4] == [16, None, 16]
+    lines[4, (t > 500e-12) & (t < 700e-12)] = 0.6                       # above HIGH (0.525 V): a 1
+    assert [code for _, code in pi_change.register_reads(t, clock, lines, 0.7)][1:4] == [16, 31, 16]
+
+
+def test_register_reads_refuse_wrong_or_garbled_lines():
+    t, clock, lines = clock_and_lines([1, 2])
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.register_reads(t, clock, lines[:5], 0.7)
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.register_reads(t, clock, lines[:, :-1], 0.7)
+    lines[2, 300] = np.nan
+    with pytest.raises(pi_change.PiChangeError, match="not finite"):
+        pi_change.register_reads(t, clock, lines, 0.7)
+
+
+E_PHASES = {32: 60e-12, 31: 60e-12}   # the synthetic decks' sampler clock crosses at 60 ps + n T at either code
+
+
+def deck_wave(chunk, a_codes=None, b_codes=None, e_codes=None, phases=E_PHASES):
+    """A deck's waveform: registers A, B and E each on a clock of its own holding a code a period from each rise;
+    by default each takes the new code of the change in force 4 (A), 4.5 (B) and 1 (E) periods after it."""
+    times = pi_change.change_times(chunk, T, phases)
+    stop = pi_change.last_crossing(chunk[-1], times[-1]) + (pi_change.AFTER[1] + 0.2) * T
+    dt = 1e-12
+    t = np.arange(0, stop, dt)
+    columns = {"time": t, "v(cki_p)": np.zeros_like(t), "v(ck0)": np.zeros_like(t), "v(ck180)": np.zeros_like(t)}
+
+    def held(delay, codes, n):
+        if codes is not None:
+            return codes[n] if n < len(codes) else codes[-1]
+        x = 40e-12 + n * T - delay * T
+        done = [c.end for c, tc in zip(chunk, times) if tc <= x]
+        return done[-1] if done else chunk[0].start
+
+    for register, (clock, lines), phase, delay, codes in (
+            ("a", pi_change.REGISTERS["a"], 40e-12, 4, a_codes), ("b", pi_change.REGISTERS["b"], 165e-12, 4.5, b_codes),
+            ("e", pi_change.REGISTERS["e"], 60e-12, 1, e_codes)):
+        n = int(stop / T) + 1
+        wave = clock_wave(phase, periods=n + 1, dt=dt)[: t.size, 1]
+        columns[f"v(xpii.{clock})"] = wave
+        seq = [held(delay, codes, k) for k in range(n + 1)]
+        for bit, net in enumerate(lines):
+            v = np.zeros_like(t)
+            for k, code in enumerate(seq):
+                v[t >= phase + k * T + 15e-12] = 0.7 * ((code >> bit) & 1)
+            columns[f"v(xpii.{net})"] = v
+    return np.column_stack([columns[name] for name in pi_change.COLUMNS])
+
+
+def test_read_deck_counts_mixed_periods_of_each_register():
+    chunk = [pi_change.Change(32, 31, -14), pi_change.Change(31, 32, -14)]
+    clean = pi_change.read_deck(deck_wave(chunk), chunk, 0.7, T, E_PHASES)
+    assert [(r.mixed_a, r.mixed_b, r.sampler_mixed) for r in clean] == [(0, 0, 0), (0, 0, 0)]
+    # A holds 47 (a mix of 32 and 31) for three periods after the first change, B the same half a period later
+    times = pi_change.change_times(chunk, T, E_PHASES)
+    k = int(math.ceil((times[0] + 4 * T - 40e-12) / T))
+    a = [32] * k + [47] * 3 + [31] * 30
+    b = [32] * k + [47, 47] + [31] * 30
+    reads = pi_change.read_deck(deck_wave(chunk, a_codes=a, b_codes=b), chunk, 0.7, T, E_PHASES)
+    assert (reads[0].mixed_a, reads[0].mixed_b) == (3, 2)                # not 2 and 3: each register its own
+    assert (reads[1].mixed_a, reads[1].mixed_b) == (0, 0)
+    figures = pi_change.read_figures(reads)
+    assert figures["mixed_periods"] == 5 and figures["mixed_periods_a"] == 3 and figures["mixed_periods_b"] == 2
+    assert figures["mixed_changes"] == 1
+
+
+def test_read_deck_classes_the_samplers_first_sample():
+    chunk = [pi_change.Change(32, 31, -14), pi_change.Change(31, 32, -14)]
+    times = pi_change.change_times(chunk, T, E_PHASES)
+    first = [int(math.floor((tc - 60e-12) / T)) + 1 for tc in times]     # E's first crossing after each change
+    e = [32] * (first[0]) + [47] + [31] * (first[1] - first[0] - 1) + [31] + [32] * 40
+    reads = pi_change.read_deck(deck_wave(chunk, e_codes=e), chunk, 0.7, T, E_PHASES)
+    assert [r.first for r in reads] == ["mixed", "old"]
+    assert reads[0].sampler_mixed == 1 and reads[1].sampler_mixed == 0
+    e = [32] * (first[0]) + [31] * (first[1] - first[0]) + [32] * 40
+    reads = pi_change.read_deck(deck_wave(chunk, e_codes=e), chunk, 0.7, T, E_PHASES)
+    assert [r.first for r in reads] == ["new", "new"]
+
+
+def test_read_deck_refuses_a_waveform_without_the_register_columns():
+    chunk = [pi_change.Change(32, 31, -14)]
+    wave = deck_wave(chunk)
+    with pytest.raises(pi_change.PiChangeError, match="columns"):
+        pi_change.read_deck(wave[:, :4], chunk, 0.7, T, E_PHASES)
+    with pytest.raises(pi_change.PiChangeError, match="clock edges"):
+        pi_change.read_deck(wave[: wave.shape[0] // 3], chunk, 0.7, T, E_PHASES)
+    with pytest.raises(pi_change.PiChangeError):
+        pi_change.read_figures([])
+
+
+def test_read_deck_refuses_a_scan_whose_sampler_clock_is_not_at_the_old_codes_phase():
+    chunk = [pi_change.Change(32, 31, -14), pi_change.Change(31, 32, -14)]
+    wave = deck_wave(chunk)
+    pi_change.read_deck(wave, chunk, 0.7, T, E_PHASES)
+    moved = {32: 60e-12, 31: 60e-12 + 5e-12}       # the second change's old code 5 ps off the clock
+    times = pi_change.change_times(chunk, T, moved)
+    with pytest.raises(pi_change.PiChangeError, match="old code's phase"):
+        pi_change.read_deck(deck_wave(chunk, phases=moved), chunk, 0.7, T, moved)
+    assert times[0] == pi_change.change_times(chunk, T, E_PHASES)[0]

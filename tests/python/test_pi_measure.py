@@ -298,8 +298,8 @@ def test_code_deck_step_and_the_benchs_own():
 
 def test_code_state_holds_the_code_on_every_node_of_the_code_path():
     state = dict(pi_lin.code_state(37))                 # 100101: bits 0, 2, 5 high
-    assert len(state) == len(pi_lin.code_state(37)) == 6 * (2 * 7 + 2 * 6 + 3) + 12
-    for side in "abel":
+    assert len(state) == len(pi_lin.code_state(37)) == 6 * (2 * 7 + 3 * 6 + 3) + 12
+    for side in "abelm":
         assert state[f"k{side}0"] == 1 and state[f"k{side}0b"] == 0 and state[f"k{side}1"] == 0
         assert state[f"m{side}2"] == 1 and state[f"mb{side}2"] == 0 and state[f"s{side}5"] == 0
         assert state[f"k{side}3"] == 0 and state[f"k{side}3b"] == 1
@@ -308,6 +308,7 @@ def test_code_state_holds_the_code_on_every_node_of_the_code_path():
     assert all(state[f"xe{i}"] == 0 for i in range(6))
     assert state["eq"] == state["kq"] == state["ld"] == 1 and state["eqb"] == state["ldb"] == state["kqb"] == 0
     assert dict(pi_lin.code_state(26))["kl0"] == 0 and dict(pi_lin.code_state(26))["kl1"] == 1
+    assert dict(pi_lin.code_state(26))["km0b"] == 1 and dict(pi_lin.code_state(26))["mm1"] == 1
 
 
 def test_code_state_refuses_a_code_outside_the_64():

@@ -40,16 +40,21 @@ Binding rows).
   A higher code is a later phase: codes 0, 16, 32, 48 put the output on I, Q, Ib, Qb; 64 codes span one 250 ps
   period, 3.9 ps a code. `out_p` is the phase, `out_n` its complement.
 - An interpolator takes a new code at its integrators' own instants, and only a whole code. Its pins reach only a
-  sampler clocked as integrator A's lag phase rises; integrator A's code register takes the sampler's code only
-  where three samples a period apart agree, and integrator B's register takes A's code as B's lag phase rises, half
-  a period later. So at every period each integrator runs either the old code or the new one, never a code that
-  mixes their bits, wherever the change falls and however far apart its bits cross, up to the 400 ps that the
-  logic's constraints allow them (flow/constraint.sdc; three samples span two periods, 500 ps). A code takes effect
-  at integrator A 3 to 4 periods after it reaches the pins and at B half a period after A (Design failures, section
-  pi_slice: a code taken partly). A step of one code, up or down, across a quadrant boundary or inside a quadrant,
-  loses and adds no edge at the eight instants across the period of the project's row pi_change_edges and at the
-  instants 1 ps apart across the sampler's window, the bits together or in two groups 400 ps apart (the row
-  pi_change_window_edges). A jump down by several codes across a boundary can need a period shorter than an
+  sampler clocked as integrator A's lag phase rises, and the sampler's bits reach only a copy of it that takes them
+  a period later; integrator A's code register takes that copy's code only where it and the two samples before it,
+  a period apart, agree, and integrator B's register takes A's code as B's lag phase rises, half a period later.
+  The compare and the code loaded come from samples that have had a period to resolve, so a bit that the sampler
+  catches mid-crossing can delay a change by a period but never pass a mix. So at every period each integrator runs
+  either the old code or the new one, never a code that mixes their bits, wherever the change falls and however far
+  apart its bits cross, up to the 400 ps that the logic's constraints allow them (flow/constraint.sdc; three samples
+  span two periods, 500 ps). A code takes effect at integrator A 4 to 5 periods after it reaches the pins and at B
+  half a period after A (Design failures, sections pi_slice: a code taken partly, and pi_slice: a late sample passed
+  on). A step of one code, up or down, across a quadrant boundary or inside a quadrant, loses and adds no edge at the
+  eight instants across the period of the project's row pi_change_edges, at the instants 1 ps apart across the
+  sampler's window, the bits together or in two groups 400 ps apart, and at the instants 0.25 ps apart across that
+  window at every quadrant boundary, down and up (the row pi_change_window_edges); at none of them does either
+  integrator's register hold a code that is neither the old nor the new one for a period (the rows pi_change_mixes
+  and pi_change_window_mixes). A jump down by several codes across a boundary can need a period shorter than an
   integrator can finish before the new quadrant's precharge, and then loses an edge: of the jumps tried, 8, 9, 12
   and 24 codes down at ss (not 2 or 5), 24 at tt (not 9 or 12), none at ff, and no jump up (Design failures, section
   pi_slice: an edge lost when the code steps down across a quadrant boundary; those runs were of the circuit before

@@ -1484,3 +1484,43 @@ count) and scratch decks of the same circuit and loads.
   stopped a grid deck at ff (0 <> 63) with its time step too small at 1.64 ns, where the default solver ran it at 2
   ps and at 4 ps; the decks keep the default solver. With the changes 6 periods apart the bench took 3,144 to 3,338
   s of CPU a corner (`signoff sim` at tt, ss and ff side by side, 2026-12-23).
+
+### pi_slice: a late sample passed on (2026-12-23)
+Runs outside sign-off, schematic netlists: the code-change bench's library (python/stabaud/pi_change.py, its decks,
+count and register reads) run from a scratch driver on the circuit of 3240d8b, and scratch decks of the same circuit.
+- What failed: the sampler E that takes the code pins can catch a bit mid-crossing and resolve it late; at ss one
+  bit of E still moved some 200 ps after E's clock cre rose. The load (ld) and the code that register A loaded were
+  both taken from E's newest sample, and A takes its input at its next edge, about 225 ps after cre: a sample that
+  resolved that late reached A's input with ld still high, and A, then B, ran a mixed code for three periods (ld
+  then stays low and A's hold path keeps the mix). The window scan (1 ps steps of 32 <> 31) found none: the instants
+  that resolve late enough are well under 0.5 ps wide, and the scan counted edges only, while a mix that moves the
+  phase by a UI can lose none.
+- The scan that shows it: at each quadrant boundary (16 <> 15, 32 <> 31, 48 <> 47, 0 <> 63), down and up, 0.25 ps
+  apart across the sampler's window (the span from the 1 ps steps of the bits together: E's first sample after the
+  change went from the new code to the old one between -19 and -16 ps of cre at ss, -15 and -12 at tt, -12 and -9
+  at ff, each widened by 0.5 ps: 17 offsets, 136 changes a corner, with the 1 ps steps' 42), and in every period the
+  code held by A's and B's registers read from their lines before their clocks rise. At ss, 16 -> 15, 32 -> 31 and
+  48 -> 47 at -16.25 ps each ran a mixed code for 3 periods in A and 3 in B (18 periods in all), and 32 -> 31 there
+  lost an edge on ck0 and on ck180 (the worst period 123 ps off the nominal beyond the step; 16 -> 15's 64.8 ps, the
+  data clock a UI early); E took a mixed first sample at 55, 58 and 51 changes at ss, tt and ff; at tt and ff no
+  register took a mix and no edge was lost.
+- Cause: the three-sample rule holds only where the sample it loads and the samples it compares have settled before
+  register A's edge; E's newest sample had about 225 ps less the compare's 90 to 120 ps, and a metastable sample has
+  no bound on the time it takes to resolve.
+- Fix: E's bits reach only L, which takes them a whole period later; M (NFM*, 96 devices) takes L's bits at the same
+  edge; the compare is L against M and register A's input mux loads L, so ld is high only where L, M and the sample
+  before M agree (circuits/pi_slice.sch; 798 devices, 702 before; the clock inverters that drive cre and creb 9/9
+  fins into the 76 fins of 19 one-bit registers, 6/6 into 52 before). A sample has a period less L's setup to
+  resolve before anything reads it, and one that resolves within it can delay a change by a period but pass no mix;
+  the compare and the load come from L and M, which took inputs that had settled. A code now reaches integrator A 4
+  to 5 periods after the pins change, B half a period later, and the model takes a code four ck2 cycles after the
+  logic sets it (three before).
+- The bench (benches/pi_change.py) keeps the scan as its fine part (the span from the 1 ps steps, not widened: 13
+  offsets at 3 ps, 104 changes a corner), with the rows pi_change_window_mixes and pi_change_mixes (the grid's
+  changes) for the registers' mixed periods, at most 0, beside the edge rows. The grid's changes overlap, each
+  counted before the next can move an edge (5 periods apart instead of 6). A scan's change waits for the sampler's
+  clock to settle at its old code, which moves by a quarter period when register A takes a step across a quadrant
+  boundary: placed 4.6 periods after the change before, a change met the sampler's clock still at the code before
+  (seen in a `signoff sim` at ss, stopped), so it comes at the first crossing of the old code's phase 4.5 periods
+  after the crossing at which the sampler took the change before for certain (python/stabaud/pi_change.py, SURE and
+  SETTLE), and the bench fails where a scan's change finds no crossing of the sampler's clock at its old code's phase.

@@ -135,11 +135,12 @@ take one instant; the adaptive latch at its dlev threshold takes the same one (n
 unwrapped: the data I interpolator follows its own code one change at a time (a change from 63 to 0 moves the
 phase one step later, not a period back); the Q interpolator and the adaptive one take the code nearest the I
 code (Q at +16; the adaptive sampler within -32..+31 codes of the data phase). The model's interpolators move to a
-new code three ck2 cycles after the logic sets it (pi_slice_m.sv, TAKE), all three in the same cycle: in the
+new code four ck2 cycles after the logic sets it (pi_slice_m.sv, TAKE), all three in the same cycle: in the
 circuit the code outputs reach the pins 0.31 to 0.78 ns after ck2 (the routed logic's timing at its fast and slow
 corners), and each interpolator passes a code on to its first integrator only once three samples of its pins, a
-period apart, agree, 3 to 4 periods later, and to its second half a period after that (docs/design.md, section
-Clocks and phases): 1.1 to 1.9 ns in all. The model follows neither the half period between the two integrators
+period apart and the newest a period old, agree, 4 to 5 periods later, and to its second half a period after that
+(docs/design.md, section Clocks and phases): 1.3 to 2.2 ns in all, of which four cycles (2.0 ns) is the nearer to
+the slow end. The model follows neither the half period between the two integrators
 nor the edge that a jump of several codes down can lose there; a step of one code, which is all that the data
 interpolators make in operation, loses none.
 
