@@ -32,7 +32,9 @@ an edge), at most PARALLEL ngspice runs at once (a quarter of the machine's core
   changes in 16 decks;
 - its fine part: 16 <> 15, 32 <> 31, 48 <> 47 and 0 <> 63, down and up, 0.25 ps apart across the sampler's window:
   from the last 1 ps offset up to which the sampler's first sample after the steps of the bits together
-  is the new code (both directions) to the first from which it is the old one; 8 changes an offset.
+  is the new code (both directions) to the first from which it is the old one; 8 changes an offset; where a pair's
+  sampler is not clean at an end of that span (the new code at its first offset, the old at its last, both
+  directions), 1 ps more past that end for that pair, at most twice.
 At each change, on each of ck0 and ck180, the count of rising edges between the last settled edge before and the
 first settled edge after, against the count that the code's step gives, and in every period the code held by each
 integrator's register (ka*, kb*) and by the sampler (ke*), read before their clocks rise (python/stabaud/pi_change.py
@@ -44,15 +46,16 @@ the prefix fine_ for the fine part alone:
   both outputs; period_error_down_ps, period_error_up_ps: the same over the down steps and over the up steps of
   the pairs across a quadrant boundary;
 - settled_spread_ps: the widest spread of the phases of the settled edges within a window before or after a change;
-- changes: the number of code changes simulated;
+- changes: the number of code changes simulated (a step of the fine part at a 1 ps offset of 32 <> 31 repeats one of
+  the window scan's);
 - mixed_periods: the periods in which integrator A's or B's register held a code that was neither the old nor the
   new one of the change (mixed_periods_a, mixed_periods_b: each register's; mixed_changes: the changes with any);
 - sampler_mixed: the sampler's samples that were neither, at the changes whose bits move together (a scan that
   reaches the sampler's window shows some; they reach no integrator);
-and fine_from_ps, fine_to_ps: the fine part's span; sampler_phase_<code>_ps: the probes' crossings, modulo the
-period. The table of every change and output is written to pi_change_changes.txt in the run folder. Exits non-zero
-when any simulation or reading fails, or when the sampler's first sample at either end of the fine part's span is
-not the clean new or old code for every pair and direction (its window would reach past the span).
+and fine_from_ps, fine_to_ps: the fine part's span over every pair; sampler_phase_<code>_ps: the probes' crossings,
+modulo the period. The table of every change and output is written to pi_change_changes.txt in the run folder.
+Exits non-zero when any simulation or reading fails, or when a pair's sampler is still not clean at an end of its
+span after 2 ps more (its window would reach past the scan).
 """
 import concurrent.futures
 import sys
@@ -72,7 +75,6 @@ def print_figures(figures, reads, prefix, ps):
         print(f"{prefix}{name} = {figures[name]}")
     for name in ("period_error", "period_error_down", "period_error_up", "settled_spread"):
         print(f"{prefix}{name}_ps = {figures[name] * ps:.1f}")
-    print(f"{prefix}changes = {figures['changes']}")
     for name, value in reads.items():
         print(f"{prefix}{name} = {value}")
 
@@ -120,36 +122,47 @@ def main():
             offsets = pi_change.fine_offsets(samples)
             fine = pi_change.fine_chunks(offsets)
             fine_jobs = [submit(pool, f"pi_change_fine_{n}", chunk, phases) for n, chunk in enumerate(fine)]
-            sets = {}
-            for name, decks, jobs, deck_phases in (("grid", grid, grid_jobs, None),
-                                                   ("window", window, window_jobs, phases),
-                                                   ("fine", fine, fine_jobs, phases)):
+
+            def collect(decks, jobs, deck_phases):
                 results, reads = [], []
                 for chunk, job in zip(decks, jobs):
                     wave = job.result()
                     results += pi_change.count_deck(wave, chunk, vdd, period, deck_phases)
                     reads += pi_change.read_deck(wave, chunk, vdd, period, deck_phases)
-                sets[name] = (results, reads)
+                return results, reads
+
+            # each pair's span carried past an end where the sampler's first sample is not clean
+            fine_results, fine_reads = collect(fine, fine_jobs, phases)
+            for round_ in range(pi_change.FINE_ROUNDS + 1):
+                more = pi_change.fine_extension(fine_reads)
+                if not more:
+                    break
+                if round_ == pi_change.FINE_ROUNDS:
+                    raise pi_change.PiChangeError(
+                        "the sampler's window reaches past the fine scan's span after "
+                        f"{pi_change.FINE_ROUNDS * pi_change.FINE_EXTEND * pi_change.FINE_STEP_PS:g} ps more: "
+                        + ", ".join(f"{a}<>{b} {lo:+.2f} to {hi:+.2f} ps"
+                                    for (a, b), (lo, hi, _, _) in pi_change.fine_ends(fine_reads).items()))
+                jobs = [submit(pool, f"pi_change_fine_more{round_}_{n}", chunk, phases)
+                        for n, chunk in enumerate(more)]
+                results, reads = collect(more, jobs, phases)
+                fine, fine_results, fine_reads = fine + more, fine_results + results, fine_reads + reads
+            sets = {"grid": collect(grid, grid_jobs, None), "window": collect(window, window_jobs, phases),
+                    "fine": (fine_results, fine_reads)}
         figures = {name: (pi_change.figures(results), pi_change.read_figures(reads))
                    for name, (results, reads) in sets.items()}
         scan = sets["window"][0] + sets["fine"][0], sets["window"][1] + sets["fine"][1]
         figures["scan"] = pi_change.figures(scan[0]), pi_change.read_figures(scan[1])
-        # every pair of the fine scan must start and end its span on clean samples of the sampler
-        for (a, b) in pi_change.FINE_PAIRS:
-            for step in ((a, b), (b, a)):
-                ends = [r.first for r in sets["fine"][1] if (r.change.start, r.change.end) == step
-                        and r.change.instant in (offsets[0], offsets[-1])]
-                if ends != ["new", "old"]:
-                    raise pi_change.PiChangeError(f"the sampler's first samples of {step[0]}>{step[1]} at the fine "
-                                                  f"scan's ends {offsets[0]:+.2f} and {offsets[-1]:+.2f} ps are "
-                                                  f"{ends}: its window reaches past the span")
+        spans = pi_change.fine_ends(fine_reads)
     except (pi_decks.BenchError, ValueError, OSError) as error:
         print(f"pi_change: {error}", file=sys.stderr)
         return 1
     with open(work / TABLE, "w") as handle:
         handle.write(f"sampler clock ({pi_change.SAMPLER_CLOCK}) rising crossing, modulo the period: "
                      + ", ".join(f"code {code} {phase * ps:.2f} ps" for code, phase in phases.items()) + "\n")
-        handle.write(f"fine scan: {offsets[0]:+.2f} to {offsets[-1]:+.2f} ps, {pi_change.FINE_STEP_PS} ps apart\n")
+        handle.write(f"fine scan, {pi_change.FINE_STEP_PS} ps apart: "
+                     + ", ".join(f"{a}<>{b} {lo:+.2f} to {hi:+.2f} ps"
+                                 for (a, b), (lo, hi, _, _) in spans.items()) + "\n")
         handle.write("set change instant group output step_ps measured expected count_diff period_error_ps "
                      "spread_ps mixed_a mixed_b sampler_first sampler_mixed\n")
         for name, (results, reads) in sets.items():
@@ -163,8 +176,8 @@ def main():
     print_figures(*figures["grid"], "", ps)
     print_figures(*figures["scan"], "window_", ps)
     print_figures(*figures["fine"], "fine_", ps)
-    print(f"fine_from_ps = {offsets[0]:.2f}")
-    print(f"fine_to_ps = {offsets[-1]:.2f}")
+    print(f"fine_from_ps = {min(lo for lo, _, _, _ in spans.values()):.2f}")
+    print(f"fine_to_ps = {max(hi for _, hi, _, _ in spans.values()):.2f}")
     for code, phase in phases.items():
         print(f"sampler_phase_{code}_ps = {phase * ps:.2f}")
     return 0

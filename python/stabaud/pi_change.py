@@ -15,7 +15,8 @@ first LEAD periods after the start; at most PER_DECK changes a deck:
 - the fine scan: every pair of FINE_PAIRS (each quadrant boundary), down and up, at FINE_STEP_PS steps across the
   sampler's window, the offsets fine_offsets gives from the window scan's steps of the bits together: from the
   last offset up to which the sampler's first sample after the change is the new code in both directions to the
-  first from which it is the old code in both (both ends included: clean samples, checked again for every pair).
+  first from which it is the old code in both (both ends included); where a pair's sampler is not clean at an end,
+  FINE_EXTEND offsets more past it (fine_ends, fine_extension), at most FINE_ROUNDS times.
 A code that reaches the pins reaches integrator A once three samples of them a period apart agree, the newest a
 period old (circuits/pi_slice.sch): 4 to 5 periods later, and integrator B half a period after A. So a change moves
 no output edge sooner than EARLIEST periods after it, and the last edge still moving after a change comes before
@@ -48,7 +49,8 @@ At a scan's change E's clock must cross within CLOCK_SLACK of the old code's pha
 
     changes(), chunks(): the grid's code changes, and the changes of each deck
     window_changes(), window_chunks(): the window scan's
-    fine_offsets(samples), fine_changes(offsets), fine_chunks(offsets): the fine scan's span, changes and decks
+    fine_offsets(samples), fine_changes(offsets), fine_chunks(offsets): the fine scan's span, changes and decks;
+        fine_ends(reads), fine_extension(reads): each pair's ends, and the decks that carry a span past them
     change_times(chunk, period, phases=None): the instant of each change of a deck (phases: the sampler clock's
         phase of each old code, for the scans); last_crossing(change, tc): its last bit's crossing
     probe_deck(code, header, netlist, period, data), sampler_phase(data, vdd, period): the probe
@@ -131,6 +133,8 @@ GROUPS = {
 # The fine scan: each quadrant boundary, down and up, FINE_STEP_PS apart across the sampler's window.
 FINE_PAIRS = ((16, 15), (32, 31), (48, 47), (0, 63))
 FINE_STEP_PS = 0.25
+FINE_EXTEND = 4        # offsets a round past a pair's end where the sampler's first sample is not clean (1 ps)
+FINE_ROUNDS = 2        # such rounds at most
 PROBE_PERIODS = 5      # a probe deck's length; its last two crossings give the phase
 # The cells' ports in the order of their X lines here and in circuits/rx_slice.spice.
 PORTS = {
@@ -224,6 +228,35 @@ def fine_offsets(samples):
 def fine_changes(offsets):
     """The fine scan's changes, one code path for each pair: down and back up at each offset."""
     return [[Change(*step, x) for x in offsets for step in ((a, b), (b, a))] for a, b in FINE_PAIRS]
+
+
+def fine_ends(reads):
+    """{pair of FINE_PAIRS: (lo, hi, lo_clean, hi_clean)} from the Reads of its fine changes: the span's ends, and
+    whether the sampler's first sample is the new code at lo and the old one at hi in both directions."""
+    ends = {}
+    for a, b in FINE_PAIRS:
+        rows = [r for r in reads if (r.change.start, r.change.end) in ((a, b), (b, a))]
+        if not rows:
+            raise PiChangeError(f"no fine scan reads of {a} <> {b}")
+        xs = sorted({r.change.instant for r in rows})
+
+        def at(x):
+            return sorted(r.first for r in rows if r.change.instant == x)
+
+        ends[(a, b)] = (xs[0], xs[-1], at(xs[0]) == ["new", "new"], at(xs[-1]) == ["old", "old"])
+    return ends
+
+
+def fine_extension(reads):
+    """The decks that carry each pair's span FINE_EXTEND offsets past an end where the sampler's first sample is not
+    clean (down and up at each offset, outward); none where every end is clean."""
+    decks = []
+    for (a, b), (lo, hi, lo_clean, hi_clean) in fine_ends(reads).items():
+        for clean, end, sign in ((lo_clean, lo, -1), (hi_clean, hi, +1)):
+            if not clean:
+                decks.append([Change(*step, end + sign * k * FINE_STEP_PS) for k in range(1, FINE_EXTEND + 1)
+                              for step in ((a, b), (b, a))])
+    return decks
 
 
 def fine_chunks(offsets):
@@ -548,7 +581,8 @@ def read_deck(data, chunk, vdd, period, phases=None):
 
 
 def read_figures(reads):
-    """The register figures of a set of changes' Reads: mixed periods of A, of B and of both, E's mixed samples."""
+    """The register figures of a set of changes' Reads: mixed periods of A, of B and of both, E's mixed samples, and
+    the count of changes simulated (one Reads each)."""
     if not reads:
         raise PiChangeError("no register reads to make figures of")
     return {
@@ -557,6 +591,7 @@ def read_figures(reads):
         "mixed_periods_b": sum(r.mixed_b for r in reads),
         "mixed_changes": sum(1 for r in reads if r.mixed_a or r.mixed_b),
         "sampler_mixed": sum(r.sampler_mixed for r in reads),
+        "changes": len(reads),
     }
 
 
@@ -578,5 +613,4 @@ def figures(results):
         "period_error_down": worst(r for r in across if is_down(r.change)),
         "period_error_up": worst(r for r in across if not is_down(r.change)),
         "settled_spread": max(r.spread for r in results),
-        "changes": len({r.change for r in results}),
     }

@@ -117,7 +117,6 @@ def test_figures_sum_and_split():
     assert f["edges_lost_added"] == 3
     assert f["edges_lost"] == 2
     assert f["edges_added"] == 1
-    assert f["changes"] == 3
     assert f["period_error"] == pytest.approx(240e-12)
     assert f["period_error_down"] == pytest.approx(240e-12)
     assert f["period_error_up"] == pytest.approx(5e-12)
@@ -583,7 +582,7 @@ def test_read_deck_counts_mixed_periods_of_each_register():
     assert (reads[1].mixed_a, reads[1].mixed_b) == (0, 0)
     figures = pi_change.read_figures(reads)
     assert figures["mixed_periods"] == 5 and figures["mixed_periods_a"] == 3 and figures["mixed_periods_b"] == 2
-    assert figures["mixed_changes"] == 1
+    assert figures["mixed_changes"] == 1 and figures["changes"] == 2
 
 
 def test_read_deck_classes_the_samplers_first_sample():
@@ -619,3 +618,47 @@ def test_read_deck_refuses_a_scan_whose_sampler_clock_is_not_at_the_old_codes_ph
     with pytest.raises(pi_change.PiChangeError, match="old code's phase"):
         pi_change.read_deck(deck_wave(chunk, phases=moved), chunk, 0.7, T, moved)
     assert times[0] == pi_change.change_times(chunk, T, E_PHASES)[0]
+
+
+def fine_reads(firsts):
+    """Reads of the fine scan: firsts {(pair, offset): (first down, first up)}."""
+    rows = []
+    for ((a, b), x), (down, up) in firsts.items():
+        rows += [pi_change.Reads(pi_change.Change(a, b, x), 0, 0, down, 0),
+                 pi_change.Reads(pi_change.Change(b, a, x), 0, 0, up, 0)]
+    return rows
+
+
+def clean_fine(offsets, late=None):
+    """Every pair clean at both ends of offsets; `late` (a pair) mixed at the last offset in one direction."""
+    firsts = {}
+    for pair in pi_change.FINE_PAIRS:
+        for x in offsets:
+            firsts[(pair, x)] = ("new", "new") if x == offsets[0] else ("old", "old") if x == offsets[-1] else (
+                "mixed", "old")
+    if late is not None:
+        firsts[(late, offsets[-1])] = ("old", "mixed")
+    return firsts
+
+
+def test_fine_ends_and_the_extension_past_an_end_that_is_not_clean():
+    offsets = [-15.0 + 0.25 * k for k in range(13)]
+    assert pi_change.fine_extension(fine_reads(clean_fine(offsets))) == []
+    ends = pi_change.fine_ends(fine_reads(clean_fine(offsets, late=(48, 47))))
+    assert ends[(48, 47)] == (-15.0, -12.0, True, False) and ends[(16, 15)] == (-15.0, -12.0, True, True)
+    more = pi_change.fine_extension(fine_reads(clean_fine(offsets, late=(48, 47))))
+    assert len(more) == 1 and len(more[0]) == 2 * pi_change.FINE_EXTEND
+    assert [c.instant for c in more[0][::2]] == pytest.approx([-11.75, -11.5, -11.25, -11.0])   # outward, 0.25 apart
+    assert more[0][0] == pi_change.Change(48, 47, -11.75)
+    assert all(c.end == d.start for c, d in zip(more[0], more[0][1:]))
+    # the first offset not clean: the span grows the other way, from its first offset down
+    firsts = clean_fine(offsets)
+    firsts[((0, 63), -15.0)] = ("mixed", "new")
+    more = pi_change.fine_extension(fine_reads(firsts))
+    assert len(more) == 1 and more[0][0] == pi_change.Change(0, 63, -15.25) and more[0][-1].instant == -16.0
+    # once extended, the new end decides
+    firsts = clean_fine(offsets, late=(48, 47))
+    firsts.update({((48, 47), -11.75): ("old", "old")})
+    assert pi_change.fine_ends(fine_reads(firsts))[(48, 47)] == (-15.0, -11.75, True, True)
+    with pytest.raises(pi_change.PiChangeError, match="no fine scan reads"):
+        pi_change.fine_ends([r for r in fine_reads(clean_fine(offsets)) if r.change.start not in (16, 15)])

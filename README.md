@@ -76,23 +76,23 @@ the lane's time.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 893e028 (2026-12-23, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine), 5,601 s in all: `make -j4 test` passed beside the sign-off (929 pytest tests, the channel check, the logic's lint, 11 RTL testbenches, the reset test), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed all 61 items (4,964 s), its faults check caught all six planted faults (612 s), and signoff/pending is empty. The code-change bench's figures are not that run's: its count's windows were set after it (Design failures, section pi_slice: a code taken partly), and its rows here are from `signoff sim` of the bench as committed at each corner (2026-12-23). With nothing beside the clone its lock check had nothing to compare; `signoff lock` in the working tree beside shared/ printed LOCK PASS the same day. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
+From `.ci/run` on a clean clone of commit 7a84a5c (2026-12-23, this machine, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine until its faults check, which ran beside a run of the code-change bench at tt): `make -j4 test` passed beside the sign-off, and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF ERROR**: its spec check passed 59 of 63 items (10,230 s); the code-change bench stopped at tt on its own coverage check (a pair's sampler window reached past the fine scan's span: Design failures, section pi_slice: a late sample passed on), so its four rows gave no value at tt, and they passed at ss and ff. The bench now carries such a span further; its figures at tt below are from that bench as committed, run outside sign-off on this machine (2026-12-23, the header and netlists of the corner as sign-off writes them), and no clean-clone CI run of the commit that carries it ended within this work. Every other figure below is that CI run's. With nothing beside the clone its lock check had nothing to compare. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s on the trained codes (lane) | at most 0 | 0 | 0 | 0 | 0 | met |
 | bits compared after settling (lane) | at least 254 | 277 | 273 | 272 | 270 | met |
-| DFE-conditioned inner eye at the latches' instant, mVppd (lane) | at least 40 at ss | 213.9 | 220.1 | 225.7 | 231.8 | met |
-| the model's eye at the same codes and instant, mVppd (lane) | | 206.2 | 213.1 | 216.3 | 218.8 | |
-| model against transistors on that eye, % (lane) | at most 20 | 3.6 | 3.1 | 4.2 | 5.6 | met |
-| smallest margin to the selected +-alpha threshold, mV (lane) | | 57.2 | 73.5 | 62.0 | 77.7 | |
-| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 98.9 | 87.9 | 98.9 | 93.3 | |
-| energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.392 | 0.330 | 0.509 | 0.345 | met |
-| training from reset, us of link time (model) | at most 1500; the project's 100 | 46.6 | 46.6 | 58.0 | | met |
-| training from reset with the bench clocks k ui / 8 later, k = 0 to 7, the longest, us (model, the project's rows) | at most 1500 each | 46.6 | 46.6 | 62.2 | | met |
+| DFE-conditioned inner eye at the latches' instant, mVppd (lane) | at least 40 at ss | 168.2 | 220.0 | 225.6 | 231.8 | met |
+| the model's eye at the same codes and instant, mVppd (lane) | | 162.5 | 213.1 | 216.3 | 218.8 | |
+| model against transistors on that eye, % (lane) | at most 20 | 3.4 | 3.1 | 4.1 | 5.6 | met |
+| smallest margin to the selected +-alpha threshold, mV (lane) | | 34.4 | 73.4 | 62.0 | 77.7 | |
+| e-bus decisions agreeing with point samples at that instant, % (lane, diagnostic) | | 98.6 | 87.9 | 98.9 | 93.3 | |
+| energy, pJ/bit (lane) | at most 1.0 at tt; the project's 0.5 at tt | 0.392 | 0.330 | 0.511 | 0.345 | met |
+| training from reset, us of link time (model) | at most 1500; the project's 100 | 60.1 | 46.6 | 58.0 | | met |
+| training from reset with the bench clocks k ui / 8 later, k = 0 to 7, the longest, us (model, the project's rows) | at most 1500 each | 60.1 | 58.0 | 60.1 | | met |
 | training with the transmitter 200 ppm fast and slow, the worse, us (model, the project's row) | at most 1500 | 48.6 | 48.6 | 60.1 | | met |
-| the model's slicer input against a transistor PRBS7 run of the front end at the Cs the training visited, rms, the worst, % of the main cursor (model against schematic, the project's row) | at most 5 | 3.59 | 3.59 | 3.51 | | met |
-| the same: that Cs's rms / the largest instant at any Cs visited, mV | | 6.46 / 41.1 | 4.77 / 44.9 | 5.50 / 27.4 | | |
+| the model's slicer input against a transistor PRBS7 run of the front end at the Cs the training visited, rms, the worst, % of the main cursor (model against schematic, the project's row) | at most 5 | 3.68 | 3.59 | 3.51 | | met |
+| the same: that Cs's rms / the largest instant at any Cs visited, mV | | 4.14 / 41.1 | 4.77 / 44.9 | 5.50 / 27.4 | | |
 | the model's data-latch threshold against a dt_latch's at 8 DAC codes off the block runs' table, both signs, each less the latch's flip at code 0, the largest difference, mV (model against schematic, the project's row) | at most 2 | 0.15 | 0.44 | 0.12 | | met |
 | errors during the drift ramps, both directions, every block drifting (model) | at most 0 | 0 | 0 | 0 | | met |
 | bits during the drift ramps, the fewer of the two directions (model) | at least 1e7 | 10,000,640 | 10,000,640 | 10,000,640 | | met |
@@ -115,10 +115,13 @@ From `.ci/run` on a clean clone of commit 893e028 (2026-12-23, 8 cores, empty HO
 | interpolator reversals (pi_lin) | at most 0 | 0 | 0 | 0 | | met |
 | interpolator worst step, ps (pi_lin) | at most 9 | 4.44 | 4.16 | 6.08 | | met |
 | interpolator INL, ps (pi_lin) | at most 10 | 0.35 | 1.42 | 1.14 | | met |
-| data interpolator: ck0 / ck180 edges lost or added at 80 code steps, down and up across each quadrant boundary and inside a quadrant, 8 instants each (pi_change, the project's row; `signoff sim`, 2026-12-23) | at most 0 | 0 | 0 | 0 | | met |
-| the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 1.5 | 6.2 | 0.3 | | |
-| data interpolator: ck0 / ck180 edges lost or added at 126 steps 32 <> 31 1 ps apart from -24 to -4 ps of the code sampler's clock, the bits together and in two groups 400 ps apart in both orders (pi_change, the project's row; `signoff sim`, 2026-12-23) | at most 0 | 0 | 0 | 0 | | met |
-| the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 0.1 | 6.3 | 0.3 | | |
+| data interpolator: ck0 / ck180 edges lost or added at 80 code steps, down and up across each quadrant boundary and inside a quadrant, 8 instants each (pi_change, the project's row; tt: the bench outside sign-off, see above) | at most 0 | 0 | 0 | 0 | | met |
+| the same: periods in which either integrator's register holds a code that is neither the old nor the new one (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
+| the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 1.7 | 6.3 | 0.3 | | |
+| data interpolator: ck0 / ck180 edges lost or added at 126 steps 32 <> 31 1 ps apart from -24 to -4 ps of the code sampler's clock, the bits together and in two groups 400 ps apart in both orders, and at each quadrant boundary down and up 0.25 ps apart across the sampler's window (104 steps at tt, ss and ff, and 8 more at tt where 48 <> 47's window reached 1 ps past the span) (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
+| the same: periods in which either integrator's register holds a code that is neither the old nor the new one (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
+| the same: the sampler's samples of neither code at the steps of the bits together; the fine span, ps from its clock (pi_change, no row) | | 59; -15 to -12 (48 <> 47 to -11) | 58; -19 to -16 | 52; -12 to -9 | | |
+| the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 0.2 | 6.3 | 0.3 | | |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
 | the logic's worst setup / hold slack at the slow corner, 5 % derate, ns (flow) | at least 0 | 0.101 / 0.046 | | | | met |
@@ -126,10 +129,10 @@ From `.ci/run` on a clean clone of commit 893e028 (2026-12-23, 8 cores, empty HO
 | the interpolator code outputs' worst setup / hold slack against their 0 to 400 ps bound, slow corner; fast corner, ns (flow, the project's rows) | at least 0 | 0.151 / 0.116; 0.270 / 0.060 | | | | met |
 | derate on both corners, % (flow) | at least 5 | 5 | | | | met |
 | derate of the SDC the flow is given, read without a flow, % (flow_sdc, the project's row) | at least 5 | 5 | | | | met |
-| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 228.5 mV, 0.362 pJ/bit) | | | | met |
+| stretch: PRBS7 errors at 20 Gb/s, tt (lane) | at most 0 | 0 (264 bits, eye 228.5 mV, 0.363 pJ/bit) | | | | met |
 | stretch: energy, pJ/bit, tt (lane) | at most 0.7 | 0.392 | | | | met |
 
-The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma, the frequency offset's, the 100 us training row, the loss of lock's, the front end's and the threshold's agreement, the eight phases' training, the 0.5 pJ/bit energy row, the interpolator's two code-change rows and the four rows of its code outputs' bound are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model in the lane bench at each corner: tt 3, 48, 6, 11, 62; ss 3, 49, 55, 60, 77; ff 5, 47, 61, 1, 72; ss with wires doubled 3, 47, 4, 9, 76; at 20 Gb/s 4, 48, 1, 6, 59. The jitter tolerance at 1, 2, 4, 10, 20, 40 and 100 MHz (UIpp): tt 1.59, 0.83, 0.59, 0.56, 0.52, 0.61, 0.61; ss 1.62, 0.89, 0.64, 0.56, 0.55, 0.56, 0.61; ff 1.66, 0.91, 0.66, 0.62, 0.55, 0.64, 0.73 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above). Each amplitude passes when the logic's PRBS checker counts no error in its trial (262,752 bits at the amplitudes found) on noisy decisions and the BER reckoned with the whole decision noise is at or under 1e-6: an estimate on the model with 0.01 UI rms of random jitter, the front end's input noise from `.noise` (0.90 to 0.96 mV rms), the latch's kT/C noise over its first stage's gain and the clock path's jitter from block runs (the table's last model row; docs/model.md, section Jitter tolerance). Above about 4 MHz the curve's plateau is the eye's horizontal margin, not tracking: the CDR's proportional path slews at most 0.125 code a word (docs/logic.md, section The CDR loop's bandwidth from the code).
+The CTLE rows at ss with the wires doubled, the DFE's, the latch offset's 1-sigma, the frequency offset's, the 100 us training row, the loss of lock's, the front end's and the threshold's agreement, the eight phases' training, the 0.5 pJ/bit energy row, the interpolator's four code-change rows and the four rows of its code outputs' bound are the project's own rows. The lane's eye, its margin and the model's eye are taken at the latches' own sampling instant, measured in the block runs with the thresholds at +-alpha (docs/model.md). Trained codes (Cs, alpha, pii, pia, dLev), the logic's on the model in the lane bench at each corner: tt 2, 45, 8, 14, 15; ss 3, 49, 55, 60, 80; ff 5, 47, 61, 1, 73; ss with wires doubled 3, 47, 4, 9, 76; at 20 Gb/s 4, 48, 1, 6, 58. At tt the training ends on other codes than in the run of 893e028 (3, 48, 6, 11, 62), where the model took a code three ck2 cycles after the logic set it (four now), and the tt lane's eye and its smallest margin to +-alpha are smaller (168.2 and 34.4 mV against 213.9 and 57.2); why that training ends there was not looked into. The jitter tolerance at 1, 2, 4, 10, 20, 40 and 100 MHz (UIpp): tt 1.56, 0.80, 0.59, 0.58, 0.52, 0.59, 0.62; ss 1.62, 0.91, 0.64, 0.55, 0.56, 0.55, 0.67; ff 1.66, 0.92, 0.66, 0.61, 0.55, 0.64, 0.73 (`plots/jtol.png`, scripts/plot_jtol.py from the model bench's folders of the CI run named above). Each amplitude passes when the logic's PRBS checker counts no error in its trial (262,752 bits at the amplitudes found) on noisy decisions and the BER reckoned with the whole decision noise is at or under 1e-6: an estimate on the model with 0.01 UI rms of random jitter, the front end's input noise from `.noise` (0.90 to 0.96 mV rms), the latch's kT/C noise over its first stage's gain and the clock path's jitter from block runs (the table's last model row; docs/model.md, section Jitter tolerance). Above about 4 MHz the curve's plateau is the eye's horizontal margin, not tracking: the CDR's proportional path slews at most 0.125 code a word (docs/logic.md, section The CDR loop's bandwidth from the code).
 
 ![Jitter tolerance, model estimate](plots/jtol.png)
 
@@ -146,8 +149,8 @@ the 10 million aimed at.
 
 `plots/eye_tt.png` (the slicer input of the tt lane, schematic netlists, folded at the bit period, the four latch
 clocks' crossings marked) and `plots/train_trace.png` (the model's training at tt in the same lane bench: every code
-and the training state against link time, 46.6 us to done) come from the tt lane bench of the clean-clone CI run
-of 893e028 (`.ci/run`, 2026-12-23), drawn by `make plots LANE_RUN=<that run's lane folder at tt>`
+and the training state against link time, 60.1 us to done) come from the tt lane bench of the clean-clone CI run
+of 7a84a5c (`.ci/run`, 2026-12-23), drawn by `make plots LANE_RUN=<that run's lane folder at tt>`
 (scripts/plot_eye.py, scripts/plot_train_trace.py).
 `plots/channel_loss.png` comes from no CI run: it is the committed bench channel's loss at 20 cm
 (benches/channel.spice, an ngspice `.ac` run of its RLGC ladder between 50 ohm a side), drawn by `make plots`
@@ -181,18 +184,19 @@ training's start and every Cs that its adaptation probed, compared over one PRBS
 first 44 UI (fe_agreement, at most 5 % rms of that Cs's main cursor); the latch's threshold at 8 DAC codes off
 the table, both signs (latch_threshold_agreement, at most 2 mV); and the training from reset with the bench
 clocks 0 to 7 eighths of a UI later (train_time_phase0 to 7, each within the specification's 1.5 ms). From the
-model benches of the CI run of 893e028 (2026-12-23; model against schematic netlists):
+model benches of the CI run of 7a84a5c (2026-12-23; model against schematic netlists; CPU on this machine, section Cost of a run):
 
 | check (model bench) | tt | ss | ff |
 |---|---|---|---|
-| front end at the Cs visited: rms mV (% of the main cursor) / largest mV | Cs 8: 8.88 (3.51) / 41.1; Cs 4: 6.46 (3.59) / 24.5; Cs 2: 4.76 (3.57) / 20.7; Cs 3: 5.60 (3.59) / 21.0 | Cs 8: 7.57 (3.28) / 44.9; Cs 4: 6.27 (3.57) / 29.7; Cs 2: 4.77 (3.59) / 21.2; Cs 3: 5.55 (3.57) / 25.7 | Cs 8: 7.83 (3.39) / 27.4; Cs 4: 5.50 (3.51) / 19.4; Cs 7: 7.23 (3.39) / 26.4; Cs 6: 6.63 (3.39) / 23.8; Cs 5: 6.05 (3.43) / 21.7 |
+| front end at the Cs visited: rms mV (% of the main cursor) / largest mV | Cs 8: 8.88 (3.51) / 41.1; Cs 4: 6.46 (3.59) / 24.5; Cs 2: 4.76 (3.57) / 20.7; Cs 3: 5.60 (3.59) / 21.0; Cs 1: 4.14 (3.68) / 16.8 | Cs 8: 7.57 (3.28) / 44.9; Cs 4: 6.27 (3.57) / 29.7; Cs 2: 4.77 (3.59) / 21.2; Cs 3: 5.55 (3.57) / 25.7 | Cs 8: 7.83 (3.39) / 27.4; Cs 4: 5.50 (3.51) / 19.4; Cs 7: 7.23 (3.39) / 26.4; Cs 6: 6.63 (3.39) / 23.8; Cs 5: 6.05 (3.43) / 21.7 |
 | latch threshold at 8 codes off the table, largest difference, mV | 0.15 | 0.44 | 0.12 |
-| training from reset at the eight phases, us (Cs, alpha at done) | 46.6 at all eight (Cs 3, alpha 47 to 48) | 46.6 at all eight (Cs 3, alpha 46 to 49) | 58.0 at six, 60.1 at phase 6, 62.2 at phase 7 (Cs 5, at phase 6 Cs 6; alpha 46 to 48) |
-| the bench's CPU, s (its block runs included) | 3,192 | 3,143 | 3,418 |
+| training from reset at the eight phases, us (Cs, alpha at done) | 46.6 at five (Cs 3, alpha 47 to 49), 60.1 at phases 0, 1 and 6 (Cs 2, alpha 45) | 46.6 at seven (Cs 3, alpha 47 to 49), 58.0 at phase 5 (Cs 2, alpha 44) | 58.0 at seven (Cs 5, alpha 46 to 47), 60.1 at phase 6 (Cs 6, alpha 48) |
+| the bench's CPU, s (its block runs included) | 6,154 | 6,180 | 6,685 |
 
 The largest difference of every check lies at 3.044 to 3.058 ns, on one edge of the sequence, not at a latch's
 instant: at tt, Cs 8, 41.1 mV at 3.05 ns, where the slicer input rises 12.5 mV/ps, the model's edge about 3 ps
-behind the transistors' there. The
+behind the transistors' there. At tt three of the eight phases now end at Cs 2 (the run of 893e028, where the model
+took a code three ck2 cycles after the logic set it, ended all eight at Cs 3); why was not looked into. The
 check's rms takes every instant of the UI; the lane bench's eye agreement (3.1 to 5.6 % on the trained codes,
 section Results) is the check at the latches' instant. The rms error of 3.3 to 3.6 % of the main cursor at every
 Cs and corner is what this fit gives; a window wider than seven bits was not tried. Still open: the latch's
@@ -201,20 +205,20 @@ docs/failures.md), and make_model_params' own check of the threshold at held-out
 
 ## Background tracking
 
-From the model benches of the CI run named above (the real-number model with the real logic, parameters from
+From the model benches of the CI run named above (section Results; the real-number model with the real logic, parameters from
 block runs on transistors at each corner; docs/model.md, section Drift ramp). The drift ramp's block runs cover
 both ends (0.665 V / 0 °C and 0.735 V / 100 °C) for every item the model takes from block runs: the front end's
 fitted terms and noise at every Cs from 0 to one above the trained one, the latch offsets (the same seeds),
 sampling instant and window, both DACs' steps and the interpolator tables; the model moves each linearly from one
-end to the other. Trained at one end (from the highest Cs that the set holds, 4 at tt and ss, 6 at ff), then 1e7
+end to the other. Trained at one end (from the highest Cs that the set holds, 3 at tt, 4 at ss, 6 at ff), then 1e7
 bits in background mode to the other end, both ways (up: from the cold end), counted by the logic's PRBS checker:
 
 | figure (model) | tt up | tt down | ss up | ss down | ff up | ff down |
 |---|---|---|---|---|---|---|
 | errors / bits | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 | 0 / 10,000,640 |
-| Cs trained at the ramp's start, us to done | 2, 60.1 | 4, 48.7 | 1, 52.8 | 3, 46.6 | 3, 58.1 | 4, 58.0 |
-| excursion of Cs, alpha, dLev, pii, pia over the ramp, codes | 0, 8, 87, 4, 5 | 0, 13, 60, 4, 5 | 0, 9, 72, 5, 6 | 0, 12, 49, 5, 6 | 0, 10, 53, 3, 4 | 0, 9, 51, 4, 5 |
-| least margin to the selected threshold, mV | 19.6 | 51.1 | 8.0 | 67.6 | 23.3 | 31.2 |
+| Cs trained at the ramp's start, us to done | 2, 52.8 | 3, 39.3 | 1, 52.8 | 3, 46.6 | 3, 58.1 | 4, 58.0 |
+| excursion of Cs, alpha, dLev, pii, pia over the ramp, codes | 0, 8, 85, 5, 6 | 0, 11, 51, 4, 5 | 0, 9, 79, 5, 6 | 0, 13, 51, 5, 6 | 0, 10, 53, 3, 4 | 0, 9, 50, 3, 4 |
+| least margin to the selected threshold, mV | 19.5 | 41.9 | 8.3 | 67.6 | 23.1 | 31.2 |
 | losses of lock flagged by the logic | 0 | 0 | 0 | 0 | 0 | 0 |
 
 Each ramp holds its end until the model's own count holds 1e7 decisions (the checker's count 10,000,640). The ramp
@@ -222,7 +226,7 @@ up again with the transmitter 100 ppm fast: 0 errors in 10,000,640 bits and no l
 trainings with the transmitter 200 ppm fast and slow took 48.6 / 48.6 us at tt, 48.6 / 48.6 at ss and 60.1 /
 60.1 at ff, with no loss of lock. The model bench reads STATUS.lol and the LOL register after every run
 (drift_lol, the project's row, sums the ramps' and the offset runs'). The ramps up are thin: trained at the cold
-end, the adaptation keeps a low Cs (2 at tt, 1 at ss, 3 at ff), Cs does not move in background mode, and at ss the least margin over the ramp is 8.0 mV (19.6 at tt, 23.3 at ff).
+end, the adaptation keeps a low Cs (2 at tt, 1 at ss, 3 at ff), Cs does not move in background mode, and at ss the least margin over the ramp is 8.3 mV (19.5 at tt, 23.1 at ff).
 Error-free runs of 1e7 bits prove no error rate. The ramps run along one diagonal of the box only, where a low
 supply and a high temperature (both slow on ASAP7 LVT) partly cancel; the other, from 0.665 V, 100 °C to 0.735
 V, 0 °C (the box's slowest and fastest points), is not run yet: its ends' block runs and two more ramps took the
@@ -257,10 +261,10 @@ each side):
 
 | figure | ss | ss, wires 2x | delta |
 |---|---|---|---|
-| eye height at the latches' instant (lane), mVppd | 220.1 | 231.7 | +11.7 (+5.3 %) |
-| smallest margin to the +-alpha thresholds (lane), mV | 73.5 | 77.7 | +4.3 |
-| horizontal / vertical opening at 1e-12 (model bathtub, lane bench), ps / mV | 44.2 / 174.0 | 45.1 / 183.6 | +0.9 / +9.7 |
-| trained codes Cs, alpha, pii, pia, dLev | 3, 49, 55, 60, 77 | 3, 47, 4, 9, 76 | 0, -2, +13, +13, -1 |
+| eye height at the latches' instant (lane), mVppd | 220.0 | 231.8 | +11.7 (+5.3 %) |
+| smallest margin to the +-alpha thresholds (lane), mV | 73.4 | 77.7 | +4.3 |
+| horizontal / vertical opening at 1e-12 (model bathtub, lane bench), ps / mV | 44.5 / 175.2 | 44.5 / 183.5 | +0.0 / +8.3 |
+| trained codes Cs, alpha, pii, pia, dLev | 3, 49, 55, 60, 80 | 3, 47, 4, 9, 76 | 0, -2, +13, +13, -4 |
 | interpolator delay at code 55 (the wires alone), ps | 424.3 | 440.0 | +15.7 (+3.7 %) |
 | clock buffer ck0 20-80 % rise / fall at the trained pii, ps | 13.1 / 13.6 | 14.1 / 14.8 | +1.1 / +1.1 (+8 %) |
 | interpolator output 20-80 % rise / fall, ps | 16.5 / 7.7 | 20.0 / 9.7 | +3.5 / +2.0 (+22 / +25 %) |
@@ -277,11 +281,12 @@ The doubled wires cost less than on the first-cut latch and CTLE: the scaled lat
 clock buffer sized for it make the wire a smaller share of each load (the clock buffer's edges +8 % against +24 %
 before, the CTLE's boost at code 15 -0.42 dB against -1.15 dB). The eye at ss with the wires doubled came out
 11.7 mV above ss's: the two sides trained to other phases (pii 4 against 55; the wires move the interpolator's
-delay 16 ps at the same code) and alpha; the model's eyes at the same codes are 218.0 against 211.8 mV. The
+delay 16 ps at the same code) and alpha; the model's eyes at the same codes are 218.8 against 213.1 mV. The
 retiming latch's output, a small clocked inverter driving two selectors over two route loads, is still the block
 that the wires slow most (+39 %), 40.2 ps against the 62.5 ps between phases. The interpolator alone at ss with
-the doubled wires has 3 reversals at its quadrant changes (the worst step -1.54 ps; the interpolator bench's decks
-outside sign-off, circuits/pi_slice.sch); no row takes it there.
+the doubled wires had 4 reversals at its quadrant changes and the wrap on the circuit before its code path's third
+copy M (the worst step -1.50 ps; `signoff sim` of pi_lin, 2026-12-23, circuits/pi_slice.sch), not run again on this
+one; no row takes it there.
 
 ## Margins
 
@@ -291,10 +296,10 @@ section Bathtub). Openings are estimates on the model, not counts:
 
 | opening (model) | tt | ss | ff | ss, wires 2x |
 |---|---|---|---|---|
-| horizontal at 1e-6, ps | 43.3 | 46.9 | 48.0 | 47.7 |
-| horizontal at 1e-12, ps | 40.8 | 44.2 | 45.7 | 45.1 |
-| vertical at 1e-6, mV | 182.1 | 185.2 | 186.2 | 193.8 |
-| vertical at 1e-12, mV | 172.0 | 174.0 | 171.5 | 183.6 |
+| horizontal at 1e-6, ps | 37.9 | 47.1 | 48.1 | 47.0 |
+| horizontal at 1e-12, ps | 35.5 | 44.5 | 45.7 | 44.5 |
+| vertical at 1e-6, mV | 142.7 | 186.5 | 186.2 | 193.6 |
+| vertical at 1e-12, mV | 135.9 | 175.2 | 171.6 | 183.5 |
 
 ![Bathtub at ss](plots/bathtub_ss.png)
 
@@ -307,38 +312,39 @@ The data latch's untrimmed offset (latch_offset, 30 fixed seeds, delvtrand from 
 `python/stabaud/budget.py`, from block runs at the lane's activity at tt on the lane's trained codes (the
 interpolators in the interpolator bench's decks, the rest of the slice behind the lane's transmitter and channel
 with every instance on a supply source of its own), in the tt lane bench of the CI run named above (schematic
-netlists). Its total, 0.3932 pJ/bit, is 0.3 % over the lane's measured 0.3919 pJ/bit, under the project's 0.5
+netlists). Its total, 0.3931 pJ/bit, is 0.3 % over the lane's measured 0.3918 pJ/bit, under the project's 0.5
 pJ/bit row (energy_design) and the specification's 1.0.
 
 | block | uW | fJ/bit |
 |---|---:|---:|
 | rx_term | 70.0 | 4.37 |
 | CTLE, both stages (ctle) | 2063.8 | 128.99 |
-| DFE latches (8 dt_latch) | 1890.8 | 118.17 |
-| adaptive sampler (dt_latch) | 245.1 | 15.32 |
-| selectors with their retiming latches (4 dfe_sel) | 17.3 | 1.08 |
-| alpha DAC (rdac7) | 32.0 | 2.00 |
-| adaptive DAC (rdac7) | 34.1 | 2.13 |
-| interpolator, data I (pi_slice at pii) | 404.7 | 25.29 |
-| interpolator, data Q (pi_slice at piq) | 404.8 | 25.30 |
-| interpolator, adaptive (pi_slice at pia) | 396.5 | 24.78 |
+| DFE latches (8 dt_latch) | 1876.5 | 117.28 |
+| adaptive sampler (dt_latch) | 236.8 | 14.80 |
+| selectors with their retiming latches (4 dfe_sel) | 17.2 | 1.07 |
+| alpha DAC (rdac7) | 42.3 | 2.64 |
+| adaptive DAC (rdac7) | 40.0 | 2.50 |
+| interpolator, data I (pi_slice at pii) | 407.4 | 25.46 |
+| interpolator, data Q (pi_slice at piq) | 407.5 | 25.47 |
+| interpolator, adaptive (pi_slice at pia) | 395.7 | 24.73 |
 | clock buffer to ck0 (clkbuf) | 112.5 | 7.03 |
 | clock buffer to ck180 (clkbuf) | 112.5 | 7.03 |
 | clock buffer to ck90 (clkbuf) | 110.1 | 6.88 |
-| clock buffer to ck270 (clkbuf) | 110.2 | 6.89 |
-| clock buffer to cka (clkbuf) | 58.0 | 3.62 |
+| clock buffer to ck270 (clkbuf) | 110.1 | 6.88 |
+| clock buffer to cka (clkbuf) | 58.0 | 3.63 |
 | clock buffer to ckab (clkbuf) | 54.4 | 3.40 |
-| clock buffer to cka2p, demux group A (clkbuf) | 25.9 | 1.62 |
+| clock buffer to cka2p, demux group A (clkbuf) | 26.0 | 1.62 |
 | clock buffer to cka2n, demux group A (clkbuf) | 26.1 | 1.63 |
 | clock buffer to ck2_n, demux group B (clkbuf) | 26.0 | 1.63 |
 | clock buffer to ck2_p, demux group B (clkbuf) | 26.1 | 1.63 |
 | divider (div2) | 23.8 | 1.49 |
-| demux cells (9 demux2) | 46.7 | 2.92 |
-| **total** | 6291.5 | 393.22 |
+| demux cells (9 demux2) | 46.5 | 2.91 |
+| **total** | 6289.3 | 393.08 |
 
-The CTLE (33 %, 2.06 mW: both stages sized for their loads) and the nine latches (34 %: 237 uW each on average, the adaptive one 245; 62
-fJ a decision in the latch bench) take most of it, the interpolators 19 % (each 397 to 405 uW here: 381 to 391
-before their code path, 330 to 340 before their code registers) and the clock buffers sized for the heavier latch clock pins 11 %; the
+The CTLE (33 %, 2.06 mW: both stages sized for their loads) and the nine latches (34 %: 235 uW each on average, the adaptive one 237; 62
+fJ a decision in the latch bench) take most of it, the interpolators 19 % (each 396 to 407 uW here: 397 to 405 in
+the run of 893e028 before the code path's third copy M, 381 to 391 before their code path, 330 to 340 before their
+code registers) and the clock buffers sized for the heavier latch clock pins 11 %; the
 slice was 0.20 pJ/bit before the latch was scaled for its offset.
 
 ## The logic's layout
@@ -390,12 +396,12 @@ a crash is no catch. Each is aimed at the shortest bench and the fewest corners 
 row at every corner of the row, one corner after another, so the interpolator slips and the reset slip have rows
 of the project's at one corner (train_time_tt, pi_step_tt, reset_alone: the specification's rows narrowed, on the
 same benches, the reset test alone on a bench of its own), and the derate slip a row of the project's on a bench
-that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 893e028, which
-caught all six (612 s):
+that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 7a84a5c, which
+caught all six (1,686 s on this machine, its two interpolator faults beside a run of the code-change bench):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
-| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (k4 and k4b swapped on the sixteen gate pins of both integrators' muxes): the block runs give the model a phase table in the wrong quadrant order | train_time_tt (model), at tt | 46.6 us | 2000 us (the run's limit; ACQ timed out, no done, at the eight phases and the frequency offsets too) |
+| `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (k4 and k4b swapped on the sixteen gate pins of both integrators' muxes): the block runs give the model a phase table in the wrong quadrant order | train_time_tt (model), at tt | 60.1 us | 2000 us (the run's limit; ACQ timed out, no done, at the eight phases and the frequency offsets too) |
 | `fault_circuit_pi_bits` (tests/faults/pi_code_bits_swapped.patch) | pi_slice's quadrant muxes with their two select bits swapped (k4 and k5 exchanged between the levels of both integrators' muxes): the quadrants in the order 0, 2, 1, 3 | pi_step_tt (pi_lin), at tt | 4.44 ps | 67.12 ps (1 reversal, INL 62.7 ps) |
 | `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 15.02 dB | 10.59 dB at ff, 10.66 at ss, 11.65 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.65 dB at tt) |
 | `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 14 failures |
@@ -416,66 +422,67 @@ over corners with their limits, ports and supplies, the register map (read from 
 layout, the trained codes, then the run's whole table (every row at each corner with its limit, source and status)
 and what is not met. It formats the run's report and the benches' summaries and judges nothing; a figure missing
 from the run is printed as "not in this run". The committed one is written from the folder of the CI run of
-893e028 (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=893e028 DATE=2026-12-23`), as is `plots/jtol.png`
-(jitter tolerance against frequency, scripts/plot_jtol.py, which reads the model benches' folders);
-`plots/logic_layout.png` is drawn from that run's 6_final.gds (scripts/plot_layout.py; the same bytes as from the
-run of 2b7614f) and `plots/bathtub_ss.png` from its ss lane bench's bathtub.csv (scripts/plot_bathtub.py). That run had nothing beside its clone, so its
-lock check is not applicable in the datasheet's verdict line (section Results).
+7a84a5c (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=7a84a5c DATE=2026-12-23`), whose verdict was
+SIGNOFF FAIL: the code-change bench's four rows gave no value there (it stopped at tt on its own coverage check;
+section Results), so the datasheet prints them as errors and not in the run at any corner, and it is to be written
+again from the next passing run. `plots/jtol.png` comes from the same run (jitter tolerance against frequency,
+scripts/plot_jtol.py, which reads the model benches' folders); `plots/logic_layout.png` is drawn from the run of
+893e028's 6_final.gds (scripts/plot_layout.py; the logic and its flow are the same since), `plots/bathtub_ss.png`
+from the ss lane bench's bathtub.csv of the run of 7a84a5c (scripts/plot_bathtub.py), and `plots/eye_tt.png` and
+`plots/train_trace.png` from its tt lane bench. That run had nothing beside its clone, so its lock check is not
+applicable in the datasheet's verdict line (section Results).
 
 ## Cost of a run
 
-The clean-clone CI run of 893e028 (2026-12-23, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing
-else running on the machine) took **5,601 s (93.4 minutes)**: install, set-up and netlists under a minute; `signoff
-run -j 32` its spec check 4,964 s for **38,806 core-seconds** (the CTLE decks' CPU not recorded) and its faults
-check 612 s for 3,278; `make -j4 test` ran beside the spec check at nice -10 and passed (its pytest part 217 s).
-**That is under CI's 120 minutes, over the 60 aimed at by 2 and three times the specification's aim of 30
-minutes.** The run of 2b7614f, on the same machine at about the same pace (the unchanged benches took about the
-same CPU: the latch offset bench 114 to 116 s against 104 to 108, the DFE timing bench 252 to 280 s against 240 to
-276), took 3,466 s for 24,586 core-seconds: the interpolator's code path (702 devices against 404: the sampler, its
-copy, the compare and register A's input mux; Design failures, section pi_slice: a code taken partly) and the
-code-change bench's window scan added about 14,000. pi_lin's decks took 1,139 to 1,167 s of CPU a corner against
-605 to 631, the code-change bench 2,999 to 3,185 against 642 to 689 (126 changes more, 7 periods apart against 4),
-the lanes 2,309 to 2,825 against 1,704 to 2,071 (three interpolators in each transistor lane and in its block runs),
-the model benches 3,143 to 3,418 against 2,525 to 2,753 (their block runs' interpolator decks), and the interpolator
-faults' pi_lin 1,204 against 544 and model 1,894 against 1,314. Since that run the code-change bench's changes are 6
-periods apart (its count's windows: Design failures, the same section), and `signoff sim` of it at tt, ss and ff
-side by side on this machine (2026-12-23, two ngspice processes each) took 3,144 to 3,338 s of CPU and 26 to 28
-minutes of wall a corner. From the run's folders (`make
-timeline RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command bench's start, end, wall and CPU
-into its folder; the CPU of a bench counts every process under it):
+The clean-clone CI run of 7a84a5c (2026-12-23, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing
+else running on the machine until its faults check) took **11,947 s (199 minutes)** on this machine: `signoff run
+-j 32` its spec check 10,230 s for **78,601 core-seconds** (the CTLE decks' CPU not recorded) and its faults check
+1,686 s for 6,560, the first two of the faults' runs beside a run of the code-change bench at tt with eight ngspice
+processes; `make -j4 test` ran beside the spec check at nice -10 and passed (941 tests, its pytest part 318 s).
+This machine is slower than the one of the earlier runs: the benches that this work did not touch took 1.6 to 1.7
+times their CPU there (the latch offset bench 183 to 189 s against 114 to 116 in the run of 893e028, the DFE timing
+bench 418 to 475 against 252 to 280, the flow 3,011 against 1,921), so the run is not comparable minute for minute.
+At the pace of the run of 893e028 its work would be about 47,600 core-seconds of spec check, 8,800 more than that
+run's 38,806: the interpolator's third copy M (798 devices against 702) in every interpolator deck, and the
+code-change bench's fine scan (104 changes a corner and more where a pair's window reaches past the span) with its
+changes 5 (grid) to 5.4 to 7 periods apart (the scans wait for the sampler's clock to settle). With the faults
+check at that run's 10 minutes that is about 110 minutes of CI at that run's pace: **under CI's 120 minutes with
+little room, over the 60 aimed at by 2 and three times the specification's aim of 30 minutes.** The code-change bench is now the largest share: 7,314 to 7,561 s of
+CPU a corner here, 2,000 simulated periods at about 3.3 to 4.3 s each. From the run's folders (`make timeline
+RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command bench's start, end, wall and CPU into its
+folder; the CPU of a bench counts every process under it):
 
 | runs (spec check) | start, min | end, min | wall, min | CPU, s each |
 |---|---|---|---|---|
-| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.5 to 1.5 | 0.5 to 1.5 | |
-| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.1 to 0.2 | 0.1 to 0.2 | 1 |
-| logic | 0 | 8.5 | 8.5 | 98 |
-| latch_offset at tt, ss, ff | 0 | 13.5 to 14.0 | 13.5 to 14.0 | 114 to 116 |
-| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 26.9 to 30.1 | 26.9 to 30.1 | 252 to 280 |
-| flow | 0 | 44.6 | 44.5 | 1,921 |
-| pi_lin at tt, ss, ff | 0 | 49.7 to 50.4 | 49.7 to 50.4 | 1,139 to 1,167 |
-| lane at tt 20 Gb/s, ss, ss wires 2x, tt, ff | 0 | 71.0 to 80.3 | 71.0 to 80.3 | 2,309 to 2,825 |
-| model at ss, tt, ff (at nice 5) | 0 | 80.8 to 82.1 | 80.8 to 82.0 | 3,143 to 3,418 |
-| pi_change at ss, tt, ff | 0 | 81.5 to 82.7 | 81.5 to 82.7 | 2,999 to 3,185 |
+| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.7 to 2.2 | 0.7 to 2.2 | |
+| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.2 to 0.3 | 0.2 to 0.3 | 1 to 2 |
+| logic | 0 | 14.8 | 14.7 | 164 |
+| latch_offset at tt, ss, ff | 0 | 21.6 to 22.3 | 21.6 to 22.3 | 183 to 189 |
+| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 44.1 to 49.1 | 44.0 to 49.0 | 418 to 475 |
+| flow | 0 | 77.5 | 77.5 | 3,011 |
+| pi_lin at tt, ss, ff | 0 | 93.7 to 95.4 | 93.7 to 95.4 | 2,259 to 2,357 |
+| lane at tt 20 Gb/s, ss, ss wires 2x, tt, ff | 0 | 131.5 to 161.7 | 131.4 to 161.7 | 4,272 to 5,817 |
+| model at tt, ss, ff (at nice 5) | 0 | 153.1 to 158.4 | 153.0 to 158.4 | 6,154 to 6,685 |
+| pi_change at ss, tt, ff | 0 | 168.7 to 170.5 | 168.7 to 170.5 | 7,314 to 7,561 |
 
 | runs (faults check) | start, min | end, min | wall, min | CPU, s |
 |---|---|---|---|---|
-| fault_logic_reset: reset | 82.8 | 82.8 | 0.0 | 1 |
-| fault_layout: flow_sdc | 82.8 | 82.8 | 0.0 | 1 |
-| fault_circuit: ctle_ac at tt, ss, ff | 82.8 | 82.9 to 83.0 | 0.1 to 0.2 | |
-| fault_logic: logic | 82.8 | 85.3 | 2.5 | 178 |
-| fault_circuit_model: model at tt | 82.8 | 89.2 | 6.4 | 1,894 |
-| fault_circuit_pi_bits: pi_lin at tt | 82.8 | 92.9 | 10.1 | 1,204 |
+| fault_logic_reset: reset | 170.6 | 170.6 | 0.0 | 2 |
+| fault_layout: flow_sdc | 170.6 | 170.6 | 0.0 | 1 |
+| fault_circuit: ctle_ac at tt, ss, ff | 170.6 | 170.6 to 170.8 | 0.1 to 0.2 | |
+| fault_logic: logic | 170.6 | 174.8 | 4.3 | 308 |
+| fault_circuit_pi_bits: pi_lin at tt | 170.6 | 198.2 | 27.6 | 2,512 |
+| fault_circuit_model: model at tt | 170.6 | 198.6 | 28.0 | 3,737 |
 
-- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 38,806
-  core-seconds are 80.8 minutes of eight cores against its 82.7 of wall. The model benches and the code-change bench
-  end last.
-- The faults check's critical path is the interpolator fault's pi_lin at tt, 10.1 minutes.
-- At the pace of the run of ba4f6a4 (about 1.9 to 2.4 times these CPU figures on the unchanged decks and the flow)
-  this run's work would take roughly 180 to 220 minutes: **over CI's 120 at any part of that pace**. This run's 93
-  minutes leave 27 of CI's 120 at this machine's pace. The interpolator is now the largest share that a bench could
-  win back: 702 devices in every interpolator deck (pi_lin's 64 codes, every block-run set's, the lanes' three), and
-  the code-change bench's 206 changes, each 6 to 7 periods long because a code takes 3 to 4 periods to reach the
-  integrators. On a machine of two cores the run would take about four times as long.
+- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 78,601
+  core-seconds are 163.8 minutes of eight cores against its 170.5 of wall. The code-change benches end last, the
+  model benches before them; at tt the code-change bench stopped on its coverage check (section Results) after its
+  last decks.
+- The longest benches' time-outs are 240 minutes (pi_lin's 150, signoff/stabaud.toml): at 120 the lanes and the
+  model and code-change benches of this run would have been stopped on this machine.
+- The interpolator is the largest share that a bench could win back: 798 devices in every interpolator deck
+  (pi_lin's 64 codes, every block-run set's, the lanes' three), and the code-change bench's 310 changes a corner.
+  On a machine of two cores the run would take about four times as long.
 
 ## Run it
 

@@ -2,7 +2,7 @@
 
 # Stabaud datasheet
 
-Every figure below is from one sign-off run (commit 893e028, date 2026-12-23; `SIGNOFF PASS stabaud: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`), named in the section The sign-off run. Each row says whether its figure comes from the transistor schematics (no layout is extracted), the real-number model around the real logic, or the logic's OpenROAD flow.
+Every figure below is from one sign-off run (commit 7a84a5c, date 2026-12-23; `SIGNOFF FAIL stabaud (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`), named in the section The sign-off run. Each row says whether its figure comes from the transistor schematics (no layout is extracted), the real-number model around the real logic, or the logic's OpenROAD flow.
 
 ## What it is
 
@@ -44,10 +44,10 @@ Min and max over the points at which sign-off judged the row (the point in brack
 |---|---|---|---|---|---|---|---|
 | PRBS7 errors at 16 Gb/s through the channel, every corner | 0 (tt) | 0 | 0 (tt) | bits | at most 0 | schematic | `prbs_corners` |
 | bits compared after settling | 272 (ff) | 277 | 277 (tt) | bits | at least 254 | schematic | `prbs_bits` |
-| inner eye height, DFE-conditioned, slow corner | 220.1 (ss) | – | 220.1 (ss) | mVppd | at least 40 | schematic | `eye_slow` |
+| inner eye height, DFE-conditioned, slow corner | 220.0 (ss) | – | 220.0 (ss) | mVppd | at least 40 | schematic | `eye_slow` |
 | inner eye height, slow corner, wire loads doubled | 231.8 (ss wscale=2) | – | 231.8 (ss wscale=2) | mVppd | at least 40 | schematic | `eye_slow_wires2x` |
-| energy per bit at 16 Gb/s | 0.3919 (tt) | 0.3919 | 0.3919 (tt) | pJ/bit | at most 1 | schematic | `energy_tt` |
-| training from reset, link time | 46.59 (tt) | 46.59 | 58.04 (ff) | us | at most 1500 | model | `train_time` |
+| energy per bit at 16 Gb/s | 0.3918 (tt) | 0.3918 | 0.3918 (tt) | pJ/bit | at most 1 | schematic | `energy_tt` |
+| training from reset, link time | 46.59 (ss) | 60.09 | 60.09 (tt) | us | at most 1500 | model | `train_time` |
 | errors through the supply and temperature ramps | 0 (tt) | 0 | 0 (tt) | bits | at most 0 | model | `drift_errors` |
 | bits checked through the ramps | 10,000,640 (tt) | 10,000,640 | 10,000,640 (tt) | bits | at least 1e+07 | model | `drift_bits` |
 | sinusoidal jitter tolerance, 1 to 40 MHz, BER 1e-6 (estimate) | 0.5156 (tt) | 0.5156 | 0.5469 (ss) | UIpp | at least 0.3 | model | `jtol` |
@@ -56,7 +56,7 @@ Min and max over the points at which sign-off judged the row (the point in brack
 | data-latch offset, untrimmed, worst seed | 11.02 (tt) | 11.02 | 11.36 (ff) | mV | at most 12 | schematic | `latch_offset` |
 | data-latch offset, 1-sigma | 3.459 (ff) | 3.578 | 3.825 (ss) | mV | at most 4 | schematic | `latch_offset_sigma` |
 | interpolator worst step | 4.160 (ss) | 4.442 | 6.082 (ff) | ps | at most 9 | schematic | `pi_step` |
-| interpolator INL | 0.346 (tt) | 0.346 | 1.423 (ss) | ps | at most 10 | schematic | `pi_inl` |
+| interpolator INL | 0.346 (tt) | 0.346 | 1.424 (ss) | ps | at most 10 | schematic | `pi_inl` |
 | logic: setup slack, slow corner | 0.1011 (tt) | 0.1011 | 0.1011 (tt) | ns | at least 0 | flow | `flow_setup_slow` |
 | logic: hold slack, slow corner | 0.0455 (tt) | 0.0455 | 0.0455 (tt) | ns | at least 0 | flow | `flow_hold_slow` |
 | logic: setup slack, fast corner | 0.1679 (tt) | 0.1679 | 0.1679 (tt) | ns | at least 0 | flow | `flow_setup_fast` |
@@ -75,7 +75,7 @@ Min and max over the points at which sign-off judged the row (the point in brack
 | `cs0..cs3` | in | CTLE degeneration capacitor code (static CMOS, cs0 the LSB) |
 | `alpha0..alpha6` | in | the +-alpha DAC code, 2 mV a code of the DAC's output (the latch reference) at 0.70 V; the latch's threshold at its input follows it at a gain of 0.98 to 1.00 |
 | `dlev0..dlev6, dlev_neg` | in | the adaptive sampler's threshold: magnitude and sign, its DAC's code as alpha's |
-| `pii0..pii5, piq0..piq5, pia0..pia5` | in | the interpolators' codes: data I, data Q (pii + 16), adaptive; 64 codes a 250 ps turn, higher is later; a code takes effect 3 to 4.5 periods after its pins change, its six bits crossing within 400 ps of each other |
+| `pii0..pii5, piq0..piq5, pia0..pia5` | in | the interpolators' codes: data I, data Q (pii + 16), adaptive; 64 codes a 250 ps turn, higher is later; a code takes effect 4 to 5.5 periods after its pins change, its six bits crossing within 400 ps of each other |
 | `d0..d7` | out | data bus at 2 GHz, d0 the earliest of eight bits |
 | `e0..e7` | out | for each d_k the comparator that its previous bit did not select (the phase detector's) |
 | `a0, a1` | out | the adaptive sampler's decisions (1: above its threshold), a0 with d0, a1 with d4 |
@@ -178,18 +178,18 @@ The codes the logic trained on the model at each point: the lane bench's are the
 
 | bench at point | cs | alpha | dlev | pii | pia |
 |---|---|---|---|---|---|
-| lane at tt | 3 | 48 | 62 | 6 | 11 |
-| lane at ss | 3 | 49 | 77 | 55 | 60 |
-| lane at ff | 5 | 47 | 72 | 61 | 1 |
-| lane at tt gbps=20 | 4 | 48 | 59 | 1 | 6 |
+| lane at tt | 2 | 45 | 15 | 8 | 14 |
+| lane at ss | 3 | 49 | 80 | 55 | 60 |
+| lane at ff | 5 | 47 | 73 | 61 | 1 |
+| lane at tt gbps=20 | 4 | 48 | 58 | 1 | 6 |
 | lane at ss wscale=2 | 3 | 47 | 76 | 4 | 9 |
-| model at tt | 3 | 48 | 62 | 6 | 11 |
-| model at ss | 3 | 49 | 77 | 55 | 60 |
-| model at ff | 5 | 47 | 72 | 61 | 1 |
+| model at tt | 2 | 45 | 15 | 8 | 14 |
+| model at ss | 3 | 49 | 80 | 55 | 60 |
+| model at ff | 5 | 47 | 73 | 61 | 1 |
 
 ## The sign-off run
 
-The run: commit 893e028, date 2026-12-23, the clean-clone CI run of 893e028, 2026-12-23; its folder `build/signoff/stabaud`; its verdict line, from report.json: `SIGNOFF PASS stabaud: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`.
+The run: commit 7a84a5c, date 2026-12-23, the clean-clone CI run of 7a84a5c, 2026-12-23; its folder `build/signoff/stabaud`; its verdict line, from report.json: `SIGNOFF FAIL stabaud (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`.
 
 Every row of the run's spec check in sign-off's order: its limit, its value at each corner (other conditions in brackets; –: not judged there), the worst (report.json's figure), the source of the figure and sign-off's status ("on the schematic": the bench ran its cells from their schematics, as the model bench's block runs do).
 
@@ -198,9 +198,9 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | PRBS7 errors at 16 Gb/s through the channel, typical corner (transistors) (`prbs_tt`) | at most 0 | bits | 0 | – | – | 0 (tt) | schematic | met on the schematic |
 | PRBS7 errors at 16 Gb/s through the channel, every corner (transistors) (`prbs_corners`) | at most 0 | bits | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | bits compared after settling, every corner (transistors) (`prbs_bits`) | at least 254 | bits | 277 | 273 | 272 | 272 (ff) | schematic | met on the schematic |
-| DFE-conditioned inner eye height at the slicer input, trained phase (transistors) (`eye_slow`) | at least 40 | mVppd | – | 220.1 | – | 220.1 (ss) | schematic | met on the schematic |
-| energy per bit, bench clock source excluded (transistors) (`energy_tt`) | at most 1 | pJ/bit | 0.3919 | – | – | 0.3919 (tt) | schematic | met on the schematic |
-| model against transistors on the inner eye height, every corner (`eye_agreement`) | at most 20 | % | 3.596 | 3.141 | 4.156 | 4.156 (ff) | schematic | met on the schematic |
+| DFE-conditioned inner eye height at the slicer input, trained phase (transistors) (`eye_slow`) | at least 40 | mVppd | – | 220.0 | – | 220.0 (ss) | schematic | met on the schematic |
+| energy per bit, bench clock source excluded (transistors) (`energy_tt`) | at most 1 | pJ/bit | 0.3918 | – | – | 0.3918 (tt) | schematic | met on the schematic |
+| model against transistors on the inner eye height, every corner (`eye_agreement`) | at most 20 | % | 3.401 | 3.124 | 4.121 | 4.121 (ff) | schematic | met on the schematic |
 | PRBS7 errors at the slow corner, wire loads doubled (transistors) (`prbs_slow_wires2x`) | at most 0 | bits | – | 0 (wscale=2) | – | 0 (ss wscale=2) | schematic | met on the schematic |
 | inner eye height at the slow corner, wire loads doubled (transistors) (`eye_slow_wires2x`) | at least 40 | mVppd | – | 231.8 (wscale=2) | – | 231.8 (ss wscale=2) | schematic | met on the schematic |
 | CTLE boost at 8 GHz over DC, lowest Cs code (transistors) (`ctle_boost_lowest`) | at most 3 | dB | -3.585 | -3.336 | -3.761 | -3.336 (ss) | schematic | met on the schematic |
@@ -209,8 +209,8 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | mismatch samples in the latch offset run (`latch_offset_samples`) | at least 30 | seeds | 30 | 30 | 30 | 30 (tt) | schematic | met on the schematic |
 | interpolator steps that are not positive, of the 64 steps of a turn, wrap included (transistors) (`pi_monotonic`) | at most 0 | steps | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | interpolator worst step (transistors) (`pi_step`) | at most 9 | ps | 4.442 | 4.160 | 6.082 | 6.082 (ff) | schematic | met on the schematic |
-| interpolator INL against 64 equal steps spanning one 250 ps period (transistors) (`pi_inl`) | at most 10 | ps | 0.346 | 1.423 | 1.140 | 1.423 (ss) | schematic | met on the schematic |
-| training from reset to convergence, link time (model) (`train_time`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
+| interpolator INL against 64 equal steps spanning one 250 ps period (transistors) (`pi_inl`) | at most 10 | ps | 0.346 | 1.424 | 1.140 | 1.424 (ss) | schematic | met on the schematic |
+| training from reset to convergence, link time (model) (`train_time`) | at most 1500 | us | 60.09 | 46.59 | 58.04 | 60.09 (tt) | model | met on the schematic |
 | errors while supply ramps 0.665 to 0.735 V and temperature 0 to 100 C after training (model) (`drift_errors`) | at most 0 | bits | 0 | 0 | 0 | 0 (tt) | model | met on the schematic |
 | bits checked during the drift ramps (model) (`drift_bits`) | at least 1e+07 | bits | 10,000,640 | 10,000,640 | 10,000,640 | 10,000,640 (tt) | model | met on the schematic |
 | sinusoidal jitter tolerance, worst from 1 to 40 MHz at BER 1e-6 (model estimate) (`jtol`) | at least 0.3 | UIpp | 0.5156 | 0.5469 | 0.5469 | 0.5156 (tt) | model | met on the schematic |
@@ -225,32 +225,34 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | worst hold slack at the fast corner, 5 % derate (`flow_hold_fast`) | at least 0 | ns | 0.0231 | – | – | 0.0231 (tt) | flow | met |
 | on-chip variation derate applied to both corners (`flow_derate`) | at least 5 | % | 5 | – | – | 5 (tt) | flow | met |
 | stretch: PRBS7 errors at 20 Gb/s, typical corner (transistors) (`prbs_20g`) | at most 0 | bits | 0 (gbps=20) | – | – | 0 (tt gbps=20) | schematic | met on the schematic (stretch: gates nothing) |
-| stretch: energy per bit, stretch (transistors) (`energy_stretch`) | at most 0.7 | pJ/bit | 0.3919 | – | – | 0.3919 (tt) | schematic | met on the schematic (stretch: gates nothing) |
+| stretch: energy per bit, stretch (transistors) (`energy_stretch`) | at most 0.7 | pJ/bit | 0.3918 | – | – | 0.3918 (tt) | schematic | met on the schematic (stretch: gates nothing) |
 | loop-unrolled DFE with alpha above zero and runs of ambiguous bits: wrong bits of the d bus (transistors) (`dfe_d_bus`) | at most 0 | bits | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | the same run: wrong bits of the e bus that the phase detector reads (transistors) (`dfe_e_bus`) | at most 0 | bits | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | wrong bits of the d bus at the slow corner, wire loads doubled (transistors) (`dfe_d_bus_wires2x`) | at most 0 | bits | – | 0 (wscale=2) | – | 0 (ss wscale=2) | schematic | met on the schematic |
-| edges lost or added on ck0/ck180 at code steps across and inside quadrants, 8 instants (transistors) (`pi_change_edges`) | at most 0 | edges | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
-| edges lost or added on ck0/ck180 at code steps 1 ps apart across the code sampler's window (transistors) (`pi_change_window_edges`) | at most 0 | edges | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
-| energy per bit of the slice at 16 Gb/s, bench clock source excluded, the project's design row (transistors) (`energy_design`) | at most 0.5 | pJ/bit | 0.3919 | – | – | 0.3919 (tt) | schematic | met on the schematic |
+| edges lost or added on ck0/ck180 at code steps across and inside quadrants, 8 instants (transistors) (`pi_change_edges`) | at most 0 | edges | not in this run | not in this run | not in this run | not in this run | not in this run | **error**: 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log |
+| edges lost or added on ck0/ck180 at code steps 1 and 0.25 ps apart across the code sampler's window (transistors) (`pi_change_window_edges`) | at most 0 | edges | not in this run | not in this run | not in this run | not in this run | not in this run | **error**: 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log |
+| periods an integrator's register holds neither the old nor the new code, 8 instants (transistors) (`pi_change_mixes`) | at most 0 | periods | not in this run | not in this run | not in this run | not in this run | not in this run | **error**: 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log |
+| periods an integrator's register holds neither the old nor the new code, across the sampler's window (transistors) (`pi_change_window_mixes`) | at most 0 | periods | not in this run | not in this run | not in this run | not in this run | not in this run | **error**: 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log |
+| energy per bit of the slice at 16 Gb/s, bench clock source excluded, the project's design row (transistors) (`energy_design`) | at most 0.5 | pJ/bit | 0.3918 | – | – | 0.3918 (tt) | schematic | met on the schematic |
 | data-latch input offset, untrimmed, 1-sigma (n - 1) of the fixed-seed mismatch run (transistors) (`latch_offset_sigma`) | at most 4 | mV | 3.578 | 3.825 | 3.459 | 3.825 (ss) | schematic | met on the schematic |
 | CTLE boost at 8 GHz over DC, lowest Cs code, at the slow corner with wire loads doubled (transistors) (`ctle_boost_lowest_wires2x`) | at most 3 | dB | – | -3.697 (wscale=2) | – | -3.697 (ss wscale=2) | schematic | met on the schematic |
 | CTLE boost at 8 GHz over DC, highest Cs code, at the slow corner with wire loads doubled (transistors) (`ctle_boost_highest_wires2x`) | at least 11 | dB | – | 12.58 (wscale=2) | – | 12.58 (ss wscale=2) | schematic | met on the schematic |
 | training from reset to done with the transmitter +200 and -200 ppm off the receive clocks, the worse (model) (`train_time_ppm`) | at most 1500 | us | 48.64 | 48.64 | 60.09 | 60.09 (ff) | model | met on the schematic |
 | errors through the drift ramp up with the transmitter 100 ppm faster (model) (`drift_errors_ppm`) | at most 0 | bits | 0 | 0 | 0 | 0 (tt) | model | met on the schematic |
 | bits checked through the drift ramp up with the transmitter 100 ppm faster (model) (`drift_bits_ppm`) | at least 1e+07 | bits | 10,000,640 | 10,000,640 | 10,000,640 | 10,000,640 (tt) | model | met on the schematic |
-| training from reset to done, the project's design row (model) (`train_time_design`) | at most 100 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
+| training from reset to done, the project's design row (model) (`train_time_design`) | at most 100 | us | 60.09 | 46.59 | 58.04 | 60.09 (tt) | model | met on the schematic |
 | losses of lock flagged by the logic during the drift ramps and the frequency-offset runs (model) (`drift_lol`) | at most 0 | losses | 0 | 0 | 0 | 0 (tt) | model | met on the schematic |
-| the model's slicer input against a transistor PRBS7 transient of the front end at the Cs training visits, rms in % of the main cursor, the worst (model against schematic) (`fe_agreement`) | at most 5 | % | 3.595 | 3.586 | 3.506 | 3.595 (tt) | model against schematic | met on the schematic |
+| the model's slicer input against a transistor PRBS7 transient of the front end at the Cs training visits, rms in % of the main cursor, the worst (model against schematic) (`fe_agreement`) | at most 5 | % | 3.685 | 3.586 | 3.506 | 3.685 (tt) | model against schematic | met on the schematic |
 | the model's data-latch threshold against a dt_latch's at DAC codes off the block runs' table, the largest difference (model against schematic) (`latch_threshold_agreement`) | at most 2 | mV | 0.1456 | 0.4425 | 0.1199 | 0.4425 (ss) | model against schematic | met on the schematic |
-| training from reset to done with the bench clocks 0 ui / 8 later than the model bench's first training (model) (`train_time_phase0`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
-| training from reset to done with the bench clocks 1 ui / 8 later than the model bench's first training (model) (`train_time_phase1`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
+| training from reset to done with the bench clocks 0 ui / 8 later than the model bench's first training (model) (`train_time_phase0`) | at most 1500 | us | 60.09 | 46.59 | 58.04 | 60.09 (tt) | model | met on the schematic |
+| training from reset to done with the bench clocks 1 ui / 8 later than the model bench's first training (model) (`train_time_phase1`) | at most 1500 | us | 60.09 | 46.59 | 58.04 | 60.09 (tt) | model | met on the schematic |
 | training from reset to done with the bench clocks 2 ui / 8 later than the model bench's first training (model) (`train_time_phase2`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
 | training from reset to done with the bench clocks 3 ui / 8 later than the model bench's first training (model) (`train_time_phase3`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
 | training from reset to done with the bench clocks 4 ui / 8 later than the model bench's first training (model) (`train_time_phase4`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
-| training from reset to done with the bench clocks 5 ui / 8 later than the model bench's first training (model) (`train_time_phase5`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
-| training from reset to done with the bench clocks 6 ui / 8 later than the model bench's first training (model) (`train_time_phase6`) | at most 1500 | us | 46.59 | 46.59 | 60.09 | 60.09 (ff) | model | met on the schematic |
-| training from reset to done with the bench clocks 7 ui / 8 later than the model bench's first training (model) (`train_time_phase7`) | at most 1500 | us | 46.59 | 46.59 | 62.21 | 62.21 (ff) | model | met on the schematic |
-| training from reset to done, typical corner (model) (`train_time_tt`) | at most 1500 | us | 46.59 | – | – | 46.59 (tt) | model | met on the schematic |
+| training from reset to done with the bench clocks 5 ui / 8 later than the model bench's first training (model) (`train_time_phase5`) | at most 1500 | us | 46.59 | 58.04 | 58.04 | 58.04 (ss) | model | met on the schematic |
+| training from reset to done with the bench clocks 6 ui / 8 later than the model bench's first training (model) (`train_time_phase6`) | at most 1500 | us | 60.09 | 46.59 | 60.09 | 60.09 (ff) | model | met on the schematic |
+| training from reset to done with the bench clocks 7 ui / 8 later than the model bench's first training (model) (`train_time_phase7`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
+| training from reset to done, typical corner (model) (`train_time_tt`) | at most 1500 | us | 60.09 | – | – | 60.09 (tt) | model | met on the schematic |
 | interpolator worst code step, typical corner (transistors) (`pi_step_tt`) | at most 9 | ps | 4.442 | – | – | 4.442 (tt) | schematic | met on the schematic |
 | unknown output bits after reset in Icarus, the reset test alone (logic) (`reset_alone`) | at most 0 | bits | 0 | – | – | 0 (tt) | configured | met |
 | on-chip variation derate of the flow's SDC, read without a flow run (logic) (`flow_derate_sdc`) | at least 5 | % | 5 | – | – | 5 (tt) | flow | met |
@@ -261,4 +263,9 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 
 ## What is not met
 
-Nothing: every item of every check of this run passed, every stretch row was met (report.json), and no check was left out.
+| item | status | what the run gave | pending (its reason) |
+|---|---|---|---|
+| spec: pi_change_edges | error | 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log | no |
+| spec: pi_change_window_edges | error | 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log | no |
+| spec: pi_change_mixes | error | 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log | no |
+| spec: pi_change_window_mixes | error | 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log | no |

@@ -198,7 +198,7 @@ hold margin 0.3 ps: the ripple crossed at the sampling edge (docs/failures.md).
 | `dt_latch` | 32 | decides 10 mV in 30 ps at tt; input capacitance at most 1 fF a side; offset is the latch offset row's. The latch scaled for its offset (33 devices, a 288-fin data pair and a reference pair like it behind the slicer input's source, each first-stage tail taking one data and one reference device so that its threshold follows refp - refn at a gain of 0.985 to 1.000 to the DAC's end, tail capacitors; circuits/dt_latch.sch) misses the first two: 34.5 / 36.1 ps at +-10 mV at tt, 6.13 fF a side at 8 GHz, clock pins 8.95 / 7.00 fF (the offset bench at tt, 2026-12-22, schematic netlists; the scaling: docs/attempts/latch_offset_4.md) |
 | `dfe_sel` | 24 | selector delay at most 15 ps into a demux input; the retiming latch passes `d` to `r` within the 62.5 ps between phases at every corner, with the wire loads doubled too |
 | `rdac7` | 90 | 2 mV a step at the latches' reference input; settles within 1 us of a code change |
-| `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random); a step of one code at any instant loses or adds no output edge. 702 devices, over the 160: each of its two integrators takes the code from a register of its own, clocked as that integrator's lag line rises, through a 4:1 mux of its own (Design failures, section pi_slice: an edge lost when the code steps down across a quadrant boundary), and only a code on which three samples of the pins a period apart agree (Design failures, section pi_slice: a code taken partly; circuits/pi_slice.sch). Into the clkbuf resized for the scaled latch: rise / fall 11.4 / 5.5 ps at tt, 16.3 / 7.6 at ss, 8.9 / 4.4 at ff, 19.9 / 9.6 at ss with the wires doubled; skew 0.34 / 0.41 / 0.27 / -0.64 ps; worst step 4.44 / 4.16 / 6.08 ps and INL 0.35 / 1.42 / 1.14 ps at tt / ss / ff, 0 reversals there (4 at ss with the wires doubled, at the quadrant changes and the wrap, the worst -1.50 ps); `signoff sim` of pi_lin, 2026-12-23, schematic netlists. Code steps (benches/pi_change.py, `signoff sim` at each corner, the same day): no edge lost or added at the grid's 80 changes nor at the window scan's 126 at each of tt, ss and ff, the worst period error beyond the step 1.5 / 6.2 / 0.3 ps and 0.1 / 6.3 / 0.3 ps |
+| `pi_slice` | 160 | 64 codes over 250 ps, monotonic; CMOS output with 20 to 80% edges under 20 ps into its `clkbuf`; `out_n` falls as `out_p` rises and rises as it falls (each latch takes the pair as clk and clkb, and a double-tail latch whose clkb falls late decides at random); a step of one code at any instant loses or adds no output edge. 798 devices, over the 160: each of its two integrators takes the code from a register of its own, clocked as that integrator's lag line rises, through a 4:1 mux of its own (Design failures, section pi_slice: an edge lost when the code steps down across a quadrant boundary), and only a code on which three samples of the pins a period apart agree, the newest a period old (Design failures, sections pi_slice: a code taken partly, and pi_slice: a late sample passed on; circuits/pi_slice.sch). Into the clkbuf resized for the scaled latch: rise / fall 11.4 / 5.5 ps at tt, 16.3 / 7.6 at ss, 8.9 / 4.4 at ff, 19.9 / 9.6 at ss with the wires doubled; skew 0.34 / 0.41 / 0.27 / -0.64 ps; worst step 4.44 / 4.16 / 6.08 ps and INL 0.35 / 1.42 / 1.14 ps at tt / ss / ff, 0 reversals there (the clean-clone CI run of 7a84a5c, 2026-12-23, schematic netlists; at ss with the wires doubled 4 reversals, at the quadrant changes and the wrap, the worst -1.50 ps, on the circuit before its third copy M: `signoff sim` of pi_lin, 2026-12-23, not run again). Code steps (benches/pi_change.py; ss and ff in the clean-clone CI run of 7a84a5c, tt from the bench as committed outside sign-off, 2026-12-23): no edge lost or added, and no period in which either integrator's register held a code that was neither the old nor the new one, at the grid's 80 changes nor at the window scan's 230 (238 at tt) at each of tt, ss and ff, the sampler taking a code of neither at 59 / 58 / 52 of its samples; the worst period error beyond the step 1.7 / 6.3 / 0.3 ps (grid) and 0.2 / 6.3 / 0.3 ps (window scan) |
 | `clkbuf` | 6 | drives five latch clock pins and their routes with 20 to 80% edges of about 15 ps at ss with the wires doubled (4 devices). Into five pins of the latch scaled for its offset row (8.92 / 6.25 fF at ss): rise / fall 10.1 / 10.0 ps at tt, 13.7 / 13.1 at ss, 8.3 / 8.2 at ff, 14.8 / 14.3 at ss with the wires doubled, duty 49.1 to 49.7 % (pi_lin under signoff sim, 2026-12-19, schematic netlists); the ck0 and ck180 buffers draw 115.3 / 115.4 uW at tt at the lane's activity and trained codes (python/stabaud/budget.py in the tt lane bench of the CI run of a8e04ab, schematic netlists; README, section Power budget) |
 | `div2` | 30 | divides `ck0` by two at every corner from 2 to 6 GHz of input; the two pairs described above |
 | `demux2` | 50 | setup plus hold under 25 ps at tt |

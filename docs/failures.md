@@ -1524,3 +1524,19 @@ count and register reads) run from a scratch driver on the circuit of 3240d8b, a
   (seen in a `signoff sim` at ss, stopped), so it comes at the first crossing of the old code's phase 4.5 periods
   after the crossing at which the sampler took the change before for certain (python/stabaud/pi_change.py, SURE and
   SETTLE), and the bench fails where a scan's change finds no crossing of the sampler's clock at its old code's phase.
+- What failed next (the clean-clone CI run of 7a84a5c, 2026-12-23): the fine part's span came from the 1 ps steps of
+  32 <> 31 alone, not widened, and the bench required every pair's sampler to be clean at both of its ends; at tt,
+  47 -> 48 was still mixed at the span's last offset (-12.00 ps; 32 <> 31 was clean there), so the bench stopped and
+  its four rows at tt gave no value (SIGNOFF ERROR, 59 of 63 items passed; at ss and ff every figure of the bench
+  was in: no edge lost or added and no mixed period in 80 grid changes and 230 scan changes, E took 58 and 52 mixed
+  samples). Cause: each pair's bits cross in their own directions (47 -> 48 lowers c0..c3 and raises c4) and
+  the sampler's window for them is not inside 32 <> 31's. Fix: where a pair's sampler is not clean at an end of the
+  span, the bench carries that pair's span 1 ps further past that end, 0.25 ps apart, down and up, and fails only
+  where it is still not clean after 2 ps (python/stabaud/pi_change.py, fine_ends, fine_extension). The bench so
+  committed at tt, outside sign-off on the corner's header and netlists of that CI run (2026-12-23): 48 <> 47 carried
+  to -11.00 ps (47 -> 48 mixed at -12.00, clean from -11.75), no edge lost or added and no mixed period in 80 grid
+  and 238 scan changes, E mixed at 59 samples, the worst period error beyond the step 1.7 ps (grid) and 0.2 ps (scan).
+- Open: the model now takes a code four ck2 cycles after the logic sets it, and at tt its training ends on other
+  codes at three of the eight bench-clock phases (Cs 2, alpha 45, 60.1 us, against Cs 3 at all eight before); the
+  tt lane ran on those (eye 168.2 mV, smallest margin to +-alpha 34.4 mV, against 213.9 and 57.2 in the run of
+  893e028). Every row holds; why the training ends there was not looked into.
