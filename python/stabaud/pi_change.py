@@ -201,8 +201,8 @@ def window_chunks():
 
 def fine_offsets(samples):
     """ps: the fine scan's offsets from the window scan's changes of the bits together, samples {change: E's first
-    sample after it}: FINE_STEP_PS apart from lo to hi, lo the largest offset of
-    SPAN_PS up to which E took the new code in both directions, hi the smallest from which it took the old one."""
+    sample after it}: FINE_STEP_PS apart from lo to hi, lo the largest offset of SPAN_PS up to which E took the new
+    code in both directions, hi the smallest from which it took the old one."""
     a, b = WINDOW_PAIR
     clean = {}
     for x in SPAN_PS:
@@ -282,8 +282,8 @@ def change_times(chunk, period, phases=None):
             if not times:
                 times.append(LEAD * period + place)
             else:
-                nominal = last_crossing(chunk[len(times) - 1], times[-1]) + GAP * period
-                times.append(math.ceil((nominal - place) / period - 1e-9) * period + place)
+                times.append(_crossing_after(last_crossing(chunk[len(times) - 1], times[-1]) + GAP * period,
+                                             place, period))
         return times
     nominal = (LEAD - 0.5) * period
     for c in chunk:
@@ -299,7 +299,7 @@ def change_times(chunk, period, phases=None):
 
 
 def _crossing_after(t, phase, period):
-    """s: the first instant phase + k T at or after t."""
+    """s: the first instant phase + k T at or after t (a place in the period: a code's phase, a grid instant)."""
     return math.ceil((t - phase) / period - 1e-9) * period + phase
 
 
