@@ -10,10 +10,14 @@ netlists), SIGNOFF_DIR (where it works), SIGNOFF_CORNER, SIGNOFF_PROCESS, SIGNOF
 SIGNOFF_GBPS and SIGNOFF_WSCALE. In SIGNOFF_DIR it
 
   1. makes the model's parameter file from block runs on transistors at this corner and wire scale
-     (python/stabaud/blockruns.py, write_params; 20 cm of channel), and beside them, in a thread, builds the
+     (python/stabaud/blockruns.py, corner_set; 20 cm of channel), the front end fitted at the Cs codes FIRST_CS
+     (with 0, 15 and the modulation's 8) and interpolated at the others, and beside them, in a thread, builds the
      real-number model around the real logic (python/stabaud/model_run.py; a failed build fails the bench);
-  2. trains the model from reset to done; the codes it found (Cs, alpha, pii and piq = pii + 16, pia, dLev and its
-     sign) are the lane's codes, and the model's eye at them (mode codes) is the comparison's;
+  2. trains the model from reset; where its trace reaches a Cs code whose front end was interpolated, fits those
+     codes and trains again, until every Cs in the trace was fitted (then the training is the one that a set with
+     every code fitted gives: nothing it computes reads another code's front end); it must end in done; the codes
+     it found (Cs, alpha, pii and piq = pii + 16, pia, dLev and its sign) are the lane's codes, and the model's eye
+     at them (mode codes) is the comparison's;
   3. writes and runs the corner's whole transistor deck at those codes (python/stabaud/lane_deck.py builds it)
      and measures (python/stabaud/measure.py):
 
@@ -87,6 +91,11 @@ from stabaud import blockruns, budget, front_end_fit, lane_deck, measure, model_
 from stabaud import project_paths, signoff_env  # noqa: E402
 
 LEN_CM = 20.0            # the specification's board, for the block runs, the model and the transistor deck
+# The Cs codes whose front end the block runs fit first (with 0 and 15, which bound the interpolation, and the clock
+# load modulation's 8): the training starts at 15 (its reset value) and 8, and reached 4 at every corner and
+# wire scale of the clean-clone CI run of 7a84a5c (2026-12-23), whose trainings visited 1 to 4 at tt, 2 to 4 at ss
+# and at ss with the wires doubled, 4 to 7 at ff and 3 to 7 at tt, 20 Gb/s, besides 8 and 15.
+FIRST_CS = (4,)
 SCAN_PS = (-10, -5, 0, 5, 10)   # the eye scan around the trained instant
 ADAPTIVE_GUARD = 2e-3    # V: adaptive samples this close to the threshold are not compared
 
@@ -122,9 +131,9 @@ LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so 
 # row is at tt).
 BUDGET_CORNER = "tt"
 BUDGET_GBPS = 16.0
-# The budget's ngspice processes at once, beside the transistor lane's one: an eighth of the machine's cores, at
-# least one (signoff_env.share): 1 on 8 cores, two at once in this bench, which sign-off runs in one of its slots.
-BUDGET_SHARE = 1 / 8
+# The budget's ngspice processes at once, beside the transistor lane's one: half the machine's cores
+# (signoff_env.share: 4 on 8 cores, 1 on 2), as many as its runs at the lane's three codes and its blocks' deck.
+BUDGET_SHARE = 1 / 2
 STEP = 2.5e-12
 KLU = True
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
@@ -449,6 +458,27 @@ def transistor_lane(env, codes, parts=None, name="lane", **timing):
     return figures
 
 
+def fitted_training(corner, folder, binary):
+    """The training from reset on the corner's set (a blockruns.CornerSet), its front end fitted at every Cs code
+    that the training's trace shows: trained on the set, each code of the trace that was interpolated fitted
+    (corner.add) and the training run again, until none is; then the eye at its codes (model_run.train_and_eye:
+    it must end in done). Returns (train, eye, the rounds' visited codes)."""
+    rounds = []
+    for _ in range(blockruns.N_CS):
+        train = model_run.run_model(corner.path, folder / "model" / "train", "train", binary=binary, len_cm=LEN_CM)
+        visited = model_run.trace_cs(train["trace"])
+        rounds.append(visited)
+        missing = sorted(set(visited) - set(corner.simulated))
+        if not missing:
+            train, eye = model_run.train_and_eye(corner.path, folder / "model", binary=binary, len_cm=LEN_CM)
+            if model_run.trace_cs(train["trace"]) != visited:
+                raise LaneError(f"the training visited Cs {model_run.trace_cs(train['trace'])} on the set where it "
+                                f"visited {visited} before")
+            return train, eye, rounds
+        corner.add(missing)
+    raise LaneError(f"the training reached interpolated Cs codes in {blockruns.N_CS} rounds: {rounds}")
+
+
 def model_codes(env):
     """Block runs at this corner, then the model's training: (codes for the lane, model figures, timing)."""
     folder = env["dir"]
@@ -459,11 +489,11 @@ def model_codes(env):
     # also when the block runs have failed
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
         build = pool.submit(model_run.build, folder / "model_build")
-        params = Path(blockruns.write_params(benv, folder / "blockruns", len_cm=LEN_CM, drift_ends=False,
-                                             linearity=False))
+        corner = blockruns.corner_set(benv, folder / "blockruns", FIRST_CS, len_cm=LEN_CM, linearity=False)
         binary = build.result()
+    train, eye, rounds = fitted_training(corner, folder, binary)
+    params = corner.path
     table = blockruns.read_params(params)
-    train, eye = model_run.train_and_eye(params, folder / "model", binary=binary, len_cm=LEN_CM)
     codes = {name: int(train[name]) for name in ("cs", "alpha", "dlev", "dlev_neg", "pii", "pia")}
     codes["piq"] = (codes["pii"] + 16) % 64
     codes = lane_deck.check_codes(codes)
@@ -472,6 +502,7 @@ def model_codes(env):
               "threshold": lambda v: front_end_fit.latch_threshold(table, v)}
     model = {"train_us": train["train_us"], "eye_model_mv": eye["eye_mv"], "margin_model_mv": eye["margin_mv"]}
     lines = [f"parameter file {project_paths.shown(params)}", f"trained codes {json.dumps(codes)}",
+             f"front end fitted at Cs {corner.simulated}; the training's Cs codes, round by round: {rounds}",
              *(f"model train {k}: {v}" for k, v in train.items()),
              *(f"model codes {k}: {v}" for k, v in eye.items())]
     (folder / "lane_model.txt").write_text("\n".join(lines) + "\n")

@@ -9,9 +9,14 @@ It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_V
 SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this order:
 
   1. the corner's parameter set from block runs on transistors at this corner (python/stabaud/blockruns.py,
-     write_params with drift_ends=False and linearity=False: the linearity run is a diagnostic that no item
-     comes from; 20 cm of channel), and beside them, in a thread of its own, the model's build into
-     SIGNOFF_DIR/model_build (no bench, corner or earlier run shares it);
+     corner_set with linearity=False: the linearity run is a diagnostic that no item comes from; 20 cm of
+     channel), the front end fitted at FIRST_CS (with 0, 15 and 8) and interpolated at the other Cs codes, and
+     beside them, in a thread of its own, the model's build into SIGNOFF_DIR/model_build (no bench, corner or
+     earlier run shares it); then the front end fitted at every Cs code that the trainings of steps 2 and 3 and
+     the jtol run reach on the set and at the drift set's codes (fitted_codes, in SIGNOFF_DIR/fitting: the runs
+     made, the codes of their traces that were interpolated fitted, and again until none is; its jtol run is the
+     bench's), so that every run below gives what a set with every code fitted gives; the bench checks every
+     run's trace for it at its end;
   2. train: reset, then the logic trains; train_us is the link time from reset to done;
   3. side by side (at most MAX_RUNS model runs at once): the trainings from reset with the bench clocks
      k ui / PHASES later than the first training's (k = 1 .. PHASES - 1; the run's step_ps from bit 0), so that
@@ -20,7 +25,8 @@ SIGNOFF_PROCESS, SIGNOFF_GBPS and SIGNOFF_WSCALE, and in SIGNOFF_DIR, in this or
      block runs (blockruns.write_drift_params at the ramp's ends, for every Cs from 0 to one code above the
      trained one, clipped to 15: a set with the corner's items and the ends' items); and on the corner's set the
      trainings with the transmitter PPM faster and PPM slower than the receive clocks (train_us_ppm: the worse
-     of the two), the jitter tolerance (jtol) and the eye at the trained codes (codes, for the details);
+     of the two), the jitter tolerance (jtol: step 1's run) and the eye at the trained codes (codes, for the
+     details);
   4. on the drift set, side by side: the drift up (trained at the ramp's start, 0.665 V / 0 C, then the ramp
      to 0.735 V / 100 C over 1e7 bits, by the count of decisions), the drift down (the reverse), and the drift
      up with the transmitter DRIFT_PPM faster. drift_errors is the sum of both directions' errors (the logic's
@@ -92,13 +98,14 @@ JTOL_MHZ = [1, 2, 4, 10, 20, 40, 100]
 # the transmitter's frequency offsets, ppm: the trainings at +-PPM, the drift up at +DRIFT_PPM
 PPM = 200.0
 DRIFT_PPM = 100.0
-# model runs at once: half the machine's cores (4 of 8), the machine's share of this bench; on 2 cores one
-MAX_RUNS = signoff_env.share(0.5)
-# ngspice runs at once in this bench's block runs, three quarters of the cores (6 of 8), more than the lane's
-# (blockruns.JOBS, half): the bench runs at nice 5 in sign-off (signoff/stabaud.toml), where every run starts at
-# once, so its processes fill the cores that the lanes and the flow leave free; alone it takes most of the
-# machine; on 2 cores one
-BLOCK_JOBS = signoff_env.share(0.75)
+# model runs and ngspice runs at once in this bench's block runs: as many as the machine has cores (8 of 8; on 2
+# cores, 2). The bench runs at nice 5 in sign-off (signoff/stabaud.toml), where every run of the spec check starts at
+# once (signoff run -j 32), so the machine runs some eighty processes on its cores, and a count above them costs
+# nothing there: eight copies of the interpolator's code deck at once took 3.0 s of wall a deck, sixteen 2.4 s and
+# thirty-two 2.5 s (14.5 s alone; this machine, 2026-12-24). Where the bench runs alone (a planted fault's run, the
+# spec check's last minutes) it then takes the whole machine.
+MAX_RUNS = signoff_env.share(1.0)
+BLOCK_JOBS = signoff_env.share(1.0)
 # us of link time, the limit of each run's training (the model's timeout_us): above the sum of the
 # sequencer's reset time-outs (1500 us) and the specification's train_time row (1500 us)
 TRAIN_LIMIT_US = 2000.0
@@ -122,8 +129,11 @@ CHECK_TAIL_BITS = 3
 # the latch threshold's check (latch_threshold_agreement): signed alpha DAC codes between the table's (0, 16, ...
 # 112, 127), both signs (a negative code: the DAC's outputs swapped), and code 0 for the latch's own offset
 THR_CHECK_CODES = (0, 8, -24, 40, -56, 72, -88, 104, -116)
-# ngspice runs at once in each check: they run beside the drift ramp's block runs (BLOCK_JOBS)
-CHECK_JOBS = 2
+# The Cs codes whose front end the block runs fit first (blockruns.corner_set adds 0, 15 and 8), as the lane
+# bench's FIRST_CS; fitted_codes fits the codes that the trainings reach.
+FIRST_CS = (4,)
+# ngspice runs at once in each check, beside the drift ramp's block runs: as BLOCK_JOBS
+CHECK_JOBS = signoff_env.share(1.0)
 FIGURE_ORDER = ("train_us", *(f"train_us_phase{k}" for k in range(PHASES)), "train_us_ppm", "drift_errors",
                 "drift_bits", "drift_lol",
                 *(f.replace("drift_", f"drift_{d}_", 1) for d in ("up", "down")
@@ -286,6 +296,43 @@ def worse_training(fast, slow):
     return max(train_time(*fast), train_time(*slow))
 
 
+def trainings(ui_s):
+    """The bench's trainings from reset: {run name: run_model options}: the first, those from PHASES - 1 more bench
+    clock phases (phase_steps) and those at +-PPM."""
+    return {"train": {}, **{f"train_phase{k}": {"step_ps": ps, "step_bit": 0} for k, ps in phase_steps(ui_s).items()},
+            "train_ppm_fast": {"ppm": PPM}, "train_ppm_slow": {"ppm": -PPM}}
+
+
+def fitted_codes(corner, run):
+    """The corner's set (a blockruns.CornerSet) fitted at every Cs code that the bench's trainings and its jitter
+    tolerance run reach: the trainings (trainings(); run(name, mode, params, **options) each) on the set, the Cs
+    codes of their traces and, where the first ended in done, the drift set's codes (neighbours of its Cs) fitted
+    where they were interpolated (corner.add), and again until no code is added; then the jtol run, and the same
+    again from the trainings if its trace holds a code that was interpolated. Returns (each round's codes, the
+    jtol run), the jtol run the bench's own. A model run whose trace holds only fitted codes gives what a set with
+    every code fitted gives; the bench checks every run's trace at its end."""
+    names = trainings(float(blockruns.read_params(corner.path)["ui"]))
+    rounds = []
+    for _ in range(blockruns.N_CS):
+        with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
+            jobs = {name: pool.submit(run, f"fitting/{name}", "train", corner.path, **opts)
+                    for name, opts in names.items()}
+            got = {name: job.result() for name, job in jobs.items()}
+        need = set().union(*(model_run.trace_cs(r["trace"]) for r in got.values()))
+        if got["train"]["done"] == 1:
+            need |= set(neighbours(got["train"]["cs"]))
+        rounds.append(sorted(need))
+        missing = sorted(need - set(corner.simulated))
+        if not missing:
+            jtol = run("fitting/jtol", "jtol", corner.path, rj_ui=RJ_UI, jtol_mhz=JTOL_MHZ)
+            missing = sorted(set(model_run.trace_cs(jtol["trace"])) - set(corner.simulated))
+            if not missing:
+                return rounds, jtol
+            rounds.append(f"jtol {missing}")
+        corner.add(missing)
+    raise ModelBenchError(f"the trainings reached interpolated Cs codes in {blockruns.N_CS} rounds: {rounds}")
+
+
 def neighbours(cs):
     """The Cs codes whose front end the drift set takes at the ramp's ends: every code from 0 to one above the
     trained Cs, clipped to 15. A drift run trains at a ramp end from the highest of them (the harness writes it
@@ -365,7 +412,7 @@ def main(argv=None):
     t0 = time.time()
     out = {}
     try:
-        env = None
+        env = corner = None
         # the model's build (Verilator) in a thread beside the block runs; a failed build fails the bench with its
         # reason once the block runs have ended (or failed: then theirs is the reason given)
         def build():
@@ -382,9 +429,11 @@ def main(argv=None):
             else:
                 env = blockruns.environment()
                 details.line("environment: " + ", ".join(f"{k} {v}" for k, v in env.items()))
-                params = Path(blockruns.write_params(env, folder / "blockruns", len_cm=LEN_CM, drift_ends=False,
-                                                     linearity=False, jobs=BLOCK_JOBS))
-                details.line(f"the corner's parameter file from block runs: {params} ({time.time() - t0:.0f} s)")
+                corner = blockruns.corner_set(env, folder / "blockruns", FIRST_CS, len_cm=LEN_CM, linearity=False,
+                                              jobs=BLOCK_JOBS)
+                params = corner.path
+                details.line(f"the corner's parameter file from block runs: {params} ({time.time() - t0:.0f} s), "
+                             f"the front end fitted at Cs {corner.simulated}")
             binary = Path(args.binary) if args.binary else built.result()
         details.line(f"model binary: {binary} ({time.time() - t0:.0f} s)")
         limit = {"binary": binary, "len_cm": LEN_CM, "timeout_us": TRAIN_LIMIT_US}
@@ -392,6 +441,12 @@ def main(argv=None):
         def run(name, mode, on, **opts):
             return model_run.run_model(on, folder / name, mode, **limit, **opts)
 
+        jtol_run = None
+        if corner is not None:
+            rounds, jtol_run = fitted_codes(corner, run)
+            params = corner.path
+            details.line(f"the front end fitted at Cs {corner.simulated} ({time.time() - t0:.0f} s): the Cs codes of "
+                         f"the trainings' traces, round by round, {rounds}")
         train = run("train", "train", params)
         details.run("train", train)
         trained = check_run(train, "train")
@@ -413,7 +468,9 @@ def main(argv=None):
                                  f"{train['cs']})")
             jobs = {"train_fast": pool.submit(run, "train_ppm_fast", "train", params, ppm=PPM),
                     "train_slow": pool.submit(run, "train_ppm_slow", "train", params, ppm=-PPM),
-                    "jtol": pool.submit(run, "jtol", "jtol", params, rj_ui=RJ_UI, jtol_mhz=JTOL_MHZ)}
+                    # the jtol run that fitted_codes made on the same set, or one here (--params)
+                    "jtol": pool.submit(lambda: jtol_run) if jtol_run is not None else
+                    pool.submit(run, "jtol", "jtol", params, rj_ui=RJ_UI, jtol_mhz=JTOL_MHZ)}
             if trained:
                 codes = {name: train[name] for name in ("cs", "alpha", "pii", "pia", "dlev", "dlev_neg")}
                 jobs["codes"] = pool.submit(run, "codes", "codes", params, codes=codes, bits=100_000)
@@ -562,6 +619,14 @@ def main(argv=None):
                      ", ".join(f"{k} {v['cpu_s']:.1f} s" for k, v in runs_cpu if "cpu_s" in v) +
                      f"; in all {sum(v.get('cpu_s', 0.0) for _, v in runs_cpu):.1f} s")
 
+        if corner is not None:
+            strays = {k: sorted(set(model_run.trace_cs(v["trace"])) - set(corner.simulated))
+                      for k, v in runs_cpu if v.get("trace")}
+            strays = {k: v for k, v in strays.items() if v}
+            if strays:
+                raise ModelBenchError("model runs reached Cs codes whose front end was interpolated, not fitted: " +
+                                      ", ".join(f"{k} {v}" for k, v in strays.items()))
+            details.line(f"every model run's trace holds only Cs codes whose front end was fitted ({corner.simulated})")
         summary = {"params": str(params), "trained": {"train": trained, "jtol": jtol["done"] == 1}}
         if "codes" in results:
             eye = results["codes"]

@@ -17,19 +17,22 @@ outputs 2). The interpolator's code path starts holding the deck's first code. N
 interpolators (xpiq, xpia), whose clock pins in the slice hang on the same bench clocks (only their route wire is
 here), the phase-1 and phase-3 latches and the demux cells.
 
-The code changes, each deck a continuous code path of at most 8 changes 5 periods or more apart on the grid and 6.3
+The code changes, each deck a continuous code path of at most 16 changes 5 periods or more apart on the grid and 6.3
 or more on the scans (from a change's last bit: consecutive changes overlap, each counted before the next can move
-an edge), at most PARALLEL ngspice runs at once (a quarter of the machine's cores):
+an edge), at most PARALLEL ngspice runs at once (as many as the machine's cores):
 - the grid: for each pair (16, 15), (32, 31), (48, 47), (0, 63) (each across a quadrant boundary) and (8, 7)
   (inside a quadrant), at each of 8 instants k T/8 across the period T, the step down and then the step back up at
-  the same instant; 80 changes in ten decks;
+  the same instant; 80 changes in five decks;
 - the window scan: first a probe deck for each old code of the scans reads, with the code held, the rising crossing
   of the clock of the sampler that takes the code pins (pi_slice's cre); then 32 -> 31 and 31 -> 32 (every bit
-  changes) at each offset from -24 to -4 ps, 1 ps apart, from that crossing of the old code: the bits together
-  (down and up at each offset), and in two groups 400 ps apart (the spread of the code outputs that the logic's
-  constraints allow), the group named first at the offset: the unit bits c0..c3 before the quadrant bits c4 c5, the
-  quadrant bits first, c0..c2 before c3..c5, and c3..c5 first (one step at each offset, down and up by turns); 126
-  changes in 16 decks;
+  changes) at each offset from -24 to -4 ps, 1 ps apart, from that crossing of the old code, the bits together
+  (down and up at each offset; 42 changes in three decks); then, with the fine part's span (below) from those
+  steps, 32 <> 31 in two groups 400 ps apart (the spread of the code outputs that the logic's constraints allow),
+  the group named first at the offset: the unit bits c0..c3 before the quadrant bits c4 c5, the quadrant bits
+  first, c0..c2 before c3..c5, and c3..c5 first, each at offsets 0.5 ps apart from 1 ps before that span to 1 ps
+  after it (one step at each offset, down and up by turns; a deck a group). Outside the span the sampler takes the
+  first group's bits cleanly at its first crossing and the second group's two crossings later, the same samples at
+  every offset there;
 - its fine part: 16 <> 15, 32 <> 31, 48 <> 47 and 0 <> 63, down and up, 0.25 ps apart across the sampler's window:
   from the last 1 ps offset up to which the sampler's first sample after the steps of the bits together
   is the new code (both directions) to the first from which it is the old one; 8 changes an offset; where a pair's
@@ -52,8 +55,8 @@ the prefix fine_ for the fine part alone:
   new one of the change (mixed_periods_a, mixed_periods_b: each register's; mixed_changes: the changes with any);
 - sampler_mixed: the sampler's samples that were neither, at the changes whose bits move together (a scan that
   reaches the sampler's window shows some; they reach no integrator);
-and fine_from_ps, fine_to_ps: the fine part's span over every pair; sampler_phase_<code>_ps: the probes' crossings,
-modulo the period. The table of every change and output is written to pi_change_changes.txt in the run folder.
+and fine_from_ps, fine_to_ps: the fine part's span over every pair; groups_from_ps, groups_to_ps: the groups'
+offsets; sampler_phase_<code>_ps: the probes' crossings, modulo the period. The table of every change and output is written to pi_change_changes.txt in the run folder.
 Exits non-zero when any simulation or reading fails, or when a pair's sampler is still not clean at an end of its
 span after 2 ps more (its window would reach past the scan).
 """
@@ -65,8 +68,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from stabaud import pi_decks, pi_change, signoff_env  # noqa: E402
 
-# ngspice runs at once: a quarter of the machine's cores, as pi_lin has them.
-PARALLEL = signoff_env.share(0.25)
+# ngspice runs at once: as many as the machine has cores, as pi_lin has them.
+PARALLEL = signoff_env.share(1.0)
 TABLE = "pi_change_changes.txt"
 
 
@@ -122,6 +125,9 @@ def main():
             offsets = pi_change.fine_offsets(samples)
             fine = pi_change.fine_chunks(offsets)
             fine_jobs = [submit(pool, f"pi_change_fine_{n}", chunk, phases) for n, chunk in enumerate(fine)]
+            # the groups across the same span, and a margin beyond it
+            groups = pi_change.group_chunks(offsets)
+            group_jobs = [submit(pool, f"pi_change_groups_{n}", chunk, phases) for n, chunk in enumerate(groups)]
 
             def collect(decks, jobs, deck_phases):
                 results, reads = [], []
@@ -147,13 +153,15 @@ def main():
                         for n, chunk in enumerate(more)]
                 results, reads = collect(more, jobs, phases)
                 fine, fine_results, fine_reads = fine + more, fine_results + results, fine_reads + reads
-            sets = {"grid": collect(grid, grid_jobs, None), "window": collect(window, window_jobs, phases),
+            sets = {"grid": collect(grid, grid_jobs, None),
+                    "window": collect(window + groups, window_jobs + group_jobs, phases),
                     "fine": (fine_results, fine_reads)}
         figures = {name: (pi_change.figures(results), pi_change.read_figures(reads))
                    for name, (results, reads) in sets.items()}
         scan = sets["window"][0] + sets["fine"][0], sets["window"][1] + sets["fine"][1]
         figures["scan"] = pi_change.figures(scan[0]), pi_change.read_figures(scan[1])
         spans = pi_change.fine_ends(fine_reads)
+        group_span = pi_change.group_offsets(offsets)
     except (pi_decks.BenchError, ValueError, OSError) as error:
         print(f"pi_change: {error}", file=sys.stderr)
         return 1
@@ -163,6 +171,7 @@ def main():
         handle.write(f"fine scan, {pi_change.FINE_STEP_PS} ps apart: "
                      + ", ".join(f"{a}<>{b} {lo:+.2f} to {hi:+.2f} ps"
                                  for (a, b), (lo, hi, _, _) in spans.items()) + "\n")
+        handle.write(f"groups, {pi_change.GROUP_STEP_PS} ps apart: {group_span[0]:+.2f} to {group_span[-1]:+.2f} ps\n")
         handle.write("set change instant group output step_ps measured expected count_diff period_error_ps "
                      "spread_ps mixed_a mixed_b sampler_first sampler_mixed\n")
         for name, (results, reads) in sets.items():
@@ -178,6 +187,8 @@ def main():
     print_figures(*figures["fine"], "fine_", ps)
     print(f"fine_from_ps = {min(lo for lo, _, _, _ in spans.values()):.2f}")
     print(f"fine_to_ps = {max(hi for _, hi, _, _ in spans.values()):.2f}")
+    print(f"groups_from_ps = {group_span[0]:.2f}")
+    print(f"groups_to_ps = {group_span[-1]:.2f}")
     for code, phase in phases.items():
         print(f"sampler_phase_{code}_ps = {phase * ps:.2f}")
     return 0

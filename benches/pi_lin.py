@@ -34,24 +34,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from stabaud import pi_measure, signoff_env  # noqa: E402
 
-# The decks, runner and readings are the library's (python/stabaud/pi_decks.py, which the block runs build on);
-# the names are this module's too, for a script that loads the bench (python/stabaud/budget.py).
+# The decks, runner and readings are the library's (python/stabaud/pi_decks.py, which the block runs build on); the
+# names are this module's too, for a script that loads the bench (python/stabaud/budget.py).
 from stabaud.pi_decks import (CLK_ON_CK0, CODES, DONE, EDGE, FAILURE, LATCH_PORTS, LATCHES,  # noqa: E402,F401
                               MEASURE_CYCLES, R_CODE, R_SOURCE, SETTLE_CYCLES, STEP_PS, BenchError, code_deck,
                               corner_params, delay_of, edges_of, netlist_text, pin_capacitance, pin_deck, read, run,
                               subckt_ports)
 
-# ngspice runs at once: a quarter of the machine's cores, 2 of 8 as the bench had them before the count came from
-# the machine. In sign-off the bench runs beside the others, each in a slot of its own (`signoff run -j N`), so it
-# takes a small share; on 2 cores it runs one deck at a time.
-PARALLEL = signoff_env.share(0.25)
-# ps, the largest step of the 64 code decks (the pin and check decks run at STEP_PS, 1 ps). 2 ps was tried and not
-# taken: `signoff sim signoff/stabaud.toml pi_lin --corner C` at tt, ss and ff on the schematics, at 1 ps and with
-# this set to 2 (2026-12-20, the tree of 950927f), reversals 0 in all six, but step_max_ps and inl_ps not the same
-# to the printed digits at any corner: tt 4.6638 / 0.5799 ps at 1 ps against 4.7091 / 0.5907 at 2 ps, ss 4.1919 /
-# 1.2294 against 4.1957 / 1.2286, ff 5.5691 / 0.9698 against 5.5877 / 0.9775 (Design failures, section The
-# interpolator bench's step). The rows judge the 1 ps figures.
-CODE_STEP_PS = 1
+# ngspice runs at once: as many as the machine has cores (8 of 8; on 2 cores, 2). In sign-off every run of the spec
+# check starts at once (signoff run -j 32), so the machine runs some eighty processes on its cores, and a count above
+# them costs nothing there: eight copies of the interpolator's code deck at once took 3.0 s of wall a deck, sixteen
+# 2.4 s and thirty-two 2.5 s (14.5 s alone; this machine, 2026-12-24). Where the bench runs alone (a planted fault's
+# run, the spec check's last minutes) it then takes the whole machine.
+PARALLEL = signoff_env.share(1.0)
+# ps, the largest step of the 64 code decks (the pin and check decks run at STEP_PS, 1 ps), as the block runs sweep
+# them (blockruns.PI_STEP_PS). 1 ps was kept on 2026-12-20, when 2 ps moved step_max_ps and inl_ps in their printed
+# digits (tt 4.6638 / 0.5799 ps at 1 ps against 4.7091 / 0.5907 at 2 ps; Design failures, section The interpolator
+# bench's step), and set to 2 ps for CI's cost (Design failures, section CI past its limit): on the circuit of
+# 7a84a5c at ss and ff, this bench at 2 ps (2026-12-24, on the header and netlists of the clean-clone CI run of
+# 7a84a5c) against that run's 1 ps: reversals 0 and 0, step_max_ps 4.1679 / 6.0705 against 4.1596 / 6.0816,
+# inl_ps 1.4289 / 1.1346 against 1.4236 / 1.1404, step_min_ps 1.2746 / 2.8308 against 1.2802 / 2.8491: within
+# 0.02 ps, against rows of 9 and 10 ps and 0 reversals; the code decks' CPU about halves.
+CODE_STEP_PS = 2
 
 
 def main():

@@ -46,7 +46,7 @@ shared between benches. The runs, at most `jobs` ngspice processes at once, one 
 - interpolator delays: the interpolator linearity bench's decks (python/stabaud/pi_decks.py, which
   benches/pi_lin.py runs: pi_slice, a clkbuf on each output with the latch clock pins of the slice as
   capacitors, measured by its pin deck) at every code at the corner; the delay to ck180 is read from the same
-  runs. The code decks run at a largest step of PI_STEP_PS (2 ps; pi_lin's rows at 1 ps).
+  runs. The code decks run at a largest step of PI_STEP_PS (2 ps, as pi_lin's).
 - latch sampling instant and aperture (latch_tsample, latch_aperture): the same bench's check deck at code 0
   (five real dt_latch on the two buffer outputs, as in the slice) with each latch's input a step from
   -10 mV + d to +10 mV + d at a time tau from its clk rising crossing, refp = refn (runs latch_<tag>_r*); the
@@ -112,12 +112,12 @@ from stabaud.block_decks import finite as _finite, rewrite as _rewrite  # noqa: 
 ROOT = Path(__file__).resolve().parents[2]
 CHANNEL = ROOT / "benches" / "channel.spice"
 
-# ngspice runs at once, one thread each. In the clean-clone CI run of 7c190de, with 2, a bench's block runs took
-# 20 to 25 minutes of wall time at the start of sign-off (eight benches at once, 1.9 times the CPU time of their
-# runs) and 15.6 minutes in the planted-fault check, where the machine's other cores were idle (1,838 s of ngspice
-# CPU): half the machine's cores (4 of 8) lets a bench that runs alone use half the machine, at the same CPU cost
-# where the benches crowd it; on 2 cores, one run at a time.
-JOBS = signoff_env.share(0.5)
+# ngspice runs at once, one thread each: as many as the machine has cores (8 of 8; on 2 cores, 2). In sign-off
+# every run of the spec check starts at once (signoff run -j 32), so the machine runs some eighty processes on
+# its cores, and a count above them costs nothing there: eight copies of the interpolator's code deck at once took
+# 3.0 s of wall a deck, sixteen 2.4 s and thirty-two 2.5 s (14.5 s alone; this machine, 2026-12-24). Where the bench
+# runs alone (a planted fault's run, the spec check's last minutes) it then takes the whole machine.
+JOBS = signoff_env.share(1.0)
 
 N_CS = 16
 PI_CODES = 64
@@ -1400,7 +1400,7 @@ def pi_pin_deck(pi_lin, tag, header, netlist, period, ports):
 
 def pi_code_deck(pi_lin, tag, code, header, netlist, period, pins):
     """pi_lin's code deck, its vectors written to a file of this run's own, with v(ck180) added last, at a
-    largest step of PI_STEP_PS (pi_lin's own is 1 ps)."""
+    largest step of PI_STEP_PS (pi_lin's too)."""
     text = pi_lin.code_deck(code, header, netlist, period, pins=pins, step_ps=PI_STEP_PS)
     vectors = "v(cki_p) v(ck0) v(pio_p) v(pio_n) i(vpi)"
     return _rewrite(text, f"wrdata code{code}.txt {vectors}",
@@ -1718,14 +1718,54 @@ def write_params(env, folder, len_cm=20.0, jobs=JOBS, cs_step=1, pi_end_step=PI_
     for name, flag in (("drift_ends", drift_ends), ("linearity", linearity)):
         if not isinstance(flag, bool):
             raise BlockRunError(f"{name} {flag!r}: True or False")
-    corner = _write_corner(env, folder, len_cm, jobs, cs_step, linearity)
+    cs_codes = sorted(set(range(0, N_CS, int(cs_step))) | {N_CS - 1})
+    corner = _write_corner(env, folder, len_cm, jobs, cs_codes, cs_codes, linearity).path
     if not drift_ends:
         return corner
     return write_drift_params(env, folder, corner, jobs=jobs, pi_end_step=pi_end_step)
 
 
-def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
-    cs_codes = sorted(set(range(0, N_CS, int(cs_step))) | {N_CS - 1})
+class CornerSet:
+    """The corner's parameter file of corner_set: path, its file; simulated, the Cs codes whose front end was fitted
+    (the others interpolated linearly between them); add(codes): fit those of `codes` not yet fitted, write the
+    file again with them, and return its path."""
+
+    def __init__(self, path, simulated, add):
+        self.path, self.simulated, self._add = path, simulated, add
+
+    def add(self, codes):
+        self.path, self.simulated = self._add(codes)
+        return self.path
+
+
+def corner_set(env, folder, cs_codes, len_cm=20.0, jobs=JOBS, linearity=True):
+    """Every block run at the corner of env in `folder`, as write_params(drift_ends=False), but the front end's fit
+    only at `cs_codes` (a list of Cs codes; 0, 15 and MOD_CS are always fitted) and its noise at every code: a
+    CornerSet, whose add(codes) fits more codes on the same runs' clock load modulation and writes the file again.
+    The file's comment lines and the details name the codes fitted. A model run whose trace shows only fitted
+    codes gives what it would give on a set with every code fitted, as nothing it computes reads another code's
+    front end."""
+    env = check_env(env)
+    _check_jobs(jobs)
+    codes = _cs_list(cs_codes)
+    if not isinstance(linearity, bool):
+        raise BlockRunError(f"linearity {linearity!r}: True or False")
+    # the held-out check compares the model at CHECK_CS with a run there: that code is fitted when it is run
+    fitted = set(codes) | {0, N_CS - 1} | ({CHECK_CS} if linearity else set())
+    return _write_corner(env, Path(folder).resolve(), len_cm, jobs, sorted(fitted), list(range(N_CS)), linearity)
+
+
+def _cs_list(codes):
+    try:
+        out = [c for c in codes]
+    except TypeError:
+        raise BlockRunError(f"Cs codes {codes!r}: not a list of codes") from None
+    if not out or any(isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= c < N_CS for c in out):
+        raise BlockRunError(f"Cs codes {codes!r}: not a list of codes 0..{N_CS - 1}")
+    return [int(c) for c in out]
+
+
+def _write_corner(env, folder, len_cm, jobs, cs_codes, noise_codes, linearity):
     try:
         len_cm = float(len_cm)
     except (TypeError, ValueError):
@@ -1750,16 +1790,16 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
             mod_jobs = [pool.submit(run_modulation, runs, parts, env, k, plan, len_cm) for k in range(len(MOD_DELAYS))]
             check_job = pool.submit(run_check, runs, parts, env, plan, len_cm) if linearity else None
             window_job = pool.submit(window_pulse, runs, parts, env, plan.pulse_n, len_cm)
-            noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in cs_codes}
+            noise_jobs = {cs: pool.submit(run_noise, runs, parts, env, cs, len_cm) for cs in noise_codes}
             offset_job = pool.submit(run_latch_offsets, runs, env)
             thr_job = pool.submit(threshold_table, runs, env, dac_job, thr_lines)
             sigma_job = pool.submit(run_sigma, runs, env, pi_lin)
             mod_runs = [fit_jobs[MOD_CS].result()] + [job.result() for job in mod_jobs]
             mod = modulation_of(mod_runs, plan, period)
             _modulation_details(mod, mod_runs, plan, period, details)
-            fronts = _fronts_of(fit_jobs, lambda run: lambda t: 1 + fe.modulation_at(mod.coef, t - run.cross, period),
-                                plan, fit_codes, ui, len_cm, details)
-            noise = _noise_of(noise_jobs, cs_codes, details)
+            factor = lambda run: lambda t: 1 + fe.modulation_at(mod.coef, t - run.cross, period)  # noqa: E731
+            fronts = _fronts_of(fit_jobs, factor, plan, fit_codes, ui, len_cm, details)
+            noise = _noise_of(noise_jobs, noise_codes, details)
             alpha_fit, dlev_fit = _dac_details(dac_job, details)
             thr_ref, thr = thr_job.result()
             details.extend(thr_lines)
@@ -1778,12 +1818,6 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
     except BaseException:
         runs.abort.set()
         raise
-    if len(fit_codes) < N_CS:
-        details.append(f"Cs codes simulated: front end {fit_codes}, noise {cs_codes}; the others' pulses, products, "
-                       "window centres, xdc and noise interpolated linearly")
-    front = {key: interpolate_codes({cs: f[key] for cs, f in fronts.items()}) for key in ("pulse", "xdc", "t0", "g")}
-    noise = [float(v) for v in interpolate_codes(noise)]
-
     _, raw_p, raw_n = result[0]
     delay_p = pi_measure.unwrap_delays(raw_p, period)
     delay_n = pair_delay(delay_p, raw_n, period)
@@ -1794,62 +1828,94 @@ def _write_corner(env, folder, len_cm, jobs, cs_step, linearity):
     # the sampling instant at +-alpha (LATCH_ALPHA_CODE), as the DFE's latches run; the window at a zero threshold
     tsample, width, zero = _latch_details("nominal", result, details)
     alpha_v = result[3]
-
-    written, written_dt = written_pulses(dict(enumerate(front["pulse"])), len_cm, ui, check=False)
-    if written_dt != PULSE_DT:
-        details.append(f"pulses written every {written_dt * 1e12:g} ps (one 1 ps sample in "
-                       f"{round(written_dt / PULSE_DT)} at {len_cm:g} cm), {len(written[0])} samples each")
-    shape = front_shape(ui, written_dt)
-    values = {
-        "ui": ui, "vdd": vdd, "len_cm": len_cm, "pulse_dt": written_dt, "pulse_n": len(written[0]),
-        **{f"pulse_cs{cs}": written[cs] for cs in range(N_CS)},
-        "xdc_cs": [float(v) for v in front["xdc"]], "noise_rms_cs": noise,
-        # python/stabaud/sigma_runs.py: kT/C over the first stage's gain; the clock path's noise over its slopes
-        "latch_noise": latch_noise, "clock_jitter": clock_jitter,
-        "fe_win": fe.WIN, "vt_masks": fe.masks(), "vt_nu": shape["nu"], "vt_t0_cs": [float(v) for v in front["t0"]],
-        **{f"vt_cs{cs}": np.asarray(front["g"][cs]).ravel() for cs in range(N_CS)},
-        "clk_mod": fe.share_samples(fe.latch_share(mod.coef), written_dt, shape["mod"], period),
-        "clock_delay": lane_clock_delay(), "cki_cross": sources.CLOCK_EDGE / 2,
-        "pi_delay_p": delay_p, "pi_delay_n": delay_n,
-        "latch_tsample": tsample, "latch_aperture": width,
-        # ASAP7 has no mismatch models: each model latch takes the measured offset of a dt_latch on a fixed seed
-        # (run_latch_offsets, LATCH_OFFSET_SEEDS), the sign model/dt_latch_m.sv gives it
-        "latch_offset": latch_offsets,
-        "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0], "latch_thr_ref": thr_ref, "latch_thr": thr,
-    }
-    check = _check(check_run, values, period, details)
+    noise = [float(v) for v in interpolate_codes(noise)]
+    if len(noise_codes) < N_CS:
+        details.append(f"Cs codes simulated for the noise: {noise_codes}; the others' noise interpolated linearly")
     _front_end_walls(runs, details)
     _spent(runs, wall0, cpu0, jobs, details)
-    comments = [
-        f"Stabaud model parameters at corner {env['corner']} ({env['process']}, {vdd:g} V, {env['temp']:g} C, "
-        f"wscale {env['wscale']:g}), channel {len_cm:g} cm.",
-        NO_DRIFT_ENDS_NOTE,
-        "Generated by python/stabaud/blockruns.py (write_params) from ngspice runs of the blocks on transistors;",
-        "do not edit by hand. Items, units and order: interface C of the model (name count values, SI units).",
-        f"front end: a least-squares fit of one de Bruijn cycle of order {plan.order} of the front end with nine "
-        f"latch loads at "
-        f"each Cs code ({fe.FIT_STEP * 1e12:g} ps phases): xdc, the pulse (taps, {written_dt * 1e12:g} ps samples "
-        f"from the bit's launch) and the {len(fe.masks())} odd products of bits n*-{fe.WIN}..n*+{fe.WIN} around "
-        f"vt_t0_cs, on the slicer input divided by the runs' clock load modulation (clk_mod: one latch's share, "
-        f"from runs at Cs {MOD_CS} with the bench clocks at {len(MOD_DELAYS) + 1} instants); noise integrated "
-        f"{NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
-        f"latch_tsample: the latch's flip at +-alpha code {LATCH_ALPHA_CODE} ({alpha_v * 1e3:.2f} mV); at a zero "
-        f"threshold its instant is {zero * 1e12:.3f} ps; latch_aperture at a zero threshold.",
-        f"latch_offset: dt_latch's mismatch offset on seeds {LATCH_OFFSET_SEEDS[0]} to "
-        f"{LATCH_OFFSET_SEEDS[-1]} (h0 l0 h1 l1 h2 l2 h3 l3 adaptive; python/stabaud/latch_offset.py)." +
-        ("" if len(fit_codes) == N_CS else f" Cs codes simulated {fit_codes}, the others interpolated."),
-        f"latch_thr: a plain dt_latch's flip with refp and refn at the alpha DAC's outputs at codes "
-        f"{' '.join(map(str, THR_CODES))} (latch_thr_ref: their difference, the first 0).",
-        (f"held-out check at cs {CHECK_CS}: a PRBS7 run with the clocks {CHECK_DELAY * period * 1e12:g} ps later, "
-         f"against the model's front end: error rms {check['rms'] * 1e3:.3f} mV, max {check['max'] * 1e3:.3f} mV "
-         f"(at the window's centre {check['rms_at'] * 1e3:.3f}, {check['max_at'] * 1e3:.3f} mV)."
-         if check is not None else f"held-out check at cs {CHECK_CS}: not run."),
-    ]
     path = folder / f"model_params_{env['corner']}.txt"
-    path.write_text(format_params(values, comments))
-    (folder / "blockruns_details.txt").write_text("\n".join(comments + [""] + details) + "\n")
-    read_params(path)
-    return path
+    first = []      # the first writing's lines of the details: the held-out check's
+
+    def write():
+        codes = sorted(fronts)
+        lines = [] if len(codes) == N_CS else [
+            f"Cs codes simulated for the front end: {codes}; the others' pulses, products, window centres and xdc "
+            "interpolated linearly"]
+        front = {key: interpolate_codes({cs: f[key] for cs, f in fronts.items()})
+                 for key in ("pulse", "xdc", "t0", "g")}
+        written, written_dt = written_pulses(dict(enumerate(front["pulse"])), len_cm, ui, check=False)
+        if written_dt != PULSE_DT:
+            lines.append(f"pulses written every {written_dt * 1e12:g} ps (one 1 ps sample in "
+                         f"{round(written_dt / PULSE_DT)} at {len_cm:g} cm), {len(written[0])} samples each")
+        shape = front_shape(ui, written_dt)
+        values = {
+            "ui": ui, "vdd": vdd, "len_cm": len_cm, "pulse_dt": written_dt, "pulse_n": len(written[0]),
+            **{f"pulse_cs{cs}": written[cs] for cs in range(N_CS)},
+            "xdc_cs": [float(v) for v in front["xdc"]], "noise_rms_cs": noise,
+            # python/stabaud/sigma_runs.py: kT/C over the first stage's gain; the clock path's noise over its slopes
+            "latch_noise": latch_noise, "clock_jitter": clock_jitter,
+            "fe_win": fe.WIN, "vt_masks": fe.masks(), "vt_nu": shape["nu"],
+            "vt_t0_cs": [float(v) for v in front["t0"]],
+            **{f"vt_cs{cs}": np.asarray(front["g"][cs]).ravel() for cs in range(N_CS)},
+            "clk_mod": fe.share_samples(fe.latch_share(mod.coef), written_dt, shape["mod"], period),
+            "clock_delay": lane_clock_delay(), "cki_cross": sources.CLOCK_EDGE / 2,
+            "pi_delay_p": delay_p, "pi_delay_n": delay_n,
+            "latch_tsample": tsample, "latch_aperture": width,
+            # ASAP7 has no mismatch models: each model latch takes the measured offset of a dt_latch on a fixed seed
+            # (run_latch_offsets, LATCH_OFFSET_SEEDS), the sign model/dt_latch_m.sv gives it
+            "latch_offset": latch_offsets,
+            "dac_step": alpha_fit[0], "dlev_step": dlev_fit[0], "latch_thr_ref": thr_ref, "latch_thr": thr,
+        }
+        if not first:
+            first.append(_check(check_run, values, period, details))
+        check = first[0]
+        comments = [
+            f"Stabaud model parameters at corner {env['corner']} ({env['process']}, {vdd:g} V, {env['temp']:g} C, "
+            f"wscale {env['wscale']:g}), channel {len_cm:g} cm.",
+            NO_DRIFT_ENDS_NOTE,
+            "Generated by python/stabaud/blockruns.py (write_params) from ngspice runs of the blocks on transistors;",
+            "do not edit by hand. Items, units and order: interface C of the model (name count values, SI units).",
+            f"front end: a least-squares fit of one de Bruijn cycle of order {plan.order} of the front end with nine "
+            f"latch loads at "
+            f"each Cs code ({fe.FIT_STEP * 1e12:g} ps phases): xdc, the pulse (taps, {written_dt * 1e12:g} ps samples "
+            f"from the bit's launch) and the {len(fe.masks())} odd products of bits n*-{fe.WIN}..n*+{fe.WIN} around "
+            f"vt_t0_cs, on the slicer input divided by the runs' clock load modulation (clk_mod: one latch's share, "
+            f"from runs at Cs {MOD_CS} with the bench clocks at {len(MOD_DELAYS) + 1} instants); noise integrated "
+            f"{NOISE_BAND[0]:.3g} Hz to 3 x the baud rate.",
+            f"latch_tsample: the latch's flip at +-alpha code {LATCH_ALPHA_CODE} ({alpha_v * 1e3:.2f} mV); at a zero "
+            f"threshold its instant is {zero * 1e12:.3f} ps; latch_aperture at a zero threshold.",
+            f"latch_offset: dt_latch's mismatch offset on seeds {LATCH_OFFSET_SEEDS[0]} to "
+            f"{LATCH_OFFSET_SEEDS[-1]} (h0 l0 h1 l1 h2 l2 h3 l3 adaptive; python/stabaud/latch_offset.py)." +
+            ("" if len(codes) == N_CS else f" Cs codes simulated {codes}, the others interpolated."),
+            f"latch_thr: a plain dt_latch's flip with refp and refn at the alpha DAC's outputs at codes "
+            f"{' '.join(map(str, THR_CODES))} (latch_thr_ref: their difference, the first 0).",
+            (f"held-out check at cs {CHECK_CS}: a PRBS7 run with the clocks {CHECK_DELAY * period * 1e12:g} ps "
+             f"later, against the model's front end: error rms {check['rms'] * 1e3:.3f} mV, max "
+             f"{check['max'] * 1e3:.3f} mV (at the window's centre {check['rms_at'] * 1e3:.3f}, "
+             f"{check['max_at'] * 1e3:.3f} mV)." if check is not None
+             else f"held-out check at cs {CHECK_CS}: not run."),
+        ]
+        path.write_text(format_params(values, comments))
+        (folder / "blockruns_details.txt").write_text("\n".join(comments + [""] + details + lines) + "\n")
+        read_params(path)
+        return path, codes
+
+    def add(more):
+        more = sorted(set(_cs_list(more)) - set(fronts))
+        if more:
+            wall, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+            again = Runs(folder, jobs)
+            with concurrent.futures.ThreadPoolExecutor(64) as pool:
+                jobs_of = {cs: pool.submit(run_fit, again, parts, env, cs, plan, len_cm) for cs in more}
+                try:
+                    fronts.update(_fronts_of(jobs_of, factor, plan, more, ui, len_cm, details, tag="added"))
+                except BaseException:
+                    again.abort.set()
+                    raise
+            _spent(again, wall, cpu, jobs, details)
+        return write()
+
+    return CornerSet(*write(), add)
 
 
 def _modulation_details(mod, mod_runs, plan, period, details):

@@ -27,7 +27,7 @@
     train_and_eye(params_path, folder, bits=100000, **options) -> (train figures, codes figures)
         Training, then mode codes at the trained codes (the codes the logic found and the model's eye there).
 
-    read_trace(path) -> the trace file's rows.
+    read_trace(path) -> the trace file's rows; trace_cs(path): the Cs codes in them.
 
     read_frontend(path) -> {"header", "t", "x"}: mode frontend's file (numpy arrays, s and V).
 
@@ -736,6 +736,12 @@ def read_trace(path):
     if not rows:
         raise ModelRunError(f"trace {path}: no rows")
     return rows
+
+
+def trace_cs(path):
+    """The Cs codes in a trace file's rows (read_trace), sorted: every code the run held, as the trace has a line at
+    every change of a code."""
+    return sorted({row[1] for row in read_trace(path)})
 
 
 # ------------------------------------------------------------------------------------------------ command line

@@ -9,9 +9,10 @@ first LEAD periods after the start; at most PER_DECK changes a deck:
   after the bench clocks' start) and then the step back up b -> a at the same instant;
 - the window scan: WINDOW_PAIR (every bit changes) stepped at each offset of SPAN_PS, 1 ps apart, from the rising
   mid-supply crossing of SAMPLER_CLOCK, the clock of the sampler that takes the code pins (read with the old code
-  held: probe_deck, sampler_phase); the bits together (down and back up at each offset), then in the two groups of
-  each other entry of GROUPS, the group named first at the instant and the other SKEW after it (one step at each
-  offset, down and up by turns along the code path);
+  held: probe_deck, sampler_phase), the bits together (down and back up at each offset); then, once those steps
+  have given the fine scan's span, WINDOW_PAIR with its bits in the two groups of each other entry of GROUPS, the
+  group named first at the instant and the other SKEW after it, at group_offsets: GROUP_STEP_PS apart across that
+  span and GROUP_MARGIN_PS beyond each end (one code path a group, one step at each offset, down and up by turns);
 - the fine scan: every pair of FINE_PAIRS (each quadrant boundary), down and up, at FINE_STEP_PS steps across the
   sampler's window, the offsets fine_offsets gives from the window scan's steps of the bits together: from the
   last offset up to which the sampler's first sample after the change is the new code in both directions to the
@@ -48,7 +49,8 @@ comes from it, and E's mixed samples at the changes whose bits move together sho
 At a scan's change E's clock must cross within CLOCK_SLACK of the old code's phase.
 
     changes(), chunks(): the grid's code changes, and the changes of each deck
-    window_changes(), window_chunks(): the window scan's
+    window_changes(), window_chunks(): the window scan's steps of the bits together
+    group_offsets(offsets), group_changes(offsets), group_chunks(offsets): its groups' offsets, changes and decks
     fine_offsets(samples), fine_changes(offsets), fine_chunks(offsets): the fine scan's span, changes and decks;
         fine_ends(reads), fine_extension(reads): each pair's ends, and the decks that carry a span past them
     change_times(chunk, period, phases=None): the instant of each change of a deck (phases: the sampler clock's
@@ -135,6 +137,13 @@ FINE_PAIRS = ((16, 15), (32, 31), (48, 47), (0, 63))
 FINE_STEP_PS = 0.25
 FINE_EXTEND = 4        # offsets a round past a pair's end where the sampler's first sample is not clean (1 ps)
 FINE_ROUNDS = 2        # such rounds at most
+# The groups (the code bits in two groups SKEW apart) across the sampler's window: GROUP_STEP_PS apart from
+# GROUP_MARGIN_PS before the fine scan's span to GROUP_MARGIN_PS after it. Away from that window the sampler takes
+# every bit cleanly, the first group's crossing on its first sample and the second's two samples later, so each
+# offset there runs the same samples in the same periods (the window scan's steps of the bits together, 1 ps apart
+# from -24 to -4 ps, show the first sample clean outside the span at every corner).
+GROUP_STEP_PS = 0.5
+GROUP_MARGIN_PS = 1.0
 PROBE_PERIODS = 5      # a probe deck's length; its last two crossings give the phase
 # The cells' ports in the order of their X lines here and in circuits/rx_slice.spice.
 PORTS = {
@@ -174,17 +183,36 @@ def changes():
 
 
 def window_changes():
-    """The window scan's code changes in the order they are simulated, on one code path from WINDOW_PAIR[0]: the
-    bits together down and up at each offset, then each group at each offset once, down and up by turns."""
+    """The window scan's steps of the bits together in the order they are simulated, on one code path from
+    WINDOW_PAIR[0]: down and back up at each offset of SPAN_PS."""
     a, b = WINDOW_PAIR
-    every, code = [], a
+    return [Change(*step, x) for x in SPAN_PS for step in ((a, b), (b, a))]
+
+
+def group_offsets(offsets):
+    """ps: the groups' offsets, GROUP_STEP_PS apart from GROUP_MARGIN_PS before the fine span's first offset to
+    GROUP_MARGIN_PS after its last (offsets: fine_offsets's)."""
+    if len(offsets) < 2 or not all(math.isfinite(x) for x in offsets) or offsets[-1] <= offsets[0]:
+        raise PiChangeError(f"the fine span {offsets!r} has no two offsets in order")
+    lo, hi = offsets[0] - GROUP_MARGIN_PS, offsets[-1] + GROUP_MARGIN_PS
+    return [lo + k * GROUP_STEP_PS for k in range(int(math.ceil((hi - lo) / GROUP_STEP_PS - 1e-9)) + 1)]
+
+
+def group_changes(offsets):
+    """The groups' changes: for each group of GROUPS but the bits together, one code path from WINDOW_PAIR[0] with
+    one step at each of group_offsets(offsets), down and up by turns."""
+    a, b = WINDOW_PAIR
+    paths = []
     for group in GROUPS:
-        for x in SPAN_PS:
-            for _ in range(2 if group == "together" else 1):
-                new = b if code == a else a
-                every.append(Change(code, new, x, group))
-                code = new
-    return every
+        if group == "together":
+            continue
+        path, code = [], a
+        for x in group_offsets(offsets):
+            new = b if code == a else a
+            path.append(Change(code, new, x, group))
+            code = new
+        paths.append(path)
+    return paths
 
 
 def _chunks(every):
@@ -259,14 +287,24 @@ def fine_extension(reads):
     return decks
 
 
-def fine_chunks(offsets):
-    """The fine scan's decks: each pair's code path cut into the fewest decks of PER_DECK or fewer, of equal size."""
+def _equal_decks(paths):
+    """Each code path cut into the fewest decks of PER_DECK or fewer changes, of equal size."""
     decks = []
-    for path in fine_changes(offsets):
+    for path in paths:
         n = math.ceil(len(path) / PER_DECK)
         size = math.ceil(len(path) / n)
         decks += [path[i:i + size] for i in range(0, len(path), size)]
     return decks
+
+
+def fine_chunks(offsets):
+    """The fine scan's decks: each pair's code path cut into the fewest decks of PER_DECK or fewer, of equal size."""
+    return _equal_decks(fine_changes(offsets))
+
+
+def group_chunks(offsets):
+    """The groups' decks, as fine_chunks cuts its paths."""
+    return _equal_decks(group_changes(offsets))
 
 
 def change_times(chunk, period, phases=None):

@@ -874,6 +874,47 @@ def test_write_drift_params_refuses_bad_codes_or_a_set_with_ends(fake_runs, tmp_
         br.write_drift_params(env, tmp_path / "x", corner, jobs=0)
 
 
+def test_corner_set_fits_the_codes_asked_then_adds_codes_on_the_same_runs(fake_runs, tmp_path):
+    env, asked = fake_runs
+    fits = lambda: sorted(a[2] for a in asked if a[0] == "fe" and a[3] == 0 and a[1].startswith("fe_"))  # noqa: E731
+    corner = br.corner_set(env, tmp_path / "set", [4], linearity=False)
+    # 0 and 15 bound the interpolation and MOD_CS's run gives the modulation; the noise at every code
+    assert corner.simulated == [0, 4, br.MOD_CS, 15] and fits() == [0, 4, br.MOD_CS, 15]
+    assert sorted(a[1] for a in asked if a[0] == "noise") == list(range(16))
+    got = br.read_params(corner.path)
+    text = corner.path.read_text()
+    assert f"Cs codes simulated [0, 4, {br.MOD_CS}, 15], the others interpolated." in text
+    # an interpolated code lies between its fitted neighbours (the fakes' pulse is linear in the code)
+    assert np.max(np.abs(got["pulse_cs6"] - (got["pulse_cs4"] + got[f"pulse_cs{br.MOD_CS}"]) / 2)) < 1e-8
+    before = len(asked)
+    assert corner.add([2, 4, 15]) == corner.path
+    assert fits() == [0, 2, 4, br.MOD_CS, 15] and corner.simulated == [0, 2, 4, br.MOD_CS, 15]
+    # the codes added run their fits alone: no other block runs again
+    assert [a[:3] for a in asked[before:]] == [("fe", "fe_cs2", 2)]
+    details = (tmp_path / "set" / "blockruns_details.txt").read_text()
+    assert "front end cs 2 (added)" in details
+    assert f"Cs codes simulated for the front end: [0, 2, 4, {br.MOD_CS}, 15]" in details
+    # every code fitted: the same file as write_params gives
+    full = br.corner_set(env, tmp_path / "all", range(16), linearity=False)
+    same = br.read_params(br.write_params(env, tmp_path / "wp", drift_ends=False, linearity=False))
+    for name, value in br.read_params(full.path).items():
+        assert np.allclose(value, same[name], rtol=0, atol=1e-15), name
+    assert "Cs codes simulated" not in full.path.read_text()
+    # with the held-out check run, its code is fitted
+    assert br.corner_set(env, tmp_path / "check", [4]).simulated == [0, 4, br.MOD_CS, br.CHECK_CS, 15]
+
+
+def test_corner_set_refuses_codes_that_are_not_cs_codes(fake_runs, tmp_path):
+    env, _ = fake_runs
+    for bad in ([16], [-1], [], [True], ["4"], [4.0], 4, None):
+        with pytest.raises(br.BlockRunError, match="Cs codes"):
+            br.corner_set(env, tmp_path / "bad", bad)
+    corner = br.corner_set(env, tmp_path / "ok", [4], linearity=False)
+    for bad in ([16], "x", [None]):
+        with pytest.raises(br.BlockRunError, match="Cs codes"):
+            corner.add(bad)
+
+
 def test_write_params_with_drift_ends_is_the_corner_then_every_code_at_the_ends(fake_runs, tmp_path):
     env, asked = fake_runs
     path = br.write_params(env, tmp_path / "full")

@@ -639,15 +639,45 @@ def test_simulate_fails_a_run_stopped_by_its_time_points(monkeypatch, tmp_path):
         run()
 
 
-def _model_codes_with(monkeypatch, tmp_path, build, write_params):
+class FakeCorner:
+    """A blockruns.CornerSet of fitted codes `simulated`; add records the codes asked for."""
+
+    def __init__(self, folder, simulated):
+        self.path, self.simulated, self.added = Path(folder) / "model_params_tt.txt", sorted(simulated), []
+
+    def add(self, codes):
+        self.added.append(list(codes))
+        self.simulated = sorted(set(self.simulated) | set(codes))
+        return self.path
+
+
+def _trainings(monkeypatch, visits):
+    """run_model and train_and_eye fakes whose n-th training's trace holds the Cs codes visits[n] (the last again
+    after the list); returns the list of the codes' sets each training saw as fitted."""
+    seen = []
+    train = {"cs": 7, "alpha": 40, "dlev": 80, "dlev_neg": 0, "pii": 5, "pia": 9, "train_us": 3.0}
+
+    def run_model(params, folder, mode, **kw):
+        assert mode == "train"
+        seen.append(len(seen))
+        return {**train, "trace": min(len(seen), len(visits)) - 1}
+
+    def train_and_eye(params, folder, binary, len_cm):
+        seen.append(len(seen))
+        return {**train, "trace": min(len(seen), len(visits)) - 1}, {"eye_mv": 150.0, "margin_mv": 40.0}
+    monkeypatch.setattr(lane.model_run, "run_model", run_model)
+    monkeypatch.setattr(lane.model_run, "train_and_eye", train_and_eye)
+    monkeypatch.setattr(lane.model_run, "trace_cs", lambda k: sorted(visits[k]))
+    return seen
+
+
+def _model_codes_with(monkeypatch, tmp_path, build, corner_set):
     monkeypatch.setattr(lane.blockruns, "check_env", lambda env: env)
-    monkeypatch.setattr(lane.blockruns, "write_params", write_params)
+    monkeypatch.setattr(lane.blockruns, "corner_set", corner_set)
     monkeypatch.setattr(lane.blockruns, "read_params",
                         lambda path: {"latch_tsample": [5e-12], "dac_step": [2e-3], "dlev_step": [2e-3]})
     monkeypatch.setattr(lane.model_run, "build", build)
-    train = {"cs": 7, "alpha": 40, "dlev": 80, "dlev_neg": 0, "pii": 5, "pia": 9, "train_us": 3.0}
-    monkeypatch.setattr(lane.model_run, "train_and_eye",
-                        lambda params, folder, binary, len_cm: (train, {"eye_mv": 150.0, "margin_mv": 40.0}))
+    _trainings(monkeypatch, [[4, 7, 8, 15]])
     env = {"header": "h", "netlist": "n", "dir": tmp_path, "corner": "tt", "process": "tt", "temp": 25.0,
            "vdd": 0.7, "gbps": 16.0, "wscale": 1.0}
     return lambda: lane.model_codes(env)
@@ -667,31 +697,60 @@ def test_model_build_runs_beside_the_block_runs(monkeypatch, tmp_path):
         assert blocks.wait(EVENT_GUARD_S), "the block runs did not start while the model was built"
         return Path(dest) / "model_top"
 
-    def write_params(env, folder, **kwargs):
+    def corner_set(env, folder, codes, **kwargs):
         blocks.set()
         assert built.wait(EVENT_GUARD_S), "the model's build did not start while the block runs ran"
-        return Path(folder) / "model_params_tt.txt"
-    codes, model, timing = _model_codes_with(monkeypatch, tmp_path, build, write_params)()
+        return FakeCorner(folder, [0, 4, 7, 8, 15])
+    codes, model, timing = _model_codes_with(monkeypatch, tmp_path, build, corner_set)()
     assert codes["piq"] == 21 and model["eye_model_mv"] == 150.0 and timing["tsample"] == 5e-12
 
 
 def test_a_failed_model_build_fails_the_bench(monkeypatch, tmp_path):
     def build(dest):
         raise lane.model_run.ModelRunError("build: verilator failed (exit 1)")
-    run = _model_codes_with(monkeypatch, tmp_path, build, lambda env, folder, **kw: Path(folder) / "p.txt")
+    run = _model_codes_with(monkeypatch, tmp_path, build, lambda env, folder, codes, **kw: FakeCorner(folder, [0]))
     with pytest.raises(lane.model_run.ModelRunError, match="verilator failed"):
         run()
     # the block runs' own failure is the one raised when both fail
-    def params_fail(env, folder, **kw):
+    def params_fail(env, folder, codes, **kw):
         raise lane.blockruns.BlockRunError("pulse_cs0_iso: ngspice failed")
     with pytest.raises(lane.blockruns.BlockRunError, match="pulse_cs0_iso"):
         _model_codes_with(monkeypatch, tmp_path, build, params_fail)()
 
 
+def test_training_runs_again_until_every_cs_of_its_trace_was_fitted(monkeypatch, tmp_path):
+    # first on 0, 4, 8, 15 it reaches 2 and 3 (interpolated), then on those fitted 1 as well, then nothing new
+    seen = _trainings(monkeypatch, [[2, 3, 4, 8, 15], [1, 2, 3, 4, 8, 15], [1, 2, 3, 4, 8, 15]])
+    corner = FakeCorner(tmp_path, [0, 4, 8, 15])
+    train, eye, rounds = lane.fitted_training(corner, tmp_path, "bin")
+    assert corner.added == [[2, 3], [1]] and corner.simulated == [0, 1, 2, 3, 4, 8, 15]
+    assert rounds == [[2, 3, 4, 8, 15], [1, 2, 3, 4, 8, 15], [1, 2, 3, 4, 8, 15]] and len(seen) == 4
+    assert eye["eye_mv"] == 150.0 and train["cs"] == 7
+    # a training that visits only fitted codes at once is run once more with its eye, and nothing is added
+    seen = _trainings(monkeypatch, [[4, 8, 15]])
+    corner = FakeCorner(tmp_path, [0, 4, 8, 15])
+    lane.fitted_training(corner, tmp_path, "bin")
+    assert corner.added == [] and len(seen) == 2
+
+
+def test_training_that_moves_on_the_same_set_or_never_settles_fails(monkeypatch, tmp_path):
+    _trainings(monkeypatch, [[4, 8, 15], [3, 4, 8, 15]])           # the run with its eye visits another code
+    with pytest.raises(lane.LaneError, match="visited Cs"):
+        lane.fitted_training(FakeCorner(tmp_path, [0, 4, 8, 15]), tmp_path, "bin")
+    # a set whose added codes never count as fitted: the rounds are bounded (each round of a true set fits one
+    # more code, so at most 16 can be needed)
+    _trainings(monkeypatch, [[3, 15]])
+    stuck = FakeCorner(tmp_path, [15])
+    stuck.add = lambda codes: stuck.added.append(list(codes)) or stuck.path
+    with pytest.raises(lane.LaneError, match="interpolated Cs codes in 16 rounds"):
+        lane.fitted_training(stuck, tmp_path, "bin")
+    assert len(stuck.added) == 16
+
+
 def test_budget_jobs_are_a_share_of_the_cores(monkeypatch):
     seen = []
     monkeypatch.setattr(lane.budget, "run", lambda env, folder, codes, jobs: seen.append(jobs) or {"pj_per_bit": 0.2})
-    for cores, jobs in ((8, 1), (16, 2), (2, 1), (32, 4)):
+    for cores, jobs in ((8, 4), (16, 8), (2, 1), (32, 16)):
         monkeypatch.setattr(lane.signoff_env, "cores", lambda cores=cores: cores)
         assert lane.power_budget({"dir": "."}, GOOD) == 0.2
         assert seen[-1] == jobs

@@ -186,12 +186,18 @@ class Fake:
         self.corner = tmp_path / "corner.txt"
         self.drift = tmp_path / "drift.txt"
         done = answers("train", {}).get("done") == 1
-        self.groups = [{"train_ppm_fast", "train_ppm_slow", "jtol"} | ({"codes"} if done else set()),
+        # (jtol runs before them, with the trainings that fit the set)
+        self.groups = [{"train_ppm_fast", "train_ppm_slow"} | ({"codes"} if done else set()),
                        {"drift_up", "drift_down", "drift_up_ppm"}]
         self.seen = set()
 
     def run_model(self, params, folder, mode, **opts):
         name = Path(folder).name
+        if Path(folder).parent.name == "fitting":
+            # the trainings that fit the corner's set (fitted_codes): recorded apart, answered as the bench's own
+            with self.lock:
+                self.calls.append((f"fitting/{name}", mode, Path(params), opts))
+            return {"trace": self.tmp / "trace.txt", **self.answers(name, opts)}
         with self.lock:
             self.now += 1
             self.most = max(self.most, self.now)
@@ -205,10 +211,19 @@ class Fake:
             self.now -= 1
         return dict(self.answers(name, opts))
 
-    def write_params(self, env, folder, **kw):
-        self.calls.append(("write_params", kw))
+    def corner_set(self, env, folder, codes, **kw):
+        self.calls.append(("corner_set", tuple(codes), kw))
         self.corner.write_text("corner\n")
-        return self.corner
+        fake = self
+
+        class Corner:
+            path, simulated = self.corner, sorted({0, 8, 15} | set(codes))
+
+            def add(self, more):
+                fake.calls.append(("add", tuple(more)))
+                self.simulated = sorted(set(self.simulated) | set(more))
+                return self.path
+        return Corner()
 
     def write_drift_params(self, env, folder, params, cs_codes, jobs):
         self.calls.append(("write_drift_params", Path(params), cs_codes, jobs))
@@ -268,7 +283,7 @@ def run_fake(tmp_path, monkeypatch, answers, build=None):
     monkeypatch.setattr(m.model_run, "run_model", fake.run_model)
     monkeypatch.setattr(m.model_run, "build", build or (lambda dest: tmp_path / "Vmodel_top"))
     monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
-    monkeypatch.setattr(blockruns, "write_params", fake.write_params)
+    monkeypatch.setattr(blockruns, "corner_set", fake.corner_set)
     monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
     fake_checks(m, fake, monkeypatch)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -340,9 +355,19 @@ def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
     assert not err.strip()
     # the order: the corner's set without the ramp's ends, the training on it, the drift set from the trained
     # Cs and its neighbours, the drift runs on the drift set, every other run on the corner's set
-    assert fake.calls[0] == ("write_params", {"len_cm": 20.0, "drift_ends": False, "linearity": False,
-                                              "jobs": m.BLOCK_JOBS})
-    assert fake.calls[1][:2] == ("train", "train")
+    assert fake.calls[0] == ("corner_set", m.FIRST_CS, {"len_cm": 20.0, "linearity": False, "jobs": m.BLOCK_JOBS})
+    # the trainings on the set: the codes of their traces (15, 8, 4, 6, 5) and the drift set's (0 to one above the
+    # trained Cs 7) fitted, then once more with nothing to add
+    fitting = [c for c in fake.calls if c[0].startswith("fitting/") and c[1] == "train"]
+    names = {"train", "train_ppm_fast", "train_ppm_slow", *(f"train_phase{k}" for k in range(1, 8))}
+    assert len(fitting) == 2 * len(names) and {c[0][8:] for c in fitting} == names
+    # then the jitter tolerance on the fitted set, once: the bench's own
+    assert [c[:2] for c in fake.calls if c[1] == "jtol"] == [("fitting/jtol", "jtol")]
+    assert fake.calls.index(next(c for c in fake.calls if c[1] == "jtol")) > fake.calls.index(fitting[-1])
+    assert [c for c in fake.calls if c[0] == "add"] == [("add", (1, 2, 3, 5, 6, 7))]
+    main_runs = [c for c in fake.calls[1:] if not c[0].startswith("fitting/") and c[0] != "add"]
+    assert main_runs[0][:2] == ("train", "train")
+    assert max(k for k, c in enumerate(fake.calls) if c[0].startswith("fitting/")) < fake.calls.index(main_runs[0])
     assert ("write_drift_params", fake.corner, list(range(9)), m.BLOCK_JOBS) in fake.calls
     runs = {c[0]: c for c in fake.calls if len(c) == 4}
     for name in ("drift_up", "drift_down", "drift_up_ppm"):
@@ -350,13 +375,13 @@ def test_fake_bench_figures_and_order(tmp_path, monkeypatch):
     assert runs["drift_up"][3]["drift_dir"] == "up" and runs["drift_down"][3]["drift_dir"] == "down"
     assert runs["drift_up_ppm"][3]["drift_dir"] == "up" and runs["drift_up_ppm"][3]["ppm"] == 100.0
     assert "ppm" not in runs["drift_up"][3]
-    for name in ("train", "train_ppm_fast", "train_ppm_slow", "jtol", "codes"):
+    for name in ("train", "train_ppm_fast", "train_ppm_slow", "fitting/jtol", "codes"):
         assert runs[name][2] == fake.corner
     assert runs["train_ppm_fast"][3]["ppm"] == 200.0 and runs["train_ppm_slow"][3]["ppm"] == -200.0
-    assert runs["jtol"][3]["jtol_mhz"] == [1, 2, 4, 10, 20, 40, 100]
+    assert runs["fitting/jtol"][3]["jtol_mhz"] == [1, 2, 4, 10, 20, 40, 100]
     drift_at = min(k for k, c in enumerate(fake.calls) if c[0] == "write_drift_params")
     assert all(k > drift_at for k, c in enumerate(fake.calls) if c[0].startswith("drift_"))
-    assert fake.most == 4                                            # side by side, at most MAX_RUNS at once
+    assert 3 <= fake.most <= 4                                       # side by side, at most MAX_RUNS at once
     summary = json.loads((tmp_path / "model_summary.json").read_text())
     assert "jtol_100mhz_uipp" not in summary["jtol"] and summary["jtol_beyond_row"] == {"jtol_100mhz_uipp": 0.52}
     assert min(v for k, v in summary["jtol"].items() if k.endswith("mhz_uipp")) == summary["jtol"]["jtol_uipp"]
@@ -504,7 +529,7 @@ def test_neighbours_clipped():
             m.neighbours(bad)
 
 
-@pytest.mark.parametrize("cores, runs, jobs", [(8, 4, 6), (2, 1, 1), (4, 2, 3)])
+@pytest.mark.parametrize("cores, runs, jobs", [(8, 8, 8), (2, 2, 2), (4, 4, 4)])
 def test_process_counts_follow_the_machines_cores(monkeypatch, cores, runs, jobs):
     from stabaud import signoff_env
     monkeypatch.setattr(signoff_env, "cores", lambda: cores)
@@ -522,17 +547,17 @@ def test_fake_bench_builds_the_model_beside_the_block_runs(tmp_path, monkeypatch
     m = load_bench()
     fake = Fake(tmp_path, answers_with())
 
-    def write_params(env, folder, **kw):
+    def corner_set(env, folder, codes, **kw):
         # the block runs end only once the build has started beside them (a guard: a bench that builds after
         # them would leave this waiting)
         assert started.wait(SIDE_BY_SIDE_GUARD_S), "the model's build did not start beside the block runs"
-        return fake.write_params(env, folder, **kw)
+        return fake.corner_set(env, folder, codes, **kw)
     from stabaud import blockruns
     monkeypatch.setattr(m, "MAX_RUNS", 4)
     monkeypatch.setattr(m.model_run, "run_model", fake.run_model)
     monkeypatch.setattr(m.model_run, "build", build)
     monkeypatch.setattr(blockruns, "environment", lambda: {"corner": "tt"})
-    monkeypatch.setattr(blockruns, "write_params", write_params)
+    monkeypatch.setattr(blockruns, "corner_set", corner_set)
     monkeypatch.setattr(blockruns, "write_drift_params", fake.write_drift_params, raising=False)
     fake_checks(m, fake, monkeypatch)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -540,7 +565,43 @@ def test_fake_bench_builds_the_model_beside_the_block_runs(tmp_path, monkeypatch
     import io
     with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
         assert m.main([]) == 0
-    assert fake.calls[0][0] == "write_params" and fake.calls[1][:2] == ("train", "train")
+    assert fake.calls[0][0] == "corner_set" and fake.calls[1][0].startswith("fitting/")
+
+
+def test_a_jtol_run_that_reaches_an_interpolated_cs_fits_it_and_runs_again(tmp_path, monkeypatch):
+    # the first jtol run's trace reaches Cs 12, which no training reached: 12 is fitted, then the trainings and
+    # jtol run again, and the second jtol run (within the fitted codes) is the bench's
+    base = answers_with()
+    jtols = []
+
+    def answers(name, opts):
+        r = base(name, opts)
+        if name == "jtol":
+            jtols.append(1)
+            return {**r, "trace": tmp_path / f"jtol{len(jtols)}.txt"}
+        return r
+    from stabaud import model_run as mr
+    real = mr.trace_cs
+    monkeypatch.setattr(mr, "trace_cs", lambda path: [12, 15] if Path(path).name == "jtol1.txt" else real(path))
+    _, fake, code, figures, _, err = run_fake(tmp_path, monkeypatch, answers)
+    assert code == 0, err
+    assert [c for c in fake.calls if c[0] == "add"] == [("add", (1, 2, 3, 5, 6, 7)), ("add", (12,))]
+    assert len(jtols) == 2 and figures["jtol_uipp"] == pytest.approx(0.55)
+    assert len([c for c in fake.calls if c[0] == "fitting/train"]) == 3
+
+
+def test_a_drift_run_that_reaches_an_interpolated_cs_fails_the_bench(tmp_path, monkeypatch):
+    base = answers_with()
+
+    def answers(name, opts):
+        r = base(name, opts)
+        return {**r, "trace": tmp_path / "drift_up.txt"} if name == "drift_up" else r
+    from stabaud import model_run as mr
+    real = mr.trace_cs
+    monkeypatch.setattr(mr, "trace_cs", lambda path: [13, 15] if Path(path).name == "drift_up.txt" else real(path))
+    _, fake, code, figures, _, err = run_fake(tmp_path, monkeypatch, answers)
+    assert code == 1 and figures == {}
+    assert "interpolated, not fitted: drift_up [13]" in err
 
 
 def test_fake_bench_fails_on_a_failed_build_with_its_reason(tmp_path, monkeypatch):
@@ -549,7 +610,7 @@ def test_fake_bench_fails_on_a_failed_build_with_its_reason(tmp_path, monkeypatc
     _, fake, code, figures, _, err = run_fake(tmp_path, monkeypatch, answers_with(), build=build)
     assert code == 1 and figures == {}
     assert "model bench failed: verilator exited 1" in err and "%Error: model_top.sv:3" in err
-    assert fake.calls[0][0] == "write_params"                       # the block runs ran beside it
+    assert fake.calls[0][0] == "corner_set"                         # the block runs ran beside it
     assert not any(len(c) == 4 for c in fake.calls)                 # and no model run after it
 
 

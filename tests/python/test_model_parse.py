@@ -146,6 +146,18 @@ def test_read_trace(tmp_path):
         model_run.read_trace(tmp_path / "none.txt")
 
 
+def test_trace_cs_gives_every_cs_the_run_held_once(tmp_path):
+    trace = tmp_path / "t.txt"
+    trace.write_text("# header\n0.0 15 38 0 16 0 0 0 1 0 0 0\n0.1 8 38 0 16 0 0 0 1 0 0 0\n"
+                     "0.2 4 38 0 16 0 0 0 2 0 0 0\n0.3 8 38 0 16 0 0 0 2 0 0 0\n0.4 3 40 1 17 0 0 0 5 1 0 0\n")
+    assert model_run.trace_cs(trace) == [3, 4, 8, 15]
+    (tmp_path / "g.txt").write_text("0.0 x 38 0 16 0 0 0 1 0 0 0\n")
+    with pytest.raises(model_run.ModelRunError, match="not numbers"):
+        model_run.trace_cs(tmp_path / "g.txt")
+    with pytest.raises(model_run.ModelRunError, match="missing"):
+        model_run.trace_cs(tmp_path / "none.txt")
+
+
 # ---- the loss of lock that every run ends with (STATUS.lol and the LOL register)
 
 FLAGGED = (TRAIN_OK.replace("lol = 0", "lol = 1").replace("lol_count = 0", "lol_count = 1")

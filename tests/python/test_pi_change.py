@@ -155,23 +155,41 @@ def test_changes_are_a_continuous_path():
         assert (tc - 100e-12 - c.instant * T / 8) / T == pytest.approx(round((tc - 100e-12 - c.instant * T / 8) / T))
 
 
-def test_window_scan_is_one_code_path_over_every_group_and_offset():
+def test_window_scan_steps_the_bits_together_down_and_up_at_every_offset():
     every = pi_change.window_changes()
-    assert len(every) == len(set(every)) == 2 * len(pi_change.SPAN_PS) + 4 * len(pi_change.SPAN_PS) == 126
+    assert len(every) == len(set(every)) == 2 * len(pi_change.SPAN_PS) == 42
     assert all(a.end == b.start for a, b in zip(every, every[1:]))
     assert every[0].start == pi_change.WINDOW_PAIR[0]
     assert list(pi_change.SPAN_PS) == list(range(-24, -3))                 # 1 ps apart
-    for group in pi_change.GROUPS:
-        rows = [c for c in every if c.group == group]
-        assert sorted({c.instant for c in rows}) == list(pi_change.SPAN_PS)
-        if group == "together":                                            # down and up at every offset
-            assert {(c.start, c.end, c.instant) for c in rows} == {
-                (a, b, x) for x in pi_change.SPAN_PS for a, b in ((32, 31), (31, 32))}
-        else:                                                              # one step an offset, by turns
-            assert len(rows) == len(pi_change.SPAN_PS)
-            assert all(a.start != b.start for a, b in zip(rows, rows[1:]))
+    assert {c.group for c in every} == {"together"}
+    assert {(c.start, c.end, c.instant) for c in every} == {
+        (a, b, x) for x in pi_change.SPAN_PS for a, b in ((32, 31), (31, 32))}
     chunks = pi_change.window_chunks()
     assert [c for chunk in chunks for c in chunk] == every and all(len(c) <= pi_change.PER_DECK for c in chunks)
+
+
+def test_groups_step_across_the_fine_span_and_a_margin_each_group_on_its_own_path():
+    fine = [-13.0 + 0.25 * k for k in range(13)]                           # -13 to -10 ps
+    offsets = pi_change.group_offsets(fine)
+    assert offsets[0] == pytest.approx(-14.0) and offsets[-1] == pytest.approx(-9.0)   # 1 ps beyond each end
+    assert np.diff(offsets) == pytest.approx([0.5] * (len(offsets) - 1)) and len(offsets) == 11
+    # a span that is no whole number of steps still reaches the margin past its end
+    odd = pi_change.group_offsets([-13.0, -12.75])
+    assert odd[0] == pytest.approx(-14.0) and odd[-1] >= -11.75 - 1e-9 and odd[-2] < -11.75
+    paths = pi_change.group_changes(fine)
+    assert [p[0].group for p in paths] == [g for g in pi_change.GROUPS if g != "together"]
+    for path in paths:
+        assert path[0].start == pi_change.WINDOW_PAIR[0]
+        assert all(a.end == b.start for a, b in zip(path, path[1:]))       # one code path, down and up by turns
+        assert [c.instant for c in path] == pytest.approx(offsets)
+        assert all(a.start != b.start for a, b in zip(path, path[1:]))
+        assert {(c.start, c.end) for c in path} == {(32, 31), (31, 32)}
+    decks = pi_change.group_chunks(fine)
+    assert [c for deck in decks for c in deck] == [c for path in paths for c in path]
+    assert len(decks) == 4 and all(len(d) <= pi_change.PER_DECK for d in decks)
+    for bad in ([], [-13.0], [-10.0, -13.0], [-13.0, float("nan")]):
+        with pytest.raises(pi_change.PiChangeError, match="no two offsets"):
+            pi_change.group_offsets(bad)
 
 
 def test_groups_split_every_bit_once():
@@ -421,14 +439,16 @@ def test_decks_refuse_changes_too_close_for_the_windows():
         pi_change.check_spacing(skewed, [1e-9, 1e-9 + need * T], T)
     # a scan's change waits for the sampler's clock to settle at the old code: register A takes a code up to 3.9
     # periods after the sampler's sure crossing, whose clock then crosses once more at the code before
-    for chunk in pi_change.window_chunks() + pi_change.fine_chunks([-24.5, -4.0]):
+    for chunk in (pi_change.window_chunks() + pi_change.fine_chunks([-24.5, -4.0])
+                  + pi_change.group_chunks([-24.5, -4.0])):
         times = pi_change.change_times(chunk, T, {c: (0.4 if c % 32 < 16 else 0.15) * T for c in range(64)})
         for c, tc, nxt in zip(chunk, times, times[1:]):
             assert nxt - pi_change.last_crossing(c, tc) >= 4.6 * T
     # the windows themselves keep the count clear of the next change and the next change clear of this one's moves
     assert pi_change.BEFORE[1] < pi_change.EARLIEST and pi_change.BEFORE[1] - pi_change.BEFORE[0] >= 1
     assert pi_change.AFTER[1] - pi_change.AFTER[0] >= 1
-    for chunk in pi_change.chunks() + pi_change.window_chunks() + pi_change.fine_chunks([-14.0, -13.75]):
+    for chunk in (pi_change.chunks() + pi_change.window_chunks() + pi_change.fine_chunks([-14.0, -13.75])
+                  + pi_change.group_chunks([-14.0, -13.75])):
         phases = {c: 0.4 * T for c in range(64)}
         pi_change.check_spacing(chunk, pi_change.change_times(chunk, T, None if chunk in pi_change.chunks()
                                                               else phases), T)

@@ -164,7 +164,9 @@ the model stands for the circuit at every code the training visits, not only at 
 it so (docs/model.md, section Front end; why each part is there: docs/failures.md, the entries of 2026-12-22):
 
 - The model's front end is fitted on transistor runs of the front end (transmitter, channel, rx_term, the CTLE and
-  the nine latches clocked by the bench clocks) at each Cs code: one cycle of the de Bruijn sequence of order 7 a
+  the nine latches clocked by the bench clocks) at each Cs code that a model run of the bench reaches (the others
+  interpolated, and reached by no run whose figure is printed: each bench fits a code that a training's trace shows
+  and trains again, and checks every run's trace): one cycle of the de Bruijn sequence of order 7 a
   run (every 7-bit pattern once, 173 bits through the channel's one-way form), its slicer input fitted by least
   squares at each 0.5 ps of the UI on the pulse, the DC part and the 57 odd products of the seven bits around the
   bit at the instant, so that the CTLE's compression is in it, after dividing out the latches' clock-load
@@ -520,7 +522,8 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The lane bench (`benches/lane.py`) runs, in its own folder at each corner: the block runs
 (`python/stabaud/blockruns.py`: the front end of transmitter, channel, termination, CTLE and nine clocked latch
-loads fitted at each Cs code, the latches' clocked input load, the interpolators' delay against code through their
+loads fitted at each Cs code that the training reaches, the training run again until every Cs in its trace was
+fitted, the latches' clocked input load, the interpolators' delay against code through their
 clock buffers, the latch's effective sampling instant and its threshold against its DAC, the DAC steps, the front
 end's noise; docs/model.md, section Front end), the model with the real logic from reset to done, and then the
 corner's whole transistor deck at the codes that the logic found (Cs, α, pii and piq = pii + 16, pia, dLev and
@@ -551,7 +554,7 @@ cut missed and docs/design.md gives each block's targets.
 | `dt_latch` x9 | 33 | double-tail latch with a tail-capacitor first stage, a 288-fin data pair and a reference pair like it behind the slicer input's source (198 ohm, 80 fF), each first-stage tail taking one data and one reference device, so that its threshold follows refp - refn to the DAC's end (gain 0.985 to 1.000 over codes 8 to 120 at tt, ss and ff: circuits/dt_latch.sch); offset and its 1-sigma over 30 seeds (`latch_offset`, table above); sampling instant at +-alpha and 10-90 % window and the threshold table from the block runs | decides 10 mV in 34.5 / 36.1 ps at tt, over the 30 ps target; 6.1 fF a side of input capacitance in reset, 17.1 fF with the clock high; clock pins 8.95 / 7.00 fF; about 62 fJ a decision at tt (the offset bench at tt, 2026-12-22, schematic netlists) |
 | `dfe_sel` x4 | 20 | the selector and its retiming latch: wrong bits of d and e 0 at every corner and at ss with the wire loads doubled (`dfe_timing`, table above) | docs/design.md, section The loop-unrolled DFE and its timing |
 | `rdac7` x2 | 40 | 2 vdd/700 a code by design; the volts a code measured by the block runs | alpha and the adaptive threshold |
-| `pi_slice` x3 | 798 | reversals, worst step and INL (`pi_lin`, table above); no edge lost or added and no register holding a mix of two codes when the code steps (`pi_change`, table above, at eight instants across the period, 1 ps apart across the code sampler's window, and 0.25 ps apart across it at each quadrant boundary): each of its two integrators takes the code from a register of its own, clocked as that integrator's lag phase rises, and only a code on which three samples of the pins a period apart agree, the newest a period old (circuits/pi_slice.sch) | the data phase from the CDR, the adaptive phase from the adaptation; a jump of several codes down across a quadrant boundary can lose an edge (docs/design.md, section Clocks and phases) |
+| `pi_slice` x3 | 798 | reversals, worst step and INL (`pi_lin`, table above); no edge lost or added and no register holding a mix of two codes when the code steps (`pi_change`, table above, at eight instants across the period, 1 ps apart across the span where the code sampler samples, 0.25 ps apart across its window at each quadrant boundary, and 0.5 ps apart across it with the bits in two groups 400 ps apart): each of its two integrators takes the code from a register of its own, clocked as that integrator's lag phase rises, and only a code on which three samples of the pins a period apart agree, the newest a period old (circuits/pi_slice.sch) | the data phase from the CDR, the adaptive phase from the adaptation; a jump of several codes down across a quadrant boundary can lose an edge (docs/design.md, section Clocks and phases) |
 | `clkbuf` x10 | 4 | 20-80 % edges into five clock pins of the latch scaled for its offset row (`pi_lin` under signoff sim, 2026-12-19): 10.1 / 10.0 ps at tt, 13.7 / 13.1 ps at ss, 8.3 / 8.2 ps at ff, 14.8 / 14.3 ps at ss with the wire loads doubled, against the 15 ps target | |
 | `div2` | 24 | master-slave divider of ck0; the lane bench gives it a power-up state | |
 | `demux2` x9 | 50 | setup and hold margins of the DFE's d and e (`dfe_timing`'s details) | |

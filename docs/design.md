@@ -51,8 +51,9 @@ Binding rows).
   half a period after A (Design failures, sections pi_slice: a code taken partly, and pi_slice: a late sample passed
   on). A step of one code, up or down, across a quadrant boundary or inside a quadrant, loses and adds no edge at the
   eight instants across the period of the project's row pi_change_edges, at the instants 1 ps apart across the
-  sampler's window, the bits together or in two groups 400 ps apart, and at the instants 0.25 ps apart across that
-  window at every quadrant boundary, down and up (the row pi_change_window_edges); at none of them does either
+  span where the sampler takes the pins with the bits together, at the instants 0.25 ps apart across the sampler's
+  window at every quadrant boundary, down and up, and with the bits in two groups 400 ps apart at the instants
+  0.5 ps apart across that window and 1 ps beyond it (the row pi_change_window_edges); at none of them does either
   integrator's register hold a code that is neither the old nor the new one for a period (the rows pi_change_mixes
   and pi_change_window_mixes). A jump down by several codes across a boundary can need a period shorter than an
   integrator can finish before the new quadrant's precharge, and then loses an edge: of the jumps tried, 8, 9, 12

@@ -1540,3 +1540,54 @@ count and register reads) run from a scratch driver on the circuit of 3240d8b, a
   codes at three of the eight bench-clock phases (Cs 2, alpha 45, 60.1 us, against Cs 3 at all eight before); the
   tt lane ran on those (eye 168.2 mV, smallest margin to +-alpha 34.4 mV, against 213.9 and 57.2 in the run of
   893e028). Every row holds; why the training ends there was not looked into.
+
+### CI past its limit (2026-12-24)
+- What failed: the CI run of 7f2fd4f did not end within CI's limit: its spec check alone took 10,336 s (63 of 63
+  items passed) and the run was stopped in its faults check. The clean-clone CI run of 7a84a5c on this machine had
+  taken 11,947 s (199 minutes): spec check 10,230 s for 78,601 core-seconds, faults check 1,686 s.
+- Cause: the work grew and the machine slowed. The interpolator's code path went from 404 devices to 798 in two
+  mends (three samples that agree; samples a period old), and every interpolator deck carries it (pi_lin's 64
+  codes, each block-run set's 64, the lanes' three interpolators, the code-change bench); the code-change bench took
+  7,314 to 7,561 s of CPU a corner; and the benches that no change touched took 1.6 to 1.7 times their CPU in the
+  run of 893e028 (the README, section Cost of a run). The faults check's two long runs, the model bench and pi_lin at
+  tt, took 28 and 27.6 minutes on four to six and two ngspice processes, beside an idle half of the machine.
+- Read to find the cost (runs of decks from that CI run's folders, alone or four at once, this machine,
+  2026-12-24): a block-run set is about 2,500 s of CPU alone, of which the front end's 16 fit runs 845 s (53 s each)
+  and the interpolator's 64 code decks 1,024 s (16 s each); in that CI run's sets the front end's runs took 56 % of
+  the wall summed over the runs and the interpolator 28 %. Of pi_slice's 798 devices about 650 are its code path's
+  registers and compare. The pi_change decks took 3.2 s a simulated period alone. Throughput: eight copies of the
+  interpolator's code deck at once took 3.0 s of wall a deck, sixteen 2.4 s and thirty-two 2.5 s (14.5 s alone), so
+  more processes than cores cost nothing here. Not taken: ngspice's bypass option (14.8 s against 14.5 s) and the
+  BSIM-CMG model compiled here by OpenVAF from the kit's Verilog-A (14.1 to 14.9 s against 14.5 to 14.8, the same
+  waveforms within 2e-5); the code decks at a 3 and 4 ps largest step (13.4 and 10.7 s against 15.6 s at 2 ps,
+  the delay at code 5 0.20 and 0.46 ps later than at 2 ps, 170.80 ps at 2 ps and 170.67 at 1 ps), which would move
+  the model's delay tables.
+- Fix, four parts, none of which eases a row or a limit:
+  - every bench runs as many ngspice (and model) processes as the machine has cores (blockruns.JOBS, the model
+    bench's BLOCK_JOBS, MAX_RUNS and CHECK_JOBS, pi_lin's and pi_change's PARALLEL; the lane's budget half), so
+    that a bench that runs alone, as the faults' runs and the spec check's last ones do, takes the whole machine;
+  - pi_lin's 64 code decks at 2 ps, the block runs' step: at ss and ff, on the header and netlists of the CI run of
+    7a84a5c (the circuit of 7f2fd4f), 0 reversals, step_max_ps 4.1679 / 6.0705, inl_ps 1.4289 / 1.1346 and
+    step_min_ps 1.2746 / 2.8308 against that run's 4.1596 / 6.0816, 1.4236 / 1.1404 and 1.2802 / 2.8491 at 1 ps:
+    within 0.02 ps (against rows of 9 and 10 ps); the 2 ps step had been set aside on 2026-12-20 for differences
+    in the printed digits (section The interpolator bench's step);
+  - the code-change bench's steps of the bits in two groups 400 ps apart at 0.5 ps steps across the sampler's
+    window (the fine part's span from the 1 ps steps of the bits together) and 1 ps beyond each end, 44 changes a
+    corner, where they were 1 ps apart from -24 to -4 ps (84): away from the window the sampler takes the first
+    group's bits cleanly at its first crossing and the second group's two crossings later, so every offset there
+    runs the same samples in the same periods, and the 1 ps steps of the bits together, kept from -24 to -4 ps,
+    show the first sample clean there at each corner; across the window the groups' steps are now twice as dense.
+    The bench at tt, outside sign-off on that CI run's header and netlists (2026-12-24): 80 + 198 changes (278
+    against 318), no edge lost or added and no mixed period, the groups from -16 to -11 ps, the fine part as
+    before (-15 to -12 ps and 48 <> 47 to -11), E mixed at 59 samples, the worst period error beyond the step 1.7
+    ps (grid) and 0.2 ps (scan), as in the bench's run at tt of 2026-12-23 (80 + 238 changes); 5,384 s of CPU
+    beside a lane's and the model's block runs;
+  - the lane and model benches fit the front end at the Cs codes their model runs reach, not at all 16
+    (blockruns.corner_set: 0, 4, 8 and 15 first; then each code in a training's trace, the model bench's jtol
+    run's and the drift set's codes, and those runs again until no code is added; the others interpolated). A run
+    whose trace holds only fitted codes reads no other code's front end, so it gives what a set with every code
+    fitted gives; the lane bench checks that its final training visits what the round before did, and the model
+    bench checks every run's trace at its end and fails on a code that was interpolated. The lane bench's model
+    part at tt (2026-12-24, on that CI run's header and netlists): Cs 0 to 4, 8 and 15 fitted in three rounds
+    (the trainings' codes 2, 3, 4, 8, 15, then 1 too), the trained codes (Cs 2, alpha 45, dLev 15, pii 8, pia 14),
+    train_us 60.088 and the model's eye 162.484 mV those of that CI run's lane, which fitted every code.

@@ -81,7 +81,13 @@ sequence of order 7 (128 bits, every 7-bit pattern once) after its last 43 bits,
 slicer input, divided by the run's own clock load modulation 1 + m(t - cross), is fitted by least squares at each
 sampling phase 0.5 ps apart over the cycle's 128 rows: one dc (xdc_cs) shared by every phase, the taps from the
 line delay less 2 UI (nothing arrives before) to the written window's end (44 whole UI at 20 cm), and the 57 odd
-products of the window's bits with their g (vt_cs<k>), a ridge of 1e-9 of each column's squared norm. In an
+products of the window's bits with their g (vt_cs<k>), a ridge of 1e-9 of each column's squared norm. The lane
+and model benches fit the Cs codes that their model runs reach (blockruns.corner_set: 0, 4, 8 and 15 first; then
+each code that a training's or the jtol run's trace shows, and the drift set's codes, and the runs again, until no
+code is added) and write the others' items interpolated linearly between the fitted codes around them; a run whose
+trace holds only fitted codes reads no other code's front end, so it gives what a set with every code fitted gives,
+and each bench checks every run's trace for it (the lane bench at tt, 2026-12-24: Cs 0 to 4, 8 and 15 fitted, the
+codes and the model's eye those of the clean-clone CI run of 7a84a5c, where every code was). In an
 m-sequence every odd product of its bits is another shift of it, which the fit could not tell from a tap; in a de
 Bruijn sequence none is. vt_t0_cs is the fitted pulse's largest sample (a fit without the products finds a first
 centre, a fit centred on it the peak, the written fit is centred on that). The fitted taps' last UIs hold the fit's
