@@ -132,10 +132,12 @@ FALLBACK_STEP = 1e-12
 # clock and stimulus corners and the steps cut at the latches' decisions.
 FALLBACK_POINTS_PER_NS = 4000
 # s, each run's guard against a hung ngspice only (a run past it fails): the run's length is its bits, the fallback's
-# work the count above. 3,600 s is nine times the 411 s of ngspice CPU of the tt run alone, over four times
-# the 14 minutes that run takes on half a core; under sign-off the bench's own 20 minutes
-# (signoff/stabaud.toml) come first, so this guard decides only a run outside sign-off.
-TIMEOUT_S = 3600
+# work the count above. 10,800 s is 26 times the 411 s of ngspice CPU of the tt run alone and over three times the
+# bench's 44 to 49 minutes beside every other bench in the clean-clone CI run of 7a84a5c; at 3,600 s it stopped the
+# KLU runs of the CI run of 002d073, whose every bench ran as many processes as the machine has cores (Design
+# failures, section CI past its limit). Under sign-off the bench's own 240 minutes (signoff/stabaud.toml) hold both
+# of a corner's runs.
+TIMEOUT_S = 10800
 MAX_WRONG = 0.25           # see measure.align
 
 

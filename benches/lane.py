@@ -131,9 +131,9 @@ LATENCY_RANGE = (8, 134) # d0's latency searched, in bits: one PRBS7 period, so 
 # row is at tt).
 BUDGET_CORNER = "tt"
 BUDGET_GBPS = 16.0
-# The budget's ngspice processes at once, beside the transistor lane's one: half the machine's cores
-# (signoff_env.share: 4 on 8 cores, 1 on 2), as many as its runs at the lane's three codes and its blocks' deck.
-BUDGET_SHARE = 1 / 2
+# The budget's ngspice processes at once, beside the transistor lane's one: an eighth of the machine's cores, at
+# least one (signoff_env.share): 1 on 8 cores, two at once in this bench, which sign-off runs in one of its slots.
+BUDGET_SHARE = 1 / 8
 STEP = 2.5e-12
 KLU = True
 MAX_WRONG = 0.25         # see measure.align: one half would let an inverted PRBS7 through
@@ -146,10 +146,10 @@ MARGIN = 0.1             # a bus reading within this share of the supply of mid-
 # 2,000 a ns leaves both room and keeps a struggling run to about four times a normal one's points.
 MAX_POINTS_PER_NS = 2000
 # s, a guard against a hung ngspice only (a run past it fails): the run's length is its bits and its work the count
-# above. 7,200 s is the bench's own limit in signoff/stabaud.toml (120 minutes, which under sign-off comes first),
-# over twice the whole bench's 43 to 51 minutes in the clean-clone CI run of 7c190de with sign-off's eight benches
-# at once, and over seven times the transistor lane's 15.7 minutes at tt with nothing beside it (2026-12-20).
-TIMEOUT_S = 7200
+# above. 14,400 s is the bench's own limit in signoff/stabaud.toml (240 minutes, which under sign-off comes first),
+# over three times the transistor lane's 4,231 s of wall at tt in the clean-clone CI run of 7a84a5c (every bench at
+# once, 2026-12-23) and over fifteen times its 15.7 minutes at tt with nothing beside it (2026-12-20).
+TIMEOUT_S = 14400
 
 
 class LaneError(RuntimeError):

@@ -98,13 +98,12 @@ JTOL_MHZ = [1, 2, 4, 10, 20, 40, 100]
 # the transmitter's frequency offsets, ppm: the trainings at +-PPM, the drift up at +DRIFT_PPM
 PPM = 200.0
 DRIFT_PPM = 100.0
-# model runs and ngspice runs at once in this bench's block runs: as many as the machine has cores (8 of 8; on 2
-# cores, 2). The bench runs at nice 5 in sign-off (signoff/stabaud.toml), where every run of the spec check starts at
-# once (signoff run -j 32), so the machine runs some eighty processes on its cores, and a count above them costs
-# nothing there: eight copies of the interpolator's code deck at once took 3.0 s of wall a deck, sixteen 2.4 s and
-# thirty-two 2.5 s (14.5 s alone; this machine, 2026-12-24). Where the bench runs alone (a planted fault's run, the
-# spec check's last minutes) it then takes the whole machine.
-MAX_RUNS = signoff_env.share(1.0)
+# model runs at once: half the machine's cores (4 of 8), the machine's share of this bench; on 2 cores one
+MAX_RUNS = signoff_env.share(0.5)
+# ngspice runs at once in this bench's block runs: as many as the machine has cores, those beyond half of them at
+# nice signoff_env.EXTRA_NICE more than the bench's own (blockruns.JOBS and BASE_JOBS say why); the bench runs at
+# nice 5 in sign-off (signoff/stabaud.toml), where every run starts at once, so its processes fill the cores that the
+# lanes and the flow leave free
 BLOCK_JOBS = signoff_env.share(1.0)
 # us of link time, the limit of each run's training (the model's timeout_us): above the sum of the
 # sequencer's reset time-outs (1500 us) and the specification's train_time row (1500 us)

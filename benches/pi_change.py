@@ -19,7 +19,8 @@ here), the phase-1 and phase-3 latches and the demux cells.
 
 The code changes, each deck a continuous code path of at most 16 changes 5 periods or more apart on the grid and 6.3
 or more on the scans (from a change's last bit: consecutive changes overlap, each counted before the next can move
-an edge), at most PARALLEL ngspice runs at once (as many as the machine's cores):
+an edge), at most PARALLEL ngspice runs at once (as many as the machine's cores, those beyond BASE at a lower
+priority):
 - the grid: for each pair (16, 15), (32, 31), (48, 47), (0, 63) (each across a quadrant boundary) and (8, 7)
   (inside a quadrant), at each of 8 instants k T/8 across the period T, the step down and then the step back up at
   the same instant; 80 changes in five decks;
@@ -56,7 +57,8 @@ the prefix fine_ for the fine part alone:
 - sampler_mixed: the sampler's samples that were neither, at the changes whose bits move together (a scan that
   reaches the sampler's window shows some; they reach no integrator);
 and fine_from_ps, fine_to_ps: the fine part's span over every pair; groups_from_ps, groups_to_ps: the groups'
-offsets; sampler_phase_<code>_ps: the probes' crossings, modulo the period. The table of every change and output is written to pi_change_changes.txt in the run folder.
+offsets; sampler_phase_<code>_ps: the probes' crossings, modulo the period. The table of every change and output
+is written to pi_change_changes.txt in the run folder.
 Exits non-zero when any simulation or reading fails, or when a pair's sampler is still not clean at an end of its
 span after 2 ps more (its window would reach past the scan).
 """
@@ -68,8 +70,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 from stabaud import pi_decks, pi_change, signoff_env  # noqa: E402
 
-# ngspice runs at once: as many as the machine has cores, as pi_lin has them.
+# ngspice runs at once: as many as the machine has cores, those beyond half of them at nice
+# signoff_env.EXTRA_NICE (signoff_env.Slots; python/stabaud/blockruns.py, JOBS, says why).
 PARALLEL = signoff_env.share(1.0)
+BASE = signoff_env.share(0.5)
 TABLE = "pi_change_changes.txt"
 
 
@@ -104,14 +108,19 @@ def main():
         grid, window = pi_change.chunks(), pi_change.window_chunks()
         codes = sorted({code for pair in (pi_change.WINDOW_PAIR,) + pi_change.FINE_PAIRS for code in pair})
 
+        slots = signoff_env.Slots(BASE, PARALLEL)
+
+        def slotted(name, text):
+            with slots.slot() as nice:
+                return pi_change.run(name, text, work, nice=nice)
+
         def submit(pool, name, chunk, phases=None):
-            return pool.submit(pi_change.run, name, pi_change.deck(chunk, header, netlist, period, f"{name}.txt",
-                                                                   phases), work)
+            return pool.submit(slotted, name, pi_change.deck(chunk, header, netlist, period, f"{name}.txt", phases))
 
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-            probes = {code: pool.submit(pi_change.run, f"pi_change_probe_{code}",
+            probes = {code: pool.submit(slotted, f"pi_change_probe_{code}",
                                         pi_change.probe_deck(code, header, netlist, period,
-                                                             f"pi_change_probe_{code}.txt"), work)
+                                                             f"pi_change_probe_{code}.txt"))
                       for code in codes}
             phases = {code: pi_change.sampler_phase(job.result(), vdd, period) for code, job in probes.items()}
             window_jobs = [submit(pool, f"pi_change_window_{n}", chunk, phases) for n, chunk in enumerate(window)]

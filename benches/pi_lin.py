@@ -41,20 +41,21 @@ from stabaud.pi_decks import (CLK_ON_CK0, CODES, DONE, EDGE, FAILURE, LATCH_PORT
                               corner_params, delay_of, edges_of, netlist_text, pin_capacitance, pin_deck, read, run,
                               subckt_ports)
 
-# ngspice runs at once: as many as the machine has cores (8 of 8; on 2 cores, 2). In sign-off every run of the spec
-# check starts at once (signoff run -j 32), so the machine runs some eighty processes on its cores, and a count above
-# them costs nothing there: eight copies of the interpolator's code deck at once took 3.0 s of wall a deck, sixteen
-# 2.4 s and thirty-two 2.5 s (14.5 s alone; this machine, 2026-12-24). Where the bench runs alone (a planted fault's
-# run, the spec check's last minutes) it then takes the whole machine.
+# ngspice runs at once: as many as the machine has cores (8 of 8; on 2 cores, 2), those beyond a quarter of them (2
+# of 8, the bench's count before) at nice signoff_env.EXTRA_NICE: in sign-off they take the cycles that the other
+# benches leave, where the bench runs alone (a planted fault's run) they run as the others (signoff_env.Slots;
+# python/stabaud/blockruns.py, JOBS, says why).
 PARALLEL = signoff_env.share(1.0)
+BASE = signoff_env.share(0.25)
 # ps, the largest step of the 64 code decks (the pin and check decks run at STEP_PS, 1 ps), as the block runs sweep
 # them (blockruns.PI_STEP_PS). 1 ps was kept on 2026-12-20, when 2 ps moved step_max_ps and inl_ps in their printed
 # digits (tt 4.6638 / 0.5799 ps at 1 ps against 4.7091 / 0.5907 at 2 ps; Design failures, section The interpolator
 # bench's step), and set to 2 ps for CI's cost (Design failures, section CI past its limit): on the circuit of
-# 7a84a5c at ss and ff, this bench at 2 ps (2026-12-24, on the header and netlists of the clean-clone CI run of
-# 7a84a5c) against that run's 1 ps: reversals 0 and 0, step_max_ps 4.1679 / 6.0705 against 4.1596 / 6.0816,
-# inl_ps 1.4289 / 1.1346 against 1.4236 / 1.1404, step_min_ps 1.2746 / 2.8308 against 1.2802 / 2.8491: within
-# 0.02 ps, against rows of 9 and 10 ps and 0 reversals; the code decks' CPU about halves.
+# 7a84a5c at tt, ss and ff, this bench at 2 ps (2026-12-24, on the header and netlists of the clean-clone CI run of
+# 7a84a5c) against that run's 1 ps: reversals 0, 0 and 0, step_max_ps 4.4089 / 4.1679 / 6.0705 against 4.4417 /
+# 4.1596 / 6.0816, inl_ps 0.3331 / 1.4289 / 1.1346 against 0.3460 / 1.4236 / 1.1404, step_min_ps 3.6800 / 1.2746 /
+# 2.8308 against 3.6798 / 1.2802 / 2.8491: within 0.033 ps, against rows of 9 and 10 ps and 0 reversals; the code
+# decks' CPU about halves.
 CODE_STEP_PS = 2
 
 
@@ -78,10 +79,15 @@ def main():
         period = 4e-9 / gbps
         work.mkdir(parents=True, exist_ok=True)
         pins = pin_capacitance(run("pi_lin_pins", pin_deck(header, netlist, period, ports), work), vdd, period)
+        slots = signoff_env.Slots(BASE, PARALLEL)
+
+        def slotted(name, text):
+            with slots.slot() as nice:
+                return run(name, text, work, nice=nice)
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
-            check = pool.submit(run, "pi_lin_check", code_deck(0, header, netlist, period, ports=ports), work)
-            jobs = {code: pool.submit(run, f"pi_lin_code{code}", code_deck(code, header, netlist, period, pins=pins,
-                                                                 step_ps=CODE_STEP_PS), work)
+            check = pool.submit(slotted, "pi_lin_check", code_deck(0, header, netlist, period, ports=ports))
+            jobs = {code: pool.submit(slotted, f"pi_lin_code{code}", code_deck(code, header, netlist, period, pins=pins,
+                                                                     step_ps=CODE_STEP_PS))
                     for code in range(CODES)}
             data = {code: job.result() for code, job in jobs.items()}
             checked = check.result()

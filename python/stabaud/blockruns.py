@@ -112,12 +112,16 @@ from stabaud.block_decks import finite as _finite, rewrite as _rewrite  # noqa: 
 ROOT = Path(__file__).resolve().parents[2]
 CHANNEL = ROOT / "benches" / "channel.spice"
 
-# ngspice runs at once, one thread each: as many as the machine has cores (8 of 8; on 2 cores, 2). In sign-off
-# every run of the spec check starts at once (signoff run -j 32), so the machine runs some eighty processes on
-# its cores, and a count above them costs nothing there: eight copies of the interpolator's code deck at once took
-# 3.0 s of wall a deck, sixteen 2.4 s and thirty-two 2.5 s (14.5 s alone; this machine, 2026-12-24). Where the bench
-# runs alone (a planted fault's run, the spec check's last minutes) it then takes the whole machine.
+# ngspice runs at once, one thread each: as many as the machine has cores (8 of 8; on 2 cores, 2), those beyond
+# BASE_JOBS (half the cores) at nice signoff_env.EXTRA_NICE (Runs). Eight copies of the interpolator's code deck at
+# once took 3.0 s of wall a deck, sixteen 2.4 s and thirty-two 2.5 s (14.5 s alone; this machine, 2026-12-24): more
+# runs than cores cost nothing. All at the bench's own priority, in the clean-clone CI run of 002d073 (2026-12-24,
+# every bench so, about 120 processes) the single long runs waited: the DFE bench's transistor run took more than
+# its 3,600 s guard, where it had taken 44 to 49 minutes with some eighty processes (Design failures, section CI
+# past its limit). So half the cores' runs at the bench's priority, as before, and the rest where the others
+# leave cycles: where the bench runs alone (a planted fault's run, the spec check's last minutes) they all run.
 JOBS = signoff_env.share(1.0)
+BASE_JOBS = signoff_env.share(0.5)
 
 N_CS = 16
 PI_CODES = 64
@@ -847,13 +851,16 @@ class Gate:
 
 
 class Runs:
-    """ngspice runs in one folder, at most `jobs` at once (the runs of CHAIN_RUNS first); the wall time of each
-    run is kept."""
+    """ngspice runs in one folder, at most `jobs` at once (the runs of CHAIN_RUNS first), BASE_JOBS of them at the
+    bench's priority and the others at nice signoff_env.EXTRA_NICE (signoff_env.Slots says why); the wall time of
+    each run is kept."""
 
     def __init__(self, folder, jobs):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.gate = Gate(jobs)
+        self.base = min(BASE_JOBS, max(1, int(jobs)))
+        self.running = [0]               # the runs in flight at the bench's priority, shared with the sub-folders
         self.lock = threading.Lock()
         self.times = {}
         self.prefix = ""                 # a sub-folder's runs are timed as <sub>:<name>
@@ -869,26 +876,32 @@ class Runs:
         child = Runs(self.folder / name, 1)
         child.gate, child.lock, child.times, child.reruns, child.abort = (self.gate, self.lock, self.times,
                                                                            self.reruns, self.abort)
+        child.base, child.running = self.base, self.running
         child.prefix = f"{name}:"
         return child
 
     def _timed(self, name, call):
         self.gate.acquire(0 if CHAIN_RUNS.fullmatch(name) else 1)
+        with self.lock:
+            nice = 0 if self.running[0] < self.base else signoff_env.EXTRA_NICE
+            self.running[0] += nice == 0
         try:
             if self.abort.is_set():
                 raise BlockRunError(f"{name}: not run, an earlier run failed")
             start = time.time()
             try:
-                return call()
+                return call(nice)
             finally:
                 with self.lock:
                     self.times[self.prefix + name] = time.time() - start
         finally:
+            with self.lock:
+                self.running[0] -= nice == 0
             self.gate.release()
 
     def spice(self, deck, name):
         try:
-            return self._timed(name, lambda: ngspice.run(deck, self.folder, name))
+            return self._timed(name, lambda nice: ngspice.run(deck, self.folder, name, nice=nice))
         except ngspice.NgspiceError as error:
             raise BlockRunError(str(error)) from None
 
@@ -901,7 +914,7 @@ class Runs:
 
     def pi(self, pi_lin, name, text):
         try:
-            return self._timed(name, lambda: pi_lin.run(name, text, self.folder))
+            return self._timed(name, lambda nice: pi_lin.run(name, text, self.folder, nice=nice))
         except pi_lin.BenchError as error:
             raise BlockRunError(str(error)) from None
 

@@ -1,10 +1,11 @@
 """Run ngspice in batch in a folder, and read the files that its wrdata command writes.
 
-    run(deck_text, folder, name, timeout_s=None) -> log_text
+    run(deck_text, folder, name, timeout_s=None, nice=0) -> log_text
         Writes FOLDER/NAME.cir, runs `ngspice -b NAME.cir` in FOLDER with stdout and stderr into
         FOLDER/NAME.log, and returns the log's text. Raises NgspiceError when the run did not finish:
         non-zero exit, time-out, no end-of-run line in the log, or a line with `Error`, `aborted` or
-        `Timestep too small` (an aborted run can exit 0, so the log decides).
+        `Timestep too small` (an aborted run can exit 0, so the log decides). nice: the run's niceness (`nice -n`,
+        0: none; signoff_env.Slots gives it).
         One thread: unless SPICE_USERINIT_DIR is set (then ngspice reads the .spiceinit there, as under
         sign-off), FOLDER gets a .spiceinit with `set num_threads=1` and the ASAP7 OSDI line
         (`osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`; PDK_ROOT must be set).
@@ -74,7 +75,7 @@ def write_spiceinit(folder):
     return path
 
 
-def run(deck_text, folder, name, timeout_s=None):
+def run(deck_text, folder, name, timeout_s=None, nice=0):
     """Run deck_text as FOLDER/NAME.cir in batch; return the log text (also in FOLDER/NAME.log)."""
     if not re.match(r"^[A-Za-z0-9_.-]+$", name):
         raise ValueError(f"run name {name!r}: letters, digits, '_', '.', '-' only")
@@ -87,7 +88,7 @@ def run(deck_text, folder, name, timeout_s=None):
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
     try:
         with open(log, "w") as out:
-            proc = subprocess.run([NGSPICE, "-b", deck.name], cwd=folder, stdout=out,
+            proc = subprocess.run(niced([NGSPICE, "-b", deck.name], nice), cwd=folder, stdout=out,
                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise NgspiceError(f"{deck}: no end within {timeout_s} s (log {log})") from None
@@ -103,6 +104,13 @@ def run(deck_text, folder, name, timeout_s=None):
     if not _END.search(text):
         raise NgspiceError(f"{deck}: the log has no end-of-run line (log {log})")
     return text
+
+
+def niced(command, nice):
+    """command under `nice -n NICE` where nice is not 0 (a whole count)."""
+    if isinstance(nice, bool) or not isinstance(nice, int) or not 0 <= nice <= 19:
+        raise ValueError(f"nice {nice!r}: a whole count 0..19")
+    return ["nice", "-n", str(nice), *command] if nice else list(command)
 
 
 def read_wrdata(path, names):

@@ -12,7 +12,7 @@ slice; every net between blocks carries cw_route for each block that it reaches,
         loaded by real latches (ports given: the check deck) or by the measured pin capacitances (pins given)
     code_state(code): every node of pi_slice's code path that holds state, at the levels that hold `code`
     code_state_ic(code, instance): the .ic line that starts an instance's code path at `code`
-    run(name, text, work): one ngspice run of a deck in folder work, its waveform file as an array
+    run(name, text, work, nice=0): one ngspice run of a deck in folder work, its waveform file as an array
     pin_capacitance(data, vdd, period), delay_of(data, vdd, period), edges_of(data, vdd, period): the readings
     corner_params(header_text), netlist_text(path), subckt_ports(text, cell): the corner and the cells
 
@@ -23,7 +23,7 @@ import subprocess
 
 import numpy as np
 
-from stabaud import netlist, pi_measure
+from stabaud import netlist, ngspice, pi_measure
 
 CODES = 64
 SETTLE_CYCLES = 2      # cycles before the measured ones (the interpolator resets its nodes every cycle)
@@ -202,12 +202,14 @@ def code_deck(code, header, netlist, period, ports=None, pins=None, step_ps=STEP
     return "\n".join(lines + _control(stop, f"{'check' if ports else 'code'}{code}.txt", vectors, step_ps)) + "\n"
 
 
-def run(name, text, work):
-    """Run one deck; its waveform file as an array. Raises BenchError on any sign of a failed run."""
+def run(name, text, work, nice=0):
+    """Run one deck (at niceness `nice`, ngspice.niced); its waveform file as an array. Raises BenchError on any
+    sign of a failed run."""
     (work / f"{name}.sp").write_text(text)
     log = work / f"{name}.log"
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(ngspice.niced(["ngspice", "-b", f"{name}.sp"], nice), cwd=work, stdout=handle,
+                              stderr=subprocess.STDOUT)
     out = log.read_text(errors="replace")
     bad = FAILURE.search(out)
     if done.returncode != 0 or DONE not in out or bad:

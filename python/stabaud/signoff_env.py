@@ -13,10 +13,18 @@
     share(part, cores=None) -> a bench's count of processes at once: `part` (0 < part <= 1) of the machine's
         cores, rounded down, at least 1 (4 of 8 cores for a half, 1 of 2 for a quarter). Every bench takes its
         process counts from it, so that a machine with fewer cores runs fewer processes, not a constant.
+    Slots(base, total) -> at most `total` runs at once, `base` of them at the bench's priority and the others at
+        nice EXTRA_NICE (a run starts at the bench's priority where fewer than `base` such runs are in flight): slot() is a context manager that waits for a place and gives that run's niceness (0 or
+        EXTRA_NICE). In sign-off's spec check every bench runs at once and a nice-10 process gets about a tenth of a
+        nice-0 one's share of a core, so a bench's runs beyond its base take what the others leave and no other
+        bench's single long run (a lane's transistor deck, the DFE bench) waits behind them; where the bench runs
+        alone (a planted fault's run, the spec check's last minutes) they run at the speed of the others.
 """
 
+import contextlib
 import math
 import os
+import threading
 from pathlib import Path
 
 PREFIX = "SIGNOFF_"
@@ -71,3 +79,35 @@ def share(part, cores=None):
     if isinstance(n, bool) or not isinstance(n, int) or n < 1:
         raise ValueError(f"share: cores {n!r} is not a whole count of at least 1")
     return max(1, int(n * part))
+
+
+EXTRA_NICE = 10
+
+
+class Slots:
+    """At most `total` runs at once; a run that starts while `base` runs at the bench's priority are in flight takes
+    niceness EXTRA_NICE."""
+
+    def __init__(self, base, total):
+        for name, n in (("base", base), ("total", total)):
+            if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+                raise ValueError(f"Slots: {name} {n!r} is not a whole count of at least 1")
+        self.base, self.total = min(base, total), total
+        self._free = threading.Semaphore(total)
+        self._lock = threading.Lock()
+        self._plain = 0              # runs in flight at the bench's priority
+
+    @contextlib.contextmanager
+    def slot(self):
+        """Wait for a place; yield the run's niceness (0 while fewer than `base` runs at 0 are in flight, else
+        EXTRA_NICE)."""
+        self._free.acquire()
+        with self._lock:
+            nice = 0 if self._plain < self.base else EXTRA_NICE
+            self._plain += nice == 0
+        try:
+            yield nice
+        finally:
+            with self._lock:
+                self._plain -= nice == 0
+            self._free.release()

@@ -874,6 +874,28 @@ def test_write_drift_params_refuses_bad_codes_or_a_set_with_ends(fake_runs, tmp_
         br.write_drift_params(env, tmp_path / "x", corner, jobs=0)
 
 
+def test_runs_beyond_the_base_run_at_a_lower_priority(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(br, "BASE_JOBS", 1)
+    runs = br.Runs(tmp_path, 3)
+    sub = runs.sub("end")                                   # a sub-folder's runs count with the folder's
+    started, release, seen = threading.Semaphore(0), threading.Event(), []
+
+    def call(nice):
+        seen.append(nice)
+        started.release()
+        release.wait(5)
+    threads = [threading.Thread(target=(runs if k != 1 else sub)._timed, args=(f"r{k}", call)) for k in range(3)]
+    for th in threads:
+        th.start()
+        assert started.acquire(timeout=5)
+    assert seen == [0, br.signoff_env.EXTRA_NICE, br.signoff_env.EXTRA_NICE]
+    release.set()
+    for th in threads:
+        th.join()
+    assert runs._timed("after", lambda nice: nice) == 0 and runs.running == [0]
+
+
 def test_corner_set_fits_the_codes_asked_then_adds_codes_on_the_same_runs(fake_runs, tmp_path):
     env, asked = fake_runs
     fits = lambda: sorted(a[2] for a in asked if a[0] == "fe" and a[3] == 0 and a[1].startswith("fe_"))  # noqa: E731

@@ -750,7 +750,7 @@ def test_training_that_moves_on_the_same_set_or_never_settles_fails(monkeypatch,
 def test_budget_jobs_are_a_share_of_the_cores(monkeypatch):
     seen = []
     monkeypatch.setattr(lane.budget, "run", lambda env, folder, codes, jobs: seen.append(jobs) or {"pj_per_bit": 0.2})
-    for cores, jobs in ((8, 4), (16, 8), (2, 1), (32, 16)):
+    for cores, jobs in ((8, 1), (16, 2), (2, 1), (32, 4)):
         monkeypatch.setattr(lane.signoff_env, "cores", lambda cores=cores: cores)
         assert lane.power_budget({"dir": "."}, GOOD) == 0.2
         assert seen[-1] == jobs

@@ -529,7 +529,7 @@ def test_neighbours_clipped():
             m.neighbours(bad)
 
 
-@pytest.mark.parametrize("cores, runs, jobs", [(8, 8, 8), (2, 2, 2), (4, 4, 4)])
+@pytest.mark.parametrize("cores, runs, jobs", [(8, 4, 8), (2, 1, 2), (4, 2, 4)])
 def test_process_counts_follow_the_machines_cores(monkeypatch, cores, runs, jobs):
     from stabaud import signoff_env
     monkeypatch.setattr(signoff_env, "cores", lambda: cores)

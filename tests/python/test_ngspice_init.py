@@ -29,3 +29,11 @@ def test_spiceinit_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(ngspice.NgspiceError, match="PDK_ROOT"):
         ngspice.write_spiceinit(tmp_path)
+
+
+def test_niced_prefixes_nice_only_where_it_is_not_zero():
+    assert ngspice.niced(["ngspice", "-b", "x.cir"], 0) == ["ngspice", "-b", "x.cir"]
+    assert ngspice.niced(["ngspice", "-b", "x.cir"], 10) == ["nice", "-n", "10", "ngspice", "-b", "x.cir"]
+    for bad in (-1, 20, True, 1.5, "10", None):
+        with pytest.raises(ValueError, match="nice"):
+            ngspice.niced(["ngspice"], bad)

@@ -147,3 +147,43 @@ def test_share_refuses_a_garbled_part_or_count():
     for n in (0, -2, 2.5, True, "8"):
         with pytest.raises(ValueError):
             signoff_env.share(0.5, cores=n)
+
+
+def test_slots_give_the_runs_beyond_the_base_a_lower_priority():
+    import threading
+    slots = signoff_env.Slots(2, 4)
+    started, release, seen = threading.Semaphore(0), threading.Event(), []
+
+    def hold():
+        with slots.slot() as nice:
+            seen.append(nice)
+            started.release()
+            release.wait(5)
+    threads = [threading.Thread(target=hold) for _ in range(3)]
+    for th in threads:                                      # one at a time, each holding its place
+        th.start()
+        assert started.acquire(timeout=5)
+    assert seen == [0, 0, signoff_env.EXTRA_NICE]
+    release.set()
+    for th in threads:
+        th.join()
+    # once they have ended, a run takes the base's priority again
+    with slots.slot() as nice:
+        assert nice == 0
+    # a place at the base's priority freed while a run at the lower one goes on is taken at the base's priority
+    with slots.slot() as a, slots.slot() as b, slots.slot() as c:
+        assert (a, b, c) == (0, 0, signoff_env.EXTRA_NICE)
+    with slots.slot() as low:
+        with slots.slot(), slots.slot():
+            pass
+        assert low == 0
+    outer = slots.slot()
+    first = outer.__enter__()
+    with slots.slot() as second, slots.slot() as third:
+        outer.__exit__(None, None, None)                    # a run at the base's priority ends
+        with slots.slot() as fourth:
+            assert (first, second, third, fourth) == (0, 0, signoff_env.EXTRA_NICE, 0)
+    for base, total in ((0, 4), (2, 0), (True, 4), (2, 4.0), ("2", 4)):
+        with pytest.raises(ValueError, match="whole count"):
+            signoff_env.Slots(base, total)
+    assert signoff_env.Slots(8, 4).base == 4                # never above the total

@@ -1563,14 +1563,17 @@ count and register reads) run from a scratch driver on the circuit of 3240d8b, a
   the delay at code 5 0.20 and 0.46 ps later than at 2 ps, 170.80 ps at 2 ps and 170.67 at 1 ps), which would move
   the model's delay tables.
 - Fix, four parts, none of which eases a row or a limit:
-  - every bench runs as many ngspice (and model) processes as the machine has cores (blockruns.JOBS, the model
-    bench's BLOCK_JOBS, MAX_RUNS and CHECK_JOBS, pi_lin's and pi_change's PARALLEL; the lane's budget half), so
-    that a bench that runs alone, as the faults' runs and the spec check's last ones do, takes the whole machine;
-  - pi_lin's 64 code decks at 2 ps, the block runs' step: at ss and ff, on the header and netlists of the CI run of
-    7a84a5c (the circuit of 7f2fd4f), 0 reversals, step_max_ps 4.1679 / 6.0705, inl_ps 1.4289 / 1.1346 and
-    step_min_ps 1.2746 / 2.8308 against that run's 4.1596 / 6.0816, 1.4236 / 1.1404 and 1.2802 / 2.8491 at 1 ps:
-    within 0.02 ps (against rows of 9 and 10 ps); the 2 ps step had been set aside on 2026-12-20 for differences
-    in the printed digits (section The interpolator bench's step);
+  - the block runs, pi_lin and the code-change bench run as many ngspice processes as the machine has cores, those
+    beyond the count each had before (half of them, a quarter for pi_lin, half for the code-change bench, whose
+    count was a quarter) at nice 10 (signoff_env.Slots, blockruns.Runs): in the spec check those take only what the
+    other benches leave (a nice-10 process gets about a tenth of a nice-0 one's share of a core), and a bench that
+    runs alone, as the faults' runs and the spec check's last ones do, takes the whole machine;
+  - pi_lin's 64 code decks at 2 ps, the block runs' step: at tt, ss and ff, on the header and netlists of the CI
+    run of 7a84a5c (the circuit of 7f2fd4f), 0 reversals, step_max_ps 4.4089 / 4.1679 / 6.0705, inl_ps 0.3331 /
+    1.4289 / 1.1346 and step_min_ps 3.6800 / 1.2746 / 2.8308 against that run's 4.4417 / 4.1596 / 6.0816, 0.3460 /
+    1.4236 / 1.1404 and 3.6798 / 1.2802 / 2.8491 at 1 ps: within 0.033 ps (against rows of 9 and 10 ps); the 2 ps
+    step had been set aside on 2026-12-20 for differences in the printed digits (section The interpolator bench's
+    step);
   - the code-change bench's steps of the bits in two groups 400 ps apart at 0.5 ps steps across the sampler's
     window (the fine part's span from the 1 ps steps of the bits together) and 1 ps beyond each end, 44 changes a
     corner, where they were 1 ps apart from -24 to -4 ps (84): away from the window the sampler takes the first
@@ -1591,3 +1594,12 @@ count and register reads) run from a scratch driver on the circuit of 3240d8b, a
     part at tt (2026-12-24, on that CI run's header and netlists): Cs 0 to 4, 8 and 15 fitted in three rounds
     (the trainings' codes 2, 3, 4, 8, 15, then 1 too), the trained codes (Cs 2, alpha 45, dLev 15, pii 8, pia 14),
     train_us 60.088 and the model's eye 162.484 mV those of that CI run's lane, which fitted every code.
+- What failed next (the clean-clone CI run of 002d073, 2026-12-24, stopped by me at 105 minutes): there every bench
+  ran all its processes at its own priority, about 120 on the 8 cores, and each bench's single long run got about a
+  fifteenth of a core: the DFE timing bench's KLU runs passed their 3,600 s guard at every corner (44 to 49 minutes
+  of wall for the whole bench in the run of 7a84a5c), the bench fell back to its 1 ps runs and its 90 minutes ran
+  out; the lanes' transistor decks had started at 62 to 72 minutes. The runs that did end took the CPU of the run
+  of 7a84a5c or less: latch_offset 181 to 187 s, pi_lin 1,278 to 1,414 s at 2 ps (2,259 to 2,357 at 1 ps). Fix: the
+  processes beyond each bench's count before at nice 10, as above; the guards in seconds raised to sit far above a
+  loaded machine's times: the DFE bench's runs 10,800 s (its 240 minutes in signoff/stabaud.toml, 90 before), the
+  lane's transistor run 14,400 s (7,200 before, against its 4,231 s of wall in the run of 7a84a5c).
