@@ -111,8 +111,8 @@ def main():
         slots = signoff_env.Slots(BASE, PARALLEL)
 
         def slotted(name, text):
-            with slots.slot() as nice:
-                return pi_change.run(name, text, work, nice=nice)
+            with slots.slot() as slot:
+                return pi_change.run(name, text, work, slot=slot)
 
         def submit(pool, name, chunk, phases=None):
             return pool.submit(slotted, name, pi_change.deck(chunk, header, netlist, period, f"{name}.txt", phases))

@@ -82,8 +82,8 @@ def main():
         slots = signoff_env.Slots(BASE, PARALLEL)
 
         def slotted(name, text):
-            with slots.slot() as nice:
-                return run(name, text, work, nice=nice)
+            with slots.slot() as slot:
+                return run(name, text, work, slot=slot)
         with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
             check = pool.submit(slotted, "pi_lin_check", code_deck(0, header, netlist, period, ports=ports))
             jobs = {code: pool.submit(slotted, f"pi_lin_code{code}", code_deck(code, header, netlist, period, pins=pins,

@@ -119,7 +119,10 @@ CHANNEL = ROOT / "benches" / "channel.spice"
 # every bench so, about 120 processes) the single long runs waited: the DFE bench's transistor run took more than
 # its 3,600 s guard, where it had taken 44 to 49 minutes with some eighty processes (Design failures, section CI
 # past its limit). So half the cores' runs at the bench's priority, as before, and the rest where the others
-# leave cycles: where the bench runs alone (a planted fault's run, the spec check's last minutes) they all run.
+# leave cycles: where the bench runs alone (a planted fault's run, the spec check's last minutes) they all run. A run
+# started at the lower priority is set back to the bench's as soon as a place at it frees (signoff_env.Slots): in
+# the clean-clone CI run of 071a0ab, before that, runs started at the lower priority at the spec check's start were
+# still running two hours later, their benches waiting on them with every place at their own priority free.
 JOBS = signoff_env.share(1.0)
 BASE_JOBS = signoff_env.share(0.5)
 
@@ -852,15 +855,15 @@ class Gate:
 
 class Runs:
     """ngspice runs in one folder, at most `jobs` at once (the runs of CHAIN_RUNS first), BASE_JOBS of them at the
-    bench's priority and the others at nice signoff_env.EXTRA_NICE (signoff_env.Slots says why); the wall time of
-    each run is kept."""
+    bench's priority and the others at nice signoff_env.EXTRA_NICE until a place at it frees (signoff_env.Slots says
+    why); the wall time of each run is kept."""
 
     def __init__(self, folder, jobs):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.gate = Gate(jobs)
-        self.base = min(BASE_JOBS, max(1, int(jobs)))
-        self.running = [0]               # the runs in flight at the bench's priority, shared with the sub-folders
+        # the runs' priorities (the gate keeps their count and order): shared with the sub-folders'
+        self.slots = signoff_env.Slots(min(BASE_JOBS, max(1, int(jobs))), max(1, int(jobs)))
         self.lock = threading.Lock()
         self.times = {}
         self.prefix = ""                 # a sub-folder's runs are timed as <sub>:<name>
@@ -876,32 +879,28 @@ class Runs:
         child = Runs(self.folder / name, 1)
         child.gate, child.lock, child.times, child.reruns, child.abort = (self.gate, self.lock, self.times,
                                                                            self.reruns, self.abort)
-        child.base, child.running = self.base, self.running
+        child.slots = self.slots
         child.prefix = f"{name}:"
         return child
 
     def _timed(self, name, call):
         self.gate.acquire(0 if CHAIN_RUNS.fullmatch(name) else 1)
-        with self.lock:
-            nice = 0 if self.running[0] < self.base else signoff_env.EXTRA_NICE
-            self.running[0] += nice == 0
         try:
             if self.abort.is_set():
                 raise BlockRunError(f"{name}: not run, an earlier run failed")
-            start = time.time()
-            try:
-                return call(nice)
-            finally:
-                with self.lock:
-                    self.times[self.prefix + name] = time.time() - start
+            with self.slots.slot() as slot:
+                start = time.time()
+                try:
+                    return call(slot)
+                finally:
+                    with self.lock:
+                        self.times[self.prefix + name] = time.time() - start
         finally:
-            with self.lock:
-                self.running[0] -= nice == 0
             self.gate.release()
 
     def spice(self, deck, name):
         try:
-            return self._timed(name, lambda nice: ngspice.run(deck, self.folder, name, nice=nice))
+            return self._timed(name, lambda slot: ngspice.run(deck, self.folder, name, slot=slot))
         except ngspice.NgspiceError as error:
             raise BlockRunError(str(error)) from None
 
@@ -914,7 +913,7 @@ class Runs:
 
     def pi(self, pi_lin, name, text):
         try:
-            return self._timed(name, lambda nice: pi_lin.run(name, text, self.folder, nice=nice))
+            return self._timed(name, lambda slot: pi_lin.run(name, text, self.folder, slot=slot))
         except pi_lin.BenchError as error:
             raise BlockRunError(str(error)) from None
 

@@ -1,11 +1,14 @@
 """Run ngspice in batch in a folder, and read the files that its wrdata command writes.
 
-    run(deck_text, folder, name, timeout_s=None, nice=0) -> log_text
+    run(deck_text, folder, name, timeout_s=None, slot=None) -> log_text
         Writes FOLDER/NAME.cir, runs `ngspice -b NAME.cir` in FOLDER with stdout and stderr into
         FOLDER/NAME.log, and returns the log's text. Raises NgspiceError when the run did not finish:
         non-zero exit, time-out, no end-of-run line in the log, or a line with `Error`, `aborted` or
-        `Timestep too small` (an aborted run can exit 0, so the log decides). nice: the run's niceness (`nice -n`,
-        0: none; signoff_env.Slots gives it).
+        `Timestep too small` (an aborted run can exit 0, so the log decides). slot: the run's place in a
+        signoff_env.Slots (its niceness, and its process for a promotion), or None.
+
+    call(command, cwd, stdout, timeout_s=None, slot=None) -> return code: one process so, stdin closed;
+        subprocess.TimeoutExpired past timeout_s (the process killed).
         One thread: unless SPICE_USERINIT_DIR is set (then ngspice reads the .spiceinit there, as under
         sign-off), FOLDER gets a .spiceinit with `set num_threads=1` and the ASAP7 OSDI line
         (`osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`; PDK_ROOT must be set).
@@ -75,7 +78,7 @@ def write_spiceinit(folder):
     return path
 
 
-def run(deck_text, folder, name, timeout_s=None, nice=0):
+def run(deck_text, folder, name, timeout_s=None, slot=None):
     """Run deck_text as FOLDER/NAME.cir in batch; return the log text (also in FOLDER/NAME.log)."""
     if not re.match(r"^[A-Za-z0-9_.-]+$", name):
         raise ValueError(f"run name {name!r}: letters, digits, '_', '.', '-' only")
@@ -88,22 +91,37 @@ def run(deck_text, folder, name, timeout_s=None, nice=0):
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
     try:
         with open(log, "w") as out:
-            proc = subprocess.run(niced([NGSPICE, "-b", deck.name], nice), cwd=folder, stdout=out,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
+            code = call([NGSPICE, "-b", deck.name], folder, out, timeout_s, slot)
     except subprocess.TimeoutExpired:
         raise NgspiceError(f"{deck}: no end within {timeout_s} s (log {log})") from None
     except FileNotFoundError:
         raise NgspiceError(f"{NGSPICE} is not on PATH") from None
     text = log.read_text(errors="replace")
     bad = [line.strip() for line in text.splitlines() if _FAIL.search(line)]
-    if proc.returncode != 0:
+    if code != 0:
         detail = "; ".join(bad[:3]) or f"see {log}"
-        raise NgspiceError(f"{deck}: ngspice exited {proc.returncode}: {detail}")
+        raise NgspiceError(f"{deck}: ngspice exited {code}: {detail}")
     if bad:
         raise NgspiceError(f"{deck}: {'; '.join(bad[:3])} (log {log})")
     if not _END.search(text):
         raise NgspiceError(f"{deck}: the log has no end-of-run line (log {log})")
     return text
+
+
+def call(command, cwd, stdout, timeout_s=None, slot=None):
+    """Run command in cwd, stdout and stderr into the file `stdout`, at the niceness of `slot` (a signoff_env.Slot;
+    None: this process's); its return code. Past timeout_s the process is killed and TimeoutExpired raised."""
+    nice = slot.launch() if slot is not None else 0
+    proc = subprocess.Popen(niced(command, nice), cwd=cwd, stdout=stdout, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL)
+    if slot is not None:
+        slot.started(proc.pid)
+    try:
+        return proc.wait(timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.wait()
+        raise
 
 
 def niced(command, nice):

@@ -57,7 +57,8 @@ At a scan's change E's clock must cross within CLOCK_SLACK of the old code's pha
         phase of each old code, for the scans); last_crossing(change, tc): its last bit's crossing
     probe_deck(code, header, netlist, period, data), sampler_phase(data, vdd, period): the probe
     deck(chunk, header, netlist, period, data, phases=None): the deck text
-    run(name, text, work, nice=0), check_log(text, name), read(path): one ngspice run, its log and its waveform file
+    run(name, text, work, slot=None), check_log(text, name), read(path): one ngspice run, its log and its waveform
+        file
     count_change(edges, tc, period), count_deck(data, chunk, vdd, period, phases=None), figures(results): the count
     register_reads(t, clock, lines, vdd), read_deck(data, chunk, vdd, period, phases=None),
         read_figures(reads): the register reads
@@ -500,11 +501,11 @@ def read(path, columns=COLUMNS):
     return data
 
 
-def run(name, text, work, nice=0):
-    """One ngspice run of a deck in folder work (python/stabaud/ngspice.py runs it, at niceness `nice`); its
-    waveform as an array."""
+def run(name, text, work, slot=None):
+    """One ngspice run of a deck in folder work (python/stabaud/ngspice.py runs it, in its place `slot` of a
+    signoff_env.Slots); its waveform as an array."""
     try:
-        log = ngspice.run(text, work, name, nice=nice)
+        log = ngspice.run(text, work, name, slot=slot)
     except ngspice.NgspiceError as error:
         raise PiChangeError(str(error)) from None
     check_log(log, name)

@@ -12,14 +12,13 @@ slice; every net between blocks carries cw_route for each block that it reaches,
         loaded by real latches (ports given: the check deck) or by the measured pin capacitances (pins given)
     code_state(code): every node of pi_slice's code path that holds state, at the levels that hold `code`
     code_state_ic(code, instance): the .ic line that starts an instance's code path at `code`
-    run(name, text, work, nice=0): one ngspice run of a deck in folder work, its waveform file as an array
+    run(name, text, work, slot=None): one ngspice run of a deck in folder work, its waveform file as an array
     pin_capacitance(data, vdd, period), delay_of(data, vdd, period), edges_of(data, vdd, period): the readings
     corner_params(header_text), netlist_text(path), subckt_ports(text, cell): the corner and the cells
 
 Every function raises BenchError (or ValueError from python/stabaud/pi_measure.py) where a run or a reading fails.
 """
 import re
-import subprocess
 
 import numpy as np
 
@@ -202,18 +201,17 @@ def code_deck(code, header, netlist, period, ports=None, pins=None, step_ps=STEP
     return "\n".join(lines + _control(stop, f"{'check' if ports else 'code'}{code}.txt", vectors, step_ps)) + "\n"
 
 
-def run(name, text, work, nice=0):
-    """Run one deck (at niceness `nice`, ngspice.niced); its waveform file as an array. Raises BenchError on any
-    sign of a failed run."""
+def run(name, text, work, slot=None):
+    """Run one deck (in its place `slot` of a signoff_env.Slots, ngspice.call); its waveform file as an array.
+    Raises BenchError on any sign of a failed run."""
     (work / f"{name}.sp").write_text(text)
     log = work / f"{name}.log"
     with open(log, "w") as handle:
-        done = subprocess.run(ngspice.niced(["ngspice", "-b", f"{name}.sp"], nice), cwd=work, stdout=handle,
-                              stderr=subprocess.STDOUT)
+        code = ngspice.call(["ngspice", "-b", f"{name}.sp"], work, handle, slot=slot)
     out = log.read_text(errors="replace")
     bad = FAILURE.search(out)
-    if done.returncode != 0 or DONE not in out or bad:
-        why = bad[0].strip() if bad else f"exit {done.returncode}" if done.returncode else "no end of run"
+    if code != 0 or DONE not in out or bad:
+        why = bad[0].strip() if bad else f"exit {code}" if code else "no end of run"
         raise BenchError(f"{name}: ngspice run failed ({why}); see {log}")
     return read(name, text, work)
 

@@ -14,11 +14,13 @@
         cores, rounded down, at least 1 (4 of 8 cores for a half, 1 of 2 for a quarter). Every bench takes its
         process counts from it, so that a machine with fewer cores runs fewer processes, not a constant.
     Slots(base, total) -> at most `total` runs at once, `base` of them at the bench's priority and the others at
-        nice EXTRA_NICE (a run starts at the bench's priority where fewer than `base` such runs are in flight): slot() is a context manager that waits for a place and gives that run's niceness (0 or
-        EXTRA_NICE). In sign-off's spec check every bench runs at once and a nice-10 process gets about a tenth of a
-        nice-0 one's share of a core, so a bench's runs beyond its base take what the others leave and no other
-        bench's single long run (a lane's transistor deck, the DFE bench) waits behind them; where the bench runs
-        alone (a planted fault's run, the spec check's last minutes) they run at the speed of the others.
+        nice EXTRA_NICE, the oldest of those set back to the bench's priority as a place at it frees: slot() is a
+        context manager that waits for a place and gives that run's Slot (ngspice.run and ngspice.call take it).
+        In sign-off's spec check every bench runs at once and a nice-10 process gets about a tenth of a nice-0
+        one's share of a core, so a bench's runs beyond its base take what the others leave and no other bench's
+        single long run (a lane's transistor deck, the DFE bench) waits behind them; where the bench runs alone (a
+        planted fault's run, the spec check's last minutes) they run at the speed of the others, and none waits at
+        the lower priority once a place at the bench's own is free.
 """
 
 import contextlib
@@ -81,12 +83,41 @@ def share(part, cores=None):
     return max(1, int(n * part))
 
 
+
 EXTRA_NICE = 10
 
 
+class Slot:
+    """One run's place in a Slots: launch() gives the niceness to start it with, started(pid) records its process;
+    a run at EXTRA_NICE is set back to the bench's own niceness when Slots promotes it."""
+
+    def __init__(self, slots, nice):
+        self._slots, self.nice, self.pid, self._launched = slots, nice, None, None
+
+    def launch(self):
+        with self._slots._lock:
+            self._launched = self.nice
+            return self.nice
+
+    def started(self, pid):
+        with self._slots._lock:
+            self.pid = pid
+            if self._launched and not self.nice:      # promoted between its launch and now
+                _renice(pid)
+
+
+def _renice(pid):
+    """The process pid at this process's own niceness (a run promoted from EXTRA_NICE); where that is not allowed
+    (a user who may not raise a priority) or the process has ended, it stays as it is."""
+    try:
+        os.setpriority(os.PRIO_PROCESS, pid, os.getpriority(os.PRIO_PROCESS, 0))
+    except (PermissionError, ProcessLookupError, OSError):
+        pass
+
+
 class Slots:
-    """At most `total` runs at once; a run that starts while `base` runs at the bench's priority are in flight takes
-    niceness EXTRA_NICE."""
+    """At most `total` runs at once, `base` of them at the bench's niceness and the others at EXTRA_NICE; where a run
+    at the bench's niceness ends while runs at EXTRA_NICE go on, the oldest of them is set back to the bench's."""
 
     def __init__(self, base, total):
         for name, n in (("base", base), ("total", total)):
@@ -95,19 +126,32 @@ class Slots:
         self.base, self.total = min(base, total), total
         self._free = threading.Semaphore(total)
         self._lock = threading.Lock()
-        self._plain = 0              # runs in flight at the bench's priority
+        self._plain = 0              # runs in flight at the bench's niceness
+        self._extras = []            # the runs at EXTRA_NICE, oldest first
 
     @contextlib.contextmanager
     def slot(self):
-        """Wait for a place; yield the run's niceness (0 while fewer than `base` runs at 0 are in flight, else
+        """Wait for a place; yield its Slot (its nice: 0 while fewer than `base` runs at 0 are in flight, else
         EXTRA_NICE)."""
         self._free.acquire()
         with self._lock:
-            nice = 0 if self._plain < self.base else EXTRA_NICE
-            self._plain += nice == 0
+            handle = Slot(self, 0 if self._plain < self.base else EXTRA_NICE)
+            if handle.nice:
+                self._extras.append(handle)
+            else:
+                self._plain += 1
         try:
-            yield nice
+            yield handle
         finally:
             with self._lock:
-                self._plain -= nice == 0
+                if handle.nice:
+                    self._extras.remove(handle)
+                else:
+                    self._plain -= 1
+                    while self._plain < self.base and self._extras:
+                        up = self._extras.pop(0)
+                        up.nice = 0
+                        self._plain += 1
+                        if up.pid is not None and up._launched:
+                            _renice(up.pid)
             self._free.release()

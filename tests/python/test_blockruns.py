@@ -881,8 +881,8 @@ def test_runs_beyond_the_base_run_at_a_lower_priority(tmp_path, monkeypatch):
     sub = runs.sub("end")                                   # a sub-folder's runs count with the folder's
     started, release, seen = threading.Semaphore(0), threading.Event(), []
 
-    def call(nice):
-        seen.append(nice)
+    def call(slot):
+        seen.append(slot.nice)
         started.release()
         release.wait(5)
     threads = [threading.Thread(target=(runs if k != 1 else sub)._timed, args=(f"r{k}", call)) for k in range(3)]
@@ -893,7 +893,7 @@ def test_runs_beyond_the_base_run_at_a_lower_priority(tmp_path, monkeypatch):
     release.set()
     for th in threads:
         th.join()
-    assert runs._timed("after", lambda nice: nice) == 0 and runs.running == [0]
+    assert runs._timed("after", lambda slot: slot.nice) == 0
 
 
 def test_corner_set_fits_the_codes_asked_then_adds_codes_on_the_same_runs(fake_runs, tmp_path):

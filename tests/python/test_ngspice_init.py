@@ -37,3 +37,21 @@ def test_niced_prefixes_nice_only_where_it_is_not_zero():
     for bad in (-1, 20, True, 1.5, "10", None):
         with pytest.raises(ValueError, match="nice"):
             ngspice.niced(["ngspice"], bad)
+
+
+def test_call_runs_at_the_slots_niceness_and_records_its_process(tmp_path, monkeypatch):
+    import os
+    from stabaud import signoff_env
+    slots = signoff_env.Slots(1, 2)
+    log = tmp_path / "out.txt"
+    with slots.slot() as plain, slots.slot() as extra:
+        with open(log, "w") as out:
+            code = ngspice.call(["sh", "-c", "echo $$; nice"], tmp_path, out, slot=extra)
+        assert code == 0
+        pid, nice = log.read_text().split()
+        assert extra.pid == int(pid) and int(nice) == os.getpriority(os.PRIO_PROCESS, 0) + signoff_env.EXTRA_NICE
+        with open(log, "w") as out:
+            assert ngspice.call(["sh", "-c", "nice"], tmp_path, out, slot=plain) == 0
+        assert int(log.read_text()) == os.getpriority(os.PRIO_PROCESS, 0)
+    with open(log, "w") as out, pytest.raises(ngspice.subprocess.TimeoutExpired):
+        ngspice.call(["sleep", "5"], tmp_path, out, timeout_s=0.2)

@@ -149,14 +149,16 @@ def test_share_refuses_a_garbled_part_or_count():
             signoff_env.share(0.5, cores=n)
 
 
-def test_slots_give_the_runs_beyond_the_base_a_lower_priority():
+def test_slots_give_the_runs_beyond_the_base_a_lower_priority(monkeypatch):
     import threading
+    reniced = []
+    monkeypatch.setattr(signoff_env, "_renice", reniced.append)
     slots = signoff_env.Slots(2, 4)
     started, release, seen = threading.Semaphore(0), threading.Event(), []
 
     def hold():
-        with slots.slot() as nice:
-            seen.append(nice)
+        with slots.slot() as slot:
+            seen.append(slot.nice)
             started.release()
             release.wait(5)
     threads = [threading.Thread(target=hold) for _ in range(3)]
@@ -168,22 +170,48 @@ def test_slots_give_the_runs_beyond_the_base_a_lower_priority():
     for th in threads:
         th.join()
     # once they have ended, a run takes the base's priority again
-    with slots.slot() as nice:
-        assert nice == 0
-    # a place at the base's priority freed while a run at the lower one goes on is taken at the base's priority
-    with slots.slot() as a, slots.slot() as b, slots.slot() as c:
-        assert (a, b, c) == (0, 0, signoff_env.EXTRA_NICE)
-    with slots.slot() as low:
-        with slots.slot(), slots.slot():
-            pass
-        assert low == 0
-    outer = slots.slot()
-    first = outer.__enter__()
-    with slots.slot() as second, slots.slot() as third:
-        outer.__exit__(None, None, None)                    # a run at the base's priority ends
-        with slots.slot() as fourth:
-            assert (first, second, third, fourth) == (0, 0, signoff_env.EXTRA_NICE, 0)
+    with slots.slot() as slot:
+        assert slot.nice == 0
+    # a run at the base's priority that ends while one at the lower priority goes on hands it its place: the
+    # oldest such run is set back to the bench's niceness (its process reniced), and a new run takes the lower one
+    first = slots.slot()
+    a = first.__enter__()
+    with slots.slot() as b, slots.slot() as c, slots.slot() as d:
+        assert (a.nice, b.nice, c.nice, d.nice) == (0, 0, signoff_env.EXTRA_NICE, signoff_env.EXTRA_NICE)
+        assert (c.launch(), d.launch()) == (signoff_env.EXTRA_NICE, signoff_env.EXTRA_NICE)
+        c.started(4242)
+        first.__exit__(None, None, None)
+        assert (c.nice, d.nice) == (0, signoff_env.EXTRA_NICE) and reniced == [4242]
+        with slots.slot() as e:
+            assert e.nice == signoff_env.EXTRA_NICE
+    # promoted before its process started: it starts at the lower niceness it was launched with, then is reniced
+    first = slots.slot()
+    a = first.__enter__()
+    with slots.slot() as b, slots.slot() as c:
+        assert c.launch() == signoff_env.EXTRA_NICE
+        first.__exit__(None, None, None)
+        assert c.nice == 0 and reniced == [4242]             # no process yet
+        c.started(4343)
+        assert reniced == [4242, 4343]
     for base, total in ((0, 4), (2, 0), (True, 4), (2, 4.0), ("2", 4)):
         with pytest.raises(ValueError, match="whole count"):
             signoff_env.Slots(base, total)
     assert signoff_env.Slots(8, 4).base == 4                # never above the total
+
+
+def test_renice_sets_a_process_back_to_this_ones_niceness():
+    import os
+    import subprocess
+    # the child says "ready" once nice has set its niceness (the same process then sleeps)
+    proc = subprocess.Popen(["nice", "-n", "10", "sh", "-c", "echo ready; exec sleep 5"], stdout=subprocess.PIPE,
+                            text=True)
+    try:
+        assert proc.stdout.readline().strip() == "ready"
+        assert os.getpriority(os.PRIO_PROCESS, proc.pid) == os.getpriority(os.PRIO_PROCESS, 0) + 10
+        signoff_env._renice(proc.pid)
+        if os.geteuid() == 0:                                # raising a priority needs the privilege
+            assert os.getpriority(os.PRIO_PROCESS, proc.pid) == os.getpriority(os.PRIO_PROCESS, 0)
+    finally:
+        proc.kill()
+        proc.wait()
+    signoff_env._renice(proc.pid)                            # an ended process: nothing to do, no error

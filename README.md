@@ -76,7 +76,7 @@ the lane's time.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 7a84a5c (2026-12-23, this machine, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing else running on the machine until its faults check, which ran beside a run of the code-change bench at tt): `make -j4 test` passed beside the sign-off, and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF ERROR**: its spec check passed 59 of 63 items (10,230 s); the code-change bench stopped at tt on its own coverage check (a pair's sampler window reached past the fine scan's span: Design failures, section pi_slice: a late sample passed on), so its four rows gave no value at tt, and they passed at ss and ff. The bench now carries such a span further; its figures at tt below are from that bench as committed, run outside sign-off on this machine (2026-12-23, the header and netlists of the corner as sign-off writes them), and no clean-clone CI run of the commit that carries it ended within this work. Every other figure below is that CI run's. With nothing beside the clone its lock check had nothing to compare. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
+From `.ci/run` on a clean clone of commit 071a0ab (2026-12-24, this machine, 8 cores, empty HOME, nothing beside the clone, CI=true; for 19 of its 173 minutes, from minute 124, `make -j4 test` of the working tree ran beside it at nice 5): `make -j4 test` passed beside the sign-off (953 tests), and `signoff run -j 32 signoff/stabaud.toml` ended in **SIGNOFF PASS**: its spec check passed 63 of 63 items (9,638 s) and its faults check 6 of 6 (682 s); signoff/pending is empty. Every figure below is that run's. The commit after it changes only which of a bench's runs take a lower priority (section Cost of a run), and no clean-clone CI run of it ended within this work. With nothing beside the clone its lock check had nothing to compare. Every transistor figure from the schematic netlists (no layout: ASAP7 draws no analog block here), every model figure from the real-number model on parameters from block runs at the same corner. The model's front end and latch threshold and how the model bench checks them against transistors: section The model against the circuit.
 
 | row (bench) | limit | tt | ss | ff | ss, wires 2x | status |
 |---|---|---|---|---|---|---|
@@ -113,14 +113,14 @@ From `.ci/run` on a clean clone of commit 7a84a5c (2026-12-23, this machine, 8 c
 | data latch's costs: clock pins clk / clkb, fF; one input at 8 GHz in reset, fF | | 8.95 / 7.00; 6.13 | 8.16 / 6.25; 5.75 | 9.78 / 8.22; 6.49 | | |
 | data latch's costs: energy a decision, fJ; threshold over refp - refn at small codes | | 61.7; 1.002 | 55.1; 1.007 | 82.9; 0.998 | | |
 | interpolator reversals (pi_lin) | at most 0 | 0 | 0 | 0 | | met |
-| interpolator worst step, ps (pi_lin) | at most 9 | 4.44 | 4.16 | 6.08 | | met |
-| interpolator INL, ps (pi_lin) | at most 10 | 0.35 | 1.42 | 1.14 | | met |
-| data interpolator: ck0 / ck180 edges lost or added at 80 code steps, down and up across each quadrant boundary and inside a quadrant, 8 instants each (pi_change, the project's row; tt: the bench outside sign-off, see above) | at most 0 | 0 | 0 | 0 | | met |
+| interpolator worst step, ps (pi_lin, code decks at a 2 ps largest step) | at most 9 | 4.41 | 4.17 | 6.07 | | met |
+| interpolator INL, ps (pi_lin) | at most 10 | 0.33 | 1.43 | 1.13 | | met |
+| data interpolator: ck0 / ck180 edges lost or added at 80 code steps, down and up across each quadrant boundary and inside a quadrant, 8 instants each (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
 | the same: periods in which either integrator's register holds a code that is neither the old nor the new one (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
 | the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 1.7 | 6.3 | 0.3 | | |
-| data interpolator: ck0 / ck180 edges lost or added at 126 steps 32 <> 31 1 ps apart from -24 to -4 ps of the code sampler's clock, the bits together and in two groups 400 ps apart in both orders, and at each quadrant boundary down and up 0.25 ps apart across the sampler's window (104 steps at tt, ss and ff, and 8 more at tt where 48 <> 47's window reached 1 ps past the span) (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
+| data interpolator: ck0 / ck180 edges lost or added at 42 steps 32 <> 31 1 ps apart from -24 to -4 ps of the code sampler's clock with the bits together, at each quadrant boundary down and up 0.25 ps apart across the sampler's window (104 steps at tt, ss and ff, and 8 more where a pair's window reached past the span), and at 44 steps 32 <> 31 in two groups 400 ps apart in both orders 0.5 ps apart across that window and 1 ps beyond it (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
 | the same: periods in which either integrator's register holds a code that is neither the old nor the new one (pi_change, the project's row) | at most 0 | 0 | 0 | 0 | | met |
-| the same: the sampler's samples of neither code at the steps of the bits together; the fine span, ps from its clock (pi_change, no row) | | 59; -15 to -12 (48 <> 47 to -11) | 58; -19 to -16 | 52; -12 to -9 | | |
+| the same: the sampler's samples of neither code at the steps of the bits together; the fine span, ps from its clock; the groups' span (pi_change, no row) | | 59; -15 to -12 (48 <> 47 to -11); -16 to -11 | 58; -19 to -16; -20 to -15 | 52; -12 to -9; -13 to -8 | | |
 | the same: the worst period error beyond the code's step, ps (pi_change, no row) | | 0.2 | 6.3 | 0.3 | | |
 | DFE d and e buses, wrong bits of 292 (dfe_timing, the project's rows) | at most 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | the logic's route: violations (flow) | at most 0 | 0 | | | | met |
@@ -186,14 +186,14 @@ training's start and every Cs that its adaptation probed, compared over one PRBS
 first 44 UI (fe_agreement, at most 5 % rms of that Cs's main cursor); the latch's threshold at 8 DAC codes off
 the table, both signs (latch_threshold_agreement, at most 2 mV); and the training from reset with the bench
 clocks 0 to 7 eighths of a UI later (train_time_phase0 to 7, each within the specification's 1.5 ms). From the
-model benches of the CI run of 7a84a5c (2026-12-23; model against schematic netlists; CPU on this machine, section Cost of a run):
+model benches of the CI run of 071a0ab (2026-12-24; every figure the same as in that of 7a84a5c, where every Cs code's front end was fitted; model against schematic netlists; CPU on this machine, section Cost of a run):
 
 | check (model bench) | tt | ss | ff |
 |---|---|---|---|
 | front end at the Cs visited: rms mV (% of the main cursor) / largest mV | Cs 8: 8.88 (3.51) / 41.1; Cs 4: 6.46 (3.59) / 24.5; Cs 2: 4.76 (3.57) / 20.7; Cs 3: 5.60 (3.59) / 21.0; Cs 1: 4.14 (3.68) / 16.8 | Cs 8: 7.57 (3.28) / 44.9; Cs 4: 6.27 (3.57) / 29.7; Cs 2: 4.77 (3.59) / 21.2; Cs 3: 5.55 (3.57) / 25.7 | Cs 8: 7.83 (3.39) / 27.4; Cs 4: 5.50 (3.51) / 19.4; Cs 7: 7.23 (3.39) / 26.4; Cs 6: 6.63 (3.39) / 23.8; Cs 5: 6.05 (3.43) / 21.7 |
 | latch threshold at 8 codes off the table, largest difference, mV | 0.15 | 0.44 | 0.12 |
 | training from reset at the eight phases, us (Cs, alpha at done) | 46.6 at five (Cs 3, alpha 47 to 49), 60.1 at phases 0, 1 and 6 (Cs 2, alpha 45) | 46.6 at seven (Cs 3, alpha 47 to 49), 58.0 at phase 5 (Cs 2, alpha 44) | 58.0 at seven (Cs 5, alpha 46 to 47), 60.1 at phase 6 (Cs 6, alpha 48) |
-| the bench's CPU, s (its block runs included) | 6,154 | 6,180 | 6,685 |
+| the bench's CPU, s (its block runs included) | 6,011 | 6,009 | 6,942 |
 
 The largest difference of every check lies at 3.044 to 3.058 ns, on one edge of the sequence, not at a latch's
 instant: at tt, Cs 8, 41.1 mV at 3.05 ns, where the slicer input rises 12.5 mV/ps, the model's edge about 3 ps
@@ -398,13 +398,13 @@ a crash is no catch. Each is aimed at the shortest bench and the fewest corners 
 row at every corner of the row, one corner after another, so the interpolator slips and the reset slip have rows
 of the project's at one corner (train_time_tt, pi_step_tt, reset_alone: the specification's rows narrowed, on the
 same benches, the reset test alone on a bench of its own), and the derate slip a row of the project's on a bench
-that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 7a84a5c, which
-caught all six (1,686 s on this machine, its two interpolator faults beside a run of the code-change bench):
+that reads the flow's SDC without a flow (flow_derate_sdc). From the faults check of the CI run of 071a0ab, which
+caught all six (682 s on this machine: the model bench at tt with the fault 11.2 minutes, pi_lin 7.8):
 
 | fault | the slip | caught by | clean (tt) | with the fault |
 |---|---|---|---|---|
 | `fault_circuit_model` (tests/faults/pi_quadrant_select_inverted.patch) | pi_slice's second quadrant-mux level with its select inverted (k4 and k4b swapped on the sixteen gate pins of both integrators' muxes): the block runs give the model a phase table in the wrong quadrant order | train_time_tt (model), at tt | 60.1 us | 2000 us (the run's limit; ACQ timed out, no done, at the eight phases and the frequency offsets too) |
-| `fault_circuit_pi_bits` (tests/faults/pi_code_bits_swapped.patch) | pi_slice's quadrant muxes with their two select bits swapped (k4 and k5 exchanged between the levels of both integrators' muxes): the quadrants in the order 0, 2, 1, 3 | pi_step_tt (pi_lin), at tt | 4.44 ps | 67.12 ps (1 reversal, INL 62.7 ps) |
+| `fault_circuit_pi_bits` (tests/faults/pi_code_bits_swapped.patch) | pi_slice's quadrant muxes with their two select bits swapped (k4 and k5 exchanged between the levels of both integrators' muxes): the quadrants in the order 0, 2, 1, 3 | pi_step_tt (pi_lin), at tt | 4.41 ps | 67.08 ps (1 reversal, INL 62.7 ps) |
 | `fault_circuit` (tests/faults/ctle_msb_switch_tied_off.patch) | the CTLE's largest Cs switches with their gates tied to vss instead of cs3 | ctle_boost_highest (ctle_ac), at tt, ss, ff | 15.02 dB | 10.59 dB at ff, 10.66 at ss, 11.65 at tt (caught at ss and ff: code 7 of the resized CTLE still boosts 11.65 dB at tt) |
 | `fault_logic` (tests/faults/logic_pd_early_late_swapped.patch) | the phase detector's early and late votes swapped | logic_bench (logic) | 0 failures | 14 failures |
 | `fault_logic_reset` (tests/faults/logic_scratch_no_reset.patch) | the SCRATCH register left out of the reset branch | reset_alone (reset: the reset test alone) | 0 outputs | 32 outputs unknown |
@@ -423,68 +423,73 @@ RUN=<folder> COMMIT=<commit> DATE=<date>`): what the IP is, its features and mod
 over corners with their limits, ports and supplies, the register map (read from docs/logic.md), the logic's
 layout, the trained codes, then the run's whole table (every row at each corner with its limit, source and status)
 and what is not met. It formats the run's report and the benches' summaries and judges nothing; a figure missing
-from the run is printed as "not in this run". The committed one is written from the folder of the CI run of
-7a84a5c (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=7a84a5c DATE=2026-12-23`), whose verdict was
-SIGNOFF FAIL: the code-change bench's four rows gave no value there (it stopped at tt on its own coverage check;
-section Results), so the datasheet prints them as errors and not in the run at any corner, and it is to be written
-again from the next passing run. `plots/jtol.png` comes from the same run (jitter tolerance against frequency,
-scripts/plot_jtol.py, which reads the model benches' folders); `plots/logic_layout.png` is drawn from the run of
-893e028's 6_final.gds (scripts/plot_layout.py; the logic and its flow are the same since), `plots/bathtub_ss.png`
-from the ss lane bench's bathtub.csv of the run of 7a84a5c (scripts/plot_bathtub.py), and `plots/eye_tt.png` and
-`plots/train_trace.png` from its tt lane bench. That run had nothing beside its clone, so its lock check is not
+from the run is printed as "not in this run". The committed one is written from the folder of the clean-clone CI
+run of 071a0ab (`make datasheet RUN=<its build/signoff/stabaud> COMMIT=071a0ab DATE=2026-12-24`), whose verdict was
+SIGNOFF PASS. `plots/jtol.png` comes from the same run (jitter tolerance against frequency, scripts/plot_jtol.py,
+which reads the model benches' folders); `plots/logic_layout.png` is drawn from the run of 893e028's 6_final.gds
+(scripts/plot_layout.py; the logic and its flow are the same since), `plots/bathtub_ss.png` from the ss lane
+bench's bathtub.csv of the clean-clone CI run of 7a84a5c (scripts/plot_bathtub.py), and `plots/eye_tt.png` and
+`plots/train_trace.png` from its tt lane bench: every figure of the lane and model benches at every corner of the run
+of 071a0ab is that run's, line for line. Both runs had nothing beside their clones, so the lock check is not
 applicable in the datasheet's verdict line (section Results).
 
 ## Cost of a run
 
-The clean-clone CI run of 7a84a5c (2026-12-23, 8 cores, empty HOME, nothing beside the clone, CI=true, nothing
-else running on the machine until its faults check) took **11,947 s (199 minutes)** on this machine: `signoff run
--j 32` its spec check 10,230 s for **78,601 core-seconds** (the CTLE decks' CPU not recorded) and its faults check
-1,686 s for 6,560, the first two of the faults' runs beside a run of the code-change bench at tt with eight ngspice
-processes; `make -j4 test` ran beside the spec check at nice -10 and passed (941 tests, its pytest part 318 s).
-This machine is slower than the one of the earlier runs: the benches that this work did not touch took 1.6 to 1.7
-times their CPU there (the latch offset bench 183 to 189 s against 114 to 116 in the run of 893e028, the DFE timing
-bench 418 to 475 against 252 to 280, the flow 3,011 against 1,921), so the run is not comparable minute for minute.
-At the pace of the run of 893e028 its work would be about 47,600 core-seconds of spec check, 8,800 more than that
-run's 38,806: the interpolator's third copy M (798 devices against 702) in every interpolator deck, and the
-code-change bench's fine scan (104 changes a corner and more where a pair's window reaches past the span) with its
-changes 5 (grid) to 5.4 to 7 periods apart (the scans wait for the sampler's clock to settle). With the faults
-check at that run's 10 minutes that is about 110 minutes of CI at that run's pace: **under CI's 120 minutes with
-little room, over the 60 aimed at by 2 and three times the specification's aim of 30 minutes.** The code-change bench is now the largest share: 7,314 to 7,561 s of
-CPU a corner here, 2,000 simulated periods at about 3.3 to 4.3 s each. From the run's folders (`make timeline
-RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command bench's start, end, wall and CPU into its
-folder; the CPU of a bench counts every process under it):
+The clean-clone CI run of 071a0ab (2026-12-24, 8 cores, empty HOME, nothing beside the clone, CI=true; `make -j4
+test` of the working tree at nice 5 beside it for 19 minutes from minute 124) took **10,366 s (173 minutes)** on
+this machine: `signoff run -j 32` its spec check 9,638 s for **74,206 core-seconds** (the CTLE decks' CPU not
+recorded) and its faults check 682 s for 4,866; `make -j4 test` ran beside the spec check at nice -10 and passed (953
+tests). The clean-clone CI run of 7a84a5c had taken 11,947 s (spec check 10,230 s for 78,601 core-seconds, faults
+check 1,686 s), and the CI run of 7f2fd4f did not end within CI's 10,800 s. This machine is slower than the one of
+the earlier runs: the benches that no change touched took 1.6 to 1.7 times their CPU in the run of 893e028 (the
+latch offset bench 178 to 181 s here against 114 to 116 there), so the run is not comparable minute for minute with
+those of before 2026-12-23. **Under CI's 10,800 s by 7 minutes, over the 120 minutes the project holds CI to, over
+the 60 aimed at by 2 and more than five times the specification's aim of 30 minutes.** From the run's folders
+(`make timeline RUN=<its build/signoff/stabaud>`: scripts/costed.py writes each command bench's start, end, wall
+and CPU into its folder; the CPU of a bench counts every process under it):
 
 | runs (spec check) | start, min | end, min | wall, min | CPU, s each |
 |---|---|---|---|---|
-| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.7 to 2.2 | 0.7 to 2.2 | |
-| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.2 to 0.3 | 0.2 to 0.3 | 1 to 2 |
-| logic | 0 | 14.8 | 14.7 | 164 |
-| latch_offset at tt, ss, ff | 0 | 21.6 to 22.3 | 21.6 to 22.3 | 183 to 189 |
-| dfe_timing at tt, ss, ff, ss wires 2x | 0 | 44.1 to 49.1 | 44.0 to 49.0 | 418 to 475 |
-| flow | 0 | 77.5 | 77.5 | 3,011 |
-| pi_lin at tt, ss, ff | 0 | 93.7 to 95.4 | 93.7 to 95.4 | 2,259 to 2,357 |
-| lane at tt 20 Gb/s, ss, ss wires 2x, tt, ff | 0 | 131.5 to 161.7 | 131.4 to 161.7 | 4,272 to 5,817 |
-| model at tt, ss, ff (at nice 5) | 0 | 153.1 to 158.4 | 153.0 to 158.4 | 6,154 to 6,685 |
-| pi_change at ss, tt, ff | 0 | 168.7 to 170.5 | 168.7 to 170.5 | 7,314 to 7,561 |
+| ctle_ac at tt, ss, ff, ss wires 2x (decks: sign-off runs them, no CPU recorded) | 0 | 0.7 to 2.8 | 0.7 to 2.8 | |
+| reset (the reset test alone), flow_sdc (the flow's SDC read) | 0 | 0.2 to 0.4 | 0.2 to 0.4 | 1 to 2 |
+| logic | 0 | 14.8 | 14.8 | 165 |
+| latch_offset at tt, ss, ff | 0 | 21.6 to 22.2 | 21.6 to 22.2 | 178 to 181 |
+| dfe_timing at tt, ss wires 2x, ss, ff | 0 | 51.2 to 56.5 | 51.2 to 56.5 | 430 to 489 |
+| pi_lin at ss, tt, ff (2 ps code decks) | 0 | 61.7 to 65.8 | 61.7 to 65.8 | 1,312 to 1,500 |
+| flow | 0 | 80.3 | 80.3 | 3,397 |
+| lane at tt 20 Gb/s, ss, ss wires 2x, tt, ff | 0 | 129.3 to 151.1 | 129.2 to 151.1 | 4,049 to 5,530 |
+| pi_change at ss, tt, ff | 0 | 142.7 to 144.1 | 142.7 to 144.1 | 6,890 to 7,331 |
+| model at ss, tt, ff (at nice 5) | 0 | 152.5 to 160.6 | 152.4 to 160.6 | 6,009 to 6,942 |
 
 | runs (faults check) | start, min | end, min | wall, min | CPU, s |
 |---|---|---|---|---|
-| fault_logic_reset: reset | 170.6 | 170.6 | 0.0 | 2 |
-| fault_layout: flow_sdc | 170.6 | 170.6 | 0.0 | 1 |
-| fault_circuit: ctle_ac at tt, ss, ff | 170.6 | 170.6 to 170.8 | 0.1 to 0.2 | |
-| fault_logic: logic | 170.6 | 174.8 | 4.3 | 308 |
-| fault_circuit_pi_bits: pi_lin at tt | 170.6 | 198.2 | 27.6 | 2,512 |
-| fault_circuit_model: model at tt | 170.6 | 198.6 | 28.0 | 3,737 |
+| fault_logic_reset: reset; fault_layout: flow_sdc; fault_circuit: ctle_ac at tt, ss, ff | 160.8 | 160.8 to 161.0 | 0.0 to 0.3 | 1 to 3 |
+| fault_logic: logic | 160.8 | 165.6 | 4.9 | |
+| fault_circuit_pi_bits: pi_lin at tt | 160.8 | 168.6 | 7.8 | 1,640 |
+| fault_circuit_model: model at tt | 160.8 | 172.0 | 11.2 | 2,816 |
 
-- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 78,601
-  core-seconds are 163.8 minutes of eight cores against its 170.5 of wall. The code-change benches end last, the
-  model benches before them; at tt the code-change bench stopped on its coverage check (section Results) after its
-  last decks.
-- The longest benches' time-outs are 240 minutes (pi_lin's 150, signoff/stabaud.toml): at 120 the lanes and the
-  model and code-change benches of this run would have been stopped on this machine.
+- What the run of 7a84a5c cost and what changed (Design failures, section CI past its limit): pi_lin's code decks
+  at the block runs' 2 ps (its CPU 1,312 to 1,500 s a corner against 2,259 to 2,357; its figures within 0.033 ps);
+  the code-change bench's two-group steps across the sampler's window (278 and 270 changes a corner against 310 to 318);
+  the lane and model benches' front end fitted at the Cs codes that their model runs reach (6 to 8 of 16 in the
+  lanes, 7, 7 and 10 in the models, every figure the same as where all 16 were); and more processes a bench, those
+  beyond its count before at a lower priority, which took the faults check from 28 minutes to 11.
+- The spec check is bound by the machine's throughput: every run starts at once (-j 32), and its 74,206
+  core-seconds are 154.6 minutes of eight cores against its 160.6 of wall. Its core-seconds fell less than its
+  work: the same decks took more CPU each in this run (the code-change bench 6,890 to 7,331 s for 278 changes against
+  7,314 to 7,561 for 318), where some 120 processes shared the cores. In this run a run's lower priority held for its
+  whole run: the model benches' clock load modulation runs started so at the spec check's start were still running
+  two hours in, their corner sets waiting on them (written at 123 to 126 minutes), and the model at ff ended the
+  spec check. The commit after it sets such a run back to its bench's priority as soon as a place at it frees, and
+  runs pi_lin and the code-change bench at nice 5 beside the lanes, whose block runs and transistor decks are one
+  chain each (the decks started 71 to 82 minutes in); no clean-clone CI run of it ended within this work.
+- The longest benches' time-outs are 240 minutes (signoff/stabaud.toml); the DFE timing bench's runs and the lane's
+  transistor run have guards in seconds of 10,800 and 14,400 s (in the run of 002d073 the DFE bench's 3,600 s
+  stopped its runs).
 - The interpolator is the largest share that a bench could win back: 798 devices in every interpolator deck
-  (pi_lin's 64 codes, every block-run set's, the lanes' three), and the code-change bench's 310 changes a corner.
-  On a machine of two cores the run would take about four times as long.
+  (pi_lin's 64 codes, every block-run set's, the lanes' three), about 650 of them its code path's registers, and the
+  code-change bench's 270 to 278 changes a corner. On a machine of two cores the run would take about four times
+  as long.
 
 ## Run it
 

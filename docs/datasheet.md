@@ -2,7 +2,7 @@
 
 # Stabaud datasheet
 
-Every figure below is from one sign-off run (commit 7a84a5c, date 2026-12-23; `SIGNOFF FAIL stabaud (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`), named in the section The sign-off run. Each row says whether its figure comes from the transistor schematics (no layout is extracted), the real-number model around the real logic, or the logic's OpenROAD flow.
+Every figure below is from one sign-off run (commit 071a0ab, date 2026-12-24; `SIGNOFF PASS stabaud: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`), named in the section The sign-off run. Each row says whether its figure comes from the transistor schematics (no layout is extracted), the real-number model around the real logic, or the logic's OpenROAD flow.
 
 ## What it is
 
@@ -55,8 +55,8 @@ Min and max over the points at which sign-off judged the row (the point in brack
 | CTLE boost at 8 GHz, highest Cs code | 13.00 (ss) | 15.02 | 15.35 (ff) | dB | at least 11 | schematic | `ctle_boost_highest` |
 | data-latch offset, untrimmed, worst seed | 11.02 (tt) | 11.02 | 11.36 (ff) | mV | at most 12 | schematic | `latch_offset` |
 | data-latch offset, 1-sigma | 3.459 (ff) | 3.578 | 3.825 (ss) | mV | at most 4 | schematic | `latch_offset_sigma` |
-| interpolator worst step | 4.160 (ss) | 4.442 | 6.082 (ff) | ps | at most 9 | schematic | `pi_step` |
-| interpolator INL | 0.346 (tt) | 0.346 | 1.424 (ss) | ps | at most 10 | schematic | `pi_inl` |
+| interpolator worst step | 4.168 (ss) | 4.409 | 6.071 (ff) | ps | at most 9 | schematic | `pi_step` |
+| interpolator INL | 0.3331 (tt) | 0.3331 | 1.429 (ss) | ps | at most 10 | schematic | `pi_inl` |
 | logic: setup slack, slow corner | 0.1011 (tt) | 0.1011 | 0.1011 (tt) | ns | at least 0 | flow | `flow_setup_slow` |
 | logic: hold slack, slow corner | 0.0455 (tt) | 0.0455 | 0.0455 (tt) | ns | at least 0 | flow | `flow_hold_slow` |
 | logic: setup slack, fast corner | 0.1679 (tt) | 0.1679 | 0.1679 (tt) | ns | at least 0 | flow | `flow_setup_fast` |
@@ -189,7 +189,7 @@ The codes the logic trained on the model at each point: the lane bench's are the
 
 ## The sign-off run
 
-The run: commit 7a84a5c, date 2026-12-23, the clean-clone CI run of 7a84a5c, 2026-12-23; its folder `build/signoff/stabaud`; its verdict line, from report.json: `SIGNOFF FAIL stabaud (not signed off): 1 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`.
+The run: commit 071a0ab, date 2026-12-24, the clean-clone CI run of 071a0ab; its folder `build/signoff/stabaud`; its verdict line, from report.json: `SIGNOFF PASS stabaud: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`.
 
 Every row of the run's spec check in sign-off's order: its limit, its value at each corner (other conditions in brackets; –: not judged there), the worst (report.json's figure), the source of the figure and sign-off's status ("on the schematic": the bench ran its cells from their schematics, as the model bench's block runs do).
 
@@ -208,8 +208,8 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | data-latch input offset, untrimmed, worst of a fixed-seed mismatch run (transistors) (`latch_offset`) | at most 12 | mV | 11.02 | 11.02 | 11.36 | 11.36 (ff) | schematic | met on the schematic |
 | mismatch samples in the latch offset run (`latch_offset_samples`) | at least 30 | seeds | 30 | 30 | 30 | 30 (tt) | schematic | met on the schematic |
 | interpolator steps that are not positive, of the 64 steps of a turn, wrap included (transistors) (`pi_monotonic`) | at most 0 | steps | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
-| interpolator worst step (transistors) (`pi_step`) | at most 9 | ps | 4.442 | 4.160 | 6.082 | 6.082 (ff) | schematic | met on the schematic |
-| interpolator INL against 64 equal steps spanning one 250 ps period (transistors) (`pi_inl`) | at most 10 | ps | 0.346 | 1.424 | 1.140 | 1.424 (ss) | schematic | met on the schematic |
+| interpolator worst step (transistors) (`pi_step`) | at most 9 | ps | 4.409 | 4.168 | 6.071 | 6.071 (ff) | schematic | met on the schematic |
+| interpolator INL against 64 equal steps spanning one 250 ps period (transistors) (`pi_inl`) | at most 10 | ps | 0.3331 | 1.429 | 1.135 | 1.429 (ss) | schematic | met on the schematic |
 | training from reset to convergence, link time (model) (`train_time`) | at most 1500 | us | 60.09 | 46.59 | 58.04 | 60.09 (tt) | model | met on the schematic |
 | errors while supply ramps 0.665 to 0.735 V and temperature 0 to 100 C after training (model) (`drift_errors`) | at most 0 | bits | 0 | 0 | 0 | 0 (tt) | model | met on the schematic |
 | bits checked during the drift ramps (model) (`drift_bits`) | at least 1e+07 | bits | 10,000,640 | 10,000,640 | 10,000,640 | 10,000,640 (tt) | model | met on the schematic |
@@ -229,10 +229,10 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | loop-unrolled DFE with alpha above zero and runs of ambiguous bits: wrong bits of the d bus (transistors) (`dfe_d_bus`) | at most 0 | bits | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | the same run: wrong bits of the e bus that the phase detector reads (transistors) (`dfe_e_bus`) | at most 0 | bits | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | wrong bits of the d bus at the slow corner, wire loads doubled (transistors) (`dfe_d_bus_wires2x`) | at most 0 | bits | – | 0 (wscale=2) | – | 0 (ss wscale=2) | schematic | met on the schematic |
-| edges lost or added on ck0/ck180 at code steps across and inside quadrants, 8 instants (transistors) (`pi_change_edges`) | at most 0 | edges | not in this run | not in this run | not in this run | not in this run | not in this run | **error**: 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log |
-| edges lost or added on ck0/ck180 at code steps 1 and 0.25 ps apart across the code sampler's window (transistors) (`pi_change_window_edges`) | at most 0 | edges | not in this run | not in this run | not in this run | not in this run | not in this run | **error**: 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log |
-| periods an integrator's register holds neither the old nor the new code, 8 instants (transistors) (`pi_change_mixes`) | at most 0 | periods | not in this run | not in this run | not in this run | not in this run | not in this run | **error**: 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log |
-| periods an integrator's register holds neither the old nor the new code, across the sampler's window (transistors) (`pi_change_window_mixes`) | at most 0 | periods | not in this run | not in this run | not in this run | not in this run | not in this run | **error**: 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log |
+| edges lost or added on ck0/ck180 at code steps across and inside quadrants, 8 instants (transistors) (`pi_change_edges`) | at most 0 | edges | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| edges lost or added on ck0/ck180 at code steps 1 and 0.25 ps apart across the code sampler's window (transistors) (`pi_change_window_edges`) | at most 0 | edges | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| periods an integrator's register holds neither the old nor the new code, 8 instants (transistors) (`pi_change_mixes`) | at most 0 | periods | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
+| periods an integrator's register holds neither the old nor the new code, across the sampler's window (transistors) (`pi_change_window_mixes`) | at most 0 | periods | 0 | 0 | 0 | 0 (tt) | schematic | met on the schematic |
 | energy per bit of the slice at 16 Gb/s, bench clock source excluded, the project's design row (transistors) (`energy_design`) | at most 0.5 | pJ/bit | 0.3918 | – | – | 0.3918 (tt) | schematic | met on the schematic |
 | data-latch input offset, untrimmed, 1-sigma (n - 1) of the fixed-seed mismatch run (transistors) (`latch_offset_sigma`) | at most 4 | mV | 3.578 | 3.825 | 3.459 | 3.825 (ss) | schematic | met on the schematic |
 | CTLE boost at 8 GHz over DC, lowest Cs code, at the slow corner with wire loads doubled (transistors) (`ctle_boost_lowest_wires2x`) | at most 3 | dB | – | -3.697 (wscale=2) | – | -3.697 (ss wscale=2) | schematic | met on the schematic |
@@ -253,7 +253,7 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 | training from reset to done with the bench clocks 6 ui / 8 later than the model bench's first training (model) (`train_time_phase6`) | at most 1500 | us | 60.09 | 46.59 | 60.09 | 60.09 (ff) | model | met on the schematic |
 | training from reset to done with the bench clocks 7 ui / 8 later than the model bench's first training (model) (`train_time_phase7`) | at most 1500 | us | 46.59 | 46.59 | 58.04 | 58.04 (ff) | model | met on the schematic |
 | training from reset to done, typical corner (model) (`train_time_tt`) | at most 1500 | us | 60.09 | – | – | 60.09 (tt) | model | met on the schematic |
-| interpolator worst code step, typical corner (transistors) (`pi_step_tt`) | at most 9 | ps | 4.442 | – | – | 4.442 (tt) | schematic | met on the schematic |
+| interpolator worst code step, typical corner (transistors) (`pi_step_tt`) | at most 9 | ps | 4.409 | – | – | 4.409 (tt) | schematic | met on the schematic |
 | unknown output bits after reset in Icarus, the reset test alone (logic) (`reset_alone`) | at most 0 | bits | 0 | – | – | 0 (tt) | configured | met |
 | on-chip variation derate of the flow's SDC, read without a flow run (logic) (`flow_derate_sdc`) | at least 5 | % | 5 | – | – | 5 (tt) | flow | met |
 | worst setup slack of the interpolator code outputs against their 0 to 400 ps bound, slow corner (logic) (`flow_pi_codes_setup_slow`) | at least 0 | ns | 0.1506 | – | – | 0.1506 (tt) | flow | met |
@@ -263,9 +263,4 @@ Every row of the run's spec check in sign-off's order: its limit, its value at e
 
 ## What is not met
 
-| item | status | what the run gave | pending (its reason) |
-|---|---|---|---|
-| spec: pi_change_edges | error | 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log | no |
-| spec: pi_change_window_edges | error | 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log | no |
-| spec: pi_change_mixes | error | 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log | no |
-| spec: pi_change_window_mixes | error | 1 of 3 runs gave no value: at tt, the command of bench pi_change exited with 1: pi_change: the sampler's first samples of 47>48 at the fine scan's ends -15.00 and -12.00 ps are ['new', 'mixed']: its window reaches past the span; see build/signoff/stabaud/spec/pi_change/tt/command.log | no |
+Nothing: every item of every check of this run passed, every stretch row was met (report.json), and no check was left out.

@@ -1594,8 +1594,9 @@ count and register reads) run from a scratch driver on the circuit of 3240d8b, a
     part at tt (2026-12-24, on that CI run's header and netlists): Cs 0 to 4, 8 and 15 fitted in three rounds
     (the trainings' codes 2, 3, 4, 8, 15, then 1 too), the trained codes (Cs 2, alpha 45, dLev 15, pii 8, pia 14),
     train_us 60.088 and the model's eye 162.484 mV those of that CI run's lane, which fitted every code.
-- What failed next (the clean-clone CI run of 002d073, 2026-12-24, stopped by me at 105 minutes): there every bench
-  ran all its processes at its own priority, about 120 on the 8 cores, and each bench's single long run got about a
+- What failed next (the clean-clone CI run of 002d073, 2026-12-24, stopped at 105 minutes, its DFE bench failed):
+  there every bench ran all its processes at its own priority, about 120 on the 8 cores, and each bench's single
+  long run got about a
   fifteenth of a core: the DFE timing bench's KLU runs passed their 3,600 s guard at every corner (44 to 49 minutes
   of wall for the whole bench in the run of 7a84a5c), the bench fell back to its 1 ps runs and its 90 minutes ran
   out; the lanes' transistor decks had started at 62 to 72 minutes. The runs that did end took the CPU of the run
@@ -1603,3 +1604,19 @@ count and register reads) run from a scratch driver on the circuit of 3240d8b, a
   processes beyond each bench's count before at nice 10, as above; the guards in seconds raised to sit far above a
   loaded machine's times: the DFE bench's runs 10,800 s (its 240 minutes in signoff/stabaud.toml, 90 before), the
   lane's transistor run 14,400 s (7,200 before, against its 4,231 s of wall in the run of 7a84a5c).
+- The clean-clone CI run of 071a0ab (2026-12-24; `make -j4 test` at nice 5 beside it for 19 of its minutes) ended in
+  SIGNOFF PASS in 10,366 s (173 minutes): spec check 9,638 s for 74,206 core-seconds, faults check 682 s (the
+  model bench at tt with its fault 11.2 minutes, pi_lin 7.8; 28.0 and 27.6 in the run of 7a84a5c), 953 tests, every
+  lane and model figure at every corner the one of the run of 7a84a5c, line for line; pi_lin's within 0.033 ps;
+  the code-change bench's rows 0 with 278 / 270 / 270 changes. The README gives its timeline (section Cost of a run).
+- What failed in it: a run's priority was fixed when it started.
+  The runs that a bench started beyond its count at the spec check's start, at nice 10, got a tenth of a share for
+  as long as the machine stayed full, and went on long after the runs at the bench's priority had ended with
+  nothing left to give their places to: the model benches' clock load modulation runs at tt and ff (three fit runs,
+  63 s of CPU each alone) and four of the code-change bench's grid decks a corner were still running two hours in,
+  the model benches' corner sets waiting on them (written at 123 to 126 minutes). Fix: signoff_env.Slots (and
+  blockruns.Runs, through it) sets the oldest run at the lower priority back to the bench's own (its process
+  reniced) whenever a run at the bench's priority ends, so that the bench always has its count at its own priority
+  while it has that many runs; and the pi_lin and code-change benches run at nice 5, as the model bench does: a
+  lane's block runs and then its transistor deck are one chain (the decks started 71 to 82 minutes in, the last
+  ended at 151.1 minutes), and these benches have none as long.
