@@ -83,7 +83,6 @@ def share(part, cores=None):
     return max(1, int(n * part))
 
 
-
 EXTRA_NICE = 10
 
 

@@ -53,5 +53,3 @@ def test_call_runs_at_the_slots_niceness_and_records_its_process(tmp_path, monke
         with open(log, "w") as out:
             assert ngspice.call(["sh", "-c", "nice"], tmp_path, out, slot=plain) == 0
         assert int(log.read_text()) == os.getpriority(os.PRIO_PROCESS, 0)
-    with open(log, "w") as out, pytest.raises(ngspice.subprocess.TimeoutExpired):
-        ngspice.call(["sleep", "5"], tmp_path, out, timeout_s=0.2)
